@@ -1,0 +1,119 @@
+odtap_vcdl line bench: delay range of the four bands over the VCTRL window, loaded as in the loop
+* The line alone, loaded as in the loop: P0..P7 each drive one tap-load inverter (the combiner's),
+* P0 and P8 one more each (the detector's); each tap-load inverter drives a similar inverter. REF is
+* 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
+* (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX).
+*
+* Method: one transient per band (B1:B0 = 00, 01, 10, 11, by alterparam). The reference starts
+* high, so every node's first transition is a rise (no floating band-capacitor plate is pulled
+* below ground); VCTRL is held at 1.30 V for two reference edges, then ramped down at 15 mV/ns
+* to below 0.5 V, so each tap is crossed by an edge every 5 ns at a VCTRL about 75 mV lower than
+* the last. A DC sweep of VCTRL first records the bias nodes VBP and VBN. benches/line_post.py
+* follows every reference edge after the first tap by tap, times each hop (REF->P0 is the input
+* stage, P[k-1]->P[k] is cell k) against the VCTRL that the cells see at the hop's middle (VBP and
+* VBN averaged over one reference period, mapped back through the DC sweep, which removes the
+* bias's lag of 1.1 to 1.5 ns), interpolates each hop over VCTRL (monotone cubic) and sums the
+* cells. Checked against single static transients at tt (band 00 at 0.50, 0.85 and 1.20 V, bands
+* 01 and 10 at 0.85 V, band 11 at 0.50 V): within 0.4 %.
+*
+* Figures (post script; "the window" is VCTRL 0.50 to 1.20 V, odtap_cp's VCTRL_LO..VCTRL_HI):
+*   D(V)                  line delay t(P8 rise) - t(P0 rise) of one edge, at VCTRL = V
+*   f_low_mhz             4 / (longest D over all bands in the window), MHz
+*   f_high_mhz            4 / (shortest D over all bands in the window), MHz
+*   f_b<b>_min_mhz, f_b<b>_max_mhz   the same for band b alone (b = B1:B0 = 0..3)
+*   d_b<b>_min_ns, d_b<b>_max_ns     shortest and longest D of band b in the window
+*   band_overlap_pct      smallest over the three pairs of adjacent bands of
+*                         (overlap of their frequency spans) / (span of the narrower band) x 100;
+*                         overlap_b<b>_b<b+1>_pct gives each pair
+*   b<b>_lock_in_range    1 when band b reaches 600-800 MHz (D from 5 to 6.67 ns) in the window
+*   b<b>_lock_at_5ns      1 when band b reaches D = 5 ns (200 MHz reference, 800 MHz out); then
+*                         b<b>_vlock_v is that VCTRL, else the band's point nearest 800 MHz inside
+*                         600-800 MHz (the window's top)
+*   b<b>_vlock_v          VCTRL of the band's lock point, V
+*   b<b>_gain_ps_per_v    dD/dVCTRL at the lock point, ps/V (negative: raising VCTRL shortens D)
+*   b<b>_bias_lag_ps      delay of VBP and VBN behind the VCTRL ramp (mean of the two), ps
+*   tap_duty_min_pct, tap_duty_max_pct   high time / 5 ns of every tap P0..P8, over all bands and
+*                         the window: REF's measured high time plus, tap by tap, the falling-edge
+*                         hop delay minus the rising-edge one at the same VCTRL
+* At the 200 MHz lock point (D = 5 ns) of the default band, B1:B0 = 10 (default_band = 2); at a
+* corner where that band does not reach 5 ns, of the band whose 5 ns point lies nearest the
+* window's middle (lock_band gives the band used, lock_vctrl_v its VCTRL):
+*   cell_delay_ps         D / 8
+*   input_stage_delay_ps  REF -> P0 (cell 0)
+*   tap_spacing_dev_ps    largest |t(P[k]) - t(P[k-1]) - D/8| over k = 1..8 (no mismatch)
+*   lock_duty_p0_pct, lock_duty_p8_pct   tap duty at P0 and P8
+*   power_mw              VDDL's mean power over the reference period centred where the cells see
+*                         the lock VCTRL (the line with its bias, without the tap loads)
+* line_table.csv in the run folder lists D, 4/D and dD/dVCTRL for each band every 50 mV.
+* The supply is {vdd}; models, .temp and the cells come from the sign-off header.
+.option method=trap klu
+
+* tap-load inverter (the combiner's and the detector's input), its output driving a similar inverter
+.subckt tli VDD VSS A Y
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends tli
+.subckt tapload VDD VSS A
+X1 VDD VSS A Y tli
+X2 VDD VSS Y Z tli
+.ends tapload
+
+.param bit0=0 bit1=0
+* the line's own supply (its current is the line's power) and the loads' supply
+VDDL vddl 0 {vdd}
+VDDX vddx 0 {vdd}
+VB0 b0 0 {bit0*vdd}
+VB1 b1 0 {bit1*vdd}
+* VCTRL: held at 1.30 V for the first two reference edges (the line fills quickly at short delay),
+* then ramped down at 15 mV/ns through the window (1.20 V at 14.7 ns, 0.50 V at 61.3 ns, 0.28 V at
+* the end, 76 ns)
+VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22)
+* reference: 200 MHz, 100 ps edges, through a kit buffer; it starts high, falls at 0.5 ns and first
+* rises at 3.0 ns
+VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)
+XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
+XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 odtap_vcdl
+* P0..P7: the combiner's input; P0 and P8: the detector's input
+XL0 vddx 0 p0 tapload
+XL1 vddx 0 p1 tapload
+XL2 vddx 0 p2 tapload
+XL3 vddx 0 p3 tapload
+XL4 vddx 0 p4 tapload
+XL5 vddx 0 p5 tapload
+XL6 vddx 0 p6 tapload
+XL7 vddx 0 p7 tapload
+XLP0 vddx 0 p0 tapload
+XLP8 vddx 0 p8 tapload
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vc 0.25 1.35 0.01
+wrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)
+destroy all
+alterparam bit0=0
+alterparam bit1=0
+reset
+tran 5p 76n 0 6.25p
+wrdata line_b0.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
+destroy all
+alterparam bit0=1
+alterparam bit1=0
+reset
+tran 5p 76n 0 6.25p
+wrdata line_b1.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
+destroy all
+alterparam bit0=0
+alterparam bit1=1
+reset
+tran 5p 76n 0 6.25p
+wrdata line_b2.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
+destroy all
+alterparam bit0=1
+alterparam bit1=1
+reset
+tran 5p 76n 0 6.25p
+wrdata line_b3.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
+echo "line_runs_done = 4"
+.endc
+.end

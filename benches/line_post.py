@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+"""Figures of the line bench (benches/line.sp), from the runs that the deck writes.
+
+The deck runs odtap_vcdl once per band (B1:B0 = 00, 01, 10, 11), each time with VCTRL ramped down
+slowly through the window, and writes REF, P0..P8, VCTRL, the bias nodes VBP and VBN and the
+line's supply current into $SIGNOFF_DIR/line_b<band>.txt; a DC sweep of VCTRL first writes VBP
+and VBN into line_dc.txt. This script:
+
+1. finds every rising and falling crossing of VDD/2 on REF and P0..P8 (odtap.measure.crossings);
+2. follows each reference edge after the first down the line (the first crossing of the next tap
+   after the crossing of this one) and records each hop's delay; hop 0 is REF -> P0 (the input
+   stage), hop k (1..8) is P[k-1] -> P[k] (cell k);
+3. tags each hop with the VCTRL that the cells see at the hop's middle: VBP and VBN, averaged over
+   one reference period and mapped back through the DC sweep, then averaged (each edge crosses
+   one NMOS-starved and one PMOS-starved stage in every cell). This removes the bias's lag behind
+   the ramp;
+4. interpolates each hop's delay against VCTRL (monotone cubic, samples about 75 mV apart) and
+   adds hops 1..8 to give the line delay D(VCTRL) = t(P8) - t(P0) of one edge, on a 5 mV grid
+   across the window VCTRL_LO..VCTRL_HI; the falling-edge hops give every tap's high time.
+
+The ramp is 15 mV/ns, so VCTRL moves by under 30 mV while an edge crosses one cell. Every figure
+is defined in the bench deck's header. A missing file, a lost edge, or a hop whose samples do not
+span the window or leave a gap over 120 mV stops the script with a non-zero exit.
+
+The helpers here (follow, smooth, effective_vctrl, hop_curves, lock_point) are not in
+odtap.measure; they are specific to this bench.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
+
+VCTRL_LO = 0.50          # V, the window of odtap_cp (design constant)
+VCTRL_HI = 1.20
+T_REF = 5e-9             # s, 200 MHz reference
+D_800 = 4 / 800e6        # s, line delay for 800 MHz out (one reference period)
+D_600 = 4 / 600e6        # s, line delay for 600 MHz out
+DEFAULT_BAND = 2         # B1:B0 = 10 is the band the controller starts in for a 200 MHz reference
+NODES = ["ref"] + [f"p{k}" for k in range(9)]
+GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
+RAMP_T0, RAMP_T1 = 8e-9, 76e-9    # s, the part of the deck's VCTRL ramp that the bench uses
+MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
+
+
+def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
+    """Times of each launched edge at successive nodes, [node0, node1, ...], for edges after the first.
+
+    edges[j] holds the crossing times at node j. A path ends where the next node has no later
+    crossing (the end of the run), so the last paths are shorter; a hop longer than MAX_HOP is an
+    error (an edge was swallowed).
+    """
+    out = []
+    for t0 in edges[0][skip_first:]:
+        path = [t0]
+        for nxt in edges[1:]:
+            i = np.searchsorted(nxt, path[-1], side="right")
+            if i >= nxt.size:
+                break
+            if nxt[i] - path[-1] > MAX_HOP:
+                raise MeasureError(f"edge launched at {t0:.4e} s: hop of {nxt[i] - path[-1]:.3e} s "
+                                   f"(longer than {MAX_HOP:.1e} s, an edge was lost)")
+            path.append(nxt[i])
+        out.append(np.asarray(path))
+    if sum(p.size == len(edges) for p in out) < 3:
+        raise MeasureError("fewer than 3 edges crossed the whole line")
+    return out
+
+
+def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
+    """v resampled on a 10 ps grid and averaged over a centred window of `span` seconds."""
+    tg = np.arange(t[0], t[-1], 10e-12)
+    vg = np.interp(tg, t, v)
+    n = max(1, int(round(span / 10e-12)))
+    k = np.ones(n) / n
+    vs = np.convolve(vg, k, mode="same")
+    h = n // 2
+    return tg[h:-h or None], vs[h:-h or None]
+
+
+def bias_lag(t, vc, vb, dc_vc, dc_vb) -> float:
+    """Delay of a bias node behind VCTRL on the ramp, in seconds.
+
+    The node, averaged over one reference period, is compared with its DC value at VCTRL(t - lag)
+    (from the deck's DC sweep); the lag that fits best (with a free constant offset, which the
+    cells' switching adds equally in a static run) is returned. Searched from 0 to 4 ns in 10 ps.
+    """
+    ts, vs = smooth(t, vb, T_REF)
+    m = (ts > RAMP_T0 + 6e-9) & (ts < RAMP_T1 - 2e-9)
+    ts, vs = ts[m], vs[m]
+    best = (np.inf, 0.0)
+    for lag in np.arange(0, 4.001e-9, 10e-12):
+        model = np.interp(np.interp(ts - lag, t, vc), dc_vc, dc_vb)
+        r = vs - model
+        err = float(np.sum((r - r.mean()) ** 2))
+        if err < best[0]:
+            best = (err, float(lag))
+    if best[1] >= 3.99e-9:
+        raise MeasureError("bias lag not found below 4 ns")
+    return best[1]
+
+
+def effective_vctrl(t, w, dc) -> tuple[np.ndarray, np.ndarray]:
+    """VCTRL that the cells see: VBP and VBN, each averaged over one reference period, mapped back
+    through the deck's DC sweep, and the two averaged (each edge crosses one N-starved and one
+    P-starved stage in every cell). This removes the bias mirror's lag behind the ramp."""
+    tp, vp = smooth(t, column(w, "v(xdut.vbp)"), T_REF)
+    tn, vn = smooth(t, column(w, "v(xdut.vbn)"), T_REF)
+    # VBP falls and VBN rises with VCTRL
+    ep = np.interp(vp, dc["vbp"][::-1], dc["vc"][::-1])
+    en = np.interp(vn, dc["vbn"], dc["vc"])
+    return tp, 0.5 * (ep + np.interp(tp, tn, en))
+
+
+def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[PchipInterpolator]:
+    """For each hop, the delay as a function of the effective VCTRL (at the hop's middle)."""
+    curves = []
+    for j in range(max(p.size for p in paths) - 1):
+        tm = np.array([(p[j] + p[j + 1]) / 2 for p in paths if p.size > j + 1])
+        d = np.array([p[j + 1] - p[j] for p in paths if p.size > j + 1])
+        keep = (tm > RAMP_T0) & (tm < te[-1])   # on the ramp, inside the averaged record
+        v = np.interp(tm[keep], te, ve)
+        d = d[keep]
+        o = np.argsort(v)
+        v, d = v[o], d[o]
+        u = np.concatenate(([True], np.diff(v) > 1e-3))   # one sample per millivolt
+        v, d = v[u], d[u]
+        if v.size < 6:
+            raise MeasureError(f"hop {j}: {v.size} samples on the ramp")
+        if v.min() > VCTRL_LO or v.max() < VCTRL_HI:
+            raise MeasureError(f"hop {j}: samples span {v.min():.3f}..{v.max():.3f} V, "
+                               f"not the window {VCTRL_LO}..{VCTRL_HI} V")
+        inside = v[(v >= VCTRL_LO - 0.1) & (v <= VCTRL_HI + 0.1)]
+        if np.max(np.diff(np.sort(inside))) > 0.12:
+            raise MeasureError(f"hop {j}: a gap of more than 120 mV between samples")
+        curves.append(PchipInterpolator(v, d, extrapolate=False))
+    return curves
+
+
+def band_figures(path: Path, dc: dict) -> dict:
+    w = read_wrdata(path)
+    t = column(w, "time")
+    vdd = float(np.mean(column(w, "v(vddl)")))
+    vc = column(w, "v(vc)")
+    lvl, hys = vdd / 2, 0.05 * vdd
+    rise = [crossings(t, column(w, f"v({n})"), lvl, "rise", hys) for n in NODES]
+    fall = [crossings(t, column(w, f"v({n})"), lvl, "fall", hys) for n in NODES]
+    pr = follow(rise)
+    pf = follow(fall)
+    # the cells' N side follows VBN, their P side VBP: each edge crosses one of each in every cell
+    lag_p = bias_lag(t, vc, column(w, "v(xdut.vbp)"), dc["vc"], dc["vbp"])
+    lag_n = bias_lag(t, vc, column(w, "v(xdut.vbn)"), dc["vc"], dc["vbn"])
+    lag = (lag_p + lag_n) / 2
+    te, ve = effective_vctrl(t, w, dc)
+    cr = hop_curves(pr, te, ve)
+    cf = hop_curves(pf, te, ve)
+    dr = np.array([c(GRID) for c in cr])        # [hop, grid] rising-edge delays
+    df = np.array([c(GRID) for c in cf])
+    if not (np.all(np.isfinite(dr)) and np.all(np.isfinite(df))):
+        raise MeasureError(f"{path.name}: interpolation left the sampled range")
+    D = dr[1:].sum(axis=0)                       # P0 -> P8, rising edge
+    dD = np.sum([c.derivative()(GRID) for c in cr[1:]], axis=0)
+    if np.any(np.diff(D) >= 0):
+        raise MeasureError(f"{path.name}: the line delay does not fall monotonically with VCTRL")
+    # REF high time, from the REF crossings themselves (mean over whole cycles after the first)
+    hi_ref = []
+    for r in rise[0][1:]:
+        f = fall[0][fall[0] > r]
+        if f.size:
+            hi_ref.append(f[0] - r)
+    if len(hi_ref) < 3:
+        raise MeasureError(f"{path.name}: too few REF cycles")
+    hi = float(np.mean(hi_ref)) + np.cumsum(df - dr, axis=0)    # [node P0..P8, grid] high time
+    i_sup = column(w, "i(vddl)")
+    return dict(D=D, dD=dD, dr=dr, hi=hi, t=t, vc=vc, i=i_sup, vdd=vdd, lag_p=lag_p, lag_n=lag_n,
+                lag=lag, te=te, ve=ve)
+
+
+def lock_point(D: np.ndarray) -> tuple[float, str] | None:
+    """VCTRL of the band's lock point: D = 5 ns if reached, else the point nearest 800 MHz in 600-800 MHz."""
+    if D.min() <= D_800 <= D.max():
+        # D falls with VCTRL: interpolate on the reversed arrays
+        return float(np.interp(D_800, D[::-1], GRID[::-1])), "5ns"
+    ok = (D >= D_800) & (D <= D_600)
+    if not ok.any():
+        return None
+    k = int(np.argmin(np.where(ok, D, np.inf)))
+    return float(GRID[k]), "nearest800"
+
+
+def main() -> int:
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    bands = []
+    try:
+        wdc = read_wrdata(run / "line_dc.txt")
+        dc = dict(vc=column(wdc, "v-sweep"), vbp=column(wdc, "v(xdut.vbp)"), vbn=column(wdc, "v(xdut.vbn)"))
+    except MeasureError as exc:
+        print(f"line_post: DC sweep: {exc}", file=sys.stderr)
+        return 1
+    for b in range(4):
+        try:
+            bands.append(band_figures(run / f"line_b{b}.txt", dc))
+        except MeasureError as exc:
+            print(f"line_post: band {b}: {exc}", file=sys.stderr)
+            return 1
+    fmin = [4 / bd["D"].max() / 1e6 for bd in bands]
+    fmax = [4 / bd["D"].min() / 1e6 for bd in bands]
+    print(f"f_low_mhz = {min(fmin):.2f}")
+    print(f"f_high_mhz = {max(fmax):.2f}")
+    ov = []
+    for b in range(3):
+        lo = max(fmin[b], fmin[b + 1])
+        hi = min(fmax[b], fmax[b + 1])
+        narrow = min(fmax[b] - fmin[b], fmax[b + 1] - fmin[b + 1])
+        ov.append(100 * (hi - lo) / narrow)
+    print(f"band_overlap_pct = {min(ov):.1f}")
+    for b in range(3):
+        print(f"overlap_b{b}_b{b + 1}_pct = {ov[b]:.1f}")
+    table = ["band,vctrl_v,d_ns,f_mhz,gain_ps_per_v"]
+    for b, bd in enumerate(bands):
+        print(f"f_b{b}_min_mhz = {fmin[b]:.2f}")
+        print(f"f_b{b}_max_mhz = {fmax[b]:.2f}")
+        print(f"d_b{b}_max_ns = {bd['D'].max() * 1e9:.3f}")
+        print(f"d_b{b}_min_ns = {bd['D'].min() * 1e9:.3f}")
+        print(f"b{b}_bias_lag_ps = {bd['lag'] * 1e12:.0f}")
+        lp = lock_point(bd["D"])
+        if lp is None:
+            print(f"b{b}_lock_in_range = 0")
+        else:
+            v, kind = lp
+            g = float(np.interp(v, GRID, bd["dD"]))
+            print(f"b{b}_lock_in_range = 1")
+            print(f"b{b}_lock_at_5ns = {1 if kind == '5ns' else 0}")
+            print(f"b{b}_vlock_v = {v:.4f}")
+            print(f"b{b}_gain_ps_per_v = {g * 1e12:.1f}")
+        for k in range(0, GRID.size, 10):          # every 50 mV
+            table.append(f"{b},{GRID[k]:.3f},{bd['D'][k] * 1e9:.4f},{4 / bd['D'][k] / 1e6:.2f},"
+                         f"{bd['dD'][k] * 1e12:.1f}")
+    (run / "line_table.csv").write_text("\n".join(table) + "\n")
+    # tap duty over every tap, band and VCTRL in the window
+    duty = np.array([bd["hi"] / T_REF * 100 for bd in bands])
+    print(f"tap_duty_min_pct = {duty.min():.2f}")
+    print(f"tap_duty_max_pct = {duty.max():.2f}")
+    # the 200 MHz lock point: in the default band where it reaches D = 5 ns; at a corner where it
+    # does not, in the band whose 5 ns point lies nearest the middle of the window
+    locks = {}
+    for b, bd in enumerate(bands):
+        lp = lock_point(bd["D"])
+        if lp is not None and lp[1] == "5ns":
+            locks[b] = lp[0]
+    if not locks:
+        print("line_post: no band reaches 5 ns in the window", file=sys.stderr)
+        return 1
+    mid = (VCTRL_LO + VCTRL_HI) / 2
+    lb = DEFAULT_BAND if DEFAULT_BAND in locks else min(locks, key=lambda k: abs(locks[k] - mid))
+    bd, v = bands[lb], locks[lb]
+    hops = np.array([np.interp(v, GRID, bd["dr"][j]) for j in range(9)])
+    dline = hops[1:].sum()
+    print(f"default_band = {DEFAULT_BAND}")
+    print(f"lock_band = {lb}")
+    print(f"lock_vctrl_v = {v:.4f}")
+    print(f"cell_delay_ps = {dline / 8 * 1e12:.1f}")
+    print(f"input_stage_delay_ps = {hops[0] * 1e12:.1f}")
+    print(f"tap_spacing_dev_ps = {np.max(np.abs(hops[1:] - dline / 8)) * 1e12:.2f}")
+    dl = [np.interp(v, GRID, bd["hi"][j]) / T_REF * 100 for j in range(9)]
+    print(f"lock_duty_p0_pct = {dl[0]:.2f}")
+    print(f"lock_duty_p8_pct = {dl[8]:.2f}")
+    on = bd["te"] > RAMP_T0 + T_REF            # effective VCTRL falls monotonically here
+    tc = float(np.interp(v, bd["ve"][on][::-1], bd["te"][on][::-1]))   # when the cells see v
+    m = (bd["t"] >= tc - T_REF / 2) & (bd["t"] <= tc + T_REF / 2)
+    tw, iw = bd["t"][m], -bd["i"][m]
+    p = bd["vdd"] * np.trapezoid(iw, tw) / (tw[-1] - tw[0])
+    print(f"power_mw = {p * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at the start
+* ------------------------------------------------------------------------------------------
+* What it does
+*   odtap_core (every analog block in transistors) runs closed at the corner that signoff
+*   sets. REF is a 200 MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run
+*   starts from a preset band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0,
+*   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
+*   least 5% (init_error_ps prints the first measured phase error). PFDEN is released half a
+*   period after the first REF edge, so the detector's first comparison is P8's first edge
+*   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
+*   settle; the last 20 are judged.
+*   Controls are DC levels through sky130_fd_sc_hd__buf_1 (a real source impedance).
+*   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
+*   The core has its own supply source (Vcore): power is the core's alone, output wire included;
+*   the bench's buffers and the fabric buffer run from Vbench.
+* Figures (benches/loop_post.py, from the waveforms this deck writes):
+*   locked        1 when, over the last 20 reference cycles, t(P8) - t(P0) varies by under
+*                 10 ps peak to peak and VCTRL (sampled half a period after each P0 edge)
+*                 moves under 1 mV from cycle to cycle; else 0
+*   spe_ps        static phase error: mean over the last 20 cycles of t(P8 rise) - t(P0 rise),
+*                 each P8 edge paired with the P0 edge nearest it, at the detector's inputs
+*   duty_pct      CLKOUT (the output buffer's load) high time over period, last 80 output cycles
+*   power_mw      mean VDD power of odtap_core over the last 20 reference cycles
+*   ref_spur_dbc  largest of the spurs at 600 and 1000 MHz against the 800 MHz carrier at
+*                 CLKOUT, last 16 reference cycles, Hann window (no mismatch in this run)
+* Method: trap, maximum step 6.25 ps (edges are timed).
+* ------------------------------------------------------------------------------------------
+.include circuits/odtap_core.spice
+
+.param tref = 5n
+.param ncyc = 120
+.param tstop = {ncyc*tref}
+.param band = 1
+.param trimcode = 4
+.param vinit = 0.80
+.csparam tref = {tref}
+.csparam ncyc = {ncyc}
+.csparam tstop = {tstop}
+
+Vcore vdd 0 {vdd}
+Vbench vddb 0 {vdd}
+
+* reference: 100 ps edges, through a kit buffer
+Vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
+Xrefbuf refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
+
+* preset codes, through kit buffers
+Vb0 b0s 0 {vdd*(band-2*floor(band/2))}
+Vb1 b1s 0 {vdd*floor(band/2)}
+Vt0 t0s 0 {vdd*(trimcode-2*floor(trimcode/2))}
+Vt1 t1s 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
+Vt2 t2s 0 {vdd*floor(trimcode/4)}
+Vcomp comps 0 {vdd}
+Vvrst vrsts 0 0
+Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
+Xbb0 b0s 0 0 vddb vddb b0 sky130_fd_sc_hd__buf_1
+Xbb1 b1s 0 0 vddb vddb b1 sky130_fd_sc_hd__buf_1
+Xbt0 t0s 0 0 vddb vddb trim0 sky130_fd_sc_hd__buf_1
+Xbt1 t1s 0 0 vddb vddb trim1 sky130_fd_sc_hd__buf_1
+Xbt2 t2s 0 0 vddb vddb trim2 sky130_fd_sc_hd__buf_1
+Xbcomp comps 0 0 vddb vddb comp sky130_fd_sc_hd__buf_1
+Xbvrst vrsts 0 0 vddb vddb vrst sky130_fd_sc_hd__buf_1
+Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
+
+Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 odtap_core
+
+* the fabric: 200 fF of wire into a clkbuf_16
+Cwire clkout 0 200f
+Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
+Cfab fabclk 0 50f
+
+.ic v(vctrl) = {vinit}
+.option method=trap
+
+.control
+tran 6.25p $&tstop 0 6.25p
+let i_core = -i(vcore)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core
+echo "tref = $&tref" > loop.param
+echo "cycles = $&ncyc" >> loop.param
+.endc
+.end

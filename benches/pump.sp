@@ -1,0 +1,222 @@
+odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against fallback
+* ------------------------------------------------------------------------------------------
+* What it does
+*   Static part: one odtap_cp (instance XS), fed by its own odtap_bias, its VCTRL held by the
+*   source VCS (bench only) in parallel with odtap_cloop. UP, UPB, DN and DNB come from four
+*   sky130_fd_sc_hd__inv_1 driven by DC levels; COMP and TRIM2:0 are DC levels. For each
+*   setting VCTRL is swept over the window VCTRL_LO = 0.50 V .. VCTRL_HI = 1.20 V twice: with
+*   UP on and DN off (the source current, Iup = i(VCS)) and with DN on and UP off (the sink
+*   current, Idn = -i(VCS)). Trim code 4 (the default) is swept in 70 mV steps (11 points,
+*   VCTRL_LOCK = 0.85 V among them) with COMP = 1 and COMP = 0; codes 0 and 7 at VCTRL_LO,
+*   VCTRL_LOCK and VCTRL_HI only. Each sweep is written to st_c<COMP>_k<code>_<up|dn>.txt.
+*   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
+*   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
+*   It drives a second odtap_cp (XD1, code 4, its own odtap_bias) whose VCTRL is held at
+*   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
+*   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
+*   The run lasts NCYC = 20 cycles; i(VCD1), UP and DN are written to dyn.txt. The PFD-driven
+*   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
+*   instance is present and idle during the transient.
+* Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
+*   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.85 V, COMP = 1
+*   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
+*   t_rst_ps               mean width (at VDD/2) of odtap_pfd's UP and DN pulses for coincident
+*                          REF and FB edges, cycles 2-4 (COMP = 1); tup_ps and tdn_ps are the two
+*   mismatch_comp_pct      100 * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1
+*   mismatch_fallback_pct  the same, COMP = 0
+*   spe_comp_ps            t_rst * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1: the static phase
+*                          error that the current mismatch gives (positive when FB lags)
+*   spe_fallback_ps        the same, COMP = 0
+*   mismatch_comp_worst_pct, mismatch_fallback_worst_pct, spe_comp_worst_ps,
+*   spe_fallback_worst_ps  the value of largest magnitude (sign kept) over the window
+*   mismatch_comp_worst_code0_pct, mismatch_comp_worst_code7_pct, and the fallback's: the
+*                          same at trim codes 0 and 7, over VCTRL_LO, VCTRL_LOCK, VCTRL_HI
+*   icp_code0_ua, icp_code7_ua  source current at VCTRL_LOCK at codes 0 and 7 (COMP = 1)
+*   iup_window_dev_pct, idn_window_dev_pct, idn_fallback_window_dev_pct: largest
+*                          |I(V) / I(VCTRL_LOCK) - 1| over the window, in %
+*   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
+*                          cycles 2-4), COMP = 1, PFD-driven, VCTRL held at VCTRL_LOCK
+*   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
+*                          (charge injection, charge sharing, UP/DN timing) included
+*   q0_fallback_fc, spe_fallback_dyn_ps  the same, COMP = 0, cycles 17-19 (the
+*                          fallback's NB settles for 12 cycles after the switch)
+* Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop, odtap_pfd) come
+* from the sign-off header. Method: trap, maximum step 6.25 ps (edges are timed).
+* ------------------------------------------------------------------------------------------
+.option method=trap
+.param tref = 5n
+.param ncyc = 20
+.param tsw = {5*tref + 3n}
+.param vctrl_lock = 0.85
+.csparam vddc = {vdd}
+.csparam vlock = {vctrl_lock}
+.csparam tstop = {ncyc*tref}
+
+VSUP vdd 0 {vdd}
+VSUPD vddd 0 {vdd}
+
+* ---- static instance
+XBS vdd 0 0 ibcps ibamps odtap_bias
+VAUP aup 0 {vdd}
+VAUPB aupb 0 0
+VADN adn 0 0
+VADNB adnb 0 {vdd}
+XIUP aup 0 0 vdd vdd ups sky130_fd_sc_hd__inv_1
+XIUPB aupb 0 0 vdd vdd upbs sky130_fd_sc_hd__inv_1
+XIDN adn 0 0 vdd vdd dns sky130_fd_sc_hd__inv_1
+XIDNB adnb 0 0 vdd vdd dnbs sky130_fd_sc_hd__inv_1
+VCOMPS comps 0 {vdd}
+VT0S t0s 0 0
+VT1S t1s 0 0
+VT2S t2s 0 {vdd}
+VRSTS rsts 0 0
+XS vdd 0 ups upbs dns dnbs comps t0s t1s t2s rsts ibcps ibamps vcs odtap_cp
+XCLS vcs 0 odtap_cloop
+VCS vcs 0 {vctrl_lock}
+
+* ---- dynamic copy: one clock, two kit buffers, one detector, one pump (code 4)
+VCK ck 0 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
+VEN en 0 {vdd}
+VT0D t0d 0 0
+VT1D t1d 0 0
+VT2D t2d 0 {vdd}
+VRSTD rstd 0 0
+VCOMPD compd 0 pwl(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0)
+XBR1 ck 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2
+XBF1 ck 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2
+XPFD1 vddd 0 en ref1 fb1 up1 upb1 dn1 dnb1 odtap_pfd
+XB1 vddd 0 0 ibcp1 ibamp1 odtap_bias
+XD1 vddd 0 up1 upb1 dn1 dnb1 compd t0d t1d t2d rstd ibcp1 ibamp1 vcd1 odtap_cp
+XCL1 vcd1 0 odtap_cloop
+VCD1 vcd1 0 {vctrl_lock}
+
+.control
+set wr_singlescale
+set wr_vecnames
+* the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
+alter VSUPD dc = 0
+alter VCD1 dc = 0
+* COMP = 1
+alter VCOMPS dc = $&vddc
+* trim code 0
+alter VT0S dc = 0
+alter VT1S dc = 0
+alter VT2S dc = 0
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c1_k0_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c1_k0_dn.txt ip
+* trim code 4
+alter VT0S dc = 0
+alter VT1S dc = 0
+alter VT2S dc = $&vddc
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.07
+let ip = i(VCS)
+wrdata st_c1_k4_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.07
+let ip = i(VCS)
+wrdata st_c1_k4_dn.txt ip
+* trim code 7
+alter VT0S dc = $&vddc
+alter VT1S dc = $&vddc
+alter VT2S dc = $&vddc
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c1_k7_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c1_k7_dn.txt ip
+* COMP = 0
+alter VCOMPS dc = 0
+* trim code 0
+alter VT0S dc = 0
+alter VT1S dc = 0
+alter VT2S dc = 0
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c0_k0_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c0_k0_dn.txt ip
+* trim code 4
+alter VT0S dc = 0
+alter VT1S dc = 0
+alter VT2S dc = $&vddc
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.07
+let ip = i(VCS)
+wrdata st_c0_k4_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.07
+let ip = i(VCS)
+wrdata st_c0_k4_dn.txt ip
+* trim code 7
+alter VT0S dc = $&vddc
+alter VT1S dc = $&vddc
+alter VT2S dc = $&vddc
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c0_k7_up.txt ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS 0.5 1.2 0.35
+let ip = i(VCS)
+wrdata st_c0_k7_dn.txt ip
+* ---- dynamic run (static instance idle: both switches off)
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+alter VSUPD dc = $&vddc
+alter VCD1 dc = $&vlock
+tran 2p $&tstop 0 6.25p
+let q1 = i(VCD1)
+wrdata dyn.txt q1 v(up1) v(dn1)
+.endc
+.end

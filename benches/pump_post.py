@@ -1,0 +1,162 @@
+"""Figures of the pump bench (benches/pump.sp), from the tables the deck wrote in $SIGNOFF_DIR.
+
+The deck's header defines every figure. This script reads:
+  st_c<COMP>_k<code>_<up|dn>.txt  static sweeps of i(VCS) over VCTRL_LO..VCTRL_HI
+  dyn.txt                         the PFD-driven run: i(VCD1), UP and DN (COMP = 1 in cycles
+                                  0-4, COMP = 0 from 3 ns into cycle 5)
+and prints "name = number" lines. A missing, short or garbled table raises an error (non-zero
+exit), so the bench fails rather than print a figure it could not measure.
+
+Sign conventions: i(VCS) is the current from the pump into the held VCTRL node (positive while
+the pump sources). Iup = i(VCS) with UP on, Idn = -i(VCS) with DN on. Positive static phase
+error means the feedback edge lags: t_rst * (Idn - Iup) / Iup, and -Q0 / Iup for the dynamic one.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from odtap import measure as ms  # noqa: E402
+
+VCTRL_LO = 0.50
+VCTRL_HI = 1.20
+VCTRL_LOCK = 0.85
+T_REF = 5e-9
+COMP1_CYCLES = (2, 5)     # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
+COMP0_CYCLES = (17, 20)   # cycles averaged with COMP = 0 (COMP falls 3 ns into cycle 5)
+CODES = (0, 4, 7)
+
+
+def at(v: np.ndarray, y: np.ndarray, x: float) -> float:
+    """y at x by linear interpolation; x must lie inside the sweep."""
+    if not (v[0] - 1e-9 <= x <= v[-1] + 1e-9):
+        raise ms.MeasureError(f"{x} V is outside the sweep {v[0]}..{v[-1]} V")
+    return float(np.interp(x, v, y))
+
+
+def worst_signed(values: np.ndarray) -> float:
+    """The value of largest magnitude, its sign kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise ms.MeasureError("no values to take the worst of")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def static_table(folder: Path, comp: int, code: int, side: str) -> tuple[np.ndarray, np.ndarray]:
+    """(VCTRL, pump current magnitude) of one sweep, restricted to the window."""
+    w = ms.read_wrdata(folder / f"st_c{comp}_k{code}_{side}.txt")
+    names = list(w)
+    v, i = w[names[0]], w[names[1]]
+    cur = i if side == "up" else -i
+    m = (v >= VCTRL_LO - 1e-9) & (v <= VCTRL_HI + 1e-9)
+    if m.sum() < 3:
+        raise ms.MeasureError(f"sweep c{comp} k{code} {side}: {m.sum()} points in the window")
+    if np.any(cur[m] <= 0):
+        raise ms.MeasureError(f"sweep c{comp} k{code} {side}: the current changes sign in the window")
+    return v[m], cur[m]
+
+
+def pulse_widths(t: np.ndarray, x: np.ndarray, level: float, t0: float, t1: float) -> float:
+    """Mean high time at `level` of the whole pulses of x that rise within [t0, t1)."""
+    rise = ms.crossings(t, x, level, "rise")
+    fall = ms.crossings(t, x, level, "fall")
+    widths = []
+    for r in rise[(rise >= t0) & (rise < t1)]:
+        f = fall[fall > r]
+        if f.size:
+            widths.append(f[0] - r)
+    if len(widths) < 2:
+        raise ms.MeasureError(f"{len(widths)} pulses found in {t0:.3g}..{t1:.3g} s, 2 needed")
+    return float(np.mean(widths))
+
+
+def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[int, int]) -> float:
+    """Mean charge of the current i over the whole periods cycles[0] .. cycles[1] - 1 (from t = 0)."""
+    first, stop = cycles
+    if stop <= first:
+        raise ms.MeasureError("empty cycle range")
+    if t[0] > first * period or t[-1] < stop * period * (1 - 1e-9):
+        raise ms.MeasureError(f"the run ({t[0]:.3g}..{t[-1]:.3g} s) does not cover cycles {first}..{stop - 1}")
+    q = []
+    for k in range(first, stop):
+        a, b = k * period, (k + 1) * period
+        tt = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
+        q.append(np.trapezoid(np.interp(tt, t, i), tt))
+    return float(np.mean(q))
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    out: dict[str, float] = {}
+
+    # ---- static sweeps
+    tab = {}
+    for comp in (1, 0):
+        for code in CODES:
+            for side in ("up", "dn"):
+                tab[(comp, code, side)] = static_table(folder, comp, code, side)
+    v, iup1 = tab[(1, 4, "up")]
+    if v.size < 10:
+        raise ms.MeasureError(f"the code 4 sweep has {v.size} points in the window, 10 needed")
+    _, idn1 = tab[(1, 4, "dn")]
+    _, iup0 = tab[(0, 4, "up")]
+    _, idn0 = tab[(0, 4, "dn")]
+    iup_l, idn_l = at(v, iup1, VCTRL_LOCK), at(v, idn1, VCTRL_LOCK)
+    iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
+
+    # ---- dynamic run
+    d = ms.read_wrdata(folder / "dyn.txt")
+    t = ms.column(d, next(iter(d)))
+    if not np.isfinite(vdd):
+        vdd = float(np.max(ms.column(d, "v(up1)")))
+    w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
+    tup = pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
+    tdn = pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
+    t_rst = 0.5 * (tup + tdn)
+    q0c = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP1_CYCLES)
+    q0f = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
+
+    out["iup_ua"] = iup_l * 1e6
+    out["idn_ua"] = idn_l * 1e6
+    out["idn_fallback_ua"] = idn0_l * 1e6
+    out["t_rst_ps"] = t_rst * 1e12
+    out["tup_ps"] = tup * 1e12
+    out["tdn_ps"] = tdn * 1e12
+    out["mismatch_comp_pct"] = 100 * (idn_l - iup_l) / iup_l
+    out["mismatch_fallback_pct"] = 100 * (idn0_l - iup0_l) / iup0_l
+    out["spe_comp_ps"] = t_rst * (idn_l - iup_l) / iup_l * 1e12
+    out["spe_fallback_ps"] = t_rst * (idn0_l - iup0_l) / iup0_l * 1e12
+    mm1 = (idn1 - iup1) / iup1
+    mm0 = (idn0 - iup0) / iup0
+    out["mismatch_comp_worst_pct"] = 100 * worst_signed(mm1)
+    out["mismatch_fallback_worst_pct"] = 100 * worst_signed(mm0)
+    out["spe_comp_worst_ps"] = t_rst * worst_signed(mm1) * 1e12
+    out["spe_fallback_worst_ps"] = t_rst * worst_signed(mm0) * 1e12
+    for code in (0, 7):
+        for comp, nm in ((1, "comp"), (0, "fallback")):
+            _, iu = tab[(comp, code, "up")]
+            _, idn = tab[(comp, code, "dn")]
+            out[f"mismatch_{nm}_worst_code{code}_pct"] = 100 * worst_signed((idn - iu) / iu)
+        out[f"icp_code{code}_ua"] = at(*tab[(1, code, "up")], VCTRL_LOCK) * 1e6
+    out["iup_window_dev_pct"] = 100 * float(np.max(np.abs(iup1 / iup_l - 1)))
+    out["idn_window_dev_pct"] = 100 * float(np.max(np.abs(idn1 / idn_l - 1)))
+    out["idn_fallback_window_dev_pct"] = 100 * float(np.max(np.abs(idn0 / idn0_l - 1)))
+    out["q0_comp_fc"] = q0c * 1e15
+    out["spe_comp_dyn_ps"] = -q0c / iup_l * 1e12
+    out["q0_fallback_fc"] = q0f * 1e15
+    out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
+
+    for k, val in out.items():
+        if not np.isfinite(val):
+            raise ms.MeasureError(f"{k} is not a number")
+        print(f"{k} = {val:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,94 @@
+* odtap_dcell: one current-starved, non-inverting delay cell of the line odtap_vcdl, with a
+* two-bit switched MIM load (four bands)
+*
+* Topology
+*   Two equal halves, each inverting: a current-starved inverter (starving PMOS on VBP at the
+*   supply, starving NMOS on VBN at ground, switching pair between them) drives the node X, which
+*   carries the band capacitors; two plain inverters (I1, I2) follow.
+*   Half A runs IN -> XA -> YA -> M, half B runs M -> XB -> YB -> OUT.
+*   - Each half inverts, so an edge crosses one NMOS-starved and one PMOS-starved transition in
+*     every cell, whichever way it goes: rise and fall delays are equal by construction, whatever
+*     the ratio of the two starving currents and the inverters' thresholds, and the tap high time
+*     stays where the reference put it all along the line (only rising tap edges are timed, but
+*     the combiner needs each tap low again before the next one rises).
+*   - Every starved stage is driven by a plain inverter's sharp edge. A starved stage driven
+*     straight from another starved node conducts through both switching devices while its input
+*     crosses the middle and its output stalls ("dead zone"); that made the delay depend on
+*     thresholds and, at ss_hot with long delays, shrank the pulses until they were lost. The
+*     plain inverters also give the taps sharp edges for the combiner and the detector.
+*   - M carries a dummy tap-load inverter, so the two halves see the same load (OUT drives the
+*     next cell and one tap-load inverter outside).
+*   - Band capacitors: bottom-plate NMOS switches to VSS (DLL-based Fractional-N Frequency
+*     Synthesizers, 5.3.3: switched capacitors set the coarse range, the control current the fine
+*     one; Configurable frequency synthesizer for large scale physics experiments, 4.5.3: the
+*     current-starved cell with starving devices on both rails). B0 switches one unit on each of XA
+*     and XB, B1 two units on each (B1:B0 = 00 is the fastest band). A switch that is off leaves
+*     its capacitor's bottom plate floating on the switch's junction, so the capacitor adds almost
+*     nothing.
+*   - Starving devices follow DLL-based Fractional-N Frequency Synthesizers 5.3.2 (current
+*     control, rail to rail output) and 5.3.5 (mismatch falls with gate area): long channels
+*     (l = 0.5, over three times the minimum) for matching and lower flicker noise.
+*
+* Pins
+*   VDD  inout  supply
+*   VSS  inout  ground
+*   VBP  in     PMOS starving bias (gate voltage from odtap_vcdl's bias)
+*   VBN  in     NMOS starving bias (gate voltage from odtap_vcdl's bias)
+*   B0   in     band bit 0, full-swing CMOS level: high adds one unit capacitor on XA and XB
+*   B1   in     band bit 1, full-swing CMOS level: high adds two unit capacitors on XA and XB
+*   IN   in     input (the previous tap)
+*   OUT  out    output (the next tap), non-inverting
+*
+* Sizes (um) and why
+*   XMPS* pfet_01v8_lvt 16/0.5, XMNS* nfet_01v8 6/0.5: the starving devices, 1:1 copies of the
+*     bias diodes MPD and MND in odtap_vcdl. Low-Vt PMOS because pfet_01v8's |Vth| (about 1 V at
+*     l = 0.5) left no headroom at 1.71 V; widths keep both in saturation down to about 0.4 V at the
+*     highest current (about 320 uA at VCTRL = 1.2 V, tt; 390 uA at ff_cold).
+*   XMP*/XMN* 2.0/0.15 and 1.0/0.15: switching pair, wide enough that the starving devices, not
+*     the switches, set the current at the top of the VCTRL window.
+*   XCU* 2 x 2 (one unit, about 9 fF, the kit's smallest MIM) and XCD* 2 x 2, m = 2: band
+*     capacitors. With the node's own capacitance (estimated 14 fF, mostly I1's gate) the band steps
+*     are about 1.41, 1.29 and 1.24 in line delay at tt.
+*   XSU* 0.42/0.15, XSD* 0.84/0.15: band switches, on-resistance times capacitance under 10 ps.
+*   XP1*/XN1* 2.6/1.3, l = 0.3: I1, which sees X's slow ramp. Its threshold mismatch, divided by
+*     the ramp's slope, is the largest random term in a cell's delay; four times the gate area of a
+*     1.3/0.65, l = 0.15 inverter halved the relative delay spread (Monte Carlo, 6 seeds, tt).
+*     Its gate is most of X's fixed capacitance (no separate base capacitor is needed).
+*   XP2*/XN2* 2.6/1.3, l = 0.15: I2, drives the next starved input and one tap-load inverter.
+*   XMPL/XMNL 1.3/0.65: the dummy tap-load inverter (the contract's tap-load inverter size).
+*
+* Figures: simulated only as part of odtap_vcdl; see its header (line bench, benches/line.sp).
+.subckt odtap_dcell VDD VSS VBP VBN B0 B1 IN OUT
+* half A: starved inverter IN -> XA (band capacitors on XA), inverters XA -> YA -> M
+XMPSA NPA VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPA XA IN NPA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA XA IN NNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSA NNA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCUA XA CUA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCDA XA CDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XSUA CUA B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDA CDA B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1A YA XA VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN1A YA XA VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XP2A M YA VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN2A M YA VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* dummy tap-load inverter on M, so that M carries the load of a tap
+XMPL ML M VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNL ML M VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* half B: starved inverter M -> XB (band capacitors on XB), inverters XB -> YB -> OUT
+XMPSB NPB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPB XB M NPB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB XB M NNB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSB NNB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCUB XB CUB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XCDB XB CDB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XSUB CUB B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSDB CDB B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP1B YB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN1B YB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XP2B OUT YB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XN2B OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+CW_XA XA VSS 1f  ; 10 um of met1 from the first stage to its capacitors, 0.1 fF/um
+CW_XB XB VSS 1f  ; 10 um of met1 from the second stage to its capacitors, 0.1 fF/um
+CW_M M VSS 1f  ; 10 um of met1 from the first half to the second, 0.1 fF/um
+.ends odtap_dcell

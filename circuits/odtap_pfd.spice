@@ -1,0 +1,212 @@
+* odtap_pfd: tristate phase-frequency detector (two TSPC flip-flops, one-shot reset)
+*
+* Function: the flip-flop of each input has D tied high and is set by that input's rising edge:
+* REF sets UP, FB sets DN. When both are set, their AND, through a delay, fires a one-shot reset
+* pulse that clears both, so at zero phase error UP and DN both pulse for the reset time (no dead
+* zone) and UP - DN follows the phase error. A flip-flop that is set holds its output until the
+* reset, so a missing edge of either input (a frequency error) keeps the other output high: the
+* detector is also a frequency detector. EN low holds both flip-flops clear (UP = DN = 0,
+* UPB = DNB = 1) and the first edge after EN rises is the first one counted. The tristate PFD
+* with a reset-path delay against the dead zone follows Configurable frequency synthesizer for
+* large scale physics experiments, section 3.4.1; the reset-path race at large errors is the one
+* of DLL-based Fractional-N Frequency Synthesizers, section 5.4 (see notes/pfd-reset-race.md).
+*
+* Topology (the UP and DN halves are identical device for device and load for load):
+*   input:  one tap-load inverter (contract size, nfet 0.65 / pfet 1.3) then a clock driver, so
+*           REF (tap P0) and FB (tap P8) each see exactly one tap-load inverter.
+*   flip-flop (TSPC, D = 1): master x is precharged while its clock is low and is cleared by the
+*           reset only while its own clock is high (the late flip-flop; the early one keeps its
+*           master armed), and only until ndl falls. Slave y (= QB) falls on the clock edge when x
+*           is high; rstb sets it high directly and opens its pull-down stack. enb (EN low)
+*           clears and holds x.
+*   reset:  Q (a) passes two inverters (the reset-path delay) to ad; rstb = NAND3(ad_u, ad_d,
+*           ndl) falls when both are set; ndl = NAND2(ad_u, ad_d) delayed by two inverters ends
+*           it, so rstb is a one-shot on the rising edge of UP AND DN; rst = NOT rstb. Both gates
+*           on ad_u and ad_d are two stacks with the inputs in swapped order (equal loads).
+*   output: Q buffer o, then an inverter (b) and an always-on transmission gate (bp) into two
+*           equal output inverters, so UP and UPB (DN and DNB) cross together.
+*
+* Pins
+*   VDD  inout  supply
+*   VSS  inout  ground
+*   EN   in     enable, CMOS level; low holds both flip-flops clear
+*   REF  in     reference, tap P0; enters through one tap-load inverter
+*   FB   in     feedback, tap P8; enters through an identical tap-load inverter
+*   UP   out    high from a REF rising edge to the reset (the pump sources current)
+*   UPB  out    complement of UP
+*   DN   out    high from an FB rising edge to the reset (the pump sinks current)
+*   DNB  out    complement of DN
+*
+* Sizes (um; l = 0.15 throughout) and why
+*   TLI 0.65/1.3: the contract's tap load. Clock driver 0.84/1.68: drives the flip-flop's clock
+*     gates (4.3 um) so that the tap sees only the tap-load inverter.
+*   Master precharge pfets 1.0 (not timing-critical: the clock's low phase). Master clear stack
+*     (rst, ck, ndl) 2.0 each: brings the late master to 0.1 V at ss_hot before ndl ends the
+*     clear. enb clear 0.42 (static).
+*   Slave: rstb pull-up 1.68 (the reset edge of UP/DN), x-gated pull-up 1.0 (holds y once x is
+*     low; small to keep x light), pull-down stack 1.3 with ck at the top (its inner nodes are
+*     discharged before the edge, which keeps the pulse's memory small).
+*   Q buffer to the reset path 0.42/0.84 (a light load on y) and the two reset-path delay
+*     inverters 0.65/1.3: they set the reset time (212 ps at tt) and put about 165 ps between a
+*     slave's fall and rstb at tt, which holds the gain error near zero to about 2%
+*     (notes/pfd-pulse-memory.md).
+*   Output: Q buffer 0.84/1.68, inverter 0.65/1.3 against the transmission gate n 0.42 / p 1.3
+*     (the pfet width balances the two paths at all three corners), output inverters 0.65/1.3
+*     into 5 fF of pump switch gates and 2 fF of wire (notes/pfd-complement-pair.md).
+*   NAND3: nfets 1.68 (ndl's at the bottom 3.36), pfets 0.42 on ad_u/ad_d (they act only after
+*     the pulse) and 3.0 on ndl (ends the pulse quickly). NAND2 for ndl 0.42 (drives only the
+*     delay); pulse delay inverters 0.42/0.84 and 0.65/1.3 (ndl also drives both clear stacks).
+*     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
+*   Wire loads CW_* are estimates (length and metal on each line).
+*
+* Simulated (benches/pfd.sp, run with `signoff sim` on a configuration that lists odtap_pfd and
+* sky130_fd_sc_hd__buf_2; REF and FB through sky130_fd_sc_hd__buf_2 from 100 ps edges, 5 fF on
+* each output; 200 MHz unless stated):
+*   figure                 tt       ss_hot    ff_cold
+*   t_rst_ps               212.3    285.3     162.2
+*   updn_skew_ps           0.00     0.00      0.00
+*   gain_lin_pct           2.31     2.28      2.42
+*   updn_offset_ps         0.00     0.00      0.00
+*   range_err_pct          0.45     0.82      0.36
+*   range_ok               1        1         1
+*   upb_skew_ps            1.40     7.16      -4.12
+*   dnb_skew_ps            1.40     7.16      -4.12
+*   fdet_ok                1        1         1
+*   en_hold_ok             1        1         1
+*   en_first_ok            1        1         1
+*   power_uw               139.6    129.7     150.9
+*   checks_ok              1        1         1
+*   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
+*   one of the UP-DN width difference over the phase error at +-2, +-5, +-20, +-100 ps (after
+*   subtracting updn_offset_ps, which is 0 here); range_err_pct the worst relative error of that
+*   difference at +-0.25, +-0.5, +-0.75, +-0.9 T (200 MHz) and +-0.9 T (150 MHz). Mismatch is not
+*   in these runs (the schematic is exactly symmetric, so the zero-error skew and offset are 0).
+* Not in the committed bench (separate runs with the same drive, 200 MHz): at ss_hot an early
+* edge 0.91 T after the other is still taken but fires 90 ps late, at 0.92 T 330 ps late (it is
+* held while rstb is low), and at 0.94 T it is lost (the detector then reads -0.06 T); at tt the
+* UP-DN width difference steps by about -9 ps where the early input's clock falls before the
+* reset (an error of about T/2 less the reset time), because that slave then resets with its
+* stack open at the clock; ff_cold was not run for these. REF to UP delay at tt: 227 ps.
+.subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
+*
+* ---- U half: input REF, outputs UP UPB
+* tap-load inverter (the contract's size), then the clock driver
+XMNTLI_U ckb_u REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTLI_U ckb_u REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNCKD_U ck_u ckb_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPCKD_U ck_u ckb_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* TSPC flip-flop, D tied high. x: master, high = armed; precharged while ck is low
+* (EN high); cleared by rst only while its own ck is high and ndl is still high; held
+* low by enb. y: slave (QB), falls on ck rising when x is high; set high by rstb,
+* which also opens its pull-down stack (ck at the top of the stack).
+XMP1_U n1_u enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2_U x_u ck_u n1_u VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3_U x_u rst n3_u VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4_U n3_u ck_u n5_u VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_U n5_u ndl VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN11_U x_u enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_U y_u x_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6_U y_u rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN7_U y_u ck_u n2_u VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMN8_U n2_u rstb n4_u VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMN9_U n4_u x_u VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Q for the reset gate (a, then two inverters of reset-path delay to ad) and Q for the
+* output pair (o)
+XMNIA_U a_u y_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPIA_U a_u y_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNTD_U1 td_u1 a_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTD_U1 td_u1 a_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNTD_U2 ad_u td_u1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTD_U2 ad_u td_u1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNIO_U o_u y_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPIO_U o_u y_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* complementary pair: an inverter (b) against an always-on transmission gate (bp),
+* then equal output inverters
+XMNIB_U b_u o_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIB_U b_u o_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNTG_U bp_u VDD o_u VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTG_U bp_u VSS o_u VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNIC_U UP b_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIC_U UP b_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNICB_U UPB bp_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPICB_U UPB bp_u VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+CW_AU ad_u VSS 1f  ; 10 um of met1 to the reset gate at 0.1 fF/um
+CW_UP UP VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
+CW_UPB UPB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
+*
+* ---- D half: input FB, outputs DN DNB
+* tap-load inverter (the contract's size), then the clock driver
+XMNTLI_D ckb_d FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTLI_D ckb_d FB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNCKD_D ck_d ckb_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPCKD_D ck_d ckb_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* TSPC flip-flop, D tied high. x: master, high = armed; precharged while ck is low
+* (EN high); cleared by rst only while its own ck is high and ndl is still high; held
+* low by enb. y: slave (QB), falls on ck rising when x is high; set high by rstb,
+* which also opens its pull-down stack (ck at the top of the stack).
+XMP1_D n1_d enb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2_D x_d ck_d n1_d VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3_D x_d rst n3_d VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN4_D n3_d ck_d n5_d VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN10_D n5_d ndl VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN11_D x_d enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP5_D y_d x_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP6_D y_d rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN7_D y_d ck_d n2_d VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMN8_D n2_d rstb n4_d VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMN9_D n4_d x_d VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Q for the reset gate (a, then two inverters of reset-path delay to ad) and Q for the
+* output pair (o)
+XMNIA_D a_d y_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPIA_D a_d y_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNTD_D1 td_d1 a_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTD_D1 td_d1 a_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNTD_D2 ad_d td_d1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTD_D2 ad_d td_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNIO_D o_d y_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPIO_D o_d y_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* complementary pair: an inverter (b) against an always-on transmission gate (bp),
+* then equal output inverters
+XMNIB_D b_d o_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIB_D b_d o_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNTG_D bp_d VDD o_d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTG_D bp_d VSS o_d VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNIC_D DN b_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPIC_D DN b_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMNICB_D DNB bp_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPICB_D DNB bp_d VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+CW_AD ad_d VSS 1f  ; 10 um of met1 to the reset gate at 0.1 fF/um
+CW_DN DN VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
+CW_DNB DNB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
+*
+* ---- reset. rstb = NAND3(au, ad, ndl) falls when both flip-flops are set; ndl, the
+* delayed NAND2(au, ad), ends the pulse, so rstb is a one-shot on the rising edge of UP AND
+* DN; rst = NOT rstb. EN low (enb high) clears and holds both masters directly. The gates on
+* au and ad are built as two stacks with the inputs in swapped order (equal loads).
+XMNEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPEN enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ENB enb VSS 2f  ; 20 um of met1 to both flip-flops at 0.1 fF/um
+XMPR1 rstb ad_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR2 rstb ad_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR3 rstb ndl VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNR1 rstb ad_u s1 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR2 s1 ad_d s3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR3 rstb ad_d s2 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR4 s2 ad_u s3 VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNR5 s3 ndl VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMPN1 nd ad_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPN2 nd ad_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN1 nd ad_u s4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN2 s4 ad_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN3 nd ad_d s5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNN4 s5 ad_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNTP1 tp1 nd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPTP1 tp1 nd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNTP2 ndl tp1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMPTP2 ndl tp1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+CW_NDL ndl VSS 2f  ; 20 um of met1 from the pulse delay to both flip-flops at 0.1 fF/um
+CW_RSTB rstb VSS 2f  ; 20 um of met1 from the reset gate to both flip-flops at 0.1 fF/um
+XMNRST rst rstb VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XMPRST rst rstb VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+CW_RST rst VSS 2f  ; 20 um of met1 from the reset inverter to both flip-flops at 0.1 fF/um
+.ends odtap_pfd

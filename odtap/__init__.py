@@ -1,0 +1,1 @@
+"""odtap: measurement and model code of the multiphase delay-locked clock multiplier."""

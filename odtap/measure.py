@@ -1,0 +1,246 @@
+"""Waveform measurements of odtap's benches.
+
+Every function takes plain arrays (seconds, volts) and returns seconds or plain numbers.
+Nothing here guesses: an input that is too short, out of order, garbled or missing raises
+MeasureError, and the bench that called it fails.
+
+Definitions (they follow the project's bench conventions):
+- an edge is a crossing of a level (VDD/2 by default), placed by linear interpolation;
+- static phase error: for each rising edge of the feedback tap P8, t(P8) - t(P0) of the P0 rising
+  edge nearest to it (at lock P8 lands on the P0 edge one period after the one that launched it);
+  the figure is the mean over the last N such pairs, positive when P8 is late;
+- duty: high time over period of each whole output cycle, mean over the last N cycles, in %;
+- tap spacing error: the largest |t(P[k+1]) - t(P[k]) - T/8| over the eight spacings of one
+  reference edge travelling down the line;
+- locked: over the last N reference cycles the phase error varies by under 10 ps peak to peak and
+  VCTRL, sampled once a cycle, moves by under 1 mV from one cycle to the next.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A waveform or table can't give the figure asked for."""
+
+
+# ---------------------------------------------------------------- reading ngspice output
+def read_wrdata(path: str | Path) -> dict[str, np.ndarray]:
+    """Read an ngspice `wrdata` file written with `set wr_singlescale` and `set wr_vecnames`.
+
+    Returns a dict of column name -> array; the first column is the scale (time, or the swept
+    variable). A missing file, a missing or short header, a row of the wrong width, a value
+    that is not a number, or fewer than two rows raise MeasureError.
+    """
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p}: no such waveform file")
+    lines = [ln for ln in p.read_text(errors="replace").splitlines() if ln.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{p}: {len(lines)} lines; a header and at least two rows are needed")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{p}: header '{lines[0][:60]}' names fewer than two columns")
+    try:
+        float(names[0])
+        raise MeasureError(f"{p}: the first line is numbers, not a header (set wr_vecnames)")
+    except ValueError:
+        pass
+    rows = []
+    for i, ln in enumerate(lines[1:], start=2):
+        parts = ln.split()
+        if len(parts) != len(names):
+            raise MeasureError(f"{p}: line {i} has {len(parts)} values, the header names {len(names)}")
+        try:
+            rows.append([float(x) for x in parts])
+        except ValueError as exc:
+            raise MeasureError(f"{p}: line {i} is not numeric: {exc}") from None
+    data = np.asarray(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{p}: holds nan or inf")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{p}: the scale column goes backwards")
+    return {n: data[:, j] for j, n in enumerate(names)}
+
+
+def read_keyvals(path: str | Path, required: tuple[str, ...] = ()) -> dict[str, float]:
+    """Read 'name = number' lines (a deck's echo output); missing keys or bad numbers raise."""
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p}: no such file")
+    out = {}
+    for i, ln in enumerate(p.read_text(errors="replace").splitlines(), start=1):
+        if not ln.strip():
+            continue
+        key, sep, val = ln.partition("=")
+        if not sep:
+            raise MeasureError(f"{p}: line {i} is not 'name = number'")
+        try:
+            out[key.strip()] = float(val)
+        except ValueError:
+            raise MeasureError(f"{p}: line {i}: '{val.strip()}' is not a number") from None
+    for key in required:
+        if key not in out:
+            raise MeasureError(f"{p}: no {key}")
+    return out
+
+
+def column(wave: dict[str, np.ndarray], name: str) -> np.ndarray:
+    """One column of read_wrdata's result, matched without case; a missing one is an error."""
+    for key, val in wave.items():
+        if key.lower() == name.lower():
+            return val
+    raise MeasureError(f"no column '{name}' (have {', '.join(wave)})")
+
+
+# ---------------------------------------------------------------- edges
+def crossings(t: np.ndarray, v: np.ndarray, level: float, edge: str = "rise",
+              hysteresis: float = 0.0) -> np.ndarray:
+    """Times at which v crosses `level` going up (edge='rise') or down ('fall').
+
+    With hysteresis h, a rising crossing counts only after v has been below level - h since the
+    last rising one (and the reverse for falling), so ringing near the level gives one edge.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or t.size < 2:
+        raise MeasureError("crossings needs two 1-D arrays of equal length, at least 2 points")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must increase strictly")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    s = v - level if edge == "rise" else level - v
+    out = []
+    armed = s[0] < -hysteresis
+    for i in range(1, s.size):
+        if not armed:
+            if s[i] < -hysteresis:
+                armed = True
+            continue
+        if s[i - 1] < 0 <= s[i]:
+            frac = -s[i - 1] / (s[i] - s[i - 1])
+            out.append(t[i - 1] + frac * (t[i] - t[i - 1]))
+            armed = s[i] < -hysteresis
+    return np.asarray(out)
+
+
+def _need(arr: np.ndarray, n: int, what: str) -> None:
+    if arr.size < n:
+        raise MeasureError(f"{what}: {arr.size} found, {n} needed (waveform too short?)")
+
+
+# ---------------------------------------------------------------- loop figures
+def phase_errors(ref_rise: np.ndarray, fb_rise: np.ndarray, period: float) -> tuple[np.ndarray, np.ndarray]:
+    """Pair each feedback edge with the nearest reference edge.
+
+    Returns (times of the feedback edges, t_fb - t_ref). Feedback edges with no reference edge
+    within half a period on either side (the start of a run) are dropped.
+    """
+    ref = np.sort(np.asarray(ref_rise, dtype=float))
+    fb = np.sort(np.asarray(fb_rise, dtype=float))
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    _need(ref, 2, "reference edges")
+    times, errs = [], []
+    for tf in fb:
+        j = int(np.argmin(np.abs(ref - tf)))
+        e = tf - ref[j]
+        if abs(e) < period / 2:
+            times.append(tf)
+            errs.append(e)
+    return np.asarray(times), np.asarray(errs)
+
+
+def static_phase_error(ref_rise, fb_rise, period: float, last: int = 20) -> float:
+    """Mean of t(P8) - t(nearest P0) over the last `last` feedback edges, in seconds."""
+    _, errs = phase_errors(ref_rise, fb_rise, period)
+    _need(errs, last, "paired feedback edges")
+    return float(np.mean(errs[-last:]))
+
+
+def duty_cycle(t, v, level: float, last: int = 20) -> float:
+    """Mean high time over period of the last `last` whole cycles of v, in percent."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    _need(rise, last + 1, "rising edges for duty")
+    r = rise[-(last + 1):]
+    duties = []
+    for a, b in zip(r[:-1], r[1:]):
+        f = fall[(fall > a) & (fall < b)]
+        if f.size != 1:
+            raise MeasureError(f"cycle at {a:.4e} s has {f.size} falling edges, not 1")
+        duties.append((f[0] - a) / (b - a))
+    return 100.0 * float(np.mean(duties))
+
+
+def tap_spacing_error(tap_times, period: float) -> float:
+    """Largest |t[k+1] - t[k] - T/8| over the spacings of one edge's taps P0..P8 (9 times)."""
+    tt = np.asarray(tap_times, dtype=float)
+    if tt.shape != (9,):
+        raise MeasureError(f"need the 9 tap times P0..P8 of one edge, got shape {tt.shape}")
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    sp = np.diff(tt)
+    if np.any(sp <= 0):
+        raise MeasureError("tap times must increase from P0 to P8")
+    return float(np.max(np.abs(sp - period / 8.0)))
+
+
+def sample_once_a_cycle(t, v, at_times) -> np.ndarray:
+    """v at each of `at_times`, by linear interpolation; times outside the waveform are errors."""
+    t = np.asarray(t, dtype=float)
+    at = np.asarray(at_times, dtype=float)
+    if at.size and (at.min() < t[0] or at.max() > t[-1]):
+        raise MeasureError("a sample time lies outside the waveform")
+    return np.interp(at, t, v)
+
+
+def is_locked(errs_last, vctrl_per_cycle, pp_limit: float = 10e-12, dv_limit: float = 1e-3) -> int:
+    """1 when the phase errors vary under pp_limit peak to peak and VCTRL moves under dv_limit a cycle."""
+    e = np.asarray(errs_last, dtype=float)
+    vc = np.asarray(vctrl_per_cycle, dtype=float)
+    _need(e, 2, "phase errors for lock")
+    _need(vc, 2, "VCTRL samples for lock")
+    pp = float(e.max() - e.min())
+    dv = float(np.max(np.abs(np.diff(vc))))
+    return int(pp < pp_limit and dv < dv_limit)
+
+
+def power(t, i_supply, vdd: float, t0: float, t1: float) -> float:
+    """Mean supply power between t0 and t1, in watts; i_supply is the current drawn (positive)."""
+    t = np.asarray(t, dtype=float)
+    i = np.asarray(i_supply, dtype=float)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError("the power window lies outside the waveform")
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise MeasureError("the power window holds fewer than two points")
+    return float(vdd * np.trapezoid(i[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def spur_dbc(t, v, f_ref: float, multiple: int = 4, cycles: int = 16, points_per_ref: int = 512) -> float:
+    """Largest reference spur (f_out +- f_ref) against the carrier at multiple * f_ref, in dBc.
+
+    The last `cycles` reference periods are resampled evenly (a whole number of periods, so every
+    harmonic of f_ref falls on a bin) and transformed with a Hann window.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    span = cycles / f_ref
+    if t[-1] - t[0] < span:
+        raise MeasureError("waveform shorter than the spur window")
+    n = cycles * points_per_ref
+    ts = t[-1] - span + np.arange(n) * (span / n)
+    vs = np.interp(ts, t, v)
+    vs = vs - vs.mean()
+    spec = np.abs(np.fft.rfft(vs * np.hanning(n)))
+    k_car = multiple * cycles
+    k_lo, k_hi = (multiple - 1) * cycles, (multiple + 1) * cycles
+    car = spec[k_car]
+    if car <= 0:
+        raise MeasureError("no carrier at the output frequency")
+    spur = max(spec[k_lo], spec[k_hi])
+    return float(20 * math.log10(max(spur, 1e-30) / car))

@@ -1,0 +1,97 @@
+"""Makes the datasheet's plots from the runs that `make plots` has just made.
+
+Generated files: docs/lock_tt.png (the loop bench at tt: VCTRL and phase error against time) and
+docs/tuning_tt.png (the line bench at tt: output frequency 4/D against VCTRL, four bands). Each
+plot names the run that made it: the signoff sim command, the corner, the commit and the date.
+A missing run folder or file is an error.
+"""
+import datetime
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from odtap import measure as m  # noqa: E402
+
+SIM = ROOT / "build" / "signoff"
+
+
+def run_label(bench: str, corner: str) -> str:
+    try:
+        rev = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        rev = "no git"
+    day = datetime.date.today().isoformat()
+    return f"run: signoff sim signoff/odtap.toml {bench} --corner {corner} (schematic), {rev}, {day}"
+
+
+def run_dir(bench: str, corner: str) -> Path:
+    d = SIM / f"odtap.sim.{bench}" / "spec" / bench / corner
+    if not d.is_dir():
+        raise SystemExit(f"plots: no run folder {d}: run `make plots`")
+    return d
+
+
+def lock_plot(out: Path) -> None:
+    d = run_dir("loop", "tt")
+    w = m.read_wrdata(d / "loop.txt")
+    t = m.column(w, "time")
+    tref = m.read_keyvals(d / "loop.param", ("tref",))["tref"]
+    p0 = m.crossings(t, m.column(w, "v(p0)"), 0.9, "rise", hysteresis=0.18)
+    p8 = m.crossings(t, m.column(w, "v(p8)"), 0.9, "rise", hysteresis=0.18)
+    when, errs = m.phase_errors(p0, p8, tref)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    a1.plot(t * 1e9, m.column(w, "v(vctrl)"), lw=0.8)
+    a1.set_ylabel("VCTRL (V)")
+    a1.grid(alpha=0.3)
+    a2.plot(when * 1e9, errs * 1e12, ".-", ms=3, lw=0.8)
+    a2.set_ylabel("t(P8) - t(P0) (ps)")
+    a2.set_xlabel("time (ns)")
+    a2.grid(alpha=0.3)
+    fig.suptitle("odtap lock transient, tt, 200 MHz reference", fontsize=10)
+    fig.text(0.01, 0.005, run_label("loop", "tt"), fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
+def tuning_plot(out: Path) -> None:
+    d = run_dir("line", "tt")
+    w = m.read_wrdata(d / "line.txt")
+    fig, ax = plt.subplots(figsize=(6.4, 4.0))
+    bands = m.column(w, "band")
+    vc = m.column(w, "vctrl")
+    dly = m.column(w, "delay")
+    for b in sorted(set(bands.astype(int))):
+        sel = bands.astype(int) == b
+        ax.plot(vc[sel], 4.0 / dly[sel] / 1e6, "o-", ms=3, label=f"band {b}")
+    ax.axhspan(600, 800, color="0.9", zorder=0, label="600-800 MHz")
+    ax.set_xlabel("VCTRL (V)")
+    ax.set_ylabel("output frequency 4/D (MHz)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("odtap tuning curves, tt (line bench, taps loaded as in the loop)", fontsize=10)
+    fig.text(0.01, 0.005, run_label("line", "tt"), fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
+def main() -> None:
+    docs = ROOT / "docs"
+    docs.mkdir(exist_ok=True)
+    lock_plot(docs / "lock_tt.png")
+    tuning_plot(docs / "tuning_tt.png")
+    print("plots: wrote docs/lock_tt.png docs/tuning_tt.png")
+
+
+if __name__ == "__main__":
+    main()
