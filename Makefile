@@ -53,3 +53,7 @@ cases:
 
 clean:
 	rm -rf build
+
+.PHONY: results
+results:
+	$(PYTHON) scripts/results.py

@@ -13,8 +13,8 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 * stage, P[k-1]->P[k] is cell k) against the VCTRL that the cells see at the hop's middle (VBP and
 * VBN averaged over one reference period, mapped back through the DC sweep, which removes the
 * bias's lag of 1.1 to 1.5 ns), interpolates each hop over VCTRL (monotone cubic) and sums the
-* cells. Checked against single static transients at tt (band 00 at 0.50, 0.85 and 1.20 V, bands
-* 01 and 10 at 0.85 V, band 11 at 0.50 V): within 0.4 %.
+* cells. Checked against single static transients at tt (VCTRL fixed, the third edge: band 00 at
+* 0.50 and 0.85 V, band 01 at 1.20 V, band 10 at 0.85 V, band 11 at 0.50 V): within 0.2 %.
 *
 * Figures (post script; "the window" is VCTRL 0.50 to 1.20 V, odtap_cp's VCTRL_LO..VCTRL_HI):
 *   D(V)                  line delay t(P8 rise) - t(P0 rise) of one edge, at VCTRL = V
@@ -35,7 +35,8 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 *   tap_duty_min_pct, tap_duty_max_pct   high time / 5 ns of every tap P0..P8, over all bands and
 *                         the window: REF's measured high time plus, tap by tap, the falling-edge
 *                         hop delay minus the rising-edge one at the same VCTRL
-* At the 200 MHz lock point (D = 5 ns) of the default band, B1:B0 = 10 (default_band = 2); at a
+* At the 200 MHz lock point (D = 5 ns) of the default band, B1:B0 = 01 (default_band = 1, the
+* loop bench's preset band, which reaches 5 ns at tt, ss_hot and ff_cold); at a
 * corner where that band does not reach 5 ns, of the band whose 5 ns point lies nearest the
 * window's middle (lock_band gives the band used, lock_vctrl_v its VCTRL):
 *   cell_delay_ps         D / 8

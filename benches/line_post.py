@@ -22,7 +22,7 @@ The ramp is 15 mV/ns, so VCTRL moves by under 30 mV while an edge crosses one ce
 is defined in the bench deck's header. A missing file, a lost edge, or a hop whose samples do not
 span the window or leave a gap over 120 mV stops the script with a non-zero exit.
 
-The helpers here (follow, smooth, effective_vctrl, hop_curves, lock_point) are not in
+The helpers here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point) are not in
 odtap.measure; they are specific to this bench.
 """
 from __future__ import annotations
@@ -42,7 +42,7 @@ VCTRL_HI = 1.20
 T_REF = 5e-9             # s, 200 MHz reference
 D_800 = 4 / 800e6        # s, line delay for 800 MHz out (one reference period)
 D_600 = 4 / 600e6        # s, line delay for 600 MHz out
-DEFAULT_BAND = 2         # B1:B0 = 10 is the band the controller starts in for a 200 MHz reference
+DEFAULT_BAND = 1         # B1:B0 = 01, the loop bench's preset band: it reaches D = 5 ns at every corner
 NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 76e-9    # s, the part of the deck's VCTRL ramp that the bench uses
@@ -182,6 +182,25 @@ def band_figures(path: Path, dc: dict) -> dict:
                 lag=lag, te=te, ve=ve)
 
 
+def band_overlaps(fmin: list[float], fmax: list[float]) -> list[float]:
+    """Overlap of each pair of adjacent bands as a share of the narrower band's span, in %.
+
+    Bands are given in order (b = 0, 1, ...) by their lowest and highest output frequency; a
+    negative value is a gap between the two bands.
+    """
+    if len(fmin) != len(fmax) or len(fmin) < 2:
+        raise MeasureError("band overlap needs the same number (at least 2) of lowest and highest frequencies")
+    out = []
+    for b in range(len(fmin) - 1):
+        if fmax[b] <= fmin[b] or fmax[b + 1] <= fmin[b + 1]:
+            raise MeasureError(f"band {b} or {b + 1} has no span")
+        lo = max(fmin[b], fmin[b + 1])
+        hi = min(fmax[b], fmax[b + 1])
+        narrow = min(fmax[b] - fmin[b], fmax[b + 1] - fmin[b + 1])
+        out.append(100 * (hi - lo) / narrow)
+    return out
+
+
 def lock_point(D: np.ndarray) -> tuple[float, str] | None:
     """VCTRL of the band's lock point: D = 5 ns if reached, else the point nearest 800 MHz in 600-800 MHz."""
     if D.min() <= D_800 <= D.max():
@@ -213,12 +232,7 @@ def main() -> int:
     fmax = [4 / bd["D"].min() / 1e6 for bd in bands]
     print(f"f_low_mhz = {min(fmin):.2f}")
     print(f"f_high_mhz = {max(fmax):.2f}")
-    ov = []
-    for b in range(3):
-        lo = max(fmin[b], fmin[b + 1])
-        hi = min(fmax[b], fmax[b + 1])
-        narrow = min(fmax[b] - fmin[b], fmax[b + 1] - fmin[b + 1])
-        ov.append(100 * (hi - lo) / narrow)
+    ov = band_overlaps(fmin, fmax)
     print(f"band_overlap_pct = {min(ov):.1f}")
     for b in range(3):
         print(f"overlap_b{b}_b{b + 1}_pct = {ov[b]:.1f}")

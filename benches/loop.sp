@@ -5,7 +5,10 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   sets. REF is a 200 MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run
 *   starts from a preset band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0,
 *   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
-*   least 5% (init_error_ps prints the first measured phase error). PFDEN is released half a
+*   least 5% at every corner (init_error_ps prints the phase error of the second P8 edge: the
+*   first edge crosses a line that starts at rest and is slower than the rest). The preset band
+*   01 locks a 200 MHz reference at every corner; trim code 5 is the one the loop's bandwidth
+*   arithmetic uses (odtap_cloop's header). PFDEN is released half a
 *   period after the first REF edge, so the detector's first comparison is P8's first edge
 *   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
 *   settle; the last 20 are judged.
@@ -23,7 +26,8 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   power_mw      mean VDD power of odtap_core over the last 20 reference cycles
 *   ref_spur_dbc  largest of the spurs at 600 and 1000 MHz against the 800 MHz carrier at
 *                 CLKOUT, last 16 reference cycles, Hann window (no mismatch in this run)
-* Method: trap, maximum step 6.25 ps (edges are timed).
+* Method: trap, maximum step 6.25 ps (edges are timed), the KLU solver (13% faster here, with
+* the same edge times to 0.01 ps on a 16-cycle run at tt).
 * ------------------------------------------------------------------------------------------
 .include circuits/odtap_core.spice
 
@@ -31,8 +35,8 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param ncyc = 120
 .param tstop = {ncyc*tref}
 .param band = 1
-.param trimcode = 4
-.param vinit = 0.80
+.param trimcode = 5
+.param vinit = 0.83
 .csparam tref = {tref}
 .csparam ncyc = {ncyc}
 .csparam tstop = {tstop}
@@ -70,7 +74,7 @@ Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
 Cfab fabclk 0 50f
 
 .ic v(vctrl) = {vinit}
-.option method=trap
+.option method=trap klu
 
 .control
 tran 6.25p $&tstop 0 6.25p

@@ -59,7 +59,8 @@ def main() -> int:
     print(f"duty_pct = {duty:.3f}")
     print(f"power_mw = {pwr * 1e3:.4f}")
     print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"init_error_ps = {errs[0] * 1e12:.1f}")
+    # the first edge crosses a line at rest (slower than the rest): the second shows the preset error
+    print(f"init_error_ps = {errs[1] * 1e12:.1f}")
     print(f"pp_error_ps = {(last.max() - last.min()) * 1e12:.3f}")
     print(f"dv_cycle_mv = {np.max(np.abs(np.diff(vc))) * 1e3:.4f}")
     print(f"vctrl_lock_v = {vc[-1]:.4f}")

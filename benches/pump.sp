@@ -6,9 +6,11 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   sky130_fd_sc_hd__inv_1 driven by DC levels; COMP and TRIM2:0 are DC levels. For each
 *   setting VCTRL is swept over the window VCTRL_LO = 0.50 V .. VCTRL_HI = 1.20 V twice: with
 *   UP on and DN off (the source current, Iup = i(VCS)) and with DN on and UP off (the sink
-*   current, Idn = -i(VCS)). Trim code 4 (the default) is swept in 70 mV steps (11 points,
-*   VCTRL_LOCK = 0.85 V among them) with COMP = 1 and COMP = 0; codes 0 and 7 at VCTRL_LO,
-*   VCTRL_LOCK and VCTRL_HI only. Each sweep is written to st_c<COMP>_k<code>_<up|dn>.txt.
+*   current, Idn = -i(VCS)). Trim code 4 is swept in 70 mV steps (11 points, VCTRL_LOCK =
+*   0.71 V among them) with COMP = 1 and COMP = 0; codes 0 and 7 at VCTRL_LO, VCTRL_MID = 0.85 V
+*   and VCTRL_HI only. VCTRL_LOCK is the locked VCTRL: band 01's 200 MHz lock point at tt in the
+*   loop bench (0.708 V; the line bench gives 0.694 V); the loop locks at 0.91 V at ss_hot and
+*   0.59 V at ff_cold, which the worst-over-the-window figures cover. Each sweep is written to st_c<COMP>_k<code>_<up|dn>.txt.
 *   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
 *   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias) whose VCTRL is held at
@@ -18,7 +20,7 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
 *   instance is present and idle during the transient.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
-*   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.85 V, COMP = 1
+*   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.71 V, COMP = 1
 *   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
 *   t_rst_ps               mean width (at VDD/2) of odtap_pfd's UP and DN pulses for coincident
 *                          REF and FB edges, cycles 2-4 (COMP = 1); tup_ps and tdn_ps are the two
@@ -30,8 +32,8 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   mismatch_comp_worst_pct, mismatch_fallback_worst_pct, spe_comp_worst_ps,
 *   spe_fallback_worst_ps  the value of largest magnitude (sign kept) over the window
 *   mismatch_comp_worst_code0_pct, mismatch_comp_worst_code7_pct, and the fallback's: the
-*                          same at trim codes 0 and 7, over VCTRL_LO, VCTRL_LOCK, VCTRL_HI
-*   icp_code0_ua, icp_code7_ua  source current at VCTRL_LOCK at codes 0 and 7 (COMP = 1)
+*                          same at trim codes 0 and 7, over VCTRL_LO, VCTRL_MID, VCTRL_HI
+*   icp_code0_ua, icp_code7_ua  source current at VCTRL_MID at codes 0 and 7 (COMP = 1)
 *   iup_window_dev_pct, idn_window_dev_pct, idn_fallback_window_dev_pct: largest
 *                          |I(V) / I(VCTRL_LOCK) - 1| over the window, in %
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
@@ -47,7 +49,7 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 .param tref = 5n
 .param ncyc = 20
 .param tsw = {5*tref + 3n}
-.param vctrl_lock = 0.85
+.param vctrl_lock = 0.71
 .csparam vddc = {vdd}
 .csparam vlock = {vctrl_lock}
 .csparam tstop = {ncyc*tref}
@@ -102,6 +104,7 @@ alter VCOMPS dc = $&vddc
 alter VT0S dc = 0
 alter VT1S dc = 0
 alter VT2S dc = 0
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -109,6 +112,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.35
 let ip = i(VCS)
 wrdata st_c1_k0_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0
@@ -120,6 +124,7 @@ wrdata st_c1_k0_dn.txt ip
 alter VT0S dc = 0
 alter VT1S dc = 0
 alter VT2S dc = $&vddc
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -127,6 +132,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.07
 let ip = i(VCS)
 wrdata st_c1_k4_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0
@@ -138,6 +144,7 @@ wrdata st_c1_k4_dn.txt ip
 alter VT0S dc = $&vddc
 alter VT1S dc = $&vddc
 alter VT2S dc = $&vddc
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -145,6 +152,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.35
 let ip = i(VCS)
 wrdata st_c1_k7_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0
@@ -158,6 +166,7 @@ alter VCOMPS dc = 0
 alter VT0S dc = 0
 alter VT1S dc = 0
 alter VT2S dc = 0
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -165,6 +174,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.35
 let ip = i(VCS)
 wrdata st_c0_k0_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0
@@ -176,6 +186,7 @@ wrdata st_c0_k0_dn.txt ip
 alter VT0S dc = 0
 alter VT1S dc = 0
 alter VT2S dc = $&vddc
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -183,6 +194,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.07
 let ip = i(VCS)
 wrdata st_c0_k4_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0
@@ -194,6 +206,7 @@ wrdata st_c0_k4_dn.txt ip
 alter VT0S dc = $&vddc
 alter VT1S dc = $&vddc
 alter VT2S dc = $&vddc
+* UP on, DN off (each inverter's input is the complement of its output)
 alter VAUP dc = 0
 alter VAUPB dc = $&vddc
 alter VADN dc = $&vddc
@@ -201,6 +214,7 @@ alter VADNB dc = 0
 dc VCS 0.5 1.2 0.35
 let ip = i(VCS)
 wrdata st_c0_k7_up.txt ip
+* DN on, UP off
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = 0

@@ -24,7 +24,8 @@ from odtap import measure as ms  # noqa: E402
 
 VCTRL_LO = 0.50
 VCTRL_HI = 1.20
-VCTRL_LOCK = 0.85
+VCTRL_LOCK = 0.71   # the locked VCTRL at tt, band 01 (the deck's vctrl_lock)
+VCTRL_MID = 0.85    # the window's middle, where codes 0 and 7 are also swept
 T_REF = 5e-9
 COMP1_CYCLES = (2, 5)     # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
 COMP0_CYCLES = (17, 20)   # cycles averaged with COMP = 0 (COMP falls 3 ns into cycle 5)
@@ -91,7 +92,9 @@ def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[
 
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if "SIGNOFF_VDD" not in os.environ:
+        raise ms.MeasureError("SIGNOFF_VDD is not set: the corner's supply is unknown")
+    vdd = float(os.environ["SIGNOFF_VDD"])
     out: dict[str, float] = {}
 
     # ---- static sweeps
@@ -112,8 +115,6 @@ def main() -> int:
     # ---- dynamic run
     d = ms.read_wrdata(folder / "dyn.txt")
     t = ms.column(d, next(iter(d)))
-    if not np.isfinite(vdd):
-        vdd = float(np.max(ms.column(d, "v(up1)")))
     w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
     tup = pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
     tdn = pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
@@ -142,7 +143,7 @@ def main() -> int:
             _, iu = tab[(comp, code, "up")]
             _, idn = tab[(comp, code, "dn")]
             out[f"mismatch_{nm}_worst_code{code}_pct"] = 100 * worst_signed((idn - iu) / iu)
-        out[f"icp_code{code}_ua"] = at(*tab[(1, code, "up")], VCTRL_LOCK) * 1e6
+        out[f"icp_code{code}_ua"] = at(*tab[(1, code, "up")], VCTRL_MID) * 1e6
     out["iup_window_dev_pct"] = 100 * float(np.max(np.abs(iup1 / iup_l - 1)))
     out["idn_window_dev_pct"] = 100 * float(np.max(np.abs(idn1 / idn_l - 1)))
     out["idn_fallback_window_dev_pct"] = 100 * float(np.max(np.abs(idn0 / idn0_l - 1)))
@@ -159,4 +160,8 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except ms.MeasureError as exc:
+        print(f"pump_post: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -3,91 +3,150 @@
 * Function
 *   Sources (UP) and sinks (DN) a current Icp into VCTRL, the loop capacitor node. With COMP = 1
 *   a replica pump and an error amplifier force the sink current onto the source current at the
-*   present VCTRL; with COMP = 0 the sink is a plain mirror (fallback). TRIM2:0 scales Icp; VRST
-*   pulls VCTRL to VDD (minimum line delay). UP raises VCTRL; raising VCTRL shortens the delay.
+*   present VCTRL; with COMP = 0 the sink is a plain mirror (the fallback). TRIM2:0 scales Icp;
+*   VRST pulls VCTRL to VDD (minimum line delay). UP raises VCTRL; raising VCTRL shortens the
+*   line's delay.
 *
 * VCTRL window (a design constant that the line and pump benches use)
-*   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents.
+*   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents. Over
+*   it the source and sink currents stay within 2% of their value at 0.85 V at tt, ss_hot and
+*   ff_cold (pump bench at code 4, COMP = 1 and 0; scratch sweeps at codes 0 and 7).
 *
 * Topology
 *   Units: the pump is built of 2.5 uA unit current sources. IBCP (10 uA, a sink in odtap_bias)
-*   pulls from the PMOS diode MPB (4 units). Every PMOS source unit shares IBCP's gate (or a
-*   trim gate PBk), every NMOS sink unit shares NB (or a trim gate NBk).
-*   Trim: 4 fixed units plus 1, 2, 4 units switched by TRIM0, TRIM1, TRIM2 (binary, TRIM0 the
-*   LSB): Icp = (4 + code) * 2.5 uA for IBCP = 10 uA. A trimmed-off unit has its gate held at
-*   VDD (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate. The main
-*   pump and the replica use the same gate nets, so both follow the code.
-*   Main pump, current steering: the source units (drain node MA) and the sink units (MB) always
-*   conduct; a pair of switches steers each current into VCTRL or into VDUM, a node that a unity
-*   buffer holds at VCTRL. UPB drives the main PMOS switch (MSUM), UP the dummy one (MSUD); DN
-*   drives the main NMOS switch (MSDM), DNB the dummy one (MSDD). Steering keeps the large unit
-*   devices conducting and their drains near VCTRL, so no unit node is left to charge-share
-*   with VCTRL (the charge pump errors and topologies of DLL-based Fractional-N Frequency
-*   Synthesizers, 5.5.1 and 5.5.2, compare drain, gate and source switching).
+*   pulls from the PMOS diode MPB (4 units). Every PMOS source unit shares IBCP's gate (or a trim
+*   gate PBk); every NMOS sink unit shares NB (or a trim gate NBk).
+*   Trim: 4 fixed units plus 1, 2 and 4 units switched by TRIM0, TRIM1, TRIM2 (binary, TRIM0 the
+*   LSB): Icp = (4 + code) * 2.5 uA for IBCP = 10 uA. A unit that is trimmed off has its gate
+*   held at VDD (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate.
+*   The main pump and the replica share the gate nets, so both follow the code.
+*   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
+*   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
+*   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their
+*   drains near VCTRL, so they neither charge-share with VCTRL nor need recharging at each pulse
+*   (source switching of these units would leave several fC on their source nodes). The switch
+*   topologies compared are those of DLL-based Fractional-N Frequency Synthesizers, 5.5.2
+*   (drain, gate and source switching), with the errors of 5.5.1.
+*   Local switch drivers: UP, UPB, DN and DNB each drive one equal inverter, so the detector
+*   sees four equal loads and gives UP and DN of equal width. The main PMOS switch MSUM takes
+*   inverted UP, the dummy MSUD inverted UPB; the main NMOS switch MSDM takes DN through two
+*   inverters, the dummy MSDD DNB through two.
 *   Replica and error amplifier (COMP = 1): a copy of the main pump, its switches always on,
 *   drives VREP. The error amplifier compares VREP with VCTRL and drives the sinks' common gate
-*   NB, so the replica's sink current equals its source current at VREP = VCTRL; the main sink
-*   shares NB, so the main DN current equals the main UP current at the present VCTRL. This is
-*   the error-amplifier correction of Configurable frequency synthesizer for large scale physics
-*   experiments, 3.4.2 (equation 3.26 gives the phase error that the mismatch causes, figures
-*   3.16-3.18 the calibrated pump), with the amplifier acting continuously on an always-on
-*   replica instead of during the equal-level intervals of UP and DN; and the active pump of
-*   DLL-based Fractional-N Frequency Synthesizers, 5.5.2 (figure 5.5.3).
-*   The amplifier and the replica's sink form a two-stage loop: the amplifier (first stage, a
-*   complementary-input OTA: an lvt PMOS pair with an NMOS mirror and an lvt NMOS pair with a
-*   PMOS mirror, outputs joined at X) drives NB, the replica sink (second stage) drives VREP.
-*   It is compensated by a Miller capacitor XCC (cap_mim_m3_1) from NB to VREP with a nulling
-*   resistor XRZ (res_high_po_0p35) in series.
-*   VDUM buffer: the same complementary-input OTA, twice as strong per side, as a unity follower
-*   of VCTRL, with XCD (cap_mim_m3_1) on VDUM.
+*   NB (through the COMP transmission gate), so that the replica's sink current equals its
+*   source current at VREP = VCTRL; the main sink shares NB, so the main DN current equals the
+*   main UP current at the present VCTRL. This is the error-amplifier correction of
+*   Configurable frequency synthesizer for large scale physics experiments, 3.4.2 (equation
+*   3.26 gives the phase error that the mismatch causes, figures 3.16-3.18 the calibrated pump),
+*   here acting continuously on an always-on replica rather than during the intervals in which
+*   UP and DN have equal levels; compare the active pump of DLL-based Fractional-N Frequency
+*   Synthesizers, 5.5.2 (figure 5.5.3).
+*   The amplifier (a complementary-input OTA: an lvt PMOS pair with an NMOS mirror and an lvt
+*   NMOS pair with a PMOS mirror, outputs joined at X, so it works from VCTRL_LO to VCTRL_HI)
+*   and the replica's sink form a two-stage loop, compensated by the Miller capacitor XCC
+*   (cap_mim_m3_1) from X to VREP with the nulling resistor XRZ (res_high_po_0p35) in series.
+*   VDUM follower: the same complementary OTA, with longer devices and 20 uA per half, as a unity
+*   follower of VCTRL; XCD (cap_mim_m3_1) on VDUM.
 *   Fallback (COMP = 0): NB is taken through a transmission gate from the NMOS diode MFN (4
-*   units) that a 4-unit copy of IBCP's PMOS feeds; the amplifier's output X is cut from NB.
-*   The amplifier and replica keep running (they are not powered down).
+*   units) that a 4-unit copy of IBCP's PMOS feeds; X is cut from NB. The amplifier and the
+*   replica keep running (they are not powered down).
 *   Reset: VRST high turns on MRST, a PMOS from VDD to VCTRL.
 *
 * Pins
 *   VDD    inout  supply
 *   VSS    inout  ground
-*   UP     in     high: source Icp into VCTRL (drives the dummy PMOS switch)
-*   UPB    in     complement of UP (drives the main PMOS switch)
-*   DN     in     high: sink Icp from VCTRL (drives the main NMOS switch)
-*   DNB    in     complement of DN (drives the dummy NMOS switch)
+*   UP     in     high: source Icp into VCTRL
+*   UPB    in     complement of UP
+*   DN     in     high: sink Icp from VCTRL
+*   DNB    in     complement of DN
 *   COMP   in     1: compensated (replica and amplifier set NB); 0: fallback mirror
 *   TRIM0  in     trim code bit 0 (LSB); Icp = (4 + code) * 2.5 uA at IBCP = 10 uA
 *   TRIM1  in     trim code bit 1
 *   TRIM2  in     trim code bit 2 (MSB); code 4 = 20 uA is the default
 *   VRST   in     1: pull VCTRL up to VDD
-*   IBCP   in     pump reference current: odtap_bias sinks 10 uA from this diode-connected PMOS
-*   IBAMP  in     amplifier reference current: odtap_bias sinks 10 uA from this diode
-*   VCTRL  inout  pump output, the loop capacitor and the line's control input
+*   IBCP   in     pump reference: odtap_bias sinks 10 uA from this diode-connected PMOS
+*                 (it sits near VDD - 0.7 V: 1.08 to 1.17 V over the three corners)
+*   IBAMP  in     amplifier reference: odtap_bias sinks 10 uA from this diode-connected PMOS
+*   VCTRL  inout  pump output: the loop capacitor and the line's control input
 *   All controls are full-swing CMOS levels.
 *
 * Sizes and why
-*   PMOS source unit: pfet_01v8_lvt w=4 l=2 (2.5 uA). lvt keeps the diode's gate near VDD - 0.77 V,
-*     inside odtap_bias's output range; l=2 gives the output resistance (the unit's current
-*     moves about 2% from VCTRL_LO to VCTRL_HI at tt); w=4 keeps its saturation voltage low for
-*     VCTRL_HI at VDD = 1.71 V. MPB is 4 units (10 uA).
-*   NMOS sink unit: nfet_01v8 w=2 l=2 (2.5 uA at NB near 0.70 V). NB this low keeps the
-*     amplifier's PMOS half in saturation at VCTRL_LO; its gate area sets the load that the
-*     amplifier's compensation has to drive (22 units at code 7).
-*   Main and dummy switches: pfet_01v8_lvt w=1 l=0.35 (the lvt minimum length) and
-*     nfet_01v8_lvt w=0.5 l=0.15: low thresholds so that each conducts across the window;
-*     small, so each input presents a small load (see Input capacitance). The replica's
-*     always-on switches are the same devices, so the replica's units see the main pump's
-*     drain voltages.
-*   Error amplifier: 5 uA per half (IBAMP mirrored 1:2 in 2.5 uA units); pairs lvt w=4 l=0.5,
-*     the PMOS pair's body on its common source (no body effect, for the top of the window).
-*   Compensation: XCC 22 x 22 um (about 1 pF), XRZ 0p35 x 8 um (about 8 kOhm, a little above
-*     1/gm of the replica sink, which moves the right-half-plane zero into the left half).
-*   VDUM buffer: 20 uA per half, pairs m=4; XCD 16 x 16 um (about 0.5 pF).
-*   TGs and pull-ups/downs of the trim nets: minimum size (they carry no DC current).
+*   PMOS source unit pfet_01v8_lvt w=8 l=4 (2.5 uA): lvt keeps IBCP's level inside
+*     odtap_bias's output range; w/l = 2 for a low saturation voltage at VCTRL_HI with
+*     VDD = 1.71 V; the area (32 um2) sets the match between the main pump and the replica,
+*     which the compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
+*     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 4 units.
+*   NMOS sink unit nfet_01v8 w=4 l=4 (2.5 uA with NB near 0.68 V): NB this low keeps the
+*     amplifier's PMOS half saturated at VCTRL_LO; the area (16 um2) for the main-replica match
+*     as above; the gate area (22 units on NB at code 7) is the load the compensation drives.
+*   Switches pfet_01v8_lvt w=4 l=0.35 and nfet_01v8_lvt w=2 l=0.15: low thresholds so they
+*     conduct across the window; these widths brought the switching error at VCTRL_LOCK to
+*     about 1 ps at tt (a scratch sweep of switch sizes; see notes/cp-switch-timing.md). The replica's always-on
+*     switches are the same devices, so its units see the main pump's drain voltages.
+*   Drivers: nfet w=0.84, pfet w=1.68, l=0.15, each the only load of its input.
+*   Error amplifier: 5 uA per half (IBAMP mirrored in 2.5 uA units: MPA 4 units, each tail 2);
+*     pairs lvt w=4 l=0.5, the PMOS pair's body on its common source (no body effect, for the
+*     top of the window); mirrors l=1.
+*   Compensation: XCC 30 x 30 um (about 1.8 pF); XRZ 0p35 x 8 um (about 8 kOhm, a little above
+*     1/gm of the replica's sink: it moves the right-half-plane zero into the left half).
+*   COMP gate between X and NB: nfet and pfet w=4 (its resistance against NB's gate load stays
+*     well above the loop's unity gain).
+*   VDUM follower: tails 20 uA per half; pairs lvt w=8 l=2 m=4, mirrors l=2 (offset against VCTRL
+*     5.5 / 1.2 / -2.4 mV at 0.50 / 0.85 / 1.20 V, tt, both switches off); XCD 16 x 16 um
+*     (about 0.5 pF).
+*   Trim and COMP gates, pull-ups and pull-downs: minimum size (no DC current).
 *   VRST switch: pfet_01v8 w=1 l=0.15.
 *
-* Input capacitance (charge drawn over a 0 -> VDD step at tt, VCTRL = 0.85 V, scratch run):
-*   UP and UPB about 1.1 fF each, DN and DNB about 0.4 fF each.
+* Input capacitance (charge drawn over a 0 -> VDD step, tt, VCTRL = 0.85 V; a scratch deck):
+*   UP, UPB, DN and DNB 3.2 fF each.
 *
-* Figures simulated (see the end of this header for runs and corners)
-*   (to be filled)
+* Loads assumed: VCTRL is held by a source with odtap_cloop on it in the benches (the loop
+*   capacitor plus the line's gates, pure capacitance); UP/UPB/DN/DNB from odtap_pfd.
+*   The pump itself adds about 0.10 pF to VCTRL at 1 MHz and 0.07 pF at 10 MHz (the inputs of
+*   the follower and the amplifier; scratch AC run at tt, code 4, both switches off).
+*
+* Figures simulated
+*   Pump bench (benches/pump.sp with benches/pump_post.py, `signoff sim` with odtap_bias,
+*   odtap_cloop and odtap_pfd; code 4 unless named; VCTRL_LOCK = 0.85 V):
+*                                   tt        ss_hot    ff_cold
+*     iup_ua / idn_ua (COMP = 1)    20.17/20.18  20.88/20.88  20.61/20.62
+*     idn_fallback_ua               20.43     21.12     20.88
+*     t_rst_ps (odtap_pfd)          213.8     284.6     165.2
+*     mismatch_comp_pct             +0.038    +0.013    +0.049
+*     mismatch_fallback_pct         +1.28     +1.15     +1.34
+*     spe_comp_ps                   +0.08     +0.04     +0.08
+*     spe_fallback_ps               +2.73     +3.26     +2.21
+*     mismatch_comp_worst_pct       +0.041    +0.104    +0.050   (over the window)
+*     mismatch_fallback_worst_pct   +3.01     +2.78     +3.63
+*     spe_comp_worst_ps             +0.09     +0.30     +0.08
+*     spe_fallback_worst_ps         +6.44     +7.91     +6.00
+*     mismatch_comp_worst, code 0/7 +0.040/+0.041  +0.081/+0.118  +0.051/+0.048 %
+*     mismatch_fallback_worst, 0/7  +3.09/+2.99    +2.75/+2.83    +3.72/+3.59 %
+*     icp_code0_ua / icp_code7_ua   10.09/27.71    10.45/28.69    10.31/28.32
+*     q0_comp_fc                    -0.027    -0.057    +0.067
+*     spe_comp_dyn_ps               +1.35     +2.74     -3.25
+*     q0_fallback_fc                -0.124    -0.112    -0.029
+*     spe_fallback_dyn_ps           +6.15     +5.35     +1.39
+*   Pump bench, tt, 20 mismatch samples (`--samples 20`), mean and sigma:
+*     mismatch_comp_pct -0.55 +- 1.79; mismatch_fallback_pct +1.36 +- 1.83;
+*     spe_comp_ps -1.2 +- 3.8 (mean +- 3 sigma: -12.7 .. +10.4); spe_fallback_ps +2.9 +- 3.9;
+*     spe_comp_dyn_ps -2.4 +- 12.2 (the detector's own UP - DN width spread, 10.4 ps sigma,
+*     is in it); t_rst_ps 214.4 +- 3.1. The compensation removes the systematic mismatch, not
+*     the random mismatch between the main pump's and the replica's units
+*     (notes/cp-replica-matching.md).
+*   Scratch runs (hand decks kept outside the project; ideal 10 uA references in place of
+*   odtap_bias):
+*     static sweeps 0.40..1.30 V (st1.py), worst |Idn - Iup| / Iup over the window, COMP = 1,
+*       codes 0/4/7: tt 0.040/0.041/0.041%, ss_hot 0.086/0.109/0.123%, ff_cold 0.054/0.051/0.050%;
+*     compensation loop gain (ac1.py, loop broken at the amplifier's VREP inputs), codes 0/4/7,
+*       VCTRL 0.50/0.85/1.20 V, three corners: DC gain 54-76 dB, unity gain 3.4-10.7 MHz,
+*       phase margin 77 degrees or more, gain margin 11.2 dB or more;
+*     VDUM follower loop gain (ac3.py), VCTRL 0.50/0.85/1.20 V, three corners: phase margin
+*       88 degrees or more, unity gain 36-64 MHz;
+*     PFD-driven charge per cycle (dyn1.py) at tt: spe_comp_dyn +0.7 / +1.1 / +4.2 ps at
+*       VCTRL = 0.50 / 0.85 / 1.20 V.
+*   Not simulated: VRST's pull-up time and its leakage at ss_hot; noise; TRIM or COMP changes
+*   during lock (the fallback's NB settles for about 12 reference cycles after COMP falls).
 .subckt odtap_cp VDD VSS UP UPB DN DNB COMP TRIM0 TRIM1 TRIM2 VRST IBCP IBAMP VCTRL
 * ---- control inverters
 XMITRIM0P TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -100,9 +159,9 @@ XMICOMPP COMPB COMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMICOMPN COMPB COMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIVRSTP VRSTB VRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIVRSTN VRSTB VRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- pump reference: IBCP pulls from the diode PB (4 units = 10 uA)
-XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- trim gate nets: PBk = PB or VDD, NBk = NB or VSS
+* ---- pump reference: IBCP pulls 10 uA from the diode MPB (4 units)
+XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- trim gate nets: PBk = IBCP's level or VDD, NBk = NB or VSS
 XMTP0N IBCP TRIM0 PB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTP0P IBCP TRIM0B PB0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTP0U PB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -122,14 +181,14 @@ XMTN2N NB TRIM2 NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMTN2P NB TRIM2B NB2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTN2D NB2 TRIM2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- main pump: current sources steered to VCTRL or to VDUM
-XMMUF MA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMU0 MA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMU1 MA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMU2 MA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMDF MB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMD0 MB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMD1 MB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMD2 MB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMUF MA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMU0 MA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMU1 MA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMU2 MA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMDF MB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMD0 MB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMD1 MB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMD2 MB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * local switch drivers: every input sees one equal inverter
 XMDUP GUM UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMDUN GUM UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -148,19 +207,19 @@ XMSUD VDUM GUD MA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XMSDM VCTRL GDM MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSDD VDUM GDD MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- replica pump: always on, output VREP
-XMRUF RA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRU0 RA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRU1 RA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRU2 RA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD0 RB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRUF RA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRU0 RA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRU1 RA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRU2 RA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD0 RB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSU VREP VSS RA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSD VREP VDD RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* ---- fallback NMOS diode (COMP = 0): 4 units fed by a 4-unit copy of PB
-XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- fallback NMOS diode (COMP = 0): 4 units fed by a 4-unit copy of the IBCP diode
+XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- NB selection: amplifier output X (COMP = 1) or fallback diode NF (COMP = 0)
 XMCXN X COMP NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCXP X COMPB NB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -181,9 +240,9 @@ XMEN1 END VREP ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 XMEN2 X VCTRL ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENL1 END END VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMENL2 X END VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Miller compensation NB -> VREP through the nulling resistor
+* Miller compensation X -> VREP through the nulling resistor
 XRZ X RZC VSS sky130_fd_pr__res_high_po_0p35 l=8
-XCC VREP RZC sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC VREP RZC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- VDUM buffer: complementary-input unity follower, G1 = VCTRL, G2 = VDUM
 XMBPT BCP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP1 BPD VCTRL BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -43,12 +43,12 @@
 *   XMPS* pfet_01v8_lvt 16/0.5, XMNS* nfet_01v8 6/0.5: the starving devices, 1:1 copies of the
 *     bias diodes MPD and MND in odtap_vcdl. Low-Vt PMOS because pfet_01v8's |Vth| (about 1 V at
 *     l = 0.5) left no headroom at 1.71 V; widths keep both in saturation down to about 0.4 V at the
-*     highest current (about 320 uA at VCTRL = 1.2 V, tt; 390 uA at ff_cold).
+*     highest current (about 314 uA at VCTRL = 1.2 V, tt; 379 uA at ff_cold).
 *   XMP*/XMN* 2.0/0.15 and 1.0/0.15: switching pair, wide enough that the starving devices, not
 *     the switches, set the current at the top of the VCTRL window.
 *   XCU* 2 x 2 (one unit, about 9 fF, the kit's smallest MIM) and XCD* 2 x 2, m = 2: band
 *     capacitors. With the node's own capacitance (estimated 14 fF, mostly I1's gate) the band steps
-*     are about 1.41, 1.29 and 1.24 in line delay at tt.
+*     are 1.38, 1.29 and 1.20 in line delay at VCTRL 0.85 V, tt (line bench).
 *   XSU* 0.42/0.15, XSD* 0.84/0.15: band switches, on-resistance times capacitance under 10 ps.
 *   XP1*/XN1* 2.6/1.3, l = 0.3: I1, which sees X's slow ramp. Its threshold mismatch, divided by
 *     the ramp's slope, is the largest random term in a cell's delay; four times the gate area of a

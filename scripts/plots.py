@@ -1,9 +1,9 @@
-"""Makes the datasheet's plots from the runs that `make plots` has just made.
+"""Makes the datasheet's plots from the runs that `make plots` (or `make check`) has just made.
 
 Generated files: docs/lock_tt.png (the loop bench at tt: VCTRL and phase error against time) and
-docs/tuning_tt.png (the line bench at tt: output frequency 4/D against VCTRL, four bands). Each
-plot names the run that made it: the signoff sim command, the corner, the commit and the date.
-A missing run folder or file is an error.
+docs/tuning_tt.png (the line bench at tt: output frequency 4/D against VCTRL, four bands, from
+the run's line_table.csv). Each plot names the run that made it (the newest of `signoff sim` and
+`signoff run`), the corner, the commit and the date. A missing run folder or file is an error.
 """
 import datetime
 import subprocess
@@ -23,25 +23,29 @@ from odtap import measure as m  # noqa: E402
 SIM = ROOT / "build" / "signoff"
 
 
-def run_label(bench: str, corner: str) -> str:
+def run_dir(bench: str, corner: str) -> tuple[Path, str]:
+    """The newest run folder of a bench at a corner, from `signoff sim` (make plots) or
+    `signoff run` (make check), and the words that name that run."""
+    found = []
+    for d, cmd in ((SIM / f"odtap.sim.{bench}" / "spec" / bench / corner,
+                    f"signoff sim signoff/odtap.toml {bench} --corner {corner}"),
+                   (SIM / "odtap" / "spec" / bench / corner, "signoff run signoff/odtap.toml")):
+        if d.is_dir():
+            found.append((d.stat().st_mtime, str(d), cmd))
+    if not found:
+        raise SystemExit(f"plots: no run of {bench} at {corner}: run `make plots` or `make check`")
+    when, d, cmd = max(found)
     try:
         rev = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
                              capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         rev = "no git"
-    day = datetime.date.today().isoformat()
-    return f"run: signoff sim signoff/odtap.toml {bench} --corner {corner} (schematic), {rev}, {day}"
-
-
-def run_dir(bench: str, corner: str) -> Path:
-    d = SIM / f"odtap.sim.{bench}" / "spec" / bench / corner
-    if not d.is_dir():
-        raise SystemExit(f"plots: no run folder {d}: run `make plots`")
-    return d
+    day = datetime.datetime.fromtimestamp(when, datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")
+    return Path(d), f"run: {cmd} ({bench} at {corner}, schematic), {rev}, {day}"
 
 
 def lock_plot(out: Path) -> None:
-    d = run_dir("loop", "tt")
+    d, label = run_dir("loop", "tt")
     w = m.read_wrdata(d / "loop.txt")
     t = m.column(w, "time")
     tref = m.read_keyvals(d / "loop.param", ("tref",))["tref"]
@@ -57,29 +61,30 @@ def lock_plot(out: Path) -> None:
     a2.set_xlabel("time (ns)")
     a2.grid(alpha=0.3)
     fig.suptitle("odtap lock transient, tt, 200 MHz reference", fontsize=10)
-    fig.text(0.01, 0.005, run_label("loop", "tt"), fontsize=6)
+    fig.text(0.01, 0.005, label, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=110)
     plt.close(fig)
 
 
 def tuning_plot(out: Path) -> None:
-    d = run_dir("line", "tt")
-    w = m.read_wrdata(d / "line.txt")
+    d, label = run_dir("line", "tt")
+    table = d / "line_table.csv"
+    if not table.is_file():
+        raise SystemExit(f"plots: {table} is missing")
+    rows = [ln.split(",") for ln in table.read_text().splitlines()[1:] if ln.strip()]
+    data = np.array([[float(x) for x in r] for r in rows])
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
-    bands = m.column(w, "band")
-    vc = m.column(w, "vctrl")
-    dly = m.column(w, "delay")
-    for b in sorted(set(bands.astype(int))):
-        sel = bands.astype(int) == b
-        ax.plot(vc[sel], 4.0 / dly[sel] / 1e6, "o-", ms=3, label=f"band {b}")
+    for b in sorted(set(data[:, 0].astype(int))):
+        sel = data[:, 0].astype(int) == b
+        ax.plot(data[sel, 1], data[sel, 3], "o-", ms=3, label=f"B1:B0 = {b:02b}")
     ax.axhspan(600, 800, color="0.9", zorder=0, label="600-800 MHz")
     ax.set_xlabel("VCTRL (V)")
     ax.set_ylabel("output frequency 4/D (MHz)")
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     ax.set_title("odtap tuning curves, tt (line bench, taps loaded as in the loop)", fontsize=10)
-    fig.text(0.01, 0.005, run_label("line", "tt"), fontsize=6)
+    fig.text(0.01, 0.005, label, fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=110)
     plt.close(fig)

@@ -1,0 +1,70 @@
+"""Tests of the line bench's own measurements (benches/line_post.py): known answers, worst picked
+in either order, and inputs that must fail."""
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("line_post", ROOT / "benches" / "line_post.py")
+lp = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lp)
+MeasureError = lp.MeasureError
+
+
+def test_follow_times_each_hop():
+    # three edges launched 5 ns apart, each taking 600 ps per hop over 4 nodes
+    launch = np.array([0.0, 5e-9, 10e-9, 15e-9])
+    nodes = [launch + k * 600e-12 for k in range(4)]
+    paths = lp.follow(nodes)                      # skips the first edge
+    assert len(paths) == 3
+    for p in paths:
+        assert np.allclose(np.diff(p), 600e-12, atol=1e-18)
+
+
+def test_follow_lost_edge_fails():
+    launch = np.array([0.0, 5e-9, 10e-9, 15e-9, 20e-9])
+    nodes = [launch + k * 600e-12 for k in range(4)]
+    nodes[2] = np.delete(nodes[2], 2)             # the edge launched at 10 ns vanishes at node 2
+    with pytest.raises(MeasureError, match="lost"):
+        lp.follow(nodes)
+
+
+def test_band_overlaps_known_and_in_either_order():
+    fmin = [900.0, 570.0, 420.0, 330.0]
+    fmax = [1530.0, 1180.0, 950.0, 800.0]
+    ov = lp.band_overlaps(fmin, fmax)
+    # band 0/1: overlap 1180-900 = 280 of the narrower span 610 (band 1)
+    assert ov[0] == pytest.approx(100 * 280 / 610)
+    assert ov[1] == pytest.approx(100 * (950 - 570) / 530)
+    assert ov[2] == pytest.approx(100 * (800 - 420) / 470)
+    # the same bands listed from slow to fast give the same overlaps, reversed
+    rev = lp.band_overlaps(fmin[::-1], fmax[::-1])
+    assert rev == pytest.approx(ov[::-1])
+    assert min(ov) == pytest.approx(min(rev))
+
+
+def test_band_gap_is_negative_and_bad_band_fails():
+    ov = lp.band_overlaps([800.0, 500.0], [1000.0, 700.0])
+    assert ov[0] == pytest.approx(-50.0)            # a 100 MHz gap against a 200 MHz span
+    with pytest.raises(MeasureError):
+        lp.band_overlaps([800.0, 700.0], [700.0, 900.0])
+    with pytest.raises(MeasureError):
+        lp.band_overlaps([800.0], [900.0])
+
+
+def test_lock_point_at_5ns():
+    d = np.linspace(7e-9, 4e-9, lp.GRID.size)      # falls linearly over the window
+    v, kind = lp.lock_point(d)
+    assert kind == "5ns"
+    # D = 5 ns two thirds of the way down
+    assert v == pytest.approx(lp.VCTRL_LO + (2 / 3) * (lp.VCTRL_HI - lp.VCTRL_LO), abs=1e-3)
+
+
+def test_lock_point_nearest_800_and_none():
+    d = np.linspace(6.5e-9, 5.5e-9, lp.GRID.size)  # 615-727 MHz: never reaches 5 ns
+    v, kind = lp.lock_point(d)
+    assert kind == "nearest800"
+    assert v == pytest.approx(lp.VCTRL_HI, abs=1e-9)
+    assert lp.lock_point(np.linspace(9e-9, 7e-9, lp.GRID.size)) is None

@@ -33,9 +33,10 @@ about 8% less.
   tt gave -0.4 ps at w=4/2 with the drivers, against +18.7 ps at w=1/0.5 without them).
 - VDUM follower with l=2 pairs (w=8, m=4) and l=2 loads: offset 5.5 / 1.2 / -2.4 mV at
   0.50 / 0.85 / 1.20 V (tt).
-Result (scratch runs, ideal 10 uA references, tt): spe_comp_dyn = +1.3 / -0.7 / +2.4 ps at
-VCTRL = 0.50 / 0.85 / 1.20 V; -0.2 ps at ss_hot and -2.9 ps at ff_cold (0.85 V). The pump bench
-(with odtap_bias) prints the figure at VCTRL_LOCK for each corner.
+Result with the final units (pfet w=8 l=4, nfet w=4 l=4; scratch runs with ideal 10 uA
+references): spe_comp_dyn = +0.7 / +1.1 / +4.2 ps at VCTRL = 0.50 / 0.85 / 1.20 V at tt;
++2.3 ps at ss_hot and -2.4 ps at ff_cold (0.85 V). The pump bench (with odtap_bias) gives
++1.4 ps (tt), +2.7 ps (ss_hot) and -3.3 ps (ff_cold) at VCTRL_LOCK.
 
 ## Also tried
 A cascode after each switch (switch sources held at a fixed voltage, so the thresholds no

@@ -14,5 +14,6 @@ ramps take about a half period the next transition starts from a partial swing a
 shrinks every stage.
 
 **Fix.** Every starved stage is driven by a plain inverter (each half of the cell is a starved
-inverter and two inverters). At ss_hot, band 11, VCTRL 0.5 V the line then carries a 15.7 ns delay
-with P8's high time at 2.66 ns.
+inverter and two inverters). With the final sizes the line bench at ss_hot passes every band over
+the whole window, the longest delay being 14.2 ns (band 11, VCTRL 0.5 V), with every tap's duty
+between 48.6 % and 51.4 %.

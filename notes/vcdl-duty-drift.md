@@ -11,4 +11,5 @@ following inverter's threshold) adds up over the sixteen stages.
 **Fix.** Each half inverts (a starved inverter and two plain inverters), so every edge crosses one
 NMOS-starved and one PMOS-starved transition per cell, and the halves carry equal loads (a dummy
 tap-load inverter on the middle node). Rise and fall delays are then equal by construction: the
-line bench shows tap duty between 48 % and 52 % over all bands and the VCTRL window at tt.
+line bench shows every tap's duty between 48.9 % and 52.6 % over all bands and the VCTRL window at
+tt (48.6-51.4 % at ss_hot, 48.7-51.0 % at ff_cold).
