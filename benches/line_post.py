@@ -22,7 +22,7 @@ The ramp is 15 mV/ns, so VCTRL moves by under 30 mV while an edge crosses one ce
 is defined in the bench deck's header. A missing file, a lost edge, or a hop whose samples do not
 span the window or leave a gap over 120 mV stops the script with a non-zero exit.
 
-The helpers here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point) are not in
+The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point) are not in
 odtap.measure; they are specific to this bench.
 """
 from __future__ import annotations

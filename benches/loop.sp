@@ -36,7 +36,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param tstop = {ncyc*tref}
 .param band = 1
 .param trimcode = 5
-.param vinit = 0.83
+.param vinit = 0.82
 .csparam tref = {tref}
 .csparam ncyc = {ncyc}
 .csparam tstop = {tstop}

@@ -55,7 +55,7 @@
 *     1.3/0.65, l = 0.15 inverter halved the relative delay spread (Monte Carlo, 6 seeds, tt).
 *     Its gate is most of X's fixed capacitance (no separate base capacitor is needed).
 *   XP2*/XN2* 2.6/1.3, l = 0.15: I2, drives the next starved input and one tap-load inverter.
-*   XMPL/XMNL 1.3/0.65: the dummy tap-load inverter (the contract's tap-load inverter size).
+*   XMPL/XMNL 1.3/0.65: the dummy tap-load inverter (the size of the tap-load inverter through which every consumer of a tap enters).
 *
 * Figures: simulated only as part of odtap_vcdl; see its header (line bench, benches/line.sp).
 .subckt odtap_dcell VDD VSS VBP VBN B0 B1 IN OUT

@@ -12,7 +12,7 @@
 * of DLL-based Fractional-N Frequency Synthesizers, section 5.4 (see notes/pfd-reset-race.md).
 *
 * Topology (the UP and DN halves are identical device for device and load for load):
-*   input:  one tap-load inverter (contract size, nfet 0.65 / pfet 1.3) then a clock driver, so
+*   input:  one tap-load inverter (the size every tap consumer uses, nfet 0.65 / pfet 1.3) then a clock driver, so
 *           REF (tap P0) and FB (tap P8) each see exactly one tap-load inverter.
 *   flip-flop (TSPC, D = 1): master x is precharged while its clock is low and is cleared by the
 *           reset only while its own clock is high (the late flip-flop; the early one keeps its
@@ -38,7 +38,7 @@
 *   DNB  out    complement of DN
 *
 * Sizes (um; l = 0.15 throughout) and why
-*   TLI 0.65/1.3: the contract's tap load. Clock driver 0.84/1.68: drives the flip-flop's clock
+*   TLI 0.65/1.3: the tap load that every tap consumer presents. Clock driver 0.84/1.68: drives the flip-flop's clock
 *     gates (4.3 um) so that the tap sees only the tap-load inverter.
 *   Master precharge pfets 1.0 (not timing-critical: the clock's low phase). Master clear stack
 *     (rst, ck, ndl) 2.0 each: brings the late master to 0.1 V at ss_hot before ndl ends the
@@ -90,7 +90,7 @@
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB
-* tap-load inverter (the contract's size), then the clock driver
+* tap-load inverter (the size every tap consumer uses), then the clock driver
 XMNTLI_U ckb_u REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPTLI_U ckb_u REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMNCKD_U ck_u ckb_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -135,7 +135,7 @@ CW_UP UP VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
 CW_UPB UPB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
 *
 * ---- D half: input FB, outputs DN DNB
-* tap-load inverter (the contract's size), then the clock driver
+* tap-load inverter (the size every tap consumer uses), then the clock driver
 XMNTLI_D ckb_d FB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMPTLI_D ckb_d FB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMNCKD_D ck_d ckb_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -39,12 +39,21 @@ def limit_text(row: dict) -> str:
     return "printed"
 
 
+def show(vals: list[tuple[float, str]]) -> str:
+    """One figure to four significant digits, or the span of several (a sample set's mean -+ 3 sigma)."""
+    nums = sorted(v for v, _ in vals)
+    if len(nums) == 1:
+        return f"{nums[0]:.4g}"
+    return f"{nums[0]:.4g} to {nums[-1]:.4g}"
+
+
 def main() -> None:
     limits = tomllib.loads(need(ROOT / "signoff" / "odtap.limits.toml").read_text())
-    values: dict[str, dict[str, tuple[str, str]]] = {}
+    values: dict[str, dict[str, list[tuple[float, str]]]] = {}
     with open(need(RUN / "spec" / "values.csv"), newline="") as fh:
         for rec in csv.DictReader(fh):
-            values.setdefault(rec["row"], {})[rec["where"]] = (rec["value"], rec["netlist"])
+            values.setdefault(rec["row"], {}).setdefault(rec["where"], []).append(
+                (float(rec["value"]), rec["netlist"]))
     report = json.loads(need(RUN / "report.json").read_text())
     # signoff's own status of each row, from its table (keyed by the row's words)
     status_of = {}
@@ -76,9 +85,9 @@ def main() -> None:
     for row in limits["spec"]:
         name = row["name"]
         got = values.get(name, {})
-        cells = [got.get(c, ("", ""))[0] for c in CORNERS]
-        other = "; ".join(f"{w}: {v}" for w, (v, _) in got.items() if w not in CORNERS)
-        sources = sorted({n for _, n in got.values() if n})
+        cells = [show(got[c]) if c in got else "" for c in CORNERS]
+        other = "; ".join(f"{w}: {show(v)}" for w, v in got.items() if w not in CORNERS)
+        sources = sorted({n for vals in got.values() for _, n in vals if n})
         key = f"odtap:spec:{name}"
         if key in pending:
             status = "pending: " + pending[key]

@@ -9,5 +9,6 @@ the first edge crosses cells whose internal and band-capacitor nodes have not ye
 slower than every edge after it.
 
 Fix: benches/loop_post.py prints init_error_ps from the second P8 edge, the first one that crosses
-a line in its running state. The preset VCTRL was moved to 0.83 V so that this error is over 5% of
-the period at every corner.
+a line in its running state. The preset VCTRL was moved to 0.82 V so that this error is over 5% of
+the period at every corner: at 0.83 V the whole sign-off run gave -748 ps at tt, -1631 ps at
+ff_cold and only +253 ps (5.07%) at ss_hot, too near the 5% line.
