@@ -106,8 +106,22 @@
 *   the follower and the amplifier; scratch AC run at tt, code 4, both switches off).
 *
 * Figures simulated
-*   Pump bench (benches/pump.sp with benches/pump_post.py, `signoff sim` with odtap_bias,
-*   odtap_cloop and odtap_pfd; code 4 unless named; VCTRL_LOCK = 0.85 V):
+*   Pump bench as signed off (benches/pump.sp with benches/pump_post.py in `signoff run
+*   signoff/odtap.toml` at b4df5f6; code 4; VCTRL_LOCK = 0.71 V, band 01's lock point at tt):
+*                                   tt        ss_hot    ff_cold
+*     iup_ua / idn_ua (COMP = 1)    20.22/20.23  20.93/20.93  20.66/20.67
+*     idn_fallback_ua               20.31     21.03     20.73
+*     t_rst_ps (odtap_pfd)          213.8     284.6     165.2
+*     mismatch_comp_pct             +0.037    +0.011    +0.046
+*     mismatch_fallback_pct         +0.43     +0.45     +0.34
+*     spe_comp_ps                   +0.08     +0.03     +0.08
+*     spe_fallback_ps               +0.93     +1.27     +0.56
+*     spe_comp_dyn_ps               +2.46     +4.73     -1.04
+*     spe_fallback_dyn_ps           +6.10     +3.71     +3.14
+*     (the worst-over-the-window figures and codes 0 and 7 are as in the table below: the
+*     sweeps did not change)
+*   Pump bench, earlier runs with VCTRL_LOCK = 0.85 V (the window's middle), `signoff sim` with
+*   odtap_bias, odtap_cloop and odtap_pfd; code 4 unless named:
 *                                   tt        ss_hot    ff_cold
 *     iup_ua / idn_ua (COMP = 1)    20.17/20.18  20.88/20.88  20.61/20.62
 *     idn_fallback_ua               20.43     21.12     20.88

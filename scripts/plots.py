@@ -44,6 +44,14 @@ def run_dir(bench: str, corner: str) -> tuple[Path, str]:
     return Path(d), f"run: {cmd} ({bench} at {corner}, schematic), {rev}, {day}"
 
 
+def finish(fig, out: Path, label: str) -> None:
+    """Names the run under the plot and writes it."""
+    fig.text(0.01, 0.005, label, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+
+
 def lock_plot(out: Path) -> None:
     d, label = run_dir("loop", "tt")
     w = m.read_wrdata(d / "loop.txt")
@@ -61,10 +69,7 @@ def lock_plot(out: Path) -> None:
     a2.set_xlabel("time (ns)")
     a2.grid(alpha=0.3)
     fig.suptitle("odtap lock transient, tt, 200 MHz reference", fontsize=10)
-    fig.text(0.01, 0.005, label, fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    finish(fig, out, label)
 
 
 def tuning_plot(out: Path) -> None:
@@ -84,10 +89,7 @@ def tuning_plot(out: Path) -> None:
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     ax.set_title("odtap tuning curves, tt (line bench, taps loaded as in the loop)", fontsize=10)
-    fig.text(0.01, 0.005, label, fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
-    fig.savefig(out, dpi=110)
-    plt.close(fig)
+    finish(fig, out, label)
 
 
 def main() -> None:
