@@ -5,24 +5,44 @@
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
 #   make cases          remakes tests/cases/ from its generator
+#   make setup          installs what the targets above need and this machine lacks: the Python
+#                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
+comma := ,
+empty :=
+space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
 BENCHES := loop line pump
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean
+.PHONY: loop check test signoff pending plots cases clean setup
 loop: loop-tt
+
+# Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
+# so `make loop` and `make check` work in a new clone. The kit, ngspice, Icarus, Verilator, Yosys and
+# `signoff` are the machine's (README: Tools the project needs); a missing one stops the target.
+PY_IMPORTS := numpy scipy pytest cocotb matplotlib
+APT_PACKAGES :=
+MACHINE_TOOLS := signoff ngspice iverilog verilator yosys
+setup:
+	@for t in $(MACHINE_TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "setup: the machine has no '$$t' (README: Tools the project needs)" >&2; exit 1; }; done
+	@[ -n "$${PDK_ROOT:-}" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }
+	@if [ -n "$(APT_PACKAGES)" ]; then missing=""; for p in $(APT_PACKAGES); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
+	  if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi; fi
+	@$(PYTHON) -c "import $(subst $(space),$(comma),$(PY_IMPORTS))" 2>/dev/null || \
+	  $(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import $(subst $(space),$(comma),$(PY_IMPORTS))"
 
 define bench_corner
 .PHONY: $(1)-$(2)
-$(1)-$(2):
+$(1)-$(2): setup
 	signoff sim $(CONFIG) $(1) --corner $(2)
 endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_corner,$(b),$(c)))))
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # The whole sign-off of every configuration; fails on SIGNOFF FAIL or ERROR (OPEN: all that fails
@@ -43,7 +63,7 @@ check: test
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-plots:
+plots: setup
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) scripts/plots.py
