@@ -11,7 +11,12 @@ odtap_obuf bench: 800 MHz through the output buffer into 200 fF of fabric wire a
 * Figures (mean over output cycles 5..12): duty_out_pct (at OUT, input at 50.0%), duty_in_pct,
 * tpd_rise_ps / tpd_fall_ps (IN edge at VDD/2 to the OUT rising / falling edge at VDD/2),
 * tpd_skew_ps (rise minus fall), slew_ps (the slower of the 10-90% rise and fall at OUT, cycle 10),
-* slew_rise_ps, slew_fall_ps, slew_in_ps (the slower 10-90% edge at IN), power_uw.
+* slew_rise_ps, slew_fall_ps, slew_in_ps (the slower 10-90% edge at IN), power_uw; period_ps and
+* src_pw_ps (the trimmed source pulse width) show the run's set-up.
+* Every measure is preset and checked: if any fails, the deck prints measure_failures and exits
+* with an error, so no figure is printed from a failed measure. Limits by count: pass 1 lasts
+* 6 ns (four cycles), pass 2 18 ns (14 cycles), at most 2.5 ps a step.
+* The supply is {vdd}; models, .temp and the cells come from the sign-off header.
 .option method=trap
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vdd}
@@ -36,8 +41,8 @@ set v10s = $&v10
 set v90s = $&v90
 let a = -1
 let b = -1
-meas tran a WHEN v(in)=$vhs RISE=3
-meas tran b WHEN v(in)=$vhs FALL=1 TD=$&a
+meas tran a WHEN v(in)=$vhs RISE=3 > /dev/null
+meas tran b WHEN v(in)=$vhs FALL=1 TD=$&a > /dev/null
 if a < 0 | b < 0
   echo "measure_failures = 1"
   quit 1
@@ -65,14 +70,14 @@ foreach k 5 6 7 8 9 10 11 12
   let off = -1
   let or2 = -1
   let of2 = -1
-  meas tran tr WHEN v(out)=$vhs RISE=$k
-  meas tran tf WHEN v(out)=$vhs FALL=1 TD=$&tr
-  meas tran ir WHEN v(in)=$vhs RISE=$k
-  meas tran ifl WHEN v(in)=$vhs FALL=1 TD=$&ir
-  meas tran orr WHEN v(out)=$vhs RISE=1 TD=$&ir
-  meas tran off WHEN v(out)=$vhs FALL=1 TD=$&ir
-  meas tran or2 WHEN v(out)=$vhs RISE=1 TD=$&ifl
-  meas tran of2 WHEN v(out)=$vhs FALL=1 TD=$&ifl
+  meas tran tr WHEN v(out)=$vhs RISE=$k > /dev/null
+  meas tran tf WHEN v(out)=$vhs FALL=1 TD=$&tr > /dev/null
+  meas tran ir WHEN v(in)=$vhs RISE=$k > /dev/null
+  meas tran ifl WHEN v(in)=$vhs FALL=1 TD=$&ir > /dev/null
+  meas tran orr WHEN v(out)=$vhs RISE=1 TD=$&ir > /dev/null
+  meas tran off WHEN v(out)=$vhs FALL=1 TD=$&ir > /dev/null
+  meas tran or2 WHEN v(out)=$vhs RISE=1 TD=$&ifl > /dev/null
+  meas tran of2 WHEN v(out)=$vhs FALL=1 TD=$&ifl > /dev/null
   if tr < 0 | tf < 0 | ir < 0 | ifl < 0 | orr < 0 | off < 0 | or2 < 0 | of2 < 0
     let nbad = nbad + 1
   end
@@ -91,20 +96,20 @@ let t0 = -1
 let t1 = -1
 let ti0 = -1
 let ti1 = -1
-meas tran t0 WHEN v(out)=$vhs RISE=5
-meas tran t1 WHEN v(out)=$vhs RISE=13
-meas tran ti0 WHEN v(in)=$vhs RISE=5
-meas tran ti1 WHEN v(in)=$vhs RISE=13
+meas tran t0 WHEN v(out)=$vhs RISE=5 > /dev/null
+meas tran t1 WHEN v(out)=$vhs RISE=13 > /dev/null
+meas tran ti0 WHEN v(in)=$vhs RISE=5 > /dev/null
+meas tran ti1 WHEN v(in)=$vhs RISE=13 > /dev/null
 let sr = -1
 let sf = -1
 let sir = -1
 let sif = -1
-meas tran sr TRIG v(out) VAL=$v10s RISE=10 TARG v(out) VAL=$v90s RISE=10
-meas tran sf TRIG v(out) VAL=$v90s FALL=10 TARG v(out) VAL=$v10s FALL=10
-meas tran sir TRIG v(in) VAL=$v10s RISE=10 TARG v(in) VAL=$v90s RISE=10
-meas tran sif TRIG v(in) VAL=$v90s FALL=10 TARG v(in) VAL=$v10s FALL=10
+meas tran sr TRIG v(out) VAL=$v10s RISE=10 TARG v(out) VAL=$v90s RISE=10 > /dev/null
+meas tran sf TRIG v(out) VAL=$v90s FALL=10 TARG v(out) VAL=$v10s FALL=10 > /dev/null
+meas tran sir TRIG v(in) VAL=$v10s RISE=10 TARG v(in) VAL=$v90s RISE=10 > /dev/null
+meas tran sif TRIG v(in) VAL=$v90s FALL=10 TARG v(in) VAL=$v10s FALL=10 > /dev/null
 let iav = 0
-meas tran iav AVG i(VDDB) FROM=$&t0 TO=$&t1
+meas tran iav AVG i(VDDB) FROM=$&t0 TO=$&t1 > /dev/null
 if t0 < 0 | t1 < 0 | ti0 < 0 | ti1 < 0 | sr < 0 | sf < 0 | sir < 0 | sif < 0 | iav > -1e-9
   let nbad = nbad + 1
 end

@@ -3,10 +3,12 @@
 Generated files: docs/lock_tt.png (the loop bench at tt: VCTRL and phase error against time) and
 docs/tuning_tt.png (the line bench at tt: output frequency 4/D against VCTRL, four bands, from
 the run's line_table.csv). Each plot names the run that made it (the newest of `signoff sim` and
-`signoff run`), the corner, the commit and the date. A missing run folder or file is an error.
+`signoff run`: its command, bench, corner and netlists, schematic or extracted), the clean commit
+and the date. A missing run folder or file is an error. Before writing anything the script refuses,
+with the reason, when the tracked files have uncommitted changes or a run is older than HEAD's
+commit (scripts/runinfo.py); the commit named is HEAD's short hash.
 """
 import datetime
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,28 +22,32 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import measure as m  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import runinfo  # noqa: E402
+
 SIM = ROOT / "build" / "signoff"
 
 
-def run_dir(bench: str, corner: str) -> tuple[Path, str]:
+def run_dir(bench: str, corner: str, data: str) -> tuple[Path, str]:
     """The newest run folder of a bench at a corner, from `signoff sim` (make plots) or
-    `signoff run` (make check), and the words that name that run."""
+    `signoff run` (make check), and the words that name that run; data is the file it must hold."""
     found = []
-    for d, cmd in ((SIM / f"odtap.sim.{bench}" / "spec" / bench / corner,
-                    f"signoff sim signoff/odtap.toml {bench} --corner {corner}"),
-                   (SIM / "odtap" / "spec" / bench / corner, "signoff run signoff/odtap.toml")):
-        if d.is_dir():
-            found.append((d.stat().st_mtime, str(d), cmd))
+    for cfg, cmd in ((SIM / f"odtap.sim.{bench}",
+                      f"signoff sim signoff/odtap.toml {bench} --corner {corner}"),
+                     (SIM / "odtap", "signoff run signoff/odtap.toml")):
+        d = cfg / "spec" / bench / corner
+        if (d / data).is_file():
+            found.append(((d / data).stat().st_mtime, str(d), str(cfg), cmd))
     if not found:
-        raise SystemExit(f"plots: no run of {bench} at {corner}: run `make plots` or `make check`")
-    when, d, cmd = max(found)
+        raise SystemExit(f"plots: no run of {bench} at {corner} with {data}: run `make plots`")
+    when, d, cfg, cmd = max(found)
     try:
-        rev = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"],
-                             capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        rev = "no git"
+        rev = runinfo.clean_head(ROOT, [Path(d) / data])
+        kind = runinfo.netlist_kind(Path(cfg))
+    except runinfo.RunError as exc:
+        raise SystemExit(f"plots: refused, {bench} at {corner}: {exc}") from exc
     day = datetime.datetime.fromtimestamp(when, datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")
-    return Path(d), f"run: {cmd} ({bench} at {corner}, schematic), {rev}, {day}"
+    return Path(d), f"run: {cmd} (bench {bench}, corner {corner}, {kind}), at {rev}, {day}"
 
 
 def finish(fig, out: Path, label: str) -> None:
@@ -52,8 +58,8 @@ def finish(fig, out: Path, label: str) -> None:
     plt.close(fig)
 
 
-def lock_plot(out: Path) -> None:
-    d, label = run_dir("loop", "tt")
+def lock_plot(out: Path, run: tuple[Path, str]) -> None:
+    d, label = run
     w = m.read_wrdata(d / "loop.txt")
     t = m.column(w, "time")
     tref = m.read_keyvals(d / "loop.param", ("tref",))["tref"]
@@ -72,11 +78,9 @@ def lock_plot(out: Path) -> None:
     finish(fig, out, label)
 
 
-def tuning_plot(out: Path) -> None:
-    d, label = run_dir("line", "tt")
+def tuning_plot(out: Path, run: tuple[Path, str]) -> None:
+    d, label = run
     table = d / "line_table.csv"
-    if not table.is_file():
-        raise SystemExit(f"plots: {table} is missing")
     rows = [ln.split(",") for ln in table.read_text().splitlines()[1:] if ln.strip()]
     data = np.array([[float(x) for x in r] for r in rows])
     fig, ax = plt.subplots(figsize=(6.4, 4.0))
@@ -93,10 +97,13 @@ def tuning_plot(out: Path) -> None:
 
 
 def main() -> None:
+    # both runs are checked before either plot is written (a written plot dirties the tree)
+    lock = run_dir("loop", "tt", "loop.txt")
+    tuning = run_dir("line", "tt", "line_table.csv")
     docs = ROOT / "docs"
     docs.mkdir(exist_ok=True)
-    lock_plot(docs / "lock_tt.png")
-    tuning_plot(docs / "tuning_tt.png")
+    lock_plot(docs / "lock_tt.png", lock)
+    tuning_plot(docs / "tuning_tt.png", tuning)
     print("plots: wrote docs/lock_tt.png docs/tuning_tt.png")
 
 

@@ -1,0 +1,53 @@
+"""The clean commit that a plot or a table names, or a refusal with the reason.
+
+A generated plot or table names the commit whose sources made its figures. The rule:
+  - the tracked files have no uncommitted changes (`git status --porcelain --untracked-files=no`
+    prints nothing), and the commit named is HEAD's short hash;
+  - every file of the run that the plot or table reads is newer than HEAD's commit (commit first,
+    then run): a run from before HEAD was made from other sources and must be run again.
+Both are checked before anything is written, since writing a tracked plot or table makes the tree
+dirty. RunError carries the reason.
+"""
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+
+class RunError(Exception):
+    """A run that can't be tied to a clean commit."""
+
+
+def git(root: Path, *args: str) -> str:
+    try:
+        done = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
+    except OSError as exc:
+        raise RunError(f"git can't be run: {exc}") from exc
+    if done.returncode != 0:
+        raise RunError(f"git {' '.join(args)} failed: {done.stderr.strip()}")
+    return done.stdout
+
+
+def clean_head(root: Path, runs: list[Path]) -> str:
+    """HEAD's short hash, when the tree is clean and every file in runs is newer than HEAD."""
+    changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+    if changed:
+        files = ", ".join(ln[3:] for ln in changed[:5])
+        raise RunError(f"the work tree has uncommitted changes ({files}): commit, run again, "
+                       "then write the plots and tables")
+    short, when = git(root, "log", "-1", "--format=%h %ct", "HEAD").split()
+    for f in runs:
+        if not f.is_file():
+            raise RunError(f"{f} is missing")
+        if f.stat().st_mtime < int(when):
+            raise RunError(f"{f} is older than HEAD ({short}): it was made from earlier sources, "
+                           "run it again")
+    return short
+
+
+def netlist_kind(config_dir: Path) -> str:
+    """'schematic', or the other kinds, of the project's odtap_* netlists that a signoff run used."""
+    kinds = sorted({p.name.split(".")[1] for p in (config_dir / "netlists").glob("odtap_*.*.spice")})
+    if not kinds:
+        raise RunError(f"{config_dir / 'netlists'} holds no odtap_* netlist")
+    return " and ".join(kinds)

@@ -1,0 +1,93 @@
+"""Tests of scripts/runinfo.py: a plot or table names HEAD's clean commit, or the script refuses."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import runinfo  # noqa: E402
+
+T0 = 1_800_000_000  # the commit's time; run files are dated around it
+
+
+def git(repo: Path, *args: str, when: int = T0) -> str:
+    env = dict(os.environ, GIT_COMMITTER_DATE=f"@{when} +0000", GIT_AUTHOR_DATE=f"@{when} +0000")
+    return subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t",
+                           *args], check=True, capture_output=True, text=True, env=env).stdout.strip()
+
+
+@pytest.fixture
+def repo(tmp_path: Path) -> Path:
+    r = tmp_path / "p"
+    (r / "benches").mkdir(parents=True)
+    (r / "benches" / "b.sp").write_text("b bench\n.end\n")
+    (r / ".gitignore").write_text("build/\n")
+    git(tmp_path, "init", "-q", str(r))
+    git(r, "add", ".")
+    git(r, "commit", "-q", "-m", "first")
+    return r
+
+
+def run_file(repo: Path, when: int, name: str = "report.json") -> Path:
+    f = repo / "build" / name
+    f.parent.mkdir(exist_ok=True)
+    f.write_text("{}\n")
+    os.utime(f, (when, when))
+    return f
+
+
+def test_clean_tree_and_newer_run_name_head(repo):
+    f = run_file(repo, T0 + 10)
+    assert runinfo.clean_head(repo, [f]) == git(repo, "rev-parse", "--short", "HEAD")
+
+
+def test_untracked_files_do_not_count(repo):
+    f = run_file(repo, T0 + 10)
+    (repo / "scratch.sp").write_text("* not tracked\n")
+    assert runinfo.clean_head(repo, [f]) == git(repo, "rev-parse", "--short", "HEAD")
+
+
+def test_uncommitted_change_refused(repo):
+    f = run_file(repo, T0 + 10)
+    (repo / "benches" / "b.sp").write_text("b bench, changed\n.end\n")
+    with pytest.raises(runinfo.RunError, match=r"uncommitted changes \(benches/b.sp\)"):
+        runinfo.clean_head(repo, [f])
+
+
+def test_staged_change_refused(repo):
+    f = run_file(repo, T0 + 10)
+    (repo / "benches" / "b.sp").write_text("b bench, staged\n.end\n")
+    git(repo, "add", "benches/b.sp")
+    with pytest.raises(runinfo.RunError, match="uncommitted"):
+        runinfo.clean_head(repo, [f])
+
+
+def test_run_older_than_head_refused(repo):
+    # a run made before the commit (from a tree that was then committed) is not HEAD's run
+    f = run_file(repo, T0 - 60)
+    with pytest.raises(runinfo.RunError, match="older than HEAD"):
+        runinfo.clean_head(repo, [f])
+
+
+def test_missing_run_file_refused(repo):
+    with pytest.raises(runinfo.RunError, match="missing"):
+        runinfo.clean_head(repo, [repo / "build" / "nothing.csv"])
+
+
+def test_not_a_repository_refused(tmp_path):
+    with pytest.raises(runinfo.RunError, match="failed"):
+        runinfo.clean_head(tmp_path, [])
+
+
+def test_netlist_kind(tmp_path):
+    net = tmp_path / "netlists"
+    net.mkdir()
+    with pytest.raises(runinfo.RunError, match="no odtap_"):
+        runinfo.netlist_kind(tmp_path)
+    (net / "odtap_pfd.schematic.spice").write_text("")
+    (net / "sky130_fd_sc_hd__buf_2.schematic.spice").write_text("")
+    assert runinfo.netlist_kind(tmp_path) == "schematic"
+    (net / "odtap_obuf.extracted.spice").write_text("")
+    assert runinfo.netlist_kind(tmp_path) == "extracted and schematic"
