@@ -7,11 +7,14 @@ odtap_pfd bench: reset time, UP/DN skew, gain linearity, complement skew, enable
 * Drive: REF and FB come from two pulse sources (100 ps edges) through sky130_fd_sc_hd__buf_2
 * (the buffers have their own supply, so the PFD's supply current is its own). FB's source is
 * delayed by dfb from REF's: dfb > 0 means FB is late (UP should win).
-* Load: on each of UP, UPB, DN, DNB, 5 fF for the pump's switch gates (the estimate that the
-* block's sizes assume) and 20 um of wire (2 fF). A whole odtap_cp with its odtap_bias as the load
-* was tried: it made each transient 2.5 times as long (11.5 s against 4.6 s of CPU time for one
-* 8.5 ns run at 2 ps steps, tt), which put the bench at 3m46 s at ss_hot; the pump's own bench and the loop
-* bench drive the pump from the detector's outputs.
+* Load: on each of UP, UPB, DN, DNB, 20 um of wire (2 fF) into the pump's input stage, a copy of
+* odtap_cp's local switch driver (one inverter, pfet 1.68 / nfet 0.84, with 5 fF for the switch
+* gate behind it), on its own supply. A whole odtap_cp with its odtap_bias as the load made each
+* transient 2.5 times as long (11.5 s against 4.6 s of CPU time for one 8.5 ns run at 2 ps steps,
+* tt) and the bench 3m46 s long at ss_hot; at tt the two loads give the same figures to 0.1 ps
+* and 0.01 points of gain error (t_rst_ps 211.6 / 211.5, gain_lin_pct 2.31 / 2.32), while 7 fF
+* capacitors in place of the inverters read gain_lin_pct 3.5. The copy must follow odtap_cp's
+* driver sizes.
 *
 * Runs (each a fresh transient; method=trap; all edges are timed at VDD/2; limits by count: every
 * run lasts a fixed number of reference periods, at most 2 ps a step for dfb = 0 and the
@@ -59,10 +62,17 @@ CW_UP up 0 2f
 CW_UPB upb 0 2f
 CW_DN dn 0 2f
 CW_DNB dnb 0 2f
-CG_UP up 0 5f
-CG_UPB upb 0 5f
-CG_DN dn 0 5f
-CG_DNB dnb 0 5f
+* the pump's input stage: each of UP, UPB, DN, DNB drives one inverter (odtap_cp's local switch
+* drivers, pfet 1.68 / nfet 0.84), whose output carries 5 fF for the switch gate behind it
+.subckt pump_input VDD VSS IN
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CG OUT VSS 5f
+.ends pump_input
+XLU vddb 0 up pump_input
+XLUB vddb 0 upb pump_input
+XLD vddb 0 dn pump_input
+XLDB vddb 0 dnb pump_input
 .option method=trap
 .control
 set wr_singlescale

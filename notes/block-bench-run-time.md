@@ -10,8 +10,10 @@ time at one corner. What was met while making them so (`signoff sim signoff/odta
   0.099 %.
 - **pfd**: with a whole odtap_cp and its odtap_bias as the load, one 8.5 ns transient at 2 ps
   steps took 11.5 s of CPU time against 4.6 s with capacitors, and the bench took 3m46 s at
-  ss_hot. Fix: the pump's switch gates as the 5 fF that the detector's sizes assume, plus 2 fF of
-  wire.
+  ss_hot. Fix: the pump's input stage alone, a copy of its local switch drivers (one inverter
+  per output with 5 fF behind it): at tt it gives the whole pump's figures (t_rst_ps 211.5
+  against 211.6, gain_lin_pct 2.32 against 2.31). Plain capacitors (5 fF of gate and 2 fF of wire)
+  were tried too and read gain_lin_pct 3.5 at tt, so the inverter's own load matters.
 - **pfd, failed run**: at ss_hot the +5 ps and -5 ps transients stopped with "timestep too small"
   on the earlier input's source, at its edge 5 ps before the other's (2 ps steps; +-2 ps and
   +-20 ps ran). Numerical, not the detector: the point is left out and +-2, +-20 ps bracket it.
