@@ -23,6 +23,8 @@ odtap_bias bench: output currents, supply current and sensitivity, output compli
 * stale value); a window holding no time point ends the run with an error. Limits by count: each
 * compliance sweep has 11 points (0.6 V to VDD - 0.3 V in ten equal steps; every point of a DC
 * sweep here takes gmin stepping, so finer sweeps cost minutes), one 4 us transient in 2 ns steps.
+* During the sweeps instances R and T run as A does (supply on, ENB low): their DC states, zero
+* supply and power-down, made each point three times as slow.
 * The supply is {vdd}; models, .temp and the cells (odtap_bias, odtap_cp) come from the sign-off
 * header.
 
@@ -59,8 +61,10 @@ VOC ibcpc 0 1.0
 VOA ibampc 0 1.0
 
 * R: start-up instance, supply ramped from 0 to VDD in 1 us, ENB low, its pump load on the same
-* ramp (the pump's VCTRL ramps with it, to 0.71 V)
-VRMP vddr 0 pwl(0 0 1u {vdd})
+* ramp (the pump's VCTRL ramps with it, to 0.71 V). The supply is VR0 (0 V; VDD during the
+* compliance sweeps) plus the ramp.
+VR0 vddr0 0 0
+VRMP vddr vddr0 pwl(0 0 1u {vdd})
 VVCR vcr 0 pwl(0 0 1u 0.71)
 VENR enr 0 0
 XR vddr 0 enr ibcpr ibampr odtap_bias
@@ -71,8 +75,10 @@ CW_IAR ibampr 0 5f
 XLR vddr 0 lcr lar vcr bias_load
 
 * T: ENB toggled: high (off) until 0.5 us, low to 2 us, high to 2.5 us, low from 2.5 us; 10 ns
-* edges. At DC (ENB high) it is also the powered-down instance, loads as in A.
-VENT ent 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 0 2u 0 2.01u {vdd} 2.5u {vdd} 2.51u 0)
+* edges. At DC (ENB high) it is also the powered-down instance, loads as in A. ENB is VEN0 (VDD;
+* 0 V during the compliance sweeps) plus the toggles as offsets from it.
+VEN0 ent0 0 {vdd}
+VENT ent ent0 pwl(0 0 0.5u 0 0.51u {-vdd} 2u {-vdd} 2.01u 0 2.5u 0 2.51u {-vdd})
 VIDT vdd vddt 0
 XT vddt 0 ent ibcpt ibampt odtap_bias
 VMCT lct ibcpt 0
@@ -126,7 +132,9 @@ set s_ihi = $&i(VMCA)
 let sens = ($s_ihi - $s_ilo)*1e6/$s_ibcp/0.1*100
 echo "dibcp_dvdd_pct_v = $&sens"
 alter VSUP dc = $s_vnom
-* ---- output compliance: sweep each output from 0.6 V to VDD - 0.3 V (11 points)
+* ---- output compliance: sweep each output from 0.6 V to VDD - 0.3 V (11 points), R and T running
+alter VR0 dc = $s_vnom
+alter VEN0 dc = 0
 dc VOC 0.6 $s_vtop $s_vstep
 let dc_c = abs(-i(VOC)*1e6 - $s_ibcp)/$s_ibcp*100
 let devc = vecmax(dc_c)
@@ -135,6 +143,8 @@ dc VOA 0.6 $s_vtop $s_vstep
 let dc_a = abs(-i(VOA)*1e6 - $s_ibamp)/$s_ibamp*100
 let deva = vecmax(dc_a)
 echo "ibamp_comp_dev_pct = $&deva"
+alter VR0 dc = 0
+alter VEN0 dc = $s_vnom
 * ---- transient: VDD ramp (instance R) and ENB toggles (instance T)
 tran 2n 4u
 let icr = i(VMCR)*1e6

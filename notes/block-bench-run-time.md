@@ -7,7 +7,10 @@ time at one corner. What was met while making them so (`signoff sim signoff/odta
 - **bias**: the output-compliance sweeps took 94 s each at 20 mV steps (46 points): every point of
   a DC sweep in this deck needed dynamic gmin stepping. Fix: eleven points, 0.6 V to VDD - 0.3 V in
   ten equal steps; the whole bench then took 1m25 s at tt, and ibcp_comp_dev_pct stayed at
-  0.099 %.
+  0.099 %. The start-up and power-down instances in their DC states (zero supply, ENB high) made
+  each point slower still (31 s against 18 s for one sweep of 11 points, tt, on a loaded
+  machine), so they run as the main instance does during the sweeps (their supply and ENB are a
+  DC source, altered there, plus the transient's ramp or toggles).
 - **pfd**: with a whole odtap_cp and its odtap_bias as the load, one 8.5 ns transient at 2 ps
   steps took 11.5 s of CPU time against 4.6 s with capacitors, and the bench took 3m46 s at
   ss_hot. Fix: the pump's input stage alone, a copy of its local switch drivers (one inverter
