@@ -1,0 +1,413 @@
+// odtap_ctrl: the control logic of odtap (start-up sequencer, band search, false-lock guard,
+// per-band pump trim, lock detector, register block).
+//
+// Clock and reset
+//   clk   REF divided by two (75 to 100 MHz): one clk cycle is two reference cycles. Every count
+//         below is in clk cycles.
+//   rst_n asynchronous, active low; asserted asynchronously, released on the second clk edge
+//         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
+//         with a reset value, so no output is unknown while or after reset.
+//
+// Ports (shared/blocks.md)
+//   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
+//              here with two flip-flops.
+//   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
+//              PFDEN.
+//   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
+//   reg_we, reg_addr[3:0], reg_wdata[7:0]  register write (on a clk edge with reg_we high);
+//   reg_rdata[7:0] the register at reg_addr, registered (it shows the address of the previous cycle).
+//
+// Tap-sample codes (Q3..Q0), with line delay D and reference period T
+//   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
+//   1010  two periods (D = 2 T): harmonic lock, rejected
+//   0000, 1000  minimum delay (D under 0.8 T): zero-delay lock, or a line pinned at its longest delay
+//         short of one period, rejected
+//   any other code (for example 0100 for 8 T / 7 < D < 4 T / 3, a line pinned at its shortest delay
+//         over one period), rejected
+//   The code repeats every eight periods of delay and 1100 recurs for 2.86 T < D < 3.2 T (three
+//   periods): the start check (state REL) keeps a band whose minimum delay lies over 8 T / 7 from
+//   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
+//   3 T. What four samples cannot tell: a line pinned at either end with its delay inside the
+//   one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as locked.
+//
+// State machine (status register bits 2:0)
+//   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
+//   1 BAND    band <= the band to try, vctrl_rst still 1, BAND_CYC cycles (band switches settle)
+//   2 REL     vctrl_rst = 0, pfd_en = 0, REL_CYC cycles (VCTRL holds at the minimum delay).
+//             Start check at its last cycle: with the line parked at the band's minimum delay the
+//             code must be 0000 or 1000 (minimum delay under 0.8 T) or 1100; any other code means
+//             a minimum delay over 8 T / 7, where the start would grow into a harmonic lock: the
+//             band fails (next band, or FAIL) without enabling the detector.
+//   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
+//             towards one period. The samples decide:
+//               the one-period code held LOCK_CYC cycles running          -> LOCKED
+//               any other code held SETTLE_CYC cycles running             -> band failed
+//               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
+//             A failed band goes to the next band (HOLD again) or, after band 11 or when the band
+//             override is on, to FAIL.
+//   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
+//             lock_lost, drops locked and starts the search again (HOLD, first band).
+//   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
+//             restart (register CMD) or a reset.
+//   A restart write goes to HOLD from any state and clears search_fail and the failed-band mask.
+//
+// Search order: fastest band first (00, 01, 10, 11), or the override band alone. The start-up grows
+//   the delay from the band's minimum towards one period, so it needs the minimum delay under one
+//   period. Searching from the fastest band, every band tried before the one that locks starts under
+//   one period: it either reaches the one-period code or ends pinned at its longest delay under
+//   0.8 T (code 0000 or 1000) or, with a minimum delay under half a period, is pulled to zero delay
+//   (0000): each of these is rejected, and no start from over one period (where a harmonic lock at
+//   2 T or a line pinned over one period can begin) is ever made while a faster band can reach
+//   the period. A search from the slowest band would start the slow bands above one period, where
+//   the detector's first edge is P0's; a band whose minimum delay lies between T and 8 T / 7 would
+//   then sit at its minimum delay with the one-period code and be taken as locked.
+//
+// Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
+//   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
+//                   lets the line settle at its minimum delay.
+//   BAND_CYC     4  (8 ref): the band's MIM switches and the line settle.
+//   REL_CYC      4  (8 ref): VRST's switch opens, and the parked line's code passes the two
+//                   synchronising flip-flops before the start check reads it.
+//   SETTLE_CYC 128  (256 ref, 1.71 / 1.28 us): the loop's time constant is 5 to 20 reference cycles
+//                   (1.5 to 5 MHz at 150 to 200 MHz) and the slew from the minimum delay takes DN
+//                   pulses of T - D: from VDD (1.8 V) to a lock near 0.6 V at 20 uA into 1.62 pF,
+//                   with T - D down to 0.1 T (0.5 ns) at the start, 6 to 30 mV a reference cycle,
+//                   about 100 reference cycles; 256 reference cycles cover the slew and more than
+//                   five time constants of the slowest loop.
+//   TRACK_CYC  255  (510 ref): longest stay in one band.
+//   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
+//                   inside the one-period code before lock is declared.
+//   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
+//                   of the synchronisers (one or two cycles) is not.
+//   Lock from reset, worst case with three failed bands first:
+//   2 + 3 x (16 + 4 + 4 + 128) + 16 + 4 + 4 + slew + 32 clk cycles, about 520 cycles plus the slew
+//   (7.0 us at 150 MHz plus the slew); one band: about 60 cycles plus the slew. A band rejected by
+//   the start check costs 24 cycles.
+//
+// Register map (reg_addr, reset value, fields)
+//   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
+//                         0: the fallback); [7:4] read 0. The override is taken at the next start
+//                         of a search (reset, restart, loss of lock).
+//   0x1 TRIM0   rw  TRIM_RESET_B0  [2:0] pump trim code for band 00; [7:3] read 0
+//   0x2 TRIM1   rw  TRIM_RESET_B1  [2:0] band 01
+//   0x3 TRIM2   rw  TRIM_RESET_B2  [2:0] band 10
+//   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
+//   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost; reads 0
+//   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
+//                         [7] search_fail
+//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in this search
+//                         (bit 4 + b for band b)
+//   0x8..0xF    r   0x00  unused
+//   Writes to read-only or unused addresses are ignored.
+//
+// cp_trim is the trim register of the band on the band output; cp_comp is CTRL[3].
+
+module odtap_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       reg_we,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
+    input  logic [3:0] samp,
+    output logic [1:0] band,
+    output logic [2:0] cp_trim,
+    output logic       cp_comp,
+    output logic       vctrl_rst,
+    output logic       pfd_en,
+    output logic       locked,
+    output logic       lock_lost,
+    output logic       search_fail
+);
+
+  // ---- trim table: the reset value of each band's trim register (one line a band) -------------
+  localparam logic [2:0] TRIM_RESET_B0 = 3'd4;  // trim table: band 00
+  localparam logic [2:0] TRIM_RESET_B1 = 3'd4;  // trim table: band 01
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd4;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B3 = 3'd4;  // trim table: band 11
+
+  // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------
+  localparam logic [8:0] HOLD_CYC   = 9'd16;
+  localparam logic [8:0] BAND_CYC   = 9'd4;
+  localparam logic [8:0] REL_CYC    = 9'd4;
+  localparam logic [8:0] SETTLE_CYC = 9'd128;
+  localparam logic [8:0] TRACK_CYC  = 9'd255;
+  localparam logic [8:0] LOCK_CYC   = 9'd32;
+  localparam logic [8:0] LOSS_CYC   = 9'd8;
+
+  localparam logic [3:0] CODE_ONE_PERIOD = 4'b1100;  // 0.8 T < D < 8 T / 7
+  localparam logic [3:0] CODE_MIN_SHORT  = 4'b0000;  // D < 4 T / 7
+  localparam logic [3:0] CODE_MIN_LONG   = 4'b1000;  // 4 T / 7 < D < 0.8 T
+
+  // ---- register addresses ----------------------------------------------------------------------
+  localparam logic [3:0] A_CTRL   = 4'h0;
+  localparam logic [3:0] A_TRIM0  = 4'h1;
+  localparam logic [3:0] A_TRIM1  = 4'h2;
+  localparam logic [3:0] A_TRIM2  = 4'h3;
+  localparam logic [3:0] A_TRIM3  = 4'h4;
+  localparam logic [3:0] A_CMD    = 4'h5;
+  localparam logic [3:0] A_STATUS = 4'h6;
+  localparam logic [3:0] A_FLAGS  = 4'h7;
+
+  typedef enum logic [2:0] {
+    S_HOLD   = 3'd0,
+    S_BAND   = 3'd1,
+    S_REL    = 3'd2,
+    S_TRACK  = 3'd3,
+    S_LOCKED = 3'd4,
+    S_FAIL   = 3'd5
+  } state_t;
+
+  // ---- reset synchroniser: asserted asynchronously, released on the second clk edge -------------
+  logic rst_meta, rst_sync_n;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta   <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta   <= 1'b1;
+      rst_sync_n <= rst_meta;
+    end
+  end
+
+  // ---- tap-sample synchroniser (two flip-flops) -----------------------------------------------
+  logic [3:0] samp_meta, code;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      samp_meta <= 4'b0000;
+      code      <= 4'b0000;
+    end else begin
+      samp_meta <= samp;
+      code      <= samp_meta;
+    end
+  end
+
+  // ---- false-lock guard: only the one-period code counts as lock --------------------------------
+  // Start check, with the line parked at the band's minimum delay (VRST released, PFDEN still low):
+  // the code must be a minimum-delay code (0000, 1000) or the one-period code. Any other code puts
+  // the minimum delay over 8 T / 7, where the start would grow into a lock at two or three periods
+  // (1100 recurs for D between 2.86 T and 3.2 T).
+  logic one_period, start_ok;
+  assign one_period = (code == CODE_ONE_PERIOD);
+  assign start_ok   = (code == CODE_MIN_SHORT) || (code == CODE_MIN_LONG) || one_period;
+
+  // ---- register writes ----------------------------------------------------------------------------
+  logic       wr_ctrl, wr_cmd, restart, clear_lost;
+  assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
+  assign wr_cmd     = reg_we && (reg_addr == A_CMD);
+  assign restart    = wr_cmd && reg_wdata[0];
+  assign clear_lost = wr_cmd && reg_wdata[1];
+
+  logic       ovr_en_q, comp_q;
+  logic [1:0] ovr_band_q;
+  logic [2:0] trim0_q, trim1_q, trim2_q, trim3_q;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      ovr_en_q   <= 1'b0;
+      ovr_band_q <= 2'd0;
+      comp_q     <= 1'b1;
+      trim0_q    <= TRIM_RESET_B0;
+      trim1_q    <= TRIM_RESET_B1;
+      trim2_q    <= TRIM_RESET_B2;
+      trim3_q    <= TRIM_RESET_B3;
+    end else if (reg_we) begin
+      if (wr_ctrl) begin
+        ovr_en_q   <= reg_wdata[0];
+        ovr_band_q <= reg_wdata[2:1];
+        comp_q     <= reg_wdata[3];
+      end
+      if (reg_addr == A_TRIM0) trim0_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM1) trim1_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM2) trim2_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM3) trim3_q <= reg_wdata[2:0];
+    end
+  end
+
+  // Bits of reg_wdata that no register holds.
+  logic unused_wdata;
+  assign unused_wdata = ^reg_wdata[7:4];
+
+  // ---- sequencer, band search, lock detector ------------------------------------------------------
+  state_t     state, state_d;
+  logic [8:0] timer, timer_d;        // cycles in the present state
+  logic [8:0] hit_cnt, hit_d;        // cycles running with the one-period code
+  logic [8:0] miss_cnt, miss_d;      // cycles running with any other code
+  logic [1:0] band_q, band_d;
+  logic [3:0] failed_q, failed_d;    // bands that failed in this search
+  logic       locked_d, lost_d, fail_d;
+  logic [1:0] first_band;
+
+  assign first_band = ovr_en_q ? ovr_band_q : 2'd0;
+
+  always_comb begin
+    state_d  = state;
+    timer_d  = (timer == 9'h1FF) ? timer : timer + 9'd1;
+    hit_d    = 9'd0;
+    miss_d   = 9'd0;
+    band_d   = band_q;
+    failed_d = failed_q;
+    locked_d = locked;
+    lost_d   = lock_lost;
+    fail_d   = search_fail;
+
+    case (state)
+      S_HOLD: begin
+        if (timer >= HOLD_CYC - 9'd1) begin
+          state_d = S_BAND;
+          timer_d = 9'd0;
+        end
+      end
+      S_BAND: begin
+        if (timer >= BAND_CYC - 9'd1) begin
+          state_d = S_REL;
+          timer_d = 9'd0;
+        end
+      end
+      S_REL: begin
+        if (timer >= REL_CYC - 9'd1) begin
+          timer_d = 9'd0;
+          if (start_ok) begin
+            state_d = S_TRACK;
+          end else begin
+            failed_d[band_q] = 1'b1;
+            if (ovr_en_q || (band_q == 2'd3)) begin
+              state_d = S_FAIL;
+              fail_d  = 1'b1;
+            end else begin
+              state_d = S_HOLD;
+              band_d  = band_q + 2'd1;
+            end
+          end
+        end
+      end
+      S_TRACK: begin
+        hit_d  = one_period ? hit_cnt + 9'd1 : 9'd0;
+        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
+        if (one_period && (hit_cnt >= LOCK_CYC - 9'd1)) begin
+          state_d  = S_LOCKED;
+          timer_d  = 9'd0;
+          locked_d = 1'b1;
+          hit_d    = 9'd0;
+          miss_d   = 9'd0;
+        end else if ((!one_period && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
+                     (timer >= TRACK_CYC - 9'd1)) begin
+          failed_d[band_q] = 1'b1;
+          timer_d = 9'd0;
+          hit_d   = 9'd0;
+          miss_d  = 9'd0;
+          if (ovr_en_q || (band_q == 2'd3)) begin
+            state_d = S_FAIL;
+            fail_d  = 1'b1;
+          end else begin
+            state_d = S_HOLD;
+            band_d  = band_q + 2'd1;
+          end
+        end
+      end
+      S_LOCKED: begin
+        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
+        if (!one_period && (miss_cnt >= LOSS_CYC - 9'd1)) begin
+          state_d  = S_HOLD;
+          timer_d  = 9'd0;
+          miss_d   = 9'd0;
+          locked_d = 1'b0;
+          lost_d   = 1'b1;
+          band_d   = first_band;
+          failed_d = 4'b0000;
+        end
+      end
+      S_FAIL: begin
+        timer_d = 9'd0;
+      end
+      default: begin
+        state_d = S_HOLD;
+        timer_d = 9'd0;
+        band_d  = first_band;
+      end
+    endcase
+
+    if (clear_lost) lost_d = 1'b0;
+
+    if (restart) begin
+      state_d  = S_HOLD;
+      timer_d  = 9'd0;
+      hit_d    = 9'd0;
+      miss_d   = 9'd0;
+      band_d   = first_band;
+      failed_d = 4'b0000;
+      locked_d = 1'b0;
+      fail_d   = 1'b0;
+    end
+  end
+
+  // The band output takes the band to try when the BAND state begins; during HOLD it keeps the
+  // band last tried (VRST holds the line at its minimum delay in any band).
+  logic [1:0] band_out_d;
+  assign band_out_d = (state_d == S_HOLD) ? band : band_d;
+
+  logic [2:0] trim_d;
+  always_comb begin
+    case (band_out_d)
+      2'd0:    trim_d = trim0_q;
+      2'd1:    trim_d = trim1_q;
+      2'd2:    trim_d = trim2_q;
+      default: trim_d = trim3_q;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state       <= S_HOLD;
+      timer       <= 9'd0;
+      hit_cnt     <= 9'd0;
+      miss_cnt    <= 9'd0;
+      band_q      <= 2'd0;
+      failed_q    <= 4'b0000;
+      locked      <= 1'b0;
+      lock_lost   <= 1'b0;
+      search_fail <= 1'b0;
+      band        <= 2'd0;
+      cp_trim     <= TRIM_RESET_B0;
+      cp_comp     <= 1'b1;
+      vctrl_rst   <= 1'b1;
+      pfd_en      <= 1'b0;
+    end else begin
+      state       <= state_d;
+      timer       <= timer_d;
+      hit_cnt     <= hit_d;
+      miss_cnt    <= miss_d;
+      band_q      <= band_d;
+      failed_q    <= failed_d;
+      locked      <= locked_d;
+      lock_lost   <= lost_d;
+      search_fail <= fail_d;
+      band        <= band_out_d;
+      cp_trim     <= trim_d;
+      cp_comp     <= comp_q;
+      vctrl_rst   <= (state_d == S_HOLD) || (state_d == S_BAND) || (state_d == S_FAIL);
+      pfd_en      <= (state_d == S_TRACK) || (state_d == S_LOCKED);
+    end
+  end
+
+  // ---- register reads (registered) ------------------------------------------------------------------
+  logic [7:0] rdata_d;
+  always_comb begin
+    case (reg_addr)
+      A_CTRL:   rdata_d = {4'b0000, comp_q, ovr_band_q, ovr_en_q};
+      A_TRIM0:  rdata_d = {5'b00000, trim0_q};
+      A_TRIM1:  rdata_d = {5'b00000, trim1_q};
+      A_TRIM2:  rdata_d = {5'b00000, trim2_q};
+      A_TRIM3:  rdata_d = {5'b00000, trim3_q};
+      A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
+      A_FLAGS:  rdata_d = {failed_q, code};
+      default:  rdata_d = 8'h00;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) reg_rdata <= 8'h00;
+    else             reg_rdata <= rdata_d;
+  end
+
+endmodule
