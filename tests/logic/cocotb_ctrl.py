@@ -1,0 +1,371 @@
+"""cocotb cases of the logic bench: rtl/odtap_ctrl.sv closed around the model at one corner's
+parameters ($ODTAP_BLOCKS). benches/logic_bench.py runs them through the cocotb runner, at each
+corner, and counts the results; a case that fails raises with every failed check listed.
+
+Judged, in every case: the RTL's outputs are never unknown (the harness raises).
+"""
+from __future__ import annotations
+
+import cocotb
+
+import harness as hz
+import scenarios as sc
+
+LOCK_BOUND_US = 10.0        # the specification's lock-time bound, band search included
+HOLD_AFTER_LOCK = 150       # clk cycles the lock is watched after it rises
+PHASE_TOL = 0.02            # |D - T| / T accepted as one-period lock at the end of a run
+LOSS_BOUND = 40             # clk cycles from a reference jump to lock_lost
+
+
+async def lock_and_hold(bench: hz.Bench, label: str) -> int | None:
+    """Run from where the bench stands until locked rises (within LOCK_BOUND_US), then watch it
+    HOLD_AFTER_LOCK cycles. Returns the cycles to lock, or None."""
+    limit = int(LOCK_BOUND_US * bench.cycles_per_us())
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.locked, limit)
+    if not bench.check(k is not None, f"{label}: locked did not rise within {LOCK_BOUND_US} us "
+                                      f"({limit} clk cycles)"):
+        return None
+    bench.check(not bench.ever("search_fail", start), f"{label}: search_fail rose before lock")
+    lock_row = len(bench.rows)
+    await bench.run(HOLD_AFTER_LOCK)
+    held = all(r.locked for r in bench.rows[lock_row:])
+    bench.check(held, f"{label}: locked fell within {HOLD_AFTER_LOCK} cycles of rising")
+    last = bench.rows[-1]
+    err = (last.delay - last.t_ref) / last.t_ref
+    bench.check(abs(err) < PHASE_TOL, f"{label}: line delay {1e9 * last.delay:.3f} ns is "
+                                      f"{100 * err:+.1f} % from one period ({1e9 * last.t_ref:.3f} ns)")
+    bench.check(last.samples == hz.ONE_PERIOD, f"{label}: tap code {last.samples:04b} at the end")
+    return k
+
+
+async def case_lock(dut, f_mhz: float) -> None:
+    blocks = hz.load_blocks()
+    t_ref = 1e-6 / f_mhz
+    want = sc.expected_band(blocks, t_ref)
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    k = await lock_and_hold(bench, f"{f_mhz:g} MHz")
+    if k is not None:
+        dut._log.info("%s: locked %d clk cycles (%.2f us) after reset release, band %d",
+                      hz.corner(), k, k / bench.cycles_per_us(), bench.rows[-1].band)
+    bench.check(bench.rows[-1].band == want,
+                f"locked in band {bench.rows[-1].band}, the fastest band that reaches one period is {want}")
+    bench.check(not bench.ever("lock_lost"), "lock_lost rose")
+    bench.finish()
+
+
+@cocotb.test()
+async def lock_150(dut):
+    """Lock at 150 MHz from reset, band search included."""
+    await case_lock(dut, 150.0)
+
+
+@cocotb.test()
+async def lock_175(dut):
+    """Lock at 175 MHz from reset, band search included."""
+    await case_lock(dut, 175.0)
+
+
+@cocotb.test()
+async def lock_200(dut):
+    """Lock at 200 MHz from reset, band search included."""
+    await case_lock(dut, 200.0)
+
+
+async def case_out_of_band(dut, which: str) -> None:
+    blocks = hz.load_blocks()
+    t_above, t_below = sc.out_of_band_refs(blocks)
+    t_ref = t_above if which == "above" else t_below
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    limit = 4 * 300 + 50          # four bands of HOLD + BAND + REL + TRACK at most, and margin
+    k = await bench.run_until(lambda r: r.search_fail, limit)
+    bench.check(k is not None, f"search_fail did not rise within {limit} cycles at "
+                               f"{1e-6 / t_ref:.1f} MHz")
+    await bench.run(100)
+    bench.check(not bench.ever("locked"), "locked rose with a reference outside every band")
+    bench.check(bench.rows[-1].search_fail == 1, "search_fail did not stay high")
+    status = await bench.read(hz.A_STATUS)
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check(status & 0x80 and not status & 0x20 and (status & 0x7) == hz.S_FAIL,
+                f"STATUS reads {status:#04x}: search_fail 1, locked 0, state FAIL expected")
+    bench.check((flags >> 4) == 0xF, f"FLAGS reads {flags:#04x}: all four bands failed expected")
+    bench.check(bench.rows[-1].vrst == 1 and bench.rows[-1].pfd_en == 0,
+                "after the failed search the line is not parked (VRST 1, PFDEN 0)")
+    bench.finish()
+
+
+@cocotb.test()
+async def out_of_band_above(dut):
+    """A reference above every band: search_fail rises, locked never does."""
+    await case_out_of_band(dut, "above")
+
+
+@cocotb.test()
+async def out_of_band_below(dut):
+    """A reference below every band: search_fail rises, locked never does."""
+    await case_out_of_band(dut, "below")
+
+
+def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
+    """The model alone from the band's minimum delay with the detector enabled (no logic): the
+    delay and tap code where the line ends."""
+    loop = hz.Loop(blocks, t_ref)
+    ctl = hz.Controls(band=band, trim=hz.trim_table()[band], comp=1, vrst=0, pfd_en=1)
+    cyc = None
+    for _ in range(cycles):
+        cyc = loop.step(ctl)
+    return cyc.delay, cyc.samples
+
+
+@cocotb.test()
+async def harmonic_start(dut):
+    """A band override whose minimum delay is over one period: started, the line would grow into
+    a two-period lock (the model alone shows it); the logic must not lock."""
+    blocks = hz.load_blocks()
+    band, t_ref = sc.harmonic_start(blocks)
+    bench = hz.Bench(dut, blocks, t_ref)
+    d_end, code_end = model_run(blocks, band, t_ref)
+    bench.check(abs(d_end - 2 * t_ref) < 0.03 * t_ref and code_end == 0b1010,
+                f"premise: the model alone ends at {d_end / t_ref:.3f} periods, code {code_end:04b}")
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 400)
+    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    await bench.run(50)
+    run = bench.rows[start + hz.HOLD_CYC + 1:]
+    bench.check(all(r.band == band for r in run), f"the band left the override band {band}")
+    bench.check(not bench.ever("locked"), "locked rose on a start towards two periods")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
+    dut._log.info("%s: band %d at %.1f MHz, minimum delay %.3f periods", hz.corner(), band,
+                  1e-6 / t_ref, sc.band_range(blocks, band)[0] / t_ref)
+    bench.finish()
+
+
+@cocotb.test()
+async def harmonic_jump(dut):
+    """Locked at 150 MHz, the reference doubles: the line now spans two periods of it (the model
+    holds that harmonic lock, tap code 1010). The guard must drop locked and flag lock_lost; locked
+    may rise again only with the line at one period."""
+    blocks = hz.load_blocks()
+    t1 = 1e-6 / 150.0
+    bench = hz.Bench(dut, blocks, t1)
+    await bench.reset()
+    if await lock_and_hold(bench, "150 MHz") is None:
+        bench.finish()
+    bench.loop.t_ref = t1 / 2
+    jump = len(bench.rows)
+    k = await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
+    bench.check(k is not None, f"lock_lost did not rise within {LOSS_BOUND} cycles of the doubling")
+    seen = bench.rows[jump:]
+    bench.check(any(r.samples == 0b1010 for r in seen), "premise: the code 1010 never came")
+    bench.check(bench.rows[-1].locked == 0, "locked still high at two periods")
+    await bench.run(1500)
+    bench.finish()      # judges every cycle with locked high: one period only
+
+
+@cocotb.test()
+async def loss_of_lock(dut):
+    """Lock at 200 MHz, a reference jump that the locked band cannot follow: lock_lost rises and
+    stays, locked falls, the search relocks in another band; a register write clears lock_lost."""
+    blocks = hz.load_blocks()
+    t1 = 5e-9
+    t2 = sc.jump_target(blocks, t1)
+    bench = hz.Bench(dut, blocks, t1)
+    await bench.reset()
+    if await lock_and_hold(bench, "200 MHz") is None:
+        bench.finish()
+    band1 = bench.rows[-1].band
+    bench.loop.t_ref = t2
+    jump = len(bench.rows)
+    k = await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
+    bench.check(k is not None, f"lock_lost did not rise within {LOSS_BOUND} cycles of the jump to "
+                               f"{1e-6 / t2:.1f} MHz")
+    if k is not None:
+        bench.check(bench.rows[-1].locked == 0, "locked still high with lock_lost")
+        await lock_and_hold(bench, f"relock at {1e-6 / t2:.1f} MHz")
+        after = bench.rows[jump + k - 1:]
+        bench.check(all(r.lock_lost for r in after), "lock_lost did not stay high until cleared")
+        bench.check(bench.rows[-1].band != band1, f"relocked in band {band1}, which cannot follow")
+        bench.check(bench.rows[-1].band == sc.expected_band(blocks, t2),
+                    f"relocked in band {bench.rows[-1].band}, expected {sc.expected_band(blocks, t2)}")
+        await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)
+        await bench.run(3)
+        bench.check(bench.rows[-1].lock_lost == 0, "lock_lost not cleared by the CMD write")
+        bench.check(all(r.locked for r in bench.rows[-4:]), "clearing lock_lost dropped locked")
+    bench.finish()
+
+
+# ---- register block (at one corner: the model's corner does not bear on them) -------------------
+@cocotb.test()
+async def registers_reset_values(dut):
+    """Every register reads its reset value; unused addresses read 0; the outputs at reset."""
+    blocks = hz.load_blocks()
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0)
+    trims = hz.trim_table()
+    await bench.reset()
+    r = bench.rows[-1]
+    bench.check(r.comp == 1, "cp_comp is not 1 (compensated) at reset")
+    bench.check(r.band == 0 and r.trim == trims[0], f"band {r.band} trim {r.trim} at reset")
+    bench.check(r.vrst == 1 and r.pfd_en == 0, "VRST 1 and PFDEN 0 expected at reset")
+    want = {hz.A_CTRL: 0x08, hz.A_CMD: 0x00}
+    for b in range(4):
+        want[hz.A_TRIM0 + b] = trims[b]
+    for a in range(0x8, 0x10):
+        want[a] = 0x00
+    for a, w in want.items():
+        v = await bench.read(a)
+        bench.check(v == w, f"register {a:#x} reads {v:#04x} after reset, {w:#04x} expected")
+    status = await bench.read(hz.A_STATUS)
+    bench.check(status & 0xE0 == 0, f"STATUS {status:#04x}: a flag is set after reset")
+    bench.finish()
+
+
+@cocotb.test()
+async def registers_trim_per_band(dut):
+    """Each band's trim register reads back and drives cp_trim whenever that band is on."""
+    blocks = hz.load_blocks()
+    _, t_below = sc.out_of_band_refs(blocks)        # every band is tried and fails
+    bench = hz.Bench(dut, blocks, t_below)
+    await bench.reset()
+    codes = [1, 6, 3, 7]
+    for b, c in enumerate(codes):
+        await bench.write(hz.A_TRIM0 + b, 0xF8 | c)       # upper bits ignored
+    for b, c in enumerate(codes):
+        v = await bench.read(hz.A_TRIM0 + b)
+        bench.check(v == c, f"TRIM{b} reads {v:#04x}, {c:#04x} expected")
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    start = len(bench.rows)
+    await bench.run_until(lambda r: r.search_fail, 4 * 300 + 50)
+    run = bench.rows[start + hz.HOLD_CYC + 1:]
+    bench.check(sorted({r.band for r in run}) == [0, 1, 2, 3], "the search did not try all bands")
+    bad = [r for r in run if r.trim != codes[r.band]]
+    bench.check(not bad, f"{len(bad)} cycles with cp_trim not the band's trim register")
+    # one band under override takes its own trim
+    await bench.write(hz.A_CTRL, 0x08 | (2 << 1) | 1)
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    await bench.run(30)
+    r = bench.rows[-1]
+    bench.check(r.band == 2 and r.trim == codes[2], f"override band 2: band {r.band}, trim {r.trim}")
+    bench.finish()
+
+
+@cocotb.test()
+async def registers_band_override(dut):
+    """Band override: the band that reaches one period locks alone; a band that cannot fails alone
+    (search_fail, only its FLAGS bit); override off restores the search."""
+    blocks = hz.load_blocks()
+    t_ref = 1e-6 / 175.0
+    good = sc.expected_band(blocks, t_ref)
+    bad = next(b for b in range(4) if not sc.shows_one_period(blocks, b, t_ref))
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (bad << 1) | 1)
+    v = await bench.read(hz.A_CTRL)
+    bench.check(v == (0x08 | (bad << 1) | 1), f"CTRL reads {v:#04x}")
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 400)
+    bench.check(k is not None, f"override to band {bad}, which cannot lock: no search_fail")
+    bench.check(all(r.band == bad for r in bench.rows[start + hz.HOLD_CYC + 1:]), "the band left the override")
+    bench.check(not bench.ever("locked", start), "locked rose in a band that cannot lock")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check(flags >> 4 == 1 << bad, f"FLAGS {flags:#04x}: only band {bad} failed expected")
+    await bench.write(hz.A_CTRL, 0x08 | (good << 1) | 1)
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    start = len(bench.rows)
+    await lock_and_hold(bench, f"override band {good}")
+    bench.check(all(r.band == good for r in bench.rows[start + hz.HOLD_CYC + 1:]), "the band left the override")
+    bench.check(bench.rows[-1].search_fail == 0, "search_fail not cleared by the restart")
+    await bench.write(hz.A_CTRL, 0x08)
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    await lock_and_hold(bench, "override off")
+    bench.check(bench.rows[-1].band == good, f"override off: band {bench.rows[-1].band}")
+    bench.finish()
+
+
+@cocotb.test()
+async def registers_comp_fallback(dut):
+    """COMP to the fallback and back while locked: cp_comp follows CTRL[3], the lock holds."""
+    blocks = hz.load_blocks()
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0)
+    await bench.reset()
+    await lock_and_hold(bench, "175 MHz")
+    await bench.write(hz.A_CTRL, 0x00)
+    await bench.run(2)
+    bench.check(bench.rows[-1].comp == 0, "cp_comp not 0 after CTRL[3] = 0")
+    v = await bench.read(hz.A_CTRL)
+    bench.check(v == 0x00, f"CTRL reads {v:#04x}, 0x00 expected")
+    start = len(bench.rows)
+    await bench.run(200)
+    bench.check(all(r.locked and r.comp == 0 for r in bench.rows[start:]),
+                "the lock did not hold on the fallback pump")
+    last = bench.rows[-1]
+    bench.check(abs(last.delay - last.t_ref) < PHASE_TOL * last.t_ref, "fallback: delay off one period")
+    await bench.write(hz.A_CTRL, 0x08)
+    await bench.run(2)
+    bench.check(bench.rows[-1].comp == 1, "cp_comp not back to 1")
+    bench.check(all(r.locked for r in bench.rows[start:]), "locked fell while COMP changed")
+    bench.finish()
+
+
+@cocotb.test()
+async def registers_restart(dut):
+    """A restart write while locked drops locked, parks the line (VRST) and searches again; a
+    restart after a failed search clears search_fail."""
+    blocks = hz.load_blocks()
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0)
+    await bench.reset()
+    await lock_and_hold(bench, "175 MHz")
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    await bench.run(1)          # the row after the write's edge carries the outputs it set
+    r = bench.rows[-1]
+    bench.check(r.locked == 0 and r.vrst == 1 and r.pfd_en == 0,
+                f"after restart: locked {r.locked} VRST {r.vrst} PFDEN {r.pfd_en}")
+    status = await bench.read(hz.A_STATUS)
+    bench.check(status & 0x7 == hz.S_HOLD, f"STATUS {status:#04x}: state HOLD expected")
+    await lock_and_hold(bench, "after restart")
+    bench.check(not bench.ever("lock_lost"), "a restart set lock_lost")
+    # a failed search, then a restart at a reference that locks
+    _, t_below = sc.out_of_band_refs(blocks)
+    bench.loop.t_ref = t_below
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    k = await bench.run_until(lambda r: r.search_fail, 4 * 300 + 50)
+    bench.check(k is not None, "no search_fail below every band")
+    bench.loop.t_ref = 1e-6 / 175.0
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    bench.check(bench.rows[-1].search_fail == 0, "the restart did not clear search_fail")
+    await lock_and_hold(bench, "restart after a failed search")
+    bench.finish()
+
+
+@cocotb.test()
+async def registers_flag_clear(dut):
+    """lock_lost is sticky until a CMD write clears it; writes to STATUS and FLAGS change nothing;
+    STATUS shows the outputs."""
+    blocks = hz.load_blocks()
+    t1 = 5e-9
+    bench = hz.Bench(dut, blocks, t1)
+    await bench.reset()
+    await lock_and_hold(bench, "200 MHz")
+    await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)            # nothing to clear
+    bench.check(bench.rows[-1].lock_lost == 0 and bench.rows[-1].locked == 1, "a clear with no flag")
+    bench.loop.t_ref = sc.jump_target(blocks, t1)
+    await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
+    await lock_and_hold(bench, "relock")
+    for a in (hz.A_STATUS, hz.A_FLAGS):
+        await bench.write(a, 0x00)
+    bench.check(bench.rows[-1].lock_lost == 1, "a write to STATUS or FLAGS cleared lock_lost")
+    status = await bench.read(hz.A_STATUS)
+    r = bench.rows[-1]
+    want = (r.search_fail << 7) | (r.lock_lost << 6) | (r.locked << 5) | (r.band << 3) | hz.S_LOCKED
+    bench.check(status == want, f"STATUS {status:#04x}, {want:#04x} expected from the outputs")
+    await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)
+    await bench.run(2)
+    bench.check(bench.rows[-1].lock_lost == 0, "the CMD write did not clear lock_lost")
+    bench.check(bench.rows[-1].locked == 1, "clearing lock_lost dropped locked")
+    bench.finish()

@@ -1,0 +1,149 @@
+"""The references and bands that the logic bench's cases use, chosen from one corner's Blocks.
+
+Plain Python on the model's Blocks (odtap/model.py): no simulator. The cases need references
+where a given band locks, where no band does, where a band would start a two-period lock, and a
+jump that a locked band cannot follow. Each is computed from the corner's line tables, so a case
+tests what its name says at that corner's parameters (or raises ScenarioError when the corner has
+no such reference, which the case then reports as its failure).
+
+Codes of odtap_tapsamp (Q3..Q0) for delay D and period T: 1100 for 0.8 T < D < 8 T / 7, and
+again for 2.86 T < D < 3.2 T (and every eight periods on).
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+
+ONE_PERIOD_LO = 0.8          # D / T at which the one-period code begins
+ONE_PERIOD_HI = 8.0 / 7.0    # and ends
+ONE_PERIOD_CODE = 0b1100
+MARGIN = 1.05                # distance kept from a code boundary, as a factor
+
+
+class ScenarioError(ValueError):
+    """The corner's Blocks offer no reference for the scenario asked for."""
+
+
+def band_range(blocks, band: int) -> tuple[float, float]:
+    """(shortest, longest) delay of the band: at v_reset (VRST) and at the table's bottom (the
+    model clamps VCTRL's tables at their ends)."""
+    d_min = blocks.line_delay(band, blocks.v_reset)
+    d_max = blocks.line_delay(band, float(blocks.vgrid[0]))
+    if not 0 < d_min < d_max:
+        raise ScenarioError(f"band {band}: delay range {d_min:.3e}..{d_max:.3e} s is not ascending")
+    return d_min, d_max
+
+
+def reaches(blocks, band: int, t_ref: float) -> bool:
+    """True when the band starts under one period and its range reaches one period: the start
+    (DN first, from the minimum delay) then grows the delay into the one-period lock."""
+    d_min, d_max = band_range(blocks, band)
+    return d_min < t_ref < d_max
+
+
+def expected_band(blocks, t_ref: float) -> int:
+    """The band that the search (fastest first) must lock in: the first one that reaches T. A
+    faster band whose longest delay lies between 0.8 T and T would show the one-period code while
+    pinned; the logic would take it, and a case expecting this band then fails, as it should."""
+    for b in range(4):
+        if reaches(blocks, b, t_ref):
+            return b
+    raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns")
+
+
+def tap_code(delay: float, t_ref: float) -> int:
+    """Q3..Q0 of the interface's rule: Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T]."""
+    out = 0
+    for i, k in enumerate((1, 3, 5, 7)):
+        ph = math.fmod(k * delay / 8, t_ref) or t_ref
+        out |= int(t_ref / 2 < ph <= t_ref) << i
+    return out
+
+
+def shows_one_period(blocks, band: int, t_ref: float, margin: float = MARGIN) -> bool:
+    """True when some delay of the band, its range widened by `margin` at both ends, gives the
+    one-period code 1100. The code is not unique to one period: it recurs for 2.86 T < D < 3.2 T
+    and every eight periods, so the range is scanned (1000 points a period) rather than compared
+    with the one-period window alone."""
+    d_min, d_max = band_range(blocks, band)
+    lo, hi = d_min / margin, d_max * margin
+    n = max(200, int(1000 * (hi - lo) / t_ref))
+    return any(tap_code(d, t_ref) == ONE_PERIOD_CODE for d in np.linspace(lo, hi, n))
+
+
+START_CODES = (0b0000, 0b1000, ONE_PERIOD_CODE)   # the RTL's start check lets these start
+
+
+def scan(lo: float, hi: float, t_ref: float) -> list[int]:
+    n = max(200, int(1000 * (hi - lo) / t_ref))
+    return [tap_code(d, t_ref) for d in np.linspace(lo, hi, n)]
+
+
+def can_take_lock(blocks, band: int, t_ref: float, margin: float = MARGIN) -> bool:
+    """True when a start of the band could end with the one-period code: the parked line's code
+    (at its minimum delay, widened by `margin`) passes the start check, and the path of the start
+    shows 1100 somewhere. The start grows the delay from the minimum towards k T, k = ceil(D_min / T)
+    (the detector compares P8 with the first P0 edge after it, DN first), or to the band's longest
+    delay if that comes first."""
+    d_min, d_max = band_range(blocks, band)
+    if not any(c in START_CODES for c in scan(d_min / margin, d_min * margin, t_ref)):
+        return False
+    end = min(math.ceil(d_min / t_ref) * t_ref, d_max)
+    return ONE_PERIOD_CODE in scan(d_min / margin, end * margin, t_ref)
+
+
+def out_of_band_refs(blocks) -> tuple[float, float]:
+    """(period above every band, period below every band). Below: the slowest band's longest delay
+    under 0.8 T (with MARGIN twice), so no band reaches one period. Above: the fastest band's
+    minimum delay over 8 T / 7 (with MARGIN twice), so no band comes down to one period; from there
+    the period is shortened in 1 % steps until no band can take a lock at a multiple of the period
+    (can_take_lock): four samples cannot tell a lock at three periods (2.86 T to 3.2 T) from one,
+    and this case is about the search failing, not about that alias (rtl/odtap_ctrl.sv's header)."""
+    ranges = [band_range(blocks, b) for b in range(4)]
+    d_lo = min(r[0] for r in ranges)
+    d_hi = max(r[1] for r in ranges)
+    t_below = d_hi * MARGIN * MARGIN / ONE_PERIOD_LO
+    if any(shows_one_period(blocks, b, t_below) for b in range(4)):
+        raise ScenarioError(f"a band shows the one-period code at {1e9 * t_below:.3f} ns")
+    t = d_lo / (ONE_PERIOD_HI * MARGIN * MARGIN)
+    while t > d_lo / 8:
+        if not any(can_take_lock(blocks, b, t) for b in range(4)):
+            return t, t_below
+        t *= 0.99
+    raise ScenarioError("no reference above every band at which no band can take a lock")
+
+
+def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
+    """(band, period) for a start that grows into a two-period lock: the band's minimum delay lies
+    between 1.1 T and 1.9 T (the detector then pairs P8 with the P0 edge two periods on, DN first)
+    and its range reaches 2 T with margin. The references tried are 200 down to 150 MHz, then
+    wider, so the case stays inside the specification's range when the corner allows."""
+    if refs_hz is None:
+        refs_hz = [200e6 - 5e6 * k for k in range(11)] + [250e6, 300e6, 125e6, 100e6]
+    for f in refs_hz:
+        t = 1.0 / f
+        for b in (3, 2, 1, 0):
+            d_min, d_max = band_range(blocks, b)
+            if 1.1 * t < d_min < 1.9 * t and d_max > 2.1 * t:
+                return b, t
+    raise ScenarioError("no band and reference give a start between 1.1 T and 1.9 T reaching 2 T")
+
+
+def jump_target(blocks, t_from: float, refs_hz=None) -> float:
+    """A period to jump to from a lock at t_from: the band locked at t_from cannot show the
+    one-period code there, and another band reaches it (so the search relocks)."""
+    b_from = expected_band(blocks, t_from)
+    if refs_hz is None:
+        refs_hz = [150e6, 175e6, 125e6, 100e6, 250e6, 300e6, 80e6, 350e6, 400e6]
+    for f in refs_hz:
+        t = 1.0 / f
+        if shows_one_period(blocks, b_from, t):
+            continue
+        try:
+            b_to = expected_band(blocks, t)
+        except ScenarioError:
+            continue
+        if b_to != b_from:
+            return t
+    raise ScenarioError(f"no reference that band {b_from} cannot follow and another band reaches")

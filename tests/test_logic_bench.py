@@ -1,0 +1,256 @@
+"""Tests of the logic bench's own code: the reset test's count of unknown output bits, the
+parsing of its log, of cocotb's results and of the RTL's trim table (benches/logic_bench.py), and
+the choice of references for the cases (tests/logic/scenarios.py). Known answers, a planted X,
+bad inputs that must fail."""
+import importlib.util
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
+lb = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(lb)
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+import scenarios as sc  # noqa: E402
+
+W = lb.OUTPUT_BITS
+
+
+# ---- counting unknown output bits ------------------------------------------------------------------
+def test_output_width_is_the_ports():
+    assert W == 19          # reg_rdata 8, band 2, cp_trim 3, six single bits
+
+
+def test_count_known_vector_is_zero():
+    assert lb.count_unknown("0" * W) == 0
+    assert lb.count_unknown("1" * W) == 0
+
+
+def test_count_planted_x_and_z():
+    v = list("0" * W)
+    v[3] = "x"
+    assert lb.count_unknown("".join(v)) == 1
+    v[W - 1] = "z"
+    v[0] = "X"
+    assert lb.count_unknown("".join(v)) == 3
+    assert lb.count_unknown("x" * W) == W
+
+
+@pytest.mark.parametrize("bad", ["0" * (W - 1), "0" * (W + 1), "", "0" * (W - 1) + "2",
+                                 "0" * (W - 1) + "?"])
+def test_count_bad_vector_fails(bad):
+    with pytest.raises(lb.BenchError):
+        lb.count_unknown(bad)
+
+
+def reset_log(vectors, done=True):
+    lines = ["VCD info: nothing", *[f"RESET_CHECK {p} {v}" for p, v in vectors.items()]]
+    if done:
+        lines.append("RESET_DONE")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_reset_log_counts_each_point():
+    good = {p: "0" * W for p in lb.RESET_POINTS}
+    assert lb.parse_reset_log(reset_log(good)) == {p: 0 for p in lb.RESET_POINTS}
+    planted = dict(good, after_release="x" + "0" * (W - 2) + "z")
+    counts = lb.parse_reset_log(reset_log(planted))
+    assert counts["after_release"] == 2 and counts["reset_inputs_x"] == 0
+    assert sum(counts.values()) == 2
+
+
+def test_parse_reset_log_truncated_fails():
+    good = {p: "0" * W for p in lb.RESET_POINTS}
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset_log(reset_log(good, done=False))
+    del good["after_release"]
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset_log(reset_log(good))
+
+
+def test_parse_reset_log_garbled_fails():
+    text = reset_log({p: "0" * W for p in lb.RESET_POINTS})
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset_log(text + "RESET_CHECK after_release " + "0" * W + "\n")   # repeated
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset_log(text.replace("RESET_CHECK after_release", "RESET_CHECK later"))
+    with pytest.raises(lb.BenchError):
+        lb.parse_reset_log(text.replace("0" * W, "0" * (W - 3), 1))
+
+
+# ---- the trim table ----------------------------------------------------------------------------------
+def test_trim_table_of_the_rtl():
+    assert lb.trim_table(ROOT / "rtl" / "odtap_ctrl.sv") == {0: 4, 1: 4, 2: 4, 3: 4}
+
+
+def trim_text(vals):
+    return "".join(f"  localparam logic [2:0] TRIM_RESET_B{b} = 3'd{v};  // trim table: band {b}\n"
+                   for b, v in enumerate(vals))
+
+
+def test_trim_table_keeps_bands_apart(tmp_path):
+    p = tmp_path / "t.sv"
+    p.write_text(trim_text([1, 2, 6, 7]))
+    assert lb.trim_table(p) == {0: 1, 1: 2, 2: 6, 3: 7}
+    p.write_text(trim_text([7, 6, 2, 1]))
+    assert lb.trim_table(p) == {0: 7, 1: 6, 2: 2, 3: 1}
+
+
+def test_trim_table_missing_or_twice_fails(tmp_path):
+    p = tmp_path / "t.sv"
+    p.write_text(trim_text([4, 4, 4]))
+    with pytest.raises(lb.BenchError):
+        lb.trim_table(p)
+    p.write_text(trim_text([4, 4, 4, 4]) + trim_text([5]))
+    with pytest.raises(lb.BenchError):
+        lb.trim_table(p)
+
+
+# ---- cocotb results --------------------------------------------------------------------------------
+def results_xml(path, cases):
+    body = []
+    for name, kind in cases:
+        inner = {"pass": "", "fail": '<failure message="x"/>', "error": '<error message="x"/>',
+                 "skip": "<skipped/>"}[kind]
+        body.append(f'<testcase name="{name}" classname="cocotb_ctrl">{inner}</testcase>')
+    path.write_text('<testsuites><testsuite name="all">' + "".join(body) + "</testsuite></testsuites>")
+    return path
+
+
+def test_parse_results_pass_fail_error(tmp_path):
+    p = results_xml(tmp_path / "r.xml", [("a", "pass"), ("b", "fail"), ("c", "error"), ("other", "fail")])
+    assert lb.parse_results(p, ["a", "b", "c"]) == {"a": True, "b": False, "c": False}
+
+
+def test_parse_results_missing_case_fails(tmp_path):
+    p = results_xml(tmp_path / "r.xml", [("a", "pass")])
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(p, ["a", "b"])
+
+
+def test_parse_results_skipped_or_twice_fails(tmp_path):
+    p = results_xml(tmp_path / "r.xml", [("a", "skip")])
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(p, ["a"])
+    p = results_xml(tmp_path / "r.xml", [("a", "pass"), ("a", "pass")])
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(p, ["a"])
+
+
+def test_parse_results_no_file_or_garbled_fails(tmp_path):
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(tmp_path / "none.xml", ["a"])
+    p = tmp_path / "r.xml"
+    p.write_text('<testsuites><testsuite><testcase name="a">')
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(p, ["a"])
+    p.write_text("<html><testcase name='a'/></html>")
+    with pytest.raises(lb.BenchError):
+        lb.parse_results(p, ["a"])
+
+
+def test_blocks_files_partial_measured_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lb, "CASES_DIR", tmp_path)
+    for c in lb.CORNERS:
+        (tmp_path / f"logic_blocks_{c}.json").write_text("{}")
+    files, source = lb.blocks_files()
+    assert source.startswith("synthetic") and files["tt"].name == "logic_blocks_tt.json"
+    (tmp_path / "blocks_tt.json").write_text("{}")
+    with pytest.raises(lb.BenchError):
+        lb.blocks_files()
+    for c in lb.CORNERS:
+        (tmp_path / f"blocks_{c}.json").write_text("{}")
+    files, source = lb.blocks_files()
+    assert source.startswith("measured") and files["ss_hot"].name == "blocks_ss_hot.json"
+
+
+# ---- the cases' references -----------------------------------------------------------------------
+class LineOnly:
+    """The part of Blocks that scenarios.py reads: a linear line per band, from d_top[b] at
+    v_reset to 1.5 x at the grid's bottom."""
+
+    def __init__(self, d_top):
+        self.vgrid = np.linspace(0.3, 1.8, 31)
+        self.v_reset = 1.8
+        self.d_top = d_top
+
+    def line_delay(self, band, v):
+        v = min(max(v, self.vgrid[0]), self.vgrid[-1])
+        return self.d_top[band] * (1 + 0.5 * (self.v_reset - v) / (self.v_reset - self.vgrid[0]))
+
+
+def code(d, t):
+    """Q3..Q0 from the interface's rule, written here independently of the model."""
+    out = 0
+    for i, k in enumerate((1, 3, 5, 7)):
+        ph = math.fmod(k * d / 8, t) or t
+        out |= (t / 2 < ph <= t) << i
+    return out
+
+
+BL = LineOnly([2.25e-9, 4.5e-9, 6.75e-9, 9e-9])
+
+
+def test_code_rule_known_points():
+    assert code(1.0, 1.0) == 0b1100
+    assert code(2.0, 1.0) == 0b1010
+    assert code(0.6, 1.0) == 0b1000 and code(0.5, 1.0) == 0b0000
+    assert code(3.0, 1.0) == 0b1100          # the three-period alias
+
+
+def test_expected_band_fastest_first():
+    assert sc.expected_band(BL, 5e-9) == 1          # band 0 ends at 3.4 ns
+    assert sc.expected_band(BL, 1 / 150e6) == 1
+    assert sc.expected_band(BL, 3e-9) == 0
+    assert sc.expected_band(BL, 9.5e-9) == 2        # band 3 starts at 9 ns: band 2 comes first
+    with pytest.raises(sc.ScenarioError):
+        sc.expected_band(BL, 30e-9)
+
+
+def test_shows_one_period_windows_repeat():
+    # band 1 (4.5..6.75 ns) at T = 1.5 ns spans 3 to 4.5 periods: the three-period window
+    assert sc.shows_one_period(BL, 1, 1.5e-9)
+    # at T = 2.5 ns it spans 1.8 to 2.7 periods: no window
+    assert not sc.shows_one_period(BL, 1, 2.5e-9)
+
+
+def test_out_of_band_refs_take_no_lock():
+    t_above, t_below = sc.out_of_band_refs(BL)
+    assert t_above < 2.25e-9 / (8 / 7) and t_below > 13.5e-9 / 0.8
+    for b in range(4):
+        d_min, d_max = sc.band_range(BL, b)
+        # below: no delay of any band gives the one-period code
+        assert all(code(d, t_below) != 0b1100 for d in np.linspace(d_min, d_max, 2001))
+        # above: a band either fails the start check or its start (to k T) never shows 1100
+        start = code(d_min, t_above) in (0b0000, 0b1000, 0b1100)
+        end = min(math.ceil(d_min / t_above) * t_above, d_max)
+        path = [code(d, t_above) for d in np.linspace(d_min, end, 2001)[:-1]]   # k T itself: float edge
+        assert not (start and 0b1100 in path)
+
+
+def test_can_take_lock_sees_the_three_period_alias():
+    # band 1 (4.5 ns minimum) at T = 1.55 ns: parked at 2.9 periods, code 1100, passes the start
+    # check and grows to 3 T, still 1100
+    assert code(4.5e-9, 1.55e-9) == 0b1100
+    assert sc.can_take_lock(BL, 1, 1.55e-9)
+    # at T = 2.5 ns it parks at 1.8 periods (1010): the start check stops it
+    assert not sc.can_take_lock(BL, 1, 2.5e-9)
+
+
+def test_harmonic_start_reaches_two_periods():
+    band, t = sc.harmonic_start(BL)
+    d_min, d_max = sc.band_range(BL, band)
+    assert 1.1 * t < d_min < 1.9 * t and d_max > 2.1 * t
+    assert (band, t) == (3, 5e-9)
+
+
+def test_jump_target_leaves_the_band():
+    t2 = sc.jump_target(BL, 5e-9)
+    b1 = sc.expected_band(BL, 5e-9)
+    d_min, d_max = sc.band_range(BL, b1)
+    assert sc.expected_band(BL, t2) != b1
+    assert all(code(d, t2) != 0b1100 for d in np.linspace(d_min, d_max, 2001))
