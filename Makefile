@@ -5,6 +5,9 @@
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
 #   make cases          remakes tests/cases/ from its generator
+#   make logic          the logic: Verilator lint and Yosys read of rtl/odtap_ctrl.sv (no warning
+#                       allowed), then the logic bench (cocotb on the model, Icarus reset test)
+#   make logic-cases    remakes the logic bench's synthetic Blocks (tests/cases/make_logic_cases.py)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -73,6 +76,26 @@ cases:
 
 clean:
 	rm -rf build
+
+# The logic: lint and synthesis read must give no warning (Yosys's own "Warning:" lines; the
+# messages that ABC prints about its internal passes begin "ABC:" and are not Yosys warnings),
+# then the logic bench by hand (it works in build/logic).
+RTL := rtl/odtap_ctrl.sv
+.PHONY: logic logic-lint logic-synth logic-cases
+logic: setup logic-lint logic-synth
+	$(PYTHON) benches/logic_bench.py
+
+logic-lint:
+	verilator --lint-only -Wall $(RTL)
+
+logic-synth:
+	@mkdir -p build/logic
+	TMPDIR=/tmp yosys -p "read_slang $(RTL); synth -top odtap_ctrl" > build/logic/yosys.log 2>&1 || { tail -n 20 build/logic/yosys.log; exit 1; }
+	@if grep -E "^Warning:|^Warnings: [1-9]" build/logic/yosys.log; then echo "logic-synth: Yosys warned (build/logic/yosys.log)" >&2; exit 1; fi
+	@grep -E "^Build succeeded|Found and reported" build/logic/yosys.log
+
+logic-cases:
+	$(PYTHON) tests/cases/make_logic_cases.py
 
 .PHONY: results
 results:
