@@ -109,10 +109,14 @@ async def out_of_band_below(dut):
 
 
 def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
-    """The model alone from the band's minimum delay with the detector enabled (no logic): the
-    delay and tap code where the line ends."""
+    """The model alone (no logic) started as the logic starts a band: parked at the minimum delay
+    (VRST), one cycle with VRST and PFDEN low, then the detector enabled. The delay and tap code
+    where the line ends."""
     loop = hz.Loop(blocks, t_ref)
-    ctl = hz.Controls(band=band, trim=hz.trim_table()[band], comp=1, vrst=0, pfd_en=1)
+    trim = hz.trim_table()[band]
+    loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=1, pfd_en=0))
+    loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=0))
+    ctl = hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=1)
     cyc = None
     for _ in range(cycles):
         cyc = loop.step(ctl)
