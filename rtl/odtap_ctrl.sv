@@ -51,16 +51,18 @@
 //             restart (register CMD) or a reset.
 //   A restart write goes to HOLD from any state and clears search_fail and the failed-band mask.
 //
-// Search order: fastest band first (00, 01, 10, 11), or the override band alone. The start-up grows
-//   the delay from the band's minimum towards one period, so it needs the minimum delay under one
-//   period. Searching from the fastest band, every band tried before the one that locks starts under
-//   one period: it either reaches the one-period code or ends pinned at its longest delay under
-//   0.8 T (code 0000 or 1000) or, with a minimum delay under half a period, is pulled to zero delay
-//   (0000): each of these is rejected, and no start from over one period (where a harmonic lock at
-//   2 T or a line pinned over one period can begin) is ever made while a faster band can reach
-//   the period. A search from the slowest band would start the slow bands above one period, where
-//   the detector's first edge is P0's; a band whose minimum delay lies between T and 8 T / 7 would
-//   then sit at its minimum delay with the one-period code and be taken as locked.
+// Search order: fastest band first (00, 01, 10, 11), or the override band alone. The start grows
+//   the delay from the band's minimum towards one period, so it needs the minimum delay between
+//   half a period and one period. Searching from the fastest band, every band tried before the
+//   one that locks has its minimum delay under one period: its start either reaches the
+//   one-period code, or ends pinned at its longest delay under 0.8 T (0000 or 1000), or (a minimum
+//   delay under half a period, should the detector then pair P0 with the P8 edge that follows it)
+//   is pulled towards zero delay (0000); each of these is rejected. No band is started from over
+//   one period, where a two-period lock or a line held at its minimum delay can begin, while a
+//   faster band reaches the period. A search from the slowest band would start every slower band
+//   from over one period and leave the outcome to the start check and to which P0 edge the
+//   detector pairs P8 with; a band whose minimum delay lies between T and 8 T / 7 passes the start
+//   check with 1100 and, held at its minimum delay, would be taken as locked.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -68,12 +70,13 @@
 //   BAND_CYC     4  (8 ref): the band's MIM switches and the line settle.
 //   REL_CYC      4  (8 ref): VRST's switch opens, and the parked line's code passes the two
 //                   synchronising flip-flops before the start check reads it.
-//   SETTLE_CYC 128  (256 ref, 1.71 / 1.28 us): the loop's time constant is 5 to 20 reference cycles
-//                   (1.5 to 5 MHz at 150 to 200 MHz) and the slew from the minimum delay takes DN
-//                   pulses of T - D: from VDD (1.8 V) to a lock near 0.6 V at 20 uA into 1.62 pF,
-//                   with T - D down to 0.1 T (0.5 ns) at the start, 6 to 30 mV a reference cycle,
-//                   about 100 reference cycles; 256 reference cycles cover the slew and more than
-//                   five time constants of the slowest loop.
+//   SETTLE_CYC 128  (256 ref, 1.71 / 1.28 us): bounds the start's way to the one-period code
+//                   (D over 0.8 T). The slew from the minimum delay is made of DN pulses of T - D:
+//                   from VDD (1.8 V) towards a lock near 0.6 V, at 20 uA into 1.62 pF, with T - D
+//                   from 0.1 T to 0.5 T (0.5 to 2.5 ns at 200 MHz), 6 to 31 mV a reference cycle,
+//                   so 40 to 200 reference cycles for 1.2 V; the loop's time constant is 5 to 20
+//                   reference cycles (1.5 to 5 MHz at 150 to 200 MHz), so the last part of the
+//                   approach takes a few tens of reference cycles more.
 //   TRACK_CYC  255  (510 ref): longest stay in one band.
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
 //                   inside the one-period code before lock is declared.
