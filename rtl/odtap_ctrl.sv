@@ -27,42 +27,49 @@
 //   The code repeats every eight periods of delay and 1100 recurs for 2.86 T < D < 3.2 T (three
 //   periods): the start check (state REL) keeps a band whose minimum delay lies over 8 T / 7 from
 //   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
-//   3 T. What four samples cannot tell: a line pinned at either end with its delay inside the
+//   3 T (or, in the second pass, between 3.43 T and 4 T, which grows to 4 T: 1111, rejected). What
+//   four samples cannot tell: a line pinned at either end with its delay inside the
 //   one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as locked.
 //
 // State machine (status register bits 2:0)
 //   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
 //   1 BAND    band <= the band to try, vctrl_rst still 1, BAND_CYC cycles (band switches settle)
 //   2 REL     vctrl_rst = 0, pfd_en = 0, REL_CYC cycles (VCTRL holds at the minimum delay).
-//             Start check at its last cycle: with the line parked at the band's minimum delay the
-//             code must be 0000 or 1000 (minimum delay under 0.8 T) or 1100; any other code means
-//             a minimum delay over 8 T / 7, where the start would grow into a harmonic lock: the
-//             band fails (next band, or FAIL) without enabling the detector.
+//             Start check at its last cycle, with the line parked at the band's minimum delay:
+//             first pass: 1000 or 1100 (a minimum delay between 4 T / 7 and 8 T / 7, the start-up's
+//             condition of half a period to one period, as near as the samples tell it);
+//             second pass and band override: 0000 as well (a minimum delay under 4 T / 7).
+//             Any other code is a minimum delay over 8 T / 7, where the start would grow into a
+//             harmonic lock. A band that fails the check fails without the detector enabled.
 //   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
 //             towards one period. The samples decide:
 //               the one-period code held LOCK_CYC cycles running          -> LOCKED
 //               any other code held SETTLE_CYC cycles running             -> band failed
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
-//             A failed band goes to the next band (HOLD again) or, after band 11 or when the band
-//             override is on, to FAIL.
+//             A failed band goes to the next band (HOLD again); after band 11 of the first pass,
+//             to band 00 of the second pass; after band 11 of the second pass, or at once when
+//             the band override is on, to FAIL.
 //   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
 //             lock_lost, drops locked and starts the search again (HOLD, first band).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
 //             restart (register CMD) or a reset.
-//   A restart write goes to HOLD from any state and clears search_fail and the failed-band mask.
+//   A restart write goes to HOLD (first pass, first band) from any state and clears search_fail
+//   and the failed-band mask; a loss of lock does the same but sets lock_lost.
 //
-// Search order: fastest band first (00, 01, 10, 11), or the override band alone. The start grows
-//   the delay from the band's minimum towards one period, so it needs the minimum delay between
-//   half a period and one period. Searching from the fastest band, every band tried before the
-//   one that locks has its minimum delay under one period: its start either reaches the
-//   one-period code, or ends pinned at its longest delay under 0.8 T (0000 or 1000), or (a minimum
-//   delay under half a period, should the detector then pair P0 with the P8 edge that follows it)
-//   is pulled towards zero delay (0000); each of these is rejected. No band is started from over
-//   one period, where a two-period lock or a line held at its minimum delay can begin, while a
-//   faster band reaches the period. A search from the slowest band would start every slower band
-//   from over one period and leave the outcome to the start check and to which P0 edge the
-//   detector pairs P8 with; a band whose minimum delay lies between T and 8 T / 7 passes the start
-//   check with 1100 and, held at its minimum delay, would be taken as locked.
+// Search order: fastest band first (00, 01, 10, 11), in two passes, or the override band alone.
+//   The start grows the delay from the band's minimum towards one period; it needs the minimum
+//   delay between half a period and one period. The first pass starts only bands whose parked
+//   code says so (1000, 1100), so the fastest such band is taken: its lock (D = T) lies within
+//   1.75 x its minimum delay, on the short-delay side of its tuning range, and a faster band whose
+//   minimum delay is under 4 T / 7 (0000) is not started, since it would lock, if it reaches T at
+//   all, at the long-delay end of its range, near or past the bottom of the pump's VCTRL window.
+//   The second pass starts 0000 bands too, for a reference at which no band's minimum delay lies
+//   between 4 T / 7 and 8 T / 7 (adjacent bands whose minimum delays differ by more than 2x).
+//   Fastest first, every band started before the one that locks has its minimum delay under one
+//   period: it reaches the one-period code or ends pinned at its longest delay under 0.8 T (0000,
+//   1000), rejected. A search from the slowest band would start bands from a minimum delay over one
+//   period, and a band whose minimum delay lies between T and 8 T / 7 (1100 parked) could be held
+//   at its minimum delay with the one-period code and taken as locked.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -82,10 +89,11 @@
 //                   inside the one-period code before lock is declared.
 //   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
 //                   of the synchronisers (one or two cycles) is not.
-//   Lock from reset, worst case with three failed bands first:
-//   2 + 3 x (16 + 4 + 4 + 128) + 16 + 4 + 4 + slew + 32 clk cycles, about 520 cycles plus the slew
-//   (7.0 us at 150 MHz plus the slew); one band: about 60 cycles plus the slew. A band rejected by
-//   the start check costs 24 cycles.
+//   Lock from reset: a band rejected by the start check costs 24 cycles (16 + 4 + 4), a band
+//   started and failed 152 (24 + 128), the band that locks 24 + slew + 32. Typical, the first pass
+//   with one or two bands rejected at the start: 2 + 2 x 24 + 56 = 106 cycles plus the slew (1.4 us
+//   at 150 MHz). Worst, a first pass rejected whole and three bands failed in the second:
+//   2 + 4 x 24 + 3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz).
 //
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
@@ -98,9 +106,10 @@
 //   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost; reads 0
 //   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
 //                         [7] search_fail
-//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in this search
-//                         (bit 4 + b for band b)
-//   0x8..0xF    r   0x00  unused
+//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in the present pass
+//                         of the search (bit 4 + b for band b)
+//   0x8 SEARCH  r   0x00  [0] the second pass of the search is under way (or ended in FAIL)
+//   0x9..0xF    r   0x00  unused
 //   Writes to read-only or unused addresses are ignored.
 //
 // cp_trim is the trim register of the band on the band output; cp_comp is CTRL[3].
@@ -151,6 +160,7 @@ module odtap_ctrl (
   localparam logic [3:0] A_CMD    = 4'h5;
   localparam logic [3:0] A_STATUS = 4'h6;
   localparam logic [3:0] A_FLAGS  = 4'h7;
+  localparam logic [3:0] A_SEARCH = 4'h8;
 
   typedef enum logic [2:0] {
     S_HOLD   = 3'd0,
@@ -187,12 +197,16 @@ module odtap_ctrl (
 
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
   // Start check, with the line parked at the band's minimum delay (VRST released, PFDEN still low):
-  // the code must be a minimum-delay code (0000, 1000) or the one-period code. Any other code puts
-  // the minimum delay over 8 T / 7, where the start would grow into a lock at two or three periods
-  // (1100 recurs for D between 2.86 T and 3.2 T).
+  // first pass, 1000 or 1100 (minimum delay between 4 T / 7 and 8 T / 7); second pass and band
+  // override, 0000 too (minimum delay under 4 T / 7). Any other code puts the minimum delay over
+  // 8 T / 7, where the start would grow into a lock at two or three periods (1100 recurs for D
+  // between 2.86 T and 3.2 T).
   logic one_period, start_ok;
+  logic pass2_q, pass2_d;            // second pass of the search (start check relaxed)
+  logic ovr_en_q;
   assign one_period = (code == CODE_ONE_PERIOD);
-  assign start_ok   = (code == CODE_MIN_SHORT) || (code == CODE_MIN_LONG) || one_period;
+  assign start_ok   = (code == CODE_MIN_LONG) || one_period ||
+                      ((pass2_q || ovr_en_q) && (code == CODE_MIN_SHORT));
 
   // ---- register writes ----------------------------------------------------------------------------
   logic       wr_ctrl, wr_cmd, restart, clear_lost;
@@ -201,7 +215,7 @@ module odtap_ctrl (
   assign restart    = wr_cmd && reg_wdata[0];
   assign clear_lost = wr_cmd && reg_wdata[1];
 
-  logic       ovr_en_q, comp_q;
+  logic       comp_q;
   logic [1:0] ovr_band_q;
   logic [2:0] trim0_q, trim1_q, trim2_q, trim3_q;
 
@@ -237,22 +251,25 @@ module odtap_ctrl (
   logic [8:0] hit_cnt, hit_d;        // cycles running with the one-period code
   logic [8:0] miss_cnt, miss_d;      // cycles running with any other code
   logic [1:0] band_q, band_d;
-  logic [3:0] failed_q, failed_d;    // bands that failed in this search
+  logic [3:0] failed_q, failed_d;    // bands that failed in the present pass
   logic       locked_d, lost_d, fail_d;
+  logic       band_fails;
   logic [1:0] first_band;
 
   assign first_band = ovr_en_q ? ovr_band_q : 2'd0;
 
   always_comb begin
-    state_d  = state;
-    timer_d  = (timer == 9'h1FF) ? timer : timer + 9'd1;
-    hit_d    = 9'd0;
-    miss_d   = 9'd0;
-    band_d   = band_q;
-    failed_d = failed_q;
-    locked_d = locked;
-    lost_d   = lock_lost;
-    fail_d   = search_fail;
+    state_d    = state;
+    timer_d    = (timer == 9'h1FF) ? timer : timer + 9'd1;
+    hit_d      = 9'd0;
+    miss_d     = 9'd0;
+    band_d     = band_q;
+    failed_d   = failed_q;
+    pass2_d    = pass2_q;
+    locked_d   = locked;
+    lost_d     = lock_lost;
+    fail_d     = search_fail;
+    band_fails = 1'b0;
 
     case (state)
       S_HOLD: begin
@@ -270,18 +287,8 @@ module odtap_ctrl (
       S_REL: begin
         if (timer >= REL_CYC - 9'd1) begin
           timer_d = 9'd0;
-          if (start_ok) begin
-            state_d = S_TRACK;
-          end else begin
-            failed_d[band_q] = 1'b1;
-            if (ovr_en_q || (band_q == 2'd3)) begin
-              state_d = S_FAIL;
-              fail_d  = 1'b1;
-            end else begin
-              state_d = S_HOLD;
-              band_d  = band_q + 2'd1;
-            end
-          end
+          if (start_ok) state_d = S_TRACK;
+          else          band_fails = 1'b1;
         end
       end
       S_TRACK: begin
@@ -295,17 +302,7 @@ module odtap_ctrl (
           miss_d   = 9'd0;
         end else if ((!one_period && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
                      (timer >= TRACK_CYC - 9'd1)) begin
-          failed_d[band_q] = 1'b1;
-          timer_d = 9'd0;
-          hit_d   = 9'd0;
-          miss_d  = 9'd0;
-          if (ovr_en_q || (band_q == 2'd3)) begin
-            state_d = S_FAIL;
-            fail_d  = 1'b1;
-          end else begin
-            state_d = S_HOLD;
-            band_d  = band_q + 2'd1;
-          end
+          band_fails = 1'b1;
         end
       end
       S_LOCKED: begin
@@ -318,6 +315,7 @@ module odtap_ctrl (
           lost_d   = 1'b1;
           band_d   = first_band;
           failed_d = 4'b0000;
+          pass2_d  = 1'b0;
         end
       end
       S_FAIL: begin
@@ -330,6 +328,26 @@ module odtap_ctrl (
       end
     endcase
 
+    // A failed band: the next band, the second pass after band 11 of the first, or FAIL.
+    if (band_fails) begin
+      failed_d[band_q] = 1'b1;
+      timer_d = 9'd0;
+      hit_d   = 9'd0;
+      miss_d  = 9'd0;
+      if (ovr_en_q || (pass2_q && (band_q == 2'd3))) begin
+        state_d = S_FAIL;
+        fail_d  = 1'b1;
+      end else if (band_q == 2'd3) begin
+        state_d  = S_HOLD;
+        band_d   = 2'd0;
+        pass2_d  = 1'b1;
+        failed_d = 4'b0000;
+      end else begin
+        state_d = S_HOLD;
+        band_d  = band_q + 2'd1;
+      end
+    end
+
     if (clear_lost) lost_d = 1'b0;
 
     if (restart) begin
@@ -339,6 +357,7 @@ module odtap_ctrl (
       miss_d   = 9'd0;
       band_d   = first_band;
       failed_d = 4'b0000;
+      pass2_d  = 1'b0;
       locked_d = 1'b0;
       fail_d   = 1'b0;
     end
@@ -367,6 +386,7 @@ module odtap_ctrl (
       miss_cnt    <= 9'd0;
       band_q      <= 2'd0;
       failed_q    <= 4'b0000;
+      pass2_q     <= 1'b0;
       locked      <= 1'b0;
       lock_lost   <= 1'b0;
       search_fail <= 1'b0;
@@ -382,6 +402,7 @@ module odtap_ctrl (
       miss_cnt    <= miss_d;
       band_q      <= band_d;
       failed_q    <= failed_d;
+      pass2_q     <= pass2_d;
       locked      <= locked_d;
       lock_lost   <= lost_d;
       search_fail <= fail_d;
@@ -404,6 +425,7 @@ module odtap_ctrl (
       A_TRIM3:  rdata_d = {5'b00000, trim3_q};
       A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
       A_FLAGS:  rdata_d = {failed_q, code};
+      A_SEARCH: rdata_d = {7'b0000000, pass2_q};
       default:  rdata_d = 8'h00;
     endcase
   end

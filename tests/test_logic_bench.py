@@ -173,14 +173,16 @@ class LineOnly:
     """The part of Blocks that scenarios.py reads: a linear line per band, from d_top[b] at
     v_reset to 1.5 x at the grid's bottom."""
 
-    def __init__(self, d_top):
+    def __init__(self, d_top, ratio=1.5):
         self.vgrid = np.linspace(0.3, 1.8, 31)
         self.v_reset = 1.8
         self.d_top = d_top
+        self.ratio = ratio
 
     def line_delay(self, band, v):
         v = min(max(v, self.vgrid[0]), self.vgrid[-1])
-        return self.d_top[band] * (1 + 0.5 * (self.v_reset - v) / (self.v_reset - self.vgrid[0]))
+        frac = (self.v_reset - v) / (self.v_reset - self.vgrid[0])
+        return self.d_top[band] * (1 + (self.ratio - 1) * frac)
 
 
 def code(d, t):
@@ -209,6 +211,19 @@ def test_expected_band_fastest_first():
     assert sc.expected_band(BL, 9.5e-9) == 2        # band 3 starts at 9 ns: band 2 comes first
     with pytest.raises(sc.ScenarioError):
         sc.expected_band(BL, 30e-9)
+
+
+def test_expected_band_second_pass():
+    # at T = 3 ns no band parks at 1000 or 1100 and reaches T (band 3 parks at 3.33 T with 1000
+    # and grows to 4 T): the second pass starts band 0, parked at 0.5 T (0000), which reaches T
+    bl = LineOnly([1.5e-9, 6e-9, 8e-9, 10e-9], ratio=3.0)
+    assert code(10e-9, 3e-9) == 0b1000 and code(1.5e-9, 3e-9) == 0b0000
+    assert sc.expected_band(bl, 3e-9) == 0
+    # at T = 2 ns band 0 parks at 0.75 T (1000): the first pass takes it
+    assert sc.expected_band(bl, 2e-9) == 0
+    # at T = 7 ns band 1 parks at 0.86 T (1100): the first pass takes band 1, not band 0 (which
+    # parks at 0.21 T and would reach 7 ns only near the bottom of its range)
+    assert sc.expected_band(bl, 7e-9) == 1
 
 
 def test_shows_one_period_windows_repeat():

@@ -91,6 +91,8 @@ async def case_out_of_band(dut, which: str) -> None:
     bench.check(status & 0x80 and not status & 0x20 and (status & 0x7) == hz.S_FAIL,
                 f"STATUS reads {status:#04x}: search_fail 1, locked 0, state FAIL expected")
     bench.check((flags >> 4) == 0xF, f"FLAGS reads {flags:#04x}: all four bands failed expected")
+    search = await bench.read(hz.A_SEARCH)
+    bench.check(search == 0x01, f"SEARCH reads {search:#04x}: the search ends in its second pass")
     bench.check(bench.rows[-1].vrst == 1 and bench.rows[-1].pfd_en == 0,
                 "after the failed search the line is not parked (VRST 1, PFDEN 0)")
     bench.finish()
@@ -121,6 +123,52 @@ def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
     for _ in range(cycles):
         cyc = loop.step(ctl)
     return cyc.delay, cyc.samples
+
+
+def gapped(blocks):
+    """A variant of the corner's Blocks with a gap between the bands' minimum delays: band 00's
+    range stretched to three times its span above its minimum delay, bands 01..11 made 25 % slower.
+    At a reference inside the gap no band parks at 1000 or 1100; band 00 (parked at 0000) reaches
+    the period: only the second pass of the search can lock."""
+    d0 = blocks.delay[0]
+    delay = {0: d0.min() + 3.0 * (d0 - d0.min())}
+    for b in (1, 2, 3):
+        delay[b] = 1.25 * blocks.delay[b]
+    return hz.Blocks(corner=blocks.corner + "-gapped", vdd=blocks.vdd, vgrid=blocks.vgrid,
+                     delay=delay, iup=blocks.iup, idn=blocks.idn, t_rst=blocks.t_rst,
+                     c_loop=blocks.c_loop, v_reset=blocks.v_reset)
+
+
+def gap_reference(blocks) -> float:
+    """A period at which the first pass starts no band and some band reaches the period."""
+    d_min = sorted(sc.band_range(blocks, b)[0] for b in range(4))
+    for lo, hi in zip(d_min, d_min[1:]):
+        t_lo, t_hi = lo / (4 / 7), hi / (8 / 7)       # the gap of the first pass's start codes
+        if t_hi > 1.05 * t_lo:
+            t = (t_lo * t_hi) ** 0.5
+            parked = [sc.tap_code(sc.band_range(blocks, b)[0], t) for b in range(4)]
+            if not any(c in (0b1000, 0b1100) for c in parked):
+                return t
+    raise sc.ScenarioError("no gap between the bands' minimum delays")
+
+
+@cocotb.test()
+async def second_pass(dut):
+    """No band's minimum delay lies between 4 T / 7 and 8 T / 7 (a gapped variant of the corner's
+    line): the first pass starts no band, the second starts band 00 from under 4 T / 7 and locks."""
+    blocks = gapped(hz.load_blocks())
+    t_ref = gap_reference(blocks)
+    want = sc.expected_band(blocks, t_ref)
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    k = await lock_and_hold(bench, f"gapped line, {1e-6 / t_ref:.1f} MHz")
+    if k is not None:
+        dut._log.info("%s: locked %d clk cycles after reset release, band %d", blocks.corner, k,
+                      bench.rows[-1].band)
+    bench.check(bench.rows[-1].band == want, f"locked in band {bench.rows[-1].band}, {want} expected")
+    v = await bench.read(hz.A_SEARCH)
+    bench.check(v == 0x01, f"SEARCH reads {v:#04x}: the second pass expected")
+    bench.finish()
 
 
 @cocotb.test()

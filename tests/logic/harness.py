@@ -33,7 +33,7 @@ HOLD_CYC = 16          # the RTL's HOLD count: after a (re)start the band output
 JUMP_GRACE = 16        # clk cycles after a reference change in which locked may still show
 
 # register map (rtl/odtap_ctrl.sv's header)
-A_CTRL, A_TRIM0, A_CMD, A_STATUS, A_FLAGS = 0x0, 0x1, 0x5, 0x6, 0x7
+A_CTRL, A_TRIM0, A_CMD, A_STATUS, A_FLAGS, A_SEARCH = 0x0, 0x1, 0x5, 0x6, 0x7, 0x8
 CMD_RESTART, CMD_CLEAR_LOST = 0x01, 0x02
 S_HOLD, S_BAND, S_REL, S_TRACK, S_LOCKED, S_FAIL = range(6)
 

@@ -43,12 +43,18 @@ def reaches(blocks, band: int, t_ref: float) -> bool:
 
 
 def expected_band(blocks, t_ref: float) -> int:
-    """The band that the search (fastest first) must lock in: the first one that reaches T. A
-    faster band whose longest delay lies between 0.8 T and T would show the one-period code while
-    pinned; the logic would take it, and a case expecting this band then fails, as it should."""
-    for b in range(4):
-        if reaches(blocks, b, t_ref):
-            return b
+    """The band that the search must lock in: fastest first, the first pass starting a band only
+    when its parked code (at the minimum delay) is 1000 or 1100, the second pass 0000 too; the band
+    locks when its range reaches T from under it. A band started whose longest delay lies between
+    0.8 T and T would show the one-period code while pinned: the logic would take it, and a case
+    expecting the band computed here then fails, as it should."""
+    for relaxed in (False, True):
+        for b in range(4):
+            d_min, _ = band_range(blocks, b)
+            parked = tap_code(d_min, t_ref)
+            if (parked in (0b1000, ONE_PERIOD_CODE) or (relaxed and parked == 0b0000)) \
+                    and reaches(blocks, b, t_ref):
+                return b
     raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns")
 
 

@@ -11,9 +11,9 @@ again for 2.86 T < D < 3.2 T (and every eight periods on). The first RTL judged 
 after the detector was enabled, by which time the line had reached its harmonic.
 
 Fix: a start check in rtl/odtap_ctrl.sv (state REL): with VRST released and PFDEN still low the
-line sits at the band's minimum delay, and its code must be a minimum-delay code (0000, 1000) or
-1100; any other code (minimum delay between 8 T / 7 and 2.86 T, or over 3.2 T up to 3.43 T) fails
-the band before the detector is enabled. The reference-above case then fails all four bands at the
+line sits at the band's minimum delay, and its code must be 1000 or 1100 (0000 as well in the
+search's second pass and under the band override); any other code (a minimum delay between
+8 T / 7 and 2.86 T, for example) fails the band before the detector is enabled. The reference-above case then fails all four bands at the
 start check and raises search_fail at all three corners; with the check disabled in a copy, the
 bench fails that case at all three corners again. What remains: a band whose minimum delay lies
 between 2.86 T and 3 T passes the check and would lock at three periods; the header of
