@@ -263,9 +263,25 @@ def test_harmonic_start_reaches_two_periods():
     assert (band, t) == (3, 5e-9)
 
 
-def test_jump_target_leaves_the_band():
-    t2 = sc.jump_target(BL, 5e-9)
-    b1 = sc.expected_band(BL, 5e-9)
-    d_min, d_max = sc.band_range(BL, b1)
-    assert sc.expected_band(BL, t2) != b1
-    assert all(code(d, t2) != 0b1100 for d in np.linspace(d_min, d_max, 2001))
+def test_jump_target_takes_the_first_reference_that_loses_lock():
+    seen = []
+
+    def loses(t):
+        seen.append(t)
+        return t > 9e-9
+    t2 = sc.jump_target(BL, 5e-9, loses)
+    assert t2 == pytest.approx(10e-9)                   # 100 MHz, the first candidate over 9 ns
+    assert sc.expected_band(BL, t2) == 2
+    assert seen[0] == pytest.approx(1 / 150e6)          # candidates tried in their order
+    with pytest.raises(sc.ScenarioError):
+        sc.jump_target(BL, 5e-9, lambda t: False)
+
+
+def test_gap_period_needs_the_second_pass():
+    bl = LineOnly([1.5e-9, 6e-9, 8e-9, 10e-9], ratio=3.0)
+    t = sc.gap_period(bl)
+    parked = [code(sc.band_range(bl, b)[0], t) for b in range(4)]
+    assert parked[0] == 0b0000 and sc.expected_band(bl, t) == 0
+    assert not any(p in (0b1000, 0b1100) and sc.reaches(bl, b, t) for b, p in enumerate(parked))
+    with pytest.raises(sc.ScenarioError):
+        sc.gap_period(BL)                               # min delays 2.25, 4.5, 6.75, 9 ns: no gap

@@ -126,30 +126,48 @@ def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
 
 
 def gapped(blocks):
-    """A variant of the corner's Blocks with a gap between the bands' minimum delays: band 00's
-    range stretched to three times its span above its minimum delay, bands 01..11 made 25 % slower.
-    At a reference inside the gap no band parks at 1000 or 1100; band 00 (parked at 0000) reaches
-    the period: only the second pass of the search can lock."""
+    """A variant of the corner's Blocks with a gap between the bands' minimum delays: bands 01..11
+    made slower so that band 01's minimum delay is 2.5 times band 00's, and band 00's range
+    stretched above its minimum delay to reach 2.5 times it. Inside the gap no band parks at 1000
+    or 1100 and reaches the period, and band 00 (parked at 0000) does: only the second pass of the
+    search can lock."""
     d0 = blocks.delay[0]
-    delay = {0: d0.min() + 3.0 * (d0 - d0.min())}
+    lo0 = blocks.line_delay(0, blocks.v_reset)
+    span = max(1.0, 1.5 * lo0 / (d0.max() - lo0))
+    delay = {0: lo0 + span * (d0 - lo0)}
+    k = max(1.0, 2.5 * lo0 / blocks.line_delay(1, blocks.v_reset))
     for b in (1, 2, 3):
-        delay[b] = 1.25 * blocks.delay[b]
+        delay[b] = k * blocks.delay[b]
     return hz.Blocks(corner=blocks.corner + "-gapped", vdd=blocks.vdd, vgrid=blocks.vgrid,
                      delay=delay, iup=blocks.iup, idn=blocks.idn, t_rst=blocks.t_rst,
                      c_loop=blocks.c_loop, v_reset=blocks.v_reset)
 
 
-def gap_reference(blocks) -> float:
-    """A period at which the first pass starts no band and some band reaches the period."""
-    d_min = sorted(sc.band_range(blocks, b)[0] for b in range(4))
-    for lo, hi in zip(d_min, d_min[1:]):
-        t_lo, t_hi = lo / (4 / 7), hi / (8 / 7)       # the gap of the first pass's start codes
-        if t_hi > 1.05 * t_lo:
-            t = (t_lo * t_hi) ** 0.5
-            parked = [sc.tap_code(sc.band_range(blocks, b)[0], t) for b in range(4)]
-            if not any(c in (0b1000, 0b1100) for c in parked):
-                return t
-    raise sc.ScenarioError("no gap between the bands' minimum delays")
+def model_lock(blocks, t_ref: float, cycles: int = 2000) -> hz.Loop:
+    """The model alone locked at t_ref in the band the search takes (started as the logic starts
+    a band), for the scenario's look-ahead runs."""
+    band = sc.expected_band(blocks, t_ref)
+    loop = hz.Loop(blocks, t_ref)
+    trim = hz.trim_table()[band]
+    loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=1, pfd_en=0))
+    loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=0))
+    for _ in range(cycles):
+        loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=1))
+    loop.band, loop.trim = band, trim
+    return loop
+
+
+def loses_lock_after_jump(blocks, t_from: float):
+    """loses_lock(t) for scenarios.jump_target: after a jump from a lock at t_from to t, the model
+    alone (band held) shows the one-period code in none of the first 8 x LOSS_CYC reference
+    cycles, so the logic's loss count (LOSS_CYC clk cycles) runs out."""
+    def loses_lock(t: float) -> bool:
+        loop = model_lock(blocks, t_from)
+        loop.t_ref = t
+        ctl = hz.Controls(band=loop.band, trim=loop.trim, comp=1, vrst=0, pfd_en=1)
+        codes = [loop.step(ctl).samples for _ in range(8 * hz.LOSS_CYC)]
+        return hz.ONE_PERIOD not in codes
+    return loses_lock
 
 
 @cocotb.test()
@@ -157,7 +175,7 @@ async def second_pass(dut):
     """No band's minimum delay lies between 4 T / 7 and 8 T / 7 (a gapped variant of the corner's
     line): the first pass starts no band, the second starts band 00 from under 4 T / 7 and locks."""
     blocks = gapped(hz.load_blocks())
-    t_ref = gap_reference(blocks)
+    t_ref = sc.gap_period(blocks)
     want = sc.expected_band(blocks, t_ref)
     bench = hz.Bench(dut, blocks, t_ref)
     await bench.reset()
@@ -222,16 +240,16 @@ async def harmonic_jump(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """Lock at 200 MHz, a reference jump that the locked band cannot follow: lock_lost rises and
-    stays, locked falls, the search relocks in another band; a register write clears lock_lost."""
+    """Lock at 200 MHz, a reference jump that the locked line does not follow back to the
+    one-period code in time (a run of the model alone shows it): lock_lost rises and stays, locked
+    falls, the search locks again; a register write clears lock_lost."""
     blocks = hz.load_blocks()
     t1 = 5e-9
-    t2 = sc.jump_target(blocks, t1)
+    t2 = sc.jump_target(blocks, t1, loses_lock_after_jump(blocks, t1))
     bench = hz.Bench(dut, blocks, t1)
     await bench.reset()
     if await lock_and_hold(bench, "200 MHz") is None:
         bench.finish()
-    band1 = bench.rows[-1].band
     bench.loop.t_ref = t2
     jump = len(bench.rows)
     k = await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
@@ -242,7 +260,6 @@ async def loss_of_lock(dut):
         await lock_and_hold(bench, f"relock at {1e-6 / t2:.1f} MHz")
         after = bench.rows[jump + k - 1:]
         bench.check(all(r.lock_lost for r in after), "lock_lost did not stay high until cleared")
-        bench.check(bench.rows[-1].band != band1, f"relocked in band {band1}, which cannot follow")
         bench.check(bench.rows[-1].band == sc.expected_band(blocks, t2),
                     f"relocked in band {bench.rows[-1].band}, expected {sc.expected_band(blocks, t2)}")
         await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)
@@ -308,13 +325,15 @@ async def registers_trim_per_band(dut):
 
 @cocotb.test()
 async def registers_band_override(dut):
-    """Band override: the band that reaches one period locks alone; a band that cannot fails alone
-    (search_fail, only its FLAGS bit); override off restores the search."""
+    """Band override: band 10 alone at a reference below every band fails alone (search_fail, only
+    its FLAGS bit); at 175 MHz the band that the search takes, as override, locks alone; override
+    off restores the search."""
     blocks = hz.load_blocks()
     t_ref = 1e-6 / 175.0
     good = sc.expected_band(blocks, t_ref)
-    bad = next(b for b in range(4) if not sc.shows_one_period(blocks, b, t_ref))
-    bench = hz.Bench(dut, blocks, t_ref)
+    _, t_below = sc.out_of_band_refs(blocks)      # where no band can lock
+    bad = 2
+    bench = hz.Bench(dut, blocks, t_below)
     await bench.reset()
     await bench.write(hz.A_CTRL, 0x08 | (bad << 1) | 1)
     v = await bench.read(hz.A_CTRL)
@@ -327,6 +346,7 @@ async def registers_band_override(dut):
     bench.check(not bench.ever("locked", start), "locked rose in a band that cannot lock")
     flags = await bench.read(hz.A_FLAGS)
     bench.check(flags >> 4 == 1 << bad, f"FLAGS {flags:#04x}: only band {bad} failed expected")
+    bench.loop.t_ref = t_ref
     await bench.write(hz.A_CTRL, 0x08 | (good << 1) | 1)
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
     start = len(bench.rows)
@@ -406,7 +426,7 @@ async def registers_flag_clear(dut):
     await lock_and_hold(bench, "200 MHz")
     await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)            # nothing to clear
     bench.check(bench.rows[-1].lock_lost == 0 and bench.rows[-1].locked == 1, "a clear with no flag")
-    bench.loop.t_ref = sc.jump_target(blocks, t1)
+    bench.loop.t_ref = sc.jump_target(blocks, t1, loses_lock_after_jump(blocks, t1))
     await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
     await lock_and_hold(bench, "relock")
     for a in (hz.A_STATUS, hz.A_FLAGS):

@@ -29,6 +29,7 @@ _spec.loader.exec_module(logic_bench)
 HALF_NS = 5            # half a clk period in the RTL simulation (its timing is not modelled)
 ONE_PERIOD = 0b1100
 RELEASE_CYCLES = 2     # clk edges from rst_n rising to the RTL's internal reset release
+LOSS_CYC = 8           # the RTL's loss count
 HOLD_CYC = 16          # the RTL's HOLD count: after a (re)start the band output changes after it
 JUMP_GRACE = 16        # clk cycles after a reference change in which locked may still show
 

@@ -136,20 +136,36 @@ def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
     raise ScenarioError("no band and reference give a start between 1.1 T and 1.9 T reaching 2 T")
 
 
-def jump_target(blocks, t_from: float, refs_hz=None) -> float:
-    """A period to jump to from a lock at t_from: the band locked at t_from cannot show the
-    one-period code there, and another band reaches it (so the search relocks)."""
-    b_from = expected_band(blocks, t_from)
+def jump_target(blocks, t_from: float, loses_lock, refs_hz=None) -> float:
+    """A period to jump to from a lock at t_from: `loses_lock(t)` (a run of the model alone, given
+    by the caller) says the locked line does not get back to the one-period code at t in time,
+    and the search can lock again at t (expected_band)."""
     if refs_hz is None:
-        refs_hz = [150e6, 175e6, 125e6, 100e6, 250e6, 300e6, 80e6, 350e6, 400e6]
+        refs_hz = [150e6, 175e6, 125e6, 100e6, 250e6, 300e6, 80e6, 350e6, 400e6, 60e6, 500e6]
+    expected_band(blocks, t_from)
     for f in refs_hz:
         t = 1.0 / f
-        if shows_one_period(blocks, b_from, t):
-            continue
         try:
-            b_to = expected_band(blocks, t)
+            expected_band(blocks, t)
         except ScenarioError:
             continue
-        if b_to != b_from:
+        if loses_lock(t):
             return t
-    raise ScenarioError(f"no reference that band {b_from} cannot follow and another band reaches")
+    raise ScenarioError("no reference jump from a lock at "
+                        f"{1e9 * t_from:.3f} ns that loses lock and can lock again")
+
+
+def gap_period(blocks) -> float:
+    """A period at which the search's first pass can lock no band (no band parks at 1000 or 1100
+    and reaches T) and its second pass can (a band parked at 0000 reaches T)."""
+    d_min = sorted(band_range(blocks, b)[0] for b in range(4))
+    for lo, hi in zip(d_min, d_min[1:]):
+        t_lo, t_hi = lo / (4 / 7), hi / (8 / 7)       # between the first pass's start codes
+        if t_hi > 1.05 * t_lo:
+            t = (t_lo * t_hi) ** 0.5
+            first = [b for b in range(4) if reaches(blocks, b, t)
+                     and tap_code(band_range(blocks, b)[0], t) in (0b1000, ONE_PERIOD_CODE)]
+            if not first:
+                expected_band(blocks, t)                 # the second pass must lock
+                return t
+    raise ScenarioError("no gap between the bands' minimum delays")
