@@ -199,6 +199,8 @@ def main() -> int:
             if shutil.which(tool) is None:
                 raise BenchError(f"no {tool} on PATH")
         trim_table(RTL)                       # the trim table must be readable
+        if not (ROOT / "odtap" / "model.py").is_file():
+            raise BenchError("odtap/model.py (the sampled model that the cases close around) is missing")
         reset = run_reset_test(work)
         files, source = blocks_files()
         print(f"logic bench: model parameters {source}")
