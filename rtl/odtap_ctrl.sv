@@ -203,10 +203,10 @@ module odtap_ctrl (
   // between 2.86 T and 3.2 T).
   logic one_period, start_ok;
   logic pass2_q, pass2_d;            // second pass of the search (start check relaxed)
-  logic ovr_en_q;
+  logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
   assign one_period = (code == CODE_ONE_PERIOD);
   assign start_ok   = (code == CODE_MIN_LONG) || one_period ||
-                      ((pass2_q || ovr_en_q) && (code == CODE_MIN_SHORT));
+                      ((pass2_q || ovr_act_q) && (code == CODE_MIN_SHORT));
 
   // ---- register writes ----------------------------------------------------------------------------
   logic       wr_ctrl, wr_cmd, restart, clear_lost;
@@ -215,7 +215,7 @@ module odtap_ctrl (
   assign restart    = wr_cmd && reg_wdata[0];
   assign clear_lost = wr_cmd && reg_wdata[1];
 
-  logic       comp_q;
+  logic       ovr_en_q, comp_q;
   logic [1:0] ovr_band_q;
   logic [2:0] trim0_q, trim1_q, trim2_q, trim3_q;
 
@@ -266,6 +266,7 @@ module odtap_ctrl (
     band_d     = band_q;
     failed_d   = failed_q;
     pass2_d    = pass2_q;
+    ovr_act_d  = ovr_act_q;
     locked_d   = locked;
     lost_d     = lock_lost;
     fail_d     = search_fail;
@@ -316,6 +317,7 @@ module odtap_ctrl (
           band_d   = first_band;
           failed_d = 4'b0000;
           pass2_d  = 1'b0;
+          ovr_act_d = ovr_en_q;
         end
       end
       S_FAIL: begin
@@ -334,7 +336,7 @@ module odtap_ctrl (
       timer_d = 9'd0;
       hit_d   = 9'd0;
       miss_d  = 9'd0;
-      if (ovr_en_q || (pass2_q && (band_q == 2'd3))) begin
+      if (ovr_act_q || (pass2_q && (band_q == 2'd3))) begin
         state_d = S_FAIL;
         fail_d  = 1'b1;
       end else if (band_q == 2'd3) begin
@@ -358,6 +360,7 @@ module odtap_ctrl (
       band_d   = first_band;
       failed_d = 4'b0000;
       pass2_d  = 1'b0;
+      ovr_act_d = ovr_en_q;
       locked_d = 1'b0;
       fail_d   = 1'b0;
     end
@@ -387,6 +390,7 @@ module odtap_ctrl (
       band_q      <= 2'd0;
       failed_q    <= 4'b0000;
       pass2_q     <= 1'b0;
+      ovr_act_q   <= 1'b0;
       locked      <= 1'b0;
       lock_lost   <= 1'b0;
       search_fail <= 1'b0;
@@ -403,6 +407,7 @@ module odtap_ctrl (
       band_q      <= band_d;
       failed_q    <= failed_d;
       pass2_q     <= pass2_d;
+      ovr_act_q   <= ovr_act_d;
       locked      <= locked_d;
       lock_lost   <= lost_d;
       search_fail <= fail_d;

@@ -357,6 +357,13 @@ async def registers_band_override(dut):
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
     await lock_and_hold(bench, "override off")
     bench.check(bench.rows[-1].band == good, f"override off: band {bench.rows[-1].band}")
+    # an override written while locked waits for the next start of a search
+    other = (good + 1) % 4
+    await bench.write(hz.A_CTRL, 0x08 | (other << 1) | 1)
+    start = len(bench.rows)
+    await bench.run(100)
+    bench.check(all(r.locked and r.band == good for r in bench.rows[start:]),
+                "an override written while locked changed the band or dropped lock without a restart")
     bench.finish()
 
 
