@@ -263,18 +263,34 @@ def test_harmonic_start_reaches_two_periods():
     assert (band, t) == (3, 5e-9)
 
 
-def test_jump_target_takes_the_first_reference_that_loses_lock():
+def test_jump_scenario_takes_the_first_jump_that_loses_lock():
     seen = []
 
-    def loses(t):
-        seen.append(t)
+    def loses(t_from, t):
+        seen.append((t_from, t))
         return t > 9e-9
-    t2 = sc.jump_target(BL, 5e-9, loses)
-    assert t2 == pytest.approx(10e-9)                   # 100 MHz, the first candidate over 9 ns
-    assert sc.expected_band(BL, t2) == 2
-    assert seen[0] == pytest.approx(1 / 150e6)          # candidates tried in their order
+    t1, t2 = sc.jump_scenario(BL, loses)
+    assert t1 == pytest.approx(5e-9)                    # from 200 MHz
+    # 150 MHz is too near band 1's end, 100 MHz too near band 2's (strict); 125 MHz does not lose
+    # lock; 80 MHz (12.5 ns, band 3) is the first candidate over 9 ns that locks clear of the ends
+    assert t2 == pytest.approx(12.5e-9)
+    assert sc.expected_band(BL, t2) == 3
+    assert seen[0] == (pytest.approx(5e-9), pytest.approx(1 / 175e6))   # tried in their order
     with pytest.raises(sc.ScenarioError):
-        sc.jump_target(BL, 5e-9, lambda t: False)
+        sc.jump_scenario(BL, lambda t_from, t: False)
+
+
+def test_expected_band_strict_refuses_a_pinned_band_near_one_period():
+    # at T = 7.5 ns band 1 (4.5..7.1 ns, parked at 0.6 T: 1000) ends pinned at 0.95 T, where the
+    # samples show the one-period code; band 2 (6.75 ns, 1100) is the one that reaches T
+    assert sc.expected_band(BL, 7.5e-9) == 2
+    with pytest.raises(sc.ScenarioError):
+        sc.expected_band(BL, 7.5e-9, strict=True)
+    # at T = 5 ns band 1 reaches T with margin at both ends
+    assert sc.expected_band(BL, 5e-9, strict=True) == 1
+    # at T = 4.6 ns band 1 starts 2 % under T: too close for strict
+    with pytest.raises(sc.ScenarioError):
+        sc.expected_band(BL, 4.6e-9, strict=True)
 
 
 def test_gap_period_needs_the_second_pass():

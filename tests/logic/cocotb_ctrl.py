@@ -157,11 +157,11 @@ def model_lock(blocks, t_ref: float, cycles: int = 2000) -> hz.Loop:
     return loop
 
 
-def loses_lock_after_jump(blocks, t_from: float):
-    """loses_lock(t) for scenarios.jump_target: after a jump from a lock at t_from to t, the model
-    alone (band held) shows the one-period code in none of the first 8 x LOSS_CYC reference
-    cycles, so the logic's loss count (LOSS_CYC clk cycles) runs out."""
-    def loses_lock(t: float) -> bool:
+def loses_lock_after_jump(blocks):
+    """loses_lock(t_from, t) for scenarios.jump_scenario: after a jump from a lock at t_from to t,
+    the model alone (band held) shows the one-period code in none of the first 8 x LOSS_CYC
+    reference cycles, so the logic's loss count (LOSS_CYC clk cycles) runs out."""
+    def loses_lock(t_from: float, t: float) -> bool:
         loop = model_lock(blocks, t_from)
         loop.t_ref = t
         ctl = hz.Controls(band=loop.band, trim=loop.trim, comp=1, vrst=0, pfd_en=1)
@@ -240,15 +240,15 @@ async def harmonic_jump(dut):
 
 @cocotb.test()
 async def loss_of_lock(dut):
-    """Lock at 200 MHz, a reference jump that the locked line does not follow back to the
-    one-period code in time (a run of the model alone shows it): lock_lost rises and stays, locked
-    falls, the search locks again; a register write clears lock_lost."""
+    """Lock (at 200, 150 or 175 MHz), a reference jump that the locked line does not follow back
+    to the one-period code in time (a run of the model alone shows it): lock_lost rises and stays,
+    locked falls, the search locks again; a register write clears lock_lost."""
     blocks = hz.load_blocks()
-    t1 = 5e-9
-    t2 = sc.jump_target(blocks, t1, loses_lock_after_jump(blocks, t1))
+    t1, t2 = sc.jump_scenario(blocks, loses_lock_after_jump(blocks))
+    dut._log.info("%s: jump from %.1f to %.1f MHz", hz.corner(), 1e-6 / t1, 1e-6 / t2)
     bench = hz.Bench(dut, blocks, t1)
     await bench.reset()
-    if await lock_and_hold(bench, "200 MHz") is None:
+    if await lock_and_hold(bench, f"{1e-6 / t1:.1f} MHz") is None:
         bench.finish()
     bench.loop.t_ref = t2
     jump = len(bench.rows)
@@ -427,13 +427,13 @@ async def registers_flag_clear(dut):
     """lock_lost is sticky until a CMD write clears it; writes to STATUS and FLAGS change nothing;
     STATUS shows the outputs."""
     blocks = hz.load_blocks()
-    t1 = 5e-9
+    t1, t2 = sc.jump_scenario(blocks, loses_lock_after_jump(blocks))
     bench = hz.Bench(dut, blocks, t1)
     await bench.reset()
-    await lock_and_hold(bench, "200 MHz")
+    await lock_and_hold(bench, f"{1e-6 / t1:.1f} MHz")
     await bench.write(hz.A_CMD, hz.CMD_CLEAR_LOST)            # nothing to clear
     bench.check(bench.rows[-1].lock_lost == 0 and bench.rows[-1].locked == 1, "a clear with no flag")
-    bench.loop.t_ref = sc.jump_target(blocks, t1, loses_lock_after_jump(blocks, t1))
+    bench.loop.t_ref = t2
     await bench.run_until(lambda r: r.lock_lost, LOSS_BOUND)
     await lock_and_hold(bench, "relock")
     for a in (hz.A_STATUS, hz.A_FLAGS):

@@ -42,19 +42,29 @@ def reaches(blocks, band: int, t_ref: float) -> bool:
     return d_min < t_ref < d_max
 
 
-def expected_band(blocks, t_ref: float) -> int:
+def expected_band(blocks, t_ref: float, strict: bool = False) -> int:
     """The band that the search must lock in: fastest first, the first pass starting a band only
     when its parked code (at the minimum delay) is 1000 or 1100, the second pass 0000 too; the band
     locks when its range reaches T from under it. A band started whose longest delay lies between
     0.8 T and T would show the one-period code while pinned: the logic would take it, and a case
-    expecting the band computed here then fails, as it should."""
+    expecting the band computed here then fails, as it should.
+
+    strict: also raise ScenarioError when the answer is close to a boundary (the band reaches T
+    with under MARGIN to spare at either end) or a band started before it ends pinned within MARGIN
+    of the one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick
+    their own reference use it to stay clear of what four samples cannot tell."""
     for relaxed in (False, True):
         for b in range(4):
-            d_min, _ = band_range(blocks, b)
+            d_min, d_max = band_range(blocks, b)
             parked = tap_code(d_min, t_ref)
-            if (parked in (0b1000, ONE_PERIOD_CODE) or (relaxed and parked == 0b0000)) \
-                    and reaches(blocks, b, t_ref):
+            if not (parked in (0b1000, ONE_PERIOD_CODE) or (relaxed and parked == 0b0000)):
+                continue
+            if reaches(blocks, b, t_ref):
+                if strict and not (d_min * MARGIN < t_ref < d_max / MARGIN):
+                    raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
                 return b
+            if strict and ONE_PERIOD_LO / MARGIN < d_max / t_ref < MARGIN:
+                raise ScenarioError(f"band {b}, started before, ends pinned near one period")
     raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns")
 
 
@@ -136,23 +146,30 @@ def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
     raise ScenarioError("no band and reference give a start between 1.1 T and 1.9 T reaching 2 T")
 
 
-def jump_target(blocks, t_from: float, loses_lock, refs_hz=None) -> float:
-    """A period to jump to from a lock at t_from: `loses_lock(t)` (a run of the model alone, given
-    by the caller) says the locked line does not get back to the one-period code at t in time,
-    and the search can lock again at t (expected_band)."""
+def jump_scenario(blocks, loses_lock, refs_from_hz=(200e6, 150e6, 175e6), refs_hz=None):
+    """(t_from, t_to): a lock at t_from (200, 150 or 175 MHz, in that order), then a jump to t_to
+    that `loses_lock(t_from, t_to)` (a run of the model alone, given by the caller) says the locked
+    line does not follow back to the one-period code in time, and at which the search locks again
+    in a band chosen clear of the boundaries (expected_band, strict)."""
     if refs_hz is None:
-        refs_hz = [150e6, 175e6, 125e6, 100e6, 250e6, 300e6, 80e6, 350e6, 400e6, 60e6, 500e6]
-    expected_band(blocks, t_from)
-    for f in refs_hz:
-        t = 1.0 / f
+        refs_hz = [150e6, 175e6, 200e6, 125e6, 250e6, 100e6, 300e6, 80e6, 350e6, 400e6, 60e6, 500e6]
+    for f_from in refs_from_hz:
+        t_from = 1.0 / f_from
         try:
-            expected_band(blocks, t)
+            expected_band(blocks, t_from, strict=True)
         except ScenarioError:
             continue
-        if loses_lock(t):
-            return t
-    raise ScenarioError("no reference jump from a lock at "
-                        f"{1e9 * t_from:.3f} ns that loses lock and can lock again")
+        for f in refs_hz:
+            if f == f_from:
+                continue
+            t = 1.0 / f
+            try:
+                expected_band(blocks, t, strict=True)
+            except ScenarioError:
+                continue
+            if loses_lock(t_from, t):
+                return t_from, t
+    raise ScenarioError("no reference jump that loses lock and locks again clear of the boundaries")
 
 
 def gap_period(blocks) -> float:
