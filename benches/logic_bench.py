@@ -3,7 +3,7 @@
 Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "logic"), or by hand
 (make logic). It works in $SIGNOFF_DIR, or in build/logic when run by hand, and prints
 
-    failures = N                 cases that failed (each also as a line failed_case = NAME)
+    failures = N                 cases that failed (each also as a line "logic bench: miss: NAME")
     cases = N                    cases run
     reset_unknown_outputs = N    output bits X or Z in the reset test, at its three checks
 
@@ -118,6 +118,19 @@ def trim_table(path: Path | str) -> dict[int, int]:
     return out
 
 
+def check_model_trims(trims: dict[int, int], path: Path | str = RTL) -> None:
+    """The model reads the same trim table from the RTL (odtap.model.band_trims)."""
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+    from odtap.model import ModelError, band_trims
+    try:
+        model = band_trims(path)
+    except ModelError as exc:
+        raise BenchError(f"the model cannot read the RTL's trim table: {exc}") from exc
+    if model != trims:
+        raise BenchError(f"the model reads the trim table as {model}, the bench as {trims}")
+
+
 # ---- cocotb results -------------------------------------------------------------------------------
 def parse_results(path: Path, expected: list[str]) -> dict[str, bool]:
     """Pass (True) or fail of each expected case in a cocotb results file. A missing file, a case
@@ -150,14 +163,16 @@ def blocks_files() -> tuple[dict[str, Path], str]:
     measured = {c: CASES_DIR / f"blocks_{c}.json" for c in CORNERS}
     have = [c for c, p in measured.items() if p.is_file()]
     if len(have) == len(CORNERS):
-        return measured, "measured (tests/cases/blocks_<corner>.json, from the model bench)"
+        return measured, "measured (tests/cases/blocks_<corner>.json, from the model bench's block benches)"
     if have:
         raise BenchError(f"only {have} of the measured Blocks files exist")
     synth = {c: CASES_DIR / f"logic_blocks_{c}.json" for c in CORNERS}
     missing = [str(p) for p in synth.values() if not p.is_file()]
     if missing:
         raise BenchError(f"no Blocks files: {missing} (make logic-cases)")
-    return synth, "synthetic (tests/cases/logic_blocks_<corner>.json, not measured)"
+    return synth, ("SYNTHETIC, not measured (tests/cases/logic_blocks_<corner>.json, a linear line "
+                   "and constant pump currents made by tests/cases/make_logic_cases.py; the measured "
+                   "tests/cases/blocks_<corner>.json do not exist yet)")
 
 
 def run_cases(work: Path, files: dict[str, Path]) -> dict[str, bool]:
@@ -198,12 +213,13 @@ def main() -> int:
         for tool in ("iverilog", "vvp"):
             if shutil.which(tool) is None:
                 raise BenchError(f"no {tool} on PATH")
-        trim_table(RTL)                       # the trim table must be readable
+        trims = trim_table(RTL)               # the trim table must be readable
         if not (ROOT / "odtap" / "model.py").is_file():
             raise BenchError("odtap/model.py (the sampled model that the cases close around) is missing")
+        check_model_trims(trims)
         reset = run_reset_test(work)
         files, source = blocks_files()
-        print(f"logic bench: model parameters {source}")
+        print(f"logic bench: model parameters: {source}")
         results = run_cases(work, files)
     except BenchError as exc:
         print(f"logic bench: ERROR: {exc}", file=sys.stderr)
@@ -214,7 +230,7 @@ def main() -> int:
     for n in results:
         print(f"logic bench: case {n}: {'pass' if results[n] else 'FAIL'}")
     for n in failed:
-        print(f"failed_case = {n}")
+        print(f"logic bench: miss: {n}")
     print(f"failures = {len(failed)}")
     print(f"cases = {len(results)}")
     print(f"reset_unknown_outputs = {sum(reset.values())}")

@@ -133,6 +133,9 @@ module odtap_ctrl (
 );
 
   // ---- trim table: the reset value of each band's trim register (one line a band) -------------
+  // The four marked lines below are the trim table, which odtap/model.py (band_trims()) and the
+  // logic bench read from here. They are four scalar localparams, not one array line, because
+  // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
   localparam logic [2:0] TRIM_RESET_B0 = 3'd4;  // trim table: band 00
   localparam logic [2:0] TRIM_RESET_B1 = 3'd4;  // trim table: band 01
   localparam logic [2:0] TRIM_RESET_B2 = 3'd4;  // trim table: band 10

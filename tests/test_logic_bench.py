@@ -100,6 +100,18 @@ def test_trim_table_keeps_bands_apart(tmp_path):
     assert lb.trim_table(p) == {0: 7, 1: 6, 2: 2, 3: 1}
 
 
+def test_model_reads_the_same_trim_table(tmp_path):
+    lb.check_model_trims(lb.trim_table(lb.RTL))
+    p = tmp_path / "t.sv"
+    p.write_text(trim_text([1, 2, 6, 7]))
+    lb.check_model_trims({0: 1, 1: 2, 2: 6, 3: 7}, p)
+    with pytest.raises(lb.BenchError):
+        lb.check_model_trims({0: 1, 1: 2, 2: 6, 3: 6}, p)
+    p.write_text("module m; endmodule\n")                # no table: the model raises
+    with pytest.raises(lb.BenchError):
+        lb.check_model_trims({0: 4, 1: 4, 2: 4, 3: 4}, p)
+
+
 def test_trim_table_missing_or_twice_fails(tmp_path):
     p = tmp_path / "t.sv"
     p.write_text(trim_text([4, 4, 4]))
@@ -158,7 +170,7 @@ def test_blocks_files_partial_measured_fails(tmp_path, monkeypatch):
     for c in lb.CORNERS:
         (tmp_path / f"logic_blocks_{c}.json").write_text("{}")
     files, source = lb.blocks_files()
-    assert source.startswith("synthetic") and files["tt"].name == "logic_blocks_tt.json"
+    assert source.startswith("SYNTHETIC") and files["tt"].name == "logic_blocks_tt.json"
     (tmp_path / "blocks_tt.json").write_text("{}")
     with pytest.raises(lb.BenchError):
         lb.blocks_files()
