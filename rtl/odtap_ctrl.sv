@@ -103,7 +103,8 @@
 //   0x2 TRIM1   rw  TRIM_RESET_B1  [2:0] band 01
 //   0x3 TRIM2   rw  TRIM_RESET_B2  [2:0] band 10
 //   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
-//   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost; reads 0
+//   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss
+//                         of lock in the same cycle sets it again); reads 0
 //   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
 //                         [7] search_fail
 //   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in the present pass
@@ -271,7 +272,7 @@ module odtap_ctrl (
     pass2_d    = pass2_q;
     ovr_act_d  = ovr_act_q;
     locked_d   = locked;
-    lost_d     = lock_lost;
+    lost_d     = lock_lost && !clear_lost;   // a loss of lock in the same cycle sets it again
     fail_d     = search_fail;
     band_fails = 1'b0;
 
@@ -352,8 +353,6 @@ module odtap_ctrl (
         band_d  = band_q + 2'd1;
       end
     end
-
-    if (clear_lost) lost_d = 1'b0;
 
     if (restart) begin
       state_d  = S_HOLD;
