@@ -27,9 +27,10 @@
 //   The code repeats every eight periods of delay and 1100 recurs for 2.86 T < D < 3.2 T (three
 //   periods): the start check (state REL) keeps a band whose minimum delay lies over 8 T / 7 from
 //   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
-//   3 T (or, in the second pass, between 3.43 T and 4 T, which grows to 4 T: 1111, rejected). What
-//   four samples cannot tell: a line pinned at either end with its delay inside the
-//   one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as locked.
+//   3 T (a band parked at 0000 in the second pass with its minimum delay between 3.43 T and 4 T
+//   grows to 4 T: 1111, rejected). What four samples cannot tell: a line pinned at either end
+//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as
+//   locked.
 //
 // State machine (status register bits 2:0)
 //   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
@@ -38,7 +39,8 @@
 //             Start check at its last cycle, with the line parked at the band's minimum delay:
 //             first pass: 1000 or 1100 (a minimum delay between 4 T / 7 and 8 T / 7, the start-up's
 //             condition of half a period to one period, as near as the samples tell it);
-//             second pass and band override: 0000 as well (a minimum delay under 4 T / 7).
+//             second pass: 0000 alone (a minimum delay under 4 T / 7; the bands parked at 1000 or
+//             1100 were started in the first pass); band override: any of the three.
 //             Any other code is a minimum delay over 8 T / 7, where the start would grow into a
 //             harmonic lock. A band that fails the check fails without the detector enabled.
 //   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
@@ -46,9 +48,9 @@
 //               the one-period code held LOCK_CYC cycles running          -> LOCKED
 //               any other code held SETTLE_CYC cycles running             -> band failed
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
-//             A failed band goes to the next band (HOLD again); after band 11 of the first pass,
-//             to band 00 of the second pass; after band 11 of the second pass, or at once when
-//             the band override is on, to FAIL.
+//             A failed band goes to the next band (HOLD again): the first pass from 00 up to 11,
+//             then the second pass from 11 down to 00; after band 00 of the second pass, or at
+//             once when the band override is on, to FAIL.
 //   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
 //             lock_lost, drops locked and starts the search again (HOLD, first band).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
@@ -56,20 +58,29 @@
 //   A restart write goes to HOLD (first pass, first band) from any state and clears search_fail
 //   and the failed-band mask; a loss of lock does the same but sets lock_lost.
 //
-// Search order: fastest band first (00, 01, 10, 11), in two passes, or the override band alone.
+// Search order: a first pass fastest band first (00, 01, 10, 11), a second pass slowest band first
+//   (11, 10, 01, 00), or the override band alone.
 //   The start grows the delay from the band's minimum towards one period; it needs the minimum
 //   delay between half a period and one period. The first pass starts only bands whose parked
 //   code says so (1000, 1100), so the fastest such band is taken: its lock (D = T) lies within
 //   1.75 x its minimum delay, on the short-delay side of its tuning range, and a faster band whose
 //   minimum delay is under 4 T / 7 (0000) is not started, since it would lock, if it reaches T at
 //   all, at the long-delay end of its range, near or past the bottom of the pump's VCTRL window.
-//   The second pass starts 0000 bands too, for a reference at which no band's minimum delay lies
-//   between 4 T / 7 and 8 T / 7 (adjacent bands whose minimum delays differ by more than 2x).
 //   Fastest first, every band started before the one that locks has its minimum delay under one
 //   period: it reaches the one-period code or ends pinned at its longest delay under 0.8 T (0000,
-//   1000), rejected. A search from the slowest band would start bands from a minimum delay over one
-//   period, and a band whose minimum delay lies between T and 8 T / 7 (1100 parked) could be held
-//   at its minimum delay with the one-period code and taken as locked.
+//   1000), rejected. A first pass from the slowest band would start bands from a minimum delay
+//   over one period, and a band whose minimum delay lies between T and 8 T / 7 (1100 parked) could
+//   be held at its minimum delay with the one-period code and taken as locked.
+//   The second pass starts the bands parked at 0000, for a reference at which no band's minimum
+//   delay lies between 4 T / 7 and 8 T / 7 (a fast corner at 150 MHz: the line bench's tables at
+//   ff_cold park every band at 0000 there). It goes slowest first: the slowest band parked at 0000
+//   has the minimum delay nearest half a period, the start-up's condition, and locks nearest the
+//   middle of its range; a faster one would lock near or past the bottom of the pump's window or
+//   end pinned at its longest delay, which between 0.8 T and T shows the one-period code (at
+//   ff_cold and 150 MHz the line bench's band 01 ends at 0.83 T). Every band slower than the one
+//   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
+//   (1111), rejected. Each band is started at most once in a search (1000 or 1100 in the first
+//   pass, 0000 in the second).
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -92,8 +103,29 @@
 //   Lock from reset: a band rejected by the start check costs 24 cycles (16 + 4 + 4), a band
 //   started and failed 152 (24 + 128), the band that locks 24 + slew + 32. Typical, the first pass
 //   with one or two bands rejected at the start: 2 + 2 x 24 + 56 = 106 cycles plus the slew (1.4 us
-//   at 150 MHz). Worst, a first pass rejected whole and three bands failed in the second:
-//   2 + 4 x 24 + 3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz).
+//   at 150 MHz). Worst (each band is started once at most), three bands started and failed and
+//   four rejections: 2 + 4 x 24 + 3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz).
+//
+// Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
+//   band   00  01  10  11
+//   code    4   5   3   2    pump current (4 + code) x 2.5 uA: 20, 22.5, 17.5, 15 uA (odtap_cp)
+//   Each band's code puts the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C
+//   (C = 1.62 pF; the linearised loop of odtap/model.py's header) inside 1.5 to 5 MHz at the lock
+//   points that this search takes from 150 to 200 MHz. The line's gain |dD/dV| there, from the
+//   line bench's tables (VCTRL 0.5 to 1.2 V; LINE_RUNS below), and the bandwidth of the code:
+//     00  only at ss_hot near 200 MHz, where its longest delay in the window is one period
+//         (5.00 ns at 0.50 V): 5.3 ns/V, 2.1 MHz. The search takes it there when the line reaches
+//         T just below the window, else band 01 (at 0.87 V).
+//     01  tt 170 to 200 MHz (0.60 to 0.69 V): 8.5 to 10.5 ns/V, 4.0 to 4.3 MHz; ss_hot 150 to
+//         200 MHz (0.62 to 0.87 V): 3.5 to 11.4 ns/V, 1.6 to 4.1 MHz. Code 5 is the one code that
+//         holds both (4 gives 1.4 MHz at ss_hot and 200 MHz, 6 gives 4.8 MHz at tt); the loop
+//         bench presets band 01 with it.
+//     10  tt 150 to 168 MHz (0.69 to 0.75 V): 8.8 to 13.0 ns/V, 2.7 to 3.6 MHz; ff_cold 184 to
+//         200 MHz (0.67 to 0.71 V): 10.1 to 11.4 ns/V, 3.7 to 3.9 MHz.
+//     11  ff_cold 150 to 183 MHz (0.67 to 0.77 V): 9.6 to 15.3 ns/V, 2.7 to 3.7 MHz.
+//   The pump's current is taken at its nominal value at every corner; the model bench's bandwidth
+//   rows judge the codes with the measured currents.
+//   LINE_RUNS: signoff sim signoff/odtap.toml line --corner tt (and ss_hot, ff_cold) at COMMIT.
 //
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
@@ -138,9 +170,9 @@ module odtap_ctrl (
   // logic bench read from here. They are four scalar localparams, not one array line, because
   // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
   localparam logic [2:0] TRIM_RESET_B0 = 3'd4;  // trim table: band 00
-  localparam logic [2:0] TRIM_RESET_B1 = 3'd4;  // trim table: band 01
-  localparam logic [2:0] TRIM_RESET_B2 = 3'd4;  // trim table: band 10
-  localparam logic [2:0] TRIM_RESET_B3 = 3'd4;  // trim table: band 11
+  localparam logic [2:0] TRIM_RESET_B1 = 3'd5;  // trim table: band 01
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd3;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B3 = 3'd2;  // trim table: band 11
 
   // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------
   localparam logic [8:0] HOLD_CYC   = 9'd16;
@@ -201,16 +233,17 @@ module odtap_ctrl (
 
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
   // Start check, with the line parked at the band's minimum delay (VRST released, PFDEN still low):
-  // first pass, 1000 or 1100 (minimum delay between 4 T / 7 and 8 T / 7); second pass and band
-  // override, 0000 too (minimum delay under 4 T / 7). Any other code puts the minimum delay over
-  // 8 T / 7, where the start would grow into a lock at two or three periods (1100 recurs for D
-  // between 2.86 T and 3.2 T).
+  // first pass, 1000 or 1100 (minimum delay between 4 T / 7 and 8 T / 7); second pass, 0000 alone
+  // (minimum delay under 4 T / 7); band override, any of the three. Any other code puts the
+  // minimum delay over 8 T / 7, where the start would grow into a lock at two or three periods
+  // (1100 recurs for D between 2.86 T and 3.2 T).
   logic one_period, start_ok;
-  logic pass2_q, pass2_d;            // second pass of the search (start check relaxed)
+  logic pass2_q, pass2_d;            // second pass of the search (slowest first, 0000 parked)
   logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
   assign one_period = (code == CODE_ONE_PERIOD);
-  assign start_ok   = (code == CODE_MIN_LONG) || one_period ||
-                      ((pass2_q || ovr_act_q) && (code == CODE_MIN_SHORT));
+  assign start_ok   = ovr_act_q ? ((code == CODE_MIN_LONG) || one_period || (code == CODE_MIN_SHORT))
+                    : pass2_q   ? (code == CODE_MIN_SHORT)
+                    :             ((code == CODE_MIN_LONG) || one_period);
 
   // ---- register writes ----------------------------------------------------------------------------
   logic       wr_ctrl, wr_cmd, restart, clear_lost;
@@ -334,18 +367,22 @@ module odtap_ctrl (
       end
     endcase
 
-    // A failed band: the next band, the second pass after band 11 of the first, or FAIL.
+    // A failed band: the next band (up in the first pass, down in the second), the second pass
+    // (from band 11) after band 11 of the first, or FAIL after band 00 of the second.
     if (band_fails) begin
       failed_d[band_q] = 1'b1;
       timer_d = 9'd0;
       hit_d   = 9'd0;
       miss_d  = 9'd0;
-      if (ovr_act_q || (pass2_q && (band_q == 2'd3))) begin
+      if (ovr_act_q || (pass2_q && (band_q == 2'd0))) begin
         state_d = S_FAIL;
         fail_d  = 1'b1;
+      end else if (pass2_q) begin
+        state_d = S_HOLD;
+        band_d  = band_q - 2'd1;
       end else if (band_q == 2'd3) begin
         state_d  = S_HOLD;
-        band_d   = 2'd0;
+        band_d   = 2'd3;
         pass2_d  = 1'b1;
         failed_d = 4'b0000;
       end else begin

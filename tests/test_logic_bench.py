@@ -84,7 +84,7 @@ def test_parse_reset_log_garbled_fails():
 
 # ---- the trim table ----------------------------------------------------------------------------------
 def test_trim_table_of_the_rtl():
-    assert lb.trim_table(ROOT / "rtl" / "odtap_ctrl.sv") == {0: 4, 1: 4, 2: 4, 3: 4}
+    assert lb.trim_table(ROOT / "rtl" / "odtap_ctrl.sv") == {0: 4, 1: 5, 2: 3, 3: 2}
 
 
 def trim_text(vals):
@@ -236,6 +236,16 @@ def test_expected_band_second_pass():
     # at T = 7 ns band 1 parks at 0.86 T (1100): the first pass takes band 1, not band 0 (which
     # parks at 0.21 T and would reach 7 ns only near the bottom of its range)
     assert sc.expected_band(bl, 7e-9) == 1
+
+
+def test_expected_band_second_pass_slowest_first():
+    # at T = 2.6 ns bands 0 and 1 park at 0000 (0.38 T and 0.54 T) and both reach T; band 2 parks
+    # at 3.85 T (0000 too, the alias) and grows to 4 T; band 3 parks at 4.6 T (0111). No band
+    # parks at 1000 or 1100: the second pass, slowest first, passes band 2 by and takes band 1
+    bl = LineOnly([1.0e-9, 1.4e-9, 10e-9, 12e-9], ratio=3.0)
+    t = 2.6e-9
+    assert [code(sc.band_range(bl, b)[0], t) for b in range(4)] == [0b0000, 0b0000, 0b0000, 0b0111]
+    assert sc.expected_band(bl, t) == 1
 
 
 def test_shows_one_period_windows_repeat():

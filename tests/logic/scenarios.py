@@ -43,21 +43,21 @@ def reaches(blocks, band: int, t_ref: float) -> bool:
 
 
 def expected_band(blocks, t_ref: float, strict: bool = False) -> int:
-    """The band that the search must lock in: fastest first, the first pass starting a band only
-    when its parked code (at the minimum delay) is 1000 or 1100, the second pass 0000 too; the band
-    locks when its range reaches T from under it. A band started whose longest delay lies between
-    0.8 T and T would show the one-period code while pinned: the logic would take it, and a case
-    expecting the band computed here then fails, as it should.
+    """The band that the search must lock in: the first pass fastest first, starting a band only
+    when its parked code (at the minimum delay) is 1000 or 1100, the second pass slowest first,
+    starting a band only when it parks at 0000; the band locks when its range reaches T from under
+    it. A band started whose longest delay lies between 0.8 T and T would show the one-period code
+    while pinned: the logic would take it, and a case expecting the band computed here then fails,
+    as it should.
 
     strict: also raise ScenarioError when the answer is close to a boundary (the band reaches T
     with under MARGIN to spare at either end) or a band started before it ends pinned within MARGIN
     of the one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick
     their own reference use it to stay clear of what four samples cannot tell."""
-    for relaxed in (False, True):
-        for b in range(4):
+    for order, starts in (((0, 1, 2, 3), (0b1000, ONE_PERIOD_CODE)), ((3, 2, 1, 0), (0b0000,))):
+        for b in order:
             d_min, d_max = band_range(blocks, b)
-            parked = tap_code(d_min, t_ref)
-            if not (parked in (0b1000, ONE_PERIOD_CODE) or (relaxed and parked == 0b0000)):
+            if tap_code(d_min, t_ref) not in starts:
                 continue
             if reaches(blocks, b, t_ref):
                 if strict and not (d_min * MARGIN < t_ref < d_max / MARGIN):
@@ -136,7 +136,8 @@ def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
     and its range reaches 2 T with margin. The references tried are 200 down to 150 MHz, then
     wider, so the case stays inside the specification's range when the corner allows."""
     if refs_hz is None:
-        refs_hz = [200e6 - 5e6 * k for k in range(11)] + [250e6, 300e6, 125e6, 100e6]
+        refs_hz = [200e6 - 5e6 * k for k in range(11)] + [250e6, 300e6, 125e6, 100e6, 350e6, 400e6,
+                                                           450e6, 500e6, 80e6]
     for f in refs_hz:
         t = 1.0 / f
         for b in (3, 2, 1, 0):
