@@ -125,7 +125,8 @@
 //     11  ff_cold 150 to 183 MHz (0.67 to 0.77 V): 9.6 to 15.3 ns/V, 2.7 to 3.7 MHz.
 //   The pump's current is taken at its nominal value at every corner; the model bench's bandwidth
 //   rows judge the codes with the measured currents.
-//   LINE_RUNS: signoff sim signoff/odtap.toml line --corner tt (and ss_hot, ff_cold) at COMMIT.
+//   LINE_RUNS: signoff sim signoff/odtap.toml line --corner tt (and ss_hot, ff_cold) at 3a03661,
+//   its line_table.csv.
 //
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,

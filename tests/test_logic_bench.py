@@ -216,7 +216,7 @@ def test_code_rule_known_points():
     assert code(3.0, 1.0) == 0b1100          # the three-period alias
 
 
-def test_expected_band_fastest_first():
+def test_expected_band_first_pass_fastest_first():
     assert sc.expected_band(BL, 5e-9) == 1          # band 0 ends at 3.4 ns
     assert sc.expected_band(BL, 1 / 150e6) == 1
     assert sc.expected_band(BL, 3e-9) == 0

@@ -50,7 +50,7 @@ async def case_lock(dut, f_mhz: float) -> None:
         dut._log.info("%s: locked %d clk cycles (%.2f us) after reset release, band %d",
                       hz.corner(), k, k / bench.cycles_per_us(), bench.rows[-1].band)
     bench.check(bench.rows[-1].band == want,
-                f"locked in band {bench.rows[-1].band}, the fastest band that reaches one period is {want}")
+                f"locked in band {bench.rows[-1].band}, the search order gives {want}")
     bench.check(not bench.ever("lock_lost"), "lock_lost rose")
     bench.finish()
 
