@@ -16,6 +16,11 @@
 //   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
 //   reg_we, reg_addr[3:0], reg_wdata[7:0]  register write (on a clk edge with reg_we high);
 //   reg_rdata[7:0] the register at reg_addr, registered (it shows the address of the previous cycle).
+//   pfd_en changes just after a rising edge of clk, which is a rising edge of REF. The detector
+//   counts from the first edge after its EN rises (odtap_pfd's header), so its first edge is P8's
+//   when PFDEN reaches it after P0's edge and before P8's: its delay from REF (clock to output
+//   and wire) between the line's input-stage delay and that plus the minimum delay (over T / 2 at
+//   the start). The model (odtap/model.py) takes that as given; the flow's timing must hold it.
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -80,7 +85,7 @@
 //   ff_cold and 150 MHz the line bench's band 01 ends at 0.83 T). Every band slower than the one
 //   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
 //   (1111), rejected. Each band is started at most once in a search (1000 or 1100 in the first
-//   pass, 0000 in the second).
+//   pass, 0000 in the second). The line bench's figures here are those of LINE_RUNS (Trim table).
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -89,12 +94,11 @@
 //   REL_CYC      4  (8 ref): VRST's switch opens, and the parked line's code passes the two
 //                   synchronising flip-flops before the start check reads it.
 //   SETTLE_CYC 128  (256 ref, 1.71 / 1.28 us): bounds the start's way to the one-period code
-//                   (D over 0.8 T). The slew from the minimum delay is made of DN pulses of T - D:
-//                   from VDD (1.8 V) towards a lock near 0.6 V, at 20 uA into 1.62 pF, with T - D
-//                   from 0.1 T to 0.5 T (0.5 to 2.5 ns at 200 MHz), 6 to 31 mV a reference cycle,
-//                   so 40 to 200 reference cycles for 1.2 V; the loop's time constant is 5 to 20
-//                   reference cycles (1.5 to 5 MHz at 150 to 200 MHz), so the last part of the
-//                   approach takes a few tens of reference cycles more.
+//                   (D over 0.8 T). The slew from the minimum delay runs on DN pulses of T - D, at
+//                   least 0.2 T until the code turns 1100 at 0.8 T: at 15 uA (the smallest current
+//                   of the trim table) into 1.62 pF, at least 9 mV a reference cycle at 200 MHz
+//                   (12 mV at 150 MHz), so at most 130 reference cycles for the 1.2 V from VDD to
+//                   a lock near 0.6 V; SETTLE_CYC allows twice that.
 //   TRACK_CYC  255  (510 ref): longest stay in one band.
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
 //                   inside the one-period code before lock is declared.
