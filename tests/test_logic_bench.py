@@ -278,6 +278,20 @@ def test_can_take_lock_sees_the_three_period_alias():
     assert not sc.can_take_lock(BL, 1, 2.5e-9)
 
 
+def test_zero_delay_ref_avoids_the_one_period_code():
+    # minimum delays 2.25, 4.5, 6.75, 9 ns: from 150 to 260 MHz some band's minimum delay lies
+    # within 5 % of a window of the one-period code; at 270 MHz band 0 parks at 0.61 T (1000) and
+    # the others at 1.22 T, 1.82 T and 2.43 T
+    t = sc.zero_delay_ref(BL)
+    assert t == pytest.approx(1 / 270e6)
+    assert code(2.25e-9, t) == 0b1000
+    for b in range(4):
+        d = sc.band_range(BL, b)[0]
+        assert all(code(x, t) != 0b1100 for x in np.linspace(d / 1.05, d * 1.05, 501))
+    with pytest.raises(sc.ScenarioError):
+        sc.zero_delay_ref(BL, refs_hz=[175e6, 200e6])
+
+
 def test_harmonic_start_reaches_two_periods():
     band, t = sc.harmonic_start(BL)
     d_min, d_max = sc.band_range(BL, band)

@@ -190,6 +190,28 @@ async def second_pass(dut):
 
 
 @cocotb.test()
+async def zero_delay_hold(dut):
+    """The zero-delay lock: the detector pairs P8 with its own P0 edge, UP acts first and holds
+    the line at its minimum delay (the harness keeps the model's VCTRL at VRST). At a reference
+    where some band parks at 1000 and none near one period, the started bands show their parked
+    code to the lock detector: every one fails, search_fail rises, locked never does."""
+    blocks = hz.load_blocks()
+    t_ref = sc.zero_delay_ref(blocks)
+    bench = hz.Bench(dut, blocks, t_ref)
+    bench.pin_min = True
+    await bench.reset()
+    k = await bench.run_until(lambda r: r.search_fail, 4 * 300 + 50)
+    bench.check(k is not None, f"search_fail did not rise with the line held at its minimum delay "
+                               f"({1e-6 / t_ref:.1f} MHz)")
+    await bench.run(20)
+    bench.check(bench.ever("pfd_en"), "no band was started (the case did not reach the lock detector)")
+    bench.check(not bench.ever("locked"), "locked rose with the line held at its minimum delay")
+    dut._log.info("%s: %.1f MHz, minimum delays %s periods", hz.corner(), 1e-6 / t_ref,
+                  ", ".join(f"{sc.band_range(blocks, b)[0] / t_ref:.2f}" for b in range(4)))
+    bench.finish()
+
+
+@cocotb.test()
 async def harmonic_start(dut):
     """A band override whose minimum delay is over one period: started, the line would grow into
     a two-period lock (the model alone shows it); the logic must not lock."""

@@ -13,7 +13,7 @@ from __future__ import annotations
 import importlib.util
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from cocotb.triggers import Timer
@@ -81,6 +81,10 @@ class Bench:
         self.rows: list[Row] = []
         self.n = 0
         self.errors: list[str] = []
+        # pin_min: the model's line is held at its minimum delay whatever the logic drives (VRST
+        # on), as a detector that pairs P8 with its own P0 edge (UP first) would hold it: the
+        # zero-delay lock
+        self.pin_min = False
 
     # ---- clocking ------------------------------------------------------------------------------
     def _out(self, name: str) -> int:
@@ -95,8 +99,9 @@ class Bench:
 
     async def tick(self) -> Row:
         ctl = self.controls()
-        self.loop.step(ctl)
-        cyc = self.loop.step(ctl)
+        line = replace(ctl, vrst=1) if self.pin_min else ctl
+        self.loop.step(line)
+        cyc = self.loop.step(line)
         self.dut.samp.value = cyc.samples
         await Timer(HALF_NS, unit="ns")
         self.dut.clk.value = 1

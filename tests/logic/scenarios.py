@@ -130,6 +130,25 @@ def out_of_band_refs(blocks) -> tuple[float, float]:
     raise ScenarioError("no reference above every band at which no band can take a lock")
 
 
+def zero_delay_ref(blocks, refs_hz=None) -> float:
+    """A period for the zero-delay case: no band's minimum delay, widened by MARGIN, gives the
+    one-period code 1100 (at one period or at its three-period alias), and some band parks at
+    1000, so the first pass starts it and the line, held at its minimum delay, shows 1000 to the
+    lock detector. 175, 150 and 200 MHz first, then 5 MHz steps from 155 to 195 MHz, then 10 MHz
+    steps up to 400 MHz and down to 70 MHz."""
+    if refs_hz is None:
+        refs_hz = ([175e6, 150e6, 200e6] + [1e6 * f for f in range(155, 200, 5)]
+                   + [1e6 * f for f in range(210, 410, 10)] + [1e6 * f for f in range(140, 60, -10)])
+    for f in refs_hz:
+        t = 1.0 / f
+        mins = [band_range(blocks, b)[0] for b in range(4)]
+        if any(ONE_PERIOD_CODE in scan(d / MARGIN, d * MARGIN, t) for d in mins):
+            continue
+        if any(tap_code(d, t) == 0b1000 for d in mins):
+            return t
+    raise ScenarioError("no reference at which a band parks at 1000 and none near one period")
+
+
 def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
     """(band, period) for a start that grows into a two-period lock: the band's minimum delay lies
     between 1.1 T and 1.9 T (the detector then pairs P8 with the P0 edge two periods on, DN first)
