@@ -1,0 +1,487 @@
+// odtap_ctrl: the control logic of odtap (start-up sequencer, band search, false-lock guard,
+// per-band pump trim, lock detector, register block).
+//
+// Clock and reset
+//   clk   REF divided by two (75 to 100 MHz): one clk cycle is two reference cycles. Every count
+//         below is in clk cycles.
+//   rst_n asynchronous, active low; asserted asynchronously, released on the second clk edge
+//         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
+//         with a reset value, so no output is unknown while or after reset.
+//
+// Ports (shared/blocks.md)
+//   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
+//              here with two flip-flops.
+//   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
+//              PFDEN.
+//   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
+//   reg_we, reg_addr[3:0], reg_wdata[7:0]  register write (on a clk edge with reg_we high);
+//   reg_rdata[7:0] the register at reg_addr, registered (it shows the address of the previous cycle).
+//   pfd_en changes just after a rising edge of clk, which is a rising edge of REF. The detector
+//   counts from the first edge after its EN rises (odtap_pfd's header), so its first edge is P8's
+//   when PFDEN reaches it after P0's edge and before P8's: its delay from REF (clock to output
+//   and wire) between the line's input-stage delay and that plus the minimum delay (over T / 2 at
+//   the start). The model (odtap/model.py) takes that as given; the flow's timing must hold it.
+//
+// Tap-sample codes (Q3..Q0), with line delay D and reference period T
+//   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
+//   1010  two periods (D = 2 T): harmonic lock, rejected
+//   0000, 1000  minimum delay (D under 0.8 T): zero-delay lock, or a line pinned at its longest delay
+//         short of one period, rejected
+//   any other code (for example 0100 for 8 T / 7 < D < 4 T / 3, a line pinned at its shortest delay
+//         over one period), rejected
+//   The code repeats every eight periods of delay and 1100 recurs for 2.86 T < D < 3.2 T (three
+//   periods): the start check (state REL) keeps a band whose minimum delay lies over 8 T / 7 from
+//   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
+//   3 T (a band parked at 0000 in the second pass with its minimum delay between 3.43 T and 4 T
+//   grows to 4 T: 1111, rejected). What four samples cannot tell: a line pinned at either end
+//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as
+//   locked.
+//
+// State machine (status register bits 2:0)
+//   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
+//   1 BAND    band <= the band to try, vctrl_rst still 1, BAND_CYC cycles (band switches settle)
+//   2 REL     vctrl_rst = 0, pfd_en = 0, REL_CYC cycles (VCTRL holds at the minimum delay).
+//             Start check at its last cycle, with the line parked at the band's minimum delay:
+//             first pass: 1000 or 1100 (a minimum delay between 4 T / 7 and 8 T / 7, the start-up's
+//             condition of half a period to one period, as near as the samples tell it);
+//             second pass: 0000 alone (a minimum delay under 4 T / 7; the bands parked at 1000 or
+//             1100 were started in the first pass); band override: any of the three.
+//             Any other code is a minimum delay over 8 T / 7, where the start would grow into a
+//             harmonic lock. A band that fails the check fails without the detector enabled.
+//   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
+//             towards one period. The samples decide:
+//               the one-period code held LOCK_CYC cycles running          -> LOCKED
+//               any other code held SETTLE_CYC cycles running             -> band failed
+//               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
+//             A failed band goes to the next band (HOLD again): the first pass from 00 up to 11,
+//             then the second pass from 11 down to 00; after band 00 of the second pass, or at
+//             once when the band override is on, to FAIL.
+//   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
+//             lock_lost, drops locked and starts the search again (HOLD, first band).
+//   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
+//             restart (register CMD) or a reset.
+//   A restart write goes to HOLD (first pass, first band) from any state and clears search_fail
+//   and the failed-band mask; a loss of lock does the same but sets lock_lost.
+//
+// Search order: a first pass fastest band first (00, 01, 10, 11), a second pass slowest band first
+//   (11, 10, 01, 00), or the override band alone.
+//   The start grows the delay from the band's minimum towards one period; it needs the minimum
+//   delay between half a period and one period. The first pass starts only bands whose parked
+//   code says so (1000, 1100), so the fastest such band is taken: its lock (D = T) lies within
+//   1.75 x its minimum delay, on the short-delay side of its tuning range, and a faster band whose
+//   minimum delay is under 4 T / 7 (0000) is not started, since it would lock, if it reaches T at
+//   all, at the long-delay end of its range, near or past the bottom of the pump's VCTRL window.
+//   Fastest first, every band started before the one that locks has its minimum delay under one
+//   period: it reaches the one-period code or ends pinned at its longest delay under 0.8 T (0000,
+//   1000), rejected. A first pass from the slowest band would start bands from a minimum delay
+//   over one period, and a band whose minimum delay lies between T and 8 T / 7 (1100 parked) could
+//   be held at its minimum delay with the one-period code and taken as locked.
+//   The second pass starts the bands parked at 0000, for a reference at which no band's minimum
+//   delay lies between 4 T / 7 and 8 T / 7 (a fast corner at 150 MHz: the line bench's tables at
+//   ff_cold park every band at 0000 there). It goes slowest first: the slowest band parked at 0000
+//   has the minimum delay nearest half a period, the start-up's condition, and locks nearest the
+//   middle of its range; a faster one would lock near or past the bottom of the pump's window or
+//   end pinned at its longest delay, which between 0.8 T and T shows the one-period code (at
+//   ff_cold and 150 MHz the line bench's band 01 ends at 0.83 T). Every band slower than the one
+//   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
+//   (1111), rejected. Each band is started at most once in a search (1000 or 1100 in the first
+//   pass, 0000 in the second). The line bench's figures here are those of LINE_RUNS (Trim table).
+//
+// Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
+//   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
+//                   lets the line settle at its minimum delay.
+//   BAND_CYC     4  (8 ref): the band's MIM switches and the line settle.
+//   REL_CYC      4  (8 ref): VRST's switch opens, and the parked line's code passes the two
+//                   synchronising flip-flops before the start check reads it.
+//   SETTLE_CYC 128  (256 ref, 1.71 / 1.28 us): bounds the start's way to the one-period code
+//                   (D over 0.8 T). The slew from the minimum delay runs on DN pulses of T - D, at
+//                   least 0.2 T until the code turns 1100 at 0.8 T: at 15 uA (the smallest current
+//                   of the trim table) into 1.62 pF, at least 9 mV a reference cycle at 200 MHz
+//                   (12 mV at 150 MHz), so at most 130 reference cycles for the 1.2 V from VDD to
+//                   a lock near 0.6 V; SETTLE_CYC allows twice that.
+//   TRACK_CYC  255  (510 ref): longest stay in one band.
+//   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
+//                   inside the one-period code before lock is declared.
+//   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
+//                   of the synchronisers (one or two cycles) is not.
+//   Lock from reset: a band rejected by the start check costs 24 cycles (16 + 4 + 4), a band
+//   started and failed 152 (24 + 128), the band that locks 24 + slew + 32. Typical, the first pass
+//   with one or two bands rejected at the start: 2 + 2 x 24 + 56 = 106 cycles plus the slew (1.4 us
+//   at 150 MHz). Worst (each band is started once at most), three bands started and failed and
+//   four rejections: 2 + 4 x 24 + 3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz).
+//
+// Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
+//   band   00  01  10  11
+//   code    4   5   3   2    pump current (4 + code) x 2.5 uA: 20, 22.5, 17.5, 15 uA (odtap_cp)
+//   Each band's code puts the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C
+//   (C = 1.62 pF; the linearised loop of odtap/model.py's header) inside 1.5 to 5 MHz at the lock
+//   points that this search takes from 150 to 200 MHz. The line's gain |dD/dV| there, from the
+//   line bench's tables (VCTRL 0.5 to 1.2 V; LINE_RUNS below), and the bandwidth of the code:
+//     00  only at ss_hot near 200 MHz, where its longest delay in the window is one period
+//         (5.00 ns at 0.50 V): 5.3 ns/V, 2.1 MHz. The search takes it there when the line reaches
+//         T just below the window, else band 01 (at 0.87 V).
+//     01  tt 170 to 200 MHz (0.60 to 0.69 V): 8.5 to 10.5 ns/V, 4.0 to 4.3 MHz; ss_hot 150 to
+//         200 MHz (0.62 to 0.87 V): 3.5 to 11.4 ns/V, 1.6 to 4.1 MHz. Code 5 is the one code that
+//         holds both (4 gives 1.4 MHz at ss_hot and 200 MHz, 6 gives 4.8 MHz at tt); the loop
+//         bench presets band 01 with it.
+//     10  tt 150 to 168 MHz (0.69 to 0.75 V): 8.8 to 13.0 ns/V, 2.7 to 3.6 MHz; ff_cold 184 to
+//         200 MHz (0.67 to 0.71 V): 10.1 to 11.4 ns/V, 3.7 to 3.9 MHz.
+//     11  ff_cold 150 to 183 MHz (0.67 to 0.77 V): 9.6 to 15.3 ns/V, 2.7 to 3.7 MHz.
+//   The pump's current is taken at its nominal value at every corner; the model bench's bandwidth
+//   rows judge the codes with the measured currents.
+//   LINE_RUNS: signoff sim signoff/odtap.toml line --corner tt (and ss_hot, ff_cold) at 3a03661,
+//   its line_table.csv.
+//
+// Register map (reg_addr, reset value, fields)
+//   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
+//                         0: the fallback); [7:4] read 0. The override is taken at the next start
+//                         of a search (reset, restart, loss of lock).
+//   0x1 TRIM0   rw  TRIM_RESET_B0  [2:0] pump trim code for band 00; [7:3] read 0
+//   0x2 TRIM1   rw  TRIM_RESET_B1  [2:0] band 01
+//   0x3 TRIM2   rw  TRIM_RESET_B2  [2:0] band 10
+//   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
+//   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss
+//                         of lock in the same cycle sets it again); reads 0
+//   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
+//                         [7] search_fail
+//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in the present pass
+//                         of the search (bit 4 + b for band b)
+//   0x8 SEARCH  r   0x00  [0] the second pass of the search is under way (or ended in FAIL)
+//   0x9..0xF    r   0x00  unused
+//   Writes to read-only or unused addresses are ignored.
+//
+// cp_trim is the trim register of the band on the band output; cp_comp is CTRL[3].
+
+module odtap_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       reg_we,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
+    input  logic [3:0] samp,
+    output logic [1:0] band,
+    output logic [2:0] cp_trim,
+    output logic       cp_comp,
+    output logic       vctrl_rst,
+    output logic       pfd_en,
+    output logic       locked,
+    output logic       lock_lost,
+    output logic       search_fail
+);
+
+  // ---- trim table: the reset value of each band's trim register (one line a band) -------------
+  // The four marked lines below are the trim table, which odtap/model.py (band_trims()) and the
+  // logic bench read from here. They are four scalar localparams, not one array line, because
+  // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
+  localparam logic [2:0] TRIM_RESET_B0 = 3'd4;  // trim table: band 00
+  localparam logic [2:0] TRIM_RESET_B1 = 3'd5;  // trim table: band 01
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd3;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B3 = 3'd2;  // trim table: band 11
+
+  // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------
+  localparam logic [8:0] HOLD_CYC   = 9'd16;
+  localparam logic [8:0] BAND_CYC   = 9'd4;
+  localparam logic [8:0] REL_CYC    = 9'd4;
+  localparam logic [8:0] SETTLE_CYC = 9'd128;
+  localparam logic [8:0] TRACK_CYC  = 9'd255;
+  localparam logic [8:0] LOCK_CYC   = 9'd32;
+  localparam logic [8:0] LOSS_CYC   = 9'd8;
+
+  localparam logic [3:0] CODE_ONE_PERIOD = 4'b1100;  // 0.8 T < D < 8 T / 7
+  localparam logic [3:0] CODE_MIN_SHORT  = 4'b0000;  // D < 4 T / 7
+  localparam logic [3:0] CODE_MIN_LONG   = 4'b1000;  // 4 T / 7 < D < 0.8 T
+
+  // ---- register addresses ----------------------------------------------------------------------
+  localparam logic [3:0] A_CTRL   = 4'h0;
+  localparam logic [3:0] A_TRIM0  = 4'h1;
+  localparam logic [3:0] A_TRIM1  = 4'h2;
+  localparam logic [3:0] A_TRIM2  = 4'h3;
+  localparam logic [3:0] A_TRIM3  = 4'h4;
+  localparam logic [3:0] A_CMD    = 4'h5;
+  localparam logic [3:0] A_STATUS = 4'h6;
+  localparam logic [3:0] A_FLAGS  = 4'h7;
+  localparam logic [3:0] A_SEARCH = 4'h8;
+
+  typedef enum logic [2:0] {
+    S_HOLD   = 3'd0,
+    S_BAND   = 3'd1,
+    S_REL    = 3'd2,
+    S_TRACK  = 3'd3,
+    S_LOCKED = 3'd4,
+    S_FAIL   = 3'd5
+  } state_t;
+
+  // ---- reset synchroniser: asserted asynchronously, released on the second clk edge -------------
+  logic rst_meta, rst_sync_n;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rst_meta   <= 1'b0;
+      rst_sync_n <= 1'b0;
+    end else begin
+      rst_meta   <= 1'b1;
+      rst_sync_n <= rst_meta;
+    end
+  end
+
+  // ---- tap-sample synchroniser (two flip-flops) -----------------------------------------------
+  logic [3:0] samp_meta, code;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      samp_meta <= 4'b0000;
+      code      <= 4'b0000;
+    end else begin
+      samp_meta <= samp;
+      code      <= samp_meta;
+    end
+  end
+
+  // ---- false-lock guard: only the one-period code counts as lock --------------------------------
+  // Start check, with the line parked at the band's minimum delay (VRST released, PFDEN still low):
+  // first pass, 1000 or 1100 (minimum delay between 4 T / 7 and 8 T / 7); second pass, 0000 alone
+  // (minimum delay under 4 T / 7); band override, any of the three. Any other code puts the
+  // minimum delay over 8 T / 7, where the start would grow into a lock at two or three periods
+  // (1100 recurs for D between 2.86 T and 3.2 T).
+  logic one_period, start_ok;
+  logic pass2_q, pass2_d;            // second pass of the search (slowest first, 0000 parked)
+  logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
+  assign one_period = (code == CODE_ONE_PERIOD);
+  assign start_ok   = ovr_act_q ? ((code == CODE_MIN_LONG) || one_period || (code == CODE_MIN_SHORT))
+                    : pass2_q   ? (code == CODE_MIN_SHORT)
+                    :             ((code == CODE_MIN_LONG) || one_period);
+
+  // ---- register writes ----------------------------------------------------------------------------
+  logic       wr_ctrl, wr_cmd, restart, clear_lost;
+  assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
+  assign wr_cmd     = reg_we && (reg_addr == A_CMD);
+  assign restart    = wr_cmd && reg_wdata[0];
+  assign clear_lost = wr_cmd && reg_wdata[1];
+
+  logic       ovr_en_q, comp_q;
+  logic [1:0] ovr_band_q;
+  logic [2:0] trim0_q, trim1_q, trim2_q, trim3_q;
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      ovr_en_q   <= 1'b0;
+      ovr_band_q <= 2'd0;
+      comp_q     <= 1'b1;
+      trim0_q    <= TRIM_RESET_B0;
+      trim1_q    <= TRIM_RESET_B1;
+      trim2_q    <= TRIM_RESET_B2;
+      trim3_q    <= TRIM_RESET_B3;
+    end else if (reg_we) begin
+      if (wr_ctrl) begin
+        ovr_en_q   <= reg_wdata[0];
+        ovr_band_q <= reg_wdata[2:1];
+        comp_q     <= reg_wdata[3];
+      end
+      if (reg_addr == A_TRIM0) trim0_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM1) trim1_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM2) trim2_q <= reg_wdata[2:0];
+      if (reg_addr == A_TRIM3) trim3_q <= reg_wdata[2:0];
+    end
+  end
+
+  // Bits of reg_wdata that no register holds.
+  logic unused_wdata;
+  assign unused_wdata = ^reg_wdata[7:4];
+
+  // ---- sequencer, band search, lock detector ------------------------------------------------------
+  state_t     state, state_d;
+  logic [8:0] timer, timer_d;        // cycles in the present state
+  logic [8:0] hit_cnt, hit_d;        // cycles running with the one-period code
+  logic [8:0] miss_cnt, miss_d;      // cycles running with any other code
+  logic [1:0] band_q, band_d;
+  logic [3:0] failed_q, failed_d;    // bands that failed in the present pass
+  logic       locked_d, lost_d, fail_d;
+  logic       band_fails;
+  logic [1:0] first_band;
+
+  assign first_band = ovr_en_q ? ovr_band_q : 2'd0;
+
+  always_comb begin
+    state_d    = state;
+    timer_d    = (timer == 9'h1FF) ? timer : timer + 9'd1;
+    hit_d      = 9'd0;
+    miss_d     = 9'd0;
+    band_d     = band_q;
+    failed_d   = failed_q;
+    pass2_d    = pass2_q;
+    ovr_act_d  = ovr_act_q;
+    locked_d   = locked;
+    lost_d     = lock_lost && !clear_lost;   // a loss of lock in the same cycle sets it again
+    fail_d     = search_fail;
+    band_fails = 1'b0;
+
+    case (state)
+      S_HOLD: begin
+        if (timer >= HOLD_CYC - 9'd1) begin
+          state_d = S_BAND;
+          timer_d = 9'd0;
+        end
+      end
+      S_BAND: begin
+        if (timer >= BAND_CYC - 9'd1) begin
+          state_d = S_REL;
+          timer_d = 9'd0;
+        end
+      end
+      S_REL: begin
+        if (timer >= REL_CYC - 9'd1) begin
+          timer_d = 9'd0;
+          if (start_ok) state_d = S_TRACK;
+          else          band_fails = 1'b1;
+        end
+      end
+      S_TRACK: begin
+        hit_d  = one_period ? hit_cnt + 9'd1 : 9'd0;
+        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
+        if (one_period && (hit_cnt >= LOCK_CYC - 9'd1)) begin
+          state_d  = S_LOCKED;
+          timer_d  = 9'd0;
+          locked_d = 1'b1;
+          hit_d    = 9'd0;
+          miss_d   = 9'd0;
+        end else if ((!one_period && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
+                     (timer >= TRACK_CYC - 9'd1)) begin
+          band_fails = 1'b1;
+        end
+      end
+      S_LOCKED: begin
+        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
+        if (!one_period && (miss_cnt >= LOSS_CYC - 9'd1)) begin
+          state_d  = S_HOLD;
+          timer_d  = 9'd0;
+          miss_d   = 9'd0;
+          locked_d = 1'b0;
+          lost_d   = 1'b1;
+          band_d   = first_band;
+          failed_d = 4'b0000;
+          pass2_d  = 1'b0;
+          ovr_act_d = ovr_en_q;
+        end
+      end
+      S_FAIL: begin
+        timer_d = 9'd0;
+      end
+      default: begin
+        state_d = S_HOLD;
+        timer_d = 9'd0;
+        band_d  = first_band;
+      end
+    endcase
+
+    // A failed band: the next band (up in the first pass, down in the second), the second pass
+    // (from band 11) after band 11 of the first, or FAIL after band 00 of the second.
+    if (band_fails) begin
+      failed_d[band_q] = 1'b1;
+      timer_d = 9'd0;
+      hit_d   = 9'd0;
+      miss_d  = 9'd0;
+      if (ovr_act_q || (pass2_q && (band_q == 2'd0))) begin
+        state_d = S_FAIL;
+        fail_d  = 1'b1;
+      end else if (pass2_q) begin
+        state_d = S_HOLD;
+        band_d  = band_q - 2'd1;
+      end else if (band_q == 2'd3) begin
+        state_d  = S_HOLD;
+        band_d   = 2'd3;
+        pass2_d  = 1'b1;
+        failed_d = 4'b0000;
+      end else begin
+        state_d = S_HOLD;
+        band_d  = band_q + 2'd1;
+      end
+    end
+
+    if (restart) begin
+      state_d  = S_HOLD;
+      timer_d  = 9'd0;
+      hit_d    = 9'd0;
+      miss_d   = 9'd0;
+      band_d   = first_band;
+      failed_d = 4'b0000;
+      pass2_d  = 1'b0;
+      ovr_act_d = ovr_en_q;
+      locked_d = 1'b0;
+      fail_d   = 1'b0;
+    end
+  end
+
+  // The band output takes the band to try when the BAND state begins; during HOLD it keeps the
+  // band last tried (VRST holds the line at its minimum delay in any band).
+  logic [1:0] band_out_d;
+  assign band_out_d = (state_d == S_HOLD) ? band : band_d;
+
+  logic [2:0] trim_d;
+  always_comb begin
+    case (band_out_d)
+      2'd0:    trim_d = trim0_q;
+      2'd1:    trim_d = trim1_q;
+      2'd2:    trim_d = trim2_q;
+      default: trim_d = trim3_q;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      state       <= S_HOLD;
+      timer       <= 9'd0;
+      hit_cnt     <= 9'd0;
+      miss_cnt    <= 9'd0;
+      band_q      <= 2'd0;
+      failed_q    <= 4'b0000;
+      pass2_q     <= 1'b0;
+      ovr_act_q   <= 1'b0;
+      locked      <= 1'b0;
+      lock_lost   <= 1'b0;
+      search_fail <= 1'b0;
+      band        <= 2'd0;
+      cp_trim     <= TRIM_RESET_B0;
+      cp_comp     <= 1'b1;
+      vctrl_rst   <= 1'b1;
+      pfd_en      <= 1'b0;
+    end else begin
+      state       <= state_d;
+      timer       <= timer_d;
+      hit_cnt     <= hit_d;
+      miss_cnt    <= miss_d;
+      band_q      <= band_d;
+      failed_q    <= failed_d;
+      pass2_q     <= pass2_d;
+      ovr_act_q   <= ovr_act_d;
+      locked      <= locked_d;
+      lock_lost   <= lost_d;
+      search_fail <= fail_d;
+      band        <= band_out_d;
+      cp_trim     <= trim_d;
+      cp_comp     <= comp_q;
+      vctrl_rst   <= (state_d == S_HOLD) || (state_d == S_BAND) || (state_d == S_FAIL);
+      pfd_en      <= (state_d == S_TRACK) || (state_d == S_LOCKED);
+    end
+  end
+
+  // ---- register reads (registered) ------------------------------------------------------------------
+  logic [7:0] rdata_d;
+  always_comb begin
+    case (reg_addr)
+      A_CTRL:   rdata_d = {4'b0000, comp_q, ovr_band_q, ovr_en_q};
+      A_TRIM0:  rdata_d = {5'b00000, trim0_q};
+      A_TRIM1:  rdata_d = {5'b00000, trim1_q};
+      A_TRIM2:  rdata_d = {5'b00000, trim2_q};
+      A_TRIM3:  rdata_d = {5'b00000, trim3_q};
+      A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
+      A_FLAGS:  rdata_d = {failed_q, code};
+      A_SEARCH: rdata_d = {7'b0000000, pass2_q};
+      default:  rdata_d = 8'h00;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) reg_rdata <= 8'h00;
+    else             reg_rdata <= rdata_d;
+  end
+
+endmodule
