@@ -14,7 +14,7 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump
+BENCHES := loop line pump tapsamp
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: loop check test signoff pending plots cases clean setup

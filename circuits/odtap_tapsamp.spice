@@ -1,0 +1,129 @@
+* odtap_tapsamp: four sense-amplifier flip-flops that sample taps of the line on CK's rising edge,
+* for the logic's false-lock guard and lock detector
+*
+* Pins
+*   VDD      inout  supply, 1.8 V
+*   VSS      inout  ground
+*   CK       in     sampling clock, the line's P0 in odtap_core; samples on its rising edge
+*   D0..D3   in     data, the taps P1, P3, P5, P7 in odtap_core
+*   Q0..Q3   out    full-swing levels, Qi = Di as it was at CK's last rising edge, held for the
+*                   whole reference cycle until the next one; to the logic's samp[3:0] (clocked
+*                   at REF/2, which synchronises them with two flip-flops)
+*   Every input, CK included, enters through one tap-load inverter of the combiner's size
+*   (nfet w=0.65 / pfet w=1.3, l=0.15), so every tap of the line sees the same gate load; in
+*   odtap_core the taps that no sampler reads (P2, P4, P6, P8) take one odtap_tapsamp_dummy each,
+*   the sampler's own input stage with the same load behind it.
+*
+* Codes
+*   Written Q3 Q2 Q1 Q0, Q3 the most significant bit. With D the line delay P0 -> P8 and a reference
+*   of period T and 50 % duty, tap Pk at P0's rising edge is the reference as it was k*D/8 earlier,
+*   so Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T], k_i = 1, 3, 5, 7 for i = 0..3 (DLL-based
+*   Fractional-N Frequency Synthesizers, 4.4.1: the in-lock-range detector samples the delay cells'
+*   outputs on the reference's rising edges). Hence:
+*     one-period lock, D = T:       Q0..Q3 = 0 0 1 1, code 1100 (12): P1 and P3 are still low
+*                                   (their rising edges come T/8 and 3T/8 after CK), P5 and P7
+*                                   still high. 1100 holds for 0.8 T < D < 8T/7, the lock range.
+*     two-period lock, D = 2T:      0 1 0 1, code 1010 (10).
+*     minimum delay, T/2 < D < 0.8 T (VRST at start-up): 0000 (D < 4T/7) or 1000 (8): Q3 rises at
+*                                   D = 4T/7; the delay must grow (Operation Range and False
+*                                   Locking, 2.3.4.3 of the same thesis: a line that starts under
+*                                   T/2 locks to zero delay, over 1.5 T to a harmonic).
+*     line stuck at its maximum (D over 2T, band 11 with VCTRL at VSS): 0110 (6) for
+*                                   2.4 T < D < 2.67 T, the tt case of the bench; never 1100
+*                                   below D = 20T/7 = 2.86 T. 1100 comes back for
+*                                   2.86 T < D < 3.2 T, which only a line longer than 2.86 T
+*                                   can give (ss_hot comes nearest, see the figures).
+*
+* Topology (one odtap_tapsamp_ff per input, one clock driver for the four)
+*   Clock: tap-load inverter (CKB), then one inverter (CKI, in phase with CK) for the four latches.
+*   Data: tap-load inverter (DB = not D), then a small inverter (DT = D): the latch's two inputs
+*     are complementary full-swing levels, and the latch's kickback lands on DB and DT, not on
+*     the tap.
+*   StrongARM latch: CKI low precharges SB, RB, N1, N2 to VDD; CKI rising turns on the tail MT,
+*     and the input pair M1 (DT) / M2 (DB) pulls N1 or N2 down; the cross-coupled pairs M3/M4
+*     (nfet) and M5/M6 (pfet) regenerate, so SB falls for D = 1 and RB for D = 0. MS, an always-on
+*     nfet between N1 and N2, lets the off side follow the on side in the first picoseconds, so
+*     both SB and RB start from the same level and neither node is left floating while CKI is
+*     high.
+*   NAND SR latch (QS = NAND(SB, QR), QR = NAND(RB, QS)): holds the decision while CKI is low and
+*     SB, RB are precharged high; an output inverter gives Q = not QR and drives the logic's
+*     synchroniser. Q changes only after CK's rising edge and holds for the rest of the cycle.
+*
+* Sizes (um; l = 0.15 throughout, the shortest for speed)
+*   XTP/XTN, XCTP/XCTN 1.3 / 0.65: fixed by the tap-load interface (the combiner's input size).
+*   XIP/XIN 0.84 / 0.42: DT drives only M1's gate; the small inverter keeps DB's load near a
+*     tap load's second inverter.
+*   XCDP/XCDN 2.6 / 1.3 (CKI driver): drives four tails (2.0), eight precharge pfets and 3 fF of
+*     wire with an edge like a tap's; twice the tap-load size, so CKB (one tap-load inverter)
+*     still sees a light load.
+*   XMT 2.0: wider than either input device, so the tail does not limit the first phase.
+*   XM1/XM2 1.5: the input pair; with full-swing inputs their width sets how fast N1 or N2 falls.
+*   XMS 0.42: minimum width, a weak link that equalises without cancelling the input pair.
+*   XM3/XM4 1.0 nfet, XM5/XM6 1.0 pfet: the regenerating pairs, equal so the latch is symmetric.
+*   XP1/XP2 0.84, XP3/XP4 0.42: precharge of SB, RB (which carry the cross-coupled gates and the
+*     SR latch's inputs) and of N1, N2, all inside CK's 2.5 ns low phase with a wide margin.
+*   SR latch NANDs 0.84 / 0.84 (stacked nfets of the same width as the pfets); output inverter
+*     1.68 / 0.84: drives the synchroniser's D pin and the wire to the logic.
+*   CW_CKI: estimated wire load (length in the comment).
+*
+* Figures: benches/tapsamp.sp (see its header for the cases and the method), REF 200 MHz through
+* sky130_fd_sc_hd__buf_2 into odtap_vcdl with the loop's tap loads and the dummies above; the
+* setup, hold and settling runs on a second sampler driven through sky130_fd_sc_hd__buf_2.
+*   not run yet at this revision
+.subckt odtap_tapsamp_ff VDD VSS CKI D Q
+* input: the tap-load inverter (the size every tap consumer uses), then the true-polarity inverter
+XTP DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTN DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* StrongARM latch
+XMT NT CKI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1 N1 DT NT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2 N2 DB NT VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMS N1 VDD N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM3 SB RB N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 RB SB N2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM5 SB RB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6 RB SB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 SB CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP2 RB CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XP3 N1 CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP4 N2 CKI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* NAND SR latch: QS = NAND(SB, QR), QR = NAND(RB, QS)
+XA1 QS SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA2 QS QR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA3 QS SB NA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XA4 NA QR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB1 QR RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB2 QR QS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB3 QR RB NB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XB4 NB QS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* output inverter: Q = not QR
+XOP Q QR VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XON Q QR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends odtap_tapsamp_ff
+
+.subckt odtap_tapsamp VDD VSS CK D0 D1 D2 D3 Q0 Q1 Q2 Q3
+* clock: the tap-load inverter, then one driver for the four latches
+XCTP CKB CK VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XCTN CKB CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XCDP CKI CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XCDN CKI CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+X0 VDD VSS CKI D0 Q0 odtap_tapsamp_ff
+X1 VDD VSS CKI D1 Q1 odtap_tapsamp_ff
+X2 VDD VSS CKI D2 Q2 odtap_tapsamp_ff
+X3 VDD VSS CKI D3 Q3 odtap_tapsamp_ff
+CW_CKI CKI VSS 3f  ; 30 um of met1 from the clock driver along the four samplers, 0.1 fF/um
+.ends odtap_tapsamp
+
+* odtap_tapsamp_dummy: the load that one sampler input puts on a tap, for the taps that no sampler
+* reads (P2, P4, P6, P8 in odtap_core): the same tap-load inverter, driving the same second
+* inverter and the input pair's gate; XGA and XGB are gate loads only (drain, source and bulk on VSS).
+.subckt odtap_tapsamp_dummy VDD VSS A
+XTP DB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTN DB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGB VSS DB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGA VSS DT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends odtap_tapsamp_dummy
