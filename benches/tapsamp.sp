@@ -6,8 +6,9 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *   XDUT, odtap_vcdl, with REF a pulse (100 ps edges) through sky130_fd_sc_hd__buf_2 and VCTRL,
 *   B0 and B1 from ideal bench sources (bench only). Its taps are loaded as in the loop (P0..P7
 *   one tap load each for the combiner, P0 and P8 one more for the detector) and as the samplers
-*   need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one
-*   odtap_tapsamp_dummy each on P2 P4 P6 P8, which gives every tap P1..P8 the same load. A tap
+*   need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one dummy
+*   (sdummy, a copy of a sampler input's stage) each on P2 P4 P6 P8, which gives every tap
+*   P1..P8 the same load. A tap
 *   load is the tap-load inverter (nfet 0.65 / pfet 1.3, l = 0.15) driving a second one. Each Q drives the D
 *   pin of a sky130_fd_sc_hd__dfrtp_1 (the logic's first synchroniser flip-flop) and 5 fF of wire.
 *   XT, a second odtap_tapsamp with the same loads, has its own CK and D0..D3, each from a pulse
@@ -92,6 +93,17 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88
 X1 VDD VSS A Y tli
 X2 VDD VSS Y Z tli
 .ends tapload
+* the dummy that a tap no sampler reads takes (P2 P4 P6 P8): a copy of one sampler input's stage,
+* the tap-load inverter driving the second inverter and the input device's gate (XGA, XGB: gate
+* loads only, drain, source and bulk on VSS)
+.subckt sdummy VDD VSS A
+XTP DB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTN DB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XGB VSS DB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XGA VSS DT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends sdummy
 
 .param tref = 5n
 .csparam tref = {tref}
@@ -121,10 +133,10 @@ XL7 vddx 0 p7 tapload
 XLP0 vddx 0 p0 tapload
 XLP8 vddx 0 p8 tapload
 * the samplers' dummy input loads on the taps that they do not read
-XLS2 vddx 0 p2 odtap_tapsamp_dummy
-XLS4 vddx 0 p4 odtap_tapsamp_dummy
-XLS6 vddx 0 p6 odtap_tapsamp_dummy
-XLS8 vddx 0 p8 odtap_tapsamp_dummy
+XLS2 vddx 0 p2 sdummy
+XLS4 vddx 0 p4 sdummy
+XLS6 vddx 0 p6 sdummy
+XLS8 vddx 0 p8 sdummy
 * the samplers on the line, and their loads: the synchroniser's D pin and 50 um of wire (0.1 fF/um)
 XS vdds 0 p0 p1 p3 p5 p7 q0 q1 q2 q3 odtap_tapsamp
 XF0 0 q0 vddx 0 0 vddx vddx f0 sky130_fd_sc_hd__dfrtp_1

@@ -10,9 +10,11 @@
 *                   whole reference cycle until the next one; to the logic's samp[3:0] (clocked
 *                   at REF/2, which synchronises them with two flip-flops)
 *   Every input, CK included, enters through one tap-load inverter of the combiner's size
-*   (nfet w=0.65 / pfet w=1.3, l=0.15), so every tap of the line sees the same gate load; in
-*   odtap_core the taps that no sampler reads (P2, P4, P6, P8) take one odtap_tapsamp_dummy each,
-*   the sampler's own input stage with the same load behind it.
+*   (nfet w=0.65 / pfet w=1.3, l=0.15), so every tap of the line sees the same gate load. The taps
+*   that no sampler reads (P2, P4, P6, P8 in odtap_core) need one dummy each: a copy of a data
+*   input's stage, the tap-load inverter driving an inverter of pfet 0.84 / nfet 0.42 and an nfet
+*   gate of 1.5 (the input device), with another nfet gate of 1.5 on that inverter's output (the
+*   bench's sdummy).
 *
 * Codes
 *   Written Q3 Q2 Q1 Q0, Q3 the most significant bit. With D the line delay P0 -> P8 and a reference
@@ -42,9 +44,9 @@
 *   StrongARM latch: CKI low precharges SB, RB, N1, N2 to VDD; CKI rising turns on the tail MT,
 *     and the input pair M1 (DT) / M2 (DB) pulls N1 or N2 down; the cross-coupled pairs M3/M4
 *     (nfet) and M5/M6 (pfet) regenerate, so SB falls for D = 1 and RB for D = 0. MS, an always-on
-*     nfet between N1 and N2, lets the off side follow the on side in the first picoseconds, so
-*     both SB and RB start from the same level and neither node is left floating while CKI is
-*     high.
+*     nfet between N1 and N2, keeps the off side's node from floating at VDD while CKI is high, so
+*     both halves of the latch discharge together and regenerate from a common level; near the
+*     flip point this settles the latch much sooner (hand run below).
 *   NAND SR latch (QS = NAND(SB, QR), QR = NAND(RB, QS)): holds the decision while CKI is low and
 *     SB, RB are precharged high; an output inverter gives Q = not QR and drives the logic's
 *     synchroniser. Q changes only after CK's rising edge and holds for the rest of the cycle.
@@ -59,6 +61,9 @@
 *   XMT 2.0: wider than either input device, so the tail does not limit the first phase.
 *   XM1/XM2 1.5: the input pair; with full-swing inputs their width sets how fast N1 or N2 falls.
 *   XMS 0.42: minimum width, a weak link that equalises without cancelling the input pair.
+*     Hand run at tt (the bench's setup-and-hold part alone, b595e53's deck): without MS the
+*     largest settling time grew from 517 to 1355 ps; clock-to-Q 333 against 327 ps, flip points
+*     +130 / +103 ps against +135 / +109 ps (rising / falling data).
 *   XM3/XM4 1.0 nfet, XM5/XM6 1.0 pfet: the regenerating pairs, equal so the latch is symmetric.
 *   XP1/XP2 0.84, XP3/XP4 0.42: precharge of SB, RB (which carry the cross-coupled gates and the
 *     SR latch's inputs) and of N1, N2, all inside CK's 2.5 ns low phase with a wide margin.
@@ -116,14 +121,3 @@ X3 VDD VSS CKI D3 Q3 odtap_tapsamp_ff
 CW_CKI CKI VSS 3f  ; 30 um of met1 from the clock driver along the four samplers, 0.1 fF/um
 .ends odtap_tapsamp
 
-* odtap_tapsamp_dummy: the load that one sampler input puts on a tap, for the taps that no sampler
-* reads (P2, P4, P6, P8 in odtap_core): the same tap-load inverter, driving the same second
-* inverter and the input pair's gate; XGA and XGB are gate loads only (drain, source and bulk on VSS).
-.subckt odtap_tapsamp_dummy VDD VSS A
-XTP DB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XTN DB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGB VSS DB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XGA VSS DT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-.ends odtap_tapsamp_dummy
