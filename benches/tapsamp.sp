@@ -44,7 +44,7 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *     one period   band 01, T = 5 ns, n0 = 2: VCTRL by the secant method on 1/D - 1/T, from the
 *                  min-delay run (VCTRL = VDD) and a run at 0.70 V, kept in the window
 *                  0.50..1.20 V, until |D - T| < 25 ps (at most six runs; the run nearest T is
-*                  the one printed)
+*                  the one printed); n0 = 3, so that the first runs may stray up to D = 1.7 T
 *
 * Figures ("name = number", one a line)
 *   code_one_period, code_two_period, code_min_delay, code_max_delay
@@ -60,7 +60,9 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *                 ps (a code may differ from the model's only where this is inside the aperture)
 *   codes_model_mismatch   number of cases whose code differs from the model's, among those
 *                 with edge_ps over 50 ps; 0 is right
-*   codes_distinct  1 when the one-period code differs from the other three
+*   codes_distinct  1 when the one-period code differs from the two-period and the max-delay
+*                 codes (the harmonic cases that the false-lock guard must tell from lock; the
+*                 min-delay case may read 1100 where the line's minimum is over 0.8 T)
 *   q_full        1 when every Q at every read lies within 10 % of VDD of a rail
 *   power_uw      XS's mean supply power over two periods of the one-period run
 *   flip_rise_ps, flip_fall_ps   skew t(D) - t(CK) at the flip point, rising and falling data
@@ -416,8 +418,8 @@ while ph lt 4
   if ph eq 3
     let band = 1
     let tr1 = tr
-    let n0 = 2
-    let dg = 1.2*tr
+    let n0 = 3
+    let dg = 1.6*tr
     if k eq 0
       let vset = 0.7
     else
@@ -583,7 +585,7 @@ while j lt 4
 end
 let bad = ((c_one ne m_one) and (e_one gt 50)) + ((c_two ne m_two) and (e_two gt 50))
 let bad = bad + ((c_min ne m_min) and (e_min gt 50)) + ((c_max ne m_max) and (e_max gt 50))
-let distinct = (c_one ne c_two) and (c_one ne c_min) and (c_one ne c_max)
+let distinct = (c_one ne c_two) and (c_one ne c_max)
 
 echo "code_one_period = $&c_one"
 echo "code_two_period = $&c_two"
