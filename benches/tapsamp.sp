@@ -7,7 +7,7 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *   B0 and B1 from ideal bench sources (bench only). Its taps are loaded as in the loop (P0..P7
 *   one tap load each for the combiner, P0 and P8 one more for the detector) and as the samplers
 *   need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one dummy
-*   (sdummy, a copy of a sampler input's stage) each on P2 P4 P6 P8, which gives every tap
+*   (sdummy, a copy of a sampler input's first stages) each on P2 P4 P6 P8, which gives every tap
 *   P1..P8 the same load. A tap
 *   load is the tap-load inverter (nfet 0.65 / pfet 1.3, l = 0.15) driving a second one. Each Q drives the D
 *   pin of a sky130_fd_sc_hd__dfrtp_1 (the logic's first synchroniser flip-flop) and 5 fF of wire.
@@ -95,16 +95,15 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88
 X1 VDD VSS A Y tli
 X2 VDD VSS Y Z tli
 .ends tapload
-* the dummy that a tap no sampler reads takes (P2 P4 P6 P8): a copy of one sampler input's stage,
-* the tap-load inverter driving the second inverter and the input device's gate (XGA, XGB: gate
-* loads only, drain, source and bulk on VSS)
+* the dummy that a tap no sampler reads takes (P2 P4 P6 P8): a copy of the first three inverters
+* of one sampler input (the tap-load inverter and the two delay inverters of l = 0.3)
 .subckt sdummy VDD VSS A
-XTP DB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XTN DB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XGB VSS DB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XGA VSS DT VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XTP DI A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTN DI A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XEP DA DI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEN DA DI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP DB DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN DB DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends sdummy
 
 .param tref = 5n

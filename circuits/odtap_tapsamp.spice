@@ -12,9 +12,8 @@
 *   Every input, CK included, enters through one tap-load inverter of the combiner's size
 *   (nfet w=0.65 / pfet w=1.3, l=0.15), so every tap of the line sees the same gate load. The taps
 *   that no sampler reads (P2, P4, P6, P8 in odtap_core) need one dummy each: a copy of a data
-*   input's stage, the tap-load inverter driving an inverter of pfet 0.84 / nfet 0.42 and an nfet
-*   gate of 1.5 (the input device), with another nfet gate of 1.5 on that inverter's output (the
-*   bench's sdummy).
+*   input's first three inverters, the tap-load inverter driving two inverters of pfet 0.84 /
+*   nfet 0.42, l = 0.3, in series (the bench's sdummy).
 *
 * Codes
 *   Written Q3 Q2 Q1 Q0, Q3 the most significant bit. With D the line delay P0 -> P8 and a reference
@@ -38,9 +37,10 @@
 *
 * Topology (one odtap_tapsamp_ff per input, one clock driver for the four)
 *   Clock: tap-load inverter (CKB), then one inverter (CKI, in phase with CK) for the four latches.
-*   Data: tap-load inverter (DB = not D), then a small inverter (DT = D): the latch's two inputs
-*     are complementary full-swing levels, and the latch's kickback lands on DB and DT, not on
-*     the tap.
+*   Data: tap-load inverter (DI), two delay inverters (DA, then DB = not D), a small inverter
+*     (DT = D): the latch's two inputs are complementary full-swing levels, the latch's kickback
+*     lands on DB and DT, not on the tap, and the delay matches the clock path and the latch's
+*     own decision time, so the sample is taken at CK's edge, where the model takes it.
 *   StrongARM latch: CKI low precharges SB, RB, N1, N2 to VDD; CKI rising turns on the tail MT,
 *     and the input pair M1 (DT) / M2 (DB) pulls N1 or N2 down; the cross-coupled pairs M3/M4
 *     (nfet) and M5/M6 (pfet) regenerate, so SB falls for D = 1 and RB for D = 0. MS, an always-on
@@ -51,17 +51,24 @@
 *     SB, RB are precharged high; an output inverter gives Q = not QR and drives the logic's
 *     synchroniser. Q changes only after CK's rising edge and holds for the rest of the cycle.
 *
-* Sizes (um; l = 0.15 throughout, the shortest for speed)
+* Sizes (um; l = 0.15, the shortest for speed, except in the delay)
 *   XTP/XTN, XCTP/XCTN 1.3 / 0.65: fixed by the tap-load interface (the combiner's input size).
-*   XIP/XIN 0.84 / 0.42: DT drives only M1's gate; the small inverter keeps DB's load near a
-*     tap load's second inverter.
+*   XEP/XEN, XFP/XFN 0.84 / 0.42, l = 0.3: the delay. Without it the flip points lay 130 ps
+*     (rising data) and 103 ps (falling) after CK's edge at tt and 165 ps at ss_hot, which took
+*     half of the hold margin at lock and read a tap edge 150 ps after CK as already passed (the
+*     max-delay case at ss_hot: 1100 for a model code of 1000, bench at 1a6d1f8). Hand runs at
+*     tt on the scratch deck named under XMS: two inverters of l = 0.15 moved the flip points to +78 / +45 ps,
+*     two of l = 0.3 to +8 / -33 ps (settling 586 against 517 ps, clock-to-Q unchanged at
+*     333 ps). l = 0.3 doubles the delay of a stage for the same widths.
+*   XIP/XIN 0.84 / 0.42: DT drives only M1's gate; a small inverter, like the delay's.
 *   XCDP/XCDN 2.6 / 1.3 (CKI driver): drives four tails (2.0), eight precharge pfets and 3 fF of
 *     wire with an edge like a tap's; twice the tap-load size, so CKB (one tap-load inverter)
 *     still sees a light load.
 *   XMT 2.0: wider than either input device, so the tail does not limit the first phase.
 *   XM1/XM2 1.5: the input pair; with full-swing inputs their width sets how fast N1 or N2 falls.
 *   XMS 0.42: minimum width, a weak link that equalises without cancelling the input pair.
-*     Hand run at tt (the bench's setup-and-hold part alone, b595e53's deck): without MS the
+*     Hand run at tt (a scratch deck: the setup-and-hold part of the bench at b595e53 alone, on
+*     this block before the delay was added): without MS the
 *     largest settling time grew from 517 to 1355 ps; clock-to-Q 333 against 327 ps, flip points
 *     +130 / +103 ps against +135 / +109 ps (rising / falling data).
 *   XM3/XM4 1.0 nfet, XM5/XM6 1.0 pfet: the regenerating pairs, equal so the latch is symmetric.
@@ -76,9 +83,14 @@
 * setup, hold and settling runs on a second sampler driven through sky130_fd_sc_hd__buf_2.
 *   not run yet at this revision
 .subckt odtap_tapsamp_ff VDD VSS CKI D Q
-* input: the tap-load inverter (the size every tap consumer uses), then the true-polarity inverter
-XTP DB D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XTN DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* input: the tap-load inverter (the size every tap consumer uses), the delay, the true-polarity inverter
+XTP DI D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTN DI D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* delay: two inverters of l = 0.3 that move the flip points onto CK's edge
+XEP DA DI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XEN DA DI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFP DB DA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XFN DB DA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIP DT DB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIN DT DB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * StrongARM latch
