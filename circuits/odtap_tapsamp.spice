@@ -28,12 +28,15 @@
 *     minimum delay, T/2 < D < 0.8 T (VRST at start-up): 0000 (D < 4T/7) or 1000 (8): Q3 rises at
 *                                   D = 4T/7; the delay must grow (Operation Range and False
 *                                   Locking, 2.3.4.3 of the same thesis: a line that starts under
-*                                   T/2 locks to zero delay, over 1.5 T to a harmonic).
-*     line stuck at its maximum (D over 2T, band 11 with VCTRL at VSS): 0110 (6) for
-*                                   2.4 T < D < 2.67 T, the tt case of the bench; never 1100
-*                                   below D = 20T/7 = 2.86 T. 1100 comes back for
-*                                   2.86 T < D < 3.2 T, which only a line longer than 2.86 T
-*                                   can give (ss_hot comes nearest, see the figures).
+*                                   T/2 locks to zero delay, over 1.5 T to a harmonic). A minimum
+*                                   over 0.8 T reads 1100, which is then no false lock.
+*     line stuck at its maximum (band 11 with VCTRL at VSS, D = 1.9 T to 3.25 T by corner):
+*                                   1010 for 12T/7 < D < 16T/7 (ff_cold), 0110 (6) for
+*                                   2.4 T < D < 2.67 T (tt), 1000 (8) for 3.2 T < D < 3.43 T
+*                                   (ss_hot); never 1100 between 8T/7 and 20T/7 = 2.86 T.
+*                                   1100 comes back for 2.86 T < D < 3.2 T, where D = 3T (a
+*                                   three-period harmonic lock) lies: the taps then take the
+*                                   same halves of a period as at D = T.
 *
 * Topology (one odtap_tapsamp_ff per input, one clock driver for the four)
 *   Clock: tap-load inverter (CKB), then one inverter (CKI, in phase with CK) for the four latches.
@@ -81,7 +84,29 @@
 * Figures: benches/tapsamp.sp (see its header for the cases and the method), REF 200 MHz through
 * sky130_fd_sc_hd__buf_2 into odtap_vcdl with the loop's tap loads and the dummies above; the
 * setup, hold and settling runs on a second sampler driven through sky130_fd_sc_hd__buf_2.
-*   not run yet at this revision
+* `signoff sim signoff/odtap.toml tapsamp --corner C` at 1dbceed, C = tt, ss_hot, ff_cold:
+*                                          tt          ss_hot      ff_cold
+*   code_one_period (band 01, D/T)          12 (1.000)  12 (0.999)  12 (1.003)
+*     vctrl_one_period_v                    0.707       0.899       0.584
+*   code_two_period (band 11 at 0 V, D/T)   10 (1.998)  10 (1.999)  10 (1.997)
+*     ref_two_period_mhz                    153.4       120.8       209.3
+*   code_min_delay (band 01 at VDD, D/T)    8 (0.658)   12 (0.868)  0 (0.496)
+*   code_max_delay (band 11 at 0 V, D/T)    6 (2.542)   8 (3.248)   10 (1.912)
+*   codes_model_mismatch                    0           0           0
+*   codes_distinct, q_full                  1, 1        1, 1        1, 1
+*   flip_rise_ps / flip_fall_ps             7.7 / -32.8 11.7 / -45.2  8.8 / -22.5
+*   setup_ps / hold_ps                      32.8 / 7.7  45.2 / 11.7 22.5 / 8.8
+*   setup_margin_ps / hold_margin_ps        592 / 617   580 / 613   602 / 616
+*   clk_to_q_ps                             333         441         257
+*   settle_ps (flip_width_fs 41)            586         725         360
+*   power_uw (four samplers, 200 MHz lock)  102         97          109
+*   Every code equals the model's. settle_ps is far inside one reference period (5 ns) and the
+*   logic's two synchroniser cycles (20 ns at 200 MHz). At ss_hot the minimum delay of band 01
+*   is 0.87 T, inside the lock range, and reads 1100 like lock; at ff_cold it is 0.496 T, just
+*   under the T/2 of Operation Range and False Locking (a line property, see notes). The max-delay
+*   case reads 1000 at ss_hot with P5's edge 151 ps from CK's; between 2.86 T and 3.2 T, a
+*   three-period lock among them, the code is 1100 (notes: a three-period delay reads as lock).
+* Not run: mismatch, supply noise, the closed loop with the samplers in odtap_core.
 .subckt odtap_tapsamp_ff VDD VSS CKI D Q
 * input: the tap-load inverter (the size every tap consumer uses), the delay, the true-polarity inverter
 XTP DI D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18

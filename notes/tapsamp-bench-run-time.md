@@ -17,4 +17,5 @@ steps) and read D = 5.0547 ns against 5.0409 ns at 6.25 ps (0.3 %), far inside w
 need (the nearest sampled edge at lock is T/8 = 625 ps away); the one-period search stops at
 |D - T| < 25 ps. (3) Only the four cases that the codes are judged on, each run just long enough
 for its D (two reads after every sampled tap carries the running reference), and a secant on
-1/D, which is near linear in VCTRL. One corner then took about 6 minutes at tt.
+1/D (its first step, from the run at VDD, overshoots where the line saturates above the window). At 1dbceed one corner took about 10 minutes at tt and 12 at
+ss_hot (six one-period runs there), with the machine's load near 11 on 8 cores.

@@ -9,6 +9,7 @@ longer period each cell's nodes settle further between edges, and the edges star
 different levels. A period from another run's D does not make D = 2T.
 
 **Fix.** The bench repeats the two-period run once with T = half the D that it has just measured
-when |D/T - 2| >= 0.01. At no corner is D = 2T reachable at 200 MHz in the band and window that
-the loop uses at ff_cold (longest D there about 9 ns), so the case is taken at the period that
-the line sets; the code depends on D/T alone.
+when |D/T - 2| >= 0.01; at tt that gave T = 6.518 ns and D/T = 1.998. The case is taken at the
+period that the line sets, not at 200 MHz, because at ff_cold no setting of the line reaches
+D = 10 ns (its longest D in the window is about 9 ns, by the line bench); the code depends on
+D/T alone.
