@@ -7,18 +7,19 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *   B0 and B1 from ideal bench sources (bench only). Its taps are loaded as in the loop (P0..P7
 *   one tap load each for the combiner, P0 and P8 one more for the detector) and as the samplers
 *   need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one dummy
-*   (sdummy, a copy of a sampler input's first stages) each on P2 P4 P6 P8, which gives every tap
-*   P1..P8 the same load. A tap
-*   load is the tap-load inverter (nfet 0.65 / pfet 1.3, l = 0.15) driving a second one. Each Q drives the D
-*   pin of a sky130_fd_sc_hd__dfrtp_1 (the logic's first synchroniser flip-flop) and 5 fF of wire.
+*   (sdummy, a copy of a sampler input's first stages) each on P2 P4 P6 P8, which gives every
+*   tap P1..P8 the same load. A tap load is the tap-load inverter (nfet 0.65 / pfet 1.3,
+*   l = 0.15) driving a second one. Each Q drives the D pin of a sky130_fd_sc_hd__dfrtp_1 (the
+*   logic's first synchroniser flip-flop) and 5 fF of wire.
 *   XT, a second odtap_tapsamp with the same loads, has its own CK and D0..D3, each from a pulse
 *   (100 ps edges) through its own sky130_fd_sc_hd__buf_2. .ic sets XT's output latches to the
 *   old values (Q0, Q1 low; Q2, Q3 high) at each run's operating point, taken with CK low.
 *
 * Part 1, setup and hold (REF held high: the line at rest). Each run has one CK edge of XT,
 *   0.5 ns into the run at the source, followed by the high phase of a 200 MHz clock; the
-*   outputs are read at the run's end, 3.0 ns (2.4 ns after CK's edge at the pin). D0 and D1 rise (old 0, new 1) and D2 and D3 fall (old 1,
-*   new 0) at source offsets s from CK's source edge. The first run puts D0 and D2 at
+*   outputs are read at the run's end, 3.0 ns (2.4 ns after CK's edge at the pin). D0 and D1
+*   rise (old 0, new 1) and D2 and D3 fall (old 1, new 0) at source offsets s from CK's source
+*   edge. The first run puts D0 and D2 at
 *   s = -300 ps and D1 and D3 at +500 ps, which must give the new and the old value. Each later
 *   run puts the two inputs of a polarity at the thirds of that polarity's interval, so each run
 *   cuts it to a third (nine runs: 800 ps / 3^9 = 41 fs). The skew of a test is measured at the
@@ -41,7 +42,7 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *                  gives |D/T - 2| >= 0.01 (D moves a little with T at this setting), once more
 *                  with T = half its D. At ff_cold no setting reaches 2T at 200 MHz, and the
 *                  code depends on D / T alone, so the reference period is set to the line
-*     one period   band 01, T = 5 ns, n0 = 2: VCTRL by the secant method on 1/D - 1/T, from the
+*     one period   band 01, T = 5 ns: VCTRL by the secant method on 1/D - 1/T, from the
 *                  min-delay run (VCTRL = VDD) and a run at 0.70 V, kept in the window
 *                  0.50..1.20 V, until |D - T| < 25 ps (at most six runs; the run nearest T is
 *                  the one printed); n0 = 3, so that the first runs may stray up to D = 1.7 T
@@ -64,7 +65,7 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *                 codes (the harmonic cases that the false-lock guard must tell from lock; the
 *                 min-delay case may read 1100 where the line's minimum is over 0.8 T)
 *   q_full        1 when every Q at every read lies within 10 % of VDD of a rail
-*   power_uw      XS's mean supply power over two periods of the one-period run
+*   power_uw      XS's mean supply power over one period of the one-period run (between reads)
 *   flip_rise_ps, flip_fall_ps   skew t(D) - t(CK) at the flip point, rising and falling data
 *   setup_ps      largest of -flip_rise_ps and -flip_fall_ps: how long before CK's edge data must
 *                 arrive to be taken (negative: it may arrive that long after the edge)
@@ -80,9 +81,9 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *   settle_unresolved   1 when some Q of part 1 ended more than 10 % of VDD from both rails
 * The deck quits with an error (no figures) when a measurement window fails: the endpoints of
 * part 1 not giving the new and the old value, or a part 2 run with too few cycles for its D.
-* Method: trap with the KLU solver, maximum step 20 ps. The line's D reads 0.3 % long at
-* 20 ps against a 6.25 ps step (one 200 MHz run, band 01, 0.70 V, tt); the codes need D / T to
-* a few % only.
+* Method: trap with the KLU solver, maximum step 20 ps. The line's D read 0.3 % long at 20 ps
+* against a 6.25 ps step (hand runs of one setting on an earlier draft of this deck: 200 MHz,
+* band 01, 0.70 V, tt); the codes need D / T to a few % only.
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 
