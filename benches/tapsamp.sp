@@ -42,15 +42,17 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *                  gives |D/T - 2| >= 0.01 (D moves a little with T at this setting), once more
 *                  with T = half its D. At ff_cold no setting reaches 2T at 200 MHz, and the
 *                  code depends on D / T alone, so the reference period is set to the line
-*     one period   band 01, T = 5 ns: VCTRL by the secant method on 1/D - 1/T, from the
-*                  min-delay run (VCTRL = VDD) and a run at 0.70 V, kept in the window
-*                  0.50..1.20 V, until |D - T| < 25 ps (at most six runs; the run nearest T is
-*                  the one printed); n0 = 3, so that the first runs may stray up to D = 1.7 T
+*     one period   band 01, T = 5 ns, n0 = 2: VCTRL from 0.70 V, then one step with an
+*                  assumed slope of 1/D (1.2/T a volt), then the secant method on 1/D - 1/T
+*                  through the last two runs, kept in the window 0.50..1.20 V, until
+*                  |D - T| < 25 ps (at most six runs; the run nearest T is the one printed). A
+*                  search run whose D is too long for n0 = 2 gives code -2 and steers the
+*                  search only
 *
 * Figures ("name = number", one a line)
 *   code_one_period, code_two_period, code_min_delay, code_max_delay
 *                 Q3:0 as an integer (Q3 the most significant bit); -1 when the two reads of
-*                 the setting differ
+*                 the setting differ, -2 when the run was too short to read it
 *   dt_one_period, dt_two_period, dt_min_delay, dt_max_delay   D / T of those runs
 *   d_one_period_ns, d_max_delay_ns, d_min_delay_ns, d_two_period_ns   D of those runs, ns
 *   vctrl_one_period_v   VCTRL of the one-period run
@@ -418,13 +420,20 @@ while ph lt 4
   if ph eq 3
     let band = 1
     let tr1 = tr
-    let n0 = 3
+    let n0 = 2
     let dg = 1.6*tr
     if k eq 0
       let vset = 0.7
-    else
-      * secant on f = 1/D through the last two runs (the first pair: min delay and 0.70 V)
+    end
+    if k eq 1
+      * a first step with an assumed slope of 1/D, 1.2/T a volt (the corners give 0.9 to 1.7)
+      let vset = vb + (1/tr - fb)*tr/1.2
+    end
+    if k gt 1
+      * secant on f = 1/D through the last two runs
       let vset = vb + (1/tr - fb)*(vb - va)/(fb - fa)
+    end
+    if k gt 0
       if vset lt 0.5
         let vset = 0.5
       end
@@ -446,7 +455,9 @@ while ph lt 4
   meas tran tq2 when v(p8)=$&vh rise=2
   let d = tq2 - tp2
   let need = ceil(7*d/(8*tr1)) + 1
-  if need gt n0
+  * a search run far from T may be too short for its codes (its D still steers the search)
+  let short = need gt n0
+  if short and (ph ne 3)
     echo "tapsamp: the run is too short for its line delay"
     quit 1
   end
@@ -469,6 +480,9 @@ while ph lt 4
   let code = ca
   if cb ne ca
     let code = -1
+  end
+  if short
+    let code = -2
   end
   let fl = ((a0 lt vlo) or (a0 gt vhi)) and ((a1 lt vlo) or (a1 gt vhi))
   let fl = fl and ((a2 lt vlo) or (a2 gt vhi)) and ((a3 lt vlo) or (a3 gt vhi))
@@ -507,17 +521,12 @@ while ph lt 4
           meas tran pw avg i(vdds) from=$&tra to=$&trb
           let p_one = -pw*vdd0
         end
-        if k eq 0
-          let va = vdd0
-          let fa = 1/d_min
-        else
-          let va = vb
-          let fa = fb
-        end
+        let va = vb
+        let fa = fb
         let vb = vset
         let fb = 1/d
         let k = k + 1
-        if (err lt 25e-12) or (k eq 6) or (abs(fb - fa) lt 1e3)
+        if (err lt 25e-12) or (k eq 6) or ((k gt 1) and (abs(fb - fa) lt 1e3))
           let ph = 4
         end
       end
