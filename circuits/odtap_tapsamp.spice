@@ -84,10 +84,10 @@
 * Figures: benches/tapsamp.sp (see its header for the cases and the method), REF 200 MHz through
 * sky130_fd_sc_hd__buf_2 into odtap_vcdl with the loop's tap loads and the dummies above; the
 * setup, hold and settling runs on a second sampler driven through sky130_fd_sc_hd__buf_2.
-* `signoff sim signoff/odtap.toml tapsamp --corner C` at 1dbceed, C = tt, ss_hot, ff_cold:
+* `signoff sim signoff/odtap.toml tapsamp --corner C` at a690c74, C = tt, ss_hot, ff_cold:
 *                                          tt          ss_hot      ff_cold
-*   code_one_period (band 01, D/T)          12 (1.000)  12 (0.999)  12 (1.003)
-*     vctrl_one_period_v                    0.707       0.899       0.584
+*   code_one_period (band 01, D/T)          12 (0.996)  12 (1.001)  12 (1.003)
+*     vctrl_one_period_v                    0.709       0.896       0.584
 *   code_two_period (band 11 at 0 V, D/T)   10 (1.998)  10 (1.999)  10 (1.997)
 *     ref_two_period_mhz                    153.4       120.8       209.3
 *   code_min_delay (band 01 at VDD, D/T)    8 (0.658)   12 (0.868)  0 (0.496)

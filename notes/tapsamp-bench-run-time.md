@@ -16,6 +16,9 @@ maximum step: the time-step control still refines every edge; the 22 ns run took
 steps) and read D = 5.0547 ns against 5.0409 ns at 6.25 ps (0.3 %), far inside what the codes
 need (the nearest sampled edge at lock is T/8 = 625 ps away); the one-period search stops at
 |D - T| < 25 ps. (3) Only the four cases that the codes are judged on, each run just long enough
-for its D (two reads after every sampled tap carries the running reference), and a secant on
-1/D (its first step, from the run at VDD, overshoots where the line saturates above the window). At 1dbceed one corner took about 10 minutes at tt and 12 at
-ss_hot (six one-period runs there), with the machine's load near 11 on 8 cores.
+for its D (two reads after every sampled tap carries the running reference). (4) The one-period
+search starts at 0.70 V, takes one step with an assumed slope of 1/D against VCTRL, then secant
+steps: at 1dbceed its first secant step came from the run at VDD, where the line saturates above
+the window, and ss_hot needed six runs; at a690c74 it needs two (tt), four (ss_hot) and five
+(ff_cold). At a690c74 a corner took about 5 minutes at tt, 6.5 at ss_hot and 3.5 at ff_cold,
+with the machine's load near 11 on 8 cores.

@@ -15,7 +15,7 @@ in the window is 14.24 ns, 2.85 T (line bench figures in odtap_vcdl's header).
 
 **Fix.** (1) Two delay inverters of l = 0.3 in each data input (odtap_tapsamp's header) put the
 flip points within 35 ps of CK's edge; the max-delay case at ss_hot now reads 1000 (bench at
-1dbceed), 150 ps from the edge in the model. (2) is not fixed in this block, whose four inputs
+a690c74), 150 ps from the edge in the model. (2) is not fixed in this block, whose four inputs
 and codes are set by the block list and the model: a line between 2.86 T and 3.2 T, a
 three-period harmonic lock among them, reads as lock. A fifth sampler on P2 or P6 would tell
 them apart (at CK, P2 is low at D = T and high at D = 3T), or the pump can keep VCTRL at or

@@ -2,7 +2,7 @@
 
 **Seen.** The tapsamp bench's min-delay case (band 01, the loop's preset band, with VCTRL at VDD,
 where the pump's VRST puts it at start-up; 200 MHz reference) gave D = 2.481 ns, 0.496 T, at
-ff_cold (code 0000), 0.658 T at tt and 0.868 T at ss_hot (bench at 1dbceed).
+ff_cold (code 0000), 0.658 T at tt and 0.868 T at ss_hot (bench at a690c74).
 
 **Cause.** The line's shortest delay in band 01 falls below T/2 at the fast corner once VCTRL
 goes above the window to VDD. Operation Range and False Locking (DLL-based Fractional-N
