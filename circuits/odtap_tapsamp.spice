@@ -60,9 +60,9 @@
 *     (rising data) and 103 ps (falling) after CK's edge at tt and 165 ps at ss_hot, which took
 *     half of the hold margin at lock and read a tap edge 150 ps after CK as already passed (the
 *     max-delay case at ss_hot: 1100 for a model code of 1000, bench at 1a6d1f8). Hand runs at
-*     tt on the scratch deck named under XMS: two inverters of l = 0.15 moved the flip points to +78 / +45 ps,
-*     two of l = 0.3 to +8 / -33 ps (settling 586 against 517 ps, clock-to-Q unchanged at
-*     333 ps). l = 0.3 doubles the delay of a stage for the same widths.
+*     tt on the scratch deck described under XMS: two inverters of l = 0.15 moved the flip
+*     points to +78 / +45 ps, two of l = 0.3 to +8 / -33 ps (settling 586 against 517 ps,
+*     clock-to-Q unchanged at 333 ps). l = 0.3 doubles the delay of a stage for the same widths.
 *   XIP/XIN 0.84 / 0.42: DT drives only M1's gate; a small inverter, like the delay's.
 *   XCDP/XCDN 2.6 / 1.3 (CKI driver): drives four tails (2.0), eight precharge pfets and 3 fF of
 *     wire with an edge like a tap's; twice the tap-load size, so CKB (one tap-load inverter)
@@ -71,9 +71,9 @@
 *   XM1/XM2 1.5: the input pair; with full-swing inputs their width sets how fast N1 or N2 falls.
 *   XMS 0.42: minimum width, a weak link that equalises without cancelling the input pair.
 *     Hand run at tt (a scratch deck: the setup-and-hold part of the bench at b595e53 alone, on
-*     this block before the delay was added): without MS the
-*     largest settling time grew from 517 to 1355 ps; clock-to-Q 333 against 327 ps, flip points
-*     +130 / +103 ps against +135 / +109 ps (rising / falling data).
+*     this block before the delay was added): without MS the largest settling time grew from
+*     517 to 1355 ps; clock-to-Q 333 against 327 ps, flip points +130 / +103 ps against
+*     +135 / +109 ps (rising / falling data).
 *   XM3/XM4 1.0 nfet, XM5/XM6 1.0 pfet: the regenerating pairs, equal so the latch is symmetric.
 *   XP1/XP2 0.84, XP3/XP4 0.42: precharge of SB, RB (which carry the cross-coupled gates and the
 *     SR latch's inputs) and of N1, N2, all inside CK's 2.5 ns low phase with a wide margin.
@@ -108,7 +108,7 @@
 *   three-period lock among them, the code is 1100 (notes: a three-period delay reads as lock).
 * Not run: mismatch, supply noise, the closed loop with the samplers in odtap_core.
 .subckt odtap_tapsamp_ff VDD VSS CKI D Q
-* input: the tap-load inverter (the size every tap consumer uses), the delay, the true-polarity inverter
+* input: the tap-load inverter (the size every tap consumer uses), the delay, the true phase
 XTP DI D VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XTN DI D VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 * delay: two inverters of l = 0.3 that move the flip points onto CK's edge
