@@ -22,7 +22,11 @@ The ramp is 15 mV/ns, so VCTRL moves by under 30 mV while an edge crosses one ce
 is defined in the bench deck's header. A missing file, a lost edge, or a hop whose samples do not
 span the window or leave a gap over 120 mV stops the script with a non-zero exit.
 
-The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point) are not in
+The DC sweep also gives the line's bias current I_line (-i(VDDL)/2: the MPD and MPM branches) and
+the pump reference current that IREF sinks (I_ref), from which bias_at gives I_line, its slope gL
+and I_ref at each lock point.
+
+The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point, bias_at) are not in
 odtap.measure; they are specific to this bench.
 """
 from __future__ import annotations
@@ -213,12 +217,30 @@ def lock_point(D: np.ndarray) -> tuple[float, str] | None:
     return float(GRID[k]), "nearest800"
 
 
+def bias_at(vc: np.ndarray, i_line: np.ndarray, i_ref: np.ndarray, v: float) -> tuple[float, float, float]:
+    """Line bias current, its slope gL = dI_line/dVCTRL and the pump reference current at VCTRL = v,
+    from the deck's DC sweep (VCTRL rising). The slope is the central difference of the sweep,
+    interpolated; v must lie inside the sweep, and both currents must be positive there."""
+    vc, i_line, i_ref = (np.asarray(a, dtype=float) for a in (vc, i_line, i_ref))
+    if vc.size < 3 or i_line.size != vc.size or i_ref.size != vc.size:
+        raise MeasureError("the DC sweep needs at least 3 points of VCTRL, I_line and I_ref")
+    if np.any(np.diff(vc) <= 0):
+        raise MeasureError("the DC sweep's VCTRL does not rise")
+    if not (vc[0] < v < vc[-1]):
+        raise MeasureError(f"{v} V is outside the DC sweep {vc[0]}..{vc[-1]} V")
+    if np.any(i_line <= 0) or np.any(i_ref <= 0):
+        raise MeasureError("a bias current in the DC sweep is not positive")
+    gl = np.gradient(i_line, vc)
+    return float(np.interp(v, vc, i_line)), float(np.interp(v, vc, gl)), float(np.interp(v, vc, i_ref))
+
+
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     bands = []
     try:
         wdc = read_wrdata(run / "line_dc.txt")
-        dc = dict(vc=column(wdc, "v-sweep"), vbp=column(wdc, "v(xdut.vbp)"), vbn=column(wdc, "v(xdut.vbn)"))
+        dc = dict(vc=column(wdc, "v-sweep"), vbp=column(wdc, "v(xdut.vbp)"), vbn=column(wdc, "v(xdut.vbn)"),
+                  iline=column(wdc, "i_line"), iref=column(wdc, "i_ref"))
     except MeasureError as exc:
         print(f"line_post: DC sweep: {exc}", file=sys.stderr)
         return 1
@@ -236,7 +258,7 @@ def main() -> int:
     print(f"band_overlap_pct = {min(ov):.1f}")
     for b in range(3):
         print(f"overlap_b{b}_b{b + 1}_pct = {ov[b]:.1f}")
-    table = ["band,vctrl_v,d_ns,f_mhz,gain_ps_per_v"]
+    table = ["band,vctrl_v,d_ns,f_mhz,gain_ps_per_v,iline_ua,gl_ua_per_v,iref_ua"]
     for b, bd in enumerate(bands):
         print(f"f_b{b}_min_mhz = {fmin[b]:.2f}")
         print(f"f_b{b}_max_mhz = {fmax[b]:.2f}")
@@ -253,9 +275,14 @@ def main() -> int:
             print(f"b{b}_lock_at_5ns = {1 if kind == '5ns' else 0}")
             print(f"b{b}_vlock_v = {v:.4f}")
             print(f"b{b}_gain_ps_per_v = {g * 1e12:.1f}")
-        for k in range(0, GRID.size, 10):          # every 50 mV
+            il, gl, ir = bias_at(dc["vc"], dc["iline"], dc["iref"], v)
+            print(f"b{b}_iline_ua = {il * 1e6:.2f}")
+            print(f"b{b}_gl_ua_per_v = {gl * 1e6:.1f}")
+            print(f"b{b}_iref_ua = {ir * 1e6:.3f}")
+        for k in range(0, GRID.size, 2):           # every 10 mV
+            il, gl, ir = bias_at(dc["vc"], dc["iline"], dc["iref"], float(GRID[k]))
             table.append(f"{b},{GRID[k]:.3f},{bd['D'][k] * 1e9:.4f},{4 / bd['D'][k] / 1e6:.2f},"
-                         f"{bd['dD'][k] * 1e12:.1f}")
+                         f"{bd['dD'][k] * 1e12:.1f},{il * 1e6:.3f},{gl * 1e6:.2f},{ir * 1e6:.4f}")
     (run / "line_table.csv").write_text("\n".join(table) + "\n")
     # tap duty over every tap, band and VCTRL in the window
     duty = np.array([bd["hi"] / T_REF * 100 for bd in bands])
@@ -279,6 +306,11 @@ def main() -> int:
     print(f"default_band = {DEFAULT_BAND}")
     print(f"lock_band = {lb}")
     print(f"lock_vctrl_v = {v:.4f}")
+    il, gl, ir = bias_at(dc["vc"], dc["iline"], dc["iref"], v)
+    print(f"lock_iline_ua = {il * 1e6:.2f}")
+    print(f"lock_gl_ua_per_v = {gl * 1e6:.1f}")
+    print(f"lock_iref_ua = {ir * 1e6:.3f}")
+    print(f"lock_iref_ratio = {ir / il:.4f}")
     print(f"cell_delay_ps = {dline / 8 * 1e12:.1f}")
     print(f"input_stage_delay_ps = {hops[0] * 1e12:.1f}")
     print(f"tap_spacing_dev_ps = {np.max(np.abs(hops[1:] - dline / 8)) * 1e12:.2f}")

@@ -58,7 +58,16 @@ VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
 
 * ---- static instance
-XBS vdd 0 0 ibcps ibamps odtap_bias
+* odtap_bias gives the amplifier's reference; its IBCP output is tied to VSS as in odtap_core
+XBS vdd 0 0 0 ibamps odtap_bias
+* the pump's reference from the line's bias, as in the loop: odtap_vcdl on the held VCTRL, its
+* own supply VSUPL (-i(VSUPL)/2 is the line's bias current: the MPD and MPM branches), REF held
+* low through a kit buffer, band 00; IREF into the pump with the wire of odtap_core (10 fF)
+VSUPL vddls 0 {vdd}
+VRFS rfs 0 0
+XBRS rfs 0 0 vdd vdd refs sky130_fd_sc_hd__buf_2
+XLS vddls 0 vcs 0 0 refs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 ibcps odtap_vcdl
+CWS ibcps 0 10f
 VAUP aup 0 {vdd}
 VAUPB aupb 0 0
 VADN adn 0 0
@@ -87,7 +96,11 @@ VCOMPD compd 0 pwl(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0)
 XBR1 ck 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2
 XBF1 ck 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2
 XPFD1 vddd 0 en ref1 fb1 up1 upb1 dn1 dnb1 odtap_pfd
-XB1 vddd 0 0 ibcp1 ibamp1 odtap_bias
+XB1 vddd 0 0 0 ibamp1 odtap_bias
+VRFD rfd 0 0
+XBRD rfd 0 0 vddd vddd refd sky130_fd_sc_hd__buf_2
+XLD vddd 0 vcd1 0 0 refd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 ibcp1 odtap_vcdl
+CWD ibcp1 0 10f
 XD1 vddd 0 up1 upb1 dn1 dnb1 compd t0d t1d t2d rstd ibcp1 ibamp1 vcd1 odtap_cp
 XCL1 vcd1 0 odtap_cloop
 VCD1 vcd1 0 {vctrl_lock}
@@ -98,130 +111,46 @@ set wr_vecnames
 * the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
 alter VSUPD dc = 0
 alter VCD1 dc = 0
-* COMP = 1
-alter VCOMPS dc = $&vddc
-* trim code 0
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = 0
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k0_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k0_dn.txt ip
-* trim code 4
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c1_k4_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c1_k4_dn.txt ip
-* trim code 7
-alter VT0S dc = $&vddc
-alter VT1S dc = $&vddc
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k7_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k7_dn.txt ip
-* COMP = 0
-alter VCOMPS dc = 0
-* trim code 0
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = 0
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k0_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k0_dn.txt ip
-* trim code 4
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c0_k4_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c0_k4_dn.txt ip
-* trim code 7
-alter VT0S dc = $&vddc
-alter VT1S dc = $&vddc
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k7_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k7_dn.txt ip
+* twelve static sweeps: COMP = 1 and 0, trim codes 0, 4 and 7, the source (up) and the sink (dn);
+* code 4 in 70 mV steps, codes 0 and 7 at VCTRL_LO, VCTRL_MID and VCTRL_HI only
+foreach comp 1 0
+  let vcomp = $comp*vddc
+  alter VCOMPS dc = $&vcomp
+  foreach k 0 4 7
+    let vt0 = ($k - 2*floor($k/2))*vddc
+    let vt1 = (floor($k/2) - 2*floor($k/4))*vddc
+    let vt2 = floor($k/4)*vddc
+    alter VT0S dc = $&vt0
+    alter VT1S dc = $&vt1
+    alter VT2S dc = $&vt2
+    let vstep = 0.35
+    if $k = 4
+      let vstep = 0.07
+    end
+    foreach isup 1 0
+* each inverter's input is the complement of its output: up = UP on, DN off; dn = DN on, UP off
+      if $isup = 1
+        set side = up
+        alter VAUP dc = 0
+        alter VAUPB dc = $&vddc
+        alter VADN dc = $&vddc
+        alter VADNB dc = 0
+      else
+        set side = dn
+        alter VAUP dc = $&vddc
+        alter VAUPB dc = 0
+        alter VADN dc = 0
+        alter VADNB dc = $&vddc
+      end
+      dc VCS 0.5 1.2 $&vstep
+      let ip = i(VCS)
+      let iline = -i(VSUPL)/2
+      set stfile = st_c{$comp}_k{$k}_{$side}.txt
+      wrdata $stfile ip iline
+      destroy all
+    end
+  end
+end
 * ---- dynamic run (static instance idle: both switches off)
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0

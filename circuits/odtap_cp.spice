@@ -174,7 +174,7 @@ XMICOMPN COMPB COMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMIVRSTP VRSTB VRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIVRSTN VRSTB VRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- pump reference: IBCP pulls 10 uA from the diode MPB (4 units)
-XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- trim gate nets: PBk = IBCP's level or VDD, NBk = NB or VSS
 XMTP0N IBCP TRIM0 PB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTP0P IBCP TRIM0B PB0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
