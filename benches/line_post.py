@@ -22,12 +22,19 @@ The ramp is 15 mV/ns, so VCTRL moves by under 30 mV while an edge crosses one ce
 is defined in the bench deck's header. A missing file, a lost edge, or a hop whose samples do not
 span the window or leave a gap over 120 mV stops the script with a non-zero exit.
 
-The DC sweep also gives the line's bias current I_line (-i(VDDL)/2: the MPD and MPM branches) and
-the pump reference current that IREF sinks (I_ref), from which bias_at gives I_line, its slope gL
-and I_ref at each lock point.
+The DC sweep also gives the line's bias supply current (-i(VDDL): the MPD and MPM branches, each
+I_line, and the knee copy MPK, nominally I_line / 16) and the pump reference current that IREF
+sinks (I_ref), from which bias_at gives I_line (nominal, within about 1 %), its slope gL and I_ref.
 
-The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point, bias_at) are not in
-odtap.measure; they are specific to this bench.
+Loop bandwidth estimate (informative, not a figure of a specification row): at each band's lock
+points for 150, 175 and 200 MHz (D = T inside the window), the sampled first-order loop of
+odtap_cloop's header, g = Icp |dD/dV| / C per cycle and f_bw = -ln(1 - g) / (2 pi T), with
+Icp = (4 + code) / 10 * I_ref (odtap_cp's nominal mirror: 4 + code source units against the
+10-unit diode MPB), code the band's trim (TRIM_CODE), and C = the loop capacitor at the corner's
+MIM density (MIM_FF_PER_UM2, the kit's camimc) plus 0.1 pF of the pump's inputs on VCTRL.
+
+The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point, bias_at,
+lock_points, loop_bw) are not in odtap.measure; they are specific to this bench.
 """
 from __future__ import annotations
 
@@ -51,6 +58,12 @@ NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 76e-9    # s, the part of the deck's VCTRL ramp that the bench uses
 MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
+KNEE_SHARE = 1 / 16              # the knee copy MPK's nominal share of I_line in VDDL's current
+TRIM_CODE = (7, 7, 4, 0)         # TRIM2:0 for bands 0..3 (odtap_cp's header, the logic's reset values)
+REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points the estimate takes
+MIM_FF_PER_UM2 = {"tt": 2.00, "ss_hot": 2.231, "ff_cold": 1.778}   # kit camimc at tt, cap high, cap low
+C_LOOP_UM2 = 2 * 20.15 ** 2      # odtap_cloop: two 20 x 20 um MIM (0.15 um of edge each way)
+C_PUMP = 0.1e-12                 # F, the pump's inputs on VCTRL (odtap_cp's header)
 
 
 def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
@@ -234,13 +247,37 @@ def bias_at(vc: np.ndarray, i_line: np.ndarray, i_ref: np.ndarray, v: float) -> 
     return float(np.interp(v, vc, i_line)), float(np.interp(v, vc, gl)), float(np.interp(v, vc, i_ref))
 
 
+def lock_points(D: np.ndarray, dD: np.ndarray) -> dict[int, tuple[float, float]]:
+    """{f_ref in MHz: (VCTRL, |dD/dVCTRL|)} where the band's D(VCTRL) on GRID equals 1 / f_ref;
+    a reference the band does not reach inside the window is left out."""
+    D, dD = np.asarray(D, dtype=float), np.asarray(dD, dtype=float)
+    out = {}
+    for f in REF_MHZ:
+        T = 1e-6 / f
+        s = np.nonzero(np.diff(np.sign(D - T)))[0]
+        if s.size == 0:
+            continue
+        k = int(s[0])
+        v = float(GRID[k] + (T - D[k]) * (GRID[k + 1] - GRID[k]) / (D[k + 1] - D[k]))
+        out[f] = (v, abs(float(np.interp(v, GRID, dD))))
+    return out
+
+
+def loop_bw(icp: float, gain: float, c: float, T: float) -> float:
+    """Bandwidth (Hz) of the sampled first-order loop: g = icp * gain / c, -ln(1 - g) / (2 pi T)."""
+    g = icp * gain / c
+    if not 0 < g < 1:
+        raise MeasureError(f"loop gain per cycle {g:.3f} is outside 0..1")
+    return -np.log(1 - g) / (2 * np.pi * T)
+
+
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     bands = []
     try:
         wdc = read_wrdata(run / "line_dc.txt")
         dc = dict(vc=column(wdc, "v-sweep"), vbp=column(wdc, "v(xdut.vbp)"), vbn=column(wdc, "v(xdut.vbn)"),
-                  iline=column(wdc, "i_line"), iref=column(wdc, "i_ref"))
+                  iline=column(wdc, "i_bias") / (2 + KNEE_SHARE), iref=column(wdc, "i_ref"))
     except MeasureError as exc:
         print(f"line_post: DC sweep: {exc}", file=sys.stderr)
         return 1
@@ -284,6 +321,33 @@ def main() -> int:
             table.append(f"{b},{GRID[k]:.3f},{bd['D'][k] * 1e9:.4f},{4 / bd['D'][k] / 1e6:.2f},"
                          f"{bd['dD'][k] * 1e12:.1f},{il * 1e6:.3f},{gl * 1e6:.2f},{ir * 1e6:.4f}")
     (run / "line_table.csv").write_text("\n".join(table) + "\n")
+    # loop bandwidth estimate at every band's lock points (informative)
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in MIM_FF_PER_UM2:
+        print(f"line_post: corner {corner!r} has no MIM density for the bandwidth estimate", file=sys.stderr)
+        return 1
+    c = MIM_FF_PER_UM2[corner] * 1e-15 * C_LOOP_UM2 + C_PUMP
+    bws = []
+    for b, bd in enumerate(bands):
+        for f, (v, gain) in lock_points(bd["D"], bd["dD"]).items():
+            ir = bias_at(dc["vc"], dc["iline"], dc["iref"], v)[2]
+            icp = (4 + TRIM_CODE[b]) / 10 * ir
+            try:
+                bw = loop_bw(icp, gain, c, 1e-6 / f)
+            except MeasureError as exc:
+                print(f"line_post: band {b}, {f} MHz: {exc}", file=sys.stderr)
+                return 1
+            bws.append(bw)
+            print(f"b{b}_{f}_vlock_v = {v:.4f}")
+            print(f"b{b}_{f}_gain_ns_per_v = {gain * 1e9:.3f}")
+            print(f"b{b}_{f}_icp_est_ua = {icp * 1e6:.2f}")
+            print(f"bw_estimate_b{b}_{f}_mhz = {bw / 1e6:.3f}")
+    if not bws:
+        print("line_post: no band has a lock point for 150 to 200 MHz", file=sys.stderr)
+        return 1
+    print(f"bw_estimate_points = {len(bws)}")
+    print(f"bw_estimate_least_mhz = {min(bws) / 1e6:.3f}")
+    print(f"bw_estimate_greatest_mhz = {max(bws) / 1e6:.3f}")
     # tap duty over every tap, band and VCTRL in the window
     duty = np.array([bd["hi"] / T_REF * 100 for bd in bands])
     print(f"tap_duty_min_pct = {duty.min():.2f}")

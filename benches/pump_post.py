@@ -47,30 +47,33 @@ def worst_signed(values: np.ndarray) -> float:
     return float(values[int(np.argmax(np.abs(values)))])
 
 
-def static_table(folder: Path, comp: int, code: int, side: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """(VCTRL, pump current magnitude, line bias current) of one sweep, restricted to the window."""
+def static_table(folder: Path, comp: int, code: int, side: str) -> tuple[np.ndarray, ...]:
+    """(VCTRL, pump current magnitude, line bias current I_line, pump reference I_ref) of one
+    sweep, restricted to the window. I_line is the line's bias supply current over 2 + 1/16 (the
+    MPD and MPM branches and the knee copy MPK at its nominal share)."""
     w = ms.read_wrdata(folder / f"st_c{comp}_k{code}_{side}.txt")
     names = list(w)
     v, i = w[names[0]], ms.column(w, "ip")
-    il = ms.column(w, "iline")
+    il = ms.column(w, "ibias") / (2 + 1 / 16)
+    ir = ms.column(w, "iref")
     cur = i if side == "up" else -i
     m = (v >= VCTRL_LO - 1e-9) & (v <= VCTRL_HI + 1e-9)
     if m.sum() < 3:
         raise ms.MeasureError(f"sweep c{comp} k{code} {side}: {m.sum()} points in the window")
     if np.any(cur[m] <= 0):
         raise ms.MeasureError(f"sweep c{comp} k{code} {side}: the current changes sign in the window")
-    if np.any(il[m] <= 0):
-        raise ms.MeasureError(f"sweep c{comp} k{code} {side}: the line's bias current is not positive")
-    return v[m], cur[m], il[m]
+    if np.any(il[m] <= 0) or np.any(ir[m] <= 0):
+        raise ms.MeasureError(f"sweep c{comp} k{code} {side}: a bias current is not positive")
+    return v[m], cur[m], il[m], ir[m]
 
 
-def ratio_dev(v: np.ndarray, icp: np.ndarray, iline: np.ndarray, x: float) -> tuple[float, float]:
-    """The pump's share of the line current, Icp / I_line, at x, and its largest relative
-    deviation from that value over the sweep (as a fraction)."""
-    r = np.asarray(icp, dtype=float) / np.asarray(iline, dtype=float)
+def ratio_dev(v: np.ndarray, icp: np.ndarray, iref: np.ndarray, x: float) -> tuple[float, float]:
+    """The ratio icp / iref at x, and its largest relative deviation from that value over the
+    sweep (as a fraction)."""
+    r = np.asarray(icp, dtype=float) / np.asarray(iref, dtype=float)
     r0 = at(v, r, x)
     if r0 <= 0:
-        raise ms.MeasureError("the pump's share of the line current is not positive")
+        raise ms.MeasureError("the current ratio is not positive")
     return r0, float(np.max(np.abs(r / r0 - 1)))
 
 
@@ -116,12 +119,12 @@ def main() -> int:
         for code in CODES:
             for side in ("up", "dn"):
                 tab[(comp, code, side)] = static_table(folder, comp, code, side)
-    v, iup1, il1 = tab[(1, 4, "up")]
+    v, iup1, il1, ir1 = tab[(1, 4, "up")]
     if v.size < 10:
         raise ms.MeasureError(f"the code 4 sweep has {v.size} points in the window, 10 needed")
-    _, idn1, ild1 = tab[(1, 4, "dn")]
-    _, iup0, _ = tab[(0, 4, "up")]
-    _, idn0, ild0 = tab[(0, 4, "dn")]
+    _, idn1, _, ird1 = tab[(1, 4, "dn")]
+    _, iup0, _, _ = tab[(0, 4, "up")]
+    _, idn0, _, ird0 = tab[(0, 4, "dn")]
     iup_l, idn_l = at(v, iup1, VCTRL_LOCK), at(v, idn1, VCTRL_LOCK)
     iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
 
@@ -153,32 +156,35 @@ def main() -> int:
     out["spe_fallback_worst_ps"] = t_rst * worst_signed(mm0) * 1e12
     for code in (0, 7):
         for comp, nm in ((1, "comp"), (0, "fallback")):
-            _, iu, _ = tab[(comp, code, "up")]
-            _, idn, _ = tab[(comp, code, "dn")]
+            _, iu, _, _ = tab[(comp, code, "up")]
+            _, idn, _, _ = tab[(comp, code, "dn")]
             out[f"mismatch_{nm}_worst_code{code}_pct"] = 100 * worst_signed((idn - iu) / iu)
-        vk, iuk, ilk = tab[(1, code, "up")]
+        vk, iuk, _, irk = tab[(1, code, "up")]
         out[f"icp_code{code}_ua"] = at(vk, iuk, VCTRL_MID) * 1e6
-        out[f"icp_ratio_code{code}"] = at(vk, iuk / ilk, VCTRL_MID)
-    out["iup_window_dev_pct"] = 100 * float(np.max(np.abs(iup1 / iup_l - 1)))
-    out["idn_window_dev_pct"] = 100 * float(np.max(np.abs(idn1 / idn_l - 1)))
-    out["idn_fallback_window_dev_pct"] = 100 * float(np.max(np.abs(idn0 / idn0_l - 1)))
-    # the pump follows the line: its share of the line's bias current, Icp / I_line
+        out[f"icp_per_ref_code{code}"] = at(vk, iuk / irk, VCTRL_MID)
+        out[f"icp_per_ref_code{code}_dev_pct"] = 100 * ratio_dev(vk, iuk, irk, VCTRL_MID)[1]
+    # the pump follows its reference, which follows the line's bias current
     out["iline_lock_ua"] = at(v, il1, VCTRL_LOCK) * 1e6
-    r4, dev4 = ratio_dev(v, iup1, il1, VCTRL_LOCK)
-    out["icp_ratio_code4"] = r4
-    out["icp_ratio_code4_lo"] = at(v, iup1 / il1, VCTRL_LO)
-    out["icp_ratio_code4_hi"] = at(v, iup1 / il1, VCTRL_HI)
-    out["iup_ratio_window_dev_pct"] = 100 * dev4
-    out["idn_ratio_window_dev_pct"] = 100 * ratio_dev(v, idn1, ild1, VCTRL_LOCK)[1]
-    out["idn_fallback_ratio_window_dev_pct"] = 100 * ratio_dev(v, idn0, ild0, VCTRL_LOCK)[1]
+    out["iref_lock_ua"] = at(v, ir1, VCTRL_LOCK) * 1e6
+    out["iref_lo_ua"] = at(v, ir1, VCTRL_LO) * 1e6
+    out["iref_hi_ua"] = at(v, ir1, VCTRL_HI) * 1e6
+    out["icp_per_line_lo"] = at(v, iup1 / il1, VCTRL_LO)
+    out["icp_per_line_lock"] = at(v, iup1 / il1, VCTRL_LOCK)
+    out["icp_per_line_hi"] = at(v, iup1 / il1, VCTRL_HI)
+    r4, dev4 = ratio_dev(v, iup1, ir1, VCTRL_LOCK)
+    out["icp_per_ref_code4"] = r4
+    out["iup_ref_dev_pct"] = 100 * dev4
+    out["idn_ref_dev_pct"] = 100 * ratio_dev(v, idn1, ird1, VCTRL_LOCK)[1]
+    out["idn_fallback_ref_dev_pct"] = 100 * ratio_dev(v, idn0, ird0, VCTRL_LOCK)[1]
     out["q0_comp_fc"] = q0c * 1e15
     out["spe_comp_dyn_ps"] = -q0c / iup_l * 1e12
     out["q0_fallback_fc"] = q0f * 1e15
     out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
 
-    rows = ["vctrl_v,iup_ua,idn_ua,idn_fallback_ua,iline_ua"]
+    rows = ["vctrl_v,iup_ua,idn_ua,idn_fallback_ua,iline_ua,iref_ua"]
     for k in range(v.size):
-        rows.append(f"{v[k]:.3f},{iup1[k] * 1e6:.4f},{idn1[k] * 1e6:.4f},{idn0[k] * 1e6:.4f},{il1[k] * 1e6:.3f}")
+        rows.append(f"{v[k]:.3f},{iup1[k] * 1e6:.4f},{idn1[k] * 1e6:.4f},{idn0[k] * 1e6:.4f},"
+                    f"{il1[k] * 1e6:.3f},{ir1[k] * 1e6:.4f}")
     (folder / "pump_table.csv").write_text("\n".join(rows) + "\n")
     for k, val in out.items():
         if not np.isfinite(val):

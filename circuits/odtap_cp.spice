@@ -8,18 +8,30 @@
 *   line's delay.
 *
 * VCTRL window (a design constant that the line and pump benches use)
-*   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents. Over
-*   it the source and sink currents stay within 2% of their value at 0.85 V at tt, ss_hot and
-*   ff_cold (pump bench at code 4, COMP = 1 and 0; scratch sweeps at codes 0 and 7).
+*   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents to its
+*   reference. The reference follows the line (odtap_vcdl's IREF), so Icp itself varies over the
+*   window by design (about 9 to 160 uA at code 4 over the corners); what the pump holds is
+*   Icp / I_ref and the compensated match of the sink to the source (pump bench figures
+*   iup_ref_dev_pct, idn_ref_dev_pct and mismatch_comp_worst_pct, below).
 *
 * Topology
-*   Units: the pump is built of 2.5 uA unit current sources. IBCP (10 uA, a sink in odtap_bias)
-*   pulls from the PMOS diode MPB (4 units). Every PMOS source unit shares IBCP's gate (or a trim
-*   gate PBk); every NMOS sink unit shares NB (or a trim gate NBk).
+*   Reference: odtap_vcdl's IREF sinks I_ref from the PMOS diode MPB (10 units); I_ref follows
+*   the line's bias current (a proportional share plus a steeper part above a knee; odtap_vcdl's
+*   header), so the loop gain Icp |dD/dV| / C follows the line's gain over VCTRL, the bands and
+*   the corners instead of falling where the line locks at a high current (a self-biased DLL:
+*   Maneatis, "Low-jitter process-independent DLL and PLL based on self-biased techniques",
+*   JSSC 1996). Units: every PMOS source unit carries I_ref / 10 and shares IBCP's gate (or a
+*   trim gate PBk); every NMOS sink unit shares NB (or a trim gate NBk).
 *   Trim: 4 fixed units plus 1, 2 and 4 units switched by TRIM0, TRIM1, TRIM2 (binary, TRIM0 the
-*   LSB): Icp = (4 + code) * 2.5 uA for IBCP = 10 uA. A unit that is trimmed off has its gate
-*   held at VDD (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate.
-*   The main pump and the replica share the gate nets, so both follow the code.
+*   LSB): Icp = (4 + code) / 10 * I_ref. A unit that is trimmed off has its gate held at VDD
+*   (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate. The main pump
+*   and the replica share the gate nets, so both follow the code.
+*   Trim per band (the logic's register reset values, TRIM2:0), from the line bench's gains at
+*   the lock points of 150, 175 and 200 MHz with this reference:
+*     band B1:B0   00   01   10   11
+*     code          7    7    4    0
+*   (band 00 has no lock point for 150 to 200 MHz at any corner inside the window: it takes band
+*   01's code; the estimated bandwidths are in the table under Figures.)
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their
@@ -60,12 +72,12 @@
 *   DN     in     high: sink Icp from VCTRL
 *   DNB    in     complement of DN
 *   COMP   in     1: compensated (replica and amplifier set NB); 0: fallback mirror
-*   TRIM0  in     trim code bit 0 (LSB); Icp = (4 + code) * 2.5 uA at IBCP = 10 uA
+*   TRIM0  in     trim code bit 0 (LSB); Icp = (4 + code) / 10 * I_ref
 *   TRIM1  in     trim code bit 1
-*   TRIM2  in     trim code bit 2 (MSB); code 4 = 20 uA is the default
+*   TRIM2  in     trim code bit 2 (MSB); the code per band is in the table above
 *   VRST   in     1: pull VCTRL up to VDD
-*   IBCP   in     pump reference: odtap_bias sinks 10 uA from this diode-connected PMOS
-*                 (it sits near VDD - 0.7 V: 1.08 to 1.17 V over the three corners)
+*   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (9 to 200 uA over the window
+*                 and the corners) from this diode-connected PMOS
 *   IBAMP  in     amplifier reference: odtap_bias sinks 10 uA from this diode-connected PMOS
 *   VCTRL  inout  pump output: the loop capacitor and the line's control input
 *   All controls are full-swing CMOS levels.
@@ -75,7 +87,9 @@
 *     odtap_bias's output range; w/l = 2 for a low saturation voltage at VCTRL_HI with
 *     VDD = 1.71 V; the area (32 um2) sets the match between the main pump and the replica,
 *     which the compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
-*     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 4 units.
+*     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 10 units:
+*     with the 4 fixed units Icp = 0.4 I_ref at code 0 and 1.1 I_ref at code 7, which with
+*     odtap_vcdl's share of the line current sets the loop gain.
 *   NMOS sink unit nfet_01v8 w=4 l=4 (2.5 uA with NB near 0.68 V): NB this low keeps the
 *     amplifier's PMOS half saturated at VCTRL_LO; the area (16 um2) for the main-replica match
 *     as above; the gate area (22 units on NB at code 7) is the load the compensation drives.
@@ -173,7 +187,7 @@ XMICOMPP COMPB COMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XMICOMPN COMPB COMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIVRSTP VRSTB VRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIVRSTN VRSTB VRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- pump reference: IBCP pulls 10 uA from the diode MPB (4 units)
+* ---- pump reference: IBCP (odtap_vcdl's IREF) pulls I_ref from the diode MPB (10 units)
 XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- trim gate nets: PBk = IBCP's level or VDD, NBk = NB or VSS
 XMTP0N IBCP TRIM0 PB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

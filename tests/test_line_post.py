@@ -68,3 +68,43 @@ def test_lock_point_nearest_800_and_none():
     assert kind == "nearest800"
     assert v == pytest.approx(lp.VCTRL_HI, abs=1e-9)
     assert lp.lock_point(np.linspace(9e-9, 7e-9, lp.GRID.size)) is None
+
+
+def test_bias_at_current_slope_and_reference():
+    vc = np.linspace(0.25, 1.35, 111)
+    il = 50e-6 + 300e-6 * np.clip(vc - 0.5, 0, None) ** 1     # a knee at 0.5 V, then 300 uA/V
+    ir = 0.2 * il
+    i, gl, r = lp.bias_at(vc, il, ir, 0.8)
+    assert i == pytest.approx(140e-6, rel=1e-6)
+    assert gl == pytest.approx(300e-6, rel=1e-3)
+    assert r == pytest.approx(28e-6, rel=1e-6)
+
+
+def test_bias_at_refuses_bad_sweeps():
+    vc = np.linspace(0.25, 1.35, 12)
+    il = np.full(vc.size, 1e-4)
+    with pytest.raises(MeasureError):
+        lp.bias_at(vc, il, il, 1.4)                          # outside the sweep
+    with pytest.raises(MeasureError):
+        lp.bias_at(vc[::-1], il, il, 0.8)                    # VCTRL falling
+    with pytest.raises(MeasureError):
+        lp.bias_at(vc, -il, il, 0.8)                         # a current that is not positive
+
+
+def test_lock_points_find_each_reference_in_reach():
+    d = np.linspace(7e-9, 5.5e-9, lp.GRID.size)              # reaches 150 and 175 MHz, not 200
+    dd = np.full(lp.GRID.size, -2e-9)                        # s/V
+    pts = lp.lock_points(d, dd)
+    assert sorted(pts) == [150, 175]
+    frac = (7e-9 - 1 / 150e6) / 1.5e-9
+    assert pts[150][0] == pytest.approx(lp.VCTRL_LO + frac * (lp.VCTRL_HI - lp.VCTRL_LO), abs=1e-4)
+    assert pts[175][1] == pytest.approx(2e-9)                # the gain's magnitude
+
+
+def test_loop_bw_known_and_out_of_range():
+    # g = 20 uA * 8 ns/V / 1.6 pF = 0.1 a cycle at T = 5 ns: -ln(0.9) / (2 pi 5 ns) = 3.354 MHz
+    assert lp.loop_bw(20e-6, 8e-9, 1.6e-12, 5e-9) == pytest.approx(3.3537e6, rel=1e-4)
+    with pytest.raises(MeasureError):
+        lp.loop_bw(200e-6, 8e-9, 1.6e-12, 5e-9)              # g = 1: no first-order loop
+    with pytest.raises(MeasureError):
+        lp.loop_bw(0.0, 8e-9, 1.6e-12, 5e-9)

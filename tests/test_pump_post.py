@@ -70,3 +70,32 @@ def test_charge_per_cycle_sign_and_size():
         pp.charge_per_cycle(t, i, period, (2, 9))      # past the end of the run
     with pytest.raises(MeasureError):
         pp.charge_per_cycle(t, i, period, (3, 3))
+
+
+def test_ratio_dev_known():
+    v = np.array([0.5, 0.85, 1.2])
+    iref = np.array([10e-6, 40e-6, 140e-6])
+    icp = np.array([8.2e-6, 32e-6, 106.4e-6])               # 0.82, 0.80, 0.76 of the reference
+    r, dev = pp.ratio_dev(v, icp, iref, 0.85)
+    assert r == pytest.approx(0.80)
+    assert dev == pytest.approx(0.05)                       # 0.76 / 0.80 - 1
+    with pytest.raises(MeasureError):
+        pp.ratio_dev(v, -icp, iref, 0.85)
+
+
+def write_sweep(path, v, ip, ibias, iref):
+    rows = [" v-sweep ip ibias iref"] + [f" {a:.6e} {b:.6e} {c:.6e} {d:.6e}" for a, b, c, d in zip(v, ip, ibias, iref)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_static_table_window_sign_and_line_current(tmp_path):
+    v = np.round(np.arange(0.40, 1.31, 0.07), 3)
+    iref = 1e-5 * (1 + v)
+    write_sweep(tmp_path / "st_c1_k4_dn.txt", v, -0.8 * iref, 2.0625 * 1e-4 * v, iref)
+    vv, cur, il, ir = pp.static_table(tmp_path, 1, 4, "dn")
+    assert vv.min() >= pp.VCTRL_LO - 1e-9 and vv.max() <= pp.VCTRL_HI + 1e-9
+    assert np.allclose(cur, 0.8 * ir)                        # the sink's magnitude
+    assert np.allclose(il, 1e-4 * vv)                        # I_line = ibias / (2 + 1/16)
+    write_sweep(tmp_path / "st_c1_k4_up.txt", v, -0.8 * iref, 2e-4 * v, iref)
+    with pytest.raises(MeasureError):
+        pp.static_table(tmp_path, 1, 4, "up")                # the source's current has the wrong sign
