@@ -73,17 +73,12 @@ VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22)
 * rises at 3.0 ns
 VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)
 XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
-XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref ikn odtap_vcdl
+XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 * IREF: the pump's reference diode (odtap_cp's MPB, 10 units of pfet_01v8_lvt 8/4) on the loads'
 * supply, through the meter VIREF (bench only), with the wire of odtap_core (CW_IREF, 10 fF)
 VIREF irefm iref 0
 XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 10f
-* IKNEE: odtap_bias's IBCP output, as in odtap_core (CW_IBCP, 5 fF); its IBAMP output into a copy of
-* the pump amplifier's reference diode (odtap_cp's MPA); the bias on the loads' supply
-XBS vddx 0 0 ikn ibamp odtap_bias
-XLA ibamp ibamp vddx vddx sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-CLK ikn 0 5f
 * P0..P7: the combiner's input; P0 and P8: the detector's input
 XL0 vddx 0 p0 tapload
 XL1 vddx 0 p1 tapload

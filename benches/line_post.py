@@ -23,7 +23,7 @@ is defined in the bench deck's header. A missing file, a lost edge, or a hop who
 span the window or leave a gap over 120 mV stops the script with a non-zero exit.
 
 The DC sweep also gives the line's bias supply current (-i(VDDL): the MPD and MPM branches, each
-I_line, and the knee copy MPK, nominally I_line / 16) and the pump reference current that IREF
+I_line, and the knee copy MPK, nominally 1.25 I_line / 16) and the pump reference current that IREF
 sinks (I_ref), from which bias_at gives I_line (nominal, within about 1 %), its slope gL and I_ref.
 
 Loop bandwidth estimate (informative, not a figure of a specification row): at each band's lock
@@ -58,8 +58,8 @@ NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 76e-9    # s, the part of the deck's VCTRL ramp that the bench uses
 MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
-KNEE_SHARE = 1 / 16              # the knee copy MPK's nominal share of I_line in VDDL's current
-TRIM_CODE = (7, 7, 4, 0)         # TRIM2:0 for bands 0..3 (odtap_cp's header, the logic's reset values)
+KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
+TRIM_CODE = (5, 5, 2, 0)         # TRIM2:0 for bands 0..3 (odtap_cp's header, the logic's reset values)
 REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points the estimate takes
 MIM_FF_PER_UM2 = {"tt": 2.00, "ss_hot": 2.231, "ff_cold": 1.778}   # kit camimc at tt, cap high, cap low
 C_LOOP_UM2 = 2 * 20.15 ** 2      # odtap_cloop: two 20 x 20 um MIM (0.15 um of edge each way)

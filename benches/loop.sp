@@ -7,7 +7,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
 *   least 5% at every corner (init_error_ps prints the phase error of the second P8 edge: the
 *   first edge crosses a line that starts at rest and is slower than the rest). The preset band
-*   01 locks a 200 MHz reference at every corner; trim code 7 is band 01's code in odtap_cp's
+*   01 locks a 200 MHz reference at every corner; trim code 5 is band 01's code in odtap_cp's
 *   trim table (the logic's reset value). PFDEN is released half a
 *   period after the first REF edge, so the detector's first comparison is P8's first edge
 *   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
@@ -35,7 +35,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param ncyc = 120
 .param tstop = {ncyc*tref}
 .param band = 1
-.param trimcode = 7
+.param trimcode = 5
 .param vinit = 0.82
 .csparam tref = {tref}
 .csparam ncyc = {ncyc}

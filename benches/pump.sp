@@ -58,16 +58,15 @@ VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
 
 * ---- static instance
-* odtap_bias gives the amplifier's reference (IBAMP) and the line's knee current (IBCP into IKNEE)
-XBS vdd 0 0 ikns ibamps odtap_bias
-CWKS ikns 0 5f
+* odtap_bias gives the amplifier's reference; its IBCP output is tied to VSS as in odtap_core
+XBS vdd 0 0 0 ibamps odtap_bias
 * the pump's reference from the line's bias, as in the loop: odtap_vcdl on the held VCTRL, its
 * own supply VSUPL (-i(VSUPL) is the line's bias supply current: MPD, MPM and the knee copy MPK),
 * REF held low through a kit buffer, band 00; IREF into the pump with the wire of odtap_core (10 fF)
 VSUPL vddls 0 {vdd}
 VRFS rfs 0 0
 XBRS rfs 0 0 vdd vdd refs sky130_fd_sc_hd__buf_2
-XLS vddls 0 vcs 0 0 refs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 irefs ikns odtap_vcdl
+XLS vddls 0 vcs 0 0 refs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 irefs odtap_vcdl
 * the meter VIRS (bench only): the reference current from the pump's diode into the line
 VIRS ibcps irefs 0
 CWS ibcps 0 10f
@@ -99,11 +98,10 @@ VCOMPD compd 0 pwl(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0)
 XBR1 ck 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2
 XBF1 ck 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2
 XPFD1 vddd 0 en ref1 fb1 up1 upb1 dn1 dnb1 odtap_pfd
-XB1 vddd 0 0 ikn1 ibamp1 odtap_bias
-CWK1 ikn1 0 5f
+XB1 vddd 0 0 0 ibamp1 odtap_bias
 VRFD rfd 0 0
 XBRD rfd 0 0 vddd vddd refd sky130_fd_sc_hd__buf_2
-XLD vddd 0 vcd1 0 0 refd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 ibcp1 ikn1 odtap_vcdl
+XLD vddd 0 vcd1 0 0 refd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 ibcp1 odtap_vcdl
 CWD ibcp1 0 10f
 XD1 vddd 0 up1 upb1 dn1 dnb1 compd t0d t1d t2d rstd ibcp1 ibamp1 vcd1 odtap_cp
 XCL1 vcd1 0 odtap_cloop

@@ -49,12 +49,12 @@ def worst_signed(values: np.ndarray) -> float:
 
 def static_table(folder: Path, comp: int, code: int, side: str) -> tuple[np.ndarray, ...]:
     """(VCTRL, pump current magnitude, line bias current I_line, pump reference I_ref) of one
-    sweep, restricted to the window. I_line is the line's bias supply current over 2 + 1/16 (the
-    MPD and MPM branches and the knee copy MPK at its nominal share)."""
+    sweep, restricted to the window. I_line is the line's bias supply current over 2 + 1.25/16 (the
+    MPD and MPM branches and the knee copy MPK at its nominal share, 1.25/16)."""
     w = ms.read_wrdata(folder / f"st_c{comp}_k{code}_{side}.txt")
     names = list(w)
     v, i = w[names[0]], ms.column(w, "ip")
-    il = ms.column(w, "ibias") / (2 + 1 / 16)
+    il = ms.column(w, "ibias") / (2 + 1.25 / 16)
     ir = ms.column(w, "iref")
     cur = i if side == "up" else -i
     m = (v >= VCTRL_LO - 1e-9) & (v <= VCTRL_HI + 1e-9)

@@ -41,8 +41,8 @@
 .include circuits/odtap_obuf.spice
 
 .subckt odtap_core VDD VSS REF B0 B1 TRIM0 TRIM1 TRIM2 COMP VRST PFDEN CLKOUT VCTRL P0 P8 Q0 Q1 Q2 Q3
-Xbias VDD VSS VSS IBCP IBAMP odtap_bias
-Xline VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF IBCP odtap_vcdl
+Xbias VDD VSS VSS VSS IBAMP odtap_bias
+Xline VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF odtap_vcdl
 Xpfd  VDD VSS PFDEN P0 P8 UP UPB DN DNB odtap_pfd
 Xcp   VDD VSS UP UPB DN DNB COMP TRIM0 TRIM1 TRIM2 VRST IREF IBAMP VCTRL odtap_cp
 Xcl   VCTRL VSS odtap_cloop
@@ -64,7 +64,6 @@ CW_UPB   UPB   VSS 2f    ; 20 um
 CW_DN    DN    VSS 2f    ; 20 um
 CW_DNB   DNB   VSS 2f    ; 20 um
 CW_IREF  IREF  VSS 10f   ; 100 um from the line's bias (at its P0 end) to the pump's reference
-CW_IBCP  IBCP  VSS 5f    ; 50 um from the bias to the line's bias (the knee current)
 CW_IBAMP IBAMP VSS 5f    ; 50 um
 CW_OUTC  OUTC  VSS 3f    ; 30 um from the combiner to the output buffer
 .ends odtap_core

@@ -83,15 +83,17 @@
 *   All controls are full-swing CMOS levels.
 *
 * Sizes and why
-*   PMOS source unit pfet_01v8_lvt w=8 l=4 (2.5 uA): lvt keeps IBCP's level inside
-*     odtap_bias's output range; w/l = 2 for a low saturation voltage at VCTRL_HI with
-*     VDD = 1.71 V; the area (32 um2) sets the match between the main pump and the replica,
+*   PMOS source unit pfet_01v8_lvt w=8 l=4 (I_ref / 10: about 1 to 20 uA over the window and
+*     the corners): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
+*     saturation voltage at VCTRL_HI with VDD = 1.71 V (at the top of the window the largest
+*     currents leave it short of saturation: Icp / I_ref falls by 6 % at code 4 and 8 % at code 7
+*     from 0.5 to 1.2 V at tt, which the compensation follows); the area (32 um2) sets the match between the main pump and the replica,
 *     which the compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
 *     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 10 units:
 *     with the 4 fixed units Icp = 0.4 I_ref at code 0 and 1.1 I_ref at code 7, which with
 *     odtap_vcdl's share of the line current sets the loop gain.
-*   NMOS sink unit nfet_01v8 w=4 l=4 (2.5 uA with NB near 0.68 V): NB this low keeps the
-*     amplifier's PMOS half saturated at VCTRL_LO; the area (16 um2) for the main-replica match
+*   NMOS sink unit nfet_01v8 w=4 l=4 (I_ref / 10; at the low currents of VCTRL_LO NB stays low,
+*     which keeps the amplifier's PMOS half saturated there); the area (16 um2) for the main-replica match
 *     as above; the gate area (22 units on NB at code 7) is the load the compensation drives.
 *   Switches pfet_01v8_lvt w=4 l=0.35 and nfet_01v8_lvt w=2 l=0.15: low thresholds so they
 *     conduct across the window; these widths brought the switching error at VCTRL_LOCK to

@@ -91,11 +91,11 @@ def write_sweep(path, v, ip, ibias, iref):
 def test_static_table_window_sign_and_line_current(tmp_path):
     v = np.round(np.arange(0.40, 1.31, 0.07), 3)
     iref = 1e-5 * (1 + v)
-    write_sweep(tmp_path / "st_c1_k4_dn.txt", v, -0.8 * iref, 2.0625 * 1e-4 * v, iref)
+    write_sweep(tmp_path / "st_c1_k4_dn.txt", v, -0.8 * iref, (2 + 1.25 / 16) * 1e-4 * v, iref)
     vv, cur, il, ir = pp.static_table(tmp_path, 1, 4, "dn")
     assert vv.min() >= pp.VCTRL_LO - 1e-9 and vv.max() <= pp.VCTRL_HI + 1e-9
     assert np.allclose(cur, 0.8 * ir)                        # the sink's magnitude
-    assert np.allclose(il, 1e-4 * vv)                        # I_line = ibias / (2 + 1/16)
+    assert np.allclose(il, 1e-4 * vv)                        # I_line = ibias / (2 + 1.25/16)
     write_sweep(tmp_path / "st_c1_k4_up.txt", v, -0.8 * iref, 2e-4 * v, iref)
     with pytest.raises(MeasureError):
         pp.static_table(tmp_path, 1, 4, "up")                # the source's current has the wrong sign
