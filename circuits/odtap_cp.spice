@@ -10,7 +10,7 @@
 * VCTRL window (a design constant that the line and pump benches use)
 *   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents to its
 *   reference. The reference follows the line (odtap_vcdl's IREF), so Icp itself varies over the
-*   window by design (about 9 to 160 uA at code 4 over the corners); what the pump holds is
+*   window by design (about 9 to 170 uA at code 4 over the corners); what the pump holds is
 *   Icp / I_ref and the compensated match of the sink to the source (pump bench figures
 *   iup_ref_dev_pct, idn_ref_dev_pct and mismatch_comp_worst_pct, below).
 *
@@ -29,7 +29,7 @@
 *   Trim per band (the logic's register reset values, TRIM2:0), from the line bench's gains at
 *   the lock points of 150, 175 and 200 MHz with this reference:
 *     band B1:B0   00   01   10   11
-*     code          7    7    4    0
+*     code          5    5    2    0
 *   (band 00 has no lock point for 150 to 200 MHz at any corner inside the window: it takes band
 *   01's code; the estimated bandwidths are in the table under Figures.)
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
@@ -76,14 +76,14 @@
 *   TRIM1  in     trim code bit 1
 *   TRIM2  in     trim code bit 2 (MSB); the code per band is in the table above
 *   VRST   in     1: pull VCTRL up to VDD
-*   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (9 to 200 uA over the window
-*                 and the corners) from this diode-connected PMOS
+*   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (about 11 to 213 uA over the
+*                 window and the corners) from this diode-connected PMOS
 *   IBAMP  in     amplifier reference: odtap_bias sinks 10 uA from this diode-connected PMOS
 *   VCTRL  inout  pump output: the loop capacitor and the line's control input
 *   All controls are full-swing CMOS levels.
 *
 * Sizes and why
-*   PMOS source unit pfet_01v8_lvt w=8 l=4 (I_ref / 10: about 1 to 20 uA over the window and
+*   PMOS source unit pfet_01v8_lvt w=8 l=4 (I_ref / 10: about 1 to 21 uA over the window and
 *     the corners): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
 *     saturation voltage at VCTRL_HI with VDD = 1.71 V (at the top of the window the largest
 *     currents leave it short of saturation: Icp / I_ref falls by 6 % at code 4 and 8 % at code 7

@@ -7,7 +7,8 @@ ff_cold (4.4 MHz). The settling at ss_hot sets the bench's length (120 reference
 Cause: at ss_hot band 01 locks at 0.9 V, where the line's gain has flattened (about 3.5 ns/V against
 8.6 ns/V at tt), and the pump's current is the same at every corner.
 
-Fix: not made yet. The bandwidth rows are the model's, with the trim that the logic gives each band;
-holding them at every corner needs either a trim that follows the line's gain (the logic measuring
-it) or a line whose gain at lock varies less over the corners. Listed in signoff/pending
-(bandwidth_low).
+Fix: the pump's reference now follows the line's bias current (odtap_vcdl's IREF into odtap_cp's
+IBCP: a proportional share plus a steeper part above a knee), so Icp rises where the line locks at
+a high current, and the trim per band comes from odtap_cp's table; the attempts and figures are in
+loop-bandwidth-line-reference.md. The loop bench at ss_hot with this reference measures the
+figure in odtap_cloop's header.
