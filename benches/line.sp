@@ -2,7 +2,8 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 * The line alone, loaded as in the loop: P0..P7 each drive one tap-load inverter (the combiner's),
 * P0 and P8 one more each (the detector's); each tap-load inverter drives a similar inverter. REF is
 * 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
-* (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX).
+* (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX). IREF, the
+* pump reference, sinks from a copy of odtap_cp's reference diode on VDDX.
 *
 * Method: one transient per band (B1:B0 = 00, 01, 10, 11, by alterparam). The reference starts
 * high, so every node's first transition is a rise (no floating band-capacitor plate is pulled
@@ -45,7 +46,23 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 *   lock_duty_p0_pct, lock_duty_p8_pct   tap duty at P0 and P8
 *   power_mw              VDDL's mean power over the reference period centred where the cells see
 *                         the lock VCTRL (the line with its bias, without the tap loads)
-* line_table.csv in the run folder lists D, 4/D and dD/dVCTRL for each band every 50 mV.
+*   i_bias, i_ref         (DC sweep) the line's bias supply current -i(VDDL) (MPD, MPM and the
+*                         knee copy MPK) and the pump reference current that IREF sinks from a
+*                         copy of odtap_cp's reference diode (MPB), metered by VIREF
+*   b<b>_iline_ua, b<b>_gl_ua_per_v, b<b>_iref_ua, lock_iline_ua, lock_gl_ua_per_v,
+*   lock_iref_ua, lock_iref_ratio   I_line (i_bias / (2 + 1.25/16)), dI_line/dVCTRL and I_ref at
+*                         the band's lock point and at the 200 MHz lock, and I_ref / I_line there
+*   b<b>_<f>_vlock_v, b<b>_<f>_gain_ns_per_v, b<b>_<f>_icp_est_ua, bw_estimate_b<b>_<f>_mhz
+*                         at every lock point of a reference f = 150, 175, 200 MHz that band b
+*                         reaches in the window: VCTRL, |dD/dVCTRL|, the pump current
+*                         (4 + code) / 10 * I_ref with the band's trim code (odtap_cp's table) and
+*                         the sampled first-order loop's bandwidth with odtap_cloop at the
+*                         corner's MIM density (benches/line_post.py gives the formula). An
+*                         informative estimate, not a specification row: the model gives the
+*                         bandwidth rows
+*   bw_estimate_points, bw_estimate_least_mhz, bw_estimate_greatest_mhz   over those points
+* line_table.csv in the run folder lists D, 4/D, dD/dVCTRL, I_line, gL and I_ref for each band
+* every 10 mV.
 * The supply is {vdd}; models, .temp and the cells come from the sign-off header.
 .option method=trap klu
 

@@ -1,7 +1,9 @@
 odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against fallback
 * ------------------------------------------------------------------------------------------
 * What it does
-*   Static part: one odtap_cp (instance XS), fed by its own odtap_bias, its VCTRL held by the
+*   Static part: one odtap_cp (instance XS), its amplifier reference from its own odtap_bias and
+*   its pump reference (IBCP) from its own odtap_vcdl (XLS, REF held low, band 00) whose VCTRL is
+*   the pump's, as in odtap_core, through the meter VIRS (bench only); VCTRL is held by the
 *   source VCS (bench only) in parallel with odtap_cloop. UP, UPB, DN and DNB come from four
 *   sky130_fd_sc_hd__inv_1 driven by DC levels; COMP and TRIM2:0 are DC levels. For each
 *   setting VCTRL is swept over the window VCTRL_LO = 0.50 V .. VCTRL_HI = 1.20 V twice: with
@@ -10,10 +12,11 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   0.71 V among them) with COMP = 1 and COMP = 0; codes 0 and 7 at VCTRL_LO, VCTRL_MID = 0.85 V
 *   and VCTRL_HI only. VCTRL_LOCK is the locked VCTRL: band 01's 200 MHz lock point at tt in the
 *   loop bench (0.708 V; the line bench gives 0.694 V); the loop locks at 0.91 V at ss_hot and
-*   0.59 V at ff_cold, which the worst-over-the-window figures cover. Each sweep is written to st_c<COMP>_k<code>_<up|dn>.txt.
+*   0.59 V at ff_cold, which the worst-over-the-window figures cover. The twelve sweeps run in one
+*   control-language loop; each is written to st_c<COMP>_k<code>_<up|dn>.txt (ip, ibias, iref).
 *   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
 *   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
-*   It drives a second odtap_cp (XD1, code 4, its own odtap_bias) whose VCTRL is held at
+*   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
 *   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
 *   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
 *   The run lasts NCYC = 20 cycles; i(VCD1), UP and DN are written to dyn.txt. The PFD-driven
@@ -34,16 +37,27 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   mismatch_comp_worst_code0_pct, mismatch_comp_worst_code7_pct, and the fallback's: the
 *                          same at trim codes 0 and 7, over VCTRL_LO, VCTRL_MID, VCTRL_HI
 *   icp_code0_ua, icp_code7_ua  source current at VCTRL_MID at codes 0 and 7 (COMP = 1)
-*   iup_window_dev_pct, idn_window_dev_pct, idn_fallback_window_dev_pct: largest
-*                          |I(V) / I(VCTRL_LOCK) - 1| over the window, in %
+*   icp_per_ref_code0, icp_per_ref_code7  Iup / I_ref at VCTRL_MID, codes 0 and 7 (COMP = 1);
+*                          icp_per_ref_code<k>_dev_pct its largest relative change over the
+*                          three points, in %
+*   iline_lock_ua, iref_lock_ua   the line's bias current (-i(VSUPL) / (2 + 1.25/16)) and the
+*                          pump reference I_ref = i(VIRS) at VCTRL_LOCK; iref_lo_ua, iref_hi_ua
+*                          I_ref at VCTRL_LO and VCTRL_HI
+*   icp_per_line_lo, icp_per_line_lock, icp_per_line_hi   Iup / I_line at code 4 (COMP = 1)
+*   icp_per_ref_code4      Iup / I_ref at VCTRL_LOCK, code 4 (COMP = 1)
+*   iup_ref_dev_pct, idn_ref_dev_pct, idn_fallback_ref_dev_pct   largest
+*                          |(I / I_ref)(V) / (I / I_ref)(VCTRL_LOCK) - 1| over the window, in %:
+*                          how well the pump holds its currents to its reference
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
 *                          cycles 2-4), COMP = 1, PFD-driven, VCTRL held at VCTRL_LOCK
 *   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
 *                          (charge injection, charge sharing, UP/DN timing) included
 *   q0_fallback_fc, spe_fallback_dyn_ps  the same, COMP = 0, cycles 17-19 (the
 *                          fallback's NB settles for 12 cycles after the switch)
-* Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop, odtap_pfd) come
-* from the sign-off header. Method: trap, maximum step 6.25 ps (edges are timed).
+* pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
+* code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
+* odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
+* are timed), the KLU solver.
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
