@@ -9,27 +9,30 @@
 *   TOP  inout  VCTRL, the top plate
 *   VSS  inout  ground, the bottom plate
 *
-* Size: from the loop bandwidth aimed at, 4 MHz at tt in the loop bench's preset band (B1:B0 = 01)
-* with its trim (code 5), inside the specification's 1.5 to 5 MHz.
+* Size: from the loop bandwidth aimed at, 4 MHz at tt in the loop bench's preset band (B1:B0 = 01),
+* inside the specification's 1.5 to 5 MHz; kept (1.62 pF) when the pump's reference was made to
+* follow the line (odtap_cp's and odtap_vcdl's headers): the trim table was set for this C.
 *   Sampled first-order loop: each reference cycle the pump moves Icp * e of charge for a phase
 *   error e, so VCTRL moves Icp * e / C and the line delay Kdl * Icp * e / C:
 *       e[n+1] = (1 - g) e[n],   g = Icp * Kdl / C  (Kdl in s/V, so g has no unit)
-*       and the bandwidth  f_bw = -ln(1 - g) / (2 pi T)  with T = 5 ns (about g / (2 pi T) for
-*       small g: the continuous loop's Icp * Kdl / (2 pi C T)).
-*   Numbers (schematic):
-*     Icp = (4 + 5) * 2.5 uA = 22.5 uA, code 5 (odtap_cp's design; the pump bench measures
-*           20.6 to 21.0 uA at code 4 over the corners, so about 23 uA at code 5);
-*     Kdl = 8.57 ns/V, the line bench's gain at band 01's 200 MHz lock point at tt (0.694 V);
-*     C   = 2 fF/um^2 * (20 + 0.15)^2 um^2 * 2 = 1.62 pF (the kit's MIM model, nominal).
-*     g   = 22.5 uA * 8.57 ns/V / 1.62 pF = 0.119 a cycle,
-*     f_bw = -ln(1 - 0.119) / (2 pi * 5 ns) = 4.0 MHz.
-*   Measured in the closed loop (benches/loop.sp, the phase error's decay from cycle to cycle
-*   once out of the first cycles, signoff sim at each corner, schematic): 0.884 a cycle at tt
-*   (g = 0.116, 3.9 MHz), 0.87 at ff_cold (4.4 MHz) and 0.95 to 0.97 at ss_hot (1.0 to 1.6 MHz,
-*   falling towards lock, where band 01's gain at 0.9 V is low). The slow corner's bandwidth is
-*   under the specification's 1.5 MHz with this one trim: holding the bandwidth at every corner
-*   needs the trim to follow the line's gain, which is the logic's and the model's work
-*   (signoff/pending: bandwidth_low).
+*       and the bandwidth  f_bw = -ln(1 - g) / (2 pi T)  (about g / (2 pi T) for small g: the
+*       continuous loop's Icp * Kdl / (2 pi C T)).
+*   Numbers (schematic, band 01 at 200 MHz, tt, trim code 5; the line bench at 3320cfe):
+*     Icp = (4 + 5) / 10 * I_ref = 0.9 * 23.45 uA = 21.1 uA (I_ref at the lock point, 0.694 V);
+*     Kdl = 8.56 ns/V, the line bench's gain there;
+*     C   = 2 fF/um^2 * (20 + 0.15)^2 um^2 * 2 = 1.62 pF (the kit's MIM model, nominal), plus
+*           about 0.1 pF of the pump's inputs: 1.72 pF;
+*     g   = 21.1 uA * 8.56 ns/V / 1.72 pF = 0.105 a cycle,
+*     f_bw = -ln(1 - 0.105) / (2 pi * 5 ns) = 3.5 MHz.
+*   The line bench prints this estimate at every band's lock points for 150, 175 and 200 MHz
+*   (1.70 to 4.05 MHz over the bands and corners at 3320cfe; odtap_vcdl's header has the table).
+*   Measured in the closed loop (`signoff sim signoff/odtap.toml loop --corner C` at 3320cfe,
+*   band 01, trim 5; the decay of the phase error from cycle to cycle, a scratch fit to the
+*   bench's waveforms): ss_hot 0.911 a cycle over cycles 3-33 (3.0 MHz; the line bench's
+*   estimate there is 2.96 MHz), 0.919 over cycles 33-63 (2.7 MHz); tt 0.889 over cycles 13-33
+*   (3.8 MHz; estimate 3.52 MHz), faster in the first cycles (0.79, where VCTRL starts at 0.82 V
+*   and the pump current is larger) and slower in the last (0.946 over cycles 33-63, 1.75 MHz,
+*   where the error is under 7 ps and shrinks towards its static value).
 *   Area: about 41 x 20.5 um of MIM.
 .subckt odtap_cloop TOP VSS
 XC1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2

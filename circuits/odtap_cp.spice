@@ -86,8 +86,8 @@
 *   PMOS source unit pfet_01v8_lvt w=8 l=4 (I_ref / 10: about 1 to 21 uA over the window and
 *     the corners): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
 *     saturation voltage at VCTRL_HI with VDD = 1.71 V (at the top of the window the largest
-*     currents leave it short of saturation: Icp / I_ref falls by 6 % at code 4 and 8 % at code 7
-*     from 0.5 to 1.2 V at tt, which the compensation follows); the area (32 um2) sets the match between the main pump and the replica,
+*     currents leave it short of saturation: Icp / I_ref falls by 8 % at code 4 and 12 % at code 7
+*     from 0.5 to 1.2 V at tt, 17 % and 23 % at ss_hot, which the compensation follows); the area (32 um2) sets the match between the main pump and the replica,
 *     which the compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
 *     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 10 units:
 *     with the 4 fixed units Icp = 0.4 I_ref at code 0 and 1.1 I_ref at code 7, which with
@@ -122,41 +122,59 @@
 *   the follower and the amplifier; scratch AC run at tt, code 4, both switches off).
 *
 * Figures simulated
-*   Pump bench as signed off (benches/pump.sp with benches/pump_post.py in `signoff run
-*   signoff/odtap.toml` at b4df5f6; code 4; VCTRL_LOCK = 0.71 V, band 01's lock point at tt):
+*   Pump bench (`signoff sim signoff/odtap.toml pump --corner C --samples 0` at 3320cfe; the
+*   reference from odtap_vcdl on the same VCTRL; code 4 unless named; VCTRL_LOCK = 0.71 V, band
+*   01's lock point at tt; worst figures over VCTRL_LO..VCTRL_HI):
 *                                   tt        ss_hot    ff_cold
-*     iup_ua / idn_ua (COMP = 1)    20.22/20.23  20.93/20.93  20.66/20.67
-*     idn_fallback_ua               20.31     21.03     20.73
+*     iup_ua (COMP = 1)             20.54     20.46     23.95
+*     idn_ua (COMP = 1)             20.54     20.46     23.96
+*     idn_fallback_ua               20.62     20.55     24.02
+*     iref_lock_ua (I_ref)          25.48     25.40     29.67
+*     icp_per_ref_code4             0.8060    0.8054    0.8073
+*     iline_lock_ua                 115.2     102.5     135.7
+*     iref_lo_ua                    12.28     10.99     15.41
+*     iref_hi_ua                    166.1     133.9     214.4
+*     icp_per_line_lo               0.154     0.153     0.161
+*     icp_per_line_lock             0.178     0.199     0.176
+*     icp_per_line_hi               0.402     0.351     0.444
 *     t_rst_ps (odtap_pfd)          213.8     284.6     165.2
-*     mismatch_comp_pct             +0.037    +0.011    +0.046
-*     mismatch_fallback_pct         +0.43     +0.45     +0.34
-*     spe_comp_ps                   +0.08     +0.03     +0.08
-*     spe_fallback_ps               +0.93     +1.27     +0.56
-*     spe_comp_dyn_ps               +2.46     +4.73     -1.04
-*     spe_fallback_dyn_ps           +6.10     +3.71     +3.14
-*     (the worst-over-the-window figures and codes 0 and 7 are as in the table below: the
-*     sweeps did not change)
-*   Pump bench, earlier runs with VCTRL_LOCK = 0.85 V (the window's middle), `signoff sim` with
-*   odtap_bias, odtap_cloop and odtap_pfd; code 4 unless named:
-*                                   tt        ss_hot    ff_cold
-*     iup_ua / idn_ua (COMP = 1)    20.17/20.18  20.88/20.88  20.61/20.62
-*     idn_fallback_ua               20.43     21.12     20.88
-*     t_rst_ps (odtap_pfd)          213.8     284.6     165.2
-*     mismatch_comp_pct             +0.038    +0.013    +0.049
-*     mismatch_fallback_pct         +1.28     +1.15     +1.34
-*     spe_comp_ps                   +0.08     +0.04     +0.08
-*     spe_fallback_ps               +2.73     +3.26     +2.21
-*     mismatch_comp_worst_pct       +0.041    +0.104    +0.050   (over the window)
-*     mismatch_fallback_worst_pct   +3.01     +2.78     +3.63
-*     spe_comp_worst_ps             +0.09     +0.30     +0.08
-*     spe_fallback_worst_ps         +6.44     +7.91     +6.00
-*     mismatch_comp_worst, code 0/7 +0.040/+0.041  +0.081/+0.118  +0.051/+0.048 %
-*     mismatch_fallback_worst, 0/7  +3.09/+2.99    +2.75/+2.83    +3.72/+3.59 %
-*     icp_code0_ua / icp_code7_ua   10.09/27.71    10.45/28.69    10.31/28.32
-*     q0_comp_fc                    -0.027    -0.057    +0.067
-*     spe_comp_dyn_ps               +1.35     +2.74     -3.25
-*     q0_fallback_fc                -0.124    -0.112    -0.029
-*     spe_fallback_dyn_ps           +6.15     +5.35     +1.39
+*     mismatch_comp_pct             +0.036    +0.011    +0.041
+*     mismatch_fallback_pct         +0.43     +0.46     +0.27
+*     spe_comp_ps                   +0.08     +0.03     +0.07
+*     spe_fallback_ps               +0.91     +1.31     +0.44
+*     mismatch_comp_worst_pct       +0.067    +0.118    +0.061
+*     mismatch_comp_worst_code0_pct +0.066    -0.044    +0.061
+*     mismatch_comp_worst_code7_pct +0.067    +0.193    +0.061
+*     spe_comp_worst_ps             +0.14     +0.34     +0.10
+*     mismatch_fallback_worst_pct   +7.2      +18.7     +3.2
+*     mismatch_fallback_worst_code7 +12.5     +28.1     +5.7
+*     spe_fallback_worst_ps         +15.5     +53.2     +5.4
+*     iup_ref_dev_pct               7.9       17.0      4.2
+*     idn_ref_dev_pct               7.9       16.9      4.3
+*     idn_fallback_ref_dev_pct      1.6       1.9       1.4
+*     icp_per_ref_code0             0.4005    0.4004    0.4010
+*     icp_per_ref_code0_dev_pct     3.4       8.6       1.9
+*     icp_per_ref_code7             1.0987    1.0972    1.1001
+*     icp_per_ref_code7_dev_pct     11.5      22.5      5.8
+*     icp_code0_ua                  22.12     20.21     27.11
+*     icp_code7_ua                  60.69     55.39     74.40
+*     q0_comp_fc                    -0.052    -0.095    +0.007
+*     spe_comp_dyn_ps               +2.51     +4.66     -0.31
+*     q0_fallback_fc                -0.127    -0.073    -0.092
+*     spe_fallback_dyn_ps           +6.18     +3.56     +3.84
+*   The compensated pump holds its sink to its source within 0.2 % over the window, the codes and
+*   the corners. At the top of the window the largest currents leave the source units short of
+*   saturation, so Icp / I_ref falls (iup_ref_dev_pct, 17 % at ss_hot for code 4 at 1.2 V; 9 %
+*   at 1.13 V, band 10's 175 MHz lock there); the replica follows, the fallback's plain
+*   mirror does not (mismatch_fallback_worst, notes/cp-fallback-high-current.md).
+*   Loop bandwidth with this reference: odtap_vcdl's header gives the line bench's estimate at
+*   every band's lock points (1.70 to 4.05 MHz with the trim table above, the pump's nominal
+*   mirror). With the pump bench's measured code 4 currents scaled to each band's code in place
+*   of the nominal mirror (a scratch combination of the two benches' tables at 3320cfe), the
+*   range is 1.55 MHz (band 10, ss_hot, 175 MHz: the droop above) to 4.09 MHz (band 10,
+*   ff_cold, 200 MHz).
+*   The figures below are of the earlier design, whose reference was odtap_bias's fixed 10 uA
+*   (not re-run with the line's reference):
 *   Pump bench, tt, 20 mismatch samples (`--samples 20`), mean and sigma:
 *     mismatch_comp_pct -0.55 +- 1.79; mismatch_fallback_pct +1.36 +- 1.83;
 *     spe_comp_ps -1.2 +- 3.8 (mean +- 3 sigma: -12.7 .. +10.4); spe_fallback_ps +2.9 +- 3.9;
