@@ -76,7 +76,7 @@
 *   TRIM1  in     trim code bit 1
 *   TRIM2  in     trim code bit 2 (MSB); the code per band is in the table above
 *   VRST   in     1: pull VCTRL up to VDD
-*   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (about 11 to 213 uA over the
+*   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (about 11 to 214 uA over the
 *                 window and the corners) from this diode-connected PMOS
 *   IBAMP  in     amplifier reference: odtap_bias sinks 10 uA from this diode-connected PMOS
 *   VCTRL  inout  pump output: the loop capacitor and the line's control input
