@@ -1,7 +1,8 @@
 """Figures of the pump bench (benches/pump.sp), from the tables the deck wrote in $SIGNOFF_DIR.
 
 The deck's header defines every figure. This script reads:
-  st_c<COMP>_k<code>_<up|dn>.txt  static sweeps of i(VCS) over VCTRL_LO..VCTRL_HI
+  st_c<COMP>_k<code>_<up|dn>.txt  static sweeps over VCTRL_LO..VCTRL_HI: i(VCS) (ip), the line's
+                                  bias supply current (ibias) and the pump reference (iref)
   dyn.txt                         the PFD-driven run: i(VCD1), UP and DN (COMP = 1 in cycles
                                   0-4, COMP = 0 from 3 ns into cycle 5)
 and prints "name = number" lines. A missing, short or garbled table raises an error (non-zero

@@ -32,7 +32,10 @@
 *   estimate there is 2.96 MHz), 0.919 over cycles 33-63 (2.7 MHz); tt 0.889 over cycles 13-33
 *   (3.8 MHz; estimate 3.52 MHz), faster in the first cycles (0.79, where VCTRL starts at 0.82 V
 *   and the pump current is larger) and slower in the last (0.946 over cycles 33-63, 1.75 MHz,
-*   where the error is under 7 ps and shrinks towards its static value).
+*   where the error is under 7 ps and shrinks towards its static value); ff_cold 0.58 a cycle over
+*   cycles 3-13 (VCTRL starts at 0.82 V, far above the lock at 0.587 V, where the reference is
+*   larger) and 0.95 over cycles 33-63, where the error is under 6 ps. Estimate at ff_cold's lock:
+*   3.50 MHz.
 *   Area: about 41 x 20.5 um of MIM.
 .subckt odtap_cloop TOP VSS
 XC1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
