@@ -87,14 +87,16 @@
 *     the corners): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
 *     saturation voltage at VCTRL_HI with VDD = 1.71 V (at the top of the window the largest
 *     currents leave it short of saturation: Icp / I_ref falls by 8 % at code 4 and 12 % at code 7
-*     from 0.5 to 1.2 V at tt, 17 % and 23 % at ss_hot, which the compensation follows); the area (32 um2) sets the match between the main pump and the replica,
-*     which the compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
+*     from 0.5 to 1.2 V at tt, 17 % and 23 % at ss_hot, which the compensation follows); the
+*     area (32 um2) sets the match between the main pump and the replica, which the
+*     compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
 *     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 10 units:
 *     with the 4 fixed units Icp = 0.4 I_ref at code 0 and 1.1 I_ref at code 7, which with
 *     odtap_vcdl's share of the line current sets the loop gain.
 *   NMOS sink unit nfet_01v8 w=4 l=4 (I_ref / 10; at the low currents of VCTRL_LO NB stays low,
-*     which keeps the amplifier's PMOS half saturated there); the area (16 um2) for the main-replica match
-*     as above; the gate area (22 units on NB at code 7) is the load the compensation drives.
+*     which keeps the amplifier's PMOS half saturated there); the area (16 um2) for the
+*     main-replica match as above; the gate area (22 units on NB at code 7) is the load the
+*     compensation drives.
 *   Switches pfet_01v8_lvt w=4 l=0.35 and nfet_01v8_lvt w=2 l=0.15: low thresholds so they
 *     conduct across the window; these widths brought the switching error at VCTRL_LOCK to
 *     about 1 ps at tt (a scratch sweep of switch sizes; see notes/cp-switch-timing.md). The replica's always-on
