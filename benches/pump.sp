@@ -1,7 +1,9 @@
 odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against fallback
 * ------------------------------------------------------------------------------------------
 * What it does
-*   Static part: one odtap_cp (instance XS), fed by its own odtap_bias, its VCTRL held by the
+*   Static part: one odtap_cp (instance XS), its amplifier reference from its own odtap_bias and
+*   its pump reference (IBCP) from its own odtap_vcdl (XLS, REF held low, band 00) whose VCTRL is
+*   the pump's, as in odtap_core, through the meter VIRS (bench only); VCTRL is held by the
 *   source VCS (bench only) in parallel with odtap_cloop. UP, UPB, DN and DNB come from four
 *   sky130_fd_sc_hd__inv_1 driven by DC levels; COMP and TRIM2:0 are DC levels. For each
 *   setting VCTRL is swept over the window VCTRL_LO = 0.50 V .. VCTRL_HI = 1.20 V twice: with
@@ -10,10 +12,11 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   0.71 V among them) with COMP = 1 and COMP = 0; codes 0 and 7 at VCTRL_LO, VCTRL_MID = 0.85 V
 *   and VCTRL_HI only. VCTRL_LOCK is the locked VCTRL: band 01's 200 MHz lock point at tt in the
 *   loop bench (0.708 V; the line bench gives 0.694 V); the loop locks at 0.91 V at ss_hot and
-*   0.59 V at ff_cold, which the worst-over-the-window figures cover. Each sweep is written to st_c<COMP>_k<code>_<up|dn>.txt.
+*   0.59 V at ff_cold, which the worst-over-the-window figures cover. The twelve sweeps run in one
+*   control-language loop; each is written to st_c<COMP>_k<code>_<up|dn>.txt (ip, ibias, iref).
 *   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
 *   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
-*   It drives a second odtap_cp (XD1, code 4, its own odtap_bias) whose VCTRL is held at
+*   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
 *   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
 *   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
 *   The run lasts NCYC = 20 cycles; i(VCD1), UP and DN are written to dyn.txt. The PFD-driven
@@ -34,18 +37,29 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   mismatch_comp_worst_code0_pct, mismatch_comp_worst_code7_pct, and the fallback's: the
 *                          same at trim codes 0 and 7, over VCTRL_LO, VCTRL_MID, VCTRL_HI
 *   icp_code0_ua, icp_code7_ua  source current at VCTRL_MID at codes 0 and 7 (COMP = 1)
-*   iup_window_dev_pct, idn_window_dev_pct, idn_fallback_window_dev_pct: largest
-*                          |I(V) / I(VCTRL_LOCK) - 1| over the window, in %
+*   icp_per_ref_code0, icp_per_ref_code7  Iup / I_ref at VCTRL_MID, codes 0 and 7 (COMP = 1);
+*                          icp_per_ref_code<k>_dev_pct its largest relative change over the
+*                          three points, in %
+*   iline_lock_ua, iref_lock_ua   the line's bias current (-i(VSUPL) / (2 + 1.25/16)) and the
+*                          pump reference I_ref = i(VIRS) at VCTRL_LOCK; iref_lo_ua, iref_hi_ua
+*                          I_ref at VCTRL_LO and VCTRL_HI
+*   icp_per_line_lo, icp_per_line_lock, icp_per_line_hi   Iup / I_line at code 4 (COMP = 1)
+*   icp_per_ref_code4      Iup / I_ref at VCTRL_LOCK, code 4 (COMP = 1)
+*   iup_ref_dev_pct, idn_ref_dev_pct, idn_fallback_ref_dev_pct   largest
+*                          |(I / I_ref)(V) / (I / I_ref)(VCTRL_LOCK) - 1| over the window, in %:
+*                          how well the pump holds its currents to its reference
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
 *                          cycles 2-4), COMP = 1, PFD-driven, VCTRL held at VCTRL_LOCK
 *   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
 *                          (charge injection, charge sharing, UP/DN timing) included
 *   q0_fallback_fc, spe_fallback_dyn_ps  the same, COMP = 0, cycles 17-19 (the
 *                          fallback's NB settles for 12 cycles after the switch)
-* Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop, odtap_pfd) come
-* from the sign-off header. Method: trap, maximum step 6.25 ps (edges are timed).
+* pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
+* code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
+* odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
+* are timed), the KLU solver.
 * ------------------------------------------------------------------------------------------
-.option method=trap
+.option method=trap klu
 .param tref = 5n
 .param ncyc = 20
 .param tsw = {5*tref + 3n}
@@ -58,7 +72,18 @@ VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
 
 * ---- static instance
-XBS vdd 0 0 ibcps ibamps odtap_bias
+* odtap_bias gives the amplifier's reference; its IBCP output is tied to VSS as in odtap_core
+XBS vdd 0 0 0 ibamps odtap_bias
+* the pump's reference from the line's bias, as in the loop: odtap_vcdl on the held VCTRL, its
+* own supply VSUPL (-i(VSUPL) is the line's bias supply current: MPD, MPM and the knee copy MPK),
+* REF held low through a kit buffer, band 00; IREF into the pump with the wire of odtap_core (10 fF)
+VSUPL vddls 0 {vdd}
+VRFS rfs 0 0
+XBRS rfs 0 0 vdd vdd refs sky130_fd_sc_hd__buf_2
+XLS vddls 0 vcs 0 0 refs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 irefs odtap_vcdl
+* the meter VIRS (bench only): the reference current from the pump's diode into the line
+VIRS ibcps irefs 0
+CWS ibcps 0 10f
 VAUP aup 0 {vdd}
 VAUPB aupb 0 0
 VADN adn 0 0
@@ -87,7 +112,11 @@ VCOMPD compd 0 pwl(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0)
 XBR1 ck 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2
 XBF1 ck 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2
 XPFD1 vddd 0 en ref1 fb1 up1 upb1 dn1 dnb1 odtap_pfd
-XB1 vddd 0 0 ibcp1 ibamp1 odtap_bias
+XB1 vddd 0 0 0 ibamp1 odtap_bias
+VRFD rfd 0 0
+XBRD rfd 0 0 vddd vddd refd sky130_fd_sc_hd__buf_2
+XLD vddd 0 vcd1 0 0 refd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 ibcp1 odtap_vcdl
+CWD ibcp1 0 10f
 XD1 vddd 0 up1 upb1 dn1 dnb1 compd t0d t1d t2d rstd ibcp1 ibamp1 vcd1 odtap_cp
 XCL1 vcd1 0 odtap_cloop
 VCD1 vcd1 0 {vctrl_lock}
@@ -98,130 +127,47 @@ set wr_vecnames
 * the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
 alter VSUPD dc = 0
 alter VCD1 dc = 0
-* COMP = 1
-alter VCOMPS dc = $&vddc
-* trim code 0
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = 0
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k0_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k0_dn.txt ip
-* trim code 4
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c1_k4_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c1_k4_dn.txt ip
-* trim code 7
-alter VT0S dc = $&vddc
-alter VT1S dc = $&vddc
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k7_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c1_k7_dn.txt ip
-* COMP = 0
-alter VCOMPS dc = 0
-* trim code 0
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = 0
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k0_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k0_dn.txt ip
-* trim code 4
-alter VT0S dc = 0
-alter VT1S dc = 0
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c0_k4_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.07
-let ip = i(VCS)
-wrdata st_c0_k4_dn.txt ip
-* trim code 7
-alter VT0S dc = $&vddc
-alter VT1S dc = $&vddc
-alter VT2S dc = $&vddc
-* UP on, DN off (each inverter's input is the complement of its output)
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k7_up.txt ip
-* DN on, UP off
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = 0
-alter VADNB dc = $&vddc
-dc VCS 0.5 1.2 0.35
-let ip = i(VCS)
-wrdata st_c0_k7_dn.txt ip
+* twelve static sweeps: COMP = 1 and 0, trim codes 0, 4 and 7, the source (up) and the sink (dn);
+* code 4 in 70 mV steps, codes 0 and 7 at VCTRL_LO, VCTRL_MID and VCTRL_HI only
+foreach comp 1 0
+  let vcomp = $comp*vddc
+  alter VCOMPS dc = $&vcomp
+  foreach k 0 4 7
+    let vt0 = ($k - 2*floor($k/2))*vddc
+    let vt1 = (floor($k/2) - 2*floor($k/4))*vddc
+    let vt2 = floor($k/4)*vddc
+    alter VT0S dc = $&vt0
+    alter VT1S dc = $&vt1
+    alter VT2S dc = $&vt2
+    let vstep = 0.35
+    if $k = 4
+      let vstep = 0.07
+    end
+    foreach isup 1 0
+* each inverter's input is the complement of its output: up = UP on, DN off; dn = DN on, UP off
+      if $isup = 1
+        set side = up
+        alter VAUP dc = 0
+        alter VAUPB dc = $&vddc
+        alter VADN dc = $&vddc
+        alter VADNB dc = 0
+      else
+        set side = dn
+        alter VAUP dc = $&vddc
+        alter VAUPB dc = 0
+        alter VADN dc = 0
+        alter VADNB dc = $&vddc
+      end
+      dc VCS 0.5 1.2 $&vstep
+      let ip = i(VCS)
+      let ibias = -i(VSUPL)
+      let iref = i(VIRS)
+      set stfile = st_c{$comp}_k{$k}_{$side}.txt
+      wrdata $stfile ip ibias iref
+      destroy all
+    end
+  end
+end
 * ---- dynamic run (static instance idle: both switches off)
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
