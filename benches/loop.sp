@@ -85,4 +85,11 @@ wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
 .endc
+* ---- waveforms for the reader figures of benches/loop_post.py (the detector's input paths, the
+* pump's switch pulses, the taps and the combiner's output): loopdiag.txt
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata loopdiag.txt v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7) v(xcore.outc) v(ref)
+.endc
 .end

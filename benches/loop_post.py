@@ -5,7 +5,9 @@ run folder; reads $SIGNOFF_DIR/loop.txt (wrdata: time, v(p0), v(p8), v(vctrl), v
 i_core) and $SIGNOFF_DIR/loop.param (tref, cycles), and
 $SIGNOFF_VDD. Figures, one line each (defined in
 benches/loop.sp's header): locked, spe_ps, duty_pct, power_mw, ref_spur_dbc, and for the reader
-init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz.
+line_delay_periods, period_dev_ps, init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz.
+P0 and P8 edges are tracked (odtap.measure.track_edges): the k-th P8 rising edge is the k-th P0
+rising edge after it crossed the line, so a line settled at two periods reads as two periods.
 Any missing file, short waveform or unparsed line raises, so the bench fails rather than passes.
 """
 import os
@@ -35,27 +37,33 @@ def main() -> int:
     half = vdd / 2
     p0 = m.crossings(t, m.column(w, "v(p0)"), half, "rise", hysteresis=0.1 * vdd)
     p8 = m.crossings(t, m.column(w, "v(p8)"), half, "rise", hysteresis=0.1 * vdd)
-    when, errs = m.phase_errors(p0, p8, tref)
+    delays = m.track_edges(p0, p8, tref, t_end=t[-1])
+    when, errs = m.phase_errors(p0, p8, tref, t_end=t[-1])
     if errs.size < LAST + 2:
-        raise m.MeasureError(f"only {errs.size} paired P8 edges")
+        raise m.MeasureError(f"only {errs.size} tracked P8 edges")
     last = errs[-LAST:]
+    delays_last = delays[-LAST:]
     # VCTRL once a cycle, half a period after each of the last P0 edges (away from pump pulses)
     p0_last = p0[p0 < t[-1] - tref / 2][-(LAST + 1):]
     vc = m.sample_once_a_cycle(t, m.column(w, "v(vctrl)"), p0_last + tref / 2)
-    locked = m.is_locked(last, vc)
+    locked = m.locked_one_period(last, vc, delays_last, tref)
     clk = m.column(w, "v(clkout)")
     duty = m.duty_cycle(t, clk, half, last=4 * LAST)
     t1 = p0_last[-1] + tref / 2
     t0 = t1 - LAST * tref
     pwr = m.power(t, m.column(w, "i_core"), vdd, t0, t1)
     spur = m.spur_dbc(t[t <= t1], clk[t <= t1], 1.0 / tref, multiple=4, cycles=16)
-    rises = m.crossings(t, clk, half, "rise")
-    rises = rises[rises > t0]
+    rises_all = m.crossings(t, clk, half, "rise")
+    rises = rises_all[rises_all > t0]
     if rises.size < 3:
         raise m.MeasureError("CLKOUT has fewer than three rising edges in the last cycles")
     f_out = (rises.size - 1) / (rises[-1] - rises[0])
+    # CLKOUT's periods, rising edge to rising edge at the buffer's load, over the same 20 cycles
+    dev = m.period_deviation(rises_all[rises_all <= t1], tref / 4, last=4 * LAST)
     print(f"locked = {locked}")
+    print(f"line_delay_periods = {np.mean(delays_last) / tref:.4f}")
     print(f"spe_ps = {np.mean(last) * 1e12:.3f}")
+    print(f"period_dev_ps = {dev * 1e12:.2f}")
     print(f"duty_pct = {duty:.3f}")
     print(f"power_mw = {pwr * 1e3:.4f}")
     print(f"ref_spur_dbc = {spur:.2f}")
@@ -65,7 +73,63 @@ def main() -> int:
     print(f"dv_cycle_mv = {np.max(np.abs(np.diff(vc))) * 1e3:.4f}")
     print(f"vctrl_lock_v = {vc[-1]:.4f}")
     print(f"f_out_mhz = {f_out / 1e6:.2f}")
+    for name, value in breakdown(run, t, half, vdd, p0, p8, errs.size, tref, rises_all).items():
+        print(f"{name} = {value:.2f}")
     return 0
+
+
+def breakdown(run: Path, t, half: float, vdd: float, p0, p8, n_err: int, tref: float, clk_rise) -> dict:
+    """Reader figures, in ps, from loopdiag.txt over the judged cycles: where the phase error and
+    CLKOUT's periods come from. Each judged tracked edge k (P8_k against P0_(k+1)) is followed
+    into the detector (its input tap-load inverter and clock driver, ck_u and ck_d, then UP and DN)
+    and along the line (P0_k -> P1 -> ... -> P8_k), and each odd tap into CLKOUT (the output
+    buffer inverts, so CLKOUT rises on P1 P3 P5 P7):
+      det_in_skew_ps   mean of (ck_d - P8_k) - (ck_u - P0_(k+1)): the detector's FB input path
+                       later than its REF input path (loads and slopes of P8 and P0)
+      det_ff_skew_ps   mean of (DN - ck_d) - (UP - ck_u): the flip-flops and output pairs
+      updn_skew_ps     mean of DN - UP (rising edges at the pump's switches): the skew at which
+                       the pump delivers no net charge; spe = updn - det_in - det_ff
+      hop01_dev_ps     the P0 -> P1 hop minus the mean of the eight hops
+      hop_dev_max_ps   the hop farthest from the mean of the eight, sign kept
+      chan_spread_ps   CLKOUT's four channels (odd tap rise to CLKOUT rise): largest minus
+                       smallest mean delay
+      chan1_dev_ps     channel P1's delay minus the mean of the four
+    A missing file or column, or an edge that can't be followed, raises.
+    """
+    d = m.read_wrdata(run / "loopdiag.txt")
+    td = m.column(d, "time")
+    if td.shape != t.shape or np.any(td != t):
+        raise m.MeasureError("loopdiag.txt and loop.txt do not share their time points")
+
+    def rises(name):
+        return m.crossings(t, m.column(d, name), half, "rise", hysteresis=0.1 * vdd)
+
+    k = np.arange(n_err)[-LAST:]
+    p8k, p0n = p8[k], p0[k + 1]
+    ckd = m.next_edges(p8k, rises("v(xcore.xpfd.ck_d)"), tref / 4, "detector FB clock edges")
+    cku = m.next_edges(p0n, rises("v(xcore.xpfd.ck_u)"), tref / 4, "detector REF clock edges")
+    dn = m.next_edges(ckd, rises("v(xcore.dn)"), tref / 4, "DN edges")
+    up = m.next_edges(cku, rises("v(xcore.up)"), tref / 4, "UP edges")
+    taps = [p0[k]]
+    for j in range(1, 8):
+        taps.append(m.next_edges(taps[-1], rises(f"v(xcore.p{j})"), tref / 4, f"P{j} edges"))
+    taps.append(m.next_edges(taps[-1], p8, tref / 4, "P8 edges"))
+    if np.any(np.abs(taps[-1] - p8k) > 1e-15):
+        raise m.MeasureError("following the taps reached other P8 edges than the tracked ones")
+    hops = np.mean(np.diff(np.asarray(taps), axis=0), axis=1)
+    hop_dev = hops - hops.mean()
+    chan = np.array([np.mean(m.next_edges(taps[j], clk_rise, tref / 4, "CLKOUT edges") - taps[j])
+                     for j in (1, 3, 5, 7)])
+    ps = 1e12
+    return {
+        "det_in_skew_ps": np.mean((ckd - p8k) - (cku - p0n)) * ps,
+        "det_ff_skew_ps": np.mean((dn - ckd) - (up - cku)) * ps,
+        "updn_skew_ps": np.mean(dn - up) * ps,
+        "hop01_dev_ps": hop_dev[0] * ps,
+        "hop_dev_max_ps": hop_dev[int(np.argmax(np.abs(hop_dev)))] * ps,
+        "chan_spread_ps": (chan.max() - chan.min()) * ps,
+        "chan1_dev_ps": (chan[0] - chan.mean()) * ps,
+    }
 
 
 if __name__ == "__main__":

@@ -48,6 +48,55 @@ Xcp   VDD VSS UP UPB DN DNB COMP TRIM0 TRIM1 TRIM2 VRST IBCP IBAMP VCTRL odtap_c
 Xcl   VCTRL VSS odtap_cloop
 Xcomb VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 OUTC odtap_comb
 Xobuf VDD VSS OUTC CLKOUT odtap_obuf
+* ---- tap loads. Every tap P0..P8 carries the same set: the next cell (cell 9, the dummy, on P8),
+* and three tap-load inverters (nfet 0.65 / pfet 1.3, l = 0.15, the size through which every
+* consumer of a tap enters): one for the combiner, one for the detector and one for the tap
+* sampler. Where a tap has no such consumer a dummy tap-load inverter stands in its place
+* (output left open, as the dummy on each cell's middle node), so that P0 and P8, the detector's
+* REF and FB inputs, see equal loads and every tap edge has the same slope.
+* Detector dummies: the detector takes P0 (REF) and P8 (FB); P1..P7 get one each.
+XTLF1N TLF1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF1P TLF1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF2N TLF2 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF2P TLF2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF3N TLF3 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF3P TLF3 P3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF4N TLF4 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF4P TLF4 P4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF5N TLF5 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF5P TLF5 P5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF6N TLF6 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF6P TLF6 P6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLF7N TLF7 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLF7P TLF7 P7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Combiner dummy: the combiner takes P0..P7; P8 gets one.
+XTLC8N TLC8 P8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLC8P TLC8 P8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Tap-sampler dummies on the taps the sampler does not take (P2 P4 P6 P8): permanent.
+XTLS2N TLS2 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS2P TLS2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS4N TLS4 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS4P TLS4 P4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS6N TLS6 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS6P TLS6 P6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS8N TLS8 P8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS8P TLS8 P8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* ---- Xsamp PLACEHOLDER: odtap_tapsamp samples D0..D3 = P1 P3 P5 P7 on CK = P0, each input
+* (CK included) through one tap-load inverter; Q0..Q3 go to this top's Q0..Q3 ports. Until it is
+* wired, the five stand-ins below give P0 P1 P3 P5 P7 that load; wiring it replaces them by:
+*   Xsamp VDD VSS P0 P1 P3 P5 P7 Q0 Q1 Q2 Q3 odtap_tapsamp
+* (and .include circuits/odtap_tapsamp.spice above), so that no tap's load moves.
+XTLS0N TLS0 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS0P TLS0 P0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS1N TLS1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS1P TLS1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS3N TLS3 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS3P TLS3 P3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS5N TLS5 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS5P TLS5 P5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XTLS7N TLS7 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XTLS7P TLS7 P7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* ---- end of the Xsamp stand-ins
 * wires between the blocks
 CW_VCTRL VCTRL VSS 20f   ; 200 um of met2 along the line and to the pump and capacitor, 0.1 fF/um
 CW_P0    P0    VSS 4f    ; 40 um of met1/met2 from the input stage to the detector and combiner

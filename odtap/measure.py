@@ -6,14 +6,23 @@ MeasureError, and the bench that called it fails.
 
 Definitions (they follow the project's bench conventions):
 - an edge is a crossing of a level (VDD/2 by default), placed by linear interpolation;
-- static phase error: for each rising edge of the feedback tap P8, t(P8) - t(P0) of the P0 rising
-  edge nearest to it (at lock P8 lands on the P0 edge one period after the one that launched it);
-  the figure is the mean over the last N such pairs, positive when P8 is late;
+- tracked edges: the line starts at rest, so the k-th rising edge of the feedback tap P8 is the
+  k-th rising edge of P0 that crossed the line (the first included); a lost or extra edge on
+  either tap breaks that count and raises instead of pairing the wrong edges;
+- line delay of edge k: t(P8_k) - t(P0_k) of the tracked edges; it is one period at lock, two at
+  a harmonic lock;
+- static phase error: t(P8_k) - t(P0_(k+1)) of the same tracked edges (P8 against the next P0
+  edge, at the detector's inputs), mean over the last N reference cycles, positive when P8 is
+  late;
 - duty: high time over period of each whole output cycle, mean over the last N cycles, in %;
+- period deviation: of the last N periods of a clock (rising edge to rising edge), the one
+  farthest from the expected period, minus that period (sign kept);
 - tap spacing error: the largest |t(P[k+1]) - t(P[k]) - T/8| over the eight spacings of one
   reference edge travelling down the line;
-- locked: over the last N reference cycles the phase error varies by under 10 ps peak to peak and
-  VCTRL, sampled once a cycle, moves by under 1 mV from one cycle to the next.
+- locked: over the last N reference cycles the phase error varies by under 10 ps peak to peak,
+  VCTRL, sampled once a cycle, moves by under 1 mV from one cycle to the next, and every line
+  delay is one period within T/16 (a line settled at two periods, or stuck at one end of its
+  range with a steady error, is not locked).
 """
 from __future__ import annotations
 
@@ -133,32 +142,121 @@ def _need(arr: np.ndarray, n: int, what: str) -> None:
 
 
 # ---------------------------------------------------------------- loop figures
-def phase_errors(ref_rise: np.ndarray, fb_rise: np.ndarray, period: float) -> tuple[np.ndarray, np.ndarray]:
-    """Pair each feedback edge with the nearest reference edge.
+def _edge_times(x, what: str) -> np.ndarray:
+    """A 1-D array of finite, strictly increasing edge times; anything else raises."""
+    a = np.asarray(x, dtype=float)
+    if a.ndim != 1:
+        raise MeasureError(f"{what}: a 1-D array of times is needed, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise MeasureError(f"{what}: holds nan or inf")
+    if a.size > 1 and np.any(np.diff(a) <= 0):
+        raise MeasureError(f"{what}: the times do not increase strictly (garbled or merged input)")
+    return a
 
-    Returns (times of the feedback edges, t_fb - t_ref). Feedback edges with no reference edge
-    within half a period on either side (the start of a run) are dropped.
+
+def track_edges(ref_rise, fb_rise, period: float, t_end: float | None = None) -> np.ndarray:
+    """Line delay of each tracked edge: t(fb_k) - t(ref_k), k = 0 .. len(fb_rise) - 1.
+
+    The k-th feedback (P8) rising edge is the k-th reference (P0) rising edge after it crossed
+    the line, which starts at rest. The pairing is checked, and a broken one raises:
+    - the reference edges must be one period apart within a quarter period (a lost or extra P0
+      edge gives a gap of two periods or a short spacing);
+    - there can't be more feedback edges than reference edges, and no feedback edge may come
+      before its reference edge;
+    - the delay can't change by half a period or more from one edge to the next (a lost P8
+      edge adds a period to every later delay, an extra one takes about a period off);
+    - with t_end (the end of the waveform), a reference edge that should have reached the
+      output more than half a period before t_end, at the last delay, must have done so.
+    A lost first P8 edge can't be told from a line one period longer: it reads as such a line
+    (line delay near two periods), which locked_one_period refuses, so it can't pass as a lock.
     """
-    ref = np.sort(np.asarray(ref_rise, dtype=float))
-    fb = np.sort(np.asarray(fb_rise, dtype=float))
-    if period <= 0:
+    if not period > 0:
         raise MeasureError("period must be positive")
+    ref = _edge_times(ref_rise, "reference edges")
+    fb = _edge_times(fb_rise, "feedback edges")
     _need(ref, 2, "reference edges")
-    times, errs = [], []
-    for tf in fb:
-        j = int(np.argmin(np.abs(ref - tf)))
-        e = tf - ref[j]
-        if abs(e) < period / 2:
-            times.append(tf)
-            errs.append(e)
-    return np.asarray(times), np.asarray(errs)
+    _need(fb, 1, "feedback edges")
+    sp = np.diff(ref)
+    bad = np.flatnonzero(np.abs(sp - period) > period / 4)
+    if bad.size:
+        i = int(bad[0])
+        raise MeasureError(f"reference edges {i} and {i + 1} are {sp[i]:.4e} s apart, not one period "
+                           f"({period:.4e} s): a lost or extra reference edge")
+    if fb.size > ref.size:
+        raise MeasureError(f"{fb.size} feedback edges against {ref.size} reference edges: an extra "
+                           "feedback edge")
+    d = fb - ref[: fb.size]
+    if np.any(d <= 0):
+        i = int(np.flatnonzero(d <= 0)[0])
+        raise MeasureError(f"feedback edge {i} comes {-d[i]:.4e} s before its reference edge: an "
+                           "extra edge, or the inputs swapped")
+    jumps = np.diff(d)
+    bad = np.flatnonzero(np.abs(jumps) >= period / 2)
+    if bad.size:
+        i = int(bad[0])
+        raise MeasureError(f"the line delay jumps by {jumps[i]:.4e} s from edge {i} to edge {i + 1}: "
+                           "a lost or extra feedback edge")
+    if t_end is not None:
+        if t_end < fb[-1]:
+            raise MeasureError("t_end lies before the last feedback edge")
+        if ref.size > fb.size and ref[fb.size] + d[-1] < t_end - period / 2:
+            raise MeasureError(f"reference edge {fb.size} ({ref[fb.size]:.4e} s) should have reached "
+                               f"the output by {ref[fb.size] + d[-1]:.4e} s, before the end at "
+                               f"{t_end:.4e} s: a lost feedback edge")
+    return d
 
 
-def static_phase_error(ref_rise, fb_rise, period: float, last: int = 20) -> float:
-    """Mean of t(P8) - t(nearest P0) over the last `last` feedback edges, in seconds."""
-    _, errs = phase_errors(ref_rise, fb_rise, period)
-    _need(errs, last, "paired feedback edges")
+def phase_errors(ref_rise, fb_rise, period: float, t_end: float | None = None
+                 ) -> tuple[np.ndarray, np.ndarray]:
+    """Phase error of each tracked edge: t(fb_k) - t(ref_(k+1)).
+
+    Returns (times of the feedback edges, errors), for every tracked edge k whose next reference
+    edge k + 1 lies in the waveform. Pairing is track_edges's, and a broken one raises.
+    """
+    d = track_edges(ref_rise, fb_rise, period, t_end)
+    ref = np.asarray(ref_rise, dtype=float)
+    fb = np.asarray(fb_rise, dtype=float)
+    n = min(fb.size, ref.size - 1)
+    return fb[:n], fb[:n] - ref[1:n + 1]
+
+
+def static_phase_error(ref_rise, fb_rise, period: float, last: int = 20,
+                       t_end: float | None = None) -> float:
+    """Mean of t(P8_k) - t(P0_(k+1)) over the last `last` tracked edges, in seconds."""
+    _, errs = phase_errors(ref_rise, fb_rise, period, t_end)
+    _need(errs, last, "tracked feedback edges")
     return float(np.mean(errs[-last:]))
+
+
+def line_delay_periods(ref_rise, fb_rise, period: float, last: int = 20,
+                       t_end: float | None = None) -> float:
+    """Mean line delay t(P8_k) - t(P0_k) over the last `last` tracked edges, in periods."""
+    d = track_edges(ref_rise, fb_rise, period, t_end)
+    _need(d, last, "tracked feedback edges")
+    return float(np.mean(d[-last:]) / period)
+
+
+def next_edges(after, edges, within: float, what: str = "edges") -> np.ndarray:
+    """For each time of `after`, the first of `edges` later than it and at most `within` after it.
+
+    Used to follow one edge along a path (tap to tap, or a detector input to its flip-flop's
+    clock): an edge that is missing, or later than `within`, raises instead of pairing another.
+    """
+    if not within > 0:
+        raise MeasureError("the pairing window must be positive")
+    a = _edge_times(after, f"edges before the {what}")
+    e = _edge_times(edges, what)
+    _need(e, 1, what)
+    j = np.searchsorted(e, a, side="right")
+    if np.any(j >= e.size):
+        raise MeasureError(f"{what}: no edge after {a[j >= e.size][0]:.4e} s")
+    got = e[j]
+    late = got - a > within
+    if np.any(late):
+        i = int(np.flatnonzero(late)[0])
+        raise MeasureError(f"{what}: the edge after {a[i]:.4e} s comes {got[i] - a[i]:.4e} s later, "
+                           f"more than {within:.4e} s: a lost edge")
+    return got
 
 
 def duty_cycle(t, v, level: float, last: int = 20) -> float:
@@ -199,14 +297,47 @@ def sample_once_a_cycle(t, v, at_times) -> np.ndarray:
 
 
 def is_locked(errs_last, vctrl_per_cycle, pp_limit: float = 10e-12, dv_limit: float = 1e-3) -> int:
-    """1 when the phase errors vary under pp_limit peak to peak and VCTRL moves under dv_limit a cycle."""
+    """1 when the phase errors vary under pp_limit peak to peak and VCTRL moves under dv_limit a cycle.
+
+    These are the settling conditions only; locked_one_period adds the line's delay.
+    """
     e = np.asarray(errs_last, dtype=float)
     vc = np.asarray(vctrl_per_cycle, dtype=float)
     _need(e, 2, "phase errors for lock")
     _need(vc, 2, "VCTRL samples for lock")
+    if not (np.all(np.isfinite(e)) and np.all(np.isfinite(vc))):
+        raise MeasureError("phase errors or VCTRL samples hold nan or inf")
     pp = float(e.max() - e.min())
     dv = float(np.max(np.abs(np.diff(vc))))
     return int(pp < pp_limit and dv < dv_limit)
+
+
+def locked_one_period(errs_last, vctrl_per_cycle, delays_last, period: float,
+                      pp_limit: float = 10e-12, dv_limit: float = 1e-3) -> int:
+    """The loop's lock verdict: is_locked's settling conditions, and every line delay of the
+    judged cycles (t(P8_k) - t(P0_k) of tracked edges) within period / 16 of one period."""
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    d = np.asarray(delays_last, dtype=float)
+    _need(d, 2, "line delays for lock")
+    if not np.all(np.isfinite(d)):
+        raise MeasureError("line delays hold nan or inf")
+    settled = is_locked(errs_last, vctrl_per_cycle, pp_limit, dv_limit)
+    one_period = bool(np.all(np.abs(d - period) < period / 16))
+    return int(settled and one_period)
+
+
+def period_deviation(rise, expected: float, last: int) -> float:
+    """Of the last `last` periods of a clock (rising edge to rising edge), the deviation from
+    `expected` of the one farthest from it, sign kept (negative: a short period), in seconds."""
+    if not expected > 0:
+        raise MeasureError("the expected period must be positive")
+    if last < 1:
+        raise MeasureError("at least one period must be judged")
+    r = _edge_times(rise, "clock rising edges")
+    _need(r, last + 1, "clock rising edges for the period")
+    dev = np.diff(r[-(last + 1):]) - expected
+    return float(dev[int(np.argmax(np.abs(dev)))])
 
 
 def power(t, i_supply, vdd: float, t0: float, t1: float) -> float:
