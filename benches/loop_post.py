@@ -73,12 +73,14 @@ def main() -> int:
     print(f"dv_cycle_mv = {np.max(np.abs(np.diff(vc))) * 1e3:.4f}")
     print(f"vctrl_lock_v = {vc[-1]:.4f}")
     print(f"f_out_mhz = {f_out / 1e6:.2f}")
-    for name, value in breakdown(run, t, half, vdd, p0, p8, errs.size, tref, rises_all).items():
+    for name, value in breakdown(run, t, half, vdd, p0, p8, errs.size, tref, rises_all,
+                                 np.mean(delays_last)).items():
         print(f"{name} = {value:.2f}")
     return 0
 
 
-def breakdown(run: Path, t, half: float, vdd: float, p0, p8, n_err: int, tref: float, clk_rise) -> dict:
+def breakdown(run: Path, t, half: float, vdd: float, p0, p8, n_err: int, tref: float, clk_rise,
+              line_delay: float) -> dict:
     """Reader figures, in ps, from loopdiag.txt over the judged cycles: where the phase error and
     CLKOUT's periods come from. Each judged tracked edge k (P8_k against P0_(k+1)) is followed
     into the detector (its input tap-load inverter and clock driver, ck_u and ck_d, then UP and DN)
@@ -111,9 +113,10 @@ def breakdown(run: Path, t, half: float, vdd: float, p0, p8, n_err: int, tref: f
     dn = m.next_edges(ckd, rises("v(xcore.dn)"), tref / 4, "DN edges")
     up = m.next_edges(cku, rises("v(xcore.up)"), tref / 4, "UP edges")
     taps = [p0[k]]
+    hop = line_delay / 4  # twice a hop: a tap edge later than that is lost
     for j in range(1, 8):
-        taps.append(m.next_edges(taps[-1], rises(f"v(xcore.p{j})"), tref / 4, f"P{j} edges"))
-    taps.append(m.next_edges(taps[-1], p8, tref / 4, "P8 edges"))
+        taps.append(m.next_edges(taps[-1], rises(f"v(xcore.p{j})"), hop, f"P{j} edges"))
+    taps.append(m.next_edges(taps[-1], p8, hop, "P8 edges"))
     if np.any(np.abs(taps[-1] - p8k) > 1e-15):
         raise m.MeasureError("following the taps reached other P8 edges than the tracked ones")
     hops = np.mean(np.diff(np.asarray(taps), axis=0), axis=1)
