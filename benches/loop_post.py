@@ -2,13 +2,27 @@
 
 Run by signoff after each run of the deck, in the project's root, with SIGNOFF_DIR set to the
 run folder; reads $SIGNOFF_DIR/loop.txt (wrdata: time, v(p0), v(p8), v(vctrl), v(clkout),
-i_core) and $SIGNOFF_DIR/loop.param (tref, cycles), and
-$SIGNOFF_VDD. Figures, one line each (defined in
-benches/loop.sp's header): locked, spe_ps, duty_pct, power_mw, ref_spur_dbc, and for the reader
-line_delay_periods, period_dev_ps, init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz.
+i_core), $SIGNOFF_DIR/loopdiag.txt (the detector's inner clocks, UP, DN, taps P1..P7, the
+combiner's output and REF, on the same time points), $SIGNOFF_DIR/loop.param (tref, cycles) and
+$SIGNOFF_VDD. Edges are rising crossings of VDD/2.
 P0 and P8 edges are tracked (odtap.measure.track_edges): the k-th P8 rising edge is the k-th P0
-rising edge after it crossed the line, so a line settled at two periods reads as two periods.
-Any missing file, short waveform or unparsed line raises, so the bench fails rather than passes.
+rising edge after it crossed the line (the first included), so a line settled at two periods
+reads as two periods. Figures, one line each, over the last 20 reference cycles:
+  locked              1 when the phase error varies by under 10 ps peak to peak, VCTRL (sampled
+                      half a period after each P0 edge) moves under 1 mV from cycle to cycle, and
+                      every line delay t(P8_k) - t(P0_k) lies within T/16 of one period; else 0
+  line_delay_periods  mean line delay t(P8_k) - t(P0_k), in reference periods
+  spe_ps              static phase error: mean of t(P8_k) - t(P0_(k+1)) at the detector's inputs
+  period_dev_ps       CLKOUT's period (rising edge to rising edge at the buffer's load) farthest
+                      from T/4, minus T/4, sign kept, over the last 80 output periods
+  duty_pct            CLKOUT high time over period, last 80 output cycles
+  power_mw            mean VDD power of odtap_core
+  ref_spur_dbc        largest spur at f_out -+ f_ref against the carrier, last 16 cycles
+and for the reader init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz, and the
+breakdown figures of breakdown() below (the detector's input paths, the pump's switch pulses,
+the line's hops, CLKOUT's channels).
+Any missing file, short waveform, unparsed line or edge that can't be followed raises, so the
+bench fails rather than passes.
 """
 import os
 import sys
