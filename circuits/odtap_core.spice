@@ -6,10 +6,14 @@
 *   which charges odtap_cloop on VCTRL; VCTRL starves the line. odtap_bias feeds the pump and
 *   its amplifier. odtap_comb sets on P0 P2 P4 P6 and resets on P1 P3 P5 P7; odtap_obuf drives
 *   CLKOUT into the fabric's clock root.
-*   Tap loads: every consumer of a tap enters it through one tap-load inverter (nfet 0.65 um /
-*   pfet 1.3 um): P1..P7 carry the next cell and the combiner's; P8 carries the dummy cell inside
-*   odtap_vcdl and the detector's FB input, so every cell output sees the same load. P0 (the
-*   input stage's output) carries cell 1, the combiner's and the detector's REF input.
+*   Tap loads: every tap P0..P8 carries the same load: the next cell (on P8 the dummy cell 9
+*   inside odtap_vcdl) and three tap-load inverters (nfet 0.65 um / pfet 1.3 um), one for each
+*   consumer a tap can have: the combiner (P0..P7), the detector (REF = P0, FB = P8) and the tap
+*   sampler (CK = P0, D = P1 P3 P5 P7); a dummy tap-load inverter stands for each consumer a tap
+*   lacks (the tap-load section below). So the detector's REF and FB inputs see equal loads and
+*   every tap edge has the same slope. Before, P0 carried one tap-load inverter more than P8,
+*   which put 2.1 ps of the loop's static phase error into the detector's input paths
+*   (odtap_pfd's header, notes/loop-tap-loads.md).
 *   The bias runs whenever VDD is up (its ENB is tied to VSS here); the logic's power-down is
 *   later work.
 *   odtap_tapsamp (Q0..Q3) is not built yet: Q0..Q3 are left unconnected inside this top, and the

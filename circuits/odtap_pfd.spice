@@ -87,6 +87,36 @@
 * UP-DN width difference steps by about -9 ps where the early input's clock falls before the
 * reset (an error of about T/2 less the reset time), because that slave then resets with its
 * stack open at the clock; ff_cold was not run for these. REF to UP delay at tt: 227 ps.
+* In the loop: where the static phase error comes from (loop bench, benches/loop.sp with
+* benches/loop_post.py, tt, the last 20 reference cycles; reader figures det_in_skew_ps,
+* det_ff_skew_ps, updn_skew_ps). Each judged edge is followed from the detector's inputs through
+* its input paths (tap-load inverter and clock driver, to ck_u and ck_d) and flip-flops to UP
+* and DN at the pump's switches, so that
+*     spe = updn_skew - det_in_skew - det_ff_skew   (ps; spe = t(P8) - t(next P0) at REF and FB)
+*   term                                         tap loads unequal     tap loads equal
+*                                                (before)              (now)
+*   updn_skew: DN - UP at the pump, the skew          +5.56                 +5.21
+*     at which the pump delivers no net charge
+*   det_in_skew: FB input path later than REF's       -2.14                 +0.64
+*   det_ff_skew: flip-flops and output pairs          -0.05                 -0.05
+*   spe_ps                                            +7.754                +4.616
+*   "before": the bench deck at tt on odtap_core as signed off (fa3893b), where P0 carried the
+*   combiner's and this detector's tap-load inverters and P8 only this detector's (besides the
+*   dummy cell): P0 rose slower (20-80% 55.4 ps against P8's 48.8 ps), so REF's input path took
+*   71.2 ps against FB's 69.1 ps, and the loop put P8 2.1 ps late to make up for it; a scratch
+*   copy of the signoff run folder, the same deck and header, 120 cycles, which gives the
+*   signed-off spe_ps (7.754) exactly. "now": `signoff sim signoff/odtap.toml loop --corner tt`,
+*   netlist and deck as at aa0be64 (started on the working tree just before that commit, with the
+*   same files): every tap carries the next cell and three tap-load inverters (odtap_core's
+*   header), P0 rises in 63.5 ps and P8 in 65.1 ps; the 0.64 ps left is the dummies' open
+*   outputs (an unloaded tap-load inverter presents more Miller capacitance than a loaded one: P8
+*   carries two open dummies, P0 one).
+*   The pump's term, +5.21 ps: the pump bench (odtap_cp's header, VCTRL held at 0.71 V by a
+*   source) gives +0.08 ps from the static current mismatch and +2.46 ps with the switching
+*   (charge injection, charge sharing, UP and DN timing) and this detector included, so about
+*   +2.4 ps is the switching; the other +2.75 ps come with the loop's own conditions (VCTRL free
+*   on odtap_cloop, moving about 0.9 mV during each pulse, and locked at 0.722 V), and were not
+*   separated further. UP is 214.9 ps wide and DN 209.6 ps in the loop (both end on one reset).
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB
