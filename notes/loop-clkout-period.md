@@ -19,14 +19,24 @@ chan_spread_ps), with equal tap loads:
   error was 7.75 ps).
 The two end hops are the two cells whose rising edge crosses the line together with another
 cell's: cell 1 switches with the dummy cell 9 (P8 and P0 of the next edge coincide at lock) and
-cell 8 with the input stage, cell 0. All ten cells hang on the same bias lines VBP and VBN, so a
-guess is that the bias kicks of two cells switching at once speed those two hops; the input stage
-itself (REF -> P0) takes 613.5 ps against the cells' 625.6 ps. This was not confirmed by a run.
+cell 8 with the input stage, cell 0 (REF -> P0 takes 613.5 ps against the cells' 625.6 ps). All
+ten cells hang on the same bias lines VBP and VBN, whose only capacitance is their wiring (20 fF
+each) and the starving devices' gates, so each switching cell kicks them, and two at once kick
+them twice. Open-loop scratch runs of the loop deck at tt (a copy of the signoff run folder with
+VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 edges followed) show it:
+- VCTRL held, nothing else changed: hops 621.5, 627.5, 627.3, 626.0, 626.4, 628.4, 627.9,
+  621.3 ps, the closed loop's to 0.2 ps, so the pump's pulses on VCTRL are not the cause;
+- VCTRL held and 2 pF from VBP to VDD and from VBN to VSS: the first and last hops are 1.2 and
+  1.1 ps short of the mean, and no hop is more than 0.62 ps long.
+- VCTRL held and 0.5 pF on each: 2.5 and 2.45 ps short;
+- VCTRL held and the dummy cell 9 replaced by its input gates (so nothing switches with cell 1):
+  the first hop is 0.7 ps long of the mean, the last still 5.4 ps short (cell 0 still switches
+  with cell 8).
 
 ## Fix
-Not made: the short hops are inside odtap_vcdl, whose bias and cells this work did not change.
-The static phase error's share went down with the equal tap loads (-4.6 ps, from -7.75 ps), and
-period_dev_ps went from -13.85 to -12.27 ps. The combiner's channels are equal, so nothing there
-is to be mended. The bias-kick guess is tested by open-loop runs of the loop deck with VCTRL held
-by a source: as it is, with 2 pF on each of VBP and VBN, and with the dummy cell 9 replaced by its
-input gates (odtap_vcdl's header takes the result).
+Not made here: the bias lines are inside odtap_vcdl, which this work did not change. Decoupling
+VBP to VDD and VBN to VSS (2 pF each in the run above) takes about 3 ps out of each end hop, so
+about 6.5 ps out of period_dev_ps. The bias diodes' transconductance (about 1.3 mS, estimated as
+2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz.
+The static phase error's share went down with the equal tap loads (-4.6 ps at tt, from
+-7.75 ps). The combiner's channels are equal, so nothing there is to be mended.
