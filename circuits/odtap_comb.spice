@@ -92,17 +92,18 @@
 * Hand runs (scratch decks, tt unless named): the same bench with 40 fF added on every tap (tap rise
 *   338 ps, 10-90%) gave duty 50.10%, tap_duty_sens 0.01 ps, t_set 279 ps; taps stopped low after two
 *   cycles at ss_hot: OUT held at 1.25 mV after 900 ns with the keeper, drifted to 0.81 V without it.
-* In the closed loop (loop bench, `signoff sim signoff/odtap.toml loop --corner tt`, netlist and
-*   deck as at aa0be64, equal tap loads; reader figures chan_spread_ps, chan1_dev_ps,
-*   hop01_dev_ps, hop_dev_max_ps): odtap_obuf inverts, so CLKOUT rises on the reset edges (P1 P3 P5
-*   P7 rising) and falls on the set edges. The four reset channels, odd tap rise to CLKOUT rise
-*   through this block and odtap_obuf, take 431.46 to 431.49 ps (spread 0.03 ps); the set
-*   channels, even tap rise to CLKOUT fall, 431.87 to 432.09 ps. CLKOUT's periods repeat 1254.4,
-*   1251.9, 1255.9, 1237.8 ps (period_dev_ps -12.27): the short one is P7 -> P1', which holds the
-*   line's first and last hops (4.3 and 4.5 ps short of the mean hop) and the static phase error
-*   with a minus sign (4.6 ps), none of them in this block (notes/loop-clkout-period.md). Before
-*   the tap loads were made equal, P0's set channel was 3.8 ps slower than the other three
-*   (427.8 ps against 424.0 ps, P0 rising slower): it moved CLKOUT's falling edge, not its period.
+* In the closed loop (loop bench, `signoff sim signoff/odtap.toml loop --corner tt` at 098746a,
+*   equal tap loads; reader figures chan_spread_ps, chan1_dev_ps, hop01_dev_ps, hop_dev_max_ps):
+*   odtap_obuf inverts, so CLKOUT rises on the reset edges (P1 P3 P5 P7 rising) and falls on the
+*   set edges. The four reset channels, odd tap rise to CLKOUT rise through this block and
+*   odtap_obuf, take 431.04 to 431.06 ps (chan_spread_ps 0.01); the set channels, even tap rise
+*   to CLKOUT fall, 431.58 to 431.63 ps. CLKOUT's periods repeat 1254.5, 1252.1, 1256.0,
+*   1237.4 ps (period_dev_ps -12.64): the short one is P7 -> P1', which holds the line's first and
+*   last hops (4.2 and 4.5 ps short of the mean hop, bias-line kicks inside odtap_vcdl) and the
+*   static phase error with a minus sign (5.3 ps), none of them in this block
+*   (notes/loop-clkout-period.md). Before the tap loads were made equal (a scratch copy of the
+*   same run on odtap_core as at fa3893b), P0's set channel was 3.8 ps slower than the other three
+*   (427.8 ps against 424.0 ps; P0 rose slower): it moved a CLKOUT falling edge, not a period.
 * Not run: mismatch, the extracted layout.
 .subckt odtap_comb VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 OUT
 * tap 0: tap-load inverter; splitter: inverter to tt0, pass gate to tc0

@@ -17,9 +17,12 @@ flip-flops -0.05 ps; 5.56 + 2.14 + 0.05 = 7.75.
 odtap_core gives every tap P0..P8 the same load: the next cell and three tap-load inverters
 (combiner, detector, tap sampler), a dummy tap-load inverter for each consumer a tap lacks. Five
 of them stand in for the tap sampler until it is wired (a marked placeholder in odtap_core).
-Loop bench at tt after the fix: the input paths differ by +0.64 ps (P0 63.5 ps, P8 65.1 ps
-20-80%), DN - UP +5.21 ps, static phase error +4.62 ps. The 0.64 ps left come from the dummies'
-open outputs: an unloaded tap-load inverter presents more Miller capacitance than one that drives
-a stage, and P8 carries two open dummies where P0 carries one. Loading each dummy's output like
-the real consumer's (the combiner's splitter, the detector's clock driver, the sampler's first
-stage) would remove it; that was not run.
+With the dummies' outputs left open, the loop bench at tt gave an input-path difference of
++0.64 ps (P0 63.5 ps, P8 65.1 ps 20-80%): an unloaded tap-load inverter presents more Miller
+capacitance than one that drives a stage, and P8 carried two open dummies where P0 carried one.
+Each dummy now drives a copy of the stage that the real consumer's tap-load inverter drives (the
+detector's clock driver, the combiner's splitter; for the sampler a clock-driver copy until its
+first stage is known). Loop bench at tt at 098746a: P0 62.45 ps, P8 62.52 ps, P4 62.37 ps; the
+input paths differ by +0.06 ps, DN - UP at the pump +5.28 ps, static phase error +5.27 ps. The
+phase error is now the pump's term alone (odtap_pfd's header); it rose from 4.62 ps because the
+0.64 ps input-path difference had offset part of it.
