@@ -16,16 +16,11 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
-* Figures (benches/loop_post.py, from the waveforms this deck writes):
-*   locked        1 when, over the last 20 reference cycles, t(P8) - t(P0) varies by under
-*                 10 ps peak to peak and VCTRL (sampled half a period after each P0 edge)
-*                 moves under 1 mV from cycle to cycle; else 0
-*   spe_ps        static phase error: mean over the last 20 cycles of t(P8 rise) - t(P0 rise),
-*                 each P8 edge paired with the P0 edge nearest it, at the detector's inputs
-*   duty_pct      CLKOUT (the output buffer's load) high time over period, last 80 output cycles
-*   power_mw      mean VDD power of odtap_core over the last 20 reference cycles
-*   ref_spur_dbc  largest of the spurs at 600 and 1000 MHz against the 800 MHz carrier at
-*                 CLKOUT, last 16 reference cycles, Hann window (no mismatch in this run)
+* Figures (benches/loop_post.py, from the waveforms this deck writes; its docstring defines
+* them): locked (steady phase error and VCTRL over the last 20 reference cycles, and every line
+* delay, the k-th P8 edge against the k-th P0 edge, within T/16 of one period), line_delay_periods,
+* spe_ps, period_dev_ps, duty_pct, power_mw, ref_spur_dbc, and reader figures.
+* This deck prints tap_code: the tap samplers' Q3..Q0 at the run's end (12 = 1100, one period).
 * Method: trap, maximum step 6.25 ps (edges are timed), the KLU solver (13% faster here, with
 * the same edge times to 0.01 ps on a 16-cycle run at tt).
 * ------------------------------------------------------------------------------------------
@@ -68,6 +63,17 @@ Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
 Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 odtap_core
 
+* the tap samples: each Q into the D pin of a kit flip-flop (the logic's first synchroniser stage)
+* and 5 fF of wire
+Xsy0 0 q0 vddb 0 0 vddb vddb sy0 sky130_fd_sc_hd__dfrtp_1
+Xsy1 0 q1 vddb 0 0 vddb vddb sy1 sky130_fd_sc_hd__dfrtp_1
+Xsy2 0 q2 vddb 0 0 vddb vddb sy2 sky130_fd_sc_hd__dfrtp_1
+Xsy3 0 q3 vddb 0 0 vddb vddb sy3 sky130_fd_sc_hd__dfrtp_1
+Cq0 q0 0 5f
+Cq1 q1 0 5f
+Cq2 q2 0 5f
+Cq3 q3 0 5f
+
 * the fabric: 200 fF of wire into a clkbuf_16
 Cwire clkout 0 200f
 Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
@@ -84,6 +90,11 @@ set wr_vecnames
 wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
+* the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)
+let nq = length(v(q0))
+let vhalf = v(vdd)[nq-1]/2
+let tapcode = (v(q0)[nq-1] > vhalf) + 2*(v(q1)[nq-1] > vhalf) + 4*(v(q2)[nq-1] > vhalf) + 8*(v(q3)[nq-1] > vhalf)
+echo "tap_code = $&tapcode"
 .endc
 * ---- waveforms for the reader figures of benches/loop_post.py (the detector's input paths, the
 * pump's switch pulses, the taps and the combiner's output): loopdiag.txt

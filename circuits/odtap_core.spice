@@ -16,8 +16,8 @@
 *   (odtap_pfd's header, notes/loop-tap-loads.md).
 *   The bias runs whenever VDD is up (its ENB is tied to VSS here); the logic's power-down is
 *   later work.
-*   odtap_tapsamp (Q0..Q3) is not built yet: Q0..Q3 are left unconnected inside this top, and the
-*   cell stands in signoff/pending.
+*   odtap_tapsamp samples P1 P3 P5 P7 on P0's rise into Q0..Q3 for the logic's false-lock guard
+*   and lock detector.
 *
 * Pins
 *   VDD     in     supply, 1.8 V +-5%
@@ -31,7 +31,7 @@
 *   CLKOUT  out    the fabric clock, four times REF, 50% duty
 *   VCTRL   inout  the line's control voltage (loop capacitor node), for probing and .ic
 *   P0 P8   out    the detector's inputs (line input after the input stage, line output)
-*   Q0-Q3   out    tap samples for the logic (not driven yet: odtap_tapsamp is not built)
+*   Q0-Q3   out    tap samples for the logic: Q0..Q3 = P1 P3 P5 P7 sampled on P0's rise (odtap_tapsamp)
 *
 * Wire loads (CW_*): estimates for a floorplan with the line in a row of about 150 um, the
 * detector and pump at its P0/P8 end, the combiner beside the line, at 0.1 fF/um of met1/met2.
@@ -43,6 +43,7 @@
 .include circuits/odtap_vcdl.spice
 .include circuits/odtap_comb.spice
 .include circuits/odtap_obuf.spice
+.include circuits/odtap_tapsamp.spice
 
 .subckt odtap_core VDD VSS REF B0 B1 TRIM0 TRIM1 TRIM2 COMP VRST PFDEN CLKOUT VCTRL P0 P8 Q0 Q1 Q2 Q3
 Xbias VDD VSS VSS VSS IBAMP odtap_bias
@@ -62,8 +63,8 @@ Xobuf VDD VSS OUTC CLKOUT odtap_obuf
 * and with open outputs P8 (two open dummies) rose 1.6 ps slower than P0 (one), 0.64 ps of
 * static phase error at tt. Detector dummies drive the detector's clock driver (nfet 0.84 /
 * pfet 1.68); the combiner dummy drives the combiner channel's splitter (inverter 0.8 / 2.0 and
-* pass gate 0.65 / 1.3); the sampler dummies drive a clock-driver copy (0.84 / 1.68), to be made
-* equal to odtap_tapsamp's first stage when that block is wired.
+* pass gate 0.65 / 1.3); the sampler dummies drive a copy of odtap_tapsamp's stage behind its
+* tap-load inverter (a data input's on P2 P4 P6, the clock input's on P8, as P0 has).
 * Detector dummies: the detector takes P0 (REF) and P8 (FB); P1..P7 get one each.
 XTLF1N TLF1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XTLF1P TLF1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -100,49 +101,28 @@ XRTLC8N RTLC8 TLC8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.23
 XRTLC8P RTLC8 TLC8 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRTLC8GN RGTLC8 VDD TLC8 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XRTLC8GP RGTLC8 VSS TLC8 VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* Tap-sampler dummies on the taps the sampler does not take (P2 P4 P6 P8): permanent.
+* Tap-sampler dummies on the taps the sampler does not take. P2 P4 P6 copy a data input of
+* odtap_tapsamp (its tap-load inverter into the first l = 0.3 delay inverter, nfet 0.42 / pfet
+* 0.84); P8 copies its clock input (the tap-load inverter into the clock driver, nfet 1.3 / pfet
+* 2.6), so that P8, the detector's FB input, carries what P0, its REF input, carries.
 XTLS2N TLS2 P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XTLS2P TLS2 P2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS2N RTLS2 TLS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS2P RTLS2 TLS2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTLS2N RTLS2 TLS2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTLS2P RTLS2 TLS2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTLS4N TLS4 P4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XTLS4P TLS4 P4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS4N RTLS4 TLS4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS4P RTLS4 TLS4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTLS4N RTLS4 TLS4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTLS4P RTLS4 TLS4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTLS6N TLS6 P6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XTLS6P TLS6 P6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS6N RTLS6 TLS6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS6P RTLS6 TLS6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTLS6N RTLS6 TLS6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRTLS6P RTLS6 TLS6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XTLS8N TLS8 P8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XTLS8P TLS8 P8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS8N RTLS8 TLS8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS8P RTLS8 TLS8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* ---- Xsamp PLACEHOLDER: odtap_tapsamp samples D0..D3 = P1 P3 P5 P7 on CK = P0, each input
-* (CK included) through one tap-load inverter; Q0..Q3 go to this top's Q0..Q3 ports. Until it is
-* wired, the five stand-ins below give P0 P1 P3 P5 P7 that load; wiring it replaces them by:
-*   Xsamp VDD VSS P0 P1 P3 P5 P7 Q0 Q1 Q2 Q3 odtap_tapsamp
-* (and .include circuits/odtap_tapsamp.spice above), so that no tap's load moves.
-XTLS0N TLS0 P0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XTLS0P TLS0 P0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS0N RTLS0 TLS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS0P RTLS0 TLS0 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XTLS1N TLS1 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XTLS1P TLS1 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS1N RTLS1 TLS1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS1P RTLS1 TLS1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XTLS3N TLS3 P3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XTLS3P TLS3 P3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS3N RTLS3 TLS3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS3P RTLS3 TLS3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XTLS5N TLS5 P5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XTLS5P TLS5 P5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS5N RTLS5 TLS5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS5P RTLS5 TLS5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XTLS7N TLS7 P7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XTLS7P TLS7 P7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XRTLS7N RTLS7 TLS7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRTLS7P RTLS7 TLS7 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* ---- end of the Xsamp stand-ins
+XRTLS8N RTLS8 TLS8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XRTLS8P RTLS8 TLS8 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+* ---- the tap samplers: odtap_tapsamp samples D0..D3 = P1 P3 P5 P7 on CK = P0 for the logic
+Xsamp VDD VSS P0 P1 P3 P5 P7 Q0 Q1 Q2 Q3 odtap_tapsamp
 * wires between the blocks
 CW_VCTRL VCTRL VSS 20f   ; 200 um of met2 along the line and to the pump and capacitor, 0.1 fF/um
 CW_P0    P0    VSS 4f    ; 40 um of met1/met2 from the input stage to the detector and combiner
