@@ -29,5 +29,10 @@ per band, from the line bench's gains and scratch DC sweeps of the reference; th
    from scratch sweeps: band 01 at 1.96 to 3.60 MHz, band 10 at 1.73 to 4.13 MHz, band 11 at 2.27
    to 4.00 MHz, with trims 5, 2 and 0.
 
-Fix: attempt 4 is built (odtap_vcdl's header). The line bench's bw_estimate lines give the figures
-of record for the estimate; the model gives the rows.
+Fix: attempt 4 is built (odtap_vcdl's header), with trims 5, 5, 2, 0 for bands 00 to 11. The line
+bench at 3320cfe estimates 1.70 MHz (band 10, ss_hot, 175 MHz) to 4.05 MHz (band 10, tt, 200 MHz)
+over every band's lock points at the three corners; with the pump bench's measured currents in
+place of the nominal mirror, 1.55 to 4.09 MHz (the pump's source units droop by 9 % at 1.13 V at
+ss_hot). The closed loop (band 01, trim 5) decays at 3.0 MHz at ss_hot and 3.8 MHz at tt, against
+estimates of 2.96 and 3.52 MHz. The model gives the rows. Left: the reference's random spread
+(notes/vcdl-reference-mismatch.md) and the droop at the top of the window.
