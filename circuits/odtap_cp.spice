@@ -176,11 +176,12 @@
 *   range is 1.55 MHz (band 10, ss_hot, 175 MHz: the droop above) to 4.09 MHz (band 10,
 *   ff_cold, 200 MHz).
 *   Pump bench, tt, mismatch samples (`signoff sim signoff/odtap.toml pump --corner tt --samples
-*   20 -j 2` at c006673; the first 9 samples, the run was cut short), mean and sigma:
-*     mismatch_comp_pct -0.34 +- 1.74; spe_comp_ps -0.7 +- 3.7 (mean +- 3 sigma -11.9 .. +10.5);
-*     spe_fallback_ps +0.7 +- 3.5; spe_comp_dyn_ps +8.3 +- 9.2; iup_ua 20.2 +- 1.16 (5.7 %), of
-*     which I_ref 25.1 uA +- 5.4 % and Icp / I_ref 0.807 +- 1.8 %: the reference's small mirror
-*     devices in odtap_vcdl set the spread of the loop bandwidth (notes/vcdl-reference-mismatch.md).
+*   20 -j 2` at c006673; 19 of the 20 samples had finished when the figures were taken), mean and
+*   sigma: mismatch_comp_pct +0.38 +- 1.73; spe_comp_ps +0.8 +- 3.7 (mean +- 3 sigma -10.2 ..
+*   +11.9); spe_fallback_ps +1.9 +- 3.8; spe_comp_dyn_ps +4.0 +- 13.4; t_rst_ps 214.6 +- 3.1;
+*   iup_ua 20.3 +- 1.41 (7.0 %), of which I_ref 25.3 uA +- 7.2 % and Icp / I_ref 0.803 +- 1.5 %:
+*   the reference's small mirror devices in odtap_vcdl set the spread of the loop bandwidth
+*   (notes/vcdl-reference-mismatch.md).
 *   The figures below are of the earlier design, whose reference was odtap_bias's fixed 10 uA
 *   (not re-run with the line's reference):
 *   Pump bench, tt, 20 mismatch samples (`--samples 20`), mean and sigma:
