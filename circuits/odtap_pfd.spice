@@ -88,35 +88,47 @@
 * reset (an error of about T/2 less the reset time), because that slave then resets with its
 * stack open at the clock; ff_cold was not run for these. REF to UP delay at tt: 227 ps.
 * In the loop: where the static phase error comes from (loop bench, benches/loop.sp with
-* benches/loop_post.py, tt, the last 20 reference cycles; reader figures det_in_skew_ps,
+* benches/loop_post.py, the last 20 reference cycles; reader figures det_in_skew_ps,
 * det_ff_skew_ps, updn_skew_ps). Each judged edge is followed from the detector's inputs through
 * its input paths (tap-load inverter and clock driver, to ck_u and ck_d) and flip-flops to UP
 * and DN at the pump's switches, so that
 *     spe = updn_skew - det_in_skew - det_ff_skew   (ps; spe = t(P8) - t(next P0) at REF and FB)
-*   term                                         tap loads unequal     tap loads equal
-*                                                (before)              (now)
-*   updn_skew: DN - UP at the pump, the skew          +5.56                 +5.21
-*     at which the pump delivers no net charge
-*   det_in_skew: FB input path later than REF's       -2.14                 +0.64
-*   det_ff_skew: flip-flops and output pairs          -0.05                 -0.05
-*   spe_ps                                            +7.754                +4.616
-*   "before": the bench deck at tt on odtap_core as signed off (fa3893b), where P0 carried the
-*   combiner's and this detector's tap-load inverters and P8 only this detector's (besides the
-*   dummy cell): P0 rose slower (20-80% 55.4 ps against P8's 48.8 ps), so REF's input path took
-*   71.2 ps against FB's 69.1 ps, and the loop put P8 2.1 ps late to make up for it; a scratch
-*   copy of the signoff run folder, the same deck and header, 120 cycles, which gives the
-*   signed-off spe_ps (7.754) exactly. "now": `signoff sim signoff/odtap.toml loop --corner tt`,
-*   netlist and deck as at aa0be64 (started on the working tree just before that commit, with the
-*   same files): every tap carries the next cell and three tap-load inverters (odtap_core's
-*   header), P0 rises in 63.5 ps and P8 in 65.1 ps; the 0.64 ps left is the dummies' open
-*   outputs (an unloaded tap-load inverter presents more Miller capacitance than a loaded one: P8
-*   carries two open dummies, P0 one).
-*   The pump's term, +5.21 ps: the pump bench (odtap_cp's header, VCTRL held at 0.71 V by a
-*   source) gives +0.08 ps from the static current mismatch and +2.46 ps with the switching
-*   (charge injection, charge sharing, UP and DN timing) and this detector included, so about
-*   +2.4 ps is the switching; the other +2.75 ps come with the loop's own conditions (VCTRL free
-*   on odtap_cloop, moving about 0.9 mV during each pulse, and locked at 0.722 V), and were not
-*   separated further. UP is 214.9 ps wide and DN 209.6 ps in the loop (both end on one reset).
+*   term (ps)                          (a) before   (b) open     (c) equal tap loads, at 098746a
+*                                      tt           dummies tt   tt       ss_hot    ff_cold
+*   updn_skew: DN - UP at the pump,      +5.56        +5.21      +5.28    +12.67    +2.71
+*     the skew at which the pump
+*     delivers no net charge
+*   det_in_skew: FB input path later     -2.14        +0.64      +0.06    +0.06     +0.10
+*     than REF's
+*   det_ff_skew: flip-flops, outputs     -0.05        -0.05      -0.04    -0.01     -0.08
+*   spe_ps                               +7.754       +4.616     +5.271   +12.615   +2.695
+*   (a) odtap_core as signed off (fa3893b): P0 carried the combiner's and this detector's tap-load
+*   inverters and P8 only this detector's (besides the dummy cell), so P0 rose slower (20-80%
+*   55.4 ps against P8's 48.8 ps), REF's input path took 71.2 ps against FB's 69.1 ps, and the
+*   loop put P8 2.1 ps late to make up for it. A scratch copy of the signoff run folder (the same
+*   deck and header, 120 cycles) with that odtap_core; it gives the signed-off spe_ps, 7.754,
+*   exactly. (b) `signoff sim signoff/odtap.toml loop --corner tt` on the netlist of aa0be64
+*   (started on the working tree just before that commit, with the same files): every tap
+*   carries the next cell and three tap-load inverters, the dummies' outputs open; P8 (two open
+*   dummies) rose in 65.1 ps, P0 (one) in 63.5 ps. (c) `signoff sim signoff/odtap.toml loop
+*   --corner C` at 098746a: each dummy drives a copy of the real consumer's next stage
+*   (odtap_core's header); P0 62.45 ps, P8 62.52 ps at tt. The mend took the input paths' share
+*   from -2.14 to +0.06 ps; spe_ps is now the pump's term.
+*   At ss_hot the loop is still settling when the run ends (pp_error_ps 6.07, the error falling
+*   by 0.969 a cycle, VCTRL at 0.971 V where band 01's gain is low): spe_ps there is the mean of a
+*   falling error, not its static value. A fit e_inf + A r^n to the last 60 cycles of the same run
+*   gives e_inf = +2.55 ps.
+*   The pump's term, +5.28 ps at tt: the pump bench (odtap_cp's header: VCTRL held at 0.71 V by a
+*   source, trim code 4, this detector driven by kit buffers) gives +0.08 ps from the static
+*   current mismatch and +2.46 ps with the switching included, so about +2.4 ps is the switching
+*   (charge injection, charge sharing, UP and DN timing). A scratch open-loop run of the loop
+*   deck at tt with VCTRL held at 0.72236 V by a source (12 cycles, not quite settled: the charge
+*   per cycle fell from 0.062 to 0.054 fC over the last four) puts the zero-charge skew near
+*   +4.3 ps (6.72 ps less 0.054 fC / 22.5 uA). So about +0.9 ps comes from VCTRL moving during
+*   each pulse in the closed loop (0.9 mV, odtap_cloop alone holds it), and about +1.9 ps from
+*   what else differs between the pump bench and the loop (trim code 5 against 4, VCTRL 0.722
+*   against 0.71 V, taps rather than kit buffers at this detector's inputs), not separated
+*   further. In the loop UP is 214.96 ps wide and DN 209.55 ps (both end on one reset).
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB
