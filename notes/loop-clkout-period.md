@@ -6,28 +6,30 @@ At tt CLKOUT's periods repeat 1255, 1252, 1257, 1236 ps (a quarter period is 125
 ## Cause
 The output buffer inverts, so CLKOUT rises on the combiner's reset edges, the rising edges of P1,
 P3, P5 and P7, and its periods are P1->P3, P3->P5, P5->P7 and P7->P1' (P1' of the next reference
-edge). Followed edge by edge in the loop bench at tt (reader figures hop01_dev_ps, hop_dev_max_ps,
-chan_spread_ps), with equal tap loads:
-- the four combiner-and-buffer channels (odd tap rise to CLKOUT rise) agree within 0.03 ps
-  (431.5 ps each), so neither the combiner nor the P0 path of the buffer is the cause;
-- the line's eight hops are 621.3, 627.3, 627.1, 625.8, 626.2, 628.2, 627.7, 621.1 ps: the first
-  (P0->P1) and the last (P7->P8) are 4.3 and 4.5 ps short of the mean (625.6 ps). The same two were
-  short before the tap loads were made equal (3.1 and 5.0 ps), so the loads are not the cause;
+edge). Followed edge by edge in the loop bench (reader figures hop01_dev_ps, hop_dev_max_ps,
+chan_spread_ps; `signoff sim signoff/odtap.toml loop --corner tt` at 098746a, equal tap loads):
+- the four combiner-and-buffer channels (odd tap rise to CLKOUT rise) agree within 0.02 ps
+  (431.05 ps each), so neither the combiner nor the buffer is the cause;
+- the line's eight hops are 621.5, 627.3, 627.2, 625.9, 626.2, 628.2, 627.8, 621.2 ps: the first
+  (P0->P1) and the last (P7->P8) are 4.2 and 4.5 ps short of the mean (625.7 ps). The same two
+  were short before the tap loads were made equal (3.1 and 5.0 ps), so the loads are not the
+  cause;
 - the wrap period P7->P1' holds both short hops and the static phase error with a minus sign:
-  P7->P1' - T/4 = (h1 - h) + (h8 - h) + (2h - T/4) - spe = -4.3 - 4.5 + 1.2 - 4.6 = -12.3 ps,
-  the printed period_dev_ps (-12.27 ps; -13.85 ps before the loads were made equal, when the phase
-  error was 7.75 ps).
+  P7->P1' - T/4 = (h1 - h) + (h8 - h) + (2h - T/4) - spe = -4.2 - 4.5 + 1.3 - 5.3 = -12.6 ps,
+  the printed period_dev_ps (-12.64 ps). At ff_cold the end hops are 6.0 and 6.8 ps short and
+  period_dev_ps is -14.8; at ss_hot they are 1.0 and 1.2 ps short and the rest of its -14.3 ps is
+  the phase error, still settling at the end of that run.
 The two end hops are the two cells whose rising edge crosses the line together with another
 cell's: cell 1 switches with the dummy cell 9 (P8 and P0 of the next edge coincide at lock) and
-cell 8 with the input stage, cell 0 (REF -> P0 takes 613.5 ps against the cells' 625.6 ps). All
+cell 8 with the input stage, cell 0 (REF -> P0 takes 614 ps against the cells' 625.7 ps). All
 ten cells hang on the same bias lines VBP and VBN, whose only capacitance is their wiring (20 fF
 each) and the starving devices' gates, so each switching cell kicks them, and two at once kick
-them twice. Open-loop scratch runs of the loop deck at tt (a copy of the signoff run folder with
-VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 edges followed) show it:
+them twice. Open-loop scratch runs of the loop deck at tt (a copy of the signoff run folder on the
+netlist of aa0be64, VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 edges followed):
 - VCTRL held, nothing else changed: hops 621.5, 627.5, 627.3, 626.0, 626.4, 628.4, 627.9,
   621.3 ps, the closed loop's to 0.2 ps, so the pump's pulses on VCTRL are not the cause;
 - VCTRL held and 2 pF from VBP to VDD and from VBN to VSS: the first and last hops are 1.2 and
-  1.1 ps short of the mean, and no hop is more than 0.62 ps long.
+  1.1 ps short of the mean, and no hop is more than 0.62 ps long;
 - VCTRL held and 0.5 pF on each: 2.5 and 2.45 ps short;
 - VCTRL held and the dummy cell 9 replaced by its input gates (so nothing switches with cell 1):
   the first hop is 0.7 ps long of the mean, the last still 5.4 ps short (cell 0 still switches
@@ -37,6 +39,6 @@ VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 edges followed) show 
 Not made here: the bias lines are inside odtap_vcdl, which this work did not change. Decoupling
 VBP to VDD and VBN to VSS (2 pF each in the run above) takes about 3 ps out of each end hop, so
 about 6.5 ps out of period_dev_ps. The bias diodes' transconductance (about 1.3 mS, estimated as
-2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz.
-The static phase error's share went down with the equal tap loads (-4.6 ps at tt, from
--7.75 ps). The combiner's channels are equal, so nothing there is to be mended.
+2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz;
+a closed-loop run with it was not made. The combiner's channels are equal, so nothing there is
+to be mended.
