@@ -39,6 +39,9 @@ netlist of aa0be64, VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 e
 Not made here: the bias lines are inside odtap_vcdl, which this work did not change. Decoupling
 VBP to VDD and VBN to VSS (2 pF each in the run above) takes about 3 ps out of each end hop, so
 about 6.5 ps out of period_dev_ps. The bias diodes' transconductance (about 1.3 mS, estimated as
-2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz;
-a closed-loop run with it was not made. The combiner's channels are equal, so nothing there is
-to be mended.
+2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz.
+A closed-loop scratch run at tt (the signoff run folder of the loop bench at 098746a, 120 cycles,
+with 2 pF from VBP to VDD and from VBN to VSS added) gave locked 1, line_delay_periods 1.0010,
+spe_ps 4.99, period_dev_ps -5.86 (from -12.64), duty_pct 49.99, ref_spur_dbc -44.81 (from
+-38.85), hops 624.6, 626.1, 626.1, 625.7, 625.6, 626.1, 626.2, 624.5 ps. Only tt was run so. The
+combiner's channels are equal, so nothing there is to be mended.
