@@ -5,6 +5,11 @@
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
 #   make cases          remakes tests/cases/ from its generator
+#   make model          the model bench at the typical corner (block benches, then the sampled model);
+#                       make model-CORNER and make agreement-CORNER run one corner
+#   make model-plots    the model's plots (docs/step_tt.png, docs/lock_model_tt.png) from fresh runs at tt
+#   make model-cases    tests/cases/blocks_<corner>.json from the model bench run in MODEL_RUN (default:
+#                       the last `signoff sim` runs of the model bench, made by make model-CORNER)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -14,10 +19,10 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump
+BENCHES := loop line pump model agreement
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
@@ -70,6 +75,20 @@ plots: setup
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# The model bench exits non-zero while a figure can't be measured (lock_time without the logic);
+# the plots and the cases need only the records that it writes before that, so its status is
+# printed and not taken as the target's.
+model: model-tt
+
+model-plots: setup
+	-signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) agreement --corner tt
+	$(PYTHON) scripts/model_plots.py
+
+MODEL_RUN ?= build/signoff/odtap.sim.model/spec/model
+model-cases:
+	$(PYTHON) tests/cases/make_model_cases.py $(MODEL_RUN)
 
 clean:
 	rm -rf build

@@ -16,6 +16,13 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
+*   Reference phase step (for the agreement bench, which sets step_ps and step_cycle; this bench
+*   leaves step_ps = 0): from REF's rising edge of reference cycle step_cycle on (cycle k's rising
+*   edge is at 1 ns + k * tref), every REF edge comes step_ps later. Two pulse sources in series
+*   with Vref (Vstr at the rising edges, Vstf at the falling ones) add the difference between the
+*   delayed and the undelayed pulse train, which is piecewise linear and exact for any step. At
+*   step_ps = 0 both are 0 V throughout and start after the run (step_cycle = 1000), so the bench
+*   is unchanged.
 * Figures (benches/loop_post.py, from the waveforms this deck writes):
 *   locked        1 when, over the last 20 reference cycles, t(P8) - t(P0) varies by under
 *                 10 ps peak to peak and VCTRL (sampled half a period after each P0 edge)
@@ -37,6 +44,12 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param band = 1
 .param trimcode = 5
 .param vinit = 0.82
+.param step_ps = 0
+.param step_cycle = 1000
+.param sstep = {step_ps*1p}
+.param sedge = {max(min(sstep, 100p), 1f)}
+.param samp = {min(sstep, 100p)/100p}
+.param spw = {max(abs(sstep - 100p), 1f)}
 .csparam tref = {tref}
 .csparam ncyc = {ncyc}
 .csparam tstop = {tstop}
@@ -45,7 +58,10 @@ Vcore vdd 0 {vdd}
 Vbench vddb 0 {vdd}
 
 * reference: 100 ps edges, through a kit buffer
-Vref refsrc 0 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
+Vref refsrc rs1 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})
+* the phase step's two correction sources (0 V at step_ps = 0)
+Vstr rs1 rs2 pulse(0 {-vdd*samp} {1n+step_cycle*tref} {sedge} {sedge} {spw} {tref})
+Vstf rs2 0 pulse(0 {vdd*samp} {1n+tref/2+step_cycle*tref} {sedge} {sedge} {spw} {tref})
 Xrefbuf refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
 
 * preset codes, through kit buffers

@@ -1,0 +1,710 @@
+#!/usr/bin/env python3
+"""The model and agreement benches: block measurements at one corner, then the sampled model.
+
+    python3 benches/model_bench.py model       (signoff bench "model")
+    python3 benches/model_bench.py agreement   (signoff bench "agreement")
+
+signoff runs this once per corner from the project's root with SIGNOFF_CORNER, SIGNOFF_VDD,
+SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, options, the kit's standard
+cells) and SIGNOFF_NETLIST (the cells' netlists) set. Every deck below includes the header and
+the netlist, runs in its own folder under $SIGNOFF_DIR, and at most MODEL_BENCH_JOBS (default 2,
+at most 4) ngspice processes run at once, one thread each. Any simulation that fails (non-zero
+exit, an error in its log, a missing output) makes the script exit non-zero, as does any figure
+that can't be measured.
+
+Block measurements (both modes), at the corner:
+  line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
+         that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
+         VDD (VRST's level) for two reference edges and ramped down at line.sp's 15 mV/ns to
+         0.22 V, so one ramp covers VRST's VDD down to below the window; a DC sweep of VCTRL from
+         0.2 V to VDD maps the bias nodes back to the VCTRL that the cells see. The hop curves and
+         edges come from benches/line_post.py's functions (follow, effective_vctrl, hop_curves);
+         D(V) = the sum of cells 1..8, P0 -> P8, rising edges.
+  pump   benches/pump.sp's netlist (read from that file) with this bench's control section:
+         the static pump's source and sink currents, DC sweeps of VCTRL from 0.3 V to VDD in
+         50 mV steps for COMP = 1 and 0 and every trim code 0..7 (one control-language loop);
+         then its PFD-driven copy for 5 cycles of coincident REF and FB edges, whose mean UP and
+         DN width (cycles 2-4, benches/pump_post.py's pulse_widths) is the reset time t_rst.
+  cap    a small AC deck: the loop capacitance is measured, not computed from the kit's density:
+         the admittance at 10 MHz of the VCTRL node with odtap_cloop, odtap_cp (switches off,
+         COMP = 1, code 4, biased) and odtap_vcdl (band 01, REF held low) on it, held at 0.85 V
+         (c_loop = Im(Y) / (2 pi f)); the capacitor alone is measured beside it (c_cloop), and the
+         capacitor's size is read from $SIGNOFF_NETLIST for the reader. An operating point of a
+         second pump with VRST = 1 and its VCTRL loaded only by a capacitor and a line gives
+         v_reset.
+The measured Blocks go to $SIGNOFF_DIR/blocks.json (this run's record).
+
+Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_trims()):
+  bw_min_mhz, bw_max_mhz  least and greatest loop bandwidth over every band's lock points for
+                          reference periods 5.0 to 6.67 ns (36 periods 0.048 ns apart) that the
+                          band reaches inside VCTRL_LO..VCTRL_HI, COMP = 1, with that band's trim
+  b<b>_bw_min_mhz, b<b>_bw_max_mhz, b<b>_vlock_lo_v, b<b>_vlock_hi_v, b<b>_trim, b<b>_points
+                          each band's range, its lock VCTRLs and how many periods it reaches
+  b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
+                          best inside 1.5..5 MHz (largest margin on the log scale)
+  spe_comp_ps, spe_fallback_ps   the model's static phase error at the default band's (01)
+                          200 MHz lock point, COMP = 1 and 0, the band's trim: the mean phase
+                          error of the model run closed for 600 cycles from that point (last 20);
+                          spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
+  lock_time_us, lock_time_150_us  from reset release to the logic's `locked` flag, band search
+                          included, at 200 and 150 MHz: rtl/odtap_ctrl.sv in Icarus with cocotb
+                          against the model (odtap/cosim.py, odtap/cosim_lock.py), built in
+                          $SIGNOFF_DIR. When the RTL is missing, these two figures are not
+                          printed (so their rows fail) and the message says why; when it is there
+                          and its build or run fails, or `locked` never rises, the script exits
+                          non-zero.
+  model_startup_us        for the reader: a model-only start-up with the small Python sequencer
+                          of odtap/model.py (band 01, its trim, 200 MHz): not the logic
+  clamped_cycles          cycles of the model runs above that left the measured VCTRL range
+
+Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
+(odtap_core), with its parameters set by this script: VCTRL preset (vinit) to the model's lock
+point for loop.sp's band and trim, a delay step of step_ps = 300 ps on REF's edges from
+reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 50 ps start error
+to fall under 0.3 ps, 30..100), and n_post cycles after it (5 model time constants, 40..100).
+The model runs the same step from the transistor loop's VCTRL of the cycle before the step;
+each response is the phase error minus its own run without the step (transistor: the mean of
+the 10 cycles before the step; model: the same model run without the step).
+  step_error_pct   the larger of |tau_model / tau_tr - 1| and the largest gap between the two
+                   responses over the n_post cycles as a share of the step, in %
+  tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model
+                   decay_per_cycle: a fit of ln|response| over the cycles after the step cycle
+                   whose transistor response exceeds the noise floor, the same cycles for both)
+  decay_tr, decay_model, gap_pct, tau_err_pct, vctrl_step_v   for the reader
+The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+from odtap import measure as ms  # noqa: E402
+from odtap import model as md  # noqa: E402
+import line_post  # noqa: E402
+import pump_post  # noqa: E402
+
+RAMP = 15e6                       # V/s, line.sp's ramp rate
+V_RAMP_END = 0.22                 # V
+T_HOLD = 8e-9                     # s, line.sp's hold before the ramp (line_post.RAMP_T0)
+PUMP_V0, PUMP_DV = 0.30, 0.05     # V, start and step of the pump's sweeps
+VGRID_STEP = 0.01                 # V, the Blocks grid
+T_DEFAULT = 5e-9
+DEFAULT_BAND = line_post.DEFAULT_BAND
+PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
+BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
+STEP = 300e-12                    # s, the agreement's reference delay step
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------- environment
+def env() -> dict:
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    miss = [k for k in need if not os.environ.get(k)]
+    if miss:
+        raise BenchError(f"not set: {', '.join(miss)} (run through signoff)")
+    e = {k: os.environ[k] for k in need}
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(e[k]).is_file():
+            raise BenchError(f"{k} = {e[k]} is not a file")
+    e["vdd"] = float(e["SIGNOFF_VDD"])
+    e["dir"] = Path(e["SIGNOFF_DIR"])
+    e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
+    return e
+
+
+def deck(e: dict, title: str, body: str) -> str:
+    return (f"{title}\n.include {e['SIGNOFF_HEADER']}\n.include {e['SIGNOFF_NETLIST']}\n"
+            f"{body.strip()}\n.end\n")
+
+
+def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
+    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
+    folders = {}
+    for name, text in decks.items():
+        f = e["dir"] / name
+        f.mkdir(parents=True, exist_ok=True)
+        for old in f.glob("*.txt"):
+            old.unlink()
+        (f / ".spiceinit").write_text(SPICEINIT)
+        (f / "run.sp").write_text(text)
+        folders[name] = f
+
+    def one(name):
+        f = folders[name]
+        t0 = time.time()
+        with open(f / "run.log", "w") as log:
+            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+        return name, rc, time.time() - t0
+
+    failed = []
+    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
+        for name, rc, dt in pool.map(one, list(decks)):
+            f = folders[name]
+            logtext = (f / "run.log").read_text(errors="replace")
+            bad = [ln for ln in logtext.splitlines()
+                   if re.search(r"\berror\b|aborted|timestep too small|singular matrix", ln, re.I)
+                   and "no error" not in ln.lower()]
+            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
+            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
+            if rc != 0 or bad or missing:
+                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
+    if failed:
+        raise BenchError("simulation failed: " + "; ".join(failed))
+    return folders
+
+
+# ------------------------------------------------------------------------------- decks
+def _netlist_of(path: Path, stop: str) -> str:
+    """The netlist of a project deck: every line after the title up to `stop` (not included)."""
+    lines = path.read_text().splitlines()
+    try:
+        end = next(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(stop))
+    except StopIteration:
+        raise BenchError(f"{path.name}: no line starting with {stop!r}") from None
+    return "\n".join(lines[1:end])
+
+
+def line_decks(e: dict) -> tuple[dict, dict, float]:
+    vdd = e["vdd"]
+    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    vc_pat = r"^VC vc 0 pwl\(.*\)$"
+    par_pat = r"^\.param bit0=0 bit1=0$"
+    if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
+        raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
+    t_end = T_HOLD + (vdd - V_RAMP_END) / RAMP
+    tstop = t_end - 4e-9
+    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_end:.6g} {V_RAMP_END})", net,
+                 flags=re.M)
+    decks, outs = {}, {}
+    for b in md.BANDS:
+        body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
+        body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+dc vc 0.2 {vdd + 0.005:.4f} 0.01
+wrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)
+destroy all
+tran 5p {tstop:.6g} 0 6.25p
+wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
+.endc
+"""
+        decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
+        outs[f"line_b{b}"] = ["line_dc.txt", f"line_b{b}.txt"]
+    return decks, outs, tstop
+
+
+def pump_deck(e: dict) -> tuple[str, list[str]]:
+    net = _netlist_of(ROOT / "benches" / "pump.sp", ".control")
+    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB",
+                 "VSUPD", "VCD1", "VCOMPD"):
+        if not re.search(rf"^{name}\s", net, re.M):
+            raise BenchError(f"benches/pump.sp: no source {name}")
+    vdd = e["vdd"]
+    # COMPD is 1 for 5 cycles in pump.sp: the 5-cycle run here stays at COMP = 1
+    body = net + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+alter VSUPD dc = 0
+alter VCD1 dc = 0
+foreach c 1 0
+  let lv = $c * $&vddc
+  alter VCOMPS dc = $&lv
+  foreach t2 0 1
+    foreach t1 0 1
+      foreach t0 0 1
+        let lv = $t0 * $&vddc
+        alter VT0S dc = $&lv
+        let lv = $t1 * $&vddc
+        alter VT1S dc = $&lv
+        let lv = $t2 * $&vddc
+        alter VT2S dc = $&lv
+        alter VAUP dc = 0
+        alter VAUPB dc = $&vddc
+        alter VADN dc = $&vddc
+        alter VADNB dc = 0
+        dc VCS {PUMP_V0} {vdd + 1e-4:.4f} {PUMP_DV}
+        let ip = i(VCS)
+        wrdata st_c{{$c}}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
+        alter VAUP dc = $&vddc
+        alter VAUPB dc = 0
+        alter VADN dc = 0
+        alter VADNB dc = $&vddc
+        dc VCS {PUMP_V0} {vdd + 1e-4:.4f} {PUMP_DV}
+        let ip = i(VCS)
+        wrdata st_c{{$c}}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
+      end
+    end
+  end
+end
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+alter VSUPD dc = $&vddc
+alter VCD1 dc = $&vlock
+tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
+wrdata dyn.txt v(up1) v(dn1)
+.endc
+"""
+    outs = [f"st_c{c}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for c in (0, 1) for k in md.CODES
+            for s in ("up", "dn")] + ["dyn.txt"]
+    return deck(e, "odtap model bench: pump currents over VCTRL, every code, and t_rst", body), outs
+
+
+def cap_deck(e: dict) -> tuple[str, list[str]]:
+    body = """
+VSUP vdd 0 {vdd}
+* the kit's inverters drive UP/UPB/DN/DNB (switches off: UP = 0, DN = 0), as in the pump bench
+VAUP aup 0 {vdd}
+VAUPB aupb 0 0
+VADN adn 0 {vdd}
+VADNB adnb 0 0
+XIUP aup 0 0 vdd vdd up sky130_fd_sc_hd__inv_1
+XIUPB aupb 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
+XIDN adn 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1
+XIDNB adnb 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
+VCOMP comp 0 {vdd}
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 {vdd}
+VR0 r0 0 0
+VR1 r1 0 {vdd}
+VB0 b0 0 {vdd}
+VB1 b1 0 0
+VREFS refs 0 0
+XBR refs 0 0 vdd vdd refl sky130_fd_sc_hd__buf_2
+* the loop's VCTRL node: capacitor, pump and line, held at 0.85 V with an AC source
+XB vdd 0 0 ibcp ibamp odtap_bias
+XP vdd 0 up upb dn dnb comp t0 t1 t2 r0 ibcp ibamp vc odtap_cp
+XC vc 0 odtap_cloop
+XL vdd 0 vc b0 b1 refl p0 p1 p2 p3 p4 p5 p6 p7 p8 odtap_vcdl
+VAC vc 0 dc 0.85 ac 1
+* the capacitor alone
+XC2 vc2 0 odtap_cloop
+VAC2 vc2 0 dc 0.85 ac 1
+* VRST = 1: a second pump pulls its VCTRL (a capacitor and a line on it, nothing else) up
+XB2 vdd 0 0 ibcp2 ibamp2 odtap_bias
+XP2 vdd 0 up upb dn dnb comp t0 t1 t2 r1 ibcp2 ibamp2 vr odtap_cp
+XC3 vr 0 odtap_cloop
+XL2 vdd 0 vr b0 b1 refl q0 q1 q2 q3 q4 q5 q6 q7 q8 odtap_vcdl
+.control
+op
+let vres = v(vr)
+echo "v_reset = $&vres" > cap.param
+ac lin 1 10meg 10meg
+let cl = -imag(i(VAC))/(2*pi*1e7)
+let cc = -imag(i(VAC2))/(2*pi*1e7)
+echo "c_loop = $&cl" >> cap.param
+echo "c_cloop = $&cc" >> cap.param
+.endc
+"""
+    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC) and the VRST level", body), \
+        ["cap.param"]
+
+
+# ------------------------------------------------------------------------------- post
+def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
+    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
+    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
+    curves, info = {}, {}
+    for b in md.BANDS:
+        f = folders[f"line_b{b}"]
+        wdc = ms.read_wrdata(f / "line_dc.txt")
+        dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
+                  vbn=ms.column(wdc, "v(xdut.vbn)"))
+        if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
+            raise BenchError(f"band {b}: VBP or VBN is not monotonic over the DC sweep 0.2 V..VDD")
+        w = ms.read_wrdata(f / f"line_b{b}.txt")
+        t = ms.column(w, "time")
+        lvl, hys = vdd / 2, 0.05 * vdd
+        rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in line_post.NODES]
+        paths = line_post.follow(rise)
+        te, ve = line_post.effective_vctrl(t, w, dc)
+        hops = line_post.hop_curves(paths, te, ve)
+        d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
+        curves[b] = d
+    ok = np.all([np.isfinite(curves[b]) for b in md.BANDS], axis=0)
+    # the largest run of sampled points that holds the window, each band strictly falling
+    idx = np.flatnonzero(ok)
+    if idx.size == 0:
+        raise BenchError("no VCTRL at which every band's line was sampled")
+    lo_i, hi_i = idx[0], idx[-1]
+    if np.any(~ok[lo_i:hi_i + 1]):
+        raise BenchError("the sampled VCTRL range of the line has a hole")
+    v_lo, v_hi = fine[lo_i], fine[hi_i]
+    grid = np.round(np.arange(math.ceil(v_lo / VGRID_STEP) * VGRID_STEP, v_hi + 1e-9, VGRID_STEP), 4)
+    tables = {b: np.interp(grid, fine, np.where(ok, curves[b], 0.0)) for b in md.BANDS}
+    # trim the ends (outside the window) where a band is not strictly falling (sampling noise)
+    win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
+    keep = np.ones(grid.size, bool)
+    for b in md.BANDS:
+        dd = np.diff(tables[b])
+        bad = np.flatnonzero(dd >= 0)
+        for i in bad:
+            if win[i] and win[i + 1]:
+                raise BenchError(f"band {b}: the delay does not fall with VCTRL at {grid[i]:.3f} V")
+            if grid[i] < md.VCTRL_LO:
+                keep[:i + 1] = False
+            else:
+                keep[i + 1:] = False
+    grid = grid[keep]
+    tables = {b: tables[b][keep] for b in md.BANDS}
+    if grid[0] > md.VCTRL_LO or grid[-1] < md.VCTRL_HI:
+        raise BenchError(f"the line table spans {grid[0]:.3f}..{grid[-1]:.3f} V, not the window")
+    info["line_v_lo"], info["line_v_hi"] = float(grid[0]), float(grid[-1])
+    return grid, tables, info
+
+
+def pump_tables(folder: Path, grid: np.ndarray) -> tuple[dict, dict, float]:
+    iup, idn = {}, {}
+    for c in (0, 1):
+        for k in md.CODES:
+            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+            for side, tab in (("up", iup), ("dn", idn)):
+                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
+                names = list(w)
+                v, i = w[names[0]], w[names[1]]
+                if v.size < 10 or v[0] > grid[0] + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
+                    raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
+                cur = i if side == "up" else -i
+                tab[(c, k)] = np.interp(grid, v, cur)
+    d = ms.read_wrdata(folder / "dyn.txt")
+    t = ms.column(d, next(iter(d)))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w0, w1 = pump_post.COMP1_CYCLES[0] * T_DEFAULT, pump_post.COMP1_CYCLES[1] * T_DEFAULT
+    tup = pump_post.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
+    tdn = pump_post.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
+    return iup, idn, 0.5 * (tup + tdn)
+
+
+def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
+    """(w, l, m) of odtap_cloop's cap_mim_m3_1 in the sign-off netlist."""
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt\s+odtap_cloop\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("odtap_cloop is not in $SIGNOFF_NETLIST")
+    c = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+(.*)", m.group(1))
+    if not c:
+        raise BenchError("odtap_cloop has no cap_mim_m3_1")
+    kv = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", c.group(1)))
+    try:
+        return float(kv["w"]), float(kv["l"]), float(kv.get("m", 1))
+    except KeyError as exc:
+        raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
+
+
+def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
+    decks, outs, _ = line_decks(e)
+    pd, po = pump_deck(e)
+    cd, co = cap_deck(e)
+    decks = {"pump": pd, "cap": cd, **decks}
+    outs.update({"pump": po, "cap": co})
+    folders = run_decks(e, decks, outs)
+    grid, tables, info = line_tables(folders, e["vdd"])
+    iup, idn, t_rst = pump_tables(folders["pump"], grid)
+    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("v_reset", "c_loop", "c_cloop"))
+    if not (0 < cap["c_cloop"] <= cap["c_loop"]):
+        raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
+    w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
+    info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
+    meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
+                line="benches/line.sp netlist, one VCTRL ramp from VDD per band, line_post hop curves",
+                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
+                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
+                **{k: v for k, v in info.items()})
+    blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
+                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
+    blocks.to_json(e["dir"] / "blocks.json")
+    return blocks, info
+
+
+def git_commit() -> str:
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        return h + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+# ------------------------------------------------------------------------------- model figures
+def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
+    out = {}
+    for b in md.BANDS:
+        pts = []
+        for T in PERIODS:
+            lp = md.lock_point(blocks, b, T, comp, trims[b])
+            if lp is None:
+                continue
+            v = lp[0]
+            g = md.loop_gain(blocks, b, v, comp, trims[b])
+            pts.append((T, v, md.bandwidth(g, T)))
+        out[b] = pts
+    return out
+
+
+def trim_fit(blocks: md.Blocks, band: int) -> int | None:
+    best, best_m = None, -np.inf
+    for k in md.CODES:
+        bw = bandwidths(blocks, {b: k for b in md.BANDS})[band]
+        if not bw:
+            return None
+        f = np.array([p[2] for p in bw])
+        margin = min(math.log(f.min() / BW_LO), math.log(BW_HI / f.max()))
+        if margin > best_m:
+            best, best_m = k, margin
+    return best
+
+
+def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> tuple[float, float, int]:
+    lp = md.lock_point(blocks, band, T, comp, trim)
+    if lp is None:
+        raise BenchError(f"band {band} does not reach {T * 1e9:.2f} ns in the window")
+    loop = md.Loop(blocks, T, vctrl=lp[0] + 0.01)      # 10 mV off its lock point
+    errs = [loop.step(md.Controls(band=band, trim=trim, comp=comp)).phase_error for _ in range(600)]
+    last = np.array(errs[-20:])
+    if np.ptp(last) > 0.1e-12:
+        raise BenchError(f"the model does not settle at band {band}, comp {comp} (pp {np.ptp(last):.3g} s)")
+    return float(last.mean()), lp[1], loop.clamped
+
+
+def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
+    out, trace = {}, {}
+    trims = md.band_trims()
+    bw = bandwidths(blocks, trims)
+    allf = [p[2] for b in md.BANDS for p in bw[b]]
+    if not allf:
+        raise BenchError("no band reaches any reference period from 5.0 to 6.67 ns in the window")
+    out["bw_min_mhz"] = min(allf) / 1e6
+    out["bw_max_mhz"] = max(allf) / 1e6
+    for b in md.BANDS:
+        out[f"b{b}_trim"] = trims[b]
+        out[f"b{b}_points"] = len(bw[b])
+        if bw[b]:
+            f = [p[2] for p in bw[b]]
+            v = [p[1] for p in bw[b]]
+            out[f"b{b}_bw_min_mhz"] = min(f) / 1e6
+            out[f"b{b}_bw_max_mhz"] = max(f) / 1e6
+            out[f"b{b}_vlock_lo_v"] = min(v)
+            out[f"b{b}_vlock_hi_v"] = max(v)
+        tf = trim_fit(blocks, b)
+        if tf is not None:
+            out[f"b{b}_trim_fit"] = tf
+    clamped = 0
+    tb = trims[DEFAULT_BAND]
+    for comp, nm in ((1, "comp"), (0, "fallback")):
+        spe, formula, cl = closed_spe(blocks, DEFAULT_BAND, T_DEFAULT, comp, tb)
+        out[f"spe_{nm}_ps"] = spe * 1e12
+        out[f"spe_{nm}_formula_ps"] = formula * 1e12
+        clamped += cl
+    lp = md.lock_point(blocks, DEFAULT_BAND, T_DEFAULT, 1, tb)
+    out["vlock_default_v"] = lp[0]
+    out["g_default"] = md.loop_gain(blocks, DEFAULT_BAND, lp[0], 1, tb)
+    # model-only start-up (the small Python sequencer, not the logic)
+    seq = md.Sequencer(band=DEFAULT_BAND, trim=tb)
+    cycles, loop = md.run_startup(blocks, T_DEFAULT, seq, 3000)
+    clamped += loop.clamped
+    if seq.locked_at is not None:
+        out["model_startup_us"] = (seq.locked_at - seq.reset_cycles) * T_DEFAULT * 1e6
+    trace["startup"] = dict(t_ref=T_DEFAULT, band=DEFAULT_BAND, trim=tb, reset_cycles=seq.reset_cycles,
+                            locked_at=seq.locked_at,
+                            e=[c.phase_error for c in cycles[:1500]], v=[c.vctrl for c in cycles[:1500]],
+                            samples=[c.samples for c in cycles[:1500]])
+    out["clamped_cycles"] = clamped
+    out["t_rst_ps"] = blocks.t_rst * 1e12
+    out["c_loop_pf"] = blocks.c_loop * 1e12
+    out["v_reset_v"] = blocks.v_reset
+    return out, trace
+
+
+# ------------------------------------------------------------------------------- lock time (cosim)
+def lock_times(e: dict) -> dict:
+    from odtap import cosim
+    rtl = ROOT / "rtl" / "odtap_ctrl.sv"
+    if not rtl.is_file():
+        raise BenchError("lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be run "
+                         "against the model (no lock time is given)")
+    out = {}
+    for T, name in ((5e-9, "lock_time_us"), (1 / 150e6, "lock_time_150_us")):
+        res = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / f"cosim_{round(1 / T / 1e6)}",
+                             rtl=rtl)
+        if res.get("lock_time_s") is None:
+            raise BenchError(f"lock_time: the logic's locked flag did not rise at "
+                             f"{1 / T / 1e6:.0f} MHz ({res.get('reason', 'no reason given')})")
+        out[name] = res["lock_time_s"] * 1e6
+    return out
+
+
+# ------------------------------------------------------------------------------- agreement
+LOOP_PARAMS = ("ncyc", "band", "trimcode", "vinit", "step_ps", "step_cycle")
+
+
+def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
+    """benches/loop.sp with its .param lines set, its odtap_core include replaced by the header,
+    the netlist and odtap_core's own subcircuit."""
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    params = {}
+    for name in LOOP_PARAMS:
+        pat = rf"^\.param {name} = (\S+)$"
+        m = re.search(pat, text, re.M)
+        if not m:
+            raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
+        params[name] = float(m.group(1))
+        if name in values:
+            text = re.sub(pat, f".param {name} = {values[name]:.6g}", text, flags=re.M)
+    inc = ".include circuits/odtap_core.spice"
+    if inc not in text:
+        raise BenchError("benches/loop.sp does not include circuits/odtap_core.spice")
+    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
+    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
+    if not m:
+        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
+    lines = text.splitlines()
+    title, rest = lines[0], "\n".join(lines[1:])
+    rest = rest.replace(inc, m.group(0))
+    rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
+    return deck(e, title, rest), params
+
+
+def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    base = {}
+    for name in ("band", "trimcode", "tref"):
+        m = re.search(rf"^\.param {name} = (\S+)$", text, re.M)
+        if not m:
+            raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
+        base[name] = m.group(1)
+    band, trim = int(float(base["band"])), int(float(base["trimcode"]))
+    T = float(base["tref"].rstrip("n")) * 1e-9 if base["tref"].endswith("n") else float(base["tref"])
+    lp = md.lock_point(blocks, band, T, 1, trim)
+    if lp is None:
+        raise BenchError(f"loop.sp's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
+    g = md.loop_gain(blocks, band, lp[0], 1, trim)
+    a = 1 - g
+    n_pre = int(np.clip(math.ceil(math.log(0.3e-12 / 50e-12) / math.log(a)), 30, 100))
+    n_post = int(np.clip(math.ceil(5 / -math.log(a)), 40, 100))
+    ncyc = n_pre + n_post
+    text_deck, _ = loop_deck(e, dict(ncyc=ncyc, vinit=lp[0], step_ps=STEP * 1e12, step_cycle=n_pre))
+    folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]})
+    f = folders["loop_step"]
+    w = ms.read_wrdata(f / "loop.txt")
+    t = ms.column(w, "time")
+    if t[-1] < 0.99 * ncyc * T:
+        raise BenchError(f"the loop run stopped at {t[-1]:.4e} s")
+    vdd = e["vdd"]
+    p0 = ms.crossings(t, ms.column(w, "v(p0)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
+    p8 = ms.crossings(t, ms.column(w, "v(p8)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
+    # the P0 edge of reference cycle k is the first P0 rise after REF's k-th rise at 1 ns + k T
+    # (plus the step from cycle n_pre on); each P8 edge is paired with the P0 edge nearest it
+    when, errs = ms.phase_errors(p0, p8, T)
+    ref_k = np.round((p0 - 1e-9) / T - 0.45).astype(int)      # P0 lags REF by under half a period
+    k_of = {}
+    for tf, er in zip(when, errs):
+        j = int(np.argmin(np.abs(p0 - tf)))
+        k_of[int(ref_k[j])] = er
+    ks = np.arange(n_pre - 10, ncyc - 1)
+    if any(k not in k_of for k in ks):
+        raise BenchError("the loop run lacks a paired P8 edge in the cycles around the step")
+    e_tr = np.array([k_of[k] for k in ks])
+    pre = e_tr[:10]
+    if np.ptp(pre) > 2e-12:
+        raise BenchError(f"the transistor loop is not settled before the step (pp {np.ptp(pre) * 1e12:.2f} ps)")
+    r_tr = e_tr[10:] - pre.mean()
+    # VCTRL that the model starts from: the transistor loop's, half a period after P0 of cycle n_pre-1
+    j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
+    v0 = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
+    ctl = md.Controls(band=band, trim=trim, comp=1)
+
+    def run(step: float) -> np.ndarray:
+        loop = md.Loop(blocks, T, vctrl=v0)
+        loop.k = 1
+        out = []
+        for n in range(r_tr.size):
+            if n == 0 and step:
+                loop.phase_step(step)
+            out.append(loop.step(ctl).phase_error)
+        return np.array(out)
+    r_md = run(STEP) - run(0.0)
+    floor = max(3 * float(np.ptp(pre)), 0.3e-12)
+    post_tr, post_md = r_tr[1:], r_md[1:]
+    n_fit = 0
+    while n_fit < post_tr.size and abs(post_tr[n_fit]) > floor and np.sign(post_tr[n_fit]) == np.sign(post_tr[0]):
+        n_fit += 1
+    a_tr = md.decay_per_cycle(post_tr[:n_fit], floor)
+    a_md = md.decay_per_cycle(post_md[:n_fit], 0.0)
+    tau_tr, tau_md = md.tau_from_decay(a_tr, T), md.tau_from_decay(a_md, T)
+    err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md, STEP)
+    out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, decay_tr=a_tr,
+               decay_model=a_md, gap_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
+               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v0, fit_cycles=n_fit,
+               step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
+               tr_first_ps=r_tr[0] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
+               model_peak_ps=float(r_md[1:].max()) * 1e12)
+    data = dict(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], t_ref=T, band=band,
+                trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
+                e_pre=pre.tolist(), figures=out)
+    return out, data
+
+
+# ------------------------------------------------------------------------------- main
+def main() -> int:
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agreement"):
+        print("usage: model_bench.py model|agreement", file=sys.stderr)
+        return 2
+    mode = sys.argv[1]
+    e = env()
+    blocks, info = measure_blocks(e)
+    figs, trace = model_figures(blocks, e)
+    for k, v in info.items():
+        if isinstance(v, float):
+            print(f"{k} = {v:.6g}")
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    trace["commit"] = git_commit()
+    trace["run"] = str(e["dir"])
+    (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
+    if mode == "model":
+        if not (ROOT / "rtl" / "odtap_ctrl.sv").is_file():
+            # the lock time's check can't run: its figures are not printed, so its rows fail,
+            # and the figures above are still judged
+            print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
+                  "run against the model: lock_time_us and lock_time_150_us are not given", file=sys.stderr)
+        else:
+            for k, v in lock_times(e).items():
+                print(f"{k} = {v:.6g}")
+    else:
+        out, data = agreement(e, blocks)
+        (e["dir"] / "step.json").write_text(json.dumps(data) + "\n")
+        for k, v in out.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ms.MeasureError, md.ModelError) as exc:
+        print(f"model_bench: {exc}", file=sys.stderr)
+        sys.exit(1)

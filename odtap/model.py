@@ -1,0 +1,489 @@
+"""The sampled (z-domain) model of odtap's loop, one reference cycle a step.
+
+The loop is a first-order delay-locked loop: the capacitor alone integrates the pump's charge, so
+one state (VCTRL) carries it from cycle to cycle (DLL-based Fractional-N Frequency Synthesizers,
+5.1, the DLL's discrete-time model, and 5.2, its sampled behaviour; Configurable frequency
+synthesizer for large scale physics experiments, 4.8 and 4.8.1, the z-domain model of a loop fed
+by measured block parameters). Every parameter comes from block simulations at one corner
+(class Blocks, measured by benches/model_bench.py); nothing here is an assumed figure.
+
+Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
+
+    detector   e[n] = D[n] - k T                       phase error (k = 1: one-period lock)
+               w_up = t_rst + max(e, 0)                UP width   (a tristate PFD with reset
+               w_dn = t_rst + max(-e, 0)               DN width    time t_rst, no dead zone)
+    pump       q[n] = Iup(V[n]) w_up - Idn(V[n]) w_dn  Iup, Idn from the measured tables at the
+                                                       present VCTRL, COMP and trim
+    capacitor  V[n+1] = V[n] + q[n] / C                (V -> v_reset while VRST = 1;
+                                                       no charge while PFDEN = 0)
+    line       D[n+1] = D_band(V[n+1])                 measured tuning table of the band
+
+k is the detector's pairing: which P0 edge P8's edge is compared with. It is set when PFDEN rises
+so that the first edge the detector sees is P8's (k = ceil(D / T), e <= 0: DN first); a run whose
+very first cycle has PFDEN = 1 (a preset start, as the loop bench makes) takes the nearest P0 edge
+(k = round(D / T)). It holds while |e| < T - t_rst. Large errors: the detector is a phase-frequency detector; when |e|
+reaches T - t_rst a comparison runs into the next P0 edge, that edge is missed and one output
+stays high. The model saturates |e| in the charge at T - t_rst for that cycle and moves the
+pairing on by one period (k -> k + 1 when P8 is late, k -> k - 1 when it is early), which is the
+cycle slip of the real detector. A line that grows to two periods thus ends in harmonic lock with
+k = 2 and e = D - 2 T, as the real loop does, which the tap samples reveal.
+
+Tap samples (odtap_tapsamp on P0's rising edge, taps P1 P3 P5 P7 = Q0..Q3, 50 % duty reference):
+Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T], k_i = 1, 3, 5, 7. One period gives 1100 (12),
+two periods 1010 (10), the minimum delay (T/2 .. 0.8 T) 0000 or 1000.
+
+Linearised loop at a lock point (e small and positive): dq/de = Iup, so the error falls to
+(1 - g) of itself each cycle with g = Iup |dD/dV| / C, and the bandwidth is
+f_bw = -ln(1 - g) / (2 pi T). The static phase error is the e at which q = 0:
+e = t_rst (Idn - Iup) / Iup when Idn >= Iup (P8 late), e = t_rst (Idn - Iup) / Idn otherwise.
+
+Outside the measured VCTRL range the line's delay and the pump's currents are clamped at the
+table's ends; every clamped cycle is counted in Loop.clamped (callers print the count).
+
+The per-band trim codes are the logic's register reset values: they are read from the marked
+localparam line of rtl/odtap_ctrl.sv (band_trims()); the model has no copy of its own while the
+RTL exists.
+
+run_startup() is a model-only run with a small Python sequencer (class Sequencer) for cold
+starts, calibration and long runs. It is not the logic: the logic is rtl/odtap_ctrl.sv, which the
+model bench runs against this model in cocotb (odtap/cosim.py) for the lock time.
+"""
+from __future__ import annotations
+
+import json
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+VCTRL_LO = 0.50          # V, odtap_cp's window (design constant of odtap_cp's header)
+VCTRL_HI = 1.20
+BANDS = (0, 1, 2, 3)
+CODES = tuple(range(8))
+TAP_K = (1, 3, 5, 7)     # taps sampled into Q0..Q3
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "odtap_ctrl.sv"
+
+# Used only while rtl/odtap_ctrl.sv does not exist: the trim table that the logic's registers reset
+# to is the RTL's (band_trims() reads it from there as soon as the file is present).
+TRIM_RESET_UNTIL_RTL = {0: 4, 1: 4, 2: 4, 3: 4}
+
+
+class ModelError(ValueError):
+    """A Blocks record or a model input that cannot be used (missing, truncated, out of range)."""
+
+
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class Blocks:
+    """What the block benches measured at one corner (all SI units)."""
+    corner: str
+    vdd: float
+    vgrid: np.ndarray                      # VCTRL grid, V, ascending, spanning at least 0.50..1.20
+    delay: dict[int, np.ndarray]           # band 0..3 (B1:B0) -> line delay D(V), P0 -> P8, s
+    iup: dict[tuple[int, int], np.ndarray]  # (comp 0/1, trim code 0..7) -> pump source current on vgrid, A
+    idn: dict[tuple[int, int], np.ndarray]  # (comp, code) -> pump sink current on vgrid, A
+    t_rst: float                           # the detector's reset time (UP/DN width at zero error), s
+    c_loop: float                          # loop capacitance on VCTRL, F
+    v_reset: float                         # VCTRL that VRST pulls to (minimum delay), V
+    meta: dict = field(default_factory=dict)   # provenance (run, commit, methods), not used by the model
+
+    def __post_init__(self):
+        self.validate()
+
+    def validate(self) -> None:
+        """Raise ModelError unless every table is present, finite, on the grid and physical."""
+        v = np.asarray(self.vgrid, dtype=float)
+        self.vgrid = v
+        if v.ndim != 1 or v.size < 8:
+            raise ModelError(f"vgrid has {v.size} points, 8 needed")
+        if not np.all(np.isfinite(v)) or np.any(np.diff(v) <= 0):
+            raise ModelError("vgrid is not finite and strictly ascending")
+        if v[0] > VCTRL_LO + 1e-9 or v[-1] < VCTRL_HI - 1e-9:
+            raise ModelError(f"vgrid spans {v[0]:.3f}..{v[-1]:.3f} V, not the window "
+                             f"{VCTRL_LO}..{VCTRL_HI} V")
+        for name in ("vdd", "t_rst", "c_loop", "v_reset"):
+            x = getattr(self, name)
+            if not isinstance(x, (int, float)) or not math.isfinite(x) or x <= 0:
+                raise ModelError(f"{name} = {x!r} is not a positive number")
+            setattr(self, name, float(x))
+        if not 1e-12 <= self.t_rst <= 2e-9:
+            raise ModelError(f"t_rst = {self.t_rst:.3e} s is not a reset time")
+        if not 1e-14 <= self.c_loop <= 1e-9:
+            raise ModelError(f"c_loop = {self.c_loop:.3e} F is not a loop capacitance")
+        if set(self.delay) != set(BANDS):
+            raise ModelError(f"delay tables for bands {sorted(self.delay)}, 0..3 needed")
+        for b in BANDS:
+            d = np.asarray(self.delay[b], dtype=float)
+            self.delay[b] = d
+            if d.shape != v.shape or not np.all(np.isfinite(d)) or np.any(d <= 0):
+                raise ModelError(f"band {b}: delay table is not positive and finite on vgrid")
+            if np.any(np.diff(d) >= 0):
+                raise ModelError(f"band {b}: delay does not fall monotonically with VCTRL")
+        keys = {(c, k) for c in (0, 1) for k in CODES}
+        for name in ("iup", "idn"):
+            tab = getattr(self, name)
+            if set(tab) != keys:
+                missing = sorted(keys - set(tab))
+                raise ModelError(f"{name}: tables missing for (comp, code) {missing[:4]}...")
+            for key in keys:
+                i = np.asarray(tab[key], dtype=float)
+                tab[key] = i
+                if i.shape != v.shape or not np.all(np.isfinite(i)):
+                    raise ModelError(f"{name}{key}: not finite on vgrid")
+                win = (v >= VCTRL_LO - 1e-9) & (v <= VCTRL_HI + 1e-9)
+                if np.any(i[win] <= 0):
+                    raise ModelError(f"{name}{key}: not positive in the window")
+
+    def to_json(self, path) -> None:
+        doc = {
+            "format": "odtap-blocks-1",
+            "corner": self.corner, "vdd": self.vdd, "vgrid": self.vgrid.tolist(),
+            "delay": {str(b): self.delay[b].tolist() for b in BANDS},
+            "iup": {f"{c},{k}": self.iup[(c, k)].tolist() for c in (0, 1) for k in CODES},
+            "idn": {f"{c},{k}": self.idn[(c, k)].tolist() for c in (0, 1) for k in CODES},
+            "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
+            "meta": self.meta,
+        }
+        Path(path).write_text(json.dumps(doc, indent=1) + "\n")
+
+    @classmethod
+    def from_dict(cls, doc: dict) -> "Blocks":
+        if not isinstance(doc, dict) or doc.get("format") != "odtap-blocks-1":
+            raise ModelError("not an odtap-blocks-1 record")
+        try:
+            return cls(
+                corner=str(doc["corner"]), vdd=doc["vdd"], vgrid=np.asarray(doc["vgrid"], float),
+                delay={int(b): np.asarray(d, float) for b, d in doc["delay"].items()},
+                iup={_key(s): np.asarray(i, float) for s, i in doc["iup"].items()},
+                idn={_key(s): np.asarray(i, float) for s, i in doc["idn"].items()},
+                t_rst=doc["t_rst"], c_loop=doc["c_loop"], v_reset=doc["v_reset"],
+                meta=dict(doc.get("meta", {})))
+        except (KeyError, TypeError, ValueError) as exc:
+            if isinstance(exc, ModelError):
+                raise
+            raise ModelError(f"blocks record: {exc!r}") from exc
+
+    @classmethod
+    def from_json(cls, path) -> "Blocks":
+        p = Path(path)
+        try:
+            doc = json.loads(p.read_text())
+        except (OSError, json.JSONDecodeError) as exc:
+            raise ModelError(f"{p}: {exc}") from exc
+        return cls.from_dict(doc)
+
+    # --- interpolated look-ups (clamped at the table's ends; clamp reported by the caller)
+    def _line(self, band: int) -> PchipInterpolator:
+        cache = self.__dict__.setdefault("_lines", {})
+        if band not in cache:
+            if band not in self.delay:
+                raise ModelError(f"no band {band}")
+            cache[band] = PchipInterpolator(self.vgrid, self.delay[band], extrapolate=False)
+        return cache[band]
+
+    def inside(self, v: float) -> bool:
+        return bool(self.vgrid[0] <= v <= self.vgrid[-1])
+
+    def line_delay(self, band: int, v: float) -> float:
+        vc = min(max(v, self.vgrid[0]), self.vgrid[-1])
+        return float(self._line(band)(vc))
+
+    def line_gain(self, band: int, v: float) -> float:
+        """dD/dV (s/V, negative) at v, clamped to the table."""
+        vc = min(max(v, self.vgrid[0]), self.vgrid[-1])
+        return float(self._line(band).derivative()(vc))
+
+    def currents(self, comp: int, trim: int, v: float) -> tuple[float, float]:
+        key = (int(comp), int(trim))
+        if key not in self.iup:
+            raise ModelError(f"no pump table for comp {comp}, trim {trim}")
+        return (float(np.interp(v, self.vgrid, self.iup[key])),
+                float(np.interp(v, self.vgrid, self.idn[key])))
+
+
+def _key(s: str) -> tuple[int, int]:
+    c, k = s.split(",")
+    return int(c), int(k)
+
+
+# ---------------------------------------------------------------------------------------------
+@dataclass
+class Controls:
+    band: int = 0        # B1:B0
+    trim: int = 4        # TRIM2:0
+    comp: int = 1        # COMP
+    vrst: int = 0        # VRST
+    pfd_en: int = 1      # PFDEN
+
+
+@dataclass
+class Cycle:
+    samples: int          # odtap_tapsamp's Q3:0 (Q3 the MSB) sampled at this cycle's P0 edge
+    phase_error: float    # t(P8) - t(next P0) at the detector, s (positive: the line is too slow)
+    vctrl: float          # V, after this cycle's pump charge
+    delay: float          # line delay this cycle, s
+
+
+def tap_code(delay: float, t_ref: float) -> int:
+    """Q3:0 (Q3 the MSB) that odtap_tapsamp samples on P0's rising edge for line delay `delay`."""
+    if not (delay > 0 and t_ref > 0):
+        raise ModelError("tap_code needs a positive delay and period")
+    code = 0
+    for i, k in enumerate(TAP_K):
+        # the phase of tap Pk in the reference period, in (0, T]: a tap exactly one period late is
+        # at T (high half, about to fall), not 0
+        ph = math.fmod(k * delay / 8, t_ref)
+        if ph <= 1e-15 * t_ref:
+            ph = t_ref
+        if t_ref / 2 < ph <= t_ref:
+            code |= 1 << i
+    return code
+
+
+def pulse_widths(e: float, t_rst: float, t_ref: float) -> tuple[float, float, bool]:
+    """UP and DN widths for phase error e; saturated at |e| = T - t_rst (True when saturated)."""
+    lim = t_ref - t_rst
+    sat = abs(e) >= lim
+    es = max(-lim, min(lim, e))
+    return t_rst + max(es, 0.0), t_rst + max(-es, 0.0), sat
+
+
+class Loop:
+    """The loop, one reference cycle per step(); VCTRL is the state, the detector's pairing k the
+    memory of the phase-frequency detector (see the module's docstring)."""
+
+    def __init__(self, blocks: Blocks, t_ref: float, vctrl: float | None = None):
+        if not t_ref > 0:
+            raise ModelError("t_ref must be positive")
+        self.blocks = blocks
+        self.t_ref = float(t_ref)
+        self.vctrl = float(blocks.v_reset if vctrl is None else vctrl)
+        self.k: int | None = None       # detector pairing; None while PFDEN = 0
+        self.ref_shift = 0.0            # pending delay step of REF's edges (see phase_step)
+        self.clamped = 0                # cycles in which VCTRL lay outside the measured tables
+        self.saturated = 0              # cycles in which the detector saturated (cycle slip)
+        self.n = 0
+
+    def phase_step(self, step: float) -> None:
+        """Delay REF's edges by `step` seconds from the next cycle on (a reference phase step).
+
+        The P0 edge of the next cycle comes `step` later while the P8 edge compared with it was
+        launched before the step, so that one comparison sees e - step; later edges cross the line
+        after the step and see no extra error (a DLL has no memory of the reference's phase)."""
+        self.ref_shift += float(step)
+
+    def step(self, ctl: Controls) -> Cycle:
+        b, T = self.blocks, self.t_ref
+        if ctl.band not in BANDS:
+            raise ModelError(f"band {ctl.band} is not 0..3")
+        v = self.vctrl
+        if not b.inside(v):
+            self.clamped += 1
+        D = b.line_delay(ctl.band, v)
+        samples = tap_code(D, T)
+        q = 0.0
+        if ctl.pfd_en:
+            if self.k is None:
+                if self.n == 0:
+                    # a run that starts with the detector on (a preset start, as the loop bench
+                    # does): the nearest P0 edge
+                    self.k = max(1, round(D / T))
+                else:
+                    # PFDEN released so that P8's edge comes first: the P0 edge after it
+                    self.k = max(1, math.ceil(D / T - 1e-12))
+            e = D - self.k * T - self.ref_shift
+            w_up, w_dn, sat = pulse_widths(e, b.t_rst, T)
+            iup, idn = b.currents(ctl.comp, ctl.trim, v)
+            q = iup * w_up - idn * w_dn
+            if sat:
+                self.saturated += 1
+                self.k = max(0, self.k + (1 if e > 0 else -1))
+        else:
+            self.k = None
+            e = D - max(1, round(D / T)) * T - self.ref_shift
+        self.ref_shift = 0.0
+        v = v + q / b.c_loop
+        if ctl.vrst:
+            v = b.v_reset
+        self.vctrl = min(max(v, 0.0), b.vdd)
+        self.n += 1
+        return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D)
+
+
+# ---------------------------------------------------------------------------------------------
+def static_error(iup: float, idn: float, t_rst: float) -> float:
+    """Phase error e at which the pump's net charge is zero (positive: P8 late)."""
+    if iup <= 0 or idn <= 0:
+        raise ModelError("pump currents must be positive")
+    if idn >= iup:
+        return t_rst * (idn - iup) / iup
+    return t_rst * (idn - iup) / idn
+
+
+def lock_point(blocks: Blocks, band: int, t_ref: float, comp: int, trim: int,
+               lo: float = VCTRL_LO, hi: float = VCTRL_HI) -> tuple[float, float] | None:
+    """(VCTRL, static phase error) where the band locks to one period t_ref inside lo..hi, or None
+    when the band does not reach it there. The error makes D = T + e, solved by bisection."""
+    def f(v):
+        iu, idn = blocks.currents(comp, trim, v)
+        return blocks.line_delay(band, v) - t_ref - static_error(iu, idn, blocks.t_rst)
+    a, c = lo, hi
+    fa, fc = f(a), f(c)
+    if fa < 0 or fc > 0:
+        return None
+    for _ in range(80):
+        m = 0.5 * (a + c)
+        if f(m) > 0:
+            a = m
+        else:
+            c = m
+    v = 0.5 * (a + c)
+    iu, idn = blocks.currents(comp, trim, v)
+    return v, static_error(iu, idn, blocks.t_rst)
+
+
+def loop_gain(blocks: Blocks, band: int, v: float, comp: int, trim: int) -> float:
+    """g = dq/de * |dD/dV| / C at VCTRL v (dq/de = Iup at lock): the error falls to 1 - g a cycle."""
+    iu, _ = blocks.currents(comp, trim, v)
+    return iu * abs(blocks.line_gain(band, v)) / blocks.c_loop
+
+
+def bandwidth(g: float, t_ref: float) -> float:
+    """f_bw = -ln(1 - g) / (2 pi T), Hz; raises for g outside (0, 1)."""
+    if not 0 < g < 1:
+        raise ModelError(f"loop gain g = {g:.4g} a cycle: not a stable first-order loop (0 < g < 1)")
+    return -math.log(1 - g) / (2 * math.pi * t_ref)
+
+
+def band_trims(rtl: Path | str | None = None) -> dict[int, int]:
+    """The per-band trim codes that the logic's registers reset to, read from the RTL.
+
+    Reads either `localparam logic [2:0] TRIM_RESET [4] = '{3'dA, 3'dB, 3'dC, 3'dD};` (band 0
+    first) or four `localparam logic [2:0] TRIM_RESET_B<b> = 3'dN;` lines. Raises when the file
+    exists and the line is absent or unreadable; while the file does not exist, returns
+    TRIM_RESET_UNTIL_RTL.
+    """
+    path = Path(rtl) if rtl is not None else RTL
+    if not path.exists():
+        if rtl is not None:
+            raise ModelError(f"{path} does not exist")
+        return dict(TRIM_RESET_UNTIL_RTL)
+    text = re.sub(r"//[^\n]*", "", path.read_text())
+    m = re.search(r"localparam\s+(?:logic\s*)?\[\s*2\s*:\s*0\s*\]\s*TRIM_RESET\s*\[\s*(?:4|0\s*:\s*3)\s*\]"
+                  r"\s*=\s*'\{([^}]*)\}\s*;", text)
+    if m:
+        vals = [_sv_int(x) for x in m.group(1).split(",")]
+        if len(vals) != 4:
+            raise ModelError(f"{path}: TRIM_RESET has {len(vals)} entries, 4 needed")
+        return {b: vals[b] for b in BANDS}
+    out = {}
+    for b in BANDS:
+        mb = re.search(rf"localparam\s+(?:logic\s*)?\[\s*2\s*:\s*0\s*\]\s*TRIM_RESET_B{b}\s*=\s*([^;]+);", text)
+        if not mb:
+            raise ModelError(f"{path}: no TRIM_RESET localparam line (the trim table) for band {b}")
+        out[b] = _sv_int(mb.group(1))
+    return out
+
+
+def _sv_int(s: str) -> int:
+    s = s.strip().replace("_", "")
+    m = re.fullmatch(r"(?:\d+)?'([dDhHbBoO])([0-9a-fA-F]+)|(\d+)", s)
+    if not m:
+        raise ModelError(f"trim value {s!r} is not a SystemVerilog number")
+    if m.group(3):
+        v = int(m.group(3))
+    else:
+        v = int(m.group(2), {"d": 10, "h": 16, "b": 2, "o": 8}[m.group(1).lower()])
+    if v not in CODES:
+        raise ModelError(f"trim value {v} is not 0..7")
+    return v
+
+
+# ---------------------------------------------------------------------------------------------
+class Sequencer:
+    """A small Python start-up sequencer for model-only runs (not the logic, which is RTL).
+
+    Holds VRST = 1 and PFDEN = 0 for `reset_cycles`, sets `band`, releases VRST, then PFDEN one
+    cycle later; then runs closed. It reports lock (locked_at) the first cycle after which the tap
+    code has been 12 (one period) and |e| under `lock_err` for `lock_count` cycles in a row."""
+
+    def __init__(self, band: int, trim: int, comp: int = 1, reset_cycles: int = 16,
+                 lock_count: int = 32, lock_err: float = 20e-12):
+        self.band, self.trim, self.comp = band, trim, comp
+        self.reset_cycles, self.lock_count, self.lock_err = reset_cycles, lock_count, lock_err
+        self.run = 0
+        self.locked_at: int | None = None
+
+    def __call__(self, n: int, last: Cycle | None) -> Controls:
+        if last is not None and n > self.reset_cycles + 1:
+            good = last.samples == 12 and abs(last.phase_error) < self.lock_err
+            self.run = self.run + 1 if good else 0
+            if self.locked_at is None and self.run >= self.lock_count:
+                self.locked_at = n
+        if n < self.reset_cycles:
+            return Controls(band=self.band, trim=self.trim, comp=self.comp, vrst=1, pfd_en=0)
+        if n == self.reset_cycles:
+            return Controls(band=self.band, trim=self.trim, comp=self.comp, vrst=0, pfd_en=0)
+        return Controls(band=self.band, trim=self.trim, comp=self.comp, vrst=0, pfd_en=1)
+
+
+def run_startup(blocks: Blocks, t_ref: float, controller, n_cycles: int,
+                vctrl: float | None = None) -> tuple[list[Cycle], Loop]:
+    """Model-only run from reset: controller(n, last_cycle) -> Controls each reference cycle."""
+    loop = Loop(blocks, t_ref, vctrl)
+    out: list[Cycle] = []
+    last = None
+    for n in range(int(n_cycles)):
+        last = loop.step(controller(n, last))
+        out.append(last)
+    return out, loop
+
+
+# ---------------------------------------------------------------------------------------------
+# The agreement's figures (the model against the transistor loop on a reference phase step)
+def decay_per_cycle(err: np.ndarray, floor: float) -> float:
+    """Decay factor a per cycle of a response err[n] ~ A a^n, by a least-squares fit of ln|err|
+    over the samples whose magnitude exceeds `floor` (from the first one on, while they keep the
+    first one's sign). Raises when fewer than 3 samples qualify or the fit does not decay."""
+    err = np.asarray(err, dtype=float)
+    if err.size < 3 or not np.all(np.isfinite(err)):
+        raise ModelError("decay fit needs at least 3 finite samples")
+    s = np.sign(err[0])
+    n = 0
+    while n < err.size and np.sign(err[n]) == s and abs(err[n]) > floor:
+        n += 1
+    if n < 3:
+        raise ModelError(f"only {n} samples above {floor:.3g} with one sign: no decay to fit")
+    x = np.arange(n)
+    slope, _ = np.polyfit(x, np.log(np.abs(err[:n])), 1)
+    a = float(np.exp(slope))
+    if not (0 < a < 1 and a ** (n - 1) < 0.9):
+        raise ModelError(f"the response does not decay (factor {a:.6f} a cycle over {n} cycles)")
+    return a
+
+
+def tau_from_decay(a: float, t_ref: float) -> float:
+    """Time constant of a per-cycle decay factor a: tau = -T / ln(a)."""
+    if not 0 < a < 1:
+        raise ModelError(f"decay factor {a} is not in (0, 1)")
+    return -t_ref / math.log(a)
+
+
+def step_error_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray, err_model: np.ndarray,
+                   step: float) -> float:
+    """The larger of |tau_model / tau_tr - 1| and max |err_model - err_tr| / |step|, in %."""
+    err_tr = np.asarray(err_tr, dtype=float)
+    err_model = np.asarray(err_model, dtype=float)
+    if err_tr.shape != err_model.shape or err_tr.size == 0:
+        raise ModelError("the two responses must have the same, non-zero length")
+    if not (tau_tr > 0 and tau_model > 0 and step != 0):
+        raise ModelError("time constants must be positive and the step non-zero")
+    if not (np.all(np.isfinite(err_tr)) and np.all(np.isfinite(err_model))):
+        raise ModelError("a response is not finite")
+    t_err = abs(tau_model / tau_tr - 1)
+    gap = float(np.max(np.abs(err_model - err_tr))) / abs(step)
+    return 100 * max(t_err, gap)

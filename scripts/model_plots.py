@@ -1,0 +1,90 @@
+"""Plots of the sampled model (make model-plots), from the newest model and agreement runs at tt.
+
+docs/step_tt.png       the agreement bench at tt: the phase-error response of the transistor loop
+                       (odtap_core, benches/loop.sp) and of the model to the same reference phase
+                       step, each minus its run without the step ($SIGNOFF_DIR/step.json)
+docs/lock_model_tt.png the model bench at tt: the model's lock from reset: the logic against the
+                       model in cocotb when that run exists (cosim_200/lock.json), otherwise the
+                       model-only start-up with the small Python sequencer of odtap/model.py
+                       (model.json), which the plot then says
+Each plot names the run folder, the command and the commit that the bench ran at. A missing run
+or file is an error.
+"""
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from plots import finish, run_dir  # noqa: E402
+
+
+def load(path: Path) -> dict:
+    if not path.is_file():
+        raise SystemExit(f"model_plots: {path} does not exist: run `make model-plots`")
+    return json.loads(path.read_text())
+
+
+def step_plot(out: Path) -> None:
+    d, label = run_dir("agreement", "tt")
+    s = load(d / "step.json")
+    f = s["figures"]
+    n = np.arange(len(s["r_tr"]))
+    fig, ax = plt.subplots(figsize=(7, 3.8))
+    ax.plot(n, np.array(s["r_tr"]) * 1e12, "o-", ms=3, label="transistor loop (odtap_core)")
+    ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3, label="sampled model")
+    ax.set_xlabel(f"reference cycle after the step (step at cycle {s['step_cycle']})")
+    ax.set_ylabel("phase error response, ps")
+    ax.set_title(f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim {s['trim']}: "
+                 f"tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns (model), "
+                 f"step_error {f['step_error_pct']:.1f} %", fontsize=8)
+    ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"]), 0) * 1e12), None)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    finish(fig, out, f"{label}; bench at {s['commit']}; folder {Path(s['run']).relative_to(ROOT)}")
+
+
+def lock_plot(out: Path) -> None:
+    d, label = run_dir("model", "tt")
+    cos = d / "cosim_200" / "lock.json"
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    if cos.is_file():
+        r = load(cos)
+        tr = np.array(r["trace"])
+        t = (tr[:, 0] + 1) * 2 * r["t_ref"] * 1e6
+        e, v = tr[:, 6], tr[:, 7]
+        what = "rtl/odtap_ctrl.sv in Icarus (cocotb) against the model"
+        commit = load(d / "model.json")["commit"]
+    else:
+        m = load(d / "model.json")
+        s = m["startup"]
+        t = (np.arange(len(s["e"])) - s["reset_cycles"]) * s["t_ref"] * 1e6
+        e, v = np.array(s["e"]), np.array(s["v"])
+        what = (f"model-only start-up, the Python sequencer of odtap/model.py (not the logic): "
+                f"band {s['band']}, trim {s['trim']}")
+        commit = m["commit"]
+    a1.plot(t, v)
+    a1.set_ylabel("VCTRL, V")
+    a1.set_title(f"Lock from reset at tt, 200 MHz: {what}", fontsize=8)
+    a2.plot(t, e * 1e12)
+    a2.set_ylabel("phase error, ps")
+    a2.set_xlabel("time from reset release, us")
+    for a in (a1, a2):
+        a.grid(alpha=0.3)
+    finish(fig, out, f"{label}; bench at {commit}")
+
+
+def main() -> None:
+    (ROOT / "docs").mkdir(exist_ok=True)
+    step_plot(ROOT / "docs" / "step_tt.png")
+    lock_plot(ROOT / "docs" / "lock_model_tt.png")
+
+
+if __name__ == "__main__":
+    main()

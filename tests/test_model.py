@@ -1,0 +1,264 @@
+"""Tests of the sampled model (odtap/model.py) on synthetic Blocks with known answers, and of the
+agreement's figures (decay fit, time constant, step error)."""
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from odtap import model as md
+
+T = 5e-9
+VG = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+KDL = 3e-9          # s/V: linear line, D = D0 - KDL * V
+I0 = 40e-6
+C = 1.6e-12
+TRST = 150e-12
+
+
+def linear_blocks(iup=I0, idn=I0, idn_fallback=None, d_at_085=T, grid=VG, **kw):
+    """Bands b: D(V) = d_at_085 * (1 + 0.3 b) - KDL (V - 0.85); constant pump currents."""
+    delay = {b: d_at_085 * (1 + 0.3 * b) - KDL * (grid - 0.85) for b in md.BANDS}
+    up = {(c, k): np.full(grid.size, iup * (4 + k) / 8) for c in (0, 1) for k in md.CODES}
+    dn = {}
+    for c in (0, 1):
+        for k in md.CODES:
+            i = idn if c == 1 or idn_fallback is None else idn_fallback
+            dn[(c, k)] = np.full(grid.size, i * (4 + k) / 8)
+    args = dict(corner="test", vdd=1.8, vgrid=grid, delay=delay, iup=up, idn=dn, t_rst=TRST,
+                c_loop=C, v_reset=1.8)
+    args.update(kw)
+    return md.Blocks(**args)
+
+
+def test_per_cycle_factor_is_one_minus_g():
+    b = linear_blocks()
+    g_expected = I0 * KDL / C              # trim 4: (4 + 4) / 8 * I0
+    assert md.loop_gain(b, 0, 0.85, 1, 4) == pytest.approx(g_expected, rel=1e-6)
+    loop = md.Loop(b, T, vctrl=0.85 + 0.005)      # D = T - 40 ps: e < 0
+    ctl = md.Controls(band=0, trim=4)
+    e = [loop.step(ctl).phase_error for _ in range(8)]
+    ratios = np.array(e[1:]) / np.array(e[:-1])
+    assert np.allclose(ratios, 1 - g_expected, rtol=1e-9)
+    assert e[0] == pytest.approx(-KDL * 0.005, rel=1e-9)
+    # positive error too, and trim 0 halves the current and so g
+    loop = md.Loop(b, T, vctrl=0.85 - 0.005)
+    e = [loop.step(md.Controls(band=0, trim=0)).phase_error for _ in range(5)]
+    assert np.allclose(np.array(e[1:]) / np.array(e[:-1]), 1 - g_expected / 2, rtol=1e-9)
+
+
+def test_bandwidth_formula():
+    g = 0.12
+    assert md.bandwidth(g, T) == pytest.approx(-math.log(0.88) / (2 * math.pi * T))
+    assert md.bandwidth(g, 2 * T) == pytest.approx(md.bandwidth(g, T) / 2)
+    for bad in (0.0, 1.0, -0.1, 1.5):
+        with pytest.raises(md.ModelError):
+            md.bandwidth(bad, T)
+
+
+@pytest.mark.parametrize("idn_over_iup", [1.05, 0.95])
+def test_static_error_sign_and_size(idn_over_iup):
+    b = linear_blocks(idn=I0 * idn_over_iup)
+    if idn_over_iup > 1:
+        expect = TRST * (idn_over_iup - 1)                   # P8 late: UP wider
+    else:
+        expect = TRST * (idn_over_iup - 1) / idn_over_iup    # P8 early: DN wider
+    assert md.static_error(I0, I0 * idn_over_iup, TRST) == pytest.approx(expect)
+    assert (expect > 0) == (idn_over_iup > 1)
+    v, spe = md.lock_point(b, 0, T, 1, 4)
+    assert spe == pytest.approx(expect, rel=1e-9)
+    # the closed-loop model settles on the same error
+    loop = md.Loop(b, T, vctrl=v + 0.01)
+    e = [loop.step(md.Controls(band=0, trim=4)).phase_error for _ in range(400)]
+    assert e[-1] == pytest.approx(expect, rel=1e-6)
+
+
+def test_comp_settings_use_their_own_tables():
+    b = linear_blocks(idn=I0, idn_fallback=I0 * 1.10)
+    _, spe1 = md.lock_point(b, 0, T, 1, 4)
+    _, spe0 = md.lock_point(b, 0, T, 0, 4)
+    assert spe1 == pytest.approx(0.0, abs=1e-18)
+    assert spe0 == pytest.approx(TRST * 0.10, rel=1e-9)
+    loop = md.Loop(b, T, vctrl=0.86)
+    e = [loop.step(md.Controls(band=0, trim=4, comp=0)).phase_error for _ in range(400)]
+    assert e[-1] == pytest.approx(TRST * 0.10, rel=1e-6)
+
+
+@pytest.mark.parametrize("d,code", [(T, 12), (2 * T, 10), (0.6 * T, 8), (0.55 * T, 0), (0.9 * T, 12),
+                                    (1.1 * T, 12), (0.75 * T, 8)])
+def test_tap_codes(d, code):
+    assert md.tap_code(d, T) == code
+
+
+def test_tap_code_bits_are_taps_1_3_5_7():
+    # D = 0.7 T: P1 at 0.0875 T (low), P3 0.2625 T (low), P5 0.4375 T (low), P7 0.6125 T (high)
+    assert md.tap_code(0.7 * T, T) == 0b1000
+    # D = 1.5 T: P1 0.1875 (0), P3 0.5625 (1), P5 0.9375 (1), P7 1.3125 -> 0.3125 (0)
+    assert md.tap_code(1.5 * T, T) == 0b0110
+
+
+def test_harmonic_lock_is_representable():
+    """A line started near two periods with the detector on locks at D = 2T (e = D - 2T)."""
+    b = linear_blocks(d_at_085=2 * T)
+    loop = md.Loop(b, T, vctrl=0.85 + 0.01)
+    ctl = md.Controls(band=0, trim=4)
+    for _ in range(300):
+        c = loop.step(ctl)
+    assert loop.k == 2
+    assert c.delay == pytest.approx(2 * T, abs=1e-13)
+    assert c.samples == 10
+
+
+def test_large_error_saturates_and_slips():
+    """A line much too slow after PFDEN: the error saturates at T - t_rst and the pairing slips."""
+    b = linear_blocks()
+    loop = md.Loop(b, T, vctrl=0.85)
+    loop.step(md.Controls(pfd_en=0))
+    # jump the reference period down so that D = 1.98 T' (P8 far late: e > T' - t_rst)
+    loop.t_ref = T / 1.98
+    loop.k = 1
+    c = loop.step(md.Controls(band=0, trim=4))
+    assert loop.saturated == 1
+    assert loop.k == 2
+    w_up, w_dn, sat = md.pulse_widths(c.phase_error, TRST, loop.t_ref)
+    assert sat and w_up - w_dn == pytest.approx(loop.t_ref - TRST)
+
+
+def test_startup_from_reset_dn_first_and_locks():
+    b = linear_blocks()
+    seq = md.Sequencer(band=0, trim=4)
+    cycles, loop = md.run_startup(b, 5.6e-9, seq, 800)
+    assert all(c.vctrl == pytest.approx(1.8) for c in cycles[:seq.reset_cycles])
+    first = cycles[seq.reset_cycles + 1]
+    assert first.phase_error < 0                    # P8 first: DN
+    assert cycles[-1].samples == 12
+    assert abs(cycles[-1].phase_error) < 1e-12
+    assert seq.locked_at is not None
+
+
+def test_pfd_off_holds_vctrl():
+    b = linear_blocks()
+    loop = md.Loop(b, T, vctrl=0.7)
+    for _ in range(5):
+        c = loop.step(md.Controls(pfd_en=0))
+    assert c.vctrl == 0.7
+
+
+def test_phase_step_gives_one_cycle_of_error():
+    b = linear_blocks()
+    v, _ = md.lock_point(b, 0, T, 1, 4)
+    loop = md.Loop(b, T, vctrl=v)
+    loop.k = 1
+    ctl = md.Controls(band=0, trim=4)
+    loop.phase_step(100e-12)
+    e = [loop.step(ctl).phase_error for _ in range(6)]
+    g = I0 * KDL / C
+    assert e[0] == pytest.approx(-100e-12, abs=1e-15)
+    assert e[1] == pytest.approx(g * 100e-12, rel=1e-6)
+    assert e[2] == pytest.approx(g * (1 - g) * 100e-12, rel=1e-6)
+
+
+def test_table_not_spanning_the_window_raises():
+    with pytest.raises(md.ModelError):
+        linear_blocks(grid=np.round(np.arange(0.55, 1.8, 0.01), 4))
+    with pytest.raises(md.ModelError):
+        linear_blocks(grid=np.round(np.arange(0.3, 1.15, 0.01), 4))
+
+
+def test_non_monotonic_or_negative_tables_raise():
+    b = linear_blocks()
+    d = dict(b.delay)
+    d[2] = d[2].copy()
+    d[2][50] = d[2][49] + 1e-12
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(b, delay=d)
+    up = dict(b.iup)
+    up[(1, 3)] = up[(1, 3)].copy()
+    up[(1, 3)][60] = -1e-6
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(b, iup=up)
+
+
+def test_json_round_trip_and_bad_files(tmp_path):
+    b = linear_blocks()
+    p = tmp_path / "blocks.json"
+    b.to_json(p)
+    b2 = md.Blocks.from_json(p)
+    assert b2.corner == "test" and b2.t_rst == TRST and np.array_equal(b2.delay[3], b.delay[3])
+    assert b2.iup[(0, 7)][0] == b.iup[(0, 7)][0]
+    text = p.read_text()
+    (tmp_path / "trunc.json").write_text(text[: len(text) // 2])
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_json(tmp_path / "trunc.json")
+    (tmp_path / "garbled.json").write_text(text.replace('"t_rst"', '"t_rsx"'))
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_json(tmp_path / "garbled.json")
+    doc = json.loads(text)
+    del doc["idn"]["1,5"]
+    (tmp_path / "missing.json").write_text(json.dumps(doc))
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_json(tmp_path / "missing.json")
+    doc = json.loads(text)
+    doc["delay"]["1"] = doc["delay"]["1"][:-3]
+    (tmp_path / "short.json").write_text(json.dumps(doc))
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_json(tmp_path / "short.json")
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_json(tmp_path / "absent.json")
+
+
+def test_band_trims_from_rtl(tmp_path):
+    a = tmp_path / "a.sv"
+    a.write_text("module x;\n  localparam logic [2:0] TRIM_RESET [4] = '{3'd5, 3'd4, 3'd6, 3'd7};"
+                 " // trim table: band 0..3\nendmodule\n")
+    assert md.band_trims(a) == {0: 5, 1: 4, 2: 6, 3: 7}
+    b = tmp_path / "b.sv"
+    b.write_text("".join(f"localparam logic [2:0] TRIM_RESET_B{k} = 3'd{k + 2};\n" for k in range(4)))
+    assert md.band_trims(b) == {0: 2, 1: 3, 2: 4, 3: 5}
+    c = tmp_path / "c.sv"
+    c.write_text("module x; endmodule\n")
+    with pytest.raises(md.ModelError):
+        md.band_trims(c)
+    with pytest.raises(md.ModelError):
+        md.band_trims(tmp_path / "absent.sv")
+
+
+# --------------------------------------------------------------------------- agreement figures
+def test_decay_fit_known_factor():
+    n = np.arange(30)
+    assert md.decay_per_cycle(25e-12 * 0.88 ** n, 0.3e-12) == pytest.approx(0.88, rel=1e-9)
+    assert md.decay_per_cycle(-25e-12 * 0.95 ** n, 0.3e-12) == pytest.approx(0.95, rel=1e-9)
+    # a factor of 2 in the time constant is a different factor
+    a2 = math.exp(math.log(0.88) / 2)
+    assert md.decay_per_cycle(25e-12 * a2 ** n, 0.3e-12) == pytest.approx(a2, rel=1e-9)
+    assert md.tau_from_decay(a2, T) == pytest.approx(2 * md.tau_from_decay(0.88, T), rel=1e-9)
+
+
+def test_decay_fit_refuses_non_decay():
+    with pytest.raises(md.ModelError):
+        md.decay_per_cycle(np.full(10, 1e-12), 0.1e-12)
+    with pytest.raises(md.ModelError):
+        md.decay_per_cycle(np.array([1e-12, 0.0, 0.0]), 0.1e-12)
+    with pytest.raises(md.ModelError):
+        md.decay_per_cycle(np.array([1e-12, np.nan, 0.5e-12]), 0.1e-12)
+
+
+def test_step_error_figure():
+    n = np.arange(40)
+    step = 100e-12
+    r_tr = 12e-12 * 0.88 ** n
+    # identical responses: zero
+    assert md.step_error_pct(5e-9, 5e-9, r_tr, r_tr, step) == pytest.approx(0.0)
+    # tau off by a factor of 2 (and the response is the same): 100 %
+    assert md.step_error_pct(5e-9, 10e-9, r_tr, r_tr, step) == pytest.approx(100.0)
+    assert md.step_error_pct(10e-9, 5e-9, r_tr, r_tr, step) == pytest.approx(50.0)
+    # a gap of 30 ps on a 100 ps step beats a 10 % time constant error: 30 %
+    r_md = r_tr.copy()
+    r_md[3] += 30e-12
+    assert md.step_error_pct(5e-9, 5.5e-9, r_tr, r_md, step) == pytest.approx(30.0)
+    assert md.step_error_pct(5e-9, 5.5e-9, r_md, r_tr, -step) == pytest.approx(30.0)
+    with pytest.raises(md.ModelError):
+        md.step_error_pct(5e-9, 5e-9, r_tr, r_tr[:-1], step)
+    with pytest.raises(md.ModelError):
+        md.step_error_pct(0.0, 5e-9, r_tr, r_tr, step)
