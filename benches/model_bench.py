@@ -95,7 +95,9 @@ from odtap import model as md  # noqa: E402
 import line_post  # noqa: E402
 import pump_post  # noqa: E402
 
-RAMP = 15e6                       # V/s, line.sp's ramp rate
+RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
+RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
+V_KNEE = 1.30                     # V, line.sp's start
 V_RAMP_END = 0.22                 # V
 T_HOLD = 8e-9                     # s, line.sp's hold before the ramp (line_post.RAMP_T0)
 PUMP_V0, PUMP_DV = 0.30, 0.05     # V, start and step of the pump's sweeps
@@ -189,10 +191,11 @@ def line_decks(e: dict) -> tuple[dict, dict, float]:
     par_pat = r"^\.param bit0=0 bit1=0$"
     if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
         raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
-    t_end = T_HOLD + (vdd - V_RAMP_END) / RAMP
+    t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
+    t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
     tstop = t_end - 4e-9
-    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_end:.6g} {V_RAMP_END})", net,
-                 flags=re.M)
+    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
+                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
     decks, outs = {}, {}
     for b in md.BANDS:
         body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
@@ -212,114 +215,145 @@ wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(
     return decks, outs, tstop
 
 
-def pump_deck(e: dict) -> tuple[str, list[str]]:
-    net = _netlist_of(ROOT / "benches" / "pump.sp", ".control")
-    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB",
-                 "VSUPD", "VCD1", "VCOMPD"):
+def _sections(path: Path) -> dict[str, str]:
+    """benches/pump.sp's netlist cut at its section markers: 'common' (parameters and supplies),
+    'static' (the static instance) and 'dynamic' (the PFD-driven copy)."""
+    net = _netlist_of(path, ".control")
+    a, b = "* ---- static instance", "* ---- dynamic copy"
+    if net.count(a) != 1 or net.count(b) != 1 or net.index(a) > net.index(b):
+        raise BenchError(f"{path.name}: its '{a}' and '{b}' sections are not where expected")
+    return dict(common=net[:net.index(a)], static=net[net.index(a):net.index(b)],
+                dynamic=net[net.index(b):])
+
+
+def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
+    """(start, stop, step) of the static sweeps: PUMP_V0 to VDD in equal steps of at most PUMP_DV."""
+    n = math.ceil((vdd - PUMP_V0) / PUMP_DV - 1e-9)
+    return PUMP_V0, vdd, (vdd - PUMP_V0) / n
+
+
+def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
+    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
+    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
+    sec = _sections(ROOT / "benches" / "pump.sp")
+    net = sec["common"] + sec["static"]
+    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
         if not re.search(rf"^{name}\s", net, re.M):
-            raise BenchError(f"benches/pump.sp: no source {name}")
-    vdd = e["vdd"]
-    # COMPD is 1 for 5 cycles in pump.sp: the 5-cycle run here stays at COMP = 1
+            raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
+    v0, v1, dv = pump_sweep_points(e["vdd"])
     body = net + f"""
 .control
 set wr_singlescale
 set wr_vecnames
-alter VSUPD dc = 0
-alter VCD1 dc = 0
-foreach c 1 0
-  let lv = $c * $&vddc
-  alter VCOMPS dc = $&lv
-  foreach t2 0 1
-    foreach t1 0 1
-      foreach t0 0 1
-        let lv = $t0 * $&vddc
-        alter VT0S dc = $&lv
-        let lv = $t1 * $&vddc
-        alter VT1S dc = $&lv
-        let lv = $t2 * $&vddc
-        alter VT2S dc = $&lv
-        alter VAUP dc = 0
-        alter VAUPB dc = $&vddc
-        alter VADN dc = $&vddc
-        alter VADNB dc = 0
-        dc VCS {PUMP_V0} {vdd + 1e-4:.4f} {PUMP_DV}
-        let ip = i(VCS)
-        wrdata st_c{{$c}}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
-        alter VAUP dc = $&vddc
-        alter VAUPB dc = 0
-        alter VADN dc = 0
-        alter VADNB dc = $&vddc
-        dc VCS {PUMP_V0} {vdd + 1e-4:.4f} {PUMP_DV}
-        let ip = i(VCS)
-        wrdata st_c{{$c}}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
-      end
+let lv = {comp} * $&vddc
+alter VCOMPS dc = $&lv
+foreach t2 0 1
+  foreach t1 0 1
+    foreach t0 0 1
+      let lv = $t0 * $&vddc
+      alter VT0S dc = $&lv
+      let lv = $t1 * $&vddc
+      alter VT1S dc = $&lv
+      let lv = $t2 * $&vddc
+      alter VT2S dc = $&lv
+      alter VAUP dc = 0
+      alter VAUPB dc = $&vddc
+      alter VADN dc = $&vddc
+      alter VADNB dc = 0
+      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+      let ip = i(VCS)
+      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
+      alter VAUP dc = $&vddc
+      alter VAUPB dc = 0
+      alter VADN dc = 0
+      alter VADNB dc = $&vddc
+      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+      let ip = i(VCS)
+      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
     end
   end
 end
-alter VAUP dc = $&vddc
-alter VAUPB dc = 0
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-alter VSUPD dc = $&vddc
-alter VCD1 dc = $&vlock
+.endc
+"""
+    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
+    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
+
+
+def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
+    """The PFD-driven copy of benches/pump.sp alone, 5 cycles of coincident REF and FB edges at
+    COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
+    sec = _sections(ROOT / "benches" / "pump.sp")
+    body = sec["common"] + sec["dynamic"] + f"""
+.control
+set wr_singlescale
+set wr_vecnames
 tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
 wrdata dyn.txt v(up1) v(dn1)
 .endc
 """
-    outs = [f"st_c{c}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for c in (0, 1) for k in md.CODES
-            for s in ("up", "dn")] + ["dyn.txt"]
-    return deck(e, "odtap model bench: pump currents over VCTRL, every code, and t_rst", body), outs
+    return deck(e, "odtap model bench: the detector's reset time (PFD-driven pump)", body), ["dyn.txt"]
 
 
-def cap_deck(e: dict) -> tuple[str, list[str]]:
-    body = """
+def core_subckt() -> str:
+    """odtap_core's own subcircuit (circuits/odtap_core.spice without its includes: the leaf
+    cells are in $SIGNOFF_NETLIST)."""
+    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
+    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
+    if not m:
+        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
+    return m.group(0)
+
+
+CORE_CONTROLS = """
 VSUP vdd 0 {vdd}
-* the kit's inverters drive UP/UPB/DN/DNB (switches off: UP = 0, DN = 0), as in the pump bench
-VAUP aup 0 {vdd}
-VAUPB aupb 0 0
-VADN adn 0 {vdd}
-VADNB adnb 0 0
-XIUP aup 0 0 vdd vdd up sky130_fd_sc_hd__inv_1
-XIUPB aupb 0 0 vdd vdd upb sky130_fd_sc_hd__inv_1
-XIDN adn 0 0 vdd vdd dn sky130_fd_sc_hd__inv_1
-XIDNB adnb 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_1
-VCOMP comp 0 {vdd}
+* controls as DC levels: band 01, code 4, COMP = 1, the detector off (PFDEN = 0), REF low
+VB0 b0 0 {vdd}
+VB1 b1 0 0
 VT0 t0 0 0
 VT1 t1 0 0
 VT2 t2 0 {vdd}
+VCOMP comp 0 {vdd}
+VEN pfden 0 0
+VREF ref 0 0
+"""
+
+
+def cap_deck(e: dict) -> tuple[str, list[str]]:
+    """The loop capacitance on odtap_core as the loop has it: VCTRL held at 0.85 V by an AC
+    source, c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire); the capacitor
+    alone beside it (c_cloop)."""
+    body = core_subckt() + CORE_CONTROLS + """
 VR0 r0 0 0
-VR1 r1 0 {vdd}
-VB0 b0 0 {vdd}
-VB1 b1 0 0
-VREFS refs 0 0
-XBR refs 0 0 vdd vdd refl sky130_fd_sc_hd__buf_2
-* the loop's VCTRL node: capacitor, pump and line, held at 0.85 V with an AC source
-XB vdd 0 0 ibcp ibamp odtap_bias
-XP vdd 0 up upb dn dnb comp t0 t1 t2 r0 ibcp ibamp vc odtap_cp
-XC vc 0 odtap_cloop
-XL vdd 0 vc b0 b1 refl p0 p1 p2 p3 p4 p5 p6 p7 p8 odtap_vcdl
+XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
+Cwire1 ck1 0 200f
 VAC vc 0 dc 0.85 ac 1
-* the capacitor alone
 XC2 vc2 0 odtap_cloop
 VAC2 vc2 0 dc 0.85 ac 1
-* VRST = 1: a second pump pulls its VCTRL (a capacitor and a line on it, nothing else) up
-XB2 vdd 0 0 ibcp2 ibamp2 odtap_bias
-XP2 vdd 0 up upb dn dnb comp t0 t1 t2 r1 ibcp2 ibamp2 vr odtap_cp
-XC3 vr 0 odtap_cloop
-XL2 vdd 0 vr b0 b1 refl q0 q1 q2 q3 q4 q5 q6 q7 q8 odtap_vcdl
 .control
-op
-let vres = v(vr)
-echo "v_reset = $&vres" > cap.param
 ac lin 1 10meg 10meg
 let cl = -imag(i(VAC))/(2*pi*1e7)
 let cc = -imag(i(VAC2))/(2*pi*1e7)
-echo "c_loop = $&cl" >> cap.param
+echo "c_loop = $&cl" > cap.param
 echo "c_cloop = $&cc" >> cap.param
 .endc
 """
-    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC) and the VRST level", body), \
-        ["cap.param"]
+    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param"]
+
+
+def vreset_deck(e: dict) -> tuple[str, list[str]]:
+    """The level that VRST pulls VCTRL to: the operating point of odtap_core with VRST = 1,
+    PFDEN = 0 and VCTRL free."""
+    body = core_subckt() + CORE_CONTROLS + """
+VR1 r1 0 {vdd}
+XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
+Cwire2 ck2 0 200f
+.control
+op
+let vres = v(vr)
+echo "v_reset = $&vres" > vreset.param
+.endc
+"""
+    return deck(e, "odtap model bench: the VRST level of VCTRL (operating point)", body), ["vreset.param"]
 
 
 # ------------------------------------------------------------------------------- post
@@ -375,9 +409,10 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     return grid, tables, info
 
 
-def pump_tables(folder: Path, grid: np.ndarray) -> tuple[dict, dict, float]:
+def pump_tables(folders: dict[str, Path], grid: np.ndarray) -> tuple[dict, dict, float]:
     iup, idn = {}, {}
     for c in (0, 1):
+        folder = folders[f"pump_c{c}"]
         for k in md.CODES:
             bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
             for side, tab in (("up", iup), ("dn", idn)):
@@ -388,7 +423,7 @@ def pump_tables(folder: Path, grid: np.ndarray) -> tuple[dict, dict, float]:
                     raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
                 cur = i if side == "up" else -i
                 tab[(c, k)] = np.interp(grid, v, cur)
-    d = ms.read_wrdata(folder / "dyn.txt")
+    d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
     t = ms.column(d, next(iter(d)))
     vdd = float(os.environ["SIGNOFF_VDD"])
     w0, w1 = pump_post.COMP1_CYCLES[0] * T_DEFAULT, pump_post.COMP1_CYCLES[1] * T_DEFAULT
@@ -415,14 +450,18 @@ def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
 
 def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     decks, outs, _ = line_decks(e)
-    pd, po = pump_deck(e)
-    cd, co = cap_deck(e)
-    decks = {"pump": pd, "cap": cd, **decks}
-    outs.update({"pump": po, "cap": co})
+    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
+    pumps["pump_dyn"] = pump_dyn_deck(e)
+    pumps["cap"] = cap_deck(e)
+    pumps["vreset"] = vreset_deck(e)
+    # the line decks are the longest: they start first
+    decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
+    outs.update({k: v[1] for k, v in pumps.items()})
     folders = run_decks(e, decks, outs)
     grid, tables, info = line_tables(folders, e["vdd"])
-    iup, idn, t_rst = pump_tables(folders["pump"], grid)
-    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("v_reset", "c_loop", "c_cloop"))
+    iup, idn, t_rst = pump_tables(folders, grid)
+    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
+    cap.update(ms.read_keyvals(folders["vreset"] / "vreset.param", ("v_reset",)))
     if not (0 < cap["c_cloop"] <= cap["c_loop"]):
         raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
     w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
@@ -577,13 +616,9 @@ def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
     inc = ".include circuits/odtap_core.spice"
     if inc not in text:
         raise BenchError("benches/loop.sp does not include circuits/odtap_core.spice")
-    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
-    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
-    if not m:
-        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
     lines = text.splitlines()
     title, rest = lines[0], "\n".join(lines[1:])
-    rest = rest.replace(inc, m.group(0))
+    rest = rest.replace(inc, core_subckt())
     rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
     return deck(e, title, rest), params
 

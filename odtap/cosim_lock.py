@@ -38,8 +38,9 @@ async def lock_from_reset(dut):
     t_ref = float(os.environ["ODTAP_T_REF"])
     out = os.environ["ODTAP_LOCK_OUT"]
     max_clk = int(os.environ["ODTAP_MAX_CLK"])
+    # the RTL's clock only orders its events (the model keeps the exact period): whole picoseconds
     period_ps = round(2 * t_ref * 1e12)
-    cocotb.start_soon(Clock(dut.clk, period_ps, unit="ps").start())
+    cocotb.start_soon(Clock(dut.clk, period_ps, period_high=period_ps // 2, unit="ps").start())
     dut.rst_n.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
