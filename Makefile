@@ -8,8 +8,7 @@
 #   make model          the model bench at the typical corner (block benches, then the sampled model);
 #                       make model-CORNER and make agreement-CORNER run one corner
 #   make model-plots    the model's plots (docs/step_tt.png, docs/lock_model_tt.png) from fresh runs at tt
-#   make model-cases    tests/cases/blocks_<corner>.json from the model bench run in MODEL_RUN (default:
-#                       the last `signoff sim` runs of the model bench, made by make model-CORNER)
+#   make model-cases    tests/cases/blocks_<corner>.json from fresh runs of the model bench at each corner
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -76,19 +75,25 @@ plots: setup
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 
-# The model bench exits non-zero while a figure can't be measured (lock_time without the logic);
-# the plots and the cases need only the records that it writes before that, so its status is
-# printed and not taken as the target's.
+# The model bench prints no lock_time_us while rtl/odtap_ctrl.sv is missing (its row then fails);
+# the plots need the records that the model and agreement runs at tt write.
 model: model-tt
 
 model-plots: setup
-	-signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	signoff sim $(CONFIG) agreement --corner tt
 	$(PYTHON) scripts/model_plots.py
 
-MODEL_RUN ?= build/signoff/odtap.sim.model/spec/model
-model-cases:
-	$(PYTHON) tests/cases/make_model_cases.py $(MODEL_RUN)
+# tests/cases/blocks_<corner>.json: the model bench at each corner, each in its own folder under
+# MODEL_CASES_RUN, then the generator reads the Blocks record that each run wrote. A run's status
+# is printed, not taken: a row of the model may fail while its Blocks were measured; a run whose
+# block measurements failed wrote no record, and the generator stops on it.
+MODEL_CASES_RUN ?= build/model-cases
+model-cases: setup
+	rm -rf $(MODEL_CASES_RUN)
+	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c; \
+	  echo "model-cases: signoff sim model at $$c exited $$?"; done
+	$(PYTHON) tests/cases/make_model_cases.py $(MODEL_CASES_RUN)
 
 clean:
 	rm -rf build

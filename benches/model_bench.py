@@ -15,23 +15,30 @@ that can't be measured.
 Block measurements (both modes), at the corner:
   line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
          that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
-         VDD (VRST's level) for two reference edges and ramped down at line.sp's 15 mV/ns to
-         0.22 V, so one ramp covers VRST's VDD down to below the window; a DC sweep of VCTRL from
-         0.2 V to VDD maps the bias nodes back to the VCTRL that the cells see. The hop curves and
-         edges come from benches/line_post.py's functions (follow, effective_vctrl, hop_curves);
-         D(V) = the sum of cells 1..8, P0 -> P8, rising edges.
-  pump   benches/pump.sp's netlist (read from that file) with this bench's control section:
-         the static pump's source and sink currents, DC sweeps of VCTRL from 0.3 V to VDD in
-         50 mV steps for COMP = 1 and 0 and every trim code 0..7 (one control-language loop);
-         then its PFD-driven copy for 5 cycles of coincident REF and FB edges, whose mean UP and
-         DN width (cycles 2-4, benches/pump_post.py's pulse_widths) is the reset time t_rst.
-  cap    a small AC deck: the loop capacitance is measured, not computed from the kit's density:
-         the admittance at 10 MHz of the VCTRL node with odtap_cloop, odtap_cp (switches off,
-         COMP = 1, code 4, biased) and odtap_vcdl (band 01, REF held low) on it, held at 0.85 V
-         (c_loop = Im(Y) / (2 pi f)); the capacitor alone is measured beside it (c_cloop), and the
-         capacitor's size is read from $SIGNOFF_NETLIST for the reader. An operating point of a
-         second pump with VRST = 1 and its VCTRL loaded only by a capacitor and a line gives
-         v_reset.
+         VDD (VRST's level) for two reference edges, ramped down at 30 mV/ns to line.sp's 1.30 V
+         start and on at line.sp's 15 mV/ns to 0.22 V, so one ramp covers VRST's VDD down to
+         below the window; a DC sweep of VCTRL from 0.2 V to VDD maps the bias nodes back to the
+         VCTRL that the cells see. The hop curves and edges come from benches/line_post.py's
+         functions (follow, effective_vctrl, hop_curves); D(V) = the sum of cells 1..8, P0 -> P8,
+         rising edges. The table is the VCTRL range that every band's every hop was sampled over.
+         Maximum time step 12.5 ps (line.sp: 6.25 ps, whose D(V) of band 01 at tt lies within
+         0.16 %, 6 ps, of this one over the window); band 0's deck makes the DC map for all.
+  pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
+         "dynamic copy" section, read from that file: the pump with its reference as the pump
+         bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V,
+         source current with UP on and sink current with DN on, for every trim code 0..7 (one
+         control-language loop; options noopiter and klu: every point of this pump needs gmin
+         stepping); below 0.3 V the tables hold the 0.3 V value. A third deck of the
+         pump bench's PFD-driven copy alone runs 5 cycles of coincident REF and FB edges at
+         COMP = 1: the mean UP and DN width (cycles 2-4, benches/pump_post.py's pulse_widths) is
+         the detector's reset time t_rst. (The static sweeps leave the unpowered PFD-driven copy
+         out: with it every DC point needed gmin stepping, five times slower.)
+  cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
+         10 MHz of odtap_core's VCTRL held at 0.85 V (capacitor, line, pump and wire as the loop
+         has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), c_loop = Im(Y) / (2 pi f); the
+         capacitor alone beside it (c_cloop), and its size read from $SIGNOFF_NETLIST for the
+         reader.
+  vreset the operating point of odtap_core with VRST = 1, PFDEN = 0 and VCTRL free: v_reset.
 The measured Blocks go to $SIGNOFF_DIR/blocks.json (this run's record).
 
 Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_trims()):
@@ -98,6 +105,8 @@ import pump_post  # noqa: E402
 RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
 RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
 V_KNEE = 1.30                     # V, line.sp's start
+LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
+                                  # (6 ps) of this over the window, in 0.6 of the time
 V_RAMP_END = 0.22                 # V
 T_HOLD = 8e-9                     # s, line.sp's hold before the ramp (line_post.RAMP_T0)
 PUMP_V0, PUMP_DV = 0.30, 0.05     # V, start and step of the pump's sweeps
@@ -199,19 +208,20 @@ def line_decks(e: dict) -> tuple[dict, dict, float]:
     decks, outs = {}, {}
     for b in md.BANDS:
         body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
+        # the bias nodes' DC map does not depend on the band (the band switches carry no DC
+        # current): band 0's deck makes it for all four
+        dc = (f"dc vc 0.2 {vdd + 0.005:.4f} 0.01\nwrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\n"
+              "destroy all\n") if b == 0 else ""
         body += f"""
 .control
 set wr_singlescale
 set wr_vecnames
-dc vc 0.2 {vdd + 0.005:.4f} 0.01
-wrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)
-destroy all
-tran 5p {tstop:.6g} 0 6.25p
+{dc}tran 5p {tstop:.6g} 0 {LINE_MAXSTEP * 1e12:.4g}p
 wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
 .endc
 """
         decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
-        outs[f"line_b{b}"] = ["line_dc.txt", f"line_b{b}.txt"]
+        outs[f"line_b{b}"] = (["line_dc.txt"] if b == 0 else []) + [f"line_b{b}.txt"]
     return decks, outs, tstop
 
 
@@ -241,7 +251,11 @@ def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
         if not re.search(rf"^{name}\s", net, re.M):
             raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
     v0, v1, dv = pump_sweep_points(e["vdd"])
+    # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
+    # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
+    # faster at tt)
     body = net + f"""
+.option noopiter klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -329,6 +343,7 @@ Cwire1 ck1 0 200f
 VAC vc 0 dc 0.85 ac 1
 XC2 vc2 0 odtap_cloop
 VAC2 vc2 0 dc 0.85 ac 1
+.option noopiter klu
 .control
 ac lin 1 10meg 10meg
 let cl = -imag(i(VAC))/(2*pi*1e7)
@@ -347,6 +362,7 @@ def vreset_deck(e: dict) -> tuple[str, list[str]]:
 VR1 r1 0 {vdd}
 XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
 Cwire2 ck2 0 200f
+.option noopiter klu
 .control
 op
 let vres = v(vr)
@@ -361,13 +377,13 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
     fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
     curves, info = {}, {}
+    wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
+    dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
+              vbn=ms.column(wdc, "v(xdut.vbn)"))
+    if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
+        raise BenchError("VBP or VBN is not monotonic over the DC sweep 0.2 V..VDD")
     for b in md.BANDS:
         f = folders[f"line_b{b}"]
-        wdc = ms.read_wrdata(f / "line_dc.txt")
-        dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
-                  vbn=ms.column(wdc, "v(xdut.vbn)"))
-        if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
-            raise BenchError(f"band {b}: VBP or VBN is not monotonic over the DC sweep 0.2 V..VDD")
         w = ms.read_wrdata(f / f"line_b{b}.txt")
         t = ms.column(w, "time")
         lvl, hys = vdd / 2, 0.05 * vdd
@@ -419,7 +435,7 @@ def pump_tables(folders: dict[str, Path], grid: np.ndarray) -> tuple[dict, dict,
                 w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
                 names = list(w)
                 v, i = w[names[0]], w[names[1]]
-                if v.size < 10 or v[0] > grid[0] + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
+                if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
                     raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
                 cur = i if side == "up" else -i
                 tab[(c, k)] = np.interp(grid, v, cur)
@@ -504,17 +520,21 @@ def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
     return out
 
 
-def trim_fit(blocks: md.Blocks, band: int) -> int | None:
-    best, best_m = None, -np.inf
-    for k in md.CODES:
-        bw = bandwidths(blocks, {b: k for b in md.BANDS})[band]
-        if not bw:
-            return None
-        f = np.array([p[2] for p in bw])
-        margin = min(math.log(f.min() / BW_LO), math.log(BW_HI / f.max()))
-        if margin > best_m:
-            best, best_m = k, margin
-    return best
+def trim_fits(blocks: md.Blocks) -> dict[int, int]:
+    """For each band that locks some period, the trim code whose bandwidths at the band's lock
+    points lie best inside BW_LO..BW_HI (the largest margin on the log scale, which is negative
+    when no code fits)."""
+    by_code = {k: bandwidths(blocks, {b: k for b in md.BANDS}) for k in md.CODES}
+    out = {}
+    for b in md.BANDS:
+        margins = {}
+        for k in md.CODES:
+            f = np.array([p[2] for p in by_code[k][b]])
+            if f.size:
+                margins[k] = min(math.log(f.min() / BW_LO), math.log(BW_HI / f.max()))
+        if margins:
+            out[b] = max(margins, key=margins.get)
+    return out
 
 
 def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> tuple[float, float, int]:
@@ -538,6 +558,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
         raise BenchError("no band reaches any reference period from 5.0 to 6.67 ns in the window")
     out["bw_min_mhz"] = min(allf) / 1e6
     out["bw_max_mhz"] = max(allf) / 1e6
+    fits = trim_fits(blocks)
     for b in md.BANDS:
         out[f"b{b}_trim"] = trims[b]
         out[f"b{b}_points"] = len(bw[b])
@@ -548,9 +569,8 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
             out[f"b{b}_bw_max_mhz"] = max(f) / 1e6
             out[f"b{b}_vlock_lo_v"] = min(v)
             out[f"b{b}_vlock_hi_v"] = max(v)
-        tf = trim_fit(blocks, b)
-        if tf is not None:
-            out[f"b{b}_trim_fit"] = tf
+        if b in fits:
+            out[f"b{b}_trim_fit"] = fits[b]
     clamped = 0
     tb = trims[DEFAULT_BAND]
     for comp, nm in ((1, "comp"), (0, "fallback")):
@@ -597,6 +617,25 @@ def lock_times(e: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------- agreement
+T_REF0 = 1e-9     # s, loop.sp's first REF rise (reference cycle k rises at T_REF0 + k T)
+
+
+def cycle_errors(p0: np.ndarray, p8: np.ndarray, T: float) -> tuple[dict[int, float], np.ndarray]:
+    """The loop's phase error t(P8) - t(P0) by reference cycle: {k: error} for the P0 edge of
+    cycle k (the first P0 rise after REF's k-th rise; P0 lags REF by under half a period, a
+    reference step included), each P8 edge paired with the P0 edge nearest it; and each P0
+    edge's cycle number."""
+    when, errs = ms.phase_errors(p0, p8, T)
+    ref_k = np.round((np.asarray(p0) - T_REF0) / T - 0.45).astype(int)
+    if np.any(np.diff(ref_k) != 1):
+        raise BenchError("P0's edges do not come one a reference cycle")
+    k_of = {}
+    for tf, er in zip(when, errs):
+        j = int(np.argmin(np.abs(p0 - tf)))
+        k_of[int(ref_k[j])] = float(er)
+    return k_of, ref_k
+
+
 LOOP_PARAMS = ("ncyc", "band", "trimcode", "vinit", "step_ps", "step_cycle")
 
 
@@ -651,14 +690,7 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     vdd = e["vdd"]
     p0 = ms.crossings(t, ms.column(w, "v(p0)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
     p8 = ms.crossings(t, ms.column(w, "v(p8)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
-    # the P0 edge of reference cycle k is the first P0 rise after REF's k-th rise at 1 ns + k T
-    # (plus the step from cycle n_pre on); each P8 edge is paired with the P0 edge nearest it
-    when, errs = ms.phase_errors(p0, p8, T)
-    ref_k = np.round((p0 - 1e-9) / T - 0.45).astype(int)      # P0 lags REF by under half a period
-    k_of = {}
-    for tf, er in zip(when, errs):
-        j = int(np.argmin(np.abs(p0 - tf)))
-        k_of[int(ref_k[j])] = er
+    k_of, ref_k = cycle_errors(p0, p8, T)
     ks = np.arange(n_pre - 10, ncyc - 1)
     if any(k not in k_of for k in ks):
         raise BenchError("the loop run lacks a paired P8 edge in the cycles around the step")

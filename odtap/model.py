@@ -1,11 +1,16 @@
 """The sampled (z-domain) model of odtap's loop, one reference cycle a step.
 
 The loop is a first-order delay-locked loop: the capacitor alone integrates the pump's charge, so
-one state (VCTRL) carries it from cycle to cycle (DLL-based Fractional-N Frequency Synthesizers,
-5.1, the DLL's discrete-time model, and 5.2, its sampled behaviour; Configurable frequency
-synthesizer for large scale physics experiments, 4.8 and 4.8.1, the z-domain model of a loop fed
-by measured block parameters). Every parameter comes from block simulations at one corner
-(class Blocks, measured by benches/model_bench.py); nothing here is an assumed figure.
+one state (VCTRL) carries it from cycle to cycle. DLL-based Fractional-N Frequency Synthesizers,
+5.1, treats the DLL as a feedback system of the line's delay gain dD/dV, the pump current and the
+integrating capacitor, and notes that a first-order loop is stable by nature; 5.2 sets the lock
+condition that the model solves (the line's delay equals the reference period, and the edge
+combiner multiplies by the number of cells it combines). Configurable frequency synthesizer for
+large scale physics experiments, 4.8 and 4.8.1, models a sampled loop in the z-domain by
+replacing each block with its z-domain representation, which is what step() does cycle by cycle
+(with the blocks' measured, not linearised, curves). Every parameter comes from block simulations
+at one corner (class Blocks, measured by benches/model_bench.py); nothing here is an assumed
+figure.
 
 Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
 
