@@ -67,8 +67,12 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
 Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
 (odtap_core), with its parameters set by this script: VCTRL preset (vinit) to the model's lock
 point for loop.sp's band and trim, a delay step of step_ps = 300 ps on REF's edges from
-reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 50 ps start error
-to fall under 0.3 ps, 30..100), and n_post cycles after it (5 model time constants, 40..100).
+reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 20 ps start error
+to fall under 0.5 ps, 20..80), and n_post cycles after it (3.5 model time constants, 24..80).
+The transistor loop must be settled before the step: its phase error over the 10 cycles before
+it varies by under 2 ps peak to peak, or the bench fails.
+The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
+lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
 The model runs the same step from the transistor loop's VCTRL of the cycle before the step;
 each response is the phase error minus its own run without the step (transistor: the mean of
 the 10 cycles before the step; model: the same model run without the step).
@@ -116,6 +120,9 @@ DEFAULT_BAND = line_post.DEFAULT_BAND
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
 STEP = 300e-12                    # s, the agreement's reference delay step
+PRE_ERR, PRE_LEFT = 20e-12, 0.5e-12   # s: start error assumed, and what may be left of it at the step
+POST_TAUS = 3.5                   # time constants followed after the step
+LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see LINE_MAXSTEP)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 
@@ -504,6 +511,22 @@ def git_commit() -> str:
         return "unknown"
 
 
+def rtl_provenance() -> str:
+    """Which rtl/odtap_ctrl.sv the lock time ran: as committed at HEAD, or its blob's hash when
+    the file is not tracked or differs from HEAD."""
+    rel = "rtl/odtap_ctrl.sv"
+    try:
+        blob = subprocess.run(["git", "hash-object", rel], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", f"HEAD:{rel}"], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return f"{rel} (no git)"
+    if head == blob:
+        return f"{rel} as committed at {git_commit()}"
+    return f"{rel} not as committed at HEAD (blob {blob[:10]})"
+
+
 # ------------------------------------------------------------------------------- model figures
 def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
     out = {}
@@ -652,6 +675,10 @@ def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
         params[name] = float(m.group(1))
         if name in values:
             text = re.sub(pat, f".param {name} = {values[name]:.6g}", text, flags=re.M)
+    tran = re.search(r"^tran (\S+) \$&tstop 0 (\S+)$", text, re.M)
+    if not tran:
+        raise BenchError("benches/loop.sp: no 'tran STEP $&tstop 0 MAXSTEP' line")
+    text = text.replace(tran.group(0), f"tran {tran.group(1)} $&tstop 0 {LOOP_MAXSTEP * 1e12:.4g}p")
     inc = ".include circuits/odtap_core.spice"
     if inc not in text:
         raise BenchError("benches/loop.sp does not include circuits/odtap_core.spice")
@@ -677,8 +704,11 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
         raise BenchError(f"loop.sp's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
     g = md.loop_gain(blocks, band, lp[0], 1, trim)
     a = 1 - g
-    n_pre = int(np.clip(math.ceil(math.log(0.3e-12 / 50e-12) / math.log(a)), 30, 100))
-    n_post = int(np.clip(math.ceil(5 / -math.log(a)), 40, 100))
+    # counts from the model's decay a = 1 - g a cycle: the start error (the model's lock point
+    # against the transistors', PRE_ERR) falls under PRE_LEFT before the step, and the response
+    # is followed for POST_TAUS time constants
+    n_pre = int(np.clip(math.ceil(math.log(PRE_LEFT / PRE_ERR) / math.log(a)), 20, 80))
+    n_post = int(np.clip(math.ceil(POST_TAUS / -math.log(a)), 24, 80))
     ncyc = n_pre + n_post
     text_deck, _ = loop_deck(e, dict(ncyc=ncyc, vinit=lp[0], step_ps=STEP * 1e12, step_cycle=n_pre))
     folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]})
@@ -759,8 +789,13 @@ def main() -> int:
             print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
                   "run against the model: lock_time_us and lock_time_150_us are not given", file=sys.stderr)
         else:
-            for k, v in lock_times(e).items():
+            trace["rtl"] = rtl_provenance()
+            print(f"model_bench: lock_time: the logic is {trace['rtl']}", file=sys.stderr)
+            lt = lock_times(e)
+            for k, v in lt.items():
                 print(f"{k} = {v:.6g}")
+            figs.update(lt)
+            (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
     else:
         out, data = agreement(e, blocks)
         (e["dir"] / "step.json").write_text(json.dumps(data) + "\n")
@@ -772,6 +807,6 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ms.MeasureError, md.ModelError) as exc:
+    except (RuntimeError, ms.MeasureError, md.ModelError) as exc:    # BenchError, CosimError
         print(f"model_bench: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -53,19 +53,21 @@ def step_plot(out: Path) -> None:
 def lock_plot(out: Path) -> None:
     d, label = run_dir("model", "tt")
     cos = d / "cosim_200" / "lock.json"
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(7, 6.4), sharex=True)
     if cos.is_file():
         r = load(cos)
         tr = np.array(r["trace"])
         t = (tr[:, 0] + 1) * 2 * r["t_ref"] * 1e6
-        e, v = tr[:, 6], tr[:, 7]
-        what = "rtl/odtap_ctrl.sv in Icarus (cocotb) against the model"
-        commit = load(d / "model.json")["commit"]
+        e, v, band, code = tr[:, 6], tr[:, 7], tr[:, 1], tr[:, 5]
+        m = load(d / "model.json")
+        what = f"the logic in Icarus (cocotb) against the model, lock at {r['lock_time_s'] * 1e6:.2f} us"
+        commit = f"{m['commit']}, logic: {m.get('rtl', 'rtl/odtap_ctrl.sv')}"
     else:
         m = load(d / "model.json")
         s = m["startup"]
         t = (np.arange(len(s["e"])) - s["reset_cycles"]) * s["t_ref"] * 1e6
         e, v = np.array(s["e"]), np.array(s["v"])
+        band, code = np.full(t.size, s["band"]), np.array(s["samples"])
         what = (f"model-only start-up, the Python sequencer of odtap/model.py (not the logic): "
                 f"band {s['band']}, trim {s['trim']}")
         commit = m["commit"]
@@ -74,8 +76,12 @@ def lock_plot(out: Path) -> None:
     a1.set_title(f"Lock from reset at tt, 200 MHz: {what}", fontsize=8)
     a2.plot(t, e * 1e12)
     a2.set_ylabel("phase error, ps")
-    a2.set_xlabel("time from reset release, us")
-    for a in (a1, a2):
+    a3.step(t, band, where="post", label="band B1:B0")
+    a3.step(t, code, where="post", label="tap code Q3:Q0 (12 = one period)")
+    a3.set_ylabel("code")
+    a3.legend(fontsize=7)
+    a3.set_xlabel("time from reset release, us")
+    for a in (a1, a2, a3):
         a.grid(alpha=0.3)
     finish(fig, out, f"{label}; bench at {commit}")
 

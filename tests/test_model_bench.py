@@ -120,6 +120,7 @@ def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
     assert ".param step_ps = 300\n" in text and ".param step_cycle = 45\n" in text
     assert ".subckt odtap_core" in text and ".include circuits/odtap_core.spice" not in text
     assert text.count("\n.end\n") == 1
+    assert "\ntran 6.25p $&tstop 0 12.5p\n" in text
 
 
 def test_cycle_errors_pair_by_reference_cycle():
