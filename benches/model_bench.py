@@ -15,7 +15,8 @@ that can't be measured.
 Block measurements (both modes), at the corner:
   line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
          that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
-         VDD (VRST's level) for two reference edges, ramped down at 30 mV/ns to line.sp's 1.30 V
+         VDD (VRST's level) for 13 ns (the edge launched at 8 ns crosses the whole line at VDD),
+         ramped down at 30 mV/ns to line.sp's 1.30 V
          start and on at line.sp's 15 mV/ns to 0.22 V, so one ramp covers VRST's VDD down to
          below the window; a DC sweep of VCTRL from 0.2 V to VDD maps the bias nodes back to the
          VCTRL that the cells see. The hop curves and edges come from benches/line_post.py's
@@ -25,7 +26,8 @@ Block measurements (both modes), at the corner:
          0.16 %, 6 ps, of this one over the window); band 0's deck makes the DC map for all.
   pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
          "dynamic copy" section, read from that file: the pump with its reference as the pump
-         bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V,
+         bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V
+         (monotone cubic between them),
          source current with UP on and sink current with DN on, for every trim code 0..7 (one
          control-language loop; options noopiter and klu: every point of this pump needs gmin
          stepping); below 0.3 V the tables hold the 0.3 V value. A third deck of the
@@ -97,6 +99,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -112,8 +115,9 @@ V_KNEE = 1.30                     # V, line.sp's start
 LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
                                   # (6 ps) of this over the window, in 0.6 of the time
 V_RAMP_END = 0.22                 # V
-T_HOLD = 8e-9                     # s, line.sp's hold before the ramp (line_post.RAMP_T0)
-PUMP_V0, PUMP_DV = 0.30, 0.05     # V, start and step of the pump's sweeps
+T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8 ns (line_post.RAMP_T0)
+                                  # crosses the whole line at VDD, so the table reaches VRST's level
+PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
 VGRID_STEP = 0.01                 # V, the Blocks grid
 T_DEFAULT = 5e-9
 DEFAULT_BAND = line_post.DEFAULT_BAND
@@ -305,6 +309,7 @@ def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
     COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
     sec = _sections(ROOT / "benches" / "pump.sp")
     body = sec["common"] + sec["dynamic"] + f"""
+.option noopiter klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -445,7 +450,9 @@ def pump_tables(folders: dict[str, Path], grid: np.ndarray) -> tuple[dict, dict,
                 if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
                     raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
                 cur = i if side == "up" else -i
-                tab[(c, k)] = np.interp(grid, v, cur)
+                # monotone cubic between the 0.1 V points (0.4 % from a 0.05 V sweep at tt, where
+                # straight lines gave 2.3 %), held at the sweep's ends
+                tab[(c, k)] = PchipInterpolator(v, cur)(np.clip(grid, v[0], v[-1]))
     d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
     t = ms.column(d, next(iter(d)))
     vdd = float(os.environ["SIGNOFF_VDD"])
