@@ -75,15 +75,19 @@ The transistor loop must be settled before the step: its phase error over the 10
 it varies by under 2 ps peak to peak, or the bench fails.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
 lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
-The model runs the same step from the transistor loop's VCTRL of the cycle before the step;
-each response is the phase error minus its own run without the step (transistor: the mean of
-the 10 cycles before the step; model: the same model run without the step).
+The model runs the same step from its own lock point (the transistor loop settles at another
+VCTRL, by the offset of the line bench's table against the running loop: vctrl_step_v and
+vctrl_model_v); each response is the phase error minus its own run without the step
+(transistor: the mean of the 10 cycles before the step; model: the same model run without the
+step).
   step_error_pct   the larger of |tau_model / tau_tr - 1| and the largest gap between the two
                    responses over the n_post cycles as a share of the step, in %
   tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model
-                   decay_per_cycle: a fit of ln|response| over the cycles after the step cycle
-                   whose transistor response exceeds the noise floor, the same cycles for both)
-  decay_tr, decay_model, gap_pct, tau_err_pct, vctrl_step_v   for the reader
+                   decay_per_cycle: a fit of ln|response| from the transistor response's
+                   peak after the step cycle on, while it keeps its sign above the noise floor,
+                   the same cycles for both; the transistor loop's delay answers a cycle or
+                   two late, so its response peaks at the third or fourth cycle)
+  decay_tr, decay_model, gap_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
 The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
 """
 from __future__ import annotations
@@ -181,9 +185,10 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> 
         for name, rc, dt in pool.map(one, list(decks)):
             f = folders[name]
             logtext = (f / "run.log").read_text(errors="replace")
+            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
             bad = [ln for ln in logtext.splitlines()
-                   if re.search(r"\berror\b|aborted|timestep too small|singular matrix", ln, re.I)
-                   and "no error" not in ln.lower()]
+                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
+                                ln, re.I) and not ln.startswith("Circuit:")]
             missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
             print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
             if rc != 0 or bad or missing:
@@ -736,9 +741,12 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     if np.ptp(pre) > 2e-12:
         raise BenchError(f"the transistor loop is not settled before the step (pp {np.ptp(pre) * 1e12:.2f} ps)")
     r_tr = e_tr[10:] - pre.mean()
-    # VCTRL that the model starts from: the transistor loop's, half a period after P0 of cycle n_pre-1
+    # the transistor loop's VCTRL half a period after P0 of cycle n_pre-1 (for the reader: the
+    # model's own lock point, where the model starts, lies apart from it by the line table's
+    # offset against the running loop)
     j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
-    v0 = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
+    v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
+    v0 = lp[0]
     ctl = md.Controls(band=band, trim=trim, comp=1)
 
     def run(step: float) -> np.ndarray:
@@ -752,22 +760,24 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
         return np.array(out)
     r_md = run(STEP) - run(0.0)
     floor = max(3 * float(np.ptp(pre)), 0.3e-12)
-    post_tr, post_md = r_tr[1:], r_md[1:]
-    n_fit = 0
-    while n_fit < post_tr.size and abs(post_tr[n_fit]) > floor and np.sign(post_tr[n_fit]) == np.sign(post_tr[0]):
-        n_fit += 1
-    a_tr = md.decay_per_cycle(post_tr[:n_fit], floor)
-    a_md = md.decay_per_cycle(post_md[:n_fit], 0.0)
+    # the decay is fitted from the transistor response's peak after the step cycle on, while it
+    # keeps its sign above the floor; the model over the same cycles
+    i0, i1 = md.decay_window(r_tr[1:], floor)
+    post_tr, post_md = r_tr[1 + i0:1 + i1], r_md[1 + i0:1 + i1]
+    n_fit = i1 - i0
+    a_tr = md.decay_per_cycle(post_tr, floor)
+    a_md = md.decay_per_cycle(post_md, 0.0)
     tau_tr, tau_md = md.tau_from_decay(a_tr, T), md.tau_from_decay(a_md, T)
     err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md, STEP)
     out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, decay_tr=a_tr,
                decay_model=a_md, gap_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
-               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v0, fit_cycles=n_fit,
-               step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
+               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v_tr, vctrl_model_v=v0,
+               fit_cycles=n_fit,
+               fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
                tr_first_ps=r_tr[0] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
                model_peak_ps=float(r_md[1:].max()) * 1e12)
     data = dict(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], t_ref=T, band=band,
-                trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
+                trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, vctrl_tr=v_tr, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
                 e_pre=pre.tolist(), figures=out)
     return out, data
 

@@ -471,6 +471,22 @@ def decay_per_cycle(err: np.ndarray, floor: float) -> float:
     return a
 
 
+def decay_window(resp: np.ndarray, floor: float) -> tuple[int, int]:
+    """The cycles [i0, i1) of a response's decay: from its largest magnitude on, while it keeps
+    that sample's sign and exceeds `floor`. Raises when fewer than 3 cycles qualify."""
+    r = np.asarray(resp, dtype=float)
+    if r.size == 0 or not np.all(np.isfinite(r)):
+        raise ModelError("decay window needs finite samples")
+    i0 = int(np.argmax(np.abs(r)))
+    s = np.sign(r[i0])
+    i1 = i0
+    while i1 < r.size and np.sign(r[i1]) == s and abs(r[i1]) > floor:
+        i1 += 1
+    if i1 - i0 < 3:
+        raise ModelError(f"only {i1 - i0} cycles from the peak above {floor:.3g}: no decay to fit")
+    return i0, i1
+
+
 def tau_from_decay(a: float, t_ref: float) -> float:
     """Time constant of a per-cycle decay factor a: tau = -T / ln(a)."""
     if not 0 < a < 1:
