@@ -512,7 +512,18 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     return blocks, info
 
 
+_COMMIT: list[str] = []
+
+
 def git_commit() -> str:
+    """The commit the bench runs at, taken once at its start (files edited while it runs do not
+    change it), with "+changes" when a tracked file differed from it then."""
+    if not _COMMIT:
+        _COMMIT.append(_git_commit())
+    return _COMMIT[0]
+
+
+def _git_commit() -> str:
     try:
         h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                            text=True, check=True).stdout.strip()
@@ -788,6 +799,7 @@ def main() -> int:
         print("usage: model_bench.py model|agreement", file=sys.stderr)
         return 2
     mode = sys.argv[1]
+    git_commit()
     e = env()
     blocks, info = measure_blocks(e)
     figs, trace = model_figures(blocks, e)

@@ -10,6 +10,7 @@ docs/lock_model_tt.png the model bench at tt: the model's lock from reset: the l
 Each plot names the run folder, the command and the commit that the bench ran at. A missing run
 or file is an error.
 """
+import datetime
 import json
 import sys
 from pathlib import Path
@@ -32,7 +33,7 @@ def load(path: Path) -> dict:
 
 
 def step_plot(out: Path) -> None:
-    d, label = run_dir("agreement", "tt")
+    d, _ = run_dir("agreement", "tt")
     s = load(d / "step.json")
     f = s["figures"]
     n = np.arange(len(s["r_tr"]))
@@ -47,11 +48,33 @@ def step_plot(out: Path) -> None:
     ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"]), 0) * 1e12), None)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    finish(fig, out, f"{label}; bench at {s['commit']}; folder {Path(s['run']).relative_to(ROOT)}")
+    finish(fig, out, f"signoff sim signoff/odtap.toml agreement --corner tt at {s['commit']} "
+                     f"(schematic; {when(d)}); folder {Path(s['run']).relative_to(ROOT)}")
+
+
+def when(d: Path) -> str:
+    return f"{datetime.datetime.fromtimestamp(d.stat().st_mtime, datetime.UTC):%Y-%m-%d %H:%M} UTC"
+
+
+def model_run_tt() -> tuple[Path, str]:
+    """The newest model run at tt and its command: signoff sim's own folder, or make
+    model-cases' one."""
+    found = []
+    d = ROOT / "build" / "signoff" / "odtap.sim.model" / "spec" / "model" / "tt"
+    if d.is_dir():
+        found.append((d.stat().st_mtime, d, "signoff sim signoff/odtap.toml model --corner tt"))
+    d = ROOT / "build" / "model-cases" / "tt" / "spec" / "model" / "tt"
+    if d.is_dir():
+        found.append((d.stat().st_mtime, d, "signoff sim signoff/odtap.toml model --corner tt "
+                                            "--out build/model-cases/tt"))
+    if not found:
+        raise SystemExit("model_plots: no run of the model bench at tt: run `make model-plots`")
+    _, d, cmd = max(found)
+    return d, cmd
 
 
 def lock_plot(out: Path) -> None:
-    d, label = run_dir("model", "tt")
+    d, cmd = model_run_tt()
     cos = d / "cosim_200" / "lock.json"
     fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(7, 6.4), sharex=True)
     if cos.is_file():
@@ -83,7 +106,7 @@ def lock_plot(out: Path) -> None:
     a3.set_xlabel("time from reset release, us")
     for a in (a1, a2, a3):
         a.grid(alpha=0.3)
-    finish(fig, out, f"{label}; bench at {commit}")
+    finish(fig, out, f"{cmd} at {commit} (schematic; {when(d)})")
 
 
 def main() -> None:

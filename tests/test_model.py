@@ -262,3 +262,17 @@ def test_step_error_figure():
         md.step_error_pct(5e-9, 5e-9, r_tr, r_tr[:-1], step)
     with pytest.raises(md.ModelError):
         md.step_error_pct(0.0, 5e-9, r_tr, r_tr, step)
+
+
+def test_decay_window_starts_at_the_peak():
+    # a response that answers two cycles late, then decays: the window starts at its peak
+    r = np.concatenate(([-5e-12, 20e-12], 30e-12 * 0.87 ** np.arange(30)))
+    i0, i1 = md.decay_window(r, 1e-12)
+    assert i0 == 2
+    assert abs(r[i1 - 1]) > 1e-12 >= abs(r[i1]) if i1 < r.size else True
+    assert md.decay_per_cycle(r[i0:i1], 1e-12) == pytest.approx(0.87, rel=1e-9)
+    # negative responses too, and too short a decay fails
+    i0, i1 = md.decay_window(-r, 1e-12)
+    assert i0 == 2
+    with pytest.raises(md.ModelError):
+        md.decay_window(np.array([0.0, 3e-12, 2e-12, 0.5e-12]), 1e-12)

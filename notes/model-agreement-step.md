@@ -1,0 +1,45 @@
+# Model agreement: the transistor loop settles a reference step faster than the model
+
+Row: model_agreement (agreement.step_error_pct, at most 20 %). Not met at tt.
+
+Seen: `signoff sim signoff/odtap.toml agreement --corner tt` at 613dcde (band 01, trim 5, a
+300 ps reference step at cycle 31 of 61) gave step_error_pct = 50.8: the transistor loop's
+response decays by 0.835 a cycle (tau_tr 27.7 ns, fitted over the 19 cycles from its peak), the
+model's by 0.887 (tau_model 41.7 ns); the largest gap between the two responses is 16.2 % of the
+step, inside the row. The transistor response also starts later: -14.6 ps, then +22.9, +31.1,
++30.8 ps in the cycles after the step, against the model's +34.1, +30.3, +26.8 ps.
+
+What the run shows (the loop's VCTRL sampled half a period after each P0 edge):
+- The pump's charge per unit of phase error matches the model's: between cycles 34 and 44 the
+  transistor's VCTRL steps change by 0.01309 mV per ps of error, the model's by 0.01304.
+- The charge arrives over two cycles: a least-squares fit over cycles 12 to 58 gives
+  dV[n] = 0.733 dV_model(e[n]) + 0.279 dV[n-1] - 0.077 mV (rms residue 0.017 mV, against
+  0.128 mV without the dV[n-1] term). In sum that is 1.02 of the model's charge, so it delays the
+  response and does not speed it up.
+- The line answers a cycle late: the edge launched with the pump pulse crosses its first cells
+  before the bias mirror has followed VCTRL (the line bench's bias lag of 1.1 to 1.5 ns).
+- The tail falls faster than any exponential: about 1.1 ps a cycle from 9.8 ps down to 0, where
+  it stops. Before the step the error also crept from 8.5 ps to 9.0 ps over 15 cycles. Both
+  point to a slow state outside the model (the compensated pump's amplifier settling after a
+  VCTRL move), whose charge adds to the loop's.
+- The line bench's table puts the lock point 14 mV below the running loop's (0.694 V against
+  0.708 V; the pump bench's header records the same pair), i.e. the table's delay at 0.708 V is
+  121 ps under the period. The model is stepped from its own lock point.
+
+Attempts (each a run of the bench's own arithmetic on the same transistor run at 2899be5, then
+the clean run at 613dcde):
+1. Decay fitted from the first cycle after the step: no figure, since the transistor response
+   changes sign in that cycle (the fit needs three cycles of one sign).
+2. Fitted from the transistor response's peak on, the model started from the transistor loop's
+   VCTRL (0.708 V): 54.6 % (tau 27.7 ns against 42.8 ns; gap 15.8 %).
+3. The same, the model started from its own lock point (0.694 V): 50.8 % (gap 16.2 %). This is
+   the bench as committed.
+A trial model with the two lags above (a line that sees VCTRL one cycle late, and the charge
+split 0.733 / 0.279 over two cycles, both taken from this transistor run, so not usable in the
+bench) came to 30.9 % with a 4.9 % gap: the lags account for the shape of the first cycles, and
+the faster tail stays unexplained.
+
+Best figure: 50.8 % at tt. Fix not made: the model needs the lag and the slow state measured on
+the blocks (the pump with a free VCTRL node after one long DN pulse, for the charge's split and
+the amplifier's settling; the line bench's bias lag, for the line's late answer), then one state
+each in odtap.model.Loop.
