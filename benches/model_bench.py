@@ -70,7 +70,7 @@ Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole
 (odtap_core), with its parameters set by this script: VCTRL preset (vinit) to the model's lock
 point for loop.sp's band and trim, a delay step of step_ps = 300 ps on REF's edges from
 reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 20 ps start error
-to fall under 0.5 ps, 20..80), and n_post cycles after it (3.5 model time constants, 24..80).
+to fall under 0.5 ps, 40..80), and n_post cycles after it (3.5 model time constants, 24..80).
 The transistor loop must be settled before the step: its phase error over the 10 cycles before
 it varies by under 2 ps peak to peak, or the bench fails.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
@@ -130,6 +130,9 @@ BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<
 STEP = 300e-12                    # s, the agreement's reference delay step
 PRE_ERR, PRE_LEFT = 20e-12, 0.5e-12   # s: start error assumed, and what may be left of it at the step
 POST_TAUS = 3.5                   # time constants followed after the step
+N_PRE_MIN = 40                    # cycles before the step at least: the transistor loop has a slower
+                                  # state than the model's (at ff_cold its error still rose 2.3 ps over
+                                  # cycles 19 to 28 of a 29-cycle start)
 LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see LINE_MAXSTEP)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
@@ -730,7 +733,7 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     # counts from the model's decay a = 1 - g a cycle: the start error (the model's lock point
     # against the transistors', PRE_ERR) falls under PRE_LEFT before the step, and the response
     # is followed for POST_TAUS time constants
-    n_pre = int(np.clip(math.ceil(math.log(PRE_LEFT / PRE_ERR) / math.log(a)), 20, 80))
+    n_pre = int(np.clip(math.ceil(math.log(PRE_LEFT / PRE_ERR) / math.log(a)), N_PRE_MIN, 80))
     n_post = int(np.clip(math.ceil(POST_TAUS / -math.log(a)), 24, 80))
     ncyc = n_pre + n_post
     text_deck, _ = loop_deck(e, dict(ncyc=ncyc, vinit=lp[0], step_ps=STEP * 1e12, step_cycle=n_pre))
