@@ -82,12 +82,18 @@ vctrl_model_v); each response is the phase error minus its own run without the s
 step).
   step_error_pct   the larger of |tau_model / tau_tr - 1| and the largest gap between the two
                    responses over the n_post cycles as a share of the step, in %
-  tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model
-                   decay_per_cycle: a fit of ln|response| from the transistor response's
-                   peak after the step cycle on, while it keeps its sign above the noise floor,
-                   the same cycles for both; the transistor loop's delay answers a cycle or
-                   two late, so its response peaks at the third or fourth cycle)
-  decay_tr, decay_model, gap_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
+  tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model.tau_1e:
+                   from each response's peak after the step cycle to where it has fallen to 1/e
+                   of the peak; the transistor loop's delay answers a cycle or two late, so its
+                   response peaks at the third or fourth cycle, the model's at the first)
+  tau_fit_tr_ns, tau_fit_model_ns, decay_tr, decay_model   for the reader: a fit of
+                   ln|response| (odtap.model.decay_per_cycle) from the transistor response's peak
+                   on while it keeps its sign above the noise floor, the same cycles for both;
+                   the transistor's tail falls faster than an exponential, so this figure moves
+                   with the floor (50.8 % and 67.2 % at tt on two runs whose responses differ by
+                   under 0.2 ps, with floors of 1 ps and 0.3 ps), which is why it is not the
+                   row's
+  gap_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
 The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
 """
 from __future__ import annotations
@@ -781,9 +787,12 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     n_fit = i1 - i0
     a_tr = md.decay_per_cycle(post_tr, floor)
     a_md = md.decay_per_cycle(post_md, 0.0)
-    tau_tr, tau_md = md.tau_from_decay(a_tr, T), md.tau_from_decay(a_md, T)
+    # the time constants: from each response's peak after the step cycle to 1/e of it
+    tau_tr, tau_md = md.tau_1e(r_tr[1:], T), md.tau_1e(r_md[1:], T)
     err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md, STEP)
-    out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, decay_tr=a_tr,
+    out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9,
+               tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
+               tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
                decay_model=a_md, gap_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
                tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v_tr, vctrl_model_v=v0,
                fit_cycles=n_fit,

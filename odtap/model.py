@@ -487,6 +487,24 @@ def decay_window(resp: np.ndarray, floor: float) -> tuple[int, int]:
     return i0, i1
 
 
+def tau_1e(resp: np.ndarray, t_ref: float) -> float:
+    """Time constant of a step response's decay: the time from its largest magnitude to where it
+    has fallen to 1/e of it (linear between cycles), in s. For r[n] = A a^n this is -T / ln(a);
+    unlike a fit of ln|r| it does not depend on how far into the tail the fit reaches. Raises when
+    the response does not fall to 1/e of its peak with the peak's sign."""
+    r = np.asarray(resp, dtype=float)
+    if r.size < 3 or not np.all(np.isfinite(r)) or not t_ref > 0:
+        raise ModelError("tau_1e needs 3 finite samples and a positive period")
+    i0 = int(np.argmax(np.abs(r)))
+    x = r * np.sign(r[i0])                     # the peak positive
+    target = x[i0] / math.e
+    for n in range(i0 + 1, r.size):
+        if x[n] <= target:
+            frac = (x[n - 1] - target) / (x[n - 1] - x[n])
+            return (n - 1 + frac - i0) * t_ref
+    raise ModelError(f"the response does not fall to 1/e of its peak in {r.size - i0 - 1} cycles")
+
+
 def tau_from_decay(a: float, t_ref: float) -> float:
     """Time constant of a per-cycle decay factor a: tau = -T / ln(a)."""
     if not 0 < a < 1:

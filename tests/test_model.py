@@ -276,3 +276,18 @@ def test_decay_window_starts_at_the_peak():
     assert i0 == 2
     with pytest.raises(md.ModelError):
         md.decay_window(np.array([0.0, 3e-12, 2e-12, 0.5e-12]), 1e-12)
+
+
+def test_tau_1e_of_an_exponential_and_of_a_late_peak():
+    a = 0.887
+    r = 30e-12 * a ** np.arange(40)
+    assert md.tau_1e(r, T) == pytest.approx(-T / math.log(a), rel=2e-3)
+    # the same decay after two cycles of delay: the same time constant; a factor of 2 is caught
+    late = np.concatenate(([-10e-12, 15e-12], r))
+    assert md.tau_1e(late, T) == pytest.approx(md.tau_1e(r, T), rel=1e-9)
+    a2 = math.exp(math.log(a) / 2)
+    assert md.tau_1e(30e-12 * a2 ** np.arange(60), T) == pytest.approx(2 * md.tau_1e(r, T), rel=5e-3)
+    # negative responses, and one that never falls to 1/e
+    assert md.tau_1e(-r, T) == pytest.approx(md.tau_1e(r, T))
+    with pytest.raises(md.ModelError):
+        md.tau_1e(np.array([1e-12, 0.9e-12, 0.8e-12, 0.7e-12]), T)

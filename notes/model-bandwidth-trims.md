@@ -1,0 +1,34 @@
+# Model: the bandwidth leaves 1.5 to 5 MHz at ss_hot and ff_cold with the logic's trims
+
+Rows: bandwidth_low (model.bw_min_mhz, at least 1.5 MHz) and bandwidth_high (model.bw_max_mhz,
+at most 5 MHz), over every band's lock points from 150 to 200 MHz with the trim that the logic's
+registers reset to (rtl/odtap_ctrl.sv's trim table: code 4 in every band).
+
+Seen (`signoff sim signoff/odtap.toml model --corner C` at 613dcde, the pump's reference taken
+from the line's bias current):
+
+| corner | bw_min_mhz | bw_max_mhz | band 01 | band 10 | band 11 |
+|---|---|---|---|---|---|
+| tt | 1.76 | 4.27 | 2.09 to 3.38 | 3.10 to 3.99 | 1.76 to 4.27 |
+| ss_hot | 0.85 | 2.18 | 1.50 to 2.18 | 0.85 to 1.92 | no lock point |
+| ff_cold | 1.18 | 5.86 | 1.18 to 3.68 | 3.65 to 5.78 | 5.45 to 5.86 |
+
+Band 00 reaches no period from 5.0 to 6.67 ns inside the window at any corner.
+
+Cause: the loop gain is g = Iup |dD/dVCTRL| / C a cycle. Within one band |dD/dV| changes by up to
+a factor of 2.4 over its lock points (ff_cold, band 01), and from corner to corner the same band's
+lock points sit at other VCTRL, where the pump's current (a copy of the line's bias current) and
+the line's gain differ. For each band, the model's bandwidths with each code at all three
+corners:
+
+- band 01: code 7 gives 1.63 to 5.18 MHz, code 6 gives 1.48 to 4.67 MHz: no code holds both ends.
+- band 10: ss_hot needs code 7 or more (1.17 to 2.67 MHz at code 7) while ff_cold needs code 3 or
+  less (3.16 to 5.00 MHz at code 3).
+- band 11: code 3 gives 1.53 to 5.07 MHz, code 2 gives 1.31 to 4.29 MHz.
+
+So no trim table of one code per band meets the rows at every corner.
+
+Fix not made here (the trim table is the logic's, the pump's reference the pump's): the trim must
+follow the corner, for example a trim chosen by the logic at start-up from the lock VCTRL it
+reaches in the band (the model bench prints, for the reader, b<band>_trim_fit, the code that fits
+best at the corner), or a pump reference whose current tracks the line's gain over a band.
