@@ -156,3 +156,16 @@ def test_bandwidths_over_lock_points():
         assert f == pytest.approx(-math.log(1 - g0 / 2) / (2 * math.pi * T_), rel=1e-6)
     # a band that reaches no period of 5.0..6.67 ns inside the window has no points
     assert bw[3] == []
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
+def test_measured_blocks_cases_load_and_lock(corner):
+    """The Blocks that the model bench measured (tests/cases/blocks_<corner>.json): they load,
+    name their generator, and band 01 locks a 200 MHz reference inside the window."""
+    p = CASES / f"blocks_{corner}.json"
+    assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
+    b = md.Blocks.from_json(p)
+    assert b.corner == corner
+    v, spe = md.lock_point(b, 1, T, 1, md.band_trims(CASES / "model_trim_table.sv")[1])
+    assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
+    assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())

@@ -45,6 +45,7 @@ def main(argv: list[str]) -> int:
             rel = run.resolve().relative_to(ROOT)
         except ValueError:
             rel = run.resolve()
+        doc["meta"]["run"] = f"{rel}/{c}/spec/model/{c}"        # the run folder, from the project's root
         doc = {"generated_by": (f"tests/cases/make_model_cases.py (make model-cases), from the model "
                                 f"bench run {rel}/{c} at commit {b.meta.get('commit', 'unknown')}; "
                                 f"do not edit"), **doc}
