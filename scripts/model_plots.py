@@ -49,7 +49,7 @@ def step_plot(out: Path) -> None:
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     finish(fig, out, f"signoff sim signoff/odtap.toml agreement --corner tt at {s['commit']} "
-                     f"(schematic; {when(d)}); folder {Path(s['run']).relative_to(ROOT)}")
+                     f"(schematic), {when(d)}")
 
 
 def when(d: Path) -> str:
@@ -84,7 +84,10 @@ def lock_plot(out: Path) -> None:
         e, v, band, code = tr[:, 6], tr[:, 7], tr[:, 1], tr[:, 5]
         m = load(d / "model.json")
         what = f"the logic in Icarus (cocotb) against the model, lock at {r['lock_time_s'] * 1e6:.2f} us"
-        commit = f"{m['commit']}, logic: {m.get('rtl', 'rtl/odtap_ctrl.sv')}"
+        rtl = m.get("rtl", "rtl/odtap_ctrl.sv")
+        blob = rtl.split("blob ")[-1].rstrip(")") if "blob " in rtl else None
+        commit = f"{m['commit']}, logic " + (f"rtl/odtap_ctrl.sv blob {blob} (not in the commit)"
+                                             if blob else "as committed")
     else:
         m = load(d / "model.json")
         s = m["startup"]
@@ -106,7 +109,7 @@ def lock_plot(out: Path) -> None:
     a3.set_xlabel("time from reset release, us")
     for a in (a1, a2, a3):
         a.grid(alpha=0.3)
-    finish(fig, out, f"{cmd} at {commit} (schematic; {when(d)})")
+    finish(fig, out, f"{cmd} at {commit}, {when(d)}")
 
 
 def main() -> None:

@@ -1,6 +1,17 @@
 # Model agreement: the transistor loop's step response is not the model's exponential
 
-Row: model_agreement (agreement.step_error_pct, at most 20 %).
+Row: model_agreement (agreement.step_error_pct, at most 20 %). Met at tt, missed at ss_hot and
+ff_cold:
+
+| corner | run | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct |
+|---|---|---|---|---|---|
+| tt | `signoff sim signoff/odtap.toml agreement --corner tt` at e3a6c51 | 16.3 | 39.5 | 41.7 | 16.3 |
+| ss_hot | the same, `--corner ss_hot`, at 7ac7e3d (an edit to notes/ uncommitted) | 22.8 | 75.7 | 92.9 | 6.6 |
+| ff_cold | the same, `--corner ff_cold`, at 06a211c | 21.2 | 43.5 | 38.4 | 21.2 |
+
+At tt and ff_cold the gap is the first cycle after the step (tt: the model +34 ps, the
+transistors -15 ps; ff_cold: +37 ps against -27 ps); at ss_hot the time constant, 23 % longer in
+the model.
 
 Seen: `signoff sim signoff/odtap.toml agreement --corner tt` at 613dcde (band 01, trim 5, a
 300 ps reference step at cycle 31 of 61) gave step_error_pct = 50.8 with the time constants
@@ -26,12 +37,13 @@ What the run shows (the loop's VCTRL sampled half a period after each P0 edge):
   it stops. Before the step the error also crept from 8.5 ps to 9.0 ps over 15 cycles. Both
   point to a slow state outside the model (the compensated pump's amplifier settling after a
   VCTRL move), whose charge adds to the loop's.
-- The line bench's table puts the lock point 14 mV below the running loop's (0.694 V against
+- The line bench's table puts the lock point 14 mV below the running loop's at tt (0.694 V against
   0.708 V; the pump bench's header records the same pair), i.e. the table's delay at 0.708 V is
-  121 ps under the period. The model is stepped from its own lock point.
+  121 ps under the period; at ss_hot 40 mV (0.868 V against 0.908 V), at ff_cold 10 mV (0.577 V
+  against 0.587 V). The model is stepped from its own lock point.
 
 Attempts (the first three are the bench's own arithmetic on the same transistor run at 2899be5,
-then the clean run at 613dcde; the fourth on the run at b9e7d98, then the runs at 06a211c):
+then the clean run at 613dcde; the fourth on the run at b9e7d98, then the runs in the table):
 1. Decay fitted from the first cycle after the step: no figure, since the transistor response
    changes sign in that cycle (the fit needs three cycles of one sign).
 2. Fitted from the transistor response's peak on, the model started from the transistor loop's

@@ -4,8 +4,10 @@ Rows: bandwidth_low (model.bw_min_mhz, at least 1.5 MHz) and bandwidth_high (mod
 at most 5 MHz), over every band's lock points from 150 to 200 MHz with the trim that the logic's
 registers reset to (rtl/odtap_ctrl.sv's trim table: code 4 in every band).
 
-Seen (`signoff sim signoff/odtap.toml model --corner C` at 613dcde, the pump's reference taken
-from the line's bias current):
+Seen, with the trim table of rtl/odtap_ctrl.sv at the logic's commit 395d250 (code 4 in every
+band; `signoff sim signoff/odtap.toml model --corner C --out build/model-cases/C` at 06a211c for
+tt and ff_cold and at b9e7d98 for ss_hot, the pump's reference taken from the line's bias
+current):
 
 | corner | bw_min_mhz | bw_max_mhz | band 01 | band 10 | band 11 |
 |---|---|---|---|---|---|
@@ -14,6 +16,11 @@ from the line's bias current):
 | ff_cold | 1.18 | 5.86 | 1.18 to 3.68 | 3.65 to 5.78 | 5.45 to 5.86 |
 
 Band 00 reaches no period from 5.0 to 6.67 ns inside the window at any corner.
+
+With the logic's later table (its commit 649e624: codes 4, 5, 3, 2 for bands 00 to 11;
+`signoff sim signoff/odtap.toml model --corner tt` at 5becc43, and `--corner ss_hot --out
+build/model-rtl/ss_hot` at 5becc43): tt gives 1.31 to 3.83 MHz (band 11 at code 2: 1.31 to
+3.13 MHz), ss_hot 0.68 to 2.46 MHz (band 10 at code 3: 0.68 to 1.67 MHz).
 
 Cause: the loop gain is g = Iup |dD/dVCTRL| / C a cycle. Within one band |dD/dV| changes by up to
 a factor of 2.4 over its lock points (ff_cold, band 01), and from corner to corner the same band's
