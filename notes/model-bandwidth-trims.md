@@ -19,7 +19,7 @@ Band 00 reaches no period from 5.0 to 6.67 ns inside the window at any corner.
 
 With the logic's later table (its commit 649e624: codes 4, 5, 3, 2 for bands 00 to 11;
 `signoff sim signoff/odtap.toml model --corner tt` at 5becc43, and `--corner C --out
-build/model-rtl/C` at 5becc43 for ss_hot and ff_cold): tt gives 1.31 to 3.83 MHz (band 11 at
+build/model-rtl/C` at 5becc43 for ss_hot and ff_cold, the latter with an edit to notes/ uncommitted): tt gives 1.31 to 3.83 MHz (band 11 at
 code 2: 1.31 to 3.13 MHz), ss_hot 0.68 to 2.46 MHz (band 10 at code 3: 0.68 to 1.67 MHz),
 ff_cold 1.33 to 5.00 MHz (band 01 at code 5: 1.33 to 4.17 MHz). bandwidth_low fails at every
 corner with that table.
