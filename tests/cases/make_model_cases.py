@@ -6,7 +6,8 @@
 
 RUN holds one folder per corner, RUN/<corner>, each the --out folder of one run of the model bench
 (`signoff sim signoff/odtap.toml model --corner <corner> --out RUN/<corner>`), in which the bench
-wrote spec/model/<corner>/blocks.json. Each output is that
+wrote spec/model/<corner>/blocks.json, or of the agreement bench (spec/agreement/<corner>/), which
+measures the same blocks. Each output is that
 record unchanged in its figures, with a first field `generated_by` naming this script, the run
 folder and the commit the bench ran at. The logic's cocotb bench reads these files as each
 corner's parameters (odtap.model.Blocks.from_json). A corner missing from the run, or a record
@@ -31,7 +32,11 @@ def main(argv: list[str]) -> int:
     run = run if run.is_absolute() else (Path.cwd() / run)
     docs = {}
     for c in CORNERS:
-        src = run / c / "spec" / "model" / c / "blocks.json"
+        # the model bench's run, or the agreement bench's (the same script measures the same
+        # blocks in both modes)
+        found = [(bench, run / c / "spec" / bench / c / "blocks.json") for bench in ("model", "agreement")]
+        found = [(bench, f) for bench, f in found if f.is_file()]
+        bench, src = found[0] if found else ("model", run / c / "spec" / "model" / c / "blocks.json")
         try:
             b = Blocks.from_json(src)
         except ModelError as exc:
@@ -45,8 +50,8 @@ def main(argv: list[str]) -> int:
             rel = run.resolve().relative_to(ROOT)
         except ValueError:
             rel = run.resolve()
-        doc["meta"]["run"] = f"{rel}/{c}/spec/model/{c}"        # the run folder, from the project's root
-        doc = {"generated_by": (f"tests/cases/make_model_cases.py (make model-cases), from the model "
+        doc["meta"]["run"] = f"{rel}/{c}/spec/{bench}/{c}"      # the run folder, from the project's root
+        doc = {"generated_by": (f"tests/cases/make_model_cases.py (make model-cases), from the {bench} "
                                 f"bench run {rel}/{c} at commit {b.meta.get('commit', 'unknown')}; "
                                 f"do not edit"), **doc}
         docs[c] = doc

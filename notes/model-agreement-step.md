@@ -1,7 +1,11 @@
 # Model agreement: the transistor loop's step response is not the model's exponential
 
-Row: model_agreement (agreement.step_error_pct, at most 20 %). Met at tt, missed at ss_hot and
-ff_cold:
+Row: model_agreement (agreement.step_error_pct, at most 20 %).
+
+After the pump reference's redesign (merged from its branch before 122c409):
+`signoff sim signoff/odtap.toml agreement --corner tt` at 122c409 gives 15.9 % (tau 39.4 ns
+against 43.5 ns, 10.4 %; gap 15.9 %). The table below is from the design before that merge (the
+reference as first drawn): met at tt, missed at ss_hot and ff_cold.
 
 | corner | run | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct |
 |---|---|---|---|---|---|

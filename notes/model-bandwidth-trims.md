@@ -1,5 +1,11 @@
 # Model: the bandwidth leaves 1.5 to 5 MHz at ss_hot and ff_cold with the logic's trims
 
+After the pump reference's redesign (merged before 122c409, the reference following the line
+with a knee): `signoff sim signoff/odtap.toml model --corner tt` at 122c409, with the logic's trim
+table at its commit 649e624 (4, 5, 3, 2), gives 1.99 to 4.88 MHz at tt (band 01 1.99 to 3.66,
+band 10 3.29 to 4.88, band 11 3.25 to 4.65). Everything below is from the design before that
+merge.
+
 Rows: bandwidth_low (model.bw_min_mhz, at least 1.5 MHz) and bandwidth_high (model.bw_max_mhz,
 at most 5 MHz), over every band's lock points from 150 to 200 MHz with the trim that the logic's
 registers reset to (rtl/odtap_ctrl.sv's trim table: code 4 in every band).
