@@ -47,12 +47,12 @@ def main(argv: list[str]) -> int:
             return 1
         doc = json.loads(src.read_text())
         try:
-            rel = run.resolve().relative_to(ROOT)
+            folder = src.resolve().parent.relative_to(ROOT)
         except ValueError:
-            rel = run.resolve()
-        doc["meta"]["run"] = f"{rel}/{c}/spec/{bench}/{c}"      # the run folder, from the project's root
+            folder = src.resolve().parent
+        doc["meta"]["run"] = str(folder)                        # the run folder, from the project's root
         doc = {"generated_by": (f"tests/cases/make_model_cases.py (make model-cases), from the {bench} "
-                                f"bench run {rel}/{c} at commit {b.meta.get('commit', 'unknown')}; "
+                                f"bench run in {folder} at commit {b.meta.get('commit', 'unknown')}; "
                                 f"do not edit"), **doc}
         docs[c] = doc
     for c, doc in docs.items():
