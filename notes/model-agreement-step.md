@@ -2,10 +2,19 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
-After the pump reference's redesign (merged from its branch before 122c409):
-`signoff sim signoff/odtap.toml agreement --corner tt` at 122c409 gives 15.9 % (tau 39.4 ns
-against 43.5 ns, 10.4 %; gap 15.9 %). The table below is from the design before that merge (the
-reference as first drawn): met at tt, missed at ss_hot and ff_cold.
+After the pump reference's redesign (merged from its branch before 122c409), `signoff sim
+signoff/odtap.toml agreement --corner C` (ss_hot and ff_cold with `--out build/agree2/C`) at
+122c409 (ss_hot and ff_cold: with an edit to tests/cases/make_model_cases.py uncommitted):
+
+| corner | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct |
+|---|---|---|---|---|
+| tt | 15.9 | 39.4 | 43.5 | 15.9 |
+| ss_hot | 9.2 | 50.8 | 54.7 | 9.2 |
+| ff_cold | 20.07 | 43.9 | 44.9 | 20.07 |
+
+Met at tt and ss_hot; missed by 0.07 at ff_cold, where the gap is the first cycle after the step
+(the model +31.8 ps, the transistors -28.4 ps). The table below is from the design before that
+merge (the reference as first drawn): met at tt, missed at ss_hot and ff_cold.
 
 | corner | run | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct |
 |---|---|---|---|---|---|

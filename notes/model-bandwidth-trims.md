@@ -3,8 +3,10 @@
 After the pump reference's redesign (merged before 122c409, the reference following the line
 with a knee): `signoff sim signoff/odtap.toml model --corner tt` at 122c409, with the logic's trim
 table at its commit 649e624 (4, 5, 3, 2), gives 1.99 to 4.88 MHz at tt (band 01 1.99 to 3.66,
-band 10 3.29 to 4.88, band 11 3.25 to 4.65). Everything below is from the design before that
-merge.
+band 10 3.29 to 4.88, band 11 3.25 to 4.65). The agreement bench, which prints the same figures,
+at 122c409 (an edit to tests/cases/ uncommitted): ss_hot 1.49 to 2.96 MHz (band 10 at code 3:
+1.49 to 2.77, under the row by 0.014 MHz), ff_cold 1.14 to 6.08 MHz (band 01 at code 5: 1.14 to
+3.56; band 11 at code 2: 3.74 to 6.08). Everything below is from the design before that merge.
 
 Rows: bandwidth_low (model.bw_min_mhz, at least 1.5 MHz) and bandwidth_high (model.bw_max_mhz,
 at most 5 MHz), over every band's lock points from 150 to 200 MHz with the trim that the logic's
