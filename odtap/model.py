@@ -1,11 +1,16 @@
 """The sampled (z-domain) model of odtap's loop, one reference cycle a step.
 
 The loop is a first-order delay-locked loop: the capacitor alone integrates the pump's charge, so
-one state (VCTRL) carries it from cycle to cycle (DLL-based Fractional-N Frequency Synthesizers,
-5.1, the DLL's discrete-time model, and 5.2, its sampled behaviour; Configurable frequency
-synthesizer for large scale physics experiments, 4.8 and 4.8.1, the z-domain model of a loop fed
-by measured block parameters). Every parameter comes from block simulations at one corner
-(class Blocks, measured by benches/model_bench.py); nothing here is an assumed figure.
+one state (VCTRL) carries it from cycle to cycle. DLL-based Fractional-N Frequency Synthesizers,
+5.1, treats the DLL as a feedback system of the line's delay gain dD/dV, the pump current and the
+integrating capacitor, and notes that a first-order loop is stable by nature; 5.2 sets the lock
+condition that the model solves (the line's delay equals the reference period, and the edge
+combiner multiplies by the number of cells it combines). Configurable frequency synthesizer for
+large scale physics experiments, 4.8 and 4.8.1, models a sampled loop in the z-domain by
+replacing each block with its z-domain representation, which is what step() does cycle by cycle
+(with the blocks' measured, not linearised, curves). Every parameter comes from block simulations
+at one corner (class Blocks, measured by benches/model_bench.py); nothing here is an assumed
+figure.
 
 Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
 
@@ -464,6 +469,40 @@ def decay_per_cycle(err: np.ndarray, floor: float) -> float:
     if not (0 < a < 1 and a ** (n - 1) < 0.9):
         raise ModelError(f"the response does not decay (factor {a:.6f} a cycle over {n} cycles)")
     return a
+
+
+def decay_window(resp: np.ndarray, floor: float) -> tuple[int, int]:
+    """The cycles [i0, i1) of a response's decay: from its largest magnitude on, while it keeps
+    that sample's sign and exceeds `floor`. Raises when fewer than 3 cycles qualify."""
+    r = np.asarray(resp, dtype=float)
+    if r.size == 0 or not np.all(np.isfinite(r)):
+        raise ModelError("decay window needs finite samples")
+    i0 = int(np.argmax(np.abs(r)))
+    s = np.sign(r[i0])
+    i1 = i0
+    while i1 < r.size and np.sign(r[i1]) == s and abs(r[i1]) > floor:
+        i1 += 1
+    if i1 - i0 < 3:
+        raise ModelError(f"only {i1 - i0} cycles from the peak above {floor:.3g}: no decay to fit")
+    return i0, i1
+
+
+def tau_1e(resp: np.ndarray, t_ref: float) -> float:
+    """Time constant of a step response's decay: the time from its largest magnitude to where it
+    has fallen to 1/e of it (linear between cycles), in s. For r[n] = A a^n this is -T / ln(a);
+    unlike a fit of ln|r| it does not depend on how far into the tail the fit reaches. Raises when
+    the response does not fall to 1/e of its peak with the peak's sign."""
+    r = np.asarray(resp, dtype=float)
+    if r.size < 3 or not np.all(np.isfinite(r)) or not t_ref > 0:
+        raise ModelError("tau_1e needs 3 finite samples and a positive period")
+    i0 = int(np.argmax(np.abs(r)))
+    x = r * np.sign(r[i0])                     # the peak positive
+    target = x[i0] / math.e
+    for n in range(i0 + 1, r.size):
+        if x[n] <= target:
+            frac = (x[n - 1] - target) / (x[n - 1] - x[n])
+            return (n - 1 + frac - i0) * t_ref
+    raise ModelError(f"the response does not fall to 1/e of its peak in {r.size - i0 - 1} cycles")
 
 
 def tau_from_decay(a: float, t_ref: float) -> float:

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Generates tests/cases/blocks_<corner>.json (tt, ss_hot, ff_cold) from a named model-bench run.
+
+    python3 tests/cases/make_model_cases.py RUN      (make model-cases; RUN defaults to
+                                                      build/model-cases)
+
+RUN holds one folder per corner, RUN/<corner>, each the --out folder of one run of the model bench
+(`signoff sim signoff/odtap.toml model --corner <corner> --out RUN/<corner>`), in which the bench
+wrote spec/model/<corner>/blocks.json, or of the agreement bench (spec/agreement/<corner>/), which
+measures the same blocks. Each output is that
+record unchanged in its figures, with a first field `generated_by` naming this script, the run
+folder and the commit the bench ran at. The logic's cocotb bench reads these files as each
+corner's parameters (odtap.model.Blocks.from_json). A corner missing from the run, or a record
+that does not load, is an error (nothing is written then).
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from odtap.model import Blocks, ModelError  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+DEFAULT_RUN = ROOT / "build" / "model-cases"
+
+
+def main(argv: list[str]) -> int:
+    run = Path(argv[1]) if len(argv) > 1 else DEFAULT_RUN
+    run = run if run.is_absolute() else (Path.cwd() / run)
+    docs = {}
+    for c in CORNERS:
+        # the model bench's run, or the agreement bench's (the same script measures the same
+        # blocks in both modes)
+        found = [(bench, run / c / "spec" / bench / c / "blocks.json") for bench in ("model", "agreement")]
+        found = [(bench, f) for bench, f in found if f.is_file()]
+        bench, src = found[0] if found else ("model", run / c / "spec" / "model" / c / "blocks.json")
+        try:
+            b = Blocks.from_json(src)
+        except ModelError as exc:
+            print(f"make_model_cases: {exc}", file=sys.stderr)
+            return 1
+        if b.corner != c:
+            print(f"make_model_cases: {src} is corner {b.corner}, not {c}", file=sys.stderr)
+            return 1
+        doc = json.loads(src.read_text())
+        try:
+            folder = src.resolve().parent.relative_to(ROOT)
+        except ValueError:
+            folder = src.resolve().parent
+        doc["meta"]["run"] = str(folder)                        # the run folder, from the project's root
+        doc = {"generated_by": (f"tests/cases/make_model_cases.py (make model-cases), from the {bench} "
+                                f"bench run in {folder} at commit {b.meta.get('commit', 'unknown')}; "
+                                f"do not edit"), **doc}
+        docs[c] = doc
+    for c, doc in docs.items():
+        out = ROOT / "tests" / "cases" / f"blocks_{c}.json"
+        out.write_text(json.dumps(doc, indent=1) + "\n")
+        Blocks.from_json(out)
+        print(f"wrote {out.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
