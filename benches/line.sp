@@ -1,6 +1,7 @@
 odtap_vcdl line bench: delay range of the four bands over the VCTRL window, loaded as in the loop
-* The line alone, loaded as in the loop: P0..P7 each drive one tap-load inverter (the combiner's),
-* P0 and P8 one more each (the detector's); each tap-load inverter drives a similar inverter. REF is
+* The line alone, loaded as in the loop: every tap P0..P8 drives three tap-load inverters (the
+* combiner's, the detector's and the tap sampler's, or the dummies that odtap_core gives a tap
+* that lacks one), each driving a similar inverter, and 4 fF of wire. REF is
 * 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
 * (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX). IREF, the
 * pump reference, sinks from a copy of odtap_cp's reference diode on VDDX.
@@ -96,17 +97,45 @@ XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 VIREF irefm iref 0
 XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 10f
-* P0..P7: the combiner's input; P0 and P8: the detector's input
-XL0 vddx 0 p0 tapload
-XL1 vddx 0 p1 tapload
-XL2 vddx 0 p2 tapload
-XL3 vddx 0 p3 tapload
-XL4 vddx 0 p4 tapload
-XL5 vddx 0 p5 tapload
-XL6 vddx 0 p6 tapload
-XL7 vddx 0 p7 tapload
-XLP0 vddx 0 p0 tapload
-XLP8 vddx 0 p8 tapload
+* every tap P0..P8 as in odtap_core: three tap-load inverters (the combiner's, the detector's and
+* the tap sampler's input, or their dummies), each driving a like inverter, and 4 fF of wire
+* (odtap_core's CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
+XLC0 vddx 0 p0 tapload
+XLD0 vddx 0 p0 tapload
+XLS0 vddx 0 p0 tapload
+CW0 p0 0 4f
+XLC1 vddx 0 p1 tapload
+XLD1 vddx 0 p1 tapload
+XLS1 vddx 0 p1 tapload
+CW1 p1 0 4f
+XLC2 vddx 0 p2 tapload
+XLD2 vddx 0 p2 tapload
+XLS2 vddx 0 p2 tapload
+CW2 p2 0 4f
+XLC3 vddx 0 p3 tapload
+XLD3 vddx 0 p3 tapload
+XLS3 vddx 0 p3 tapload
+CW3 p3 0 4f
+XLC4 vddx 0 p4 tapload
+XLD4 vddx 0 p4 tapload
+XLS4 vddx 0 p4 tapload
+CW4 p4 0 4f
+XLC5 vddx 0 p5 tapload
+XLD5 vddx 0 p5 tapload
+XLS5 vddx 0 p5 tapload
+CW5 p5 0 4f
+XLC6 vddx 0 p6 tapload
+XLD6 vddx 0 p6 tapload
+XLS6 vddx 0 p6 tapload
+CW6 p6 0 4f
+XLC7 vddx 0 p7 tapload
+XLD7 vddx 0 p7 tapload
+XLS7 vddx 0 p7 tapload
+CW7 p7 0 4f
+XLC8 vddx 0 p8 tapload
+XLD8 vddx 0 p8 tapload
+XLS8 vddx 0 p8 tapload
+CW8 p8 0 4f
 
 .control
 set wr_singlescale

@@ -99,7 +99,7 @@ Cfab fabclk 0 50f
 .option method=trap klu
 
 .control
-tran 6.25p $&tstop 0 6.25p
+tran 12.5p $&tstop 0 12.5p
 let i_core = -i(vcore)
 set wr_singlescale
 set wr_vecnames
@@ -109,7 +109,7 @@ echo "cycles = $&ncyc" >> loop.param
 * the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)
 let nq = length(v(q0))
 let vhalf = v(vdd)[nq-1]/2
-let tapcode = (v(q0)[nq-1] > vhalf) + 2*(v(q1)[nq-1] > vhalf) + 4*(v(q2)[nq-1] > vhalf) + 8*(v(q3)[nq-1] > vhalf)
+let tapcode = (v(q0)[nq-1] gt vhalf) + 2*(v(q1)[nq-1] gt vhalf) + 4*(v(q2)[nq-1] gt vhalf) + 8*(v(q3)[nq-1] gt vhalf)
 echo "tap_code = $&tapcode"
 .endc
 * ---- waveforms for the reader figures of benches/loop_post.py (the detector's input paths, the

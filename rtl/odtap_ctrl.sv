@@ -85,7 +85,9 @@
 //   ff_cold and 150 MHz the line bench's band 01 ends at 0.83 T). Every band slower than the one
 //   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
 //   (1111), rejected. Each band is started at most once in a search (1000 or 1100 in the first
-//   pass, 0000 in the second). The line bench's figures here are those of LINE_RUNS (Trim table).
+//   pass, 0000 in the second). The line bench's figures here are from `signoff sim signoff/odtap.toml
+//   line --corner tt` (and ss_hot, ff_cold) at 3a03661, before the tap samplers and their dummies
+//   loaded every tap alike.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -112,25 +114,14 @@
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
-//   code    4   5   3   2    pump current (4 + code) x 2.5 uA: 20, 22.5, 17.5, 15 uA (odtap_cp)
-//   Each band's code puts the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C
-//   (C = 1.62 pF; the linearised loop of odtap/model.py's header) inside 1.5 to 5 MHz at the lock
-//   points that this search takes from 150 to 200 MHz. The line's gain |dD/dV| there, from the
-//   line bench's tables (VCTRL 0.5 to 1.2 V; LINE_RUNS below), and the bandwidth of the code:
-//     00  only at ss_hot near 200 MHz, where its longest delay in the window is one period
-//         (5.00 ns at 0.50 V): 5.3 ns/V, 2.1 MHz. The search takes it there when the line reaches
-//         T just below the window, else band 01 (at 0.87 V).
-//     01  tt 170 to 200 MHz (0.60 to 0.69 V): 8.5 to 10.5 ns/V, 4.0 to 4.3 MHz; ss_hot 150 to
-//         200 MHz (0.62 to 0.87 V): 3.5 to 11.4 ns/V, 1.6 to 4.1 MHz. Code 5 is the one code that
-//         holds both (4 gives 1.4 MHz at ss_hot and 200 MHz, 6 gives 4.8 MHz at tt); the loop
-//         bench presets band 01 with it.
-//     10  tt 150 to 168 MHz (0.69 to 0.75 V): 8.8 to 13.0 ns/V, 2.7 to 3.6 MHz; ff_cold 184 to
-//         200 MHz (0.67 to 0.71 V): 10.1 to 11.4 ns/V, 3.7 to 3.9 MHz.
-//     11  ff_cold 150 to 183 MHz (0.67 to 0.77 V): 9.6 to 15.3 ns/V, 2.7 to 3.7 MHz.
-//   The pump's current is taken at its nominal value at every corner; the model bench's bandwidth
-//   rows judge the codes with the measured currents.
-//   LINE_RUNS: signoff sim signoff/odtap.toml line --corner tt (and ss_hot, ff_cold) at 3a03661,
-//   its line_table.csv.
+//   code    5   5   2   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
+//   The pump's reference I_ref is a copy of the line's own bias current (odtap_vcdl's IREF), so
+//   the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C (odtap/model.py's header)
+//   follows the line over the corners, and one code per band holds it. The codes are odtap_cp's
+//   trim table, taken from the line bench's gains and currents at every band's lock points from
+//   150 to 200 MHz at tt, ss_hot and ff_cold (odtap_cp's header gives the runs and the
+//   estimates); band 00 reaches no lock point inside the window and takes band 01's code. The
+//   model bench's bandwidth rows judge these codes with the measured pump currents.
 //
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
@@ -174,10 +165,10 @@ module odtap_ctrl (
   // The four marked lines below are the trim table, which odtap/model.py (band_trims()) and the
   // logic bench read from here. They are four scalar localparams, not one array line, because
   // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
-  localparam logic [2:0] TRIM_RESET_B0 = 3'd4;  // trim table: band 00
+  localparam logic [2:0] TRIM_RESET_B0 = 3'd5;  // trim table: band 00
   localparam logic [2:0] TRIM_RESET_B1 = 3'd5;  // trim table: band 01
-  localparam logic [2:0] TRIM_RESET_B2 = 3'd3;  // trim table: band 10
-  localparam logic [2:0] TRIM_RESET_B3 = 3'd2;  // trim table: band 11
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd2;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B3 = 3'd0;  // trim table: band 11
 
   // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------
   localparam logic [8:0] HOLD_CYC   = 9'd16;
