@@ -26,12 +26,16 @@
 *   LSB): Icp = (4 + code) / 10 * I_ref. A unit that is trimmed off has its gate held at VDD
 *   (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate. The main pump
 *   and the replica share the gate nets, so both follow the code.
-*   Trim per band (the logic's register reset values, TRIM2:0), from the line bench's gains at
-*   the lock points of 150, 175 and 200 MHz with this reference:
+*   Trim per band (the logic's register reset values, TRIM2:0):
 *     band B1:B0   00   01   10   11
-*     code          5    5    2    0
-*   (band 00 has no lock point for 150 to 200 MHz at any corner inside the window: it takes band
-*   01's code; the estimated bandwidths are in the table under Figures.)
+*     code          5    5    3    0
+*   First from the line bench's gains at the lock points of 150, 175 and 200 MHz with this
+*   reference (5 5 2 0; the estimated bandwidths are in the table under Figures), then band 10
+*   moved to 3 by the model bench's measured pump currents (`signoff sim signoff/odtap.toml model
+*   --corner C` at 38060e0, its blocks.json): band 10 gives 1.38 to 2.06 MHz at ss_hot with code 2
+*   and, with code 3, 3.10 to 4.32 (tt), 1.61 to 2.40 (ss_hot) and 2.92 to 4.78 MHz (ff_cold) over
+*   its lock points from 150 to 200 MHz. Band 00 reaches a lock point only at ss_hot near 200 MHz,
+*   at the window's bottom (0.50 to 0.55 V), and takes band 01's code.
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their

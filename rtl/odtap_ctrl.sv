@@ -114,14 +114,12 @@
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
-//   code    5   5   2   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
+//   code    5   5   3   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
 //   The pump's reference I_ref is a copy of the line's own bias current (odtap_vcdl's IREF), so
 //   the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C (odtap/model.py's header)
 //   follows the line over the corners, and one code per band holds it. The codes are odtap_cp's
-//   trim table, taken from the line bench's gains and currents at every band's lock points from
-//   150 to 200 MHz at tt, ss_hot and ff_cold (odtap_cp's header gives the runs and the
-//   estimates); band 00 reaches no lock point inside the window and takes band 01's code. The
-//   model bench's bandwidth rows judge these codes with the measured pump currents.
+//   trim table (its header gives the runs and the estimates); band 00 takes band 01's code.
+//   The model bench's bandwidth rows judge these codes with the measured pump currents.
 //
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
@@ -167,7 +165,7 @@ module odtap_ctrl (
   // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
   localparam logic [2:0] TRIM_RESET_B0 = 3'd5;  // trim table: band 00
   localparam logic [2:0] TRIM_RESET_B1 = 3'd5;  // trim table: band 01
-  localparam logic [2:0] TRIM_RESET_B2 = 3'd2;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd3;  // trim table: band 10
   localparam logic [2:0] TRIM_RESET_B3 = 3'd0;  // trim table: band 11
 
   // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------

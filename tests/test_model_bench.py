@@ -134,7 +134,7 @@ def test_cycle_errors_pair_by_reference_cycle():
     assert k_of[20] == pytest.approx(-0.3e-9)
     assert k_of[19] == pytest.approx(2e-12) and k_of[21] == pytest.approx(2e-12)
     assert 0 not in k_of
-    with pytest.raises(mb.BenchError):
+    with pytest.raises((mb.BenchError, ms.MeasureError)):
         mb.cycle_errors(np.delete(p0, 10), p8, T)    # a lost P0 edge
 
 

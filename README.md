@@ -7,32 +7,43 @@ edge combiner sets its output on taps P0 P2 P4 P6 and resets it on P1 P3 P5 P7, 
 the reference with no jitter accumulation. The loop's distinguishing part is its
 mismatch-compensated charge pump: a replica pump and a small error amplifier force the DN current
 onto the UP current at the present control voltage, so the locked line carries almost no static
-phase error; a register bit selects a fallback, a plain pump with mirrored sources. This first
-loop is transistor-level SPICE on the kit's devices, judged by the sign-off command at the typical,
-slow-hot and fast-cold corners.
+phase error; a register bit selects a fallback, a plain pump with mirrored sources. The pump's
+reference is a copy of the line's own bias current, so the loop bandwidth follows the line over
+the corners and the bands. Tap samplers read four taps on P0's edge, and the control logic
+(SystemVerilog, clocked at REF/2) starts the loop from reset: it parks the line at its minimum
+delay, searches the four bands, rejects a harmonic or zero-delay lock from the tap samples, trims
+the pump per band and flags lock and loss of lock. The analog blocks are transistor-level SPICE
+on the kit's devices; a sampled z-domain model (odtap/model.py), fed by block benches at the same
+corner, gives the loop's bandwidth, static phase error and lock time from reset, and the logic
+runs against it in cocotb. Everything is judged by the sign-off command at the typical, slow-hot
+and fast-cold corners.
 
 ```
  REF 150-200 MHz
    |
    v
- +------------------------------------------------------------------------+
- | odtap_vcdl: input stage -> P0 -> [cell 1] -> P1 -> ... -> [cell 8] -> P8 |
- |   B1:B0 switch each cell's MIM load (4 bands); VCTRL starves every cell  |
- +---+---------------------+------------------------------------------+---+
-     | P0                  | P0..P7                                   | P8
-     v                     v                                          |
- +-----------+      +--------------+     +------------+               |
- | odtap_pfd |<-----| P8 (FB) -----|-----|------------|---------------+
- | REF=P0    |      | odtap_comb   |---->| odtap_obuf |----> CLKOUT (200 fF wire
- +--+-----+--+      | set P0,2,4,6 |OUTC +------------+      into a clkbuf_16)
-  UP|     |DN       | reset P1,3,5,7
-    v     v         +--------------+
- +-----------------+  IBCP, IBAMP  +------------+
- | odtap_cp        |<--------------| odtap_bias |  beta multiplier on res_high_po
- | replica + amp   |               +------------+
- | COMP TRIM2:0    |---- VCTRL ----+---- odtap_cloop (MIM, 1.62 pF) ---- VSS
- | VRST            |               +---- to every cell of odtap_vcdl
- +-----------------+
+ +---------------------------------------------------------------------------+
+ | odtap_vcdl: input stage -> P0 -> [cell 1] -> P1 -> ... -> [cell 8] -> P8    |
+ |   B1:B0 switch each cell's MIM load (4 bands); VCTRL starves every cell     |
+ |   IREF: a copy of the line's bias current, the pump's reference             |
+ +--+------------+--------------------+----------------------------------+---+
+    | P0         | P0..P7             | P0 (CK), P1 P3 P5 P7             | P8
+    v            v                    v                                  |
+ +-----------+ +--------------+  +---------------+                       |
+ | odtap_pfd | | odtap_comb   |  | odtap_tapsamp |--Q3:0--+              |
+ | REF=P0    | | set P0,2,4,6 |  +---------------+        |              |
+ | FB=P8 <---|-|--------------|-------------------------- | -------------+
+ +--+-----+--+ | reset P1,3,5,7--OUTC--> odtap_obuf --> CLKOUT (200 fF wire into a clkbuf_16)
+  UP|     |DN  +--------------+                            v
+    v     v                                        +----------------+
+ +-----------------+ <-- IREF (from odtap_vcdl)    | odtap_ctrl (SV)|  clk = REF/2
+ | odtap_cp        | <-- IBAMP -- odtap_bias       | start-up, band |  registers
+ | replica + amp   |                               | search, guard, |
+ | COMP TRIM2:0    | <--- COMP TRIM2:0 VRST -------| trim, lock     |
+ | VRST            |                               | detector       |--> B1:B0 to the line,
+ +--------+--------+                               +----------------+    PFDEN to the detector
+          |
+        VCTRL ---- odtap_cloop (MIM, 1.62 pF) ---- VSS;  VCTRL starves every cell of odtap_vcdl
 ```
 
 ## Results
@@ -76,11 +87,11 @@ Run: `signoff run signoff/odtap.toml`, 2026-12-19 01:29 UTC, at b4df5f6; verdict
 
 <!-- end of results -->
 
-Loop bandwidth: sized in odtap_cloop's header from the pump current and the line gain that the
-benches measure (22.5 uA at trim 5, 8.57 ns/V at band 01's lock point at tt, 1.62 pF: 4.0 MHz);
-the loop bench's phase error at tt falls to 0.884 of itself each reference cycle (3.9 MHz).
-At ss_hot the same trim gives 1.0 to 1.6 MHz, under the specification's 1.5 MHz: the bandwidth
-rows belong to the model and the logic's trim, which are not built yet (signoff/pending).
+Loop bandwidth: the pump current is a fixed share of the line's bias current
+(Icp = (4 + code) / 10 x I_ref, I_ref from odtap_vcdl's IREF), so the loop's gain per cycle
+g = Icp |dD/dV| / C holds roughly steady over the corners and the bands, and one trim code per band
+(the logic's reset values, 5 5 3 0 for bands 00..11, odtap_cp's header) places it. The bandwidth
+rows are the model bench's, over every band's lock points from 150 to 200 MHz at each corner.
 
 ## Tools the project needs
 
@@ -89,8 +100,10 @@ rows belong to the model and the logic's trim, which are not built yet (signoff/
   to the specification. Only its last line **SIGNOFF PASS** is a sign-off; SIGNOFF OPEN means that
   everything that fails is on the pending list (signoff/pending), which is not a sign-off.
 - ngspice (45), the SKY130 kit under `$PDK_ROOT` (sky130A: sky130_fd_pr devices and the
-  sky130_fd_sc_hd cells that the benches use as drivers and loads), GNU make, and Python 3 with
-  numpy, scipy, pytest, cocotb and matplotlib (`.ci/run` installs the Python packages from PyPI).
+  sky130_fd_sc_hd cells that the benches use as drivers and loads), GNU make, Icarus Verilog
+  (the logic bench), Verilator and Yosys with its built-in read_slang (the logic's lint and
+  synthesis read), and Python 3 with numpy, scipy, pytest, cocotb and matplotlib (requirements.txt;
+  `make setup`, which every target runs first, installs them when they are missing).
 
 ## Two commands
 
@@ -98,26 +111,44 @@ rows belong to the model and the logic's trim, which are not built yet (signoff/
     make check     # the tests: pytest, then `signoff run` on each configuration in signoff/;
                    # fails on SIGNOFF FAIL or ERROR, and prints signoff/pending
 
-Other targets: `make BENCH-CORNER` (for example `make line-ss_hot`, `make pump-tt`,
-`make loop-ff_cold`), `make plots` (the plots below, from fresh runs), `make results` (the table
-above, from the last `make check`), `make cases` (the test inputs in tests/cases/).
+Other targets: `make BENCH-CORNER` for every bench at every corner (for example `make line-ss_hot`,
+`make pump-tt`, `make loop-ff_cold`, `make tapsamp-tt`, `make pfd-tt`, `make model-ss_hot`,
+`make agreement-tt`), `make model` (the model bench at tt), `make logic` (the logic's Verilator
+lint and Yosys read, then the logic bench), `make plots` and `make model-plots` (the plots below,
+from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
+logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
+(the loop post script's test inputs in tests/cases/).
 
 ## Layout of the project
 
 | path | what |
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
-| benches/ | the ngspice decks and their post scripts: loop, line and pump (signed off), and designers' decks for the bias, detector, combiner and output buffer |
-| odtap/measure.py | waveform measurements (edges, static phase error, duty, tap spacing, lock, power, spur) |
-| signoff/ | odtap.toml (cells, benches, simulator set-up), odtap.limits.toml (the locked limits, a byte copy), pending |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
+| rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
+| benches/ | the ngspice decks and their post scripts: loop, line, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); logic_bench.py (cocotb on the model, Icarus reset test) |
+| odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
+| signoff/ | odtap.toml (cells, benches, faults, simulator set-up), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
+| tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
 | notes/ | one short note for each design failure met, with its cause and its fix |
 | docs/ | the plots |
 
+## Register map (odtap_ctrl; rtl/odtap_ctrl.sv's header has the fields in full)
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
+| 0x1..0x4 | TRIM0..TRIM3 | rw | 5, 5, 3, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
+| 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
+| 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
+| 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands failed in this pass |
+| 0x8 | SEARCH | r | 0x00 | [0] second pass of the search under way or ended in FAIL |
+
 ## Plots
 
-Made by `make plots` (scripts/plots.py, which names the run under each plot); both are from the
-schematic.
+Made by `make plots` (scripts/plots.py) and `make model-plots` (scripts/model_plots.py), which
+name the run and the clean commit under each plot. The lock transient and the tuning curves are
+from the schematic; the two model plots are from the model and, for the step, the schematic loop
+beside it.
 
 ![Lock transient at tt](docs/lock_tt.png)
 
@@ -127,3 +158,12 @@ The loop bench at tt: VCTRL and the phase error t(P8) - t(P0) from the preset st
 
 The line bench at tt: output frequency 4/D against VCTRL for the four bands, taps loaded as in the
 loop.
+
+![Reference phase step at tt](docs/step_tt.png)
+
+The agreement bench at tt: the transistor loop's and the model's phase error after a step of the
+reference's phase.
+
+![Model lock from reset at tt](docs/lock_model_tt.png)
+
+The model from reset with the band search, at tt.

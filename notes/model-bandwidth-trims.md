@@ -49,3 +49,29 @@ Fix not made here (the trim table is the logic's, the pump's reference the pump'
 follow the corner, for example a trim chosen by the logic at start-up from the lock VCTRL it
 reaches in the band (the model bench prints, for the reader, b<band>_trim_fit, the code that fits
 best at the corner), or a pump reference whose current tracks the line's gain over a band.
+
+## With the line bench loading every tap as odtap_core does (38060e0)
+
+The tap samplers and their dummies put three tap-load inverters and 4 fF of wire on every tap, and
+the line bench (whose netlist the model bench measures) now loads the line so. `signoff sim
+signoff/odtap.toml model --corner C --out build/m/C` at 38060e0 (trims 5, 5, 2, 0):
+
+| corner | bw_min_mhz | bw_max_mhz | band 00 | band 01 | band 10 | band 11 |
+|---|---|---|---|---|---|---|
+| tt | 1.97 | 3.71 | no lock point | 2.20 to 3.63 | 2.66 to 3.71 | 1.97 to 2.91 |
+| ss_hot | 0.78 | 2.64 | 0.78 to 1.06 (0.50 to 0.55 V) | 2.33 to 2.64 | 1.38 to 2.06 | no lock point |
+| ff_cold | 0.96 | 4.19 | no lock point | 0.96 to 3.61 (0.51 to 0.59 V) | 2.50 to 4.10 | 2.42 to 4.19 |
+
+From the same blocks.json records, the model's bandwidths with band 10 at code 3 are 3.10 to 4.32
+(tt), 1.61 to 2.40 (ss_hot) and 2.92 to 4.78 MHz (ff_cold): the trim table became 5, 5, 3, 0.
+
+What stays missed is the bottom of the VCTRL window. Band 00 reaches one period of a 200 MHz
+reference at ss_hot only at 0.50 to 0.55 V, and band 01 at ff_cold from 0.51 V; there the line's
+current rests on its floor (odtap_vcdl's R0) and its gain falls while the pump's reference, a copy
+of that current, does not: g falls to a third. No code lifts it (code 7 gives 0.95 to 1.30 MHz in
+band 00 at ss_hot). The same records give, with the window's bottom at 0.55 V, 1.61 to 4.78 MHz
+over every band at every corner; the window is odtap_cp's design constant (where the pump holds
+its currents), and narrowing it also moves the lock points that the logic's search reaches, so it
+is not changed here. Next: a reference that falls with the line's gain at the floor (a share of
+R0's current taken off I_ref, attempt 2 of notes/loop-bandwidth-line-reference.md, at the knee of
+attempt 4), or a band map whose lock points stay above 0.55 V at every corner.
