@@ -99,7 +99,7 @@ Cfab fabclk 0 50f
 .option method=trap klu
 
 .control
-tran 12.5p $&tstop 0 12.5p
+tran 6.25p $&tstop 0 6.25p
 let i_core = -i(vcore)
 set wr_singlescale
 set wr_vecnames

@@ -34,14 +34,14 @@
 * Balance: set path = TLI, inverter, NAND2 (nfet stack), PMOS driver; reset path = TLI, pass gate,
 * NOR2 (pfet stack), NMOS driver. The pass gate/inverter pair takes the one inversion by which the
 * paths differ; each path has one stack and one driver, sized to equal delays. Stage delays (ps,
-* tap at VDD/2 to OUT at VDD/2, printed by the bench comb):
+* tap at VDD/2 to OUT at VDD/2; the comb bench at b4b4558, set_*_ps and reset_*_ps):
 *                      TLI    splitter  window gate  driver   total
-*   tt      set       44.75    54.82      44.16      58.94   202.67
-*           reset     45.49    46.13      60.70      51.20   203.52
-*   ss_hot  set       68.20    66.16      64.27      74.01   272.64
-*           reset     69.88    63.06      75.48      72.59   281.01
-*   ff_cold set       31.37    45.13      31.39      46.12   154.01
-*           reset     31.72    34.58      46.07      37.16   149.53
+*   tt      set       54.43    55.01      44.16      64.08   217.68
+*           reset     55.48    45.58      60.74      55.30   217.10
+*   ss_hot  set       80.22    66.15      64.28      80.01   290.66
+*           reset     82.19    62.34      75.45      78.07   298.05
+*   ff_cold set       39.03    45.58      31.38      50.66   166.65
+*           reset     39.62    34.38      46.11      40.47   160.58
 *   The reset path's share of nfet-limited delay (pass gate, NMOS driver) is larger, so it slows
 *   more at ss_hot: the residue is +0.6% of duty there and -0.4% at ff_cold.
 *
@@ -78,16 +78,18 @@
 *   Keeper: minimum forward inverter (0.42 / 0.42), feedback nfet and pfet 0.42 / 2.0: a few percent
 *     of a driver's current, so it barely slows OUT.
 *
-* Simulated: bench comb (benches/comb.sp), run with signoff sim on the schematic; OUT loaded by nfet
-* 1.0 / pfet 2.0 and an estimated second stage three times larger; taps from pulse sources with
-* 150 ps edges through sky130_fd_sc_hd__buf_2:
-*   corner    duty_pct  duty_150_pct  duty_300ps_pct  tap_duty_sens_ps  t_set_ps  t_reset_ps  power_uw
-*   tt          50.07       50.05         50.07            0.02          202.67    203.52     278
-*   ss_hot      50.67       50.48         50.67            0.03          272.64    281.02     260
-*   ff_cold     49.64       49.73         49.64            0.01          154.01    149.53     298
-*   OUT 10-90% rise / fall (ps): tt 91 / 57, ss_hot 110 / 81, ff_cold 77 / 43. tap_duty_sens_ps is
-*   the largest move of any of 16 output edges (against its tap's rising edge) when the taps' high
-*   time goes from 50% to 35% or 65%; duty_35_pct and duty_65_pct stayed within 0.005% of duty_pct.
+* Simulated: the comb bench, `signoff sim signoff/odtap.toml comb --corner C` at b4b4558 (the
+* netlist and the bench are unchanged since): OUT into odtap_obuf with its 200 fF and clkbuf_16
+* load; taps from pulse sources with 100 ps edges through sky130_fd_sc_hd__buf_2 and 4 fF of wire;
+* one copy run five times in a row, each judged over its cycles 2 and 3:
+*   corner    duty_pct  duty_150_pct  duty_slow_taps_pct  tap_duty_sens_ps  t_set_ps  t_reset_ps  power_uw
+*   tt          49.954      49.96          50.036              0.015         217.68    217.1     285.42
+*   ss_hot      50.592      50.417         50.63               0.04          290.66    298.05    267.08
+*   ff_cold     49.514      49.635         49.619              0.03          166.65    160.58    306.43
+*   out_rise_ps / out_fall_ps (10-90 %): tt 101.87 / 62.38, ss_hot 122.19 / 88.7, ff_cold
+*   86.33 / 46.99. duty_slow_taps_pct has 40 fF more on every tap. tap_duty_sens_ps is the largest
+*   move of an output edge (against its tap's rising edge) when the taps' high time goes from 50 %
+*   to 35 % or 65 % (duty_35_pct tt 49.952, duty_65_pct tt 49.954).
 *   power_uw is the combiner's own supply (its tap-load inverters included) at 200 MHz.
 * Hand runs (scratch decks, tt unless named): the same bench with 40 fF added on every tap (tap rise
 *   338 ps, 10-90%) gave duty 50.10%, tap_duty_sens 0.01 ps, t_set 279 ps; taps stopped low after two

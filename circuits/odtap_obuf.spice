@@ -37,9 +37,10 @@
 *   Frequency Synthesizers, section 5.7, discusses for delay cells; an output buffer too weak to
 *   give a useful output waveform is the failure recorded in its section 6.8, hence the edge margin.
 *
-* Figures (benches/obuf.sp, run with the sign-off command's sim at each corner; IN at 50.0% duty,
-* 800 MHz, edges about 80 ps at IN; load 200 fF + clkbuf_16 with 50 fF on its output; power from
-* the buffer's own supply, load charging included):
+* Figures: the obuf bench, `signoff sim signoff/odtap.toml obuf --corner C` at b4b4558 (the
+* netlist and the bench are unchanged since); IN at 50.0 % duty, 800 MHz, edges about 80 ps at IN;
+* load 200 fF + clkbuf_16 with 50 fF on its output; power from the buffer's own supply, load
+* charging included. rise-fall is tpd_skew_ps, slew_ps (rise/fall) slew_rise_ps / slew_fall_ps:
 *   corner    duty_out_pct  tpd_rise_ps  tpd_fall_ps  rise-fall  slew_ps (rise/fall)  power_uw
 *   tt          49.89         200.1        198.7       +1.4      90.6 (90.6 / 83.5)    867
 *   ss_hot      50.77         251.4        261.0       -9.6     115.0 (111.9 / 115.0)  796

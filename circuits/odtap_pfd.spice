@@ -59,25 +59,26 @@
 *     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
 *   Wire loads CW_* are estimates (length and metal on each line).
 *
-* Simulated (benches/pfd.sp, run with `signoff sim` on a configuration that lists odtap_pfd and
-* sky130_fd_sc_hd__buf_2; REF and FB through sky130_fd_sc_hd__buf_2 from 100 ps edges, 5 fF on
-* each output; 200 MHz unless stated):
+* Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C` at b4b4558 (the
+* netlist and the bench are unchanged since); REF and FB through sky130_fd_sc_hd__buf_2 from
+* 100 ps edges; each output loaded by a copy of odtap_cp's input inverter (pfet 1.68 / nfet 0.84,
+* 5 fF behind it) and 2 fF of wire; 200 MHz unless stated:
 *   figure                 tt       ss_hot    ff_cold
-*   t_rst_ps               212.3    285.3     162.2
-*   updn_skew_ps           0.00     0.00      0.00
-*   gain_lin_pct           2.31     2.28      2.42
-*   updn_offset_ps         0.00     0.00      0.00
-*   range_err_pct          0.45     0.82      0.36
+*   t_rst_ps               211.54   284.15    161.68
+*   updn_skew_ps           0        0         0
+*   gain_lin_pct           2.32     2.29      2.32
+*   updn_offset_ps         0        0         0
+*   range_err_pct          0.46     0.83      0.38
 *   range_ok               1        1         1
-*   upb_skew_ps            1.40     7.16      -4.12
-*   dnb_skew_ps            1.40     7.16      -4.12
+*   upb_skew_ps            2.19     5.91      -4.76
+*   dnb_skew_ps            2.19     5.91      -4.76
 *   fdet_ok                1        1         1
 *   en_hold_ok             1        1         1
 *   en_first_ok            1        1         1
-*   power_uw               139.6    129.7     150.9
-*   checks_ok              1        1         1
+*   power_uw               140.12   130.16    151.52
+*   A measure that fails ends the run with an error (the bench prints measure_failures).
 *   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
-*   one of the UP-DN width difference over the phase error at +-2, +-5, +-20, +-100 ps (after
+*   one of the UP-DN width difference over the phase error at +-2, +-20, +-100 ps (after
 *   subtracting updn_offset_ps, which is 0 here); range_err_pct the worst relative error of that
 *   difference at +-0.25, +-0.5, +-0.75, +-0.9 T (200 MHz) and +-0.9 T (150 MHz). Mismatch is not
 *   in these runs (the schematic is exactly symmetric, so the zero-error skew and offset are 0).
