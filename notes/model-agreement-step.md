@@ -2,6 +2,22 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+With every tap loaded as in odtap_core (the tap samplers and their dummies; the line bench, which
+the model bench measures, loads the line so) and the trim table 5, 5, 3, 0: `signoff sim
+signoff/odtap.toml agreement --corner C --out build/a/C` at 6451169:
+
+| corner | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct | VCTRL at the step |
+|---|---|---|---|---|---|
+| tt | 15.3 | 46.4 | 44.0 | 15.3 | 0.723 V |
+| ss_hot | 14.7 | 79.2 | 67.5 | 6.4 | 0.976 V |
+| ff_cold | 24.4 | 58.6 | 44.3 | 19.9 | 0.597 V |
+
+Missed at ff_cold, now by the time constant: band 01 (loop.sp's preset band) locks 200 MHz there
+at 0.597 V, near the window's bottom, where the line's gain changes fastest with VCTRL (band 01's
+model bandwidth runs from 0.96 MHz at 0.51 V to 3.6 MHz at 0.59 V), so the lock-point offset
+between the line bench's table and the running loop (10 mV at ff_cold, below) moves the model's
+gain most. The earlier runs follow.
+
 After the pump reference's redesign (merged from its branch before 122c409), `signoff sim
 signoff/odtap.toml agreement --corner C` (ss_hot and ff_cold with `--out build/agree2/C`) at
 122c409 (ss_hot and ff_cold: with an edit to tests/cases/make_model_cases.py uncommitted):
