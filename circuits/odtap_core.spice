@@ -3,9 +3,11 @@
 * Topology
 *   REF -> odtap_vcdl (input stage, eight starved cells) -> taps P0..P8.
 *   odtap_pfd compares P0 (REF input) with P8 (FB input); its UP/UPB/DN/DNB switch odtap_cp,
-*   which charges odtap_cloop on VCTRL; VCTRL starves the line. odtap_bias feeds the pump and
-*   its amplifier. odtap_comb sets on P0 P2 P4 P6 and resets on P1 P3 P5 P7; odtap_obuf drives
-*   CLKOUT into the fabric's clock root.
+*   which charges odtap_cloop on VCTRL; VCTRL starves the line. The pump's reference is IREF,
+*   a copy of the line's own bias current out of odtap_vcdl (so the pump current follows the
+*   line's, odtap_cp's header); odtap_bias feeds the pump's amplifier (IBAMP), and its IBCP
+*   output is unused (tied to VSS). odtap_comb sets on P0 P2 P4 P6 and resets on P1 P3 P5 P7;
+*   odtap_obuf drives CLKOUT into the fabric's clock root.
 *   Tap loads: every tap P0..P8 carries the same load: the next cell (on P8 the dummy cell 9
 *   inside odtap_vcdl) and three tap-load inverters (nfet 0.65 um / pfet 1.3 um), one for each
 *   consumer a tap can have: the combiner (P0..P7), the detector (REF = P0, FB = P8) and the tap

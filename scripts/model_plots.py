@@ -33,7 +33,7 @@ def load(path: Path) -> dict:
 
 
 def step_plot(out: Path) -> None:
-    d, _ = run_dir("agreement", "tt")
+    d, _ = run_dir("agreement", "tt", "step.json")
     s = load(d / "step.json")
     f = s["figures"]
     n = np.arange(len(s["r_tr"]))
