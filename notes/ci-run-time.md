@@ -10,6 +10,6 @@ each, 11 to 14 minutes) and the model benches fill the other cores, and the agre
 benches start only after the loop's. A 12.5 ps maximum step saved a quarter of the loop's time and
 moved its static phase error by 1.8 ps at tt (5.40 to 3.58 ps), so it was not taken.
 
-Not mended yet. Ways on: a loop bench that starts nearer lock (fewer cycles to settle), the loop
-and the agreement bench sharing one transistor run is not allowed (benches share no results), so
-the cut has to come from the cycle count or from a faster netlist of the loop's digital parts.
+Not mended yet. Benches share no results, so the loop and agreement benches cannot share one
+transistor run; the time has to come from fewer cycles (a loop bench that starts nearer lock) or
+from a faster netlist of the loop's switching parts.
