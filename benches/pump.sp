@@ -19,7 +19,8 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
 *   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
 *   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
-*   The run lasts NCYC = 20 cycles; i(VCD1), UP and DN are written to dyn.txt. The PFD-driven
+*   The run lasts NCYC = 20 cycles (6 in a mismatch sample, below); i(VCD1), UP and DN are
+*   written to dyn.txt, and the kit's MC_MM_SWITCH to dyn_mode.txt. The PFD-driven
 *   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
 *   instance is present and idle during the transient.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
@@ -61,7 +62,13 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
-.param ncyc = 20
+* a mismatch sample (the kit's MC_MM_SWITCH = 1, set by signoff's header) runs the dynamic part
+* for NCYC_SAMPLE cycles only: the sampled rows read spe_comp_ps and spe_fallback_ps, which take
+* the static currents and t_rst (cycles 2-4); the fallback's dynamic figures need all NCYC_FULL
+.param ncyc_full = 20
+.param ncyc_sample = 6
+.param ncyc = {MC_MM_SWITCH > 0.5 ? ncyc_sample : ncyc_full}
+.csparam mcsample = {MC_MM_SWITCH}
 .param tsw = {5*tref + 3n}
 .param vctrl_lock = 0.71
 .csparam vddc = {vdd}
@@ -178,5 +185,6 @@ alter VCD1 dc = $&vlock
 tran 2p $&tstop 0 6.25p
 let q1 = i(VCD1)
 wrdata dyn.txt q1 v(up1) v(dn1)
+echo $&mcsample > dyn_mode.txt
 .endc
 .end

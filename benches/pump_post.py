@@ -5,6 +5,9 @@ The deck's header defines every figure. This script reads:
                                   bias supply current (ibias) and the pump reference (iref)
   dyn.txt                         the PFD-driven run: i(VCD1), UP and DN (COMP = 1 in cycles
                                   0-4, COMP = 0 from 3 ns into cycle 5)
+  dyn_mode.txt                    the kit's MC_MM_SWITCH: 1 in a mismatch sample, whose dynamic
+                                  run stops after the COMP = 1 cycles (the fallback's dynamic
+                                  figures are then not given)
 and prints "name = number" lines. A missing, short or garbled table raises an error (non-zero
 exit), so the bench fails rather than print a figure it could not measure.
 
@@ -129,15 +132,26 @@ def main() -> int:
     iup_l, idn_l = at(v, iup1, VCTRL_LOCK), at(v, idn1, VCTRL_LOCK)
     iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
 
-    # ---- dynamic run
+    # ---- dynamic run (NCYC_FULL cycles, or NCYC_SAMPLE in a mismatch sample: dyn_mode.txt)
+    mode_file = folder / "dyn_mode.txt"
+    if not mode_file.is_file():
+        raise ms.MeasureError("dyn_mode.txt is missing: the deck did not say whether it ran a "
+                              "mismatch sample")
+    try:
+        sample = float(mode_file.read_text().split()[0]) > 0.5
+    except (IndexError, ValueError):
+        raise ms.MeasureError(f"dyn_mode.txt does not hold a number: {mode_file.read_text()!r}")
     d = ms.read_wrdata(folder / "dyn.txt")
     t = ms.column(d, next(iter(d)))
+    need = (COMP1_CYCLES if sample else COMP0_CYCLES)[1] * T_REF
+    if t[-1] < need * (1 - 1e-6):
+        raise ms.MeasureError(f"the dynamic run ends at {t[-1]:.4g} s, before {need:.4g} s")
     w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
     tup = pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
     tdn = pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
     t_rst = 0.5 * (tup + tdn)
     q0c = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP1_CYCLES)
-    q0f = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
+    q0f = None if sample else charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
 
     out["iup_ua"] = iup_l * 1e6
     out["idn_ua"] = idn_l * 1e6
@@ -179,8 +193,12 @@ def main() -> int:
     out["idn_fallback_ref_dev_pct"] = 100 * ratio_dev(v, idn0, ird0, VCTRL_LOCK)[1]
     out["q0_comp_fc"] = q0c * 1e15
     out["spe_comp_dyn_ps"] = -q0c / iup_l * 1e12
-    out["q0_fallback_fc"] = q0f * 1e15
-    out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
+    if q0f is not None:
+        out["q0_fallback_fc"] = q0f * 1e15
+        out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
+    else:
+        print("pump_post: a mismatch sample (MC_MM_SWITCH = 1): the dynamic run covers the COMP = 1 "
+              "cycles only, so q0_fallback_fc and spe_fallback_dyn_ps are not given")
 
     rows = ["vctrl_v,iup_ua,idn_ua,idn_fallback_ua,iline_ua,iref_ua"]
     for k in range(v.size):

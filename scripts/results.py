@@ -52,6 +52,19 @@ def show(vals: list[tuple[float, str]]) -> str:
     return f"{nums[0]:.4g} to {nums[-1]:.4g}"
 
 
+# What a row's figure is, by its bench: the model's benches simulate the schematic blocks and
+# then the sampled model, so their figures are the model's (agreement: the model against the
+# transistor loop); the logic bench runs the RTL against the model; the rest are transistor runs.
+SOURCE_OF_BENCH = {"model": "model (blocks: {n})", "agreement": "model against the loop ({n})",
+                   "logic": "RTL against the model", "flow": "routed logic"}
+
+
+def source_text(figure: str, netlists: list[str]) -> str:
+    bench = figure.split(".", 1)[0]
+    n = ", ".join(netlists) or "-"
+    return SOURCE_OF_BENCH[bench].format(n=n) if bench in SOURCE_OF_BENCH else n
+
+
 def main() -> None:
     try:
         rev = runinfo.clean_head(ROOT, [need(RUN / "report.json"), need(RUN / "spec" / "values.csv")])
@@ -81,7 +94,9 @@ def main() -> None:
     lines = [BEGIN, "",
              f"Run: {run}; verdict: {verdict}. Every figure below is from that run. Source: "
              "*schematic* is the block schematics simulated with junction areas and estimated wire "
-             "loads (no block is drawn yet); no figure here is from the model or an extracted layout. "
+             "loads (no block is drawn yet); *model* is the sampled z-domain model (odtap/model.py) "
+             "with its blocks measured on the schematic in the same run; no figure here is from an "
+             "extracted layout. "
              "A blank corner was not run for that row; *pending* rows are listed in signoff/pending "
              "with their reasons.", "",
              "| Row | Limit | Unit | tt | ss_hot | ff_cold | Other | Source | Status |",
@@ -98,7 +113,7 @@ def main() -> None:
         else:
             status = status_of.get(row.get("about", ""), "not in signoff's table")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {other} | {', '.join(sources) or '-'} | {status} |")
+                     + " | ".join(cells) + f" | {other} | {source_text(row['figure'], sources)} | {status} |")
     lines += ["", END]
     readme = ROOT / "README.md"
     text = readme.read_text()

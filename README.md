@@ -90,8 +90,7 @@ Run: `signoff run signoff/odtap.toml`, 2026-12-19 08:07 UTC, at f0b5697; verdict
 Source of the model rows: bandwidth_low, bandwidth_high, lock_time, model_spe_compensated and
 model_spe_fallback are figures of the sampled model (odtap/model.py), fed by block benches run on
 the schematic at the same corner in the same run; model_agreement compares that model with the
-schematic's closed loop. The table's Source column reads "schematic" for them because
-scripts/results.py does not yet tell the model's rows apart.
+schematic's closed loop; the logic rows run the RTL against the model. The Source column says so.
 
 CI (`.ci/run` on a clean clone of f0b5697, nothing beside it, an empty HOME): make check exited 0
 with SIGNOFF OPEN after 3835 s, over the 30 minutes that CI should take on 8 cores
