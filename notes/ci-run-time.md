@@ -10,6 +10,29 @@ each, 11 to 14 minutes) and the model benches fill the other cores, and the agre
 benches start only after the loop's. A 12.5 ps maximum step saved a quarter of the loop's time and
 moved its static phase error by 1.8 ps at tt (5.40 to 3.58 ps), so it was not taken.
 
-Not mended yet. Benches share no results, so the loop and agreement benches cannot share one
-transistor run; the time has to come from fewer cycles (a loop bench that starts nearer lock) or
-from a faster netlist of the loop's switching parts.
+## What was changed (at 72f21a3)
+
+- signoff/odtap.toml lists the benches longest first (loop, agreement, model, pump, tapsamp,
+  line, then the block benches and the logic), so that the second closed loop (agreement) and the
+  model start beside the loop instead of after it.
+- The pump bench's mismatch samples run its dynamic part for 6 reference cycles, not 20 (the
+  sampled rows read the static currents and the detector's reset time from cycles 2 to 4). One
+  sample's dynamic transient took 86 s of the bench's 100 s at tt on an idle machine (static
+  sweeps 15 s; the deck cut in two by hand at 9f7e2db), so a sample now takes about a third.
+  `signoff sim signoff/odtap.toml pump --corner tt --samples 2` at 72f21a3 gave the nominal run's
+  figures unchanged (spe_comp_ps 0.0777, spe_fallback_ps 0.9088, as at 9f7e2db).
+- Tried and not kept: `.option noopiter` in the pump deck (the model bench's static decks gain six
+  times from it): the whole pump bench at tt took 160 s against 168 s, within the load's noise.
+
+## What bounds it
+
+The loop bench's run at ss_hot (`signoff sim signoff/odtap.toml loop --corner ss_hot` at
+72f21a3, 27 minutes under a load of 3 to 16) starts 279 ps (5.6 % of the period) from lock at
+its fifth cycle and decays with a time constant of about 12.5 cycles: its phase error is 7.9 ps
+from the final mean at cycle 50, 0.72 ps at 80 and 0.09 ps at 100, so the 20 judged cycles
+(99 to 118) need the 120. A start nearer lock saves about a cycle for each 8 % less start error,
+and stock ngspice cannot change the maximum step within one transient. So one closed loop at
+ss_hot, about 27 minutes, is the floor of the spec group, and the faults group (about 5 minutes,
+the model bench again under the loop-capacitor fault) comes after it: about 35 minutes in all,
+over the 30. Not mended further: the time would have to come from a faster netlist of the loop's
+switching parts or a loop bench that starts from a settled state.
