@@ -1,0 +1,125 @@
+"""The band search's order judged on the measured line: what each order of the first pass takes.
+
+Reads tests/cases/blocks_<corner>.json (the model bench's measured blocks, `make model-cases`)
+and prints, for each corner:
+  - each band's minimum delay (VRST, v_reset) and longest delay (the table's bottom), its range
+    (longest over minimum), and its delays at the pump's window's ends (VCTRL_HI, VCTRL_LO) over
+    its minimum; the ratio of adjacent bands' minimum delays;
+  - for the references from F_LO to F_HI MHz in 1 MHz steps, for each order below, the band it
+    takes and the VCTRL at which that band locks (odtap.model.lock_point, with the band's trim from
+    the RTL), or the reference's fault: a band started and pinned at its longest delay inside the
+    one-period window (0.8 T to T, taken as lock by the four samples), a lock outside the pump's
+    window, or a band started from a minimum delay over one period.
+
+This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
+A band is started at the step of its parked code; a band started locks when its range reaches T
+from under it (minimum delay under T, longest over T), is rejected when its longest delay lies
+under 0.8 T (the code never turns 1100) or when its minimum delay lies over T (the model's start
+grows it towards 2 T), and is taken as locked, pinned, when its longest delay lies between 0.8 T
+and T. Usage: python3 scripts/search_order.py [F_LO F_HI]
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from odtap.model import VCTRL_HI, VCTRL_LO, Blocks, band_trims, lock_point, tap_code  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+L, O, S = 0b1000, 0b1100, 0b0000
+SECOND = ((3, S), (2, S), (1, S), (0, S))
+ORDERS = {
+    # the first pass that rtl/odtap_ctrl.sv's header argues: bands 11, 10, 01 at 1000 slowest
+    # first, then 1100 fastest first, then band 00 at 1000
+    "chosen": ((3, L), (2, L), (1, L), (0, O), (1, O), (2, O), (3, O), (0, L)) + SECOND,
+    # the first pass fastest first, at 1000 or 1100
+    "fastest-first": tuple((b, c) for b in (0, 1, 2, 3) for c in (L, O)) + SECOND,
+    # the first pass slowest first at 1000 (band 00 too), then 1100 fastest first
+    "slowest-1000-all": ((3, L), (2, L), (1, L), (0, L), (0, O), (1, O), (2, O), (3, O)) + SECOND,
+    # the first pass 1100 fastest first, then 1000 slowest first
+    "1100-first": ((0, O), (1, O), (2, O), (3, O), (3, L), (2, L), (1, L), (0, L)) + SECOND,
+}
+
+
+def band_range(b: Blocks, band: int) -> tuple[float, float]:
+    return b.line_delay(band, b.v_reset), b.line_delay(band, float(b.vgrid[0]))
+
+
+def outcome(b: Blocks, t: float, order, trims) -> tuple[str, int | None, float | None]:
+    """('lock', band, vctrl), ('pinned', band, longest / T), ('fail', None, None); a band started
+    from a minimum delay over T is noted in the first field ('lock+over' etc.)."""
+    over = False
+    for band, start in order:
+        d_min, d_max = band_range(b, band)
+        if tap_code(d_min, t) != start:
+            continue
+        if d_min > t:
+            over = True
+            continue
+        if d_max < 0.8 * t:
+            continue
+        if d_max < t:
+            return ("pinned" + ("+over" if over else ""), band, d_max / t)
+        lp = lock_point(b, band, t, 1, trims[band], lo=float(b.vgrid[0]), hi=float(b.vgrid[-1]))
+        return ("lock" + ("+over" if over else ""), band, lp[0])
+    return ("fail" + ("+over" if over else ""), None, None)
+
+
+def runs(items):
+    """[(f, label)] -> 'f1-f2 label' spans."""
+    out, start, prev, last = [], None, None, None
+    for f, lab in items:
+        if lab != prev:
+            if prev is not None:
+                out.append(f"{start}-{last} {prev}")
+            start, prev = f, lab
+        last = f
+    if prev is not None:
+        out.append(f"{start}-{last} {prev}")
+    return out
+
+
+def main(argv) -> int:
+    f_lo, f_hi = (int(argv[0]), int(argv[1])) if len(argv) == 2 else (150, 200)
+    trims = band_trims()
+    for c in CORNERS:
+        b = Blocks.from_json(ROOT / "tests" / "cases" / f"blocks_{c}.json")
+        print(f"== {c} (blocks from {b.meta.get('commit', '?')})")
+        mins = []
+        for band in range(4):
+            d_min, d_max = band_range(b, band)
+            mins.append(d_min)
+            print(f"  band {band:02b}: minimum {1e9 * d_min:.3f} ns, longest {1e9 * d_max:.3f} ns "
+                  f"(range {d_max / d_min:.2f}); at {VCTRL_HI} V {b.line_delay(band, VCTRL_HI) / d_min:.3f}, "
+                  f"at {VCTRL_LO} V {b.line_delay(band, VCTRL_LO) / d_min:.3f} x the minimum")
+        print("  adjacent minimum delays: " + ", ".join(f"{mins[k + 1] / mins[k]:.3f}" for k in range(3))
+              + f"; slowest over fastest {mins[3] / mins[0]:.3f}")
+        for name, order in ORDERS.items():
+            items, vs, faults = [], [], []
+            for f in range(f_lo, f_hi + 1):
+                kind, band, x = outcome(b, 1e-6 / f, order, trims)
+                if kind.startswith("lock"):
+                    vs.append(x)
+                    inside = VCTRL_LO <= x <= VCTRL_HI
+                    lab = f"band {band:02b}" + ("" if inside else " outside the window")
+                    if not inside:
+                        faults.append(f)
+                elif kind.startswith("pinned"):
+                    lab = f"band {band:02b} PINNED"
+                    faults.append(f)
+                else:
+                    lab = "FAIL"
+                    faults.append(f)
+                if "+over" in kind:
+                    lab += " (a start over T before)"
+                items.append((f, lab))
+            vr = f"VCTRL {min(vs):.2f} to {max(vs):.2f} V" if vs else "no lock"
+            print(f"  {name:17s} {f_lo}-{f_hi} MHz: {'; '.join(runs(items))}; {vr}; "
+                  f"{len(faults)} of {f_hi - f_lo + 1} references at fault")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
