@@ -4,7 +4,8 @@ Reads tests/cases/blocks_<corner>.json (the model bench's measured blocks, `make
 and prints, for each corner:
   - each band's minimum delay (VRST, v_reset) and longest delay (the table's bottom), its range
     (longest over minimum), and its delays at the pump's window's ends (VCTRL_HI, VCTRL_LO) over
-    its minimum; the ratio of adjacent bands' minimum delays;
+    its minimum; the ratio of adjacent bands' minimum delays; the four bands' parked codes (at
+    their minimum delays) over the references;
   - for the references from F_LO to F_HI MHz in 1 MHz steps, for each order below, the band it
     takes and the VCTRL at which that band locks (odtap.model.lock_point, with the band's trim from
     the RTL), or the reference's fault: a band started and pinned at its longest delay inside the
@@ -96,6 +97,9 @@ def main(argv) -> int:
                   f"at {VCTRL_LO} V {b.line_delay(band, VCTRL_LO) / d_min:.3f} x the minimum")
         print("  adjacent minimum delays: " + ", ".join(f"{mins[k + 1] / mins[k]:.3f}" for k in range(3))
               + f"; slowest over fastest {mins[3] / mins[0]:.3f}")
+        parked = [(f, " ".join(f"{tap_code(band_range(b, k)[0], 1e-6 / f):04b}" for k in range(4)))
+                  for f in range(f_lo, f_hi + 1)]
+        print("  parked codes of bands 00 01 10 11: " + "; ".join(runs(parked)))
         for name, order in ORDERS.items():
             items, vs, faults = [], [], []
             for f in range(f_lo, f_hi + 1):
