@@ -41,53 +41,87 @@
 //   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
 //   1 BAND    band <= the band to try, vctrl_rst still 1, BAND_CYC cycles (band switches settle)
 //   2 REL     vctrl_rst = 0, pfd_en = 0, REL_CYC cycles (VCTRL holds at the minimum delay).
-//             Start check at its last cycle, with the line parked at the band's minimum delay:
-//             first pass: 1000 or 1100 (a minimum delay between 4 T / 7 and 8 T / 7, the start-up's
-//             condition of half a period to one period, as near as the samples tell it);
-//             second pass: 0000 alone (a minimum delay under 4 T / 7; the bands parked at 1000 or
-//             1100 were started in the first pass); band override: any of the three.
-//             Any other code is a minimum delay over 8 T / 7, where the start would grow into a
-//             harmonic lock. A band that fails the check fails without the detector enabled.
+//             Start check at its last cycle, with the line parked at the band's minimum delay: the
+//             code must be the present step's (Search order): in the first pass 1000 (a minimum
+//             delay between 4 T / 7 and 0.8 T) or 1100 (0.8 T to 8 T / 7), the start-up's
+//             condition of half a period to one period as near as the samples tell it; in the
+//             second pass 0000 (under 4 T / 7); under the band override any of the three. A band's
+//             first check in a search also records its code. Any other code is a minimum delay
+//             over 8 T / 7, where the start would grow into a harmonic lock. A band that fails the
+//             check fails without the detector enabled.
 //   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
 //             towards one period. The samples decide:
 //               the one-period code held LOCK_CYC cycles running          -> LOCKED
 //               any other code held SETTLE_CYC cycles running             -> band failed
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
-//             A failed band goes to the next band (HOLD again): the first pass from 00 up to 11,
-//             then the second pass from 11 down to 00; after band 00 of the second pass, or at
-//             once when the band override is on, to FAIL.
+//             A failed step goes to the next step of the search (HOLD again; Search order); when
+//             none is left, or at once when the band override is on, to FAIL.
 //   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
-//             lock_lost, drops locked and starts the search again (HOLD, first band).
+//             lock_lost, drops locked and starts the search again (HOLD, first step).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
 //             restart (register CMD) or a reset.
-//   A restart write goes to HOLD (first pass, first band) from any state and clears search_fail
-//   and the failed-band mask; a loss of lock does the same but sets lock_lost.
+//   A restart write goes to HOLD (the search's first step) from any state and clears search_fail,
+//   the failed-band mask and the recorded codes; a loss of lock does the same but sets lock_lost.
 //
-// Search order: a first pass fastest band first (00, 01, 10, 11), a second pass slowest band first
-//   (11, 10, 01, 00), or the override band alone.
-//   The start grows the delay from the band's minimum towards one period; it needs the minimum
-//   delay between half a period and one period. The first pass starts only bands whose parked
-//   code says so (1000, 1100), so the fastest such band is taken: its lock (D = T) lies within
-//   1.75 x its minimum delay, on the short-delay side of its tuning range, and a faster band whose
-//   minimum delay is under 4 T / 7 (0000) is not started, since it would lock, if it reaches T at
-//   all, at the long-delay end of its range, near or past the bottom of the pump's VCTRL window.
-//   Fastest first, every band started before the one that locks has its minimum delay under one
-//   period: it reaches the one-period code or ends pinned at its longest delay under 0.8 T (0000,
-//   1000), rejected. A first pass from the slowest band would start bands from a minimum delay
-//   over one period, and a band whose minimum delay lies between T and 8 T / 7 (1100 parked) could
-//   be held at its minimum delay with the one-period code and taken as locked.
+// Search order (localparams STEP_*, functions step_band and step_cls): twelve steps, each a band
+//   and the parked code it is started from, or the override band alone.
+//     first pass   11, 10, 01 at 1000; then 00, 01, 10, 11 at 1100; then 00 at 1000
+//     second pass  11, 10, 01, 00 at 0000
+//   A band's first start check in a search records its code; a step whose band has shown another
+//   code is passed over without parking the band again, so each band is started at most once in a
+//   search (at the step of its code) and parked at most twice.
+//   The start grows the delay from the band's minimum D_min towards one period, which it reaches
+//   at T = x D_min: x from 1.25 to 1.75 for a start from 1000, from 0.875 to 1.25 for 1100 (under
+//   1: a start from over one period), over 1.75 for 0000. The samples place D_min alone, not how
+//   far the band reaches; the order rests on the line's measured tables (`python3
+//   scripts/search_order.py` at bb3d06c, on tests/cases/blocks_<corner>.json from the model bench
+//   at 38060e0; the figures below). From its minimum delay to VCTRL 0.5 V each of bands 01, 10, 11
+//   spans 1.81 (band 01 at ss_hot) to 2.61 times its minimum delay, band 00 only 1.47 (ss_hot) to
+//   1.79 (ff_cold); at 1.2 V every band is 1.02 to 1.09 times its minimum; adjacent bands'
+//   minimum delays lie 1.14 to 1.27 apart, the slowest's 1.64 to 1.88 times the fastest's.
+//   1. Bands 11, 10, 01 parked at 1000, slowest first. Their spans put a lock from 1000 (x 1.25
+//      to 1.75) inside the pump's window (0.5 to 1.2 V), so none ends pinned at its longest delay
+//      short of T. The slowest has the smallest x (under 1.25 times the two bands' ratio, 1.59 at
+//      most, when the next slower band parks at 1100 or over), which keeps its lock farthest from
+//      the window's bottom, where the line's gain and the loop's bandwidth fall.
+//   2. The bands parked at 1100, fastest first. A start from 0.8 T to T locks within 1.25 times
+//      its minimum delay, above the window when x is under the band's delay at 1.2 V over its
+//      minimum; a start from T to 8 T / 7 relies on the detector's first edge being P8's (DN
+//      first: it grows to 2 T, 1010, and fails; with P0's edge first, UP would hold it at its
+//      minimum delay with the one-period code, taken as lock). The fastest such band has the
+//      largest x. With no band 01..11 parked at 1000 it is band 00, or band 01 with band 00
+//      parked at 1000 (a faster band at 0000 would put it over 1.75 / 1.27 = 1.38), at x over 1.25
+//      over the ratio of the two bands' minimum delays (1.22 to 1.27).
+//   3. Band 00 parked at 1000. Its longest delay is 1.50 (ss_hot), 1.71 (tt) and 1.83 (ff_cold)
+//      times its minimum, under the 1.75 that a start from 4 T / 7 may need at the first two: it
+//      can end at its longest delay short of T, and between 0.8 T and T it shows the one-period
+//      code and is taken as locked. It comes after the bands at 1100: at ss_hot from 176 to 200
+//      MHz band 00 parks at 1000 and band 01 at 1100; band 00 would end pinned from 176 to 186 MHz
+//      (the failure of a first pass fastest first, or slowest first with band 00 among the bands
+//      at 1000), and band 01 locks.
 //   The second pass starts the bands parked at 0000, for a reference at which no band's minimum
-//   delay lies between 4 T / 7 and 8 T / 7 (a fast corner at 150 MHz: the line bench's tables at
-//   ff_cold park every band at 0000 there). It goes slowest first: the slowest band parked at 0000
-//   has the minimum delay nearest half a period, the start-up's condition, and locks nearest the
-//   middle of its range; a faster one would lock near or past the bottom of the pump's window or
-//   end pinned at its longest delay, which between 0.8 T and T shows the one-period code (at
-//   ff_cold and 150 MHz the line bench's band 01 ends at 0.83 T). Every band slower than the one
-//   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
-//   (1111), rejected. Each band is started at most once in a search (1000 or 1100 in the first
-//   pass, 0000 in the second). The line bench's figures here are from `signoff sim signoff/odtap.toml
-//   line --corner tt` (and ss_hot, ff_cold) at 3a03661, before the tap samplers and their dummies
-//   loaded every tap alike.
+//   delay lies between 4 T / 7 and 8 T / 7 (at ff_cold from 150 to 161 MHz every band parks at
+//   0000). It goes slowest first: the slowest band parked at 0000 has the minimum delay nearest
+//   half a period, the start-up's condition, and locks nearest the middle of its range; a faster
+//   one would lock near or past the bottom of the pump's window or end pinned at its longest
+//   delay, which between 0.8 T and T shows the one-period code (at ff_cold and 150 MHz band 01
+//   ends at 5.78 ns, 0.87 T). Every band slower than the one that locks and parked at 0000 has its
+//   minimum delay between 3.43 T and 4 T, and grows to 4 T (1111), rejected.
+//   On the measured tables, from 150 to 200 MHz, the order takes band 11, 10 or 01 at tt (VCTRL at
+//   lock 0.69 to 0.91 V), band 01 at ss_hot (0.64 to 0.98 V) and band 11 at ff_cold (0.68 to
+//   0.85 V), none pinned and every lock inside the pump's window. A first pass fastest first takes
+//   band 00 at ss_hot from 160 to 200 MHz (pinned from 160 to 186 MHz, locked under 0.5 V from 187
+//   to 190 MHz); slowest first with band 00 among the bands at 1000 does the same from 176 MHz; a
+//   first pass at 1100 before 1000 locks band 10 above 1.2 V at ss_hot from 169 to 175 MHz.
+//   What the order cannot tell: a line pinned at either end with its delay inside the one-period
+//   window is taken as locked. On a line whose bands 01..11 span less than 1.75 times their
+//   minimum delay, a start from 1000 could end so; band 00 at 1000, started when no other step
+//   locks, can. A band at 1100 with its minimum delay just under T locks above 1.2 V, and one
+//   from over T relies on the detector's first edge: on the measured tables these occur at ss_hot
+//   from 213 to 219 MHz and from 220 to 223 MHz, above the specification's 200 MHz. A band parked
+//   at 1100 through the three-period alias (minimum delay 2.86 T to 3 T) locks at three periods;
+//   with the slowest band's minimum delay at most 1.88 times the fastest's, every band then lies
+//   over 1.5 T, where no band can lock at one period, whatever the order.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -106,11 +140,14 @@
 //                   inside the one-period code before lock is declared.
 //   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
 //                   of the synchronisers (one or two cycles) is not.
-//   Lock from reset: a band rejected by the start check costs 24 cycles (16 + 4 + 4), a band
-//   started and failed 152 (24 + 128), the band that locks 24 + slew + 32. Typical, the first pass
-//   with one or two bands rejected at the start: 2 + 2 x 24 + 56 = 106 cycles plus the slew (1.4 us
-//   at 150 MHz). Worst (each band is started once at most), three bands started and failed and
-//   four rejections: 2 + 4 x 24 + 3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz).
+//   Lock from reset: a band parked and rejected by the start check costs 24 cycles (16 + 4 + 4), a
+//   step passed over for its band's recorded code none, a band started and failed 152 (24 + 128),
+//   the band that locks 24 + slew + 32. Typical, k bands parked and rejected before the one that
+//   locks (k from 0 to 4 from 150 to 200 MHz on the measured tables): 2 + 24 k + 56 cycles plus
+//   the slew (58 to 154 cycles, 0.77 to 2.05 us at 150 MHz). Worst (each band parked twice at most
+//   and started once at most), eight parkings, three bands started and failed: 2 + 4 x 24 +
+//   3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz); a band whose code keeps moving is
+//   cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 + 255.
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
@@ -133,9 +170,12 @@
 //                         of lock in the same cycle sets it again); reads 0
 //   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
 //                         [7] search_fail
-//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands failed in the present pass
-//                         of the search (bit 4 + b for band b)
-//   0x8 SEARCH  r   0x00  [0] the second pass of the search is under way (or ended in FAIL)
+//   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands out of the present search
+//                         (bit 4 + b for band b): started and failed, rejected at the step of
+//                         their own code, parked at a code of no step, or under the override
+//                         the override band failed
+//   0x8 SEARCH  r   0x00  [0] the second pass of the search is under way (or the search ended in
+//                         FAIL)
 //   0x9..0xF    r   0x00  unused
 //   Writes to read-only or unused addresses are ignored.
 //
@@ -225,19 +265,68 @@ module odtap_ctrl (
     end
   end
 
+  // ---- classes of the parked line's code, and the steps of a search (header: Search order) ------
+  // The parked line (VRST released, PFDEN still low) shows 0000 (minimum delay under 4 T / 7),
+  // 1000 (4 T / 7 to 0.8 T), 1100 (0.8 T to 8 T / 7) or any other code (over 8 T / 7, where a
+  // start would grow into a lock at two or three periods: 1100 recurs for D between 2.86 T and
+  // 3.2 T).
+  localparam logic [1:0] CLS_SHORT = 2'd0;   // 0000
+  localparam logic [1:0] CLS_LONG  = 2'd1;   // 1000
+  localparam logic [1:0] CLS_ONE   = 2'd2;   // 1100
+  localparam logic [1:0] CLS_OTHER = 2'd3;   // any other code
+
+  //   step   0     1     2     3     4     5     6     7     8     9     10    11
+  //   band   11    10    01    00    01    10    11    00    11    10    01    00
+  //   code   1000  1000  1000  1100  1100  1100  1100  1000  0000  0000  0000  0000
+  //          first pass                                      second pass
+  localparam logic [3:0] STEP_FIRST = 4'd0;
+  localparam logic [3:0] STEP_PASS2 = 4'd8;    // the second pass's first step
+  localparam logic [3:0] STEP_LAST  = 4'd11;
+
+  function automatic logic [1:0] step_band(input logic [3:0] s);
+    case (s)
+      4'd0, 4'd6, 4'd8:  step_band = 2'd3;
+      4'd1, 4'd5, 4'd9:  step_band = 2'd2;
+      4'd2, 4'd4, 4'd10: step_band = 2'd1;
+      default:           step_band = 2'd0;   // steps 3, 7 and 11
+    endcase
+  endfunction
+
+  function automatic logic [1:0] step_cls(input logic [3:0] s);
+    case (s)
+      4'd0, 4'd1, 4'd2, 4'd7: step_cls = CLS_LONG;
+      4'd3, 4'd4, 4'd5, 4'd6: step_cls = CLS_ONE;
+      default:                step_cls = CLS_SHORT;   // steps 8 to 11
+    endcase
+  endfunction
+
+  // The class of band b held in a two-bit field of pc (band b at bits 2b + 1 : 2b).
+  function automatic logic [1:0] cls_of(input logic [7:0] pc, input logic [1:0] b);
+    case (b)
+      2'd0:    cls_of = pc[1:0];
+      2'd1:    cls_of = pc[3:2];
+      2'd2:    cls_of = pc[5:4];
+      default: cls_of = pc[7:6];
+    endcase
+  endfunction
+
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
-  // Start check, with the line parked at the band's minimum delay (VRST released, PFDEN still low):
-  // first pass, 1000 or 1100 (minimum delay between 4 T / 7 and 8 T / 7); second pass, 0000 alone
-  // (minimum delay under 4 T / 7); band override, any of the three. Any other code puts the
-  // minimum delay over 8 T / 7, where the start would grow into a lock at two or three periods
-  // (1100 recurs for D between 2.86 T and 3.2 T).
+  // Start check, with the line parked at the band's minimum delay: the step's class alone; under
+  // the band override any class but the last.
   logic one_period, start_ok;
-  logic pass2_q, pass2_d;            // second pass of the search (slowest first, 0000 parked)
+  logic [1:0] code_cls;
+  logic [3:0] step_q, step_d;        // the present step of the search
   logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
   assign one_period = (code == CODE_ONE_PERIOD);
-  assign start_ok   = ovr_act_q ? ((code == CODE_MIN_LONG) || one_period || (code == CODE_MIN_SHORT))
-                    : pass2_q   ? (code == CODE_MIN_SHORT)
-                    :             ((code == CODE_MIN_LONG) || one_period);
+  always_comb begin
+    case (code)
+      CODE_MIN_SHORT:  code_cls = CLS_SHORT;
+      CODE_MIN_LONG:   code_cls = CLS_LONG;
+      CODE_ONE_PERIOD: code_cls = CLS_ONE;
+      default:         code_cls = CLS_OTHER;
+    endcase
+  end
+  assign start_ok = ovr_act_q ? (code_cls != CLS_OTHER) : (code_cls == step_cls(step_q));
 
   // ---- register writes ----------------------------------------------------------------------------
   logic       wr_ctrl, wr_cmd, restart, clear_lost;
@@ -282,12 +371,50 @@ module odtap_ctrl (
   logic [8:0] hit_cnt, hit_d;        // cycles running with the one-period code
   logic [8:0] miss_cnt, miss_d;      // cycles running with any other code
   logic [1:0] band_q, band_d;
-  logic [3:0] failed_q, failed_d;    // bands that failed in the present pass
+  logic [3:0] failed_q, failed_d;    // bands out of the present search (FLAGS[7:4])
   logic       locked_d, lost_d, fail_d;
   logic       band_fails;
   logic [1:0] first_band;
 
-  assign first_band = ovr_en_q ? ovr_band_q : 2'd0;
+  assign first_band = ovr_en_q ? ovr_band_q : step_band(STEP_FIRST);
+
+  // The class of each band's parked code as the band's first start check in this search read it.
+  // A band is parked again only for the step of its class; a step whose band was read with
+  // another class is passed over without a visit, so each band is started once at most.
+  logic [3:0] seen_q, seen_d, seen_now;   // bands read in this search
+  logic [7:0] pcls_q, pcls_d, pcls_now;   // their classes (cls_of)
+  logic       check_now;                  // the start check's cycle (the last of REL)
+  assign check_now = (state == S_REL) && (timer >= REL_CYC - 9'd1);
+
+  always_comb begin
+    seen_now = seen_q;
+    pcls_now = pcls_q;
+    if (check_now && !seen_q[band_q]) begin
+      seen_now[band_q] = 1'b1;
+      case (band_q)
+        2'd0:    pcls_now[1:0] = code_cls;
+        2'd1:    pcls_now[3:2] = code_cls;
+        2'd2:    pcls_now[5:4] = code_cls;
+        default: pcls_now[7:6] = code_cls;
+      endcase
+    end
+  end
+
+  // The next step: the first after the present one whose band is unread, or read with the step's
+  // class (next_ok low: none is left).
+  logic [3:0] next_step;
+  logic       next_ok;
+  always_comb begin
+    next_ok   = 1'b0;
+    next_step = STEP_LAST;
+    for (int i = 11; i >= 0; i--) begin
+      if ((i[3:0] > step_q) && (!seen_now[step_band(i[3:0])] ||
+                                (cls_of(pcls_now, step_band(i[3:0])) == step_cls(i[3:0])))) begin
+        next_ok   = 1'b1;
+        next_step = i[3:0];
+      end
+    end
+  end
 
   always_comb begin
     state_d    = state;
@@ -296,7 +423,9 @@ module odtap_ctrl (
     miss_d     = 9'd0;
     band_d     = band_q;
     failed_d   = failed_q;
-    pass2_d    = pass2_q;
+    step_d     = step_q;
+    seen_d     = seen_now;
+    pcls_d     = pcls_now;
     ovr_act_d  = ovr_act_q;
     locked_d   = locked;
     lost_d     = lock_lost && !clear_lost;   // a loss of lock in the same cycle sets it again
@@ -347,7 +476,9 @@ module odtap_ctrl (
           lost_d   = 1'b1;
           band_d   = first_band;
           failed_d = 4'b0000;
-          pass2_d  = 1'b0;
+          step_d   = STEP_FIRST;
+          seen_d   = 4'b0000;
+          pcls_d   = 8'h00;
           ovr_act_d = ovr_en_q;
         end
       end
@@ -361,27 +492,25 @@ module odtap_ctrl (
       end
     endcase
 
-    // A failed band: the next band (up in the first pass, down in the second), the second pass
-    // (from band 11) after band 11 of the first, or FAIL after band 00 of the second.
+    // A step that ends without lock. Its band is out of the search when it was started (TRACK),
+    // when the step of its own class rejected it, when its code is of no step's class, or under
+    // the band override. Then the next step, or FAIL when none is left (at once under the band
+    // override).
     if (band_fails) begin
-      failed_d[band_q] = 1'b1;
+      if (ovr_act_q || (cls_of(pcls_now, band_q) == step_cls(step_q)) ||
+          (cls_of(pcls_now, band_q) == CLS_OTHER))
+        failed_d[band_q] = 1'b1;
       timer_d = 9'd0;
       hit_d   = 9'd0;
       miss_d  = 9'd0;
-      if (ovr_act_q || (pass2_q && (band_q == 2'd0))) begin
+      if (ovr_act_q || !next_ok) begin
         state_d = S_FAIL;
         fail_d  = 1'b1;
-      end else if (pass2_q) begin
-        state_d = S_HOLD;
-        band_d  = band_q - 2'd1;
-      end else if (band_q == 2'd3) begin
-        state_d  = S_HOLD;
-        band_d   = 2'd3;
-        pass2_d  = 1'b1;
-        failed_d = 4'b0000;
+        if (!ovr_act_q) step_d = STEP_LAST;
       end else begin
         state_d = S_HOLD;
-        band_d  = band_q + 2'd1;
+        step_d  = next_step;
+        band_d  = step_band(next_step);
       end
     end
 
@@ -392,7 +521,9 @@ module odtap_ctrl (
       miss_d   = 9'd0;
       band_d   = first_band;
       failed_d = 4'b0000;
-      pass2_d  = 1'b0;
+      step_d   = STEP_FIRST;
+      seen_d   = 4'b0000;
+      pcls_d   = 8'h00;
       ovr_act_d = ovr_en_q;
       locked_d = 1'b0;
       fail_d   = 1'b0;
@@ -420,9 +551,11 @@ module odtap_ctrl (
       timer       <= 9'd0;
       hit_cnt     <= 9'd0;
       miss_cnt    <= 9'd0;
-      band_q      <= 2'd0;
+      band_q      <= 2'd3;             // step_band(STEP_FIRST)
       failed_q    <= 4'b0000;
-      pass2_q     <= 1'b0;
+      step_q      <= STEP_FIRST;
+      seen_q      <= 4'b0000;
+      pcls_q      <= 8'h00;
       ovr_act_q   <= 1'b0;
       locked      <= 1'b0;
       lock_lost   <= 1'b0;
@@ -439,7 +572,9 @@ module odtap_ctrl (
       miss_cnt    <= miss_d;
       band_q      <= band_d;
       failed_q    <= failed_d;
-      pass2_q     <= pass2_d;
+      step_q      <= step_d;
+      seen_q      <= seen_d;
+      pcls_q      <= pcls_d;
       ovr_act_q   <= ovr_act_d;
       locked      <= locked_d;
       lock_lost   <= lost_d;
@@ -463,7 +598,7 @@ module odtap_ctrl (
       A_TRIM3:  rdata_d = {5'b00000, trim3_q};
       A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
       A_FLAGS:  rdata_d = {failed_q, code};
-      A_SEARCH: rdata_d = {7'b0000000, pass2_q};
+      A_SEARCH: rdata_d = {7'b0000000, (step_q >= STEP_PASS2)};
       default:  rdata_d = 8'h00;
     endcase
   end

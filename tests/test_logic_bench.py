@@ -216,13 +216,37 @@ def test_code_rule_known_points():
     assert code(3.0, 1.0) == 0b1100          # the three-period alias
 
 
-def test_expected_band_first_pass_fastest_first():
-    assert sc.expected_band(BL, 5e-9) == 1          # band 0 ends at 3.4 ns
-    assert sc.expected_band(BL, 1 / 150e6) == 1
-    assert sc.expected_band(BL, 3e-9) == 0
-    assert sc.expected_band(BL, 9.5e-9) == 2        # band 3 starts at 9 ns: band 2 comes first
+def test_expected_band_first_pass_order():
+    # the first pass: bands 11, 10, 01 parked at 1000 (slowest first), then the bands parked at
+    # 1100 (fastest first), then band 00 parked at 1000
+    assert sc.expected_band(BL, 5e-9) == 1          # no band 01..11 at 1000; band 1 at 0.9 T (1100)
+    assert sc.expected_band(BL, 1 / 150e6) == 1     # band 1 at 0.68 T (1000) before band 2 at 1.01 T (1100)
+    assert sc.expected_band(BL, 9.5e-9) == 2        # band 2 at 0.71 T (1000) before band 3 at 0.95 T (1100)
+    # at T = 11.5 ns bands 2 and 3 both park at 1000 (0.59 T and 0.78 T): band 3, the slower, is
+    # started first and reaches T; band 2 (ending at 0.88 T, pinned inside the one-period window)
+    # is never started, so even the strict answer stands
+    assert [code(sc.band_range(BL, b)[0], 11.5e-9) for b in (2, 3)] == [0b1000, 0b1000]
+    assert sc.expected_band(BL, 11.5e-9) == 3
+    assert sc.expected_band(BL, 11.5e-9, strict=True) == 3
     with pytest.raises(sc.ScenarioError):
         sc.expected_band(BL, 30e-9)
+
+
+def test_expected_band_band_00_at_1000_after_the_1100_bands():
+    # minimum delays spaced as the line's at ss_hot, each band's range 1.5 times its minimum: at
+    # 180 MHz band 00 parks at 0.64 T (1000) and ends at 0.97 T, pinned inside the one-period
+    # window; band 01 parks at 0.82 T (1100). Band 00 at 1000 comes after the bands at 1100, so
+    # band 01 is started first and reaches T, and band 00 is never started
+    bl = LineOnly([3.578e-9, 4.554e-9, 5.681e-9, 6.72e-9], ratio=1.5)
+    t = 1 / 180e6
+    assert [code(sc.band_range(bl, b)[0], t) for b in range(4)] == [0b1000, 0b1100, 0b1100, 0b0100]
+    assert sc.band_range(bl, 0)[1] / t == pytest.approx(0.966, abs=1e-3)
+    assert sc.expected_band(bl, t) == 1
+    assert sc.expected_band(bl, t, strict=True) == 1
+    # the steps: twelve, each band once in each of its three codes
+    assert len(sc.SEARCH_STEPS) == 12
+    for start in (0b0000, 0b1000, 0b1100):
+        assert sorted(b for b, c in sc.SEARCH_STEPS if c == start) == [0, 1, 2, 3]
 
 
 def test_expected_band_second_pass():
@@ -231,10 +255,9 @@ def test_expected_band_second_pass():
     bl = LineOnly([1.5e-9, 6e-9, 8e-9, 10e-9], ratio=3.0)
     assert code(10e-9, 3e-9) == 0b1000 and code(1.5e-9, 3e-9) == 0b0000
     assert sc.expected_band(bl, 3e-9) == 0
-    # at T = 2 ns band 0 parks at 0.75 T (1000): the first pass takes it
-    assert sc.expected_band(bl, 2e-9) == 0
     # at T = 7 ns band 1 parks at 0.86 T (1100): the first pass takes band 1, not band 0 (which
-    # parks at 0.21 T and would reach 7 ns only near the bottom of its range)
+    # parks at 0.21 T and would reach 7 ns only near the bottom of its range), nor band 2 (at
+    # 8 T / 7, 1100 too, but slower)
     assert sc.expected_band(bl, 7e-9) == 1
 
 

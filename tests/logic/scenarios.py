@@ -42,29 +42,37 @@ def reaches(blocks, band: int, t_ref: float) -> bool:
     return d_min < t_ref < d_max
 
 
+# The steps of the search (rtl/odtap_ctrl.sv's header, Search order): (band, parked code) in the
+# order the search takes them. A band is started at the step of its parked code's class, once.
+SEARCH_STEPS = ((3, 0b1000), (2, 0b1000), (1, 0b1000),                      # first pass
+                (0, ONE_PERIOD_CODE), (1, ONE_PERIOD_CODE), (2, ONE_PERIOD_CODE),
+                (3, ONE_PERIOD_CODE), (0, 0b1000),
+                (3, 0b0000), (2, 0b0000), (1, 0b0000), (0, 0b0000))         # second pass
+
+
 def expected_band(blocks, t_ref: float, strict: bool = False) -> int:
-    """The band that the search must lock in: the first pass fastest first, starting a band only
-    when its parked code (at the minimum delay) is 1000 or 1100, the second pass slowest first,
-    starting a band only when it parks at 0000; the band locks when its range reaches T from under
-    it. A band started whose longest delay lies between 0.8 T and T would show the one-period code
-    while pinned: the logic would take it, and a case expecting the band computed here then fails,
-    as it should.
+    """The band that the search must lock in: the steps of SEARCH_STEPS in order, a band started
+    at the step whose code its parked line (at the minimum delay) shows: in the first pass the
+    bands 11, 10, 01 parked at 1000 (slowest first), then the bands parked at 1100 (fastest
+    first), then band 00 parked at 1000; in the second pass the bands parked at 0000 (slowest
+    first). A band started locks when its range reaches T from under it. A band started whose
+    longest delay lies between 0.8 T and T would show the one-period code while pinned: the logic
+    would take it, and a case expecting the band computed here then fails, as it should.
 
     strict: also raise ScenarioError when the answer is close to a boundary (the band reaches T
     with under MARGIN to spare at either end) or a band started before it ends pinned within MARGIN
     of the one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick
     their own reference use it to stay clear of what four samples cannot tell."""
-    for order, starts in (((0, 1, 2, 3), (0b1000, ONE_PERIOD_CODE)), ((3, 2, 1, 0), (0b0000,))):
-        for b in order:
-            d_min, d_max = band_range(blocks, b)
-            if tap_code(d_min, t_ref) not in starts:
-                continue
-            if reaches(blocks, b, t_ref):
-                if strict and not (d_min * MARGIN < t_ref < d_max / MARGIN):
-                    raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
-                return b
-            if strict and ONE_PERIOD_LO / MARGIN < d_max / t_ref < MARGIN:
-                raise ScenarioError(f"band {b}, started before, ends pinned near one period")
+    for b, start in SEARCH_STEPS:
+        d_min, d_max = band_range(blocks, b)
+        if tap_code(d_min, t_ref) != start:
+            continue
+        if reaches(blocks, b, t_ref):
+            if strict and not (d_min * MARGIN < t_ref < d_max / MARGIN):
+                raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
+            return b
+        if strict and ONE_PERIOD_LO / MARGIN < d_max / t_ref < MARGIN:
+            raise ScenarioError(f"band {b}, started before, ends pinned near one period")
     raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns")
 
 
