@@ -8,9 +8,11 @@ and prints, for each corner:
     their minimum delays) over the references;
   - for the references from F_LO to F_HI MHz in 1 MHz steps, for each order below, the band it
     takes and the VCTRL at which that band locks (odtap.model.lock_point, with the band's trim from
-    the RTL), or the reference's fault: a band started and pinned at its longest delay inside the
-    one-period window (0.8 T to T, taken as lock by the four samples), a lock outside the pump's
-    window, or a band started from a minimum delay over one period.
+    the RTL) with the model's loop bandwidth there (odtap.model.loop_gain, bandwidth; COMP = 1)
+    for the locks inside the pump's window, or the reference's fault: a band started and pinned at
+    its longest delay inside the one-period window (0.8 T to T, taken as lock by the four
+    samples), a lock outside the pump's window, or a band started from a minimum delay over one
+    period.
 
 This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
 A band is started at the step of its parked code; a band started locks when its range reaches T
@@ -26,7 +28,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from odtap.model import VCTRL_HI, VCTRL_LO, Blocks, band_trims, lock_point, tap_code  # noqa: E402
+from odtap.model import (VCTRL_HI, VCTRL_LO, Blocks, band_trims, bandwidth, lock_point,  # noqa: E402
+                         loop_gain, tap_code)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 L, O, S = 0b1000, 0b1100, 0b0000
@@ -101,12 +104,14 @@ def main(argv) -> int:
                   for f in range(f_lo, f_hi + 1)]
         print("  parked codes of bands 00 01 10 11: " + "; ".join(runs(parked)))
         for name, order in ORDERS.items():
-            items, vs, faults = [], [], []
+            items, vs, bws, faults = [], [], [], []
             for f in range(f_lo, f_hi + 1):
                 kind, band, x = outcome(b, 1e-6 / f, order, trims)
                 if kind.startswith("lock"):
                     vs.append(x)
                     inside = VCTRL_LO <= x <= VCTRL_HI
+                    if inside:
+                        bws.append(bandwidth(loop_gain(b, band, x, 1, trims[band]), 1e-6 / f))
                     lab = f"band {band:02b}" + ("" if inside else " outside the window")
                     if not inside:
                         faults.append(f)
@@ -120,6 +125,8 @@ def main(argv) -> int:
                     lab += " (a start over T before)"
                 items.append((f, lab))
             vr = f"VCTRL {min(vs):.2f} to {max(vs):.2f} V" if vs else "no lock"
+            if bws:
+                vr += f", bandwidth {min(bws) / 1e6:.2f} to {max(bws) / 1e6:.2f} MHz inside the window"
             print(f"  {name:17s} {f_lo}-{f_hi} MHz: {'; '.join(runs(items))}; {vr}; "
                   f"{len(faults)} of {f_hi - f_lo + 1} references at fault")
     return 0
