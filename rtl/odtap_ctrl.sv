@@ -74,7 +74,7 @@
 //   at T = x D_min: x from 1.25 to 1.75 for a start from 1000, from 0.875 to 1.25 for 1100 (under
 //   1: a start from over one period), over 1.75 for 0000. The samples place D_min alone, not how
 //   far the band reaches; the order rests on the line's measured tables (`python3
-//   scripts/search_order.py` at bb3d06c, on tests/cases/blocks_<corner>.json from the model bench
+//   scripts/search_order.py` at e4d1d87, on tests/cases/blocks_<corner>.json from the model bench
 //   at 38060e0; the figures below). From its minimum delay to VCTRL 0.5 V each of bands 01, 10, 11
 //   spans 1.81 (band 01 at ss_hot) to 2.61 times its minimum delay, band 00 only 1.47 (ss_hot) to
 //   1.79 (ff_cold); at 1.2 V every band is 1.02 to 1.09 times its minimum; adjacent bands'
@@ -109,10 +109,12 @@
 //   minimum delay between 3.43 T and 4 T, and grows to 4 T (1111), rejected.
 //   On the measured tables, from 150 to 200 MHz, the order takes band 11, 10 or 01 at tt (VCTRL at
 //   lock 0.69 to 0.91 V), band 01 at ss_hot (0.64 to 0.98 V) and band 11 at ff_cold (0.68 to
-//   0.85 V), none pinned and every lock inside the pump's window. A first pass fastest first takes
-//   band 00 at ss_hot from 160 to 200 MHz (pinned from 160 to 186 MHz, locked under 0.5 V from 187
-//   to 190 MHz); slowest first with band 00 among the bands at 1000 does the same from 176 MHz; a
-//   first pass at 1100 before 1000 locks band 10 above 1.2 V at ss_hot from 169 to 175 MHz.
+//   0.85 V), none pinned and every lock inside the pump's window, where the model's loop bandwidth
+//   is 2.33 to 4.26 MHz. A first pass fastest first takes band 00 at ss_hot from 160 to 200 MHz
+//   (pinned from 160 to 186 MHz, locked under 0.5 V from 187 to 190 MHz and just over it from 191
+//   to 200 MHz, down to 0.78 MHz of bandwidth); slowest first with band 00 among the bands at 1000
+//   does the same from 176 MHz; a first pass at 1100 before 1000 locks band 10 above 1.2 V at
+//   ss_hot from 169 to 175 MHz.
 //   What the order cannot tell: a line pinned at either end with its delay inside the one-period
 //   window is taken as locked. On a line whose bands 01..11 span less than 1.75 times their
 //   minimum delay, a start from 1000 could end so; band 00 at 1000, started when no other step

@@ -11,8 +11,9 @@ phase error; a register bit selects a fallback, a plain pump with mirrored sourc
 reference is a copy of the line's own bias current, so the loop bandwidth follows the line over
 the corners and the bands. Tap samplers read four taps on P0's edge, and the control logic
 (SystemVerilog, clocked at REF/2) starts the loop from reset: it parks the line at its minimum
-delay, searches the four bands, rejects a harmonic or zero-delay lock from the tap samples, trims
-the pump per band and flags lock and loss of lock. The analog blocks are transistor-level SPICE
+delay, searches the four bands in an order set by the tap code each band shows parked, rejects a
+harmonic or zero-delay lock from the tap samples, trims the pump per band and flags lock and loss
+of lock. The analog blocks are transistor-level SPICE
 on the kit's devices; a sampled z-domain model (odtap/model.py), fed by block benches at the same
 corner, gives the loop's bandwidth, static phase error and lock time from reset, and the logic
 runs against it in cocotb. Everything is judged by the sign-off command at the typical, slow-hot
@@ -150,7 +151,7 @@ logic bench reads), `make results` (the table above, from the last `make check`)
 | 0x1..0x4 | TRIM0..TRIM3 | rw | 5, 5, 3, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
-| 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands failed in this pass |
+| 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
 | 0x8 | SEARCH | r | 0x00 | [0] second pass of the search under way or ended in FAIL |
 
 ## Plots

@@ -32,3 +32,10 @@ bands parked at 1000 was weighed: on the same tables it moves that pinning from 
 and its locks sit higher in VCTRL, where the line's gain is flatter and spreads more within a band
 (on the extrapolated tables band 11 from 4.5 to 15 ns/V over the corners, so that no trim code
 keeps its bandwidth inside 1.5 to 5 MHz); it was not taken.
+
+Since then: the first pass was changed on the model bench's measured tables (the note "Logic: a
+band pinned short of one period inside the lock code's window is taken as locked"): bands 11, 10,
+01 parked at 1000 slowest first, then the bands at 1100 fastest first, then band 00 at 1000. The
+bandwidth rows judge every band's lock points whatever the order; the locks that the new order
+takes from 150 to 200 MHz lie at 2.33 to 4.26 MHz of the model's bandwidth at the three corners
+(`python3 scripts/search_order.py` at e4d1d87).
