@@ -42,7 +42,10 @@ logic bench's oracle (tests/logic/scenarios.py, expected_band) follows the same 
 Run: `signoff sim signoff/odtap.toml logic --corner tt --out build/logic/tt` at 4bd076b:
 failures = 0, cases = 34, reset_unknown_outputs = 0 (measured Blocks). Lock from reset release in
 the lock cases: tt 0.84, 0.98, 1.10 us at 150, 175, 200 MHz (bands 11, 10, 01); ss_hot 1.48,
-1.23, 1.52 us (band 01 at each); ff_cold 2.12, 0.72, 0.63 us (band 11 at each).
+1.23, 1.52 us (band 01 at each); ff_cold 2.12, 0.72, 0.63 us (band 11 at each). The model bench,
+`signoff sim signoff/odtap.toml model --corner tt --out build/model/tt` at c0ee083: lock_time_us
+= 1.13 (200 MHz, band 01, 113 clk cycles; 0.89 with the first pass fastest first, in the results
+table's run at f0b5697) and lock_time_150_us = 0.88 (band 11), against a limit of 10 us.
 
 What remains: four samples still cannot tell a line pinned inside 0.8 T to 8 T / 7 from lock.
 Band 00 at 1000 is still started when no other step locks, and a band with less span than the
