@@ -314,7 +314,7 @@ module odtap_ctrl (
 
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
   // Start check, with the line parked at the band's minimum delay: the step's class alone; under
-  // the band override any class but the last.
+  // the band override any class but CLS_OTHER.
   logic one_period, start_ok;
   logic [1:0] code_cls;
   logic [3:0] step_q, step_d;        // the present step of the search
