@@ -255,6 +255,10 @@ def test_expected_band_second_pass():
     bl = LineOnly([1.5e-9, 6e-9, 8e-9, 10e-9], ratio=3.0)
     assert code(10e-9, 3e-9) == 0b1000 and code(1.5e-9, 3e-9) == 0b0000
     assert sc.expected_band(bl, 3e-9) == 0
+    # at T = 2 ns band 0 parks at 0.75 T (1000) and band 1 at 3 T (1100, the three-period alias):
+    # band 1 is started first (the 1100 step) and cannot reach one period, so band 0 is taken
+    assert code(6e-9, 2e-9) == 0b1100
+    assert sc.expected_band(bl, 2e-9) == 0
     # at T = 7 ns band 1 parks at 0.86 T (1100): the first pass takes band 1, not band 0 (which
     # parks at 0.21 T and would reach 7 ns only near the bottom of its range), nor band 2 (at
     # 8 T / 7, 1100 too, but slower)
