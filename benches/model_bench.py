@@ -67,8 +67,10 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
 
 Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
-(odtap_core), with its parameters set by this script: VCTRL preset (vinit) to the model's lock
-point for loop.sp's band and trim, a delay step of step_ps = 300 ps on REF's edges from
+(odtap_core), with its parameters set by this script: the band and trim that the logic locks at
+loop.sp's reference period (rtl/odtap_ctrl.sv run in cocotb against the model with this run's
+blocks, as for lock_time_us; the loop's operating point at this corner, printed as band and trim),
+VCTRL preset (vinit) to the model's lock point for that band and trim, a delay step of step_ps = 300 ps on REF's edges from
 reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 20 ps start error
 to fall under 0.5 ps, 40..80), and n_post cycles after it (3.5 model time constants, 24..80).
 The transistor loop must be settled before the step: its phase error over the 10 cycles before
@@ -721,19 +723,34 @@ def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
     return deck(e, title, rest), params
 
 
+def logic_band(e: dict, T: float) -> tuple[int, int]:
+    """The band and trim that the logic (rtl/odtap_ctrl.sv) locks at period T, run in cocotb
+    against the model with this run's measured blocks: the loop's operating point at this corner,
+    where the step is taken (loop.sp's preset band 01 is not the logic's choice at every corner)."""
+    from odtap import cosim
+    rtl = ROOT / "rtl" / "odtap_ctrl.sv"
+    if not rtl.is_file():
+        raise BenchError("agreement: rtl/odtap_ctrl.sv does not exist, so the logic's band can't be found")
+    rec = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / "cosim_agreement", rtl=rtl)
+    if rec.get("lock_time_s") is None or rec.get("band") is None:
+        raise BenchError(f"agreement: the logic did not lock {1 / T / 1e6:.0f} MHz against the model "
+                         f"({rec.get('reason', 'no reason given')})")
+    return int(rec["band"]), int(rec["trim"])
+
+
 def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     text = (ROOT / "benches" / "loop.sp").read_text()
     base = {}
-    for name in ("band", "trimcode", "tref"):
+    for name in ("tref",):
         m = re.search(rf"^\.param {name} = (\S+)$", text, re.M)
         if not m:
             raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
         base[name] = m.group(1)
-    band, trim = int(float(base["band"])), int(float(base["trimcode"]))
     T = float(base["tref"].rstrip("n")) * 1e-9 if base["tref"].endswith("n") else float(base["tref"])
+    band, trim = logic_band(e, T)
     lp = md.lock_point(blocks, band, T, 1, trim)
     if lp is None:
-        raise BenchError(f"loop.sp's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
+        raise BenchError(f"the logic's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
     g = md.loop_gain(blocks, band, lp[0], 1, trim)
     a = 1 - g
     # counts from the model's decay a = 1 - g a cycle: the start error (the model's lock point
@@ -742,7 +759,8 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     n_pre = int(np.clip(math.ceil(math.log(PRE_LEFT / PRE_ERR) / math.log(a)), N_PRE_MIN, 80))
     n_post = int(np.clip(math.ceil(POST_TAUS / -math.log(a)), 24, 80))
     ncyc = n_pre + n_post
-    text_deck, _ = loop_deck(e, dict(ncyc=ncyc, vinit=lp[0], step_ps=STEP * 1e12, step_cycle=n_pre))
+    text_deck, _ = loop_deck(e, dict(ncyc=ncyc, band=band, trimcode=trim, vinit=lp[0],
+                                     step_ps=STEP * 1e12, step_cycle=n_pre))
     folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]})
     f = folders["loop_step"]
     w = ms.read_wrdata(f / "loop.txt")
@@ -798,7 +816,7 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
                fit_cycles=n_fit,
                fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
                tr_first_ps=r_tr[0] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
-               model_peak_ps=float(r_md[1:].max()) * 1e12)
+               model_peak_ps=float(r_md[1:].max()) * 1e12, band=band, trim=trim)
     data = dict(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], t_ref=T, band=band,
                 trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, vctrl_tr=v_tr, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
                 e_pre=pre.tolist(), figures=out)
