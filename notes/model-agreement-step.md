@@ -2,6 +2,20 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## The step taken where the logic locks (4356561)
+
+The bench took its step in loop.sp's preset band 01 at every corner; at ff_cold that band locks
+200 MHz at 0.597 V, near the window's bottom, where the line's gain changes fastest with VCTRL.
+The logic does not lock there: with the search order of rtl/odtap_ctrl.sv's first pass (bands
+parked at 1000 slowest first), run in cocotb against the model with the corner's blocks, it locks
+200 MHz at ff_cold in band 11 at code 0 (0.847 V). The bench now asks the logic for its band and
+trim in the same run (odtap/cosim.py, as for lock_time_us) and steps the transistor loop there.
+`signoff sim signoff/odtap.toml agreement --corner ff_cold --out build/agree/ff_cold` at e759006
+with that change to benches/model_bench.py uncommitted (committed unchanged as 4356561):
+step_error_pct 16.5 (tau 33.6 ns in the transistor loop against 38.3 ns in the model, 14.0 %;
+largest gap 16.5 % of the step), band 11, trim 0, the transistor loop at 0.850 V against the
+model's 0.847 V, 67 loop cycles. Met at ff_cold; the earlier runs follow.
+
 With every tap loaded as in odtap_core (the tap samplers and their dummies; the line bench, which
 the model bench measures, loads the line so) and the trim table 5, 5, 3, 0: `signoff sim
 signoff/odtap.toml agreement --corner C --out build/a/C` at 6451169:
