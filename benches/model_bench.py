@@ -72,7 +72,7 @@ loop.sp's reference period (rtl/odtap_ctrl.sv run in cocotb against the model wi
 blocks, as for lock_time_us; the loop's operating point at this corner, printed as band and trim),
 VCTRL preset (vinit) to the model's lock point for that band and trim, a delay step of step_ps = 300 ps on REF's edges from
 reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 20 ps start error
-to fall under 0.5 ps, 40..80), and n_post cycles after it (3.5 model time constants, 24..80).
+to fall under 0.5 ps, 50..80), and n_post cycles after it (3.5 model time constants, 24..80).
 The transistor loop must be settled before the step: its phase error over the 10 cycles before
 it varies by under 2 ps peak to peak, or the bench fails.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
@@ -138,9 +138,11 @@ BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<
 STEP = 300e-12                    # s, the agreement's reference delay step
 PRE_ERR, PRE_LEFT = 20e-12, 0.5e-12   # s: start error assumed, and what may be left of it at the step
 POST_TAUS = 3.5                   # time constants followed after the step
-N_PRE_MIN = 40                    # cycles before the step at least: the transistor loop has a slower
+N_PRE_MIN = 50                    # cycles before the step at least: the transistor loop has a slower
                                   # state than the model's (at ff_cold its error still rose 2.3 ps over
-                                  # cycles 19 to 28 of a 29-cycle start)
+                                  # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
+                                  # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
+                                  # 39-cycle start, and settled within 0.1 ps from cycle 34 on)
 LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see LINE_MAXSTEP)
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
