@@ -36,6 +36,26 @@ netlist of aa0be64, VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 e
   with cell 8).
 
 ## Fix
+Made at 556569f: odtap_vcdl decouples VBN to VSS with a MOS capacitor of about 2 pF (nfet_01v8
+5/1, m = 53; its header gives the sizing runs: VBN carries most of the effect, and a capacitor on
+VBP would delay both bias lines). The line's answer to VCTRL lags more (the line bench's
+b1_bias_lag_ps 1870 against 1365 at tt) and its range is unchanged to 1 %:
+`signoff sim signoff/odtap.toml line --corner C` at 556569f gave f_low_mhz 330.7 / 278.1 / 433.2,
+f_high_mhz 1405.2 / 1095.3 / 1788.4 and band_overlap_pct 43.3 / 24.7 / 54.8 at tt / ss_hot /
+ff_cold (at 9f7e2db: 327.7 / 276.3 / 433.3, 1405.2 / 1095.7 / 1788.7, 43.5 / 25.8 / 54.8).
+The loop bench, `signoff sim signoff/odtap.toml loop --corner C` at 556569f:
+
+| corner | period_dev_ps | before (f0b5697) | spe_ps | ref_spur_dbc | locked, line_delay_periods, tap_code |
+|---|---|---|---|---|---|
+| tt | -7.24 | -12.7 | 5.18 | -43.6 | 1, 1.0010, 12 |
+| ss_hot | -4.05 | -14.3 | 3.87 | -48.3 | 1, 1.0008, 12 |
+| ff_cold | -6.84 | -14.8 | 3.12 | -44.7 | 1, 1.0006, 12 |
+
+The end hops are still 1.7 (tt), 0.5 (ss_hot) and 2.2 ps (ff_cold) short of the mean
+(hop01_dev_ps); the rest of period_dev_ps is the static phase error. The combiner's channels
+are equal, so nothing there is to be mended.
+
+## Before the fix
 Not made here: the bias lines are inside odtap_vcdl, which this work did not change. Decoupling
 VBP to VDD and VBN to VSS (2 pF each in the run above) takes about 3 ps out of each end hop, so
 about 6.5 ps out of period_dev_ps. The bias diodes' transconductance (about 1.3 mS, estimated as

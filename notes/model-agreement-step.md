@@ -2,6 +2,22 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## With the line's bias decoupling (556569f) and the step where the logic locks
+
+`signoff sim signoff/odtap.toml agreement --corner C` at 2ce60ee (tt, ss_hot; at least 40 cycles
+before the step) and at ed14e90 (ff_cold; at least 50):
+
+| corner | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct | band, trim | VCTRL at the step |
+|---|---|---|---|---|---|---|
+| tt | 9.99 | 44.0 | 45.3 | 9.99 | 01, 5 | 0.723 V |
+| ss_hot | 12.0 | 76.1 | 67.0 | 5.56 | 01, 5 | 0.977 V |
+| ff_cold | 11.0 | 43.3 | 40.8 | 11.0 | 11, 0 | 0.852 V |
+
+At 2ce60ee the ff_cold run failed its own settling check (the phase error fell 2.4 ps over the
+10 cycles before a step at cycle 39: after a fast decay, a slow drift of about 0.3 ps a cycle,
+settled within 0.1 ps from cycle 34 on), so the bench now waits at least 50 cycles. Met at every
+corner; the earlier runs follow.
+
 ## The step taken where the logic locks (4356561)
 
 The bench took its step in loop.sp's preset band 01 at every corner; at ff_cold that band locks
