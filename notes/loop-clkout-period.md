@@ -36,32 +36,49 @@ netlist of aa0be64, VCTRL held at 0.72236 V by a source, 12 cycles, the last 4 e
   with cell 8).
 
 ## Fix
-Made at 556569f: odtap_vcdl decouples VBN to VSS with a MOS capacitor of about 2 pF (nfet_01v8
-5/1, m = 53; its header gives the sizing runs: VBN carries most of the effect, and a capacitor on
-VBP would delay both bias lines). The line's answer to VCTRL lags more (the line bench's
-b1_bias_lag_ps 1870 against 1365 at tt) and its range is unchanged to 1 %:
-`signoff sim signoff/odtap.toml line --corner C` at 556569f gave f_low_mhz 330.7 / 278.1 / 433.2,
-f_high_mhz 1405.2 / 1095.3 / 1788.4 and band_overlap_pct 43.3 / 24.7 / 54.8 at tt / ss_hot /
-ff_cold (at 9f7e2db: 327.7 / 276.3 / 433.3, 1405.2 / 1095.7 / 1788.7, 43.5 / 25.8 / 54.8).
-The loop bench, `signoff sim signoff/odtap.toml loop --corner C` at 556569f:
+Made in odtap_vcdl at 556569f: XDCN, a MOS capacitor of 53 units of nfet_01v8 5/1 (265 um2 of
+gate, gate on VBN, drain, source and body at VSS), 1.95 to 2.12 pF over the window and the
+corners; nothing on VBP. The block's header gives the reasons; in short:
+- Open-loop scratch runs like those above (the loop deck at tt on the netlist of 9f7e2db, VCTRL
+  held at 0.72236 V, 12 cycles, the last 4 edges followed), with units of the kit's MOS capacitors
+  in place of ideal ones, n on VBN (38 fF each) and p on VBP (pfet_01v8_lvt at VDD, 33 fF each):
+  end hops short by 3.98/4.16 ps with n = p = 1; 2.11/2.06 with n = 27 alone; 3.45/3.90 with p = 27
+  alone; 1.69/1.68 with 27 on each; 1.67/1.63 with n = 53 alone; 1.48/1.45 with n = 80 alone;
+  1.12/1.07 with 53 on each. VBN carries most of the effect, and a capacitor on VBN delays VBN
+  alone, while one on VBP delays both lines (VBN follows VBP through MPM).
+- The price is the bias's lag behind VCTRL. Scratch AC analysis of the block (REF held low):
+  VBN's pole at tt, VCTRL 0.72 V, is 82.6 MHz without the capacitor and 41.7 MHz with it (26.2 MHz
+  at the least, ss_hot at 0.50 V), 11.6 times the line bench's bandwidth estimate or more at every
+  lock point. The earlier estimate of this note (about 100 MHz with 2 pF) was wrong: the diodes'
+  transconductance is nearer 0.5 to 0.7 mS than 1.3 mS (the slope of the line bench's DC sweep), and the starving gates already put about
+  0.7 pF on each line. With 2 pF on each line the AC lag would be 5.16 ns against 3.01 ns with
+  2 pF on VBN alone (1.92 ns with none).
+- The residue falls about as 1/(C0 + C), so more buys little; 2 pF on VBN is about the most that
+  the line bench's VCTRL ramp still carries through the window's bottom at ss_hot (5 mV to spare
+  there after the change, 41 mV before).
 
-| corner | period_dev_ps | before (f0b5697) | spe_ps | ref_spur_dbc | locked, line_delay_periods, tap_code |
-|---|---|---|---|---|---|
-| tt | -7.24 | -12.7 | 5.18 | -43.6 | 1, 1.0010, 12 |
-| ss_hot | -4.05 | -14.3 | 3.87 | -48.3 | 1, 1.0008, 12 |
-| ff_cold | -6.84 | -14.8 | 3.12 | -44.7 | 1, 1.0006, 12 |
+Runs at 556569f (clean), against the same benches without the capacitor:
+- `signoff sim signoff/odtap.toml line --corner C --out build/line/C` (before: the same with
+  `--out build/line_before/C` at 9f7e2db): f_low_mhz 327.74 -> 330.74 (tt), 276.27 -> 278.05
+  (ss_hot), 433.28 -> 433.17 (ff_cold); f_high_mhz 1405.24 -> 1405.19, 1095.71 -> 1095.32,
+  1788.69 -> 1788.42; band_overlap_pct 43.5 -> 43.3, 25.8 -> 24.7, 54.8 -> 54.8; the bias lag
+  (b0..b3_bias_lag_ps) 1325-1365 -> 1850-1885 ps, 1395-1465 -> 1880-1945 ps, 1165-1180 ->
+  1695-1715 ps; tap_spacing_dev_ps 2.84 -> 1.01, 1.22 -> 0.69, 6.12 -> 2.07.
+- `signoff sim signoff/odtap.toml loop --corner C --out build/loop/C`, tt / ss_hot / ff_cold:
+  locked 1 / 1 / 1, line_delay_periods 1.0010 / 1.0008 / 1.0006, spe_ps 5.179 / 3.866 / 3.118,
+  period_dev_ps -7.24 / -4.05 / -6.84 (-12.64 at tt, about -14.3 and -14.8 before), duty_pct
+  49.988 / 50.161 / 50.048, power_mw 2.8347 / 3.1793 / 2.8747, ref_spur_dbc -43.55 / -48.28 /
+  -44.67 (-38.76 / -46.17 / -38.08 at f0b5697), hop01_dev_ps -1.69 / -0.54 / -2.24, tap_code
+  12 / 12 / 12. The static phase error rose by 0.94 ps at ff_cold and fell slightly at tt and
+  ss_hot.
+- `signoff sim signoff/odtap.toml agreement --corner C --out build/agree/C`: step_error_pct 9.99
+  (tt), 12.01 (ss_hot), 44.55 (ff_cold), against 15.32, 14.74, 24.41 at f0b5697; at ff_cold the
+  transistor loop's time constant grew from 58.6 to 83.6 ns (the note "Model agreement: the
+  transistor loop's step response is not the model's exponential" has the runs). Those runs
+  step the loop in loop.sp's band 01; the bench now steps it in the band that the logic locks
+  (band 11 at ff_cold), where it gives 11.0 % at ed14e90.
 
-The end hops are still 1.7 (tt), 0.5 (ss_hot) and 2.2 ps (ff_cold) short of the mean
-(hop01_dev_ps); the rest of period_dev_ps is the static phase error. The combiner's channels
-are equal, so nothing there is to be mended.
-
-## Before the fix
-Not made here: the bias lines are inside odtap_vcdl, which this work did not change. Decoupling
-VBP to VDD and VBN to VSS (2 pF each in the run above) takes about 3 ps out of each end hop, so
-about 6.5 ps out of period_dev_ps. The bias diodes' transconductance (about 1.3 mS, estimated as
-2 I / Vov at about 130 uA) against 2 pF puts that pole near 100 MHz, far above the loop's 4 MHz.
-A closed-loop scratch run at tt (the signoff run folder of the loop bench at 098746a, 120 cycles,
-with 2 pF from VBP to VDD and from VBN to VSS added) gave locked 1, line_delay_periods 1.0010,
-spe_ps 4.99, period_dev_ps -5.86 (from -12.64), duty_pct 49.99, ref_spur_dbc -44.81 (from
--38.85), hops 624.6, 626.1, 626.1, 625.7, 625.6, 626.1, 626.2, 624.5 ps. Only tt was run so. The
-combiner's channels are equal, so nothing there is to be mended.
+What is left of period_dev_ps at tt is mostly the static phase error (5.2 ps) and the end hops'
+residue (1.7 ps each, the part that VBP's kicks and the rest of VBN's leave). Not run: the pump,
+tap-sampler and model benches (the model's figures of the agreement runs are in the note named
+above), and the mismatch and jitter benches, which do not exist yet.

@@ -18,6 +18,29 @@ At 2ce60ee the ff_cold run failed its own settling check (the phase error fell 2
 settled within 0.1 ps from cycle 34 on), so the bench now waits at least 50 cycles. Met at every
 corner; the earlier runs follow.
 
+## In band 01 with the bias decoupling (556569f, before the step moved to the logic's band)
+
+`signoff sim signoff/odtap.toml agreement --corner C --out build/agree/C` at 556569f, the step in
+loop.sp's band 01:
+
+| corner | step_error_pct | tau_tr_ns | tau_model_ns | gap_pct | VCTRL at the step |
+|---|---|---|---|---|---|
+| tt | 9.99 | 44.0 | 45.3 | 9.99 | 0.723 V |
+| ss_hot | 12.01 | 76.1 | 67.0 | 5.56 | 0.977 V |
+| ff_cold | 44.55 | 83.6 | 46.4 | 10.01 | 0.598 V |
+
+At ff_cold in band 01 (0.598 V, near the window's bottom) the transistor loop's time constant
+grew from 58.6 ns to 83.6 ns; the model's hardly moved (44.3 to 46.4 ns). Scratch reruns of that
+run's own loop deck (its folder's deck and header, the capacitor's count changed in its netlist
+copy, the bench's own cycle_errors and tau_1e on the waveforms): tau_tr 58.5 ns with no capacitor,
+77.4 ns with 13 units (0.5 pF), 75.8 ns with 27 (1 pF), 83.6 ns with 53 (this design). In each the
+transistor response falls from its 30 ps peak towards a floor of 8 to 9 ps that it keeps to the
+run's end, so the 1/e point (11.1 ps) sits just above that floor and a change of 1 to 2 ps in
+cycles 12 to 18 after the step moves it by several cycles. Cause not found: the bias pole (VBN,
+52.6 MHz at ff_cold, 0.72 V) is far too fast to give a 25 ns longer decay by itself; the floor
+points to a slow state outside the model. In band 11, where the logic locks at ff_cold, the
+same design gives 11.0 % (the table above).
+
 ## The step taken where the logic locks (4356561)
 
 The bench took its step in loop.sp's preset band 01 at every corner; at ff_cold that band locks
