@@ -26,6 +26,7 @@ and fast-cold corners.
  +---------------------------------------------------------------------------+
  | odtap_vcdl: input stage -> P0 -> [cell 1] -> P1 -> ... -> [cell 8] -> P8    |
  |   B1:B0 switch each cell's MIM load (4 bands); VCTRL starves every cell     |
+ |   through the bias lines VBP and VBN (VBN decoupled: a 2 pF MOS capacitor)  |
  |   IREF: a copy of the line's bias current, the pump's reference             |
  +--+------------+--------------------+----------------------------------+---+
     | P0         | P0..P7             | P0 (CK), P1 P3 P5 P7             | P8
