@@ -57,9 +57,12 @@ def when(d: Path) -> str:
 
 
 def model_run_tt() -> tuple[Path, str]:
-    """The newest model run at tt and its command: signoff sim's own folder, or make
-    model-cases' one."""
+    """The newest model run at tt and its command: signoff sim's own folder, make model-cases'
+    one, or the last whole sign-off run's (make check)."""
     found = []
+    d = ROOT / "build" / "signoff" / "odtap" / "spec" / "model" / "tt"
+    if d.is_dir():
+        found.append((d.stat().st_mtime, d, "signoff run signoff/odtap.toml (model bench at tt)"))
     d = ROOT / "build" / "signoff" / "odtap.sim.model" / "spec" / "model" / "tt"
     if d.is_dir():
         found.append((d.stat().st_mtime, d, "signoff sim signoff/odtap.toml model --corner tt"))
