@@ -33,7 +33,7 @@ def load(path: Path) -> dict:
 
 
 def step_plot(out: Path) -> None:
-    d, _ = run_dir("agreement", "tt", "step.json")
+    d, label = run_dir("agreement", "tt", "step.json")
     s = load(d / "step.json")
     f = s["figures"]
     n = np.arange(len(s["r_tr"]))
@@ -48,8 +48,7 @@ def step_plot(out: Path) -> None:
     ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"]), 0) * 1e12), None)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    finish(fig, out, f"signoff sim signoff/odtap.toml agreement --corner tt at {s['commit']} "
-                     f"(schematic), {when(d)}")
+    finish(fig, out, f"{label}; the bench's record: commit {s['commit']}")
 
 
 def when(d: Path) -> str:
