@@ -1,4 +1,4 @@
-# CI: make check takes 64 minutes, over its 30
+# CI: make check takes 49 minutes (64 before), over its 30
 
 Seen: `.ci/run` on a clean clone of f0b5697 (nothing beside it, an empty HOME) passed (make check
 exited 0, SIGNOFF OPEN) after 3835 s; signoff's spec group alone took 3523 s and its faults 300 s.
@@ -36,3 +36,12 @@ ss_hot, about 27 minutes, is the floor of the spec group, and the faults group (
 the model bench again under the loop-capacitor fault) comes after it: about 35 minutes in all,
 over the 30. Not mended further: the time would have to come from a faster netlist of the loop's
 switching parts or a loop bench that starts from a settled state.
+
+## The run at f0a6348
+
+`.ci/run` on a clean clone of f0a6348 (nothing beside it, an empty HOME): make check exited 0
+with SIGNOFF OPEN after 2924 s; signoff's spec group took 2622 s (3523 s at f0b5697) and its
+faults 288 s. The spec group dispatched the line, loop and pump runs first (the rows' order in
+the limits file, it appears, not the bench list's), and the loops at tt and ff_cold ran past 37
+minutes beside the agreement's three closed loops (a load of 8 to 10 on 8 cores). Still over the
+30 minutes; what bounds it is above.
