@@ -14,7 +14,8 @@ moved its static phase error by 1.8 ps at tt (5.40 to 3.58 ps), so it was not ta
 
 - signoff/odtap.toml lists the benches longest first (loop, agreement, model, pump, tapsamp,
   line, then the block benches and the logic), so that the second closed loop (agreement) and the
-  model start beside the loop instead of after it.
+  model start beside the loop instead of after it. The CI run below dispatched its runs in the
+  order of the limits file's rows (line, loop, pump first), so this order had no effect seen there.
 - The pump bench's mismatch samples run its dynamic part for 6 reference cycles, not 20 (the
   sampled rows read the static currents and the detector's reset time from cycles 2 to 4). One
   sample's dynamic transient took 86 s of the bench's 100 s at tt on an idle machine (static
@@ -33,8 +34,8 @@ from the final mean at cycle 50, 0.72 ps at 80 and 0.09 ps at 100, so the 20 jud
 (99 to 118) need the 120. A start nearer lock saves about a cycle for each 8 % less start error,
 and stock ngspice cannot change the maximum step within one transient. So one closed loop at
 ss_hot, about 27 minutes, is the floor of the spec group, and the faults group (about 5 minutes,
-the model bench again under the loop-capacitor fault) comes after it: about 35 minutes in all,
-over the 30. Not mended further: the time would have to come from a faster netlist of the loop's
+the model bench again under the loop-capacitor fault) comes after it: about 35 minutes in all
+on an otherwise idle machine, over the 30; under CI's own load it was 49 minutes (below). Not mended further: the time would have to come from a faster netlist of the loop's
 switching parts or a loop bench that starts from a settled state.
 
 ## The run at f0a6348
