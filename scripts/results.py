@@ -60,8 +60,11 @@ SOURCE_OF_BENCH = {"model": "model (blocks: {n})", "agreement": "model against t
 
 
 def source_text(figure: str, netlists: list[str]) -> str:
+    """The row's source; '-' for a row that the run gave no figure (a bench not built yet)."""
+    if not netlists:
+        return "-"
     bench = figure.split(".", 1)[0]
-    n = ", ".join(netlists) or "-"
+    n = ", ".join(netlists)
     return SOURCE_OF_BENCH[bench].format(n=n) if bench in SOURCE_OF_BENCH else n
 
 

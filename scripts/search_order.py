@@ -30,6 +30,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap.model import (VCTRL_HI, VCTRL_LO, Blocks, band_trims, bandwidth, lock_point,  # noqa: E402
                          loop_gain, tap_code)
+sys.path.insert(0, str(ROOT / "tests" / "logic"))
+from scenarios import SEARCH_STEPS, band_range  # noqa: E402  (the logic bench's own model of the order)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 L, O, S = 0b1000, 0b1100, 0b0000
@@ -37,7 +39,7 @@ SECOND = ((3, S), (2, S), (1, S), (0, S))
 ORDERS = {
     # the first pass that rtl/odtap_ctrl.sv's header argues: bands 11, 10, 01 at 1000 slowest
     # first, then 1100 fastest first, then band 00 at 1000
-    "chosen": ((3, L), (2, L), (1, L), (0, O), (1, O), (2, O), (3, O), (0, L)) + SECOND,
+    "chosen": SEARCH_STEPS,
     # the first pass fastest first, at 1000 or 1100
     "fastest-first": tuple((b, c) for b in (0, 1, 2, 3) for c in (L, O)) + SECOND,
     # the first pass slowest first at 1000 (band 00 too), then 1100 fastest first
@@ -45,10 +47,6 @@ ORDERS = {
     # the first pass 1100 fastest first, then 1000 slowest first
     "1100-first": ((0, O), (1, O), (2, O), (3, O), (3, L), (2, L), (1, L), (0, L)) + SECOND,
 }
-
-
-def band_range(b: Blocks, band: int) -> tuple[float, float]:
-    return b.line_delay(band, b.v_reset), b.line_delay(band, float(b.vgrid[0]))
 
 
 def outcome(b: Blocks, t: float, order, trims) -> tuple[str, int | None, float | None]:

@@ -81,11 +81,11 @@ Run: `signoff run signoff/odtap.toml`, 2026-12-19 12:31 UTC, at f0a6348; verdict
 | logic_bench | <= 0 |  | 0 |  |  |  | RTL against the model | met |
 | logic_cases | >= 6 |  | 34 |  |  |  | RTL against the model | met |
 | logic_reset | <= 0 |  | 0 |  |  |  | RTL against the model | met |
-| flow_setup_slow | >= 0 | ns |  |  |  |  | routed logic | pending: the logic's OpenROAD flow script does not exist yet |
-| flow_hold_slow | >= 0 | ns |  |  |  |  | routed logic | pending: the logic's OpenROAD flow script does not exist yet |
-| flow_setup_fast | >= 0 | ns |  |  |  |  | routed logic | pending: the logic's OpenROAD flow script does not exist yet |
-| flow_hold_fast | >= 0 | ns |  |  |  |  | routed logic | pending: the logic's OpenROAD flow script does not exist yet |
-| flow_route | <= 0 |  |  |  |  |  | routed logic | pending: the logic's OpenROAD flow script does not exist yet |
+| flow_setup_slow | >= 0 | ns |  |  |  |  | - | pending: the logic's OpenROAD flow script does not exist yet |
+| flow_hold_slow | >= 0 | ns |  |  |  |  | - | pending: the logic's OpenROAD flow script does not exist yet |
+| flow_setup_fast | >= 0 | ns |  |  |  |  | - | pending: the logic's OpenROAD flow script does not exist yet |
+| flow_hold_fast | >= 0 | ns |  |  |  |  | - | pending: the logic's OpenROAD flow script does not exist yet |
+| flow_route | <= 0 |  |  |  |  |  | - | pending: the logic's OpenROAD flow script does not exist yet |
 
 <!-- end of results -->
 

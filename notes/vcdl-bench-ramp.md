@@ -20,3 +20,25 @@ with the VCTRL that the cells see: VBP and VBN, averaged over one reference peri
 through a DC sweep of the same deck. Against static runs at tt this reads within 0.2 % (band 00 at
 0.5 and 0.85 V, band 01 at 1.2 V, band 10 at 0.85 V, band 11 at 0.5 V). (1) One corner then takes
 about 3.5 minutes (ss_hot: 205 s) on this machine with other work running.
+
+## The ramp's reach after the bias decoupling (556569f)
+
+**Seen.** With odtap_vcdl's 2 pF on VBN the bias follows VCTRL about 0.5 ns later (the line
+bench's bias_lag_ps 1850 to 1945 against 1165 to 1465 before), and the lowest VCTRL at which every
+hop of every band is sampled comes nearer the window's bottom: 13 / 5 / 28 mV under 0.50 V at tt /
+ss_hot / ff_cold on the line bench's own waveforms at 556569f (36 / 41 / 49 mV before). In the CI
+run at f0a6348 the model bench's line table at ss_hot reaches exactly 0.50 V (line_v_lo = 0.5 in
+`signoff run signoff/odtap.toml`'s model and agreement runs at ss_hot; 0.49 V at tt, 0.47 V at
+ff_cold), so the bench still holds the window there, with nothing to spare.
+
+**Cause.** The run ends a fixed time after the ramp passes 0.50 V (line.sp: 0.50 V at 61.3 ns,
+the run's end at 76 ns; the model bench's decks the same), and the last hop that counts is the
+last that a full edge crosses before the end; a later bias, and band 11's long delay at the
+window's bottom at ss_hot, pull that point up towards 0.50 V.
+
+**Not mended yet.** The odtap_vcdl header gives the ramp's reach as one reason not to go past
+2 pF; that reason belongs to the bench, not to the line. Before anything adds bias lag (the
+extracted line), the line bench and the model bench's line decks must run longer past the
+window's bottom (a later end, the ramp unchanged), so that the table's bottom sits some tens of
+mV under 0.50 V at every corner; that changes two benches and needs a CI run, so it was not done
+after the CI run at f0a6348.
