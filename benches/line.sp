@@ -84,8 +84,9 @@ VDDX vddx 0 {vdd}
 VB0 b0 0 {bit0*vdd}
 VB1 b1 0 {bit1*vdd}
 * VCTRL: held at 1.30 V for the first two reference edges (the line fills quickly at short delay),
-* then ramped down at 15 mV/ns through the window (1.20 V at 14.7 ns, 0.50 V at 61.3 ns, 0.28 V at
-* the end, 76 ns)
+* then ramped down at 15 mV/ns through the window (1.20 V at 14.7 ns, 0.50 V at 61.3 ns, 0.22 V at
+* the end, 80 ns: 18.7 ns past the window's bottom, so that the edges launched there, band 11's
+* 15 ns at ss_hot and the bias's 1.9 ns lag, still cross the whole line before the run ends)
 VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22)
 * reference: 200 MHz, 100 ps edges, through a kit buffer; it starts high, falls at 0.5 ns and first
 * rises at 3.0 ns
@@ -148,25 +149,25 @@ destroy all
 alterparam bit0=0
 alterparam bit1=0
 reset
-tran 5p 76n 0 6.25p
+tran 5p 80n 0 6.25p
 wrdata line_b0.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
 alterparam bit0=1
 alterparam bit1=0
 reset
-tran 5p 76n 0 6.25p
+tran 5p 80n 0 6.25p
 wrdata line_b1.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
 alterparam bit0=0
 alterparam bit1=1
 reset
-tran 5p 76n 0 6.25p
+tran 5p 80n 0 6.25p
 wrdata line_b2.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
 alterparam bit0=1
 alterparam bit1=1
 reset
-tran 5p 76n 0 6.25p
+tran 5p 80n 0 6.25p
 wrdata line_b3.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 echo "line_runs_done = 4"
 .endc

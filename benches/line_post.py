@@ -56,7 +56,7 @@ D_600 = 4 / 600e6        # s, line delay for 600 MHz out
 DEFAULT_BAND = 1         # B1:B0 = 01, the loop bench's preset band: it reaches D = 5 ns at every corner
 NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
-RAMP_T0, RAMP_T1 = 8e-9, 76e-9    # s, the part of the deck's VCTRL ramp that the bench uses
+RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of the deck's VCTRL ramp that the bench uses
 MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
 KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
 TRIM_CODE = (5, 5, 2, 0)         # TRIM2:0 for bands 0..3 (odtap_cp's header, the logic's reset values)

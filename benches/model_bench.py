@@ -231,7 +231,8 @@ def line_decks(e: dict) -> tuple[dict, dict, float]:
         raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
     t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
     t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
-    tstop = t_end - 4e-9
+    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
+    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
     net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
                  f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
     decks, outs = {}, {}
