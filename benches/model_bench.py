@@ -659,21 +659,26 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
 
 
 # ------------------------------------------------------------------------------- lock time (cosim)
-def lock_times(e: dict) -> dict:
+def logic_lock(e: dict, T: float, what: str) -> dict:
+    """The logic (rtl/odtap_ctrl.sv) run from reset in cocotb against the model with this run's
+    measured blocks at period T, in $SIGNOFF_DIR/cosim_<MHz>: its record (lock_time_s, band,
+    trim...). The bench fails when the RTL is missing or `locked` never rises."""
     from odtap import cosim
     rtl = ROOT / "rtl" / "odtap_ctrl.sv"
     if not rtl.is_file():
-        raise BenchError("lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be run "
-                         "against the model (no lock time is given)")
-    out = {}
-    for T, name in ((5e-9, "lock_time_us"), (1 / 150e6, "lock_time_150_us")):
-        res = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / f"cosim_{round(1 / T / 1e6)}",
-                             rtl=rtl)
-        if res.get("lock_time_s") is None:
-            raise BenchError(f"lock_time: the logic's locked flag did not rise at "
-                             f"{1 / T / 1e6:.0f} MHz ({res.get('reason', 'no reason given')})")
-        out[name] = res["lock_time_s"] * 1e6
-    return out
+        raise BenchError(f"{what}: rtl/odtap_ctrl.sv does not exist, so the logic can't be run "
+                         "against the model")
+    rec = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / f"cosim_{round(1 / T / 1e6)}",
+                         rtl=rtl)
+    if rec.get("lock_time_s") is None:
+        raise BenchError(f"{what}: the logic's locked flag did not rise at {1 / T / 1e6:.0f} MHz "
+                         f"({rec.get('reason', 'no reason given')})")
+    return rec
+
+
+def lock_times(e: dict) -> dict:
+    return {name: logic_lock(e, T, "lock_time")["lock_time_s"] * 1e6
+            for T, name in ((5e-9, "lock_time_us"), (1 / 150e6, "lock_time_150_us"))}
 
 
 # ------------------------------------------------------------------------------- agreement
@@ -727,17 +732,12 @@ def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
 
 
 def logic_band(e: dict, T: float) -> tuple[int, int]:
-    """The band and trim that the logic (rtl/odtap_ctrl.sv) locks at period T, run in cocotb
-    against the model with this run's measured blocks: the loop's operating point at this corner,
-    where the step is taken (loop.sp's preset band 01 is not the logic's choice at every corner)."""
-    from odtap import cosim
-    rtl = ROOT / "rtl" / "odtap_ctrl.sv"
-    if not rtl.is_file():
-        raise BenchError("agreement: rtl/odtap_ctrl.sv does not exist, so the logic's band can't be found")
-    rec = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / "cosim_agreement", rtl=rtl)
-    if rec.get("lock_time_s") is None or rec.get("band") is None:
-        raise BenchError(f"agreement: the logic did not lock {1 / T / 1e6:.0f} MHz against the model "
-                         f"({rec.get('reason', 'no reason given')})")
+    """The band and trim that the logic locks at period T (logic_lock): the loop's operating point
+    at this corner, where the step is taken (loop.sp's preset band 01 is not the logic's choice at
+    every corner)."""
+    rec = logic_lock(e, T, "agreement")
+    if rec.get("band") is None or rec.get("trim") is None:
+        raise BenchError("agreement: the logic's lock record names no band or trim")
     return int(rec["band"]), int(rec["trim"])
 
 
