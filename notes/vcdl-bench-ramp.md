@@ -36,9 +36,11 @@ the run's end at 76 ns; the model bench's decks the same), and the last hop that
 last that a full edge crosses before the end; a later bias, and band 11's long delay at the
 window's bottom at ss_hot, pull that point up towards 0.50 V.
 
-**Not mended yet.** The odtap_vcdl header gives the ramp's reach as one reason not to go past
-2 pF; that reason belongs to the bench, not to the line. Before anything adds bias lag (the
-extracted line), the line bench and the model bench's line decks must run longer past the
-window's bottom (a later end, the ramp unchanged), so that the table's bottom sits some tens of
-mV under 0.50 V at every corner; that changes two benches and needs a CI run, so it was not done
-after the CI run at f0a6348.
+**Fix.** The line bench (line.sp, its four transients and line_post's RAMP_T1) and the model
+bench's line decks now run to the ramp's end (80 ns in line.sp, 4 ns more; the model bench's
+decks likewise end where the ramp does), so the edges launched at the window's bottom cross the
+line before the run ends. The odtap_vcdl header had given the ramp's reach as one reason not to
+go past 2 pF; that reason was the bench's, not the line's. `signoff sim signoff/odtap.toml model
+--corner ss_hot` at b25eb00: line_v_lo 0.45 V (0.50 V before), bw_min_mhz 0.774 (0.757);
+`signoff sim signoff/odtap.toml line --corner C` at tt and ss_hot at b25eb00: f_low_mhz 330.5 and 277.9,
+band_overlap_pct 43.3 and 24.8 (330.7 / 278.1 and 43.3 / 24.7 before).
