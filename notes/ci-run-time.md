@@ -46,3 +46,5 @@ faults 288 s. The spec group dispatched the line, loop and pump runs first (the 
 the limits file, it appears, not the bench list's), and the loops at tt and ff_cold ran past 37
 minutes beside the agreement's three closed loops (a load of 8 to 10 on 8 cores). Still over the
 30 minutes; what bounds it is above.
+
+At f8f983e (the line benches 4 ns longer): 2994 s, spec group 2727 s, faults 249 s, SIGNOFF OPEN.
