@@ -88,7 +88,4 @@ XP1B YB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78
 XN1B YB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XP2B OUT YB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XN2B OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-CW_XA XA VSS 1f  ; 10 um of met1 from the first stage to its capacitors, 0.1 fF/um
-CW_XB XB VSS 1f  ; 10 um of met1 from the second stage to its capacitors, 0.1 fF/um
-CW_M M VSS 1f  ; 10 um of met1 from the first half to the second, 0.1 fF/um
 .ends odtap_dcell
