@@ -12,6 +12,9 @@
 #                       make model-CORNER and make agreement-CORNER run one corner
 #   make model-plots    the model's plots (docs/step_tt.png, docs/lock_model_tt.png) from fresh runs at tt
 #   make model-cases    tests/cases/blocks_<corner>.json from fresh runs of the model bench at each corner
+#   make layout         the drawn delay line: Magic runs layout/odtap_vcdl.tcl in batch and writes
+#                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
+#                       signoff/odtap.toml read
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -24,7 +27,7 @@ CONFIG := signoff/odtap.toml
 BENCHES := loop line pump tapsamp bias pfd comb obuf model agreement
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
@@ -32,7 +35,7 @@ loop: loop-tt
 # `signoff` are the machine's (README: Tools the project needs); a missing one stops the target.
 PY_IMPORTS := numpy scipy pytest cocotb matplotlib
 APT_PACKAGES :=
-MACHINE_TOOLS := signoff ngspice iverilog verilator yosys
+MACHINE_TOOLS := signoff ngspice iverilog verilator yosys magic netgen klayout
 setup:
 	@for t in $(MACHINE_TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "setup: the machine has no '$$t' (README: Tools the project needs)" >&2; exit 1; }; done
 	@[ -n "$${PDK_ROOT:-}" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }
@@ -54,7 +57,15 @@ test: setup
 
 # The whole sign-off of every configuration; fails on SIGNOFF FAIL or ERROR (OPEN: all that fails
 # is on signoff/pending, which is printed).
-signoff:
+# The drawn line: Magic in batch, from the kit's rc file (the script fails on any Tcl error).
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/odtap_vcdl.gds
+build/layout/odtap_vcdl.gds: layout/odtap_vcdl.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/odtap_vcdl.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -q '^layout: wrote' build/layout/magic.log && test -s $@ || { cat build/layout/magic.log; echo "layout: no GDS" >&2; exit 1; }
+
+signoff: layout
 	@mkdir -p build; set -o pipefail; status=0; \
 	for cfg in $(filter-out %.limits.toml,$(CONFIGS)); do \
 	  echo "== signoff run $$cfg"; \

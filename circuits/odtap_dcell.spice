@@ -68,8 +68,8 @@ XCUA XA CUA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCDA XA CDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 XSUA CUA B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDA CDA B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1A YA XA VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XN1A YA XA VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XP1A YA XA VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XN1A YA XA VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XP2A M YA VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XN2A M YA VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * dummy tap-load inverter on M, so that M carries the load of a tap
@@ -84,8 +84,8 @@ XCUB XB CUB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XCDB XB CDB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 XSUB CUB B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDB CDB B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XP1B YB XB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.3 ad=0.754 as=0.754 pd=5.78 ps=5.78
-XN1B YB XB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.3 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XP1B YB XB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+XN1B YB XB VSS VSS sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XP2B OUT YB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 XN2B OUT YB VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends odtap_dcell

@@ -172,29 +172,32 @@ proc ringy {n} { global D; lassign $D($n,ring) a b; return [expr {($a + $b) / 2.
 # ---------------------------------------------------------------------------------------------
 # odtap_dcell. Rows and tracks (um, cell-local):
 set YN 8.0          ;# NMOS row: every device's top (inner) edge
-set YP 15.0         ;# PMOS row: every device's bottom (inner) edge
-set H 33.0          ;# cell height: VSS rail 0..0.48, VDD rail 32.52..33.0 (metal1)
+set YP 11.5         ;# PMOS row: every device's bottom (inner) edge
+set H 29.5          ;# cell height: VSS rail at the bottom, VDD rail at the top (metal1)
 set TW 0.5          ;# metal3 track width (the via pads' width, so that no pad juts out)
-array set T {sig 9.0 B1 9.8 B0 10.6 VSSs 11.4 VBN 12.2 VBP 13.0 VDDs 13.8}
+# metal3 tracks: in the channel between the rows the signal track, a VSS shield and VBN; over the
+# PMOS row's inner edge VBP (on the starving devices' gate contacts), then B0 and B1 (set in
+# draw_dcell from the PMOS gate contacts' height)
+array set T {sig 8.9 VSSs 9.7 VBN 10.5}
 set JN 8.45         ;# gate wires turn here above the NMOS row ...
-set JP 14.55        ;# ... and here below the PMOS row
+set JP 11.05        ;# ... and here below the PMOS row
 set JOG 0.65        ;# a gate wire's channel x lies this far left of its gate
-set YMIM {18.0 21.6 25.2}   ;# bottom plates' lower edges: B1 unit, B1 unit, B0 unit
+set XJ 7.9          ;# the X nodes' metal4 runs along here, above the NMOS row's inner edge
 
 proc draw_dcell {} {
-    global D YN YP H TW T JN JP JOG YMIM C
+    global D YN YP H TW T JN JP JOG XJ C
     # columns: name, l, NMOS {instance type w}, PMOS {instance type w} or {}
     set cols {
         A1 0.5  {MNSA nfet_01v8 6}    {MPSA pfet_01v8_lvt 16}
         A2 0.15 {MNA nfet_01v8 1}     {MPA pfet_01v8 2}
-        A3 0.3  {N1A nfet_01v8 1.3}   {P1A pfet_01v8 2.6}
+        A3 0.15 {N1A nfet_01v8 2.6}   {P1A pfet_01v8 5.2}
         A4 0.15 {N2A nfet_01v8 1.3}   {P2A pfet_01v8 2.6}
         L  0.15 {MNL nfet_01v8 0.65}  {MPL pfet_01v8 1.3}
         SA 0.15 {SUA nfet_01v8 0.42}  {}
         SD 0.15 {SDA nfet_01v8 0.84}  {}
         B1 0.5  {MNSB nfet_01v8 6}    {MPSB pfet_01v8_lvt 16}
         B2 0.15 {MNB nfet_01v8 1}     {MPB pfet_01v8 2}
-        B3 0.3  {N1B nfet_01v8 1.3}   {P1B pfet_01v8 2.6}
+        B3 0.15 {N1B nfet_01v8 2.6}   {P1B pfet_01v8 5.2}
         B4 0.15 {N2B nfet_01v8 1.3}   {P2B pfet_01v8 2.6}
         SB 0.15 {SUB nfet_01v8 0.42}  {}
         SDB 0.15 {SDB nfet_01v8 0.84} {}
@@ -213,6 +216,9 @@ proc draw_dcell {} {
     }
     set W $x
     set C(W) $W
+    set T(VBP) [gy $C(A1,p)]
+    set T(B0) [expr {$T(VBP) + 0.9}]
+    set T(B1) [expr {$T(VBP) + 1.7}]
     # rails, over the tallest devices' ring bars; one n-well over the whole PMOS row
     set C(vss1) [lindex $D($C(A1,n),ring) 1]
     set C(vdd0) [lindex $D($C(A1,p),ring) 0]
@@ -253,7 +259,7 @@ proc draw_dcell {} {
     foreach c {A1 B1} {
         set n $C($c,n); set p $C($c,p)
         vw m1 [gx $n] [gy $n] $T(VBN) 0.2; stack [gx $n] $T(VBN) 3
-        vw m1 [gx $p] $T(VBP) [gy $p] 0.2; stack [gx $p] $T(VBP) 3
+        stack [gx $p] $T(VBP) 3
     }
     foreach {c b} {SA B0 SD B1 SB B0 SDB B1} {
         vw m1 $C($c,g) [expr {$JN-0.1}] $T($b) 0.2; stack $C($c,g) $T($b) 3
@@ -266,7 +272,7 @@ proc draw_dcell {} {
         vw m2 [sx $n 1] $yn $yp 0.2
     }
     # static tracks along the whole cell
-    foreach t {B1 B0 VSSs VBN VBP VDDs} { hw m3 0 $W $T($t) $TW }
+    foreach t {B1 B0 VSSs VBN VBP} { hw m3 0 $W $T($t) $TW }
     # signal track: each node from its drain to the next gate(s)
     set ts $T(sig)
     set segs [list IN 0.0 [expr {$C(A2,g)+0.25}] \
@@ -284,27 +290,28 @@ proc draw_dcell {} {
     set C(tapx) [expr {[fbcx $C(A1,n)] + 0.55}]
     via2 $C(tapx) $ts
     vw m2 $C(tapx) -1.0 $ts 0.2
-    # band capacitors of each half: two B1 units and one B0 unit over the half's switch columns
+    # band capacitors of each half over its NMOS row, above its two switches: the B1 capacitor
+    # (one 2.83 x 2.83 unit, twice the B0 unit's area) low, the B0 unit (2 x 2) above it; each
+    # switch's drain drops in metal2 straight onto its bottom plate beside the top plate
     foreach {h su sd xa xb} {A SA SD A2 A3 B SB SDB B2 B3} {
         set du [sx $C($su,n) 1]; set dd [sx $C($sd,n) 1]
-        lassign $YMIM y1 y2 y3
-        dev CD${h}1 sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} [expr {$dd-2.45}] $y1 m3
-        dev CD${h}2 sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} [expr {$dd-2.45}] $y2 m3
-        dev CU${h}  sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} [expr {$du-2.45}] $y3 m3
-        set yc1 [expr {$y1+1.2}]; set yc2 [expr {$y2+1.2}]; set yc3 [expr {$y3+1.2}]
-        # switch drains up into their bottom plates
-        foreach {s d top} [list $su $du $yc3 $sd $dd $yc2] {
+        set x0 [expr {$du - 2.6}]
+        dev CD$h sky130_fd_pr__cap_mim_m3_1 {w 2.83 l 2.83} $x0 0.3 m3
+        set y2 [expr {[lindex $D(CD$h,m3) 3] + 1.2}]
+        dev CU$h sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} $x0 $y2 m3
+        set ycu [expr {([lindex $D(CU$h,m3) 1] + [lindex $D(CU$h,m3) 3]) / 2.0}]
+        set ycd [expr {([lindex $D(CD$h,m3) 1] + [lindex $D(CD$h,m3) 3]) / 2.0}]
+        foreach {s d y} [list $su $du $ycu $sd $dd $ycd] {
             set n $C($s,n); set yn [expr {[sy1 $n 1]-0.2}]
-            via1 $d $yn; vw m2 $d $yn $top 0.2
+            via1 $d $yn; vw m2 $d $y $yn 0.2; via2 $d $y
         }
-        via2 $du $yc3; via2 $dd $yc1; via2 $dd $yc2
-        # top plates: one metal4 wire from the X node's segment
+        # top plates: one metal4 wire from the X node's segment, along XJ, down both top plates
         set xv [expr {($C($xa,d) + $C($xb,g)) / 2.0}]
-        set xm [expr {$du - 0.5}]
-        via3 $xv $ts
-        vw m4 $xv $ts 16.5 0.4
-        hw m4 [expr {min($xv,$xm)-0.2}] [expr {max($xv,$xm)+0.2}] 16.5 0.4
-        vw m4 $xm 16.3 [expr {$y3+2.2}] 0.4
+        set xm [expr {($x0 + [lindex $D(CU$h,top) 0] - [lindex $D(CU$h,m3) 0] + 0.8)}]
+        via3 $xv $T(sig)
+        vw m4 $xv $XJ $T(sig) 0.4
+        hw m4 [expr {min($xv,$xm)-0.2}] [expr {max($xv,$xm)+0.2}] $XJ 0.4
+        vw m4 $xm $ycd $XJ 0.4
     }
 }
 
@@ -347,6 +354,12 @@ proc pin {name layer x y} {
     lappend PORTS $name
     port make [llength $PORTS]
 }
+# name an inner net on metal in the current cell (a label that is no port)
+proc netname {name layer x y} {
+    sq $layer $x $y 0.2
+    box values [U [expr {$x-0.05}]] [U [expr {$y-0.05}]] [U [expr {$x+0.05}]] [U [expr {$y+0.05}]]
+    label $name c $layer
+}
 # an end dummy column: NMOS and PMOS like the starving pair, every terminal on its rail
 proc dummycol {tag x grc} {
     global YN YP H
@@ -365,6 +378,8 @@ proc dummycol {tag x grc} {
 # The bias block, from x = XB. Returns its right edge. Fills BIAS(...) with its port positions.
 proc draw_bias {XB} {
     global D YN YP H TW T JN JP JOG BIAS
+    # NK runs on the VSS shield's height, which ends at the block's left edge
+    set T(NK) $T(VSSs)
     # NMOS row: MNC (4 fingers of 4), MND, MNR, MNK, MNKR (12 fingers)
     set x $XB
     foreach {nm ty w l nf last} {
@@ -390,7 +405,8 @@ proc draw_bias {XB} {
     set yi [expr {[sy1 MNC 1]-0.25}]; set yo [expr {[sy0 MNC 0]+0.25}]
     stripbar MNC [odds MNC] $yi
     stripbar MNC [evens MNC] $yo
-    vw m2 [sx MNC 1] $yi $T(VBP) 0.2; via2 [sx MNC 1] $T(VBP)
+    # up to VBP at MPD's drain, whose via2 it shares (the two strips lie within 0.01 um)
+    vw m2 [sx MPD 1] $yi $T(VBP) 0.2
     gatebar MNC
     set BIAS(vctrl0) [gatewire MNC $T(sig) 3]
     # MND: diode on VBN
@@ -401,17 +417,18 @@ proc draw_bias {XB} {
     set ybus -0.6
     via1 [sx MNR 1] [expr {[sy0 MNR 1]+0.2}]; vw m2 [sx MNR 1] $ybus [expr {[sy0 MNR 1]+0.2}] 0.2
     # MNK: diode on NK; MNKR: gates on NK, drains to IREF
-    gatewire MNK $T(B1) 3
-    via1 [sx MNK 1] [expr {[sy1 MNK 1]-0.2}]; vw m2 [sx MNK 1] [expr {[sy1 MNK 1]-0.2}] $T(B1) 0.2; via2 [sx MNK 1] $T(B1)
+    gatewire MNK $T(NK) 3
+    via1 [sx MNK 1] [expr {[sy1 MNK 1]-0.2}]; vw m2 [sx MNK 1] [expr {[sy1 MNK 1]-0.2}] $T(NK) 0.2; via2 [sx MNK 1] $T(NK)
     gatebar MNKR
-    vw m1 [gx MNKR 0] [gy MNKR 0] $T(B1) 0.2; stack [gx MNKR 0] $T(B1) 3
+    vw m1 [gx MNKR 0] [gy MNKR 0] $T(NK) 0.2; stack [gx MNKR 0] $T(NK) 3
     set yd [expr {[sy0 MNKR 1]+0.2}]
     stripbar MNKR [odds MNKR] $yd
     foreach i [odds MNKR] { vw m2 [sx MNKR $i] $ybus $yd 0.2 }
     # PMOS: MPD diode on VBP, MPM VBP -> VBN, MPK VBP -> NK
-    foreach {p t} {MPD VBP MPM VBN MPK B1} {
+    foreach {p t} {MPD VBP MPM VBN MPK NK} {
+        # the gate turns left at JP, clear of the drain, and rises back to VBP
         gatewire $p $T(VBP) 3
-        set y [expr {[sy0 $p 1]+0.2}]
+        set y [expr {[sy0 $p 1]+0.7}]
         via1 [sx $p 1] $y; vw m2 [sx $p 1] $T($t) $y 0.2; via2 [sx $p 1] $T($t)
     }
     # below the row: the decoupling MOS capacitor XDCN (27 + 26 fingers of 5/1), then RS, R0, RK
@@ -456,7 +473,7 @@ proc draw_bias {XB} {
     via3 $xv $T(VBN)
     vw m4 $xv [gy XDCN2] $T(VBN) 0.4
     foreach c {XDCN1 XDCN2} { stack $xv [gy $c] 4 }
-    foreach {r t} {R0 VBP RK B1} {
+    foreach {r t} {R0 VBP RK NK} {
         lassign $D($r,b) ex ey0 ey1
         set ey [expr {($ey0+$ey1)/2.0}]
         via3 $ex $T($t); vw m4 $ex $ey $T($t) 0.4; stack $ex $ey 4
@@ -470,7 +487,7 @@ proc draw_bias {XB} {
     # tracks inside the block: VCTRL on the signal track to the right edge, NK on B1's
     hw m3 [expr {$BIAS(vctrl0)-0.25}] $xe $T(sig) $TW
     set xk0 [expr {[sx MPK 1]-0.25}]
-    hw m3 [expr {min($xk0,[sx MNK 1],[gx MNKR 0])-0.25}] [expr {[lindex $D(RK,b) 0]+0.25}] $T(B1) $TW
+    hw m3 [expr {min($xk0,[sx MNK 1],[gx MNKR 0])-0.25}] [expr {[lindex $D(RK,b) 0]+0.25}] $T(NK) $TW
     # IREF bus to the right edge
     hw m2 [expr {[sx MNR 1]-0.1}] $xe $ybus 0.2
     set BIAS(xe) $xe; set BIAS(ybus) $ybus; set BIAS(ybot) $yv
@@ -501,13 +518,12 @@ proc draw_top {} {
     # rails and tracks over the end columns and the bias block
     rect m1 -0.8 0 $XC $C(vss1); rect m1 -0.8 $C(vdd0) $XC $H
     rect m1 $XR 0 $XE $C(vss1); rect m1 $XR $C(vdd0) $XE $H
-    foreach t {B1 B0 VSSs VDDs} { hw m3 -0.8 $XC $T($t) $TW; hw m3 $XR [expr {$XB-0.2}] $T($t) $TW }
+    foreach t {B1 B0 VSSs} { hw m3 -0.8 $XC $T($t) $TW; hw m3 $XR [expr {$XB-0.2}] $T($t) $TW }
     foreach t {VBN VBP} { hw m3 -0.8 $XC $T($t) $TW; hw m3 $XR $XE $T($t) $TW }
     rect nwell -0.8 [expr {$YP-0.27}] $XC [expr {[lindex $D(DPL,fb) 3]+0.27}]
     rect nwell $XR [expr {$YP-0.27}] $XB [expr {[lindex $D(DPR,fb) 3]+0.27}]
-    # the shields tied to their rails at the left end
+    # the shield tied to the VSS rail at the left end
     vw m1 -0.5 0.0 $T(VSSs) 0.3; stack -0.5 $T(VSSs) 3
-    vw m1 -0.5 $T(VDDs) $H 0.3; stack -0.5 $T(VDDs) 3
     # ports, in the schematic's order
     pin VDD m1 -0.5 [expr {$H-0.3}]
     pin VSS m1 -0.5 0.3
@@ -519,14 +535,18 @@ proc draw_top {} {
         pin P$k m2 [expr {$XC + ($k+1)*$W + $C(tapx)}] -0.9
     }
     pin IREF m2 [expr {$XE-0.3}] $BIAS(ybus)
+    # the bias lines keep the schematic's names (the line bench reads them)
+    netname VBP m3 -0.6 $T(VBP)
+    netname VBN m3 -0.6 $T(VBN)
     save odtap_vcdl
 }
 
 # ---------------------------------------------------------------------------------------------
 if {![info exists ::LAYOUT_PROCS_ONLY]} {
-    draw_top
-    select top cell
-    gds write $outdir/odtap_vcdl.gds
+    if {[catch { draw_top; select top cell; gds write $outdir/odtap_vcdl.gds } e]} {
+        puts stderr "layout: failed: $e\n$::errorInfo"
+        exit 1
+    }
     puts "layout: wrote $outdir/odtap_vcdl.gds"
     quit -noprompt
 }
