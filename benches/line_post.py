@@ -47,6 +47,7 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
+from odtap.model import band_trims  # noqa: E402
 
 VCTRL_LO = 0.50          # V, the window of odtap_cp (design constant)
 VCTRL_HI = 1.20
@@ -59,7 +60,7 @@ GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of the deck's VCTRL ramp that the bench uses
 MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
 KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
-TRIM_CODE = (5, 5, 2, 0)         # TRIM2:0 for bands 0..3 (odtap_cp's header, the logic's reset values)
+TRIM_CODE = band_trims()          # TRIM2:0 for bands 0..3: the logic's reset values, read from the RTL
 REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points the estimate takes
 MIM_FF_PER_UM2 = {"tt": 2.00, "ss_hot": 2.231, "ff_cold": 1.778}   # kit camimc at tt, cap high, cap low
 C_LOOP_UM2 = 2 * 20.15 ** 2      # odtap_cloop: two 20 x 20 um MIM (0.15 um of edge each way)

@@ -7,8 +7,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
 *   least 5% at every corner (init_error_ps prints the phase error of the second P8 edge: the
 *   first edge crosses a line that starts at rest and is slower than the rest). The preset band
-*   01 locks a 200 MHz reference at every corner; trim code 5 is band 01's code in odtap_cp's
-*   trim table (the logic's reset value). PFDEN is released half a
+*   and trim are the logic's at the corner (below). PFDEN is released half a
 *   period after the first REF edge, so the detector's first comparison is P8's first edge
 *   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
 *   settle; the last 20 are judged.
@@ -36,9 +35,15 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param tref = 5n
 .param ncyc = 120
 .param tstop = {ncyc*tref}
-.param band = 1
-.param trimcode = 5
-.param vinit = 0.82
+* Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner,
+* with the drawn line (band 10 at tt, 00 at ss_hot, 11 at ff_cold: the line bench's lock points on
+* the extracted line, the only bands whose 5 ns point lies in the window at ss_hot being band 00;
+* trims from the logic's table), and a VCTRL start about 0.1 V below the lock point (a line about
+* 7 to 8 % slower than one period). ngspice sees no corner name, so the deck tells the corners by
+* their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
+.param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 2)}
+.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 1)}
+.param vinit = {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.80 : 0.90)}
 .param step_ps = 0
 .param step_cycle = 1000
 .param sstep = {step_ps*1p}

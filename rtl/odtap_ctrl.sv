@@ -205,9 +205,9 @@ module odtap_ctrl (
   // The four marked lines below are the trim table, which odtap/model.py (band_trims()) and the
   // logic bench read from here. They are four scalar localparams, not one array line, because
   // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
-  localparam logic [2:0] TRIM_RESET_B0 = 3'd5;  // trim table: band 00
-  localparam logic [2:0] TRIM_RESET_B1 = 3'd5;  // trim table: band 01
-  localparam logic [2:0] TRIM_RESET_B2 = 3'd3;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B0 = 3'd7;  // trim table: band 00
+  localparam logic [2:0] TRIM_RESET_B1 = 3'd3;  // trim table: band 01
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd1;  // trim table: band 10
   localparam logic [2:0] TRIM_RESET_B3 = 3'd0;  // trim table: band 11
 
   // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------
