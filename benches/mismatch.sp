@@ -1,0 +1,270 @@
+odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a run
+* ------------------------------------------------------------------------------------------
+* What it measures
+*   The line alone, driven and loaded as in the line bench (benches/line.sp) and so as in the
+*   loop: REF is 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2; every tap
+*   P0..P8 drives three tap-load inverters (each driving a like inverter) and 4 fF of wire; IREF
+*   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
+*   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is
+*   B1:B0 = 01, the band that locks a 200 MHz reference at tt and ss_hot (the line bench's
+*   b1_lock_at_5ns), with no trim: the cells have none, and the pump's trim does not reach the
+*   line. A run is one sample of the kit's mismatch models (signoff sets the switch and the
+*   seed); the nominal run (no mismatch) prints the same figures.
+*   Each sample finds its own lock point, the VCTRL at which one edge crosses the line in exactly
+*   one reference period (D = t(P8 rise) - t(P0 rise) = 5 ns), since the loop would lock it there;
+*   the taps are then timed on that edge. Only odtap_vcdl's ports (P0..P8, VCTRL) are probed, so
+*   the bench reads an extracted line the same way.
+*
+* Method
+*   Transients with VCTRL held constant by a DC source, set between runs by alter (the run keeps
+*   its mismatch). In each, the reference starts high (as in the line bench, so no floating
+*   band-capacitor plate is pulled below ground), first rises at 3.0 ns, and the edge launched by
+*   its fourth rise (18 ns) is timed: P0's first rise after 18 ns, then each P[k]'s first rise
+*   after P[k-1]'s (an edge followed tap by tap, not counted: at lock P8's previous edge comes
+*   with P0's). Three reference cycles settle the bias (VBN's decoupling puts its pole near
+*   30-50 MHz): in static scratch runs of this set-up at the nominal lock, D of the edges launched
+*   at 13, 18 and 23 ns differed by under 0.3 ps. A run ends at 25 ns, past P8's rise (near
+*   23.7 ns) for any D up to about 6 ns. trap, 5 ps print step, at most 6.25 ps a step (800 a
+*   reference cycle), KLU, as the line bench.
+*   Search: the first transient is at VSTART, the line bench's band-01 lock VCTRL at the corner
+*   (b1_vlock_v, `signoff sim signoff/odtap.toml line --corner C` at a6bf636: 0.7213 V at tt,
+*   0.9804 V at ss_hot; chosen by the corner's supply, 1.80 or 1.71 V, since a deck is not told
+*   the corner's name; any other supply starts from tt's). The next VCTRL is a Newton step on
+*   D - 5 ns with that run's slope dD/dVCTRL (b1_gain_ps_per_v: -7531 ps/V at tt, -1952 ps/V at
+*   ss_hot), then secant steps on the last two transients, each step at most 0.1 V and VCTRL
+*   kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search stops early once
+*   |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
+*
+* Figures (the transient nearest D = 5 ns; hop k = t(P[k]) - t(P[k-1]) of the one edge):
+*   tap_spacing_err_ps   max over k = 1..8 of |hop k - D/8|, D = t(P8) - t(P0) of that edge:
+*                        the largest adjacent-tap spacing error, untrimmed (the row tap_spacing
+*                        takes mean + 3 sigma over the samples)
+*   hop1_ps .. hop8_ps   each hop, ps
+*   lock_vctrl_v         VCTRL of that transient, V
+*   lock_delay_ns        D, ns
+*   lock_residual_ps     D - 5 ns, ps (the search's residual)
+*   lock_converged       1 when |D - 5 ns| < 0.2 ps was reached
+*   search_transients    transients run
+* Every measure is preset to -1 and checked, and each hop must be positive and under half a
+* period (a longer one means an edge was lost): otherwise the deck prints measure_failures and
+* exits with an error, so no figure is printed from a failed measure.
+* The supply is {vdd}; models, .temp, the seed and the cells come from the sign-off header.
+* ------------------------------------------------------------------------------------------
+.option method=trap klu
+
+* tap-load inverter (the combiner's and the detector's input), its output driving a similar
+* inverter: the line bench's
+.subckt tli VDD VSS A Y
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends tli
+.subckt tapload VDD VSS A
+X1 VDD VSS A Y tli
+X2 VDD VSS Y Z tli
+.ends tapload
+
+.param tref = 5n
+* band B1:B0 = 01
+.param bit0 = 1 bit1 = 0
+* the search's start and first slope: the line bench's band-01 lock point at ss_hot (1.71 V)
+* and tt (1.80 V), see the header
+.param vstart = {vdd < 1.755 ? 0.9804 : 0.7213}
+.param gstart = {vdd < 1.755 ? -1.952n : -7.531n}
+.csparam vstart = {vstart}
+.csparam gstart = {gstart}
+.csparam tref = {tref}
+.csparam vddc = {vdd}
+
+* the line's own supply and the loads' supply
+VDDL vddl 0 {vdd}
+VDDX vddx 0 {vdd}
+VB0 b0 0 {bit0*vdd}
+VB1 b1 0 {bit1*vdd}
+* VCTRL: held constant in each transient, set by alter between them
+VC vc 0 dc {vstart}
+* reference: 200 MHz, 100 ps edges, through a kit buffer; it starts high, falls at 0.5 ns and
+* first rises at 3.0 ns
+VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n {tref})
+XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
+XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
+* IREF: the pump's reference diode (odtap_cp's MPB) on the loads' supply, with odtap_core's wire
+VIREF irefm iref 0
+XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+CLR iref 0 10f
+* every tap P0..P8 as in odtap_core: three tap-load inverters and 4 fF of wire (odtap_core's
+* CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
+XLC0 vddx 0 p0 tapload
+XLD0 vddx 0 p0 tapload
+XLS0 vddx 0 p0 tapload
+CW0 p0 0 4f
+XLC1 vddx 0 p1 tapload
+XLD1 vddx 0 p1 tapload
+XLS1 vddx 0 p1 tapload
+CW1 p1 0 4f
+XLC2 vddx 0 p2 tapload
+XLD2 vddx 0 p2 tapload
+XLS2 vddx 0 p2 tapload
+CW2 p2 0 4f
+XLC3 vddx 0 p3 tapload
+XLD3 vddx 0 p3 tapload
+XLS3 vddx 0 p3 tapload
+CW3 p3 0 4f
+XLC4 vddx 0 p4 tapload
+XLD4 vddx 0 p4 tapload
+XLS4 vddx 0 p4 tapload
+CW4 p4 0 4f
+XLC5 vddx 0 p5 tapload
+XLD5 vddx 0 p5 tapload
+XLS5 vddx 0 p5 tapload
+CW5 p5 0 4f
+XLC6 vddx 0 p6 tapload
+XLD6 vddx 0 p6 tapload
+XLS6 vddx 0 p6 tapload
+CW6 p6 0 4f
+XLC7 vddx 0 p7 tapload
+XLD7 vddx 0 p7 tapload
+XLS7 vddx 0 p7 tapload
+CW7 p7 0 4f
+XLC8 vddx 0 p8 tapload
+XLD8 vddx 0 p8 tapload
+XLS8 vddx 0 p8 tapload
+CW8 p8 0 4f
+
+.control
+* vectors made before the first analysis live in the constants plot and keep their values
+* across the transients; measures are made in each transient's own plot
+let nit = 6
+let tol = 0.2e-12
+let tlaunch = 3n + 3*tref
+let tstop = 25n
+let vh = vddc/2
+let vmin = 0.35
+let vmax = 1.45
+let dvmax = 0.1
+let vcur = vstart
+let vprev = 0
+let dprev = 0
+let slope = gstart
+let dv = 0
+let resid = 0
+let dcur = 0
+let hop = 0
+let best = 1
+let ibest = -1
+let vbest = 0
+let dbest = 0
+let done = 0
+let bad = 0
+let nrun = 0
+let tt = vector(9)
+let tbest = vector(9)
+let kk = 0
+let tprev = 0
+let dres = 0
+let hps = 0
+let eh = 0
+let err = 0
+save p0 p1 p2 p3 p4 p5 p6 p7 p8 vc
+while nrun < nit
+  alter vc dc = $&vcur
+  tran 5p $&tstop 0 6.25p
+  let nrun = nrun + 1
+  let tq = -1
+  meas tran tq when v(p0)=$&vh rise=1 td=$&tlaunch > /dev/null
+  if tq < 0
+    let bad = bad + 1
+    break
+  end
+  let tt[0] = tq
+  let kk = 1
+  while kk < 9
+    set kn = "$&kk"
+    let tprev = tt[kk-1]
+    let tq = -1
+    meas tran tq when v(p{$kn})=$&vh rise=1 td=$&tprev > /dev/null
+    if tq < 0
+      let bad = bad + 1
+      break
+    end
+    let hop = tq - tt[kk-1]
+    if hop <= 0 | hop >= tref/2
+      let bad = bad + 1
+      break
+    end
+    let tt[kk] = tq
+    let kk = kk + 1
+  end
+  if bad > 0
+    break
+  end
+  let dcur = tt[8] - tt[0]
+  let resid = dcur - tref
+  let dres = floor(1e15*resid + 0.5)/1000
+  echo "transient $&nrun: VCTRL $&vcur V, residual $&dres ps"
+  if abs(resid) < best
+    let best = abs(resid)
+    let ibest = nrun
+    let vbest = vcur
+    let dbest = dcur
+    let tbest = tt
+  end
+  if abs(resid) < tol
+    let done = 1
+    break
+  end
+  * secant slope from the last two transients once there are two; the start's slope before,
+  * and again should the secant not come out negative (D falls as VCTRL rises)
+  if nrun > 1
+    if abs(vcur - vprev) > 1e-7
+      let slope = (dcur - dprev)/(vcur - vprev)
+    end
+  end
+  if slope >= 0
+    let slope = gstart
+  end
+  let dv = -resid/slope
+  if dv > dvmax
+    let dv = dvmax
+  end
+  if dv < -dvmax
+    let dv = -dvmax
+  end
+  let vprev = vcur
+  let dprev = dcur
+  let vcur = vcur + dv
+  if vcur > vmax
+    let vcur = vmax
+  end
+  if vcur < vmin
+    let vcur = vmin
+  end
+end
+if bad > 0
+  echo "measure_failures = $&bad"
+  quit 1
+end
+let err = 0
+let kk = 1
+while kk < 9
+  let hop = tbest[kk] - tbest[kk-1]
+  let eh = abs(hop - dbest/8)
+  if eh > err
+    let err = eh
+  end
+  let hps = 1e12*hop
+  set kn = "$&kk"
+  echo "hop{$kn}_ps = $&hps"
+  let kk = kk + 1
+end
+let tap_spacing_err_ps = 1e12*err
+let lock_delay_ns = 1e9*dbest
+* rounded to 1 fs: the measured times carry round-off far below that
+let lock_residual_ps = floor(1e15*(dbest - tref) + 0.5)/1000
+echo "tap_spacing_err_ps = $&tap_spacing_err_ps"
+echo "lock_vctrl_v = $&vbest"
+echo "lock_delay_ns = $&lock_delay_ns"
+echo "lock_residual_ps = $&lock_residual_ps"
+echo "lock_converged = $&done"
+echo "search_transients = $&nrun"
+.endc
+.end
