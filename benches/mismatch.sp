@@ -7,33 +7,34 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
 *   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is
 *   B1:B0 = 01, the band that locks a 200 MHz reference at tt and ss_hot (the line bench's
-*   b1_lock_at_5ns), with no trim: the cells have none, and the pump's trim does not reach the
-*   line. A run is one sample of the kit's mismatch models (signoff sets the switch and the
-*   seed); the nominal run (no mismatch) prints the same figures.
+*   b1_lock_at_5ns), untrimmed: the cells have no trim of their own. A run is one sample of the
+*   kit's mismatch models (signoff sets the switch and the seed); the nominal run (no mismatch)
+*   prints the same figures.
 *   Each sample finds its own lock point, the VCTRL at which one edge crosses the line in exactly
 *   one reference period (D = t(P8 rise) - t(P0 rise) = 5 ns), since the loop would lock it there;
 *   the taps are then timed on that edge. Only odtap_vcdl's ports (P0..P8, VCTRL) are probed, so
 *   the bench reads an extracted line the same way.
 *
 * Method
-*   Transients with VCTRL held constant by a DC source, set between runs by alter (the run keeps
-*   its mismatch). In each, the reference starts high (as in the line bench, so no floating
+*   Transients with VCTRL held constant by a DC source, set between runs by alter (the run keeps its
+*   mismatch). In each, the reference starts high (as in the line bench, so no floating
 *   band-capacitor plate is pulled below ground), first rises at 3.0 ns, and the edge launched by
-*   its fourth rise (18 ns) is timed: P0's first rise after 18 ns, then each P[k]'s first rise
-*   after P[k-1]'s (an edge followed tap by tap, not counted: at lock P8's previous edge comes
-*   with P0's). Three reference cycles settle the bias (VBN's decoupling puts its pole near
-*   30-50 MHz): in static scratch runs of this set-up at the nominal lock, D of the edges launched
-*   at 13, 18 and 23 ns differed by under 0.3 ps. A run ends at 25 ns, past P8's rise (near
-*   23.7 ns) for any D up to about 6 ns. trap, 5 ps print step, at most 6.25 ps a step (800 a
-*   reference cycle), KLU, as the line bench.
+*   its fourth rise (18 ns) is timed: P0's first rise after 18 ns, then each P[k]'s first rise after
+*   P[k-1]'s (an edge followed tap by tap, not counted: at lock P8's previous edge comes with P0's,
+*   the note "Mismatch bench: at lock, P8's previous edge comes with P0's"). Three reference cycles
+*   settle the bias (VBN's decoupling puts its pole near 30-50 MHz): in scratch ngspice runs of this
+*   set-up at a6bf636 (45 ns, VCTRL held at the line bench's lock VCTRL below), D of the edges
+*   launched at 13, 18 and 23 ns differed by under 0.3 ps at tt and at ss_hot. A run ends at 25 ns,
+*   past P8's rise (near 23.7 ns) for any D up to about 6 ns. trap, 5 ps print step, at most 6.25 ps
+*   a step (800 a reference cycle), KLU, as the line bench.
 *   Search: the first transient is at VSTART, the line bench's band-01 lock VCTRL at the corner
 *   (b1_vlock_v, `signoff sim signoff/odtap.toml line --corner C` at a6bf636: 0.7213 V at tt,
 *   0.9804 V at ss_hot; chosen by the corner's supply, 1.80 or 1.71 V, since a deck is not told
 *   the corner's name; any other supply starts from tt's). The next VCTRL is a Newton step on
-*   D - 5 ns with that run's slope dD/dVCTRL (b1_gain_ps_per_v: -7531 ps/V at tt, -1952 ps/V at
-*   ss_hot), then secant steps on the last two transients, each step at most 0.1 V and VCTRL
-*   kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search stops early once
-*   |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
+*   D - 5 ns with the line bench's slope dD/dVCTRL there (b1_gain_ps_per_v: -7531 ps/V at tt,
+*   -1952 ps/V at ss_hot), then secant steps on the last two transients, each step at most
+*   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
+*   stops early once |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
 *
 * Figures (the transient nearest D = 5 ns; hop k = t(P[k]) - t(P[k-1]) of the one edge):
 *   tap_spacing_err_ps   max over k = 1..8 of |hop k - D/8|, D = t(P8) - t(P0) of that edge:
@@ -45,6 +46,26 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_residual_ps     D - 5 ns, ps (the search's residual)
 *   lock_converged       1 when |D - 5 ns| < 0.2 ps was reached
 *   search_transients    transients run
+* Figures of record: `signoff sim signoff/odtap.toml mismatch --corner C --samples 20 -j 3
+* --out build/mm_C` at 8ea0ef8 (schematic, seeds 1..20), and the nominal run (the same with
+* --samples 0, no mismatch):
+*                                        tt                  ss_hot
+*   tap_spacing_err_ps, mean             9.64                10.69
+*   tap_spacing_err_ps, sigma            3.59                3.40
+*   mean + 3 sigma (the row, max 25)     20.40               20.89
+*   tap_spacing_err_ps, the 20 samples   4.56 .. 17.35       4.88 .. 17.86
+*   tap_spacing_err_ps, nominal          1.69                0.53
+*   sigma of each hop (hop1..hop8)       3.9 .. 6.1 ps       4.2 .. 8.0 ps
+*   lock_vctrl_v, the 20 samples         0.7072 .. 0.7373    0.9568 .. 1.0017
+*   lock_vctrl_v, nominal                0.7239              0.9808
+*   |lock_residual_ps|, largest          0.19                0.12
+*   search_transients, samples (nominal) 2 .. 4 (3)          2 .. 3 (2)
+*   wall time a sample, three at once    24 .. 60 s, mean 39 23 .. 57 s, mean 36
+*   wall time, nominal                   51 s                25 s
+*   (about 14 s a transient)
+*   The nominal line locks at 0.7239 V at tt, where the line bench's ramp reads 0.7213 V: the
+*   first transient, at 0.7213 V, gives D = 5.0198 ns (residual 19.75 ps), so there the ramp
+*   reads the line about 0.4 % fast; at ss_hot 0.9808 V against 0.9804 V (residual 0.77 ps).
 * Every measure is preset to -1 and checked, and each hop must be positive and under half a
 * period (a longer one means an edge was lost): otherwise the deck prints measure_failures and
 * exits with an error, so no figure is printed from a failed measure.

@@ -143,7 +143,7 @@ logic bench reads), `make results` (the table above, from the last `make check`)
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
-| benches/ | the ngspice decks and their post scripts: loop, line, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); logic_bench.py (cocotb on the model, Icarus reset test) |
+| benches/ | the ngspice decks and their post scripts: loop, line, mismatch, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); logic_bench.py (cocotb on the model, Icarus reset test) |
 | odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
 | signoff/ | odtap.toml (cells, benches, faults, simulator set-up), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
 | tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
