@@ -5,9 +5,9 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   loop: REF is 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2; every tap
 *   P0..P8 drives three tap-load inverters (each driving a like inverter) and 4 fF of wire; IREF
 *   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
-*   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is
-*   B1:B0 = 01, the band that locks a 200 MHz reference at tt and ss_hot (the line bench's
-*   b1_lock_at_5ns), untrimmed: the cells have no trim of their own. A run is one sample of the
+*   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is the one
+*   that the loop locks at the corner (the loop bench's preset: B1:B0 = 10 at tt, 00 at ss_hot),
+*   untrimmed: the cells have no trim of their own. A run is one sample of the
 *   kit's mismatch models (signoff sets the switch and the seed); the nominal run (no mismatch)
 *   prints the same figures.
 *   Each sample finds its own lock point, the VCTRL at which one edge crosses the line in exactly
@@ -27,12 +27,12 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   launched at 13, 18 and 23 ns differed by under 0.3 ps at tt and at ss_hot. A run ends at 25 ns,
 *   past P8's rise (near 23.7 ns) for any D up to about 6 ns. trap, 5 ps print step, at most 6.25 ps
 *   a step (800 a reference cycle), KLU, as the line bench.
-*   Search: the first transient is at VSTART, the line bench's band-01 lock VCTRL at the corner
-*   (b1_vlock_v, `signoff sim signoff/odtap.toml line --corner C` at a6bf636: 0.7213 V at tt,
-*   0.9804 V at ss_hot; chosen by the corner's supply, 1.80 or 1.71 V, since a deck is not told
-*   the corner's name; any other supply starts from tt's). The next VCTRL is a Newton step on
-*   D - 5 ns with the line bench's slope dD/dVCTRL there (b1_gain_ps_per_v: -7531 ps/V at tt,
-*   -1952 ps/V at ss_hot), then secant steps on the last two transients, each step at most
+*   Search: the first transient is at VSTART, the line bench's lock VCTRL of that band at the
+*   corner on the drawn line (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d:
+*   b2_vlock_v 0.9929 V at tt, b0_vlock_v 0.7807 V at ss_hot; chosen by the corner's supply, 1.80
+*   or 1.71 V, since a deck is not told the corner's name; any other supply starts from tt's).
+*   The next VCTRL is a Newton step on D - 5 ns with the line bench's slope dD/dVCTRL there
+*   (-3393 ps/V at tt, -3977 ps/V at ss_hot), then secant steps on the last two transients, each step at most
 *   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
 *   stops early once |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
 *
@@ -85,12 +85,15 @@ X2 VDD VSS Y Z tli
 .ends tapload
 
 .param tref = 5n
-* band B1:B0 = 01
-.param bit0 = 1 bit1 = 0
-* the search's start and first slope: the line bench's band-01 lock point at ss_hot (1.71 V)
-* and tt (1.80 V), see the header
-.param vstart = {vdd < 1.755 ? 0.9804 : 0.7213}
-.param gstart = {vdd < 1.755 ? -1.952n : -7.531n}
+* the band that the loop locks at the corner (the loop bench's preset): B1:B0 = 00 at ss_hot
+* (1.71 V), 10 at tt (1.80 V)
+.param bit0 = 0
+.param bit1 = {vdd < 1.755 ? 0 : 1}
+* the search's start and first slope: that band's lock point in the line bench on the drawn line
+* (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d: b0_vlock_v 0.7807 V and
+* b0_gain_ps_per_v -3977 at ss_hot, b2_vlock_v 0.9929 V and b2_gain_ps_per_v -3393 at tt)
+.param vstart = {vdd < 1.755 ? 0.7807 : 0.9929}
+.param gstart = {vdd < 1.755 ? -3.977n : -3.393n}
 .csparam vstart = {vstart}
 .csparam gstart = {gstart}
 .csparam tref = {tref}
