@@ -15,6 +15,7 @@
 #   make layout         the drawn delay line: Magic runs layout/odtap_vcdl.tcl in batch and writes
 #                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
 #                       signoff/odtap.toml read
+#   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -27,13 +28,13 @@ CONFIG := signoff/odtap.toml
 BENCHES := loop line pump tapsamp bias pfd comb obuf model agreement
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
 # so `make loop` and `make check` work in a new clone. The kit, ngspice, Icarus, Verilator, Yosys and
 # `signoff` are the machine's (README: Tools the project needs); a missing one stops the target.
-PY_IMPORTS := numpy scipy pytest cocotb matplotlib
+PY_IMPORTS := numpy scipy pytest cocotb matplotlib klayout.db klayout.lay
 APT_PACKAGES :=
 MACHINE_TOOLS := signoff ngspice iverilog verilator yosys magic netgen klayout
 setup:
@@ -64,6 +65,9 @@ build/layout/odtap_vcdl.gds: layout/odtap_vcdl.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/odtap_vcdl.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
 	@grep -q '^layout: wrote' build/layout/magic.log && test -s $@ || { cat build/layout/magic.log; echo "layout: no GDS" >&2; exit 1; }
+
+layout-plot: setup layout
+	$(PYTHON) scripts/layout_plot.py
 
 signoff: layout
 	@mkdir -p build; set -o pipefail; status=0; \

@@ -54,7 +54,6 @@ VCTRL_HI = 1.20
 T_REF = 5e-9             # s, 200 MHz reference
 D_800 = 4 / 800e6        # s, line delay for 800 MHz out (one reference period)
 D_600 = 4 / 600e6        # s, line delay for 600 MHz out
-DEFAULT_BAND = 1         # B1:B0 = 01, the loop bench's preset band: it reaches D = 5 ns at every corner
 NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of the deck's VCTRL ramp that the bench uses
@@ -353,8 +352,9 @@ def main() -> int:
     duty = np.array([bd["hi"] / T_REF * 100 for bd in bands])
     print(f"tap_duty_min_pct = {duty.min():.2f}")
     print(f"tap_duty_max_pct = {duty.max():.2f}")
-    # the 200 MHz lock point: in the default band where it reaches D = 5 ns; at a corner where it
-    # does not, in the band whose 5 ns point lies nearest the middle of the window
+    # the 200 MHz lock point, in the operating band: the slowest band that reaches D = 5 ns in the
+    # window (the logic's first search pass takes the bands slowest first; the loop bench presets
+    # the same band at each corner)
     locks = {}
     for b, bd in enumerate(bands):
         lp = lock_point(bd["D"])
@@ -363,12 +363,10 @@ def main() -> int:
     if not locks:
         print("line_post: no band reaches 5 ns in the window", file=sys.stderr)
         return 1
-    mid = (VCTRL_LO + VCTRL_HI) / 2
-    lb = DEFAULT_BAND if DEFAULT_BAND in locks else min(locks, key=lambda k: abs(locks[k] - mid))
+    lb = max(locks)
     bd, v = bands[lb], locks[lb]
     hops = np.array([np.interp(v, GRID, bd["dr"][j]) for j in range(9)])
     dline = hops[1:].sum()
-    print(f"default_band = {DEFAULT_BAND}")
     print(f"lock_band = {lb}")
     print(f"lock_vctrl_v = {v:.4f}")
     il, gl, ir = bias_at(dc["vc"], dc["iline"], dc["iref"], v)

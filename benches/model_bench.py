@@ -51,8 +51,10 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           each band's range, its lock VCTRLs and how many periods it reaches
   b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
                           best inside 1.5..5 MHz (largest margin on the log scale)
-  spe_comp_ps, spe_fallback_ps   the model's static phase error at the default band's (01)
-                          200 MHz lock point, COMP = 1 and 0, the band's trim: the mean phase
+  spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
+                          200 MHz lock point (operating_band: the slowest band that reaches one
+                          period, the logic's first pass and the loop bench's preset), COMP = 1
+                          and 0, the band's trim: the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
   lock_time_us, lock_time_150_us  from reset release to the logic's `locked` flag, band search
@@ -63,7 +65,7 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           and its build or run fails, or `locked` never rises, the script exits
                           non-zero.
   model_startup_us        for the reader: a model-only start-up with the small Python sequencer
-                          of odtap/model.py (band 01, its trim, 200 MHz): not the logic
+                          of odtap/model.py (the operating band, its trim, 200 MHz): not the logic
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
 
 Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
@@ -124,6 +126,7 @@ import pump_post  # noqa: E402
 RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
 RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
 V_KNEE = 1.30                     # V, line.sp's start
+DC_MAP_LO, DC_MAP_TOP = 0.30, 0.10  # V: the DC sweep's part that maps the bias back to VCTRL
 LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
                                   # (6 ps) of this over the window, in 0.6 of the time
 V_RAMP_END = 0.22                 # V
@@ -132,7 +135,6 @@ T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8
 PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
 VGRID_STEP = 0.01                 # V, the Blocks grid
 T_DEFAULT = 5e-9
-DEFAULT_BAND = line_post.DEFAULT_BAND
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
 STEP = 300e-12                    # s, the agreement's reference delay step
@@ -411,8 +413,14 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
     dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
               vbn=ms.column(wdc, "v(xdut.vbn)"))
+    # The map from the bias back to VCTRL is used from DC_MAP_LO to VDD - DC_MAP_TOP (the window
+    # and the ramp's start lie inside): below, MNC is off and R0 alone sets the bias, so VBP and
+    # VBN are flat to within tens of microvolts (the drawn line's sweep at ss_hot at d66b1be moved
+    # by up to 100 uV the wrong way there); at the top MPM leaves saturation and VBN falls.
+    keep = (dc["vc"] >= DC_MAP_LO - 1e-9) & (dc["vc"] <= vdd - DC_MAP_TOP + 1e-9)
+    dc = {k: v[keep] for k, v in dc.items()}
     if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
-        raise BenchError("VBP or VBN is not monotonic over the DC sweep 0.2 V..VDD")
+        raise BenchError(f"VBP or VBN is not monotonic over the DC sweep {DC_MAP_LO} V..VDD - {DC_MAP_TOP} V")
     for b in md.BANDS:
         f = folders[f"line_b{b}"]
         w = ms.read_wrdata(f / f"line_b{b}.txt")
@@ -609,6 +617,16 @@ def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> 
     return float(last.mean()), lp[1], loop.clamped
 
 
+def operating_band(blocks: md.Blocks, trims: dict[int, int], T: float) -> int:
+    """The band the loop runs in at period T: the slowest band whose window reaches one period
+    (the logic's first search pass takes the bands slowest first; the loop bench presets the same
+    band at each corner). Raises when no band reaches T."""
+    for b in sorted(md.BANDS, reverse=True):
+        if md.lock_point(blocks, b, T, 1, trims[b]) is not None:
+            return b
+    raise BenchError(f"no band reaches {T * 1e9:.2f} ns in the window")
+
+
 def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     out, trace = {}, {}
     trims = md.band_trims()
@@ -632,22 +650,24 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
         if b in fits:
             out[f"b{b}_trim_fit"] = fits[b]
     clamped = 0
-    tb = trims[DEFAULT_BAND]
+    ob = operating_band(blocks, trims, T_DEFAULT)
+    tb = trims[ob]
+    out["operating_band"] = ob
     for comp, nm in ((1, "comp"), (0, "fallback")):
-        spe, formula, cl = closed_spe(blocks, DEFAULT_BAND, T_DEFAULT, comp, tb)
+        spe, formula, cl = closed_spe(blocks, ob, T_DEFAULT, comp, tb)
         out[f"spe_{nm}_ps"] = spe * 1e12
         out[f"spe_{nm}_formula_ps"] = formula * 1e12
         clamped += cl
-    lp = md.lock_point(blocks, DEFAULT_BAND, T_DEFAULT, 1, tb)
+    lp = md.lock_point(blocks, ob, T_DEFAULT, 1, tb)
     out["vlock_default_v"] = lp[0]
-    out["g_default"] = md.loop_gain(blocks, DEFAULT_BAND, lp[0], 1, tb)
+    out["g_default"] = md.loop_gain(blocks, ob, lp[0], 1, tb)
     # model-only start-up (the small Python sequencer, not the logic)
-    seq = md.Sequencer(band=DEFAULT_BAND, trim=tb)
+    seq = md.Sequencer(band=ob, trim=tb)
     cycles, loop = md.run_startup(blocks, T_DEFAULT, seq, 3000)
     clamped += loop.clamped
     if seq.locked_at is not None:
         out["model_startup_us"] = (seq.locked_at - seq.reset_cycles) * T_DEFAULT * 1e6
-    trace["startup"] = dict(t_ref=T_DEFAULT, band=DEFAULT_BAND, trim=tb, reset_cycles=seq.reset_cycles,
+    trace["startup"] = dict(t_ref=T_DEFAULT, band=ob, trim=tb, reset_cycles=seq.reset_cycles,
                             locked_at=seq.locked_at,
                             e=[c.phase_error for c in cycles[:1500]], v=[c.vctrl for c in cycles[:1500]],
                             samples=[c.samples for c in cycles[:1500]])
@@ -710,11 +730,15 @@ def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
     text = (ROOT / "benches" / "loop.sp").read_text()
     params = {}
     for name in LOOP_PARAMS:
-        pat = rf"^\.param {name} = (\S+)$"
+        # a value is a number or, for the corner's presets, a brace expression
+        pat = rf"^\.param {name} = (\S+|\{{[^}}\n]*\}})$"
         m = re.search(pat, text, re.M)
         if not m:
             raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
-        params[name] = float(m.group(1))
+        try:
+            params[name] = float(m.group(1))
+        except ValueError:
+            params[name] = m.group(1)
         if name in values:
             text = re.sub(pat, f".param {name} = {values[name]:.6g}", text, flags=re.M)
     tran = re.search(r"^tran (\S+) \$&tstop 0 (\S+)$", text, re.M)

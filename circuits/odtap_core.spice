@@ -1,4 +1,4 @@
-* odtap_core: the analog top of odtap (the blocks of shared/blocks.md wired into the loop)
+* odtap_core: the analog top of odtap (the blocks of "odtap: blocks and ports" wired into the loop)
 *
 * Topology
 *   REF -> odtap_vcdl (input stage, eight starved cells) -> taps P0..P8.

@@ -46,17 +46,23 @@
 *     highest current (about 314 uA at VCTRL = 1.2 V, tt; 379 uA at ff_cold).
 *   XMP*/XMN* 2.0/0.15 and 1.0/0.15: switching pair, wide enough that the starving devices, not
 *     the switches, set the current at the top of the VCTRL window.
-*   XCU* 2 x 2 (one unit, about 9 fF, the kit's smallest MIM) and XCD* 2 x 2, m = 2: band
-*     capacitors. With the node's own capacitance (estimated 14 fF, mostly I1's gate) the band steps
-*     are 1.38, 1.29 and 1.20 in line delay at VCTRL 0.85 V, tt (line bench).
+*   XCU* 2 x 2 (one unit, about 9.5 fF, the kit's smallest MIM) and XCD* 2.83 x 2.83 (twice the
+*     unit's area in one device, about 18 fF; it was two 2 x 2 units, m = 2, until the drawing put
+*     each half's two capacitors in one column over its switches): band capacitors.
 *   XSU* 0.42/0.15, XSD* 0.84/0.15: band switches, on-resistance times capacitance under 10 ps.
-*   XP1*/XN1* 2.6/1.3, l = 0.3: I1, which sees X's slow ramp. Its threshold mismatch, divided by
-*     the ramp's slope, is the largest random term in a cell's delay; four times the gate area of a
-*     1.3/0.65, l = 0.15 inverter halved the relative delay spread (Monte Carlo, 6 seeds, tt).
-*     Its gate is most of X's fixed capacitance (no separate base capacitor is needed).
+*   XP1*/XN1* 5.2/2.6, l = 0.15: I1, which sees X's slow ramp. Its threshold mismatch, divided
+*     by the ramp's slope, is the largest random term in a cell's delay, and it falls with I1's gate
+*     area: four times the area of a 1.3/0.65, l = 0.15 inverter halved the relative delay spread
+*     (Monte Carlo, 6 seeds, tt, when I1 was 2.6/1.3 at l = 0.3). The drawn line's wiring made I1's
+*     drive the limit (the note "Drawn line: the first drawing ran at 0.58 of the schematic's
+*     speed"), so I1 keeps that gate area at l = 0.15 and twice the width: four times the W/L,
+*     the same load on X. Its gate is most of X's fixed capacitance (no separate base capacitor is
+*     needed).
 *   XP2*/XN2* 2.6/1.3, l = 0.15: I2, drives the next starved input and one tap-load inverter.
 *   XMPL/XMNL 1.3/0.65: the dummy tap-load inverter (the size of the tap-load inverter through which every consumer of a tap enters).
 *
+* Drawn: layout/odtap_vcdl.tcl draws this cell (its proc draw_dcell) and instances it ten times in
+* odtap_vcdl; there it has no CW_* wire loads of its own, the extracted netlist carries its wiring.
 * Figures: simulated only as part of odtap_vcdl; see its header (line bench, benches/line.sp).
 .subckt odtap_dcell VDD VSS VBP VBN B0 B1 IN OUT
 * half A: starved inverter IN -> XA (band capacitors on XA), inverters XA -> YA -> M
@@ -65,7 +71,7 @@ XMPA XA IN NPA VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XMNA XA IN NNA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSA NNA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCUA XA CUA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCDA XA CDA sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XCDA XA CDA sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 XSUA CUA B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDA CDA B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP1A YA XA VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -81,7 +87,7 @@ XMPB XB M NPB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XMNB XB M NNB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSB NNB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCUB XB CUB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XCDB XB CDB sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+XCDB XB CDB sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 XSUB CUB B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSDB CDB B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XP1B YB XB VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98

@@ -8,7 +8,7 @@
 //         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
 //         with a reset value, so no output is unknown while or after reset.
 //
-// Ports (shared/blocks.md)
+// Ports ("odtap: blocks and ports")
 //   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
 //              here with two flip-flops.
 //   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
