@@ -28,14 +28,16 @@
 *   and the replica share the gate nets, so both follow the code.
 *   Trim per band (the logic's register reset values, TRIM2:0):
 *     band B1:B0   00   01   10   11
-*     code          5    5    3    0
-*   First from the line bench's gains at the lock points of 150, 175 and 200 MHz with this
-*   reference (5 5 2 0; the estimated bandwidths are in the table under Figures), then band 10
-*   moved to 3 by the model bench's measured pump currents (`signoff sim signoff/odtap.toml model
-*   --corner C` at 38060e0, its blocks.json): band 10 gives 1.38 to 2.06 MHz at ss_hot with code 2
-*   and, with code 3, 3.10 to 4.32 (tt), 1.61 to 2.40 (ss_hot) and 2.92 to 4.78 MHz (ff_cold) over
-*   its lock points from 150 to 200 MHz. Band 00 reaches a lock point only at ss_hot near 200 MHz,
-*   at the window's bottom (0.50 to 0.55 V), and takes band 01's code.
+*     code          7    3    1    0
+*   From the drawn line (the line bench on its extracted netlist, `signoff run signoff/vcdl.toml`
+*   at 2884a9d): each band's bandwidth estimate at its lock points for 150, 175 and 200 MHz over the
+*   three corners, scaled to every code, and for each band the code whose range lies best inside
+*   1.5..5 MHz (band 00: 1.29 to 3.00 MHz with code 7, the top code; band 01: 2.19 to 3.66 with 3;
+*   band 10: 1.83 to 3.53 with 1; band 11: 2.37 to 3.93 with 0). The model bench's b<b>_trim_fit
+*   at tt (its measured pump currents, 86ef5f8 with the tree's changes) gives 7, 3, 1, 1. The
+*   estimates under Figures below are of the schematic line before the drawing, whose table was
+*   5 5 3 0. Band 00's least bandwidth lies at the window's bottom, where the search does not
+*   lock it (it takes the slowest band that reaches one period).
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their

@@ -136,7 +136,10 @@
 //                   least 0.2 T until the code turns 1100 at 0.8 T: at 15 uA (the smallest current
 //                   of the trim table) into 1.62 pF, at least 9 mV a reference cycle at 200 MHz
 //                   (12 mV at 150 MHz), so at most 130 reference cycles for the 1.2 V from VDD to
-//                   a lock near 0.6 V; SETTLE_CYC allows twice that.
+//                   a lock near 0.6 V; SETTLE_CYC allows twice that. (This bound was worked out
+//                   for the trim table 5 5 3 0 of the schematic line; with the drawn line's table
+//                   the model bench's lock_time, this logic run on the drawn line's measured
+//                   blocks, is the check.)
 //   TRACK_CYC  255  (510 ref): longest stay in one band.
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
 //                   inside the one-period code before lock is declared.
@@ -153,11 +156,11 @@
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
-//   code    5   5   3   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
+//   code    7   3   1   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
 //   The pump's reference I_ref is a copy of the line's own bias current (odtap_vcdl's IREF), so
 //   the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C (odtap/model.py's header)
 //   follows the line over the corners, and one code per band holds it. The codes are odtap_cp's
-//   trim table (its header gives the runs and the estimates); band 00 takes band 01's code.
+//   trim table (its header gives the runs and the estimates, made on the drawn line).
 //   The model bench's bandwidth rows judge these codes with the measured pump currents.
 //
 // Register map (reg_addr, reset value, fields)

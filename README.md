@@ -108,7 +108,7 @@ at 2.33 to 4.26 MHz (`python3 scripts/search_order.py` on the measured blocks of
 Loop bandwidth: the pump current is a fixed share of the line's bias current
 (Icp = (4 + code) / 10 x I_ref, I_ref from odtap_vcdl's IREF), so the loop's gain per cycle
 g = Icp |dD/dV| / C holds roughly steady over the corners and the bands, and one trim code per band
-(the logic's reset values, 5 5 3 0 for bands 00..11, odtap_cp's header) places it. The bandwidth
+(the logic's reset values, 7 3 1 0 for bands 00..11, from the drawn line's bandwidth estimates) places it. The bandwidth
 rows are the model bench's, over every band's lock points from 150 to 200 MHz at each corner.
 
 ## Tools the project needs
@@ -122,6 +122,10 @@ rows are the model bench's, over every band's lock points from 150 to 200 MHz at
   (the logic bench), Verilator and Yosys with its built-in read_slang (the logic's lint and
   synthesis read), and Python 3 with numpy, scipy, pytest, cocotb and matplotlib (requirements.txt;
   `make setup`, which every target runs first, installs them when they are missing).
+- Magic (8.3, with the kit's sky130A.magicrc), which draws the delay line from
+  layout/odtap_vcdl.tcl in batch (`make layout`, before every `signoff run`); netgen and KLayout,
+  which signoff runs for the drawn line's LVS and DRC (`signoff help drawn`); the Python klayout
+  module for the layout plot (requirements.txt).
 
 ## Two commands
 
@@ -135,7 +139,8 @@ Other targets: `make BENCH-CORNER` for every bench at every corner (for example 
 lint and Yosys read, then the logic bench), `make plots` and `make model-plots` (the plots below,
 from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
 logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
-(the loop post script's test inputs in tests/cases/).
+(the loop post script's test inputs in tests/cases/), `make layout` (the drawn line's GDS,
+build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layout_vcdl.png from it).
 
 ## Layout of the project
 
@@ -145,7 +150,8 @@ logic bench reads), `make results` (the table above, from the last `make check`)
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
 | benches/ | the ngspice decks and their post scripts: loop, line, mismatch, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); logic_bench.py (cocotb on the model, Icarus reset test) |
 | odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
-| signoff/ | odtap.toml (cells, benches, faults, simulator set-up), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
+| layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
+| signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line bench on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
 | tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
 | notes/ | one short note for each design failure met, with its cause and its fix |
 | docs/ | the plots |
@@ -155,7 +161,7 @@ logic bench reads), `make results` (the table above, from the last `make check`)
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
-| 0x1..0x4 | TRIM0..TRIM3 | rw | 5, 5, 3, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
+| 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 1, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
