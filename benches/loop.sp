@@ -42,7 +42,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * 7 to 8 % slower than one period). ngspice sees no corner name, so the deck tells the corners by
 * their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 2)}
-.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 1)}
+.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 2)}
 .param vinit = {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.80 : 0.90)}
 .param step_ps = 0
 .param step_cycle = 1000

@@ -28,16 +28,22 @@
 *   and the replica share the gate nets, so both follow the code.
 *   Trim per band (the logic's register reset values, TRIM2:0):
 *     band B1:B0   00   01   10   11
-*     code          7    3    1    0
-*   From the drawn line (the line bench on its extracted netlist, `signoff run signoff/vcdl.toml`
-*   at 2884a9d): each band's bandwidth estimate at its lock points for 150, 175 and 200 MHz over the
-*   three corners, scaled to every code, and for each band the code whose range lies best inside
-*   1.5..5 MHz (band 00: 1.29 to 3.00 MHz with code 7, the top code; band 01: 2.19 to 3.66 with 3;
-*   band 10: 1.83 to 3.53 with 1; band 11: 2.37 to 3.93 with 0). The model bench's b<b>_trim_fit
-*   at tt (its measured pump currents, 86ef5f8 with the tree's changes) gives 7, 3, 1, 1. The
-*   estimates under Figures below are of the schematic line before the drawing, whose table was
-*   5 5 3 0. Band 00's least bandwidth lies at the window's bottom, where the search does not
-*   lock it (it takes the slowest band that reaches one period).
+*     code          7    5    2    0
+*   From the drawn line. A first table, 7 3 1 0, came from the line bench's bandwidth estimates on
+*   its extracted netlist (`signoff run signoff/vcdl.toml` at 2884a9d, the pump's nominal mirror).
+*   The model bench, with the pump currents it measures (`signoff sim signoff/odtap.toml model
+*   --corner C` at 86ef5f8 with the tree's changes, the table 7 3 1 0), gave these bandwidth
+*   ranges over every band's lock points from 150 to 200 MHz:
+*     band (code)   tt           ss_hot       ff_cold
+*     00 (7)        1.28..3.06   1.29..2.57   1.49..1.77
+*     01 (3)        2.27..3.57   1.49..2.39   1.06..3.56
+*     10 (1)        2.33..3.14   1.21..1.79   2.23..3.57
+*     11 (0)        1.97..2.76   -            2.38..3.93
+*   Scaled to each code (g about in proportion to 4 + code), the codes whose ranges lie best
+*   inside 1.5..5 MHz are 7, 5, 2, 0: band 00 already has the top code; band 01 at 5 spans
+*   1.36..4.59 (6 would pass 5 MHz at tt); band 10 at 2 spans 1.45..4.28 (3 would reach 5.0 at
+*   ff_cold). The least bandwidths lie at the window's bottom (bands 00 and 01) and in band 10 at
+*   ss_hot from 150 MHz (the row bandwidth_low stays open, signoff/pending).
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their
