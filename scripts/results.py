@@ -1,10 +1,11 @@
 """Writes the README's results table from the last whole sign-off run (generated; rerun with
 `make results` after `make check`).
 
-Reads build/signoff/odtap/spec/values.csv (each row's figure at each corner or sample set, and the
-netlist it came from, as `signoff run signoff/odtap.toml` left them), build/signoff/odtap/report.json
-(the verdict), build/signoff/odtap/spec/table.md (signoff's status of each
-row), signoff/odtap.limits.toml (the rows and their limits) and signoff/pending, and
+Reads, for each configuration NAME (odtap and vcdl), build/signoff/NAME/spec/values.csv (each row's
+figure at each corner or sample set, and the netlist it came from, as `signoff run
+signoff/NAME.toml` left them), build/signoff/NAME/report.json (the verdict),
+build/signoff/NAME/spec/table.md (signoff's status of each row), signoff/NAME.limits.toml (the rows
+and their limits) and signoff/pending, and
 replaces the part of README.md between the results markers. A missing file is an error. The table
 names the run (its command and date, and for each row the netlists, schematic or extracted) and the
 clean commit, HEAD's short hash. Before writing, the script refuses, with the reason, when the
@@ -68,55 +69,67 @@ def source_text(figure: str, netlists: list[str]) -> str:
     return SOURCE_OF_BENCH[bench].format(n=n) if bench in SOURCE_OF_BENCH else n
 
 
-def main() -> None:
-    try:
-        rev = runinfo.clean_head(ROOT, [need(RUN / "report.json"), need(RUN / "spec" / "values.csv")])
-    except runinfo.RunError as exc:
-        raise SystemExit(f"results: refused: {exc}") from exc
-    limits = tomllib.loads(need(ROOT / "signoff" / "odtap.limits.toml").read_text())
+def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
+    """The table's rows of one configuration's run (its limits file's spec rows) and its verdict."""
+    limits = tomllib.loads(need(ROOT / "signoff" / f"{cfg}.limits.toml").read_text())
     values: dict[str, dict[str, list[tuple[float, str]]]] = {}
-    with open(need(RUN / "spec" / "values.csv"), newline="") as fh:
+    with open(need(run_dir / "spec" / "values.csv"), newline="") as fh:
         for rec in csv.DictReader(fh):
             values.setdefault(rec["row"], {}).setdefault(rec["where"], []).append(
                 (float(rec["value"]), rec["netlist"]))
-    report = json.loads(need(RUN / "report.json").read_text())
+    report = json.loads(need(run_dir / "report.json").read_text())
     # signoff's own status of each row, from its table (keyed by the row's words)
     status_of = {}
-    for ln in need(RUN / "spec" / "table.md").read_text().splitlines()[2:]:
+    for ln in need(run_dir / "spec" / "table.md").read_text().splitlines()[2:]:
         cols = [c.strip() for c in ln.strip().strip("|").split("|")]
         if len(cols) >= 8:
             status_of[cols[0]] = cols[7]
-    verdict = report.get("verdict", "unknown")
     pending = {}
     for ln in need(ROOT / "signoff" / "pending").read_text().splitlines():
         if ln.strip() and not ln.startswith("#"):
             key, _, why = ln.partition(" ")
             pending[key] = why.strip()
-    when = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.UTC)
-    run = f"`signoff run signoff/odtap.toml`, {when:%Y-%m-%d %H:%M} UTC, at {rev}"
-    lines = [BEGIN, "",
-             f"Run: {run}; verdict: {verdict}. Every figure below is from that run. Source: "
-             "*schematic* is the block schematics simulated with junction areas and estimated wire "
-             "loads (no block is drawn yet); *model* is the sampled z-domain model (odtap/model.py) "
-             "with its blocks measured on the schematic in the same run; no figure here is from an "
-             "extracted layout. "
-             "A blank corner was not run for that row; *pending* rows are listed in signoff/pending "
-             "with their reasons.", "",
-             "| Row | Limit | Unit | tt | ss_hot | ff_cold | Other | Source | Status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+    lines = []
     for row in limits["spec"]:
         name = row["name"]
         got = values.get(name, {})
         cells = [show(got[c]) if c in got else "" for c in CORNERS]
         other = "; ".join(f"{w}: {show(v)}" for w, v in got.items() if w not in CORNERS)
         sources = sorted({n for vals in got.values() for _, n in vals if n})
-        key = f"odtap:spec:{name}"
+        key = f"{cfg}:spec:{name}"
         if key in pending:
             status = "pending: " + pending[key]
         else:
             status = status_of.get(row.get("about", ""), "not in signoff's table")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | "
+        lines.append(f"| {prefix}{name} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {other} | {source_text(row['figure'], sources)} | {status} |")
+    return lines, report.get("verdict", "unknown")
+
+
+def main() -> None:
+    runs = {"odtap": RUN, "vcdl": RUN.parent / "vcdl"}
+    try:
+        rev = runinfo.clean_head(ROOT, [need(d / f) for d in runs.values()
+                                        for f in ("report.json", Path("spec") / "values.csv")])
+    except runinfo.RunError as exc:
+        raise SystemExit(f"results: refused: {exc}") from exc
+    rows_odtap, verdict = config_rows("odtap", runs["odtap"], "")
+    rows_vcdl, verdict_vcdl = config_rows("vcdl", runs["vcdl"], "vcdl: ")
+    when = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.UTC)
+    run = f"`signoff run` on signoff/odtap.toml and signoff/vcdl.toml, {when:%Y-%m-%d %H:%M} UTC, at {rev}"
+    lines = [BEGIN, "",
+             f"Run: {run}; verdicts: odtap {verdict}, vcdl {verdict_vcdl}. Every figure below is from "
+             "that run. Source: *schematic* is the blocks' schematics, simulated with junction areas "
+             "and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its "
+             "extracted layout (signoff/odtap.toml names its layout); *layout* is the drawn line "
+             "alone, its extracted netlist (signoff/vcdl.toml, which also holds its DRC and LVS); "
+             "*model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the "
+             "same run, the line from its extracted layout. "
+             "A blank corner was not run for that row; *pending* rows are listed in signoff/pending "
+             "with their reasons.", "",
+             "| Row | Limit | Unit | tt | ss_hot | ff_cold | Other | Source | Status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    lines += rows_odtap + rows_vcdl
     lines += ["", END]
     readme = ROOT / "README.md"
     text = readme.read_text()
