@@ -46,26 +46,23 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_residual_ps     D - 5 ns, ps (the search's residual)
 *   lock_converged       1 when |D - 5 ns| < 0.2 ps was reached
 *   search_transients    transients run
-* Figures of record: `signoff sim signoff/odtap.toml mismatch --corner C --samples 20 -j 3
-* --out build/mm_C` at 8ea0ef8 (schematic, seeds 1..20), and the nominal run (the same with
-* --samples 0, no mismatch):
-*                                        tt                  ss_hot
-*   tap_spacing_err_ps, mean             9.64                10.69
-*   tap_spacing_err_ps, sigma            3.59                3.40
-*   mean + 3 sigma (the row, max 25)     20.40               20.89
-*   tap_spacing_err_ps, the 20 samples   4.56 .. 17.35       4.88 .. 17.86
-*   tap_spacing_err_ps, nominal          1.69                0.53
-*   sigma of each hop (hop1..hop8)       3.9 .. 6.1 ps       4.2 .. 8.0 ps
-*   lock_vctrl_v, the 20 samples         0.7072 .. 0.7373    0.9568 .. 1.0017
-*   lock_vctrl_v, nominal                0.7239              0.9808
-*   |lock_residual_ps|, largest          0.19                0.12
-*   search_transients, samples (nominal) 2 .. 4 (3)          2 .. 3 (2)
-*   wall time a sample, three at once    24 .. 60 s, mean 39 23 .. 57 s, mean 36
-*   wall time, nominal                   51 s                25 s
-*   (about 14 s a transient)
-*   The nominal line locks at 0.7239 V at tt, where the line bench's ramp reads 0.7213 V: the
-*   first transient, at 0.7213 V, gives D = 5.0198 ns (residual 19.75 ps), so there the ramp
-*   reads the line about 0.4 % fast; at ss_hot 0.9808 V against 0.9804 V (residual 0.77 ps).
+* Figures of record, the drawn line (signoff/odtap.toml simulates odtap_vcdl's extracted netlist):
+* `signoff sim signoff/odtap.toml mismatch --corner C --samples 20 -j 2 --out build/runs/mm_C` at
+* 86ef5f8 (seeds 1..20), and the nominal run (`--samples 0`, no mismatch) at 18ed273:
+*                                        tt (band 10)        ss_hot (band 00)
+*   tap_spacing_err_ps, mean             8.26                8.86
+*   tap_spacing_err_ps, sigma            2.51                2.98
+*   mean + 3 sigma (the row, max 25)     15.78               17.80
+*   tap_spacing_err_ps, the 20 samples   5.11 .. 13.26       4.57 .. 14.93
+*   tap_spacing_err_ps, nominal          1.10                1.02
+*   sigma of each hop (hop1..hop8)       3.5 .. 5.4 ps       4.1 .. 5.8 ps
+*   lock_vctrl_v, the 20 samples         0.9839 .. 1.0125    0.7716 .. 0.7944
+*   lock_vctrl_v, nominal                0.9957              0.7814
+*   |lock_residual_ps|, largest          0.20                0.19
+*   search_transients, samples (nominal) 2 .. 3 (2)          1 .. 3 (2)
+* The schematic line (8ea0ef8, band 01, before the drawing) gave 20.40 / 20.89 ps (mean 9.64 /
+* 10.69, sigma 3.59 / 3.40); the drawn cell's I1 at l = 0.15 keeps I1's gate area, so the spread
+* is of the same size.
 * Every measure is preset to -1 and checked, and each hop must be positive and under half a
 * period (a longer one means an edge was lost): otherwise the deck prints measure_failures and
 * exits with an error, so no figure is printed from a failed measure.
