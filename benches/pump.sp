@@ -83,14 +83,14 @@ VSUPD vddd 0 {vdd}
 XBS vdd 0 0 0 ibamps odtap_bias
 * the pump's reference from the line's bias, as in the loop: odtap_vcdl on the held VCTRL, its
 * own supply VSUPL (-i(VSUPL) is the line's bias supply current: MPD, MPM and the knee copy MPK),
-* REF held low through a kit buffer, band 00; IREF into the pump with the wire of odtap_core (10 fF)
+* REF held low through a kit buffer, band 00; IREF into the pump with the wire of odtap_core (2 fF)
 VSUPL vddls 0 {vdd}
 VRFS rfs 0 0
 XBRS rfs 0 0 vdd vdd refs sky130_fd_sc_hd__buf_2
 XLS vddls 0 vcs 0 0 refs ps0 ps1 ps2 ps3 ps4 ps5 ps6 ps7 ps8 irefs odtap_vcdl
 * the meter VIRS (bench only): the reference current from the pump's diode into the line
 VIRS ibcps irefs 0
-CWS ibcps 0 10f
+CWS ibcps 0 2f
 VAUP aup 0 {vdd}
 VAUPB aupb 0 0
 VADN adn 0 0
@@ -123,7 +123,7 @@ XB1 vddd 0 0 0 ibamp1 odtap_bias
 VRFD rfd 0 0
 XBRD rfd 0 0 vddd vddd refd sky130_fd_sc_hd__buf_2
 XLD vddd 0 vcd1 0 0 refd pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 ibcp1 odtap_vcdl
-CWD ibcp1 0 10f
+CWD ibcp1 0 2f
 XD1 vddd 0 up1 upb1 dn1 dnb1 compd t0d t1d t2d rstd ibcp1 ibamp1 vcd1 odtap_cp
 XCL1 vcd1 0 odtap_cloop
 VCD1 vcd1 0 {vctrl_lock}

@@ -35,8 +35,14 @@
 *   P0 P8   out    the detector's inputs (line input after the input stage, line output)
 *   Q0-Q3   out    tap samples for the logic: Q0..Q3 = P1 P3 P5 P7 sampled on P0's rise (odtap_tapsamp)
 *
-* Wire loads (CW_*): estimates for a floorplan with the line in a row of about 150 um, the
-* detector and pump at its P0/P8 end, the combiner beside the line, at 0.1 fF/um of met1/met2.
+* Wire loads (CW_*): estimates at 0.1 fF/um of met1/met2 for the floorplan that the drawn line
+* sets (layout/odtap_vcdl.tcl): its cells in one row about 215 um long, the taps leaving its bottom
+* edge at one 21.54 um pitch (P0 about 25 um from the row's left end, P8 about 197 um), its bias
+* block and the VCTRL and IREF pins at the right (P8) end. Under the row: the combiner, its tap
+* inputs along the row under their taps (at most 40 um each), the detector under the row's middle
+* with matched P0 and P8 routes (about 86 um each), the pump and the loop capacitor beside the
+* bias block. (Before the drawing these were 40 um on P0 and P8, 200 um on VCTRL and 100 um on
+* IREF, for a line of about 150 um with the detector and pump at its P0/P8 end.)
 .include circuits/odtap_bias.spice
 .include circuits/odtap_pfd.spice
 .include circuits/odtap_cp.spice
@@ -126,9 +132,9 @@ XRTLS8P RTLS8 TLS8 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.75
 * ---- the tap samplers: odtap_tapsamp samples D0..D3 = P1 P3 P5 P7 on CK = P0 for the logic
 Xsamp VDD VSS P0 P1 P3 P5 P7 Q0 Q1 Q2 Q3 odtap_tapsamp
 * wires between the blocks
-CW_VCTRL VCTRL VSS 20f   ; 200 um of met2 along the line and to the pump and capacitor, 0.1 fF/um
-CW_P0    P0    VSS 4f    ; 40 um of met1/met2 from the input stage to the detector and combiner
-CW_P8    P8    VSS 4f    ; 40 um from the last cell back to the detector (matches P0's)
+CW_VCTRL VCTRL VSS 5f    ; 50 um of met2 from the pump and capacitor to the bias block's MNC gate
+CW_P0    P0    VSS 9f    ; 86 um of met1/met2 from P0's drop to the detector under the row's middle
+CW_P8    P8    VSS 9f    ; 86 um from P8's drop to the detector (matches P0's)
 CW_P1    P1    VSS 4f    ; 40 um from each tap to the combiner beside the line
 CW_P2    P2    VSS 4f    ; 40 um
 CW_P3    P3    VSS 4f    ; 40 um
@@ -140,7 +146,7 @@ CW_UP    UP    VSS 2f    ; 20 um from the detector to the pump, each of four lin
 CW_UPB   UPB   VSS 2f    ; 20 um
 CW_DN    DN    VSS 2f    ; 20 um
 CW_DNB   DNB   VSS 2f    ; 20 um
-CW_IREF  IREF  VSS 10f   ; 100 um from the line's bias (at its P0 end) to the pump's reference
+CW_IREF  IREF  VSS 2f    ; 20 um from the line's bias block (at its P8 end) to the pump beside it
 CW_IBAMP IBAMP VSS 5f    ; 50 um
 CW_OUTC  OUTC  VSS 3f    ; 30 um from the combiner to the output buffer
 .ends odtap_core
