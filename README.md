@@ -90,9 +90,12 @@ Run: `signoff run signoff/odtap.toml`, 2026-12-19 13:36 UTC, at f8f983e; verdict
 <!-- end of results -->
 
 Source of the model rows: bandwidth_low, bandwidth_high, lock_time, model_spe_compensated and
-model_spe_fallback are figures of the sampled model (odtap/model.py), fed by block benches run on
-the schematic at the same corner in the same run; model_agreement compares that model with the
-schematic's closed loop; the logic rows run the RTL against the model. The Source column says so.
+model_spe_fallback are figures of the sampled model (odtap/model.py), fed by block benches run at
+the same corner in the same run (the blocks' schematics, the line from its extracted layout);
+model_agreement compares that model with the transistor loop, the drawn line in it; the logic rows
+run the RTL against the model. The Source column says so. Every transistor row of signoff/odtap.toml
+simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
+signoff/vcdl.toml's, the drawn line alone.
 
 CI (`.ci/run` on a clean clone of f8f983e, nothing beside it, an empty HOME): make check exited 0
 with SIGNOFF OPEN after 2994 s (signoff's spec group 2727 s, its faults 249 s), over the 30
@@ -171,8 +174,15 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 
 Made by `make plots` (scripts/plots.py) and `make model-plots` (scripts/model_plots.py), which
 name the run and the clean commit under each plot. The lock transient and the tuning curves are
-from the schematic; the two model plots are from the model and, for the step, the schematic loop
-beside it.
+from the blocks' schematics with the drawn line extracted; the two model plots are from the model
+and, for the step, the transistor loop beside it. The layout plot is drawn from the built GDS.
+
+![Layout of odtap_vcdl](docs/layout_vcdl.png)
+
+The drawn delay line (`make layout-plot`, scripts/layout_plot.py, from build/layout/odtap_vcdl.gds
+that `make layout` draws with layout/odtap_vcdl.tcl): the ten cells in one row, the end dummies,
+the bias block at the right with its decoupling capacitor and resistors below it; the taps leave
+the row's bottom edge at one pitch.
 
 ![Lock transient at tt](docs/lock_tt.png)
 
