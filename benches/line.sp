@@ -37,9 +37,10 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 *   tap_duty_min_pct, tap_duty_max_pct   high time / 5 ns of every tap P0..P8, over all bands and
 *                         the window: REF's measured high time plus, tap by tap, the falling-edge
 *                         hop delay minus the rising-edge one at the same VCTRL
-* At the 200 MHz lock point (D = 5 ns) of the operating band, the slowest band that reaches 5 ns in
-* the window (the logic's first search pass takes the bands slowest first; the loop bench presets
-* the same band): lock_band gives the band, lock_vctrl_v its VCTRL:
+* At the 200 MHz lock point (D = 5 ns) of the operating band, the band that the logic locks at the
+* corner (line_post.py's LOCK_BAND: 01 at tt, 00 at ss_hot, 11 at ff_cold; the loop bench presets
+* the same bands; elsewhere the slowest band that reaches 5 ns): lock_band gives the band,
+* lock_vctrl_v its VCTRL:
 *   cell_delay_ps         D / 8
 *   input_stage_delay_ps  REF -> P0 (cell 0)
 *   tap_spacing_dev_ps    largest |t(P[k]) - t(P[k-1]) - D/8| over k = 1..8 (no mismatch)

@@ -59,6 +59,10 @@ GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
 RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of the deck's VCTRL ramp that the bench uses
 MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
 KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
+# the band that the logic locks for 200 MHz at each corner on the drawn line (the agreement bench's
+# run of the RTL against the model with the drawn line's blocks, `signoff sim signoff/odtap.toml
+# agreement --corner C` at 8e6176a; the loop bench presets the same bands)
+LOCK_BAND = {"tt": 1, "ss_hot": 0, "ff_cold": 3}
 TRIM_CODE = band_trims()          # TRIM2:0 for bands 0..3: the logic's reset values, read from the RTL
 REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points the estimate takes
 MIM_FF_PER_UM2 = {"tt": 2.00, "ss_hot": 2.231, "ff_cold": 1.778}   # kit camimc at tt, cap high, cap low
@@ -352,9 +356,9 @@ def main() -> int:
     duty = np.array([bd["hi"] / T_REF * 100 for bd in bands])
     print(f"tap_duty_min_pct = {duty.min():.2f}")
     print(f"tap_duty_max_pct = {duty.max():.2f}")
-    # the 200 MHz lock point, in the operating band: the slowest band that reaches D = 5 ns in the
-    # window (the logic's first search pass takes the bands slowest first; the loop bench presets
-    # the same band at each corner)
+    # the 200 MHz lock point, in the operating band: the band that the logic locks at the corner
+    # (LOCK_BAND, the loop bench's preset); at another corner, or where that band does not reach
+    # D = 5 ns, the slowest band that does
     locks = {}
     for b, bd in enumerate(bands):
         lp = lock_point(bd["D"])
@@ -363,7 +367,9 @@ def main() -> int:
     if not locks:
         print("line_post: no band reaches 5 ns in the window", file=sys.stderr)
         return 1
-    lb = max(locks)
+    lb = LOCK_BAND.get(os.environ.get("SIGNOFF_CORNER", ""))
+    if lb not in locks:
+        lb = max(locks)
     bd, v = bands[lb], locks[lb]
     hops = np.array([np.interp(v, GRID, bd["dr"][j]) for j in range(9)])
     dline = hops[1:].sum()

@@ -6,7 +6,7 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   P0..P8 drives three tap-load inverters (each driving a like inverter) and odtap_core's wire; IREF
 *   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
 *   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is the one
-*   that the loop locks at the corner (the loop bench's preset: B1:B0 = 10 at tt, 00 at ss_hot),
+*   that the loop locks at the corner (the loop bench's preset: B1:B0 = 01 at tt, 00 at ss_hot),
 *   untrimmed: the cells have no trim of their own. A run is one sample of the
 *   kit's mismatch models (signoff sets the switch and the seed); the nominal run (no mismatch)
 *   prints the same figures.
@@ -29,10 +29,10 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   a step (800 a reference cycle), KLU, as the line bench.
 *   Search: the first transient is at VSTART, the line bench's lock VCTRL of that band at the
 *   corner on the drawn line (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d:
-*   b2_vlock_v 0.9929 V at tt, b0_vlock_v 0.7807 V at ss_hot; chosen by the corner's supply, 1.80
+*   b1_vlock_v 0.8151 V at tt, b0_vlock_v 0.7807 V at ss_hot; chosen by the corner's supply, 1.80
 *   or 1.71 V, since a deck is not told the corner's name; any other supply starts from tt's).
 *   The next VCTRL is a Newton step on D - 5 ns with the line bench's slope dD/dVCTRL there
-*   (-3393 ps/V at tt, -3977 ps/V at ss_hot), then secant steps on the last two transients, each step at most
+*   (-6125 ps/V at tt, -3977 ps/V at ss_hot), then secant steps on the last two transients, each step at most
 *   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
 *   stops early once |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
 *
@@ -83,14 +83,14 @@ X2 VDD VSS Y Z tli
 
 .param tref = 5n
 * the band that the loop locks at the corner (the loop bench's preset): B1:B0 = 00 at ss_hot
-* (1.71 V), 10 at tt (1.80 V)
-.param bit0 = 0
-.param bit1 = {vdd < 1.755 ? 0 : 1}
+* (1.71 V), 01 at tt (1.80 V)
+.param bit0 = {vdd < 1.755 ? 0 : 1}
+.param bit1 = 0
 * the search's start and first slope: that band's lock point in the line bench on the drawn line
 * (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d: b0_vlock_v 0.7807 V and
-* b0_gain_ps_per_v -3977 at ss_hot, b2_vlock_v 0.9929 V and b2_gain_ps_per_v -3393 at tt)
-.param vstart = {vdd < 1.755 ? 0.7807 : 0.9929}
-.param gstart = {vdd < 1.755 ? -3.977n : -3.393n}
+* b0_gain_ps_per_v -3977 at ss_hot, b1_vlock_v 0.8151 V and b1_gain_ps_per_v -6125 at tt)
+.param vstart = {vdd < 1.755 ? 0.7807 : 0.8151}
+.param gstart = {vdd < 1.755 ? -3.977n : -6.125n}
 .csparam vstart = {vstart}
 .csparam gstart = {gstart}
 .csparam tref = {tref}

@@ -52,8 +52,8 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
   b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
                           best inside 1.5..5 MHz (largest margin on the log scale)
   spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
-                          200 MHz lock point (operating_band: the slowest band that reaches one
-                          period, the logic's first pass and the loop bench's preset), COMP = 1
+                          200 MHz lock point (operating_band: the band that the logic locks there,
+                          run against the model; the loop bench's preset), COMP = 1
                           and 0, the band's trim: the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
@@ -617,10 +617,18 @@ def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> 
     return float(last.mean()), lp[1], loop.clamped
 
 
-def operating_band(blocks: md.Blocks, trims: dict[int, int], T: float) -> int:
-    """The band the loop runs in at period T: the slowest band whose window reaches one period
-    (the logic's first search pass takes the bands slowest first; the loop bench presets the same
-    band at each corner). Raises when no band reaches T."""
+def operating_band(e: dict, blocks: md.Blocks, trims: dict[int, int], T: float) -> int:
+    """The band the loop runs in at period T: the band that the logic locks, run from reset
+    against the model with this run's blocks (logic_lock; the loop bench presets the same band at
+    each corner). Without the RTL, the slowest band whose window reaches one period, and a message
+    says so. Raises when no band reaches T."""
+    if (ROOT / "rtl" / "odtap_ctrl.sv").is_file():
+        rec = logic_lock(e, T, "operating band")
+        if rec.get("band") is None:
+            raise BenchError("operating band: the logic's lock record names no band")
+        return int(rec["band"])
+    print("model_bench: operating band: rtl/odtap_ctrl.sv does not exist; the slowest band that "
+          "reaches one period stands in", file=sys.stderr)
     for b in sorted(md.BANDS, reverse=True):
         if md.lock_point(blocks, b, T, 1, trims[b]) is not None:
             return b
@@ -650,7 +658,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
         if b in fits:
             out[f"b{b}_trim_fit"] = fits[b]
     clamped = 0
-    ob = operating_band(blocks, trims, T_DEFAULT)
+    ob = operating_band(e, blocks, trims, T_DEFAULT)
     tb = trims[ob]
     out["operating_band"] = ob
     for comp, nm in ((1, "comp"), (0, "fallback")):
@@ -688,8 +696,11 @@ def logic_lock(e: dict, T: float, what: str) -> dict:
     if not rtl.is_file():
         raise BenchError(f"{what}: rtl/odtap_ctrl.sv does not exist, so the logic can't be run "
                          "against the model")
-    rec = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / f"cosim_{round(1 / T / 1e6)}",
-                         rtl=rtl)
+    cache = e.setdefault("logic_runs", {})
+    if T not in cache:
+        cache[T] = cosim.run_lock(e["dir"] / "blocks.json", T, e["dir"] / f"cosim_{round(1 / T / 1e6)}",
+                                  rtl=rtl)
+    rec = cache[T]
     if rec.get("lock_time_s") is None:
         raise BenchError(f"{what}: the logic's locked flag did not rise at {1 / T / 1e6:.0f} MHz "
                          f"({rec.get('reason', 'no reason given')})")
