@@ -161,11 +161,13 @@ def test_bandwidths_over_lock_points():
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_measured_blocks_cases_load_and_lock(corner):
     """The Blocks that the model bench measured (tests/cases/blocks_<corner>.json): they load,
-    name their generator, and band 01 locks a 200 MHz reference inside the window."""
+    name their generator, and the band that the logic locks at the corner (the line bench's
+    LOCK_BAND, the loop bench's preset) locks a 200 MHz reference inside the window."""
     p = CASES / f"blocks_{corner}.json"
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
     assert b.corner == corner
-    v, spe = md.lock_point(b, 1, T, 1, md.band_trims(CASES / "model_trim_table.sv")[1])
+    band = mb.line_post.LOCK_BAND[corner]
+    v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
