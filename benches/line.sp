@@ -1,7 +1,7 @@
 odtap_vcdl line bench: delay range of the four bands over the VCTRL window, loaded as in the loop
 * The line alone, loaded as in the loop: every tap P0..P8 drives three tap-load inverters (the
 * combiner's, the detector's and the tap sampler's, or the dummies that odtap_core gives a tap
-* that lacks one), each driving a similar inverter, and odtap_core's wire (4 fF, 9 fF on P0 and P8). REF is
+* that lacks one), each driving a similar inverter, and 4 fF of wire. REF is
 * 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
 * (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX). IREF, the
 * pump reference, sinks from a copy of odtap_cp's reference diode on VDDX.
@@ -99,13 +99,12 @@ VIREF irefm iref 0
 XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * every tap P0..P8 as in odtap_core: three tap-load inverters (the combiner's, the detector's and
-* the tap sampler's input, or their dummies), each driving a like inverter, and the wire of
-* odtap_core (CW_P*: 4 fF, 40 um, on P1..P7; 9 fF, 86 um, on P0 and P8, which run to the detector
-* under the row's middle); P8 also drives the dummy cell inside odtap_vcdl
+* the tap sampler's input, or their dummies), each driving a like inverter, and 4 fF of wire
+* (odtap_core's CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
 XLC0 vddx 0 p0 tapload
 XLD0 vddx 0 p0 tapload
 XLS0 vddx 0 p0 tapload
-CW0 p0 0 9f
+CW0 p0 0 4f
 XLC1 vddx 0 p1 tapload
 XLD1 vddx 0 p1 tapload
 XLS1 vddx 0 p1 tapload
@@ -137,7 +136,7 @@ CW7 p7 0 4f
 XLC8 vddx 0 p8 tapload
 XLD8 vddx 0 p8 tapload
 XLS8 vddx 0 p8 tapload
-CW8 p8 0 9f
+CW8 p8 0 4f
 
 .control
 set wr_singlescale

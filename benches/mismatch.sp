@@ -3,7 +3,7 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 * What it measures
 *   The line alone, driven and loaded as in the line bench (benches/line.sp) and so as in the
 *   loop: REF is 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2; every tap
-*   P0..P8 drives three tap-load inverters (each driving a like inverter) and odtap_core's wire; IREF
+*   P0..P8 drives three tap-load inverters (each driving a like inverter) and 4 fF of wire; IREF
 *   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
 *   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is the one
 *   that the loop locks at the corner (the loop bench's preset: B1:B0 = 01 at tt, 00 at ss_hot),
@@ -112,12 +112,12 @@ XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 VIREF irefm iref 0
 XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
-* every tap P0..P8 as in odtap_core: three tap-load inverters and odtap_core's wire (CW_P*: 4 fF
-* on P1..P7, 9 fF on P0 and P8); P8 also drives the dummy cell inside odtap_vcdl
+* every tap P0..P8 as in odtap_core: three tap-load inverters and 4 fF of wire (odtap_core's
+* CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
 XLC0 vddx 0 p0 tapload
 XLD0 vddx 0 p0 tapload
 XLS0 vddx 0 p0 tapload
-CW0 p0 0 9f
+CW0 p0 0 4f
 XLC1 vddx 0 p1 tapload
 XLD1 vddx 0 p1 tapload
 XLS1 vddx 0 p1 tapload
@@ -149,7 +149,7 @@ CW7 p7 0 4f
 XLC8 vddx 0 p8 tapload
 XLD8 vddx 0 p8 tapload
 XLS8 vddx 0 p8 tapload
-CW8 p8 0 9f
+CW8 p8 0 4f
 
 .control
 * vectors made before the first analysis live in the constants plot and keep their values

@@ -6,7 +6,7 @@ odtap_tapsamp bench: lock codes on the real line, setup and hold, settling near 
 *   XDUT, odtap_vcdl, with REF a pulse (100 ps edges) through sky130_fd_sc_hd__buf_2 and VCTRL,
 *   B0 and B1 from ideal bench sources (bench only); IREF into a copy of the pump's reference
 *   diode. Its taps are loaded as in odtap_core (every tap a tap load for the combiner or its
-*   dummy, one for the detector or its dummy, odtap_core's wire: 4 fF, 9 fF on P0 and P8) and as the samplers need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one dummy
+*   dummy, one for the detector or its dummy, 4 fF of wire) and as the samplers need: XS, the block under test, on P0 (CK) and P1 P3 P5 P7 (D0..D3), and one dummy
 *   (sdummy, a copy of a sampler input's first stages) each on P2 P4 P6 P8, which gives every
 *   tap P1..P8 the same load. A tap load is the tap-load inverter (nfet 0.65 / pfet 1.3,
 *   l = 0.15) driving a second one. Each Q drives the D pin of a sky130_fd_sc_hd__dfrtp_1 (the
@@ -130,7 +130,7 @@ XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 XLR iref iref vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * tap loads of the loop (odtap_core): every tap carries the combiner's input (or its dummy on P8),
-* the detector's (P0, P8, or its dummy on P1..P7), the sampler's (below) and odtap_core's wire (4 fF, 9 fF on P0 and P8)
+* the detector's (P0, P8, or its dummy on P1..P7), the sampler's (below) and 4 fF of wire
 XLD1 vddx 0 p1 tapload
 XLD2 vddx 0 p2 tapload
 XLD3 vddx 0 p3 tapload
@@ -139,7 +139,7 @@ XLD5 vddx 0 p5 tapload
 XLD6 vddx 0 p6 tapload
 XLD7 vddx 0 p7 tapload
 XLC8 vddx 0 p8 tapload
-CW0 p0 0 9f
+CW0 p0 0 4f
 CW1 p1 0 4f
 CW2 p2 0 4f
 CW3 p3 0 4f
@@ -147,7 +147,7 @@ CW4 p4 0 4f
 CW5 p5 0 4f
 CW6 p6 0 4f
 CW7 p7 0 4f
-CW8 p8 0 9f
+CW8 p8 0 4f
 XL0 vddx 0 p0 tapload
 XL1 vddx 0 p1 tapload
 XL2 vddx 0 p2 tapload

@@ -38,11 +38,14 @@
 * Wire loads (CW_*): estimates at 0.1 fF/um of met1/met2 for the floorplan that the drawn line
 * sets (layout/odtap_vcdl.tcl): its cells in one row about 215 um long, the taps leaving its bottom
 * edge at one 21.54 um pitch (P0 about 25 um from the row's left end, P8 about 197 um), its bias
-* block and the VCTRL and IREF pins at the right (P8) end. Under the row: the combiner, its tap
-* inputs along the row under their taps (at most 40 um each), the detector under the row's middle
-* with matched P0 and P8 routes (about 86 um each), the pump and the loop capacitor beside the
-* bias block. (Before the drawing these were 40 um on P0 and P8, 200 um on VCTRL and 100 um on
-* IREF, for a line of about 150 um with the detector and pump at its P0/P8 end.)
+* block and the VCTRL and IREF pins at the right (P8) end. Under the row: every consumer's input
+* inverter (the tap-load inverters, one a consumer on each tap) at its tap's drop, so each tap
+* carries its drop and a short run to them (40 um kept as the estimate); the combiner along the
+* row behind its input inverters; the detector under the row's middle, its two input inverters at
+* the P0 and P8 drops and their outputs on matched routes of about 86 um each, inside the
+* detector, so both paths carry the same added delay; the pump and the loop capacitor beside the
+* bias block. (Before the drawing VCTRL was 200 um and IREF 100 um, for a line of about 150 um
+* with the detector and pump at its P0/P8 end.)
 .include circuits/odtap_bias.spice
 .include circuits/odtap_pfd.spice
 .include circuits/odtap_cp.spice
@@ -133,8 +136,8 @@ XRTLS8P RTLS8 TLS8 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.75
 Xsamp VDD VSS P0 P1 P3 P5 P7 Q0 Q1 Q2 Q3 odtap_tapsamp
 * wires between the blocks
 CW_VCTRL VCTRL VSS 5f    ; 50 um of met2 from the pump and capacitor to the bias block's MNC gate
-CW_P0    P0    VSS 9f    ; 86 um of met1/met2 from P0's drop to the detector under the row's middle
-CW_P8    P8    VSS 9f    ; 86 um from P8's drop to the detector (matches P0's)
+CW_P0    P0    VSS 4f    ; 40 um of met1/met2: P0's drop and its run to the input inverters at it
+CW_P8    P8    VSS 4f    ; 40 um, as P0's (the detector's inputs sit at the drops)
 CW_P1    P1    VSS 4f    ; 40 um from each tap to the combiner beside the line
 CW_P2    P2    VSS 4f    ; 40 um
 CW_P3    P3    VSS 4f    ; 40 um
