@@ -104,9 +104,9 @@ run; the commit after it changes only this file, a note, the plots below (read f
 and the wording of signoff/pending.
 
 The band search's own locks: the model's bandwidth_low misses at lock points that the search does
-not take (band 00 at ss_hot near 200 MHz, band 01 at ff_cold, both near the bottom of the VCTRL
-window; the band override can take them). The locks that the search takes from 150 to 200 MHz lie
-at 2.33 to 4.26 MHz (`python3 scripts/search_order.py` on the measured blocks of tests/cases/).
+not take (band 00 and band 01 near the bottom of the VCTRL window; the band override can take
+them). The locks that the search takes from 150 to 200 MHz lie at 2.15 to 4.71 MHz on the drawn
+line (`python3 scripts/search_order.py` on the measured blocks of tests/cases/).
 
 Loop bandwidth: the pump current is a fixed share of the line's bias current
 (Icp = (4 + code) / 10 x I_ref, I_ref from odtap_vcdl's IREF), so the loop's gain per cycle
