@@ -46,8 +46,19 @@ def clean_head(root: Path, runs: list[Path]) -> str:
 
 
 def netlist_kind(config_dir: Path) -> str:
-    """'schematic', or the other kinds, of the project's odtap_* netlists that a signoff run used."""
-    kinds = sorted({p.name.split(".")[1] for p in (config_dir / "netlists").glob("odtap_*.*.spice")})
+    """'schematic', or the other kinds, of the project's odtap_* netlists that a signoff run used.
+
+    signoff names a schematic netlist CELL.schematic.spice; a drawn cell's netlist is CELL.spice,
+    whose first line says that Magic extracted it, and counts as 'extracted'."""
+    kinds = set()
+    for p in (config_dir / "netlists").glob("odtap_*.spice"):
+        parts = p.name.split(".")
+        if len(parts) == 3:
+            kinds.add(parts[1])
+        elif "extracted" in p.read_text(errors="replace").split("\n", 1)[0]:
+            kinds.add("extracted")
+        else:
+            raise RunError(f"{p}: its name has no kind and its first line does not say it was extracted")
     if not kinds:
         raise RunError(f"{config_dir / 'netlists'} holds no odtap_* netlist")
-    return " and ".join(kinds)
+    return " and ".join(sorted(kinds))

@@ -91,3 +91,9 @@ def test_netlist_kind(tmp_path):
     assert runinfo.netlist_kind(tmp_path) == "schematic"
     (net / "odtap_obuf.extracted.spice").write_text("")
     assert runinfo.netlist_kind(tmp_path) == "extracted and schematic"
+    (net / "odtap_obuf.extracted.spice").unlink()
+    (net / "odtap_vcdl.spice").write_text("* odtap_vcdl, extracted by Magic\n.subckt odtap_vcdl A\n")
+    assert runinfo.netlist_kind(tmp_path) == "extracted and schematic"
+    (net / "odtap_vcdl.spice").write_text("* something else\n")
+    with pytest.raises(runinfo.RunError, match="no kind"):
+        runinfo.netlist_kind(tmp_path)
