@@ -36,14 +36,14 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param ncyc = 120
 .param tstop = {ncyc*tref}
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
-* on the drawn line: band 01 (trim 5) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
+* on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
 * bench's run of the RTL against the model with the drawn line's measured blocks
 * (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start about
 * 0.06 to 0.1 V below the lock point (the line bench's lock points on the drawn line: 0.815,
 * 0.781, 0.857 V), a line 7 to 12 % slower than one period. ngspice sees no corner name, so the
 * deck tells the corners by their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
-.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 5)}
+.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
 .param vinit = {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.80 : 0.72)}
 .param step_ps = 0
 .param step_cycle = 1000

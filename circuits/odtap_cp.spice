@@ -28,7 +28,7 @@
 *   and the replica share the gate nets, so both follow the code.
 *   Trim per band (the logic's register reset values, TRIM2:0):
 *     band B1:B0   00   01   10   11
-*     code          7    5    2    0
+*     code          7    3    2    0
 *   From the drawn line. A first table, 7 3 1 0, came from the line bench's bandwidth estimates on
 *   its extracted netlist (`signoff run signoff/vcdl.toml` at 2884a9d, the pump's nominal mirror).
 *   The model bench, with the pump currents it measures (`signoff sim signoff/odtap.toml model
@@ -42,8 +42,11 @@
 *   Scaled to each code (g about in proportion to 4 + code), the codes whose ranges lie best
 *   inside 1.5..5 MHz are 7, 5, 2, 0: band 00 already has the top code; band 01 at 5 spans
 *   1.36..4.59 (6 would pass 5 MHz at tt); band 10 at 2 spans 1.45..4.28 (3 would reach 5.0 at
-*   ff_cold). The least bandwidths lie at the window's bottom (bands 00 and 01) and in band 10 at
-*   ss_hot from 150 MHz (the row bandwidth_low stays open, signoff/pending).
+*   ff_cold). Band 01 then went back to 3: at code 5 it locks 200 MHz at tt at 4.7 MHz, where the
+*   transistor loop settled about 25 % faster than the model and the agreement row failed (the
+*   note "Model agreement: band 01 at tt with code 5"). The least bandwidths lie at the window's
+*   bottom (bands 00 and 01), where the search does not lock (the row bandwidth_low stays open,
+*   signoff/pending).
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their

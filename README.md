@@ -111,7 +111,7 @@ line (`python3 scripts/search_order.py` on the measured blocks of tests/cases/).
 Loop bandwidth: the pump current is a fixed share of the line's bias current
 (Icp = (4 + code) / 10 x I_ref, I_ref from odtap_vcdl's IREF), so the loop's gain per cycle
 g = Icp |dD/dV| / C holds roughly steady over the corners and the bands, and one trim code per band
-(the logic's reset values, 7 5 2 0 for bands 00..11, from the model bench on the drawn line) places it. The bandwidth
+(the logic's reset values, 7 3 2 0 for bands 00..11, from the model bench on the drawn line and its agreement with the transistor loop) places it. The bandwidth
 rows are the model bench's, over every band's lock points from 150 to 200 MHz at each corner.
 
 ## Tools the project needs
@@ -164,7 +164,7 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
-| 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 5, 2, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
+| 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 2, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
