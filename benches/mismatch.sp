@@ -47,22 +47,21 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_converged       1 when |D - 5 ns| < 0.2 ps was reached
 *   search_transients    transients run
 * Figures of record, the drawn line (signoff/odtap.toml simulates odtap_vcdl's extracted netlist):
-* `signoff sim signoff/odtap.toml mismatch --corner C --samples 20 -j 2 --out build/runs/mm_C` at
-* 86ef5f8 (seeds 1..20), and the nominal run (`--samples 0`, no mismatch) at 18ed273:
-*                                        tt (band 10)        ss_hot (band 00)
-*   tap_spacing_err_ps, mean             8.26                8.86
-*   tap_spacing_err_ps, sigma            2.51                2.98
-*   mean + 3 sigma (the row, max 25)     15.78               17.80
-*   tap_spacing_err_ps, the 20 samples   5.11 .. 13.26       4.57 .. 14.93
-*   tap_spacing_err_ps, nominal          1.10                1.02
-*   sigma of each hop (hop1..hop8)       3.5 .. 5.4 ps       4.1 .. 5.8 ps
-*   lock_vctrl_v, the 20 samples         0.9839 .. 1.0125    0.7716 .. 0.7944
-*   lock_vctrl_v, nominal                0.9957              0.7814
-*   |lock_residual_ps|, largest          0.20                0.19
-*   search_transients, samples (nominal) 2 .. 3 (2)          1 .. 3 (2)
-* The schematic line (8ea0ef8, band 01, before the drawing) gave 20.40 / 20.89 ps (mean 9.64 /
-* 10.69, sigma 3.59 / 3.40); the drawn cell's I1 at l = 0.15 keeps I1's gate area, so the spread
-* is of the same size.
+* the CI run at b0669aa (`.ci/run` on a clean clone; `signoff run signoff/odtap.toml`, seeds
+* 1..20; no nominal run in that record):
+*                                        tt (band 01)        ss_hot (band 00)
+*   tap_spacing_err_ps, mean             8.53                8.86
+*   tap_spacing_err_ps, sigma            2.64                2.98
+*   mean + 3 sigma (the row, max 25)     16.45               17.80
+*   tap_spacing_err_ps, the 20 samples   4.65 .. 14.74       4.57 .. 14.93
+*   sigma of each hop (hop1..hop8)       3.8 .. 5.7 ps       4.1 .. 5.8 ps
+*   lock_vctrl_v, the 20 samples         0.8085 .. 0.8307    0.7716 .. 0.7944
+*   |lock_residual_ps|, largest          0.14                0.19
+*   search_transients, samples           2 .. 3              1 .. 3
+* Nominal runs (no mismatch) at 18ed273, when tt's band was 10: tap_spacing_err_ps 1.10 (tt) and
+* 1.02 ps (ss_hot, 0.7814 V). The schematic line (8ea0ef8, band 01, before the drawing) gave
+* 20.40 / 20.89 ps (mean 9.64 / 10.69, sigma 3.59 / 3.40); the drawn cell's I1 at l = 0.15 keeps
+* I1's gate area, so the spread is of the same size.
 * Every measure is preset to -1 and checked, and each hop must be positive and under half a
 * period (a longer one means an edge was lost): otherwise the deck prints measure_failures and
 * exits with an error, so no figure is printed from a failed measure.

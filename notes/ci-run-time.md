@@ -48,3 +48,14 @@ minutes beside the agreement's three closed loops (a load of 8 to 10 on 8 cores)
 30 minutes; what bounds it is above.
 
 At f8f983e (the line benches 4 ns longer): 2994 s, spec group 2727 s, faults 249 s, SIGNOFF OPEN.
+
+## With the drawn line (b0669aa)
+
+`.ci/run` on a clean clone of b0669aa: make check exited 0 after 3905 s. signoff/odtap.toml ended
+in SIGNOFF OPEN: its spec group took 3112 s and its faults 441 s. signoff/vcdl.toml ended in
+SIGNOFF PASS: DRC 10 s, LVS 6 s, the line bench at three corners 318 s, the layout fault 7 s.
+Every bench of odtap.toml now simulates the extracted line, 1,461 wiring capacitors beside its
+transistors. The loop benches at three corners and the agreement's three closed loops shared
+the cores for most of the spec group; how much of the growth over 2994 s each part caused was
+not measured. The run before it, at c414f09, took 3694 s and failed on model_agreement (the
+note "Model agreement: band 01 at tt with code 5").
