@@ -2,7 +2,6 @@
 its own: a layout/odtap_vcdl.tcl, a circuits/ file and a small GDS with odtap_vcdl on top (two
 odtap_dcell instances and a bias device); the script draws it, or refuses with the reason."""
 import os
-import shutil
 import subprocess
 import sys
 import time
@@ -10,6 +9,8 @@ from pathlib import Path
 
 import matplotlib.pyplot as plt
 import pytest
+
+import gitrepo  # tests/, on pytest's path
 
 HERE = Path(__file__).resolve().parents[1]
 GDS_MAKER = """
@@ -38,8 +39,7 @@ def klayout_python() -> str:
 
 
 def git(repo: Path, *args: str) -> str:
-    return subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t",
-                           *args], check=True, capture_output=True, text=True).stdout.strip()
+    return gitrepo.git(repo, *args)
 
 
 def write_gds(repo: Path, top: str = "odtap_vcdl") -> Path:
@@ -53,19 +53,10 @@ def write_gds(repo: Path, top: str = "odtap_vcdl") -> Path:
 
 @pytest.fixture
 def repo(tmp_path: Path) -> Path:
-    r = tmp_path / "p"
-    for d in ("scripts", "layout", "circuits", "benches"):
-        (r / d).mkdir(parents=True)
-    for f in ("layout_plot.py", "runinfo.py"):
-        shutil.copy(HERE / "scripts" / f, r / "scripts" / f)
-    (r / "layout" / "odtap_vcdl.tcl").write_text("# drawn\n")
-    (r / "circuits" / "odtap_dcell.spice").write_text("* cell\n")
-    (r / "benches" / "b.sp").write_text("* bench\n")
-    (r / ".gitignore").write_text("build/\n")
-    git(tmp_path, "init", "-q", str(r))
-    git(r, "add", ".")
-    git(r, "commit", "-q", "-m", "first")
-    return r
+    files = {f"scripts/{f}": (HERE / "scripts" / f).read_text() for f in ("layout_plot.py", "runinfo.py")}
+    files.update({"layout/odtap_vcdl.tcl": "# drawn\n", "circuits/odtap_dcell.spice": "* cell\n",
+                  "benches/b.sp": "* bench\n"})
+    return gitrepo.make_repo(tmp_path, files)
 
 
 def run(repo: Path, *args: str) -> subprocess.CompletedProcess:

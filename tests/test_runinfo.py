@@ -1,6 +1,5 @@
 """Tests of scripts/runinfo.py: a plot or table names HEAD's clean commit, or the script refuses."""
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,26 +7,18 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import runinfo  # noqa: E402
+import gitrepo  # noqa: E402  (tests/, on pytest's path)
 
 T0 = 1_800_000_000  # the commit's time; run files are dated around it
 
 
 def git(repo: Path, *args: str, when: int = T0) -> str:
-    env = dict(os.environ, GIT_COMMITTER_DATE=f"@{when} +0000", GIT_AUTHOR_DATE=f"@{when} +0000")
-    return subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t",
-                           *args], check=True, capture_output=True, text=True, env=env).stdout.strip()
+    return gitrepo.git(repo, *args, when=when)
 
 
 @pytest.fixture
 def repo(tmp_path: Path) -> Path:
-    r = tmp_path / "p"
-    (r / "benches").mkdir(parents=True)
-    (r / "benches" / "b.sp").write_text("b bench\n.end\n")
-    (r / ".gitignore").write_text("build/\n")
-    git(tmp_path, "init", "-q", str(r))
-    git(r, "add", ".")
-    git(r, "commit", "-q", "-m", "first")
-    return r
+    return gitrepo.make_repo(tmp_path, {"benches/b.sp": "b bench\n.end\n"}, when=T0)
 
 
 def run_file(repo: Path, when: int, name: str = "report.json") -> Path:
