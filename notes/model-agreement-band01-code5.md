@@ -23,3 +23,12 @@ change) gave 16.2 %: the fitted time constants were 45.1 ns for the transistor l
 for the model, and the row's figure came from the 1/e crossings (38.2 against 44.4 ns). The model
 bench's bw_max at tt fell to 3.84 MHz. The model does not yet carry the bias lag; that would be
 the fuller mend.
+
+**Read from the CI run at b0669aa** (each corner's step.json): the transistor loop answers the
+300 ps step about two cycles after the model. At tt the first cycle after the step gives 2.9 ps
+against the model's 32.5, and the second 21.6 against 29.0. The transistor loop peaks at cycles 3
+to 4 near the model's first value, then lies 2 to 4 ps above the model. The largest gap from the
+first cycle on is 29.5 / 21.0 / 31.7 ps at tt / ss_hot / ff_cold, against 4 to 7 ps from the
+second cycle on with the schematic line. model_agreement (16.2 / 7.0 / 11.2 %) stays within its
+20 %, but the model does not follow the first cycles. That is the bias lag above, and it is still
+open.
