@@ -16,6 +16,8 @@
 #                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
 #                       signoff/odtap.toml read
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
+#   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
+#   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -48,7 +50,7 @@ setup:
 
 define bench_corner
 .PHONY: $(1)-$(2)
-$(1)-$(2): setup
+$(1)-$(2): setup layout
 	signoff sim $(CONFIG) $(1) --corner $(2)
 endef
 $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_corner,$(b),$(c)))))
@@ -85,7 +87,7 @@ check: test
 	@mkdir -p build
 	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
-plots: setup
+plots: setup layout
 	signoff sim $(CONFIG) loop --corner tt
 	signoff sim $(CONFIG) line --corner tt
 	$(PYTHON) scripts/plots.py
@@ -97,7 +99,7 @@ cases:
 # the plots need the records that the model and agreement runs at tt write.
 model: model-tt
 
-model-plots: setup
+model-plots: setup layout
 	signoff sim $(CONFIG) model --corner tt
 	signoff sim $(CONFIG) agreement --corner tt
 	$(PYTHON) scripts/model_plots.py
@@ -107,7 +109,7 @@ model-plots: setup
 # is printed, not taken: a row of the model may fail while its Blocks were measured; a run whose
 # block measurements failed wrote no record, and the generator stops on it.
 MODEL_CASES_RUN ?= build/model-cases
-model-cases: setup
+model-cases: setup layout
 	rm -rf $(MODEL_CASES_RUN)
 	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c; \
 	  echo "model-cases: signoff sim model at $$c exited $$?"; done
