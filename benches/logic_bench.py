@@ -12,10 +12,14 @@ Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "lo
    points it prints every output bit, and this script counts the bits that are X or Z.
 2. The cocotb cases (tests/logic/cocotb_ctrl.py) at each corner's parameters: the RTL is built
    once with the cocotb runner and run once per corner with that corner's Blocks. The cases that
-   the corner bears on (lock at 150, 175 and 200 MHz, references above and below every band, the
-   two-period start, the line held at its minimum delay (zero-delay lock), a doubled reference,
-   loss of lock) run at tt, ss_hot and ff_cold; the second-pass case (on a gapped variant of the
-   line) and the register cases at tt. A case is named CORNER:NAME.
+   the corner bears on (lock at 150, 175 and 200 MHz, references above and below every band, a
+   band parked over 8 T / 7 that the start check rejects, a band parked at 1100 over one period
+   that the detector grows towards two periods while the logic tracks, the line held at its
+   minimum delay (zero-delay lock), a doubled reference, the tracking time-out on a code that
+   keeps moving, loss of lock) run at tt, ss_hot and ff_cold; the second-pass case (on a gapped
+   variant of the line), the divide-by-two of REF and the register cases at tt. The harness drives
+   the RTL's port ref at the reference rate and steps the model once a REF cycle. A case is named
+   CORNER:NAME.
    The Blocks are tests/cases/blocks_<corner>.json (measured by the model bench) when all three
    exist, and the synthetic tests/cases/logic_blocks_<corner>.json (tests/cases/make_logic_cases.py)
    otherwise; the script says which it used. Only some of the measured files is an error.
@@ -43,8 +47,9 @@ COCOTB_MODULE = "cocotb_ctrl"
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CORNER_CASES = ("lock_150", "lock_175", "lock_200", "out_of_band_above", "out_of_band_below",
-                "zero_delay_hold", "harmonic_start", "harmonic_jump", "loss_of_lock")
-TT_CASES = ("second_pass", "registers_reset_values", "registers_trim_per_band", "registers_band_override",
+                "zero_delay_hold", "harmonic_start_check", "harmonic_start", "harmonic_jump",
+                "track_timeout", "loss_of_lock")
+TT_CASES = ("second_pass", "ref_divider", "registers_reset_values", "registers_trim_per_band", "registers_band_override",
             "registers_comp_fallback", "registers_restart", "registers_flag_clear")
 
 # The outputs in the order reset_tb.sv prints them, with their widths.

@@ -2,10 +2,11 @@
 
 run_lock() builds the RTL with cocotb's runner (cocotb 2.x, cocotb_tools.runner) in a folder
 that the caller gives (the model bench gives one under $SIGNOFF_DIR, never the source tree) and
-runs odtap/cosim_lock.py, whose test steps the model two reference cycles for each of the
-logic's clock cycles (clk = REF/2) and drives samp[3:0] with the model's tap samples. The test
-writes lock.json into the build folder: the time from reset release to the rise of `locked`,
-or null with the reason when it does not rise within the test's count of cycles.
+runs odtap/cosim_lock.py, whose test drives the RTL's port `ref` at the reference rate (the RTL
+divides it by two for its own clock), steps the model once a REF cycle with the logic's outputs
+and drives samp[3:0] with the model's tap samples. The test writes lock.json into the build
+folder: the time from reset release to the rise of `locked` (lock_time_s, with band and trim
+where it locked), or null with the reason when it does not rise within the test's count of cycles.
 """
 from __future__ import annotations
 
@@ -16,7 +17,7 @@ from pathlib import Path
 from cocotb_tools.runner import get_results, get_runner
 
 ROOT = Path(__file__).resolve().parents[1]
-MAX_CLK_CYCLES = 20000          # clk cycles (2 reference cycles each) the test runs at most
+MAX_CLK_CYCLES = 20000          # cycles of the logic's clock (2 REF cycles each) the test runs at most
 
 
 class CosimError(RuntimeError):
@@ -27,7 +28,7 @@ def run_lock(blocks_json: Path | str, t_ref: float, build_dir: Path | str,
              rtl: Path | str | None = None, max_clk_cycles: int = MAX_CLK_CYCLES) -> dict:
     """Lock time of the logic against the model at reference period t_ref (s).
 
-    Returns the test's record (lock_time_s, clk_cycles, band, trace...). Raises CosimError when
+    Returns the test's record (lock_time_s, clk_cycles, ref_cycles, band, trim, trace...). Raises CosimError when
     the RTL is missing, the build or the simulation fails, or no record is written."""
     rtl = Path(rtl) if rtl is not None else ROOT / "rtl" / "odtap_ctrl.sv"
     if not rtl.is_file():

@@ -2,14 +2,19 @@
 
 Run by odtap/cosim.py (not by pytest). Environment: ODTAP_BLOCKS (a blocks.json), ODTAP_T_REF
 (the reference period, s), ODTAP_LOCK_OUT (where to write the record), ODTAP_MAX_CLK (the count
-of clk cycles to run at most).
+of the logic's clock cycles to run at most).
 
-clk is REF/2: one clk period is two reference periods. Each clk cycle, half a period after the
-rising edge (when the logic's outputs have settled), the test reads band, cp_trim, cp_comp,
-vctrl_rst and pfd_en, steps the model two reference cycles with them, and drives samp[3:0] with
-the model's last tap sample (the logic synchronises it). The register port stays idle (reg_we = 0),
-so the logic runs from its reset values. The lock time is counted from the clk edge that first
-sees rst_n high to the first clk edge at which `locked` is 1, in clk cycles times 2 T.
+The test drives the RTL's port `ref` at the reference period T (a 50 % clock); the RTL divides it
+by two inside, so the logic's clock (REF / 2) rises at the first REF rising edge after rst_n rises
+and at every second one after. Each REF cycle, at REF's falling edge (the logic's outputs have
+long settled), the test reads band, cp_trim, cp_comp, vctrl_rst and pfd_en, steps the model one
+reference cycle with them and drives samp[3:0] with that cycle's tap sample (the logic
+synchronises it). The register port stays idle (reg_we = 0), so the logic runs from its reset
+values. The lock time runs from rst_n's rise (just after a REF rising edge) to the REF rising edge
+at which `locked` rose: m T for the m-th REF edge after the release. clk_cycles counts the logic's
+clock edges to it. The trace holds one row per cycle of the logic's clock, [n, band, trim, vrst,
+pfd_en, samples, phase_error, vctrl] of its second REF cycle (n from 0; the row ends at the
+logic's clock edge n + 1, (n + 1) x 2 T after the release to within one REF period).
 """
 from __future__ import annotations
 
@@ -22,7 +27,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 
 from odtap import model as md
 
-RESET_CLK = 8           # clk cycles of reset (rst_n low)
+RESET_REF = 16          # REF cycles of reset (rst_n low)
 
 
 def _int(sig) -> int:
@@ -38,38 +43,43 @@ async def lock_from_reset(dut):
     t_ref = float(os.environ["ODTAP_T_REF"])
     out = os.environ["ODTAP_LOCK_OUT"]
     max_clk = int(os.environ["ODTAP_MAX_CLK"])
-    # the RTL's clock only orders its events (the model keeps the exact period): whole picoseconds
-    period_ps = round(2 * t_ref * 1e12)
-    cocotb.start_soon(Clock(dut.clk, period_ps, period_high=period_ps // 2, unit="ps").start())
+    ref = dut.ref
+    # the RTL's REF only orders its events (the model keeps the exact period): whole picoseconds
+    period_ps = round(t_ref * 1e12)
     dut.rst_n.value = 0
     dut.reg_we.value = 0
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.samp.value = 0
+    cocotb.start_soon(Clock(ref, period_ps, period_high=period_ps // 2, unit="ps").start())
     loop = md.Loop(blocks, t_ref)
-    for _ in range(RESET_CLK):
-        await RisingEdge(dut.clk)
+    for _ in range(RESET_REF):
+        await RisingEdge(ref)
     dut.rst_n.value = 1
     trace = []
-    rec = dict(t_ref=t_ref, corner=blocks.corner, lock_time_s=None, clk_cycles=None)
-    for n in range(max_clk):
-        await FallingEdge(dut.clk)
+    rec = dict(t_ref=t_ref, corner=blocks.corner, lock_time_s=None, clk_cycles=None, ref_cycles=None)
+    clk_edges = 0
+    for m in range(1, 2 * max_clk + 1):
+        await FallingEdge(ref)
+        # the flags as the last edge of the logic's clock set them
+        if clk_edges and _int(dut.locked):
+            rec.update(lock_time_s=(m - 1) * t_ref, clk_cycles=clk_edges, ref_cycles=m - 1,
+                       band=ctl.band, trim=ctl.trim, phase_error_s=cyc.phase_error, vctrl=cyc.vctrl)
+            break
+        if clk_edges and _int(dut.search_fail):
+            rec["reason"] = f"search_fail rose after {clk_edges} cycles of the logic's clock"
+            break
         ctl = md.Controls(band=_int(dut.band), trim=_int(dut.cp_trim), comp=_int(dut.cp_comp),
                           vrst=_int(dut.vctrl_rst), pfd_en=_int(dut.pfd_en))
-        c1 = loop.step(ctl)
-        c2 = loop.step(ctl)
-        dut.samp.value = c2.samples
-        trace.append([n, ctl.band, ctl.trim, ctl.vrst, ctl.pfd_en, c2.samples, c2.phase_error, c2.vctrl])
-        await RisingEdge(dut.clk)
-        if _int(dut.locked):
-            rec.update(lock_time_s=(n + 1) * 2 * t_ref, clk_cycles=n + 1, band=ctl.band, trim=ctl.trim,
-                       phase_error_s=c2.phase_error, vctrl=c2.vctrl)
-            break
-        if _int(dut.search_fail):
-            rec["reason"] = f"search_fail rose after {n + 1} clk cycles"
-            break
+        cyc = loop.step(ctl)
+        dut.samp.value = cyc.samples
+        await RisingEdge(ref)
+        if m % 2 == 1:             # the logic's clock rises at REF edges 1, 3, 5, ... after release
+            trace.append([clk_edges, ctl.band, ctl.trim, ctl.vrst, ctl.pfd_en, cyc.samples,
+                          cyc.phase_error, cyc.vctrl])
+            clk_edges += 1
     else:
-        rec["reason"] = f"locked did not rise in {max_clk} clk cycles"
+        rec["reason"] = f"locked did not rise in {max_clk} cycles of the logic's clock"
     rec["clamped_cycles"] = loop.clamped
     rec["trace"] = trace[::max(1, len(trace) // 4000)]
     with open(out, "w") as f:

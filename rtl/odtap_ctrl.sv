@@ -187,7 +187,7 @@
 // cp_trim is the trim register of the band on the band output; cp_comp is CTRL[3].
 
 module odtap_ctrl (
-    input  logic       clk,
+    input  logic       \ref ,           // REF (SystemVerilog reserves `ref`: an escaped name)
     input  logic       rst_n,
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
@@ -245,6 +245,15 @@ module odtap_ctrl (
     S_LOCKED = 3'd4,
     S_FAIL   = 3'd5
   } state_t;
+
+  // ---- REF / 2: the logic's clock (header: Clock and reset) ---------------------------------------
+  // A toggle flip-flop on REF's rising edge, reset by rst_n: clk is low while rst_n is low and
+  // rises at the first rising edge of REF after rst_n rises, then at every second one.
+  logic clk;
+  always_ff @(posedge \ref or negedge rst_n) begin
+    if (!rst_n) clk <= 1'b0;
+    else        clk <= ~clk;
+  end
 
   // ---- reset synchroniser: asserted asynchronously, released on the second clk edge -------------
   logic rst_meta, rst_sync_n;
@@ -378,7 +387,8 @@ module odtap_ctrl (
   logic [1:0] band_q, band_d;
   logic [3:0] failed_q, failed_d;    // bands out of the present search (FLAGS[7:4])
   logic       locked_d, lost_d, fail_d;
-  logic       band_fails;
+  logic       band_fails;            // the present step ends without lock (this cycle's decision)
+  logic       end_q;                 // band_fails of the cycle before: the step's end is carried out
   logic [1:0] first_band;
 
   assign first_band = ovr_en_q ? ovr_band_q : step_band(STEP_FIRST);
@@ -406,15 +416,16 @@ module odtap_ctrl (
   end
 
   // The next step: the first after the present one whose band is unread, or read with the step's
-  // class (next_ok low: none is left).
+  // class (next_ok low: none is left). It reads the registered record (seen_q, pcls_q): it is used
+  // in the cycle after a step ended (end_q), when the record holds that step's start check.
   logic [3:0] next_step;
   logic       next_ok;
   always_comb begin
     next_ok   = 1'b0;
     next_step = STEP_LAST;
     for (int i = 11; i >= 0; i--) begin
-      if ((i[3:0] > step_q) && (!seen_now[step_band(i[3:0])] ||
-                                (cls_of(pcls_now, step_band(i[3:0])) == step_cls(i[3:0])))) begin
+      if ((i[3:0] > step_q) && (!seen_q[step_band(i[3:0])] ||
+                                (cls_of(pcls_q, step_band(i[3:0])) == step_cls(i[3:0])))) begin
         next_ok   = 1'b1;
         next_step = i[3:0];
       end
@@ -437,7 +448,26 @@ module odtap_ctrl (
     fail_d     = search_fail;
     band_fails = 1'b0;
 
-    case (state)
+    // A step that ended without lock in the cycle before (end_q, the pipeline stage after
+    // band_fails; header: Timing). Its band is out of the search when it was started (TRACK),
+    // when the step of its own class rejected it, when its code is of no step's class, or under
+    // the band override. Then the next step, or FAIL when none is left (at once under the band
+    // override). The state (REL or TRACK) holds for this one cycle.
+    if (end_q) begin
+      if (ovr_act_q || (cls_of(pcls_q, band_q) == step_cls(step_q)) ||
+          (cls_of(pcls_q, band_q) == CLS_OTHER))
+        failed_d[band_q] = 1'b1;
+      timer_d = 9'd0;
+      if (ovr_act_q || !next_ok) begin
+        state_d = S_FAIL;
+        fail_d  = 1'b1;
+        if (!ovr_act_q) step_d = STEP_LAST;
+      end else begin
+        state_d = S_HOLD;
+        step_d  = next_step;
+        band_d  = step_band(next_step);
+      end
+    end else case (state)
       S_HOLD: begin
         if (timer >= HOLD_CYC - 9'd1) begin
           state_d = S_BAND;
@@ -497,26 +527,11 @@ module odtap_ctrl (
       end
     endcase
 
-    // A step that ends without lock. Its band is out of the search when it was started (TRACK),
-    // when the step of its own class rejected it, when its code is of no step's class, or under
-    // the band override. Then the next step, or FAIL when none is left (at once under the band
-    // override).
+    // A step that ends without lock: carried out in the next cycle (end_q, above).
     if (band_fails) begin
-      if (ovr_act_q || (cls_of(pcls_now, band_q) == step_cls(step_q)) ||
-          (cls_of(pcls_now, band_q) == CLS_OTHER))
-        failed_d[band_q] = 1'b1;
       timer_d = 9'd0;
       hit_d   = 9'd0;
       miss_d  = 9'd0;
-      if (ovr_act_q || !next_ok) begin
-        state_d = S_FAIL;
-        fail_d  = 1'b1;
-        if (!ovr_act_q) step_d = STEP_LAST;
-      end else begin
-        state_d = S_HOLD;
-        step_d  = next_step;
-        band_d  = step_band(next_step);
-      end
     end
 
     if (restart) begin
@@ -540,9 +555,11 @@ module odtap_ctrl (
   logic [1:0] band_out_d;
   assign band_out_d = (state_d == S_HOLD) ? band : band_d;
 
+  // cp_trim follows the band output one clk cycle later (header: Timing, the pipeline stage on
+  // cp_trim): the trim mux reads the band flip-flops, not the next-band logic.
   logic [2:0] trim_d;
   always_comb begin
-    case (band_out_d)
+    case (band)
       2'd0:    trim_d = trim0_q;
       2'd1:    trim_d = trim1_q;
       2'd2:    trim_d = trim2_q;
@@ -554,6 +571,7 @@ module odtap_ctrl (
     if (!rst_sync_n) begin
       state       <= S_HOLD;
       timer       <= 9'd0;
+      end_q       <= 1'b0;
       hit_cnt     <= 9'd0;
       miss_cnt    <= 9'd0;
       band_q      <= 2'd3;             // step_band(STEP_FIRST)
@@ -573,6 +591,7 @@ module odtap_ctrl (
     end else begin
       state       <= state_d;
       timer       <= timer_d;
+      end_q       <= band_fails && !restart;
       hit_cnt     <= hit_d;
       miss_cnt    <= miss_d;
       band_q      <= band_d;
@@ -603,7 +622,7 @@ module odtap_ctrl (
       A_TRIM3:  rdata_d = {5'b00000, trim3_q};
       A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
       A_FLAGS:  rdata_d = {failed_q, code};
-      A_SEARCH: rdata_d = {7'b0000000, (step_q >= STEP_PASS2)};
+      A_SEARCH: rdata_d = {6'b000000, ovr_act_q, (step_q >= STEP_PASS2)};
       default:  rdata_d = 8'h00;
     endcase
   end

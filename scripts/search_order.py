@@ -14,6 +14,15 @@ and prints, for each corner:
     samples), a lock outside the pump's window, or a band started from a minimum delay over one
     period.
 
+  - for the chosen order, the logic's walk of its steps at each reference (walk()): the bands
+    parked before the step that locks (each band parked at most twice: at its first start check,
+    and again at the step of its own code) and the bands started that did not lock, with the
+    cycles of the logic's clock that these cost before the locking band's own start check
+    (rtl/odtap_ctrl.sv's header, Timing: a parking rejected 25, a band started and failed 153);
+  - the detector's reset time t_rst, and the references at which a band parked at 1100 would be
+    started from a minimum delay between T and T + t_rst (the first comparison slips a period:
+    the line stays at its minimum delay with the one-period code, taken as lock), for any order.
+
 This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
 A band is started at the step of its parked code; a band started locks when its range reaches T
 from under it (minimum delay under T, longest over T), is rejected when its longest delay lies
@@ -69,6 +78,33 @@ def outcome(b: Blocks, t: float, order, trims) -> tuple[str, int | None, float |
     return ("fail" + ("+over" if over else ""), None, None)
 
 
+PARK_CYC = 25            # HOLD + BAND + REL + the step's end stage, in cycles of the logic's clock
+START_FAIL_CYC = 153     # PARK_CYC - 1 + SETTLE_CYC + 1: a band started that does not lock
+
+
+def walk(b: Blocks, t: float, order) -> tuple[int, int, int | None]:
+    """The logic's walk of `order` at period t: (parkings before the locking band's own parking,
+    bands started that did not lock, the band that locks or None). A band is parked at its first
+    start check (which records its code) and again only at the step of its code; a step whose
+    band showed another code is passed over without parking."""
+    seen: dict[int, int] = {}
+    parks = failed = 0
+    for band, start in order:
+        d_min, d_max = band_range(b, band)
+        code = tap_code(d_min, t)
+        if band in seen and seen[band] != start:
+            continue
+        seen.setdefault(band, code)
+        if code != start:
+            parks += 1             # parked and rejected
+            continue
+        if d_min < t < d_max:
+            return parks, failed, band
+        parks += 1
+        failed += 1
+    return parks, failed, None
+
+
 def runs(items):
     """[(f, label)] -> 'f1-f2 label' spans."""
     out, start, prev, last = [], None, None, None
@@ -101,6 +137,19 @@ def main(argv) -> int:
         parked = [(f, " ".join(f"{tap_code(band_range(b, k)[0], 1e-6 / f):04b}" for k in range(4)))
                   for f in range(f_lo, f_hi + 1)]
         print("  parked codes of bands 00 01 10 11: " + "; ".join(runs(parked)))
+        print(f"  detector reset time t_rst {1e12 * b.t_rst:.0f} ps ({100 * b.t_rst * f_hi * 1e6:.1f} % of "
+              f"the period at {f_hi} MHz, {100 * b.t_rst * f_lo * 1e6:.1f} % at {f_lo} MHz)")
+        slips = [f for f in range(f_lo, f_hi + 1) for band in range(4)
+                 if tap_code(band_range(b, band)[0], 1e-6 / f) == O
+                 and 1e-6 / f < band_range(b, band)[0] < 1e-6 / f + b.t_rst]
+        print("  a band parked at 1100 with its minimum delay between T and T + t_rst at: "
+              + (", ".join(f"{f}" for f in sorted(set(slips))) + " MHz" if slips else "no reference"))
+        walks = [(f, walk(b, 1e-6 / f, SEARCH_STEPS)) for f in range(f_lo, f_hi + 1)]
+        wl = [(f, f"{p} parked, {n} started and failed" if band is not None else "FAIL")
+              for f, (p, n, band) in walks]
+        cyc = [p * PARK_CYC + n * (START_FAIL_CYC - PARK_CYC) for f, (p, n, band) in walks if band is not None]
+        print("  the chosen order's walk before the locking band: " + "; ".join(runs(wl))
+              + (f"; {min(cyc)} to {max(cyc)} cycles of the logic's clock" if cyc else ""))
         for name, order in ORDERS.items():
             items, vs, bws, faults = [], [], [], []
             for f in range(f_lo, f_hi + 1):

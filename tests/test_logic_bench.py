@@ -319,11 +319,53 @@ def test_zero_delay_ref_avoids_the_one_period_code():
         sc.zero_delay_ref(BL, refs_hz=[175e6, 200e6])
 
 
-def test_harmonic_start_reaches_two_periods():
-    band, t = sc.harmonic_start(BL)
+def test_harmonic_parked_is_rejected_by_the_start_check():
+    band, t = sc.harmonic_parked(BL)
     d_min, d_max = sc.band_range(BL, band)
-    assert 1.1 * t < d_min < 1.9 * t and d_max > 2.1 * t
-    assert (band, t) == (3, 5e-9)
+    assert 1.2 * t < d_min < 1.9 * t and d_max > 2.1 * t
+    assert code(d_min, t) not in (0b0000, 0b1000, 0b1100)
+    assert (band, t) == (3, 5e-9)            # 1.8 T, code 1010 parked
+    with pytest.raises(sc.ScenarioError):
+        sc.harmonic_parked(BL, refs_hz=[100e6])     # band 3 at 0.9 T: no band over 1.2 T
+
+
+BL3 = LineOnly([2.25e-9, 4.5e-9, 6.75e-9, 9e-9], ratio=3.0)
+
+
+def test_harmonic_start_parks_at_1100_over_one_period():
+    # band 2 (6.75 ns) at 162 MHz: 1.0935 T, within 0.01 of 1.10, the lowest such reference from
+    # 150 MHz; parked at 1100, its range (3 x) reaching 2 T
+    band, t = sc.harmonic_start(BL3)
+    assert (band, t) == (2, pytest.approx(1 / 162e6))
+    d_min, d_max = sc.band_range(BL3, band)
+    assert 1.08 < d_min / t < 1.125 and code(d_min, t) == 0b1100 and d_max > 2.1 * t
+    # a range of 1.5 x its minimum reaches no 2 T: no band fits
+    with pytest.raises(sc.ScenarioError):
+        sc.harmonic_start(BL)
+
+
+def test_harmonic_start_keeps_clear_of_the_first_cycle_slip():
+    # with the detector's reset time at 0.5 ns the first comparison's error (2 - x) T must lie
+    # under T - 0.5 ns with 3 % to spare: 162 to 164 MHz no longer qualify, 165 MHz (1.114 T) does
+    bl = LineOnly([2.25e-9, 4.5e-9, 6.75e-9, 9e-9], ratio=3.0)
+    bl.t_rst = 0.5e-9
+    band, t = sc.harmonic_start(bl)
+    assert (band, t) == (2, pytest.approx(1 / 165e6))
+    assert (2 - 6.75e-9 / t) * t * 1.03 < t - 0.5e-9
+    bl.t_rst = 1.0e-9                        # no reference to 400 MHz stays clear of the slip
+    with pytest.raises(sc.ScenarioError):
+        sc.harmonic_start(bl)
+
+
+def test_timeout_ref_puts_the_longest_delay_on_the_code_boundary():
+    band, t0 = sc.timeout_ref(BL)
+    assert band == 0 and t0 == pytest.approx(2.25e-9 * 1.5 / 0.8)
+    d_max = sc.band_range(BL, 0)[1]
+    assert code(d_max, t0 * 1.02) == 0b1000 and code(d_max, t0 * 0.98) == 0b1100
+    assert code(2.25e-9, t0 * 1.02) == 0b0000 and code(2.25e-9, t0 * 0.98) == 0b0000
+    w = sc.wander(t0)
+    assert [w(n) / t0 for n in (0, 9, 10, 19, 20)] == pytest.approx([1.02, 1.02, 0.98, 0.98, 1.02])
+    assert sc.wander(1.0, swing=0.1, half=2)(3) == pytest.approx(0.9)
 
 
 def test_jump_scenario_takes_the_first_jump_that_loses_lock():

@@ -110,18 +110,21 @@ async def out_of_band_below(dut):
     await case_out_of_band(dut, "below")
 
 
-def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
-    """The model alone (no logic) started as the logic starts a band: parked at the minimum delay
-    (VRST), one cycle with VRST and PFDEN low, then the detector enabled. The delay and tap code
-    where the line ends."""
+def model_start(blocks, band: int, t_ref: float, cycles: int = 2000) -> list:
+    """The model alone (no logic) started as the logic starts a band, one step a REF cycle: parked
+    at the minimum delay (VRST), one cycle with VRST and PFDEN low, then the detector enabled for
+    `cycles` cycles. The model's cycles from the detector's enabling on."""
     loop = hz.Loop(blocks, t_ref)
     trim = hz.trim_table()[band]
     loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=1, pfd_en=0))
     loop.step(hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=0))
     ctl = hz.Controls(band=band, trim=trim, comp=1, vrst=0, pfd_en=1)
-    cyc = None
-    for _ in range(cycles):
-        cyc = loop.step(ctl)
+    return [loop.step(ctl) for _ in range(cycles)]
+
+
+def model_run(blocks, band: int, t_ref: float, cycles: int = 2000):
+    """model_start's delay and tap code where the line ends."""
+    cyc = model_start(blocks, band, t_ref, cycles)[-1]
     return cyc.delay, cyc.samples
 
 
@@ -212,11 +215,13 @@ async def zero_delay_hold(dut):
 
 
 @cocotb.test()
-async def harmonic_start(dut):
-    """A band override whose minimum delay is over one period: started, the line would grow into
-    a two-period lock (the model alone shows it); the logic must not lock."""
+async def harmonic_start_check(dut):
+    """A band override whose parked code lies over 8 T / 7 (minimum delay 1.2 T to 1.9 T, none of
+    the start codes): started, the line would grow into a two-period lock (the model alone shows
+    it). The start check rejects it: the detector is never enabled, the band fails alone, locked
+    never rises."""
     blocks = hz.load_blocks()
-    band, t_ref = sc.harmonic_start(blocks)
+    band, t_ref = sc.harmonic_parked(blocks)
     bench = hz.Bench(dut, blocks, t_ref)
     d_end, code_end = model_run(blocks, band, t_ref)
     bench.check(abs(d_end - 2 * t_ref) < 0.03 * t_ref and code_end == 0b1010,
@@ -224,17 +229,120 @@ async def harmonic_start(dut):
     await bench.reset()
     await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
     start = len(bench.rows)
     k = await bench.run_until(lambda r: r.search_fail, 400)
     bench.check(k is not None, "search_fail did not rise with the override band alone")
-    await bench.run(50)
     run = bench.rows[start + hz.HOLD_CYC + 1:]
+    parked = [r.rdata & 0xF for r in run if r.vrst == 0]
+    bench.check(bool(parked) and all(c not in sc.START_CODES for c in parked),
+                f"the parked line's codes {sorted(set(parked))}: none of the start codes expected")
+    bench.check(not bench.ever("pfd_en", start), "the detector was enabled: the start check passed")
+    await bench.run(50)
     bench.check(all(r.band == band for r in run), f"the band left the override band {band}")
+    bench.check(not bench.ever("locked"), "locked rose on a band parked over 8 T / 7")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
+    dut._log.info("%s: band %d at %.1f MHz, minimum delay %.3f periods, parked code %s, the "
+                  "detector never enabled", hz.corner(), band, 1e-6 / t_ref,
+                  sc.band_range(blocks, band)[0] / t_ref, "/".join(f"{c:04b}" for c in sorted(set(parked))))
+    bench.finish()
+
+
+@cocotb.test()
+async def harmonic_start(dut):
+    """A band override parked at 1100 with its minimum delay between T and 8 T / 7: the start
+    check passes it, PFDEN rises, the detector (first edge P8's) pairs P8 with the P0 edge two
+    periods on and DN grows the delay towards 2 T while the logic tracks. The logic must see the
+    two-period code 1010 while tracking, fail the band and never flag lock."""
+    blocks = hz.load_blocks()
+    band, t_ref = sc.harmonic_start(blocks)
+    d_min = sc.band_range(blocks, band)[0]
+    alone = model_start(blocks, band, t_ref)
+    end = alone[-1]
+    bench = hz.Bench(dut, blocks, t_ref)
+    bench.check(abs(end.delay - 2 * t_ref) < 0.03 * t_ref and end.samples == 0b1010,
+                f"premise: the model alone ends at {end.delay / t_ref:.3f} periods, code {end.samples:04b}")
+    ones = sum(1 for c in alone[:4 * hz.LOCK_CYC] if c.samples == sc.ONE_PERIOD_CODE)
+    bench.check(ones < 2 * hz.LOCK_CYC, f"premise: the model alone shows 1100 for {ones} REF cycles "
+                                        f"after the start, under {2 * hz.LOCK_CYC} expected")
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 600)
+    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    rows = bench.rows[start:]
+    on = [i for i, r in enumerate(rows) if r.pfd_en]
+    bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
+    if on:
+        i0 = on[0]
+        parked = rows[i0 - 1].rdata & 0xF
+        bench.check(parked == sc.ONE_PERIOD_CODE,
+                    f"the code at the start check was {parked:04b}, 1100 expected")
+        tracking = [r for r in rows[i0:] if r.pfd_en]
+        twos = sum(1 for r in tracking if r.rdata & 0xF == 0b1010)
+        bench.check(twos > 0, "the logic never saw 1010 while tracking")
+        bench.check(max(r.delay for r in tracking) > 1.9 * t_ref,
+                    f"the line grew to {max(r.delay for r in tracking) / t_ref:.3f} periods only")
+        dut._log.info("%s: band %d at %.1f MHz, minimum delay %.3f periods, parked 1100; PFDEN "
+                      "high %d cycles, the logic saw 1010 in %d of them, the line reached %.3f "
+                      "periods", hz.corner(), band, 1e-6 / t_ref, d_min / t_ref, len(tracking),
+                      twos, max(r.delay for r in tracking) / t_ref)
+    await bench.run(20)
     bench.check(not bench.ever("locked"), "locked rose on a start towards two periods")
     flags = await bench.read(hz.A_FLAGS)
     bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
-    dut._log.info("%s: band %d at %.1f MHz, minimum delay %.3f periods", hz.corner(), band,
-                  1e-6 / t_ref, sc.band_range(blocks, band)[0] / t_ref)
+    search = await bench.read(hz.A_SEARCH)
+    bench.check(search == 0x02, f"SEARCH reads {search:#04x}: 0x02 (the override's search) expected")
+    bench.finish()
+
+
+@cocotb.test()
+async def track_timeout(dut):
+    """The tracking time-out: band 00 by override, pinned at its longest delay, which sits on the
+    lower end of the one-period code (0.8 T0), under a reference whose period steps between
+    T0 (1 + 2 %) and T0 (1 - 2 %) every ten cycles: the code moves between 1000 and 1100, held
+    neither LOCK_CYC nor SETTLE_CYC cycles running, so the band ends at TRACK_CYC cycles (the
+    detector enabled TRACK_CYC + 1 cycles with the step's end), fails, and locked never rises."""
+    blocks = hz.load_blocks()
+    band, t0 = sc.timeout_ref(blocks)
+    bench = hz.Bench(dut, blocks, t0)
+    bench.ref_period = sc.wander(t0)
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 600)
+    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    rows = bench.rows[start:]
+    on = [i for i, r in enumerate(rows) if r.pfd_en]
+    bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
+    if on:
+        i0 = on[0]
+        i1 = next((i for i in range(i0, len(rows)) if not rows[i].pfd_en), len(rows))
+        tracking = rows[i0:i1]
+        one = bench.max_run(tracking, lambda r: r.rdata & 0xF == sc.ONE_PERIOD_CODE)
+        other = bench.max_run(tracking, lambda r: r.rdata & 0xF != sc.ONE_PERIOD_CODE)
+        pinned = sum(1 for r in tracking if r.delay >= 0.999 * sc.band_range(blocks, band)[1])
+        dut._log.info("%s: band %d, T0 %.3f ns (%.1f MHz); PFDEN high %d cycles (TRACK_CYC %d + 1); "
+                      "longest run of 1100 %d, of any other code %d; line at its longest delay in %d "
+                      "of them", hz.corner(), band, 1e9 * t0, 1e-6 / t0, len(tracking), hz.TRACK_CYC,
+                      one, other, pinned)
+        bench.check(len(tracking) == hz.TRACK_CYC + 1,
+                    f"PFDEN high {len(tracking)} cycles: the time-out ends the band after "
+                    f"TRACK_CYC + 1 = {hz.TRACK_CYC + 1}")
+        bench.check(0 < one < hz.LOCK_CYC and 0 < other < hz.SETTLE_CYC,
+                    f"the code did not keep moving: runs of 1100 up to {one}, of another up to {other}")
+        bench.check(pinned > hz.TRACK_CYC // 2, f"the line sat at its longest delay in {pinned} cycles only")
+    await bench.run(20)
+    bench.check(not bench.ever("locked"), "locked rose on a code that keeps moving")
+    status = await bench.read(hz.A_STATUS)
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((status & 0x7) == hz.S_FAIL and status & 0x80, f"STATUS reads {status:#04x}: FAIL expected")
+    bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
     bench.finish()
 
 
@@ -291,6 +399,50 @@ async def loss_of_lock(dut):
     bench.finish()
 
 
+@cocotb.test()
+async def ref_divider(dut):
+    """The logic's clock is REF / 2 from the port ref: from reset to lock at 175 MHz (the harness
+    drives REF and steps the model once a REF cycle), every output changes only at REF edges
+    1, 3, 5, ... after rst_n's rise, and the sequencer's intervals counted in REF cycles are twice
+    its counts in clk cycles: VRST's fall to PFDEN's rise 2 REL_CYC; a band rejected at its start
+    check, VRST low 2 (REL_CYC + 1); HOLD and BAND, VRST high 2 (HOLD_CYC + BAND_CYC)."""
+    blocks = hz.load_blocks()
+    t_ref = 1e-6 / 175.0
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    await lock_and_hold(bench, "175 MHz")
+    m0 = bench.m_release
+    refs = bench.ref_rows[m0:]
+    changes = [k for k in range(len(refs) - 1) if refs[k].outputs != refs[k + 1].outputs]
+    bench.check(bool(changes) and all(k % 2 == 0 for k in changes),
+                f"output changes at REF edges {[k + 1 for k in changes if k % 2][:5]} after the "
+                "release: only edges 1, 3, 5, ... expected")
+    iv, ip = hz.OUTPUT_NAMES.index("vctrl_rst"), hz.OUTPUT_NAMES.index("pfd_en")
+    v = [r.outputs[iv] for r in refs]
+    pe = [r.outputs[ip] for r in refs]
+    seen = {"rel": [], "rejected": [], "hold_band": []}
+    falls = [k for k in range(1, len(v)) if v[k - 1] and not v[k]]
+    for a in falls:
+        c = next((k for k in range(a, len(v)) if v[k]), None)
+        b = next((k for k in range(a, c if c is not None else len(v)) if pe[k]), None)
+        if b is not None:
+            seen["rel"].append(b - a)
+        elif c is not None:
+            seen["rejected"].append(c - a)
+            nxt = next((f for f in falls if f > c), None)
+            if nxt is not None:
+                seen["hold_band"].append(nxt - c)
+    dut._log.info("%s: REF cycles, VRST fall to PFDEN rise %s, rejected band VRST low %s, HOLD + "
+                  "BAND %s; %d output changes, all at odd REF edges after the release", hz.corner(),
+                  seen["rel"], seen["rejected"], seen["hold_band"], len(changes))
+    want = {"rel": 2 * hz.REL_CYC, "rejected": 2 * (hz.REL_CYC + 1),
+            "hold_band": 2 * (hz.HOLD_CYC + hz.BAND_CYC)}
+    for name, w in want.items():
+        bench.check(bool(seen[name]) and all(x == w for x in seen[name]),
+                    f"{name}: {seen[name]} REF cycles, {w} expected (twice the clk count)")
+    bench.finish()
+
+
 # ---- register block (at one corner: the model's corner does not bear on them) -------------------
 @cocotb.test()
 async def registers_reset_values(dut):
@@ -318,7 +470,8 @@ async def registers_reset_values(dut):
 
 @cocotb.test()
 async def registers_trim_per_band(dut):
-    """Each band's trim register reads back and drives cp_trim whenever that band is on."""
+    """Each band's trim register reads back and drives cp_trim: one cycle after the band output
+    takes that band, and whenever the line is released in it."""
     blocks = hz.load_blocks()
     _, t_below = sc.out_of_band_refs(blocks)        # every band is tried and fails
     bench = hz.Bench(dut, blocks, t_below)
@@ -334,8 +487,14 @@ async def registers_trim_per_band(dut):
     await bench.run_until(lambda r: r.search_fail, 4 * 300 + 50)
     run = bench.rows[start + hz.HOLD_CYC + 1:]
     bench.check(sorted({r.band for r in run}) == [0, 1, 2, 3], "the search did not try all bands")
-    bad = [r for r in run if r.trim != codes[r.band]]
-    bench.check(not bad, f"{len(bad)} cycles with cp_trim not the band's trim register")
+    # cp_trim follows the band output one clk cycle later (the RTL's pipeline stage on cp_trim),
+    # and is the band's own whenever the line is released (VRST 0)
+    late = [r for p, r in zip(run, run[1:]) if r.trim != codes[p.band]]
+    bench.check(not late, f"{len(late)} cycles with cp_trim not the trim register of the band "
+                          "one cycle before")
+    bad = [r for r in run if r.vrst == 0 and r.trim != codes[r.band]]
+    bench.check(any(r.vrst == 0 for r in run) and not bad,
+                f"{len(bad)} cycles with the line released and cp_trim not the band's trim register")
     # one band under override takes its own trim
     await bench.write(hz.A_CTRL, 0x08 | (2 << 1) | 1)
     await bench.write(hz.A_CMD, hz.CMD_RESTART)

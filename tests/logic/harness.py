@@ -1,10 +1,16 @@
 """The closed loop of the logic bench: rtl/odtap_ctrl.sv in Icarus (through cocotb) around the
 model odtap/model.py.
 
-Each RTL clk cycle is two reference cycles (clk = REF / 2). Per cycle the harness reads the
-RTL's band, cp_trim, cp_comp, vctrl_rst and pfd_en (flip-flop outputs of the last rising edge),
-steps the model twice with them, drives samp[3:0] with the second cycle's tap code, and gives
-the RTL its next rising edge. Register writes and reads take one cycle each.
+The harness drives the RTL's port `ref` at the reference rate; the RTL divides it by two inside
+(its clock clk = REF / 2), so the logic acts on every second rising edge of REF. Per REF cycle
+the harness reads the RTL's band, cp_trim, cp_comp, vctrl_rst and pfd_en (flip-flop outputs as
+they stand after REF's rising edge), steps the model once with them, drives samp[3:0] with that
+cycle's tap code at REF's falling edge, and gives REF its next rising edge. One tick() is one
+cycle of the logic's clock: two REF cycles, the first ending in a REF edge on which the logic's
+clock falls, the second in the one on which it rises. The harness keeps its own copy of the
+divider's state (reset with rst_n, toggled on every REF rising edge after) and checks at every
+REF edge on which the logic's clock does not rise that no output changed. Register writes and
+reads take one tick each.
 
 The model's parameters are one corner's Blocks, from the file named by $ODTAP_BLOCKS.
 """
@@ -26,15 +32,23 @@ _spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" /
 logic_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic_bench)
 
-HALF_NS = 5            # half a clk period in the RTL simulation (its timing is not modelled)
+REF_HALF_PS = 2500     # half a REF period in the RTL simulation (its timing is not modelled)
+SETTLE_PS = 100        # after REF's rising edge: the outputs are read this much later
 ONE_PERIOD = 0b1100
 RELEASE_CYCLES = 2     # clk edges from rst_n rising to the RTL's internal reset release
+REL_CYC = 4            # the RTL's REL count (clk cycles from VRST's fall to PFDEN's rise)
+TRACK_CYC = 255        # the RTL's tracking time-out (clk cycles in TRACK at most)
+LOCK_CYC = 32          # the RTL's lock count (one-period code this many clk cycles running)
+SETTLE_CYC = 128       # the RTL's count of any other code running that fails a started band
 LOSS_CYC = 8           # the RTL's loss count
 HOLD_CYC = 16          # the RTL's HOLD count: after a (re)start the band output changes after it
+BAND_CYC = 4           # the RTL's BAND count
 JUMP_GRACE = 16        # clk cycles after a reference change in which locked may still show
 
 # register map (rtl/odtap_ctrl.sv's header)
 A_CTRL, A_TRIM0, A_CMD, A_STATUS, A_FLAGS, A_SEARCH = 0x0, 0x1, 0x5, 0x6, 0x7, 0x8
+OUTPUT_NAMES = ("reg_rdata", "band", "cp_trim", "cp_comp", "vctrl_rst", "pfd_en", "locked",
+                "lock_lost", "search_fail")
 CMD_RESTART, CMD_CLEAR_LOST = 0x01, 0x02
 S_HOLD, S_BAND, S_REL, S_TRACK, S_LOCKED, S_FAIL = range(6)
 
@@ -57,7 +71,8 @@ def corner() -> str:
 
 @dataclass
 class Row:
-    """One clk cycle of the run: the RTL's outputs after its edge and the model's second cycle."""
+    """One clk cycle of the run: the RTL's outputs in force during its REF cycles, the flags and
+    reg_rdata after its closing edge, and the model's last REF cycle of it."""
     n: int
     band: int
     trim: int
@@ -71,6 +86,18 @@ class Row:
     delay: float
     t_ref: float
     vctrl: float
+    rdata: int = 0
+
+
+@dataclass
+class RefRow:
+    """One REF cycle: the outputs in force during it, the tap code of its P0 edge, and whether the
+    logic's clock rose at the REF edge that closed it (the harness's copy of the divider)."""
+    m: int
+    outputs: tuple
+    samples: int
+    delay: float
+    clk_rise: bool
 
 
 class Bench:
@@ -79,12 +106,18 @@ class Bench:
         self.blocks = blocks
         self.loop = Loop(blocks, t_ref)
         self.rows: list[Row] = []
+        self.ref_rows: list[RefRow] = []
         self.n = 0
         self.errors: list[str] = []
+        self.div = 0            # the harness's copy of the RTL's divide-by-two flip-flop
+        self.rst_n = 0
         # pin_min: the model's line is held at its minimum delay whatever the logic drives (VRST
         # on), as a detector that pairs P8 with its own P0 edge (UP first) would hold it: the
         # zero-delay lock
         self.pin_min = False
+        # ref_period: when set, a function of the clk cycle count giving the reference period for
+        # that cycle (a reference that wanders); otherwise the period stays loop.t_ref
+        self.ref_period = None
 
     # ---- clocking ------------------------------------------------------------------------------
     def _out(self, name: str) -> int:
@@ -93,42 +126,84 @@ class Bench:
             raise AssertionError(f"cycle {self.n}: output {name} is {v} (unknown)")
         return int(v)
 
+    def outputs(self) -> tuple:
+        return tuple(self._out(n) for n in OUTPUT_NAMES)
+
     def controls(self) -> Controls:
         return Controls(band=self._out("band"), trim=self._out("cp_trim"), comp=self._out("cp_comp"),
                         vrst=self._out("vctrl_rst"), pfd_en=self._out("pfd_en"))
 
-    async def tick(self) -> Row:
+    async def ref_cycle(self):
+        """One REF cycle from just after a rising edge of REF: the model steps once with the
+        outputs as they stand, samp takes the cycle's tap code at REF's falling edge, then REF's
+        next rising edge. Returns (controls, model cycle, whether the logic's clock rose)."""
+        d = self.dut
+        before = self.outputs()
         ctl = self.controls()
         line = replace(ctl, vrst=1) if self.pin_min else ctl
-        self.loop.step(line)
         cyc = self.loop.step(line)
-        self.dut.samp.value = cyc.samples
-        await Timer(HALF_NS, unit="ns")
-        self.dut.clk.value = 1
-        await Timer(HALF_NS, unit="ns")
-        self.dut.clk.value = 0
+        await Timer(REF_HALF_PS - SETTLE_PS, unit="ps")
+        d.ref.value = 0
+        d.samp.value = cyc.samples
+        await Timer(REF_HALF_PS, unit="ps")
+        d.ref.value = 1
+        self.div = (self.div ^ 1) if self.rst_n else 0
+        rise = self.div == 1
+        await Timer(SETTLE_PS, unit="ps")
+        after = self.outputs()
+        if not rise and after != before:
+            changed = [n for n, a, b in zip(OUTPUT_NAMES, before, after) if a != b]
+            raise AssertionError(f"REF cycle {len(self.ref_rows)}: {changed} changed on a REF edge "
+                                 f"at which the logic's clock (REF / 2) does not rise")
+        self.ref_rows.append(RefRow(m=len(self.ref_rows), outputs=before, samples=cyc.samples,
+                                    delay=cyc.delay, clk_rise=rise))
+        return ctl, cyc
+
+    def _row(self, ctl: Controls, cyc) -> Row:
         self.n += 1
         row = Row(n=self.n, band=ctl.band, trim=ctl.trim, comp=ctl.comp, vrst=ctl.vrst,
                   pfd_en=ctl.pfd_en, locked=self._out("locked"), lock_lost=self._out("lock_lost"),
                   search_fail=self._out("search_fail"), samples=cyc.samples, delay=cyc.delay,
-                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl)
+                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self._out("reg_rdata"))
         self.rows.append(row)
         return row
 
+    async def tick(self) -> Row:
+        """One cycle of the logic's clock: two REF cycles, the logic's clock rising at the second's
+        closing edge (raises when the harness's copy of the divider says otherwise)."""
+        if self.ref_period is not None:
+            self.loop.t_ref = self.ref_period(self.n)
+        for k in range(2):
+            ctl, cyc = await self.ref_cycle()
+            rose = self.ref_rows[-1].clk_rise
+            if self.rst_n and rose != (k == 1):
+                raise AssertionError(f"cycle {self.n}: the logic's clock rose at REF edge {k + 1} "
+                                     "of the tick, the second expected")
+        return self._row(ctl, cyc)
+
     async def reset(self, cycles: int = 4) -> None:
         d = self.dut
-        d.clk.value = 0
+        d.ref.value = 1
         d.rst_n.value = 0
+        self.rst_n = 0
+        self.div = 0
         d.reg_we.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
         d.samp.value = 0
-        await Timer(1, unit="ns")
-        for _ in range(cycles):
+        await Timer(SETTLE_PS, unit="ps")
+        for _ in range(cycles):             # REF runs; the divider (and the logic) held in reset
             await self.tick()
         d.rst_n.value = 1
+        self.rst_n = 1
         self.n_release = self.n
-        for _ in range(RELEASE_CYCLES):       # the RTL's reset synchroniser releases on its 2nd edge
+        self.m_release = len(self.ref_rows)   # the first REF cycle after rst_n's rise
+        # one REF cycle: at its closing edge the logic's clock rises for the first time
+        ctl, cyc = await self.ref_cycle()
+        if not self.ref_rows[-1].clk_rise:
+            raise AssertionError("the logic's clock did not rise at the first REF edge after reset")
+        self._row(ctl, cyc)
+        for _ in range(RELEASE_CYCLES - 1):   # the reset synchroniser releases on its 2nd edge
             await self.tick()
 
     async def run(self, cycles: int) -> None:
@@ -186,6 +261,14 @@ class Bench:
             raise AssertionError(f"{len(self.errors)} checks failed: " + "; ".join(self.errors[:8]))
 
     # ---- figures of a run ----------------------------------------------------------------------
+    def max_run(self, rows, pred) -> int:
+        """The longest run of consecutive rows for which pred(row) holds."""
+        best = cur = 0
+        for r in rows:
+            cur = cur + 1 if pred(r) else 0
+            best = max(best, cur)
+        return best
+
     def cycles_per_us(self) -> float:
         """clk cycles in one microsecond at the present reference (two reference cycles each)."""
         return 1e-6 / (2 * self.loop.t_ref)

@@ -1,8 +1,8 @@
 // reset_tb: the Icarus reset test of odtap_ctrl (run by benches/logic_bench.py).
 //
-// 1. rst_n low with every other input unknown (X), the clock unknown too;
-// 2. the inputs known and the clock running, rst_n still low;
-// 3. rst_n released (high), twelve clock cycles on.
+// 1. rst_n low with every other input unknown (X), REF (the port ref) unknown too;
+// 2. the inputs known and REF running (5 ns, 200 MHz), rst_n still low;
+// 3. rst_n released (high), 24 REF cycles on (twelve cycles of the logic's clock, REF / 2).
 // At the end of each step it prints every output bit (%b shows X and Z as x and z) on a line
 //   RESET_CHECK <point> <bits>   (reg_rdata, band, cp_trim, cp_comp, vctrl_rst, pfd_en, locked,
 //                                 lock_lost, search_fail: 19 bits)
@@ -10,7 +10,7 @@
 `timescale 1ns / 1ps
 
 module reset_tb;
-  logic       clk, rst_n, reg_we;
+  logic       ref_in, rst_n, reg_we;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [3:0] samp;
@@ -20,7 +20,7 @@ module reset_tb;
   wire        cp_comp, vctrl_rst, pfd_en, locked, lock_lost, search_fail;
 
   odtap_ctrl dut (
-      .clk(clk), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+      .\ref (ref_in), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
       .reg_rdata(reg_rdata), .samp(samp), .band(band), .cp_trim(cp_trim), .cp_comp(cp_comp),
       .vctrl_rst(vctrl_rst), .pfd_en(pfd_en), .locked(locked), .lock_lost(lock_lost),
       .search_fail(search_fail));
@@ -28,15 +28,16 @@ module reset_tb;
   wire [18:0] outs = {reg_rdata, band, cp_trim, cp_comp, vctrl_rst, pfd_en, locked, lock_lost,
                       search_fail};
 
-  task automatic cycles(input int n);
+  // n REF cycles (5 ns each)
+  task automatic ref_cycles(input int n);
     repeat (n) begin
-      #5 clk = 1'b1;
-      #5 clk = 1'b0;
+      #2.5 ref_in = 1'b1;
+      #2.5 ref_in = 1'b0;
     end
   endtask
 
   initial begin
-    clk       = 1'bx;
+    ref_in    = 1'bx;
     rst_n     = 1'bx;
     reg_we    = 1'bx;
     reg_addr  = 4'bxxxx;
@@ -44,15 +45,15 @@ module reset_tb;
     samp      = 4'bxxxx;
     #1 rst_n = 1'b0;
     #20 $display("RESET_CHECK reset_inputs_x %b", outs);
-    clk       = 1'b0;
+    ref_in    = 1'b0;
     reg_we    = 1'b0;
     reg_addr  = 4'h0;
     reg_wdata = 8'h00;
     samp      = 4'b0000;
-    cycles(4);
+    ref_cycles(8);
     #1 $display("RESET_CHECK reset_inputs_known %b", outs);
     rst_n = 1'b1;
-    cycles(12);
+    ref_cycles(24);
     #1 $display("RESET_CHECK after_release %b", outs);
     $display("RESET_DONE");
     $finish;

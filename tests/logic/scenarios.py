@@ -157,11 +157,12 @@ def zero_delay_ref(blocks, refs_hz=None) -> float:
     raise ScenarioError("no reference at which a band parks at 1000 and none near one period")
 
 
-def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
-    """(band, period) for a start that grows into a two-period lock: the band's minimum delay lies
-    between 1.1 T and 1.9 T (the detector then pairs P8 with the P0 edge two periods on, DN first)
-    and its range reaches 2 T with margin. The references tried are 200 down to 150 MHz, then
-    wider, so the case stays inside the specification's range when the corner allows."""
+def harmonic_parked(blocks, refs_hz=None) -> tuple[int, float]:
+    """(band, period) for a band parked over 8 T / 7 that the start check must reject: the band's
+    minimum delay lies between 1.2 T and 1.9 T, where its parked code is none of the start codes
+    (0000, 1000, 1100), and its range reaches 2 T with margin, so that a start would grow into a
+    two-period lock. The references tried are 200 down to 150 MHz, then wider, so the case stays
+    inside the specification's range when the corner allows."""
     if refs_hz is None:
         refs_hz = [200e6 - 5e6 * k for k in range(11)] + [250e6, 300e6, 125e6, 100e6, 350e6, 400e6,
                                                            450e6, 500e6, 80e6]
@@ -169,9 +170,75 @@ def harmonic_start(blocks, refs_hz=None) -> tuple[int, float]:
         t = 1.0 / f
         for b in (3, 2, 1, 0):
             d_min, d_max = band_range(blocks, b)
-            if 1.1 * t < d_min < 1.9 * t and d_max > 2.1 * t:
+            if 1.2 * t < d_min < 1.9 * t and d_max > 2.1 * t and tap_code(d_min, t) not in START_CODES:
                 return b, t
-    raise ScenarioError("no band and reference give a start between 1.1 T and 1.9 T reaching 2 T")
+    raise ScenarioError("no band and reference give a parked code over 8 T / 7 reaching 2 T")
+
+
+HARMONIC_START_LO = 1.08     # D_min / T kept inside (HARMONIC_START_LO, HARMONIC_START_HI),
+HARMONIC_START_HI = 1.125    # clear of 8 T / 7 (1.143), where the code leaves 1100, and of T
+HARMONIC_START_MID = 1.10
+SLIP_MARGIN = 1.03           # the first comparison's error kept this far under T - t_rst
+
+
+def harmonic_start(blocks) -> tuple[int, float]:
+    """(band, period) for a start that grows into a two-period lock while tracking: the band's
+    minimum delay x T lies between T and 8 T / 7 (x kept within HARMONIC_START_LO..HI), so it
+    parks at the one-period code 1100 and passes the start check, and the detector, enabled after
+    P0's edge, first sees P8's edge and pairs it with the P0 edge two periods on (DN first): the
+    delay grows towards 2 T (code 1010). The first comparison's error, (2 - x) T, must lie under
+    T - t_rst (by SLIP_MARGIN), or the detector slips one period at once (odtap/model.py's cycle
+    slip), pairs P8 with the next P0 edge and holds the line at its minimum delay, inside the
+    one-period window. The band's range must reach 2.1 T. The references are 150 to 200 MHz in
+    1 MHz steps when some band fits there, otherwise 201 to 400 MHz; of those that fit, the lowest
+    reference that puts the minimum delay within 0.01 of HARMONIC_START_MID periods (else the
+    nearest to it; the slower band first on a tie)."""
+    t_rst = float(getattr(blocks, "t_rst", 0.0))
+    for refs in (range(150, 201), range(201, 401)):
+        best = None
+        for f in refs:
+            t = 1e-6 / f
+            for b in (3, 2, 1, 0):
+                d_min, d_max = band_range(blocks, b)
+                x = d_min / t
+                if (HARMONIC_START_LO < x < HARMONIC_START_HI and d_max > 2.1 * t
+                        and (2 - x) * t * SLIP_MARGIN < t - t_rst
+                        and tap_code(d_min, t) == ONE_PERIOD_CODE):
+                    key = (abs(x - HARMONIC_START_MID) > 0.01, f, abs(x - HARMONIC_START_MID))
+                    if best is None or key < best[0]:
+                        best = (key, b, t)
+        if best is not None:
+            return best[1], best[2]
+    raise ScenarioError("no band parks between T and 8 T / 7 with a range reaching 2 T")
+
+
+TIMEOUT_SWING = 0.02         # the wandering reference's period: T0 (1 +- TIMEOUT_SWING) ...
+TIMEOUT_HALF = 10            # ... each held this many cycles of the logic's clock
+
+
+def timeout_ref(blocks) -> tuple[int, float]:
+    """(band, T0) for the tracking time-out: band 00 (the fastest, whose T0 lies nearest the
+    specification's range) and T0 = its longest delay / 0.8, the lower end of the one-period code.
+    Pinned at its longest delay under a reference whose period steps between T0 (1 + s) and
+    T0 (1 - s) (s = TIMEOUT_SWING) every TIMEOUT_HALF cycles of the logic's clock, the line shows
+    1000 and 1100 in turn: a code that keeps moving, held neither LOCK_CYC nor SETTLE_CYC cycles
+    running. Raises when the band's minimum delay at either period parks at no start code."""
+    band = 0
+    d_min, d_max = band_range(blocks, band)
+    t0 = d_max / ONE_PERIOD_LO
+    for t in (t0 * (1 + TIMEOUT_SWING), t0 * (1 - TIMEOUT_SWING)):
+        if tap_code(d_min, t) not in START_CODES:
+            raise ScenarioError(f"band {band} parks at {tap_code(d_min, t):04b} at {1e9 * t:.3f} ns")
+    if not (tap_code(d_max, t0 * (1 + TIMEOUT_SWING)) != ONE_PERIOD_CODE
+            and tap_code(d_max, t0 * (1 - TIMEOUT_SWING)) == ONE_PERIOD_CODE):
+        raise ScenarioError("the pinned line's code does not alternate with the swing")
+    return band, t0
+
+
+def wander(t0: float, swing: float = TIMEOUT_SWING, half: int = TIMEOUT_HALF):
+    """The period of the wandering reference at cycle n of the logic's clock: T0 (1 + swing) for
+    `half` cycles, then T0 (1 - swing) for `half`, and so on."""
+    return lambda n: t0 * (1 + swing if (n // half) % 2 == 0 else 1 - swing)
 
 
 def jump_scenario(blocks, loses_lock, refs_from_hz=(200e6, 150e6, 175e6), refs_hz=None):
