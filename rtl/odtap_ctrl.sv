@@ -2,11 +2,22 @@
 // per-band pump trim, lock detector, register block).
 //
 // Clock and reset
-//   clk   REF divided by two (75 to 100 MHz): one clk cycle is two reference cycles. Every count
-//         below is in clk cycles.
+//   ref   REF, the reference (150 to 200 MHz), the module's only clock input. SystemVerilog
+//         reserves the word `ref`, so the port is the escaped name \ref (its name is "ref": the
+//         netlist's port, the testbenches' handle and the flow's SDC say ref).
+//   clk   the logic's clock, REF divided by two (75 to 100 MHz) inside: a toggle flip-flop on
+//         REF's rising edge whose output clocks every other flip-flop. One clk cycle is two
+//         reference cycles; every count below is in clk cycles. The divider is reset by rst_n
+//         itself (asynchronously): clk is low while rst_n is low, and rises at the first rising
+//         edge of REF after rst_n rises and at every second one after (REF edges 1, 3, 5, ...).
+//         A release of rst_n too near a REF edge for the divider's recovery time shifts clk by
+//         one REF cycle or gives one short clk pulse; every flip-flop but the reset synchroniser
+//         is then still held in reset, and the synchroniser takes two more clk edges.
 //   rst_n asynchronous, active low; asserted asynchronously, released on the second clk edge
 //         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
 //         with a reset value, so no output is unknown while or after reset.
+//   The flow describes REF (5 ns) on the port ref and clk as a clock generated from it (divide by
+//   two, on the divider flip-flop's output) in its SDC.
 //
 // Ports ("odtap: blocks and ports")
 //   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
@@ -16,11 +27,22 @@
 //   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
 //   reg_we, reg_addr[3:0], reg_wdata[7:0]  register write (on a clk edge with reg_we high);
 //   reg_rdata[7:0] the register at reg_addr, registered (it shows the address of the previous cycle).
-//   pfd_en changes just after a rising edge of clk, which is a rising edge of REF. The detector
-//   counts from the first edge after its EN rises (odtap_pfd's header), so its first edge is P8's
-//   when PFDEN reaches it after P0's edge and before P8's: its delay from REF (clock to output
-//   and wire) between the line's input-stage delay and that plus the minimum delay (over T / 2 at
-//   the start). The model (odtap/model.py) takes that as given; the flow's timing must hold it.
+//   PFDEN's release is a timing window (the detector is not changed by this logic). pfd_en is a
+//   flip-flop clocked by clk, so it is launched by a rising edge of clk, which is a rising edge
+//   of REF (REF's rising edge -> the divider's clock to output -> clk's tree -> pfd_en's clock to
+//   output -> the wire to odtap_pfd's EN). The detector counts from the first edge after its EN
+//   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
+//   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
+//   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
+//   start, is about 0.45 to 4.2 ns at tt and 0.43 to 3.5 ns at ff_cold; ss_hot's was not
+//   measured. (The run's deck, and whether its line was the schematic or the extracted one, are
+//   not in this repository: the figures cannot be remade from it yet, an open item.) The flow's
+//   SDC must hold both ends on pfd_en against REF as output delays: a minimum output delay (a
+//   hold check) that keeps PFDEN's earliest arrival later than 0.45 ns after REF's launching edge,
+//   and a maximum output delay (a setup check) that keeps its latest arrival earlier than 3.5 ns
+//   after it, the narrower ends of the two measured windows, until ss_hot's is measured. The
+//   model (odtap/model.py) takes the window as met; an arrival before P0's edge or after P8's
+//   makes the detector's first edge a P0 edge (UP first), which the start-up does not allow.
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -56,6 +78,8 @@
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
 //             A failed step goes to the next step of the search (HOLD again; Search order); when
 //             none is left, or at once when the band override is on, to FAIL.
+//             A step's end (band failed) is decided in one cycle and carried out in the next (the
+//             pipeline stage end_q; Timing): the state stays REL or TRACK for that cycle.
 //   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
 //             lock_lost, drops locked and starts the search again (HOLD, first step).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
@@ -73,57 +97,74 @@
 //   The start grows the delay from the band's minimum D_min towards one period, which it reaches
 //   at T = x D_min: x from 1.25 to 1.75 for a start from 1000, from 0.875 to 1.25 for 1100 (under
 //   1: a start from over one period), over 1.75 for 0000. The samples place D_min alone, not how
-//   far the band reaches; the order rests on the line's measured tables (`python3
-//   scripts/search_order.py` at e4d1d87, on tests/cases/blocks_<corner>.json from the model bench
-//   at 38060e0; the figures below). From its minimum delay to VCTRL 0.5 V each of bands 01, 10, 11
-//   spans 1.81 (band 01 at ss_hot) to 2.61 times its minimum delay, band 00 only 1.47 (ss_hot) to
-//   1.79 (ff_cold); at 1.2 V every band is 1.02 to 1.09 times its minimum; adjacent bands'
-//   minimum delays lie 1.14 to 1.27 apart, the slowest's 1.64 to 1.88 times the fastest's.
+//   far the band reaches; the order rests on the line's measured tables. Every figure below is
+//   from `python3 scripts/search_order.py` (and `python3 scripts/search_order.py 140 240` where a
+//   reference over 200 MHz is named) at a13cad3, on tests/cases/blocks_<corner>.json as
+//   committed at c414f09 (the model bench's block benches on the blocks' schematics with the
+//   drawn line extracted, at 1ffffea); it is a static walk on the tables (model), not a run of
+//   this logic. From its minimum delay to VCTRL 0.5 V each of bands
+//   01, 10, 11 spans 1.95 (band 01 at ss_hot) to 2.66 (band 11 at ff_cold) times its minimum
+//   delay, band 00 only 1.65 (ss_hot) to 2.02 (ff_cold); at 1.2 V every band is 1.03 to 1.09
+//   times its minimum; adjacent bands' minimum delays lie 1.10 to 1.18 apart, the slowest's 1.40
+//   to 1.57 times the fastest's. The detector's reset time t_rst is 165 (ff_cold) to 285 ps
+//   (ss_hot).
 //   1. Bands 11, 10, 01 parked at 1000, slowest first. Their spans put a lock from 1000 (x 1.25
 //      to 1.75) inside the pump's window (0.5 to 1.2 V), so none ends pinned at its longest delay
-//      short of T. The slowest has the smallest x (under 1.25 times the two bands' ratio, 1.59 at
+//      short of T. The slowest has the smallest x (under 1.25 times the two bands' ratio, 1.48 at
 //      most, when the next slower band parks at 1100 or over), which keeps its lock farthest from
 //      the window's bottom, where the line's gain and the loop's bandwidth fall.
 //   2. The bands parked at 1100, fastest first. A start from 0.8 T to T locks within 1.25 times
 //      its minimum delay, above the window when x is under the band's delay at 1.2 V over its
 //      minimum; a start from T to 8 T / 7 relies on the detector's first edge being P8's (DN
 //      first: it grows to 2 T, 1010, and fails; with P0's edge first, UP would hold it at its
-//      minimum delay with the one-period code, taken as lock). The fastest such band has the
-//      largest x. With no band 01..11 parked at 1000 it is band 00, or band 01 with band 00
-//      parked at 1000 (a faster band at 0000 would put it over 1.75 / 1.27 = 1.38), at x over 1.25
-//      over the ratio of the two bands' minimum delays (1.22 to 1.27).
-//   3. Band 00 parked at 1000. Its longest delay is 1.50 (ss_hot), 1.71 (tt) and 1.83 (ff_cold)
-//      times its minimum, under the 1.75 that a start from 4 T / 7 may need at the first two: it
+//      minimum delay with the one-period code, taken as lock). From T to T + t_rst even P8's
+//      edge first does not help: the first comparison's error, about T, reaches T - t_rst, the
+//      detector slips a period (odtap/model.py) and UP holds the line at its minimum delay with
+//      the one-period code, taken as lock. On the measured tables that happens to band 11 at
+//      ss_hot from 153 to 159 MHz and to band 10 there from 175 to 183 MHz, bands that this order
+//      never starts at those references (band 01 locks first) but a band override can. The
+//      fastest band parked at 1100 has the largest x. With no band 01..11 parked at 1000 it is
+//      band 00, or band 01 with band 00 parked at 1000 (a faster band at 0000 would put it over
+//      1.75 / 1.18 = 1.48), at x over 1.25 over the ratio of the two bands' minimum delays (1.14
+//      to 1.18).
+//   3. Band 00 parked at 1000. Its longest delay is 1.72 (ss_hot), 1.97 (tt) and 2.07 (ff_cold)
+//      times its minimum: at ss_hot under the 1.75 that a start from 4 T / 7 may need, so there it
 //      can end at its longest delay short of T, and between 0.8 T and T it shows the one-period
-//      code and is taken as locked. It comes after the bands at 1100: at ss_hot from 176 to 200
-//      MHz band 00 parks at 1000 and band 01 at 1100; band 00 would end pinned from 176 to 186 MHz
-//      (the failure of a first pass fastest first, or slowest first with band 00 among the bands
-//      at 1000), and band 01 locks.
+//      code and is taken as locked. It comes after the bands at 1100: at ss_hot from 163 to 192
+//      MHz band 00 parks at 1000 and band 01 at 1100, and band 01 is started first.
 //   The second pass starts the bands parked at 0000, for a reference at which no band's minimum
-//   delay lies between 4 T / 7 and 8 T / 7 (at ff_cold from 150 to 161 MHz every band parks at
+//   delay lies between 4 T / 7 and 8 T / 7 (at ff_cold from 150 to 162 MHz every band parks at
 //   0000). It goes slowest first: the slowest band parked at 0000 has the minimum delay nearest
 //   half a period, the start-up's condition, and locks nearest the middle of its range; a faster
 //   one would lock near or past the bottom of the pump's window or end pinned at its longest
-//   delay, which between 0.8 T and T shows the one-period code (at ff_cold and 150 MHz band 01
-//   ends at 5.78 ns, 0.87 T). Every band slower than the one that locks and parked at 0000 has its
-//   minimum delay between 3.43 T and 4 T, and grows to 4 T (1111), rejected.
+//   delay, which between 0.8 T and T shows the one-period code. Every band slower than the one
+//   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
+//   (1111), rejected.
 //   On the measured tables, from 150 to 200 MHz, the order takes band 11, 10 or 01 at tt (VCTRL at
-//   lock 0.69 to 0.91 V), band 01 at ss_hot (0.64 to 0.98 V) and band 11 at ff_cold (0.68 to
-//   0.85 V), none pinned and every lock inside the pump's window, where the model's loop bandwidth
-//   is 2.33 to 4.26 MHz. A first pass fastest first takes band 00 at ss_hot from 160 to 200 MHz
-//   (pinned from 160 to 186 MHz, locked under 0.5 V from 187 to 190 MHz and just over it from 191
-//   to 200 MHz, down to 0.78 MHz of bandwidth); slowest first with band 00 among the bands at 1000
-//   does the same from 176 MHz; a first pass at 1100 before 1000 locks band 10 above 1.2 V at
-//   ss_hot from 169 to 175 MHz.
+//   lock 0.77 to 0.93 V), band 01 or 00 at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69
+//   to 0.86 V), none pinned and every lock inside the pump's window, where the model's loop
+//   bandwidth is 1.71 to 3.97 MHz (1.71 to 2.59 at ss_hot). It parks 0 to 2 bands before the one
+//   that locks at tt, 2 to 4 at ss_hot and 0 or 4 at ff_cold, and starts no band that fails.
+//   On these tables the other orders that the script walks lock inside the window from 150 to
+//   200 MHz too, with no band pinned; the chosen order keeps its locks higher in the window at
+//   ss_hot, where the line's gain is lowest: a first pass fastest first takes band 00 there at
+//   every reference (VCTRL 0.53 to 0.78 V, bandwidth down to 1.30 MHz), slowest first with band
+//   00 among the bands at 1000 takes band 00 from 163 MHz (0.59 to 0.81 V); a first pass at 1100
+//   before 1000 takes band 10 at ss_hot from 150 to 162 MHz (the chosen order's bands above
+//   that), and at tt locks from 0.84 to 1.10 V. (On the tables measured at 38060e0, on which this
+//   order was first argued, a first pass fastest first ended pinned at ss_hot: the note "Logic: a
+//   band pinned short of one period inside the lock code's window is taken as locked".)
 //   What the order cannot tell: a line pinned at either end with its delay inside the one-period
 //   window is taken as locked. On a line whose bands 01..11 span less than 1.75 times their
 //   minimum delay, a start from 1000 could end so; band 00 at 1000, started when no other step
-//   locks, can. A band at 1100 with its minimum delay just under T locks above 1.2 V, and one
-//   from over T relies on the detector's first edge: on the measured tables these occur at ss_hot
-//   from 213 to 219 MHz and from 220 to 223 MHz, above the specification's 200 MHz. A band parked
-//   at 1100 through the three-period alias (minimum delay 2.86 T to 3 T) locks at three periods;
-//   with the slowest band's minimum delay at most 1.88 times the fastest's, every band then lies
-//   over 1.5 T, where no band can lock at one period, whatever the order.
+//   locks, can. A band at 1100 with its minimum delay just under T locks above 1.2 V, one from
+//   T to T + t_rst is held at its minimum delay (above), and one from over T + t_rst relies on
+//   the detector's first edge: on the measured tables the order meets the first at ss_hot from
+//   234 MHz (band 00 over 1.2 V) and neither of the others up to 240 MHz, all above the
+//   specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
+//   2.86 T to 3 T) locks at three periods; with the slowest band's minimum delay at most 1.57
+//   times the fastest's, every band then lies over 1.5 T, where no band can lock at one period,
+//   whatever the order.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
 //   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
@@ -140,19 +181,36 @@
 //                   for the trim table 5 5 3 0 of the schematic line; with the drawn line's table
 //                   the model bench's lock_time, this logic run on the drawn line's measured
 //                   blocks, is the check.)
-//   TRACK_CYC  255  (510 ref): longest stay in one band.
+//   TRACK_CYC  255  (510 ref): longest stay in one band (its time-out: a code that keeps moving).
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
 //                   inside the one-period code before lock is declared.
 //   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
 //                   of the synchronisers (one or two cycles) is not.
-//   Lock from reset: a band parked and rejected by the start check costs 24 cycles (16 + 4 + 4), a
-//   step passed over for its band's recorded code none, a band started and failed 152 (24 + 128),
-//   the band that locks 24 + slew + 32. Typical, k bands parked and rejected before the one that
-//   locks (k from 0 to 4 from 150 to 200 MHz on the measured tables): 2 + 24 k + 56 cycles plus
-//   the slew (58 to 154 cycles, 0.77 to 2.05 us at 150 MHz). Worst (each band parked twice at most
-//   and started once at most), eight parkings, three bands started and failed: 2 + 4 x 24 +
-//   3 x 152 + 56 = 610 cycles plus the slew (8.1 us at 150 MHz); a band whose code keeps moving is
-//   cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 + 255.
+//   Pipeline stages (the register-to-register paths at ss_100C_1v60; `tests/logic/depth.sh`,
+//   Yosys synth and abc on the kit's sky130_fd_sc_hd ss_100C_1v60 cells, OpenSTA with ideal
+//   clocks and no wire; before, at 5b977d0: timer -> band_fails -> next step -> band -> trim mux
+//   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at the
+//   commit that brought this text: step_q -> state_d -> band, 9 gates, 5.41 ns):
+//     end_q    a step's end is decided in one cycle (band_fails) and carried out in the next
+//              from the registered record (the next step, the failed-band mask, FAIL): each step
+//              that ends without lock costs one cycle more, nothing else.
+//     cp_trim  the trim mux reads the band output's flip-flops: cp_trim takes a band's trim one
+//              cycle after band takes the band (during BAND, with VRST on and PFDEN off), and
+//              one cycle after a TRIM register is written.
+//   Lock from reset: a band parked and rejected by the start check costs 25 cycles (16 + 4 + 4,
+//   and 1 for the step's end), a step passed over for its band's recorded code none, a band
+//   started and failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands
+//   parked and rejected before the one that locks (k from 0 to 4 from 150 to 200 MHz on the
+//   measured tables, Search order): 2 + 25 k + 56 cycles plus the slew to the one-period code.
+//   The logic bench's lock cases (150, 175 and 200 MHz at tt, ss_hot and ff_cold, on the measured
+//   tables, the model; build/logic of `make logic` at the commit that brought this text) lock
+//   63 to 163 cycles after reset release (0.63 to 2.17 us), one cycle more for each band parked
+//   and rejected than at 5b977d0. Worst (each band parked twice at most and started once at most),
+//   eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153 + 56 = 617 cycles plus
+//   the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at TRACK_CYC instead of
+//   SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one search would take the
+//   lock past the specification's 10 us (998 cycles, 13.3 us at 150 MHz). On the measured tables
+//   the order starts no band that fails from 150 to 200 MHz (Search order).
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
@@ -179,12 +237,17 @@
 //                         (bit 4 + b for band b): started and failed, rejected at the step of
 //                         their own code, parked at a code of no step, or under the override
 //                         the override band failed
-//   0x8 SEARCH  r   0x00  [0] the second pass of the search is under way (or the search ended in
-//                         FAIL)
+//   0x8 SEARCH  r   0x00  [0] the search went past its first pass: its second pass is under way,
+//                         or it took or passed over every step and ended in FAIL; 0 under the
+//                         band override, a search of one band, which has no passes. [1] the
+//                         present search is the override band's alone (CTRL[0] as the search's
+//                         start took it: CTRL may have been rewritten since). [7:2] read 0.
+//                         A FAIL reads as STATUS[7]; SEARCH tells which search it was.
 //   0x9..0xF    r   0x00  unused
 //   Writes to read-only or unused addresses are ignored.
 //
-// cp_trim is the trim register of the band on the band output; cp_comp is CTRL[3].
+// cp_trim is the trim register of the band on the band output, one cycle later (Timing);
+// cp_comp is CTRL[3].
 
 module odtap_ctrl (
     input  logic       \ref ,           // REF (SystemVerilog reserves `ref`: an escaped name)

@@ -527,6 +527,8 @@ async def registers_band_override(dut):
     bench.check(not bench.ever("locked", start), "locked rose in a band that cannot lock")
     flags = await bench.read(hz.A_FLAGS)
     bench.check(flags >> 4 == 1 << bad, f"FLAGS {flags:#04x}: only band {bad} failed expected")
+    search = await bench.read(hz.A_SEARCH)
+    bench.check(search == 0x02, f"SEARCH {search:#04x}: the override's search (0x02) expected")
     bench.loop.t_ref = t_ref
     await bench.write(hz.A_CTRL, 0x08 | (good << 1) | 1)
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
@@ -538,6 +540,8 @@ async def registers_band_override(dut):
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
     await lock_and_hold(bench, "override off")
     bench.check(bench.rows[-1].band == good, f"override off: band {bench.rows[-1].band}")
+    search = await bench.read(hz.A_SEARCH)
+    bench.check(search & 0x02 == 0, f"SEARCH {search:#04x}: override off, bit 1 still set")
     # an override written while locked waits for the next start of a search
     other = (good + 1) % 4
     await bench.write(hz.A_CTRL, 0x08 | (other << 1) | 1)
