@@ -171,7 +171,36 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
-| 0x8 | SEARCH | r | 0x00 | [0] second pass of the search under way or ended in FAIL |
+| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone |
+
+SEARCH[0] says how far a full search went, and stays 0 under the band override: a search of one
+band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells which search failed,
+since CTRL may have been rewritten after the search began (the override is taken at the next start
+of a search).
+
+## Limitations
+
+- **Loss of reference.** The logic runs on REF/2, divided from REF inside odtap_ctrl. When REF
+  stops, the logic's clock stops with it and every flag freezes where it was: `locked` stays 1,
+  `lock_lost` does not rise and the registers read their last values. The lock flag is valid only
+  while REF runs. A user must watch REF from the fabric side, for example with a counter of REF
+  (or of CLKOUT) against a fabric clock that does not come from odtap, and treat `locked` as
+  unknown while that counter stalls; when REF comes back, write CMD[0] (restart) rather than trust
+  the lock the logic still shows.
+- **PFDEN's release is a timing window.** The detector must see PFDEN rise after P0's edge and
+  before P8's in the same reference cycle (about 0.45 to 3.5 ns after REF's edge in the transistor
+  runs at tt and ff_cold; rtl/odtap_ctrl.sv's header). The logic launches pfd_en on REF's rising
+  edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
+  window, and ss_hot's window is not measured.
+- **Four tap samples.** A line pinned at either end of its range with its delay inside the
+  one-period window (0.8 T to 8 T / 7) shows the one-period code and is taken as locked. A band
+  override can start such a band, for example a band parked with its minimum delay between T and
+  T + t_rst (the detector's reset time), where the detector slips a period at its first
+  comparison and the line stays at its minimum delay; the search's own order does not start one
+  from 150 to 200 MHz on the measured blocks (rtl/odtap_ctrl.sv's header, Search order).
+- **Tracking time-out.** A band whose tap code keeps moving is dropped after 255 cycles of the
+  logic's clock; three such bands in one search would take the lock from reset past the
+  specification's 10 us.
 
 ## Plots
 
