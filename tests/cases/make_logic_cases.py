@@ -8,9 +8,11 @@ tests/cases/blocks_<corner>.json. While those do not exist, the bench uses these
 (it prints which it used). They are written through odtap.model.Blocks.to_json, so they are in
 the model's own format.
 
-The synthetic line: band b's delay falls linearly with VCTRL from 1.5 x D_top(b) at the bottom of
-the window (0.50 V) to D_top(b) at the top of VCTRL (v_reset = VDD), continued linearly down to
-0.30 V, with D_top(b) = (0.45 + 0.45 b) T_min, T_min = 5 ns (200 MHz), times a corner factor.
+The synthetic line: band b's delay falls linearly with VCTRL from SPAN x D_top(b) at the bottom
+of the window (0.50 V) to D_top(b) at the top of VCTRL (v_reset = VDD), continued linearly down
+to 0.30 V, with D_top(b) = (0.45 + 0.45 b) T_min, T_min = 5 ns (200 MHz), times a corner factor.
+SPAN = 2.2, inside the 1.65 to 2.66 that the measured line's bands span to 0.5 V, so that a band
+parked between T and 8 T / 7 reaches two periods (the harmonic_start case needs 2.1 T).
 The pump: source and sink currents constant over VCTRL, (4 + code) x 2.5 uA (20 uA at code 4)
 times a corner factor; COMP = 1 gives equal currents, COMP = 0 (the fallback) a sink 2 % above the
 source. Loop capacitance 1.62 pF, detector reset time 150 ps.
@@ -32,7 +34,8 @@ from odtap.model import Blocks  # noqa: E402
 T_MIN = 5e-9
 C_LOOP = 1.62e-12
 T_RST = 150e-12
-V_BOTTOM = 0.50       # V, where the line is 1.5 x its shortest delay
+V_BOTTOM = 0.50       # V, where the line is SPAN x its shortest delay
+SPAN = 2.2
 FALLBACK_MISMATCH = 0.02
 # corner: (VDD, line delay factor, pump current factor)
 CORNERS = {
@@ -50,7 +53,7 @@ def synthetic_blocks(corner: str) -> Blocks:
     delay = {}
     for b in range(4):
         d_top = (0.45 + 0.45 * b) * T_MIN * kd
-        slope = 0.5 * d_top / (vdd - V_BOTTOM)          # s/V, the line's gain magnitude
+        slope = (SPAN - 1.0) * d_top / (vdd - V_BOTTOM)   # s/V, the line's gain magnitude
         delay[b] = d_top + slope * (vdd - vgrid)
     iup, idn = {}, {}
     for comp in (0, 1):
