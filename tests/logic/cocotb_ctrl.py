@@ -2,7 +2,8 @@
 parameters ($ODTAP_BLOCKS). benches/logic_bench.py runs them through the cocotb runner, at each
 corner, and counts the results; a case that fails raises with every failed check listed.
 
-Judged, in every case: the RTL's outputs are never unknown (the harness raises).
+Judged, in every case: the RTL's outputs are never unknown, and none changes at a REF edge at
+which the logic's clock (REF / 2, divided inside the RTL) does not rise (the harness raises).
 """
 from __future__ import annotations
 
