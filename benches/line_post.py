@@ -33,8 +33,10 @@ Icp = (4 + code) / 10 * I_ref (odtap_cp's nominal mirror: 4 + code source units 
 10-unit diode MPB), code the band's trim (TRIM_CODE), and C = the loop capacitor at the corner's
 MIM density (MIM_FF_PER_UM2, the kit's camimc) plus 0.1 pF of the pump's inputs on VCTRL.
 
-The functions here (follow, smooth, effective_vctrl, hop_curves, band_overlaps, lock_point, bias_at,
-lock_points, loop_bw) are not in odtap.measure; they are specific to this bench.
+The edge following, the bias nodes' averaging and lag and the hop curves (follow, smooth,
+bias_lag, effective_vctrl, hop_curves, with the deck's NODES and ramp times) are odtap.blocks',
+which the model bench's line decks share; the functions here (band_figures, band_overlaps,
+lock_point, bias_at, lock_points, loop_bw) are specific to this bench.
 """
 from __future__ import annotations
 
@@ -43,9 +45,10 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from odtap.blocks import (NODES, RAMP_T0, bias_lag, effective_vctrl, follow,  # noqa: E402
+                          hop_curves)
 from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
 from odtap.model import band_trims  # noqa: E402
 
@@ -54,10 +57,7 @@ VCTRL_HI = 1.20
 T_REF = 5e-9             # s, 200 MHz reference
 D_800 = 4 / 800e6        # s, line delay for 800 MHz out (one reference period)
 D_600 = 4 / 600e6        # s, line delay for 600 MHz out
-NODES = ["ref"] + [f"p{k}" for k in range(9)]
 GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)
-RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of the deck's VCTRL ramp that the bench uses
-MAX_HOP = 0.8 * T_REF            # a longer hop means an edge was lost
 KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
 # the band that the logic locks for 200 MHz at each corner on the drawn line (the agreement bench's
 # run of the RTL against the model with the drawn line's blocks, `signoff sim signoff/odtap.toml
@@ -68,100 +68,6 @@ REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points t
 MIM_FF_PER_UM2 = {"tt": 2.00, "ss_hot": 2.231, "ff_cold": 1.778}   # kit camimc at tt, cap high, cap low
 C_LOOP_UM2 = 2 * 20.15 ** 2      # odtap_cloop: two 20 x 20 um MIM (0.15 um of edge each way)
 C_PUMP = 0.1e-12                 # F, the pump's inputs on VCTRL (odtap_cp's header)
-
-
-def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
-    """Times of each launched edge at successive nodes, [node0, node1, ...], for edges after the first.
-
-    edges[j] holds the crossing times at node j. A path ends where the next node has no later
-    crossing (the end of the run), so the last paths are shorter; a hop longer than MAX_HOP is an
-    error (an edge was swallowed).
-    """
-    out = []
-    for t0 in edges[0][skip_first:]:
-        path = [t0]
-        for nxt in edges[1:]:
-            i = np.searchsorted(nxt, path[-1], side="right")
-            if i >= nxt.size:
-                break
-            if nxt[i] - path[-1] > MAX_HOP:
-                raise MeasureError(f"edge launched at {t0:.4e} s: hop of {nxt[i] - path[-1]:.3e} s "
-                                   f"(longer than {MAX_HOP:.1e} s, an edge was lost)")
-            path.append(nxt[i])
-        out.append(np.asarray(path))
-    if sum(p.size == len(edges) for p in out) < 3:
-        raise MeasureError("fewer than 3 edges crossed the whole line")
-    return out
-
-
-def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
-    """v resampled on a 10 ps grid and averaged over a centred window of `span` seconds."""
-    tg = np.arange(t[0], t[-1], 10e-12)
-    vg = np.interp(tg, t, v)
-    n = max(1, int(round(span / 10e-12)))
-    k = np.ones(n) / n
-    vs = np.convolve(vg, k, mode="same")
-    h = n // 2
-    return tg[h:-h or None], vs[h:-h or None]
-
-
-def bias_lag(t, vc, vb, dc_vc, dc_vb) -> float:
-    """Delay of a bias node behind VCTRL on the ramp, in seconds.
-
-    The node, averaged over one reference period, is compared with its DC value at VCTRL(t - lag)
-    (from the deck's DC sweep); the lag that fits best (with a free constant offset, which the
-    cells' switching adds equally in a static run) is returned. Searched from 0 to 4 ns in 10 ps.
-    """
-    ts, vs = smooth(t, vb, T_REF)
-    m = (ts > RAMP_T0 + 6e-9) & (ts < RAMP_T1 - 2e-9)
-    ts, vs = ts[m], vs[m]
-    best = (np.inf, 0.0)
-    for lag in np.arange(0, 4.001e-9, 10e-12):
-        model = np.interp(np.interp(ts - lag, t, vc), dc_vc, dc_vb)
-        r = vs - model
-        err = float(np.sum((r - r.mean()) ** 2))
-        if err < best[0]:
-            best = (err, float(lag))
-    if best[1] >= 3.99e-9:
-        raise MeasureError("bias lag not found below 4 ns")
-    return best[1]
-
-
-def effective_vctrl(t, w, dc) -> tuple[np.ndarray, np.ndarray]:
-    """VCTRL that the cells see: VBP and VBN, each averaged over one reference period, mapped back
-    through the deck's DC sweep, and the two averaged (each edge crosses one N-starved and one
-    P-starved stage in every cell). This removes the bias mirror's lag behind the ramp."""
-    tp, vp = smooth(t, column(w, "v(xdut.vbp)"), T_REF)
-    tn, vn = smooth(t, column(w, "v(xdut.vbn)"), T_REF)
-    # VBP falls and VBN rises with VCTRL
-    ep = np.interp(vp, dc["vbp"][::-1], dc["vc"][::-1])
-    en = np.interp(vn, dc["vbn"], dc["vc"])
-    return tp, 0.5 * (ep + np.interp(tp, tn, en))
-
-
-def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[PchipInterpolator]:
-    """For each hop, the delay as a function of the effective VCTRL (at the hop's middle)."""
-    curves = []
-    for j in range(max(p.size for p in paths) - 1):
-        tm = np.array([(p[j] + p[j + 1]) / 2 for p in paths if p.size > j + 1])
-        d = np.array([p[j + 1] - p[j] for p in paths if p.size > j + 1])
-        keep = (tm > RAMP_T0) & (tm < te[-1])   # on the ramp, inside the averaged record
-        v = np.interp(tm[keep], te, ve)
-        d = d[keep]
-        o = np.argsort(v)
-        v, d = v[o], d[o]
-        u = np.concatenate(([True], np.diff(v) > 1e-3))   # one sample per millivolt
-        v, d = v[u], d[u]
-        if v.size < 6:
-            raise MeasureError(f"hop {j}: {v.size} samples on the ramp")
-        if v.min() > VCTRL_LO or v.max() < VCTRL_HI:
-            raise MeasureError(f"hop {j}: samples span {v.min():.3f}..{v.max():.3f} V, "
-                               f"not the window {VCTRL_LO}..{VCTRL_HI} V")
-        inside = v[(v >= VCTRL_LO - 0.1) & (v <= VCTRL_HI + 0.1)]
-        if np.max(np.diff(np.sort(inside))) > 0.12:
-            raise MeasureError(f"hop {j}: a gap of more than 120 mV between samples")
-        curves.append(PchipInterpolator(v, d, extrapolate=False))
-    return curves
 
 
 def band_figures(path: Path, dc: dict) -> dict:

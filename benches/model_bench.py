@@ -12,16 +12,17 @@ at most 4) ngspice processes run at once, one thread each. Any simulation that f
 exit, an error in its log, a missing output) makes the script exit non-zero, as does any figure
 that can't be measured.
 
-Block measurements (both modes), at the corner:
+Block measurements (both modes), at the corner, by odtap/blocks.py (measure_blocks; this script
+only calls it):
   line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
          that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
          VDD (VRST's level) for 13 ns (the edge launched at 8 ns crosses the whole line at VDD),
          ramped down at 30 mV/ns to line.sp's 1.30 V
          start and on at line.sp's 15 mV/ns to 0.22 V, so one ramp covers VRST's VDD down to
          below the window; a DC sweep of VCTRL from 0.2 V to VDD maps the bias nodes back to the
-         VCTRL that the cells see. The hop curves and edges come from benches/line_post.py's
-         functions (follow, effective_vctrl, hop_curves); D(V) = the sum of cells 1..8, P0 -> P8,
-         rising edges. The table is the VCTRL range that every band's every hop was sampled over.
+         VCTRL that the cells see. The hop curves and edges come from odtap/blocks.py's
+         functions (follow, effective_vctrl, hop_curves; the line bench uses the same);
+         D(V) = the sum of cells 1..8, P0 -> P8, rising edges. The table is the VCTRL range that every band's every hop was sampled over.
          Maximum time step 12.5 ps (line.sp: 6.25 ps, whose D(V) of band 01 at tt lies within
          0.16 %, 6 ps, of this one over the window); band 0's deck makes the DC map for all.
   pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
@@ -32,8 +33,8 @@ Block measurements (both modes), at the corner:
          control-language loop; options noopiter and klu: every point of this pump needs gmin
          stepping); below 0.3 V the tables hold the 0.3 V value. A third deck of the
          pump bench's PFD-driven copy alone runs 5 cycles of coincident REF and FB edges at
-         COMP = 1: the mean UP and DN width (cycles 2-4, benches/pump_post.py's pulse_widths) is
-         the detector's reset time t_rst. (The static sweeps leave the unpowered PFD-driven copy
+         COMP = 1: the mean UP and DN width (cycles 2-4, odtap.measure.pulse_widths, as in the
+         pump bench) is the detector's reset time t_rst. (The static sweeps leave the unpowered PFD-driven copy
          out: with it every DC point needed gmin stepping, five times slower.)
   cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
          10 MHz of odtap_core's VCTRL held at 0.85 V (capacitor, line, pump and wire as the loop
@@ -104,37 +105,21 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
-import line_post  # noqa: E402
-import pump_post  # noqa: E402
+from odtap.blocks import (BenchError, core_subckt, deck, env, git_commit, measure_blocks,  # noqa: E402
+                          run_decks)
 
-RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
-RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
-V_KNEE = 1.30                     # V, line.sp's start
-DC_MAP_LO, DC_MAP_TOP = 0.30, 0.10  # V: the DC sweep's part that maps the bias back to VCTRL
-LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
-                                  # (6 ps) of this over the window, in 0.6 of the time
-V_RAMP_END = 0.22                 # V
-T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8 ns (line_post.RAMP_T0)
-                                  # crosses the whole line at VDD, so the table reaches VRST's level
-PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
-VGRID_STEP = 0.01                 # V, the Blocks grid
-T_DEFAULT = 5e-9
+T_DEFAULT = 5e-9                  # s, the 200 MHz reference of spe_* and lock_time_us
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
 STEP = 300e-12                    # s, the agreement's reference delay step
@@ -145,415 +130,7 @@ N_PRE_MIN = 50                    # cycles before the step at least: the transis
                                   # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
                                   # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
                                   # 39-cycle start, and settled within 0.1 ps from cycle 34 on)
-LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see LINE_MAXSTEP)
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------------------- environment
-def env() -> dict:
-    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    miss = [k for k in need if not os.environ.get(k)]
-    if miss:
-        raise BenchError(f"not set: {', '.join(miss)} (run through signoff)")
-    e = {k: os.environ[k] for k in need}
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(e[k]).is_file():
-            raise BenchError(f"{k} = {e[k]} is not a file")
-    e["vdd"] = float(e["SIGNOFF_VDD"])
-    e["dir"] = Path(e["SIGNOFF_DIR"])
-    e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
-    return e
-
-
-def deck(e: dict, title: str, body: str) -> str:
-    return (f"{title}\n.include {e['SIGNOFF_HEADER']}\n.include {e['SIGNOFF_NETLIST']}\n"
-            f"{body.strip()}\n.end\n")
-
-
-def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
-    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
-    folders = {}
-    for name, text in decks.items():
-        f = e["dir"] / name
-        f.mkdir(parents=True, exist_ok=True)
-        for old in f.glob("*.txt"):
-            old.unlink()
-        (f / ".spiceinit").write_text(SPICEINIT)
-        (f / "run.sp").write_text(text)
-        folders[name] = f
-
-    def one(name):
-        f = folders[name]
-        t0 = time.time()
-        with open(f / "run.log", "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-        return name, rc, time.time() - t0
-
-    failed = []
-    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
-        for name, rc, dt in pool.map(one, list(decks)):
-            f = folders[name]
-            logtext = (f / "run.log").read_text(errors="replace")
-            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
-            bad = [ln for ln in logtext.splitlines()
-                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
-                                ln, re.I) and not ln.startswith("Circuit:")]
-            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
-            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
-            if rc != 0 or bad or missing:
-                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
-    if failed:
-        raise BenchError("simulation failed: " + "; ".join(failed))
-    return folders
-
-
-# ------------------------------------------------------------------------------- decks
-def _netlist_of(path: Path, stop: str) -> str:
-    """The netlist of a project deck: every line after the title up to `stop` (not included)."""
-    lines = path.read_text().splitlines()
-    try:
-        end = next(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(stop))
-    except StopIteration:
-        raise BenchError(f"{path.name}: no line starting with {stop!r}") from None
-    return "\n".join(lines[1:end])
-
-
-def line_decks(e: dict) -> tuple[dict, dict, float]:
-    vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
-    vc_pat = r"^VC vc 0 pwl\(.*\)$"
-    par_pat = r"^\.param bit0=0 bit1=0$"
-    if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
-        raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
-    t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
-    t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
-    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
-    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
-    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
-                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
-    decks, outs = {}, {}
-    for b in md.BANDS:
-        body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
-        # the bias nodes' DC map does not depend on the band (the band switches carry no DC
-        # current): band 0's deck makes it for all four
-        dc = (f"dc vc 0.2 {vdd + 0.005:.4f} 0.01\nwrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\n"
-              "destroy all\n") if b == 0 else ""
-        body += f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{dc}tran 5p {tstop:.6g} 0 {LINE_MAXSTEP * 1e12:.4g}p
-wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
-.endc
-"""
-        decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
-        outs[f"line_b{b}"] = (["line_dc.txt"] if b == 0 else []) + [f"line_b{b}.txt"]
-    return decks, outs, tstop
-
-
-def _sections(path: Path) -> dict[str, str]:
-    """benches/pump.sp's netlist cut at its section markers: 'common' (parameters and supplies),
-    'static' (the static instance) and 'dynamic' (the PFD-driven copy)."""
-    net = _netlist_of(path, ".control")
-    a, b = "* ---- static instance", "* ---- dynamic copy"
-    if net.count(a) != 1 or net.count(b) != 1 or net.index(a) > net.index(b):
-        raise BenchError(f"{path.name}: its '{a}' and '{b}' sections are not where expected")
-    return dict(common=net[:net.index(a)], static=net[net.index(a):net.index(b)],
-                dynamic=net[net.index(b):])
-
-
-def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
-    """(start, stop, step) of the static sweeps: PUMP_V0 to VDD in equal steps of at most PUMP_DV."""
-    n = math.ceil((vdd - PUMP_V0) / PUMP_DV - 1e-9)
-    return PUMP_V0, vdd, (vdd - PUMP_V0) / n
-
-
-def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
-    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
-    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
-    sec = _sections(ROOT / "benches" / "pump.sp")
-    net = sec["common"] + sec["static"]
-    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
-        if not re.search(rf"^{name}\s", net, re.M):
-            raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
-    v0, v1, dv = pump_sweep_points(e["vdd"])
-    # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
-    # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
-    # faster at tt)
-    body = net + f"""
-.option noopiter klu
-.control
-set wr_singlescale
-set wr_vecnames
-let lv = {comp} * $&vddc
-alter VCOMPS dc = $&lv
-foreach t2 0 1
-  foreach t1 0 1
-    foreach t0 0 1
-      let lv = $t0 * $&vddc
-      alter VT0S dc = $&lv
-      let lv = $t1 * $&vddc
-      alter VT1S dc = $&lv
-      let lv = $t2 * $&vddc
-      alter VT2S dc = $&lv
-      alter VAUP dc = 0
-      alter VAUPB dc = $&vddc
-      alter VADN dc = $&vddc
-      alter VADNB dc = 0
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
-      alter VAUP dc = $&vddc
-      alter VAUPB dc = 0
-      alter VADN dc = 0
-      alter VADNB dc = $&vddc
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
-    end
-  end
-end
-.endc
-"""
-    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
-    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
-
-
-def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
-    """The PFD-driven copy of benches/pump.sp alone, 5 cycles of coincident REF and FB edges at
-    COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
-    sec = _sections(ROOT / "benches" / "pump.sp")
-    body = sec["common"] + sec["dynamic"] + f"""
-.option noopiter klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
-wrdata dyn.txt v(up1) v(dn1)
-.endc
-"""
-    return deck(e, "odtap model bench: the detector's reset time (PFD-driven pump)", body), ["dyn.txt"]
-
-
-def core_subckt() -> str:
-    """odtap_core's own subcircuit (circuits/odtap_core.spice without its includes: the leaf
-    cells are in $SIGNOFF_NETLIST)."""
-    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
-    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
-    if not m:
-        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
-    return m.group(0)
-
-
-CORE_CONTROLS = """
-VSUP vdd 0 {vdd}
-* controls as DC levels: band 01, code 4, COMP = 1, the detector off (PFDEN = 0), REF low
-VB0 b0 0 {vdd}
-VB1 b1 0 0
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 {vdd}
-VCOMP comp 0 {vdd}
-VEN pfden 0 0
-VREF ref 0 0
-"""
-
-
-def cap_deck(e: dict) -> tuple[str, list[str]]:
-    """The loop capacitance on odtap_core as the loop has it: VCTRL held at 0.85 V by an AC
-    source, c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire); the capacitor
-    alone beside it (c_cloop)."""
-    body = core_subckt() + CORE_CONTROLS + """
-VR0 r0 0 0
-XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
-Cwire1 ck1 0 200f
-VAC vc 0 dc 0.85 ac 1
-XC2 vc2 0 odtap_cloop
-VAC2 vc2 0 dc 0.85 ac 1
-.option noopiter klu
-.control
-ac lin 1 10meg 10meg
-let cl = -imag(i(VAC))/(2*pi*1e7)
-let cc = -imag(i(VAC2))/(2*pi*1e7)
-echo "c_loop = $&cl" > cap.param
-echo "c_cloop = $&cc" >> cap.param
-.endc
-"""
-    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param"]
-
-
-def vreset_deck(e: dict) -> tuple[str, list[str]]:
-    """The level that VRST pulls VCTRL to: the operating point of odtap_core with VRST = 1,
-    PFDEN = 0 and VCTRL free."""
-    body = core_subckt() + CORE_CONTROLS + """
-VR1 r1 0 {vdd}
-XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
-Cwire2 ck2 0 200f
-.option noopiter klu
-.control
-op
-let vres = v(vr)
-echo "v_reset = $&vres" > vreset.param
-.endc
-"""
-    return deck(e, "odtap model bench: the VRST level of VCTRL (operating point)", body), ["vreset.param"]
-
-
-# ------------------------------------------------------------------------------- post
-def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
-    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
-    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
-    curves, info = {}, {}
-    wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
-    dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
-              vbn=ms.column(wdc, "v(xdut.vbn)"))
-    # The map from the bias back to VCTRL is used from DC_MAP_LO to VDD - DC_MAP_TOP (the window
-    # and the ramp's start lie inside): below, MNC is off and R0 alone sets the bias, so VBP and
-    # VBN are flat to within tens of microvolts (the drawn line's sweep at ss_hot at d66b1be moved
-    # by up to 100 uV the wrong way there); at the top MPM leaves saturation and VBN falls.
-    keep = (dc["vc"] >= DC_MAP_LO - 1e-9) & (dc["vc"] <= vdd - DC_MAP_TOP + 1e-9)
-    dc = {k: v[keep] for k, v in dc.items()}
-    if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
-        raise BenchError(f"VBP or VBN is not monotonic over the DC sweep {DC_MAP_LO} V..VDD - {DC_MAP_TOP} V")
-    for b in md.BANDS:
-        f = folders[f"line_b{b}"]
-        w = ms.read_wrdata(f / f"line_b{b}.txt")
-        t = ms.column(w, "time")
-        lvl, hys = vdd / 2, 0.05 * vdd
-        rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in line_post.NODES]
-        paths = line_post.follow(rise)
-        te, ve = line_post.effective_vctrl(t, w, dc)
-        hops = line_post.hop_curves(paths, te, ve)
-        d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
-        curves[b] = d
-    ok = np.all([np.isfinite(curves[b]) for b in md.BANDS], axis=0)
-    # the largest run of sampled points that holds the window, each band strictly falling
-    idx = np.flatnonzero(ok)
-    if idx.size == 0:
-        raise BenchError("no VCTRL at which every band's line was sampled")
-    lo_i, hi_i = idx[0], idx[-1]
-    if np.any(~ok[lo_i:hi_i + 1]):
-        raise BenchError("the sampled VCTRL range of the line has a hole")
-    v_lo, v_hi = fine[lo_i], fine[hi_i]
-    grid = np.round(np.arange(math.ceil(v_lo / VGRID_STEP) * VGRID_STEP, v_hi + 1e-9, VGRID_STEP), 4)
-    tables = {b: np.interp(grid, fine, np.where(ok, curves[b], 0.0)) for b in md.BANDS}
-    # trim the ends (outside the window) where a band is not strictly falling (sampling noise)
-    win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
-    keep = np.ones(grid.size, bool)
-    for b in md.BANDS:
-        dd = np.diff(tables[b])
-        bad = np.flatnonzero(dd >= 0)
-        for i in bad:
-            if win[i] and win[i + 1]:
-                raise BenchError(f"band {b}: the delay does not fall with VCTRL at {grid[i]:.3f} V")
-            if grid[i] < md.VCTRL_LO:
-                keep[:i + 1] = False
-            else:
-                keep[i + 1:] = False
-    grid = grid[keep]
-    tables = {b: tables[b][keep] for b in md.BANDS}
-    if grid[0] > md.VCTRL_LO or grid[-1] < md.VCTRL_HI:
-        raise BenchError(f"the line table spans {grid[0]:.3f}..{grid[-1]:.3f} V, not the window")
-    info["line_v_lo"], info["line_v_hi"] = float(grid[0]), float(grid[-1])
-    return grid, tables, info
-
-
-def pump_tables(folders: dict[str, Path], grid: np.ndarray) -> tuple[dict, dict, float]:
-    iup, idn = {}, {}
-    for c in (0, 1):
-        folder = folders[f"pump_c{c}"]
-        for k in md.CODES:
-            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
-            for side, tab in (("up", iup), ("dn", idn)):
-                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
-                names = list(w)
-                v, i = w[names[0]], w[names[1]]
-                if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
-                    raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
-                cur = i if side == "up" else -i
-                # monotone cubic between the 0.1 V points (0.4 % from a 0.05 V sweep at tt, where
-                # straight lines gave 2.3 %), held at the sweep's ends
-                tab[(c, k)] = PchipInterpolator(v, cur)(np.clip(grid, v[0], v[-1]))
-    d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
-    t = ms.column(d, next(iter(d)))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w0, w1 = pump_post.COMP1_CYCLES[0] * T_DEFAULT, pump_post.COMP1_CYCLES[1] * T_DEFAULT
-    tup = pump_post.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
-    tdn = pump_post.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
-    return iup, idn, 0.5 * (tup + tdn)
-
-
-def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
-    """(w, l, m) of odtap_cloop's cap_mim_m3_1 in the sign-off netlist."""
-    text = netlist.read_text()
-    m = re.search(r"^\.subckt\s+odtap_cloop\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise BenchError("odtap_cloop is not in $SIGNOFF_NETLIST")
-    c = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+(.*)", m.group(1))
-    if not c:
-        raise BenchError("odtap_cloop has no cap_mim_m3_1")
-    kv = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", c.group(1)))
-    try:
-        return float(kv["w"]), float(kv["l"]), float(kv.get("m", 1))
-    except KeyError as exc:
-        raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
-
-
-def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
-    decks, outs, _ = line_decks(e)
-    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
-    pumps["pump_dyn"] = pump_dyn_deck(e)
-    pumps["cap"] = cap_deck(e)
-    pumps["vreset"] = vreset_deck(e)
-    # the line decks are the longest: they start first
-    decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
-    outs.update({k: v[1] for k, v in pumps.items()})
-    folders = run_decks(e, decks, outs)
-    grid, tables, info = line_tables(folders, e["vdd"])
-    iup, idn, t_rst = pump_tables(folders, grid)
-    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
-    cap.update(ms.read_keyvals(folders["vreset"] / "vreset.param", ("v_reset",)))
-    if not (0 < cap["c_cloop"] <= cap["c_loop"]):
-        raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
-    w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
-    info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
-    meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
-                line="benches/line.sp netlist, one VCTRL ramp from VDD per band, line_post hop curves",
-                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
-                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
-                **{k: v for k, v in info.items()})
-    blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
-                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
-    blocks.to_json(e["dir"] / "blocks.json")
-    return blocks, info
-
-
-_COMMIT: list[str] = []
-
-
-def git_commit() -> str:
-    """The commit the bench runs at, taken once at its start (files edited while it runs do not
-    change it), with "+changes" when a tracked file differed from it then."""
-    if not _COMMIT:
-        _COMMIT.append(_git_commit())
-    return _COMMIT[0]
-
-
-def _git_commit() -> str:
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        return h + ("+changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see odtap.blocks.LINE_MAXSTEP)
 
 
 def rtl_provenance() -> str:

@@ -9,7 +9,9 @@ The deck's header defines every figure. This script reads:
                                   run stops after the COMP = 1 cycles (the fallback's dynamic
                                   figures are then not given)
 and prints "name = number" lines. A missing, short or garbled table raises an error (non-zero
-exit), so the bench fails rather than print a figure it could not measure.
+exit), so the bench fails rather than print a figure it could not measure. The pulse widths come
+from odtap.measure.pulse_widths and the settled COMP = 1 cycles from odtap.blocks.COMP1_CYCLES,
+which the model bench's reset-time deck shares.
 
 Sign conventions: i(VCS) is the current from the pump into the held VCTRL node (positive while
 the pump sources). Iup = i(VCS) with UP on, Idn = -i(VCS) with DN on. Positive static phase
@@ -25,13 +27,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from odtap import measure as ms  # noqa: E402
+from odtap.blocks import COMP1_CYCLES  # noqa: E402  (cycles 2-4: COMP = 1, settled)
+from odtap.measure import pulse_widths  # noqa: E402
 
 VCTRL_LO = 0.50
 VCTRL_HI = 1.20
 VCTRL_LOCK = 0.71   # the locked VCTRL at tt, band 01 (the deck's vctrl_lock)
 VCTRL_MID = 0.85    # the window's middle, where codes 0 and 7 are also swept
 T_REF = 5e-9
-COMP1_CYCLES = (2, 5)     # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
 COMP0_CYCLES = (17, 20)   # cycles averaged with COMP = 0 (COMP falls 3 ns into cycle 5)
 CODES = (0, 4, 7)
 
@@ -79,20 +82,6 @@ def ratio_dev(v: np.ndarray, icp: np.ndarray, iref: np.ndarray, x: float) -> tup
     if r0 <= 0:
         raise ms.MeasureError("the current ratio is not positive")
     return r0, float(np.max(np.abs(r / r0 - 1)))
-
-
-def pulse_widths(t: np.ndarray, x: np.ndarray, level: float, t0: float, t1: float) -> float:
-    """Mean high time at `level` of the whole pulses of x that rise within [t0, t1)."""
-    rise = ms.crossings(t, x, level, "rise")
-    fall = ms.crossings(t, x, level, "fall")
-    widths = []
-    for r in rise[(rise >= t0) & (rise < t1)]:
-        f = fall[fall > r]
-        if f.size:
-            widths.append(f[0] - r)
-    if len(widths) < 2:
-        raise ms.MeasureError(f"{len(widths)} pulses found in {t0:.3g}..{t1:.3g} s, 2 needed")
-    return float(np.mean(widths))
 
 
 def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[int, int]) -> float:

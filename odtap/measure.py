@@ -274,6 +274,20 @@ def duty_cycle(t, v, level: float, last: int = 20) -> float:
     return 100.0 * float(np.mean(duties))
 
 
+def pulse_widths(t: np.ndarray, x: np.ndarray, level: float, t0: float, t1: float) -> float:
+    """Mean high time at `level` of the whole pulses of x that rise within [t0, t1)."""
+    rise = crossings(t, x, level, "rise")
+    fall = crossings(t, x, level, "fall")
+    widths = []
+    for r in rise[(rise >= t0) & (rise < t1)]:
+        f = fall[fall > r]
+        if f.size:
+            widths.append(f[0] - r)
+    if len(widths) < 2:
+        raise MeasureError(f"{len(widths)} pulses found in {t0:.3g}..{t1:.3g} s, 2 needed")
+    return float(np.mean(widths))
+
+
 def tap_spacing_error(tap_times, period: float) -> float:
     """Largest |t[k+1] - t[k] - T/8| over the spacings of one edge's taps P0..P8 (9 times)."""
     tt = np.asarray(tap_times, dtype=float)

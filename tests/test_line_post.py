@@ -1,4 +1,5 @@
-"""Tests of the line bench's own measurements (benches/line_post.py): known answers, worst picked
+"""Tests of the line bench's own measurements (benches/line_post.py) and of the line waveform
+functions it shares with the model bench (odtap/blocks.py: follow): known answers, worst picked
 in either order, and inputs that must fail."""
 import importlib.util
 from pathlib import Path
@@ -11,13 +12,14 @@ spec = importlib.util.spec_from_file_location("line_post", ROOT / "benches" / "l
 lp = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lp)
 MeasureError = lp.MeasureError
+from odtap import blocks as bl  # noqa: E402
 
 
 def test_follow_times_each_hop():
     # three edges launched 5 ns apart, each taking 600 ps per hop over 4 nodes
     launch = np.array([0.0, 5e-9, 10e-9, 15e-9])
     nodes = [launch + k * 600e-12 for k in range(4)]
-    paths = lp.follow(nodes)                      # skips the first edge
+    paths = bl.follow(nodes)                      # skips the first edge
     assert len(paths) == 3
     for p in paths:
         assert np.allclose(np.diff(p), 600e-12, atol=1e-18)
@@ -28,7 +30,7 @@ def test_follow_lost_edge_fails():
     nodes = [launch + k * 600e-12 for k in range(4)]
     nodes[2] = np.delete(nodes[2], 2)             # the edge launched at 10 ns vanishes at node 2
     with pytest.raises(MeasureError, match="lost"):
-        lp.follow(nodes)
+        bl.follow(nodes)
 
 
 def test_band_overlaps_known_and_in_either_order():

@@ -1,7 +1,8 @@
-"""Tests of the model bench's parsers and figures (benches/model_bench.py): the pump deck's
-sections, the pump sweep's points, the pump tables from wrdata files, the capacitor's size from a
-netlist, the loop deck's parameters, the loop's edge pairing by reference cycle, and the bandwidth
-over a band's lock points. Inputs are synthetic with known answers, or the cases in tests/cases."""
+"""Tests of the model bench's block measurement (odtap/blocks.py: the pump deck's sections, the
+pump sweep's points, the pump tables from wrdata files, the capacitor's size from a netlist) and of
+its own figures (benches/model_bench.py: the loop deck's parameters, the loop's edge pairing by
+reference cycle, and the bandwidth over a band's lock points). Inputs are synthetic with known
+answers, or the cases in tests/cases."""
 import importlib.util
 import math
 from pathlib import Path
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from odtap import blocks as bl
 from odtap import measure as ms
 from odtap import model as md
 
@@ -17,12 +19,15 @@ CASES = ROOT / "tests" / "cases"
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 mb = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(mb)
+_lspec = importlib.util.spec_from_file_location("line_post", ROOT / "benches" / "line_post.py")
+line_post = importlib.util.module_from_spec(_lspec)
+_lspec.loader.exec_module(line_post)
 
 T = 5e-9
 
 
 def test_pump_sections_of_the_project_deck():
-    sec = mb._sections(ROOT / "benches" / "pump.sp")
+    sec = bl._sections(ROOT / "benches" / "pump.sp")
     assert "VCS vcs" in sec["static"] and "VCS vcs" not in sec["dynamic"]
     assert "XPFD1" in sec["dynamic"] and "XPFD1" not in sec["static"]
     assert "VSUP vdd" in sec["common"]
@@ -30,21 +35,21 @@ def test_pump_sections_of_the_project_deck():
 
 def test_pump_sections_refuse_a_deck_without_markers(tmp_path):
     p = CASES / "model_pump_no_markers.sp"
-    with pytest.raises(mb.BenchError):
-        mb._sections(p)
+    with pytest.raises(bl.BenchError):
+        bl._sections(p)
     # markers in the wrong order
     q = tmp_path / "swapped.sp"
     q.write_text("title\n* ---- dynamic copy\nV1 a 0 1\n* ---- static instance\nV2 b 0 1\n.control\n.endc\n")
-    with pytest.raises(mb.BenchError):
-        mb._sections(q)
+    with pytest.raises(bl.BenchError):
+        bl._sections(q)
 
 
 @pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
 def test_pump_sweep_ends_at_vdd(vdd):
-    v0, v1, dv = mb.pump_sweep_points(vdd)
+    v0, v1, dv = bl.pump_sweep_points(vdd)
     n = round((v1 - v0) / dv)
-    assert v0 == mb.PUMP_V0 and v1 == vdd
-    assert dv <= mb.PUMP_DV + 1e-12 and v0 + n * dv == pytest.approx(vdd)
+    assert v0 == bl.PUMP_V0 and v1 == vdd
+    assert dv <= bl.PUMP_DV + 1e-12 and v0 + n * dv == pytest.approx(vdd)
 
 
 def _write_sweep(path: Path, v: np.ndarray, i: np.ndarray) -> None:
@@ -59,8 +64,7 @@ def _pulses(t, starts, width, vdd=1.8):
     return x
 
 
-def test_pump_tables_signs_codes_and_reset_time(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_pump_tables_signs_codes_and_reset_time(tmp_path):
     v = np.round(np.arange(0.3, 1.8001, 0.1), 4)
     folders = {}
     for c in (0, 1):
@@ -83,7 +87,7 @@ def test_pump_tables_signs_codes_and_reset_time(tmp_path, monkeypatch):
     dyn.joinpath("dyn.txt").write_text(" time v(up1) v(dn1)\n" + "\n".join(
         f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, up, dn)) + "\n")
     grid = np.round(np.arange(0.2, 1.8001, 0.01), 4)
-    iup, idn, t_rst = mb.pump_tables(folders, grid)
+    iup, idn, t_rst = bl.pump_tables(folders, grid, 1.8)
     j = int(np.argmin(abs(grid - 0.85)))
     assert iup[(1, 4)][j] == pytest.approx(50e-6 * (1 + 0.0085), rel=1e-9)
     assert idn[(0, 7)][j] == pytest.approx(80e-6, rel=1e-9)
@@ -92,24 +96,23 @@ def test_pump_tables_signs_codes_and_reset_time(tmp_path, monkeypatch):
     assert t_rst == pytest.approx(215e-12, abs=3e-12)
 
 
-def test_pump_tables_fail_on_a_truncated_sweep(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+def test_pump_tables_fail_on_a_truncated_sweep(tmp_path):
     f = tmp_path / "pump_c1"
     f.mkdir()
     (f / "st_c1_b000_up.txt").write_text((CASES / "model_pump_sweep_truncated.txt").read_text())
-    with pytest.raises((mb.BenchError, ms.MeasureError)):
-        mb.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01))
+    with pytest.raises((bl.BenchError, ms.MeasureError)):
+        bl.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01), 1.8)
 
 
 def test_cap_size_from_a_netlist(tmp_path):
-    assert mb.netlist_cap_size(CASES / "model_cloop_netlist.spice") == (20.0, 20.0, 2.0)
+    assert bl.netlist_cap_size(CASES / "model_cloop_netlist.spice") == (20.0, 20.0, 2.0)
     p = tmp_path / "n.spice"
     p.write_text(".subckt odtap_cloop TOP VSS\nR1 TOP VSS 1k\n.ends odtap_cloop\n")
-    with pytest.raises(mb.BenchError):
-        mb.netlist_cap_size(p)
+    with pytest.raises(bl.BenchError):
+        bl.netlist_cap_size(p)
     p.write_text(".subckt odtap_pfd A B\n.ends odtap_pfd\n")
-    with pytest.raises(mb.BenchError):
-        mb.netlist_cap_size(p)
+    with pytest.raises(bl.BenchError):
+        bl.netlist_cap_size(p)
 
 
 def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
@@ -167,7 +170,7 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
     assert b.corner == corner
-    band = mb.line_post.LOCK_BAND[corner]
+    band = line_post.LOCK_BAND[corner]
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())

@@ -11,6 +11,7 @@ spec = importlib.util.spec_from_file_location("pump_post", ROOT / "benches" / "p
 pp = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pp)
 MeasureError = pp.ms.MeasureError
+from odtap.measure import pulse_widths  # noqa: E402  (the pump bench's, shared with the model bench)
 
 
 @pytest.mark.parametrize("vals,worst", [([0.1, -0.3, 0.2], -0.3), ([0.2, -0.3, 0.1], -0.3),
@@ -45,17 +46,17 @@ def pulses(widths, period=5e-9, n=6, dt=1e-12, tr=20e-12):
 
 def test_pulse_widths_known():
     t, v = pulses([200e-12, 220e-12])
-    w = pp.pulse_widths(t, v, 0.9, 0.0, 30e-9)
+    w = pulse_widths(t, v, 0.9, 0.0, 30e-9)
     assert w == pytest.approx(210e-12, abs=0.5e-12)
     # a factor of 2 in width shows
     t2, v2 = pulses([420e-12])
-    assert pp.pulse_widths(t2, v2, 0.9, 0.0, 30e-9) == pytest.approx(420e-12, abs=0.5e-12)
+    assert pulse_widths(t2, v2, 0.9, 0.0, 30e-9) == pytest.approx(420e-12, abs=0.5e-12)
 
 
 def test_pulse_widths_too_few_fails():
     t, v = pulses([200e-12], n=6)
     with pytest.raises(MeasureError):
-        pp.pulse_widths(t, v, 0.9, 26e-9, 30e-9)
+        pulse_widths(t, v, 0.9, 26e-9, 30e-9)
 
 
 def test_charge_per_cycle_sign_and_size():

@@ -1,0 +1,559 @@
+"""The blocks' measurement for the sampled model (odtap/model.py's Blocks) at one corner.
+
+benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e):
+it builds the decks below from the project's own bench decks, runs them through the sign-off
+header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jobs"] ngspice
+processes at once, one thread each; any failed run raises BenchError) and turns their waveforms
+into a Blocks record (line_tables, pump_tables, the AC and OP decks' values).
+
+The line's waveform functions (follow, smooth, bias_lag, effective_vctrl, hop_curves and the
+line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line bench
+(benches/line_post.py) and the model bench's line decks, and COMP1_CYCLES both the pump bench
+(benches/pump_post.py) and the detector's reset time here.
+
+What is measured, and how, is in benches/model_bench.py's docstring ("Block measurements").
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from odtap import measure as ms
+from odtap import model as md
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ---- the line decks' conventions (benches/line.sp, and the model bench's line decks)
+T_REF = 5e-9                      # s, the line decks' 200 MHz reference
+NODES = ["ref"] + [f"p{k}" for k in range(9)]
+RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of line.sp's VCTRL ramp that the line bench uses
+MAX_HOP = 0.8 * T_REF             # a longer hop means an edge was lost
+# ---- the pump bench's PFD-driven copy (benches/pump.sp)
+COMP1_CYCLES = (2, 5)             # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
+
+# ---- the model bench's decks
+RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
+RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
+V_KNEE = 1.30                     # V, line.sp's start
+DC_MAP_LO, DC_MAP_TOP = 0.30, 0.10  # V: the DC sweep's part that maps the bias back to VCTRL
+LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
+                                  # (6 ps) of this over the window, in 0.6 of the time
+V_RAMP_END = 0.22                 # V
+T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8 ns (RAMP_T0)
+                                  # crosses the whole line at VDD, so the table reaches VRST's level
+PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
+VGRID_STEP = 0.01                 # V, the Blocks grid
+T_DEFAULT = 5e-9                  # s, the detector's reset time is measured at this period
+SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+             "set ngbehavior=hsa\n")
+
+
+class BenchError(RuntimeError):
+    """A block simulation that failed or a figure that its output can't give."""
+
+
+# ------------------------------------------------------------------------------- environment
+def env() -> dict:
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    miss = [k for k in need if not os.environ.get(k)]
+    if miss:
+        raise BenchError(f"not set: {', '.join(miss)} (run through signoff)")
+    e = {k: os.environ[k] for k in need}
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(e[k]).is_file():
+            raise BenchError(f"{k} = {e[k]} is not a file")
+    e["vdd"] = float(e["SIGNOFF_VDD"])
+    e["dir"] = Path(e["SIGNOFF_DIR"])
+    e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
+    return e
+
+
+def deck(e: dict, title: str, body: str) -> str:
+    return (f"{title}\n.include {e['SIGNOFF_HEADER']}\n.include {e['SIGNOFF_NETLIST']}\n"
+            f"{body.strip()}\n.end\n")
+
+
+def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
+    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
+    folders = {}
+    for name, text in decks.items():
+        f = e["dir"] / name
+        f.mkdir(parents=True, exist_ok=True)
+        for old in f.glob("*.txt"):
+            old.unlink()
+        (f / ".spiceinit").write_text(SPICEINIT)
+        (f / "run.sp").write_text(text)
+        folders[name] = f
+
+    def one(name):
+        f = folders[name]
+        t0 = time.time()
+        with open(f / "run.log", "w") as log:
+            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
+                                stderr=subprocess.STDOUT).returncode
+        return name, rc, time.time() - t0
+
+    failed = []
+    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
+        for name, rc, dt in pool.map(one, list(decks)):
+            f = folders[name]
+            logtext = (f / "run.log").read_text(errors="replace")
+            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
+            bad = [ln for ln in logtext.splitlines()
+                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
+                                ln, re.I) and not ln.startswith("Circuit:")]
+            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
+            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
+            if rc != 0 or bad or missing:
+                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
+    if failed:
+        raise BenchError("simulation failed: " + "; ".join(failed))
+    return folders
+
+
+# ------------------------------------------------------------------------------- line waveforms
+def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
+    """Times of each launched edge at successive nodes, [node0, node1, ...], for edges after the first.
+
+    edges[j] holds the crossing times at node j. A path ends where the next node has no later
+    crossing (the end of the run), so the last paths are shorter; a hop longer than MAX_HOP is an
+    error (an edge was swallowed).
+    """
+    out = []
+    for t0 in edges[0][skip_first:]:
+        path = [t0]
+        for nxt in edges[1:]:
+            i = np.searchsorted(nxt, path[-1], side="right")
+            if i >= nxt.size:
+                break
+            if nxt[i] - path[-1] > MAX_HOP:
+                raise ms.MeasureError(f"edge launched at {t0:.4e} s: hop of {nxt[i] - path[-1]:.3e} s "
+                                      f"(longer than {MAX_HOP:.1e} s, an edge was lost)")
+            path.append(nxt[i])
+        out.append(np.asarray(path))
+    if sum(p.size == len(edges) for p in out) < 3:
+        raise ms.MeasureError("fewer than 3 edges crossed the whole line")
+    return out
+
+
+def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
+    """v resampled on a 10 ps grid and averaged over a centred window of `span` seconds."""
+    tg = np.arange(t[0], t[-1], 10e-12)
+    vg = np.interp(tg, t, v)
+    n = max(1, int(round(span / 10e-12)))
+    k = np.ones(n) / n
+    vs = np.convolve(vg, k, mode="same")
+    h = n // 2
+    return tg[h:-h or None], vs[h:-h or None]
+
+
+def bias_lag(t, vc, vb, dc_vc, dc_vb) -> float:
+    """Delay of a bias node behind VCTRL on the ramp, in seconds.
+
+    The node, averaged over one reference period, is compared with its DC value at VCTRL(t - lag)
+    (from the deck's DC sweep); the lag that fits best (with a free constant offset, which the
+    cells' switching adds equally in a static run) is returned. Searched from 0 to 4 ns in 10 ps.
+    """
+    ts, vs = smooth(t, vb, T_REF)
+    m = (ts > RAMP_T0 + 6e-9) & (ts < RAMP_T1 - 2e-9)
+    ts, vs = ts[m], vs[m]
+    best = (np.inf, 0.0)
+    for lag in np.arange(0, 4.001e-9, 10e-12):
+        model = np.interp(np.interp(ts - lag, t, vc), dc_vc, dc_vb)
+        r = vs - model
+        err = float(np.sum((r - r.mean()) ** 2))
+        if err < best[0]:
+            best = (err, float(lag))
+    if best[1] >= 3.99e-9:
+        raise ms.MeasureError("bias lag not found below 4 ns")
+    return best[1]
+
+
+def effective_vctrl(t, w, dc) -> tuple[np.ndarray, np.ndarray]:
+    """VCTRL that the cells see: VBP and VBN, each averaged over one reference period, mapped back
+    through the deck's DC sweep, and the two averaged (each edge crosses one N-starved and one
+    P-starved stage in every cell). This removes the bias mirror's lag behind the ramp."""
+    tp, vp = smooth(t, ms.column(w, "v(xdut.vbp)"), T_REF)
+    tn, vn = smooth(t, ms.column(w, "v(xdut.vbn)"), T_REF)
+    # VBP falls and VBN rises with VCTRL
+    ep = np.interp(vp, dc["vbp"][::-1], dc["vc"][::-1])
+    en = np.interp(vn, dc["vbn"], dc["vc"])
+    return tp, 0.5 * (ep + np.interp(tp, tn, en))
+
+
+def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[PchipInterpolator]:
+    """For each hop, the delay as a function of the effective VCTRL (at the hop's middle)."""
+    curves = []
+    for j in range(max(p.size for p in paths) - 1):
+        tm = np.array([(p[j] + p[j + 1]) / 2 for p in paths if p.size > j + 1])
+        d = np.array([p[j + 1] - p[j] for p in paths if p.size > j + 1])
+        keep = (tm > RAMP_T0) & (tm < te[-1])   # on the ramp, inside the averaged record
+        v = np.interp(tm[keep], te, ve)
+        d = d[keep]
+        o = np.argsort(v)
+        v, d = v[o], d[o]
+        u = np.concatenate(([True], np.diff(v) > 1e-3))   # one sample per millivolt
+        v, d = v[u], d[u]
+        if v.size < 6:
+            raise ms.MeasureError(f"hop {j}: {v.size} samples on the ramp")
+        if v.min() > md.VCTRL_LO or v.max() < md.VCTRL_HI:
+            raise ms.MeasureError(f"hop {j}: samples span {v.min():.3f}..{v.max():.3f} V, "
+                                  f"not the window {md.VCTRL_LO}..{md.VCTRL_HI} V")
+        inside = v[(v >= md.VCTRL_LO - 0.1) & (v <= md.VCTRL_HI + 0.1)]
+        if np.max(np.diff(np.sort(inside))) > 0.12:
+            raise ms.MeasureError(f"hop {j}: a gap of more than 120 mV between samples")
+        curves.append(PchipInterpolator(v, d, extrapolate=False))
+    return curves
+
+
+# ------------------------------------------------------------------------------- decks
+def _netlist_of(path: Path, stop: str) -> str:
+    """The netlist of a project deck: every line after the title up to `stop` (not included)."""
+    lines = path.read_text().splitlines()
+    try:
+        end = next(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(stop))
+    except StopIteration:
+        raise BenchError(f"{path.name}: no line starting with {stop!r}") from None
+    return "\n".join(lines[1:end])
+
+
+def line_decks(e: dict) -> tuple[dict, dict, float]:
+    vdd = e["vdd"]
+    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    vc_pat = r"^VC vc 0 pwl\(.*\)$"
+    par_pat = r"^\.param bit0=0 bit1=0$"
+    if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
+        raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
+    t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
+    t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
+    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
+    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
+    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
+                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
+    decks, outs = {}, {}
+    for b in md.BANDS:
+        body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
+        # the bias nodes' DC map does not depend on the band (the band switches carry no DC
+        # current): band 0's deck makes it for all four
+        dc = (f"dc vc 0.2 {vdd + 0.005:.4f} 0.01\nwrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\n"
+              "destroy all\n") if b == 0 else ""
+        body += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+{dc}tran 5p {tstop:.6g} 0 {LINE_MAXSTEP * 1e12:.4g}p
+wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
+.endc
+"""
+        decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
+        outs[f"line_b{b}"] = (["line_dc.txt"] if b == 0 else []) + [f"line_b{b}.txt"]
+    return decks, outs, tstop
+
+
+def _sections(path: Path) -> dict[str, str]:
+    """benches/pump.sp's netlist cut at its section markers: 'common' (parameters and supplies),
+    'static' (the static instance) and 'dynamic' (the PFD-driven copy)."""
+    net = _netlist_of(path, ".control")
+    a, b = "* ---- static instance", "* ---- dynamic copy"
+    if net.count(a) != 1 or net.count(b) != 1 or net.index(a) > net.index(b):
+        raise BenchError(f"{path.name}: its '{a}' and '{b}' sections are not where expected")
+    return dict(common=net[:net.index(a)], static=net[net.index(a):net.index(b)],
+                dynamic=net[net.index(b):])
+
+
+def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
+    """(start, stop, step) of the static sweeps: PUMP_V0 to VDD in equal steps of at most PUMP_DV."""
+    n = math.ceil((vdd - PUMP_V0) / PUMP_DV - 1e-9)
+    return PUMP_V0, vdd, (vdd - PUMP_V0) / n
+
+
+def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
+    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
+    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
+    sec = _sections(ROOT / "benches" / "pump.sp")
+    net = sec["common"] + sec["static"]
+    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
+        if not re.search(rf"^{name}\s", net, re.M):
+            raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
+    v0, v1, dv = pump_sweep_points(e["vdd"])
+    # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
+    # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
+    # faster at tt)
+    body = net + f"""
+.option noopiter klu
+.control
+set wr_singlescale
+set wr_vecnames
+let lv = {comp} * $&vddc
+alter VCOMPS dc = $&lv
+foreach t2 0 1
+  foreach t1 0 1
+    foreach t0 0 1
+      let lv = $t0 * $&vddc
+      alter VT0S dc = $&lv
+      let lv = $t1 * $&vddc
+      alter VT1S dc = $&lv
+      let lv = $t2 * $&vddc
+      alter VT2S dc = $&lv
+      alter VAUP dc = 0
+      alter VAUPB dc = $&vddc
+      alter VADN dc = $&vddc
+      alter VADNB dc = 0
+      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+      let ip = i(VCS)
+      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
+      alter VAUP dc = $&vddc
+      alter VAUPB dc = 0
+      alter VADN dc = 0
+      alter VADNB dc = $&vddc
+      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+      let ip = i(VCS)
+      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
+    end
+  end
+end
+.endc
+"""
+    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
+    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
+
+
+def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
+    """The PFD-driven copy of benches/pump.sp alone, 5 cycles of coincident REF and FB edges at
+    COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
+    sec = _sections(ROOT / "benches" / "pump.sp")
+    body = sec["common"] + sec["dynamic"] + f"""
+.option noopiter klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
+wrdata dyn.txt v(up1) v(dn1)
+.endc
+"""
+    return deck(e, "odtap model bench: the detector's reset time (PFD-driven pump)", body), ["dyn.txt"]
+
+
+def core_subckt() -> str:
+    """odtap_core's own subcircuit (circuits/odtap_core.spice without its includes: the leaf
+    cells are in $SIGNOFF_NETLIST)."""
+    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
+    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
+    if not m:
+        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
+    return m.group(0)
+
+
+CORE_CONTROLS = """
+VSUP vdd 0 {vdd}
+* controls as DC levels: band 01, code 4, COMP = 1, the detector off (PFDEN = 0), REF low
+VB0 b0 0 {vdd}
+VB1 b1 0 0
+VT0 t0 0 0
+VT1 t1 0 0
+VT2 t2 0 {vdd}
+VCOMP comp 0 {vdd}
+VEN pfden 0 0
+VREF ref 0 0
+"""
+
+
+def cap_deck(e: dict) -> tuple[str, list[str]]:
+    """The loop capacitance on odtap_core as the loop has it: VCTRL held at 0.85 V by an AC
+    source, c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire); the capacitor
+    alone beside it (c_cloop)."""
+    body = core_subckt() + CORE_CONTROLS + """
+VR0 r0 0 0
+XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
+Cwire1 ck1 0 200f
+VAC vc 0 dc 0.85 ac 1
+XC2 vc2 0 odtap_cloop
+VAC2 vc2 0 dc 0.85 ac 1
+.option noopiter klu
+.control
+ac lin 1 10meg 10meg
+let cl = -imag(i(VAC))/(2*pi*1e7)
+let cc = -imag(i(VAC2))/(2*pi*1e7)
+echo "c_loop = $&cl" > cap.param
+echo "c_cloop = $&cc" >> cap.param
+.endc
+"""
+    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param"]
+
+
+def vreset_deck(e: dict) -> tuple[str, list[str]]:
+    """The level that VRST pulls VCTRL to: the operating point of odtap_core with VRST = 1,
+    PFDEN = 0 and VCTRL free."""
+    body = core_subckt() + CORE_CONTROLS + """
+VR1 r1 0 {vdd}
+XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
+Cwire2 ck2 0 200f
+.option noopiter klu
+.control
+op
+let vres = v(vr)
+echo "v_reset = $&vres" > vreset.param
+.endc
+"""
+    return deck(e, "odtap model bench: the VRST level of VCTRL (operating point)", body), ["vreset.param"]
+
+
+# ------------------------------------------------------------------------------- post
+def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
+    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
+    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
+    curves, info = {}, {}
+    wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
+    dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
+              vbn=ms.column(wdc, "v(xdut.vbn)"))
+    # The map from the bias back to VCTRL is used from DC_MAP_LO to VDD - DC_MAP_TOP (the window
+    # and the ramp's start lie inside): below, MNC is off and R0 alone sets the bias, so VBP and
+    # VBN are flat to within tens of microvolts (the drawn line's sweep at ss_hot at d66b1be moved
+    # by up to 100 uV the wrong way there); at the top MPM leaves saturation and VBN falls.
+    keep = (dc["vc"] >= DC_MAP_LO - 1e-9) & (dc["vc"] <= vdd - DC_MAP_TOP + 1e-9)
+    dc = {k: v[keep] for k, v in dc.items()}
+    if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
+        raise BenchError(f"VBP or VBN is not monotonic over the DC sweep {DC_MAP_LO} V..VDD - {DC_MAP_TOP} V")
+    for b in md.BANDS:
+        f = folders[f"line_b{b}"]
+        w = ms.read_wrdata(f / f"line_b{b}.txt")
+        t = ms.column(w, "time")
+        lvl, hys = vdd / 2, 0.05 * vdd
+        rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in NODES]
+        paths = follow(rise)
+        te, ve = effective_vctrl(t, w, dc)
+        hops = hop_curves(paths, te, ve)
+        d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
+        curves[b] = d
+    ok = np.all([np.isfinite(curves[b]) for b in md.BANDS], axis=0)
+    # the largest run of sampled points that holds the window, each band strictly falling
+    idx = np.flatnonzero(ok)
+    if idx.size == 0:
+        raise BenchError("no VCTRL at which every band's line was sampled")
+    lo_i, hi_i = idx[0], idx[-1]
+    if np.any(~ok[lo_i:hi_i + 1]):
+        raise BenchError("the sampled VCTRL range of the line has a hole")
+    v_lo, v_hi = fine[lo_i], fine[hi_i]
+    grid = np.round(np.arange(math.ceil(v_lo / VGRID_STEP) * VGRID_STEP, v_hi + 1e-9, VGRID_STEP), 4)
+    tables = {b: np.interp(grid, fine, np.where(ok, curves[b], 0.0)) for b in md.BANDS}
+    # trim the ends (outside the window) where a band is not strictly falling (sampling noise)
+    win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
+    keep = np.ones(grid.size, bool)
+    for b in md.BANDS:
+        dd = np.diff(tables[b])
+        bad = np.flatnonzero(dd >= 0)
+        for i in bad:
+            if win[i] and win[i + 1]:
+                raise BenchError(f"band {b}: the delay does not fall with VCTRL at {grid[i]:.3f} V")
+            if grid[i] < md.VCTRL_LO:
+                keep[:i + 1] = False
+            else:
+                keep[i + 1:] = False
+    grid = grid[keep]
+    tables = {b: tables[b][keep] for b in md.BANDS}
+    if grid[0] > md.VCTRL_LO or grid[-1] < md.VCTRL_HI:
+        raise BenchError(f"the line table spans {grid[0]:.3f}..{grid[-1]:.3f} V, not the window")
+    info["line_v_lo"], info["line_v_hi"] = float(grid[0]), float(grid[-1])
+    return grid, tables, info
+
+
+def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float) -> tuple[dict, dict, float]:
+    """The pump's source and sink currents on the grid for every (COMP, code) from the static
+    decks, and the detector's reset time t_rst from the PFD-driven deck."""
+    iup, idn = {}, {}
+    for c in (0, 1):
+        folder = folders[f"pump_c{c}"]
+        for k in md.CODES:
+            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+            for side, tab in (("up", iup), ("dn", idn)):
+                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
+                names = list(w)
+                v, i = w[names[0]], w[names[1]]
+                if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
+                    raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
+                cur = i if side == "up" else -i
+                # monotone cubic between the 0.1 V points (0.4 % from a 0.05 V sweep at tt, where
+                # straight lines gave 2.3 %), held at the sweep's ends
+                tab[(c, k)] = PchipInterpolator(v, cur)(np.clip(grid, v[0], v[-1]))
+    d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
+    t = ms.column(d, next(iter(d)))
+    w0, w1 = COMP1_CYCLES[0] * T_DEFAULT, COMP1_CYCLES[1] * T_DEFAULT
+    tup = ms.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
+    tdn = ms.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
+    return iup, idn, 0.5 * (tup + tdn)
+
+
+def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
+    """(w, l, m) of odtap_cloop's cap_mim_m3_1 in the sign-off netlist."""
+    text = netlist.read_text()
+    m = re.search(r"^\.subckt\s+odtap_cloop\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError("odtap_cloop is not in $SIGNOFF_NETLIST")
+    c = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+(.*)", m.group(1))
+    if not c:
+        raise BenchError("odtap_cloop has no cap_mim_m3_1")
+    kv = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", c.group(1)))
+    try:
+        return float(kv["w"]), float(kv["l"]), float(kv.get("m", 1))
+    except KeyError as exc:
+        raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
+
+
+def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
+    decks, outs, _ = line_decks(e)
+    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
+    pumps["pump_dyn"] = pump_dyn_deck(e)
+    pumps["cap"] = cap_deck(e)
+    pumps["vreset"] = vreset_deck(e)
+    # the line decks are the longest: they start first
+    decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
+    outs.update({k: v[1] for k, v in pumps.items()})
+    folders = run_decks(e, decks, outs)
+    grid, tables, info = line_tables(folders, e["vdd"])
+    iup, idn, t_rst = pump_tables(folders, grid, e["vdd"])
+    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
+    cap.update(ms.read_keyvals(folders["vreset"] / "vreset.param", ("v_reset",)))
+    if not (0 < cap["c_cloop"] <= cap["c_loop"]):
+        raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
+    w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
+    info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
+    meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
+                line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
+                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
+                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
+                **{k: v for k, v in info.items()})
+    blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
+                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
+    blocks.to_json(e["dir"] / "blocks.json")
+    return blocks, info
+
+
+_COMMIT: list[str] = []
+
+
+def git_commit() -> str:
+    """The commit the bench runs at, taken once at its start (files edited while it runs do not
+    change it), with "+changes" when a tracked file differed from it then."""
+    if not _COMMIT:
+        _COMMIT.append(_git_commit())
+    return _COMMIT[0]
+
+
+def _git_commit() -> str:
+    try:
+        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        return h + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
