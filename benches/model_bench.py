@@ -13,29 +13,33 @@ exit, an error in its log, a missing output) makes the script exit non-zero, as 
 that can't be measured.
 
 Block measurements (both modes), at the corner, by odtap/blocks.py (measure_blocks; this script
-only calls it):
+only calls it; each deck's wall and CPU seconds go to the log and to model.json):
   line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
          that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
          VDD (VRST's level) for 13 ns (the edge launched at 8 ns crosses the whole line at VDD),
-         ramped down at 30 mV/ns to line.sp's 1.30 V
-         start and on at line.sp's 15 mV/ns to 0.22 V, so one ramp covers VRST's VDD down to
-         below the window; a DC sweep of VCTRL from 0.2 V to VDD maps the bias nodes back to the
-         VCTRL that the cells see. The hop curves and edges come from odtap/blocks.py's
+         ramped down at 30 mV/ns to line.sp's 1.30 V start and on at line.sp's 15 mV/ns to
+         0.22 V, so one ramp covers VRST's VDD down to below the window; a DC sweep of VCTRL from
+         0.30 V to VDD - 0.10 V in 10 mV steps (the part that is used) maps the bias nodes back
+         to the VCTRL that the cells see. The hop curves and edges come from odtap/blocks.py's
          functions (follow, effective_vctrl, hop_curves; the line bench uses the same);
-         D(V) = the sum of cells 1..8, P0 -> P8, rising edges. The table is the VCTRL range that every band's every hop was sampled over.
-         Maximum time step 12.5 ps (line.sp: 6.25 ps, whose D(V) of band 01 at tt lies within
-         0.16 %, 6 ps, of this one over the window); band 0's deck makes the DC map for all.
+         D(V) = the sum of cells 1..8, P0 -> P8, rising edges. The table is the VCTRL range
+         that every band's every hop was sampled over. Maximum time step 12.5 ps (line.sp:
+         6.25 ps, whose D(V) of band 01 at tt lies within 0.16 %, 6 ps, of this one over the
+         window); band 0's deck makes the DC map for all. The decks keep only the vectors they
+         write (.save) and take option noopiter (every DC point of the line needs gmin stepping).
   pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
          "dynamic copy" section, read from that file: the pump with its reference as the pump
          bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V
-         (monotone cubic between them),
-         source current with UP on and sink current with DN on, for every trim code 0..7 (one
-         control-language loop; options noopiter and klu: every point of this pump needs gmin
-         stepping); below 0.3 V the tables hold the 0.3 V value. A third deck of the
-         pump bench's PFD-driven copy alone runs 5 cycles of coincident REF and FB edges at
-         COMP = 1: the mean UP and DN width (cycles 2-4, odtap.measure.pulse_widths, as in the
-         pump bench) is the detector's reset time t_rst. (The static sweeps leave the unpowered PFD-driven copy
-         out: with it every DC point needed gmin stepping, five times slower.)
+         (monotone cubic between them), source current with UP on and sink current with DN on,
+         for every trim code 0..7 (one control-language loop; options noopiter and klu: every
+         point of this pump needs gmin stepping); below 0.3 V the tables hold the 0.3 V value.
+         (The static sweeps leave the unpowered PFD-driven copy out: with it every DC point
+         needed gmin stepping, five times slower.)
+  t_rst  a third deck of the pump bench's PFD-driven copy alone: coincident REF and FB edges at
+         200 MHz, COMP = 1, run for 12.5 ns; the mean UP and DN width of cycles 1 and 2
+         (odtap.measure.pulse_widths) is the detector's reset time t_rst. Cycles 1-2 against
+         the pump bench's cycles 2-4: 213.78 against 213.79 ps at tt, 288.16 against 288.20 ps
+         at ss_hot (model bench runs at 5b977d0).
   cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
          10 MHz of odtap_core's VCTRL held at 0.85 V (capacitor, line, pump and wire as the loop
          has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), c_loop = Im(Y) / (2 pi f); the
@@ -455,6 +459,9 @@ def main() -> int:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     trace["commit"] = git_commit()
     trace["run"] = str(e["dir"])
+    trace["deck_seconds"] = e.get("deck_seconds", {})       # name -> (wall, CPU) of each deck
+    cpu = sum(c for _, c in trace["deck_seconds"].values())
+    print(f"model_bench: block decks: {cpu:.0f} s of CPU in all", file=sys.stderr)
     (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
     if mode == "model":
         if not (ROOT / "rtl" / "odtap_ctrl.sv").is_file():

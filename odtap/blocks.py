@@ -3,13 +3,15 @@
 benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e):
 it builds the decks below from the project's own bench decks, runs them through the sign-off
 header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jobs"] ngspice
-processes at once, one thread each; any failed run raises BenchError) and turns their waveforms
-into a Blocks record (line_tables, pump_tables, the AC and OP decks' values).
+processes at once, one thread each, each deck's wall and CPU seconds logged; any failed run
+raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
+waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
+reset time), the AC deck's loop capacitance and the operating point's v_reset.
 
 The line's waveform functions (follow, smooth, bias_lag, effective_vctrl, hop_curves and the
 line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line bench
-(benches/line_post.py) and the model bench's line decks, and COMP1_CYCLES both the pump bench
-(benches/pump_post.py) and the detector's reset time here.
+(benches/line_post.py) and the model bench's line decks; COMP1_CYCLES is the pump bench's
+(benches/pump_post.py) settled COMP = 1 cycles.
 
 What is measured, and how, is in benches/model_bench.py's docstring ("Block measurements").
 """
@@ -50,9 +52,16 @@ LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at
 V_RAMP_END = 0.22                 # V
 T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8 ns (RAMP_T0)
                                   # crosses the whole line at VDD, so the table reaches VRST's level
+LINE_VECTORS = ("v(vddl) v(vc) v(ref) " + " ".join(f"v(p{k})" for k in range(9))
+                + " v(xdut.vbp) v(xdut.vbn)")   # what the line decks write (and keep)
 PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
 VGRID_STEP = 0.01                 # V, the Blocks grid
 T_DEFAULT = 5e-9                  # s, the detector's reset time is measured at this period
+T_RST_CYCLES = (1, 3)             # cycles [first, stop) whose UP and DN widths give t_rst: from
+                                  # cycle 1 on the width lies within 0.04 ps of cycles 2-4's (the
+                                  # pump bench's COMP1_CYCLES: 213.77 against 213.79 ps at tt,
+                                  # 288.13 against 288.20 ps at ss_hot, model bench runs at 5b977d0)
+T_RST_STOP = 2 * T_DEFAULT + 2.5e-9   # s, the reset-time run ends after cycle 2's pulses
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
 
@@ -98,13 +107,18 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> 
         f = folders[name]
         t0 = time.time()
         with open(f / "run.log", "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-        return name, rc, time.time() - t0
+            proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
+                                    stderr=subprocess.STDOUT)
+            # the child's own CPU time (user + system), which a loaded machine does not inflate
+            # as it does the wall time
+            _, status, use = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+        return name, proc.returncode, time.time() - t0, use.ru_utime + use.ru_stime
 
     failed = []
+    cpu_log = e.setdefault("deck_seconds", {})      # name -> (wall s, CPU s), for the record
     with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
-        for name, rc, dt in pool.map(one, list(decks)):
+        for name, rc, dt, cpu in pool.map(one, list(decks)):
             f = folders[name]
             logtext = (f / "run.log").read_text(errors="replace")
             # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
@@ -112,7 +126,8 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> 
                    if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
                                 ln, re.I) and not ln.startswith("Circuit:")]
             missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
-            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
+            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
+            cpu_log[name] = (dt, cpu)
             if rc != 0 or bad or missing:
                 failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
     if failed:
@@ -243,15 +258,21 @@ def line_decks(e: dict) -> tuple[dict, dict, float]:
     for b in md.BANDS:
         body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
         # the bias nodes' DC map does not depend on the band (the band switches carry no DC
-        # current): band 0's deck makes it for all four
-        dc = (f"dc vc 0.2 {vdd + 0.005:.4f} 0.01\nwrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\n"
-              "destroy all\n") if b == 0 else ""
+        # current): band 0's deck makes it for all four, over the part that line_tables uses
+        # (DC_MAP_LO to VDD - DC_MAP_TOP) in 10 mV steps
+        dc = (f"dc vc {DC_MAP_LO:.2f} {vdd - DC_MAP_TOP + 0.005:.4f} 0.01\n"
+              "wrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\ndestroy all\n") if b == 0 else ""
+        # only the vectors read are kept (ngspice keeps every node otherwise); every DC point of
+        # the line needs gmin stepping, and noopiter goes to it at once (the same map, 2.6 times
+        # faster)
         body += f"""
+.save {LINE_VECTORS}
+.option noopiter
 .control
 set wr_singlescale
 set wr_vecnames
 {dc}tran 5p {tstop:.6g} 0 {LINE_MAXSTEP * 1e12:.4g}p
-wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
+wrdata line_b{b}.txt {LINE_VECTORS}
 .endc
 """
         decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
@@ -328,15 +349,17 @@ end
 
 
 def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
-    """The PFD-driven copy of benches/pump.sp alone, 5 cycles of coincident REF and FB edges at
-    COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
+    """The PFD-driven copy of benches/pump.sp alone, coincident REF and FB edges at COMP = 1,
+    run to T_RST_STOP: the UP and DN widths of cycles T_RST_CYCLES give the detector's reset
+    time t_rst."""
     sec = _sections(ROOT / "benches" / "pump.sp")
     body = sec["common"] + sec["dynamic"] + f"""
+.save v(up1) v(dn1)
 .option noopiter klu
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
+tran 2p {T_RST_STOP:.4g} 0 6.25p
 wrdata dyn.txt v(up1) v(dn1)
 .endc
 """
@@ -486,7 +509,7 @@ def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float) -> tuple
                 tab[(c, k)] = PchipInterpolator(v, cur)(np.clip(grid, v[0], v[-1]))
     d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
     t = ms.column(d, next(iter(d)))
-    w0, w1 = COMP1_CYCLES[0] * T_DEFAULT, COMP1_CYCLES[1] * T_DEFAULT
+    w0, w1 = T_RST_CYCLES[0] * T_DEFAULT, T_RST_CYCLES[1] * T_DEFAULT
     tup = ms.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
     tdn = ms.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
     return iup, idn, 0.5 * (tup + tdn)
@@ -528,7 +551,7 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
     meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
                 line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
-                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
+                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from PFD cycles 1-2",
                 c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
                 **{k: v for k, v in info.items()})
     blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
