@@ -37,15 +37,28 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          needed gmin stepping, five times slower.)
   t_rst  a third deck of the pump bench's PFD-driven copy alone: coincident REF and FB edges at
          200 MHz, COMP = 1, run for 12.5 ns; the mean UP and DN width of cycles 1 and 2
-         (odtap.measure.pulse_widths) is the detector's reset time t_rst. Cycles 1-2 against
-         the pump bench's cycles 2-4: 213.78 against 213.79 ps at tt, 288.16 against 288.20 ps
-         at ss_hot (model bench runs at 5b977d0).
+         (odtap.measure.pulse_widths) is the detector's reset time t_rst. It is measured once
+         and used for COMP = 0 and for every reference period, since it depends on neither:
+         at tt (this deck at 9ff5367 run by hand in ngspice with the header and netlist of
+         `signoff sim signoff/odtap.toml model --corner tt` at 5b977d0, schematic blocks and
+         the extracted line) the widths of a 50 ns run were
+         213.792/213.795 ps (UP/DN) in cycles 2-4 with COMP = 1 and the same to 0.001 ps in
+         cycles 6-9 with COMP = 0 (COMP falls at 28 ns), and a 150 MHz run gave 213.798/213.801 ps
+         in cycles 2-3 (0.006 ps, 0.003 %, apart). Cycles 1-2 against the pump bench's cycles
+         2-4: 213.78 against 213.79 ps at tt, 288.16 against 288.20 ps at ss_hot (model bench
+         runs at 5b977d0).
   cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
-         10 MHz of odtap_core's VCTRL held at 0.85 V (capacitor, line, pump and wire as the loop
-         has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), c_loop = Im(Y) / (2 pi f); the
-         capacitor alone beside it (c_cloop), and its size read from $SIGNOFF_NETLIST for the
-         reader.
+         10 MHz of odtap_core's VCTRL held by an AC source (capacitor, line, pump and wire as the
+         loop has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), C = Im(Y) / (2 pi f):
+         c_loop at 0.85 V, and c_vctrl at every level of the pump sweep (0.3 V to VDD, one
+         operating point and one AC point each, monotone cubic between, held at the ends) on
+         the Blocks grid; the capacitor alone beside it (c_cloop), and its size read from
+         $SIGNOFF_NETLIST for the reader. The model's loop gain (so the bandwidth rows) takes
+         C(V) = c_vctrl at the lock point; the model's cycle-by-cycle run (odtap.model.Loop.step)
+         takes c_loop.
   vreset the operating point of odtap_core with VRST = 1, PFDEN = 0 and VCTRL free: v_reset.
+  window VCTRL_LO..VCTRL_HI (0.50..1.20 V) is not measured: it is a design constant of
+         odtap_cp's header, copied in odtap/model.py; a window detector will measure it later.
 The measured Blocks go to $SIGNOFF_DIR/blocks.json (this run's record).
 
 Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_trims()):
@@ -72,6 +85,8 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
   model_startup_us        for the reader: a model-only start-up with the small Python sequencer
                           of odtap/model.py (the operating band, its trim, 200 MHz): not the logic
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
+  t_rst_ps, c_loop_pf, c_loop_min_pf, c_loop_max_pf, v_reset_v   the blocks, for the reader
+                          (c_loop_min_pf, c_loop_max_pf: c_vctrl's range over the window)
 
 Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
 (odtap_core), with its parameters set by this script: the band and trim that the logic locks at

@@ -6,7 +6,7 @@ header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jo
 processes at once, one thread each, each deck's wall and CPU seconds logged; any failed run
 raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
 waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
-reset time), the AC deck's loop capacitance and the operating point's v_reset.
+reset time), cap_table (the loop capacitance over VCTRL) and the operating point's v_reset.
 
 The line's waveform functions (follow, smooth, bias_lag, effective_vctrl, hop_curves and the
 line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line bench
@@ -56,6 +56,7 @@ LINE_VECTORS = ("v(vddl) v(vc) v(ref) " + " ".join(f"v(p{k})" for k in range(9))
                 + " v(xdut.vbp) v(xdut.vbn)")   # what the line decks write (and keep)
 PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
 VGRID_STEP = 0.01                 # V, the Blocks grid
+CAP_V0 = 0.85                     # V, c_loop's own point (the window's middle)
 T_DEFAULT = 5e-9                  # s, the detector's reset time is measured at this period
 T_RST_CYCLES = (1, 3)             # cycles [first, stop) whose UP and DN widths give t_rst: from
                                   # cycle 1 on the width lies within 0.04 ps of cycles 2-4's (the
@@ -390,17 +391,27 @@ VREF ref 0 0
 """
 
 
+def cap_levels(vdd: float) -> np.ndarray:
+    """The VCTRL levels of the capacitance's AC points: the pump sweep's points (PUMP_V0 to VDD
+    in equal steps of at most PUMP_DV) and CAP_V0."""
+    v0, v1, dv = pump_sweep_points(vdd)
+    n = round((v1 - v0) / dv)
+    return np.unique(np.round(np.concatenate((v0 + dv * np.arange(n + 1), [CAP_V0])), 6))
+
+
 def cap_deck(e: dict) -> tuple[str, list[str]]:
-    """The loop capacitance on odtap_core as the loop has it: VCTRL held at 0.85 V by an AC
-    source, c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire); the capacitor
-    alone beside it (c_cloop)."""
-    body = core_subckt() + CORE_CONTROLS + """
+    """The loop capacitance on odtap_core as the loop has it: VCTRL held by an AC source,
+    c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire), at CAP_V0 (cap.param,
+    with the capacitor alone beside it, c_cloop) and at every level of cap_levels (capv.txt:
+    VCTRL, c_loop, c_cloop; one operating point and one AC point each)."""
+    levels = " ".join(f"{v:.6g}" for v in cap_levels(e["vdd"]))
+    body = core_subckt() + CORE_CONTROLS + f"""
 VR0 r0 0 0
 XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
 Cwire1 ck1 0 200f
-VAC vc 0 dc 0.85 ac 1
+VAC vc 0 dc {CAP_V0} ac 1
 XC2 vc2 0 odtap_cloop
-VAC2 vc2 0 dc 0.85 ac 1
+VAC2 vc2 0 dc {CAP_V0} ac 1
 .option noopiter klu
 .control
 ac lin 1 10meg 10meg
@@ -408,9 +419,39 @@ let cl = -imag(i(VAC))/(2*pi*1e7)
 let cc = -imag(i(VAC2))/(2*pi*1e7)
 echo "c_loop = $&cl" > cap.param
 echo "c_cloop = $&cc" >> cap.param
+destroy all
+echo "vctrl c_loop c_cloop" > capv.txt
+foreach vl {levels}
+  alter VAC dc = $vl
+  alter VAC2 dc = $vl
+  ac lin 1 10meg 10meg
+  let cl = -imag(i(VAC))/(2*pi*1e7)
+  let cc = -imag(i(VAC2))/(2*pi*1e7)
+  echo "$vl $&cl $&cc" >> capv.txt
+  destroy all
+end
 .endc
 """
-    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param"]
+    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param", "capv.txt"]
+
+
+def cap_table(path: Path, vdd: float, grid: np.ndarray) -> np.ndarray:
+    """c_loop(V) on the grid from capv.txt: a monotone cubic through the AC points, held at their
+    ends. Raises unless every level of cap_levels is there with a capacitance above the capacitor
+    alone's."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no capacitance table")
+    rows = [ln.split() for ln in Path(path).read_text().splitlines()[1:] if ln.strip()]
+    try:
+        tab = np.array([[float(x) for x in r] for r in rows])
+    except ValueError:
+        raise BenchError(f"{path}: a row is not three numbers") from None
+    want = cap_levels(vdd)
+    if tab.ndim != 2 or tab.shape != (want.size, 3) or np.any(np.abs(tab[:, 0] - want) > 1e-6):
+        raise BenchError(f"{path}: not the AC points at {want.round(3).tolist()} V")
+    if not np.all(np.isfinite(tab)) or np.any(tab[:, 2] <= 0) or np.any(tab[:, 1] < tab[:, 2]):
+        raise BenchError(f"{path}: a capacitance is not positive or lies below the capacitor's")
+    return PchipInterpolator(tab[:, 0], tab[:, 1])(np.clip(grid, tab[0, 0], tab[-1, 0]))
 
 
 def vreset_deck(e: dict) -> tuple[str, list[str]]:
@@ -549,13 +590,18 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
         raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
     w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
     info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
+    c_v = cap_table(folders["cap"] / "capv.txt", e["vdd"], grid)
+    win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
+    info.update(c_loop_min_pf=float(c_v[win].min()) * 1e12, c_loop_max_pf=float(c_v[win].max()) * 1e12)
     meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
                 line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
                 pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from PFD cycles 1-2",
-                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
+                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V; "
+                       "c_vctrl: the same at the pump sweep's VCTRL levels, monotone cubic between",
                 **{k: v for k, v in info.items()})
     blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
-                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
+                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta,
+                       c_vctrl=c_v)
     blocks.to_json(e["dir"] / "blocks.json")
     return blocks, info
 

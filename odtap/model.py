@@ -8,9 +8,11 @@ condition that the model solves (the line's delay equals the reference period, a
 combiner multiplies by the number of cells it combines). Configurable frequency synthesizer for
 large scale physics experiments, 4.8 and 4.8.1, models a sampled loop in the z-domain by
 replacing each block with its z-domain representation, which is what step() does cycle by cycle
-(with the blocks' measured, not linearised, curves). Every parameter comes from block simulations
-at one corner (class Blocks, measured by benches/model_bench.py); nothing here is an assumed
-figure.
+(with the blocks' measured, not linearised, curves). Every parameter but one comes from block
+simulations at one corner (class Blocks, measured by benches/model_bench.py through
+odtap/blocks.py): the exception is the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design constant
+of odtap_cp's header copied below and not measured by any bench yet (a window detector will
+measure it later).
 
 Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
 
@@ -20,7 +22,9 @@ Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
     pump       q[n] = Iup(V[n]) w_up - Idn(V[n]) w_dn  Iup, Idn from the measured tables at the
                                                        present VCTRL, COMP and trim
     capacitor  V[n+1] = V[n] + q[n] / C                (V -> v_reset while VRST = 1;
-                                                       no charge while PFDEN = 0)
+                                                       no charge while PFDEN = 0; C = c_loop,
+                                                       measured at 0.85 V; the linearised loop
+                                                       below takes C(V), Blocks.capacitance)
     line       D[n+1] = D_band(V[n+1])                 measured tuning table of the band
 
 k is the detector's pairing: which P0 edge P8's edge is compared with. It is set when PFDEN rises
@@ -38,7 +42,7 @@ Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T], k_i = 1, 3, 5, 7. One period gi
 two periods 1010 (10), the minimum delay (T/2 .. 0.8 T) 0000 or 1000.
 
 Linearised loop at a lock point (e small and positive): dq/de = Iup, so the error falls to
-(1 - g) of itself each cycle with g = Iup |dD/dV| / C, and the bandwidth is
+(1 - g) of itself each cycle with g = Iup |dD/dV| / C(V), and the bandwidth is
 f_bw = -ln(1 - g) / (2 pi T). The static phase error is the e at which q = 0:
 e = t_rst (Idn - Iup) / Iup when Idn >= Iup (P8 late), e = t_rst (Idn - Iup) / Idn otherwise.
 
@@ -64,7 +68,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-VCTRL_LO = 0.50          # V, odtap_cp's window (design constant of odtap_cp's header)
+VCTRL_LO = 0.50          # V, odtap_cp's window (design constant of odtap_cp's header, not measured)
 VCTRL_HI = 1.20
 BANDS = (0, 1, 2, 3)
 CODES = tuple(range(8))
@@ -84,7 +88,15 @@ class ModelError(ValueError):
 # ---------------------------------------------------------------------------------------------
 @dataclass
 class Blocks:
-    """What the block benches measured at one corner (all SI units)."""
+    """What the block benches measured at one corner (all SI units).
+
+    Measured (benches/model_bench.py through odtap/blocks.py, at the corner): the line's delay per
+    band over vgrid, the pump's currents per (COMP, code) over vgrid, the detector's reset time
+    t_rst (COMP = 1 at 200 MHz; it does not depend on COMP or on the period: see the bench's
+    docstring for the measured figures), the loop capacitance c_loop at 0.85 V and c_vctrl over
+    vgrid, and v_reset. Not measured: the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design
+    constant of odtap_cp's header that this module copies; no circuit measures it yet (a window
+    detector will, later)."""
     corner: str
     vdd: float
     vgrid: np.ndarray                      # VCTRL grid, V, ascending, spanning at least 0.50..1.20
@@ -92,9 +104,10 @@ class Blocks:
     iup: dict[tuple[int, int], np.ndarray]  # (comp 0/1, trim code 0..7) -> pump source current on vgrid, A
     idn: dict[tuple[int, int], np.ndarray]  # (comp, code) -> pump sink current on vgrid, A
     t_rst: float                           # the detector's reset time (UP/DN width at zero error), s
-    c_loop: float                          # loop capacitance on VCTRL, F
+    c_loop: float                          # loop capacitance on VCTRL at one point (0.85 V), F
     v_reset: float                         # VCTRL that VRST pulls to (minimum delay), V
     meta: dict = field(default_factory=dict)   # provenance (run, commit, methods), not used by the model
+    c_vctrl: np.ndarray | None = None      # loop capacitance on vgrid, F (None: c_loop everywhere)
 
     def __post_init__(self):
         self.validate()
@@ -119,6 +132,11 @@ class Blocks:
             raise ModelError(f"t_rst = {self.t_rst:.3e} s is not a reset time")
         if not 1e-14 <= self.c_loop <= 1e-9:
             raise ModelError(f"c_loop = {self.c_loop:.3e} F is not a loop capacitance")
+        if self.c_vctrl is not None:
+            c = np.asarray(self.c_vctrl, dtype=float)
+            self.c_vctrl = c
+            if c.shape != v.shape or not np.all(np.isfinite(c)) or np.any(c < 1e-14) or np.any(c > 1e-9):
+                raise ModelError("c_vctrl is not a loop capacitance, finite and on vgrid")
         if set(self.delay) != set(BANDS):
             raise ModelError(f"delay tables for bands {sorted(self.delay)}, 0..3 needed")
         for b in BANDS:
@@ -153,6 +171,8 @@ class Blocks:
             "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
             "meta": self.meta,
         }
+        if self.c_vctrl is not None:
+            doc["c_vctrl"] = self.c_vctrl.tolist()
         Path(path).write_text(json.dumps(doc, indent=1) + "\n")
 
     @classmethod
@@ -166,7 +186,8 @@ class Blocks:
                 iup={_key(s): np.asarray(i, float) for s, i in doc["iup"].items()},
                 idn={_key(s): np.asarray(i, float) for s, i in doc["idn"].items()},
                 t_rst=doc["t_rst"], c_loop=doc["c_loop"], v_reset=doc["v_reset"],
-                meta=dict(doc.get("meta", {})))
+                meta=dict(doc.get("meta", {})),
+                c_vctrl=None if doc.get("c_vctrl") is None else np.asarray(doc["c_vctrl"], float))
         except (KeyError, TypeError, ValueError) as exc:
             if isinstance(exc, ModelError):
                 raise
@@ -201,6 +222,13 @@ class Blocks:
         """dD/dV (s/V, negative) at v, clamped to the table."""
         vc = min(max(v, self.vgrid[0]), self.vgrid[-1])
         return float(self._line(band).derivative()(vc))
+
+    def capacitance(self, v: float) -> float:
+        """The loop capacitance on VCTRL at v (F): c_vctrl interpolated (clamped at the grid's
+        ends), or c_loop when the record has no c_vctrl."""
+        if self.c_vctrl is None:
+            return self.c_loop
+        return float(np.interp(v, self.vgrid, self.c_vctrl))
 
     def currents(self, comp: int, trim: int, v: float) -> tuple[float, float]:
         key = (int(comp), int(trim))
@@ -352,9 +380,9 @@ def lock_point(blocks: Blocks, band: int, t_ref: float, comp: int, trim: int,
 
 
 def loop_gain(blocks: Blocks, band: int, v: float, comp: int, trim: int) -> float:
-    """g = dq/de * |dD/dV| / C at VCTRL v (dq/de = Iup at lock): the error falls to 1 - g a cycle."""
+    """g = dq/de * |dD/dV| / C(v) at VCTRL v (dq/de = Iup at lock): the error falls to 1 - g a cycle."""
     iu, _ = blocks.currents(comp, trim, v)
-    return iu * abs(blocks.line_gain(band, v)) / blocks.c_loop
+    return iu * abs(blocks.line_gain(band, v)) / blocks.capacitance(v)
 
 
 def bandwidth(g: float, t_ref: float) -> float:
@@ -526,3 +554,4 @@ def step_error_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray, err_mode
     t_err = abs(tau_model / tau_tr - 1)
     gap = float(np.max(np.abs(err_model - err_tr))) / abs(step)
     return 100 * max(t_err, gap)
+

@@ -291,3 +291,26 @@ def test_tau_1e_of_an_exponential_and_of_a_late_peak():
     assert md.tau_1e(-r, T) == pytest.approx(md.tau_1e(r, T))
     with pytest.raises(md.ModelError):
         md.tau_1e(np.array([1e-12, 0.9e-12, 0.8e-12, 0.7e-12]), T)
+
+
+def test_capacitance_over_vctrl_sets_the_gain_and_round_trips(tmp_path):
+    """c_vctrl (the loop capacitance over the grid) sets loop_gain where it is given; without it
+    c_loop stands everywhere; a wrong table is refused."""
+    cv = C * (1 + 0.2 * (VG - 0.85))                 # 20 % a volt
+    b = linear_blocks(c_vctrl=cv)
+    for v in (0.6, 0.85, 1.1):
+        assert b.capacitance(v) == pytest.approx(C * (1 + 0.2 * (v - 0.85)), rel=1e-9)
+        assert md.loop_gain(b, 0, v, 1, 4) == pytest.approx(I0 * KDL / b.capacitance(v), rel=1e-6)
+    assert md.loop_gain(b, 0, 1.1, 1, 4) < md.loop_gain(linear_blocks(), 0, 1.1, 1, 4)
+    assert linear_blocks().capacitance(1.1) == C
+    assert b.capacitance(5.0) == pytest.approx(cv[-1])             # held at the grid's end
+    p = tmp_path / "b.json"
+    b.to_json(p)
+    back = md.Blocks.from_json(p)
+    assert np.array_equal(back.c_vctrl, b.c_vctrl)
+    linear_blocks().to_json(p)
+    assert md.Blocks.from_json(p).c_vctrl is None
+    for bad in (cv[:-1], -cv, cv * np.nan):
+        with pytest.raises(md.ModelError):
+            linear_blocks(c_vctrl=bad)
+

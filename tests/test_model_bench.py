@@ -174,3 +174,21 @@ def test_measured_blocks_cases_load_and_lock(corner):
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
+
+
+def test_cap_levels_and_table(tmp_path):
+    lv = bl.cap_levels(1.8)
+    assert lv[0] == bl.PUMP_V0 and lv[-1] == pytest.approx(1.8) and 0.85 in lv.round(6)
+    p = tmp_path / "capv.txt"
+    c = 1.70e-12 + 0.05e-12 * (lv - 0.85)
+    p.write_text("vctrl c_loop c_cloop\n" + "".join(f"{v:.6g} {x:.6e} 1.62e-12\n" for v, x in zip(lv, c)))
+    grid = np.round(np.arange(0.45, 1.70 + 1e-9, 0.01), 4)
+    tab = bl.cap_table(p, 1.8, grid)
+    assert tab == pytest.approx(1.70e-12 + 0.05e-12 * (grid - 0.85), rel=1e-6)
+    # a missing level, or a loop capacitance below the capacitor alone, is refused
+    p.write_text("vctrl c_loop c_cloop\n" + "".join(f"{v:.6g} {x:.6e} 1.62e-12\n" for v, x in zip(lv[1:], c[1:])))
+    with pytest.raises(bl.BenchError):
+        bl.cap_table(p, 1.8, grid)
+    p.write_text("vctrl c_loop c_cloop\n" + "".join(f"{v:.6g} {x:.6e} 1.80e-12\n" for v, x in zip(lv, c)))
+    with pytest.raises(bl.BenchError):
+        bl.cap_table(p, 1.8, grid)
