@@ -75,13 +75,23 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           and 0, the band's trim: the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
-  lock_time_us, lock_time_150_us  from reset release to the logic's `locked` flag, band search
-                          included, at 200 and 150 MHz: rtl/odtap_ctrl.sv in Icarus with cocotb
+  lock_time_us            the worst of lock_time_150_us, lock_time_175_us and lock_time_200_us:
+                          from reset release to the logic's `locked` flag, band search included,
+                          at 150, 175 and 200 MHz: rtl/odtap_ctrl.sv in Icarus with cocotb
                           against the model (odtap/cosim.py, odtap/cosim_lock.py), built in
-                          $SIGNOFF_DIR. When the RTL is missing, these two figures are not
+                          $SIGNOFF_DIR. When the RTL is missing, these figures are not
                           printed (so their rows fail) and the message says why; when it is there
                           and its build or run fails, or `locked` never rises, the script exits
                           non-zero.
+  settle_2ps_150_us, settle_2ps_175_us, settle_2ps_200_us   for the reader: from reset release
+                          until the phase error stays within 2 ps. The lock record's trace
+                          (one row a clk cycle, up to the lock flag) does not show the error
+                          after the flag, so this is a model run of the same controls: the
+                          trace's controls replayed in odtap.model.Loop (COMP = 1, the logic's
+                          reset value), which must give the trace's every tap code, phase error
+                          and VCTRL, then the locked controls held for 2000 more reference
+                          cycles, of which the last 200 must lie within 2 ps and whose tap code
+                          must stay at one period (odtap.model.replay_lock, settle_time)
   model_startup_us        for the reader: a model-only start-up with the small Python sequencer
                           of odtap/model.py (the operating band, its trim, 200 MHz): not the logic
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
@@ -149,6 +159,10 @@ N_PRE_MIN = 50                    # cycles before the step at least: the transis
                                   # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
                                   # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
                                   # 39-cycle start, and settled within 0.1 ps from cycle 34 on)
+LOCK_MHZ = (150, 175, 200)        # reference frequencies of the lock time (the specification's range)
+SETTLE_TOL = 2e-12                # s, settle_<MHz>_us: the phase error stays within this
+SETTLE_AFTER = 2000               # reference cycles the model runs on after the logic's lock
+SETTLE_HOLD = 200                 # ... of which the last must all lie within SETTLE_TOL
 LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see odtap.blocks.LINE_MAXSTEP)
 
 
@@ -303,9 +317,33 @@ def logic_lock(e: dict, T: float, what: str) -> dict:
     return rec
 
 
+def lock_period(mhz: int) -> float:
+    """The reference period of `mhz` (200 MHz: T_DEFAULT, the operating band's run)."""
+    return T_DEFAULT if mhz == 200 else 1 / (mhz * 1e6)
+
+
 def lock_times(e: dict) -> dict:
-    return {name: logic_lock(e, T, "lock_time")["lock_time_s"] * 1e6
-            for T, name in ((5e-9, "lock_time_us"), (1 / 150e6, "lock_time_150_us"))}
+    """lock_time_<MHz>_us from the logic's run against the model at 150, 175 and 200 MHz,
+    lock_time_us the worst of them, and settle_2ps_<MHz>_us: the model run of the same controls
+    (the record's trace replayed, and checked against it, then the locked controls held on)
+    until its phase error stays within SETTLE_TOL."""
+    blocks = md.Blocks.from_json(e["dir"] / "blocks.json")      # what the logic ran against
+    out = {}
+    for mhz in LOCK_MHZ:
+        T = lock_period(mhz)
+        rec = logic_lock(e, T, "lock_time")
+        out[f"lock_time_{mhz}_us"] = rec["lock_time_s"] * 1e6
+        comp = 1    # the logic's COMP is CTRL[3], reset 1, and the register port stays idle
+        try:
+            errs, samp, m0 = md.replay_lock(blocks, T, rec.get("trace") or [], comp, SETTLE_AFTER)
+            if np.any(samp[m0:] != 12):
+                raise BenchError(f"settle at {mhz} MHz: the tap code leaves one period after the "
+                                 "logic's lock in the model run on")
+            out[f"settle_2ps_{mhz}_us"] = md.settle_time(errs, T, SETTLE_TOL, SETTLE_HOLD) * 1e6
+        except md.ModelError as exc:
+            raise BenchError(f"settle at {mhz} MHz: {exc}") from None
+    out["lock_time_us"] = max(out[f"lock_time_{mhz}_us"] for mhz in LOCK_MHZ)
+    return out
 
 
 # ------------------------------------------------------------------------------- agreement
@@ -483,7 +521,7 @@ def main() -> int:
             # the lock time's check can't run: its figures are not printed, so its rows fail,
             # and the figures above are still judged
             print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
-                  "run against the model: lock_time_us and lock_time_150_us are not given", file=sys.stderr)
+                  "run against the model: lock_time_us and lock_time_<MHz>_us are not given", file=sys.stderr)
         else:
             trace["rtl"] = rtl_provenance()
             print(f"model_bench: lock_time: the logic is {trace['rtl']}", file=sys.stderr)

@@ -555,3 +555,56 @@ def step_error_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray, err_mode
     gap = float(np.max(np.abs(err_model - err_tr))) / abs(step)
     return 100 * max(t_err, gap)
 
+
+# ---------------------------------------------------------------------------------------------
+# Lock time: the logic's record (odtap/cosim_lock.py) replayed in the model, and the settling
+def replay_lock(blocks: Blocks, t_ref: float, trace: list, comp: int, after: int) -> tuple[np.ndarray, np.ndarray, int]:
+    """The model run of the logic's controls from reset release on, as odtap/cosim_lock.py ran it
+    (two reference cycles a clk cycle), continued for `after` reference cycles with the controls
+    of the trace's last clk cycle (the logic holds its band, trim and detector once locked).
+
+    trace: the cocotb record's rows [n, band, trim, vrst, pfd_en, samples, phase_error, vctrl],
+    one a clk cycle, n = 0, 1, 2 ... without a gap (the record decimates a run longer than 8000
+    clk cycles, which can't be replayed). comp: the logic's COMP (the record does not hold it).
+    Every replayed cycle must give the row's tap samples, phase error and VCTRL, or ModelError is
+    raised (the replay is then not the logic's run). Returns the phase error and the tap samples
+    of every reference cycle (cycle m ends (m + 1) T after reset release) and the index of the
+    first reference cycle after the trace."""
+    if not trace:
+        raise ModelError("the lock record has no trace to replay")
+    loop = Loop(blocks, t_ref)
+    errs, samp = [], []
+    ctl = None
+    for i, row in enumerate(trace):
+        n, band, trim, vrst, pfd_en, s, e, v = row
+        if int(n) != i:
+            raise ModelError(f"the trace's row {i} is clk cycle {n}: a decimated trace can't be replayed")
+        ctl = Controls(band=int(band), trim=int(trim), comp=int(comp), vrst=int(vrst), pfd_en=int(pfd_en))
+        for _ in range(2):
+            c = loop.step(ctl)
+            errs.append(c.phase_error)
+            samp.append(c.samples)
+        if c.samples != int(s) or abs(c.phase_error - float(e)) > 1e-15 or abs(c.vctrl - float(v)) > 1e-12:
+            raise ModelError(f"the replay departs from the logic's run at clk cycle {i} "
+                             f"(e {c.phase_error:.4e} against {float(e):.4e} s, VCTRL {c.vctrl:.6f} "
+                             f"against {float(v):.6f} V)")
+    m0 = len(errs)
+    for _ in range(int(after)):
+        c = loop.step(ctl)
+        errs.append(c.phase_error)
+        samp.append(c.samples)
+    return np.array(errs), np.array(samp, dtype=int), m0
+
+
+def settle_time(errors: np.ndarray, t_ref: float, tol: float, hold: int) -> float:
+    """Time from reset release until the phase error stays within +-tol: the end of the last
+    reference cycle whose |error| exceeds tol, (m + 1) T for cycle m (0 when none does). Raises
+    when the last `hold` cycles are not all within tol (the run does not show that it stays)."""
+    e = np.asarray(errors, dtype=float)
+    if e.ndim != 1 or e.size <= hold or not np.all(np.isfinite(e)) or not (t_ref > 0 and tol > 0):
+        raise ModelError("settle_time needs more finite errors than `hold`, a positive period and tolerance")
+    out = np.flatnonzero(np.abs(e) > tol)
+    if out.size and out[-1] >= e.size - hold:
+        raise ModelError(f"the phase error is not within {tol * 1e12:.3g} ps over the last {hold} cycles "
+                         f"({np.max(np.abs(e[-hold:])) * 1e12:.3g} ps)")
+    return 0.0 if out.size == 0 else (int(out[-1]) + 1) * t_ref

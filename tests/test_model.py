@@ -314,3 +314,45 @@ def test_capacitance_over_vctrl_sets_the_gain_and_round_trips(tmp_path):
         with pytest.raises(md.ModelError):
             linear_blocks(c_vctrl=bad)
 
+
+def _lock_trace(b, t_ref, n_hold=8, n_run=150):
+    """Rows as odtap/cosim_lock.py writes them: VRST for n_hold clk cycles, then the detector on."""
+    loop = md.Loop(b, t_ref)
+    rows = []
+    for n in range(n_hold + n_run):
+        ctl = md.Controls(band=0, trim=4, comp=1, vrst=int(n < n_hold), pfd_en=int(n > n_hold))
+        loop.step(ctl)
+        c = loop.step(ctl)
+        rows.append([n, 0, 4, ctl.vrst, ctl.pfd_en, c.samples, c.phase_error, c.vctrl])
+    return rows
+
+
+def test_replay_of_a_lock_record_and_the_settling_time():
+    b = linear_blocks(d_at_085=4.2e-9)
+    rows = _lock_trace(b, T)
+    errs, samp, m0 = md.replay_lock(b, T, rows, 1, 600)
+    assert m0 == 2 * len(rows) and errs.size == m0 + 600
+    # the replay is the trace's run: every second reference cycle is a row's
+    assert np.allclose(errs[1:m0:2], [r[6] for r in rows], rtol=0, atol=1e-18)
+    ts = md.settle_time(errs, T, 2e-12, 100)
+    m = round(ts / T) - 1                              # the last cycle outside 2 ps
+    assert abs(errs[m]) > 2e-12 and np.all(np.abs(errs[m + 1:]) <= 2e-12)
+    # a trace of other controls (a wrong COMP, a wrong band) or a decimated one is refused
+    with pytest.raises(md.ModelError, match="departs"):
+        md.replay_lock(b, T, [r[:1] + [1] + r[2:] for r in rows], 1, 10)
+    with pytest.raises(md.ModelError, match="decimated"):
+        md.replay_lock(b, T, rows[::2], 1, 10)
+    with pytest.raises(md.ModelError):
+        md.replay_lock(b, T, [], 1, 10)
+
+
+def test_settling_time_known_answer_and_refusals():
+    e = np.array([30e-12, -10e-12, 5e-12, 2.5e-12, 1e-12, -1.5e-12] + [0.5e-12] * 20)
+    assert md.settle_time(e, T, 2e-12, 10) == pytest.approx(4 * T)   # cycle 3 is the last out
+    assert md.settle_time(np.zeros(20), T, 2e-12, 10) == 0.0
+    late = e.copy()
+    late[-3] = 3e-12                                   # leaves the band near the end: not settled
+    with pytest.raises(md.ModelError):
+        md.settle_time(late, T, 2e-12, 10)
+    with pytest.raises(md.ModelError):
+        md.settle_time(e[:5], T, 2e-12, 10)

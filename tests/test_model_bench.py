@@ -176,6 +176,11 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
 
 
+def test_lock_time_periods():
+    assert mb.lock_period(200) == mb.T_DEFAULT
+    assert mb.lock_period(150) == pytest.approx(1 / 150e6) and mb.LOCK_MHZ == (150, 175, 200)
+
+
 def test_cap_levels_and_table(tmp_path):
     lv = bl.cap_levels(1.8)
     assert lv[0] == bl.PUMP_V0 and lv[-1] == pytest.approx(1.8) and 0.85 in lv.round(6)
