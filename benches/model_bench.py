@@ -67,6 +67,14 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           band reaches inside VCTRL_LO..VCTRL_HI, COMP = 1, with that band's trim
   b<b>_bw_min_mhz, b<b>_bw_max_mhz, b<b>_vlock_lo_v, b<b>_vlock_hi_v, b<b>_trim, b<b>_points
                           each band's range, its lock VCTRLs and how many periods it reaches
+  b<b>_points_outside, b<b>_bw_outside_min_mhz, b<b>_bw_outside_max_mhz,
+  b<b>_vlock_outside_lo_v, b<b>_vlock_outside_hi_v, b<b>_unstable_outside, b<b>_points_unreached
+                          for the reader: of the 36 periods, those whose lock point lies outside
+                          the window but on the measured table (the loop may still settle there
+                          under the band override), their bandwidths and VCTRLs, how many of them
+                          have a loop gain outside 0..1, and the periods the band does not reach
+                          on the table at all; points_outside sums the bands. These points are
+                          not in bw_min_mhz and bw_max_mhz.
   b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
                           best inside 1.5..5 MHz (largest margin on the log scale)
   spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
@@ -198,6 +206,30 @@ def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
     return out
 
 
+def outside_points(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
+    """For each band, the reference periods (of PERIODS) that the band does not lock inside the
+    window but does lock elsewhere on the measured table (the loop may settle there under the
+    band override): [(T, VCTRL, bandwidth in Hz, or None where the loop gain is not in 0..1)]."""
+    out = {}
+    lo, hi = float(blocks.vgrid[0]), float(blocks.vgrid[-1])
+    for b in md.BANDS:
+        pts = []
+        for T in PERIODS:
+            if md.lock_point(blocks, b, T, comp, trims[b]) is not None:
+                continue
+            lp = md.lock_point(blocks, b, T, comp, trims[b], lo=lo, hi=hi)
+            if lp is None:
+                continue
+            v = lp[0]
+            if md.VCTRL_LO <= v <= md.VCTRL_HI:
+                raise BenchError(f"band {b} at {T * 1e9:.3f} ns: a lock point at {v:.3f} V inside the "
+                                 "window that the window's search did not find")
+            g = md.loop_gain(blocks, b, v, comp, trims[b])
+            pts.append((T, v, md.bandwidth(g, T) if 0 < g < 1 else None))
+        out[b] = pts
+    return out
+
+
 def trim_fits(blocks: md.Blocks) -> dict[int, int]:
     """For each band that locks some period, the trim code whose bandwidths at the band's lock
     points lie best inside BW_LO..BW_HI (the largest margin on the log scale, which is negative
@@ -255,6 +287,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     out["bw_min_mhz"] = min(allf) / 1e6
     out["bw_max_mhz"] = max(allf) / 1e6
     fits = trim_fits(blocks)
+    outside = outside_points(blocks, trims)
     for b in md.BANDS:
         out[f"b{b}_trim"] = trims[b]
         out[f"b{b}_points"] = len(bw[b])
@@ -267,6 +300,17 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
             out[f"b{b}_vlock_hi_v"] = max(v)
         if b in fits:
             out[f"b{b}_trim_fit"] = fits[b]
+        # the periods whose lock point lies outside the window (not in the rows' set)
+        out[f"b{b}_points_outside"] = len(outside[b])
+        out[f"b{b}_points_unreached"] = PERIODS.size - len(bw[b]) - len(outside[b])
+        fo = [p[2] for p in outside[b] if p[2] is not None]
+        if outside[b]:
+            out[f"b{b}_vlock_outside_lo_v"] = min(p[1] for p in outside[b])
+            out[f"b{b}_vlock_outside_hi_v"] = max(p[1] for p in outside[b])
+            out[f"b{b}_unstable_outside"] = len(outside[b]) - len(fo)
+        if fo:
+            out[f"b{b}_bw_outside_min_mhz"] = min(fo) / 1e6
+            out[f"b{b}_bw_outside_max_mhz"] = max(fo) / 1e6
     clamped = 0
     ob = operating_band(e, blocks, trims, T_DEFAULT)
     tb = trims[ob]
@@ -292,6 +336,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     out["clamped_cycles"] = clamped
     out["t_rst_ps"] = blocks.t_rst * 1e12
     out["c_loop_pf"] = blocks.c_loop * 1e12
+    out["points_outside"] = sum(len(outside[b]) for b in md.BANDS)
     out["v_reset_v"] = blocks.v_reset
     return out, trace
 

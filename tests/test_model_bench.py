@@ -176,6 +176,30 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
 
 
+def test_lock_points_outside_the_window_are_counted_apart():
+    """A band that reaches some periods only below VCTRL_LO: those lock points are not in the
+    rows' set (bandwidths) but in outside_points, with their bandwidth; a period the band can't
+    reach on the whole table is in neither."""
+    vg = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+    kdl, i0, c = 3e-9, 40e-6, 1.6e-12
+    # band 0 falls from 6.9 ns at 0.30 V; at 0.50 V it is 6.3 ns: 6.3..6.67 ns lock below 0.50 V
+    delay = {b: (6.3e-9 - kdl * (vg - 0.50)) * (1 - 0.2 * b) for b in md.BANDS}
+    cur = {(cc, k): np.full(vg.size, i0) for cc in (0, 1) for k in md.CODES}
+    b = md.Blocks(corner="test", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
+                  t_rst=150e-12, c_loop=c, v_reset=1.8)
+    trims = {k: 4 for k in md.BANDS}
+    inside, outside = mb.bandwidths(b, trims), mb.outside_points(b, trims)
+    periods_in = {round(p[0] * 1e15) for p in inside[0]}
+    assert outside[0], "band 0 has lock points below the window"
+    for T_, v, f in outside[0]:
+        assert v < md.VCTRL_LO and round(T_ * 1e15) not in periods_in
+        assert b.line_delay(0, v) == pytest.approx(T_, abs=1e-15)
+        assert f == pytest.approx(md.bandwidth(md.loop_gain(b, 0, v, 1, 4), T_), rel=1e-9)
+    assert len(inside[0]) + len(outside[0]) == mb.PERIODS.size
+    # band 3 is far too fast: 2.76 ns at 0.30 V, so no period at all
+    assert inside[3] == [] and outside[3] == []
+
+
 def test_lock_time_periods():
     assert mb.lock_period(200) == mb.T_DEFAULT
     assert mb.lock_period(150) == pytest.approx(1 / 150e6) and mb.LOCK_MHZ == (150, 175, 200)
