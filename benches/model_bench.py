@@ -45,8 +45,8 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          213.792/213.795 ps (UP/DN) in cycles 2-4 with COMP = 1 and the same to 0.001 ps in
          cycles 6-9 with COMP = 0 (COMP falls at 28 ns), and a 150 MHz run gave 213.798/213.801 ps
          in cycles 2-3 (0.006 ps, 0.003 %, apart). Cycles 1-2 against the pump bench's cycles
-         2-4: 213.78 against 213.79 ps at tt, 288.16 against 288.20 ps at ss_hot (model bench
-         runs at 5b977d0).
+         2-4 (the model bench's 25 ns runs at 5b977d0): 213.782 against 213.793 ps at tt,
+         284.533 against 284.569 ps at ss_hot, 165.230 against 165.231 ps at ff_cold.
   cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
          10 MHz of odtap_core's VCTRL held by an AC source (capacitor, line, pump and wire as the
          loop has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), C = Im(Y) / (2 pi f):

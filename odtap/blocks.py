@@ -60,8 +60,9 @@ CAP_V0 = 0.85                     # V, c_loop's own point (the window's middle)
 T_DEFAULT = 5e-9                  # s, the detector's reset time is measured at this period
 T_RST_CYCLES = (1, 3)             # cycles [first, stop) whose UP and DN widths give t_rst: from
                                   # cycle 1 on the width lies within 0.04 ps of cycles 2-4's (the
-                                  # pump bench's COMP1_CYCLES: 213.77 against 213.79 ps at tt,
-                                  # 288.13 against 288.20 ps at ss_hot, model bench runs at 5b977d0)
+                                  # pump bench's COMP1_CYCLES): 213.782 against 213.793 ps at tt,
+                                  # 284.533 against 284.569 at ss_hot, 165.230 against 165.231 at
+                                  # ff_cold (the model bench's 25 ns runs at 5b977d0)
 T_RST_STOP = 2 * T_DEFAULT + 2.5e-9   # s, the reset-time run ends after cycle 2's pulses
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
              "set ngbehavior=hsa\n")
