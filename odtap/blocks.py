@@ -405,7 +405,7 @@ def cap_deck(e: dict) -> tuple[str, list[str]]:
     c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire), at CAP_V0 (cap.param,
     with the capacitor alone beside it, c_cloop) and at every level of cap_levels (capv.txt:
     VCTRL, c_loop, c_cloop; one operating point and one AC point each)."""
-    levels = " ".join(f"{v:.6g}" for v in cap_levels(e["vdd"]))
+    levels = " ".join(f"{v:.6f}" for v in cap_levels(e["vdd"]))   # cap_table reads them back
     body = core_subckt() + CORE_CONTROLS + f"""
 VR0 r0 0 0
 XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
@@ -448,7 +448,7 @@ def cap_table(path: Path, vdd: float, grid: np.ndarray) -> np.ndarray:
     except ValueError:
         raise BenchError(f"{path}: a row is not three numbers") from None
     want = cap_levels(vdd)
-    if tab.ndim != 2 or tab.shape != (want.size, 3) or np.any(np.abs(tab[:, 0] - want) > 1e-6):
+    if tab.ndim != 2 or tab.shape != (want.size, 3) or np.any(np.abs(tab[:, 0] - want) > 1e-5):
         raise BenchError(f"{path}: not the AC points at {want.round(3).tolist()} V")
     if not np.all(np.isfinite(tab)) or np.any(tab[:, 2] <= 0) or np.any(tab[:, 1] < tab[:, 2]):
         raise BenchError(f"{path}: a capacitance is not positive or lies below the capacitor's")

@@ -221,3 +221,19 @@ def test_cap_levels_and_table(tmp_path):
     p.write_text("vctrl c_loop c_cloop\n" + "".join(f"{v:.6g} {x:.6e} 1.80e-12\n" for v, x in zip(lv, c)))
     with pytest.raises(bl.BenchError):
         bl.cap_table(p, 1.8, grid)
+
+
+@pytest.mark.parametrize("vdd", [1.71, 1.8, 1.89])
+def test_cap_deck_levels_read_back(vdd, tmp_path):
+    """The AC deck's levels, as the deck writes them into capv.txt (its foreach list echoed back),
+    are the levels cap_table expects, at every corner's VDD (at 1.89 V they are not round)."""
+    e = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": vdd}
+    text, outs = bl.cap_deck(e)
+    assert outs == ["cap.param", "capv.txt"]
+    words = next(ln for ln in text.splitlines() if ln.startswith("foreach vl ")).split()[2:]
+    lv = bl.cap_levels(vdd)
+    assert len(words) == lv.size
+    p = tmp_path / "capv.txt"
+    p.write_text("vctrl c_loop c_cloop\n" + "".join(f"{w} 1.7e-12 1.6e-12\n" for w in words))
+    grid = np.round(np.arange(0.45, vdd - 0.1, 0.01), 4)
+    assert bl.cap_table(p, vdd, grid) == pytest.approx(np.full(grid.size, 1.7e-12))
