@@ -59,3 +59,99 @@ transistors. The loop benches at three corners and the agreement's three closed 
 the cores for most of the spec group; how much of the growth over 2994 s each part caused was
 not measured. The run before it, at c414f09, took 3694 s and failed on model_agreement (the
 note "Model agreement: band 01 at tt with code 5").
+
+## The model bench's block measurement
+
+The model bench, the agreement bench and the loop-capacitor fault each measure the blocks at
+their corner (odtap/blocks.py, measure_blocks): nine times in one CI run. Each deck's wall and
+CPU seconds are now in the bench's log and in model.json (deck_seconds).
+
+Where the time goes (schematic blocks and the extracted line; `signoff sim signoff/odtap.toml
+model --corner C --out build/run-model-C-before` at 5b977d0, MODEL_BENCH_JOBS = 2 at tt and 1
+at ss_hot and ff_cold, beside other work, a load of 9 to 11 on 8 cores; wall seconds, which the
+bench printed then):
+
+| deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line_b0 (its DC map, then the ramp) | 290 | 199 | 337 |
+| line_b1, line_b2, line_b3 | 183, 163, 158 | 138, 135, 162 | 164, 167, 173 |
+| pump_c1, pump_c0 (static sweeps) | 212, 152 | 212, 142 | 688, 536 |
+| pump_dyn (t_rst, 25 ns) | 83 | 68 | 69 |
+| cap, vreset | 7, 5 | 6, 5 | 8, 6 |
+
+The four line transients (101.7 ns at tt at a 12.5 ps maximum step) and the pump's 32 static
+sweeps (every DC point of this pump needs gmin stepping; at ff_cold the first three points of
+every sweep, 0.30 to 0.51 V, fail dynamic gmin stepping and fall back to true gmin stepping)
+are the bulk. Decks run by hand at tt (ngspice with the header and netlist of the tt run above,
+the decks of 9ff5367 changed one thing at a time, in build/exp; CPU seconds):
+
+| lever | deck | CPU before | CPU after | effect on the tables | taken |
+|---|---|---|---|---|---|
+| option noopiter for the line's DC map (every point was gmin-stepped after a failed plain iteration) | line_b0's DC sweep alone | 89.1 | 33.8 | VBP and VBN identical | yes |
+| .save of only the vectors written | line_b1 | 130.1 | 126.6 | D(V) identical | yes (and memory) |
+| the reset time from cycles 1-2 of a 12.5 ns run in place of cycles 2-4 of 25 ns | pump_dyn | 65.2 | 35.4 | t_rst 213.782 against 213.793 ps at tt (-0.005 %), 284.533 against 284.569 ps at ss_hot, 165.230 against 165.231 ps at ff_cold (from the 25 ns runs) | yes |
+| line maximum step 25 ps | line_b1 | 126.6 | 80.4 | D +0.28 % mean, 0.50 % at most (20 ps) over the window; dD/dV up to 4.7 %, rms 1.6 % | no |
+| line ramp 20 mV/ns (100 mV between samples) | line_b1 | 126.6 | 111.5 | D within 0.22 %; dD/dV up to 3.7 %, rms 1.5 % | no |
+| REF at 400 MHz with a 30 mV/ns ramp (75 mV between samples, two edges a period) | line_b1 | 126.6 | 95.5 | the hops no longer span the window at its bottom; D within 0.5 %, dD/dV up to 17 % above 0.6 V | no |
+| a DC map in 20, 30 or 50 mV steps (from the 10 mV one, offline) | - | - | - | dD/dV up to 0.16-0.29 %, 0.5 %, 1.4 % | no (the map is cheap with noopiter) |
+| pump sweeps in 0.2 V steps (from the 0.1 V ones, offline) | - | - | - | currents up to 3.0 % off in the window | no |
+| option rshunt = 1e12 on the pump | pump_c1 | 193.1 | 185.8 | currents up to 0.34 % off, still gmin-stepped | no |
+| itl2 = 400, gminsteps = 4 or gminfactor = 100 on the pump | pump_c1, code 4 only | 26.7 | 53.8, 79.5, 41.2 | - | no |
+
+The bandwidth rows depend on dD/dV at the lock point, so a lever that moves it by more than a
+fraction of a percent is not taken against the model rows' 2 %.
+
+What the taken levers gave, in the bench (`signoff sim signoff/odtap.toml model --corner C --out
+build/run-model-C-after`: tt at a6bb303, whose decks are those of 5286675 but for the AC deck's
+number format; ss_hot at f328591, the same; ff_cold at 5286675; MODEL_BENCH_JOBS = 1 at tt and
+ss_hot, 2 at ff_cold; CPU seconds as the bench now logs them):
+
+| deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| line_b0 | 169 | 155 | 206 |
+| line_b1, line_b2, line_b3 | 126, 119, 119 | 127, 121, 109 | 134, 123, 130 |
+| pump_c1, pump_c0 | 179, 134 | 165, 115 | 519, 472 |
+| pump_dyn (12.5 ns) | 39 | 32 | 32 |
+| cap (now 17 or 18 AC points), vreset | 33, 5 | 31, 4 | 55, 5 |
+| all | 923 | 858 | 1,676 |
+
+At tt the levers save about 110 s of CPU a measurement (the line's DC map 55 s, the reset time
+30 s, .save about 3 s a line deck; from the by-hand runs above), and the capacitance over VCTRL
+(step below) costs 26 s: about 1,010 s before against 923 s, 9 %. At ss_hot the decks' wall
+seconds, both runs alone on one core beside the same other work, went from 1,067 to 890 s
+(17 %); at ff_cold from 2,148 to 1,827 s (15 %; the run at f328591 that measured every deck and
+then failed on the AC deck's number format, mended at 5286675). So about 10 minutes of one core
+for the three corners, and about 30 core-minutes a CI run (three measurements a corner), of the
+200; these runs shared the machine, and CI's own load gives other figures. What is left is the
+four line transients (about 500 s at tt) and the 32 pump sweeps (about 310 s at tt, 1,050 s at
+ff_cold, where each point's gmin stepping is slower and three points a sweep need true gmin
+stepping); neither shortens by the levers tried without moving dD/dV or the currents by more
+than the rows allow. Not tried: a faster ramp above 1.30 V only (about 8 % of each line deck;
+it thins the table above the window, which the start from VRST crosses); starting the pump
+sweeps at 0.40 V (the grid starts at 0.45 V): 6 % of a code-4 sweep at ff_cold by hand
+(67.2 against 63.2 s), not taken for the table's change below the window.
+
+The speed levers leave the blocks as they were: against the runs before, D(V) within 0.0001 %
+at tt and 0.028 % at ss_hot over the window (the DC map's sweep now starts at 0.30 V, and
+its gmin-stepped points converge a few microvolts apart), the pump tables identical, t_rst
+-0.005 % (tt), -0.013 % (ss_hot) and -0.0004 % (ff_cold, whose D(V) and pump tables are
+identical); with c_loop alone (as before) the model rows would be
+bw_min_mhz 1.2891 / 1.3001 and bw_max_mhz 3.8370 / 2.5926 at tt / ss_hot (+0.00 / +0.04 % and
+-0.00 / +0.15 %; the before runs gave 1.2891 / 1.2995 and 3.8370 / 2.5886), spe_comp_ps
+0.05032 / 0.03839 (0.05032 / 0.03836), spe_fallback_ps 1.3953 / 1.8765 (1.3954 / 1.8772).
+
+The capacitance over VCTRL moves the bandwidth rows by more than that, as it should: c_vctrl
+is 1.726 to 1.863 pF over the window at tt (c_loop 1.731 pF at 0.85 V), 1.927 to 2.064 pF at
+ss_hot and 1.540 to 1.699 pF at ff_cold, largest at the window's bottom, where the least
+bandwidth lies. bw_min_mhz goes from 1.289 to 1.200 MHz at tt (-6.9 %), 1.300 to 1.247 at
+ss_hot (-4.1 %) and 1.071 to 0.974 at ff_cold (-9.0 %); bw_max_mhz from 3.837 to 3.807
+(-0.8 %), 2.589 to 2.605 (+0.6 %) and 4.373 to 4.378 (+0.1 %). This is a measurement the model
+lacked (the loop capacitance at the lock point instead of at 0.85 V), not a cost lever; it
+takes bandwidth_low further from its 1.5 MHz. The model's cycle-by-cycle run (Loop.step) still
+takes c_loop, the 0.85 V value.
+
+lock_time_us is now the worst of 150, 175 and 200 MHz: 1.13 us at tt (0.88 / 1.017 / 1.13),
+1.771 us at ss_hot (1.52 / 1.771 / 1.31) and 2.16 us at ff_cold (2.16 / 0.754 / 0.66), against
+1.13 / 1.31 / 0.66 us at 200 MHz alone before. The phase error stays within 2 ps from 0.82 /
+0.914 / 1.06 us at tt, 1.533 / 1.931 / 1.415 us at ss_hot and 2.113 / 0.68 / 0.56 us at ff_cold
+(settle_2ps_<MHz>_us, the model run of the logic's controls).
