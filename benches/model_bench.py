@@ -12,35 +12,53 @@ at most 4) ngspice processes run at once, one thread each. Any simulation that f
 exit, an error in its log, a missing output) makes the script exit non-zero, as does any figure
 that can't be measured.
 
-Block measurements (both modes), at the corner:
+Block measurements (both modes), at the corner, by odtap/blocks.py (measure_blocks; this script
+only calls it; each deck's wall and CPU seconds go to the log and to model.json):
   line   one deck per band (B1:B0 = 0..3): the method of benches/line.sp (its netlist, read from
          that file: the line loaded as in the loop, REF through a kit buffer), with VCTRL held at
          VDD (VRST's level) for 13 ns (the edge launched at 8 ns crosses the whole line at VDD),
-         ramped down at 30 mV/ns to line.sp's 1.30 V
-         start and on at line.sp's 15 mV/ns to 0.22 V, so one ramp covers VRST's VDD down to
-         below the window; a DC sweep of VCTRL from 0.2 V to VDD maps the bias nodes back to the
-         VCTRL that the cells see. The hop curves and edges come from benches/line_post.py's
-         functions (follow, effective_vctrl, hop_curves); D(V) = the sum of cells 1..8, P0 -> P8,
-         rising edges. The table is the VCTRL range that every band's every hop was sampled over.
-         Maximum time step 12.5 ps (line.sp: 6.25 ps, whose D(V) of band 01 at tt lies within
-         0.16 %, 6 ps, of this one over the window); band 0's deck makes the DC map for all.
+         ramped down at 30 mV/ns to line.sp's 1.30 V start and on at line.sp's 15 mV/ns to
+         0.22 V, so one ramp covers VRST's VDD down to below the window; a DC sweep of VCTRL from
+         0.30 V to VDD - 0.10 V in 10 mV steps (the part that is used) maps the bias nodes back
+         to the VCTRL that the cells see. The hop curves and edges come from odtap/blocks.py's
+         functions (follow, effective_vctrl, hop_curves; the line bench uses the same);
+         D(V) = the sum of cells 1..8, P0 -> P8, rising edges. The table is the VCTRL range
+         that every band's every hop was sampled over. Maximum time step 12.5 ps (line.sp:
+         6.25 ps, whose D(V) of band 01 at tt lies within 0.16 %, 6 ps, of this one over the
+         window); band 0's deck makes the DC map for all. The decks keep only the vectors they
+         write (.save) and take option noopiter (every DC point of the line needs gmin stepping).
   pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
          "dynamic copy" section, read from that file: the pump with its reference as the pump
          bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V
-         (monotone cubic between them),
-         source current with UP on and sink current with DN on, for every trim code 0..7 (one
-         control-language loop; options noopiter and klu: every point of this pump needs gmin
-         stepping); below 0.3 V the tables hold the 0.3 V value. A third deck of the
-         pump bench's PFD-driven copy alone runs 5 cycles of coincident REF and FB edges at
-         COMP = 1: the mean UP and DN width (cycles 2-4, benches/pump_post.py's pulse_widths) is
-         the detector's reset time t_rst. (The static sweeps leave the unpowered PFD-driven copy
-         out: with it every DC point needed gmin stepping, five times slower.)
+         (monotone cubic between them), source current with UP on and sink current with DN on,
+         for every trim code 0..7 (one control-language loop; options noopiter and klu: every
+         point of this pump needs gmin stepping); below 0.3 V the tables hold the 0.3 V value.
+         (The static sweeps leave the unpowered PFD-driven copy out: with it every DC point
+         needed gmin stepping, five times slower.)
+  t_rst  a third deck of the pump bench's PFD-driven copy alone: coincident REF and FB edges at
+         200 MHz, COMP = 1, run for 12.5 ns; the mean UP and DN width of cycles 1 and 2
+         (odtap.measure.pulse_widths) is the detector's reset time t_rst. It is measured once
+         and used for COMP = 0 and for every reference period, since it depends on neither:
+         at tt (this deck at 9ff5367 run by hand in ngspice with the header and netlist of
+         `signoff sim signoff/odtap.toml model --corner tt` at 5b977d0, schematic blocks and
+         the extracted line) the widths of a 50 ns run were
+         213.792/213.795 ps (UP/DN) in cycles 2-4 with COMP = 1 and the same to 0.001 ps in
+         cycles 6-9 with COMP = 0 (COMP falls at 28 ns), and a 150 MHz run gave 213.798/213.801 ps
+         in cycles 2-3 (0.006 ps, 0.003 %, apart). Cycles 1-2 against the pump bench's cycles
+         2-4 (the model bench's 25 ns runs at 5b977d0): 213.782 against 213.793 ps at tt,
+         284.533 against 284.569 ps at ss_hot, 165.230 against 165.231 ps at ff_cold.
   cap    the loop capacitance, measured, not computed from the kit's density: the admittance at
-         10 MHz of odtap_core's VCTRL held at 0.85 V (capacitor, line, pump and wire as the loop
-         has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), c_loop = Im(Y) / (2 pi f); the
-         capacitor alone beside it (c_cloop), and its size read from $SIGNOFF_NETLIST for the
-         reader.
+         10 MHz of odtap_core's VCTRL held by an AC source (capacitor, line, pump and wire as the
+         loop has them; band 01, code 4, COMP = 1, PFDEN = 0, REF low), C = Im(Y) / (2 pi f):
+         c_loop at 0.85 V, and c_vctrl at every level of the pump sweep (0.3 V to VDD, one
+         operating point and one AC point each, monotone cubic between, held at the ends) on
+         the Blocks grid; the capacitor alone beside it (c_cloop), and its size read from
+         $SIGNOFF_NETLIST for the reader. The model's loop gain (so the bandwidth rows) takes
+         C(V) = c_vctrl at the lock point; the model's cycle-by-cycle run (odtap.model.Loop.step)
+         takes c_loop.
   vreset the operating point of odtap_core with VRST = 1, PFDEN = 0 and VCTRL free: v_reset.
+  window VCTRL_LO..VCTRL_HI (0.50..1.20 V) is not measured: it is a design constant of
+         odtap_cp's header, copied in odtap/model.py; a window detector will measure it later.
 The measured Blocks go to $SIGNOFF_DIR/blocks.json (this run's record).
 
 Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_trims()):
@@ -49,6 +67,14 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           band reaches inside VCTRL_LO..VCTRL_HI, COMP = 1, with that band's trim
   b<b>_bw_min_mhz, b<b>_bw_max_mhz, b<b>_vlock_lo_v, b<b>_vlock_hi_v, b<b>_trim, b<b>_points
                           each band's range, its lock VCTRLs and how many periods it reaches
+  b<b>_points_outside, b<b>_bw_outside_min_mhz, b<b>_bw_outside_max_mhz,
+  b<b>_vlock_outside_lo_v, b<b>_vlock_outside_hi_v, b<b>_unstable_outside, b<b>_points_unreached
+                          for the reader: of the 36 periods, those whose lock point lies outside
+                          the window but on the measured table (the loop may still settle there
+                          under the band override), their bandwidths and VCTRLs, how many of them
+                          have a loop gain outside 0..1, and the periods the band does not reach
+                          on the table at all; points_outside sums the bands. These points are
+                          not in bw_min_mhz and bw_max_mhz.
   b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
                           best inside 1.5..5 MHz (largest margin on the log scale)
   spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
@@ -57,16 +83,28 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           and 0, the band's trim: the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
-  lock_time_us, lock_time_150_us  from reset release to the logic's `locked` flag, band search
-                          included, at 200 and 150 MHz: rtl/odtap_ctrl.sv in Icarus with cocotb
+  lock_time_us            the worst of lock_time_150_us, lock_time_175_us and lock_time_200_us:
+                          from reset release to the logic's `locked` flag, band search included,
+                          at 150, 175 and 200 MHz: rtl/odtap_ctrl.sv in Icarus with cocotb
                           against the model (odtap/cosim.py, odtap/cosim_lock.py), built in
-                          $SIGNOFF_DIR. When the RTL is missing, these two figures are not
+                          $SIGNOFF_DIR. When the RTL is missing, these figures are not
                           printed (so their rows fail) and the message says why; when it is there
                           and its build or run fails, or `locked` never rises, the script exits
                           non-zero.
+  settle_2ps_150_us, settle_2ps_175_us, settle_2ps_200_us   for the reader: from reset release
+                          until the phase error stays within 2 ps. The lock record's trace
+                          (one row a clk cycle, up to the lock flag) does not show the error
+                          after the flag, so this is a model run of the same controls: the
+                          trace's controls replayed in odtap.model.Loop (COMP = 1, the logic's
+                          reset value), which must give the trace's every tap code, phase error
+                          and VCTRL, then the locked controls held for 2000 more reference
+                          cycles, of which the last 200 must lie within 2 ps and whose tap code
+                          must stay at one period (odtap.model.replay_lock, settle_time)
   model_startup_us        for the reader: a model-only start-up with the small Python sequencer
                           of odtap/model.py (the operating band, its trim, 200 MHz): not the logic
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
+  t_rst_ps, c_loop_pf, c_loop_min_pf, c_loop_max_pf, v_reset_v   the blocks, for the reader
+                          (c_loop_min_pf, c_loop_max_pf: c_vctrl's range over the window)
 
 Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
 (odtap_core), with its parameters set by this script: the band and trim that the logic locks at
@@ -104,37 +142,21 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
-import line_post  # noqa: E402
-import pump_post  # noqa: E402
+from odtap.blocks import (BenchError, core_subckt, deck, env, git_commit, measure_blocks,  # noqa: E402
+                          run_decks)
 
-RAMP = 15e6                       # V/s, line.sp's ramp rate, from V_KNEE down
-RAMP_FAST = 30e6                  # V/s, from VDD down to V_KNEE (delays of 3 ns or less up there)
-V_KNEE = 1.30                     # V, line.sp's start
-DC_MAP_LO, DC_MAP_TOP = 0.30, 0.10  # V: the DC sweep's part that maps the bias back to VCTRL
-LINE_MAXSTEP = 12.5e-12           # s; line.sp's 6.25 ps gives band 01's D(V) at tt within 0.16 %
-                                  # (6 ps) of this over the window, in 0.6 of the time
-V_RAMP_END = 0.22                 # V
-T_HOLD = 13e-9                    # s, VCTRL held at VDD: the edge launched at 8 ns (line_post.RAMP_T0)
-                                  # crosses the whole line at VDD, so the table reaches VRST's level
-PUMP_V0, PUMP_DV = 0.30, 0.10     # V, start and largest step of the pump's sweeps
-VGRID_STEP = 0.01                 # V, the Blocks grid
-T_DEFAULT = 5e-9
+T_DEFAULT = 5e-9                  # s, the 200 MHz reference of spe_* and lock_time_us
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
 STEP = 300e-12                    # s, the agreement's reference delay step
@@ -145,415 +167,11 @@ N_PRE_MIN = 50                    # cycles before the step at least: the transis
                                   # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
                                   # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
                                   # 39-cycle start, and settled within 0.1 ps from cycle 34 on)
-LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see LINE_MAXSTEP)
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-             "set ngbehavior=hsa\n")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# ------------------------------------------------------------------------------- environment
-def env() -> dict:
-    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
-    miss = [k for k in need if not os.environ.get(k)]
-    if miss:
-        raise BenchError(f"not set: {', '.join(miss)} (run through signoff)")
-    e = {k: os.environ[k] for k in need}
-    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(e[k]).is_file():
-            raise BenchError(f"{k} = {e[k]} is not a file")
-    e["vdd"] = float(e["SIGNOFF_VDD"])
-    e["dir"] = Path(e["SIGNOFF_DIR"])
-    e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
-    return e
-
-
-def deck(e: dict, title: str, body: str) -> str:
-    return (f"{title}\n.include {e['SIGNOFF_HEADER']}\n.include {e['SIGNOFF_NETLIST']}\n"
-            f"{body.strip()}\n.end\n")
-
-
-def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
-    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
-    folders = {}
-    for name, text in decks.items():
-        f = e["dir"] / name
-        f.mkdir(parents=True, exist_ok=True)
-        for old in f.glob("*.txt"):
-            old.unlink()
-        (f / ".spiceinit").write_text(SPICEINIT)
-        (f / "run.sp").write_text(text)
-        folders[name] = f
-
-    def one(name):
-        f = folders[name]
-        t0 = time.time()
-        with open(f / "run.log", "w") as log:
-            rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-        return name, rc, time.time() - t0
-
-    failed = []
-    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
-        for name, rc, dt in pool.map(one, list(decks)):
-            f = folders[name]
-            logtext = (f / "run.log").read_text(errors="replace")
-            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
-            bad = [ln for ln in logtext.splitlines()
-                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
-                                ln, re.I) and not ln.startswith("Circuit:")]
-            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
-            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s", file=sys.stderr)
-            if rc != 0 or bad or missing:
-                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
-    if failed:
-        raise BenchError("simulation failed: " + "; ".join(failed))
-    return folders
-
-
-# ------------------------------------------------------------------------------- decks
-def _netlist_of(path: Path, stop: str) -> str:
-    """The netlist of a project deck: every line after the title up to `stop` (not included)."""
-    lines = path.read_text().splitlines()
-    try:
-        end = next(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(stop))
-    except StopIteration:
-        raise BenchError(f"{path.name}: no line starting with {stop!r}") from None
-    return "\n".join(lines[1:end])
-
-
-def line_decks(e: dict) -> tuple[dict, dict, float]:
-    vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
-    vc_pat = r"^VC vc 0 pwl\(.*\)$"
-    par_pat = r"^\.param bit0=0 bit1=0$"
-    if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
-        raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
-    t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
-    t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
-    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
-    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
-    net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
-                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
-    decks, outs = {}, {}
-    for b in md.BANDS:
-        body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
-        # the bias nodes' DC map does not depend on the band (the band switches carry no DC
-        # current): band 0's deck makes it for all four
-        dc = (f"dc vc 0.2 {vdd + 0.005:.4f} 0.01\nwrdata line_dc.txt v(xdut.vbp) v(xdut.vbn)\n"
-              "destroy all\n") if b == 0 else ""
-        body += f"""
-.control
-set wr_singlescale
-set wr_vecnames
-{dc}tran 5p {tstop:.6g} 0 {LINE_MAXSTEP * 1e12:.4g}p
-wrdata line_b{b}.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn)
-.endc
-"""
-        decks[f"line_b{b}"] = deck(e, f"odtap model bench: line, band {b}, VCTRL ramp from VDD", body)
-        outs[f"line_b{b}"] = (["line_dc.txt"] if b == 0 else []) + [f"line_b{b}.txt"]
-    return decks, outs, tstop
-
-
-def _sections(path: Path) -> dict[str, str]:
-    """benches/pump.sp's netlist cut at its section markers: 'common' (parameters and supplies),
-    'static' (the static instance) and 'dynamic' (the PFD-driven copy)."""
-    net = _netlist_of(path, ".control")
-    a, b = "* ---- static instance", "* ---- dynamic copy"
-    if net.count(a) != 1 or net.count(b) != 1 or net.index(a) > net.index(b):
-        raise BenchError(f"{path.name}: its '{a}' and '{b}' sections are not where expected")
-    return dict(common=net[:net.index(a)], static=net[net.index(a):net.index(b)],
-                dynamic=net[net.index(b):])
-
-
-def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
-    """(start, stop, step) of the static sweeps: PUMP_V0 to VDD in equal steps of at most PUMP_DV."""
-    n = math.ceil((vdd - PUMP_V0) / PUMP_DV - 1e-9)
-    return PUMP_V0, vdd, (vdd - PUMP_V0) / n
-
-
-def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
-    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
-    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
-    sec = _sections(ROOT / "benches" / "pump.sp")
-    net = sec["common"] + sec["static"]
-    for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
-        if not re.search(rf"^{name}\s", net, re.M):
-            raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
-    v0, v1, dv = pump_sweep_points(e["vdd"])
-    # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
-    # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
-    # faster at tt)
-    body = net + f"""
-.option noopiter klu
-.control
-set wr_singlescale
-set wr_vecnames
-let lv = {comp} * $&vddc
-alter VCOMPS dc = $&lv
-foreach t2 0 1
-  foreach t1 0 1
-    foreach t0 0 1
-      let lv = $t0 * $&vddc
-      alter VT0S dc = $&lv
-      let lv = $t1 * $&vddc
-      alter VT1S dc = $&lv
-      let lv = $t2 * $&vddc
-      alter VT2S dc = $&lv
-      alter VAUP dc = 0
-      alter VAUPB dc = $&vddc
-      alter VADN dc = $&vddc
-      alter VADNB dc = 0
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
-      alter VAUP dc = $&vddc
-      alter VAUPB dc = 0
-      alter VADN dc = 0
-      alter VADNB dc = $&vddc
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
-    end
-  end
-end
-.endc
-"""
-    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
-    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
-
-
-def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
-    """The PFD-driven copy of benches/pump.sp alone, 5 cycles of coincident REF and FB edges at
-    COMP = 1: its UP and DN widths give the detector's reset time t_rst."""
-    sec = _sections(ROOT / "benches" / "pump.sp")
-    body = sec["common"] + sec["dynamic"] + f"""
-.option noopiter klu
-.control
-set wr_singlescale
-set wr_vecnames
-tran 2p {5 * T_DEFAULT:.4g} 0 6.25p
-wrdata dyn.txt v(up1) v(dn1)
-.endc
-"""
-    return deck(e, "odtap model bench: the detector's reset time (PFD-driven pump)", body), ["dyn.txt"]
-
-
-def core_subckt() -> str:
-    """odtap_core's own subcircuit (circuits/odtap_core.spice without its includes: the leaf
-    cells are in $SIGNOFF_NETLIST)."""
-    core = (ROOT / "circuits" / "odtap_core.spice").read_text()
-    m = re.search(r"^\.subckt odtap_core\b.*?^\.ends odtap_core\s*$", core, re.M | re.S)
-    if not m:
-        raise BenchError("circuits/odtap_core.spice: no odtap_core subcircuit")
-    return m.group(0)
-
-
-CORE_CONTROLS = """
-VSUP vdd 0 {vdd}
-* controls as DC levels: band 01, code 4, COMP = 1, the detector off (PFDEN = 0), REF low
-VB0 b0 0 {vdd}
-VB1 b1 0 0
-VT0 t0 0 0
-VT1 t1 0 0
-VT2 t2 0 {vdd}
-VCOMP comp 0 {vdd}
-VEN pfden 0 0
-VREF ref 0 0
-"""
-
-
-def cap_deck(e: dict) -> tuple[str, list[str]]:
-    """The loop capacitance on odtap_core as the loop has it: VCTRL held at 0.85 V by an AC
-    source, c_loop = Im(Y) / (2 pi f) at 10 MHz (capacitor, line, pump and wire); the capacitor
-    alone beside it (c_cloop)."""
-    body = core_subckt() + CORE_CONTROLS + """
-VR0 r0 0 0
-XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
-Cwire1 ck1 0 200f
-VAC vc 0 dc 0.85 ac 1
-XC2 vc2 0 odtap_cloop
-VAC2 vc2 0 dc 0.85 ac 1
-.option noopiter klu
-.control
-ac lin 1 10meg 10meg
-let cl = -imag(i(VAC))/(2*pi*1e7)
-let cc = -imag(i(VAC2))/(2*pi*1e7)
-echo "c_loop = $&cl" > cap.param
-echo "c_cloop = $&cc" >> cap.param
-.endc
-"""
-    return deck(e, "odtap model bench: loop capacitance on VCTRL (AC)", body), ["cap.param"]
-
-
-def vreset_deck(e: dict) -> tuple[str, list[str]]:
-    """The level that VRST pulls VCTRL to: the operating point of odtap_core with VRST = 1,
-    PFDEN = 0 and VCTRL free."""
-    body = core_subckt() + CORE_CONTROLS + """
-VR1 r1 0 {vdd}
-XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
-Cwire2 ck2 0 200f
-.option noopiter klu
-.control
-op
-let vres = v(vr)
-echo "v_reset = $&vres" > vreset.param
-.endc
-"""
-    return deck(e, "odtap model bench: the VRST level of VCTRL (operating point)", body), ["vreset.param"]
-
-
-# ------------------------------------------------------------------------------- post
-def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
-    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
-    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
-    curves, info = {}, {}
-    wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
-    dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
-              vbn=ms.column(wdc, "v(xdut.vbn)"))
-    # The map from the bias back to VCTRL is used from DC_MAP_LO to VDD - DC_MAP_TOP (the window
-    # and the ramp's start lie inside): below, MNC is off and R0 alone sets the bias, so VBP and
-    # VBN are flat to within tens of microvolts (the drawn line's sweep at ss_hot at d66b1be moved
-    # by up to 100 uV the wrong way there); at the top MPM leaves saturation and VBN falls.
-    keep = (dc["vc"] >= DC_MAP_LO - 1e-9) & (dc["vc"] <= vdd - DC_MAP_TOP + 1e-9)
-    dc = {k: v[keep] for k, v in dc.items()}
-    if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
-        raise BenchError(f"VBP or VBN is not monotonic over the DC sweep {DC_MAP_LO} V..VDD - {DC_MAP_TOP} V")
-    for b in md.BANDS:
-        f = folders[f"line_b{b}"]
-        w = ms.read_wrdata(f / f"line_b{b}.txt")
-        t = ms.column(w, "time")
-        lvl, hys = vdd / 2, 0.05 * vdd
-        rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in line_post.NODES]
-        paths = line_post.follow(rise)
-        te, ve = line_post.effective_vctrl(t, w, dc)
-        hops = line_post.hop_curves(paths, te, ve)
-        d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
-        curves[b] = d
-    ok = np.all([np.isfinite(curves[b]) for b in md.BANDS], axis=0)
-    # the largest run of sampled points that holds the window, each band strictly falling
-    idx = np.flatnonzero(ok)
-    if idx.size == 0:
-        raise BenchError("no VCTRL at which every band's line was sampled")
-    lo_i, hi_i = idx[0], idx[-1]
-    if np.any(~ok[lo_i:hi_i + 1]):
-        raise BenchError("the sampled VCTRL range of the line has a hole")
-    v_lo, v_hi = fine[lo_i], fine[hi_i]
-    grid = np.round(np.arange(math.ceil(v_lo / VGRID_STEP) * VGRID_STEP, v_hi + 1e-9, VGRID_STEP), 4)
-    tables = {b: np.interp(grid, fine, np.where(ok, curves[b], 0.0)) for b in md.BANDS}
-    # trim the ends (outside the window) where a band is not strictly falling (sampling noise)
-    win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
-    keep = np.ones(grid.size, bool)
-    for b in md.BANDS:
-        dd = np.diff(tables[b])
-        bad = np.flatnonzero(dd >= 0)
-        for i in bad:
-            if win[i] and win[i + 1]:
-                raise BenchError(f"band {b}: the delay does not fall with VCTRL at {grid[i]:.3f} V")
-            if grid[i] < md.VCTRL_LO:
-                keep[:i + 1] = False
-            else:
-                keep[i + 1:] = False
-    grid = grid[keep]
-    tables = {b: tables[b][keep] for b in md.BANDS}
-    if grid[0] > md.VCTRL_LO or grid[-1] < md.VCTRL_HI:
-        raise BenchError(f"the line table spans {grid[0]:.3f}..{grid[-1]:.3f} V, not the window")
-    info["line_v_lo"], info["line_v_hi"] = float(grid[0]), float(grid[-1])
-    return grid, tables, info
-
-
-def pump_tables(folders: dict[str, Path], grid: np.ndarray) -> tuple[dict, dict, float]:
-    iup, idn = {}, {}
-    for c in (0, 1):
-        folder = folders[f"pump_c{c}"]
-        for k in md.CODES:
-            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
-            for side, tab in (("up", iup), ("dn", idn)):
-                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
-                names = list(w)
-                v, i = w[names[0]], w[names[1]]
-                if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
-                    raise BenchError(f"pump sweep c{c} code {k} {side}: spans {v[0]:.3f}..{v[-1]:.3f} V")
-                cur = i if side == "up" else -i
-                # monotone cubic between the 0.1 V points (0.4 % from a 0.05 V sweep at tt, where
-                # straight lines gave 2.3 %), held at the sweep's ends
-                tab[(c, k)] = PchipInterpolator(v, cur)(np.clip(grid, v[0], v[-1]))
-    d = ms.read_wrdata(folders["pump_dyn"] / "dyn.txt")
-    t = ms.column(d, next(iter(d)))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w0, w1 = pump_post.COMP1_CYCLES[0] * T_DEFAULT, pump_post.COMP1_CYCLES[1] * T_DEFAULT
-    tup = pump_post.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
-    tdn = pump_post.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
-    return iup, idn, 0.5 * (tup + tdn)
-
-
-def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
-    """(w, l, m) of odtap_cloop's cap_mim_m3_1 in the sign-off netlist."""
-    text = netlist.read_text()
-    m = re.search(r"^\.subckt\s+odtap_cloop\b(.*?)^\.ends", text, re.M | re.S | re.I)
-    if not m:
-        raise BenchError("odtap_cloop is not in $SIGNOFF_NETLIST")
-    c = re.search(r"sky130_fd_pr__cap_mim_m3_1\s+(.*)", m.group(1))
-    if not c:
-        raise BenchError("odtap_cloop has no cap_mim_m3_1")
-    kv = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+)", c.group(1)))
-    try:
-        return float(kv["w"]), float(kv["l"]), float(kv.get("m", 1))
-    except KeyError as exc:
-        raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
-
-
-def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
-    decks, outs, _ = line_decks(e)
-    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
-    pumps["pump_dyn"] = pump_dyn_deck(e)
-    pumps["cap"] = cap_deck(e)
-    pumps["vreset"] = vreset_deck(e)
-    # the line decks are the longest: they start first
-    decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
-    outs.update({k: v[1] for k, v in pumps.items()})
-    folders = run_decks(e, decks, outs)
-    grid, tables, info = line_tables(folders, e["vdd"])
-    iup, idn, t_rst = pump_tables(folders, grid)
-    cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
-    cap.update(ms.read_keyvals(folders["vreset"] / "vreset.param", ("v_reset",)))
-    if not (0 < cap["c_cloop"] <= cap["c_loop"]):
-        raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
-    w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
-    info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
-    meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
-                line="benches/line.sp netlist, one VCTRL ramp from VDD per band, line_post hop curves",
-                pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
-                c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
-                **{k: v for k, v in info.items()})
-    blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
-                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
-    blocks.to_json(e["dir"] / "blocks.json")
-    return blocks, info
-
-
-_COMMIT: list[str] = []
-
-
-def git_commit() -> str:
-    """The commit the bench runs at, taken once at its start (files edited while it runs do not
-    change it), with "+changes" when a tracked file differed from it then."""
-    if not _COMMIT:
-        _COMMIT.append(_git_commit())
-    return _COMMIT[0]
-
-
-def _git_commit() -> str:
-    try:
-        h = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
-        return h + ("+changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+LOCK_MHZ = (150, 175, 200)        # reference frequencies of the lock time (the specification's range)
+SETTLE_TOL = 2e-12                # s, settle_<MHz>_us: the phase error stays within this
+SETTLE_AFTER = 2000               # reference cycles the model runs on after the logic's lock
+SETTLE_HOLD = 200                 # ... of which the last must all lie within SETTLE_TOL
+LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see odtap.blocks.LINE_MAXSTEP)
 
 
 def rtl_provenance() -> str:
@@ -584,6 +202,30 @@ def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
             v = lp[0]
             g = md.loop_gain(blocks, b, v, comp, trims[b])
             pts.append((T, v, md.bandwidth(g, T)))
+        out[b] = pts
+    return out
+
+
+def outside_points(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
+    """For each band, the reference periods (of PERIODS) that the band does not lock inside the
+    window but does lock elsewhere on the measured table (the loop may settle there under the
+    band override): [(T, VCTRL, bandwidth in Hz, or None where the loop gain is not in 0..1)]."""
+    out = {}
+    lo, hi = float(blocks.vgrid[0]), float(blocks.vgrid[-1])
+    for b in md.BANDS:
+        pts = []
+        for T in PERIODS:
+            if md.lock_point(blocks, b, T, comp, trims[b]) is not None:
+                continue
+            lp = md.lock_point(blocks, b, T, comp, trims[b], lo=lo, hi=hi)
+            if lp is None:
+                continue
+            v = lp[0]
+            if md.VCTRL_LO <= v <= md.VCTRL_HI:
+                raise BenchError(f"band {b} at {T * 1e9:.3f} ns: a lock point at {v:.3f} V inside the "
+                                 "window that the window's search did not find")
+            g = md.loop_gain(blocks, b, v, comp, trims[b])
+            pts.append((T, v, md.bandwidth(g, T) if 0 < g < 1 else None))
         out[b] = pts
     return out
 
@@ -645,6 +287,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     out["bw_min_mhz"] = min(allf) / 1e6
     out["bw_max_mhz"] = max(allf) / 1e6
     fits = trim_fits(blocks)
+    outside = outside_points(blocks, trims)
     for b in md.BANDS:
         out[f"b{b}_trim"] = trims[b]
         out[f"b{b}_points"] = len(bw[b])
@@ -657,6 +300,17 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
             out[f"b{b}_vlock_hi_v"] = max(v)
         if b in fits:
             out[f"b{b}_trim_fit"] = fits[b]
+        # the periods whose lock point lies outside the window (not in the rows' set)
+        out[f"b{b}_points_outside"] = len(outside[b])
+        out[f"b{b}_points_unreached"] = PERIODS.size - len(bw[b]) - len(outside[b])
+        fo = [p[2] for p in outside[b] if p[2] is not None]
+        if outside[b]:
+            out[f"b{b}_vlock_outside_lo_v"] = min(p[1] for p in outside[b])
+            out[f"b{b}_vlock_outside_hi_v"] = max(p[1] for p in outside[b])
+            out[f"b{b}_unstable_outside"] = len(outside[b]) - len(fo)
+        if fo:
+            out[f"b{b}_bw_outside_min_mhz"] = min(fo) / 1e6
+            out[f"b{b}_bw_outside_max_mhz"] = max(fo) / 1e6
     clamped = 0
     ob = operating_band(e, blocks, trims, T_DEFAULT)
     tb = trims[ob]
@@ -682,6 +336,7 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     out["clamped_cycles"] = clamped
     out["t_rst_ps"] = blocks.t_rst * 1e12
     out["c_loop_pf"] = blocks.c_loop * 1e12
+    out["points_outside"] = sum(len(outside[b]) for b in md.BANDS)
     out["v_reset_v"] = blocks.v_reset
     return out, trace
 
@@ -707,9 +362,33 @@ def logic_lock(e: dict, T: float, what: str) -> dict:
     return rec
 
 
+def lock_period(mhz: int) -> float:
+    """The reference period of `mhz` (200 MHz: T_DEFAULT, the operating band's run)."""
+    return T_DEFAULT if mhz == 200 else 1 / (mhz * 1e6)
+
+
 def lock_times(e: dict) -> dict:
-    return {name: logic_lock(e, T, "lock_time")["lock_time_s"] * 1e6
-            for T, name in ((5e-9, "lock_time_us"), (1 / 150e6, "lock_time_150_us"))}
+    """lock_time_<MHz>_us from the logic's run against the model at 150, 175 and 200 MHz,
+    lock_time_us the worst of them, and settle_2ps_<MHz>_us: the model run of the same controls
+    (the record's trace replayed, and checked against it, then the locked controls held on)
+    until its phase error stays within SETTLE_TOL."""
+    blocks = md.Blocks.from_json(e["dir"] / "blocks.json")      # what the logic ran against
+    out = {}
+    for mhz in LOCK_MHZ:
+        T = lock_period(mhz)
+        rec = logic_lock(e, T, "lock_time")
+        out[f"lock_time_{mhz}_us"] = rec["lock_time_s"] * 1e6
+        comp = 1    # the logic's COMP is CTRL[3], reset 1, and the register port stays idle
+        try:
+            errs, samp, m0 = md.replay_lock(blocks, T, rec.get("trace") or [], comp, SETTLE_AFTER)
+            if np.any(samp[m0:] != 12):
+                raise BenchError(f"settle at {mhz} MHz: the tap code leaves one period after the "
+                                 "logic's lock in the model run on")
+            out[f"settle_2ps_{mhz}_us"] = md.settle_time(errs, T, SETTLE_TOL, SETTLE_HOLD) * 1e6
+        except md.ModelError as exc:
+            raise BenchError(f"settle at {mhz} MHz: {exc}") from None
+    out["lock_time_us"] = max(out[f"lock_time_{mhz}_us"] for mhz in LOCK_MHZ)
+    return out
 
 
 # ------------------------------------------------------------------------------- agreement
@@ -878,13 +557,16 @@ def main() -> int:
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     trace["commit"] = git_commit()
     trace["run"] = str(e["dir"])
+    trace["deck_seconds"] = e.get("deck_seconds", {})       # name -> (wall, CPU) of each deck
+    cpu = sum(c for _, c in trace["deck_seconds"].values())
+    print(f"model_bench: block decks: {cpu:.0f} s of CPU in all", file=sys.stderr)
     (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
     if mode == "model":
         if not (ROOT / "rtl" / "odtap_ctrl.sv").is_file():
             # the lock time's check can't run: its figures are not printed, so its rows fail,
             # and the figures above are still judged
             print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
-                  "run against the model: lock_time_us and lock_time_150_us are not given", file=sys.stderr)
+                  "run against the model: lock_time_us and lock_time_<MHz>_us are not given", file=sys.stderr)
         else:
             trace["rtl"] = rtl_provenance()
             print(f"model_bench: lock_time: the logic is {trace['rtl']}", file=sys.stderr)
