@@ -19,10 +19,19 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
 *   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
 *   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
-*   The run lasts NCYC = 20 cycles (6 in a mismatch sample, below); i(VCD1), UP and DN are
+*   The run lasts NCYC = 20 cycles (22 ns in a mismatch sample, below); i(VCD1), UP and DN are
 *   written to dyn.txt, and the kit's MC_MM_SWITCH to dyn_mode.txt. The PFD-driven
 *   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
 *   instance is present and idle during the transient.
+* A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc and
+*   pump_spe_fallback_mc read, spe_comp_ps and spe_fallback_ps: the four code 4 points at
+*   VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the dynamic part to 22 ns, which
+*   holds the UP and DN pulses of cycles 2-4 that t_rst averages. The netlist is the same in
+*   both modes, so each device draws the same mismatch for a seed, and each point and pulse is
+*   the one the full deck computes: a sample prints the same two figures as the full deck.
+*   It prints iup_ua, idn_ua, idn_fallback_ua, t_rst_ps, tup_ps, tdn_ps, mismatch_comp_pct,
+*   mismatch_fallback_pct, spe_comp_ps and spe_fallback_ps only.
+* Cost: see "Cost" at the end of this header.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
 *   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.71 V, COMP = 1
 *   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
@@ -62,18 +71,22 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
-* a mismatch sample (the kit's MC_MM_SWITCH = 1, set by signoff's header) runs the dynamic part
-* for NCYC_SAMPLE cycles only: the sampled rows read spe_comp_ps and spe_fallback_ps, which take
-* the static currents and t_rst (cycles 2-4); the fallback's dynamic figures need all NCYC_FULL
+* a mismatch sample (the kit's MC_MM_SWITCH = 1, set by signoff's header) runs only what the
+* sampled rows read (spe_comp_ps, spe_fallback_ps): the four code 4 points at VCTRL_LOCK and the
+* dynamic part up to TSTOP_SAMPLE = 22 ns, past the fall of the last UP and DN pulses that t_rst
+* averages (those that rise in cycles 2-4; in cycle 4 they rise about 0.35 ns after the clock's
+* edge at 21 ns and fall about 0.56 ns after it at tt, samples within 0.01 ns of that);
+* pump_post.py checks that each of those cycles holds one whole pulse. A nominal run sweeps
+* everything and runs NCYC_FULL cycles
 .param ncyc_full = 20
-.param ncyc_sample = 6
-.param ncyc = {MC_MM_SWITCH > 0.5 ? ncyc_sample : ncyc_full}
+.param tstop_sample = {4*tref + 2n}
+.param ncyc = ncyc_full
 .csparam mcsample = {MC_MM_SWITCH}
 .param tsw = {5*tref + 3n}
 .param vctrl_lock = 0.71
 .csparam vddc = {vdd}
 .csparam vlock = {vctrl_lock}
-.csparam tstop = {ncyc*tref}
+.csparam tstop = {MC_MM_SWITCH > 0.5 ? tstop_sample : ncyc*tref}
 
 VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
@@ -134,12 +147,26 @@ set wr_vecnames
 * the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
 alter VSUPD dc = 0
 alter VCD1 dc = 0
-* twelve static sweeps: COMP = 1 and 0, trim codes 0, 4 and 7, the source (up) and the sink (dn);
-* code 4 in 70 mV steps, codes 0 and 7 at VCTRL_LO, VCTRL_MID and VCTRL_HI only
+* a nominal run: twelve static sweeps, COMP = 1 and 0, trim codes 0, 4 and 7, the source (up) and
+* the sink (dn); code 4 in 70 mV steps, codes 0 and 7 at VCTRL_LO, VCTRL_MID and VCTRL_HI only.
+* A mismatch sample: code 4 at VCTRL_LOCK alone (one point a sweep; each point of these sweeps
+* is solved from scratch by gmin stepping, so it equals the full sweep's point at VCTRL_LOCK).
+* noopiter: every point of these sweeps fails the plain iteration and goes to gmin stepping,
+* which starts afresh; skipping the failed iteration gives the same tables, bit for bit
+* (the note "odtap_cp: DC sweeps need gmin stepping at every point"), in about 60 % of the time
+option noopiter
+set codes = ( 0 4 7 )
+let v0 = 0.5
+let v1 = 1.2
+if mcsample > 0.5
+  set codes = ( 4 )
+  let v0 = vlock
+  let v1 = vlock
+end
 foreach comp 1 0
   let vcomp = $comp*vddc
   alter VCOMPS dc = $&vcomp
-  foreach k 0 4 7
+  foreach k $codes
     let vt0 = ($k - 2*floor($k/2))*vddc
     let vt1 = (floor($k/2) - 2*floor($k/4))*vddc
     let vt2 = floor($k/4)*vddc
@@ -165,7 +192,7 @@ foreach comp 1 0
         alter VADN dc = 0
         alter VADNB dc = $&vddc
       end
-      dc VCS 0.5 1.2 $&vstep
+      dc VCS $&v0 $&v1 $&vstep
       let ip = i(VCS)
       let ibias = -i(VSUPL)
       let iref = i(VIRS)
@@ -182,6 +209,9 @@ alter VADN dc = $&vddc
 alter VADNB dc = 0
 alter VSUPD dc = $&vddc
 alter VCD1 dc = $&vlock
+* the transient's operating point as before (plain iteration first), and only what is written kept
+option noopiter=0
+save vcd1#branch up1 dn1
 tran 2p $&tstop 0 6.25p
 let q1 = i(VCD1)
 wrdata dyn.txt q1 v(up1) v(dn1)

@@ -2,13 +2,16 @@
 
 The deck's header defines every figure. This script reads:
   st_c<COMP>_k<code>_<up|dn>.txt  static sweeps over VCTRL_LO..VCTRL_HI: i(VCS) (ip), the line's
-                                  bias supply current (ibias) and the pump reference (iref)
+                                  bias supply current (ibias) and the pump reference (iref); in a
+                                  mismatch sample only st_c1_k4_* and st_c0_k4_*, one point each
+                                  (VCTRL_LOCK)
   dyn.txt                         the PFD-driven run: i(VCD1), UP and DN (COMP = 1 in cycles
                                   0-4, COMP = 0 from 3 ns into cycle 5)
   dyn_mode.txt                    the kit's MC_MM_SWITCH: 1 in a mismatch sample, whose dynamic
-                                  run stops after the COMP = 1 cycles (the fallback's dynamic
-                                  figures are then not given)
-and prints "name = number" lines. A missing, short or garbled table raises an error (non-zero
+                                  run stops at T_SAMPLE_END, after the last UP and DN pulses that
+                                  t_rst averages
+and prints "name = number" lines. A mismatch sample prints only what the sampled rows need
+(spe_comp_ps, spe_fallback_ps) and the currents and widths they are made of. A missing, short or garbled table raises an error (non-zero
 exit), so the bench fails rather than print a figure it could not measure.
 
 Sign conventions: i(VCS) is the current from the pump into the held VCTRL node (positive while
@@ -33,6 +36,7 @@ VCTRL_MID = 0.85    # the window's middle, where codes 0 and 7 are also swept
 T_REF = 5e-9
 COMP1_CYCLES = (2, 5)     # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
 COMP0_CYCLES = (17, 20)   # cycles averaged with COMP = 0 (COMP falls 3 ns into cycle 5)
+T_SAMPLE_END = 4 * T_REF + 2e-9   # a mismatch sample's dynamic run ends here (the deck's tstop_sample)
 CODES = (0, 4, 7)
 
 
@@ -95,6 +99,21 @@ def pulse_widths(t: np.ndarray, x: np.ndarray, level: float, t0: float, t1: floa
     return float(np.mean(widths))
 
 
+def one_pulse_a_cycle(t: np.ndarray, x: np.ndarray, level: float, cycles: tuple[int, int],
+                      period: float, name: str) -> None:
+    """Check that x has exactly one whole pulse (a rise and its fall, both within the run) rising
+    in each of the cycles [first, stop): otherwise pulse_widths would average fewer pulses than
+    the bench means (a run cut short, a lost or a doubled pulse)."""
+    rise = ms.crossings(t, x, level, "rise")
+    fall = ms.crossings(t, x, level, "fall")
+    for k in range(*cycles):
+        r = rise[(rise >= k * period) & (rise < (k + 1) * period)]
+        if r.size != 1:
+            raise ms.MeasureError(f"{name}: {r.size} pulses rise in cycle {k}, one expected")
+        if not np.any(fall > r[0]):
+            raise ms.MeasureError(f"{name}: the pulse of cycle {k} does not fall before the run ends")
+
+
 def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[int, int]) -> float:
     """Mean charge of the current i over the whole periods cycles[0] .. cycles[1] - 1 (from t = 0)."""
     first, stop = cycles
@@ -110,11 +129,106 @@ def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[
     return float(np.mean(q))
 
 
+def read_point(path: Path) -> dict[str, float]:
+    """The one row of a one-point sweep's wrdata table (wr_singlescale, wr_vecnames): name ->
+    value. A missing file, a header without names, no row, more than one row, a row of the wrong
+    width or a value that is not a number raise MeasureError."""
+    if not path.is_file():
+        raise ms.MeasureError(f"{path}: no such table")
+    lines = [ln.split() for ln in path.read_text(errors="replace").splitlines() if ln.strip()]
+    if len(lines) != 2:
+        raise ms.MeasureError(f"{path}: {len(lines)} lines, a header and one row expected")
+    names, row = lines
+    if len(row) != len(names):
+        raise ms.MeasureError(f"{path}: {len(row)} values under {len(names)} names")
+    try:
+        vals = [float(x) for x in row]
+    except ValueError:
+        raise ms.MeasureError(f"{path}: a value is not a number: {row}")
+    return {n.lower(): v for n, v in zip(names, vals)}
+
+
+def lock_current(folder: Path, comp: int, side: str) -> float:
+    """The code 4 pump current magnitude at VCTRL_LOCK from a mismatch sample's one-point sweep."""
+    pt = read_point(folder / f"st_c{comp}_k4_{side}.txt")
+    scale = next(iter(pt))
+    if abs(pt[scale] - VCTRL_LOCK) > 1e-6:
+        raise ms.MeasureError(f"st_c{comp}_k4_{side}.txt: the point is at {pt[scale]} V, not at "
+                              f"VCTRL_LOCK = {VCTRL_LOCK} V")
+    if "ip" not in pt:
+        raise ms.MeasureError(f"st_c{comp}_k4_{side}.txt: no column ip")
+    cur = pt["ip"] if side == "up" else -pt["ip"]
+    if not cur > 0:
+        raise ms.MeasureError(f"st_c{comp}_k4_{side}.txt: the {side} current has the wrong sign")
+    return cur
+
+
+def dyn_mode(folder: Path) -> bool:
+    """True in a mismatch sample (dyn_mode.txt, the kit's MC_MM_SWITCH, is over 0.5)."""
+    mode_file = folder / "dyn_mode.txt"
+    if not mode_file.is_file():
+        raise ms.MeasureError("dyn_mode.txt is missing: the deck did not say whether it ran a "
+                              "mismatch sample")
+    try:
+        return float(mode_file.read_text().split()[0]) > 0.5
+    except (IndexError, ValueError):
+        raise ms.MeasureError(f"dyn_mode.txt does not hold a number: {mode_file.read_text()!r}")
+
+
+def reset_time(folder: Path, vdd: float, end: float) -> tuple[np.ndarray, dict, float, float]:
+    """(time, the dyn.txt table, tup, tdn): the mean UP and DN widths of cycles COMP1_CYCLES, from
+    a dynamic run that must reach `end` and hold one whole pulse of each in every such cycle."""
+    d = ms.read_wrdata(folder / "dyn.txt")
+    t = ms.column(d, next(iter(d)))
+    if t[-1] < end * (1 - 1e-6):
+        raise ms.MeasureError(f"the dynamic run ends at {t[-1]:.4g} s, before {end:.4g} s")
+    w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
+    widths = []
+    for name in ("v(up1)", "v(dn1)"):
+        x = ms.column(d, name)
+        one_pulse_a_cycle(t, x, vdd / 2, COMP1_CYCLES, T_REF, name)
+        widths.append(pulse_widths(t, x, vdd / 2, w0, w1))
+    return t, d, widths[0], widths[1]
+
+
+def print_figures(out: dict[str, float]) -> None:
+    for k, val in out.items():
+        if not np.isfinite(val):
+            raise ms.MeasureError(f"{k} is not a number")
+        print(f"{k} = {val:.6g}")
+
+
+def main_sample(folder: Path, vdd: float) -> int:
+    """A mismatch sample: the code 4 currents at VCTRL_LOCK (COMP = 1 and 0) and t_rst."""
+    iup_l, idn_l = lock_current(folder, 1, "up"), lock_current(folder, 1, "dn")
+    iup0_l, idn0_l = lock_current(folder, 0, "up"), lock_current(folder, 0, "dn")
+    _, _, tup, tdn = reset_time(folder, vdd, T_SAMPLE_END)
+    t_rst = 0.5 * (tup + tdn)
+    out = {
+        "iup_ua": iup_l * 1e6,
+        "idn_ua": idn_l * 1e6,
+        "idn_fallback_ua": idn0_l * 1e6,
+        "t_rst_ps": t_rst * 1e12,
+        "tup_ps": tup * 1e12,
+        "tdn_ps": tdn * 1e12,
+        "mismatch_comp_pct": 100 * (idn_l - iup_l) / iup_l,
+        "mismatch_fallback_pct": 100 * (idn0_l - iup0_l) / iup0_l,
+        "spe_comp_ps": t_rst * (idn_l - iup_l) / iup_l * 1e12,
+        "spe_fallback_ps": t_rst * (idn0_l - iup0_l) / iup0_l * 1e12,
+    }
+    print("pump_post: a mismatch sample (MC_MM_SWITCH = 1): code 4 at VCTRL_LOCK and t_rst only; "
+          "the window, the other codes and the dynamic charges are not given")
+    print_figures(out)
+    return 0
+
+
 def main() -> int:
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if "SIGNOFF_VDD" not in os.environ:
         raise ms.MeasureError("SIGNOFF_VDD is not set: the corner's supply is unknown")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    if dyn_mode(folder):
+        return main_sample(folder, vdd)
     out: dict[str, float] = {}
 
     # ---- static sweeps
@@ -132,26 +246,11 @@ def main() -> int:
     iup_l, idn_l = at(v, iup1, VCTRL_LOCK), at(v, idn1, VCTRL_LOCK)
     iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
 
-    # ---- dynamic run (NCYC_FULL cycles, or NCYC_SAMPLE in a mismatch sample: dyn_mode.txt)
-    mode_file = folder / "dyn_mode.txt"
-    if not mode_file.is_file():
-        raise ms.MeasureError("dyn_mode.txt is missing: the deck did not say whether it ran a "
-                              "mismatch sample")
-    try:
-        sample = float(mode_file.read_text().split()[0]) > 0.5
-    except (IndexError, ValueError):
-        raise ms.MeasureError(f"dyn_mode.txt does not hold a number: {mode_file.read_text()!r}")
-    d = ms.read_wrdata(folder / "dyn.txt")
-    t = ms.column(d, next(iter(d)))
-    need = (COMP1_CYCLES if sample else COMP0_CYCLES)[1] * T_REF
-    if t[-1] < need * (1 - 1e-6):
-        raise ms.MeasureError(f"the dynamic run ends at {t[-1]:.4g} s, before {need:.4g} s")
-    w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
-    tup = pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
-    tdn = pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
+    # ---- dynamic run (NCYC_FULL cycles)
+    t, d, tup, tdn = reset_time(folder, vdd, COMP0_CYCLES[1] * T_REF)
     t_rst = 0.5 * (tup + tdn)
     q0c = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP1_CYCLES)
-    q0f = None if sample else charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
+    q0f = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
 
     out["iup_ua"] = iup_l * 1e6
     out["idn_ua"] = idn_l * 1e6
@@ -193,22 +292,15 @@ def main() -> int:
     out["idn_fallback_ref_dev_pct"] = 100 * ratio_dev(v, idn0, ird0, VCTRL_LOCK)[1]
     out["q0_comp_fc"] = q0c * 1e15
     out["spe_comp_dyn_ps"] = -q0c / iup_l * 1e12
-    if q0f is not None:
-        out["q0_fallback_fc"] = q0f * 1e15
-        out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
-    else:
-        print("pump_post: a mismatch sample (MC_MM_SWITCH = 1): the dynamic run covers the COMP = 1 "
-              "cycles only, so q0_fallback_fc and spe_fallback_dyn_ps are not given")
+    out["q0_fallback_fc"] = q0f * 1e15
+    out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
 
     rows = ["vctrl_v,iup_ua,idn_ua,idn_fallback_ua,iline_ua,iref_ua"]
     for k in range(v.size):
         rows.append(f"{v[k]:.3f},{iup1[k] * 1e6:.4f},{idn1[k] * 1e6:.4f},{idn0[k] * 1e6:.4f},"
                     f"{il1[k] * 1e6:.3f},{ir1[k] * 1e6:.4f}")
     (folder / "pump_table.csv").write_text("\n".join(rows) + "\n")
-    for k, val in out.items():
-        if not np.isfinite(val):
-            raise ms.MeasureError(f"{k} is not a number")
-        print(f"{k} = {val:.6g}")
+    print_figures(out)
     return 0
 
 
