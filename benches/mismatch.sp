@@ -24,15 +24,25 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   the note "Mismatch bench: at lock, P8's previous edge comes with P0's"). Three reference cycles
 *   settle the bias (VBN's decoupling puts its pole near 30-50 MHz): in scratch ngspice runs of this
 *   set-up at a6bf636 (45 ns, VCTRL held at the line bench's lock VCTRL below), D of the edges
-*   launched at 13, 18 and 23 ns differed by under 0.3 ps at tt and at ss_hot. A run ends at 25 ns,
-*   past P8's rise (near 23.7 ns) for any D up to about 6 ns. trap, 5 ps print step, at most 6.25 ps
-*   a step (800 a reference cycle), KLU, as the line bench.
-*   Search: the first transient is at VSTART, the line bench's lock VCTRL of that band at the
-*   corner on the drawn line (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d:
-*   b1_vlock_v 0.8151 V at tt, b0_vlock_v 0.7807 V at ss_hot; chosen by the corner's supply, 1.80
-*   or 1.71 V, since a deck is not told the corner's name; any other supply starts from tt's).
-*   The next VCTRL is a Newton step on D - 5 ns with the line bench's slope dD/dVCTRL there
-*   (-6125 ps/V at tt, -3977 ps/V at ss_hot), then secant steps on the last two transients, each step at most
+*   launched at 13, 18 and 23 ns differed by under 0.3 ps at tt and at ss_hot (on the drawn line,
+*   sample 1 at tt held at its lock VCTRL, a scratch run at 5b977d0: the edges launched at 8 and
+*   13 ns gave D 3.72 and 0.58 ps short of the 18 ns edge's, so the 18 ns edge stays). A run ends
+*   at 24.5 ns, 0.75 ns past P8's rise at lock (23.75 ns at tt, 23.79 ns at ss_hot, the same
+*   scratch runs), so for any D up to about 5.7 ns (25 ns before: the time points up to 24.5 ns,
+*   and so the edges, are the same). trap, 5 ps print step, at most 6.25 ps a step (800 a
+*   reference cycle), KLU, as the line bench.
+*   Search: the first transient is at VSTART, the middle of the lock VCTRL range of the 20
+*   samples in the CI run at b0669aa (lock_vctrl_v 0.8085 .. 0.8307 V at tt, 0.7716 .. 0.7944 V
+*   at ss_hot, below: 0.8196 and 0.7830 V), where a sample's lock is likeliest; chosen by the
+*   corner's supply, 1.80 or 1.71 V, since a deck is not told the corner's name; any other supply
+*   starts from tt's. (It was the line bench's lock VCTRL, 0.8151 and 0.7807 V, 2 to 5 mV below
+*   most samples' lock, and below this bench's own nominal lock, 0.8173 V at tt and 0.7812 V at
+*   ss_hot: `signoff sim signoff/odtap.toml mismatch --corner C --samples 0` at 5b977d0 with
+*   the tap loads below.)
+*   The next VCTRL is a Newton step on D - 5 ns with the line bench's slope dD/dVCTRL at its lock
+*   (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d: b1_gain_ps_per_v -6125 ps/V at
+*   tt, b0_gain_ps_per_v -3977 ps/V at ss_hot; the samples' own slopes at tt lie within 2 % of
+*   it), then secant steps on the last two transients, each step at most
 *   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
 *   stops early once |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
 *
@@ -70,14 +80,19 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 .option method=trap klu
 
 * tap-load inverter (the combiner's and the detector's input), its output driving a similar
-* inverter: the line bench's
+* inverter as in the line bench; here that second inverter is the capacitance its input presents,
+* CTLI: the charge a full swing draws into a tap-load inverter's input over VDD, 2.48 fF at tt and
+* 2.49 fF at ss_hot (the same with its output open or driving a like inverter; scratch transients
+* of the kit's models, 100 ps input ramps, at 5b977d0). The tap itself still drives three tap-load
+* inverters of transistors (their gates and Miller capacitance), as in the loop.
+.param ctli = 2.48f
 .subckt tli VDD VSS A Y
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 .ends tli
 .subckt tapload VDD VSS A
 X1 VDD VSS A Y tli
-X2 VDD VSS Y Z tli
+CY Y VSS {ctli}
 .ends tapload
 
 .param tref = 5n
@@ -85,10 +100,11 @@ X2 VDD VSS Y Z tli
 * (1.71 V), 01 at tt (1.80 V)
 .param bit0 = {vdd < 1.755 ? 0 : 1}
 .param bit1 = 0
-* the search's start and first slope: that band's lock point in the line bench on the drawn line
-* (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d: b0_vlock_v 0.7807 V and
-* b0_gain_ps_per_v -3977 at ss_hot, b1_vlock_v 0.8151 V and b1_gain_ps_per_v -6125 at tt)
-.param vstart = {vdd < 1.755 ? 0.7807 : 0.8151}
+* the search's start: the middle of the 20 samples' lock VCTRL range in the CI run at b0669aa
+* (0.7716 .. 0.7944 V at ss_hot, 0.8085 .. 0.8307 V at tt); its first slope: that band's gain at
+* its lock in the line bench on the drawn line (`signoff sim signoff/vcdl.toml line --corner C`
+* at 2884a9d: b0_gain_ps_per_v -3977 at ss_hot, b1_gain_ps_per_v -6125 at tt)
+.param vstart = {vdd < 1.755 ? 0.7830 : 0.8196}
 .param gstart = {vdd < 1.755 ? -3.977n : -6.125n}
 .csparam vstart = {vstart}
 .csparam gstart = {gstart}
@@ -156,7 +172,7 @@ CW8 p8 0 4f
 let nit = 6
 let tol = 0.2e-12
 let tlaunch = 3n + 3*tref
-let tstop = 25n
+let tstop = 24.5n
 let vh = vddc/2
 let vmin = 0.35
 let vmax = 1.45
@@ -184,7 +200,7 @@ let dres = 0
 let hps = 0
 let eh = 0
 let err = 0
-save p0 p1 p2 p3 p4 p5 p6 p7 p8 vc
+save p0 p1 p2 p3 p4 p5 p6 p7 p8
 while nrun < nit
   alter vc dc = $&vcur
   tran 5p $&tstop 0 6.25p
