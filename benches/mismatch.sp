@@ -3,8 +3,8 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 * What it measures
 *   The line alone, driven and loaded as in the line bench (benches/line.sp) and so as in the
 *   loop: REF is 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2; every tap
-*   P0..P8 drives three tap-load inverters (each driving a like inverter) and 4 fF of wire; IREF
-*   sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
+*   P0..P8 drives three tap-load inverters (each loaded by what a like inverter's input presents,
+*   CTLI below) and 4 fF of wire; IREF sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
 *   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is the one
 *   that the loop locks at the corner (the loop bench's preset: B1:B0 = 01 at tt, 00 at ss_hot),
 *   untrimmed: the cells have no trim of their own. A run is one sample of the
@@ -68,6 +68,26 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_vctrl_v, the 20 samples         0.8085 .. 0.8307    0.7716 .. 0.7944
 *   |lock_residual_ps|, largest          0.14                0.19
 *   search_transients, samples           2 .. 3              1 .. 3
+* This deck at cc03f79 (`signoff sim signoff/odtap.toml mismatch --corner C --samples 20 -j 1`,
+* build/run-mm-tt and build/run-mm-ss_hot; seeds 1..20, the drawn line):
+*                                        tt (band 01)        ss_hot (band 00)
+*   tap_spacing_err_ps, mean             8.55                8.89
+*   tap_spacing_err_ps, sigma            2.63                2.98
+*   mean + 3 sigma (the row, max 25)     16.43               17.84
+*   tap_spacing_err_ps, the 20 samples   4.61 .. 14.78       4.54 .. 14.96
+*   sigma of each hop (hop1..hop8)       3.8 .. 5.7 ps       4.1 .. 5.8 ps
+*   lock_vctrl_v, the 20 samples         0.8084 .. 0.8306    0.7714 .. 0.7944
+*   |lock_residual_ps|, largest          0.17                0.18
+*   search_transients, samples (sum)     2 .. 3 (55)         1 .. 3 (51)
+* Each sample moves by up to about 0.2 ps from the record's (seeds 1-3 at tt: 5.04, 7.05, 8.85
+* before, 4.86, 7.25, 8.78 ps here): the tap-load inverters left draw other mismatch numbers
+* since the second inverters' draws are gone.
+* Cost: a sample took 119.6 s of CPU on average at tt (43.5 s a transient) and 101.6 s at
+* ss_hot in those runs, on this machine beside other runs (a load of 8 to 10 on 8 cores); seed 1
+* at tt took 167.5 s before (three transients of the deck at 5b977d0, 25 ns each, the loads'
+* second inverters of transistors) and 132.9 s with these loads alone (scratch runs of the
+* run.sp that signoff wrote). The note "CI: make check takes 49 minutes (64 before), over its
+* 30", section "The pump and mismatch benches' cost", has the runs.
 * Nominal runs (no mismatch) at 18ed273, when tt's band was 10: tap_spacing_err_ps 1.10 (tt) and
 * 1.02 ps (ss_hot, 0.7814 V). The schematic line (8ea0ef8, band 01, before the drawing) gave
 * 20.40 / 20.89 ps (mean 9.64 / 10.69, sigma 3.59 / 3.40); the drawn cell's I1 at l = 0.15 keeps

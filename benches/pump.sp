@@ -31,7 +31,7 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   the one the full deck computes: a sample prints the same two figures as the full deck.
 *   It prints iup_ua, idn_ua, idn_fallback_ua, t_rst_ps, tup_ps, tdn_ps, mismatch_comp_pct,
 *   mismatch_fallback_pct, spe_comp_ps and spe_fallback_ps only.
-* Cost: see "Cost" at the end of this header.
+* Cost: see "Cost" below.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
 *   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.71 V, COMP = 1
 *   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
@@ -67,7 +67,18 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
 * code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
-* are timed), the KLU solver.
+* are timed), the KLU solver; the static sweeps with noopiter (below), and the transient keeps
+* only the vectors it writes.
+* Cost (schematic blocks, the drawn line; this machine beside other runs, a load of 9 to 11 on
+* 8 cores; CPU of the ngspice process): at d371729, `signoff sim signoff/odtap.toml pump
+* --corner tt --samples 20 -j 1 --out build/run-pump-mc`: a mismatch sample 99 to 124 s of CPU,
+* 112 s on average; the nominal run at tt 585 to 593 s (the 68 static points about 120 s, the
+* 100 ns transient the rest), ss_hot 559 s, ff_cold about 810 s (its static points take 370 s of
+* wall time). At 5b977d0 a sample ran all 68 static points and 30 ns: 321 s of CPU (seed 1,
+* ngspice on the run.sp that signoff wrote; 124 s at d371729); the nominal run's static sweeps took
+* 177 s of CPU in place of 115 s (scratch runs of that part alone). The nominal run's floor is
+* its 100 ns transient, about 5 s of CPU a nanosecond. The note "CI: make check takes 49
+* minutes (64 before), over its 30", section "The pump and mismatch benches' cost", has the runs.
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
