@@ -4,10 +4,11 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   The line alone, driven and loaded as in the line bench (benches/line.sp) and so as in the
 *   loop: REF is 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2; every tap
 *   P0..P8 drives three tap-load inverters (each loaded by what a like inverter's input presents,
-*   CTLI below) and 4 fF of wire; IREF sinks from a copy of odtap_cp's reference diode; the line's supply VDDL is apart from that of
-*   the loads and the buffer (VDDX); VCTRL is an ideal source (bench only). The band is the one
-*   that the loop locks at the corner (the loop bench's preset: B1:B0 = 01 at tt, 00 at ss_hot),
-*   untrimmed: the cells have no trim of their own. A run is one sample of the
+*   CTLI below) and 4 fF of wire; IREF sinks from a copy of odtap_cp's reference diode; the
+*   line's supply VDDL is apart from that of the loads and the buffer (VDDX); VCTRL is an ideal
+*   source (bench only). The band is the one that the loop locks at the corner (the loop
+*   bench's preset: B1:B0 = 01 at tt, 00 at ss_hot), untrimmed: the cells have no trim of their
+*   own. A run is one sample of the
 *   kit's mismatch models (signoff sets the switch and the seed); the nominal run (no mismatch)
 *   prints the same figures.
 *   Each sample finds its own lock point, the VCTRL at which one edge crosses the line in exactly

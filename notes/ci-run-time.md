@@ -79,8 +79,8 @@ more than half its time on 64 static points that its two figures do not read.
 
 1. A mismatch sample runs only what spe_comp_ps and spe_fallback_ps need: the four code 4
    points at VCTRL_LOCK (COMP 1 and 0, up and dn, one-point sweeps) and the transient to 22 ns,
-   past the fall of the UP and DN pulses of cycles 2-4 (the last fall at 21.56 ns at tt). The netlist
-   is unchanged, so every device draws the same mismatch for a seed; a one-point sweep is solved
+   past the fall of the UP and DN pulses of cycles 2-4 (the last fall at 21.56 ns at tt). The
+   netlist is unchanged, so every device draws the same mismatch for a seed; a one-point sweep is solved
    from scratch as each point of the full sweep is, and the transient's time points before
    22 ns do not depend on where it stops. Seeds 1 and 2 at tt gave every one of the ten figures a
    sample prints equal to the full deck's to the six digits printed (the four currents at
