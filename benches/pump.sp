@@ -164,7 +164,7 @@ alter VCD1 dc = 0
 * is solved from scratch by gmin stepping, so it equals the full sweep's point at VCTRL_LOCK).
 * noopiter: every point of these sweeps fails the plain iteration and goes to gmin stepping,
 * which starts afresh; skipping the failed iteration gives the same tables, bit for bit
-* (the note "odtap_cp: DC sweeps need gmin stepping at every point"), in about 60 % of the time
+* (the note "odtap_cp: DC sweeps need gmin stepping at every point"), in about 65 % of the time
 option noopiter
 set codes = ( 0 4 7 )
 let v0 = 0.5
