@@ -84,8 +84,13 @@ VCTRL, by the offset of the line bench's table against the running loop: vctrl_s
 vctrl_model_v); each response is the phase error minus its own run without the step
 (transistor: the mean of the 10 cycles before the step; model: the same model run without the
 step).
-  step_error_pct   the larger of |tau_model / tau_tr - 1| and the largest gap between the two
-                   responses over the n_post cycles as a share of the step, in %
+  step_error_pct   odtap.model.step_error_pct: the larger of |tau_model / tau_tr - 1| and the
+                   largest gap between the two responses from the first cycle after the step on
+                   (the step's own cycle, where both detectors see the step, left out) as a
+                   share of the transistor response's peak over those cycles, in %
+  step_error_old_pct  for the reader: the figure's earlier definition on the same responses
+                   (odtap.model.step_error_step_share_pct: the gap over every cycle from the
+                   step's own on, as a share of the step), which wrong models passed
   tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model.tau_1e:
                    from each response's peak after the step cycle to where it has fallen to 1/e
                    of the peak; the transistor loop's delay answers a cycle or two late, so its
@@ -97,7 +102,9 @@ step).
                    with the floor (50.8 % and 67.2 % at tt on two runs whose responses differ by
                    under 0.2 ps, with floors of 1 ps and 0.3 ps), which is why it is not the
                    row's
-  gap_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
+  gap_pct          for the reader: the gap part of step_error_pct (odtap.model.response_gap_pct)
+  gap_step_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
+                   (gap_step_pct: the largest gap over every cycle as a share of the step)
 The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
 """
 from __future__ import annotations
@@ -823,18 +830,7 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
     v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
     v0 = lp[0]
-    ctl = md.Controls(band=band, trim=trim, comp=1)
-
-    def run(step: float) -> np.ndarray:
-        loop = md.Loop(blocks, T, vctrl=v0)
-        loop.k = 1
-        out = []
-        for n in range(r_tr.size):
-            if n == 0 and step:
-                loop.phase_step(step)
-            out.append(loop.step(ctl).phase_error)
-        return np.array(out)
-    r_md = run(STEP) - run(0.0)
+    r_md = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0)
     floor = max(3 * float(np.ptp(pre)), 0.3e-12)
     # the decay is fitted from the transistor response's peak after the step cycle on, while it
     # keeps its sign above the floor; the model over the same cycles
@@ -845,11 +841,14 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     a_md = md.decay_per_cycle(post_md, 0.0)
     # the time constants: from each response's peak after the step cycle to 1/e of it
     tau_tr, tau_md = md.tau_1e(r_tr[1:], T), md.tau_1e(r_md[1:], T)
-    err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md, STEP)
-    out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9,
+    err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md)
+    out = dict(step_error_pct=err,
+               step_error_old_pct=md.step_error_step_share_pct(tau_tr, tau_md, r_tr, r_md, STEP),
+               tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9,
                tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
                tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
-               decay_model=a_md, gap_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
+               decay_model=a_md, gap_pct=md.response_gap_pct(r_tr, r_md),
+               gap_step_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
                tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v_tr, vctrl_model_v=v0,
                fit_cycles=n_fit,
                fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,

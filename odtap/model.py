@@ -448,6 +448,31 @@ def run_startup(blocks: Blocks, t_ref: float, controller, n_cycles: int,
     return out, loop
 
 
+def step_response(blocks: Blocks, band: int, trim: int, t_ref: float, step: float, n: int,
+                  vctrl: float | None = None, comp: int = 1, **loop_kw) -> np.ndarray:
+    """The model's phase-error response to a reference delay step of `step` seconds: the run with
+    the step minus the same run without it, n cycles from the step's own cycle (index 0) on.
+    Both runs start at `vctrl` (the band's lock point when None), settled, with the detector
+    paired to the next P0 edge (k = 1); loop_kw go to Loop."""
+    if vctrl is None:
+        lp = lock_point(blocks, band, t_ref, comp, trim)
+        if lp is None:
+            raise ModelError(f"band {band} does not lock {t_ref * 1e9:.3f} ns in the window")
+        vctrl = lp[0]
+    ctl = Controls(band=band, trim=trim, comp=comp)
+
+    def run(s: float) -> np.ndarray:
+        loop = Loop(blocks, t_ref, vctrl=vctrl, **loop_kw)
+        loop.k = 1
+        out = []
+        for i in range(int(n)):
+            if i == 0 and s:
+                loop.phase_step(s)
+            out.append(loop.step(ctl).phase_error)
+        return np.array(out)
+    return run(step) - run(0.0)
+
+
 # ---------------------------------------------------------------------------------------------
 # The agreement's figures (the model against the transistor loop on a reference phase step)
 def decay_per_cycle(err: np.ndarray, floor: float) -> float:
@@ -512,17 +537,55 @@ def tau_from_decay(a: float, t_ref: float) -> float:
     return -t_ref / math.log(a)
 
 
-def step_error_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray, err_model: np.ndarray,
-                   step: float) -> float:
-    """The larger of |tau_model / tau_tr - 1| and max |err_model - err_tr| / |step|, in %."""
-    err_tr = np.asarray(err_tr, dtype=float)
-    err_model = np.asarray(err_model, dtype=float)
-    if err_tr.shape != err_model.shape or err_tr.size == 0:
-        raise ModelError("the two responses must have the same, non-zero length")
+def response_gap_pct(err_tr: np.ndarray, err_model: np.ndarray) -> float:
+    """The largest gap between two step responses from the first cycle after the step on, as a
+    share of the transistor response's peak over those cycles, in %.
+
+    Each response starts with the step's own cycle (index 0, where both detectors see the step
+    itself); the gap is taken over indices 1 on, and the peak is max |err_tr[1:]|."""
+    err_tr, err_model = _responses(err_tr, err_model)
+    if err_tr.size < 2:
+        raise ModelError("a response needs the step's cycle and at least one cycle after it")
+    peak = float(np.max(np.abs(err_tr[1:])))
+    if not peak > 0:
+        raise ModelError("the transistor response has no peak after the step")
+    return 100 * float(np.max(np.abs(err_model[1:] - err_tr[1:]))) / peak
+
+
+def step_error_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray,
+                   err_model: np.ndarray) -> float:
+    """The model agreement: the larger of the model's error in the step response's time constant,
+    |tau_model / tau_tr - 1|, and the largest gap between the two responses from the first cycle
+    after the step on as a share of the transistor response's peak (response_gap_pct), in %.
+
+    A model at half the amplitude scores 50 %, one that answers two cycles late about 100 %
+    (tests/test_model.py scores such wrong models, built from the real model, against a right
+    one)."""
+    if not (tau_tr > 0 and tau_model > 0):
+        raise ModelError("time constants must be positive")
+    gap = response_gap_pct(err_tr, err_model)
+    return max(100 * abs(tau_model / tau_tr - 1), gap)
+
+
+def step_error_step_share_pct(tau_tr: float, tau_model: float, err_tr: np.ndarray,
+                              err_model: np.ndarray, step: float) -> float:
+    """The figure's earlier definition, for the reader only: the larger of |tau_model / tau_tr - 1|
+    and max |err_model - err_tr| over every cycle from the step's own on, as a share of the step,
+    in %. It lets wrong models pass (a model at half the amplitude scores about 5 % at tt), so it
+    is no row's figure."""
+    err_tr, err_model = _responses(err_tr, err_model)
     if not (tau_tr > 0 and tau_model > 0 and step != 0):
         raise ModelError("time constants must be positive and the step non-zero")
-    if not (np.all(np.isfinite(err_tr)) and np.all(np.isfinite(err_model))):
-        raise ModelError("a response is not finite")
     t_err = abs(tau_model / tau_tr - 1)
     gap = float(np.max(np.abs(err_model - err_tr))) / abs(step)
     return 100 * max(t_err, gap)
+
+
+def _responses(err_tr, err_model) -> tuple[np.ndarray, np.ndarray]:
+    err_tr = np.asarray(err_tr, dtype=float)
+    err_model = np.asarray(err_model, dtype=float)
+    if err_tr.ndim != 1 or err_tr.shape != err_model.shape or err_tr.size == 0:
+        raise ModelError("the two responses must have the same, non-zero length")
+    if not (np.all(np.isfinite(err_tr)) and np.all(np.isfinite(err_model))):
+        raise ModelError("a response is not finite")
+    return err_tr, err_model

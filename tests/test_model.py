@@ -3,6 +3,8 @@ agreement's figures (decay fit, time constant, step error)."""
 import dataclasses
 import json
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -247,21 +249,109 @@ def test_decay_fit_refuses_non_decay():
 def test_step_error_figure():
     n = np.arange(40)
     step = 100e-12
-    r_tr = 12e-12 * 0.88 ** n
+    # index 0 is the step's own cycle (the detector sees the step itself), then the response
+    r_tr = np.concatenate(([-step], 12e-12 * 0.88 ** n))
     # identical responses: zero
-    assert md.step_error_pct(5e-9, 5e-9, r_tr, r_tr, step) == pytest.approx(0.0)
+    assert md.step_error_pct(5e-9, 5e-9, r_tr, r_tr) == pytest.approx(0.0)
     # tau off by a factor of 2 (and the response is the same): 100 %
-    assert md.step_error_pct(5e-9, 10e-9, r_tr, r_tr, step) == pytest.approx(100.0)
-    assert md.step_error_pct(10e-9, 5e-9, r_tr, r_tr, step) == pytest.approx(50.0)
-    # a gap of 30 ps on a 100 ps step beats a 10 % time constant error: 30 %
+    assert md.step_error_pct(5e-9, 10e-9, r_tr, r_tr) == pytest.approx(100.0)
+    assert md.step_error_pct(10e-9, 5e-9, r_tr, r_tr) == pytest.approx(50.0)
+    # a gap of 3 ps on the transistor response's 12 ps peak beats a 10 % time constant error: 25 %
     r_md = r_tr.copy()
-    r_md[3] += 30e-12
-    assert md.step_error_pct(5e-9, 5.5e-9, r_tr, r_md, step) == pytest.approx(30.0)
-    assert md.step_error_pct(5e-9, 5.5e-9, r_md, r_tr, -step) == pytest.approx(30.0)
+    r_md[3] += 3e-12
+    assert md.response_gap_pct(r_tr, r_md) == pytest.approx(25.0)
+    assert md.step_error_pct(5e-9, 5.5e-9, r_tr, r_md) == pytest.approx(25.0)
+    # the share is of the transistor response's peak, whichever side is larger
+    assert md.step_error_pct(5e-9, 5.5e-9, -r_tr, -r_md) == pytest.approx(25.0)
+    assert md.response_gap_pct(2 * r_tr, r_tr) == pytest.approx(50.0)
+    assert md.response_gap_pct(r_tr, 2 * r_tr) == pytest.approx(100.0)
+    # the step's own cycle does not count: a gap there alone scores zero
+    r_md = r_tr.copy()
+    r_md[0] = 0.0
+    assert md.step_error_pct(5e-9, 5e-9, r_tr, r_md) == pytest.approx(0.0)
+    # the earlier definition (a share of the step, over every cycle) on the 3 ps gap: 10 %
+    r_md = r_tr.copy()
+    r_md[3] += 3e-12
+    assert md.step_error_step_share_pct(5e-9, 5.5e-9, r_tr, r_md, step) == pytest.approx(10.0)
     with pytest.raises(md.ModelError):
-        md.step_error_pct(5e-9, 5e-9, r_tr, r_tr[:-1], step)
+        md.step_error_pct(5e-9, 5e-9, r_tr, r_tr[:-1])
     with pytest.raises(md.ModelError):
-        md.step_error_pct(0.0, 5e-9, r_tr, r_tr, step)
+        md.step_error_pct(0.0, 5e-9, r_tr, r_tr)
+    with pytest.raises(md.ModelError):
+        md.step_error_pct(5e-9, 5e-9, r_tr[:1], r_tr[:1])        # no cycle after the step
+    with pytest.raises(md.ModelError):
+        md.response_gap_pct(np.array([-step, 0.0, 0.0]), np.array([-step, 1e-12, 0.0]))
+    with pytest.raises(md.ModelError):
+        md.step_error_step_share_pct(5e-9, 5e-9, r_tr, r_tr, 0.0)
+
+
+STEP_CASES = Path(__file__).resolve().parent / "cases" / "step_models_tt.json"
+
+
+def _step_cases() -> dict:
+    return json.loads(STEP_CASES.read_text())
+
+
+def test_step_cases_are_the_generators():
+    """tests/cases/step_models_tt.json is what its generator makes from blocks_tt.json with the
+    model as it is (rerun tests/cases/make_step_cases.py when either changes)."""
+    sys.path.insert(0, str(STEP_CASES.parent))
+    import make_step_cases
+    made = make_step_cases.build()
+    stored = _step_cases()
+    assert set(made["cases"]) == set(stored["cases"])
+    for name, c in stored["cases"].items():
+        np.testing.assert_allclose(c["response"], made["cases"][name]["response"], rtol=1e-9,
+                                   atol=1e-18, err_msg=f"{name}: rerun tests/cases/make_step_cases.py")
+
+
+def test_step_cases_reach_their_states():
+    d = _step_cases()
+    c = d["cases"]
+    right = np.array(c["right"]["response"])
+    for name, x in c.items():
+        r = np.array(x["response"])
+        print(f"{name}: step cycle {r[0] * 1e12:.1f} ps, first {r[1] * 1e12:.2f} ps, "
+              f"peak {x['peak'] * 1e12:.2f} ps, tau {x['tau'] * 1e9:.1f} ns, g {x['loop_gain']:.4f}")
+        # every case sees the step itself in the step's cycle
+        assert r[0] == pytest.approx(-d["step"], rel=1e-9)
+    # the right model answers in the first cycle after the step with g of the step
+    assert right[1] == pytest.approx(c["right"]["loop_gain"] * d["step"], rel=0.02)
+    assert c["right"]["peak"] == pytest.approx(right[1])
+    half = np.array(c["half_amplitude"]["response"])
+    np.testing.assert_allclose(half[1:], 0.5 * right[1:], rtol=1e-12)
+    late = np.array(c["two_cycles_late"]["response"])
+    assert late[1] == 0 and late[2] == 0
+    np.testing.assert_allclose(late[3:], right[1:-2], rtol=1e-12)
+    assert c["gain_25pct_low"]["loop_gain"] / c["right"]["loop_gain"] == pytest.approx(0.75, rel=1e-3)
+    assert c["right_gain_2pct"]["loop_gain"] / c["right"]["loop_gain"] == pytest.approx(1.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["half_amplitude", "two_cycles_late", "gain_25pct_low"])
+def test_wrong_models_fail_the_agreement(name):
+    """Scored against the right model's own response taken as the truth, each wrong model scores
+    over the specification's 20 %, by the gap alone (the time constant of the first two is the
+    right one's)."""
+    c = _step_cases()["cases"]
+    t, w = c["right"], c[name]
+    score = md.step_error_pct(t["tau"], w["tau"], t["response"], w["response"])
+    gap = md.response_gap_pct(t["response"], w["response"])
+    old = md.step_error_step_share_pct(t["tau"], w["tau"], t["response"], w["response"],
+                                       _step_cases()["step"])
+    print(f"{name}: step_error {score:.1f} % (gap {gap:.1f} %), earlier definition {old:.1f} %")
+    assert score > 20 and gap > 20
+    if name != "gain_25pct_low":
+        # the earlier definition (a share of the step) let these two pass
+        assert old < 20
+
+
+@pytest.mark.parametrize("name,most", [("right", 1e-9), ("right_gain_2pct", 5.0)])
+def test_right_models_score_low(name, most):
+    c = _step_cases()["cases"]
+    t, r = c["right"], c[name]
+    score = md.step_error_pct(t["tau"], r["tau"], t["response"], r["response"])
+    print(f"{name}: step_error {score:.2f} %")
+    assert score <= most
 
 
 def test_decay_window_starts_at_the_peak():
