@@ -406,8 +406,22 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     # offset against the running loop)
     j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
     v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
-    v0 = lp[0]
+    out, data = step_figures(blocks, band, trim, T, r_tr, pre, lp[0])
+    out.update(vctrl_step_v=v_tr, step_cycle=n_pre, loop_cycles=ncyc)
+    data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=n_pre,
+                vctrl_tr=v_tr, figures=out)
+    return out, data
+
+
+def step_figures(blocks: md.Blocks, band: int, trim: int, T: float, r_tr: np.ndarray,
+                 pre: np.ndarray, v0: float) -> tuple[dict, dict]:
+    """The agreement's figures: the model's step responses (with the line's bias lag, the
+    model's own, and without it, for the reader) against the transistor response r_tr (index 0
+    the step's cycle; pre: the transistor loop's errors over the 10 cycles before the step)."""
+    if blocks.bias_tau is None:
+        raise BenchError("the blocks record has no bias lag (bias_tau): the model can't be run")
     r_md = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0)
+    r_nl = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0, bias_tau=0.0)
     floor = max(3 * float(np.ptp(pre)), 0.3e-12)
     # the decay is fitted from the transistor response's peak after the step cycle on, while it
     # keeps its sign above the floor; the model over the same cycles
@@ -417,23 +431,32 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     a_tr = md.decay_per_cycle(post_tr, floor)
     a_md = md.decay_per_cycle(post_md, 0.0)
     # the time constants: from each response's peak after the step cycle to 1/e of it
-    tau_tr, tau_md = md.tau_1e(r_tr[1:], T), md.tau_1e(r_md[1:], T)
-    err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md)
-    out = dict(step_error_pct=err,
+    tau_tr, tau_md, tau_nl = (md.tau_1e(r[1:], T) for r in (r_tr, r_md, r_nl))
+    g = md.loop_gain(blocks, band, v0, 1, trim)
+    abar, beta = md.lag_weights(blocks, band, v0, T, blocks.bias_tau)
+    out = dict(step_error_pct=md.step_error_pct(tau_tr, tau_md, r_tr, r_md),
+               step_error_nolag_pct=md.step_error_pct(tau_tr, tau_nl, r_tr, r_nl),
                step_error_old_pct=md.step_error_step_share_pct(tau_tr, tau_md, r_tr, r_md, STEP),
-               tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9,
+               step_error_nolag_old_pct=md.step_error_step_share_pct(tau_tr, tau_nl, r_tr, r_nl, STEP),
+               tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, tau_model_nolag_ns=tau_nl * 1e9,
                tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
                tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
                decay_model=a_md, gap_pct=md.response_gap_pct(r_tr, r_md),
+               gap_nolag_pct=md.response_gap_pct(r_tr, r_nl),
                gap_step_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
-               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v_tr, vctrl_model_v=v0,
-               fit_cycles=n_fit,
-               fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
-               tr_first_ps=r_tr[0] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
-               model_peak_ps=float(r_md[1:].max()) * 1e12, band=band, trim=trim)
-    data = dict(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], t_ref=T, band=band,
-                trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, vctrl_tr=v_tr, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
-                e_pre=pre.tolist(), figures=out)
+               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_model_v=v0,
+               fit_cycles=n_fit, fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12,
+               tr_first_ps=r_tr[1] * 1e12, model_first_ps=r_md[1] * 1e12,
+               model_nolag_first_ps=r_nl[1] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
+               model_peak_ps=float(r_md[1:].max()) * 1e12,
+               model_nolag_peak_ps=float(r_nl[1:].max()) * 1e12,
+               bias_tau_ns=blocks.bias_tau * 1e9, lag_abar=abar, lag_beta=beta,
+               bw_loop_mhz=md.closed_loop_bw(g, T, abar, beta) / 1e6,
+               bw_loop_nolag_mhz=md.closed_loop_bw(g, T) / 1e6,
+               bw_formula_mhz=md.bandwidth(g, T) / 1e6, band=band, trim=trim)
+    data = dict(t_ref=T, band=band, trim=trim, step=STEP, vctrl0=v0, bias_tau=blocks.bias_tau,
+                r_tr=r_tr.tolist(), r_model=r_md.tolist(), r_model_nolag=r_nl.tolist(),
+                e_pre=pre.tolist())
     return out, data
 
 

@@ -156,25 +156,32 @@ def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.nd
     return tg[h:-h or None], vs[h:-h or None]
 
 
-def bias_lag(t, vc, vb, dc_vc, dc_vb) -> float:
+def bias_lag(t, vc, vb, dc_vc, dc_vb, t0: float | None = None, t1: float | None = None,
+             lag_max: float = 4e-9) -> float:
     """Delay of a bias node behind VCTRL on the ramp, in seconds.
 
     The node, averaged over one reference period, is compared with its DC value at VCTRL(t - lag)
     (from the deck's DC sweep); the lag that fits best (with a free constant offset, which the
-    cells' switching adds equally in a static run) is returned. Searched from 0 to 4 ns in 10 ps.
+    cells' switching adds equally in a static run) is returned. Searched from 0 to lag_max in
+    10 ps, over the ramp's part t0..t1 (line.sp's: RAMP_T0 + 6 ns to RAMP_T1 - 2 ns). For a
+    first-order node the lag behind a ramp is its time constant.
     """
+    t0 = RAMP_T0 + 6e-9 if t0 is None else t0
+    t1 = RAMP_T1 - 2e-9 if t1 is None else t1
     ts, vs = smooth(t, vb, T_REF)
-    m = (ts > RAMP_T0 + 6e-9) & (ts < RAMP_T1 - 2e-9)
+    m = (ts > t0) & (ts < t1)
     ts, vs = ts[m], vs[m]
+    if ts.size < 100:
+        raise ms.MeasureError(f"bias lag: too few samples between {t0:.3g} and {t1:.3g} s")
     best = (np.inf, 0.0)
-    for lag in np.arange(0, 4.001e-9, 10e-12):
+    for lag in np.arange(0, lag_max + 1e-12, 10e-12):
         model = np.interp(np.interp(ts - lag, t, vc), dc_vc, dc_vb)
         r = vs - model
         err = float(np.sum((r - r.mean()) ** 2))
         if err < best[0]:
             best = (err, float(lag))
-    if best[1] >= 3.99e-9:
-        raise ms.MeasureError("bias lag not found below 4 ns")
+    if best[1] >= lag_max - 10e-12:
+        raise ms.MeasureError(f"bias lag not found below {lag_max * 1e9:.0f} ns")
     return best[1]
 
 
@@ -408,10 +415,9 @@ echo "v_reset = $&vres" > vreset.param
 
 
 # ------------------------------------------------------------------------------- post
-def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
-    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
-    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
-    curves, info = {}, {}
+def line_dc_map(folders: dict[str, Path], vdd: float) -> dict[str, np.ndarray]:
+    """Band 0's DC sweep of the bias nodes (VBP, VBN against VCTRL), over the part that maps the
+    bias back to VCTRL."""
     wdc = ms.read_wrdata(folders["line_b0"] / "line_dc.txt")
     dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
               vbn=ms.column(wdc, "v(xdut.vbn)"))
@@ -423,6 +429,48 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     dc = {k: v[keep] for k, v in dc.items()}
     if np.any(np.diff(dc["vbp"]) >= 0) or np.any(np.diff(dc["vbn"]) <= 0):
         raise BenchError(f"VBP or VBN is not monotonic over the DC sweep {DC_MAP_LO} V..VDD - {DC_MAP_TOP} V")
+    return dc
+
+
+LAG_SETTLE = 6e-9     # s: the lag is fitted from this long after the ramp's knee (V_KNEE) ...
+LAG_END = 2e-9        # ... to this long before the ramp's end (as line.sp's window, RAMP_T0 + 6 ns
+#                       to RAMP_T1 - 2 ns, on its ramp from 1.30 V at 15 mV/ns)
+LAG_MAX = 8e-9        # s, the longest lag searched
+
+
+def line_bias_lag(folders: dict[str, Path], vdd: float) -> tuple[float, dict]:
+    """The line's bias lag from the model bench's own line decks: for each band, the delay of VBP
+    and of VBN behind VCTRL (bias_lag, the line bench's method) on the deck's slow ramp (from
+    V_KNEE at RAMP down, from LAG_SETTLE after the knee to where the ramp reaches the DC map's
+    bottom DC_MAP_LO, or LAG_END before the run's end if that comes first); the
+    figure is the mean over the bands of the mean of the two nodes (each edge crosses one
+    N-starved and one P-starved stage in every cell, as effective_vctrl averages them). Returns
+    (lag in s, {b<b>_bias_lag_p_ps, b<b>_bias_lag_n_ps}). Raises when a lag can't be found."""
+    dc = line_dc_map(folders, vdd)
+    t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
+    t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
+    t_lo = t_knee + (V_KNEE - DC_MAP_LO) / RAMP    # the ramp at the DC map's bottom
+    lags, info = [], {}
+    for b in md.BANDS:
+        w = ms.read_wrdata(folders[f"line_b{b}"] / f"line_b{b}.txt")
+        t, vc = ms.column(w, "time"), ms.column(w, "v(vc)")
+        win = dict(t0=t_knee + LAG_SETTLE, t1=min(t_lo, t_end - LAG_END, t[-1]), lag_max=LAG_MAX)
+        try:
+            lp = bias_lag(t, vc, ms.column(w, "v(xdut.vbp)"), dc["vc"], dc["vbp"], **win)
+            ln = bias_lag(t, vc, ms.column(w, "v(xdut.vbn)"), dc["vc"], dc["vbn"], **win)
+        except ms.MeasureError as exc:
+            raise BenchError(f"line band {b}: {exc}") from None
+        info[f"b{b}_bias_lag_p_ps"] = lp * 1e12
+        info[f"b{b}_bias_lag_n_ps"] = ln * 1e12
+        lags.append(0.5 * (lp + ln))
+    return float(np.mean(lags)), info
+
+
+def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
+    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
+    fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
+    curves, info = {}, {}
+    dc = line_dc_map(folders, vdd)
     for b in md.BANDS:
         f = folders[f"line_b{b}"]
         w = ms.read_wrdata(f / f"line_b{b}.txt")
@@ -520,6 +568,8 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     folders = run_decks(e, decks, outs)
     grid, tables, info = line_tables(folders, e["vdd"])
     iup, idn, t_rst = pump_tables(folders, grid, e["vdd"])
+    bias_tau, lag_info = line_bias_lag(folders, e["vdd"])
+    info.update(lag_info, bias_tau_ps=bias_tau * 1e12)
     cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
     cap.update(ms.read_keyvals(folders["vreset"] / "vreset.param", ("v_reset",)))
     if not (0 < cap["c_cloop"] <= cap["c_loop"]):
@@ -530,9 +580,12 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
                 line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
                 pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from 5 PFD cycles",
                 c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V",
+                bias_tau="the line decks' VBP and VBN behind the slow VCTRL ramp (bias_lag), "
+                         "mean of the two nodes and of the four bands",
                 **{k: v for k, v in info.items()})
     blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
-                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta)
+                       idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta,
+                       bias_tau=bias_tau)
     blocks.to_json(e["dir"] / "blocks.json")
     return blocks, info
 

@@ -21,7 +21,8 @@ Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
                                                        present VCTRL, COMP and trim
     capacitor  V[n+1] = V[n] + q[n] / C                (V -> v_reset while VRST = 1;
                                                        no charge while PFDEN = 0)
-    line       D[n+1] = D_band(V[n+1])                 measured tuning table of the band
+    line       D[n+1] = D_band(V[n+1])                 measured tuning table of the band (with
+                                                       the bias lag: cell by cell, below)
 
 k is the detector's pairing: which P0 edge P8's edge is compared with. It is set when PFDEN rises
 so that the first edge the detector sees is P8's (k = ceil(D / T), e <= 0: DN first); a run whose
@@ -32,6 +33,32 @@ stays high. The model saturates |e| in the charge at T - t_rst for that cycle an
 pairing on by one period (k -> k + 1 when P8 is late, k -> k - 1 when it is early), which is the
 cycle slip of the real detector. A line that grows to two periods thus ends in harmonic lock with
 k = 2 and e = D - 2 T, as the real loop does, which the tap samples reveal.
+
+The line's bias lag (Blocks.bias_tau; Loop's second state when it is set). VCTRL reaches the
+cells through odtap_vcdl's bias chain (MNC into the diode MPD: VBP; MPM into the diode MND with
+its 2 pF decoupling: VBN), so the line does not answer a pump pulse at once. The model takes the
+bias as one first-order node: b(t), the VCTRL that the cells see (VBP and VBN mapped back through
+their DC curves and averaged, as the line table is tagged), with tau db/dt = VCTRL(t) - b(t), and
+tau the lag of VBP and VBN behind the line decks' VCTRL ramp that the model bench measures
+(odtap.blocks.line_bias_lag; behind a ramp a first-order node lags by its time constant). The
+update is derived from that node and the line table, not fitted to the loop's step response:
+  - the pump's charge of comparison n arrives at P0's edge t_n (within t_rst + |e|, tens of ps,
+    lumped at the edge), and VCTRL holds V[n+1] until the next pulse, so over [t_n, t_n+1)
+        b(t_n + s) = V[n+1] + (b_n - V[n+1]) exp(-s / tau)             (exact for the node)
+        b_n+1 = V[n+1] + (b_n - V[n+1]) exp(-(t_n+1 - t_n) / tau),  t_n+1 - t_n = T (+ a step)
+  - the edge launched at P0's edge t_n crosses cell j (j = 1..8) around s_j = d_1 + ... + d_j-1
+    + d_j / 2, and its delay is the sum of its cells' delays, each at the bias it sees then:
+        D[n+1] = sum_j d_j,   d_j = D_band(b(t_n + s_j)) / 8
+    (D_band is the eight cells' sum at a steady bias; the cells are taken as equal), found by
+    fixed-point iteration (Loop.edge_delay).
+At a steady VCTRL b = V, so the lock point, the static error and the per-cycle gain g are the
+first-order loop's: the lag delays the line's answer without changing the loop's DC gain.
+Linearised, an edge launched as VCTRL steps by dV moves by (1 - abar) dD/dV dV, abar =
+mean_j exp(-s_j / tau), and the rest arrives over the next cycles (beta = exp(-T / tau) of the
+bias's distance from VCTRL is left one period on); lag_weights() gives the two and
+closed_loop_bw() the linearised loop's -3 dB point with and without them. A Blocks record from
+before the lag was measured (bias_tau None), or Loop(..., bias_tau=0), gives the first-order
+model above.
 
 Tap samples (odtap_tapsamp on P0's rising edge, taps P1 P3 P5 P7 = Q0..Q3, 50 % duty reference):
 Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T], k_i = 1, 3, 5, 7. One period gives 1100 (12),
@@ -95,6 +122,9 @@ class Blocks:
     c_loop: float                          # loop capacitance on VCTRL, F
     v_reset: float                         # VCTRL that VRST pulls to (minimum delay), V
     meta: dict = field(default_factory=dict)   # provenance (run, commit, methods), not used by the model
+    bias_tau: float | None = None          # the line's bias lag, s (the time constant of its bias
+    #                                        node; None in a record from before it was measured:
+    #                                        then the model has no lag)
 
     def __post_init__(self):
         self.validate()
@@ -119,6 +149,11 @@ class Blocks:
             raise ModelError(f"t_rst = {self.t_rst:.3e} s is not a reset time")
         if not 1e-14 <= self.c_loop <= 1e-9:
             raise ModelError(f"c_loop = {self.c_loop:.3e} F is not a loop capacitance")
+        if self.bias_tau is not None:
+            x = self.bias_tau
+            if not isinstance(x, (int, float)) or not math.isfinite(x) or not 1e-12 <= x <= 50e-9:
+                raise ModelError(f"bias_tau = {x!r} is not a bias lag (1 ps to 50 ns)")
+            self.bias_tau = float(x)
         if set(self.delay) != set(BANDS):
             raise ModelError(f"delay tables for bands {sorted(self.delay)}, 0..3 needed")
         for b in BANDS:
@@ -151,7 +186,7 @@ class Blocks:
             "iup": {f"{c},{k}": self.iup[(c, k)].tolist() for c in (0, 1) for k in CODES},
             "idn": {f"{c},{k}": self.idn[(c, k)].tolist() for c in (0, 1) for k in CODES},
             "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
-            "meta": self.meta,
+            "bias_tau": self.bias_tau, "meta": self.meta,
         }
         Path(path).write_text(json.dumps(doc, indent=1) + "\n")
 
@@ -166,7 +201,7 @@ class Blocks:
                 iup={_key(s): np.asarray(i, float) for s, i in doc["iup"].items()},
                 idn={_key(s): np.asarray(i, float) for s, i in doc["idn"].items()},
                 t_rst=doc["t_rst"], c_loop=doc["c_loop"], v_reset=doc["v_reset"],
-                meta=dict(doc.get("meta", {})))
+                meta=dict(doc.get("meta", {})), bias_tau=doc.get("bias_tau"))
         except (KeyError, TypeError, ValueError) as exc:
             if isinstance(exc, ModelError):
                 raise
@@ -259,14 +294,29 @@ def pulse_widths(e: float, t_rst: float, t_ref: float) -> tuple[float, float, bo
 
 class Loop:
     """The loop, one reference cycle per step(); VCTRL is the state, the detector's pairing k the
-    memory of the phase-frequency detector (see the module's docstring)."""
+    memory of the phase-frequency detector (see the module's docstring).
 
-    def __init__(self, blocks: Blocks, t_ref: float, vctrl: float | None = None):
+    bias_tau (s): the time constant of the line's bias node (see "The line's bias lag" in the
+    module's docstring); None takes the Blocks' own (blocks.bias_tau, None in a record from
+    before it was measured). 0 or None there: the line's delay follows VCTRL at once (no lag);
+    a positive value adds the bias as a second state and times each edge cell by cell."""
+
+    CELLS = 8                           # cells from P0 to P8, each D_band(V) / 8
+
+    def __init__(self, blocks: Blocks, t_ref: float, vctrl: float | None = None,
+                 bias_tau: float | None = None):
         if not t_ref > 0:
             raise ModelError("t_ref must be positive")
+        if bias_tau is not None and not (math.isfinite(bias_tau) and bias_tau >= 0):
+            raise ModelError(f"bias_tau = {bias_tau!r} is not a time constant")
         self.blocks = blocks
         self.t_ref = float(t_ref)
         self.vctrl = float(blocks.v_reset if vctrl is None else vctrl)
+        if bias_tau is None:
+            bias_tau = blocks.bias_tau
+        self.bias_tau = float(bias_tau) if bias_tau else 0.0
+        self.vbias = self.vctrl         # the bias (in VCTRL's volts) at the last P0 edge: settled
+        self.flight: tuple[int, float] | None = None   # (band, delay) of the edge launched then
         self.k: int | None = None       # detector pairing; None while PFDEN = 0
         self.ref_shift = 0.0            # pending delay step of REF's edges (see phase_step)
         self.clamped = 0                # cycles in which VCTRL lay outside the measured tables
@@ -281,6 +331,22 @@ class Loop:
         after the step and see no extra error (a DLL has no memory of the reference's phase)."""
         self.ref_shift += float(step)
 
+    def edge_delay(self, band: int, b0: float, v: float) -> float:
+        """The delay P0 -> P8 of an edge launched when the bias is at b0 and VCTRL at v (held):
+        the sum of its cells' delays, each D_band / 8 at the bias b(s) = v + (b0 - v) exp(-s / tau)
+        at the middle of its crossing, s from the launch (found by fixed-point iteration)."""
+        tau = self.bias_tau
+        if tau <= 0 or abs(b0 - v) < 1e-9:
+            return self.blocks.line_delay(band, v)
+        line, lo, hi = self.blocks._line(band), self.blocks.vgrid[0], self.blocks.vgrid[-1]
+        n = self.CELLS
+        d = np.full(n, float(line(min(max(v, lo), hi))) / n)
+        for _ in range(4):
+            mid = np.cumsum(d) - d / 2
+            bias = np.clip(v + (b0 - v) * np.exp(-mid / tau), lo, hi)
+            d = line(bias) / n
+        return float(d.sum())
+
     def step(self, ctl: Controls) -> Cycle:
         b, T = self.blocks, self.t_ref
         if ctl.band not in BANDS:
@@ -288,7 +354,16 @@ class Loop:
         v = self.vctrl
         if not b.inside(v):
             self.clamped += 1
-        D = b.line_delay(ctl.band, v)
+        if self.bias_tau > 0:
+            # the bias relaxes towards VCTRL (held since the last pump pulse) from the last P0
+            # edge to this one, T (plus a pending reference step) later
+            if self.n > 0:
+                self.vbias = v + (self.vbias - v) * math.exp(-(T + self.ref_shift) / self.bias_tau)
+            # the edge that P8 delivers now was launched at the last P0 edge (its delay then)
+            D = (self.flight[1] if self.flight is not None and self.flight[0] == ctl.band
+                 else self.edge_delay(ctl.band, self.vbias, v))
+        else:
+            D = b.line_delay(ctl.band, v)
         samples = tap_code(D, T)
         q = 0.0
         if ctl.pfd_en:
@@ -315,6 +390,9 @@ class Loop:
         if ctl.vrst:
             v = b.v_reset
         self.vctrl = min(max(v, 0.0), b.vdd)
+        if self.bias_tau > 0:
+            # the edge launched at this P0 edge, with the pump's charge of this comparison
+            self.flight = (ctl.band, self.edge_delay(ctl.band, self.vbias, self.vctrl))
         self.n += 1
         return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D)
 
@@ -589,3 +667,44 @@ def _responses(err_tr, err_model) -> tuple[np.ndarray, np.ndarray]:
     if not (np.all(np.isfinite(err_tr)) and np.all(np.isfinite(err_model))):
         raise ModelError("a response is not finite")
     return err_tr, err_model
+
+
+def lag_weights(blocks: Blocks, band: int, v: float, t_ref: float, bias_tau: float) -> tuple[float, float]:
+    """The linearised lag at VCTRL v: (abar, beta). An edge launched as VCTRL steps by dV (the
+    bias at rest) moves by dD/dV (1 - abar) dV at once; beta = exp(-T / tau) is what is left of
+    the bias's distance from VCTRL one period later. abar = sum over the cells of
+    d_j exp(-s_j / tau) / D, s_j the middle of cell j's crossing (cells of D / 8 each)."""
+    if not bias_tau > 0:
+        return 0.0, 0.0
+    n = Loop.CELLS
+    s = (np.arange(n) + 0.5) * blocks.line_delay(band, v) / n
+    return float(np.mean(np.exp(-s / bias_tau))), math.exp(-t_ref / bias_tau)
+
+
+def closed_loop_bw(g: float, t_ref: float, abar: float = 0.0, beta: float = 0.0) -> float:
+    """-3 dB frequency (Hz) of the linearised loop's transfer from REF's phase phi to the line's
+    delay. In units of delay (u[n]: the static delay at V[n] less its lock value; y[n]: the same
+    of the bias at P0's edge n): u[n+1] = u[n] - g e[n], e[n] = (1 - abar) u[n] + abar y[n-1]
+    - phi[n] (the edge launched at P0's edge n-1), y[n] = u[n] + beta (y[n-1] - u[n]); abar =
+    beta = 0 is the first-order loop, whose -3 dB point is about -ln(1 - g) / (2 pi T)
+    (bandwidth()). The transfer is 1 at DC with or without the lag. Raises when the loop is
+    unstable or the -3 dB point is not found below half the reference rate."""
+    if not 0 < g < 2:
+        raise ModelError(f"loop gain g = {g:.4g} a cycle is not a loop's")
+    A = np.array([[1 - g * (1 - abar), -g * abar], [1 - beta, beta]])
+    if np.max(np.abs(np.linalg.eigvals(A))) >= 1:
+        raise ModelError("the linearised loop is unstable")
+    B = np.array([g, 0.0])
+    C = np.array([1 - abar, abar])
+    f = np.geomspace(1e3, 0.5 / t_ref, 4000)
+    z = np.exp(2j * np.pi * f * t_ref)
+    H = np.array([C @ np.linalg.solve(zz * np.eye(2) - A, B) for zz in z])
+    m = np.abs(H)
+    i = np.flatnonzero(m < 1 / math.sqrt(2))
+    if i.size == 0:
+        raise ModelError("no -3 dB point below half the reference rate")
+    k = i[0]
+    # between the two samples around the -3 dB point, linear in log f
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    y0, y1 = m[k - 1], m[k]
+    return float(math.exp(x0 + (1 / math.sqrt(2) - y0) * (x1 - x0) / (y1 - y0)))

@@ -1,8 +1,10 @@
 """Plots of the sampled model (make model-plots), from the newest model and agreement runs at tt.
 
 docs/step_tt.png       the agreement bench at tt: the phase-error response of the transistor loop
-                       (odtap_core, benches/loop.sp) and of the model to the same reference phase
-                       step, each minus its run without the step ($SIGNOFF_DIR/step.json)
+                       (odtap_core, benches/loop.sp) and of the model, with the line's bias lag and
+                       without it, to the same reference phase step, each minus its run without
+                       the step ($SIGNOFF_DIR/step.json); `model_plots.py --step-run OUT` draws it
+                       alone from the run made with `--out OUT`
 docs/lock_model_tt.png the model bench at tt: the model's lock from reset: the logic against the
                        model in cocotb when that run exists (cosim_200/lock.json), otherwise the
                        model-only start-up with the small Python sequencer of odtap/model.py
@@ -32,23 +34,41 @@ def load(path: Path) -> dict:
     return json.loads(path.read_text())
 
 
-def step_plot(out: Path) -> None:
-    d, label = run_dir("agreement", "tt", "step.json")
+def step_plot(out: Path, run: Path | None = None) -> None:
+    if run is None:
+        d, label = run_dir("agreement", "tt", "step.json")
+    else:
+        d = run / "spec" / "agreement" / "tt"
+        label = f"signoff sim signoff/odtap.toml agreement --corner tt --out {run}"
     s = load(d / "step.json")
     f = s["figures"]
     n = np.arange(len(s["r_tr"]))
-    fig, ax = plt.subplots(figsize=(7, 3.8))
+    fig, ax = plt.subplots(figsize=(7, 4.0))
     ax.plot(n, np.array(s["r_tr"]) * 1e12, "o-", ms=3, label="transistor loop (odtap_core)")
-    ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3, label="sampled model")
-    ax.set_xlabel(f"reference cycle after the step (step at cycle {s['step_cycle']})")
+    if "r_model_nolag" in s:
+        ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3,
+                label=f"sampled model, bias lag {f['bias_tau_ns']:.2f} ns: "
+                      f"step_error {f['step_error_pct']:.1f} %")
+        ax.plot(n, np.array(s["r_model_nolag"]) * 1e12, "^:", ms=3,
+                label=f"sampled model without the lag: step_error {f['step_error_nolag_pct']:.1f} %")
+        title = (f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim "
+                 f"{s['trim']}: tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns "
+                 f"(model), {f['tau_model_nolag_ns']:.1f} ns (no lag)")
+    else:
+        ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3, label="sampled model")
+        title = (f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim "
+                 f"{s['trim']}: tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns "
+                 f"(model), step_error {f['step_error_pct']:.1f} %")
+    ax.set_xlabel(f"reference cycle after the step (step at cycle {s['step_cycle']}; cycle 0 sees "
+                  f"the step itself, {s['r_tr'][0] * 1e12:.0f} ps)")
     ax.set_ylabel("phase error response, ps")
-    ax.set_title(f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim {s['trim']}: "
-                 f"tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns (model), "
-                 f"step_error {f['step_error_pct']:.1f} %", fontsize=8)
-    ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"]), 0) * 1e12), None)
+    ax.set_title(title, fontsize=8)
+    top = 1.15 * max(np.max(s["r_tr"][1:]), np.max(s["r_model"][1:])) * 1e12
+    ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"][1:]), 0) * 1e12), top)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
-    finish(fig, out, f"{label}; the bench's record: commit {s['commit']}")
+    finish(fig, out, f"{label}; the bench's record: commit {s['commit']}; schematic (transistor "
+                     f"loop) and model")
 
 
 def when(d: Path) -> str:
@@ -114,11 +134,18 @@ def lock_plot(out: Path) -> None:
     finish(fig, out, f"{cmd} at {commit}, {when(d)}")
 
 
-def main() -> None:
+def main(argv: list[str]) -> None:
+    """No argument: both plots from the newest runs. --step-run OUT: docs/step_tt.png alone, from
+    the agreement run at tt made with `--out OUT`."""
     (ROOT / "docs").mkdir(exist_ok=True)
+    if argv[1:2] == ["--step-run"] and len(argv) == 3:
+        step_plot(ROOT / "docs" / "step_tt.png", Path(argv[2]))
+        return
+    if len(argv) > 1:
+        raise SystemExit("usage: model_plots.py [--step-run OUT]")
     step_plot(ROOT / "docs" / "step_tt.png")
     lock_plot(ROOT / "docs" / "lock_model_tt.png")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)

@@ -381,3 +381,87 @@ def test_tau_1e_of_an_exponential_and_of_a_late_peak():
     assert md.tau_1e(-r, T) == pytest.approx(md.tau_1e(r, T))
     with pytest.raises(md.ModelError):
         md.tau_1e(np.array([1e-12, 0.9e-12, 0.8e-12, 0.7e-12]), T)
+
+
+# --- the line's bias lag (Loop with bias_tau)
+def test_no_lag_is_the_first_order_loop():
+    b = linear_blocks()
+    v, _ = md.lock_point(b, 0, T, 1, 4)
+    r0 = md.step_response(b, 0, 4, T, 100e-12, 12, vctrl=v)
+    r1 = md.step_response(dataclasses.replace(b, bias_tau=None), 0, 4, T, 100e-12, 12, vctrl=v)
+    r2 = md.step_response(dataclasses.replace(b, bias_tau=2e-9), 0, 4, T, 100e-12, 12, vctrl=v,
+                          bias_tau=0.0)
+    g = I0 * KDL / C
+    np.testing.assert_allclose(r0[1:], 100e-12 * g * (1 - g) ** np.arange(11), rtol=1e-6)
+    np.testing.assert_array_equal(r0, r1)
+    np.testing.assert_array_equal(r0, r2)
+
+
+def test_edge_delay_cell_by_cell():
+    b = dataclasses.replace(linear_blocks(), bias_tau=2e-9)
+    loop = md.Loop(b, T, vctrl=0.85)
+    assert loop.bias_tau == 2e-9
+    # a bias at rest: the table's delay
+    assert loop.edge_delay(0, 0.85, 0.85) == pytest.approx(b.line_delay(0, 0.85), rel=1e-12)
+    # a linear line, the bias 10 mV short of VCTRL at the launch: each cell at the bias at the
+    # middle of its crossing, so the edge sees the step less mean(exp(-s_j / tau)) of it
+    d = loop.edge_delay(0, 0.84, 0.85)
+    s = np.cumsum(np.full(8, T / 8)) - T / 16
+    abar = np.mean(np.exp(-s / 2e-9))
+    assert d - b.line_delay(0, 0.85) == pytest.approx(KDL * 0.01 * abar, rel=0.02)
+    ab, beta = md.lag_weights(b, 0, 0.85, T, 2e-9)
+    assert ab == pytest.approx(abar, rel=1e-9) and beta == pytest.approx(math.exp(-T / 2e-9))
+
+
+def test_lag_delays_the_answer_and_keeps_the_lock():
+    b = dataclasses.replace(linear_blocks(), bias_tau=2e-9)
+    v, spe = md.lock_point(b, 0, T, 1, 4)
+    g = I0 * KDL / C
+    ab, _ = md.lag_weights(b, 0, v, T, 2e-9)
+    r_nl = md.step_response(b, 0, 4, T, 100e-12, 40, vctrl=v, bias_tau=0.0)
+    r = md.step_response(b, 0, 4, T, 100e-12, 40, vctrl=v)
+    print(f"first cycle after the step: {r[1] * 1e12:.3f} ps with the lag, {r_nl[1] * 1e12:.3f} without")
+    # the first edge after the pump's charge moves by (1 - abar) of the no-lag answer, the next
+    # one more than the no-lag one's (the rest of the bias's move arrives)
+    assert r[1] == pytest.approx((1 - ab) * r_nl[1], rel=0.01)
+    assert r[2] > r_nl[2]
+    # the same static error and VCTRL from a start 10 mV off, and the response dies out
+    loop = md.Loop(b, T, vctrl=v + 0.01)
+    for _ in range(400):
+        c = loop.step(md.Controls(band=0, trim=4))
+    assert c.phase_error == pytest.approx(spe, abs=1e-15)
+    assert c.vctrl == pytest.approx(v, abs=1e-9)
+    assert abs(r[-1]) < 0.1 * r.max()
+    # the linearised loop's transfer is 1 at DC; the lag widens its -3 dB point a little
+    bw0, bw = md.closed_loop_bw(g, T), md.closed_loop_bw(g, T, ab, math.exp(-T / 2e-9))
+    assert bw0 == pytest.approx(md.bandwidth(g, T), rel=0.01)
+    assert bw0 < bw < 1.2 * bw0
+
+
+def test_a_model_without_the_lag_fails_against_one_with_it():
+    """The agreement catches a missing lag: the model without it, scored against the model with
+    a 3 ns bias lag on the measured tt blocks taken as the truth, scores over 20 %."""
+    b = dataclasses.replace(md.Blocks.from_json(Path(__file__).parent / "cases" / "blocks_tt.json"),
+                            bias_tau=3e-9)
+    trim = md.band_trims()[1]
+    r = md.step_response(b, 1, trim, T, 300e-12, 31)
+    r_nl = md.step_response(b, 1, trim, T, 300e-12, 31, bias_tau=0.0)
+    score = md.step_error_pct(md.tau_1e(r[1:], T), md.tau_1e(r_nl[1:], T), r, r_nl)
+    print(f"no lag against a 3 ns lag: {score:.1f} % (first cycle {r_nl[1] * 1e12:.1f} against "
+          f"{r[1] * 1e12:.1f} ps)")
+    assert score > 20
+
+
+def test_bias_tau_in_the_record(tmp_path):
+    b = dataclasses.replace(linear_blocks(), bias_tau=2.2e-9)
+    b.to_json(tmp_path / "b.json")
+    assert md.Blocks.from_json(tmp_path / "b.json").bias_tau == 2.2e-9
+    doc = json.loads((tmp_path / "b.json").read_text())
+    del doc["bias_tau"]                    # a record from before the lag was measured
+    assert md.Blocks.from_dict(doc).bias_tau is None
+    for bad in (-1e-9, 0.0, 100e-9, float("nan")):
+        doc["bias_tau"] = bad
+        with pytest.raises(md.ModelError):
+            md.Blocks.from_dict(doc)
+    with pytest.raises(md.ModelError):
+        md.Loop(b, T, bias_tau=-1e-9)

@@ -174,3 +174,62 @@ def test_measured_blocks_cases_load_and_lock(corner):
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
+
+
+def _line_deck_files(folder: Path, vdd: float, lag_p: float, lag_n: float, band: int) -> None:
+    """A line deck's waveform (VCTRL's ramp as the model bench's decks have it; VBP and VBN the
+    DC map at VCTRL lag_p and lag_n earlier, plus a switching ripple of one period) and, in
+    band 0's folder, the DC sweep."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vc_dc = np.round(np.arange(0.2, vdd + 0.005, 0.01), 4)
+    vbp_dc = vdd - 0.45 - 0.5 * (vc_dc - 0.2) - 0.1 * (vc_dc - 0.2) ** 2
+    vbn_dc = 0.35 + 0.4 * (vc_dc - 0.2) + 0.08 * (vc_dc - 0.2) ** 2
+    if band == 0:
+        rows = "\n".join(f" {a:.10e}  {b:.10e}  {c:.10e}" for a, b, c in zip(vc_dc, vbp_dc, vbn_dc))
+        (folder / "line_dc.txt").write_text(" v-sweep  v(xdut.vbp)  v(xdut.vbn)\n" + rows + "\n")
+    t_knee = bl.T_HOLD + (vdd - bl.V_KNEE) / bl.RAMP_FAST
+    t_end = t_knee + (bl.V_KNEE - bl.V_RAMP_END) / bl.RAMP
+    t = np.arange(0, t_end, 20e-12)
+
+    def vc(tt):
+        return np.interp(tt, [0, bl.T_HOLD, t_knee, t_end], [vdd, vdd, bl.V_KNEE, bl.V_RAMP_END])
+    ripple = 2e-3 * np.sin(2 * np.pi * t / T)
+    vbp = np.interp(vc(t - lag_p), vc_dc, vbp_dc) + ripple + 1e-3
+    vbn = np.interp(vc(t - lag_n), vc_dc, vbn_dc) - ripple
+    rows = "\n".join(f" {a:.10e}  {b:.10e}  {c:.10e}  {d:.10e}" for a, b, c, d in zip(t, vc(t), vbp, vbn))
+    (folder / f"line_b{band}.txt").write_text(" time  v(vc)  v(xdut.vbp)  v(xdut.vbn)\n" + rows + "\n")
+
+
+def test_line_bias_lag_from_the_line_decks(tmp_path):
+    vdd = 1.8
+    folders = {f"line_b{b}": tmp_path / f"line_b{b}" for b in md.BANDS}
+    for b in md.BANDS:
+        _line_deck_files(folders[f"line_b{b}"], vdd, 1.3e-9 + 0.01e-9 * b, 3.1e-9, b)
+    lag, info = bl.line_bias_lag(folders, vdd)
+    print(f"bias lag {lag * 1e12:.0f} ps: {info}")
+    assert info["b0_bias_lag_p_ps"] == pytest.approx(1300, abs=15)
+    assert info["b3_bias_lag_n_ps"] == pytest.approx(3100, abs=15)
+    assert lag == pytest.approx(0.5 * (1.315e-9 + 3.1e-9), abs=15e-12)
+    # a node that never follows VCTRL within the search: no figure
+    _line_deck_files(folders["line_b2"], vdd, 1.3e-9, 9e-9, 2)
+    with pytest.raises(bl.BenchError):
+        bl.line_bias_lag(folders, vdd)
+
+
+def test_step_figures_score_the_model_with_and_without_the_lag():
+    import dataclasses
+    b = dataclasses.replace(md.Blocks.from_json(CASES / "blocks_tt.json"), bias_tau=2.2e-9)
+    trim = md.band_trims()[1]
+    v0 = md.lock_point(b, 1, T, 1, trim)[0]
+    # the transistor response stood in for by the model with the lag itself: zero with the lag
+    r = md.step_response(b, 1, trim, T, mb.STEP, 31, vctrl=v0)
+    out, data = mb.step_figures(b, 1, trim, T, r, np.zeros(10), v0)
+    print({k: out[k] for k in ("step_error_pct", "step_error_nolag_pct", "step_error_old_pct",
+                               "step_error_nolag_old_pct", "bw_loop_mhz", "bw_loop_nolag_mhz")})
+    assert out["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert out["step_error_nolag_pct"] > 10
+    assert out["bias_tau_ns"] == pytest.approx(2.2)
+    assert out["bw_loop_nolag_mhz"] == pytest.approx(out["bw_formula_mhz"], rel=0.01)
+    assert len(data["r_model_nolag"]) == len(data["r_tr"]) == 31
+    with pytest.raises(mb.BenchError):
+        mb.step_figures(dataclasses.replace(b, bias_tau=None), 1, trim, T, r, np.zeros(10), v0)
