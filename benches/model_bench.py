@@ -88,10 +88,24 @@ step).
   step_error_pct   odtap.model.step_error_pct: the larger of |tau_model / tau_tr - 1| and the
                    largest gap between the two responses from the first cycle after the step on
                    (the step's own cycle, where both detectors see the step, left out) as a
-                   share of the transistor response's peak over those cycles, in %
-  step_error_old_pct  for the reader: the figure's earlier definition on the same responses
-                   (odtap.model.step_error_step_share_pct: the gap over every cycle from the
-                   step's own on, as a share of the step), which wrong models passed
+                   share of the transistor response's peak over those cycles, in %. The model is odtap.model's with the line's bias lag (Blocks.bias_tau,
+                   measured on this run's own line decks: odtap.blocks.line_bias_lag, printed
+                   as bias_tau_ps with each band's VBP and VBN lags b<b>_bias_lag_p_ps,
+                   b<b>_bias_lag_n_ps)
+  step_error_nolag_pct, tau_model_nolag_ns, gap_nolag_pct, model_nolag_first_ps,
+  model_nolag_peak_ps   for the reader: the same with the model run without the lag
+                   (Loop(bias_tau=0), the first-order loop)
+  tr_first_ps, model_first_ps   the responses in the first cycle after the step
+  bias_tau_ns, lag_abar, lag_beta   the lag and its linearised weights at the step's operating
+                   point (odtap.model.lag_weights)
+  bw_loop_mhz, bw_loop_nolag_mhz, bw_formula_mhz   for the reader: the linearised loop's -3 dB
+                   point at the step's operating point with and without the lag
+                   (odtap.model.closed_loop_bw) and the bandwidth rows' formula there
+                   (odtap.model.bandwidth, which the lag leaves alone)
+  step_error_old_pct, step_error_nolag_old_pct   for the reader: the figure's earlier
+                   definition on the same responses (odtap.model.step_error_step_share_pct: the
+                   gap over every cycle from the step's own on, as a share of the step), which
+                   wrong models passed
   tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model.tau_1e:
                    from each response's peak after the step cycle to where it has fallen to 1/e
                    of the peak; the transistor loop's delay answers a cycle or two late, so its
@@ -106,7 +120,8 @@ step).
   gap_pct          for the reader: the gap part of step_error_pct (odtap.model.response_gap_pct)
   gap_step_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
                    (gap_step_pct: the largest gap over every cycle as a share of the step)
-The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
+The step responses (r_tr, r_model, r_model_nolag) go to $SIGNOFF_DIR/step.json (for
+scripts/model_plots.py).
 """
 from __future__ import annotations
 

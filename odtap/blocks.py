@@ -11,7 +11,10 @@ line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line be
 (benches/line_post.py) and the model bench's line decks, and COMP1_CYCLES both the pump bench
 (benches/pump_post.py) and the detector's reset time here.
 
-What is measured, and how, is in benches/model_bench.py's docstring ("Block measurements").
+What is measured, and how, is in benches/model_bench.py's docstring ("Block measurements"), and
+besides: the line's bias lag (line_bias_lag, Blocks.bias_tau), the delay of VBP and VBN behind
+the line decks' slow VCTRL ramp by the line bench's method (bias_lag), the mean of the two nodes
+and of the four bands, which odtap/model.py takes as its bias node's time constant.
 """
 from __future__ import annotations
 
