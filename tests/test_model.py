@@ -465,3 +465,12 @@ def test_bias_tau_in_the_record(tmp_path):
             md.Blocks.from_dict(doc)
     with pytest.raises(md.ModelError):
         md.Loop(b, T, bias_tau=-1e-9)
+
+
+def test_closed_loop_bw_refuses_an_unstable_loop():
+    # a large gain with most of the line's answer left to the next cycle: the linearised loop
+    # rings up (the product of its two poles is 1.4)
+    with pytest.raises(md.ModelError):
+        md.closed_loop_bw(1.8, T, 0.8, 0.05)
+    with pytest.raises(md.ModelError):
+        md.closed_loop_bw(2.5, T)

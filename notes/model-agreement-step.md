@@ -2,6 +2,87 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## The figure as a share of the transistor response's peak, and the line's bias lag
+
+**Definition.** step_error_pct is now the larger of the model's error in the step response's
+time constant and the largest gap between the two phase-error responses from the first cycle
+after the step on, as a share of the transistor response's peak (odtap.model.step_error_pct;
+the earlier figure took the gap over every cycle, the step's own included, as a share of the
+300 ps step). The earlier figure let wrong models pass: scored against the model's own response
+at tt (tests/cases/step_models_tt.json, from tests/cases/blocks_tt.json, the model only), half
+the amplitude scores 50.0 % (5.4 % before), an answer two cycles late 100.0 % (10.8 %), a loop
+gain 25 % low 35.0 % (35.0 %, by its time constant; its gap alone 25.0 %), a gain 2 % high 2.0 %.
+tests/test_model.py asserts each wrong model over 20 % and the right ones low.
+
+**Seen (the first runs, at 5b977d0, the model without a lag).**
+`signoff sim signoff/odtap.toml agreement --corner C --out build/run-agree-C` (MODEL_BENCH_JOBS=1,
+three corners at once, the machine shared): at tt the earlier figure 16.19 % (as in the CI run
+at b0669aa), the new one on the same responses 101.1 %; at ss_hot 7.01 % and 95.4 %. The ff_cold
+run did not finish inside signoff's 60 minutes (its blocks took 47 minutes, the pump's DC sweeps
+887 and 732 s, and the loop run was cut after 13), so it gave no figure. The transistor loop,
+first cycles after the step (cycle 0 is the step itself), against the model:
+
+| corner | transistors, ps | model, ps |
+|---|---|---|
+| tt | 2.9, 21.6, 28.7, 29.2, 27.0, 24.0 | 32.5, 29.0, 25.9, 23.2, 20.7, 18.5 |
+| ss_hot | 2.8, 14.6, 20.3, 22.0, 21.7, 20.6 | 23.8, 21.9, 20.2, 18.6, 17.2, 15.8 |
+
+The gap is the first cycle: some 30 ps at tt against a 29 ps peak.
+
+**What the transistor run shows** (that run's loop.txt and loopdiag.txt at tt: every tap's
+rising edge, so each edge's eight hops, and VCTRL):
+- The pump's charge does not all arrive in the pulse. The step's DN pulse (252.0 to 252.55 ns)
+  takes VCTRL from 0.81639 V to 0.81297 V (3.4 mV); with no pulse after it, VCTRL goes on
+  falling, to 0.81188 V at the next P0 edge (5 ns) and 0.81129 V 10 ns after (1.7 mV more, a
+  third of the charge). At ss_hot the same: 3.9 mV in the pulse, 1.5 mV over the next 10 ns.
+  The model's pump (static currents times the pulse widths) puts it all in the pulse.
+- The edge launched with the pulse (P0 at 252.064 ns) hardly moves: its cells 1 to 4 run 0.1,
+  0.6, 0.7, 0.3 ps faster than before the step, cells 5 to 8 1.3, 1.6, 1.8, 1.9 ps slower
+  (4.9 ps in all); the next edge's cells are 2.2 to 3.7 ps slower, the one after 3.4 to 4.2 ps
+  (the settled answer, 29 ps). So at 2.5 ns after the pulse the cells have not moved the right
+  way at all, and at 5 ns about half. Cells 1 to 4 of that edge also switch 300 ps later than
+  usual against the falling edge launched before the step (which crosses cells 5 to 8 then),
+  so the kicks that the cells give the shared bias come at other times for them: a part of
+  their wrong-way move may be that, which no model of the loop has.
+
+**The model's lag (3f4beba).** odtap.model.Loop has the line's bias as a second state: one
+first-order node b(t) (the VCTRL that the cells see) with tau db/dt = VCTRL - b, exact between
+two pump pulses, and each edge's delay the sum of its eight cells' delays, each at the bias at
+the middle of its crossing (the module's docstring derives it). tau is Blocks.bias_tau, which
+the model bench measures on its own line decks (odtap.blocks.line_bias_lag: the delay of VBP and
+VBN behind the slow VCTRL ramp by the line bench's method, the mean of the two nodes and of the
+four bands): 2.04 / 2.06 / 1.85 ns at tt / ss_hot / ff_cold on the first runs' line decks (VBP
+1.25 to 1.35 ns, VBN 2.58 to 2.84 ns; the line bench's b<b>_bias_lag_ps were 1.85 to 1.95 ns at
+tt). At a steady VCTRL the bias equals VCTRL, so the lock point, the static error and the loop
+gain g stay; the bandwidth rows (odtap.model.bandwidth of g) do not move. The linearised loop's
+-3 dB point (odtap.model.closed_loop_bw) moves up by 1.7 to 5.3 % at tt over every band's lock
+points (1.311..4.047 MHz against 1.289..3.842 MHz), 1.7 to 3.5 % at ss_hot, 1.3 to 5.5 % at
+ff_cold (the first runs' blocks with the lag above). The logic's lock against the model at tt
+(odtap.cosim.run_lock on those blocks with the lag): 1.14 us at 200 MHz (1.13 without), band 01
+trim 3 as before; 0.88 us at 150 MHz, band 11, with and without.
+
+Attempts on the first runs' stored responses (the bench's own figures, offline; 2 and 3 by a
+linearised copy of the model, which gives 60.1 % where the model gives 59.7 % at tt):
+1. The first-order bias node with the measured lag (the model as committed): 59.7 % at tt
+   (first cycle 20.4 ps against the transistors' 2.9 ps), 54.8 % at ss_hot; without it 101.1 %
+   and 95.4 %.
+2. Two nodes, VBP with its own lag and VBN behind VBP by the difference of the two (1.27 and
+   1.55 ns at tt, the same measurement's per-node lags), the cells at their mean: 59.0 % at tt,
+   54.1 % at ss_hot. The cascade changes little.
+3. Node 1 or 2 and a pump that delivers 0.67 of its charge in the pulse and the rest over 4 ns
+   (read off this transistor run, so not usable in the bench; the pump block is measured only
+   by DC sweeps): 44 to 45 % at tt, 40 to 41 % at ss_hot; the lag of the vcdl header's AC
+   analysis (3.01 ns) alone: 47.2 % and 43.1 %. Still missed: the first cycle stays 12 to 16 ps
+   above the transistors'.
+Missed at every corner (the final runs below). What is left needs measured block dynamics that
+the model bench does not take yet: the pump's charge split after one long DN pulse with VCTRL
+free (the pump bench's PFD-driven copy holds VCTRL with a source), and the line's own answer to
+a VCTRL step with REF running (the hop delays after the step, which show the wrong-way first
+nanoseconds), each then a state of odtap.model.Loop.
+
+
+The sections below give step_error_pct in its earlier definition (a share of the step).
+
 ## With the line's bias decoupling (556569f) and the step where the logic locks
 
 `signoff sim signoff/odtap.toml agreement --corner C` at 2ce60ee (tt, ss_hot; at least 40 cycles
