@@ -42,20 +42,20 @@ def step_plot(out: Path, run: Path | None = None) -> None:
         label = f"signoff sim signoff/odtap.toml agreement --corner tt --out {run}"
     s = load(d / "step.json")
     f = s["figures"]
-    n = np.arange(len(s["r_tr"]))
+    n = np.arange(len(s["r_tr"]))[1:]        # from the first cycle after the step on
     fig, ax = plt.subplots(figsize=(7, 4.0))
-    ax.plot(n, np.array(s["r_tr"]) * 1e12, "o-", ms=3, label="transistor loop (odtap_core)")
+    ax.plot(n, np.array(s["r_tr"][1:]) * 1e12, "o-", ms=3, label="transistor loop (odtap_core)")
     if "r_model_nolag" in s:
-        ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3,
+        ax.plot(n, np.array(s["r_model"][1:]) * 1e12, "s--", ms=3,
                 label=f"sampled model, bias lag {f['bias_tau_ns']:.2f} ns: "
                       f"step_error {f['step_error_pct']:.1f} %")
-        ax.plot(n, np.array(s["r_model_nolag"]) * 1e12, "^:", ms=3,
+        ax.plot(n, np.array(s["r_model_nolag"][1:]) * 1e12, "^:", ms=3,
                 label=f"sampled model without the lag: step_error {f['step_error_nolag_pct']:.1f} %")
         title = (f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim "
                  f"{s['trim']}: tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns "
                  f"(model), {f['tau_model_nolag_ns']:.1f} ns (no lag)")
     else:
-        ax.plot(n, np.array(s["r_model"]) * 1e12, "s--", ms=3, label="sampled model")
+        ax.plot(n, np.array(s["r_model"][1:]) * 1e12, "s--", ms=3, label="sampled model")
         title = (f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim "
                  f"{s['trim']}: tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns "
                  f"(model), step_error {f['step_error_pct']:.1f} %")
@@ -64,7 +64,8 @@ def step_plot(out: Path, run: Path | None = None) -> None:
     ax.set_ylabel("phase error response, ps")
     ax.set_title(title, fontsize=8)
     top = 1.15 * max(np.max(s["r_tr"][1:]), np.max(s["r_model"][1:])) * 1e12
-    ax.set_ylim(min(-5, 1.1 * min(np.min(s["r_tr"][1:]), 0) * 1e12), top)
+    ax.set_ylim(min(-2, 1.1 * min(np.min(s["r_tr"][1:]), 0) * 1e12), top)
+    ax.set_xlim(0, n[-1] + 1)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8)
     finish(fig, out, f"{label}; the bench's record: commit {s['commit']}; schematic (transistor "

@@ -74,11 +74,22 @@ linearised copy of the model, which gives 60.1 % where the model gives 59.7 % at
    by DC sweeps): 44 to 45 % at tt, 40 to 41 % at ss_hot; the lag of the vcdl header's AC
    analysis (3.01 ns) alone: 47.2 % and 43.1 %. Still missed: the first cycle stays 12 to 16 ps
    above the transistors'.
+4. The lag itself, measured otherwise: a scratch copy of the tt run's band-01 line deck
+   (build/run-agree-tt/spec/agreement/tt/line_b1/run.sp, its header and netlist) with VCTRL held
+   at 0.816 V (the loop's lock) and stepped to 0.803 V at 25 ns, REF running, shows the cells'
+   delays following a first-order bias with tau = 3.4 ns (each hop's share of its final change
+   against the time from the step: rms 0.02 from 1 - exp(-s / 3.4 ns), 0.15 from the ramp
+   figure's 2.04 ns); an AC analysis of the same deck at 0.816 V (REF static) gives VBP 1.51 ns,
+   VBN 4.21 ns, their mean response 2.86 ns at 1 MHz. The ramp figure, an average over 1.2 V
+   down to 0.3 V with a free offset, reads the lag at the lock point short. With 3.4 ns in the
+   model the tt figure is 42.8 % (first cycle 15.4 ps; 2.86 ns: 48.5 %): still missed. The
+   line alone answers the step at once and the right way; the loop's first-edge cells moved
+   the wrong way, so that part is the pump's pulse or the step's other edges, not the bias.
 Missed at every corner (the final runs below). What is left needs measured block dynamics that
 the model bench does not take yet: the pump's charge split after one long DN pulse with VCTRL
-free (the pump bench's PFD-driven copy holds VCTRL with a source), and the line's own answer to
-a VCTRL step with REF running (the hop delays after the step, which show the wrong-way first
-nanoseconds), each then a state of odtap.model.Loop.
+free (the pump bench's PFD-driven copy holds VCTRL with a source), and the bias lag read at the lock
+point from a VCTRL step with REF running (attempt 4) instead of the ramp, each then in
+odtap.model.Loop.
 
 
 The sections below give step_error_pct in its earlier definition (a share of the step).
