@@ -451,7 +451,7 @@ def line_bias_lag(folders: dict[str, Path], vdd: float) -> tuple[float, dict]:
     (lag in s, {b<b>_bias_lag_p_ps, b<b>_bias_lag_n_ps}). Raises when a lag can't be found.
     The figure averages the lag over the ramp (1.2 V down to 0.3 V): at tt it is 2.04 ns, where a
     VCTRL step at the loop's lock point (0.816 V, REF running) gives the cells' delays a time
-    constant of about 3.4 ns (the note "Model agreement: the transistor loop's step response is
+    constant of about 3.5 ns (the note "Model agreement: the transistor loop's step response is
     not the model's exponential")."""
     dc = line_dc_map(folders, vdd)
     t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST

@@ -61,6 +61,28 @@ ff_cold (the first runs' blocks with the lag above). The logic's lock against th
 (odtap.cosim.run_lock on those blocks with the lag): 1.14 us at 200 MHz (1.13 without), band 01
 trim 3 as before; 0.88 us at 150 MHz, band 11, with and without.
 
+**The final runs** (the model with the lag; the schematic's transistor loop):
+`signoff sim signoff/odtap.toml agreement --corner C --out build/run-agree2-C`, ff_cold at
+3f4beba with MODEL_BENCH_JOBS=3, tt and ss_hot at b28b920 (the same bench and model; a test and
+this note added) with MODEL_BENCH_JOBS=2. The transistor responses are those of the first runs
+to 0.01 ps (tt, ss_hot).
+
+| corner | step_error_pct | step_error_nolag_pct | earlier definition, with / without the lag | tau_tr / model / no lag, ns | first cycle: transistors / model / no lag, ps | peak: transistors / model, ps | bias_tau_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 59.72 | 101.1 | 17.42 / 16.19 | 38.2 / 44.9 / 44.4 | 2.94 / 20.38 / 32.47 | 29.20 / 30.06 | 2.04 |
+| ss_hot | 54.82 | 95.42 | 4.03 / 7.01 | 61.0 / 62.7 / 61.6 | 2.76 / 14.84 / 23.78 | 22.03 / 22.26 | 2.06 |
+| ff_cold | 61.54 | 100.1 | 11.27 / 11.17 | 45.5 / 40.3 / 40.4 | 3.80 / 23.32 / 35.54 | 31.71 / 32.94 | 1.85 |
+
+The earlier definition without the lag gives the CI run's figures of record (16.19 / 7.008 /
+11.17 at b0669aa). Missed at every corner by the gap in the first cycle after the step; the time
+constant is within 17 % at tt, 3 % at ss_hot, 11 % at ff_cold. The bandwidth rows are the same
+(bw_min_mhz 1.2891 / 1.2995 / 1.0708, bw_max_mhz 3.837 / 2.5886 / 4.3733); the linearised loop's
+-3 dB point at the step's operating point is 3.786 / 2.682 / 4.171 MHz with the lag against
+3.607 / 2.590 / 3.974 MHz without. Run cost, wall (the machine shared): the whole run 31:32 /
+31:56 / 40:16, 36 / 38 / 54 CPU-minutes; the loop run (loop.sp, 81 / 94 / 79 cycles at 12.5 ps)
+1242 / 1473 / 1410 s of it (1874 / 2006 s in the first runs at tt / ss_hot, with one deck at a
+time beside two other corners). docs/step_tt.png is the tt run.
+
 Attempts on the first runs' stored responses (the bench's own figures, offline; 2 and 3 by a
 linearised copy of the model, which gives 60.1 % where the model gives 59.7 % at tt):
 1. The first-order bias node with the measured lag (the model as committed): 59.7 % at tt
@@ -74,22 +96,27 @@ linearised copy of the model, which gives 60.1 % where the model gives 59.7 % at
    by DC sweeps): 44 to 45 % at tt, 40 to 41 % at ss_hot; the lag of the vcdl header's AC
    analysis (3.01 ns) alone: 47.2 % and 43.1 %. Still missed: the first cycle stays 12 to 16 ps
    above the transistors'.
-4. The lag itself, measured otherwise: a scratch copy of the tt run's band-01 line deck
-   (build/run-agree-tt/spec/agreement/tt/line_b1/run.sp, its header and netlist) with VCTRL held
-   at 0.816 V (the loop's lock) and stepped to 0.803 V at 25 ns, REF running, shows the cells'
-   delays following a first-order bias with tau = 3.4 ns (each hop's share of its final change
-   against the time from the step: rms 0.02 from 1 - exp(-s / 3.4 ns), 0.15 from the ramp
-   figure's 2.04 ns); an AC analysis of the same deck at 0.816 V (REF static) gives VBP 1.51 ns,
-   VBN 4.21 ns, their mean response 2.86 ns at 1 MHz. The ramp figure, an average over 1.2 V
-   down to 0.3 V with a free offset, reads the lag at the lock point short. With 3.4 ns in the
-   model the tt figure is 42.8 % (first cycle 15.4 ps; 2.86 ns: 48.5 %): still missed. The
-   line alone answers the step at once and the right way; the loop's first-edge cells moved
-   the wrong way, so that part is the pump's pulse or the step's other edges, not the bias.
+4. The lag itself, measured otherwise: scratch copies of the runs' line decks (the operating
+   band's, e.g. build/run-agree-tt/spec/agreement/tt/line_b1/run.sp, with their header and
+   netlist) with VCTRL held at the loop's lock point and stepped by -13 mV (tt) or -5 mV at
+   25 ns, REF running, and an AC analysis at the same point (REF static). A first-order bias
+   fits the cells' delays after the step (each hop's share of its final change against the
+   time from the step to the hop's middle, 15 ns): tau = 3.5 / 4.0 / 2.75 ns at tt (0.816 V,
+   band 01) / ss_hot (0.781 V, band 00) / ff_cold (0.857 V, band 11), rms 0.016 / 0.032 / 0.018
+   (the ramp figure's 2.04 ns at tt leaves 0.15); the AC lag of the mean of VBP and VBN at 1 MHz
+   is 2.86 / 3.73 / 2.17 ns (VBP 1.51 / 1.95 / 1.16 ns, VBN 4.21 / 5.51 / 3.17 ns). The ramp
+   figure, an average over 1.2 V down to 0.3 V with a free offset, reads the lag at the lock
+   point short. With the step's tau in the model: 41.8 % at tt (first cycle 15.2 ps), 33.6 % at
+   ss_hot (10.2 ps against 2.8), 48.4 % at ff_cold (19.2 ps against 3.8): still missed. The line
+   alone answers the step at once and the right way (the hop that straddles the step already
+   moves 9 % of its final change at 0.3 ns); in the loop the first edge's cells 1 to 4 moved the
+   wrong way, so that part is the pump's pulse or the reference step's other edges, not the bias.
 Missed at every corner (the final runs below). What is left needs measured block dynamics that
 the model bench does not take yet: the pump's charge split after one long DN pulse with VCTRL
 free (the pump bench's PFD-driven copy holds VCTRL with a source), and the bias lag read at the lock
 point from a VCTRL step with REF running (attempt 4) instead of the ramp, each then in
-odtap.model.Loop.
+odtap.model.Loop; by attempts 3 and 4 even both leave the first cycle 8 to 15 ps above the
+transistors' (about 30 to 45 %).
 
 
 The sections below give step_error_pct in its earlier definition (a share of the step).
