@@ -122,8 +122,27 @@ VCTRL, by the offset of the line bench's table against the running loop: vctrl_s
 vctrl_model_v); each response is the phase error minus its own run without the step
 (transistor: the mean of the 10 cycles before the step; model: the same model run without the
 step).
-  step_error_pct   the larger of |tau_model / tau_tr - 1| and the largest gap between the two
-                   responses over the n_post cycles as a share of the step, in %
+  step_error_pct   odtap.model.step_error_pct: the larger of |tau_model / tau_tr - 1| and the
+                   largest gap between the two responses from the first cycle after the step on
+                   (the step's own cycle, where both detectors see the step, left out) as a
+                   share of the transistor response's peak over those cycles, in %. The model is odtap.model's with the line's bias lag (Blocks.bias_tau,
+                   measured on this run's own line decks: odtap.blocks.line_bias_lag, printed
+                   as bias_tau_ps with each band's VBP and VBN lags b<b>_bias_lag_p_ps,
+                   b<b>_bias_lag_n_ps)
+  step_error_nolag_pct, tau_model_nolag_ns, gap_nolag_pct, model_nolag_first_ps,
+  model_nolag_peak_ps   for the reader: the same with the model run without the lag
+                   (Loop(bias_tau=0), the first-order loop)
+  tr_first_ps, model_first_ps   the responses in the first cycle after the step
+  bias_tau_ns, lag_abar, lag_beta   the lag and its linearised weights at the step's operating
+                   point (odtap.model.lag_weights)
+  bw_loop_mhz, bw_loop_nolag_mhz, bw_formula_mhz   for the reader: the linearised loop's -3 dB
+                   point at the step's operating point with and without the lag
+                   (odtap.model.closed_loop_bw) and the bandwidth rows' formula there
+                   (odtap.model.bandwidth, which the lag leaves alone)
+  step_error_old_pct, step_error_nolag_old_pct   for the reader: the figure's earlier
+                   definition on the same responses (odtap.model.step_error_step_share_pct: the
+                   gap over every cycle from the step's own on, as a share of the step), which
+                   wrong models passed
   tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model.tau_1e:
                    from each response's peak after the step cycle to where it has fallen to 1/e
                    of the peak; the transistor loop's delay answers a cycle or two late, so its
@@ -135,8 +154,11 @@ step).
                    with the floor (50.8 % and 67.2 % at tt on two runs whose responses differ by
                    under 0.2 ps, with floors of 1 ps and 0.3 ps), which is why it is not the
                    row's
-  gap_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
-The step responses go to $SIGNOFF_DIR/step.json (for scripts/model_plots.py).
+  gap_pct          for the reader: the gap part of step_error_pct (odtap.model.response_gap_pct)
+  gap_step_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
+                   (gap_step_pct: the largest gap over every cycle as a share of the step)
+The step responses (r_tr, r_model, r_model_nolag) go to $SIGNOFF_DIR/step.json (for
+scripts/model_plots.py).
 """
 from __future__ import annotations
 
@@ -501,19 +523,22 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     # offset against the running loop)
     j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
     v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
-    v0 = lp[0]
-    ctl = md.Controls(band=band, trim=trim, comp=1)
+    out, data = step_figures(blocks, band, trim, T, r_tr, pre, lp[0])
+    out.update(vctrl_step_v=v_tr, step_cycle=n_pre, loop_cycles=ncyc)
+    data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=n_pre,
+                vctrl_tr=v_tr, figures=out)
+    return out, data
 
-    def run(step: float) -> np.ndarray:
-        loop = md.Loop(blocks, T, vctrl=v0)
-        loop.k = 1
-        out = []
-        for n in range(r_tr.size):
-            if n == 0 and step:
-                loop.phase_step(step)
-            out.append(loop.step(ctl).phase_error)
-        return np.array(out)
-    r_md = run(STEP) - run(0.0)
+
+def step_figures(blocks: md.Blocks, band: int, trim: int, T: float, r_tr: np.ndarray,
+                 pre: np.ndarray, v0: float) -> tuple[dict, dict]:
+    """The agreement's figures: the model's step responses (with the line's bias lag, the
+    model's own, and without it, for the reader) against the transistor response r_tr (index 0
+    the step's cycle; pre: the transistor loop's errors over the 10 cycles before the step)."""
+    if blocks.bias_tau is None:
+        raise BenchError("the blocks record has no bias lag (bias_tau): the model can't be run")
+    r_md = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0)
+    r_nl = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0, bias_tau=0.0)
     floor = max(3 * float(np.ptp(pre)), 0.3e-12)
     # the decay is fitted from the transistor response's peak after the step cycle on, while it
     # keeps its sign above the floor; the model over the same cycles
@@ -523,20 +548,32 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     a_tr = md.decay_per_cycle(post_tr, floor)
     a_md = md.decay_per_cycle(post_md, 0.0)
     # the time constants: from each response's peak after the step cycle to 1/e of it
-    tau_tr, tau_md = md.tau_1e(r_tr[1:], T), md.tau_1e(r_md[1:], T)
-    err = md.step_error_pct(tau_tr, tau_md, r_tr, r_md, STEP)
-    out = dict(step_error_pct=err, tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9,
+    tau_tr, tau_md, tau_nl = (md.tau_1e(r[1:], T) for r in (r_tr, r_md, r_nl))
+    g = md.loop_gain(blocks, band, v0, 1, trim)
+    abar, beta = md.lag_weights(blocks, band, v0, T, blocks.bias_tau)
+    out = dict(step_error_pct=md.step_error_pct(tau_tr, tau_md, r_tr, r_md),
+               step_error_nolag_pct=md.step_error_pct(tau_tr, tau_nl, r_tr, r_nl),
+               step_error_old_pct=md.step_error_step_share_pct(tau_tr, tau_md, r_tr, r_md, STEP),
+               step_error_nolag_old_pct=md.step_error_step_share_pct(tau_tr, tau_nl, r_tr, r_nl, STEP),
+               tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, tau_model_nolag_ns=tau_nl * 1e9,
                tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
                tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
-               decay_model=a_md, gap_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
-               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_step_v=v_tr, vctrl_model_v=v0,
-               fit_cycles=n_fit,
-               fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12, step_cycle=n_pre, loop_cycles=ncyc,
-               tr_first_ps=r_tr[0] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
-               model_peak_ps=float(r_md[1:].max()) * 1e12, band=band, trim=trim)
-    data = dict(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], t_ref=T, band=band,
-                trim=trim, step=STEP, step_cycle=n_pre, vctrl0=v0, vctrl_tr=v_tr, r_tr=r_tr.tolist(), r_model=r_md.tolist(),
-                e_pre=pre.tolist(), figures=out)
+               decay_model=a_md, gap_pct=md.response_gap_pct(r_tr, r_md),
+               gap_nolag_pct=md.response_gap_pct(r_tr, r_nl),
+               gap_step_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
+               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_model_v=v0,
+               fit_cycles=n_fit, fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12,
+               tr_first_ps=r_tr[1] * 1e12, model_first_ps=r_md[1] * 1e12,
+               model_nolag_first_ps=r_nl[1] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
+               model_peak_ps=float(r_md[1:].max()) * 1e12,
+               model_nolag_peak_ps=float(r_nl[1:].max()) * 1e12,
+               bias_tau_ns=blocks.bias_tau * 1e9, lag_abar=abar, lag_beta=beta,
+               bw_loop_mhz=md.closed_loop_bw(g, T, abar, beta) / 1e6,
+               bw_loop_nolag_mhz=md.closed_loop_bw(g, T) / 1e6,
+               bw_formula_mhz=md.bandwidth(g, T) / 1e6, band=band, trim=trim)
+    data = dict(t_ref=T, band=band, trim=trim, step=STEP, vctrl0=v0, bias_tau=blocks.bias_tau,
+                r_tr=r_tr.tolist(), r_model=r_md.tolist(), r_model_nolag=r_nl.tolist(),
+                e_pre=pre.tolist())
     return out, data
 
 

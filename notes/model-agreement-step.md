@@ -2,6 +2,125 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## The figure as a share of the transistor response's peak, and the line's bias lag
+
+**Definition.** step_error_pct is now the larger of the model's error in the step response's
+time constant and the largest gap between the two phase-error responses from the first cycle
+after the step on, as a share of the transistor response's peak (odtap.model.step_error_pct;
+the earlier figure took the gap over every cycle, the step's own included, as a share of the
+300 ps step). The earlier figure let wrong models pass: scored against the model's own response
+at tt (tests/cases/step_models_tt.json, from tests/cases/blocks_tt.json, the model only), half
+the amplitude scores 50.0 % (5.4 % before), an answer two cycles late 100.0 % (10.8 %), a loop
+gain 25 % low 35.0 % (35.0 %, by its time constant; its gap alone 25.0 %), a gain 2 % high 2.0 %.
+tests/test_model.py asserts each wrong model over 20 % and the right ones low.
+
+**Seen (the first runs, at 5b977d0, the model without a lag).**
+`signoff sim signoff/odtap.toml agreement --corner C --out build/run-agree-C` (MODEL_BENCH_JOBS=1,
+three corners at once, the machine shared): at tt the earlier figure 16.19 % (as in the CI run
+at b0669aa), the new one on the same responses 101.1 %; at ss_hot 7.01 % and 95.4 %. The ff_cold
+run did not finish inside signoff's 60 minutes (its blocks took 47 minutes, the pump's DC sweeps
+887 and 732 s, and the loop run was cut after 13), so it gave no figure. The transistor loop,
+first cycles after the step (cycle 0 is the step itself), against the model:
+
+| corner | transistors, ps | model, ps |
+|---|---|---|
+| tt | 2.9, 21.6, 28.7, 29.2, 27.0, 24.0 | 32.5, 29.0, 25.9, 23.2, 20.7, 18.5 |
+| ss_hot | 2.8, 14.6, 20.3, 22.0, 21.7, 20.6 | 23.8, 21.9, 20.2, 18.6, 17.2, 15.8 |
+
+The gap is the first cycle: some 30 ps at tt against a 29 ps peak.
+
+**What the transistor run shows** (that run's loop.txt and loopdiag.txt at tt: every tap's
+rising edge, so each edge's eight hops, and VCTRL):
+- The pump's charge does not all arrive in the pulse. The step's DN pulse (252.0 to 252.55 ns)
+  takes VCTRL from 0.81639 V to 0.81297 V (3.4 mV); with no pulse after it, VCTRL goes on
+  falling, to 0.81188 V at the next P0 edge (5 ns) and 0.81129 V 10 ns after (1.7 mV more, a
+  third of the charge). At ss_hot the same: 3.9 mV in the pulse, 1.5 mV over the next 10 ns.
+  The model's pump (static currents times the pulse widths) puts it all in the pulse.
+- The edge launched with the pulse (P0 at 252.064 ns) hardly moves: its cells 1 to 4 run 0.1,
+  0.6, 0.7, 0.3 ps faster than before the step, cells 5 to 8 1.3, 1.6, 1.8, 1.9 ps slower
+  (4.9 ps in all); the next edge's cells are 2.2 to 3.7 ps slower, the one after 3.4 to 4.2 ps
+  (the settled answer, 29 ps). So at 2.5 ns after the pulse the cells have not moved the right
+  way at all, and at 5 ns about half. Cells 1 to 4 of that edge also switch 300 ps later than
+  usual against the falling edge launched before the step (which crosses cells 5 to 8 then),
+  so the kicks that the cells give the shared bias come at other times for them: a part of
+  their wrong-way move may be that, which no model of the loop has.
+
+**The model's lag (3f4beba).** odtap.model.Loop has the line's bias as a second state: one
+first-order node b(t) (the VCTRL that the cells see) with tau db/dt = VCTRL - b, exact between
+two pump pulses, and each edge's delay the sum of its eight cells' delays, each at the bias at
+the middle of its crossing (the module's docstring derives it). tau is Blocks.bias_tau, which
+the model bench measures on its own line decks (odtap.blocks.line_bias_lag: the delay of VBP and
+VBN behind the slow VCTRL ramp by the line bench's method, the mean of the two nodes and of the
+four bands): 2.04 / 2.06 / 1.85 ns at tt / ss_hot / ff_cold on the first runs' line decks (VBP
+1.25 to 1.35 ns, VBN 2.58 to 2.84 ns; the line bench's b<b>_bias_lag_ps were 1.85 to 1.95 ns at
+tt). At a steady VCTRL the bias equals VCTRL, so the lock point, the static error and the loop
+gain g stay; the bandwidth rows (odtap.model.bandwidth of g) do not move. The linearised loop's
+-3 dB point (odtap.model.closed_loop_bw) moves up by 1.7 to 5.3 % at tt over every band's lock
+points (1.311..4.047 MHz against 1.289..3.842 MHz), 1.7 to 3.5 % at ss_hot, 1.3 to 5.5 % at
+ff_cold (the first runs' blocks with the lag above). The logic's lock against the model at tt
+(odtap.cosim.run_lock on those blocks with the lag): 1.14 us at 200 MHz (1.13 without), band 01
+trim 3 as before; 0.88 us at 150 MHz, band 11, with and without.
+
+**The final runs** (the model with the lag; the schematic's transistor loop):
+`signoff sim signoff/odtap.toml agreement --corner C --out build/run-agree2-C`, ff_cold at
+3f4beba with MODEL_BENCH_JOBS=3, tt and ss_hot at b28b920 (the same bench and model; a test and
+this note added) with MODEL_BENCH_JOBS=2. The transistor responses are those of the first runs
+to 0.01 ps (tt, ss_hot).
+
+| corner | step_error_pct | step_error_nolag_pct | earlier definition, with / without the lag | tau_tr / model / no lag, ns | first cycle: transistors / model / no lag, ps | peak: transistors / model, ps | bias_tau_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 59.72 | 101.1 | 17.42 / 16.19 | 38.2 / 44.9 / 44.4 | 2.94 / 20.38 / 32.47 | 29.20 / 30.06 | 2.04 |
+| ss_hot | 54.82 | 95.42 | 4.03 / 7.01 | 61.0 / 62.7 / 61.6 | 2.76 / 14.84 / 23.78 | 22.03 / 22.26 | 2.06 |
+| ff_cold | 61.54 | 100.1 | 11.27 / 11.17 | 45.5 / 40.3 / 40.4 | 3.80 / 23.32 / 35.54 | 31.71 / 32.94 | 1.85 |
+
+The earlier definition without the lag gives the CI run's figures of record (16.19 / 7.008 /
+11.17 at b0669aa). Missed at every corner by the gap in the first cycle after the step; the time
+constant is within 17 % at tt, 3 % at ss_hot, 11 % at ff_cold. The bandwidth rows are the same
+(bw_min_mhz 1.2891 / 1.2995 / 1.0708, bw_max_mhz 3.837 / 2.5886 / 4.3733); the linearised loop's
+-3 dB point at the step's operating point is 3.786 / 2.682 / 4.171 MHz with the lag against
+3.607 / 2.590 / 3.974 MHz without. Run cost, wall (the machine shared): the whole run 31:32 /
+31:56 / 40:16, 36 / 38 / 54 CPU-minutes; the loop run (loop.sp, 81 / 94 / 79 cycles at 12.5 ps)
+1242 / 1473 / 1410 s of it (1874 / 2006 s in the first runs at tt / ss_hot, with one deck at a
+time beside two other corners). docs/step_tt.png is the tt run.
+
+Attempts on the first runs' stored responses (the bench's own figures, offline; 2 and 3 by a
+linearised copy of the model, which gives 60.1 % where the model gives 59.7 % at tt):
+1. The first-order bias node with the measured lag (the model as committed): 59.7 % at tt
+   (first cycle 20.4 ps against the transistors' 2.9 ps), 54.8 % at ss_hot; without it 101.1 %
+   and 95.4 %.
+2. Two nodes, VBP with its own lag and VBN behind VBP by the difference of the two (1.27 and
+   1.55 ns at tt, the same measurement's per-node lags), the cells at their mean: 59.0 % at tt,
+   54.1 % at ss_hot. The cascade changes little.
+3. Node 1 or 2 and a pump that delivers 0.67 of its charge in the pulse and the rest over 4 ns
+   (read off this transistor run, so not usable in the bench; the pump block is measured only
+   by DC sweeps): 44 to 45 % at tt, 40 to 41 % at ss_hot; the lag of the vcdl header's AC
+   analysis (3.01 ns) alone: 47.2 % and 43.1 %. Still missed: the first cycle stays 12 to 16 ps
+   above the transistors'.
+4. The lag itself, measured otherwise: scratch copies of the runs' line decks (the operating
+   band's, e.g. build/run-agree-tt/spec/agreement/tt/line_b1/run.sp, with their header and
+   netlist) with VCTRL held at the loop's lock point and stepped by -13 mV (tt) or -5 mV at
+   25 ns, REF running, and an AC analysis at the same point (REF static). A first-order bias
+   fits the cells' delays after the step (each hop's share of its final change against the
+   time from the step to the hop's middle, 15 ns): tau = 3.5 / 4.0 / 2.75 ns at tt (0.816 V,
+   band 01) / ss_hot (0.781 V, band 00) / ff_cold (0.857 V, band 11), rms 0.016 / 0.032 / 0.018
+   (the ramp figure's 2.04 ns at tt leaves 0.15); the AC lag of the mean of VBP and VBN at 1 MHz
+   is 2.86 / 3.73 / 2.17 ns (VBP 1.51 / 1.95 / 1.16 ns, VBN 4.21 / 5.51 / 3.17 ns). The ramp
+   figure, an average over 1.2 V down to 0.3 V with a free offset, reads the lag at the lock
+   point short. With the step's tau in the model: 41.8 % at tt (first cycle 15.2 ps), 33.6 % at
+   ss_hot (10.2 ps against 2.8), 48.4 % at ff_cold (19.2 ps against 3.8): still missed. The line
+   alone answers the step at once and the right way (the hop that straddles the step already
+   moves 9 % of its final change at 0.3 ns); in the loop the first edge's cells 1 to 4 moved the
+   wrong way, so that part is the pump's pulse or the reference step's other edges, not the bias.
+Missed at every corner (the final runs below). What is left needs measured block dynamics that
+the model bench does not take yet: the pump's charge split after one long DN pulse with VCTRL
+free (the pump bench's PFD-driven copy holds VCTRL with a source), and the bias lag read at the lock
+point from a VCTRL step with REF running (attempt 4) instead of the ramp, each then in
+odtap.model.Loop; by attempts 3 and 4 even both leave the first cycle 8 to 15 ps above the
+transistors' (about 30 to 45 %).
+
+
+The sections below give step_error_pct in its earlier definition (a share of the step).
+
 ## With the line's bias decoupling (556569f) and the step where the logic locks
 
 `signoff sim signoff/odtap.toml agreement --corner C` at 2ce60ee (tt, ss_hot; at least 40 cycles
