@@ -28,7 +28,8 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * spe_ps, period_dev_ps, duty_pct, power_mw, ref_spur_dbc, and reader figures.
 * This deck prints tap_code: the tap samplers' Q3..Q0 at the run's end (12 = 1100, one period).
 * Method: trap, maximum step 6.25 ps (edges are timed), the KLU solver (13% faster here, with
-* the same edge times to 0.01 ps on a 16-cycle run at tt).
+* the same edge times to 0.01 ps on a 16-cycle run at tt). Only the vectors that are read are
+* saved (.save): every edge time the same to the last digit on a 16-cycle run at tt.
 * ------------------------------------------------------------------------------------------
 .include circuits/odtap_core.spice
 
@@ -101,6 +102,10 @@ Cwire clkout 0 200f
 Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
 Cfab fabclk 0 50f
 
+* only what the control blocks below and benches/loop_post.py read (every vector is kept otherwise)
+.save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref)
+.save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc)
+.save v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 .ic v(vctrl) = {vinit}
 .option method=trap klu
 

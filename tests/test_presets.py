@@ -46,3 +46,40 @@ def test_loop_and_mismatch_presets_are_the_logic_band():
         band = param("mismatch.sp", "bit0", VDD[corner]) + 2 * float(
             re.search(r"^\.param bit1 = (\S+)$", (ROOT / "benches" / "mismatch.sp").read_text(), re.M).group(1))
         assert band == line_post.LOCK_BAND[corner]
+
+
+VECTOR = re.compile(r"\b([vi])\(([^()\s]+)\)", re.I)
+
+
+def unsaved(deck_text: str) -> set:
+    """Vectors that the deck's .control blocks read (wrdata, let, echo) but its .save lines leave
+    out; with no .save line ngspice keeps every vector, so nothing is missing then."""
+    saves = [ln for ln in deck_text.splitlines() if ln.lower().startswith(".save")]
+    if not saves:
+        return set()
+    saved = {(k.lower(), n.lower()) for ln in saves for k, n in VECTOR.findall(ln)}
+    read, inside = set(), False
+    for ln in deck_text.splitlines():
+        low = ln.strip().lower()
+        if low == ".control":
+            inside = True
+        elif low == ".endc":
+            inside = False
+        elif inside and not low.startswith("*"):
+            read |= {(k.lower(), n.lower()) for k, n in VECTOR.findall(ln)}
+    return read - saved
+
+
+def test_loop_deck_saves_every_vector_its_control_blocks_read():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    assert re.search(r"^\.save ", text, re.M), "benches/loop.sp keeps every vector (no .save)"
+    read = {("v", "p0"), ("v", "p8"), ("v", "vctrl"), ("v", "clkout"), ("i", "vcore"),
+            ("v", "q3"), ("v", "xcore.xpfd.ck_u"), ("v", "xcore.p7"), ("v", "ref")}
+    missing = unsaved(text)
+    print("unsaved:", sorted(missing))
+    assert not missing
+    # the check sees a vector that is read and not saved
+    for k, n in read:
+        cut = re.sub(rf"(^\.save\b.*?)\s{k}\({re.escape(n)}\)", r"\1", text, count=1, flags=re.M | re.I)
+        assert cut != text, f"{k}({n}) is not on a .save line"
+        assert unsaved(cut) == {(k, n)}
