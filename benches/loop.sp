@@ -11,7 +11,10 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   period after the first REF edge, so the detector's first comparison is P8's first edge
 *   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
 *   settle; the last 20 are judged.
-*   Controls are DC levels through sky130_fd_sc_hd__buf_1 (a real source impedance).
+*   The static controls (B1:B0, TRIM2:0, COMP, VRST) are DC levels, each through a resistor of a
+*   sky130_fd_sc_hd__buf_1's output resistance (a real source impedance that costs nothing while
+*   it stays still); PFDEN, which switches, comes through a buf_1. Each tap sample Q0..Q3 drives
+*   what a kit flip-flop's D pin presents (the two gates of its input inverter) and 5 fF of wire.
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
@@ -66,32 +69,53 @@ Vstr rs1 rs2 pulse(0 {-vdd*samp} {1n+step_cycle*tref} {sedge} {sedge} {spw} {tre
 Vstf rs2 0 pulse(0 {vdd*samp} {1n+tref/2+step_cycle*tref} {sedge} {sedge} {spw} {tref})
 Xrefbuf refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
 
-* preset codes, through kit buffers
-Vb0 b0s 0 {vdd*(band-2*floor(band/2))}
-Vb1 b1s 0 {vdd*floor(band/2)}
-Vt0 t0s 0 {vdd*(trimcode-2*floor(trimcode/2))}
-Vt1 t1s 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
-Vt2 t2s 0 {vdd*floor(trimcode/4)}
+* preset codes: static levels, each through a resistor of a sky130_fd_sc_hd__buf_1's output
+* resistance. The driver's source impedance sets how far the core's gate kickback moves a level
+* (a few mV on B0 and B1 each time the line's cells switch); a buffer that never switches still
+* costs 4 transistors at every time step, a resistor one linear element. The kit's buf_1 at tt
+* (its schematic, an operating point with the output held 10 mV off its level, and .ac at 0.1 to
+* 1 GHz): 5.34 kOhm holding a 1 (its pfet), 1.87 kOhm holding a 0 (its nfet), flat with frequency;
+* its 0.5 fF of output capacitance is left out.
+.param rhi = 5.4k
+.param rlo = 1.9k
+.param bb0 = {band-2*floor(band/2)}
+.param bb1 = {floor(band/2)}
+.param bt0 = {trimcode-2*floor(trimcode/2)}
+.param bt1 = {floor(trimcode/2)-2*floor(trimcode/4)}
+.param bt2 = {floor(trimcode/4)}
+Vb0 b0s 0 {vdd*bb0}
+Vb1 b1s 0 {vdd*bb1}
+Vt0 t0s 0 {vdd*bt0}
+Vt1 t1s 0 {vdd*bt1}
+Vt2 t2s 0 {vdd*bt2}
 Vcomp comps 0 {vdd}
 Vvrst vrsts 0 0
+Rb0 b0s b0 {bb0 > 0.5 ? rhi : rlo}
+Rb1 b1s b1 {bb1 > 0.5 ? rhi : rlo}
+Rt0 t0s trim0 {bt0 > 0.5 ? rhi : rlo}
+Rt1 t1s trim1 {bt1 > 0.5 ? rhi : rlo}
+Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
+Rcomp comps comp {rhi}
+Rvrst vrsts vrst {rlo}
+* PFDEN switches once: through a kit buffer
 Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
-Xbb0 b0s 0 0 vddb vddb b0 sky130_fd_sc_hd__buf_1
-Xbb1 b1s 0 0 vddb vddb b1 sky130_fd_sc_hd__buf_1
-Xbt0 t0s 0 0 vddb vddb trim0 sky130_fd_sc_hd__buf_1
-Xbt1 t1s 0 0 vddb vddb trim1 sky130_fd_sc_hd__buf_1
-Xbt2 t2s 0 0 vddb vddb trim2 sky130_fd_sc_hd__buf_1
-Xbcomp comps 0 0 vddb vddb comp sky130_fd_sc_hd__buf_1
-Xbvrst vrsts 0 0 vddb vddb vrst sky130_fd_sc_hd__buf_1
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
 Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 odtap_core
 
-* the tap samples: each Q into the D pin of a kit flip-flop (the logic's first synchroniser stage)
-* and 5 fF of wire
-Xsy0 0 q0 vddb 0 0 vddb vddb sy0 sky130_fd_sc_hd__dfrtp_1
-Xsy1 0 q1 vddb 0 0 vddb vddb sy1 sky130_fd_sc_hd__dfrtp_1
-Xsy2 0 q2 vddb 0 0 vddb vddb sy2 sky130_fd_sc_hd__dfrtp_1
-Xsy3 0 q3 vddb 0 0 vddb vddb sy3 sky130_fd_sc_hd__dfrtp_1
+* the tap samples: each Q into what the D pin of a kit flip-flop (sky130_fd_sc_hd__dfrtp_1, the
+* logic's first synchroniser stage) presents, and 5 fF of wire. D's net in the kit's netlist touches
+* two gates only, its input inverter (X3 nfet_01v8 0.42/0.15, X23 pfet_01v8_hvt 0.42/0.15, drain
+* and source as drawn there, into the latch node a_448_47#); the other 26 devices hang behind it
+* and are left out, as the tap-load inverter stands for a consumer on a tap.
+Xd0n 0 q0 d0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd0p vddb q0 d0 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd1n 0 q1 d1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd1p vddb q1 d1 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd2n 0 q2 d2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd2p vddb q2 d2 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd3n 0 q3 d3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd3p vddb q3 d3 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
