@@ -37,7 +37,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .include circuits/odtap_core.spice
 
 .param tref = 5n
-.param ncyc = 120
+.param ncyc = {vdd < 1.75 ? 120 : (vdd > 1.85 ? 66 : 100)}
 .param tstop = {ncyc*tref}
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
 * on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
@@ -48,7 +48,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * deck tells the corners by their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
 .param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
-.param vinit = {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.80 : 0.72)}
+.param vinit = {vdd < 1.75 ? 0.735 : (vdd > 1.85 ? 0.83 : 0.785)}
 .param step_ps = 0
 .param step_cycle = 1000
 .param sstep = {step_ps*1p}

@@ -11,6 +11,7 @@ import pytest
 
 from odtap import measure as ms
 from odtap import model as md
+from test_presets import VDD, ternary
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -115,7 +116,11 @@ def test_cap_size_from_a_netlist(tmp_path):
 def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
     e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice")}
     text, params = mb.loop_deck(e, dict(ncyc=90, vinit=0.7123, step_ps=300, step_cycle=45))
-    assert params["step_ps"] == 0 and params["step_cycle"] > params["ncyc"]
+    # the bench's own count: a number, or a brace expression on vdd (one count a corner)
+    ncyc = params["ncyc"]
+    counts = [ncyc] if isinstance(ncyc, float) else [ternary(ncyc[1:-1], v) for v in VDD.values()]
+    print("loop.sp's cycle counts:", counts)
+    assert params["step_ps"] == 0 and all(params["step_cycle"] > n for n in counts)
     assert ".param ncyc = 90\n" in text and ".param vinit = 0.7123\n" in text
     assert ".param step_ps = 300\n" in text and ".param step_cycle = 45\n" in text
     assert ".subckt odtap_core" in text and ".include circuits/odtap_core.spice" not in text
