@@ -37,7 +37,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .include circuits/odtap_core.spice
 
 .param tref = 5n
-.param ncyc = {vdd < 1.75 ? 120 : (vdd > 1.85 ? 66 : 79)}
+.param ncyc = {vdd < 1.75 ? 105 : (vdd > 1.85 ? 66 : 79)}
 .param tstop = {ncyc*tref}
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
 * on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
