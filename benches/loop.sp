@@ -4,17 +4,36 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   odtap_core (every analog block in transistors) runs closed at the corner that signoff
 *   sets. REF is a 200 MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run
 *   starts from a preset band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0,
-*   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
-*   least 5% at every corner (init_error_ps prints the phase error of the second P8 edge: the
-*   first edge crosses a line that starts at rest and is slower than the rest). The preset band
-*   and trim are the logic's at the corner (below). PFDEN is released half a
-*   period after the first REF edge, so the detector's first comparison is P8's first edge
-*   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
-*   settle; the last 20 are judged.
+*   and VCTRL set by .ic to VINIT, 0.03 to 0.04 V below the lock point, which starts the
+*   second P8 edge 178 to 187 ps late (init_error_ps, 3.6 to 3.7 % of the period; the bench
+*   keeps at least 3 %, a large error that the loop must settle; the first edge crosses a line
+*   that starts at rest and is slower than the rest). The preset band and trim are the logic's
+*   at the corner (below). PFDEN is released half a period after the first REF edge, so the
+*   detector's first comparison is P8's first edge against the second P0 edge.
+*   The run lasts NCYC reference cycles, a count a corner (told apart by the supply, like the
+*   presets): tracked edges k = 0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21
+*   is the edge from which the phase error has settled at that corner from that start, plus 4
+*   as margin. Settling (the phase error within 0.2 ps of the mean of the last 20 from edge k on)
+*   measured on this deck run longer (`signoff sim signoff/odtap.toml loop --corner C` on the
+*   deck of 0a4e5fc with 100 / 120 / 80 cycles; schematic blocks, the line extracted from its
+*   layout): from edge 54 at tt, 80 at ss_hot, 41 at ff_cold; so NCYC = 79 / 105 / 66 (120 at
+*   every corner before). The error's last tenths of a ps decay with a time constant of about
+*   7 cycles at tt, 11 at ss_hot and 3 at ff_cold, so the judged mean lies 0.04 / 0.06 / 0.01 ps
+*   above the longer runs' (the post script run on each longer run cut at NCYC cycles).
+*   Cost: CPU time of the whole `signoff sim signoff/odtap.toml loop --corner C` at 9ad2933 (tt),
+*   6a2e33a (ss_hot), 0a4e5fc (ff_cold; each the count of this deck), beside 9 to 12 other
+*   simulations on 8 cores: 27.6 / 35.3 / 25.2 minutes. Side by side on 16-cycle runs at tt this
+*   deck's cycle costs 15 % less than the deck before it (5b977d0, 120 cycles at every corner),
+*   so a corner costs 0.56 / 0.74 / 0.47 of what it did.
 *   The static controls (B1:B0, TRIM2:0, COMP, VRST) are DC levels, each through a resistor of a
 *   sky130_fd_sc_hd__buf_1's output resistance (a real source impedance that costs nothing while
 *   it stays still); PFDEN, which switches, comes through a buf_1. Each tap sample Q0..Q3 drives
 *   what a kit flip-flop's D pin presents (the two gates of its input inverter) and 5 fF of wire.
+*   Why: the core sees a driver's impedance and a consumer's input, not the rest of those cells;
+*   seven idle buffers and four whole flip-flops were 140 of the harness's 194 transistors (8
+*   come back as the D pins' gates); the change costs 12 % less CPU (16-cycle runs at tt side by
+*   side) and moves the edges by less than the solver's own tolerance does (note "CI: make check
+*   takes 49 minutes", section "The loop bench's cost").
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
@@ -42,10 +61,11 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
 * on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
 * bench's run of the RTL against the model with the drawn line's measured blocks
-* (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start about
-* 0.06 to 0.1 V below the lock point (the line bench's lock points on the drawn line: 0.815,
-* 0.781, 0.857 V), a line 7 to 12 % slower than one period. ngspice sees no corner name, so the
-* deck tells the corners by their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
+* (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start 0.031,
+* 0.042 and 0.028 V below this bench's lock points (vctrl_lock_v 0.8158, 0.7772, 0.8584 V in the
+* settling runs named above), whose init_error_ps read 179.7, 178.0 and 186.5 ps there. ngspice
+* sees no corner name, so the deck tells the corners by their supply (1.71 V ss_hot, 1.89 V
+* ff_cold, 1.8 V tt). A cycle count is a brace expression on the supply in the same way.
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
 .param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
 .param vinit = {vdd < 1.75 ? 0.735 : (vdd > 1.85 ? 0.83 : 0.785)}

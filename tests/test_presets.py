@@ -83,3 +83,27 @@ def test_loop_deck_saves_every_vector_its_control_blocks_read():
         cut = re.sub(rf"(^\.save\b.*?)\s{k}\({re.escape(n)}\)", r"\1", text, count=1, flags=re.M | re.I)
         assert cut != text, f"{k}({n}) is not on a .save line"
         assert unsaved(cut) == {(k, n)}
+
+
+# Tracked edge from which the phase error stays within 0.2 ps of the mean of the last 20, measured
+# on the loop deck run longer at each corner (benches/loop.sp's header names the runs), and the
+# cycles of margin kept after it.
+SETTLED = {"tt": 54, "ss_hot": 80, "ff_cold": 41}
+MARGIN = 4
+JUDGED = 20
+
+
+def judged_from(ncyc: int) -> int:
+    """The first judged tracked edge of an ncyc-cycle run: edges k = 0 .. ncyc - 2 are tracked
+    (P0_(k+1) must lie in the run), the last JUDGED of them judged."""
+    return ncyc - 1 - JUDGED
+
+
+def test_loop_counts_judge_only_settled_cycles():
+    for corner, vdd in VDD.items():
+        n = param("loop.sp", "ncyc", vdd)
+        print(corner, "ncyc", n, "judged from edge", judged_from(int(n)), "settled from", SETTLED[corner])
+        assert n == int(n)
+        assert judged_from(int(n)) >= SETTLED[corner] + MARGIN
+    # a count one cycle short of the margin fails
+    assert not judged_from(SETTLED["tt"] + MARGIN + JUDGED) >= SETTLED["tt"] + MARGIN
