@@ -64,7 +64,7 @@ note "Model agreement: band 01 at tt with code 5").
 
 The loop bench (benches/loop.sp) ran 120 reference cycles at every corner at a 6.25 ps maximum
 step: about 33 core-minutes a corner under CI's load (the CI run at b0669aa). The maximum step
-stays (12.5 ps moves edges by 2 ps). Four changes, each in its own commit; all runs below are
+stays (12.5 ps moves edges by 2 ps). Four changes in five commits; all runs below are
 the schematic blocks with the line extracted from its layout, on this machine under a load of 9
 to 13 on 8 cores (other work beside them), which makes CPU times higher than on an idle machine:
 compare runs made side by side, not these times with CI's.
@@ -81,13 +81,13 @@ compare runs made side by side, not these times with CI's.
   kit's netlist (X3, X23: its input inverter) and 5 fF, in place of four whole flip-flops
   (112 MOS). REF's buf_2, PFDEN's buf_1 (it switches), the 200 fF output wire and its clkbuf_16
   stay. On a 16-cycle run at tt beside the .save-only deck: every P0 edge within 0.06 ps, P8
-  within 0.27 ps (largest on the first edges, 0.05 ps at the end), VCTRL 26 uV lower after 16
-  cycles; the static levels themselves agree to 0.09 mV. The edge shift is the size of the
+  within 0.27 ps (largest on the first edges, 0.05 ps at the end), VCTRL about 30 uV lower
+  after 16 cycles; the static levels themselves agree to 0.09 mV. The edge shift is the size of the
   solver's own: reltol = 1e-4 moves the first two P8 edges of the same deck by 0.30 and 0.14 ps,
   and under it the resistors' shift of those edges is 0.19 and 0.03 ps against 0.23 and 0.17 ps
   at the bench's tolerances (3-cycle runs; the resistors make most of the harness's shift, the
-  flip-flops' loads 0.04 ps).
-  It does not move a figure: see the 120/100/80-cycle runs below.
+  flip-flops' loads 0.04 ps). It moves no figure beyond the tolerances: see the longer runs
+  below.
 - The start (0a4e5fc): VCTRL starts 0.031 / 0.042 / 0.028 V below the lock point at tt /
   ss_hot / ff_cold (0.785, 0.735, 0.83 V in place of 0.72, 0.70, 0.80), so init_error_ps reads
   179.7 / 178.0 / 186.5 ps, 3.6 to 3.7 % of the period (at least the 3 % kept; the deck before
@@ -124,8 +124,11 @@ the same corner's count as 6a2e33a), tt / ss_hot / ff_cold:
 Every move lies inside the tolerances of a run-time change (spe 0.3 ps, duty 0.05, period
 0.5 ps, spur 1 dB, power 1 %); the largest are tt's period deviation (0.08 ps), ss_hot's
 spur (0.07 dB) and the static phase error (+0.03 ps at tt, -0.03 ps at ss_hot, +0.01 ps at
-ff_cold). The longer runs put ss_hot's at 5.570 ps, 0.09 ps under CI's: CI's run started further
-out (0.70 V), so its judged cycles sat earlier on the same slow tail. Read as a designer: VCTRL settles (the last six cycles' samples within
+ff_cold). The longer runs put ss_hot's at 5.570 ps, 0.09 ps under CI's; CI's run started
+further out (0.70 V), so its judged cycles most likely sat earlier on the same slow tail (the
+start's and the harness's shares were not separated at ss_hot).
+
+Read as a designer (the final runs): VCTRL settles (the last six cycles' samples within
 0.01 mV), every tracked P8 edge lies one period after its P0 edge (line delay 1.0008 to 1.077 T
 at tt, the first edge through a line at rest the longest; never two periods), tap_code = 12,
 CLKOUT has four rising edges a reference cycle with periods of 1243.7 to 1252.9 ps (tt; one of
@@ -153,9 +156,9 @@ file from build/run-b16-tt, one thread each, CPU of ngspice alone):
 | 2 | 5b977d0 (as before) | 392.1 s | 1,096 MB |
 | 2 | 7847696 (.save and harness) | 331.7 s (15 % less) | 674 MB |
 
-So the .save saves about 3 % of the CPU (and a third of the memory), the harness about 12 %.
-The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a corner costs 0.56 / 0.74 /
-0.47 of what it did; on CI's 33 core-minutes a corner that is about 18 / 24 / 15
+So the .save saves about 4 % of the CPU (and a third of the memory), the harness about 12 %.
+The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a corner costs
+0.56 / 0.74 / 0.47 of what it did; on CI's 33 core-minutes a corner that is about 18 / 24 / 15
 core-minutes, 58 in all for 99 (an estimate from these ratios, not a CI run). The ss_hot run
 stays the longest: its slow tail (the 0.2 ps settling at edge 80 from a 178 ps start) bounds it,
 and a start under 3 % is not taken.
