@@ -128,6 +128,14 @@ ff_cold). The longer runs put ss_hot's at 5.570 ps, 0.09 ps under CI's; CI's run
 further out (0.70 V), so its judged cycles most likely sat earlier on the same slow tail (the
 start's and the harness's shares were not separated at ss_hot).
 
+The agreement bench reuses this deck (its own count, start and step, a 12.5 ps maximum step),
+so it gets the harness and the .save too. `signoff sim signoff/odtap.toml agreement --corner tt
+--out build/run-agr-tt` at 5a76163 (2072 s of CPU, its loop run 81 cycles in 1042 s) gave
+step_error_pct = 17.26 (tau_tr_ns 37.89, tau_model_ns 44.43, gap_pct 9.82) against CI's 16.19
+at b0669aa: 1.07 points, inside the 2 points of a run-time change. ss_hot and ff_cold were not
+run, nor a run of the deck before on this machine, so how much of the 1.07 points the harness
+makes was not measured.
+
 Read as a designer (the final runs): VCTRL settles (the last six cycles' samples within
 0.01 mV), every tracked P8 edge lies one period after its P0 edge (line delay 1.0008 to 1.077 T
 at tt, the first edge through a line at rest the longest; never two periods), tap_code = 12,
