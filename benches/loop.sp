@@ -4,14 +4,36 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   odtap_core (every analog block in transistors) runs closed at the corner that signoff
 *   sets. REF is a 200 MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run
 *   starts from a preset band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0,
-*   and VCTRL set by .ic to VINIT, which makes the line's delay differ from one period by at
-*   least 5% at every corner (init_error_ps prints the phase error of the second P8 edge: the
-*   first edge crosses a line that starts at rest and is slower than the rest). The preset band
-*   and trim are the logic's at the corner (below). PFDEN is released half a
-*   period after the first REF edge, so the detector's first comparison is P8's first edge
-*   against the second P0 edge. The run lasts NCYC reference cycles (a count), long enough to
-*   settle; the last 20 are judged.
-*   Controls are DC levels through sky130_fd_sc_hd__buf_1 (a real source impedance).
+*   and VCTRL set by .ic to VINIT, 0.03 to 0.04 V below the lock point, which starts the
+*   second P8 edge 178 to 187 ps late (init_error_ps, 3.6 to 3.7 % of the period; the bench
+*   keeps at least 3 %, a large error that the loop must settle; the first edge crosses a line
+*   that starts at rest and is slower than the rest). The preset band and trim are the logic's
+*   at the corner (below). PFDEN is released half a period after the first REF edge, so the
+*   detector's first comparison is P8's first edge against the second P0 edge.
+*   The run lasts NCYC reference cycles, a count a corner (told apart by the supply, like the
+*   presets): tracked edges k = 0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21
+*   is the edge from which the phase error has settled at that corner from that start, plus 4
+*   as margin. Settling (the phase error within 0.2 ps of the mean of the last 20 from edge k on)
+*   measured on this deck run longer (`signoff sim signoff/odtap.toml loop --corner C` on the
+*   deck of 0a4e5fc with 100 / 120 / 80 cycles; schematic blocks, the line extracted from its
+*   layout): from edge 54 at tt, 80 at ss_hot, 41 at ff_cold; so NCYC = 79 / 105 / 66 (120 at
+*   every corner before). The error's last tenths of a ps decay with a time constant of about
+*   7 cycles at tt, 11 at ss_hot and 3 at ff_cold, so the judged mean lies 0.04 / 0.06 / 0.01 ps
+*   above the longer runs' (the post script run on each longer run cut at NCYC cycles).
+*   Cost: CPU time of the whole `signoff sim signoff/odtap.toml loop --corner C` at 9ad2933 (tt),
+*   6a2e33a (ss_hot), 0a4e5fc (ff_cold; each the count of this deck), beside 9 to 12 other
+*   simulations on 8 cores: 27.6 / 35.3 / 25.2 minutes. Side by side on 16-cycle runs at tt this
+*   deck's cycle costs 15 % less than the deck before it (5b977d0, 120 cycles at every corner),
+*   so a corner costs 0.56 / 0.74 / 0.47 of what it did.
+*   The static controls (B1:B0, TRIM2:0, COMP, VRST) are DC levels, each through a resistor of a
+*   sky130_fd_sc_hd__buf_1's output resistance (a real source impedance that costs nothing while
+*   it stays still); PFDEN, which switches, comes through a buf_1. Each tap sample Q0..Q3 drives
+*   what a kit flip-flop's D pin presents (the two gates of its input inverter) and 5 fF of wire.
+*   Why: the core sees a driver's impedance and a consumer's input, not the rest of those cells;
+*   seven idle buffers and four whole flip-flops were 140 of the harness's 194 transistors (8
+*   come back as the D pins' gates); the change costs 12 % less CPU (16-cycle runs at tt side by
+*   side) and moves the edges by less than the solver's own tolerance does (note "CI: make check
+*   takes 49 minutes", section "The loop bench's cost").
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
@@ -28,23 +50,25 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * spe_ps, period_dev_ps, duty_pct, power_mw, ref_spur_dbc, and reader figures.
 * This deck prints tap_code: the tap samplers' Q3..Q0 at the run's end (12 = 1100, one period).
 * Method: trap, maximum step 6.25 ps (edges are timed), the KLU solver (13% faster here, with
-* the same edge times to 0.01 ps on a 16-cycle run at tt).
+* the same edge times to 0.01 ps on a 16-cycle run at tt). Only the vectors that are read are
+* saved (.save): every edge time the same to the last digit on a 16-cycle run at tt.
 * ------------------------------------------------------------------------------------------
 .include circuits/odtap_core.spice
 
 .param tref = 5n
-.param ncyc = 120
+.param ncyc = {vdd < 1.75 ? 105 : (vdd > 1.85 ? 66 : 79)}
 .param tstop = {ncyc*tref}
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
 * on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
 * bench's run of the RTL against the model with the drawn line's measured blocks
-* (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start about
-* 0.06 to 0.1 V below the lock point (the line bench's lock points on the drawn line: 0.815,
-* 0.781, 0.857 V), a line 7 to 12 % slower than one period. ngspice sees no corner name, so the
-* deck tells the corners by their supply (1.71 V ss_hot, 1.89 V ff_cold, 1.8 V tt).
+* (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start 0.031,
+* 0.042 and 0.028 V below this bench's lock points (vctrl_lock_v 0.8158, 0.7772, 0.8584 V in the
+* settling runs named above), whose init_error_ps read 179.7, 178.0 and 186.5 ps there. ngspice
+* sees no corner name, so the deck tells the corners by their supply (1.71 V ss_hot, 1.89 V
+* ff_cold, 1.8 V tt). A cycle count is a brace expression on the supply in the same way.
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
 .param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
-.param vinit = {vdd < 1.75 ? 0.70 : (vdd > 1.85 ? 0.80 : 0.72)}
+.param vinit = {vdd < 1.75 ? 0.735 : (vdd > 1.85 ? 0.83 : 0.785)}
 .param step_ps = 0
 .param step_cycle = 1000
 .param sstep = {step_ps*1p}
@@ -65,32 +89,53 @@ Vstr rs1 rs2 pulse(0 {-vdd*samp} {1n+step_cycle*tref} {sedge} {sedge} {spw} {tre
 Vstf rs2 0 pulse(0 {vdd*samp} {1n+tref/2+step_cycle*tref} {sedge} {sedge} {spw} {tref})
 Xrefbuf refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
 
-* preset codes, through kit buffers
-Vb0 b0s 0 {vdd*(band-2*floor(band/2))}
-Vb1 b1s 0 {vdd*floor(band/2)}
-Vt0 t0s 0 {vdd*(trimcode-2*floor(trimcode/2))}
-Vt1 t1s 0 {vdd*(floor(trimcode/2)-2*floor(trimcode/4))}
-Vt2 t2s 0 {vdd*floor(trimcode/4)}
+* preset codes: static levels, each through a resistor of a sky130_fd_sc_hd__buf_1's output
+* resistance. The driver's source impedance sets how far the core's gate kickback moves a level
+* (a few mV on B0 and B1 each time the line's cells switch); a buffer that never switches still
+* costs 4 transistors at every time step, a resistor one linear element. The kit's buf_1 at tt
+* (its schematic, an operating point with the output held 10 mV off its level, and .ac at 0.1 to
+* 1 GHz): 5.34 kOhm holding a 1 (its pfet), 1.87 kOhm holding a 0 (its nfet), flat with frequency;
+* its 0.5 fF of output capacitance is left out.
+.param rhi = 5.4k
+.param rlo = 1.9k
+.param bb0 = {band-2*floor(band/2)}
+.param bb1 = {floor(band/2)}
+.param bt0 = {trimcode-2*floor(trimcode/2)}
+.param bt1 = {floor(trimcode/2)-2*floor(trimcode/4)}
+.param bt2 = {floor(trimcode/4)}
+Vb0 b0s 0 {vdd*bb0}
+Vb1 b1s 0 {vdd*bb1}
+Vt0 t0s 0 {vdd*bt0}
+Vt1 t1s 0 {vdd*bt1}
+Vt2 t2s 0 {vdd*bt2}
 Vcomp comps 0 {vdd}
 Vvrst vrsts 0 0
+Rb0 b0s b0 {bb0 > 0.5 ? rhi : rlo}
+Rb1 b1s b1 {bb1 > 0.5 ? rhi : rlo}
+Rt0 t0s trim0 {bt0 > 0.5 ? rhi : rlo}
+Rt1 t1s trim1 {bt1 > 0.5 ? rhi : rlo}
+Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
+Rcomp comps comp {rhi}
+Rvrst vrsts vrst {rlo}
+* PFDEN switches once: through a kit buffer
 Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
-Xbb0 b0s 0 0 vddb vddb b0 sky130_fd_sc_hd__buf_1
-Xbb1 b1s 0 0 vddb vddb b1 sky130_fd_sc_hd__buf_1
-Xbt0 t0s 0 0 vddb vddb trim0 sky130_fd_sc_hd__buf_1
-Xbt1 t1s 0 0 vddb vddb trim1 sky130_fd_sc_hd__buf_1
-Xbt2 t2s 0 0 vddb vddb trim2 sky130_fd_sc_hd__buf_1
-Xbcomp comps 0 0 vddb vddb comp sky130_fd_sc_hd__buf_1
-Xbvrst vrsts 0 0 vddb vddb vrst sky130_fd_sc_hd__buf_1
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
 Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 odtap_core
 
-* the tap samples: each Q into the D pin of a kit flip-flop (the logic's first synchroniser stage)
-* and 5 fF of wire
-Xsy0 0 q0 vddb 0 0 vddb vddb sy0 sky130_fd_sc_hd__dfrtp_1
-Xsy1 0 q1 vddb 0 0 vddb vddb sy1 sky130_fd_sc_hd__dfrtp_1
-Xsy2 0 q2 vddb 0 0 vddb vddb sy2 sky130_fd_sc_hd__dfrtp_1
-Xsy3 0 q3 vddb 0 0 vddb vddb sy3 sky130_fd_sc_hd__dfrtp_1
+* the tap samples: each Q into what the D pin of a kit flip-flop (sky130_fd_sc_hd__dfrtp_1, the
+* logic's first synchroniser stage) presents, and 5 fF of wire. D's net in the kit's netlist touches
+* two gates only, its input inverter (X3 nfet_01v8 0.42/0.15, X23 pfet_01v8_hvt 0.42/0.15, drain
+* and source as drawn there, into the latch node a_448_47#); the other 26 devices hang behind it
+* and are left out, as the tap-load inverter stands for a consumer on a tap.
+Xd0n 0 q0 d0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd0p vddb q0 d0 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd1n 0 q1 d1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd1p vddb q1 d1 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd2n 0 q2 d2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd2p vddb q2 d2 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xd3n 0 q3 d3 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xd3p vddb q3 d3 vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
@@ -101,6 +146,10 @@ Cwire clkout 0 200f
 Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
 Cfab fabclk 0 50f
 
+* only what the control blocks below and benches/loop_post.py read (every vector is kept otherwise)
+.save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref)
+.save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc)
+.save v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 .ic v(vctrl) = {vinit}
 .option method=trap klu
 
