@@ -4,7 +4,8 @@
 #   make check          the test command: pytest, then `signoff run` on each configuration
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
-#   make cases          remakes tests/cases/ from its generator
+#   make cases          remakes the loop post script's and the agreement metric's cases in tests/cases/
+#                       from their generators
 #   make logic          the logic: Verilator lint and Yosys read of rtl/odtap_ctrl.sv (no warning
 #                       allowed), then the logic bench (cocotb on the model, Icarus reset test)
 #   make logic-cases    remakes the logic bench's synthetic Blocks (tests/cases/make_logic_cases.py)
@@ -94,6 +95,7 @@ plots: setup layout
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_step_cases.py
 
 # The model bench prints no lock_time_us while rtl/odtap_ctrl.sv is missing (its row then fails);
 # the plots need the records that the model and agreement runs at tt write.
