@@ -228,12 +228,7 @@ async def harmonic_start_check(dut):
     bench.check(abs(d_end - 2 * t_ref) < 0.03 * t_ref and code_end == 0b1010,
                 f"premise: the model alone ends at {d_end / t_ref:.3f} periods, code {code_end:04b}")
     await bench.reset()
-    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
-    await bench.write(hz.A_CMD, hz.CMD_RESTART)
-    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
-    start = len(bench.rows)
-    k = await bench.run_until(lambda r: r.search_fail, 400)
-    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    start = await bench.override_until_fail(band, 400)
     run = bench.rows[start + hz.HOLD_CYC + 1:]
     parked = [r.rdata & 0xF for r in run if r.vrst == 0]
     bench.check(bool(parked) and all(c not in sc.START_CODES for c in parked),
@@ -268,12 +263,7 @@ async def harmonic_start(dut):
     bench.check(ones < 2 * hz.LOCK_CYC, f"premise: the model alone shows 1100 for {ones} REF cycles "
                                         f"after the start, under {2 * hz.LOCK_CYC} expected")
     await bench.reset()
-    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
-    await bench.write(hz.A_CMD, hz.CMD_RESTART)
-    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
-    start = len(bench.rows)
-    k = await bench.run_until(lambda r: r.search_fail, 600)
-    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    start = await bench.override_until_fail(band, 600)
     rows = bench.rows[start:]
     on = [i for i, r in enumerate(rows) if r.pfd_en]
     bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
@@ -312,12 +302,7 @@ async def track_timeout(dut):
     bench = hz.Bench(dut, blocks, t0)
     bench.ref_period = sc.wander(t0)
     await bench.reset()
-    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
-    await bench.write(hz.A_CMD, hz.CMD_RESTART)
-    dut.reg_addr.value = hz.A_FLAGS                             # reg_rdata shows FLAGS each cycle
-    start = len(bench.rows)
-    k = await bench.run_until(lambda r: r.search_fail, 600)
-    bench.check(k is not None, "search_fail did not rise with the override band alone")
+    start = await bench.override_until_fail(band, 600)
     rows = bench.rows[start:]
     on = [i for i, r in enumerate(rows) if r.pfd_en]
     bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
