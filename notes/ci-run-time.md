@@ -147,8 +147,9 @@ bandwidth lies. bw_min_mhz goes from 1.289 to 1.200 MHz at tt (-6.9 %), 1.300 to
 ss_hot (-4.1 %) and 1.071 to 0.974 at ff_cold (-9.0 %); bw_max_mhz from 3.837 to 3.807
 (-0.8 %), 2.589 to 2.605 (+0.6 %) and 4.373 to 4.378 (+0.1 %). This is a measurement the model
 lacked (the loop capacitance at the lock point instead of at 0.85 V), not a cost lever; it
-takes bandwidth_low further from its 1.5 MHz. The model's cycle-by-cycle run (Loop.step) still
-takes c_loop, the 0.85 V value.
+takes bandwidth_low further from its 1.5 MHz. The model's cycle-by-cycle run (Loop.step) took
+c_loop, the 0.85 V value, in these runs; from the merge at cde7982 on it takes the capacitance at
+the present VCTRL too.
 
 lock_time_us is now the worst of 150, 175 and 200 MHz: 1.13 us at tt (0.88 / 1.017 / 1.13),
 1.771 us at ss_hot (1.52 / 1.771 / 1.31) and 2.16 us at ff_cold (2.16 / 0.754 / 0.66), against
