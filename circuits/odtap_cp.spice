@@ -33,7 +33,7 @@
 *   its extracted netlist (`signoff run signoff/vcdl.toml` at 2884a9d, the pump's nominal mirror).
 *   The model bench, with the pump currents it measures (`signoff sim signoff/odtap.toml model
 *   --corner C` at 86ef5f8 with the tree's changes, the table 7 3 1 0), gave these bandwidth
-*   ranges over every band's lock points from 150 to 200 MHz:
+*   ranges over every band's lock points from 150 to 200 MHz (the table 7 3 1 0 then):
 *     band (code)   tt           ss_hot       ff_cold
 *     00 (7)        1.28..3.06   1.29..2.57   1.49..1.77
 *     01 (3)        2.27..3.57   1.49..2.39   1.06..3.56
@@ -45,8 +45,17 @@
 *   ff_cold). Band 01 then went back to 3: at code 5 it locks 200 MHz at tt at 4.7 MHz, where the
 *   transistor loop settled about 25 % faster than the model and the agreement row failed (the
 *   note "Model agreement: band 01 at tt with code 5"). The least bandwidths lie at the window's
-*   bottom (bands 00 and 01), where the search does not lock (the row bandwidth_low stays open,
-*   signoff/pending).
+*   bottom (bands 00 and 01) and, at ss_hot, near its top (bands 01 and 10); the row bandwidth_low
+*   stays open (signoff/pending).
+*   With the table 7 3 2 0 and the loop capacitance measured over VCTRL, the CI run at cedcbec
+*   (`signoff run signoff/odtap.toml`, the model bench, b<b>_bw_min_mhz..b<b>_bw_max_mhz over the
+*   lock points inside the window, MHz; model, blocks from the schematics and the extracted line):
+*     band (code)   tt           ss_hot       ff_cold
+*     00 (7)        1.20..3.07   1.25..2.60   1.37..1.64
+*     01 (3)        2.27..3.61   1.42..2.40   0.97..3.59
+*     10 (2)        2.85..3.81   1.35..2.17   2.68..4.38
+*     11 (0)        1.88..2.78   -            2.40..3.97
+*   (ss_hot band 11 has no lock point inside the window; 8 / 25 / 6 lock points lie outside it.)
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their

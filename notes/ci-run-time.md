@@ -1,4 +1,68 @@
-# CI: make check takes 49 minutes (64 before), over its 30
+# CI: make check takes 85 minutes and 518 core-minutes (the run at cedcbec), over its 30 and 200
+
+## The run at cedcbec: what the levers below gave, and what bounds CI now
+
+`.ci/run` on a clean clone of cedcbec (nothing beside it but shared/, an empty HOME, CI=true):
+make check exited 0 after 5123 s; wall time 5124 s (85.4 min), CPU time of everything run 518.1
+core-minutes (user 30,914 s, system 174 s; `.ci/run`'s own figures). signoff/odtap.toml: spec group
+3673 s, faults 800 s, SIGNOFF OPEN; signoff/vcdl.toml: SIGNOFF PASS. The run at d599dbb took
+4243 s and 383 core-minutes. So CI is longer and dearer than before, though each bench's own work
+fell (the sections below: the loop bench's cycles, start and harness; the pump's samples; the
+mismatch bench's loads and search; the model bench's decks). Every figure stayed within its
+tolerance (the README's table from this run against the run at b0669aa: spe_ps +0.03 / -0.03 /
++0.01 ps, duty within 0.003, period_dev within 0.08 ps, spur within 0.07 dB, power 3.3555 against
+3.356 mW, tap_spacing -0.02 / +0.04 ps, pump figures equal, the model rows as the model bench's
+section says).
+
+Each run's wall time in that run (first and last file times of its folder, minutes from the spec
+group's start; a run is one ngspice or one bench command):
+
+| run | start | end | wall |
+|---|---|---|---|
+| loop tt / ss_hot / ff_cold | 0 | 37.7 / 44.9 / 34.1 | 37.7 / 44.9 / 34.1 |
+| agreement tt / ss_hot / ff_cold | 0 | 34.3 / 35.8 / 42.9 | 34.3 / 35.8 / 42.9 |
+| model tt / ss_hot / ff_cold | 0 / 0 / 13.3 | 14.1 / 13.3 / 31.8 | 14.1 / 13.3 / 18.4 |
+| pump tt / ss_hot / ff_cold | 14.1 / 26.4 / 31.8 | 26.4 / 36.1 / 44.9 | 12.2 / 9.7 / 13.1 |
+| pump samples (20, tt) | 34.1 | about 42 | about 2 each |
+| mismatch samples (20 tt, 20 ss_hot) | 42.1 | about 52 | 1.4 to 1.6 each |
+| line tt / ss_hot / ff_cold | 52.6 | 60.4 / 59.9 / 61.1 | 7.1 to 8.3 |
+| logic | 52.9 | 53.5 | 0.6 |
+| faults: cloop_half_area (the model bench at three corners) | 61.1 | 74.4 | 13.3 |
+| signoff/vcdl.toml (DRC, LVS, the line bench at three corners, its fault) | about 75 | about 85 | about 10 |
+
+What bounds it:
+- The first 45 minutes: the three loops, the three agreement benches and two model benches start
+  together; each agreement and model bench runs two decks at a time, so about 13 processes share
+  the 8 cores, and every run goes slower than alone (a loop run's 79 cycles at tt took 37.7 minutes
+  here, against 27.6 CPU-minutes at a load of 9 to 13 in the loop bench's section). The agreement
+  bench at ff_cold (its pump sweeps, 776 and 697 s, then a closed loop of 79 cycles) and the loop
+  bench at ss_hot (105 cycles) are the longest single runs, about 43 and 45 minutes here.
+- The rows' order in the locked limits dispatches the line benches last, so they run at 52 to 61
+  minutes, after the samples, with most cores idle; then the fault reruns the model bench at three
+  corners (13 minutes, the ff_cold model bench's pump sweeps the longest), then signoff/vcdl.toml
+  runs the line bench at three corners again (10 minutes).
+- The model bench grew: the logic against the model at 150, 175 and 200 MHz (three cosim runs in
+  place of two) with the settling replay, the capacitance at 17 or 18 VCTRL levels and the bias
+  lag; the model bench ran 13 to 18 minutes a corner here, and the fault runs it three times more.
+
+The levers not taken yet, each with what it would save (estimates from this run's deck times, not
+runs):
+- The pump's static sweeps of the model and agreement benches measure all eight trim codes at both
+  COMP levels (pump_c1 and pump_c0: 336 / 226 s at tt, 776 / 697 s at ff_cold, wall); the rows and
+  the logic's lock use the four codes of the logic's reset table (7 3 2 0). Measuring those four
+  halves the sweeps (about 25 core-minutes a CI run, nine measurements), and loses the reader's
+  b<b>_trim_fit, which a design run could still ask for.
+- Fewer processes at once: MODEL_BENCH_JOBS = 1 in CI would leave 8 processes on the 8 cores at the
+  start instead of about 13, at the cost of each agreement bench's blocks running one deck after
+  the other (notes/agreement-ff-cold-time-out.md: 47 minutes of blocks at ff_cold that way on a
+  loaded machine), so it needs the pump lever first.
+- The agreement bench's closed loop: at least 50 cycles before the step (N_PRE_MIN) and 3.5 time
+  constants after it, at a 12.5 ps step: 1041 s of CPU at tt. A start nearer the transistor loop's
+  own lock point would shorten the 50.
+- The second line bench of signoff/vcdl.toml repeats the first configuration's at three corners
+  (its row reads f_high_mhz alone: band 00 at the top of the window).
+
+## Before (the runs up to b0669aa)
 
 Seen: `.ci/run` on a clean clone of f0b5697 (nothing beside it, an empty HOME) passed (make check
 exited 0, SIGNOFF OPEN) after 3835 s; signoff's spec group alone took 3523 s and its faults 300 s.
