@@ -264,9 +264,7 @@ async def harmonic_start(dut):
                                         f"after the start, under {2 * hz.LOCK_CYC} expected")
     await bench.reset()
     start = await bench.override_until_fail(band, 600)
-    rows = bench.rows[start:]
-    on = [i for i, r in enumerate(rows) if r.pfd_en]
-    bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
+    rows, on = bench.detector_on(start)
     if on:
         i0 = on[0]
         parked = rows[i0 - 1].rdata & 0xF
@@ -303,9 +301,7 @@ async def track_timeout(dut):
     bench.ref_period = sc.wander(t0)
     await bench.reset()
     start = await bench.override_until_fail(band, 600)
-    rows = bench.rows[start:]
-    on = [i for i, r in enumerate(rows) if r.pfd_en]
-    bench.check(bool(on), "PFDEN never rose: the start check rejected the band")
+    rows, on = bench.detector_on(start)
     if on:
         i0 = on[0]
         i1 = next((i for i in range(i0, len(rows)) if not rows[i].pfd_en), len(rows))

@@ -244,6 +244,14 @@ class Bench:
         self.check(k is not None, "search_fail did not rise with the override band alone")
         return start
 
+    def detector_on(self, start: int) -> tuple[list, list[int]]:
+        """The rows from index `start` on, and the indices among them where PFDEN is high; a failed
+        check when PFDEN never rose (the start check rejected the band)."""
+        rows = self.rows[start:]
+        on = [i for i, r in enumerate(rows) if r.pfd_en]
+        self.check(bool(on), "PFDEN never rose: the start check rejected the band")
+        return rows, on
+
     # ---- judging -------------------------------------------------------------------------------
     def check(self, ok: bool, what: str) -> bool:
         """Record a failed check (the case fails at its end with every message)."""

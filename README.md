@@ -109,9 +109,9 @@ bench's decks), but the model bench now runs the logic at three references and t
 line's bias lag, and the runs that start together (three loops, three agreement benches and two
 model benches, each of those with two decks at a time) load the 8 cores with about 13 processes;
 notes/ci-run-time.md has each lever with its saving and the run that bounds CI. The table above is
-from that run. The commits after it change nothing that CI runs but three logic cases (one harness
-method in place of three copies; the logic bench gave 0 failures in 41 cases on it, `signoff sim
-signoff/odtap.toml logic`) and a note: this file, the plots below (read from that run's folders),
+from that run. The commits after it change nothing that CI runs but three logic cases (two harness
+methods in place of copies in three and two cases; the logic bench gave 0 failures in 41 cases on
+them, `signoff sim signoff/odtap.toml logic`) and a note: this file, the plots below (read from that run's folders),
 odtap_cp's header figures from that run, signoff/pending's figures from that run, and notes.
 
 The band search's own locks: the model's bandwidth_low misses at lock points at the ends of the VCTRL
