@@ -221,6 +221,7 @@ let dres = 0
 let hps = 0
 let eh = 0
 let err = 0
+let derr = 0
 save p0 p1 p2 p3 p4 p5 p6 p7 p8
 while nrun < nit
   alter vc dc = $&vcur
@@ -257,7 +258,18 @@ while nrun < nit
   let dcur = tt[8] - tt[0]
   let resid = dcur - tref
   let dres = floor(1e15*resid + 0.5)/1000
-  echo "transient $&nrun: VCTRL $&vcur V, residual $&dres ps"
+  * this transient's own spacing error (the figure's definition on its edge), for the log
+  let err = 0
+  let kk = 1
+  while kk < 9
+    let eh = abs(tt[kk] - tt[kk-1] - dcur/8)
+    if eh > err
+      let err = eh
+    end
+    let kk = kk + 1
+  end
+  let derr = floor(1e16*err + 0.5)/10000
+  echo "transient $&nrun: VCTRL $&vcur V, residual $&dres ps, spacing error $&derr ps"
   if abs(resid) < best
     let best = abs(resid)
     let ibest = nrun
