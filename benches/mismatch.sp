@@ -27,10 +27,23 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   set-up at a6bf636 (45 ns, VCTRL held at the line bench's lock VCTRL below), D of the edges
 *   launched at 13, 18 and 23 ns differed by under 0.3 ps at tt and at ss_hot (on the drawn line,
 *   sample 1 at tt held at its lock VCTRL, a scratch run at 5b977d0: the edges launched at 8 and
-*   13 ns gave D 3.72 and 0.58 ps short of the 18 ns edge's, so the 18 ns edge stays). A run ends
-*   at 24.5 ns, 0.75 ns past P8's rise at lock (23.75 ns at tt, 23.79 ns at ss_hot, the same
-*   scratch runs), so for any D up to about 5.7 ns (25 ns before: the time points up to 24.5 ns,
-*   and so the edges, are the same). trap, 5 ps print step, at most 6.25 ps a step (800 a
+*   13 ns gave D 3.72 and 0.58 ps short of the 18 ns edge's, so the 18 ns edge stays). The
+*   spacing error settles with D: scratch runs of the run.sp that signoff wrote at ae4106d (its
+*   control section replaced; one 44 ns transient at the sample's lock VCTRL, every edge from
+*   3 ns on timed), the drawn line:
+*     launched at (ns)              3       8       13      18      23      28      33      38
+*     tt seed 11, 0.823592 V
+*       D - 5 ns (ps)           -20.79   -3.61   -0.56    0.02    0.08    0.03   -0.03   -0.09
+*       spacing error (ps)      13.581  14.638  14.760  14.778  14.780  14.776  14.784  14.781
+*     ss_hot seed 2, 0.794366 V
+*       D - 5 ns (ps)           -19.54   -3.81   -0.79   -0.02    0.09    0.01   -0.14   -0.28
+*       spacing error (ps)      13.323  12.571  12.739  12.793  12.819  12.819  12.818  12.815
+*   so the bias is still moving under the 13 ns edge (the figure 0.02 / 0.08 ps low), and a run
+*   cannot end sooner by timing it; the 18 ns edge is the first whose D is within 0.1 ps of the
+*   later ones', its figure within their spread (+-0.004 ps) at tt and 0.025 ps under them at
+*   ss_hot. A run ends at 24.5 ns, 0.75 ns past P8's rise at lock (23.75 ns at tt, 23.79 ns at
+*   ss_hot, the scratch runs at a6bf636), so for any D up to about 5.7 ns (25 ns before: the
+*   time points up to 24.5 ns, and so the edges, are the same). trap, 5 ps print step, at most 6.25 ps a step (800 a
 *   reference cycle), KLU, as the line bench.
 *   Search: the first transient is at VSTART, the middle of the lock VCTRL range of the 20
 *   samples in the CI run at b0669aa (lock_vctrl_v 0.8085 .. 0.8307 V at tt, 0.7716 .. 0.7944 V
@@ -40,12 +53,32 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   most samples' lock, and below this bench's own nominal lock, 0.8173 V at tt and 0.7812 V at
 *   ss_hot: `signoff sim signoff/odtap.toml mismatch --corner C --samples 0` at 5b977d0 with
 *   the tap loads below.)
-*   The next VCTRL is a Newton step on D - 5 ns with the line bench's slope dD/dVCTRL at its lock
-*   (`signoff sim signoff/vcdl.toml line --corner C` at 2884a9d: b1_gain_ps_per_v -6125 ps/V at
-*   tt, b0_gain_ps_per_v -3977 ps/V at ss_hot; the samples' own slopes at tt lie within 2 % of
-*   it), then secant steps on the last two transients, each step at most
+*   The next VCTRL is a Newton step on D - 5 ns with the slope gstart + gcurv * (D - 5 ns) (see
+*   .param gstart below: at tt fitted to the 20 samples of the CI run at cedcbec, at ss_hot the
+*   line bench's gain), then secant steps on the last two transients, each step at most
 *   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
-*   stops early once |D - 5 ns| < 0.2 ps. The figures come from the transient nearest 5 ns.
+*   stops early once |D - 5 ns| < 1 ps (TOL). The figures come from the transient nearest 5 ns.
+*   TOL: the figure is not D's scaling alone (which would move it by r/D of itself, 0.003 ps for
+*   a 1 ps residual r): each cell's delay gain differs by mismatch, so the pattern itself moves
+*   with VCTRL. Measured, the drawn line: tt seed 11 (the largest figure of the 20), transients at
+*   residuals -7.85, -3.93, -2.00, -0.98, 0.02, 0.99, 1.97, 3.92, 7.89 ps gave 14.7912, 14.7912,
+*   14.7900, 14.7825, 14.7775, 14.7662, 14.7638, 14.7600, 14.7938 ps (scratch run of the run.sp
+*   that signoff wrote at ae4106d, its control section replaced); each transient's own figure in
+*   the logs of `signoff sim signoff/odtap.toml mismatch --corner C --samples 4 -j 2` at ae4106d
+*   (build/run-before-tt4, build/run-before-ss4), second transient against third:
+*     corner seed   residual (ps)    figure (ps)          moved
+*     tt     1      -2.92 / -0.14    4.8950 / 4.8575      +0.0375 (first against second)
+*     tt     2       0.87 /  0.04    7.2312 / 7.2450      -0.0138
+*     tt     3       0.48 /  0.01    8.7800 / 8.7788      +0.0012
+*     tt     4       0.63 /  0.01    7.1712 / 7.1687      +0.0025
+*     ss_hot 2      -0.79 / -0.02   12.7987 / 12.7925     +0.0062
+*     ss_hot 3      -0.42 / -0.01    7.4925 / 7.4912      +0.0013
+*     ss_hot 4      -0.44 / -0.01    6.5350 / 6.5312      +0.0038
+*   So the figure moves by up to 0.017 ps per ps of residual near lock (tt seed 2; 0.012 for seed
+*   11 between 0.02 and 0.99 ps): a 1 ps TOL keeps each of these samples' figures within 0.02 ps
+*   of its value at D = 5 ns, 2 ps would not (tt seed 1: 0.0375 ps at 2.78 ps). Below about 0.005 ps the edges' own spread (above) rules, whatever the TOL. The
+*   loop itself holds the line 3.9 / 5.6 ps off 5 ns (its static phase error, tt / ss_hot, the
+*   loop bench), so 1 ps is well inside what the locked line sees.
 *
 * Figures (the transient nearest D = 5 ns; hop k = t(P[k]) - t(P[k-1]) of the one edge):
 *   tap_spacing_err_ps   max over k = 1..8 of |hop k - D/8|, D = t(P8) - t(P0) of that edge:
@@ -55,7 +88,7 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_vctrl_v         VCTRL of that transient, V
 *   lock_delay_ns        D, ns
 *   lock_residual_ps     D - 5 ns, ps (the search's residual)
-*   lock_converged       1 when |D - 5 ns| < 0.2 ps was reached
+*   lock_converged       1 when |D - 5 ns| < TOL (1 ps) was reached
 *   search_transients    transients run
 * Figures of record, the drawn line (signoff/odtap.toml simulates odtap_vcdl's extracted netlist):
 * the CI run at b0669aa (`.ci/run` on a clean clone; `signoff run signoff/odtap.toml`, seeds
@@ -122,13 +155,24 @@ CY Y VSS {ctli}
 .param bit0 = {vdd < 1.755 ? 0 : 1}
 .param bit1 = 0
 * the search's start: the middle of the 20 samples' lock VCTRL range in the CI run at b0669aa
-* (0.7716 .. 0.7944 V at ss_hot, 0.8085 .. 0.8307 V at tt); its first slope: that band's gain at
-* its lock in the line bench on the drawn line (`signoff sim signoff/vcdl.toml line --corner C`
-* at 2884a9d: b0_gain_ps_per_v -3977 at ss_hot, b1_gain_ps_per_v -6125 at tt)
+* (0.7716 .. 0.7944 V at ss_hot, 0.8085 .. 0.8307 V at tt; at cedcbec 0.7714 .. 0.7944 and
+* 0.8084 .. 0.8306 V, the same middle). The first step's slope is gstart + gcurv * (D - 5 ns),
+* the line fitted to the 20 samples' first secant slopes against their first residuals in the CI
+* run at cedcbec (tt: -5895 - 2.68 * residual[ps] ps/V, scatter 94 ps/V, residuals -64.8 .. 66.4
+* ps; ss_hot: -3970 - 1.11 * residual[ps], scatter 94 ps/V), used within |D - 5 ns| < 100 ps,
+* gstart alone outside. At ss_hot the fit's tilt does not lower the second residuals (largest
+* 0.87 ps with the line bench's gain, -3977 ps/V at its lock in `signoff sim signoff/vcdl.toml
+* line --corner ss_hot` at 2884a9d, 1.06 ps with the fit), so gstart stays that gain and gcurv 0.
+* At tt the line bench's gain (-6125 ps/V) overestimated the samples' slopes: those below the
+* start (D short) flatten to -5633 ps/V, those above lie near -6030, so their second residuals
+* reached -4.18 ps; the fitted slope brings the largest to 1.11 ps (1.31 ps left out of the fit
+* one sample at a time), from those runs' logs.
 .param vstart = {vdd < 1.755 ? 0.7830 : 0.8196}
-.param gstart = {vdd < 1.755 ? -3.977n : -6.125n}
+.param gstart = {vdd < 1.755 ? -3.977n : -5.895n}
+.param gcurv = {vdd < 1.755 ? 0 : -2.68}
 .csparam vstart = {vstart}
 .csparam gstart = {gstart}
+.csparam gcurv = {gcurv}
 .csparam tref = {tref}
 .csparam vddc = {vdd}
 
@@ -191,7 +235,8 @@ CW8 p8 0 4f
 * vectors made before the first analysis live in the constants plot and keep their values
 * across the transients; measures are made in each transient's own plot
 let nit = 6
-let tol = 0.2e-12
+* TOL: the header's Method says why 1 ps
+let tol = 1e-12
 let tlaunch = 3n + 3*tref
 let tstop = 24.5n
 let vh = vddc/2
@@ -281,8 +326,14 @@ while nrun < nit
     let done = 1
     break
   end
-  * secant slope from the last two transients once there are two; the start's slope before,
-  * and again should the secant not come out negative (D falls as VCTRL rises)
+  * secant slope from the last two transients once there are two; the start's slope before
+  * (tilted by the first residual, see gcurv), and gstart should the slope not come out
+  * negative (D falls as VCTRL rises)
+  if nrun eq 1
+    if abs(resid) < 100e-12
+      let slope = gstart + gcurv*resid
+    end
+  end
   if nrun > 1
     if abs(vcur - vprev) > 1e-7
       let slope = (dcur - dprev)/(vcur - vprev)
