@@ -107,3 +107,52 @@ def test_loop_counts_judge_only_settled_cycles():
         assert judged_from(int(n)) >= SETTLED[corner] + MARGIN
     # a count one cycle short of the margin fails
     assert not judged_from(SETTLED["tt"] + MARGIN + JUDGED) >= SETTLED["tt"] + MARGIN
+
+
+# The mismatch deck's search: its first step's slope, gstart + gcurv * residual, used within a
+# window of residuals, must stay negative (D falls as VCTRL rises) over that window at each
+# corner, or the first step would go the wrong way. The stop tolerance times the figure's largest
+# measured sensitivity to the residual (benches/mismatch.sp's header: 0.017 ps per ps) must stay
+# under 0.02 ps.
+SENSITIVITY_PS_PER_PS = 0.017
+MOVE_MAX_PS = 0.02
+
+
+def si(text: str) -> float:
+    scale = {"n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def mismatch_control(name: str) -> str:
+    m = re.search(rf"^\s*let {name} = (\S+)\s*$", (ROOT / "benches" / "mismatch.sp").read_text(), re.M)
+    assert m, f"mismatch.sp: no 'let {name}'"
+    return m.group(1)
+
+
+def first_slope_negative(gstart: float, gcurv: float, window: float) -> bool:
+    return all(gstart + gcurv * r < 0 for r in (-window, 0.0, window))
+
+
+def brace_param(deck: str, name: str, vdd: float) -> float:
+    m = re.search(rf"^\.param {name} = \{{(.+)\}}\s*$", (ROOT / "benches" / deck).read_text(), re.M)
+    assert m, f"{deck}: no brace expression for {name}"
+    expr = re.sub(r"(-?[0-9.]+)([npf])\b", lambda g: repr(si(g.group(1) + g.group(2))), m.group(1))
+    return ternary(expr, vdd)
+
+
+def test_mismatch_search_first_slope_and_tolerance():
+    text = (ROOT / "benches" / "mismatch.sp").read_text()
+    m = re.search(r"if abs\(resid\) < (\S+)\n\s*let slope = gstart \+ gcurv\*resid", text)
+    assert m, "mismatch.sp: the first step's tilted slope and its window"
+    window = si(m.group(1))
+    for corner in ("tt", "ss_hot"):
+        gstart = brace_param("mismatch.sp", "gstart", VDD[corner])
+        gcurv = brace_param("mismatch.sp", "gcurv", VDD[corner])
+        print(corner, "gstart", gstart, "gcurv", gcurv, "window", window)
+        assert first_slope_negative(gstart, gcurv, window)
+    tol = si(mismatch_control("tol"))
+    print("tol", tol, "largest move", tol * 1e12 * SENSITIVITY_PS_PER_PS, "ps")
+    assert 0 < tol * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
+    # a tilt that turns the slope positive within the window is caught, and so is a 2 ps tolerance
+    assert not first_slope_negative(-5.895e-9, -100.0, 100e-12)
+    assert not 2e-12 * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
