@@ -43,8 +43,8 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   later ones', its figure within their spread (+-0.004 ps) at tt and 0.025 ps under them at
 *   ss_hot. A run ends at 24.5 ns, 0.75 ns past P8's rise at lock (23.75 ns at tt, 23.79 ns at
 *   ss_hot, the scratch runs at a6bf636), so for any D up to about 5.7 ns (25 ns before: the
-*   time points up to 24.5 ns, and so the edges, are the same). trap, 5 ps print step, at most 6.25 ps a step (800 a
-*   reference cycle), KLU, as the line bench.
+*   time points up to 24.5 ns, and so the edges, are the same). trap, 5 ps print step, at most
+*   6.25 ps a step (800 a reference cycle), KLU, as the line bench.
 *   Search: the first transient is at VSTART, the middle of the lock VCTRL range of the 20
 *   samples in the CI run at b0669aa (lock_vctrl_v 0.8085 .. 0.8307 V at tt, 0.7716 .. 0.7944 V
 *   at ss_hot, below: 0.8196 and 0.7830 V), where a sample's lock is likeliest; chosen by the
@@ -76,7 +76,11 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *     ss_hot 4      -0.44 / -0.01    6.5350 / 6.5312      +0.0038
 *   So the figure moves by up to 0.017 ps per ps of residual near lock (tt seed 2; 0.012 for seed
 *   11 between 0.02 and 0.99 ps): a 1 ps TOL keeps each of these samples' figures within 0.02 ps
-*   of its value at D = 5 ns, 2 ps would not (tt seed 1: 0.0375 ps at 2.78 ps). Below about 0.005 ps the edges' own spread (above) rules, whatever the TOL. The
+*   of its value at D = 5 ns, 2 ps would not (tt seed 1: 0.0375 ps at 2.78 ps). Under that lies
+*   a floor that no TOL removes: two transients a few tenths of a millivolt apart place the
+*   crossings differently on the 6.25 ps steps, so their figures differ by up to about 0.02 ps
+*   even when both residuals are under 0.25 ps (tt seed 19: 4.6100 ps at -0.16 ps, 4.5888 ps at
+*   +0.23 ps, the record runs below), while one run's settled edges agree within 0.004 ps. The
 *   loop itself holds the line 3.9 / 5.6 ps off 5 ns (its static phase error, tt / ss_hot, the
 *   loop bench), so 1 ps is well inside what the locked line sees.
 *
@@ -113,6 +117,23 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_vctrl_v, the 20 samples         0.8084 .. 0.8306    0.7714 .. 0.7944
 *   |lock_residual_ps|, largest          0.17                0.18
 *   search_transients, samples (sum)     2 .. 3 (55)         1 .. 3 (51)
+* This deck (TOL 1 ps, tt's fitted first slope) at c0c72ab, `signoff sim signoff/odtap.toml
+* mismatch --corner tt --samples 20 -j 2 --out build/run-after-tt20` (seeds 1..20, the drawn
+* line), against the CI run at cedcbec (the deck before, TOL 0.2 ps):
+*                                        tt, this deck       tt, at cedcbec
+*   tap_spacing_err_ps, mean             8.553               8.553
+*   tap_spacing_err_ps, sigma            2.629               2.626
+*   mean + 3 sigma (the row, max 25)     16.440              16.431
+*   tap_spacing_err_ps, the 20 samples   4.589 .. 14.776     4.610 .. 14.778
+*   each sample against cedcbec's        -0.021 .. +0.016 ps (18 of 20 within 0.0125; seed 9
+*                                        +0.016 at a 0.75 ps residual, seed 19 -0.021)
+*   |lock_residual_ps|, largest          0.99                0.17
+*   search_transients, samples (sum)     2 (40)              2 .. 3 (55)
+*   CPU of the whole command             1741 s (43.5 s a transient, a load of about 6 on 8 cores)
+* At ss_hot the search is the same up to its stop (gcurv 0 there), so each sample takes the
+* transients of the CI run at cedcbec up to the first under 1 ps: 39 in all (51 there), sample 20
+* one, the rest two; its 20 samples were not rerun (seeds 1-4 in build/run-after-ss4: 6.4475,
+* 12.7987, 7.4925, 6.5350 ps against 6.4475, 12.7925, 7.4912, 6.5312 ps).
 * Each sample moves by up to about 0.2 ps from the record's (seeds 1-3 at tt: 5.04, 7.05, 8.85
 * before, 4.86, 7.25, 8.78 ps here): the tap-load inverters left draw other mismatch numbers
 * since the second inverters' draws are gone.
@@ -163,10 +184,12 @@ CY Y VSS {ctli}
 * gstart alone outside. At ss_hot the fit's tilt does not lower the second residuals (largest
 * 0.87 ps with the line bench's gain, -3977 ps/V at its lock in `signoff sim signoff/vcdl.toml
 * line --corner ss_hot` at 2884a9d, 1.06 ps with the fit), so gstart stays that gain and gcurv 0.
-* At tt the line bench's gain (-6125 ps/V) overestimated the samples' slopes: those below the
-* start (D short) flatten to -5633 ps/V, those above lie near -6030, so their second residuals
-* reached -4.18 ps; the fitted slope brings the largest to 1.11 ps (1.31 ps left out of the fit
-* one sample at a time), from those runs' logs.
+* At tt the line bench's gain (-6125 ps/V) overestimated the samples' slopes: the 12 whose lock
+* lies below the start (D short there) gave first secant slopes of -5633 .. -6160 ps/V (-5846
+* on average), the 8 above -5850 .. -6040 (-5978), so their second residuals reached -4.18 ps
+* and 9 of 20 were over 1 ps; the fitted slope brings the largest to 1.11 ps on those logs (1.31
+* ps with each sample left out of the fit in turn), and in build/run-after-tt20 (below) to
+* 0.99 ps (seed 10).
 .param vstart = {vdd < 1.755 ? 0.7830 : 0.8196}
 .param gstart = {vdd < 1.755 ? -3.977n : -5.895n}
 .param gcurv = {vdd < 1.755 ? 0 : -2.68}
