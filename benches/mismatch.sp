@@ -117,7 +117,7 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_vctrl_v, the 20 samples         0.8084 .. 0.8306    0.7714 .. 0.7944
 *   |lock_residual_ps|, largest          0.17                0.18
 *   search_transients, samples (sum)     2 .. 3 (55)         1 .. 3 (51)
-* This deck (TOL 1 ps, tt's fitted first slope) at c0c72ab, `signoff sim signoff/odtap.toml
+* This deck (TOL 1 ps, tt's fitted first slope) at 53e451c, `signoff sim signoff/odtap.toml
 * mismatch --corner tt --samples 20 -j 2 --out build/run-after-tt20` (seeds 1..20, the drawn
 * line), against the CI run at cedcbec (the deck before, TOL 0.2 ps):
 *                                        tt, this deck       tt, at cedcbec

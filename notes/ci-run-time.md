@@ -436,3 +436,71 @@ The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a cor
 core-minutes, 58 in all for 99 (an estimate from these ratios, not a CI run). The ss_hot run
 stays the longest: its slow tail (the 0.2 ps settling at edge 80 from a 178 ps start) bounds it,
 and a start under 3 % is not taken.
+
+## The mismatch bench's search: stop at a 1 ps residual, tt's first slope fitted
+
+The lever: benches/mismatch.sp's search stops once |D - 5 ns| < 1 ps (0.2 ps before), and its
+first step at tt takes the slope -5895 - 2.68 * residual[ps] ps/V (the line bench's -6125 ps/V
+before), fitted to the 20 samples' first secant slopes in the CI run at cedcbec; ss_hot keeps
+its start (the fit lowered none of its second residuals). The deck's header gives the reasons
+and every run below; all are the drawn line, on this machine at a load of about 4 to 7 on 8
+cores, CPU of the whole `signoff sim` command by /usr/bin/time (user + system).
+
+What the third transient bought: in the CI run at cedcbec, 27 of the 40 samples took three
+transients; their second residuals were 0.3 to 4.2 ps, and the third moved the figure by what
+that residual is worth, up to 0.017 ps a ps near lock (more than D's scaling alone, r/D of the
+figure, 0.003 ps a ps: each cell's delay gain differs by mismatch). Measured on each
+transient's own figure, which the deck's log line now prints (ae4106d), and on a scratch sweep
+of seed 11 at tt over residuals -7.85 .. 7.89 ps (14.760 .. 14.794 ps, 14.7775 at 0.02 ps). So
+1 ps keeps the move under 0.02 ps, 2 ps would not (seed 1 at tt: 0.0375 ps at 2.78 ps). Below
+that the figure has a floor of about 0.02 ps between transients a few tenths of a millivolt
+apart (the crossings fall differently on the 6.25 ps steps), which the 0.2 ps stop did not
+remove either.
+
+The start: vstart is already the middle of the samples' lock range at both corners (0.8196 and
+0.7830 V; the cedcbec range's middle is 0.8195 and 0.7829 V), and the first residuals (-64.8 ..
+66.4 ps at tt, -45.5 .. 46.0 ps at ss_hot) are the samples' own spread of lock VCTRL (sigma about
+6 mV), which no start common to all samples can shrink. What could shrink was the second
+residual: at tt the line bench's gain was steeper than the samples' slopes (12 below the start
+gave -5846 ps/V on average, 8 above -5978), so 9 of 20 second residuals were over 1 ps, up to
+-4.18 ps. With the fitted slope the largest was 0.99 ps in the 20-sample run below.
+
+The transient's length: it cannot end sooner. One 44 ns transient at the lock VCTRL, every edge
+timed (scratch runs of signoff's run.sp at ae4106d, the control section replaced): the edges
+launched at 3, 8 and 13 ns are -20.8, -3.6 and -0.6 ps short in D at tt (seed 11) and -19.5,
+-3.8 and -0.8 ps at ss_hot (seed 2), and their figures 0.02 (tt) and 0.08 ps (ss_hot) low at
+13 ns; the 18 ns edge is the first whose D is within 0.1 ps of the later ones', its figure
+within their spread at tt and 0.025 ps under them at ss_hot (12.793 against 12.815 .. 12.819 ps).
+The 0.75 ns after P8's rise covers a first D up to about 5.7 ns; cutting it to 0.25 ns would
+save 2 % and leave 250 ps over the samples' lock, so it stays.
+
+Runs (4 samples each, seeds 1-4):
+
+| run | deck | transients | CPU | tap_spacing_err_ps, seeds 1-4 |
+|---|---|---|---|---|
+| build/run-before-tt4 (`--corner tt --samples 4 -j 2`) | ae4106d | 11 | 513.6 s | 4.8575, 7.2450, 8.7788, 7.1688 |
+| build/run-after-tt4 (`-j 1`, beside the next) | c0c72ab | 8 | 328.9 s | 4.8525, 7.2388, 8.7875, 7.1575 |
+| build/run-before-ss4 (`--corner ss_hot --samples 4 -j 2`) | ae4106d | 11 | 460.4 s | 6.4475, 12.7925, 7.4912, 6.5312 |
+| build/run-after-ss4 (`-j 1`, beside the previous) | c0c72ab | 8 | 320.7 s | 6.4475, 12.7987, 7.4925, 6.5350 |
+
+The before runs printed the CI run's (cedcbec) spacing errors and residuals for these seeds. CPU
+is 36 % less at tt and 30 % less at ss_hot for these seeds (their share of three-transient
+samples is higher than the 20's).
+
+The 20 samples at tt, once: `signoff sim signoff/odtap.toml mismatch --corner tt --samples 20
+-j 2 --out build/run-after-tt20` at 53e451c: every sample took 2 transients (40; 55 at cedcbec),
+1741 s of CPU (43.5 s a transient; 14.9 minutes of wall time on 2 cores). The row: 16.440 ps
+(mean 8.553, sigma 2.629) against 16.431 at cedcbec (8.553, 2.626), +0.009 ps, inside its 0.5
+ps; the samples moved by -0.021 .. +0.016 ps, 18 of 20 within 0.0125 ps; the two beyond are seed
+9 (+0.016 ps, residual 0.75 ps) and seed 19 (-0.021 ps, residuals -0.16 at cedcbec and +0.23 ps
+here, the floor above). At ss_hot the search is the same up to its stop, so the 20 samples take
+the CI run's transients up to the first under 1 ps: 39 (51 at cedcbec); they were not rerun,
+so the ss_hot row's figure after the change is not measured (12 of its samples now end one
+transient earlier; seeds 2-4 moved by +0.006, +0.001 and +0.004 ps).
+
+In CI: 79 transients in place of 106, about 25 % of the mismatch bench's 60 core-minutes, so
+about 15 core-minutes less (an estimate from these counts and CI's cost a transient, not a CI
+run). Not taken: interpolating the taps between the last two transients to D = 5 ns, which
+would let every sample stop after two transients at any second residual; it changes what the
+figure is read from (no simulated edge at exactly that VCTRL), and 1 ps already ends all 20 tt
+samples after two.
