@@ -109,11 +109,13 @@ model-plots: setup layout
 # tests/cases/blocks_<corner>.json: the model bench at each corner, each in its own folder under
 # MODEL_CASES_RUN, then the generator reads the Blocks record that each run wrote. A run's status
 # is printed, not taken: a row of the model may fail while its Blocks were measured; a run whose
-# block measurements failed wrote no record, and the generator stops on it.
+# block measurements failed wrote no record, and the generator stops on it. The logic bench drives
+# these records at any trim code and COMP, so the runs measure all eight codes at both COMPs
+# (MODEL_BENCH_ALL_CODES=1; the bench's default is the reset table's codes).
 MODEL_CASES_RUN ?= build/model-cases
 model-cases: setup layout
 	rm -rf $(MODEL_CASES_RUN)
-	for c in $(CORNERS); do signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c; \
+	for c in $(CORNERS); do MODEL_BENCH_ALL_CODES=1 signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c; \
 	  echo "model-cases: signoff sim model at $$c exited $$?"; done
 	$(PYTHON) tests/cases/make_model_cases.py $(MODEL_CASES_RUN)
 

@@ -27,12 +27,19 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          6.25 ps, whose D(V) of band 01 at tt lies within 0.16 %, 6 ps, of this one over the
          window); band 0's deck makes the DC map for all. The decks keep only the vectors they
          write (.save) and take option noopiter (every DC point of the line needs gmin stepping).
-  pump   two decks (COMP = 1 and 0) of benches/pump.sp's static instance (its netlist up to its
-         "dynamic copy" section, read from that file: the pump with its reference as the pump
-         bench has it), DC sweeps of VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V
-         (monotone cubic between them), source current with UP on and sink current with DN on,
-         for every trim code 0..7 (one control-language loop; options noopiter and klu: every
+  pump   benches/pump.sp's static instance (its netlist up to its "dynamic copy" section, read
+         from that file: the pump with its reference as the pump bench has it), DC sweeps of
+         VCTRL from 0.3 V to VDD in equal steps of at most 0.1 V (monotone cubic between them),
+         source current with UP on and sink current with DN on (options noopiter and klu: every
          point of this pump needs gmin stepping); below 0.3 V the tables hold the 0.3 V value.
+         The trim codes are those of the logic's reset table (odtap.model.band_trims(), each
+         once): the rows and the logic read no other. Deck pump_c1 sweeps them with COMP = 1;
+         deck pump_c0 (COMP = 0, the same codes) runs in mode model only, whose spe_fallback_ps
+         is its only reader; the agreement measures no COMP = 0 table
+         (odtap.blocks.pump_plan). MODEL_BENCH_ALL_CODES=1 measures all eight codes at both
+         COMPs in either mode (a design run; make model-cases, whose records the logic bench
+         drives at any trim and COMP). odtap.model.Blocks holds the measured pairs only and
+         raises on any other.
          (The static sweeps leave the unpowered PFD-driven copy out: with it every DC point
          needed gmin stepping, five times slower.)
   t_rst  a third deck of the pump bench's PFD-driven copy alone: coincident REF and FB edges at
@@ -76,11 +83,14 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           on the table at all; points_outside sums the bands. These points are
                           not in bw_min_mhz and bw_max_mhz.
   b<b>_trim_fit           for the reader: the trim code whose bandwidth range in that band lies
-                          best inside 1.5..5 MHz (largest margin on the log scale)
+                          best inside 1.5..5 MHz (largest margin on the log scale), chosen among
+                          the measured codes (the reset table's, or all eight with
+                          MODEL_BENCH_ALL_CODES=1)
   spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
                           200 MHz lock point (operating_band: the band that the logic locks there,
                           run against the model; the loop bench's preset), COMP = 1
-                          and 0, the band's trim: the mean phase
+                          and 0, the band's trim (spe_fallback_ps in mode model only: the
+                          agreement measures no COMP = 0 tables): the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
   lock_time_us            the worst of lock_time_150_us, lock_time_175_us and lock_time_200_us:
@@ -253,14 +263,16 @@ def outside_points(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> d
 
 
 def trim_fits(blocks: md.Blocks) -> dict[int, int]:
-    """For each band that locks some period, the trim code whose bandwidths at the band's lock
-    points lie best inside BW_LO..BW_HI (the largest margin on the log scale, which is negative
-    when no code fits)."""
-    by_code = {k: bandwidths(blocks, {b: k for b in md.BANDS}) for k in md.CODES}
+    """For each band that locks some period, the trim code, among the codes measured at COMP = 1
+    (Blocks.codes(1): the logic's reset table's codes, or all eight in a run with
+    MODEL_BENCH_ALL_CODES=1), whose bandwidths at the band's lock points lie best inside
+    BW_LO..BW_HI (the largest margin on the log scale, which is negative when no code fits)."""
+    codes = blocks.codes(1)
+    by_code = {k: bandwidths(blocks, {b: k for b in md.BANDS}) for k in codes}
     out = {}
     for b in md.BANDS:
         margins = {}
-        for k in md.CODES:
+        for k in codes:
             f = np.array([p[2] for p in by_code[k][b]])
             if f.size:
                 margins[k] = min(math.log(f.min() / BW_LO), math.log(BW_HI / f.max()))
@@ -299,7 +311,10 @@ def operating_band(e: dict, blocks: md.Blocks, trims: dict[int, int], T: float) 
     raise BenchError(f"no band reaches {T * 1e9:.2f} ns in the window")
 
 
-def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
+def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict, dict]:
+    """The model's figures. In mode "agreement" the blocks hold no COMP = 0 tables (unless
+    MODEL_BENCH_ALL_CODES=1), so spe_fallback_ps and spe_fallback_formula_ps, the model mode's
+    rows, are not given there; in mode "model" a missing table is an error."""
     out, trace = {}, {}
     trims = md.band_trims()
     bw = bandwidths(blocks, trims)
@@ -338,6 +353,10 @@ def model_figures(blocks: md.Blocks, e: dict) -> tuple[dict, dict]:
     tb = trims[ob]
     out["operating_band"] = ob
     for comp, nm in ((1, "comp"), (0, "fallback")):
+        if comp == 0 and mode == "agreement" and tb not in blocks.codes(0):
+            print("model_bench: spe_fallback_ps: the agreement measures no COMP = 0 tables (the "
+                  "model bench's row reads them)", file=sys.stderr)
+            continue
         spe, formula, cl = closed_spe(blocks, ob, T_DEFAULT, comp, tb)
         out[f"spe_{nm}_ps"] = spe * 1e12
         out[f"spe_{nm}_formula_ps"] = formula * 1e12
@@ -585,8 +604,8 @@ def main() -> int:
     mode = sys.argv[1]
     git_commit()
     e = env()
-    blocks, info = measure_blocks(e)
-    figs, trace = model_figures(blocks, e)
+    blocks, info = measure_blocks(e, mode)
+    figs, trace = model_figures(blocks, e, mode)
     for k, v in info.items():
         if isinstance(v, float):
             print(f"{k} = {v:.6g}")

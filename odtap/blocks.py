@@ -88,7 +88,33 @@ def env() -> dict:
     e["vdd"] = float(e["SIGNOFF_VDD"])
     e["dir"] = Path(e["SIGNOFF_DIR"])
     e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
+    flag = os.environ.get("MODEL_BENCH_ALL_CODES", "0")
+    if flag not in ("0", "1"):
+        raise BenchError(f"MODEL_BENCH_ALL_CODES = {flag!r}: 1 (every trim code) or 0 (the default)")
+    e["all_codes"] = flag == "1"
     return e
+
+
+def pump_plan(mode: str, all_codes: bool = False) -> dict[int, tuple[int, ...]]:
+    """The (COMP, trim codes) that the pump's static decks measure: {comp: codes}.
+
+    The codes are those of the logic's reset table (odtap.model.band_trims(), one a band, each
+    once, ascending): the rows and the logic read only these. COMP = 1 in both modes; COMP = 0
+    (the fallback) only in mode "model", whose spe_fallback_ps is its only reader (at the
+    operating band's trim), for the same codes. all_codes (MODEL_BENCH_ALL_CODES=1, a design
+    run, and the generator of tests/cases' Blocks) measures all eight codes at both COMPs in
+    either mode."""
+    if mode not in ("model", "agreement"):
+        raise BenchError(f"mode {mode!r} is not model or agreement")
+    if all_codes:
+        return {1: md.CODES, 0: md.CODES}
+    try:
+        codes = tuple(sorted(set(md.band_trims().values())))
+    except md.ModelError as exc:
+        raise BenchError(f"the logic's trim table can't be read: {exc}") from None
+    if not codes or any(k not in md.CODES for k in codes):
+        raise BenchError(f"the logic's trim table gives codes {codes}, not codes 0..7")
+    return {1: codes, 0: codes} if mode == "model" else {1: codes}
 
 
 def deck(e: dict, title: str, body: str) -> str:
@@ -309,15 +335,50 @@ def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
     return PUMP_V0, vdd, (vdd - PUMP_V0) / n
 
 
-def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
+def _bits(k: int) -> str:
+    """Trim code k as TRIM2 TRIM1 TRIM0, the static decks' file names' form."""
+    return f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+
+
+def static_file(comp: int, k: int, side: str) -> str:
+    return f"st_c{comp}_b{_bits(k)}_{side}.txt"
+
+
+def pump_static_deck(e: dict, comp: int, codes: tuple[int, ...]) -> tuple[str, list[str]]:
     """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
-    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
+    unpowered copy slows every DC point), swept over VCTRL at one COMP for each trim code of
+    `codes` (pump_plan): st_c<comp>_b<TRIM2 TRIM1 TRIM0>_<up|dn>.txt."""
+    if not codes or any(k not in md.CODES for k in codes):
+        raise BenchError(f"pump static deck: codes {codes} are not trim codes 0..7")
     sec = _sections(ROOT / "benches" / "pump.sp")
     net = sec["common"] + sec["static"]
     for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
         if not re.search(rf"^{name}\s", net, re.M):
             raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
     v0, v1, dv = pump_sweep_points(e["vdd"])
+    sweeps = []
+    for k in codes:
+        sweeps.append(f"""* trim code {k}
+let lv = {k & 1} * $&vddc
+alter VT0S dc = $&lv
+let lv = {(k >> 1) & 1} * $&vddc
+alter VT1S dc = $&lv
+let lv = {k >> 2} * $&vddc
+alter VT2S dc = $&lv
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+let ip = i(VCS)
+wrdata {static_file(comp, k, "up")} ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+let ip = i(VCS)
+wrdata {static_file(comp, k, "dn")} ip""")
     # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
     # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
     # faster at tt)
@@ -328,36 +389,12 @@ set wr_singlescale
 set wr_vecnames
 let lv = {comp} * $&vddc
 alter VCOMPS dc = $&lv
-foreach t2 0 1
-  foreach t1 0 1
-    foreach t0 0 1
-      let lv = $t0 * $&vddc
-      alter VT0S dc = $&lv
-      let lv = $t1 * $&vddc
-      alter VT1S dc = $&lv
-      let lv = $t2 * $&vddc
-      alter VT2S dc = $&lv
-      alter VAUP dc = 0
-      alter VAUPB dc = $&vddc
-      alter VADN dc = $&vddc
-      alter VADNB dc = 0
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
-      alter VAUP dc = $&vddc
-      alter VAUPB dc = 0
-      alter VADN dc = 0
-      alter VADNB dc = $&vddc
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
-    end
-  end
-end
+""" + "\n".join(sweeps) + """
 .endc
 """
-    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
-    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
+    outs = [static_file(comp, k, s) for k in codes for s in ("up", "dn")]
+    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, codes "
+                   f"{' '.join(map(str, codes))}", body), outs
 
 
 def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
@@ -586,16 +623,20 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     return grid, tables, info
 
 
-def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float) -> tuple[dict, dict, float]:
-    """The pump's source and sink currents on the grid for every (COMP, code) from the static
-    decks, and the detector's reset time t_rst from the PFD-driven deck."""
+def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float,
+                plan: dict[int, tuple[int, ...]]) -> tuple[dict, dict, float]:
+    """The pump's source and sink currents on the grid for each (COMP, code) of `plan`
+    (pump_plan) from the static decks, and the detector's reset time t_rst from the PFD-driven
+    deck. A sweep of the plan that is missing raises."""
     iup, idn = {}, {}
-    for c in (0, 1):
+    for c, codes in sorted(plan.items()):
         folder = folders[f"pump_c{c}"]
-        for k in md.CODES:
-            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+        for k in codes:
             for side, tab in (("up", iup), ("dn", idn)):
-                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
+                f = folder / static_file(c, k, side)
+                if not f.is_file():
+                    raise BenchError(f"pump sweep c{c} code {k} {side}: {f} was not written")
+                w = ms.read_wrdata(f)
                 names = list(w)
                 v, i = w[names[0]], w[names[1]]
                 if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
@@ -628,9 +669,15 @@ def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
         raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
 
 
-def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
+def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
+    """The blocks at e's corner for the bench's mode ("model" or "agreement": pump_plan says
+    which pump tables each measures)."""
+    plan = pump_plan(mode, e.get("all_codes", False))
+    print("model_bench: pump tables measured: " + "; ".join(
+        f"COMP = {c}, codes {' '.join(map(str, ks))}" for c, ks in sorted(plan.items(), reverse=True)),
+        file=sys.stderr)
     decks, outs, _ = line_decks(e)
-    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
+    pumps = {f"pump_c{c}": pump_static_deck(e, c, plan[c]) for c in sorted(plan, reverse=True)}
     pumps["pump_dyn"] = pump_dyn_deck(e)
     pumps["cap"] = cap_deck(e)
     pumps["vreset"] = vreset_deck(e)
@@ -639,7 +686,7 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     outs.update({k: v[1] for k, v in pumps.items()})
     folders = run_decks(e, decks, outs)
     grid, tables, info = line_tables(folders, e["vdd"])
-    iup, idn, t_rst = pump_tables(folders, grid, e["vdd"])
+    iup, idn, t_rst = pump_tables(folders, grid, e["vdd"], plan)
     bias_tau, lag_info = line_bias_lag(folders, e["vdd"])
     info.update(lag_info, bias_tau_ps=bias_tau * 1e12)
     cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
@@ -654,6 +701,7 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
                 line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
                 pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from PFD cycles 1-2",
+                pump_codes={str(c): list(ks) for c, ks in sorted(plan.items())},
                 c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V; "
                        "c_vctrl: the same at the pump sweep's VCTRL levels, monotone cubic between",
                 bias_tau="the line decks' VBP and VBN behind the slow VCTRL ramp (bias_lag), "

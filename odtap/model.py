@@ -120,7 +120,10 @@ class Blocks:
     band over vgrid, the pump's currents per (COMP, code) over vgrid, the detector's reset time
     t_rst (COMP = 1 at 200 MHz; it does not depend on COMP or on the period: see the bench's
     docstring for the measured figures), the loop capacitance c_loop at 0.85 V and c_vctrl over
-    vgrid, and v_reset. Not measured: the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design
+    vgrid, and v_reset. The pump tables may hold a subset of the (COMP, code) pairs (the model
+    bench measures the codes of the logic's reset table, band_trims(), and COMP = 0 only where a
+    figure reads it): codes(comp) lists them, and currents() raises ModelError for a pair that
+    was not measured; nothing falls back to another code. Not measured: the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design
     constant of odtap_cp's header that this module copies; no circuit measures it yet (a window
     detector will, later)."""
     corner: str
@@ -129,6 +132,9 @@ class Blocks:
     delay: dict[int, np.ndarray]           # band 0..3 (B1:B0) -> line delay D(V), P0 -> P8, s
     iup: dict[tuple[int, int], np.ndarray]  # (comp 0/1, trim code 0..7) -> pump source current on vgrid, A
     idn: dict[tuple[int, int], np.ndarray]  # (comp, code) -> pump sink current on vgrid, A
+    #                                        (the measured (comp, code) pairs only: a bench may
+    #                                        measure a subset, and asking for a pair that is not
+    #                                        there raises ModelError)
     t_rst: float                           # the detector's reset time (UP/DN width at zero error), s
     c_loop: float                          # loop capacitance on VCTRL at one point (0.85 V), F
     v_reset: float                         # VCTRL that VRST pulls to (minimum delay), V
@@ -180,13 +186,21 @@ class Blocks:
                 raise ModelError(f"band {b}: delay table is not positive and finite on vgrid")
             if np.any(np.diff(d) >= 0):
                 raise ModelError(f"band {b}: delay does not fall monotonically with VCTRL")
-        keys = {(c, k) for c in (0, 1) for k in CODES}
+        allowed = {(c, k) for c in (0, 1) for k in CODES}
+        keys = set(self.iup)
+        if not keys:
+            raise ModelError("no pump tables")
+        if not keys <= allowed:
+            raise ModelError(f"pump tables for (comp, code) {sorted(keys - allowed)[:4]}: "
+                             "comp is 0 or 1, code 0..7")
+        if set(self.idn) != keys:
+            odd = sorted(keys ^ set(self.idn))
+            raise ModelError(f"iup and idn are not measured for the same (comp, code): {odd[:4]}")
+        if not any(c == 1 for c, _ in keys):
+            raise ModelError("no pump table with COMP = 1 (the logic's reset value)")
         for name in ("iup", "idn"):
             tab = getattr(self, name)
-            if set(tab) != keys:
-                missing = sorted(keys - set(tab))
-                raise ModelError(f"{name}: tables missing for (comp, code) {missing[:4]}...")
-            for key in keys:
+            for key in sorted(keys):
                 i = np.asarray(tab[key], dtype=float)
                 tab[key] = i
                 if i.shape != v.shape or not np.all(np.isfinite(i)):
@@ -200,8 +214,8 @@ class Blocks:
             "format": "odtap-blocks-1",
             "corner": self.corner, "vdd": self.vdd, "vgrid": self.vgrid.tolist(),
             "delay": {str(b): self.delay[b].tolist() for b in BANDS},
-            "iup": {f"{c},{k}": self.iup[(c, k)].tolist() for c in (0, 1) for k in CODES},
-            "idn": {f"{c},{k}": self.idn[(c, k)].tolist() for c in (0, 1) for k in CODES},
+            "iup": {f"{c},{k}": self.iup[(c, k)].tolist() for c, k in sorted(self.iup)},
+            "idn": {f"{c},{k}": self.idn[(c, k)].tolist() for c, k in sorted(self.idn)},
             "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
             "bias_tau": self.bias_tau, "meta": self.meta,
         }
@@ -264,10 +278,16 @@ class Blocks:
             return self.c_loop
         return float(np.interp(v, self.vgrid, self.c_vctrl))
 
+    def codes(self, comp: int) -> tuple[int, ...]:
+        """The trim codes whose pump tables were measured at this COMP (ascending)."""
+        return tuple(sorted(k for c, k in self.iup if c == int(comp)))
+
     def currents(self, comp: int, trim: int, v: float) -> tuple[float, float]:
         key = (int(comp), int(trim))
         if key not in self.iup:
-            raise ModelError(f"no pump table for comp {comp}, trim {trim}")
+            raise ModelError(f"no pump table for COMP = {comp}, trim code {trim}: the record holds "
+                             f"codes {list(self.codes(comp))} at COMP = {comp} (the model bench measures "
+                             "the codes of the logic's reset table unless MODEL_BENCH_ALL_CODES=1)")
         return (float(np.interp(v, self.vgrid, self.iup[key])),
                 float(np.interp(v, self.vgrid, self.idn[key])))
 

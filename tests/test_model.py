@@ -210,6 +210,33 @@ def test_json_round_trip_and_bad_files(tmp_path):
         md.Blocks.from_json(tmp_path / "absent.json")
 
 
+def test_a_subset_of_codes_is_accepted_and_a_missing_code_raises(tmp_path):
+    b = linear_blocks()
+    keep = {(1, 2), (1, 7), (0, 7)}
+    sub = dataclasses.replace(b, iup={k: v for k, v in b.iup.items() if k in keep},
+                              idn={k: v for k, v in b.idn.items() if k in keep})
+    assert sub.codes(1) == (2, 7) and sub.codes(0) == (7,)
+    assert sub.currents(1, 7, 0.85) == b.currents(1, 7, 0.85)
+    for comp, code in ((1, 4), (0, 2)):          # not measured: no fallback to another code
+        with pytest.raises(md.ModelError):
+            sub.currents(comp, code, 0.85)
+    with pytest.raises(md.ModelError):
+        md.lock_point(sub, 0, T, 1, 4)
+    p = tmp_path / "sub.json"
+    sub.to_json(p)
+    back = md.Blocks.from_json(p)
+    assert sorted(back.iup) == sorted(keep) and back.codes(0) == (7,)
+    # iup and idn must hold the same pairs, COMP = 1 must be there, codes are 0..7
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(sub, idn={k: v for k, v in sub.idn.items() if k != (1, 2)})
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(sub, iup={(0, 7): b.iup[(0, 7)]}, idn={(0, 7): b.idn[(0, 7)]})
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(sub, iup={(1, 8): b.iup[(1, 7)]}, idn={(1, 8): b.idn[(1, 7)]})
+    with pytest.raises(md.ModelError):
+        dataclasses.replace(sub, iup={}, idn={})
+
+
 def test_band_trims_from_rtl(tmp_path):
     a = tmp_path / "a.sv"
     a.write_text("module x;\n  localparam logic [2:0] TRIM_RESET [4] = '{3'd5, 3'd4, 3'd6, 3'd7};"

@@ -4,6 +4,7 @@ its own figures (benches/model_bench.py: the loop deck's parameters, the loop's 
 reference cycle, and the bandwidth over a band's lock points). Inputs are synthetic with known
 answers, or the cases in tests/cases."""
 import importlib.util
+import json
 import math
 from pathlib import Path
 
@@ -23,6 +24,10 @@ _spec.loader.exec_module(mb)
 _lspec = importlib.util.spec_from_file_location("line_post", ROOT / "benches" / "line_post.py")
 line_post = importlib.util.module_from_spec(_lspec)
 _lspec.loader.exec_module(line_post)
+
+_cspec = importlib.util.spec_from_file_location("make_model_cases", CASES / "make_model_cases.py")
+mmc = importlib.util.module_from_spec(_cspec)
+_cspec.loader.exec_module(mmc)
 
 T = 5e-9
 
@@ -88,7 +93,7 @@ def test_pump_tables_signs_codes_and_reset_time(tmp_path):
     dyn.joinpath("dyn.txt").write_text(" time v(up1) v(dn1)\n" + "\n".join(
         f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, up, dn)) + "\n")
     grid = np.round(np.arange(0.2, 1.8001, 0.01), 4)
-    iup, idn, t_rst = bl.pump_tables(folders, grid, 1.8)
+    iup, idn, t_rst = bl.pump_tables(folders, grid, 1.8, {1: md.CODES, 0: md.CODES})
     j = int(np.argmin(abs(grid - 0.85)))
     assert iup[(1, 4)][j] == pytest.approx(50e-6 * (1 + 0.0085), rel=1e-9)
     assert idn[(0, 7)][j] == pytest.approx(80e-6, rel=1e-9)
@@ -102,7 +107,72 @@ def test_pump_tables_fail_on_a_truncated_sweep(tmp_path):
     f.mkdir()
     (f / "st_c1_b000_up.txt").write_text((CASES / "model_pump_sweep_truncated.txt").read_text())
     with pytest.raises((bl.BenchError, ms.MeasureError)):
-        bl.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01), 1.8)
+        bl.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01), 1.8,
+                       {1: (0,)})
+
+
+def test_pump_plan_takes_the_reset_tables_codes_and_comp0_in_model_mode_only(monkeypatch):
+    monkeypatch.setattr(md, "band_trims", lambda: {0: 7, 1: 3, 2: 2, 3: 3})
+    assert bl.pump_plan("model") == {1: (2, 3, 7), 0: (2, 3, 7)}
+    assert bl.pump_plan("agreement") == {1: (2, 3, 7)}
+    assert bl.pump_plan("agreement", all_codes=True) == {1: md.CODES, 0: md.CODES}
+    with pytest.raises(bl.BenchError):
+        bl.pump_plan("line")
+    print("plans:", bl.pump_plan("model"), bl.pump_plan("agreement"))
+
+
+def test_pump_static_deck_sweeps_the_codes_asked_for(tmp_path):
+    e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+         "vdd": 1.8}
+    text, outs = bl.pump_static_deck(e, 0, (0, 3, 7))
+    assert outs == ["st_c0_b000_up.txt", "st_c0_b000_dn.txt", "st_c0_b011_up.txt",
+                    "st_c0_b011_dn.txt", "st_c0_b111_up.txt", "st_c0_b111_dn.txt"]
+    assert text.count("\ndc VCS ") == 6 and all(f"wrdata {o} ip" in text for o in outs)
+    assert "let lv = 0 * $&vddc\nalter VCOMPS" in text
+    with pytest.raises(bl.BenchError):
+        bl.pump_static_deck(e, 1, (8,))
+
+
+def test_pump_tables_read_a_subset_and_fail_on_a_missing_code(tmp_path):
+    v = np.round(np.arange(0.3, 1.8001, 0.1), 4)
+    f = tmp_path / "pump_c1"
+    f.mkdir()
+    for k in (2, 7):
+        _write_sweep(f / bl.static_file(1, k, "up"), v, 1e-5 * (k + 1) * np.ones_like(v))
+        _write_sweep(f / bl.static_file(1, k, "dn"), v, -1e-5 * (k + 1) * np.ones_like(v))
+    dyn = tmp_path / "pump_dyn"
+    dyn.mkdir()
+    t = np.arange(0, 25e-9, 2e-12)
+    starts = 1.2e-9 + T * np.arange(5)
+    dyn.joinpath("dyn.txt").write_text(" time v(up1) v(dn1)\n" + "\n".join(
+        f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in
+        zip(t, _pulses(t, starts, 200e-12), _pulses(t, starts, 200e-12))) + "\n")
+    folders = {"pump_c1": f, "pump_dyn": dyn}
+    grid = np.round(np.arange(0.2, 1.8001, 0.01), 4)
+    iup, idn, _ = bl.pump_tables(folders, grid, 1.8, {1: (2, 7)})
+    assert sorted(iup) == sorted(idn) == [(1, 2), (1, 7)]
+    assert idn[(1, 7)][0] == pytest.approx(8e-5)
+    with pytest.raises(bl.BenchError):
+        bl.pump_tables(folders, grid, 1.8, {1: (2, 4, 7)})
+    with pytest.raises((bl.BenchError, KeyError)):
+        bl.pump_tables(folders, grid, 1.8, {1: (2,), 0: (2,)})
+
+
+def test_trim_fit_chooses_among_the_measured_codes():
+    vg = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+    delay = {b: 5e-9 * (1 + 0.3 * b) - 3e-9 * (vg - 0.85) for b in md.BANDS}
+    # bandwidth grows with the code: code 4 fits 1.5..5 MHz best of all eight
+    cur = {(cc, k): np.full(vg.size, 4e-6 * 2 ** (k - 2)) for cc in (0, 1) for k in md.CODES}
+    full = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+    fits_all = mb.trim_fits(full)
+    sub = {key: i for key, i in cur.items() if key[1] in (0, 2, 7)}
+    part = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=sub, idn=dict(sub),
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+    fits_sub = mb.trim_fits(part)
+    print("trim fits, all codes:", fits_all, "codes 0 2 7:", fits_sub)
+    assert set(fits_all.values()) - {0, 2, 7}        # the full set picks a code not measured below
+    assert fits_sub and set(fits_sub.values()) <= {0, 2, 7}
 
 
 def test_cap_size_from_a_netlist(tmp_path):
@@ -175,10 +245,31 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
     assert b.corner == corner
+    # the logic bench drives these at any code and COMP: every pair is there
+    assert mmc.missing_pairs(b) == []
     band = line_post.LOCK_BAND[corner]
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
+
+
+def test_model_cases_generator_refuses_a_record_without_every_code(tmp_path):
+    src = json.loads((CASES / "blocks_tt.json").read_text())
+    for c in mmc.CORNERS:
+        doc = json.loads((CASES / f"blocks_{c}.json").read_text())
+        doc.pop("generated_by")
+        if c == "ss_hot":       # the reset table's codes only, as a run without MODEL_BENCH_ALL_CODES
+            for side in ("iup", "idn"):
+                doc[side] = {k: v for k, v in doc[side].items() if k in ("1,0", "1,2", "1,3", "1,7")}
+        f = tmp_path / c / "spec" / "model" / c / "blocks.json"
+        f.parent.mkdir(parents=True)
+        f.write_text(json.dumps(doc))
+    assert src["generated_by"]
+    before = {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert mmc.main(["make_model_cases.py", str(tmp_path)]) == 1
+    assert before == {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert len(mmc.missing_pairs(md.Blocks.from_json(tmp_path / "ss_hot" / "spec" / "model" / "ss_hot"
+                                                     / "blocks.json"))) == 12
 
 
 def test_lock_points_outside_the_window_are_counted_apart():

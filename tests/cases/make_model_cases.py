@@ -10,8 +10,12 @@ wrote spec/model/<corner>/blocks.json, or of the agreement bench (spec/agreement
 measures the same blocks. Each output is that
 record unchanged in its figures, with a first field `generated_by` naming this script, the run
 folder and the commit the bench ran at. The logic's cocotb bench reads these files as each
-corner's parameters (odtap.model.Blocks.from_json). A corner missing from the run, or a record
-that does not load, is an error (nothing is written then).
+corner's parameters (odtap.model.Blocks.from_json) and drives them at any trim code and COMP
+(its register cases write codes outside the reset table, and its fallback case sets COMP = 0),
+so each record must hold the pump tables of all eight codes at both COMPs: the runs take
+MODEL_BENCH_ALL_CODES=1 (make model-cases sets it; without it the bench measures only the
+reset table's codes). A corner missing from the run, a record that does not load, or one that
+lacks a (COMP, code) pair is an error (nothing is written then).
 """
 from __future__ import annotations
 
@@ -21,10 +25,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from odtap.model import Blocks, ModelError  # noqa: E402
+from odtap.model import CODES, Blocks, ModelError  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 DEFAULT_RUN = ROOT / "build" / "model-cases"
+
+
+def missing_pairs(b: Blocks) -> list[tuple[int, int]]:
+    """The (COMP, code) pairs whose pump tables the record lacks (the logic bench needs all)."""
+    return sorted({(c, k) for c in (0, 1) for k in CODES} - set(b.iup))
 
 
 def main(argv: list[str]) -> int:
@@ -44,6 +53,11 @@ def main(argv: list[str]) -> int:
             return 1
         if b.corner != c:
             print(f"make_model_cases: {src} is corner {b.corner}, not {c}", file=sys.stderr)
+            return 1
+        missing = missing_pairs(b)
+        if missing:
+            print(f"make_model_cases: {src} lacks the pump tables of (COMP, code) {missing[:6]}: "
+                  "run the bench with MODEL_BENCH_ALL_CODES=1 (make model-cases)", file=sys.stderr)
             return 1
         doc = json.loads(src.read_text())
         try:
