@@ -39,7 +39,13 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          (odtap.blocks.pump_plan). MODEL_BENCH_ALL_CODES=1 measures all eight codes at both
          COMPs in either mode (a design run; make model-cases, whose records the logic bench
          drives at any trim and COMP). odtap.model.Blocks holds the measured pairs only and
-         raises on any other.
+         raises on any other. The static decks take the pump's reference (IREF) from the
+         drawn line's bias chain alone (odtap.blocks.vcdl_dc_cut: $SIGNOFF_NETLIST's
+         odtap_vcdl without every element that touches a cell's net; with REF low the cells
+         carry no DC current, so in DC the cut is the line), which halves their time; two
+         one-point decks (cutchk_full, cutchk_cut: code 4, COMP = 1, UP on, 0.85 V) solve the
+         whole extracted line and the cut, and the bench fails unless the two source currents
+         agree within 1e-6 (relative; printed as cut_check_rel).
          (The static sweeps leave the unpowered PFD-driven copy out: with it every DC point
          needed gmin stepping, five times slower.)
   t_rst  a third deck of the pump bench's PFD-driven copy alone: coincident REF and FB edges at

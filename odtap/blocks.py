@@ -1,6 +1,6 @@
 """The blocks' measurement for the sampled model (odtap/model.py's Blocks) at one corner.
 
-benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e):
+benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e, mode):
 it builds the decks below from the project's own bench decks, runs them through the sign-off
 header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jobs"] ngspice
 processes at once, one thread each, each deck's wall and CPU seconds logged; any failed run
@@ -344,17 +344,201 @@ def static_file(comp: int, k: int, side: str) -> str:
     return f"st_c{comp}_b{_bits(k)}_{side}.txt"
 
 
-def pump_static_deck(e: dict, comp: int, codes: tuple[int, ...]) -> tuple[str, list[str]]:
-    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
-    unpowered copy slows every DC point), swept over VCTRL at one COMP for each trim code of
-    `codes` (pump_plan): st_c<comp>_b<TRIM2 TRIM1 TRIM0>_<up|dn>.txt."""
-    if not codes or any(k not in md.CODES for k in codes):
-        raise BenchError(f"pump static deck: codes {codes} are not trim codes 0..7")
+# ---- the static decks' pump reference: the drawn line's bias alone (vcdl_dc_cut)
+VCDL = "odtap_vcdl"
+VCDL_CUT = "odtap_vcdl_dccut"
+CELL_NODE = re.compile(r"^(x\d+_\w+|ref|b0|b1|p[0-8]|pd)$")      # the cells' nets
+BIAS_NODE = re.compile(r"^(vbp|vbn|nk|ns|iref|vctrl|vdd|vss|net_\w+)$")   # the bias chain's nets
+BIAS_NETS = ("vbp", "vbn", "nk", "ns", "iref", "vctrl", "vdd", "vss")   # each must be in the cut
+CUT_CHECK_V = 0.85       # V, the check's VCTRL (CAP_V0, the window's middle, a lock-like level)
+CUT_CHECK_CODE = 4       # the check's trim code
+CUT_CHECK_TOL = 1e-6     # the check's largest relative difference of i(VCS)
+
+
+def _elements(body: list[str]) -> list[tuple[str, list[str], str | None]]:
+    """The elements of a subcircuit's body lines (continuations joined, comments dropped):
+    (line, nodes, model name or None)."""
+    joined: list[str] = []
+    for ln in body:
+        t = ln.strip()
+        if not t or t.startswith("*"):
+            continue
+        if t.startswith("+"):
+            if not joined:
+                raise BenchError(f"{VCDL}: a continuation line opens the subcircuit")
+            joined[-1] += " " + t[1:].strip()
+        else:
+            joined.append(t)
+    out = []
+    for ln in joined:
+        tok = ln.split()
+        kind = tok[0][0].lower()
+        pos = []
+        for x in tok[1:]:
+            if "=" in x:
+                break
+            pos.append(x)
+        if kind == "x":
+            if len(pos) < 3:
+                raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+            nodes, model = pos[:-1], pos[-1]
+        elif kind in "crl":
+            if len(pos) < 3:
+                raise BenchError(f"{VCDL}: element {tok[0]} has no value ({ln[:60]})")
+            nodes, model = pos[:2], None
+        elif kind in "md":
+            n = 4 if kind == "m" else 2
+            if len(pos) < n + 1:
+                raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+            nodes, model = pos[:n], pos[n]
+        elif ln.lower().startswith((".subckt", ".ends")):
+            raise BenchError(f"{VCDL}: a nested subcircuit ({ln[:60]})")
+        else:
+            raise BenchError(f"{VCDL}: element {tok[0]} of an unexpected kind ({ln[:60]})")
+        if model is not None and (CELL_NODE.match(model.lower()) or BIAS_NODE.match(model.lower())
+                                  or not re.match(r"^[a-z_]\w*$", model, re.I)):
+            raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+        out.append((ln, nodes, model))
+    return out
+
+
+def vcdl_dc_cut(netlist_text: str) -> tuple[str, dict]:
+    """A subcircuit odtap_vcdl_dccut, with odtap_vcdl's ports, of the devices and capacitors of
+    $SIGNOFF_NETLIST's odtap_vcdl none of whose nodes is a cell's: the line's bias chain alone.
+
+    The extracted line's nets are of two kinds. The cells' (the delay cells, their band
+    switches and loads): x<k>_..., REF, B0, B1, P0..P8 and pd. The bias chain's: vbp, vbn, nk,
+    ns, IREF, VCTRL, VDD, VSS and the poly resistors' net_... nodes. The cut keeps every element
+    whose nodes are all the bias chain's; the elements it drops touch a cell's net: the cells'
+    own devices, the starving transistors' gates on vbp and vbn (their drains and sources are
+    the cells'), and the coupling capacitors. In DC it is exact when the cells carry no DC
+    current, which is the pump's static decks' case (REF held low): a capacitor carries none, a
+    MOS gate draws none, and a starving transistor in series with an idle cell carries none, so
+    nothing that is cut moves a bias net, and IREF (the pump's reference) is the whole line's.
+    It is for DC only: the transient and AC decks (t_rst, the loop capacitance, the line) keep
+    the whole line, whose capacitances and switching they need. pump_cut_check_decks checks it
+    against the whole line at one point in every run.
+
+    Raises BenchError when the netlist does not look as expected: no odtap_vcdl, a net that is
+    neither kind, a device with no model name, an element of another kind, a bias net missing
+    from the cut, or nothing cut. Returns (the subcircuit's text, counts for the record)."""
+    m = re.search(rf"^\.subckt\s+{VCDL}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*$", netlist_text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"{VCDL} is not in $SIGNOFF_NETLIST")
+    ports = m.group(1).split()
+    elems = _elements(m.group(2).splitlines())
+    keep, cut = [], []
+    for ln, nodes, _ in elems:
+        low = [n.lower() for n in nodes]
+        odd = [n for n in low if not (CELL_NODE.match(n) or BIAS_NODE.match(n))]
+        if odd:
+            raise BenchError(f"{VCDL}: net {odd[0]} is neither a cell's nor the bias chain's "
+                             f"({ln[:60]})")
+        (keep if all(BIAS_NODE.match(n) for n in low) else cut).append((ln, low))
+    if not cut:
+        raise BenchError(f"{VCDL}: nothing is cut (no element touches a cell's net)")
+    kept_nodes = {n for _, low in keep for n in low}
+    absent = [n for n in BIAS_NETS if n not in kept_nodes]
+    if absent:
+        raise BenchError(f"{VCDL}: the bias chain lacks net {absent[0]} (no element of the cut "
+                         "touches it)")
+    n_dev = sum(1 for ln, _ in keep if ln[0].lower() != "c")
+    n_cap = len(keep) - n_dev
+    text = (f"* {VCDL}'s bias chain alone (odtap.blocks.vcdl_dc_cut): {n_dev} devices and {n_cap} "
+            f"capacitors of {len(elems)} elements; for DC with the cells idle\n"
+            f".subckt {VCDL_CUT} {' '.join(ports)}\n" + "\n".join(ln for ln, _ in keep)
+            + f"\n.ends {VCDL_CUT}\n")
+    return text, dict(cut_devices=n_dev, cut_capacitors=n_cap, line_elements=len(elems))
+
+
+def _static_net(e: dict, cut: bool) -> str:
+    """benches/pump.sp's common and static sections; with cut, its line (the only odtap_vcdl
+    instance there, which gives the pump's reference) is the bias chain alone (vcdl_dc_cut)."""
     sec = _sections(ROOT / "benches" / "pump.sp")
     net = sec["common"] + sec["static"]
     for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
         if not re.search(rf"^{name}\s", net, re.M):
             raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
+    if not cut:
+        return net
+    pat = re.compile(rf"^(X\S+\s.*\s){VCDL}\s*$", re.M | re.I)
+    found = pat.findall(net)
+    if len(found) != 1:
+        raise BenchError(f"benches/pump.sp: {len(found)} {VCDL} instances in the static section, "
+                         "one expected")
+    sub, _ = vcdl_dc_cut(Path(e["SIGNOFF_NETLIST"]).read_text())
+    return sub + pat.sub(lambda mm: mm.group(1) + VCDL_CUT, net)
+
+
+def pump_cut_check_decks(e: dict) -> dict[str, tuple[str, list[str]]]:
+    """Two one-point decks: i(VCS) of the static instance at CUT_CHECK_V, code CUT_CHECK_CODE,
+    COMP = 1, UP on, with the whole extracted line (cutchk_full) and with its bias chain alone
+    (cutchk_cut); measure_blocks fails unless they agree within CUT_CHECK_TOL (relative)."""
+    out = {}
+    k = CUT_CHECK_CODE
+    for name, cut in (("cutchk_full", False), ("cutchk_cut", True)):
+        body = _static_net(e, cut) + f"""
+.option noopiter klu
+.control
+set wr_singlescale
+set wr_vecnames
+let lv = $&vddc
+alter VCOMPS dc = $&lv
+let lv = {k & 1} * $&vddc
+alter VT0S dc = $&lv
+let lv = {(k >> 1) & 1} * $&vddc
+alter VT1S dc = $&lv
+let lv = {k >> 2} * $&vddc
+alter VT2S dc = $&lv
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS {CUT_CHECK_V:.4f} {CUT_CHECK_V:.4f} 0.1
+let ip = i(VCS)
+wrdata chk.txt ip
+.endc
+"""
+        what = "the line's bias chain alone" if cut else "the whole extracted line"
+        out[name] = (deck(e, f"odtap model bench: pump source current at {CUT_CHECK_V} V, code {k}, "
+                             f"with {what}", body), ["chk.txt"])
+    return out
+
+
+def pump_cut_check(folders: dict[str, Path]) -> dict:
+    """The cut's check (pump_cut_check_decks): raises unless the two currents agree within
+    CUT_CHECK_TOL; returns them and their relative difference."""
+    cur = {}
+    for name in ("cutchk_full", "cutchk_cut"):
+        f = folders[name] / "chk.txt"
+        rows = [ln.split() for ln in f.read_text().splitlines()[1:] if ln.strip()] if f.is_file() else []
+        try:
+            i = float(rows[0][1]) if len(rows) == 1 and len(rows[0]) == 2 else math.nan
+        except ValueError:
+            i = math.nan
+        if not (math.isfinite(i) and i > 0):
+            raise BenchError(f"{name}: {f} does not hold one positive source current")
+        cur[name] = i
+    rel = abs(cur["cutchk_cut"] - cur["cutchk_full"]) / cur["cutchk_full"]
+    if not rel <= CUT_CHECK_TOL:
+        raise BenchError(f"the pump's reference from the line's bias chain alone is not the whole "
+                         f"line's: i(VCS) {cur['cutchk_cut']:.10e} against {cur['cutchk_full']:.10e} A "
+                         f"at {CUT_CHECK_V} V (relative {rel:.3e}, more than {CUT_CHECK_TOL:g})")
+    return dict(cut_check_full_a=cur["cutchk_full"], cut_check_cut_a=cur["cutchk_cut"],
+                cut_check_rel=rel)
+
+
+def pump_static_deck(e: dict, comp: int, codes: tuple[int, ...]) -> tuple[str, list[str]]:
+    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
+    unpowered copy slows every DC point), swept over VCTRL at one COMP for each trim code of
+    `codes` (pump_plan): st_c<comp>_b<TRIM2 TRIM1 TRIM0>_<up|dn>.txt. The pump's reference comes
+    from the line's bias chain alone (vcdl_dc_cut: exact in DC with REF low, and checked in
+    every run by pump_cut_check_decks), which takes the DC points less than half the time of the
+    whole extracted line's."""
+    if not codes or any(k not in md.CODES for k in codes):
+        raise BenchError(f"pump static deck: codes {codes} are not trim codes 0..7")
+    net = _static_net(e, cut=True)
     v0, v1, dv = pump_sweep_points(e["vdd"])
     sweeps = []
     for k in codes:
@@ -678,6 +862,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
         file=sys.stderr)
     decks, outs, _ = line_decks(e)
     pumps = {f"pump_c{c}": pump_static_deck(e, c, plan[c]) for c in sorted(plan, reverse=True)}
+    pumps.update(pump_cut_check_decks(e))
     pumps["pump_dyn"] = pump_dyn_deck(e)
     pumps["cap"] = cap_deck(e)
     pumps["vreset"] = vreset_deck(e)
@@ -686,6 +871,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
     outs.update({k: v[1] for k, v in pumps.items()})
     folders = run_decks(e, decks, outs)
     grid, tables, info = line_tables(folders, e["vdd"])
+    info.update(pump_cut_check(folders))
     iup, idn, t_rst = pump_tables(folders, grid, e["vdd"], plan)
     bias_tau, lag_info = line_bias_lag(folders, e["vdd"])
     info.update(lag_info, bias_tau_ps=bias_tau * 1e12)

@@ -6,6 +6,7 @@ answers, or the cases in tests/cases."""
 import importlib.util
 import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -122,6 +123,7 @@ def test_pump_plan_takes_the_reset_tables_codes_and_comp0_in_model_mode_only(mon
 
 
 def test_pump_static_deck_sweeps_the_codes_asked_for(tmp_path):
+    (tmp_path / "n.spice").write_text(VCDL_TOY)
     e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
          "vdd": 1.8}
     text, outs = bl.pump_static_deck(e, 0, (0, 3, 7))
@@ -392,3 +394,97 @@ def test_step_figures_score_the_model_with_and_without_the_lag():
     assert len(data["r_model_nolag"]) == len(data["r_tr"]) == 31
     with pytest.raises(mb.BenchError):
         mb.step_figures(dataclasses.replace(b, bias_tau=None), 1, trim, T, r, np.zeros(10), v0)
+
+
+# ---- the static decks' pump reference: the line's bias chain alone (odtap.blocks.vcdl_dc_cut)
+VCDL_TOY = """* a toy netlist in the extracted line's naming
+.subckt odtap_bias VDD VSS
+X0 VDD VSS sky130_fd_pr__res_high_po_1p41 l=1
+.ends odtap_bias
+.subckt odtap_vcdl VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF
+X1 net_1_2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=17.18
+X2 x6_npb vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 w=16 l=0.5
+X3 x0_xa REF x0_nna VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 IREF nk VSS VSS sky130_fd_pr__nfet_01v8 w=1
++ l=1
+X5 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
+X6 vbn VCTRL ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X7 ns nk net_1_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X8 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X9 pd x9_yb VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+C0 vbn VSS 2e-12
+C1 vbp x6_npb 1e-15
+C2 P0 B1 1e-16
+.ends odtap_vcdl
+"""
+
+
+def test_vcdl_cut_keeps_the_bias_chain_and_drops_what_touches_a_cell():
+    sub, info = bl.vcdl_dc_cut(VCDL_TOY)
+    print(sub)
+    names = [ln.split()[0] for ln in sub.splitlines() if ln and ln[0] in "XC"]
+    assert names == ["X1", "X4", "X5", "X6", "X7", "X8", "C0"]
+    assert info == dict(cut_devices=6, cut_capacitors=1, line_elements=12)
+    assert ".subckt odtap_vcdl_dccut VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF\n" in sub
+    assert "X4 IREF nk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in sub      # continuation joined
+    assert sub.rstrip().endswith(".ends odtap_vcdl_dccut")
+
+
+@pytest.mark.parametrize("change", [
+    ("odtap_vcdl", "odtap_vcdx"),                                    # no odtap_vcdl
+    ("X6 vbn VCTRL ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1\nX7 ns nk net_1_2 VSS sky130_fd_pr__nfet_01v8 "
+     "w=2 l=1\n", ""),                                               # no element on ns (nor VCTRL)
+    ("X6 vbn VCTRL ns VSS", "X6 vbn x1_a ns VSS"),                   # VCTRL only in the cells
+    ("X5 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1", "X5 vbp vbp VDD VDD w=2 l=1"),  # no model
+    ("X9 pd x9_yb VSS VSS", "X9 pd foo VSS VSS"),                   # a net of neither kind
+    ("R", None),                                                     # nothing cut
+])
+def test_vcdl_cut_refuses_a_netlist_that_does_not_look_as_expected(change):
+    a, b = change
+    if b is None:
+        text = "\n".join(ln for ln in VCDL_TOY.splitlines()
+                         if not ln.startswith(("X2", "X3", "X9", "C1", "C2")))
+    else:
+        assert a in VCDL_TOY
+        text = VCDL_TOY.replace(a, b)
+    with pytest.raises(bl.BenchError) as exc:
+        bl.vcdl_dc_cut(text)
+    print(exc.value)
+
+
+def test_static_decks_take_the_cut_and_the_check_decks_both(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(VCDL_TOY)
+    e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net), "vdd": 1.8}
+    text, _ = bl.pump_static_deck(e, 1, (3,))
+    xls = [ln for ln in text.splitlines() if ln.startswith("XLS ")]
+    assert len(xls) == 1 and xls[0].split()[-1] == "odtap_vcdl_dccut"
+    assert ".subckt odtap_vcdl_dccut" in text
+    chk = bl.pump_cut_check_decks(e)
+    full = [ln for ln in chk["cutchk_full"][0].splitlines() if ln.startswith("XLS ")]
+    assert full[0].split()[-1] == "odtap_vcdl" and ".subckt odtap_vcdl_dccut" not in chk["cutchk_full"][0]
+    assert ".subckt odtap_vcdl_dccut" in chk["cutchk_cut"][0]
+    for name, (d, outs) in chk.items():
+        assert outs == ["chk.txt"] and "dc VCS 0.8500 0.8500" in d and "alter VAUP dc = 0" in d
+    # the dynamic deck keeps the whole line
+    assert "odtap_vcdl_dccut" not in bl.pump_dyn_deck(e)[0]
+
+
+def _chk(tmp_path, full, cut):
+    folders = {}
+    for name, i in (("cutchk_full", full), ("cutchk_cut", cut)):
+        f = tmp_path / name
+        f.mkdir(exist_ok=True)
+        (f / "chk.txt").write_text(f" v-sweep ip\n 8.5e-01 {i:.10e}\n")
+        folders[name] = f
+    return folders
+
+
+def test_cut_check_fails_on_a_difference_above_its_tolerance(tmp_path):
+    got = bl.pump_cut_check(_chk(tmp_path, 2.0e-5, 2.0e-5 * (1 + 3e-7)))
+    assert got["cut_check_rel"] == pytest.approx(3e-7, rel=1e-3)
+    with pytest.raises(bl.BenchError):
+        bl.pump_cut_check(_chk(tmp_path, 2.0e-5, 2.0e-5 * (1 + 3e-6)))
+    with pytest.raises(bl.BenchError):
+        bl.pump_cut_check(_chk(tmp_path, 2.0e-5, -2.0e-5))
+
