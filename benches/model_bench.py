@@ -8,7 +8,9 @@ signoff runs this once per corner from the project's root with SIGNOFF_CORNER, S
 SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, options, the kit's standard
 cells) and SIGNOFF_NETLIST (the cells' netlists) set. Every deck below includes the header and
 the netlist, runs in its own folder under $SIGNOFF_DIR, and at most MODEL_BENCH_JOBS (default 2,
-at most 4) ngspice processes run at once, one thread each. Any simulation that fails (non-zero
+at most 4) ngspice processes run at once, one thread each; a further deck starts only while the
+machine runs fewer ngspice processes than it has cores (odtap.blocks.run_decks, as `make -l`
+does; the longest decks start first; the results do not depend on the order). Any simulation that fails (non-zero
 exit, an error in its log, a missing output) makes the script exit non-zero, as does any figure
 that can't be measured.
 

@@ -1,10 +1,11 @@
 """The blocks' measurement for the sampled model (odtap/model.py's Blocks) at one corner.
 
-benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e, mode):
-it builds the decks below from the project's own bench decks, runs them through the sign-off
-header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jobs"] ngspice
-processes at once, one thread each, each deck's wall and CPU seconds logged; any failed run
-raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
+benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with
+measure_blocks(e, mode): it builds the decks below from the project's own bench decks, runs them
+through the sign-off header and netlist (run_decks: one folder each under $SIGNOFF_DIR, the
+longest first, at most e["jobs"] ngspice processes at once and a further one only while the
+machine has fewer ngspice processes than cores, one thread each, each deck's wall and CPU seconds
+logged; any failed run raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
 waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
 reset time), cap_table (the loop capacitance over VCTRL) and the operating point's v_reset.
 
@@ -26,7 +27,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -122,8 +122,46 @@ def deck(e: dict, title: str, body: str) -> str:
             f"{body.strip()}\n.end\n")
 
 
-def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
-    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
+def ngspice_running() -> int:
+    """The ngspice processes running on the machine now (any user's, any run's), from /proc."""
+    n = 0
+    for d in os.listdir("/proc"):
+        if not d.isdigit():
+            continue
+        try:
+            with open(f"/proc/{d}/comm") as f:
+                if f.read().strip() == "ngspice":
+                    n += 1
+        except OSError:        # the process ended while it was being read
+            continue
+    return n
+
+
+def machine_cores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
+DECK_POLL = 0.5        # s, how often run_decks looks at its decks and the machine's load
+
+
+def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]],
+              cost: dict[str, float] | None = None, busy=ngspice_running,
+              cores: int | None = None) -> dict[str, Path]:
+    """Run each deck in its own folder under $SIGNOFF_DIR; raise on failure.
+
+    At most e['jobs'] (MODEL_BENCH_JOBS) decks run at once, and, as `make -l` does, a further
+    deck starts only while fewer ngspice processes than the machine has cores run on the
+    machine (busy(): counted from /proc, this bench's own included), except that one deck always
+    runs, so that the bench moves on however loaded the machine is. When several benches run at
+    once (signoff runs as many as there are cores) the decks thus wait for a free core instead
+    of oversubscribing the machine. The decks start longest first: by `cost` (expected seconds;
+    a deck without one counts as 0) and, among equal costs, in the order given. Each deck writes
+    only its own folder and is read only after all have ended, so the results do not depend on
+    the order in which the decks run or on how many run at once; only the timing does."""
+    cores = machine_cores() if cores is None else cores
     folders = {}
     for name, text in decks.items():
         f = e["dir"] / name
@@ -133,34 +171,58 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> 
         (f / ".spiceinit").write_text(SPICEINIT)
         (f / "run.sp").write_text(text)
         folders[name] = f
-
-    def one(name):
-        f = folders[name]
-        t0 = time.time()
-        with open(f / "run.log", "w") as log:
-            proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
-                                    stderr=subprocess.STDOUT)
-            # the child's own CPU time (user + system), which a loaded machine does not inflate
-            # as it does the wall time
-            _, status, use = os.wait4(proc.pid, 0)
-            proc.returncode = os.waitstatus_to_exitcode(status)
-        return name, proc.returncode, time.time() - t0, use.ru_utime + use.ru_stime
+    cost = cost or {}
+    order = sorted(decks, key=lambda n: -cost.get(n, 0.0))      # a stable sort keeps the given order
+    pending = list(order)
+    running: dict[int, tuple[str, subprocess.Popen, float, object]] = {}
+    ended: dict[str, tuple[int, float, float]] = {}
+    waited = False
+    try:
+        while pending or running:
+            while pending and len(running) < e["jobs"] and (not running or busy() < cores):
+                name = pending.pop(0)
+                f = folders[name]
+                log = open(f / "run.log", "w")
+                proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
+                                        stderr=subprocess.STDOUT)
+                running[proc.pid] = (name, proc, time.time(), log)
+            if pending and len(running) < e["jobs"] and not waited:
+                waited = True
+                print(f"model_bench: {busy()} ngspice processes on {cores} cores: deck "
+                      f"{pending[0]} waits for a free core", file=sys.stderr)
+            for pid in list(running):
+                # the child's own CPU time (user + system), which a loaded machine does not inflate
+                # as it does the wall time
+                got, status, use = os.wait4(pid, os.WNOHANG)
+                if got == 0:
+                    continue
+                name, proc, t0, log = running.pop(pid)
+                log.close()
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                ended[name] = (proc.returncode, time.time() - t0, use.ru_utime + use.ru_stime)
+            if pending or running:
+                time.sleep(DECK_POLL)
+    finally:
+        for name, proc, _, log in running.values():      # an exception here: stop the rest
+            proc.kill()
+            proc.wait()
+            log.close()
 
     failed = []
     cpu_log = e.setdefault("deck_seconds", {})      # name -> (wall s, CPU s), for the record
-    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
-        for name, rc, dt, cpu in pool.map(one, list(decks)):
-            f = folders[name]
-            logtext = (f / "run.log").read_text(errors="replace")
-            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
-            bad = [ln for ln in logtext.splitlines()
-                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
-                                ln, re.I) and not ln.startswith("Circuit:")]
-            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
-            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
-            cpu_log[name] = (dt, cpu)
-            if rc != 0 or bad or missing:
-                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
+    for name in order:
+        rc, dt, cpu = ended[name]
+        f = folders[name]
+        logtext = (f / "run.log").read_text(errors="replace")
+        # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
+        bad = [ln for ln in logtext.splitlines()
+               if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
+                            ln, re.I) and not ln.startswith("Circuit:")]
+        missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
+        print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
+        cpu_log[name] = (dt, cpu)
+        if rc != 0 or bad or missing:
+            failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
     if failed:
         raise BenchError("simulation failed: " + "; ".join(failed))
     return folders
@@ -853,6 +915,13 @@ def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
         raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
 
 
+# CPU seconds of each deck at tt (`signoff sim signoff/odtap.toml model --corner tt --out
+# build/run-c2-model-tt` at 09c10d9, extracted line), for run_decks' order only (the longest
+# first); a deck not named counts as 0
+DECK_COST = dict(line_b0=130, line_b1=112, line_b2=102, line_b3=110, pump_dyn=31, cap=29,
+                 pump_c1=25, pump_c0=17, vreset=4, cutchk_full=3, cutchk_cut=2)
+
+
 def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
     """The blocks at e's corner for the bench's mode ("model" or "agreement": pump_plan says
     which pump tables each measures)."""
@@ -866,10 +935,9 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
     pumps["pump_dyn"] = pump_dyn_deck(e)
     pumps["cap"] = cap_deck(e)
     pumps["vreset"] = vreset_deck(e)
-    # the line decks are the longest: they start first
     decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
     outs.update({k: v[1] for k, v in pumps.items()})
-    folders = run_decks(e, decks, outs)
+    folders = run_decks(e, decks, outs, cost=DECK_COST)
     grid, tables, info = line_tables(folders, e["vdd"])
     info.update(pump_cut_check(folders))
     iup, idn, t_rst = pump_tables(folders, grid, e["vdd"], plan)

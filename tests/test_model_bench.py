@@ -488,3 +488,58 @@ def test_cut_check_fails_on_a_difference_above_its_tolerance(tmp_path):
     with pytest.raises(bl.BenchError):
         bl.pump_cut_check(_chk(tmp_path, 2.0e-5, -2.0e-5))
 
+
+# ---- run_decks: the longest first, a further deck only while the machine has a free core
+FAKE_NGSPICE = """#!/bin/sh
+echo "start $(basename "$PWD") $(date +%s.%N)" >> "$FAKE_LOG"
+sleep 0.6
+cat run.sp > out.txt
+echo "end $(basename "$PWD") $(date +%s.%N)" >> "$FAKE_LOG"
+"""
+
+
+def _fake_runs(tmp_path, monkeypatch, jobs, busy, cost=None):
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    (bindir / "ngspice").write_text(FAKE_NGSPICE)
+    (bindir / "ngspice").chmod(0o755)
+    log = tmp_path / f"log_{jobs}_{busy()}.txt"
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOG", str(log))
+    run = tmp_path / f"run_{jobs}_{busy()}"
+    run.mkdir()
+    e = {"dir": run, "jobs": jobs}
+    decks = {f"d{i}": f"deck {i}\n" for i in range(4)}
+    folders = bl.run_decks(e, decks, {n: ["out.txt"] for n in decks}, cost=cost, busy=busy, cores=8)
+    events = [ln.split() for ln in log.read_text().splitlines()]
+    starts = [n for k, n, _ in events if k == "start"]
+    # the most decks running at once
+    depth, most = 0, 0
+    for k, _, _ in sorted(events, key=lambda x: float(x[2])):
+        depth += 1 if k == "start" else -1
+        most = max(most, depth)
+    outs = {n: (folders[n] / "out.txt").read_text() for n in decks}
+    return starts, most, outs, e
+
+
+def test_run_decks_start_the_longest_first(tmp_path, monkeypatch):
+    starts, most, outs, e = _fake_runs(tmp_path, monkeypatch, 1, lambda: 0,
+                                       cost=dict(d0=5, d1=50, d2=20, d3=50))
+    print("start order:", starts)
+    assert starts == ["d1", "d3", "d2", "d0"] and most == 1
+    assert set(e["deck_seconds"]) == {"d0", "d1", "d2", "d3"}
+
+
+def test_run_decks_wait_for_a_free_core_and_give_the_same_results(tmp_path, monkeypatch):
+    _, most_free, outs_free, _ = _fake_runs(tmp_path, monkeypatch, 3, lambda: 0)
+    _, most_full, outs_full, _ = _fake_runs(tmp_path, monkeypatch, 3, lambda: 8)
+    print("most at once on a free machine:", most_free, "on a full one:", most_full)
+    assert most_free == 3            # up to MODEL_BENCH_JOBS on a free machine
+    assert most_full == 1            # a full machine: one deck at a time, never none
+    assert outs_free == outs_full
+
+
+def test_ngspice_count_reads_proc():
+    n = bl.ngspice_running()
+    assert isinstance(n, int) and n >= 0
+    assert bl.machine_cores() >= 1
