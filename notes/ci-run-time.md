@@ -436,3 +436,81 @@ The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a cor
 core-minutes, 58 in all for 99 (an estimate from these ratios, not a CI run). The ss_hot run
 stays the longest: its slow tail (the 0.2 ps settling at edge 80 from a 178 ps start) bounds it,
 and a start under 3 % is not taken.
+
+## The pump's static decks of the model bench: the reset table's codes, the line's bias chain, decks by the machine's load (008ed65, 09c10d9, 31df709)
+
+The model bench's pump static decks (pump_c1 and pump_c0, odtap.blocks.pump_static_deck) took 79
+of CI's 518 core-minutes at cedcbec (the model, agreement and loop-capacitor-fault runs, three
+corners each: 1699 + 1717 + 1321 s of CPU). Three levers, each a commit:
+
+1. 008ed65: only the trim codes that are used. The decks sweep the codes of the logic's reset
+   table (odtap.model.band_trims(), 7 3 2 0 today, read from the RTL, each once) instead of all
+   eight, and the agreement measures no COMP = 0 table (its only reader is the model mode's
+   spe_fallback_ps, at the operating band's trim). odtap.model.Blocks holds the measured
+   (COMP, code) pairs only and raises ModelError for any other (no fallback to another code);
+   b<b>_trim_fit chooses among the measured codes. MODEL_BENCH_ALL_CODES=1 measures all eight at
+   both COMPs for a design run; make model-cases sets it, since the logic bench drives
+   tests/cases/blocks_<corner>.json at any code and COMP, and tests/cases/make_model_cases.py
+   refuses a record without every pair.
+2. 09c10d9: the pump's reference from the drawn line's bias chain alone. The static decks'
+   odtap_vcdl (which gives the pump's IREF) is odtap.blocks.vcdl_dc_cut's subcircuit: every
+   element of $SIGNOFF_NETLIST's extracted odtap_vcdl none of whose nets is a cell's (96 devices
+   and 64 capacitors of its 1817 elements). With REF held low the cells carry no DC current, so in
+   DC the cut is the line. Two one-point decks (cutchk_full, cutchk_cut: code 4, COMP = 1, UP on,
+   0.85 V) solve the whole line and the cut in every run, and the bench fails unless the two
+   currents agree within 1e-6 (relative). The transient and AC decks keep the whole line.
+3. 31df709: decks by the machine's load. odtap.blocks.run_decks starts at most MODEL_BENCH_JOBS
+   decks and a further one only while the machine runs fewer ngspice processes (counted from
+   /proc) than it has cores, as `make -l` does (one deck always runs), longest first (by the CPU
+   seconds of build/run-c2-model-tt). This saves no CPU: it keeps the model and agreement benches
+   from adding to the 13 or so processes that shared CI's 8 cores while signoff ran 8 benches.
+   Here the machine never held 8 ngspice processes, so no deck of the runs below waited (their
+   logs have no "waits for a free core" line); tests/test_model_bench.py checks the waiting and
+   the order with a stand-in ngspice.
+
+Runs: `signoff sim signoff/odtap.toml BENCH --corner C --out build/run-NAME` on the same design as
+cedcbec (extracted odtap_vcdl, the other blocks schematic), MODEL_BENCH_JOBS = 3 for c1 and c2, 1
+for the c3 model runs and 2 for the agreement, other simulations sharing the machine.
+Before: the CI run at cedcbec (/tmp/ci/odtap/build/signoff/odtap/spec/, under CI's load).
+
+CPU seconds of the pump static decks (the bench's log lines; after 09c10d9 with the two check
+decks, cutchk_full + cutchk_cut, included):
+
+| run | pump_c1 | pump_c0 | checks | static decks in all | block decks in all |
+|---|---|---|---|---|---|
+| model tt, cedcbec (CI) | 196 | 134 | - | 330 | 948 |
+| model tt, 008ed65 (build/run-c1-model-tt) | 94 | 68 | - | 162 | 758 |
+| model tt, 09c10d9 (build/run-c2-model-tt) | 25 | 17 | 3 + 2 | 47 | 564 |
+| model tt, 31df709 (build/run-c3-model-tt, a busier machine) | 30 | 22 | 4 + 2 | 58 | 677 |
+| model ss_hot, cedcbec (CI) | 173 | 122 | - | 295 | 883 |
+| model ss_hot, 31df709 (build/run-c3-model-ss_hot) | 16 | 15 | 2 + 1 | 34 | 546 |
+| model ff_cold, cedcbec (CI) | 566 | 508 | - | 1074 | 1789 |
+| model ff_cold, 31df709 (build/run-c3-model-ff_cold) | 40 | 29 | 4 + 2 | 75 | 712 |
+| agreement tt, cedcbec (CI) | 192 | 134 | - | 326 | 955 |
+| agreement tt, 31df709 (build/run-c3-agreement-tt) | 26 | - | 3 + 2 | 31 | 593 |
+
+The codes halve the decks (330 to 162 s at tt); the cut takes a quarter of what is left (162 to
+47 s, three times more than the 9.40 to 3.97 s of one sweep by hand, because each DC point's gmin
+stepping with the whole line costs more than its share); at ff_cold, where every point of the
+whole line took longest, the static decks fall from 1074 to 75 s. For CI's nine measurements,
+scaled corner by corner from these runs (an estimate, not a CI run; the fault runs' decks as the
+model's): 4737 s (79 core-minutes) before, about 410 s (7 core-minutes) after (model
+47 + 34 + 75 s; agreement 31 s at tt, and pump_c1 with the checks, 19 and 46 s, at ss_hot and
+ff_cold; the fault as the model), so about 72 core-minutes saved. Part of the gap may be CI's
+heavier load, but not much: 008ed65's half of the codes took 94 s at tt here against CI's 196 s
+for all eight.
+
+Tables: the pump sweeps of the measured codes against the cedcbec run's st_c*_b*.txt files, point
+by point: identical at 008ed65 (tt), within 1.9e-8 relative at tt (09c10d9 and 31df709), 6.5e-10 at ss_hot,
+9.8e-8 at ff_cold (31df709; the largest at the sweep's ends outside the Blocks grid); the Blocks'
+tables (blocks.json, on the grid) within 8.4e-11 at every corner. The check decks' currents agreed
+exactly (cut_check_rel = 0 at tt, ss_hot and ff_cold). The model rows, the same as cedcbec's:
+
+| corner | bw_min_mhz | bw_max_mhz | lock_time_us | spe_comp_ps | spe_fallback_ps | run |
+|---|---|---|---|---|---|---|
+| tt | 1.20041 | 3.80728 | 1.145 | 0.0503222 | 1.39533 | build/run-c2-model-tt (09c10d9) and build/run-c3-model-tt (31df709) |
+| ss_hot | 1.24682 | 2.60453 | 1.8 | 0.0383928 | 1.87645 | build/run-c3-model-ss_hot (31df709) |
+| ff_cold | 0.973965 | 4.3783 | 2.19333 | 0.0381464 | 0.950807 | build/run-c3-model-ff_cold (31df709) |
+
+The agreement at tt without COMP = 0 (build/run-c3-agreement-tt, 31df709): step_error_pct
+59.6312, as cedcbec's; it prints no spe_fallback_ps (its log says why), and its rows read none.
