@@ -1,10 +1,11 @@
 """The blocks' measurement for the sampled model (odtap/model.py's Blocks) at one corner.
 
-benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with measure_blocks(e):
-it builds the decks below from the project's own bench decks, runs them through the sign-off
-header and netlist (run_decks: one folder each under $SIGNOFF_DIR, at most e["jobs"] ngspice
-processes at once, one thread each, each deck's wall and CPU seconds logged; any failed run
-raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
+benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with
+measure_blocks(e, mode): it builds the decks below from the project's own bench decks, runs them
+through the sign-off header and netlist (run_decks: one folder each under $SIGNOFF_DIR, the
+longest first, at most e["jobs"] ngspice processes at once and a further one only while the
+machine has fewer ngspice processes than cores, one thread each, each deck's wall and CPU seconds
+logged; any failed run raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
 waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
 reset time), cap_table (the loop capacitance over VCTRL) and the operating point's v_reset.
 
@@ -26,7 +27,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -88,7 +88,33 @@ def env() -> dict:
     e["vdd"] = float(e["SIGNOFF_VDD"])
     e["dir"] = Path(e["SIGNOFF_DIR"])
     e["jobs"] = max(1, min(4, int(os.environ.get("MODEL_BENCH_JOBS", "2"))))
+    flag = os.environ.get("MODEL_BENCH_ALL_CODES", "0")
+    if flag not in ("0", "1"):
+        raise BenchError(f"MODEL_BENCH_ALL_CODES = {flag!r}: 1 (every trim code) or 0 (the default)")
+    e["all_codes"] = flag == "1"
     return e
+
+
+def pump_plan(mode: str, all_codes: bool = False) -> dict[int, tuple[int, ...]]:
+    """The (COMP, trim codes) that the pump's static decks measure: {comp: codes}.
+
+    The codes are those of the logic's reset table (odtap.model.band_trims(), one a band, each
+    once, ascending): the rows and the logic read only these. COMP = 1 in both modes; COMP = 0
+    (the fallback) only in mode "model", whose spe_fallback_ps is its only reader (at the
+    operating band's trim), for the same codes. all_codes (MODEL_BENCH_ALL_CODES=1, a design
+    run, and the generator of tests/cases' Blocks) measures all eight codes at both COMPs in
+    either mode."""
+    if mode not in ("model", "agreement"):
+        raise BenchError(f"mode {mode!r} is not model or agreement")
+    if all_codes:
+        return {1: md.CODES, 0: md.CODES}
+    try:
+        codes = tuple(sorted(set(md.band_trims().values())))
+    except md.ModelError as exc:
+        raise BenchError(f"the logic's trim table can't be read: {exc}") from None
+    if not codes or any(k not in md.CODES for k in codes):
+        raise BenchError(f"the logic's trim table gives codes {codes}, not codes 0..7")
+    return {1: codes, 0: codes} if mode == "model" else {1: codes}
 
 
 def deck(e: dict, title: str, body: str) -> str:
@@ -96,8 +122,46 @@ def deck(e: dict, title: str, body: str) -> str:
             f"{body.strip()}\n.end\n")
 
 
-def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> dict[str, Path]:
-    """Run each deck in its own folder under $SIGNOFF_DIR, e['jobs'] at a time; raise on failure."""
+def ngspice_running() -> int:
+    """The ngspice processes running on the machine now (any user's, any run's), from /proc."""
+    n = 0
+    for d in os.listdir("/proc"):
+        if not d.isdigit():
+            continue
+        try:
+            with open(f"/proc/{d}/comm") as f:
+                if f.read().strip() == "ngspice":
+                    n += 1
+        except OSError:        # the process ended while it was being read
+            continue
+    return n
+
+
+def machine_cores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
+DECK_POLL = 0.5        # s, how often run_decks looks at its decks and the machine's load
+
+
+def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]],
+              cost: dict[str, float] | None = None, busy=ngspice_running,
+              cores: int | None = None) -> dict[str, Path]:
+    """Run each deck in its own folder under $SIGNOFF_DIR; raise on failure.
+
+    At most e['jobs'] (MODEL_BENCH_JOBS) decks run at once, and, as `make -l` does, a further
+    deck starts only while fewer ngspice processes than the machine has cores run on the
+    machine (busy(): counted from /proc, this bench's own included), except that one deck always
+    runs, so that the bench moves on however loaded the machine is. When several benches run at
+    once (signoff runs as many as there are cores) the decks thus wait for a free core instead
+    of oversubscribing the machine. The decks start longest first: by `cost` (expected seconds;
+    a deck without one counts as 0) and, among equal costs, in the order given. Each deck writes
+    only its own folder and is read only after all have ended, so the results do not depend on
+    the order in which the decks run or on how many run at once; only the timing does."""
+    cores = machine_cores() if cores is None else cores
     folders = {}
     for name, text in decks.items():
         f = e["dir"] / name
@@ -107,34 +171,58 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]]) -> 
         (f / ".spiceinit").write_text(SPICEINIT)
         (f / "run.sp").write_text(text)
         folders[name] = f
-
-    def one(name):
-        f = folders[name]
-        t0 = time.time()
-        with open(f / "run.log", "w") as log:
-            proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
-                                    stderr=subprocess.STDOUT)
-            # the child's own CPU time (user + system), which a loaded machine does not inflate
-            # as it does the wall time
-            _, status, use = os.wait4(proc.pid, 0)
-            proc.returncode = os.waitstatus_to_exitcode(status)
-        return name, proc.returncode, time.time() - t0, use.ru_utime + use.ru_stime
+    cost = cost or {}
+    order = sorted(decks, key=lambda n: -cost.get(n, 0.0))      # a stable sort keeps the given order
+    pending = list(order)
+    running: dict[int, tuple[str, subprocess.Popen, float, object]] = {}
+    ended: dict[str, tuple[int, float, float]] = {}
+    waited = False
+    try:
+        while pending or running:
+            while pending and len(running) < e["jobs"] and (not running or busy() < cores):
+                name = pending.pop(0)
+                f = folders[name]
+                log = open(f / "run.log", "w")
+                proc = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=f, stdout=log,
+                                        stderr=subprocess.STDOUT)
+                running[proc.pid] = (name, proc, time.time(), log)
+            if pending and len(running) < e["jobs"] and not waited:
+                waited = True
+                print(f"model_bench: {busy()} ngspice processes on {cores} cores: deck "
+                      f"{pending[0]} waits for a free core", file=sys.stderr)
+            for pid in list(running):
+                # the child's own CPU time (user + system), which a loaded machine does not inflate
+                # as it does the wall time
+                got, status, use = os.wait4(pid, os.WNOHANG)
+                if got == 0:
+                    continue
+                name, proc, t0, log = running.pop(pid)
+                log.close()
+                proc.returncode = os.waitstatus_to_exitcode(status)
+                ended[name] = (proc.returncode, time.time() - t0, use.ru_utime + use.ru_stime)
+            if pending or running:
+                time.sleep(DECK_POLL)
+    finally:
+        for name, proc, _, log in running.values():      # an exception here: stop the rest
+            proc.kill()
+            proc.wait()
+            log.close()
 
     failed = []
     cpu_log = e.setdefault("deck_seconds", {})      # name -> (wall s, CPU s), for the record
-    with ThreadPoolExecutor(max_workers=e["jobs"]) as pool:
-        for name, rc, dt, cpu in pool.map(one, list(decks)):
-            f = folders[name]
-            logtext = (f / "run.log").read_text(errors="replace")
-            # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
-            bad = [ln for ln in logtext.splitlines()
-                   if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
-                                ln, re.I) and not ln.startswith("Circuit:")]
-            missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
-            print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
-            cpu_log[name] = (dt, cpu)
-            if rc != 0 or bad or missing:
-                failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
+    for name in order:
+        rc, dt, cpu = ended[name]
+        f = folders[name]
+        logtext = (f / "run.log").read_text(errors="replace")
+        # ngspice's error lines (the echoed title, "Circuit: ...", may hold the word)
+        bad = [ln for ln in logtext.splitlines()
+               if re.search(r"^\s*(error|fatal)\b|\berror:|aborted|timestep too small|singular matrix",
+                            ln, re.I) and not ln.startswith("Circuit:")]
+        missing = [o for o in outputs.get(name, []) if not (f / o).is_file()]
+        print(f"model_bench: deck {name}: exit {rc}, {dt:.0f} s, {cpu:.0f} s of CPU", file=sys.stderr)
+        cpu_log[name] = (dt, cpu)
+        if rc != 0 or bad or missing:
+            failed.append(f"{name} (exit {rc}; {bad[:2]}; missing {missing})")
     if failed:
         raise BenchError("simulation failed: " + "; ".join(failed))
     return folders
@@ -309,15 +397,234 @@ def pump_sweep_points(vdd: float) -> tuple[float, float, float]:
     return PUMP_V0, vdd, (vdd - PUMP_V0) / n
 
 
-def pump_static_deck(e: dict, comp: int) -> tuple[str, list[str]]:
-    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
-    unpowered copy slows every DC point), swept over VCTRL at one COMP for every trim code."""
+def _bits(k: int) -> str:
+    """Trim code k as TRIM2 TRIM1 TRIM0, the static decks' file names' form."""
+    return f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+
+
+def static_file(comp: int, k: int, side: str) -> str:
+    return f"st_c{comp}_b{_bits(k)}_{side}.txt"
+
+
+# ---- the static decks' pump reference: the drawn line's bias alone (vcdl_dc_cut)
+VCDL = "odtap_vcdl"
+VCDL_CUT = "odtap_vcdl_dccut"
+CELL_NODE = re.compile(r"^(x\d+_\w+|ref|b0|b1|p[0-8]|pd)$")      # the cells' nets
+BIAS_NODE = re.compile(r"^(vbp|vbn|nk|ns|iref|vctrl|vdd|vss|net_\w+)$")   # the bias chain's nets
+BIAS_NETS = ("vbp", "vbn", "nk", "ns", "iref", "vctrl", "vdd", "vss")   # each must be in the cut
+CUT_CHECK_V = 0.85       # V, the check's VCTRL (CAP_V0, the window's middle, a lock-like level)
+CUT_CHECK_CODE = 4       # the check's trim code
+CUT_CHECK_TOL = 1e-6     # the check's largest relative difference of i(VCS)
+
+
+def _elements(body: list[str]) -> list[tuple[str, list[str], str | None]]:
+    """The elements of a subcircuit's body lines (continuations joined, comments dropped):
+    (line, nodes, model name or None)."""
+    joined: list[str] = []
+    for ln in body:
+        t = ln.strip()
+        if not t or t.startswith("*"):
+            continue
+        if t.startswith("+"):
+            if not joined:
+                raise BenchError(f"{VCDL}: a continuation line opens the subcircuit")
+            joined[-1] += " " + t[1:].strip()
+        else:
+            joined.append(t)
+    out = []
+    for ln in joined:
+        tok = ln.split()
+        kind = tok[0][0].lower()
+        pos = []
+        for x in tok[1:]:
+            if "=" in x:
+                break
+            pos.append(x)
+        if kind == "x":
+            if len(pos) < 3:
+                raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+            nodes, model = pos[:-1], pos[-1]
+        elif kind in "crl":
+            if len(pos) < 3:
+                raise BenchError(f"{VCDL}: element {tok[0]} has no value ({ln[:60]})")
+            nodes, model = pos[:2], None
+        elif kind in "md":
+            n = 4 if kind == "m" else 2
+            if len(pos) < n + 1:
+                raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+            nodes, model = pos[:n], pos[n]
+        elif ln.lower().startswith((".subckt", ".ends")):
+            raise BenchError(f"{VCDL}: a nested subcircuit ({ln[:60]})")
+        else:
+            raise BenchError(f"{VCDL}: element {tok[0]} of an unexpected kind ({ln[:60]})")
+        if model is not None and (CELL_NODE.match(model.lower()) or BIAS_NODE.match(model.lower())
+                                  or not re.match(r"^[a-z_]\w*$", model, re.I)):
+            raise BenchError(f"{VCDL}: device {tok[0]} has no model name ({ln[:60]})")
+        out.append((ln, nodes, model))
+    return out
+
+
+def vcdl_dc_cut(netlist_text: str) -> tuple[str, dict]:
+    """A subcircuit odtap_vcdl_dccut, with odtap_vcdl's ports, of the devices and capacitors of
+    $SIGNOFF_NETLIST's odtap_vcdl none of whose nodes is a cell's: the line's bias chain alone.
+
+    The extracted line's nets are of two kinds. The cells' (the delay cells, their band
+    switches and loads): x<k>_..., REF, B0, B1, P0..P8 and pd. The bias chain's: vbp, vbn, nk,
+    ns, IREF, VCTRL, VDD, VSS and the poly resistors' net_... nodes. The cut keeps every element
+    whose nodes are all the bias chain's; the elements it drops touch a cell's net: the cells'
+    own devices, the starving transistors' gates on vbp and vbn (their drains and sources are
+    the cells'), and the coupling capacitors. In DC it is exact when the cells carry no DC
+    current, which is the pump's static decks' case (REF held low): a capacitor carries none, a
+    MOS gate draws none, and a starving transistor in series with an idle cell carries none, so
+    nothing that is cut moves a bias net, and IREF (the pump's reference) is the whole line's.
+    It is for DC only: the transient and AC decks (t_rst, the loop capacitance, the line) keep
+    the whole line, whose capacitances and switching they need. pump_cut_check_decks checks it
+    against the whole line at one point in every run.
+
+    Raises BenchError when the netlist does not look as expected: no odtap_vcdl, a net that is
+    neither kind, a device with no model name, an element of another kind, a bias net missing
+    from the cut, or nothing cut. Returns (the subcircuit's text, counts for the record)."""
+    m = re.search(rf"^\.subckt\s+{VCDL}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*$", netlist_text,
+                  re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"{VCDL} is not in $SIGNOFF_NETLIST")
+    ports = m.group(1).split()
+    elems = _elements(m.group(2).splitlines())
+    keep, cut = [], []
+    for ln, nodes, _ in elems:
+        low = [n.lower() for n in nodes]
+        odd = [n for n in low if not (CELL_NODE.match(n) or BIAS_NODE.match(n))]
+        if odd:
+            raise BenchError(f"{VCDL}: net {odd[0]} is neither a cell's nor the bias chain's "
+                             f"({ln[:60]})")
+        (keep if all(BIAS_NODE.match(n) for n in low) else cut).append((ln, low))
+    if not cut:
+        raise BenchError(f"{VCDL}: nothing is cut (no element touches a cell's net)")
+    kept_nodes = {n for _, low in keep for n in low}
+    absent = [n for n in BIAS_NETS if n not in kept_nodes]
+    if absent:
+        raise BenchError(f"{VCDL}: the bias chain lacks net {absent[0]} (no element of the cut "
+                         "touches it)")
+    n_dev = sum(1 for ln, _ in keep if ln[0].lower() != "c")
+    n_cap = len(keep) - n_dev
+    text = (f"* {VCDL}'s bias chain alone (odtap.blocks.vcdl_dc_cut): {n_dev} devices and {n_cap} "
+            f"capacitors of {len(elems)} elements; for DC with the cells idle\n"
+            f".subckt {VCDL_CUT} {' '.join(ports)}\n" + "\n".join(ln for ln, _ in keep)
+            + f"\n.ends {VCDL_CUT}\n")
+    return text, dict(cut_devices=n_dev, cut_capacitors=n_cap, line_elements=len(elems))
+
+
+def _static_net(e: dict, cut: bool) -> str:
+    """benches/pump.sp's common and static sections; with cut, its line (the only odtap_vcdl
+    instance there, which gives the pump's reference) is the bias chain alone (vcdl_dc_cut)."""
     sec = _sections(ROOT / "benches" / "pump.sp")
     net = sec["common"] + sec["static"]
     for name in ("VCS", "VCOMPS", "VT0S", "VT1S", "VT2S", "VAUP", "VAUPB", "VADN", "VADNB"):
         if not re.search(rf"^{name}\s", net, re.M):
             raise BenchError(f"benches/pump.sp: no source {name} in its static instance")
+    if not cut:
+        return net
+    pat = re.compile(rf"^(X\S+\s.*\s){VCDL}\s*$", re.M | re.I)
+    found = pat.findall(net)
+    if len(found) != 1:
+        raise BenchError(f"benches/pump.sp: {len(found)} {VCDL} instances in the static section, "
+                         "one expected")
+    sub, _ = vcdl_dc_cut(Path(e["SIGNOFF_NETLIST"]).read_text())
+    return sub + pat.sub(lambda mm: mm.group(1) + VCDL_CUT, net)
+
+
+def pump_cut_check_decks(e: dict) -> dict[str, tuple[str, list[str]]]:
+    """Two one-point decks: i(VCS) of the static instance at CUT_CHECK_V, code CUT_CHECK_CODE,
+    COMP = 1, UP on, with the whole extracted line (cutchk_full) and with its bias chain alone
+    (cutchk_cut); measure_blocks fails unless they agree within CUT_CHECK_TOL (relative)."""
+    out = {}
+    k = CUT_CHECK_CODE
+    for name, cut in (("cutchk_full", False), ("cutchk_cut", True)):
+        body = _static_net(e, cut) + f"""
+.option noopiter klu
+.control
+set wr_singlescale
+set wr_vecnames
+let lv = $&vddc
+alter VCOMPS dc = $&lv
+let lv = {k & 1} * $&vddc
+alter VT0S dc = $&lv
+let lv = {(k >> 1) & 1} * $&vddc
+alter VT1S dc = $&lv
+let lv = {k >> 2} * $&vddc
+alter VT2S dc = $&lv
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS {CUT_CHECK_V:.4f} {CUT_CHECK_V:.4f} 0.1
+let ip = i(VCS)
+wrdata chk.txt ip
+.endc
+"""
+        what = "the line's bias chain alone" if cut else "the whole extracted line"
+        out[name] = (deck(e, f"odtap model bench: pump source current at {CUT_CHECK_V} V, code {k}, "
+                             f"with {what}", body), ["chk.txt"])
+    return out
+
+
+def pump_cut_check(folders: dict[str, Path]) -> dict:
+    """The cut's check (pump_cut_check_decks): raises unless the two currents agree within
+    CUT_CHECK_TOL; returns them and their relative difference."""
+    cur = {}
+    for name in ("cutchk_full", "cutchk_cut"):
+        f = folders[name] / "chk.txt"
+        rows = [ln.split() for ln in f.read_text().splitlines()[1:] if ln.strip()] if f.is_file() else []
+        try:
+            i = float(rows[0][1]) if len(rows) == 1 and len(rows[0]) == 2 else math.nan
+        except ValueError:
+            i = math.nan
+        if not (math.isfinite(i) and i > 0):
+            raise BenchError(f"{name}: {f} does not hold one positive source current")
+        cur[name] = i
+    rel = abs(cur["cutchk_cut"] - cur["cutchk_full"]) / cur["cutchk_full"]
+    if not rel <= CUT_CHECK_TOL:
+        raise BenchError(f"the pump's reference from the line's bias chain alone is not the whole "
+                         f"line's: i(VCS) {cur['cutchk_cut']:.10e} against {cur['cutchk_full']:.10e} A "
+                         f"at {CUT_CHECK_V} V (relative {rel:.3e}, more than {CUT_CHECK_TOL:g})")
+    return dict(cut_check_full_a=cur["cutchk_full"], cut_check_cut_a=cur["cutchk_cut"],
+                cut_check_rel=rel)
+
+
+def pump_static_deck(e: dict, comp: int, codes: tuple[int, ...]) -> tuple[str, list[str]]:
+    """The static instance of benches/pump.sp alone (its PFD-driven copy left out, since an
+    unpowered copy slows every DC point), swept over VCTRL at one COMP for each trim code of
+    `codes` (pump_plan): st_c<comp>_b<TRIM2 TRIM1 TRIM0>_<up|dn>.txt. The pump's reference comes
+    from the line's bias chain alone (vcdl_dc_cut: exact in DC with REF low, and checked in
+    every run by pump_cut_check_decks), which takes the DC points less than half the time of the
+    whole extracted line's."""
+    if not codes or any(k not in md.CODES for k in codes):
+        raise BenchError(f"pump static deck: codes {codes} are not trim codes 0..7")
+    net = _static_net(e, cut=True)
     v0, v1, dv = pump_sweep_points(e["vdd"])
+    sweeps = []
+    for k in codes:
+        sweeps.append(f"""* trim code {k}
+let lv = {k & 1} * $&vddc
+alter VT0S dc = $&lv
+let lv = {(k >> 1) & 1} * $&vddc
+alter VT1S dc = $&lv
+let lv = {k >> 2} * $&vddc
+alter VT2S dc = $&lv
+alter VAUP dc = 0
+alter VAUPB dc = $&vddc
+alter VADN dc = $&vddc
+alter VADNB dc = 0
+dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+let ip = i(VCS)
+wrdata {static_file(comp, k, "up")} ip
+alter VAUP dc = $&vddc
+alter VAUPB dc = 0
+alter VADN dc = 0
+alter VADNB dc = $&vddc
+dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+let ip = i(VCS)
+wrdata {static_file(comp, k, "dn")} ip""")
     # every DC point of this pump needs gmin stepping: noopiter goes to it at once instead of
     # after a failed plain iteration, and KLU solves faster (the same currents to 1e-8, 6 times
     # faster at tt)
@@ -328,36 +635,12 @@ set wr_singlescale
 set wr_vecnames
 let lv = {comp} * $&vddc
 alter VCOMPS dc = $&lv
-foreach t2 0 1
-  foreach t1 0 1
-    foreach t0 0 1
-      let lv = $t0 * $&vddc
-      alter VT0S dc = $&lv
-      let lv = $t1 * $&vddc
-      alter VT1S dc = $&lv
-      let lv = $t2 * $&vddc
-      alter VT2S dc = $&lv
-      alter VAUP dc = 0
-      alter VAUPB dc = $&vddc
-      alter VADN dc = $&vddc
-      alter VADNB dc = 0
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_up.txt ip
-      alter VAUP dc = $&vddc
-      alter VAUPB dc = 0
-      alter VADN dc = 0
-      alter VADNB dc = $&vddc
-      dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
-      let ip = i(VCS)
-      wrdata st_c{comp}_b{{$t2}}{{$t1}}{{$t0}}_dn.txt ip
-    end
-  end
-end
+""" + "\n".join(sweeps) + """
 .endc
 """
-    outs = [f"st_c{comp}_b{k >> 2}{(k >> 1) & 1}{k & 1}_{s}.txt" for k in md.CODES for s in ("up", "dn")]
-    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, every code", body), outs
+    outs = [static_file(comp, k, s) for k in codes for s in ("up", "dn")]
+    return deck(e, f"odtap model bench: pump currents over VCTRL, COMP = {comp}, codes "
+                   f"{' '.join(map(str, codes))}", body), outs
 
 
 def pump_dyn_deck(e: dict) -> tuple[str, list[str]]:
@@ -586,16 +869,20 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     return grid, tables, info
 
 
-def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float) -> tuple[dict, dict, float]:
-    """The pump's source and sink currents on the grid for every (COMP, code) from the static
-    decks, and the detector's reset time t_rst from the PFD-driven deck."""
+def pump_tables(folders: dict[str, Path], grid: np.ndarray, vdd: float,
+                plan: dict[int, tuple[int, ...]]) -> tuple[dict, dict, float]:
+    """The pump's source and sink currents on the grid for each (COMP, code) of `plan`
+    (pump_plan) from the static decks, and the detector's reset time t_rst from the PFD-driven
+    deck. A sweep of the plan that is missing raises."""
     iup, idn = {}, {}
-    for c in (0, 1):
+    for c, codes in sorted(plan.items()):
         folder = folders[f"pump_c{c}"]
-        for k in md.CODES:
-            bits = f"{k >> 2}{(k >> 1) & 1}{k & 1}"
+        for k in codes:
             for side, tab in (("up", iup), ("dn", idn)):
-                w = ms.read_wrdata(folder / f"st_c{c}_b{bits}_{side}.txt")
+                f = folder / static_file(c, k, side)
+                if not f.is_file():
+                    raise BenchError(f"pump sweep c{c} code {k} {side}: {f} was not written")
+                w = ms.read_wrdata(f)
                 names = list(w)
                 v, i = w[names[0]], w[names[1]]
                 if v.size < 10 or v[0] > max(grid[0], md.VCTRL_LO) + 1e-6 or v[-1] < min(grid[-1], md.VCTRL_HI) - 1e-6:
@@ -628,18 +915,32 @@ def netlist_cap_size(netlist: Path) -> tuple[float, float, float]:
         raise BenchError(f"odtap_cloop's capacitor has no {exc}") from None
 
 
-def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
+# CPU seconds of each deck at tt (`signoff sim signoff/odtap.toml model --corner tt --out
+# build/run-c2-model-tt` at 09c10d9, extracted line), for run_decks' order only (the longest
+# first); a deck not named counts as 0
+DECK_COST = dict(line_b0=130, line_b1=112, line_b2=102, line_b3=110, pump_dyn=31, cap=29,
+                 pump_c1=25, pump_c0=17, vreset=4, cutchk_full=3, cutchk_cut=2)
+
+
+def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
+    """The blocks at e's corner for the bench's mode ("model" or "agreement": pump_plan says
+    which pump tables each measures)."""
+    plan = pump_plan(mode, e.get("all_codes", False))
+    print("model_bench: pump tables measured: " + "; ".join(
+        f"COMP = {c}, codes {' '.join(map(str, ks))}" for c, ks in sorted(plan.items(), reverse=True)),
+        file=sys.stderr)
     decks, outs, _ = line_decks(e)
-    pumps = {f"pump_c{c}": pump_static_deck(e, c) for c in (1, 0)}
+    pumps = {f"pump_c{c}": pump_static_deck(e, c, plan[c]) for c in sorted(plan, reverse=True)}
+    pumps.update(pump_cut_check_decks(e))
     pumps["pump_dyn"] = pump_dyn_deck(e)
     pumps["cap"] = cap_deck(e)
     pumps["vreset"] = vreset_deck(e)
-    # the line decks are the longest: they start first
     decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
     outs.update({k: v[1] for k, v in pumps.items()})
-    folders = run_decks(e, decks, outs)
+    folders = run_decks(e, decks, outs, cost=DECK_COST)
     grid, tables, info = line_tables(folders, e["vdd"])
-    iup, idn, t_rst = pump_tables(folders, grid, e["vdd"])
+    info.update(pump_cut_check(folders))
+    iup, idn, t_rst = pump_tables(folders, grid, e["vdd"], plan)
     bias_tau, lag_info = line_bias_lag(folders, e["vdd"])
     info.update(lag_info, bias_tau_ps=bias_tau * 1e12)
     cap = ms.read_keyvals(folders["cap"] / "cap.param", ("c_loop", "c_cloop"))
@@ -654,6 +955,7 @@ def measure_blocks(e: dict) -> tuple[md.Blocks, dict]:
     meta = dict(corner=e["SIGNOFF_CORNER"], run=str(e["dir"]), commit=git_commit(),
                 line="benches/line.sp netlist, one VCTRL ramp from VDD per band, odtap.blocks hop curves",
                 pump="benches/pump.sp netlist, DC sweeps per (COMP, code); t_rst from PFD cycles 1-2",
+                pump_codes={str(c): list(ks) for c, ks in sorted(plan.items())},
                 c_loop="AC admittance of VCTRL (odtap_cloop + odtap_cp + odtap_vcdl) at 10 MHz, 0.85 V; "
                        "c_vctrl: the same at the pump sweep's VCTRL levels, monotone cubic between",
                 bias_tau="the line decks' VBP and VBN behind the slow VCTRL ramp (bias_lag), "

@@ -4,7 +4,9 @@ its own figures (benches/model_bench.py: the loop deck's parameters, the loop's 
 reference cycle, and the bandwidth over a band's lock points). Inputs are synthetic with known
 answers, or the cases in tests/cases."""
 import importlib.util
+import json
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,10 @@ _spec.loader.exec_module(mb)
 _lspec = importlib.util.spec_from_file_location("line_post", ROOT / "benches" / "line_post.py")
 line_post = importlib.util.module_from_spec(_lspec)
 _lspec.loader.exec_module(line_post)
+
+_cspec = importlib.util.spec_from_file_location("make_model_cases", CASES / "make_model_cases.py")
+mmc = importlib.util.module_from_spec(_cspec)
+_cspec.loader.exec_module(mmc)
 
 T = 5e-9
 
@@ -88,7 +94,7 @@ def test_pump_tables_signs_codes_and_reset_time(tmp_path):
     dyn.joinpath("dyn.txt").write_text(" time v(up1) v(dn1)\n" + "\n".join(
         f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in zip(t, up, dn)) + "\n")
     grid = np.round(np.arange(0.2, 1.8001, 0.01), 4)
-    iup, idn, t_rst = bl.pump_tables(folders, grid, 1.8)
+    iup, idn, t_rst = bl.pump_tables(folders, grid, 1.8, {1: md.CODES, 0: md.CODES})
     j = int(np.argmin(abs(grid - 0.85)))
     assert iup[(1, 4)][j] == pytest.approx(50e-6 * (1 + 0.0085), rel=1e-9)
     assert idn[(0, 7)][j] == pytest.approx(80e-6, rel=1e-9)
@@ -102,7 +108,73 @@ def test_pump_tables_fail_on_a_truncated_sweep(tmp_path):
     f.mkdir()
     (f / "st_c1_b000_up.txt").write_text((CASES / "model_pump_sweep_truncated.txt").read_text())
     with pytest.raises((bl.BenchError, ms.MeasureError)):
-        bl.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01), 1.8)
+        bl.pump_tables({"pump_c1": f, "pump_c0": f, "pump_dyn": f}, np.arange(0.2, 1.8, 0.01), 1.8,
+                       {1: (0,)})
+
+
+def test_pump_plan_takes_the_reset_tables_codes_and_comp0_in_model_mode_only(monkeypatch):
+    monkeypatch.setattr(md, "band_trims", lambda: {0: 7, 1: 3, 2: 2, 3: 3})
+    assert bl.pump_plan("model") == {1: (2, 3, 7), 0: (2, 3, 7)}
+    assert bl.pump_plan("agreement") == {1: (2, 3, 7)}
+    assert bl.pump_plan("agreement", all_codes=True) == {1: md.CODES, 0: md.CODES}
+    with pytest.raises(bl.BenchError):
+        bl.pump_plan("line")
+    print("plans:", bl.pump_plan("model"), bl.pump_plan("agreement"))
+
+
+def test_pump_static_deck_sweeps_the_codes_asked_for(tmp_path):
+    (tmp_path / "n.spice").write_text(VCDL_TOY)
+    e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+         "vdd": 1.8}
+    text, outs = bl.pump_static_deck(e, 0, (0, 3, 7))
+    assert outs == ["st_c0_b000_up.txt", "st_c0_b000_dn.txt", "st_c0_b011_up.txt",
+                    "st_c0_b011_dn.txt", "st_c0_b111_up.txt", "st_c0_b111_dn.txt"]
+    assert text.count("\ndc VCS ") == 6 and all(f"wrdata {o} ip" in text for o in outs)
+    assert "let lv = 0 * $&vddc\nalter VCOMPS" in text
+    with pytest.raises(bl.BenchError):
+        bl.pump_static_deck(e, 1, (8,))
+
+
+def test_pump_tables_read_a_subset_and_fail_on_a_missing_code(tmp_path):
+    v = np.round(np.arange(0.3, 1.8001, 0.1), 4)
+    f = tmp_path / "pump_c1"
+    f.mkdir()
+    for k in (2, 7):
+        _write_sweep(f / bl.static_file(1, k, "up"), v, 1e-5 * (k + 1) * np.ones_like(v))
+        _write_sweep(f / bl.static_file(1, k, "dn"), v, -1e-5 * (k + 1) * np.ones_like(v))
+    dyn = tmp_path / "pump_dyn"
+    dyn.mkdir()
+    t = np.arange(0, 25e-9, 2e-12)
+    starts = 1.2e-9 + T * np.arange(5)
+    dyn.joinpath("dyn.txt").write_text(" time v(up1) v(dn1)\n" + "\n".join(
+        f" {a:.6e} {b:.4f} {c:.4f}" for a, b, c in
+        zip(t, _pulses(t, starts, 200e-12), _pulses(t, starts, 200e-12))) + "\n")
+    folders = {"pump_c1": f, "pump_dyn": dyn}
+    grid = np.round(np.arange(0.2, 1.8001, 0.01), 4)
+    iup, idn, _ = bl.pump_tables(folders, grid, 1.8, {1: (2, 7)})
+    assert sorted(iup) == sorted(idn) == [(1, 2), (1, 7)]
+    assert idn[(1, 7)][0] == pytest.approx(8e-5)
+    with pytest.raises(bl.BenchError):
+        bl.pump_tables(folders, grid, 1.8, {1: (2, 4, 7)})
+    with pytest.raises((bl.BenchError, KeyError)):
+        bl.pump_tables(folders, grid, 1.8, {1: (2,), 0: (2,)})
+
+
+def test_trim_fit_chooses_among_the_measured_codes():
+    vg = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+    delay = {b: 5e-9 * (1 + 0.3 * b) - 3e-9 * (vg - 0.85) for b in md.BANDS}
+    # bandwidth grows with the code: code 4 fits 1.5..5 MHz best of all eight
+    cur = {(cc, k): np.full(vg.size, 4e-6 * 2 ** (k - 2)) for cc in (0, 1) for k in md.CODES}
+    full = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+    fits_all = mb.trim_fits(full)
+    sub = {key: i for key, i in cur.items() if key[1] in (0, 2, 7)}
+    part = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=sub, idn=dict(sub),
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+    fits_sub = mb.trim_fits(part)
+    print("trim fits, all codes:", fits_all, "codes 0 2 7:", fits_sub)
+    assert set(fits_all.values()) - {0, 2, 7}        # the full set picks a code not measured below
+    assert fits_sub and set(fits_sub.values()) <= {0, 2, 7}
 
 
 def test_cap_size_from_a_netlist(tmp_path):
@@ -175,10 +247,31 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
     assert b.corner == corner
+    # the logic bench drives these at any code and COMP: every pair is there
+    assert mmc.missing_pairs(b) == []
     band = line_post.LOCK_BAND[corner]
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
+
+
+def test_model_cases_generator_refuses_a_record_without_every_code(tmp_path):
+    src = json.loads((CASES / "blocks_tt.json").read_text())
+    for c in mmc.CORNERS:
+        doc = json.loads((CASES / f"blocks_{c}.json").read_text())
+        doc.pop("generated_by")
+        if c == "ss_hot":       # the reset table's codes only, as a run without MODEL_BENCH_ALL_CODES
+            for side in ("iup", "idn"):
+                doc[side] = {k: v for k, v in doc[side].items() if k in ("1,0", "1,2", "1,3", "1,7")}
+        f = tmp_path / c / "spec" / "model" / c / "blocks.json"
+        f.parent.mkdir(parents=True)
+        f.write_text(json.dumps(doc))
+    assert src["generated_by"]
+    before = {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert mmc.main(["make_model_cases.py", str(tmp_path)]) == 1
+    assert before == {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert len(mmc.missing_pairs(md.Blocks.from_json(tmp_path / "ss_hot" / "spec" / "model" / "ss_hot"
+                                                     / "blocks.json"))) == 12
 
 
 def test_lock_points_outside_the_window_are_counted_apart():
@@ -301,3 +394,152 @@ def test_step_figures_score_the_model_with_and_without_the_lag():
     assert len(data["r_model_nolag"]) == len(data["r_tr"]) == 31
     with pytest.raises(mb.BenchError):
         mb.step_figures(dataclasses.replace(b, bias_tau=None), 1, trim, T, r, np.zeros(10), v0)
+
+
+# ---- the static decks' pump reference: the line's bias chain alone (odtap.blocks.vcdl_dc_cut)
+VCDL_TOY = """* a toy netlist in the extracted line's naming
+.subckt odtap_bias VDD VSS
+X0 VDD VSS sky130_fd_pr__res_high_po_1p41 l=1
+.ends odtap_bias
+.subckt odtap_vcdl VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF
+X1 net_1_2 VSS VSS sky130_fd_pr__res_high_po_1p41 l=17.18
+X2 x6_npb vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=4.64 pd=32.58 w=16 l=0.5
+X3 x0_xa REF x0_nna VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X4 IREF nk VSS VSS sky130_fd_pr__nfet_01v8 w=1
++ l=1
+X5 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1
+X6 vbn VCTRL ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X7 ns nk net_1_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X8 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X9 pd x9_yb VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+C0 vbn VSS 2e-12
+C1 vbp x6_npb 1e-15
+C2 P0 B1 1e-16
+.ends odtap_vcdl
+"""
+
+
+def test_vcdl_cut_keeps_the_bias_chain_and_drops_what_touches_a_cell():
+    sub, info = bl.vcdl_dc_cut(VCDL_TOY)
+    print(sub)
+    names = [ln.split()[0] for ln in sub.splitlines() if ln and ln[0] in "XC"]
+    assert names == ["X1", "X4", "X5", "X6", "X7", "X8", "C0"]
+    assert info == dict(cut_devices=6, cut_capacitors=1, line_elements=12)
+    assert ".subckt odtap_vcdl_dccut VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF\n" in sub
+    assert "X4 IREF nk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in sub      # continuation joined
+    assert sub.rstrip().endswith(".ends odtap_vcdl_dccut")
+
+
+@pytest.mark.parametrize("change", [
+    ("odtap_vcdl", "odtap_vcdx"),                                    # no odtap_vcdl
+    ("X6 vbn VCTRL ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1\nX7 ns nk net_1_2 VSS sky130_fd_pr__nfet_01v8 "
+     "w=2 l=1\n", ""),                                               # no element on ns (nor VCTRL)
+    ("X6 vbn VCTRL ns VSS", "X6 vbn x1_a ns VSS"),                   # VCTRL only in the cells
+    ("X5 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1", "X5 vbp vbp VDD VDD w=2 l=1"),  # no model
+    ("X9 pd x9_yb VSS VSS", "X9 pd foo VSS VSS"),                   # a net of neither kind
+    ("R", None),                                                     # nothing cut
+])
+def test_vcdl_cut_refuses_a_netlist_that_does_not_look_as_expected(change):
+    a, b = change
+    if b is None:
+        text = "\n".join(ln for ln in VCDL_TOY.splitlines()
+                         if not ln.startswith(("X2", "X3", "X9", "C1", "C2")))
+    else:
+        assert a in VCDL_TOY
+        text = VCDL_TOY.replace(a, b)
+    with pytest.raises(bl.BenchError) as exc:
+        bl.vcdl_dc_cut(text)
+    print(exc.value)
+
+
+def test_static_decks_take_the_cut_and_the_check_decks_both(tmp_path):
+    net = tmp_path / "n.spice"
+    net.write_text(VCDL_TOY)
+    e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(net), "vdd": 1.8}
+    text, _ = bl.pump_static_deck(e, 1, (3,))
+    xls = [ln for ln in text.splitlines() if ln.startswith("XLS ")]
+    assert len(xls) == 1 and xls[0].split()[-1] == "odtap_vcdl_dccut"
+    assert ".subckt odtap_vcdl_dccut" in text
+    chk = bl.pump_cut_check_decks(e)
+    full = [ln for ln in chk["cutchk_full"][0].splitlines() if ln.startswith("XLS ")]
+    assert full[0].split()[-1] == "odtap_vcdl" and ".subckt odtap_vcdl_dccut" not in chk["cutchk_full"][0]
+    assert ".subckt odtap_vcdl_dccut" in chk["cutchk_cut"][0]
+    for name, (d, outs) in chk.items():
+        assert outs == ["chk.txt"] and "dc VCS 0.8500 0.8500" in d and "alter VAUP dc = 0" in d
+    # the dynamic deck keeps the whole line
+    assert "odtap_vcdl_dccut" not in bl.pump_dyn_deck(e)[0]
+
+
+def _chk(tmp_path, full, cut):
+    folders = {}
+    for name, i in (("cutchk_full", full), ("cutchk_cut", cut)):
+        f = tmp_path / name
+        f.mkdir(exist_ok=True)
+        (f / "chk.txt").write_text(f" v-sweep ip\n 8.5e-01 {i:.10e}\n")
+        folders[name] = f
+    return folders
+
+
+def test_cut_check_fails_on_a_difference_above_its_tolerance(tmp_path):
+    got = bl.pump_cut_check(_chk(tmp_path, 2.0e-5, 2.0e-5 * (1 + 3e-7)))
+    assert got["cut_check_rel"] == pytest.approx(3e-7, rel=1e-3)
+    with pytest.raises(bl.BenchError):
+        bl.pump_cut_check(_chk(tmp_path, 2.0e-5, 2.0e-5 * (1 + 3e-6)))
+    with pytest.raises(bl.BenchError):
+        bl.pump_cut_check(_chk(tmp_path, 2.0e-5, -2.0e-5))
+
+
+# ---- run_decks: the longest first, a further deck only while the machine has a free core
+FAKE_NGSPICE = """#!/bin/sh
+echo "start $(basename "$PWD") $(date +%s.%N)" >> "$FAKE_LOG"
+sleep 0.6
+cat run.sp > out.txt
+echo "end $(basename "$PWD") $(date +%s.%N)" >> "$FAKE_LOG"
+"""
+
+
+def _fake_runs(tmp_path, monkeypatch, jobs, busy, cost=None):
+    bindir = tmp_path / "bin"
+    bindir.mkdir(exist_ok=True)
+    (bindir / "ngspice").write_text(FAKE_NGSPICE)
+    (bindir / "ngspice").chmod(0o755)
+    log = tmp_path / f"log_{jobs}_{busy()}.txt"
+    monkeypatch.setenv("PATH", f"{bindir}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_LOG", str(log))
+    run = tmp_path / f"run_{jobs}_{busy()}"
+    run.mkdir()
+    e = {"dir": run, "jobs": jobs}
+    decks = {f"d{i}": f"deck {i}\n" for i in range(4)}
+    folders = bl.run_decks(e, decks, {n: ["out.txt"] for n in decks}, cost=cost, busy=busy, cores=8)
+    events = [ln.split() for ln in log.read_text().splitlines()]
+    starts = [n for k, n, _ in events if k == "start"]
+    # the most decks running at once
+    depth, most = 0, 0
+    for k, _, _ in sorted(events, key=lambda x: float(x[2])):
+        depth += 1 if k == "start" else -1
+        most = max(most, depth)
+    outs = {n: (folders[n] / "out.txt").read_text() for n in decks}
+    return starts, most, outs, e
+
+
+def test_run_decks_start_the_longest_first(tmp_path, monkeypatch):
+    starts, most, outs, e = _fake_runs(tmp_path, monkeypatch, 1, lambda: 0,
+                                       cost=dict(d0=5, d1=50, d2=20, d3=50))
+    print("start order:", starts)
+    assert starts == ["d1", "d3", "d2", "d0"] and most == 1
+    assert set(e["deck_seconds"]) == {"d0", "d1", "d2", "d3"}
+
+
+def test_run_decks_wait_for_a_free_core_and_give_the_same_results(tmp_path, monkeypatch):
+    _, most_free, outs_free, _ = _fake_runs(tmp_path, monkeypatch, 3, lambda: 0)
+    _, most_full, outs_full, _ = _fake_runs(tmp_path, monkeypatch, 3, lambda: 8)
+    print("most at once on a free machine:", most_free, "on a full one:", most_full)
+    assert most_free == 3            # up to MODEL_BENCH_JOBS on a free machine
+    assert most_full == 1            # a full machine: one deck at a time, never none
+    assert outs_free == outs_full
+
+
+def test_ngspice_count_reads_proc():
+    n = bl.ngspice_running()
+    assert isinstance(n, int) and n >= 0
+    assert bl.machine_cores() >= 1
