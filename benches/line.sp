@@ -4,7 +4,10 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 * that lacks one), each driving a similar inverter, and 4 fF of wire. REF is
 * 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
 * (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX). IREF, the
-* pump reference, sinks from a copy of odtap_cp's reference diode on VDDX.
+* pump reference, sinks from a copy of odtap_cp's reference diode on VDDX. The harness (tap loads,
+* supplies, band bits, reference, the line and IREF) is in benches/line_harness_supplies.sp and
+* benches/line_harness_loads.sp, which benches/line_top.sp (the line at the window's top, the
+* drawn line's configuration's bench) includes too; this deck's own part is VCTRL's ramp between them.
 *
 * Method: one transient per band (B1:B0 = 00, 01, 10, 11, by alterparam). The reference starts
 * high, so every node's first transition is a rise (no floating band-capacitor plate is pulled
@@ -67,76 +70,13 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window, load
 * The supply is {vdd}; models, .temp and the cells come from the sign-off header.
 .option method=trap klu
 
-* tap-load inverter (the combiner's and the detector's input), its output driving a similar inverter
-.subckt tli VDD VSS A Y
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-.ends tli
-.subckt tapload VDD VSS A
-X1 VDD VSS A Y tli
-X2 VDD VSS Y Z tli
-.ends tapload
-
-.param bit0=0 bit1=0
-* the line's own supply (its current is the line's power) and the loads' supply
-VDDL vddl 0 {vdd}
-VDDX vddx 0 {vdd}
-VB0 b0 0 {bit0*vdd}
-VB1 b1 0 {bit1*vdd}
+.include benches/line_harness_supplies.sp
 * VCTRL: held at 1.30 V for the first two reference edges (the line fills quickly at short delay),
 * then ramped down at 15 mV/ns through the window (1.20 V at 14.7 ns, 0.50 V at 61.3 ns, 0.22 V at
 * the end, 80 ns: 18.7 ns past the window's bottom, so that the edges launched there, band 11's
 * 15 ns at ss_hot and the bias's 1.9 ns lag, still cross the whole line before the run ends)
 VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22)
-* reference: 200 MHz, 100 ps edges, through a kit buffer; it starts high, falls at 0.5 ns and first
-* rises at 3.0 ns
-VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)
-XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
-XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
-* IREF: the pump's reference diode (odtap_cp's MPB, 10 units of pfet_01v8_lvt 8/4) on the loads'
-* supply, through the meter VIREF (bench only), with the wire of odtap_core (CW_IREF, 2 fF)
-VIREF irefm iref 0
-XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-CLR iref 0 2f
-* every tap P0..P8 as in odtap_core: three tap-load inverters (the combiner's, the detector's and
-* the tap sampler's input, or their dummies), each driving a like inverter, and 4 fF of wire
-* (odtap_core's CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
-XLC0 vddx 0 p0 tapload
-XLD0 vddx 0 p0 tapload
-XLS0 vddx 0 p0 tapload
-CW0 p0 0 4f
-XLC1 vddx 0 p1 tapload
-XLD1 vddx 0 p1 tapload
-XLS1 vddx 0 p1 tapload
-CW1 p1 0 4f
-XLC2 vddx 0 p2 tapload
-XLD2 vddx 0 p2 tapload
-XLS2 vddx 0 p2 tapload
-CW2 p2 0 4f
-XLC3 vddx 0 p3 tapload
-XLD3 vddx 0 p3 tapload
-XLS3 vddx 0 p3 tapload
-CW3 p3 0 4f
-XLC4 vddx 0 p4 tapload
-XLD4 vddx 0 p4 tapload
-XLS4 vddx 0 p4 tapload
-CW4 p4 0 4f
-XLC5 vddx 0 p5 tapload
-XLD5 vddx 0 p5 tapload
-XLS5 vddx 0 p5 tapload
-CW5 p5 0 4f
-XLC6 vddx 0 p6 tapload
-XLD6 vddx 0 p6 tapload
-XLS6 vddx 0 p6 tapload
-CW6 p6 0 4f
-XLC7 vddx 0 p7 tapload
-XLD7 vddx 0 p7 tapload
-XLS7 vddx 0 p7 tapload
-CW7 p7 0 4f
-XLC8 vddx 0 p8 tapload
-XLD8 vddx 0 p8 tapload
-XLS8 vddx 0 p8 tapload
-CW8 p8 0 4f
+.include benches/line_harness_loads.sp
 
 .control
 set wr_singlescale

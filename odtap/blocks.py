@@ -244,13 +244,28 @@ def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[
 
 # ------------------------------------------------------------------------------- decks
 def _netlist_of(path: Path, stop: str) -> str:
-    """The netlist of a project deck: every line after the title up to `stop` (not included)."""
+    """The netlist of a project deck: every line after the title up to `stop` (not included),
+    with each `.include benches/...` line replaced by that file's lines (the project's shared
+    harness files, which a deck run in its own folder could not reach by a relative path; signoff
+    inlines them likewise for the deck itself)."""
     lines = path.read_text().splitlines()
     try:
         end = next(i for i, ln in enumerate(lines) if ln.strip().lower().startswith(stop))
     except StopIteration:
         raise BenchError(f"{path.name}: no line starting with {stop!r}") from None
-    return "\n".join(lines[1:end])
+    out = []
+    for ln in lines[1:end]:
+        m = re.match(r"^\.include\s+(benches/\S+)\s*$", ln.strip(), re.I)
+        if m is None:
+            out.append(ln)
+            continue
+        inc = ROOT / m.group(1)
+        if not inc.is_file():
+            raise BenchError(f"{path.name}: its include {m.group(1)} is not a file")
+        if re.search(r"^\s*\.include\s+benches/", inc.read_text(), re.M | re.I):
+            raise BenchError(f"{m.group(1)}: a harness file includes another")
+        out.extend(inc.read_text().splitlines())
+    return "\n".join(out)
 
 
 def line_decks(e: dict) -> tuple[dict, dict, float]:
