@@ -17,14 +17,16 @@ odtap_vcdl at the top of the VCTRL window: the least line delay of each band, VC
 *   At VCTRL_HI a run launches five edges (3 to 23 ns) and ends when the fifth has crossed the line
 *   at ss_hot with about 1 ns to spare: 29, 30, 31, 32 ns for bands 00 to 11. The band's delay is
 *   that of the first edge after the first that is settled: the next edge's delay lies within
-*   0.1 ps of it; a run with none fails. The switching moves the bias nodes from their operating
-*   point, and the delay settles over the first edges: in build/run-explore-* (six edges a run,
-*   this harness and method, extracted line) the second edge's delay lay 0.06 to 0.7 ps under the
-*   third's at tt and 0.35 to 2.1 ps at ss_hot, the third 0.25 and 0.41 ps under the fourth in
-*   bands 10 and 11 at ss_hot, so the edge taken is the second to the fourth.
+*   0.1 ps of it; a run with none fails. The delay settles over the first edges from the DC
+*   operating point (the note "The line at the window's top: the first edges of a static run are
+*   not settled"): in this deck's runs at 8fed26d (`signoff sim signoff/vcdl.toml line --corner C`,
+*   extracted line, build/run-top2-<corner>) the second edge's delay lay 0.06 to 0.73 ps under the
+*   third's at tt, 0.35 to 2.1 ps at ss_hot and -0.02 to 0.19 ps at ff_cold, the third's 0.25 and
+*   0.41 ps under the fourth's in bands 10 and 11 at ss_hot; the edge taken was the second to the
+*   fourth (edge_b<b>), its next edge within 0.005 to 0.089 ps (settle_b<b>_ps).
 *   At 1.15 V a run launches three edges and ends at 19, 20, 21, 22 ns; its third edge's delay
-*   serves the check below alone (at ss_hot it lies within 0.5 ps of the settled delay, against
-*   a difference of 32 ps or more).
+*   serves the check below alone (the runs at VCTRL_HI put the third edge within 0.5 ps of the
+*   settled delay, against a difference of 32 ps or more).
 * Why the top of the window is the shortest delay: the line bench's tables (line_table.csv, every
 * band every 10 mV over 0.50..1.20 V, at tt, ss_hot and ff_cold; the line bench of `signoff run
 * signoff/odtap.toml` in the CI run at cedcbec, extracted line) show D falling strictly with VCTRL
@@ -32,6 +34,11 @@ odtap_vcdl at the top of the VCTRL window: the least line delay of each band, VC
 * the top is -582 to -1914 ps/V; so a band's least delay in the window is D at VCTRL_HI. The bench
 * checks the slope where it matters: D at 1.15 V must be longer than at 1.20 V in every band (the
 * tables give 32 to 104 ps longer), or the script fails.
+*
+* Against the line bench (its ramp, the same harness; the CI run at cedcbec, extracted line:
+* f_high_mhz 1194.76 / 934.11 / 1516.14 at tt / ss_hot / ff_cold) this deck's runs at 8fed26d
+* read 1194.41 / 934.14 / 1515.27 MHz: -0.03 / +0.003 / -0.06 %, inside the 0.2 % that the line
+* bench's header gives for its ramp against static runs.
 *
 * Figures (post script):
 *   D                 line delay t(P8 rise) - t(P0 rise) of one rising edge: at VCTRL_HI the first
