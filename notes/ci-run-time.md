@@ -436,3 +436,52 @@ The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a cor
 core-minutes, 58 in all for 99 (an estimate from these ratios, not a CI run). The ss_hot run
 stays the longest: its slow tail (the 0.2 ps settling at edge 80 from a 178 ps start) bounds it,
 and a start under 3 % is not taken.
+
+## signoff/vcdl.toml's line bench: the line at the window's top (c92f6ae)
+
+**Lever.** The drawn line's configuration has one row, vcdl_range_high, whose figure is
+line.f_high_mhz: 4 / the shortest line delay over all bands in the window. It ran the whole line
+bench (a DC map of the bias and four 80 ns VCTRL ramps at a 6.25 ps step, and every figure of the
+line), about 9.5 core-minutes a corner. It now runs benches/line_top.sp: the same line, drive and
+loads (the harness files that benches/line.sp includes too; odtap.blocks inlines them, so the
+model bench's line decks keep their netlist line for line, only comment lines differ), VCTRL held
+at VCTRL_HI in each band for five reference edges (29 to 32 ns), the first settled edge after the
+first taken (its next edge's delay within 0.1 ps), and each band at 1.15 V for three edges (19 to
+22 ns), which must give a longer delay. 204 ns of transient a corner in place of 320 ns and the DC
+map. The bench's name stays "line"; signoff/odtap.toml's line bench is unchanged.
+
+**Why VCTRL_HI is the window's shortest delay.** In the line bench's tables of the CI run at
+cedcbec (build/signoff/odtap/spec/line/<corner>/line_table.csv, extracted line) D falls strictly
+with VCTRL in every band at every corner, by 5.9 ps or more each 10 mV, its slope at 1.20 V
+-582 to -1914 ps/V; D(1.15 V) - D(1.20 V) is 32 to 104 ps there. The bench checks that sign at the
+top in every band (it read 33 to 102 ps below).
+
+**Runs** (`signoff sim signoff/vcdl.toml line --corner C --out build/run-top2-C` at 8fed26d, the
+same deck as c92f6ae but for comments; extracted line; CPU of the whole command, user + system,
+with 5 to 8 other simulations on the 8 cores):
+
+| corner | f_high_mhz, this bench | the line bench at cedcbec | difference | CPU | wall |
+|---|---|---|---|---|---|
+| tt | 1194.41 | 1194.76 | -0.03 % | 332 s | 5.5 min |
+| ss_hot | 934.14 | 934.11 | +0.003 % | 343 s | 5.7 min |
+| ff_cold | 1515.27 | 1516.14 | -0.06 % | 358 s | 6.0 min |
+
+All three lie inside the 0.2 % that line.sp's header gives for its ramp against static runs. Each
+band's top delay (d_b<b>_top_ns, tt): 3.3489, 3.9506, 4.5458, 5.1423 ns (the line bench's table:
+3.3480, 3.9493, 4.5439, 5.1393). The edge taken was the second to the fourth, its next edge within
+0.005 to 0.089 ps (the note "The line at the window's top: the first edges of a static run are
+not settled" has the settling edge by edge).
+
+Side by side on this machine, the old configuration's line bench at tt (`signoff sim` of
+a8835c8's signoff/vcdl.toml, benches/line.sp, build/run-full-tt): 541 s of CPU, 9.0 min wall,
+f_high_mhz 1194.76. So this bench costs 0.61 of it at tt (332 s): over three corners 17.2
+core-minutes against about 28, about 11 core-minutes saved a CI run; the configuration's wall
+time goes from about 10 to about 6.5 minutes on CI's 8 cores (its three corners run at once).
+
+`signoff run signoff/vcdl.toml -j 2 --out build/run-signoff-vcdl` at c92f6ae (two cores, as this
+machine was shared; CI gives it eight): SIGNOFF PASS, 6 passed (lock, DRC 14 s, LVS 8 s,
+extraction 7 s, spec 811 s, the layout fault vcdl_starve_half_width caught by LVS in 13 s);
+vcdl_range_high 934.14 MHz at ss_hot (1194.41 / 934.14 / 1515.27 at tt / ss_hot / ff_cold);
+13.7 minutes wall (two corners together, then the third), 19.8 core-minutes for the whole command
+(user 1184 s, system 7 s). With a corner to a core as in CI, the spec group takes one corner's run,
+about 6 minutes.
