@@ -1,7 +1,7 @@
 odtap_vcdl line bench: delay range of the four bands over the VCTRL window, loaded as in the loop
 * The line alone, loaded as in the loop: every tap P0..P8 drives three tap-load inverters (the
 * combiner's, the detector's and the tap sampler's, or the dummies that odtap_core gives a tap
-* that lacks one), each driving a similar inverter, and 4 fF of wire. REF is
+* that lacks one), each loaded by the input capacitance of a like inverter (CTLI), and 4 fF of wire. REF is
 * 200 MHz from a pulse with 100 ps edges through sky130_fd_sc_hd__buf_2. VCTRL is an ideal source
 * (bench only). The line's supply VDDL is apart from the loads' and the buffer's (VDDX). IREF, the
 * pump reference, sinks from a copy of odtap_cp's reference diode on VDDX. The harness (tap loads,

@@ -12,7 +12,7 @@ VIREF irefm iref 0
 XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * every tap P0..P8 as in odtap_core: three tap-load inverters (the combiner's, the detector's and
-* the tap sampler's input, or their dummies), each driving a like inverter, and 4 fF of wire
+* the tap sampler's input, or their dummies), each loaded by a like inverter's input capacitance, and 4 fF of wire
 * (odtap_core's CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl
 XLC0 vddx 0 p0 tapload
 XLD0 vddx 0 p0 tapload

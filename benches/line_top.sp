@@ -1,6 +1,6 @@
 odtap_vcdl at the top of the VCTRL window: the least line delay of each band, VCTRL held static
 * The line alone, with the same harness as the line bench (benches/line.sp): every tap P0..P8
-* loaded as in odtap_core (three tap-load inverters, each driving a like inverter, and 4 fF of
+* loaded as in odtap_core (three tap-load inverters, each loaded by a like inverter's input capacitance, and 4 fF of
 * wire), REF at 200 MHz with 100 ps edges through sky130_fd_sc_hd__buf_2, the line's supply VDDL
 * apart from the loads' and the buffer's VDDX, IREF sinking from a copy of odtap_cp's reference
 * diode (benches/line_harness_supplies.sp and benches/line_harness_loads.sp, which both decks
