@@ -1,0 +1,137 @@
+odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input capacitance, current
+* ------------------------------------------------------------------------------------------
+* Deck for circuits/odtap_vwin.spice, run by `signoff sim signoff/odtap.toml vwin --corner C`
+* and by `signoff run`; benches/vwin_post.py reads the tables it writes and prints most figures.
+* Models, .temp, {vdd} and the cells (odtap_vwin, odtap_bias, odtap_cloop, the kit's
+* sky130_fd_sc_hd__dfrtp_1) come from the sign-off header, so this deck includes no model file.
+*
+* Circuit: one odtap_vwin (XW) on its own supply meter VIDW. Its IBIAS is the IBCP output of an
+*   odtap_bias (XB, ENB low, IBAMP tied to VSS as IBCP is in odtap_core) through the meter VMIB
+*   and 50 um of wire. VCTRL is a loop-like node: odtap_cloop plus 80 fF for the pump's and the
+*   line's inputs (about 1.7 pF), driven from the bench sources VRAMP and VSTEP (in series)
+*   through RS, 1 MOhm in the ramp (a high-impedance source like the pump's, tau = 1.7 us) and
+*   10 Ohm in the step and AC runs. The meter VMK between that node and XW's VCTRL pin measures
+*   the current into the block's gates. LO and HI each drive 100 um of wire (10 fF) into the D
+*   pin of a sky130_fd_sc_hd__dfrtp_1 (CLK low, RESET_B high; the logic's synchroniser).
+* Runs (method=trap; limits by count: fixed ramp times and maximum steps):
+*   1. Ramp (RS = 1 MOhm): VRAMP from 0.30 V up to 1.50 V and back down to 0.30 V. It moves at
+*      20 mV/us between the thresholds and at 0.5 mV/us through two slow windows, 0.50 .. 0.62 V
+*      (LO's thresholds) and 1.06 .. 1.22 V (HI's), both ways; the maximum step is 1 us, so VCTRL
+*      moves 0.5 mV a step where a threshold lies (the crossing is interpolated between steps).
+*      In scratch runs at tt a threshold moved by under 0.4 mV from 2 mV/us to 0.5 mV/us. Written
+*      to ramp.txt: v(vc), LO, HI, the gate current i(VMK), the block's supply current i(VIDW)
+*      and the bias current i(VMIB).
+*   2. Steps (RS = 10 Ohm), from the thresholds that run 1 measured (the control block below):
+*      VCTRL starts at vlo_fall - 20 mV; at 3 us it steps to vlo_rise + 20 mV (LO falls), at 6 us
+*      back to vlo_fall - 20 mV (LO rises); at 9 us it moves to vhi_fall - 20 mV, at 14 us steps
+*      to vhi_rise + 20 mV (HI rises), at 17 us back to vhi_fall - 20 mV (HI falls); 1 ns edges,
+*      20 us in all, maximum step 2 ns. Written to step.txt.
+*   3. AC (RS = 10 Ohm): the operating point and a 1 MHz small signal at VCTRL = 0.50, 0.55,
+*      0.60, 0.85, 1.10, 1.15 and 1.20 V; the input capacitance is Im(i(VMK)) / (2 pi f).
+* Figures (the post script's, from ramp.txt and step.txt; every one defined in vwin_post.py):
+*   vlo_rise_v, vlo_fall_v    VCTRL (at the pin) when LO crosses VDD/2 falling on the way up /
+*                             rising on the way down
+*   vhi_rise_v, vhi_fall_v    VCTRL when HI crosses VDD/2 rising on the way up / falling on the
+*                             way down
+*   lo_hyst_mv, hi_hyst_mv    vlo_rise - vlo_fall, vhi_rise - vhi_fall
+*   dly_lo_off_ns, dly_lo_on_ns, dly_hi_on_ns, dly_hi_off_ns   run 2: from the step's 50 % to
+*                             the output's VDD/2 crossing (LO falls, LO rises, HI rises, HI falls)
+*   kick_fc                   the largest charge that moves through VCTRL's pin when an output
+*                             switches (run 1, each of the four switchings, less the gate's
+*                             steady ramp current); kick_uv the largest of those charges over
+*                             the node's 1.7 pF, in uV
+*   i_total_ua                the block's supply current (IBIAS's 10 uA, which MPD draws from
+*                             VDD, included), the largest 10 us mean over run 1
+*   ibias_ua                  the current that odtap_bias sinks from IBIAS (run 1's first 5 us)
+*   out_low_max_v, out_high_min_v   LO's and HI's highest level while low and lowest while high,
+*                             over run 1 away from their edges (full-swing levels)
+*   and from the deck itself (run 3): cin_max_ff, the largest input capacitance of the seven
+*   points; cin_mid_ff, the one at 0.85 V.
+* A threshold that run 1 does not find, an output with more than one edge per threshold crossing
+* (chatter), or a crossing outside a slow window stops the bench with an error (non-zero exit);
+* no figure is printed from a measurement that failed.
+
+.option method=trap
+.param rs=1Meg kr=1 ks=0 a0=0.5 a1=0.6 b0=1.1 b1=1.2
+
+VSUP vdd 0 {vdd}
+* bias: odtap_bias's IBCP into IBIAS
+XB vdd 0 0 ibb 0 odtap_bias
+VMIB ibb ib 0
+CW_IB ib 0 5f  ; bench: 50 um of met1 from the bias to the detector
+* the detector
+VIDW vdd vddw 0
+XW vddw 0 vcp ib lo hi odtap_vwin
+* VCTRL: a loop-like node, driven through RS
+VRAMP n1 0 pwl(0 {kr*0.30} 5u {kr*0.30} 15u {kr*0.50} 255u {kr*0.62} 277u {kr*1.06} 597u {kr*1.22}
++ 611u {kr*1.50} 621u {kr*1.50} 635u {kr*1.22} 955u {kr*1.06} 977u {kr*0.62} 1217u {kr*0.50}
++ 1227u {kr*0.30} 1235u {kr*0.30})
+VSTEP nsrc n1 dc 0 ac 1 pwl(0 {ks*a0} 3u {ks*a0} 3.001u {ks*a1} 6u {ks*a1} 6.001u {ks*a0}
++ 9u {ks*a0} 9.001u {ks*b0} 14u {ks*b0} 14.001u {ks*b1} 17u {ks*b1} 17.001u {ks*b0} 20u {ks*b0})
+RS nsrc vc {rs}
+XCL vc 0 odtap_cloop
+CB_IN vc 0 80f  ; bench: the pump's and the line's inputs on VCTRL
+VMK vc vcp 0
+* loads: 100 um of wire into a kit flip-flop's D pin each
+CW_LO lo 0 10f  ; bench: 100 um of met1 to the logic at 0.1 fF/um
+CW_HI hi 0 10f  ; bench: 100 um of met1 to the logic at 0.1 fF/um
+XFL 0 lo vdd 0 0 vdd vdd qlo sky130_fd_sc_hd__dfrtp_1
+XFH 0 hi vdd 0 0 vdd vdd qhi sky130_fd_sc_hd__dfrtp_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+* made before the first analysis, these live in the constants plot and keep their values
+let cinv = vector(7)
+let k = 0
+* ---- 1. ramp
+tran 1u 1235u 0 1u
+wrdata ramp.txt v(vc) v(lo) v(hi) i(vmk) i(vidw) i(vmib)
+let vh = v(vdd)[0]/2
+* the thresholds, for the step levels of run 2 (the post script measures them again, with its
+* checks, and checks the step levels against them); preset, so a failed measure is caught
+let vlor = -1
+let vlof = -1
+let vhir = -1
+let vhif = -1
+meas tran vlor find v(vc) when v(lo)=$&vh fall=1 > /dev/null
+meas tran vhir find v(vc) when v(hi)=$&vh rise=1 > /dev/null
+meas tran vhif find v(vc) when v(hi)=$&vh fall=1 > /dev/null
+meas tran vlof find v(vc) when v(lo)=$&vh rise=1 > /dev/null
+if vlor < 0 | vlof < 0 | vhir < 0 | vhif < 0
+  echo "measure_failures = 1"
+  quit 1
+end
+let la0 = vlof - 0.02
+let la1 = vlor + 0.02
+let lb0 = vhif - 0.02
+let lb1 = vhir + 0.02
+set s_a0 = $&la0
+set s_a1 = $&la1
+set s_b0 = $&lb0
+set s_b1 = $&lb1
+* ---- 2. steps
+alterparam rs = 10
+alterparam kr = 0
+alterparam ks = 1
+alterparam a0 = $s_a0
+alterparam a1 = $s_a1
+alterparam b0 = $s_b0
+alterparam b1 = $s_b1
+reset
+tran 2n 20u 0 2n
+wrdata step.txt v(vc) v(lo) v(hi)
+* ---- 3. input capacitance (VSTEP's DC value sets VCTRL; VRAMP is 0 with kr = 0)
+foreach lv 0.50 0.55 0.60 0.85 1.10 1.15 1.20
+  alter VSTEP dc = $lv
+  op
+  ac lin 1 1meg 1meg
+  let cinv[k] = imag(i(vmk))/(2*3.14159265358979*1e6)*1e15
+  let k = k + 1
+end
+let cmax = vecmax(cinv)
+let cmid = cinv[3]
+echo "cin_max_ff = $&cmax"
+echo "cin_mid_ff = $&cmid"
+.endc
+.end

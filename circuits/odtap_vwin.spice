@@ -1,0 +1,183 @@
+* odtap_vwin: VCTRL window detector (two comparators with hysteresis and their own reference)
+*
+* Function
+*   LO is high while VCTRL lies under the window's bottom, HI while it lies over its top. Each
+*   comparator has hysteresis: LO rises when VCTRL falls below vlo_fall and falls when VCTRL rises
+*   above vlo_rise; HI rises when VCTRL rises above vhi_rise and falls when VCTRL falls below
+*   vhi_fall. With LO = HI = 0 the present VCTRL is at least vlo_fall and at most vhi_rise, at every
+*   corner and within the mismatch spread inside 0.53 .. 1.17 V (figures below): the range of lock
+*   points whose loop bandwidth stays inside the specification's, read off the sampled model with
+*   the drawn line's measured blocks (no lock outside about 0.56 .. 1.12 V leaves every lock point
+*   at 1.61 .. 4.37 MHz, and every reference from 150 to 200 MHz with a band at every corner). The
+*   pump's own window, VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), lies outside it.
+*
+* Topology
+*   Bias: IBIAS is odtap_bias's spare IBCP output (10 uA at tt); it sinks its current from the
+*   diode MPD (pfet_01v8_lvt, l = 8). Every PMOS gated by IBIAS has l = 8 and carries 0.5 uA per
+*   um of width: MPR 5 uA (the reference), MTL 2 uA (LO's tail), MPN 1 uA into the NMOS diode MNB,
+*   whose copy MTH gives HI's tail (2 uA).
+*   Reference: a VGS multiplier. MPR feeds node X; the shunt nfet MS (drain X, gate G) and a string
+*   of sky130_fd_pr__res_high_po_0p35 from X to VSS, tapped at G, settle where X = VGS(MS) * R_total
+*   / R(G..VSS). MS runs at about 3.6 uA, near its zero-temperature-coefficient current at the
+*   sign-off pairings (slow devices with 125 C, fast with -40 C): the threshold voltage falls with
+*   temperature while the carrier mobility falls too, and at this density the two cancel, so VGS is
+*   0.731 V at tt and within 3 mV of it at ss_hot and ff_cold. The taps are resistor ratios: X
+*   (1.150 V at tt) and HDN (about 9.5 mV below) are HI's two thresholds, LUP (0.559 V) and LDN
+*   (about 8 mV below) LO's. The string's 1.5 uA and its long segments are cut into equal pieces
+*   under 40 um (as odtap_vcdl's and odtap_bias's resistors are), each segment's pieces equal.
+*   The window's ends track neither VDD nor the pump's devices: the bandwidth reading above asks
+*   for fixed bounds (0.53 and 1.17 V) at every corner, and a VDD-referenced top would move by
+*   +-90 mV with the supply alone, more than the room between the wanted top (1.12 V) and its bound.
+*   Comparators: LO has a pfet_01v8_lvt pair (VCTRL near 0.55 V leaves no headroom for a regular
+*   pfet's 1 V VSG, nor for an NMOS pair's tail), its wells on the pair's common source TL; HI has
+*   an nfet_01v8 pair. Each pair has VCTRL on one gate (XM1L, XM1H) and the selected tap (REFL,
+*   REFH) on the other, diode loads (XM3, XM4), and a current comparator behind them: XM6 copies
+*   the VCTRL side's current, XM8/XM9 mirror it onto the output node (OL, OH), against XM7's copy
+*   of the reference side's current. The diode loads keep the pair's common source set by the
+*   device that conducts, so the VCTRL device is cut off (VGS about 0.2 V short of conduction)
+*   when VCTRL is far from that comparator's threshold, which keeps its gate capacitance low,
+*   and its drain moves by millivolts when the comparator switches.
+*   Hysteresis: each comparator's reference comes through a mux of transmission gates (nfet_01v8
+*   and pfet_01v8_lvt: a regular pfet's threshold leaves HI's taps, at 1.14 V, with neither device
+*   of the gate on) driven by its own output, so the thresholds and the hysteresis are tap ratios.
+*   A CMOS Schmitt trigger takes each current comparator's output to a full level: with plain
+*   inverters the output node crossed mid-rail so slowly at a slow VCTRL ramp that the mux sat
+*   with all four gates half on, the reference floated and the output chattered
+*   (notes/vwin-chatter.md). LO's driver is an inverter after the Schmitt trigger; HI's two.
+*   Nothing switches on VCTRL and VCTRL sees two gates only.
+*
+* Pins
+*   VDD    inout  supply, 1.71 .. 1.89 V
+*   VSS    inout  ground
+*   VCTRL  in     the loop's control voltage (odtap_cp's VCTRL): two gates only
+*   IBIAS  in     bias: a current that a sink draws from this diode-connected pfet (odtap_bias's
+*                 IBCP, 10 uA at tt); the pin sits at VDD - 0.9 V (inside IBCP's 0.6 V .. VDD - 0.3 V)
+*   LO     out    high while VCTRL is under the window's bottom; full-swing CMOS, for a flip-flop's
+*                 D input (the logic synchronises it)
+*   HI     out    high while VCTRL is over the window's top; the same
+*
+* Sizes and why (w, l in um)
+*   MPD pfet_01v8_lvt 20/8; MPR 10/8, MTL 4/8, MPN 2/8: l = 8 for matching (the reference's
+*     current error goes into VGS(MS)); lvt for headroom: X sits 0.56 V under VDD at ss_hot.
+*   MS nfet_01v8 5.5/8: the width that puts its zero-temperature-coefficient point at the current
+*     that MPR leaves it (5 uA less the string's 1.5 uA); 44 um2 for VGS matching. Its gate
+*     capacitance (about 0.37 pF) makes G the dominant pole of the multiplier's loop.
+*   String: res_high_po_0p35 pieces; segment VSS..LDN 10 x 35.92, LDN..LUP 4.39, LUP..G 3 x 37.43,
+*     G..HDN 7 x 38.25, HDN..X 5.40 (about 0.77 MOhm in all, 1.5 uA); lengths from the target taps
+*     at tt with 0.995 kOhm/um and 0.96 kOhm of contact heads a piece (the kit's model at tt).
+*   LO pair pfet_01v8_lvt 8/2: the kit's lvt pfet matches poorly at short length (a 40-pair
+*     scratch run at 1 uA: 5.2 mV sigma at 8/1, 3.5 mV at 8/2, 1.8 mV at 8/4), and the gate's
+*     capacitance grows with its area; 8/2 is the compromise (8/4 halved LO's offset but took the
+*     input capacitance to about 90 fF).
+*   HI pair nfet_01v8 8/1: weak inversion at 1 uA (large gm/I, so the load mirrors' errors refer
+*     to the input small), 2.0 mV pair sigma.
+*   Loads and current comparators: nfet_01v8 2/8, pfet_01v8_lvt 4/8 (strong inversion: low
+*     gm/I, so their mismatch refers to the input small; VGS low enough that the input devices
+*     stay saturated at VCTRL 0.5 and 1.2 V, and the lvt pfet's VSG, about 0.75 V at 1 uA, leaves
+*     HI's input drain 0.3 V of room at ss_hot).
+*   Schmitt triggers: series pfet_01v8 and nfet_01v8 0.42/0.5 (longer than minimum: less current
+*     while the input crosses mid-rail), feedback 0.42/0.15.
+*   Drivers pfet 0.84/0.15, nfet 0.42/0.15 (a flip-flop's D pin and the wire to the logic).
+*   Mux gates nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.42/0.35 (the lvt pfet's least length).
+*
+* Figures simulated
+*   (filled below)
+.subckt odtap_vwin VDD VSS VCTRL IBIAS LO HI
+* ---- bias: IBIAS (odtap_bias's IBCP) sinks its current from the diode MPD; every PMOS gated by
+* IBIAS has l = 8 and carries 0.5 uA per um of width (10 uA at tt)
+XMPD IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPN NBH IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB NBH NBH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- threshold reference: VGS multiplier MS with its res_high_po string, fed by MPR (5 uA)
+* X = VGS(MS) * R_total / R(G..VSS); taps from the top: X (HI up), HDN (HI down), G, LUP (LO up),
+* LDN (LO down)
+XMPR X IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMS X G VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=8 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XRH X HDN VSS sky130_fd_pr__res_high_po_0p35 l=5.40
+XRM1a HDN RM11 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1b RM11 RM12 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1c RM12 RM13 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1d RM13 RM14 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1e RM14 RM15 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1f RM15 RM16 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM1g RM16 G VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRM2a G RM21 VSS sky130_fd_pr__res_high_po_0p35 l=37.43
+XRM2b RM21 RM22 VSS sky130_fd_pr__res_high_po_0p35 l=37.43
+XRM2c RM22 LUP VSS sky130_fd_pr__res_high_po_0p35 l=37.43
+XRL LUP LDN VSS sky130_fd_pr__res_high_po_0p35 l=4.39
+XRBa LDN RB1 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBb RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBc RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBd RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBe RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBf RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBg RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBh RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBi RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+XRBj RB9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=35.92
+* ---- LO comparator: PMOS pair (VCTRL on XM1L), diode loads, current comparator output OL
+XMTL TL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1L AL VCTRL TL TL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2L BL REFL TL TL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3L AL AL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4L BL BL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6L CL AL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM7L OL BL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM8L CL CL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM9L OL CL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Schmitt trigger OL -> LOB, then LO's driver
+XSL1P SLP OL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2P LOB OL SLP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL3P SLP LOB VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL1N SLN OL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2N LOB OL SLN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL3N SLN LOB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIL2P LO LOB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIL2N LO LOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference mux: LO = 1 selects LUP (LO falls once VCTRL rises above it), LO = 0 selects LDN
+XTLUN LUP LO REFL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTLUP LUP LOB REFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTLDN LDN LOB REFL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTLDP LDN LO REFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- HI comparator: NMOS pair (VCTRL on XM1H), diode loads, current comparator output OH
+XMTH TH NBH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1H AH VCTRL TH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2H BH REFH TH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM3H AH AH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4H BH BH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6H CH AH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM7H OH BH VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM8H CH CH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM9H OH CH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Schmitt trigger OH -> HIX, then two inverters: HIB and HI's driver
+XSH1P SHP OH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2P HIX OH SHP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH3P SHP HIX VSS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH1N SHN OH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH2N HIX OH SHN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSH3N SHN HIX VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIH1P HIB HIX VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIH1N HIB HIX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIH2P HI HIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIH2N HI HIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference mux: HI = 0 selects X (HI rises once VCTRL rises above it), HI = 1 selects HDN
+XTHUN X HIB REFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTHUP X HI REFH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTHDN HDN HI REFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTHDP HDN HIB REFH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ---- estimated wire loads
+CW_VCTRL VCTRL VSS 3f  ; 30 um of met2 from the pin to the two input gates at 0.1 fF/um
+CW_IBIAS IBIAS VSS 5f  ; 50 um of met1 along the PMOS row gated by IBIAS at 0.1 fF/um
+CW_NBH NBH VSS 2f  ; 20 um of met1 to the HI tail at 0.1 fF/um
+CW_X X VSS 3f  ; 30 um of met1 from MPR and MS to the string's top and the HI mux at 0.1 fF/um
+CW_G G VSS 3f  ; 30 um of met1 from the string's tap to MS's gate at 0.1 fF/um
+CW_HDN HDN VSS 2f  ; 20 um of met1 from the tap to the HI mux at 0.1 fF/um
+CW_LUP LUP VSS 3f  ; 30 um of met1 from the tap to the LO mux at 0.1 fF/um
+CW_LDN LDN VSS 3f  ; 30 um of met1 from the tap to the LO mux at 0.1 fF/um
+CW_REFL REFL VSS 1f  ; 10 um of met1 from the mux to XM2L's gate at 0.1 fF/um
+CW_REFH REFH VSS 1f  ; 10 um of met1 from the mux to XM2H's gate at 0.1 fF/um
+CW_OL OL VSS 1f  ; 10 um of met1 at 0.1 fF/um
+CW_OH OH VSS 1f  ; 10 um of met1 at 0.1 fF/um
+CW_LOB LOB VSS 2f  ; 20 um of met1 to LO's driver and the mux gates at 0.1 fF/um
+CW_HIB HIB VSS 2f  ; 20 um of met1 to HI's driver and the mux gates at 0.1 fF/um
+.ends odtap_vwin
