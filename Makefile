@@ -28,7 +28,7 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump tapsamp bias pfd comb obuf model agreement
+BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot

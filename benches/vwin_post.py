@@ -26,8 +26,9 @@ at the ramp's start, edges placed by linear interpolation, odtap.measure.crossin
               that window times its length (the gates' steady share of the slow ramp); the
               largest magnitude, in fC; the windows end on the simulator's time points
               (kick_charge). kick_uv = kick_fc / C_NODE in uV.
-  i_total_ua  the largest mean of i(vidw) over any I_WINDOW of run 1 (IBIAS's current, which the
-              block draws through its diode, is in it).
+  i_total_ua  the largest mean of i(vidw) over any I_WINDOW of run 1 (the least span of at
+              least that between time points), switching included; IBIAS's current, which the
+              block draws through its diode, is in it.
   ibias_ua    mean -i(vmib) over run 1's first 5 us (VCTRL held at 0.30 V).
   out_low_max_v, out_high_min_v   over both outputs in run 1, away (EDGE_GUARD) from their edges.
 A missing or garbled table, or any check above, raises MeasureError: the script exits non-zero
@@ -164,14 +165,21 @@ def step_delays(t, vc, lo, hi, th: dict[str, float], level: float) -> dict[str, 
 
 
 def window_mean_max(t, x, span: float) -> float:
-    """The largest mean of x over any window of length span (time points as window starts)."""
+    """The largest mean of x over a window of at least span that starts and ends on time points.
+
+    Ending the windows on the simulator's own points keeps the trapezoidal rule's point-to-point
+    ringing of the supply current (several uA after an output edge) out of the mean.
+    """
     t = np.asarray(t, float)
     x = np.asarray(x, float)
     if t[-1] - t[0] < span:
         raise MeasureError("the run is shorter than the current's window")
     cum = np.concatenate([[0.0], np.cumsum(np.diff(t) * (x[1:] + x[:-1]) / 2)])
-    starts = t[t <= t[-1] - span]
-    return float(np.max((np.interp(starts + span, t, cum) - np.interp(starts, t, cum)) / span))
+    ends = np.searchsorted(t, t + span, side="left")
+    ok = ends < t.size
+    s = np.nonzero(ok)[0]
+    e = ends[ok]
+    return float(np.max((cum[e] - cum[s]) / (t[e] - t[s])))
 
 
 def output_levels(t, waves, edges, vdd: float) -> tuple[float, float]:
