@@ -136,11 +136,13 @@ XSL2N LOB OL SLN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd
 XSL3N SLN LOB VDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIL2P LO LOB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIL2N LO LOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reference mux: LO = 1 selects LUP (LO falls once VCTRL rises above it), LO = 0 selects LDN
+* reference: REFL is tied to LDN through 0.1 MOhm; LO = 1 switches it to LUP (LO falls once VCTRL
+* rises above it)
 XTLUN LUP LO REFL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTLUP LUP LOB REFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTLDN LDN LOB REFL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTLDP LDN LO REFL VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRLPa LDN RLP1 VSS sky130_fd_pr__res_high_po_0p35 l=33
+XRLPb RLP1 RLP2 VSS sky130_fd_pr__res_high_po_0p35 l=33
+XRLPc RLP2 REFL VSS sky130_fd_pr__res_high_po_0p35 l=33
 * ---- HI comparator: NMOS pair (VCTRL on XM1H), diode loads, current comparator output OH
 XMTH TH NBH VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1H AH VCTRL TH VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -162,11 +164,13 @@ XIH1P HIB HIX VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XIH1N HIB HIX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIH2P HI HIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIH2N HI HIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* reference mux: HI = 0 selects X (HI rises once VCTRL rises above it), HI = 1 selects HDN
-XTHUN X HIB REFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTHUP X HI REFH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reference: REFH is tied to X through 0.1 MOhm; HI = 1 switches it to HDN (HI falls once VCTRL
+* falls under it)
+XRHPa X RHP1 VSS sky130_fd_pr__res_high_po_0p35 l=33
+XRHPb RHP1 RHP2 VSS sky130_fd_pr__res_high_po_0p35 l=33
+XRHPc RHP2 REFH VSS sky130_fd_pr__res_high_po_0p35 l=33
 XTHDN HDN HI REFH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XTHDP HDN HIB REFH VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTHDP HDN HIB REFH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- estimated wire loads
 CW_VCTRL VCTRL VSS 3f  ; 30 um of met2 from the pin to the two input gates at 0.1 fF/um
 CW_IBIAS IBIAS VSS 5f  ; 50 um of met1 along the PMOS row gated by IBIAS at 0.1 fF/um
