@@ -18,7 +18,7 @@
 *   whose copy MTH gives HI's tail (2 uA).
 *   Reference: a VGS multiplier. MPR feeds node X; the shunt nfet MS (drain X, gate G) and a string
 *   of sky130_fd_pr__res_high_po_0p35 from X to VSS, tapped at G, settle where X = VGS(MS) * R_total
-*   / R(G..VSS). MS runs at about 3.6 uA, near its zero-temperature-coefficient current at the
+*   / R(G..VSS). MS runs at about 3.5 uA, near its zero-temperature-coefficient current at the
 *   sign-off pairings (slow devices with 125 C, fast with -40 C): the threshold voltage falls with
 *   temperature while the carrier mobility falls too, and at this density the two cancel, so VGS is
 *   0.731 V at tt and within 3 mV of it at ss_hot and ff_cold. The taps are resistor ratios: X
@@ -30,20 +30,27 @@
 *   +-90 mV with the supply alone, more than the room between the wanted top (1.12 V) and its bound.
 *   Comparators: LO has a pfet_01v8_lvt pair (VCTRL near 0.55 V leaves no headroom for a regular
 *   pfet's 1 V VSG, nor for an NMOS pair's tail), its wells on the pair's common source TL; HI has
-*   an nfet_01v8 pair. Each pair has VCTRL on one gate (XM1L, XM1H) and the selected tap (REFL,
+*   an nfet_01v8 pair. Each pair has VCTRL on one gate (XM1L, XM1H) and the reference node (REFL,
 *   REFH) on the other, diode loads (XM3, XM4), and a current comparator behind them: XM6 copies
 *   the VCTRL side's current, XM8/XM9 mirror it onto the output node (OL, OH), against XM7's copy
 *   of the reference side's current. The diode loads keep the pair's common source set by the
-*   device that conducts, so the VCTRL device is cut off (VGS about 0.2 V short of conduction)
-*   when VCTRL is far from that comparator's threshold, which keeps its gate capacitance low,
-*   and its drain moves by millivolts when the comparator switches.
-*   Hysteresis: each comparator's reference comes through a mux of transmission gates (nfet_01v8
-*   and pfet_01v8_lvt: a regular pfet's threshold leaves HI's taps, at 1.14 V, with neither device
-*   of the gate on) driven by its own output, so the thresholds and the hysteresis are tap ratios.
-*   A CMOS Schmitt trigger takes each current comparator's output to a full level: with plain
-*   inverters the output node crossed mid-rail so slowly at a slow VCTRL ramp that the mux sat
-*   with all four gates half on, the reference floated and the output chattered
-*   (notes/vwin-chatter.md). LO's driver is an inverter after the Schmitt trigger; HI's two.
+*   device that conducts, so the VCTRL device is cut off when VCTRL is far from that
+*   comparator's threshold (its gate capacitance is then the depletion capacitance alone), and
+*   its drain moves by millivolts when the comparator switches: the charge that a switching
+*   moves through VCTRL is about 0.2 fC (kick_fc below).
+*   Hysteresis: each comparator's reference node is tied to its in-window tap through 0.1 MOhm
+*   of res_high_po_0p35 (REFL to LDN, REFH to X) and switched by a transmission gate (nfet_01v8
+*   and pfet_01v8_lvt) to the other tap while its output is high (REFL to LUP while LO = 1, REFH
+*   to HDN while HI = 1). So the thresholds that bound the accepted window, vlo_fall and
+*   vhi_rise, are tap voltages with no switch in the path, and the hysteresis is a tap ratio less
+*   the switch's share (its resistance against the 0.1 MOhm). A CMOS Schmitt trigger takes each
+*   current comparator's output to a full level; LO's driver is an inverter after it, HI's two.
+*   Both guard against the output hovering at mid-rail (notes/vwin-chatter.md): with plain
+*   inverters, or with a mux of two gates whose controls sat half way, the reference node
+*   floated; once it had drifted outside the two taps, either gate that turned on pulled it the
+*   same way, the loop through the mux turned negative and held LO at mid-rail for 10 us.
+*   The pfets are lvt: a regular pfet's threshold (about 1 V) would leave HI's gate, at 1.14 V,
+*   with neither device on.
 *   Nothing switches on VCTRL and VCTRL sees two gates only.
 *
 * Pins
@@ -51,7 +58,8 @@
 *   VSS    inout  ground
 *   VCTRL  in     the loop's control voltage (odtap_cp's VCTRL): two gates only
 *   IBIAS  in     bias: a current that a sink draws from this diode-connected pfet (odtap_bias's
-*                 IBCP, 10 uA at tt); the pin sits at VDD - 0.9 V (inside IBCP's 0.6 V .. VDD - 0.3 V)
+*                 IBCP, 10 uA at tt); the pin sits 0.86 .. 1.0 V under VDD (0.85 .. 0.89 V at the
+*                 three corners, scratch op), inside IBCP's 0.6 V .. VDD - 0.3 V
 *   LO     out    high while VCTRL is under the window's bottom; full-swing CMOS, for a flip-flop's
 *                 D input (the logic synchronises it)
 *   HI     out    high while VCTRL is over the window's top; the same
@@ -80,10 +88,71 @@
 *   Schmitt triggers: series pfet_01v8 and nfet_01v8 0.42/0.5 (longer than minimum: less current
 *     while the input crosses mid-rail), feedback 0.42/0.15.
 *   Drivers pfet 0.84/0.15, nfet 0.42/0.15 (a flip-flop's D pin and the wire to the logic).
-*   Mux gates nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.42/0.35 (the lvt pfet's least length).
+*   Switches: nfet_01v8 0.42/0.15 with pfet_01v8_lvt 0.42/0.35 at LO's taps (the nfet conducts,
+*     VGS 1.2 V), pfet_01v8_lvt 1/0.35 at HI's (the pfet conducts, VSG 1.14 V; the wider pfet
+*     keeps its share of HI's hysteresis small); the tie resistors 3 x 33 um of res_high_po_0p35
+*     (0.1 MOhm: much more than a switch, much less than the reference node's leakage).
 *
-* Figures simulated
-*   (filled below)
+* Loads assumed: VCTRL's node in the loop (odtap_cloop and the pump's and the line's inputs,
+*   about 1.7 pF) behind a high-impedance source (the pump); IBIAS from odtap_bias's IBCP; LO and HI
+*   each into a flip-flop's D pin (sky130_fd_sc_hd__dfrtp_1) through about 100 um of wire.
+*   The block adds its input capacitance (cin below, 53 to 73 fF) to VCTRL, 3 to 4 % of its 1.7 pF.
+*
+* Figures simulated (schematic; the vwin bench, `signoff sim signoff/odtap.toml vwin --corner C
+* --out build/run-vwin-C` at 2e082b5; the bench's header defines each figure):
+*   figure                                  tt        ss_hot    ff_cold
+*   vlo_fall_v  (LO rises, VCTRL falling)   0.5460    0.5481    0.5481
+*   vlo_rise_v  (LO falls, VCTRL rising)    0.5561    0.5574    0.5587
+*   vhi_fall_v  (HI falls, VCTRL falling)   1.1407    1.1445    1.1438
+*   vhi_rise_v  (HI rises, VCTRL rising)    1.1506    1.1547    1.1545
+*   lo_hyst_mv                              10.05     9.28      10.62
+*   hi_hyst_mv                              9.88      10.17     10.71
+*   dly_lo_off_ns (step to 20 mV over)      126.0     138.4     114.8
+*   dly_lo_on_ns                            132.0     148.1     117.4
+*   dly_hi_on_ns                            118.0     130.1     106.0
+*   dly_hi_off_ns                           115.2     130.0     100.0
+*   kick_fc (largest of the four edges)     0.185     0.192     0.185
+*   kick_uv (over 1.7 pF)                   109       113       109
+*   i_total_ua (largest 10 us mean)         26.1      24.9      28.3
+*   ibias_ua (odtap_bias's IBCP)            10.03     10.39     10.22
+*   cin_max_ff (0.50 .. 1.20 V)             71.0      69.1      73.4
+*   cin_mid_ff (0.85 V)                     56.0      60.2      53.4
+*   out_low_max_v                           0.004     0.001     0.000
+*   out_high_min_v                          1.769     1.674     1.889
+*   The static supply current (the mean over the ramp's first 5 us, VCTRL at 0.30 V, read from the
+*   same runs' ramp.txt) is 22.5 / 23.1 / 23.1 uA, of which IBIAS's 10 uA; i_total_ua also holds
+*   the Schmitt triggers' current while an output switches.
+* Mismatch, tt, 20 samples (`signoff sim signoff/odtap.toml vwin --corner tt --samples 20 -j 1
+* --out build/run-vwin-mc20` at 2e082b5, spread by `python3 scripts/vwin_spread.py
+* build/run-vwin-mc20`; the bias's own mismatch is in it):
+*   figure          mean      sigma     least     greatest  mean-3s   mean+3s
+*   vlo_fall_v      0.54623   0.00425   0.53941   0.55355   0.53348   0.55898
+*   vlo_rise_v      0.55615   0.00432   0.54945   0.56358   0.5432    0.56911
+*   vhi_fall_v      1.1398    0.00384   1.1341    1.1469    1.1283    1.1513
+*   vhi_rise_v      1.1499    0.00392   1.1439    1.1575    1.1382    1.1617
+*   lo_hyst_mv      9.923     0.374     9.272     10.471    8.8008    11.045
+*   hi_hyst_mv      10.168    0.279     9.6028    10.663    9.3298    11.006
+*   kick_fc         0.18101   0.0107    0.14041   0.1915    0.14895   0.21307
+*   i_total_ua      25.564    0.817     24.141    27.151    23.112    28.015
+*   dly_lo_on_ns    133.44    1.5       131.3     136.05    128.93    137.95
+*   dly_hi_on_ns    118.06    3.04      114.04    125.31    108.94    127.18
+*   Worst case (each corner's nominal shift from tt added to the tt spread's 3 sigma):
+*     vlo_fall_v: tt 0.5460 - 3 x 4.25 mV = 0.5333 V (ss_hot and ff_cold 0.5353 V): over 0.53 V;
+*     vhi_rise_v: ss_hot 1.1547 + 3 x 3.92 mV = 1.1664 V (tt 1.1623, ff_cold 1.1663): under 1.17 V.
+*     The samples' own extremes: vlo_fall_v 0.5394 V, vhi_rise_v 1.1575 V. Every sample shows one
+*     edge per threshold crossing (the post script fails on more).
+*   Contributions (scratch runs of 20 samples on this netlist's earlier sizes, the detector's own
+*   nodes read in the same runs): the reference's taps 1.6 mV (LUP) and 3.5 mV (X) sigma, most of
+*   it the bias current's mismatch (odtap_bias's IBCP, 1.6 % sigma, moves VGS(MS) through its
+*   current); LO's comparator 4.6 mV (its lvt pair), HI's 2.1 mV.
+* Scratch runs (hand decks outside the project, this netlist or its earlier sizes, ideal 10 uA
+*   bias where named): a threshold moves by under 0.4 mV from a 2 mV/us ramp to 0.5 mV/us (tt);
+*   VGS(MS) at 3.5 uA within +2.5 mV of tt at ss_hot and ff_cold.
+* Not simulated: the extracted layout (not drawn); supply ripple and noise on the thresholds;
+*   VCTRL moving faster than the bench's ramps (the comparators lag by about 0.1 us); IBIAS off
+*   (odtap_bias's ENB high leaves every current at zero and LO and HI undefined, so the logic
+*   must not read them then).
+*
 .subckt odtap_vwin VDD VSS VCTRL IBIAS LO HI
 * ---- bias: IBIAS (odtap_bias's IBCP) sinks its current from the diode MPD; every PMOS gated by
 * IBIAS has l = 8 and carries 0.5 uA per um of width (10 uA at tt)

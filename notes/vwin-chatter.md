@@ -19,3 +19,23 @@ threshold with its body effect exceeds its VGS of 0.66 V, and the regular pfet's
 once, and the mux's pfets are pfet_01v8_lvt (threshold about 0.45 V). With both, 20 mismatch
 samples at tt each show one edge per threshold crossing. The bench now fails on any extra edge
 (benches/vwin_post.py, `thresholds`; tests/test_vwin_post.py, `test_chatter_fails`).
+
+## The second time: LO hovered at mid-rail in two of 20 mismatch samples
+
+**Seen.** With the Schmitt triggers and a two-gate mux (LUP or LDN onto REFL), the bench's
+20-sample run at tt (`signoff sim signoff/odtap.toml vwin --corner tt --samples 20 -j 1` at
+a1525c3) failed in samples 17 and 19: on the way down LO rose at 0.5532 V, fell back 1 us later,
+then sat between 0.38 and 1.05 V for 11 us before it rose for good at 0.5472 V (vwin_post:
+"vlo_fall_v: 2 rise and 1 opposite edges on the way down").
+
+**Cause.** A rerun of sample 17's deck with the inner nodes saved: while LO and LOB sat near
+mid-rail both gates of the mux were off and REFL floated, and the gates' feedthrough had taken it
+to 0.541 V, under both taps (LDN 0.547, LUP 0.555). From there either gate that conducts pulls
+REFL up, so the loop through the mux was negative: it held the comparator in its linear range,
+OL at the Schmitt trigger's trip point (0.80 V) and the trigger's output at mid-rail.
+
+**Fix.** The reference node is never left floating: REFL is tied to LDN (REFH to X) through
+0.1 MOhm of res_high_po, and one gate switches it to LUP (HDN) while the output is high. REFL
+then always lies between its two taps, and more conduction in the gate always moves it the way
+that reinforces the output, at any control level. The bench's 20-sample run at the header's
+commit holds one edge per crossing in every sample.
