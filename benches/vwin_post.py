@@ -101,13 +101,14 @@ def thresholds(t, vc, lo, hi, vdd: float) -> dict[str, float]:
         te = float(on_leg[0])
         slope = vctrl_slope(t, vc, te)
         if slope > SLOW_MAX:
-            raise MeasureError(f"{name}: VCTRL moves {slope * 1e-3:.2f} mV/us at the crossing, over "
-                               f"{SLOW_MAX * 1e-3:.2f} (outside the slow windows)")
+            raise MeasureError(f"{name}: VCTRL moves {slope * 1e-3:.2f} mV/us at the crossing, "
+                               f"over {SLOW_MAX * 1e-3:.2f} (outside the slow windows)")
         out[name] = float(np.interp(te, t, vc))
         out["t_" + name] = te
     for a, b in (("vlo_rise_v", "vlo_fall_v"), ("vhi_rise_v", "vhi_fall_v")):
         if out[a] < out[b]:
-            raise MeasureError(f"{a} {out[a]:.4f} V lies under {b} {out[b]:.4f} V: negative hysteresis")
+            raise MeasureError(f"{a} {out[a]:.4f} V lies under {b} {out[b]:.4f} V: "
+                               "negative hysteresis")
     return out
 
 
