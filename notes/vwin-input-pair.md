@@ -15,9 +15,9 @@ I / gm of about 100 mV.
 
 **Fix.** Diode loads with a current comparator behind them (odtap_vwin's header): the conducting
 device sets the common source, and the VCTRL device is cut off far from its threshold. LO's pair
-is 8/2 (4.6 mV offset sigma, cin_max_ff about 70 fF at the three corners, the bench at the
-header's commit); 8/4 halved the offset but took the input capacitance to about 90 fF at 0.85
-V. HI's pair is nfet_01v8 8/1 in weak inversion, the loads strong-inversion 2/8 and 4/8 devices.
+is 8/2 (4.6 mV offset sigma in a 20-sample scratch run at tt; cin_max_ff 69 to 73 fF at the
+three corners, `signoff sim signoff/odtap.toml vwin --corner C` at 2e082b5); 8/4 halved the
+offset but took the input capacitance to about 90 fF at 0.85 V (scratch AC, tt). HI's pair is nfet_01v8 8/1 in weak inversion, the loads strong-inversion 2/8 and 4/8 devices.
 The capacitance left is the gates' depletion capacitance, which grows with their area; it adds
 about 3 to 4 % to VCTRL's 1.7 pF, which a model of the loop with the detector in odtap_core must
 count.
