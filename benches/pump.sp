@@ -23,12 +23,28 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   written to dyn.txt, and the kit's MC_MM_SWITCH to dyn_mode.txt. The PFD-driven
 *   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
 *   instance is present and idle during the transient.
+* Two decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck in
+*   two parts, each in its own folder, at most two ngspice processes at once (odtap/pump.py):
+*   the static instance alone with the .control section's static sweeps, its line XLS cut to
+*   the line's bias chain (odtap.blocks.vcdl_dc_cut: exact in DC with REF low, since the idle
+*   cells carry no DC current; the cells' leakage, which VSUPL no longer supplies, is left out
+*   of ibias), and the PFD-driven copy alone (its whole extracted line XLD) with the dynamic
+*   run. The .control section is cut at its "* ---- static sweeps" and "* ---- dynamic run"
+*   lines; what lies between "* -- one deck only" and "* -- end" switches between the two
+*   copies and serves this deck alone. Each part writes the same tables as this deck, and
+*   benches/pump_post.py's figures() reads them from the two folders. In a nominal run two
+*   one-point decks check the cut against the whole line (i(VCS) within 1e-6). Run by hand,
+*   `ngspice -b` on this deck with the header and the cells, then benches/pump_post.py in its
+*   folder, gives the same figures from one deck. A mismatch sample's two decks draw from two
+*   seeds (the static deck the header's, the dynamic deck its own, odtap/pump.py says why), so a
+*   seed draws other values than the one deck drew for it.
 * A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc and
 *   pump_spe_fallback_mc read, spe_comp_ps and spe_fallback_ps: the four code 4 points at
 *   VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the dynamic part to 22 ns, which
 *   holds the UP and DN pulses of cycles 2-4 that t_rst averages. The netlist is the same in
 *   both modes, so each device draws the same mismatch for a seed, and each point and pulse is
-*   the one the full deck computes: a sample prints the same two figures as the full deck.
+*   the one the full deck computes: a sample prints the same two figures as the full deck (and
+*   the same holds for each of the two decks).
 *   It prints iup_ua, idn_ua, idn_fallback_ua, t_rst_ps, tup_ps, tdn_ps, mismatch_comp_pct,
 *   mismatch_fallback_pct, spe_comp_ps and spe_fallback_ps only.
 * Cost: see "Cost" below.
@@ -155,9 +171,11 @@ VCD1 vcd1 0 {vctrl_lock}
 .control
 set wr_singlescale
 set wr_vecnames
-* the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
+* ---- static sweeps
+* -- one deck only: the PFD-driven copy is unpowered during the static sweeps (its supply VSUPD is 0)
 alter VSUPD dc = 0
 alter VCD1 dc = 0
+* -- end
 * a nominal run: twelve static sweeps, COMP = 1 and 0, trim codes 0, 4 and 7, the source (up) and
 * the sink (dn); code 4 in 70 mV steps, codes 0 and 7 at VCTRL_LO, VCTRL_MID and VCTRL_HI only.
 * A mismatch sample: code 4 at VCTRL_LOCK alone (one point a sweep; each point of these sweeps
@@ -213,15 +231,18 @@ foreach comp 1 0
     end
   end
 end
-* ---- dynamic run (static instance idle: both switches off)
+* ---- dynamic run
+* -- one deck only: the static instance idle (both switches off), the PFD-driven copy powered, and
+* the transient's operating point by plain iteration first (the static sweeps set noopiter)
 alter VAUP dc = $&vddc
 alter VAUPB dc = 0
 alter VADN dc = $&vddc
 alter VADNB dc = 0
 alter VSUPD dc = $&vddc
 alter VCD1 dc = $&vlock
-* the transient's operating point as before (plain iteration first), and only what is written kept
 option noopiter=0
+* -- end
+* only what is written is kept
 save vcd1#branch up1 dn1
 tran 2p $&tstop 0 6.25p
 let q1 = i(VCD1)

@@ -187,11 +187,12 @@ def print_figures(out: dict[str, float]) -> None:
         print(f"{k} = {val:.6g}")
 
 
-def main_sample(folder: Path, vdd: float) -> int:
-    """A mismatch sample: the code 4 currents at VCTRL_LOCK (COMP = 1 and 0) and t_rst."""
-    iup_l, idn_l = lock_current(folder, 1, "up"), lock_current(folder, 1, "dn")
-    iup0_l, idn0_l = lock_current(folder, 0, "up"), lock_current(folder, 0, "dn")
-    _, _, tup, tdn = reset_time(folder, vdd, T_SAMPLE_END)
+def sample_figures(static: Path, dynamic: Path, vdd: float) -> dict[str, float]:
+    """A mismatch sample: the code 4 currents at VCTRL_LOCK (COMP = 1 and 0) from the tables in
+    `static` and t_rst from the dynamic run in `dynamic`."""
+    iup_l, idn_l = lock_current(static, 1, "up"), lock_current(static, 1, "dn")
+    iup0_l, idn0_l = lock_current(static, 0, "up"), lock_current(static, 0, "dn")
+    _, _, tup, tdn = reset_time(dynamic, vdd, T_SAMPLE_END)
     t_rst = 0.5 * (tup + tdn)
     out = {
         "iup_ua": iup_l * 1e6,
@@ -205,19 +206,24 @@ def main_sample(folder: Path, vdd: float) -> int:
         "spe_comp_ps": t_rst * (idn_l - iup_l) / iup_l * 1e12,
         "spe_fallback_ps": t_rst * (idn0_l - iup0_l) / iup0_l * 1e12,
     }
-    print("pump_post: a mismatch sample (MC_MM_SWITCH = 1): code 4 at VCTRL_LOCK and t_rst only; "
-          "the window, the other codes and the dynamic charges are not given")
-    print_figures(out)
-    return 0
+    return out
 
 
-def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if "SIGNOFF_VDD" not in os.environ:
-        raise ms.MeasureError("SIGNOFF_VDD is not set: the corner's supply is unknown")
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    if dyn_mode(folder):
-        return main_sample(folder, vdd)
+SAMPLE_NOTE = ("pump_post: a mismatch sample (MC_MM_SWITCH = 1): code 4 at VCTRL_LOCK and t_rst "
+               "only; the window, the other codes and the dynamic charges are not given")
+
+
+def figures(static: Path, dynamic: Path, vdd: float, table: Path | None = None) -> tuple[dict[str, float], bool]:
+    """(the figures, whether this is a mismatch sample) from the static sweeps' tables in
+    `static` and the dynamic run's in `dynamic` (one folder for the one deck; the command bench,
+    benches/pump_bench.py, gives its two decks' folders). A nominal run writes pump_table.csv to
+    `table` (default: `static`). Raises MeasureError when a table is missing, short or garbled."""
+    if dyn_mode(dynamic):
+        return sample_figures(static, dynamic, vdd), True
+    return nominal_figures(static, dynamic, vdd, static if table is None else table), False
+
+
+def nominal_figures(static: Path, dynamic: Path, vdd: float, table: Path) -> dict[str, float]:
     out: dict[str, float] = {}
 
     # ---- static sweeps
@@ -225,7 +231,7 @@ def main() -> int:
     for comp in (1, 0):
         for code in CODES:
             for side in ("up", "dn"):
-                tab[(comp, code, side)] = static_table(folder, comp, code, side)
+                tab[(comp, code, side)] = static_table(static, comp, code, side)
     v, iup1, il1, ir1 = tab[(1, 4, "up")]
     if v.size < 10:
         raise ms.MeasureError(f"the code 4 sweep has {v.size} points in the window, 10 needed")
@@ -236,7 +242,7 @@ def main() -> int:
     iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
 
     # ---- dynamic run (NCYC_FULL cycles)
-    t, d, tup, tdn = reset_time(folder, vdd, COMP0_CYCLES[1] * T_REF)
+    t, d, tup, tdn = reset_time(dynamic, vdd, COMP0_CYCLES[1] * T_REF)
     t_rst = 0.5 * (tup + tdn)
     q0c = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP1_CYCLES)
     q0f = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
@@ -288,7 +294,17 @@ def main() -> int:
     for k in range(v.size):
         rows.append(f"{v[k]:.3f},{iup1[k] * 1e6:.4f},{idn1[k] * 1e6:.4f},{idn0[k] * 1e6:.4f},"
                     f"{il1[k] * 1e6:.3f},{ir1[k] * 1e6:.4f}")
-    (folder / "pump_table.csv").write_text("\n".join(rows) + "\n")
+    (table / "pump_table.csv").write_text("\n".join(rows) + "\n")
+    return out
+
+
+def main() -> int:
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if "SIGNOFF_VDD" not in os.environ:
+        raise ms.MeasureError("SIGNOFF_VDD is not set: the corner's supply is unknown")
+    out, sample = figures(folder, folder, float(os.environ["SIGNOFF_VDD"]))
+    if sample:
+        print(SAMPLE_NOTE)
     print_figures(out)
     return 0
 

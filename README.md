@@ -164,7 +164,7 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
-| benches/ | the ngspice decks and their post scripts: loop, line, mismatch, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); logic_bench.py (cocotb on the model, Icarus reset test) |
+| benches/ | the ngspice decks and their post scripts: loop, line, mismatch, pump, tapsamp, bias, pfd, comb, obuf; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); logic_bench.py (cocotb on the model, Icarus reset test) |
 | odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line bench on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
