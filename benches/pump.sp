@@ -85,16 +85,19 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
 * are timed), the KLU solver; the static sweeps with noopiter (below), and the transient keeps
 * only the vectors it writes.
-* Cost (schematic blocks, the drawn line; this machine beside other runs, a load of 9 to 11 on
-* 8 cores; CPU of the ngspice process): at d371729, `signoff sim signoff/odtap.toml pump
-* --corner tt --samples 20 -j 1 --out build/run-pump-mc`: a mismatch sample 99 to 124 s of CPU,
-* 112 s on average; the nominal run at tt 585 to 593 s (the 68 static points about 120 s, the
-* 100 ns transient the rest), ss_hot 559 s, ff_cold about 810 s (its static points take 370 s of
-* wall time). At 5b977d0 a sample ran all 68 static points and 30 ns: 321 s of CPU (seed 1,
-* ngspice on the run.sp that signoff wrote; 124 s at d371729); the nominal run's static sweeps took
-* 177 s of CPU in place of 115 s (scratch runs of that part alone). The nominal run's floor is
-* its 100 ns transient, about 5 s of CPU a nanosecond. The note "CI: make check takes 49
-* minutes (64 before), over its 30", section "The pump and mismatch benches' cost", has the runs.
+* Cost (schematic blocks, the drawn line; this machine beside other runs, a load of 2 to 5 on
+* 8 cores; CPU of each ngspice process): as two decks (benches/pump_bench.py, the code of
+* a730267), `signoff sim signoff/odtap.toml pump --corner C --samples 0`: the nominal run 289 /
+* 256 / 270 s of CPU for the whole command at tt / ss_hot / ff_cold, of which the 100 ns
+* transient 256 / 226 / 233 s, the twelve static sweeps 15 / 13 / 19 s and the cut's two check
+* decks 6 / 5 / 7 s; `--corner tt --samples 20 -j 1`: a mismatch sample 50 to 64 s of CPU, 58 s
+* on average (its 22 ns transient 47 to 61 s, its four static points 2 to 3 s). This deck run as
+* one (31df709): the nominal run at tt 612 s of ngspice CPU (the 68 static points about 120 s,
+* the transient the rest, about 5 s of CPU a nanosecond with the idle static instance in it), a
+* sample 127 s (CI's run.sp of tt_sample_1 at cedcbec). The note "CI: make check takes 85
+* minutes and 518 core-minutes (the run at cedcbec), over its 30 and 200", section "The pump
+* bench as two decks (a command bench)", has the runs; its section "The pump and mismatch
+* benches' cost" has the earlier levers.
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n

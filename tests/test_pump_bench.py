@@ -98,7 +98,7 @@ def test_dynamic_seed():
 
 
 SEED_DECK = """seed order
-{pre}.option seed={header}
+{pre}.include header.spice
 .subckt rr a b
 .param rv = {{1k*(1+0.1*agauss(0,1,1))}}
 R1 a b {{rv}}
@@ -114,7 +114,9 @@ print i(V1)
 
 
 def ngspice_current(tmp_path, name, pre, header):
-    (tmp_path / f"{name}.sp").write_text(SEED_DECK.format(pre=pre, header=header))
+    # the seed comes in an included header, as the sign-off header does
+    (tmp_path / "header.spice").write_text(f"* header\n.param MC_MM_SWITCH=1\n.option seed={header} \n")
+    (tmp_path / f"{name}.sp").write_text(SEED_DECK.format(pre=pre))
     r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=tmp_path, capture_output=True, text=True)
     line = [ln for ln in r.stdout.splitlines() if ln.strip().lower().startswith("i(v1)")]
     assert r.returncode == 0 and len(line) == 1, r.stdout + r.stderr

@@ -436,3 +436,97 @@ The counts then give 79 / 105 / 66 cycles for 120: with 15 % less a cycle, a cor
 core-minutes, 58 in all for 99 (an estimate from these ratios, not a CI run). The ss_hot run
 stays the longest: its slow tail (the 0.2 ps settling at edge 80 from a 178 ps start) bounds it,
 and a start under 3 % is not taken.
+
+## The pump bench as two decks (a command bench)
+
+The lever: benches/pump.sp held two copies in one netlist, a static instance (odtap_cp, its own
+odtap_bias and, as its reference, a whole extracted odtap_vcdl whose cells sit idle) for the DC
+sweeps and a PFD-driven copy (odtap_pfd, a second odtap_cp, a second whole line) for the
+transient. Each part simulated the other idle: the unpowered dynamic copy at every DC point (each
+one gmin-stepped), and the whole static instance (its extracted line's 1817 elements among it) at
+every time step of the transient. The bench pump is now a command bench (benches/pump_bench.py,
+odtap/pump.py) that runs pump.sp's own sections as two decks in their own folders, at most two
+at once (odtap.blocks.run_decks): the static instance alone, its line cut to the bias chain
+(odtap.blocks.vcdl_dc_cut: 96 devices and 64 capacitors of the line's 1817 elements), with the
+same sweeps and tables; and the PFD-driven copy alone with its whole extracted line, with the same
+transient. benches/pump_post.py's figures() reads the two folders and the same lines are
+printed. pump.sp stays the one source of the netlist and the figures, and still runs by hand as
+one deck. In a nominal run two one-point decks check the cut against the whole line (i(VCS) at
+0.85 V, code 4, COMP = 1): equal to all eleven digits written at the three corners.
+
+Runs (schematic blocks, the drawn line; this machine beside other helpers' runs, a load of 2 to 5
+on 8 cores; CPU of each ngspice process from /proc, and of the whole `signoff sim` command from
+/usr/bin/time):
+- before, at 31df709 (the one deck): `signoff sim signoff/odtap.toml pump --corner tt --samples 0
+  --out build/run-pump-old-tt`: 661 s wall, 612 s of ngspice CPU, 625 s for the whole command;
+  its printed figures, tables and dyn.txt equal the CI run's at cedcbec (/tmp/ci, tt) byte for
+  byte. A sample: ngspice on the CI run's own run.sp of tt_sample_1 (copied to
+  build/run-pump-old-s1 with its cells.spice, signoff's start-up file): 135 s wall, 127 s of CPU,
+  the CI sample's two figures to all digits. In the CI run at cedcbec (under a load of about 13
+  on 8 cores; first to last file time of each folder) the nominal runs took 734 / 584 / 784 s of
+  wall time at tt / ss_hot / ff_cold and the samples 107 to 124 s each.
+- after, the code of a730267 (run before its commit, so pump_bench.json says 31df709+changes):
+  `signoff sim signoff/odtap.toml pump --corner C --samples 0 --out build/run-pump-new-C`,
+  MODEL_BENCH_JOBS=1 at ss_hot and ff_cold (run side by side):
+
+| run | wall | CPU, whole command | dynamic deck | static deck | cut check decks |
+|---|---|---|---|---|---|
+| tt (before: 661 s wall, 625 s CPU) | 286 s | 289 s | 256 s | 15 s | 4 + 2 s |
+| ss_hot | 267 s | 256 s | 226 s | 13 s | 3 + 2 s |
+| ff_cold | 279 s | 270 s | 233 s | 19 s | 5 + 2 s |
+| a sample at tt (before: 135 s wall, 127 s CPU) | 47 to 63 s (its decks) | 60 s on average | 47 to 61 s | 2 to 3 s | - |
+
+So a nominal run costs 4.3 to 4.5 CPU-minutes in place of about 10 (the twelve static sweeps,
+about 120 s of the one deck at tt and 370 s of wall time at ff_cold, take 13 to 19 s alone; the
+100 ns transient about 2.5 s of CPU a nanosecond in place of about 5), and a sample 58 s of
+ngspice CPU on average (50 to 64 s) in place of 127. On CI's counts (3 nominal runs, 20 samples)
+the pump bench goes from about 75 to about 34 core-minutes (13.6 + 20 x 1.0; an estimate from
+these runs, not a CI run).
+
+Figures: at every corner every figure that pump_post prints is the same to the six digits
+printed but four: the line's bias current iline_lock_ua and icp_per_line_lo, _lock and _hi,
+which read ibias (-i(VSUPL)). The cut leaves the idle cells' leakage out of VSUPL's current: a
+constant 17.37 nA at tt, 310.2 nA at ss_hot and 3.56 nA at ff_cold over every sweep (ibias is
+0.013 %, 0.26 % and 0.0022 % lower at VCTRL_LO), so iline_lock_ua moves by -0.0080 / -0.150 /
+-0.00076 % and icp_per_line_lo by +0.013 / +0.26 / +0.0025 % (tt / ss_hot / ff_cold); the
+header defines I_line as the current of the bias branches (MPD, MPM, MPK), which the cut now
+measures without the cells' leakage. No row reads these four. In the twelve tables ip changes by
+at most 4.3e-11 and iref by 6.2e-11 (relative); dyn.txt has the same time points at each corner, its
+current within 5.6 pA (tt, ss_hot) and 135 pA (ff_cold) of peaks near 90 uA, and its UP and DN
+within 0.3 uV. The rows: spe_comp_ps 0.080915 / 0.033175 /
+0.0705869 and spe_fallback_ps 0.96889 / 1.41382 / 0.47459, the same digits as the record's
+(largest relative change 0 for each row at each corner).
+
+Mismatch samples: the kit draws each device's mismatch (AGAUSS in its subcircuit's parameters)
+from ngspice's generator, seeded by the header's `.option seed`, once per device instance in the
+order the netlist expands. The two decks therefore draw other values for each device than the
+one deck did, and from one seed both decks would draw the same sequence: the static deck's first
+devices (the amplifier's odtap_bias) would repeat the dynamic deck's first draws (the kit buffers,
+odtap_pfd). So the dynamic deck of a sample draws from its own seed (the sample's plus 1000003,
+an `.option seed` line before the header's include, which ngspice takes first; a test runs that
+case) and the static deck from the header's. `signoff sim signoff/odtap.toml pump --corner tt
+--samples 20 -j 1 --out build/run-pump-new-mc20` (the code of a730267, its own nominal run at tt
+included; 1431 s wall, 1488 s of CPU for the whole command), mean -3 sigma .. mean +3 sigma
+(sample standard deviation, as signoff's 3sigma):
+
+| row | CI at cedcbec (the one deck) | two decks |
+|---|---|---|
+| pump_spe_compensated_mc | -11.31 .. 13.39 ps (mean 1.04, sigma 4.12) | -10.61 .. 7.27 ps (mean -1.67, sigma 2.98) |
+| pump_spe_fallback_mc | -11.28 .. 13.51 ps (mean 1.12, sigma 4.13) | -7.67 .. 8.83 ps (mean 0.58, sigma 2.75) |
+
+Twenty samples estimate a sigma to about 16 % (one standard error) and a 3-sigma bound to about
+0.54 sigma, 1.6 to 2.2 ps here, so the upper bounds' moves (-6.1 and -4.7 ps) lie at about two
+standard errors of the difference. To see whether the cut changes the distribution or only the
+draws, scripts/pump_static_samples.py ran the static deck alone for seeds 1 to 60, with the whole
+line (which holds the one deck's static instance first, in the one deck's order, so it draws the
+one deck's values: seeds 1 and 2 gave CI's tt_sample_1 and tt_sample_2 currents to all six
+digits) and with the cut (seeds 1 and 2 gave the two-deck run's samples 1 and 2):
+`python3 scripts/pump_static_samples.py build/run-pump-new-mc20/spec/pump/tt_sample_1
+build/run-pump-static-seeds 1 60` (335 s of CPU). Over 60 seeds mismatch_comp_pct has mean 0.040
+and sigma 1.858 % with the whole line, -0.159 and 1.596 % with the cut; mismatch_fallback_pct
+0.240 and 1.665 % against 0.239 and 2.017 %. The two sigmas move in opposite directions for the
+two rows, by -14 % and +21 %, where the difference of two 60-seed sigmas has a standard error of
+about 13 % (1.1 and 1.6 of it), and the means by under one standard error: the cut
+changes which values the devices draw, not their distribution, and the 20-sample rows' change is
+the sampling spread of 20 samples. The spe rows' spread is this static mismatch times t_rst
+(about 214 ps; t_rst's own sigma over the 20 samples is 3.9 ps in CI's run and 3.0 ps here).
