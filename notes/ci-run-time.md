@@ -451,7 +451,9 @@ at once (odtap.blocks.run_decks): the static instance alone, its line cut to the
 same sweeps and tables; and the PFD-driven copy alone with its whole extracted line, with the same
 transient. benches/pump_post.py's figures() reads the two folders and the same lines are
 printed. pump.sp stays the one source of the netlist and the figures, and still runs by hand as
-one deck. In a nominal run two one-point decks check the cut against the whole line (i(VCS) at
+one deck: its .control section only gained marker comments, and ngspice on it with the header of
+CI's tt_sample_1 (build/run-pump-hand-s1, 105 s of CPU) wrote that sample's four tables and
+dyn.txt byte for byte, and pump_post.py printed its figures. In a nominal run two one-point decks check the cut against the whole line (i(VCS) at
 0.85 V, code 4, COMP = 1): equal to all eleven digits written at the three corners.
 
 Runs (schematic blocks, the drawn line; this machine beside other helpers' runs, a load of 2 to 5
