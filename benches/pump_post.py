@@ -1,6 +1,9 @@
 """Figures of the pump bench (benches/pump.sp), from the tables the deck wrote in $SIGNOFF_DIR.
 
-The deck's header defines every figure. This script reads:
+The deck's header defines every figure. Run as the deck's post script (by hand: ngspice on the one
+deck, then this script in its folder) it reads the tables from $SIGNOFF_DIR; the command bench
+(benches/pump_bench.py) runs the deck as two decks and calls figures() with their two folders, the
+static sweeps' and the dynamic run's. It reads:
   st_c<COMP>_k<code>_<up|dn>.txt  static sweeps over VCTRL_LO..VCTRL_HI: i(VCS) (ip), the line's
                                   bias supply current (ibias) and the pump reference (iref); in a
                                   mismatch sample only st_c1_k4_* and st_c0_k4_*, one point each
