@@ -548,6 +548,15 @@ def _static_net(e: dict, cut: bool) -> str:
     return sub + pat.sub(lambda mm: mm.group(1) + VCDL_CUT, net)
 
 
+def _code_up_lines(k: int) -> str:
+    """Control lines of the static decks: trim code k on TRIM2:0 (sources VT2S..VT0S) and the
+    source side on (UP on, DN off; each inverter's input is the complement of its output)."""
+    return (f"let lv = {k & 1} * $&vddc\nalter VT0S dc = $&lv\n"
+            f"let lv = {(k >> 1) & 1} * $&vddc\nalter VT1S dc = $&lv\n"
+            f"let lv = {k >> 2} * $&vddc\nalter VT2S dc = $&lv\n"
+            "alter VAUP dc = 0\nalter VAUPB dc = $&vddc\nalter VADN dc = $&vddc\nalter VADNB dc = 0\n")
+
+
 def pump_cut_check_decks(e: dict) -> dict[str, tuple[str, list[str]]]:
     """Two one-point decks: i(VCS) of the static instance at CUT_CHECK_V, code CUT_CHECK_CODE,
     COMP = 1, UP on, with the whole extracted line (cutchk_full) and with its bias chain alone
@@ -562,17 +571,7 @@ set wr_singlescale
 set wr_vecnames
 let lv = $&vddc
 alter VCOMPS dc = $&lv
-let lv = {k & 1} * $&vddc
-alter VT0S dc = $&lv
-let lv = {(k >> 1) & 1} * $&vddc
-alter VT1S dc = $&lv
-let lv = {k >> 2} * $&vddc
-alter VT2S dc = $&lv
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS {CUT_CHECK_V:.4f} {CUT_CHECK_V:.4f} 0.1
+{_code_up_lines(k)}dc VCS {CUT_CHECK_V:.4f} {CUT_CHECK_V:.4f} 0.1
 let ip = i(VCS)
 wrdata chk.txt ip
 .endc
@@ -620,17 +619,7 @@ def pump_static_deck(e: dict, comp: int, codes: tuple[int, ...]) -> tuple[str, l
     sweeps = []
     for k in codes:
         sweeps.append(f"""* trim code {k}
-let lv = {k & 1} * $&vddc
-alter VT0S dc = $&lv
-let lv = {(k >> 1) & 1} * $&vddc
-alter VT1S dc = $&lv
-let lv = {k >> 2} * $&vddc
-alter VT2S dc = $&lv
-alter VAUP dc = 0
-alter VAUPB dc = $&vddc
-alter VADN dc = $&vddc
-alter VADNB dc = 0
-dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
+{_code_up_lines(k)}dc VCS {v0:.4f} {v1 + 1e-4:.4f} {dv:.6f}
 let ip = i(VCS)
 wrdata {static_file(comp, k, "up")} ip
 alter VAUP dc = $&vddc
