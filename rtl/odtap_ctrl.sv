@@ -257,6 +257,7 @@ module odtap_ctrl (
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     input  logic [3:0] samp,
+    input  logic [1:0] vwin,
     output logic [1:0] band,
     output logic [2:0] cp_trim,
     output logic       cp_comp,
@@ -342,6 +343,18 @@ module odtap_ctrl (
     end
   end
 
+  // ---- window-detector synchroniser (two flip-flops): win = {HI, LO} ------------------------------
+  logic [1:0] vwin_meta, win;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      vwin_meta <= 2'b00;
+      win       <= 2'b00;
+    end else begin
+      vwin_meta <= vwin;
+      win       <= vwin_meta;
+    end
+  end
+
   // ---- classes of the parked line's code, and the steps of a search (header: Search order) ------
   // The parked line (VRST released, PFDEN still low) shows 0000 (minimum delay under 4 T / 7),
   // 1000 (4 T / 7 to 0.8 T), 1100 (0.8 T to 8 T / 7) or any other code (over 8 T / 7, where a
@@ -390,11 +403,15 @@ module odtap_ctrl (
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
   // Start check, with the line parked at the band's minimum delay: the step's class alone; under
   // the band override any class but CLS_OTHER.
-  logic one_period, start_ok;
+  logic one_period, in_window, held, start_ok;
   logic [1:0] code_cls;
   logic [3:0] step_q, step_d;        // the present step of the search
   logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
   assign one_period = (code == CODE_ONE_PERIOD);
+  // The window check (header: VCTRL window): a lock counts only with both window bits low. The
+  // start check (REL) does not read them: VRST has just pulled VCTRL above the window (HI high).
+  assign in_window  = (win == 2'b00);
+  assign held       = one_period && in_window;
   always_comb begin
     case (code)
       CODE_MIN_SHORT:  code_cls = CLS_SHORT;
@@ -551,22 +568,22 @@ module odtap_ctrl (
         end
       end
       S_TRACK: begin
-        hit_d  = one_period ? hit_cnt + 9'd1 : 9'd0;
-        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
-        if (one_period && (hit_cnt >= LOCK_CYC - 9'd1)) begin
+        hit_d  = held ? hit_cnt + 9'd1 : 9'd0;
+        miss_d = held ? 9'd0 : miss_cnt + 9'd1;
+        if (held && (hit_cnt >= LOCK_CYC - 9'd1)) begin
           state_d  = S_LOCKED;
           timer_d  = 9'd0;
           locked_d = 1'b1;
           hit_d    = 9'd0;
           miss_d   = 9'd0;
-        end else if ((!one_period && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
+        end else if ((!held && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
                      (timer >= TRACK_CYC - 9'd1)) begin
           band_fails = 1'b1;
         end
       end
       S_LOCKED: begin
-        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
-        if (!one_period && (miss_cnt >= LOSS_CYC - 9'd1)) begin
+        miss_d = held ? 9'd0 : miss_cnt + 9'd1;
+        if (!held && (miss_cnt >= LOSS_CYC - 9'd1)) begin
           state_d  = S_HOLD;
           timer_d  = 9'd0;
           miss_d   = 9'd0;
@@ -685,7 +702,7 @@ module odtap_ctrl (
       A_TRIM3:  rdata_d = {5'b00000, trim3_q};
       A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
       A_FLAGS:  rdata_d = {failed_q, code};
-      A_SEARCH: rdata_d = {6'b000000, ovr_act_q, (step_q >= STEP_PASS2)};
+      A_SEARCH: rdata_d = {4'b0000, win, ovr_act_q, (step_q >= STEP_PASS2)};
       default:  rdata_d = 8'h00;
     endcase
   end
