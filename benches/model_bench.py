@@ -72,21 +72,38 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          C(V) = c_vctrl at the lock point; the model's cycle-by-cycle run (odtap.model.Loop.step)
          takes c_loop.
   vreset the operating point of odtap_core with VRST = 1, PFDEN = 0 and VCTRL free: v_reset.
-  window VCTRL_LO..VCTRL_HI (0.50..1.20 V) is not measured: it is a design constant of
-         odtap_cp's header, copied in odtap/model.py; a window detector will measure it later.
+  vwin   the window detector alone (odtap/blocks.py vwin_deck): benches/vwin.sp's own netlist
+         (odtap_vwin with odtap_bias's IBCP, VCTRL a 1.7 pF node behind 1 MOhm, LO and HI into
+         kit flip-flops) and its run 1 alone, VCTRL ramped from 0.30 V to 1.50 V and back with
+         0.5 mV/us slow windows over the thresholds, 1 us maximum step; the four thresholds
+         (lo_fall, lo_rise, hi_fall, hi_rise) by benches/vwin_post.py's definition (one edge a
+         crossing, in a slow window, positive hysteresis; any miss fails the bench). Printed as
+         vwin_<name>_v; the Blocks record holds them (Blocks.vwin).
+  The pump's window VCTRL_LO..VCTRL_HI (0.50..1.20 V) is not measured: it is a design constant of
+         odtap_cp's header, copied in odtap/model.py.
 The measured Blocks go to $SIGNOFF_DIR/blocks.json (this run's record).
 
 Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_trims()):
   bw_min_mhz, bw_max_mhz  least and greatest loop bandwidth over every band's lock points for
                           reference periods 5.0 to 6.67 ns (36 periods 0.048 ns apart) that the
-                          band reaches inside VCTRL_LO..VCTRL_HI, COMP = 1, with that band's trim
+                          band reaches inside the held window, COMP = 1, with that band's trim.
+                          The held window (vwin_held_lo_v..vwin_held_hi_v, Blocks.held_window) is
+                          where the loop can hold a lock with the logic's window check: VCTRL
+                          comes down from VRST's level (above the window), so HI clears at HI's
+                          falling threshold and LO sets at LO's falling threshold; the window is
+                          [lo_fall, hi_fall] as this run measured them, inside the pump's
+                          0.50..1.20 V. A lock point between hi_fall and hi_rise keeps HI high
+                          (reached from above) and the logic rejects it.
   b<b>_bw_min_mhz, b<b>_bw_max_mhz, b<b>_vlock_lo_v, b<b>_vlock_hi_v, b<b>_trim, b<b>_points
                           each band's range, its lock VCTRLs and how many periods it reaches
   b<b>_points_outside, b<b>_bw_outside_min_mhz, b<b>_bw_outside_max_mhz,
   b<b>_vlock_outside_lo_v, b<b>_vlock_outside_hi_v, b<b>_unstable_outside, b<b>_points_unreached
                           for the reader: of the 36 periods, those whose lock point lies outside
-                          the window but on the measured table (the loop may still settle there
-                          under the band override), their bandwidths and VCTRLs, how many of them
+                          the held window but on the measured table (the window excludes them:
+                          the logic rejects a band that settles there, under the band override
+                          too; b<b>_points_excluded_in_pump_window counts those of them inside
+                          0.50..1.20 V, and a line per band on stderr gives the counts), their
+                          bandwidths and VCTRLs, how many of them
                           have a loop gain outside 0..1, and the periods the band does not reach
                           on the table at all; points_outside sums the bands. These points are
                           not in bw_min_mhz and bw_max_mhz.
@@ -231,12 +248,25 @@ def rtl_provenance() -> str:
 
 
 # ------------------------------------------------------------------------------- model figures
+def held_window(blocks: md.Blocks) -> tuple[float, float]:
+    """The VCTRL range of the lock points that the loop can hold: Blocks.held_window(), from the
+    window detector's thresholds that this run measured (HI clears at hi_fall and LO sets at
+    lo_fall as VCTRL comes down from VRST's level), inside the pump's VCTRL_LO..VCTRL_HI."""
+    try:
+        return blocks.held_window()
+    except md.ModelError as exc:
+        raise BenchError(f"bandwidth: {exc}") from None
+
+
 def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
+    """For each band, [(T, VCTRL, bandwidth in Hz)] at every period of PERIODS whose lock point
+    lies in the held window (held_window)."""
+    lo, hi = held_window(blocks)
     out = {}
     for b in md.BANDS:
         pts = []
         for T in PERIODS:
-            lp = md.lock_point(blocks, b, T, comp, trims[b])
+            lp = md.lock_point(blocks, b, T, comp, trims[b], lo=lo, hi=hi)
             if lp is None:
                 continue
             v = lp[0]
@@ -248,22 +278,24 @@ def bandwidths(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
 
 def outside_points(blocks: md.Blocks, trims: dict[int, int], comp: int = 1) -> dict:
     """For each band, the reference periods (of PERIODS) that the band does not lock inside the
-    window but does lock elsewhere on the measured table (the loop may settle there under the
-    band override): [(T, VCTRL, bandwidth in Hz, or None where the loop gain is not in 0..1)]."""
+    held window (held_window) but does lock elsewhere on the measured table: the window excludes
+    them (the logic rejects a band that settles there, under the band override too):
+    [(T, VCTRL, bandwidth in Hz, or None where the loop gain is not in 0..1)]."""
     out = {}
+    w_lo, w_hi = held_window(blocks)
     lo, hi = float(blocks.vgrid[0]), float(blocks.vgrid[-1])
     for b in md.BANDS:
         pts = []
         for T in PERIODS:
-            if md.lock_point(blocks, b, T, comp, trims[b]) is not None:
+            if md.lock_point(blocks, b, T, comp, trims[b], lo=w_lo, hi=w_hi) is not None:
                 continue
             lp = md.lock_point(blocks, b, T, comp, trims[b], lo=lo, hi=hi)
             if lp is None:
                 continue
             v = lp[0]
-            if md.VCTRL_LO <= v <= md.VCTRL_HI:
+            if w_lo <= v <= w_hi:
                 raise BenchError(f"band {b} at {T * 1e9:.3f} ns: a lock point at {v:.3f} V inside the "
-                                 "window that the window's search did not find")
+                                 "held window that the window's search did not find")
             g = md.loop_gain(blocks, b, v, comp, trims[b])
             pts.append((T, v, md.bandwidth(g, T) if 0 < g < 1 else None))
         out[b] = pts
@@ -331,6 +363,10 @@ def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict
         raise BenchError("no band reaches any reference period from 5.0 to 6.67 ns in the window")
     out["bw_min_mhz"] = min(allf) / 1e6
     out["bw_max_mhz"] = max(allf) / 1e6
+    w_lo, w_hi = held_window(blocks)
+    out["vwin_held_lo_v"], out["vwin_held_hi_v"] = w_lo, w_hi
+    for k in md.VWIN_KEYS:
+        out[f"vwin_{k}_v"] = blocks.vwin[k]
     fits = trim_fits(blocks)
     outside = outside_points(blocks, trims)
     for b in md.BANDS:
@@ -345,8 +381,16 @@ def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict
             out[f"b{b}_vlock_hi_v"] = max(v)
         if b in fits:
             out[f"b{b}_trim_fit"] = fits[b]
-        # the periods whose lock point lies outside the window (not in the rows' set)
+        # the periods whose lock point lies outside the held window (not in the rows' set): the
+        # window excludes them; of them, those inside the pump's own window 0.50..1.20 V
         out[f"b{b}_points_outside"] = len(outside[b])
+        out[f"b{b}_points_excluded_in_pump_window"] = sum(
+            1 for p in outside[b] if md.VCTRL_LO <= p[1] <= md.VCTRL_HI)
+        print(f"model_bench: band {b}: {len(bw[b])} lock points in the held window "
+              f"{w_lo:.4f}..{w_hi:.4f} V, {len(outside[b])} excluded by the window "
+              f"({out[f'b{b}_points_excluded_in_pump_window']} of them inside the pump's "
+              f"{md.VCTRL_LO:.2f}..{md.VCTRL_HI:.2f} V), {PERIODS.size - len(bw[b]) - len(outside[b])} "
+              "not reached on the table", file=sys.stderr)
         out[f"b{b}_points_unreached"] = PERIODS.size - len(bw[b]) - len(outside[b])
         fo = [p[2] for p in outside[b] if p[2] is not None]
         if outside[b]:

@@ -780,6 +780,57 @@ echo "v_reset = $&vres" > vreset.param
     return deck(e, "odtap model bench: the VRST level of VCTRL (operating point)", body), ["vreset.param"]
 
 
+def vwin_deck(e: dict) -> tuple[str, list[str]]:
+    """The window detector alone: benches/vwin.sp's own netlist (odtap_vwin with odtap_bias's IBCP
+    as its bias, VCTRL a loop-like node behind 1 MOhm, the outputs into kit flip-flops) and its
+    run 1 alone, the ramp from 0.30 V up to 1.50 V and back with its slow windows over the
+    thresholds (1 us maximum step), writing ramp.txt: v(vc), LO, HI. vwin_thresholds reads the
+    four thresholds from it by the vwin bench's own definition (benches/vwin_post.py)."""
+    net = _netlist_of(ROOT / "benches" / "vwin.sp", ".control")
+    for need in ("XW vddw 0 vcp ib lo hi odtap_vwin", "VRAMP n1 0 pwl(", "RS nsrc vc {rs}"):
+        if need not in net:
+            raise BenchError(f"benches/vwin.sp: its netlist has no {need!r}")
+    body = net + """
+.save v(vc) v(lo) v(hi)
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1u 1235u 0 1u
+wrdata ramp.txt v(vc) v(lo) v(hi)
+.endc
+"""
+    return deck(e, "odtap model bench: the window detector's thresholds (odtap_vwin, ramp)", body), ["ramp.txt"]
+
+
+def vwin_thresholds(path: Path, vdd: float) -> dict[str, float]:
+    """The window detector's thresholds (lo_fall, lo_rise, hi_fall, hi_rise, V) from the ramp deck's
+    table, by benches/vwin_post.py's thresholds() (one edge of each output per crossing, each in a
+    slow window of the ramp, positive hysteresis; any miss raises)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("vwin_post", ROOT / "benches" / "vwin_post.py")
+    vp = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(vp)
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no ramp table of the window detector")
+    w = ms.read_wrdata(path)
+    try:
+        lo, hi = ms.column(w, "v(lo)"), ms.column(w, "v(hi)")
+        # the outputs' level as the vwin bench takes it: LO high at the ramp's start (0.30 V)
+        level = float(lo[0])
+        if abs(level - vdd) > 0.05 * vdd or hi[0] > 0.1 * vdd:
+            raise ms.MeasureError(f"at the ramp's start LO = {lo[0]:.3f} V and HI = {hi[0]:.3f} V: "
+                                  f"LO high (VDD {vdd:.3f} V) and HI low are needed")
+        th = vp.thresholds(ms.column(w, "time"), ms.column(w, "v(vc)"), lo, hi, level)
+    except ms.MeasureError as exc:
+        raise BenchError(f"window detector: {exc}") from None
+    out = dict(lo_fall=th["vlo_fall_v"], lo_rise=th["vlo_rise_v"], hi_fall=th["vhi_fall_v"],
+               hi_rise=th["vhi_rise_v"])
+    try:
+        return md.check_vwin(out, vdd)
+    except md.ModelError as exc:
+        raise BenchError(f"window detector: {exc}") from None
+
+
 # ------------------------------------------------------------------------------- post
 def line_dc_map(folders: dict[str, Path], vdd: float) -> dict[str, np.ndarray]:
     """Band 0's DC sweep of the bias nodes (VBP, VBN against VCTRL), over the part that maps the
@@ -950,6 +1001,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
     pumps["pump_dyn"] = pump_dyn_deck(e)
     pumps["cap"] = cap_deck(e)
     pumps["vreset"] = vreset_deck(e)
+    pumps["vwin"] = vwin_deck(e)
     decks = {**decks, **{k: v[0] for k, v in pumps.items()}}
     outs.update({k: v[1] for k, v in pumps.items()})
     folders = run_decks(e, decks, outs, cost=DECK_COST)
@@ -964,6 +1016,8 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
         raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
     w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
     info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
+    vwin = vwin_thresholds(folders["vwin"] / "ramp.txt", e["vdd"])
+    info.update({f"vwin_{k}_v": v for k, v in vwin.items()})
     c_v = cap_table(folders["cap"] / "capv.txt", e["vdd"], grid)
     win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
     info.update(c_loop_min_pf=float(c_v[win].min()) * 1e12, c_loop_max_pf=float(c_v[win].max()) * 1e12)
@@ -975,10 +1029,12 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
                        "c_vctrl: the same at the pump sweep's VCTRL levels, monotone cubic between",
                 bias_tau="the line decks' VBP and VBN behind the slow VCTRL ramp (bias_lag), "
                          "mean of the two nodes and of the four bands",
+                vwin="odtap_vwin alone, benches/vwin.sp netlist and its run 1 (VCTRL ramp up and "
+                     "down), thresholds by benches/vwin_post.py's definition",
                 **{k: v for k, v in info.items()})
     blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
                        idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta,
-                       c_vctrl=c_v, bias_tau=bias_tau)
+                       c_vctrl=c_v, bias_tau=bias_tau, vwin=vwin)
     blocks.to_json(e["dir"] / "blocks.json")
     return blocks, info
 

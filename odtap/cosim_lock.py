@@ -9,7 +9,8 @@ by two inside, so the logic's clock (REF / 2) rises at the first REF rising edge
 and at every second one after. Each REF cycle, at REF's falling edge (the logic's outputs have
 long settled), the test reads band, cp_trim, cp_comp, vctrl_rst and pfd_en, steps the model one
 reference cycle with them and drives samp[3:0] with that cycle's tap sample (the logic
-synchronises it). The register port stays idle (reg_we = 0), so the logic runs from its reset
+synchronises it) and vwin[1:0] with the model's window detector bits of that cycle ({HI, LO},
+Cycle.win; the Blocks must hold the detector's thresholds). The register port stays idle (reg_we = 0), so the logic runs from its reset
 values. The lock time runs from rst_n's rise (just after a REF rising edge) to the REF rising edge
 at which `locked` rose: m T for the m-th REF edge after the release. clk_cycles counts the logic's
 clock edges to it. The trace holds one row per cycle of the logic's clock, [n, band, trim, vrst,
@@ -51,8 +52,12 @@ async def lock_from_reset(dut):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     dut.samp.value = 0
-    cocotb.start_soon(Clock(ref, period_ps, period_high=period_ps // 2, unit="ps").start())
+    if blocks.vwin is None:
+        raise AssertionError("the Blocks record has no window detector thresholds (vwin): the "
+                             "logic's vwin inputs can't be driven")
     loop = md.Loop(blocks, t_ref)
+    dut.vwin.value = loop.win_hi << 1 | loop.win_lo
+    cocotb.start_soon(Clock(ref, period_ps, period_high=period_ps // 2, unit="ps").start())
     for _ in range(RESET_REF):
         await RisingEdge(ref)
     dut.rst_n.value = 1
@@ -73,6 +78,7 @@ async def lock_from_reset(dut):
                           vrst=_int(dut.vctrl_rst), pfd_en=_int(dut.pfd_en))
         cyc = loop.step(ctl)
         dut.samp.value = cyc.samples
+        dut.vwin.value = cyc.win
         await RisingEdge(ref)
         if m % 2 == 1:             # the logic's clock rises at REF edges 1, 3, 5, ... after release
             trace.append([clk_edges, ctl.band, ctl.trim, ctl.vrst, ctl.pfd_en, cyc.samples,

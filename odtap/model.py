@@ -10,9 +10,21 @@ large scale physics experiments, 4.8 and 4.8.1, models a sampled loop in the z-d
 replacing each block with its z-domain representation, which is what step() does cycle by cycle
 (with the blocks' measured, not linearised, curves). Every parameter but one comes from block
 simulations at one corner (class Blocks, measured by benches/model_bench.py through
-odtap/blocks.py): the exception is the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design constant
-of odtap_cp's header copied below and not measured by any bench yet (a window detector will
-measure it later).
+odtap/blocks.py): the exception is the pump's window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design
+constant of odtap_cp's header copied below, which bounds the tables the model needs.
+
+The window detector (odtap_vwin; Blocks.vwin, its four thresholds measured by the model bench's own
+deck of the block, odtap.blocks.vwin_deck). Two comparators with hysteresis, one model state each
+(Loop.win_lo, Loop.win_hi), updated every cycle from VCTRL after the cycle's pump charge:
+    LO  set when V < lo_fall, cleared when V > lo_rise, held in between
+    HI  set when V > hi_rise, cleared when V < hi_fall, held in between
+Its bits go to the logic (rtl/odtap_ctrl.sv's vwin[1:0] = {HI, LO}) with the tap samples: Cycle.win
+= HI << 1 | LO. The detector's delay (100 to 150 ns in odtap_vwin's header) is not modelled: the
+bits follow VCTRL within the cycle. VCTRL comes down from VRST's level (above the window), so a
+start clears HI at hi_fall and sets LO at lo_fall: the lock points that the loop can hold with the
+logic's window check lie in held_window() = [max(VCTRL_LO, lo_fall), min(VCTRL_HI, hi_fall)]. A
+record without the thresholds (vwin None, from before they were measured) has no detector:
+Cycle.win is None, and the logic's co-simulation refuses it.
 
 Per reference cycle n (period T; P0's edge at n T; P8's edge at n T + D[n] - T):
 
@@ -123,9 +135,11 @@ class Blocks:
     vgrid, and v_reset. The pump tables may hold a subset of the (COMP, code) pairs (the model
     bench measures the codes of the logic's reset table, band_trims(), and COMP = 0 only where a
     figure reads it): codes(comp) lists them, and currents() raises ModelError for a pair that
-    was not measured; nothing falls back to another code. Not measured: the window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design
-    constant of odtap_cp's header that this module copies; no circuit measures it yet (a window
-    detector will, later)."""
+    was not measured; nothing falls back to another code. The window detector's four thresholds
+    (vwin: lo_fall, lo_rise, hi_fall, hi_rise, V; the model bench's deck of odtap_vwin alone, the
+    vwin bench's netlist and ramp) are measured too; None in a record from before they were.
+    Not measured: the pump's window VCTRL_LO..VCTRL_HI (0.50..1.20 V), a design constant of
+    odtap_cp's header that this module copies."""
     corner: str
     vdd: float
     vgrid: np.ndarray                      # VCTRL grid, V, ascending, spanning at least 0.50..1.20
@@ -143,6 +157,11 @@ class Blocks:
     bias_tau: float | None = None          # the line's bias lag, s (the time constant of its bias
     #                                        node; None in a record from before it was measured:
     #                                        then the model has no lag)
+    vwin: dict | None = None               # the window detector's thresholds, V: lo_fall (LO
+    #                                        sets, VCTRL falling), lo_rise (LO clears, rising),
+    #                                        hi_fall (HI clears, falling), hi_rise (HI sets,
+    #                                        rising); None in a record from before they were
+    #                                        measured: then the model has no detector
 
     def __post_init__(self):
         self.validate()
@@ -177,6 +196,8 @@ class Blocks:
             if not isinstance(x, (int, float)) or not math.isfinite(x) or not 1e-12 <= x <= 50e-9:
                 raise ModelError(f"bias_tau = {x!r} is not a bias lag (1 ps to 50 ns)")
             self.bias_tau = float(x)
+        if self.vwin is not None:
+            self.vwin = check_vwin(self.vwin, self.vdd)
         if set(self.delay) != set(BANDS):
             raise ModelError(f"delay tables for bands {sorted(self.delay)}, 0..3 needed")
         for b in BANDS:
@@ -217,7 +238,7 @@ class Blocks:
             "iup": {f"{c},{k}": self.iup[(c, k)].tolist() for c, k in sorted(self.iup)},
             "idn": {f"{c},{k}": self.idn[(c, k)].tolist() for c, k in sorted(self.idn)},
             "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
-            "bias_tau": self.bias_tau, "meta": self.meta,
+            "bias_tau": self.bias_tau, "vwin": self.vwin, "meta": self.meta,
         }
         if self.c_vctrl is not None:
             doc["c_vctrl"] = self.c_vctrl.tolist()
@@ -234,7 +255,7 @@ class Blocks:
                 iup={_key(s): np.asarray(i, float) for s, i in doc["iup"].items()},
                 idn={_key(s): np.asarray(i, float) for s, i in doc["idn"].items()},
                 t_rst=doc["t_rst"], c_loop=doc["c_loop"], v_reset=doc["v_reset"],
-                meta=dict(doc.get("meta", {})), bias_tau=doc.get("bias_tau"),
+                meta=dict(doc.get("meta", {})), bias_tau=doc.get("bias_tau"), vwin=doc.get("vwin"),
                 c_vctrl=None if doc.get("c_vctrl") is None else np.asarray(doc["c_vctrl"], float))
         except (KeyError, TypeError, ValueError) as exc:
             if isinstance(exc, ModelError):
@@ -249,6 +270,15 @@ class Blocks:
         except (OSError, json.JSONDecodeError) as exc:
             raise ModelError(f"{p}: {exc}") from exc
         return cls.from_dict(doc)
+
+    def held_window(self) -> tuple[float, float]:
+        """(lo, hi): the VCTRL range of the lock points that the loop can hold with the logic's
+        window check. VCTRL comes down from VRST's level, so HI clears at hi_fall and LO sets at
+        lo_fall; the pump's window VCTRL_LO..VCTRL_HI bounds it too. Raises without thresholds."""
+        if self.vwin is None:
+            raise ModelError("the record has no window detector thresholds (vwin): measure them "
+                             "with the model bench")
+        return max(VCTRL_LO, self.vwin["lo_fall"]), min(VCTRL_HI, self.vwin["hi_fall"])
 
     # --- interpolated look-ups (clamped at the table's ends; clamp reported by the caller)
     def _line(self, band: int) -> PchipInterpolator:
@@ -292,6 +322,28 @@ class Blocks:
                 float(np.interp(v, self.vgrid, self.idn[key])))
 
 
+VWIN_KEYS = ("lo_fall", "lo_rise", "hi_fall", "hi_rise")
+
+
+def check_vwin(vwin, vdd: float) -> dict[str, float]:
+    """The window detector's thresholds as floats, or ModelError: every key of VWIN_KEYS, finite,
+    0 < lo_fall < lo_rise < hi_fall < hi_rise < vdd (positive hysteresis on both comparators, LO's
+    window under HI's)."""
+    if not isinstance(vwin, dict) or set(vwin) != set(VWIN_KEYS):
+        raise ModelError(f"vwin must hold exactly {', '.join(VWIN_KEYS)}")
+    out = {}
+    for k in VWIN_KEYS:
+        x = vwin[k]
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise ModelError(f"vwin {k} = {x!r} is not a voltage")
+        out[k] = float(x)
+    seq = [out[k] for k in VWIN_KEYS]
+    if not (0 < seq[0] < seq[1] < seq[2] < seq[3] < vdd):
+        raise ModelError("vwin thresholds are not 0 < lo_fall < lo_rise < hi_fall < hi_rise < vdd: "
+                         + ", ".join(f"{k} {out[k]:.4f}" for k in VWIN_KEYS))
+    return out
+
+
 def _key(s: str) -> tuple[int, int]:
     c, k = s.split(",")
     return int(c), int(k)
@@ -313,6 +365,8 @@ class Cycle:
     phase_error: float    # t(P8) - t(next P0) at the detector, s (positive: the line is too slow)
     vctrl: float          # V, after this cycle's pump charge
     delay: float          # line delay this cycle, s
+    win: int | None = None   # the window detector's {HI, LO} (HI << 1 | LO) at this cycle's
+    #                          VCTRL; None when the Blocks have no thresholds
 
 
 def tap_code(delay: float, t_ref: float) -> int:
@@ -369,6 +423,23 @@ class Loop:
         self.clamped = 0                # cycles in which VCTRL lay outside the measured tables
         self.saturated = 0              # cycles in which the detector saturated (cycle slip)
         self.n = 0
+        # the window detector's two states: at the start, set only outside the thresholds that
+        # bound the accepted window (inside a comparator's hysteresis band it starts clear)
+        self.win_lo = self.win_hi = None
+        if blocks.vwin is not None:
+            self.win_lo = int(self.vctrl < blocks.vwin["lo_fall"])
+            self.win_hi = int(self.vctrl > blocks.vwin["hi_rise"])
+
+    def window_update(self) -> int | None:
+        """The window detector's comparators at the present VCTRL (each holds its state inside
+        its hysteresis band); returns HI << 1 | LO, or None without thresholds."""
+        w = self.blocks.vwin
+        if w is None:
+            return None
+        v = self.vctrl
+        self.win_lo = int(v <= w["lo_rise"]) if self.win_lo else int(v < w["lo_fall"])
+        self.win_hi = int(v >= w["hi_fall"]) if self.win_hi else int(v > w["hi_rise"])
+        return self.win_hi << 1 | self.win_lo
 
     def phase_step(self, step: float) -> None:
         """Delay REF's edges by `step` seconds from the next cycle on (a reference phase step).
@@ -441,7 +512,8 @@ class Loop:
             # the edge launched at this P0 edge, with the pump's charge of this comparison
             self.flight = (ctl.band, self.edge_delay(ctl.band, self.vbias, self.vctrl))
         self.n += 1
-        return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D)
+        win = self.window_update()
+        return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D, win=win)
 
 
 # ---------------------------------------------------------------------------------------------
