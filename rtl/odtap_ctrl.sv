@@ -22,6 +22,8 @@
 // Ports ("odtap: blocks and ports")
 //   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
 //              here with two flip-flops.
+//   vwin[1:0]  odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] = LO:
+//              under its bottom), resynchronised here with two flip-flops (VCTRL window, below).
 //   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
 //              PFDEN.
 //   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
@@ -56,8 +58,32 @@
 //   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
 //   3 T (a band parked at 0000 in the second pass with its minimum delay between 3.43 T and 4 T
 //   grows to 4 T: 1111, rejected). What four samples cannot tell: a line pinned at either end
-//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as
-//   locked.
+//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100. The window check
+//   (VCTRL window, below) tells it: a line pinned at its longest delay has VCTRL under the
+//   window (LO high), one held at its minimum delay has VCTRL at VRST's level over it (HI high),
+//   and neither is taken as locked.
+//
+// VCTRL window (vwin[1:0], odtap_vwin; the pump holds its currents inside VCTRL_LO..VCTRL_HI,
+//   0.50..1.20 V, odtap_cp's header, and odtap_vwin's window lies inside that)
+//   A lock counts only with both window bits low: in TRACK the one-period code held LOCK_CYC
+//   cycles running with both bits low locks; the one-period code with a window bit high counts
+//   as a miss, as any other code does, so a band whose line settles with VCTRL outside the
+//   window fails at SETTLE_CYC as a wrong code does (under the band override the search then
+//   ends in FAIL and search_fail). In LOCKED, a window bit high, like a code away from one
+//   period, counts towards LOSS_CYC: LOSS_CYC cycles running of either (or of both in turn) are
+//   a loss of lock (lock_lost, and the search starts again).
+//   Start-up: VRST pulls VCTRL to VDD's end, above the window, so HI is high at the start of
+//   every band; the start check (REL) does not read the window, and in TRACK the bits count only
+//   once the line has settled (the lock decision, LOCK_CYC cycles of the one-period code with
+//   both bits low). VCTRL comes down from VRST's level, so HI clears at HI's falling threshold
+//   and LO sets at LO's falling threshold: the lock points that the loop holds lie between LO's
+//   and HI's falling thresholds (about 0.546 V and 1.141 V, odtap_vwin's header); a lock point
+//   between HI's two thresholds keeps HI high and is rejected.
+//   The detector answers in 100 to 150 ns (odtap_vwin's header), the synchroniser in two cycles
+//   more: HI clears at most 15 + 2 cycles after VCTRL has crossed its falling threshold (at 200
+//   MHz), inside the LOCK_CYC cycles that lock needs, so it delays a lock that settles just
+//   inside the window's top by at most that and adds nothing where VCTRL passes the threshold
+//   before the code turns one-period. The bits read in SEARCH[3:2] (Register map).
 //
 // State machine (status register bits 2:0)
 //   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
@@ -72,16 +98,19 @@
 //             over 8 T / 7, where the start would grow into a harmonic lock. A band that fails the
 //             check fails without the detector enabled.
 //   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
-//             towards one period. The samples decide:
-//               the one-period code held LOCK_CYC cycles running          -> LOCKED
-//               any other code held SETTLE_CYC cycles running             -> band failed
+//             towards one period. The samples and the window bits decide:
+//               the one-period code with both window bits low held
+//               LOCK_CYC cycles running                                   -> LOCKED
+//               any other code, or a window bit high, held SETTLE_CYC
+//               cycles running                                            -> band failed
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
 //             A failed step goes to the next step of the search (HOLD again; Search order); when
 //             none is left, or at once when the band override is on, to FAIL.
 //             A step's end (band failed) is decided in one cycle and carried out in the next (the
 //             pipeline stage end_q; Timing): the state stays REL or TRACK for that cycle.
-//   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
-//             lock_lost, drops locked and starts the search again (HOLD, first step).
+//   4 LOCKED  locked = 1. The code away from one-period or a window bit high for LOSS_CYC cycles
+//             running sets the sticky lock_lost, drops locked and starts the search again (HOLD,
+//             first step).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
 //             restart (register CMD) or a reset.
 //   A restart write goes to HOLD (the search's first step) from any state and clears search_fail,
@@ -183,14 +212,16 @@
 //                   blocks, is the check.)
 //   TRACK_CYC  255  (510 ref): longest stay in one band (its time-out: a code that keeps moving).
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
-//                   inside the one-period code before lock is declared.
-//   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
-//                   of the synchronisers (one or two cycles) is not.
+//                   inside the one-period code, with both window bits low, before lock is
+//                   declared; longer than the window detector's 100 to 150 ns.
+//   LOSS_CYC     8  (16 ref): a code away from one period or a window bit high this long is a
+//                   loss of lock; a glitch of the synchronisers (one or two cycles) is not.
 //   Pipeline stages (the register-to-register paths at ss_100C_1v60; `tests/logic/depth.sh`,
 //   Yosys synth and abc on the kit's sky130_fd_sc_hd ss_100C_1v60 cells, OpenSTA with ideal
 //   clocks and no wire; before, at 5b977d0: timer -> band_fails -> next step -> band -> trim mux
-//   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at the
-//   commit that brought this text: step_q -> state_d -> band, 9 gates, 5.41 ns):
+//   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at 6ca6ba3:
+//   step_q -> state_d -> band, 9 gates, 5.41 ns; with the window check, at 8b3458d: code -> the
+//   lock decision -> timer, 9 gates, 6.17 ns, slack 3.52 ns):
 //     end_q    a step's end is decided in one cycle (band_fails) and carried out in the next
 //              from the registered record (the next step, the failed-band mask, FAIL): each step
 //              that ends without lock costs one cycle more, nothing else.
@@ -241,8 +272,13 @@
 //                         or it took or passed over every step and ended in FAIL; 0 under the
 //                         band override, a search of one band, which has no passes. [1] the
 //                         present search is the override band's alone (CTRL[0] as the search's
-//                         start took it: CTRL may have been rewritten since). [7:2] read 0.
+//                         start took it: CTRL may have been rewritten since).
 //                         A FAIL reads as STATUS[7]; SEARCH tells which search it was.
+//                         [3:2] the window bits {HI, LO} as synchronised (vwin; VCTRL window):
+//                         [3] HI, VCTRL over the window; [2] LO, under it. STATUS and FLAGS have
+//                         no bit free, so they are here. After reset it reads 0x08 once the
+//                         synchroniser has HI (VRST holds VCTRL over the window).
+//                         [7:4] read 0.
 //   0x9..0xF    r   0x00  unused
 //   Writes to read-only or unused addresses are ignored.
 //

@@ -12,8 +12,8 @@ reference is a copy of the line's own bias current, so the loop bandwidth follow
 the corners and the bands. Tap samplers read four taps on P0's edge, and the control logic
 (SystemVerilog, clocked at REF/2) starts the loop from reset: it parks the line at its minimum
 delay, searches the four bands in an order set by the tap code each band shows parked, rejects a
-harmonic or zero-delay lock from the tap samples, trims the pump per band and flags lock and loss
-of lock. The analog blocks are transistor-level SPICE
+harmonic or zero-delay lock from the tap samples, holds every lock to the VCTRL window that a
+window detector (odtap_vwin) reports, trims the pump per band and flags lock and loss of lock. The analog blocks are transistor-level SPICE
 on the kit's devices; a sampled z-domain model (odtap/model.py), fed by block benches at the same
 corner, gives the loop's bandwidth, static phase error and lock time from reset, and the logic
 runs against it in cocotb. Everything is judged by the sign-off command at the typical, slow-hot
@@ -181,12 +181,12 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
-| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone |
+| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone, [3:2] the window detector's bits {HI, LO} as synchronised (0x08 after reset once HI has passed the synchroniser: VRST holds VCTRL over the window) |
 
 SEARCH[0] says how far a full search went, and stays 0 under the band override: a search of one
 band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells which search failed,
 since CTRL may have been rewritten after the search began (the override is taken at the next start
-of a search).
+of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARCH[3:2].
 
 ## Limitations
 
@@ -202,12 +202,22 @@ of a search).
   runs at tt and ff_cold; rtl/odtap_ctrl.sv's header). The logic launches pfd_en on REF's rising
   edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
   window, and ss_hot's window is not measured.
-- **Four tap samples.** A line pinned at either end of its range with its delay inside the
-  one-period window (0.8 T to 8 T / 7) shows the one-period code and is taken as locked. A band
-  override can start such a band, for example a band parked with its minimum delay between T and
-  T + t_rst (the detector's reset time), where the detector slips a period at its first
-  comparison and the line stays at its minimum delay; the search's own order does not start one
-  from 150 to 200 MHz on the measured blocks (rtl/odtap_ctrl.sv's header, Search order).
+- **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
+  (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
+  VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
+  the band override the search ends in search_fail), and in lock a window bit high for LOSS_CYC
+  cycles is a loss of lock. VCTRL comes down from VRST's level above the window, so the lock
+  points that the loop holds lie between LO's and HI's falling thresholds (about 0.546 and
+  1.141 V, schematic, odtap_vwin's header): the pump's own window is 0.50 to 1.20 V, and a lock
+  point between HI's two thresholds is rejected. This also tells apart what four tap samples
+  cannot: a line pinned at either end with its delay inside the one-period window (0.8 T to
+  8 T / 7) shows the one-period code, but has VCTRL under the window (pinned at its longest
+  delay: LO) or at VRST's level over it (held at its minimum delay: HI), and is rejected. The
+  window detector answers in 100 to 150 ns, and the model does not model that delay (its bits
+  follow VCTRL within the cycle); the logic's LOCK_CYC (320 to 427 ns) covers it. odtap_core
+  does not bring out WLO and WHI yet, so the transistor loop benches run without the window;
+  with odtap_bias off (ENB high) LO and HI are undefined (odtap_vwin's header), so the window
+  check needs the bias on.
 - **Tracking time-out.** A band whose tap code keeps moving is dropped after 255 cycles of the
   logic's clock; three such bands in one search would take the lock from reset past the
   specification's 10 us.
