@@ -566,3 +566,59 @@ def test_closed_loop_bw_refuses_an_unstable_loop():
         md.closed_loop_bw(1.8, T, 0.8, 0.05)
     with pytest.raises(md.ModelError):
         md.closed_loop_bw(2.5, T)
+
+
+# ---- the window detector (Blocks.vwin, Loop's LO and HI states) -----------------------------------
+VWIN = dict(lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise=1.151)
+
+
+@pytest.mark.parametrize("bad", [
+    dict(VWIN, lo_rise=0.540),                 # LO's hysteresis negative
+    dict(VWIN, hi_rise=1.130),                 # HI's hysteresis negative
+    dict(VWIN, hi_fall=0.550),                 # HI's window under LO's
+    dict(VWIN, hi_rise=1.9),                   # over VDD
+    {k: v for k, v in VWIN.items() if k != "hi_fall"},
+    dict(VWIN, lo_fall=float("nan")),
+    dict(VWIN, lo_fall="0.5"),
+])
+def test_window_thresholds_that_are_not_a_detector_fail(bad):
+    with pytest.raises(md.ModelError):
+        linear_blocks(vwin=bad)
+
+
+def test_window_detector_hysteresis_and_held_window():
+    b = linear_blocks(vwin=VWIN)
+    assert b.held_window() == (0.546, 1.141)
+    assert linear_blocks(vwin=dict(lo_fall=0.40, lo_rise=0.41, hi_fall=1.30, hi_rise=1.31)).held_window() \
+        == (md.VCTRL_LO, md.VCTRL_HI)
+    loop = md.Loop(b, T, vctrl=1.8)
+    assert (loop.win_hi, loop.win_lo) == (1, 0)          # VRST's level: HI
+    seq = [(1.145, 2), (1.140, 0), (1.150, 0), (1.152, 2), (1.142, 2), (0.85, 0), (0.550, 0),
+           (0.545, 1), (0.555, 1), (0.557, 0)]
+    for v, want in seq:
+        loop.vctrl = v
+        assert loop.window_update() == want, v
+    with pytest.raises(md.ModelError, match="no window detector"):
+        linear_blocks().held_window()
+
+
+def test_cycles_carry_the_window_bits():
+    """A start from VRST's level: HI high until VCTRL falls under hi_fall, then both low at the
+    lock point (0.85 V); a record without thresholds gives None."""
+    b = linear_blocks(vwin=VWIN)
+    ctl = md.Controls(band=0, trim=4)
+    cyc, _ = md.run_startup(b, T, lambda n, last: md.Controls(band=0, trim=4, vrst=int(n < 4),
+                                                              pfd_en=int(n > 4)), 3000)
+    wins = [c.win for c in cyc]
+    assert wins[0] == 2 and wins[-1] == 0
+    first_clear = wins.index(0)
+    assert all(w == 2 for w in wins[:first_clear])
+    assert cyc[first_clear].vctrl < VWIN["hi_fall"] <= cyc[first_clear - 1].vctrl
+    assert md.Loop(linear_blocks(), T).step(ctl).win is None
+
+
+def test_window_thresholds_survive_the_record(tmp_path):
+    linear_blocks(vwin=VWIN).to_json(tmp_path / "b.json")
+    assert md.Blocks.from_json(tmp_path / "b.json").vwin == VWIN
+    linear_blocks().to_json(tmp_path / "n.json")
+    assert md.Blocks.from_json(tmp_path / "n.json").vwin is None

@@ -17,6 +17,10 @@ from odtap import measure as ms
 from odtap import model as md
 from test_presets import VDD, ternary
 
+# window detector thresholds whose held window is the pump's 0.50..1.20 V (the rows' set of
+# before the detector)
+VW = dict(lo_fall=0.50, lo_rise=0.51, hi_fall=1.20, hi_rise=1.21)
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
@@ -166,11 +170,11 @@ def test_trim_fit_chooses_among_the_measured_codes():
     # bandwidth grows with the code: code 4 fits 1.5..5 MHz best of all eight
     cur = {(cc, k): np.full(vg.size, 4e-6 * 2 ** (k - 2)) for cc in (0, 1) for k in md.CODES}
     full = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
-                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8, vwin=VW)
     fits_all = mb.trim_fits(full)
     sub = {key: i for key, i in cur.items() if key[1] in (0, 2, 7)}
     part = md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=sub, idn=dict(sub),
-                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8)
+                     t_rst=150e-12, c_loop=1.6e-12, v_reset=1.8, vwin=VW)
     fits_sub = mb.trim_fits(part)
     print("trim fits, all codes:", fits_all, "codes 0 2 7:", fits_sub)
     assert set(fits_all.values()) - {0, 2, 7}        # the full set picks a code not measured below
@@ -224,7 +228,7 @@ def test_bandwidths_over_lock_points():
     delay = {b: T * (1 + 0.3 * b) - kdl * (vg - 0.85) for b in md.BANDS}
     cur = {(cc, k): np.full(vg.size, i0 * (k + 1) / 8) for cc in (0, 1) for k in md.CODES}
     b = md.Blocks(corner="test", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
-                  t_rst=150e-12, c_loop=c, v_reset=1.8)
+                  t_rst=150e-12, c_loop=c, v_reset=1.8, vwin=VW)
     bw = mb.bandwidths(b, {0: 7, 1: 3, 2: 3, 3: 3})
     g0 = i0 * kdl / c
     assert bw[0], "band 0 locks 5.0 ns inside the window"
@@ -284,7 +288,7 @@ def test_lock_points_outside_the_window_are_counted_apart():
     delay = {b: (6.3e-9 - kdl * (vg - 0.50)) * (1 - 0.2 * b) for b in md.BANDS}
     cur = {(cc, k): np.full(vg.size, i0) for cc in (0, 1) for k in md.CODES}
     b = md.Blocks(corner="test", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
-                  t_rst=150e-12, c_loop=c, v_reset=1.8)
+                  t_rst=150e-12, c_loop=c, v_reset=1.8, vwin=VW)
     trims = {k: 4 for k in md.BANDS}
     inside, outside = mb.bandwidths(b, trims), mb.outside_points(b, trims)
     periods_in = {round(p[0] * 1e15) for p in inside[0]}
@@ -543,3 +547,87 @@ def test_ngspice_count_reads_proc():
     n = bl.ngspice_running()
     assert isinstance(n, int) and n >= 0
     assert bl.machine_cores() >= 1
+
+
+def test_bandwidths_keep_to_the_held_window():
+    """The rows' set is the lock points inside the held window [lo_fall, hi_fall] (VCTRL comes
+    down from VRST's level): with the window's top at 0.95 V the points above it leave
+    bandwidths for outside_points, with the same count in all; a point between hi_fall and
+    hi_rise is outside; a record without thresholds fails."""
+    vg = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+    kdl, i0, c = 3e-9, 40e-6, 1.6e-12
+    delay = {b: T * (1 + 0.3 * b) - kdl * (vg - 0.85) for b in md.BANDS}
+    cur = {(cc, k): np.full(vg.size, i0) for cc in (0, 1) for k in md.CODES}
+    kw = dict(corner="test", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur),
+              t_rst=150e-12, c_loop=c, v_reset=1.8)
+    wide = md.Blocks(**kw, vwin=VW)
+    narrow = md.Blocks(**kw, vwin=dict(lo_fall=0.60, lo_rise=0.61, hi_fall=0.95, hi_rise=0.96))
+    trims = {k: 4 for k in md.BANDS}
+    bw_w, bw_n = mb.bandwidths(wide, trims), mb.bandwidths(narrow, trims)
+    out_n = mb.outside_points(narrow, trims)
+    assert narrow.held_window() == (0.60, 0.95)
+    for b in md.BANDS:
+        assert all(0.60 <= v <= 0.95 for _, v, _ in bw_n[b])
+        assert all(v < 0.60 or v > 0.95 for _, v, _ in out_n[b])
+        assert len(bw_n[b]) + len(out_n[b]) >= len(bw_w[b])
+    assert sum(len(bw_n[b]) for b in md.BANDS) < sum(len(bw_w[b]) for b in md.BANDS)
+    with pytest.raises(bl.BenchError, match="no window detector thresholds"):
+        mb.bandwidths(md.Blocks(**kw), trims)
+
+
+def _ramp_table(path: Path, lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise=1.151, chatter=False):
+    """A ramp.txt as the vwin deck writes it: VCTRL 0.30 -> 1.50 -> 0.30 V slowly (0.5 mV/us),
+    LO and HI switching at the given thresholds (with an extra LO pulse on the way up when
+    chatter is set)."""
+    t = np.arange(0, 4800e-6, 1e-6)
+    half = t.size // 2
+    v = np.concatenate([np.linspace(0.30, 1.50, half), np.linspace(1.50, 0.30, t.size - half)])
+    up = np.arange(t.size) < half
+    lo = np.where(up, v < lo_rise, v < lo_fall) * 1.8
+    hi = np.where(up, v > hi_rise, v > hi_fall) * 1.8
+    if chatter:
+        k = int(np.argmin(np.abs(v[:half] - 0.80)))
+        lo[k:k + 3] = 1.8
+    rows = ["time v(vc) v(lo) v(hi)"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, v, lo, hi)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_vwin_thresholds_from_the_ramp_table(tmp_path):
+    """The model bench's window thresholds, by the vwin bench's definition: known thresholds come
+    back; chatter, a table without the detector's edges, or negative hysteresis fail."""
+    f = tmp_path / "ramp.txt"
+    _ramp_table(f)
+    th = bl.vwin_thresholds(f, 1.8)
+    for k, want in dict(lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise=1.151).items():
+        assert th[k] == pytest.approx(want, abs=1e-3)
+    _ramp_table(f, chatter=True)
+    with pytest.raises(bl.BenchError, match="chatter"):
+        bl.vwin_thresholds(f, 1.8)
+    _ramp_table(f, lo_fall=0.556, lo_rise=0.546)           # LO's thresholds swapped
+    with pytest.raises(bl.BenchError):
+        bl.vwin_thresholds(f, 1.8)
+    with pytest.raises(bl.BenchError):
+        bl.vwin_thresholds(tmp_path / "none.txt", 1.8)
+
+
+def test_vwin_deck_is_the_vwin_bench_netlist_with_its_ramp_alone():
+    e = dict(SIGNOFF_HEADER="/h.spice", SIGNOFF_NETLIST="/n.spice")
+    text, outs = bl.vwin_deck(e)
+    assert outs == ["ramp.txt"]
+    assert "XW vddw 0 vcp ib lo hi odtap_vwin" in text and "tran 1u 1235u 0 1u" in text
+    assert "alterparam" not in text and text.count("tran ") == 1
+    assert ".include /h.spice" in text and ".include /n.spice" in text
+
+
+def test_model_cases_generator_refuses_a_record_without_window_thresholds(tmp_path):
+    for c in mmc.CORNERS:
+        doc = json.loads((CASES / f"blocks_{c}.json").read_text())
+        doc.pop("generated_by")
+        if c == "tt":
+            doc["vwin"] = None
+        f = tmp_path / c / "spec" / "model" / c / "blocks.json"
+        f.parent.mkdir(parents=True)
+        f.write_text(json.dumps(doc))
+    before = {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert mmc.main(["make_model_cases.py", str(tmp_path)]) == 1
+    assert before == {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}

@@ -12,7 +12,8 @@ record unchanged in its figures, with a first field `generated_by` naming this s
 folder and the commit the bench ran at. The logic's cocotb bench reads these files as each
 corner's parameters (odtap.model.Blocks.from_json) and drives them at any trim code and COMP
 (its register cases write codes outside the reset table, and its fallback case sets COMP = 0),
-so each record must hold the pump tables of all eight codes at both COMPs: the runs take
+so each record must hold the pump tables of all eight codes at both COMPs, and the window
+detector's thresholds (Blocks.vwin, from which the logic bench drives the logic's vwin inputs): the runs take
 MODEL_BENCH_ALL_CODES=1 (make model-cases sets it; without it the bench measures only the
 reset table's codes). A corner missing from the run, a record that does not load, or one that
 lacks a (COMP, code) pair is an error (nothing is written then).
@@ -53,6 +54,10 @@ def main(argv: list[str]) -> int:
             return 1
         if b.corner != c:
             print(f"make_model_cases: {src} is corner {b.corner}, not {c}", file=sys.stderr)
+            return 1
+        if b.vwin is None:
+            print(f"make_model_cases: {src} has no window detector thresholds (vwin): the logic "
+                  "bench drives the logic's vwin inputs from them", file=sys.stderr)
             return 1
         missing = missing_pairs(b)
         if missing:
