@@ -48,7 +48,8 @@ COCOTB_MODULE = "cocotb_ctrl"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CORNER_CASES = ("lock_150", "lock_175", "lock_200", "out_of_band_above", "out_of_band_below",
                 "zero_delay_hold", "harmonic_start_check", "harmonic_start", "harmonic_jump",
-                "track_timeout", "loss_of_lock")
+                "track_timeout", "loss_of_lock", "window_reject", "window_override", "window_drift",
+                "window_pinned_bottom", "window_pinned_top")
 TT_CASES = ("second_pass", "ref_divider", "registers_reset_values", "registers_trim_per_band", "registers_band_override",
             "registers_comp_fallback", "registers_restart", "registers_flag_clear")
 

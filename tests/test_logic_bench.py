@@ -357,15 +357,111 @@ def test_harmonic_start_keeps_clear_of_the_first_cycle_slip():
         sc.harmonic_start(bl)
 
 
-def test_timeout_ref_puts_the_longest_delay_on_the_code_boundary():
-    band, t0 = sc.timeout_ref(BL)
-    assert band == 0 and t0 == pytest.approx(2.25e-9 * 1.5 / 0.8)
-    d_max = sc.band_range(BL, 0)[1]
-    assert code(d_max, t0 * 1.02) == 0b1000 and code(d_max, t0 * 0.98) == 0b1100
-    assert code(2.25e-9, t0 * 1.02) == 0b0000 and code(2.25e-9, t0 * 0.98) == 0b0000
-    w = sc.wander(t0)
-    assert [w(n) / t0 for n in (0, 9, 10, 19, 20)] == pytest.approx([1.02, 1.02, 0.98, 0.98, 1.02])
+class LineWindow(LineOnly):
+    """LineOnly with window detector thresholds (the held window 0.546 .. 1.141 V)."""
+
+    def __init__(self, d_top, ratio=1.5, vwin=None):
+        super().__init__(d_top, ratio)
+        self.vwin = vwin or dict(lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise=1.151)
+
+
+# a line whose bands span three times their minimum delay (0.3 .. 1.8 V), minimum delays 1.18 apart
+LW_TOP = [2.2e-9, 2.6e-9, 3.07e-9, 3.62e-9]
+
+
+def lw(vwin=None):
+    return LineWindow(LW_TOP, ratio=3.0, vwin=vwin)
+
+
+def test_timeout_ref_holds_both_periods_in_the_window():
+    bl = lw()
+    band, t0, swing = sc.timeout_ref(bl)
+    assert swing == sc.TIMEOUT_SWINGS[0]
+    lo, hi = sc.held_window(bl)
+    for t in (t0 * (1 + swing), t0 * (1 - swing)):
+        v = sc.lock_vctrl(bl, band, t)
+        assert lo + sc.TIMEOUT_EDGE_V - 1e-6 <= v <= hi - sc.TIMEOUT_EDGE_V + 1e-6
+        assert code(sc.band_range(bl, band)[0], t) in sc.START_CODES
+    # each step leaves the line (at the other period's lock) off the one-period code
+    assert code(t0 * (1 + swing), t0 * (1 - swing)) != 0b1100
+    assert code(t0 * (1 - swing), t0 * (1 + swing)) != 0b1100
+    w = sc.wander(t0, swing)
+    assert [w(n) / t0 for n in (0, 9, 10, 19, 20)] == pytest.approx(
+        [1 + swing, 1 + swing, 1 - swing, 1 - swing, 1 + swing])
     assert sc.wander(1.0, swing=0.1, half=2)(3) == pytest.approx(0.9)
+    # a band whose room in the window is under the swing's ratio has no such reference
+    with pytest.raises(sc.ScenarioError):
+        sc.timeout_ref(LineWindow([2.25e-9, 4.5e-9, 6.75e-9, 9e-9], ratio=1.2))
+
+
+def test_expected_band_rejects_a_band_that_locks_outside_the_window():
+    """At 150 MHz every band parks at 0000 and the second pass starts band 3 first: it reaches one
+    period at 1.169 V, over the window's top (hi_fall 1.141 V), so it settles outside the window
+    and the search goes on to band 2 (0.921 V). window=False gives band 3 (the tap samples
+    alone)."""
+    t = 1 / 150e6
+    bl = lw()
+    assert [code(sc.band_range(bl, b)[0], t) for b in range(4)] == [0] * 4
+    assert sc.lock_vctrl(bl, 3, t) == pytest.approx(1.1688, abs=1e-3)
+    assert bl.line_delay(3, sc.lock_vctrl(bl, 3, t)) == pytest.approx(t, rel=1e-9)
+    assert sc.expected_band(bl, t, window=False) == 3
+    assert sc.expected_band(bl, t) == 2 and sc.expected_band(bl, t, strict=True) == 2
+    out, inside, t_ref = sc.window_reject_ref(bl, [150])
+    assert (out, inside) == (3, 2) and t_ref == pytest.approx(t, rel=1e-12)
+    # without thresholds the whole table counts: band 3
+    assert sc.expected_band(LineOnly(LW_TOP, ratio=3.0), t) == 3
+    # strict refuses an answer whose lock point lies within WIN_MARGIN_V of the window's edge
+    edge = lw(dict(lo_fall=0.546, lo_rise=0.556, hi_fall=0.925, hi_rise=0.935))
+    assert sc.expected_band(edge, t) == 2
+    with pytest.raises(sc.ScenarioError):
+        sc.expected_band(edge, t, strict=True)
+
+
+def test_window_reject_variant_moves_one_edge_under_the_first_band():
+    """With the window's top at 1.20 V band 3 locks inside it at 150 MHz (1.169 V); the variant
+    moves HI's thresholds to 20 mV under that lock point, hysteresis kept, and band 2 locks."""
+    bl = lw(dict(lo_fall=0.546, lo_rise=0.556, hi_fall=1.20, hi_rise=1.21))
+    assert sc.expected_band(bl, 1 / 150e6) == 3
+    vw, out, inside, t = sc.window_reject_variant(bl, refs_mhz=(150,))
+    assert (out, inside) == (3, 2)
+    v_out = sc.lock_vctrl(bl, out, t)
+    assert vw["hi_fall"] == pytest.approx(v_out - sc.WIN_MOVE_V)
+    assert vw["hi_rise"] - vw["hi_fall"] == pytest.approx(0.010)
+    assert (vw["lo_fall"], vw["lo_rise"]) == (0.546, 0.556)
+
+
+def test_pinned_refs_put_the_line_at_0_9_periods():
+    bl = lw()
+    b, t = sc.pinned_bottom_ref(bl)
+    assert sc.band_range(bl, b)[1] == pytest.approx(sc.PIN_RATIO * t)
+    assert code(sc.band_range(bl, b)[1], t) == 0b1100
+    assert code(sc.band_range(bl, b)[0], t) in sc.START_CODES
+    b, t = sc.pinned_top_ref(bl)
+    assert sc.band_range(bl, b)[0] == pytest.approx(sc.PIN_RATIO * t)
+    assert code(sc.band_range(bl, b)[0], t) == 0b1100
+
+
+def test_drift_scenario_takes_the_lock_point_past_the_threshold():
+    bl = lw()
+    band, t1, t2, side = sc.drift_scenario(bl)
+    v2 = sc.lock_vctrl(bl, band, t2)
+    if side == "hi":
+        assert v2 == pytest.approx(bl.vwin["hi_rise"] + sc.DRIFT_BEYOND_V, abs=1e-6)
+    else:
+        assert v2 == pytest.approx(bl.vwin["lo_fall"] - sc.DRIFT_BEYOND_V, abs=1e-6)
+    assert sc.expected_band(bl, t2, strict=True) != band
+    d = sc.drift(t1, t2, 10, 100)
+    assert d(0) == t1 and d(10) == t1 and d(60) == pytest.approx((t1 + t2) / 2) and d(500) == t2
+
+
+def test_override_outside_ref_locks_outside_the_held_window():
+    bl = lw()
+    b, t, v = sc.override_outside_ref(bl)
+    lo, hi = sc.held_window(bl)
+    assert v > hi + sc.WIN_MARGIN_V or v < lo - sc.WIN_MARGIN_V
+    assert sc.reaches(bl, b, t) and code(sc.band_range(bl, b)[0], t) in sc.START_CODES
+    with pytest.raises(sc.ScenarioError):
+        sc.override_outside_ref(BL)            # no thresholds: no window to lock outside of
 
 
 def test_jump_scenario_takes_the_first_jump_that_loses_lock():

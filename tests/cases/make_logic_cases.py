@@ -15,7 +15,9 @@ SPAN = 2.2, inside the 1.65 to 2.66 that the measured line's bands span to 0.5 V
 parked between T and 8 T / 7 reaches two periods (the harmonic_start case needs 2.1 T).
 The pump: source and sink currents constant over VCTRL, (4 + code) x 2.5 uA (20 uA at code 4)
 times a corner factor; COMP = 1 gives equal currents, COMP = 0 (the fallback) a sink 2 % above the
-source. Loop capacitance 1.62 pF, detector reset time 150 ps.
+source. Loop capacitance 1.62 pF, detector reset time 150 ps. The window detector's thresholds:
+LO 0.546 / 0.556 V and HI 1.141 / 1.151 V (falling / rising VCTRL) at every corner, round figures
+near odtap_vwin's header's (schematic, tt), not measured here.
 
 Run: python3 tests/cases/make_logic_cases.py (or make logic-cases).
 """
@@ -37,6 +39,7 @@ T_RST = 150e-12
 V_BOTTOM = 0.50       # V, where the line is SPAN x its shortest delay
 SPAN = 2.2
 FALLBACK_MISMATCH = 0.02
+VWIN = dict(lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise=1.151)   # V, synthetic
 # corner: (VDD, line delay factor, pump current factor)
 CORNERS = {
     "tt": (1.80, 1.00, 1.00),
@@ -62,7 +65,7 @@ def synthetic_blocks(corner: str) -> Blocks:
             iup[(comp, code)] = i
             idn[(comp, code)] = i * (1.0 if comp else 1.0 + FALLBACK_MISMATCH)
     return Blocks(corner=corner, vdd=vdd, vgrid=vgrid, delay=delay, iup=iup, idn=idn,
-                  t_rst=T_RST, c_loop=C_LOOP, v_reset=vdd,
+                  t_rst=T_RST, c_loop=C_LOOP, v_reset=vdd, vwin=dict(VWIN),
                   meta={"generated_by": "tests/cases/make_logic_cases.py",
                         "source": "synthetic (not measured): linear line per band, constant "
                                   "pump currents; see the generator's docstring"})

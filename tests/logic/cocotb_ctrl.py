@@ -7,6 +7,8 @@ which the logic's clock (REF / 2, divided inside the RTL) does not rise (the har
 """
 from __future__ import annotations
 
+from dataclasses import replace
+
 import cocotb
 
 import harness as hz
@@ -93,7 +95,8 @@ async def case_out_of_band(dut, which: str) -> None:
                 f"STATUS reads {status:#04x}: search_fail 1, locked 0, state FAIL expected")
     bench.check((flags >> 4) == 0xF, f"FLAGS reads {flags:#04x}: all four bands failed expected")
     search = await bench.read(hz.A_SEARCH)
-    bench.check(search == 0x01, f"SEARCH reads {search:#04x}: the search ends in its second pass")
+    bench.check(search == 0x09, f"SEARCH reads {search:#04x}: 0x09 expected (the search ends in its "
+                                "second pass; the line parked by VRST, so the window bit HI is high)")
     bench.check(bench.rows[-1].vrst == 1 and bench.rows[-1].pfd_en == 0,
                 "after the failed search the line is not parked (VRST 1, PFDEN 0)")
     bench.finish()
@@ -144,7 +147,7 @@ def gapped(blocks):
         delay[b] = k * blocks.delay[b]
     return hz.Blocks(corner=blocks.corner + "-gapped", vdd=blocks.vdd, vgrid=blocks.vgrid,
                      delay=delay, iup=blocks.iup, idn=blocks.idn, t_rst=blocks.t_rst,
-                     c_loop=blocks.c_loop, v_reset=blocks.v_reset)
+                     c_loop=blocks.c_loop, v_reset=blocks.v_reset, vwin=blocks.vwin)
 
 
 def model_lock(blocks, t_ref: float, cycles: int = 2000) -> hz.Loop:
@@ -284,21 +287,25 @@ async def harmonic_start(dut):
     flags = await bench.read(hz.A_FLAGS)
     bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
     search = await bench.read(hz.A_SEARCH)
-    bench.check(search == 0x02, f"SEARCH reads {search:#04x}: 0x02 (the override's search) expected")
+    bench.check(search == 0x0A, f"SEARCH reads {search:#04x}: 0x0a (the override's search, the line "
+                                "parked by VRST with the window bit HI high) expected")
     bench.finish()
 
 
 @cocotb.test()
 async def track_timeout(dut):
-    """The tracking time-out: band 00 by override, pinned at its longest delay, which sits on the
-    lower end of the one-period code (0.8 T0), under a reference whose period steps between
-    T0 (1 + 2 %) and T0 (1 - 2 %) every ten cycles: the code moves between 1000 and 1100, held
-    neither LOCK_CYC nor SETTLE_CYC cycles running, so the band ends at TRACK_CYC cycles (the
-    detector enabled TRACK_CYC + 1 cycles with the step's end), fails, and locked never rises."""
+    """The tracking time-out: a band by override under a reference whose period steps between
+    T0 (1 + s) and T0 (1 - s) every ten cycles (scenarios.timeout_ref: both periods' lock points
+    inside the held window, s 0.12 to 0.18): each step puts the line off the one-period code and
+    the loop brings it back, so the code moves between 1100 and others with the window bits low,
+    held neither LOCK_CYC nor SETTLE_CYC cycles running; the band ends at TRACK_CYC cycles (the
+    detector enabled TRACK_CYC + 1 cycles with the step's end), fails, and locked never rises.
+    (A line pinned at its longest delay on the code's boundary, this case's scenario before the
+    window check, now fails at SETTLE_CYC: VCTRL under the window, LO high, holds no cycle.)"""
     blocks = hz.load_blocks()
-    band, t0 = sc.timeout_ref(blocks)
+    band, t0, swing = sc.timeout_ref(blocks)
     bench = hz.Bench(dut, blocks, t0)
-    bench.ref_period = sc.wander(t0)
+    bench.ref_period = sc.wander(t0, swing)
     await bench.reset()
     start = await bench.override_until_fail(band, 600)
     rows, on = bench.detector_on(start)
@@ -308,17 +315,19 @@ async def track_timeout(dut):
         tracking = rows[i0:i1]
         one = bench.max_run(tracking, lambda r: r.rdata & 0xF == sc.ONE_PERIOD_CODE)
         other = bench.max_run(tracking, lambda r: r.rdata & 0xF != sc.ONE_PERIOD_CODE)
-        pinned = sum(1 for r in tracking if r.delay >= 0.999 * sc.band_range(blocks, band)[1])
-        dut._log.info("%s: band %d, T0 %.3f ns (%.1f MHz); PFDEN high %d cycles (TRACK_CYC %d + 1); "
-                      "longest run of 1100 %d, of any other code %d; line at its longest delay in %d "
-                      "of them", hz.corner(), band, 1e9 * t0, 1e-6 / t0, len(tracking), hz.TRACK_CYC,
-                      one, other, pinned)
+        late = tracking[len(tracking) // 2:]
+        inside = sum(1 for r in late if r.win == 0)
+        dut._log.info("%s: band %d, T0 %.3f ns (%.1f MHz), swing %.2f; PFDEN high %d cycles "
+                      "(TRACK_CYC %d + 1); longest run of 1100 %d, of any other code %d; window "
+                      "bits low in %d of the last %d", hz.corner(), band, 1e9 * t0, 1e-6 / t0,
+                      swing, len(tracking), hz.TRACK_CYC, one, other, inside, len(late))
         bench.check(len(tracking) == hz.TRACK_CYC + 1,
                     f"PFDEN high {len(tracking)} cycles: the time-out ends the band after "
                     f"TRACK_CYC + 1 = {hz.TRACK_CYC + 1}")
         bench.check(0 < one < hz.LOCK_CYC and 0 < other < hz.SETTLE_CYC,
                     f"the code did not keep moving: runs of 1100 up to {one}, of another up to {other}")
-        bench.check(pinned > hz.TRACK_CYC // 2, f"the line sat at its longest delay in {pinned} cycles only")
+        bench.check(inside == len(late), f"the window bits were high in {len(late) - inside} of "
+                                         "the last half's cycles: VCTRL left the window")
     await bench.run(20)
     bench.check(not bench.ever("locked"), "locked rose on a code that keeps moving")
     status = await bench.read(hz.A_STATUS)
@@ -440,8 +449,9 @@ async def registers_reset_values(dut):
     want = {hz.A_CTRL: 0x08, hz.A_CMD: 0x00}
     for b in range(4):
         want[hz.A_TRIM0 + b] = trims[b]
-    for a in range(0x8, 0x10):
+    for a in range(0x9, 0x10):
         want[a] = 0x00
+    want[hz.A_SEARCH] = 0x08      # the window bit HI: VRST holds VCTRL above the window
     for a, w in want.items():
         v = await bench.read(a)
         bench.check(v == w, f"register {a:#x} reads {v:#04x} after reset, {w:#04x} expected")
@@ -510,7 +520,10 @@ async def registers_band_override(dut):
     flags = await bench.read(hz.A_FLAGS)
     bench.check(flags >> 4 == 1 << bad, f"FLAGS {flags:#04x}: only band {bad} failed expected")
     search = await bench.read(hz.A_SEARCH)
-    bench.check(search == 0x02, f"SEARCH {search:#04x}: the override's search (0x02) expected")
+    # SEARCH[3:2], the window bits, are not judged here: VRST is taking VCTRL from the pinned
+    # line's bottom to its own level while these registers are read
+    bench.check(search & 0x03 == 0x02, f"SEARCH {search:#04x}: the override's search (bits 1:0 "
+                                       "10) expected")
     bench.loop.t_ref = t_ref
     await bench.write(hz.A_CTRL, 0x08 | (good << 1) | 1)
     await bench.write(hz.A_CMD, hz.CMD_RESTART)
@@ -615,3 +628,209 @@ async def registers_flag_clear(dut):
     bench.check(bench.rows[-1].lock_lost == 0, "the CMD write did not clear lock_lost")
     bench.check(bench.rows[-1].locked == 1, "clearing lock_lost dropped locked")
     bench.finish()
+
+
+# ---- the VCTRL window (rtl/odtap_ctrl.sv's header, VCTRL window) --------------------------------
+def logic_win(r: hz.Row) -> int:
+    """The logic's own synchronised window bits {HI, LO}, SEARCH[3:2] (reg_rdata with reg_addr at
+    SEARCH)."""
+    return (r.rdata >> 2) & 0x3
+
+
+def window_hold_runs(rows) -> int:
+    """The longest run of rows with PFDEN high, the one-period code and a window bit high in the
+    logic's own view (SEARCH[3:2]): what the tap samples alone would have taken as lock after
+    LOCK_CYC cycles."""
+    best = cur = 0
+    for r in rows:
+        cur = cur + 1 if (r.pfd_en and r.samples == sc.ONE_PERIOD_CODE and logic_win(r)) else 0
+        best = max(best, cur)
+    return best
+
+
+def band_rows(rows, band: int) -> list:
+    """The rows of the first stretch in which the band output holds `band` with PFDEN high at
+    least once (one start of that band)."""
+    out, seen = [], False
+    for r in rows:
+        if r.band == band:
+            out.append(r)
+            seen = seen or r.pfd_en
+        elif out:
+            if seen:
+                return out
+            out = []
+    return out if seen else []
+
+
+@cocotb.test()
+async def window_reject(dut):
+    """A band that settles outside the window is rejected and the next band locks. On the corner's
+    tables the search order starts no band that settles outside the window from 150 to 200 MHz,
+    so the window detector's thresholds are moved (scenarios.window_reject_variant: one edge 20 mV
+    inside the lock point of the band that the search starts first): that band reaches the
+    one-period code with a window bit high and holds it over LOCK_CYC cycles, which the tap
+    samples alone would take as lock; the logic fails it (its FLAGS bit) and locks the next step's
+    band with both window bits low."""
+    base = hz.load_blocks()
+    vw, out, inside, t_ref = sc.window_reject_variant(base)
+    blocks = replace(base, vwin=vw)
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    dut.reg_addr.value = hz.A_SEARCH               # reg_rdata shows SEARCH (window bits) each cycle
+    start = len(bench.rows)
+    k = await lock_and_hold(bench, f"{1e-6 / t_ref:.1f} MHz, window moved")
+    rows = bench.rows[start:]
+    first = band_rows(rows, out)
+    held = window_hold_runs(first)
+    bits = sorted({logic_win(r) for r in first if r.pfd_en and r.samples == sc.ONE_PERIOD_CODE})
+    dut._log.info("%s: %.1f MHz, thresholds %s; band %d started, one-period code with a window bit "
+                  "high %d cycles running (logic's bits %s), then band %d; locked after %s cycles "
+                  "in band %d, window bits %d at the end", hz.corner(), 1e-6 / t_ref,
+                  {n: round(x, 4) for n, x in vw.items()}, out, held, bits, inside, k,
+                  bench.rows[-1].band, logic_win(bench.rows[-1]))
+    bench.check(bool(first), f"band {out} was never started")
+    bench.check(held >= hz.LOCK_CYC, f"band {out} held the one-period code with a window bit high "
+                                     f"{held} cycles running, LOCK_CYC {hz.LOCK_CYC} expected")
+    bench.check(not any(r.locked for r in first), f"locked rose in band {out}, outside the window")
+    bench.check(bench.rows[-1].band == inside, f"locked in band {bench.rows[-1].band}, {inside} expected")
+    bench.check(logic_win(bench.rows[-1]) == 0 and bench.rows[-1].win == 0,
+                "locked with a window bit high")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((flags >> 4) & (1 << out), f"FLAGS reads {flags:#04x}: band {out} failed expected")
+    bench.finish()
+
+
+@cocotb.test()
+async def window_override(dut):
+    """An override into a band that settles outside the window ends in search_fail: the band
+    reaches the one-period code with its lock point outside the held window (the corner's own
+    thresholds; scenarios.override_outside_ref), holds it with a window bit high over LOCK_CYC
+    cycles, and fails; FLAGS shows it alone, locked never rises."""
+    blocks = hz.load_blocks()
+    band, t_ref, v_lock = sc.override_outside_ref(blocks)
+    bench = hz.Bench(dut, blocks, t_ref)
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    dut.reg_addr.value = hz.A_SEARCH
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 600)
+    rows = bench.rows[start:]
+    held = window_hold_runs(rows)
+    on = [r for r in rows if r.pfd_en]
+    dut._log.info("%s: band %d at %.1f MHz, lock point %.4f V (held window %.4f..%.4f V); "
+                  "one-period code with a window bit high %d cycles running; search_fail after %s "
+                  "cycles; VCTRL at the end of tracking %.4f V", hz.corner(), band, 1e-6 / t_ref,
+                  v_lock, *sc.held_window(blocks), held, k, on[-1].vctrl if on else float("nan"))
+    bench.check(k is not None, "search_fail did not rise under the override")
+    bench.check(held >= hz.LOCK_CYC, f"the one-period code with a window bit high {held} cycles "
+                                     f"running, LOCK_CYC {hz.LOCK_CYC} expected")
+    bench.check(not bench.ever("locked", start), "locked rose outside the window")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
+    status = await bench.read(hz.A_STATUS)
+    bench.check((status & 0x7) == hz.S_FAIL and status & 0x80, f"STATUS reads {status:#04x}: FAIL expected")
+    bench.finish()
+
+
+DRIFT_CYCLES = 400          # clk cycles of the reference's drift
+
+
+@cocotb.test()
+async def window_drift(dut):
+    """VCTRL drifting out of the window while locked: locked at t_from, the reference drifts
+    (over DRIFT_CYCLES cycles) to t_to, at which the band's lock point lies 20 mV beyond the
+    threshold that sets a window bit (scenarios.drift_scenario); the line follows and keeps the
+    one-period code, the window bit rises, and LOSS_CYC cycles later lock_lost rises and locked
+    falls; the search locks again in the band that t_to takes, with both window bits low."""
+    blocks = hz.load_blocks()
+    band, t1, t2, side = sc.drift_scenario(blocks)
+    bench = hz.Bench(dut, blocks, t1)
+    await bench.reset()
+    if await lock_and_hold(bench, f"{1e-6 / t1:.1f} MHz") is None:
+        bench.finish()
+    dut.reg_addr.value = hz.A_SEARCH
+    bench.ref_period = sc.drift(t1, t2, bench.n, DRIFT_CYCLES)
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.lock_lost, DRIFT_CYCLES + 100)
+    rows = bench.rows[start:]
+    bit = hz.WIN_HI if side == "hi" else hz.WIN_LO
+    first = next((i for i, r in enumerate(rows) if logic_win(r) & bit), None)
+    dut._log.info("%s: band %d locked at %.1f MHz, drift to %.1f MHz (side %s); the logic's window "
+                  "bit rose %s cycles into the drift at VCTRL %.4f V, lock_lost %s cycles in",
+                  hz.corner(), band, 1e-6 / t1, 1e-6 / t2, side, first,
+                  rows[first].vctrl if first is not None else float("nan"), k)
+    bench.check(first is not None, f"the window bit {side.upper()} never rose during the drift")
+    bench.check(k is not None, "lock_lost did not rise")
+    if first is not None and k is not None:
+        before = rows[:first]
+        bench.check(all(r.locked and r.samples == sc.ONE_PERIOD_CODE for r in before),
+                    "the lock or the one-period code was lost before the window bit rose")
+        tail = rows[first:k]
+        bench.check(all(r.samples == sc.ONE_PERIOD_CODE for r in tail),
+                    "the code left one period between the window bit and lock_lost: the loss is "
+                    "not the window's")
+        bench.check(hz.LOSS_CYC <= k - first <= hz.LOSS_CYC + 3,
+                    f"lock_lost {k - first} cycles after the logic's window bit, LOSS_CYC "
+                    f"{hz.LOSS_CYC} expected")
+        bench.check(bench.rows[-1].locked == 0, "locked still high with lock_lost")
+        want = sc.expected_band(blocks, t2)
+        await lock_and_hold(bench, f"relock at {1e-6 / t2:.1f} MHz")
+        bench.check(bench.rows[-1].band == want, f"relocked in band {bench.rows[-1].band}, {want} expected")
+        bench.check(logic_win(bench.rows[-1]) == 0, "relocked with a window bit high")
+        bench.check(bench.rows[-1].lock_lost == 1, "lock_lost did not stay high")
+    bench.finish()
+
+
+async def case_pinned(dut, end: str) -> None:
+    blocks = hz.load_blocks()
+    band, t_ref = sc.pinned_bottom_ref(blocks) if end == "bottom" else sc.pinned_top_ref(blocks)
+    bench = hz.Bench(dut, blocks, t_ref)
+    bench.pin_min = end == "top"
+    await bench.reset()
+    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)
+    await bench.write(hz.A_CMD, hz.CMD_RESTART)
+    dut.reg_addr.value = hz.A_SEARCH
+    start = len(bench.rows)
+    k = await bench.run_until(lambda r: r.search_fail, 600)
+    rows = bench.rows[start:]
+    held = window_hold_runs(rows)
+    bit = hz.WIN_LO if end == "bottom" else hz.WIN_HI
+    on = [r for r in rows if r.pfd_en]
+    d_lim = sc.band_range(blocks, band)[1 if end == "bottom" else 0]
+    pinned = sum(1 for r in on if abs(r.delay - d_lim) < 1e-3 * d_lim)
+    bits = sorted({logic_win(r) for r in on if r.samples == sc.ONE_PERIOD_CODE})
+    dut._log.info("%s: band %d at %.1f MHz, pinned at its %s delay (%.3f periods) in %d of %d "
+                  "cycles with PFDEN high; one-period code with a window bit high %d cycles "
+                  "running (logic's bits %s); search_fail after %s cycles", hz.corner(), band,
+                  1e-6 / t_ref, "longest" if end == "bottom" else "minimum", d_lim / t_ref, pinned,
+                  len(on), held, bits, k)
+    bench.check(k is not None, "search_fail did not rise")
+    bench.check(pinned > len(on) // 2, f"the line sat at its {end} end in {pinned} of {len(on)} cycles")
+    bench.check(held >= hz.LOCK_CYC, f"one-period code with a window bit high {held} cycles running, "
+                                     f"LOCK_CYC {hz.LOCK_CYC} expected (the tap samples alone take that as lock)")
+    bench.check(bit in bits and set(bits) <= {0, bit},
+                f"the logic's window bits {bits} with the one-period code: {bit} (and 0 while the "
+                "line passes through the window) expected")
+    bench.check(not bench.ever("locked", start), "locked rose on a pinned line")
+    flags = await bench.read(hz.A_FLAGS)
+    bench.check((flags >> 4) == (1 << band), f"FLAGS reads {flags:#04x}: band {band} alone failed expected")
+    bench.finish()
+
+
+@cocotb.test()
+async def window_pinned_bottom(dut):
+    """The line pinned at its longest delay inside the one-period window (0.9 T; VCTRL under the
+    window, LO high), which the tap samples alone take as lock: under the band override the band
+    is started, sits at 1100 with LO high, and fails; search_fail, never locked."""
+    await case_pinned(dut, "bottom")
+
+
+@cocotb.test()
+async def window_pinned_top(dut):
+    """The line held at its minimum delay inside the one-period window (0.9 T; the zero-delay
+    lock's detector, UP first, holds it: VCTRL over the window, HI high), which the tap samples
+    alone take as lock: under the band override it sits at 1100 with HI high and fails;
+    search_fail, never locked."""
+    await case_pinned(dut, "top")

@@ -5,7 +5,8 @@ The harness drives the RTL's port `ref` at the reference rate; the RTL divides i
 (its clock clk = REF / 2), so the logic acts on every second rising edge of REF. Per REF cycle
 the harness reads the RTL's band, cp_trim, cp_comp, vctrl_rst and pfd_en (flip-flop outputs as
 they stand after REF's rising edge), steps the model once with them, drives samp[3:0] with that
-cycle's tap code at REF's falling edge, and gives REF its next rising edge. One tick() is one
+cycle's tap code and vwin[1:0] with its window detector bits ({HI, LO}, the model's Cycle.win: the
+Blocks must hold the detector's thresholds) at REF's falling edge, and gives REF its next rising edge. One tick() is one
 cycle of the logic's clock: two REF cycles, the first ending in a REF edge on which the logic's
 clock falls, the second in the one on which it rises. The harness keeps its own copy of the
 divider's state (reset with rst_n, toggled on every REF rising edge after) and checks at every
@@ -47,6 +48,7 @@ JUMP_GRACE = 16        # clk cycles after a reference change in which locked may
 
 # register map (rtl/odtap_ctrl.sv's header)
 A_CTRL, A_TRIM0, A_CMD, A_STATUS, A_FLAGS, A_SEARCH = 0x0, 0x1, 0x5, 0x6, 0x7, 0x8
+WIN_LO, WIN_HI = 0b01, 0b10   # vwin[1:0] = {HI, LO}; SEARCH[3:2] shows them synchronised
 OUTPUT_NAMES = ("reg_rdata", "band", "cp_trim", "cp_comp", "vctrl_rst", "pfd_en", "locked",
                 "lock_lost", "search_fail")
 CMD_RESTART, CMD_CLEAR_LOST = 0x01, 0x02
@@ -87,6 +89,7 @@ class Row:
     t_ref: float
     vctrl: float
     rdata: int = 0
+    win: int = 0          # the model's window detector bits {HI, LO} driven on vwin this cycle
 
 
 @dataclass
@@ -142,9 +145,12 @@ class Bench:
         ctl = self.controls()
         line = replace(ctl, vrst=1) if self.pin_min else ctl
         cyc = self.loop.step(line)
+        if cyc.win is None:
+            raise AssertionError("the Blocks have no window detector thresholds (vwin)")
         await Timer(REF_HALF_PS - SETTLE_PS, unit="ps")
         d.ref.value = 0
         d.samp.value = cyc.samples
+        d.vwin.value = cyc.win
         await Timer(REF_HALF_PS, unit="ps")
         d.ref.value = 1
         self.div = (self.div ^ 1) if self.rst_n else 0
@@ -164,7 +170,7 @@ class Bench:
         row = Row(n=self.n, band=ctl.band, trim=ctl.trim, comp=ctl.comp, vrst=ctl.vrst,
                   pfd_en=ctl.pfd_en, locked=self._out("locked"), lock_lost=self._out("lock_lost"),
                   search_fail=self._out("search_fail"), samples=cyc.samples, delay=cyc.delay,
-                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self._out("reg_rdata"))
+                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self._out("reg_rdata"), win=cyc.win)
         self.rows.append(row)
         return row
 
@@ -191,6 +197,9 @@ class Bench:
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
         d.samp.value = 0
+        if self.loop.win_lo is None:
+            raise AssertionError("the Blocks have no window detector thresholds (vwin)")
+        d.vwin.value = self.loop.win_hi << 1 | self.loop.win_lo
         await Timer(SETTLE_PS, unit="ps")
         for _ in range(cycles):             # REF runs; the divider (and the logic) held in reset
             await self.tick()

@@ -14,6 +14,7 @@ module reset_tb;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [3:0] samp;
+  logic [1:0] vwin;
   wire  [7:0] reg_rdata;
   wire  [1:0] band;
   wire  [2:0] cp_trim;
@@ -21,7 +22,7 @@ module reset_tb;
 
   odtap_ctrl dut (
       .\ref (ref_in), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
-      .reg_rdata(reg_rdata), .samp(samp), .band(band), .cp_trim(cp_trim), .cp_comp(cp_comp),
+      .reg_rdata(reg_rdata), .samp(samp), .vwin(vwin), .band(band), .cp_trim(cp_trim), .cp_comp(cp_comp),
       .vctrl_rst(vctrl_rst), .pfd_en(pfd_en), .locked(locked), .lock_lost(lock_lost),
       .search_fail(search_fail));
 
@@ -43,6 +44,7 @@ module reset_tb;
     reg_addr  = 4'bxxxx;
     reg_wdata = 8'hxx;
     samp      = 4'bxxxx;
+    vwin      = 2'bxx;
     #1 rst_n = 1'b0;
     #20 $display("RESET_CHECK reset_inputs_x %b", outs);
     ref_in    = 1'b0;
@@ -50,6 +52,7 @@ module reset_tb;
     reg_addr  = 4'h0;
     reg_wdata = 8'h00;
     samp      = 4'b0000;
+    vwin      = 2'b10;      // HI: VRST holds VCTRL above the window
     ref_cycles(8);
     #1 $display("RESET_CHECK reset_inputs_known %b", outs);
     rst_n = 1'b1;

@@ -8,6 +8,13 @@ no such reference, which the case then reports as its failure).
 
 Codes of odtap_tapsamp (Q3..Q0) for delay D and period T: 1100 for 0.8 T < D < 8 T / 7, and
 again for 2.86 T < D < 3.2 T (and every eight periods on).
+
+The window (rtl/odtap_ctrl.sv's header, VCTRL window): a started band locks only where its lock
+point lies inside the held window, [max(0.50, lo_fall), min(1.20, hi_fall)] of the Blocks'
+window detector thresholds (blocks.vwin; odtap.model.Blocks.held_window); elsewhere the logic
+rejects it and goes on to the next step. Blocks without thresholds (vwin None) have no window
+here: the whole table counts (the cases' harness refuses such Blocks; the tests of this file use
+them for the search order alone).
 """
 from __future__ import annotations
 
@@ -35,6 +42,47 @@ def band_range(blocks, band: int) -> tuple[float, float]:
     return d_min, d_max
 
 
+VCTRL_LO, VCTRL_HI = 0.50, 1.20     # the pump's window (odtap_cp's header; odtap.model's copy)
+
+
+def held_window(blocks) -> tuple[float, float] | None:
+    """(lo, hi) VCTRL of the held window, or None when the Blocks have no window thresholds."""
+    vw = getattr(blocks, "vwin", None)
+    if vw is None:
+        return None
+    return max(VCTRL_LO, vw["lo_fall"]), min(VCTRL_HI, vw["hi_fall"])
+
+
+def held_range(blocks, band: int) -> tuple[float, float]:
+    """(shortest, longest) delay of the band that the loop can hold a lock at: its delays at the
+    held window's top and bottom; band_range without window thresholds."""
+    w = held_window(blocks)
+    if w is None:
+        return band_range(blocks, band)
+    return blocks.line_delay(band, w[1]), blocks.line_delay(band, w[0])
+
+
+def lock_vctrl(blocks, band: int, t_ref: float) -> float | None:
+    """The VCTRL at which the band's delay is t_ref on the table (bisection between the table's
+    bottom and v_reset), or None when the band's range does not hold t_ref."""
+    a, c = float(blocks.vgrid[0]), float(blocks.v_reset)
+    if not blocks.line_delay(band, c) < t_ref < blocks.line_delay(band, a):
+        return None
+    for _ in range(60):
+        m = 0.5 * (a + c)
+        if blocks.line_delay(band, m) > t_ref:
+            a = m
+        else:
+            c = m
+    return 0.5 * (a + c)
+
+
+def locks_held(blocks, band: int, t_ref: float) -> bool:
+    """True when a start of the band from its minimum delay ends locked inside the held window."""
+    lo, hi = held_range(blocks, band)
+    return reaches(blocks, band, t_ref) and lo < t_ref < hi
+
+
 def reaches(blocks, band: int, t_ref: float) -> bool:
     """True when the band starts under one period and its range reaches one period: the start
     (DN first, from the minimum delay) then grows the delay into the one-period lock."""
@@ -50,30 +98,43 @@ SEARCH_STEPS = ((3, 0b1000), (2, 0b1000), (1, 0b1000),                      # fi
                 (3, 0b0000), (2, 0b0000), (1, 0b0000), (0, 0b0000))         # second pass
 
 
-def expected_band(blocks, t_ref: float, strict: bool = False) -> int:
+def expected_band(blocks, t_ref: float, strict: bool = False, window: bool = True) -> int:
     """The band that the search must lock in: the steps of SEARCH_STEPS in order, a band started
     at the step whose code its parked line (at the minimum delay) shows: in the first pass the
     bands 11, 10, 01 parked at 1000 (slowest first), then the bands parked at 1100 (fastest
     first), then band 00 parked at 1000; in the second pass the bands parked at 0000 (slowest
-    first). A band started locks when its range reaches T from under it. A band started whose
-    longest delay lies between 0.8 T and T would show the one-period code while pinned: the logic
-    would take it, and a case expecting the band computed here then fails, as it should.
+    first). A band started locks when its range reaches T from under it with the lock point
+    inside the held window (lock_vctrl within held_window); one that reaches T outside the
+    window, or ends pinned at its longest delay (VCTRL under the window: LO high), is rejected
+    and the search goes on. window=False leaves the window out (the search as the tap samples
+    alone would take it: a band started whose longest delay lies between 0.8 T and T then shows
+    the one-period code while pinned and would be taken).
 
     strict: also raise ScenarioError when the answer is close to a boundary (the band reaches T
-    with under MARGIN to spare at either end) or a band started before it ends pinned within MARGIN
-    of the one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick
-    their own reference use it to stay clear of what four samples cannot tell."""
+    with under MARGIN to spare at either end of its range, or its lock point lies within
+    WIN_MARGIN_V of the held window's edges) or a band started before it locks within
+    WIN_MARGIN_V of the window's edges, or, without the window, ends pinned within MARGIN of the
+    one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick their
+    own reference use it to stay clear of what the samples and the window's edges cannot tell."""
+    w = held_window(blocks) if window else None
     for b, start in SEARCH_STEPS:
         d_min, d_max = band_range(blocks, b)
         if tap_code(d_min, t_ref) != start:
             continue
         if reaches(blocks, b, t_ref):
-            if strict and not (d_min * MARGIN < t_ref < d_max / MARGIN):
-                raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
-            return b
-        if strict and ONE_PERIOD_LO / MARGIN < d_max / t_ref < MARGIN:
+            v = lock_vctrl(blocks, b, t_ref)
+            if w is None or w[0] < v < w[1]:
+                if strict and not d_min * MARGIN < t_ref < d_max / MARGIN:
+                    raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
+                if strict and w is not None and not w[0] + WIN_MARGIN_V < v < w[1] - WIN_MARGIN_V:
+                    raise ScenarioError(f"band {b} locks at {v:.3f} V, near the window's edge")
+                return b
+            if strict and min(abs(v - w[0]), abs(v - w[1])) < WIN_MARGIN_V:
+                raise ScenarioError(f"band {b}, started before, locks at {v:.3f} V, near the "
+                                    "window's edge")
+        if strict and w is None and ONE_PERIOD_LO / MARGIN < d_max / t_ref < MARGIN:
             raise ScenarioError(f"band {b}, started before, ends pinned near one period")
-    raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns")
+    raise ScenarioError(f"no band reaches {1e9 * t_ref:.3f} ns" + (" in the window" if w else ""))
 
 
 def tap_code(delay: float, t_ref: float) -> int:
@@ -212,30 +273,47 @@ def harmonic_start(blocks) -> tuple[int, float]:
     raise ScenarioError("no band parks between T and 8 T / 7 with a range reaching 2 T")
 
 
-TIMEOUT_SWING = 0.02         # the wandering reference's period: T0 (1 +- TIMEOUT_SWING) ...
+TIMEOUT_SWINGS = (0.15, 0.12, 0.18)   # the wandering reference's period: T0 (1 +- swing) ...
 TIMEOUT_HALF = 10            # ... each held this many cycles of the logic's clock
+TIMEOUT_EDGE_V = 0.020       # V: both lock points kept this far inside the held window
 
 
-def timeout_ref(blocks) -> tuple[int, float]:
-    """(band, T0) for the tracking time-out: band 00 (the fastest, whose T0 lies nearest the
-    specification's range) and T0 = its longest delay / 0.8, the lower end of the one-period code.
-    Pinned at its longest delay under a reference whose period steps between T0 (1 + s) and
-    T0 (1 - s) (s = TIMEOUT_SWING) every TIMEOUT_HALF cycles of the logic's clock, the line shows
-    1000 and 1100 in turn: a code that keeps moving, held neither LOCK_CYC nor SETTLE_CYC cycles
-    running. Raises when the band's minimum delay at either period parks at no start code."""
-    band = 0
-    d_min, d_max = band_range(blocks, band)
-    t0 = d_max / ONE_PERIOD_LO
-    for t in (t0 * (1 + TIMEOUT_SWING), t0 * (1 - TIMEOUT_SWING)):
-        if tap_code(d_min, t) not in START_CODES:
-            raise ScenarioError(f"band {band} parks at {tap_code(d_min, t):04b} at {1e9 * t:.3f} ns")
-    if not (tap_code(d_max, t0 * (1 + TIMEOUT_SWING)) != ONE_PERIOD_CODE
-            and tap_code(d_max, t0 * (1 - TIMEOUT_SWING)) == ONE_PERIOD_CODE):
-        raise ScenarioError("the pinned line's code does not alternate with the swing")
-    return band, t0
+def timeout_ref(blocks) -> tuple[int, float, float]:
+    """(band, T0, swing) for the tracking time-out: a reference whose period steps between
+    T0 (1 + swing) and T0 (1 - swing) every TIMEOUT_HALF cycles of the logic's clock, with both
+    periods' lock points inside the held window (TIMEOUT_EDGE_V inside its edges), so the window
+    bits stay low once the line has come into the window; each step puts the line (at the other
+    period's lock) off the one-period code (D / T' = (1 +- swing) / (1 -+ swing)), and the loop
+    brings it back within the half: a code that keeps moving, held neither LOCK_CYC nor SETTLE_CYC
+    cycles running. The band parks under one period at a start code at both periods. Bands
+    slowest first, the swings of TIMEOUT_SWINGS in order, T0 at the geometric middle of the
+    band's room; the first whose T0 lies in 150 to 200 MHz, else the first found."""
+    w = _window(blocks)
+    found = None
+    for swing in TIMEOUT_SWINGS:
+        for band in (3, 2, 1, 0):
+            d_min, _ = band_range(blocks, band)
+            d_short = blocks.line_delay(band, w[1] - TIMEOUT_EDGE_V)   # shortest delay allowed
+            d_long = blocks.line_delay(band, w[0] + TIMEOUT_EDGE_V)
+            lo, hi = d_short / (1 - swing), d_long / (1 + swing)        # T0's room
+            if not lo < hi:
+                continue
+            t0 = (lo * hi) ** 0.5
+            ta, tb = t0 * (1 + swing), t0 * (1 - swing)
+            if not (d_min < tb and tap_code(d_min, ta) in START_CODES
+                    and tap_code(d_min, tb) in START_CODES
+                    and tap_code(tb, ta) != ONE_PERIOD_CODE and tap_code(ta, tb) != ONE_PERIOD_CODE):
+                continue
+            if 150 <= 1e-6 / t0 <= 200:
+                return band, t0, swing
+            if found is None:
+                found = (band, t0, swing)
+    if found is None:
+        raise ScenarioError("no band holds both periods of a wandering reference in the window")
+    return found
 
 
-def wander(t0: float, swing: float = TIMEOUT_SWING, half: int = TIMEOUT_HALF):
+def wander(t0: float, swing: float, half: int = TIMEOUT_HALF):
     """The period of the wandering reference at cycle n of the logic's clock: T0 (1 + swing) for
     `half` cycles, then T0 (1 - swing) for `half`, and so on."""
     return lambda n: t0 * (1 + swing if (n // half) % 2 == 0 else 1 - swing)
@@ -281,3 +359,206 @@ def gap_period(blocks) -> float:
                 expected_band(blocks, t)                 # the second pass must lock
                 return t
     raise ScenarioError("no gap between the bands' minimum delays")
+
+
+# ---- the window (rtl/odtap_ctrl.sv's header, VCTRL window) ------------------------------------------
+WIN_MARGIN_V = 0.010         # V: a lock point kept this far outside the held window
+WIN_REFS_MHZ = list(range(150, 201)) + list(range(149, 119, -1)) + list(range(201, 261))
+
+
+def _window(blocks) -> tuple[float, float]:
+    w = held_window(blocks)
+    if w is None:
+        raise ScenarioError("the Blocks have no window detector thresholds (vwin)")
+    return w
+
+
+WIN_MOVE_V = 0.020           # V: a moved window edge lies this far inside the band's lock point
+
+
+def narrowed_window(blocks, t_ref: float, side: str) -> dict | None:
+    """Window detector thresholds for window_reject_ref's variant: the corner's own, with one edge
+    (side "hi": HI's thresholds come down; "lo": LO's go up) moved to WIN_MOVE_V inside the lock
+    point of the band that the search starts first at t_ref (expected_band, window=False), each
+    comparator's hysteresis kept, so that this band settles outside the window. None when that
+    band's lock point does not lie inside the corner's held window by more than WIN_MOVE_V."""
+    w = held_window(blocks)
+    vw = getattr(blocks, "vwin", None)
+    if w is None or vw is None:
+        raise ScenarioError("the Blocks have no window detector thresholds (vwin)")
+    try:
+        blind = expected_band(blocks, t_ref, window=False)
+    except ScenarioError:
+        return None
+    v = lock_vctrl(blocks, blind, t_ref)
+    if v is None or not w[0] + WIN_MOVE_V < v < w[1] - WIN_MOVE_V:
+        return None
+    out = dict(vw)
+    if side == "hi":                   # HI's thresholds come down
+        out["hi_fall"] = v - WIN_MOVE_V
+        out["hi_rise"] = out["hi_fall"] + (vw["hi_rise"] - vw["hi_fall"])
+    else:                              # nearer the bottom: LO's go up
+        out["lo_rise"] = v + WIN_MOVE_V
+        out["lo_fall"] = out["lo_rise"] - (vw["lo_rise"] - vw["lo_fall"])
+    return out
+
+
+def window_reject_ref(blocks, refs_mhz=None) -> tuple[int, int, float]:
+    """(band_out, band_in, period): a reference at which the search as the tap samples alone would
+    take it (expected_band, window=False) starts band_out first and it reaches one period with its
+    lock point outside the held window by WIN_MARGIN_V or more, while the search with the window
+    locks band_in, clear of the boundaries (expected_band, strict). 150 to 200 MHz in 1 MHz steps
+    first, then 149 down to 120 and 201 up to 260 MHz."""
+    lo, hi = _window(blocks)
+    for f in (WIN_REFS_MHZ if refs_mhz is None else refs_mhz):
+        t = 1e-6 / f
+        try:
+            blind = expected_band(blocks, t, window=False)
+            want = expected_band(blocks, t, strict=True)
+        except ScenarioError:
+            continue
+        if blind == want:
+            continue
+        v = lock_vctrl(blocks, blind, t)
+        if v is not None and (v > hi + WIN_MARGIN_V or v < lo - WIN_MARGIN_V):
+            return blind, want, t
+    raise ScenarioError("no reference at which the first band started locks outside the window and "
+                        "a later one inside it")
+
+
+PIN_RATIO = 0.9              # the pinned line's delay, as a share of the period (0.8 .. 8 / 7: 1100)
+
+
+def pinned_bottom_ref(blocks) -> tuple[int, float]:
+    """(band, period) for a line pinned at its longest delay inside the one-period window: the
+    band's longest delay (at the table's bottom) is PIN_RATIO T, its minimum delay parks at a start
+    code, so under the band override it is started, grows to its longest delay short of T and
+    shows 1100 with VCTRL under the window (LO high). The band whose period lies nearest 175 MHz."""
+    best = None
+    for b in (3, 2, 1, 0):
+        d_min, d_max = band_range(blocks, b)
+        t = d_max / PIN_RATIO
+        if tap_code(d_min, t) not in START_CODES or tap_code(d_max, t) != ONE_PERIOD_CODE:
+            continue
+        key = abs(1e-6 / t - 175.0)
+        if best is None or key < best[0]:
+            best = (key, b, t)
+    if best is None:
+        raise ScenarioError("no band pins at its longest delay inside the one-period window")
+    return best[1], best[2]
+
+
+def pinned_top_ref(blocks) -> tuple[int, float]:
+    """(band, period) for a line held at its minimum delay inside the one-period window (the
+    zero-delay lock's detector, UP first, holds it there): the band's minimum delay is PIN_RATIO T,
+    so it parks at 1100 and, held there, shows 1100 with VCTRL above the window (HI high). The
+    band whose period lies nearest 175 MHz."""
+    best = None
+    for b in (3, 2, 1, 0):
+        d_min, _ = band_range(blocks, b)
+        t = d_min / PIN_RATIO
+        if tap_code(d_min, t) != ONE_PERIOD_CODE:
+            continue
+        key = abs(1e-6 / t - 175.0)
+        if best is None or key < best[0]:
+            best = (key, b, t)
+    if best is None:
+        raise ScenarioError("no band parks inside the one-period window")
+    return best[1], best[2]
+
+
+DRIFT_BEYOND_V = 0.020       # V: the drifted lock point lies this far beyond the comparator's threshold
+
+
+def drift_scenario(blocks, refs_from_mhz=(175, 150, 200, 160, 190)) -> tuple[int, float, float, str]:
+    """(band, t_from, t_to, side): a lock at t_from in the band the search takes (strict), then a
+    reference that drifts to t_to, at which that band's lock point lies DRIFT_BEYOND_V beyond the
+    threshold at which its window bit sets (HI: over hi_rise, side "hi"; LO: under lo_fall, side
+    "lo") and still on the band's table, and at which the search locks another band clear of the
+    boundaries (strict). HI first."""
+    vw = getattr(blocks, "vwin", None)
+    if vw is None:
+        raise ScenarioError("the Blocks have no window detector thresholds (vwin)")
+    for f in refs_from_mhz:
+        t1 = 1e-6 / f
+        try:
+            b = expected_band(blocks, t1, strict=True)
+        except ScenarioError:
+            continue
+        for side, v in (("hi", vw["hi_rise"] + DRIFT_BEYOND_V), ("lo", vw["lo_fall"] - DRIFT_BEYOND_V)):
+            if not float(blocks.vgrid[0]) + 0.02 < v < blocks.v_reset - 0.05:
+                continue
+            t2 = blocks.line_delay(b, v)
+            try:
+                b2 = expected_band(blocks, t2, strict=True)
+            except ScenarioError:
+                continue
+            if b2 != b:
+                return b, t1, t2, side
+    raise ScenarioError("no lock whose reference can drift its lock point out of the window and "
+                        "relock in another band")
+
+
+def drift(t_from: float, t_to: float, n0: int, cycles: int):
+    """The drifting reference's period at cycle n of the logic's clock: t_from until n0, then a
+    straight line to t_to over `cycles` cycles, then t_to."""
+    def period(n: int) -> float:
+        x = min(max((n - n0) / cycles, 0.0), 1.0)
+        return t_from + (t_to - t_from) * x
+    return period
+
+
+def window_reject_variant(blocks, refs_mhz=(175, 150, 200, 160, 190, 165, 185, 155, 195, 170, 180)):
+    """(vwin, band_out, band_in, period) for the case of a band that settles outside the window:
+    on the measured tables the search order starts no band that settles outside the window from
+    150 to 200 MHz (the first band that reaches one period there locks inside it), so the case
+    takes the corner's tables with window detector thresholds moved (narrowed_window): HI's
+    (side "hi") or LO's ("lo") edge WIN_MOVE_V inside the lock point of the first band started,
+    which then settles outside the window, while a later step's band locks inside it (strict).
+    References in the order given, HI's edge first."""
+    for f in refs_mhz:
+        t = 1e-6 / f
+        for side in ("hi", "lo"):
+            vw = narrowed_window(blocks, t, side)
+            if vw is None:
+                continue
+            variant = _with_vwin(blocks, vw)
+            try:
+                out, inside, t_ref = window_reject_ref(variant, [f])
+            except ScenarioError:
+                continue
+            return vw, out, inside, t_ref
+    raise ScenarioError("no reference at which a moved window edge rejects the first band started")
+
+
+def _with_vwin(blocks, vwin):
+    """A shallow copy of the Blocks (or a stand-in with their attributes) with other thresholds."""
+    import copy
+    other = copy.copy(blocks)
+    other.vwin = dict(vwin)
+    return other
+
+
+def override_outside_ref(blocks) -> tuple[int, float, float]:
+    """(band, period, lock VCTRL) for an override into a band that settles outside the window: the
+    band parks under one period at a start code, reaches one period on its table, and its lock
+    point lies outside the held window by WIN_MARGIN_V or more; a lock point inside the pump's
+    own window (0.50 .. 1.20 V, where the bandwidth rows counted it before the detector existed)
+    first, at the reference nearest 175 MHz of 150 to 200 MHz, then wider."""
+    lo, hi = _window(blocks)
+    best = None
+    for f in WIN_REFS_MHZ:
+        t = 1e-6 / f
+        for b in (3, 2, 1, 0):
+            d_min, _ = band_range(blocks, b)
+            if not reaches(blocks, b, t) or tap_code(d_min, t) not in START_CODES:
+                continue
+            v = lock_vctrl(blocks, b, t)
+            if not (v > hi + WIN_MARGIN_V or v < lo - WIN_MARGIN_V):
+                continue
+            key = (not VCTRL_LO <= v <= VCTRL_HI, not 150 <= f <= 200, abs(f - 175))
+            if best is None or key < best[0]:
+                best = (key, b, t, v)
+    if best is None:
+        raise ScenarioError("no band reaches one period outside the window")
+    return best[1], best[2], best[3]
