@@ -1016,8 +1016,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
         raise BenchError(f"capacitances out of order: c_cloop {cap['c_cloop']}, c_loop {cap['c_loop']}")
     w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
     info.update(c_cloop=cap["c_cloop"], cap_w_um=w, cap_l_um=l, cap_m=m)
-    vwin = vwin_thresholds(folders["vwin"] / "ramp.txt", e["vdd"])
-    info.update({f"vwin_{k}_v": v for k, v in vwin.items()})
+    vwin = vwin_thresholds(folders["vwin"] / "ramp.txt", e["vdd"])   # printed with the model's figures
     c_v = cap_table(folders["cap"] / "capv.txt", e["vdd"], grid)
     win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
     info.update(c_loop_min_pf=float(c_v[win].min()) * 1e12, c_loop_max_pf=float(c_v[win].max()) * 1e12)
