@@ -23,7 +23,32 @@ and prints, for each corner:
     started from a minimum delay between T and T + t_rst (the first comparison slips a period:
     the line stays at its minimum delay with the one-period code, taken as lock), for any order.
 
+Each order is walked twice: with the logic's window check (the held window of the window
+detector's measured thresholds, odtap.model.Blocks.held_window: a band started whose lock point
+lies outside it, or that ends pinned at its longest delay, is rejected and the walk goes on; the
+chosen order's walk is this one), and with the tap samples alone (the logic before the window
+check), for comparison.
+
 This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
+
+What it gives (`python3 scripts/search_order.py` and `python3 scripts/search_order.py 140 240` at
+the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases`
+in build/run-model-cases-vwin, committed at f074df9 (the model bench at 6ac3da8 at tt, at
+6ac3da8 and dbdc42f with uncommitted changes to tests and scripts at ss_hot and ff_cold; none to
+the model bench or its decks): the blocks' schematics with the drawn line extracted, the model;
+the held windows 0.5460 to 1.1407 V at tt, 0.5481 to 1.1445 V at
+ss_hot, 0.5481 to 1.1438 V at ff_cold), the chosen order with the window check:
+  tt       150-167 MHz band 11, 168-187 band 10, 188-200 band 01 (VCTRL at lock 0.77 to 0.93 V,
+           bandwidth 2.60 to 3.77 MHz); 0 to 2 bands parked before the one that locks
+  ss_hot   150-192 MHz band 01, 193-200 band 00 (0.74 to 1.12 V, 1.65 to 2.60 MHz); 2 to 4 parked
+  ff_cold  150-200 MHz band 11 (0.69 to 0.86 V, 2.40 to 3.97 MHz); 0 or 4 parked
+every lock inside the held window, no band started and rejected by the window, no band pinned:
+the same bands as the tap samples alone take from 150 to 200 MHz. From 140 to 240 MHz: tt
+140-167 band 11, 168-187 band 10, 188-240 band 01; ss_hot 140-192 band 01, 193-231 band 00 and
+no lock from 232 MHz (band 00 reaches one period only over the window: the tap samples alone
+took it there from 234 MHz, at up to 1.42 V); ff_cold 140-227 band 11, 228-240 band 10. Of the
+other orders, only fastest-first differs with the window (ss_hot: 150-153 band 01, 154-200 band
+00, four starts rejected by the window, bandwidth down to 1.45 MHz).
 A band is started at the step of its parked code; a band started locks when its range reaches T
 from under it (minimum delay under T, longest over T), is rejected when its longest delay lies
 under 0.8 T (the code never turns 1100) or when its minimum delay lies over T (the model's start
@@ -58,10 +83,14 @@ ORDERS = {
 }
 
 
-def outcome(b: Blocks, t: float, order, trims) -> tuple[str, int | None, float | None]:
-    """('lock', band, vctrl), ('pinned', band, longest / T), ('fail', None, None); a band started
-    from a minimum delay over T is noted in the first field ('lock+over' etc.)."""
-    over = False
+def outcome(b: Blocks, t: float, order, trims, window=None) -> tuple[str, int | None, float | None, int]:
+    """('lock', band, vctrl, rejected), ('pinned', band, longest / T, rejected), ('fail', None,
+    None, rejected); a band started from a minimum delay over T is noted in the first field
+    ('lock+over' etc.). window (lo, hi): the held window (Blocks.held_window): a band started
+    whose lock point lies outside it, or that ends pinned at its longest delay short of T (VCTRL
+    under the window, LO high), is rejected by the logic's window check and the walk goes on;
+    `rejected` counts those bands. window None: the tap samples alone (a pinned band is taken)."""
+    over, rejected = False, 0
     for band, start in order:
         d_min, d_max = band_range(b, band)
         if tap_code(d_min, t) != start:
@@ -72,21 +101,28 @@ def outcome(b: Blocks, t: float, order, trims) -> tuple[str, int | None, float |
         if d_max < 0.8 * t:
             continue
         if d_max < t:
-            return ("pinned" + ("+over" if over else ""), band, d_max / t)
+            if window is not None:
+                rejected += 1
+                continue
+            return ("pinned" + ("+over" if over else ""), band, d_max / t, rejected)
         lp = lock_point(b, band, t, 1, trims[band], lo=float(b.vgrid[0]), hi=float(b.vgrid[-1]))
-        return ("lock" + ("+over" if over else ""), band, lp[0])
-    return ("fail" + ("+over" if over else ""), None, None)
+        if window is not None and not window[0] <= lp[0] <= window[1]:
+            rejected += 1
+            continue
+        return ("lock" + ("+over" if over else ""), band, lp[0], rejected)
+    return ("fail" + ("+over" if over else ""), None, None, rejected)
 
 
 PARK_CYC = 25            # HOLD + BAND + REL + the step's end stage, in cycles of the logic's clock
 START_FAIL_CYC = 153     # PARK_CYC - 1 + SETTLE_CYC + 1: a band started that does not lock
 
 
-def walk(b: Blocks, t: float, order) -> tuple[int, int, int | None]:
+def walk(b: Blocks, t: float, order, window=None, trims=None) -> tuple[int, int, int | None]:
     """The logic's walk of `order` at period t: (parkings before the locking band's own parking,
     bands started that did not lock, the band that locks or None). A band is parked at its first
     start check (which records its code) and again only at the step of its code; a step whose
-    band showed another code is passed over without parking."""
+    band showed another code is passed over without parking. With the held window (window, and
+    the trims for the lock point), a band started whose lock point lies outside it fails."""
     seen: dict[int, int] = {}
     parks = failed = 0
     for band, start in order:
@@ -99,7 +135,11 @@ def walk(b: Blocks, t: float, order) -> tuple[int, int, int | None]:
             parks += 1             # parked and rejected
             continue
         if d_min < t < d_max:
-            return parks, failed, band
+            if window is None:
+                return parks, failed, band
+            lp = lock_point(b, band, t, 1, trims[band], lo=float(b.vgrid[0]), hi=float(b.vgrid[-1]))
+            if window[0] <= lp[0] <= window[1]:
+                return parks, failed, band
         parks += 1
         failed += 1
     return parks, failed, None
@@ -144,38 +184,46 @@ def main(argv) -> int:
                  and 1e-6 / f < band_range(b, band)[0] < 1e-6 / f + b.t_rst]
         print("  a band parked at 1100 with its minimum delay between T and T + t_rst at: "
               + (", ".join(f"{f}" for f in sorted(set(slips))) + " MHz" if slips else "no reference"))
-        walks = [(f, walk(b, 1e-6 / f, SEARCH_STEPS)) for f in range(f_lo, f_hi + 1)]
+        win = b.held_window()
+        print(f"  window detector thresholds (the model bench's own deck of odtap_vwin): LO "
+              f"{b.vwin['lo_fall']:.4f} / {b.vwin['lo_rise']:.4f} V, HI {b.vwin['hi_fall']:.4f} / "
+              f"{b.vwin['hi_rise']:.4f} V (falling / rising VCTRL); held window {win[0]:.4f} to "
+              f"{win[1]:.4f} V")
+        walks = [(f, walk(b, 1e-6 / f, SEARCH_STEPS, win, trims)) for f in range(f_lo, f_hi + 1)]
         wl = [(f, f"{p} parked, {n} started and failed" if band is not None else "FAIL")
               for f, (p, n, band) in walks]
         cyc = [p * PARK_CYC + n * (START_FAIL_CYC - PARK_CYC) for f, (p, n, band) in walks if band is not None]
-        print("  the chosen order's walk before the locking band: " + "; ".join(runs(wl))
+        print("  the chosen order's walk before the locking band (with the window): " + "; ".join(runs(wl))
               + (f"; {min(cyc)} to {max(cyc)} cycles of the logic's clock" if cyc else ""))
         for name, order in ORDERS.items():
-            items, vs, bws, faults = [], [], [], []
-            for f in range(f_lo, f_hi + 1):
-                kind, band, x = outcome(b, 1e-6 / f, order, trims)
-                if kind.startswith("lock"):
-                    vs.append(x)
-                    inside = VCTRL_LO <= x <= VCTRL_HI
-                    if inside:
-                        bws.append(bandwidth(loop_gain(b, band, x, 1, trims[band]), 1e-6 / f))
-                    lab = f"band {band:02b}" + ("" if inside else " outside the window")
-                    if not inside:
+            for label, w in (("window", win), ("samples alone", None)):
+                items, vs, bws, faults, rej = [], [], [], [], 0
+                for f in range(f_lo, f_hi + 1):
+                    kind, band, x, r = outcome(b, 1e-6 / f, order, trims, w)
+                    rej += r
+                    if kind.startswith("lock"):
+                        vs.append(x)
+                        inside = (w[0] <= x <= w[1]) if w else (VCTRL_LO <= x <= VCTRL_HI)
+                        if inside:
+                            bws.append(bandwidth(loop_gain(b, band, x, 1, trims[band]), 1e-6 / f))
+                        lab = f"band {band:02b}" + ("" if inside else " outside the window")
+                        if not inside:
+                            faults.append(f)
+                    elif kind.startswith("pinned"):
+                        lab = f"band {band:02b} PINNED"
                         faults.append(f)
-                elif kind.startswith("pinned"):
-                    lab = f"band {band:02b} PINNED"
-                    faults.append(f)
-                else:
-                    lab = "FAIL"
-                    faults.append(f)
-                if "+over" in kind:
-                    lab += " (a start over T before)"
-                items.append((f, lab))
-            vr = f"VCTRL {min(vs):.2f} to {max(vs):.2f} V" if vs else "no lock"
-            if bws:
-                vr += f", bandwidth {min(bws) / 1e6:.2f} to {max(bws) / 1e6:.2f} MHz inside the window"
-            print(f"  {name:17s} {f_lo}-{f_hi} MHz: {'; '.join(runs(items))}; {vr}; "
-                  f"{len(faults)} of {f_hi - f_lo + 1} references at fault")
+                    else:
+                        lab = "FAIL"
+                        faults.append(f)
+                    if "+over" in kind:
+                        lab += " (a start over T before)"
+                    items.append((f, lab))
+                vr = f"VCTRL {min(vs):.2f} to {max(vs):.2f} V" if vs else "no lock"
+                if bws:
+                    vr += f", bandwidth {min(bws) / 1e6:.2f} to {max(bws) / 1e6:.2f} MHz inside the window"
+                extra = f"; {rej} bands started and rejected by the window" if w else ""
+                print(f"  {name:17s} {label:13s} {f_lo}-{f_hi} MHz: {'; '.join(runs(items))}; {vr}; "
+                      f"{len(faults)} of {f_hi - f_lo + 1} references at fault{extra}")
     return 0
 
 
