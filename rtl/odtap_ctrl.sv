@@ -131,7 +131,11 @@
 //   reference over 200 MHz is named) at a13cad3, on tests/cases/blocks_<corner>.json as
 //   committed at c414f09 (the model bench's block benches on the blocks' schematics with the
 //   drawn line extracted, at 1ffffea); it is a static walk on the tables (model), not a run of
-//   this logic. From its minimum delay to VCTRL 0.5 V each of bands
+//   this logic. The tables measured again with the window detector's thresholds (committed at
+//   f074df9; `python3 scripts/search_order.py` at d1c7ccf) give the same figures to the digits
+//   given here but band 00's longest delay at ss_hot, 1.71 times its minimum; the summary of
+//   what the order takes with the window check (below) is from them. From its minimum delay to
+//   VCTRL 0.5 V each of bands
 //   01, 10, 11 spans 1.95 (band 01 at ss_hot) to 2.66 (band 11 at ff_cold) times its minimum
 //   delay, band 00 only 1.65 (ss_hot) to 2.02 (ff_cold); at 1.2 V every band is 1.03 to 1.09
 //   times its minimum; adjacent bands' minimum delays lie 1.10 to 1.18 apart, the slowest's 1.40
@@ -169,10 +173,13 @@
 //   delay, which between 0.8 T and T shows the one-period code. Every band slower than the one
 //   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
 //   (1111), rejected.
-//   On the measured tables, from 150 to 200 MHz, the order takes band 11, 10 or 01 at tt (VCTRL at
-//   lock 0.77 to 0.93 V), band 01 or 00 at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69
-//   to 0.86 V), none pinned and every lock inside the pump's window, where the model's loop
-//   bandwidth is 1.71 to 3.97 MHz (1.71 to 2.59 at ss_hot). It parks 0 to 2 bands before the one
+//   On the measured tables (f074df9), from 150 to 200 MHz, the order takes band 11 (150-167
+//   MHz), 10 (168-187) or 01 (188-200) at tt (VCTRL at lock 0.77 to 0.93 V), band 01 (150-192)
+//   or 00 (193-200) at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69 to 0.86 V), none
+//   pinned and every lock inside the held window of the VCTRL window check (0.546 to 1.141 V at
+//   tt, 0.548 to 1.145 V at ss_hot and ff_cold), where the model's loop bandwidth is 1.65 to
+//   3.97 MHz (1.65 to 2.60 at ss_hot). The window rejects no band that the order starts there:
+//   the bands are those that the tap samples alone take. It parks 0 to 2 bands before the one
 //   that locks at tt, 2 to 4 at ss_hot and 0 or 4 at ff_cold, and starts no band that fails.
 //   On these tables the other orders that the script walks lock inside the window from 150 to
 //   200 MHz too, with no band pinned; the chosen order keeps its locks higher in the window at
@@ -183,14 +190,16 @@
 //   that), and at tt locks from 0.84 to 1.10 V. (On the tables measured at 38060e0, on which this
 //   order was first argued, a first pass fastest first ended pinned at ss_hot: the note "Logic: a
 //   band pinned short of one period inside the lock code's window is taken as locked".)
-//   What the order cannot tell: a line pinned at either end with its delay inside the one-period
-//   window is taken as locked. On a line whose bands 01..11 span less than 1.75 times their
-//   minimum delay, a start from 1000 could end so; band 00 at 1000, started when no other step
-//   locks, can. A band at 1100 with its minimum delay just under T locks above 1.2 V, one from
-//   T to T + t_rst is held at its minimum delay (above), and one from over T + t_rst relies on
-//   the detector's first edge: on the measured tables the order meets the first at ss_hot from
-//   234 MHz (band 00 over 1.2 V) and neither of the others up to 240 MHz, all above the
-//   specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
+//   What the order cannot tell, the window check does: a line pinned at either end with its
+//   delay inside the one-period window shows the one-period code with a window bit high and is
+//   rejected (on a line whose bands 01..11 span less than 1.75 times their minimum delay a start
+//   from 1000 could end pinned; band 00 at 1000, started when no other step locks, can). A band
+//   at 1100 with its minimum delay just under T locks over the window and is rejected, one from
+//   T to T + t_rst is held at its minimum delay with HI high and is rejected, and one from over
+//   T + t_rst relies on the detector's first edge: on the measured tables the order meets the
+//   first at ss_hot from 232 MHz (band 00 reaches one period only over the window: no band
+//   locks there, where the tap samples alone took band 00 at up to 1.42 V from 234 MHz) and
+//   neither of the others up to 240 MHz, all above the specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
 //   2.86 T to 3 T) locks at three periods; with the slowest band's minimum delay at most 1.57
 //   times the fastest's, every band then lies over 1.5 T, where no band can lock at one period,
 //   whatever the order.
@@ -236,7 +245,9 @@
 //   The logic bench's lock cases (150, 175 and 200 MHz at tt, ss_hot and ff_cold, on the measured
 //   tables, the model; build/logic of `make logic` at the commit that brought this text) lock
 //   63 to 163 cycles after reset release (0.63 to 2.17 us), one cycle more for each band parked
-//   and rejected than at 5b977d0. Worst (each band parked twice at most and started once at most),
+//   and rejected than at 5b977d0; with the window check (`signoff sim signoff/odtap.toml logic
+//   --out build/run-logic-vwin` at f074df9, the tables measured again) 63 to 169 cycles (0.64 to
+//   2.17 us; ss_hot at 175 MHz 169, 1.93 us, in band 01). Worst (each band parked twice at most and started once at most),
 //   eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153 + 56 = 617 cycles plus
 //   the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at TRACK_CYC instead of
 //   SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one search would take the
