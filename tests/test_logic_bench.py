@@ -502,3 +502,21 @@ def test_gap_period_needs_the_second_pass():
     assert not any(p in (0b1000, 0b1100) and sc.reaches(bl, b, t) for b, p in enumerate(parked))
     with pytest.raises(sc.ScenarioError):
         sc.gap_period(BL)                               # min delays 2.25, 4.5, 6.75, 9 ns: no gap
+
+
+# ---- the planted fault ------------------------------------------------------------------------------
+def test_planted_harmonic_fault_applies_to_the_rtl_and_changes_the_guard(tmp_path):
+    """tests/faults/logic_takes_harmonic.patch (signoff's [[fault]] logic_takes_harmonic) applies
+    to the present RTL without offset or fuzz and makes the false-lock guard take 1010 as lock;
+    the logic bench catches it (its harmonic cases; run by signoff's faults check)."""
+    import shutil
+    import subprocess
+    patch = ROOT / "tests" / "faults" / "logic_takes_harmonic.patch"
+    assert patch.read_text().startswith("This is a deliberate test bug")
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "odtap_ctrl.sv", tmp_path / "rtl" / "odtap_ctrl.sv")
+    r = subprocess.run(["patch", "-p1", "-F0", "--no-backup-if-mismatch"], stdin=patch.open(),
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0 and "offset" not in r.stdout and "fuzz" not in r.stdout, r.stdout
+    text = (tmp_path / "rtl" / "odtap_ctrl.sv").read_text()
+    assert "assign one_period = (code == CODE_ONE_PERIOD) || (code == 4'b1010);" in text

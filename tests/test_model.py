@@ -342,9 +342,14 @@ def test_step_cases_reach_their_states():
               f"peak {x['peak'] * 1e12:.2f} ps, tau {x['tau'] * 1e9:.1f} ns, g {x['loop_gain']:.4f}")
         # every case sees the step itself in the step's cycle
         assert r[0] == pytest.approx(-d["step"], rel=1e-9)
-    # the right model answers in the first cycle after the step with g of the step
-    assert right[1] == pytest.approx(c["right"]["loop_gain"] * d["step"], rel=0.02)
-    assert c["right"]["peak"] == pytest.approx(right[1])
+    # the right model answers in the first cycle after the step with g of the step, less the
+    # share that the line's bias lag holds back (1 - abar; abar 0 in a record without the lag)
+    blocks = md.Blocks.from_json(STEP_CASES.parent / "blocks_tt.json")
+    abar = 0.0
+    if blocks.bias_tau:
+        abar, _ = md.lag_weights(blocks, d["band"], d["vctrl"], d["t_ref"], blocks.bias_tau)
+    assert right[1] == pytest.approx(c["right"]["loop_gain"] * (1 - abar) * d["step"], rel=0.02)
+    assert c["right"]["peak"] == pytest.approx(right[1:].max())
     half = np.array(c["half_amplitude"]["response"])
     np.testing.assert_allclose(half[1:], 0.5 * right[1:], rtol=1e-12)
     late = np.array(c["two_cycles_late"]["response"])
