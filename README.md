@@ -114,10 +114,15 @@ methods in place of copies in three and two cases; the logic bench gave 0 failur
 them, `signoff sim signoff/odtap.toml logic`) and a note: this file, the plots below (read from that run's folders),
 odtap_cp's header figures from that run, signoff/pending's figures from that run, and notes.
 
-The band search's own locks: the model's bandwidth_low misses at lock points at the ends of the VCTRL
-window, which every band's set holds and the band override can take (signoff/pending has them, with
-the lock points that lie outside the window). The locks that the search takes from 150 to 200 MHz
-lie at 1.71 to 3.97 MHz on the drawn line (`python3 scripts/search_order.py` on the measured blocks
+The band search's own locks: in the CI run above the model's bandwidth_low missed at lock points at
+the ends of the pump's window (0.50-1.20 V), which every band's set held. With the window check
+(after that run) the rows take every band's lock points that the loop can hold, between the window
+detector's falling thresholds as the model bench measures them (about 0.546-1.141 V), and the logic
+rejects the others, under the band override too: the model bench then gives 1.72 / 1.47 / 1.73 MHz
+at tt / ss_hot / ff_cold (build/run-model-cases-vwin at 6ac3da8, `make model-cases`; the model on
+the schematic blocks with the drawn line), still a miss at ss_hot at band 00's lock just over the
+window's bottom (signoff/pending). The locks that the search takes from 150 to 200 MHz lie at 1.65
+to 3.97 MHz, every one inside the window (`python3 scripts/search_order.py` on the measured blocks
 of tests/cases/). lock_time is the worst of the logic's locks from reset at 150, 175 and 200 MHz
 (the model bench prints each, and the time until the phase error stays within 2 ps).
 
