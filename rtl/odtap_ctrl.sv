@@ -22,6 +22,8 @@
 // Ports ("odtap: blocks and ports")
 //   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
 //              here with two flip-flops.
+//   vwin[1:0]  odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] = LO:
+//              under its bottom), resynchronised here with two flip-flops (VCTRL window, below).
 //   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
 //              PFDEN.
 //   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
@@ -56,8 +58,32 @@
 //   being started, so a three-period lock can only begin from a minimum delay between 2.86 T and
 //   3 T (a band parked at 0000 in the second pass with its minimum delay between 3.43 T and 4 T
 //   grows to 4 T: 1111, rejected). What four samples cannot tell: a line pinned at either end
-//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100 and is taken as
-//   locked.
+//   with its delay inside the one-period window (0.8 T to 8 T / 7) shows 1100. The window check
+//   (VCTRL window, below) tells it: a line pinned at its longest delay has VCTRL under the
+//   window (LO high), one held at its minimum delay has VCTRL at VRST's level over it (HI high),
+//   and neither is taken as locked.
+//
+// VCTRL window (vwin[1:0], odtap_vwin; the pump holds its currents inside VCTRL_LO..VCTRL_HI,
+//   0.50..1.20 V, odtap_cp's header, and odtap_vwin's window lies inside that)
+//   A lock counts only with both window bits low: in TRACK the one-period code held LOCK_CYC
+//   cycles running with both bits low locks; the one-period code with a window bit high counts
+//   as a miss, as any other code does, so a band whose line settles with VCTRL outside the
+//   window fails at SETTLE_CYC as a wrong code does (under the band override the search then
+//   ends in FAIL and search_fail). In LOCKED, a window bit high, like a code away from one
+//   period, counts towards LOSS_CYC: LOSS_CYC cycles running of either (or of both in turn) are
+//   a loss of lock (lock_lost, and the search starts again).
+//   Start-up: VRST pulls VCTRL to VDD's end, above the window, so HI is high at the start of
+//   every band; the start check (REL) does not read the window, and in TRACK the bits count only
+//   once the line has settled (the lock decision, LOCK_CYC cycles of the one-period code with
+//   both bits low). VCTRL comes down from VRST's level, so HI clears at HI's falling threshold
+//   and LO sets at LO's falling threshold: the lock points that the loop holds lie between LO's
+//   and HI's falling thresholds (about 0.546 V and 1.141 V, odtap_vwin's header); a lock point
+//   between HI's two thresholds keeps HI high and is rejected.
+//   The detector answers in 100 to 150 ns (odtap_vwin's header), the synchroniser in two cycles
+//   more: HI clears at most 15 + 2 cycles after VCTRL has crossed its falling threshold (at 200
+//   MHz), inside the LOCK_CYC cycles that lock needs, so it delays a lock that settles just
+//   inside the window's top by at most that and adds nothing where VCTRL passes the threshold
+//   before the code turns one-period. The bits read in SEARCH[3:2] (Register map).
 //
 // State machine (status register bits 2:0)
 //   0 HOLD    vctrl_rst = 1 (VCTRL at the minimum-delay end), pfd_en = 0, HOLD_CYC cycles
@@ -72,16 +98,19 @@
 //             over 8 T / 7, where the start would grow into a harmonic lock. A band that fails the
 //             check fails without the detector enabled.
 //   3 TRACK   pfd_en = 1: the detector's first edge is P8's, DN acts first and the delay grows
-//             towards one period. The samples decide:
-//               the one-period code held LOCK_CYC cycles running          -> LOCKED
-//               any other code held SETTLE_CYC cycles running             -> band failed
+//             towards one period. The samples and the window bits decide:
+//               the one-period code with both window bits low held
+//               LOCK_CYC cycles running                                   -> LOCKED
+//               any other code, or a window bit high, held SETTLE_CYC
+//               cycles running                                            -> band failed
 //               neither within TRACK_CYC cycles (a code that keeps moving) -> band failed
 //             A failed step goes to the next step of the search (HOLD again; Search order); when
 //             none is left, or at once when the band override is on, to FAIL.
 //             A step's end (band failed) is decided in one cycle and carried out in the next (the
 //             pipeline stage end_q; Timing): the state stays REL or TRACK for that cycle.
-//   4 LOCKED  locked = 1. The code away from one-period for LOSS_CYC cycles running sets the sticky
-//             lock_lost, drops locked and starts the search again (HOLD, first step).
+//   4 LOCKED  locked = 1. The code away from one-period or a window bit high for LOSS_CYC cycles
+//             running sets the sticky lock_lost, drops locked and starts the search again (HOLD,
+//             first step).
 //   5 FAIL    search_fail = 1, vctrl_rst = 1, pfd_en = 0 (line parked at minimum delay) until a
 //             restart (register CMD) or a reset.
 //   A restart write goes to HOLD (the search's first step) from any state and clears search_fail,
@@ -102,7 +131,11 @@
 //   reference over 200 MHz is named) at a13cad3, on tests/cases/blocks_<corner>.json as
 //   committed at c414f09 (the model bench's block benches on the blocks' schematics with the
 //   drawn line extracted, at 1ffffea); it is a static walk on the tables (model), not a run of
-//   this logic. From its minimum delay to VCTRL 0.5 V each of bands
+//   this logic. The tables measured again with the window detector's thresholds (committed at
+//   f074df9; `python3 scripts/search_order.py` at d1c7ccf) give the same figures to the digits
+//   given here but band 00's longest delay at ss_hot, 1.71 times its minimum; the summary of
+//   what the order takes with the window check (below) is from them. From its minimum delay to
+//   VCTRL 0.5 V each of bands
 //   01, 10, 11 spans 1.95 (band 01 at ss_hot) to 2.66 (band 11 at ff_cold) times its minimum
 //   delay, band 00 only 1.65 (ss_hot) to 2.02 (ff_cold); at 1.2 V every band is 1.03 to 1.09
 //   times its minimum; adjacent bands' minimum delays lie 1.10 to 1.18 apart, the slowest's 1.40
@@ -140,10 +173,13 @@
 //   delay, which between 0.8 T and T shows the one-period code. Every band slower than the one
 //   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
 //   (1111), rejected.
-//   On the measured tables, from 150 to 200 MHz, the order takes band 11, 10 or 01 at tt (VCTRL at
-//   lock 0.77 to 0.93 V), band 01 or 00 at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69
-//   to 0.86 V), none pinned and every lock inside the pump's window, where the model's loop
-//   bandwidth is 1.71 to 3.97 MHz (1.71 to 2.59 at ss_hot). It parks 0 to 2 bands before the one
+//   On the measured tables (f074df9), from 150 to 200 MHz, the order takes band 11 (150-167
+//   MHz), 10 (168-187) or 01 (188-200) at tt (VCTRL at lock 0.77 to 0.93 V), band 01 (150-192)
+//   or 00 (193-200) at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69 to 0.86 V), none
+//   pinned and every lock inside the held window of the VCTRL window check (0.546 to 1.141 V at
+//   tt, 0.548 to 1.145 V at ss_hot and ff_cold), where the model's loop bandwidth is 1.65 to
+//   3.97 MHz (1.65 to 2.60 at ss_hot). The window rejects no band that the order starts there:
+//   the bands are those that the tap samples alone take. It parks 0 to 2 bands before the one
 //   that locks at tt, 2 to 4 at ss_hot and 0 or 4 at ff_cold, and starts no band that fails.
 //   On these tables the other orders that the script walks lock inside the window from 150 to
 //   200 MHz too, with no band pinned; the chosen order keeps its locks higher in the window at
@@ -154,14 +190,16 @@
 //   that), and at tt locks from 0.84 to 1.10 V. (On the tables measured at 38060e0, on which this
 //   order was first argued, a first pass fastest first ended pinned at ss_hot: the note "Logic: a
 //   band pinned short of one period inside the lock code's window is taken as locked".)
-//   What the order cannot tell: a line pinned at either end with its delay inside the one-period
-//   window is taken as locked. On a line whose bands 01..11 span less than 1.75 times their
-//   minimum delay, a start from 1000 could end so; band 00 at 1000, started when no other step
-//   locks, can. A band at 1100 with its minimum delay just under T locks above 1.2 V, one from
-//   T to T + t_rst is held at its minimum delay (above), and one from over T + t_rst relies on
-//   the detector's first edge: on the measured tables the order meets the first at ss_hot from
-//   234 MHz (band 00 over 1.2 V) and neither of the others up to 240 MHz, all above the
-//   specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
+//   What the order cannot tell, the window check does: a line pinned at either end with its
+//   delay inside the one-period window shows the one-period code with a window bit high and is
+//   rejected (on a line whose bands 01..11 span less than 1.75 times their minimum delay a start
+//   from 1000 could end pinned; band 00 at 1000, started when no other step locks, can). A band
+//   at 1100 with its minimum delay just under T locks over the window and is rejected, one from
+//   T to T + t_rst is held at its minimum delay with HI high and is rejected, and one from over
+//   T + t_rst relies on the detector's first edge: on the measured tables the order meets the
+//   first at ss_hot from 232 MHz (band 00 reaches one period only over the window: no band
+//   locks there, where the tap samples alone took band 00 at up to 1.42 V from 234 MHz) and
+//   neither of the others up to 240 MHz, all above the specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
 //   2.86 T to 3 T) locks at three periods; with the slowest band's minimum delay at most 1.57
 //   times the fastest's, every band then lies over 1.5 T, where no band can lock at one period,
 //   whatever the order.
@@ -183,14 +221,16 @@
 //                   blocks, is the check.)
 //   TRACK_CYC  255  (510 ref): longest stay in one band (its time-out: a code that keeps moving).
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
-//                   inside the one-period code before lock is declared.
-//   LOSS_CYC     8  (16 ref): a code away from one period this long is a loss of lock; a glitch
-//                   of the synchronisers (one or two cycles) is not.
+//                   inside the one-period code, with both window bits low, before lock is
+//                   declared; longer than the window detector's 100 to 150 ns.
+//   LOSS_CYC     8  (16 ref): a code away from one period or a window bit high this long is a
+//                   loss of lock; a glitch of the synchronisers (one or two cycles) is not.
 //   Pipeline stages (the register-to-register paths at ss_100C_1v60; `tests/logic/depth.sh`,
 //   Yosys synth and abc on the kit's sky130_fd_sc_hd ss_100C_1v60 cells, OpenSTA with ideal
 //   clocks and no wire; before, at 5b977d0: timer -> band_fails -> next step -> band -> trim mux
-//   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at the
-//   commit that brought this text: step_q -> state_d -> band, 9 gates, 5.41 ns):
+//   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at 6ca6ba3:
+//   step_q -> state_d -> band, 9 gates, 5.41 ns; with the window check, at 8b3458d: code -> the
+//   lock decision -> timer, 9 gates, 6.17 ns, slack 3.52 ns):
 //     end_q    a step's end is decided in one cycle (band_fails) and carried out in the next
 //              from the registered record (the next step, the failed-band mask, FAIL): each step
 //              that ends without lock costs one cycle more, nothing else.
@@ -205,7 +245,9 @@
 //   The logic bench's lock cases (150, 175 and 200 MHz at tt, ss_hot and ff_cold, on the measured
 //   tables, the model; build/logic of `make logic` at the commit that brought this text) lock
 //   63 to 163 cycles after reset release (0.63 to 2.17 us), one cycle more for each band parked
-//   and rejected than at 5b977d0. Worst (each band parked twice at most and started once at most),
+//   and rejected than at 5b977d0; with the window check (`signoff sim signoff/odtap.toml logic
+//   --out build/run-logic-vwin` at f074df9, the tables measured again) 63 to 169 cycles (0.64 to
+//   2.17 us; ss_hot at 175 MHz 169, 1.93 us, in band 01). Worst (each band parked twice at most and started once at most),
 //   eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153 + 56 = 617 cycles plus
 //   the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at TRACK_CYC instead of
 //   SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one search would take the
@@ -241,8 +283,13 @@
 //                         or it took or passed over every step and ended in FAIL; 0 under the
 //                         band override, a search of one band, which has no passes. [1] the
 //                         present search is the override band's alone (CTRL[0] as the search's
-//                         start took it: CTRL may have been rewritten since). [7:2] read 0.
+//                         start took it: CTRL may have been rewritten since).
 //                         A FAIL reads as STATUS[7]; SEARCH tells which search it was.
+//                         [3:2] the window bits {HI, LO} as synchronised (vwin; VCTRL window):
+//                         [3] HI, VCTRL over the window; [2] LO, under it. STATUS and FLAGS have
+//                         no bit free, so they are here. After reset it reads 0x08 once the
+//                         synchroniser has HI (VRST holds VCTRL over the window).
+//                         [7:4] read 0.
 //   0x9..0xF    r   0x00  unused
 //   Writes to read-only or unused addresses are ignored.
 //
@@ -257,6 +304,7 @@ module odtap_ctrl (
     input  logic [7:0] reg_wdata,
     output logic [7:0] reg_rdata,
     input  logic [3:0] samp,
+    input  logic [1:0] vwin,
     output logic [1:0] band,
     output logic [2:0] cp_trim,
     output logic       cp_comp,
@@ -342,6 +390,18 @@ module odtap_ctrl (
     end
   end
 
+  // ---- window-detector synchroniser (two flip-flops): win = {HI, LO} ------------------------------
+  logic [1:0] vwin_meta, win;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      vwin_meta <= 2'b00;
+      win       <= 2'b00;
+    end else begin
+      vwin_meta <= vwin;
+      win       <= vwin_meta;
+    end
+  end
+
   // ---- classes of the parked line's code, and the steps of a search (header: Search order) ------
   // The parked line (VRST released, PFDEN still low) shows 0000 (minimum delay under 4 T / 7),
   // 1000 (4 T / 7 to 0.8 T), 1100 (0.8 T to 8 T / 7) or any other code (over 8 T / 7, where a
@@ -390,11 +450,15 @@ module odtap_ctrl (
   // ---- false-lock guard: only the one-period code counts as lock --------------------------------
   // Start check, with the line parked at the band's minimum delay: the step's class alone; under
   // the band override any class but CLS_OTHER.
-  logic one_period, start_ok;
+  logic one_period, in_window, held, start_ok;
   logic [1:0] code_cls;
   logic [3:0] step_q, step_d;        // the present step of the search
   logic ovr_act_q, ovr_act_d;        // this search is the override band's alone
   assign one_period = (code == CODE_ONE_PERIOD);
+  // The window check (header: VCTRL window): a lock counts only with both window bits low. The
+  // start check (REL) does not read them: VRST has just pulled VCTRL above the window (HI high).
+  assign in_window  = (win == 2'b00);
+  assign held       = one_period && in_window;
   always_comb begin
     case (code)
       CODE_MIN_SHORT:  code_cls = CLS_SHORT;
@@ -551,22 +615,22 @@ module odtap_ctrl (
         end
       end
       S_TRACK: begin
-        hit_d  = one_period ? hit_cnt + 9'd1 : 9'd0;
-        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
-        if (one_period && (hit_cnt >= LOCK_CYC - 9'd1)) begin
+        hit_d  = held ? hit_cnt + 9'd1 : 9'd0;
+        miss_d = held ? 9'd0 : miss_cnt + 9'd1;
+        if (held && (hit_cnt >= LOCK_CYC - 9'd1)) begin
           state_d  = S_LOCKED;
           timer_d  = 9'd0;
           locked_d = 1'b1;
           hit_d    = 9'd0;
           miss_d   = 9'd0;
-        end else if ((!one_period && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
+        end else if ((!held && (miss_cnt >= SETTLE_CYC - 9'd1)) ||
                      (timer >= TRACK_CYC - 9'd1)) begin
           band_fails = 1'b1;
         end
       end
       S_LOCKED: begin
-        miss_d = one_period ? 9'd0 : miss_cnt + 9'd1;
-        if (!one_period && (miss_cnt >= LOSS_CYC - 9'd1)) begin
+        miss_d = held ? 9'd0 : miss_cnt + 9'd1;
+        if (!held && (miss_cnt >= LOSS_CYC - 9'd1)) begin
           state_d  = S_HOLD;
           timer_d  = 9'd0;
           miss_d   = 9'd0;
@@ -685,7 +749,7 @@ module odtap_ctrl (
       A_TRIM3:  rdata_d = {5'b00000, trim3_q};
       A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
       A_FLAGS:  rdata_d = {failed_q, code};
-      A_SEARCH: rdata_d = {6'b000000, ovr_act_q, (step_q >= STEP_PASS2)};
+      A_SEARCH: rdata_d = {4'b0000, win, ovr_act_q, (step_q >= STEP_PASS2)};
       default:  rdata_d = 8'h00;
     endcase
   end
