@@ -28,7 +28,9 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   The static controls (B1:B0, TRIM2:0, COMP, VRST) are DC levels, each through a resistor of a
 *   sky130_fd_sc_hd__buf_1's output resistance (a real source impedance that costs nothing while
 *   it stays still); PFDEN, which switches, comes through a buf_1. Each tap sample Q0..Q3 drives
-*   what a kit flip-flop's D pin presents (the two gates of its input inverter) and 5 fF of wire.
+*   what a kit flip-flop's D pin presents (the two gates of its input inverter) and 5 fF of wire,
+*   and so do the window detector's WLO and WHI (the logic's vwin[0] and vwin[1]); the post script
+*   prints how many judged cycles each reads high (wlo_high_cycles, whi_high_cycles).
 *   Why: the core sees a driver's impedance and a consumer's input, not the rest of those cells;
 *   seven idle buffers and four whole flip-flops were 140 of the harness's 194 transistors (8
 *   come back as the D pins' gates); the change costs 12 % less CPU (16-cycle runs at tt side by
@@ -121,7 +123,7 @@ Rvrst vrsts vrst {rlo}
 Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
-Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 odtap_core
+Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 wlo whi odtap_core
 
 * the tap samples: each Q into what the D pin of a kit flip-flop (sky130_fd_sc_hd__dfrtp_1, the
 * logic's first synchroniser stage) presents, and 5 fF of wire. D's net in the kit's netlist touches
@@ -140,6 +142,14 @@ Cq0 q0 0 5f
 Cq1 q1 0 5f
 Cq2 q2 0 5f
 Cq3 q3 0 5f
+* the window detector's outputs WLO and WHI, the logic's vwin[0] and vwin[1]: each into a kit
+* flip-flop's D-pin devices (the logic's synchroniser, as the tap samples above) and 5 fF of wire
+Xdln 0 wlo dl 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdlp vddb wlo dl vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Xdhn 0 whi dh 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+Xdhp vddb whi dh vddb sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+Cwlo wlo 0 5f
+Cwhi whi 0 5f
 
 * the fabric: 200 fF of wire into a clkbuf_16
 Cwire clkout 0 200f
@@ -147,7 +157,7 @@ Xfab clkout 0 0 vddb vddb fabclk sky130_fd_sc_hd__clkbuf_16
 Cfab fabclk 0 50f
 
 * only what the control blocks below and benches/loop_post.py read (every vector is kept otherwise)
-.save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref)
+.save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref) v(wlo) v(whi)
 .save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc)
 .save v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
 .ic v(vctrl) = {vinit}
@@ -158,7 +168,7 @@ tran 6.25p $&tstop 0 6.25p
 let i_core = -i(vcore)
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core
+wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core v(wlo) v(whi)
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
 * the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)

@@ -2,7 +2,7 @@
 
 Run by signoff after each run of the deck, in the project's root, with SIGNOFF_DIR set to the
 run folder; reads $SIGNOFF_DIR/loop.txt (wrdata: time, v(p0), v(p8), v(vctrl), v(clkout),
-i_core), $SIGNOFF_DIR/loopdiag.txt (the detector's inner clocks, UP, DN, taps P1..P7, the
+i_core, v(wlo), v(whi)), $SIGNOFF_DIR/loopdiag.txt (the detector's inner clocks, UP, DN, taps P1..P7, the
 combiner's output and REF, on the same time points), $SIGNOFF_DIR/loop.param (tref, cycles) and
 $SIGNOFF_VDD. Edges are rising crossings of VDD/2.
 P0 and P8 edges are tracked (odtap.measure.track_edges): the k-th P8 rising edge is the k-th P0
@@ -18,7 +18,9 @@ reads as two periods. Figures, one line each, over the last 20 reference cycles:
   duty_pct            CLKOUT high time over period, last 80 output cycles
   power_mw            mean VDD power of odtap_core
   ref_spur_dbc        largest spur at f_out -+ f_ref against the carrier, last 16 cycles
-and for the reader init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz, and the
+and for the reader init_error_ps, pp_error_ps, dv_cycle_mv, vctrl_lock_v, f_out_mhz,
+wlo_high_cycles and whi_high_cycles (of the judged cycles, those in which the window detector's
+WLO or WHI reads high half a period after P0: 0 when the lock lies inside the window), and the
 breakdown figures of breakdown() below (the detector's input paths, the pump's switch pulses,
 the line's hops, CLKOUT's channels).
 Any missing file, short waveform, unparsed line or edge that can't be followed raises, so the
@@ -87,6 +89,9 @@ def main() -> int:
     print(f"dv_cycle_mv = {np.max(np.abs(np.diff(vc))) * 1e3:.4f}")
     print(f"vctrl_lock_v = {vc[-1]:.4f}")
     print(f"f_out_mhz = {f_out / 1e6:.2f}")
+    for name in ("wlo", "whi"):
+        level = m.sample_once_a_cycle(t, m.column(w, f"v({name})"), p0_last[1:] + tref / 2)
+        print(f"{name}_high_cycles = {int(np.sum(level > half))}")
     for name, value in breakdown(run, t, half, vdd, p0, p8, errs.size, tref, rises_all,
                                  np.mean(delays_last)).items():
         print(f"{name} = {value:.2f}")

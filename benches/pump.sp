@@ -122,7 +122,8 @@ VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
 
 * ---- static instance
-* odtap_bias gives the amplifier's reference; its IBCP output is tied to VSS as in odtap_core
+* odtap_bias gives the amplifier's reference; its IBCP output is tied to VSS (in odtap_core it biases
+* the window detector, which the pump does not see)
 XBS vdd 0 0 0 ibamps odtap_bias
 * the pump's reference from the line's bias, as in the loop: odtap_vcdl on the held VCTRL, its
 * own supply VSUPL (-i(VSUPL) is the line's bias supply current: MPD, MPM and the knee copy MPK),

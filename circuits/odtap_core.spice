@@ -6,7 +6,10 @@
 *   which charges odtap_cloop on VCTRL; VCTRL starves the line. The pump's reference is IREF,
 *   a copy of the line's own bias current out of odtap_vcdl (so the pump current follows the
 *   line's, odtap_cp's header); odtap_bias feeds the pump's amplifier (IBAMP), and its IBCP
-*   output is unused (tied to VSS). odtap_comb sets on P0 P2 P4 P6 and resets on P1 P3 P5 P7;
+*   output biases the VCTRL window detector (IBVW).
+*   odtap_vwin watches VCTRL (a gate load of 53 to 73 fF, its header) and tells the logic when it
+*   leaves the pump's window: WLO while VCTRL lies under the window's bottom, WHI while over its
+*   top, full-swing levels into the logic's synchronisers. odtap_comb sets on P0 P2 P4 P6 and resets on P1 P3 P5 P7;
 *   odtap_obuf drives CLKOUT into the fabric's clock root.
 *   Tap loads: every tap P0..P8 carries the same load: the next cell (on P8 the dummy cell 9
 *   inside odtap_vcdl) and three tap-load inverters (nfet 0.65 um / pfet 1.3 um), one for each
@@ -34,6 +37,9 @@
 *   VCTRL   inout  the line's control voltage (loop capacitor node), for probing and .ic
 *   P0 P8   out    the detector's inputs (line input after the input stage, line output)
 *   Q0-Q3   out    tap samples for the logic: Q0..Q3 = P1 P3 P5 P7 sampled on P0's rise (odtap_tapsamp)
+*   WLO     out    odtap_vwin's LO: high while VCTRL lies under the window's bottom (logic's vwin[0])
+*   WHI     out    odtap_vwin's HI: high while VCTRL lies over the window's top (logic's vwin[1])
+*                  (ports appended after Q3, as "odtap: blocks and ports" gives them)
 *
 * Wire loads (CW_*): estimates at 0.1 fF/um of met1/met2 for the floorplan that the drawn line
 * sets (layout/odtap_vcdl.tcl): its cells in one row about 215 um long, the taps leaving its bottom
@@ -55,15 +61,17 @@
 .include circuits/odtap_comb.spice
 .include circuits/odtap_obuf.spice
 .include circuits/odtap_tapsamp.spice
+.include circuits/odtap_vwin.spice
 
-.subckt odtap_core VDD VSS REF B0 B1 TRIM0 TRIM1 TRIM2 COMP VRST PFDEN CLKOUT VCTRL P0 P8 Q0 Q1 Q2 Q3
-Xbias VDD VSS VSS VSS IBAMP odtap_bias
+.subckt odtap_core VDD VSS REF B0 B1 TRIM0 TRIM1 TRIM2 COMP VRST PFDEN CLKOUT VCTRL P0 P8 Q0 Q1 Q2 Q3 WLO WHI
+Xbias VDD VSS VSS IBVW IBAMP odtap_bias
 Xline VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF odtap_vcdl
 Xpfd  VDD VSS PFDEN P0 P8 UP UPB DN DNB odtap_pfd
 Xcp   VDD VSS UP UPB DN DNB COMP TRIM0 TRIM1 TRIM2 VRST IREF IBAMP VCTRL odtap_cp
 Xcl   VCTRL VSS odtap_cloop
 Xcomb VDD VSS P0 P1 P2 P3 P4 P5 P6 P7 OUTC odtap_comb
 Xobuf VDD VSS OUTC CLKOUT odtap_obuf
+Xvwin VDD VSS VCTRL IBVW WLO WHI odtap_vwin
 * ---- tap loads. Every tap P0..P8 carries the same set: the next cell (cell 9, the dummy, on P8),
 * and three tap-load inverters (nfet 0.65 / pfet 1.3, l = 0.15, the size through which every
 * consumer of a tap enters): one for the combiner, one for the detector and one for the tap
@@ -152,4 +160,5 @@ CW_DNB   DNB   VSS 2f    ; 20 um
 CW_IREF  IREF  VSS 2f    ; 20 um from the line's bias block (at its P8 end) to the pump beside it
 CW_IBAMP IBAMP VSS 5f    ; 50 um
 CW_OUTC  OUTC  VSS 3f    ; 30 um from the combiner to the output buffer
+CW_IBVW  IBVW  VSS 5f    ; 50 um from the bias block to the window detector beside the pump
 .ends odtap_core

@@ -705,7 +705,7 @@ def cap_deck(e: dict) -> tuple[str, list[str]]:
     levels = " ".join(f"{v:.6f}" for v in cap_levels(e["vdd"]))   # cap_table reads them back
     body = core_subckt() + CORE_CONTROLS + f"""
 VR0 r0 0 0
-XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 odtap_core
+XK1 vdd 0 ref b0 b1 t0 t1 t2 comp r0 pfden ck1 vc p0a p8a qa0 qa1 qa2 qa3 wloa whia odtap_core
 Cwire1 ck1 0 200f
 VAC vc 0 dc {CAP_V0} ac 1
 XC2 vc2 0 odtap_cloop
@@ -757,7 +757,7 @@ def vreset_deck(e: dict) -> tuple[str, list[str]]:
     PFDEN = 0 and VCTRL free."""
     body = core_subckt() + CORE_CONTROLS + """
 VR1 r1 0 {vdd}
-XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 odtap_core
+XK2 vdd 0 ref b0 b1 t0 t1 t2 comp r1 pfden ck2 vr p0b p8b qb0 qb1 qb2 qb3 wlob whib odtap_core
 Cwire2 ck2 0 200f
 .option noopiter klu
 .control

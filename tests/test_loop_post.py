@@ -29,7 +29,8 @@ def clock(t, rise, high, tr=40e-12):
     return v
 
 
-def write_run(folder: Path, delay: float, pfd=100e-12, ff=200e-12, comb=200e-12, buf=200e-12):
+def write_run(folder: Path, delay: float, pfd=100e-12, ff=200e-12, comb=200e-12, buf=200e-12,
+              whi_from=None):
     """A run of CYCLES reference cycles: P0 edges one period apart, a line of `delay` (taps at
     delay/8 steps), detector clocks `pfd` after their taps, UP/DN `ff` after those, the combiner
     and the inverting buffer `comb` and `buf` after the taps."""
@@ -46,6 +47,8 @@ def write_run(folder: Path, delay: float, pfd=100e-12, ff=200e-12, comb=200e-12,
         "v(p0)": clock(t, p0, T / 2), "v(p8)": clock(t, p8, T / 2),
         "v(vctrl)": np.full_like(t, 0.7), "v(clkout)": clock(t, clk, np.median(np.diff(clk)) / 2),
         "i_core": np.full_like(t, 1e-3),
+        "v(wlo)": np.zeros_like(t),
+        "v(whi)": np.where(t >= whi_from, VDD, 0.0) if whi_from is not None else np.zeros_like(t),
     }
     diag = {
         "v(xcore.xpfd.ck_u)": clock(t, p0 + pfd, T / 2), "v(xcore.xpfd.ck_d)": clock(t, p8 + pfd, T / 2),
@@ -114,4 +117,24 @@ def test_missing_or_cut_files_fail(tmp_path, monkeypatch, capsys):
     text = (tmp_path / "loop.txt").read_text().splitlines()
     (tmp_path / "loop.txt").write_text("\n".join(text[: len(text) // 2]) + "\n")
     with pytest.raises(lp.m.MeasureError):
+        lp.main()
+
+
+def test_window_bits_counted_over_the_judged_cycles(tmp_path, monkeypatch, capsys):
+    """WHI high from 42.5 periods on reads as 6 judged cycles high (P0 edges 42 to 47, sampled half a
+    period after P0), WLO never high reads 0."""
+    write_run(tmp_path, T, whi_from=(CYCLES - 5.5) * T)
+    out = figures(tmp_path, monkeypatch, capsys)
+    assert out["wlo_high_cycles"] == 0
+    assert out["whi_high_cycles"] == 6
+
+
+def test_window_bits_missing_fails(tmp_path, monkeypatch, capsys):
+    """A loop.txt without the window detector's columns can't be read: the bench fails."""
+    write_run(tmp_path, T)
+    lines = (tmp_path / "loop.txt").read_text().splitlines()
+    (tmp_path / "loop.txt").write_text("\n".join(" ".join(ln.split()[:-2]) for ln in lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(Exception):
         lp.main()
