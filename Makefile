@@ -115,8 +115,8 @@ model-plots: setup layout
 MODEL_CASES_RUN ?= build/model-cases
 model-cases: setup layout
 	rm -rf $(MODEL_CASES_RUN)
-	for c in $(CORNERS); do MODEL_BENCH_ALL_CODES=1 signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c; \
-	  echo "model-cases: signoff sim model at $$c exited $$?"; done
+	for c in $(CORNERS); do ( MODEL_BENCH_ALL_CODES=1 signoff sim $(CONFIG) model --corner $$c --out $(MODEL_CASES_RUN)/$$c \
+	  > $(MODEL_CASES_RUN)-$$c.log 2>&1; echo "model-cases: signoff sim model at $$c exited $$? (log $(MODEL_CASES_RUN)-$$c.log)" ) & done; wait
 	$(PYTHON) tests/cases/make_model_cases.py $(MODEL_CASES_RUN)
 
 clean:

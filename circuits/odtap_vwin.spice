@@ -70,11 +70,15 @@
 *   MS nfet_01v8 5.5/8: the width that puts its zero-temperature-coefficient point at the current
 *     that MPR leaves it (5 uA less the string's 1.5 uA); 44 um2 for VGS matching. Its gate
 *     capacitance (about 0.37 pF) makes G the dominant pole of the multiplier's loop.
-*   String: res_high_po_0p35 pieces; segment VSS..LDN 10 x 35.65, LDN..LUP 4.39, LUP..G 3 x 38.32,
+*   String: res_high_po_0p35 pieces; segment VSS..LDN 10 x 36.69, LDN..LUP 4.39, LUP..G 3 x 34.85,
 *     G..HDN 7 x 38.25, HDN..X 5.40 (about 0.77 MOhm in all, 1.5 uA); lengths from the target taps
 *     at tt with 0.995 kOhm/um and 0.96 kOhm of contact heads a piece (the kit's model at tt),
 *     then LDN and LUP moved 4 mV down (2.7 kOhm from VSS..LDN to LUP..G) once the mismatch
-*     spread had shown LO 7 mV more margin against 0.53 V than HI had against 1.17 V.
+*     spread had shown LO 7 mV more margin against 0.53 V than HI had against 1.17 V, then 15.5 mV
+*     up (10.4 um, about 10 kOhm, from LUP..G to VSS..LDN; G and X unchanged): at LO's falling
+*     threshold of 0.548 V the sampled model's least lock-point bandwidth at ss_hot was 1.47 MHz,
+*     under the specification's 1.5 (band 00 reaches 1.50 MHz at 0.556 V; the note "VCTRL window:
+*     LO's threshold too low at ss_hot").
 *   LO pair pfet_01v8_lvt 8/2: the kit's lvt pfet matches poorly at short length (a 40-pair
 *     scratch run at 1 uA: 5.2 mV sigma at 8/1, 3.5 mV at 8/2, 1.8 mV at 8/4), and the gate's
 *     capacitance grows with its area; 8/2 is the compromise (8/4 halved LO's offset but took the
@@ -172,20 +176,20 @@ XRM1d RM13 RM14 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
 XRM1e RM14 RM15 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
 XRM1f RM15 RM16 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
 XRM1g RM16 G VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM2a G RM21 VSS sky130_fd_pr__res_high_po_0p35 l=38.32
-XRM2b RM21 RM22 VSS sky130_fd_pr__res_high_po_0p35 l=38.32
-XRM2c RM22 LUP VSS sky130_fd_pr__res_high_po_0p35 l=38.32
+XRM2a G RM21 VSS sky130_fd_pr__res_high_po_0p35 l=34.85
+XRM2b RM21 RM22 VSS sky130_fd_pr__res_high_po_0p35 l=34.85
+XRM2c RM22 LUP VSS sky130_fd_pr__res_high_po_0p35 l=34.85
 XRL LUP LDN VSS sky130_fd_pr__res_high_po_0p35 l=4.39
-XRBa LDN RB1 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBb RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBc RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBd RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBe RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBf RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBg RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBh RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBi RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=35.65
-XRBj RB9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=35.65
+XRBa LDN RB1 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBb RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBc RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBd RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBe RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBf RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBg RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBh RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBi RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=36.69
+XRBj RB9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=36.69
 * ---- LO comparator: PMOS pair (VCTRL on XM1L), diode loads, current comparator output OL
 XMTL TL IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1L AL VCTRL TL TL sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
