@@ -10,6 +10,11 @@
 *   the drawn line's measured blocks (no lock outside about 0.56 .. 1.12 V leaves every lock point
 *   at 1.61 .. 4.37 MHz, and every reference from 150 to 200 MHz with a band at every corner). The
 *   pump's own window, VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), lies outside it.
+*   With the thresholds below, the model bench's held window (LO's falling to HI's falling
+*   threshold, measured in its own run) gives a least lock-point bandwidth of 1.87 / 1.53 /
+*   1.91 MHz at tt / ss_hot / ff_cold (`signoff sim signoff/odtap.toml model --corner C --out
+*   build/run-thr-model-C` on this netlist, 686cf3b; the note "VCTRL window: LO's threshold too low
+*   at ss_hot").
 *
 * Topology
 *   Bias: IBIAS is odtap_bias's spare IBCP output (10 uA at tt); it sinks its current from the
@@ -22,8 +27,8 @@
 *   sign-off pairings (slow devices with 125 C, fast with -40 C): the threshold voltage falls with
 *   temperature while the carrier mobility falls too, and at this density the two cancel, so VGS is
 *   0.731 V at tt and within 3 mV of it at ss_hot and ff_cold. The taps are resistor ratios: X
-*   (1.150 V at tt) and HDN (about 9.5 mV below) are HI's two thresholds, LUP (0.555 V) and LDN
-*   (about 8 mV below) LO's. The string's 1.5 uA and its long segments are cut into equal pieces
+*   (1.150 V at tt) and HDN (about 9.5 mV below) are HI's two thresholds, LUP (0.572 V) and LDN
+*   (about 10 mV below) LO's. The string's 1.5 uA and its long segments are cut into equal pieces
 *   under 40 um (as odtap_vcdl's and odtap_bias's resistors are), each segment's pieces equal.
 *   The window's ends track neither VDD nor the pump's devices: the bandwidth reading above asks
 *   for fixed bounds (0.53 and 1.17 V) at every corner, and a VDD-referenced top would move by
@@ -103,47 +108,47 @@
 *   The block adds its input capacitance (cin below, 53 to 73 fF) to VCTRL, 3 to 4 % of its 1.7 pF.
 *
 * Figures simulated (schematic; the vwin bench, `signoff sim signoff/odtap.toml vwin --corner C
-* --out build/run-vwin-C` at 2e082b5; the bench's header defines each figure):
+* --out build/run-thr-C` on this netlist (686cf3b); the bench's header defines each figure):
 *   figure                                  tt        ss_hot    ff_cold
-*   vlo_fall_v  (LO rises, VCTRL falling)   0.5460    0.5481    0.5481
-*   vlo_rise_v  (LO falls, VCTRL rising)    0.5561    0.5574    0.5587
-*   vhi_fall_v  (HI falls, VCTRL falling)   1.1407    1.1445    1.1438
-*   vhi_rise_v  (HI rises, VCTRL rising)    1.1506    1.1547    1.1545
-*   lo_hyst_mv                              10.05     9.28      10.62
-*   hi_hyst_mv                              9.88      10.17     10.71
-*   dly_lo_off_ns (step to 20 mV over)      126.0     138.4     114.8
-*   dly_lo_on_ns                            132.0     148.1     117.4
-*   dly_hi_on_ns                            118.0     130.1     106.0
-*   dly_hi_off_ns                           115.2     130.0     100.0
-*   kick_fc (largest of the four edges)     0.185     0.192     0.185
-*   kick_uv (over 1.7 pF)                   109       113       109
-*   i_total_ua (largest 10 us mean)         26.1      24.9      28.3
+*   vlo_fall_v  (LO rises, VCTRL falling)   0.5615    0.5636    0.5635
+*   vlo_rise_v  (LO falls, VCTRL rising)    0.5718    0.5732    0.5739
+*   vhi_fall_v  (HI falls, VCTRL falling)   1.1404    1.1445    1.1453
+*   vhi_rise_v  (HI rises, VCTRL rising)    1.1507    1.1542    1.1543
+*   lo_hyst_mv                              10.24     9.57      10.44
+*   hi_hyst_mv                              10.24     9.70      8.99
+*   dly_lo_off_ns (step to 20 mV over)      126.0     137.6     114.0
+*   dly_lo_on_ns                            132.0     148.1     116.0
+*   dly_hi_on_ns                            118.0     132.1     106.8
+*   dly_hi_off_ns                           114.0     131.0     103.2
+*   kick_fc (largest of the four edges)     0.189     0.192     0.177
+*   kick_uv (over 1.7 pF)                   111       113       104
+*   i_total_ua (largest 10 us mean)         26.0      24.9      29.7
 *   ibias_ua (odtap_bias's IBCP)            10.03     10.39     10.22
-*   cin_max_ff (0.50 .. 1.20 V)             71.0      69.1      73.4
-*   cin_mid_ff (0.85 V)                     56.0      60.2      53.4
-*   out_low_max_v                           0.004     0.001     0.000
-*   out_high_min_v                          1.769     1.674     1.889
-*   The static supply current (the mean over the ramp's first 5 us, VCTRL at 0.30 V, read from the
-*   same runs' ramp.txt) is 22.5 / 23.1 / 23.1 uA, of which IBIAS's 10 uA; i_total_ua also holds
-*   the Schmitt triggers' current while an output switches.
+*   cin_max_ff (0.50 .. 1.20 V)             70.8      69.0      73.2
+*   cin_mid_ff (0.85 V)                     56.1      60.4      53.4
+*   out_low_max_v                           0.000     0.016     0.003
+*   out_high_min_v                          1.797     1.703     1.890
+*   (Before LO's taps moved up 15.5 mV, at 2e082b5: vlo_fall_v 0.5460 / 0.5481 / 0.5481 V,
+*   vlo_rise_v 0.5561 / 0.5574 / 0.5587 V; the note "VCTRL window: LO's threshold too low at
+*   ss_hot".)
 * Mismatch, tt, 20 samples (`signoff sim signoff/odtap.toml vwin --corner tt --samples 20 -j 1
-* --out build/run-vwin-mc20` at 2e082b5, spread by `python3 scripts/vwin_spread.py
-* build/run-vwin-mc20`; the bias's own mismatch is in it):
+* --out build/run-thr-vwin-mc20` on this netlist (686cf3b), spread by `python3
+* scripts/vwin_spread.py build/run-thr-vwin-mc20`; the bias's own mismatch is in it):
 *   figure          mean      sigma     least     greatest  mean-3s   mean+3s
-*   vlo_fall_v      0.54623   0.00425   0.53941   0.55355   0.53348   0.55898
-*   vlo_rise_v      0.55615   0.00432   0.54945   0.56358   0.5432    0.56911
-*   vhi_fall_v      1.1398    0.00384   1.1341    1.1469    1.1283    1.1513
-*   vhi_rise_v      1.1499    0.00392   1.1439    1.1575    1.1382    1.1617
-*   lo_hyst_mv      9.923     0.374     9.272     10.471    8.8008    11.045
-*   hi_hyst_mv      10.168    0.279     9.6028    10.663    9.3298    11.006
-*   kick_fc         0.18101   0.0107    0.14041   0.1915    0.14895   0.21307
-*   i_total_ua      25.564    0.817     24.141    27.151    23.112    28.015
-*   dly_lo_on_ns    133.44    1.5       131.3     136.05    128.93    137.95
-*   dly_hi_on_ns    118.06    3.04      114.04    125.31    108.94    127.18
+*   vlo_fall_v      0.56173   0.00432   0.55505   0.56905   0.54877   0.57469
+*   vlo_rise_v      0.57161   0.00432   0.56508   0.57888   0.55864   0.58458
+*   vhi_fall_v      1.1397    0.00385   1.1339    1.1469    1.1281    1.1512
+*   vhi_rise_v      1.1499    0.00397   1.1441    1.1574    1.1380    1.1618
+*   lo_hyst_mv      9.879     0.336     9.272     10.466    8.872     10.887
+*   hi_hyst_mv      10.215    0.286     9.604     10.786    9.356     11.074
+*   kick_fc         0.17723   0.0256    0.07141   0.19128   0.10056   0.2539
+*   i_total_ua      25.751    0.762     24.311    27.347    23.465    28.037
+*   dly_lo_on_ns    132.75    1.75      130.05    136.05    127.50    138.00
+*   dly_hi_on_ns    118.72    2.80      114.04    126.04    110.30    127.13
 *   Worst case (each corner's nominal shift from tt added to the tt spread's 3 sigma):
-*     vlo_fall_v: tt 0.5460 - 3 x 4.25 mV = 0.5333 V (ss_hot and ff_cold 0.5353 V): over 0.53 V;
-*     vhi_rise_v: ss_hot 1.1547 + 3 x 3.92 mV = 1.1664 V (tt 1.1623, ff_cold 1.1663): under 1.17 V.
-*     The samples' own extremes: vlo_fall_v 0.5394 V, vhi_rise_v 1.1575 V. Every sample shows one
+*     vlo_fall_v: tt 0.5615 - 3 x 4.32 mV = 0.5486 V (ss_hot 0.5506, ff_cold 0.5505 V): over 0.53 V;
+*     vhi_rise_v: ff_cold 1.1543 + 3 x 3.97 mV = 1.1662 V (tt 1.1626, ss_hot 1.1661): under 1.17 V.
+*     The samples' own extremes: vlo_fall_v 0.5551 V, vhi_rise_v 1.1574 V. Every sample shows one
 *     edge per threshold crossing (the post script fails on more).
 *   Contributions (scratch runs of 20 samples on this netlist's earlier sizes, the detector's own
 *   nodes read in the same runs): the reference's taps 1.6 mV (LUP) and 3.5 mV (X) sigma, most of
