@@ -32,23 +32,22 @@ check), for comparison.
 This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
 
 What it gives (`python3 scripts/search_order.py` and `python3 scripts/search_order.py 140 240` at
-the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases`
-in build/run-model-cases-vwin, committed at f074df9 (the model bench at 6ac3da8 at tt, at
-6ac3da8 and dbdc42f with uncommitted changes to tests and scripts at ss_hot and ff_cold; none to
-the model bench or its decks): the blocks' schematics with the drawn line extracted, the model;
-the held windows 0.5460 to 1.1407 V at tt, 0.5481 to 1.1445 V at
-ss_hot, 0.5481 to 1.1438 V at ff_cold), the chosen order with the window check:
+the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases
+MODEL_CASES_RUN=build/run-model-cases-thr` on 590da85 with the changes that 686cf3b commits
+(odtap_vwin's LO taps 15.5 mV up; odtap_core with the window detector on VCTRL): the blocks'
+schematics with the drawn line extracted, the model; the held windows 0.5615 to 1.1404 V at tt,
+0.5636 to 1.1445 V at ss_hot, 0.5635 to 1.1453 V at ff_cold), the chosen order with the window check:
   tt       150-167 MHz band 11, 168-187 band 10, 188-200 band 01 (VCTRL at lock 0.77 to 0.93 V,
-           bandwidth 2.60 to 3.77 MHz); 0 to 2 bands parked before the one that locks
-  ss_hot   150-192 MHz band 01, 193-200 band 00 (0.74 to 1.12 V, 1.65 to 2.60 MHz); 2 to 4 parked
-  ff_cold  150-200 MHz band 11 (0.69 to 0.86 V, 2.40 to 3.97 MHz); 0 or 4 parked
+           bandwidth 2.52 to 3.64 MHz); 0 to 2 bands parked before the one that locks
+  ss_hot   150-192 MHz band 01, 193-200 band 00 (0.74 to 1.12 V, 1.60 to 2.52 MHz); 2 to 4 parked
+  ff_cold  150-200 MHz band 11 (0.69 to 0.86 V, 2.32 to 3.82 MHz); 0 or 4 parked
 every lock inside the held window, no band started and rejected by the window, no band pinned:
 the same bands as the tap samples alone take from 150 to 200 MHz. From 140 to 240 MHz: tt
 140-167 band 11, 168-187 band 10, 188-240 band 01; ss_hot 140-192 band 01, 193-231 band 00 and
 no lock from 232 MHz (band 00 reaches one period only over the window: the tap samples alone
 took it there from 234 MHz, at up to 1.42 V); ff_cold 140-227 band 11, 228-240 band 10. Of the
-other orders, only fastest-first differs with the window (ss_hot: 150-153 band 01, 154-200 band
-00, four starts rejected by the window, bandwidth down to 1.45 MHz).
+other orders, only fastest-first differs with the window (ss_hot: 150-156 band 01, 157-200 band
+00, seven starts rejected by the window, bandwidth down to 1.54 MHz).
 A band is started at the step of its parked code; a band started locks when its range reaches T
 from under it (minimum delay under T, longest over T), is rejected when its longest delay lies
 under 0.8 T (the code never turns 1100) or when its minimum delay lies over T (the model's start
