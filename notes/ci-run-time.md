@@ -1,6 +1,64 @@
-# CI: make check takes 85 minutes and 518 core-minutes (the run at cedcbec), over its 30 and 200
+# CI: make check takes 71 minutes and 372 core-minutes (the run at f9bc5e1), over its 30 and 200
 
-## The run at cedcbec: what the levers below gave, and what bounds CI now
+## Three recorded attempts at the budget, and what bounds CI
+
+Each attempt is a set of levers taken together, then `.ci/run` on a clean clone (nothing beside it
+but shared/, an empty HOME, CI=true); its figures are `.ci/run`'s own last lines (wall time, and the
+CPU time of everything it ran from /proc's fields for its children).
+
+| attempt | run | levers (sections below) | make check | CPU |
+|---|---|---|---|---|
+| before | d599dbb | (the design that the CI work started from) | 4243 s | 383 core-minutes |
+| 1 | f0a6348 | benches listed longest first (no effect: signoff dispatches by the limits file's rows), the pump's samples 6 cycles ("What was changed (at 72f21a3)") | 2924 s | not measured then |
+| 2 | cedcbec | the loop bench's cycle counts, start and harness; the pump's samples slimmed; the mismatch bench's loads and search start; the model bench's decks (noopiter, .save, a shorter t_rst run) | 5123 s | 518.1 core-minutes |
+| 3 | f9bc5e1 | the model bench's pump decks (the reset table's codes, the line's bias chain, decks by the machine's load); the pump bench as two decks; the mismatch search's 1 ps stop; signoff/vcdl.toml's line at the window's top; the line harness's second tap-load inverter as its input capacitance | 4273 s | 371.8 core-minutes |
+
+Attempt 2 grew because the work it measured grew (the model bench at three references, C(V), the
+bias lag, the agreement's second closed loop at every corner) while each bench's own cost fell.
+Attempt 3's run shared the machine with other work for parts of its 71 minutes (a loop bench, three
+model benches and a 20-sample vwin run of the design that followed, one to four ngspice processes
+beside CI's eight), so its wall and CPU figures are somewhat high.
+
+What bounds CI in the run at f9bc5e1 (each run's first and last file time in its folder, minutes
+from the spec group's start; CPU from the benches' own logs where they give it):
+
+| run | start | end | wall |
+|---|---|---|---|
+| loop tt / ss_hot / ff_cold | 0 | 36.4 / 43.9 / 32.3 | 36.4 / 43.9 / 32.3 |
+| agreement tt / ss_hot / ff_cold (blocks, then a closed loop of 79 to 93 cycles) | 0 | 33.3 / 35.2 / 37.4 | 33.3 / 35.2 / 37.4 |
+| model tt / ss_hot / ff_cold | 0 / 0 / 10.5 | 10.9 / 10.5 / 26.1 | 10.9 / 10.5 / 15.6 |
+| pump tt / ss_hot / ff_cold (two decks) | 10.9 / 17.0 / 22.0 | 17.0 / 22.0 / 27.6 | 6.1 / 5.0 / 5.6 |
+| pump samples (20, tt) | 26.1 | 36.2 | about 1.2 each (50 to 61 s of CPU) |
+| mismatch samples (20 tt, 20 ss_hot) | 35.2 | 46.3 | about 1.7 each |
+| line tt / ss_hot / ff_cold | 45.0 | 53.9 / 54.1 / 55.2 | 8.8 to 9.7 |
+| logic | 45.7 | 46.3 | 0.7 |
+| spec group | | | 3322 s |
+| faults (the model bench at three corners; the logic) | | | 567 s |
+| signoff/vcdl.toml (its spec 303 s: the line at the window's top at three corners) | | | about 6 minutes |
+
+CPU by part (core-minutes, this run): the nine block measurements of the model, agreement and
+loop-capacitor-fault runs 90 (5,392 s; their line decks about 70 of it, the pump's static decks
+4); the agreement's three closed loops 55 (3,276 s); the loop bench about 105 (its wall time, one
+process each, on a loaded machine); the mismatch bench about 55; the pump bench about 34 (three
+nominal runs of 4.5 to 5 minutes, 20 samples of about 1); the line bench about 27; vcdl's line
+about 15; the rest (pytest, layout, DRC, LVS, extraction, the logic and its fault, set-up) under
+10.
+
+So the closed loops bound both figures: the three loop runs and the agreement's three closed loops
+are 160 of the 372 core-minutes, and the loop at ss_hot (105 reference cycles at a 6.25 ps step,
+43.9 minutes on the loaded machine, about 19 alone) is the spec group's longest run; the line
+benches, which the limits file's row order dispatches last, end 11 minutes after it; the faults
+and the vcdl configuration follow in series (16 minutes). The work that remains per corner (a
+transistor loop run to settle from a 3 % start error at the loop's own bandwidth, 20 judged cycles,
+a second loop for the step, the line's four ramps measured three times over) does not fit 200
+core-minutes on this machine with these benches: the closed loops alone are about 70 core-minutes
+run alone and 160 under CI's load. The levers left: a faster netlist of the loop's switching parts,
+a loop bench that starts from a settled state (which the 3 % start error rules out), and sharing
+the blocks' measurement between the model and agreement benches (which "Benches share no results"
+rules out).
+
+
+## The run at cedcbec (attempt 2): what its levers gave, and what bounded CI then
 
 `.ci/run` on a clean clone of cedcbec (nothing beside it but shared/, an empty HOME, CI=true):
 make check exited 0 after 5123 s; wall time 5124 s (85.4 min), CPU time of everything run 518.1
@@ -727,3 +785,24 @@ about 13 % (1.1 and 1.6 of it), and the means by under one standard error: the c
 changes which values the devices draw, not their distribution, and the 20-sample rows' change is
 the sampling spread of 20 samples. The spe rows' spread is this static mismatch times t_rst
 (about 214 ps; t_rst's own sigma over the 20 samples is 3.9 ps in CI's run and 3.0 ps here).
+
+## The line harness's second tap-load inverter as its input capacitance (f97003f)
+
+Every tap of the line bench (and so of the model bench's line decks and vcdl's line at the
+window's top, which include the same harness) drove three tap-load inverters, each driving a like
+inverter of transistors; the second inverter is now the capacitance its input presents (CTLI,
+2.48 fF, the mismatch bench's figure), as the mismatch bench already had it. The tap still drives
+three tap-load inverters of transistors. Scratch runs of the model bench's band-01 line deck at tt
+(40 ns, the deck of the CI run at cedcbec, ngspice by hand): 51.4 against 57.1 s of CPU (10 %),
+every line delay 0.28 to 0.33 ps (under 0.01 %) shorter. The line bench at tt
+(`signoff sim signoff/odtap.toml line --corner tt --out build/run-capload-line-tt`): f_low 327.65,
+f_high 1194.88 MHz, band_overlap 67.6 % against 327.64, 1194.76 and 67.6 at cedcbec; the model
+bench at tt (build/run-capload-model-tt): bw_min 1.19986, bw_max 3.80553 MHz, lock_time 1.145 us
+against 1.20041, 3.80728 and 1.145 (the window detector was not in the design yet); its four line
+decks 460 s of CPU.
+
+Of the levers that the run at cedcbec left (its section above): the pump's codes are taken (the
+pump's static decks section), decks by the machine's load in place of MODEL_BENCH_JOBS = 1, and
+vcdl's line bench at the window's top; the agreement's shorter start (N_PRE_MIN) is not: its
+transistor loop still drifts 0.5 ps over the ten cycles before the step at tt and ss_hot after 50
+cycles (the CI run at cedcbec's step.json), so fewer would leave more drift in the response.
