@@ -94,8 +94,8 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * on average (its 22 ns transient 47 to 61 s, its four static points 2 to 3 s). This deck run as
 * one (31df709): the nominal run at tt 612 s of ngspice CPU (the 68 static points about 120 s,
 * the transient the rest, about 5 s of CPU a nanosecond with the idle static instance in it), a
-* sample 127 s (CI's run.sp of tt_sample_1 at cedcbec). The note "CI: make check takes 85
-* minutes and 518 core-minutes (the run at cedcbec), over its 30 and 200", section "The pump
+* sample 127 s (CI's run.sp of tt_sample_1 at cedcbec). The note "CI: the cost of make
+* check against its budget of 30 minutes and 200 core-minutes", section "The pump
 * bench as two decks (a command bench)", has the runs; its section "The pump and mismatch
 * benches' cost" has the earlier levers.
 * ------------------------------------------------------------------------------------------

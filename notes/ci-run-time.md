@@ -1,4 +1,6 @@
-# CI: make check takes 71 minutes and 372 core-minutes (the run at f9bc5e1), over its 30 and 200
+# CI: the cost of make check against its budget of 30 minutes and 200 core-minutes
+
+The last run, at f9bc5e1 (attempt 3 below): 71 minutes and 372 core-minutes, over both.
 
 ## Three recorded attempts at the budget, and what bounds CI
 
