@@ -45,17 +45,23 @@
 *   ff_cold). Band 01 then went back to 3: at code 5 it locks 200 MHz at tt at 4.7 MHz, where the
 *   transistor loop settled about 25 % faster than the model and the agreement row failed (the
 *   note "Model agreement: band 01 at tt with code 5"). The least bandwidths lie at the window's
-*   bottom (bands 00 and 01) and, at ss_hot, near its top (bands 01 and 10); the row bandwidth_low
-*   stays open (signoff/pending).
-*   With the table 7 3 2 0 and the loop capacitance measured over VCTRL, the CI run at cedcbec
-*   (`signoff run signoff/odtap.toml`, the model bench, b<b>_bw_min_mhz..b<b>_bw_max_mhz over the
-*   lock points inside the window, MHz; model, blocks from the schematics and the extracted line):
-*     band (code)   tt           ss_hot       ff_cold
-*     00 (7)        1.20..3.07   1.25..2.60   1.37..1.64
-*     01 (3)        2.27..3.61   1.42..2.40   0.97..3.59
-*     10 (2)        2.85..3.81   1.35..2.17   2.68..4.38
-*     11 (0)        1.88..2.78   -            2.40..3.97
-*   (ss_hot band 11 has no lock point inside the window; 8 / 25 / 6 lock points lie outside it.)
+*   bottom (bands 00 and 01) and, at ss_hot, near its top (bands 01 and 10); the window detector
+*   now keeps the loop's locks off both ends, and the row bandwidth_low is met (below).
+*   With the table 7 3 2 0, the loop capacitance measured over VCTRL and the lock points that the
+*   loop holds with the window detector (odtap_vwin: between LO's and HI's falling thresholds,
+*   0.5615..1.1404 / 0.5636..1.1445 / 0.5635..1.1453 V as the model bench measures them), the CI
+*   run at 3391f5a (`signoff run signoff/odtap.toml`, the model bench, b<b>_bw_min_mhz..
+*   b<b>_bw_max_mhz, MHz, with each band's count of held lock points of the 36 references from 150
+*   to 200 MHz; model, blocks from the schematics and the extracted line):
+*     band (code)   tt                ss_hot            ff_cold
+*     00 (7)        1.87..2.99 (15)   1.53..2.52 (30)   - (0)
+*     01 (3)        2.20..3.49 (36)   1.54..2.33 (32)   1.91..3.47 (23)
+*     10 (2)        2.77..3.67 (36)   1.54..2.09 (13)   2.60..4.22 (36)
+*     11 (0)        2.12..2.68 (30)   - (0)             2.32..3.82 (36)
+*   (The window excludes 19 / 34 / 18 lock points at tt / ss_hot / ff_cold, 11 / 9 / 12 of them
+*   inside the pump's own window. Before the window detector, the CI run at cedcbec gave over the
+*   pump's window 0.50..1.20 V: 1.20..3.07, 2.27..3.61, 2.85..3.81, 1.88..2.78 at tt; 1.25..2.60,
+*   1.42..2.40, 1.35..2.17, - at ss_hot; 1.37..1.64, 0.97..3.59, 2.68..4.38, 2.40..3.97 at ff_cold.)
 *   Main pump, current steering: the source units (drain node MA) and the sink units (MB)
 *   always conduct; a switch pair steers each current into VCTRL or into VDUM, a node that a
 *   unity follower holds at VCTRL. Steering keeps the large unit devices conducting with their

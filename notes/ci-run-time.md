@@ -1,6 +1,7 @@
 # CI: the cost of make check against its budget of 30 minutes and 200 core-minutes
 
-The last run, at f9bc5e1 (attempt 3 below): 71 minutes and 372 core-minutes, over both.
+The last run, at 3391f5a (attempt 3's levers with the window detector added): 54 minutes and 334
+core-minutes, over both.
 
 ## Three recorded attempts at the budget, and what bounds CI
 
@@ -14,12 +15,18 @@ CPU time of everything it ran from /proc's fields for its children).
 | 1 | f0a6348 | benches listed longest first (no effect: signoff dispatches by the limits file's rows), the pump's samples 6 cycles ("What was changed (at 72f21a3)") | 2924 s | not measured then |
 | 2 | cedcbec | the loop bench's cycle counts, start and harness; the pump's samples slimmed; the mismatch bench's loads and search start; the model bench's decks (noopiter, .save, a shorter t_rst run) | 5123 s | 518.1 core-minutes |
 | 3 | f9bc5e1 | the model bench's pump decks (the reset table's codes, the line's bias chain, decks by the machine's load); the pump bench as two decks; the mismatch search's 1 ps stop; signoff/vcdl.toml's line at the window's top; the line harness's second tap-load inverter as its input capacitance | 4273 s | 371.8 core-minutes |
+| 3, again | 3391f5a | the same levers, with the window detector in the design (odtap_vwin in odtap_core, so in every loop run; its thresholds measured in every model-bench run) | 3252 s | 334.0 core-minutes |
 
 Attempt 2 grew because the work it measured grew (the model bench at three references, C(V), the
 bias lag, the agreement's second closed loop at every corner) while each bench's own cost fell.
-Attempt 3's run shared the machine with other work for parts of its 71 minutes (a loop bench, three
-model benches and a 20-sample vwin run of the design that followed, one to four ngspice processes
-beside CI's eight), so its wall and CPU figures are somewhat high.
+Attempt 3's run at f9bc5e1 shared the machine with other work for parts of its 71 minutes (a loop
+bench, three model benches and a 20-sample vwin run of the design that followed, one to four ngspice
+processes beside CI's eight), so its wall and CPU figures are high; the run at 3391f5a had one
+one-core process beside it for part of the time (a run of the logic's flow), and its spec group
+took 2661 s, its faults 283 s, signoff/vcdl.toml about 5 minutes. The figures by run below are the
+run at f9bc5e1's; at 3391f5a the same runs came out in the same order, shorter: the loops 33.2 /
+40.0 / 29.7 minutes (tt / ss_hot / ff_cold), the agreement benches 30.2 / 31.9 / 31.6, the model
+benches 12.0 / 9.7 / 11.2, the line benches from 37.6 to 44.3 minutes, the spec group 44.4.
 
 What bounds CI in the run at f9bc5e1 (each run's first and last file time in its folder, minutes
 from the spec group's start; CPU from the benches' own logs where they give it):
