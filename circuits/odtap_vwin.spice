@@ -157,6 +157,12 @@
 * Scratch runs (hand decks outside the project, this netlist or its earlier sizes, ideal 10 uA
 *   bias where named): a threshold moves by under 0.4 mV from a 2 mV/us ramp to 0.5 mV/us (tt);
 *   VGS(MS) at 3.5 uA within +2.5 mV of tt at ss_hot and ff_cold.
+* In the loop (odtap_core, the loop bench, the CI run at 3391f5a against the one at cedcbec, before
+*   the detector was in the core; schematic blocks, the line extracted): static phase error 3.881 /
+*   5.637 / 1.285 ps against 3.877 / 5.630 / 1.284 ps at tt / ss_hot / ff_cold, reference spur
+*   -45.10 / -44.49 / -48.05 dBc against -45.10 / -44.50 / -48.05, duty and period deviation
+*   within 0.001 % and 0.03 ps; power at tt 3.392 mW against 3.356 (the block's 20 uA or so); WLO
+*   and WHI read low in all 20 judged cycles at every corner (wlo_high_cycles, whi_high_cycles).
 * Not simulated: the extracted layout (not drawn); supply ripple and noise on the thresholds;
 *   VCTRL moving faster than the bench's ramps (the comparators lag by about 0.1 us); IBIAS off
 *   (odtap_bias's ENB high leaves every current at zero and LO and HI undefined, so the logic
