@@ -711,19 +711,15 @@ async def window_override(dut):
     band, t_ref, v_lock = sc.override_outside_ref(blocks)
     bench = hz.Bench(dut, blocks, t_ref)
     await bench.reset()
-    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)
-    await bench.write(hz.A_CMD, hz.CMD_RESTART)
-    dut.reg_addr.value = hz.A_SEARCH
-    start = len(bench.rows)
-    k = await bench.run_until(lambda r: r.search_fail, 600)
+    start = await bench.override_until_fail(band, 600, show=hz.A_SEARCH)
     rows = bench.rows[start:]
+    k = len(rows)               # cycles from the restart to search_fail
     held = window_hold_runs(rows)
     on = [r for r in rows if r.pfd_en]
     dut._log.info("%s: band %d at %.1f MHz, lock point %.4f V (held window %.4f..%.4f V); "
                   "one-period code with a window bit high %d cycles running; search_fail after %s "
                   "cycles; VCTRL at the end of tracking %.4f V", hz.corner(), band, 1e-6 / t_ref,
                   v_lock, *sc.held_window(blocks), held, k, on[-1].vctrl if on else float("nan"))
-    bench.check(k is not None, "search_fail did not rise under the override")
     bench.check(held >= hz.LOCK_CYC, f"the one-period code with a window bit high {held} cycles "
                                      f"running, LOCK_CYC {hz.LOCK_CYC} expected")
     bench.check(not bench.ever("locked", start), "locked rose outside the window")
@@ -789,12 +785,9 @@ async def case_pinned(dut, end: str) -> None:
     bench = hz.Bench(dut, blocks, t_ref)
     bench.pin_min = end == "top"
     await bench.reset()
-    await bench.write(hz.A_CTRL, 0x08 | (band << 1) | 0x01)
-    await bench.write(hz.A_CMD, hz.CMD_RESTART)
-    dut.reg_addr.value = hz.A_SEARCH
-    start = len(bench.rows)
-    k = await bench.run_until(lambda r: r.search_fail, 600)
+    start = await bench.override_until_fail(band, 600, show=hz.A_SEARCH)
     rows = bench.rows[start:]
+    k = len(rows)               # cycles from the restart to search_fail
     held = window_hold_runs(rows)
     bit = hz.WIN_LO if end == "bottom" else hz.WIN_HI
     on = [r for r in rows if r.pfd_en]
@@ -806,7 +799,6 @@ async def case_pinned(dut, end: str) -> None:
                   "running (logic's bits %s); search_fail after %s cycles", hz.corner(), band,
                   1e-6 / t_ref, "longest" if end == "bottom" else "minimum", d_lim / t_ref, pinned,
                   len(on), held, bits, k)
-    bench.check(k is not None, "search_fail did not rise")
     bench.check(pinned > len(on) // 2, f"the line sat at its {end} end in {pinned} of {len(on)} cycles")
     bench.check(held >= hz.LOCK_CYC, f"one-period code with a window bit high {held} cycles running, "
                                      f"LOCK_CYC {hz.LOCK_CYC} expected (the tap samples alone take that as lock)")

@@ -241,13 +241,14 @@ class Bench:
         await self.tick()
         return self._out("reg_rdata")
 
-    async def override_until_fail(self, band: int, max_cycles: int) -> int:
+    async def override_until_fail(self, band: int, max_cycles: int, show: int = A_FLAGS) -> int:
         """Start a search of `band` alone by the band override (COMP 1), with reg_rdata showing
-        FLAGS each cycle, and run until search_fail rises (a failed check after max_cycles).
-        Returns the index in self.rows of the first cycle after the restart."""
+        the register `show` (FLAGS, or SEARCH for the window bits) each cycle, and run until
+        search_fail rises (a failed check after max_cycles). Returns the index in self.rows of the
+        first cycle after the restart."""
         await self.write(A_CTRL, 0x08 | (band << 1) | 0x01)     # COMP 1, override band
         await self.write(A_CMD, CMD_RESTART)
-        self.dut.reg_addr.value = A_FLAGS                      # reg_rdata shows FLAGS each cycle
+        self.dut.reg_addr.value = show                         # reg_rdata shows it each cycle
         start = len(self.rows)
         k = await self.run_until(lambda r: r.search_fail, max_cycles)
         self.check(k is not None, "search_fail did not rise with the override band alone")

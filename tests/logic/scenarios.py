@@ -429,23 +429,30 @@ def window_reject_ref(blocks, refs_mhz=None) -> tuple[int, int, float]:
 PIN_RATIO = 0.9              # the pinned line's delay, as a share of the period (0.8 .. 8 / 7: 1100)
 
 
+def _band_nearest_175(blocks, period, none_msg: str) -> tuple[int, float]:
+    """(band, period) of the band, 11 first, whose period(d_min, d_max) (None where the band does
+    not serve) lies nearest 175 MHz; ScenarioError(none_msg) when no band serves."""
+    best = None
+    for b in (3, 2, 1, 0):
+        t = period(*band_range(blocks, b))
+        if t is not None and (best is None or abs(1e-6 / t - 175.0) < best[0]):
+            best = (abs(1e-6 / t - 175.0), b, t)
+    if best is None:
+        raise ScenarioError(none_msg)
+    return best[1], best[2]
+
+
 def pinned_bottom_ref(blocks) -> tuple[int, float]:
     """(band, period) for a line pinned at its longest delay inside the one-period window: the
     band's longest delay (at the table's bottom) is PIN_RATIO T, its minimum delay parks at a start
     code, so under the band override it is started, grows to its longest delay short of T and
     shows 1100 with VCTRL under the window (LO high). The band whose period lies nearest 175 MHz."""
-    best = None
-    for b in (3, 2, 1, 0):
-        d_min, d_max = band_range(blocks, b)
+    def period(d_min, d_max):
         t = d_max / PIN_RATIO
-        if tap_code(d_min, t) not in START_CODES or tap_code(d_max, t) != ONE_PERIOD_CODE:
-            continue
-        key = abs(1e-6 / t - 175.0)
-        if best is None or key < best[0]:
-            best = (key, b, t)
-    if best is None:
-        raise ScenarioError("no band pins at its longest delay inside the one-period window")
-    return best[1], best[2]
+        ok = tap_code(d_min, t) in START_CODES and tap_code(d_max, t) == ONE_PERIOD_CODE
+        return t if ok else None
+    return _band_nearest_175(blocks, period, "no band pins at its longest delay inside the "
+                                             "one-period window")
 
 
 def pinned_top_ref(blocks) -> tuple[int, float]:
@@ -453,18 +460,10 @@ def pinned_top_ref(blocks) -> tuple[int, float]:
     zero-delay lock's detector, UP first, holds it there): the band's minimum delay is PIN_RATIO T,
     so it parks at 1100 and, held there, shows 1100 with VCTRL above the window (HI high). The
     band whose period lies nearest 175 MHz."""
-    best = None
-    for b in (3, 2, 1, 0):
-        d_min, _ = band_range(blocks, b)
+    def period(d_min, _d_max):
         t = d_min / PIN_RATIO
-        if tap_code(d_min, t) != ONE_PERIOD_CODE:
-            continue
-        key = abs(1e-6 / t - 175.0)
-        if best is None or key < best[0]:
-            best = (key, b, t)
-    if best is None:
-        raise ScenarioError("no band parks inside the one-period window")
-    return best[1], best[2]
+        return t if tap_code(d_min, t) == ONE_PERIOD_CODE else None
+    return _band_nearest_175(blocks, period, "no band parks inside the one-period window")
 
 
 DRIFT_BEYOND_V = 0.020       # V: the drifted lock point lies this far beyond the comparator's threshold
