@@ -108,9 +108,12 @@ core-minutes on 8 cores after three recorded attempts (notes/ci-run-time.md: 512
 core-minutes at cedcbec, 4273 s and 371.8 core-minutes at f9bc5e1 with other work beside it, this
 run with the window detector added); the note says what bounds it: the closed transistor loops
 (the loop bench's three runs and the agreement's three closed loops, about 160 core-minutes; the
-loop at ss_hot the longest single run). The table above is from this run. The commits after it
-change nothing that CI runs: this file, the plots below (read from this run's folders), odtap_cp's
-header figures from this run, signoff/pending's figures from this run, and notes.
+loop at ss_hot the longest single run). The table above is from this run. Of what CI runs, the commits after it
+change the logic bench's cases (971a21c: the override cases start their search through one shared
+helper) and add a fault (vwin_lo_ref_wrong_tap, "Planted faults" below: three more model-bench runs
+in the faults group) with a test of the faults' patches; the rest is this file, the plots below
+(read from this run's folders), odtap_cp's header figures from this run, signoff/pending's figures
+from this run, and notes.
 
 The band search's own locks: the rows take every band's lock points that the loop can hold with the
 window check, between the window detector's falling thresholds as the model bench measures them in
@@ -174,6 +177,36 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 | tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
 | notes/ | one short note for each design failure met, with its cause and its fix |
 | docs/ | the plots |
+
+## Planted faults
+
+Each [[fault]] entry names a patch in tests/faults/ (its first lines say that it is a deliberate
+test bug, what it plants and what must fail); signoff applies it to a copy of the project and
+reruns the named check (a spec row at every corner, or the LVS), and the fault is caught when
+that check fails. tests/test_faults.py checks that every patch applies to the present tree with
+neither offset nor fuzz.
+
+| fault | configuration | kind | the slip | must fail |
+|---|---|---|---|---|
+| logic_takes_harmonic | odtap.toml | logic | rtl/odtap_ctrl.sv's false-lock guard takes the two-period code 1010 as lock | logic_bench (its harmonic cases) |
+| cloop_half_area | odtap.toml | circuit | odtap_cloop's capacitor with one MIM unit of its two | bandwidth_high (the model bench) |
+| vwin_lo_ref_wrong_tap | odtap.toml | circuit | odtap_vwin's LO reference tied through its 0.1 MOhm to RB1, the string's node one piece below LDN, for LDN | bandwidth_low (the model bench) |
+| vcdl_starve_half_width | vcdl.toml | layout | every drawn cell's second-half NMOS starving device at half its width | lvs |
+
+vwin_lo_ref_wrong_tap, as run on a copy of the tree at 971a21c (`git archive`, with the drawn
+line's GDS that `make layout` built at 971a21c) with the patch applied, schematic blocks and the
+line extracted: the vwin bench (`signoff sim signoff/odtap.toml vwin --corner C --out
+build/run-f2-vwin-C`) gave LO's falling threshold 0.5058 / 0.5072 / 0.5071 V at tt / ss_hot /
+ff_cold (0.5636 V at ss_hot on the unpatched tree at 971a21c, build/run-f2-base-vwin-ss_hot) and
+its rising threshold 0.5648 / 0.5652 / 0.5676 V; the model bench (`MODEL_BENCH_JOBS=2 signoff sim
+signoff/odtap.toml model --corner C --out build/run-f2-model-C`, the model with those blocks) gave
+bw_min_mhz 1.174 / 1.219 / 0.951 MHz, under bandwidth_low's 1.5 MHz at every corner, so the row
+fails under the fault at every corner, which is what the faults check asks (the unpatched figures
+are the Results table's 1.869 / 1.529 / 1.914 MHz). The least held lock point was band 00's at
+0.507 / 0.530 V at tt / ss_hot and band 01's at 0.508 V at ff_cold; the other model rows held
+(bw_max_mhz 3.665 / 2.523 / 4.222 MHz, lock_time 1.155 / 1.949 / 2.193 us). Each model-bench run
+took 3.8 to 4.5 minutes of wall time and 6.9 to 8.2 core-minutes with two decks at a time beside
+other work on the machine. These were single-bench runs, not a `signoff run` of the faults check.
 
 ## Register map (odtap_ctrl; rtl/odtap_ctrl.sv's header has the fields in full)
 
