@@ -17,6 +17,7 @@
 #                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
 #                       signoff/odtap.toml read
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
+#   make datasheet      docs/datasheet.md from the last `make check` (scripts/datasheet.py)
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
 #   make setup          installs what the targets above need and this machine lacks: the Python
@@ -142,6 +143,11 @@ logic-synth:
 logic-cases:
 	$(PYTHON) tests/cases/make_logic_cases.py
 
-.PHONY: results
+.PHONY: results datasheet
 results:
 	$(PYTHON) scripts/results.py
+
+# docs/datasheet.md from the last `make check` (scripts/datasheet.py; it refuses a dirty tree or a
+# run older than HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet.py

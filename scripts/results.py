@@ -57,7 +57,8 @@ def show(vals: list[tuple[float, str]]) -> str:
 # then the sampled model, so their figures are the model's (agreement: the model against the
 # transistor loop); the logic bench runs the RTL against the model; the rest are transistor runs.
 SOURCE_OF_BENCH = {"model": "model (blocks: {n})", "agreement": "model against the loop ({n})",
-                   "logic": "RTL against the model", "flow": "routed logic"}
+                   "logic": "RTL against the model", "flow": "routed logic",
+                   "jitter": "estimate: .noise and transient sensitivities ({n})"}
 
 
 def source_text(figure: str, netlists: list[str]) -> str:
@@ -69,8 +70,10 @@ def source_text(figure: str, netlists: list[str]) -> str:
     return SOURCE_OF_BENCH[bench].format(n=n) if bench in SOURCE_OF_BENCH else n
 
 
-def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
-    """The table's rows of one configuration's run (its limits file's spec rows) and its verdict."""
+def load_run(cfg: str, run_dir: Path) -> dict:
+    """One configuration's run, as the results table and the datasheet read it: its limits file's
+    rows, each row's figures by corner or sample set (value, netlist), signoff's status of each
+    row (from its table, keyed by the row's words), signoff/pending's reasons and the verdict."""
     limits = tomllib.loads(need(ROOT / "signoff" / f"{cfg}.limits.toml").read_text())
     values: dict[str, dict[str, list[tuple[float, str]]]] = {}
     with open(need(run_dir / "spec" / "values.csv"), newline="") as fh:
@@ -89,6 +92,22 @@ def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
         if ln.strip() and not ln.startswith("#"):
             key, _, why = ln.partition(" ")
             pending[key] = why.strip()
+    return dict(limits=limits, values=values, status_of=status_of, pending=pending,
+                verdict=report.get("verdict", "unknown"))
+
+
+def row_status(cfg: str, row: dict, run: dict) -> str:
+    """A row's status: signoff/pending's reason where the row stands there, else signoff's own."""
+    key = f"{cfg}:spec:{row['name']}"
+    if key in run["pending"]:
+        return "pending: " + run["pending"][key]
+    return run["status_of"].get(row.get("about", ""), "not in signoff's table")
+
+
+def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
+    """The table's rows of one configuration's run (its limits file's spec rows) and its verdict."""
+    run = load_run(cfg, run_dir)
+    limits, values = run["limits"], run["values"]
     lines = []
     for row in limits["spec"]:
         name = row["name"]
@@ -96,14 +115,10 @@ def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
         cells = [show(got[c]) if c in got else "" for c in CORNERS]
         other = "; ".join(f"{w}: {show(v)}" for w, v in got.items() if w not in CORNERS)
         sources = sorted({n for vals in got.values() for _, n in vals if n})
-        key = f"{cfg}:spec:{name}"
-        if key in pending:
-            status = "pending: " + pending[key]
-        else:
-            status = status_of.get(row.get("about", ""), "not in signoff's table")
+        status = row_status(cfg, row, run)
         lines.append(f"| {prefix}{name} | {limit_text(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {other} | {source_text(row['figure'], sources)} | {status} |")
-    return lines, report.get("verdict", "unknown")
+    return lines, run["verdict"]
 
 
 def main() -> None:

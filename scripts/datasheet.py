@@ -1,0 +1,344 @@
+"""Writes docs/datasheet.md from the last whole sign-off run (generated; rerun with `make datasheet`
+after `make check`).
+
+Reads, as scripts/results.py does (its load_run), each configuration's build/signoff/NAME/
+spec/values.csv, spec/table.md and report.json, signoff/NAME.limits.toml and signoff/pending; the
+run folders of the jitter bench (build/signoff/odtap/spec/jitter/CORNER/run.log: every
+"name = number" line it printed, for the shares of each source and the power of each block);
+docs/fallback_loop.md (the fallback loop's record, which scripts/fallback_table.py writes from
+its own runs and names); the pins of circuits/odtap_core.spice's header, the ports and the
+register map of rtl/odtap_ctrl.sv (its module ports and its header's "Register map" section,
+reset values from its localparams). A missing file, a header section that is not there or a line
+that can't be read is an error: the datasheet is written whole or not at all.
+
+Before writing, the script refuses, with the reason, when the tracked files have uncommitted
+changes or the run is older than HEAD's commit (scripts/runinfo.py), so the datasheet names the
+clean commit that made every figure in it.
+
+    python3 scripts/datasheet.py            (make datasheet)
+"""
+from __future__ import annotations
+
+import datetime
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import results  # noqa: E402
+import runinfo  # noqa: E402
+
+RUN = ROOT / "build" / "signoff" / "odtap"
+OUT = ROOT / "docs" / "datasheet.md"
+CORNERS = results.CORNERS
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class DatasheetError(Exception):
+    """An input that is missing or can't be read."""
+
+
+def read(path: Path) -> str:
+    if not path.is_file():
+        raise DatasheetError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is missing")
+    return path.read_text()
+
+
+# ---- what the run measured --------------------------------------------------------------------
+
+def min_typ_max(got: dict[str, list[tuple[float, str]]]) -> tuple[str, str, str]:
+    """Min, typ (tt) and max of a row over the three corners, each to four significant digits; a
+    sample set (a key other than a corner) is left to the Other column. Blank where not run."""
+    at = {c: got[c][0][0] for c in CORNERS if c in got}
+    if not at:
+        return "", "", ""
+    lo, hi = min(at.values()), max(at.values())
+    typ = f"{at['tt']:.4g}" if "tt" in at else ""
+    return f"{lo:.4g}", typ, f"{hi:.4g}"
+
+
+def bench_figures(bench: str, corner: str, run_dir: Path = RUN) -> dict[str, float]:
+    """Every "name = number" line a bench printed in the run at a corner (its run.log)."""
+    log = run_dir / "spec" / bench / corner / "run.log"
+    figs = {}
+    for ln in read(log).splitlines():
+        m = FIGURE.match(ln)
+        if m:
+            figs[m.group(1)] = float(m.group(2))
+    if not figs:
+        raise DatasheetError(f"{log} holds no 'name = number' line")
+    return figs
+
+
+def pick(figs: dict[str, float], name: str, where: str) -> float:
+    if name not in figs:
+        raise DatasheetError(f"{where} printed no {name}")
+    return figs[name]
+
+
+# ---- what the sources say ---------------------------------------------------------------------
+
+def core_pins(text: str) -> list[tuple[str, str, str]]:
+    """The '* Pins' section of a SPICE header: (name, direction, meaning) for each pin line, with
+    the continuation lines of a meaning joined to it."""
+    lines = text.splitlines()
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.strip() == "* Pins")
+    except StopIteration:
+        raise DatasheetError("circuits/odtap_core.spice has no '* Pins' section") from None
+    pins: list[list[str]] = []
+    for ln in lines[start + 1:]:
+        body = ln[1:] if ln.startswith("*") else None
+        if body is None or not body.strip():
+            break
+        m = re.match(r"^\s{3}(\S+(?: \S+)?)\s+(in|out|inout)\s{2,}(.*)$", body)
+        if m:
+            pins.append([m.group(1), m.group(2), m.group(3).strip()])
+        elif pins and body.startswith("    "):
+            pins[-1][2] += " " + body.strip()
+        else:
+            raise DatasheetError(f"circuits/odtap_core.spice: a pin line that can't be read: {ln!r}")
+    if not pins:
+        raise DatasheetError("circuits/odtap_core.spice's Pins section lists no pin")
+    return [tuple(p) for p in pins]
+
+
+def rtl_ports(text: str) -> list[tuple[str, str, str, str]]:
+    """The module's ports: (name, direction, width, comment) from its port list."""
+    m = re.search(r"module odtap_ctrl \((.*?)\n\);", text, re.S)
+    if not m:
+        raise DatasheetError("rtl/odtap_ctrl.sv: no port list of module odtap_ctrl")
+    ports = []
+    for ln in m.group(1).splitlines():
+        if not ln.strip():
+            continue
+        p = re.match(r"^\s*(input|output)\s+logic\s*(\[[^\]]+\])?\s*(\\?\w+)\s*,?\s*(?://\s*(.*))?$", ln)
+        if not p:
+            raise DatasheetError(f"rtl/odtap_ctrl.sv: a port line that can't be read: {ln!r}")
+        ports.append((p.group(3).lstrip("\\"), p.group(1), p.group(2) or "", (p.group(4) or "").strip()))
+    return ports
+
+
+PORT_NAME = r"\\?[a-z_]\w*(?:\[\d+:\d+\])?"
+
+
+def port_meanings(text: str) -> dict[str, str]:
+    """Each port's words from the header's 'Clock and reset' and 'Ports' sections: an entry is a
+    line '//   name[, name...]  words', continued by more deeply indented lines."""
+    entries: dict[str, str] = {}
+    keys: list[str] = []
+    for ln in text.split("\nmodule ", 1)[0].splitlines():
+        if not ln.startswith("//"):
+            keys = []
+            continue
+        m = re.match(rf"^//   ({PORT_NAME}(?:, {PORT_NAME})*)\s+(\S.*)$", ln)
+        if m:
+            keys = [re.sub(r"\[.*\]", "", k).lstrip("\\") for k in m.group(1).split(", ")]
+            keys = [k for k in keys if k not in entries]   # a port's first entry is its own
+            for k in keys:
+                entries[k] = m.group(2).strip()
+        elif keys and re.match(r"^//\s{4,}\S", ln):
+            for k in keys:
+                entries[k] += " " + ln[2:].strip()
+        else:
+            keys = []
+    return entries
+
+
+def register_map(text: str) -> list[tuple[str, str, str, str, str]]:
+    """The header's 'Register map' section: (address, name, access, reset, fields), the reset
+    values named by localparam resolved from the module's localparams."""
+    params = dict(re.findall(r"localparam logic \[\d+:0\] (\w+)\s*=\s*\d+'d(\d+);", text))
+    lines = text.splitlines()
+    try:
+        start = next(i for i, ln in enumerate(lines) if ln.startswith("// Register map"))
+    except StopIteration:
+        raise DatasheetError("rtl/odtap_ctrl.sv has no 'Register map' section") from None
+    regs: list[list[str]] = []
+    for ln in lines[start + 1:]:
+        if not ln.startswith("//") or not ln[2:].strip():
+            break
+        body = ln[2:]
+        m = re.match(r"^\s{3}(0x[0-9A-F](?:\.\.0x[0-9A-F])?)\s+(?:([A-Z]\w*)\s+)?(rw|r|w)\s+(\S+)\s+(.*)$", body)
+        if m:
+            reset = m.group(4)
+            if reset in params:
+                reset = params[reset]
+            regs.append([m.group(1), m.group(2) or "(unused)", m.group(3), reset, m.group(5).strip()])
+        elif regs and body.startswith("     "):
+            regs[-1][4] += " " + body.strip()
+        else:
+            break
+    if len(regs) < 2:
+        raise DatasheetError("rtl/odtap_ctrl.sv's register map lists fewer than two registers")
+    return [tuple(r) for r in regs]
+
+
+def fallback_record() -> tuple[str, list[str]]:
+    """docs/fallback_loop.md: its line naming the run, and its table's lines."""
+    text = read(ROOT / "docs" / "fallback_loop.md")
+    table = [ln for ln in text.splitlines() if ln.startswith("|")]
+    if len(table) < 3:
+        raise DatasheetError("docs/fallback_loop.md has no table")
+    named = [ln for ln in text.splitlines() if ln.lower().startswith(("run", "runs", "made by"))]
+    return (named[0] if named else ""), table
+
+
+# ---- the document -----------------------------------------------------------------------------
+
+SOURCE_WORDS = (
+    "Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire "
+    "loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or "
+    "*extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the "
+    "sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is "
+    "random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a "
+    "transient, so no transient run gives random jitter).")
+
+PLOTS = [
+    ("docs/lock_tt.png", "Lock transient at tt (loop bench, schematic blocks, line extracted)"),
+    ("docs/tuning_tt.png", "Tuning curves at tt (line bench, extracted line)"),
+    ("docs/step_tt.png", "Reference phase step at tt: transistor loop and model (agreement bench)"),
+    ("docs/lock_model_tt.png", "Lock from reset at tt: the model with the logic in cocotb"),
+    ("docs/pump_mismatch.png", "Static phase error over the VCTRL window: compensated and fallback pump"),
+    ("docs/phase_noise_tt.png", "Phase noise at CLKOUT by source at tt (estimate)"),
+    ("docs/layout_vcdl.png", "The drawn delay line (Magic, from layout/odtap_vcdl.tcl)"),
+    ("docs/layout_ctrl.png", "The control logic after the kit's OpenROAD flow (routed, filled)"),
+]
+
+
+def electrical(cfg: str, run: dict, prefix: str) -> list[str]:
+    out = []
+    for row in run["limits"]["spec"]:
+        got = run["values"].get(row["name"], {})
+        lo, typ, hi = min_typ_max(got)
+        other = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items() if w not in CORNERS)
+        netlists = sorted({n for vals in got.values() for _, n in vals if n})
+        src = results.source_text(row["figure"], netlists)
+        tag = " (stretch)" if row.get("stretch") else ""
+        out.append(f"| {prefix}{row['name']}{tag} | {row.get('about', '')} | {results.limit_text(row)} | "
+                   f"{row.get('unit', '')} | {lo} | {typ} | {hi} | {other} | {src} | "
+                   f"{results.row_status(cfg, row, run)} |")
+    return out
+
+
+def corner_figures(run: dict, name: str) -> list[str]:
+    got = run["values"].get(name, {})
+    return [f"{got[c][0][0]:.4g}" if c in got else "not run" for c in CORNERS]
+
+
+def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
+    od, vc = runs["odtap"], runs["vcdl"]
+    L: list[str] = []
+    L += ["<!-- generated by scripts/datasheet.py from the last signoff run; do not edit -->", "",
+          "# odtap datasheet: a multiphase delay-locked clock multiplier on SKY130", "",
+          f"Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, {when:%Y-%m-%d %H:%M} UTC, "
+          f"at {rev}; verdicts: odtap {od['verdict']}, vcdl {vc['verdict']}. Every figure below is from "
+          "that run unless its section names another. " + SOURCE_WORDS, ""]
+    L += ["## What it is", "",
+          "odtap turns a 150-200 MHz reference into a 600-800 MHz fabric clock at 50 % duty, on "
+          "SKY130 (sky130A) at 1.8 V +-5 % from -40 to 125 C. The reference drives an eight-tap "
+          "current-starved delay line (odtap_vcdl, drawn) that a charge-pump loop locks to one "
+          "reference period; an edge combiner (odtap_comb) sets its output on the even taps and resets "
+          "it on the odd ones, giving four times the reference with no jitter accumulation. The pump "
+          "(odtap_cp) is mismatch-compensated: a replica pump and an error amplifier force the DN "
+          "current onto the UP current at the present control voltage; COMP = 0 selects a plain pump "
+          "with mirrored sources (the fallback). The pump's reference is a copy of the line's bias "
+          "current, so the loop bandwidth follows the line. A window detector (odtap_vwin) reports "
+          "VCTRL leaving its window; tap samplers (odtap_tapsamp) read four taps. The control logic "
+          "(rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2) starts the loop from reset, searches "
+          "the four bands, rejects harmonic and zero-delay locks, trims the pump per band and flags "
+          "lock and loss of lock.", ""]
+    L += ["## Pins", "", "The analog top, odtap_core (circuits/odtap_core.spice's header):", "",
+          "| Pin | Direction | Meaning |", "|---|---|---|"]
+    L += [f"| {n} | {d} | {m} |" for n, d, m in core_pins(read(ROOT / "circuits" / "odtap_core.spice"))]
+    rtl = read(ROOT / "rtl" / "odtap_ctrl.sv")
+    L += ["", "The control logic, odtap_ctrl (rtl/odtap_ctrl.sv's port list):", "",
+          "| Port | Direction | Width | Meaning |", "|---|---|---|---|"]
+    words = port_meanings(rtl)
+    L += [f"| {n} | {d} | {w or '1'} | {words.get(n, c)} |" for n, d, w, c in rtl_ports(rtl)]
+    L += ["", "## Register map", "", "rtl/odtap_ctrl.sv's header, section Register map (reset values from "
+          "its localparams):", "", "| Addr | Name | Access | Reset | Fields |", "|---|---|---|---|---|"]
+    L += [f"| {a} | {n} | {acc} | {r} | {f} |" for a, n, acc, r, f in register_map(rtl)]
+    L += ["", "## Operating conditions", "",
+          "The sign-off corners (signoff/odtap.limits.toml, the specification's locked limits):", "",
+          "| Corner | Process | VDD (V) | Temperature (C) | Resistors, capacitors |", "|---|---|---|---|---|"]
+    for c in od["limits"]["corner"]:
+        L.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | "
+                 f"{c.get('res', 'typical')}, {c.get('cap', 'typical')} |")
+    L += ["", "Reference 150 to 200 MHz (CMOS levels); output four times the reference (600 to 800 MHz) "
+          "into 200 fF of wire and a sky130_fd_sc_hd__clkbuf_16, the load of every bench.", ""]
+    L += ["## Electrical characteristics", "",
+          "Min and max are over the three corners, typ is tt; a row run at fewer corners says so by its "
+          "blanks. Other: a mismatch sample set (its mean -+ 3 sigma) or a figure at one corner. Status "
+          "is signoff's, or signoff/pending's reason for a row that stands there.", "",
+          "| Row | What | Limit | Unit | Min | Typ | Max | Other | Source | Status |",
+          "|---|---|---|---|---|---|---|---|---|---|"]
+    L += electrical("odtap", od, "") + electrical("vcdl", vc, "vcdl: ")
+    L += ["", "## Fallback against compensated", "",
+          "The static phase error of the compensated pump (COMP = 1) and of the fallback (COMP = 0), side "
+          "by side (ps; pump and model rows from the run above):", "",
+          "| Figure | Source | tt | ss_hot | ff_cold |", "|---|---|---|---|---|"]
+    for label, comp, fb, src in [
+            ("pump bench, static", "pump_spe_compensated", "pump_spe_fallback", "schematic"),
+            ("model", "model_spe_compensated", "model_spe_fallback", "model")]:
+        L.append(f"| {label}, compensated | {src} | " + " | ".join(corner_figures(od, comp)) + " |")
+        L.append(f"| {label}, fallback | {src} | " + " | ".join(corner_figures(od, fb)) + " |")
+    L.append("| closed loop, compensated (spe_ps) | schematic | "
+             + " | ".join(corner_figures(od, "static_phase_error")) + " |")
+    for name in ("pump_spe_compensated_mc", "pump_spe_fallback_mc"):
+        got = od["values"].get(name, {})
+        txt = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items()) or "not run"
+        L.append(f"| {name} (20 samples, mean -+ 3 sigma) | schematic | {txt} | | |")
+    named, table = fallback_record()
+    L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
+          "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table
+    L += ["", "## Random jitter by source (estimate)", "",
+          "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
+          "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
+          "combiner from charge kicks in one transient (the bench's header and odtap/jitter.py).", "",
+          "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
+    jit = {c: bench_figures("jitter", c) for c in CORNERS}
+    names = [n for n in jit["tt"] if n.startswith("rj_") or n.endswith("_share_pct")]
+    if "rj_ps" not in names:
+        raise DatasheetError("the jitter bench printed no rj_ps at tt")
+    for n in names:
+        L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" for c in CORNERS) + " |")
+    L += ["", "## Power by block", "",
+          "Supply power of each block at tt (mW), from the jitter bench's locked line with each block on its "
+          "own supply; the loop bench's whole-core power at tt is the power row above.", "",
+          "| Block | Power (mW) |", "|---|---|"]
+    pw = {n: v for n, v in jit["tt"].items() if n.startswith("power_") and n.endswith("_mw")}
+    if not pw:
+        raise DatasheetError("the jitter bench printed no power_<block>_mw figure at tt")
+    L += [f"| {n[len('power_'):-len('_mw')]} | {v:.4g} |" for n, v in pw.items()]
+    L += ["", "## Plots", ""]
+    for path, caption in PLOTS:
+        read(ROOT / path)
+        L += [f"![{caption}](../{path})", "", f"{caption}. The plot's own title names the run that made it.", ""]
+    L += ["## Open items", "",
+          "Every row not met and every part not built stands in signoff/pending, in its words:", ""]
+    for key, why in od["pending"].items():
+        L.append(f"- **{key}**: {why}")
+    L.append("")
+    return "\n".join(L)
+
+
+def main() -> int:
+    dirs = {"odtap": RUN, "vcdl": RUN.parent / "vcdl"}
+    try:
+        rev = runinfo.clean_head(ROOT, [d / f for d in dirs.values()
+                                        for f in ("report.json", Path("spec") / "values.csv")])
+        runs = {cfg: results.load_run(cfg, d) for cfg, d in dirs.items()}
+        when = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.UTC)
+        text = build(rev, when, runs)
+    except (runinfo.RunError, DatasheetError) as exc:
+        print(f"datasheet: refused: {exc}", file=sys.stderr)
+        return 1
+    OUT.write_text(text)
+    print(f"datasheet: {OUT.relative_to(ROOT)} written from the run at {rev}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
