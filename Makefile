@@ -17,6 +17,11 @@
 #                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
 #                       signoff/odtap.toml read
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
+#   make flow           the control logic through the stock OpenROAD flow (flow/run.sh into build/flow:
+#                       ORFS for sky130hd from rtl/odtap_ctrl.sv to a routed, filled layout, then
+#                       flow/sta.tcl with the slow and the fast library alone); the bench `flow`
+#                       (benches/flow_bench.py) runs the same script under signoff
+#   make flow-plot      docs/layout_ctrl.png from build/flow's 6_final.gds (scripts/layout_ctrl_plot.py, KLayout)
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
 #   make setup          installs what the targets above need and this machine lacks: the Python
@@ -31,7 +36,7 @@ CONFIG := signoff/odtap.toml
 BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
@@ -39,7 +44,7 @@ loop: loop-tt
 # `signoff` are the machine's (README: Tools the project needs); a missing one stops the target.
 PY_IMPORTS := numpy scipy pytest cocotb matplotlib klayout.db klayout.lay
 APT_PACKAGES :=
-MACHINE_TOOLS := signoff ngspice iverilog verilator yosys magic netgen klayout
+MACHINE_TOOLS := signoff ngspice iverilog verilator yosys magic netgen klayout openroad
 setup:
 	@for t in $(MACHINE_TOOLS); do command -v $$t >/dev/null 2>&1 || { echo "setup: the machine has no '$$t' (README: Tools the project needs)" >&2; exit 1; }; done
 	@[ -n "$${PDK_ROOT:-}" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: no sky130A kit under PDK_ROOT" >&2; exit 1; }
@@ -71,6 +76,13 @@ build/layout/odtap_vcdl.gds: layout/odtap_vcdl.tcl
 
 layout-plot: setup layout
 	$(PYTHON) scripts/layout_plot.py
+
+# The control logic's flow (OpenROAD-flow-scripts at $$FLOW_HOME; NUM_CORES from nproc unless set).
+flow: setup
+	flow/run.sh build/flow
+
+flow-plot: setup
+	$(PYTHON) scripts/layout_ctrl_plot.py
 
 signoff: layout
 	@mkdir -p build; set -o pipefail; status=0; \

@@ -17,7 +17,9 @@
 //         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
 //         with a reset value, so no output is unknown while or after reset.
 //   The flow describes REF (5 ns) on the port ref and clk as a clock generated from it (divide by
-//   two, on the divider flip-flop's output) in its SDC.
+//   two) in its SDC, on the output of the buffer clkdiv_buf that the flow inserts after the
+//   divider register (flow/post_synth.tcl), since the tree builder crashes on a generated clock
+//   that sits on a divider flip-flop's own output.
 //
 // Ports ("odtap: blocks and ports")
 //   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised

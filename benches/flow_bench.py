@@ -1,0 +1,263 @@
+"""The flow bench: odtap_ctrl through the stock OpenROAD flow, and its timing at both libraries.
+
+Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "flow"), or by hand
+(`python3 benches/flow_bench.py`). It works in $SIGNOFF_DIR, or in build/flow-bench when run by
+hand: flow/run.sh builds into its subfolder flow/ (ORFS for sky130hd, from rtl/odtap_ctrl.sv to a
+routed, filled layout, then flow/sta.tcl with the slow library alone and the fast library alone on
+the routed database and its extracted parasitics), and the bench reads the flow's own reports:
+
+    setup_slack_slow_ns = X    worst setup slack (every path group, recovery included), slow library
+    hold_slack_slow_ns = X     worst hold slack (removal included), slow library
+    setup_slack_fast_ns = X    the same, fast library
+    hold_slack_fast_ns = X
+    route_violations = N       violations left by the detailed router (its last count)
+
+then a few figures for the reader: pfd_en's setup and hold slack against REF at each library
+(pfden_*), the cells (every instance but fill and tap cells) and the tap cells, the die area (the
+final DEF) and the core utilisation (ORFS's final report), and the flow's wall and CPU minutes and
+its core count.
+
+A flow that fails, a report that is missing, a figure line that does not parse, a figure given
+twice or missing, or a report that stops before its end marker makes the bench exit non-zero: no
+figure is printed then (never a 0 in place of a missing figure).
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+RUN_SH = ROOT / "flow" / "run.sh"
+ORFS_SUBDIR = Path("sky130hd") / "odtap_ctrl" / "base"
+
+STA_END = "end of figures"
+STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "pfden_setup_slack_ns", "pfden_hold_slack_ns",
+               "check_setup_findings", "max_slew_violations", "max_cap_violations")
+STA_TEXT = ("corner", "library", "parasitics")
+
+_FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+_NUMBER = re.compile(r"^[-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?$")
+
+
+class BenchError(RuntimeError):
+    """A flow that failed, or a report that is missing or cannot be read: the bench fails."""
+
+
+def _number(text: str, what: str) -> float:
+    if not _NUMBER.match(text):
+        raise BenchError(f"{what}: {text!r} is not a number")
+    value = float(text)
+    if not math.isfinite(value):
+        raise BenchError(f"{what}: {text!r} is not finite")
+    return value
+
+
+def parse_sta_report(text: str, corner: str) -> dict[str, float]:
+    """Figures of one flow/sta.tcl report: its "name = value" lines up to the end marker.
+
+    Every line before the marker must be a figure line; each name of STA_FIGURES and STA_TEXT must
+    be there once; numbers must parse; the report's corner must be `corner`. Raises BenchError."""
+    lines = text.splitlines()
+    try:
+        end = lines.index(STA_END)
+    except ValueError:
+        raise BenchError(f"{corner} report: no '{STA_END}' line (truncated or not flow/sta.tcl's)") from None
+    found: dict[str, str] = {}
+    for n, line in enumerate(lines[:end], 1):
+        m = _FIGURE_LINE.match(line.strip())
+        if not m:
+            raise BenchError(f"{corner} report, line {n}: cannot parse {line!r}")
+        name, value = m.groups()
+        if name in found:
+            raise BenchError(f"{corner} report: {name} given twice")
+        found[name] = value
+    missing = [k for k in STA_TEXT + STA_FIGURES if k not in found]
+    if missing:
+        raise BenchError(f"{corner} report: no {', '.join(missing)}")
+    if found["corner"] != corner:
+        raise BenchError(f"{corner} report: it is the {found['corner']!r} corner's")
+    return {k: _number(found[k], f"{corner} report, {k}") for k in STA_FIGURES}
+
+
+_DRT_VIOLATIONS = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$")
+_DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.")
+
+
+def parse_route_violations(text: str) -> int:
+    """Violations left by the detailed router: the last "Number of violations = N." line of its log
+    (ORFS's 5_2_route.log), which must come after "Complete detail routing."; raises BenchError."""
+    done = False
+    last: int | None = None
+    for line in text.splitlines():
+        line = line.strip()
+        if _DRT_DONE.match(line):
+            done = True
+            continue
+        m = _DRT_VIOLATIONS.match(line)
+        if m:
+            if not m.group(1).isdigit():
+                raise BenchError(f"route log: cannot parse {line!r}")
+            last = int(m.group(1))
+            done = False  # a count after the end line means another pass began
+        elif "Number of violations" in line:
+            raise BenchError(f"route log: cannot parse {line!r}")
+    if last is None:
+        raise BenchError("route log: no 'Number of violations' line")
+    if not done:
+        raise BenchError("route log: the router did not complete after its last count")
+    return last
+
+
+_AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.$")
+_CELL_HEAD = re.compile(r"^Cell type report:\s+Count\s+Area\s*$")
+_CELL_ROW = re.compile(r"^\s+(\S.*?)\s+(\d+)\s+([\d.]+)\s*$")
+
+
+def parse_final_report(text: str) -> dict[str, float]:
+    """The cells and the core utilisation from ORFS's final report (6_report.log): the last
+    report_cell_usage table ("Cell type report:", a row a kind, then "Total") and the last
+    report_design_area line. cells counts every instance but the fill and tap cells (the logic's
+    cells with the buffers that the flow added); tap_cells the tap cells. Raises BenchError when
+    either is missing or the table stops before its Total row."""
+    lines = text.splitlines()
+    util = None
+    table: dict[str, int] | None = None
+    k = 0
+    while k < len(lines):
+        line = lines[k]
+        m = _AREA.match(line.strip())
+        if m:
+            util = _number(m.group(2), "final report, utilisation")
+        if _CELL_HEAD.match(line.strip()):
+            rows: dict[str, int] = {}
+            k += 1
+            while k < len(lines):
+                r = _CELL_ROW.match(lines[k])
+                if not r:
+                    raise BenchError(f"final report: cannot parse the cell table's row {lines[k]!r}")
+                rows[r.group(1)] = int(r.group(2))
+                if r.group(1) == "Total":
+                    break
+                k += 1
+            if "Total" not in rows:
+                raise BenchError("final report: the cell table stops before its Total row")
+            table = rows
+        k += 1
+    if util is None:
+        raise BenchError("final report: no 'Design area ... utilization.' line")
+    if table is None:
+        raise BenchError("final report: no cell table ('Cell type report:')")
+    kinds = sum(v for name, v in table.items() if name != "Total")
+    if kinds != table["Total"]:
+        raise BenchError(f"final report: the cell table's rows add up to {kinds}, its Total is {table['Total']}")
+    cells = table["Total"] - table.get("Fill cell", 0) - table.get("Tap cell", 0)
+    return {"cells": cells, "tap_cells": table.get("Tap cell", 0), "core_utilisation_pct": util}
+
+
+_DIEAREA_DEF = re.compile(r"^DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;")
+_UNITS_DEF = re.compile(r"^UNITS DISTANCE MICRONS (\d+)\s*;")
+
+
+def parse_def_die(text: str) -> float:
+    """The die's area in um2 from the final DEF's UNITS and DIEAREA lines; raises BenchError."""
+    units = box = None
+    for line in text.splitlines():
+        m = _UNITS_DEF.match(line.strip())
+        if m:
+            units = int(m.group(1))
+        m = _DIEAREA_DEF.match(line.strip())
+        if m:
+            box = [int(v) for v in m.groups()]
+        if units and box:
+            break
+    if not units or box is None:
+        raise BenchError("final DEF: no UNITS or DIEAREA line")
+    x0, y0, x1, y1 = box
+    area = (x1 - x0) * (y1 - y0) / units**2
+    if area <= 0:
+        raise BenchError(f"final DEF: empty die {box}")
+    return area
+
+
+def _read(path: Path) -> str:
+    if not path.is_file():
+        raise BenchError(f"missing report {path}")
+    return path.read_text(errors="replace")
+
+
+def read_build(build: Path) -> dict[str, float]:
+    """Every figure from a finished flow/run.sh build folder."""
+    figures: dict[str, float] = {}
+    for corner in ("slow", "fast"):
+        sta = parse_sta_report(_read(build / "sta" / f"{corner}.rpt"), corner)
+        for key in ("check_setup_findings", "max_slew_violations", "max_cap_violations"):
+            if sta[key] != 0:
+                raise BenchError(f"{corner} report: {key} = {sta[key]:g} (the timing is incomplete)")
+        figures[f"setup_slack_{corner}_ns"] = sta["setup_slack_ns"]
+        figures[f"hold_slack_{corner}_ns"] = sta["hold_slack_ns"]
+        figures[f"pfden_setup_slack_{corner}_ns"] = sta["pfden_setup_slack_ns"]
+        figures[f"pfden_hold_slack_{corner}_ns"] = sta["pfden_hold_slack_ns"]
+    logs = build / "logs" / ORFS_SUBDIR
+    figures["route_violations"] = parse_route_violations(_read(logs / "5_2_route.log"))
+    figures.update(parse_final_report(_read(logs / "6_report.log")))
+    figures["die_area_um2"] = parse_def_die(_read(build / "results" / ORFS_SUBDIR / "6_final.def"))
+    return figures
+
+
+ORDER = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
+         "route_violations", "pfden_setup_slack_slow_ns", "pfden_hold_slack_slow_ns",
+         "pfden_setup_slack_fast_ns", "pfden_hold_slack_fast_ns", "cells", "tap_cells",
+         "die_area_um2", "core_utilisation_pct")
+
+
+def format_figures(figures: dict[str, float]) -> list[str]:
+    """The "name = value" lines in ORDER; raises BenchError for a figure that is missing."""
+    out = []
+    for key in ORDER:
+        if key not in figures:
+            raise BenchError(f"no figure {key}")
+        value = figures[key]
+        out.append(f"{key} = {value:d}" if isinstance(value, int) else f"{key} = {value:.6g}")
+    return out
+
+
+def main() -> int:
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow-bench").resolve()
+    build = work / "flow"
+    work.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp")
+    cores = env.get("NUM_CORES") or str(os.cpu_count() or 1)
+    env["NUM_CORES"] = cores
+    log = work / "flow_run.log"
+    start = time.monotonic()
+    with open(log, "w") as fh:
+        status = subprocess.run(["bash", str(RUN_SH), str(build)], cwd=ROOT, env=env,
+                                stdout=fh, stderr=subprocess.STDOUT).returncode
+    wall = time.monotonic() - start
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if status != 0:
+        print(log.read_text(errors="replace")[-4000:], file=sys.stderr)
+        print(f"flow bench: ERROR: flow/run.sh exited {status} (log {log})", file=sys.stderr)
+        return 1
+    try:
+        lines = format_figures(read_build(build))
+    except BenchError as exc:
+        print(f"flow bench: ERROR: {exc}", file=sys.stderr)
+        return 1
+    print(f"flow bench: build {build}, log {log}")
+    for line in lines:
+        print(line)
+    print(f"flow_wall_minutes = {wall / 60:.2f}")
+    print(f"flow_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+    print(f"flow_cores = {cores}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
