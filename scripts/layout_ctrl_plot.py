@@ -6,13 +6,13 @@ The GDS is ORFS's 6_final.gds under build/flow (flow/run.sh: odtap_ctrl placed, 
 filled, the kit's cells merged in). KLayout's LayoutView renders the top cell odtap_ctrl, every
 level of hierarchy, 800 px wide, with the n-well, li1 and the five metals each in a colour of its
 own (named under the picture) and every other layer left out. The caption under the picture, and
-the PNG's own Description text, name the command, the GDS and the commit:
-    odtap_ctrl layout: `python3 scripts/layout_ctrl_plot.py` from build/flow/.../6_final.gds
-    (make flow, flow/run.sh) at <HEAD's short hash>
+the PNG's own Description text, name the command (with the GDS it was given) and the commit:
+    odtap_ctrl layout: `python3 scripts/layout_ctrl_plot.py [--gds GDS]` (the GDS from
+    flow/run.sh) at <HEAD's short hash>
 
 It refuses, with the reason and a non-zero exit, before anything is written when the GDS is
 missing or empty, its top cell is not odtap_ctrl, the GDS is older than a file of flow/ or of
-rtl/odtap_ctrl.sv, or tracked files under flow/ or rtl/ have uncommitted changes (the caption
+rtl/, or tracked files under flow/ or rtl/ have uncommitted changes (the caption
 names HEAD, so the sources that made the layout must be HEAD's).
 
 Rendering needs the klayout module; when the running Python has none, the rendering alone runs
@@ -169,7 +169,8 @@ def main(argv: list[str] | None = None) -> int:
             shown = gds.relative_to(ROOT)
         except ValueError:
             shown = gds
-        caption = f"{TOP} layout: `{COMMAND}` from {shown} (make flow, flow/run.sh) at {short}"
+        command = COMMAND + (f" --gds {shown}" if args.gds else "")
+        caption = f"{TOP} layout: `{command}` (the GDS from flow/run.sh) at {short}"
         with tempfile.TemporaryDirectory() as tmp:
             raw = Path(tmp) / "layout.png"
             info = render_anywhere(gds, raw)
