@@ -132,20 +132,27 @@ def compose(raw: Path, info: dict, caption: str, out: Path) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    import textwrap
+
     img = plt.imread(str(raw))
     w, h = info["width"], info["height"]
-    below = 46
+    lines = textwrap.wrap(caption, width=120)
+    below = 30 + 16 * len(lines)
     total = h + below
     fig = plt.figure(figsize=(w / 100, total / 100), dpi=100)
     fig.figimage(img, xo=0, yo=below, origin="upper")
     x0, y0, x1, y1 = info["box"]
-    fig.text(0.005, (below - 6) / total, caption, ha="left", va="top", fontsize=8)
-    fig.text(0.005, (below - 26) / total, f"drawn box {x1 - x0:.1f} x {y1 - y0:.1f} um; layers:",
-             ha="left", va="top", fontsize=8, color="0.35")
+    fig.text(0.005, (below - 6) / total, "\n".join(lines), ha="left", va="top", fontsize=8,
+             linespacing=1.5)
+    y = (below - 10 - 16 * len(lines)) / total
+    fig.text(0.005, y, f"drawn box {x1 - x0:.1f} x {y1 - y0:.1f} um; layers:", ha="left", va="top",
+             fontsize=8, color="0.35")
     x = 0.30
     for name, _, _, colour, _ in LAYERS:
-        fig.text(x, (below - 26) / total, name, ha="left", va="top", fontsize=8, color=colour,
-                 weight="bold")
+        # the pale fills (n-well, li1) named in a darker shade of their colour, to be readable
+        shade = tuple(0.6 * int(colour[i:i + 2], 16) / 255 for i in (1, 3, 5)) \
+            if colour in ("#e4eedc", "#c8c8c8") else colour
+        fig.text(x, y, name, ha="left", va="top", fontsize=8, color=shade, weight="bold")
         x += 0.07
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=100, metadata={"Description": caption})
