@@ -145,6 +145,10 @@ rows are the model bench's, over every band's lock points from 150 to 200 MHz at
   layout/odtap_vcdl.tcl in batch (`make layout`, before every `signoff run`); netgen and KLayout,
   which signoff runs for the drawn line's LVS and DRC (`signoff help drawn`); the Python klayout
   module for the layout plot (requirements.txt).
+- For the logic's flow (`make flow`, the bench `flow`): OpenROAD-flow-scripts (its flow folder at
+  `$FLOW_HOME`, used as installed and never written to), OpenROAD (`openroad`, which also times the
+  result), Yosys with read_slang, and KLayout (ORFS streams the GDS with it; the layout plot renders
+  it). The flow reads nothing from HOME.
 
 ## Two commands
 
@@ -159,7 +163,9 @@ lint and Yosys read, then the logic bench), `make plots` and `make model-plots` 
 from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
 logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
 (the loop post script's test inputs in tests/cases/), `make layout` (the drawn line's GDS,
-build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layout_vcdl.png from it).
+build/layout/odtap_vcdl.gds, never committed), `make layout-plot` (docs/layout_vcdl.png from it),
+`make flow` (the logic through the stock OpenROAD flow into build/flow; The logic's flow, below)
+and `make flow-plot` (docs/layout_ctrl.png from build/flow's GDS).
 
 ## Layout of the project
 
@@ -170,6 +176,7 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 | benches/ | the ngspice decks and their post scripts: loop, line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); logic_bench.py (cocotb on the model, Icarus reset test) |
 | odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
+| flow/ | the logic's OpenROAD flow: run.sh (ORFS, then sta.tcl), config.mk (ORFS's design settings), constraint.sdc, post_synth.tcl and post_cts.tcl (ORFS hooks), sta.tcl (timing with one library at a time) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line at the window's top on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
 | tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
 | notes/ | one short note for each design failure met, with its cause and its fix |
@@ -204,7 +211,8 @@ of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARC
   before P8's in the same reference cycle (about 0.45 to 3.5 ns after REF's edge in the transistor
   runs at tt and ff_cold; rtl/odtap_ctrl.sv's header). The logic launches pfd_en on REF's rising
   edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
-  window, and ss_hot's window is not measured.
+  window, and ss_hot's window is not measured. The routed logic meets it at both libraries
+  (The logic's flow, below).
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
   VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
@@ -225,6 +233,49 @@ of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARC
 - **Tracking time-out.** A band whose tap code keeps moving is dropped after 255 cycles of the
   logic's clock; three such bands in one search would take the lock from reset past the
   specification's 10 us.
+
+## The logic's flow
+
+`make flow` runs flow/run.sh into build/flow; under signoff the bench `flow` (benches/flow_bench.py)
+runs the same script in its run folder and prints the figures below. It takes rtl/odtap_ctrl.sv
+through the stock OpenROAD-flow-scripts for sky130hd at `$FLOW_HOME` (flow/config.mk): Yosys reads
+the SystemVerilog through read_slang, then floorplan (a 117.3 um square die), placement, the clock
+tree, global and detailed routing (OR_SEED fixed), fill cells and density fill, extraction
+(OpenRCX: 6_final.spef) and the GDS. The flow repairs timing at the kit's slow and fast libraries
+(ss_100C_1v60 and ff_n40C_1v95; CORNERS = slow fast) with 100 ps of hold margin; flow/sta.tcl then
+times the routed database with one library loaded at a time, on the extracted SPEF, with 5 %
+derate early and late on cells and nets. The clocks (flow/constraint.sdc): REF, 5 ns on the port
+ref, and clk = REF/2 as a clock generated on the buffer clkdiv_buf, which flow/post_synth.tcl
+inserts after the divider register (the tree builder crashes on a generated clock on a divider's
+own output). The ports against clk have 25 % of its period outside (2.5 ns); pfd_en is held to
+PFDEN's window, 0.45 to 3.5 ns after REF's launching edge, by two output delays against REF.
+
+Figures of `signoff sim signoff/odtap.toml flow --out build/run-flow-clean` at 64fa3ee, in a clean
+environment (`env -i` with PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE, TMPDIR=/tmp, NUM_CORES=2
+and an empty HOME), from the routed layout with its extracted parasitics:
+
+| Figure | slow library (ss_100C_1v60) | fast library (ff_n40C_1v95) |
+|---|---|---|
+| worst setup slack (every group, recovery included) | 0.162 ns (rst_n's recovery at the divider register, against REF) | 1.655 ns (the same path) |
+| worst hold slack (removal included) | 0.216 ns (samp[2] into its first synchroniser stage) | 0.185 ns (the reset synchroniser's removal at win[0]) |
+| worst register-to-register or port setup slack at clk | 3.178 ns | 6.155 ns |
+| pfd_en against REF: latest arrival (at most 3.5 ns) | 3.082 ns (slack 0.418) | 1.069 ns (slack 2.431) |
+| pfd_en against REF: earliest arrival (at least 0.45 ns) | 2.695 ns (slack 2.245) | 0.950 ns (slack 0.500) |
+
+Routing violations left: 0. Cells: 568, every instance but the tap and fill cells (104 of them
+flip-flops, 47 the repair's buffers, the rest the logic's gates, clkdiv_buf and the clock tree's
+buffers and dummy loads), beside 143 tap cells and 956 fill cells; die 117.3 x 117.3 um (13,759 um2), core utilisation 54 %. All five flow rows are met. Cost
+of that run: 6.05 minutes of wall time and 8.49 CPU minutes on 2 cores (NUM_CORES=2; ORFS itself
+359 s, the two timing runs a few seconds); a run on this branch before (`NUM_CORES=2 flow/run.sh
+build/flow-try`) gave the same figures to the digit in 5.5 minutes. NUM_CORES is taken from
+`nproc` unless it is set.
+
+![Layout of odtap_ctrl](docs/layout_ctrl.png)
+
+The routed logic (`python3 scripts/layout_ctrl_plot.py --gds build/run-flow-clean/.../6_final.gds`,
+the GDS of the run above; `make flow-plot` draws it from build/flow): the cell rows with met1's
+power rails, the power grid's straps, the signal routing on met1 and met2 (a few nets on
+met3), the pins on the left, top and bottom edges.
 
 ## Plots
 
