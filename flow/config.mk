@@ -21,8 +21,9 @@ export ODTAP_SDC          = $(ODTAP_FLOW_DIR)/constraint.sdc
 # afterwards); abc hangs where TMPDIR is long (flow/run.sh sets TMPDIR=/tmp as well).
 export SYNTH_ARGS = -noabc
 
-# Floorplan: a small square die with a core ring of 5.52 um (twelve sites of 0.46 um) on each side
-# for the power rings and pins; the figures of the last run are in the README's flow section.
+# Floorplan: a small square die, the core about 5.5 um inside it on each side (twelve sites of
+# 0.46 um in x, two rows of 2.72 um in y; ORFS snaps the core to its rows) for the pins; the
+# figures of the last run (cells, utilisation) are in the README's flow section.
 export DIE_AREA  = 0 0 117.3 117.3
 export CORE_AREA = 5.52 5.44 111.78 111.86
 export PLACE_DENSITY = 0.60

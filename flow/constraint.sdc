@@ -47,7 +47,9 @@ set_timing_derate -late 1.05 -net_delay
 # 0.5 ns after it (the shortest clock-to-output of a kit flip-flop with a short wire); an output
 # must arrive 25 % of the period (2.5 ns) before the next edge (the fabric register's setup time
 # and its wire), and is held from the edge itself (a fabric register's hold time of 0 at the same
-# clock). samp and vwin come from the tap samplers and the window detector, asynchronous to clk,
+# clock). OpenSTA counts these from clk's edge at clkdiv_buf/X once the tree is built: the delays'
+# launch includes REF's way from the port through the divider and the buffer (the generated
+# clock's source latency). samp and vwin come from the tap samplers and the window detector, asynchronous to clk,
 # and enter two-flip-flop synchronisers: the same budget bounds their wire to the first stage.
 # rst_n is asynchronous (the synchroniser and the divider): the same budget bounds its
 # recovery and removal at the registers it resets.
