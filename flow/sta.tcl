@@ -31,6 +31,12 @@ read_liberty $lib_file
 read_db $odb
 set ::clock_tree_built 1
 read_sdc $::env(ODTAP_SDC)
+# The 5 % derate, early and late on cells and nets, set here as well as in the SDC, so that this
+# timing holds it whatever the SDC says.
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
 read_spef $spef
 
 if {[llength [get_clocks -quiet clk]] != 1 || [llength [get_clocks -quiet REF]] != 1} {
