@@ -18,6 +18,8 @@
 #                       signoff/odtap.toml read
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
 #   make datasheet      docs/datasheet.md from the last `make check` (scripts/datasheet.py)
+#   make power-blocks   docs/power_blocks.md: each block's supply power in the locked loop at every
+#                       corner (the power bench, benches/power_bench.py; scripts/power_table.py)
 #   make flow           the control logic through the stock OpenROAD flow (flow/run.sh into build/flow:
 #                       ORFS for sky130hd from rtl/odtap_ctrl.sv to a routed, filled layout, then
 #                       flow/sta.tcl with the slow and the fast library alone); the bench `flow`
@@ -34,7 +36,7 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement
+BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement power
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot
@@ -154,6 +156,16 @@ logic-synth:
 
 logic-cases:
 	$(PYTHON) tests/cases/make_logic_cases.py
+
+# docs/power_blocks.md: the power bench (each block's supply power in the locked loop) at every
+# corner, each in its own folder under POWER_RUN, then scripts/power_table.py records them
+POWER_RUN ?= build/power
+.PHONY: power-blocks
+power-blocks: setup layout
+	rm -rf $(POWER_RUN)
+	for c in $(CORNERS); do ( signoff sim $(CONFIG) power --corner $$c --out $(POWER_RUN)/$$c > $(POWER_RUN)-$$c.log 2>&1; \
+	  echo "power-blocks: signoff sim power at $$c exited $$? (log $(POWER_RUN)-$$c.log)" ) & done; wait
+	$(PYTHON) scripts/power_table.py $(POWER_RUN)
 
 .PHONY: results datasheet
 results:
