@@ -5,8 +5,9 @@ Reads, as scripts/results.py does (its load_run), each configuration's build/sig
 spec/values.csv, spec/table.md and report.json, signoff/NAME.limits.toml and signoff/pending; the
 run folders of the jitter bench (build/signoff/odtap/spec/jitter/CORNER/run.log: every
 "name = number" line it printed, for the shares of each source and the power of each block);
-docs/fallback_loop.md (the fallback loop's record, which scripts/fallback_table.py writes from
-its own runs and names); the pins of circuits/odtap_core.spice's header, the ports and the
+docs/fallback_loop.md and docs/power_blocks.md (the fallback loop's and the power bench's
+records, which scripts/fallback_table.py and scripts/power_table.py write from their own runs and
+name); the pins of circuits/odtap_core.spice's header, the ports and the
 register map of rtl/odtap_ctrl.sv (its module ports and its header's "Register map" section,
 reset values from its localparams). A missing file, a header section that is not there or a line
 that can't be read is an error: the datasheet is written whole or not at all.
@@ -175,14 +176,25 @@ def register_map(text: str) -> list[tuple[str, str, str, str, str]]:
     return [tuple(r) for r in regs]
 
 
-def fallback_record() -> tuple[str, list[str]]:
-    """docs/fallback_loop.md: its line naming the run, and its table's lines."""
-    text = read(ROOT / "docs" / "fallback_loop.md")
-    table = [ln for ln in text.splitlines() if ln.startswith("|")]
+def generated_record(name: str) -> tuple[str, list[str]]:
+    """A generated record in docs/ (fallback_loop.md, power_blocks.md): its line naming the runs,
+    and its first table's lines."""
+    text = read(ROOT / "docs" / name)
+    lines = text.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.startswith("|")), None)
+    if start is None:
+        raise DatasheetError(f"docs/{name} has no table")
+    table = []
+    for ln in lines[start:]:
+        if not ln.startswith("|"):
+            break
+        table.append(ln)
     if len(table) < 3:
-        raise DatasheetError("docs/fallback_loop.md has no table")
-    named = [ln for ln in text.splitlines() if ln.lower().startswith(("run", "runs", "made by"))]
-    return (named[0] if named else ""), table
+        raise DatasheetError(f"docs/{name}'s table has no row")
+    named = [ln for ln in lines if ln.lower().startswith(("run:", "runs:", "run ", "runs "))]
+    if not named:
+        raise DatasheetError(f"docs/{name} does not name its runs (a line starting 'Runs:')")
+    return named[0], table
 
 
 # ---- the document -----------------------------------------------------------------------------
@@ -290,7 +302,7 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
         got = od["values"].get(name, {})
         txt = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items()) or "not run"
         L.append(f"| {name} (20 samples, mean -+ 3 sigma) | schematic | {txt} | | |")
-    named, table = fallback_record()
+    named, table = generated_record("fallback_loop.md")
     L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
           "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table
     L += ["", "## Random jitter by source (estimate)", "",
@@ -304,14 +316,11 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
         raise DatasheetError("the jitter bench printed no rj_ps at tt")
     for n in names:
         L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" for c in CORNERS) + " |")
+    pw_run, pw_table = generated_record("power_blocks.md")
     L += ["", "## Power by block", "",
-          "Supply power of each block at tt (mW), from the jitter bench's locked line with each block on its "
-          "own supply; the loop bench's whole-core power at tt is the power row above.", "",
-          "| Block | Power (mW) |", "|---|---|"]
-    pw = {n: v for n, v in jit["tt"].items() if n.startswith("power_") and n.endswith("_mw")}
-    if not pw:
-        raise DatasheetError("the jitter bench printed no power_<block>_mw figure at tt")
-    L += [f"| {n[len('power_'):-len('_mw')]} | {v:.4g} |" for n, v in pw.items()]
+          "Each block's supply power in the locked loop (docs/power_blocks.md, the power bench's own runs, "
+          "not part of `signoff run`: no row reads them" + (f"; {pw_run}" if pw_run else "") + "); the "
+          "loop bench's whole-core power at tt is the power row above.", ""] + pw_table
     L += ["", "## Plots", ""]
     for path, caption in PLOTS:
         read(ROOT / path)

@@ -91,3 +91,19 @@ def test_bench_figures_missing_and_empty(tmp_path):
         ds.bench_figures("jitter", "tt", tmp_path)
     log.write_text("rj_ps = 2.5\nrj_line_ps = -1e-1\nnot = a number x\n")
     assert ds.bench_figures("jitter", "tt", tmp_path) == {"rj_ps": 2.5, "rj_line_ps": -0.1}
+
+
+def test_generated_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(ds, "ROOT", tmp_path)
+    (tmp_path / "docs").mkdir()
+    f = tmp_path / "docs" / "rec.md"
+    with pytest.raises(ds.DatasheetError):
+        ds.generated_record("rec.md")
+    f.write_text("Runs: make x at abc1234\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\nafter\n| z |\n")
+    assert ds.generated_record("rec.md") == ("Runs: make x at abc1234", ["| a | b |", "|---|---|", "| 1 | 2 |"])
+    f.write_text("no runs named\n\n| a | b |\n|---|---|\n| 1 | 2 |\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.generated_record("rec.md")
+    f.write_text("Runs: x\n\n| a | b |\n|---|---|\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.generated_record("rec.md")
