@@ -19,6 +19,11 @@
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
+#   make loop-fallback  the closed loop with COMP = 0 (the fallback pump) at every corner, side by
+#                       side (make loop-fallback-CORNER: one corner), each in build/loop-fallback/CORNER;
+#                       then make fallback-table writes docs/fallback_loop.md from those runs
+#   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
+#                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -145,3 +150,33 @@ logic-cases:
 .PHONY: results
 results:
 	$(PYTHON) scripts/results.py
+
+# The fallback loop: benches/loop.sp with COMP = 0 (`--at comp=0`, the deck's .param comp), nothing
+# else changed. Each corner runs in its own folder LOOP_FALLBACK_RUN/CORNER; signoff's output goes
+# to CORNER.log beside it. After the run, fallback_run.json in the folder records the commit that
+# was checked out when the run started, whether tracked files had uncommitted changes then, the
+# start and end (UTC), signoff's exit status and the run's wall and CPU seconds (bash's time: the
+# whole signoff sim and its children). scripts/fallback_table.py reads the folders and refuses a
+# missing, failed or stale run.
+LOOP_FALLBACK_RUN ?= build/loop-fallback
+.PHONY: loop-fallback fallback-table
+define loop_fallback_corner
+.PHONY: loop-fallback-$(1)
+loop-fallback-$(1): setup layout
+	@mkdir -p $(LOOP_FALLBACK_RUN)
+	@set -o pipefail; out=$(LOOP_FALLBACK_RUN)/$(1); commit=$$$$(git rev-parse HEAD); \
+	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	cmd="signoff sim $(CONFIG) loop --corner $(1) --at comp=0 --out $$$$out"; echo "$$$$cmd"; \
+	TIMEFORMAT='%R %U %S'; { time $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
+	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
+	printf '{"corner": "%s", "command": "%s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
+	  "$(1)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/fallback_run.json; \
+	cat $$$$out/fallback_run.json; tail -n 5 $$$$out.log; exit $$$$status
+endef
+$(foreach c,$(CORNERS),$(eval $(call loop_fallback_corner,$(c))))
+
+loop-fallback: setup layout
+	$(MAKE) --no-print-directory -k -j3 $(addprefix loop-fallback-,$(CORNERS))
+
+fallback-table: setup
+	$(PYTHON) scripts/fallback_table.py $(LOOP_FALLBACK_RUN)

@@ -71,6 +71,10 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
 .param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
 .param vinit = {vdd < 1.75 ? 0.735 : (vdd > 1.85 ? 0.83 : 0.785)}
+* COMP: 1 (the default) runs the mismatch-compensated pump, 0 the fallback plain pump with
+* mirrored sources (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`, make
+* loop-fallback-C); nothing else in the deck changes with it. A 0 is held through the buffer's nfet.
+.param comp = 1
 .param step_ps = 0
 .param step_cycle = 1000
 .param sstep = {step_ps*1p}
@@ -110,14 +114,14 @@ Vb1 b1s 0 {vdd*bb1}
 Vt0 t0s 0 {vdd*bt0}
 Vt1 t1s 0 {vdd*bt1}
 Vt2 t2s 0 {vdd*bt2}
-Vcomp comps 0 {vdd}
+Vcomp comps 0 {vdd*comp}
 Vvrst vrsts 0 0
 Rb0 b0s b0 {bb0 > 0.5 ? rhi : rlo}
 Rb1 b1s b1 {bb1 > 0.5 ? rhi : rlo}
 Rt0 t0s trim0 {bt0 > 0.5 ? rhi : rlo}
 Rt1 t1s trim1 {bt1 > 0.5 ? rhi : rlo}
 Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
-Rcomp comps comp {rhi}
+Rcomp comps comp {comp > 0.5 ? rhi : rlo}
 Rvrst vrsts vrst {rlo}
 * PFDEN switches once: through a kit buffer
 Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
