@@ -159,6 +159,13 @@ results:
 # whole signoff sim and its children). scripts/fallback_table.py reads the folders and refuses a
 # missing, failed or stale run.
 LOOP_FALLBACK_RUN ?= build/loop-fallback
+# The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N), where
+# the compensated bench's count does not let it settle: its phase error still drifts at the end
+# of a run of the deck's count (79 at tt, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
+# Empty: the deck's count.
+LOOP_FALLBACK_NCYC_tt := 200
+LOOP_FALLBACK_NCYC_ss_hot :=
+LOOP_FALLBACK_NCYC_ff_cold := 130
 .PHONY: loop-fallback fallback-table
 define loop_fallback_corner
 .PHONY: loop-fallback-$(1)
@@ -166,7 +173,7 @@ loop-fallback-$(1): setup layout
 	@mkdir -p $(LOOP_FALLBACK_RUN)
 	@set -o pipefail; out=$(LOOP_FALLBACK_RUN)/$(1); commit=$$$$(git rev-parse HEAD); \
 	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	cmd="signoff sim $(CONFIG) loop --corner $(1) --at comp=0 --out $$$$out"; echo "$$$$cmd"; \
+	cmd="signoff sim $(CONFIG) loop --corner $(1) --at comp=0$(if $(LOOP_FALLBACK_NCYC_$(1)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(1))) --out $$$$out"; echo "$$$$cmd"; \
 	TIMEFORMAT='%R %U %S'; { time $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
 	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
 	printf '{"corner": "%s", "command": "%s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
@@ -180,3 +187,15 @@ loop-fallback: setup layout
 
 fallback-table: setup
 	$(PYTHON) scripts/fallback_table.py $(LOOP_FALLBACK_RUN)
+
+# docs/pump_mismatch.png: the pump bench at every corner side by side, each in its own folder
+# PUMP_MISMATCH_RUN/CORNER (--samples 0: the nominal run only, which writes pump_table.csv; one
+# ngspice process a run, MODEL_BENCH_JOBS=1), then the plot from the three folders.
+PUMP_MISMATCH_RUN ?= build/pump-mismatch
+.PHONY: pump-mismatch-plot
+pump-mismatch-plot: setup layout
+	@mkdir -p $(PUMP_MISMATCH_RUN); status=0; \
+	for c in $(CORNERS); do ( MODEL_BENCH_JOBS=1 signoff sim $(CONFIG) pump --corner $$c --samples 0 --out $(PUMP_MISMATCH_RUN)/$$c \
+	  > $(PUMP_MISMATCH_RUN)/$$c.log 2>&1; s=$$?; echo "pump-mismatch-plot: signoff sim pump at $$c exited $$s (log $(PUMP_MISMATCH_RUN)/$$c.log)"; exit $$s ) & done; \
+	for j in $(CORNERS); do wait -n || status=1; done; exit $$status
+	$(PYTHON) scripts/pump_mismatch_plot.py $(addprefix $(PUMP_MISMATCH_RUN)/,$(CORNERS))

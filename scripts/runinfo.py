@@ -62,3 +62,26 @@ def netlist_kind(config_dir: Path) -> str:
     if not kinds:
         raise RunError(f"{config_dir / 'netlists'} holds no odtap_* netlist")
     return " and ".join(sorted(kinds))
+
+
+def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
+    """HEAD's short hash, when a run made at `commit` is still HEAD's run: the tracked files have
+    no uncommitted changes, `commit` is a clean commit of this repository (no "+changes"), and
+    every path in `paths` (the sources that the run simulated: decks, circuits, post scripts)
+    is the same in `commit`'s tree as in HEAD's. Commits after the run that touch only other files
+    (this script, docs, notes) keep the run valid. Raises RunError with the reason."""
+    changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+    if changed:
+        files = ", ".join(ln[3:] for ln in changed[:5])
+        raise RunError(f"the work tree has uncommitted changes ({files}): commit first")
+    if not commit or "+" in commit:
+        raise RunError(f"the run was made at {commit or 'an unknown commit'}, not at a clean commit")
+    try:
+        full = git(root, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}").strip()
+    except RunError as exc:
+        raise RunError(f"the run's commit {commit} is not in this repository") from exc
+    diff = git(root, "diff", "--name-only", full, "HEAD", "--", *paths).split()
+    if diff:
+        raise RunError(f"the run's commit {full[:7]} differs from HEAD in {', '.join(diff[:5])}: "
+                       "its sources are not HEAD's, run it again")
+    return git(root, "rev-parse", "--short", "HEAD").strip()
