@@ -161,10 +161,10 @@ results:
 LOOP_FALLBACK_RUN ?= build/loop-fallback
 # The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N), where
 # the compensated bench's count does not let it settle: its phase error still drifts at the end
-# of a run of the deck's count (79 at tt, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
+# of a run of the deck's count (79 at tt, 105 at ss_hot, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
 # Empty: the deck's count.
 LOOP_FALLBACK_NCYC_tt := 200
-LOOP_FALLBACK_NCYC_ss_hot :=
+LOOP_FALLBACK_NCYC_ss_hot := 210
 LOOP_FALLBACK_NCYC_ff_cold := 130
 .PHONY: loop-fallback fallback-table
 define loop_fallback_corner

@@ -9,10 +9,12 @@ Reads, for each corner C of CORNERS, the run folder ROOT/C that `make loop-fallb
                                        the commit checked out at the start, how many tracked files
                                        had uncommitted changes then, start and end (UTC), signoff's
                                        exit status, wall and CPU seconds
-  ROOT/C/spec/loop/C_comp_0.0/run.sp   the deck that signoff wrote: it must set `.param comp=0`
-  ROOT/C/spec/loop/C_comp_0.0/run.log  ngspice's output (the deck prints tap_code)
-  ROOT/C/spec/loop/C_comp_0.0/post.log benches/loop_post.py's printed lines
-  ROOT/C/spec/loop/C_comp_0.0/loop.txt, loop.param   for the settling edge (below)
+  and in the run's folder ROOT/C/spec/loop/C_comp_0.0 (C_comp_0.0_ncyc_N with the fallback's own
+  cycle count, --at ncyc=N):
+  run.sp                the deck that signoff wrote: it must set `.param comp=0`
+  run.log               ngspice's output (the deck prints tap_code)
+  post.log              benches/loop_post.py's printed lines
+  loop.txt, loop.param  for the settling edge (below)
 and writes docs/fallback_loop.md: the main figures (spe_ps, locked, period_dev_ps, duty_pct) with
 the corner, command, commit and date of each run; the other figures that loop_post prints; and the
 settling edge: the first tracked edge k from which the phase error stays within 0.2 ps of the mean
@@ -138,6 +140,18 @@ def read_record(folder: Path, corner: str) -> dict:
     return rec
 
 
+def run_dir(folder: Path, corner: str) -> Path:
+    """The run's folder FOLDER/spec/loop/C_comp_0.0[_ncyc_N] (signoff names it by the corner and
+    the --at settings): exactly one."""
+    found = sorted(d for d in (folder / "spec" / "loop").glob(f"{corner}_comp_0.0*") if d.is_dir()) \
+        if (folder / "spec" / "loop").is_dir() else []
+    found = [d for d in found if re.fullmatch(rf"{corner}_comp_0\.0(_ncyc_[0-9.]+)?", d.name)]
+    if len(found) != 1:
+        raise TableError(f"{folder}: one run folder spec/loop/{corner}_comp_0.0[_ncyc_N] is needed, "
+                         f"found {[d.name for d in found] or 'none'}")
+    return found[0]
+
+
 def read_corner(root: Path, corner: str, errors=loop_errors) -> dict:
     """One corner's record, figures and settling; raises TableError. `errors` reads the tracked
     phase errors and cycle count of a run folder (loop_errors; the tests give their own)."""
@@ -145,7 +159,7 @@ def read_corner(root: Path, corner: str, errors=loop_errors) -> dict:
     if not folder.is_dir():
         raise TableError(f"{folder} is missing: run make loop-fallback-{corner}")
     rec = read_record(folder, corner)
-    d = folder / "spec" / "loop" / f"{corner}_comp_0.0"
+    d = run_dir(folder, corner)
     for name in ("run.sp", "run.log", "post.log"):
         if not (d / name).is_file():
             raise TableError(f"{d / name} is missing")

@@ -10,7 +10,7 @@ Each argument is the --out folder of one `signoff sim signoff/odtap.toml pump --
                      vctrl_v, iup_ua and idn_ua (COMP = 1), idn_fallback_ua (COMP = 0's sink)
   static/st_c0_k4_up.txt   COMP = 0's source current on the same points (pump_table.csv holds the
                      sink only; pump_post.static_table reads the sweep as the bench does)
-  the printed figures t_rst_ps, spe_comp_ps and spe_fallback_ps (the bench's run.log)
+  the printed figures t_rst_ps, spe_comp_ps and spe_fallback_ps (the bench's command.log)
   pump_bench.json    the commit the bench ran at
 and spe(V) = t_rst * (I_dn - I_up) / I_up at every point, as benches/pump_post.py computes
 spe_comp_ps and spe_fallback_ps at VCTRL_LOCK; the curves at VCTRL_LOCK must give the printed
@@ -122,8 +122,8 @@ def run_folder(out: Path) -> tuple[str, Path]:
 
 
 def run_log(d: Path) -> str:
-    """The bench's printed lines: its run.log (the command's output)."""
-    log = d / "run.log"
+    """The bench's printed lines: command.log (the command bench's output)."""
+    log = d / "command.log"
     if not log.is_file():
         raise PlotError(f"{log} is missing")
     return log.read_text(errors="replace")
