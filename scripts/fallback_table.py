@@ -223,11 +223,14 @@ def render(runs: list[dict], head: str, kinds: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def build(root: Path, errors=loop_errors, check=runinfo.same_sources) -> tuple[str, list[dict]]:
-    """The table's text and the runs, or TableError / runinfo.RunError before anything is written."""
+def build(root: Path, errors=loop_errors, check=runinfo.same_sources,
+          netlist_kind=runinfo.netlist_kind) -> tuple[str, list[dict]]:
+    """The table's text and the runs, or TableError / runinfo.RunError before anything is written.
+    errors, check and netlist_kind read the waveforms, the commit and the netlists (the tests give
+    their own)."""
     runs = [read_corner(root, c, errors) for c in CORNERS]
     heads = {check(ROOT, r["record"]["commit"], LOOP_SOURCES) for r in runs}
-    kinds = " and ".join(sorted({runinfo.netlist_kind(r["folder"]) for r in runs}))
+    kinds = " and ".join(sorted({netlist_kind(r["folder"]) for r in runs}))
     return render(runs, ", ".join(sorted(heads)), kinds), runs
 
 

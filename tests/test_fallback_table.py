@@ -1,0 +1,166 @@
+"""Tests of scripts/fallback_table.py: the fallback loop's table from the runs of make loop-fallback.
+
+The inputs in tests/cases/fallback_loop/ are the records and printed lines of the fallback loop's
+runs (tests/cases/make_fallback_cases.py copies them: each corner's
+fallback_run.json, the post.log and run.log lines that benches/loop_post.py and the deck printed, and the
+run.sp lines that set vdd and comp); the waveforms are not kept, so the tests give the phase
+errors themselves.
+"""
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import fallback_table as ft  # noqa: E402
+import gitrepo  # noqa: E402  (tests/, on pytest's path)
+import runinfo  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "fallback_loop"
+
+
+def errors_stub(d, vdd):
+    """Phase errors that settle at edge 40 of a 79-cycle run (78 tracked edges)."""
+    k = np.arange(78)
+    return 1e-12 + np.where(k < 40, 5e-12, 0.0), 79
+
+
+def no_check(root, commit, paths):
+    return commit[:7]
+
+
+def kind_stub(folder):
+    return "schematic"
+
+
+@pytest.fixture
+def cases(tmp_path):
+    dst = tmp_path / "runs"
+    shutil.copytree(CASES, dst)
+    return dst
+
+
+def log_of(root, corner):
+    """The post script's output (loop_post's figures)."""
+    return ft.run_dir(root / corner, corner) / "post.log"
+
+
+def test_known_answer(cases):
+    figs = {c: ft.parse_figures(log_of(cases, c).read_text() + log_of(cases, c).with_name("run.log").read_text())
+            for c in ft.CORNERS}
+    # the runs' printed figures (docs/fallback_loop.md)
+    want = json.loads((CASES / "known_answer.json").read_text())
+    for c in ft.CORNERS:
+        for name in ft.MAIN:
+            assert figs[c][name] == pytest.approx(want[c][name], abs=1e-9), (c, name)
+    text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    assert text.splitlines()[0] == ft.HEADER
+    for r in runs:
+        row = next(ln for ln in text.splitlines() if ln.startswith(f"| {r['corner']} | "))
+        cells = [x.strip() for x in row.split("|")[1:-1]]
+        assert float(cells[1]) == pytest.approx(want[r["corner"]]["spe_ps"], rel=1e-3)
+        assert float(cells[4]) == pytest.approx(want[r["corner"]]["duty_pct"], rel=1e-3)
+        assert "--at comp=0" in cells[5] and r["record"]["commit"][:7] == cells[6]
+        assert r["settle"] == 40 and r["judged_from"] == 58
+
+
+def test_missing_corner_refused(cases):
+    shutil.rmtree(cases / "ss_hot")
+    with pytest.raises(ft.TableError, match="ss_hot"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+@pytest.mark.parametrize("bad", ["spe_ps = 1.2.3", "spe_ps = nan", "spe_ps = ", "locked = 0.5"])
+def test_garbled_figure_refused(cases, bad):
+    log = log_of(cases, "tt")
+    name = bad.split(" =")[0]
+    lines = [bad if ln.startswith(f"{name} = ") else ln for ln in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ft.TableError, match=name):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+def test_truncated_log_refused(cases):
+    log = log_of(cases, "ff_cold")
+    text = log.read_text()
+    log.write_text(text[: text.index("duty_pct")])
+    with pytest.raises(ft.TableError, match="no printed duty_pct"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+def test_twice_printed_figure_must_agree(cases):
+    log = log_of(cases, "tt")
+    log.write_text(log.read_text() + "spe_ps = 99.0\n")
+    with pytest.raises(ft.TableError, match="twice"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+@pytest.mark.parametrize("key,value,match", [("exit_status", 1, "failed"),
+                                             ("dirty_files", 2, "uncommitted"),
+                                             ("corner", "tt", "not ss_hot")])
+def test_bad_record_refused(cases, key, value, match):
+    path = cases / "ss_hot" / "fallback_run.json"
+    rec = json.loads(path.read_text())
+    rec[key] = value
+    path.write_text(json.dumps(rec))
+    with pytest.raises(ft.TableError, match=match):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+def test_deck_without_comp0_refused(cases):
+    sp = log_of(cases, "tt").with_name("run.sp")
+    sp.write_text(sp.read_text().replace(".param comp=0.0", ".param comp=1"))
+    with pytest.raises(ft.TableError, match="comp=0"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
+def test_stale_commit_refused(cases):
+    def stale(root, commit, paths):
+        raise runinfo.RunError("the run's commit differs from HEAD in benches/loop.sp")
+    with pytest.raises(runinfo.RunError, match="benches/loop.sp"):
+        ft.build(cases, errors=errors_stub, check=stale, netlist_kind=kind_stub)
+
+
+def test_main_writes_nothing_when_refused(cases, tmp_path):
+    shutil.rmtree(cases / "tt")
+    out = tmp_path / "fallback_loop.md"
+    assert ft.main([str(cases), "--out", str(out)]) == 1
+    assert not out.exists()
+
+
+def test_settle_edge_known_answer():
+    # 20 ps decaying with a 7-cycle time constant onto 1 ps: within 0.2 ps from k > 7 ln(100)
+    k = np.arange(80)
+    errs = (1.0 + 20.0 * np.exp(-k / 7.0)) * 1e-12
+    tail = errs[-20:].mean()
+    want = int(np.nonzero(np.abs(errs - tail) > 0.2e-12)[0][-1] + 1)
+    assert ft.settle_edge(errs) == want
+    assert 30 <= want <= 34          # 7 ln(100) = 32.2
+    # the sign of the error does not matter, a step does
+    assert ft.settle_edge(-errs) == want
+    assert ft.settle_edge(np.full(30, 3e-12)) == 0
+    with pytest.raises(ft.TableError):
+        ft.settle_edge(errs[:15])
+
+
+def test_same_sources(tmp_path):
+    repo = gitrepo.make_repo(tmp_path, {"benches/loop.sp": "loop\n.end\n", "docs/a.md": "a\n"})
+    first = gitrepo.git(repo, "rev-parse", "HEAD")
+    (repo / "docs" / "a.md").write_text("b\n")
+    gitrepo.git(repo, "commit", "-q", "-am", "docs only")
+    assert runinfo.same_sources(repo, first[:7], ("benches/loop.sp",)) == \
+        gitrepo.git(repo, "rev-parse", "--short", "HEAD")
+    with pytest.raises(runinfo.RunError, match="clean commit"):
+        runinfo.same_sources(repo, first[:7] + "+changes", ("benches/loop.sp",))
+    (repo / "benches" / "loop.sp").write_text("loop, changed\n.end\n")
+    with pytest.raises(runinfo.RunError, match="uncommitted"):
+        runinfo.same_sources(repo, first[:7], ("benches/loop.sp",))
+    gitrepo.git(repo, "commit", "-q", "-am", "deck changed")
+    with pytest.raises(runinfo.RunError, match="benches/loop.sp"):
+        runinfo.same_sources(repo, first[:7], ("benches/loop.sp",))
+    with pytest.raises(runinfo.RunError, match="not in this repository"):
+        runinfo.same_sources(repo, "0123456", ("benches/loop.sp",))
