@@ -27,6 +27,11 @@
 #   make flow-plot      docs/layout_ctrl.png from build/flow's 6_final.gds (scripts/layout_ctrl_plot.py, KLayout)
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
+#   make loop-fallback  the closed loop with COMP = 0 (the fallback pump) at every corner, side by
+#                       side (make loop-fallback-CORNER: one corner), each in build/loop-fallback/CORNER;
+#                       then make fallback-table writes docs/fallback_loop.md from those runs
+#   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
+#                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -175,3 +180,52 @@ results:
 # run older than HEAD)
 datasheet:
 	$(PYTHON) scripts/datasheet.py
+
+# The fallback loop: benches/loop.sp with COMP = 0 (`--at comp=0`, the deck's .param comp), nothing
+# else changed. Each corner runs in its own folder LOOP_FALLBACK_RUN/CORNER; signoff's output goes
+# to CORNER.log beside it. After the run, fallback_run.json in the folder records the commit that
+# was checked out when the run started, whether tracked files had uncommitted changes then, the
+# start and end (UTC), signoff's exit status and the run's wall and CPU seconds (bash's time: the
+# whole signoff sim and its children). scripts/fallback_table.py reads the folders and refuses a
+# missing, failed or stale run.
+LOOP_FALLBACK_RUN ?= build/loop-fallback
+# The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N), where
+# the compensated bench's count does not let it settle: its phase error still drifts at the end
+# of a run of the deck's count (79 at tt, 105 at ss_hot, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
+# Empty: the deck's count.
+LOOP_FALLBACK_NCYC_tt := 200
+LOOP_FALLBACK_NCYC_ss_hot := 210
+LOOP_FALLBACK_NCYC_ff_cold := 130
+.PHONY: loop-fallback fallback-table
+define loop_fallback_corner
+.PHONY: loop-fallback-$(1)
+loop-fallback-$(1): setup layout
+	@mkdir -p $(LOOP_FALLBACK_RUN)
+	@set -o pipefail; out=$(LOOP_FALLBACK_RUN)/$(1); commit=$$$$(git rev-parse HEAD); \
+	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	cmd="signoff sim $(CONFIG) loop --corner $(1) --at comp=0$(if $(LOOP_FALLBACK_NCYC_$(1)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(1))) --out $$$$out"; echo "$$$$cmd"; \
+	TIMEFORMAT='%R %U %S'; { time $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
+	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
+	printf '{"corner": "%s", "command": "%s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
+	  "$(1)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/fallback_run.json; \
+	cat $$$$out/fallback_run.json; tail -n 5 $$$$out.log; exit $$$$status
+endef
+$(foreach c,$(CORNERS),$(eval $(call loop_fallback_corner,$(c))))
+
+loop-fallback: setup layout
+	$(MAKE) --no-print-directory -k -j3 $(addprefix loop-fallback-,$(CORNERS))
+
+fallback-table: setup
+	$(PYTHON) scripts/fallback_table.py $(LOOP_FALLBACK_RUN)
+
+# docs/pump_mismatch.png: the pump bench at every corner side by side, each in its own folder
+# PUMP_MISMATCH_RUN/CORNER (--samples 0: the nominal run only, which writes pump_table.csv; one
+# ngspice process a run, MODEL_BENCH_JOBS=1), then the plot from the three folders.
+PUMP_MISMATCH_RUN ?= build/pump-mismatch
+.PHONY: pump-mismatch-plot
+pump-mismatch-plot: setup layout
+	@mkdir -p $(PUMP_MISMATCH_RUN); status=0; \
+	for c in $(CORNERS); do ( MODEL_BENCH_JOBS=1 signoff sim $(CONFIG) pump --corner $$c --samples 0 --out $(PUMP_MISMATCH_RUN)/$$c \
+	  > $(PUMP_MISMATCH_RUN)/$$c.log 2>&1; s=$$?; echo "pump-mismatch-plot: signoff sim pump at $$c exited $$s (log $(PUMP_MISMATCH_RUN)/$$c.log)"; exit $$s ) & done; \
+	for j in $(CORNERS); do wait -n || status=1; done; exit $$status
+	$(PYTHON) scripts/pump_mismatch_plot.py $(addprefix $(PUMP_MISMATCH_RUN)/,$(CORNERS))
