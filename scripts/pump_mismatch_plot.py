@@ -32,6 +32,7 @@ import importlib.util
 import json
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -178,7 +179,7 @@ def held_window(corner: str) -> tuple[float, float]:
 
 
 def plot(runs: list[dict], head: str, kinds: str, out: Path) -> None:
-    fig, axes = plt.subplots(1, len(runs), figsize=(3.1 * len(runs), 3.0), sharey=True, squeeze=False)
+    fig, axes = plt.subplots(1, len(runs), figsize=(3.1 * len(runs), 3.3), squeeze=False)
     for ax, r in zip(axes[0], runs):
         lo, hi = held_window(r["corner"])
         ax.axvspan(lo, hi, color="0.88", lw=0, label=f"held window {lo:.3f}..{hi:.3f} V")
@@ -196,10 +197,11 @@ def plot(runs: list[dict], head: str, kinds: str, out: Path) -> None:
     axes[0][0].set_ylabel("static phase error t_rst (Idn - Iup) / Iup (ps)", fontsize=7)
     fig.suptitle("Pump static phase error against VCTRL, code 4 (pump bench, "
                  "benches/pump_post.py's definition)", fontsize=8)
-    fig.text(0.01, 0.01, head + "\n" + f"netlists: {kinds}; shaded: the window detector's falling "
-             "thresholds (model bench, tests/cases/blocks_<corner>.json); the model writes no "
-             "figure per VCTRL and is not drawn", fontsize=5.5)
-    fig.tight_layout(rect=(0, 0.07, 1, 0.95))
+    caption = (head + f" Netlists: {kinds}. Shaded: the window detector's falling thresholds (model "
+               "bench, tests/cases/blocks_<corner>.json). The model writes no figure per VCTRL and "
+               "is not drawn.")
+    fig.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 190)), fontsize=5.5)
+    fig.tight_layout(rect=(0, 0.10, 1, 0.95))
     fig.savefig(out, dpi=100)
     plt.close(fig)
 
@@ -230,10 +232,9 @@ def main(argv: list[str] | None = None) -> int:
     except (PlotError, runinfo.RunError, ms.MeasureError) as exc:
         print(f"pump_mismatch_plot: refused: {exc}", file=sys.stderr)
         return 1
-    folders = " ".join(str(r["out"]) for r in runs)
-    head_line = (f"run: signoff sim signoff/odtap.toml pump --corner C --samples 0 --out "
-                 f"build/pump-mismatch/C ({', '.join(r['corner'] for r in runs)}) at {commit} "
-                 f"(HEAD {head} has the same pump sources); plotted by scripts/pump_mismatch_plot.py {folders}")
+    head_line = (f"Runs: MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml pump --corner C --samples 0 "
+                 f"--out build/pump-mismatch/C for C = {', '.join(r['corner'] for r in runs)}, at {commit} "
+                 f"(HEAD {head}: the same pump sources); plotted by scripts/pump_mismatch_plot.py.")
     plot(runs, head_line, " and ".join(kinds), args.out)
     print(f"pump_mismatch_plot: wrote {args.out}")
     return 0
