@@ -21,7 +21,9 @@ settling edge: the first tracked edge k from which the phase error stays within 
 of the last 20 (the loop bench's header's definition), against the first judged edge (cycles - 21).
 It refuses to write, with the reason, when a corner's folder, record, deck, log or figure is
 missing, a figure is garbled (not a number, not finite, printed twice with different values), the
-run failed (exit status, or a record with uncommitted changes at its start), the deck does not set
+run failed (a record with uncommitted changes at its start, or an exit status other than 0 or
+the 1 of signoff's missed rows: a run that missed a locked row, lock_all for one, is a figure and
+is printed with the rows it missed, read from ROOT/C.log), the deck does not set
 COMP = 0, or the run's commit differs from HEAD in the loop bench's sources
 (scripts/runinfo.py same_sources). It prints the commit of each run.
 """
@@ -117,6 +119,35 @@ def loop_errors(d: Path, vdd: float) -> tuple[np.ndarray, float]:
     return errs, par["cycles"]
 
 
+def missed_rows(log: Path, corner: str, status: int) -> list[str]:
+    """The rows that a run which exited non-zero missed, from signoff's output beside its folder
+    (ROOT/C.log). signoff sim exits 1 when a row of the locked limits is missed (the fallback is
+    held to the compensated loop's rows, lock_all among them); that run is a figure, not a failed
+    run. Any other status, a missing log or summary line, a row line that is neither met nor
+    missed, or a line that names an error makes it a failed run."""
+    fail = TableError(f"the run at {corner} failed: signoff exited {status} ({log})")
+    if status != 1 or not log.is_file():
+        raise fail
+    lines = log.read_text(errors="replace").splitlines()
+    if not any(ln.startswith(f"loop {corner} comp=0.0") for ln in lines):
+        raise fail
+    # row and summary lines hold figure names such as static_phase_error: the others are read
+    if any(re.search(r"error|traceback|time-out|timed out|crash", ln, re.I) for ln in lines
+           if not ln.startswith(("row ", f"loop {corner} "))):
+        raise fail
+    rows = [ln for ln in lines if ln.startswith("row ")]
+    missed = []
+    for ln in rows:
+        mt = re.match(r"row (\S+), (met|missed) on ", ln)
+        if not mt:
+            raise fail
+        if mt.group(2) == "missed":
+            missed.append(mt.group(1))
+    if not missed:
+        raise fail
+    return sorted(set(missed))
+
+
 def read_record(folder: Path, corner: str) -> dict:
     path = folder / "fallback_run.json"
     if not path.is_file():
@@ -131,7 +162,9 @@ def read_record(folder: Path, corner: str) -> dict:
     if rec["corner"] != corner:
         raise TableError(f"{path} is the run at {rec['corner']}, not {corner}")
     if rec["exit_status"] != 0:
-        raise TableError(f"the run at {corner} failed: signoff exited {rec['exit_status']}")
+        rec["missed_rows"] = missed_rows(folder.parent / f"{corner}.log", corner, rec["exit_status"])
+    else:
+        rec["missed_rows"] = []
     if rec["dirty_files"] != 0:
         raise TableError(f"the run at {corner} started with {rec['dirty_files']} uncommitted tracked "
                          "files: commit, then run again")
@@ -198,15 +231,17 @@ def render(runs: list[dict], head: str, kinds: str) -> str:
         f"run here. HEAD at writing: {head}, with the same loop sources as each run's commit.",
         "",
         "| Corner | spe_ps | locked | period_dev_ps | duty_pct | Command | Commit | Run (UTC) | "
-        "Wall / CPU (min) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "Wall / CPU (min) | signoff |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in runs:
         f, rec = r["figures"], r["record"]
         lines.append(
             f"| {r['corner']} | {fmt(f['spe_ps'])} | {fmt(f['locked'])} | {fmt(f['period_dev_ps'])} | "
             f"{fmt(f['duty_pct'])} | `{rec['command']}` | {rec['commit'][:7]} | {rec['start']} to "
-            f"{rec['end']} | {rec['wall_s'] / 60:.1f} / {rec['cpu_s'] / 60:.1f} |")
+            f"{rec['end']} | {rec['wall_s'] / 60:.1f} / {rec['cpu_s'] / 60:.1f} | "
+            + (f"exit {rec['exit_status']}: missed {', '.join(rec['missed_rows'])}" if rec["missed_rows"]
+               else "exit 0") + " |")
     lines += ["", "Settling: the first tracked edge from which the phase error stays within "
               f"{SETTLE_PS} ps of the mean of the last {LAST} (benches/loop.sp's header), against "
               "the first judged edge (cycles - 21), from each run's loop.txt.", "",

@@ -99,6 +99,30 @@ def test_twice_printed_figure_must_agree(cases):
         ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
 
 
+def test_missed_rows_are_a_figure_other_exits_a_failure(cases):
+    path = cases / "ss_hot" / "fallback_run.json"
+    rec = json.loads(path.read_text())
+    rec["exit_status"] = 1
+    path.write_text(json.dumps(rec))
+    log = cases / "ss_hot.log"
+    log.write_text("loop ss_hot comp=0.0: locked=0, spe_ps=9.5\n"
+                   "row lock_all, missed on the schematic: 0 (at least 1) at ss_hot comp=0.0\n"
+                   "row static_phase_error, met on the schematic: 9.5 ps (at least -30, at most 30) at ss_hot comp=0.0\n"
+                   "row duty_cycle, met on the schematic: 50.1 % (at least 46, at most 54) at ss_hot comp=0.0\n")
+    text, _ = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    assert "exit 1: missed lock_all" in text
+    log.write_text(log.read_text() + "ngspice: error on line 12\n")
+    with pytest.raises(ft.TableError, match="failed"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    log.unlink()
+    with pytest.raises(ft.TableError, match="failed"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    rec["exit_status"] = 2
+    path.write_text(json.dumps(rec))
+    with pytest.raises(ft.TableError, match="failed"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+
+
 @pytest.mark.parametrize("key,value,match", [("exit_status", 1, "failed"),
                                              ("dirty_files", 2, "uncommitted"),
                                              ("corner", "tt", "not ss_hot")])
