@@ -162,7 +162,7 @@ LOOP_FALLBACK_RUN ?= build/loop-fallback
 # The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N), where
 # the compensated bench's count does not let it settle: its phase error still drifts at the end
 # of a run of the deck's count (79 at tt, 105 at ss_hot, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
-# Empty: the deck's count.
+# These longer runs did not settle it either (the same note). Empty: the deck's count.
 LOOP_FALLBACK_NCYC_tt := 200
 LOOP_FALLBACK_NCYC_ss_hot := 210
 LOOP_FALLBACK_NCYC_ff_cold := 130

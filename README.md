@@ -159,7 +159,9 @@ lint and Yosys read, then the logic bench), `make plots` and `make model-plots` 
 from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
 logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
 (the loop post script's test inputs in tests/cases/), `make layout` (the drawn line's GDS,
-build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layout_vcdl.png from it).
+build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layout_vcdl.png from it);
+`make loop-fallback`, `make fallback-table` and `make pump-mismatch-plot` (section "Fallback against
+compensated").
 
 ## Layout of the project
 
@@ -190,6 +192,72 @@ SEARCH[0] says how far a full search went, and stays 0 under the band override: 
 band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells which search failed,
 since CTRL may have been rewritten after the search began (the override is taken at the next start
 of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARCH[3:2].
+
+## Fallback against compensated
+
+COMP (CTRL[3], reset 1) selects the pump: 1 the mismatch-compensated pump (a replica pump and an
+error amplifier set the sinks' gate NB so that DN's current equals UP's at the present VCTRL), 0
+the fallback, a plain pump whose sinks mirror the reference through an NMOS diode. The datasheet
+shows the two side by side at every corner:
+
+- the pump bench (benches/pump.sp through benches/pump_bench.py): spe_comp_ps and spe_fallback_ps
+  at code 4 and VCTRL 0.71 V, and their 20-sample spreads at tt (rows pump_spe_* in the results
+  table above);
+- the model bench: model.spe_comp_ps and model.spe_fallback_ps at the 200 MHz lock point;
+- the closed transistor loop with COMP = 0: benches/loop.sp with `.param comp` at 0 and nothing
+  else changed (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`). It is printed, and
+  no row reads it, so `signoff run` does not run it.
+
+How to run: `make loop-fallback` runs the fallback loop at the three corners side by side, each in
+build/loop-fallback/CORNER (`make loop-fallback-CORNER` one corner), and `make fallback-table`
+writes docs/fallback_loop.md from those folders (scripts/fallback_table.py: it refuses a missing,
+failed or stale run). `make pump-mismatch-plot` runs the pump bench at every corner
+(build/pump-mismatch/CORNER) and draws docs/pump_mismatch.png (scripts/pump_mismatch_plot.py).
+The loop deck's COMP = 1 netlist is unchanged by the parameter: the deck that signoff writes at tt
+holds the same devices and values before and after it (Vcomp 1.8 V, Rcomp 5.4 kOhm; ngspice's
+`show` on both decks), and at COMP = 0 only Vcomp (0 V) and Rcomp (1.9 kOhm, the buffer's nfet)
+differ.
+
+The fallback loop does not settle (notes/loop-fallback-slow-settling.md): after the pull-in its
+phase error keeps rising to the end of every run, in the compensated bench's cycle counts and in
+longer fallback-only counts (`--at ncyc=N`, 200 / 210 / 130 at tt / ss_hot / ff_cold), faster the
+longer the run; at tt and ss_hot it jumps by up to 25 ps from cycle to cycle after 130 to
+160 cycles, and at tt with 200 cycles it ends out of lock (locked = 0). Its figures below are the judged
+mean of a moving error, not a settled static phase error; the cause is open.
+
+Figures (ps unless named; compensated and model figures from the results table above, the CI run
+at 3391f5a; pump figures of this commit's pump runs equal them; the fallback loop from
+`make loop-fallback` at 9c9e8a4 / 21cca15, its deck's counts in the second line at 8ae081a; every
+transistor figure on the blocks' schematics with the line extracted, the model's on blocks measured
+in the same run):
+
+| Figure | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| pump spe_comp_ps (code 4, 0.71 V) | 0.0809 | 0.0332 | 0.0706 | pump bench |
+| pump spe_fallback_ps | 0.969 | 1.414 | 0.475 | pump bench |
+| pump spe_comp_ps, 20 samples, mean +- 3 sigma | -10.61 to 7.27 | | | pump bench, tt only |
+| pump spe_fallback_ps, 20 samples, mean +- 3 sigma | -7.67 to 8.83 | | | pump bench, tt only |
+| model.spe_comp_ps | 0.0504 | 0.0384 | 0.0382 | model |
+| model.spe_fallback_ps | 1.395 | 1.876 | 0.951 | model |
+| loop spe_ps, compensated (static_phase_error) | 3.881 | 5.637 | 1.285 | loop bench |
+| loop spe_ps, fallback, own counts (200 / 210 / 130) | 10.865 | 15.793 | 3.850 | loop, COMP = 0 |
+| loop spe_ps, fallback, the deck's counts (79 / 105 / 66) | 5.547 | 9.543 | 1.761 | loop, COMP = 0 |
+| fallback locked, own counts | 0 | 1 | 1 | loop, COMP = 0 |
+| fallback period_dev_ps, own counts | -13.91 | -14.73 | -7.40 | loop, COMP = 0 |
+| fallback duty_pct, own counts | 49.94 | 50.05 | 50.05 | loop, COMP = 0 |
+
+docs/fallback_loop.md has the fallback runs' figures in full, with the command, commit, date and cost
+of each run and its settling edge.
+
+![Static phase error of the pump against VCTRL](docs/pump_mismatch.png)
+
+The pump's static phase error t_rst (I_dn - I_up) / I_up at code 4 over the pump's window, both
+COMP levels, at each corner (`make pump-mismatch-plot`; schematic blocks with the line extracted;
+the commit under the plot); shaded, the held VCTRL window between the window detector's falling
+thresholds (the model bench's, tests/cases/blocks_<corner>.json). The compensated pump stays within
+about 0.1 ps over the window; the fallback's error grows towards the window's top, where its sink
+keeps its current while the source units leave saturation (notes/cp-fallback-high-current.md). The
+model writes no figure per VCTRL (only its lock-point figures above) and is not drawn.
 
 ## Limitations
 
