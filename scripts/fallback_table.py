@@ -216,7 +216,7 @@ def read_corner(root: Path, corner: str, errors=loop_errors) -> dict:
 
 
 def fmt(x: float) -> str:
-    return f"{int(x)}" if float(x).is_integer() and abs(x) < 1e6 else f"{x:.4g}"
+    return f"{int(x)}" if float(x).is_integer() and abs(x) < 1e6 else f"{x:.6g}"
 
 
 def render(runs: list[dict], head: str, kinds: str) -> str:
@@ -248,7 +248,9 @@ def render(runs: list[dict], head: str, kinds: str) -> str:
               "| Corner | settled from edge | first judged edge | margin (edges) | tracked edges |",
               "|---|---|---|---|---|"]
     for r in runs:
-        lines.append(f"| {r['corner']} | {r['settle']} | {r['judged_from']} | "
+        settled = (str(r["settle"]) if r["settle"] < r["tracked"]
+                   else f"none (the last edge, {r['tracked'] - 1}, lies outside)")
+        lines.append(f"| {r['corner']} | {settled} | {r['judged_from']} | "
                      f"{r['judged_from'] - r['settle']} | {r['tracked']} |")
     lines += ["", "The other figures that benches/loop_post.py and the deck print:", "",
               "| Figure | " + " | ".join(r["corner"] for r in runs) + " |",
