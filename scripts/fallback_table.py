@@ -225,7 +225,9 @@ def render(runs: list[dict], head: str, kinds: str) -> str:
         "benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet "
         "resistance) and nothing else changed: odtap_core closed in transistors, the blocks' "
         f"schematics with the drawn delay line's extracted netlist (netlists: {kinds}), the preset "
-        "band, trim, start (VINIT) and cycle count of the compensated loop bench. Figures as "
+        "band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the "
+        "command sets --at ncyc=N, the fallback's own (notes/loop-fallback-slow-settling.md: the "
+        "fallback's phase error does not settle). Figures as "
         "benches/loop_post.py prints them, over the last 20 reference cycles. The compensated "
         "loop's figures are the loop bench's rows in the README's results table; they were not "
         f"run here. HEAD at writing: {head}, with the same loop sources as each run's commit.",
