@@ -191,10 +191,12 @@ def generated_record(name: str) -> tuple[str, list[str]]:
         table.append(ln)
     if len(table) < 3:
         raise DatasheetError(f"docs/{name}'s table has no row")
-    named = [ln for ln in lines if ln.lower().startswith(("run:", "runs:", "run ", "runs "))]
-    if not named:
-        raise DatasheetError(f"docs/{name} does not name its runs (a line starting 'Runs:')")
-    return named[0], table
+    # the first paragraph line ahead of the table (no heading, no comment) names the runs: it must
+    # name a commit
+    prose = [ln for ln in lines[:start] if ln.strip() and not ln.startswith(("#", "<!--"))]
+    if not prose or not re.search(r"\b[0-9a-f]{7,40}\b", prose[0]):
+        raise DatasheetError(f"docs/{name} does not name the commit of its runs ahead of its table")
+    return prose[0], table
 
 
 # ---- the document -----------------------------------------------------------------------------
@@ -305,6 +307,9 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     named, table = generated_record("fallback_loop.md")
     L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
           "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table
+    L += ["", "docs/fallback_loop.md also gives each run's settling: the fallback loop's phase error had "
+          "not settled by the end of any of these runs (the open items below), so its figures are "
+          "means of a moving error, not a settled static phase error."]
     L += ["", "## Random jitter by source (estimate)", "",
           "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
           "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "

@@ -99,11 +99,11 @@ def test_generated_record(tmp_path, monkeypatch):
     f = tmp_path / "docs" / "rec.md"
     with pytest.raises(ds.DatasheetError):
         ds.generated_record("rec.md")
-    f.write_text("Runs: make x at abc1234\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\nafter\n| z |\n")
+    f.write_text("<!-- generated -->\n# Title\n\nRuns: make x at abc1234\n\n| a | b |\n|---|---|\n| 1 | 2 |\n\nafter\n| z |\n")
     assert ds.generated_record("rec.md") == ("Runs: make x at abc1234", ["| a | b |", "|---|---|", "| 1 | 2 |"])
-    f.write_text("no runs named\n\n| a | b |\n|---|---|\n| 1 | 2 |\n")
+    f.write_text("# Title\n\nno commit named\n\n| a | b |\n|---|---|\n| 1 | 2 |\n")
     with pytest.raises(ds.DatasheetError):
         ds.generated_record("rec.md")
-    f.write_text("Runs: x\n\n| a | b |\n|---|---|\n")
+    f.write_text("Runs: at abc1234\n\n| a | b |\n|---|---|\n")
     with pytest.raises(ds.DatasheetError):
         ds.generated_record("rec.md")
