@@ -307,9 +307,13 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     named, table = generated_record("fallback_loop.md")
     L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
           "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table
-    L += ["", "docs/fallback_loop.md also gives each run's settling: the fallback loop's phase error had "
-          "not settled by the end of any of these runs (the open items below), so its figures are "
-          "means of a moving error, not a settled static phase error."]
+    unsettled = [ln.split("|")[1].strip() for ln in read(ROOT / "docs" / "fallback_loop.md").splitlines()
+                 if ln.startswith("|") and "| none" in ln]
+    L += ["", "docs/fallback_loop.md also gives each run's settling (the phase error within 0.2 ps of the "
+          "mean of the last 20 cycles from some edge on): "
+          + (f"not settled by the end of the run at {', '.join(unsettled)}, so those figures are means of a "
+             "moving error, not a settled static phase error (the open items below)."
+             if unsettled else "settled at every corner.")]
     L += ["", "## Random jitter by source (estimate)", "",
           "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
           "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
