@@ -17,6 +17,8 @@
 #                       build/layout/odtap_vcdl.gds (never committed), which signoff/vcdl.toml and
 #                       signoff/odtap.toml read
 #   make layout-plot    docs/layout_vcdl.png from the built GDS (scripts/layout_plot.py, KLayout)
+#   make jitter-plot    docs/phase_noise_tt.png: the jitter bench at tt into JITTER_RUN (run when it holds
+#                       no result yet), then scripts/phase_noise_plot.py on that run folder
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
 #   make setup          installs what the targets above need and this machine lacks: the Python
@@ -28,10 +30,10 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement
+BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement jitter
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot jitter-plot
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
@@ -71,6 +73,11 @@ build/layout/odtap_vcdl.gds: layout/odtap_vcdl.tcl
 
 layout-plot: setup layout
 	$(PYTHON) scripts/layout_plot.py
+
+JITTER_RUN ?= build/run-jitter-tt
+jitter-plot: setup layout
+	@test -f $(JITTER_RUN)/spec/jitter/tt/psd.csv || signoff sim $(CONFIG) jitter --corner tt --out $(JITTER_RUN)
+	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_RUN)
 
 signoff: layout
 	@mkdir -p build; set -o pipefail; status=0; \

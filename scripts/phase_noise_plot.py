@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""docs/phase_noise_tt.png: CLKOUT's phase noise by source from one run of the jitter bench.
+
+    python3 scripts/phase_noise_plot.py RUN [OUT.png]       (make jitter-plot)
+
+RUN is a run folder of `signoff sim signoff/odtap.toml jitter --corner tt --out RUN` (or the
+bench's own folder in it). The script reads the bench's psd.csv (the CLKOUT timing PSD by source,
+s^2/Hz) and jitter.json (the figures, the corner, the commit) and plots L(f) at 800 MHz
+(odtap/jitter.py's equation (5)) for the total and each source, with the run folder, the commit
+and rj_ps in the title. A missing or garbled file stops it with an error.
+"""
+from __future__ import annotations
+
+import csv
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from odtap import jitter as jt  # noqa: E402
+
+LABELS = dict(total="total", line="line cells", bias="bias lines (VBN, VBP)", pump="charge pump",
+              comb="combiner and output buffer")
+
+
+def bench_folder(run: Path) -> Path:
+    if (run / "psd.csv").is_file():
+        return run
+    hits = sorted(run.glob("spec/jitter/*/psd.csv"))
+    if not hits:
+        raise SystemExit(f"phase_noise_plot: no psd.csv under {run}")
+    return hits[0].parent
+
+
+def read(folder: Path) -> tuple[dict[str, np.ndarray], dict]:
+    with open(folder / "psd.csv") as fh:
+        rows = list(csv.reader(fh))
+    head = rows[0]
+    need = ["f_hz", "total"] + list(jt.GROUPS)
+    if head != need or len(rows) < 50:
+        raise SystemExit(f"phase_noise_plot: {folder / 'psd.csv'}: header {head} or {len(rows)} rows")
+    try:
+        a = np.array([[float(x) for x in r] for r in rows[1:]])
+    except ValueError as exc:
+        raise SystemExit(f"phase_noise_plot: {folder / 'psd.csv'}: {exc}")
+    rec = json.loads((folder / "jitter.json").read_text())
+    return {k: a[:, i] for i, k in enumerate(head)}, rec
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
+    run = Path(argv[1])
+    out = Path(argv[2]) if len(argv) > 2 else ROOT / "docs" / "phase_noise_tt.png"
+    folder = bench_folder(run)
+    d, rec = read(folder)
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = d["f_hz"]
+    f_out = 800e6
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
+    for k in ["total"] + list(jt.GROUPS):
+        y = np.maximum(d[k], 1e-60)
+        ax.semilogx(f, jt.phase_noise_dbc(y, f_out), lw=2.2 if k == "total" else 1.3,
+                    color="k" if k == "total" else None, label=LABELS[k])
+    fig_ = rec["figures"]
+    ax.set_xlim(jt.F_LO, jt.F_HI)
+    lo = np.min(jt.phase_noise_dbc(np.maximum(d["total"], 1e-60), f_out))
+    ax.set_ylim(max(lo - 40, -180), None)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) at 800 MHz (dBc/Hz)")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="lower left")
+    ax.set_title(f"CLKOUT phase noise estimate, {rec['corner']}: rj = {fig_['rj_ps']:.2f} ps rms "
+                 f"(10 kHz-100 MHz)\n{rec['run']} at {rec['commit']} (line extracted, other blocks "
+                 f"schematic)", fontsize=7)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out)
+    print(f"phase_noise_plot: wrote {out} from {folder}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

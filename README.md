@@ -159,7 +159,8 @@ lint and Yosys read, then the logic bench), `make plots` and `make model-plots` 
 from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
 logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
 (the loop post script's test inputs in tests/cases/), `make layout` (the drawn line's GDS,
-build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layout_vcdl.png from it).
+build/layout/odtap_vcdl.gds, never committed), `make layout-plot` (docs/layout_vcdl.png from it)
+and `make jitter-plot` (docs/phase_noise_tt.png from a run of the jitter bench at tt).
 
 ## Layout of the project
 
@@ -167,8 +168,8 @@ build/layout/odtap_vcdl.gds, never committed) and `make layout-plot` (docs/layou
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
-| benches/ | the ngspice decks and their post scripts: loop, line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); logic_bench.py (cocotb on the model, Icarus reset test) |
-| odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
+| benches/ | the ngspice decks and their post scripts: loop, line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
+| odtap/ | measure.py (waveform measurements), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line at the window's top on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
 | tests/ | pytest tests of the measurements, the post scripts, the model and the logic bench; tests/cases/ their inputs; tests/faults/ the planted faults; tests/logic/ the cocotb cases |
