@@ -68,6 +68,11 @@ def main(argv: list[str]) -> int:
         ax.semilogx(f, jt.phase_noise_dbc(y, f_out), lw=2.2 if k == "total" else 1.3,
                     color="k" if k == "total" else None, label=LABELS[k])
     fig_ = rec["figures"]
+    run_name = rec["run"]
+    try:
+        run_name = str(Path(run_name).resolve().relative_to(ROOT))
+    except ValueError:
+        pass
     ax.set_xlim(jt.F_LO, jt.F_HI)
     lo = np.min(jt.phase_noise_dbc(np.maximum(d["total"], 1e-60), f_out))
     ax.set_ylim(max(lo - 40, -180), None)
@@ -76,7 +81,7 @@ def main(argv: list[str]) -> int:
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="lower left")
     ax.set_title(f"CLKOUT phase noise estimate, {rec['corner']}: rj = {fig_['rj_ps']:.2f} ps rms "
-                 f"(10 kHz-100 MHz)\n{rec['run']} at {rec['commit']} (line extracted, other blocks "
+                 f"(10 kHz-100 MHz)\n{run_name} at {rec['commit']} (line extracted, other blocks "
                  f"schematic)", fontsize=7)
     fig.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
