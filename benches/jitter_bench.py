@@ -77,7 +77,7 @@ TRTOL = 1000              # the truncation-error control left out: the step stay
 SEARCH_CYCLES = 5.6       # cycles a search transient lasts
 SEARCH_LAUNCH = 4         # the launch timed (the bias settled by then: benches/mismatch.sp)
 SEARCH_TOL = 1e-12        # s
-SEARCH_MAX = 4
+SEARCH_MAX = 5
 SEARCH_DV = 8e-3          # V, the least spacing of the first two points
 FIRST_KICK = 7            # the first kicked launch; every KICK_SPACING-th launch after it is kicked
 STEP_I = 1e-6             # A, the bias lines' current steps
@@ -413,6 +413,16 @@ def search(e: dict, v0: float, g0: float) -> tuple[float, float, Path, list]:
             if slope >= 0:
                 raise BenchError(f"search: D rises with VCTRL ({slope * 1e-3:.1f} ps/mV)")
             dv = -(db - T) / slope
+            if len(pts) >= 3:
+                # D(V) bends (at ff_cold the secants of 4 transients left 1.01 ps): the root of
+                # the parabola through the last three points, if one lies near
+                x = np.array([p[0] for p in pts[-3:]]) - v
+                y = np.array([p[1] - T for p in pts[-3:]])
+                r = np.roots(np.polyfit(x, y, 2))
+                r = r[np.isreal(r)].real
+                r = r[np.abs(r) < 0.02]
+                if r.size:
+                    dv = float(r[np.argmin(np.abs(r))])
         v = float(np.clip(v + np.clip(dv, -0.1, 0.1), 0.35, 1.45))
     if folder is None:
         raise BenchError(f"search: |D - T| under {SEARCH_TOL * 1e12:.1f} ps not reached in "
