@@ -1,7 +1,7 @@
 # Jitter bench: at ff_cold the time step control made every cycle differ
 
-**Seen.** `signoff sim signoff/odtap.toml jitter --corner ff_cold --out build/run-jitter-ff_cold`
-at b2b31d2 (the drawn line extracted, band 11, trim 0, lock VCTRL 0.861695 V) exited with "kick on
+**Seen.** `signoff sim signoff/odtap.toml jitter --corner ff_cold --out
+build/run-jitter-ff_cold-b2b31d2` at b2b31d2 (the drawn line extracted, band 11, trim 0, lock VCTRL 0.861695 V) exited with "kick on
 xa: largest shift 3.151 ps is within 5 times the quiet launches' rms (0.900 ps): no response".
 The quiet launches' line delay scattered by about +-1 ps and CLKOUT's rise after P1 took two
 values 2.3 ps apart, while tt and ss_hot at the same commit read 0.03 ps (D) and 0.005 to 0.03 ps

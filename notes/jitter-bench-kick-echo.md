@@ -25,4 +25,13 @@ P-starved path, which does not remove a kick's charge at once.
 them or the launch before them form the baseline. The ramp phases now reach from -3 R to +0.6 R
 (R the ramp from the rail's 90 % to the crossing), the fast nodes' from -1 to +1 edge times
 with Gamma taken as 0 at +-2; the bench names a node whose outermost phase keeps more than a
-quarter of its peak. The kick transient grows from 73 to 106 cycles.
+quarter of its peak. The kick transient grows from 73 to 106 cycles (112 with the 8 ramp phases that followed).
+
+**Then.** The run with that fix (`signoff sim signoff/odtap.toml jitter --corner tt --out
+build/run-jitter-tt1`, the bench of 971a21c+changes; it stopped on the last kick's baseline, a
+fault of the quiet set near the VCTRL kick, fixed in b2b31d2; its records read again offline)
+gave quiet floors of 0.029 ps (D) and 0.031 ps (CLKOUT) and echoes of 0.8 and 2.2 % (XA, XB), but
+XA's last phase (+0.6 R) still read 3.9 ps/fC, half its peak, and twice the charge (2 fC against
+1 fC at -0.8 R) 1.089 of twice the shift. So the ramp phases reach to +1.4 R (eight a node) and
+XA and XB take 0.5 fC; at b2b31d2 the outermost phases read 0.17 (XA) and 0.08 (XB) of the peak at
+ss_hot.
