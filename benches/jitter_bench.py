@@ -71,9 +71,6 @@ from odtap.blocks import (BenchError, _netlist_of, core_subckt, deck, env, follo
 T = 5e-9                  # s, the reference period (loop.sp's tref)
 T0 = 1e-9                 # s, REF's first rise (loop.sp's pulse delay): cycle n rises at T0 + nT
 MAXSTEP = 25e-12          # s, 200 time steps a cycle (trap)
-TRTOL = 1000              # the truncation-error control left out: the step stays at MAXSTEP (but at
-                          # breakpoints and Newton failures), so every cycle has the same grid and
-                          # the kicked cycle is compared with like ones
 SEARCH_CYCLES = 5.6       # cycles a search transient lasts
 SEARCH_LAUNCH = 4         # the launch timed (the bias settled by then: benches/mismatch.sp)
 SEARCH_TOL = 1e-12        # s
@@ -156,10 +153,10 @@ def loop_circuit(vdd: float) -> tuple[str, dict]:
 
 
 def tran_control(tstop: float, out: str) -> str:
-    """The transient (trap, MAXSTEP, TRTOL raised: notes "Jitter bench: at ff_cold the time step
-    control made every cycle differ") and the vectors it writes."""
+    """The transient (trap, MAXSTEP; the default truncation-error control: the note "Jitter bench:
+    at ff_cold the time step control made every cycle differ") and the vectors it writes."""
     vec = " ".join(f"v({n})" for n in SAVE)
-    return (f".option trtol={TRTOL}\n.save {vec}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    return (f".save {vec}\n.control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran 5p {tstop:.6g} 0 {MAXSTEP * 1e12:.4g}p\nwrdata {out} {vec}\n.endc\n")
 
 

@@ -192,6 +192,104 @@ band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells wh
 since CTRL may have been rewritten after the search began (the override is taken at the next start
 of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARCH[3:2].
 
+## Random jitter (estimate)
+
+The row random_jitter (at most 10 ps rms, 10 kHz to 100 MHz, ideal reference) is an estimate, as
+the specification's section on sign-off asks: ngspice has no periodic noise analysis and its
+devices are silent in a transient, so the transient gives only sensitivities, and `.noise` at
+the cycle's bias points gives the sources. The jitter of a noiseless transient is never taken for
+random jitter. The bench `jitter` (benches/jitter_bench.py, a command bench; the sums in
+odtap/jitter.py, whose docstring has the equations) runs, at each corner:
+
+- **the lock point**: benches/loop.sp's circuit (odtap_core whole, the drawn line extracted, the
+  corner's preset band and trim, the loop's tap, sampler and CLKOUT loads) with the detector off
+  and VCTRL held by a source; a secant search on the delay of P0 to P8 until it is one period
+  within 1 ps (3 to 5 transients of 5.6 cycles; the secant, then the parabola through the last
+  three); Kd = dD/dVCTRL from its two points farthest apart; every transient trap with at most
+  25 ps a step (200 a cycle);
+- **the impulse sensitivities**: one transient of 112 cycles, VCTRL on the loop capacitor (charged
+  by .ic to the lock point, the pump present, its switches off), 0.5 to 10 fC charge kicks every
+  third cycle at 8 phases over the ramps of cell 4's starved nodes XA (N-starved, falling) and XB
+  (P-starved, rising) and at 3 phases over the edges of tap P4, the combiner's output and the
+  output buffer's N1, N2 and CLKOUT; the shift of the line delay (or of CLKOUT's rise) against the
+  clean quiet cycles around it over the charge gives Gamma; XA once more at twice the charge
+  (linearity), and a kick on VCTRL (the capacitance it sees, Kd on the capacitor);
+- **the bias lines' sensitivities**: 1 uA current steps into VBN and into VBP (VCTRL held),
+  dD/dVBN and dD/dVBP;
+- **the sources**: `.noise` (no KLU) from 1 kHz to 1 GHz on the extracted line held at its
+  switching points (cell 3's XA and cell 5's XB at VDD/2 with their starving devices conducting,
+  tap P7 the same; VBN and VBP held at their lock levels so that the bias's noise stays out), on a
+  second extracted line's VBN and VBP at the lock VCTRL, on odtap_cp at the lock VCTRL and preset
+  trim with both switches on (and its Icp with UP alone), and on odtap_comb and odtap_obuf at
+  their switching points;
+- **the sum**: each stage's timing noise from the slow part of its noise current times the
+  integral of Gamma, and its white part as a variance per edge spread over 0 to f_ref/2 (the
+  edges sample the noise once a cycle, so the white noise of every band folds in; the flicker
+  above f_ref/2 is left out); eight independent cells and the input stage, the bias lines common
+  to all; through the loop's per-cycle transfer H = g / (z - 1 + g), g = Icp |Kd| / C (C
+  odtap_cloop's from the netlist and the kit's MIM density), the line's noise high-passed at P8
+  and tap k taking (k+1)/8 of the correction, the pump's charge noise (its current noise over the
+  detector's reset pulse, t_rst_ps of odtap_cp's header, the pump bench's) low-passed, the
+  combiner and buffer unfiltered; CLKOUT's rising edges follow P1, P3, P5 and P7.
+
+What is not estimated: the reference's own noise (ideal), supply and substrate noise, the
+cyclostationary modulation of each device's noise (each stage's noise is taken at its switching
+point over its whole transition), the plain inverters inside each cell but the last (I1 of each
+half and I2 of half A), the combiner's internal nodes before its output, the window detector and
+the tap samplers (they load the taps, they do not time CLKOUT), the next cycle's echo of a kicked
+edge through the bias lines (measured, 6.6 to 9.9 % of the shift, not added), and the flicker noise above 100 MHz.
+Gamma is measured with finite kicks: twice the charge gave 0.920 to 1.068 of twice the shift, so
+the starved nodes' Gamma is good to a few %. Every cell is taken as cell 4 (the same devices and
+loads).
+
+Flicker noise sets the starved line's noise: the N-starved stage's noise current (its starving
+nfet_01v8, l = 0.5, with the switch) stays over twice its white floor up to 40 / 20 MHz (tt / ss_hot), the
+P-starved stage's (pfet_01v8_lvt) up to 0.8 / 0.5 MHz, and the line cells are the largest part of
+L(f) at low offsets (docs/phase_noise_tt.png). The loop removes the slow part of the whole line's
+delay, not of each tap's share of it, so the taps between P0 and P8 keep the cells' 1/f noise.
+Integrated from 10 kHz to 100 MHz, the white part is most of rj (the flicker shares below; the
+total share splits the bias lines' noise at its 1 GHz level, after VBN's decoupling, so it counts
+their thermal noise below VBN's pole as slow and is an upper bound; the line cells' share is split
+at their own noise currents' floor).
+
+Figures (`signoff sim signoff/odtap.toml jitter --corner C --out FOLDER` at the commits below,
+the drawn line from its extracted layout, the other blocks from their schematics). **ff_cold has
+no figure**: there the time step control gives each cycle its own grid and the quiet cycles scatter
+by 0.9 ps, above the kicks' response (the note "Jitter bench: at ff_cold the time step control made
+every cycle differ (open)"), so the row stays on signoff/pending.
+
+| figure | tt | ss_hot |
+|---|---|---|
+| rj (ps rms, the row; at most 10) | 1.359 | 1.292 |
+| line cells (ps) | 1.181 | 1.163 |
+| bias lines VBN, VBP (ps) | 0.586 | 0.444 |
+| pump (ps) | 0.300 | 0.296 |
+| combiner and output buffer (ps) | 0.133 | 0.180 |
+| flicker share of rj^2, all (%, an upper bound) | 24.6 | 14.6 |
+| flicker share, line cells (%) | 7.9 | 3.1 |
+| N-starved stage over twice its floor up to (MHz) | 39.8 | 20.0 |
+| P-starved stage over twice its floor up to (MHz) | 0.79 | 0.50 |
+| lock VCTRL (V) | 0.8196 | 0.7827 |
+| Kd (ps/V, search) | -5910 | -4380 |
+| Kd (ps/V, VCTRL kick on the capacitor) | -5363 | -4012 |
+| Icp (uA) | 31.39 | 38.46 |
+| C, odtap_cloop (pF) | 1.630 | 1.841 |
+| C on VCTRL from its kick (pF) | 1.781 | 1.984 |
+| loop gain g a cycle | 0.1138 | 0.0915 |
+| int Gamma, XA (ps/uA) | 2.43 | 2.12 |
+| int Gamma, XB (ps/uA) | -1.74 | -2.80 |
+| dD/dVBN (ps/mV) | -8.57 | -5.99 |
+| dD/dVBP (ps/mV) | 5.64 | 2.51 |
+| kick linearity (1 fC against 0.5 fC, XA) | 0.920 | 1.068 |
+| quiet launches' D, rms (ps) | 0.015 | 0.027 |
+| echo on the next launch, XA (%) | -6.6 | -6.8 |
+| echo on the next launch, XB (%) | 9.9 | 8.2 |
+| L(f) at 1 MHz, 800 MHz carrier (dBc/Hz) | -124.1 | -124.4 |
+| band, trim | 01, 3 | 00, 7 |
+| commit, run folder | 6e562e3, build/run-jitter-tt-6e562e3 | b2b31d2, build/run-jitter-ss_hot-b2b31d2 |
+
+Cost per corner (one thread a deck, beside other runs on the machine): tt 23.2 CPU-minutes, 23.4 minutes of wall time with one deck at a time (MODEL_BENCH_JOBS=1; 4 search transients 211 s, the kick transient 908 s, the steps 232 s, the noise deck 42 s of CPU); ss_hot 18.6 CPU-minutes, 18.7 minutes of wall time with one deck at a time (MODEL_BENCH_JOBS=1; 3 search transients 148 s, the kick transient 704 s, the steps 211 s, the noise deck 51 s of CPU). With two decks at once (the default) the steps and the noise deck run beside the kick transient.
+
 ## Limitations
 
 - **Loss of reference.** The logic runs on REF/2, divided from REF inside odtap_ctrl. When REF
@@ -264,3 +362,12 @@ the line extracted; scripts/model_plots.py reads their run folders).
 
 The model from reset with the logic (rtl/odtap_ctrl.sv in Icarus through cocotb) and its band
 search, at tt.
+
+![Phase noise at tt](docs/phase_noise_tt.png)
+
+The jitter bench at tt (`make jitter-plot JITTER_RUN=build/run-jitter-tt-6e562e3`: scripts/phase_noise_plot.py on the
+run folder build/run-jitter-tt-6e562e3 of `signoff sim signoff/odtap.toml jitter --corner tt` at 6e562e3; the drawn
+line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
+source, the estimate of the section "Random jitter (estimate)" (L(f) from the CLKOUT timing PSD,
+odtap/jitter.py's equation (5)). The line cells' 1/f noise sets the low offsets, the pump's noise
+falls above the loop's bandwidth and the bias lines' is high-passed by the loop.

@@ -1,4 +1,4 @@
-# Jitter bench: at ff_cold the time step control made every cycle differ
+# Jitter bench: at ff_cold the time step control made every cycle differ (open)
 
 **Seen.** `signoff sim signoff/odtap.toml jitter --corner ff_cold --out
 build/run-jitter-ff_cold-b2b31d2` at b2b31d2 (the drawn line extracted, band 11, trim 0, lock VCTRL 0.861695 V) exited with "kick on
@@ -15,10 +15,18 @@ ff_cold's faster edges wherever it judged it needed (234 to 245 time points a cy
 places an edge a few ps off in a way that depends on that grid. The kicks' method compares one
 cycle with its neighbours, so it needs the same grid in each.
 
-**Fix.** The bench's transients set `.option trtol=1000` (TRTOL in benches/jitter_bench.py): the
-step stays at its 25 ps maximum but at breakpoints and Newton failures. A scratch run of that step
-deck (its first 11 cycles, no steps, ff_cold) then had 225 to 227 points a cycle and D - T =
-1.843, 1.930, 1.941, 1.942, 1.942, 1.942, 1.942 ps from launch 3 on (settled within 0.001 ps), and
-CLKOUT's four periods repeating within 0.01 ps. The absolute edge times move (the lock point's D
-by about 2 ps at ff_cold), which the search, run with the same option, takes up. Every corner
-runs with it.
+**Tried, and taken back.** `.option trtol=1000` in the bench's transients (a42eb07): the step
+stays at its 25 ps maximum but at breakpoints and Newton failures. A scratch run of that step deck
+(its first 11 cycles, no steps, ff_cold) then had 225 to 227 points a cycle and D - T settled
+within 0.001 ps from launch 4 on. But the whole bench with it at tt (`signoff sim
+signoff/odtap.toml jitter --corner tt --out build/run-jitter-tt` at 05de366) read kicks that are
+not a sensitivity: positive charge on XB's rising ramp delayed the edge by 0.04 to 4.3 ps in no
+order (at 6e562e3, without the option, it advanced it by 0.09 to 3.4 ps along the ramp), Kd on the
+capacitor -3093 ps/V against -5363, and rj 2.23 ps against 1.36 ps. Without the error control
+trap at 25 ps does not resolve the 20 ps kicks and what follows them. The option is out again
+(the bench as at 6e562e3 in this respect).
+
+**Open.** ff_cold has no random jitter figure: its kicks need cycles on a like grid, which the
+default control does not give there. What is left to try: a 12.5 ps maximum step at ff_cold only
+(about twice the 25 minutes of its kick transient), or larger kicks against the 0.9 ps scatter
+(XA's 0.5 fC gave 3.2 ps; the linearity kick shows how far a larger one stays linear).
