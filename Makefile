@@ -25,6 +25,8 @@
 #                       flow/sta.tcl with the slow and the fast library alone); the bench `flow`
 #                       (benches/flow_bench.py) runs the same script under signoff
 #   make flow-plot      docs/layout_ctrl.png from build/flow's 6_final.gds (scripts/layout_ctrl_plot.py, KLayout)
+#   make jitter-plot    docs/phase_noise_tt.png: the jitter bench at tt into JITTER_RUN (run when it holds
+#                       no result yet), then scripts/phase_noise_plot.py on that run folder
 #   Every target that simulates (loop, BENCH-CORNER, model, plots, model-plots, model-cases)
 #   builds the drawn line first (make layout), since every bench simulates its extracted netlist.
 #   make loop-fallback  the closed loop with COMP = 0 (the fallback pump) at every corner, side by
@@ -41,10 +43,10 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement power
+BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement power jitter
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot
+.PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot jitter-plot
 loop: loop-tt
 
 # Set-up on a fresh machine: a Python package or a Debian tool that is missing is installed here,
@@ -91,6 +93,11 @@ flow: setup
 
 flow-plot: setup
 	$(PYTHON) scripts/layout_ctrl_plot.py
+
+JITTER_RUN ?= build/run-jitter-tt
+jitter-plot: setup layout
+	@test -f $(JITTER_RUN)/spec/jitter/tt/psd.csv || signoff sim $(CONFIG) jitter --corner tt --out $(JITTER_RUN)
+	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_RUN)
 
 signoff: layout
 	@mkdir -p build; set -o pipefail; status=0; \

@@ -319,12 +319,23 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
           "combiner from charge kicks in one transient (the bench's header and odtap/jitter.py).", "",
           "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
-    jit = {c: bench_figures("jitter", c) for c in CORNERS}
-    names = [n for n in jit["tt"] if n.startswith("rj_") or n.endswith("_share_pct")]
-    if "rj_ps" not in names:
-        raise DatasheetError("the jitter bench printed no rj_ps at tt")
+    jit: dict[str, dict[str, float] | None] = {}
+    for c in CORNERS:
+        try:
+            jit[c] = bench_figures("jitter", c)
+            pick(jit[c], "rj_ps", f"the jitter bench at {c}")
+        except DatasheetError:
+            # a corner without figures stands only where signoff/pending holds the row
+            if "odtap:spec:random_jitter" not in od["pending"]:
+                raise
+            jit[c] = None
+    first = next((f for f in jit.values() if f), None)
+    if first is None:
+        raise DatasheetError("the jitter bench printed rj_ps at no corner")
+    names = [n for n in first if n.startswith("rj_") or n.endswith("_share_pct")]
     for n in names:
-        L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" for c in CORNERS) + " |")
+        L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" if jit[c] else
+                                          "no figure (pending)" for c in CORNERS) + " |")
     pw_run, pw_table = generated_record("power_blocks.md")
     L += ["", "## Power by block", "",
           "Each block's supply power in the locked loop (docs/power_blocks.md, the power bench's own runs, "
