@@ -66,13 +66,14 @@ def main() -> int:
     out["power_total_mw"] = sum(watts.values()) * 1e3
     out["lock_dev_ps"] = dev * 1e12
     out["vctrl_drift_mv"] = drift * 1e3
-    (e["dir"] / "power.json").write_text(json.dumps(
-        dict(corner=e["SIGNOFF_CORNER"], commit=commit, figures=out), indent=1) + "\n")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     if dev > LOCK_DEV_MAX:
         raise BenchError(f"lock_dev_ps = {dev * 1e12:.3g}: the loop left one period "
                          f"(more than {LOCK_DEV_MAX * 1e12:.0f} ps): the powers are not the locked loop's")
+    # the record that scripts/power_table.py reads: written only for a run that passed
+    (e["dir"] / "power.json").write_text(json.dumps(
+        dict(corner=e["SIGNOFF_CORNER"], commit=commit, figures=out), indent=1) + "\n")
     return 0
 
 

@@ -37,7 +37,7 @@ import re
 BLOCKS = ("Xbias", "Xline", "Xpfd", "Xcp", "Xcomb", "Xobuf", "Xvwin", "Xsamp")
 NAMES = {"Xbias": "bias", "Xline": "line", "Xpfd": "pfd", "Xcp": "pump", "Xcomb": "comb",
          "Xobuf": "obuf", "Xvwin": "vwin", "Xsamp": "tapsamp"}
-NCYC = 14          # reference cycles a run
+NCYC = 30          # reference cycles a run (at ss_hot 14 left the first edge's 20 ps in the window)
 NAVG = 8           # the last NAVG of them are averaged
 MAXSTEP = "25p"    # 200 steps a 5 ns cycle: currents, not edge times, are read
 # the loop's lock point at each corner, told apart by the supply as loop.sp does (its header)

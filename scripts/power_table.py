@@ -22,6 +22,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import runinfo  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from odtap import power as pw  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 OUT = ROOT / "docs" / "power_blocks.md"
@@ -76,8 +78,8 @@ def table(recs: dict[str, dict], head: str) -> str:
         f"at {', '.join(commits)}, {when:%Y-%m-%d %H:%M} UTC; table written at {head}. Source: schematic "
         "(the blocks' schematics with the drawn line's extracted netlist): the loop bench's deck with each "
         "block of odtap_core on a supply source of its own (benches/power_bench.py, odtap/power.py), a "
-        "closed loop started at its lock point, each block's mean power over the last 8 of 14 reference "
-        "cycles at a 200 MHz reference (800 MHz out), CLKOUT into 200 fF and a clkbuf_16.",
+        "closed loop started at its lock point, each block's mean power over the last "
+        f"{pw.NAVG} of {pw.NCYC} reference cycles at a 200 MHz reference (800 MHz out), CLKOUT into 200 fF and a clkbuf_16.",
         "",
         "| Block | tt (mW) | ss_hot (mW) | ff_cold (mW) | share at tt |",
         "|---|---|---|---|---|"]
