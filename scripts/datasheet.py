@@ -13,8 +13,9 @@ reset values from its localparams). A missing file, a header section that is not
 that can't be read is an error: the datasheet is written whole or not at all.
 
 Before writing, the script refuses, with the reason, when the tracked files have uncommitted
-changes or the run is older than HEAD's commit (scripts/runinfo.py), so the datasheet names the
-clean commit that made every figure in it.
+changes or the run is older than the design's last commit (scripts/runinfo.py design_head: a
+later commit of only the generators, docs or notes keeps the run valid), so the datasheet names
+the clean commit of the design that made every figure in it.
 
     python3 scripts/datasheet.py            (make datasheet)
 """
@@ -60,8 +61,11 @@ def min_typ_max(got: dict[str, list[tuple[float, str]]]) -> tuple[str, str, str]
 
 
 def bench_figures(bench: str, corner: str, run_dir: Path = RUN) -> dict[str, float]:
-    """Every "name = number" line a bench printed in the run at a corner (its run.log)."""
+    """Every "name = number" line a bench printed in the run at a corner (a deck's run.log, or a
+    command bench's command.log)."""
     log = run_dir / "spec" / bench / corner / "run.log"
+    if not log.is_file():
+        log = log.with_name("command.log")
     figs = {}
     for ln in read(log).splitlines():
         m = FIGURE.match(ln)
@@ -356,7 +360,7 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
 def main() -> int:
     dirs = {"odtap": RUN, "vcdl": RUN.parent / "vcdl"}
     try:
-        rev = runinfo.clean_head(ROOT, [d / f for d in dirs.values()
+        rev = runinfo.design_head(ROOT, [d / f for d in dirs.values()
                                         for f in ("report.json", Path("spec") / "values.csv")])
         runs = {cfg: results.load_run(cfg, d) for cfg, d in dirs.items()}
         when = datetime.datetime.fromtimestamp((RUN / "report.json").stat().st_mtime, datetime.UTC)

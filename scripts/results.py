@@ -9,7 +9,9 @@ and their limits) and signoff/pending, and
 replaces the part of README.md between the results markers. A missing file is an error. The table
 names the run (its command and date, and for each row the netlists, schematic or extracted) and the
 clean commit, HEAD's short hash. Before writing, the script refuses, with the reason, when the
-tracked files have uncommitted changes or the run is older than HEAD's commit (scripts/runinfo.py).
+tracked files have uncommitted changes or the run is older than the design's last commit
+(scripts/runinfo.py design_head: a later commit of only the generators, docs or notes keeps the
+run valid, and the table names the design's commit).
 """
 import csv
 import datetime
@@ -124,7 +126,7 @@ def config_rows(cfg: str, run_dir: Path, prefix: str) -> tuple[list[str], str]:
 def main() -> None:
     runs = {"odtap": RUN, "vcdl": RUN.parent / "vcdl"}
     try:
-        rev = runinfo.clean_head(ROOT, [need(d / f) for d in runs.values()
+        rev = runinfo.design_head(ROOT, [need(d / f) for d in runs.values()
                                         for f in ("report.json", Path("spec") / "values.csv")])
     except runinfo.RunError as exc:
         raise SystemExit(f"results: refused: {exc}") from exc

@@ -85,3 +85,33 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
         raise RunError(f"the run's commit {full[:7]} differs from HEAD in {', '.join(diff[:5])}: "
                        "its sources are not HEAD's, run it again")
     return git(root, "rev-parse", "--short", "HEAD").strip()
+
+
+# What a results table or the datasheet may be rewritten for after the run that it reads: the
+# generators themselves, their tests, and the documents they write into (a change to any of them
+# changes no figure of a run). Every other tracked file is the design or what runs it.
+NOT_DESIGN = ("README.md", "docs", "notes", "scripts/results.py", "scripts/datasheet.py",
+              "scripts/runinfo.py", "tests/test_datasheet.py", "tests/test_runinfo.py")
+
+
+def design_head(root: Path, runs: list[Path]) -> str:
+    """The short hash of the last commit that changed the design (any tracked file but NOT_DESIGN),
+    when the tree is clean and every file in runs is newer than that commit: the run was made from
+    the design as HEAD has it, though HEAD may be a later commit of the generators or the docs."""
+    changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
+    if changed:
+        files = ", ".join(ln[3:] for ln in changed[:5])
+        raise RunError(f"the work tree has uncommitted changes ({files}): commit, run again, "
+                       "then write the plots and tables")
+    out = git(root, "log", "-1", "--format=%h %ct", "HEAD", "--", ".",
+              *[f":(exclude){p}" for p in NOT_DESIGN]).split()
+    if len(out) != 2:
+        raise RunError("git log finds no commit of the design")
+    short, when = out
+    for f in runs:
+        if not f.is_file():
+            raise RunError(f"{f} is missing")
+        if f.stat().st_mtime < int(when):
+            raise RunError(f"{f} is older than the design's last commit ({short}): it was made "
+                           "from earlier sources, run it again")
+    return short

@@ -91,6 +91,9 @@ def test_bench_figures_missing_and_empty(tmp_path):
         ds.bench_figures("jitter", "tt", tmp_path)
     log.write_text("rj_ps = 2.5\nrj_line_ps = -1e-1\nnot = a number x\n")
     assert ds.bench_figures("jitter", "tt", tmp_path) == {"rj_ps": 2.5, "rj_line_ps": -0.1}
+    log.unlink()
+    log.with_name("command.log").write_text("rj_ps = 1.5\n")        # a command bench's output
+    assert ds.bench_figures("jitter", "tt", tmp_path) == {"rj_ps": 1.5}
 
 
 def test_generated_record(tmp_path, monkeypatch):

@@ -88,3 +88,27 @@ def test_netlist_kind(tmp_path):
     (net / "odtap_vcdl.spice").write_text("* something else\n")
     with pytest.raises(runinfo.RunError, match="no kind"):
         runinfo.netlist_kind(tmp_path)
+
+
+def test_design_head_passes_over_later_doc_commits(repo):
+    design = git(repo, "rev-parse", "--short", "HEAD")
+    f = run_file(repo, T0 + 10)
+    (repo / "docs").mkdir()
+    (repo / "docs" / "datasheet.md").write_text("generated\n")
+    git(repo, "add", ".")
+    git(repo, "commit", "-q", "-m", "docs after the run", when=T0 + 20)
+    assert runinfo.design_head(repo, [f]) == design          # the run still stands for the design
+    with pytest.raises(runinfo.RunError):
+        runinfo.clean_head(repo, [f])                          # but not for HEAD
+
+
+def test_design_head_refuses_a_later_design_commit(repo):
+    f = run_file(repo, T0 + 10)
+    (repo / "benches" / "b.sp").write_text("b bench, changed\n.end\n")
+    git(repo, "commit", "-q", "-am", "bench after the run", when=T0 + 20)
+    with pytest.raises(runinfo.RunError):
+        runinfo.design_head(repo, [f])
+    (repo / "benches" / "b.sp").write_text("dirty\n")
+    g = run_file(repo, T0 + 30)
+    with pytest.raises(runinfo.RunError):
+        runinfo.design_head(repo, [g])
