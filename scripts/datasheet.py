@@ -347,7 +347,8 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "loop bench's whole-core power at tt is the power row above.", ""] + pw_table
     L += ["", "## Plots", ""]
     for path, caption in PLOTS:
-        read(ROOT / path)
+        if not (ROOT / path).is_file():
+            raise DatasheetError(f"{path} is missing")
         L += [f"![{caption}](../{path})", "", f"{caption}. The plot's own title names the run that made it.", ""]
     L += ["## Open items", "",
           "Every row not met and every part not built stands in signoff/pending, in its words:", ""]
