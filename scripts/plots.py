@@ -42,7 +42,7 @@ def run_dir(bench: str, corner: str, data: str) -> tuple[Path, str]:
         raise SystemExit(f"plots: no run of {bench} at {corner} with {data}: run `make plots`")
     when, d, cfg, cmd = max(found)
     try:
-        rev = runinfo.clean_head(ROOT, [Path(d) / data])
+        rev = runinfo.design_head(ROOT, [Path(d) / data])
         kind = runinfo.netlist_kind(Path(cfg))
     except runinfo.RunError as exc:
         raise SystemExit(f"plots: refused, {bench} at {corner}: {exc}") from exc
