@@ -29,10 +29,12 @@ LABELS = dict(total="total", line="line cells", bias="bias lines (VBN, VBP)", pu
 def bench_folder(run: Path) -> Path:
     if (run / "psd.csv").is_file():
         return run
-    hits = sorted(run.glob("spec/jitter/*/psd.csv"))
-    if not hits:
-        raise SystemExit(f"phase_noise_plot: no psd.csv under {run}")
-    return hits[0].parent
+    # the typical corner's folder of a signoff run (the plot is of tt; another corner's psd.csv
+    # beside it is not taken)
+    hit = run / "spec" / "jitter" / "tt" / "psd.csv"
+    if not hit.is_file():
+        raise SystemExit(f"phase_noise_plot: no spec/jitter/tt/psd.csv under {run}")
+    return hit.parent
 
 
 def read(folder: Path) -> tuple[dict[str, np.ndarray], dict]:

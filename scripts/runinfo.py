@@ -91,8 +91,8 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
 # generators themselves, their tests, and the documents they write into (a change to any of them
 # changes no figure of a run). Every other tracked file is the design or what runs it.
 NOT_DESIGN = ("README.md", "docs", "notes", "scripts/results.py", "scripts/datasheet.py",
-              "scripts/plots.py", "scripts/runinfo.py", "tests/test_datasheet.py",
-              "tests/test_runinfo.py")
+              "scripts/plots.py", "scripts/model_plots.py", "scripts/phase_noise_plot.py",
+              "scripts/runinfo.py", "tests/test_datasheet.py", "tests/test_runinfo.py")
 
 
 def design_head(root: Path, runs: list[Path]) -> str:
