@@ -1,7 +1,13 @@
 # CI: the cost of make check against its budget of 30 minutes and 200 core-minutes
 
-The last run, at 3391f5a (attempt 3's levers with the window detector added): 54 minutes and 334
-core-minutes, over both.
+The last run, at e0c42d9 (attempt 3's levers with the window detector, the jitter bench, the
+logic's flow and a third fault added): 71 minutes and 425.8 core-minutes, over both. Its spec group
+took 2921 s: the jitter bench's rows stand before the model's in the limits file, so its three runs
+took cores at the start beside the loop and agreement runs, and the model benches started about 25
+minutes later than in the run at 3391f5a; the faults group took 967 s (six model-bench runs and the
+logic, against three and the logic before); for its last 23 minutes a `signoff run --release` of
+the same commit ran beside it at nice 19. The run at 3391f5a (attempt 3's levers with the window
+detector added): 54 minutes and 334 core-minutes.
 
 ## Three recorded attempts at the budget, and what bounds CI
 
@@ -16,6 +22,7 @@ CPU time of everything it ran from /proc's fields for its children).
 | 2 | cedcbec | the loop bench's cycle counts, start and harness; the pump's samples slimmed; the mismatch bench's loads and search start; the model bench's decks (noopiter, .save, a shorter t_rst run) | 5123 s | 518.1 core-minutes |
 | 3 | f9bc5e1 | the model bench's pump decks (the reset table's codes, the line's bias chain, decks by the machine's load); the pump bench as two decks; the mismatch search's 1 ps stop; signoff/vcdl.toml's line at the window's top; the line harness's second tap-load inverter as its input capacitance | 4273 s | 371.8 core-minutes |
 | 3, again | 3391f5a | the same levers, with the window detector in the design (odtap_vwin in odtap_core, so in every loop run; its thresholds measured in every model-bench run) | 3252 s | 334.0 core-minutes |
+| 3, with more work | e0c42d9 | the same levers, with three more parts in CI: the jitter bench at every corner (about 20 to 25 core-minutes a corner), the logic's flow (about 9), and a third fault on the model bench (three more model-bench runs in the faults group, about 24) | 4260 s | 425.8 core-minutes |
 
 Attempt 2 grew because the work it measured grew (the model bench at three references, C(V), the
 bias lag, the agreement's second closed loop at every corner) while each bench's own cost fell.

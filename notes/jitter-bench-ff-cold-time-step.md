@@ -30,3 +30,10 @@ trap at 25 ps does not resolve the 20 ps kicks and what follows them. The option
 default control does not give there. What is left to try: a 12.5 ps maximum step at ff_cold only
 (about twice the 25 minutes of its kick transient), or larger kicks against the 0.9 ps scatter
 (XA's 0.5 fC gave 3.2 ps; the linearity kick shows how far a larger one stays linear).
+
+**In CI at e0c42d9** (`.ci/run` on a clean clone, `signoff run signoff/odtap.toml`): the bench
+failed at ff_cold earlier than in the runs above, in its lock search: five transients gave D - T =
++16.07, -27.49, +2.01, +1.76 and -2.40 ps at VCTRL 0.8584, 0.8664, 0.86135, 0.86174 and 0.8626 V,
+not monotonic within 0.4 mV (the same grid scatter, now above the search's 1 ps tolerance), so it
+stopped there (build/signoff/odtap/spec/jitter/ff_cold/command.log in that clone). At tt and
+ss_hot the same run printed rj_ps 1.359 and 1.292.
