@@ -22,8 +22,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -107,21 +105,10 @@ def render(gds: Path, png: Path, width: int = WIDTH) -> dict:
 
 
 def render_anywhere(gds: Path, png: Path) -> dict:
-    """render() here, or under $PYTHON_EXE when this Python has no klayout module."""
-    try:
-        import klayout.lay  # noqa: F401
-    except ImportError:
-        exe = os.environ.get("PYTHON_EXE")
-        if not exe:
-            raise runinfo.RunError(f"{sys.executable} has no klayout module and PYTHON_EXE is not "
-                                   "set: run this script with a Python that has klayout") from None
-        done = subprocess.run([exe, str(Path(__file__).resolve()), "--render", str(gds), str(png)],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise runinfo.RunError(f"rendering under {exe} failed: "
-                                   f"{(done.stderr or done.stdout).strip()}") from None
-        return json.loads(done.stdout.strip().splitlines()[-1])
-    return render(gds, png)
+    """render() here, or under $PYTHON_EXE when this Python has no klayout module (scripts/
+    layout_plot.py's render_with_klayout)."""
+    import layout_plot
+    return layout_plot.render_with_klayout(__file__, render, gds, png)
 
 
 def compose(raw: Path, info: dict, caption: str, out: Path) -> None:

@@ -125,8 +125,10 @@ def render(gds: Path, png: Path, width: int = WIDTH) -> dict:
             "lyp": lyp}
 
 
-def render_anywhere(gds: Path, png: Path) -> dict:
-    """render() here, or under $PYTHON_EXE when this Python has no klayout module."""
+def render_with_klayout(script: str, render_here, gds: Path, png: Path) -> dict:
+    """render_here(gds, png) in this Python, or, when it has no klayout module, `script --render
+    GDS PNG` under $PYTHON_EXE (which prints render's dict as its last line). The layout plots of
+    the line and of the logic both render through it."""
     try:
         import klayout.lay  # noqa: F401
     except ImportError:
@@ -134,13 +136,18 @@ def render_anywhere(gds: Path, png: Path) -> dict:
         if not exe:
             raise runinfo.RunError(f"{sys.executable} has no klayout module and PYTHON_EXE is not "
                                    "set: run this script with a Python that has klayout") from None
-        done = subprocess.run([exe, str(Path(__file__).resolve()), "--render", str(gds), str(png)],
+        done = subprocess.run([exe, str(Path(script).resolve()), "--render", str(gds), str(png)],
                               capture_output=True, text=True)
         if done.returncode != 0:
             raise runinfo.RunError(f"rendering under {exe} failed: "
                                    f"{(done.stderr or done.stdout).strip()}") from None
         return json.loads(done.stdout.strip().splitlines()[-1])
-    return render(gds, png)
+    return render_here(gds, png)
+
+
+def render_anywhere(gds: Path, png: Path) -> dict:
+    """render() here, or under $PYTHON_EXE when this Python has no klayout module."""
+    return render_with_klayout(__file__, render, gds, png)
 
 
 def compose(raw: Path, info: dict, caption: str, dirty: list[str], out: Path) -> None:
