@@ -92,7 +92,9 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
 # changes no figure of a run). Every other tracked file is the design or what runs it.
 NOT_DESIGN = ("README.md", "docs", "notes", "scripts/results.py", "scripts/datasheet.py",
               "scripts/plots.py", "scripts/model_plots.py", "scripts/phase_noise_plot.py",
-              "scripts/runinfo.py", "tests/test_datasheet.py", "tests/test_runinfo.py")
+              "scripts/layout_plot.py", "scripts/layout_ctrl_plot.py", "scripts/pump_mismatch_plot.py",
+              "scripts/runinfo.py", "tests/test_datasheet.py", "tests/test_runinfo.py",
+              "tests/test_layout_plot.py", "tests/test_layout_ctrl_plot.py")
 
 
 def design_head(root: Path, runs: list[Path]) -> str:
