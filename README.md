@@ -271,8 +271,9 @@ longer the run; at tt and ss_hot it jumps by up to 25 ps from cycle to cycle aft
 160 cycles, and at tt with 200 cycles it ends out of lock (locked = 0). Its figures below are the judged
 mean of a moving error, not a settled static phase error; the cause is open.
 
-Figures (ps unless named; compensated and model figures from the results table above, the CI run
-at 3391f5a; pump figures of this commit's pump runs equal them; the fallback loop from
+Figures (ps unless named; compensated and model figures from the CI run at 3391f5a, which the
+results table above, from the CI run at e0c42d9, repeats to the digit; the pump runs behind the
+plot gave the same pump figures; the fallback loop from
 `make loop-fallback` at 9c9e8a4 / 21cca15, its deck's counts in the second line at 8ae081a; every
 transistor figure on the blocks' schematics with the line extracted, the model's on blocks measured
 in the same run):
@@ -533,8 +534,10 @@ reference's phase, in the band and trim that the logic locks (band 01, code 3 at
 the line's bias lag and without it; model_agreement misses on its definition (the largest gap from
 the first cycle after the step on, as a share of the transistor response's peak): the transistor
 loop answers 3 ps in the first cycle, the model 20 ps. This plot and the next are from the model and
-agreement benches of the CI run at 3391f5a (`signoff run signoff/odtap.toml`, schematic blocks with
-the line extracted; scripts/model_plots.py reads their run folders).
+agreement benches of the CI run at e0c42d9 (`signoff run signoff/odtap.toml`, schematic blocks with
+the line extracted; scripts/model_plots.py reads their run folders), as the lock transient, the
+tuning curves (scripts/plots.py) and the phase noise plot (scripts/phase_noise_plot.py on that
+run's jitter bench at tt) are.
 
 ![Model lock from reset at tt](docs/lock_model_tt.png)
 
@@ -543,9 +546,9 @@ search, at tt.
 
 ![Phase noise at tt](docs/phase_noise_tt.png)
 
-The jitter bench at tt (`make jitter-plot JITTER_RUN=build/run-jitter-tt-6e562e3`: scripts/phase_noise_plot.py on the
-run folder build/run-jitter-tt-6e562e3 of `signoff sim signoff/odtap.toml jitter --corner tt` at 6e562e3; the drawn
-line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
+The jitter bench at tt (`python3 scripts/phase_noise_plot.py build/signoff/odtap` on the CI run at
+e0c42d9, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
+drawn line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
 source, the estimate of the section "Random jitter (estimate)" (L(f) from the CLKOUT timing PSD,
 odtap/jitter.py's equation (5)). The line cells' 1/f noise sets the low offsets, the pump's noise
 falls above the loop's bandwidth and the bias lines' is high-passed by the loop.
