@@ -117,7 +117,15 @@ scripts/datasheet.py, scripts/plots.py, scripts/phase_noise_plot.py, scripts/run
 tests (pytest passed, 379 tests, after them), this file, docs/ (the datasheet and the plots from
 this run's folders) and notes.
 
-Release runs (`signoff run --release` on a clean clone of e0c42d9): RELEASE_LINES
+Release runs (`signoff run --release` on clean clones of e0c42d9, after the CI run; the release
+bars let nothing stay open):
+- signoff/odtap.toml: `SIGNOFF FAIL odtap (not signed off): 2 passed; failed: spec; not applicable:
+  logic, liberty, arcs, reference, rebuilt, goals` (3492 s; spec 20 of 22 items, the two that fail
+  are the pending rows model_agreement, missed at 54.7 to 61.8 %, and random_jitter, no figure at
+  ff_cold; faults 3 of 3 caught). It started at nice 19 beside the CI run's last 23 minutes.
+- signoff/vcdl.toml: `SIGNOFF PASS vcdl: 6 passed; not applicable: lef, rebuilt, goals` (398 s).
+
+So odtap is not released: only SIGNOFF PASS is signed off.
 
 The band search's own locks: the rows take every band's lock points that the loop can hold with the
 window check, between the window detector's falling thresholds as the model bench measures them in
