@@ -113,8 +113,9 @@ signoff/pending names, and failed at ff_cold (its lock search did not reach 1 ps
 there: the quiet cycles scatter under the time step control), so signoff recorded no figure for
 the row and it stands in signoff/pending. The commits after e0c42d9 change no file that CI
 simulates: the generators of the table, the datasheet and the plots (scripts/results.py,
-scripts/datasheet.py, scripts/plots.py, scripts/phase_noise_plot.py, scripts/runinfo.py) and their
-tests (pytest passed, 379 tests, after them), this file, docs/ (the datasheet and the plots from
+scripts/datasheet.py, scripts/plots.py, scripts/phase_noise_plot.py, scripts/runinfo.py, and the
+two layout plot scripts, which now share one render function) and their tests (pytest passed,
+379 tests, after them), this file, docs/ (the datasheet and the plots from
 this run's folders) and notes.
 
 Release runs (`signoff run --release` on clean clones of e0c42d9, after the CI run; the release
