@@ -28,13 +28,17 @@ def git(root: Path, *args: str) -> str:
     return done.stdout
 
 
-def clean_head(root: Path, runs: list[Path]) -> str:
-    """HEAD's short hash, when the tree is clean and every file in runs is newer than HEAD."""
+def require_clean(root: Path, then: str) -> None:
+    """Raise RunError when tracked files have uncommitted changes (`then` says what to do)."""
     changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
     if changed:
         files = ", ".join(ln[3:] for ln in changed[:5])
-        raise RunError(f"the work tree has uncommitted changes ({files}): commit, run again, "
-                       "then write the plots and tables")
+        raise RunError(f"the work tree has uncommitted changes ({files}): {then}")
+
+
+def clean_head(root: Path, runs: list[Path]) -> str:
+    """HEAD's short hash, when the tree is clean and every file in runs is newer than HEAD."""
+    require_clean(root, "commit, run again, then write the plots and tables")
     short, when = git(root, "log", "-1", "--format=%h %ct", "HEAD").split()
     for f in runs:
         if not f.is_file():
@@ -70,10 +74,7 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
     every path in `paths` (the sources that the run simulated: decks, circuits, post scripts)
     is the same in `commit`'s tree as in HEAD's. Commits after the run that touch only other files
     (this script, docs, notes) keep the run valid. Raises RunError with the reason."""
-    changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
-    if changed:
-        files = ", ".join(ln[3:] for ln in changed[:5])
-        raise RunError(f"the work tree has uncommitted changes ({files}): commit first")
+    require_clean(root, "commit first")
     if not commit or "+" in commit:
         raise RunError(f"the run was made at {commit or 'an unknown commit'}, not at a clean commit")
     try:
@@ -101,11 +102,7 @@ def design_head(root: Path, runs: list[Path]) -> str:
     """The short hash of the last commit that changed the design (any tracked file but NOT_DESIGN),
     when the tree is clean and every file in runs is newer than that commit: the run was made from
     the design as HEAD has it, though HEAD may be a later commit of the generators or the docs."""
-    changed = git(root, "status", "--porcelain", "--untracked-files=no").splitlines()
-    if changed:
-        files = ", ".join(ln[3:] for ln in changed[:5])
-        raise RunError(f"the work tree has uncommitted changes ({files}): commit, run again, "
-                       "then write the plots and tables")
+    require_clean(root, "commit, run again, then write the plots and tables")
     out = git(root, "log", "-1", "--format=%h %ct", "HEAD", "--", ".",
               *[f":(exclude){p}" for p in NOT_DESIGN]).split()
     if len(out) != 2:
