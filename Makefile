@@ -32,6 +32,9 @@
 #   make loop-fallback  the closed loop with COMP = 0 (the fallback pump) at every corner, side by
 #                       side (make loop-fallback-CORNER: one corner), each in build/loop-fallback/CORNER;
 #                       then make fallback-table writes docs/fallback_loop.md from those runs
+#   make loop-comp-switch  the loop at tt with COMP switched from 1 to 0 and back while locked
+#                       (build/loop-comp-switch/tt), then docs/comp_switch.md (scripts/comp_switch.py):
+#                       the cycles each change takes to settle
 #   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
 #                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
 #   make setup          installs what the targets above need and this machine lacks: the Python
@@ -188,36 +191,56 @@ results:
 datasheet:
 	$(PYTHON) scripts/datasheet.py
 
+# A recorded loop run: benches/loop.sp at one corner with --at settings, in its own folder, with signoff's
+# output in FOLDER.log beside it. After the run, RECORD in the folder records the commit that was
+# checked out when the run started, whether tracked files had uncommitted changes then, the start
+# and end (UTC), signoff's exit status and the run's wall and CPU seconds (bash's time: the whole
+# signoff sim and its children). Arguments: target, corner, the --at settings, folder, record name.
+define recorded_loop
+.PHONY: $(1)
+$(1): setup layout
+	@mkdir -p $$(dir $(4))
+	@set -o pipefail; out=$(4); commit=$$$$(git rev-parse HEAD); \
+	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	cmd="signoff sim $(CONFIG) loop --corner $(2) $(3) --out $$$$out"; echo "$$$$cmd"; \
+	TIMEFORMAT='%R %U %S'; { time $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
+	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
+	printf '{"corner": "%s", "command": "%s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
+	  "$(2)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/$(5); \
+	cat $$$$out/$(5); tail -n 5 $$$$out.log; exit $$$$status
+endef
+
 # The fallback loop: benches/loop.sp with COMP = 0 (`--at comp=0`, the deck's .param comp), nothing
-# else changed. Each corner runs in its own folder LOOP_FALLBACK_RUN/CORNER; signoff's output goes
-# to CORNER.log beside it. After the run, fallback_run.json in the folder records the commit that
-# was checked out when the run started, whether tracked files had uncommitted changes then, the
-# start and end (UTC), signoff's exit status and the run's wall and CPU seconds (bash's time: the
-# whole signoff sim and its children). scripts/fallback_table.py reads the folders and refuses a
+# else changed. Each corner runs in its own folder LOOP_FALLBACK_RUN/CORNER, recorded in
+# fallback_run.json (recorded_loop above); scripts/fallback_table.py reads the folders and refuses a
 # missing, failed or stale run.
 LOOP_FALLBACK_RUN ?= build/loop-fallback
-# The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N), where
-# the compensated bench's count does not let it settle: its phase error still drifts at the end
-# of a run of the deck's count (79 at tt, 105 at ss_hot, 66 at ff_cold; notes/loop-fallback-slow-settling.md).
-# These longer runs did not settle it either (the same note). Empty: the deck's count.
+# The fallback's own cycle count at a corner (the deck's .param ncyc, set by --at ncyc=N): at least
+# 200 cycles at tt, and at the other corners more than the compensated bench's count (105 at
+# ss_hot, 66 at ff_cold), so that the settled edges before the judged 20 show that the fallback's
+# phase error has stopped moving (notes/loop-fallback-slow-settling.md: with the replica and
+# amplifier left running it never did). Empty: the deck's count.
 LOOP_FALLBACK_NCYC_tt := 200
 LOOP_FALLBACK_NCYC_ss_hot := 210
 LOOP_FALLBACK_NCYC_ff_cold := 130
 .PHONY: loop-fallback fallback-table
-define loop_fallback_corner
-.PHONY: loop-fallback-$(1)
-loop-fallback-$(1): setup layout
-	@mkdir -p $(LOOP_FALLBACK_RUN)
-	@set -o pipefail; out=$(LOOP_FALLBACK_RUN)/$(1); commit=$$$$(git rev-parse HEAD); \
-	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	cmd="signoff sim $(CONFIG) loop --corner $(1) --at comp=0$(if $(LOOP_FALLBACK_NCYC_$(1)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(1))) --out $$$$out"; echo "$$$$cmd"; \
-	TIMEFORMAT='%R %U %S'; { time $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
-	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
-	printf '{"corner": "%s", "command": "%s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
-	  "$(1)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/fallback_run.json; \
-	cat $$$$out/fallback_run.json; tail -n 5 $$$$out.log; exit $$$$status
-endef
-$(foreach c,$(CORNERS),$(eval $(call loop_fallback_corner,$(c))))
+$(foreach c,$(CORNERS),$(eval $(call recorded_loop,loop-fallback-$(c),$(c),--at comp=0$(if $(LOOP_FALLBACK_NCYC_$(c)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(c))),$(LOOP_FALLBACK_RUN)/$(c),fallback_run.json)))
+
+# COMP changed while locked, at tt: the compensated loop from the loop bench's start, COMP to 0
+# (the fallback) a quarter period after cycle COMP_SWITCH_OFF's REF edge, back to 1 after cycle
+# COMP_SWITCH_ON's, COMP_SWITCH_NCYC cycles in all (the deck's compsw1, compsw2, ncyc); then
+# scripts/comp_switch.py writes docs/comp_switch.md from the run: the cycles that each change
+# takes to settle, and whether every line delay stayed within T/16 of one period.
+COMP_SWITCH_RUN ?= build/loop-comp-switch/tt
+COMP_SWITCH_OFF := 70
+COMP_SWITCH_ON := 150
+COMP_SWITCH_NCYC := 230
+.PHONY: loop-comp-switch comp-switch-table
+$(eval $(call recorded_loop,loop-comp-switch-run,tt,--at compsw1=$(COMP_SWITCH_OFF) --at compsw2=$(COMP_SWITCH_ON) --at ncyc=$(COMP_SWITCH_NCYC),$(COMP_SWITCH_RUN),comp_switch_run.json))
+loop-comp-switch: loop-comp-switch-run
+	$(PYTHON) scripts/comp_switch.py $(COMP_SWITCH_RUN)
+comp-switch-table: setup
+	$(PYTHON) scripts/comp_switch.py $(COMP_SWITCH_RUN)
 
 loop-fallback: setup layout
 	$(MAKE) --no-print-directory -k -j3 $(addprefix loop-fallback-,$(CORNERS))

@@ -74,7 +74,18 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * COMP: 1 (the default) runs the mismatch-compensated pump, 0 the fallback plain pump with
 * mirrored sources (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`, make
 * loop-fallback-C); nothing else in the deck changes with it. A 0 is held through the buffer's nfet.
+* COMP changed while locked (make loop-comp-switch): COMP goes to 1 - comp a quarter period after
+* REF's rising edge of reference cycle compsw1 and comes back to comp a quarter period after that of
+* cycle compsw2, each with a 100 ps edge (the logic's register bit changes on its clock, REF / 2).
+* Both default to cycle 1000, after any run, where the source is the DC level comp throughout and
+* adds no breakpoint inside the run. Its source resistance stays that of the level comp (a
+* buf_1's 5.4 kOhm holding a 1, 1.9 kOhm holding a 0) after a change: a real source impedance
+* either way, and COMP drives gates only.
 .param comp = 1
+.param compsw1 = 1000
+.param compsw2 = 1000
+.param tcsw1 = {1n+compsw1*tref+tref/4}
+.param tcsw2 = {1n+compsw2*tref+tref/4}
 .param step_ps = 0
 .param step_cycle = 1000
 .param sstep = {step_ps*1p}
@@ -114,7 +125,7 @@ Vb1 b1s 0 {vdd*bb1}
 Vt0 t0s 0 {vdd*bt0}
 Vt1 t1s 0 {vdd*bt1}
 Vt2 t2s 0 {vdd*bt2}
-Vcomp comps 0 {vdd*comp}
+Vcomp comps 0 pwl(0 {vdd*comp} {tcsw1} {vdd*comp} {tcsw1+100p} {vdd*(1-comp)} {tcsw2} {vdd*(1-comp)} {tcsw2+100p} {vdd*comp})
 Vvrst vrsts 0 0
 Rb0 b0s b0 {bb0 > 0.5 ? rhi : rlo}
 Rb1 b1s b1 {bb1 > 0.5 ? rhi : rlo}

@@ -90,8 +90,25 @@
 *   VDUM follower: the same complementary OTA, with longer devices and 20 uA per half, as a unity
 *   follower of VCTRL; XCD (cap_mim_m3_1) on VDUM.
 *   Fallback (COMP = 0): NB is taken through a transmission gate from the NMOS diode MFN (4
-*   units) that a 4-unit copy of IBCP's PMOS feeds; X is cut from NB. The amplifier and the
-*   replica keep running (they are not powered down).
+*   units) that a 4-unit copy of IBCP's PMOS feeds; X is cut from NB. The replica and the
+*   amplifier are parked, since with no loop around them they would integrate their own
+*   mismatch (notes/loop-fallback-slow-settling.md: VREP ran to 1.65 V, X to the rail, and the
+*   loop's phase error drifted and left lock): the replica's two switches (MRSU, MRSD) open on
+*   COMP; the amplifier's tail gates are cut from IBAMP and NBA by transmission gates and held
+*   at VDD and VSS; its mirror gates EPD and END are held at VSS and VDD, so neither output
+*   device conducts; VREP is held at VDUM (the follower's copy of VCTRL) and X at NF, both
+*   through transmission gates. So the compensation capacitor XCC keeps the charge it has in
+*   the compensated mode (VCTRL - NB across it, within the mismatch's few mV), and a change of
+*   COMP either way starts the other mode from its own operating point: no node has to slew.
+*   With the tails off, the input pairs' common sources ECP and ECN float; X (= NF) lies above
+*   ECN and the pairs' gates (VCTRL and VREP = VDUM) lie above ECP less a threshold, so neither
+*   pair has a DC path into X: what they carry is the discharge of ECP's and ECN's own
+*   capacitance, which decays (NF rose 0.17 mV from 0.2 to 1.0 us after COMP fell, about 0.15 %
+*   of the sink current, in a scratch deck of the pump alone at tt, code 3, with VCTRL held at
+*   0.815 V and both switches off; not run longer). The VDUM follower keeps running in both
+*   modes (the main pump's steering needs it). In the compensated mode every added device is off or a closed gate switch with
+*   no DC current: the operating point is the same (the same scratch deck: every node within
+*   0.1 mV and the current into VCTRL within 0.1 nA after 1 us at COMP = 1).
 *   Reset: VRST high turns on MRST, a PMOS from VDD to VCTRL.
 *
 * Pins
@@ -143,6 +160,9 @@
 *     5.5 / 1.2 / -2.4 mV at 0.50 / 0.85 / 1.20 V, tt, both switches off); XCD 16 x 16 um
 *     (about 0.5 pF).
 *   Trim and COMP gates, pull-ups and pull-downs: minimum size (no DC current).
+*   Parking switches (MGEP*, MGEN*, MPKE, MPKF, MPKR*): minimum size (static holds, no DC
+*     current); MPKX* (X to NF) w = 1, as the NF to NB gate MCF*, since it sets X's level against
+*     the compensation capacitor's charge when COMP falls.
 *   VRST switch: pfet_01v8 w=1 l=0.15.
 *
 * Input capacitance (charge drawn over a 0 -> VDD step, tt, VCTRL = 0.85 V; a scratch deck):
@@ -232,8 +252,9 @@
 *       88 degrees or more, unity gain 36-64 MHz;
 *     PFD-driven charge per cycle (dyn1.py) at tt: spe_comp_dyn +0.7 / +1.1 / +4.2 ps at
 *       VCTRL = 0.50 / 0.85 / 1.20 V.
-*   Not simulated: VRST's pull-up time and its leakage at ss_hot; noise; TRIM or COMP changes
-*   during lock (the fallback's NB settles for about 12 reference cycles after COMP falls).
+*   Not simulated: VRST's pull-up time and its leakage at ss_hot; noise; TRIM changes during
+*   lock. COMP changes during lock: the loop with COMP switched from 1 to 0 and back at tt
+*   (make loop-comp-switch, docs/comp_switch.md).
 .subckt odtap_cp VDD VSS UP UPB DN DNB COMP TRIM0 TRIM1 TRIM2 VRST IBCP IBAMP VCTRL
 * ---- control inverters
 XMITRIM0P TRIM0B TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -302,8 +323,8 @@ XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 
 XMRD0 RB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSU VREP VSS RA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSD VREP VDD RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRSU VREP COMPB RA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSD VREP COMP RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- fallback NMOS diode (COMP = 0): 4 units fed by a 4-unit copy of the IBCP diode
 XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -317,16 +338,32 @@ XMPA IBAMP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58
 XMPAN NBA IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNA NBA NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- error amplifier: complementary inputs, G1 = VREP (non-inverting), G2 = VCTRL
-XMEPT ECP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEPT ECP GEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEP1 EPD VREP ECP ECP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEP2 X VCTRL ECP ECP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEPL1 EPD EPD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEPL2 X EPD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMENT ECN NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENT ECN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEN1 END VREP ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEN2 X VCTRL ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENL1 END END VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMENL2 X END VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- parking at COMP = 0: the amplifier's tails off (their gates cut from IBAMP and NBA and held
+*      at VDD and VSS), the replica's switches off (above), VREP held at VDUM (the follower's copy
+*      of VCTRL), the amplifier's mirror gates EPD at VSS and END at VDD, and X held at the
+*      fallback diode's level NF
+XMGEPN IBAMP COMP GEP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGEPP IBAMP COMPB GEP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGEPU GEP COMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGENN NBA COMP GEN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGENP NBA COMPB GEN VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGEND GEN COMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKRN VREP COMPB VDUM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKRP VREP COMP VDUM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKE EPD COMPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKF END COMP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPKXN X COMPB NF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPKXP X COMP NF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Miller compensation X -> VREP through the nulling resistor
 XRZ X RZC VSS sky130_fd_pr__res_high_po_0p35 l=8
 XCC VREP RZC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
