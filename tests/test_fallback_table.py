@@ -188,3 +188,33 @@ def test_same_sources(tmp_path):
         runinfo.same_sources(repo, first[:7], ("benches/loop.sp",))
     with pytest.raises(runinfo.RunError, match="not in this repository"):
         runinfo.same_sources(repo, "0123456", ("benches/loop.sp",))
+
+
+def write_compensated(root, corners=ft.CORNERS, spe="3.881"):
+    for c in corners:
+        d = root / "spec" / "loop" / c
+        d.mkdir(parents=True)
+        (d / "post.log").write_text(f"locked = 1\nspe_ps = {spe}\nperiod_dev_ps = -6.30\nduty_pct = 50.010\n"
+                                    "ref_spur_dbc = -45.10\n")
+    return root
+
+
+def test_compensated_beside(cases, tmp_path):
+    comp = write_compensated(tmp_path / "signoff")
+    text, _ = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
+                       compensated=comp, design_head=lambda root, logs: "abc1234")
+    rows = [ln for ln in text.splitlines() if ln.startswith("| tt | ")]
+    assert rows[0].startswith("| tt | 1 | 3.881 | 1 | -6.3 | 50.01 | -45.1 |")
+    assert rows[1].startswith("| tt | 0 | ")
+    assert "abc1234" in text
+
+
+def test_compensated_missing_or_garbled(cases, tmp_path):
+    comp = write_compensated(tmp_path / "a", corners=("tt", "ss_hot"))
+    with pytest.raises(ft.TableError):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
+                 compensated=comp, design_head=lambda root, logs: "abc1234")
+    comp = write_compensated(tmp_path / "b", spe="nan")
+    with pytest.raises(ft.TableError):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
+                 compensated=comp, design_head=lambda root, logs: "abc1234")

@@ -1,55 +1,62 @@
-# Loop with the fallback pump: its phase error does not settle
+# Loop with the fallback pump: its phase error did not settle (fixed: the fallback parks the replica and the amplifier)
 
 ## What was seen
 benches/loop.sp with COMP = 0 and nothing else changed (`signoff sim signoff/odtap.toml loop
---corner C --at comp=0 --out build/loop-fallback/C` at 8ae081a, the deck's counts of 79 / 105 / 66
-cycles at tt / ss_hot / ff_cold; schematic blocks, the line extracted from its layout; the run
-folders kept as build/loop-fallback-deckcount/C) printed locked = 1 at every corner, with
-spe_ps 5.547 / 9.543 / 1.761, pp_error_ps 1.359 / 0.860 / 1.762 and dv_cycle_mv
-0.0166 / 0.0155 / 0.0405. But the phase error was still moving when each run ended (from the
-runs' loop.txt, P8 against the next P0 as benches/loop_post.py tracks them):
-- tt: after the pull-in it reaches its least, 1.22 ps, at edge 35 and then rises for the rest of
-  the run, 0.05 ps a cycle at the end (6.14 ps at the last edge, 77), each step about 0.975 of the
-  one before (a time constant of about 39 cycles, some 2 ps still to come by that fit);
-- ss_hot: least 4.59 ps at edge 42, then rising, 0.034 ps a cycle at the end (9.93 ps at edge 103;
-  about 40 cycles, some 1.3 ps to come);
-- ff_cold: an undershoot to -3.26 ps at edge 30, then rising, 0.027 ps a cycle at the end (2.27 ps
-  at edge 64; about 17 cycles, some 0.45 ps to come).
-By the loop bench's own settling definition (the phase error within 0.2 ps of the mean of the last
-20 from edge k on) none of the three runs settles before its last edge; the compensated loop
-settles from edge 54 / 80 / 41 on the same deck (benches/loop.sp's header), with tails of 7 / 11 /
-3 cycles. `locked` is 1 only because its bounds (10 ps peak to peak, 1 mV a cycle) are wider than
-this drift.
+--corner C --at comp=0`, the deck's counts of 79 / 105 / 66 cycles at tt / ss_hot / ff_cold, at
+8ae081a; schematic blocks, the line extracted from its layout) printed locked = 1 at every corner,
+but the phase error was still moving when each run ended: after the pull-in it reached its least
+(1.22 ps at edge 35 at tt) and then rose for the rest of the run. Longer fallback-only runs
+(`make loop-fallback` at 9c9e8a4 / 21cca15: 200 / 210 / 130 cycles) did not settle either: the
+rise grew, the error jumped from cycle to cycle after 130 to 160 cycles (17.2, 4.6, 13.1 ps at tt),
+and at tt the run ended out of lock (locked = 0, spe_ps 10.865). The compensated loop (COMP = 1)
+was not affected.
+
+## What flows into VCTRL (the probe)
+scripts/vctrl_probe.py puts a 0 V source in series with every terminal on VCTRL (in odtap_cp each
+device and wire load on it; in odtap_core the line's, the loop capacitor's and the window
+detector's pins) of the deck that `signoff sim signoff/odtap.toml loop --corner tt --at comp=0
+--at ncyc=4` wrote at 13a9654, and saves those currents and the pump's inner nodes. Run for 110
+cycles (`python3 scripts/vctrl_probe.py RUN build/probe-fallback-tt-13a9654 110`, then `ngspice -b
+run.sp` there; 63 minutes of wall time, 38 CPU-minutes, beside 10 other simulations). The charge
+that each part takes from VCTRL in a reference cycle (from REF's edge at 1 ns + k T; positive into
+the part), and the nodes half a period into the cycle; the error is t(P8_k) - t(P0_(k+1)):
+
+| cycle | error (ps) | XMEP2 (fC) | XMEN2 (fC) | pump switches, net (fC) | ECP (V) | X (V) | VREP (V) | VCTRL (V) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 68.47 | -0.058 | -0.221 | -2.058 | 1.2283 | 0.1930 | 0.7323 | 0.8065 |
+| 15 | 24.12 | -0.122 | -0.044 | -0.623 | 1.3934 | 1.2664 | 1.6460 | 0.8131 |
+| 20 | 11.95 | -0.196 | -0.021 | -0.244 | 1.4619 | 1.3961 | 1.6439 | 0.8147 |
+| 35 | 1.24 | -0.141 | -0.005 | +0.159 | 1.6756 | 1.6581 | 1.5947 | 0.8163 |
+| 50 | 3.68 | -0.036 | +0.002 | +0.085 | 1.7486 | 1.7416 | 1.5220 | 0.8159 |
+| 70 | 5.79 | +0.004 | +0.005 | +0.011 | 1.7617 | 1.7581 | 1.4359 | 0.8155 |
+| 90 | 6.72 | +0.020 | +0.007 | -0.014 | 1.7448 | 1.7419 | 1.3572 | 0.8154 |
+| 100 | 7.06 | +0.027 | +0.008 | -0.024 | 1.7295 | 1.7266 | 1.3174 | 0.8153 |
+| 108 | 7.31 | +0.032 | +0.009 | -0.031 | 1.7140 | 1.7110 | 1.2843 | 0.8152 |
+
+The VDUM follower's inputs, the VRST switch, CW_VCTRL and the window detector take under 0.002 fC a
+cycle from cycle 35 on; the line's pin and the loop capacitor take what VCTRL's own movement asks.
 
 ## Cause
-Not measured: the loop run saves neither NB nor the fallback's diode node. The pull-in itself
-decays as fast as the compensated loop's; what is slow is a second, slower rise of the error by a
-few ps after it. The pump's header names a slow node of the fallback: NB, the common gate of the
-main and replica sink units, is held by the NMOS diode MFN through a w = 1 um transmission gate,
-and settles for about 12 reference cycles after COMP falls; in the loop the pump's reference
-follows VCTRL through the line's IREF, so as VCTRL pulls in, the sink current follows the source
-current only as fast as NB does, and the static error follows that.
+At COMP = 0 the replica and the error amplifier kept running with no loop around them. The
+replica's sinks share NB, which the fallback's diode now sets, so VREP integrated the replica's
+own source-to-sink difference (it ran to 1.65 V by cycle 15, then fell about 3.9 mV a cycle), and
+the amplifier's output X and its PMOS pair's common source ECP followed it near the rail. The
+amplifier's VCTRL-side PMOS input XMEP2 has its gate on VCTRL and sits in triode there (source ECP
+about 0.9 V above VCTRL, drain X within a few mV of ECP), so its whole channel capacitance couples
+VCTRL to ECP: as ECP rose and then fell, XMEP2 took -0.14 fC a cycle from VCTRL at cycle 35 and
++0.03 fC at cycle 108, a change of 0.17 fC a cycle that the pump's switches had to balance (their
+net went from +0.16 to -0.03 fC). At the pump's 20 uA that is about 8.5 ps of phase error, which
+is the drift that was seen (1.24 to 7.31 ps); once VREP crosses VCTRL, X must flip, which fits the
+jumps late in the 200-cycle run. XMEN2, the NMOS input, adds 0.014 fC a cycle.
 
-## Fix tried: a fallback-only cycle count
-The deck's `.param ncyc` set by `--at ncyc=N` for the fallback runs (make loop-fallback-C:
-LOOP_FALLBACK_NCYC_C in the Makefile, 200 / 210 / 130 at tt / ss_hot / ff_cold, chosen from the fits
-above so that the drift left would be under 0.2 ps some 25 edges before the end). The deck, its
-start (VINIT, the 3 % start error) and the compensated bench are unchanged. It did not settle the
-fallback loop (`make loop-fallback-C` at 9c9e8a4 / 21cca15, build/loop-fallback/C; docs/fallback_loop.md):
-- ff_cold, 130 cycles: the rise does not decay, it grows, from 0.02 ps a cycle at edge 70 to
-  0.09 ps a cycle at the last edge (4.51 ps at edge 128), with VCTRL falling and the core's current
-  rising slowly; locked = 1 (pp_error_ps 1.145), spe_ps 3.850 (1.761 in the 66-cycle run);
-- tt, 200 cycles: the error rises steadily to about 10 ps by edge 160 and then jumps from cycle
-  to cycle (17.2, 4.6, 13.1 ps at edges 170, 180, 190): locked = 0 (pp_error_ps 10.55, dv_cycle_mv
-  0.18), spe_ps 10.865; signoff sim exits 1 since lock_typical and lock_all are missed;
-- ss_hot, 210 cycles: the error rises to 11.1 ps by edge 130, jumps from cycle to cycle (17.4,
-  -8.7, -1.7, 10.2 ps at edges 140, 150, 160, 170), then falls 0.15 to 0.19 ps a cycle over the last
-  edges: locked = 1 in the last 20 cycles (pp_error_ps 2.69), spe_ps 15.793 (9.543 in 105 cycles);
-So the fallback loop's error is not a static phase error that a longer run would reach: it keeps
-moving, faster the longer it runs, and at tt it leaves lock. The compensated loop (COMP = 1, the
-default) is not affected.
+## Fix
+odtap_cp parks the replica and the amplifier at COMP = 0 (its header, "Fallback"): the replica's
+switches open, the amplifier's tails are cut from their bias and held off, its mirror gates are
+held so that neither output device conducts, VREP is held at VDUM (VCTRL's copy) and X at the
+fallback diode's node NF. Nothing then integrates, and XCC keeps the compensated mode's charge, so
+that a change of COMP either way starts from the other mode's operating point. The compensated
+mode's operating point is unchanged (a scratch deck of the pump alone at tt: every node within
+0.1 mV after 1 us at COMP = 1).
 
-## Open
-The cause is not found: a fallback loop run that saves NB, the fallback diode's node NF, the
-amplifier's output X (cut from NB by the COMP gate at COMP = 0) and VREP would show which node
-moves. Until then the fallback loop's figures are the judged mean of a moving error.
+## Result
+(below, from make loop-fallback and make loop-comp-switch at the commit they name)
