@@ -58,5 +58,25 @@ that a change of COMP either way starts from the other mode's operating point. T
 mode's operating point is unchanged (a scratch deck of the pump alone at tt: every node within
 0.1 mV after 1 us at COMP = 1).
 
+## The probe again, with the fix
+The same probe on the deck of 64fdc0a (the parked fallback), 60 cycles
+(build/probe-fallback-tt-64fdc0a; 35 minutes of wall time, 22 CPU-minutes, beside 10 other
+simulations):
+
+| cycle | error (ps) | XMEP2 (fC) | XMEN2 (fC) | pump switches, net (fC) | ECP (V) | X (V) | VREP (V) | VCTRL (V) |
+|---|---|---|---|---|---|---|---|---|
+| 10 | 73.88 | +0.0012 | +0.0039 | -2.008 | 0.7403 | 0.7217 | 0.8005 | 0.8056 |
+| 15 | 45.10 | +0.0005 | +0.0022 | -1.171 | 0.7438 | 0.7250 | 0.8061 | 0.8097 |
+| 20 | 28.72 | +0.0001 | +0.0012 | -0.665 | 0.7460 | 0.7271 | 0.8099 | 0.8121 |
+| 35 | 11.06 | -0.0000 | +0.0002 | -0.117 | 0.7487 | 0.7295 | 0.8147 | 0.8147 |
+| 50 | 7.57 | -0.0000 | +0.0000 | -0.025 | 0.7494 | 0.7299 | 0.8159 | 0.8152 |
+| 57 | 7.03 | -0.0000 | +0.0000 | -0.015 | 0.7495 | 0.7300 | 0.8162 | 0.8153 |
+
+The amplifier's inputs take under 0.0005 fC a cycle from cycle 15 on; VREP follows VDUM, X sits
+at NF, ECP and ECN stand still. The error now falls without turning back, more slowly than the
+compensated loop's: the fallback's sink follows the reference through the diode NF, whose node
+now also carries the compensation capacitor (X is held at NF), about 3 pF against the diode's
+100 uS or so, some 30 ns; X and NF settle by cycle 50 here.
+
 ## Result
 (below, from make loop-fallback and make loop-comp-switch at the commit they name)
