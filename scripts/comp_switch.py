@@ -40,7 +40,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import runinfo  # noqa: E402
-from fallback_table import LOOP_SOURCES, RECORD_KEYS, TableError, fmt, settle_edge  # noqa: E402
+from fallback_table import LOOP_SOURCES, RECORD_KEYS, TableError, fmt, same_loop_config, settle_edge  # noqa: E402
 from odtap import measure as ms  # noqa: E402
 
 OUT = ROOT / "docs" / "comp_switch.md"
@@ -160,7 +160,7 @@ def render(run: dict, segs: list[dict], head: str, kinds: str) -> str:
 
 
 def build(folder: Path, edges=loop_edges, check=runinfo.same_sources,
-          netlist_kind=runinfo.netlist_kind) -> tuple[str, list[dict]]:
+          netlist_kind=runinfo.netlist_kind, config_check=same_loop_config) -> tuple[str, list[dict]]:
     run = read_run(folder)
     par = run["params"]
     try:
@@ -169,6 +169,7 @@ def build(folder: Path, edges=loop_edges, check=runinfo.same_sources,
         raise TableError(f"{run['dir']}: {exc}") from None
     segs = segments(errs, delays, period, int(par["compsw1"]), int(par["compsw2"]))
     head = check(ROOT, run["record"]["commit"], LOOP_SOURCES)
+    config_check(ROOT, run["record"]["commit"])
     return render(run, segs, head, netlist_kind(folder)), segs
 
 

@@ -114,7 +114,7 @@ def stub_edges(d, vdd):
 def test_build(tmp_path):
     folder = write_run(tmp_path)
     text, segs = cs.build(folder, edges=stub_edges, check=lambda r, c, p: c[:7],
-                          netlist_kind=lambda f: "schematic")
+                          netlist_kind=lambda f: "schematic", config_check=lambda r, c: None)
     assert "| fallback (COMP = 0) | 70..149 | 76 | 6 | 6.000 |" in text
     assert "locked = 1" in text
 
@@ -123,11 +123,11 @@ def test_build(tmp_path):
 def test_build_refuses(tmp_path, kw):
     folder = write_run(tmp_path, **kw)
     with pytest.raises(TableError):
-        cs.build(folder, edges=stub_edges, check=lambda r, c, p: c[:7], netlist_kind=lambda f: "x")
+        cs.build(folder, edges=stub_edges, check=lambda r, c, p: c[:7], netlist_kind=lambda f: "x", config_check=lambda r, c: None)
 
 
 def test_build_refuses_missing(tmp_path):
     folder = write_run(tmp_path)
     (folder / "comp_switch_run.json").unlink()
     with pytest.raises(TableError):
-        cs.build(folder, edges=stub_edges, check=lambda r, c, p: c[:7], netlist_kind=lambda f: "x")
+        cs.build(folder, edges=stub_edges, check=lambda r, c, p: c[:7], netlist_kind=lambda f: "x", config_check=lambda r, c: None)

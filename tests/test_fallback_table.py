@@ -37,6 +37,11 @@ def kind_stub(folder):
     return "schematic"
 
 
+def no_config(root, commit):
+    """The configuration check of a run's commit (same_loop_config): the cases' commits are not in
+    this repository, so the tests of build() pass it over; test_loop_config tests it."""
+
+
 @pytest.fixture
 def cases(tmp_path):
     dst = tmp_path / "runs"
@@ -57,7 +62,7 @@ def test_known_answer(cases):
     for c in ft.CORNERS:
         for name in ft.MAIN:
             assert figs[c][name] == pytest.approx(want[c][name], abs=1e-9), (c, name)
-    text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     assert text.splitlines()[0] == ft.HEADER
     for r in runs:
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| {r['corner']} | "))
@@ -71,7 +76,7 @@ def test_known_answer(cases):
 def test_missing_corner_refused(cases):
     shutil.rmtree(cases / "ss_hot")
     with pytest.raises(ft.TableError, match="ss_hot"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 @pytest.mark.parametrize("bad", ["spe_ps = 1.2.3", "spe_ps = nan", "spe_ps = ", "locked = 0.5"])
@@ -81,7 +86,7 @@ def test_garbled_figure_refused(cases, bad):
     lines = [bad if ln.startswith(f"{name} = ") else ln for ln in log.read_text().splitlines()]
     log.write_text("\n".join(lines) + "\n")
     with pytest.raises(ft.TableError, match=name):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_truncated_log_refused(cases):
@@ -89,14 +94,14 @@ def test_truncated_log_refused(cases):
     text = log.read_text()
     log.write_text(text[: text.index("duty_pct")])
     with pytest.raises(ft.TableError, match="no printed duty_pct"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_twice_printed_figure_must_agree(cases):
     log = log_of(cases, "tt")
     log.write_text(log.read_text() + "spe_ps = 99.0\n")
     with pytest.raises(ft.TableError, match="twice"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_missed_rows_are_a_figure_other_exits_a_failure(cases):
@@ -109,18 +114,18 @@ def test_missed_rows_are_a_figure_other_exits_a_failure(cases):
                    "row lock_all, missed on the schematic: 0 (at least 1) at ss_hot comp=0.0\n"
                    "row static_phase_error, met on the schematic: 9.5 ps (at least -30, at most 30) at ss_hot comp=0.0\n"
                    "row duty_cycle, met on the schematic: 50.1 % (at least 46, at most 54) at ss_hot comp=0.0\n")
-    text, _ = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+    text, _ = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     assert "exit 1: missed lock_all" in text
     log.write_text(log.read_text() + "ngspice: error on line 12\n")
     with pytest.raises(ft.TableError, match="failed"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     log.unlink()
     with pytest.raises(ft.TableError, match="failed"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     rec["exit_status"] = 2
     path.write_text(json.dumps(rec))
     with pytest.raises(ft.TableError, match="failed"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 @pytest.mark.parametrize("key,value,match", [("exit_status", 1, "failed"),
@@ -132,21 +137,21 @@ def test_bad_record_refused(cases, key, value, match):
     rec[key] = value
     path.write_text(json.dumps(rec))
     with pytest.raises(ft.TableError, match=match):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_deck_without_comp0_refused(cases):
     sp = log_of(cases, "tt").with_name("run.sp")
     sp.write_text(sp.read_text().replace(".param comp=0.0", ".param comp=1"))
     with pytest.raises(ft.TableError, match="comp=0"):
-        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_stale_commit_refused(cases):
     def stale(root, commit, paths):
         raise runinfo.RunError("the run's commit differs from HEAD in benches/loop.sp")
     with pytest.raises(runinfo.RunError, match="benches/loop.sp"):
-        ft.build(cases, errors=errors_stub, check=stale, netlist_kind=kind_stub)
+        ft.build(cases, errors=errors_stub, check=stale, netlist_kind=kind_stub, config_check=no_config)
 
 
 def test_main_writes_nothing_when_refused(cases, tmp_path):
@@ -202,7 +207,7 @@ def write_compensated(root, corners=ft.CORNERS, spe="3.881"):
 def test_compensated_beside(cases, tmp_path):
     comp = write_compensated(tmp_path / "signoff")
     text, _ = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
-                       compensated=comp, design_head=lambda root, logs: "abc1234")
+                       compensated=comp, design_head=lambda root, logs: "abc1234", config_check=no_config)
     rows = [ln for ln in text.splitlines() if ln.startswith("| tt | ")]
     assert rows[0].startswith("| tt | 1 | 3.881 | 1 | -6.3 | 50.01 | -45.1 |")
     assert rows[1].startswith("| tt | 0 | ")
@@ -213,8 +218,63 @@ def test_compensated_missing_or_garbled(cases, tmp_path):
     comp = write_compensated(tmp_path / "a", corners=("tt", "ss_hot"))
     with pytest.raises(ft.TableError):
         ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
-                 compensated=comp, design_head=lambda root, logs: "abc1234")
+                 compensated=comp, design_head=lambda root, logs: "abc1234", config_check=no_config)
     comp = write_compensated(tmp_path / "b", spe="nan")
     with pytest.raises(ft.TableError):
         ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub,
-                 compensated=comp, design_head=lambda root, logs: "abc1234")
+                 compensated=comp, design_head=lambda root, logs: "abc1234", config_check=no_config)
+
+
+CONFIG = """
+include = "signoff/odtap.limits.toml"
+[library]
+cells = ["odtap_cp", "odtap_vcdl"]
+[[cell]]
+name = "odtap_vcdl"
+layout = "build/layout/odtap_vcdl.gds"
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
+minutes = 90
+[[bench]]
+name = "jitter"
+command = "python3 benches/jitter_bench.py"
+minutes = 60
+[[fault]]
+name = "a"
+patch = "tests/faults/a.patch"
+[spice]
+include = ["x.spice"]
+"""
+
+
+def test_loop_config():
+    same = ft.loop_config(CONFIG)
+    # another bench's entry, a fault and a comment are not what a loop run reads
+    for other in (CONFIG.replace("minutes = 60", "minutes = 70"),
+                  CONFIG.replace('name = "a"', 'name = "b"'),
+                  CONFIG.replace("[spice]", "# a comment\n[spice]")):
+        assert ft.loop_config(other) == same
+    # the loop's own entry, a layout, a cell list or the simulator set-up are
+    for changed in (CONFIG.replace("minutes = 90", "minutes = 180"),
+                    CONFIG.replace("odtap_vcdl.gds", "odtap_vcdl2.gds"),
+                    CONFIG.replace('"odtap_cp", ', ""),
+                    CONFIG.replace('"x.spice"', '"y.spice"')):
+        assert ft.loop_config(changed) != same
+    with pytest.raises(ft.TableError):
+        ft.loop_config(CONFIG.replace('name = "loop"', 'name = "loop2"'))   # no loop entry
+    with pytest.raises(ft.TableError):
+        ft.loop_config(CONFIG + "[[bench\n")                                 # garbled
+
+
+def test_same_loop_config(tmp_path, monkeypatch):
+    repo = gitrepo.make_repo(tmp_path, {"signoff/odtap.toml": CONFIG})
+    first = gitrepo.git(repo, "rev-parse", "HEAD")
+    monkeypatch.setattr(ft, "ROOT", repo)
+    (repo / "signoff/odtap.toml").write_text(CONFIG.replace("minutes = 60", "minutes = 70"))
+    gitrepo.git(repo, "commit", "-q", "-am", "the jitter bench's time-out")
+    ft.same_loop_config(repo, first)
+    (repo / "signoff/odtap.toml").write_text(CONFIG.replace("minutes = 90", "minutes = 91"))
+    gitrepo.git(repo, "commit", "-q", "-am", "the loop bench's time-out")
+    with pytest.raises(ft.TableError):
+        ft.same_loop_config(repo, first)
