@@ -68,9 +68,10 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          c_loop at 0.85 V, and c_vctrl at every level of the pump sweep (0.3 V to VDD, one
          operating point and one AC point each, monotone cubic between, held at the ends) on
          the Blocks grid; the capacitor alone beside it (c_cloop), and its size read from
-         $SIGNOFF_NETLIST for the reader. The model's loop gain (so the bandwidth rows) takes
-         C(V) = c_vctrl at the lock point; the model's cycle-by-cycle run (odtap.model.Loop.step)
-         takes c_loop.
+         $SIGNOFF_NETLIST for the reader. The model takes C(V) = c_vctrl (Blocks.capacitance)
+         both in its loop gain (so the bandwidth rows), at the lock point, and in its
+         cycle-by-cycle run (odtap.model.Loop.step), at each cycle's VCTRL; c_loop (0.85 V) is
+         printed for the reader.
   vreset the operating point of odtap_core with VRST = 1, PFDEN = 0 and VCTRL free: v_reset.
   vwin   the window detector alone (odtap/blocks.py vwin_deck): benches/vwin.sp's own netlist
          (odtap_vwin with odtap_bias's IBCP, VCTRL a 1.7 pF node behind 1 MOhm, LO and HI into
@@ -197,6 +198,7 @@ scripts/model_plots.py).
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import re
@@ -210,6 +212,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
+from odtap import blocks as bl  # noqa: E402
 from odtap.blocks import (BenchError, core_subckt, deck, env, git_commit, measure_blocks,  # noqa: E402
                           run_decks)
 
@@ -229,6 +232,18 @@ SETTLE_TOL = 2e-12                # s, settle_<MHz>_us: the phase error stays wi
 SETTLE_AFTER = 2000               # reference cycles the model runs on after the logic's lock
 SETTLE_HOLD = 200                 # ... of which the last must all lie within SETTLE_TOL
 LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see odtap.blocks.LINE_MAXSTEP)
+PRE_PP_MAX = 2e-12                # s: the transistor loop's error over the 10 cycles before the step
+PRE_SLOPE_MAX = 0.02e-12          # s a cycle: ... and its least-squares slope there (a drift of
+#                                   0.1 ps a cycle left in the response moves tau_tr by about 7 %,
+#                                   this bound by about 1.4 %)
+LOOP_COST = 1500                  # s of CPU, the loop run at tt (run_decks' order only)
+MODEL_VARIANTS = (                # the model's step responses scored (name, Loop keywords)
+    ("", {}),                                          # the step kernels, every part: the row's
+    ("_pattern", dict(parts=("line", "pattern"))),     # for the reader: without the pump's split
+    ("_line", dict(parts=("line",))),                  # ... the line kernel (and cell 0) alone
+    ("_lag", dict(parts=())),                          # ... the bias lag (Blocks.bias_tau) instead
+    ("_nolag", dict(parts=(), bias_tau=0.0)),          # ... the first-order loop
+)
 
 
 def rtl_provenance() -> str:
@@ -571,7 +586,20 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     ncyc = n_pre + n_post
     text_deck, _ = loop_deck(e, dict(ncyc=ncyc, band=band, trimcode=trim, vinit=lp[0],
                                      step_ps=STEP * 1e12, step_cycle=n_pre))
-    folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]})
+    # the step kernels: five short block decks at this operating point, before the loop run
+    # (so that a kernel that can't be measured fails the bench before the long run)
+    kdecks, kouts = bl.step_kernel_decks(e, blocks, band, trim, lp[0], STEP)
+    kfold = run_decks(e, kdecks, kouts, cost=bl.KERN_COST)
+    kern, kinfo = bl.step_kernels(e, kfold, blocks, band, trim, lp[0], STEP)
+    try:
+        blocks = dataclasses.replace(blocks, step_kernels=kern)
+    except md.ModelError as exc:
+        raise BenchError(f"step kernels: {exc}") from None
+    blocks.to_json(e["dir"] / "blocks_step.json")
+    for k, v in kinfo.items():
+        print(f"{k} = {v:.6g}")
+    folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]},
+                        cost={"loop_step": LOOP_COST})
     f = folders["loop_step"]
     w = ms.read_wrdata(f / "loop.txt")
     t = ms.column(w, "time")
@@ -586,8 +614,13 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
         raise BenchError("the loop run lacks a paired P8 edge in the cycles around the step")
     e_tr = np.array([k_of[k] for k in ks])
     pre = e_tr[:10]
-    if np.ptp(pre) > 2e-12:
-        raise BenchError(f"the transistor loop is not settled before the step (pp {np.ptp(pre) * 1e12:.2f} ps)")
+    slope = pre_slope(pre)
+    if np.ptp(pre) > PRE_PP_MAX or abs(slope) > PRE_SLOPE_MAX:
+        (e["dir"] / "step.json").write_text(json.dumps(dict(e_tr=e_tr.tolist(), n_pre=n_pre, failed=True)) + "\n")
+        raise BenchError(f"the transistor loop is not settled before the step: over the 10 cycles "
+                         f"before it {np.ptp(pre) * 1e12:.3f} ps peak to peak (at most "
+                         f"{PRE_PP_MAX * 1e12:g}) and a slope of {slope * 1e12:+.4f} ps a cycle (at most "
+                         f"{PRE_SLOPE_MAX * 1e12:g} either way)")
     r_tr = e_tr[10:] - pre.mean()
     # the transistor loop's VCTRL half a period after P0 of cycle n_pre-1 (for the reader: the
     # model's own lock point, where the model starts, lies apart from it by the line table's
@@ -595,21 +628,37 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
     v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
     out, data = step_figures(blocks, band, trim, T, r_tr, pre, lp[0])
-    out.update(vctrl_step_v=v_tr, step_cycle=n_pre, loop_cycles=ncyc)
+    # for the reader: the static error of the model with the step kernels (the same closed run as
+    # spe_comp_ps): at a steady VCTRL the kernels reduce to the first-order model
+    spe_k, _, _ = closed_spe(blocks, band, T, 1, trim)
+    out.update(vctrl_step_v=v_tr, step_cycle=n_pre, loop_cycles=ncyc, pre_pp_ps=float(np.ptp(pre)) * 1e12,
+               pre_slope_ps_per_cycle=slope * 1e12, spe_comp_kernels_ps=spe_k * 1e12)
     data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=n_pre,
                 vctrl_tr=v_tr, figures=out)
     return out, data
 
 
+def pre_slope(pre: np.ndarray) -> float:
+    """The least-squares slope (s a cycle) of the transistor loop's errors before the step."""
+    pre = np.asarray(pre, dtype=float)
+    if pre.size < 3 or not np.all(np.isfinite(pre)):
+        raise BenchError("the errors before the step are fewer than 3 or not finite")
+    return float(np.polyfit(np.arange(pre.size), pre, 1)[0])
+
+
 def step_figures(blocks: md.Blocks, band: int, trim: int, T: float, r_tr: np.ndarray,
                  pre: np.ndarray, v0: float) -> tuple[dict, dict]:
-    """The agreement's figures: the model's step responses (with the line's bias lag, the
-    model's own, and without it, for the reader) against the transistor response r_tr (index 0
-    the step's cycle; pre: the transistor loop's errors over the 10 cycles before the step)."""
+    """The agreement's figures: the model's step responses (MODEL_VARIANTS: with the step
+    kernels, the row's, and for the reader without some of their parts, with the earlier bias
+    lag and as the first-order loop) against the transistor response r_tr (index 0 the step's
+    cycle; pre: the transistor loop's errors over the 10 cycles before the step)."""
+    if blocks.step_kernels is None:
+        raise BenchError("the blocks record has no step kernels (step_kernels): the model can't be run")
     if blocks.bias_tau is None:
-        raise BenchError("the blocks record has no bias lag (bias_tau): the model can't be run")
-    r_md = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0)
-    r_nl = md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0, bias_tau=0.0)
+        raise BenchError("the blocks record has no bias lag (bias_tau): the reader's lag model can't be run")
+    resp = {name: md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0, **kw)
+            for name, kw in MODEL_VARIANTS}
+    r_md = resp[""]
     floor = max(3 * float(np.ptp(pre)), 0.3e-12)
     # the decay is fitted from the transistor response's peak after the step cycle on, while it
     # keeps its sign above the floor; the model over the same cycles
@@ -619,32 +668,45 @@ def step_figures(blocks: md.Blocks, band: int, trim: int, T: float, r_tr: np.nda
     a_tr = md.decay_per_cycle(post_tr, floor)
     a_md = md.decay_per_cycle(post_md, 0.0)
     # the time constants: from each response's peak after the step cycle to 1/e of it
-    tau_tr, tau_md, tau_nl = (md.tau_1e(r[1:], T) for r in (r_tr, r_md, r_nl))
+    tau_tr = md.tau_1e(r_tr[1:], T)
     g = md.loop_gain(blocks, band, v0, 1, trim)
     abar, beta = md.lag_weights(blocks, band, v0, T, blocks.bias_tau)
-    out = dict(step_error_pct=md.step_error_pct(tau_tr, tau_md, r_tr, r_md),
-               step_error_nolag_pct=md.step_error_pct(tau_tr, tau_nl, r_tr, r_nl),
-               step_error_old_pct=md.step_error_step_share_pct(tau_tr, tau_md, r_tr, r_md, STEP),
-               step_error_nolag_old_pct=md.step_error_step_share_pct(tau_tr, tau_nl, r_tr, r_nl, STEP),
-               tau_tr_ns=tau_tr * 1e9, tau_model_ns=tau_md * 1e9, tau_model_nolag_ns=tau_nl * 1e9,
+    out = {}
+    for name, _ in MODEL_VARIANTS:
+        r = resp[name]
+        tau = md.tau_1e(r[1:], T)
+        out[f"step_error{name}_pct"] = md.step_error_pct(tau_tr, tau, r_tr, r)
+        out[f"tau_model{name}_ns"] = tau * 1e9
+        out[f"tau_err{name}_pct"] = 100 * abs(tau / tau_tr - 1)
+        out[f"gap{name}_pct"] = md.response_gap_pct(r_tr, r)
+        out[f"first_gap{name}_pct"] = 100 * abs(r[1] - r_tr[1]) / float(np.max(np.abs(r_tr[1:])))
+        out[f"model{name}_first_ps"] = r[1] * 1e12
+        out[f"model{name}_peak_ps"] = float(r[1:].max()) * 1e12
+    k = blocks.step_kernels
+    out.update(step_error_old_pct=md.step_error_step_share_pct(tau_tr, out["tau_model_ns"] * 1e-9, r_tr, r_md, STEP),
+               step_error_nolag_old_pct=md.step_error_step_share_pct(
+                   tau_tr, out["tau_model_nolag_ns"] * 1e-9, r_tr, resp["_nolag"], STEP),
+               tau_tr_ns=tau_tr * 1e9,
                tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
                tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
-               decay_model=a_md, gap_pct=md.response_gap_pct(r_tr, r_md),
-               gap_nolag_pct=md.response_gap_pct(r_tr, r_nl),
+               decay_model=a_md,
                gap_step_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
-               tau_err_pct=100 * abs(tau_md / tau_tr - 1), vctrl_model_v=v0,
-               fit_cycles=n_fit, fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12,
-               tr_first_ps=r_tr[1] * 1e12, model_first_ps=r_md[1] * 1e12,
-               model_nolag_first_ps=r_nl[1] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
-               model_peak_ps=float(r_md[1:].max()) * 1e12,
-               model_nolag_peak_ps=float(r_nl[1:].max()) * 1e12,
+               vctrl_model_v=v0, fit_cycles=n_fit, fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12,
+               tr_first_ps=r_tr[1] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
                bias_tau_ns=blocks.bias_tau * 1e9, lag_abar=abar, lag_beta=beta,
-               bw_loop_mhz=md.closed_loop_bw(g, T, abar, beta) / 1e6,
+               bw_loop_lag_mhz=md.closed_loop_bw(g, T, abar, beta) / 1e6,
                bw_loop_nolag_mhz=md.closed_loop_bw(g, T) / 1e6,
-               bw_formula_mhz=md.bandwidth(g, T) / 1e6, band=band, trim=trim)
+               bw_formula_mhz=md.bandwidth(g, T) / 1e6, band=band, trim=trim,
+               kernel_pump_share=k["pump_share"], kernel_pump_tau_ns=k["pump_tau"] * 1e9)
+    for j, x in enumerate(k["line"]):
+        out[f"kernel_h{j}"] = x
+    for j, x in enumerate(k["cell0"]):
+        out[f"kernel_h0_{j}"] = x
+    for j, x in enumerate(k["pattern"]):
+        out[f"kernel_p{j}_ps"] = x * 1e12
     data = dict(t_ref=T, band=band, trim=trim, step=STEP, vctrl0=v0, bias_tau=blocks.bias_tau,
-                r_tr=r_tr.tolist(), r_model=r_md.tolist(), r_model_nolag=r_nl.tolist(),
-                e_pre=pre.tolist())
+                step_kernels=k, r_tr=r_tr.tolist(), e_pre=pre.tolist(),
+                **{f"r_model{name}": resp[name].tolist() for name, _ in MODEL_VARIANTS})
     return out, data
 
 

@@ -877,9 +877,12 @@ def line_bias_lag(folders: dict[str, Path], vdd: float) -> tuple[float, dict]:
 
 
 def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
-    """Each band's D(V) on a common grid (the range every band's every hop was sampled over)."""
+    """Each band's D(V) on a common grid (the range every band's every hop was sampled over).
+    info["delay0"] holds each band's cell 0 (the input stage, REF -> P0) on the same grid, which
+    the model's step kernels take (P0 is REF after a starved cell on the same bias)."""
     fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
     curves, info = {}, {}
+    curves0 = {}
     dc = line_dc_map(folders, vdd)
     for b in md.BANDS:
         f = folders[f"line_b{b}"]
@@ -892,7 +895,8 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
         hops = hop_curves(paths, te, ve)
         d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
         curves[b] = d
-    ok = np.all([np.isfinite(curves[b]) for b in md.BANDS], axis=0)
+        curves0[b] = hops[0](fine)                                  # cell 0: REF -> P0
+    ok = np.all([np.isfinite(curves[b]) & np.isfinite(curves0[b]) for b in md.BANDS], axis=0)
     # the largest run of sampled points that holds the window, each band strictly falling
     idx = np.flatnonzero(ok)
     if idx.size == 0:
@@ -903,6 +907,7 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
     v_lo, v_hi = fine[lo_i], fine[hi_i]
     grid = np.round(np.arange(math.ceil(v_lo / VGRID_STEP) * VGRID_STEP, v_hi + 1e-9, VGRID_STEP), 4)
     tables = {b: np.interp(grid, fine, np.where(ok, curves[b], 0.0)) for b in md.BANDS}
+    tables0 = {b: np.interp(grid, fine, np.where(ok, curves0[b], 0.0)) for b in md.BANDS}
     # trim the ends (outside the window) where a band is not strictly falling (sampling noise)
     win = (grid >= md.VCTRL_LO - 1e-9) & (grid <= md.VCTRL_HI + 1e-9)
     keep = np.ones(grid.size, bool)
@@ -918,6 +923,7 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
                 keep[i + 1:] = False
     grid = grid[keep]
     tables = {b: tables[b][keep] for b in md.BANDS}
+    info["delay0"] = {b: tables0[b][keep] for b in md.BANDS}
     if grid[0] > md.VCTRL_LO or grid[-1] < md.VCTRL_HI:
         raise BenchError(f"the line table spans {grid[0]:.3f}..{grid[-1]:.3f} V, not the window")
     info["line_v_lo"], info["line_v_hi"] = float(grid[0]), float(grid[-1])
@@ -995,6 +1001,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
     outs.update({k: v[1] for k, v in pumps.items()})
     folders = run_decks(e, decks, outs, cost=DECK_COST)
     grid, tables, info = line_tables(folders, e["vdd"])
+    delay0 = info.pop("delay0")
     info.update(pump_cut_check(folders))
     iup, idn, t_rst = pump_tables(folders, grid, e["vdd"], plan)
     bias_tau, lag_info = line_bias_lag(folders, e["vdd"])
@@ -1022,9 +1029,358 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
                 **{k: v for k, v in info.items()})
     blocks = md.Blocks(corner=e["SIGNOFF_CORNER"], vdd=e["vdd"], vgrid=grid, delay=tables, iup=iup,
                        idn=idn, t_rst=t_rst, c_loop=cap["c_loop"], v_reset=cap["v_reset"], meta=meta,
-                       c_vctrl=c_v, bias_tau=bias_tau, vwin=vwin)
+                       c_vctrl=c_v, bias_tau=bias_tau, vwin=vwin, delay0=delay0)
     blocks.to_json(e["dir"] / "blocks.json")
     return blocks, info
+
+
+
+# ------------------------------------------------------------------------------- step kernels
+# Three short block measurements of what the loop does in the first cycles after a reference
+# step, taken at the step's own operating point (the band and trim that the logic locks at the
+# agreement's period, VCTRL at the model's lock point there), in the agreement bench's run:
+#   kern_base, kern_vstep, kern_refstep   benches/line.sp's netlist (the line loaded as in the
+#            loop, REF through a kit buffer), REF running at 200 MHz, VCTRL held at the lock
+#            point; kern_vstep steps VCTRL by KERN_DV in the window that the pump's pulse takes
+#            (KERN_WIN around P0's edge of REF's rising edge KERN_EDGE0); kern_refstep delays
+#            every REF edge from that rising edge on by the agreement's step, as benches/loop.sp
+#            does; kern_base is neither, and the other two are read against it edge by edge
+#            (the runs start from an operating point whose bias has not yet settled under the
+#            switching; the difference takes that out).
+#   pump_base, pump_err   benches/pump.sp's PFD-driven copy (odtap_pfd into odtap_cp, its IREF
+#            from its own odtap_vcdl, odtap_cloop on VCTRL) with VCTRL free (.ic at the lock
+#            point), the step's trim, COMP = 1: pump_err delays REF's edges by the step from
+#            clock cycle PUMP_EDGE0 on and FB's from the next cycle on, so that one comparison
+#            sees a phase error of the step's width (FB early: DN); pump_base has none.
+KERN_EDGE0 = 3                  # the line harness's REF rising edge (0: the first, at 3.0 ns)
+#                                 whose P0 edge the step is taken at (three edges before it)
+KERN_EDGES = 7                  # edges k = 0..6 from it are timed
+KERN_FINAL = (5, 7)             # edges [first, stop) whose mean change is the final change
+KERN_LEN = 4                    # kernel taps kept: edges k = 0..3 (later edges take the final change)
+KERN_SETTLED = 0.02             # edge 4's share of the final change must lie within this of 1
+KERN_DV = -4e-3                 # V: the step cycle's DN pulse lowers VCTRL by 3 to 5 mV
+KERN_WIN = (-64e-12, 236e-12)   # s: the window of the pump's net current around P0's edge in the
+#                                 step's cycle (the transistor loop at tt: DN from 64 ps before
+#                                 P0's edge, UP from 236 ps after it)
+PATTERN_LEN = 3                 # the pattern term of comparisons k = 0..2 (k = 0 the step's own)
+REF_T0, REF_T0_FALL = 3.0e-9, 0.5e-9   # s: the line harness's REF source: first rising and
+#                                 falling edges (then every T_REF), 100 ps ramps, starting high
+REF_RAMP = 100e-12
+PUMP_CLK_T0 = 1e-9              # s: benches/pump.sp's clock: first rising edge (100 ps ramps)
+PUMP_EDGE0 = 2                  # the clock cycle whose comparison sees the phase error
+PUMP_AFTER = 20e-9              # s: the run goes on this long after that cycle's edge
+PUMP_FINAL = 2e-9               # s: the last part of the run, whose mean change is the final one
+PUMP_SETTLED = 0.03             # the change 4 to 6 ns before the end within this of the final one
+KERN_MAXSTEP = LINE_MAXSTEP     # s, the line decks' time step (and the loop's)
+# CPU seconds at tt, for run_decks' order only (the longest first)
+KERN_COST = dict(kern_base=70, kern_vstep=70, kern_refstep=70, pump_base=80, pump_err=80)
+
+
+def pwl_edges(edges: list[tuple[float, float]], v_start: float, ramp: float) -> str:
+    """A PWL waveform of the node that starts at v_start and ramps to each level over `ramp`
+    from each edge's start time: edges [(start, level)], ascending and apart by more than ramp."""
+    pts = [(0.0, v_start)]
+    v = v_start
+    for t, lv in edges:
+        if t <= pts[-1][0]:
+            raise BenchError(f"pwl edges out of order at {t:.4e} s")
+        pts.append((t, v))
+        pts.append((t + ramp, lv))
+        v = lv
+    return "pwl(" + " ".join(f"{t:.6e} {x:.6g}" for t, x in pts) + ")"
+
+
+def line_ref_edges(vdd: float, tstop: float, step: float = 0.0, from_edge: int = 0) -> list:
+    """The line harness's REF source (starts high, falls at REF_T0_FALL + k T, rises at REF_T0 +
+    k T) with every edge from rising edge `from_edge` on `step` later (benches/loop.sp's step)."""
+    t_step = REF_T0 + from_edge * T_REF
+    ev = []
+    k = 0
+    while True:
+        tf, tr = REF_T0_FALL + k * T_REF, REF_T0 + k * T_REF
+        for t, lv in ((tf, 0.0), (tr, vdd)):
+            if t >= tstop:
+                return ev
+            ev.append((t + (step if t >= t_step - 1e-15 else 0.0), lv))
+        k += 1
+
+
+def clock_edges(vdd: float, tstop: float, step: float = 0.0, from_edge: int = 0) -> list:
+    """benches/pump.sp's clock (starts low, rises at PUMP_CLK_T0 + k T, falls T/2 later) with every
+    edge from rising edge `from_edge` on `step` later."""
+    t_step = PUMP_CLK_T0 + from_edge * T_REF
+    ev = []
+    k = 0
+    while True:
+        tr, tf = PUMP_CLK_T0 + k * T_REF, PUMP_CLK_T0 + k * T_REF + T_REF / 2
+        for t, lv in ((tr, vdd), (tf, 0.0)):
+            if t >= tstop:
+                return ev
+            ev.append((t + (step if t >= t_step - 1e-15 else 0.0), lv))
+        k += 1
+
+
+def ref_buffer_delay(folder: Path, vdd: float) -> float:
+    """The line decks' REF buffer: the mean delay from the harness's source edge (its 50 % point)
+    to REF's rising crossing, over the rising edges of a line deck's run (it does not depend on
+    VCTRL)."""
+    w = ms.read_wrdata(folder)
+    t = ms.column(w, "time")
+    r = ms.crossings(t, ms.column(w, "v(ref)"), vdd / 2, "rise", 0.05 * vdd)
+    if r.size < 3:
+        raise BenchError(f"{folder}: fewer than 3 REF edges")
+    k = np.round((r - REF_T0) / T_REF).astype(int)
+    d = r - (REF_T0 + k * T_REF + REF_RAMP / 2)
+    if np.any(d <= 0) or np.any(d > 1e-9) or np.ptp(d) > 5e-12:
+        raise BenchError(f"{folder}: REF's buffer delay {d.min() * 1e12:.1f}..{d.max() * 1e12:.1f} ps "
+                         "is not one delay under 1 ns")
+    return float(d.mean())
+
+
+def kernel_tstop(step: float) -> float:
+    """The kernel decks' length: the last timed edge's P8 crossing (about 1.1 periods after its
+    REF edge at the lock point) with margin."""
+    return REF_T0 + (KERN_EDGE0 + KERN_EDGES - 1) * T_REF + 1.4 * T_REF + step
+
+
+def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float) -> dict[str, tuple[str, list[str]]]:
+    """The three line decks of the step kernels (see the section's header): band `band`, VCTRL
+    held at v0; t_p0 is P0's edge of REF's rising edge KERN_EDGE0 (from the line decks: REF's
+    buffer and cell 0's table), where kern_vstep's VCTRL ramps by KERN_DV over KERN_WIN."""
+    vdd = e["vdd"]
+    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    vc_pat = r"^VC vc 0 pwl\(.*\)$"
+    par_pat = r"^\.param bit0=0 bit1=0$"
+    vr_line = "VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)"
+    if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M) or net.count(vr_line) != 1:
+        raise BenchError("benches/line.sp: its VC source, band .param line or REF source is not where expected")
+    net = re.sub(par_pat, f".param bit0={band & 1} bit1={band >> 1}", net, flags=re.M)
+    tstop = kernel_tstop(step)
+    t1, t2 = t_p0 + KERN_WIN[0], t_p0 + KERN_WIN[1]
+    vecs = "v(vc) v(ref) v(p0) v(p8)"
+    out = {}
+    for name in ("kern_base", "kern_vstep", "kern_refstep"):
+        vc = (f"pwl(0 {v0:.6f} {t1:.6e} {v0:.6f} {t2:.6e} {v0 + KERN_DV:.6f})" if name == "kern_vstep"
+              else f"{v0:.6f}")
+        ref = pwl_edges(line_ref_edges(vdd, tstop, step if name == "kern_refstep" else 0.0, KERN_EDGE0),
+                        vdd, REF_RAMP)
+        body = re.sub(vc_pat, f"VC vc 0 {vc}", net, flags=re.M).replace(vr_line, f"VR rin 0 {ref}")
+        body += f"""
+.save {vecs}
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p {tstop:.6g} 0 {KERN_MAXSTEP * 1e12:.4g}p
+wrdata kern.txt {vecs}
+.endc
+"""
+        what = {"kern_base": "VCTRL held", "kern_vstep": f"VCTRL stepped by {KERN_DV * 1e3:.0f} mV at P0's edge",
+                "kern_refstep": f"VCTRL held, REF stepped by {step * 1e12:.0f} ps"}[name]
+        out[name] = (deck(e, f"odtap model bench: step kernel, line band {band} at {v0:.4f} V, {what}", body),
+                     ["kern.txt"])
+    return out
+
+
+def line_edges(path: Path, vdd: float, n_edges: int) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """REF, P0 and P8 rising crossings of REF's edges 0..n_edges-1 in a kernel deck's table: for
+    each REF edge the next P0 edge and the P8 edge of the same launch (the first after P0's edge
+    plus half a period; at the lock point P8 of the edge before comes at about P0's time)."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no table")
+    w = ms.read_wrdata(path)
+    t = ms.column(w, "time")
+    lvl, hys = vdd / 2, 0.05 * vdd
+    r, p0, p8 = (ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in ("ref", "p0", "p8"))
+    if r.size < n_edges:
+        raise BenchError(f"{path}: {r.size} REF edges, {n_edges} needed")
+    out0, out8 = [], []
+    for tr in r[:n_edges]:
+        a = p0[p0 > tr]
+        if a.size == 0 or a[0] - tr > T_REF / 2:
+            raise BenchError(f"{path}: no P0 edge within half a period after REF's edge at {tr:.4e} s")
+        b = p8[p8 > a[0] + T_REF / 2]
+        if b.size == 0 or b[0] - a[0] > 1.5 * T_REF:
+            raise BenchError(f"{path}: no P8 edge of the launch at {a[0]:.4e} s")
+        out0.append(a[0])
+        out8.append(b[0])
+    return r[:n_edges], np.array(out0), np.array(out8)
+
+
+def kernel_post(folders: dict[str, Path], vdd: float, band: int, v0: float,
+                blocks: md.Blocks) -> tuple[dict, dict]:
+    """The line kernel and the pattern term from the three kernel decks (see the section's header).
+
+    For each REF edge j: Dtot[j] = t(P8) - t(REF) (cells 0 to 8) and d0[j] = t(P0) - t(REF) (cell
+    0), each deck less the base deck. With E0 = KERN_EDGE0:
+      line kernel  H[k] = dDtot[E0 + k] / dDtot_final, H0[k] = dd0[E0 + k] / dd0_final (k = 0..3;
+                   the final change is the mean of edges KERN_FINAL); h, h0 their increments
+      pattern      p[k] = dDtot[E0 + k - 1] - dd0[E0 + k], k = 0..2: the moves, at the detector,
+                   of the comparisons from the step's own on (P8 of the edge before against P0)
+    Raises when a change has the wrong sign, has not reached its final value by edge 4, or lies
+    outside half to twice the line tables' static change."""
+    n = KERN_EDGE0 + KERN_EDGES
+    E0 = KERN_EDGE0
+    eds = {name: line_edges(folders[name] / "kern.txt", vdd, n)
+           for name in ("kern_base", "kern_vstep", "kern_refstep")}
+    r0, a0, b0 = eds["kern_base"]
+    out, info = {}, {}
+    # (a) the line kernel
+    r1, a1, b1 = eds["kern_vstep"]
+    dtot = (b1 - r1) - (b0 - r0)
+    dd0 = (a1 - r1) - (a0 - r0)
+    k = np.arange(KERN_EDGES)
+    fin_t = float(np.mean(dtot[E0 + KERN_FINAL[0]:E0 + KERN_FINAL[1]]))
+    fin_0 = float(np.mean(dd0[E0 + KERN_FINAL[0]:E0 + KERN_FINAL[1]]))
+    st_t = (blocks.line_delay(band, v0 + KERN_DV) + blocks.cell0_delay(band, v0 + KERN_DV)
+            - blocks.line_delay(band, v0) - blocks.cell0_delay(band, v0))
+    st_0 = blocks.cell0_delay(band, v0 + KERN_DV) - blocks.cell0_delay(band, v0)
+    for nm, fin, st in (("line", fin_t, st_t), ("cell 0", fin_0, st_0)):
+        if not (fin > 0 and st > 0 and 0.5 < fin / st < 2):
+            raise BenchError(f"step kernel: the {nm}'s final change {fin * 1e12:.3f} ps for "
+                             f"{KERN_DV * 1e3:.0f} mV is not the tables' {st * 1e12:.3f} ps within a "
+                             "factor of 2 with its sign")
+    H = dtot[E0:E0 + KERN_EDGES] / fin_t
+    H0 = dd0[E0:E0 + KERN_EDGES] / fin_0
+    for nm, x in (("line", H), ("cell 0", H0)):
+        if abs(x[KERN_LEN] - 1) > KERN_SETTLED:
+            raise BenchError(f"step kernel: the {nm}'s edge {KERN_LEN} takes {x[KERN_LEN]:.4f} of the "
+                             f"final change (not within {KERN_SETTLED} of 1): not settled")
+    out["line"] = np.diff(np.concatenate(([0.0], H[:KERN_LEN]))).tolist()
+    out["cell0"] = np.diff(np.concatenate(([0.0], H0[:KERN_LEN]))).tolist()
+    for j in k:
+        info[f"kern_H{j}"] = float(H[j])
+        info[f"kern_H0_{j}"] = float(H0[j])
+    info.update(kern_final_ps=fin_t * 1e12, kern_final_table_ps=st_t * 1e12,
+                kern_cell0_final_ps=fin_0 * 1e12, kern_cell0_final_table_ps=st_0 * 1e12)
+    # (b) the pattern term
+    r2, a2, b2 = eds["kern_refstep"]
+    dtot2 = (b2 - r2) - (b0 - r0)
+    dd02 = (a2 - r2) - (a0 - r0)
+    p = [float(dtot2[E0 + j - 1] - dd02[E0 + j]) for j in range(PATTERN_LEN + 1)]
+    out["pattern"] = p[:PATTERN_LEN]
+    for j in range(PATTERN_LEN + 1):
+        info[f"pattern_{j}_ps"] = p[j] * 1e12
+    for j in range(-1, 6):
+        info[f"pattern_line_{j}_ps"] = float(dtot2[E0 + j]) * 1e12
+        info[f"pattern_cell0_{j}_ps"] = float(dd02[E0 + j]) * 1e12
+    if max(abs(x) for x in p) > 50e-12:
+        raise BenchError(f"pattern term: {[round(x * 1e12, 2) for x in p]} ps, more than 50 ps: not a "
+                         "pattern term")
+    return out, info
+
+
+def pump_split_decks(e: dict, trim: int, v0: float, step: float) -> dict[str, tuple[str, list[str]]]:
+    """The pump's charge split (see the section's header): benches/pump.sp's common section and
+    PFD-driven copy, VCTRL free from v0, trim code `trim`, COMP = 1."""
+    vdd = e["vdd"]
+    sec = _sections(ROOT / "benches" / "pump.sp")
+    dyn = sec["dynamic"]
+    rep = {
+        "VCK ck 0 pulse(0 {vdd} 1n 100p 100p {tref/2-100p} {tref})": None,
+        "XBR1 ck 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2": "XBR1 ckr 0 0 vddd vddd ref1 sky130_fd_sc_hd__buf_2",
+        "XBF1 ck 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2": "XBF1 ckf 0 0 vddd vddd fb1 sky130_fd_sc_hd__buf_2",
+        "VCD1 vcd1 0 {vctrl_lock}": f".ic v(vcd1) = {v0:.6f}",
+        "VCOMPD compd 0 pwl(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0)": "VCOMPD compd 0 {vdd}",
+        "VT0D t0d 0 0": f"VT0D t0d 0 {{vdd*{trim & 1}}}",
+        "VT1D t1d 0 0": f"VT1D t1d 0 {{vdd*{(trim >> 1) & 1}}}",
+        "VT2D t2d 0 {vdd}": f"VT2D t2d 0 {{vdd*{trim >> 2}}}",
+    }
+    for old in rep:
+        if dyn.count(old) != 1:
+            raise BenchError(f"benches/pump.sp: its dynamic copy has no line {old!r}")
+    tstop = PUMP_CLK_T0 + PUMP_EDGE0 * T_REF + PUMP_AFTER
+    vecs = "v(vcd1) v(up1) v(dn1)"
+    out = {}
+    for name in ("pump_base", "pump_err"):
+        s_ref, s_fb = (step, step) if name == "pump_err" else (0.0, 0.0)
+        ckr = pwl_edges(clock_edges(vdd, tstop, s_ref, PUMP_EDGE0), 0.0, REF_RAMP)
+        ckf = pwl_edges(clock_edges(vdd, tstop, s_fb, PUMP_EDGE0 + 1), 0.0, REF_RAMP)
+        body = dyn
+        for old, new in rep.items():
+            body = body.replace(old, new if new is not None else f"VCKR ckr 0 {ckr}\nVCKF ckf 0 {ckf}")
+        body = sec["common"] + body + f"""
+.save {vecs}
+.option noopiter klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2p {tstop:.6g} 0 6.25p
+wrdata split.txt {vecs}
+.endc
+"""
+        what = (f"one phase error of {step * 1e12:.0f} ps (REF late: DN) in cycle {PUMP_EDGE0}"
+                if name == "pump_err" else "no phase error")
+        out[name] = (deck(e, f"odtap model bench: the pump's charge split, VCTRL free from {v0:.4f} V, "
+                             f"code {trim}, {what}", body), ["split.txt"])
+    return out
+
+
+def pump_split_post(folders: dict[str, Path], vdd: float, step: float) -> tuple[dict, dict]:
+    """The pump's charge split from pump_err against pump_base: dV(t) = V_err(t) - V_base(t -
+    step) after the error's pulse (every edge of pump_err comes `step` later from then on, so
+    the two runs' switching kicks line up). t_end is the end of that cycle's pulses (the later of
+    UP's and DN's falls); share = dV(t_end) / dV_final (dV_final: the mean over the last
+    PUMP_FINAL); tau: from t_end to where the rest, dV_final - dV, has fallen to 1/e of its value
+    at t_end. Raises when the change is not a DN charge, has not settled, or gives no tau."""
+    wb = ms.read_wrdata(folders["pump_base"] / "split.txt")
+    we = ms.read_wrdata(folders["pump_err"] / "split.txt")
+    tb, vb = ms.column(wb, "time"), ms.column(wb, "v(vcd1)")
+    te, ve = ms.column(we, "time"), ms.column(we, "v(vcd1)")
+    t_cyc = PUMP_CLK_T0 + PUMP_EDGE0 * T_REF
+    falls = []
+    for nm in ("v(up1)", "v(dn1)"):
+        f = ms.crossings(te, ms.column(we, nm), vdd / 2, "fall", 0.05 * vdd)
+        f = f[(f > t_cyc - 0.5 * T_REF) & (f < t_cyc + 0.5 * T_REF + step)]
+        if f.size != 1:
+            raise BenchError(f"pump split: {f.size} falls of {nm} in the error's cycle, 1 expected")
+        falls.append(float(f[0]))
+    t_end = max(falls)
+    m = te >= t_end
+    t, dv = te[m], ve[m] - np.interp(te[m] - step, tb, vb)
+    t_stop = min(te[-1], tb[-1] + step)
+    fin = float(np.mean(dv[t > t_stop - PUMP_FINAL]))
+    earlier = float(np.mean(dv[(t > t_stop - 6e-9) & (t < t_stop - 4e-9)]))
+    if not fin < 0:
+        raise BenchError(f"pump split: the error's charge moves VCTRL by {fin * 1e3:+.3f} mV, not down (DN)")
+    if abs(earlier - fin) > PUMP_SETTLED * abs(fin):
+        raise BenchError(f"pump split: not settled ({earlier * 1e3:.4f} mV 4 to 6 ns before the end, "
+                         f"{fin * 1e3:.4f} mV at it)")
+    share = float(dv[0] / fin)
+    if not 0.05 < share < 1.5:
+        raise BenchError(f"pump split: {share:.3f} of the charge in the pulse: not a pump's split")
+    rest = (fin - dv) / (fin - dv[0]) if abs(fin - dv[0]) > 1e-3 * abs(fin) else None
+    tau = 0.0
+    if rest is not None:
+        below = np.flatnonzero(rest <= 1 / math.e)
+        if below.size == 0:
+            raise BenchError("pump split: the charge after the pulse does not fall to 1/e")
+        i = int(below[0])
+        tau = float(np.interp(1 / math.e, [rest[i], rest[i - 1]], [t[i], t[i - 1]]) - t_end) if i > 0 else 0.0
+    out = dict(share=share, tau=tau)
+    info = dict(pump_split_share=share, pump_split_tau_ns=tau * 1e9, pump_split_end_mv=float(dv[0]) * 1e3,
+                pump_split_final_mv=fin * 1e3, pump_split_t_end_ns=t_end * 1e9)
+    return out, info
+
+
+def step_kernel_decks(e: dict, blocks: md.Blocks, band: int, trim: int, v0: float,
+                      step: float) -> tuple[dict, dict]:
+    """All five decks of the step kernels at (band, trim, v0), with their outputs."""
+    t_buf = ref_buffer_delay(e["dir"] / f"line_b{band}" / f"line_b{band}.txt", e["vdd"])
+    t_p0 = REF_T0 + KERN_EDGE0 * T_REF + REF_RAMP / 2 + t_buf + blocks.cell0_delay(band, v0)
+    decks = {**kernel_decks(e, band, v0, t_p0, step), **pump_split_decks(e, trim, v0, step)}
+    return {k: v[0] for k, v in decks.items()}, {k: v[1] for k, v in decks.items()}
+
+
+def step_kernels(e: dict, folders: dict[str, Path], blocks: md.Blocks, band: int, trim: int,
+                 v0: float, step: float) -> tuple[dict, dict]:
+    """The step kernels (odtap.model.Blocks.step_kernels) from the five decks' folders."""
+    kern, info = kernel_post(folders, e["vdd"], band, v0, blocks)
+    split, info2 = pump_split_post(folders, e["vdd"], step)
+    info.update(info2)
+    out = dict(line=kern["line"], cell0=kern["cell0"], pattern=kern["pattern"], pattern_step=step,
+               pump_share=split["share"], pump_tau=split["tau"], band=band, trim=trim, vctrl=v0,
+               dv=KERN_DV)
+    return out, info
 
 
 _COMMIT: list[str] = []

@@ -157,6 +157,12 @@ class Blocks:
     bias_tau: float | None = None          # the line's bias lag, s (the time constant of its bias
     #                                        node; None in a record from before it was measured:
     #                                        then the model has no lag)
+    delay0: dict[int, np.ndarray] | None = None   # band -> cell 0's delay (the input stage,
+    #                                        REF -> P0) on vgrid, s; None in a record from before
+    #                                        it was measured
+    step_kernels: dict | None = None       # the step kernels (check_kernels; "The first cycles
+    #                                        after a reference step" in the module's docstring),
+    #                                        measured at one operating point; None: not measured
     vwin: dict | None = None               # the window detector's thresholds, V: lo_fall (LO
     #                                        sets, VCTRL falling), lo_rise (LO clears, rising),
     #                                        hi_fall (HI clears, falling), hi_rise (HI sets,
@@ -198,6 +204,18 @@ class Blocks:
             self.bias_tau = float(x)
         if self.vwin is not None:
             self.vwin = check_vwin(self.vwin, self.vdd)
+        if self.delay0 is not None:
+            if set(self.delay0) != set(BANDS):
+                raise ModelError(f"cell 0 tables for bands {sorted(self.delay0)}, 0..3 needed")
+            for b in BANDS:
+                d = np.asarray(self.delay0[b], dtype=float)
+                self.delay0[b] = d
+                if d.shape != v.shape or not np.all(np.isfinite(d)) or np.any(d <= 0):
+                    raise ModelError(f"band {b}: cell 0's table is not positive and finite on vgrid")
+        if self.step_kernels is not None:
+            if self.delay0 is None:
+                raise ModelError("step kernels need cell 0's table (delay0)")
+            self.step_kernels = check_kernels(self.step_kernels)
         if set(self.delay) != set(BANDS):
             raise ModelError(f"delay tables for bands {sorted(self.delay)}, 0..3 needed")
         for b in BANDS:
@@ -240,6 +258,10 @@ class Blocks:
             "t_rst": self.t_rst, "c_loop": self.c_loop, "v_reset": self.v_reset,
             "bias_tau": self.bias_tau, "vwin": self.vwin, "meta": self.meta,
         }
+        if self.delay0 is not None:
+            doc["delay0"] = {str(b): self.delay0[b].tolist() for b in BANDS}
+        if self.step_kernels is not None:
+            doc["step_kernels"] = self.step_kernels
         if self.c_vctrl is not None:
             doc["c_vctrl"] = self.c_vctrl.tolist()
         Path(path).write_text(json.dumps(doc, indent=1) + "\n")
@@ -256,7 +278,10 @@ class Blocks:
                 idn={_key(s): np.asarray(i, float) for s, i in doc["idn"].items()},
                 t_rst=doc["t_rst"], c_loop=doc["c_loop"], v_reset=doc["v_reset"],
                 meta=dict(doc.get("meta", {})), bias_tau=doc.get("bias_tau"), vwin=doc.get("vwin"),
-                c_vctrl=None if doc.get("c_vctrl") is None else np.asarray(doc["c_vctrl"], float))
+                c_vctrl=None if doc.get("c_vctrl") is None else np.asarray(doc["c_vctrl"], float),
+                delay0=None if doc.get("delay0") is None else
+                {int(b): np.asarray(d, float) for b, d in doc["delay0"].items()},
+                step_kernels=doc.get("step_kernels"))
         except (KeyError, TypeError, ValueError) as exc:
             if isinstance(exc, ModelError):
                 raise
@@ -295,6 +320,16 @@ class Blocks:
     def line_delay(self, band: int, v: float) -> float:
         vc = min(max(v, self.vgrid[0]), self.vgrid[-1])
         return float(self._line(band)(vc))
+
+    def cell0_delay(self, band: int, v: float) -> float:
+        """Cell 0's delay (REF -> P0) at v, clamped to the table; raises without the table."""
+        if self.delay0 is None:
+            raise ModelError("the record has no cell 0 table (delay0)")
+        cache = self.__dict__.setdefault("_cell0", {})
+        if band not in cache:
+            cache[band] = PchipInterpolator(self.vgrid, self.delay0[band], extrapolate=False)
+        vc = min(max(v, self.vgrid[0]), self.vgrid[-1])
+        return float(cache[band](vc))
 
     def line_gain(self, band: int, v: float) -> float:
         """dD/dV (s/V, negative) at v, clamped to the table."""
@@ -341,6 +376,45 @@ def check_vwin(vwin, vdd: float) -> dict[str, float]:
     if not (0 < seq[0] < seq[1] < seq[2] < seq[3] < vdd):
         raise ModelError("vwin thresholds are not 0 < lo_fall < lo_rise < hi_fall < hi_rise < vdd: "
                          + ", ".join(f"{k} {out[k]:.4f}" for k in VWIN_KEYS))
+    return out
+
+
+KERNEL_KEYS = ("line", "cell0", "pattern", "pattern_step", "pump_share", "pump_tau")
+
+
+def check_kernels(k) -> dict:
+    """The step kernels as plain floats, or ModelError. line and cell0: the per-edge kernels h[k]
+    and h0[k] (increments of the share of the final change that edge k after a VCTRL step takes,
+    k = 0..; at least one tap, the sum within 0.1 of 1: the edges after the last tap take the
+    rest); pattern: the pattern term p[k] of the comparisons from a reference step's own on, s
+    (at most 8, each under 100 ps); pattern_step: the step it was measured for, s; pump_share: the
+    share of a pump pulse's charge that reaches VCTRL in the pulse (0.05 to 1.5); pump_tau: the
+    time constant of the rest, s (0 to 50 ns). Other keys (band, trim, vctrl, dv: where they
+    were measured) are kept as they are."""
+    if not isinstance(k, dict) or any(x not in k for x in KERNEL_KEYS):
+        raise ModelError(f"step kernels must hold {', '.join(KERNEL_KEYS)}")
+    out = dict(k)
+
+    def floats(name, lo, hi, n_max):
+        x = k[name]
+        if not isinstance(x, (list, tuple)) or not 1 <= len(x) <= n_max:
+            raise ModelError(f"step kernel {name}: a list of 1 to {n_max} numbers needed")
+        v = []
+        for y in x:
+            if isinstance(y, bool) or not isinstance(y, (int, float)) or not math.isfinite(y) or not lo <= y <= hi:
+                raise ModelError(f"step kernel {name}: {y!r} is not a number in {lo}..{hi}")
+            v.append(float(y))
+        return v
+    for name in ("line", "cell0"):
+        out[name] = floats(name, -1.0, 2.0, 16)
+        if abs(sum(out[name]) - 1) > 0.1:
+            raise ModelError(f"step kernel {name}: its taps sum to {sum(out[name]):.4f}, not 1 within 0.1")
+    out["pattern"] = floats("pattern", -100e-12, 100e-12, 8)
+    for name, lo, hi in (("pattern_step", 1e-12, 2e-9), ("pump_share", 0.05, 1.5), ("pump_tau", 0.0, 50e-9)):
+        x = k[name]
+        if isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) or not lo <= x <= hi:
+            raise ModelError(f"step kernel {name} = {x!r} is not in {lo}..{hi}")
+        out[name] = float(x)
     return out
 
 
@@ -405,7 +479,7 @@ class Loop:
     CELLS = 8                           # cells from P0 to P8, each D_band(V) / 8
 
     def __init__(self, blocks: Blocks, t_ref: float, vctrl: float | None = None,
-                 bias_tau: float | None = None):
+                 bias_tau: float | None = None, parts=None):
         if not t_ref > 0:
             raise ModelError("t_ref must be positive")
         if bias_tau is not None and not (math.isfinite(bias_tau) and bias_tau >= 0):
@@ -416,6 +490,30 @@ class Loop:
         if bias_tau is None:
             bias_tau = blocks.bias_tau
         self.bias_tau = float(bias_tau) if bias_tau else 0.0
+        # the step kernels ("The first cycles after a reference step"): parts None takes every
+        # part of a record that has them, () none (the model above)
+        kern = blocks.step_kernels
+        if parts is None:
+            parts = KERNEL_PARTS if kern is not None else ()
+        self.parts = frozenset(parts)
+        if not self.parts <= set(KERNEL_PARTS):
+            raise ModelError(f"kernel parts {sorted(self.parts)}: only {', '.join(KERNEL_PARTS)}")
+        if self.parts and kern is None:
+            raise ModelError("the record has no step kernels (step_kernels)")
+        self.kern = kern
+        if self.parts:
+            self.bias_tau = 0.0         # the line kernel replaces the bias lag
+            self._h = kern["line"] if "line" in self.parts else [1.0]
+            self._h0 = kern["cell0"] if "line" in self.parts else [1.0]
+            self._H = np.cumsum(self._h)
+            self._H0 = np.cumsum(self._h0)
+        self.kv = self.vctrl            # the VCTRL that the line kernel has been stepped to
+        self.kband: int | None = None   # the band of the kernel's history (None: not started)
+        self.hist: list[tuple[float, float]] = []   # (dDtot, dd0) of past steps, latest first
+        self.dtot = self.d0_next = self.d0_prev = 0.0
+        self.q_due = 0.0                # the pump's charge still due on VCTRL, C
+        self.late_prev = 0.0            # the late charge delivered over the last cycle, as V
+        self.pattern_due: list[float] = []
         self.vbias = self.vctrl         # the bias (in VCTRL's volts) at the last P0 edge: settled
         self.flight: tuple[int, float] | None = None   # (band, delay) of the edge launched then
         self.k: int | None = None       # detector pairing; None while PFDEN = 0
@@ -448,6 +546,40 @@ class Loop:
         launched before the step, so that one comparison sees e - step; later edges cross the line
         after the step and see no extra error (a DLL has no memory of the reference's phase)."""
         self.ref_shift += float(step)
+        if "pattern" in self.parts:
+            ps = self.kern["pattern_step"]
+            if abs(step - ps) > 1e-12:
+                raise ModelError(f"the pattern term was measured for a step of {ps * 1e12:.1f} ps, "
+                                 f"not {step * 1e12:.1f} ps")
+            self.pattern_due = list(self.kern["pattern"])
+
+    def dtot_static(self, band: int, v: float) -> float:
+        """REF -> P8 at a steady VCTRL v: cell 0 and the eight cells."""
+        return self.blocks.cell0_delay(band, v) + self.blocks.line_delay(band, v)
+
+    def kernel_start(self, band: int, v: float) -> None:
+        """The line at rest at VCTRL v in `band` (the start, and a band change: the kernel's
+        history is of one band's delays)."""
+        self.kband, self.kv, self.hist = band, v, []
+        self.dtot = self.dtot_static(band, v)
+        self.d0_next = self.d0_prev = self.blocks.cell0_delay(band, v)
+
+    def kernel_advance(self, band: int, u: float) -> None:
+        """The line kernel's VCTRL steps by u at this P0 edge: the edge launched now and the next
+        edge's cell 0 from the sums of the kernels over the past steps."""
+        b = self.blocks
+        kv = self.kv + u
+        dt = self.dtot_static(band, kv) - self.dtot_static(band, self.kv)
+        d0 = b.cell0_delay(band, kv) - b.cell0_delay(band, self.kv)
+        self.kv = kv
+        self.hist.insert(0, (dt, d0))
+        del self.hist[max(len(self._H), len(self._H0)):]
+        self.d0_prev = self.d0_next
+        # Dtot[n] = Dtot_s(kv) - sum_j (1 - H[j]) dDtot[n - j]; d0[n + 1] likewise with H0[j + 1]
+        self.dtot = self.dtot_static(band, kv) - sum(
+            (1 - self._H[j]) * x[0] for j, x in enumerate(self.hist) if j < len(self._H))
+        self.d0_next = b.cell0_delay(band, kv) - sum(
+            (1 - self._H0[j + 1]) * x[1] for j, x in enumerate(self.hist) if j + 1 < len(self._H0))
 
     def edge_delay(self, band: int, b0: float, v: float) -> float:
         """The delay P0 -> P8 of an edge launched when the bias is at b0 and VCTRL at v (held):
@@ -472,6 +604,8 @@ class Loop:
         v = self.vctrl
         if not b.inside(v):
             self.clamped += 1
+        if self.parts:
+            return self._step_kernels(ctl, v)
         if self.bias_tau > 0:
             # the bias relaxes towards VCTRL (held since the last pump pulse) from the last P0
             # edge to this one, T (plus a pending reference step) later
@@ -514,6 +648,65 @@ class Loop:
         self.n += 1
         win = self.window_update()
         return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D, win=win)
+
+
+    def _step_kernels(self, ctl: Controls, v: float) -> Cycle:
+        """step() with the step kernels (the module's docstring, "The first cycles after a
+        reference step")."""
+        b, T = self.blocks, self.t_ref
+        if self.kband != ctl.band:
+            self.kernel_start(ctl.band, v)
+        D = self.dtot - self.d0_prev            # P0 -> P8 of the edge that P8 delivers now
+        samples = tap_code(D, T)
+        pat = self.pattern_due.pop(0) if self.pattern_due else 0.0
+        q = 0.0
+        if ctl.pfd_en:
+            if self.k is None:
+                self.k = max(1, round(D / T)) if self.n == 0 else max(1, math.ceil(D / T - 1e-12))
+            e = self.dtot - self.d0_next - self.k * T - self.ref_shift + pat
+            w_up, w_dn, sat = pulse_widths(e, b.t_rst, T)
+            iup, idn = b.currents(ctl.comp, ctl.trim, v)
+            q = iup * w_up - idn * w_dn
+            if sat:
+                self.saturated += 1
+                self.k = max(0, self.k + (1 if e > 0 else -1))
+        else:
+            self.k = None
+            e = self.dtot - self.d0_next - max(1, round(D / T)) * T - self.ref_shift + pat
+        self.ref_shift = 0.0
+        c = b.capacitance(v)
+        if "pump" in self.parts:
+            # a share of the charge in the pulse; the rest due on VCTRL, delivered as
+            # q_due exp(-t / tau) from the pulse on: L over the coming cycle
+            share, tau = self.kern["pump_share"], self.kern["pump_tau"]
+            beta = math.exp(-T / tau) if tau > 0 else 0.0
+            phi = (tau / T - beta / (1 - beta)) if tau > 0 else 0.0
+            self.q_due += (1 - share) * q
+            late = self.q_due * (1 - beta)
+            self.q_due -= late
+            dv = share * q / c
+            v_new = v + dv + late / c
+            # the line kernel takes the late charge as a step at this P0 edge (1 - phi of it) and
+            # at the next (phi, the mean time of its arrival in the cycle as a share of T)
+            u = dv + (1 - phi) * late / c + phi * self.late_prev
+            self.late_prev = late / c
+        else:
+            v_new = v + q / c
+            u = q / c
+        if ctl.vrst:
+            v_new = b.v_reset
+            self.q_due = self.late_prev = 0.0
+            u = v_new - self.kv
+        vc = min(max(v_new, 0.0), b.vdd)
+        u += vc - v_new
+        self.vctrl = vc
+        self.kernel_advance(ctl.band, u)
+        self.n += 1
+        win = self.window_update()
+        return Cycle(samples=samples, phase_error=e, vctrl=self.vctrl, delay=D, win=win)
+
+
+KERNEL_PARTS = ("line", "pattern", "pump")
 
 
 # ---------------------------------------------------------------------------------------------

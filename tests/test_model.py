@@ -627,3 +627,203 @@ def test_window_thresholds_survive_the_record(tmp_path):
     assert md.Blocks.from_json(tmp_path / "b.json").vwin == VWIN
     linear_blocks().to_json(tmp_path / "n.json")
     assert md.Blocks.from_json(tmp_path / "n.json").vwin is None
+
+
+# --- the step kernels (Blocks.step_kernels: the line kernel with cell 0, the pattern term and the
+# pump's charge split; "The first cycles after a reference step" in odtap/model.py)
+D0_FRAC = 0.1        # cell 0's table in the tests: a tenth of the eight cells' delay
+
+
+def kernel_blocks(b=None, **kern):
+    """A record with cell 0's table and step kernels; kern overrides the neutral kernel (a line
+    kernel of [1, 0, 0], no pattern, the whole charge in the pulse: the first-order loop)."""
+    b = linear_blocks() if b is None else b
+    k = dict(line=[1.0, 0.0, 0.0], cell0=[1.0, 0.0, 0.0], pattern=[0.0, 0.0, 0.0],
+             pattern_step=300e-12, pump_share=1.0, pump_tau=0.0)
+    k.update(kern)
+    return dataclasses.replace(b, delay0={x: D0_FRAC * b.delay[x] for x in md.BANDS}, step_kernels=k)
+
+
+def test_a_kernel_of_one_is_the_first_order_model():
+    """A line kernel of [1, 0, 0] (and cell 0's the same), no pattern and the whole charge in the
+    pulse give the first-order model (no lag) to the last bit, on the measured tt blocks."""
+    b = md.Blocks.from_json(Path(__file__).parent / "cases" / "blocks_tt.json")
+    trim = md.band_trims()[1]
+    r0 = md.step_response(b, 1, trim, T, 300e-12, 40, bias_tau=0.0)
+    bk = kernel_blocks(b)
+    r1 = md.step_response(bk, 1, trim, T, 300e-12, 40)
+    assert md.Loop(bk, T).parts == frozenset(md.KERNEL_PARTS)
+    print(f"first cycles: {np.round(r1[:4] * 1e12, 3)} ps")
+    np.testing.assert_allclose(r1, r0, rtol=0, atol=1e-16)
+    # and the model with its bias lag is not that (the kernel replaces the lag)
+    assert abs(md.step_response(b, 1, trim, T, 300e-12, 40)[1] - r0[1]) > 5e-12
+
+
+def test_line_kernel_sums_over_past_steps():
+    """Dtot[n] = Dtot_s(V) - sum_j (1 - H[j]) dDtot[n - j]: with h = [0.5, 0.3, 0.2] an edge
+    launched with a VCTRL step takes 0.5 of its final change, the next 0.8, then all; cell 0 of
+    the next edge (h0 = [0.1, 0.6, 0.3]) 0.7, then all; two steps add."""
+    b = kernel_blocks(line=[0.5, 0.3, 0.2], cell0=[0.1, 0.6, 0.3])
+    loop = md.Loop(b, T, vctrl=0.85)
+    loop.kernel_start(0, 0.85)
+    dt0, d00 = loop.dtot, loop.d0_next
+    full_t = loop.dtot_static(0, 0.84) - dt0        # a 10 mV step down: slower
+    full_0 = b.cell0_delay(0, 0.84) - d00
+    assert full_t == pytest.approx(KDL * 0.01 * (1 + D0_FRAC)) and full_0 == pytest.approx(KDL * 0.01 * D0_FRAC)
+    seen = []
+    for u in (-0.01, 0.0, 0.0, 0.0):
+        loop.kernel_advance(0, u)
+        seen.append(((loop.dtot - dt0) / full_t, (loop.d0_next - d00) / full_0))
+    print("shares of the final change (edge, next cell 0):", np.round(seen, 4).tolist())
+    np.testing.assert_allclose(seen, [(0.5, 0.7), (0.8, 1.0), (1.0, 1.0), (1.0, 1.0)], atol=1e-9)
+    # a second step of the opposite sign one edge later: the sums of both
+    loop.kernel_start(0, 0.85)
+    loop.kernel_advance(0, -0.01)
+    loop.kernel_advance(0, +0.01)
+    assert (loop.dtot - dt0) / full_t == pytest.approx(0.8 - 0.5, abs=1e-9)
+    loop.kernel_advance(0, 0.0)
+    assert (loop.dtot - dt0) / full_t == pytest.approx(1.0 - 0.8, abs=1e-9)
+    loop.kernel_advance(0, 0.0)
+    assert (loop.dtot - dt0) / full_t == pytest.approx(0.0, abs=1e-9)
+
+
+def test_cell0_on_both_sides_of_the_error():
+    """e[n+1] = Dtot[n] - d0[n+1] - T: a slow cell 0 on the next edge makes the detector see less
+    than the eight cells' move. With the line kernel at once (h = [1]) and cell 0 of the next edge
+    at once too, the first edge after the step sees D's move only (cell 0 cancels); with cell 0's
+    move arriving one edge late (h0 = [0, 0, 1]), the first edge sees D's and cell 0's own."""
+    g = I0 * KDL / C
+    b = linear_blocks()
+    v, _ = md.lock_point(b, 0, T, 1, 4)
+    r_fo = md.step_response(b, 0, 4, T, 100e-12, 6, vctrl=v, bias_tau=0.0)
+    r_now = md.step_response(kernel_blocks(b), 0, 4, T, 100e-12, 6, vctrl=v, parts=("line",))
+    np.testing.assert_allclose(r_now, r_fo, rtol=0, atol=1e-16)
+    bl = kernel_blocks(b, cell0=[0.0, 0.0, 1.0])
+    r_late = md.step_response(bl, 0, 4, T, 100e-12, 6, vctrl=v, parts=("line",))
+    print(f"first cycle: {r_fo[1] * 1e12:.3f} ps (cell 0 at once), {r_late[1] * 1e12:.3f} ps (one edge late)")
+    # the step's charge moves D by g * 100 ps; cell 0 of the next edge has not moved yet, so the
+    # detector sees D's and cell 0's own move: (1 + D0_FRAC) of it
+    assert r_fo[1] == pytest.approx(100e-12 * g, rel=1e-6)
+    assert r_late[1] == pytest.approx(100e-12 * g * (1 + D0_FRAC), rel=1e-6)
+
+
+def test_pattern_term_in_the_steps_cycles():
+    """The pattern term adds p[k] to the comparisons k = 0, 1, 2 from the reference step's own on
+    (with the detector off, nothing else moves); a step of another size raises."""
+    p = [2.8e-12, -4.2e-12, -1.2e-12]
+    b = kernel_blocks(pattern=p)
+    off = md.Controls(band=0, trim=4, pfd_en=0)
+
+    def run(parts, step=300e-12):
+        loop = md.Loop(b, T, vctrl=0.85, parts=parts)
+        out = []
+        for i in range(6):
+            if i == 1:
+                loop.phase_step(step)
+            out.append(loop.step(off).phase_error)
+        return np.array(out)
+    d = run(("line", "pattern")) - run(("line",))
+    print("pattern seen:", np.round(d * 1e12, 4))
+    np.testing.assert_allclose(d, [0, *p, 0, 0], atol=1e-18)
+    with pytest.raises(md.ModelError):
+        run(("line", "pattern"), step=100e-12)
+    # the wrong sign is caught: the answer is not its mirror
+    assert not np.allclose(d, -np.array([0, *p, 0, 0]), atol=1e-13)
+
+
+def test_pump_split_delivers_the_rest_late():
+    """One pulse of charge q with the pump's split (share s, time constant tau): VCTRL moves by
+    s q / C in the pulse, and by the next comparisons q / C (1 - (1 - s) beta^(n+1)), beta =
+    exp(-T / tau); in all q / C, as the first-order model puts it in the pulse. The line kernel's
+    VCTRL reaches VCTRL once the charge is in."""
+    s, tau = 0.63, 3.5e-9
+    b = kernel_blocks(pump_share=s, pump_tau=tau)
+    v0 = 0.85
+    loop = md.Loop(b, T, vctrl=v0, parts=("pump",))
+    loop.k = 1
+    loop.phase_step(300e-12)                            # a 300 ps error (DN) in it
+    c = loop.step(md.Controls(band=0, trim=4))          # one comparison with the detector on
+    iup = I0 * (4 + 4) / 8
+    q = iup * (TRST + max(c.phase_error, 0)) - iup * (TRST + max(-c.phase_error, 0))
+    beta = math.exp(-T / tau)
+    got = [c.vctrl]
+    for _ in range(5):
+        got.append(loop.step(md.Controls(band=0, trim=4, pfd_en=0)).vctrl)
+    want = [v0 + q / C * (1 - (1 - s) * beta ** (n + 1)) for n in range(6)]
+    print(f"q/C {q / C * 1e3:.4f} mV; VCTRL - v0 (mV):", np.round((np.array(got) - v0) * 1e3, 5))
+    assert abs(q / C) > 1e-3
+    np.testing.assert_allclose(got, want, rtol=0, atol=1e-12)
+    for _ in range(40):
+        loop.step(md.Controls(band=0, trim=4, pfd_en=0))
+    assert loop.vctrl == pytest.approx(v0 + q / C, abs=1e-12)
+    assert loop.kv == pytest.approx(loop.vctrl, abs=1e-12)
+
+
+def test_kernels_keep_the_lock_point_and_the_static_error():
+    """At a steady VCTRL each state reduces to the first-order model: from a start 10 mV off, the
+    model with realistic kernels settles to the same static error and VCTRL (closed_spe's run),
+    on the measured tt blocks."""
+    b = md.Blocks.from_json(Path(__file__).parent / "cases" / "blocks_tt.json")
+    trim = md.band_trims()[1]
+    bk = kernel_blocks(b, line=[0.49, 0.42, 0.07, 0.02], cell0=[0.05, 0.6, 0.3, 0.05],
+                       pattern=[2.8e-12, -4.2e-12, -1.2e-12], pump_share=0.63, pump_tau=3.5e-9)
+    v, spe = md.lock_point(bk, 1, T, 1, trim)
+    assert (v, spe) == md.lock_point(b, 1, T, 1, trim)
+    out = {}
+    for name, blk, kw in (("first-order", b, dict(bias_tau=0.0)), ("kernels", bk, {})):
+        loop = md.Loop(blk, T, vctrl=v + 0.01, **kw)
+        errs = [loop.step(md.Controls(band=1, trim=trim)).phase_error for _ in range(600)]
+        out[name] = (np.mean(errs[-20:]), loop.vctrl, np.ptp(errs[-20:]))
+    print({k: (x[0] * 1e12, x[1], x[2] * 1e12) for k, x in out.items()})
+    assert out["kernels"][0] == pytest.approx(spe, abs=1e-16)
+    assert out["kernels"][0] == pytest.approx(out["first-order"][0], abs=1e-16)
+    assert out["kernels"][1] == pytest.approx(v, abs=1e-9)
+    assert out["kernels"][2] < 1e-16
+
+
+def test_kernels_in_the_record_and_refusals(tmp_path):
+    b = kernel_blocks(line=[0.5, 0.4, 0.1], pump_share=0.6, pump_tau=3e-9)
+    b.to_json(tmp_path / "b.json")
+    r = md.Blocks.from_json(tmp_path / "b.json")
+    assert r.step_kernels["line"] == [0.5, 0.4, 0.1] and r.step_kernels["pump_tau"] == 3e-9
+    np.testing.assert_array_equal(r.delay0[2], b.delay0[2])
+    doc = json.loads((tmp_path / "b.json").read_text())
+    for key, bad in (("line", [0.5, 0.2]), ("line", []), ("pattern", [1e-9]), ("pump_share", 0.0),
+                     ("pump_tau", -1e-9), ("pattern_step", 0.0), ("cell0", ["x"]), ("pump_share", None)):
+        d = json.loads(json.dumps(doc))
+        d["step_kernels"][key] = bad
+        with pytest.raises(md.ModelError):
+            md.Blocks.from_dict(d)
+    d = json.loads(json.dumps(doc))
+    del d["step_kernels"]["pattern"]
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_dict(d)
+    d = json.loads(json.dumps(doc))
+    del d["delay0"]                       # kernels without cell 0's table
+    with pytest.raises(md.ModelError):
+        md.Blocks.from_dict(d)
+    # a record without kernels: the parts can't be asked for
+    with pytest.raises(md.ModelError):
+        md.Loop(linear_blocks(), T, parts=("line",))
+    with pytest.raises(md.ModelError):
+        md.Loop(b, T, parts=("bias",))
+
+
+def test_a_model_without_the_kernels_fails_against_one_with_them():
+    """The agreement catches each missing state: scored against the model with realistic kernels
+    on the measured tt blocks, taken as the truth, the first-order model and the line kernel
+    alone score over 20 %."""
+    b = md.Blocks.from_json(Path(__file__).parent / "cases" / "blocks_tt.json")
+    trim = md.band_trims()[1]
+    bk = kernel_blocks(b, line=[0.3, 0.5, 0.15, 0.05], cell0=[0.05, 0.6, 0.3, 0.05],
+                       pattern=[2.8e-12, -6e-12, -2e-12], pump_share=0.6, pump_tau=3.5e-9)
+    r = md.step_response(bk, 1, trim, T, 300e-12, 40)
+    tau = md.tau_1e(r[1:], T)
+    scores = {}
+    for name, kw in (("first-order", dict(parts=(), bias_tau=0.0)), ("line", dict(parts=("line",))),
+                     ("all", {})):
+        rm = md.step_response(bk, 1, trim, T, 300e-12, 40, **kw)
+        scores[name] = md.step_error_pct(tau, md.tau_1e(rm[1:], T), r, rm)
+    print(scores)
+    assert scores["all"] == pytest.approx(0.0, abs=1e-9)
+    assert scores["first-order"] > 20 and scores["line"] > 20

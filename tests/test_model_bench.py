@@ -381,23 +381,214 @@ def test_line_bias_lag_from_the_line_decks(tmp_path):
         bl.line_bias_lag(folders, vdd)
 
 
-def test_step_figures_score_the_model_with_and_without_the_lag():
+def step_kernel_record(b):
+    """The measured tt blocks with cell 0's table (a tenth of the line) and realistic step
+    kernels (the scale of the tt figures in the note "Model agreement")."""
     import dataclasses
-    b = dataclasses.replace(md.Blocks.from_json(CASES / "blocks_tt.json"), bias_tau=2.2e-9)
+    k = dict(line=[0.49, 0.42, 0.07, 0.02], cell0=[0.05, 0.6, 0.3, 0.05],
+             pattern=[2.8e-12, -4.2e-12, -1.2e-12], pattern_step=mb.STEP, pump_share=0.63,
+             pump_tau=3.5e-9, band=1, trim=3, vctrl=0.8158, dv=bl.KERN_DV)
+    return dataclasses.replace(b, delay0={x: 0.1 * b.delay[x] for x in md.BANDS}, step_kernels=k)
+
+
+def test_step_figures_score_the_model_and_its_variants():
+    import dataclasses
+    b = step_kernel_record(dataclasses.replace(md.Blocks.from_json(CASES / "blocks_tt.json"),
+                                               bias_tau=2.2e-9))
     trim = md.band_trims()[1]
     v0 = md.lock_point(b, 1, T, 1, trim)[0]
-    # the transistor response stood in for by the model with the lag itself: zero with the lag
+    # the transistor response stood in for by the model with the kernels itself: zero for it,
+    # and each variant without a part scores higher
     r = md.step_response(b, 1, trim, T, mb.STEP, 31, vctrl=v0)
     out, data = mb.step_figures(b, 1, trim, T, r, np.zeros(10), v0)
-    print({k: out[k] for k in ("step_error_pct", "step_error_nolag_pct", "step_error_old_pct",
-                               "step_error_nolag_old_pct", "bw_loop_mhz", "bw_loop_nolag_mhz")})
+    print({k: round(out[k], 3) for k in ("step_error_pct", "step_error_pattern_pct", "step_error_line_pct",
+                                         "step_error_lag_pct", "step_error_nolag_pct", "first_gap_nolag_pct")})
     assert out["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert out["step_error_nolag_pct"] > 10
+    assert out["first_gap_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert out["step_error_nolag_pct"] > 20 and out["step_error_lag_pct"] > 20
+    assert out["step_error_line_pct"] > out["step_error_pattern_pct"] > 1
+    assert out["model_first_ps"] == pytest.approx(r[1] * 1e12)
     assert out["bias_tau_ns"] == pytest.approx(2.2)
+    assert out["kernel_h0"] == pytest.approx(0.49) and out["kernel_p1_ps"] == pytest.approx(-4.2)
     assert out["bw_loop_nolag_mhz"] == pytest.approx(out["bw_formula_mhz"], rel=0.01)
-    assert len(data["r_model_nolag"]) == len(data["r_tr"]) == 31
+    assert len(data["r_model_nolag"]) == len(data["r_tr"]) == len(data["r_model"]) == 31
+    with pytest.raises(mb.BenchError):
+        mb.step_figures(dataclasses.replace(b, step_kernels=None), 1, trim, T, r, np.zeros(10), v0)
     with pytest.raises(mb.BenchError):
         mb.step_figures(dataclasses.replace(b, bias_tau=None), 1, trim, T, r, np.zeros(10), v0)
+
+
+def test_pre_step_slope_known_answer():
+    n = np.arange(10)
+    assert mb.pre_slope(1e-12 + 0.05e-12 * n) == pytest.approx(0.05e-12)
+    assert mb.pre_slope(3e-12 - 0.01e-12 * n) == pytest.approx(-0.01e-12)
+    # a drift of 0.05 ps a cycle is over the bound, 0.01 ps under it, either sign
+    assert abs(mb.pre_slope(0.05e-12 * n)) > mb.PRE_SLOPE_MAX > abs(mb.pre_slope(-0.01e-12 * n))
+    with pytest.raises(mb.BenchError):
+        mb.pre_slope(np.array([1e-12, np.nan, 0, 0]))
+    with pytest.raises(mb.BenchError):
+        mb.pre_slope(np.array([1e-12, 0]))
+
+
+# ---- the step kernels' decks (odtap.blocks: kernel_post, pump_split_post)
+def _wave(t, rises, vdd, high=2.0e-9, ramp=20e-12):
+    """A node that rises through vdd / 2 at each time of `rises` and falls `high` later."""
+    v = np.zeros_like(t)
+    for r in rises:
+        up = np.clip((t - r) / ramp + 0.5, 0, 1)
+        dn = np.clip((t - r - high) / ramp + 0.5, 0, 1)
+        v += vdd * (up - dn)
+    return v
+
+
+def _kern_table(folder, vdd, d_tot, d0, ref_shift=0.0):
+    """A kernel deck's table: REF's rising edges at the line harness's times (plus ref_shift from
+    edge KERN_EDGE0 on, after a 0.1 ns buffer), P0 d0[j] after REF, P8 d_tot[j] after REF."""
+    folder.mkdir(parents=True, exist_ok=True)
+    n = len(d_tot)
+    ref = np.array([bl.REF_T0 + j * bl.T_REF + 0.1e-9 + (ref_shift if j >= bl.KERN_EDGE0 else 0.0)
+                    for j in range(n)])
+    t = np.arange(0, bl.kernel_tstop(ref_shift), 5e-12)
+    cols = [np.full_like(t, 0.8), _wave(t, ref, vdd), _wave(t, ref + d0, vdd), _wave(t, ref + d_tot, vdd)]
+    rows = "\n".join(" ".join(f"{x:.10e}" for x in row) for row in zip(t, *cols))
+    (folder / "kern.txt").write_text("time v(vc) v(ref) v(p0) v(p8)\n" + rows + "\n")
+
+
+def _kern_blocks(gain_tot=6e-9, gain0=0.5e-9):
+    vg = np.round(np.arange(0.30, 1.80 + 1e-9, 0.01), 4)
+    delay = {b: 6e-9 * (1 + 0.3 * b) - (gain_tot - gain0) * (vg - 0.85) for b in md.BANDS}
+    d0 = {b: 0.6e-9 - gain0 * (vg - 0.85) for b in md.BANDS}
+    cur = {(1, k): np.full(vg.size, 20e-6) for k in md.CODES}
+    return md.Blocks(corner="t", vdd=1.8, vgrid=vg, delay=delay, iup=cur, idn=dict(cur), t_rst=200e-12,
+                     c_loop=1.6e-12, v_reset=1.8, delay0=d0)
+
+
+H_TOT = [0.5, 0.9, 0.98, 0.998, 1.0, 1.0, 1.0]
+H_0 = [0.05, 0.7, 0.97, 1.0, 1.0, 1.0, 1.0]
+
+
+def _kern_folders(tmp_path, vdd=1.8, fin_tot=24e-12, fin_0=2e-12, h_tot=H_TOT):
+    E0, n = bl.KERN_EDGE0, bl.KERN_EDGE0 + bl.KERN_EDGES
+    base_t = np.full(n, 5.6e-9)
+    base_0 = np.full(n, 0.6e-9) + 1e-12 * np.arange(n)        # a settling drift, in every deck
+    st_t, st_0 = base_t.copy(), base_0.copy()
+    st_t[E0:] += fin_tot * np.array(h_tot)
+    st_0[E0:] += fin_0 * np.array(H_0)
+    pt_t, pt_0 = base_t.copy(), base_0.copy()
+    pt_t[E0] += -4e-12
+    pt_t[E0 + 1] += -1e-12
+    pt_0[E0] += -2.8e-12
+    f = {k: tmp_path / k for k in ("kern_base", "kern_vstep", "kern_refstep")}
+    _kern_table(f["kern_base"], vdd, base_t, base_0)
+    _kern_table(f["kern_vstep"], vdd, st_t, st_0)
+    _kern_table(f["kern_refstep"], vdd, pt_t, pt_0, ref_shift=300e-12)
+    return f
+
+
+def test_kernel_post_known_kernel_and_pattern(tmp_path):
+    b = _kern_blocks()
+    out, info = bl.kernel_post(_kern_folders(tmp_path), 1.8, 0, 0.85, b)
+    print(out, {k: round(v, 4) for k, v in info.items() if k.startswith(("kern_H", "pattern_"))})
+    np.testing.assert_allclose(np.cumsum(out["line"]), H_TOT[:bl.KERN_LEN], atol=2e-3)
+    np.testing.assert_allclose(np.cumsum(out["cell0"]), H_0[:bl.KERN_LEN], atol=2e-3)
+    np.testing.assert_allclose(out["pattern"], [2.8e-12, -4e-12, -1e-12], atol=0.02e-12)
+    assert info["kern_final_ps"] == pytest.approx(24, abs=0.05)
+
+
+def test_kernel_post_refuses_wrong_inputs(tmp_path):
+    b = _kern_blocks()
+    # the wrong sign (the line faster for a lower VCTRL)
+    with pytest.raises(bl.BenchError):
+        bl.kernel_post(_kern_folders(tmp_path / "a", fin_tot=-24e-12), 1.8, 0, 0.85, b)
+    # a final change twice off the tables' static one
+    with pytest.raises(bl.BenchError):
+        bl.kernel_post(_kern_folders(tmp_path / "b", fin_tot=80e-12), 1.8, 0, 0.85, b)
+    # not settled by edge 4
+    with pytest.raises(bl.BenchError):
+        bl.kernel_post(_kern_folders(tmp_path / "c", h_tot=[0.3, 0.5, 0.7, 0.8, 0.9, 1.0, 1.0]), 1.8, 0, 0.85, b)
+    # a missing or garbled table
+    f = _kern_folders(tmp_path / "d")
+    (f["kern_vstep"] / "kern.txt").unlink()
+    with pytest.raises((bl.BenchError, ms.MeasureError)):
+        bl.kernel_post(f, 1.8, 0, 0.85, b)
+    f = _kern_folders(tmp_path / "e")
+    (f["kern_base"] / "kern.txt").write_text("time v(vc) v(ref) v(p0) v(p8)\n1 2 3\n4 5 6\n")
+    with pytest.raises((bl.BenchError, ms.MeasureError)):
+        bl.kernel_post(f, 1.8, 0, 0.85, b)
+
+
+def _split_tables(tmp_path, vdd=1.8, share=0.6, tau=4e-9, fin=-5e-3, t_end=11.85e-9, step=300e-12):
+    """The pump's two decks: base VCTRL with a slow drift and a switching kick every cycle; err
+    the same with its edges `step` later from the error on, plus the error's charge (share of it
+    at t_end, the rest with tau). UP and DN pulse every cycle; in the error's cycle DN is wider."""
+    f = {k: tmp_path / k for k in ("pump_base", "pump_err")}
+    t = np.arange(0, bl.PUMP_CLK_T0 + bl.PUMP_EDGE0 * bl.T_REF + bl.PUMP_AFTER, 5e-12)
+    for name, folder in f.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        err = name == "pump_err"
+        edges = np.array([bl.PUMP_CLK_T0 + k * bl.T_REF + (step if err and k >= bl.PUMP_EDGE0 else 0)
+                          for k in range(8)])
+        v = 0.8 - 2e-6 * t / 1e-9
+        for tk in edges:
+            v = v + 0.3e-3 * np.exp(-((t - tk - 0.3e-9) / 0.1e-9) ** 2)
+        up = _wave(t, edges + 0.25e-9, vdd, high=0.2e-9)
+        dn_r = edges + 0.25e-9
+        if err:
+            dn_r[bl.PUMP_EDGE0] -= step
+        dn = np.zeros_like(t)
+        for j, r in enumerate(dn_r):
+            dn += _wave(t, [r], vdd, high=(edges[j] + 0.45e-9) - r)
+        if err:
+            m = t >= t_end
+            ramp = np.clip((t - (t_end - 0.3e-9)) / 0.3e-9, 0, 1) * share * fin
+            late = np.where(m, (1 - share) * fin * (1 - np.exp(-(t - t_end) / tau)), 0.0)
+            v = v + ramp + late
+        rows = "\n".join(" ".join(f"{x:.10e}" for x in row) for row in zip(t, v, up, dn))
+        (folder / "split.txt").write_text("time v(vcd1) v(up1) v(dn1)\n" + rows + "\n")
+    return f
+
+
+def test_pump_split_known_share_and_tau(tmp_path):
+    t_end = bl.PUMP_CLK_T0 + bl.PUMP_EDGE0 * bl.T_REF + 300e-12 + 0.45e-9
+    out, info = bl.pump_split_post(_split_tables(tmp_path, t_end=t_end), 1.8, 300e-12)
+    print(out, info)
+    assert out["share"] == pytest.approx(0.6, abs=0.01)
+    assert out["tau"] == pytest.approx(4e-9, rel=0.03)
+    assert info["pump_split_final_mv"] == pytest.approx(-5.0, abs=0.05)
+    assert info["pump_split_t_end_ns"] == pytest.approx(t_end * 1e9, abs=0.01)
+
+
+def test_pump_split_refuses_wrong_inputs(tmp_path):
+    t_end = bl.PUMP_CLK_T0 + bl.PUMP_EDGE0 * bl.T_REF + 300e-12 + 0.45e-9
+    # an UP charge (the wrong sign)
+    with pytest.raises(bl.BenchError):
+        bl.pump_split_post(_split_tables(tmp_path / "a", fin=+5e-3, t_end=t_end), 1.8, 300e-12)
+    # not settled at the run's end
+    with pytest.raises(bl.BenchError):
+        bl.pump_split_post(_split_tables(tmp_path / "b", tau=15e-9, t_end=t_end), 1.8, 300e-12)
+    f = _split_tables(tmp_path / "c", t_end=t_end)
+    (f["pump_err"] / "split.txt").unlink()
+    with pytest.raises((bl.BenchError, ms.MeasureError)):
+        bl.pump_split_post(f, 1.8, 300e-12)
+
+
+def test_line_and_clock_edges_carry_the_step():
+    ev = bl.line_ref_edges(1.8, 30e-9, 300e-12, bl.KERN_EDGE0)
+    rises = [t for t, lv in ev if lv > 0]
+    falls = [t for t, lv in ev if lv == 0]
+    t_s = bl.REF_T0 + bl.KERN_EDGE0 * bl.T_REF
+    assert rises[bl.KERN_EDGE0] == pytest.approx(t_s + 300e-12)
+    assert rises[bl.KERN_EDGE0 - 1] == pytest.approx(t_s - bl.T_REF)
+    # the low phase before the step is T/2 + 300 ps long; the falls after it come late too
+    f_before = max(x for x in falls if x < t_s)
+    assert rises[bl.KERN_EDGE0] - f_before == pytest.approx(bl.T_REF / 2 + 300e-12, abs=1e-13)
+    assert min(x for x in falls if x > t_s) == pytest.approx(t_s + 2.5e-9 + 300e-12)
+    ck = bl.clock_edges(1.8, 30e-9, 300e-12, 2)
+    cr = [t for t, lv in ck if lv > 0]
+    assert cr[1] == pytest.approx(bl.PUMP_CLK_T0 + bl.T_REF) and cr[2] == pytest.approx(bl.PUMP_CLK_T0 + 2 * bl.T_REF + 300e-12)
+    assert bl.pwl_edges([(1e-9, 1.8)], 0.0, 100e-12) == "pwl(0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8)"
+    with pytest.raises(bl.BenchError):
+        bl.pwl_edges([(1e-9, 1.8), (0.5e-9, 0.0)], 0.0, 100e-12)
 
 
 # ---- the static decks' pump reference: the line's bias chain alone (odtap.blocks.vcdl_dc_cut)
