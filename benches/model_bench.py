@@ -147,10 +147,30 @@ Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole
 loop.sp's reference period (rtl/odtap_ctrl.sv run in cocotb against the model with this run's
 blocks, as for lock_time_us; the loop's operating point at this corner, printed as band and trim),
 VCTRL preset (vinit) to the model's lock point for that band and trim, a delay step of step_ps = 300 ps on REF's edges from
-reference cycle step_cycle on (n_pre cycles, enough by the model's decay for a 20 ps start error
-to fall under 0.5 ps, 50..80), and n_post cycles after it (3.5 model time constants, 24..80).
+reference cycle step_cycle on (n_pre cycles, enough by the model's decay a = 1 - g for the drift
+of a 40 ps start error, 40 ps g a^n, to fall under the settling check's 0.02 ps a cycle below;
+50..90: 50 / 64 / 50 at tt / ss_hot / ff_cold on the runs at 9f82ccf), and n_post cycles after it
+(3.5 model time constants, 24..80).
 The transistor loop must be settled before the step: its phase error over the 10 cycles before
-it varies by under 2 ps peak to peak, or the bench fails.
+it varies by under 2 ps peak to peak and its least-squares slope there is under 0.02 ps a cycle
+either way (PRE_SLOPE_MAX; the response's baseline is those cycles' mean, and a drift of 0.1 ps a
+cycle left in it moves tau_tr by about 7 %, this bound by about 1.4 %), or the bench fails (its
+errors then go to step.json); printed as pre_pp_ps and pre_slope_ps_per_cycle.
+The step kernels (odtap/blocks.py, section "step kernels"; odtap.model's "The first cycles after a
+reference step"): before the loop run, five short block decks at the step's operating point (the
+logic's band and trim, VCTRL at the model's lock point), in this run: kern_base, kern_vstep,
+kern_refstep (benches/line.sp's netlist, REF running; VCTRL stepped by -4 mV in the window of the
+pump's pulse, P0's edge -64 to +236 ps; or REF stepped by step_ps as loop.sp does; or neither, the
+reference) and pump_base, pump_err (benches/pump.sp's PFD-driven copy, VCTRL free on odtap_cloop,
+the step's trim, COMP = 1; one phase error of step_ps, or none). Their figures, printed:
+kern_H<k>, kern_H0_<k> (the share of the final change that edge k takes, REF -> P8 and cell 0),
+kern_final_ps and kern_final_table_ps (the final change against the line tables'),
+pattern_<k>_ps (k = 0..3; 0..2 are the model's), pattern_line_<j>_ps and pattern_cell0_<j>_ps
+(each edge's own moves), pump_split_share, pump_split_tau_ns, pump_split_end_mv,
+pump_split_final_mv. The record with them is $SIGNOFF_DIR/blocks_step.json (blocks.json stays what
+the logic ran against). Cost at tt (the decks of 9f82ccf on the tt model bench run's header and
+netlist, 2 at once): 42 / 46 / 36 s of CPU for the three line decks (55 ns each) and 74 s for
+each pump deck (31 ns), 272 s in all.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
 lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
 The model runs the same step from its own lock point (the transistor loop settles at another
@@ -161,20 +181,28 @@ step).
   step_error_pct   odtap.model.step_error_pct: the larger of |tau_model / tau_tr - 1| and the
                    largest gap between the two responses from the first cycle after the step on
                    (the step's own cycle, where both detectors see the step, left out) as a
-                   share of the transistor response's peak over those cycles, in %. The model is odtap.model's with the line's bias lag (Blocks.bias_tau,
-                   measured on this run's own line decks: odtap.blocks.line_bias_lag, printed
-                   as bias_tau_ps with each band's VBP and VBN lags b<b>_bias_lag_p_ps,
-                   b<b>_bias_lag_n_ps)
-  step_error_nolag_pct, tau_model_nolag_ns, gap_nolag_pct, model_nolag_first_ps,
-  model_nolag_peak_ps   for the reader: the same with the model run without the lag
-                   (Loop(bias_tau=0), the first-order loop)
+                   share of the transistor response's peak over those cycles, in %. The model is
+                   odtap.model's with the step kernels measured in this run (every part: the
+                   line kernel with cell 0, the pattern term, the pump's split)
+  step_error<v>_pct, tau_model<v>_ns, tau_err<v>_pct, gap<v>_pct, first_gap<v>_pct,
+  model<v>_first_ps, model<v>_peak_ps   the same figures of each model variant (MODEL_VARIANTS;
+                   <v> empty: the row's model): _pattern without the pump's split, _line the line
+                   kernel alone, _lag the earlier model with the bias lag (Blocks.bias_tau, the
+                   line decks' VBP and VBN behind the ramp: odtap.blocks.line_bias_lag, printed
+                   as bias_tau_ps with each band's b<b>_bias_lag_p_ps, b<b>_bias_lag_n_ps) and
+                   no kernels, _nolag the first-order loop (Loop(bias_tau=0)); first_gap: the
+                   gap in the first cycle after the step alone
+  kernel_h<k>, kernel_h0_<k>, kernel_p<k>_ps, kernel_pump_share, kernel_pump_tau_ns   the
+                   kernels the model took
+  spe_comp_kernels_ps   for the reader: spe_comp_ps's closed run with the step kernels, at the
+                   step's band and trim (the kernels leave the static error as it is)
   tr_first_ps, model_first_ps   the responses in the first cycle after the step
   bias_tau_ns, lag_abar, lag_beta   the lag and its linearised weights at the step's operating
                    point (odtap.model.lag_weights)
-  bw_loop_mhz, bw_loop_nolag_mhz, bw_formula_mhz   for the reader: the linearised loop's -3 dB
-                   point at the step's operating point with and without the lag
+  bw_loop_lag_mhz, bw_loop_nolag_mhz, bw_formula_mhz   for the reader: the linearised loop's
+                   -3 dB point at the step's operating point with and without the lag
                    (odtap.model.closed_loop_bw) and the bandwidth rows' formula there
-                   (odtap.model.bandwidth, which the lag leaves alone)
+                   (odtap.model.bandwidth, which neither the lag nor the kernels move)
   step_error_old_pct, step_error_nolag_old_pct   for the reader: the figure's earlier
                    definition on the same responses (odtap.model.step_error_step_share_pct: the
                    gap over every cycle from the step's own on, as a share of the step), which
@@ -193,8 +221,8 @@ step).
   gap_pct          for the reader: the gap part of step_error_pct (odtap.model.response_gap_pct)
   gap_step_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
                    (gap_step_pct: the largest gap over every cycle as a share of the step)
-The step responses (r_tr, r_model, r_model_nolag) go to $SIGNOFF_DIR/step.json (for
-scripts/model_plots.py).
+The step responses (r_tr, and r_model<v> for each model variant) and the kernels go to
+$SIGNOFF_DIR/step.json (for scripts/model_plots.py).
 """
 from __future__ import annotations
 
@@ -220,7 +248,10 @@ T_DEFAULT = 5e-9                  # s, the 200 MHz reference of spe_* and lock_t
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
 STEP = 300e-12                    # s, the agreement's reference delay step
-PRE_ERR, PRE_LEFT = 20e-12, 0.5e-12   # s: start error assumed, and what may be left of it at the step
+PRE_ERR = 40e-12                  # s: the start error assumed (the model's lock point against the
+#                                   transistor loop's): at ss_hot the run at 9f82ccf still drifted
+#                                   by 0.045 ps a cycle at cycle 49 (50 cycles before the step), the
+#                                   settling of a start error of about 36 ps at the model's decay
 POST_TAUS = 3.5                   # time constants followed after the step
 N_PRE_MIN = 50                    # cycles before the step at least: the transistor loop has a slower
                                   # state than the model's (at ff_cold its error still rose 2.3 ps over
@@ -578,10 +609,10 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
         raise BenchError(f"the logic's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
     g = md.loop_gain(blocks, band, lp[0], 1, trim)
     a = 1 - g
-    # counts from the model's decay a = 1 - g a cycle: the start error (the model's lock point
-    # against the transistors', PRE_ERR) falls under PRE_LEFT before the step, and the response
-    # is followed for POST_TAUS time constants
-    n_pre = int(np.clip(math.ceil(math.log(PRE_LEFT / PRE_ERR) / math.log(a)), N_PRE_MIN, 80))
+    # counts from the model's decay a = 1 - g a cycle: the start error (PRE_ERR) drifts by
+    # PRE_ERR g a^n in cycle n, which must fall under PRE_SLOPE_MAX before the step (the settling
+    # check), and the response is followed for POST_TAUS time constants
+    n_pre = pre_cycles(g)
     n_post = int(np.clip(math.ceil(POST_TAUS / -math.log(a)), 24, 80))
     ncyc = n_pre + n_post
     text_deck, _ = loop_deck(e, dict(ncyc=ncyc, band=band, trimcode=trim, vinit=lp[0],
@@ -636,6 +667,15 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
     data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=n_pre,
                 vctrl_tr=v_tr, figures=out)
     return out, data
+
+
+def pre_cycles(g: float) -> int:
+    """Cycles before the step: the first n at which the drift of a start error PRE_ERR at the
+    model's decay a = 1 - g, PRE_ERR g a^n a cycle, lies under PRE_SLOPE_MAX (N_PRE_MIN..90)."""
+    if not 0 < g < 1:
+        raise BenchError(f"loop gain g = {g:.4g} a cycle: not a first-order loop's")
+    n = math.ceil(math.log(PRE_SLOPE_MAX / (PRE_ERR * g)) / math.log(1 - g))
+    return int(np.clip(n, N_PRE_MIN, 90))
 
 
 def pre_slope(pre: np.ndarray) -> float:

@@ -17,7 +17,11 @@ line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line be
 What is measured, and how, is in benches/model_bench.py's docstring ("Block measurements"), and
 besides: the line's bias lag (line_bias_lag, Blocks.bias_tau), the delay of VBP and VBN behind
 the line decks' slow VCTRL ramp by the line bench's method (bias_lag), the mean of the two nodes
-and of the four bands, which odtap/model.py takes as its bias node's time constant.
+and of the four bands, which odtap/model.py takes as its bias node's time constant; cell 0's
+table (the input stage, REF -> P0, per band: Blocks.delay0); and, in the agreement bench only,
+the step kernels (section "step kernels" below: the line's per-edge kernel with cell 0, the
+reference step's pattern term and the pump's charge split, five short decks at the step's
+operating point, Blocks.step_kernels).
 """
 from __future__ import annotations
 

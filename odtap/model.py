@@ -75,6 +75,49 @@ closed_loop_bw() the linearised loop's -3 dB point with and without them. A Bloc
 before the lag was measured (bias_tau None), or Loop(..., bias_tau=0), gives the first-order
 model above.
 
+The first cycles after a reference step (Blocks.step_kernels and Blocks.delay0; Loop(parts=...)).
+Three block measurements at the step's operating point (the agreement bench's, odtap.blocks
+"step kernels": the band and trim that the logic locks there, VCTRL at the model's lock point)
+give the model three states, each of which reduces to the first-order loop above at a steady
+VCTRL (so the lock point, the static error, g and the bandwidth rows stay):
+  - the line kernel ("line"). P0 is REF after cell 0, a starved cell on the same bias, so the
+    detector sees
+        e[n+1] = Dtot[n] - d0[n+1] - k T        Dtot: REF -> P8 of the edge launched at P0's
+                                                edge n (cell 0 and the eight cells); d0[n+1]:
+                                                REF -> P0 of the next edge (cell 0)
+    (at a steady VCTRL d0 cancels and e = D - k T). Each edge's delay is the sum of the kernel
+    over the past VCTRL steps u[m] (at P0's edges m, in the window that the pump's pulse takes):
+        Dtot[n]   = Dtot_s(Vk[n]) - sum_j (1 - H[j])    dDtot[n - j]
+        d0[n + 1] = d0_s(Vk[n])   - sum_j (1 - H0[j+1]) dd0[n - j]
+        Vk[n] = Vk[n-1] + u[n],  dDtot[m] = Dtot_s(Vk[m]) - Dtot_s(Vk[m-1]) (dd0 likewise),
+    Dtot_s = d0_s + D_band the line tables at a steady VCTRL (cell 0's own, Blocks.delay0), and
+    H[j] = h[0] + ... + h[j] (1 after the last tap): h and h0 are the per-edge kernels, the share
+    of the final change that edge k = 0, 1, 2, 3 after a VCTRL step takes, measured by a VCTRL
+    step of a few mV with REF running (odtap.blocks.kernel_post). h0[0] (the step's own edge's
+    cell 0, whose crossing ends as the pulse begins) is measured and not used: its comparison is
+    already under way. A kernel of [1, 0, 0] is the first-order model. The kernel replaces the
+    bias lag (bias_tau) when it is there. A band change starts the kernel afresh.
+  - the pattern term ("pattern"): the reference step itself disturbs the line (every REF edge
+    from the step on comes later, so the low phase before it lasts T/2 + the step, and the
+    stepped rising edge crosses the first cells beside the falling edge already in the line):
+    p[k], the moves at the detector of the comparisons k = 0, 1, 2 from the step's own on,
+    measured with VCTRL held and the agreement's own step, is added to them (phase_step; for
+    that step only: another raises).
+  - the pump's charge split ("pump"): a share s of a comparison's charge q reaches VCTRL in the
+    pulse, the rest later (odtap_cp's dummy branch steers the idle side's current and its
+    follower couples the move into VCTRL against the pulse, then gives it back); measured with
+    the pump's PFD-driven copy, VCTRL free, one phase error of the step's width. State q_due, the
+    charge still due, delivered as q_due exp(-t / tau):
+        V += s q / C at the pulse; q_due += (1 - s) q; L = q_due (1 - exp(-T / tau)) arrives
+        over the next cycle (V += L / C, q_due -= L)
+    and the line kernel takes L as a VCTRL step split between this P0 edge (1 - phi of it) and
+    the next (phi = tau / T - beta / (1 - beta), beta = exp(-T / tau): the mean time of its
+    arrival in the cycle as a share of T; a step between two edges taken as the line's answers
+    to steps at the two edges, weighted by where it falls). In all the charge is q, as above.
+Loop(parts=()) leaves all three out (the model above, with the bias lag when it is set);
+parts=("line",) or ("line", "pattern") some of them (the agreement bench scores each, for the
+reader).
+
 Tap samples (odtap_tapsamp on P0's rising edge, taps P1 P3 P5 P7 = Q0..Q3, 50 % duty reference):
 Q_i = 1 when (k_i D / 8) mod T lies in (T/2, T], k_i = 1, 3, 5, 7. One period gives 1100 (12),
 two periods 1010 (10), the minimum delay (T/2 .. 0.8 T) 0000 or 1000.

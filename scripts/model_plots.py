@@ -1,8 +1,10 @@
 """Plots of the sampled model (make model-plots), from the newest model and agreement runs at tt.
 
 docs/step_tt.png       the agreement bench at tt: the phase-error response of the transistor loop
-                       (odtap_core, benches/loop.sp) and of the model, with the line's bias lag and
-                       without it, to the same reference phase step, each minus its run without
+                       (odtap_core, benches/loop.sp) and of the model (with the step kernels, with
+                       the earlier bias lag instead, and the first-order loop; a record from before
+                       the kernels: with and without the lag) to the same reference phase step,
+                       each minus its run without
                        the step ($SIGNOFF_DIR/step.json); `model_plots.py --step-run OUT` draws it
                        alone from the run made with `--out OUT`
 docs/lock_model_tt.png the model bench at tt: the model's lock from reset: the logic against the
@@ -45,7 +47,20 @@ def step_plot(out: Path, run: Path | None = None) -> None:
     n = np.arange(len(s["r_tr"]))[1:]        # from the first cycle after the step on
     fig, ax = plt.subplots(figsize=(7, 4.0))
     ax.plot(n, np.array(s["r_tr"][1:]) * 1e12, "o-", ms=3, label="transistor loop (odtap_core)")
-    if "r_model_nolag" in s:
+    if "r_model_lag" in s:
+        # the bench with the step kernels: the row's model, the earlier one with the bias lag and
+        # the first-order loop
+        ax.plot(n, np.array(s["r_model"][1:]) * 1e12, "s--", ms=3,
+                label=f"sampled model with the step kernels: step_error {f['step_error_pct']:.1f} %")
+        ax.plot(n, np.array(s["r_model_lag"][1:]) * 1e12, "v-.", ms=3,
+                label=f"sampled model with the bias lag {f['bias_tau_ns']:.2f} ns instead: "
+                      f"step_error {f['step_error_lag_pct']:.1f} %")
+        ax.plot(n, np.array(s["r_model_nolag"][1:]) * 1e12, "^:", ms=3,
+                label=f"first-order model: step_error {f['step_error_nolag_pct']:.1f} %")
+        title = (f"Reference phase step of {s['step'] * 1e12:.0f} ps at tt, band {s['band']}, trim "
+                 f"{s['trim']}: tau {f['tau_tr_ns']:.1f} ns (transistors), {f['tau_model_ns']:.1f} ns "
+                 f"(model), first cycle {f['tr_first_ps']:.1f} / {f['model_first_ps']:.1f} ps")
+    elif "r_model_nolag" in s:
         ax.plot(n, np.array(s["r_model"][1:]) * 1e12, "s--", ms=3,
                 label=f"sampled model, bias lag {f['bias_tau_ns']:.2f} ns: "
                       f"step_error {f['step_error_pct']:.1f} %")

@@ -430,6 +430,20 @@ def test_pre_step_slope_known_answer():
         mb.pre_slope(np.array([1e-12, 0]))
 
 
+def test_pre_step_cycles_from_the_model_decay():
+    # the runs' loop gains at 9f82ccf (g_default): 50 at tt and ff_cold, 64 at ss_hot, where the
+    # 50 cycles of before left a drift of 0.07 ps a cycle in the 10 before the step
+    assert mb.pre_cycles(0.103854) == 50
+    assert mb.pre_cycles(0.113201) == 50
+    assert mb.pre_cycles(0.0761796) == 64
+    g = 0.0761796
+    n = mb.pre_cycles(g)
+    assert mb.PRE_ERR * g * (1 - g) ** n <= mb.PRE_SLOPE_MAX < mb.PRE_ERR * g * (1 - g) ** (n - 1)
+    assert mb.pre_cycles(0.01) == 90
+    with pytest.raises(mb.BenchError):
+        mb.pre_cycles(1.2)
+
+
 # ---- the step kernels' decks (odtap.blocks: kernel_post, pump_split_post)
 def _wave(t, rises, vdd, high=2.0e-9, ramp=20e-12):
     """A node that rises through vdd / 2 at each time of `rises` and falls `high` later."""
