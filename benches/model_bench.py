@@ -148,8 +148,9 @@ loop.sp's reference period (rtl/odtap_ctrl.sv run in cocotb against the model wi
 blocks, as for lock_time_us; the loop's operating point at this corner, printed as band and trim),
 VCTRL preset (vinit) to the model's lock point for that band and trim, a delay step of step_ps = 300 ps on REF's edges from
 reference cycle step_cycle on (n_pre cycles, enough by the model's decay a = 1 - g for the drift
-of a 40 ps start error, 40 ps g a^n, to fall under the settling check's 0.02 ps a cycle below;
-50..90: 50 / 64 / 50 at tt / ss_hot / ff_cold on the runs at 9f82ccf), and n_post cycles after it
+of a 40 ps start error, 40 ps g a^n, to fall under the settling check's 0.02 ps a cycle below,
+and at least N_PRE_MIN = 88 for the transistor loop's slower state, which the model lacks: 88 at
+every corner with the blocks of the runs at 9f82ccf, at most 100), and n_post cycles after it
 (3.5 model time constants, 24..80).
 The transistor loop must be settled before the step: its phase error over the 10 cycles before
 it varies by under 2 ps peak to peak and its least-squares slope there is under 0.02 ps a cycle
@@ -253,11 +254,16 @@ PRE_ERR = 40e-12                  # s: the start error assumed (the model's lock
 #                                   by 0.045 ps a cycle at cycle 49 (50 cycles before the step), the
 #                                   settling of a start error of about 36 ps at the model's decay
 POST_TAUS = 3.5                   # time constants followed after the step
-N_PRE_MIN = 50                    # cycles before the step at least: the transistor loop has a slower
+N_PRE_MIN = 88                    # cycles before the step at least: the transistor loop has a slower
                                   # state than the model's (at ff_cold its error still rose 2.3 ps over
                                   # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
                                   # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
-                                  # 39-cycle start, and settled within 0.1 ps from cycle 34 on)
+                                  # 39-cycle start, and settled within 0.1 ps from cycle 34 on). At tt
+                                  # (the run at 9f82ccf, 50 cycles) it still rose by 0.062 to 0.047 ps
+                                  # a cycle over cycles 40 to 49, falling by 0.966 a cycle (a time
+                                  # constant of 29 cycles, against the loop's 9.6): under the settling
+                                  # check's 0.02 ps a cycle from about cycle 75 on, 0.014 at cycle 84
+N_PRE_MAX = 100
 LOCK_MHZ = (150, 175, 200)        # reference frequencies of the lock time (the specification's range)
 SETTLE_TOL = 2e-12                # s, settle_<MHz>_us: the phase error stays within this
 SETTLE_AFTER = 2000               # reference cycles the model runs on after the logic's lock
@@ -671,11 +677,12 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
 
 def pre_cycles(g: float) -> int:
     """Cycles before the step: the first n at which the drift of a start error PRE_ERR at the
-    model's decay a = 1 - g, PRE_ERR g a^n a cycle, lies under PRE_SLOPE_MAX (N_PRE_MIN..90)."""
+    model's decay a = 1 - g, PRE_ERR g a^n a cycle, lies under PRE_SLOPE_MAX, and at least
+    N_PRE_MIN (the transistor loop's slower state), at most N_PRE_MAX."""
     if not 0 < g < 1:
         raise BenchError(f"loop gain g = {g:.4g} a cycle: not a first-order loop's")
     n = math.ceil(math.log(PRE_SLOPE_MAX / (PRE_ERR * g)) / math.log(1 - g))
-    return int(np.clip(n, N_PRE_MIN, 90))
+    return int(np.clip(n, N_PRE_MIN, N_PRE_MAX))
 
 
 def pre_slope(pre: np.ndarray) -> float:

@@ -431,15 +431,15 @@ def test_pre_step_slope_known_answer():
 
 
 def test_pre_step_cycles_from_the_model_decay():
-    # the runs' loop gains at 9f82ccf (g_default): 50 at tt and ff_cold, 64 at ss_hot, where the
-    # 50 cycles of before left a drift of 0.07 ps a cycle in the 10 before the step
-    assert mb.pre_cycles(0.103854) == 50
-    assert mb.pre_cycles(0.113201) == 50
-    assert mb.pre_cycles(0.0761796) == 64
-    g = 0.0761796
+    # the runs' loop gains at 9f82ccf (g_default): the model's decay asks for 49 / 64 / 45 cycles
+    # at tt / ss_hot / ff_cold; the transistor loop's slower state for N_PRE_MIN = 88 at least
+    for g in (0.103854, 0.113201, 0.0761796):
+        assert mb.pre_cycles(g) == mb.N_PRE_MIN == 88
+    g = 0.05
     n = mb.pre_cycles(g)
+    assert mb.N_PRE_MIN < n < mb.N_PRE_MAX
     assert mb.PRE_ERR * g * (1 - g) ** n <= mb.PRE_SLOPE_MAX < mb.PRE_ERR * g * (1 - g) ** (n - 1)
-    assert mb.pre_cycles(0.01) == 90
+    assert mb.pre_cycles(0.01) == mb.N_PRE_MAX
     with pytest.raises(mb.BenchError):
         mb.pre_cycles(1.2)
 
