@@ -2,6 +2,115 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## The step's first cycles from three block decks (9f82ccf to c7a4196)
+
+**Seen.** The model with the line's bias lag missed at 59.7 / 54.7 / 61.8 % (the CI run at
+3391f5a): the transistor loop answers 2.7 to 3.6 ps in the first cycle after the 300 ps step,
+that model 14 to 23 ps, against a peak of 22 to 32 ps. Four block effects lie behind it, each
+measured now by a short block deck at the corner, at the step's own operating point (the band
+and trim that the logic locks at the agreement's period, VCTRL at the model's lock point), in the
+agreement bench's run, before its loop run (odtap/blocks.py, section "step kernels"):
+1. The reference step disturbs the line (the pattern term): every REF edge from the step on
+   comes 300 ps later, so the low phase before it lasts T/2 + 300 ps, and the stepped rising
+   edge crosses the first cells beside the falling edge already in the line.
+2. Cell 0 is in the reference's path: P0 is REF after a starved cell on the same bias, so the
+   detector sees e[n+1] = Dtot[n] - d0[n+1] - T (the model used D - T).
+3. The line's answer to a VCTRL step at the lock point is slower than the ramp's bias lag
+   (2.04 ns at tt) says.
+4. The pump delivers a third of its charge after the pulse.
+
+**Fix.** Three block decks, and a state for each in odtap.model.Loop (its docstring, "The first
+cycles after a reference step"); at a steady VCTRL each reduces to the first-order loop, so the
+lock point, the static error, g and the bandwidth rows stay (tests/test_model.py, and the runs
+below: spe_comp_kernels_ps, the closed run with the kernels, equals spe_comp_ps at every corner):
+- (a) the line's per-edge kernel h[k] with cell 0: benches/line.sp's netlist, REF running,
+  VCTRL stepped by -4 mV in the window that the pump's pulse takes (P0's edge -64 to +236 ps),
+  against the same deck with VCTRL held: the share of the final change that edges k = 0..3 take,
+  REF -> P8 (cells 0 to 8) and REF -> P0 (cell 0). It replaces the bias lag.
+- (b) the pattern term p[k]: the same deck with VCTRL held and the agreement's own REF step: the
+  moves at the detector of the comparisons k = 0, 1, 2 from the step's own on.
+- (c) the pump's charge split: benches/pump.sp's PFD-driven copy, VCTRL free on odtap_cloop, the
+  step's trim, COMP = 1, one phase error of 300 ps (REF late: DN), against the same deck without
+  it: the share of the final VCTRL move at the pulse's end, and the time constant (1/e) of the rest.
+The transistor baseline: the settling check is tightened (the response's baseline stays the mean
+of the 10 cycles before the step): their least-squares slope must lie under 0.02 ps a cycle
+either way (a drift of 0.1 ps a cycle moves tau_tr by about 7 %, this bound by about 1.4 %),
+beside the 2 ps peak to peak. Taking the slope out by a straight line was tried offline on the
+stored responses and over-corrects: the drift decays (see "The transistor loop's slower state").
+
+**The runs.** `signoff sim signoff/odtap.toml agreement --corner C --out build/agr-C` (the
+schematic's transistor loop with the drawn line extracted; the model's blocks from the same run),
+MODEL_BENCH_JOBS=1, two corners at once on a machine loaded by 8 to 10 other simulations:
+
+| corner | commit, cycles before the step | step_error_pct | tau_tr / model, ns | tau error, % | largest gap, % | first cycle: transistors / model, ps (gap, %) | peak: transistors / model, ps | pre-step slope, ps a cycle |
+|---|---|---|---|---|---|---|---|---|
+| tt | c7a4196, 88 | 17.38 | 37.27 / 43.75 | 17.38 | 8.79 | 2.69 / 3.83 (4.08) | 27.93 / 27.36 | +0.0114 |
+| ss_hot | 7eb00d5, 64 | 4.55 | 61.48 / 64.22 | 4.45 | 4.55 | 2.46 / 2.92 (2.16) | 21.14 / 20.18 | +0.0192 |
+| ff_cold | 9f82ccf, 50 | 11.10 | 47.89 / 42.57 | 11.10 | 9.10 | 3.59 / 5.28 (5.50) | 30.62 / 30.36 | -0.0009 |
+
+Met at every corner. The bench code and the model are the same at the three commits but for the
+cycles before the step (the settling check's rule, below); the kernels and blocks do not depend
+on them. The time constant sets the figure at tt and ff_cold, the gap at ss_hot.
+
+Each deck as one attempt (the same runs: the bench prints every model variant on the same
+transistor response; step_error<v>_pct):
+
+| attempt | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| before: the bias lag of the ramp (the model as it was; _lag) | 61.14 | 56.78 | 61.79 |
+| before that: the first-order loop (_nolag) | 103.15 | 98.04 | 100.33 |
+| 5. deck (a), the line kernel with cell 0 (_line) | 30.58 | 21.19 | 36.24 |
+| 6. and deck (b), the pattern term (_pattern) | 20.02 | 13.91 | 16.98 |
+| 7. and deck (c), the pump's split (the row's model) | 17.38 | 4.55 | 11.10 |
+
+The first cycle after the step: 2.69 / 2.46 / 3.59 ps in the transistor loop; the model with the
+lag 19.8 / 14.4 / 22.5 ps (61, 57, 62 % of the peak), with the line kernel 11.2 / 6.9 / 14.7 ps,
+with the pattern term 6.4 / 4.5 / 8.6 ps, with the pump's split 3.83 / 2.92 / 5.28 ps.
+
+What the decks measured (the same runs):
+
+| corner | band, trim, VCTRL | line kernel H[0..3] (REF -> P8) | cell 0 H0[0..3] | final change, ps for -4 mV (tables) | pattern p[0..2], ps | pump: share in the pulse, tau of the rest, final move |
+|---|---|---|---|---|---|---|
+| tt | 01, 3, 0.8158 V | 0.395, 0.856, 0.970, 0.994 | -0.002, 0.708, 0.939, 0.987 | 27.88 (27.39) | +2.90, -4.73, -1.00 | 0.626, 4.60 ns, -5.33 mV |
+| ss_hot | 00, 7, 0.7811 V | 0.335, 0.777, 0.935, 0.982 | -0.067, 0.615, 0.883, 0.967 | 18.72 (18.13) | +1.65, -2.37, -0.60 | 0.658, 5.92 ns, -5.90 mV |
+| ff_cold | 11, 0, 0.8572 V | 0.468, 0.918, 0.989, 0.998 | 0.031, 0.792, 0.972, 0.996 | 30.88 (30.65) | +3.63, -5.95, -1.15 | 0.588, 3.64 ns, -5.19 mV |
+
+The pattern term's p[3] is -0.22 / -0.22 / -0.15 ps (left out). The pump's time constant is the
+1/e time of the rest after the pulse's end (at tt the rest is 0.37 of itself 4.6 ns after the
+pulse's end and 0.13 at 8 ns, where one exponential of 4.6 ns gives 0.18).
+
+**The model's figures do not move.** The bandwidth rows are g's (odtap.model.bandwidth), which no
+kernel touches, and the model bench does not run the new decks (its blocks carry cell 0's table
+and no kernels, so its Loop is the one of before). `signoff sim signoff/odtap.toml model --corner
+tt --out build/model-before-tt` at 13a9654 and the same `--out build/model-after-tt` at c7a4196:
+MODEL_AFTER. The agreement runs print the same bw_min_mhz, bw_max_mhz and spe_comp_ps as the CI
+run at e0c42d9 (1.86868 / 3.66625 / 0.0503517 at tt, 1.52919 / 2.52221 / 0.0384171 at ss_hot,
+1.91367 / 4.22338 / 0.038161 at ff_cold), and spe_comp_kernels_ps, the same closed run with the
+step kernels, equals spe_comp_ps at every corner to the printed digit.
+
+**The transistor loop's slower state.** The new settling check failed the first runs at 9f82ccf
+(50 cycles before the step): at tt the error before the step still rose by 0.062 to 0.047 ps a
+cycle over cycles 40 to 49 (slope +0.054 ps a cycle), falling by 0.966 a cycle, a time constant
+of about 29 cycles against the loop's 9.6; at ss_hot +0.070 ps a cycle. Offline, on those stored
+responses (the bench's own step_figures on their step.json): 10.27 % at tt and 6.35 % at ss_hot
+with the constant baseline; with the slope taken out by the straight line through the 10 cycles
+before the step, 17.47 % and 16.27 %, since a straight line goes on rising where the drift
+decays. The bench now waits at least 88 cycles (N_PRE_MIN; the model's decay alone asks for 49 /
+64 / 45); at tt the slope was then +0.011 ps a cycle and tau_tr 37.27 ns, against 39.67 ns with
+the drift in the baseline. The state itself is not found: it is the transistor loop's, slower
+than the loop and than any of the four block effects above, and not in the model.
+
+**What is left.** The time constant: the transistor loop decays faster than the model at tt (37.3
+against 43.7 ns, 17 %) and slower at ff_cold (47.9 against 42.6 ns, 11 %). The model's g at the
+step's point is the static tables' (0.1039 at tt); the kernels change the model's time constant
+by 3 to 6 % (tau_model_line_ns against tau_model_nolag_ns). tt is 2.6 points inside the limit.
+
+**Cost** (CPU of each deck, the three runs in the table): the three line decks (55 ns each) 45 to
+59 s, the two pump decks (31 ns each) 60 to 71 s; 269 / 297 / 287 s in all at tt / ss_hot /
+ff_cold, beside 420 / 428 / 614 s for the other block decks and 1381 / 1261 / 1124 s for the loop
+run (120 / 109 / 80 cycles). A whole agreement run: 35:38 / 34:13 / 35:12 of wall time, 34.9 /
+33.5 / 34.2 CPU-minutes (user + system of /usr/bin/time).
+
 ## The figure as a share of the transistor response's peak, and the line's bias lag
 
 **Definition.** step_error_pct is now the larger of the model's error in the step response's
