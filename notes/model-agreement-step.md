@@ -83,8 +83,12 @@ pulse's end and 0.13 at 8 ns, where one exponential of 4.6 ns gives 0.18).
 kernel touches, and the model bench does not run the new decks (its blocks carry cell 0's table
 and no kernels, so its Loop is the one of before). `signoff sim signoff/odtap.toml model --corner
 tt --out build/model-before-tt` at 13a9654 and the same `--out build/model-after-tt` at c7a4196:
-MODEL_AFTER. The agreement runs print the same bw_min_mhz, bw_max_mhz and spe_comp_ps as the CI
-run at e0c42d9 (1.86868 / 3.66625 / 0.0503517 at tt, 1.52919 / 2.52221 / 0.0384171 at ss_hot,
+every line `name = value` that the bench prints is the same in both (bw_min_mhz 1.86868,
+bw_max_mhz 3.66625, lock_time_us 1.155, spe_comp_ps 0.0503517, spe_fallback_ps 1.39502,
+vlock_default_v 0.815819, g_default 0.103854; 9:44 of wall time and 8.6 CPU-minutes after, 4:29
+and 8.1 before; after with one deck at a time, before with two). The agreement runs print the
+same bw_min_mhz, bw_max_mhz and spe_comp_ps as the CI run at e0c42d9 (1.86868 / 3.66625 /
+0.0503517 at tt, 1.52919 / 2.52221 / 0.0384171 at ss_hot,
 1.91367 / 4.22338 / 0.038161 at ff_cold), and spe_comp_kernels_ps, the same closed run with the
 step kernels, equals spe_comp_ps at every corner to the printed digit.
 
