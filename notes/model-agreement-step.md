@@ -40,30 +40,33 @@ stored responses and over-corrects: the drift decays (see "The transistor loop's
 
 **The runs.** `signoff sim signoff/odtap.toml agreement --corner C --out build/agr-C` (the
 schematic's transistor loop with the drawn line extracted; the model's blocks from the same run),
-MODEL_BENCH_JOBS=1, two corners at once on a machine loaded by 8 to 10 other simulations:
+MODEL_BENCH_JOBS=1, two corners at once on a machine loaded by 8 to 10 other simulations (the
+ss_hot run's folder moved to build/agr-ss_hot-7eb00d5 after it, and the 9f82ccf runs' to
+build/agr-C-9f82ccf):
 
 | corner | commit, cycles before the step | step_error_pct | tau_tr / model, ns | tau error, % | largest gap, % | first cycle: transistors / model, ps (gap, %) | peak: transistors / model, ps | pre-step slope, ps a cycle |
 |---|---|---|---|---|---|---|---|---|
 | tt | c7a4196, 88 | 17.38 | 37.27 / 43.75 | 17.38 | 8.79 | 2.69 / 3.83 (4.08) | 27.93 / 27.36 | +0.0114 |
 | ss_hot | 7eb00d5, 64 | 4.55 | 61.48 / 64.22 | 4.45 | 4.55 | 2.46 / 2.92 (2.16) | 21.14 / 20.18 | +0.0192 |
-| ff_cold | 9f82ccf, 50 | 11.10 | 47.89 / 42.57 | 11.10 | 9.10 | 3.59 / 5.28 (5.50) | 30.62 / 30.36 | -0.0009 |
+| ff_cold | c7a4196, 88 | 11.11 | 47.89 / 42.57 | 11.11 | 9.10 | 3.60 / 5.28 (5.49) | 30.62 / 30.36 | -0.0000003 |
 
-Met at every corner. The bench code and the model are the same at the three commits but for the
+Met at every corner. The bench code and the model are the same at the two commits but for the
 cycles before the step (the settling check's rule, below); the kernels and blocks do not depend
-on them. The time constant sets the figure at tt and ff_cold, the gap at ss_hot.
+on them. ff_cold at 9f82ccf (50 cycles before the step, slope -0.0009 ps a cycle) gave 11.10 %
+(tau 47.89 / 42.57 ns, first cycle 3.59 / 5.28 ps): the 38 cycles more moved its figure by 0.01. The time constant sets the figure at tt and ff_cold, the gap at ss_hot.
 
 Each deck as one attempt (the same runs: the bench prints every model variant on the same
 transistor response; step_error<v>_pct):
 
 | attempt | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| before: the bias lag of the ramp (the model as it was; _lag) | 61.14 | 56.78 | 61.79 |
-| before that: the first-order loop (_nolag) | 103.15 | 98.04 | 100.33 |
-| 5. deck (a), the line kernel with cell 0 (_line) | 30.58 | 21.19 | 36.24 |
-| 6. and deck (b), the pattern term (_pattern) | 20.02 | 13.91 | 16.98 |
-| 7. and deck (c), the pump's split (the row's model) | 17.38 | 4.55 | 11.10 |
+| before: the bias lag of the ramp (the model as it was; _lag) | 61.14 | 56.78 | 61.77 |
+| before that: the first-order loop (_nolag) | 103.15 | 98.04 | 100.32 |
+| 5. deck (a), the line kernel with cell 0 (_line) | 30.58 | 21.19 | 36.23 |
+| 6. and deck (b), the pattern term (_pattern) | 20.02 | 13.91 | 16.99 |
+| 7. and deck (c), the pump's split (the row's model) | 17.38 | 4.55 | 11.11 |
 
-The first cycle after the step: 2.69 / 2.46 / 3.59 ps in the transistor loop; the model with the
+The first cycle after the step: 2.69 / 2.46 / 3.60 ps in the transistor loop; the model with the
 lag 19.8 / 14.4 / 22.5 ps (61, 57, 62 % of the peak), with the line kernel 11.2 / 6.9 / 14.7 ps,
 with the pattern term 6.4 / 4.5 / 8.6 ps, with the pump's split 3.83 / 2.92 / 5.28 ps.
 
@@ -110,10 +113,10 @@ step's point is the static tables' (0.1039 at tt); the kernels change the model'
 by 3 to 6 % (tau_model_line_ns against tau_model_nolag_ns). tt is 2.6 points inside the limit.
 
 **Cost** (CPU of each deck, the three runs in the table): the three line decks (55 ns each) 45 to
-59 s, the two pump decks (31 ns each) 60 to 71 s; 269 / 297 / 287 s in all at tt / ss_hot /
-ff_cold, beside 420 / 428 / 614 s for the other block decks and 1381 / 1261 / 1124 s for the loop
-run (120 / 109 / 80 cycles). A whole agreement run: 35:38 / 34:13 / 35:12 of wall time, 34.9 /
-33.5 / 34.2 CPU-minutes (user + system of /usr/bin/time).
+59 s, the two pump decks (31 ns each) 58 to 71 s; 269 / 297 / 235 s in all at tt / ss_hot /
+ff_cold, beside 420 / 428 / 537 s for the other block decks and 1381 / 1261 / 1479 s for the loop
+run (120 / 109 / 118 cycles). A whole agreement run: 35:38 / 34:13 / 39:35 of wall time, 34.9 /
+33.5 / 38.0 CPU-minutes (user + system of /usr/bin/time).
 
 ## The figure as a share of the transistor response's peak, and the line's bias lag
 
