@@ -42,12 +42,14 @@ replica's sinks share NB, which the fallback's diode now sets, so VREP integrate
 own source-to-sink difference (it ran to 1.65 V by cycle 15, then fell about 3.9 mV a cycle), and
 the amplifier's output X and its PMOS pair's common source ECP followed it near the rail. The
 amplifier's VCTRL-side PMOS input XMEP2 has its gate on VCTRL and sits in triode there (source ECP
-about 0.9 V above VCTRL, drain X within a few mV of ECP), so its whole channel capacitance couples
-VCTRL to ECP: as ECP rose and then fell, XMEP2 took -0.14 fC a cycle from VCTRL at cycle 35 and
-+0.03 fC at cycle 108, a change of 0.17 fC a cycle that the pump's switches had to balance (their
-net went from +0.16 to -0.03 fC). At the pump's 20 uA that is about 8.5 ps of phase error, which
-is the drift that was seen (1.24 to 7.31 ps); once VREP crosses VCTRL, X must flip, which fits the
-jumps late in the 200-cycle run. XMEN2, the NMOS input, adds 0.014 fC a cycle.
+0.86 to 0.90 V above VCTRL, drain X 3 to 17 mV below ECP), so its channel couples VCTRL to ECP: as
+ECP rose and then fell, XMEP2 took -0.14 fC a cycle from VCTRL at cycle 35 and +0.03 fC at cycle
+108, a change of 0.17 fC a cycle that the pump's switches had to balance (their net went from
++0.16 to -0.03 fC). The charge against ECP's change in the same cycles is 18 to 29 fF, about the
+device's gate capacitance (W L Cox is about 17 fF, its overlaps add to it). At the pump's 18 to
+20 uA (code 3 at this lock point) 0.17 fC is about 9 ps of phase error, the drift that was seen
+(1.24 to 7.31 ps while still moving); once VREP crosses VCTRL, X must flip, which fits the jumps
+late in the 200-cycle run. XMEN2, the NMOS input, adds 0.014 fC a cycle.
 
 ## Fix
 odtap_cp parks the replica and the amplifier at COMP = 0 (its header, "Fallback"): the replica's
@@ -75,8 +77,9 @@ simulations):
 The amplifier's inputs take under 0.0005 fC a cycle from cycle 15 on; VREP follows VDUM, X sits
 at NF, ECP and ECN stand still. The error now falls without turning back, more slowly than the
 compensated loop's: the fallback's sink follows the reference through the diode NF, whose node
-now also carries the compensation capacitor (X is held at NF), about 3 pF against the diode's
-100 uS or so, some 30 ns; X and NF settle by cycle 50 here.
+now also carries the compensation capacitor (X is held at NF): an estimate, not measured, puts
+NB's gates and XCC at about 3 pF against the diode's transconductance of about 100 uS, some 30 ns.
+X and NF settle by cycle 50 here.
 
 ## Result
 (below, from make loop-fallback and make loop-comp-switch at the commit they name)
