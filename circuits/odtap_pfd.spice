@@ -76,7 +76,7 @@
 *   whatever the band. A falling edge of P0 or an edge of P8 would make the first edge depend on
 *   D against T / 2, or on the line's own phase, which the band sets.
 *   The retiming delay en_delay_ps (the pfd bench: REF's rise at the detector's input to enb's
-*   fall, the worst of three EN times): 249.5 ps at tt (ss_hot and ff_cold: below, where run).
+*   fall, the worst of three EN times): 249.5 ps at tt, 343.1 ps at ss_hot, 190.2 ps at ff_cold.
 *   Margin at each corner, for each band the search starts from 150 to 200 MHz (the chosen order
 *   on tests/cases/blocks_<corner>.json, `python3 scripts/search_order.py`, model tables measured
 *   from the schematic blocks with the line extracted): low end D_min - en_delay (P8's edge
@@ -85,9 +85,12 @@
 *     tt       band 11 (150-167 MHz, D_min 4.786 ns): 4.54 ns / 1.20 ns
 *              band 10 (168-187 MHz, 4.267 ns):        4.02 ns / 1.08 ns
 *              band 01 (188-200 MHz, 3.739 ns):        3.49 ns / 1.26 ns
-*     ss_hot   band 01 (150-192 MHz, 4.912 ns):        D_min - en_delay(ss_hot) / 0.30 ns
-*              band 00 (193-200 MHz, 4.164 ns):        D_min - en_delay(ss_hot) / 0.84 ns
-*     ff_cold  band 11 (150-200 MHz, 3.523 ns):        D_min - en_delay(ff_cold) / 1.48 ns
+*     ss_hot   band 01 (150-192 MHz, 4.912 ns):        4.57 ns / 0.30 ns
+*              band 00 (193-200 MHz, 4.164 ns):        3.82 ns / 0.84 ns
+*     ff_cold  band 11 (150-200 MHz, 3.523 ns):        3.33 ns / 1.48 ns
+*   The high end is no limit of the retiming (a P8 edge just before the next P0 edge is still the
+*   first counted); it is how far the band's minimum delay lies under one period, past which the
+*   start is one from over one period (Search order in rtl/odtap_ctrl.sv's header).
 *   A band override can start a band parked at 1100 with D_min between T and T + en_delay (at
 *   ss_hot band 11 from 153 to 159 MHz and band 10 from 175 to 183 MHz, D_min - T under t_rst;
 *   none of them a band that the search starts): its first counted edge is then the next P0's,
@@ -115,19 +118,20 @@
 *   en_first_ok            1        1         1
 *   power_uw               140.12   130.16    151.52
 * With EN retimed (this netlist and benches/pfd.sp as they stand; `signoff sim
-* signoff/odtap.toml pfd --corner tt --out build/pfd-tt` on the working tree that brought the
-* Enable section, schematic):
-*   figure                 tt       moved from the table above
-*   t_rst_ps               211.52   -0.02
-*   updn_skew_ps           0        0
-*   gain_lin_pct           2.3069   -0.01
-*   updn_offset_ps         -0.00008 0
-*   range_err_pct          0.4487   -0.01
-*   upb_skew_ps, dnb_skew  2.2      +0.01
-*   fdet_ok, en_hold_ok, en_first_ok  1
-*   en_delay_ps            249.54   (new)
-*   power_uw               151.10   +10.98 (the enable clock's four inverters and two flip-flops'
-*                                   clock gates switching every cycle)
+* signoff/odtap.toml pfd --corner C --out build/pfd-C`, tt on the working tree that brought the
+* Enable section, ss_hot and ff_cold on 914f5d4's netlist, schematic); moved from the table above:
+*   figure                 tt                 ss_hot             ff_cold
+*   t_rst_ps               211.52  (-0.02)    284.13  (-0.02)    161.67  (-0.01)
+*   updn_skew_ps           0       (0)        0       (0)        0       (0)
+*   gain_lin_pct           2.31    (-0.01)    2.28    (-0.01)    2.39    (+0.07)
+*   updn_offset_ps         -0.0001 (0)        -0.0002 (0)        0       (0)
+*   range_err_pct          0.45    (-0.01)    0.86    (+0.03)    0.34    (-0.04)
+*   upb_skew_ps, dnb_skew  2.20    (+0.01)    5.92    (+0.01)    -4.76   (0)
+*   fdet_ok, en_hold_ok, en_first_ok  1 at every corner
+*   en_delay_ps            249.54  (new)      343.07  (new)      190.24  (new)
+*   power_uw               151.10  (+10.98)   140.23  (+10.07)   163.53  (+12.01)
+*   (power: the enable clock's four inverters and the two flip-flops' clock gates switch every
+*   cycle.) The UP and DN paths' figures move by at most 0.07 points (gain) and 0.04 ps.
 *   en_first_ok now asks for DN first in each of three EN times (15.5, 19.5 and 19.95 ns, REF's
 *   edges at 5 + 5 k ns, FB 1.5 ns late): P8's edge is counted first whatever EN's time.
 *   A measure that fails ends the run with an error (the bench prints measure_failures).

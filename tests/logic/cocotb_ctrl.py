@@ -1112,8 +1112,7 @@ async def case_ref_loss(dut, rate: str) -> None:
     k2 = await lock_and_hold(bench, "after REF returned")
     rows = bench.rows[start:]
     bench.check(any(r.vrst for r in rows[:40]), "the search did not restart (no VRST) after REF returned")
-    bench.check(all(r.ref_lost for r in rows) if hasattr(rows[0], "ref_lost") else bench._out("ref_lost") == 1,
-                "ref_lost fell without a clear")
+    bench.check(all(r.ref_lost for r in rows), "ref_lost fell without a clear")
     bench.check(not bench.ever("lock_lost"), "lock_lost rose")
     await bench.write(hz.A_CMD, hz.CMD_CLEAR_REF_LOST)
     await bench.run(2)
@@ -1147,7 +1146,7 @@ async def ref_loss_133(dut):
 # ---- the divider's reset (rtl/odtap_ctrl.sv's header: Clock and reset) ---------------------------
 @cocotb.test()
 async def divider_reset_sweep(dut):
-    """rst_n released at 21 times across one REF period (every 250 ps, at the REF edge itself
+    """rst_n released at 23 times across one REF period (every 250 ps, at the REF edge itself
     among them, and 1 ps either side of it): each time the divider starts at the second or
     third REF edge after the release (its reset synchroniser), REF / 2 has no short pulse (every
     high and low phase one REF period), the REF / 2 domain's resets release at its second (the

@@ -106,6 +106,7 @@ class Row:
     vctrl: float
     rdata: int = 0
     win: int = 0          # the model's window detector bits {HI, LO} driven on vwin this cycle
+    ref_lost: int = 0     # the port ref_lost (the host's domain) after the cycle's closing edge
 
 
 @dataclass
@@ -207,7 +208,8 @@ class Bench:
         row = Row(n=self.n, band=ctl.band, trim=ctl.trim, comp=ctl.comp, vrst=ctl.vrst,
                   pfd_en=ctl.pfd_en, locked=self._out("locked"), lock_lost=self._out("lock_lost"),
                   search_fail=self._out("search_fail"), samples=cyc.samples, delay=cyc.delay,
-                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self.view(), win=cyc.win)
+                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self.view(), win=cyc.win,
+                  ref_lost=self._out("ref_lost"))
         self.rows.append(row)
         return row
 
