@@ -531,8 +531,9 @@ out (OpenSTA's -ignore_clock_latency, other tools' -datapath_only) and has no ho
 nothing else is cut. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns
 at PCLK); pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
 
-Figures of `NUM_CORES=1 flow/run.sh build/flow` on the tree of f030945 (the same files as that
-commit), from the routed layout with its extracted parasitics:
+Figures of `NUM_CORES=1 signoff sim signoff/odtap.toml flow --out build/run-flow-f030945` at
+f030945 (and the same to the digit from `NUM_CORES=1 flow/run.sh build/flow` on that tree), from
+the routed layout with its extracted parasitics; all five flow rows met:
 
 | Library | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
 |---|---|---|---|---|
@@ -545,7 +546,9 @@ Routing violations left: 0; antenna violations after routing: 0 nets, 0 pins; me
 shapes on met1 to met5 (FIN-0004's count). Cells: 1,105, every instance but the tap and fill
 cells (300 of them flip-flops; 48 hold buffers, 12 dlygate4sd3_1 and 36 clkdlybuf4s15_1), beside
 319 tap cells and 1,825 fill cells; die 165.6 x 165.6 um (27,423 um2), core utilisation 61 %.
-Cost: 16.3 minutes of wall time on one core (ORFS 971 s, the four timing runs a few seconds).
+Cost of the signoff run: 12.97 minutes of wall time and 11.74 CPU minutes on one core
+(NUM_CORES=1; flow/run.sh alone took 16.3 minutes on the same tree while two loop runs shared the
+machine).
 NUM_CORES is taken from `nproc` unless it is set. The earlier layout on a 117.3 um die had 104
 flip-flops; the host's register block, its synchronisers and the watchdog bring the rest
 (notes/flow-die-too-small.md).
