@@ -329,8 +329,10 @@
 //   63 to 163 cycles after reset release (0.63 to 2.17 us), one cycle more for each band parked
 //   and rejected than at 5b977d0; with the window check (`signoff sim signoff/odtap.toml logic
 //   --out build/run-logic-vwin` at f074df9, the tables measured again) 63 to 169 cycles (0.64 to
-//   2.17 us; ss_hot at 175 MHz 169, 1.93 us, in band 01); these counts are from before the host's
-//   clock came in, which adds 3 cycles to each. Worst (each band parked twice at most and started
+//   2.17 us; ss_hot at 175 MHz 169, 1.93 us, in band 01); with the host's clock (`signoff sim
+//   signoff/odtap.toml logic --out build/run-logic-04b7bc4` at 04b7bc4, counted from the REF / 2
+//   domain's reset release as the harness sees it) 65 to 170 cycles (0.65 to 2.19 us; ss_hot at
+//   175 MHz 170, 1.94 us). Worst (each band parked twice at most and started
 //   once at most), eight parkings, three bands started and failed: 5 + 4 x 25 + 3 x 153 + 56 = 620
 //   cycles plus the slew (8.3 us at 150 MHz). A band whose code keeps moving is cut at TRACK_CYC instead of
 //   SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one search would take the
