@@ -310,9 +310,10 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "with mirrored sources (the fallback). The pump's reference is a copy of the line's bias "
           "current, so the loop bandwidth follows the line. A window detector (odtap_vwin) reports "
           "VCTRL leaving its window; tap samplers (odtap_tapsamp) read four taps. The control logic "
-          "(rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2) starts the loop from reset, searches "
-          "the four bands, rejects harmonic and zero-delay locks, trims the pump per band and flags "
-          "lock and loss of lock.", ""]
+          "(rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2, with its register block on the host's "
+          "clock pclk) starts the loop from reset, searches the four bands, rejects harmonic and "
+          "zero-delay locks, trims the pump per band and flags lock, loss of lock and loss of "
+          "reference.", ""]
     L += ["## Pins", "", "The analog top, odtap_core (circuits/odtap_core.spice's header):", "",
           "| Pin | Direction | Meaning |", "|---|---|---|"]
     L += [f"| {n} | {d} | {m} |" for n, d, m in core_pins(read(ROOT / "circuits" / "odtap_core.spice"))]
