@@ -25,6 +25,12 @@ odtap_pfd bench: reset time, UP/DN skew, gain linearity, complement skew, enable
 *  first where REF leads, FB's train starts one period late in runs 1 and 4 (fbd = T): the first
 *  counted pair is REF's second edge with FB's first, and each run is timed on the cycle of the
 *  detector's history that it was timed on before EN was retimed (notes/pfd-enable-retime-load.md).
+*  The range points with FB leading (dfb < 0) leave REF's second pulse out (skip = 1: a single
+*  -VDD pulse in series with REF's source) and start FB's train two periods late (fbd = 2 T): the
+*  detector blanks a FB edge within its blanking time after the REF edge that took EN, which at
+*  -0.9 T (FB 0.1 T after each REF edge) would otherwise start it with REF's next edge
+*  (notes/pfd-enable-blank.md); so FB's first edge falls between the missing pulse and REF's
+*  third, and leads it by |dfb|.
 *  1. phase sweep at 200 MHz: dfb = 0 (edges timed on the second counted cycle, at 11 ns), +-2,
 *     +-20, +-100 ps (linearity), with REF's first edge at 1 ns and the UP-DN width difference dw
 *     taken from the averages of UP and DN over the period 8.5 to 13.5 ns: dw = T*(<UP> -
@@ -59,11 +65,13 @@ odtap_pfd bench: reset time, UP/DN skew, gain linearity, complement skew, enable
 *  en_delay_ps     the retiming's delay: REF's rise at the detector's input (the buffer's output,
 *                  the last rise before enb falls) to enb's fall, the largest of the three cases
 *  power_uw        mean power from the PFD's VDD at 200 MHz, dfb = 0
-.param TR=5n TF=5n t0=5n dfb=0 ten=0.2n fbd=0
+.param TR=5n TF=5n t0=5n dfb=0 ten=0.2n fbd=0 skip=0
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VEN en 0 PWL(0 0 {ten} 0 {ten+100p} {vdd})
-VR rs 0 PULSE(0 {vdd} {t0} 100p 100p {TR/2-100p} {TR})
+VR rsa 0 PULSE(0 {vdd} {t0} 100p 100p {TR/2-100p} {TR})
+* skip = 1 takes REF's second pulse out (a single pulse of -VDD on it, in series)
+VRX rs rsa PULSE(0 {-vdd*skip} {t0+TR} 100p 100p {TR/2-100p} 1)
 VF fs 0 PULSE(0 {vdd} {t0+dfb+fbd} 100p 100p {TF/2-100p} {TF})
 XBR rs 0 0 vddb vddb ref sky130_fd_sc_hd__buf_2
 XBF fs 0 0 vddb vddb fb sky130_fd_sc_hd__buf_2
@@ -114,8 +122,13 @@ foreach d 0 2e-12 -2e-12 20e-12 -20e-12 100e-12 -100e-12 1.25e-9 -1.25e-9 2.5e-9
   alterparam TF = 5n
   alterparam ten = 0.2n
   alterparam fbd = 5n
+  alterparam skip = 0
   let aup = -1
   let adn = -1
+  if k > 6 & $d < 0
+    alterparam fbd = 10n
+    alterparam skip = 1
+  end
   if k < 7
     alterparam t0 = 1n
     reset
@@ -213,6 +226,7 @@ foreach fr 5n 6.6667n
   alterparam t0 = 5n
   alterparam ten = 0.2n
   alterparam fbd = 0
+  alterparam skip = 0
   reset
   tran 10p 25n 0 10p
   let vv = v(vdd)[0]
@@ -239,6 +253,7 @@ foreach te 15.5e-9 19.5e-9 19.95e-9
   alterparam t0 = 5n
   alterparam dfb = 1.5n
   alterparam fbd = 0
+  alterparam skip = 0
   alterparam ten = $te
   reset
   tran 10p 32n 0 10p
@@ -300,6 +315,11 @@ foreach d 6.0e-9 -6.0e-9
   alterparam dfb = $d
   alterparam ten = 0.2n
   alterparam fbd = 6.6667n
+  alterparam skip = 0
+  if $d < 0
+    alterparam fbd = 13.3333n
+    alterparam skip = 1
+  end
   reset
   tran 10p 30.1n 0 10p
   let vv = v(vdd)[0]

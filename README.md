@@ -465,12 +465,20 @@ schematic, the extracted layout or an estimate.
 - **PFDEN is retimed in the detector.** odtap_pfd takes EN through a flip-flop of its own on P0's
   rising edge, so the detector's first edge is P8's whatever the delay of pfd_en from REF through
   the logic and whatever the band (circuits/odtap_pfd.spice's header, Enable, gives the margin);
+  a P8 edge within a blanking time after that P0 edge (0.47 / 0.63 / 0.88 ns at ff_cold / tt /
+  ss_hot) is not counted, so a line just over one period (the loop bench's own start) is paired
+  with the next P0 edge, as it must be (notes/pfd-enable-blank.md: without the blank the loop
+  bench's start at tt took a 4.6 ns DN pulse first; with it, the loop bench's first 16 cycles at
+  ss_hot and ff_cold start UP first, their first P8 edge 0.83 and 0.18 ns after the P0 edge that
+  took EN);
   pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
   benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
   VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
   0.5 and 0.75 of a reference cycle after REF's source edge at 11 ns; 16 cycles; read by
   benches/pfden_release.py) shows the line starting towards one period each time. Runs of `make
-  loop-pfden` on the tree of 914f5d4's detector (schematic blocks, the line extracted):
+  loop-pfden` on the tree of 914f5d4's detector, before the blanking inverters (schematic blocks,
+  the line extracted; the blank acts only on a P8 edge within 0.88 ns of P0, and these runs' first
+  P8 edges came 3.5 ns or more after it; they were not run again with it):
 
   | Corner | release at 0 / 0.25 / 0.5 / 0.75 T | first pulse | P8's first edge after the release (ns) | line delay at the release, at the end (periods) | VCTRL at the release, at the end (V) |
   |---|---|---|---|---|---|
