@@ -80,8 +80,12 @@
 *   over one period (D between T and T + the blank); the next P0 edge is then counted first and
 *   pairs with the P8 edge after it (UP first, the error D - T), the right pairing for such a
 *   line. So the detector starts right for any D from the blanking time to T plus it. The loop
-*   bench starts a line just over one period (its first P8 edge 0.41 ns after P0 at tt, 0.18 ns at
-*   ff_cold), which without the blank was counted at tt (notes/pfd-enable-blank.md).
+*   bench starts a line just over one period: its first P8 edge, through a line at rest, came
+*   0.41 ns after P0 at tt, 0.83 ns at ss_hot and 0.18 ns at ff_cold (16-cycle runs of
+*   benches/loop.sp, `--at ncyc=16`; ff_cold's before the blank), which without the blank was
+*   counted at tt (notes/pfd-enable-blank.md). ss_hot's is 45 ps inside its blank (0.875 ns): a
+*   thin margin, open; a longer blank must stay under FB's 1.5 ns lag in the pfd bench's enable
+*   runs and far under the logic's starts (3.5 ns and more).
 *   The blanking time en_delay_ps (the pfd bench: REF's rise at the detector's input to enb's
 *   fall, the worst of three EN times): 629.6 ps at tt, 875.3 ps at ss_hot, 466.3 ps at ff_cold
 *   (without the two blanking inverters 249.5, 343.1 and 190.2 ps).

@@ -468,9 +468,12 @@ schematic, the extracted layout or an estimate.
   a P8 edge within a blanking time after that P0 edge (0.47 / 0.63 / 0.88 ns at ff_cold / tt /
   ss_hot) is not counted, so a line just over one period (the loop bench's own start) is paired
   with the next P0 edge, as it must be (notes/pfd-enable-blank.md: without the blank the loop
-  bench's start at tt took a 4.6 ns DN pulse first; with it, the loop bench's first 16 cycles at
-  ss_hot and ff_cold start UP first, their first P8 edge 0.83 and 0.18 ns after the P0 edge that
-  took EN);
+  bench's start at tt took a 4.6 ns DN pulse first; with it, 16-cycle runs of the loop bench,
+  `signoff sim signoff/odtap.toml loop --corner C --at ncyc=16`, start UP first at tt and ss_hot,
+  their first P8 edge 0.41 and 0.83 ns after the P0 edge that took EN, inside blanks of 0.63 and
+  0.88 ns: ss_hot's margin is 45 ps, an open item. ff_cold's start was run before the blank: its
+  first P8 edge came 0.18 ns after P0, then inside the retiming delay of 0.19 ns, now inside
+  0.47 ns);
   pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
   benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
   VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
