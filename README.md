@@ -473,7 +473,11 @@ schematic, the extracted layout or an estimate.
   their first P8 edge 0.41 and 0.83 ns after the P0 edge that took EN, inside blanks of 0.63 and
   0.88 ns: ss_hot's margin is 45 ps, an open item. ff_cold's start was run before the blank: its
   first P8 edge came 0.18 ns after P0, then inside the retiming delay of 0.19 ns, now inside
-  0.47 ns);
+  0.47 ns). The whole loop bench on the detector with the blank (`signoff sim signoff/odtap.toml
+  loop --corner C --out build/run-loop-C-blank` at 76beef5, schematic blocks, line extracted):
+  tt locked 1, spe 4.101 ps, duty 50.006 %, power 3.4033 mW, spur -44.82 dBc; ss_hot locked 1,
+  spe 5.687 ps, duty 50.153 %, spur -44.44 dBc (the CI run at e0c42d9: 3.881 / 5.637 ps, 50.01 /
+  50.15 %, 3.392 mW, -45.1 / -44.49 dBc); ff_cold not run again;
   pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
   benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
   VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
