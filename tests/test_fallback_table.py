@@ -60,16 +60,20 @@ def test_known_answer(cases):
     # the runs' printed figures (docs/fallback_loop.md)
     want = json.loads((CASES / "known_answer.json").read_text())
     for c in ft.CORNERS:
-        for name in ft.MAIN:
+        # every figure that signoff's summary gave for the case (the spur is in the summary of
+        # runs made since the table printed it)
+        assert {"spe_ps", "locked", "period_dev_ps", "duty_pct"} <= set(want[c])
+        for name in want[c]:
             assert figs[c][name] == pytest.approx(want[c][name], abs=1e-9), (c, name)
     text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     assert text.splitlines()[0] == ft.HEADER
     for r in runs:
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| {r['corner']} | "))
         cells = [x.strip() for x in row.split("|")[1:-1]]
-        assert float(cells[1]) == pytest.approx(want[r["corner"]]["spe_ps"], rel=1e-3)
-        assert float(cells[4]) == pytest.approx(want[r["corner"]]["duty_pct"], rel=1e-3)
-        assert "--at comp=0" in cells[5] and r["record"]["commit"][:7] == cells[6]
+        assert cells[1] == "0"   # the fallback's row (COMP = 0)
+        assert float(cells[2]) == pytest.approx(want[r["corner"]]["spe_ps"], rel=1e-3)
+        assert float(cells[5]) == pytest.approx(want[r["corner"]]["duty_pct"], rel=1e-3)
+        assert "--at comp=0" in cells[7] and r["record"]["commit"][:7] == cells[8]
         assert r["settle"] == 40 and r["judged_from"] == 58
 
 
