@@ -6,8 +6,7 @@
 * zone) and UP - DN follows the phase error. A flip-flop that is set holds its output until the
 * reset, so a missing edge of either input (a frequency error) keeps the other output high: the
 * detector is also a frequency detector. EN low holds both flip-flops clear (UP = DN = 0,
-* UPB = DNB = 1); EN's rise is retimed on P0's rising edge (Enable, below), so the first edge
-* counted is the first P8 edge after that P0 edge. The tristate PFD
+* UPB = DNB = 1) and the first edge after EN rises is the first one counted. The tristate PFD
 * with a reset-path delay against the dead zone follows Configurable frequency synthesizer for
 * large scale physics experiments, section 3.4.1; the reset-path race at large errors is the one
 * of DLL-based Fractional-N Frequency Synthesizers, section 5.4 (see notes/pfd-reset-race.md).
@@ -30,8 +29,7 @@
 * Pins
 *   VDD  inout  supply
 *   VSS  inout  ground
-*   EN   in     enable, CMOS level; low holds both flip-flops clear at once; its rise acts from
-*               the next rising edge of REF (P0) on
+*   EN   in     enable, CMOS level; low holds both flip-flops clear
 *   REF  in     reference, tap P0; enters through one tap-load inverter
 *   FB   in     feedback, tap P8; enters through an identical tap-load inverter
 *   UP   out    high from a REF rising edge to the reset (the pump sources current)
@@ -61,59 +59,6 @@
 *     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
 *   Wire loads CW_* are estimates (length and metal on each line).
 *
-* Enable (the EN path; the UP and DN paths, their sizes and loads are as before, but for the
-* enable clock's inverters on ck_u and their copy on ck_d)
-*   Which edge: P0's rising edge, through the clock driver's output ck_u, a minimum inverter and a
-*   second inverter (eck), clocks a TSPC flip-flop with D = EN (ex, ey, eqb); its output enr
-*   passes two long-channel inverters (the blanking delay, bl1 and enbl) into the EN inverter
-*   (enb) that clears both masters. EN low clears the flip-flop at once (MPE5 pulls eqb high, MNE6
-*   opens its pull-down), so the detector stops as it did, a blanking time later; EN's rise
-*   reaches enb a blanking time after the next P0 rising edge.
-*   Why that edge: the P0 edge that takes EN is not counted (enb is still high at it, and the U
-*   master, cleared, cannot precharge while ck_u is high), and the next edge at either input is
-*   then P8's, D mod T after it (D the line delay), as long as D mod T lies between the blanking
-*   time and T: DN acts first and the line's delay grows to one period, whatever the delay of
-*   PFDEN from REF through the logic (any time inside a reference cycle, and any cycle) and
-*   whatever the band. A falling edge of P0 or an edge of P8 would make the first edge depend on
-*   D against T / 2, or on the line's own phase, which the band sets.
-*   Why the blank: a P8 edge inside the blanking time after that P0 edge belongs to a line just
-*   over one period (D between T and T + the blank); the next P0 edge is then counted first and
-*   pairs with the P8 edge after it (UP first, the error D - T), the right pairing for such a
-*   line. So the detector starts right for any D from the blanking time to T plus it. The loop
-*   bench starts a line just over one period: its first P8 edge, through a line at rest, came
-*   0.41 ns after P0 at tt, 0.83 ns at ss_hot and 0.18 ns at ff_cold (16-cycle runs of
-*   benches/loop.sp, `--at ncyc=16`; ff_cold's before the blank), which without the blank was
-*   counted at tt (notes/pfd-enable-blank.md). ss_hot's is 45 ps inside its blank (0.875 ns): a
-*   thin margin, open; a longer blank must stay under FB's 1.5 ns lag in the pfd bench's enable
-*   runs and far under the logic's starts (3.5 ns and more).
-*   The blanking time en_delay_ps (the pfd bench: REF's rise at the detector's input to enb's
-*   fall, the worst of three EN times): 629.6 ps at tt, 875.3 ps at ss_hot, 466.3 ps at ff_cold
-*   (without the two blanking inverters 249.5, 343.1 and 190.2 ps).
-*   Margin at each corner, for each band the search starts from 150 to 200 MHz (the chosen order
-*   on tests/cases/blocks_<corner>.json, `python3 scripts/search_order.py`, model tables measured
-*   from the schematic blocks with the line extracted): low end D_min - en_delay (P8's edge
-*   after the blank), high end T - D_min (P8's edge before the next P0 edge; at the highest
-*   reference at which the order starts that band):
-*     tt       band 11 (150-167 MHz, D_min 4.786 ns): 4.16 ns / 1.20 ns
-*              band 10 (168-187 MHz, 4.267 ns):        3.64 ns / 1.08 ns
-*              band 01 (188-200 MHz, 3.739 ns):        3.11 ns / 1.26 ns
-*     ss_hot   band 01 (150-192 MHz, 4.912 ns):        4.04 ns / 0.30 ns
-*              band 00 (193-200 MHz, 4.164 ns):        3.29 ns / 0.84 ns
-*     ff_cold  band 11 (150-200 MHz, 3.523 ns):        3.06 ns / 1.48 ns
-*   The high end is no limit of the retiming (a P8 edge just before the next P0 edge is still the
-*   first counted); it is how far the band's minimum delay lies under one period, past which the
-*   start is one from over one period (Search order in rtl/odtap_ctrl.sv's header).
-*   A band override can start a band parked at 1100 with D_min just over T (at ss_hot band 11
-*   from 153 to 159 MHz and band 10 from 175 to 183 MHz, D_min - T under t_rst; none of them a
-*   band that the search starts): with D_min - T inside the blank its first counted edge is the
-*   next P0's, UP holds the line at its minimum delay with HI high, and the logic rejects it
-*   (rtl/odtap_ctrl.sv's header, Search order).
-*   The loop: `make loop-pfden` (benches/loop.sp from the minimum delay, PFDEN released at 0,
-*   0.25, 0.5 and 0.75 of a reference cycle after REF's source edge, at every corner;
-*   benches/pfden_release.py): results in the README's Limitations (run on the detector before
-*   the blanking inverters; the blank acts on P8 edges within 0.88 ns of P0, and those runs' first
-*   P8 edges came 3.5 ns or more after it).
-*
 * Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C` at b4b4558 (the
 * netlist and the bench are unchanged since); REF and FB through sky130_fd_sc_hd__buf_2 from
 * 100 ps edges; each output loaded by a copy of odtap_cp's input inverter (pfet 1.68 / nfet 0.84,
@@ -131,25 +76,6 @@
 *   en_hold_ok             1        1         1
 *   en_first_ok            1        1         1
 *   power_uw               140.12   130.16    151.52
-* With EN retimed (`signoff sim signoff/odtap.toml pfd --corner C --out build/pfd-C`, tt on the
-* working tree that brought the Enable section, ss_hot and ff_cold on 914f5d4's netlist; with the
-* blanking inverters, `... --out build/pfd3-C` on the working tree that brought them, every figure
-* but en_delay_ps the same to the digits below; schematic); moved from the table above:
-*   figure                 tt                 ss_hot             ff_cold
-*   t_rst_ps               211.52  (-0.02)    284.13  (-0.02)    161.67  (-0.01)
-*   updn_skew_ps           0       (0)        0       (0)        0       (0)
-*   gain_lin_pct           2.31    (-0.01)    2.28    (-0.01)    2.39    (+0.07)
-*   updn_offset_ps         -0.0001 (0)        -0.0002 (0)        0       (0)
-*   range_err_pct          0.45    (-0.01)    0.86    (+0.03)    0.34    (-0.04)
-*   upb_skew_ps, dnb_skew  2.20    (+0.01)    5.92    (+0.01)    -4.76   (0)
-*   fdet_ok, en_hold_ok, en_first_ok  1 at every corner
-*   en_delay_ps            629.59  (new)      875.27  (new)      466.29  (new)
-*                          (249.54, 343.07 and 190.24 before the blanking inverters)
-*   power_uw               151.10  (+10.98)   140.23  (+10.07)   163.53  (+12.01)
-*   (power: the enable clock's four inverters and the two flip-flops' clock gates switch every
-*   cycle.) The UP and DN paths' figures move by at most 0.07 points (gain) and 0.04 ps.
-*   en_first_ok now asks for DN first in each of three EN times (15.5, 19.5 and 19.95 ns, REF's
-*   edges at 5 + 5 k ns, FB 1.5 ns late): P8's edge is counted first whatever EN's time.
 *   A measure that fails ends the run with an error (the bench prints measure_failures).
 *   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
 *   one of the UP-DN width difference over the phase error at +-2, +-20, +-100 ps (after
@@ -300,68 +226,8 @@ CW_DNB DNB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
 * delayed NAND2(au, ad), ends the pulse, so rstb is a one-shot on the rising edge of UP AND
 * DN; rst = NOT rstb. EN low (enb high) clears and holds both masters directly. The gates on
 * au and ad are built as two stacks with the inputs in swapped order (equal loads).
-XMNEN enb enbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPEN enb enbl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-*
-* ---- EN retimed on P0's rising edge (header: Enable). The enable flip-flop's clock: a
-* minimum inverter on ck_u (eckb), then an inverter (eck, P0's phase). Its copy on ck_d (dckb,
-* dck, outputs otherwise unloaded) keeps the two halves' clock nodes loaded alike.
-XMNECK1 eckb ck_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPECK1 eckb ck_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNECK2 eck eckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPECK2 eck eckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNDCK1 dckb ck_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDCK1 dckb ck_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNDCK2 dck dckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPDCK2 dck dckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CW_ECKB eckb VSS 0.5f  ; 5 um of met1 beside the clock driver at 0.1 fF/um
-CW_DCKB dckb VSS 0.5f  ; 5 um, as eckb's
-CW_ECK eck VSS 1f  ; 10 um of met1 to the enable flip-flop at 0.1 fF/um
-CW_DCK dck VSS 1f  ; 10 um, as eck's (the copy's output ends there)
-* TSPC flip-flop, D = EN, clocked by eck. ex: ~EN while eck is low; ey: precharged while eck
-* is low, kept high at eck's rise when ex is low (EN was high); eqb falls at eck's rise when ey
-* is high. EN low clears it at once: MPE5 pulls eqb high and MNE6 opens its pull-down stack.
-XMPE1 ne1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE2 ex eck ne1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE1 ex EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE3 ey eck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE2 ey ex ne2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE3 ne2 eck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE4 eqb ey VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE5 eqb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE4 eqb eck ne3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNE5 ne3 ey ne4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNE6 ne4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* enr: the retimed enable (high from the first P0 rising edge after EN rises), into the EN inverter
-XMNER enr eqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPER enr eqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CW_ENR enr VSS 0.5f  ; 5 um of met1 to the blanking delay at 0.1 fF/um
-* The blanking delay: two long-channel inverters from enr to enbl, the EN inverter's input, so
-* that enb falls a blanking time after P0's edge (header: Enable).
-XMNBL1 bl1 enr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPBL1 bl1 enr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNBL2 enbl bl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPBL2 enbl bl1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-CW_BL enbl VSS 0.5f  ; 5 um of met1 to the EN inverter at 0.1 fF/um
-* The copy of the enable flip-flop on dck, D tied high (the state of the real one while EN is
-* high, so that its nodes stand still as the real one's do), output into a copy of the EN
-* inverter's input: dck carries what eck carries.
-XMPE1D ne1d VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE2D exd dck ne1d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE1D exd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE3D eyd dck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE2D eyd exd ne2d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE3D ne2d dck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE4D eqbd eyd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPE5D eqbd VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNE4D eqbd dck ne3d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNE5D ne3d eyd ne4d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNE6D ne4d VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNERD enrd eqbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPERD enrd eqbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-CW_ENRD enrd VSS 0.5f  ; 5 um, as enr's
-XMNEND enbd enrd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPEND enbd enrd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPEN enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 CW_ENB enb VSS 2f  ; 20 um of met1 to both flip-flops at 0.1 fF/um
 XMPR1 rstb ad_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPR2 rstb ad_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -45,11 +45,10 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# Ports on clk. The controls to the analog core (band, cp_trim, cp_comp, vctrl_rst, pfd_en) and
-# the flags (locked, lock_lost, search_fail) are budgeted as a register clocked by clk would take
-# them: an output must arrive 25 % of the period (2.5 ns) before the next edge (setup time and
-# wire) and is held from the edge itself (hold time 0). pfd_en is one of them: odtap_pfd retimes
-# EN on P0's rising edge (its header), so its arrival inside a reference cycle does not matter.
+# Ports on clk. The controls to the analog core (band, cp_trim, cp_comp, vctrl_rst) and the flags
+# (locked, lock_lost, search_fail) are budgeted as a register clocked by clk would take them: an
+# output must arrive 25 % of the period (2.5 ns) before the next edge (setup time and wire) and is
+# held from the edge itself (hold time 0). pfd_en has its own window against REF (below).
 # samp and vwin come from the tap samplers and the window detector, asynchronous to clk, and
 # enter two-flip-flop synchronisers: the budget of an input from a clk register (at most 2.5 ns
 # and at least 0.5 ns after clk's edge) bounds their wire to the first stage. OpenSTA counts these
@@ -59,13 +58,28 @@ set clk_io_max [expr {0.25 * $clk_period}]
 set clk_in_min 0.5
 set clk_out_min 0.0
 set clk_inputs [list samp* vwin*]
-set clk_outputs [list band* cp_trim* cp_comp vctrl_rst pfd_en locked lock_lost search_fail]
+set clk_outputs [list band* cp_trim* cp_comp vctrl_rst locked lock_lost search_fail]
 if {$have_clkdiv} {
   set_input_delay -clock clk -max $clk_io_max [get_ports $clk_inputs]
   set_input_delay -clock clk -min $clk_in_min [get_ports $clk_inputs]
   set_output_delay -clock clk -max $clk_io_max [get_ports $clk_outputs]
   set_output_delay -clock clk -min $clk_out_min [get_ports $clk_outputs]
 }
+
+# pfd_en (PFDEN, to odtap_pfd's EN) is a timing window against REF (rtl/odtap_ctrl.sv's header):
+# its flip-flop is clocked by clk, so it is launched by a rising edge of REF, and it must reach
+# the detector after P0's edge and before P8's edge of the same reference cycle, about 0.45 to
+# 3.5 ns after REF's edge at the core's REF input (the narrower ends of the windows measured at tt
+# and ff_cold). Both ends are output delays against REF's edge at the port ref, with the clock's
+# way through the divider and the tree in the arrival:
+#   setup side (-max): the latest arrival at most 3.5 ns after the launching edge, a check against
+#     the next REF edge (5 ns): output delay 5 - 3.5 = 1.5 ns;
+#   hold side (-min): the earliest arrival at least 0.45 ns after the launching edge, a check
+#     against the launching edge itself: output delay -0.45 ns.
+set pfden_latest 3.5
+set pfden_earliest 0.45
+set_output_delay -clock REF -max [expr {$ref_period - $pfden_latest}] [get_ports pfd_en]
+set_output_delay -clock REF -min [expr {-$pfden_earliest}] [get_ports pfd_en]
 
 # Ports on PCLK: the register port (reg_*) and ref_lost, budgeted as the host's register block
 # would give and take them, as above: inputs at most 25 % of PCLK's period (1.25 ns) and at least

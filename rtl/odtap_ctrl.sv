@@ -59,8 +59,8 @@
 //   cp_comp      to COMP: 1 the compensated pump, 0 the fallback (CTRL[3])
 //   vctrl_rst    to VRST: 1 pulls VCTRL to the minimum-delay end (states HOLD, BAND and FAIL,
 //                and while REF is lost)
-//   pfd_en       to PFDEN: 1 enables the detector (states TRACK and LOCKED); odtap_pfd retimes it
-//                on P0's rising edge
+//   pfd_en       to PFDEN: 1 enables the detector (states TRACK and LOCKED); its release is a
+//                timing window against REF (PFDEN's release)
 //   locked       1 while the line holds one period with VCTRL inside the window (state LOCKED);
 //                falls at once when REF is lost (Loss of reference)
 //   lock_lost    sticky: a loss of lock (the code away from one period or a window bit high for
@@ -70,11 +70,24 @@
 //                reference); cleared by CMD[2]; also SEARCH[4]
 //
 // PFDEN's release
-//   PFDEN's release needs no timing window: odtap_pfd retimes EN on P0's rising edge (its header,
-//   Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
-//   the delay from REF through this logic to EN and whatever the band. pfd_en is timed by the
-//   flow as an ordinary output of clk. The model (odtap/model.py) starts the detector with P8's
-//   edge, as the retimed detector does.
+//   PFDEN's release is a timing window (the detector is not changed by this logic). pfd_en is a
+//   flip-flop clocked by clk, so it is launched by a rising edge of clk, which is a rising edge
+//   of REF (REF's rising edge -> the divider's clock to output -> clk's tree -> pfd_en's clock to
+//   output -> the wire to odtap_pfd's EN). The detector counts from the first edge after its EN
+//   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
+//   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
+//   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
+//   start, is about 0.45 to 4.2 ns at tt and 0.43 to 3.5 ns at ff_cold; ss_hot's was not
+//   measured. (The run's deck, and whether its line was the schematic or the extracted one, are
+//   not in this repository: the figures cannot be remade from it yet, an open item.) The flow's
+//   SDC holds both ends on pfd_en against REF as output delays: a minimum output delay (a hold
+//   check) that keeps PFDEN's earliest arrival later than 0.45 ns after REF's launching edge, and
+//   a maximum output delay (a setup check) that keeps its latest arrival earlier than 3.5 ns after
+//   it, the narrower ends of the two measured windows, until ss_hot's is measured. The model
+//   (odtap/model.py) takes the window as met; an arrival before P0's edge or after P8's makes the
+//   detector's first edge a P0 edge (UP first), which the start-up does not allow. Retiming EN in
+//   the detector on an edge from the line, which would end the window, is not in this design
+//   (signoff/pending).
 //
 // Host clock (pclk; the register block lives in its domain)
 //   The host's registers CTRL, TRIM0..3 and CMD are flip-flops on pclk, written there one pclk

@@ -120,7 +120,7 @@ PORTS = """// Ports ("odtap: blocks and ports")
 //   ref        REF, the reference
 //   band[1:0]  the band, to B1:B0
 //              (continued)
-//   pfd_en     PFDEN, retimed in the detector
+//   pfd_en     PFDEN: the detector enable
 //
 // Next section
 //   other  not a port entry
@@ -130,7 +130,7 @@ PORTS = """// Ports ("odtap: blocks and ports")
 def test_port_meanings_one_each():
     words = ds.port_meanings(PORTS)
     assert words == {"ref": "REF, the reference", "band": "the band, to B1:B0 (continued)",
-                     "pfd_en": "PFDEN, retimed in the detector"}
+                     "pfd_en": "PFDEN: the detector enable"}
 
 
 def test_port_meanings_refuses_a_grouped_entry_and_a_repeat():

@@ -462,41 +462,13 @@ schematic, the extracted layout or an estimate.
   at a 50 MHz host clock and 1.0 to 1.1 us at 133 MHz (the logic bench's cases ref_loss_50 and
   ref_loss_133, which stop REF while locked and start it again). The host clock must run at
   25 MHz or faster, so that it samples both levels of the heartbeat at a 200 MHz reference.
-- **PFDEN is retimed in the detector.** odtap_pfd takes EN through a flip-flop of its own on P0's
-  rising edge, so the detector's first edge is P8's whatever the delay of pfd_en from REF through
-  the logic and whatever the band (circuits/odtap_pfd.spice's header, Enable, gives the margin);
-  a P8 edge within a blanking time after that P0 edge (0.47 / 0.63 / 0.88 ns at ff_cold / tt /
-  ss_hot) is not counted, so a line just over one period (the loop bench's own start) is paired
-  with the next P0 edge, as it must be (notes/pfd-enable-blank.md: without the blank the loop
-  bench's start at tt took a 4.6 ns DN pulse first; with it, 16-cycle runs of the loop bench,
-  `signoff sim signoff/odtap.toml loop --corner C --at ncyc=16`, start UP first at tt and ss_hot,
-  their first P8 edge 0.41 and 0.83 ns after the P0 edge that took EN, inside blanks of 0.63 and
-  0.88 ns: ss_hot's margin is 45 ps, an open item. ff_cold's start was run before the blank: its
-  first P8 edge came 0.18 ns after P0, then inside the retiming delay of 0.19 ns, now inside
-  0.47 ns). The whole loop bench on the detector with the blank (`signoff sim signoff/odtap.toml
-  loop --corner C --out build/run-loop-C-blank` at 76beef5, schematic blocks, line extracted):
-  tt locked 1, spe 4.101 ps, duty 50.006 %, power 3.4033 mW, spur -44.82 dBc; ss_hot locked 1,
-  spe 5.687 ps, duty 50.153 %, spur -44.44 dBc (the CI run at e0c42d9: 3.881 / 5.637 ps, 50.01 /
-  50.15 %, 3.392 mW, -45.1 / -44.49 dBc); ff_cold not run again;
-  pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
-  benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
-  VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
-  0.5 and 0.75 of a reference cycle after REF's source edge at 11 ns; 16 cycles; read by
-  benches/pfden_release.py) shows the line starting towards one period each time. Runs of `make
-  loop-pfden` on the tree of 914f5d4's detector, before the blanking inverters (schematic blocks,
-  the line extracted; the blank acts only on a P8 edge within 0.88 ns of P0, and these runs' first
-  P8 edges came 3.5 ns or more after it; they were not run again with it):
-
-  | Corner | release at 0 / 0.25 / 0.5 / 0.75 T | first pulse | P8's first edge after the release (ns) | line delay at the release, at the end (periods) | VCTRL at the release, at the end (V) |
-  |---|---|---|---|---|---|
-  | tt (band 01, trim 3) | all four | DN each time | 4.33 / 3.08 / 1.83 / 0.58 | 0.746, 0.789 / 0.780 / 0.780 / 0.780 | 1.800, 1.118 / 1.171 / 1.171 / 1.171 |
-  | ss_hot (band 00, trim 7) | all four | DN each time | 4.83 / 3.58 / 2.33 / 1.08 | 0.830, 0.843 / 0.840 / 0.840 / 0.840 | 1.710, 1.267 / 1.297 / 1.297 / 1.297 |
-  | ff_cold (band 11, trim 0) | all four | DN each time | 4.07 / 2.82 / 1.57 / 0.32 | 0.703, 0.781 / 0.761 / 0.761 / 0.761 | 1.890, 1.063 / 1.128 / 1.128 / 1.128 |
-
-  A release before P0's edge (0 T: P0 rises 0.6 to 0.7 ns later) is taken at that edge, every
-  later one at the next P0 edge, so the last three runs of a corner are the same run from there
-  on. Without the retiming, a release before P0's edge (0 T) would have made that P0 edge the
-  first counted (UP first); these runs did not simulate the detector without it.
+- **PFDEN's release is a timing window.** The detector must see PFDEN rise after P0's edge and
+  before P8's in the same reference cycle (about 0.45 to 3.5 ns after REF's edge in the transistor
+  runs at tt and ff_cold; rtl/odtap_ctrl.sv's header). The logic launches pfd_en on REF's rising
+  edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
+  window, and ss_hot's window is not measured. The routed logic meets it at the four libraries
+  (The logic's flow, below). Retiming EN in the detector, which would end the window, is not in
+  this design: it stands in signoff/pending.
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
   VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
@@ -544,7 +516,8 @@ data, the heartbeat, ref_dead into the REF/2 domain's reset synchroniser, and rs
 reset synchronisers it feeds); each is held to one host period with the clocks' latencies left
 out (OpenSTA's -ignore_clock_latency, other tools' -datapath_only) and has no hold check, and
 nothing else is cut. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns
-at PCLK); pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
+at PCLK); pfd_en has its window against REF: its latest arrival at most 3.5 ns and its earliest
+at least 0.45 ns after REF's launching edge (Limitations, PFDEN's release).
 
 Figures of `NUM_CORES=1 signoff sim signoff/odtap.toml flow --out build/run-flow-f030945` at
 f030945 (and the same to the digit from `NUM_CORES=1 flow/run.sh build/flow` on that tree), from
