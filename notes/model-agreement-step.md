@@ -47,13 +47,15 @@ build/agr-C-9f82ccf):
 | corner | commit, cycles before the step | step_error_pct | tau_tr / model, ns | tau error, % | largest gap, % | first cycle: transistors / model, ps (gap, %) | peak: transistors / model, ps | pre-step slope, ps a cycle |
 |---|---|---|---|---|---|---|---|---|
 | tt | c7a4196, 88 | 17.38 | 37.27 / 43.75 | 17.38 | 8.79 | 2.69 / 3.83 (4.08) | 27.93 / 27.36 | +0.0114 |
+| ss_hot | c7a4196, 88 | 5.94 | 60.62 / 64.22 | 5.94 | 4.32 | 2.44 / 2.92 (2.27) | 21.09 / 20.18 | +0.0079 |
 | ss_hot | 7eb00d5, 64 | 4.55 | 61.48 / 64.22 | 4.45 | 4.55 | 2.46 / 2.92 (2.16) | 21.14 / 20.18 | +0.0192 |
 | ff_cold | c7a4196, 88 | 11.11 | 47.89 / 42.57 | 11.11 | 9.10 | 3.60 / 5.28 (5.49) | 30.62 / 30.36 | -0.0000003 |
 
 Met at every corner. The bench code and the model are the same at the two commits but for the
 cycles before the step (the settling check's rule, below); the kernels and blocks do not depend
 on them. ff_cold at 9f82ccf (50 cycles before the step, slope -0.0009 ps a cycle) gave 11.10 %
-(tau 47.89 / 42.57 ns, first cycle 3.59 / 5.28 ps): the 38 cycles more moved its figure by 0.01. The time constant sets the figure at tt and ff_cold, the gap at ss_hot.
+(tau 47.89 / 42.57 ns, first cycle 3.59 / 5.28 ps): the 38 cycles more moved its figure by 0.01. The time constant sets the figure at tt, ff_cold and ss_hot at c7a4196 (the ss_hot run at
+c7a4196: 33:42 of wall time, 33.4 CPU-minutes, 133 cycles; its kernel decks 208 s of CPU).
 
 Each deck as one attempt (the same runs: the bench prints every model variant on the same
 transistor response; step_error<v>_pct):
@@ -64,7 +66,7 @@ transistor response; step_error<v>_pct):
 | before that: the first-order loop (_nolag) | 103.15 | 98.04 | 100.32 |
 | 5. deck (a), the line kernel with cell 0 (_line) | 30.58 | 21.19 | 36.23 |
 | 6. and deck (b), the pattern term (_pattern) | 20.02 | 13.91 | 16.99 |
-| 7. and deck (c), the pump's split (the row's model) | 17.38 | 4.55 | 11.11 |
+| 7. and deck (c), the pump's split (the row's model) | 17.38 | 4.55 (5.94 at c7a4196) | 11.11 |
 
 The first cycle after the step: 2.69 / 2.46 / 3.60 ps in the transistor loop; the model with the
 lag 19.8 / 14.4 / 22.5 ps (61, 57, 62 % of the peak), with the line kernel 11.2 / 6.9 / 14.7 ps,
