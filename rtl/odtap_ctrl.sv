@@ -71,9 +71,10 @@
 //
 // PFDEN's release
 //   PFDEN's release is a timing window (the detector is not changed by this logic). pfd_en is a
-//   flip-flop clocked by clk, so it is launched by a rising edge of clk, which is a rising edge
-//   of REF (REF's rising edge -> the divider's clock to output -> clk's tree -> pfd_en's clock to
-//   output -> the wire to odtap_pfd's EN). The detector counts from the first edge after its EN
+//   flip-flop clocked by REF: the state machine's pfd_en_q on clk, taken on the next rising edge
+//   of REF (REF's rising edge -> REF's tree -> pfd_en's clock to output -> the wire to odtap_pfd's
+//   EN), since through the divider and clk's tree the slow cold library put its latest arrival
+//   0.30 ns past the window's end. The detector counts from the first edge after its EN
 //   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
 //   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
 //   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
@@ -986,6 +987,7 @@ module odtap_ctrl (
   // cp_trim follows the band output one clk cycle later (header: Timing, the pipeline stage on
   // cp_trim): the trim mux reads the band flip-flops, not the next-band logic.
   logic [2:0] trim_d;
+  logic       pfd_en_q;           // pfd_en on clk, before its flip-flop on REF
   always_comb begin
     case (band)
       2'd0:    trim_d = trim0_q;
@@ -1015,7 +1017,7 @@ module odtap_ctrl (
       cp_trim     <= TRIM_RESET_B0;
       cp_comp     <= 1'b1;
       vctrl_rst   <= 1'b1;
-      pfd_en      <= 1'b0;
+      pfd_en_q    <= 1'b0;
     end else begin
       state       <= state_d;
       timer       <= timer_d;
@@ -1035,8 +1037,18 @@ module odtap_ctrl (
       cp_trim     <= trim_d;
       cp_comp     <= comp_q;
       vctrl_rst   <= (state_d == S_HOLD) || (state_d == S_BAND) || (state_d == S_FAIL);
-      pfd_en      <= (state_d == S_TRACK) || (state_d == S_LOCKED);
+      pfd_en_q    <= (state_d == S_TRACK) || (state_d == S_LOCKED);
     end
+  end
+
+  // pfd_en leaves on REF's rising edge after clk's (header: PFDEN's release): a flip-flop on REF,
+  // whose clock comes from the port through REF's short tree, not through the divider and clk's
+  // tree, so its output lands inside PFDEN's window against REF (0.45 to 3.5 ns) at every library.
+  // Its reset is rst_sync_n (asserted at once, released on clk's edge); pfd_en_q is 0 then, so
+  // the release does not change it.
+  always_ff @(posedge \ref or negedge rst_sync_n) begin
+    if (!rst_sync_n) pfd_en <= 1'b0;
+    else             pfd_en <= pfd_en_q;
   end
 
   // lock_lost: sticky through a loss of reference too, so it is reset by rst_keep_n. While the rest
