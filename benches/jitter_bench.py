@@ -3,35 +3,60 @@
 
     python3 benches/jitter_bench.py          (signoff bench "jitter", one corner a run)
 
-ngspice's devices are silent in a transient, so the transient gives only sensitivities; .noise at
-the cycle's bias points gives the sources; odtap/jitter.py's docstring has the equations of the
-sum. Every deck reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn line's extracted netlist,
-the other blocks' schematics) and runs in its own folder under $SIGNOFF_DIR through
-odtap.blocks.run_decks (one thread each, at most MODEL_BENCH_JOBS = 2 at once).
+It is an estimate from simulated sensitivities and device noise: ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the transients give only sensitivities,
+.noise at the cycle's bias points gives the sources, and odtap/jitter.py (whose docstring has the
+equations) sums them. The jitter of a noiseless transient is never read as random jitter. Every
+deck reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the drawn line's extracted netlist, the other
+blocks' schematics) and runs in its own folder under $SIGNOFF_DIR through odtap.blocks.run_decks
+(one thread each, at most MODEL_BENCH_JOBS = 2 at once). Every transient is trap with at most
+MAXSTEP = 25 ps a step (200 a cycle at 200 MHz).
 
-1. Lock point. benches/loop.sp's circuit (odtap_core with every block, REF 200 MHz through a
+The reference is 200 MHz (the row, 800 MHz out) unless SIGNOFF_FREF_MHZ is set (`signoff sim
+signoff/odtap.toml jitter --corner tt --at fref_mhz=150`): then the same bench runs at that
+reference in the corner's preset band and trim, prints rj_<F>mhz_ps in place of rj_ps, and no
+row reads it.
+
+1. Lock point. benches/loop.sp's circuit (odtap_core with every block, REF through a
    sky130_fd_sc_hd__buf_2, the corner's preset band and trim, the tap samples' D-pin loads,
    CLKOUT into 200 fF and a clkbuf_16) with PFDEN held low (the detector and the pump idle) and
    VCTRL held by a source: transients of SEARCH_CYCLES cycles, the delay D = t(P8) - t(P0) of the
-   edge launched by REF's rise of cycle SEARCH_LAUNCH, a secant search on D - T until |D - T| <
-   SEARCH_TOL (at most SEARCH_MAX transients, at least two, the first two at least SEARCH_DV
-   apart so that their secant gives Kd = dD/dVCTRL).
-2. Kicks. The same circuit, VCTRL left on the loop capacitor (odtap_cloop inside odtap_core,
-   charged by .ic to the lock point; the pump present, its switches off): one small charge kick
-   (a trapezoidal current pulse from a kit-free PWL current source, KICK_EDGE rise and fall,
-   KICK_TOP flat) in every KICK_SPACING-th launch from FIRST_KICK on, at phases across each
-   node's transition placed from the last search transient's waveforms: cell 4's starved nodes
-   XA (falling, the N-starved stage) and XB (rising, P-starved) over their whole ramp, tap P4's
-   rising edge, the combiner's output OUTC (falling: CLKOUT rises on it), the output buffer's N1,
-   N2 and CLKOUT; XA once more at twice the charge (linearity); then a charge kick into VCTRL
-   (the capacitance it sees and Kd on the capacitor). A line kick's shift is that of the kicked
-   launch's D against a straight line through the clean quiet launches around it (no kick in
-   them or the launch before: the launch after a kick carries an echo, read apart); a combiner or
-   buffer kick's, that of the CLKOUT rise after P1 against REF.
-   Steps (a deck of their own, VCTRL held at the lock point by a source): a 1 uA current step
-   into VBN and one into VBP, each held STEP_CYCLES cycles: the bias lines' static
-   sensitivities a = dD/dVBN and b = dD/dVBP.
-3. .noise (no KLU) at the bias points, one deck: the extracted line with REF held high, VCTRL at
+   edge launched in cycle SEARCH_LAUNCH, a secant search on D - T until |D - T| < SEARCH_TOL =
+   5 ps (at most SEARCH_MAX transients, at least two, the first two at least SEARCH_DV apart so
+   that the two points farthest apart give Kd = dD/dVCTRL). 5 ps is about 1 mV of VCTRL, which
+   moves no sensitivity measurably; a tighter tolerance would sit under the 1 to 2.5 ps that the
+   time step control scatters D by from one transient to the next, so no parabola or finer
+   search is tried. The lock point must lie in the pump's window, 0.5 to 1.2 V.
+2. Kicks: two transients of the same circuit, VCTRL left on the loop capacitor (odtap_cloop
+   inside odtap_core, charged by .ic to the lock point; the pump present, its switches off),
+   identical but for the kicks' amplitude: in one every kick source carries its charge, in its
+   twin the same PWL sources carry 0, so both runs have the same breakpoints and are identical up
+   to the first kick. From launch FIRST_KICK on every launch is kicked: a charge pulse
+   (KICK_EDGE rise and fall, KICK_TOP flat) on cell 4's starved node XA (falling, N-starved) or
+   XB (rising, P-starved) at RAMP_PHASES over its ramp, or on tap P4 at FAST_PHASES over its edge,
+   and in the same launch, a nanosecond or more before the line's kick, one on the combiner's
+   output OUTC, the output buffer's N1, N2 or CLKOUT over the edge that the CLKOUT rise after P1
+   takes. Each phase is kicked twice, +q and -q in successive launches; XA and XB once more with
+   +2q at LIN_PHASE. A kick's shift is read on the kicked node's own crossing, or, for a kick that
+   ends after that crossing, on the next stage's, timed against the edge that drives the kicked
+   stage in the same launch (P3 for XA, cell 4's M for XB, YB for P4, P1 for OUTC, and so on),
+   the kicked run's interval less the twin's. Gamma = (s(+q) - s(-q)) / (2q); the bench fails
+   when s(+q) + s(-q) exceeds CANCEL_TOL = 5 % of a node's largest s(+q) - s(-q) (an error that
+   does not follow the kick's sign, such as the time step's answer to the kick) or when
+   s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Then a charge kick into VCTRL (the
+   capacitance it sees and Kd on the capacitor, each launch's D against the twin's).
+3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
+   STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
+   STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
+   is read on the hops P0 -> P1 -> ... -> P8 of the launches 3 and 4 after each change (their
+   sum, D, against the twin's), with the cycle means of VBN and VBP against the twin's; a and b
+   (D per volt on VBN and on VBP) come from the two + levels and must predict the two - levels'
+   change of D within STEP_TOL = 5 % (the floor check), and are then taken from the + and -
+   levels' differences.
+4. The detector's reset pulse t_rst (the pump's conduction time in lock): the model bench's
+   PFD-driven copy of benches/pump.sp (odtap.blocks.pump_dyn_deck), run here, UP's and DN's mean
+   width at VDD/2 over its cycles 1 and 2.
+5. .noise (no KLU) at the bias points, one deck: the extracted line with REF held high, VCTRL at
    the lock point, VBN and VBP held at their lock levels by sources (the bias's own noise kept
    out), its taps P2, P4, P6 held high, and the short-circuit noise current (a 0 V source read
    through a noiseless CCVS) of cell 3's XA, cell 5's XB and tap P7, each held at VDD/2 with the
@@ -42,19 +67,24 @@ odtap.blocks.run_decks (one thread each, at most MODEL_BENCH_JOBS = 2 at once).
    with its taps at the pattern of P1's rise, OUTC held at VDD/2; three odtap_obuf with N1, N2
    and OUT held at VDD/2 in turn, the stage driving each conducting. 1 kHz .. 1 GHz, 10 points a
    decade.
-4. odtap/jitter.py sums them (Icp * |Kd| / C with C odtap_cloop's capacitance from the netlist
-   and the kit's MIM density; the pump's conduction time the detector's reset pulse t_rst_ps
-   read from odtap_cp's header, its pump bench figures).
+6. odtap/jitter.py sums them: g = Icp |Kd| / C with C odtap_cloop's capacitance from the netlist
+   and the kit's MIM density, the pump's charge noise over t_rst, CLKOUT's phase in a cycle the
+   mean of its four rising edges (after P1, P3, P5, P7). Not estimated: the detector's own
+   timing noise (the jitter of its UP and DN edges; its kicks are not run), and the rest of
+   odtap/jitter.py's list.
 
 Prints rj_ps (the row) and the shares rj_line_ps, rj_bias_ps, rj_pump_ps, rj_comb_ps,
-flicker_share_pct, and reader figures. Writes jitter.json (every sensitivity, the sums' inputs)
-and psd.csv (the CLKOUT timing PSD and L(f) by source) to $SIGNOFF_DIR for
-scripts/phase_noise_plot.py. Exits non-zero on a failed simulation, a missing kick response, a
-kick whose shift is not found, a non-linear kick, or a noise table that is garbled or holds nan.
+flicker_share_pct, and reader figures. Writes jitter.json (every sensitivity, every kick's
+reading, the sums' inputs) and psd.csv (the CLKOUT timing PSD by source) to $SIGNOFF_DIR for
+scripts/phase_noise_plot.py. Exits non-zero on a failed simulation, a search that does not
+reach 5 ps, an edge that is not found, a twin that is not identical before its first kick or
+step, a kick pair that does not cancel, a 2q ratio or bias-step prediction off by more than 5 %,
+or a noise table that is garbled or holds nan.
 """
 from __future__ import annotations
 
 import json
+import os
 import re
 import sys
 from pathlib import Path
@@ -65,62 +95,76 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import jitter as jt  # noqa: E402
 from odtap import measure as ms  # noqa: E402
-from odtap.blocks import (BenchError, _netlist_of, core_subckt, deck, env, follow,  # noqa: E402
-                          git_commit, netlist_cap_size, run_decks)
+from odtap.blocks import (T_RST_CYCLES, T_DEFAULT, BenchError, _netlist_of, core_subckt, deck,  # noqa: E402
+                          env, git_commit, netlist_cap_size, pump_dyn_deck, run_decks)
 
-T = 5e-9                  # s, the reference period (loop.sp's tref)
+T = 5e-9                  # s, the reference period (loop.sp's tref; set_fref changes it)
 T0 = 1e-9                 # s, REF's first rise (loop.sp's pulse delay): cycle n rises at T0 + nT
-MAXSTEP = 25e-12          # s, 200 time steps a cycle (trap)
+MAXSTEP = 25e-12          # s, 200 time steps a cycle at 200 MHz (trap)
 SEARCH_CYCLES = 5.6       # cycles a search transient lasts
 SEARCH_LAUNCH = 4         # the launch timed (the bias settled by then: benches/mismatch.sp)
-SEARCH_TOL = 1e-12        # s
-SEARCH_MAX = 5
+SEARCH_TOL = 5e-12        # s
+SEARCH_MAX = 6
 SEARCH_DV = 8e-3          # V, the least spacing of the first two points
-FIRST_KICK = 7            # the first kicked launch; every KICK_SPACING-th launch after it is kicked
-STEP_I = 1e-6             # A, the bias lines' current steps
-STEP_CYCLES = 6           # cycles each step is held (launches 3 and 4 after its start read)
-STEP_GAP = 8              # quiet cycles after a step
-STEP_SETTLE = 9           # quiet cycles before the first step (the line from rest settles
-                          # within 0.1 ps by launch 4, the reference launches are 5..7)
-KV_AFTER = 6              # cycles after the VCTRL kick
-STEP_RAMP = 200e-12       # s
+VCTRL_WINDOW = (0.5, 1.2)  # V, the pump's window: a lock point outside it fails
+FIRST_KICK = 5            # the first kicked launch; every launch after it is kicked
+ALIGN_LEAD = 60e-12       # s, a kick's grid-alignment pair comes this long before it (or
+                          # before the edge that drives its stage, if that is earlier)
+ALIGN_GAP = 1e-12         # s, the two breakpoints of a pair
 KICK_EDGE, KICK_TOP = 5e-12, 10e-12     # s, a kick's rise (and fall) and flat top
-Q_VCTRL = 5e-15           # C, the VCTRL kick
-LIN_TOL = 0.15            # the linearity kick's ratio must lie within 1 +- this
-MIN_PEAK = 5.0            # a node's largest shift must exceed this many quiet-cycle rms
+CANCEL_TOL = 0.05         # |s(+q) + s(-q)| against the node's largest s(+q) - s(-q)
+RATIO_TOL = 0.05          # s(+2q) / (s(+q) - s(-q)) within 1 +- this
+TWIN_TOL = 1e-15          # s, kicked run and twin before the first kick or step
+STEP_I = 5e-6             # A, the bias lines' current steps
+STEP_HOLD = 5             # cycles each level is held (launches 3 and 4 after its change read)
+STEP_FIRST = 4            # the cycle of the first change (the line from rest is settled by then)
+STEP_RAMP = 200e-12       # s, each change's ramp
+STEP_AFTER = 0.5e-9       # s, a change comes this long after REF's rise (after the launch
+                          # before has left P8)
+STEP_TOL = 0.05           # the - levels' change of D predicted by the + levels' a and b
 NOISE_PTS = 10            # .noise points a decade
-MIM_F_PER_UM2, MIM_F_PER_UM = None, None   # from the header's rescap include (mim_density)
 
-# the nodes kicked (ngspice names in the decks) and how: kind "ramp" (a starved node: phases over
-# its ramp), "fast" (phases over its edge); edge "fall"/"rise" at its crossing; read "D" (the line
-# delay of the launch) or "CLK" (the CLKOUT rise after P1); charge (C)
+# The edges a launch takes, in order, from its P0 rise on: the line's through cell 4 and the
+# CLKOUT rise after P1's. (node, edge); a kicked node's drive is the entry before it, its next
+# stage the one after it.
+CHAINS = (
+    (("xcore.p3", "rise"), ("xcore.xline.x4_xa", "fall"), ("xcore.xline.x4_ya", "rise"),
+     ("xcore.xline.x4_m", "fall"), ("xcore.xline.x4_xb", "rise"), ("xcore.xline.x4_yb", "fall"),
+     ("xcore.p4", "rise"), ("xcore.xline.x5_xa", "fall")),
+    (("xcore.p1", "rise"), ("xcore.outc", "fall"), ("xcore.xobuf.n1", "rise"),
+     ("xcore.xobuf.n2", "fall"), ("clkout", "rise"), ("fabclk", "rise")),
+)
+# the nodes kicked: kind "ramp" (a starved node: phases over its ramp) or "fast" (over its
+# edge); group "line" (kicked late in the launch) or "out" (early, the CLKOUT rise after P1);
+# charge q (C). XA and XB take 0.5 fC: 1 fC gave 6.7 ps on XA and read Gamma about 10 % high
+# (the note "Jitter bench: a kicked edge's echo on the next launch spoiled the quiet baseline").
 NODES = {
-    "xa": dict(node="xcore.xline.x4_xa", kind="ramp", edge="fall", read="D", q=0.5e-15),
-    "xb": dict(node="xcore.xline.x4_xb", kind="ramp", edge="rise", read="D", q=0.5e-15),
-    "tap": dict(node="xcore.p4", kind="fast", edge="rise", read="D", q=1e-15),
-    "outc": dict(node="xcore.outc", kind="fast", edge="fall", read="CLK", q=1e-15),
-    "n1": dict(node="xcore.xobuf.n1", kind="fast", edge="rise", read="CLK", q=1e-15),
-    "n2": dict(node="xcore.xobuf.n2", kind="fast", edge="fall", read="CLK", q=2e-15),
-    "clkout": dict(node="clkout", kind="fast", edge="rise", read="CLK", q=10e-15),
+    "xa": dict(node="xcore.xline.x4_xa", kind="ramp", group="line", q=0.5e-15),
+    "xb": dict(node="xcore.xline.x4_xb", kind="ramp", group="line", q=0.5e-15),
+    "tap": dict(node="xcore.p4", kind="fast", group="line", q=2e-15),
+    "outc": dict(node="xcore.outc", kind="fast", group="out", q=1e-15),
+    "n1": dict(node="xcore.xobuf.n1", kind="fast", group="out", q=1e-15),
+    "n2": dict(node="xcore.xobuf.n2", kind="fast", group="out", q=2e-15),
+    "clkout": dict(node="clkout", kind="fast", group="out", q=10e-15),
 }
-# (XA and XB take 0.5 fC: 1 fC gave 6.7 ps on XA at -0.8 R, and twice that 9 % over twice the
-# shift, so 1 fC read Gamma about 10 % high)
-# phases: ramp nodes in units of the ramp R (start of the ramp at -1, the crossing at 0);
-# fast nodes in units of the 10-90 % edge time s, Gamma taken as 0 at +-FAST_PAD
-# (a kick while XA is still high, before the input's edge, is not gone by the ramp's start: the
-# first runs read 5.5 ps/fC at -1.25 R, and 3.9 ps/fC at +0.6 R after it, half the peak: the ramp
-# phases reach from -3 R to +1.4 R)
+# phases: ramp nodes in units of the ramp R (from the rail's 90 % to the crossing; the crossing at
+# 0), fast nodes in units of the 10-90 % edge time s, Gamma taken as 0 at +-FAST_PAD
 RAMP_PHASES = (-3.0, -2.0, -1.3, -0.8, -0.3, 0.2, 0.7, 1.4)
 FAST_PHASES = (-1.0, 0.0, 1.0)
 FAST_PAD = 2.0
-LIN_PHASE = -0.8          # the linearity kick: XA at this phase, twice the charge
-KICK_SPACING = 3          # a kick every third launch: the launch after a kick carries its echo
-                          # (the next edge meets the bias lines' answer to the kicked edge's
-                          # shifted switching; 5 to 8 % of the shift at tt), the one after that is
-                          # clean
+LIN_PHASE = -0.8          # the 2q kicks: XA and XB at this phase
+LIN_NODES = ("xa", "xb")
 TAPS = ["p0"] + [f"xcore.p{k}" for k in range(1, 8)] + ["p8"]
-SAVE = (TAPS + ["ref", "clkout", "vctrl"] + [d["node"] for k, d in NODES.items() if k not in ("tap", "clkout")]
-        + ["xcore.xline.vbn", "xcore.xline.vbp"])
+KICK_SAVE = ["p0", "p8", "vctrl"] + sorted({n for ch in CHAINS for n, _ in ch})
+STEP_SAVE = TAPS + ["xcore.xline.vbn", "xcore.xline.vbp"]
+
+
+def set_fref(mhz: float) -> None:
+    """The reference frequency of this run (MHz): T and everything timed from it."""
+    global T
+    if not 140 <= mhz <= 210:
+        raise BenchError(f"reference {mhz} MHz: outside 150-200 MHz")
+    T = 1e-6 / mhz
 
 
 # ------------------------------------------------------------------------------- decks
@@ -135,13 +179,15 @@ def preset(text: str, name: str, vdd: float) -> float:
 
 
 def loop_circuit(vdd: float) -> tuple[str, dict]:
-    """benches/loop.sp's netlist with PFDEN held low, without its .ic and .save lines, odtap_core's
-    include replaced by its own subcircuit; and the presets (band, trim) at this supply."""
+    """benches/loop.sp's netlist with PFDEN held low, REF's period T, without its .ic and .save
+    lines, odtap_core's include replaced by its own subcircuit; and the presets (band, trim) at
+    this supply."""
     path = ROOT / "benches" / "loop.sp"
     text = path.read_text()
     net = _netlist_of(path, ".control")
     pre = dict(band=int(preset(text, "band", vdd)), trim=int(preset(text, "trimcode", vdd)))
     subs = [(r"^\.include circuits/odtap_core\.spice$", core_subckt().replace("\\", "\\\\")),
+            (r"^\.param tref = 5n$", f".param tref = {T:.6e}"),
             (r"^Ven ens 0 pwl\(.*\)$", "Ven ens 0 0"),
             (r"^\.ic v\(vctrl\) = \{vinit\}$", ""),
             (r"^\.save .*$", "")]
@@ -152,23 +198,24 @@ def loop_circuit(vdd: float) -> tuple[str, dict]:
     return net, pre
 
 
-def tran_control(tstop: float, out: str) -> str:
+def tran_control(tstop: float, out: str, save: list[str]) -> str:
     """The transient (trap, MAXSTEP; the default truncation-error control: the note "Jitter bench:
     at ff_cold the time step control made every cycle differ") and the vectors it writes."""
-    vec = " ".join(f"v({n})" for n in SAVE)
+    vec = " ".join(f"v({n})" for n in save)
     return (f".save {vec}\n.control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran 5p {tstop:.6g} 0 {MAXSTEP * 1e12:.4g}p\nwrdata {out} {vec}\n.endc\n")
 
 
 def search_deck(e: dict, v: float) -> str:
     net, _ = loop_circuit(e["vdd"])
-    body = net + f"\nVCS vctrl 0 dc {v:.7f}\n" + tran_control(T0 + SEARCH_CYCLES * T, "search.txt")
+    body = net + f"\nVCS vctrl 0 dc {v:.7f}\n" + tran_control(T0 + SEARCH_CYCLES * T, "search.txt", KICK_SAVE)
     return deck(e, f"odtap jitter bench: VCTRL held at {v:.7f} V, PFDEN low", body)
 
 
-def kick_pulse(times: list[float], q: float) -> str:
-    """PWL points of trapezoidal pulses of charge q centred at `times`."""
-    i = q / (KICK_EDGE + KICK_TOP)
+def kick_pulse(times: list[float], q: float, amp: float = 1.0) -> str:
+    """PWL points of trapezoidal pulses of charge q centred at `times`, scaled by amp (0: the
+    twin's source, the same points at zero)."""
+    i = amp * q / (KICK_EDGE + KICK_TOP)
     pts = ["0 0"]
     for tc in sorted(times):
         a = tc - KICK_TOP / 2 - KICK_EDGE
@@ -177,20 +224,22 @@ def kick_pulse(times: list[float], q: float) -> str:
     return " ".join(pts)
 
 
-def kick_deck(e: dict, vlock: float, plan: dict) -> str:
+def kick_deck(e: dict, vlock: float, plan: dict, amp: float) -> str:
+    """The kick transient (amp 1) or its twin (amp 0): one PWL current source a node and signed
+    charge, every kick of that charge in it."""
     net, _ = loop_circuit(e["vdd"])
     src = []
-    for j, (name, kicks) in enumerate(sorted(plan["kicks"].items())):
-        node = NODES[name]["node"] if name in NODES else name
+    for j, name in enumerate(sorted(plan["kicks"])):
         by_q: dict[float, list[float]] = {}
-        for k in kicks:
+        for k in plan["kicks"][name]:
             by_q.setdefault(k["q"], []).append(k["t"])
         for m, (q, ts) in enumerate(sorted(by_q.items())):
-            src.append(f"IK{j}_{m} 0 {node} pwl({kick_pulse(ts, q)})")
-    src.append(f"IKV 0 vctrl pwl({kick_pulse([plan['vctrl_kick']], Q_VCTRL)})")
+            src.append(f"IK{j}_{m} 0 {NODES[name]['node']} pwl({kick_pulse(ts, q, amp)})")
+    src.append(align_source(plan["align"]))
     body = (net + "\n" + "\n".join(src) + f"\n.ic v(vctrl) = {vlock:.7f}\n"
-            + tran_control(T0 + plan["cycles"] * T, "kick.txt"))
-    return deck(e, "odtap jitter bench: charge kicks on the line held on its loop capacitor", body)
+            + tran_control(T0 + plan["cycles"] * T, "kick.txt", KICK_SAVE))
+    what = "charge kicks" if amp else "the kicks' zero-amplitude twin"
+    return deck(e, f"odtap jitter bench: {what} on the line held on its loop capacitor", body)
 
 
 def noise_deck(e: dict, vlock: float, band: int, trim: int) -> tuple[str, list[str]]:
@@ -331,7 +380,31 @@ echo "icp_both = $&icpnet" >> op.param
     return deck(e, "odtap jitter bench: .noise at the cycle's bias points (no KLU)", body), outs
 
 
+
 # ------------------------------------------------------------------------------- reading
+def refine_crossings(t: np.ndarray, v: np.ndarray, level: float, xs: np.ndarray) -> np.ndarray:
+    """Each crossing of xs (linear between the two time points around it) moved to the root of
+    the cubic through the four time points around it that lies between those two points. At 25
+    ps a step an edge of 60 to 100 ps holds three or four points, and a straight line between two
+    of them places the crossing a fraction of a ps off, by an amount that depends on where the
+    points fall; the kicked run and its twin place their points differently after a kick. Kept
+    linear where fewer than four points are around it or no root lies between the two."""
+    out = np.array(xs, dtype=float)
+    for j, x in enumerate(out):
+        i = int(np.searchsorted(t, x))          # t[i - 1] < x <= t[i]
+        if i < 2 or i + 1 >= t.size:
+            continue
+        tt = (t[i - 2:i + 2] - x) / 1e-11
+        c = np.polyfit(tt, v[i - 2:i + 2] - level, 3)
+        r = np.roots(c)
+        r = r[np.abs(r.imag) < 1e-9].real
+        lo, hi = (t[i - 1] - x) / 1e-11, (t[i] - x) / 1e-11
+        r = r[(r >= lo - 1e-9) & (r <= hi + 1e-9)]
+        if r.size:
+            out[j] = x + float(r[np.argmin(np.abs(r))]) * 1e-11
+    return out
+
+
 class Record:
     """One transient's waveforms and its edges."""
 
@@ -345,28 +418,35 @@ class Record:
         return ms.column(self.w, f"v({node})")
 
     def cross(self, node: str, edge: str, frac: float = 0.5) -> np.ndarray:
+        """The node's crossings of frac * VDD, each refined by the cubic through the four time
+        points around it (refine_crossings)."""
         key = (node, edge, frac)
         if key not in self._x:
-            self._x[key] = ms.crossings(self.t, self.v(node), frac * self.vdd, edge, hysteresis=0.05 * self.vdd)
+            v = self.v(node)
+            x = ms.crossings(self.t, v, frac * self.vdd, edge, hysteresis=0.05 * self.vdd)
+            self._x[key] = refine_crossings(self.t, v, frac * self.vdd, x)
         return self._x[key]
 
-    def launches(self) -> dict[int, np.ndarray]:
-        """{launch n: the edge's times at P0..P8} for the edges that crossed the whole line;
-        n from P0's time (REF's rise of cycle n, T0 + nT, comes about 0.3 ns before P0's)."""
-        paths = follow([self.cross(n, "rise") for n in TAPS], skip_first=0)
-        out = {}
-        for p in paths:
-            if p.size == len(TAPS):
-                out[int(np.floor((p[0] - T0) / T + 0.5 - 0.15))] = p
-        return out
-
-    def near(self, node: str, edge: str, at: float, frac: float = 0.5, within: float = T / 4) -> float:
-        """The node's crossing nearest to `at` (within `within`), or nan."""
+    def near(self, node: str, edge: str, at: float, frac: float = 0.5, within: float | None = None) -> float:
+        """The node's crossing nearest to `at` (within T/4 unless told), or nan."""
+        within = T / 4 if within is None else within
         x = self.cross(node, edge, frac)
         if x.size == 0:
             return float("nan")
         i = int(np.argmin(np.abs(x - at)))
         return float(x[i]) if abs(x[i] - at) <= within else float("nan")
+
+    def p0(self, n: int) -> float:
+        """P0's rise of launch n: the first after REF's rise of cycle n (T0 + nT), or nan."""
+        return _first_after(self.cross("p0", "rise"), T0 + n * T)
+
+    def delay(self, n: int) -> float:
+        """D of launch n: its P0 rise to the first P8 rise half a period or more after it (the
+        line's delay lies between T/2 and 3T/2), or nan where the run ends first."""
+        a = self.p0(n)
+        if not np.isfinite(a) or a > T0 + (n + 0.5) * T:
+            return float("nan")
+        return _first_after(self.cross("p8", "rise"), a + T / 2) - a
 
     def cycle_mean(self, node: str, n: int) -> float:
         a, b = T0 + n * T, T0 + (n + 1) * T
@@ -376,17 +456,26 @@ class Record:
         return float(np.trapezoid(self.v(node)[m], self.t[m]) / (self.t[m][-1] - self.t[m][0]))
 
 
+def _last_before(x: np.ndarray, t: float) -> float:
+    y = x[x <= t]
+    return float(y[-1]) if y.size else float("nan")
+
+
+def _first_after(x: np.ndarray, t: float) -> float:
+    y = x[x > t]
+    return float(y[0]) if y.size else float("nan")
+
+
 def search_delay(rec: Record) -> float:
-    L = rec.launches()
-    if SEARCH_LAUNCH not in L:
-        raise BenchError(f"search transient: launch {SEARCH_LAUNCH} did not cross the line "
-                         f"(launches {sorted(L)})")
-    p = L[SEARCH_LAUNCH]
-    return float(p[-1] - p[0])
+    d = rec.delay(SEARCH_LAUNCH)
+    if not np.isfinite(d):
+        raise BenchError(f"search transient: launch {SEARCH_LAUNCH} did not cross the line")
+    return float(d)
 
 
 def search(e: dict, v0: float, g0: float) -> tuple[float, float, Path, list]:
-    """(lock VCTRL, Kd, the folder of the transient at the lock point, the points)."""
+    """(lock VCTRL, Kd, the folder of the transient at the lock point, the points): secants on
+    D - T until |D - T| < SEARCH_TOL."""
     pts: list[tuple[float, float]] = []
     v = v0
     folder = None
@@ -410,20 +499,13 @@ def search(e: dict, v0: float, g0: float) -> tuple[float, float, Path, list]:
             if slope >= 0:
                 raise BenchError(f"search: D rises with VCTRL ({slope * 1e-3:.1f} ps/mV)")
             dv = -(db - T) / slope
-            if len(pts) >= 3:
-                # D(V) bends (at ff_cold the secants of 4 transients left 1.01 ps): the root of
-                # the parabola through the last three points, if one lies near
-                x = np.array([p[0] for p in pts[-3:]]) - v
-                y = np.array([p[1] - T for p in pts[-3:]])
-                r = np.roots(np.polyfit(x, y, 2))
-                r = r[np.isreal(r)].real
-                r = r[np.abs(r) < 0.02]
-                if r.size:
-                    dv = float(r[np.argmin(np.abs(r))])
         v = float(np.clip(v + np.clip(dv, -0.1, 0.1), 0.35, 1.45))
     if folder is None:
         raise BenchError(f"search: |D - T| under {SEARCH_TOL * 1e12:.1f} ps not reached in "
                          f"{SEARCH_MAX} transients ({[(round(a, 5), round((b - T) * 1e12, 3)) for a, b in pts]})")
+    if not VCTRL_WINDOW[0] <= pts[-1][0] <= VCTRL_WINDOW[1]:
+        raise BenchError(f"search: the lock point {pts[-1][0]:.4f} V lies outside the pump's window "
+                         f"{VCTRL_WINDOW[0]}..{VCTRL_WINDOW[1]} V")
     # Kd: the secant of the two points farthest apart (the first two are SEARCH_DV apart or more)
     vs = np.array([p[0] for p in pts])
     ds = np.array([p[1] for p in pts])
@@ -432,225 +514,276 @@ def search(e: dict, v0: float, g0: float) -> tuple[float, float, Path, list]:
     return pts[-1][0], kd, folder, pts
 
 
-def kick_plan(rec: Record) -> dict:
-    """Kick times from the lock transient's waveforms: every node's crossing (its phase after
-    REF's rise of the launch timed) and its ramp or edge time. The nodes' edges are found in
-    the order an edge takes: XA's fall after P3's rise, XB's rise after it, P4's rise; CLKOUT's
-    first rise after P1's, and before it N2's fall, N1's rise and OUTC's fall."""
-    L = rec.launches()
+def kick_plan(rec: Record, names=tuple(NODES)) -> dict:
+    """Each kicked node's timing in launch SEARCH_LAUNCH of the lock transient: the phases
+    (after REF's rise of the launch) of its own crossing, of the edge that drives its stage and
+    of the next stage's crossing, each found as the first crossing after the one before it in
+    CHAINS, from the launch's P0 rise on; and its ramp (to the crossing from the rail's 90 %) or
+    its 10-90 % edge time."""
     n = SEARCH_LAUNCH
-    p = L[n]
     tr = T0 + n * T
-    clk = _first_after(rec.cross("clkout", "rise"), p[1])
-    t50 = {}
-    t50["xa"] = _first_after(rec.cross(NODES["xa"]["node"], "fall"), p[3])
-    t50["xb"] = _first_after(rec.cross(NODES["xb"]["node"], "rise"), t50["xa"])
-    t50["tap"] = p[4]
-    t50["clkout"] = clk
-    t50["n2"] = _last_before(rec.cross(NODES["n2"]["node"], "fall"), clk)
-    t50["n1"] = _last_before(rec.cross(NODES["n1"]["node"], "rise"), t50["n2"])
-    t50["outc"] = _last_before(rec.cross(NODES["outc"]["node"], "fall"), t50["n1"])
+    t = rec.p0(n)
+    at: dict[str, float] = {}
+    for chain in CHAINS:
+        nodes = [nd for nd, _ in chain]
+        idx = [nodes.index(NODES[name]["node"]) for name in names if NODES[name]["node"] in nodes]
+        if not idx:
+            continue
+        prev = t
+        for node, edge in chain[:max(idx) + 2]:
+            prev = _first_after(rec.cross(node, edge), prev)
+            at[node] = prev
     info = {}
-    for name, d in NODES.items():
-        node, edge, t = d["node"], d["edge"], t50[name]
+    for name in names:
+        d = NODES[name]
+        chain = next(ch for ch in CHAINS if any(nd == d["node"] for nd, _ in ch))
+        i = [nd for nd, _ in chain].index(d["node"])
+        node, edge = chain[i]
+        tc = at[node]
         lo, hi = (0.9, 0.1) if edge == "fall" else (0.1, 0.9)
         if d["kind"] == "ramp":
-            scale = t - _last_before(rec.cross(node, edge, lo), t)      # the ramp, from its rail
+            scale = tc - _last_before(rec.cross(node, edge, lo), tc)
         else:
-            scale = _first_after(rec.cross(node, edge, hi), t) - _last_before(rec.cross(node, edge, lo), t)
-        if not (np.isfinite(t) and np.isfinite(scale) and 0 < scale < 1.5e-9 and 0 < t - tr < 2 * T):
-            raise BenchError(f"lock transient: node {node}'s {edge} edge not found (at {t}, scale {scale})")
-        info[name] = dict(phase=t - tr, scale=scale)
+            scale = _first_after(rec.cross(node, edge, hi), tc) - _last_before(rec.cross(node, edge, lo), tc)
+        times = [at[chain[i - 1][0]], tc, at[chain[i + 1][0]]]
+        if not (np.all(np.isfinite(times)) and np.isfinite(scale) and 0 < scale < 1.5e-9
+                and 0 < tc - tr < 2 * T):
+            raise BenchError(f"lock transient: node {node}'s {edge} edge or its neighbours not found "
+                             f"(at {times}, scale {scale})")
+        info[name] = dict(phase=tc - tr, scale=scale, drive=list(chain[i - 1]), drive_phase=times[0] - tr,
+                          next=list(chain[i + 1]), next_phase=times[2] - tr, edge=edge)
     return info
 
 
-def _last_before(x: np.ndarray, t: float) -> float:
-    y = x[x <= t]
-    return float(y[-1]) if y.size else float("nan")
-
-
-def _first_after(x: np.ndarray, t: float) -> float:
-    y = x[x > t]
-    return float(y[0]) if y.size else float("nan")
-
-
-def schedule(info: dict) -> dict:
-    """Which launch each kick goes to, its time and charge; the steps and the VCTRL kick."""
-    kicks = {k: [] for k in NODES}
-    order = []
-    for name, d in NODES.items():
-        ph = RAMP_PHASES if d["kind"] == "ramp" else FAST_PHASES
-        for x in ph:
-            order.append((name, x, d["q"]))
-        if name == "xa":
-            order.append((name, LIN_PHASE, 2 * d["q"]))
-    launch = FIRST_KICK
-    table = []
-    for name, x, q in order:
-        i = info[name]
-        t = T0 + launch * T + i["phase"] + x * i["scale"]
-        kicks[name].append(dict(t=t, q=q, launch=launch, x=x))
-        table.append(dict(node=name, launch=launch, x=x, q=q, t=t))
-        launch += KICK_SPACING
-    # then the VCTRL kick, KV_AFTER cycles before the run ends
-    n_kv = launch + 3
-    cycles = n_kv + KV_AFTER
-    return dict(kicks=kicks, table=table, n_kv=n_kv, vctrl_kick=T0 + n_kv * T + 0.1e-9, cycles=cycles,
-                last_kick=launch - KICK_SPACING)
-
-
-def step_plan() -> dict:
-    """The bias steps' deck (VCTRL held at the lock point): STEP_SETTLE quiet cycles, a current
-    step into VBN held STEP_CYCLES cycles (switched off half a nanosecond into the next, after the
-    last read launch has left cell 8), STEP_GAP quiet cycles (VBN's pole, about 4 ns, settles
-    within 1 % before the next step's reference launches), the same into VBP."""
-    n_on = STEP_SETTLE
-    n_on2 = n_on + STEP_CYCLES + STEP_GAP
-    return dict(n_vbn=n_on, n_vbp=n_on2, cycles=n_on2 + STEP_CYCLES + 1,
-                step_vbn=(T0 + n_on * T, T0 + (n_on + STEP_CYCLES) * T + 0.5e-9),
-                step_vbp=(T0 + n_on2 * T, T0 + (n_on2 + STEP_CYCLES) * T + 0.5e-9))
-
-
-def step_deck(e: dict, vlock: float, sp: dict) -> str:
-    net, _ = loop_circuit(e["vdd"])
-    src = [f"VCS vctrl 0 dc {vlock:.7f}"]
-    for name, node, (t_on, t_off) in (("SN", "xcore.xline.vbn", sp["step_vbn"]),
-                                      ("SP", "xcore.xline.vbp", sp["step_vbp"])):
-        src.append(f"I{name} 0 {node} pwl(0 0 {t_on:.5e} 0 {t_on + STEP_RAMP:.5e} {STEP_I:.3e} "
-                   f"{t_off:.5e} {STEP_I:.3e} {t_off + STEP_RAMP:.5e} 0)")
-    body = net + "\n" + "\n".join(src) + "\n" + tran_control(T0 + sp["cycles"] * T, "steps.txt")
-    return deck(e, "odtap jitter bench: current steps into VBN and VBP, VCTRL held at the lock point", body)
-
-
-def step_figures(rec: "Record", sp: dict) -> dict:
-    """a = dD/dVBN and b = dD/dVBP (s/V): each step's change of D and of the cycle means of VBN
-    and VBP (launches 3 and 4 after the step's start, settled within 0.2 ps at tt, against the
-    three before it but one, which is still in the line when the step starts), two equations in
-    a and b. The last held launch is not read: its P8 edge comes 0.2 ns before the step's end,
-    and at tt read 1.4 ps off the others."""
-    L = rec.launches()
-    sens = []
-    for n_on in (sp["n_vbn"], sp["n_vbp"]):
-        read = [n_on + 3, n_on + 4]
-        ref = [n_on - 4, n_on - 3, n_on - 2]
-        if any(n not in L for n in read + ref):
-            raise BenchError(f"bias step from launch {n_on}: a launch did not cross the line")
-
-        def delta(fn):
-            return float(np.mean([fn(n) for n in read]) - np.mean([fn(n) for n in ref]))
-        dD = delta(lambda n: L[n][-1] - L[n][0])
-        dn = delta(lambda n: rec.cycle_mean("xcore.xline.vbn", n))
-        dp = delta(lambda n: rec.cycle_mean("xcore.xline.vbp", n))
-        sens.append((dD, dn, dp))
-    A = np.array([[x[1], x[2]] for x in sens])
-    y = np.array([x[0] for x in sens])
-    if abs(np.linalg.det(A)) < 1e-6 * np.abs(A).max() ** 2:
-        raise BenchError(f"bias steps: VBN and VBP did not move apart ({A.tolist()})")
-    a, b = np.linalg.solve(A, y)
-    return dict(a=float(a), b=float(b), out=dict(
-        dd_dvbn_ps_per_mv=a * 1e9, dd_dvbp_ps_per_mv=b * 1e9, step_vbn_mv=sens[0][1] * 1e3,
-        step_vbp_mv=sens[1][2] * 1e3, step_vbn_dd_ps=sens[0][0] * 1e12, step_vbp_dd_ps=sens[1][0] * 1e12))
-
-
-def quiet_fit(n_of: np.ndarray, y: np.ndarray, quiet: np.ndarray, n: int, half: int = 7) -> float:
-    """y at launch n from a straight line through the quiet launches within +-half of n."""
-    m = quiet & (np.abs(n_of - n) <= half) & (n_of != n)
-    if m.sum() < 3:
-        raise BenchError(f"launch {n}: fewer than 3 quiet launches around it")
-    c = np.polyfit(n_of[m] - n, y[m], 1)
-    return float(c[-1])
-
-
-def kick_figures(rec: Record, plan: dict, info: dict) -> dict:
-    L = rec.launches()
-    ns = np.array(sorted(L))
-    D = np.array([L[n][-1] - L[n][0] for n in ns])
-    clk = np.array([_first_after(rec.cross("clkout", "rise"), L[n][1]) - (T0 + n * T) for n in ns])
-    kicked = {k["launch"] for ks in plan["kicks"].values() for k in ks}
-    busy = set(range(plan["n_kv"] - 1, plan["cycles"] + 1))     # the VCTRL kick's launches
-    # clean: neither this launch nor the one before kicked (the one after a kick carries its echo)
-    quiet = np.array([(n >= FIRST_KICK - 3) and n not in kicked and n - 1 not in kicked and n not in busy
-                      for n in ns])
-    if quiet.sum() < 10:
-        raise BenchError("the kick transient has fewer than 10 clean quiet launches")
-    # the measurement's floor: each clean launch against its clean neighbours
-    sel = [i for i, n in enumerate(ns) if quiet[i] and FIRST_KICK <= n <= plan["last_kick"]]
-    res = [D[i] - quiet_fit(ns, D, quiet, ns[i]) for i in sel]
-    resc = [clk[i] - quiet_fit(ns, clk, quiet, ns[i]) for i in sel]
-    floor_d, floor_c = float(np.sqrt(np.mean(np.square(res)))), float(np.sqrt(np.mean(np.square(resc))))
-    out = dict(quiet_rms_d_ps=floor_d * 1e12, quiet_rms_clk_ps=floor_c * 1e12)
-    nodes = {}
-    lin = {}
-    echo: dict[str, list[float]] = {}
-    for name, ks in plan["kicks"].items():
+def schedule(info: dict, first: int = FIRST_KICK) -> dict:
+    """Which launch each kick goes to, its time and signed charge; the VCTRL kick. The line's
+    kicks take one launch each from `first` on, and so do the output's (OUTC, N1, N2, CLKOUT) in
+    the same launches: each phase +q then -q in the next launch, XA and XB also +2q."""
+    seqs: dict[str, list] = {"line": [], "out": []}
+    for name in info:
         d = NODES[name]
-        y = D if d["read"] == "D" else clk
-        floor = floor_d if d["read"] == "D" else floor_c
-        taus, shifts, qs = [], [], []
+        for x in (RAMP_PHASES if d["kind"] == "ramp" else FAST_PHASES):
+            seqs[d["group"]] += [(name, x, d["q"]), (name, x, -d["q"])]
+        if name in LIN_NODES:
+            seqs[d["group"]].append((name, LIN_PHASE, 2 * d["q"]))
+    kicks = {k: [] for k in info}
+    table = []
+    for seq in seqs.values():
+        for j, (name, x, q) in enumerate(seq):
+            n = first + j
+            i = info[name]
+            t = T0 + n * T + i["phase"] + x * i["scale"]
+            kicks[name].append(dict(t=t, q=q, launch=n, x=x))
+            table.append(dict(node=name, launch=n, x=x, q=q, t=t))
+    last = first + max(len(s) for s in seqs.values()) - 1
+    align = []
+    for name, ks in kicks.items():
         for k in ks:
-            n = k["launch"]
-            if n not in L or not np.isfinite(y[ns == n][0]):
-                raise BenchError(f"kick on {name} in launch {n}: the edge that follows it was not found")
-            s = float(y[ns == n][0]) - quiet_fit(ns, y, quiet, n)
-            # the node's own crossing in the neighbouring quiet launches: the kick's phase
-            t50 = []
-            for m in (n - 1, n + 1):
-                t = rec.near(d["node"], d["edge"], T0 + m * T + info[name]["phase"], within=0.3e-9)
-                t50.append(t - (T0 + m * T))
-            if not np.all(np.isfinite(t50)):
-                raise BenchError(f"kick on {name} in launch {n}: the node's edge is missing around it")
-            tau = k["t"] - (T0 + n * T) - float(np.mean(t50))
-            if n + 1 in L and np.isfinite(y[ns == n + 1][0]):
-                echo.setdefault(name, [0.0, 0.0])
-                echo[name][0] += float(y[ns == n + 1][0]) - quiet_fit(ns, y, quiet, n + 1)
-                echo[name][1] += s
-            if k["q"] == 2 * d["q"]:
-                lin["q2"] = (tau, s)
-                continue
-            taus.append(tau)
-            shifts.append(s)
-            qs.append(k["q"])
-            if name == "xa" and k["x"] == LIN_PHASE:
-                lin["q1"] = (tau, s)
-        tau, gam = jt.isf(np.array(taus), np.array(shifts), qs[0])
-        if d["kind"] == "fast":
+            start = k["t"] - KICK_TOP / 2 - KICK_EDGE
+            align.append(min(start, T0 + k["launch"] * T + info[name]["drive_phase"]) - ALIGN_LEAD)
+    return dict(kicks=kicks, table=table, align=sorted(align), cycles=last + 1, last_kick=last)
+
+
+def align_source(times: list[float]) -> str:
+    """A current source of 0 A throughout (the same in a run and its twin) whose PWL points are
+    pairs of breakpoints ALIGN_GAP apart at `times`. After a kick the time step control places
+    the run's steps up to a few ps away from its twin's (the two grids share a fifth of their
+    points at ff_cold), and an edge timed on another grid moves by a fraction of a ps at 25 ps a
+    step. At a breakpoint ngspice starts again from a tenth of the smaller of its last step and
+    the distance to the next breakpoint: two breakpoints 1 ps apart give both runs the same
+    steps from there on, until their solutions part."""
+    pts = ["0 0"]
+    for t in sorted(times):
+        pts += [f"{t:.6e} 0", f"{t + ALIGN_GAP:.6e} 0"]
+    return f"IAL 0 vctrl pwl({' '.join(pts)})"
+
+
+def twin_check(kick: Record, twin: Record, until: float, what: str) -> None:
+    """The run and its twin are identical up to `until`: every saved vector before it."""
+    k = int(np.sum(kick.t < until))
+    if k < 10 or int(np.sum(twin.t < until)) != k:
+        raise BenchError(f"{what}: the twin has another count of time points before the first change")
+    m = slice(0, k)
+    if np.any(np.abs(kick.t[m] - twin.t[m]) > TWIN_TOL):
+        raise BenchError(f"{what}: the twin's time points differ before the first change")
+    for key in kick.w:
+        if key.lower() == "time":
+            continue
+        a, b = kick.w[key][m], ms.column(twin.w, key)[m]
+        if np.any(np.abs(a - b) > 1e-6 * kick.vdd):
+            raise BenchError(f"{what}: {key} differs from the twin's before the first change")
+
+
+def read_kick(kick: Record, twin: Record, info: dict, name: str, k: dict) -> dict:
+    """One kick's reading: tau (its centre against the twin's crossing of the node), the node
+    read (its own crossing, or the next stage's when the kick ends after the own crossing), and
+    the shift: the kicked run's interval from the drive edge to that crossing less the twin's."""
+    n, i = k["launch"], info[name]
+    tr = T0 + n * T
+    node, edge = NODES[name]["node"], i["edge"]
+    own = twin.near(node, edge, tr + i["phase"])
+    if not np.isfinite(own):
+        raise BenchError(f"kick on {name} in launch {n}: the twin's crossing of {node} is missing")
+    use_next = k["t"] + KICK_TOP / 2 + KICK_EDGE > own
+    rn, re_, rph = (i["next"][0], i["next"][1], i["next_phase"]) if use_next else (node, edge, i["phase"])
+    dn, de = i["drive"]
+    t = [r.near(dn, de, tr + i["drive_phase"]) for r in (kick, twin)] + \
+        [r.near(rn, re_, tr + rph) for r in (kick, twin)]
+    if not np.all(np.isfinite(t)):
+        raise BenchError(f"kick on {name} in launch {n}: an edge of {dn} or {rn} is missing")
+    shift = (t[2] - t[0]) - (t[3] - t[1])
+    return dict(node=name, launch=n, x=k["x"], q=k["q"], tau=k["t"] - own, read=rn, shift=shift)
+
+
+def node_isf(name: str, reads: list[dict]) -> dict:
+    """Gamma of one node from its readings (odtap.jitter.isf_pairs: the +q and -q readings
+    must cancel) and, where it has one, the 2q reading's ratio to s(+q) - s(-q)."""
+    q = min(abs(r["q"]) for r in reads)
+    by_x: dict[float, dict] = {}
+    for r in reads:
+        by_x.setdefault(r["x"], {})[round(r["q"] / q)] = r
+    xs = sorted(x for x, d in by_x.items() if 1 in d and -1 in d)
+    if len(xs) != len(by_x):
+        raise BenchError(f"kicks on {name}: a phase lacks its +q or -q kick")
+    tau = np.array([0.5 * (by_x[x][1]["tau"] + by_x[x][-1]["tau"]) for x in xs])
+    sp = np.array([by_x[x][1]["shift"] for x in xs])
+    sm = np.array([by_x[x][-1]["shift"] for x in xs])
+    try:
+        tau_s, gam, cancel = jt.isf_pairs(tau, sp, sm, q, CANCEL_TOL)
+    except jt.JitterError as exc:
+        raise BenchError(f"kicks on {name}: {exc}") from None
+    out = dict(tau=tau_s, gamma=gam, q=q, cancel=cancel, shift_plus_ps=(sp * 1e12).tolist(),
+               shift_minus_ps=(sm * 1e12).tolist(), phases=xs, ratio_2q=float("nan"))
+    two = [x for x in xs if 2 in by_x[x]]
+    for x in two:
+        j = xs.index(x)
+        ratio = by_x[x][2]["shift"] / (sp[j] - sm[j])
+        out["ratio_2q"] = float(ratio)
+        if abs(ratio - 1) > RATIO_TOL:
+            raise BenchError(f"kicks on {name}: twice the charge at phase {x} gave {ratio:.3f} of "
+                             f"s(+q) - s(-q), off 1 by more than {RATIO_TOL:.0%}")
+    return out
+
+
+def kick_figures(kick: Record, twin: Record, plan: dict, info: dict) -> dict:
+    """Every node's Gamma (G1, G2) from the kicks against the twin; the VCTRL kick's figures."""
+    first = min(k["t"] for ks in plan["kicks"].values() for k in ks) - KICK_TOP - KICK_EDGE
+    twin_check(kick, twin, first, "kick transient")
+    nodes, reads, out = {}, [], {}
+    for name, ks in plan["kicks"].items():
+        rd = [read_kick(kick, twin, info, name, k) for k in ks]
+        reads += rd
+        r = node_isf(name, rd)
+        tau, gam = np.asarray(r["tau"]), np.asarray(r["gamma"])
+        if NODES[name]["kind"] == "fast":
             pad = FAST_PAD * info[name]["scale"]
-            tau = np.concatenate(([-pad], tau, [pad]))
+            tau = np.concatenate(([tau[0] - pad], tau, [tau[-1] + pad]))
             gam = np.concatenate(([0.0], gam, [0.0]))
-        peak = float(np.max(np.abs(gam))) * qs[0]
-        if peak < MIN_PEAK * floor:
-            raise BenchError(f"kick on {name}: largest shift {peak * 1e12:.3f} ps is within "
-                             f"{MIN_PEAK:.0f} times the quiet launches' rms ({floor * 1e12:.3f} ps): no response")
         g1, g2 = jt.isf_integrals(tau, gam)
         ends = max(abs(gam[0]), abs(gam[-1])) / max(np.max(np.abs(gam)), 1e-300)
-        nodes[name] = dict(tau=tau.tolist(), gamma=gam.tolist(), g1=g1, g2=g2, q=qs[0],
-                           shift_ps=(np.array(shifts) * 1e12).tolist(), end_ratio=float(ends),
-                           echo_ratio=echo[name][0] / echo[name][1] if name in echo and echo[name][1] else float("nan"))
+        nodes[name] = dict(tau=tau.tolist(), gamma=gam.tolist(), g1=g1, g2=g2, q=r["q"],
+                           cancel=r["cancel"], ratio_2q=r["ratio_2q"], end_ratio=float(ends),
+                           shift_plus_ps=r["shift_plus_ps"], shift_minus_ps=r["shift_minus_ps"])
         if ends > 0.25:
             print(f"jitter_bench: kick on {name}: Gamma at the outermost phase is {ends:.2f} of its "
                   f"peak (the phases may not cover the whole transition)", file=sys.stderr)
-    if "q1" not in lin or "q2" not in lin:
-        raise BenchError("the linearity kicks were not both measured")
-    ratio = lin["q2"][1] / (2 * lin["q1"][1])
-    out["kick_linearity"] = ratio
-    if abs(ratio - 1) > LIN_TOL:
-        raise BenchError(f"kick linearity: twice the charge gave {ratio:.3f} of twice the shift")
-    # the VCTRL kick: the loop capacitance it sees and Kd on the capacitor
-    nk = plan["n_kv"]
-    bef = [nk - 4, nk - 3, nk - 2]
-    aft = [nk + 2, nk + 3, nk + 4]
-    if any(n not in L for n in bef + aft):
-        raise BenchError("VCTRL kick: a launch around it did not cross the line")
-    cb = np.polyfit(bef, [L[n][-1] - L[n][0] for n in bef], 1)
-    dD = float(np.mean([L[n][-1] - L[n][0] - np.polyval(cb, n) for n in aft]))
-    vb = np.polyfit(bef, [rec.cycle_mean("vctrl", n) for n in bef], 1)
-    dV = float(np.mean([rec.cycle_mean("vctrl", n) - np.polyval(vb, n) for n in aft]))
-    if not dV > 0:
-        raise BenchError(f"VCTRL kick: VCTRL moved by {dV * 1e3:.3f} mV")
-    out.update(vctrl_kick_mv=dV * 1e3, c_vctrl_kick_pf=Q_VCTRL / dV * 1e12, kd_kick_ps_per_v=dD / dV * 1e12)
-    v_all = [rec.cycle_mean("vctrl", n) for n in (FIRST_KICK, plan["last_kick"])]
-    out["vctrl_drift_uv_per_cycle"] = (v_all[1] - v_all[0]) / (plan["last_kick"] - FIRST_KICK) * 1e6
-    return dict(out=out, nodes=nodes)
+    out["kick_cancel_worst_pct"] = 100 * max(d["cancel"] for d in nodes.values())
+    for name in LIN_NODES:
+        if name in nodes:
+            out[f"kick_ratio_2q_{name}"] = nodes[name]["ratio_2q"]
+    return dict(out=out, nodes=nodes, reads=reads)
+
+
+def step_plan() -> dict:
+    """The bias steps' levels: (source, level in units of STEP_I, the cycle of the change), a
+    change STEP_AFTER after REF's rise of that cycle; VBN +, -, 0 with VBP +, then VBP -."""
+    c = [STEP_FIRST + j * STEP_HOLD for j in range(5)]
+    levels = [("vbn", 1, c[0]), ("vbn", -1, c[1]), ("vbp", 1, c[2]), ("vbp", -1, c[3])]
+    pwl = {"vbn": [(c[0], 1), (c[1], -1), (c[2], 0)], "vbp": [(c[2], 1), (c[3], -1)]}
+    return dict(levels=levels, pwl=pwl, tstop=T0 + c[4] * T + STEP_AFTER, first=T0 + c[0] * T + STEP_AFTER)
+
+
+def step_deck(e: dict, vlock: float, sp: dict, amp: float) -> str:
+    """The bias steps (amp 1) or their zero-step twin (amp 0)."""
+    net, _ = loop_circuit(e["vdd"])
+    src = [f"VCS vctrl 0 dc {vlock:.7f}"]
+    for name, node, key in (("SN", "xcore.xline.vbn", "vbn"), ("SP", "xcore.xline.vbp", "vbp")):
+        pts, lev = ["0 0"], 0.0
+        for cyc, new in sp["pwl"][key]:
+            t = T0 + cyc * T + STEP_AFTER
+            pts += [f"{t:.5e} {lev * amp * STEP_I:.4e}", f"{t + STEP_RAMP:.5e} {new * amp * STEP_I:.4e}"]
+            lev = new
+        src.append(f"I{name} 0 {node} pwl({' '.join(pts)})")
+    src.append(align_source([T0 + (cyc + j) * T + 0.15e-9 for _, _, cyc in sp["levels"] for j in (3, 4)]))
+    body = net + "\n" + "\n".join(src) + "\n" + tran_control(sp["tstop"], "steps.txt", STEP_SAVE)
+    what = "current steps" if amp else "the current steps' zero-step twin"
+    return deck(e, f"odtap jitter bench: {what} into VBN and VBP, VCTRL held at the lock point", body)
+
+
+def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
+    """a = dD/dVBN and b = dD/dVBP (s/V). Each level's change of D (read on the eight hops of
+    launches 3 and 4 after the change) and of VBN's and VBP's cycle means, against the twin; a
+    and b from the + levels must predict the - levels' change of D within STEP_TOL; then a and b
+    from the differences of the + and - levels."""
+    twin_check(rec, twin, sp["first"], "bias steps")
+    lv = []
+    for src, sign, cyc in sp["levels"]:
+        hops, dn, dp = [], [], []
+        for n in (cyc + 3, cyc + 4):
+            tk, tt = [], []
+            for r, acc in ((rec, tk), (twin, tt)):
+                a = r.p0(n)
+                for node in TAPS[1:]:
+                    a = _first_after(r.cross(node, "rise"), a)
+                    acc.append(a)
+                acc.insert(0, r.p0(n))
+            if not (np.all(np.isfinite(tk)) and np.all(np.isfinite(tt))):
+                raise BenchError(f"bias step {src} {sign:+d}: launch {n} did not cross the line")
+            hops.append(np.diff(tk) - np.diff(tt))
+            dn.append(rec.cycle_mean("xcore.xline.vbn", n) - twin.cycle_mean("xcore.xline.vbn", n))
+            dp.append(rec.cycle_mean("xcore.xline.vbp", n) - twin.cycle_mean("xcore.xline.vbp", n))
+        h = np.mean(hops, axis=0)
+        lv.append(dict(src=src, sign=sign, dD=float(h.sum()), hops_ps=(h * 1e12).tolist(),
+                       dn=float(np.mean(dn)), dp=float(np.mean(dp))))
+    a_, b_ = _solve_ab([lv[0], lv[2]])
+    pred = []
+    for L in (lv[1], lv[3]):
+        p = a_ * L["dn"] + b_ * L["dp"]
+        err = abs(p - L["dD"]) / max(abs(L["dD"]), 1e-300)
+        pred.append(err)
+        if err > STEP_TOL:
+            raise BenchError(f"bias step {L['src']} -: the + levels' a and b predict {p * 1e12:.3f} ps, "
+                             f"read {L['dD'] * 1e12:.3f} ps (off by {err:.1%})")
+    dif = [dict(dD=x["dD"] - y["dD"], dn=x["dn"] - y["dn"], dp=x["dp"] - y["dp"])
+           for x, y in ((lv[0], lv[1]), (lv[2], lv[3]))]
+    a, b = _solve_ab(dif)
+    return dict(a=a, b=b, levels=lv, out=dict(
+        dd_dvbn_ps_per_mv=a * 1e9, dd_dvbp_ps_per_mv=b * 1e9, step_vbn_mv=lv[0]["dn"] * 1e3,
+        step_vbp_mv=lv[2]["dp"] * 1e3, step_vbn_dd_ps=lv[0]["dD"] * 1e12, step_vbp_dd_ps=lv[2]["dD"] * 1e12,
+        step_predict_worst_pct=100 * max(pred)))
+
+
+def _solve_ab(two: list[dict]) -> tuple[float, float]:
+    A = np.array([[x["dn"], x["dp"]] for x in two])
+    y = np.array([x["dD"] for x in two])
+    if abs(np.linalg.det(A)) < 1e-6 * np.abs(A).max() ** 2:
+        raise BenchError(f"bias steps: VBN and VBP did not move apart ({A.tolist()})")
+    a, b = np.linalg.solve(A, y)
+    return float(a), float(b)
+
+
+def t_rst_figure(folder: Path, vdd: float) -> float:
+    """The detector's reset pulse (s): the mean of UP's and DN's widths at VDD/2 over the
+    PFD-driven pump run's cycles T_RST_CYCLES (as odtap.blocks.pump_tables reads them)."""
+    d = ms.read_wrdata(folder / "dyn.txt")
+    t = ms.column(d, next(iter(d)))
+    w0, w1 = T_RST_CYCLES[0] * T_DEFAULT, T_RST_CYCLES[1] * T_DEFAULT
+    tup = ms.pulse_widths(t, ms.column(d, "v(up1)"), vdd / 2, w0, w1)
+    tdn = ms.pulse_widths(t, ms.column(d, "v(dn1)"), vdd / 2, w0, w1)
+    t_rst = 0.5 * (tup + tdn)
+    if not (np.isfinite(t_rst) and 20e-12 < t_rst < 2e-9):
+        raise BenchError(f"the detector's reset pulse reads {t_rst!r} s")
+    return float(t_rst)
 
 
 def mim_density(header: Path) -> tuple[float, float]:
@@ -668,17 +801,6 @@ def mim_density(header: Path) -> tuple[float, float]:
     return float(a.group(1)), float(p.group(1))
 
 
-def t_rst_from_header(corner: str) -> float:
-    """The detector's reset pulse (s): odtap_cp's header's t_rst_ps row (the pump bench's)."""
-    text = (ROOT / "circuits" / "odtap_cp.spice").read_text()
-    head = re.search(r"^\*\s+tt\s+ss_hot\s+ff_cold\s*$", text, re.M)
-    row = re.search(r"^\*\s+t_rst_ps \(odtap_pfd\)\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s*$", text, re.M)
-    if not head or not row:
-        raise BenchError("circuits/odtap_cp.spice: no t_rst_ps (odtap_pfd) row under a tt ss_hot ff_cold head")
-    cols = {"tt": 1, "ss_hot": 2, "ff_cold": 3}
-    if corner not in cols:
-        raise BenchError(f"no t_rst_ps for corner {corner}")
-    return float(row.group(cols[corner])) * 1e-12
 
 
 NOISE_NAMES = ("xa", "xb", "tap", "pump", "outc", "n1", "n2", "clkout", "vbn", "vbp", "vbnp")
@@ -690,14 +812,15 @@ def noise_tables(fn: Path) -> tuple[dict, dict]:
     return op, tab
 
 
-def estimate(kf: dict, sf: dict, op: dict, tab: dict, kd: float, c_loop: float, t_on: float):
+def estimate(kf: dict, sf: dict, op: dict, tab: dict, kd: float, c_loop: float, t_on: float,
+             f_ref: float):
     """odtap/jitter.py's sums on the bench's measurements: (figures, Result, f, nodes)."""
     icp = op["icp"]
     if not icp > 0:
         raise BenchError(f"the pump's current at the lock point is {icp:.3e} A")
     g = icp * abs(kd) / c_loop
-    f = jt.grid()
-    f_ref = 1 / T
+    f_hi = jt.band_top(f_ref)
+    f = jt.grid(f_hi=f_hi)
     nodes = kf["nodes"]
 
     def st(noise_name, node_name):
@@ -709,21 +832,33 @@ def estimate(kf: dict, sf: dict, op: dict, tab: dict, kd: float, c_loop: float, 
     pump = (pn[0] / icp ** 2, pn[1] / icp ** 2)
     eparts = [st("outc", "outc"), st("n1", "n1"), st("n2", "n2"), st("clkout", "clkout")]
     edge = (sum(p[0] for p in eparts), sum(p[1] for p in eparts))
-    res = jt.combine(jt.Sources(f=f, cell=cell, bias=bias, pump=pump, edge=edge), g, f_ref)
+    res = jt.combine(jt.Sources(f=f, cell=cell, bias=bias, pump=pump, edge=edge), g, f_ref, f_hi=f_hi)
     out = dict(rj_ps=res.rj * 1e12, rj_line_ps=res.rj_group["line"] * 1e12,
                rj_bias_ps=res.rj_group["bias"] * 1e12, rj_pump_ps=res.rj_group["pump"] * 1e12,
                rj_comb_ps=res.rj_group["comb"] * 1e12, flicker_share_pct=100 * res.flicker_share,
                loop_g=g, kd_ps_per_v=kd * 1e12, icp_ua=icp * 1e6, c_loop_pf=c_loop * 1e12,
-               t_on_ps=t_on * 1e12, vbn_lock_v=op["vbn"], vbp_lock_v=op["vbp"],
+               t_rst_ps=t_on * 1e12, vbn_lock_v=op["vbn"], vbp_lock_v=op["vbp"],
                i_starved_n_ua=op["i_xa"] * 1e6, i_starved_p_ua=-op["i_xb"] * 1e6,
                flicker_share_line_pct=100 * res.extra["flicker_share_group"]["line"],
                flicker_corner_n_mhz=tab["xa"].corner() / 1e6, flicker_corner_p_mhz=tab["xb"].corner() / 1e6,
-               **kf["out"], **sf["out"])
+               band_top_mhz=f_hi / 1e6, **kf["out"], **sf["out"])
     return out, res, f, nodes
 
 
 # ------------------------------------------------------------------------------- main
-START = {"tt": (0.8158, -5.9e-9), "ss_hot": (0.7772, -4.0e-9), "ff_cold": (0.8584, -6.7e-9)}
+# the search's start: the loop bench's lock points (loop.sp's header) at 200 MHz, its first slope
+# the line bench's gain there (odtap_vcdl's header); at 150 MHz at tt (band 01, trim 3) a guess
+# from the line bench's band 01 tuning, moved as the extracted line's 200 MHz point is
+START = {("tt", 200): (0.8158, -5.9e-9), ("ss_hot", 200): (0.7772, -4.0e-9),
+         ("ff_cold", 200): (0.8584, -6.7e-9), ("tt", 150): (0.66, -8.0e-9)}
+
+
+def fref_mhz() -> float:
+    s = os.environ.get("SIGNOFF_FREF_MHZ", "200")
+    try:
+        return float(s)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_FREF_MHZ = {s!r} is not a number") from None
 
 
 def main() -> int:
@@ -731,53 +866,62 @@ def main() -> int:
     commit = git_commit()
     corner = e["SIGNOFF_CORNER"]
     vdd = e["vdd"]
+    mhz = fref_mhz()
+    set_fref(mhz)
+    f_ref = 1 / T
+    row = abs(mhz - 200) < 1e-9
     _, pre = loop_circuit(vdd)
-    # the search's start: the loop bench's lock points (loop.sp's header), its first slope the line
-    # bench's gain there (odtap_vcdl's header)
-    v0, g0 = START.get(corner, START["tt"])
+    v0, g0 = START.get((corner, round(mhz)), START.get((corner, 200), START[("tt", 200)]))
     vlock, kd, f_lock, pts = search(e, v0, g0)
     rec0 = Record(f_lock / "search.txt", vdd)
     info = kick_plan(rec0)
     plan = schedule(info)
-    nd, nouts = noise_deck(e, vlock, pre["band"], pre["trim"])
-    kd_text = kick_deck(e, vlock, plan)
     sp = step_plan()
-    folders = run_decks(e, {"kick": kd_text, "steps": step_deck(e, vlock, sp), "noise": nd},
-                        {"kick": ["kick.txt"], "steps": ["steps.txt"], "noise": nouts},
-                        cost=dict(kick=600, steps=200, noise=30))
-    sf = step_figures(Record(folders["steps"] / "steps.txt", vdd), sp)
-    rec = Record(folders["kick"] / "kick.txt", vdd)
-    if rec.t[-1] < T0 + (plan["cycles"] - 0.01) * T:
-        raise BenchError(f"the kick transient stopped at {rec.t[-1]:.4e} s")
-    kf = kick_figures(rec, plan, info)
+    nd, nouts = noise_deck(e, vlock, pre["band"], pre["trim"])
+    pd, pouts = pump_dyn_deck(e)
+    decks = {"kick": kick_deck(e, vlock, plan, 1.0), "twin": kick_deck(e, vlock, plan, 0.0),
+             "steps": step_deck(e, vlock, sp, 1.0), "steps_twin": step_deck(e, vlock, sp, 0.0),
+             "noise": nd, "pfd": pd}
+    folders = run_decks(e, decks, {"kick": ["kick.txt"], "twin": ["kick.txt"], "steps": ["steps.txt"],
+                                   "steps_twin": ["steps.txt"], "noise": nouts, "pfd": pouts},
+                        cost=dict(kick=450, twin=450, steps=200, steps_twin=200, noise=40, pfd=20))
+    recs = {k: Record(folders[k] / ("kick.txt" if k in ("kick", "twin") else "steps.txt"), vdd)
+            for k in ("kick", "twin", "steps", "steps_twin")}
+    for k in ("kick", "twin"):
+        if recs[k].t[-1] < T0 + (plan["cycles"] - 0.01) * T:
+            raise BenchError(f"the {k} transient stopped at {recs[k].t[-1]:.4e} s")
+    sf = step_figures(recs["steps"], recs["steps_twin"], sp)
+    kf = kick_figures(recs["kick"], recs["twin"], plan, info)
     op, tab = noise_tables(folders["noise"])
+    t_on = t_rst_figure(folders["pfd"], vdd)
     w, l, m = netlist_cap_size(Path(e["SIGNOFF_NETLIST"]))
     ca, cp = mim_density(Path(e["SIGNOFF_HEADER"]))
     c_loop = m * (ca * w * l + cp * 2 * (w + l))
-    t_on = t_rst_from_header(corner)
-    out, res, f, nodes = estimate(kf, sf, op, tab, kd, c_loop, t_on)
-    out.update(vctrl_lock_v=vlock, lock_residual_ps=(pts[-1][1] - T) * 1e12, search_transients=len(pts))
-    a, b = sf["a"], sf["b"]
-    f_ref = 1 / T
-    # G1 in s/A printed as ps per uA (1 ps/uA = 1e-6 s/A); the echo on the next launch, a share
+    out, res, f, nodes = estimate(kf, sf, op, tab, kd, c_loop, t_on, f_ref)
+    out.update(vctrl_lock_v=vlock, lock_residual_ps=(pts[-1][1] - T) * 1e12, search_transients=len(pts),
+               fref_mhz=mhz)
+    # G1 in s/A printed as ps per uA (1 ps/uA = 1e-6 s/A)
     for name, d in nodes.items():
         out[f"g1_{name}_ps_per_ua"] = d["g1"] / 1e-6
-    for name in ("xa", "xb"):
-        out[f"echo_{name}_pct"] = 100 * nodes[name]["echo_ratio"]
+    if not row:
+        out[f"rj_{mhz:.0f}mhz_ps"] = out.pop("rj_ps")
     lnf = jt.phase_noise_dbc(res.total, 4 * f_ref)
     cols = ["f_hz", "total"] + list(jt.GROUPS)
     rows = [cols] + [[f"{f[i]:.6e}", f"{res.total[i]:.6e}"] + [f"{res.psd[k][i]:.6e}" for k in jt.GROUPS]
                      for i in range(f.size)]
     (e["dir"] / "psd.csv").write_text("\n".join(",".join(r) for r in rows) + "\n")
     rec_json = dict(corner=corner, run=str(e["dir"]), commit=commit, band=pre["band"], trim=pre["trim"],
-                    figures=out, search=[dict(vctrl=v, d_minus_t_ps=(d - T) * 1e12) for v, d in pts],
-                    kick_info=info, kicks=plan["table"], nodes=nodes, op=op, bias_sens=[a, b],
+                    f_ref_hz=f_ref, figures=out,
+                    search=[dict(vctrl=v, d_minus_t_ps=(d - T) * 1e12) for v, d in pts],
+                    kick_info=info, kicks=plan["table"], kick_reads=kf["reads"], nodes=nodes,
+                    step_levels=sf["levels"], op=op, bias_sens=[sf["a"], sf["b"]],
                     noise_white={k: v.white for k, v in tab.items()},
-                    l_dbc_at={f"{x:.0e}": float(np.interp(np.log(x), np.log(f), lnf)) for x in (1e5, 1e6, 1e7, 1e8)},
+                    l_dbc_at={f"{x:.0e}": float(np.interp(np.log(x), np.log(f), lnf)) for x in (1e5, 1e6, 1e7)},
                     decks={k: dict(wall_s=round(v[0], 1), cpu_s=round(v[1], 1))
                            for k, v in e.get("deck_seconds", {}).items()},
                     source="odtap_vcdl from its extracted layout; odtap_comb, odtap_obuf, odtap_cp, "
-                           "odtap_bias, odtap_cloop and the rest of odtap_core from their schematics")
+                           "odtap_pfd, odtap_bias, odtap_cloop and the rest of odtap_core from their "
+                           "schematics; an estimate from simulated sensitivities and device noise")
     (e["dir"] / "jitter.json").write_text(json.dumps(rec_json, indent=1) + "\n")
     cpu = sum(v[1] for v in e.get("deck_seconds", {}).values())
     print(f"jitter_bench: {len(e.get('deck_seconds', {}))} decks, {cpu:.0f} s of ngspice CPU", file=sys.stderr)

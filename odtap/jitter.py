@@ -34,7 +34,8 @@ delay's excess x(n) + c(n), and the pump's charge moves the correction the next 
 Kd = dD/dVCTRL (s/V) of the line (cells 1..8), Icp the pump's current, C the loop capacitance.
 The loop corrects the delay D of cells 1..8 (P0 to P8). Every cell's delay moves by c/8, so the
 k-th tap (timed against the reference, cells 0..k, cell 0 the input stage) moves by (k+1)/8 of c.
-The tap k's timing error from each kind of source (|.|^2 multiplies the source's S_t):
+The tap k's timing error from each kind of source (its transfer W_k; |.|^2 multiplies the source's
+S_t):
   a line cell i = 1..8 (its own devices)   [i <= k] - (k+1)/8 * H                          (3a)
   the input stage (cell 0)                  1   (it shifts P0 and P8 alike: the detector does
                                                  not see it, to first order)              (3b)
@@ -48,12 +49,30 @@ three .noise outputs. The pump's noise charge a cycle is its output current nois
 conduction time t_on (the detector's reset pulse, both switches on): (1) with Gamma = 1 over
 t_on, so G1 = G2 = t_on, and t_eq = q / Icp is its equivalent phase error.
 CLKOUT's rising edges follow the taps of RISE_TAPS (odtap_obuf inverts the combiner, whose output
-falls on the odd taps); the CLKOUT timing PSD is the mean of those taps' (its mean-square jitter
-is the mean of its edges'), and
-  rj = sqrt( int_{f1}^{f2} S_CLK(f) df ),   f1 = 10 kHz, f2 = 100 MHz (= f_ref / 2)            (4)
+falls on the odd taps), all four on the edge launched in the same reference cycle. The phase of
+the 800 MHz clock in a cycle is that of the mean of its four rising edges, so a source's transfer
+to it is the mean of its four transfers, and its weight |sum_k W_k / 4|^2, summed over the
+independent sources:
+  the line: sum over cells i = 0..8 of |mean_k W_k(i)|^2 (a cell's noise in a launch moves
+    every tap after it together): 15/4 with the loop far away, against 5 for the mean of the
+    taps' powers;
+  the bias lines and the pump: |5/8 (1 - H)|^2 and |5/8 H|^2 (mean_k (k+1)/8 = 5/8);
+  the combiner and the buffer: each edge's white noise is its own, so the mean of four
+    independent edges, 1/4 of one edge's; their slow (flicker) part is taken as common to the
+    four edges, weight 1 (the buffer's devices time all four; for the combiner, whose four edges
+    pass different input devices, an upper bound).
+Then, with S_CLK(f) the PSD of that mean phase's timing error,
+  rj = sqrt( int_{f1}^{f2} S_CLK(f) df ),   f1 = 10 kHz, f2 = min(100 MHz, f_ref / 2)         (4)
   L(f) = 10 log10( (2 pi f_out)^2 S_CLK(f) / 2 )  dBc/Hz at f_out = 4 f_ref                   (5)
-(5) is the single-sideband phase noise of an 800 MHz carrier with that timing noise (the four
-edges a reference cycle taken as one stationary sequence, their cross-spectra left out).
+(5) is the single-sideband phase noise of a carrier at f_out with that timing noise; the four
+edges' differences within a cycle lie at offsets of f_ref and above, outside the band. A sequence
+of one value a cycle holds nothing above f_ref / 2, so at 150 MHz f2 is 75 MHz (all of it).
+The pump's share through the loop of a white t_eq of variance sigma^2 a cycle is (5/8)^2 sigma^2
+sum_n |h_n|^2 = (5/8)^2 sigma^2 g / (2 - g) (h_n = g (1 - g)^(n-1), the impulse response of H).
+
+What this leaves out is listed in the README's section "Random jitter (estimate)"; among it the
+detector's own timing noise, the cyclostationary modulation of the devices' noise, and supply
+and substrate noise.
 """
 from __future__ import annotations
 
@@ -68,6 +87,7 @@ NOISE_MIN_ROWS = 30                # a table with fewer rows is truncated
 RISE_TAPS = (1, 3, 5, 7)           # CLKOUT's rising edges follow these taps
 N_CELLS = 8                        # cells 1..8 between P0 and P8
 GROUPS = ("line", "bias", "pump", "comb")
+CANCEL_TOL = 0.05                  # the +q and -q kicks' readings must cancel to this share
 
 
 class JitterError(RuntimeError):
@@ -154,6 +174,31 @@ def isf(tau: np.ndarray, shift: np.ndarray, charge: float) -> tuple[np.ndarray, 
     return tau, g
 
 
+def isf_pairs(tau: np.ndarray, s_plus: np.ndarray, s_minus: np.ndarray, charge: float,
+              tol: float = CANCEL_TOL) -> tuple[np.ndarray, np.ndarray, float]:
+    """(tau, Gamma, cancel) from kicks of +charge and -charge at each phase: Gamma = (s+ - s-) /
+    (2 charge), sorted by phase; cancel = max |s+ + s-| / max |s+ - s-|, the part of the
+    readings that does not follow the kick's sign (a numerical error of the kick, an echo of an
+    earlier kick that keeps its sign) against the largest response. Raises JitterError when
+    cancel exceeds tol, on a reading that is not finite, on fewer than 2 phases, and on a response
+    that is zero everywhere."""
+    sp = np.asarray(s_plus, float)
+    sm = np.asarray(s_minus, float)
+    if sp.shape != sm.shape:
+        raise JitterError("the +q and -q readings differ in number")
+    if not (np.all(np.isfinite(sp)) and np.all(np.isfinite(sm))):
+        raise JitterError("a kick's shift is not a number (a shift that was not found)")
+    big = float(np.max(np.abs(sp - sm))) if sp.size else 0.0
+    if not big > 0:
+        raise JitterError("the kicks moved nothing: s(+q) - s(-q) is 0 at every phase")
+    cancel = float(np.max(np.abs(sp + sm))) / big
+    if cancel > tol:
+        raise JitterError(f"the +q and -q readings do not cancel: |s(+q) + s(-q)| reaches "
+                          f"{cancel:.1%} of the largest s(+q) - s(-q) (at most {tol:.0%})")
+    t, g = isf(tau, 0.5 * (sp - sm), charge)
+    return t, g, cancel
+
+
 def isf_integrals(tau: np.ndarray, gamma: np.ndarray) -> tuple[float, float]:
     """(G1, G2): int Gamma and int Gamma^2 over the kicked phases (trapezoids; Gamma taken as 0
     outside the first and last phase, which the kicks place before and after the transition)."""
@@ -181,13 +226,37 @@ def loop_h(f: np.ndarray, g: float, f_ref: float) -> np.ndarray:
 
 def tap_weights(k: int, h: np.ndarray) -> dict[str, np.ndarray]:
     """(3): |transfer|^2 to tap k for each kind of source."""
-    w = {f"cell{i}": np.abs((1.0 if i <= k else 0.0) - (k + 1) / N_CELLS * h) ** 2
-         for i in range(1, N_CELLS + 1)}
-    w["cell0"] = np.ones_like(np.abs(h))
-    w["bias"] = np.abs((k + 1) / N_CELLS * (1 - h)) ** 2
-    w["pump"] = np.abs((k + 1) / N_CELLS * h) ** 2
-    w["edge"] = np.ones_like(np.abs(h))
+    return {key: np.abs(v) ** 2 for key, v in tap_weights_complex(k, h).items()}
+
+
+def clk_weights(h: np.ndarray, taps=RISE_TAPS) -> dict[str, np.ndarray]:
+    """(4)'s weights: |mean over the taps of a source's transfer|^2, summed over the independent
+    sources of each kind: line (cells 0..8), bias, pump, edge_white (each edge its own) and
+    edge_slow (common to the edges)."""
+    n = len(taps)
+    ws = [tap_weights_complex(k, h) for k in taps]
+    line = sum(np.abs(sum(w[f"cell{i}"] for w in ws) / n) ** 2 for i in range(0, N_CELLS + 1))
+    out = {"line": line}
+    for key in ("bias", "pump"):
+        out[key] = np.abs(sum(w[key] for w in ws) / n) ** 2
+    out["edge_white"] = np.full(h.shape, 1.0 / n)
+    out["edge_slow"] = np.ones(h.shape)
+    return out
+
+
+def tap_weights_complex(k: int, h: np.ndarray) -> dict[str, np.ndarray]:
+    """(3): each kind of source's transfer (complex) to tap k."""
+    w = {f"cell{i}": (1.0 if i <= k else 0.0) - (k + 1) / N_CELLS * h for i in range(1, N_CELLS + 1)}
+    w["cell0"] = np.ones_like(h)
+    w["bias"] = (k + 1) / N_CELLS * (1 - h)
+    w["pump"] = (k + 1) / N_CELLS * h
+    w["edge"] = np.ones_like(h)
     return w
+
+
+def band_top(f_ref: float) -> float:
+    """(4)'s upper limit: the row's 100 MHz, or f_ref / 2 where that is lower."""
+    return min(F_HI, f_ref / 2)
 
 
 @dataclass
@@ -214,26 +283,19 @@ class Result:
     extra: dict = field(default_factory=dict)
 
 
-def combine(src: Sources, g: float, f_ref: float, taps=RISE_TAPS) -> Result:
-    """(3) and (4): the CLKOUT timing PSD by group and its rms over F_LO..F_HI."""
+def combine(src: Sources, g: float, f_ref: float, taps=RISE_TAPS, f_hi: float = F_HI) -> Result:
+    """(3) and (4): the PSD of CLKOUT's mean phase by group and its rms over F_LO..f_hi."""
     f = src.f
     h = loop_h(f, g, f_ref)
-    psd = {k: np.zeros_like(f) for k in GROUPS}
-    flk = {k: np.zeros_like(f) for k in GROUPS}
-    for k in taps:
-        w = tap_weights(k, h)
-        for part, idx in (("all", None), ("fl", 0)):
-            def take(pair):
-                return pair[0] if idx == 0 else pair[0] + pair[1]
-            line = sum(w[f"cell{i}"] for i in range(0, N_CELLS + 1)) * take(src.cell)
-            terms = dict(line=line, bias=w["bias"] * take(src.bias), pump=w["pump"] * take(src.pump),
-                         comb=w["edge"] * take(src.edge))
-            dst = psd if part == "all" else flk
-            for name, v in terms.items():
-                dst[name] += v / len(taps)
+    w = clk_weights(h, taps)
+    psd = dict(line=w["line"] * (src.cell[0] + src.cell[1]), bias=w["bias"] * (src.bias[0] + src.bias[1]),
+               pump=w["pump"] * (src.pump[0] + src.pump[1]),
+               comb=w["edge_slow"] * src.edge[0] + w["edge_white"] * src.edge[1])
+    flk = dict(line=w["line"] * src.cell[0], bias=w["bias"] * src.bias[0], pump=w["pump"] * src.pump[0],
+               comb=w["edge_slow"] * src.edge[0])
     total = sum(psd.values())
-    band = (f >= F_LO) & (f <= F_HI)
-    if band.sum() < 10 or f[band][0] > F_LO * 1.01 or f[band][-1] < F_HI * 0.99:
+    band = (f >= F_LO * (1 - 1e-9)) & (f <= f_hi * (1 + 1e-9))
+    if band.sum() < 10 or f[band][0] > F_LO * 1.01 or f[band][-1] < f_hi * 0.99:
         raise JitterError("the frequency grid does not span the integration band")
 
     def integ(y):
@@ -246,9 +308,11 @@ def combine(src: Sources, g: float, f_ref: float, taps=RISE_TAPS) -> Result:
                   rj_group=rj_group, flicker_share=fl_share, extra=dict(flicker_share_group=fl_group))
 
 
-def grid(n: int = 601) -> np.ndarray:
-    """The frequency grid of the sums: log-spaced over F_LO..F_HI, both ends on it."""
-    return np.logspace(np.log10(F_LO), np.log10(F_HI), n)
+def grid(n: int = 601, f_hi: float = F_HI) -> np.ndarray:
+    """The frequency grid of the sums: log-spaced over F_LO..f_hi, both ends on it."""
+    f = np.logspace(np.log10(F_LO), np.log10(f_hi), n)
+    f[0], f[-1] = F_LO, f_hi
+    return f
 
 
 def phase_noise_dbc(s_t: np.ndarray, f_out: float) -> np.ndarray:
