@@ -43,8 +43,11 @@ row reads it.
    the kicked run's interval less the twin's. Gamma = (s(+q) - s(-q)) / (2q); the bench fails
    when s(+q) + s(-q) exceeds CANCEL_TOL = 5 % of a node's largest s(+q) - s(-q) (an error that
    does not follow the kick's sign, such as the time step's answer to the kick) or when
-   s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Then a charge kick into VCTRL (the
-   capacitance it sees and Kd on the capacitor, each launch's D against the twin's).
+   s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Before every kick (or before the edge
+   that drives its stage, if that comes first) a pair of breakpoints 1 ps apart, the same in both
+   runs (align_source), gives both runs the same time steps again: after a kick the time step
+   control otherwise places the kicked run's steps up to a few ps away from the twin's for the
+   rest of the run, and each edge moves with the grid by a fraction of a ps.
 3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
    STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
@@ -52,7 +55,7 @@ row reads it.
    sum, D, against the twin's), with the cycle means of VBN and VBP against the twin's; a and b
    (D per volt on VBN and on VBP) come from the two + levels and must predict the two - levels'
    change of D within STEP_TOL = 5 % (the floor check), and are then taken from the + and -
-   levels' differences.
+   levels' differences. Breakpoint pairs before each read launch align the two grids.
 4. The detector's reset pulse t_rst (the pump's conduction time in lock): the model bench's
    PFD-driven copy of benches/pump.sp (odtap.blocks.pump_dyn_deck), run here, UP's and DN's mean
    width at VDD/2 over its cycles 1 and 2.
