@@ -44,8 +44,8 @@ row reads it.
    when s(+q) + s(-q) exceeds CANCEL_TOL = 5 % of a node's largest s(+q) - s(-q) (an error that
    does not follow the kick's sign, such as the time step's answer to the kick) or when
    s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Before every kick (or before the edge
-   that drives its stage, if that comes first) a pair of breakpoints 1 ps apart, the same in both
-   runs (align_source), gives both runs the same time steps again: after a kick the time step
+   that drives its stage, if that comes first) and right after it, a pair of breakpoints 1 ps
+   apart, the same in both runs (align_source), gives both runs the same time steps again: after a kick the time step
    control otherwise places the kicked run's steps up to a few ps away from the twin's for the
    rest of the run, and each edge moves with the grid by a fraction of a ps.
 3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
@@ -53,9 +53,11 @@ row reads it.
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
    is read on the hops P0 -> P1 -> ... -> P8 of the launches 3 and 4 after each change (their
    sum, D, against the twin's), with the cycle means of VBN and VBP against the twin's; a and b
-   (D per volt on VBN and on VBP) come from the two + levels and must predict the two - levels'
-   change of D within STEP_TOL = 5 % (the floor check), and are then taken from the + and -
-   levels' differences. Breakpoint pairs before each read launch align the two grids.
+   (D per volt on VBN and on VBP) from the + and - levels' differences. The floor checks, like
+   the kicks' (STEP_TOL = 5 %): the part of a step's + and - changes of D that does not follow
+   its sign (less what the unequal moves of VBN and VBP explain) against their difference, and
+   each level's two read launches against each other. Breakpoint pairs before each read launch
+   align the two grids.
 4. The detector's reset pulse t_rst (the pump's conduction time in lock): the model bench's
    PFD-driven copy of benches/pump.sp (odtap.blocks.pump_dyn_deck), run here, UP's and DN's mean
    width at VDD/2 over its cycles 1 and 2.
@@ -122,9 +124,10 @@ STEP_I = 5e-6             # A, the bias lines' current steps
 STEP_HOLD = 5             # cycles each level is held (launches 3 and 4 after its change read)
 STEP_FIRST = 4            # the cycle of the first change (the line from rest is settled by then)
 STEP_RAMP = 200e-12       # s, each change's ramp
-STEP_AFTER = 0.5e-9       # s, a change comes this long after REF's rise (after the launch
-                          # before has left P8)
-STEP_TOL = 0.05           # the - levels' change of D predicted by the + levels' a and b
+STEP_AFTER = 1.5e-9       # s, a change comes this long after REF's rise: after the launch
+                          # before has left P8 (P0 comes 0.75 ns after REF's rise at tt, and
+                          # the launch before reaches P8 at about the same time)
+STEP_TOL = 0.05           # a step's sign-independent part, and its two read launches' spread
 NOISE_PTS = 10            # .noise points a decade
 
 # The edges a launch takes, in order, from its P0 rise on: the line's through cell 4 and the
@@ -145,7 +148,7 @@ NODES = {
     "xa": dict(node="xcore.xline.x4_xa", kind="ramp", group="line", q=0.5e-15),
     "xb": dict(node="xcore.xline.x4_xb", kind="ramp", group="line", q=0.5e-15),
     "tap": dict(node="xcore.p4", kind="fast", group="line", q=2e-15),
-    "outc": dict(node="xcore.outc", kind="fast", group="out", q=1e-15),
+    "outc": dict(node="xcore.outc", kind="fast", group="out", q=0.5e-15),
     "n1": dict(node="xcore.xobuf.n1", kind="fast", group="out", q=1e-15),
     "n2": dict(node="xcore.xobuf.n2", kind="fast", group="out", q=2e-15),
     "clkout": dict(node="clkout", kind="fast", group="out", q=10e-15),
@@ -584,6 +587,7 @@ def schedule(info: dict, first: int = FIRST_KICK) -> dict:
         for k in ks:
             start = k["t"] - KICK_TOP / 2 - KICK_EDGE
             align.append(min(start, T0 + k["launch"] * T + info[name]["drive_phase"]) - ALIGN_LEAD)
+            align.append(k["t"] + KICK_TOP / 2 + KICK_EDGE + ALIGN_GAP)
     return dict(kicks=kicks, table=table, align=sorted(align), cycles=last + 1, last_kick=last)
 
 
@@ -726,8 +730,10 @@ def step_deck(e: dict, vlock: float, sp: dict, amp: float) -> str:
 def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
     """a = dD/dVBN and b = dD/dVBP (s/V). Each level's change of D (read on the eight hops of
     launches 3 and 4 after the change) and of VBN's and VBP's cycle means, against the twin; a
-    and b from the + levels must predict the - levels' change of D within STEP_TOL; then a and b
-    from the differences of the + and - levels."""
+    and b from the differences of the + and - levels. The floor checks, within STEP_TOL: the
+    part of a step's + and - changes of D that does not follow its sign (less what the unequal
+    bias moves explain) against their difference, as the kicks' cancel test; and each level's
+    two read launches against each other."""
     twin_check(rec, twin, sp["first"], "bias steps")
     lv = []
     for src, sign, cyc in sp["levels"]:
@@ -746,24 +752,33 @@ def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
             dn.append(rec.cycle_mean("xcore.xline.vbn", n) - twin.cycle_mean("xcore.xline.vbn", n))
             dp.append(rec.cycle_mean("xcore.xline.vbp", n) - twin.cycle_mean("xcore.xline.vbp", n))
         h = np.mean(hops, axis=0)
+        both = [float(np.sum(x)) for x in hops]
         lv.append(dict(src=src, sign=sign, dD=float(h.sum()), hops_ps=(h * 1e12).tolist(),
-                       dn=float(np.mean(dn)), dp=float(np.mean(dp))))
-    a_, b_ = _solve_ab([lv[0], lv[2]])
-    pred = []
-    for L in (lv[1], lv[3]):
-        p = a_ * L["dn"] + b_ * L["dp"]
-        err = abs(p - L["dD"]) / max(abs(L["dD"]), 1e-300)
-        pred.append(err)
-        if err > STEP_TOL:
-            raise BenchError(f"bias step {L['src']} -: the + levels' a and b predict {p * 1e12:.3f} ps, "
-                             f"read {L['dD'] * 1e12:.3f} ps (off by {err:.1%})")
+                       dn=float(np.mean(dn)), dp=float(np.mean(dp)),
+                       spread=abs(both[0] - both[1]) / max(abs(float(h.sum())), 1e-300)))
     dif = [dict(dD=x["dD"] - y["dD"], dn=x["dn"] - y["dn"], dp=x["dp"] - y["dp"])
            for x, y in ((lv[0], lv[1]), (lv[2], lv[3]))]
     a, b = _solve_ab(dif)
+    worst = 0.0
+    for (x, y), d in zip(((lv[0], lv[1]), (lv[2], lv[3])), dif):
+        # the part of the + and - levels' changes that does not follow the sign, less what the
+        # unequal moves of VBN and VBP explain, against their difference
+        odd = (x["dD"] + y["dD"]) - (a * (x["dn"] + y["dn"]) + b * (x["dp"] + y["dp"]))
+        share = abs(odd) / abs(d["dD"])
+        worst = max(worst, share)
+        if share > STEP_TOL:
+            raise BenchError(f"bias steps into {x['src']}: the + and - levels' changes of D "
+                             f"({x['dD'] * 1e12:.3f}, {y['dD'] * 1e12:.3f} ps) hold a part that does not "
+                             f"follow the sign of {share:.1%} of their difference (at most {STEP_TOL:.0%})")
+    spread = max(L["spread"] for L in lv)
+    if spread > STEP_TOL:
+        raise BenchError(f"bias steps: a level's two read launches differ by {spread:.1%} of its change of D")
+    pred = [worst]
     return dict(a=a, b=b, levels=lv, out=dict(
         dd_dvbn_ps_per_mv=a * 1e9, dd_dvbp_ps_per_mv=b * 1e9, step_vbn_mv=lv[0]["dn"] * 1e3,
         step_vbp_mv=lv[2]["dp"] * 1e3, step_vbn_dd_ps=lv[0]["dD"] * 1e12, step_vbp_dd_ps=lv[2]["dD"] * 1e12,
-        step_predict_worst_pct=100 * max(pred)))
+        step_odd_worst_pct=100 * max(pred),
+        step_spread_worst_pct=100 * max(L["spread"] for L in lv)))
 
 
 def _solve_ab(two: list[dict]) -> tuple[float, float]:
