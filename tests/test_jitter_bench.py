@@ -304,3 +304,64 @@ def test_a_garbled_noise_table_fails_the_estimate(tmp_path):
     (tmp_path / "op.param").write_text("vbn = 0.93\n")
     with pytest.raises(jb.ms.MeasureError):
         jb.noise_tables(tmp_path)
+
+
+A_VBN, B_VBP = -7.9e-9, 5.4e-9          # s/V: -7.9 ps/mV on VBN, +5.4 ps/mV on VBP
+LEVEL_MOVES = [(5.4e-3, 0.0), (-5.4e-3, 0.0), (-4.95e-3, 6.07e-3), (4.81e-3, -5.96e-3)]
+
+
+def step_records(tmp: Path, curve: float = 0.0, jitter_23: float = 0.0):
+    """(steps, twin, plan): taps P0..P8 and VBN, VBP; in the steps run each level moves VBN and
+    VBP by LEVEL_MOVES and the line delay by A_VBN dn + B_VBP dp + curve * (dn^2 + dp^2) / 1 mV
+    (curvature: a part that does not follow the sign); jitter_23 moves launch 23's D alone."""
+    sp = jb.step_plan()
+    changes = [jb.T0 + c * jb.T + jb.STEP_AFTER for _, _, c in sp["levels"]]
+    t = np.arange(0, sp["tstop"], 5e-12)
+    cycles = int(round((sp["tstop"] - jb.T0) / jb.T)) + 1
+
+    def level_at(x):
+        j = int(np.searchsorted(changes, x, side="right")) - 1
+        return LEVEL_MOVES[j] if 0 <= j < 4 else (0.0, 0.0)
+
+    out = {}
+    for name, on in (("twin", False), ("steps", True)):
+        cols = {}
+        ds = []
+        for n in range(cycles + 1):
+            dn, dp = level_at(jb.T0 + n * jb.T + 0.75e-9) if on else (0.0, 0.0)
+            ds.append(5e-9 + A_VBN * dn + B_VBP * dp + curve * (dn ** 2 + dp ** 2) / 1e-3
+                      + (jitter_23 if (on and n == 23) else 0.0))
+        for k, tap in enumerate(jb.TAPS):
+            times = [jb.T0 + n * jb.T + 0.75e-9 + k * ds[n] / 8 for n in range(cycles + 1)]
+            cols[tap] = edge_wave(t, times, "rise", 100e-12)
+        mv = np.array([level_at(x) if on else (0.0, 0.0) for x in t])
+        cols["xcore.xline.vbn"] = 0.93 + mv[:, 0]
+        cols["xcore.xline.vbp"] = 1.05 + mv[:, 1]
+        write(tmp / f"{name}.txt", t, cols)
+        out[name] = jb.Record(tmp / f"{name}.txt", VDD)
+    return out["steps"], out["twin"], sp
+
+
+def test_bias_steps_read_known_sensitivities(tmp_path):
+    st, tw, sp = step_records(tmp_path)
+    f = jb.step_figures(st, tw, sp)
+    assert f["a"] == approx(A_VBN, rel=1e-3)
+    assert f["b"] == approx(B_VBP, rel=1e-3)
+    assert f["levels"][0]["dD"] == approx(A_VBN * 5.4e-3, rel=1e-3)
+    assert f["out"]["step_odd_worst_pct"] < 0.5
+    # the eight hops share the change evenly (each tap k * D / 8)
+    assert np.asarray(f["levels"][2]["hops_ps"]) == approx(np.full(8, f["levels"][2]["dD"] * 1e12 / 8), rel=2e-3)
+
+
+def test_bias_steps_refuse_a_part_that_does_not_follow_the_sign(tmp_path):
+    # curvature of 0.5 ps per mV^2: at 5.4 mV 14.6 ps either way against 85 ps of difference
+    st, tw, sp = step_records(tmp_path, curve=0.5e-12 / 1e-3)
+    with pytest.raises(jb.BenchError, match="does not follow"):
+        jb.step_figures(st, tw, sp)
+
+
+def test_bias_steps_refuse_read_launches_that_disagree(tmp_path):
+    # launch 23 (the VBP - level's second read launch) 10 ps off its level's first
+    st, tw, sp = step_records(tmp_path, jitter_23=10e-12)
+    with pytest.raises(jb.BenchError, match="read launches differ"):
+        jb.step_figures(st, tw, sp)
