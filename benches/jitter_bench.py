@@ -52,12 +52,13 @@ row reads it.
    STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
    is read on the hops P0 -> P1 -> ... -> P8 of the launches 3 and 4 after each change (their
-   sum, D, against the twin's), with the cycle means of VBN and VBP against the twin's; a and b
+   sum, D, against the twin's), with VBN's and VBP's means over the launch's passage from P0 to
+   P8 against the twin's; a and b
    (D per volt on VBN and on VBP) from the + and - levels' differences. The floor checks, like
    the kicks' (STEP_TOL = 5 %): the part of a step's + and - changes of D that does not follow
-   its sign (less what the unequal moves of VBN and VBP explain) against their difference, and
-   each level's two read launches against each other. Breakpoint pairs before each read launch
-   align the two grids.
+   its sign (less what the unequal moves of VBN and VBP explain) against their difference; and
+   each level's two read launches against each other (each less what its own bias moves
+   explain), within SPREAD_TOL = 10 % of the level's change. Breakpoint pairs before each read launch align the two grids.
 4. The detector's reset pulse t_rst (the pump's conduction time in lock): the model bench's
    PFD-driven copy of benches/pump.sp (odtap.blocks.pump_dyn_deck), run here, UP's and DN's mean
    width at VDD/2 over its cycles 1 and 2.
@@ -127,7 +128,11 @@ STEP_RAMP = 200e-12       # s, each change's ramp
 STEP_AFTER = 1.5e-9       # s, a change comes this long after REF's rise: after the launch
                           # before has left P8 (P0 comes 0.75 ns after REF's rise at tt, and
                           # the launch before reaches P8 at about the same time)
-STEP_TOL = 0.05           # a step's sign-independent part, and its two read launches' spread
+STEP_TOL = 0.05           # a step's part that does not follow its sign, against its difference
+SPREAD_TOL = 0.10         # a level's two read launches (each less what its own bias moves
+                          # explain) against its change of D: the line delay's floor under the
+                          # time step control (1 to 2.5 ps) against the 40 to 75 ps a level moves
+                          # it; the level's mean of two launches halves it
 NOISE_PTS = 10            # .noise points a decade
 
 # The edges a launch takes, in order, from its P0 rise on: the line's through cell 4 and the
@@ -142,8 +147,11 @@ CHAINS = (
 )
 # the nodes kicked: kind "ramp" (a starved node: phases over its ramp) or "fast" (over its
 # edge); group "line" (kicked late in the launch) or "out" (early, the CLKOUT rise after P1);
-# charge q (C). XA and XB take 0.5 fC: 1 fC gave 6.7 ps on XA and read Gamma about 10 % high
-# (the note "Jitter bench: a kicked edge's echo on the next launch spoiled the quiet baseline").
+# charge q (C), each a compromise between the numerical floor of a reading (0.1 to 0.3 ps at tt)
+# and a part that grows as the square of the charge; at tt OUTC's 1 fC left 6.5 % that did not
+# cancel at its crossing (0.5 fC: 2.1 %), CLKOUT's 10 fC 6.0 % of floor (-1.95 / +1.73 ps), so
+# 20 fC (the note "Jitter bench: the kick's shift was read on the whole line delay against other
+# launches").
 NODES = {
     "xa": dict(node="xcore.xline.x4_xa", kind="ramp", group="line", q=0.5e-15),
     "xb": dict(node="xcore.xline.x4_xb", kind="ramp", group="line", q=0.5e-15),
@@ -151,7 +159,7 @@ NODES = {
     "outc": dict(node="xcore.outc", kind="fast", group="out", q=0.5e-15),
     "n1": dict(node="xcore.xobuf.n1", kind="fast", group="out", q=1e-15),
     "n2": dict(node="xcore.xobuf.n2", kind="fast", group="out", q=2e-15),
-    "clkout": dict(node="clkout", kind="fast", group="out", q=10e-15),
+    "clkout": dict(node="clkout", kind="fast", group="out", q=20e-15),
 }
 # phases: ramp nodes in units of the ramp R (from the rail's 90 % to the crossing; the crossing at
 # 0), fast nodes in units of the 10-90 % edge time s, Gamma taken as 0 at +-FAST_PAD
@@ -455,10 +463,13 @@ class Record:
         return _first_after(self.cross("p8", "rise"), a + T / 2) - a
 
     def cycle_mean(self, node: str, n: int) -> float:
-        a, b = T0 + n * T, T0 + (n + 1) * T
+        return self.window_mean(node, T0 + n * T, T0 + (n + 1) * T)
+
+    def window_mean(self, node: str, a: float, b: float) -> float:
+        n = f"{a:.4e}..{b:.4e}"
         m = (self.t >= a) & (self.t <= b)
         if m.sum() < 10:
-            raise BenchError(f"cycle {n}: too few points of v({node})")
+            raise BenchError(f"{n}: too few points of v({node})")
         return float(np.trapezoid(self.v(node)[m], self.t[m]) / (self.t[m][-1] - self.t[m][0]))
 
 
@@ -729,11 +740,12 @@ def step_deck(e: dict, vlock: float, sp: dict, amp: float) -> str:
 
 def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
     """a = dD/dVBN and b = dD/dVBP (s/V). Each level's change of D (read on the eight hops of
-    launches 3 and 4 after the change) and of VBN's and VBP's cycle means, against the twin; a
+    launches 3 and 4 after the change) and of VBN's and VBP's means over each launch's passage
+    from P0 to P8, against the twin; a
     and b from the differences of the + and - levels. The floor checks, within STEP_TOL: the
     part of a step's + and - changes of D that does not follow its sign (less what the unequal
     bias moves explain) against their difference, as the kicks' cancel test; and each level's
-    two read launches against each other."""
+    two read launches against each other, each less what its own bias moves explain."""
     twin_check(rec, twin, sp["first"], "bias steps")
     lv = []
     for src, sign, cyc in sp["levels"]:
@@ -749,13 +761,15 @@ def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
             if not (np.all(np.isfinite(tk)) and np.all(np.isfinite(tt))):
                 raise BenchError(f"bias step {src} {sign:+d}: launch {n} did not cross the line")
             hops.append(np.diff(tk) - np.diff(tt))
-            dn.append(rec.cycle_mean("xcore.xline.vbn", n) - twin.cycle_mean("xcore.xline.vbn", n))
-            dp.append(rec.cycle_mean("xcore.xline.vbp", n) - twin.cycle_mean("xcore.xline.vbp", n))
+            # VBN and VBP over the launch's own passage, P0 to P8
+            dn.append(rec.window_mean("xcore.xline.vbn", tk[0], tk[-1])
+                      - twin.window_mean("xcore.xline.vbn", tt[0], tt[-1]))
+            dp.append(rec.window_mean("xcore.xline.vbp", tk[0], tk[-1])
+                      - twin.window_mean("xcore.xline.vbp", tt[0], tt[-1]))
         h = np.mean(hops, axis=0)
-        both = [float(np.sum(x)) for x in hops]
         lv.append(dict(src=src, sign=sign, dD=float(h.sum()), hops_ps=(h * 1e12).tolist(),
                        dn=float(np.mean(dn)), dp=float(np.mean(dp)),
-                       spread=abs(both[0] - both[1]) / max(abs(float(h.sum())), 1e-300)))
+                       each=[(float(np.sum(x)), m, q) for x, m, q in zip(hops, dn, dp)]))
     dif = [dict(dD=x["dD"] - y["dD"], dn=x["dn"] - y["dn"], dp=x["dp"] - y["dp"])
            for x, y in ((lv[0], lv[1]), (lv[2], lv[3]))]
     a, b = _solve_ab(dif)
@@ -770,9 +784,17 @@ def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
             raise BenchError(f"bias steps into {x['src']}: the + and - levels' changes of D "
                              f"({x['dD'] * 1e12:.3f}, {y['dD'] * 1e12:.3f} ps) hold a part that does not "
                              f"follow the sign of {share:.1%} of their difference (at most {STEP_TOL:.0%})")
+    # the floor: each read launch's change of D less what its own VBN and VBP moves explain,
+    # the two launches of a level against each other (VBN's pole still settling after a change
+    # moves both D and the bias, and the curvature is common to both)
+    for L in lv:
+        res = [x - a * m - b * q for x, m, q in L["each"]]
+        L["spread"] = abs(res[0] - res[1]) / abs(L["dD"])
+        del L["each"]
     spread = max(L["spread"] for L in lv)
-    if spread > STEP_TOL:
-        raise BenchError(f"bias steps: a level's two read launches differ by {spread:.1%} of its change of D")
+    if spread > SPREAD_TOL:
+        raise BenchError(f"bias steps: a level's two read launches differ by {spread:.1%} of its change of "
+                         f"D (at most {SPREAD_TOL:.0%})")
     pred = [worst]
     return dict(a=a, b=b, levels=lv, out=dict(
         dd_dvbn_ps_per_mv=a * 1e9, dd_dvbp_ps_per_mv=b * 1e9, step_vbn_mv=lv[0]["dn"] * 1e3,
