@@ -149,9 +149,10 @@ CHAINS = (
 # edge); group "line" (kicked late in the launch) or "out" (early, the CLKOUT rise after P1);
 # charge q (C), each a compromise between the numerical floor of a reading (0.1 to 0.3 ps at tt)
 # and a part that grows as the square of the charge; at tt OUTC's 1 fC left 6.5 % that did not
-# cancel at its crossing (0.5 fC: 2.1 %), CLKOUT's 10 fC 6.0 % of floor (-1.95 / +1.73 ps), so
-# 20 fC (the note "Jitter bench: the kick's shift was read on the whole line delay against other
-# launches").
+# cancel at its crossing (0.5 fC: 2.1 %); CLKOUT's 10 fC 6.0 % (-1.95 / +1.73 ps at its
+# crossing) and 20 fC 11.6 % (-3.90 / +3.09 ps), a part that grows as the square of the charge
+# (the clkbuf_16 behind it switching under the kick), so 5 fC (the note "Jitter bench: the kick's
+# shift was read on the whole line delay against other launches").
 NODES = {
     "xa": dict(node="xcore.xline.x4_xa", kind="ramp", group="line", q=0.5e-15),
     "xb": dict(node="xcore.xline.x4_xb", kind="ramp", group="line", q=0.5e-15),
@@ -159,7 +160,7 @@ NODES = {
     "outc": dict(node="xcore.outc", kind="fast", group="out", q=0.5e-15),
     "n1": dict(node="xcore.xobuf.n1", kind="fast", group="out", q=1e-15),
     "n2": dict(node="xcore.xobuf.n2", kind="fast", group="out", q=2e-15),
-    "clkout": dict(node="clkout", kind="fast", group="out", q=20e-15),
+    "clkout": dict(node="clkout", kind="fast", group="out", q=5e-15),
 }
 # phases: ramp nodes in units of the ramp R (from the rail's 90 % to the crossing; the crossing at
 # 0), fast nodes in units of the 10-90 % edge time s, Gamma taken as 0 at +-FAST_PAD
