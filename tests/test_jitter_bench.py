@@ -353,11 +353,13 @@ def test_bias_steps_read_known_sensitivities(tmp_path):
     assert np.asarray(f["levels"][2]["hops_ps"]) == approx(np.full(8, f["levels"][2]["dD"] * 1e12 / 8), rel=2e-3)
 
 
-def test_bias_steps_refuse_a_part_that_does_not_follow_the_sign(tmp_path):
-    # curvature of 0.5 ps per mV^2: at 5.4 mV 14.6 ps either way against 85 ps of difference
+def test_bias_steps_print_a_part_that_does_not_follow_the_sign(tmp_path):
+    # curvature of 0.5 ps per mV^2: on the VBP step (4.95 and 6.07 mV) 30.7 ps either way, 61 in
+    # the sum, against 142 ps of difference: about 42 %, printed; the difference keeps a and b
     st, tw, sp = step_records(tmp_path, curve=0.5e-12 / 1e-3)
-    with pytest.raises(jb.BenchError, match="does not follow"):
-        jb.step_figures(st, tw, sp)
+    f = jb.step_figures(st, tw, sp)
+    assert 38 < f["out"]["step_odd_worst_pct"] < 46
+    assert f["a"] == approx(A_VBN, rel=0.02)
 
 
 def test_bias_steps_refuse_read_launches_that_disagree(tmp_path):
