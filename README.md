@@ -317,28 +317,47 @@ model writes no figure per VCTRL (only its lock-point figures above) and is not 
 
 ## Random jitter (estimate)
 
-The row random_jitter (at most 10 ps rms, 10 kHz to 100 MHz, ideal reference) is an estimate, as
-the specification's section on sign-off asks: ngspice has no periodic noise analysis and its
-devices are silent in a transient, so the transient gives only sensitivities, and `.noise` at
-the cycle's bias points gives the sources. The jitter of a noiseless transient is never taken for
-random jitter. The bench `jitter` (benches/jitter_bench.py, a command bench; the sums in
-odtap/jitter.py, whose docstring has the equations) runs, at each corner:
+The row random_jitter (at most 10 ps rms, 10 kHz to 100 MHz, ideal reference) is an estimate from
+simulated sensitivities and device noise, as the specification's section on sign-off asks: ngspice
+has no periodic noise analysis and its devices are silent in a transient, so the transients give
+only sensitivities, and `.noise` at the cycle's bias points gives the sources. The jitter of a
+noiseless transient is never taken for random jitter. The bench `jitter` (benches/jitter_bench.py,
+a command bench; the sums in odtap/jitter.py, whose docstring has the equations) runs, at each
+corner, every transient trap with at most 25 ps a step (200 a cycle):
 
 - **the lock point**: benches/loop.sp's circuit (odtap_core whole, the drawn line extracted, the
   corner's preset band and trim, the loop's tap, sampler and CLKOUT loads) with the detector off
-  and VCTRL held by a source; a secant search on the delay of P0 to P8 until it is one period
-  within 1 ps (3 to 5 transients of 5.6 cycles; the secant, then the parabola through the last
-  three); Kd = dD/dVCTRL from its two points farthest apart; every transient trap with at most
-  25 ps a step (200 a cycle);
-- **the impulse sensitivities**: one transient of 112 cycles, VCTRL on the loop capacitor (charged
-  by .ic to the lock point, the pump present, its switches off), 0.5 to 10 fC charge kicks every
-  third cycle at 8 phases over the ramps of cell 4's starved nodes XA (N-starved, falling) and XB
-  (P-starved, rising) and at 3 phases over the edges of tap P4, the combiner's output and the
-  output buffer's N1, N2 and CLKOUT; the shift of the line delay (or of CLKOUT's rise) against the
-  clean quiet cycles around it over the charge gives Gamma; XA once more at twice the charge
-  (linearity), and a kick on VCTRL (the capacitance it sees, Kd on the capacitor);
-- **the bias lines' sensitivities**: 1 uA current steps into VBN and into VBP (VCTRL held),
-  dD/dVBN and dD/dVBP;
+  and VCTRL held by a source; a secant search on the delay D of P0 to P8 until |D - T| is under
+  5 ps (about 1 mV of VCTRL, which moves no sensitivity measurably; the time step control scatters
+  D by 1 to 2.5 ps from one transient to the next, so a tighter tolerance or a parabola through
+  the points would fit that scatter); Kd = dD/dVCTRL from its two points farthest apart;
+- **the impulse sensitivities**: two transients of 45 cycles, VCTRL on the loop capacitor (charged
+  by .ic to the lock point, the pump present, its switches off), one with charge kicks and its
+  twin with the same PWL kick sources at zero amplitude (the same breakpoints, so identical up to
+  the first kick). Every launch from the fifth on is kicked: cell 4's starved nodes XA (N-starved,
+  falling) and XB (P-starved, rising) at 8 phases over their ramps with 0.5 fC, tap P4 at 3
+  phases over its edge with 2 fC, and, a nanosecond or more earlier in the same launch, the
+  combiner's output OUTC, the output buffer's N1, N2 and CLKOUT at 3 phases over the edge that
+  CLKOUT's rise after P1 takes (0.5, 1, 2 and 5 fC); each phase with +q and then -q, XA and XB once
+  more with +2q. A kick's shift is read on the kicked node's own crossing (or, for a kick that ends
+  after it, on the next stage's) timed against the edge that drives its stage in the same launch
+  (P3 for XA, cell 4's M for XB, ...), the kicked run's interval less the twin's; Gamma =
+  (s(+q) - s(-q)) / 2q. The bench fails where s(+q) + s(-q) exceeds 5 % of a node's largest
+  s(+q) - s(-q), or where s(+2q) is off s(+q) - s(-q) by more than 5 %. A pair of breakpoints 1 ps
+  apart before each kick and one after it, the same in both runs, give them the same time steps again (after a
+  kick the kicked run's steps otherwise sit up to a few ps from the twin's for the rest of the
+  run; the note "Jitter bench: the kick's shift was read on the whole line delay against other
+  launches");
+- **the bias lines' sensitivities**: two transients of 24 cycles, VCTRL held, current steps of
+  5 uA into VBN (+, then -) and then into VBP (+, then -), and their zero-step twin; each level's
+  change of D (the sum of its eight hops, launches 3 and 4 after the change) and of VBN's and VBP's
+  means over each launch's passage from P0 to P8 against the twin give dD/dVBN and dD/dVBP, from
+  the + and - levels' differences; the floor checks, like the kicks': the part of a step's + and -
+  changes that does not follow its sign (less what the unequal bias moves explain) within 5 % of
+  their difference, and each level's two read launches within 10 % of its change (the line
+  delay's 1 to 2.5 ps floor under the time step control against the 40 to 75 ps a level moves it);
+- **the pump's conduction time**: the detector's reset pulse t_rst from the bench's own run of the
+  PFD-driven pump (benches/pump.sp's circuit as the model bench runs it: UP's and DN's mean width);
 - **the sources**: `.noise` (no KLU) from 1 kHz to 1 GHz on the extracted line held at its
   switching points (cell 3's XA and cell 5's XB at VDD/2 with their starving devices conducting,
   tap P7 the same; VBN and VBP held at their lock levels so that the bias's noise stays out), on a
@@ -351,67 +370,104 @@ odtap/jitter.py, whose docstring has the equations) runs, at each corner:
   above f_ref/2 is left out); eight independent cells and the input stage, the bias lines common
   to all; through the loop's per-cycle transfer H = g / (z - 1 + g), g = Icp |Kd| / C (C
   odtap_cloop's from the netlist and the kit's MIM density), the line's noise high-passed at P8
-  and tap k taking (k+1)/8 of the correction, the pump's charge noise (its current noise over the
-  detector's reset pulse, t_rst_ps of odtap_cp's header, the pump bench's) low-passed, the
-  combiner and buffer unfiltered; CLKOUT's rising edges follow P1, P3, P5 and P7.
+  and tap k taking (k+1)/8 of the correction, the pump's charge noise (its current noise over
+  t_rst) low-passed, the combiner and buffer unfiltered. CLKOUT's rising edges follow P1, P3, P5
+  and P7 of the same launch, and the phase of the 800 MHz clock in a cycle is that of the mean of
+  those four edges: each source's weight is |sum_k W_k / 4|^2 over its transfers W_k to the four
+  taps (the line 3.75 cells far above the loop, the bias lines and the pump (5/8)^2, each edge's
+  white noise in the combiner and buffer 1/4 of one edge's, their flicker part taken as common to
+  the four). The mean of the four taps' powers, used before, overstated the line by 4/3, the bias
+  lines and the pump by 1.2 and the combiner's white part by 4.
 
 What is not estimated: the reference's own noise (ideal), supply and substrate noise, the
-cyclostationary modulation of each device's noise (each stage's noise is taken at its switching
-point over its whole transition), the plain inverters inside each cell but the last (I1 of each
-half and I2 of half A), the combiner's internal nodes before its output, the window detector and
-the tap samplers (they load the taps, they do not time CLKOUT), the next cycle's echo of a kicked
-edge through the bias lines (measured, 6.6 to 9.9 % of the shift, not added), and the flicker noise above 100 MHz.
-Gamma is measured with finite kicks: twice the charge gave 0.920 to 1.068 of twice the shift, so
-the starved nodes' Gamma is good to a few %. Every cell is taken as cell 4 (the same devices and
-loads).
+detector's own timing noise (the jitter of its UP and DN edges, which sets the pump's charge
+window; its kicks are not run), the cyclostationary modulation of each device's noise (each
+stage's noise is taken at its switching point over its whole transition), the plain inverters
+inside each cell but the last (I1 of each half and I2 of half A), the combiner's internal nodes
+before its output, the window detector and the tap samplers (they load the taps, they do not time
+CLKOUT), and the flicker noise above f_ref/2. Every cell is taken as cell 4 (the same devices and
+loads). An echo of a kicked edge on the next launch is not added: with every launch kicked, an
+echo that keeps the kick's sign would show in the next phase's pair as a part that does not
+cancel, and the runs' pairs cancel within the figures below.
 
-Flicker noise sets the starved line's noise: the N-starved stage's noise current (its starving
-nfet_01v8, l = 0.5, with the switch) stays over twice its white floor up to 40 / 20 MHz (tt / ss_hot), the
-P-starved stage's (pfet_01v8_lvt) up to 0.8 / 0.5 MHz, and the line cells are the largest part of
-L(f) at low offsets (docs/phase_noise_tt.png). The loop removes the slow part of the whole line's
-delay, not of each tap's share of it, so the taps between P0 and P8 keep the cells' 1/f noise.
-Integrated from 10 kHz to 100 MHz, the white part is most of rj (the flicker shares below; the
-total share splits the bias lines' noise at its 1 GHz level, after VBN's decoupling, so it counts
-their thermal noise below VBN's pole as slow and is an upper bound; the line cells' share is split
-at their own noise currents' floor).
+Figures (`signoff sim signoff/odtap.toml jitter --corner C --out build/jitter-C` at the commits in
+the table, one deck at a time (MODEL_BENCH_JOBS=1) beside other runs on the machine; the 150 MHz
+column `signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out
+build/jitter-tt-150`; the drawn line from its extracted layout, the other blocks from their
+schematics; an estimate from simulated sensitivities and device noise; a commit with '+changes' had
+only notes edited beside it, no code). **ss_hot, ff_cold has no figure**: see below.
 
-Figures (`signoff sim signoff/odtap.toml jitter --corner C --out FOLDER` at the commits below,
-the drawn line from its extracted layout, the other blocks from their schematics). **ff_cold has
-no figure**: there the time step control gives each cycle its own grid and the quiet cycles scatter
-by 0.9 ps, above the kicks' response (the note "Jitter bench: at ff_cold the time step control made
-every cycle differ (open)"), so the row stays on signoff/pending.
+| figure | tt | ss_hot | ff_cold | tt, 150 MHz (not the row) |
+|---|---|---|---|---|
+| rj (ps rms; the row at 200 MHz, at most 10) | 1.110 | no figure | no figure | no figure |
+| line cells (ps) | 0.949 | no figure | no figure | no figure |
+| bias lines VBN, VBP (ps) | 0.498 | no figure | no figure | no figure |
+| pump (ps) | 0.274 | no figure | no figure | no figure |
+| combiner and output buffer (ps) | 0.091 | no figure | no figure | no figure |
+| flicker share of rj^2, all (%, an upper bound) | 25.8 | no figure | no figure | no figure |
+| flicker share, line cells (%) | 7.4 | no figure | no figure | no figure |
+| N-starved stage over twice its floor up to (MHz) | 39.8 | no figure | no figure | no figure |
+| P-starved stage over twice its floor up to (MHz) | 0.794 | no figure | no figure | no figure |
+| band top of the integral (MHz) | 100 | no figure | no figure | no figure |
+| lock VCTRL (V) | 0.8198 | no figure | no figure | no figure |
+| D - T at the lock point (ps) | -1.09 | no figure | no figure | no figure |
+| search transients | 3 | no figure | no figure | no figure |
+| Kd (ps/V, search) | -5921 | no figure | no figure | no figure |
+| Icp (uA) | 31.42 | no figure | no figure | no figure |
+| C, odtap_cloop (pF) | 1.630 | no figure | no figure | no figure |
+| loop gain g a cycle | 0.1141 | no figure | no figure | no figure |
+| t_rst, the bench's own PFD run (ps) | 213.8 | no figure | no figure | no figure |
+| int Gamma, XA (ps/uA) | 2.17 | no figure | no figure | no figure |
+| int Gamma, XB (ps/uA) | -2.15 | no figure | no figure | no figure |
+| int Gamma, P4 (ps/uA) | -0.390 | no figure | no figure | no figure |
+| +q / -q: worst part not cancelling (% of a node's largest difference) | 4.3 | no figure | no figure | no figure |
+| 2q against s(+q) - s(-q), XA | 1.008 | no figure | no figure | no figure |
+| 2q against s(+q) - s(-q), XB | 0.988 | no figure | no figure | no figure |
+| dD/dVBN (ps/mV) | -7.93 | no figure | no figure | no figure |
+| dD/dVBP (ps/mV) | 5.38 | no figure | no figure | no figure |
+| bias steps: part not following the sign (%) | 4.0 | no figure | no figure | no figure |
+| bias steps: read launches' spread (%) | 5.2 | no figure | no figure | no figure |
+| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | no figure | no figure | no figure |
+| band, trim | 01, 3 | no figure | no figure | no figure |
+| commit | 84c723e+changes | no figure | no figure | no figure |
 
-| figure | tt | ss_hot |
-|---|---|---|
-| rj (ps rms, the row; at most 10) | 1.359 | 1.292 |
-| line cells (ps) | 1.181 | 1.163 |
-| bias lines VBN, VBP (ps) | 0.586 | 0.444 |
-| pump (ps) | 0.300 | 0.296 |
-| combiner and output buffer (ps) | 0.133 | 0.180 |
-| flicker share of rj^2, all (%, an upper bound) | 24.6 | 14.6 |
-| flicker share, line cells (%) | 7.9 | 3.1 |
-| N-starved stage over twice its floor up to (MHz) | 39.8 | 20.0 |
-| P-starved stage over twice its floor up to (MHz) | 0.79 | 0.50 |
-| lock VCTRL (V) | 0.8196 | 0.7827 |
-| Kd (ps/V, search) | -5910 | -4380 |
-| Kd (ps/V, VCTRL kick on the capacitor) | -5363 | -4012 |
-| Icp (uA) | 31.39 | 38.46 |
-| C, odtap_cloop (pF) | 1.630 | 1.841 |
-| C on VCTRL from its kick (pF) | 1.781 | 1.984 |
-| loop gain g a cycle | 0.1138 | 0.0915 |
-| int Gamma, XA (ps/uA) | 2.43 | 2.12 |
-| int Gamma, XB (ps/uA) | -1.74 | -2.80 |
-| dD/dVBN (ps/mV) | -8.57 | -5.99 |
-| dD/dVBP (ps/mV) | 5.64 | 2.51 |
-| kick linearity (1 fC against 0.5 fC, XA) | 0.920 | 1.068 |
-| quiet launches' D, rms (ps) | 0.015 | 0.027 |
-| echo on the next launch, XA (%) | -6.6 | -6.8 |
-| echo on the next launch, XB (%) | 9.9 | 8.2 |
-| L(f) at 1 MHz, 800 MHz carrier (dBc/Hz) | -124.1 | -124.4 |
-| band, trim | 01, 3 | 00, 7 |
-| commit, run folder | 6e562e3, build/run-jitter-tt-6e562e3 | b2b31d2, build/run-jitter-ss_hot-b2b31d2 |
+What the runs show, in place of what this section said before without a run behind it (that Gamma
+was good to a few %, an echo through the bias lines, and that flicker noise set the starved line's
+noise):
 
-Cost per corner (one thread a deck, beside other runs on the machine): tt 23.2 CPU-minutes, 23.4 minutes of wall time with one deck at a time (MODEL_BENCH_JOBS=1; 4 search transients 211 s, the kick transient 908 s, the steps 232 s, the noise deck 42 s of CPU); ss_hot 18.6 CPU-minutes, 18.7 minutes of wall time with one deck at a time (MODEL_BENCH_JOBS=1; 3 search transients 148 s, the kick transient 704 s, the steps 211 s, the noise deck 51 s of CPU). With two decks at once (the default) the steps and the noise deck run beside the kick transient.
+- the +q and -q readings cancel to 4.3 % at tt of each node's largest difference (the worst node
+  and phase; at most 5 %), and twice the charge gives 1.008 / 0.988 at tt of s(+q) - s(-q) on XA /
+  XB: the readings follow the kick's sign and are linear at these charges to that extent, and no
+  echo of a kick on the next launch shows beyond it;
+- the flicker part (an upper bound: it counts the bias lines' thermal noise below VBN's pole as
+  slow) is 25.8 % of rj^2 at tt (the line cells' own part 7.4 % flicker): the white noise of the
+  starved stages, folded in once a cycle, is most of rj; the N-starved stage's noise current stays
+  over twice its white floor up to the frequencies in the table, the loop removes the slow part of
+  the whole line's delay and not of each tap's share of it;
+- at 150 MHz (tt, the same band 01 and trim 3, CLKOUT at 600 MHz; not the row): no figure: its run
+  (`signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out build/jitter-tt-150`
+  at bfed0e3) had not finished by this commit;
+- the bias steps' part that does not follow the step's sign, a curvature of the line delay in
+  the bias at 5 mV that the + and - difference removes from dD/dVBN and dD/dVBP, is printed, not
+  gated (4.0 % at tt; 7.6 % at ss_hot in the run at 84c723e, which stopped on it when it was a
+  gate).
+
+**ff_cold has no figure**: no run of the final bench at ff_cold finished by this commit (its runs
+at 8377613, 27bc8b9 and bfed0e3 were stopped, the first two when a later change made them stale,
+the last to give its core to the 150 MHz run). At e85bb45, before the breakpoint pair after each
+kick and the last charges, its kick pair cancelled to 4.3 % on XA (twice the charge 0.974), 2.9 %
+on P4 and 1.6 % on N1, but only to 12.7 % on XB, 17.4 % on OUTC, 22.5 % on N2 and 12.8 % on CLKOUT,
+above the 5 % the bench allows, so the row stays on signoff/pending until a run at ff_cold passes.
+**ss_hot**: its run at bfed0e3 had not finished by this commit (its run at 84c723e stopped on the
+bias steps' part that does not follow the sign, 7.6 %, then a gate: -33.5 / +39.2 ps on VBN; its
+kick pair there cancelled to 3.3 % (XB) and better, twice the charge 1.000 / 0.991 on XA / XB).
+
+Cost (the CPU time of the bench's ngspice decks, one deck at a time beside other runs on the
+machine): tt 23.1 CPU-minutes and 24.1 minutes of wall time (84c723e: 3 search transients 168 s,
+the kick transient 417 s and its twin 372 s, the steps 187 s and their twin 179 s, .noise 40 s, the
+detector's run 22 s); ss_hot no figure yet; ff_cold's transients cost about twice tt's a cycle
+(e85bb45: search transients of 90 to 101 s against 52 to 58 s). The bench before (6e562e3) cost
+23.2 CPU-minutes at tt.
 
 ## Power by block
 

@@ -37,3 +37,15 @@ failed at ff_cold earlier than in the runs above, in its lock search: five trans
 not monotonic within 0.4 mV (the same grid scatter, now above the search's 1 ps tolerance), so it
 stopped there (build/signoff/odtap/spec/jitter/ff_cold/command.log in that clone). At tt and
 ss_hot the same run printed rj_ps 1.359 and 1.292.
+
+**Then (the reading replaced).** The kicks are no longer read against quiet launches of the same
+run: a zero-amplitude twin on the same breakpoints, the kicked node's own crossing timed against
+the edge that drives its stage, +q and -q at each phase, and breakpoint pairs that give the run
+and its twin the same time steps around each kick (the note "Jitter bench: the kick's shift was
+read on the whole line delay against other launches"). The lock search stops at |D - T| under
+5 ps and fits no parabola: at 5 ps the search's scatter (the 2.01 / 1.76 ps of CI's points 0.4 mV
+apart) is under the tolerance, and 5 ps of D is about 1 mV of VCTRL, which moves no sensitivity
+measurably. The runs at e85bb45 and later reached the lock at ff_cold in three transients (D - T
+= +2.8 ps at 0.861338 V). Their kicks (e85bb45, before the breakpoint pair after each kick) still
+missed the 5 % cancel test on XB (12.7 %), OUTC, N2 and CLKOUT; the final bench has not been run
+to its end at ff_cold (open).

@@ -35,3 +35,11 @@ XA's last phase (+0.6 R) still read 3.9 ps/fC, half its peak, and twice the char
 1 fC at -0.8 R) 1.089 of twice the shift. So the ramp phases reach to +1.4 R (eight a node) and
 XA and XB take 0.5 fC; at b2b31d2 the outermost phases read 0.17 (XA) and 0.08 (XB) of the peak at
 ss_hot.
+
+**Later (the cause was the reading, not the bias lines).** The "echo" had the same sign whatever
+the kick's (-6.6 % of XA's positive shifts and +9.9 % of XB's negative ones at tt): an echo
+through the bias lines would keep the kick's sign. It was the time step control's answer to the
+kick, read as a change of the whole line delay against other launches; the note "Jitter bench:
+the kick's shift was read on the whole line delay against other launches" has the reading that
+replaced it (a zero-amplitude twin, the kicked node's own crossing, +q and -q at each phase).
+The fix above (a kick every third launch) is gone with it: every launch is kicked.
