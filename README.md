@@ -396,55 +396,56 @@ the table, one deck at a time (MODEL_BENCH_JOBS=1) beside other runs on the mach
 column `signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out
 build/jitter-tt-150`; the drawn line from its extracted layout, the other blocks from their
 schematics; an estimate from simulated sensitivities and device noise; a commit with '+changes' had
-only notes edited beside it, no code). **ss_hot, ff_cold has no figure**: see below.
+only notes edited beside it, no code). **ff_cold has no figure**: see below.
 
 | figure | tt | ss_hot | ff_cold | tt, 150 MHz (not the row) |
 |---|---|---|---|---|
-| rj (ps rms; the row at 200 MHz, at most 10) | 1.110 | no figure | no figure | no figure |
-| line cells (ps) | 0.949 | no figure | no figure | no figure |
-| bias lines VBN, VBP (ps) | 0.498 | no figure | no figure | no figure |
-| pump (ps) | 0.274 | no figure | no figure | no figure |
-| combiner and output buffer (ps) | 0.091 | no figure | no figure | no figure |
-| flicker share of rj^2, all (%, an upper bound) | 25.8 | no figure | no figure | no figure |
-| flicker share, line cells (%) | 7.4 | no figure | no figure | no figure |
-| N-starved stage over twice its floor up to (MHz) | 39.8 | no figure | no figure | no figure |
-| P-starved stage over twice its floor up to (MHz) | 0.794 | no figure | no figure | no figure |
-| band top of the integral (MHz) | 100 | no figure | no figure | no figure |
-| lock VCTRL (V) | 0.8198 | no figure | no figure | no figure |
-| D - T at the lock point (ps) | -1.09 | no figure | no figure | no figure |
-| search transients | 3 | no figure | no figure | no figure |
-| Kd (ps/V, search) | -5921 | no figure | no figure | no figure |
-| Icp (uA) | 31.42 | no figure | no figure | no figure |
-| C, odtap_cloop (pF) | 1.630 | no figure | no figure | no figure |
-| loop gain g a cycle | 0.1141 | no figure | no figure | no figure |
-| t_rst, the bench's own PFD run (ps) | 213.8 | no figure | no figure | no figure |
-| int Gamma, XA (ps/uA) | 2.17 | no figure | no figure | no figure |
-| int Gamma, XB (ps/uA) | -2.15 | no figure | no figure | no figure |
-| int Gamma, P4 (ps/uA) | -0.390 | no figure | no figure | no figure |
-| +q / -q: worst part not cancelling (% of a node's largest difference) | 4.3 | no figure | no figure | no figure |
-| 2q against s(+q) - s(-q), XA | 1.008 | no figure | no figure | no figure |
-| 2q against s(+q) - s(-q), XB | 0.988 | no figure | no figure | no figure |
-| dD/dVBN (ps/mV) | -7.93 | no figure | no figure | no figure |
-| dD/dVBP (ps/mV) | 5.38 | no figure | no figure | no figure |
-| bias steps: part not following the sign (%) | 4.0 | no figure | no figure | no figure |
-| bias steps: read launches' spread (%) | 5.2 | no figure | no figure | no figure |
-| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | no figure | no figure | no figure |
-| band, trim | 01, 3 | no figure | no figure | no figure |
-| commit | 84c723e+changes | no figure | no figure | no figure |
+| rj (ps rms; the row at 200 MHz, at most 10) | 1.110 | 1.106 | no figure | no figure |
+| line cells (ps) | 0.949 | 0.999 | no figure | no figure |
+| bias lines VBN, VBP (ps) | 0.498 | 0.370 | no figure | no figure |
+| pump (ps) | 0.274 | 0.268 | no figure | no figure |
+| combiner and output buffer (ps) | 0.091 | 0.129 | no figure | no figure |
+| flicker share of rj^2, all (%, an upper bound) | 25.8 | 14.8 | no figure | no figure |
+| flicker share, line cells (%) | 7.4 | 3.6 | no figure | no figure |
+| N-starved stage over twice its floor up to (MHz) | 39.8 | 20 | no figure | no figure |
+| P-starved stage over twice its floor up to (MHz) | 0.794 | 0.501 | no figure | no figure |
+| band top of the integral (MHz) | 100 | 100 | no figure | no figure |
+| lock VCTRL (V) | 0.8198 | 0.7827 | no figure | no figure |
+| D - T at the lock point (ps) | -1.09 | +0.30 | no figure | no figure |
+| search transients | 3 | 3 | no figure | no figure |
+| Kd (ps/V, search) | -5921 | -4333 | no figure | no figure |
+| Icp (uA) | 31.42 | 38.47 | no figure | no figure |
+| C, odtap_cloop (pF) | 1.630 | 1.841 | no figure | no figure |
+| loop gain g a cycle | 0.1141 | 0.0905 | no figure | no figure |
+| t_rst, the bench's own PFD run (ps) | 213.8 | 284.5 | no figure | no figure |
+| int Gamma, XA (ps/uA) | 2.17 | 2.28 | no figure | no figure |
+| int Gamma, XB (ps/uA) | -2.15 | -2.20 | no figure | no figure |
+| int Gamma, P4 (ps/uA) | -0.390 | -0.693 | no figure | no figure |
+| +q / -q: worst part not cancelling (% of a node's largest difference) | 4.3 | 3.3 | no figure | no figure |
+| 2q against s(+q) - s(-q), XA | 1.008 | 1.000 | no figure | no figure |
+| 2q against s(+q) - s(-q), XB | 0.988 | 0.991 | no figure | no figure |
+| dD/dVBN (ps/mV) | -7.93 | -4.98 | no figure | no figure |
+| dD/dVBP (ps/mV) | 5.38 | 3.47 | no figure | no figure |
+| bias steps: part not following the sign (%) | 4.0 | 7.6 | no figure | no figure |
+| bias steps: read launches' spread (%) | 5.2 | 5.0 | no figure | no figure |
+| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | -125.3 | no figure | no figure |
+| band, trim | 01, 3 | 00, 7 | no figure | no figure |
+| commit | 84c723e+changes | bfed0e3+changes | no figure | no figure |
 
 What the runs show, in place of what this section said before without a run behind it (that Gamma
 was good to a few %, an echo through the bias lines, and that flicker noise set the starved line's
 noise):
 
-- the +q and -q readings cancel to 4.3 % at tt of each node's largest difference (the worst node
-  and phase; at most 5 %), and twice the charge gives 1.008 / 0.988 at tt of s(+q) - s(-q) on XA /
-  XB: the readings follow the kick's sign and are linear at these charges to that extent, and no
-  echo of a kick on the next launch shows beyond it;
+- the +q and -q readings cancel to 4.3 % at tt, 3.3 % at ss_hot of each node's largest difference
+  (the worst node and phase; at most 5 %), and twice the charge gives 1.008 / 0.988 at tt, 1.000 /
+  0.991 at ss_hot of s(+q) - s(-q) on XA / XB: the readings follow the kick's sign and are linear
+  at these charges to that extent, and no echo of a kick on the next launch shows beyond it;
 - the flicker part (an upper bound: it counts the bias lines' thermal noise below VBN's pole as
-  slow) is 25.8 % of rj^2 at tt (the line cells' own part 7.4 % flicker): the white noise of the
-  starved stages, folded in once a cycle, is most of rj; the N-starved stage's noise current stays
-  over twice its white floor up to the frequencies in the table, the loop removes the slow part of
-  the whole line's delay and not of each tap's share of it;
+  slow) is 25.8 % of rj^2 at tt (the line cells' own part 7.4 % flicker), 14.8 % of rj^2 at ss_hot
+  (the line cells' own part 3.6 % flicker): the white noise of the starved stages, folded in once a
+  cycle, is most of rj; the N-starved stage's noise current stays over twice its white floor up to
+  the frequencies in the table, the loop removes the slow part of the whole line's delay and not of
+  each tap's share of it;
 - at 150 MHz (tt, the same band 01 and trim 3, CLKOUT at 600 MHz; not the row): no figure: its run
   (`signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out build/jitter-tt-150`
   at bfed0e3) had not finished by this commit;
@@ -459,16 +460,13 @@ the last to give its core to the 150 MHz run). At e85bb45, before the breakpoint
 kick and the last charges, its kick pair cancelled to 4.3 % on XA (twice the charge 0.974), 2.9 %
 on P4 and 1.6 % on N1, but only to 12.7 % on XB, 17.4 % on OUTC, 22.5 % on N2 and 12.8 % on CLKOUT,
 above the 5 % the bench allows, so the row stays on signoff/pending until a run at ff_cold passes.
-**ss_hot**: its run at bfed0e3 had not finished by this commit (its run at 84c723e stopped on the
-bias steps' part that does not follow the sign, 7.6 %, then a gate: -33.5 / +39.2 ps on VBN; its
-kick pairs there cancelled to 3.3 % and better, twice the charge 1.000 / 0.991 on XA / XB).
 
 Cost (the CPU time of the bench's ngspice decks, one deck at a time beside other runs on the
 machine): tt 23.1 CPU-minutes and 24.1 minutes of wall time (84c723e: 3 search transients 168 s,
 the kick transient 417 s and its twin 372 s, the steps 187 s and their twin 179 s, .noise 40 s, the
-detector's run 22 s); ss_hot no figure yet; ff_cold's transients cost about twice tt's a cycle
-(e85bb45: search transients of 90 to 101 s against 52 to 58 s). The bench before (6e562e3) cost
-23.2 CPU-minutes at tt.
+detector's run 22 s); ss_hot 22.2 CPU-minutes and 23.1 minutes of wall time (bfed0e3+changes);
+ff_cold's transients cost about twice tt's a cycle (e85bb45: search transients of 90 to 101 s
+against 52 to 58 s). The bench before (6e562e3) cost 23.2 CPU-minutes at tt.
 
 ## Power by block
 

@@ -75,4 +75,6 @@ of the charge), `signoff sim signoff/odtap.toml jitter --corner tt --out build/j
 0.988 (XB), rj_ps 1.110. At ss_hot (84c723e, build/dev5-ss_hot-84c723e) the kick pairs cancelled to
 3.3 % and better (twice the charge 1.000 / 0.991), and the bias steps' part that does not follow
 the sign read 7.6 % (-33.5 / +39.2 ps on VBN), a curvature of D in the bias at 5 mV: it is
-printed, not gated, since bfed0e3. ff_cold has not been run to its end on the final bench.
+printed, not gated, since bfed0e3. `signoff sim signoff/odtap.toml jitter --corner ss_hot --out
+build/jitter-ss_hot` at bfed0e3 passed: rj_ps 1.106, the pairs cancelled to 3.3 % and better.
+ff_cold has not been run to its end on the final bench.
