@@ -71,10 +71,10 @@
 //
 // PFDEN's release
 //   PFDEN's release is a timing window (the detector is not changed by this logic). pfd_en is a
-//   flip-flop clocked by REF: the state machine's pfd_en_q on clk, taken on the next rising edge
-//   of REF (REF's rising edge -> REF's tree -> pfd_en's clock to output -> the wire to odtap_pfd's
-//   EN), since through the divider and clk's tree the slow cold library put its latest arrival
-//   0.30 ns past the window's end. The detector counts from the first edge after its EN
+//   flip-flop clocked by REF: the state machine's pfd_en_q on clk, taken on the next REF edge at
+//   which clk rises (REF's rising edge -> REF's tree -> pfd_en's clock to output -> the wire to
+//   odtap_pfd's EN), since through the divider and clk's tree the slow cold library put its
+//   latest arrival 0.30 ns past the window's end. The detector counts from the first edge after its EN
 //   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
 //   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
 //   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
@@ -1041,14 +1041,21 @@ module odtap_ctrl (
     end
   end
 
-  // pfd_en leaves on REF's rising edge after clk's (header: PFDEN's release): a flip-flop on REF,
-  // whose clock comes from the port through REF's short tree, not through the divider and clk's
-  // tree, so its output lands inside PFDEN's window against REF (0.45 to 3.5 ns) at every library.
-  // Its reset is rst_sync_n (asserted at once, released on clk's edge); pfd_en_q is 0 then, so
-  // the release does not change it.
+  // pfd_en leaves from a flip-flop on REF (header: PFDEN's release), whose clock comes from the
+  // port through REF's short tree, not through the divider and clk's tree, so its output lands
+  // inside PFDEN's window against REF (0.45 to 3.5 ns) at every library. It takes pfd_en_q only on
+  // the REF edges at which clk rises (ref_ph low before the edge: ref_ph is a toggle on REF beside
+  // the divider, in step with clk), so pfd_en changes with the logic's clock, one clk cycle after
+  // pfd_en_q. Its reset is rst_sync_n (asserted at once, released on clk's edge); pfd_en_q is 0
+  // then, so the release does not change it.
+  logic ref_ph;
+  always_ff @(posedge \ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) ref_ph <= 1'b0;
+    else            ref_ph <= ~ref_ph;
+  end
   always_ff @(posedge \ref or negedge rst_sync_n) begin
-    if (!rst_sync_n) pfd_en <= 1'b0;
-    else             pfd_en <= pfd_en_q;
+    if (!rst_sync_n)  pfd_en <= 1'b0;
+    else if (!ref_ph) pfd_en <= pfd_en_q;
   end
 
   // lock_lost: sticky through a loss of reference too, so it is reset by rst_keep_n. While the rest
