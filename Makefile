@@ -267,4 +267,3 @@ pump-mismatch-plot: setup layout
 	  > $(PUMP_MISMATCH_RUN)/$$c.log 2>&1; s=$$?; echo "pump-mismatch-plot: signoff sim pump at $$c exited $$s (log $(PUMP_MISMATCH_RUN)/$$c.log)"; exit $$s ) & done; \
 	for j in $(CORNERS); do wait -n || status=1; done; exit $$status
 	$(PYTHON) scripts/pump_mismatch_plot.py $(addprefix $(PUMP_MISMATCH_RUN)/,$(CORNERS))
-
