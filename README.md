@@ -252,58 +252,62 @@ of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARC
 
 COMP (CTRL[3], reset 1) selects the pump: 1 the mismatch-compensated pump (a replica pump and an
 error amplifier set the sinks' gate NB so that DN's current equals UP's at the present VCTRL), 0
-the fallback, a plain pump whose sinks mirror the reference through an NMOS diode. The datasheet
-shows the two side by side at every corner:
+the fallback, a plain pump whose sinks mirror the reference through an NMOS diode. At COMP = 0 the
+replica and the amplifier are parked (odtap_cp's header, Fallback): the replica's switches open,
+the amplifier's tails are off, VREP is held at VDUM (VCTRL's copy) and X at the fallback diode's
+node, so nothing integrates and a change of COMP either way starts from the other mode's
+operating point. The datasheet shows the two side by side at every corner:
 
 - the pump bench (benches/pump.sp through benches/pump_bench.py): spe_comp_ps and spe_fallback_ps
   at code 4 and VCTRL 0.71 V, and their 20-sample spreads at tt (rows pump_spe_* in the results
   table above);
 - the model bench: model.spe_comp_ps and model.spe_fallback_ps at the 200 MHz lock point;
 - the closed transistor loop with COMP = 0: benches/loop.sp with `.param comp` at 0 and nothing
-  else changed (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`). It is printed, and
+  else changed, run longer than the loop bench (`make loop-fallback`, below). It is printed, and
   no row reads it, so `signoff run` does not run it.
 
 How to run: `make loop-fallback` runs the fallback loop at the three corners side by side, each in
-build/loop-fallback/CORNER (`make loop-fallback-CORNER` one corner), and `make fallback-table`
-writes docs/fallback_loop.md from those folders (scripts/fallback_table.py: it refuses a missing,
-failed or stale run). `make pump-mismatch-plot` runs the pump bench at every corner
-(build/pump-mismatch/CORNER) and draws docs/pump_mismatch.png (scripts/pump_mismatch_plot.py).
-The loop deck's COMP = 1 netlist is unchanged by the parameter: the deck that signoff writes at tt
-holds the same devices and values before and after it (Vcomp 1.8 V, Rcomp 5.4 kOhm; ngspice's
-`show` on both decks), and at COMP = 0 only Vcomp (0 V) and Rcomp (1.9 kOhm, the buffer's nfet)
-differ.
+build/loop-fallback/CORNER (`make loop-fallback-CORNER` one corner), with the fallback's own cycle
+counts (200 / 210 / 130 at tt / ss_hot / ff_cold, the Makefile's LOOP_FALLBACK_NCYC_C) through
+the configuration build/odtap-patient.toml that the Makefile writes (signoff/odtap.toml with its
+time-outs tripled: runs of 200 cycles outlast the loop bench's 90 minutes beside other work), and
+`make fallback-table` writes docs/fallback_loop.md from those folders (scripts/fallback_table.py:
+it refuses a missing, failed or stale run, and with `--compensated` puts the loop bench's own
+figures from a signoff run beside them). `make loop-comp-switch` runs the loop at tt with COMP
+switched from 1 to 0 and back while locked and writes docs/comp_switch.md (scripts/comp_switch.py).
+`make pump-mismatch-plot` runs the pump bench at every corner (build/pump-mismatch/CORNER) and
+draws docs/pump_mismatch.png (scripts/pump_mismatch_plot.py). The loop deck's COMP = 1 netlist is
+unchanged by the parameters comp, compsw1 and compsw2 (a 4-cycle run of the deck before and after
+COMP became a source that can switch wrote the same waveforms to the byte).
 
-The fallback loop does not settle (notes/loop-fallback-slow-settling.md): after the pull-in its
-phase error keeps rising to the end of every run, in the compensated bench's cycle counts and in
-longer fallback-only counts (`--at ncyc=N`, 200 / 210 / 130 at tt / ss_hot / ff_cold), faster the
-longer the run; at tt and ss_hot it jumps by up to 25 ps from cycle to cycle after 130 to
-160 cycles, and at tt with 200 cycles it ends out of lock (locked = 0). Its figures below are the judged
-mean of a moving error, not a settled static phase error; the cause is open.
+The fallback loop used not to settle: with the replica and the amplifier left running at COMP = 0,
+VREP integrated the replica's mismatch and the amplifier's VCTRL-side input coupled the drift of
+its common source onto VCTRL, 0.17 fC a cycle by cycle 108 at tt (every terminal on VCTRL metered
+in a loop run, scripts/vctrl_probe.py; notes/loop-fallback-slow-settling.md), and at tt the run of
+200 cycles ended out of lock. Parked, it settles at every corner by the loop bench's own
+definition: from edge 79 / 113 / 54 at tt / ss_hot / ff_cold, 100 / 76 / 55 edges before the judged
+20 (`make loop-fallback`: tt and ss_hot at a6d04e7, ff_cold at 64fdc0a, the same loop sources;
+schematic blocks with the line extracted). Switched while locked at tt (`make loop-comp-switch` at
+a6d04e7), the loop stays within 0.08 T/16 of one period, the phase error moves by about 22 ps at
+most, and it re-settles 52 cycles after the change to the fallback and 37 after the change back.
 
-Figures (ps unless named; compensated and model figures from the CI run at 3391f5a, which the
-results table above, from the CI run at e0c42d9, repeats to the digit; the pump runs behind the
-plot gave the same pump figures; the fallback loop from
-`make loop-fallback` at 9c9e8a4 / 21cca15, its deck's counts in the second line at 8ae081a; every
-transistor figure on the blocks' schematics with the line extracted, the model's on blocks measured
-in the same run):
+Figures (ps unless named; the fallback loop's from the runs named above; the compensated loop's,
+the pump's and the model's are the results table's above):
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| pump spe_comp_ps (code 4, 0.71 V) | 0.0809 | 0.0332 | 0.0706 | pump bench |
-| pump spe_fallback_ps | 0.969 | 1.414 | 0.475 | pump bench |
-| pump spe_comp_ps, 20 samples, mean +- 3 sigma | -10.61 to 7.27 | | | pump bench, tt only |
-| pump spe_fallback_ps, 20 samples, mean +- 3 sigma | -7.67 to 8.83 | | | pump bench, tt only |
-| model.spe_comp_ps | 0.0504 | 0.0384 | 0.0382 | model |
-| model.spe_fallback_ps | 1.395 | 1.876 | 0.951 | model |
-| loop spe_ps, compensated (static_phase_error) | 3.881 | 5.637 | 1.285 | loop bench |
-| loop spe_ps, fallback, own counts (200 / 210 / 130) | 10.865 | 15.793 | 3.850 | loop, COMP = 0 |
-| loop spe_ps, fallback, the deck's counts (79 / 105 / 66) | 5.547 | 9.543 | 1.761 | loop, COMP = 0 |
-| fallback locked, own counts | 0 | 1 | 1 | loop, COMP = 0 |
-| fallback period_dev_ps, own counts | -13.91 | -14.73 | -7.40 | loop, COMP = 0 |
-| fallback duty_pct, own counts | 49.94 | 50.05 | 50.05 | loop, COMP = 0 |
+| loop spe_ps, fallback, own counts (200 / 210 / 130) | 6.106 | 8.254 | 2.239 | loop, COMP = 0 |
+| fallback locked | 1 | 1 | 1 | loop, COMP = 0 |
+| fallback settled from edge (first judged edge) | 79 (179) | 113 (189) | 54 (109) | loop, COMP = 0 |
+| fallback period_dev_ps | -7.89 | -8.21 | -5.73 | loop, COMP = 0 |
+| fallback duty_pct | 49.99 | 50.13 | 50.06 | loop, COMP = 0 |
+| fallback ref_spur_dbc | -42.62 | -41.74 | -46.48 | loop, COMP = 0 |
+| COMP 1 to 0 while locked: cycles to settle, largest move | 52, 22.3 | | | loop, tt only |
+| COMP 0 to 1 while locked: cycles to settle, largest move | 37, 22.3 | | | loop, tt only |
 
 docs/fallback_loop.md has the fallback runs' figures in full, with the command, commit, date and cost
-of each run and its settling edge.
+of each run, its settling edge and the compensated loop's figures beside them; docs/comp_switch.md
+the switch run's.
 
 ![Static phase error of the pump against VCTRL](docs/pump_mismatch.png)
 

@@ -82,4 +82,18 @@ NB's gates and XCC at about 3 pF against the diode's transconductance of about 1
 X and NF settle by cycle 50 here.
 
 ## Result
-(below, from make loop-fallback and make loop-comp-switch at the commit they name)
+`make loop-fallback` (ff_cold at 64fdc0a, 130 cycles; tt and ss_hot at a6d04e7, 200 and 210
+cycles, through the Makefile's LONG_CONFIG: their first runs at 64fdc0a were cut off by the loop
+bench's 90-minute time-out beside other work; a6d04e7 changes no loop source): the fallback loop
+settles at every corner by the loop bench's own definition, from edge 79 / 113 / 54 at tt /
+ss_hot / ff_cold, 100 / 76 / 55 edges before the judged 20, with locked = 1 and spe_ps 6.106 /
+8.254 / 2.239 (pp_error_ps 0.002 / 0.003 / 0.000; docs/fallback_loop.md). The fallback settles
+more slowly than the compensated loop (from edge 54 / 80 / 41 on the same deck), as the probe's
+second table shows.
+
+`make loop-comp-switch` (tt at a6d04e7; COMP to 0 after cycle 60, back to 1 after cycle 130, 200
+cycles; docs/comp_switch.md): each change throws the phase error by about 22 ps at most and the
+loop re-settles, within 0.2 ps of its new mean, 52 cycles after the change to the fallback and 37
+after the change back; from the first change on every line delay stays within 0.08 T/16 of one period, and the run's last
+20 cycles give locked = 1 and spe_ps 3.817 (the compensated loop bench: 3.881 in the CI run at
+e0c42d9).
