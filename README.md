@@ -277,8 +277,9 @@ figures from a signoff run beside them). `make loop-comp-switch` runs the loop a
 switched from 1 to 0 and back while locked and writes docs/comp_switch.md (scripts/comp_switch.py).
 `make pump-mismatch-plot` runs the pump bench at every corner (build/pump-mismatch/CORNER) and
 draws docs/pump_mismatch.png (scripts/pump_mismatch_plot.py). The loop deck's COMP = 1 netlist is
-unchanged by the parameters comp, compsw1 and compsw2 (a 4-cycle run of the deck before and after
-COMP became a source that can switch wrote the same waveforms to the byte).
+unchanged by the parameters compsw1 and compsw2, whose default changes come after any run: a
+4-cycle run at COMP = 0 of the deck before and after COMP became a source that can switch wrote
+the same waveforms to the byte, and at COMP = 1 the source holds the same level throughout.
 
 The fallback loop used not to settle: with the replica and the amplifier left running at COMP = 0,
 VREP integrated the replica's mismatch and the amplifier's VCTRL-side input coupled the drift of
