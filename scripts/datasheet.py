@@ -321,7 +321,8 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     L += ["", "## Random jitter by source (estimate)", "",
           "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
           "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
-          "combiner from charge kicks in one transient (the bench's header and odtap/jitter.py).", "",
+          "combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin "
+          "transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).", "",
           "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
     jit: dict[str, dict[str, float] | None] = {}
     for c in CORNERS:
