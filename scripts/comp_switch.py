@@ -29,7 +29,6 @@ segment shorter than 22 edges, or a run whose commit differs from HEAD in the lo
 from __future__ import annotations
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -40,7 +39,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import runinfo  # noqa: E402
-from fallback_table import LOOP_SOURCES, RECORD_KEYS, TableError, fmt, same_loop_config, settle_edge  # noqa: E402
+from fallback_table import LOOP_SOURCES, TableError, load_record, same_loop_config, settle_edge  # noqa: E402
 from odtap import measure as ms  # noqa: E402
 
 OUT = ROOT / "docs" / "comp_switch.md"
@@ -92,16 +91,7 @@ def segments(errs: np.ndarray, delays: np.ndarray, period: float, a: int, b: int
 
 
 def read_run(folder: Path) -> dict:
-    rec_path = folder / "comp_switch_run.json"
-    if not rec_path.is_file():
-        raise TableError(f"{rec_path} is missing: run make loop-comp-switch")
-    try:
-        rec = json.loads(rec_path.read_text())
-    except json.JSONDecodeError as exc:
-        raise TableError(f"{rec_path} is not JSON ({exc})") from None
-    missing = [k for k in RECORD_KEYS if k not in rec]
-    if missing:
-        raise TableError(f"{rec_path} lacks {', '.join(missing)}")
+    rec = load_record(folder / "comp_switch_run.json", "loop-comp-switch")
     if rec["exit_status"] != 0:
         raise TableError(f"the run failed: signoff exited {rec['exit_status']} ({folder}.log)")
     if rec["dirty_files"] != 0:

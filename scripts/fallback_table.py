@@ -155,10 +155,11 @@ def missed_rows(log: Path, corner: str, status: int) -> list[str]:
     return sorted(set(missed))
 
 
-def read_record(folder: Path, corner: str) -> dict:
-    path = folder / "fallback_run.json"
+def load_record(path: Path, make_target: str) -> dict:
+    """A recorded loop run's record (the Makefile's recorded_loop writes it), with every key of
+    RECORD_KEYS; raises TableError on a missing file, bad JSON or a missing key."""
     if not path.is_file():
-        raise TableError(f"{path} is missing: run make loop-fallback-{corner}")
+        raise TableError(f"{path} is missing: run make {make_target}")
     try:
         rec = json.loads(path.read_text())
     except json.JSONDecodeError as exc:
@@ -166,6 +167,12 @@ def read_record(folder: Path, corner: str) -> dict:
     missing = [k for k in RECORD_KEYS if k not in rec]
     if missing:
         raise TableError(f"{path} lacks {', '.join(missing)}")
+    return rec
+
+
+def read_record(folder: Path, corner: str) -> dict:
+    path = folder / "fallback_run.json"
+    rec = load_record(path, f"loop-fallback-{corner}")
     if rec["corner"] != corner:
         raise TableError(f"{path} is the run at {rec['corner']}, not {corner}")
     if rec["exit_status"] != 0:
