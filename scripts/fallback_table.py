@@ -233,9 +233,9 @@ def read_compensated(run: Path, design_head=runinfo.design_head) -> tuple[dict[s
     """The compensated loop's figures (MAIN) at each corner from a `signoff run` of
     signoff/odtap.toml (its folder, build/signoff/odtap): RUN/spec/loop/C/post.log, the loop bench
     at the corner with COMP = 1. Returns ({corner: figures}, the design commit that made them,
-    runinfo.design_head); raises TableError on a missing or garbled log."""
+    runinfo.design_head on the run's report.json, which signoff writes when the whole run ends, as
+    scripts/results.py takes it); raises TableError on a missing or garbled log."""
     out = {}
-    logs = []
     for c in CORNERS:
         log = run / "spec" / "loop" / c / "post.log"
         if not log.is_file():
@@ -244,8 +244,7 @@ def read_compensated(run: Path, design_head=runinfo.design_head) -> tuple[dict[s
             out[c] = parse_figures(log.read_text(errors="replace"), MAIN)
         except TableError as exc:
             raise TableError(f"{log}: {exc}") from None
-        logs.append(log)
-    return out, design_head(ROOT, logs)
+    return out, design_head(ROOT, [run / "report.json"])
 
 
 def loop_config(text: str) -> dict:
