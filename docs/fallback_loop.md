@@ -2,41 +2,43 @@
 
 # The closed loop with the fallback pump (COMP = 0)
 
-benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (notes/loop-fallback-slow-settling.md: the fallback's phase error does not settle). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's figures are the loop bench's rows in the README's results table; they were not run here. HEAD at writing: 85d0733, with the same loop sources as each run's commit.
+benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit 17a078e, beside them. HEAD at writing: 17a078e, with the same loop sources as each run's commit.
 
-| Corner | spe_ps | locked | period_dev_ps | duty_pct | Command | Commit | Run (UTC) | Wall / CPU (min) | signoff |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.865 | 0 | -13.91 | 49.936 | `signoff sim signoff/odtap.toml loop --corner tt --at comp=0 --at ncyc=200 --out build/loop-fallback/tt` | 9c9e8a4 | 2026-12-20T11:03:19Z to 2026-12-20T12:12:14Z | 68.9 / 68.6 | exit 1: missed lock_all, lock_typical |
-| ss_hot | 15.793 | 1 | -14.73 | 50.049 | `signoff sim signoff/odtap.toml loop --corner ss_hot --at comp=0 --at ncyc=210 --out build/loop-fallback/ss_hot` | 21cca15 | 2026-12-20T11:09:40Z to 2026-12-20T12:20:47Z | 71.1 / 70.7 | exit 0 |
-| ff_cold | 3.85 | 1 | -7.4 | 50.047 | `signoff sim signoff/odtap.toml loop --corner ff_cold --at comp=0 --at ncyc=130 --out build/loop-fallback/ff_cold` | 9c9e8a4 | 2026-12-20T11:03:29Z to 2026-12-20T11:47:59Z | 44.5 / 44.4 | exit 0 |
+| Corner | COMP | spe_ps | locked | period_dev_ps | duty_pct | ref_spur_dbc | Command | Commit | Run (UTC) | Wall / CPU (min) | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.881 | 1 | -6.3 | 50.008 | -45.1 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| tt | 0 | 6.106 | 1 | -7.89 | 49.986 | -42.62 | `signoff sim build/odtap-patient.toml loop --corner tt --at comp=0 --at ncyc=200 --out build/loop-fallback/tt` | a6d04e7 | 2026-12-20T22:11:15Z to 2026-12-20T23:26:08Z | 74.9 / 66.3 | exit 0 |
+| ss_hot | 1 | 5.637 | 1 | -6.3 | 50.153 | -44.49 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ss_hot | 0 | 8.254 | 1 | -8.21 | 50.126 | -41.74 | `signoff sim build/odtap-patient.toml loop --corner ss_hot --at comp=0 --at ncyc=210 --out build/loop-fallback/ss_hot` | a6d04e7 | 2026-12-20T22:11:14Z to 2026-12-20T23:24:17Z | 73.0 / 65.5 | exit 0 |
+| ff_cold | 1 | 1.285 | 1 | -5.07 | 50.073 | -48.05 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ff_cold | 0 | 2.239 | 1 | -5.73 | 50.064 | -46.48 | `signoff sim signoff/odtap.toml loop --corner ff_cold --at comp=0 --at ncyc=130 --out build/loop-fallback/ff_cold` | 64fdc0a | 2026-12-20T20:28:28Z to 2026-12-20T21:54:26Z | 86.0 / 47.7 | exit 0 |
 
 Settling: the first tracked edge from which the phase error stays within 0.2 ps of the mean of the last 20 (benches/loop.sp's header), against the first judged edge (cycles - 21), from each run's loop.txt.
 
 | Corner | settled from edge | first judged edge | margin (edges) | tracked edges |
 |---|---|---|---|---|
-| tt | none (the last edge, 198, lies outside) | 179 | -20 | 199 |
-| ss_hot | none (the last edge, 208, lies outside) | 189 | -20 | 209 |
-| ff_cold | none (the last edge, 128, lies outside) | 109 | -20 | 129 |
+| tt | 79 | 179 | 100 | 199 |
+| ss_hot | 113 | 189 | 76 | 209 |
+| ff_cold | 54 | 109 | 55 | 129 |
 
 The other figures that benches/loop_post.py and the deck print:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| line_delay_periods | 1.0022 | 1.0032 | 1.0008 |
-| power_mw | 3.3815 | 2.9439 | 4.0844 |
-| ref_spur_dbc | -37.72 | -36.89 | -44.32 |
-| init_error_ps | 179.9 | 178.2 | 186.6 |
-| pp_error_ps | 10.554 | 2.692 | 1.145 |
-| dv_cycle_mv | 0.1775 | 0.0414 | 0.0152 |
-| vctrl_lock_v | 0.8141 | 0.7751 | 0.8579 |
-| f_out_mhz | 799.96 | 800.04 | 800 |
+| line_delay_periods | 1.0012 | 1.0017 | 1.0004 |
+| power_mw | 3.3183 | 2.8737 | 4.0128 |
+| init_error_ps | 179.8 | 178.1 | 186.6 |
+| pp_error_ps | 0.002 | 0.003 | 0 |
+| dv_cycle_mv | 0.0002 | 0.0007 | 0 |
+| vctrl_lock_v | 0.8154 | 0.7765 | 0.8583 |
+| f_out_mhz | 800.01 | 800.01 | 800 |
 | wlo_high_cycles | 0 | 0 | 0 |
 | whi_high_cycles | 0 | 0 | 0 |
-| det_in_skew_ps | 0.09 | 0.06 | -0.11 |
-| det_ff_skew_ps | -0.07 | -0.08 | 0.05 |
-| updn_skew_ps | 10.88 | 15.77 | 3.79 |
-| hop01_dev_ps | -1.75 | -1.07 | -2.05 |
-| hop_dev_max_ps | -1.75 | -1.07 | -2.05 |
-| chan_spread_ps | 0.02 | 0.02 | 0.03 |
-| chan1_dev_ps | -0.01 | 0.01 | -0.02 |
+| det_in_skew_ps | 0.05 | 0.09 | -0.06 |
+| det_ff_skew_ps | -0.01 | -0.02 | 0.05 |
+| updn_skew_ps | 6.14 | 8.33 | 2.23 |
+| hop01_dev_ps | -1.72 | -1.07 | -2.05 |
+| hop_dev_max_ps | -1.72 | -1.07 | -2.05 |
+| chan_spread_ps | 0.02 | 0.03 | 0.04 |
+| chan1_dev_ps | -0.01 | -0.01 | -0.02 |
 | tap_code | 12 | 12 | 12 |
