@@ -94,8 +94,9 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
 NOT_DESIGN = ("README.md", "docs", "notes", "scripts/results.py", "scripts/datasheet.py",
               "scripts/plots.py", "scripts/model_plots.py", "scripts/phase_noise_plot.py",
               "scripts/layout_plot.py", "scripts/layout_ctrl_plot.py", "scripts/pump_mismatch_plot.py",
-              "scripts/runinfo.py", "tests/test_datasheet.py", "tests/test_runinfo.py",
-              "tests/test_layout_plot.py", "tests/test_layout_ctrl_plot.py")
+              "scripts/runinfo.py", "scripts/fallback_table.py", "scripts/comp_switch.py",
+              "tests/test_datasheet.py", "tests/test_runinfo.py", "tests/test_layout_plot.py",
+              "tests/test_layout_ctrl_plot.py", "tests/test_fallback_table.py", "tests/test_comp_switch.py")
 
 
 def design_head(root: Path, runs: list[Path]) -> str:
