@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-20 13:51 UTC, at e0c42d9; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-21 00:29 UTC, at c9164d9; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -92,17 +92,17 @@ Min and max are over the three corners, typ is tt; a row run at fewer corners sa
 | power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 3.392 | 3.392 | 3.392 |  | schematic | met on the schematic |
 | ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -48.05 | -45.1 | -44.49 |  | schematic | met on the schematic (stretch) |
 | static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | 1.285 | 3.881 | 5.637 |  | schematic | met on the schematic (stretch) |
-| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 54.7 | 59.67 | 61.79 |  | model against the loop (schematic) | pending: missed at every corner on its definition in "odtap: blocks and ports" (the larger of the time constant's error and the largest gap from the first cycle after the step on, as a share of the transistor response's peak): 59.7 / 54.7 / 61.8 % at tt / ss_hot / ff_cold (the CI run at 3391f5a, the model with the line's bias lag; without it 101.0 / 95.2 / 100.3 %). The transistor loop answers 2.7 to 3.6 ps in the first cycle after the 300 ps step, the model 14 to 23 ps; the time constants agree within 17 / 2 / 12 %. Attempts in notes/model-agreement-step.md: the bias lag as a first-order node (the bench); VBP and VBN as two nodes (59.0 % at tt); the lag measured at the lock point by a VCTRL step (41.8 / 33.6 / 48.4 %, not in the bench); the pump's late charge read off the transistor run (44 %, not a block measurement) |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms |  |  |  |  | - | pending: estimated at two corners, not at ff_cold: rj_ps 1.359 at tt (6e562e3, build/run-jitter-tt-6e562e3) and 1.292 at ss_hot (b2b31d2, build/run-jitter-ss_hot-b2b31d2), the jitter bench (kicks, bias steps and .noise; line extracted); at ff_cold the quiet cycles scatter by 0.9 ps under the time step control and the kicks' response is not found (the note "Jitter bench: at ff_cold the time step control made every cycle differ (open)") |
+| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 5.941 | 17.39 | 17.39 |  | model against the loop (schematic) | met on the schematic |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms |  |  |  |  | - | pending: estimated at tt and ss_hot, not at ff_cold: rj_ps 1.110 at tt (84c723e, build/jitter-tt) and 1.106 at ss_hot (bfed0e3, build/jitter-ss_hot), the jitter bench (+q/-q charge kicks in every launch read on the kicked node's crossing against a zero-amplitude twin, bias steps against a zero-step twin, .noise; line extracted); at ff_cold the bench's final code has not run to its end, and at e85bb45 its +q/-q readings missed the 5 % cancel test on XB, OUTC, N2 and CLKOUT by 12.7 to 22.5 % (the note "Jitter bench: the kick's shift was read on the whole line delay against other launches"); the figure at 150 MHz failed the same test on P4 (6.1 %) |
 | bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.529 | 1.869 | 1.914 |  | model (blocks: schematic) | met on the schematic |
 | bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 2.522 | 3.666 | 4.223 |  | model (blocks: schematic) | met on the schematic |
 | lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 1.155 | 1.155 | 2.193 |  | model (blocks: schematic) | met on the schematic |
 | model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | 0.03816 | 0.05035 | 0.05035 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | 0.9506 | 1.395 | 1.876 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | 0.03318 | 0.08092 | 0.08092 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | 0.4746 | 0.9689 | 1.414 |  | schematic | measured on the schematic (stretch) |
+| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | 0.9506 | 1.396 | 1.929 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | 0.03309 | 0.08092 | 0.08092 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | 0.4747 | 0.9702 | 1.466 |  | schematic | measured on the schematic (stretch) |
 | pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -10.61 to 7.269 | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -7.671 to 8.834 | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -7.67 to 8.835 | schematic | measured on the schematic (stretch) |
 | tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: 0.6661 to 16.44; ss_hot, 3sigma of 20 samples: -0.04932 to 17.84 | schematic | met on the schematic |
 | range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 275.5 | 327.6 | 426.9 |  | schematic | met on the schematic |
 | range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 934.2 | 1195 | 1516 |  | schematic | met on the schematic |
@@ -123,36 +123,39 @@ The static phase error of the compensated pump (COMP = 1) and of the fallback (C
 
 | Figure | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| pump bench, static, compensated | schematic | 0.08092 | 0.03318 | 0.07059 |
-| pump bench, static, fallback | schematic | 0.9689 | 1.414 | 0.4746 |
-| model, compensated | model | 0.05035 | 0.03842 | 0.03816 |
-| model, fallback | model | 1.395 | 1.876 | 0.9506 |
+| pump bench, static, compensated | schematic | 0.08092 | 0.03309 | 0.07059 |
+| pump bench, static, fallback | schematic | 0.9702 | 1.466 | 0.4747 |
+| model, compensated | model | 0.05035 | 0.03833 | 0.03816 |
+| model, fallback | model | 1.396 | 1.929 | 0.9506 |
 | closed loop, compensated (spe_ps) | schematic | 3.881 | 5.637 | 1.285 |
 | pump_spe_compensated_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -10.61 to 7.269 | | |
-| pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -7.671 to 8.834 | | |
+| pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -7.67 to 8.835 | | |
 
-The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (notes/loop-fallback-slow-settling.md: the fallback's phase error does not settle). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's figures are the loop bench's rows in the README's results table; they were not run here. HEAD at writing: 85d0733, with the same loop sources as each run's commit.):
+The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit 17a078e, beside them. HEAD at writing: 17a078e, with the same loop sources as each run's commit.):
 
-| Corner | spe_ps | locked | period_dev_ps | duty_pct | Command | Commit | Run (UTC) | Wall / CPU (min) | signoff |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.865 | 0 | -13.91 | 49.936 | `signoff sim signoff/odtap.toml loop --corner tt --at comp=0 --at ncyc=200 --out build/loop-fallback/tt` | 9c9e8a4 | 2026-12-20T11:03:19Z to 2026-12-20T12:12:14Z | 68.9 / 68.6 | exit 1: missed lock_all, lock_typical |
-| ss_hot | 15.793 | 1 | -14.73 | 50.049 | `signoff sim signoff/odtap.toml loop --corner ss_hot --at comp=0 --at ncyc=210 --out build/loop-fallback/ss_hot` | 21cca15 | 2026-12-20T11:09:40Z to 2026-12-20T12:20:47Z | 71.1 / 70.7 | exit 0 |
-| ff_cold | 3.85 | 1 | -7.4 | 50.047 | `signoff sim signoff/odtap.toml loop --corner ff_cold --at comp=0 --at ncyc=130 --out build/loop-fallback/ff_cold` | 9c9e8a4 | 2026-12-20T11:03:29Z to 2026-12-20T11:47:59Z | 44.5 / 44.4 | exit 0 |
+| Corner | COMP | spe_ps | locked | period_dev_ps | duty_pct | ref_spur_dbc | Command | Commit | Run (UTC) | Wall / CPU (min) | signoff |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.881 | 1 | -6.3 | 50.008 | -45.1 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| tt | 0 | 6.106 | 1 | -7.89 | 49.986 | -42.62 | `signoff sim build/odtap-patient.toml loop --corner tt --at comp=0 --at ncyc=200 --out build/loop-fallback/tt` | a6d04e7 | 2026-12-20T22:11:15Z to 2026-12-20T23:26:08Z | 74.9 / 66.3 | exit 0 |
+| ss_hot | 1 | 5.637 | 1 | -6.3 | 50.153 | -44.49 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ss_hot | 0 | 8.254 | 1 | -8.21 | 50.126 | -41.74 | `signoff sim build/odtap-patient.toml loop --corner ss_hot --at comp=0 --at ncyc=210 --out build/loop-fallback/ss_hot` | a6d04e7 | 2026-12-20T22:11:14Z to 2026-12-20T23:24:17Z | 73.0 / 65.5 | exit 0 |
+| ff_cold | 1 | 1.285 | 1 | -5.07 | 50.073 | -48.05 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ff_cold | 0 | 2.239 | 1 | -5.73 | 50.064 | -46.48 | `signoff sim signoff/odtap.toml loop --corner ff_cold --at comp=0 --at ncyc=130 --out build/loop-fallback/ff_cold` | 64fdc0a | 2026-12-20T20:28:28Z to 2026-12-20T21:54:26Z | 86.0 / 47.7 | exit 0 |
 
-docs/fallback_loop.md also gives each run's settling (the phase error within 0.2 ps of the mean of the last 20 cycles from some edge on): not settled by the end of the run at tt, ss_hot, ff_cold, so those figures are means of a moving error, not a settled static phase error (the open items below).
+docs/fallback_loop.md also gives each run's settling (the phase error within 0.2 ps of the mean of the last 20 cycles from some edge on): settled at every corner.
 
 ## Random jitter by source (estimate)
 
-The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and combiner from charge kicks in one transient (the bench's header and odtap/jitter.py).
+The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rj_ps | 1.359 | 1.292 | no figure (pending) |
-| rj_line_ps | 1.184 | 1.163 | no figure (pending) |
-| rj_bias_ps | 0.5799 | 0.4437 | no figure (pending) |
-| rj_pump_ps | 0.3001 | 0.2957 | no figure (pending) |
-| rj_comb_ps | 0.1326 | 0.18 | no figure (pending) |
-| flicker_share_pct | 24.22 | 14.55 | no figure (pending) |
+| rj_ps | 1.11 | 1.106 | no figure (pending) |
+| rj_line_ps | 0.9486 | 0.9989 | no figure (pending) |
+| rj_bias_ps | 0.4983 | 0.3699 | no figure (pending) |
+| rj_pump_ps | 0.2743 | 0.2685 | no figure (pending) |
+| rj_comb_ps | 0.09131 | 0.1286 | no figure (pending) |
+| flicker_share_pct | 25.79 | 14.81 | no figure (pending) |
 
 ## Power by block
 
@@ -209,6 +212,7 @@ The control logic after the kit's OpenROAD flow (routed, filled). The plot's own
 
 Every row not met and every part not built stands in signoff/pending, in its words:
 
-- **odtap:spec:random_jitter**: estimated at two corners, not at ff_cold: rj_ps 1.359 at tt (6e562e3, build/run-jitter-tt-6e562e3) and 1.292 at ss_hot (b2b31d2, build/run-jitter-ss_hot-b2b31d2), the jitter bench (kicks, bias steps and .noise; line extracted); at ff_cold the quiet cycles scatter by 0.9 ps under the time step control and the kicks' response is not found (the note "Jitter bench: at ff_cold the time step control made every cycle differ (open)")
-- **odtap:spec:model_agreement**: missed at every corner on its definition in "odtap: blocks and ports" (the larger of the time constant's error and the largest gap from the first cycle after the step on, as a share of the transistor response's peak): 59.7 / 54.7 / 61.8 % at tt / ss_hot / ff_cold (the CI run at 3391f5a, the model with the line's bias lag; without it 101.0 / 95.2 / 100.3 %). The transistor loop answers 2.7 to 3.6 ps in the first cycle after the 300 ps step, the model 14 to 23 ps; the time constants agree within 17 / 2 / 12 %. Attempts in notes/model-agreement-step.md: the bias lag as a first-order node (the bench); VBP and VBN as two nodes (59.0 % at tt); the lag measured at the lock point by a VCTRL step (41.8 / 33.6 / 48.4 %, not in the bench); the pump's late charge read off the transistor run (44 %, not a block measurement)
-- **fallback.loop_settling**: the closed transistor loop with the fallback pump (COMP = 0) does not settle at any corner: its phase error still moves at the end of 200 / 210 / 130 cycles at tt / ss_hot / ff_cold and at tt it ends out of lock (docs/fallback_loop.md, notes/loop-fallback-slow-settling.md); the static pump figures of the fallback are met, the cause of the loop's drift is not found (the next run saves the fallback's sink gate, diode and amplifier nodes)
+- **odtap:spec:random_jitter**: estimated at tt and ss_hot, not at ff_cold: rj_ps 1.110 at tt (84c723e, build/jitter-tt) and 1.106 at ss_hot (bfed0e3, build/jitter-ss_hot), the jitter bench (+q/-q charge kicks in every launch read on the kicked node's crossing against a zero-amplitude twin, bias steps against a zero-step twin, .noise; line extracted); at ff_cold the bench's final code has not run to its end, and at e85bb45 its +q/-q readings missed the 5 % cancel test on XB, OUTC, N2 and CLKOUT by 12.7 to 22.5 % (the note "Jitter bench: the kick's shift was read on the whole line delay against other launches"); the figure at 150 MHz failed the same test on P4 (6.1 %)
+- **drawn.odtap_pfd**: the detector is not drawn yet: signoff/pfd.limits.toml (a byte copy of the locked file, row pfd_updn_skew) has no configuration signoff/pfd.toml, no layout and no extracted bench
+- **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
+- **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench
