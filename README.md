@@ -98,33 +98,29 @@ run the RTL against the model. The Source column says so. Every transistor row o
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
 
-CI (`.ci/run` on a clean clone of e0c42d9, nothing beside it but shared/, an empty HOME, CI=true):
-make check exited 0 after 4260 s; `.ci/run` printed a wall time of 4260 s (71.0 minutes) and a CPU
-time of everything it ran of 425.8 core-minutes (user 25,302 s, system 244 s). signoff/odtap.toml
-ended in SIGNOFF OPEN (its spec group 2921 s, 20 of its 22 items met; its faults 967 s, all three
-caught) and signoff/vcdl.toml in SIGNOFF PASS. For its last 23 minutes (the faults and
-signoff/vcdl.toml) a `signoff run --release` of the same commit ran beside it at the lowest CPU
-priority (nice 19). That is over CI's budget of 30 minutes and 200 core-minutes on 8 cores
-(notes/ci-run-time.md: three recorded attempts, then this run with the jitter bench, the flow and
-a third fault added: about 70, 9 and 24 core-minutes); the closed transistor loops still bound it.
-The table above is from this run. The jitter bench printed rj_ps 1.359 at tt and 1.292 at ss_hot
-in it (build/signoff/odtap/spec/jitter/C/command.log), the same figures as the runs that
-signoff/pending names, and failed at ff_cold (its lock search did not reach 1 ps in 5 transients
-there: the quiet cycles scatter under the time step control), so signoff recorded no figure for
-the row and it stands in signoff/pending. The commits after e0c42d9 change no file that CI
-simulates: the generators of the table, the datasheet and the plots (scripts/results.py,
-scripts/datasheet.py, scripts/plots.py, scripts/phase_noise_plot.py, scripts/runinfo.py, and the
-two layout plot scripts, which now share one render function) and their tests (pytest passed,
-379 tests, after them), this file, docs/ (the datasheet and the plots from
-this run's folders) and notes.
-
-Release runs (`signoff run --release` on clean clones of e0c42d9, after the CI run; the release
-bars let nothing stay open):
-- signoff/odtap.toml: `SIGNOFF FAIL odtap (not signed off): 2 passed; failed: spec; not applicable:
-  logic, liberty, arcs, reference, rebuilt, goals` (3492 s; spec 20 of 22 items, the two that fail
-  are the pending rows model_agreement, missed at 54.7 to 61.8 %, and random_jitter, no figure at
-  ff_cold; faults 3 of 3 caught). It started at nice 19 beside the CI run's last 23 minutes.
-- signoff/vcdl.toml: `SIGNOFF PASS vcdl: 6 passed; not applicable: lef, rebuilt, goals` (398 s).
+CI (`.ci/run` on a clean clone of 2c7fa5b, nothing beside it but shared/, an empty HOME, CI=true):
+make check exited 0; `.ci/run` printed a wall time of 4757 s (79.3 minutes) and a CPU
+time of everything it ran of 517.8 core-minutes (user 30,811 s, system 255 s). signoff/odtap.toml
+ended in `SIGNOFF OPEN odtap (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (its spec group 3742 s, 21 of its 22 items met; its faults 677 s,
+3 of 3 caught) and signoff/vcdl.toml in `SIGNOFF PASS vcdl: 6 passed; not applicable: lef, rebuilt, goals`. For its first 12 minutes three loop runs
+of `make loop-fallback` and `make loop-comp-switch` (the fallback's own counts) ran beside it at
+normal priority, so its wall time reads high. That is just under CI's budget of 80 minutes on 8
+cores, and over the 30 minutes and 200 core-minutes of notes/ci-run-time.md (three recorded
+attempts there); the
+closed transistor loops, the agreement benches (now at least 88 cycles before the step) and the
+jitter bench (its twin transients) bound it. The table above is from this run. The jitter bench
+printed rj_ps 1.110 at tt and 1.106 at ss_hot in it (build/signoff/odtap/spec/jitter/C/command.log)
+and failed at ff_cold, where the +q and -q readings of the kicks on XB cancel only to 5.3 % (the
+bench's bound is 5 %), so signoff recorded no figure for the row and it stands in signoff/pending.
+The commits after 2c7fa5b change no file that CI simulates: signoff/pending (the fallback's
+settling taken off the project's own list, c9164d9, which the table above names as the design's
+last commit), the generators of the fallback's and the COMP switch's records
+(scripts/fallback_table.py, scripts/comp_switch.py, now counted as generators by
+scripts/runinfo.py) and their tests (pytest passed, 433 tests, after them), this file, docs/
+(the datasheet, the records and the plots from this run's folders; the plots were drawn in the CI
+clone itself and name 2c7fa5b) and notes. random_jitter's reason in signoff/pending was written
+before this run: the run's own finding at ff_cold is the one above. No `signoff run --release`
+was made at this commit.
 
 So odtap is not released: only SIGNOFF PASS is signed off.
 
@@ -599,14 +595,16 @@ loop.
 ![Reference phase step at tt](docs/step_tt.png)
 
 The agreement bench at tt: the transistor loop's and the model's phase error after a step of the
-reference's phase, in the band and trim that the logic locks (band 01, code 3 at tt), the model with
-the line's bias lag and without it; model_agreement misses on its definition (the largest gap from
-the first cycle after the step on, as a share of the transistor response's peak): the transistor
-loop answers 3 ps in the first cycle, the model 20 ps. This plot and the next are from the model and
-agreement benches of the CI run at e0c42d9 (`signoff run signoff/odtap.toml`, schematic blocks with
-the line extracted; scripts/model_plots.py reads their run folders), as the lock transient, the
-tuning curves (scripts/plots.py) and the phase noise plot (scripts/phase_noise_plot.py on that
-run's jitter bench at tt) are.
+reference's phase, in the band and trim that the logic locks (band 01, code 3 at tt): the model with
+the step kernels that three block decks of the same run measure (the line's per-edge kernel with
+cell 0, the reference step's pattern term, the pump's charge split), which the row judges
+(step_error 17.4 %, met), beside the model with the line's bias lag alone (61.1 %) and the
+first-order model (103.2 %); the time constant's error sets the figure (37.3 ns against 43.8 ns),
+the first cycle answers 2.7 ps in the transistors and 3.8 ps in the model (notes/model-agreement-step.md).
+This plot and the next are from the model and agreement benches of the CI run at 2c7fa5b
+(`signoff run signoff/odtap.toml`, schematic blocks with the line extracted; scripts/model_plots.py
+reads their run folders), as the lock transient, the tuning curves (scripts/plots.py) and the
+phase noise plot (scripts/phase_noise_plot.py on that run's jitter bench at tt) are.
 
 ![Model lock from reset at tt](docs/lock_model_tt.png)
 
@@ -616,8 +614,9 @@ search, at tt.
 ![Phase noise at tt](docs/phase_noise_tt.png)
 
 The jitter bench at tt (`python3 scripts/phase_noise_plot.py build/signoff/odtap` on the CI run at
-e0c42d9, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
+2c7fa5b, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
 drawn line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
 source, the estimate of the section "Random jitter (estimate)" (L(f) from the CLKOUT timing PSD,
-odtap/jitter.py's equation (5)). The line cells' 1/f noise sets the low offsets, the pump's noise
-falls above the loop's bandwidth and the bias lines' is high-passed by the loop.
+odtap/jitter.py's equation (5)). As drawn: the line cells' share is the largest at low offsets and
+falls to a flat floor above about 1 MHz, the pump's is flat to a few MHz and falls above the loop's
+bandwidth, and the bias lines' rises to a peak near 5 MHz (high-passed by the loop).
