@@ -39,7 +39,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import runinfo  # noqa: E402
-from fallback_table import LOOP_SOURCES, TableError, load_record, same_loop_config, settle_edge  # noqa: E402
+from fallback_table import (LOOP_SOURCES, TableError, load_record, loop_tracks,  # noqa: E402
+                            same_loop_config, settle_edge)
 from odtap import measure as ms  # noqa: E402
 
 OUT = ROOT / "docs" / "comp_switch.md"
@@ -110,17 +111,9 @@ def read_run(folder: Path) -> dict:
 
 
 def loop_edges(d: Path, vdd: float) -> tuple[np.ndarray, np.ndarray, float]:
-    """(phase errors, line delays, period) of the tracked edges of a loop run's loop.txt."""
-    lp = ms.read_keyvals(d / "loop.param", ("tref", "cycles"))
-    w = ms.read_wrdata(d / "loop.txt")
-    t = ms.column(w, "time")
-    if t[-1] < 0.99 * lp["cycles"] * lp["tref"]:
-        raise TableError(f"{d / 'loop.txt'} stops at {t[-1]:.4e} s, before the run's end")
-    p0 = ms.crossings(t, ms.column(w, "v(p0)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
-    p8 = ms.crossings(t, ms.column(w, "v(p8)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
-    delays = ms.track_edges(p0, p8, lp["tref"], t_end=t[-1])
-    _, errs = ms.phase_errors(p0, p8, lp["tref"], t_end=t[-1])
-    return errs, delays[:errs.size], lp["tref"]
+    """(phase errors, line delays, period) of the tracked edges of a loop run (loop_tracks)."""
+    errs, delays, par = loop_tracks(d, vdd)
+    return errs, delays[:errs.size], par["tref"]
 
 
 def render(run: dict, segs: list[dict], head: str, kinds: str) -> str:

@@ -112,9 +112,9 @@ def settle_edge(errs: np.ndarray, last: int = LAST, band: float = SETTLE_PS * 1e
     return int(bad[-1] + 1) if bad.size else 0
 
 
-def loop_errors(d: Path, vdd: float) -> tuple[np.ndarray, float]:
-    """(the tracked phase errors, the run's cycle count) from loop.txt and loop.param, edges as
-    benches/loop_post.py takes them."""
+def loop_tracks(d: Path, vdd: float) -> tuple[np.ndarray, np.ndarray, dict]:
+    """(the tracked phase errors, the tracked line delays, loop.param's tref and cycles) from a loop
+    run's loop.txt, edges as benches/loop_post.py takes them."""
     par = ms.read_keyvals(d / "loop.param", ("tref", "cycles"))
     w = ms.read_wrdata(d / "loop.txt")
     t = ms.column(w, "time")
@@ -122,7 +122,14 @@ def loop_errors(d: Path, vdd: float) -> tuple[np.ndarray, float]:
         raise TableError(f"{d / 'loop.txt'} stops at {t[-1]:.4e} s, before the run's end")
     p0 = ms.crossings(t, ms.column(w, "v(p0)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
     p8 = ms.crossings(t, ms.column(w, "v(p8)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
+    delays = ms.track_edges(p0, p8, par["tref"], t_end=t[-1])
     _, errs = ms.phase_errors(p0, p8, par["tref"], t_end=t[-1])
+    return errs, delays, par
+
+
+def loop_errors(d: Path, vdd: float) -> tuple[np.ndarray, float]:
+    """(the tracked phase errors, the run's cycle count) of a loop run (loop_tracks)."""
+    errs, _, par = loop_tracks(d, vdd)
     return errs, par["cycles"]
 
 
