@@ -131,15 +131,15 @@ The static phase error of the compensated pump (COMP = 1) and of the fallback (C
 | pump_spe_compensated_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -10.61 to 7.269 | | |
 | pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -7.67 to 8.835 | | |
 
-The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit 17a078e, beside them. HEAD at writing: 17a078e, with the same loop sources as each run's commit.):
+The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit c9164d9, beside them. HEAD at writing: 8a6238e, with the same loop sources as each run's commit.):
 
 | Corner | COMP | spe_ps | locked | period_dev_ps | duty_pct | ref_spur_dbc | Command | Commit | Run (UTC) | Wall / CPU (min) | signoff |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1 | 3.881 | 1 | -6.3 | 50.008 | -45.1 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| tt | 1 | 3.881 | 1 | -6.3 | 50.008 | -45.1 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | c9164d9 | - | - | - |
 | tt | 0 | 6.106 | 1 | -7.89 | 49.986 | -42.62 | `signoff sim build/odtap-patient.toml loop --corner tt --at comp=0 --at ncyc=200 --out build/loop-fallback/tt` | a6d04e7 | 2026-12-20T22:11:15Z to 2026-12-20T23:26:08Z | 74.9 / 66.3 | exit 0 |
-| ss_hot | 1 | 5.637 | 1 | -6.3 | 50.153 | -44.49 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ss_hot | 1 | 5.637 | 1 | -6.3 | 50.153 | -44.49 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | c9164d9 | - | - | - |
 | ss_hot | 0 | 8.254 | 1 | -8.21 | 50.126 | -41.74 | `signoff sim build/odtap-patient.toml loop --corner ss_hot --at comp=0 --at ncyc=210 --out build/loop-fallback/ss_hot` | a6d04e7 | 2026-12-20T22:11:14Z to 2026-12-20T23:24:17Z | 73.0 / 65.5 | exit 0 |
-| ff_cold | 1 | 1.285 | 1 | -5.07 | 50.073 | -48.05 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | 17a078e | - | - | - |
+| ff_cold | 1 | 1.285 | 1 | -5.07 | 50.073 | -48.05 | `signoff run signoff/odtap.toml (build/signoff/odtap)` (loop bench) | c9164d9 | - | - | - |
 | ff_cold | 0 | 2.239 | 1 | -5.73 | 50.064 | -46.48 | `signoff sim signoff/odtap.toml loop --corner ff_cold --at comp=0 --at ncyc=130 --out build/loop-fallback/ff_cold` | 64fdc0a | 2026-12-20T20:28:28Z to 2026-12-20T21:54:26Z | 86.0 / 47.7 | exit 0 |
 
 docs/fallback_loop.md also gives each run's settling (the phase error within 0.2 ps of the mean of the last 20 cycles from some edge on): settled at every corner.
