@@ -118,9 +118,10 @@ last commit), the generators of the fallback's and the COMP switch's records
 (scripts/fallback_table.py, scripts/comp_switch.py, now counted as generators by
 scripts/runinfo.py) and their tests (pytest passed, 433 tests, after them), this file, docs/
 (the datasheet, the records and the plots from this run's folders; the plots were drawn in the CI
-clone itself and name 2c7fa5b) and notes. random_jitter's reason in signoff/pending was written
-before this run: the run's own finding at ff_cold is the one above. No `signoff run --release`
-was made at this commit.
+clone itself and name 2c7fa5b) and notes. The table's reason for random_jitter is signoff/pending's
+as it stood before this run; the last commit brought that reason up to this run's finding at
+ff_cold (above), a change of its text only, after the table and the datasheet were written. No
+`signoff run --release` was made at this commit.
 
 So odtap is not released: only SIGNOFF PASS is signed off.
 
