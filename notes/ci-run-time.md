@@ -822,3 +822,19 @@ pump's static decks section), decks by the machine's load in place of MODEL_BENC
 vcdl's line bench at the window's top; the agreement's shorter start (N_PRE_MIN) is not: its
 transistor loop still drifts 0.5 ps over the ten cycles before the step at tt and ss_hot after 50
 cycles (the CI run at cedcbec's step.json), so fewer would leave more drift in the response.
+
+## The run at 25be9c4 (held out of main): over the budget
+
+`.ci/run` on a clean clone of 25be9c4 (the host-clock logic with the retimed detector and the
+jitter bench's in-run twin; branch ci-25be9c4), nothing else running on the machine: its spec
+group took 4929 s against 3742 s at 2c7fa5b, so the whole run was over the 80-minute budget
+before its faults and signoff/vcdl.toml ran. Each bench's wall time in that run (its folders'
+first and last files; at 2c7fa5b in brackets): loop 2523 / 3233 / 2204 s at tt / ss_hot /
+ff_cold (2003 / 2492 / 1760), agreement 3323 / 3454 / 3724 (2684 / 2731 / 2837), jitter 1556 /
+1653 / 2413 (1399 / 1257 / 1772), model 546 / 820 / 1059 (462 / 512 / 703), pump 373 / 361 / 372
+(231 / 272 / 264), line 656 / 630 / 733 (451 / 452 / 508), flow 540 (329, two libraries then).
+Benches that these commits did not change (model, pump, line) also took 20 to 50 % longer, so
+part of the growth is the machine's (more processes at once: the jitter bench's kick deck is now
+one process of about 1500 s at ff_cold); the loop's and the agreement's own CPU on the retimed
+detector was not measured apart. Not tried yet: the jitter kick deck's launches split over two
+in-run-twin decks that run side by side; the flow at fewer threads while the line benches run.

@@ -1,0 +1,30 @@
+# Model agreement missed at ff_cold once the detector retimed EN (held out of main)
+
+**Seen.** The CI run of the host-clock logic with the detector's EN retiming (the reverts of
+2c7fa5b, 310f8b9, 3857784 and 83b21c9, on branch land20) together with the jitter bench's in-run
+twin (branch jitff), merged at 25be9c4 (branch ci-25be9c4): `.ci/run` on a clean clone, shared/
+beside it, an empty HOME, CI=true. Its spec group ended `FAIL spec 21 of 22 items passed, 4929 s`:
+model_agreement read 26.63 % at ff_cold (at most 20), with tt 19.31 % and ss_hot 8.28 %
+(build/signoff/odtap/spec/agreement/C/command.log in that clone). The model's time constants were
+the same as at c7a4196 (43.75 / 64.23 / 42.57 ns at tt / ss_hot / ff_cold); the transistor loop's
+were 36.67 / 59.32 / 33.62 ns against 37.27 / 60.62 / 47.89 ns at c7a4196 (the note "Model
+agreement: the step", its table). So the change is in the transistor loop's step response at
+ff_cold, by 30 %, where tt and ss_hot moved 1.6 and 2.1 %.
+
+**What else that run showed** (read from its folders): every other row met. The loop bench:
+locked at every corner, static phase error 4.101 / 5.686 / 2.029 ps (3.881 / 5.637 / 1.285 in the
+CI run at 2c7fa5b). The jitter bench printed rj_ps 1.102 / 1.107 / 0.981 ps at tt / ss_hot /
+ff_cold, its kicks cancelling to 3.2 / 2.7 / 4.2 %. The flow at the four libraries gave setup
+0.185 / 2.964 ns and hold 0.158 / 0.119 ns (worst slow / worst fast), 0 route and 0 antenna
+violations: the same as `signoff sim flow` at f030945. The logic bench: 63 cases, 0 failures.
+
+**Not found yet.** Why the retimed detector changes the ff_cold loop's step time constant. Not
+run: the agreement bench at ff_cold on land20 alone (without the jitter change, which does not
+enter the agreement bench), the loop's step deck with the detector's enable path held (EN retimed
+but the blank's inverters out), and a check that the step's fit at ff_cold reads one exponential
+(its first cycles and its tail against the fit). These come first when the work is brought back.
+
+**Fix (open).** Main was set back to 42d65e0, whose tree the CI run at 2c7fa5b passed; the work
+is on land20 (the landing of the host-clock logic, with make loop-pfden, make loop-fallback and
+make loop-comp-switch run again on it at bc4f7f7) and jitff (the in-run twin), and the merge of
+both is ci-25be9c4.
