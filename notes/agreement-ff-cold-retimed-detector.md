@@ -18,6 +18,19 @@ ff_cold, its kicks cancelling to 3.2 / 2.7 / 4.2 %. The flow at the four librari
 0.185 / 2.964 ns and hold 0.158 / 0.119 ns (worst slow / worst fast), 0 route and 0 antenna
 violations: the same as `signoff sim flow` at f030945. The logic bench: 63 cases, 0 failures.
 
+**The response, read from that run's step.json at ff_cold** (ps after the 300 ps step, cycle 0 the
+step's own; transistor loop above, model below):
+
+| cycle | 1 | 2 | 3 | 5 | 8 | 11 | 15 | 18 | 20 | 22 | 24 | 28 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistors | 3.48 | 24.23 | 29.27 | 24.23 | 14.83 | 9.72 | 5.52 | 2.29 | 0.88 | 0.31 | 0.13 | 0.04 |
+| model | 5.26 | 24.99 | 30.36 | 26.78 | 18.16 | 11.97 | 6.84 | 4.49 | 3.39 | 2.56 | 1.94 | 1.10 |
+
+The two agree to about 1.3 ps up to the peak; after it the transistor loop decays faster, and
+from cycle 15 on it falls by about 1 ps a cycle to nearly nothing, faster than one exponential
+(the fit from cycle 3 over 20 cycles reads 33.6 ns; a fit of the decay, tau_fit_tr_ns, 23.2 ns).
+The tail's shape, not only its rate, moved.
+
 **Not found yet.** Why the retimed detector changes the ff_cold loop's step time constant. Not
 run: the agreement bench at ff_cold on land20 alone (without the jitter change, which does not
 enter the agreement bench), the loop's step deck with the detector's enable path held (EN retimed
