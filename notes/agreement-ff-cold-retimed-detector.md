@@ -11,6 +11,10 @@ were 36.67 / 59.32 / 33.62 ns against 37.27 / 60.62 / 47.89 ns at c7a4196 (the n
 agreement: the step", its table). So the change is in the transistor loop's step response at
 ff_cold, by 30 %, where tt and ss_hot moved 1.6 and 2.1 %.
 
+The run ended `SIGNOFF FAIL odtap` (its faults 3 of 3 caught, 753 s) and `SIGNOFF PASS vcdl`;
+make check exited 2 after 6145 s (102.4 minutes; 630.4 core-minutes), over CI's budget of 80
+minutes (notes/ci-run-time.md, the run at 25be9c4).
+
 **What else that run showed** (read from its folders): every other row met. The loop bench:
 locked at every corner, static phase error 4.101 / 5.686 / 2.029 ps (3.881 / 5.637 / 1.285 in the
 CI run at 2c7fa5b). The jitter bench printed rj_ps 1.102 / 1.107 / 0.981 ps at tt / ss_hot /

@@ -828,7 +828,9 @@ cycles (the CI run at cedcbec's step.json), so fewer would leave more drift in t
 `.ci/run` on a clean clone of 25be9c4 (the host-clock logic with the retimed detector and the
 jitter bench's in-run twin; branch ci-25be9c4), nothing else running on the machine: its spec
 group took 4929 s against 3742 s at 2c7fa5b, so the whole run was over the 80-minute budget
-before its faults and signoff/vcdl.toml ran. Each bench's wall time in that run (its folders'
+before its faults and signoff/vcdl.toml ran: make check exited 2 (model_agreement, the note "Model
+agreement missed at ff_cold once the detector retimed EN") after 6145 s (102.4 minutes), 630.4
+core-minutes (517.8 at 2c7fa5b); its faults took 753 s (677). Each bench's wall time in that run (its folders'
 first and last files; at 2c7fa5b in brackets): loop 2523 / 3233 / 2204 s at tt / ss_hot /
 ff_cold (2003 / 2492 / 1760), agreement 3323 / 3454 / 3724 (2684 / 2731 / 2837), jitter 1556 /
 1653 / 2413 (1399 / 1257 / 1772), model 546 / 820 / 1059 (462 / 512 / 703), pump 373 / 361 / 372
