@@ -33,7 +33,13 @@ step's own; transistor loop above, model below):
 The two agree to about 1.3 ps up to the peak; after it the transistor loop decays faster, and
 from cycle 15 on it falls by about 1 ps a cycle to nearly nothing, faster than one exponential
 (the fit from cycle 3 over 20 cycles reads 33.6 ns; a fit of the decay, tau_fit_tr_ns, 23.2 ns).
-The tail's shape, not only its rate, moved.
+The tail's shape, not only its rate, moved. VCTRL's change from one REF edge to the next in
+that run's loop_step (loop.txt, read at each REF edge from cycle 86 on, mV): 0, 0, -4.185, -0.600,
++0.435, +0.579, +0.540, +0.505, +0.367, +0.342, +0.336, +0.244, +0.148, +0.125, +0.133, +0.148,
++0.168, +0.187, +0.179, +0.142, +0.098, +0.061, +0.035, +0.020, +0.011: after falling to
+0.125 mV a cycle 11 cycles after the step, the pump's net charge grows again for five cycles
+(to 0.187 mV at cycle 17) before it dies away. A loop of one time constant would not do that; what
+brings the second push was not found (the run saved UP and DN only on a 12.5 ps grid).
 
 **Not found yet.** Why the retimed detector changes the ff_cold loop's step time constant. Not
 run: the agreement bench at ff_cold on land20 alone (without the jitter change, which does not
