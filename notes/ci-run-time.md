@@ -835,8 +835,9 @@ first and last files; at 2c7fa5b in brackets): loop 2523 / 3233 / 2204 s at tt /
 ff_cold (2003 / 2492 / 1760), agreement 3323 / 3454 / 3724 (2684 / 2731 / 2837), jitter 1556 /
 1653 / 2413 (1399 / 1257 / 1772), model 546 / 820 / 1059 (462 / 512 / 703), pump 373 / 361 / 372
 (231 / 272 / 264), line 656 / 630 / 733 (451 / 452 / 508), flow 540 (329, two libraries then).
-Benches that these commits did not change (model, pump, line) also took 20 to 50 % longer, so
-part of the growth is the machine's (more processes at once: the jitter bench's kick deck is now
-one process of about 1500 s at ff_cold); the loop's and the agreement's own CPU on the retimed
+The line bench, whose circuits these commits did not change, took 39 to 45 % longer, so part of
+the growth is the machine's (more processes at once: the jitter bench's kick deck is now one
+process of about 1500 s at ff_cold); the model and pump benches simulate the retimed detector in
+their pump decks, so their growth (18 to 60 %) is not the machine's alone; the loop's and the agreement's own CPU on the retimed
 detector was not measured apart. Not tried yet: the jitter kick deck's launches split over two
 in-run-twin decks that run side by side; the flow at fewer threads while the line benches run.
