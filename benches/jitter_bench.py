@@ -118,6 +118,8 @@ FIRST_KICK = 5            # the first kicked launch; every launch after it is ki
 ALIGN_LEAD = 60e-12       # s, a kick's grid-alignment pair comes this long before it (or
                           # before the edge that drives its stage, if that is earlier)
 ALIGN_GAP = 1e-12         # s, the two breakpoints of a pair
+COMB_STEP = 25e-12        # s, the spacing of the breakpoints that both kick runs share from the
+                          # first kick's alignment pair to the run's end (the comb)
 KICK_EDGE, KICK_TOP = 5e-12, 10e-12     # s, a kick's rise (and fall) and flat top
 CANCEL_TOL = 0.05         # |s(+q) + s(-q)| against the node's largest s(+q) - s(-q)
 RATIO_TOL = 0.05          # s(+2q) / (s(+q) - s(-q)) within 1 +- this
@@ -250,7 +252,7 @@ def kick_deck(e: dict, vlock: float, plan: dict, amp: float) -> str:
             by_q.setdefault(k["q"], []).append(k["t"])
         for m, (q, ts) in enumerate(sorted(by_q.items())):
             src.append(f"IK{j}_{m} 0 {NODES[name]['node']} pwl({kick_pulse(ts, q, amp)})")
-    src.append(align_source(plan["align"]))
+    src.append(align_source(plan["align"], plan.get("comb", ())))
     body = (net + "\n" + "\n".join(src) + f"\n.ic v(vctrl) = {vlock:.7f}\n"
             + tran_control(T0 + plan["cycles"] * T, "kick.txt", KICK_SAVE))
     what = "charge kicks" if amp else "the kicks' zero-amplitude twin"
@@ -598,12 +600,23 @@ def schedule(info: dict, first: int = FIRST_KICK) -> dict:
     for name, ks in kicks.items():
         for k in ks:
             start = k["t"] - KICK_TOP / 2 - KICK_EDGE
-            align.append(min(start, T0 + k["launch"] * T + info[name]["drive_phase"]) - ALIGN_LEAD)
+            tr = T0 + k["launch"] * T
+            align.append(min(start, tr + info[name]["drive_phase"]) - ALIGN_LEAD)
             align.append(k["t"] + KICK_TOP / 2 + KICK_EDGE + ALIGN_GAP)
-    return dict(kicks=kicks, table=table, align=sorted(align), cycles=last + 1, last_kick=last)
+    align.sort()
+    # the comb: from the first pair (before it the two runs are the same) to the run's end
+    comb = comb_times(align[0] + ALIGN_GAP, T0 + (last + 1) * T)
+    return dict(kicks=kicks, table=table, align=align, comb=comb, cycles=last + 1, last_kick=last)
 
 
-def align_source(times: list[float]) -> str:
+def comb_times(a: float, b: float) -> list[float]:
+    """Breakpoints COMB_STEP apart from a + COMB_STEP up to the first at or after b (none when b
+    <= a): the comb."""
+    n = int(np.ceil((b - a) / COMB_STEP - 1e-9))
+    return [a + j * COMB_STEP for j in range(1, n + 1)] if n > 0 else []
+
+
+def align_source(times: list[float], comb: list[float] = ()) -> str:
     """A current source of 0 A throughout (the same in a run and its twin) whose PWL points are
     pairs of breakpoints ALIGN_GAP apart at `times`. After a kick the time step control places
     the run's steps up to a few ps away from its twin's (the two grids share a fifth of their
@@ -611,9 +624,15 @@ def align_source(times: list[float]) -> str:
     step. At a breakpoint ngspice starts again from a tenth of the smaller of its last step and
     the distance to the next breakpoint: two breakpoints 1 ps apart give both runs the same
     steps from there on, until their solutions part."""
-    pts = ["0 0"]
-    for t in sorted(times):
-        pts += [f"{t:.6e} 0", f"{t + ALIGN_GAP:.6e} 0"]
+    if not (np.all(np.isfinite(list(times))) and np.all(np.isfinite(list(comb)))):
+        raise BenchError("a grid-alignment breakpoint is not a finite time (an edge of the plan "
+                         "was not found)")
+    pairs = np.array(sorted(t for t0 in times for t in (t0, t0 + ALIGN_GAP)))
+    # a comb tooth within a fifth of the comb's step of a pair's breakpoint is left out: the pair
+    # aligns the grids there
+    teeth = [c for c in comb if pairs.size == 0 or np.min(np.abs(pairs - c)) > COMB_STEP / 5]
+    bp = sorted(pairs.tolist() + teeth)
+    pts = ["0 0"] + [f"{t:.7e} 0" for t in bp]
     return f"IAL 0 vctrl pwl({' '.join(pts)})"
 
 

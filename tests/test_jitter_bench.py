@@ -367,3 +367,49 @@ def test_bias_steps_refuse_read_launches_that_disagree(tmp_path):
     st, tw, sp = step_records(tmp_path, jitter_23=10e-12)
     with pytest.raises(jb.BenchError, match="read launches differ"):
         jb.step_figures(st, tw, sp)
+
+
+def test_the_comb_spans_a_window_at_its_step():
+    step = jb.COMB_STEP
+    c = jb.comb_times(1e-9, 1e-9 + 3.5 * step)
+    assert len(c) == 4
+    assert np.diff([1e-9] + c) == pytest.approx([step] * 4, rel=1e-9, abs=0)
+    assert c[-1] >= 1e-9 + 3.5 * step                       # it reaches past the window's end
+    assert jb.comb_times(1e-9, 1e-9) == [] and jb.comb_times(2e-9, 1e-9) == []
+
+
+def test_every_read_window_is_combed(tmp_path):
+    # from the first kick's alignment pair to the run's end no two breakpoints that both runs
+    # share lie more than COMB_STEP apart (1.2 times it where a tooth beside a pair is left
+    # out): every edge a reading takes (the drive, the node, the next stage) and every launch
+    # between the kicks is on the comb, and before the first pair nothing is added
+    kick, twin, info, plan = kick_records(tmp_path)
+    src = jb.align_source(plan["align"], plan["comb"])
+    bp = np.array([float(x) for x in src.split("pwl(")[1].rstrip(")").split()[::2]])
+    i = info["xa"]
+    first = min(min(k["t"] - jb.KICK_TOP / 2 - jb.KICK_EDGE, jb.T0 + k["launch"] * jb.T + i["drive_phase"])
+                for k in plan["kicks"]["xa"]) - jb.ALIGN_LEAD
+    assert bp[1] == pytest.approx(first, rel=1e-9, abs=0)
+    inside = bp[1:]
+    assert np.max(np.diff(inside)) <= 1.2 * jb.COMB_STEP * (1 + 1e-6)
+    assert inside[-1] >= jb.T0 + plan["cycles"] * jb.T
+    checked = 0
+    for k in plan["kicks"]["xa"]:
+        tr = jb.T0 + k["launch"] * jb.T
+        a = min(k["t"] - jb.KICK_TOP / 2 - jb.KICK_EDGE, tr + i["drive_phase"]) - jb.ALIGN_LEAD
+        b = tr + i["next_phase"]
+        w = bp[(bp >= a - 1e-15) & (bp <= b + jb.COMB_STEP)]
+        assert w[0] == pytest.approx(a, rel=1e-9, abs=0) and w[-1] >= b
+        checked += 1
+    assert checked == 17
+
+
+def test_a_tooth_beside_a_pair_is_left_out_and_a_missing_time_is_refused():
+    t0 = 20e-9
+    src = jb.align_source([t0], [t0 + 2e-12, t0 + jb.COMB_STEP])
+    bp = [float(x) for x in src.split("pwl(")[1].rstrip(")").split()[::2]]
+    assert bp == pytest.approx([0.0, t0, t0 + jb.ALIGN_GAP, t0 + jb.COMB_STEP], rel=1e-7, abs=0)
+    with pytest.raises(jb.BenchError, match="finite"):
+        jb.align_source([t0, float("nan")])
+    with pytest.raises(jb.BenchError, match="finite"):
+        jb.align_source([t0], [float("nan")])
