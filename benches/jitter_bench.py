@@ -45,9 +45,16 @@ row reads it.
    does not follow the kick's sign, such as the time step's answer to the kick) or when
    s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Before every kick (or before the edge
    that drives its stage, if that comes first) and right after it, a pair of breakpoints 1 ps
-   apart, the same in both runs (align_source), gives both runs the same time steps again: after a kick the time step
-   control otherwise places the kicked run's steps up to a few ps away from the twin's for the
-   rest of the run, and each edge moves with the grid by a fraction of a ps.
+   apart, the same in both runs (align_source), gives both runs the same time steps again; and
+   from the first pair to the run's end a comb of breakpoints COMB_STEP = 25 ps apart, the same
+   in both runs, keeps giving them the same steps. Without the comb the time step control
+   places the kicked run's steps up to a few ps away from the twin's after each kick, each edge
+   moves with the grid by a fraction of a ps, and these errors add up along the line: at ff_cold
+   the kicked run's launches came 1 to 5 ps early or late against the twin's before their own
+   kicks, so a kick, fixed in time, met its edge at another phase in the two runs, which on a
+   fast node's narrow Gamma does not cancel between +q and -q. After each tooth ngspice starts
+   again from a tenth of its last step, so a tooth costs 4 to 5 time points where the control
+   alone takes one or two.
 3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
    STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
@@ -154,11 +161,16 @@ CHAINS = (
 # cancel at its crossing (0.5 fC: 2.1 %); CLKOUT's 10 fC 6.0 % (-1.95 / +1.73 ps at its
 # crossing) and 20 fC 11.6 % (-3.90 / +3.09 ps), a part that grows as the square of the charge
 # (the clkbuf_16 behind it switching under the kick), so 5 fC (the note "Jitter bench: the kick's
-# shift was read on the whole line delay against other launches").
+# shift was read on the whole line delay against other launches"). P4's 2 fC left 9.8 to 10.7 % at
+# its crossing at ff_cold with a comb over the read windows (+0.64 to +0.67 ps, the same sign with
+# teeth 25 and 12.5 ps apart) and 1 fC 5.3 % (+0.12 ps, teeth 12.5 ps apart and reltol 1e-4, the
+# kick landing at the same phase of both runs' edges), a part that grows as the square of the
+# charge, so 0.5 fC (scratch runs of a shortened kick plan; the note "Jitter bench: at ff_cold the
+# time step control made every cycle differ").
 NODES = {
     "xa": dict(node="xcore.xline.x4_xa", kind="ramp", group="line", q=0.5e-15),
     "xb": dict(node="xcore.xline.x4_xb", kind="ramp", group="line", q=0.5e-15),
-    "tap": dict(node="xcore.p4", kind="fast", group="line", q=2e-15),
+    "tap": dict(node="xcore.p4", kind="fast", group="line", q=0.5e-15),
     "outc": dict(node="xcore.outc", kind="fast", group="out", q=0.5e-15),
     "n1": dict(node="xcore.xobuf.n1", kind="fast", group="out", q=1e-15),
     "n2": dict(node="xcore.xobuf.n2", kind="fast", group="out", q=2e-15),
