@@ -27,11 +27,13 @@ row reads it.
    moves no sensitivity measurably; a tighter tolerance would sit under the 1 to 2.5 ps that the
    time step control scatters D by from one transient to the next, so no parabola or finer
    search is tried. The lock point must lie in the pump's window, 0.5 to 1.2 V.
-2. Kicks: two transients of the same circuit, VCTRL left on the loop capacitor (odtap_cloop
-   inside odtap_core, charged by .ic to the lock point; the pump present, its switches off),
-   identical but for the kicks' amplitude: in one every kick source carries its charge, in its
-   twin the same PWL sources carry 0, so both runs have the same breakpoints and are identical up
-   to the first kick. From launch FIRST_KICK on every launch is kicked: a charge pulse
+2. Kicks: one transient of the circuit twice (two_copies: its whole top level, the supply and
+   REF's sources included, as two instances KICKED and TWIN of one subcircuit), VCTRL of each
+   left on its loop capacitor (odtap_cloop inside odtap_core, charged by .ic to the lock point;
+   the pump present, its switches off). The kicks go into KICKED only; TWIN is their
+   zero-amplitude twin. One run has one time grid, so the twin takes exactly the kicked copy's
+   time points and its solution is the kicked copy's but for the kicks (the two copies are
+   identical, to the last digit written, up to the first kick). From launch FIRST_KICK on every launch is kicked: a charge pulse
    (KICK_EDGE rise and fall, KICK_TOP flat) on cell 4's starved node XA (falling, N-starved) or
    XB (rising, P-starved) at RAMP_PHASES over its ramp, or on tap P4 at FAST_PHASES over its edge,
    and in the same launch, a nanosecond or more before the line's kick, one on the combiner's
@@ -40,21 +42,18 @@ row reads it.
    +2q at LIN_PHASE. A kick's shift is read on the kicked node's own crossing, or, for a kick that
    ends after that crossing, on the next stage's, timed against the edge that drives the kicked
    stage in the same launch (P3 for XA, cell 4's M for XB, YB for P4, P1 for OUTC, and so on),
-   the kicked run's interval less the twin's. Gamma = (s(+q) - s(-q)) / (2q); the bench fails
+   the kicked copy's interval less the twin's. Gamma = (s(+q) - s(-q)) / (2q); the bench fails
    when s(+q) + s(-q) exceeds CANCEL_TOL = 5 % of a node's largest s(+q) - s(-q) (an error that
    does not follow the kick's sign, such as the time step's answer to the kick) or when
-   s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Before every kick (or before the edge
-   that drives its stage, if that comes first) and right after it, a pair of breakpoints 1 ps
-   apart, the same in both runs (align_source), gives both runs the same time steps again; and
-   from the first pair to the run's end a comb of breakpoints COMB_STEP = 25 ps apart, the same
-   in both runs, keeps giving them the same steps. Without the comb the time step control
-   places the kicked run's steps up to a few ps away from the twin's after each kick, each edge
-   moves with the grid by a fraction of a ps, and these errors add up along the line: at ff_cold
-   the kicked run's launches came 1 to 5 ps early or late against the twin's before their own
-   kicks, so a kick, fixed in time, met its edge at another phase in the two runs, which on a
-   fast node's narrow Gamma does not cancel between +q and -q. After each tooth ngspice starts
-   again from a tenth of its last step, so a tooth costs 4 to 5 time points where the control
-   alone takes one or two.
+   s(+2q) / (s(+q) - s(-q)) is off 1 by more than 5 %. Until 4a80775 the twin was a run of its
+   own on the same breakpoints, with pairs of breakpoints around each kick and then a comb of
+   them to realign the grids: at ff_cold the time step control still gave the two runs their own
+   grids, each edge moved with the grid by a fraction of a ps, and these errors added up along
+   the line, so a kicked run's launch came 1 to 5 ps early or late against the twin's before its
+   own kicks; a kick, fixed in time, then met its edge at another phase in the two runs, which on
+   a fast node's narrow Gamma does not cancel between +q and -q (the note "Jitter bench: at
+   ff_cold the time step control made every cycle differ"). The one run costs about what the two
+   did (twice the circuit on one grid, the union of the steps the two copies need).
 3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
    STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
@@ -122,11 +121,7 @@ SEARCH_MAX = 6
 SEARCH_DV = 8e-3          # V, the least spacing of the first two points
 VCTRL_WINDOW = (0.5, 1.2)  # V, the pump's window: a lock point outside it fails
 FIRST_KICK = 5            # the first kicked launch; every launch after it is kicked
-ALIGN_LEAD = 60e-12       # s, a kick's grid-alignment pair comes this long before it (or
-                          # before the edge that drives its stage, if that is earlier)
-ALIGN_GAP = 1e-12         # s, the two breakpoints of a pair
-COMB_STEP = 25e-12        # s, the spacing of the breakpoints that both kick runs share from the
-                          # first kick's alignment pair to the run's end (the comb)
+ALIGN_GAP = 1e-12         # s, the two breakpoints of a pair (the bias steps' read launches)
 KICK_EDGE, KICK_TOP = 5e-12, 10e-12     # s, a kick's rise (and fall) and flat top
 CANCEL_TOL = 0.05         # |s(+q) + s(-q)| against the node's largest s(+q) - s(-q)
 RATIO_TOL = 0.05          # s(+2q) / (s(+q) - s(-q)) within 1 +- this
@@ -253,9 +248,35 @@ def kick_pulse(times: list[float], q: float, amp: float = 1.0) -> str:
     return " ".join(pts)
 
 
-def kick_deck(e: dict, vlock: float, plan: dict, amp: float) -> str:
-    """The kick transient (amp 1) or its twin (amp 0): one PWL current source a node and signed
-    charge, every kick of that charge in it."""
+KICKED, TWIN = "x1", "x2"    # the two copies of the circuit in the kick deck
+
+
+def two_copies(net: str) -> str:
+    """The circuit twice in one netlist: its top-level elements (every line outside a .subckt that
+    is not a dot card) put into a subcircuit without ports, instantiated as KICKED and TWIN.
+    Subcircuits, .param, .csparam and .option lines stay as they are; ground is node 0 in both."""
+    head, body, depth = [], [], 0
+    for ln in net.splitlines():
+        low = ln.strip().lower()
+        if low.startswith(".subckt"):
+            depth += 1
+        if depth or not low or low.startswith(("*", ".")):
+            head.append(ln)
+        else:
+            body.append(ln)
+        if low.startswith(".ends"):
+            depth -= 1
+    if depth != 0 or not body:
+        raise BenchError("the loop circuit's netlist: unbalanced .subckt/.ends or no top-level element")
+    return "\n".join(head + [".subckt odtap_jitter_copy"] + body + [".ends odtap_jitter_copy",
+                      f"{KICKED} odtap_jitter_copy", f"{TWIN} odtap_jitter_copy"])
+
+
+def kick_deck(e: dict, vlock: float, plan: dict) -> str:
+    """The kick transient: the circuit twice in one run (two_copies), the kicks into KICKED only,
+    one PWL current source a node and signed charge with every kick of that charge in it; TWIN is
+    the zero-amplitude twin. One run has one time grid, so the twin takes exactly the kicked
+    copy's time points."""
     net, _ = loop_circuit(e["vdd"])
     src = []
     for j, name in enumerate(sorted(plan["kicks"])):
@@ -263,12 +284,13 @@ def kick_deck(e: dict, vlock: float, plan: dict, amp: float) -> str:
         for k in plan["kicks"][name]:
             by_q.setdefault(k["q"], []).append(k["t"])
         for m, (q, ts) in enumerate(sorted(by_q.items())):
-            src.append(f"IK{j}_{m} 0 {NODES[name]['node']} pwl({kick_pulse(ts, q, amp)})")
-    src.append(align_source(plan["align"], plan.get("comb", ())))
-    body = (net + "\n" + "\n".join(src) + f"\n.ic v(vctrl) = {vlock:.7f}\n"
-            + tran_control(T0 + plan["cycles"] * T, "kick.txt", KICK_SAVE))
-    what = "charge kicks" if amp else "the kicks' zero-amplitude twin"
-    return deck(e, f"odtap jitter bench: {what} on the line held on its loop capacitor", body)
+            src.append(f"IK{j}_{m} 0 {KICKED}.{NODES[name]['node']} pwl({kick_pulse(ts, q)})")
+    save = [f"{c}.{n}" for c in (KICKED, TWIN) for n in KICK_SAVE]
+    body = (two_copies(net) + "\n" + "\n".join(src)
+            + f"\n.ic v({KICKED}.vctrl) = {vlock:.7f} v({TWIN}.vctrl) = {vlock:.7f}\n"
+            + tran_control(T0 + plan["cycles"] * T, "kick.txt", save))
+    return deck(e, "odtap jitter bench: charge kicks on one copy of the line held on its loop capacitor, "
+                   "the other copy their twin", body)
 
 
 def noise_deck(e: dict, vlock: float, band: int, trim: int) -> tuple[str, list[str]]:
@@ -437,8 +459,11 @@ def refine_crossings(t: np.ndarray, v: np.ndarray, level: float, xs: np.ndarray)
 class Record:
     """One transient's waveforms and its edges."""
 
-    def __init__(self, path: Path, vdd: float):
-        self.w = ms.read_wrdata(path)
+    def __init__(self, path: Path, vdd: float, copy: str | None = None):
+        w = ms.read_wrdata(path)
+        if copy is not None:
+            w = copy_view(w, copy, path)
+        self.w = w
         self.t = ms.column(self.w, "time")
         self.vdd = vdd
         self._x: dict = {}
@@ -486,6 +511,28 @@ class Record:
         if m.sum() < 10:
             raise BenchError(f"{n}: too few points of v({node})")
         return float(np.trapezoid(self.v(node)[m], self.t[m]) / (self.t[m][-1] - self.t[m][0]))
+
+
+def copy_view(w: dict, copy: str, path) -> dict:
+    """The columns of one copy of a two-copy record (pair_deck): time, and each v(COPY.node) as
+    v(node). A record without that copy's columns, or whose two copies do not save the same
+    nodes, is refused."""
+    out, names = {}, {}
+    for key, val in w.items():
+        if key.lower() == "time":
+            out[key] = val
+            continue
+        m = re.fullmatch(r"v\((x1|x2)\.(.+)\)", key, re.I)
+        if not m:
+            raise BenchError(f"{path}: column {key} belongs to neither copy")
+        names.setdefault(m.group(1).lower(), set()).add(m.group(2).lower())
+        if m.group(1).lower() == copy:
+            out[f"v({m.group(2)})"] = val
+    if "time" not in {k.lower() for k in out} or len(out) < 2:
+        raise BenchError(f"{path}: no columns of copy {copy}")
+    if names.get("x1") != names.get("x2"):
+        raise BenchError(f"{path}: the two copies do not save the same nodes")
+    return out
 
 
 def _last_before(x: np.ndarray, t: float) -> float:
@@ -608,43 +655,20 @@ def schedule(info: dict, first: int = FIRST_KICK) -> dict:
             kicks[name].append(dict(t=t, q=q, launch=n, x=x))
             table.append(dict(node=name, launch=n, x=x, q=q, t=t))
     last = first + max(len(s) for s in seqs.values()) - 1
-    align = []
-    for name, ks in kicks.items():
-        for k in ks:
-            start = k["t"] - KICK_TOP / 2 - KICK_EDGE
-            tr = T0 + k["launch"] * T
-            align.append(min(start, tr + info[name]["drive_phase"]) - ALIGN_LEAD)
-            align.append(k["t"] + KICK_TOP / 2 + KICK_EDGE + ALIGN_GAP)
-    align.sort()
-    # the comb: from the first pair (before it the two runs are the same) to the run's end
-    comb = comb_times(align[0] + ALIGN_GAP, T0 + (last + 1) * T)
-    return dict(kicks=kicks, table=table, align=align, comb=comb, cycles=last + 1, last_kick=last)
+    return dict(kicks=kicks, table=table, cycles=last + 1, last_kick=last)
 
 
-def comb_times(a: float, b: float) -> list[float]:
-    """Breakpoints COMB_STEP apart from a + COMB_STEP up to the first at or after b (none when b
-    <= a): the comb."""
-    n = int(np.ceil((b - a) / COMB_STEP - 1e-9))
-    return [a + j * COMB_STEP for j in range(1, n + 1)] if n > 0 else []
-
-
-def align_source(times: list[float], comb: list[float] = ()) -> str:
+def align_source(times: list[float]) -> str:
     """A current source of 0 A throughout (the same in a run and its twin) whose PWL points are
-    pairs of breakpoints ALIGN_GAP apart at `times`. After a kick the time step control places
-    the run's steps up to a few ps away from its twin's (the two grids share a fifth of their
-    points at ff_cold), and an edge timed on another grid moves by a fraction of a ps at 25 ps a
-    step. At a breakpoint ngspice starts again from a tenth of the smaller of its last step and
-    the distance to the next breakpoint: two breakpoints 1 ps apart give both runs the same
-    steps from there on, until their solutions part."""
-    if not (np.all(np.isfinite(list(times))) and np.all(np.isfinite(list(comb)))):
-        raise BenchError("a grid-alignment breakpoint is not a finite time (an edge of the plan "
-                         "was not found)")
-    pairs = np.array(sorted(t for t0 in times for t in (t0, t0 + ALIGN_GAP)))
-    # a comb tooth within a fifth of the comb's step of a pair's breakpoint is left out: the pair
-    # aligns the grids there
-    teeth = [c for c in comb if pairs.size == 0 or np.min(np.abs(pairs - c)) > COMB_STEP / 5]
-    bp = sorted(pairs.tolist() + teeth)
-    pts = ["0 0"] + [f"{t:.7e} 0" for t in bp]
+    pairs of breakpoints ALIGN_GAP apart at `times` (the bias steps' read launches). At a
+    breakpoint ngspice starts again from a tenth of the smaller of its last step and the distance
+    to the next breakpoint: two breakpoints 1 ps apart give both runs the same steps from there
+    on, until their solutions part."""
+    if not np.all(np.isfinite(list(times))):
+        raise BenchError("a grid-alignment breakpoint is not a finite time")
+    pts = ["0 0"]
+    for t in sorted(times):
+        pts += [f"{t:.6e} 0", f"{t + ALIGN_GAP:.6e} 0"]
     return f"IAL 0 vctrl pwl({' '.join(pts)})"
 
 
@@ -951,14 +975,15 @@ def main() -> int:
     sp = step_plan()
     nd, nouts = noise_deck(e, vlock, pre["band"], pre["trim"])
     pd, pouts = pump_dyn_deck(e)
-    decks = {"kick": kick_deck(e, vlock, plan, 1.0), "twin": kick_deck(e, vlock, plan, 0.0),
+    decks = {"kick": kick_deck(e, vlock, plan),
              "steps": step_deck(e, vlock, sp, 1.0), "steps_twin": step_deck(e, vlock, sp, 0.0),
              "noise": nd, "pfd": pd}
-    folders = run_decks(e, decks, {"kick": ["kick.txt"], "twin": ["kick.txt"], "steps": ["steps.txt"],
+    folders = run_decks(e, decks, {"kick": ["kick.txt"], "steps": ["steps.txt"],
                                    "steps_twin": ["steps.txt"], "noise": nouts, "pfd": pouts},
-                        cost=dict(kick=450, twin=450, steps=200, steps_twin=200, noise=40, pfd=20))
-    recs = {k: Record(folders[k] / ("kick.txt" if k in ("kick", "twin") else "steps.txt"), vdd)
-            for k in ("kick", "twin", "steps", "steps_twin")}
+                        cost=dict(kick=900, steps=200, steps_twin=200, noise=40, pfd=20))
+    recs = {k: Record(folders[k] / "steps.txt", vdd) for k in ("steps", "steps_twin")}
+    recs["kick"] = Record(folders["kick"] / "kick.txt", vdd, copy=KICKED)
+    recs["twin"] = Record(folders["kick"] / "kick.txt", vdd, copy=TWIN)
     for k in ("kick", "twin"):
         if recs[k].t[-1] < T0 + (plan["cycles"] - 0.01) * T:
             raise BenchError(f"the {k} transient stopped at {recs[k].t[-1]:.4e} s")

@@ -369,47 +369,54 @@ def test_bias_steps_refuse_read_launches_that_disagree(tmp_path):
         jb.step_figures(st, tw, sp)
 
 
-def test_the_comb_spans_a_window_at_its_step():
-    step = jb.COMB_STEP
-    c = jb.comb_times(1e-9, 1e-9 + 3.5 * step)
-    assert len(c) == 4
-    assert np.diff([1e-9] + c) == pytest.approx([step] * 4, rel=1e-9, abs=0)
-    assert c[-1] >= 1e-9 + 3.5 * step                       # it reaches past the window's end
-    assert jb.comb_times(1e-9, 1e-9) == [] and jb.comb_times(2e-9, 1e-9) == []
-
-
-def test_every_read_window_is_combed(tmp_path):
-    # from the first kick's alignment pair to the run's end no two breakpoints that both runs
-    # share lie more than COMB_STEP apart (1.2 times it where a tooth beside a pair is left
-    # out): every edge a reading takes (the drive, the node, the next stage) and every launch
-    # between the kicks is on the comb, and before the first pair nothing is added
+def test_the_kick_deck_holds_two_copies_and_kicks_one(tmp_path):
     kick, twin, info, plan = kick_records(tmp_path)
-    src = jb.align_source(plan["align"], plan["comb"])
-    bp = np.array([float(x) for x in src.split("pwl(")[1].rstrip(")").split()[::2]])
-    i = info["xa"]
-    first = min(min(k["t"] - jb.KICK_TOP / 2 - jb.KICK_EDGE, jb.T0 + k["launch"] * jb.T + i["drive_phase"])
-                for k in plan["kicks"]["xa"]) - jb.ALIGN_LEAD
-    assert bp[1] == pytest.approx(first, rel=1e-9, abs=0)
-    inside = bp[1:]
-    assert np.max(np.diff(inside)) <= 1.2 * jb.COMB_STEP * (1 + 1e-6)
-    assert inside[-1] >= jb.T0 + plan["cycles"] * jb.T
-    checked = 0
-    for k in plan["kicks"]["xa"]:
-        tr = jb.T0 + k["launch"] * jb.T
-        a = min(k["t"] - jb.KICK_TOP / 2 - jb.KICK_EDGE, tr + i["drive_phase"]) - jb.ALIGN_LEAD
-        b = tr + i["next_phase"]
-        w = bp[(bp >= a - 1e-15) & (bp <= b + jb.COMB_STEP)]
-        assert w[0] == pytest.approx(a, rel=1e-9, abs=0) and w[-1] >= b
-        checked += 1
-    assert checked == 17
+    e = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice", vdd=VDD)
+    text = jb.kick_deck(e, 0.82, plan)
+    top = [ln for ln in text.splitlines() if ln.lower().startswith(("x1 ", "x2 "))]
+    assert top == ["x1 odtap_jitter_copy", "x2 odtap_jitter_copy"]
+    body = text[text.index(".subckt odtap_jitter_copy"):text.index(".ends odtap_jitter_copy")]
+    # the copy holds the whole top level: the supply, REF and the core; no kick is inside it
+    assert "\nVcore vdd 0" in body and "\nVref refsrc" in body and "\nXcore vdd 0 ref" in body
+    assert "\nIK" not in body
+    kicks = [ln for ln in text.splitlines() if ln.startswith("IK")]
+    assert kicks and all(ln.split()[2] == "x1.xcore.xline.x4_xa" for ln in kicks)
+    assert f".ic v(x1.vctrl) = 0.8200000 v(x2.vctrl) = 0.8200000" in text
+    save = next(ln for ln in text.splitlines() if ln.startswith(".save"))
+    assert "v(x1.xcore.p4)" in save and "v(x2.xcore.p4)" in save and "v(xcore.p4)" not in save
+    # no breakpoint pairs are needed: one run has one grid
+    assert "IAL" not in text
+    with pytest.raises(jb.BenchError, match="unbalanced"):
+        jb.two_copies(".subckt a 1 2\nR1 1 2 1k\nV1 1 0 1")
 
 
-def test_a_tooth_beside_a_pair_is_left_out_and_a_missing_time_is_refused():
-    t0 = 20e-9
-    src = jb.align_source([t0], [t0 + 2e-12, t0 + jb.COMB_STEP])
+def test_a_two_copy_record_splits_into_its_copies_and_a_garbled_one_is_refused(tmp_path):
+    f = tmp_path / "kick.txt"
+    t = np.arange(0, 1e-9, 1e-12)
+    write(f, t, {"x1.p0": np.sin(t * 1e10), "x2.p0": np.cos(t * 1e10),
+                 "x1.xcore.p4": t * 1e9, "x2.xcore.p4": 2 * t * 1e9})
+    a, b = jb.Record(f, VDD, copy="x1"), jb.Record(f, VDD, copy="x2")
+    assert np.array_equal(a.v("p0"), np.round(np.sin(t * 1e10), 6))
+    assert np.array_equal(b.v("p0"), np.round(np.cos(t * 1e10), 6))
+    assert b.v("xcore.p4")[500] == pytest.approx(2 * a.v("xcore.p4")[500], rel=1e-5, abs=0)
+    assert np.array_equal(a.t, b.t)
+    with pytest.raises(jb.ms.MeasureError):
+        a.v("x2.p0")                                  # the view holds its own copy only
+    # a copy that saves other nodes than the other, a column of neither copy, an absent copy
+    write(f, t, {"x1.p0": t, "x2.p8": t})
+    with pytest.raises(jb.BenchError, match="same nodes"):
+        jb.Record(f, VDD, copy="x1")
+    write(f, t, {"x1.p0": t, "x2.p0": t, "p0": t})
+    with pytest.raises(jb.BenchError, match="neither copy"):
+        jb.Record(f, VDD, copy="x1")
+    write(f, t, {"x1.p0": t, "x2.p0": t})
+    with pytest.raises(jb.BenchError, match="no columns"):
+        jb.Record(f, VDD, copy="x3")
+
+
+def test_a_missing_time_for_a_pair_is_refused():
+    src = jb.align_source([20e-9])
     bp = [float(x) for x in src.split("pwl(")[1].rstrip(")").split()[::2]]
-    assert bp == pytest.approx([0.0, t0, t0 + jb.ALIGN_GAP, t0 + jb.COMB_STEP], rel=1e-7, abs=0)
+    assert bp == pytest.approx([0.0, 20e-9, 20e-9 + jb.ALIGN_GAP], rel=1e-7, abs=0)
     with pytest.raises(jb.BenchError, match="finite"):
-        jb.align_source([t0, float("nan")])
-    with pytest.raises(jb.BenchError, match="finite"):
-        jb.align_source([t0], [float("nan")])
+        jb.align_source([20e-9, float("nan")])
