@@ -333,23 +333,25 @@ corner, every transient trap with at most 25 ps a step (200 a cycle):
   5 ps (about 1 mV of VCTRL, which moves no sensitivity measurably; the time step control scatters
   D by 1 to 2.5 ps from one transient to the next, so a tighter tolerance or a parabola through
   the points would fit that scatter); Kd = dD/dVCTRL from its two points farthest apart;
-- **the impulse sensitivities**: two transients of 45 cycles, VCTRL on the loop capacitor (charged
-  by .ic to the lock point, the pump present, its switches off), one with charge kicks and its
-  twin with the same PWL kick sources at zero amplitude (the same breakpoints, so identical up to
-  the first kick). Every launch from the fifth on is kicked: cell 4's starved nodes XA (N-starved,
+- **the impulse sensitivities**: one transient of 45 cycles that holds the circuit twice (its
+  whole top level, supply and REF sources included, as two instances of one subcircuit), VCTRL of
+  each on its loop capacitor (charged by .ic to the lock point, the pump present, its switches
+  off): the charge kicks go into one copy, the other is their twin. One run has one time grid,
+  so the twin takes exactly the kicked copy's time points, and the two copies are identical up to
+  the first kick. Every launch from the fifth on is kicked: cell 4's starved nodes XA (N-starved,
   falling) and XB (P-starved, rising) at 8 phases over their ramps with 0.5 fC, tap P4 at 3
-  phases over its edge with 2 fC, and, a nanosecond or more earlier in the same launch, the
+  phases over its edge with 0.5 fC, and, a nanosecond or more earlier in the same launch, the
   combiner's output OUTC, the output buffer's N1, N2 and CLKOUT at 3 phases over the edge that
   CLKOUT's rise after P1 takes (0.5, 1, 2 and 5 fC); each phase with +q and then -q, XA and XB once
   more with +2q. A kick's shift is read on the kicked node's own crossing (or, for a kick that ends
   after it, on the next stage's) timed against the edge that drives its stage in the same launch
-  (P3 for XA, cell 4's M for XB, ...), the kicked run's interval less the twin's; Gamma =
+  (P3 for XA, cell 4's M for XB, ...), the kicked copy's interval less the twin's; Gamma =
   (s(+q) - s(-q)) / 2q. The bench fails where s(+q) + s(-q) exceeds 5 % of a node's largest
-  s(+q) - s(-q), or where s(+2q) is off s(+q) - s(-q) by more than 5 %. A pair of breakpoints 1 ps
-  apart before each kick and one after it, the same in both runs, give them the same time steps
-  again (after a kick the kicked run's steps otherwise sit up to a few ps from the twin's for the
-  rest of the run; the note "Jitter bench: the kick's shift was read on the whole line delay against other
-  launches");
+  s(+q) - s(-q), or where s(+2q) is off s(+q) - s(-q) by more than 5 %. Until 4a80775 the twin was
+  a run of its own, realigned to the kicked run by breakpoints; at ff_cold the two runs still took
+  their own grids and a kicked run's launch came 1 to 5 ps early or late against the twin's before
+  its own kicks (the note "Jitter bench: at ff_cold the time step control made every cycle
+  differ");
 - **the bias lines' sensitivities**: two transients of 24 cycles, VCTRL held, current steps of
   5 uA into VBN (+, then -) and then into VBP (+, then -), and their zero-step twin; each level's
   change of D (the sum of its eight hops, launches 3 and 4 after the change) and of VBN's and VBP's

@@ -1,4 +1,4 @@
-# Jitter bench: at ff_cold the time step control made every cycle differ (open)
+# Jitter bench: at ff_cold the time step control made every cycle differ
 
 **Seen.** `signoff sim signoff/odtap.toml jitter --corner ff_cold --out
 build/run-jitter-ff_cold-b2b31d2` at b2b31d2 (the drawn line extracted, band 11, trim 0, lock VCTRL 0.861695 V) exited with "kick on
@@ -49,3 +49,77 @@ measurably. The runs at e85bb45 and later reached the lock at ff_cold in three t
 = +2.8 ps at 0.861338 V). Their kicks (e85bb45, before the breakpoint pair after each kick) still
 missed the 5 % cancel test on XB (12.7 %), OUTC, N2 and CLKOUT; the final bench has not been run
 to its end at ff_cold (open).
+
+**The floor of the kick readings at ff_cold (CI at 2c7fa5b).** CI's run at 2c7fa5b (`.ci/run`,
+`signoff run signoff/odtap.toml`; the drawn line extracted, band 11, trim 0, lock VCTRL 0.862101
+V) stopped at ff_cold on XB's cancel test (5.3 %). Its kick and twin records read again with the
+bench's functions and the gates lifted: XA 3.4 %, XB 5.3 %, P4 13.2 %, OUTC 10.4 %, N1 5.8 %, N2
+6.6 %, CLKOUT 122 % (CLKOUT at its crossing +q -0.732 ps, -q -0.073 ps). The time points of the two
+runs, compared after the pair that follows each kick: both take the same doubling steps from 0.1
+ps up to about 20 ps, then the truncation-error control cuts a step in one of them (on CLKOUT's
+-q launch the kicked run took 16.3 ps where the twin took 20.5 ps) and from there to the read
+edge the two grids sit 0.1 to 4 ps apart, at 25 ps a step. And before the kicks of a launch the
+kicked run was already 1 to 5 ps early or late against the twin at every edge of the line (P0,
+P3, cell 4's M; a scratch run of a shortened plan, below), though no kick of that launch had come
+yet: the grid's placement of each edge, added up since the two runs' grids last parted. A kick
+is fixed in time, so in the kicked run it met its edge up to that far from the phase the twin
+gives it; on a fast node, whose Gamma falls steeply within a few ps of its crossing, the +q and
+-q readings then sample Gamma at different phases and do not cancel.
+
+**Scratch runs of a shortened plan** (not committed: a script that builds the bench's kick and
+twin decks with XB at -1.3 and -0.8 R, P4, OUTC, N1 and CLKOUT at their crossing, +q and -q each,
+launches 5 to 10, 11 cycles; CI's lock transient at 2c7fa5b, its header and netlist at ff_cold;
+one ngspice each). |s(+q) + s(-q)| against the same phase's s(+q) - s(-q), %:
+
+| run | XB -1.3 R | XB -0.8 R | P4 | OUTC | N1 | CLKOUT | time points |
+|---|---|---|---|---|---|---|---|
+| the bench as at 42d65e0 | 3.0 | 28.4 | 12.0 | 28.0 | 8.4 | 41.1 | 3193 |
+| teeth 25 ps apart from each kick's end to its read edges | 1.0 | 9.8 | 2.4 | 0.2 | 3.3 | 7.6 | 3502 |
+| teeth 25 ps apart from each kick's first pair (the drive edge too) | 1.8 | 6.0 | 10.7 | 1.4 | 2.1 | 6.6 | 3762 |
+| the same, teeth 12.5 ps apart | 4.5 | 0.0 | 9.8 | 1.8 | 3.5 | 2.9 | 4467 |
+| teeth 25 ps apart from the first pair, `.option reltol=1e-4`, P4 1 fC | 1.3 | 0.8 | 8.4 | 2.1 | 2.6 | 3.8 | 6765 |
+| the same, teeth 12.5 ps apart | 0.9 | 0.0 | 5.3 | 2.0 | 1.9 | 2.9 | 7400 |
+
+The combs over the read windows removed most of the floor on the combiner and the buffer but not
+all of it, and a kicked run's launch still started 1 to 3 ps away from the twin's (the edges
+before the window). In the last run P4's +q and -q kicks met their edges at the same phase of
+both runs (11.2 and 11.4 ps after the crossing, the twin's phase less the kicked run's lead at
+the drive edge) and still left +0.12 ps (5.3 %) at 1 fC, against +0.64 to +0.67 ps (9.8 to 10.7 %)
+at 2 fC on the two combs before: a part that grows as the square of the charge (P4's kick at its
+crossing, read on cell 5's XA). A kick deck of the shortened plan took 208 s of CPU as at
+42d65e0, 215 to 235 s with the combs, and about 1.5 times that with reltol 1e-4.
+
+**Attempt 1: the comb over the whole run (4a80775).** A comb of breakpoints from the first kick's
+pair to the run's end, teeth 25 ps apart and the same in both runs (align_source), so that each
+launch of the two runs starts on the same grid and stays on it; P4 at 0.5 fC. `MODEL_BENCH_JOBS=2
+signoff sim signoff/odtap.toml jitter --corner ff_cold --out build/jit-ffc-4a80775` at 4a80775 (the
+drawn line extracted; the same lock point as CI's, 0.862101 V, D - T = -1.143 ps). Its kick and
+twin records were read with the bench's functions and the gates lifted once both had ended, and
+the run was then stopped in its bias steps to give its core to attempt 2: the cancel figure of
+each node XA 1.6 %, XB 0.5 %, P4 2.6 %, OUTC 6.0 %, N1 2.6 %, N2 0.9 %, CLKOUT 0.6 %; twice the
+charge 1.001 (XA) and 0.998 (XB) of s(+q) - s(-q). CLKOUT at its crossing read -0.635 / +0.634 ps
+(CI: -0.732 / -0.073). Only OUTC missed, at the phase after its crossing (+0.018 / -0.070 ps
+against its largest difference 0.857 ps). The cost: 40517 time points in the kick run against CI's
+13497, 1226 s of wall time for it and 1210 s for the twin beside other runs on the machine (CI's
+811 and 802 s), and at tt (`signoff sim signoff/odtap.toml jitter --corner tt --out
+build/jit-tt-4a80775`, stopped in its twin run) 40059 points and 1145 s against CI's 12632
+points and 417 s of CPU: after each tooth ngspice starts again from a tenth of its last step, so a
+tooth costs 4 to 5 time points where tt's control takes one. That is over the bench's budget at
+tt (about 2.7 times the kick runs' cost).
+
+**Attempt 2: the twin as a second copy in the same run (38711b4).** The kick transient holds the
+circuit twice (its whole top level, the supply and REF sources included, as two instances of one
+subcircuit), the kicks into one copy only: one run has one time grid, so the twin takes exactly
+the kicked copy's time points, and no breakpoint pair or comb is needed (both taken out of the
+kick deck; the bias steps keep their pairs). The two copies were identical to the last digit
+written up to the first kick (a 3.5 ns scratch run of the deck at tt, and the bench's twin check
+in each run below). `MODEL_BENCH_JOBS=2 signoff sim signoff/odtap.toml jitter --corner ff_cold
+--out build/jit-ffc-38711b4` at 38711b4 (the drawn line extracted; lock 0.862101 V, D - T =
+-1.143 ps, 4 search transients) passed: rj_ps 0.991. The cancel figure of each node XA 1.1 %, XB
+2.8 %, P4 3.0 %, OUTC 4.6 %, N1 2.0 %, N2 2.5 %, CLKOUT 0.4 % (the worst, OUTC, at the phase after
+its crossing: +0.045 / -0.089 ps against its largest difference 0.955 ps; attempt 1 read 6.0 % at
+the same phase, so it is the closest to the bound and the first to watch); twice the charge 0.995
+(XA) and 1.005 (XB) of s(+q) - s(-q). CLKOUT at its crossing read -0.709 / +0.709 ps. The kick
+run: 12052 time points (CI's kick run at 2c7fa5b 13497), 1452 s of CPU against CI's 714 + 701 s
+for its kick and twin runs; the whole bench 2710 s of ngspice CPU against 2660 s in CI (which
+stopped after all its decks had run), 1.02 times.
