@@ -78,3 +78,10 @@ the sign read 7.6 % (-33.5 / +39.2 ps on VBN), a curvature of D in the bias at 5
 printed, not gated, since bfed0e3. `signoff sim signoff/odtap.toml jitter --corner ss_hot --out
 build/jitter-ss_hot` at bfed0e3 passed: rj_ps 1.106, the pairs cancelled to 3.3 % and better.
 ff_cold has not been run to its end on the final bench.
+
+**Later (38711b4).** The breakpoint pairs around each kick are gone from the kick transient: the
+twin is now a second copy of the circuit in the kicked run itself, so both take the same time
+points by construction. At ff_cold the pairs had not been enough: the two runs still parted
+between kicks and a kicked run's launch reached its kick 1 to 5 ps early or late against the twin
+(the note "Jitter bench: at ff_cold the time step control made every cycle differ"). The bias
+steps keep their pairs.
