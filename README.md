@@ -395,82 +395,79 @@ loads). An echo of a kicked edge on the next launch is not added: with every lau
 echo that keeps the kick's sign would show in the next phase's pair as a part that does not
 cancel, and the runs' pairs cancel within the figures below.
 
-Figures (`signoff sim signoff/odtap.toml jitter --corner C --out build/jitter-C` at the commits in
-the table, one deck at a time (MODEL_BENCH_JOBS=1) beside other runs on the machine; the 150 MHz
-column `signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out
-build/jitter-tt-150`; the drawn line from its extracted layout, the other blocks from their
-schematics; an estimate from simulated sensitivities and device noise; a commit with '+changes' had
-only notes edited beside it, no code). **ff_cold has no figure**: see below.
+Figures (`MODEL_BENCH_JOBS=J signoff sim signoff/odtap.toml jitter --corner C --out
+build/jit-C-38711b4` at 38711b4, J = 2 at ff_cold and 1 at tt and ss_hot, beside other runs on the
+machine; the drawn line from its extracted layout, the other blocks from their schematics; an
+estimate from simulated sensitivities and device noise). The 150 MHz column was not run at
+38711b4.
 
 | figure | tt | ss_hot | ff_cold | tt, 150 MHz (not the row) |
 |---|---|---|---|---|
-| rj (ps rms; the row at 200 MHz, at most 10) | 1.110 | 1.106 | no figure | no figure |
-| line cells (ps) | 0.949 | 0.999 | no figure | no figure |
-| bias lines VBN, VBP (ps) | 0.498 | 0.370 | no figure | no figure |
-| pump (ps) | 0.274 | 0.268 | no figure | no figure |
-| combiner and output buffer (ps) | 0.091 | 0.129 | no figure | no figure |
-| flicker share of rj^2, all (%, an upper bound) | 25.8 | 14.8 | no figure | no figure |
-| flicker share, line cells (%) | 7.4 | 3.6 | no figure | no figure |
-| N-starved stage over twice its floor up to (MHz) | 39.8 | 20 | no figure | no figure |
-| P-starved stage over twice its floor up to (MHz) | 0.794 | 0.501 | no figure | no figure |
-| band top of the integral (MHz) | 100 | 100 | no figure | no figure |
-| lock VCTRL (V) | 0.8198 | 0.7827 | no figure | no figure |
-| D - T at the lock point (ps) | -1.09 | +0.30 | no figure | no figure |
-| search transients | 3 | 3 | no figure | no figure |
-| Kd (ps/V, search) | -5921 | -4333 | no figure | no figure |
-| Icp (uA) | 31.42 | 38.47 | no figure | no figure |
-| C, odtap_cloop (pF) | 1.630 | 1.841 | no figure | no figure |
-| loop gain g a cycle | 0.1141 | 0.0905 | no figure | no figure |
-| t_rst, the bench's own PFD run (ps) | 213.8 | 284.5 | no figure | no figure |
-| int Gamma, XA (ps/uA) | 2.17 | 2.28 | no figure | no figure |
-| int Gamma, XB (ps/uA) | -2.15 | -2.20 | no figure | no figure |
-| int Gamma, P4 (ps/uA) | -0.390 | -0.693 | no figure | no figure |
-| +q / -q: worst part not cancelling (% of a node's largest difference) | 4.3 | 3.3 | no figure | no figure |
-| 2q against s(+q) - s(-q), XA | 1.008 | 1.000 | no figure | no figure |
-| 2q against s(+q) - s(-q), XB | 0.988 | 0.991 | no figure | no figure |
-| dD/dVBN (ps/mV) | -7.93 | -4.98 | no figure | no figure |
-| dD/dVBP (ps/mV) | 5.38 | 3.47 | no figure | no figure |
-| bias steps: part not following the sign (%) | 4.0 | 7.6 | no figure | no figure |
-| bias steps: read launches' spread (%) | 5.2 | 5.0 | no figure | no figure |
-| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | -125.3 | no figure | no figure |
-| band, trim | 01, 3 | 00, 7 | no figure | no figure |
-| commit | 84c723e+changes | bfed0e3+changes | no figure | no figure |
+| rj (ps rms; the row at 200 MHz, at most 10) | 1.102 | 1.107 | 0.991 | no figure |
+| line cells (ps) | 0.939 | 1.000 | 0.794 | no figure |
+| bias lines VBN, VBP (ps) | 0.498 | 0.370 | 0.541 | no figure |
+| pump (ps) | 0.274 | 0.269 | 0.228 | no figure |
+| combiner and output buffer (ps) | 0.090 | 0.127 | 0.083 | no figure |
+| flicker share of rj^2, all (%, an upper bound) | 26.0 | 14.8 | 37.6 | no figure |
+| flicker share, line cells (%) | 7.3 | 3.6 | 12.0 | no figure |
+| N-starved stage over twice its floor up to (MHz) | 39.8 | 20 | 63.1 | no figure |
+| P-starved stage over twice its floor up to (MHz) | 0.794 | 0.501 | 1 | no figure |
+| band top of the integral (MHz) | 100 | 100 | 100 | no figure |
+| lock VCTRL (V) | 0.8198 | 0.7827 | 0.8621 | no figure |
+| D - T at the lock point (ps) | -1.09 | +0.30 | -1.14 | no figure |
+| search transients | 3 | 3 | 4 | no figure |
+| Kd (ps/V, search) | -5921 | -4333 | -5242 | no figure |
+| Icp (uA) | 31.42 | 38.47 | 27.43 | no figure |
+| C, odtap_cloop (pF) | 1.630 | 1.841 | 1.427 | no figure |
+| loop gain g a cycle | 0.1141 | 0.0905 | 0.1007 | no figure |
+| t_rst, the bench's own PFD run (ps) | 213.8 | 284.5 | 165.2 | no figure |
+| int Gamma, XA (ps/uA) | 2.15 | 2.29 | 1.80 | no figure |
+| int Gamma, XB (ps/uA) | -2.13 | -2.19 | -1.56 | no figure |
+| int Gamma, P4 (ps/uA) | -0.384 | -0.689 | -0.228 | no figure |
+| +q / -q: worst part not cancelling (% of a node's largest difference) | 3.2 | 2.7 | 4.6 | no figure |
+| 2q against s(+q) - s(-q), XA | 1.000 | 1.007 | 0.995 | no figure |
+| 2q against s(+q) - s(-q), XB | 1.027 | 1.000 | 1.005 | no figure |
+| dD/dVBN (ps/mV) | -7.93 | -4.98 | -10.19 | no figure |
+| dD/dVBP (ps/mV) | 5.38 | 3.47 | 5.97 | no figure |
+| bias steps: part not following the sign (%) | 4.0 | 7.6 | 3.2 | no figure |
+| bias steps: read launches' spread (%) | 5.2 | 5.0 | 7.1 | no figure |
+| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | -125.3 | -126.0 | no figure |
+| band, trim | 01, 3 | 00, 7 | 11, 0 | no figure |
+| commit | 38711b4 | 38711b4 | 38711b4 | no figure |
 
-What the runs show, in place of what this section said before without a run behind it (that Gamma
-was good to a few %, an echo through the bias lines, and that flicker noise set the starved line's
-noise):
+What the runs show:
 
-- the +q and -q readings cancel to 4.3 % at tt, 3.3 % at ss_hot of each node's largest difference
-  (the worst node and phase; at most 5 %), and twice the charge gives 1.008 / 0.988 at tt, 1.000 /
-  0.991 at ss_hot of s(+q) - s(-q) on XA / XB: the readings follow the kick's sign and are linear
-  at these charges to that extent, and no echo of a kick on the next launch shows beyond it;
+- the +q and -q readings cancel to 3.2 % at tt, 2.7 % at ss_hot and 4.6 % at ff_cold of
+  each node's largest difference (the worst node and phase; at most 5 %; by node at ff_cold
+  XA 1.1 %, XB 2.8 %, P4 3.0 %, OUTC 4.6 %, N1 2.0 %, N2 2.5 %, CLKOUT 0.4 %: OUTC, at the phase after its crossing,
+  is the closest to the bound), and twice the charge gives 1.000 / 1.027 at tt,
+  1.007 / 1.000 at ss_hot and 0.995 / 1.005 at ff_cold of s(+q) - s(-q) on XA / XB: the readings
+  follow the kick's sign and are linear at these charges to that extent, and no echo of a kick on
+  the next launch shows beyond it;
+- with the twin in the kicked run, P4 at 0.5 fC and every other charge as before, tt's rj reads
+  1.102 ps (1.110 in CI at 2c7fa5b) and ss_hot's 1.107 ps (1.106): at tt every node's integral
+  of Gamma lies within 4 % of CI's (P4 -0.384 against -0.390 ps/uA at a quarter of its charge);
 - the flicker part (an upper bound: it counts the bias lines' thermal noise below VBN's pole as
-  slow) is 25.8 % of rj^2 at tt (the line cells' own part 7.4 % flicker), 14.8 % of rj^2 at ss_hot
-  (the line cells' own part 3.6 % flicker): the white noise of the starved stages, folded in once a
-  cycle, is most of rj; the N-starved stage's noise current stays over twice its white floor up to
-  the frequencies in the table, the loop removes the slow part of the whole line's delay and not of
-  each tap's share of it;
-- at 150 MHz (tt, the same band 01 and trim 3, CLKOUT at 600 MHz; not the row): no figure: its run
-  (`signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out build/jitter-tt-150`
-  at bfed0e3) had not finished by this commit;
+  slow) is 26.0 % of rj^2 at tt, 14.8 % at ss_hot and 37.6 % at ff_cold (the line cells'
+  own part 7.3, 3.6 and 12.0 % flicker): the white noise of the starved stages,
+  folded in once a cycle, is most of rj; the N-starved stage's noise current stays over twice its
+  white floor up to the frequencies in the table, the loop removes the slow part of the whole
+  line's delay and not of each tap's share of it;
 - the bias steps' part that does not follow the step's sign, a curvature of the line delay in
   the bias at 5 mV that the + and - difference removes from dD/dVBN and dD/dVBP, is printed, not
-  gated (4.0 % at tt; 7.6 % at ss_hot in the run at 84c723e, which stopped on it when it was a
-  gate).
+  gated.
 
-**ff_cold has no figure**: no run of the final bench at ff_cold finished by this commit (its runs
-at 8377613, 27bc8b9 and bfed0e3 were stopped, the first two when a later change made them stale,
-the last to give its core to the 150 MHz run). At e85bb45, before the breakpoint pair after each
-kick and the last charges, its kick pair cancelled to 4.3 % on XA (twice the charge 0.974), 2.9 %
-on P4 and 1.6 % on N1, but only to 12.7 % on XB, 17.4 % on OUTC, 22.5 % on N2 and 12.8 % on CLKOUT,
-above the 5 % the bench allows, so the row stays on signoff/pending until a run at ff_cold passes.
+Before 38711b4 ff_cold had no figure: CI's run at 2c7fa5b stopped on XB's cancel test (5.3 %),
+and re-read with the gates lifted its CLKOUT pair read -0.732 / -0.073 ps at the crossing (122 %).
+The kicked run and its twin, two runs, had taken their own time grids (the note "Jitter bench: at
+ff_cold the time step control made every cycle differ" has the runs).
 
-Cost (the CPU time of the bench's ngspice decks, one deck at a time beside other runs on the
-machine): tt 23.1 CPU-minutes and 24.1 minutes of wall time (84c723e: 3 search transients 168 s,
-the kick transient 417 s and its twin 372 s, the steps 187 s and their twin 179 s, .noise 40 s, the
-detector's run 22 s); ss_hot 22.2 CPU-minutes and 23.1 minutes of wall time (bfed0e3+changes);
-ff_cold's transients cost about twice tt's a cycle (e85bb45: search transients of 90 to 101 s
-against 52 to 58 s). The bench before (6e562e3) cost 23.2 CPU-minutes at tt.
+Cost (the CPU time of the bench's ngspice decks, beside other runs on the machine, at 38711b4):
+tt 26.2 CPU-minutes (CI at 2c7fa5b: 25.2; the kick run 872 s against 416 + 439 s for the kick
+and twin runs), ss_hot 22.4 (CI: 22.8; the kick run 722 s against 377 + 390 s), ff_cold
+45.2 (CI: 44.3 over the same decks, which it ran before it stopped; the kick run 1452 s against
+714 + 701 s). The kick run holds the circuit twice on one grid, so it costs about what the two
+runs did; it takes about twice one run's wall time, where the two could run side by side.
 
 ## Power by block
 

@@ -123,3 +123,20 @@ the same phase, so it is the closest to the bound and the first to watch); twice
 run: 12052 time points (CI's kick run at 2c7fa5b 13497), 1452 s of CPU against CI's 714 + 701 s
 for its kick and twin runs; the whole bench 2710 s of ngspice CPU against 2660 s in CI (which
 stopped after all its decks had run), 1.02 times.
+At tt (`MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml jitter --corner tt --out
+build/jit-tt-38711b4` at 38711b4) the bench passed with rj_ps 1.102 (1.110 in CI at 2c7fa5b): XA
+1.7 %, XB 3.2 % (at +0.2 R, the first phase read on YB), P4 1.1 %, OUTC 0.7 %, N1 0.8 %, N2 0.4 %,
+CLKOUT 1.1 %, twice the charge 1.000 (XA) and 1.027 (XB); its kick run 11206 time points and 872
+s of CPU (CI's kick and twin runs 416 + 439 s), the bench 1574 s (CI 1511 s). At ss_hot
+(`MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml jitter --corner ss_hot --out
+build/jit-ssh-38711b4` at 38711b4): XA 2.4 %, XB 2.7 %, P4 0.5 %, OUTC 0.5 %, N1 1.7 %, N2 1.0 %,
+CLKOUT 0.7 %, twice the charge 1.007 (XA) and 1.000 (XB) (its kick records read with the bench's
+functions once the kick run had ended; the bench's own figures below).
+The bench's own run there passed: rj_ps 1.107 (1.106 in CI at 2c7fa5b), its worst cancel figure
+2.7 %, its kick run 10834 time points and 722 s of CPU (CI's kick and twin runs 377 + 390 s), the
+bench 1342 s (CI 1367 s).
+
+**Result.** ff_cold passes the bench's own tests at 38711b4 with the gates as they were (5 %,
+5 %), no node dropped and every charge as before but P4's (2 fC to 0.5 fC, the reason above):
+rj_ps 0.991 at ff_cold, 1.102 at tt, 1.107 at ss_hot, each from the extracted line and the other
+blocks' schematics. Not run at 38711b4: the 150 MHz column at tt, and CI itself.
