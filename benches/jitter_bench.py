@@ -33,9 +33,10 @@ row reads it.
    the pump present, its switches off). The kicks go into KICKED only; TWIN is their
    zero-amplitude twin. One run has one time grid, so the twin takes exactly the kicked copy's
    time points and its solution is the kicked copy's but for the kicks (the two copies are
-   identical, to the last digit written, up to the first kick). From launch FIRST_KICK on every launch is kicked: a charge pulse
-   (KICK_EDGE rise and fall, KICK_TOP flat) on cell 4's starved node XA (falling, N-starved) or
-   XB (rising, P-starved) at RAMP_PHASES over its ramp, or on tap P4 at FAST_PHASES over its edge,
+   identical, to the last digit written, up to the first kick). From launch FIRST_KICK on every
+   launch is kicked: a charge pulse (KICK_EDGE rise and fall, KICK_TOP flat) on cell 4's starved
+   node XA (falling, N-starved) or XB (rising, P-starved) at RAMP_PHASES over its ramp, or on tap
+   P4 at FAST_PHASES over its edge,
    and in the same launch, a nanosecond or more before the line's kick, one on the combiner's
    output OUTC, the output buffer's N1, N2 or CLKOUT over the edge that the CLKOUT rise after P1
    takes. Each phase is kicked twice, +q and -q in successive launches; XA and XB once more with
@@ -514,7 +515,7 @@ class Record:
 
 
 def copy_view(w: dict, copy: str, path) -> dict:
-    """The columns of one copy of a two-copy record (pair_deck): time, and each v(COPY.node) as
+    """The columns of one copy of a two-copy record (kick_deck): time, and each v(COPY.node) as
     v(node). A record without that copy's columns, or whose two copies do not save the same
     nodes, is refused."""
     out, names = {}, {}
