@@ -398,42 +398,44 @@ cancel, and the runs' pairs cancel within the figures below.
 Figures (`MODEL_BENCH_JOBS=J signoff sim signoff/odtap.toml jitter --corner C --out
 build/jit-C-38711b4` at 38711b4, J = 2 at ff_cold and 1 at tt and ss_hot, beside other runs on the
 machine; the drawn line from its extracted layout, the other blocks from their schematics; an
-estimate from simulated sensitivities and device noise). The 150 MHz column was not run at
-38711b4.
+estimate from simulated sensitivities and device noise). The 150 MHz column: `MODEL_BENCH_JOBS=2
+signoff sim signoff/odtap.toml jitter --corner tt --at fref_mhz=150 --out build/jit-tt150-38711b4`
+at c11d7a8 (the bench as at 38711b4; its row is rj_150mhz_ps, 2.090, and no row reads it; its
+kicks cancel to 3.0 %, twice the charge 0.999 / 0.995; 1994 s of ngspice CPU).
 
 | figure | tt | ss_hot | ff_cold | tt, 150 MHz (not the row) |
 |---|---|---|---|---|
-| rj (ps rms; the row at 200 MHz, at most 10) | 1.102 | 1.107 | 0.991 | no figure |
-| line cells (ps) | 0.939 | 1.000 | 0.794 | no figure |
-| bias lines VBN, VBP (ps) | 0.498 | 0.370 | 0.541 | no figure |
-| pump (ps) | 0.274 | 0.269 | 0.228 | no figure |
-| combiner and output buffer (ps) | 0.090 | 0.127 | 0.083 | no figure |
-| flicker share of rj^2, all (%, an upper bound) | 26.0 | 14.8 | 37.6 | no figure |
-| flicker share, line cells (%) | 7.3 | 3.6 | 12.0 | no figure |
-| N-starved stage over twice its floor up to (MHz) | 39.8 | 20 | 63.1 | no figure |
-| P-starved stage over twice its floor up to (MHz) | 0.794 | 0.501 | 1 | no figure |
-| band top of the integral (MHz) | 100 | 100 | 100 | no figure |
-| lock VCTRL (V) | 0.8198 | 0.7827 | 0.8621 | no figure |
-| D - T at the lock point (ps) | -1.09 | +0.30 | -1.14 | no figure |
-| search transients | 3 | 3 | 4 | no figure |
-| Kd (ps/V, search) | -5921 | -4333 | -5242 | no figure |
-| Icp (uA) | 31.42 | 38.47 | 27.43 | no figure |
-| C, odtap_cloop (pF) | 1.630 | 1.841 | 1.427 | no figure |
-| loop gain g a cycle | 0.1141 | 0.0905 | 0.1007 | no figure |
-| t_rst, the bench's own PFD run (ps) | 213.8 | 284.5 | 165.2 | no figure |
-| int Gamma, XA (ps/uA) | 2.15 | 2.29 | 1.80 | no figure |
-| int Gamma, XB (ps/uA) | -2.13 | -2.19 | -1.56 | no figure |
-| int Gamma, P4 (ps/uA) | -0.384 | -0.689 | -0.228 | no figure |
-| +q / -q: worst part not cancelling (% of a node's largest difference) | 3.2 | 2.7 | 4.6 | no figure |
-| 2q against s(+q) - s(-q), XA | 1.000 | 1.007 | 0.995 | no figure |
-| 2q against s(+q) - s(-q), XB | 1.027 | 1.000 | 1.005 | no figure |
-| dD/dVBN (ps/mV) | -7.93 | -4.98 | -10.19 | no figure |
-| dD/dVBP (ps/mV) | 5.38 | 3.47 | 5.97 | no figure |
-| bias steps: part not following the sign (%) | 4.0 | 7.6 | 3.2 | no figure |
-| bias steps: read launches' spread (%) | 5.2 | 5.0 | 7.1 | no figure |
-| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | -125.3 | -126.0 | no figure |
-| band, trim | 01, 3 | 00, 7 | 11, 0 | no figure |
-| commit | 38711b4 | 38711b4 | 38711b4 | no figure |
+| rj (ps rms; the row at 200 MHz, at most 10) | 1.102 | 1.107 | 0.991 | 2.090 |
+| line cells (ps) | 0.939 | 1.000 | 0.794 | 1.673 |
+| bias lines VBN, VBP (ps) | 0.498 | 0.370 | 0.541 | 1.135 |
+| pump (ps) | 0.274 | 0.269 | 0.228 | 0.523 |
+| combiner and output buffer (ps) | 0.090 | 0.127 | 0.083 | 0.089 |
+| flicker share of rj^2, all (%, an upper bound) | 26.0 | 14.8 | 37.6 | 35.3 |
+| flicker share, line cells (%) | 7.3 | 3.6 | 12.0 | 9.0 |
+| N-starved stage over twice its floor up to (MHz) | 39.8 | 20 | 63.1 | 31.6 |
+| P-starved stage over twice its floor up to (MHz) | 0.794 | 0.501 | 1 | 0.794 |
+| band top of the integral (MHz) | 100 | 100 | 100 | 75 |
+| lock VCTRL (V) | 0.8198 | 0.7827 | 0.8621 | 0.6347 |
+| D - T at the lock point (ps) | -1.09 | +0.30 | -1.14 | -2.53 |
+| search transients | 3 | 3 | 4 | 4 |
+| Kd (ps/V, search) | -5921 | -4333 | -5242 | -12419 |
+| Icp (uA) | 31.42 | 38.47 | 27.43 | 12.31 |
+| C, odtap_cloop (pF) | 1.630 | 1.841 | 1.427 | 1.630 |
+| loop gain g a cycle | 0.1141 | 0.0905 | 0.1007 | 0.0938 |
+| t_rst, the bench's own PFD run (ps) | 213.8 | 284.5 | 165.2 | 213.8 |
+| int Gamma, XA (ps/uA) | 2.15 | 2.29 | 1.80 | 5.03 |
+| int Gamma, XB (ps/uA) | -2.13 | -2.19 | -1.56 | -4.25 |
+| int Gamma, P4 (ps/uA) | -0.384 | -0.689 | -0.228 | -0.367 |
+| +q / -q: worst part not cancelling (% of a node's largest difference) | 3.2 | 2.7 | 4.6 | 3.0 |
+| 2q against s(+q) - s(-q), XA | 1.000 | 1.007 | 0.995 | 0.999 |
+| 2q against s(+q) - s(-q), XB | 1.027 | 1.000 | 1.005 | 0.995 |
+| dD/dVBN (ps/mV) | -7.93 | -4.98 | -10.19 | -18.10 |
+| dD/dVBP (ps/mV) | 5.38 | 3.47 | 5.97 | 11.95 |
+| bias steps: part not following the sign (%) | 4.0 | 7.6 | 3.2 | 7.5 |
+| bias steps: read launches' spread (%) | 5.2 | 5.0 | 7.1 | 0.8 |
+| L(f) at 1 MHz (dBc/Hz, carrier 4 f_ref) | -125.5 | -125.3 | -126.0 | -120.6 |
+| band, trim | 01, 3 | 00, 7 | 11, 0 | 01, 3 |
+| commit | 38711b4 | 38711b4 | 38711b4 | c11d7a8 |
 
 What the runs show:
 

@@ -140,3 +140,8 @@ bench 1342 s (CI 1367 s).
 5 %), no node dropped and every charge as before but P4's (2 fC to 0.5 fC, the reason above):
 rj_ps 0.991 at ff_cold, 1.102 at tt, 1.107 at ss_hot, each from the extracted line and the other
 blocks' schematics. Not run at 38711b4: the 150 MHz column at tt, and CI itself.
+At 150 MHz (tt, band 01, trim 3; not the row): `MODEL_BENCH_JOBS=2 signoff sim signoff/odtap.toml
+jitter --corner tt --at fref_mhz=150 --out build/jit-tt150-38711b4` at c11d7a8 (the bench's code
+as at 38711b4) printed rj_150mhz_ps 2.090; its kicks cancelled to 3.0 % (XA 3.0, XB 2.6, P4 1.7,
+OUTC 0.6, N1 1.4, N2 0.3, CLKOUT 1.8 %; at bfed0e3 P4 had failed there with 6.1 % at 2 fC), twice
+the charge 0.999 / 0.995; 1994 s of ngspice CPU.
