@@ -1,7 +1,7 @@
 # odtap: the make targets. Every simulation runs through the sign-off command `signoff`
 # (installed on the machine; only its last line SIGNOFF PASS is a sign-off).
 #   make loop           the main job: the closed loop at the typical corner
-#   make check          the test command: pytest, then `signoff run` on each configuration
+#   make check          the test command: pytest and `signoff run` on each configuration, side by side
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
 #   make cases          remakes the loop post script's and the agreement metric's cases in tests/cases/
@@ -77,8 +77,6 @@ $(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call bench_corner,$(b),$(
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The whole sign-off of every configuration; fails on SIGNOFF FAIL or ERROR (OPEN: all that fails
-# is on signoff/pending, which is printed).
 # The drawn line: Magic in batch, from the kit's rc file (the script fails on any Tcl error).
 MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/odtap_vcdl.gds
@@ -102,21 +100,43 @@ jitter-plot: setup layout
 	@test -f $(JITTER_RUN)/spec/jitter/tt/psd.csv || signoff sim $(CONFIG) jitter --corner tt --out $(JITTER_RUN)
 	$(PYTHON) scripts/phase_noise_plot.py $(JITTER_RUN)
 
+# The whole sign-off of every configuration, the configurations side by side (signoff/vcdl.toml's
+# few short runs then take cores that signoff/odtap.toml's last benches and faults leave idle, in
+# place of running after it). Each run writes its own log, build/signoff-NAME.log, printed whole in
+# the configurations' order once every run has ended. Fails on SIGNOFF FAIL or ERROR, on a nonzero
+# exit, or on a run with no exit status (OPEN: all that fails is on signoff/pending, which
+# `make check` prints).
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# Starts every configuration's run in the background; each leaves its exit status in build/rc-NAME.
+define start_signoff_runs
+for cfg in $(SIGNOFF_CONFIGS); do n=$$(basename $$cfg .toml); rm -f build/rc-$$n; \
+  ( signoff run $$cfg > build/signoff-$$n.log 2>&1; echo $$? > build/rc-$$n ) & \
+done
+endef
+# Prints each run's log and judges it by its exit status and its last line.
+define judge_signoff_runs
+for cfg in $(SIGNOFF_CONFIGS); do n=$$(basename $$cfg .toml); \
+  echo "== signoff run $$cfg"; cat build/signoff-$$n.log; \
+  [ "$$(cat build/rc-$$n 2>/dev/null)" = 0 ] || status=1; \
+  last=$$(tail -n 1 build/signoff-$$n.log); \
+  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+done
+endef
+
 signoff: layout
-	@mkdir -p build; set -o pipefail; status=0; \
-	for cfg in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$cfg"; \
-	  signoff run $$cfg 2>&1 | tee build/signoff-$$(basename $$cfg .toml).log || status=1; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$cfg .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	done; exit $$status
+	@mkdir -p build; status=0; $(start_signoff_runs); wait; $(judge_signoff_runs); exit $$status
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 
-check: test
-	@mkdir -p build
-	@$(MAKE) --no-print-directory signoff; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# The test command: pytest beside the sign-off runs (its output into build/test.log, printed first).
+check: setup layout
+	@mkdir -p build; status=0; rm -f build/rc-test; \
+	( $(PYTHON) -m pytest -q tests > build/test.log 2>&1; echo $$? > build/rc-test ) & \
+	$(start_signoff_runs); wait; \
+	echo "== $(PYTHON) -m pytest -q tests"; cat build/test.log; [ "$$(cat build/rc-test 2>/dev/null)" = 0 ] || status=1; \
+	$(judge_signoff_runs); \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 plots: setup layout
 	signoff sim $(CONFIG) loop --corner tt
