@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-21 00:29 UTC, at c9164d9; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-21 09:10 UTC, at 926e059; verdicts: odtap PASS, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -93,7 +93,7 @@ Min and max are over the three corners, typ is tt; a row run at fewer corners sa
 | ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -48.05 | -45.1 | -44.49 |  | schematic | met on the schematic (stretch) |
 | static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | 1.285 | 3.881 | 5.637 |  | schematic | met on the schematic (stretch) |
 | model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 5.941 | 17.39 | 17.39 |  | model against the loop (schematic) | met on the schematic |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms |  |  |  |  | - | pending: estimated at tt and ss_hot, not at ff_cold: rj_ps 1.110 at tt (84c723e, build/jitter-tt) and 1.106 at ss_hot (bfed0e3, build/jitter-ss_hot), the jitter bench (+q/-q charge kicks in every launch read on the kicked node's crossing against a zero-amplitude twin, bias steps against a zero-step twin, .noise; line extracted); at ff_cold the bench's final code has not run to its end, and at e85bb45 its +q/-q readings missed the 5 % cancel test on XB, OUTC, N2 and CLKOUT by 12.7 to 22.5 % (the note "Jitter bench: the kick's shift was read on the whole line delay against other launches"); the figure at 150 MHz failed the same test on P4 (6.1 %) |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.9907 | 1.102 | 1.107 |  | estimate: .noise and transient sensitivities (schematic) | met on the schematic |
 | bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.529 | 1.869 | 1.914 |  | model (blocks: schematic) | met on the schematic |
 | bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 2.522 | 3.666 | 4.223 |  | model (blocks: schematic) | met on the schematic |
 | lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 1.155 | 1.155 | 2.193 |  | model (blocks: schematic) | met on the schematic |
@@ -150,12 +150,12 @@ The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal refe
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| rj_ps | 1.11 | 1.106 | no figure (pending) |
-| rj_line_ps | 0.9486 | 0.9989 | no figure (pending) |
-| rj_bias_ps | 0.4983 | 0.3699 | no figure (pending) |
-| rj_pump_ps | 0.2743 | 0.2685 | no figure (pending) |
-| rj_comb_ps | 0.09131 | 0.1286 | no figure (pending) |
-| flicker_share_pct | 25.79 | 14.81 | no figure (pending) |
+| rj_ps | 1.102 | 1.107 | 0.9907 |
+| rj_line_ps | 0.9393 | 0.9998 | 0.7938 |
+| rj_bias_ps | 0.4983 | 0.3699 | 0.5411 |
+| rj_pump_ps | 0.2743 | 0.2685 | 0.2275 |
+| rj_comb_ps | 0.09033 | 0.1268 | 0.08267 |
+| flicker_share_pct | 26.05 | 14.78 | 37.61 |
 
 ## Power by block
 
@@ -212,7 +212,6 @@ The control logic after the kit's OpenROAD flow (routed, filled). The plot's own
 
 Every row not met and every part not built stands in signoff/pending, in its words:
 
-- **odtap:spec:random_jitter**: estimated at tt and ss_hot, not at ff_cold: rj_ps 1.110 at tt (84c723e, build/jitter-tt) and 1.106 at ss_hot (bfed0e3, build/jitter-ss_hot), the jitter bench (+q/-q charge kicks in every launch read on the kicked node's crossing against a zero-amplitude twin, bias steps against a zero-step twin, .noise; line extracted); at ff_cold the bench's final code has not run to its end, and at e85bb45 its +q/-q readings missed the 5 % cancel test on XB, OUTC, N2 and CLKOUT by 12.7 to 22.5 % (the note "Jitter bench: the kick's shift was read on the whole line delay against other launches"); the figure at 150 MHz failed the same test on P4 (6.1 %)
 - **drawn.odtap_pfd**: the detector is not drawn yet: signoff/pfd.limits.toml (a byte copy of the locked file, row pfd_updn_skew) has no configuration signoff/pfd.toml, no layout and no extracted bench
 - **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
 - **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench

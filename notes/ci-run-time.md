@@ -841,3 +841,32 @@ process of about 1500 s at ff_cold); the model and pump benches simulate the ret
 their pump decks, so their growth (18 to 60 %) is not the machine's alone; the loop's and the agreement's own CPU on the retimed
 detector was not measured apart. Not tried yet: the jitter kick deck's launches split over two
 in-run-twin decks that run side by side; the flow at fewer threads while the line benches run.
+
+## The run at 926e059: the configurations side by side, 74.7 minutes
+
+make check started pytest and each configuration's `signoff run` side by side, where before it
+ran them one after the other (pytest, then signoff/odtap.toml, then signoff/vcdl.toml). The
+tree was that of 2c7fa5b, plus the jitter bench's in-run twin (branch jitff). `.ci/run` ran on a
+clean clone of 926e059, with shared/ beside it, an empty HOME and CI=true. It printed 4483 s (74.7
+minutes) and 535.5 core-minutes, against 4757 s and 517.8 at 2c7fa5b.
+- pytest took 174.5 s beside the sign-off runs, against 112 s alone.
+- signoff/vcdl.toml's run ended after 9 minutes, its spec group taking 502 s (328 alone).
+- signoff/odtap.toml's spec group took 3916 s (3742 at 2c7fa5b) and its faults 558 s (677).
+- The faults group now ran with nothing else beside it, and signoff/vcdl.toml no longer ran after it.
+- Two scratch ngspice decks ran beside the run at nice 19, outside the project (the pump's charge
+  split of an agreement run at ff_cold, 52 cycles). They took cycles only where CI left them idle:
+  about 110 s of CPU each by the 65th minute, then the rest (about 20 minutes each) while the
+  spec group's last benches and the faults ran.
+
+Each bench's wall time in that run (first and last file of its folder; at 2c7fa5b in brackets):
+- loop 2077 / 2535 / 1842 s at tt / ss_hot / ff_cold (2003 / 2492 / 1760);
+- agreement 2853 / 2892 / 3018 (2684 / 2731 / 2837);
+- jitter 1903 / 1744 / 2082 (1399 / 1257 / 1772). Its kick deck now holds the circuit twice in one
+  process;
+- model 601 / 590 / 734 (462 / 512 / 703);
+- pump 258 / 233 / 261 (231 / 272 / 264);
+- line 433 / 433 / 479 (451 / 452 / 508);
+- flow 355 (329); logic 60.
+So the line bench, whose circuits are the same, took 4 to 6 % less time than at 2c7fa5b. In the run
+at 25be9c4 it took 39 to 45 % more. That growth came with that tree's content (the retimed detector
+and the host-clock logic, with the flow at four libraries), not with the jitter bench's twin.
