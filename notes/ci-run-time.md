@@ -868,5 +868,6 @@ Each bench's wall time in that run (first and last file of its folder; at 2c7fa5
 - line 433 / 433 / 479 (451 / 452 / 508);
 - flow 355 (329); logic 60.
 So the line bench, whose circuits are the same, took 4 to 6 % less time than at 2c7fa5b. In the run
-at 25be9c4 it took 39 to 45 % more. That growth came with that tree's content (the retimed detector
-and the host-clock logic, with the flow at four libraries), not with the jitter bench's twin.
+at 25be9c4 it took 39 to 45 % more. That run also had the jitter bench's twin, so the twin was not
+what made it grow. What did was not separated. The rest of that tree was the retimed detector and
+the host-clock logic, with the flow at four libraries.
