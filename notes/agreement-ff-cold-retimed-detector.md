@@ -57,3 +57,64 @@ but the blank's inverters out), and a check that the step's fit at ff_cold reads
 is on land20 (the landing of the host-clock logic, with make loop-pfden, make loop-fallback and
 make loop-comp-switch run again on it at bc4f7f7) and jitff (the in-run twin), and the merge of
 both is ci-25be9c4.
+
+**Scratch runs after the CI run at 926e059** (outside the project; decks taken from the agreement
+folders of the CI runs at 25be9c4 (retimed detector) and 926e059 (main's detector). Their
+includes point at copies of each run's header and cells, and only saves were added. All at
+ff_cold unless named.)
+
+1. *The pump alone after a DN error, 52 cycles.* These are the agreement run's pump charge-split decks
+   (pump_base and pump_err), run for 52 cycles in place of 6. Saved: VREP, X, NB and VDUM. VCTRL
+   falls by 5.23 mV by the second cycle after the 300 ps error, then comes back by +0.058,
+   +0.026, +0.011 and +0.008 mV a cycle, and from the 15th cycle on by a steady +0.0022 mV a cycle.
+   NB settles 2.6 mV lower within four cycles. So the compensated pump has no slow mode of its own
+   of the size that the closed loop shows (below).
+2. *The detector and pump's charge against a held phase error.* These use the same deck with
+   VCTRL held at 0.85862 V and REF and FB from kit buffers, FB late by e, 14 cycles; the charge is
+   the mean over cycles 6 to 12 of i(VCTRL's source). In fC a cycle, for e from -10 to +30 ps:
+
+   | e (ps) | -10 | -5 | -2 | 0 | 2 | 5 | 10 | 20 | 30 |
+   |---|---|---|---|---|---|---|---|---|---|
+   | main's detector | -0.270 | -0.118 | -0.042 | 0.046 | 0.079 | 0.169 | 0.309 | 0.607 | 0.880 |
+   | retimed detector | -0.246 | -0.100 | -0.029 | 0.010 | 0.059 | 0.187 | 0.300 | 0.588 | 0.853 |
+
+   Above 10 ps the slope is 0.028 fC/ps, which is Icp (27.4 uA at code 0). Within 5 ps of zero the
+   local slope goes from 0.017 to 0.044 fC/ps with main's detector, and from 0.020 to 0.043 with
+   the retimed one. So the charge is not linear in the error near lock, by up to 1.6 times. The
+   model takes it as linear (Icp times the widths' difference).
+3. *The agreement's closed step deck with the pump's nodes saved* (118 cycles, the step at cycle
+   88; main's and the retimed detector at ff_cold, the retimed at tt; about 25 minutes each, three
+   side by side on an idle machine, alike to within a minute).
+   - Before the step, the retimed detector's loop holds VCTRL 0.858613 V, with phase error
+     +3.78 ps and UP - DN +4.20 ps. Main's holds 0.859357 V, with -0.85 and -0.84 ps. The same
+     band and code (11, 0) start from the same VCTRL. So at this operating point the retiming moves
+     the lock by 0.74 mV and the error by 4.6 ps. The pfd bench's updn_skew moved by 0.74 ps
+     (1.32 to 2.06).
+   - In the closed loop, the charge a cycle (C dV, C = 1.596 pF) for each ps of UP - DN above its
+     value before the step is:
+     - 0.019 mV/ps (0.030 fC/ps) while that excess is over 10 ps (the pump's slope, item 2);
+     - 0.013 mV/ps at 10 ps, 11 cycles after the step;
+     - 0.05 to 0.06 mV/ps at 1 to 4 ps, 15 to 20 cycles after the step. That is 2.6 times
+       item 2's local slope, or about 0.17 fC a cycle more than the pump gives for that error
+       with VCTRL held.
+   - The retimed detector's loop at tt shows the same (0.018 mV/ps, then 0.013, then 0.05 at
+     1 ps). Main's loop at ff_cold dips to 0.0074 mV/ps 16 cycles after the step, then rises to
+     0.028 by 27 cycles, while VCTRL creeps in at about 0.07 mV a cycle. So in every run the
+     transistor loop's charge has a part that changes sign over 10 to 30 cycles. Its phase is
+     not the same in the two detectors. That phase sets the fitted time constant: 33.6 against
+     47.9 ns, where the model reads 42.6 in both.
+   - Through that tail the sink's gate NB lies 0.3 to 0.8 mV under the value it holds at the same
+     VCTRL when settled. The pump's source gate (IREF) lies 0.4 mV over its own. Both come back over
+     about 20 cycles. Taken alone, as current times pulse width, they account for about a tenth
+     of the extra charge. The rest was not found. What is left to probe: the line's bias and its
+     charge back into VCTRL as the line switches, and the VDUM follower (VDUM - VCTRL moved from
+     1.86 to 2.10 mV through the tail).
+
+**What follows for the fix (not done).**
+- The retimed detector moves the loop's lock by 4.6 ps at ff_cold in the loop, against 0.74 ps in
+  the pfd bench. Its REF and FB paths should be balanced as the loop drives them, from P0 and P8,
+  before the loop's timing is judged again.
+- The model's pump is linear near lock, and item 2 shows that the circuit's is not. A measured
+  charge against error about the step's operating point would bring that into the model. It costs
+  a block deck of about 30 cycles a corner. It would not bring in the slow part of item 3, which
+  no block deck has shown yet.
