@@ -118,3 +118,22 @@ ff_cold unless named.)
   charge against error about the step's operating point would bring that into the model. It costs
   a block deck of about 30 cycles a corner. It would not bring in the slow part of item 3, which
   no block deck has shown yet.
+
+**Where the lock shift comes from** (more scratch runs of the same closed deck at ff_cold, 60 cycles
+with no step). Between main's detector and the retimed one, odtap_pfd's netlist differs only in
+the enable path: the retiming flip-flop, its clock inverters on ck_u, the D-side copy on ck_d, the
+blanking inverters and the EN inverter's input. The rest of cells.spice and the deck are the same.
+- *The clock inverters' inputs cut* (XMNECK1/XMPECK1 on ck_u and XMNDCK1/XMPDCK1 on ck_d taken out;
+  eckb and dckb driven by one ideal falling edge at 5 ns, which clocks EN = 1 in once): the loop
+  locks at VCTRL 0.859363 V with error -0.80 ps and UP - DN -0.88 ps. Main's detector gives
+  0.859357 V, -0.85 and -0.84 ps. So the whole 4.6 ps comes from the two clock inverters on ck_u
+  and ck_d, even though they are a matched pair.
+- Both the REF-to-UP and the FB-to-DN delays grow by the same 4.7 ps with them (195.4 and 195.7 ps,
+  against 190.7 and 190.75 ps with main's detector). So the detector's two paths stay balanced to
+  0.3 ps, and the shift is in the charge that the pump needs for balance with the pulses 4.7 ps
+  later. It is not a skew between the paths. What in the pump or the line makes the balance
+  depend on that timing was not found.
+- The enable nodes, once locked: eqb, a dynamic node of the TSPC flip-flop, swings from -0.20 V to 0
+  each cycle as eck falls and rises, with eqbd of the D-side copy alike. enr stays within 10 mV of
+  VDD. enb, which clears both masters, stays within 11 mV of ground, with glitches from 0.05 to
+  0.4 ns after P0. So the enable stays on and does not toggle the detector.
