@@ -137,3 +137,35 @@ blanking inverters and the EN inverter's input. The rest of cells.spice and the 
   each cycle as eck falls and rises, with eqbd of the D-side copy alike. enr stays within 10 mV of
   VDD. enb, which clears both masters, stays within 11 mV of ground, with glitches from 0.05 to
   0.4 ns after P0. So the enable stays on and does not toggle the detector.
+
+**Attempt: the enable clock at the detector's inputs (branch land20b, 7ccf23f and 5154ff9).** This
+is land20 merged with main at 926e059. odtap_pfd's enable clock inverter now sits on REF itself and
+its copy on FB, with neither on ck_u nor ck_d. The blanking inverters went from l = 0.6 to 0.67 to
+keep the blank. The runs are `signoff sim signoff/odtap.toml BENCH --corner C --out build/v-...`
+at 5154ff9 (the loop at tt and ff_cold, and the agreement, ran at 7ccf23f, whose blank was
+shorter; neither starts inside the blank), side by side on an otherwise idle machine:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pfd: en_delay_ps (before: 629.6 / 875.3 / 466.3) | 622.66 | 879.67 | 455.93 |
+| pfd: t_rst_ps, updn_skew_ps | 211.54, 0 | 284.16, 0 | 161.69, 0 |
+| loop: locked, spe_ps | 1, 4.057 | 1, 5.674 | 1, 0.649 |
+| loop: ref_spur_dbc | -50.08 | -51.15 | -56.06 |
+| loop: updn_skew_ps | | | 0.65 |
+| agreement: step_error_pct (at most 20) | **23.52** | 7.13 | 17.61 |
+| agreement: tau_tr / tau_model (ns) | 35.42 / 43.75 | 59.96 / 64.23 | 50.60 / 42.57 |
+
+For comparison, CI at 926e059 (main's detector) read spe 3.881 / 5.637 / 1.285 ps, spur -45.1 /
+-44.49 / -48.05 dBc and agreement 17.39 / 5.941 / 11.11 %. CI at 25be9c4 (the enable clock on
+ck_u and ck_d) read spe 4.101 / 5.686 / 2.029 ps and agreement 19.31 / 8.28 / 26.63 %.
+
+So the lock point at ff_cold comes back, and ff_cold meets its agreement with room. tt then misses
+at 23.52 %. The transistor loop's time constant at tt has read 37.27, 36.67 and 35.42 ns across the
+three detectors, and at ff_cold 47.89, 33.62 and 50.60 ns. The model's has stayed at 43.75 and
+42.57. A change of a few ps in the detector's timing moves the figure by 6 to 15 points. The model
+is 17 % slow at tt even with main's detector. So the row stands on a state of the transistor loop
+that the model does not hold (item 3 above; "The transistor loop's slower state" in the note "Model
+agreement: the step"), and no detector change alone will keep it met at every corner. What comes
+next is that state, found in the circuit and taken into the model or out of the circuit, with the
+enable clock kept at the inputs (land20b). Started at 5154ff9 on that branch and not finished by
+this commit: `make loop-fallback`, `make loop-comp-switch` and `make loop-pfden`.
