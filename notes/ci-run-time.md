@@ -871,3 +871,10 @@ So the line bench, whose circuits are the same, took 4 to 6 % less time than at 
 at 25be9c4 it took 39 to 45 % more. That run also had the jitter bench's twin, so the twin was not
 what made it grow. What did was not separated. The rest of that tree was the retimed detector and
 the host-clock logic, with the flow at four libraries.
+
+The retimed detector's own cost: the agreement's closed step deck at ff_cold (118 cycles) took
+the same time with main's detector as with the retimed one, about 25 minutes each. They ran side
+by side on an otherwise idle machine after the run at 926e059, and ended 46 s apart (the note
+"Model agreement missed at ff_cold once the detector retimed EN", scratch runs item 3). So that
+detector does not cost the loop decks measurably more. The growth of every bench at 25be9c4 was
+not the detector's ngspice time.
