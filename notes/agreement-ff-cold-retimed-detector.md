@@ -169,3 +169,24 @@ agreement: the step"), and no detector change alone will keep it met at every co
 next is that state, found in the circuit and taken into the model or out of the circuit, with the
 enable clock kept at the inputs (land20b). Started at 5154ff9 on that branch and not finished by
 this commit: `make loop-fallback`, `make loop-comp-switch` and `make loop-pfden`.
+
+**Two more scratch runs at tt (main's detector, CI at 926e059's folders):**
+- *The line alone.* These are the agreement's kernel decks (kern_base and kern_vstep: band 01, VCTRL
+  held, stepped by -4 mV at 18.7 ns in the second), run to 220 ns in place of 55 ns. The step's
+  change of D reaches 24.59 ps by the third edge after it and 24.72 by the sixth. It then creeps
+  by +0.03 ps over the next 30 edges. So the line's answer to a VCTRL step has no slow part, to
+  0.1 %.
+- The unstepped line's own delay drifts with VCTRL held: 5012.56 ps at the fourth edge, 5011.39
+  at the 42nd. That is -1.2 ps over 200 ns, about 0.03 ps a cycle and slowing. It is a state of the line
+  from its start, outside any step. It fits the closed loop's drift before the step at tt. There
+  VCTRL fell by 0.09 mV over cycles 12 to 84, about 0.5 ps of delay at the line's gain.
+- *The closed step deck* (120 cycles, the step at cycle 88) with the line's VBN and VBP and the
+  pump's nodes saved. VCTRL reached 0.59 mV under its value before the step 16 cycles after the step.
+  It was still 0.27 mV under it 29 cycles after, creeping back at 0.02 to 0.01 mV a cycle. That
+  tail is slower than the loop's own decay (about 7.5 cycles).
+- VBN and VBP follow VCTRL as they do when settled, to within 0.02 mV from 16 cycles on. NB lags
+  by up to 0.5 mV and IREF by 0.4 mV 16 cycles after the step. Both are within 0.05 mV of their
+  settled relation by 24 cycles after it.
+- So the slow tail after the step is not the line's answer, and not its bias lines. What is left
+  is the pump's slow side (NB and IREF) or a pairing of the line's start-up drift with the step.
+  This was not separated.
