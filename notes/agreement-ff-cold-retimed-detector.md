@@ -184,8 +184,8 @@ this commit: `make loop-fallback`, `make loop-comp-switch` and `make loop-pfden`
   pump's nodes saved. VCTRL reached 0.59 mV under its value before the step 16 cycles after the step.
   It was still 0.27 mV under it 29 cycles after, creeping back at 0.02 to 0.01 mV a cycle. That
   tail is slower than the loop's own decay (about 7.5 cycles).
-- VBN and VBP follow VCTRL as they do when settled, to within 0.02 mV from 16 cycles on. NB lags
-  by up to 0.5 mV and IREF by 0.4 mV 16 cycles after the step. Both are within 0.05 mV of their
+- VBN and VBP follow VCTRL as they do when settled, to within 0.03 mV from 16 cycles on. NB lags
+  by up to 0.5 mV and IREF by 0.4 mV 16 cycles after the step. Both are within 0.06 mV of their
   settled relation by 24 cycles after it.
 - So the slow tail after the step is not the line's answer, and not its bias lines. What is left
   is the pump's slow side (NB and IREF) or a pairing of the line's start-up drift with the step.
