@@ -190,3 +190,12 @@ this commit: `make loop-fallback`, `make loop-comp-switch` and `make loop-pfden`
 - So the slow tail after the step is not the line's answer, and not its bias lines. What is left
   is the pump's slow side (NB and IREF) or a pairing of the line's start-up drift with the step.
   This was not separated.
+
+`make loop-pfden` on land20b at 5154ff9 (16 cycles from the minimum delay, PFDEN released at 0,
+0.25, 0.5 and 0.75 T; benches/pfden_release.py on each run): DN first in all twelve runs, and
+towards one period in each. P8's first edge after the release came 4.33 / 3.08 / 1.83 / 0.58 ns
+after it at tt, 4.83 / 3.58 / 2.33 / 1.08 at ss_hot and 4.08 / 2.83 / 1.58 / 0.33 at ff_cold. The
+line's delay at the end was 0.790 / 0.781 / 0.781 / 0.781, 0.843 / 0.841 / 0.841 / 0.841 and
+0.781 / 0.761 / 0.761 / 0.761 periods. These match the runs at bc4f7f7 (the clock on ck_u) to the
+README's digits, within 0.001 of a period. At the end of this stop, `make loop-fallback` and `make
+loop-comp-switch` were still running on that branch.
