@@ -197,5 +197,5 @@ towards one period in each. P8's first edge after the release came 4.33 / 3.08 /
 after it at tt, 4.83 / 3.58 / 2.33 / 1.08 at ss_hot and 4.08 / 2.83 / 1.58 / 0.33 at ff_cold. The
 line's delay at the end was 0.790 / 0.781 / 0.781 / 0.781, 0.843 / 0.841 / 0.841 / 0.841 and
 0.781 / 0.761 / 0.761 / 0.761 periods. These match the runs at bc4f7f7 (the clock on ck_u) to the
-README's digits, within 0.001 of a period. At the end of this stop, `make loop-fallback` and `make
+README's digits, within 0.001 of a period and 0.01 ns. At the end of this stop, `make loop-fallback` and `make
 loop-comp-switch` were still running on that branch.
