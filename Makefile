@@ -47,7 +47,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
 BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement power jitter
-CORNERS := tt ss_hot ff_cold
+CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
 .PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot jitter-plot
 loop: loop-tt
