@@ -14,12 +14,13 @@ MAXSTEP = 25 ps a step (200 a cycle at 200 MHz).
 
 The reference is 200 MHz (the row, 800 MHz out) unless SIGNOFF_FREF_MHZ is set (`signoff sim
 signoff/odtap.toml jitter --corner tt --at fref_mhz=150`): then the same bench runs at that
-reference in the corner's preset band and trim, prints rj_<F>mhz_ps in place of rj_ps, and no
-row reads it.
+reference in the corner's preset band and trim (odtap/presets.py), prints rj_<F>mhz_ps in place
+of rj_ps, and no row reads it.
 
 1. Lock point. benches/loop.sp's circuit (odtap_core with every block, REF through a
-   sky130_fd_sc_hd__buf_2, the corner's preset band and trim, the tap samples' D-pin loads,
-   CLKOUT into 200 fF and a clkbuf_16) with PFDEN held low (the detector and the pump idle) and
+   sky130_fd_sc_hd__buf_2, the corner's preset band and trim from odtap/presets.py by the
+   corner's conditions, never its name, the tap samples' D-pin loads, CLKOUT into 200 fF and a
+   clkbuf_16) with PFDEN held low (the detector and the pump idle) and
    VCTRL held by a source: transients of SEARCH_CYCLES cycles, the delay D = t(P8) - t(P0) of the
    edge launched in cycle SEARCH_LAUNCH, a secant search on D - T until |D - T| < SEARCH_TOL =
    5 ps (at most SEARCH_MAX transients, at least two, the first two at least SEARCH_DV apart so
@@ -108,7 +109,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import jitter as jt  # noqa: E402
+from odtap import loopdeck as ld  # noqa: E402
 from odtap import measure as ms  # noqa: E402
+from odtap import presets as ps  # noqa: E402
 from odtap.blocks import (T_RST_CYCLES, T_DEFAULT, BenchError, _netlist_of, core_subckt, deck,  # noqa: E402
                           env, git_commit, netlist_cap_size, pump_dyn_deck, run_decks)
 
@@ -193,24 +196,16 @@ def set_fref(mhz: float) -> None:
 
 
 # ------------------------------------------------------------------------------- decks
-def preset(text: str, name: str, vdd: float) -> float:
-    """A loop.sp preset (.param NAME = {vdd < A ? X : (vdd > B ? Y : Z)}) at this supply."""
-    m = re.search(rf"^\.param {name} = \{{vdd < ([\d.]+) \? ([\d.]+) : \(vdd > ([\d.]+) \? ([\d.]+) : "
-                  rf"([\d.]+)\)\}}$", text, re.M)
-    if not m:
-        raise BenchError(f"benches/loop.sp: the preset .param {name} is not of the form expected")
-    a, x, b, y, z = map(float, m.groups())
-    return x if vdd < a else (y if vdd > b else z)
-
-
-def loop_circuit(vdd: float) -> tuple[str, dict]:
-    """benches/loop.sp's netlist with PFDEN held low, REF's period T, without its .ic and .save
-    lines, odtap_core's include replaced by its own subcircuit; and the presets (band, trim) at
-    this supply."""
+def loop_circuit(preset: ps.Preset) -> tuple[str, dict]:
+    """benches/loop.sp's netlist with the preset's band and trim on its .param lines (the corner's,
+    odtap/presets.py: the loop bench's own), PFDEN held low, REF's period T, without its .ic and
+    .save lines, odtap_core's include replaced by its own subcircuit; and that band and trim."""
     path = ROOT / "benches" / "loop.sp"
-    text = path.read_text()
-    net = _netlist_of(path, ".control")
-    pre = dict(band=int(preset(text, "band", vdd)), trim=int(preset(text, "trimcode", vdd)))
+    pre = dict(band=preset.band, trim=preset.trim)
+    try:
+        net = ld.set_params(_netlist_of(path, ".control"), dict(band=pre["band"], trimcode=pre["trim"]))
+    except ld.LoopDeckError as exc:
+        raise BenchError(str(exc)) from None
     subs = [(r"^\.include circuits/odtap_core\.spice$", core_subckt().replace("\\", "\\\\")),
             (r"^\.param tref = 5n$", f".param tref = {T:.6e}"),
             (r"^Ven ens 0 pwl\(.*\)$", "Ven ens 0 0"),
@@ -232,7 +227,7 @@ def tran_control(tstop: float, out: str, save: list[str]) -> str:
 
 
 def search_deck(e: dict, v: float) -> str:
-    net, _ = loop_circuit(e["vdd"])
+    net, _ = loop_circuit(e["preset"])
     body = net + f"\nVCS vctrl 0 dc {v:.7f}\n" + tran_control(T0 + SEARCH_CYCLES * T, "search.txt", KICK_SAVE)
     return deck(e, f"odtap jitter bench: VCTRL held at {v:.7f} V, PFDEN low", body)
 
@@ -278,7 +273,7 @@ def kick_deck(e: dict, vlock: float, plan: dict) -> str:
     one PWL current source a node and signed charge with every kick of that charge in it; TWIN is
     the zero-amplitude twin. One run has one time grid, so the twin takes exactly the kicked
     copy's time points."""
-    net, _ = loop_circuit(e["vdd"])
+    net, _ = loop_circuit(e["preset"])
     src = []
     for j, name in enumerate(sorted(plan["kicks"])):
         by_q: dict[float, list[float]] = {}
@@ -780,7 +775,7 @@ def step_plan() -> dict:
 
 def step_deck(e: dict, vlock: float, sp: dict, amp: float) -> str:
     """The bias steps (amp 1) or their zero-step twin (amp 0)."""
-    net, _ = loop_circuit(e["vdd"])
+    net, _ = loop_circuit(e["preset"])
     src = [f"VCS vctrl 0 dc {vlock:.7f}"]
     for name, node, key in (("SN", "xcore.xline.vbn", "vbn"), ("SP", "xcore.xline.vbp", "vbp")):
         pts, lev = ["0 0"], 0.0
@@ -943,13 +938,6 @@ def estimate(kf: dict, sf: dict, op: dict, tab: dict, kd: float, c_loop: float, 
 
 
 # ------------------------------------------------------------------------------- main
-# the search's start: the loop bench's lock points (loop.sp's header) at 200 MHz, its first slope
-# the line bench's gain there (odtap_vcdl's header); at 150 MHz at tt (band 01, trim 3) a guess
-# from the line bench's band 01 tuning, moved as the extracted line's 200 MHz point is
-START = {("tt", 200): (0.8158, -5.9e-9), ("ss_hot", 200): (0.7772, -4.0e-9),
-         ("ff_cold", 200): (0.8584, -6.7e-9), ("tt", 150): (0.66, -8.0e-9)}
-
-
 def fref_mhz() -> float:
     s = os.environ.get("SIGNOFF_FREF_MHZ", "200")
     try:
@@ -967,8 +955,18 @@ def main() -> int:
     set_fref(mhz)
     f_ref = 1 / T
     row = abs(mhz - 200) < 1e-9
-    _, pre = loop_circuit(vdd)
-    v0, g0 = START.get((corner, round(mhz)), START.get((corner, 200), START[("tt", 200)]))
+    # the corner's preset by its conditions (odtap/presets.py): band and trim, and the search's
+    # start, the loop bench's lock point at 200 MHz with the line bench's gain there as its first
+    # slope, or the start typed in for this reference
+    try:
+        e["preset"] = ps.from_env()
+    except ps.PresetError as exc:
+        raise BenchError(str(exc)) from None
+    _, pre = loop_circuit(e["preset"])
+    v0, g0 = ps.search_start(e["preset"], mhz)
+    if e["preset"].provisional:
+        print(f"jitter_bench: the preset at {e['preset'].conditions()} is provisional: "
+              f"{e['preset'].chosen}", file=sys.stderr)
     vlock, kd, f_lock, pts = search(e, v0, g0)
     rec0 = Record(f_lock / "search.txt", vdd)
     info = kick_plan(rec0)

@@ -1,25 +1,29 @@
 odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at the start
 * ------------------------------------------------------------------------------------------
 * What it does
-*   odtap_core (every analog block in transistors) runs closed at the corner that signoff
-*   sets. REF is a 200 MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run
-*   starts from a preset band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0,
-*   and VCTRL set by .ic to VINIT, 0.03 to 0.04 V below the lock point, which starts the
-*   second P8 edge 178 to 187 ps late (init_error_ps, 3.6 to 3.7 % of the period; the bench
-*   keeps at least 3 %, a large error that the loop must settle; the first edge crosses a line
-*   that starts at rest and is slower than the rest). The preset band and trim are the logic's
-*   at the corner (below). PFDEN is released half a period after the first REF edge, so the
-*   detector's first comparison is P8's first edge against the second P0 edge.
-*   The run lasts NCYC reference cycles, a count a corner (told apart by the supply, like the
-*   presets): tracked edges k = 0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21
-*   is the edge from which the phase error has settled at that corner from that start, plus 4
-*   as margin. Settling (the phase error within 0.2 ps of the mean of the last 20 from edge k on)
-*   measured on this deck run longer (`signoff sim signoff/odtap.toml loop --corner C` on the
-*   deck of 0a4e5fc with 100 / 120 / 80 cycles; schematic blocks, the line extracted from its
-*   layout): from edge 54 at tt, 80 at ss_hot, 41 at ff_cold; so NCYC = 79 / 105 / 66 (120 at
-*   every corner before). The error's last tenths of a ps decay with a time constant of about
-*   7 cycles at tt, 11 at ss_hot and 3 at ff_cold, so the judged mean lies 0.04 / 0.06 / 0.01 ps
-*   above the longer runs' (the post script run on each longer run cut at NCYC cycles).
+*   odtap_core (every analog block in transistors) runs closed at the corner that signoff sets.
+*   benches/loop_bench.py (signoff's bench "loop", a command bench) runs this deck: it sets the
+*   preset .param lines (band, trimcode, vinit, ncyc) from odtap/presets.py by the corner's
+*   conditions (SIGNOFF_PROCESS, SIGNOFF_TEMP, SIGNOFF_VDD) and any --at setting on its .param
+*   line, includes the sign-off header and netlist, and runs benches/loop_post.py. REF is a 200
+*   MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run starts from a preset
+*   band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0, and VCTRL set by .ic to
+*   VINIT, 0.03 to 0.04 V below the lock point, which starts the second P8 edge 178 to 187 ps
+*   late (init_error_ps, 3.6 to 3.7 % of the period; the bench keeps at least 3 %, a large error
+*   that the loop must settle; the first edge crosses a line that starts at rest and is slower
+*   than the rest). The preset band and trim are the logic's at the corner (below). PFDEN is
+*   released half a period after the first REF edge, so the detector's first comparison is P8's
+*   first edge against the second P0 edge.
+*   The run lasts NCYC reference cycles, a count a corner (odtap/presets.py): tracked edges k =
+*   0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21 is the edge from which the
+*   phase error has settled at that corner from that start, plus 4 as margin. Settling (the
+*   phase error within 0.2 ps of the mean of the last 20 from edge k on) measured on this deck
+*   run longer (`signoff sim signoff/odtap.toml loop --corner C` on the deck of 0a4e5fc with 100
+*   / 120 / 80 cycles; schematic blocks, the line extracted from its layout): from edge 54 at
+*   tt, 80 at ss_hot, 41 at ff_cold; so NCYC = 79 / 105 / 66 (120 at every corner before). The
+*   error's last tenths of a ps decay with a time constant of about 7 cycles at tt, 11 at ss_hot
+*   and 3 at ff_cold, so the judged mean lies 0.04 / 0.06 / 0.01 ps above the longer runs' (the
+*   post script run on each longer run cut at NCYC cycles).
 *   Cost: CPU time of the whole `signoff sim signoff/odtap.toml loop --corner C` at 9ad2933 (tt),
 *   6a2e33a (ss_hot), 0a4e5fc (ff_cold; each the count of this deck), beside 9 to 12 other
 *   simulations on 8 cores: 27.6 / 35.3 / 25.2 minutes. Side by side on 16-cycle runs at tt this
@@ -58,19 +62,20 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .include circuits/odtap_core.spice
 
 .param tref = 5n
-.param ncyc = {vdd < 1.75 ? 105 : (vdd > 1.85 ? 66 : 79)}
+.param ncyc = 79
 .param tstop = {ncyc*tref}
-* Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner
-* on the drawn line: band 01 (trim 3) at tt, 00 (7) at ss_hot, 11 (0) at ff_cold, the agreement
-* bench's run of the RTL against the model with the drawn line's measured blocks
-* (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a); and a VCTRL start 0.031,
-* 0.042 and 0.028 V below this bench's lock points (vctrl_lock_v 0.8158, 0.7772, 0.8584 V in the
-* settling runs named above), whose init_error_ps read 179.7, 178.0 and 186.5 ps there. ngspice
-* sees no corner name, so the deck tells the corners by their supply (1.71 V ss_hot, 1.89 V
-* ff_cold, 1.8 V tt). A cycle count is a brace expression on the supply in the same way.
-.param band = {vdd < 1.75 ? 0 : (vdd > 1.85 ? 3 : 1)}
-.param trimcode = {vdd < 1.75 ? 7 : (vdd > 1.85 ? 0 : 3)}
-.param vinit = {vdd < 1.75 ? 0.735 : (vdd > 1.85 ? 0.83 : 0.785)}
+* Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner,
+* the VCTRL start (vinit) and the cycle count, set by benches/loop_bench.py from odtap/presets.py
+* by the corner's conditions (the runs that chose each preset are named there: band 01 (trim 3) at
+* tt, 00 (7) at ss_hot, 11 (0) at ff_cold; a VCTRL start 0.031, 0.042 and 0.028 V below this
+* bench's lock points, vctrl_lock_v 0.8158, 0.7772, 0.8584 V in the settling runs named above,
+* whose init_error_ps read 179.7, 178.0 and 186.5 ps there). ngspice's .param sees neither the
+* temperature nor the process, so the deck holds no table of corners: the defaults below are the
+* typical corner's preset, for a run of this deck by hand. At ss_cold and ff_hot no run has chosen
+* a preset yet: odtap/presets.py holds provisional ones (ss_hot's and ff_cold's values) and says so.
+.param band = 1
+.param trimcode = 3
+.param vinit = 0.785
 * COMP: 1 (the default) runs the mismatch-compensated pump, 0 the fallback plain pump with
 * mirrored sources (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`, make
 * loop-fallback-C); nothing else in the deck changes with it. A 0 is held through the buffer's nfet.
@@ -186,6 +191,7 @@ set wr_vecnames
 wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core v(wlo) v(whi)
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
+echo "vdd = $&vdd" >> loop.param
 * the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)
 let nq = length(v(q0))
 let vhalf = v(vdd)[nq-1]/2

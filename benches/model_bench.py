@@ -242,7 +242,8 @@ sys.path.insert(0, str(ROOT))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
 from odtap import blocks as bl  # noqa: E402
-from odtap.blocks import (BenchError, core_subckt, deck, env, git_commit, measure_blocks,  # noqa: E402
+from odtap import loopdeck as ld  # noqa: E402
+from odtap.blocks import (BenchError, env, git_commit, measure_blocks,  # noqa: E402
                           run_decks)
 
 T_DEFAULT = 5e-9                  # s, the 200 MHz reference of spe_* and lock_time_us
@@ -556,38 +557,14 @@ def cycle_errors(p0: np.ndarray, p8: np.ndarray, T: float) -> tuple[dict[int, fl
     return k_of, ref_k
 
 
-LOOP_PARAMS = ("ncyc", "band", "trimcode", "vinit", "step_ps", "step_cycle")
-
-
 def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
     """benches/loop.sp with its .param lines set, its odtap_core include replaced by the header,
-    the netlist and odtap_core's own subcircuit."""
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    params = {}
-    for name in LOOP_PARAMS:
-        # a value is a number or, for the corner's presets, a brace expression
-        pat = rf"^\.param {name} = (\S+|\{{[^}}\n]*\}})$"
-        m = re.search(pat, text, re.M)
-        if not m:
-            raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
-        try:
-            params[name] = float(m.group(1))
-        except ValueError:
-            params[name] = m.group(1)
-        if name in values:
-            text = re.sub(pat, f".param {name} = {values[name]:.6g}", text, flags=re.M)
-    tran = re.search(r"^tran (\S+) \$&tstop 0 (\S+)$", text, re.M)
-    if not tran:
-        raise BenchError("benches/loop.sp: no 'tran STEP $&tstop 0 MAXSTEP' line")
-    text = text.replace(tran.group(0), f"tran {tran.group(1)} $&tstop 0 {LOOP_MAXSTEP * 1e12:.4g}p")
-    inc = ".include circuits/odtap_core.spice"
-    if inc not in text:
-        raise BenchError("benches/loop.sp does not include circuits/odtap_core.spice")
-    lines = text.splitlines()
-    title, rest = lines[0], "\n".join(lines[1:])
-    rest = rest.replace(inc, core_subckt())
-    rest = re.sub(r"^\.end\s*$", "", rest, flags=re.M)
-    return deck(e, title, rest), params
+    the netlist and odtap_core's own subcircuit, at the agreement's maximum step
+    (odtap.loopdeck.loop_deck, which the loop bench shares); and loop.sp's own settings."""
+    try:
+        return ld.loop_deck(e, values, maxstep=LOOP_MAXSTEP)
+    except ld.LoopDeckError as exc:
+        raise BenchError(str(exc)) from None
 
 
 def logic_band(e: dict, T: float) -> tuple[int, int]:

@@ -6,7 +6,8 @@
 One deck, made by odtap/power.py from benches/loop.sp's text and odtap_core's subcircuit with each
 block on a supply source of its own (the loop bench's harness, drive and loads; the drawn line's
 extracted netlist and the other blocks' schematics through $SIGNOFF_HEADER and $SIGNOFF_NETLIST),
-a closed loop started at the loop's lock point, run for power.NCYC reference cycles; it prints:
+a closed loop in the corner's preset band and trim started at the loop's lock point (odtap/presets.py,
+by the corner's conditions), run for power.NCYC reference cycles; it prints:
 
   power_<block>_mw    each block's mean supply power over the last power.NAVG cycles: bias,
                       line, pfd, pump, comb, obuf, vwin, tapsamp, and taploads (the tap-load
@@ -30,7 +31,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from odtap import loopdeck as ld  # noqa: E402
 from odtap import measure as ms  # noqa: E402
+from odtap import presets as ps  # noqa: E402
 from odtap import power as pw  # noqa: E402
 from odtap.blocks import BenchError, core_subckt, deck, env, git_commit, run_decks  # noqa: E402
 
@@ -40,8 +43,15 @@ LOCK_DEV_MAX = 20e-12     # s: a launch further than this from one period is not
 def main() -> int:
     e = env()
     commit = git_commit()
-    loop = (ROOT / "benches" / "loop.sp").read_text()
-    body = pw.power_deck(loop, pw.split_core(core_subckt()))
+    # the loop's band, trim and lock point at the corner, by its conditions (odtap/presets.py)
+    try:
+        pre = ps.from_env()
+        loop = ld.set_params(ld.LOOP_SP.read_text(), dict(band=pre.band, trimcode=pre.trim))
+    except (ps.PresetError, ld.LoopDeckError) as exc:
+        raise BenchError(str(exc)) from None
+    if pre.provisional:
+        print(f"power_bench: the preset at {pre.conditions()} is provisional: {pre.chosen}", file=sys.stderr)
+    body = pw.power_deck(loop, pw.split_core(core_subckt()), pre.vlock)
     title = "odtap power bench: the loop bench's deck with each block on its own supply (odtap/power.py)"
     folders = run_decks(e, {"power": deck(e, title, body)}, {"power": ["power.txt", "power.param"]})
     f = folders["power"]

@@ -23,9 +23,10 @@ can be read. Both are made from the sources, not copied:
     P_core  = sum of P_block           (the loop bench's power_mw, which also counts
                                         the tap loads, under the same name)
 
-The deck is a locked loop (PFDEN released as in the loop bench) started at the lock point that
-the loop bench's settling runs found at each corner (benches/loop.sp's header: vctrl_lock_v 0.8158
-/ 0.7772 / 0.8584 V at tt / ss_hot / ff_cold); its own figures say whether it stayed there: the
+The deck is a locked loop (PFDEN released as in the loop bench) in the corner's preset band and
+trim, started at the lock point that the loop bench's settling runs found there (odtap/presets.py
+by the corner's conditions, vlock: vctrl_lock_v 0.8158 / 0.7772 / 0.8584 V at tt / ss_hot /
+ff_cold; provisional at ss_cold and ff_hot); its own figures say whether it stayed there: the
 line delay D = t(P8) - t(P0) of the launch of each averaged cycle against the period
 (lock_dev_ps, the largest |D - T|) and the drift of VCTRL over the averaged cycles
 (vctrl_drift_mv).
@@ -40,8 +41,6 @@ NAMES = {"Xbias": "bias", "Xline": "line", "Xpfd": "pfd", "Xcp": "pump", "Xcomb"
 NCYC = 30          # reference cycles a run (at ss_hot 14 left the first edge's 20 ps in the window)
 NAVG = 8           # the last NAVG of them are averaged
 MAXSTEP = "25p"    # 200 steps a 5 ns cycle: currents, not edge times, are read
-# the loop's lock point at each corner, told apart by the supply as loop.sp does (its header)
-VLOCK = "{vdd < 1.75 ? 0.7772 : (vdd > 1.85 ? 0.8584 : 0.8158)}"
 
 
 class PowerError(RuntimeError):
@@ -79,16 +78,20 @@ def _replace_one(text: str, pattern: str, new: str, what: str) -> str:
     return got
 
 
-def power_deck(loop: str, split: str) -> str:
-    """The power bench's deck body from benches/loop.sp's text and split_core()'s subcircuit
-    (module docstring). The title line and the harness (REF, controls, loads) are loop.sp's."""
+def power_deck(loop: str, split: str, vlock: float) -> str:
+    """The power bench's deck body from benches/loop.sp's text (its band and trim set to the
+    corner's preset), split_core()'s subcircuit and the loop's lock point vlock (V; the corner's
+    preset, odtap/presets.py) (module docstring). The title line and the harness (REF, controls,
+    loads) are loop.sp's."""
+    if not 0 < vlock < 2:
+        raise PowerError(f"a lock point of {vlock!r} V")
     if ".save" not in loop:
         raise PowerError("benches/loop.sp has no .save line")
     body = loop.split("\n.save", 1)[0]
     body = re.sub(r"\n\* only what the control blocks below[^\n]*$", "", body)   # loop.sp's .save comment
     body = _replace_one(body, r"^\.include circuits/odtap_core\.spice\s*$", "", "its core's .include")
     body = _replace_one(body, r"^\.param ncyc = .*$", f".param ncyc = {NCYC}", "its .param ncyc")
-    body = _replace_one(body, r"^\.param vinit = .*$", f".param vinit = {VLOCK}", "its .param vinit")
+    body = _replace_one(body, r"^\.param vinit = .*$", f".param vinit = {vlock:.6g}", "its .param vinit")
     sources = "\n".join(f"Vp_{NAMES[b]} vdd_{NAMES[b]} 0 {{vdd}}" for b in BLOCKS)
     body = _replace_one(body, r"^Vcore vdd 0 \{vdd\}\s*$",
                         "Vcore vdd 0 {vdd}\n* one supply source a block (the power bench)\n" + sources,
