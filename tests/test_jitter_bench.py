@@ -4,6 +4,7 @@ must refuse), the twin check, a truncated record, and an end-to-end estimate on 
 
 Comparisons in seconds are relative with no absolute floor (pytest.approx's default absolute
 tolerance of 1e-12 would pass anything within a picosecond)."""
+import dataclasses
 import importlib.util
 from pathlib import Path
 
@@ -11,6 +12,7 @@ import numpy as np
 import pytest
 
 from odtap import jitter as jt
+from odtap import presets
 
 ROOT = Path(__file__).resolve().parents[1]
 spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter_bench.py")
@@ -202,18 +204,25 @@ def test_a_truncated_record_fails(tmp_path):
         jb.Record(g, VDD)
 
 
-def test_presets_follow_the_supply():
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    assert jb.preset(text, "band", 1.8) == 1 and jb.preset(text, "trimcode", 1.8) == 3
-    assert jb.preset(text, "band", 1.71) == 0 and jb.preset(text, "trimcode", 1.71) == 7
-    assert jb.preset(text, "band", 1.89) == 3 and jb.preset(text, "trimcode", 1.89) == 0
+def test_the_circuit_takes_the_corners_preset():
+    # ff at -40 C and at 125 C share the supply: the circuit follows the preset that it is given
+    # (band 11, trim 0 at ff, -40 C), not the deck's defaults (band 01, trim 3)
+    pre = presets.preset("ff", -40, 1.89)
+    net, got = jb.loop_circuit(pre)
+    assert got == dict(band=3, trim=0)
+    assert "\n.param band=3\n" in net and "\n.param trimcode=0\n" in net
+    assert ".param band = " not in net and ".param trimcode = " not in net
+    other = dataclasses.replace(pre, band=2, trim=5)
+    net, got = jb.loop_circuit(other)
+    assert got == dict(band=2, trim=5) and "\n.param band=2\n" in net and "\n.param trimcode=5\n" in net
+    assert "\n.ic " not in net and "\n.save " not in net and ".subckt odtap_core " in net
 
 
 def test_the_reference_period_follows_fref():
     try:
         jb.set_fref(150)
         assert jb.T == approx(1e-6 / 150)
-        net, _ = jb.loop_circuit(1.8)
+        net, _ = jb.loop_circuit(presets.preset("tt", 27, 1.8))
         assert ".param tref = 6.666667e-09" in net
     finally:
         jb.set_fref(200)
@@ -371,7 +380,7 @@ def test_bias_steps_refuse_read_launches_that_disagree(tmp_path):
 
 def test_the_kick_deck_holds_two_copies_and_kicks_one(tmp_path):
     kick, twin, info, plan = kick_records(tmp_path)
-    e = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice", vdd=VDD)
+    e = dict(SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice", vdd=VDD, preset=presets.preset("tt", 27, 1.8))
     text = jb.kick_deck(e, 0.82, plan)
     top = [ln for ln in text.splitlines() if ln.lower().startswith(("x1 ", "x2 "))]
     assert top == ["x1 odtap_jitter_copy", "x2 odtap_jitter_copy"]

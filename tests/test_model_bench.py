@@ -15,7 +15,7 @@ import pytest
 from odtap import blocks as bl
 from odtap import measure as ms
 from odtap import model as md
-from test_presets import VDD, ternary
+from odtap import presets
 
 # window detector thresholds whose held window is the pump's 0.50..1.20 V (the rows' set of
 # before the detector)
@@ -195,13 +195,14 @@ def test_cap_size_from_a_netlist(tmp_path):
 def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
     e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice")}
     text, params = mb.loop_deck(e, dict(ncyc=90, vinit=0.7123, step_ps=300, step_cycle=45))
-    # the bench's own count: a number, or a brace expression on vdd (one count a corner)
-    ncyc = params["ncyc"]
-    counts = [ncyc] if isinstance(ncyc, float) else [ternary(ncyc[1:-1], v) for v in VDD.values()]
-    print("loop.sp's cycle counts:", counts)
+    # loop.sp's own settings: plain numbers; its step starts after the longest count that the loop
+    # bench runs at any corner (the presets)
+    counts = [params["ncyc"]] + [p.ncyc for p in presets.PRESETS]
+    print("cycle counts:", counts)
     assert params["step_ps"] == 0 and all(params["step_cycle"] > n for n in counts)
-    assert ".param ncyc = 90\n" in text and ".param vinit = 0.7123\n" in text
-    assert ".param step_ps = 300\n" in text and ".param step_cycle = 45\n" in text
+    assert ".param ncyc=90\n" in text and ".param vinit=0.7123\n" in text
+    assert ".param step_ps=300\n" in text and ".param step_cycle=45\n" in text
+    assert ".param band = 1\n" in text            # a setting not given keeps loop.sp's own line
     assert ".subckt odtap_core" in text and ".include circuits/odtap_core.spice" not in text
     assert text.count("\n.end\n") == 1
     assert "\ntran 6.25p $&tstop 0 12.5p\n" in text

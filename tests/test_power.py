@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from odtap import blocks, power as pw  # noqa: E402
+from odtap import blocks, loopdeck, power as pw  # noqa: E402
 from odtap import measure as ms  # noqa: E402
 
 
@@ -35,13 +35,19 @@ def test_split_core_refuses_a_changed_core():
 
 def test_power_deck_from_the_loop_bench():
     loop = (ROOT / "benches" / "loop.sp").read_text()
-    d = pw.power_deck(loop, pw.split_core(blocks.core_subckt()))
+    d = pw.power_deck(loop, pw.split_core(blocks.core_subckt()), 0.8584)
     assert ".include circuits/odtap_core.spice" not in d
     assert f".param ncyc = {pw.NCYC}" in d and "odtap_core_split" in d
+    assert "\n.param vinit = 0.8584\n" in d            # the lock point given, not loop.sp's start
     assert d.count("Vp_") == len(pw.BLOCKS) and "Vcore vdd 0 {vdd}" in d
     assert "loop.txt" not in d            # the loop bench's own control blocks are cut
     with pytest.raises(pw.PowerError):
-        pw.power_deck(loop.replace("Vcore vdd 0 {vdd}", "Vcore vdd 0 1.8"), "")
+        pw.power_deck(loop.replace("Vcore vdd 0 {vdd}", "Vcore vdd 0 1.8"), "", 0.8584)
+    # the band and trim that the bench sets on loop.sp's lines (the corner's preset) reach the deck
+    d = pw.power_deck(loopdeck.set_params(loop, dict(band=3, trimcode=0)), "", 0.8584)
+    assert "\n.param band=3\n" in d and "\n.param trimcode=0\n" in d
+    with pytest.raises(pw.PowerError):
+        pw.power_deck(loop, "", float("nan"))
 
 
 def wave(cycles, tref, amps):
