@@ -11,18 +11,20 @@ Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "lo
    then with the inputs known and the clock running, then reset released; at each of the three
    points it prints every output bit, and this script counts the bits that are X or Z.
 2. The cocotb cases (tests/logic/cocotb_ctrl.py) at each corner's parameters: the RTL is built
-   once with the cocotb runner and run once per corner with that corner's Blocks. The cases that
-   the corner bears on (lock at 150, 175 and 200 MHz, references above and below every band, a
-   band parked over 8 T / 7 that the start check rejects, a band parked at 1100 over one period
-   that the detector grows towards two periods while the logic tracks, the line held at its
-   minimum delay (zero-delay lock), a doubled reference, the tracking time-out on a code that
-   keeps moving, loss of lock) run at tt, ss_hot and ff_cold; the second-pass case (on a gapped
-   variant of the line), the divide-by-two of REF and the register cases at tt. The harness drives
-   the RTL's port ref at the reference rate and steps the model once a REF cycle. A case is named
-   CORNER:NAME.
-   The Blocks are tests/cases/blocks_<corner>.json (measured by the model bench) when all three
-   exist, and the synthetic tests/cases/logic_blocks_<corner>.json (tests/cases/make_logic_cases.py)
-   otherwise; the script says which it used. Only some of the measured files is an error.
+   once with the cocotb runner and run once per corner with that corner's Blocks. The corners are
+   those of the locked limits file (signoff/odtap.limits.toml), in its order. The cases that the
+   corner bears on (lock at 150, 175 and 200 MHz, references above and below every band, a band
+   parked over 8 T / 7 that the start check rejects, a band parked at 1100 over one period that
+   the detector grows towards two periods while the logic tracks, the line held at its minimum
+   delay (zero-delay lock), a doubled reference, the tracking time-out on a code that keeps
+   moving, loss of lock) run at every corner; the second-pass case (on a gapped variant of the
+   line), the divide-by-two of REF and the register cases at the typical corner (the one whose
+   process is tt). The harness drives the RTL's port ref at the reference rate and steps the model
+   once a REF cycle. A case is named CORNER:NAME.
+   The Blocks are tests/cases/blocks_<corner>.json, measured by the model bench (make
+   model-cases), one for every locked corner: a corner without its file fails the bench with a
+   message that names the files to make. (The synthetic tests/cases/logic_blocks_<corner>.json of
+   tests/cases/make_logic_cases.py are not read.)
 
 A simulation that cannot run (no iverilog, a compile error, a crash, a result missing) exits
 non-zero; a case that runs and fails is counted in failures and the bench still prints.
@@ -34,6 +36,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
@@ -42,10 +45,10 @@ RTL = ROOT / "rtl" / "odtap_ctrl.sv"
 LOGIC_TESTS = ROOT / "tests" / "logic"
 RESET_TB = LOGIC_TESTS / "reset_tb.sv"
 CASES_DIR = ROOT / "tests" / "cases"
+LIMITS = ROOT / "signoff" / "odtap.limits.toml"
 TOP = "odtap_ctrl"
 COCOTB_MODULE = "cocotb_ctrl"
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
 CORNER_CASES = ("lock_150", "lock_175", "lock_200", "out_of_band_above", "out_of_band_below",
                 "zero_delay_hold", "harmonic_start_check", "harmonic_start", "harmonic_jump",
                 "track_timeout", "loss_of_lock", "window_reject", "window_override", "window_drift",
@@ -165,23 +168,46 @@ def parse_results(path: Path, expected: list[str]) -> dict[str, bool]:
     return got
 
 
-def blocks_files() -> tuple[dict[str, Path], str]:
-    measured = {c: CASES_DIR / f"blocks_{c}.json" for c in CORNERS}
-    have = [c for c, p in measured.items() if p.is_file()]
-    if len(have) == len(CORNERS):
-        return measured, "measured (tests/cases/blocks_<corner>.json, from the model bench's block benches)"
-    if have:
-        raise BenchError(f"only {have} of the measured Blocks files exist")
-    synth = {c: CASES_DIR / f"logic_blocks_{c}.json" for c in CORNERS}
-    missing = [str(p) for p in synth.values() if not p.is_file()]
+# ---- the corners ----------------------------------------------------------------------------------
+def locked_corners(path: Path = LIMITS) -> list[dict]:
+    """The locked limits file's corners (name, process, ...), in its order; a missing or garbled
+    file, or one without corners, raises."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path} is missing")
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as exc:
+        raise BenchError(f"{path}: {exc}") from None
+    if not corners or any("name" not in c or "process" not in c for c in corners):
+        raise BenchError(f"{path}: no corners, or a corner without its name or process")
+    names = [c["name"] for c in corners]
+    if len(set(names)) != len(names):
+        raise BenchError(f"{path}: a corner is named twice ({names})")
+    return corners
+
+
+def typical_corner(corners: list[dict]) -> str:
+    """The name of the one corner whose process is tt."""
+    tt = [c["name"] for c in corners if c["process"] == "tt"]
+    if len(tt) != 1:
+        raise BenchError(f"{len(tt)} corners of process tt ({tt}), one expected")
+    return tt[0]
+
+
+def blocks_files(corners: list[str]) -> tuple[dict[str, Path], str]:
+    """tests/cases/blocks_<corner>.json for every corner; a corner without one raises, naming the
+    files to make."""
+    measured = {c: CASES_DIR / f"blocks_{c}.json" for c in corners}
+    missing = [c for c, p in measured.items() if not p.is_file()]
     if missing:
-        raise BenchError(f"no Blocks files: {missing} (make logic-cases)")
-    return synth, ("SYNTHETIC, not measured (tests/cases/logic_blocks_<corner>.json, a linear line "
-                   "and constant pump currents made by tests/cases/make_logic_cases.py; the measured "
-                   "tests/cases/blocks_<corner>.json do not exist yet)")
+        files = ", ".join(str(measured[c].relative_to(ROOT) if measured[c].is_relative_to(ROOT)
+                              else measured[c]) for c in missing)
+        raise BenchError(f"no measured Blocks at {', '.join(missing)}: make {files} with `make "
+                         "model-cases` (the model bench at every corner, tests/cases/make_model_cases.py)")
+    return measured, "measured (tests/cases/blocks_<corner>.json, from the model bench's block benches)"
 
 
-def run_cases(work: Path, files: dict[str, Path]) -> dict[str, bool]:
+def run_cases(work: Path, files: dict[str, Path], typical: str) -> dict[str, bool]:
     from cocotb_tools.runner import get_runner
 
     for p in (str(ROOT), str(LOGIC_TESTS)):
@@ -195,8 +221,8 @@ def run_cases(work: Path, files: dict[str, Path]) -> dict[str, bool]:
     except (SystemExit, subprocess.CalledProcessError) as exc:
         raise BenchError(f"cocotb build failed ({exc}); see {work / 'build.log'}") from exc
     results: dict[str, bool] = {}
-    for corner in CORNERS:
-        names = list(CORNER_CASES) + (list(TT_CASES) if corner == "tt" else [])
+    for corner in files:
+        names = list(CORNER_CASES) + (list(TT_CASES) if corner == typical else [])
         out = work / corner
         out.mkdir(parents=True, exist_ok=True)
         xml = out / "results.xml"
@@ -223,10 +249,11 @@ def main() -> int:
         if not (ROOT / "odtap" / "model.py").is_file():
             raise BenchError("odtap/model.py (the sampled model that the cases close around) is missing")
         check_model_trims(trims)
+        corners = locked_corners()
+        files, source = blocks_files([c["name"] for c in corners])
         reset = run_reset_test(work)
-        files, source = blocks_files()
         print(f"logic bench: model parameters: {source}")
-        results = run_cases(work, files)
+        results = run_cases(work, files, typical_corner(corners))
     except BenchError as exc:
         print(f"logic bench: ERROR: {exc}", file=sys.stderr)
         return 1

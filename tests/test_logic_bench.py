@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic_bench.py")
 lb = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(lb)
@@ -165,19 +166,72 @@ def test_parse_results_no_file_or_garbled_fails(tmp_path):
         lb.parse_results(p, ["a"])
 
 
-def test_blocks_files_partial_measured_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(lb, "CASES_DIR", tmp_path)
-    for c in lb.CORNERS:
-        (tmp_path / f"logic_blocks_{c}.json").write_text("{}")
-    files, source = lb.blocks_files()
-    assert source.startswith("SYNTHETIC") and files["tt"].name == "logic_blocks_tt.json"
-    (tmp_path / "blocks_tt.json").write_text("{}")
+LIMITS_TEXT = """kind = "models"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.71
+temp = 125
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.71
+temp = -40
+"""
+
+
+def test_locked_corners_in_the_files_order(tmp_path):
+    names = [c["name"] for c in lb.locked_corners()]
+    assert names == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"]
+    assert lb.typical_corner(lb.locked_corners()) == "tt"
+    f = tmp_path / "limits.toml"
+    f.write_text(LIMITS_TEXT)
+    assert [c["name"] for c in lb.locked_corners(f)] == ["tt", "ss_hot", "ss_cold"]
+    # the typical corner by its process, not its name
+    f.write_text(LIMITS_TEXT.replace('name = "tt"', 'name = "typ"'))
+    assert lb.typical_corner(lb.locked_corners(f)) == "typ"
+
+
+@pytest.mark.parametrize("bad", ["", "kind = \"models\"\n", LIMITS_TEXT + "[[corner\n",
+                                 LIMITS_TEXT.replace('name = "ss_cold"', 'name = "ss_hot"'),
+                                 LIMITS_TEXT.replace('process = "tt"', 'process = "ss"'), None])
+def test_locked_corners_refuses(tmp_path, bad):
+    f = tmp_path / "limits.toml"
+    if bad is not None:
+        f.write_text(bad)
     with pytest.raises(lb.BenchError):
-        lb.blocks_files()
-    for c in lb.CORNERS:
-        (tmp_path / f"blocks_{c}.json").write_text("{}")
-    files, source = lb.blocks_files()
-    assert source.startswith("measured") and files["ss_hot"].name == "blocks_ss_hot.json"
+        lb.typical_corner(lb.locked_corners(f))
+
+
+def test_blocks_files_needs_every_corner_measured(tmp_path, monkeypatch):
+    """Temporary copies of the measured Blocks in a tmp folder: the bench takes the measured file of
+    every corner and fails on a corner without one, naming the file and make model-cases."""
+    monkeypatch.setattr(lb, "CASES_DIR", tmp_path)
+    corners = [c["name"] for c in lb.locked_corners()]
+    for c in corners:
+        (tmp_path / f"logic_blocks_{c}.json").write_text("{}")        # synthetic ones are not taken
+    with pytest.raises(lb.BenchError, match="make model-cases"):
+        lb.blocks_files(corners)
+    for c in ("tt", "ss_hot", "ff_cold"):
+        (tmp_path / f"blocks_{c}.json").write_text((CASES / f"blocks_{c}.json").read_text())
+    with pytest.raises(lb.BenchError) as exc:
+        lb.blocks_files(corners)
+    msg = str(exc.value)
+    assert "ss_cold, ff_hot" in msg and "blocks_ss_cold.json" in msg and "blocks_ff_hot.json" in msg
+    assert "blocks_tt.json" not in msg and "make model-cases" in msg
+    for c in ("ss_cold", "ff_hot"):
+        (tmp_path / f"blocks_{c}.json").write_text((CASES / "blocks_tt.json").read_text())
+    files, source = lb.blocks_files(corners)
+    assert source.startswith("measured") and list(files) == corners
+    assert files["ff_hot"] == tmp_path / "blocks_ff_hot.json"
+    (tmp_path / "blocks_ss_hot.json").unlink()
+    with pytest.raises(lb.BenchError, match="ss_hot"):
+        lb.blocks_files(corners)
 
 
 # ---- the cases' references -----------------------------------------------------------------------

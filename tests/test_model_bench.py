@@ -260,11 +260,29 @@ def test_measured_blocks_cases_load_and_lock(corner):
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
 
 
+def case_doc(corner):
+    """The measured Blocks record of a corner, without its generator's field; for a corner whose
+    file is not made yet, tt's record named as that corner (a stand-in for the generator's tests)."""
+    f = CASES / f"blocks_{corner}.json"
+    doc = json.loads((f if f.is_file() else CASES / "blocks_tt.json").read_text())
+    doc.pop("generated_by")
+    doc["corner"] = corner
+    return doc
+
+
+def case_texts():
+    return {c: (CASES / f"blocks_{c}.json").read_text() if (CASES / f"blocks_{c}.json").is_file() else None
+            for c in mmc.CORNERS}
+
+
+def test_model_cases_generator_takes_every_locked_corner():
+    assert mmc.CORNERS == ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+
+
 def test_model_cases_generator_refuses_a_record_without_every_code(tmp_path):
     src = json.loads((CASES / "blocks_tt.json").read_text())
     for c in mmc.CORNERS:
-        doc = json.loads((CASES / f"blocks_{c}.json").read_text())
-        doc.pop("generated_by")
+        doc = case_doc(c)
         if c == "ss_hot":       # the reset table's codes only, as a run without MODEL_BENCH_ALL_CODES
             for side in ("iup", "idn"):
                 doc[side] = {k: v for k, v in doc[side].items() if k in ("1,0", "1,2", "1,3", "1,7")}
@@ -272,9 +290,9 @@ def test_model_cases_generator_refuses_a_record_without_every_code(tmp_path):
         f.parent.mkdir(parents=True)
         f.write_text(json.dumps(doc))
     assert src["generated_by"]
-    before = {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    before = case_texts()
     assert mmc.main(["make_model_cases.py", str(tmp_path)]) == 1
-    assert before == {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert before == case_texts()
     assert len(mmc.missing_pairs(md.Blocks.from_json(tmp_path / "ss_hot" / "spec" / "model" / "ss_hot"
                                                      / "blocks.json"))) == 12
 
@@ -827,13 +845,12 @@ def test_vwin_deck_is_the_vwin_bench_netlist_with_its_ramp_alone():
 
 def test_model_cases_generator_refuses_a_record_without_window_thresholds(tmp_path):
     for c in mmc.CORNERS:
-        doc = json.loads((CASES / f"blocks_{c}.json").read_text())
-        doc.pop("generated_by")
+        doc = case_doc(c)
         if c == "tt":
             doc["vwin"] = None
         f = tmp_path / c / "spec" / "model" / c / "blocks.json"
         f.parent.mkdir(parents=True)
         f.write_text(json.dumps(doc))
-    before = {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    before = case_texts()
     assert mmc.main(["make_model_cases.py", str(tmp_path)]) == 1
-    assert before == {c: (CASES / f"blocks_{c}.json").read_text() for c in mmc.CORNERS}
+    assert before == case_texts()

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Generates tests/cases/blocks_<corner>.json (tt, ss_hot, ff_cold) from a named model-bench run.
+"""Generates tests/cases/blocks_<corner>.json, one for every locked corner (signoff/odtap.limits.toml,
+in its order), from a named model-bench run.
 
     python3 tests/cases/make_model_cases.py RUN      (make model-cases; RUN defaults to
                                                       build/model-cases)
@@ -22,13 +23,14 @@ from __future__ import annotations
 
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from odtap.model import CODES, Blocks, ModelError  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = tuple(c["name"] for c in tomllib.loads((ROOT / "signoff" / "odtap.limits.toml").read_text())["corner"])
 DEFAULT_RUN = ROOT / "build" / "model-cases"
 
 
