@@ -100,6 +100,7 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .csparam tref = {tref}
 .csparam ncyc = {ncyc}
 .csparam tstop = {tstop}
+.csparam vsupply = {vdd}
 
 Vcore vdd 0 {vdd}
 Vbench vddb 0 {vdd}
@@ -191,7 +192,7 @@ set wr_vecnames
 wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core v(wlo) v(whi)
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
-echo "vdd = $&vdd" >> loop.param
+echo "vdd = $&vsupply" >> loop.param
 * the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)
 let nq = length(v(q0))
 let vhalf = v(vdd)[nq-1]/2

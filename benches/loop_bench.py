@@ -23,7 +23,8 @@ NAME=VALUE as SIGNOFF_<NAME>. It
    post.log) and prints its figures.
 The lines printed are those that the deck and the post script printed when loop.sp was signoff's
 deck bench. The bench exits non-zero when ngspice exits non-zero, its log holds an error, an output
-(loop.txt, loopdiag.txt, loop.param) is missing, or the post script fails.
+(loop.txt, loopdiag.txt, loop.param) is missing, loop.param's supply or cycles are not the run's, or
+the post script fails.
 """
 from __future__ import annotations
 
@@ -37,6 +38,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import loopdeck as ld  # noqa: E402
+from odtap import measure as ms  # noqa: E402
 from odtap import presets as ps  # noqa: E402
 from odtap.blocks import BenchError, env, git_commit  # noqa: E402
 
@@ -98,6 +100,18 @@ def run_ngspice(folder: Path) -> str:
     return text
 
 
+def check_run(folder: Path, vdd: float, ncyc: int) -> None:
+    """The run's own record (loop.param: tref, cycles, vdd) must give the supply that signoff set
+    and the cycles that the bench set."""
+    try:
+        par = ms.read_keyvals(folder / "loop.param", ("tref", "cycles", "vdd"))
+    except ms.MeasureError as exc:
+        raise BenchError(str(exc)) from None
+    if abs(par["vdd"] - vdd) > 1e-9 or par["cycles"] != ncyc:
+        raise BenchError(f"{folder / 'loop.param'}: the run had vdd = {par['vdd']:g} V and {par['cycles']:g} "
+                         f"cycles, not {vdd:g} V and {ncyc}")
+
+
 def run_post(folder: Path) -> str:
     """benches/loop_post.py on the run's waveforms (its output in post.log); raises on failure."""
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop_post.py")], cwd=ROOT,
@@ -133,7 +147,9 @@ def main() -> int:
     print(f"loop_bench: at {pre.conditions()}: preset band {pre.band}, trim {pre.trim}, vinit "
           f"{pre.vinit} V, {pre.ncyc} cycles{note}; --at settings {at or 'none'}; run "
           f"{', '.join(f'{k}={ld.format_value(k, v)}' for k, v in values.items())}", file=sys.stderr)
-    for ln in figures(run_ngspice(folder)):
+    log = run_ngspice(folder)
+    check_run(folder, e["vdd"], int(ld.format_value("ncyc", values["ncyc"])))
+    for ln in figures(log):
         print(ln)
     for ln in figures(run_post(folder)):
         print(ln)

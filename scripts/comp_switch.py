@@ -6,8 +6,9 @@ run of `make loop-comp-switch` (generated; do not edit the output).
 Reads the run folder FOLDER that `make loop-comp-switch-run` made (`signoff sim signoff/odtap.toml
 loop --corner tt --at compsw1=A --at compsw2=B --at ncyc=N --out FOLDER`):
   FOLDER/comp_switch_run.json      the run's record (the Makefile writes it)
-  FOLDER/spec/loop/tt_compsw1_A_compsw2_B_ncyc_N/  run.sp (it must set compsw1, compsw2 and ncyc
-                                   and leave comp at 1), post.log, loop.txt, loop.param
+  FOLDER/spec/loop/tt_compsw1_A_compsw2_B_ncyc_N/  run.sp (the loop bench's deck: it must set
+                                   compsw1, compsw2 and ncyc and leave comp at 1), post.log,
+                                   loop.txt, loop.param (the run's tref, cycles and supply)
 The run has three segments of tracked edges: the compensated loop from the bench's start
 (edges 0 .. A-1), the fallback (A .. B-1) and the compensated loop again (B .. the last). COMP
 changes a quarter period after REF's edge of cycle A (and of B), so tracked edge A is the first
@@ -51,14 +52,14 @@ BAND_PS = 0.2
 
 
 def deck_params(run_sp: str) -> dict[str, float]:
-    """compsw1, compsw2, ncyc and comp as the run's deck sets them (signoff's --at lines: the last
-    `.param NAME=VALUE` of each wins, as in ngspice)."""
+    """compsw1, compsw2, ncyc and comp as the run's deck sets them (the loop bench's lines for its
+    --at settings, `.param NAME=VALUE`; the last of each wins, as in ngspice)."""
     out: dict[str, float] = {}
-    for name in ("compsw1", "compsw2", "ncyc", "comp", "vdd"):
+    for name in ("compsw1", "compsw2", "ncyc", "comp"):
         vals = re.findall(rf"^\.param {name}=(\S+)\s*$", run_sp, re.M)
         if vals:
             out[name] = float(vals[-1])
-    for name in ("compsw1", "compsw2", "ncyc", "vdd"):
+    for name in ("compsw1", "compsw2", "ncyc"):
         if name not in out:
             raise TableError(f"the deck sets no .param {name}=N: not a COMP switch run")
     if out.get("comp", 1.0) != 1.0:
@@ -110,9 +111,10 @@ def read_run(folder: Path) -> dict:
     return dict(record=rec, dir=d, params=par)
 
 
-def loop_edges(d: Path, vdd: float) -> tuple[np.ndarray, np.ndarray, float]:
-    """(phase errors, line delays, period) of the tracked edges of a loop run (loop_tracks)."""
-    errs, delays, par = loop_tracks(d, vdd)
+def loop_edges(d: Path) -> tuple[np.ndarray, np.ndarray, float]:
+    """(phase errors, line delays, period) of the tracked edges of a loop run (loop_tracks, at the
+    run's supply from its loop.param)."""
+    errs, delays, par = loop_tracks(d)
     return errs, delays[:errs.size], par["tref"]
 
 
@@ -147,7 +149,7 @@ def build(folder: Path, edges=loop_edges, check=runinfo.same_sources,
     run = read_run(folder)
     par = run["params"]
     try:
-        errs, delays, period = edges(run["dir"], par["vdd"])
+        errs, delays, period = edges(run["dir"])
     except ms.MeasureError as exc:
         raise TableError(f"{run['dir']}: {exc}") from None
     segs = segments(errs, delays, period, int(par["compsw1"]), int(par["compsw2"]))

@@ -33,7 +33,8 @@ import runinfo  # noqa: E402
 
 RUN = ROOT / "build" / "signoff" / "odtap"
 OUT = ROOT / "docs" / "datasheet.md"
-CORNERS = results.CORNERS
+CORNERS = results.CORNERS          # the locked limits file's corners, in its order
+TYPICAL = results.TYPICAL          # the one whose process is tt
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -50,14 +51,21 @@ def read(path: Path) -> str:
 # ---- what the run measured --------------------------------------------------------------------
 
 def min_typ_max(got: dict[str, list[tuple[float, str]]]) -> tuple[str, str, str]:
-    """Min, typ (tt) and max of a row over the three corners, each to four significant digits; a
-    sample set (a key other than a corner) is left to the Other column. Blank where not run."""
+    """Min, typ (the typical corner) and max of a row over every locked corner that has a figure,
+    each to four significant digits; a sample set (a key other than a corner) is left to the Other
+    column. Blank where not run (not_run names the corners of the row that lack a figure)."""
     at = {c: got[c][0][0] for c in CORNERS if c in got}
     if not at:
         return "", "", ""
     lo, hi = min(at.values()), max(at.values())
-    typ = f"{at['tt']:.4g}" if "tt" in at else ""
+    typ = f"{at[TYPICAL]:.4g}" if TYPICAL in at else ""
     return f"{lo:.4g}", typ, f"{hi:.4g}"
+
+
+def not_run(row: dict, limits: dict, got: dict) -> list[str]:
+    """The locked corners of a row (its own list, or every corner) that the run gave no figure."""
+    return [c for c in CORNERS if c in results.row_corners(row, limits) and c not in got
+            and not results.sample_set_at(got, c)]
 
 
 def bench_figures(bench: str, corner: str, run_dir: Path = RUN) -> dict[str, float]:
@@ -230,7 +238,11 @@ def electrical(cfg: str, run: dict, prefix: str) -> list[str]:
     for row in run["limits"]["spec"]:
         got = run["values"].get(row["name"], {})
         lo, typ, hi = min_typ_max(got)
-        other = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items() if w not in CORNERS)
+        other = [f"{w}: {results.show(v)}" for w, v in got.items() if w not in CORNERS]
+        missing = not_run(row, run["limits"], got)
+        if missing:
+            other.append(f"{results.NOT_RUN} at {', '.join(missing)}")
+        other = "; ".join(other)
         netlists = sorted({n for vals in got.values() for _, n in vals if n})
         src = results.source_text(row["figure"], netlists)
         tag = " (stretch)" if row.get("stretch") else ""
@@ -242,7 +254,37 @@ def electrical(cfg: str, run: dict, prefix: str) -> list[str]:
 
 def corner_figures(run: dict, name: str) -> list[str]:
     got = run["values"].get(name, {})
-    return [f"{got[c][0][0]:.4g}" if c in got else "not run" for c in CORNERS]
+    return [f"{got[c][0][0]:.4g}" if c in got else results.NOT_RUN for c in CORNERS]
+
+
+def corner_head(first: str) -> list[str]:
+    """A table's head with a column for each locked corner."""
+    return [f"| {first} | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+
+
+def jitter_figures(od: dict, read=None) -> dict[str, dict[str, float] | str]:
+    """The jitter bench's printed figures at each locked corner; where there are none, the cell's
+    words: "not run" at a corner that its row (random_jitter) does not name, "no figure (pending)"
+    at one that it names while signoff/pending holds the row; else a corner without figures
+    raises. read(bench, corner) gives a bench's figures (bench_figures; the tests give their own)."""
+    read = read or bench_figures
+    row = next((r for r in od["limits"]["spec"] if r["name"] == "random_jitter"), None)
+    if row is None:
+        raise DatasheetError("the limits file has no row random_jitter")
+    wanted = results.row_corners(row, od["limits"])
+    jit: dict[str, dict[str, float] | str] = {}
+    for c in CORNERS:
+        try:
+            jit[c] = read("jitter", c)
+            pick(jit[c], "rj_ps", f"the jitter bench at {c}")
+        except DatasheetError:
+            if c not in wanted:
+                jit[c] = results.NOT_RUN
+            elif "odtap:spec:random_jitter" in od["pending"]:
+                jit[c] = "no figure (pending)"
+            else:
+                raise
+    return jit
 
 
 def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
@@ -287,16 +329,18 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     L += ["", "Reference 150 to 200 MHz (CMOS levels); output four times the reference (600 to 800 MHz) "
           "into 200 fF of wire and a sky130_fd_sc_hd__clkbuf_16, the load of every bench.", ""]
     L += ["## Electrical characteristics", "",
-          "Min and max are over the three corners, typ is tt; a row run at fewer corners says so by its "
-          "blanks. Other: a mismatch sample set (its mean -+ 3 sigma) or a figure at one corner. Status "
-          "is signoff's, or signoff/pending's reason for a row that stands there.", "",
+          f"Min and max are over the corners that gave the row a figure, of the {len(CORNERS)} of the locked "
+          f"limits file ({', '.join(CORNERS)}); typ is {TYPICAL}. Other: a mismatch sample set (its mean "
+          "-+ 3 sigma), a figure at one corner, and the corners of the row that were not run (a row "
+          "that names fewer corners is not run at the others). Status is signoff's, or "
+          "signoff/pending's reason for a row that stands there.", "",
           "| Row | What | Limit | Unit | Min | Typ | Max | Other | Source | Status |",
           "|---|---|---|---|---|---|---|---|---|---|"]
     L += electrical("odtap", od, "") + electrical("vcdl", vc, "vcdl: ")
     L += ["", "## Fallback against compensated", "",
           "The static phase error of the compensated pump (COMP = 1) and of the fallback (COMP = 0), side "
           "by side (ps; pump and model rows from the run above):", "",
-          "| Figure | Source | tt | ss_hot | ff_cold |", "|---|---|---|---|---|"]
+          "| Figure | Source | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for label, comp, fb, src in [
             ("pump bench, static", "pump_spe_compensated", "pump_spe_fallback", "schematic"),
             ("model", "model_spe_compensated", "model_spe_fallback", "model")]:
@@ -307,7 +351,7 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     for name in ("pump_spe_compensated_mc", "pump_spe_fallback_mc"):
         got = od["values"].get(name, {})
         txt = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items()) or "not run"
-        L.append(f"| {name} (20 samples, mean -+ 3 sigma) | schematic | {txt} | | |")
+        L.append(f"| {name} (20 samples, mean -+ 3 sigma) | schematic | {txt} |" + " |" * (len(CORNERS) - 1))
     named, table = generated_record("fallback_loop.md")
     L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
           "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table
@@ -322,25 +366,16 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
           "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
           "combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin "
-          "transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).", "",
-          "| Figure | tt | ss_hot | ff_cold |", "|---|---|---|---|"]
-    jit: dict[str, dict[str, float] | None] = {}
-    for c in CORNERS:
-        try:
-            jit[c] = bench_figures("jitter", c)
-            pick(jit[c], "rj_ps", f"the jitter bench at {c}")
-        except DatasheetError:
-            # a corner without figures stands only where signoff/pending holds the row
-            if "odtap:spec:random_jitter" not in od["pending"]:
-                raise
-            jit[c] = None
-    first = next((f for f in jit.values() if f), None)
+          "transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).", ""]
+    L += corner_head("Figure")
+    jit = jitter_figures(od)
+    first = next((f for f in jit.values() if isinstance(f, dict)), None)
     if first is None:
         raise DatasheetError("the jitter bench printed rj_ps at no corner")
     names = [n for n in first if n.startswith("rj_") or n.endswith("_share_pct")]
     for n in names:
-        L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" if jit[c] else
-                                          "no figure (pending)" for c in CORNERS) + " |")
+        L.append(f"| {n} | " + " | ".join(f"{pick(jit[c], n, f'jitter at {c}'):.4g}" if isinstance(jit[c], dict)
+                                          else jit[c] for c in CORNERS) + " |")
     pw_run, pw_table = generated_record("power_blocks.md")
     L += ["", "## Power by block", "",
           "Each block's supply power in the locked loop (docs/power_blocks.md, the power bench's own runs, "

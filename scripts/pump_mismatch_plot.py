@@ -5,7 +5,9 @@ fallback (COMP = 0), at each corner, from the pump bench's run folders.
     make pump-mismatch-plot       (runs the pump bench at every corner first)
 
 Each argument is the --out folder of one `signoff sim signoff/odtap.toml pump --corner C
---samples 0 --out FOLDER` run; the bench's run folder is FOLDER/spec/pump/C. From it:
+--samples 0 --out FOLDER` run; the bench's run folder is FOLDER/spec/pump/C. The plot has a panel
+for each corner of the locked limits file (signoff/odtap.limits.toml), in its order; a corner that
+no argument ran is drawn as an empty panel that says "not run". From each run folder:
   pump_table.csv     the code 4 sweep over the pump's window 0.50..1.20 V (benches/pump_post.py):
                      vctrl_v, iup_ua and idn_ua (COMP = 1), idn_fallback_ua (COMP = 0's sink)
   static/st_c0_k4_up.txt   COMP = 0's source current on the same points (pump_table.csv holds the
@@ -44,10 +46,11 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
+import results  # noqa: E402
 import runinfo  # noqa: E402
 from odtap import measure as ms  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = tuple(results.CORNERS)
 OUT = ROOT / "docs" / "pump_mismatch.png"
 # what the pump bench simulates and measures: a change in any of these makes a run stale
 PUMP_SOURCES = ("benches/pump.sp", "benches/pump_bench.py", "benches/pump_post.py", "odtap",
@@ -170,7 +173,7 @@ def held_window(corner: str) -> tuple[float, float]:
     """lo_fall, hi_fall of the window detector from tests/cases/blocks_<corner>.json."""
     path = ROOT / "tests" / "cases" / f"blocks_{corner}.json"
     if not path.is_file():
-        raise PlotError(f"{path} is missing")
+        raise PlotError(f"{path} is missing: make it with `make model-cases`")
     vw = json.loads(path.read_text()).get("vwin") or {}
     lo, hi = vw.get("lo_fall"), vw.get("hi_fall")
     if not isinstance(lo, float) or not isinstance(hi, float) or not 0 < lo < hi:
@@ -178,9 +181,22 @@ def held_window(corner: str) -> tuple[float, float]:
     return lo, hi
 
 
+def panels(runs: list[dict]) -> list[tuple[str, dict | None]]:
+    """(corner, its run or None when not run) for every corner of CORNERS, in its order."""
+    by = {r["corner"]: r for r in runs}
+    return [(c, by.get(c)) for c in CORNERS]
+
+
 def plot(runs: list[dict], head: str, kinds: str, out: Path) -> None:
-    fig, axes = plt.subplots(1, len(runs), figsize=(3.1 * len(runs), 3.3), squeeze=False)
-    for ax, r in zip(axes[0], runs):
+    cells = panels(runs)
+    fig, axes = plt.subplots(1, len(cells), figsize=(3.1 * len(cells), 3.3), squeeze=False)
+    for ax, (corner, r) in zip(axes[0], cells):
+        if r is None:
+            ax.set_title(corner, fontsize=9)
+            ax.text(0.5, 0.5, "not run", ha="center", va="center", transform=ax.transAxes, fontsize=9)
+            ax.set_xticks([])
+            ax.set_yticks([])
+            continue
         lo, hi = held_window(r["corner"])
         ax.axvspan(lo, hi, color="0.88", lw=0, label=f"held window {lo:.3f}..{hi:.3f} V")
         ax.axhline(0, color="0.5", lw=0.6)
@@ -217,6 +233,7 @@ def main(argv: list[str] | None = None) -> int:
         if len(set(corners)) != len(corners):
             raise PlotError(f"a corner is given twice: {corners}")
         runs.sort(key=lambda r: CORNERS.index(r["corner"]))
+        missing = [c for c, r in panels(runs) if r is None]
         commits = {r["commit"] for r in runs}
         if len(commits) != 1:
             raise PlotError(f"the runs were made at different commits: {sorted(commits)}")
@@ -234,7 +251,8 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     head_line = (f"Runs: MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml pump --corner C --samples 0 "
                  f"--out build/pump-mismatch/C for C = {', '.join(r['corner'] for r in runs)}, at {commit} "
-                 f"(HEAD {head}: the same pump sources); plotted by scripts/pump_mismatch_plot.py.")
+                 f"(HEAD {head}: the same pump sources); not run at {', '.join(missing) or 'no corner'}; "
+                 "plotted by scripts/pump_mismatch_plot.py.")
     plot(runs, head_line, " and ".join(kinds), args.out)
     print(f"pump_mismatch_plot: wrote {args.out}")
     return 0

@@ -81,11 +81,11 @@ def test_bad_segments():
 
 
 def test_deck_params():
-    deck = ".param vdd=1.8\n.param ncyc = {x}\n.param compsw1=70.0\n.param compsw2=150\n.param ncyc=230\n"
+    deck = ".param ncyc = 79\n.param compsw1=70\n.param compsw2=150\n.param ncyc=230\n"
     p = cs.deck_params(deck)
-    assert (p["compsw1"], p["compsw2"], p["ncyc"], p["vdd"]) == (70, 150, 230, 1.8)
+    assert (p["compsw1"], p["compsw2"], p["ncyc"]) == (70, 150, 230)
     with pytest.raises(TableError):
-        cs.deck_params(".param vdd=1.8\n.param ncyc=230\n")          # no switch
+        cs.deck_params(".param ncyc=230\n")          # no switch
     with pytest.raises(TableError):
         cs.deck_params(deck + ".param comp=0\n")                       # starts in the fallback
 
@@ -106,7 +106,7 @@ def write_run(tmp, status=0, dirty=0, deck_extra=""):
     return folder
 
 
-def stub_edges(d, vdd):
+def stub_edges(d):
     e, dl = made_up()
     return e, dl, T
 

@@ -20,6 +20,91 @@ def test_min_typ_max_both_orders():
     assert ds.min_typ_max(rows(tt=1.0, ss_hot=3.0, ff_cold=2.0)) == ("1", "1", "3")
 
 
+def test_min_typ_max_over_all_five_corners():
+    assert ds.CORNERS == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"] and ds.TYPICAL == "tt"
+    # the extremes at the two new corners, in both orders
+    assert ds.min_typ_max(rows(tt=2.0, ss_hot=2.5, ff_cold=1.5, ss_cold=4.0, ff_hot=-1.0)) == ("-1", "2", "4")
+    assert ds.min_typ_max(rows(tt=2.0, ss_hot=2.5, ff_cold=1.5, ss_cold=-1.0, ff_hot=4.0)) == ("-1", "2", "4")
+    # a corner that is not a locked one is not a corner (left to Other)
+    assert ds.min_typ_max(rows(tt=2.0, ff_mid=9.0)) == ("2", "2", "2")
+
+
+LIMITS = {"corner": [{"name": c} for c in ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")]}
+
+
+def test_not_run_names_the_rows_corners_without_a_figure():
+    row = {"name": "r"}
+    assert ds.not_run(row, LIMITS, rows(tt=1, ss_hot=1, ff_cold=1)) == ["ss_cold", "ff_hot"]
+    assert ds.not_run(row, LIMITS, rows(tt=1, ss_hot=1, ff_cold=1, ss_cold=1, ff_hot=1)) == []
+    # a row that names its corners is not run at the others by design
+    assert ds.not_run(dict(row, corners=["tt"]), LIMITS, rows(tt=1)) == []
+    assert ds.not_run(dict(row, corners=["tt", "ff_hot"]), LIMITS, rows(tt=1)) == ["ff_hot"]
+    # a sample set at a corner is a run there
+    sample = {"tt, 3sigma of 20 samples": [(0.1, "schematic")]}
+    assert ds.not_run(dict(row, corners=["tt", "ss_hot"]), LIMITS, sample) == ["ss_hot"]
+
+
+def test_results_cells_say_not_run():
+    import results
+    row = {"name": "r"}
+    got = rows(tt=1.25)
+    assert results.corner_cell(row, LIMITS, got, "tt") == "1.25"
+    assert results.corner_cell(row, LIMITS, got, "ss_cold") == "not run"
+    assert results.corner_cell(dict(row, corners=["tt"]), LIMITS, got, "ss_cold") == "-"
+    # a configuration with three corners: the two others are not its corners
+    three = {"corner": [{"name": c} for c in ("tt", "ss_hot", "ff_cold")]}
+    assert results.corner_cell(row, three, got, "ff_hot") == "-"
+    assert results.corner_cell(row, three, got, "ss_hot") == "not run"
+    sample = {"ss_hot, 3sigma of 20 samples": [(0.5, "schematic")]}
+    assert results.corner_cell(row, LIMITS, sample, "ss_hot") == "see Other"
+    assert results.corner_cell(row, LIMITS, sample, "ss_cold") == "not run"
+
+
+def test_results_corners_from_the_limits_file(tmp_path):
+    import results
+    assert results.CORNERS == ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot"] and results.TYPICAL == "tt"
+    f = tmp_path / "l.toml"
+    f.write_text('[[corner]]\nname = "b"\nprocess = "ss"\n[[corner]]\nname = "a"\nprocess = "tt"\n')
+    corners = results.locked_corners(f)
+    assert [c["name"] for c in corners] == ["b", "a"] and results.typical(corners) == "a"
+    for bad in ("", '[[corner]]\nprocess = "tt"\n', '[[corner]]\nname = "a"\n[[corner]]\nname = "a"\n',
+                "[[corner\n"):
+        f.write_text(bad)
+        with pytest.raises(SystemExit):
+            results.locked_corners(f)
+    with pytest.raises(SystemExit):
+        results.locked_corners(tmp_path / "none.toml")
+    with pytest.raises(SystemExit):
+        results.typical([{"name": "a", "process": "ss"}])
+
+
+def jitter_run(pending=False, corners=("tt", "ss_hot", "ff_cold")):
+    spec = [{"name": "random_jitter", "corners": list(corners)}]
+    return {"limits": dict(LIMITS, spec=spec),
+            "pending": {"odtap:spec:random_jitter": "why"} if pending else {}}
+
+
+def test_jitter_figures_by_corner():
+    have = {"tt": 2.0, "ss_hot": 3.0, "ff_cold": 1.0}
+
+    def read(bench, corner):
+        if corner not in have:
+            raise ds.DatasheetError(f"no run at {corner}")
+        return {"rj_ps": have[corner]}
+    jit = ds.jitter_figures(jitter_run(), read)
+    assert [jit[c] if isinstance(jit[c], str) else jit[c]["rj_ps"] for c in ds.CORNERS] == \
+        [2.0, 3.0, 1.0, "not run", "not run"]
+    # a corner of the row without figures fails, unless the row is pending
+    del have["ss_hot"]
+    with pytest.raises(ds.DatasheetError, match="ss_hot"):
+        ds.jitter_figures(jitter_run(), read)
+    assert ds.jitter_figures(jitter_run(pending=True), read)["ss_hot"] == "no figure (pending)"
+    # a row at every corner needs them all
+    have["ss_hot"] = 3.0
+    with pytest.raises(ds.DatasheetError, match="ss_cold"):
+        ds.jitter_figures(jitter_run(corners=ds.CORNERS), read)
+
+
 def test_min_typ_max_leaves_sample_sets_and_blanks():
     got = rows(tt=5.0)
     got["tt, 3sigma of 20 samples"] = [(0.1, "schematic"), (9.0, "schematic")]
@@ -110,3 +195,25 @@ def test_generated_record(tmp_path, monkeypatch):
     f.write_text("Runs: at abc1234\n\n| a | b |\n|---|---|\n")
     with pytest.raises(ds.DatasheetError):
         ds.generated_record("rec.md")
+
+
+def test_results_rows_of_a_run(tmp_path):
+    """results.config_rows on a made-up run of signoff/odtap.toml: a figure at each corner that it
+    was given, "not run" at the row's others, "-" where the row names fewer corners."""
+    import results
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,netlist\n"
+        "lock_all,tt,1,schematic\nlock_all,ff_hot,1,schematic\n"
+        "lock_typical,tt,1,schematic\n"
+        "tap_spacing,\"tt, 3sigma of 20 samples\",0.5,schematic\n")
+    (tmp_path / "report.json").write_text('{"verdict": "FAIL"}')
+    (tmp_path / "spec" / "table.md").write_text("| a |\n|---|\n")
+    lines, verdict = results.config_rows("odtap", tmp_path, "")
+    assert verdict == "FAIL"
+    cells = {ln.split("|")[1].strip(): [c.strip() for c in ln.split("|")[4:9]] for ln in lines}
+    assert cells["lock_all"] == ["1", "not run", "not run", "not run", "1"]
+    assert cells["lock_typical"] == ["1", "-", "-", "-", "-"]
+    # a sample set at tt stands in Other; its row's other corner, ss_hot, was not run
+    assert cells["tap_spacing"] == ["see Other", "not run", "-", "-", "-"]
+    assert "tt, 3sigma of 20 samples: 0.5" in next(ln for ln in lines if ln.startswith("| tap_spacing "))

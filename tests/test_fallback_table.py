@@ -23,7 +23,7 @@ import runinfo  # noqa: E402
 CASES = ROOT / "tests" / "cases" / "fallback_loop"
 
 
-def errors_stub(d, vdd):
+def errors_stub(d):
     """Phase errors that settle at edge 40 of a 79-cycle run (78 tracked edges)."""
     k = np.arange(78)
     return 1e-12 + np.where(k < 40, 5e-12, 0.0), 79
@@ -54,12 +54,16 @@ def log_of(root, corner):
     return ft.run_dir(root / corner, corner) / "post.log"
 
 
+RUN = ("tt", "ss_hot", "ff_cold")          # the corners that the cases hold
+
+
 def test_known_answer(cases):
+    assert ft.CORNERS == ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
     figs = {c: ft.parse_figures(log_of(cases, c).read_text() + log_of(cases, c).with_name("run.log").read_text())
-            for c in ft.CORNERS}
+            for c in RUN}
     # the runs' printed figures (docs/fallback_loop.md)
     want = json.loads((CASES / "known_answer.json").read_text())
-    for c in ft.CORNERS:
+    for c in RUN:
         # every figure that signoff's summary gave for the case (the spur is in the summary of
         # runs made since the table printed it)
         assert {"spe_ps", "locked", "period_dev_ps", "duty_pct"} <= set(want[c])
@@ -67,7 +71,11 @@ def test_known_answer(cases):
             assert figs[c][name] == pytest.approx(want[c][name], abs=1e-9), (c, name)
     text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
     assert text.splitlines()[0] == ft.HEADER
+    assert [r["corner"] for r in runs] == list(ft.CORNERS)
     for r in runs:
+        if r["corner"] not in RUN:
+            assert r["not_run"]
+            continue
         row = next(ln for ln in text.splitlines() if ln.startswith(f"| {r['corner']} | "))
         cells = [x.strip() for x in row.split("|")[1:-1]]
         assert cells[1] == "0"   # the fallback's row (COMP = 0)
@@ -77,10 +85,34 @@ def test_known_answer(cases):
         assert r["settle"] == 40 and r["judged_from"] == 58
 
 
-def test_missing_corner_refused(cases):
+def test_a_corner_without_a_run_shows_as_not_run(cases):
     shutil.rmtree(cases / "ss_hot")
+    text, runs = ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
+    lines = text.splitlines()
+    for c in ("ss_hot", "ss_cold", "ff_hot"):
+        main = [x.strip() for x in next(ln for ln in lines if ln.startswith(f"| {c} | 0 | ")).split("|")[1:-1]]
+        assert main[2:7] == ["not run"] * 5 and f"make loop-fallback-{c}" in main[7]
+        assert f"| {c} | not run | - | - | - |" in lines
+    head = next(ln for ln in lines if ln.startswith("| Figure | "))
+    assert head == "| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |"
+    tap = next(ln for ln in lines if ln.startswith("| tap_code | "))
+    cells = [x.strip() for x in tap.split("|")[1:-1]]
+    assert cells[2] == "not run" and cells[4:] == ["not run", "not run"] and cells[1] != "not run"
+    # a folder without its run folder is not "not run": it is refused
+    (cases / "ss_hot").mkdir()
     with pytest.raises(ft.TableError, match="ss_hot"):
         ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
+    # no corner run at all is refused
+    for c in RUN:
+        shutil.rmtree(cases / c)
+    with pytest.raises(ft.TableError, match="no corner"):
+        ft.build(cases, errors=errors_stub, check=no_check, netlist_kind=kind_stub, config_check=no_config)
+
+
+def test_loop_tracks_takes_the_supply_from_loop_param(tmp_path):
+    (tmp_path / "loop.param").write_text("tref = 5e-09\ncycles = 24\n")
+    with pytest.raises(ft.ms.MeasureError, match="vdd"):
+        ft.loop_tracks(tmp_path)
 
 
 @pytest.mark.parametrize("bad", ["spe_ps = 1.2.3", "spe_ps = nan", "spe_ps = ", "locked = 0.5"])

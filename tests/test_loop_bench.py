@@ -117,6 +117,17 @@ def test_a_failed_simulation_fails_the_bench(run, body):
         lb.main()
 
 
+@pytest.mark.parametrize("old,new", [("vdd = 1.8", "vdd = 1.89"), ("cycles = 16", "cycles = 79"),
+                                     ("\\nvdd = 1.8", ""), ("cycles = 16", "cycles = x")])
+def test_a_run_of_other_conditions_fails_the_bench(run, old, new):
+    bin_dir, d = run
+    body = GOOD.replace(old, new)
+    assert body != GOOD
+    fake_ngspice(bin_dir, body)
+    with pytest.raises(lb.BenchError, match="loop.param"):
+        lb.main()
+
+
 def test_a_corner_without_a_preset_or_a_bad_setting_fails(run, monkeypatch):
     bin_dir, d = run
     fake_ngspice(bin_dir, GOOD)

@@ -21,15 +21,42 @@ def write(folder, corner, **over):
     return p
 
 
+LINE = {"tt": 1.5, "ss_hot": 1.2, "ff_cold": 1.9, "ss_cold": 1.1, "ff_hot": 2.1}
+
+
 def test_record_and_table(tmp_path):
+    assert pt.CORNERS == ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot") and pt.TYPICAL == "tt"
     for c in pt.CORNERS:
-        write(tmp_path, c, power_line_mw={"tt": 1.5, "ss_hot": 1.2, "ff_cold": 1.9}[c])
-    recs = {c: pt.record(tmp_path, c) for c in pt.CORNERS}
+        write(tmp_path, c, power_line_mw=LINE[c])
+    recs = pt.records(tmp_path)
     text = pt.table(recs, "abc1234")
+    assert "| Block | tt (mW) | ss_hot (mW) | ff_cold (mW) | ss_cold (mW) | ff_hot (mW) | share at tt |" in text
     rows = [ln for ln in text.splitlines() if ln.startswith("| odtap_")]
-    assert rows[0].startswith("| odtap_vcdl") and "| 1.5 | 1.2 | 1.9 |" in rows[0]
+    assert rows[0].startswith("| odtap_vcdl") and "| 1.5 | 1.2 | 1.9 | 1.1 | 2.1 |" in rows[0]
     assert rows[1].startswith("| odtap_obuf")            # largest first at tt
     assert "46.9 %" in rows[0]                           # 1.5 of 3.2
+
+
+def test_a_corner_not_run_shows_as_not_run(tmp_path):
+    for c in ("tt", "ss_hot", "ff_cold"):
+        write(tmp_path, c, power_line_mw=LINE[c])
+    recs = pt.records(tmp_path)
+    assert recs["ss_cold"] is None and recs["ff_hot"] is None
+    text = pt.table(recs, "abc1234")
+    row = next(ln for ln in text.splitlines() if ln.startswith("| odtap_vcdl"))
+    assert "| 1.5 | 1.2 | 1.9 | not run | not run |" in row
+    assert "(lock_dev_ps, ps) 2, 2, 2, not run, not run and" in text
+    assert "-0.1, -0.1, -0.1, not run, not run at tt, ss_hot, ff_cold, ss_cold, ff_hot." in text
+    # a folder without its record is a failed run, not a corner not run
+    (tmp_path / "ff_hot").mkdir()
+    with pytest.raises(pt.TableError, match="ff_hot"):
+        pt.records(tmp_path)
+    # the typical corner must be there
+    (tmp_path / "ff_hot").rmdir()
+    import shutil
+    shutil.rmtree(tmp_path / "tt")
+    with pytest.raises(pt.TableError, match="typical"):
+        pt.records(tmp_path)
 
 
 def test_record_refuses(tmp_path):

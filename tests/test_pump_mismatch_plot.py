@@ -75,3 +75,20 @@ def test_missing_log_or_figure_refused(case):
 def test_held_window_from_the_model_cases():
     lo, hi = pm.held_window("tt")
     assert 0.55 < lo < 0.58 and 1.13 < hi < 1.16
+
+
+def test_a_panel_for_every_locked_corner(case, tmp_path):
+    assert pm.CORNERS == ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
+    r = pm.curves(case)
+    cells = pm.panels([r])
+    assert [c for c, _ in cells] == list(pm.CORNERS)
+    assert [c for c, run in cells if run is None] == ["tt", "ss_hot", "ss_cold", "ff_hot"]
+    out = tmp_path / "plot.png"
+    pm.plot([r], "Runs: a test.", "schematic", out)
+    assert out.stat().st_size > 1000
+
+
+def test_held_window_missing_says_what_to_make(monkeypatch, tmp_path):
+    monkeypatch.setattr(pm, "ROOT", tmp_path)
+    with pytest.raises(pm.PlotError, match="make model-cases"):
+        pm.held_window("ss_cold")
