@@ -278,7 +278,7 @@ fallback-table: setup
 
 # docs/pump_mismatch.png: the pump bench at every corner side by side, each in its own folder
 # PUMP_MISMATCH_RUN/CORNER (--samples 0: the nominal run only, which writes pump_table.csv; one
-# ngspice process a run, MODEL_BENCH_JOBS=1), then the plot from the three folders.
+# ngspice process a run, MODEL_BENCH_JOBS=1), then the plot from the corners' folders.
 PUMP_MISMATCH_RUN ?= build/pump-mismatch
 .PHONY: pump-mismatch-plot
 pump-mismatch-plot: setup layout
