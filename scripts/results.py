@@ -9,12 +9,13 @@ and their limits) and signoff/pending, and
 replaces the part of README.md between the results markers. A missing file is an error. The
 table has a column for each corner of the locked limits file (signoff/odtap.limits.toml), in its
 order (CORNERS); a row's cell at a corner of the row that the run gave no figure says "not run",
-and "-" stands where the corner is not one of the row's (the row names fewer corners, or its
-configuration's limits file has no such corner). The table names the run (its command and date, and for each row the netlists, schematic or extracted) and the
-clean commit, HEAD's short hash. Before writing, the script refuses, with the reason, when the
-tracked files have uncommitted changes or the run is older than the design's last commit
-(scripts/runinfo.py design_head: a later commit of only the generators, docs or notes keeps the
-run valid, and the table names the design's commit).
+"see Other" where the figure there is a sample set (in the Other column), and "-" stands where the
+corner is not one of the row's (the row names fewer corners, or its configuration's limits file
+has no such corner). The table names the run (its command and date, and for each row the
+netlists, schematic or extracted) and the clean commit, HEAD's short hash. Before writing, the
+script refuses, with the reason, when the tracked files have uncommitted changes or the run is
+older than the design's last commit (scripts/runinfo.py design_head: a later commit of only the
+generators, docs or notes keeps the run valid, and the table names the design's commit).
 """
 import csv
 import datetime
