@@ -29,7 +29,9 @@ lies outside it, or that ends pinned at its longest delay, is rejected and the w
 chosen order's walk is this one), and with the tap samples alone (the logic before the window
 check), for comparison.
 
-This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL).
+This is a static walk on the tables, not a run of the logic (the logic bench runs the RTL); the
+walk is odtap/search.py's (odtap.search.search), the one description of the search outside the
+RTL, which the logic bench's scenarios and the model bench's lock margin use too.
 
 What it gives (`python3 scripts/search_order.py` and `python3 scripts/search_order.py 140 240` at
 the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases
@@ -61,10 +63,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from odtap.model import (VCTRL_HI, VCTRL_LO, Blocks, band_trims, bandwidth, lock_point,  # noqa: E402
-                         loop_gain, tap_code)
-sys.path.insert(0, str(ROOT / "tests" / "logic"))
-from scenarios import SEARCH_STEPS, band_range  # noqa: E402  (the logic bench's own model of the order)
+from odtap.model import VCTRL_HI, VCTRL_LO, Blocks, band_trims, bandwidth, loop_gain, tap_code  # noqa: E402
+from odtap.search import SEARCH_STEPS, band_range, search  # noqa: E402  (the search, one description)
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 L, O, S = 0b1000, 0b1100, 0b0000
@@ -88,28 +88,15 @@ def outcome(b: Blocks, t: float, order, trims, window=None) -> tuple[str, int | 
     ('lock+over' etc.). window (lo, hi): the held window (Blocks.held_window): a band started
     whose lock point lies outside it, or that ends pinned at its longest delay short of T (VCTRL
     under the window, LO high), is rejected by the logic's window check and the walk goes on;
-    `rejected` counts those bands. window None: the tap samples alone (a pinned band is taken)."""
-    over, rejected = False, 0
-    for band, start in order:
-        d_min, d_max = band_range(b, band)
-        if tap_code(d_min, t) != start:
-            continue
-        if d_min > t:
-            over = True
-            continue
-        if d_max < 0.8 * t:
-            continue
-        if d_max < t:
-            if window is not None:
-                rejected += 1
-                continue
-            return ("pinned" + ("+over" if over else ""), band, d_max / t, rejected)
-        lp = lock_point(b, band, t, 1, trims[band], lo=float(b.vgrid[0]), hi=float(b.vgrid[-1]))
-        if window is not None and not window[0] <= lp[0] <= window[1]:
-            rejected += 1
-            continue
-        return ("lock" + ("+over" if over else ""), band, lp[0], rejected)
-    return ("fail" + ("+over" if over else ""), None, None, rejected)
+    `rejected` counts those bands. window None: the tap samples alone (a pinned band is taken).
+    The walk is odtap.search.search's (the lock point with the band's trim)."""
+    s = search(b, t, window=window, trims=trims, order=order, take_pinned=window is None)
+    over = "+over" if s.over else ""
+    if s.band is None:
+        return ("fail" + over, None, None, s.rejected)
+    if s.lock_step.kind == "pinned":
+        return ("pinned" + over, s.band, s.lock_step.d_max / t, s.rejected)
+    return ("lock" + over, s.band, s.vctrl, s.rejected)
 
 
 PARK_CYC = 25            # HOLD + BAND + REL + the step's end stage, in cycles of the logic's clock
@@ -121,27 +108,10 @@ def walk(b: Blocks, t: float, order, window=None, trims=None) -> tuple[int, int,
     bands started that did not lock, the band that locks or None). A band is parked at its first
     start check (which records its code) and again only at the step of its code; a step whose
     band showed another code is passed over without parking. With the held window (window, and
-    the trims for the lock point), a band started whose lock point lies outside it fails."""
-    seen: dict[int, int] = {}
-    parks = failed = 0
-    for band, start in order:
-        d_min, d_max = band_range(b, band)
-        code = tap_code(d_min, t)
-        if band in seen and seen[band] != start:
-            continue
-        seen.setdefault(band, code)
-        if code != start:
-            parks += 1             # parked and rejected
-            continue
-        if d_min < t < d_max:
-            if window is None:
-                return parks, failed, band
-            lp = lock_point(b, band, t, 1, trims[band], lo=float(b.vgrid[0]), hi=float(b.vgrid[-1]))
-            if window[0] <= lp[0] <= window[1]:
-                return parks, failed, band
-        parks += 1
-        failed += 1
-    return parks, failed, None
+    the trims for the lock point), a band started whose lock point lies outside it fails
+    (odtap.search.search: Search.parks, Search.failed)."""
+    s = search(b, t, window=window, trims=trims, order=order)
+    return s.parks, s.failed, s.band
 
 
 def runs(items):

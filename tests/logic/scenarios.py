@@ -19,8 +19,13 @@ them for the search order alone).
 from __future__ import annotations
 
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from odtap import search as srch  # noqa: E402  (the search: one description, odtap/search.py)
 
 ONE_PERIOD_LO = 0.8          # D / T at which the one-period code begins
 ONE_PERIOD_HI = 8.0 / 7.0    # and ends
@@ -34,23 +39,18 @@ class ScenarioError(ValueError):
 
 def band_range(blocks, band: int) -> tuple[float, float]:
     """(shortest, longest) delay of the band: at v_reset (VRST) and at the table's bottom (the
-    model clamps VCTRL's tables at their ends)."""
-    d_min = blocks.line_delay(band, blocks.v_reset)
-    d_max = blocks.line_delay(band, float(blocks.vgrid[0]))
-    if not 0 < d_min < d_max:
-        raise ScenarioError(f"band {band}: delay range {d_min:.3e}..{d_max:.3e} s is not ascending")
-    return d_min, d_max
+    model clamps VCTRL's tables at their ends); odtap.search.band_range, whose error is raised
+    here as ScenarioError."""
+    try:
+        return srch.band_range(blocks, band)
+    except srch.SearchError as exc:
+        raise ScenarioError(str(exc)) from None
 
 
-VCTRL_LO, VCTRL_HI = 0.50, 1.20     # the pump's window (odtap_cp's header; odtap.model's copy)
+VCTRL_LO, VCTRL_HI = srch.VCTRL_LO, srch.VCTRL_HI   # the pump's window (odtap_cp's header; odtap.model's copy)
 
-
-def held_window(blocks) -> tuple[float, float] | None:
-    """(lo, hi) VCTRL of the held window, or None when the Blocks have no window thresholds."""
-    vw = getattr(blocks, "vwin", None)
-    if vw is None:
-        return None
-    return max(VCTRL_LO, vw["lo_fall"]), min(VCTRL_HI, vw["hi_fall"])
+# (lo, hi) VCTRL of the held window, or None when the Blocks have no window thresholds
+held_window = srch.held_window
 
 
 def held_range(blocks, band: int) -> tuple[float, float]:
@@ -62,19 +62,9 @@ def held_range(blocks, band: int) -> tuple[float, float]:
     return blocks.line_delay(band, w[1]), blocks.line_delay(band, w[0])
 
 
-def lock_vctrl(blocks, band: int, t_ref: float) -> float | None:
-    """The VCTRL at which the band's delay is t_ref on the table (bisection between the table's
-    bottom and v_reset), or None when the band's range does not hold t_ref."""
-    a, c = float(blocks.vgrid[0]), float(blocks.v_reset)
-    if not blocks.line_delay(band, c) < t_ref < blocks.line_delay(band, a):
-        return None
-    for _ in range(60):
-        m = 0.5 * (a + c)
-        if blocks.line_delay(band, m) > t_ref:
-            a = m
-        else:
-            c = m
-    return 0.5 * (a + c)
+# the VCTRL at which the band's delay is t_ref on the table (bisection between the table's bottom
+# and v_reset), or None when the band's range does not hold t_ref
+lock_vctrl = srch.table_lock_vctrl
 
 
 def locks_held(blocks, band: int, t_ref: float) -> bool:
@@ -91,11 +81,8 @@ def reaches(blocks, band: int, t_ref: float) -> bool:
 
 
 # The steps of the search (rtl/odtap_ctrl.sv's header, Search order): (band, parked code) in the
-# order the search takes them. A band is started at the step of its parked code's class, once.
-SEARCH_STEPS = ((3, 0b1000), (2, 0b1000), (1, 0b1000),                      # first pass
-                (0, ONE_PERIOD_CODE), (1, ONE_PERIOD_CODE), (2, ONE_PERIOD_CODE),
-                (3, ONE_PERIOD_CODE), (0, 0b1000),
-                (3, 0b0000), (2, 0b0000), (1, 0b0000), (0, 0b0000))         # second pass
+# order the search takes them (odtap.search.SEARCH_STEPS).
+SEARCH_STEPS = srch.SEARCH_STEPS
 
 
 def expected_band(blocks, t_ref: float, strict: bool = False, window: bool = True) -> int:
@@ -106,9 +93,11 @@ def expected_band(blocks, t_ref: float, strict: bool = False, window: bool = Tru
     first). A band started locks when its range reaches T from under it with the lock point
     inside the held window (lock_vctrl within held_window); one that reaches T outside the
     window, or ends pinned at its longest delay (VCTRL under the window: LO high), is rejected
-    and the search goes on. window=False leaves the window out (the search as the tap samples
-    alone would take it: a band started whose longest delay lies between 0.8 T and T then shows
-    the one-period code while pinned and would be taken).
+    and the search goes on. The walk is odtap.search.search's, with the table's lock point (no
+    trims). window=False leaves the window out: the first band started whose range reaches T
+    is taken, wherever its lock point lies (a band started whose longest delay lies between
+    0.8 T and T, which shows the one-period code while pinned and which the tap samples alone
+    would take, is passed over here as with the window).
 
     strict: also raise ScenarioError when the answer is close to a boundary (the band reaches T
     with under MARGIN to spare at either end of its range, or its lock point lies within
@@ -117,13 +106,15 @@ def expected_band(blocks, t_ref: float, strict: bool = False, window: bool = Tru
     one-period window (longest delay between 0.8 T / MARGIN and MARGIN T); cases that pick their
     own reference use it to stay clear of what the samples and the window's edges cannot tell."""
     w = held_window(blocks) if window else None
-    for b, start in SEARCH_STEPS:
-        d_min, d_max = band_range(blocks, b)
-        if tap_code(d_min, t_ref) != start:
-            continue
-        if reaches(blocks, b, t_ref):
-            v = lock_vctrl(blocks, b, t_ref)
-            if w is None or w[0] < v < w[1]:
+    try:
+        found = srch.search(blocks, t_ref, window=w)
+    except srch.SearchError as exc:
+        raise ScenarioError(str(exc)) from None
+    for st in found.started:
+        b, d_min, d_max = st.band, st.d_min, st.d_max
+        if st.kind == "reaches":
+            v = st.vctrl
+            if st is found.lock_step:
                 if strict and not d_min * MARGIN < t_ref < d_max / MARGIN:
                     raise ScenarioError(f"band {b} reaches {1e9 * t_ref:.3f} ns with little margin")
                 if strict and w is not None and not w[0] + WIN_MARGIN_V < v < w[1] - WIN_MARGIN_V:
