@@ -127,6 +127,28 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
                           printed (so their rows fail) and the message says why; when it is there
                           and its build or run fails, or `locked` never rises, the script exits
                           non-zero.
+  search_band_150, search_band_175, search_band_200   the band of the static search
+                          (odtap/search.py: the logic's order, start check and window check on
+                          this run's tables, with the logic's trims) at the lock time's
+                          references; the bench fails unless it is the band that the logic's run
+                          locks there (the same runs as lock_time_us)
+  lock_margin_mv, lock_margin_ref_mhz, lock_margin_edge_v, lock_margin_at_top, lock_margin_band
+                          mode model only, for the reader (no row reads it; the design aims for
+                          20 mV or more): the lock margin (odtap.search.lock_margin), the least
+                          distance from the lock point that the search chooses to the held
+                          window's nearer edge, in mV, over the references of PERIODS (150 to
+                          200 MHz) and either side of each change of band between two of them
+                          (bisected), with its reference, the edge (its VCTRL; at_top 1 for the
+                          top, 0 for the bottom) and the band. A signed figure: a reference that
+                          no band locks inside the held window counts minus the distance outside
+                          of the nearest lock point that the window rejected there, so the figure
+                          is negative exactly when some reference locks none; where no band that
+                          the search starts has a lock point on the table there is no figure and
+                          the bench fails, before the logic's runs
+  lock_margin_unlocked_refs, lock_margin_periods_mv, lock_margin_periods_ref_mhz, search_b<b>_refs
+                          for the reader: of the 36 references, how many lock no band inside the
+                          held window; the least margin at the 36 alone and its reference; how
+                          many the search takes in band b
   settle_2ps_150_us, settle_2ps_175_us, settle_2ps_200_us   for the reader: from reset release
                           until the phase error stays within 2 ps. The lock record's trace
                           (one row a clk cycle, up to the lock flag) does not show the error
@@ -242,6 +264,7 @@ sys.path.insert(0, str(ROOT))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
 from odtap import blocks as bl  # noqa: E402
+from odtap import search as srch  # noqa: E402
 from odtap.blocks import (BenchError, core_subckt, deck, env, git_commit, measure_blocks,  # noqa: E402
                           run_decks)
 
@@ -403,6 +426,53 @@ def operating_band(e: dict, blocks: md.Blocks, trims: dict[int, int], T: float) 
     raise BenchError(f"no band reaches {T * 1e9:.2f} ns in the window")
 
 
+def lock_margin_figures(blocks: md.Blocks, trims: dict[int, int]) -> dict:
+    """The lock margin's figures (odtap.search.lock_margin over PERIODS, the held window, the
+    logic's trims), with a line on stderr; BenchError where the figure can't be given."""
+    try:
+        m = srch.lock_margin(blocks, PERIODS, trims)
+    except md.ModelError as exc:
+        raise BenchError(f"lock margin: {exc}") from None
+    out = {"lock_margin_mv": m.margin_mv, "lock_margin_ref_mhz": 1e-6 / m.t_ref,
+           "lock_margin_edge_v": m.edge_v, "lock_margin_at_top": int(m.edge == "top"),
+           "lock_margin_band": m.of_band, "lock_margin_unlocked_refs": len(m.unlocked),
+           "lock_margin_periods_mv": 1e3 * m.periods_margin_v,
+           "lock_margin_periods_ref_mhz": 1e-6 / m.periods_t_ref}
+    for b in md.BANDS:
+        out[f"search_b{b}_refs"] = m.per_band[b]
+    whose = "the search's lock point" if m.band is not None else "the nearest rejected lock point"
+    print(f"model_bench: lock margin: {m.margin_mv:.2f} mV at {1e-6 / m.t_ref:.3f} MHz, {whose} of "
+          f"band {m.of_band:02b} to the held window's {m.edge} ({m.edge_v:.4f} V); at the "
+          f"{len(m.rows)} periods alone {1e3 * m.periods_margin_v:.2f} mV at "
+          f"{1e-6 / m.periods_t_ref:.2f} MHz; the search takes band "
+          + ", ".join(f"{b:02b} at {m.per_band[b]}" for b in md.BANDS)
+          + f" of the {len(m.rows)} references", file=sys.stderr)
+    if m.unlocked:
+        print(f"model_bench: lock margin: {len(m.unlocked)} of the {len(m.rows)} references lock no "
+              "band inside the held window (" + ", ".join(f"{1e-6 / t:.1f}" for t in sorted(m.unlocked))
+              + " MHz): the figure is negative, minus the nearest rejected lock point's distance "
+              "outside the window", file=sys.stderr)
+    return out
+
+
+def search_cross_check(blocks: md.Blocks, T: float, rec: dict) -> int:
+    """The static search's band at period T (odtap.search.search with the held window and the
+    logic's trims), which must be the band that the logic's lock record names; BenchError
+    otherwise."""
+    try:
+        found = srch.search(blocks, T, window=blocks.held_window(), trims=md.band_trims())
+    except md.ModelError as exc:
+        raise BenchError(f"search at {1e-6 / T:.0f} MHz: {exc}") from None
+    logic = rec.get("band")
+    if logic is None or found.band is None or int(logic) != found.band:
+        static = "no band" if found.band is None else f"band {found.band:02b}"
+        raise BenchError(f"search at {1e-6 / T:.0f} MHz: the static search (odtap.search) locks "
+                         f"{static}, the logic (rtl/odtap_ctrl.sv against the model) "
+                         + ("names no band" if logic is None else f"band {int(logic):02b}")
+                         + (f" ({found.reason()})" if found.band is None else ""))
+    return found.band
+
+
 def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict, dict]:
     """The model's figures. In mode "agreement" the blocks hold no COMP = 0 tables (unless
     MODEL_BENCH_ALL_CODES=1), so spe_fallback_ps and spe_fallback_formula_ps, the model mode's
@@ -452,6 +522,8 @@ def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict
         if fo:
             out[f"b{b}_bw_outside_min_mhz"] = min(fo) / 1e6
             out[f"b{b}_bw_outside_max_mhz"] = max(fo) / 1e6
+    if mode == "model":
+        out.update(lock_margin_figures(blocks, trims))
     clamped = 0
     ob = operating_band(e, blocks, trims, T_DEFAULT)
     tb = trims[ob]
@@ -516,12 +588,14 @@ def lock_times(e: dict) -> dict:
     """lock_time_<MHz>_us from the logic's run against the model at 150, 175 and 200 MHz,
     lock_time_us the worst of them, and settle_2ps_<MHz>_us: the model run of the same controls
     (the record's trace replayed, and checked against it, then the locked controls held on)
-    until its phase error stays within SETTLE_TOL."""
+    until its phase error stays within SETTLE_TOL; search_band_<MHz>, the static search's band,
+    which must be the logic's (search_cross_check)."""
     blocks = md.Blocks.from_json(e["dir"] / "blocks.json")      # what the logic ran against
     out = {}
     for mhz in LOCK_MHZ:
         T = lock_period(mhz)
         rec = logic_lock(e, T, "lock_time")
+        out[f"search_band_{mhz}"] = search_cross_check(blocks, T, rec)
         out[f"lock_time_{mhz}_us"] = rec["lock_time_s"] * 1e6
         comp = 1    # the logic's COMP is CTRL[3], reset 1, and the register port stays idle
         try:

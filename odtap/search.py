@@ -31,32 +31,40 @@ The lock point: with trims (the logic's per-band trim codes, odtap.model.band_tr
 model's, odtap.model.lock_point at COMP = comp (1, the logic's reset value) over the whole table:
 the line's delay equals T plus the pump's static phase error. Without trims (a record with the line
 alone) it is where the line's delay equals T on the table (table_lock_vctrl), which differs by the
-static error's share of the line's gain (under a millivolt on the measured tables). The window:
+static error's share of the line's gain (under 0.1 mV from 150 to 200 MHz on the committed
+cases of tests/cases/, the same bands). The window:
 the held window (held_window(): [max(VCTRL_LO, lo_fall), min(VCTRL_HI, hi_fall)], as
 odtap.model.Blocks.held_window; VCTRL comes down from VRST's level, so HI clears at its falling
 threshold and LO sets at its falling one), or None: no window check (the logic before the window
 detector), where a band that reaches T anywhere on the table is taken.
 
-The lock margin (lock_margin()). Over a list of reference periods (the model bench gives its
+The lock margin (lock_margin()). Over a range of reference periods (the model bench gives its
 PERIODS, 36 periods from 5.0 to 6.67 ns: 150 to 200 MHz), with the held window and the logic's
 trims, each reference's margin is the distance in VCTRL from the lock point that the search chooses
 to the held window's nearer edge, min(V - lo, hi - V) (the bottom on a tie); the figure is the
-least of them, with its reference, its edge and its band. It is a signed figure: a reference at
-which the search locks no band inside the held window has a negative margin, minus the distance
-outside the window of the nearest lock point (on the measured table) of the bands that the search
-started there and the window rejected, with that lock point's edge and band; so the figure is
-negative exactly when some reference locks no band, and its size then says how far the nearest
-rejected lock point lies from the window. A reference at which the search started no band with a
+least of them over the range, with its reference, its edge and its band. Within a run of
+references over which the search takes one band the lock point moves monotonically with the period,
+so the least lies at a run's end: at the range's ends or either side of a change of band, which
+lock_margin() finds by bisection between the two periods of the list that bracket it (on the
+committed ss_hot case the least at the 36 periods alone is 40.7 mV at 190.9 MHz, and 18.3 mV just
+under the change from band 01 to 00 at 192.1 MHz). It is a signed figure: a reference at which the
+search locks no band inside the held window has a negative margin, minus the distance outside the
+window of the nearest lock point (on the measured table) of the bands that the search started there
+and the window rejected, with that lock point's edge and band; so the figure is negative exactly
+when some reference locks no band (of the periods given, or met between two of them by the
+bisection), and its size then says how far the nearest rejected lock point lies from the window. A reference at which the search started no band with a
 lock point on the table (every band started was over, short or pinned, or none passed its start
 check) has no such distance: lock_margin() raises SearchError naming it, and no figure is given.
 A band pinned at its longest delay has its lock point under the table's bottom, farther under the
-window than any lock point on the table, and is left out of the nearest. The design aims for 20 mV
+window than any lock point on the table, and is left out of the nearest (so where the nearest lies
+over the window, a pinned band may lie nearer under it; search() at that reference shows every
+band started). The design aims for 20 mV
 or more at every corner; the figure is for the reader (no locked row reads it).
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -225,13 +233,15 @@ def search(blocks, t_ref: float, window=None, trims: dict[int, int] | None = Non
     code} for the model's lock point (odtap.model.lock_point at COMP = comp), None for the table's
     (table_lock_vctrl); order, the steps (SEARCH_STEPS, the logic's); take_pinned, without a
     window only: a band pinned short of one period is taken (the tap samples alone show the
-    one-period code), otherwise passed over."""
+    one-period code), otherwise passed over. Every band of the order is read first: a band whose
+    table is garbled (band_range) fails the search even where an earlier step would lock."""
     t = _check_period(t_ref)
     w = _check_window(window)
+    ranges = {band: band_range(blocks, band) for band in sorted({b for b, _ in order})}
     seen: dict[int, int] = {}
     steps: list[Step] = []
     for band, start in order:
-        d_min, d_max = band_range(blocks, band)
+        d_min, d_max = ranges[band]
         code = tap_code(d_min, t)
         if band in seen and seen[band] != start:
             steps.append(Step(band, start, code, False, False, "passed", d_min, d_max))
@@ -286,19 +296,26 @@ class RefMargin:
 
 @dataclass(frozen=True)
 class Margin:
-    """The lock margin over the references (the module's docstring, The lock margin): the least
-    signed margin (margin_v, V) at reference t_ref, to edge ("bottom" or "top", at edge_v), of the
-    lock point of band of_band; the held window; each reference's row; the references that each
-    band takes (per_band) and those that no band locks inside the held window (unlocked)."""
+    """The lock margin (the module's docstring, The lock margin; lock_margin): the least signed
+    margin (margin_v, V) at reference t_ref, to edge ("bottom" or "top", at edge_v), of the lock
+    point of band of_band, which the search takes there (band; None: no band locks inside the
+    held window there); the held window; each reference's row (rows, at the periods given) and
+    the rows either side of each band change (switches); the references of rows that each band
+    takes (per_band) and those that no band locks inside the held window (unlocked); the least
+    margin at the periods given alone (periods_margin_v at periods_t_ref)."""
     margin_v: float
     t_ref: float
     edge: str
     edge_v: float
     of_band: int
+    band: int | None
     window: tuple[float, float]
     rows: tuple[RefMargin, ...]
-    per_band: dict[int, int] = field(default_factory=dict)
-    unlocked: tuple[float, ...] = ()
+    switches: tuple[RefMargin, ...]
+    per_band: dict[int, int]
+    unlocked: tuple[float, ...]
+    periods_margin_v: float
+    periods_t_ref: float
 
     @property
     def margin_mv(self) -> float:
@@ -337,11 +354,33 @@ def reference_margin(blocks, t_ref: float, trims: dict[int, int], comp: int = 1)
     return max(rows, key=lambda r: r.margin_v)      # the nearest: the least negative
 
 
-def lock_margin(blocks, periods, trims: dict[int, int], comp: int = 1) -> Margin:
-    """The lock margin over the reference periods `periods` (s): the least signed margin
-    (reference_margin) with its reference, edge and band; the first such reference in `periods`
-    on an exact tie. Raises SearchError for an empty or garbled list of periods, a record without
-    window thresholds, or a reference at which no figure can be given."""
+SWITCH_TOL = 1e-16            # s: a band switch between two periods is bisected to this
+
+
+def _least(rows) -> RefMargin:
+    """The row of least margin; on an exact tie the longer period (the lower reference)."""
+    return min(rows, key=lambda r: (r.margin_v, -r.t_ref))
+
+
+def _key(r: RefMargin) -> tuple:
+    return (r.band, r.of_band)
+
+
+def lock_margin(blocks, periods, trims: dict[int, int], comp: int = 1, refine: bool = True) -> Margin:
+    """The lock margin over the reference periods `periods` (s, any order): the least signed
+    margin (reference_margin) over the range that they span, with its reference, edge and band.
+
+    Within a run of references over which the search takes one band (or, locking none, measures
+    from one band's rejected lock point), the lock point moves monotonically with the period (the
+    line's delay falls with VCTRL), so the margin, min(V - lo, hi - V) or minus the distance
+    outside, is least at one of the run's ends. So the figure is the least over the rows at
+    `periods` and, with refine, over the two rows either side of each change of band between two
+    adjacent periods, found by bisection to SWITCH_TOL (a change and a change back between two
+    adjacent periods is not seen). periods_margin_v and periods_t_ref give the least at `periods`
+    alone; per_band and unlocked count the rows at `periods`. On an exact tie the lower reference.
+    Raises SearchError for an empty or garbled list of periods, a record without window
+    thresholds, or a reference (of `periods` or met in the bisection) at which no figure can be
+    given."""
     try:
         ts = [float(t) for t in periods]
     except (TypeError, ValueError):
@@ -349,11 +388,23 @@ def lock_margin(blocks, periods, trims: dict[int, int], comp: int = 1) -> Margin
     if not ts:
         raise SearchError("no reference periods")
     rows = tuple(reference_margin(blocks, _check_period(t), trims, comp) for t in ts)
-    worst = rows[0]
-    for r in rows[1:]:
-        if r.margin_v < worst.margin_v:
-            worst = r
+    at_periods = _least(rows)
+    extra: list[RefMargin] = []
+    if refine:
+        srt = sorted(rows, key=lambda r: r.t_ref)
+        for a, b in zip(srt, srt[1:]):
+            if _key(a) == _key(b):
+                continue
+            while b.t_ref - a.t_ref > SWITCH_TOL:
+                mid = reference_margin(blocks, 0.5 * (a.t_ref + b.t_ref), trims, comp)
+                if _key(mid) == _key(a):
+                    a = mid
+                else:
+                    b = mid
+            extra += [a, b]
+    worst = _least(rows + tuple(extra))
     per_band = {b: sum(1 for r in rows if r.band == b) for b in (0, 1, 2, 3)}
     unlocked = tuple(r.t_ref for r in rows if r.band is None)
-    return Margin(worst.margin_v, worst.t_ref, worst.edge, worst.edge_v, worst.of_band,
-                  held_window(blocks), rows, per_band, unlocked)
+    return Margin(worst.margin_v, worst.t_ref, worst.edge, worst.edge_v, worst.of_band, worst.band,
+                  held_window(blocks), rows, tuple(extra), per_band, unlocked,
+                  at_periods.margin_v, at_periods.t_ref)
