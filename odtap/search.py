@@ -58,8 +58,8 @@ check) has no such distance: lock_margin() raises SearchError naming it, and no 
 A band pinned at its longest delay has its lock point under the table's bottom, farther under the
 window than any lock point on the table, and is left out of the nearest (so where the nearest lies
 over the window, a pinned band may lie nearer under it; search() at that reference shows every
-band started). The design aims for 20 mV
-or more at every corner; the figure is for the reader (no locked row reads it).
+band started). The design aims for 20 mV or more at every corner; the figure is for the reader
+(no locked row reads it).
 """
 from __future__ import annotations
 
