@@ -42,9 +42,9 @@ The lock margin (lock_margin()). Over a range of reference periods (the model be
 PERIODS, 36 periods from 5.0 to 6.67 ns: 150 to 200 MHz), with the held window and the logic's
 trims, each reference's margin is the distance in VCTRL from the lock point that the search chooses
 to the held window's nearer edge, min(V - lo, hi - V) (the bottom on a tie); the figure is the
-least of them over the range, with its reference, its edge and its band. Within a run of
-references over which the search takes one band the lock point moves monotonically with the period,
-so the least lies at a run's end: at the range's ends or either side of a change of band, which
+least of them over the range, with its reference, its edge and its band. Within a run of references
+over which the search takes one band the lock point moves monotonically with the period, so the
+least lies at a run's end: at the range's ends or either side of a change of band, which
 lock_margin() finds by bisection between the two periods of the list that bracket it (on the
 committed ss_hot case the least at the 36 periods alone is 40.7 mV at 190.9 MHz, and 18.3 mV just
 under the change from band 01 to 00 at 192.1 MHz). It is a signed figure: a reference at which the
@@ -52,14 +52,14 @@ search locks no band inside the held window has a negative margin, minus the dis
 window of the nearest lock point (on the measured table) of the bands that the search started there
 and the window rejected, with that lock point's edge and band; so the figure is negative exactly
 when some reference locks no band (of the periods given, or met between two of them by the
-bisection), and its size then says how far the nearest rejected lock point lies from the window. A reference at which the search started no band with a
-lock point on the table (every band started was over, short or pinned, or none passed its start
-check) has no such distance: lock_margin() raises SearchError naming it, and no figure is given.
-A band pinned at its longest delay has its lock point under the table's bottom, farther under the
-window than any lock point on the table, and is left out of the nearest (so where the nearest lies
-over the window, a pinned band may lie nearer under it; search() at that reference shows every
-band started). The design aims for 20 mV or more at every corner; the figure is for the reader
-(no locked row reads it).
+bisection), and its size then says how far the nearest rejected lock point lies from the window. A
+reference at which the search started no band with a lock point on the table (every band started
+was over, short or pinned, or none passed its start check) has no such distance: lock_margin()
+raises SearchError naming it, and no figure is given. A band pinned at its longest delay has its
+lock point under the table's bottom, farther under the window than any lock point on the table, and
+is left out of the nearest (so where the nearest lies over the window, a pinned band may lie nearer
+under it; search() at that reference shows every band started). The design aims for 20 mV or more
+at every corner; the figure is for the reader (no locked row reads it).
 """
 from __future__ import annotations
 

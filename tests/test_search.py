@@ -158,14 +158,16 @@ def test_margin_at_the_top_and_at_the_bottom_in_both_orders(vwin, t_least, edge,
     want = hi - v if edge == "top" else v - lo
     assert m.margin_v == pytest.approx(want, abs=1e-4)
     assert m.margin_mv == pytest.approx(1e3 * want, abs=0.1)
-    assert (m.t_ref, m.edge, m.edge_v, m.of_band, m.band) == (t_least, edge, hi if edge == "top" else lo, 3, 3)
+    edge_v = hi if edge == "top" else lo
+    assert (m.t_ref, m.edge, m.edge_v, m.of_band, m.band) == (t_least, edge, edge_v, 3, 3)
     assert m.per_band == {0: 0, 1: 0, 2: 0, 3: 2} and m.unlocked == () and m.switches == ()
     assert (m.periods_margin_v, m.periods_t_ref) == (m.margin_v, m.t_ref)
 
 
 def test_known_margins_of_both_windows():
-    assert srch.lock_margin(quad_blocks(VW_A), [5e-9, 6e-9], TRIMS).margin_mv == pytest.approx(44.37, abs=0.05)
-    assert srch.lock_margin(quad_blocks(VW_B), [5e-9, 6e-9], TRIMS).margin_mv == pytest.approx(23.58, abs=0.05)
+    for vwin, mv in ((VW_A, 44.37), (VW_B, 23.58)):
+        m = srch.lock_margin(quad_blocks(vwin), [5e-9, 6e-9], TRIMS)
+        assert m.margin_mv == pytest.approx(mv, abs=0.05)
 
 
 @pytest.mark.parametrize("periods", [(4.7e-9, 5e-9), (5e-9, 4.7e-9)])

@@ -47,7 +47,8 @@ def band_range(blocks, band: int) -> tuple[float, float]:
         raise ScenarioError(str(exc)) from None
 
 
-VCTRL_LO, VCTRL_HI = srch.VCTRL_LO, srch.VCTRL_HI   # the pump's window (odtap_cp's header; odtap.model's copy)
+# the pump's window (odtap_cp's header; odtap.model's copy)
+VCTRL_LO, VCTRL_HI = srch.VCTRL_LO, srch.VCTRL_HI
 
 # (lo, hi) VCTRL of the held window, or None when the Blocks have no window thresholds
 held_window = srch.held_window
