@@ -189,18 +189,18 @@ proc draw_dcell {} {
     # columns: name, l, NMOS {instance type w}, PMOS {instance type w} or {}
     set cols {
         A1 0.5  {MNSA nfet_01v8 6}    {MPSA pfet_01v8_lvt 16}
-        A2 0.15 {MNA nfet_01v8 1}     {MPA pfet_01v8 2}
+        A2 0.15 {MNA nfet_01v8 2}     {MPA pfet_01v8 4}
         A3 0.15 {N1A nfet_01v8 2.6}   {P1A pfet_01v8 5.2}
         A4 0.15 {N2A nfet_01v8 1.3}   {P2A pfet_01v8 2.6}
         L  0.15 {MNL nfet_01v8 0.65}  {MPL pfet_01v8 1.3}
-        SA 0.15 {SUA nfet_01v8 0.42}  {}
-        SD 0.15 {SDA nfet_01v8 0.84}  {}
+        SA 0.15 {SUA nfet_01v8 0.5}   {}
+        SD 0.15 {SDA nfet_01v8 1.0}   {}
         B1 0.5  {MNSB nfet_01v8 6}    {MPSB pfet_01v8_lvt 16}
-        B2 0.15 {MNB nfet_01v8 1}     {MPB pfet_01v8 2}
+        B2 0.15 {MNB nfet_01v8 2}     {MPB pfet_01v8 4}
         B3 0.15 {N1B nfet_01v8 2.6}   {P1B pfet_01v8 5.2}
         B4 0.15 {N2B nfet_01v8 1.3}   {P2B pfet_01v8 2.6}
-        SB 0.15 {SUB nfet_01v8 0.42}  {}
-        SDB 0.15 {SDB nfet_01v8 0.84} {}
+        SB 0.15 {SUB nfet_01v8 0.5}   {}
+        SDB 0.15 {SDB nfet_01v8 1.0} {}
     }
     set x 0.0
     foreach {c l n p} $cols {
@@ -291,14 +291,16 @@ proc draw_dcell {} {
     via2 $C(tapx) $ts
     vw m2 $C(tapx) -1.0 $ts 0.2
     # band capacitors of each half over its NMOS row, above its two switches: the B1 capacitor
-    # (one 2.83 x 2.83 unit, twice the B0 unit's area) low, the B0 unit (2 x 2) above it; each
-    # switch's drain drops in metal2 straight onto its bottom plate beside the top plate
+    # (one 3.1 x 3.1 unit, about twice the B0 unit's area) low, the B0 unit (2.19 x 2.19) above it;
+    # each switch's drain drops in metal2 straight onto its bottom plate beside the top plate. The
+    # plates start at y = 0.1 and 2.8 um left of the B0 switch's drain: the B0 plate's metal3 then
+    # keeps 1.2 um from the signal track (capm.2b_a) and the capacitors 0.1 um from the drains' via2
     foreach {h su sd xa xb} {A SA SD A2 A3 B SB SDB B2 B3} {
         set du [sx $C($su,n) 1]; set dd [sx $C($sd,n) 1]
-        set x0 [expr {$du - 2.6}]
-        dev CD$h sky130_fd_pr__cap_mim_m3_1 {w 2.83 l 2.83} $x0 0.3 m3
+        set x0 [expr {$du - 2.8}]
+        dev CD$h sky130_fd_pr__cap_mim_m3_1 {w 3.1 l 3.1} $x0 0.1 m3
         set y2 [expr {[lindex $D(CD$h,m3) 3] + 1.2}]
-        dev CU$h sky130_fd_pr__cap_mim_m3_1 {w 2 l 2} $x0 $y2 m3
+        dev CU$h sky130_fd_pr__cap_mim_m3_1 {w 2.19 l 2.19} $x0 $y2 m3
         set ycu [expr {([lindex $D(CU$h,m3) 1] + [lindex $D(CU$h,m3) 3]) / 2.0}]
         set ycd [expr {([lindex $D(CD$h,m3) 1] + [lindex $D(CD$h,m3) 3]) / 2.0}]
         foreach {s d y} [list $su $du $ycu $sd $dd $ycd] {
