@@ -378,39 +378,134 @@ proc dummycol {tag x grc} {
 
 # ---------------------------------------------------------------------------------------------
 # The bias block, from x = XB. Returns its right edge. Fills BIAS(...) with its port positions.
+# move a placed device by dx um along the row, with its terminals in D(...)
+proc shiftdev {n dx} {
+    global D
+    select cell $n
+    movesel [U $dx] 0
+    select clear
+    foreach k {s g} {
+        set D($n,$k) [lmap e $D($n,$k) {lreplace $e 0 0 [expr {[lindex $e 0] + $dx}]}]
+    }
+    lassign $D($n,fb) a b c d
+    set D($n,fb) [list [expr {$a + $dx}] $b [expr {$c + $dx}] $d]
+}
+# the metal1 bar over gate contacts i0..i1 of a multi-finger device
+proc gatebar2 {n i0 i1} {
+    hw m1 [expr {[gx $n $i0]-0.15}] [expr {[gx $n $i1]+0.15}] [gy $n] 0.23
+}
+# a dummy end finger: its gate contact gi tied across the inner end to strip si
+proc dummygate {n gi si} {
+    set x [sx $n $si]; set g [gx $n $gi]; set y [gy $n]
+    if {$y > [sy1 $n $si]} { vw m1 $x [expr {[sy1 $n $si]-0.1}] $y 0.23 } else { vw m1 $x $y [expr {[sy0 $n $si]+0.1}] 0.23 }
+    hw m1 $x $g $y 0.23
+}
 proc draw_bias {XB} {
     global D YN YP H TW T JN JP JOG BIAS
-    # NK runs on the VSS shield's height, which ends at the block's left edge
+    # NK runs on the VSS shield's height, which ends at the block's left edge; in the bias block the
+    # floor's BF and DF3 run on the heights of B0 and B1, which end there too
     set T(NK) $T(VSSs)
-    # NMOS row: MNC (4 fingers of 4), MND, MNR, MNK, MNKR (12 fingers)
+    set T(BF) $T(B0)
+    set T(DF3) $T(B1)
+    # NMOS row: MNC (4 fingers of 4), MNF67 (MNF6 and MNF7, 16 fingers of 4/2 between two dummy
+    # fingers), the start-up MNS3 and MNS2, the floor reference MNF2 and MNF1, CFB, then MND, MNR,
+    # MNK, MNKR (12 fingers)
     set x $XB
     foreach {nm ty w l nf last} {
-        MNC nfet_01v8_lvt 4 0.5 4 0   MND nfet_01v8 6 0.5 1 0   MNR nfet_01v8 1.29 0.5 1 0
+        MNC nfet_01v8_lvt 4 0.5 4 0   MNF67 nfet_01v8_lvt 4 2 18 0
+        MNS3 nfet_01v8 0.42 1 1 0     MNS2 nfet_01v8_lvt 4 0.5 2 0
+        MNF2 nfet_01v8_lvt 4 0.5 4 0  MNF1 nfet_01v8_lvt 4 1 8 0   CFB nfet_01v8 5 1 4 0
+        MND nfet_01v8 6 0.5 1 0       MNR nfet_01v8 1.29 0.5 1 0
         MNK nfet_01v8 1 1 1 0         MNKR nfet_01v8 1 1 12 1 } {
         dev $nm sky130_fd_pr__$ty [list w $w l $l nf $nf topc 1 botc 0 viagb 60 grc $last] $x $YN fbul
         set x [fbx1 $nm]
     }
     set xn $x
-    # PMOS row: MPD, MPM, MPK
+    # PMOS row: MPD, MPM, MPK, MPF (MPF3, MPF4 and MPF5, 12 fingers of 8/2 between two dummy
+    # fingers); MPS1 apart, with its gate right above the edge between MNS3 and MNS2
     set x $XB
-    foreach {nm w last} {MPD 16 0 MPM 16 0 MPK 1.25 1} {
-        dev $nm sky130_fd_pr__pfet_01v8_lvt [list w $w l 0.5 nf 1 topc 0 botc 1 viagt 60 grc $last] $x $YP fb
+    foreach {nm w l nf last} {MPD 16 0.5 1 0 MPM 16 0.5 1 0 MPK 1.25 0.5 1 0 MPF 8 2 14 1} {
+        dev $nm sky130_fd_pr__pfet_01v8_lvt [list w $w l $l nf $nf topc 0 botc 1 viagt 60 grc $last] $x $YP fb
         set x [fbx1 $nm]
     }
-    rect nwell $XB [expr {$YP-0.27}] [expr {$x+0.27}] [expr {[lindex $D(MPD,fb) 3]+0.27}]
+    dev MPS1 sky130_fd_pr__pfet_01v8 {w 0.42 l 8 nf 1 topc 0 botc 1 viagt 60 grc 1} $x $YP fb
+    shiftdev MPS1 [expr {[lindex $D(MNS2,fb) 0] - [gx MPS1]}]
+    rect nwell $XB [expr {$YP-0.27}] [expr {[fbx1 MPS1]+0.27}] [expr {[lindex $D(MPD,fb) 3]+0.27}]
     # sources to the rails
-    foreach i [evens MNKR] { vw m1 [sx MNKR $i] 0.0 [expr {[sy0 MNKR $i]+0.1}] 0.23 }
-    hw m1 [sx MNKR 0] [sx MNKR end] [ringy MNKR] 0.23
-    foreach n {MND MNR MNK} { vw m1 [sx $n 0] 0.0 [expr {[sy0 $n 0]+0.1}] 0.23 }
-    foreach p {MPD MPM MPK} { vw m1 [sx $p 0] [expr {[sy1 $p 0]-0.1}] $H 0.23 }
-    # MNC: drains (odd) to VBP at the inner end, sources (even) to NS at the outer end, gates to VCTRL
+    foreach n {MNF67 MNKR MNF1} {
+        set idx [expr {$n eq "MNF67" ? [concat 0 [odds $n] 18] : [evens $n]}]
+        foreach i $idx { vw m1 [sx $n $i] 0.0 [expr {[sy0 $n $i]+0.1}] 0.23 }
+        hw m1 [sx $n 0] [sx $n end] [ringy $n] 0.23
+    }
+    foreach i [concat [evens CFB] [odds CFB]] { vw m1 [sx CFB $i] 0.0 [expr {[sy0 CFB $i]+0.1}] 0.23 }
+    hw m1 [sx CFB 0] [sx CFB end] [ringy CFB] 0.23
+    foreach {n i} {MND 0 MNR 0 MNK 0 MNS3 1 MNS2 0 MNS2 2} { vw m1 [sx $n $i] 0.0 [expr {[sy0 $n $i]+0.1}] 0.23 }
+    foreach p {MPD MPM MPK MPS1} { vw m1 [sx $p 0] [expr {[sy1 $p 0]-0.1}] $H 0.23 }
+    foreach i [concat 0 [odds MPF] 14] { vw m1 [sx MPF $i] [expr {[sy1 MPF $i]-0.1}] $H 0.23 }
+    # MNC: drains (odd) to VBP at the inner end, sources (even) to NS at the outer end, gates to
+    # VCTRL. MNF7's drains (MNF67's strips 2 4 6 and 12 14 16) share MNC's drain bar, so the floor's
+    # current joins MNC's on the riser at MPD's drain
     set yi [expr {[sy1 MNC 1]-0.25}]; set yo [expr {[sy0 MNC 0]+0.25}]
-    stripbar MNC [odds MNC] $yi
+    foreach i [odds MNC] { via1 [sx MNC $i] $yi }
+    foreach i {2 4 6 12 14 16} { via1 [sx MNF67 $i] $yi }
+    hw m2 [expr {[sx MNC 1]-0.1}] [expr {[sx MNF67 16]+0.1}] $yi 0.2
     stripbar MNC [evens MNC] $yo
     # up to VBP at MPD's drain, whose via2 it shares (the two strips lie within 0.01 um)
     vw m2 [sx MPD 1] $yi $T(VBP) 0.2
     gatebar MNC
     set BIAS(vctrl0) [gatewire MNC $T(sig) 3]
+    # MNF67: one gate bar (GF6) over the 16 fingers; MNF6's drains (strips 8 and 10, the middle
+    # two of eight) up to it (the diode); the dummy fingers' gates to their outer strips (VSS)
+    gatebar2 MNF67 1 16
+    foreach i {8 10} { vw m1 [sx MNF67 $i] [expr {[sy1 MNF67 $i]-0.1}] [gy MNF67] 0.23 }
+    dummygate MNF67 0 0; dummygate MNF67 17 18
+    # MPF: one gate bar (DF3) over the 12 fingers; MPF3's drains (strips 6 and 8) down to it (the
+    # diode); MPF4's (4 and 10, BF) on a metal2 bar at BF's height, MPF5's (2 and 12, GF6) on one
+    # above DF3's; the dummy fingers' gates to their outer strips (VDD)
+    gatebar2 MPF 1 12
+    foreach i {6 8} { vw m1 [sx MPF $i] [gy MPF] [expr {[sy0 MPF $i]+0.1}] 0.23 }
+    dummygate MPF 0 0; dummygate MPF 13 14
+    stripbar MPF {4 10} $T(BF)
+    via2 [sx MPF 10] $T(BF)
+    via1 [sx MPF 6] $T(DF3); via2 [sx MPF 6] $T(DF3)
+    set yc [expr {$T(DF3) + 0.9}]
+    stripbar MPF {2 12} $yc
+    # GF6: MPF5's drains down to MNF67's gate bar
+    vw m2 [sx MPF 2] [gy MNF67] $yc 0.2
+    via1 [sx MPF 2] [gy MNF67]
+    # start-up: MPS1's gate straight down to the VSS rail, between MNS3's and MNS2's source strips;
+    # SF joins MPS1's drain, MNS2's drain and MNS3's gate on a metal2 run at JN; MNS3's drain
+    # (strip 0) rises to DF3
+    vw m1 [gx MPS1] 0.0 [gy MPS1] 0.23
+    set ys $JN
+    set yd1 [expr {([sy0 MPS1 1] + [sy1 MPS1 1]) / 2.0}]
+    via1 [sx MPS1 1] $yd1; vw m2 [sx MPS1 1] $ys $yd1 0.2
+    set yd2 [expr {[sy1 MNS2 1]-0.2}]
+    via1 [sx MNS2 1] $yd2; vw m2 [sx MNS2 1] $yd2 $ys 0.2
+    vw m1 [gx MNS3] [gy MNS3] $ys 0.2; via1 [gx MNS3] $ys
+    hw m2 [expr {[gx MNS3]-0.1}] [expr {[sx MPS1 1]+0.1}] $ys 0.2
+    set yd3 [expr {[sy1 MNS3 0]-0.2}]
+    via1 [sx MNS3 0] $yd3; vw m2 [sx MNS3 0] $yd3 $T(DF3) 0.2; via2 [sx MNS3 0] $T(DF3)
+    # the floor reference: MNF2's drains to DF3 (riser on strip 3), its gates to BF (from the gate
+    # bar's right end); its sources (AF) on a metal2 bar at the outer end, which rises at both of
+    # its edges to the gate bars of MNS2 and MNF1 (AF), each drawn out to that edge
+    stripbar MNF2 [odds MNF2] $yi
+    vw m2 [sx MNF2 3] $yi $T(DF3) 0.2; via2 [sx MNF2 3] $T(DF3)
+    gatebar MNF2
+    set xg [expr {[gx MNF2 end]+0.1}]
+    vw m1 $xg [gy MNF2] $T(BF) 0.2; stack $xg $T(BF) 3
+    set xa0 [lindex $D(MNF2,fb) 0]; set xa1 [lindex $D(MNF1,fb) 0]
+    stripbar MNF2 [evens MNF2] $yo
+    hw m2 [expr {$xa0-0.1}] [expr {$xa1+0.1}] $yo 0.2
+    hw m1 [expr {[gx MNS2 0]-0.15}] $xa0 [gy MNS2] 0.23
+    gatebar MNF1
+    hw m1 $xa1 [expr {[gx MNF1 0]+0.15}] [gy MNF1] 0.23
+    foreach xa [list $xa0 $xa1] { vw m2 $xa $yo [gy MNF1] 0.2; via1 $xa [gy MNF1] }
+    # MNF1: drains (BF) to BF's track, riser on strip 1; CFB: gates to BF
+    stripbar MNF1 [odds MNF1] $yi
+    vw m2 [sx MNF1 1] $yi $T(BF) 0.2; via2 [sx MNF1 1] $T(BF)
+    gatebar CFB
+    vw m1 [gx CFB 0] [gy CFB 0] $T(BF) 0.2; stack [gx CFB 0] $T(BF) 3
     # MND: diode on VBN
     gatewire MND $T(VBN) 3
     via1 [sx MND 1] [expr {[sy1 MND 1]-0.2}]; vw m2 [sx MND 1] [expr {[sy1 MND 1]-0.2}] $T(VBN) 0.2; via2 [sx MND 1] $T(VBN)
@@ -433,63 +528,80 @@ proc draw_bias {XB} {
         set y [expr {[sy0 $p 1]+0.7}]
         via1 [sx $p 1] $y; vw m2 [sx $p 1] $T($t) $y 0.2; via2 [sx $p 1] $T($t)
     }
-    # below the row: the decoupling MOS capacitor XDCN (27 + 26 fingers of 5/1), then RS, R0, RK
+    # below the row, at the left: the decoupling MOS capacitor XDCN (27 + 26 fingers of 5/1)
     set y0 -1.4
     dev XDCN1 sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 27 topc 1 botc 0 viagb 60} $XB $y0 fbul
     set y1 [expr {[lindex $D(XDCN1,fb) 1] - 0.8}]
     dev XDCN2 sky130_fd_pr__nfet_01v8 {w 5 l 1 nf 26 topc 1 botc 0 viagb 60} $XB $y1 fbul
-    set yr [expr {[lindex $D(XDCN2,fb) 1] - 1.0}]
-    # the resistors hang from one line (their top edges), RS, R0, RK left to right; R0 and RK are
-    # rows of straight segments that metal1 joins in series, alternately at the top and the bottom
-    dev RS sky130_fd_pr__res_high_po_1p41 {l 4.81 nx 1 viagb 100} $XB $yr fbul
-    dev R0 sky130_fd_pr__res_high_po_1p41 {l 17.175 nx 5 snake 0 viagb 100} [expr {[fbx1 RS]+0.5}] $yr fbul
-    dev RK sky130_fd_pr__res_high_po_1p41 {l 20.74 nx 11 snake 0 viagb 100} [expr {[fbx1 R0]+0.5}] $yr fbul
-    foreach r {RS R0 RK} {
+    # to its right the resistors, hung from the same line (their top edges), RS, RF, RK left to
+    # right; RF and RK are rows of straight segments that metal1 joins in series at alternate ends
+    # (RS and RK first at the top, so that the first end lies at the bottom and the last at the
+    # top; RF first at the bottom, so that both of its six segments' free ends lie at the top)
+    set xsp [expr {max([fbx1 XDCN1], [fbx1 XDCN2]) + 0.5}]
+    set xr [expr {$xsp + 0.6}]
+    dev RS sky130_fd_pr__res_high_po_1p41 {l 4.81 nx 1 viagb 100} $xr $y0 fbul
+    dev RF sky130_fd_pr__res_high_po_1p41 {l 17.175 nx 6 snake 0 viagb 100 viagt 100} [expr {[fbx1 RS]+0.5}] $y0 fbul
+    dev RK sky130_fd_pr__res_high_po_1p41 {l 20.74 nx 11 snake 0 viagb 100} [expr {[fbx1 RF]+0.5}] $y0 fbul
+    foreach {r first} {RS 1 RF 0 RK 1} {
         set segs {}
         foreach {e0 e1} $D($r,ends) { lappend segs [list $e0 $e1] }
-        for {set i 0} {$i < [llength $segs] - 1} {incr i} {
-            set k [expr {$i % 2 ? 0 : 1}]
+        set n [llength $segs]
+        for {set i 0} {$i < $n - 1} {incr i} {
+            set k [expr {$i % 2 ? 1 - $first : $first}]
             lassign [lindex $segs $i $k] xa ya0 ya1; lassign [lindex $segs [expr {$i+1}] $k] xb
             hw m1 $xa $xb [expr {($ya0+$ya1)/2.0}] 0.6
         }
-        set D($r,a) [lindex $segs 0 0]
-        set D($r,b) [lindex $segs end 1]
+        # the chain's two free ends: a (the first segment's) and b (the last segment's)
+        set D($r,a) [lindex $segs 0 [expr {1 - $first}]]
+        set D($r,b) [lindex $segs end [expr {($n % 2) ? $first : 1 - $first}]]
     }
-    set xe [expr {max($xn, [fbx1 XDCN1], [fbx1 RK]) + 1.0}]
+    set xe [expr {max($xn, [fbx1 RK]) + 1.0}]
+    # XDCN's strips and ring bars to a VSS spine at its right edge, which rises into the rail
     foreach c {XDCN1 XDCN2} {
         foreach i [concat [evens $c] [odds $c]] { vw m1 [sx $c $i] [ringy $c] [expr {[sy0 $c $i]+0.1}] 0.23 }
         gatebar $c
-        hw m1 [lindex $D($c,fb) 0] $xe [ringy $c] 0.3
+        hw m1 [lindex $D($c,fb) 0] [expr {$xsp+0.15}] [ringy $c] 0.3
     }
-    # resistor bodies to VSS: ring bars and bottom ends to the VSS spine at the right edge
+    vw m1 $xsp [expr {[ringy XDCN2]-0.15}] 0.5 0.3
+    # resistor bodies to VSS: bottom ring bars to a VSS line under the resistors and a spine at the
+    # right edge; RS's and RK's first ends down to their bottom bars, RF's last end up to its top bar
     set yv [expr {[lindex $D(RK,fb) 1] - 0.6}]
-    foreach r {RS R0 RK} {
-        lassign $D($r,a) ex ey0 ey1
-        vw m1 $ex [ringy $r] $ey0 0.3
-        vw m1 [expr {[lindex $D($r,fb) 0]+0.4}] $yv [ringy $r] 0.3
+    foreach r {RS RF RK} {
+        set rb [lindex $D($r,fb) 1]
+        vw m1 [expr {[lindex $D($r,fb) 0]+0.4}] $yv $rb 0.3
+        if {$r ne "RF"} { lassign $D($r,a) ex ey0 ey1; vw m1 $ex $rb $ey0 0.3 }
     }
+    lassign $D(RF,b) ex ey0 ey1
+    vw m1 $ex $ey1 [lindex $D(RF,fb) 3] 0.3
     hw m1 [lindex $D(RS,fb) 0] $xe $yv 0.3
     vw m1 [expr {$xe-0.3}] [expr {$yv-0.15}] 0.5 0.6
-    # VBN down to the decoupling gates (metal4), VBP down to R0, NK down to RK, NS to RS
+    # VBN down to the decoupling gates (metal4), NK down to RK
     set xv [gx XDCN1 4]
     via3 $xv $T(VBN)
     vw m4 $xv [gy XDCN2] $T(VBN) 0.4
     foreach c {XDCN1 XDCN2} { stack $xv [gy $c] 4 }
-    foreach {r t} {R0 VBP RK NK} {
-        lassign $D($r,b) ex ey0 ey1
-        set ey [expr {($ey0+$ey1)/2.0}]
-        via3 $ex $T($t); vw m4 $ex $ey $T($t) 0.4; stack $ex $ey 4
-    }
-    lassign $D(RS,b) ex ey0 ey1
+    lassign $D(RK,b) ex ey0 ey1
     set ey [expr {($ey0+$ey1)/2.0}]
-    set xs [sx MNC 0]
-    vw m2 $xs $ey $yo 0.2
-    hw m2 [expr {min($xs,$ex)-0.1}] [expr {max($xs,$ex)+0.1}] $ey 0.2
-    via1 $ex $ey
-    # tracks inside the block: VCTRL on the signal track to the right edge, NK on B1's
+    via3 $ex $T(NK); vw m4 $ex $ey $T(NK) 0.4; stack $ex $ey 4
+    # NS (MNC's sources) and AF (MNF2's sources) down past the rail in metal2, along y = -1.0
+    # above the XDCN and the resistors, and down onto RS's and RF's top ends
+    set yh -1.0
+    foreach {xs r} [list [sx MNC 0] RS $xa0 RF] {
+        set e [expr {$r eq "RS" ? $D(RS,b) : $D(RF,a)}]
+        lassign $e ex ey0 ey1
+        set ey [expr {($ey0+$ey1)/2.0}]
+        vw m2 $xs $yh $yo 0.2
+        hw m2 [expr {min($xs,$ex)-0.1}] [expr {max($xs,$ex)+0.1}] $yh 0.2
+        vw m2 $ex $ey $yh 0.2
+        via1 $ex $ey
+    }
+    # tracks inside the block: VCTRL on the signal track to the right edge, NK on the VSS
+    # shield's height, BF and DF3 on B0's and B1's
     hw m3 [expr {$BIAS(vctrl0)-0.25}] $xe $T(sig) $TW
     set xk0 [expr {[sx MPK 1]-0.25}]
-    hw m3 [expr {min($xk0,[sx MNK 1],[gx MNKR 0])-0.25}] [expr {[lindex $D(RK,b) 0]+0.25}] $T(NK) $TW
+    hw m3 [expr {min($xk0,[sx MNK 1],[gx MNKR 0])-0.25}] [expr {max([lindex $D(RK,b) 0],[sx MNK 1],[gx MNKR 0])+0.25}] $T(NK) $TW
+    hw m3 [expr {[sx MPF 10]-0.25}] [expr {[gx CFB 0]+0.25}] $T(BF) $TW
+    hw m3 [expr {[sx MPF 6]-0.25}] [expr {max([sx MNS3 0],[sx MNF2 3])+0.25}] $T(DF3) $TW
     # IREF bus to the right edge
     hw m2 [expr {[sx MNR 1]-0.1}] $xe $ybus 0.2
     set BIAS(xe) $xe; set BIAS(ybus) $ybus; set BIAS(ybot) $yv
