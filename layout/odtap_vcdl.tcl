@@ -7,9 +7,9 @@
 #
 # Floorplan (x to the right, y up; um)
 #   One row: [end dummies] [cell 0 .. cell 9] [end dummies] [bias], every cell an instance of the
-#   same odtap_dcell, same orientation, abutted at one pitch, so every hop sees the same devices,
-#   wiring and neighbours; cell 0 (the input stage) and cell 9 (the dummy) give cells 1..8 the same
-#   neighbours on both sides, and the end dummies give cells 0 and 9 theirs.
+#   same odtap_dcell, same orientation, abutted at one pitch (21.24 um), so every hop sees the same
+#   devices, wiring and neighbours; cell 0 (the input stage) and cell 9 (the dummy) give cells 1..8
+#   the same neighbours on both sides, and the end dummies give cells 0 and 9 theirs.
 #   Inside a cell (odtap_dcell), in columns, left to right: the starving pair, the starved
 #   inverter, I1, I2 of half A, the dummy tap-load inverter, the two band switches of half A, then
 #   the same for half B. NMOS devices in a bottom row (inner edges aligned at y = YN), PMOS in a top
@@ -17,22 +17,52 @@
 #   neighbours abutted and shared. Sources of the rail devices run straight out to the VSS rail
 #   (metal1, bottom) and the VDD rail (metal1, top); wells and substrate are tied by the rings.
 #   Between the rows, a channel: metal1 gate wires and metal2 drain links cross it vertically;
-#   metal3 runs along the row in seven tracks, from the NMOS side: the signal track (the cell's
-#   nodes IN, XA, YA, M, XB, YB, OUT, one segment each from a drain to the next gate), B1, B0, a
-#   VSS shield, VBN, VBP, a VDD shield. VBP and VBN thus lie between the two shields, apart from
-#   every signal; B0 and B1 are static.
-#   Band capacitors: each half's three MIM units (one for B0, two for B1) sit above the PMOS row
-#   over the half's switch columns, where no PMOS is drawn; the top plates (metal4) join the X
-#   node of the half by one metal4 wire from the signal track, and each switch's drain rises in
-#   metal2 straight into its capacitors' bottom plates (metal3), so the switch sits at the bottom
-#   plate as in the schematic.
+#   metal3 runs along the row in six tracks, from the NMOS side: in the channel the signal track
+#   (the cell's nodes IN, XA, YA, M, XB, YB, OUT, one segment each from a drain to the next gate),
+#   a VSS shield and VBN; over the PMOS row's inner edge VBP (on the starving PMOS's gate
+#   contacts), then B0 and B1, which the band switches' gate wires reach through their PMOS-free
+#   columns. VBN lies between the VSS shield and VBP, apart from every signal; B0 and B1 are static.
+#   Band capacitors: each half's two MIM capacitors (B1's, 3.1 x 3.1, low; B0's, 2.19 x 2.19, above
+#   it) sit over the NMOS row, right above the half's two band switches; each switch's drain drops
+#   in metal2 straight onto its capacitor's bottom plate (metal3), so the switch sits at the bottom
+#   plate as in the schematic, and the top plates (metal4) join the half's X node by one metal4 wire
+#   from the signal track along the NMOS row's inner edge (XJ). Every cell is the same instance, so
+#   every tap carries the same devices and wiring.
 #   Taps: each cell's input segment carries a metal2 drop through the NMOS row at one x of the
 #   cell, so the nine taps P0..P8 leave the row at one pitch, on the bottom side (toward the
 #   combiner and the detector in odtap_core); the input REF enters at the row's left end on the
 #   signal track.
-#   Bias (odtap_vcdl's MNC, RS, R0, MPD, MPM, MND, XDCN, MNR, MPK, RK, MNK, MNKR) to the right of
-#   the row, on the same rails and tracks: VCTRL enters at the one gate of MNC; VBP and VBN leave
-#   on their tracks into the row; IREF leaves at the bias block's bottom edge.
+#   Bias, to the right of the row, on the same rails and tracks (odtap_vcdl's bias, floor current,
+#   decoupling and pump reference):
+#     NMOS row, left to right: MNC; MNF67 (MNF6 and MNF7); the start-up's MNS3 and MNS2; the
+#     floor's reference MNF2 and MNF1; CFB (4 fingers of 5/1); MND, MNR, MNK, MNKR.
+#     PMOS row: MPD (over MNC), MPM, MPK, MPF (MPF3, MPF4 and MPF5, over MNF67), and MPS1 apart, its
+#     gate over the edge between MNS3 and MNS2, where a metal1 wire takes it straight down to the
+#     VSS rail.
+#     Below the row: the decoupling capacitor XDCN (27 + 26 fingers of 5/1) at the left; right of it
+#     RS, RF (six straight segments joined in metal1, both free ends at its top: AF on the first,
+#     VSS on the last through its top ring bar) and RK (eleven segments), hung from one line.
+#   Matching:
+#     MNF6 and MNF7 (the floor's 1:3 copy into VBP) are one 18-finger device of 4/2 fingers: two end
+#     dummy fingers (gate, source and drain at VSS), then 16 fingers whose eight drain strips (two
+#     fingers each) read B B B A A B B B (A MNF6, B MNF7). MPF3, MPF4 and MPF5 are one 14-finger
+#     device of 8/2 fingers, two end dummies at VDD, then 12 fingers whose six drain strips read
+#     C B A A B C (A MPF3, the diode; B MPF4; C MPF5). Each pattern is symmetric about the device's
+#     centre, so the matched devices share one centroid and a linear gradient along the row
+#     cancels in their ratios; the dummies give the outer fingers the same neighbours as the
+#     inner ones (the generator needs none; each has all its terminals on one net, so the match
+#     drops them). The floor current is RF's current times MPF5/MPF3 times MNF7/MNF6, so these two
+#     ratios set it directly; MPF4/MPF3 sets MNF1's current, and so V(AF) and RF's current, through
+#     MNF1's VGS only.
+#   Wiring of the bias: VCTRL enters at the one gate of MNC, on the signal track from the block's
+#   right edge. MNF7's drains share MNC's drain bar (metal2, inside the NMOS row), so the floor's
+#   current joins MNC's and enters VBP on the one riser at MPD's drain; VBP's wiring is its track,
+#   the gate wires of MPD, MPM and MPK, that riser and that bar. GF6 is one metal2 riser from
+#   MPF5's drain bar down to MNF67's gate bar.
+#   BF and DF3 run on the heights of B0 and B1 (whose tracks end at the block's left edge), NK on
+#   the VSS shield's, SF on a metal2 run at JN; NS and AF drop in metal2 from MNC's and MNF2's
+#   source bars onto RS's and RF's top ends. VBP and VBN leave on their tracks into the row; IREF
+#   leaves on a metal2 bus under the VSS rail at the block's right edge.
 #   Every port is labelled on metal in the top cell.
 #
 # Nothing here is simulated: the extracted netlist (signoff extract) is what the benches run.
