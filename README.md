@@ -583,8 +583,9 @@ and, for the step, the transistor loop beside it. The layout plot is drawn from 
 
 The drawn delay line (`make layout-plot`, scripts/layout_plot.py, from build/layout/odtap_vcdl.gds
 that `make layout` draws with layout/odtap_vcdl.tcl): the ten cells in one row, the end dummies,
-the bias block at the right with its decoupling capacitor and resistors below it; the taps leave
-the row's bottom edge at one pitch.
+the bias block at the right with its floor current source in the row, its decoupling capacitor
+and, right of that, its resistors below the row; the taps leave the row's bottom edge at one
+pitch.
 
 ![Lock transient at tt](docs/lock_tt.png)
 
