@@ -429,8 +429,10 @@ def static_file(comp: int, k: int, side: str) -> str:
 VCDL = "odtap_vcdl"
 VCDL_CUT = "odtap_vcdl_dccut"
 CELL_NODE = re.compile(r"^(x\d+_\w+|ref|b0|b1|p[0-8]|pd)$")      # the cells' nets
-BIAS_NODE = re.compile(r"^(vbp|vbn|nk|ns|iref|vctrl|vdd|vss|net_\w+)$")   # the bias chain's nets
-BIAS_NETS = ("vbp", "vbn", "nk", "ns", "iref", "vctrl", "vdd", "vss")   # each must be in the cut
+# the bias chain's nets: the control and mirror nets, the floor's (af, bf, df3, gf6, sf) and the
+# poly resistors' inner nodes
+BIAS_NODE = re.compile(r"^(vbp|vbn|nk|ns|iref|vctrl|vdd|vss|af|bf|df3|gf6|sf|net_\w+)$")
+BIAS_NETS = ("vbp", "vbn", "nk", "ns", "iref", "vctrl", "vdd", "vss", "af", "gf6")   # each must be in the cut
 CUT_CHECK_V = 0.85       # V, the check's VCTRL (CAP_V0, the window's middle, a lock-like level)
 CUT_CHECK_CODE = 4       # the check's trim code
 CUT_CHECK_TOL = 1e-6     # the check's largest relative difference of i(VCS)
@@ -489,7 +491,8 @@ def vcdl_dc_cut(netlist_text: str) -> tuple[str, dict]:
 
     The extracted line's nets are of two kinds. The cells' (the delay cells, their band
     switches and loads): x<k>_..., REF, B0, B1, P0..P8 and pd. The bias chain's: vbp, vbn, nk,
-    ns, IREF, VCTRL, VDD, VSS and the poly resistors' net_... nodes. The cut keeps every element
+    ns, the floor current's af, bf, df3, gf6 and sf, IREF, VCTRL, VDD, VSS and the poly
+    resistors' net_... nodes. The cut keeps every element
     whose nodes are all the bias chain's; the elements it drops touch a cell's net: the cells'
     own devices, the starving transistors' gates on vbp and vbn (their drains and sources are
     the cells'), and the coupling capacitors. In DC it is exact when the cells carry no DC
@@ -832,7 +835,7 @@ def line_dc_map(folders: dict[str, Path], vdd: float) -> dict[str, np.ndarray]:
     dc = dict(vc=ms.column(wdc, "v-sweep"), vbp=ms.column(wdc, "v(xdut.vbp)"),
               vbn=ms.column(wdc, "v(xdut.vbn)"))
     # The map from the bias back to VCTRL is used from DC_MAP_LO to VDD - DC_MAP_TOP (the window
-    # and the ramp's start lie inside): below, MNC is off and R0 alone sets the bias, so VBP and
+    # and the ramp's start lie inside): below, MNC is off and the floor alone sets the bias, so VBP and
     # VBN are flat to within tens of microvolts (the drawn line's sweep at ss_hot at d66b1be moved
     # by up to 100 uV the wrong way there); at the top MPM leaves saturation and VBN falls.
     keep = (dc["vc"] >= DC_MAP_LO - 1e-9) & (dc["vc"] <= vdd - DC_MAP_TOP + 1e-9)

@@ -640,6 +640,8 @@ X6 vbn VCTRL ns VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 X7 ns nk net_1_2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 X8 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 X9 pd x9_yb VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15
+X10 bf af VSS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1
+X11 vbp gf6 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=2
 C0 vbn VSS 2e-12
 C1 vbp x6_npb 1e-15
 C2 P0 B1 1e-16
@@ -651,8 +653,8 @@ def test_vcdl_cut_keeps_the_bias_chain_and_drops_what_touches_a_cell():
     sub, info = bl.vcdl_dc_cut(VCDL_TOY)
     print(sub)
     names = [ln.split()[0] for ln in sub.splitlines() if ln and ln[0] in "XC"]
-    assert names == ["X1", "X4", "X5", "X6", "X7", "X8", "C0"]
-    assert info == dict(cut_devices=6, cut_capacitors=1, line_elements=12)
+    assert names == ["X1", "X4", "X5", "X6", "X7", "X8", "X10", "X11", "C0"]
+    assert info == dict(cut_devices=8, cut_capacitors=1, line_elements=14)
     assert ".subckt odtap_vcdl_dccut VDD VSS VCTRL B0 B1 REF P0 P1 P2 P3 P4 P5 P6 P7 P8 IREF\n" in sub
     assert "X4 IREF nk VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1" in sub      # continuation joined
     assert sub.rstrip().endswith(".ends odtap_vcdl_dccut")
@@ -665,6 +667,7 @@ def test_vcdl_cut_keeps_the_bias_chain_and_drops_what_touches_a_cell():
     ("X6 vbn VCTRL ns VSS", "X6 vbn x1_a ns VSS"),                   # VCTRL only in the cells
     ("X5 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1", "X5 vbp vbp VDD VDD w=2 l=1"),  # no model
     ("X9 pd x9_yb VSS VSS", "X9 pd foo VSS VSS"),                   # a net of neither kind
+    ("X10 bf af VSS VSS", "X10 bf x1_a VSS VSS"),                   # the floor's af only in the cells
     ("R", None),                                                     # nothing cut
 ])
 def test_vcdl_cut_refuses_a_netlist_that_does_not_look_as_expected(change):
