@@ -1,6 +1,7 @@
 * odtap_cloop: the loop capacitor of odtap, on VCTRL
 *
-* Topology: two sky130_fd_pr__cap_mim_m3_1 of 20 x 20 um in parallel (m = 2), top plate (metal 4
+* Topology: two sky130_fd_pr__cap_mim_m3_1 of 22.35 x 22.35 um in parallel (m = 2, mult = 2: two
+* drawn units, each drawing its own mismatch), top plate (metal 4
 * side, the first terminal) on VCTRL, bottom plate (metal 3) on VSS. The loop is first order: the
 * capacitor alone integrates the pump's charge (DLL-based Fractional-N Frequency Synthesizers,
 * 2.3.3 and 5.1: a DLL needs only one capacitor and is unconditionally stable).
@@ -36,7 +37,15 @@
 *   cycles 3-13 (VCTRL starts at 0.82 V, far above the lock at 0.587 V, where the reference is
 *   larger) and 0.95 over cycles 33-63, where the error is under 6 ps. Estimate at ff_cold's lock:
 *   3.50 MHz.
-*   Area: about 41 x 20.5 um of MIM.
+*   Area: about 45.4 x 22.8 um of MIM.
+* Resized to 22.35 x 22.35 um (2.03 pF nominal, 1.25 times the 20 x 20 um units): the line with its
+*   floor current and larger band capacitors raised the loop gain g at every band's lock points
+*   (the model bench at the five corners on that line with 20 x 20 um: 2.26 to 5.58 MHz at tt, up to
+*   7.25 MHz at ff_hot); at g times 0.8 with band 10's trim at 1 the estimate from those runs' tables
+*   put every band inside 1.59 to 4.64 MHz, the best margin against 1.5 and 5 MHz of the scales and
+*   trims tried (a scratch estimate; the model bench's figures are the record: README's table).
+*   Raising C rather than lowering the pump current keeps the static error that the pump's charge
+*   errors give (about q / Icp) where it was.
 .subckt odtap_cloop TOP VSS
-XC1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=2
+XC1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=22.35 l=22.35 m=2 mult=2
 .ends odtap_cloop

@@ -179,14 +179,14 @@ XMNB NBH NBH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=
 * LDN (LO down)
 XMPR X IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS X G VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=8 ad=1.595 as=1.595 pd=11.58 ps=11.58
-XRH X HDN VSS sky130_fd_pr__res_high_po_0p35 l=5.40
-XRM1a HDN RM11 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1b RM11 RM12 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1c RM12 RM13 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1d RM13 RM14 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1e RM14 RM15 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1f RM15 RM16 VSS sky130_fd_pr__res_high_po_0p35 l=38.25
-XRM1g RM16 G VSS sky130_fd_pr__res_high_po_0p35 l=38.25
+XRH X HDN VSS sky130_fd_pr__res_high_po_0p35 l=19.10
+XRM1a HDN RM11 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1b RM11 RM12 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1c RM12 RM13 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1d RM13 RM14 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1e RM14 RM15 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1f RM15 RM16 VSS sky130_fd_pr__res_high_po_0p35 l=36.28
+XRM1g RM16 G VSS sky130_fd_pr__res_high_po_0p35 l=36.28
 XRM2a G RM21 VSS sky130_fd_pr__res_high_po_0p35 l=34.85
 XRM2b RM21 RM22 VSS sky130_fd_pr__res_high_po_0p35 l=34.85
 XRM2c RM22 LUP VSS sky130_fd_pr__res_high_po_0p35 l=34.85

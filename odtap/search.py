@@ -41,13 +41,19 @@ detector), where a band that reaches T anywhere on the table is taken.
 The lock margin (lock_margin()). Over a range of reference periods (the model bench gives its
 PERIODS, 36 periods from 5.0 to 6.67 ns: 150 to 200 MHz), with the held window and the logic's
 trims, each reference's margin is the distance in VCTRL from the lock point that the search chooses
-to the held window's nearer edge, min(V - lo, hi - V) (the bottom on a tie); the figure is the
+to the nearer edge at which the lock would be dropped, min(V - lo, hi - V) (the bottom on a tie),
+with lo and hi those of hold_window(): LO's falling threshold (the held window's bottom) and HI's
+rising threshold, which lies the comparator's hysteresis above the held window's top (HI clears at
+its falling threshold as VCTRL comes down to a lock, and sets again only at its rising one), both
+inside the pump's window. So where the search takes a band whose lock point lies just under the
+held window's top (the reference at which the window check hands the search to the next faster
+band), the margin is HI's hysteresis, not zero; the figure is the
 least of them over the range, with its reference, its edge and its band. Within a run of references
 over which the search takes one band the lock point moves monotonically with the period, so the
 least lies at a run's end: at the range's ends or either side of a change of band, which
 lock_margin() finds by bisection between the two periods of the list that bracket it (on the
-committed ss_hot case the least at the 36 periods alone is 40.7 mV at 190.9 MHz, and 18.3 mV just
-under the change from band 01 to 00 at 192.1 MHz). It is a signed figure: a reference at which the
+committed ss_hot case the least at the 36 periods alone is 50.4 mV at 190.9 MHz, and 28.0 mV, to
+HI's rising threshold, just under the change from band 01 to 00 at 192.1 MHz). It is a signed figure: a reference at which the
 search locks no band inside the held window has a negative margin, minus the distance outside the
 window of the nearest lock point (on the measured table) of the bands that the search started there
 and the window rejected, with that lock point's edge and band; so the figure is negative exactly
@@ -110,6 +116,14 @@ def held_window(blocks) -> tuple[float, float] | None:
     if vw is None:
         return None
     return max(VCTRL_LO, vw["lo_fall"]), min(VCTRL_HI, vw["hi_fall"])
+
+
+def hold_window(blocks) -> tuple[float, float]:
+    """(lo, hi) VCTRL at which a lock that the logic has taken is dropped, or the pump leaves its
+    window: LO rises at its falling threshold, HI at its rising one (hi_rise, above hi_fall by the
+    comparator's hysteresis), both inside VCTRL_LO..VCTRL_HI."""
+    vw = blocks.vwin
+    return max(VCTRL_LO, vw["lo_fall"]), min(VCTRL_HI, vw["hi_rise"])
 
 
 def table_lock_vctrl(blocks, band: int, t_ref: float) -> float | None:
@@ -340,7 +354,7 @@ def reference_margin(blocks, t_ref: float, trims: dict[int, int], comp: int = 1)
     w = held_window(blocks)
     s = search(blocks, t_ref, window=w, trims=trims, comp=comp)
     if s.band is not None:
-        m, edge, ev = _to_edges(s.vctrl, w)
+        m, edge, ev = _to_edges(s.vctrl, hold_window(blocks))
         return RefMargin(s.t_ref, s.band, s.band, s.vctrl, m, edge, ev)
     cands = [st for st in s.steps if st.started and st.kind == "reaches" and st.vctrl is not None]
     if not cands:

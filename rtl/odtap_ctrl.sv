@@ -258,7 +258,7 @@
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
-//   code    7   3   2   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
+//   code    7   3   1   0    pump current Icp = (4 + code) / 10 x I_ref (odtap_cp)
 //   The pump's reference I_ref is a copy of the line's own bias current (odtap_vcdl's IREF), so
 //   the loop bandwidth f = -ln(1 - g) / (2 pi T), g = Icp |dD/dV| / C (odtap/model.py's header)
 //   follows the line over the corners, and one code per band holds it. The codes are odtap_cp's
@@ -323,7 +323,7 @@ module odtap_ctrl (
   // Icarus 13 reads no array parameter. The codes' reasons: header, Trim table.
   localparam logic [2:0] TRIM_RESET_B0 = 3'd7;  // trim table: band 00
   localparam logic [2:0] TRIM_RESET_B1 = 3'd3;  // trim table: band 01
-  localparam logic [2:0] TRIM_RESET_B2 = 3'd2;  // trim table: band 10
+  localparam logic [2:0] TRIM_RESET_B2 = 3'd1;  // trim table: band 10
   localparam logic [2:0] TRIM_RESET_B3 = 3'd0;  // trim table: band 11
 
   // ---- counts, in clk cycles (header: Timing) -----------------------------------------------------

@@ -146,13 +146,13 @@ def test_search_steps_are_the_rtl_order():
 
 # ---- the lock margin ---------------------------------------------------------------------------
 @pytest.mark.parametrize("vwin,t_least,edge", [
-    (VW_A, 5e-9, "top"),        # 5 ns: 44.4 mV under the top; 6 ns: 246.4 mV under it
+    (VW_A, 5e-9, "top"),        # 5 ns: 54.4 mV under HI's rise; 6 ns: 256.4 mV under it
     (VW_B, 6e-9, "bottom"),     # 5 ns: 94.4 mV under the top; 6 ns: 23.6 mV over the bottom
 ])
 @pytest.mark.parametrize("periods", [(5e-9, 6e-9), (6e-9, 5e-9)])
 def test_margin_at_the_top_and_at_the_bottom_in_both_orders(vwin, t_least, edge, periods):
     b = quad_blocks(vwin)
-    lo, hi = srch.held_window(b)
+    lo, hi = srch.hold_window(b)          # where a taken lock is dropped: LO's fall, HI's rise
     m = srch.lock_margin(b, periods, TRIMS)
     v = v_lock(3, t_least)
     want = hi - v if edge == "top" else v - lo
@@ -165,7 +165,7 @@ def test_margin_at_the_top_and_at_the_bottom_in_both_orders(vwin, t_least, edge,
 
 
 def test_known_margins_of_both_windows():
-    for vwin, mv in ((VW_A, 44.37), (VW_B, 23.58)):
+    for vwin, mv in ((VW_A, 54.37), (VW_B, 23.58)):
         m = srch.lock_margin(quad_blocks(vwin), [5e-9, 6e-9], TRIMS)
         assert m.margin_mv == pytest.approx(mv, abs=0.05)
 
@@ -174,17 +174,19 @@ def test_known_margins_of_both_windows():
 def test_margin_finds_the_band_change_between_two_periods(periods):
     # 4.7 ns: band 11 reaches T at 1.1789 V, over the window's top 1.15 V, so band 10 locks
     # (0.9644 V); 5 ns: band 11 at 1.1056 V. Band 11 comes into the window at the period where
-    # its lock point is 1.15 V, T* = 3.5 ns (1 + A 0.65^2) = 4.8144 ns, and there the margin is 0
+    # its lock point is 1.15 V, T* = 3.5 ns (1 + A 0.65^2) = 4.8144 ns, and there the margin is
+    # HI's hysteresis, 10 mV: the lock just under HI's falling threshold is dropped only at its
+    # rising one, 1.16 V
     b = quad_blocks()
     t_star = 3.5e-9 * (1 + A * 0.65 ** 2)
     m = srch.lock_margin(b, periods, TRIMS)
-    assert m.margin_v == pytest.approx(0.0, abs=1e-4) and m.margin_v >= 0
+    assert m.margin_v == pytest.approx(0.010, abs=1e-4)
     assert m.t_ref == pytest.approx(t_star, rel=1e-4)
     assert (m.edge, m.of_band, m.band) == ("top", 3, 3)
     assert [r.band for r in m.switches] == [2, 3]
     assert m.switches[0].vctrl == pytest.approx(v_lock(2, t_star), abs=1e-4)
-    # at the two periods alone: 44.4 mV at 5 ns
-    assert m.periods_margin_v == pytest.approx(1.15 - v_lock(3, 5e-9), abs=1e-4) and m.periods_t_ref == 5e-9
+    # at the two periods alone: 54.4 mV at 5 ns
+    assert m.periods_margin_v == pytest.approx(1.16 - v_lock(3, 5e-9), abs=1e-4) and m.periods_t_ref == 5e-9
     plain = srch.lock_margin(b, periods, TRIMS, refine=False)
     assert plain.margin_v == m.periods_margin_v and plain.switches == ()
     assert m.per_band == {0: 0, 1: 0, 2: 1, 3: 1}
@@ -289,7 +291,7 @@ SPANS = {
 # commit that brought this test): mV, MHz, edge, band
 MARGINS = {
     "tt": (204.63, 187.494, "bottom", 1),
-    "ss_hot": (18.34, 192.123, "top", 1),
+    "ss_hot": (28.03, 192.123, "top", 1),
     "ff_cold": (124.48, 150.0, "bottom", 3),
 }
 
@@ -341,15 +343,15 @@ def test_scenarios_and_the_script_walk_the_same_search():
 # ---- the model bench's figures ---------------------------------------------------------------------
 def test_bench_margin_figures_on_a_case(capsys):
     figs = mb.lock_margin_figures(_case("ss_hot"), md.band_trims())
-    assert figs["lock_margin_mv"] == pytest.approx(18.34, abs=0.05)
+    assert figs["lock_margin_mv"] == pytest.approx(28.03, abs=0.05)
     assert figs["lock_margin_ref_mhz"] == pytest.approx(192.123, abs=0.01)
     assert figs["lock_margin_at_top"] == 1 and figs["lock_margin_band"] == 1
-    assert figs["lock_margin_edge_v"] == pytest.approx(_case("ss_hot").held_window()[1])
-    assert figs["lock_margin_periods_mv"] == pytest.approx(40.71, abs=0.05)
+    assert figs["lock_margin_edge_v"] == pytest.approx(_case("ss_hot").vwin["hi_rise"])
+    assert figs["lock_margin_periods_mv"] == pytest.approx(50.41, abs=0.05)
     assert [figs[f"search_b{b}_refs"] for b in md.BANDS] == [5, 31, 0, 0]
     assert figs["lock_margin_unlocked_refs"] == 0
     assert all(isinstance(v, (int, float)) for v in figs.values())
-    assert "lock margin: 18.34 mV" in capsys.readouterr().err
+    assert "lock margin: 28.03 mV" in capsys.readouterr().err
 
 
 def test_bench_margin_figures_signed_and_failing(capsys, monkeypatch):

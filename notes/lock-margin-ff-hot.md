@@ -30,3 +30,7 @@ On the committed cases (tests/cases/blocks_<corner>.json, odtap.search.lock_marg
 bench's PERIODS, not a bench run): tt 204.63 mV, ss_hot 18.34 mV at 192.12 MHz (band 01, to the
 top, 1.1445 V: under the 20 mV aim, just before band 00 takes over at 192.12 MHz; at the 36
 periods alone 40.71 mV at 190.91 MHz), ff_cold 124.48 mV at 150 MHz (band 11, to the bottom).
+Those figures measured the top margin to HI's falling threshold. The margin now counts to the edge at
+which a taken lock is dropped, HI's rising threshold at the top (odtap.search.hold_window): on the
+same cases ss_hot gives 28.03 mV at 192.12 MHz (50.41 at the 36 periods alone); tt and ff_cold are
+unchanged (their least is at the bottom).
