@@ -37,6 +37,10 @@
 #                       the cycles each change takes to settle
 #   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
 #                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
+#   make vwin-pvt       the window detector's bench over process (tt ss ff sf fs), -40 / 27 / 125 C
+#                       and 1.71 / 1.8 / 1.89 V (scripts/vwin_pvt.toml), then docs/vwin_pvt.md
+#                       (scripts/vwin_pvt.py); make vwin-pvt-pump runs the pump bench at the same
+#                       points for the page's static pump window (the section at the end)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -287,3 +291,47 @@ pump-mismatch-plot: setup layout
 	  > $(PUMP_MISMATCH_RUN)/$$c.log 2>&1; s=$$?; echo "pump-mismatch-plot: signoff sim pump at $$c exited $$s (log $(PUMP_MISMATCH_RUN)/$$c.log)"; exit $$s ) & done; \
 	for j in $(CORNERS); do wait -n || status=1; done; exit $$status
 	$(PYTHON) scripts/pump_mismatch_plot.py $(addprefix $(PUMP_MISMATCH_RUN)/,$(CORNERS))
+
+# The window detector and the pump's static window over process, temperature and supply (a sweep
+# of its own, not a sign-off): the vwin bench and the pump bench of signoff/odtap.toml, run through
+# VWIN_PVT_CONFIG (scripts/vwin_pvt.toml: signoff/odtap.toml with five corners of its own, tt ss ff
+# sf fs at 1.8 V and 27 C; its header says why it is not in signoff/) at every combination of
+# VWIN_PVT_TEMPS and VWIN_PVT_VDDS, VWIN_PVT_JOBS runs at once (one ngspice process a run:
+# MODEL_BENCH_JOBS=1 for the pump's two decks). Each sweep is one `signoff sim` into its own folder
+# under VWIN_PVT_RUN, recorded in pvt_run.json beside it: the command, the commit checked out when
+# it started and whether tracked files had uncommitted changes then, the start and end (UTC), its
+# exit status and its wall and CPU seconds (bash's time: signoff sim and its children).
+#   make vwin-pvt        the vwin sweep (45 points, about 30 s of CPU a point), then the table
+#   make vwin-pvt-pump   the pump sweep (the same 45 points, about 5 CPU-minutes a point: the
+#                        bench's 100 ns PFD-driven transient is most of it), then the table
+#   make vwin-pvt-table  docs/vwin_pvt.md from both sweeps' folders (scripts/vwin_pvt.py), which
+#                        refuses a missing, failed, garbled or stale point
+VWIN_PVT_CONFIG := scripts/vwin_pvt.toml
+VWIN_PVT_RUN ?= build/vwin-pvt
+VWIN_PVT_CORNERS := pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs
+VWIN_PVT_TEMPS := -40,27,125
+VWIN_PVT_VDDS := 1.71,1.8,1.89
+VWIN_PVT_JOBS := 2
+define recorded_pvt
+.PHONY: $(1)
+$(1): setup layout
+	@mkdir -p $(VWIN_PVT_RUN)
+	@set -o pipefail; out=$(VWIN_PVT_RUN)/$(2); commit=$$$$(git rev-parse HEAD); \
+	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $(VWIN_PVT_CORNERS) --at temp=$(VWIN_PVT_TEMPS) --at vdd=$(VWIN_PVT_VDDS) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
+	echo "MODEL_BENCH_JOBS=1 $$$$cmd"; \
+	TIMEFORMAT='%R %U %S'; { time MODEL_BENCH_JOBS=1 nice -n 5 $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
+	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
+	printf '{"bench": "%s", "command": "MODEL_BENCH_JOBS=1 %s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
+	  "$(2)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/pvt_run.json; \
+	cat $$$$out/pvt_run.json; tail -n 3 $$$$out.log; exit $$$$status
+endef
+$(eval $(call recorded_pvt,vwin-pvt-sim,vwin))
+$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump))
+.PHONY: vwin-pvt vwin-pvt-pump vwin-pvt-table
+vwin-pvt: vwin-pvt-sim
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
+vwin-pvt-pump: vwin-pvt-pump-sim
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
+vwin-pvt-table: setup
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
