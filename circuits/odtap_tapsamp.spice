@@ -11,9 +11,15 @@
 *                   at REF/2, which synchronises them with two flip-flops)
 *   Every input, CK included, enters through one tap-load inverter of the combiner's size
 *   (nfet w=0.65 / pfet w=1.3, l=0.15), so every tap of the line sees the same gate load. The taps
-*   that no sampler reads (P2, P4, P6, P8 in odtap_core) need one dummy each: a copy of a data
-*   input's first three inverters, the tap-load inverter driving two inverters of pfet 0.84 /
-*   nfet 0.42, l = 0.3, in series (the bench's sdummy).
+*   that no sampler reads (P2, P4, P6, P8) carry one dummy each in odtap_core (its tap-sampler
+*   dummies): on P2, P4 and P6 two inverters, a copy of a data input's first two stages (the
+*   tap-load inverter driving one inverter of pfet 0.84 / nfet 0.42, l = 0.3, XEP/XEN's size,
+*   whose output is open); on P8, the detector's FB input, a copy of the clock input (the
+*   tap-load inverter driving an inverter of pfet 2.6 / nfet 1.3, l = 0.15, the clock driver
+*   XCDP/XCDN's size), as P0 carries. The tapsamp bench's dummy (its sdummy, on P2 P4 P6 P8) is
+*   three inverters instead: the tap-load inverter and both delay inverters of a data input, on
+*   P8 too, so there it stands for a data input rather than the clock input that odtap_core
+*   copies.
 *
 * Codes
 *   Written Q3 Q2 Q1 Q0, Q3 the most significant bit. With D the line delay P0 -> P8 and a reference
@@ -82,8 +88,9 @@
 *   CW_CKI: estimated wire load (length in the comment).
 *
 * Figures: benches/tapsamp.sp (see its header for the cases and the method), REF 200 MHz through
-* sky130_fd_sc_hd__buf_2 into odtap_vcdl with the loop's tap loads and the dummies above; the
-* setup, hold and settling runs on a second sampler driven through sky130_fd_sc_hd__buf_2.
+* sky130_fd_sc_hd__buf_2 into odtap_vcdl with the loop's tap loads and the bench's sdummy
+* dummies (above); the setup, hold and settling runs on a second sampler driven through
+* sky130_fd_sc_hd__buf_2.
 * `signoff sim signoff/odtap.toml tapsamp --corner C` at a690c74, C = tt, ss_hot, ff_cold:
 *                                          tt          ss_hot      ff_cold
 *   code_one_period (band 01, D/T)          12 (0.996)  12 (1.001)  12 (1.003)
