@@ -37,10 +37,10 @@
 #                       the cycles each change takes to settle
 #   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
 #                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
-#   make vwin-pvt       the window detector's bench over process (tt ss ff sf fs), -40 / 27 / 125 C
-#                       and 1.71 / 1.8 / 1.89 V (scripts/vwin_pvt.toml), then docs/vwin_pvt.md
-#                       (scripts/vwin_pvt.py); make vwin-pvt-pump runs the pump bench at the same
-#                       points for the page's static pump window (the section at the end)
+#   make vwin-pvt       the window detector's bench and the pump bench over process (tt ss ff sf fs),
+#                       -40 / 27 / 125 C and 1.71 / 1.8 / 1.89 V (scripts/vwin_pvt.toml), then
+#                       docs/vwin_pvt.md (scripts/vwin_pvt.py): the thresholds beside the pump's
+#                       static window (the section at the end)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -301,37 +301,48 @@ pump-mismatch-plot: setup layout
 # under VWIN_PVT_RUN, recorded in pvt_run.json beside it: the command, the commit checked out when
 # it started and whether tracked files had uncommitted changes then, the start and end (UTC), its
 # exit status and its wall and CPU seconds (bash's time: signoff sim and its children).
-#   make vwin-pvt        the vwin sweep (45 points, about 30 s of CPU a point), then the table
-#   make vwin-pvt-pump   the pump sweep (the same 45 points, about 5 CPU-minutes a point: the
-#                        bench's 100 ns PFD-driven transient is most of it), then the table
-#   make vwin-pvt-table  docs/vwin_pvt.md from both sweeps' folders (scripts/vwin_pvt.py), which
-#                        refuses a missing, failed, garbled or stale point
+# The vwin bench runs twice: as signed off (folder vwin), and with its ramp's levels scaled by
+# VWIN_PVT_WIDE_KR (the deck's .param kr; folder vwin-wide). The bench reads a threshold only
+# inside its slow windows (0.50 .. 0.62 and 1.06 .. 1.22 V) and a few mV from their ends (its post
+# script's slope check spans +-5 us, 2.5 mV of the slow ramp): at fs, 125 C, 1.89 V HI's rising
+# threshold lies 2.3 mV under 1.22 V and the bench refuses the point. kr = 1.02 moves the windows to
+# 0.51 .. 0.632 and 1.081 .. 1.244 V; scripts/vwin_pvt.py takes a point from vwin-wide only where
+# vwin failed, says so, and prints how far the two sweeps differ where both passed.
+#   make vwin-pvt        all three sweeps, then the table (about 2 hours on a loaded machine)
+#   make vwin-pvt-sim, vwin-pvt-wide-sim   the two vwin sweeps (45 points each, about 30 s of
+#                        CPU a point)
+#   make vwin-pvt-pump-sim   the pump sweep (the same 45 points, about 5 CPU-minutes a point: the
+#                        bench's 100 ns PFD-driven transient is most of it)
+#   make vwin-pvt-table  docs/vwin_pvt.md from the three sweeps' folders (scripts/vwin_pvt.py),
+#                        which refuses a missing, garbled or stale run or point
 VWIN_PVT_CONFIG := scripts/vwin_pvt.toml
 VWIN_PVT_RUN ?= build/vwin-pvt
 VWIN_PVT_CORNERS := pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs
 VWIN_PVT_TEMPS := -40,27,125
 VWIN_PVT_VDDS := 1.71,1.8,1.89
 VWIN_PVT_JOBS := 2
+VWIN_PVT_WIDE_KR := 1.02
+# Arguments: target, bench, folder under VWIN_PVT_RUN, more --at settings.
 define recorded_pvt
 .PHONY: $(1)
 $(1): setup layout
 	@mkdir -p $(VWIN_PVT_RUN)
-	@set -o pipefail; out=$(VWIN_PVT_RUN)/$(2); commit=$$$$(git rev-parse HEAD); \
+	@set -o pipefail; out=$(VWIN_PVT_RUN)/$(3); commit=$$$$(git rev-parse HEAD); \
 	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $(VWIN_PVT_CORNERS) --at temp=$(VWIN_PVT_TEMPS) --at vdd=$(VWIN_PVT_VDDS) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
+	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $(VWIN_PVT_CORNERS) --at temp=$(VWIN_PVT_TEMPS) --at vdd=$(VWIN_PVT_VDDS)$(4) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
 	echo "MODEL_BENCH_JOBS=1 $$$$cmd"; \
 	TIMEFORMAT='%R %U %S'; { time MODEL_BENCH_JOBS=1 nice -n 5 $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
 	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
 	printf '{"bench": "%s", "command": "MODEL_BENCH_JOBS=1 %s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
 	  "$(2)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/pvt_run.json; \
-	cat $$$$out/pvt_run.json; tail -n 3 $$$$out.log; exit $$$$status
+	cat $$$$out/pvt_run.json; tail -n 3 $$$$out.log; \
+	echo "$(1): signoff sim exited $$$$status (a point that a bench refuses is a result: scripts/vwin_pvt.py judges it)"
 endef
-$(eval $(call recorded_pvt,vwin-pvt-sim,vwin))
-$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump))
-.PHONY: vwin-pvt vwin-pvt-pump vwin-pvt-table
-vwin-pvt: vwin-pvt-sim
-	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
-vwin-pvt-pump: vwin-pvt-pump-sim
+$(eval $(call recorded_pvt,vwin-pvt-sim,vwin,vwin,))
+$(eval $(call recorded_pvt,vwin-pvt-wide-sim,vwin,vwin-wide, --at kr=$(VWIN_PVT_WIDE_KR)))
+$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump,pump,))
+.PHONY: vwin-pvt vwin-pvt-table
+vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
 vwin-pvt-table: setup
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
