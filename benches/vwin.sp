@@ -6,8 +6,9 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 * sky130_fd_sc_hd__dfrtp_1) come from the sign-off header, so this deck includes no model file.
 *
 * Circuit: one odtap_vwin (XW) on its own supply meter VIDW. Its IBIAS is the IBCP output of an
-*   odtap_bias (XB, ENB low, IBAMP tied to VSS as IBCP is in odtap_core) through the meter VMIB
-*   and 50 um of wire. VCTRL is a loop-like node: odtap_cloop plus 80 fF for the pump's and the
+*   odtap_bias (XB, ENB low), as odtap_core feeds it (the core's node IBVW), through the meter VMIB
+*   and 50 um of wire; XB's IBAMP, which feeds the pump's amplifier in odtap_core, is tied to VSS
+*   here (that output branch then carries no current; the bias core and IBCP are other branches). VCTRL is a loop-like node: odtap_cloop plus 80 fF for the pump's and the
 *   line's inputs (about 1.7 pF), driven from the bench sources VRAMP and VSTEP (in series)
 *   through RS, 1 MOhm in the ramp (a high-impedance source like the pump's, tau = 1.7 us) and
 *   10 Ohm in the step and AC runs. The meter VMK between that node and XW's VCTRL pin measures
@@ -20,7 +21,12 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 *      moves 0.5 mV a step where a threshold lies (the crossing is interpolated between steps).
 *      In scratch runs at tt a threshold moved by under 0.4 mV from 2 mV/us to 0.5 mV/us. Written
 *      to ramp.txt: v(vc), LO, HI, the gate current i(VMK), the block's supply current i(VIDW)
-*      and the bias current i(VMIB).
+*      and the bias current i(VMIB). The ramp's levels are times .param kr (1; run 2 sets it to
+*      0). A threshold within about 3 mV of a slow window's end fails the post script's slope
+*      check (its span, +-5 us, reaches the fast ramp): at fs, 125 C, 1.89 V HI's rising threshold
+*      lies 2.3 mV under 1.22 V (1.2177 V, measured with kr = 1.02) and the bench refuses that
+*      point; `--at kr=1.02` moves the windows to 0.51 .. 0.632 and 1.081 .. 1.244 V (`make
+*      vwin-pvt` runs its sweep both ways).
 *   2. Steps (RS = 10 Ohm), from the thresholds that run 1 measured (the control block below):
 *      VCTRL starts at vlo_fall - 20 mV; at 3 us it steps to vlo_rise + 20 mV (LO falls), at 6 us
 *      back to vlo_fall - 20 mV (LO rises); at 9 us it moves to vhi_fall - 20 mV, at 14 us steps
