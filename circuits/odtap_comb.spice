@@ -75,8 +75,22 @@
 *     version with NMOS 1.5 and equal parallel devices in the window gates).
 *   Dummy gates on each unused phase: the load of the other phase, so that every TLI sees the same
 *     load (even taps' tcK: nfet 1.42 / pfet 5.0; odd taps' ttK: nfet 2.5 / pfet 2.42).
-*   Keeper: minimum forward inverter (0.42 / 0.42), feedback nfet and pfet 0.42 / 2.0: a few percent
-*     of a driver's current, so it barely slows OUT.
+*   Keeper: forward inverter nfet and pfet 0.42 / 0.15 (OUT to outb), feedback nfet and pfet
+*     0.42 / 2.0 (outb back to OUT). Its strength is bounded from both sides (hand decks at the
+*     five corners, below). It must hold OUT against the off drivers' leakage, worst with OUT low
+*     at ff_hot: the four off PMOS drivers (3.4 um each) leak 1.9 uA into OUT there (2 nA at tt,
+*     35 nA at ss_hot), and the feedback nfet, which carries 4.0 uA at VDS = 0.1 V, holds OUT at
+*     43 mV (1.3 mV or less at the other corners). And it must lose to the driver that turns on:
+*     with gates full on and VDS = VDD/2 the feedback nfet carries 3.2 to 7.6 % of a PMOS
+*     driver's current and the feedback pfet 0.56 to 0.81 % of an NMOS driver's (W/L 0.21 against
+*     22.7 and 12.7; l = 2 makes the minimum-width device that weak). The forward inverter's equal
+*     widths put its switching point at 0.79 to 0.87 V, under VDD/2: on OUT's rise the feedback
+*     nfet, the stronger of the two and the one that fights the rise, starts to let go before OUT
+*     reaches mid-rail; on OUT's fall the feedback pfet fights until OUT is under that point, with
+*     under 1 % of the NMOS driver's current. Its cost, against a copy with the feedback devices
+*     removed (the comb bench by hand): t_set +5.0 ps, t_reset +2.7 ps, OUT's 10-90 % rise +15.9 ps
+*     and fall +2.4 ps at tt (+5.1, +3.8, +14.1, +4.0 ps at ss_hot), duty 49.954 against 50.141 %
+*     at tt; the NMOS driver's duty trim (1.9 above) was made with the keeper in place.
 *
 * Simulated: the comb bench, `signoff sim signoff/odtap.toml comb --corner C` at b4b4558 (the
 * netlist and the bench are unchanged since): OUT into odtap_obuf with its 200 fF and clkbuf_16
@@ -94,6 +108,13 @@
 * Hand runs (scratch decks, tt unless named): the same bench with 40 fF added on every tap (tap rise
 *   338 ps, 10-90%) gave duty 50.10%, tap_duty_sens 0.01 ps, t_set 279 ps; taps stopped low after two
 *   cycles at ss_hot: OUT held at 1.25 mV after 900 ns with the keeper, drifted to 0.81 V without it.
+*   The keeper's figures above (hand decks outside the project on this netlist as of ffb9e12, the
+*   kit's corner files as signoff/odtap.toml's five corners take them): DC operating points of the
+*   block with every tap low (OUT set low, then high; and a copy without XKBN/XKBP with OUT held at
+*   0 and at VDD by a source, whose current is the leakage), single devices at the stated bias,
+*   the forward inverter's DC transfer; the comb bench deck run by ngspice on the block and on the
+*   copy at tt and ss_hot (with the keeper it gave t_set / t_reset 217.68 / 217.10 ps at tt, as
+*   the bench's table below, and 290.25 / 297.97 ps at ss_hot).
 * In the closed loop (loop bench, `signoff sim signoff/odtap.toml loop --corner tt` at 098746a,
 *   equal tap loads; reader figures chan_spread_ps, chan1_dev_ps, hop01_dev_ps, hop_dev_max_ps):
 *   odtap_obuf inverts, so CLKOUT rises on the reset edges (P1 P3 P5 P7 rising) and falls on the
