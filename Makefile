@@ -308,12 +308,15 @@ pump-mismatch-plot: setup layout
 # threshold lies 2.3 mV under 1.22 V and the bench refuses the point. kr = 1.02 moves the windows to
 # 0.51 .. 0.632 and 1.081 .. 1.244 V; scripts/vwin_pvt.py takes a point from vwin-wide only where
 # vwin failed, says so, and prints how far the two sweeps differ where both passed.
-#   make vwin-pvt        all three sweeps, then the table (about 2 hours on a loaded machine)
+#   make vwin-pvt        all four sweeps, then the table (about 2.5 hours on a loaded machine)
 #   make vwin-pvt-sim, vwin-pvt-wide-sim   the two vwin sweeps (45 points each, about 30 s of
 #                        CPU a point)
 #   make vwin-pvt-pump-sim   the pump sweep (the same 45 points, about 5 CPU-minutes a point: the
 #                        bench's 100 ns PFD-driven transient is most of it)
-#   make vwin-pvt-table  docs/vwin_pvt.md from the three sweeps' folders (scripts/vwin_pvt.py),
+#   make vwin-pvt-static-sim the pump bench's static deck alone with trim codes 0 and 7 in code
+#                        4's 70 mV steps (bench pump_static, scripts/pump_static_pvt.py; the pump
+#                        bench sweeps them at three points only), COMP = 1, about 30 s a point
+#   make vwin-pvt-table  docs/vwin_pvt.md from the four sweeps' folders (scripts/vwin_pvt.py),
 #                        which refuses a missing, garbled or stale run or point
 VWIN_PVT_CONFIG := scripts/vwin_pvt.toml
 VWIN_PVT_RUN ?= build/vwin-pvt
@@ -341,8 +344,9 @@ endef
 $(eval $(call recorded_pvt,vwin-pvt-sim,vwin,vwin,))
 $(eval $(call recorded_pvt,vwin-pvt-wide-sim,vwin,vwin-wide, --at kr=$(VWIN_PVT_WIDE_KR)))
 $(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump,pump,))
+$(eval $(call recorded_pvt,vwin-pvt-static-sim,pump_static,pump-static,))
 .PHONY: vwin-pvt vwin-pvt-table
-vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim
+vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim vwin-pvt-static-sim
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
 vwin-pvt-table: setup
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
