@@ -325,14 +325,22 @@ VWIN_PVT_TEMPS := -40,27,125
 VWIN_PVT_VDDS := 1.71,1.8,1.89
 VWIN_PVT_JOBS := 2
 VWIN_PVT_WIDE_KR := 1.02
-# Arguments: target, bench, folder under VWIN_PVT_RUN, more --at settings.
+# A rerun of some points of the pump sweep whose runs ended for a cause outside the bench (a deck
+# killed by a signal), into the folder pump-rerun: make vwin-pvt-pump-rerun-sim
+# VWIN_PVT_RERUN_CORNERS=pvt_tt VWIN_PVT_RERUN_TEMPS=125 VWIN_PVT_RERUN_VDDS=1.71,1.8.
+# scripts/vwin_pvt.py takes a point from it only where the pump sweep's own run failed, and says so.
+VWIN_PVT_RERUN_CORNERS ?= pvt_tt
+VWIN_PVT_RERUN_TEMPS ?= 27
+VWIN_PVT_RERUN_VDDS ?= 1.8
+# Arguments: target, bench, folder under VWIN_PVT_RUN, more --at settings, and the names of the
+# variables that hold the corners, temperatures and supplies.
 define recorded_pvt
 .PHONY: $(1)
 $(1): setup layout
 	@mkdir -p $(VWIN_PVT_RUN)
 	@set -o pipefail; out=$(VWIN_PVT_RUN)/$(3); commit=$$$$(git rev-parse HEAD); \
 	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
-	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $(VWIN_PVT_CORNERS) --at temp=$(VWIN_PVT_TEMPS) --at vdd=$(VWIN_PVT_VDDS)$(4) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
+	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $($(5)) --at temp=$($(6)) --at vdd=$($(7))$(4) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
 	echo "MODEL_BENCH_JOBS=1 $$$$cmd"; \
 	TIMEFORMAT='%R %U %S'; { time MODEL_BENCH_JOBS=1 nice -n 5 $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
 	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
@@ -341,10 +349,11 @@ $(1): setup layout
 	cat $$$$out/pvt_run.json; tail -n 3 $$$$out.log; \
 	echo "$(1): signoff sim exited $$$$status (a point that a bench refuses is a result: scripts/vwin_pvt.py judges it)"
 endef
-$(eval $(call recorded_pvt,vwin-pvt-sim,vwin,vwin,))
-$(eval $(call recorded_pvt,vwin-pvt-wide-sim,vwin,vwin-wide, --at kr=$(VWIN_PVT_WIDE_KR)))
-$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump,pump,))
-$(eval $(call recorded_pvt,vwin-pvt-static-sim,pump_static,pump-static,))
+$(eval $(call recorded_pvt,vwin-pvt-sim,vwin,vwin,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-wide-sim,vwin,vwin-wide, --at kr=$(VWIN_PVT_WIDE_KR),VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump,pump,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-static-sim,pump_static,pump-static,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-pump-rerun-sim,pump,pump-rerun,,VWIN_PVT_RERUN_CORNERS,VWIN_PVT_RERUN_TEMPS,VWIN_PVT_RERUN_VDDS))
 .PHONY: vwin-pvt vwin-pvt-table
 vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim vwin-pvt-static-sim
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
