@@ -210,7 +210,7 @@ def merge_vwin(main: dict, wide: dict) -> tuple[dict, dict]:
 
 def check_exit(rec: dict, pts: dict, what: str) -> None:
     """A sweep's exit status against its points: non-zero exactly when a point was refused."""
-    refused = [k for k, v in pts.items() if v.get("figures", 1) is None]
+    refused = [k for k, v in pts.items() if v.get("refused")]
     if rec["exit_status"] != 0 and not refused:
         raise TableError(f"{what}: signoff sim exited {rec['exit_status']} with every point measured")
     if rec["exit_status"] == 0 and refused:
@@ -335,6 +335,13 @@ def pump_point(folder: Path, pp=None) -> tuple[tuple[str, float, float], dict]:
     it was made from), codes 0 and 7 from the static tables (three points each)."""
     pp = pp or _pump_post()
     key, pas = header_point(folder)
+    log = folder / "command.log"
+    failed = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
+              if ln.startswith("pump_bench: ")] if log.is_file() else []
+    if failed:
+        if (folder / "pump_table.csv").is_file():
+            raise TableError(f"{folder}: a table beside the bench's failure")
+        return key, dict(passives=pas, sweeps=None, refused=failed[0], folder=folder.name)
     sw = static_sweeps(folder, pp)
     v, iup, idn, iref = sw[4]
     t = read_pump_table(folder / "pump_table.csv")
@@ -344,7 +351,7 @@ def pump_point(folder: Path, pp=None) -> tuple[tuple[str, float, float], dict]:
         if np.any(np.abs(t[col] - ref * 1e6) > TABLE_TOL):
             raise TableError(f"{folder}: pump_table.csv's {col} is not the code 4 sweep's")
     sw[4] = (t["vctrl_v"], t["iup_ua"] * 1e-6, t["idn_ua"] * 1e-6, t["iref_ua"] * 1e-6)
-    return key, dict(passives=pas, sweeps=sw, folder=folder.name)
+    return key, dict(passives=pas, sweeps=sw, refused=None, folder=folder.name)
 
 
 def static_point(folder: Path, pp=None) -> tuple[tuple[str, float, float], dict]:
@@ -356,7 +363,26 @@ def static_point(folder: Path, pp=None) -> tuple[tuple[str, float, float], dict]
     for code, (v, *_rest) in sw.items():
         if v.size < 10:
             raise TableError(f"{folder}: code {code}'s sweep has {v.size} points, 10 or more needed")
-    return key, dict(passives=pas, sweeps=sw, folder=folder.name)
+    return key, dict(passives=pas, sweeps=sw, refused=None, folder=folder.name)
+
+
+def merge_rerun(main: dict, rerun: dict) -> dict:
+    """The pump sweep's points, each failed one replaced by its rerun (with 'from_rerun' set to the
+    failure); a failed point without a measured rerun, or a rerun of a point that the sweep
+    measured, is refused."""
+    out = {}
+    for k, m in main.items():
+        if m["refused"] is None:
+            out[k] = dict(m, from_rerun=None)
+        elif k in rerun and rerun[k]["refused"] is None:
+            out[k] = dict(rerun[k], from_rerun=m["refused"])
+        else:
+            raise TableError(f"{m['folder']}: the pump bench failed ({m['refused']}) and no rerun "
+                             "measured the point")
+    extra = [k for k in rerun if k not in main or main[k]["refused"] is None]
+    if extra:
+        raise TableError(f"pump-rerun holds {len(extra)} points that the pump sweep measured")
+    return out
 
 
 def pump_windows(bench: dict, fine: dict) -> dict:
@@ -474,8 +500,9 @@ def run_record(folder: Path, bench: str) -> dict:
     return rec
 
 
-def sweep_points(folder: Path, bench: str, reader) -> dict:
-    """Every grid point's reading of one sweep (reader on each point's folder), once each."""
+def sweep_points(folder: Path, bench: str, reader, complete: bool = True) -> dict:
+    """Every grid point's reading of one sweep (reader on each point's folder), once each (with
+    complete False, the points that are there)."""
     pts = {}
     dirs = sorted(p for p in (folder / "spec" / bench).glob("*") if p.is_dir()) \
         if (folder / "spec" / bench).is_dir() else []
@@ -486,7 +513,9 @@ def sweep_points(folder: Path, bench: str, reader) -> dict:
         pts[key] = val
     grid = [(p, t, v) for p in PROCESSES for t in TEMPS for v in VDDS]
     missing = [k for k in grid if k not in pts]
-    if missing:
+    if not pts:
+        raise TableError(f"{folder}: no points")
+    if missing and complete:
         raise TableError(f"{folder}: {len(missing)} of {len(grid)} points missing, first "
                          f"{missing[0][0]} {missing[0][1]:g} C {missing[0][2]:g} V")
     for k, val in pts.items():
@@ -606,9 +635,15 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
             words.append(f"{e} (code {', '.join(who)})" if who else e)
         if lv:
             out_pts.append((k, words))
-        lines.append(f"| {label(k)} | " + " | ".join(fmt_window(cs[c]["window"]) for c in CODES)
+        lines.append(f"| {label(k)}{' (r)' if pu[k].get('from_rerun') else ''} | "
+                     + " | ".join(fmt_window(cs[c]["window"]) for c in CODES)
                      + f" | {fmt_window(allw)} | {held[0]:.3f} .. {held[1]:.3f} | "
                      + ("; ".join(words) if words else "no") + " |")
+    rer = [k for k in grid if pu[k].get("from_rerun")]
+    if rer:
+        lines += ["", f"(r): the pump sweep's own run failed at {len(rer)} point{'s' if len(rer) > 1 else ''}, "
+                  "and the row is the pump-rerun run's:", ""]
+        lines += [f"- {label(k)}: `{pu[k]['from_rerun']}`" for k in rer]
     lines += ["", "What bounds each code's window, and its worst values over the sweep (signed, %):", "",
               "| point | code | low end set by | high end set by | worst mismatch | worst Iup / I_ref change |",
               "|---|---|---|---|---|---|"]
@@ -634,17 +669,21 @@ def main(argv: list[str]) -> int:
         return 2
     run = Path(argv[0])
     try:
-        benches = {"vwin": "vwin", "vwin-wide": "vwin", "pump": "pump", "pump-static": "pump_static"}
+        benches = {"vwin": "vwin", "vwin-wide": "vwin", "pump": "pump", "pump-rerun": "pump",
+                   "pump-static": "pump_static"}
         recs = {f: run_record(run / f, b) for f, b in benches.items()}
         heads = {same_simulation(recs[f]["commit"], SOURCES[b]) for f, b in benches.items()}
         main_pts = sweep_points(run / "vwin", "vwin", vwin_point)
         wide_pts = sweep_points(run / "vwin-wide", "vwin", vwin_point)
         pp = _pump_post()
-        pb = sweep_points(run / "pump", "pump", lambda d: pump_point(d, pp))
+        pb0 = sweep_points(run / "pump", "pump", lambda d: pump_point(d, pp))
+        pr = sweep_points(run / "pump-rerun", "pump", lambda d: pump_point(d, pp), complete=False)
         pf = sweep_points(run / "pump-static", "pump_static", lambda d: static_point(d, pp))
-        for f, pts in (("vwin", main_pts), ("vwin-wide", wide_pts), ("pump", pb), ("pump-static", pf)):
+        for f, pts in (("vwin", main_pts), ("vwin-wide", wide_pts), ("pump", pb0), ("pump-rerun", pr),
+                       ("pump-static", pf)):
             check_exit(recs[f], pts, f)
-        pu = {k: dict(codes=pump_windows(pb[k], pf[k])) for k in pb}
+        pb = merge_rerun(pb0, pr)
+        pu = {k: dict(codes=pump_windows(pb[k], pf[k]), from_rerun=pb[k]["from_rerun"]) for k in pb}
         vw, diff = merge_vwin(main_pts, wide_pts)
         text = page(vw, pu, recs, heads.pop(), diff)
     except (TableError, ms.MeasureError) as exc:

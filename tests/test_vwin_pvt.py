@@ -386,11 +386,36 @@ def test_vwin_point_reads_kr(tmp_path):
 
 
 def test_check_exit():
-    ok = {1: dict(figures={}), 2: dict(figures={})}
-    bad = {1: dict(figures={}), 2: dict(figures=None)}
+    ok = {1: dict(refused=None), 2: dict(refused=None)}
+    bad = {1: dict(refused=None), 2: dict(refused="vwin_post: x")}
     vp.check_exit(dict(exit_status=0), ok, "s")
     vp.check_exit(dict(exit_status=1), bad, "s")
     with pytest.raises(vp.TableError):
         vp.check_exit(dict(exit_status=1), ok, "s")
     with pytest.raises(vp.TableError):
         vp.check_exit(dict(exit_status=0), bad, "s")
+
+
+def test_pump_point_failed_and_rerun(tmp_path):
+    d = pump_folder(tmp_path / "m", "a")
+    (d / "pump_table.csv").unlink()
+    (d / "command.log").write_text("model_bench: deck dynamic: exit -15\n"
+                                   "pump_bench: simulation failed: dynamic (exit -15)\n")
+    key, val = vp.pump_point(d)
+    assert val["sweeps"] is None and val["refused"].startswith("pump_bench: simulation failed")
+    d2 = pump_folder(tmp_path / "m", "b", proc="tt", temp="27")
+    (d2 / "command.log").write_text("pump_bench: simulation failed: dynamic\n")
+    with pytest.raises(vp.TableError):                      # a table beside the failure
+        vp.pump_point(d2)
+    (d2 / "command.log").write_text("model_bench: deck static: exit 0\n")
+    main = {key: val, ("tt", 27.0, 1.8): vp.pump_point(d2)[1]}
+    rk, rv = vp.pump_point(pump_folder(tmp_path / "r", "a"))
+    out = vp.merge_rerun(main, {rk: rv})
+    assert out[key]["from_rerun"].startswith("pump_bench:") and out[key]["sweeps"] is rv["sweeps"]
+    assert out[("tt", 27.0, 1.8)]["from_rerun"] is None
+    with pytest.raises(vp.TableError):                      # the failed point has no rerun
+        vp.merge_rerun(main, {})
+    with pytest.raises(vp.TableError):                      # a rerun of a point that was measured
+        vp.merge_rerun(main, {rk: rv, ("tt", 27.0, 1.8): rv})
+    with pytest.raises(vp.TableError):                      # a rerun that failed again
+        vp.merge_rerun(main, {rk: val})
