@@ -98,6 +98,8 @@ SOURCES = {
                     "circuits", "layout", "signoff/odtap.toml", "signoff/odtap.limits.toml"),
 }
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+# benches/pump_bench.py's error line (its other "pump_bench:" line reports the cut check)
+PUMP_FAILED = re.compile(r"^pump_bench: (?!the cut against the whole line)")
 
 
 class TableError(Exception):
@@ -337,7 +339,7 @@ def pump_point(folder: Path, pp=None) -> tuple[tuple[str, float, float], dict]:
     key, pas = header_point(folder)
     log = folder / "command.log"
     failed = [ln.strip() for ln in log.read_text(errors="replace").splitlines()
-              if ln.startswith("pump_bench: ")] if log.is_file() else []
+              if PUMP_FAILED.match(ln)] if log.is_file() else []
     if failed:
         if (folder / "pump_table.csv").is_file():
             raise TableError(f"{folder}: a table beside the bench's failure")

@@ -407,7 +407,8 @@ def test_pump_point_failed_and_rerun(tmp_path):
     (d2 / "command.log").write_text("pump_bench: simulation failed: dynamic\n")
     with pytest.raises(vp.TableError):                      # a table beside the failure
         vp.pump_point(d2)
-    (d2 / "command.log").write_text("model_bench: deck static: exit 0\n")
+    (d2 / "command.log").write_text("model_bench: deck static: exit 0\npump_bench: the cut against the whole "
+                                    "line: i(VCS) 4.05e-05 against 4.05e-05 A (relative 0.00e+00)\n")
     main = {key: val, ("tt", 27.0, 1.8): vp.pump_point(d2)[1]}
     rk, rv = vp.pump_point(pump_folder(tmp_path / "r", "a"))
     out = vp.merge_rerun(main, {rk: rv})
