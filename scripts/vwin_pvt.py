@@ -98,6 +98,7 @@ SOURCES = {
                     "circuits", "layout", "signoff/odtap.toml", "signoff/odtap.limits.toml"),
 }
 LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+UNITS = {"v": "mV", "mv": "mV", "ua": "uA"}   # the figures' name endings, as the page prints them
 # benches/pump_bench.py's error line (its other "pump_bench:" line reports the cut check)
 PUMP_FAILED = re.compile(r"^pump_bench: (?!the cut against the whole line)")
 
@@ -423,20 +424,37 @@ def all_codes_window(codes: dict) -> tuple[float, float, bool, bool] | None:
     return lo[0], hi[1], all(w[2] for w in ws), all(w[3] for w in ws)
 
 
-def leaves(held: tuple[float, float], window) -> list[str]:
-    """Which ends of the held window (bottom, top) lie outside a pump window: 'bottom' when the
-    held bottom is under the window's low end, 'top' when the held top is over its high end; a
-    window end that is the sweep's end bounds nothing beyond it (the bench does not look there),
-    so a held end past it counts as leaving. Both when there is no window."""
+def leaves(held: tuple[float, float], window) -> dict[str, str]:
+    """How the ends of the held window (bottom, top) lie against a pump window: {end: 'out'} where
+    the held end lies beyond a window end inside the sweep, {end: 'unread'} where the window holds
+    to the sweep's end and the held end lies past the sweep (the bench does not look there); ends
+    inside the window are left out. Both ends 'out' when there is no window."""
     if window is None:
-        return ["bottom", "top"]
-    lo, hi, _, _ = window
-    out = []
+        return {"bottom": "out", "top": "out"}
+    lo, hi, lo_end, hi_end = window
+    out = {}
     if held[0] < lo:
-        out.append("bottom")
+        out["bottom"] = "unread" if lo_end else "out"
     if held[1] > hi:
-        out.append("top")
+        out["top"] = "unread" if hi_end else "out"
     return out
+
+
+def leave_words(held: tuple[float, float], codes: dict) -> list[str]:
+    """The page's words for the ends of the held window that leave some code's window: which codes'
+    windows each end lies outside, and for which codes it lies past the sweep's end instead."""
+    words = []
+    for e in ("bottom", "top"):
+        st = {c: leaves(held, codes[c]["window"]).get(e) for c in CODES}
+        out = [str(c) for c in CODES if st[c] == "out"]
+        unread = [str(c) for c in CODES if st[c] == "unread"]
+        if not out and not unread:
+            continue
+        parts = [f"outside code {', '.join(out)}"] if out else []
+        if unread:
+            parts.append(f"past the sweep's {'0.50' if e == 'bottom' else '1.20'} V for code {', '.join(unread)}")
+        words.append(f"{e} ({'; '.join(parts)})")
+    return words
 
 
 # ---- runs and their records ---------------------------------------------------------------------
@@ -572,7 +590,7 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
         r = recs[b]
         lines.append(f"- {b}: `{r['command']}` at {r['commit'][:7]}, started {r['start']}, exit status "
                      f"{r['exit_status']}; {r['wall_s']:.0f} s of wall time, {r['cpu_s']:.0f} s of CPU "
-                     f"({r['cpu_s'] / len(grid):.0f} s a point).")
+                     f"({r['cpu_s'] / r.get('points', len(grid)):.0f} s a point over {r.get('points', len(grid))}).")
     total = sum(r["cpu_s"] for r in recs.values())
     lines.append(f"- In all {total / 60:.0f} CPU-minutes, {sum(r['wall_s'] for r in recs.values()) / 60:.0f} "
                  "minutes of wall time, one sweep after the other.")
@@ -600,9 +618,9 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
         lines += [f"- {label(k)}: `{vw[k]['from_wide']}`" for k in wide]
     if diff:
         lines += ["", "Where both vwin sweeps measured a point, they differ by at most "
-                  + ", ".join(f"{1e3 * d[0] if n.endswith('_v') else d[0]:+.2f} "
-                              f"{'mV' if n.endswith('_v') else n.rsplit('_', 1)[1].replace('ua', 'uA')} in {n} "
-                              f"({label(d[1])})" for n, d in diff.items())
+                  + ", ".join(f"{1e3 * d[0] if n.endswith('_v') else d[0]:+.2f} {UNITS[n.rsplit('_', 1)[1]]} in {n}"
+                              + (f" ({label(d[1])})" if d[0] != 0 else " (equal at every point)")
+                              for n, d in diff.items())
                   + " (first sweep less wide sweep)."]
     lines += ["", f"Extremes over the {len(grid)} points:", ""] + extremes(vw, VWIN_FIGS)
     lines += [
@@ -619,8 +637,8 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
         "that both hold. The sweeps span 0.50 .. 1.20 V; "
         "an end marked - or + is the sweep's end with the conditions held all the way to it (the window may "
         "reach further). 'all' is the range in which the three codes hold together. The held window is "
-        "vlo_fall_v .. vhi_fall_v; 'leaves' names its ends that lie outside 'all', and the codes whose own "
-        "window that end leaves.",
+        "vlo_fall_v .. vhi_fall_v; 'leaves' names its ends that lie outside a code's window, and the codes "
+        "whose window holds to the sweep's end while the held end lies past it (not read there).",
         "",
         "| point | code 0 | code 4 | code 7 | all | held | leaves |",
         "|---|---|---|---|---|---|---|"]
@@ -630,12 +648,8 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
         f = vw[k]["figures"]
         held = (f["vlo_fall_v"], f["vhi_fall_v"])
         allw = all_codes_window(cs)
-        lv = leaves(held, allw)
-        words = []
-        for e in lv:
-            who = [str(c) for c in CODES if e in leaves(held, cs[c]["window"])]
-            words.append(f"{e} (code {', '.join(who)})" if who else e)
-        if lv:
+        words = leave_words(held, cs)
+        if words:
             out_pts.append((k, words))
         lines.append(f"| {label(k)}{' (r)' if pu[k].get('from_rerun') else ''} | "
                      + " | ".join(fmt_window(cs[c]["window"]) for c in CODES)
@@ -657,10 +671,15 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
             hi = "-" if w is None else ("sweep end" if w[3] else cw["limit_hi"])
             lines.append(f"| {label(k)} | {c} | {lo} | {hi} | {cw['mm_worst_pct']:+.2f} | "
                          f"{cw['dev_worst_pct']:+.2f} |")
-    lines += ["", f"The held window leaves the pump's static window at {len(out_pts)} of {len(grid)} points"
-              + (":" if out_pts else "."), ""]
-    for k, words in out_pts:
-        lines.append(f"- {label(k)}: {'; '.join(words)}")
+    definite = [(k, w) for k, w in out_pts if any("outside code" in x for x in w)]
+    lines += ["", f"The held window leaves the pump's static window of some trim code at {len(definite)} of "
+              f"{len(grid)} points" + (":" if definite else "."), ""]
+    lines += [f"- {label(k)}: {'; '.join(w)}" for k, w in definite]
+    unread = [(k, w) for k, w in out_pts if (k, w) not in definite]
+    if unread:
+        lines += ["", f"At {len(unread)} more point{'s' if len(unread) > 1 else ''} an end of the held window lies "
+                  "past the sweep, where the pump bench does not look:", ""]
+        lines += [f"- {label(k)}: {'; '.join(w)}" for k, w in unread]
     lines.append("")
     return "\n".join(lines)
 
@@ -684,6 +703,7 @@ def main(argv: list[str]) -> int:
         for f, pts in (("vwin", main_pts), ("vwin-wide", wide_pts), ("pump", pb0), ("pump-rerun", pr),
                        ("pump-static", pf)):
             check_exit(recs[f], pts, f)
+            recs[f]["points"] = len(pts)
         pb = merge_rerun(pb0, pr)
         pu = {k: dict(codes=pump_windows(pb[k], pf[k]), from_rerun=pb[k]["from_rerun"]) for k in pb}
         vw, diff = merge_vwin(main_pts, wide_pts)

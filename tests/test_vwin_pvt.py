@@ -90,10 +90,16 @@ def test_all_codes_window_and_leaves():
         w = vp.all_codes_window(dict(zip(vp.CODES, order)))
         assert w == (0.55, 1.10, False, False)
     assert vp.all_codes_window({0: a, 4: b, 7: dict(window=None)}) is None
-    assert vp.leaves((0.56, 1.14), (0.55, 1.15, False, False)) == []
-    assert vp.leaves((0.54, 1.14), (0.55, 1.15, False, False)) == ["bottom"]
-    assert vp.leaves((0.56, 1.16), (0.55, 1.15, False, False)) == ["top"]
-    assert vp.leaves((0.56, 1.14), None) == ["bottom", "top"]
+    assert vp.leaves((0.56, 1.14), (0.55, 1.15, False, False)) == {}
+    assert vp.leaves((0.54, 1.14), (0.55, 1.15, False, False)) == {"bottom": "out"}
+    assert vp.leaves((0.56, 1.16), (0.55, 1.15, False, False)) == {"top": "out"}
+    assert vp.leaves((0.56, 1.21), (0.50, 1.20, True, True)) == {"top": "unread"}
+    assert vp.leaves((0.56, 1.14), None) == {"bottom": "out", "top": "out"}
+    codes = {0: dict(window=(0.50, 1.20, True, True)), 4: dict(window=(0.50, 1.15, True, False)),
+             7: dict(window=(0.57, 1.10, False, False))}
+    assert vp.leave_words((0.56, 1.205), codes) == [
+        "bottom (outside code 7)", "top (outside code 4, 7; past the sweep's 1.20 V for code 0)"]
+    assert vp.leave_words((0.58, 1.09), codes) == []
 
 
 # ---- points and their conditions --------------------------------------------------------------
@@ -342,8 +348,8 @@ def test_page_extremes_and_leaving_points(tmp_path, monkeypatch):
     row = next(ln for ln in text.splitlines() if ln.startswith("| ibias_ua |"))
     assert "| 9.0000 | sf 27 C 1.8 V | 12.0000 | tt 27 C 1.8 V (tt) |" in row
     # code 4's window is 0.65 .. 1.05 and code 7's 0.60 .. 1.10: both ends of the held window leave
-    assert "held window leaves the pump's static window at 2 of 2 points" in text
-    assert "- tt 27 C 1.8 V (tt): bottom (code 4, 7); top (code 4, 7)" in text
+    assert "held window leaves the pump's static window of some trim code at 2 of 2 points" in text
+    assert "- tt 27 C 1.8 V (tt): bottom (outside code 4, 7); top (outside code 4, 7)" in text
     assert "| 0.500- .. 1.200+ |" in text                  # code 0 holds over the whole sweep
 
 
