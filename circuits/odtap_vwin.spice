@@ -4,12 +4,30 @@
 *   LO is high while VCTRL lies under the window's bottom, HI while it lies over its top. Each
 *   comparator has hysteresis: LO rises when VCTRL falls below vlo_fall and falls when VCTRL rises
 *   above vlo_rise; HI rises when VCTRL rises above vhi_rise and falls when VCTRL falls below
-*   vhi_fall. With LO = HI = 0 the present VCTRL is at least vlo_fall and at most vhi_rise, at every
-*   corner and within the mismatch spread inside 0.53 .. 1.17 V (figures below): the range of lock
-*   points whose loop bandwidth stays inside the specification's, read off the sampled model with
-*   the drawn line's measured blocks (no lock outside about 0.56 .. 1.12 V leaves every lock point
-*   at 1.61 .. 4.37 MHz, and every reference from 150 to 200 MHz with a band at every corner). The
-*   pump's own window, VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), lies outside it.
+*   vhi_fall. With LO = HI = 0 the present VCTRL is at least vlo_fall and at most vhi_rise. The
+*   thresholds were set for fixed bounds, 0.53 .. 1.17 V: the range of lock points whose loop
+*   bandwidth stays inside the specification's, read off the sampled model with the drawn line's
+*   measured blocks (no lock outside about 0.56 .. 1.12 V leaves every lock point at 1.61 .. 4.37
+*   MHz, and every reference from 150 to 200 MHz with a band at every corner). The window lies
+*   inside those bounds, within the mismatch spread, at tt, ss_hot, ff_cold and ss_cold, but not
+*   at ff_hot, where the bias current is 15.8 uA and every threshold is 32 to 64 mV higher than
+*   at tt (vhi_rise 1.215 V), and not over the whole range of process, temperature and supply
+*   (figures below: vlo_fall 0.5375 .. 0.5953 V, vhi_rise 1.1028 .. 1.2177 V). The pump's own
+*   window, VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), holds the held window
+*   (vlo_fall .. vhi_fall) at four of the five corners; at ff_hot vhi_fall is 1.2038 V and
+*   vhi_rise 1.2150 V, over its top. Over the sweep vhi_rise is over 1.20 V at ff and fs with
+*   125 C at every supply, and vhi_fall at each of those points but ff at 1.71 V (1.1956 V).
+*   Against the pump's static
+*   window (the compensated sink within 1 % of the source and Iup / I_ref within 10 % of its value
+*   at 0.85 V, trim codes 0, 4 and 7; DC sweeps with VCTRL held, no loop: the page "The window
+*   detector and the pump's static window over process, temperature and supply", `make
+*   vwin-pvt`): the held window's bottom lies inside every code's window at all 45 points (the
+*   matching holds down to 0.50 V but for code 0 at ff with 125 C, from 0.511 / 0.528 V at 1.8 /
+*   1.89 V); its top leaves code 7's window at 15 points and code 4's at 9, among them ss_hot
+*   (code 7 holds to 1.109 V, vhi_fall 1.145 V), ff_hot (codes 4 and 7 to 1.149 and 1.098 V,
+*   vhi_fall 1.204 V) and every point at 125 C and 1.71 V. Iup / I_ref sets the pump window's top
+*   everywhere: it falls away at high VCTRL, the more with a larger code, heat and a lower supply.
+*   Code 7 is band 00's reset trim (rtl/odtap_ctrl.sv's TRIM_RESET).
 *   With the thresholds below, the model bench's held window (LO's falling to HI's falling
 *   threshold, measured in its own run) gives a least lock-point bandwidth of 1.87 / 1.53 /
 *   1.91 MHz at tt / ss_hot / ff_cold (`signoff sim signoff/odtap.toml model --corner C --out
@@ -23,16 +41,29 @@
 *   whose copy MTH gives HI's tail (2 uA).
 *   Reference: a VGS multiplier. MPR feeds node X; the shunt nfet MS (drain X, gate G) and a string
 *   of sky130_fd_pr__res_high_po_0p35 from X to VSS, tapped at G, settle where X = VGS(MS) * R_total
-*   / R(G..VSS). MS runs at about 3.5 uA, near its zero-temperature-coefficient current at the
-*   sign-off pairings (slow devices with 125 C, fast with -40 C): the threshold voltage falls with
-*   temperature while the carrier mobility falls too, and at this density the two cancel, so VGS is
-*   0.731 V at tt and within 3 mV of it at ss_hot and ff_cold. The taps are resistor ratios: X
-*   (1.150 V at tt) and HDN (about 9.5 mV below) are HI's two thresholds, LUP (0.572 V) and LDN
-*   (about 10 mV below) LO's. The string's 1.5 uA and its long segments are cut into equal pieces
-*   under 40 um (as odtap_vcdl's and odtap_bias's resistors are), each segment's pieces equal.
-*   The window's ends track neither VDD nor the pump's devices: the bandwidth reading above asks
-*   for fixed bounds (0.53 and 1.17 V) at every corner, and a VDD-referenced top would move by
-*   +-90 mV with the supply alone, more than the room between the wanted top (1.12 V) and its bound.
+*   / R(G..VSS). MS runs at about 3.5 uA, under its zero-temperature-coefficient current: at a
+*   fixed 10 uA on IBIAS its VGS falls with temperature, 0.750 / 0.730 / 0.708 V at -40 / 27 /
+*   125 C (tt), -0.25 mV/K, and moves with the nfet's process, 0.749 / 0.710 / 0.704 / 0.756 V at
+*   ss / ff / sf / fs and 27 C (the kit's nfet_01v8 vth0 shifts +15 / -15 / -27 / +27 mV). At the
+*   sign-off pairings (slow devices with 125 C, fast with -40 C) the process offsets the
+*   temperature (0.727 and 0.730 V at 10 uA), and odtap_bias's IBCP, a beta-multiplier current
+*   that rises with temperature (8.2 / 10.0 / 12.5 uA at -40 / 27 / 125 C, tt) and falls with the
+*   resistors (ss: high, ff: low), moves the taps by 9 to 12 mV per uA at LDN and 18 to 25 mV per
+*   uA at X; with it VGS is 0.731 V at tt and within 3 mV of it at ss_hot and ff_cold. Off the
+*   pairings the shifts add: ss at -40 C (6.93 uA) and ff at 125 C (15.8 uA) take the bias current
+*   to its ends, and sf / fs move VGS by -26 / +26 mV at the same current, so the thresholds move
+*   with the bias current, the nfet's process and the temperature (hand decks outside the project
+*   on this netlist as of ffb9e12: the reference's taps at DC with IBCP and with an ideal 10 uA, at
+*   every point of the sweep below). The taps are resistor ratios: X (1.150 V at tt) and HDN
+*   (about 9.5 mV below) are HI's two thresholds, LUP (0.572 V) and LDN (about 10 mV below) LO's.
+*   The string's 1.5 uA and its long segments are cut into equal pieces under 40 um (as
+*   odtap_vcdl's and odtap_bias's resistors are), each segment's pieces equal.
+*   The window's ends do not track VDD (from 1.71 to 1.89 V they rise by 2.0 mV or less at -40 and
+*   27 C, 3.1 mV or less at tt, ss and sf with 125 C, and by 4.4 (LO) and 8.2 mV (HI) at ff, 3.2
+*   and 5.7 mV at fs with 125 C): the bandwidth reading above asks for fixed bounds (0.53 and 1.17
+*   V), and a VDD-referenced top would move by +-90 mV with the supply alone, more than the room
+*   between the wanted top (1.12 V) and its bound. They do move with the bias current and the nfet
+*   (above): over the sweep by 58 mV (vlo_fall) and 115 mV (vhi_rise).
 *   Comparators: LO has a pfet_01v8_lvt pair (VCTRL near 0.55 V leaves no headroom for a regular
 *   pfet's 1 V VSG, nor for an NMOS pair's tail), its wells on the pair's common source TL; HI has
 *   an nfet_01v8 pair. Each pair has VCTRL on one gate (XM1L, XM1H) and the reference node (REFL,
@@ -63,8 +94,9 @@
 *   VSS    inout  ground
 *   VCTRL  in     the loop's control voltage (odtap_cp's VCTRL): two gates only
 *   IBIAS  in     bias: a current that a sink draws from this diode-connected pfet (odtap_bias's
-*                 IBCP, 10 uA at tt); the pin sits 0.86 .. 1.0 V under VDD (0.85 .. 0.89 V at the
-*                 three corners, scratch op), inside IBCP's 0.6 V .. VDD - 0.3 V
+*                 IBCP: 10 uA at tt, 6.93 .. 15.8 uA over the sweep below); the pin sits 0.84 ..
+*                 0.96 V under VDD at the five corners (odtap_bias's header, its operating point in
+*                 odtap_core's loading), inside IBCP's 0.6 V .. VDD - 0.3 V
 *   LO     out    high while VCTRL is under the window's bottom; full-swing CMOS, for a flip-flop's
 *                 D input (the logic synchronises it)
 *   HI     out    high while VCTRL is over the window's top; the same
@@ -72,9 +104,11 @@
 * Sizes and why (w, l in um)
 *   MPD pfet_01v8_lvt 20/8; MPR 10/8, MTL 4/8, MPN 2/8: l = 8 for matching (the reference's
 *     current error goes into VGS(MS)); lvt for headroom: X sits 0.56 V under VDD at ss_hot.
-*   MS nfet_01v8 5.5/8: the width that puts its zero-temperature-coefficient point at the current
-*     that MPR leaves it (5 uA less the string's 1.5 uA); 44 um2 for VGS matching. Its gate
-*     capacitance (about 0.37 pF) makes G the dominant pole of the multiplier's loop.
+*   MS nfet_01v8 5.5/8: the width was chosen for VGS to hold at the sign-off pairings (slow with
+*     125 C, fast with -40 C) at the current that MPR leaves it (5 uA less the string's 1.5 uA),
+*     which it does (above); it is not a zero-temperature-coefficient point, since at a fixed
+*     current and process VGS falls 0.25 mV/K. 44 um2 for VGS matching. Its gate capacitance
+*     (about 0.37 pF) makes G the dominant pole of the multiplier's loop.
 *   String: res_high_po_0p35 pieces; segment VSS..LDN 10 x 36.69, LDN..LUP 4.39, LUP..G 3 x 34.85,
 *     G..HDN 7 x 38.25, HDN..X 5.40 (about 0.77 MOhm in all, 1.5 uA); lengths from the target taps
 *     at tt with 0.995 kOhm/um and 0.96 kOhm of contact heads a piece (the kit's model at tt),
@@ -105,29 +139,34 @@
 * Loads assumed: VCTRL's node in the loop (odtap_cloop and the pump's and the line's inputs,
 *   about 1.7 pF) behind a high-impedance source (the pump); IBIAS from odtap_bias's IBCP; LO and HI
 *   each into a flip-flop's D pin (sky130_fd_sc_hd__dfrtp_1) through about 100 um of wire.
-*   The block adds its input capacitance (cin below, 53 to 73 fF) to VCTRL, 3 to 4 % of its 1.7 pF.
+*   The block adds its input capacitance (cin below, 53 to 73 fF at the five corners) to VCTRL, 3
+*   to 4 % of its 1.7 pF; over the sweep cin_max_ff reaches 89 fF at fs with 125 C, where HI's
+*   thresholds lie at 1.20 V, the highest of the bench's seven points (`make vwin-pvt`'s sweep).
 *
-* Figures simulated (schematic; the vwin bench, `signoff sim signoff/odtap.toml vwin --corner C
-* --out build/run-thr-C` on this netlist (686cf3b); the bench's header defines each figure):
-*   figure                                  tt        ss_hot    ff_cold
-*   vlo_fall_v  (LO rises, VCTRL falling)   0.5615    0.5636    0.5635
-*   vlo_rise_v  (LO falls, VCTRL rising)    0.5718    0.5732    0.5739
-*   vhi_fall_v  (HI falls, VCTRL falling)   1.1404    1.1445    1.1453
-*   vhi_rise_v  (HI rises, VCTRL rising)    1.1507    1.1542    1.1543
-*   lo_hyst_mv                              10.24     9.57      10.44
-*   hi_hyst_mv                              10.24     9.70      8.99
-*   dly_lo_off_ns (step to 20 mV over)      126.0     137.6     114.0
-*   dly_lo_on_ns                            132.0     148.1     116.0
-*   dly_hi_on_ns                            118.0     132.1     106.8
-*   dly_hi_off_ns                           114.0     131.0     103.2
-*   kick_fc (largest of the four edges)     0.189     0.192     0.177
-*   kick_uv (over 1.7 pF)                   111       113       104
-*   i_total_ua (largest 10 us mean)         26.0      24.9      29.7
-*   ibias_ua (odtap_bias's IBCP)            10.03     10.39     10.22
-*   cin_max_ff (0.50 .. 1.20 V)             70.8      69.0      73.2
-*   cin_mid_ff (0.85 V)                     56.1      60.4      53.4
-*   out_low_max_v                           0.000     0.016     0.003
-*   out_high_min_v                          1.797     1.703     1.890
+* Figures simulated (schematic; the vwin bench, whose header defines each figure: tt, ss_hot and
+* ff_cold from `signoff sim signoff/odtap.toml vwin --corner C --out build/run-thr-C` on this
+* netlist (686cf3b); ss_cold and ff_hot, the points (ss, -40 C, 1.71 V) and (ff, 125 C, 1.89 V)
+* of `make vwin-pvt`'s first vwin sweep (scripts/vwin_pvt.toml, at 40c1115, the same netlist; its
+* tt point repeats the tt column to the digit):
+*   figure                                  tt        ss_hot    ff_cold   ss_cold   ff_hot
+*   vlo_fall_v  (LO rises, VCTRL falling)   0.5615    0.5636    0.5635    0.5580    0.5932
+*   vlo_rise_v  (LO falls, VCTRL rising)    0.5718    0.5732    0.5739    0.5679    0.6052
+*   vhi_fall_v  (HI falls, VCTRL falling)   1.1404    1.1445    1.1453    1.1345    1.2038
+*   vhi_rise_v  (HI rises, VCTRL rising)    1.1507    1.1542    1.1543    1.1442    1.2150
+*   lo_hyst_mv                              10.24     9.57      10.44     9.86      12.00
+*   hi_hyst_mv                              10.24     9.70      8.99      9.70      11.17
+*   dly_lo_off_ns (step to 20 mV over)      126.0     137.6     114.0     130.0     118.0
+*   dly_lo_on_ns                            132.0     148.1     116.0     138.8     126.0
+*   dly_hi_on_ns                            118.0     132.1     106.8     118.1     110.0
+*   dly_hi_off_ns                           114.0     131.0     103.2     120.6     105.2
+*   kick_fc (largest of the four edges)     0.189     0.192     0.177     0.152     0.216
+*   kick_uv (over 1.7 pF)                   111       113       104       90        127
+*   i_total_ua (largest 10 us mean)         26.0      24.9      29.7      16.7      44.1
+*   ibias_ua (odtap_bias's IBCP)            10.03     10.39     10.22     6.93      15.80
+*   cin_max_ff (0.50 .. 1.20 V)             70.8      69.0      73.2      71.7      71.6
+*   cin_mid_ff (0.85 V)                     56.1      60.4      53.4      53.2      60.4
+*   out_low_max_v                           0.000     0.016     0.003     0.000     0.009
+*   out_high_min_v                          1.797     1.703     1.890     1.708     1.857
 *   (Before LO's taps moved up 15.5 mV, at 2e082b5: vlo_fall_v 0.5460 / 0.5481 / 0.5481 V,
 *   vlo_rise_v 0.5561 / 0.5574 / 0.5587 V; the note "VCTRL window: LO's threshold too low at
 *   ss_hot".)
@@ -148,6 +187,12 @@
 *   Worst case (each corner's nominal shift from tt added to the tt spread's 3 sigma):
 *     vlo_fall_v: tt 0.5615 - 3 x 4.32 mV = 0.5486 V (ss_hot 0.5506, ff_cold 0.5505 V): over 0.53 V;
 *     vhi_rise_v: ff_cold 1.1543 + 3 x 3.97 mV = 1.1662 V (tt 1.1626, ss_hot 1.1661): under 1.17 V.
+*     ss_cold: 0.5580 - 0.0130 = 0.5450 V and 1.1442 + 0.0119 = 1.1561 V, inside 0.53 .. 1.17 V;
+*     ff_hot: 0.5932 - 0.0130 = 0.5802 V, but vhi_rise_v is over 1.17 V already nominal (1.2150,
+*     + 0.0119 = 1.2269 V). Over the whole sweep (nominal extremes, `make vwin-pvt`): vlo_fall_v
+*     0.5375 V at sf, -40 C, 1.71 V (- 0.0130 = 0.5245 V, under 0.53 V), vhi_rise_v 1.2177 V at fs,
+*     125 C, 1.89 V (+ 0.0119 = 1.2296 V). The tt spread is taken for every point; mismatch was
+*     not run elsewhere.
 *     The samples' own extremes: vlo_fall_v 0.5551 V, vhi_rise_v 1.1574 V. Every sample shows one
 *     edge per threshold crossing (the post script fails on more).
 *   Contributions (scratch runs of 20 samples on this netlist's earlier sizes, the detector's own
@@ -156,14 +201,18 @@
 *   current); LO's comparator 4.6 mV (its lvt pair), HI's 2.1 mV.
 * Scratch runs (hand decks outside the project, this netlist or its earlier sizes, ideal 10 uA
 *   bias where named): a threshold moves by under 0.4 mV from a 2 mV/us ramp to 0.5 mV/us (tt);
-*   VGS(MS) at 3.5 uA within +2.5 mV of tt at ss_hot and ff_cold.
+*   VGS(MS) at 3.5 uA within +2.5 mV of tt at ss_hot and ff_cold (earlier sizes; on this netlist,
+*   with an ideal 10 uA on IBIAS, -3.4 / +0.2 mV at ss_hot / ff_cold and +38 / -42 mV at ss_cold /
+*   ff_hot; with odtap_bias's IBCP +2.5 / +2.5 mV and -4.3 / +41 mV: the hand decks named under
+*   Topology).
 * In the loop (odtap_core, the loop bench, the CI run at 3391f5a against the one at cedcbec, before
 *   the detector was in the core; schematic blocks, the line extracted): static phase error 3.881 /
 *   5.637 / 1.285 ps against 3.877 / 5.630 / 1.284 ps at tt / ss_hot / ff_cold, reference spur
 *   -45.10 / -44.49 / -48.05 dBc against -45.10 / -44.50 / -48.05, duty and period deviation
 *   within 0.001 % and 0.03 ps; power at tt 3.392 mW against 3.356 (the block's 20 uA or so); WLO
 *   and WHI read low in all 20 judged cycles at every corner (wlo_high_cycles, whi_high_cycles).
-* Not simulated: the extracted layout (not drawn); supply ripple and noise on the thresholds;
+* Not simulated: the extracted layout (not drawn); mismatch at any point but tt (the worst cases
+*   above add tt's spread); supply ripple and noise on the thresholds;
 *   VCTRL moving faster than the bench's ramps (the comparators lag by about 0.1 us); IBIAS off
 *   (odtap_bias's ENB high leaves every current at zero and LO and HI undefined, so the logic
 *   must not read them then).
