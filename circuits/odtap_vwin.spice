@@ -17,11 +17,10 @@
 *   (vlo_fall .. vhi_fall) at four of the five corners; at ff_hot vhi_fall is 1.2038 V and
 *   vhi_rise 1.2150 V, over its top. Over the sweep vhi_rise is over 1.20 V at ff and fs with
 *   125 C at every supply, and vhi_fall at each of those points but ff at 1.71 V (1.1956 V).
-*   Against the pump's static
-*   window (the compensated sink within 1 % of the source and Iup / I_ref within 10 % of its value
-*   at 0.85 V, trim codes 0, 4 and 7; DC sweeps with VCTRL held, no loop: the page "The window
-*   detector and the pump's static window over process, temperature and supply", `make
-*   vwin-pvt`): the held window's bottom lies inside every code's window at all 45 points (the
+*   Against the pump's static window (the compensated sink within 1 % of the source and Iup /
+*   I_ref within 10 % of its value at 0.85 V, trim codes 0, 4 and 7; DC sweeps with VCTRL held,
+*   no loop: the page "The window detector and the pump's static window over process,
+*   temperature and supply", `make vwin-pvt`): the held window's bottom lies inside every code's window at all 45 points (the
 *   matching holds down to 0.50 V but for code 0 at ff with 125 C, from 0.511 / 0.528 V at 1.8 /
 *   1.89 V); its top leaves code 7's window at 15 points and code 4's at 9, among them ss_hot
 *   (code 7 holds to 1.109 V, vhi_fall 1.145 V), ff_hot (codes 4 and 7 to 1.149 and 1.098 V,
