@@ -37,6 +37,10 @@
 #                       the cycles each change takes to settle
 #   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
 #                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
+#   make vwin-pvt       the window detector's bench and the pump bench over process (tt ss ff sf fs),
+#                       -40 / 27 / 125 C and 1.71 / 1.8 / 1.89 V (scripts/vwin_pvt.toml), then
+#                       docs/vwin_pvt.md (scripts/vwin_pvt.py): the thresholds beside the pump's
+#                       static window (the section at the end)
 #   make setup          installs what the targets above need and this machine lacks: the Python
 #                       packages of requirements.txt (pip) and the Debian packages in APT_PACKAGES
 SHELL := /bin/bash
@@ -287,3 +291,71 @@ pump-mismatch-plot: setup layout
 	  > $(PUMP_MISMATCH_RUN)/$$c.log 2>&1; s=$$?; echo "pump-mismatch-plot: signoff sim pump at $$c exited $$s (log $(PUMP_MISMATCH_RUN)/$$c.log)"; exit $$s ) & done; \
 	for j in $(CORNERS); do wait -n || status=1; done; exit $$status
 	$(PYTHON) scripts/pump_mismatch_plot.py $(addprefix $(PUMP_MISMATCH_RUN)/,$(CORNERS))
+
+# The window detector and the pump's static window over process, temperature and supply (a sweep
+# of its own, not a sign-off): the vwin bench and the pump bench of signoff/odtap.toml, run through
+# VWIN_PVT_CONFIG (scripts/vwin_pvt.toml: signoff/odtap.toml with five corners of its own, tt ss ff
+# sf fs at 1.8 V and 27 C; its header says why it is not in signoff/) at every combination of
+# VWIN_PVT_TEMPS and VWIN_PVT_VDDS, VWIN_PVT_JOBS runs at once (one ngspice process a run:
+# MODEL_BENCH_JOBS=1 for the pump's two decks). Each sweep is one `signoff sim` into its own folder
+# under VWIN_PVT_RUN, recorded in pvt_run.json beside it: the command, the commit checked out when
+# it started and whether tracked files had uncommitted changes then, the start and end (UTC), its
+# exit status and its wall and CPU seconds (bash's time: signoff sim and its children).
+# The vwin bench runs twice: as signed off (folder vwin), and with its ramp's levels scaled by
+# VWIN_PVT_WIDE_KR (the deck's .param kr; folder vwin-wide). The bench reads a threshold only
+# inside its slow windows (0.50 .. 0.62 and 1.06 .. 1.22 V) and a few mV from their ends (its post
+# script's slope check spans +-5 us, 2.5 mV of the slow ramp): at fs, 125 C, 1.89 V HI's rising
+# threshold lies 2.3 mV under 1.22 V and the bench refuses the point. kr = 1.02 moves the windows to
+# 0.51 .. 0.632 and 1.081 .. 1.244 V; scripts/vwin_pvt.py takes a point from vwin-wide only where
+# vwin failed, says so, and prints how far the two sweeps differ where both passed.
+#   make vwin-pvt        all four sweeps, then the table (about 2.5 hours on a loaded machine)
+#   make vwin-pvt-sim, vwin-pvt-wide-sim   the two vwin sweeps (45 points each, about 30 s of
+#                        CPU a point)
+#   make vwin-pvt-pump-sim   the pump sweep (the same 45 points, about 5 CPU-minutes a point: the
+#                        bench's 100 ns PFD-driven transient is most of it)
+#   make vwin-pvt-static-sim the pump bench's static deck alone with trim codes 0 and 7 in code
+#                        4's 70 mV steps (bench pump_static, scripts/pump_static_pvt.py; the pump
+#                        bench sweeps them at three points only), COMP = 1, about 30 s a point
+#   make vwin-pvt-table  docs/vwin_pvt.md from the four sweeps' folders (scripts/vwin_pvt.py),
+#                        which refuses a missing, garbled or stale run or point
+VWIN_PVT_CONFIG := scripts/vwin_pvt.toml
+VWIN_PVT_RUN ?= build/vwin-pvt
+VWIN_PVT_CORNERS := pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs
+VWIN_PVT_TEMPS := -40,27,125
+VWIN_PVT_VDDS := 1.71,1.8,1.89
+VWIN_PVT_JOBS := 2
+VWIN_PVT_WIDE_KR := 1.02
+# A rerun of some points of the pump sweep whose runs ended for a cause outside the bench (a deck
+# killed by a signal), into the folder pump-rerun: make vwin-pvt-pump-rerun-sim
+# VWIN_PVT_RERUN_CORNERS=pvt_tt VWIN_PVT_RERUN_TEMPS=125 VWIN_PVT_RERUN_VDDS=1.71,1.8.
+# scripts/vwin_pvt.py takes a point from it only where the pump sweep's own run failed, and says so.
+VWIN_PVT_RERUN_CORNERS ?= pvt_tt
+VWIN_PVT_RERUN_TEMPS ?= 27
+VWIN_PVT_RERUN_VDDS ?= 1.8
+# Arguments: target, bench, folder under VWIN_PVT_RUN, more --at settings, and the names of the
+# variables that hold the corners, temperatures and supplies.
+define recorded_pvt
+.PHONY: $(1)
+$(1): setup layout
+	@mkdir -p $(VWIN_PVT_RUN)
+	@set -o pipefail; out=$(VWIN_PVT_RUN)/$(3); commit=$$$$(git rev-parse HEAD); \
+	dirty=$$$$(git status --porcelain --untracked-files=no | wc -l); start=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); \
+	cmd="signoff sim $(VWIN_PVT_CONFIG) $(2) --corner $($(5)) --at temp=$($(6)) --at vdd=$($(7))$(4) --samples 0 -j $(VWIN_PVT_JOBS) --out $$$$out"; \
+	echo "MODEL_BENCH_JOBS=1 $$$$cmd"; \
+	TIMEFORMAT='%R %U %S'; { time MODEL_BENCH_JOBS=1 nice -n 5 $$$$cmd > $$$$out.log 2>&1; } 2> $$$$out.time; status=$$$$?; \
+	read wall user sys < $$$$out.time; end=$$$$(date -u +%Y-%m-%dT%H:%M:%SZ); mkdir -p $$$$out; \
+	printf '{"bench": "%s", "command": "MODEL_BENCH_JOBS=1 %s", "commit": "%s", "dirty_files": %s, "start": "%s", "end": "%s", "exit_status": %s, "wall_s": %s, "cpu_s": %s}\n' \
+	  "$(2)" "$$$$cmd" "$$$$commit" "$$$$dirty" "$$$$start" "$$$$end" "$$$$status" "$$$$wall" "$$$$(awk -v u=$$$$user -v s=$$$$sys 'BEGIN { printf "%.1f", u + s }')" > $$$$out/pvt_run.json; \
+	cat $$$$out/pvt_run.json; tail -n 3 $$$$out.log; \
+	echo "$(1): signoff sim exited $$$$status (a point that a bench refuses is a result: scripts/vwin_pvt.py judges it)"
+endef
+$(eval $(call recorded_pvt,vwin-pvt-sim,vwin,vwin,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-wide-sim,vwin,vwin-wide, --at kr=$(VWIN_PVT_WIDE_KR),VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-pump-sim,pump,pump,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-static-sim,pump_static,pump-static,,VWIN_PVT_CORNERS,VWIN_PVT_TEMPS,VWIN_PVT_VDDS))
+$(eval $(call recorded_pvt,vwin-pvt-pump-rerun-sim,pump,pump-rerun,,VWIN_PVT_RERUN_CORNERS,VWIN_PVT_RERUN_TEMPS,VWIN_PVT_RERUN_VDDS))
+.PHONY: vwin-pvt vwin-pvt-table
+vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim vwin-pvt-static-sim
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
+vwin-pvt-table: setup
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
