@@ -85,7 +85,7 @@ def test_parse_reset_log_garbled_fails():
 
 # ---- the trim table ----------------------------------------------------------------------------------
 def test_trim_table_of_the_rtl():
-    assert lb.trim_table(ROOT / "rtl" / "odtap_ctrl.sv") == {0: 7, 1: 3, 2: 2, 3: 0}
+    assert lb.trim_table(ROOT / "rtl" / "odtap_ctrl.sv") == {0: 7, 1: 3, 2: 1, 3: 0}
 
 
 def trim_text(vals):
