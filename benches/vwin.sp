@@ -12,15 +12,18 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 *   through RS, 1 MOhm in the ramp (a high-impedance source like the pump's, tau = 1.7 us) and
 *   10 Ohm in the step and AC runs. The meter VMK between that node and XW's VCTRL pin measures
 *   the current into the block's gates. LO and HI each drive 100 um of wire (10 fF) into the D
-*   pin of a sky130_fd_sc_hd__dfrtp_1 (CLK low, RESET_B high; the logic's synchroniser).
+*   pin of a sky130_fd_sc_hd__dfrtp_1 (CLK low, RESET_B high; the logic's synchroniser). This
+*   circuit and its sources are benches/vwin_harness.sp, which the line bench (benches/line.sp)
+*   includes too, so that it measures the held window at its corner with this run 1 and
+*   benches/vwin_post.py's definitions; VCTRL's node is vcw there and here.
 * Runs (method=trap; limits by count: fixed ramp times and maximum steps):
 *   1. Ramp (RS = 1 MOhm): VRAMP from 0.30 V up to 1.50 V and back down to 0.30 V. It moves at
 *      20 mV/us between the thresholds and at 0.5 mV/us through two slow windows, 0.50 .. 0.62 V
 *      (LO's thresholds) and 1.06 .. 1.22 V (HI's), both ways; the maximum step is 1 us, so VCTRL
 *      moves 0.5 mV a step where a threshold lies (the crossing is interpolated between steps).
 *      In scratch runs at tt a threshold moved by under 0.4 mV from 2 mV/us to 0.5 mV/us. Written
-*      to ramp.txt: v(vc), LO, HI, the gate current i(VMK), the block's supply current i(VIDW)
-*      and the bias current i(VMIB).
+*      to ramp.txt: v(vcw) (VCTRL), LO, HI, the gate current i(VMK), the block's supply current
+*      i(VIDW) and the bias current i(VMIB).
 *   2. Steps (RS = 10 Ohm), from the thresholds that run 1 measured (the control block below):
 *      VCTRL starts at vlo_fall - 20 mV; at 3 us it steps to vlo_rise + 20 mV (LO falls), at 6 us
 *      back to vlo_fall - 20 mV (LO rises); at 9 us it moves to vhi_fall - 20 mV, at 14 us steps
@@ -52,31 +55,8 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 * no figure is printed from a measurement that failed.
 
 .option method=trap
-.param rs=1Meg kr=1 ks=0 a0=0.5 a1=0.6 b0=1.1 b1=1.2
-
-VSUP vdd 0 {vdd}
-* bias: odtap_bias's IBCP into IBIAS
-XB vdd 0 0 ibb 0 odtap_bias
-VMIB ibb ib 0
-CW_IB ib 0 5f  ; bench: 50 um of met1 from the bias to the detector
-* the detector
-VIDW vdd vddw 0
-XW vddw 0 vcp ib lo hi odtap_vwin
-* VCTRL: a loop-like node, driven through RS
-VRAMP n1 0 pwl(0 {kr*0.30} 5u {kr*0.30} 15u {kr*0.50} 255u {kr*0.62} 277u {kr*1.06} 597u {kr*1.22}
-+ 611u {kr*1.50} 621u {kr*1.50} 635u {kr*1.22} 955u {kr*1.06} 977u {kr*0.62} 1217u {kr*0.50}
-+ 1227u {kr*0.30} 1235u {kr*0.30})
-VSTEP nsrc n1 dc 0 ac 1 pwl(0 {ks*a0} 3u {ks*a0} 3.001u {ks*a1} 6u {ks*a1} 6.001u {ks*a0}
-+ 9u {ks*a0} 9.001u {ks*b0} 14u {ks*b0} 14.001u {ks*b1} 17u {ks*b1} 17.001u {ks*b0} 20u {ks*b0})
-RS nsrc vc {rs}
-XCL vc 0 odtap_cloop
-CB_IN vc 0 80f  ; bench: the pump's and the line's inputs on VCTRL
-VMK vc vcp 0
-* loads: 100 um of wire into a kit flip-flop's D pin each
-CW_LO lo 0 10f  ; bench: 100 um of met1 to the logic at 0.1 fF/um
-CW_HI hi 0 10f  ; bench: 100 um of met1 to the logic at 0.1 fF/um
-XFL 0 lo vdd 0 0 vdd vdd qlo sky130_fd_sc_hd__dfrtp_1
-XFH 0 hi vdd 0 0 vdd vdd qhi sky130_fd_sc_hd__dfrtp_1
+* the window detector, its bias, VCTRL's node and sources, and the loads
+.include benches/vwin_harness.sp
 
 .control
 set wr_singlescale
@@ -86,7 +66,7 @@ let cinv = vector(7)
 let k = 0
 * ---- 1. ramp
 tran 1u 1235u 0 1u
-wrdata ramp.txt v(vc) v(lo) v(hi) i(vmk) i(vidw) i(vmib)
+wrdata ramp.txt v(vcw) v(lo) v(hi) i(vmk) i(vidw) i(vmib)
 let vh = v(vdd)[0]/2
 * the thresholds, for the step levels of run 2 (the post script measures them again, with its
 * checks, and checks the step levels against them); preset, so a failed measure is caught
@@ -94,10 +74,10 @@ let vlor = -1
 let vlof = -1
 let vhir = -1
 let vhif = -1
-meas tran vlor find v(vc) when v(lo)=$&vh fall=1 > /dev/null
-meas tran vhir find v(vc) when v(hi)=$&vh rise=1 > /dev/null
-meas tran vhif find v(vc) when v(hi)=$&vh fall=1 > /dev/null
-meas tran vlof find v(vc) when v(lo)=$&vh rise=1 > /dev/null
+meas tran vlor find v(vcw) when v(lo)=$&vh fall=1 > /dev/null
+meas tran vhir find v(vcw) when v(hi)=$&vh rise=1 > /dev/null
+meas tran vhif find v(vcw) when v(hi)=$&vh fall=1 > /dev/null
+meas tran vlof find v(vcw) when v(lo)=$&vh rise=1 > /dev/null
 if vlor < 0 | vlof < 0 | vhir < 0 | vhif < 0
   echo "measure_failures = 1"
   quit 1
@@ -120,7 +100,7 @@ alterparam b0 = $s_b0
 alterparam b1 = $s_b1
 reset
 tran 2n 20u 0 2n
-wrdata step.txt v(vc) v(lo) v(hi)
+wrdata step.txt v(vcw) v(lo) v(hi)
 * ---- 3. input capacitance (VSTEP's DC value sets VCTRL; VRAMP is 0 with kr = 0)
 foreach lv 0.50 0.55 0.60 0.85 1.10 1.15 1.20
   alter VSTEP dc = $lv

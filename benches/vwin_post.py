@@ -2,16 +2,16 @@
 """Figures of the window detector's bench (benches/vwin.sp), from the tables the deck wrote.
 
 The deck's header describes the runs. This script reads, in $SIGNOFF_DIR:
-  ramp.txt   run 1, VCTRL ramped up from 0.30 to 1.50 V and back through RS = 1 MOhm: v(vc) (the
-             block's VCTRL pin), LO, HI, i(vmk) (the current into the pin), i(vidw) (the block's
+  ramp.txt   run 1, VCTRL ramped up from 0.30 to 1.50 V and back through RS = 1 MOhm: v(vcw)
+             (the block's VCTRL pin), LO, HI, i(vmk) (the current into the pin), i(vidw) (the block's
              supply current) and i(vmib) (minus the current that odtap_bias sinks from IBIAS:
              it flows from the block into the bias)
-  step.txt   run 2, VCTRL stepped across each threshold: v(vc), LO, HI
+  step.txt   run 2, VCTRL stepped across each threshold: v(vcw), LO, HI
 and prints "name = number" lines. Definitions (levels at VDD/2, VDD from the outputs' high level
 at the ramp's start, edges placed by linear interpolation, odtap.measure.crossings):
   thresholds  on the way up (up to the ramp's top) LO must fall exactly once and HI rise exactly
               once; on the way down HI must fall once and LO rise once. vlo_rise_v, vhi_rise_v,
-              vhi_fall_v and vlo_fall_v are v(vc) at those edges. More edges than that is chatter
+              vhi_fall_v and vlo_fall_v are v(vcw) at those edges. More edges than that is chatter
               and fails; so does a crossing where VCTRL moves faster than SLOW_MAX (outside the
               deck's slow windows, where the comparators' lag would bias the threshold).
   hysteresis  lo_hyst_mv = vlo_rise - vlo_fall, hi_hyst_mv = vhi_rise - vhi_fall; a negative one
@@ -45,6 +45,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
 
+VCTRL_COLUMN = "v(vcw)"    # the detector's VCTRL node in benches/vwin_harness.sp
 SLOW_MAX = 0.6e3          # V/s: VCTRL's largest slope at a threshold crossing (the slow windows
                           # move at 0.5 mV/us)
 SLOPE_SPAN = 10e-6        # s: VCTRL's slope at a crossing is taken over +- half of this
@@ -203,7 +204,7 @@ def output_levels(t, waves, edges, vdd: float) -> tuple[float, float]:
 
 def figures(ramp: dict[str, np.ndarray], step: dict[str, np.ndarray]) -> dict[str, float]:
     t = column(ramp, "time")
-    vc = column(ramp, "v(vc)")
+    vc = column(ramp, VCTRL_COLUMN)
     lo = column(ramp, "v(lo)")
     hi = column(ramp, "v(hi)")
     vdd = float(lo[0])            # LO is high at the ramp's start (VCTRL = 0.30 V)
@@ -215,7 +216,7 @@ def figures(ramp: dict[str, np.ndarray], step: dict[str, np.ndarray]) -> dict[st
     f["lo_hyst_mv"] = (th["vlo_rise_v"] - th["vlo_fall_v"]) * 1e3
     f["hi_hyst_mv"] = (th["vhi_rise_v"] - th["vhi_fall_v"]) * 1e3
     ts = column(step, "time")
-    f.update(step_delays(ts, column(step, "v(vc)"), column(step, "v(lo)"), column(step, "v(hi)"),
+    f.update(step_delays(ts, column(step, VCTRL_COLUMN), column(step, "v(lo)"), column(step, "v(hi)"),
                          th, vdd / 2))
     ipin = column(ramp, "i(vmk)")
     edges = [th["t_" + n] for n in ("vlo_rise_v", "vhi_rise_v", "vhi_fall_v", "vlo_fall_v")]

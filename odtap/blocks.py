@@ -774,22 +774,23 @@ echo "v_reset = $&vres" > vreset.param
 
 
 def vwin_deck(e: dict) -> tuple[str, list[str]]:
-    """The window detector alone: benches/vwin.sp's own netlist (odtap_vwin with odtap_bias's IBCP
-    as its bias, VCTRL a loop-like node behind 1 MOhm, the outputs into kit flip-flops) and its
-    run 1 alone, the ramp from 0.30 V up to 1.50 V and back with its slow windows over the
-    thresholds (1 us maximum step), writing ramp.txt: v(vc), LO, HI. vwin_thresholds reads the
-    four thresholds from it by the vwin bench's own definition (benches/vwin_post.py)."""
+    """The window detector alone: benches/vwin.sp's own netlist (its benches/vwin_harness.sp
+    inlined: odtap_vwin with odtap_bias's IBCP as its bias, VCTRL a loop-like node behind 1 MOhm,
+    the outputs into kit flip-flops) and its run 1 alone, the ramp from 0.30 V up to 1.50 V and
+    back with its slow windows over the thresholds (1 us maximum step), writing ramp.txt: v(vcw)
+    (the detector's VCTRL), LO, HI. vwin_thresholds reads the four thresholds from it by the vwin
+    bench's own definition (benches/vwin_post.py)."""
     net = _netlist_of(ROOT / "benches" / "vwin.sp", ".control")
-    for need in ("XW vddw 0 vcp ib lo hi odtap_vwin", "VRAMP n1 0 pwl(", "RS nsrc vc {rs}"):
+    for need in ("XW vddw 0 vcp ib lo hi odtap_vwin", "VRAMP n1 0 pwl(", "RS nsrc vcw {rs}"):
         if need not in net:
             raise BenchError(f"benches/vwin.sp: its netlist has no {need!r}")
     body = net + """
-.save v(vc) v(lo) v(hi)
+.save v(vcw) v(lo) v(hi)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1u 1235u 0 1u
-wrdata ramp.txt v(vc) v(lo) v(hi)
+wrdata ramp.txt v(vcw) v(lo) v(hi)
 .endc
 """
     return deck(e, "odtap model bench: the window detector's thresholds (odtap_vwin, ramp)", body), ["ramp.txt"]
@@ -813,7 +814,7 @@ def vwin_thresholds(path: Path, vdd: float) -> dict[str, float]:
         if abs(level - vdd) > 0.05 * vdd or hi[0] > 0.1 * vdd:
             raise ms.MeasureError(f"at the ramp's start LO = {lo[0]:.3f} V and HI = {hi[0]:.3f} V: "
                                   f"LO high (VDD {vdd:.3f} V) and HI low are needed")
-        th = vp.thresholds(ms.column(w, "time"), ms.column(w, "v(vc)"), lo, hi, level)
+        th = vp.thresholds(ms.column(w, "time"), ms.column(w, vp.VCTRL_COLUMN), lo, hi, level)
     except ms.MeasureError as exc:
         raise BenchError(f"window detector: {exc}") from None
     out = dict(lo_fall=th["vlo_fall_v"], lo_rise=th["vlo_rise_v"], hi_fall=th["vhi_fall_v"],

@@ -793,7 +793,7 @@ def _ramp_table(path: Path, lo_fall=0.546, lo_rise=0.556, hi_fall=1.141, hi_rise
     if chatter:
         k = int(np.argmin(np.abs(v[:half] - 0.80)))
         lo[k:k + 3] = 1.8
-    rows = ["time v(vc) v(lo) v(hi)"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, v, lo, hi)]
+    rows = ["time v(vcw) v(lo) v(hi)"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in zip(t, v, lo, hi)]
     path.write_text("\n".join(rows) + "\n")
 
 

@@ -140,11 +140,11 @@ def test_window_mean_max_known_answer():
 
 def test_figures_on_wrong_start_state_fail():
     t, vc, lo, hi = ramp_wave()
-    ramp = {"time": t, "v(vc)": vc, "v(lo)": hi, "v(hi)": lo,     # LO and HI swapped
+    ramp = {"time": t, vp.VCTRL_COLUMN: vc, "v(lo)": hi, "v(hi)": lo,     # LO and HI swapped
             "i(vmk)": np.zeros(t.size), "i(vidw)": np.full(t.size, 22e-6),
             "i(vmib)": np.full(t.size, -10e-6)}
     ts, vs, los, his = step_wave()
-    step = {"time": ts, "v(vc)": vs, "v(lo)": los, "v(hi)": his}
+    step = {"time": ts, vp.VCTRL_COLUMN: vs, "v(lo)": los, "v(hi)": his}
     with pytest.raises(MeasureError, match="LO high and HI low"):
         vp.figures(ramp, step)
 
@@ -155,7 +155,10 @@ def test_main_fails_without_tables(tmp_path, monkeypatch):
 
 
 def test_deck_and_script_agree():
+    # the deck with its shared stimulus (benches/vwin_harness.sp), which it includes
     deck = (ROOT / "benches" / "vwin.sp").read_text()
+    assert ".include benches/vwin_harness.sp" in deck
+    deck += (ROOT / "benches" / "vwin_harness.sp").read_text()
     # the deck's step times and its 20 mV overdrive are the script's
     m = re.search(r"^VSTEP .*?(?=^RS )", deck, re.M | re.S)
     assert m, "no VSTEP source in the deck"
