@@ -6,9 +6,8 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   P0..P8 drives three tap-load inverters (each loaded by what a like inverter's input presents,
 *   CTLI below) and 4 fF of wire; IREF sinks from a copy of odtap_cp's reference diode; the
 *   line's supply VDDL is apart from that of the loads and the buffer (VDDX); VCTRL is an ideal
-*   source (bench only). The band is the one that the loop locks at the corner (the loop
-*   bench's preset: B1:B0 = 01 at tt, 00 at ss_hot), untrimmed: the cells have no trim of their
-*   own. A run is one sample of the
+*   source (bench only). The band is chosen in the run at the corner (Method, Band), untrimmed:
+*   the cells have no trim of their own. A run is one sample of the
 *   kit's mismatch models (signoff sets the switch and the seed); the nominal run (no mismatch)
 *   prints the same figures.
 *   Each sample finds its own lock point, the VCTRL at which one edge crosses the line in exactly
@@ -45,19 +44,29 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   ss_hot, the scratch runs at a6bf636), so for any D up to about 5.7 ns (25 ns before: the
 *   time points up to 24.5 ns, and so the edges, are the same). trap, 5 ps print step, at most
 *   6.25 ps a step (800 a reference cycle), KLU, as the line bench.
-*   Search: the first transient is at VSTART, the middle of the lock VCTRL range of the 20
-*   samples in the CI run at b0669aa (lock_vctrl_v 0.8085 .. 0.8307 V at tt, 0.7716 .. 0.7944 V
-*   at ss_hot, below: 0.8196 and 0.7830 V), where a sample's lock is likeliest; chosen by the
-*   corner's supply, 1.80 or 1.71 V, since a deck is not told the corner's name; any other supply
-*   starts from tt's. (It was the line bench's lock VCTRL, 0.8151 and 0.7807 V, 2 to 5 mV below
-*   most samples' lock, and below this bench's own nominal lock, 0.8173 V at tt and 0.7812 V at
-*   ss_hot: `signoff sim signoff/odtap.toml mismatch --corner C --samples 0` at 5b977d0 with
-*   the tap loads below.)
-*   The next VCTRL is a Newton step on D - 5 ns with the slope gstart + gcurv * (D - 5 ns) (see
-*   .param gstart below: at tt fitted to the 20 samples of the CI run at cedcbec, at ss_hot the
-*   line bench's gain), then secant steps on the last two transients, each step at most
-*   0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a count); the search
-*   stops early once |D - 5 ns| < 1 ps (TOL). The figures come from the transient nearest 5 ns.
+*   Band: the band whose 200 MHz lock lies nearest the middle of VCTRL's window (0.85 V, the
+*   middle of odtap_cp's 0.50..1.20 V), the line bench's rule for its operating band (the lock
+*   farthest from the held window's nearer end; the held window's middle lies within 5 mV of
+*   0.85 V at tt, ss_hot and ff_cold), taken on the sample's own line with no table of corners
+*   or supplies: coarse probes, transients of 18.5 ns at a 25 ps maximum step (the line's D
+*   within about 0.5 % of the 6.25 ps one; the tables in notes/ci-run-time.md), time the edge
+*   of REF's second rise (8 ns) at VCTRL = 0.85 V, band by band from 00 up to the first band
+*   whose D reaches the period; of that band and the one below it, the one whose D lies nearer
+*   the period on a log scale (|ln(D / T)|: D falls about exponentially with VCTRL near the
+*   lock, so that band's lock lies nearer 0.85 V). A second probe in that band, 0.1 V from
+*   0.85 V towards its lock, gives D's log-slope there.
+*   Search: the first transient is at the VCTRL where that log-linear D meets the period; the
+*   next is a Newton step with that line's slope, then secant steps on the last two transients,
+*   each step at most 0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a
+*   count); the search stops early once |D - 5 ns| < 1 ps (TOL). The figures come from the
+*   transient nearest 5 ns. (Before, the band, the first VCTRL and the first slope came from
+*   brace expressions on the supply, B1:B0 = 01 / 00 and 0.8196 / 0.7830 V at 1.80 / 1.71 V:
+*   a table of two corners, which took ff at 125 C for tt, and ss at -40 C for ss at 125 C.)
+*   At 150 MHz the same: the band by the probes' D against 6.67 ns (the probes run at 200 MHz,
+*   from the 200 MHz band up: D at a given VCTRL hardly moves with the reference's period), its
+*   first VCTRL aimed at the period over the ratio of the 200 MHz search's first transient's D
+*   to the coarse line's there, transients of 3 settling cycles as at 200 MHz (the edge of REF's
+*   fourth rise, 23.83 ns; 32.0 ns long), at most 4, the same 1 ps stop.
 *   TOL: the figure is not D's scaling alone (which would move it by r/D of itself, 0.003 ps for
 *   a 1 ps residual r): each cell's delay gain differs by mismatch, so the pattern itself moves
 *   with VCTRL. Measured, the drawn line: tt seed 11 (the largest figure of the 20), transients at
@@ -84,7 +93,7 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   loop itself holds the line 3.9 / 5.6 ps off 5 ns (its static phase error, tt / ss_hot, the
 *   loop bench), so 1 ps is well inside what the locked line sees.
 *
-* Figures (the transient nearest D = 5 ns; hop k = t(P[k]) - t(P[k-1]) of the one edge):
+* Figures (the transient nearest D = T, T = 5 ns; hop k = t(P[k]) - t(P[k-1]) of the one edge):
 *   tap_spacing_err_ps   max over k = 1..8 of |hop k - D/8|, D = t(P8) - t(P0) of that edge:
 *                        the largest adjacent-tap spacing error, untrimmed (the row tap_spacing
 *                        takes mean + 3 sigma over the samples)
@@ -94,6 +103,12 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   lock_residual_ps     D - 5 ns, ps (the search's residual)
 *   lock_converged       1 when |D - 5 ns| < TOL (1 ps) was reached
 *   search_transients    transients run
+*   lock_band            the band (B1:B0 as a number, 0..3) chosen for 200 MHz
+*   tap_spacing_err_150_ps, hop1_150_ps .. hop8_150_ps, lock_band_150, lock_vctrl_150_v,
+*   lock_delay_150_ns, lock_residual_150_ps, lock_converged_150, search_transients_150
+*                        the same with a 150 MHz reference (period 6.67 ns, D against it; for the
+*                        reader: no row reads them)
+*   probe_transients     the coarse band probes run (both references)
 * Figures of record, the drawn line (signoff/odtap.toml simulates odtap_vcdl's extracted netlist):
 * the CI run at b0669aa (`.ci/run` on a clean clone; `signoff run signoff/odtap.toml`, seeds
 * 1..20; no nominal run in that record):
@@ -171,31 +186,10 @@ CY Y VSS {ctli}
 .ends tapload
 
 .param tref = 5n
-* the band that the loop locks at the corner (the loop bench's preset): B1:B0 = 00 at ss_hot
-* (1.71 V), 01 at tt (1.80 V)
-.param bit0 = {vdd < 1.755 ? 0 : 1}
+* the band and the first VCTRL are chosen in the run (the control section; the header's Method):
+* these are only the values before the first transient
+.param bit0 = 0
 .param bit1 = 0
-* the search's start: the middle of the 20 samples' lock VCTRL range in the CI run at b0669aa
-* (0.7716 .. 0.7944 V at ss_hot, 0.8085 .. 0.8307 V at tt; at cedcbec 0.7714 .. 0.7944 and
-* 0.8084 .. 0.8306 V, the same middle). The first step's slope is gstart + gcurv * (D - 5 ns),
-* the line fitted to the 20 samples' first secant slopes against their first residuals in the CI
-* run at cedcbec (tt: -5895 - 2.68 * residual[ps] ps/V, scatter 94 ps/V, residuals -64.8 .. 66.4
-* ps; ss_hot: -3970 - 1.11 * residual[ps], scatter 94 ps/V), used within |D - 5 ns| < 100 ps,
-* gstart alone outside. At ss_hot the fit's tilt does not lower the second residuals (largest
-* 0.87 ps with the line bench's gain, -3977 ps/V at its lock in `signoff sim signoff/vcdl.toml
-* line --corner ss_hot` at 2884a9d, 1.06 ps with the fit), so gstart stays that gain and gcurv 0.
-* At tt the line bench's gain (-6125 ps/V) overestimated the samples' slopes: the 12 whose lock
-* lies below the start (D short there) gave first secant slopes of -5633 .. -6160 ps/V (-5846
-* on average), the 8 above -5850 .. -6040 (-5978), so their second residuals reached -4.18 ps
-* and 9 of 20 were over 1 ps; the fitted slope brings the largest to 1.11 ps on those logs (1.31
-* ps with each sample left out of the fit in turn), and in build/run-after-tt20 (below) to
-* 0.99 ps (seed 10).
-.param vstart = {vdd < 1.755 ? 0.7830 : 0.8196}
-.param gstart = {vdd < 1.755 ? -3.977n : -5.895n}
-.param gcurv = {vdd < 1.755 ? 0 : -2.68}
-.csparam vstart = {vstart}
-.csparam gstart = {gstart}
-.csparam gcurv = {gcurv}
 .csparam tref = {tref}
 .csparam vddc = {vdd}
 
@@ -205,7 +199,7 @@ VDDX vddx 0 {vdd}
 VB0 b0 0 {bit0*vdd}
 VB1 b1 0 {bit1*vdd}
 * VCTRL: held constant in each transient, set by alter between them
-VC vc 0 dc {vstart}
+VC vc 0 dc 0.85
 * reference: 200 MHz, 100 ps edges, through a kit buffer; it starts high, falls at 0.5 ns and
 * first rises at 3.0 ns
 VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n {tref})
@@ -256,158 +250,348 @@ CW8 p8 0 4f
 
 .control
 * vectors made before the first analysis live in the constants plot and keep their values
-* across the transients; measures are made in each transient's own plot
-let nit = 6
-* TOL: the header's Method says why 1 ps
-let tol = 1e-12
-let tlaunch = 3n + 3*tref
-let tstop = 24.5n
+* across the transients; measures are made in each transient's own plot. The header's Method
+* gives the steps: band probes (coarse), the search (fine), at 200 MHz and then at 150 MHz.
+let vmid = 0.85
+let dvp = 0.1
 let vh = vddc/2
 let vmin = 0.35
 let vmax = 1.45
 let dvmax = 0.1
-let vcur = vstart
+* TOL: the header's Method says why 1 ps
+let tol = 1e-12
+let dprobe = vector(4)*0
+let nprobe = 0
+let kcf = 1
+let band200 = 0
+let bad = 0
+let r = 0
+let per = 5n
+let pw = 2.4n
+let tfirst = 3n
+let tstop = 0
+let tl = 0
+let tq = -1
+let tt = vector(9)
+let tbest = vector(9)
+let kk = 0
+let tprev = 0
+let hop = 0
+let dcur = 0
+let resid = 0
+let dres = 0
+let err = 0
+let eh = 0
+let derr = 0
+let hps = 0
+let b = 0
+let bc = 0
+let stage = 0
+let pb = 0
+let pv = 0
+let d1 = 0
+let d2 = 0
+let v2 = 0
+let lslope = 0
+let tgt = 0
+let vcur = 0
 let vprev = 0
 let dprev = 0
-let slope = gstart
+let slope = 0
 let dv = 0
-let resid = 0
-let dcur = 0
-let hop = 0
 let best = 1
 let ibest = -1
 let vbest = 0
 let dbest = 0
 let done = 0
-let bad = 0
 let nrun = 0
-let tt = vector(9)
-let tbest = vector(9)
-let kk = 0
-let tprev = 0
-let dres = 0
-let hps = 0
-let eh = 0
-let err = 0
-let derr = 0
+let nit = 6
+let lv = 0
+let ea = 0
+let eb = 0
+let tref_r = 5n
+let known = 0
+let ddn = 0
+let tse = 0
+let lock_delay_ns = 0
+let lock_residual_ps = 0
 save p0 p1 p2 p3 p4 p5 p6 p7 p8
-while nrun < nit
-  alter vc dc = $&vcur
-  tran 5p $&tstop 0 6.25p
-  let nrun = nrun + 1
-  let tq = -1
-  meas tran tq when v(p0)=$&vh rise=1 td=$&tlaunch > /dev/null
-  if tq < 0
-    let bad = bad + 1
-    break
+while r < 2
+  if r eq 0
+    let tref_r = 5n
+    let nit = 6
+    let b = 0
+    set sfx = ""
+  else
+    let tref_r = 20n/3
+    let nit = 4
+    let b = band200
+    set sfx = "_150"
   end
-  let tt[0] = tq
-  let kk = 1
-  while kk < 9
-    set kn = "$&kk"
-    let tprev = tt[kk-1]
-    let tq = -1
-    meas tran tq when v(p{$kn})=$&vh rise=1 td=$&tprev > /dev/null
-    if tq < 0
-      let bad = bad + 1
-      break
+  * ---- band probes: coarse transients (25 ps maximum step, 200 MHz) at VCTRL = vmid, from band
+  * b up to the first whose D reaches the period (stage 0), then the band below it (stage 1);
+  * the band whose D lies nearer the period on a log scale; then a second point in that band
+  * vmid -+ dvp towards its lock (stage 2)
+  let stage = 0
+  while stage < 3
+    if stage eq 0
+      let pb = b
+      let pv = vmid
     end
-    let hop = tq - tt[kk-1]
-    if hop <= 0 | hop >= tref/2
-      let bad = bad + 1
-      break
+    if stage eq 1
+      let pb = b - 1
+      let pv = vmid
     end
-    let tt[kk] = tq
-    let kk = kk + 1
+    if stage eq 2
+      let pb = bc
+      let pv = vmid + dvp
+      if dprobe[bc] < tref_r
+        let pv = vmid - dvp
+      end
+    end
+    let known = 0
+    if stage < 2
+      if dprobe[pb] > 0
+        let known = 1
+        let dcur = dprobe[pb]
+      end
+    end
+    if known eq 0
+      let per = 5n
+      let pw = per/2 - 0.1n
+      let tfirst = 0.6n + pw
+      alter @vr[pulse] = [ $&vddc 0 5e-10 1e-10 1e-10 $&pw $&per ]
+      let lv = (pb - 2*floor(pb/2))*vddc
+      alter vb0 dc = $&lv
+      let lv = floor(pb/2)*vddc
+      alter vb1 dc = $&lv
+      alter vc dc = $&pv
+      let tstop = tfirst + 0.5n + 3*per
+      tran 5p $&tstop 0 25p
+      let nprobe = nprobe + 1
+      let tl = tfirst + per - 0.2n
+      let tq = -1
+      meas tran tq when v(p0)=$&vh rise=1 td=$&tl > /dev/null
+      if tq < 0
+        let bad = bad + 1
+        break
+      end
+      let tt[0] = tq
+      let kk = 1
+      while kk < 9
+        set kn = "$&kk"
+        let tprev = tt[kk-1]
+        let tq = -1
+        meas tran tq when v(p{$kn})=$&vh rise=1 td=$&tprev > /dev/null
+        if tq < 0
+          let bad = bad + 1
+          break
+        end
+        let hop = tq - tt[kk-1]
+        if hop <= 0 | hop >= per/2
+          let bad = bad + 1
+          break
+        end
+        let tt[kk] = tq
+        let kk = kk + 1
+      end
+      if bad > 0
+        break
+      end
+      let dcur = tt[8] - tt[0]
+      let ddn = floor(1e15*dcur + 0.5)/1000
+      echo "probe $&nprobe: band $&pb, VCTRL $&pv V, D $&ddn ps (coarse)"
+      if stage < 2
+        let dprobe[pb] = dcur
+      end
+    end
+    if stage eq 0
+      if dprobe[b] >= tref_r | b eq 3
+        let stage = 1
+        let bc = b
+        if b eq 0 | dprobe[b] < tref_r
+          let stage = 2
+        end
+      else
+        let b = b + 1
+      end
+    else
+      if stage eq 1
+        * b reaches the period at vmid, b - 1 does not: the nearer on a log scale
+        let ea = abs(ln(dprobe[b]/tref_r))
+        let eb = abs(ln(dprobe[b-1]/tref_r))
+        let bc = b
+        if eb < ea
+          let bc = b - 1
+        end
+        let stage = 2
+      else
+        let v2 = pv
+        let d2 = dcur
+        let stage = 3
+      end
+    end
   end
   if bad > 0
     break
   end
-  let dcur = tt[8] - tt[0]
-  let resid = dcur - tref
-  let dres = floor(1e15*resid + 0.5)/1000
-  * this transient's own spacing error (the figure's definition on its edge), for the log
-  let err = 0
-  let kk = 1
-  while kk < 9
-    let eh = abs(tt[kk] - tt[kk-1] - dcur/8)
-    if eh > err
-      let err = eh
-    end
-    let kk = kk + 1
+  if r eq 0
+    let band200 = bc
   end
-  let derr = floor(1e16*err + 0.5)/10000
-  echo "transient $&nrun: VCTRL $&vcur V, residual $&dres ps, spacing error $&derr ps"
-  if abs(resid) < best
-    let best = abs(resid)
-    let ibest = nrun
-    let vbest = vcur
-    let dbest = dcur
-    let tbest = tt
-  end
-  if abs(resid) < tol
-    let done = 1
-    break
-  end
-  * secant slope from the last two transients once there are two; the start's slope before
-  * (tilted by the first residual, see gcurv), and gstart should the slope not come out
-  * negative (D falls as VCTRL rises)
-  if nrun eq 1
-    if abs(resid) < 100e-12
-      let slope = gstart + gcurv*resid
-    end
-  end
-  if nrun > 1
-    if abs(vcur - vprev) > 1e-7
-      let slope = (dcur - dprev)/(vcur - vprev)
-    end
-  end
-  if slope >= 0
-    let slope = gstart
-  end
-  let dv = -resid/slope
-  if dv > dvmax
-    let dv = dvmax
-  end
-  if dv < -dvmax
-    let dv = -dvmax
-  end
-  let vprev = vcur
-  let dprev = dcur
-  let vcur = vcur + dv
+  * ---- the search in band bc at the reference's own period: the first VCTRL from the two
+  * coarse points (D log-linear in VCTRL, aimed at the period over kcf, the 200 MHz search's
+  * fine/coarse ratio), Newton with that line's slope, then secant steps; at most nit
+  * transients, stop once |D - T| < tol
+  let d1 = dprobe[bc]
+  let lslope = ln(d2/d1)/(v2 - vmid)
+  let tgt = tref_r/kcf
+  let vcur = vmid + ln(tgt/d1)/lslope
   if vcur > vmax
     let vcur = vmax
   end
   if vcur < vmin
     let vcur = vmin
   end
+  let per = tref_r
+  let pw = per/2 - 0.1n
+  let tfirst = 0.6n + pw
+  alter @vr[pulse] = [ $&vddc 0 5e-10 1e-10 1e-10 $&pw $&per ]
+  let lv = (bc - 2*floor(bc/2))*vddc
+  alter vb0 dc = $&lv
+  let lv = floor(bc/2)*vddc
+  alter vb1 dc = $&lv
+  let tl = tfirst + 3*per
+  let tstop = tl + per + 1.5n
+  let nrun = 0
+  let best = 1
+  let ibest = -1
+  let done = 0
+  let vprev = 0
+  let dprev = 0
+  let slope = tref_r*lslope
+  while nrun < nit
+    alter vc dc = $&vcur
+    tran 5p $&tstop 0 6.25p
+    let nrun = nrun + 1
+    let tq = -1
+    meas tran tq when v(p0)=$&vh rise=1 td=$&tl > /dev/null
+    if tq < 0
+      let bad = bad + 1
+      break
+    end
+    let tt[0] = tq
+    let kk = 1
+    while kk < 9
+      set kn = "$&kk"
+      let tprev = tt[kk-1]
+      let tq = -1
+      meas tran tq when v(p{$kn})=$&vh rise=1 td=$&tprev > /dev/null
+      if tq < 0
+        let bad = bad + 1
+        break
+      end
+      let hop = tq - tt[kk-1]
+      if hop <= 0 | hop >= per/2
+        let bad = bad + 1
+        break
+      end
+      let tt[kk] = tq
+      let kk = kk + 1
+    end
+    if bad > 0
+      break
+    end
+    let dcur = tt[8] - tt[0]
+    let resid = dcur - tref_r
+    let dres = floor(1e15*resid + 0.5)/1000
+    * this transient's own spacing error (the figure's definition on its edge), for the log
+    let err = 0
+    let kk = 1
+    while kk < 9
+      let eh = abs(tt[kk] - tt[kk-1] - dcur/8)
+      if eh > err
+        let err = eh
+      end
+      let kk = kk + 1
+    end
+    let derr = floor(1e16*err + 0.5)/10000
+    echo "transient $&nrun (period $&per s, band $&bc): VCTRL $&vcur V, residual $&dres ps, spacing error $&derr ps"
+    if nrun eq 1
+      if r eq 0
+        let kcf = dcur/(d1*exp(lslope*(vcur - vmid)))
+      end
+    end
+    if abs(resid) < best
+      let best = abs(resid)
+      let ibest = nrun
+      let vbest = vcur
+      let dbest = dcur
+      let tbest = tt
+    end
+    if abs(resid) < tol
+      let done = 1
+      break
+    end
+    * secant slope from the last two transients once there are two; the coarse line's before,
+    * and that should the secant not come out negative (D falls as VCTRL rises)
+    if nrun > 1
+      if abs(vcur - vprev) > 1e-7
+        let slope = (dcur - dprev)/(vcur - vprev)
+      end
+    end
+    if slope >= 0
+      let slope = tref_r*lslope
+    end
+    let dv = -resid/slope
+    if dv > dvmax
+      let dv = dvmax
+    end
+    if dv < -dvmax
+      let dv = -dvmax
+    end
+    let vprev = vcur
+    let dprev = dcur
+    let vcur = vcur + dv
+    if vcur > vmax
+      let vcur = vmax
+    end
+    if vcur < vmin
+      let vcur = vmin
+    end
+  end
+  if bad > 0
+    break
+  end
+  let err = 0
+  let kk = 1
+  while kk < 9
+    let hop = tbest[kk] - tbest[kk-1]
+    let eh = abs(hop - dbest/8)
+    if eh > err
+      let err = eh
+    end
+    let hps = 1e12*hop
+    set kn = "$&kk"
+    echo "hop{$kn}{$sfx}_ps = $&hps"
+    let kk = kk + 1
+  end
+  let tse = 1e12*err
+  let lock_delay_ns = 1e9*dbest
+  * rounded to 1 fs: the measured times carry round-off far below that
+  let lock_residual_ps = floor(1e15*(dbest - tref_r) + 0.5)/1000
+  echo "tap_spacing_err{$sfx}_ps = $&tse"
+  echo "lock_band{$sfx} = $&bc"
+  echo "lock_vctrl{$sfx}_v = $&vbest"
+  echo "lock_delay{$sfx}_ns = $&lock_delay_ns"
+  echo "lock_residual{$sfx}_ps = $&lock_residual_ps"
+  echo "lock_converged{$sfx} = $&done"
+  echo "search_transients{$sfx} = $&nrun"
+  let r = r + 1
 end
 if bad > 0
   echo "measure_failures = $&bad"
   quit 1
 end
-let err = 0
-let kk = 1
-while kk < 9
-  let hop = tbest[kk] - tbest[kk-1]
-  let eh = abs(hop - dbest/8)
-  if eh > err
-    let err = eh
-  end
-  let hps = 1e12*hop
-  set kn = "$&kk"
-  echo "hop{$kn}_ps = $&hps"
-  let kk = kk + 1
-end
-let tap_spacing_err_ps = 1e12*err
-let lock_delay_ns = 1e9*dbest
-* rounded to 1 fs: the measured times carry round-off far below that
-let lock_residual_ps = floor(1e15*(dbest - tref) + 0.5)/1000
-echo "tap_spacing_err_ps = $&tap_spacing_err_ps"
-echo "lock_vctrl_v = $&vbest"
-echo "lock_delay_ns = $&lock_delay_ns"
-echo "lock_residual_ps = $&lock_residual_ps"
-echo "lock_converged = $&done"
-echo "search_transients = $&nrun"
+echo "probe_transients = $&nprobe"
 .endc
 .end

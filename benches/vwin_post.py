@@ -202,7 +202,10 @@ def output_levels(t, waves, edges, vdd: float) -> tuple[float, float]:
     return float(low.max()), float(high.min())
 
 
-def figures(ramp: dict[str, np.ndarray], step: dict[str, np.ndarray]) -> dict[str, float]:
+def ramp_thresholds(ramp: dict[str, np.ndarray]) -> tuple[dict[str, float], float]:
+    """Run 1's four thresholds and their edge times (thresholds()), and VDD as the outputs' level
+    at the ramp's start, where LO must be high and HI low. The line bench (benches/line_post.py)
+    reads the held window from its own run 1 with this function."""
     t = column(ramp, "time")
     vc = column(ramp, VCTRL_COLUMN)
     lo = column(ramp, "v(lo)")
@@ -211,7 +214,14 @@ def figures(ramp: dict[str, np.ndarray], step: dict[str, np.ndarray]) -> dict[st
     if not 1.6 < vdd < 2.0 or hi[0] > 0.1 * vdd:
         raise MeasureError(f"at the ramp's start LO = {lo[0]:.3f} V and HI = {hi[0]:.3f} V: "
                            "LO high and HI low are needed")
-    th = thresholds(t, vc, lo, hi, vdd)
+    return thresholds(t, vc, lo, hi, vdd), vdd
+
+
+def figures(ramp: dict[str, np.ndarray], step: dict[str, np.ndarray]) -> dict[str, float]:
+    th, vdd = ramp_thresholds(ramp)
+    t = column(ramp, "time")
+    lo = column(ramp, "v(lo)")
+    hi = column(ramp, "v(hi)")
     f = {k: v for k, v in th.items() if not k.startswith("t_")}
     f["lo_hyst_mv"] = (th["vlo_rise_v"] - th["vlo_fall_v"]) * 1e3
     f["hi_hyst_mv"] = (th["vhi_rise_v"] - th["vhi_fall_v"]) * 1e3

@@ -44,8 +44,13 @@ ROOT = Path(__file__).resolve().parents[1]
 # ---- the line decks' conventions (benches/line.sp, and the model bench's line decks)
 T_REF = 5e-9                      # s, the line decks' 200 MHz reference
 NODES = ["ref"] + [f"p{k}" for k in range(9)]
-RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of line.sp's VCTRL ramp that the line bench uses
+RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, line.sp's VCTRL ramp: its start and end (then VCTRL holds)
+RUN_ON = 5e-9                     # s, line.sp's runs and the model bench's line decks go on this
+#                                   long after the ramp's end with VCTRL held (line.sp's header:
+#                                   the bias reaches the window's bottom late at ss_cold)
 MAX_HOP = 0.8 * T_REF             # a longer hop means an edge was lost
+LINE_NET_END = "* ---- window detector"   # line.sp's banner after the line's own netlist (the
+#                                   window detector and the capacitor probe follow it)
 # ---- the pump bench's PFD-driven copy (benches/pump.sp)
 COMP1_CYCLES = (2, 5)             # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
 
@@ -233,28 +238,78 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]],
 
 
 # ------------------------------------------------------------------------------- line waveforms
-def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
+class LostPulse(ms.MeasureError):
+    """A pulse that the line swallowed: the edge launched at t_launch reached node `node - 1` at
+    t_last and never reached node `node` (no crossing there within MAX_HOP, or only the next
+    edge's, more than MAX_HOP later). vctrl is the VCTRL that the cells saw at t_last, once the
+    caller has tagged it (tag_losses)."""
+
+    def __init__(self, t_launch: float, t_last: float, node: int, hop: float | None):
+        self.t_launch, self.t_last, self.node, self.hop = t_launch, t_last, node, hop
+        self.vctrl: float | None = None
+        what = (f"the next crossing there comes {hop:.3e} s later" if hop is not None
+                else "no crossing follows there")
+        super().__init__(f"edge launched at {t_launch:.4e} s: lost between node {node - 1} "
+                         f"(at {t_last:.4e} s) and node {node}: {what} (longer than "
+                         f"{MAX_HOP:.1e} s, an edge was lost)")
+
+
+def follow(edges: list[np.ndarray], skip_first: int = 1, t_stop: float | None = None,
+           losses: list | None = None) -> list[np.ndarray]:
     """Times of each launched edge at successive nodes, [node0, node1, ...], for edges after the first.
 
-    edges[j] holds the crossing times at node j. A path ends where the next node has no later
-    crossing (the end of the run), so the last paths are shorter; a hop longer than MAX_HOP is an
-    error (an edge was swallowed).
-    """
+    edges[j] holds the crossing times at node j. From each node the path takes the next node's
+    first crossing after its own. A pulse is lost (LostPulse) where that crossing comes more
+    than MAX_HOP later (it is the next edge's: a cell whose delay nears half a period swallows
+    the pulse), or where none follows although the run (t_stop, when given) goes on for more
+    than MAX_HOP. A path ends at a loss or where the next node has no later crossing before
+    the run's end, so the last paths are shorter. With losses=None a loss raises; with a list,
+    each loss is appended to it and its path ends there (the caller judges where it happened).
+    Fewer than 3 paths across the whole line raise."""
     out = []
     for t0 in edges[0][skip_first:]:
         path = [t0]
-        for nxt in edges[1:]:
+        for j, nxt in enumerate(edges[1:], start=1):
             i = np.searchsorted(nxt, path[-1], side="right")
+            lost = None
+            if i >= nxt.size:
+                if t_stop is not None and t_stop - path[-1] > MAX_HOP:
+                    lost = LostPulse(float(t0), float(path[-1]), j, None)
+            elif nxt[i] - path[-1] > MAX_HOP:
+                lost = LostPulse(float(t0), float(path[-1]), j, float(nxt[i] - path[-1]))
+            if lost is not None:
+                if losses is None:
+                    raise lost
+                losses.append(lost)
+                break
             if i >= nxt.size:
                 break
-            if nxt[i] - path[-1] > MAX_HOP:
-                raise ms.MeasureError(f"edge launched at {t0:.4e} s: hop of {nxt[i] - path[-1]:.3e} s "
-                                      f"(longer than {MAX_HOP:.1e} s, an edge was lost)")
             path.append(nxt[i])
         out.append(np.asarray(path))
     if sum(p.size == len(edges) for p in out) < 3:
         raise ms.MeasureError("fewer than 3 edges crossed the whole line")
     return out
+
+
+def tag_losses(losses: list[LostPulse], te: np.ndarray, ve: np.ndarray) -> list[LostPulse]:
+    """Each loss tagged with the VCTRL that the cells saw when the pulse reached its last node
+    (the effective VCTRL te, ve of effective_vctrl, held at its ends), in time order."""
+    for x in losses:
+        x.vctrl = float(np.interp(x.t_last, te, ve))
+    return sorted(losses, key=lambda x: x.t_last)
+
+
+def loss_report(losses: list[LostPulse], band: int, period: float) -> str:
+    """One line naming the band, the first loss's cell and VCTRL and the reference period, for
+    the error that a loss inside the window raises (the band as B1:B0 and by its number)."""
+    x = losses[0]
+    cell = "the input stage (REF -> P0)" if x.node == 1 else f"cell {x.node - 1} (P{x.node - 2} -> P{x.node - 1})"
+    return (f"band {band} (B1:B0 = {band >> 1}{band & 1}) lost a pulse at VCTRL {x.vctrl:.3f} V with a "
+            f"{period * 1e9:.2f} ns reference period ({1e-6 / period:.0f} MHz): the edge launched at "
+            f"{x.t_launch * 1e9:.2f} ns did not pass {cell}; {len(losses)} pulse(s) lost at VCTRL "
+            f"{max(y.vctrl for y in losses):.3f} to {min(y.vctrl for y in losses):.3f} V, inside the "
+            f"window {md.VCTRL_LO:.2f}..{md.VCTRL_HI:.2f} V or above it: a line whose cell delay "
+            f"reaches about half the period swallows the pulse there, a fault of the line")
 
 
 def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
@@ -360,19 +415,32 @@ def _netlist_of(path: Path, stop: str) -> str:
     return "\n".join(out)
 
 
+def line_netlist() -> str:
+    """benches/line.sp's netlist of the line with its harness (inlined), up to its window
+    detector's banner (LINE_NET_END): the model bench's line and kernel decks take the line
+    without the detector and the capacitor probe that the line bench runs beside it."""
+    net = _netlist_of(ROOT / "benches" / "line.sp", LINE_NET_END)
+    elements = "\n".join(ln for ln in net.splitlines() if not ln.lstrip().startswith("*"))
+    if re.search(r"odtap_vwin|odtap_cloop", elements, re.I):
+        raise BenchError("benches/line.sp: the line's netlist before its window detector's banner "
+                         "holds odtap_vwin or odtap_cloop")
+    return net
+
+
 def line_decks(e: dict) -> tuple[dict, dict, float]:
     vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
     par_pat = r"^\.param bit0=0 bit1=0$"
     if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
         raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
     t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
     t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
-    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
-    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
+    # the ramp's end (V_RAMP_END), then VCTRL held for RUN_ON, as line.sp: the bias comes down to
+    # the window's bottom late at ss_cold, and the hold gives every hop its samples under it
+    tstop = t_end + RUN_ON
     net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
-                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
+                 f"{t_end:.6g} {V_RAMP_END} {tstop:.6g} {V_RAMP_END})", net, flags=re.M)
     decks, outs = {}, {}
     for b in md.BANDS:
         body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
@@ -895,9 +963,23 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
         t = ms.column(w, "time")
         lvl, hys = vdd / 2, 0.05 * vdd
         rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in NODES]
-        paths = follow(rise)
+        losses: list = []
+        try:
+            paths = follow(rise, t_stop=float(t[-1]), losses=losses)
+        except ms.MeasureError as exc:
+            raise BenchError(f"line band {b}: {exc}") from None
         te, ve = effective_vctrl(t, w, dc)
-        hops = hop_curves(paths, te, ve)
+        losses = tag_losses(losses, te, ve)
+        inside = [x for x in losses if x.vctrl >= md.VCTRL_LO]
+        if inside:
+            raise BenchError("line: " + loss_report(inside, b, T_REF))
+        info[f"b{b}_lost_below_window"] = len(losses)
+        try:
+            hops = hop_curves(paths, te, ve)
+        except ms.MeasureError as exc:
+            below = (f" ({len(losses)} pulse(s) lost below the window, the first at VCTRL "
+                     f"{losses[0].vctrl:.3f} V)") if losses else ""
+            raise BenchError(f"line band {b}: {exc}{below}") from None
         d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
         curves[b] = d
         curves0[b] = hops[0](fine)                                  # cell 0: REF -> P0
@@ -1153,7 +1235,7 @@ def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float) -> dic
     held at v0; t_p0 is P0's edge of REF's rising edge KERN_EDGE0 (from the line decks: REF's
     buffer and cell 0's table), where kern_vstep's VCTRL ramps by KERN_DV over KERN_WIN."""
     vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
     par_pat = r"^\.param bit0=0 bit1=0$"
     vr_line = "VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)"

@@ -179,3 +179,47 @@ def test_netlist_of_refuses_a_missing_harness(tmp_path, monkeypatch):
     monkeypatch.setattr(bl, "ROOT", tmp_path)
     with pytest.raises(bl.BenchError, match="not a file"):
         bl._netlist_of(deck, ".control")
+
+
+def test_line_sp_ramp_and_run_are_the_blocks_constants():
+    """line.sp's VCTRL source and run length are odtap.blocks' ramp constants, which the post
+    script and the model bench's line decks take (a ramp changed in one place only fails)."""
+    text = (ROOT / "benches" / "line.sp").read_text()
+    m = re.search(r"^VC vc 0 pwl\(([^)]*)\)$", text, re.M)
+    assert m
+    pts = [float(x.rstrip("n")) * (1e-9 if x.endswith("n") else 1) for x in m.group(1).split()]
+    t, v = pts[0::2], pts[1::2]
+    assert t == pytest.approx([0, bl.RAMP_T0, bl.RAMP_T1, bl.RAMP_T1 + bl.RUN_ON], abs=1e-15)
+    assert v == pytest.approx([bl.V_KNEE, bl.V_KNEE, bl.V_RAMP_END, bl.V_RAMP_END])
+    assert (bl.V_KNEE - bl.V_RAMP_END) / (bl.RAMP_T1 - bl.RAMP_T0) == pytest.approx(bl.RAMP)
+    stops = re.findall(r"^tran 5p (\S+) 0 6\.25p$", text, re.M)
+    assert len(stops) == 4 and all(float(x.rstrip("n")) * 1e-9 == pytest.approx(bl.RAMP_T1 + bl.RUN_ON)
+                                   for x in stops)
+
+
+def test_line_netlist_stops_before_the_window_detector():
+    net = bl.line_netlist()
+    elements = [ln for ln in net.splitlines() if not ln.lstrip().startswith("*")]
+    assert not [ln for ln in elements if "odtap_vwin" in ln or "odtap_cloop" in ln or ln.startswith("VCM ")]
+    assert "XDUT vddl 0 vc b0 b1 ref" in net and "CW8 p8 0 4f" in net
+    text = (ROOT / "benches" / "line.sp").read_text()
+    assert ".include benches/vwin_harness.sp" in text
+    assert text.index(bl.LINE_NET_END) < text.index(".include benches/vwin_harness.sp")
+    # line_top.sp, signoff/vcdl.toml's bench, whose library holds odtap_vcdl alone, needs no
+    # window detector
+    top = (ROOT / "benches" / "line_top.sp").read_text()
+    assert "vwin" not in top.lower() and "odtap_cloop" not in top
+
+
+def test_model_line_decks_hold_vctrl_after_the_ramp():
+    e = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": 1.8}
+    decks, outs, tstop = bl.line_decks(e)
+    t_knee = bl.T_HOLD + (1.8 - bl.V_KNEE) / bl.RAMP_FAST
+    t_end = t_knee + (bl.V_KNEE - bl.V_RAMP_END) / bl.RAMP
+    assert tstop == pytest.approx(t_end + bl.RUN_ON)
+    for b in range(4):
+        d = decks[f"line_b{b}"]
+        assert not re.search(r"^[^*].*odtap_vwin|^VCM ", d, re.M)
+        vc = re.search(r"^VC vc 0 pwl\(([^)]*)\)$", d, re.M).group(1).split()
+        assert float(vc[-2]) == pytest.approx(tstop) and float(vc[-1]) == bl.V_RAMP_END
+        assert float(vc[-4]) == pytest.approx(t_end) and float(vc[-3]) == bl.V_RAMP_END

@@ -245,15 +245,25 @@ def test_bandwidths_over_lock_points():
 @pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold"])
 def test_measured_blocks_cases_load_and_lock(corner):
     """The Blocks that the model bench measured (tests/cases/blocks_<corner>.json): they load,
-    name their generator, and the band that the logic locks at the corner (the line bench's
-    LOCK_BAND, the loop bench's preset) locks a 200 MHz reference inside the window."""
+    name their generator, and the line bench's operating band, by its rule on these tables
+    (line_post.operating_band over the held window), is the band that the logic's search takes
+    at 200 MHz there (scripts/search_order.py on these tables; the loop bench's preset: 01 at
+    tt, 00 at ss_hot, 11 at ff_cold), and it locks a 200 MHz reference inside the window."""
     p = CASES / f"blocks_{corner}.json"
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
     assert b.corner == corner
     # the logic bench drives these at any code and COMP: every pair is there
     assert mmc.missing_pairs(b) == []
-    band = line_post.LOCK_BAND[corner]
+    lo, hi = b.held_window()
+    lock5 = {}
+    for k in md.BANDS:
+        d = np.asarray(b.delay[k])
+        inside = (b.vgrid >= lo) & (b.vgrid <= hi)
+        lock5[k] = (float(np.interp(T, d[inside][::-1], b.vgrid[inside][::-1]))
+                    if d[inside].min() <= T <= d[inside].max() else None)
+    band = line_post.operating_band(lock5, lo, hi)
+    assert band == {"tt": 1, "ss_hot": 0, "ff_cold": 3}[corner]
     v, spe = md.lock_point(b, band, T, 1, md.band_trims(CASES / "model_trim_table.sv")[band])
     assert md.VCTRL_LO <= v <= md.VCTRL_HI and abs(spe) < 30e-12
     assert any(mb.bandwidths(b, {k: 4 for k in md.BANDS}).values())
