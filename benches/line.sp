@@ -198,7 +198,7 @@ tran 5p 50n 0 12.5p
 wrdata line_static.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
 * the window detector's run 1 (benches/vwin.sp's), REF held low after its first fall; the line
-* sits at VCTRL 0.22 V
+* sits at VCTRL 0.50 V (the static run's)
 alter @vr[pulse] = [ $&vddc 0 0.5e-9 1e-10 1e-10 2e-3 4e-3 ]
 tran 1u 1235u 0 1u
 wrdata vwin_ramp.txt v(vcw) v(lo) v(hi) v(cmt) i(vcm)

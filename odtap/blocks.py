@@ -9,8 +9,9 @@ logged; any failed run raises BenchError) and turns their output into a Blocks r
 waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
 reset time), cap_table (the loop capacitance over VCTRL) and the operating point's v_reset.
 
-The line's waveform functions (follow, smooth, bias_lag, effective_vctrl, hop_curves and the
-line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line bench
+The line's waveform functions (follow with its LostPulse records, tag_losses, loss_report,
+smooth, bias_lag, effective_vctrl, hop_curves and the line deck's conventions NODES, RAMP_T0,
+RAMP_T1, RUN_ON, MAX_HOP, LINE_NET_END) serve both the line bench
 (benches/line_post.py) and the model bench's line decks; COMP1_CYCLES is the pump bench's
 (benches/pump_post.py) settled COMP = 1 cycles.
 
@@ -307,9 +308,9 @@ def loss_report(losses: list[LostPulse], band: int, period: float) -> str:
     return (f"band {band} (B1:B0 = {band >> 1}{band & 1}) lost a pulse at VCTRL {x.vctrl:.3f} V with a "
             f"{period * 1e9:.2f} ns reference period ({1e-6 / period:.0f} MHz): the edge launched at "
             f"{x.t_launch * 1e9:.2f} ns did not pass {cell}; {len(losses)} pulse(s) lost at VCTRL "
-            f"{max(y.vctrl for y in losses):.3f} to {min(y.vctrl for y in losses):.3f} V, inside the "
-            f"window {md.VCTRL_LO:.2f}..{md.VCTRL_HI:.2f} V or above it: a line whose cell delay "
-            f"reaches about half the period swallows the pulse there, a fault of the line")
+            f"{max(y.vctrl for y in losses):.3f} to {min(y.vctrl for y in losses):.3f} V, not under "
+            f"the window's bottom ({md.VCTRL_LO:.2f} V): a cell whose delay reaches about half the "
+            f"period swallows the pulse, a fault of the line")
 
 
 def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
@@ -428,6 +429,10 @@ def line_netlist() -> str:
 
 
 def line_decks(e: dict) -> tuple[dict, dict, float]:
+    """The model bench's four line decks, one a band: line.sp's line netlist (line_netlist) with
+    VCTRL held at VDD for T_HOLD, down at RAMP_FAST to V_KNEE, on at RAMP (line.sp's ramp) to
+    V_RAMP_END and held there for RUN_ON (line.sp's hold), at a LINE_MAXSTEP maximum step;
+    band 0's deck first sweeps the DC map. Returns (decks, their output files, the run's end)."""
     vdd = e["vdd"]
     net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
@@ -951,6 +956,10 @@ def line_bias_lag(folders: dict[str, Path], vdd: float) -> tuple[float, dict]:
 
 def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
     """Each band's D(V) on a common grid (the range every band's every hop was sampled over).
+    A pulse that the line loses at VCTRL_LO or above (follow's losses, tagged with the VCTRL that
+    the cells saw) raises, naming the band, that VCTRL and the reference period, as the line
+    bench does; info["b<b>_lost_below_window"] counts those lost below the window, whose paths
+    end there.
     info["delay0"] holds each band's cell 0 (the input stage, REF -> P0) on the same grid, which
     the model's step kernels take (P0 is REF after a starved cell on the same bias)."""
     fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)

@@ -299,3 +299,89 @@ def test_vwin_ramp_thresholds_are_the_vwin_benchs(tmp_path):
     assert lp.held_window(th) == pytest.approx((0.562, 1.140), abs=1e-4)
     with pytest.raises(MeasureError):                            # LO and HI swapped
         lp.vwin_post.ramp_thresholds({"time": t, "v(vcw)": vc, "v(lo)": hi, "v(hi)": lo})
+
+
+def _model_folders(tmp_path, lose_after):
+    """The model bench's four line deck folders, each band's waveform from _band_run (band 3's
+    pulses dying under lose_after), band 0's with the DC sweep as the deck writes it."""
+    folders = {}
+    for b in range(4):
+        f = tmp_path / f"line_b{b}"
+        f.mkdir()
+        dc = _band_run(f / f"line_b{b}.txt", lose_after=lose_after if b == 3 else None)
+        folders[f"line_b{b}"] = f
+    rows = "\n".join(f" {a:.10e}  {p:.10e}  {n:.10e}" for a, p, n in zip(dc["vc"], dc["vbp"], dc["vbn"]))
+    (folders["line_b0"] / "line_dc.txt").write_text(" v-sweep  v(xdut.vbp)  v(xdut.vbn)\n" + rows + "\n")
+    return folders
+
+
+def test_model_line_tables_fail_on_a_pulse_lost_inside_the_window(tmp_path):
+    folders = _model_folders(tmp_path, 0.62)
+    with pytest.raises(bl.BenchError) as exc:
+        bl.line_tables(folders, 1.8)
+    assert "band 3 (B1:B0 = 11)" in str(exc.value) and "5.00 ns" in str(exc.value)
+
+
+def test_model_line_tables_read_a_line_that_loses_pulses_below_the_window(tmp_path):
+    folders = _model_folders(tmp_path, 0.40)
+    grid, tables, info = bl.line_tables(folders, 1.8)
+    assert grid[0] <= 0.50 and grid[-1] >= 1.20
+    assert info["b3_lost_below_window"] > 0 and info["b0_lost_below_window"] == 0
+    k = int(np.argmin(np.abs(grid - 0.85)))
+    assert tables[3][k] == pytest.approx(8 * (200e-12 + 500e-12 * (1.3 - grid[k])), rel=0.02)
+
+
+def _static_run(path, hop=600e-12, vctrl=0.50, lose_from=None, vdd=1.8, t_stop=50e-9):
+    """A static run's file as line.sp writes it: VCTRL held, every hop `hop` long; with
+    lose_from, the pulses launched from that time on die in cell 2."""
+    t = np.arange(0, t_stop, 10e-12)
+    waves = {n: np.zeros(t.size) for n in lp.NODES}
+    for k in range(10):
+        a = 3e-9 + 5e-9 * k
+        for j, n in enumerate(lp.NODES):
+            if j > 0:
+                a = a + hop
+                if lose_from is not None and j == 3 and 3e-9 + 5e-9 * k >= lose_from:
+                    break
+            waves[n][(t >= a) & (t < a + 2.5e-9)] = vdd
+    cols = {"time": t, "v(vddl)": np.full(t.size, vdd), "v(vc)": np.full(t.size, vctrl),
+            **{f"v({n})": waves[n] for n in lp.NODES},
+            "v(xdut.vbp)": np.full(t.size, vdd - 0.4 - 0.3 * vctrl),
+            "v(xdut.vbn)": np.full(t.size, 0.2 + 0.4 * vctrl), "i(vddl)": np.full(t.size, -1e-4)}
+    names = list(cols)
+    rows = "\n".join(" ".join(f"{cols[c][i]:.9e}" for c in names) for i in range(t.size))
+    path.write_text(" ".join(names) + "\n" + rows + "\n")
+
+
+def test_static_check_against_the_ramp_known_answer_and_failures(tmp_path):
+    dc = _band_run(tmp_path / "ramp.txt")
+    curves = lp.band_figures(tmp_path / "ramp.txt", dc, 3)["cr"]
+    # the hop model at 0.50 V: 200 ps + 500 ps * 0.8 = 600 ps a hop, D = 4.8 ns
+    _static_run(tmp_path / "st.txt", hop=600e-12)
+    st = lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    assert st["d"] == pytest.approx(4.8e-9, abs=1e-13)
+    assert st["v"] == pytest.approx(0.50, abs=1e-3)
+    assert abs(st["dev"]) < 0.01 and st["edges"] >= 3
+    # 10 % longer hops than the ramp's: off by more than 3 %, either way
+    _static_run(tmp_path / "st.txt", hop=660e-12)
+    with pytest.raises(MeasureError, match=r"\(\+(9|10|11)\.\d+ %, more than 3 %"):
+        lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    _static_run(tmp_path / "st.txt", hop=540e-12)
+    with pytest.raises(MeasureError, match=r"\(-(9|10|11)\.\d+ %, more than 3 %"):
+        lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    # a pulse lost at the window's bottom names band 3 and the period
+    _static_run(tmp_path / "st.txt", hop=600e-12, lose_from=20e-9)
+    with pytest.raises(MeasureError, match=r"band 3 \(B1:B0 = 11\).*5\.00 ns"):
+        lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    # every pulse lost: too few edges across, and still named as losses
+    _static_run(tmp_path / "st.txt", hop=600e-12, lose_from=0.0)
+    with pytest.raises(MeasureError, match="lost a pulse"):
+        lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    # held at another VCTRL, or a truncated file, fails
+    _static_run(tmp_path / "st.txt", vctrl=0.55)
+    with pytest.raises(MeasureError, match="not 0.50 V"):
+        lp.static_check(tmp_path / "st.txt", dc, 3, curves)
+    text = (tmp_path / "ramp.txt").read_text().splitlines()
+    (tmp_path / "cut.txt").write_text(text[0] + "\n" + text[1] + "\n")
+    with pytest.raises(MeasureError):
+        lp.static_check(tmp_path / "cut.txt", dc, 3, curves)

@@ -1,7 +1,8 @@
-"""The per-corner band that the decks preset (benches/loop.sp, benches/mismatch.sp: told apart by
-the supply, since a deck is not told the corner's name) is the line bench's LOCK_BAND, the band
-that the logic locks at each corner; the three copies can't share code, so this test holds them
-together."""
+"""The per-corner band that benches/loop.sp presets (told apart by the supply, since a deck is not
+told the corner's name) is the band that the logic locks at each corner: the line bench's
+operating band (benches/line_post.py's operating_band, a rule on the line's own tables) on the
+model bench's measured tables of each corner; benches/mismatch.sp chooses its band in the run and
+keys nothing by the supply. This test holds them together."""
 import re
 import sys
 from pathlib import Path
@@ -39,13 +40,28 @@ def ternary(expr: str, vdd: float) -> float:
     return ternary(a if hold else b, vdd)
 
 
-def test_loop_and_mismatch_presets_are_the_logic_band():
+def operating_band_of_cases(corner: str) -> int:
+    """line_post.operating_band on tests/cases/blocks_<corner>.json: each band's 200 MHz lock
+    VCTRL inside the held window of the record's own detector thresholds."""
+    import numpy as np
+    from odtap import model as md
+    b = md.Blocks.from_json(ROOT / "tests" / "cases" / f"blocks_{corner}.json")
+    lo, hi = b.held_window()
+    inside = (b.vgrid >= lo) & (b.vgrid <= hi)
+    lock5 = {}
+    for k in md.BANDS:
+        d = np.asarray(b.delay[k])[inside]
+        lock5[k] = (float(np.interp(5e-9, d[::-1], b.vgrid[inside][::-1]))
+                    if d.min() <= 5e-9 <= d.max() else None)
+    return line_post.operating_band(lock5, lo, hi)
+
+
+def test_loop_preset_is_the_operating_band_and_mismatch_keys_nothing_by_the_supply():
     for corner, vdd in VDD.items():
-        assert param("loop.sp", "band", vdd) == line_post.LOCK_BAND[corner]
-    for corner in ("tt", "ss_hot"):
-        band = param("mismatch.sp", "bit0", VDD[corner]) + 2 * float(
-            re.search(r"^\.param bit1 = (\S+)$", (ROOT / "benches" / "mismatch.sp").read_text(), re.M).group(1))
-        assert band == line_post.LOCK_BAND[corner]
+        assert param("loop.sp", "band", vdd) == operating_band_of_cases(corner)
+    text = (ROOT / "benches" / "mismatch.sp").read_text()
+    assert not re.search(r"^\.param .*\{[^}]*\bvdd\b[^}]*\?", text, re.M), \
+        "mismatch.sp chooses by the supply"
 
 
 VECTOR = re.compile(r"\b([vi])\(([^()\s]+)\)", re.I)
@@ -109,11 +125,8 @@ def test_loop_counts_judge_only_settled_cycles():
     assert not judged_from(SETTLED["tt"] + MARGIN + JUDGED) >= SETTLED["tt"] + MARGIN
 
 
-# The mismatch deck's search: its first step's slope, gstart + gcurv * residual, used within a
-# window of residuals, must stay negative (D falls as VCTRL rises) over that window at each
-# corner, or the first step would go the wrong way. The stop tolerance times the figure's largest
-# measured sensitivity to the residual (benches/mismatch.sp's header: 0.017 ps per ps) must stay
-# under 0.02 ps.
+# The mismatch deck's search: the stop tolerance times the figure's largest measured sensitivity
+# to the residual (benches/mismatch.sp's header: 0.017 ps per ps) must stay under 0.02 ps.
 SENSITIVITY_PS_PER_PS = 0.017
 MOVE_MAX_PS = 0.02
 
@@ -129,30 +142,9 @@ def mismatch_control(name: str) -> str:
     return m.group(1)
 
 
-def first_slope_negative(gstart: float, gcurv: float, window: float) -> bool:
-    return all(gstart + gcurv * r < 0 for r in (-window, 0.0, window))
-
-
-def brace_param(deck: str, name: str, vdd: float) -> float:
-    m = re.search(rf"^\.param {name} = \{{(.+)\}}\s*$", (ROOT / "benches" / deck).read_text(), re.M)
-    assert m, f"{deck}: no brace expression for {name}"
-    expr = re.sub(r"(-?[0-9.]+)([npf])\b", lambda g: repr(si(g.group(1) + g.group(2))), m.group(1))
-    return ternary(expr, vdd)
-
-
-def test_mismatch_search_first_slope_and_tolerance():
-    text = (ROOT / "benches" / "mismatch.sp").read_text()
-    m = re.search(r"if abs\(resid\) < (\S+)\n\s*let slope = gstart \+ gcurv\*resid", text)
-    assert m, "mismatch.sp: the first step's tilted slope and its window"
-    window = si(m.group(1))
-    for corner in ("tt", "ss_hot"):
-        gstart = brace_param("mismatch.sp", "gstart", VDD[corner])
-        gcurv = brace_param("mismatch.sp", "gcurv", VDD[corner])
-        print(corner, "gstart", gstart, "gcurv", gcurv, "window", window)
-        assert first_slope_negative(gstart, gcurv, window)
+def test_mismatch_search_tolerance():
     tol = si(mismatch_control("tol"))
     print("tol", tol, "largest move", tol * 1e12 * SENSITIVITY_PS_PER_PS, "ps")
     assert 0 < tol * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
-    # a tilt that turns the slope positive within the window is caught, and so is a 2 ps tolerance
-    assert not first_slope_negative(-5.895e-9, -100.0, 100e-12)
+    # a 2 ps tolerance is caught
     assert not 2e-12 * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
