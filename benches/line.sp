@@ -58,8 +58,9 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * at VCTRL_LO = 0.50 V from the DC operating point for 50 ns, REF running; every edge launched
 * after the first must cross the line or still be on its way at the run's end, and the last edge
 * that crosses it must give the ramp's D at the VCTRL that the cells saw, within 3 % (the ramp's
-* tagging checked where the bias lags most). It runs at a 12.5 ps maximum step (the model bench's
-* line decks' step; the ramp runs take 6.25 ps).
+* tagging checked where the bias lags most). It runs at a 25 ps maximum step (the ramp runs take
+* 6.25 ps: at 25 ps D reads 0.28 % long on average, 0.50 % at most, notes/ci-run-time.md's table;
+* a pulse that a cell swallows is lost at any step).
 *   The window detector's run (last): REF held low (its pulse source altered to a single fall),
 * then the vwin bench's run 1 as benches/vwin.sp has it (VCTRL through 1 MOhm from 0.30 V up to
 * 1.50 V and back, slow over each threshold, 1 us maximum step), written to vwin_ramp.txt with
@@ -192,9 +193,9 @@ wrdata line_b3.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6
 destroy all
 echo "line_runs_done = 4"
 * the static run at the window's bottom: band 11 (still set), VCTRL held at 0.50 V from the DC
-* operating point, 50 ns at a 12.5 ps maximum step
+* operating point, 50 ns at a 25 ps maximum step
 alter @vc[pwl] = [ 0 0.50 1e-6 0.50 ]
-tran 5p 50n 0 12.5p
+tran 5p 50n 0 25p
 wrdata line_static.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
 * the window detector's run 1 (benches/vwin.sp's), REF held low after its first fall; the line

@@ -50,11 +50,14 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   0.85 V at tt, ss_hot and ff_cold), taken on the sample's own line with no table of corners
 *   or supplies: coarse probes, transients of 18.5 ns at a 25 ps maximum step (the line's D
 *   within about 0.5 % of the 6.25 ps one; the tables in notes/ci-run-time.md), time the edge
-*   of REF's second rise (8 ns) at VCTRL = 0.85 V, band by band from 00 up to the first band
-*   whose D reaches the period; of that band and the one below it, the one whose D lies nearer
-*   the period on a log scale (|ln(D / T)|: D falls about exponentially with VCTRL near the
-*   lock, so that band's lock lies nearer 0.85 V). A second probe in that band, 0.1 V from
-*   0.85 V towards its lock, gives D's log-slope there.
+*   of REF's second rise (8 ns) at VCTRL = 0.85 V, band by band from 01 towards the period (up
+*   while D falls short of it, down while D reaches it) until D crosses the period or the bands
+*   end; of the two bands about the crossing, the one whose D lies nearer the period on a log
+*   scale (|ln(D / T)|: D falls about exponentially with VCTRL near the
+*   lock, so that band's lock lies nearer 0.85 V). A second probe in that band, where a
+*   log-slope of -1.2 /V would put its lock (20 to 150 mV from 0.85 V; the probes of seed 1 at
+*   tt gave -1.25 /V for band 01 and -1.47 /V for band 11 over 0.75..0.85 V), gives D's
+*   log-slope between the two.
 *   Search: the first transient is at the VCTRL where that log-linear D meets the period; the
 *   next is a Newton step with that line's slope, then secant steps on the last two transients,
 *   each step at most 0.1 V and VCTRL kept within 0.35..1.45 V. At most NIT = 6 transients (a
@@ -62,11 +65,14 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   transient nearest 5 ns. (Before, the band, the first VCTRL and the first slope came from
 *   brace expressions on the supply, B1:B0 = 01 / 00 and 0.8196 / 0.7830 V at 1.80 / 1.71 V:
 *   a table of two corners, which took ff at 125 C for tt, and ss at -40 C for ss at 125 C.)
-*   At 150 MHz the same: the band by the probes' D against 6.67 ns (the probes run at 200 MHz,
-*   from the 200 MHz band up: D at a given VCTRL hardly moves with the reference's period), its
-*   first VCTRL aimed at the period over the ratio of the 200 MHz search's first transient's D
-*   to the coarse line's there, transients of 3 settling cycles as at 200 MHz (the edge of REF's
-*   fourth rise, 23.83 ns; 32.0 ns long), at most 4, the same 1 ps stop.
+*   At 150 MHz the same, cheaper, for the reader: the band by the probes' D against 6.67 ns (the
+*   probes run at 200 MHz, from the 200 MHz band: D at a given VCTRL moves by about 0.5 % with
+*   the reference's period, which the band's choice does not feel), its second probe and first
+*   VCTRL aimed at the period over the ratio of the 200 MHz search's first transient's D to the
+*   coarse line's there; transients of two settling cycles (the edge of REF's third rise, 17.17
+*   ns, 13.3 ns after the first: at 200 MHz the 13 ns edge read the figure 0.02 / 0.08 ps low at
+*   tt / ss_hot, above), 25.3 ns long; at most 4, stopping once |D - 6.67 ns| < 3 ps (TOL150,
+*   which moves the figure by 0.05 ps at most).
 *   TOL: the figure is not D's scaling alone (which would move it by r/D of itself, 0.003 ps for
 *   a 1 ps residual r): each cell's delay gain differs by mismatch, so the pattern itself moves
 *   with VCTRL. Measured, the drawn line: tt seed 11 (the largest figure of the 20), transients at
@@ -253,13 +259,18 @@ CW8 p8 0 4f
 * across the transients; measures are made in each transient's own plot. The header's Method
 * gives the steps: band probes (coarse), the search (fine), at 200 MHz and then at 150 MHz.
 let vmid = 0.85
-let dvp = 0.1
+let lzero = -1.2
 let vh = vddc/2
 let vmin = 0.35
 let vmax = 1.45
 let dvmax = 0.1
 * TOL: the header's Method says why 1 ps
 let tol = 1e-12
+* the 150 MHz figure's stop (no row reads it): 3 ps, which moves it by 0.05 ps at most
+let tol150 = 3e-12
+let tolr = 1e-12
+let nset = 3
+let wdir = 0
 let dprobe = vector(4)*0
 let nprobe = 0
 let kcf = 1
@@ -320,34 +331,29 @@ while r < 2
   if r eq 0
     let tref_r = 5n
     let nit = 6
-    let b = 0
+    let tolr = tol
+    let nset = 3
+    let b = 1
     set sfx = ""
   else
     let tref_r = 20n/3
     let nit = 4
+    let tolr = tol150
+    let nset = 2
     let b = band200
     set sfx = "_150"
   end
   * ---- band probes: coarse transients (25 ps maximum step, 200 MHz) at VCTRL = vmid, from band
-  * b up to the first whose D reaches the period (stage 0), then the band below it (stage 1);
-  * the band whose D lies nearer the period on a log scale; then a second point in that band
-  * vmid -+ dvp towards its lock (stage 2)
+  * b (01 at 200 MHz, the 200 MHz band at 150 MHz) towards the period, up while D falls short
+  * of it and down while D reaches it, until D crosses the period or the last band (stage 0);
+  * of the two bands about the crossing, the one whose D lies nearer the period on a log
+  * scale; then a second point in that band near its lock (stage 2)
   let stage = 0
+  let wdir = 0
   while stage < 3
     if stage eq 0
       let pb = b
       let pv = vmid
-    end
-    if stage eq 1
-      let pb = b - 1
-      let pv = vmid
-    end
-    if stage eq 2
-      let pb = bc
-      let pv = vmid + dvp
-      if dprobe[bc] < tref_r
-        let pv = vmid - dvp
-      end
     end
     let known = 0
     if stage < 2
@@ -406,30 +412,47 @@ while r < 2
       end
     end
     if stage eq 0
-      if dprobe[b] >= tref_r | b eq 3
-        let stage = 1
-        let bc = b
-        if b eq 0 | dprobe[b] < tref_r
-          let stage = 2
+      if wdir eq 0
+        let wdir = 1
+        if dprobe[b] >= tref_r
+          let wdir = -1
+        end
+      end
+      let stage = 2
+      let bc = b
+      if wdir > 0
+        if dprobe[b] >= tref_r
+          * b reaches the period at vmid, b - 1 does not: the nearer on a log scale
+          let ea = abs(ln(dprobe[b]/tref_r))
+          let eb = abs(ln(dprobe[b-1]/tref_r))
+          if eb < ea
+            let bc = b - 1
+          end
+        else
+          if b < 3
+            let stage = 0
+            let b = b + 1
+          end
         end
       else
-        let b = b + 1
+        if dprobe[b] < tref_r
+          * b falls short of the period at vmid, b + 1 reaches it
+          let ea = abs(ln(dprobe[b]/tref_r))
+          let eb = abs(ln(dprobe[b+1]/tref_r))
+          if eb < ea
+            let bc = b + 1
+          end
+        else
+          if b > 0
+            let stage = 0
+            let b = b - 1
+          end
+        end
       end
     else
-      if stage eq 1
-        * b reaches the period at vmid, b - 1 does not: the nearer on a log scale
-        let ea = abs(ln(dprobe[b]/tref_r))
-        let eb = abs(ln(dprobe[b-1]/tref_r))
-        let bc = b
-        if eb < ea
-          let bc = b - 1
-        end
-        let stage = 2
-      else
-        let v2 = pv
-        let d2 = dcur
-        let stage = 3
-      end
+      let v2 = pv
+      let d2 = dcur
+      let stage = 3
     end
   end
   if bad > 0
@@ -460,7 +483,7 @@ while r < 2
   alter vb0 dc = $&lv
   let lv = floor(bc/2)*vddc
   alter vb1 dc = $&lv
-  let tl = tfirst + 3*per
+  let tl = tfirst + nset*per
   let tstop = tl + per + 1.5n
   let nrun = 0
   let best = 1
@@ -528,7 +551,7 @@ while r < 2
       let dbest = dcur
       let tbest = tt
     end
-    if abs(resid) < tol
+    if abs(resid) < tolr
       let done = 1
       break
     end
