@@ -355,6 +355,24 @@ while r < 2
       let pb = b
       let pv = vmid
     end
+    if stage eq 2
+      * the second point where a log-slope of lzero would put the lock, 20 to 150 mV from vmid
+      let pb = bc
+      let dv = ln(tref_r/(kcf*dprobe[bc]))/lzero
+      if abs(dv) < 0.02
+        let dv = 0.02
+        if dprobe[bc] < tref_r/kcf
+          let dv = -0.02
+        end
+      end
+      if dv > 0.15
+        let dv = 0.15
+      end
+      if dv < -0.15
+        let dv = -0.15
+      end
+      let pv = vmid + dv
+    end
     let known = 0
     if stage < 2
       if dprobe[pb] > 0

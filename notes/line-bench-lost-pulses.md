@@ -12,9 +12,8 @@ run), band 11 passes no pulse past P1: every edge launched after the first dies 
 **Cause.** Two, one in the line and one in the bench.
 - The line: at ss_cold, band 11's cells near the window's bottom are slower than half the
   reference period (2.5 ns), and a cell that slow swallows the pulse before its output has
-  crossed. It passes at 150 MHz (3.33 ns half period) down to 0.55 V, so it is a limit of the
-  line at 200 MHz, which the line's redesign (a flatter minimum current, more band capacitance)
-  addresses; the bench does not.
+  crossed. That is the line's to change (its current at the window's bottom against its band
+  loads); the bench can only find it and say so.
 - The bench: its edge following (odtap.blocks.follow) ended a path wherever the next tap had no
   later crossing, which it took for the end of the run. A pulse that dies inside the line looks
   just so, so the lost pulses were not named, and the hops after cell 2 simply had no samples
@@ -34,7 +33,7 @@ run), band 11 passes no pulse past P1: every edge launched after the first dies 
   line decks do the same.
 - A static run of band 11 (the slowest band at every VCTRL, which the post script checks) at
   VCTRL 0.50 V: any pulse lost there fails the bench, and its last edge's delay must match the
-  ramp's at the VCTRL that the cells saw within 3 %.
+  ramp's at the VCTRL that the cells saw within 3 % (0.67 % at tt in the runs below).
 - The runs go on for 5 ns after the ramp with VCTRL held, which gives every hop about one more
   sample under the window's bottom at ss_cold.
 On main's line the bench now fails at ss_cold with "band 3 (B1:B0 = 11) lost a pulse at VCTRL
