@@ -140,11 +140,6 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * every 10 mV over the pump's window.
 * The supply is {vdd}; models, .temp and the cells come from the sign-off header.
 .option method=trap klu
-.csparam vddc = {vdd}
-* every DC point of the line needs gmin stepping, and noopiter goes to it at once (the model
-* bench's line decks take it too; a scratch DC sweep of this deck at tt gave the same VBP and VBN
-* to the digit in 0.75 of the time)
-.option noopiter
 
 .include benches/line_harness_supplies.sp
 * VCTRL: held at 1.30 V for the first two reference edges (the line fills quickly at short delay),
@@ -154,6 +149,13 @@ VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22 85n 0.22)
 .include benches/line_harness_loads.sp
 
 * ---- window detector and capacitor probe (apart from the line; odtap/blocks.py stops here)
+* (the two lines below are the deck's own and hold for the whole circuit; they stand here so that
+* the model bench's decks, which take the line's netlist above, do not take them) every DC point
+* of the line needs gmin stepping, and noopiter goes to it at once (the model bench's line decks
+* take it too; a scratch DC sweep of this deck at tt gave the same VBP and VBN to the digit in
+* 0.75 of the time); vddc is VDD for the control section
+.option noopiter
+.csparam vddc = {vdd}
 .include benches/vwin_harness.sp
 * the capacitor probe: odtap_cloop on VCM, ramped by 0.70 V in the window detector's run
 VCM cmt 0 pwl(0 0.50 10u 0.50 1210u 1.20 1235u 1.20)
