@@ -79,8 +79,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from odtap.blocks import (NODES, RAMP_T0, bias_lag, effective_vctrl, follow,  # noqa: E402
-                          hop_curves, loss_report, tag_losses)
+from odtap.blocks import (NODES, RAMP_T0, HopSpanError, bias_lag, effective_vctrl,  # noqa: E402
+                          follow, hop_curves, loss_report, tag_losses, unread_bottom_report)
 from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
 from odtap.model import VCTRL_HI, VCTRL_LO, band_trims  # noqa: E402
 
@@ -131,6 +131,9 @@ def band_figures(path: Path, dc: dict, band: int) -> dict:
     try:
         cr = hop_curves(pr, te, ve)
         cf = hop_curves(pf, te, ve)
+    except HopSpanError as exc:
+        fault = unread_bottom_report(exc, losses, band, T_REF)
+        raise MeasureError(fault if fault else f"{exc}{below}") from None
     except MeasureError as exc:
         raise MeasureError(f"{exc}{below}") from None
     dr = np.array([c(GRID) for c in cr])        # [hop, grid] rising-edge delays

@@ -313,6 +313,30 @@ def loss_report(losses: list[LostPulse], band: int, period: float) -> str:
             f"period swallows the pulse, a fault of the line")
 
 
+class HopSpanError(ms.MeasureError):
+    """A hop whose samples do not span the window: hop j sampled from v_lo to v_hi only."""
+
+    def __init__(self, hop: int, v_lo: float, v_hi: float):
+        self.hop, self.v_lo, self.v_hi = hop, v_lo, v_hi
+        super().__init__(f"hop {hop}: samples span {v_lo:.3f}..{v_hi:.3f} V, not the window "
+                         f"{md.VCTRL_LO}..{md.VCTRL_HI} V")
+
+
+def unread_bottom_report(err: HopSpanError, losses: list[LostPulse], band: int, period: float) -> str | None:
+    """When the line lost pulses and a hop's samples end above the window's bottom, the line
+    swallowed its pulses before that hop could be read down to VCTRL_LO: a fault of the line,
+    named by the band, that hop's last VCTRL and the reference period (None otherwise)."""
+    if not losses or err.v_lo <= md.VCTRL_LO:
+        return None
+    cell = "the input stage" if err.hop == 0 else f"cell {err.hop}"
+    return (f"band {band} (B1:B0 = {band >> 1}{band & 1}) lost its pulses near the window's bottom "
+            f"with a {period * 1e9:.2f} ns reference period ({1e-6 / period:.0f} MHz): the last "
+            f"pulse through {cell} saw VCTRL {err.v_lo:.3f} V, above the window's bottom "
+            f"({md.VCTRL_LO:.2f} V), and {len(losses)} pulse(s) were lost after it (cells "
+            f"{', '.join(sorted({str(x.node - 1) for x in losses}))}), so the line is not read "
+            f"down to {md.VCTRL_LO:.2f} V there: a fault of the line")
+
+
 def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
     """v resampled on a 10 ps grid and averaged over a centred window of `span` seconds."""
     tg = np.arange(t[0], t[-1], 10e-12)
@@ -381,8 +405,7 @@ def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[
         if v.size < 6:
             raise ms.MeasureError(f"hop {j}: {v.size} samples on the ramp")
         if v.min() > md.VCTRL_LO or v.max() < md.VCTRL_HI:
-            raise ms.MeasureError(f"hop {j}: samples span {v.min():.3f}..{v.max():.3f} V, "
-                                  f"not the window {md.VCTRL_LO}..{md.VCTRL_HI} V")
+            raise HopSpanError(j, float(v.min()), float(v.max()))
         inside = v[(v >= md.VCTRL_LO - 0.1) & (v <= md.VCTRL_HI + 0.1)]
         if np.max(np.diff(np.sort(inside))) > 0.12:
             raise ms.MeasureError(f"hop {j}: a gap of more than 120 mV between samples")
@@ -985,10 +1008,11 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
         info[f"b{b}_lost_below_window"] = len(losses)
         try:
             hops = hop_curves(paths, te, ve)
+        except HopSpanError as exc:
+            fault = unread_bottom_report(exc, losses, b, T_REF)
+            raise BenchError("line: " + fault if fault else f"line band {b}: {exc}") from None
         except ms.MeasureError as exc:
-            below = (f" ({len(losses)} pulse(s) lost below the window, the first at VCTRL "
-                     f"{losses[0].vctrl:.3f} V)") if losses else ""
-            raise BenchError(f"line band {b}: {exc}{below}") from None
+            raise BenchError(f"line band {b}: {exc}") from None
         d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
         curves[b] = d
         curves0[b] = hops[0](fine)                                  # cell 0: REF -> P0

@@ -385,3 +385,30 @@ def test_static_check_against_the_ramp_known_answer_and_failures(tmp_path):
     (tmp_path / "cut.txt").write_text(text[0] + "\n" + text[1] + "\n")
     with pytest.raises(MeasureError):
         lp.static_check(tmp_path / "cut.txt", dc, 3, curves)
+
+
+def test_a_line_that_stops_passing_pulses_just_under_the_window_is_named():
+    # pulses die in cell 3 once VCTRL is under 0.499 V: every loss is tagged under the window's
+    # bottom, but the last pulse through cell 3 passed above it, so the hop is not read down to
+    # 0.50 V: the line's fault, named with that VCTRL
+    import tempfile
+    with tempfile.TemporaryDirectory() as d:
+        path = Path(d) / "b.txt"
+        dc = _band_run(path, lose_after=0.499)
+        with pytest.raises(MeasureError) as exc:
+            lp.band_figures(path, dc, 2)
+    msg = str(exc.value)
+    assert "band 2 (B1:B0 = 10) lost its pulses near the window's bottom" in msg
+    assert "5.00 ns" in msg and "cell 3" in msg
+    v = float(msg.split("saw VCTRL ")[1].split(" V")[0])
+    assert 0.50 < v < 0.60
+
+
+def test_unread_bottom_report_needs_losses_and_a_short_hop():
+    err = bl.HopSpanError(3, 0.511, 1.61)
+    x = bl.LostPulse(80e-9, 90e-9, 4, None)
+    x.vctrl = 0.41
+    assert bl.unread_bottom_report(err, [], 3, 5e-9) is None             # no loss: the bench's fault
+    assert bl.unread_bottom_report(bl.HopSpanError(3, 0.49, 1.1), [x], 3, 5e-9) is None   # the top
+    msg = bl.unread_bottom_report(err, [x], 3, 5e-9)
+    assert "band 3 (B1:B0 = 11)" in msg and "0.511 V" in msg and "cell 3" in msg and "5.00 ns" in msg
