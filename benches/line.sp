@@ -47,14 +47,18 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * names every such loss with the VCTRL that the cells saw at it; one at VCTRL_LO (0.50 V) or above
 * is a fault of the line and fails the bench, naming the band, that VCTRL and the reference period,
 * and no figure is printed from that run. Losses below the window (the ramp goes on to 0.22 V,
-* where the cells are nearly off) only end their edges' paths.
+* where the cells are nearly off) only end their edges' paths, unless a cell passed its last
+* pulse above the window's bottom (its hop is then not read down to 0.50 V): that too is the
+* line's fault, named with the band, that VCTRL and the period.
 *   The ramp hides losses: under a falling VCTRL each edge is slower than the one before, which
 * widens every pulse on its way down the line. Main's line at ffb9e12 at ss_cold, band 11: on the
 * ramp it lost pulses only at 0.504 to 0.506 V (cell 5); held static at 0.55 V (the cells' VCTRL
 * 0.554 V) it passed no pulse through cell 3, and at 0.60 V it lost the edge launched at 8 ns in
-* cell 8 (scratch transients of this deck's netlist, 45 ns). So a static run checks the window's
-* bottom: band 11 (both band loads in: the slowest band at every VCTRL, so the first to swallow a
-* pulse; the post script checks that its D at 0.50 V is the longest of the four) with VCTRL held
+* cell 8 (scratch transients of this deck's netlist, 45 ns, run without the project's start-up
+* file, whose compatibility mode gave the same edges to the femtosecond in a check at tt). So a
+* static run checks the window's bottom: band 11 (both band loads in: the slowest band at every
+* VCTRL, so the first to swallow a pulse; the post script checks that its D at 0.50 V is the
+* longest of the four) with VCTRL held
 * at VCTRL_LO = 0.50 V from the DC operating point for 50 ns, REF running; every edge launched
 * after the first must cross the line or still be on its way at the run's end, and the last edge
 * that crosses it must give the ramp's D at the VCTRL that the cells saw, within 3 % (the ramp's

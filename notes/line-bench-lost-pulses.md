@@ -20,7 +20,8 @@ run), band 11 passes no pulse past P1: every edge launched after the first dies 
   under 0.502 V. The falling ramp also hid how far up the losses reach: under a falling VCTRL
   each edge is slower than the one before it, which widens every pulse on its way, so the ramp
   lost pulses only at 0.504 to 0.506 V where a static VCTRL loses them up to 0.55 V and beyond
-  (scratch transients of the bench's netlist held at 0.55 and 0.60 V, band 11: no pulse past
+  (scratch transients of the bench's netlist held at 0.55 and 0.60 V, band 11, run without the
+  project's start-up file, which moved no edge in a check at tt: no pulse past
   cell 3 at 0.55 V; at 0.60 V the edge launched at 8 ns died in cell 8). And the bias follows VCTRL
   ever more slowly as the line's current falls: at ss_cold the cells saw 0.50 V only at about
   70 ns of the 80 ns run, 1 or 2 samples of each hop under the window's bottom.
@@ -29,8 +30,14 @@ run), band 11 passes no pulse past P1: every edge launched after the first dies 
 - follow records a lost pulse (the next tap's next crossing more than 0.8 of a period later, or
   none while the run goes on) with its cell; the bench tags it with the VCTRL that the cells saw
   and fails on any loss at 0.50 V or above, naming the band, that VCTRL and the reference period;
-  losses below the window (the ramp goes on to 0.22 V) only end their paths. The model bench's
-  line decks do the same.
+  losses below the window (the ramp goes on to 0.22 V) only end their paths, unless a cell passed
+  its last pulse above the window's bottom, which is named likewise. The model bench's line
+  decks do the same: on main's line at ss_cold they stop with "band 3 (B1:B0 = 11) lost its
+  pulses near the window's bottom with a 5.00 ns reference period (200 MHz): the last pulse
+  through cell 3 saw VCTRL 0.511 V ..." (their ramp comes from VDD, and hid the losses further:
+  the first was tagged at 0.409 V), where they stopped with "hop 3: samples span 0.511..1.610
+  V" before (the four line decks of `line_decks` run alone at ffb9e12 and on this branch,
+  /work/runs/linebench/mdl-main-ss_cold and mdl-new-ss_cold).
 - A static run of band 11 (the slowest band at every VCTRL, which the post script checks) at
   VCTRL 0.50 V: any pulse lost there fails the bench, and its last edge's delay must match the
   ramp's at the VCTRL that the cells saw within 3 % (0.67 % at tt in the runs below).
