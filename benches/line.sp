@@ -72,6 +72,46 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * there; the charge into it over the run (its current summed on the simulator's own points) over
 * the 0.70 V it moved is its capacitance at the corner.
 *
+* Runs of record: `signoff sim signoff/odtap.toml line --corner C --out <run folder>` on the drawn
+* line (main's at ffb9e12, extracted), this deck and benches/line_post.py as at 9475c1c (the same
+* netlist and analyses as the commit that brings this text, which moved two option lines below the
+* window detector's banner, named a line that stops passing pulses just under the window, and
+* changed comments), run folders /work/runs/linebench/fin-line-<corner>:
+*                          tt         ss_hot     ff_cold    ff_hot     ss_cold
+*   held_lo_v, held_hi_v   0.5616     0.5635     0.5635     0.5931     -
+*                          1.1403     1.1445     1.1440     1.2000
+*   f_low_mhz              359.16     302.88     463.85     621.46     -
+*   f_high_mhz             1179.61    925.73     1495.48    1422.05    -
+*   band_overlap_pct       61.9       48.8       70.4       51.8       -
+*   f_low_pump_mhz         327.65     275.46     426.86     539.86     -
+*   f_high_pump_mhz        1194.88    934.27     1516.31    1422.05    -
+*   band_overlap_pump_pct  67.6       57.1       74.6       62.5       -
+*   static_b3_dev_pct      0.689      0.301      0.750      0.273      -
+*   c_cloop_pf             1.6241     1.8280     1.4319     1.4319     -
+*   lock_band              1 (01)     0 (00)     3 (11)     3 (11)     -
+*   CPU of the command, s  901        929        967        869        955
+* At ss_cold the post script fails and prints no figure: "band 3 (B1:B0 = 11) lost a pulse at
+* VCTRL 0.506 V with a 5.00 ns reference period (200 MHz): the edge launched at 55.72 ns did not
+* pass cell 5 (P4 -> P5); 2 pulse(s) lost at VCTRL 0.506 to 0.504 V ...". At ff_hot range_low is
+* missed over the held window (the note "range_low at ff_hot over the held window"). The figures
+* over the pump's window are those that main's deck prints (at tt: main's deck at ffb9e12 and
+* main's post script, /work/runs/linebench/base-line-tt: 327.65 / 1194.88 / 67.6; the CI run at
+* 926e059: 327.6 / 1195 / 67.6 at tt, 275.5 / 934.2 / 57.1 at ss_hot, 426.9 / 1516 / 74.6 at
+* ff_cold); the detector's thresholds lie within 0.3 mV of the vwin bench's at tt (0.56155 /
+* 0.57179 / 1.1404 / 1.1507 V there). lock_band is the band that the logic's search takes at
+* tt, ss_hot and ff_cold (the header's rule above). b<b>_bias_lag_ps read 30 ps more than
+* main's deck at tt (2280 against 2250 ps in band 00): the fit's window (to 78 ns) now holds
+* samples up to its end, which the 80 ns run's smoothing cut at 77.5 ns.
+* Cost (CPU of the whole command, user seconds by /usr/bin/time, on this machine with 8 to 14
+* ngspice processes on its 8 cores): main's deck at ffb9e12 629 s at tt and 604 s at ss_cold
+* (/work/runs/linebench/base-line-<corner>), this deck 901 and 955 s: 43 and 58 % more. Of that,
+* the detector's circuit in every analysis takes the most (the DC sweep about 2.3 times as long,
+* each band's transient about a quarter longer: 35.7 s against 28.6 s without it in a 12 ns scratch
+* transient that includes the operating point; an .if cannot keep it out, as the top says,
+* and option bypass, which took most of it back, moved b<b>_bias_lag_ps by 3 % and power_mw by
+* 1 %), then the static run (about 40 s), the 5 ns hold (about 6 % of each transient) and the
+* detector's run (about 25 s).
+*
 * Windows: "the pump's window" is VCTRL 0.50 to 1.20 V, odtap_cp's VCTRL_LO..VCTRL_HI, inside
 * which the pump holds its currents; "the held window" is the part of it that the logic holds,
 * [max(VCTRL_LO, lo_fall), min(VCTRL_HI, hi_fall)] with lo_fall and hi_fall the detector's LO and HI

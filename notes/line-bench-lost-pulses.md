@@ -40,7 +40,8 @@ run), band 11 passes no pulse past P1: every edge launched after the first dies 
   /work/runs/linebench/mdl-main-ss_cold and mdl-new-ss_cold).
 - A static run of band 11 (the slowest band at every VCTRL, which the post script checks) at
   VCTRL 0.50 V: any pulse lost there fails the bench, and its last edge's delay must match the
-  ramp's at the VCTRL that the cells saw within 3 % (0.67 % at tt in the runs below).
+  ramp's at the VCTRL that the cells saw within 3 % (0.27 to 0.75 % at tt, ss_hot, ff_cold and
+  ff_hot in the runs of benches/line.sp's header).
 - The runs go on for 5 ns after the ramp with VCTRL held, which gives every hop about one more
   sample under the window's bottom at ss_cold.
 On main's line the bench now fails at ss_cold with "band 3 (B1:B0 = 11) lost a pulse at VCTRL
