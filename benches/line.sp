@@ -15,7 +15,8 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * the loop capacitor at its corner, in its last analysis. In the line's analyses they sit still
 * (the detector's VCTRL at 0.30 V, the probe at 0.50 V) and move none of the line's figures
 * (scratch transients at tt with and without them gave the same edges to the femtosecond), but
-* they cost: the DC sweep about 3 times as long, a transient about a tenth more. (An .if on a
+* they cost: the DC sweep about 2.3 times as long, a transient about a quarter more (Cost,
+* below). (An .if on a
 * parameter, to keep them out of the line's analyses, does not parse with the kit's models
 * here: every .if, even on a constant, left the kit's parameters undefined.) odtap/blocks.py
 * reads this deck's netlist up to the window detector's banner for the model bench's line

@@ -168,6 +168,26 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 * 1.02 ps (ss_hot, 0.7814 V). The schematic line (8ea0ef8, band 01, before the drawing) gave
 * 20.40 / 20.89 ps (mean 9.64 / 10.69, sigma 3.59 / 3.40); the drawn cell's I1 at l = 0.15 keeps
 * I1's gate area, so the spread is of the same size.
+* This deck at 4ee9cd1 against main's at ffb9e12 (`signoff sim signoff/odtap.toml mismatch
+* --corner tt --samples 2 -j 1`, seeds 1 and 2, the drawn line; signoff takes no --samples 1;
+* run folders /work/runs/linebench/fin-mm-tt2 and base-mm-tt2):
+*                                        this deck              main's deck
+*   band (lock_band)                     01, 01                 01, 01 (preset by the supply)
+*   tap_spacing_err_ps                   4.8563, 7.2462         4.8525, 7.2388
+*   lock_vctrl_v                         0.819056, 0.829735     0.819104, 0.829752
+*   lock_residual_ps                     0.27, 0.35             -0.02, 0.25
+*   probes + search transients           3 + 2, 3 + 2           0 + 2, 0 + 2
+*   tap_spacing_err_150_ps (band 11)     7.73, 7.87             -
+*   150 MHz probes + transients          2 + 2, 2 + 2           -
+*   CPU of the whole command             463 s                  213 s
+* So each sample's 200 MHz figure moves by 0.004 and 0.007 ps (two searches stopping at other
+* VCTRLs under 1 ps: the floor that the TOL paragraph gives). The 125 s more a sample split by
+* the transients' lengths and steps: the three 200 MHz probes (18.5 ns at 25 ps) about 15 s, the
+* 150 MHz figure about 110 s (two probes and two transients of 25.3 ns): 117 % more CPU in all,
+* about 14 % without the 150 MHz figure. Its first transient already
+* lay within 21 and 17 ps of 6.67 ns, and its figure within 0.015 and 0.056 ps of the second's: a
+* TOL150 of 25 ps would save one transient a sample (about 45 s) for a figure within about 0.4 ps
+* (0.017 ps per ps of residual).
 * Every measure is preset to -1 and checked, and each hop must be positive and under half a
 * period (a longer one means an edge was lost): otherwise the deck prints measure_failures and
 * exits with an error, so no figure is printed from a failed measure.
