@@ -9,8 +9,9 @@ logged; any failed run raises BenchError) and turns their output into a Blocks r
 waveforms into each band's D(V) table), pump_tables (the pump's currents and the detector's
 reset time), cap_table (the loop capacitance over VCTRL) and the operating point's v_reset.
 
-The line's waveform functions (follow, smooth, bias_lag, effective_vctrl, hop_curves and the
-line deck's conventions NODES, RAMP_T0, RAMP_T1, MAX_HOP) serve both the line bench
+The line's waveform functions (follow with its LostPulse records, tag_losses, loss_report,
+smooth, bias_lag, effective_vctrl, hop_curves and the line deck's conventions NODES, RAMP_T0,
+RAMP_T1, RUN_ON, MAX_HOP, LINE_NET_END) serve both the line bench
 (benches/line_post.py) and the model bench's line decks; COMP1_CYCLES is the pump bench's
 (benches/pump_post.py) settled COMP = 1 cycles.
 
@@ -44,8 +45,13 @@ ROOT = Path(__file__).resolve().parents[1]
 # ---- the line decks' conventions (benches/line.sp, and the model bench's line decks)
 T_REF = 5e-9                      # s, the line decks' 200 MHz reference
 NODES = ["ref"] + [f"p{k}" for k in range(9)]
-RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, the part of line.sp's VCTRL ramp that the line bench uses
+RAMP_T0, RAMP_T1 = 8e-9, 80e-9    # s, line.sp's VCTRL ramp: its start and end (then VCTRL holds)
+RUN_ON = 5e-9                     # s, line.sp's runs and the model bench's line decks go on this
+#                                   long after the ramp's end with VCTRL held (line.sp's header:
+#                                   the bias reaches the window's bottom late at ss_cold)
 MAX_HOP = 0.8 * T_REF             # a longer hop means an edge was lost
+LINE_NET_END = "* ---- window detector"   # line.sp's banner after the line's own netlist (the
+#                                   window detector and the capacitor probe follow it)
 # ---- the pump bench's PFD-driven copy (benches/pump.sp)
 COMP1_CYCLES = (2, 5)             # cycles [first, stop) averaged with COMP = 1 (settled from cycle 2 on)
 
@@ -233,28 +239,102 @@ def run_decks(e: dict, decks: dict[str, str], outputs: dict[str, list[str]],
 
 
 # ------------------------------------------------------------------------------- line waveforms
-def follow(edges: list[np.ndarray], skip_first: int = 1) -> list[np.ndarray]:
+class LostPulse(ms.MeasureError):
+    """A pulse that the line swallowed: the edge launched at t_launch reached node `node - 1` at
+    t_last and never reached node `node` (no crossing there within MAX_HOP, or only the next
+    edge's, more than MAX_HOP later). vctrl is the VCTRL that the cells saw at t_last, once the
+    caller has tagged it (tag_losses)."""
+
+    def __init__(self, t_launch: float, t_last: float, node: int, hop: float | None):
+        self.t_launch, self.t_last, self.node, self.hop = t_launch, t_last, node, hop
+        self.vctrl: float | None = None
+        what = (f"the next crossing there comes {hop:.3e} s later" if hop is not None
+                else "no crossing follows there")
+        super().__init__(f"edge launched at {t_launch:.4e} s: lost between node {node - 1} "
+                         f"(at {t_last:.4e} s) and node {node}: {what} (longer than "
+                         f"{MAX_HOP:.1e} s, an edge was lost)")
+
+
+def follow(edges: list[np.ndarray], skip_first: int = 1, t_stop: float | None = None,
+           losses: list | None = None) -> list[np.ndarray]:
     """Times of each launched edge at successive nodes, [node0, node1, ...], for edges after the first.
 
-    edges[j] holds the crossing times at node j. A path ends where the next node has no later
-    crossing (the end of the run), so the last paths are shorter; a hop longer than MAX_HOP is an
-    error (an edge was swallowed).
-    """
+    edges[j] holds the crossing times at node j. From each node the path takes the next node's
+    first crossing after its own. A pulse is lost (LostPulse) where that crossing comes more
+    than MAX_HOP later (it is the next edge's: a cell whose delay nears half a period swallows
+    the pulse), or where none follows although the run (t_stop, when given) goes on for more
+    than MAX_HOP. A path ends at a loss or where the next node has no later crossing before
+    the run's end, so the last paths are shorter. With losses=None a loss raises; with a list,
+    each loss is appended to it and its path ends there (the caller judges where it happened).
+    Fewer than 3 paths across the whole line raise."""
     out = []
     for t0 in edges[0][skip_first:]:
         path = [t0]
-        for nxt in edges[1:]:
+        for j, nxt in enumerate(edges[1:], start=1):
             i = np.searchsorted(nxt, path[-1], side="right")
+            lost = None
+            if i >= nxt.size:
+                if t_stop is not None and t_stop - path[-1] > MAX_HOP:
+                    lost = LostPulse(float(t0), float(path[-1]), j, None)
+            elif nxt[i] - path[-1] > MAX_HOP:
+                lost = LostPulse(float(t0), float(path[-1]), j, float(nxt[i] - path[-1]))
+            if lost is not None:
+                if losses is None:
+                    raise lost
+                losses.append(lost)
+                break
             if i >= nxt.size:
                 break
-            if nxt[i] - path[-1] > MAX_HOP:
-                raise ms.MeasureError(f"edge launched at {t0:.4e} s: hop of {nxt[i] - path[-1]:.3e} s "
-                                      f"(longer than {MAX_HOP:.1e} s, an edge was lost)")
             path.append(nxt[i])
         out.append(np.asarray(path))
     if sum(p.size == len(edges) for p in out) < 3:
         raise ms.MeasureError("fewer than 3 edges crossed the whole line")
     return out
+
+
+def tag_losses(losses: list[LostPulse], te: np.ndarray, ve: np.ndarray) -> list[LostPulse]:
+    """Each loss tagged with the VCTRL that the cells saw when the pulse reached its last node
+    (the effective VCTRL te, ve of effective_vctrl, held at its ends), in time order."""
+    for x in losses:
+        x.vctrl = float(np.interp(x.t_last, te, ve))
+    return sorted(losses, key=lambda x: x.t_last)
+
+
+def loss_report(losses: list[LostPulse], band: int, period: float) -> str:
+    """One line naming the band, the first loss's cell and VCTRL and the reference period, for
+    the error that a loss inside the window raises (the band as B1:B0 and by its number)."""
+    x = losses[0]
+    cell = "the input stage (REF -> P0)" if x.node == 1 else f"cell {x.node - 1} (P{x.node - 2} -> P{x.node - 1})"
+    return (f"band {band} (B1:B0 = {band >> 1}{band & 1}) lost a pulse at VCTRL {x.vctrl:.3f} V with a "
+            f"{period * 1e9:.2f} ns reference period ({1e-6 / period:.0f} MHz): the edge launched at "
+            f"{x.t_launch * 1e9:.2f} ns did not pass {cell}; {len(losses)} pulse(s) lost at VCTRL "
+            f"{max(y.vctrl for y in losses):.3f} to {min(y.vctrl for y in losses):.3f} V, not under "
+            f"the window's bottom ({md.VCTRL_LO:.2f} V): a cell whose delay reaches about half the "
+            f"period swallows the pulse, a fault of the line")
+
+
+class HopSpanError(ms.MeasureError):
+    """A hop whose samples do not span the window: hop j sampled from v_lo to v_hi only."""
+
+    def __init__(self, hop: int, v_lo: float, v_hi: float):
+        self.hop, self.v_lo, self.v_hi = hop, v_lo, v_hi
+        super().__init__(f"hop {hop}: samples span {v_lo:.3f}..{v_hi:.3f} V, not the window "
+                         f"{md.VCTRL_LO}..{md.VCTRL_HI} V")
+
+
+def unread_bottom_report(err: HopSpanError, losses: list[LostPulse], band: int, period: float) -> str | None:
+    """When the line lost pulses and a hop's samples end above the window's bottom, the line
+    swallowed its pulses before that hop could be read down to VCTRL_LO: a fault of the line,
+    named by the band, that hop's last VCTRL and the reference period (None otherwise)."""
+    if not losses or err.v_lo <= md.VCTRL_LO:
+        return None
+    cell = "the input stage" if err.hop == 0 else f"cell {err.hop}"
+    return (f"band {band} (B1:B0 = {band >> 1}{band & 1}) lost its pulses near the window's bottom "
+            f"with a {period * 1e9:.2f} ns reference period ({1e-6 / period:.0f} MHz): the last "
+            f"pulse through {cell} saw VCTRL {err.v_lo:.3f} V, above the window's bottom "
+            f"({md.VCTRL_LO:.2f} V), and {len(losses)} pulse(s) were lost after it (cells "
+            f"{', '.join(sorted({str(x.node - 1) for x in losses}))}), so the line is not read "
+            f"down to {md.VCTRL_LO:.2f} V there: a fault of the line")
 
 
 def smooth(t: np.ndarray, v: np.ndarray, span: float) -> tuple[np.ndarray, np.ndarray]:
@@ -325,8 +405,7 @@ def hop_curves(paths: list[np.ndarray], te: np.ndarray, ve: np.ndarray) -> list[
         if v.size < 6:
             raise ms.MeasureError(f"hop {j}: {v.size} samples on the ramp")
         if v.min() > md.VCTRL_LO or v.max() < md.VCTRL_HI:
-            raise ms.MeasureError(f"hop {j}: samples span {v.min():.3f}..{v.max():.3f} V, "
-                                  f"not the window {md.VCTRL_LO}..{md.VCTRL_HI} V")
+            raise HopSpanError(j, float(v.min()), float(v.max()))
         inside = v[(v >= md.VCTRL_LO - 0.1) & (v <= md.VCTRL_HI + 0.1)]
         if np.max(np.diff(np.sort(inside))) > 0.12:
             raise ms.MeasureError(f"hop {j}: a gap of more than 120 mV between samples")
@@ -360,19 +439,36 @@ def _netlist_of(path: Path, stop: str) -> str:
     return "\n".join(out)
 
 
+def line_netlist() -> str:
+    """benches/line.sp's netlist of the line with its harness (inlined), up to its window
+    detector's banner (LINE_NET_END): the model bench's line and kernel decks take the line
+    without the detector and the capacitor probe that the line bench runs beside it."""
+    net = _netlist_of(ROOT / "benches" / "line.sp", LINE_NET_END)
+    elements = "\n".join(ln for ln in net.splitlines() if not ln.lstrip().startswith("*"))
+    if re.search(r"odtap_vwin|odtap_cloop", elements, re.I):
+        raise BenchError("benches/line.sp: the line's netlist before its window detector's banner "
+                         "holds odtap_vwin or odtap_cloop")
+    return net
+
+
 def line_decks(e: dict) -> tuple[dict, dict, float]:
+    """The model bench's four line decks, one a band: line.sp's line netlist (line_netlist) with
+    VCTRL held at VDD for T_HOLD, down at RAMP_FAST to V_KNEE, on at RAMP (line.sp's ramp) to
+    V_RAMP_END and held there for RUN_ON (line.sp's hold), at a LINE_MAXSTEP maximum step;
+    band 0's deck first sweeps the DC map. Returns (decks, their output files, the run's end)."""
     vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
     par_pat = r"^\.param bit0=0 bit1=0$"
     if not re.search(vc_pat, net, re.M) or not re.search(par_pat, net, re.M):
         raise BenchError("benches/line.sp: its VC source or band .param line is not where expected")
     t_knee = T_HOLD + (vdd - V_KNEE) / RAMP_FAST
     t_end = t_knee + (V_KNEE - V_RAMP_END) / RAMP
-    tstop = t_end   # the ramp's end (V_RAMP_END): the edges launched at the window's bottom still
-    #                 cross the whole line (band 11 at ss_hot, with the bias's lag) before the run ends
+    # the ramp's end (V_RAMP_END), then VCTRL held for RUN_ON, as line.sp: the bias comes down to
+    # the window's bottom late at ss_cold, and the hold gives every hop its samples under it
+    tstop = t_end + RUN_ON
     net = re.sub(vc_pat, f"VC vc 0 pwl(0 {vdd} {T_HOLD:.4g} {vdd} {t_knee:.6g} {V_KNEE} "
-                 f"{t_end:.6g} {V_RAMP_END})", net, flags=re.M)
+                 f"{t_end:.6g} {V_RAMP_END} {tstop:.6g} {V_RAMP_END})", net, flags=re.M)
     decks, outs = {}, {}
     for b in md.BANDS:
         body = re.sub(par_pat, f".param bit0={b & 1} bit1={b >> 1}", net, flags=re.M)
@@ -777,22 +873,23 @@ echo "v_reset = $&vres" > vreset.param
 
 
 def vwin_deck(e: dict) -> tuple[str, list[str]]:
-    """The window detector alone: benches/vwin.sp's own netlist (odtap_vwin with odtap_bias's IBCP
-    as its bias, VCTRL a loop-like node behind 1 MOhm, the outputs into kit flip-flops) and its
-    run 1 alone, the ramp from 0.30 V up to 1.50 V and back with its slow windows over the
-    thresholds (1 us maximum step), writing ramp.txt: v(vc), LO, HI. vwin_thresholds reads the
-    four thresholds from it by the vwin bench's own definition (benches/vwin_post.py)."""
+    """The window detector alone: benches/vwin.sp's own netlist (its benches/vwin_harness.sp
+    inlined: odtap_vwin with odtap_bias's IBCP as its bias, VCTRL a loop-like node behind 1 MOhm,
+    the outputs into kit flip-flops) and its run 1 alone, the ramp from 0.30 V up to 1.50 V and
+    back with its slow windows over the thresholds (1 us maximum step), writing ramp.txt: v(vcw)
+    (the detector's VCTRL), LO, HI. vwin_thresholds reads the four thresholds from it by the vwin
+    bench's own definition (benches/vwin_post.py)."""
     net = _netlist_of(ROOT / "benches" / "vwin.sp", ".control")
-    for need in ("XW vddw 0 vcp ib lo hi odtap_vwin", "VRAMP n1 0 pwl(", "RS nsrc vc {rs}"):
+    for need in ("XW vddw 0 vcp ib lo hi odtap_vwin", "VRAMP n1 0 pwl(", "RS nsrc vcw {rs}"):
         if need not in net:
             raise BenchError(f"benches/vwin.sp: its netlist has no {need!r}")
     body = net + """
-.save v(vc) v(lo) v(hi)
+.save v(vcw) v(lo) v(hi)
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1u 1235u 0 1u
-wrdata ramp.txt v(vc) v(lo) v(hi)
+wrdata ramp.txt v(vcw) v(lo) v(hi)
 .endc
 """
     return deck(e, "odtap model bench: the window detector's thresholds (odtap_vwin, ramp)", body), ["ramp.txt"]
@@ -816,7 +913,7 @@ def vwin_thresholds(path: Path, vdd: float) -> dict[str, float]:
         if abs(level - vdd) > 0.05 * vdd or hi[0] > 0.1 * vdd:
             raise ms.MeasureError(f"at the ramp's start LO = {lo[0]:.3f} V and HI = {hi[0]:.3f} V: "
                                   f"LO high (VDD {vdd:.3f} V) and HI low are needed")
-        th = vp.thresholds(ms.column(w, "time"), ms.column(w, "v(vc)"), lo, hi, level)
+        th = vp.thresholds(ms.column(w, "time"), ms.column(w, vp.VCTRL_COLUMN), lo, hi, level)
     except ms.MeasureError as exc:
         raise BenchError(f"window detector: {exc}") from None
     out = dict(lo_fall=th["vlo_fall_v"], lo_rise=th["vlo_rise_v"], hi_fall=th["vhi_fall_v"],
@@ -885,6 +982,10 @@ def line_bias_lag(folders: dict[str, Path], vdd: float) -> tuple[float, dict]:
 
 def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[int, np.ndarray], dict]:
     """Each band's D(V) on a common grid (the range every band's every hop was sampled over).
+    A pulse that the line loses at VCTRL_LO or above (follow's losses, tagged with the VCTRL that
+    the cells saw) raises, naming the band, that VCTRL and the reference period, as the line
+    bench does; info["b<b>_lost_below_window"] counts those lost below the window, whose paths
+    end there.
     info["delay0"] holds each band's cell 0 (the input stage, REF -> P0) on the same grid, which
     the model's step kernels take (P0 is REF after a starved cell on the same bias)."""
     fine = np.round(np.arange(0.20, vdd + 1e-9, 0.005), 4)
@@ -897,9 +998,24 @@ def line_tables(folders: dict[str, Path], vdd: float) -> tuple[np.ndarray, dict[
         t = ms.column(w, "time")
         lvl, hys = vdd / 2, 0.05 * vdd
         rise = [ms.crossings(t, ms.column(w, f"v({n})"), lvl, "rise", hys) for n in NODES]
-        paths = follow(rise)
+        losses: list = []
+        try:
+            paths = follow(rise, t_stop=float(t[-1]), losses=losses)
+        except ms.MeasureError as exc:
+            raise BenchError(f"line band {b}: {exc}") from None
         te, ve = effective_vctrl(t, w, dc)
-        hops = hop_curves(paths, te, ve)
+        losses = tag_losses(losses, te, ve)
+        inside = [x for x in losses if x.vctrl >= md.VCTRL_LO]
+        if inside:
+            raise BenchError("line: " + loss_report(inside, b, T_REF))
+        info[f"b{b}_lost_below_window"] = len(losses)
+        try:
+            hops = hop_curves(paths, te, ve)
+        except HopSpanError as exc:
+            fault = unread_bottom_report(exc, losses, b, T_REF)
+            raise BenchError("line: " + fault if fault else f"line band {b}: {exc}") from None
+        except ms.MeasureError as exc:
+            raise BenchError(f"line band {b}: {exc}") from None
         d = np.array([c(fine) for c in hops[1:]]).sum(axis=0)    # cells 1..8: P0 -> P8
         curves[b] = d
         curves0[b] = hops[0](fine)                                  # cell 0: REF -> P0
@@ -1155,7 +1271,7 @@ def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float) -> dic
     held at v0; t_p0 is P0's edge of REF's rising edge KERN_EDGE0 (from the line decks: REF's
     buffer and cell 0's table), where kern_vstep's VCTRL ramps by KERN_DV over KERN_WIN."""
     vdd = e["vdd"]
-    net = _netlist_of(ROOT / "benches" / "line.sp", ".control")
+    net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
     par_pat = r"^\.param bit0=0 bit1=0$"
     vr_line = "VR rin 0 pulse({vdd} 0 0.5n 100p 100p 2.4n 5n)"

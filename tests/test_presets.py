@@ -1,8 +1,8 @@
 """The loop's presets by the corner's conditions (odtap/presets.py): every locked corner has one, a
-condition without one fails, and the loop bench, the jitter bench, the power bench and the
-mismatch bench (benches/mismatch.sp, a deck that tells its two corners apart by the supply) use
-the same band and trim at each corner. Also the mismatch deck's search start (its brace
-expressions on the supply)."""
+condition without one fails, and the loop bench, the jitter bench and the power bench use the same
+band and trim at each corner; the band at each corner is the line bench's operating band on the
+model bench's measured tables (tests/cases/); benches/mismatch.sp chooses its band in the run and
+keys nothing by the supply."""
 import dataclasses
 import importlib.util
 import re
@@ -130,14 +130,6 @@ def test_search_start():
 
 
 # ---- the benches use the same presets ----------------------------------------------------------
-def mismatch_band(vdd):
-    text = (ROOT / "benches" / "mismatch.sp").read_text()
-    bit0 = re.search(r"^\.param bit0 = \{(.+)\}\s*$", text, re.M)
-    bit1 = re.search(r"^\.param bit1 = (\S+)\s*$", text, re.M)
-    assert bit0 and bit1, "mismatch.sp: its band's .param bit0 (brace expression) and bit1"
-    return ternary(bit0.group(1), vdd) + 2 * float(bit1.group(1))
-
-
 def mismatch_corners():
     """The corners at which a row runs the mismatch bench (its rows' corners)."""
     rows = [r for r in LIMITS["spec"] if r["figure"].startswith("mismatch.")]
@@ -160,14 +152,8 @@ def test_the_benches_take_the_same_preset():
         assert got == dict(band=p.band, trim=p.trim)
         assert f"\n.param band={p.band}\n" in net and f"\n.param trimcode={p.trim}\n" in net
         assert ps.search_start(p, 200) == (p.vlock, p.slope)
-        # the line bench's operating band where it names one
-        if name in line_post.LOCK_BAND:
-            assert line_post.LOCK_BAND[name] == p.band
-    # the mismatch deck, at each corner that a row runs it at
-    corners = mismatch_corners()
-    assert corners == ["ss_hot", "tt"]
-    for name in corners:
-        assert mismatch_band(CORNERS[name]["vdd"]) == at(name).band, name
+    # the mismatch deck runs at the corners of its rows and finds its band in the run
+    assert mismatch_corners() == ["ss_hot", "tt"]
 
 
 def test_the_check_sees_a_preset_that_differs():
@@ -175,9 +161,6 @@ def test_the_check_sees_a_preset_that_differs():
     p = at("ss_hot")
     net, _ = jb.loop_circuit(dataclasses.replace(p, band=1))
     assert f"\n.param band={p.band}\n" not in net
-    # the mismatch deck's band at ss_hot's supply is 00, at tt's 01: swapped, the check fails
-    assert mismatch_band(1.71) == 0 and mismatch_band(1.8) == 1
-    assert mismatch_band(CORNERS["ss_hot"]["vdd"]) != at("tt").band
 
 
 def test_loop_sp_defaults_are_the_typical_preset():
@@ -190,31 +173,69 @@ def test_loop_sp_defaults_are_the_typical_preset():
 
 
 # ---- the mismatch deck's search start --------------------------------------------------------
-def ternary(expr: str, vdd: float) -> float:
-    """ngspice's 'c ? a : b' (b may nest in parentheses) with c a comparison of vdd."""
-    expr = expr.strip()
-    while expr.startswith("(") and expr.endswith(")"):
-        expr = expr[1:-1].strip()
-    if "?" not in expr:
-        return float(expr)
-    cond, rest = expr.split("?", 1)
-    depth = 0
-    for i, ch in enumerate(rest):
-        depth += (ch == "(") - (ch == ")")
-        if ch == ":" and depth == 0:
-            a, b = rest[:i], rest[i + 1:]
-            break
-    m = re.fullmatch(r"\s*vdd\s*([<>])\s*([0-9.]+)\s*", cond)
-    assert m, f"unexpected condition {cond!r}"
-    hold = vdd < float(m.group(2)) if m.group(1) == "<" else vdd > float(m.group(2))
-    return ternary(a if hold else b, vdd)
+def operating_band_of_cases(corner: str) -> int:
+    """line_post.operating_band on tests/cases/blocks_<corner>.json: each band's 200 MHz lock
+    VCTRL inside the held window of the record's own detector thresholds."""
+    import numpy as np
+    from odtap import model as md
+    b = md.Blocks.from_json(ROOT / "tests" / "cases" / f"blocks_{corner}.json")
+    lo, hi = b.held_window()
+    inside = (b.vgrid >= lo) & (b.vgrid <= hi)
+    lock5 = {}
+    for k in md.BANDS:
+        d = np.asarray(b.delay[k])[inside]
+        lock5[k] = (float(np.interp(5e-9, d[::-1], b.vgrid[inside][::-1]))
+                    if d.min() <= 5e-9 <= d.max() else None)
+    return line_post.operating_band(lock5, lo, hi)
 
 
-# The mismatch deck's search: its first step's slope, gstart + gcurv * residual, used within a
-# window of residuals, must stay negative (D falls as VCTRL rises) over that window at each
-# corner, or the first step would go the wrong way. The stop tolerance times the figure's largest
-# measured sensitivity to the residual (benches/mismatch.sp's header: 0.017 ps per ps) must stay
-# under 0.02 ps.
+def test_loop_preset_is_the_operating_band_and_mismatch_keys_nothing_by_the_supply():
+    for corner in sorted(p.stem[len("blocks_"):] for p in (ROOT / "tests" / "cases").glob("blocks_*.json")):
+        assert at(corner).band == operating_band_of_cases(corner), corner
+    text = (ROOT / "benches" / "mismatch.sp").read_text()
+    assert not re.search(r"^\.param .*\{[^}]*\bvdd\b[^}]*\?", text, re.M), \
+        "mismatch.sp chooses by the supply"
+
+
+VECTOR = re.compile(r"\b([vi])\(([^()\s]+)\)", re.I)
+
+
+def unsaved(deck_text: str) -> set:
+    """Vectors that the deck's .control blocks read (wrdata, let, echo) but its .save lines leave
+    out; with no .save line ngspice keeps every vector, so nothing is missing then."""
+    saves = [ln for ln in deck_text.splitlines() if ln.lower().startswith(".save")]
+    if not saves:
+        return set()
+    saved = {(k.lower(), n.lower()) for ln in saves for k, n in VECTOR.findall(ln)}
+    read, inside = set(), False
+    for ln in deck_text.splitlines():
+        low = ln.strip().lower()
+        if low == ".control":
+            inside = True
+        elif low == ".endc":
+            inside = False
+        elif inside and not low.startswith("*"):
+            read |= {(k.lower(), n.lower()) for k, n in VECTOR.findall(ln)}
+    return read - saved
+
+
+def test_loop_deck_saves_every_vector_its_control_blocks_read():
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    assert re.search(r"^\.save ", text, re.M), "benches/loop.sp keeps every vector (no .save)"
+    read = {("v", "p0"), ("v", "p8"), ("v", "vctrl"), ("v", "clkout"), ("i", "vcore"),
+            ("v", "q3"), ("v", "xcore.xpfd.ck_u"), ("v", "xcore.p7"), ("v", "ref")}
+    missing = unsaved(text)
+    print("unsaved:", sorted(missing))
+    assert not missing
+    # the check sees a vector that is read and not saved
+    for k, n in read:
+        cut = re.sub(rf"(^\.save\b.*?)\s{k}\({re.escape(n)}\)", r"\1", text, count=1, flags=re.M | re.I)
+        assert cut != text, f"{k}({n}) is not on a .save line"
+        assert unsaved(cut) == {(k, n)}
+
+
+# The mismatch deck's search: the stop tolerance times the figure's largest measured sensitivity
+# to the residual (benches/mismatch.sp's header: 0.017 ps per ps) must stay under 0.02 ps.
 SENSITIVITY_PS_PER_PS = 0.017
 MOVE_MAX_PS = 0.02
 
@@ -230,31 +251,9 @@ def mismatch_control(name: str) -> str:
     return m.group(1)
 
 
-def first_slope_negative(gstart: float, gcurv: float, window: float) -> bool:
-    return all(gstart + gcurv * r < 0 for r in (-window, 0.0, window))
-
-
-def brace_param(deck: str, name: str, vdd: float) -> float:
-    m = re.search(rf"^\.param {name} = \{{(.+)\}}\s*$", (ROOT / "benches" / deck).read_text(), re.M)
-    assert m, f"{deck}: no brace expression for {name}"
-    expr = re.sub(r"(-?[0-9.]+)([npf])\b", lambda g: repr(si(g.group(1) + g.group(2))), m.group(1))
-    return ternary(expr, vdd)
-
-
-def test_mismatch_search_first_slope_and_tolerance():
-    text = (ROOT / "benches" / "mismatch.sp").read_text()
-    m = re.search(r"if abs\(resid\) < (\S+)\n\s*let slope = gstart \+ gcurv\*resid", text)
-    assert m, "mismatch.sp: the first step's tilted slope and its window"
-    window = si(m.group(1))
-    for corner in mismatch_corners():
-        vdd = CORNERS[corner]["vdd"]
-        gstart = brace_param("mismatch.sp", "gstart", vdd)
-        gcurv = brace_param("mismatch.sp", "gcurv", vdd)
-        print(corner, "gstart", gstart, "gcurv", gcurv, "window", window)
-        assert first_slope_negative(gstart, gcurv, window)
+def test_mismatch_search_tolerance():
     tol = si(mismatch_control("tol"))
     print("tol", tol, "largest move", tol * 1e12 * SENSITIVITY_PS_PER_PS, "ps")
     assert 0 < tol * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
-    # a tilt that turns the slope positive within the window is caught, and so is a 2 ps tolerance
-    assert not first_slope_negative(-5.895e-9, -100.0, 100e-12)
+    # a 2 ps tolerance is caught
     assert not 2e-12 * 1e12 * SENSITIVITY_PS_PER_PS < MOVE_MAX_PS
