@@ -54,7 +54,7 @@
 *   with the bias current, the nfet's process and the temperature (hand decks outside the project
 *   on this netlist as of ffb9e12: the reference's taps at DC with IBCP and with an ideal 10 uA, at
 *   every point of the sweep below). The taps are resistor ratios: X (1.150 V at tt) and HDN
-*   (about 9.5 mV below) are HI's two thresholds, LUP (0.572 V) and LDN (about 10 mV below) LO's.
+*   (about 29 mV below) are HI's two thresholds, LUP (0.572 V) and LDN (about 10 mV below) LO's.
 *   The string's 1.5 uA and its long segments are cut into equal pieces under 40 um (as
 *   odtap_vcdl's and odtap_bias's resistors are), each segment's pieces equal.
 *   The window's ends do not track VDD (from 1.71 to 1.89 V they rise by 2.0 mV or less at -40 and
@@ -109,14 +109,19 @@
 *     current and process VGS falls 0.25 mV/K. 44 um2 for VGS matching. Its gate capacitance
 *     (about 0.37 pF) makes G the dominant pole of the multiplier's loop.
 *   String: res_high_po_0p35 pieces; segment VSS..LDN 10 x 36.69, LDN..LUP 4.39, LUP..G 3 x 34.85,
-*     G..HDN 7 x 38.25, HDN..X 5.40 (about 0.77 MOhm in all, 1.5 uA); lengths from the target taps
+*     G..HDN 7 x 36.28, HDN..X 19.10 (about 0.77 MOhm in all, 1.5 uA); lengths from the target taps
 *     at tt with 0.995 kOhm/um and 0.96 kOhm of contact heads a piece (the kit's model at tt),
 *     then LDN and LUP moved 4 mV down (2.7 kOhm from VSS..LDN to LUP..G) once the mismatch
 *     spread had shown LO 7 mV more margin against 0.53 V than HI had against 1.17 V, then 15.5 mV
 *     up (10.4 um, about 10 kOhm, from LUP..G to VSS..LDN; G and X unchanged): at LO's falling
 *     threshold of 0.548 V the sampled model's least lock-point bandwidth at ss_hot was 1.47 MHz,
 *     under the specification's 1.5 (band 00 reaches 1.50 MHz at 0.556 V; the note "VCTRL window:
-*     LO's threshold too low at ss_hot").
+*     LO's threshold too low at ss_hot"); then HDN 20 mV down (13.7 kOhm from G..HDN to HDN..X;
+*     G and X unchanged), so that HI's hysteresis is about 30 mV: the logic takes a lock where HI
+*     has cleared (under vhi_fall) and drops it where HI rises again (over vhi_rise), so a lock
+*     taken just under the held window's top, where the search hands a reference to the next
+*     faster band, is still held until VCTRL has moved the hysteresis up (about 10 mV before;
+*     odtap/search.py's lock margin counts to vhi_rise). The held window's top is 20 mV lower.
 *   LO pair pfet_01v8_lvt 8/2: the kit's lvt pfet matches poorly at short length (a 40-pair
 *     scratch run at 1 uA: 5.2 mV sigma at 8/1, 3.5 mV at 8/2, 1.8 mV at 8/4), and the gate's
 *     capacitance grows with its area; 8/2 is the compromise (8/4 halved LO's offset but took the
@@ -142,35 +147,39 @@
 *   to 4 % of its 1.7 pF; over the sweep cin_max_ff reaches 89 fF at fs with 125 C, where HI's
 *   thresholds lie at 1.20 V, the highest of the bench's seven points (`make vwin-pvt`'s sweep).
 *
-* Figures simulated (schematic; the vwin bench, whose header defines each figure: tt, ss_hot and
-* ff_cold from `signoff sim signoff/odtap.toml vwin --corner C --out build/run-thr-C` on this
-* netlist (686cf3b); ss_cold and ff_hot, the points (ss, -40 C, 1.71 V) and (ff, 125 C, 1.89 V)
-* of `make vwin-pvt`'s first vwin sweep (scripts/vwin_pvt.toml, at 40c1115, the same netlist; its
-* tt point repeats the tt column to the digit):
+* Figures simulated (schematic; the vwin bench, whose header defines each figure: `signoff sim
+* signoff/odtap.toml vwin --corner C` on this netlist, at 0ece2c8):
 *   figure                                  tt        ss_hot    ff_cold   ss_cold   ff_hot
-*   vlo_fall_v  (LO rises, VCTRL falling)   0.5615    0.5636    0.5635    0.5580    0.5932
-*   vlo_rise_v  (LO falls, VCTRL rising)    0.5718    0.5732    0.5739    0.5679    0.6052
-*   vhi_fall_v  (HI falls, VCTRL falling)   1.1404    1.1445    1.1453    1.1345    1.2038
-*   vhi_rise_v  (HI rises, VCTRL rising)    1.1507    1.1542    1.1543    1.1442    1.2150
-*   lo_hyst_mv                              10.24     9.57      10.44     9.86      12.00
-*   hi_hyst_mv                              10.24     9.70      8.99      9.70      11.17
-*   dly_lo_off_ns (step to 20 mV over)      126.0     137.6     114.0     130.0     118.0
-*   dly_lo_on_ns                            132.0     148.1     116.0     138.8     126.0
-*   dly_hi_on_ns                            118.0     132.1     106.8     118.1     110.0
-*   dly_hi_off_ns                           114.0     131.0     103.2     120.6     105.2
-*   kick_fc (largest of the four edges)     0.189     0.192     0.177     0.152     0.216
-*   kick_uv (over 1.7 pF)                   111       113       104       90        127
-*   i_total_ua (largest 10 us mean)         26.0      24.9      29.7      16.7      44.1
+*   vlo_fall_v  (LO rises, VCTRL falling)   0.5617    0.5637    0.5636    0.5577    0.5930
+*   vlo_rise_v  (LO falls, VCTRL rising)    0.5716    0.5733    0.5742    0.5675    0.6050
+*   vhi_fall_v  (HI falls, VCTRL falling)   1.1212    1.1250    1.1250    1.1150    1.1830
+*   vhi_rise_v  (HI rises, VCTRL rising)    1.1500    1.1550    1.1540    1.1440    1.2150
+*   lo_hyst_mv                              9.89      9.58      10.59     9.79      11.98
+*   hi_hyst_mv                              29.22     29.44     29.38     29.29     31.61
+*   dly_lo_off_ns (step to 20 mV over)      126.0     136.9     112.0     131.9     120.5
+*   dly_lo_on_ns                            133.3     148.1     117.3     136.1     126.8
+*   dly_hi_on_ns                            134.0     150.4     122.0     134.1     127.3
+*   dly_hi_off_ns                           126.0     146.0     110.0     127.5     118.0
+*   kick_fc (largest of the four edges)     0.503     0.458     0.555     0.501     0.427
+*   kick_uv (over 1.7 pF)                   296       270       327       295       251
+*   i_total_ua (largest 10 us mean)         24.95     24.58     28.03     17.78     44.92
 *   ibias_ua (odtap_bias's IBCP)            10.03     10.39     10.22     6.93      15.80
 *   cin_max_ff (0.50 .. 1.20 V)             70.8      69.0      73.2      71.7      71.6
 *   cin_mid_ff (0.85 V)                     56.1      60.4      53.4      53.2      60.4
-*   out_low_max_v                           0.000     0.016     0.003     0.000     0.009
-*   out_high_min_v                          1.797     1.703     1.890     1.708     1.857
+*   out_low_max_v                           0.004     0.003     0.000     0.004     0.012
+*   out_high_min_v                          1.798     1.708     1.889     1.706     1.889
+*   The larger hysteresis moves HI's reference node three times as far when HI switches, so the
+*   kick on VCTRL grew from about 0.19 to 0.50 fC (under 0.33 mV on VCTRL's 2.1 pF); HI switches
+*   only as VCTRL crosses the window's top, never while a lock is held.
+*   The table at 686cf3b (HDN 20 mV higher) read vhi_fall_v 1.1404 / 1.1445 / 1.1453 / 1.1345 /
+*   1.2038 V, hi_hyst_mv 10.24 / 9.70 / 8.99 / 9.70 / 11.17 and kick_fc 0.189 / 0.192 / 0.177 /
+*   0.152 / 0.216; the other figures within their last digits.
 *   (Before LO's taps moved up 15.5 mV, at 2e082b5: vlo_fall_v 0.5460 / 0.5481 / 0.5481 V,
 *   vlo_rise_v 0.5561 / 0.5574 / 0.5587 V; the note "VCTRL window: LO's threshold too low at
 *   ss_hot".)
 * Mismatch, tt, 20 samples (`signoff sim signoff/odtap.toml vwin --corner tt --samples 20 -j 1
-* --out build/run-thr-vwin-mc20` on this netlist (686cf3b), spread by `python3
+* --out build/run-thr-vwin-mc20` at 686cf3b, with HDN 20 mV higher than this netlist's: its
+* vhi_fall_v and hi_hyst_mv rows are of that netlist; not run again), spread by `python3
 * scripts/vwin_spread.py build/run-thr-vwin-mc20`; the bias's own mismatch is in it):
 *   figure          mean      sigma     least     greatest  mean-3s   mean+3s
 *   vlo_fall_v      0.56173   0.00432   0.55505   0.56905   0.54877   0.57469
