@@ -392,16 +392,18 @@ async def loss_of_lock(dut):
 
 @cocotb.test()
 async def ref_divider(dut):
-    """The logic's clock is REF / 2 from the port ref: from reset to lock at 175 MHz (the harness
-    drives REF and steps the model once a REF cycle), every output changes only at REF edges
-    1, 3, 5, ... after rst_n's rise, and the sequencer's intervals counted in REF cycles are twice
-    its counts in clk cycles: VRST's fall to PFDEN's rise 2 REL_CYC; a band rejected at its start
-    check, VRST low 2 (REL_CYC + 1); HOLD and BAND, VRST high 2 (HOLD_CYC + BAND_CYC)."""
+    """The logic's clock is REF / 2 from the port ref: from reset to lock at a reference at which
+    a band fails its start check before the lock (scenarios.start_reject_ref: the first of 175,
+    150, 200, ... MHz; the harness drives REF and steps the model once a REF cycle), every output
+    changes only at REF edges 1, 3, 5, ... after rst_n's rise, and the sequencer's intervals
+    counted in REF cycles are twice its counts in clk cycles: VRST's fall to PFDEN's rise
+    2 REL_CYC; a band rejected at its start check, VRST low 2 (REL_CYC + 1); HOLD and BAND, VRST
+    high 2 (HOLD_CYC + BAND_CYC)."""
     blocks = hz.load_blocks()
-    t_ref = 1e-6 / 175.0
+    t_ref = sc.start_reject_ref(blocks)
     bench = hz.Bench(dut, blocks, t_ref)
     await bench.reset()
-    await lock_and_hold(bench, "175 MHz")
+    await lock_and_hold(bench, f"{1e-6 / t_ref:.1f} MHz")
     m0 = bench.m_release
     refs = bench.ref_rows[m0:]
     changes = [k for k in range(len(refs) - 1) if refs[k].outputs != refs[k + 1].outputs]

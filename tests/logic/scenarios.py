@@ -315,9 +315,12 @@ def jump_scenario(blocks, loses_lock, refs_from_hz=(200e6, 150e6, 175e6), refs_h
     """(t_from, t_to): a lock at t_from (200, 150 or 175 MHz, in that order), then a jump to t_to
     that `loses_lock(t_from, t_to)` (a run of the model alone, given by the caller) says the locked
     line does not follow back to the one-period code in time, and at which the search locks again
-    in a band chosen clear of the boundaries (expected_band, strict)."""
+    in a band chosen clear of the boundaries (expected_band, strict). The list's last four (225,
+    110, 90 and 70 MHz) were added when the line's bands widened (the floor current): at ss_hot
+    every jump to the first twelve is followed, or lands outside every band."""
     if refs_hz is None:
-        refs_hz = [150e6, 175e6, 200e6, 125e6, 250e6, 100e6, 300e6, 80e6, 350e6, 400e6, 60e6, 500e6]
+        refs_hz = [150e6, 175e6, 200e6, 125e6, 250e6, 100e6, 300e6, 80e6, 350e6, 400e6, 60e6, 500e6,
+                   225e6, 110e6, 90e6, 70e6]
     for f_from in refs_from_hz:
         t_from = 1.0 / f_from
         try:
@@ -335,6 +338,24 @@ def jump_scenario(blocks, loses_lock, refs_from_hz=(200e6, 150e6, 175e6), refs_h
             if loses_lock(t_from, t):
                 return t_from, t
     raise ScenarioError("no reference jump that loses lock and locks again clear of the boundaries")
+
+
+def start_reject_ref(blocks, refs_mhz=(175, 150, 200, 160, 190, 165, 185, 155, 195, 170, 180)) -> float:
+    """The first reference of refs_mhz (MHz; returned as a period) at which the search, before the
+    band it locks in (expected_band, strict), parks a band that fails its start check (its parked
+    line shows a code other than the step's), so that a run from reset to lock holds a rejected
+    band's VRST-low interval and the HOLD and BAND interval after it."""
+    w = held_window(blocks)
+    for mhz in refs_mhz:
+        t = 1e-6 / mhz
+        try:
+            expected_band(blocks, t, strict=True)
+        except ScenarioError:
+            continue
+        found = srch.search(blocks, t, window=w)
+        if any(s.parked and not s.started for s in found.steps[:found.taken]):
+            return t
+    raise ScenarioError("no reference at which a band fails its start check before the lock")
 
 
 def gap_period(blocks) -> float:
