@@ -14,10 +14,18 @@ odtap_vcdl at the top of the VCTRL window: the least line delay of each band, VC
 * is static, so the bias nodes start at their operating point. The reference starts high (every
 * tap's first transition is a fall); REF then rises every 5 ns from 3 ns on, and
 * benches/line_top_post.py follows each rising edge tap by tap from P0 to P8.
-*   At VCTRL_HI a run launches five edges (3 to 23 ns) and ends when the fifth has crossed the line
-*   at ss_hot with about 1 ns to spare: 29, 30, 31, 32 ns for bands 00 to 11. The band's delay is
+*   At VCTRL_HI a run launches six edges (3 to 28 ns) and ends when the sixth has crossed the line
+*   at ss_hot with 1 to 2 ns to spare: 34, 35, 36, 37 ns for bands 00 to 11. The band's delay is
 *   that of the first edge after the first that is settled: the next edge's delay lies within
-*   0.1 ps of it; a run with none fails. The delay settles over the first edges from the DC
+*   0.1 ps of it; a run with none fails.
+*   Why six edges: the redrawn line (the drawing from 65a83b4 on, after e62d188's wider switching
+*   pair) settles more slowly from the operating point. With five edges band 11 at ss_hot moved
+*   by +8.543, +3.420, +0.626, +0.123 ps from edge to edge and no edge was settled, so the run gave
+*   no figure (the note "The line at the window's top: band 11 at ss_hot not settled in five
+*   edges after the wider pair", whose nine-edge scratch run moved by 0.025 ps from the fifth
+*   edge to the sixth). So each run at VCTRL_HI is 5 ns longer, for a sixth edge: the fifth is
+*   then taken there. The first five edges' delays are the same as the five-edge run's (Runs).
+*   The delay settles over the first edges from the DC
 *   operating point (the note "The line at the window's top: the first edges of a static run are
 *   not settled"): in this deck's runs at 8fed26d (`signoff sim signoff/vcdl.toml line --corner C`,
 *   extracted line, build/run-top2-<corner>) the second edge's delay lay 0.06 to 0.73 ps under the
@@ -69,7 +77,7 @@ alterparam bit0=0
 alterparam bit1=0
 alterparam vctrl=1.20
 reset
-tran 5p 29n 0 6.25p
+tran 5p 34n 0 6.25p
 wrdata line_top_b0_hi.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 destroy all
 alterparam vctrl=1.15
@@ -81,7 +89,7 @@ alterparam bit0=1
 alterparam bit1=0
 alterparam vctrl=1.20
 reset
-tran 5p 30n 0 6.25p
+tran 5p 35n 0 6.25p
 wrdata line_top_b1_hi.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 destroy all
 alterparam vctrl=1.15
@@ -93,7 +101,7 @@ alterparam bit0=0
 alterparam bit1=1
 alterparam vctrl=1.20
 reset
-tran 5p 31n 0 6.25p
+tran 5p 36n 0 6.25p
 wrdata line_top_b2_hi.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 destroy all
 alterparam vctrl=1.15
@@ -105,7 +113,7 @@ alterparam bit0=1
 alterparam bit1=1
 alterparam vctrl=1.20
 reset
-tran 5p 32n 0 6.25p
+tran 5p 37n 0 6.25p
 wrdata line_top_b3_hi.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8)
 destroy all
 alterparam vctrl=1.15

@@ -3,7 +3,7 @@
 the deck writes.
 
 The deck runs odtap_vcdl once per band (B1:B0 = 00, 01, 10, 11) and VCTRL level, VCTRL held at
-VCTRL_HI (the window's top; five reference edges) and at VCTRL_HI - 50 mV (three edges), and
+VCTRL_HI (the window's top; six reference edges) and at VCTRL_HI - 50 mV (three edges), and
 writes REF, P0..P8, VCTRL and the line's supply into $SIGNOFF_DIR/line_top_b<band>_<hi|lo>.txt.
 This script:
 
@@ -40,7 +40,7 @@ from odtap.model import VCTRL_HI  # noqa: E402
 BANDS = (0, 1, 2, 3)
 V_BELOW = 0.05           # V, the second level lies this far under VCTRL_HI
 LEVELS = {"hi": VCTRL_HI, "lo": VCTRL_HI - V_BELOW}
-EDGES = {"hi": 5, "lo": 3}   # rising reference edges a run launches (REF rises at 3, 8, 13, ... ns)
+EDGES = {"hi": 6, "lo": 3}   # rising reference edges a run launches (REF rises at 3, 8, 13, ... ns)
 LO_EDGE = 2              # the lower level's edge (from 0): the third
 SETTLE_TOL = 0.1e-12     # s, a settled edge's next edge's delay lies this close to its own
 V_TOL = 1e-4             # V, VCTRL as written against the level the run's name gives

@@ -100,6 +100,32 @@ def test_lost_edge_fails():
         lt.edge_delays(t, p, VDD, 5)
 
 
+def test_a_line_that_settles_on_its_fifth_edge_needs_six():
+    # band 11 at ss_hot on the drawn line (notes/vcdl-top-bench-settling-wider-pair.md, its nine
+    # edge run): +8.563, +3.426, +0.636, +0.129, +0.025 ps from edge to edge
+    d = 6.306e-9 + np.cumsum([0, 8.563e-12, 3.426e-12, 0.636e-12, 0.129e-12, 0.025e-12])
+    D, k, dev = lt.settled_delay(d)
+    assert k == 4 and D == pytest.approx(d[4]) and dev == pytest.approx(0.025e-12, abs=1e-18)
+    with pytest.raises(MeasureError, match="no edge is settled"):
+        lt.settled_delay(d[:5])               # five edges: the fifth has no next to settle on
+    assert lt.EDGES["hi"] >= 6
+
+
+def test_line_top_runs_launch_the_edges_that_the_post_script_reads():
+    """Each run of line_top.sp ends 6 to 9 ns (bands 00 to 11, one apart) after its last edge's
+    launch (REF rises at 3, 8, 13, ... ns): the deck's run lengths and the post script's edge
+    counts change together."""
+    text = (ROOT / "benches" / "line_top.sp").read_text()
+    ctl = text[text.index(".control"):]
+    runs = re.findall(r"^alterparam vctrl=(\S+)\s*\nreset\s*\ntran 5p (\S+)n 0 6\.25p\s*\nwrdata "
+                      r"line_top_b(\d)_(hi|lo)\.txt", ctl, re.M)
+    assert len(runs) == 8
+    for vctrl, stop, band, level in runs:
+        assert float(vctrl) == pytest.approx(lt.LEVELS[level])
+        last = 3 + 5 * (lt.EDGES[level] - 1)
+        assert float(stop) - last == pytest.approx(6 + int(band)), (band, level)
+
+
 def fig_input(top=(3.35e-9, 3.95e-9, 4.54e-9, 5.14e-9), below=(3.38e-9, 4.01e-9, 4.62e-9, 5.23e-9)):
     """Edge delays as the runs give them: at VCTRL_HI settling onto the band's delay from the
     third edge on (0.03 ps to the fourth), at the lower level three edges."""
@@ -142,8 +168,8 @@ def test_band_without_a_settled_edge_fails():
 def test_main_prints_the_figures_and_checks_vctrl(tmp_path, monkeypatch, capsys):
     top = (3.35e-9, 3.95e-9, 4.54e-9, 5.14e-9)
     for b in range(4):
-        write_run(tmp_path / f"line_top_b{b}_hi.txt", [top[b]] * 5, lt.VCTRL_HI)
-        write_run(tmp_path / f"line_top_b{b}_lo.txt", [top[b] + 40e-12] * 3, lt.VCTRL_HI - 0.05)
+        write_run(tmp_path / f"line_top_b{b}_hi.txt", [top[b]] * lt.EDGES["hi"], lt.VCTRL_HI)
+        write_run(tmp_path / f"line_top_b{b}_lo.txt", [top[b] + 40e-12] * lt.EDGES["lo"], lt.VCTRL_HI - 0.05)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert lt.main() == 0
     out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
