@@ -194,13 +194,15 @@ VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22 85n 0.22)
 .include benches/line_harness_loads.sp
 
 * ---- window detector and capacitor probe (apart from the line; odtap/blocks.py stops here)
-* (the two lines below are the deck's own and hold for the whole circuit; they stand here so that
-* the model bench's decks, which take the line's netlist above, do not take them) every DC point
-* of the line needs gmin stepping, and noopiter goes to it at once (the model bench's line decks
-* take it too; a scratch DC sweep of this deck at tt gave the same VBP and VBN to the digit in
-* 0.75 of the time); vddc is VDD for the control section
+* (the two lines below are the deck's own and hold for the whole circuit, as the .option line at
+* the top does; they stand here so that the model bench's decks, which take the line's netlist
+* above, do not take them; both decks of the line bench take them and that .option line) every
+* DC point of the line needs gmin stepping, and noopiter goes to it at once (the model bench's
+* line decks take it too; a scratch DC sweep of this deck at tt gave the same VBP and VBN to the
+* digit in 0.75 of the time); vddc is VDD for the control section
 .option noopiter
 .csparam vddc = {vdd}
+* ---- the detector's circuit and the probe (the line bench's second deck, odtap/line.py)
 .include benches/vwin_harness.sp
 * the capacitor probe: odtap_cloop on VCM, ramped by 0.70 V in the window detector's run
 VCM cmt 0 pwl(0 0.50 10u 0.50 1210u 1.20 1235u 1.20)
@@ -209,6 +211,7 @@ XCM cmt 0 odtap_cloop
 .control
 set wr_singlescale
 set wr_vecnames
+* ---- the line's runs (the line bench's first deck, odtap/line.py)
 dc vc 0.25 1.35 0.01
 let i_bias = -i(vddl)
 let i_ref = i(viref)
@@ -245,9 +248,12 @@ alter @vc[pwl] = [ 0 0.50 1e-6 0.50 ]
 tran 5p 50n 0 25p
 wrdata line_static.txt v(vddl) v(vc) v(ref) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(xdut.vbp) v(xdut.vbn) i(vddl)
 destroy all
-* the window detector's run 1 (benches/vwin.sp's), REF held low after its first fall; the line
-* sits at VCTRL 0.50 V (the static run's)
+* ---- the window detector's run (the line bench's second deck, odtap/line.py)
+* the window detector's run 1 (benches/vwin.sp's), with the capacitor probe
+* -- one deck only: REF held low after its first fall; the line sits at VCTRL 0.50 V (the static
+* run's)
 alter @vr[pulse] = [ $&vddc 0 0.5e-9 1e-10 1e-10 2e-3 4e-3 ]
+* -- end
 tran 1u 1235u 0 1u
 wrdata vwin_ramp.txt v(vcw) v(lo) v(hi) v(cmt) i(vcm)
 .endc

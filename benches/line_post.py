@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Figures of the line bench (benches/line.sp), from the runs that the deck writes.
 
+signoff's line bench runs the deck's parts as two decks (benches/line_bench.py, odtap/line.py:
+the line's runs in one folder, the window detector's run in another), and figures() reads the
+two folders; run by hand, the deck writes every file into one folder, which main() reads as this
+script's $SIGNOFF_DIR (a post script of the one deck).
+
 The deck runs odtap_vcdl once per band (B1:B0 = 00, 01, 10, 11), each time with VCTRL ramped down
 slowly through the window, and writes REF, P0..P8, VCTRL, the bias nodes VBP and VBN and the
 line's supply current into $SIGNOFF_DIR/line_b<band>.txt; a DC sweep of VCTRL first writes VBP
@@ -340,8 +345,12 @@ def span_figures(bands: list[dict], key: str) -> tuple[list[float], list[float]]
     return fmin, fmax
 
 
-def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+def figures(run: Path, vwin_run: Path, table_dir: Path) -> int:
+    """Print every figure from the line's files in `run` (line_dc.txt, line_b<b>.txt,
+    line_static.txt) and the detector's run in `vwin_run` (vwin_ramp.txt), and write
+    line_table.csv to `table_dir`: the one deck's three are its $SIGNOFF_DIR, the command bench's
+    (benches/line_bench.py) its two decks' folders and $SIGNOFF_DIR. Returns the exit code: 1,
+    with the reason on stderr, when a figure can't be given."""
     bands = []
     try:
         wdc = read_wrdata(run / "line_dc.txt")
@@ -372,7 +381,7 @@ def main() -> int:
         return 1
     # the window detector's run and the capacitor probe
     try:
-        wv = read_wrdata(run / "vwin_ramp.txt")
+        wv = read_wrdata(vwin_run / "vwin_ramp.txt")
         th, _ = vwin_post.ramp_thresholds(wv)
         lo_h, hi_h = held_window(th)
         hgrid = window_grid(lo_h, hi_h)
@@ -439,7 +448,7 @@ def main() -> int:
             il, gl, ir = bias_at(dc["vc"], dc["iline"], dc["iref"], float(GRID[k]))
             table.append(f"{b},{GRID[k]:.3f},{bd['D'][k] * 1e9:.4f},{4 / bd['D'][k] / 1e6:.2f},"
                          f"{bd['dD'][k] * 1e12:.1f},{il * 1e6:.3f},{gl * 1e6:.2f},{ir * 1e6:.4f}")
-    (run / "line_table.csv").write_text("\n".join(table) + "\n")
+    (table_dir / "line_table.csv").write_text("\n".join(table) + "\n")
     # loop bandwidth estimate at every band's lock points in the held window (informative), with
     # odtap_cloop as this run measured it
     c = c_cloop + C_PUMP
@@ -500,6 +509,11 @@ def main() -> int:
     p = bd["vdd"] * np.trapezoid(iw, tw) / (tw[-1] - tw[0])
     print(f"power_mw = {p * 1e3:.4f}")
     return 0
+
+
+def main() -> int:
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    return figures(run, run, run)
 
 
 if __name__ == "__main__":

@@ -495,6 +495,68 @@ wrdata line_b{b}.txt {LINE_VECTORS}
     return decks, outs, tstop
 
 
+ONE_DECK = "* -- one deck only"     # a .control block that serves a deck run whole, not its parts
+ONE_DECK_END = "* -- end"
+
+
+def control_parts(text: str, marks: list[tuple[str, str]], source: str) -> dict[str, str]:
+    """The .control section of a bench deck's text cut at its marker lines, for a command bench
+    that runs the deck's parts as decks of their own: {'common': the lines before the first
+    marker, name: the lines from that name's marker to the next}, `marks` being (name, the start
+    of its marker line) in the order the section holds them. The lines from a "* -- one deck only" line to the
+    next "* -- end" line serve the deck run whole and are left out of every part. Raises
+    BenchError (naming `source`) when the section, a marker or a block's end is missing, doubled
+    or out of order, or when a part holds no command."""
+    lines = text.splitlines()
+    starts = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".control"]
+    ends = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise BenchError(f"{source}: not one .control ... .endc section")
+    kept, inside = [], False
+    for ln in lines[starts[0] + 1:ends[0]]:
+        t = ln.strip()
+        if t.startswith(ONE_DECK):
+            if inside:
+                raise BenchError(f"{source}: a '{ONE_DECK}' block opens inside another")
+            inside = True
+        elif t == ONE_DECK_END:
+            if not inside:
+                raise BenchError(f"{source}: a '{ONE_DECK_END}' line closes no block")
+            inside = False
+        elif not inside:
+            kept.append(ln)
+    if inside:
+        raise BenchError(f"{source}: a '{ONE_DECK}' block is not closed")
+    at = []
+    for name, mark in marks:
+        found = [i for i, ln in enumerate(kept) if ln.strip().startswith(mark)]
+        if len(found) != 1:
+            raise BenchError(f"{source}: {len(found)} lines '{mark}' in .control, one expected")
+        at.append(found[0])
+    if at != sorted(at):
+        raise BenchError(f"{source}: the .control section's markers are out of order")
+    parts = {"common": kept[:at[0]]}
+    for k, (name, _) in enumerate(marks):
+        parts[name] = kept[at[k]:at[k + 1] if k + 1 < len(at) else len(kept)]
+    for name, _ in marks:
+        if not any(ln.strip() and not ln.strip().startswith("*") for ln in parts[name]):
+            raise BenchError(f"{source}: the {name} part of .control is empty")
+    return {k: "\n".join(v) for k, v in parts.items()}
+
+
+def alters_held(control: str, netlist: str, what: str) -> None:
+    """Every element that `control` alters (alter NAME, alter @NAME[...]) must be an element of
+    `netlist`, and every parameter that it alters (alterparam NAME) a .param of it (or of the
+    sign-off header: vdd); otherwise BenchError."""
+    for name in sorted(set(re.findall(r"^\s*alter\s+@?(\w+)", control, re.M | re.I))):
+        if not re.search(rf"^{re.escape(name)}\s", netlist, re.M | re.I):
+            raise BenchError(f"the {what} deck alters {name}, which it does not hold")
+    for name in sorted(set(re.findall(r"^\s*alterparam\s+(\w+)", control, re.M | re.I))):
+        if name.lower() != "vdd" and not re.search(rf"^\.param\b.*\b{re.escape(name)}\s*=", netlist,
+                                                   re.M | re.I):
+            raise BenchError(f"the {what} deck alters the parameter {name}, which it does not set")
+
+
 def _sections(path: Path) -> dict[str, str]:
     """benches/pump.sp's netlist cut at its section markers: 'common' (parameters and supplies),
     'static' (the static instance) and 'dynamic' (the PFD-driven copy)."""

@@ -39,14 +39,12 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from odtap.blocks import (ROOT, BenchError, _sections, _static_net, pump_cut_check,
+from odtap.blocks import (ROOT, BenchError, _sections, _static_net, control_parts, pump_cut_check,
                           pump_cut_check_decks, run_decks)
 
 PUMP_SP = ROOT / "benches" / "pump.sp"
 STATIC_MARK = "* ---- static sweeps"
 DYNAMIC_MARK = "* ---- dynamic run"
-ONE_DECK = "* -- one deck only"
-ONE_DECK_END = "* -- end"
 SEED_OFFSET = 1_000_003           # the dynamic deck's seed: the sample's seed plus this
 SEED_MAX = 2**31 - 1
 # CPU seconds of each deck at tt, for run_decks' order only (the longest first)
@@ -55,43 +53,10 @@ DECK_COST = dict(dynamic=300, static=60, cutchk_full=3, cutchk_cut=2)
 
 def controls(text: str) -> dict[str, str]:
     """The .control section of a pump.sp text cut in its parts: {'common', 'static', 'dynamic'},
-    each without the one-deck-only blocks. Raises BenchError when the section, a marker or the
-    end of a one-deck-only block is missing, doubled or out of order."""
-    lines = text.splitlines()
-    starts = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".control"]
-    ends = [i for i, ln in enumerate(lines) if ln.strip().lower() == ".endc"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise BenchError("benches/pump.sp: not one .control ... .endc section")
-    body = lines[starts[0] + 1:ends[0]]
-    kept, inside = [], False
-    for ln in body:
-        t = ln.strip()
-        if t.startswith(ONE_DECK):
-            if inside:
-                raise BenchError(f"benches/pump.sp: a '{ONE_DECK}' block opens inside another")
-            inside = True
-        elif t == ONE_DECK_END:
-            if not inside:
-                raise BenchError(f"benches/pump.sp: a '{ONE_DECK_END}' line closes no block")
-            inside = False
-        elif not inside:
-            kept.append(ln)
-    if inside:
-        raise BenchError(f"benches/pump.sp: a '{ONE_DECK}' block is not closed")
-    marks = {}
-    for name, mark in (("static", STATIC_MARK), ("dynamic", DYNAMIC_MARK)):
-        at = [i for i, ln in enumerate(kept) if ln.strip() == mark]
-        if len(at) != 1:
-            raise BenchError(f"benches/pump.sp: {len(at)} lines '{mark}' in .control, one expected")
-        marks[name] = at[0]
-    if marks["static"] > marks["dynamic"]:
-        raise BenchError("benches/pump.sp: the dynamic run comes before the static sweeps")
-    parts = dict(common=kept[:marks["static"]], static=kept[marks["static"]:marks["dynamic"]],
-                 dynamic=kept[marks["dynamic"]:])
-    for name in ("static", "dynamic"):
-        if not any(ln.strip() and not ln.strip().startswith("*") for ln in parts[name]):
-            raise BenchError(f"benches/pump.sp: the {name} part of .control is empty")
-    return {k: "\n".join(v) for k, v in parts.items()}
+    each without the one-deck-only blocks (odtap.blocks.control_parts). Raises BenchError when
+    the section, a marker or the end of a one-deck-only block is missing, doubled or out of
+    order."""
+    return control_parts(text, [("static", STATIC_MARK), ("dynamic", DYNAMIC_MARK)], "benches/pump.sp")
 
 
 def check_alters(control: str, netlist: str, what: str) -> None:

@@ -188,8 +188,8 @@ power-blocks` (docs/power_blocks.md, section "Power by block"), `make jitter-plo
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
-| benches/ | the ngspice decks and their post scripts: loop (run by loop_bench.py, which sets its presets by the corner's conditions), line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
-| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb) |
+| benches/ | the ngspice decks and their post scripts: loop (run by loop_bench.py, which sets its presets by the corner's conditions), line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); line_bench.py (the line bench: line.sp as two decks, the line and the window detector's run); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
+| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb), blocks.py (the blocks' measurement for the model; the decks' runner), pump.py and line.py (the pump and line benches' decks, cut from pump.sp and line.sp) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
 | flow/ | the logic's OpenROAD flow: run.sh (ORFS, then sta.tcl), config.mk (ORFS's design settings), constraint.sdc, post_synth.tcl and post_cts.tcl (ORFS hooks), sta.tcl (timing with one library at a time) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line at the window's top on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
