@@ -11,16 +11,22 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * them. Apart from the line, the circuit also holds the window detector's bench circuit
 * (benches/vwin_harness.sp, which benches/vwin.sp includes too: odtap_vwin with odtap_bias's IBCP
 * as its bias, its VCTRL node vcw, LO and HI into kit flip-flops) and a capacitor probe
-* (odtap_cloop on the source VCM), so that this run measures the window that the logic holds and
-* the loop capacitor at its corner, in its last analysis. In the line's analyses they sit still
-* (the detector's VCTRL at 0.30 V, the probe at 0.50 V) and move none of the line's figures
-* (scratch transients at tt with and without them gave the same edges to the femtosecond), but
-* they cost: the DC sweep about 2.3 times as long, a transient about a quarter more (Cost,
-* below). (An .if on a
-* parameter, to keep them out of the line's analyses, does not parse with the kit's models
-* here: every .if, even on a constant, left the kit's parameters undefined.) odtap/blocks.py
-* reads this deck's netlist up to the window detector's banner for the model bench's line
-* decks, which need neither.
+* (odtap_cloop on the source VCM), so that the bench measures the window that the logic holds and
+* the loop capacitor at its corner, in its last analysis. They share no node with the line but
+* ground. signoff's line bench (benches/line_bench.py, odtap/line.py) runs the deck's two parts
+* as two decks: the line's runs without the detector and the probe, and the detector's run
+* without the line (the lines between "* -- one deck only" and "* -- end" serve the deck run
+* whole). Run whole, by hand, with benches/line_post.py as its post script, the deck gives the
+* same figures, the detector's thresholds within their time grid's spread (Runs, below). Carried
+* in the line's analyses, the detector and the probe sit still (the detector's VCTRL at 0.30 V,
+* the probe at 0.50 V) and move none of the line's figures (scratch transients at tt with and
+* without them gave the same edges to the femtosecond, and the two decks give the deck's line
+* figures to every digit printed), but they cost: the DC sweep about 2.3 times as long, a
+* transient about a quarter more (Cost, below). (An .if on a parameter, to keep them out of the
+* line's analyses in one deck, does not parse with the kit's models here: every .if, even on a
+* constant, left the kit's parameters undefined.) odtap/blocks.py reads this deck's netlist up to
+* the window detector's banner for the model bench's line decks, which need neither, and the
+* line bench's first deck takes the same lines.
 *
 * Method: one transient per band (B1:B0 = 00, 01, 10, 11, by alterparam). The reference starts
 * high, so every node's first transition is a rise (no floating band-capacitor plate is pulled
