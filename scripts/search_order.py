@@ -6,13 +6,17 @@ and prints, for each corner:
     (longest over minimum), and its delays at the pump's window's ends (VCTRL_HI, VCTRL_LO) over
     its minimum; the ratio of adjacent bands' minimum delays; the four bands' parked codes (at
     their minimum delays) over the references;
-  - for the references from F_LO to F_HI MHz in 1 MHz steps, for each order below, the band it
-    takes and the VCTRL at which that band locks (odtap.model.lock_point, with the band's trim from
-    the RTL) with the model's loop bandwidth there (odtap.model.loop_gain, bandwidth; COMP = 1)
-    for the locks inside the pump's window, or the reference's fault: a band started and pinned at
-    its longest delay inside the one-period window (0.8 T to T, taken as lock by the four
-    samples), a lock outside the pump's window, or a band started from a minimum delay over one
-    period.
+  - for the references from F_LO to F_HI MHz in 1 MHz steps, for each order below and each of
+    its two walks, the band it takes at each reference (as runs of references), the range of the
+    VCTRL at which the bands taken lock (odtap.model.lock_point, with the band's trim from the
+    RTL) and of the model's loop bandwidth there (odtap.model.loop_gain, bandwidth; COMP = 1) over
+    the locks inside the window (the held window in the walk with the window check, the pump's
+    window VCTRL_LO to VCTRL_HI with the tap samples alone), and the count of references at fault:
+    no band taken (FAIL), a band taken pinned at its longest delay inside the one-period window
+    (0.8 T to T, taken as lock by the four samples alone), or a lock outside the pump's window
+    (the samples alone); a reference at which a band was started from a minimum delay over one
+    period before the band taken is marked ("a start over T before"), not counted as a fault;
+    with the window check, the count of bands started and rejected by it;
 
   - for the chosen order, the logic's walk of its steps at each reference (walk()): the bands
     parked before the step that locks (each band parked at most twice: at its first start check,
@@ -21,7 +25,9 @@ and prints, for each corner:
     (rtl/odtap_ctrl.sv's header, Timing: a parking rejected 25, a band started and failed 153);
   - the detector's reset time t_rst, and the references at which a band parked at 1100 would be
     started from a minimum delay between T and T + t_rst (the first comparison slips a period:
-    the line stays at its minimum delay with the one-period code, taken as lock), for any order.
+    the line stays at its minimum delay with the one-period code, taken as lock), for any order;
+  - the window detector's thresholds from the case (LO and HI, falling and rising VCTRL) and the
+    held window that they give.
 
 Each order is walked twice: with the logic's window check (the held window of the window
 detector's measured thresholds, odtap.model.Blocks.held_window: a band started whose lock point
@@ -34,27 +40,45 @@ walk is odtap/search.py's (odtap.search.search), the one description of the sear
 RTL, which the logic bench's scenarios and the model bench's lock margin use too.
 
 What it gives (`python3 scripts/search_order.py` and `python3 scripts/search_order.py 140 240` at
-the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases
-MODEL_CASES_RUN=build/run-model-cases-thr` on 590da85 with the changes that 686cf3b commits
-(odtap_vwin's LO taps 15.5 mV up; odtap_core with the window detector on VCTRL): the blocks'
-schematics with the drawn line extracted, the model; the held windows 0.5615 to 1.1404 V at tt,
-0.5636 to 1.1445 V at ss_hot, 0.5635 to 1.1453 V at ff_cold), the chosen order with the window check:
-  tt       150-167 MHz band 11, 168-187 band 10, 188-200 band 01 (VCTRL at lock 0.77 to 0.93 V,
-           bandwidth 2.52 to 3.64 MHz); 0 to 2 bands parked before the one that locks
-  ss_hot   150-192 MHz band 01, 193-200 band 00 (0.74 to 1.12 V, 1.60 to 2.52 MHz); 2 to 4 parked
-  ff_cold  150-200 MHz band 11 (0.69 to 0.86 V, 2.32 to 3.82 MHz); 0 or 4 parked
-every lock inside the held window, no band started and rejected by the window, no band pinned:
-the same bands as the tap samples alone take from 150 to 200 MHz. From 140 to 240 MHz: tt
-140-167 band 11, 168-187 band 10, 188-240 band 01; ss_hot 140-192 band 01, 193-231 band 00 and
-no lock from 232 MHz (band 00 reaches one period only over the window: the tap samples alone
-took it there from 234 MHz, at up to 1.42 V); ff_cold 140-227 band 11, 228-240 band 10. Of the
-other orders, only fastest-first differs with the window (ss_hot: 150-156 band 01, 157-200 band
-00, seven starts rejected by the window, bandwidth down to 1.54 MHz).
+the commit that brought this text, on tests/cases/blocks_<corner>.json from `make model-cases` at
+3e78275 (the line with its floor current, the larger loop capacitor, the window detector with a
+30 mV HI hysteresis): the blocks' schematics with the drawn line extracted, the model; the held
+windows 0.5617 to 1.1212 V at tt, 0.5637 to 1.1253 V at ss_hot, 0.5636 to 1.1246 V at ff_cold,
+0.5577 to 1.1148 V at ss_cold, 0.5930 to 1.1833 V at ff_hot), the chosen order with the window
+check from 150 to 200 MHz:
+  tt       150-186 MHz band 11, 187-200 band 10 (VCTRL at lock 0.85 to 1.05 V, bandwidth 2.85 to
+           3.71 MHz); 0 or 1 band parked before the one that locks (0 to 25 cycles of the logic's
+           clock)
+  ss_hot   150-156 MHz band 10, 157-200 band 01 (0.78 to 1.06 V, 2.37 to 2.92 MHz); 1 to 4 parked
+           (25 to 100 cycles)
+  ff_cold  150-200 MHz band 11 (0.69 to 0.87 V, 2.38 to 4.32 MHz); 4 or 0 parked (0 to 100)
+  ss_cold  150-189 MHz band 01, 190-200 band 00 (0.85 to 1.11 V, 2.53 to 3.38 MHz); 2 to 6 parked
+           (50 to 406 cycles): from 190 MHz band 01, started from 1100, reaches one period over
+           the held window's top (1.12 to 1.21 V) and is rejected, band 10 is started from a
+           minimum delay over one period and fails, and band 00 locks from 1000
+  ff_hot   150-200 MHz band 11 (0.66 to 0.85 V, 3.15 to 4.47 MHz); 4 or 0 parked (0 to 100)
+every lock inside the held window and no band pinned; the window check rejects a band at ss_cold
+alone (one at each reference from 190 to 200 MHz, 11 in all). The tap samples alone take the same
+bands at tt, ss_hot, ff_cold and ff_hot; at ss_cold they take band 01 from 150 to 200 MHz, over the
+held window from 190 MHz and over the pump's window (1.2 V) at 199 and 200 MHz. From 140 to
+240 MHz: tt 140-186 band 11, 187-207 band 10, 208-240 band 01; ss_hot 140-156 band 10, 157-206
+band 01, 207-240 band 00 (at 207-209 after band 01 is rejected over the window and band 10 is
+started over one period); ff_cold 140-240 band 11; ss_cold 140-147 band 10, 148-189 band 01,
+190-235 band 00 and no lock from 236 MHz (band 00, started from 1100, reaches one period only over
+the held window, at 1.12 to 1.16 V, and band 01 starts over one period: the tap samples alone took
+band 00 there); ff_hot 140-235 band 11, 236-240 band 10. Of the other orders from 150 to 200 MHz,
+slowest-1000-all takes the same bands with the window as with the samples alone at every corner;
+fastest-first differs only at ss_hot (at 150 MHz the window rejects band 00's lock point under its
+bottom, 0.560 V, and band 01 locks; then band 00 from 151 MHz, bandwidth down to 1.55 MHz; the
+samples alone took band 00 at 150 MHz, at 1.51 MHz), and 1100-first at tt, ss_hot and ss_cold (4,
+10 and 26 starts rejected by the window; the samples alone took locks up to 1.15, 1.19 and 1.23 V,
+at six references at ss_cold over the pump's window).
 A band is started at the step of its parked code; a band started locks when its range reaches T
-from under it (minimum delay under T, longest over T), is rejected when its longest delay lies
-under 0.8 T (the code never turns 1100) or when its minimum delay lies over T (the model's start
-grows it towards 2 T), and is taken as locked, pinned, when its longest delay lies between 0.8 T
-and T. Usage: python3 scripts/search_order.py [F_LO F_HI]
+from under it (minimum delay under T, longest over T) and, with the window check, its lock point
+lies inside the held window; it is rejected when its longest delay lies under 0.8 T (the code never
+turns 1100) or when its minimum delay lies over T (the model's start grows it towards 2 T), and
+when its longest delay lies between 0.8 T and T it is pinned: taken as locked by the tap samples
+alone, rejected by the window check. Usage: python3 scripts/search_order.py [F_LO F_HI]
 """
 from __future__ import annotations
 
@@ -66,7 +90,7 @@ sys.path.insert(0, str(ROOT))
 from odtap.model import VCTRL_HI, VCTRL_LO, Blocks, band_trims, bandwidth, loop_gain, tap_code  # noqa: E402
 from odtap.search import SEARCH_STEPS, band_range, search  # noqa: E402  (the search, one description)
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")
 L, O, S = 0b1000, 0b1100, 0b0000
 SECOND = ((3, S), (2, S), (1, S), (0, S))
 ORDERS = {
