@@ -5,9 +5,10 @@ model agreement's figure (odtap.model.step_error_pct) to be scored on.
     python3 tests/cases/make_step_cases.py          (make cases)
 
 Every response is the real model (odtap.model.step_response) run on the measured Blocks of
-tests/cases/blocks_tt.json (the model bench's record at tt) at the agreement bench's operating
-point at tt: band 01 with its trim from the logic's reset table (odtap.model.band_trims()), a
-200 MHz reference, a 300 ps reference delay step from the band's lock point, followed for the
+tests/cases/blocks_tt.json (the model bench's record at tt) at one operating point at tt: band 01
+with its trim from the logic's reset table (odtap.model.band_trims()), a 200 MHz reference (the
+band that the logic locked there on the cases before those of 3e78275, and so the agreement
+bench's step; on these cases the logic's search locks band 10 at 200 MHz at tt), a 300 ps reference delay step from the band's lock point, followed for the
 bench's own count of cycles (3.5 time constants, at least 24). Index 0 is the step's own cycle.
 
   right            the model as it is: the truth that the others are scored against
@@ -40,7 +41,7 @@ from odtap import model as md  # noqa: E402
 HERE = Path(__file__).resolve().parent
 BLOCKS = HERE / "blocks_tt.json"
 OUT = HERE / "step_models_tt.json"
-BAND = 1                  # the tt operating band (the loop bench's preset, the logic's choice)
+BAND = 1                  # band 01 (see above: on these cases the logic locks band 10 at tt)
 T_REF = 5e-9
 STEP = 300e-12
 POST_TAUS = 3.5           # the agreement bench's count: 3.5 model time constants, 24..80 cycles
