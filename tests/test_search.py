@@ -281,18 +281,26 @@ def test_garbled_tables_fail():
 
 
 # ---- regression on the measured cases ------------------------------------------------------------
-# scripts/search_order.py's docstring (the chosen order with the window check, at 1 MHz steps):
+# scripts/search_order.py's docstring (the chosen order with the window check, at 1 MHz steps, on
+# the cases of `make model-cases` at 3e78275): first and last MHz, the band taken, and the bands
+# started and rejected by the window check at each reference of the span (asserted from 150 to
+# 200 MHz; at ss_cold from 190 MHz band 01's lock point lies over the held window)
 SPANS = {
-    "tt": [(140, 167, 3), (168, 187, 2), (188, 240, 1)],
-    "ss_hot": [(140, 192, 1), (193, 231, 0), (232, 240, None)],
-    "ff_cold": [(140, 227, 3), (228, 240, 2)],
+    "tt": [(140, 186, 3, 0), (187, 207, 2, 0), (208, 240, 1, 0)],
+    "ss_hot": [(140, 156, 2, 0), (157, 206, 1, 0), (207, 209, 0, 1), (210, 240, 0, 0)],
+    "ff_cold": [(140, 240, 3, 0)],
+    "ss_cold": [(140, 147, 2, 0), (148, 189, 1, 0), (190, 207, 0, 1), (208, 235, 0, 0),
+                (236, 240, None, 1)],
+    "ff_hot": [(140, 235, 3, 0), (236, 240, 2, 0)],
 }
 # the lock margin over the model bench's PERIODS on the same cases (odtap.search.lock_margin at the
 # commit that brought this test): mV, MHz, edge, band
 MARGINS = {
-    "tt": (204.63, 187.494, "bottom", 1),
-    "ss_hot": (28.03, 192.123, "top", 1),
-    "ff_cold": (124.48, 150.0, "bottom", 3),
+    "tt": (100.02, 186.478, "top", 3),
+    "ss_hot": (95.42, 200.0, "top", 1),
+    "ff_cold": (131.21, 150.0, "bottom", 3),
+    "ss_cold": (29.29, 189.184, "top", 1),
+    "ff_hot": (63.74, 150.0, "bottom", 3),
 }
 
 
@@ -305,12 +313,12 @@ def test_cases_chosen_bands_are_the_search_orders(corner):
     b = _case(corner)
     w = b.held_window()
     trims = md.band_trims()
-    for f_lo, f_hi, band in SPANS[corner]:
+    for f_lo, f_hi, band, rejected in SPANS[corner]:
         for f in range(f_lo, f_hi + 1):
             s = srch.search(b, 1e-6 / f, window=w, trims=trims)
             assert s.band == band, f"{corner} {f} MHz: band {s.band}, the docstring gives {band}"
             if 150 <= f <= 200:
-                assert s.rejected == 0 and w[0] <= s.vctrl <= w[1]
+                assert s.rejected == rejected and w[0] <= s.vctrl <= w[1]
 
 
 @pytest.mark.parametrize("corner", sorted(MARGINS))
@@ -332,7 +340,7 @@ def test_scenarios_and_the_script_walk_the_same_search():
     assert sc.SEARCH_STEPS is srch.SEARCH_STEPS and so.ORDERS["chosen"] is srch.SEARCH_STEPS
     b = _case("ss_hot")
     w, trims = b.held_window(), md.band_trims()
-    for f in (150, 175, 192, 193, 200):
+    for f in (150, 156, 157, 175, 200):     # either side of the change from band 10 to 01
         t = 1e-6 / f
         s = srch.search(b, t, window=w, trims=trims)
         assert sc.expected_band(b, t) == srch.search(b, t, window=w).band == s.band
@@ -342,16 +350,16 @@ def test_scenarios_and_the_script_walk_the_same_search():
 
 # ---- the model bench's figures ---------------------------------------------------------------------
 def test_bench_margin_figures_on_a_case(capsys):
-    figs = mb.lock_margin_figures(_case("ss_hot"), md.band_trims())
-    assert figs["lock_margin_mv"] == pytest.approx(28.03, abs=0.05)
-    assert figs["lock_margin_ref_mhz"] == pytest.approx(192.123, abs=0.01)
+    figs = mb.lock_margin_figures(_case("ss_cold"), md.band_trims())
+    assert figs["lock_margin_mv"] == pytest.approx(29.29, abs=0.05)
+    assert figs["lock_margin_ref_mhz"] == pytest.approx(189.184, abs=0.01)
     assert figs["lock_margin_at_top"] == 1 and figs["lock_margin_band"] == 1
-    assert figs["lock_margin_edge_v"] == pytest.approx(_case("ss_hot").vwin["hi_rise"])
-    assert figs["lock_margin_periods_mv"] == pytest.approx(50.41, abs=0.05)
-    assert [figs[f"search_b{b}_refs"] for b in md.BANDS] == [5, 31, 0, 0]
+    assert figs["lock_margin_edge_v"] == pytest.approx(_case("ss_cold").vwin["hi_rise"])
+    assert figs["lock_margin_periods_mv"] == pytest.approx(42.40, abs=0.05)
+    assert [figs[f"search_b{b}_refs"] for b in md.BANDS] == [7, 29, 0, 0]
     assert figs["lock_margin_unlocked_refs"] == 0
     assert all(isinstance(v, (int, float)) for v in figs.values())
-    assert "lock margin: 28.03 mV" in capsys.readouterr().err
+    assert "lock margin: 29.29 mV" in capsys.readouterr().err
 
 
 def test_bench_margin_figures_signed_and_failing(capsys, monkeypatch):
@@ -366,7 +374,7 @@ def test_bench_margin_figures_signed_and_failing(capsys, monkeypatch):
 
 
 def test_bench_cross_check_against_the_logics_band():
-    b = _case("ss_hot")          # 200 MHz: the search takes band 00; 175 MHz: band 01
+    b = _case("ss_cold")         # 200 MHz: the search takes band 00; 175 MHz: band 01
     assert mb.search_cross_check(b, 5e-9, {"band": 0}) == 0
     assert mb.search_cross_check(b, 1 / 175e6, {"band": 1}) == 1
     for rec in ({"band": 1}, {"band": None}, {}):
