@@ -52,8 +52,8 @@ least of them over the range, with its reference, its edge and its band. Within 
 over which the search takes one band the lock point moves monotonically with the period, so the
 least lies at a run's end: at the range's ends or either side of a change of band, which
 lock_margin() finds by bisection between the two periods of the list that bracket it (on the
-committed ss_hot case the least at the 36 periods alone is 50.4 mV at 190.9 MHz, and 28.0 mV, to
-HI's rising threshold, just under the change from band 01 to 00 at 192.1 MHz). It is a signed figure: a reference at which the
+committed ss_cold case the least at the 36 periods alone is 42.4 mV at 187.5 MHz, and 29.3 mV, to
+HI's rising threshold, just under the change from band 01 to 00 at 189.2 MHz). It is a signed figure: a reference at which the
 search locks no band inside the held window has a negative margin, minus the distance outside the
 window of the nearest lock point (on the measured table) of the bands that the search started there
 and the window rejected, with that lock point's edge and band; so the figure is negative exactly
