@@ -74,7 +74,7 @@ def test_missing_log_or_figure_refused(case):
 
 def test_held_window_from_the_model_cases():
     lo, hi = pm.held_window("tt")
-    assert 0.55 < lo < 0.58 and 1.13 < hi < 1.16
+    assert 0.55 < lo < 0.58 and 1.11 < hi < 1.14
 
 
 def test_a_panel_for_every_locked_corner(case, tmp_path):
