@@ -57,7 +57,7 @@ of rj_ps, and no row reads it.
    ff_cold the time step control made every cycle differ"). The one run costs about what the two
    did (twice the circuit on one grid, the union of the steps the two copies need).
 3. Bias steps: two transients again, VCTRL held at the lock point by a source: current steps of
-   STEP_I = 5 uA into VBN (+, then -, then off) and then into VBP (+, then -), each level held
+   STEP_I = 10 uA into VBN (+, then -, then off) and then 5 uA into VBP (+, then -), each level held
    STEP_HOLD cycles, and their zero-step twin on the same breakpoints. The line delay's change
    is read on the hops P0 -> P1 -> ... -> P8 of the launches 3 and 4 after each change (their
    sum, D, against the twin's), with VBN's and VBP's means over the launch's passage from P0 to
@@ -66,8 +66,14 @@ of rj_ps, and no row reads it.
    the kicks': each level's two read launches against each other (each less what its own bias
    moves explain), within SPREAD_TOL = 10 % of the level's change. The part of a step's + and -
    changes of D that does not follow its sign (less what the unequal moves of VBN and VBP
-   explain) is printed against their difference (step_odd_worst_pct): at 5 uA it is mostly the
-   curvature of D in the bias (7.6 % at ss_hot), which the difference removes from a and b. Breakpoint pairs before each read launch align the two grids.
+   explain) is printed against their difference (step_odd_worst_pct): it is mostly the
+   curvature of D in the bias (7.6 % at ss_hot with 5 uA on both lines), which the difference
+   removes from a and b. Breakpoint pairs before each read launch align the two grids. VBN takes
+   twice VBP's current: with 5 uA on both, a VBN level moved D by only 37 to 39 ps at ff_cold
+   (VBP's by 64 to 69), against a floor of about +-2 ps a launch, so its two read launches
+   differed by 12.8 % of its change in the CI run at 3e78275 and by 9.1 % in a rerun at the same
+   corner (`signoff sim signoff/odtap.toml jitter --corner ff_cold` on main after de26183); the
+   larger step doubles the level and halves that share.
 4. The detector's reset pulse t_rst (the pump's conduction time in lock): the model bench's
    PFD-driven copy of benches/pump.sp (odtap.blocks.pump_dyn_deck), run here, UP's and DN's mean
    width at VDD/2 over its cycles 1 and 2.
@@ -130,7 +136,8 @@ KICK_EDGE, KICK_TOP = 5e-12, 10e-12     # s, a kick's rise (and fall) and flat t
 CANCEL_TOL = 0.05         # |s(+q) + s(-q)| against the node's largest s(+q) - s(-q)
 RATIO_TOL = 0.05          # s(+2q) / (s(+q) - s(-q)) within 1 +- this
 TWIN_TOL = 1e-15          # s, kicked run and twin before the first kick or step
-STEP_I = 5e-6             # A, the bias lines' current steps
+STEP_I = {"vbn": 10e-6, "vbp": 5e-6}   # A, the bias lines' current steps (3., above: VBN's
+                          # level at 5 uA sat too close to the floor at ff_cold)
 STEP_HOLD = 5             # cycles each level is held (launches 3 and 4 after its change read)
 STEP_FIRST = 4            # the cycle of the first change (the line from rest is settled by then)
 STEP_RAMP = 200e-12       # s, each change's ramp
@@ -781,7 +788,8 @@ def step_deck(e: dict, vlock: float, sp: dict, amp: float) -> str:
         pts, lev = ["0 0"], 0.0
         for cyc, new in sp["pwl"][key]:
             t = T0 + cyc * T + STEP_AFTER
-            pts += [f"{t:.5e} {lev * amp * STEP_I:.4e}", f"{t + STEP_RAMP:.5e} {new * amp * STEP_I:.4e}"]
+            pts += [f"{t:.5e} {lev * amp * STEP_I[key]:.4e}",
+                    f"{t + STEP_RAMP:.5e} {new * amp * STEP_I[key]:.4e}"]
             lev = new
         src.append(f"I{name} 0 {node} pwl({' '.join(pts)})")
     src.append(align_source([T0 + (cyc + j) * T + 0.15e-9 for _, _, cyc in sp["levels"] for j in (3, 4)]))
@@ -833,7 +841,7 @@ def step_figures(rec: Record, twin: Record, sp: dict) -> dict:
         odd = (x["dD"] + y["dD"]) - (a * (x["dn"] + y["dn"]) + b * (x["dp"] + y["dp"]))
         share = abs(odd) / abs(d["dD"])
         worst = max(worst, share)
-        # printed, not a gate: at 5 uA it is mostly the curvature of D in the bias (4.0 % at tt,
+        # printed, not a gate: with 5 uA on both lines it is mostly the curvature of D in the bias (4.0 % at tt,
         # 7.6 % at ss_hot at 84c723e, the same in both read launches), which the + and -
         # difference removes from a and b to the second order; the floor is the spread below
     # the floor: each read launch's change of D less what its own VBN and VBP moves explain,
