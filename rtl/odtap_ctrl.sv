@@ -38,9 +38,11 @@
 //   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
 //   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
 //   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
-//   start, is about 0.45 to 4.2 ns at tt and 0.43 to 3.5 ns at ff_cold; ss_hot's was not
-//   measured. (The run's deck, and whether its line was the schematic or the extracted one, are
-//   not in this repository: the figures cannot be remade from it yet, an open item.) The flow's
+//   start, is about 0.45 to 4.2 ns at tt and 0.43 to 3.5 ns at ff_cold; ss_hot's, ss_cold's and
+//   ff_hot's were not measured. (The figures came with 289605a, so the run was on a design older
+//   than e62d188, the line's floor current; no run on the present design is quoted here. The
+//   run's deck, and whether its line was the schematic or the extracted one, are not in this
+//   repository: the figures cannot be remade from it yet, an open item.) The flow's
 //   SDC must hold both ends on pfd_en against REF as output delays: a minimum output delay (a
 //   hold check) that keeps PFDEN's earliest arrival later than 0.45 ns after REF's launching edge,
 //   and a maximum output delay (a setup check) that keeps its latest arrival earlier than 3.5 ns
@@ -79,8 +81,9 @@
 //   once the line has settled (the lock decision, LOCK_CYC cycles of the one-period code with
 //   both bits low). VCTRL comes down from VRST's level, so HI clears at HI's falling threshold
 //   and LO sets at LO's falling threshold: the lock points that the loop holds lie between LO's
-//   and HI's falling thresholds (about 0.546 V and 1.141 V, odtap_vwin's header); a lock point
-//   between HI's two thresholds keeps HI high and is rejected.
+//   and HI's falling thresholds (0.5617 V and 1.1212 V at tt, odtap_vwin's header; 0.5577 to
+//   0.5930 V and 1.1148 to 1.1833 V over the five corners in the model bench's cases of 3e78275);
+//   a lock point between HI's two thresholds keeps HI high and is rejected.
 //   The detector answers in 100 to 150 ns (odtap_vwin's header), the synchroniser in two cycles
 //   more: HI clears at most 15 + 2 cycles after VCTRL has crossed its falling threshold (at 200
 //   MHz), inside the LOCK_CYC cycles that lock needs, so it delays a lock that settles just
@@ -125,90 +128,136 @@
 //   A band's first start check in a search records its code; a step whose band has shown another
 //   code is passed over without parking the band again, so each band is started at most once in a
 //   search (at the step of its code) and parked at most twice.
-//   The start grows the delay from the band's minimum D_min towards one period, which it reaches
-//   at T = x D_min: x from 1.25 to 1.75 for a start from 1000, from 0.875 to 1.25 for 1100 (under
-//   1: a start from over one period), over 1.75 for 0000. The samples place D_min alone, not how
-//   far the band reaches; the order rests on the line's measured tables. Every figure below is
-//   from `python3 scripts/search_order.py` (and `python3 scripts/search_order.py 140 240` where a
-//   reference over 200 MHz is named) at a13cad3, on tests/cases/blocks_<corner>.json as
-//   committed at c414f09 (the model bench's block benches on the blocks' schematics with the
-//   drawn line extracted, at 1ffffea); it is a static walk on the tables (model), not a run of
-//   this logic. The tables measured again with the window detector's thresholds (committed at
-//   f074df9; `python3 scripts/search_order.py` at d1c7ccf) give the same figures to the digits
-//   given here but band 00's longest delay at ss_hot, 1.71 times its minimum; the summary of
-//   what the order takes with the window check (below) is from them. From its minimum delay to
-//   VCTRL 0.5 V each of bands
-//   01, 10, 11 spans 1.95 (band 01 at ss_hot) to 2.66 (band 11 at ff_cold) times its minimum
-//   delay, band 00 only 1.65 (ss_hot) to 2.02 (ff_cold); at 1.2 V every band is 1.03 to 1.09
-//   times its minimum; adjacent bands' minimum delays lie 1.10 to 1.18 apart, the slowest's 1.40
-//   to 1.57 times the fastest's. The detector's reset time t_rst is 165 (ff_cold) to 285 ps
-//   (ss_hot).
-//   1. Bands 11, 10, 01 parked at 1000, slowest first. Their spans put a lock from 1000 (x 1.25
-//      to 1.75) inside the pump's window (0.5 to 1.2 V), so none ends pinned at its longest delay
-//      short of T. The slowest has the smallest x (under 1.25 times the two bands' ratio, 1.48 at
-//      most, when the next slower band parks at 1100 or over), which keeps its lock farthest from
-//      the window's bottom, where the line's gain and the loop's bandwidth fall.
-//   2. The bands parked at 1100, fastest first. A start from 0.8 T to T locks within 1.25 times
-//      its minimum delay, above the window when x is under the band's delay at 1.2 V over its
-//      minimum; a start from T to 8 T / 7 relies on the detector's first edge being P8's (DN
-//      first: it grows to 2 T, 1010, and fails; with P0's edge first, UP would hold it at its
-//      minimum delay with the one-period code, taken as lock). From T to T + t_rst even P8's
-//      edge first does not help: the first comparison's error, about T, reaches T - t_rst, the
-//      detector slips a period (odtap/model.py) and UP holds the line at its minimum delay with
-//      the one-period code, taken as lock. On the measured tables that happens to band 11 at
-//      ss_hot from 153 to 159 MHz and to band 10 there from 175 to 183 MHz, bands that this order
-//      never starts at those references (band 01 locks first) but a band override can. The
-//      fastest band parked at 1100 has the largest x. With no band 01..11 parked at 1000 it is
-//      band 00, or band 01 with band 00 parked at 1000 (a faster band at 0000 would put it over
-//      1.75 / 1.18 = 1.48), at x over 1.25 over the ratio of the two bands' minimum delays (1.14
-//      to 1.18).
-//   3. Band 00 parked at 1000. Its longest delay is 1.72 (ss_hot), 1.97 (tt) and 2.07 (ff_cold)
-//      times its minimum: at ss_hot under the 1.75 that a start from 4 T / 7 may need, so there it
-//      can end at its longest delay short of T, and between 0.8 T and T it shows the one-period
-//      code and is taken as locked. It comes after the bands at 1100: at ss_hot from 163 to 192
-//      MHz band 00 parks at 1000 and band 01 at 1100, and band 01 is started first.
+//   The start grows the delay from the band's minimum D_min towards one period, which it reaches at
+//   T = x D_min: x from 1.25 to 1.75 for a start from 1000, from 0.875 to 1.25 for 1100 (under 1: a
+//   start from over one period), over 1.75 for 0000. The samples place D_min alone, not how far the
+//   band reaches; the order rests on the line's measured tables. Every figure below is from
+//   `python3 scripts/search_order.py` (and `python3 scripts/search_order.py 140 240` where a
+//   reference outside 150 to 200 MHz is named) at bd1f216, on tests/cases/blocks_<corner>.json from
+//   `make model-cases` at 3e78275 (the line with its floor current, the larger loop capacitor, the
+//   window detector with a 30 mV HI hysteresis; the model bench's block benches on the blocks'
+//   schematics with the drawn line extracted), at tt, ss_hot, ff_cold, ss_cold and ff_hot, where it
+//   names no other source; it is a static walk on the tables (model), not a run of this logic. From
+//   its minimum delay to VCTRL 0.5 V each of bands 01, 10, 11 spans 2.27 (band 01 at ff_hot) to
+//   2.97 (band 11 at ff_cold) times its minimum delay, band 00 only 1.89 (ss_hot) to 2.20
+//   (ff_cold); at 1.2 V every band is 1.045 (band 00 at ss_hot) to 1.166 (band 11 at ff_cold) times
+//   its minimum; adjacent bands' minimum delays lie 1.095 (bands 10 and 11 at ff_cold) to 1.200
+//   (bands 00 and 01 at ss_cold) apart, the slowest's 1.355 (ff_hot) to 1.600 (ss_cold) times the
+//   fastest's. The detector's reset time t_rst is 165 (ff_cold) to 285 ps (ss_hot; 272 ps at
+//   ss_cold).
+//   1. Bands 11, 10, 01 parked at 1000, slowest first. Their spans put a lock from 1000 (x 1.25 to
+//      1.75) inside the pump's window (0.5 to 1.2 V), so none ends pinned at its longest delay
+//      short of T. The slowest has the smallest x (under 1.25 times the two bands' ratio, 1.46 at
+//      most, with bands 01 and 10 at ss_cold 1.167 apart, when the next slower band parks at 1100
+//      or over), which keeps its lock farthest from the window's bottom, where the line's gain and
+//      the loop's bandwidth fall.
+//   2. The bands parked at 1100, fastest first. A start from 0.8 T to T locks within 1.25 times its
+//      minimum delay, above the window when x is under the band's delay at 1.2 V over its minimum;
+//      a start from T to 8 T / 7 relies on the detector's first edge being P8's (DN first: it grows
+//      to 2 T, 1010, and fails; with P0's edge first, UP would hold it at its minimum delay with
+//      the one-period code, taken as lock). From T to T + t_rst even P8's edge first does not help:
+//      the first comparison's error, about T, reaches T - t_rst, the detector slips a period
+//      (odtap/model.py) and UP holds the line at its minimum delay with the one-period code (VCTRL
+//      at VRST's level, HI high: the window check rejects it). On the measured tables that happens
+//      to band 11 at ss_hot from 174 to 182 MHz and at ss_cold from 162 to 169 MHz, and to band 10
+//      at ss_hot from 196 MHz (to 207 MHz) and at ss_cold from 185 to 194 MHz (the script's list of
+//      references; the band from its minimum delays and t_rst). At all of them the order locks band
+//      01 first, so only a band override starts them, but at ss_cold from 190 to 194 MHz (and at
+//      ss_hot at 207 MHz), where it starts band 10 after band 01 is rejected, and band 10 fails
+//      (below). The fastest band parked at 1100 has the largest x. With no band 01..11 parked at
+//      1000 it is band 00, or band 01 with band 00 parked at 1000 (a faster band at 0000 would put
+//      it over 1.75 / 1.200 = 1.46), at x over 1.25 over the ratio of the two bands' minimum delays
+//      (1.110 at ff_hot to 1.200 at ss_cold).
+//   3. Band 00 parked at 1000. Its longest delay is 2.03 (ss_hot), 2.19 (tt), 2.20 (ss_cold), 2.23
+//      (ff_hot) and 2.26 (ff_cold) times its minimum: over the 1.75 that a start from 4 T / 7 may
+//      need at every corner, so on these tables it does not end pinned. It stays last in the first
+//      pass for a line whose band 00 spans less (1.71 times at ss_hot on the tables of f074df9, a
+//      design older than e62d188), where it can end at its longest delay short of T, and between
+//      0.8 T and T shows the one-period code with LO high (the window check rejects it; the tap
+//      samples alone took it as lock). It comes after the bands at 1100: at ss_hot from 182 to 200
+//      MHz and at ss_cold from 173 to 200 MHz band 00 parks at 1000 and band 01 at 1100, and band
+//      01 is started first.
 //   The second pass starts the bands parked at 0000, for a reference at which no band's minimum
-//   delay lies between 4 T / 7 and 8 T / 7 (at ff_cold from 150 to 162 MHz every band parks at
-//   0000). It goes slowest first: the slowest band parked at 0000 has the minimum delay nearest
-//   half a period, the start-up's condition, and locks nearest the middle of its range; a faster
-//   one would lock near or past the bottom of the pump's window or end pinned at its longest
-//   delay, which between 0.8 T and T shows the one-period code. Every band slower than the one
-//   that locks and parked at 0000 has its minimum delay between 3.43 T and 4 T, and grows to 4 T
-//   (1111), rejected.
-//   On the measured tables (f074df9), from 150 to 200 MHz, the order takes band 11 (150-167
-//   MHz), 10 (168-187) or 01 (188-200) at tt (VCTRL at lock 0.77 to 0.93 V), band 01 (150-192)
-//   or 00 (193-200) at ss_hot (0.74 to 1.12 V) and band 11 at ff_cold (0.69 to 0.86 V), none
-//   pinned and every lock inside the held window of the VCTRL window check (0.546 to 1.141 V at
-//   tt, 0.548 to 1.145 V at ss_hot and ff_cold), where the model's loop bandwidth is 1.65 to
-//   3.97 MHz (1.65 to 2.60 at ss_hot). The window rejects no band that the order starts there:
-//   the bands are those that the tap samples alone take. It parks 0 to 2 bands before the one
-//   that locks at tt, 2 to 4 at ss_hot and 0 or 4 at ff_cold, and starts no band that fails.
-//   On these tables the other orders that the script walks lock inside the window from 150 to
-//   200 MHz too, with no band pinned; the chosen order keeps its locks higher in the window at
-//   ss_hot, where the line's gain is lowest: a first pass fastest first takes band 00 there at
-//   every reference (VCTRL 0.53 to 0.78 V, bandwidth down to 1.30 MHz), slowest first with band
-//   00 among the bands at 1000 takes band 00 from 163 MHz (0.59 to 0.81 V); a first pass at 1100
-//   before 1000 takes band 10 at ss_hot from 150 to 162 MHz (the chosen order's bands above
-//   that), and at tt locks from 0.84 to 1.10 V. (On the tables measured at 38060e0, on which this
-//   order was first argued, a first pass fastest first ended pinned at ss_hot: the note "Logic: a
-//   band pinned short of one period inside the lock code's window is taken as locked".)
-//   What the order cannot tell, the window check does: a line pinned at either end with its
-//   delay inside the one-period window shows the one-period code with a window bit high and is
-//   rejected (on a line whose bands 01..11 span less than 1.75 times their minimum delay a start
-//   from 1000 could end pinned; band 00 at 1000, started when no other step locks, can). A band
-//   at 1100 with its minimum delay just under T locks over the window and is rejected, one from
-//   T to T + t_rst is held at its minimum delay with HI high and is rejected, and one from over
-//   T + t_rst relies on the detector's first edge: on the measured tables the order meets the
-//   first at ss_hot from 232 MHz (band 00 reaches one period only over the window: no band
-//   locks there, where the tap samples alone took band 00 at up to 1.42 V from 234 MHz) and
-//   neither of the others up to 240 MHz, all above the specification's 200 MHz. A band parked at 1100 through the three-period alias (minimum delay
-//   2.86 T to 3 T) locks at three periods; with the slowest band's minimum delay at most 1.57
-//   times the fastest's, every band then lies over 1.5 T, where no band can lock at one period,
-//   whatever the order.
+//   delay lies between 4 T / 7 and 8 T / 7 (at ff_cold from 150 to 182 MHz and at ff_hot from 150
+//   to 168 MHz every band parks at 0000, and band 11 locks from it). It goes slowest first: the
+//   slowest band parked at 0000 has the minimum delay nearest half a period, the start-up's
+//   condition, and locks nearest the middle of its range; a faster one would lock near or past the
+//   bottom of the pump's window or end pinned at its longest delay, which between 0.8 T and T shows
+//   the one-period code. Every band slower than the one that locks and parked at 0000 has its
+//   minimum delay between 3.43 T and 4 T, and grows to 4 T (1111), rejected.
+//   On the measured tables, from 150 to 200 MHz, the order with the window check takes band 11
+//   (150-186 MHz) or 10 (187-200) at tt (VCTRL at lock 0.85 to 1.05 V, the model's loop bandwidth
+//   2.85 to 3.71 MHz), band 10 (150-156) or 01 (157-200) at ss_hot (0.78 to 1.06 V, 2.37 to 2.92
+//   MHz), band 11 at ff_cold (0.69 to 0.87 V, 2.38 to 4.32 MHz), band 01 (150-189) or 00 (190-200)
+//   at ss_cold (0.85 to 1.11 V, 2.53 to 3.38 MHz) and band 11 at ff_hot (0.66 to 0.85 V, 3.15 to
+//   4.47 MHz): none pinned, and every lock inside the held window of the VCTRL window check (0.5617
+//   to 1.1212 V at tt, 0.5637 to 1.1253 V at ss_hot, 0.5636 to 1.1246 V at ff_cold, 0.5577 to
+//   1.1148 V at ss_cold, 0.5930 to 1.1833 V at ff_hot). At tt, ss_hot, ff_cold and ff_hot the
+//   window rejects no band that the order starts: the bands are those that the tap samples alone
+//   take. At ss_cold it does, at every reference from 190 to 200 MHz (11 rejections): band 01,
+//   started from 1100, reaches one period over the held window's top (1.12 to 1.21 V, the walk's
+//   lock points, odtap.search.search) and is rejected; band 10, parked at 1100 with its minimum
+//   delay over one period (within t_rst of it to 194 MHz), is started and fails; band 00 then locks
+//   from 1000 (0.85 to 0.90 V). The tap samples alone would take band 01 there, over the held
+//   window from 190 MHz and over the pump's window (1.2 V) at 199 and 200 MHz. The order parks 0 or
+//   1 band before the one that locks at tt (0 to 25 cycles of the logic's clock before the locking
+//   band's start check), 1 to 4 at ss_hot (25 to 100), 4 or 0 at ff_cold and at ff_hot (0 to 100)
+//   and 2 to 6 at ss_cold (50 to 406): it starts no band that fails but at ss_cold from 190 to 200
+//   MHz, where two of the six parkings are bands started that fail (bands 01 and 10). From 140 to
+//   240 MHz it takes at tt band 11 (140-186 MHz), 10 (187-207) or 01 (208-240); at ss_hot band 10
+//   (140-156), 01 (157-206) or 00 (207-240); at ff_cold band 11; at ss_cold band 10 (140-147), 01
+//   (148-189) or 00 (190-235), and none from 236 MHz; at ff_hot band 11 (140-235) or 10 (236-240).
+//   The other orders that the script walks, from 150 to 200 MHz with the window check, each against
+//   this one: slowest-1000-all (band 00 among the bands at 1000, after 01) takes the same bands at
+//   tt, ff_cold and ff_hot; fastest-first takes faster bands lower in the window at tt (0.63 to
+//   0.82 V) and ff_hot (0.66 to 0.78 V) and band 10 at ff_cold at 200 MHz; 1100-first (the bands at
+//   1100 before those at 1000) has 4, 10 and 26 starts rejected by the window at tt, ss_hot and
+//   ss_cold and locks up to 1.12, 1.12 and 1.11 V there. At ss_hot fastest-first takes band 00 from
+//   151 MHz (0.56 to 0.78 V; at 150 MHz the window rejects band 00's lock point under its bottom
+//   and band 01 locks), its bandwidth down to 1.55 MHz, near the specification's 1.5 MHz;
+//   slowest-1000-all takes band 00 from 182 MHz (0.70 to 0.95 V, 2.37 to 3.11 MHz): the same least
+//   bandwidth as this order's 2.37 MHz, with its locks farther from both ends of the held window
+//   (about 0.13 V or more, against this order's 0.07 V under the top at 200 MHz). At ss_cold this
+//   order is not the better one: slowest-1000-all (band 01 to 172 MHz, then 00; 0.78 to 0.99 V,
+//   2.39 to 3.38 MHz) and fastest-first (band 00; 0.70 to 0.90 V, 2.06 to 3.38 MHz) have no start
+//   rejected by the window and none from over one period, and keep their locks 0.12 V or more from
+//   the held window's ends, where this order locks band 01 at 189 MHz at 1.113 V (the walk's lock
+//   point), under 2 mV below the held window's top (its lock margin, odtap/search.py, is 29.3 mV to
+//   HI's rising threshold, just under 189.2 MHz), and from 190 MHz takes band 00 only after two
+//   bands started that fail (up to 406 cycles); it keeps the higher least bandwidth there (2.53 MHz
+//   against 2.39 and 2.06). So on these tables slowest-1000-all would be the better order at
+//   ss_cold, and at ss_hot by its distance from the window's ends at the same least bandwidth, and
+//   it takes the same bands as this order at tt, ff_cold and ff_hot; keeping the locks higher in
+//   the window (1 above) buys the higher least bandwidth at ss_cold alone. The logic keeps the
+//   order above. (On the tables measured at 38060e0, on which this order was first argued, a first
+//   pass fastest first ended pinned at ss_hot: the note "Logic: a band pinned short of one period
+//   inside the lock code's window is taken as locked". On the tables of f074df9, a design older
+//   than e62d188, the other orders locked inside the window too and this one kept its locks higher
+//   at ss_hot than fastest-first and slowest-1000-all.)
+//   What the order cannot tell, the window check does: a line pinned at either end with its delay
+//   inside the one-period window shows the one-period code with a window bit high and is rejected
+//   (on a line whose bands 01..11 span less than 1.75 times their minimum delay a start from 1000
+//   could end pinned; band 00 at 1000, started when no other step locks, can where it spans less,
+//   as above). A band at 1100 with its minimum delay just under T locks over the window and is
+//   rejected, one from T to T + t_rst is held at its minimum delay with HI high and is rejected,
+//   and one from over T + t_rst relies on the detector's first edge. On the measured tables the
+//   order meets all three inside the specification's 150 to 200 MHz, at ss_cold from 190 MHz: band
+//   01 locks over the window; band 10 follows from within t_rst of T (190 to 194 MHz) or from over
+//   T + t_rst (195 to 200 MHz); band 00 then locks. Over 200 MHz it meets them at ss_cold up to 207
+//   MHz as from 190, at ss_hot from 207 to 209 MHz (band 01 over the window, band 10 within t_rst
+//   at 207 MHz and over it at 208 and 209, then band 00 locks) and at ss_cold from 236 MHz, where
+//   band 00, started from 1100, reaches one period only over the held window (1.12 to 1.16 V) and
+//   band 01 is started from over T + t_rst: no band locks there (FAIL), where the tap samples alone
+//   took band 00. Up to 240 MHz it meets none of them at tt, ff_cold and ff_hot. A band parked at
+//   1100 through the three-period alias (minimum delay 2.86 T to 3 T) locks at three periods; with
+//   the slowest band's minimum delay at most 1.600 times the fastest's, every band then lies over
+//   1.5 T (over 1.78 T), where no band can lock at one period, whatever the order.
 //
 // Timing, in clk cycles (x2 reference cycles; ns at 150 / 200 MHz)
-//   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls 1.62 pF to VDD in a few ns; the rest
-//                   lets the line settle at its minimum delay.
+//   HOLD_CYC    16  (32 ref,  213 / 160 ns): VRST's PMOS pulls the loop capacitor to VDD in a few
+//                   ns (1.62 pF when this was written, a design older than e62d188; now 2.03 pF
+//                   nominal, odtap_cloop, and 1.96 to 2.48 pF on VCTRL in the cases of 3e78275);
+//                   the rest lets the line settle at its minimum delay.
 //   BAND_CYC     4  (8 ref): the band's MIM switches and the line settle.
 //   REL_CYC      4  (8 ref): VRST's switch opens, and the parked line's code passes the two
 //                   synchronising flip-flops before the start check reads it.
@@ -218,9 +267,12 @@
 //                   of the trim table) into 1.62 pF, at least 9 mV a reference cycle at 200 MHz
 //                   (12 mV at 150 MHz), so at most 130 reference cycles for the 1.2 V from VDD to
 //                   a lock near 0.6 V; SETTLE_CYC allows twice that. (This bound was worked out
-//                   for the trim table 5 5 3 0 of the schematic line; with the drawn line's table
-//                   the model bench's lock_time, this logic run on the drawn line's measured
-//                   blocks, is the check.)
+//                   for the trim table 5 5 3 0 of the schematic line and the capacitor's 1.62 pF,
+//                   a design older than e62d188; the 1.96 to 2.48 pF on VCTRL of the cases of
+//                   3e78275 alone make the slew up to 1.53 times longer, about 200 reference
+//                   cycles at the same current, inside SETTLE_CYC's 256 reference cycles. With
+//                   the drawn line's table the model bench's lock_time, this logic run on the
+//                   drawn line's measured blocks, is the check.)
 //   TRACK_CYC  255  (510 ref): longest stay in one band (its time-out: a code that keeps moving).
 //   LOCK_CYC    32  (64 ref, 427 / 320 ns): more than three time constants of the slowest loop
 //                   inside the one-period code, with both window bits low, before lock is
@@ -232,29 +284,36 @@
 //   clocks and no wire; before, at 5b977d0: timer -> band_fails -> next step -> band -> trim mux
 //   -> cp_trim, 11 gates after the launching flip-flop, 9.00 ns of the 10 ns; after, at 6ca6ba3:
 //   step_q -> state_d -> band, 9 gates, 5.41 ns; with the window check, at 8b3458d: code -> the
-//   lock decision -> timer, 9 gates, 6.17 ns, slack 3.52 ns):
+//   lock decision -> timer, 9 gates, 6.17 ns, slack 3.52 ns; runs at commits older than e62d188,
+//   whose line does not bear on them: the logic's paths are unchanged since 8b3458d but for band
+//   10's trim reset value):
 //     end_q    a step's end is decided in one cycle (band_fails) and carried out in the next
 //              from the registered record (the next step, the failed-band mask, FAIL): each step
 //              that ends without lock costs one cycle more, nothing else.
 //     cp_trim  the trim mux reads the band output's flip-flops: cp_trim takes a band's trim one
 //              cycle after band takes the band (during BAND, with VRST on and PFDEN off), and
 //              one cycle after a TRIM register is written.
-//   Lock from reset: a band parked and rejected by the start check costs 25 cycles (16 + 4 + 4,
-//   and 1 for the step's end), a step passed over for its band's recorded code none, a band
-//   started and failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands
-//   parked and rejected before the one that locks (k from 0 to 4 from 150 to 200 MHz on the
-//   measured tables, Search order): 2 + 25 k + 56 cycles plus the slew to the one-period code.
-//   The logic bench's lock cases (150, 175 and 200 MHz at tt, ss_hot and ff_cold, on the measured
-//   tables, the model; build/logic of `make logic` at the commit that brought this text) lock
-//   63 to 163 cycles after reset release (0.63 to 2.17 us), one cycle more for each band parked
-//   and rejected than at 5b977d0; with the window check (`signoff sim signoff/odtap.toml logic
-//   --out build/run-logic-vwin` at f074df9, the tables measured again) 63 to 169 cycles (0.64 to
-//   2.17 us; ss_hot at 175 MHz 169, 1.93 us, in band 01). Worst (each band parked twice at most and started once at most),
-//   eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153 + 56 = 617 cycles plus
-//   the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at TRACK_CYC instead of
-//   SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one search would take the
-//   lock past the specification's 10 us (998 cycles, 13.3 us at 150 MHz). On the measured tables
-//   the order starts no band that fails from 150 to 200 MHz (Search order).
+//   Lock from reset: a band parked and rejected by the start check costs 25 cycles (16 + 4 + 4, and
+//   1 for the step's end), a step passed over for its band's recorded code none, a band started and
+//   failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands parked before
+//   the one that locks (on the cases of 3e78275 from 150 to 200 MHz k is 0 to 4, but 6 at ss_cold
+//   from 190 MHz, two of them bands started that fail; Search order): 2 + 25 k + 56 cycles plus the
+//   slew to the one-period code, and 128 more for each band started that fails. The logic bench's
+//   lock cases (150, 175 and 200 MHz at each of the five corners, on
+//   tests/cases/blocks_<corner>.json of 3e78275, the model; `python3 benches/logic_bench.py`, the
+//   bench of `make logic`, at bd1f216, its cases' "locked N clk cycles" lines) lock after reset
+//   release in (at 150, 175 and 200 MHz) 65, 68 and 93 cycles at tt, 93, 116 and 180 at ss_hot,
+//   163, 163 and 64 at ff_cold, 114, 169 and 471 at ss_cold, 164, 65 and 65 at ff_hot: 64 to 180
+//   cycles (0.64 to 2.19 us) but at ss_cold at 200 MHz, 471 cycles (4.71 us) in band 00 after bands
+//   01 and 10 were started and failed. (Earlier runs, on designs older than e62d188: 63 to 163
+//   cycles at tt, ss_hot and ff_cold, one cycle more for each band parked and rejected than at
+//   5b977d0; with the window check, at f074df9, 63 to 169.) Worst (each band parked twice at most
+//   and started once at most), eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153
+//   + 56 = 617 cycles plus the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at
+//   TRACK_CYC instead of SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one
+//   search would take the lock past the specification's 10 us (998 cycles, 13.3 us at 150 MHz). On
+//   the cases of 3e78275 the order starts no band that fails from 150 to 200 MHz but at ss_cold
+//   from 190 MHz, two (Search order).
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
