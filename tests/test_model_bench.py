@@ -247,9 +247,12 @@ def test_bandwidths_over_lock_points():
 def test_measured_blocks_cases_load_and_lock(corner):
     """The Blocks that the model bench measured (tests/cases/blocks_<corner>.json): they load,
     name their generator, and the line bench's operating band, by its rule on these tables
-    (line_post.operating_band over the held window), is the band that the logic's search takes
-    at 200 MHz there (scripts/search_order.py on these tables; the loop bench's preset: 01 at
-    tt, 00 at ss_hot, 11 at ff_cold), and it locks a 200 MHz reference inside the window."""
+    (line_post.operating_band over the held window: the lock nearest the window's middle), is
+    01 at tt, 00 at ss_hot and 11 at ff_cold (the loop bench's preset), and it locks a 200 MHz
+    reference inside the window. That is the band that the logic's search takes at 200 MHz at
+    ff_cold alone: the search (odtap.search.search with the held window and the RTL's trims;
+    scripts/search_order.py) takes the first band of its order that locks, 10 at tt and 01 at
+    ss_hot on these tables."""
     p = CASES / f"blocks_{corner}.json"
     assert p.read_text().lstrip().startswith('{\n "generated_by": "tests/cases/make_model_cases.py')
     b = md.Blocks.from_json(p)
