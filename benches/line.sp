@@ -160,11 +160,15 @@ odtap_vcdl line bench: delay range of the four bands over the VCTRL window that 
 * inside the held window, the one whose lock VCTRL lies farthest from the held window's nearer end
 * (nearest its middle; of two equally far, the slower band). The rule reads this run's own tables,
 * no table of corners. It is not the logic's search (rtl/odtap_ctrl.sv: bands in an order set by
-* their parked tap codes at VRST's level, which this bench does not reach), but it gives the bands
-* that the search takes at 200 MHz on the model bench's measured tables (scripts/search_order.py:
-* 01 at tt, 00 at ss_hot, 11 at ff_cold), which the loop bench presets; the slowest band that
-* reaches 5 ns would be 10 at tt (its lock at 0.99 V, band 01's at 0.82 V). lock_band gives the
-* band, lock_vctrl_v its VCTRL:
+* their parked tap codes at VRST's level, which this bench does not reach). On the line before
+* the floor current (e62d188) it gave the bands that the search takes at 200 MHz on the model
+* bench's measured tables (01 at tt, 00 at ss_hot, 11 at ff_cold). On the present line it does
+* not at two corners: this bench gives 01 at tt (lock 0.818 V), 00 at ss_hot (0.779 V), 00 at
+* ss_cold, 11 at ff_hot (the runs under Runs), where the search takes 10 at tt and 01 at ss_hot
+* (scripts/search_order.py on the model bench's cases of 3e78275; the loop bench presets the
+* search's band, odtap/presets.py). Here the slowest band whose 200 MHz lock lies inside the held
+* window is the search's band at all five corners. The mismatch bench takes this rule too, and
+* signoff/pending lists the difference. lock_band gives the band, lock_vctrl_v its VCTRL:
 *   cell_delay_ps         D / 8
 *   input_stage_delay_ps  REF -> P0 (cell 0)
 *   tap_spacing_dev_ps    largest |t(P[k]) - t(P[k-1]) - D/8| over k = 1..8 (no mismatch)

@@ -8,8 +8,8 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   line, includes the sign-off header and netlist, and runs benches/loop_post.py. REF is a 200
 *   MHz pulse with 100 ps edges through a sky130_fd_sc_hd__buf_2. The run starts from a preset
 *   band (B1:B0 = BAND), trim (TRIM2:0 = TRIMCODE), COMP = 1, VRST = 0, and VCTRL set by .ic to
-*   VINIT, 0.03 to 0.04 V below the lock point, which starts the second P8 edge 178 to 187 ps
-*   late (init_error_ps, 3.6 to 3.7 % of the period; the bench keeps at least 3 %, a large error
+*   VINIT, 0.03 to 0.07 V below the lock point, which starts the second P8 edge 166 to 222 ps
+*   late (init_error_ps, 3.3 to 4.4 % of the period; the bench keeps at least 3 %, a large error
 *   that the loop must settle; the first edge crosses a line that starts at rest and is slower
 *   than the rest). The preset band and trim are the logic's at the corner (below). PFDEN is
 *   released half a period after the first REF edge, so the detector's first comparison is P8's
@@ -18,17 +18,21 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21 is the edge from which the
 *   phase error has settled at that corner from that start, plus 4 as margin. Settling (the
 *   phase error within 0.2 ps of the mean of the last 20 from edge k on) measured on this deck
-*   run longer (`signoff sim signoff/odtap.toml loop --corner C` on the deck of 0a4e5fc with 100
-*   / 120 / 80 cycles; schematic blocks, the line extracted from its layout): from edge 54 at
-*   tt, 80 at ss_hot, 41 at ff_cold; so NCYC = 79 / 105 / 66 (120 at every corner before). The
-*   error's last tenths of a ps decay with a time constant of about 7 cycles at tt, 11 at ss_hot
-*   and 3 at ff_cold, so the judged mean lies 0.04 / 0.06 / 0.01 ps above the longer runs' (the
-*   post script run on each longer run cut at NCYC cycles).
+*   run longer from the preset's start (`signoff sim signoff/odtap.toml loop --corner C --at
+*   band=B --at trimcode=K --at vinit=V --at ncyc=N`, N = 100 to 150, at 9e86501, ss_hot's at
+*   3e78275 with the same circuits; schematic blocks, the line extracted from its layout): from
+*   edge 61 at tt, 70 at ss_hot, 38 at ff_cold, 83 at ss_cold, 42 at ff_hot; so NCYC = 86 / 95 /
+*   63 / 108 / 67 (odtap/presets.py names each run). On the line before its floor current
+*   (e62d188) and the larger loop capacitor (9e86501), the same rule gave 79 / 105 / 66 at tt /
+*   ss_hot / ff_cold.
 *   Cost: CPU time of the whole `signoff sim signoff/odtap.toml loop --corner C` at 9ad2933 (tt),
 *   6a2e33a (ss_hot), 0a4e5fc (ff_cold; each the count of this deck), beside 9 to 12 other
 *   simulations on 8 cores: 27.6 / 35.3 / 25.2 minutes. Side by side on 16-cycle runs at tt this
 *   deck's cycle costs 15 % less than the deck before it (5b977d0, 120 cycles at every corner),
-*   so a corner costs 0.56 / 0.74 / 0.47 of what it did.
+*   so a corner costs 0.56 / 0.74 / 0.47 of what it did. On the present design a 24-cycle run at
+*   tt (--at ncyc=24, at 55ec3b7 with these presets) took 417 s of CPU beside 6 to 9 other
+*   simulations, about 0.29 CPU-minutes a cycle, so the five presets' 419 cycles cost about 2
+*   CPU-hours a CI run.
 *   The static controls (B1:B0, TRIM2:0, COMP, VRST) are DC levels, each through a resistor of a
 *   sky130_fd_sc_hd__buf_1's output resistance (a real source impedance that costs nothing while
 *   it stays still); PFDEN, which switches, comes through a buf_1. Each tap sample Q0..Q3 drives
@@ -56,26 +60,28 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 * spe_ps, period_dev_ps, duty_pct, power_mw, ref_spur_dbc, and reader figures.
 * This deck prints tap_code: the tap samplers' Q3..Q0 at the run's end (12 = 1100, one period).
 * Method: trap, maximum step 6.25 ps (edges are timed), the KLU solver (13% faster here, with
-* the same edge times to 0.01 ps on a 16-cycle run at tt). Only the vectors that are read are
+* the same edge times to 0.01 ps on a 16-cycle run at tt). A 12.5 ps maximum step took 37 % less
+* CPU on the same 24-cycle run at tt (264 against 417 s), but moved init_error_ps by 4.1 ps
+* (169.7 against 165.6), spe_ps by 1.4 ps and det_in_skew_ps by 0.13 ps, so the step stays. Only the vectors that are read are
 * saved (.save): every edge time the same to the last digit on a 16-cycle run at tt.
 * ------------------------------------------------------------------------------------------
 .include circuits/odtap_core.spice
 
 .param tref = 5n
-.param ncyc = 79
+.param ncyc = 86
 .param tstop = {ncyc*tref}
 * Preset: the band and trim that the logic's search locks for a 200 MHz reference at the corner,
 * the VCTRL start (vinit) and the cycle count, set by benches/loop_bench.py from odtap/presets.py
-* by the corner's conditions (the runs that chose each preset are named there: band 01 (trim 3) at
-* tt, 00 (7) at ss_hot, 11 (0) at ff_cold; a VCTRL start 0.031, 0.042 and 0.028 V below this
-* bench's lock points, vctrl_lock_v 0.8158, 0.7772, 0.8584 V in the settling runs named above,
-* whose init_error_ps read 179.7, 178.0 and 186.5 ps there). ngspice's .param sees neither the
-* temperature nor the process, so the deck holds no table of corners: the defaults below are the
-* typical corner's preset, for a run of this deck by hand. At ss_cold and ff_hot no run has chosen
-* a preset yet: odtap/presets.py holds provisional ones (ss_hot's and ff_cold's values) and says so.
-.param band = 1
-.param trimcode = 3
-.param vinit = 0.785
+* by the corner's conditions (the runs that chose each preset are named there: band 10 (trim 1)
+* at tt, 01 (3) at ss_hot, 11 (0) at ff_cold and ff_hot, 00 (7) at ss_cold; a VCTRL start 0.036,
+* 0.065, 0.032, 0.037 and 0.032 V below this bench's lock points, vctrl_lock_v 0.9760, 1.0550,
+* 0.8673, 0.8973 and 0.8473 V in the settling runs named above, whose init_error_ps read 165.6,
+* 192.4, 222.4, 197.6 and 176.9 ps there). ngspice's .param sees neither the temperature nor the
+* process, so the deck holds no table of corners: the defaults below are the typical corner's
+* preset, for a run of this deck by hand.
+.param band = 2
+.param trimcode = 1
+.param vinit = 0.94
 * COMP: 1 (the default) runs the mismatch-compensated pump, 0 the fallback plain pump with
 * mirrored sources (`signoff sim signoff/odtap.toml loop --corner C --at comp=0`, make
 * loop-fallback-C); nothing else in the deck changes with it. A 0 is held through the buffer's nfet.

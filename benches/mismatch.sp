@@ -47,7 +47,10 @@ odtap_vcdl mismatch bench: tap spacing of the locked line, one mismatch sample a
 *   Band: the band whose 200 MHz lock lies nearest the middle of VCTRL's window (0.85 V, the
 *   middle of odtap_cp's 0.50..1.20 V), the line bench's rule for its operating band (the lock
 *   farthest from the held window's nearer end; the held window's middle lies within 5 mV of
-*   0.85 V at tt, ss_hot and ff_cold), taken on the sample's own line with no table of corners
+*   0.85 V at tt, ss_hot and ff_cold). On the line with its floor current (e62d188 on) this is
+*   not the band that the logic's search takes at 200 MHz at tt (01 here, 10 there) and ss_hot
+*   (00 here, 01 there): the line bench's header, and signoff/pending. The band is
+*   taken on the sample's own line with no table of corners
 *   or supplies: coarse probes, transients of 18.5 ns at a 25 ps maximum step (the line's D
 *   within about 0.5 % of the 6.25 ps one; the tables in notes/ci-run-time.md), time the edge
 *   of REF's second rise (8 ns) at VCTRL = 0.85 V, band by band from 01 towards the period (up

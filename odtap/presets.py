@@ -63,49 +63,52 @@ class Preset:
 
 
 # ---- typed-in presets -------------------------------------------------------------------------
-# tt, ss_hot and ff_cold: the band and trim that the logic's search locks for 200 MHz on the drawn
-# line, from the agreement bench's run of the RTL against the model with the drawn line's measured
-# blocks (`signoff sim signoff/odtap.toml agreement --corner C` at 8e6176a): band 01 (trim 3) at
-# tt, 00 (7) at ss_hot, 11 (0) at ff_cold. vinit 0.031, 0.042 and 0.028 V below the loop bench's
-# lock points vlock (vctrl_lock_v 0.8158, 0.7772, 0.8584 V), and the settling edges 54, 80, 41,
-# in the settling runs `signoff sim signoff/odtap.toml loop --corner C` on the deck of 0a4e5fc with
-# 100 / 120 / 80 cycles (schematic blocks, the line extracted from its layout); their
-# init_error_ps read 179.7, 178.0 and 186.5 ps. slope: the line bench's gain at the lock point
-# (odtap_vcdl's header). These are the values that benches/loop.sp held as brace expressions on
-# the supply until the loop bench told corners by their conditions.
+# The band and trim are those that the logic's search locks for 200 MHz at the corner (the model
+# bench's search_band_200 and the RTL's trim table, `signoff sim signoff/odtap.toml model --corner
+# C` at 9e86501: band 10 at tt, 01 at ss_hot, 11 at ff_cold and ff_hot, 00 at ss_cold). vinit lies
+# 30 to 65 mV under the loop's lock point vlock, so that the second P8 edge starts at least 3 % of
+# the period late (init_error_ps); vlock and the settling edge come from a longer run of the loop
+# bench from that start (`signoff sim signoff/odtap.toml loop --corner C --at band=B --at
+# trimcode=K --at vinit=V --at ncyc=N` at 9e86501, ss_hot's at 3e78275 with the same circuits,
+# N = 100 to 150; the phase error stays within
+# 0.2 ps of the mean of its last 20 from the settling edge on); slope: the line's dD/dVCTRL at vlock
+# on the model bench's line table of the same commit.
 PRESETS = (
-    # tt: band, trim from the agreement run at 8e6176a; vinit, vlock, settled from the settling
-    # run at tt on 0a4e5fc (100 cycles); the 150 MHz start a guess from the line bench's band 01
-    # tuning, moved as the extracted line's 200 MHz point is (the jitter bench's table before)
-    Preset("tt", 27, 1.8, band=1, trim=3, vinit=0.785, ncyc=79, vlock=0.8158, slope=-5.9e-9,
-           settled=54, starts=((150, 0.66, -8.0e-9),),
-           chosen="band and trim: `signoff sim signoff/odtap.toml agreement --corner tt` at 8e6176a; "
-                  "vinit, vlock, ncyc: `signoff sim signoff/odtap.toml loop --corner tt` on the deck of "
-                  "0a4e5fc with 100 cycles"),
-    # ss_hot: band, trim from the agreement run at 8e6176a; vinit, vlock, settled from the
-    # settling run at ss_hot on 0a4e5fc (120 cycles)
-    Preset("ss", 125, 1.71, band=0, trim=7, vinit=0.735, ncyc=105, vlock=0.7772, slope=-4.0e-9,
-           settled=80,
-           chosen="band and trim: `signoff sim signoff/odtap.toml agreement --corner ss_hot` at 8e6176a; "
-                  "vinit, vlock, ncyc: `signoff sim signoff/odtap.toml loop --corner ss_hot` on the deck "
-                  "of 0a4e5fc with 120 cycles"),
-    # ff_cold: band, trim from the agreement run at 8e6176a; vinit, vlock, settled from the
-    # settling run at ff_cold on 0a4e5fc (80 cycles)
-    Preset("ff", -40, 1.89, band=3, trim=0, vinit=0.83, ncyc=66, vlock=0.8584, slope=-6.7e-9,
-           settled=41,
-           chosen="band and trim: `signoff sim signoff/odtap.toml agreement --corner ff_cold` at 8e6176a; "
-                  "vinit, vlock, ncyc: `signoff sim signoff/odtap.toml loop --corner ff_cold` on the deck "
-                  "of 0a4e5fc with 80 cycles"),
-    # ss_cold: PROVISIONAL, no run chose these yet: ss_hot's values (the same process and supply)
-    Preset("ss", -40, 1.71, band=0, trim=7, vinit=0.735, ncyc=105, vlock=0.7772, slope=-4.0e-9,
-           provisional=True,
-           chosen="provisional: no run chose these yet; ss at 125 C's values (the same process and "
-                  "supply)"),
-    # ff_hot: PROVISIONAL, no run chose these yet: ff_cold's values (the same process and supply)
-    Preset("ff", 125, 1.89, band=3, trim=0, vinit=0.83, ncyc=66, vlock=0.8584, slope=-6.7e-9,
-           provisional=True,
-           chosen="provisional: no run chose these yet; ff at -40 C's values (the same process and "
-                  "supply)"),
+    # tt: band 10, trim 1; from 0.94 V (init_error_ps 165.6) the 120-cycle run settled from edge 61
+    # and locked at 0.9760 V; the 150 MHz start: band 10's lock point on the model bench's line
+    # table at tt (0.749 V, dD/dV -11.4 ns/V)
+    Preset("tt", 27, 1.8, band=2, trim=1, vinit=0.94, ncyc=86, vlock=0.9760, slope=-4.72e-9,
+           settled=61, starts=((150, 0.749, -11.4e-9),),
+           chosen="`signoff sim signoff/odtap.toml loop --corner tt --at band=2 --at trimcode=1 --at "
+                  "vinit=0.94 --at ncyc=120` at 9e86501; band and trim: the model bench at tt at 9e86501"),
+    # ss_hot: band 01, trim 3; from 0.99 V (init_error_ps 192.4) the 115-cycle run settled from
+    # edge 70 and locked at 1.0550 V
+    Preset("ss", 125, 1.71, band=1, trim=3, vinit=0.99, ncyc=95, vlock=1.0550, slope=-2.77e-9,
+           settled=70,
+           chosen="`signoff sim signoff/odtap.toml loop --corner ss_hot --at band=1 --at trimcode=3 "
+                  "--at vinit=0.99 --at ncyc=115` at 3e78275 (the circuits of 9e86501); band and trim: "
+                  "the model bench at ss_hot at 9e86501"),
+    # ff_cold: band 11, trim 0; from 0.835 V (init_error_ps 222.4) the 100-cycle run settled from
+    # edge 38 and locked at 0.8673 V
+    Preset("ff", -40, 1.89, band=3, trim=0, vinit=0.835, ncyc=63, vlock=0.8673, slope=-7.12e-9,
+           settled=38,
+           chosen="`signoff sim signoff/odtap.toml loop --corner ff_cold --at band=3 --at trimcode=0 "
+                  "--at vinit=0.835 --at ncyc=100` at 9e86501; band and trim: the model bench at "
+                  "ff_cold at 9e86501"),
+    # ss_cold: band 00, trim 7; from 0.86 V (init_error_ps 197.6) the 150-cycle run settled from
+    # edge 83 and locked at 0.8973 V
+    Preset("ss", -40, 1.71, band=0, trim=7, vinit=0.86, ncyc=108, vlock=0.8973, slope=-5.33e-9,
+           settled=83,
+           chosen="`signoff sim signoff/odtap.toml loop --corner ss_cold --at band=0 --at trimcode=7 "
+                  "--at vinit=0.86 --at ncyc=150` at 9e86501; band and trim: the model bench at "
+                  "ss_cold at 9e86501"),
+    # ff_hot: band 11, trim 0; from 0.815 V (init_error_ps 176.9) the 100-cycle run settled from
+    # edge 42 and locked at 0.8473 V
+    Preset("ff", 125, 1.89, band=3, trim=0, vinit=0.815, ncyc=67, vlock=0.8473, slope=-6.05e-9,
+           settled=42,
+           chosen="`signoff sim signoff/odtap.toml loop --corner ff_hot --at band=3 --at trimcode=0 "
+                  "--at vinit=0.815 --at ncyc=100` at 9e86501; band and trim: the model bench at "
+                  "ff_hot at 9e86501"),
 )
 
 

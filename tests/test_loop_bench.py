@@ -98,7 +98,7 @@ def test_main_writes_the_deck_and_prints_the_figures(run, capsys):
     assert out == ["tap_code = 12", "spe_ps = 1.5", "locked = 1"]
     deck = (d / "run.sp").read_text()
     assert deck.splitlines()[1:3] == [f".include {d / 'header.spice'}", f".include {d / 'cells.spice'}"]
-    for line in (".param band=1", ".param trimcode=3", ".param vinit=0.785", ".param ncyc=16"):
+    for line in (".param band=2", ".param trimcode=1", ".param vinit=0.94", ".param ncyc=16"):
         assert f"\n{line}\n" in deck
     rec = json.loads((d / "loop_bench.json").read_text())
     assert rec["process"] == "tt" and rec["at"] == {"ncyc": "16.0"} and rec["params"]["ncyc"] == "16"

@@ -202,7 +202,7 @@ def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
     assert params["step_ps"] == 0 and all(params["step_cycle"] > n for n in counts)
     assert ".param ncyc=90\n" in text and ".param vinit=0.7123\n" in text
     assert ".param step_ps=300\n" in text and ".param step_cycle=45\n" in text
-    assert ".param band = 1\n" in text            # a setting not given keeps loop.sp's own line
+    assert ".param band = 2\n" in text            # a setting not given keeps loop.sp's own line
     assert ".subckt odtap_core" in text and ".include circuits/odtap_core.spice" not in text
     assert text.count("\n.end\n") == 1
     assert "\ntran 6.25p $&tstop 0 12.5p\n" in text

@@ -57,22 +57,21 @@ def test_every_locked_corner_has_a_preset():
 
 
 def test_known_presets_and_the_two_that_share_a_supply():
-    assert (at("tt").band, at("tt").trim, at("tt").vinit, at("tt").ncyc) == (1, 3, 0.785, 79)
-    assert (at("ss_hot").band, at("ss_hot").trim, at("ss_hot").vinit, at("ss_hot").ncyc) == (0, 7, 0.735, 105)
-    assert (at("ff_cold").band, at("ff_cold").trim, at("ff_cold").vinit, at("ff_cold").ncyc) == (3, 0, 0.83, 66)
+    assert (at("tt").band, at("tt").trim, at("tt").vinit, at("tt").ncyc) == (2, 1, 0.94, 86)
+    assert (at("ss_hot").band, at("ss_hot").trim, at("ss_hot").vinit, at("ss_hot").ncyc) == (1, 3, 0.99, 95)
+    assert (at("ff_cold").band, at("ff_cold").trim, at("ff_cold").vinit, at("ff_cold").ncyc) == (3, 0, 0.835, 63)
+    assert (at("ss_cold").band, at("ss_cold").trim, at("ss_cold").vinit, at("ss_cold").ncyc) == (0, 7, 0.86, 108)
+    assert (at("ff_hot").band, at("ff_hot").trim, at("ff_hot").vinit, at("ff_hot").ncyc) == (3, 0, 0.815, 67)
     # ff at -40 C and at 125 C have the same supply: the temperature tells them apart
     cold, hot = ps.preset("ff", -40, 1.89), ps.preset("ff", 125, 1.89)
-    assert cold is not hot and not cold.provisional and hot.provisional
+    assert cold is not hot and (cold.vinit, cold.vlock) != (hot.vinit, hot.vlock)
     assert ps.preset("ss", 125, 1.71) is not ps.preset("ss", -40, 1.71)
     # within the tolerances, the same preset
     assert ps.preset("tt", 27.2, 1.8004) is at("tt")
 
 
-def test_provisional_presets_say_so():
-    for name in ("ss_cold", "ff_hot"):
-        p = at(name)
-        assert p.provisional and p.chosen.startswith("provisional: no run chose") and p.settled is None
-    for name in ("tt", "ss_hot", "ff_cold"):
+def test_every_preset_names_the_run_that_chose_it():
+    for name in CORNERS:
         p = at(name)
         assert not p.provisional and "signoff sim" in p.chosen and p.settled is not None
 
@@ -111,22 +110,23 @@ def test_a_preset_out_of_range_or_twice_fails():
 def test_loop_counts_judge_only_settled_cycles():
     """The loop bench judges the last 20 of its tracked edges k = 0 .. ncyc - 2, from k = ncyc - 21:
     that edge lies 4 edges after the one from which the longer run settled."""
-    for name in ("tt", "ss_hot", "ff_cold"):
+    for name in CORNERS:
         p = at(name)
         assert p.ncyc == ps.settled_cycles(p.settled)
         assert p.ncyc - 1 - ps.JUDGED == p.settled + ps.MARGIN
-    assert ps.settled_cycles(54) == 79 and ps.settled_cycles(80) == 105
+    assert ps.settled_cycles(61) == 86 and ps.settled_cycles(83) == 108
     # a count one cycle short fails the rule
     assert 78 - 1 - ps.JUDGED < 54 + ps.MARGIN
 
 
 def test_search_start():
     tt = at("tt")
-    assert ps.search_start(tt, 200) == (0.8158, -5.9e-9)
-    assert ps.search_start(tt, 150) == (0.66, -8.0e-9)
-    assert ps.search_start(tt, 175) == (0.8158, -5.9e-9)      # no typed start there: 200 MHz's
-    assert ps.search_start(at("ss_hot"), 150) == (0.7772, -4.0e-9)
-    assert ps.search_start(at("ff_cold"), 200) == (0.8584, -6.7e-9)
+    assert ps.search_start(tt, 200) == (0.976, -4.72e-9)
+    assert ps.search_start(tt, 150) == (0.749, -11.4e-9)
+    assert ps.search_start(tt, 175) == (0.976, -4.72e-9)      # no typed start there: 200 MHz's
+    assert ps.search_start(at("ss_hot"), 150) == (1.055, -2.77e-9)
+    assert ps.search_start(at("ff_cold"), 200) == (0.8673, -7.12e-9)
+    assert ps.search_start(at("ff_hot"), 200) == (0.8473, -6.05e-9)
 
 
 # ---- the benches use the same presets ----------------------------------------------------------
@@ -159,7 +159,7 @@ def test_the_benches_take_the_same_preset():
 def test_the_check_sees_a_preset_that_differs():
     # a jitter circuit given another band does not match the loop bench's deck
     p = at("ss_hot")
-    net, _ = jb.loop_circuit(dataclasses.replace(p, band=1))
+    net, _ = jb.loop_circuit(dataclasses.replace(p, band=(p.band + 1) % 4))
     assert f"\n.param band={p.band}\n" not in net
 
 
@@ -189,9 +189,26 @@ def operating_band_of_cases(corner: str) -> int:
     return line_post.operating_band(lock5, lo, hi)
 
 
-def test_loop_preset_is_the_operating_band_and_mismatch_keys_nothing_by_the_supply():
-    for corner in sorted(p.stem[len("blocks_"):] for p in (ROOT / "tests" / "cases").glob("blocks_*.json")):
-        assert at(corner).band == operating_band_of_cases(corner), corner
+def search_band_of_cases(corner: str) -> int:
+    """The band that the logic's search (odtap.search, the RTL's trims) locks at 200 MHz on
+    tests/cases/blocks_<corner>.json, with the held window of the record's own thresholds."""
+    from odtap import model as md
+    from odtap import search as srch
+    b = md.Blocks.from_json(ROOT / "tests" / "cases" / f"blocks_{corner}.json")
+    return srch.search(b, 5e-9, window=b.held_window(), trims=md.band_trims()).band
+
+
+def test_loop_preset_is_the_search_band_and_mismatch_keys_nothing_by_the_supply():
+    """The loop's preset band and trim are the logic's at 200 MHz on the measured cases. The line
+    bench's operating band (nearest the window's middle) is not, at tt and ss_hot (signoff/pending,
+    mismatch.band_rule): the test prints both."""
+    from odtap import model as md
+    cases = sorted(p.stem[len("blocks_"):] for p in (ROOT / "tests" / "cases").glob("blocks_*.json"))
+    assert sorted(cases) == sorted(CORNERS)
+    for corner in cases:
+        print(corner, "search", search_band_of_cases(corner), "line bench's rule", operating_band_of_cases(corner))
+        assert at(corner).band == search_band_of_cases(corner), corner
+        assert at(corner).trim == md.band_trims()[at(corner).band], corner
     text = (ROOT / "benches" / "mismatch.sp").read_text()
     assert not re.search(r"^\.param .*\{[^}]*\bvdd\b[^}]*\?", text, re.M), \
         "mismatch.sp chooses by the supply"
