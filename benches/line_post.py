@@ -85,7 +85,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from odtap.blocks import (NODES, RAMP_T0, HopSpanError, bias_lag, effective_vctrl,  # noqa: E402
-                          follow, hop_curves, loss_report, tag_losses, unread_bottom_report)
+                          follow, hop_curves, loss_report, netlist_cap_size, tag_losses,
+                          unread_bottom_report)
 from odtap.measure import MeasureError, column, crossings, read_wrdata  # noqa: E402
 from odtap.model import VCTRL_HI, VCTRL_LO, band_trims  # noqa: E402
 
@@ -100,8 +101,14 @@ GRID = np.round(np.arange(VCTRL_LO, VCTRL_HI + 1e-9, 0.005), 4)   # the pump's w
 KNEE_SHARE = 1.25 / 16           # the knee copy MPK's nominal share of I_line in VDDL's current
 TRIM_CODE = band_trims()          # TRIM2:0 for bands 0..3: the logic's reset values, read from the RTL
 REF_MHZ = (150, 175, 200)        # the reference frequencies whose lock points the estimate takes
-C_LOOP_UM2 = 2 * 20.15 ** 2      # odtap_cloop: two 20 x 20 um MIM (0.15 um of edge each way), for
-#                                  the density printed beside the measured capacitance
+CLOOP_SPICE = Path(__file__).resolve().parents[1] / "circuits" / "odtap_cloop.spice"
+
+
+def cloop_area_um2(path: Path = CLOOP_SPICE) -> float:
+    """odtap_cloop's MIM area, m x w x l um2 of its cap_mim_m3_1 (read from the schematic), for the
+    density printed beside the measured capacitance."""
+    w, l, m = netlist_cap_size(path)
+    return m * w * l
 C_PUMP = 0.1e-12                 # F, the pump's inputs on VCTRL (odtap_cp's header)
 PROBE_DV_MIN = 0.5               # V, the capacitor probe's ramp must span at least this
 C_PROBE_RANGE = (0.5e-12, 5e-12)  # F, a capacitance outside this is a garbled probe, not odtap_cloop
@@ -453,7 +460,7 @@ def figures(run: Path, vwin_run: Path, table_dir: Path) -> int:
     # odtap_cloop as this run measured it
     c = c_cloop + C_PUMP
     print(f"c_cloop_pf = {c_cloop * 1e12:.4f}")
-    print(f"mim_ff_per_um2 = {c_cloop * 1e15 / C_LOOP_UM2:.4f}")
+    print(f"mim_ff_per_um2 = {c_cloop * 1e15 / cloop_area_um2():.4f}")
     bws = []
     for b, bd in enumerate(bands):
         for f, (v, gain) in lock_points(bd["Dh"], bd["dDh"], hgrid).items():

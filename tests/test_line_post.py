@@ -412,3 +412,14 @@ def test_unread_bottom_report_needs_losses_and_a_short_hop():
     assert bl.unread_bottom_report(bl.HopSpanError(3, 0.49, 1.1), [x], 3, 5e-9) is None   # the top
     msg = bl.unread_bottom_report(err, [x], 3, 5e-9)
     assert "band 3 (B1:B0 = 11)" in msg and "0.511 V" in msg and "cell 3" in msg and "5.00 ns" in msg
+
+
+def test_cloop_area_is_read_from_the_schematic(tmp_path):
+    from odtap.blocks import BenchError
+    assert lp.cloop_area_um2() == pytest.approx(2 * 22.35 * 22.35)
+    toy = tmp_path / "c.spice"
+    toy.write_text(".subckt odtap_cloop TOP VSS\nXC1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=5 m=3\n.ends\n")
+    assert lp.cloop_area_um2(toy) == pytest.approx(150.0)
+    toy.write_text(".subckt odtap_cloop TOP VSS\nC1 TOP VSS 1p\n.ends\n")
+    with pytest.raises(BenchError):
+        lp.cloop_area_um2(toy)
