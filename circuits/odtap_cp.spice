@@ -10,9 +10,12 @@
 * VCTRL window (a design constant that the line and pump benches use)
 *   VCTRL_LO = 0.50 V, VCTRL_HI = 1.20 V: the range in which the pump holds its currents to its
 *   reference. The reference follows the line (odtap_vcdl's IREF), so Icp itself varies over the
-*   window by design (about 9 to 170 uA at code 4 over the corners); what the pump holds is
-*   Icp / I_ref and the compensated match of the sink to the source (pump bench figures
-*   iup_ref_dev_pct, idn_ref_dev_pct and mismatch_comp_worst_pct, below).
+*   window by design (the source current about 4 to 91 uA at code 0 and 12 to 237 uA at code 7
+*   over the window and the five corners: the model bench's pump tables at 9e86501, run folders
+*   /work/runs/model2-C; about 9 to 170 uA at code 4 and three corners at 3320cfe, before the
+*   line's floor current); what the pump holds is Icp / I_ref and the compensated match of the
+*   sink to the source (pump bench figures iup_ref_dev_pct, idn_ref_dev_pct and
+*   mismatch_comp_worst_pct, below).
 *
 * Topology
 *   Reference: odtap_vcdl's IREF sinks I_ref from the PMOS diode MPB (10 units); I_ref follows
@@ -26,39 +29,60 @@
 *   LSB): Icp = (4 + code) / 10 * I_ref. A unit that is trimmed off has its gate held at VDD
 *   (PMOS) or VSS (NMOS) and its gate net cut from the bias by a transmission gate. The main pump
 *   and the replica share the gate nets, so both follow the code.
-*   Trim per band (the logic's register reset values, TRIM2:0):
+*   Trim per band (the logic's register reset values, TRIM2:0; rtl/odtap_ctrl.sv's TRIM_RESET_B*):
 *     band B1:B0   00   01   10   11
-*     code          7    3    2    0
-*   From the drawn line. A first table, 7 3 1 0, came from the line bench's bandwidth estimates on
-*   its extracted netlist (`signoff run signoff/vcdl.toml` at 2884a9d, the pump's nominal mirror).
-*   The model bench, with the pump currents it measures (`signoff sim signoff/odtap.toml model
-*   --corner C` at 86ef5f8 with the tree's changes, the table 7 3 1 0), gave these bandwidth
-*   ranges over every band's lock points from 150 to 200 MHz (the table 7 3 1 0 then):
+*     code          7    3    1    0
+*   Since 9e86501 (band 10 from 2 to 1, with odtap_cloop 1.25 times larger): the line of e62d188
+*   (its floor current and 1.2 times larger band capacitors, drawn at 65a83b4) raised the loop
+*   gain at every band's lock points, and the table 7 3 2 0 with the 1.62 pF capacitor put
+*   bandwidth_high over 5 MHz at tt, ff_cold and ff_hot (notes/loop-bandwidth-five-corners.md).
+*   The model bench at 9e86501 (`signoff sim signoff/odtap.toml model --corner C --out
+*   /work/runs/model2-C`; the blocks' schematics with the drawn line extracted, the model; each
+*   band's b<b>_bw_min_mhz..b<b>_bw_max_mhz over the lock points from 150 to 200 MHz that the
+*   loop holds, between LO's and HI's falling thresholds as the bench measures them, with the
+*   count of held points of the 36 references in brackets):
+*     band (code)  tt               ss_hot           ff_cold          ss_cold          ff_hot
+*     00 (7)       1.84..3.03 (15)  1.55..3.11 (35)  - (0)            2.06..3.38 (36)  - (0)
+*     01 (3)       2.19..3.97 (36)  2.50..2.92 (36)  1.77..3.46 (22)  2.53..3.13 (29)  3.83..4.46 (8)
+*     10 (1)       2.54..3.71 (36)  1.90..2.44 (21)  2.02..3.91 (36)  2.44..2.57 (9)   2.87..4.76 (31)
+*     11 (0)       2.85..3.13 (34)  1.77..1.84 (3)   2.38..4.32 (36)  - (0)            3.15..4.47 (36)
+*     held window  0.5617..1.1212   0.5637..1.1253   0.5636..1.1246   0.5577..1.1148   0.5930..1.1833 V
+*   bw_min_mhz..bw_max_mhz 1.84..3.97 / 1.55..3.11 / 1.77..4.32 / 2.06..3.38 / 2.87..4.76 MHz at
+*   tt / ss_hot / ff_cold / ss_cold / ff_hot, inside the specification's 1.5 to 5 MHz; the least
+*   margins are band 00 at ss_hot (at the top code) and band 10 at ff_hot.
+*   Before e62d188 (the line with its resistor minimum current, odtap_cloop at 2 x 20 x 20 um,
+*   1.62 pF; three corners), the tables were these. A first table, 7 3 1 0, came from the line
+*   bench's bandwidth estimates on the drawn line's extracted netlist (`signoff run
+*   signoff/vcdl.toml` at 2884a9d, the pump's nominal mirror). The model bench, with the pump
+*   currents it measures (`signoff sim signoff/odtap.toml model --corner C` at 86ef5f8 with the
+*   tree's changes, the table 7 3 1 0), gave these bandwidth ranges over every band's lock points
+*   from 150 to 200 MHz:
 *     band (code)   tt           ss_hot       ff_cold
 *     00 (7)        1.28..3.06   1.29..2.57   1.49..1.77
 *     01 (3)        2.27..3.57   1.49..2.39   1.06..3.56
 *     10 (1)        2.33..3.14   1.21..1.79   2.23..3.57
 *     11 (0)        1.97..2.76   -            2.38..3.93
 *   Scaled to each code (g about in proportion to 4 + code), the codes whose ranges lie best
-*   inside 1.5..5 MHz are 7, 5, 2, 0: band 00 already has the top code; band 01 at 5 spans
-*   1.36..4.59 (6 would pass 5 MHz at tt); band 10 at 2 spans 1.45..4.28 (3 would reach 5.0 at
-*   ff_cold). Band 01 then went back to 3: at code 5 it locks 200 MHz at tt at 4.7 MHz, where the
+*   inside 1.5..5 MHz were 7, 5, 2, 0: band 00 already had the top code; band 01 at 5 spanned
+*   1.36..4.59 (6 would pass 5 MHz at tt); band 10 at 2 spanned 1.45..4.28 (3 would reach 5.0 at
+*   ff_cold). Band 01 then went back to 3: at code 5 it locked 200 MHz at tt at 4.7 MHz, where the
 *   transistor loop settled about 25 % faster than the model and the agreement row failed (the
-*   note "Model agreement: band 01 at tt with code 5"). The least bandwidths lie at the window's
+*   note "Model agreement: band 01 at tt with code 5"). The least bandwidths lay at the window's
 *   bottom (bands 00 and 01) and, at ss_hot, near its top (bands 01 and 10); the window detector
-*   now keeps the loop's locks off both ends, and the row bandwidth_low is met (below).
+*   keeps the loop's locks off both ends.
 *   With the table 7 3 2 0, the loop capacitance measured over VCTRL and the lock points that the
-*   loop holds with the window detector (odtap_vwin: between LO's and HI's falling thresholds,
-*   0.5615..1.1404 / 0.5636..1.1445 / 0.5635..1.1453 V as the model bench measures them), the CI
-*   run at 3391f5a (`signoff run signoff/odtap.toml`, the model bench, b<b>_bw_min_mhz..
-*   b<b>_bw_max_mhz, MHz, with each band's count of held lock points of the 36 references from 150
-*   to 200 MHz; model, blocks from the schematics and the extracted line):
+*   loop held with the window detector (odtap_vwin: between LO's and HI's falling thresholds,
+*   0.5615..1.1404 / 0.5636..1.1445 / 0.5635..1.1453 V as the model bench measured them then, HI
+*   with about 10 mV of hysteresis), the CI run at 3391f5a (`signoff run signoff/odtap.toml`, the
+*   model bench, b<b>_bw_min_mhz..b<b>_bw_max_mhz, MHz, with each band's count of held lock points
+*   of the 36 references from 150 to 200 MHz; model, blocks from the schematics and the extracted
+*   line):
 *     band (code)   tt                ss_hot            ff_cold
 *     00 (7)        1.87..2.99 (15)   1.53..2.52 (30)   - (0)
 *     01 (3)        2.20..3.49 (36)   1.54..2.33 (32)   1.91..3.47 (23)
 *     10 (2)        2.77..3.67 (36)   1.54..2.09 (13)   2.60..4.22 (36)
 *     11 (0)        2.12..2.68 (30)   - (0)             2.32..3.82 (36)
-*   (The window excludes 19 / 34 / 18 lock points at tt / ss_hot / ff_cold, 11 / 9 / 12 of them
+*   (The window excluded 19 / 34 / 18 lock points at tt / ss_hot / ff_cold, 11 / 9 / 12 of them
 *   inside the pump's own window. Before the window detector, the CI run at cedcbec gave over the
 *   pump's window 0.50..1.20 V: 1.20..3.07, 2.27..3.61, 2.85..3.81, 1.88..2.78 at tt; 1.25..2.60,
 *   1.42..2.40, 1.35..2.17, - at ss_hot; 1.37..1.64, 0.97..3.59, 2.68..4.38, 2.40..3.97 at ff_cold.)
@@ -124,17 +148,19 @@
 *   TRIM2  in     trim code bit 2 (MSB); the code per band is in the table above
 *   VRST   in     1: pull VCTRL up to VDD
 *   IBCP   in     pump reference: odtap_vcdl's IREF sinks I_ref (about 11 to 214 uA over the
-*                 window and the corners) from this diode-connected PMOS
+*                 window and three corners in the pump bench at 3320cfe, before the line's
+*                 floor current) from this diode-connected PMOS
 *   IBAMP  in     amplifier reference: odtap_bias sinks 10 uA from this diode-connected PMOS
 *   VCTRL  inout  pump output: the loop capacitor and the line's control input
 *   All controls are full-swing CMOS levels.
 *
 * Sizes and why
 *   PMOS source unit pfet_01v8_lvt w=8 l=4 (I_ref / 10: about 1 to 21 uA over the window and
-*     the corners): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
+*     three corners at 3320cfe): lvt keeps IBCP's level high enough for odtap_vcdl's sinks; w/l = 2 for a low
 *     saturation voltage at VCTRL_HI with VDD = 1.71 V (at the top of the window the largest
 *     currents leave it short of saturation: Icp / I_ref falls by 8 % at code 4 and 12 % at code 7
-*     from 0.5 to 1.2 V at tt, 17 % and 23 % at ss_hot, which the compensation follows); the
+*     from 0.5 to 1.2 V at tt, 17 % and 23 % at ss_hot at 3320cfe, which the compensation
+*     follows); the
 *     area (32 um2) sets the match between the main pump and the replica, which the
 *     compensation cannot correct (4x the area of a w=4 l=2 unit took the spread of the
 *     compensated mismatch from 3.3% to 1.6% sigma in a 12-sample scratch run). MPB is 10 units:
@@ -174,6 +200,12 @@
 *   the follower and the amplifier; scratch AC run at tt, code 4, both switches off).
 *
 * Figures simulated
+*   The pump's netlist is that of 64fdc0a (the fallback's parking, which leaves COMP = 1's
+*   operating point as it was). The runs below all come before 64fdc0a, so their COMP = 0
+*   figures are of the unparked fallback, and their I_ref came from the line before its floor
+*   current and larger band capacitors (e62d188, drawn at 65a83b4), with odtap_cloop at
+*   2 x 20 x 20 um and a trim table before 7 3 1 0 (9e86501 changed both); the pump bench was
+*   not rerun for this header.
 *   Pump bench (`signoff sim signoff/odtap.toml pump --corner C --samples 0` at 3320cfe; the
 *   reference from odtap_vcdl on the same VCTRL; code 4 unless named; VCTRL_LOCK = 0.71 V, band
 *   01's lock point at tt; worst figures over VCTRL_LO..VCTRL_HI):
@@ -219,12 +251,13 @@
 *   saturation, so Icp / I_ref falls (iup_ref_dev_pct, 17 % at ss_hot for code 4 at 1.2 V; 9 %
 *   at 1.13 V, band 10's 175 MHz lock there); the replica follows, the fallback's plain
 *   mirror does not (mismatch_fallback_worst, notes/cp-fallback-high-current.md).
-*   Loop bandwidth with this reference: odtap_vcdl's header gives the line bench's estimate at
-*   every band's lock points (1.70 to 4.05 MHz with the trim table above, the pump's nominal
-*   mirror). With the pump bench's measured code 4 currents scaled to each band's code in place
-*   of the nominal mirror (a scratch combination of the two benches' tables at 3320cfe), the
-*   range is 1.55 MHz (band 10, ss_hot, 175 MHz: the droop above) to 4.09 MHz (band 10,
-*   ff_cold, 200 MHz).
+*   Loop bandwidth with this reference, at 3320cfe (the schematic line before its drawing, and
+*   the codes that odtap_vcdl's table of that run names): the line bench's estimate at every band's lock points gave 1.70 to 4.05 MHz with
+*   the pump's nominal mirror; with the pump bench's measured code 4 currents scaled to each
+*   band's code in place of the nominal mirror (a scratch combination of the two benches' tables
+*   at 3320cfe), 1.55 MHz (band 10, ss_hot, 175 MHz: the droop above) to 4.09 MHz (band 10,
+*   ff_cold, 200 MHz). On the present design the model bench's figures are in the trim table's
+*   text above (1.55 to 4.76 MHz over the five corners at 9e86501).
 *   Pump bench, tt, mismatch samples (`signoff sim signoff/odtap.toml pump --corner tt --samples
 *   20 -j 2` at c006673; 19 of the 20 samples had finished when the figures were taken), mean and
 *   sigma: mismatch_comp_pct +0.38 +- 1.73; spe_comp_ps +0.8 +- 3.7 (mean +- 3 sigma -10.2 ..
