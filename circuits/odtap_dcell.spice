@@ -47,7 +47,8 @@
 *   XMPS* pfet_01v8_lvt 16/0.5, XMNS* nfet_01v8 6/0.5: the starving devices, 1:1 copies of the
 *     bias diodes MPD and MND in odtap_vcdl. Low-Vt PMOS because pfet_01v8's |Vth| (about 1 V at
 *     l = 0.5) left no headroom at 1.71 V; widths keep both in saturation down to about 0.4 V at the
-*     highest current (about 314 uA at VCTRL = 1.2 V, tt; 379 uA at ff_cold).
+*     highest current (about 314 uA at VCTRL = 1.2 V, tt; 379 uA at ff_cold; figures of the line
+*     before its floor current, e62d188).
 *   XMP*/XMN* 4/0.15 and 2/0.15: the switching pair. At 2/0.15 and 1/0.15 the PMOS switch, a
 *     regular-Vt device with its source a starving device's drain below VDD, set the current at the
 *     top of the window, not the starver: with X held at VDD/2 and VCTRL at 1.2 V a half cell
@@ -55,12 +56,15 @@
 *     0.22 and 0.15 V), the NMOS side 83 % and 85 % (scratch operating points, ffb9e12). At 4/0.15
 *     and 2/0.15 the same points give 77 % and 68 % (VSD 0.36 and 0.25 V) and 94 % for the NMOS;
 *     the kit's lvt PMOS has no 0.15 um length. The top band's shortest delay fell by 7 % at
-*     ss_cold and 10 % at ss_hot (the extracted line with these widths; the runs in odtap_vcdl's
-*     header), so the added gate and drain capacitance costs less than the current gains.
+*     ss_cold and 10 % at ss_hot (the extracted line with these widths, in runs outside the
+*     project that no header records; odtap_vcdl's header gives the line bench's figures of the
+*     drawn line with them), so the added gate and drain capacitance costs less than the current
+*     gains.
 *   XCU* 2.19 x 2.19 (about 11.4 fF at tt) and XCD* 3.1 x 3.1 (about twice the area, 21.5 fF):
 *     the band capacitors, 1.2 times the area they had (2 x 2 and 2.83 x 2.83), so that band 11
 *     reaches a 150 MHz period at ff_hot well inside the window that the logic holds (odtap_vcdl's
-*     header gives the runs). B0 switches one unit per half, B1 the double unit.
+*     header gives the line bench's runs: at ff_hot band 11 locks 150 MHz 63 mV over the held
+*     window's bottom). B0 switches one unit per half, B1 the double unit.
 *   XSU* 0.5/0.15, XSD* 1.0/0.15: band switches, scaled with their capacitors. On-resistance at
 *     VGS = VDD (scratch operating points): 1.96 / 3.12 / 1.36 / 1.95 / 2.10 kOhm and 0.82 / 1.31 /
 *     0.55 / 0.79 / 0.90 kOhm at tt / ss_hot / ff_cold / ss_cold / ff_hot, so the switch's
@@ -79,7 +83,8 @@
 *
 * Drawn: layout/odtap_vcdl.tcl draws this cell (its proc draw_dcell) and instances it ten times in
 * odtap_vcdl; there it has no CW_* wire loads of its own, the extracted netlist carries its wiring.
-* Figures: simulated only as part of odtap_vcdl; see its header (line bench, benches/line.sp).
+* Figures: simulated only as part of odtap_vcdl; its header gives the line bench's runs
+* (benches/line.sp) on the drawn line with these sizes at the five corners.
 .subckt odtap_dcell VDD VSS VBP VBN B0 B1 IN OUT
 * half A: starved inverter IN -> XA (band capacitors on XA), inverters XA -> YA -> M
 XMPSA NPA VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
