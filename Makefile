@@ -318,6 +318,11 @@ pump-mismatch-plot: setup layout
 #                        bench sweeps them at three points only), COMP = 1, about 30 s a point
 #   make vwin-pvt-table  docs/vwin_pvt.md from the four sweeps' folders (scripts/vwin_pvt.py),
 #                        which refuses a missing, garbled or stale run or point
+#   make vwin-pvt-table VWIN_PVT_OLDER=OLD   the same with the pump's part from OLD, the folder of
+#                        all four sweeps on an older design (VWIN_PVT_RUN then needs the two vwin
+#                        sweeps alone, on HEAD's design); the page names that design and how it
+#                        differs from HEAD's, and takes that section's held window from OLD's own
+#                        vwin sweeps (the pump sweep costs about 200 CPU-minutes)
 VWIN_PVT_CONFIG := scripts/vwin_pvt.toml
 VWIN_PVT_RUN ?= build/vwin-pvt
 VWIN_PVT_CORNERS := pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs
@@ -325,6 +330,7 @@ VWIN_PVT_TEMPS := -40,27,125
 VWIN_PVT_VDDS := 1.71,1.8,1.89
 VWIN_PVT_JOBS := 2
 VWIN_PVT_WIDE_KR := 1.02
+VWIN_PVT_OLDER ?=
 # A rerun of some points of the pump sweep whose runs ended for a cause outside the bench (a deck
 # killed by a signal), into the folder pump-rerun: make vwin-pvt-pump-rerun-sim
 # VWIN_PVT_RERUN_CORNERS=pvt_tt VWIN_PVT_RERUN_TEMPS=125 VWIN_PVT_RERUN_VDDS=1.71,1.8.
@@ -358,4 +364,4 @@ $(eval $(call recorded_pvt,vwin-pvt-pump-rerun-sim,pump,pump-rerun,,VWIN_PVT_RER
 vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim vwin-pvt-static-sim
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
 vwin-pvt-table: setup
-	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
+	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)$(if $(VWIN_PVT_OLDER), --older $(VWIN_PVT_OLDER))

@@ -2,7 +2,8 @@
 """docs/vwin_pvt.md: the window detector's thresholds and bias current over process, temperature
 and supply, beside the pump's static window at the same points (generated; do not edit the output).
 
-    python3 scripts/vwin_pvt.py RUN        (make vwin-pvt, make vwin-pvt-table)
+    python3 scripts/vwin_pvt.py RUN                (make vwin-pvt, make vwin-pvt-table)
+    python3 scripts/vwin_pvt.py RUN --older OLD    (make vwin-pvt-table VWIN_PVT_OLDER=OLD)
 
 RUN holds the sweeps of the Makefile's recorded_pvt, each a `signoff sim scripts/vwin_pvt.toml BENCH
 --corner pvt_tt,...,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 --out RUN/FOLDER`
@@ -41,6 +42,18 @@ detector's LO falling threshold to its HI falling threshold (vlo_fall_v .. vhi_f
 points that the logic holds. It leaves a code's window where vlo_fall_v lies under the window's
 bottom or vhi_fall_v over its top; where the window holds to the sweep's end and the held end lies
 past it, the page says that the bench did not look there.
+
+With --older OLD, RUN holds the two vwin sweeps alone, which must simulate HEAD's design, and the
+pump's part of the page comes from OLD, a RUN of every sweep (vwin, vwin-wide, pump, pump-static,
+and pump-rerun where there is one) made on an older design: the pump sweep costs about 200
+CPU-minutes, so it may stand from an older design while the window detector's part is made new.
+OLD's runs must all simulate what the latest of their commits does (which names the older
+design, and descends from the others), and that design must differ from HEAD's in what they
+simulated (else the page needs no --older).
+The page then says, in the pump's section, that the section is of the older design, names its
+commit, the files in which it differs from HEAD's and the commits that changed them, and takes
+the held window of that section from OLD's own vwin sweeps (the same design as its pump runs),
+not from the detector's new table above it.
 
 A run is refused when its record is missing or garbled, it exited non-zero with no refused point
 (or zero with one), it was made with uncommitted changes, or its commit differs from HEAD in what
@@ -486,20 +499,68 @@ def tree_files(commit: str, paths: tuple[str, ...], root: Path = ROOT) -> dict[s
     return out
 
 
+def simulated_differences(commit: str, other: str, paths: tuple[str, ...], root: Path = ROOT) -> list[str]:
+    """The files under paths whose simulated text (simulated_text) differs between two commits,
+    or that only one of them has."""
+    for c in (commit, other):
+        if not re.fullmatch(r"(?:[0-9a-f]{7,40}|HEAD)(?:~1)?", c or ""):
+            raise TableError(f"the run's commit {c!r} is not a commit hash")
+    a, b = tree_files(commit, paths, root), tree_files(other, paths, root)
+    return sorted(n for n in set(a) | set(b)
+                  if n not in a or n not in b or simulated_text(n, a[n]) != simulated_text(n, b[n]))
+
+
 def same_simulation(commit: str, paths: tuple[str, ...], root: Path = ROOT) -> str:
     """HEAD's short hash, when the tracked files are clean and every source under paths is, as
     simulated (simulated_text), the same at commit as at HEAD; else TableError with the files."""
     if git("status", "--porcelain", "--untracked-files=no", root=root).strip():
         raise TableError("the work tree has uncommitted changes: commit first")
-    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
-        raise TableError(f"the run's commit {commit!r} is not a commit hash")
-    a, b = tree_files(commit, paths, root), tree_files("HEAD", paths, root)
-    differ = sorted(n for n in set(a) | set(b)
-                    if n not in a or n not in b or simulated_text(n, a[n]) != simulated_text(n, b[n]))
+    differ = simulated_differences(commit, "HEAD", paths, root)
     if differ:
         raise TableError(f"the run's commit {commit[:7]} differs from HEAD in {', '.join(differ[:5])}"
                          " (more than comment lines): run it again")
     return git("rev-parse", "--short", "HEAD", root=root).strip()
+
+
+def changing_commits(commit: str, files: list[str], root: Path = ROOT) -> list[str]:
+    """The short hashes, oldest first, of the commits after commit up to HEAD (first parents only)
+    that change the simulated text of any of files."""
+    if not files:
+        return []
+    revs = git("rev-list", "--reverse", "--first-parent", f"{commit}..HEAD", "--", *files, root=root).split()
+    return [git("rev-parse", "--short", r, root=root).strip() for r in revs
+            if simulated_differences(f"{r}~1", r, tuple(files), root)]
+
+
+def older_design(recs: dict, root: Path = ROOT) -> dict:
+    """The older design of the runs in recs (folder -> record; 'pump' among them): its commit (the
+    latest of the runs' commits, which must descend from the others), the files in which it
+    differs from HEAD's in what these benches simulate, and the commits that changed them. Every
+    run must simulate what that commit does, and the design must differ from HEAD's; else
+    TableError."""
+    benches = {"vwin": "vwin", "vwin-wide": "vwin", "pump": "pump", "pump-rerun": "pump",
+               "pump-static": "pump_static"}
+    if "pump" not in recs:
+        raise TableError("the older runs have no pump sweep")
+    commits = {r["commit"] for r in recs.values()}
+    for c in commits:
+        if not re.fullmatch(r"[0-9a-f]{7,40}", c or ""):
+            raise TableError(f"the run's commit {c!r} is not a commit hash")
+    base = max(commits, key=lambda c: int(git("log", "-1", "--format=%ct", c, root=root)))
+    for c in commits:
+        if subprocess.run(["git", "-C", str(root), "merge-base", "--is-ancestor", c, base]).returncode != 0:
+            raise TableError(f"the older run's commit {c[:7]} is not an ancestor of {base[:7]}")
+    for f, r in recs.items():
+        differ = simulated_differences(r["commit"], base, SOURCES[benches[f]], root)
+        if differ:
+            raise TableError(f"the older run {f} at {r['commit'][:7]} differs from {base[:7]}, the latest "
+                             f"of the older runs, in {', '.join(differ[:5])}: not one design")
+    paths = tuple(sorted({s for b in set(benches[f] for f in recs) for s in SOURCES[b]}))
+    files = simulated_differences(base, "HEAD", paths, root)
+    if not files:
+        raise TableError(f"the older runs at {base[:7]} simulate what HEAD does: no --older needed")
+    return dict(commit=git("rev-parse", "--short", base, root=root).strip(), files=files,
+                commits=changing_commits(base, files, root))
 
 
 def run_record(folder: Path, bench: str) -> dict:
@@ -571,9 +632,26 @@ def extremes(pts: dict, names: tuple[str, ...]) -> list[str]:
     return rows
 
 
-def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) -> str:
+def run_lines(recs: dict, grid: list) -> list[str]:
+    """One line a run (its command, commit, start, exit status and cost), then their sum."""
+    lines = []
+    for b in recs:
+        r = recs[b]
+        lines.append(f"- {b}: `{r['command']}` at {r['commit'][:7]}, started {r['start']}, exit status "
+                     f"{r['exit_status']}; {r['wall_s']:.0f} s of wall time, {r['cpu_s']:.0f} s of CPU "
+                     f"({r['cpu_s'] / r.get('points', len(grid)):.0f} s a point over {r.get('points', len(grid))}).")
+    total = sum(r["cpu_s"] for r in recs.values())
+    lines.append(f"- In all {total / 60:.0f} CPU-minutes, {sum(r['wall_s'] for r in recs.values()) / 60:.0f} "
+                 "minutes of wall time, one sweep after the other.")
+    return lines
+
+
+def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None,
+         older: dict | None = None) -> str:
+    """The page. With older (older_design's dict, with 'recs', the older runs' records, and 'vw',
+    the older vwin sweeps' points), the pump's section is of that design, says so, and takes its
+    held window from older['vw']; recs are then the window detector's runs alone."""
     grid = [(p, t, v) for p in PROCESSES for t in TEMPS for v in VDDS]
-    when = max(recs[b]["start"] for b in recs)
     lines = [
         "<!-- generated by scripts/vwin_pvt.py from the runs of make vwin-pvt (and make vwin-pvt-pump-rerun-sim); "
         "do not edit -->",
@@ -586,16 +664,12 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
         f"pair them), temperature -40 / 27 / 125 C, supply 1.71 / 1.8 / 1.89 V: {len(grid)} points. Those that "
         "are locked corners are named in brackets.",
         "",
-        "Runs (recorded in each folder's pvt_run.json; table written at " + head + "):",
+        ("Runs (recorded in each folder's pvt_run.json; table written at " + head + "):" if older is None else
+         "Runs of the window detector's part, on the design at " + head + " (recorded in each folder's "
+         f"pvt_run.json; table written at {head}; the pump's part is of an older design, its own section "
+         f"says which):"),
         ""]
-    for b in recs:
-        r = recs[b]
-        lines.append(f"- {b}: `{r['command']}` at {r['commit'][:7]}, started {r['start']}, exit status "
-                     f"{r['exit_status']}; {r['wall_s']:.0f} s of wall time, {r['cpu_s']:.0f} s of CPU "
-                     f"({r['cpu_s'] / r.get('points', len(grid)):.0f} s a point over {r.get('points', len(grid))}).")
-    total = sum(r["cpu_s"] for r in recs.values())
-    lines.append(f"- In all {total / 60:.0f} CPU-minutes, {sum(r['wall_s'] for r in recs.values()) / 60:.0f} "
-                 "minutes of wall time, one sweep after the other.")
+    lines += run_lines(recs, grid)
     lines += [
         "",
         "## The window detector's thresholds and bias current",
@@ -627,8 +701,22 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
     lines += ["", f"Extremes over the {len(grid)} points:", ""] + extremes(vw, VWIN_FIGS)
     lines += [
         "",
-        "## The pump's static window beside the held window",
-        "",
+        "## The pump's static window beside the held window" + ("" if older is None else
+                                                                 f" (the design at {older['commit']})"),
+        ""]
+    if older is not None:
+        lines += [
+            f"This section is of the design at {older['commit']}, not of the design above: the pump sweep "
+            "(about 200 CPU-minutes) was not run again. What its runs simulated differs from what the design "
+            f"at {head} simulates in {', '.join(older['files'])}"
+            + (f" (changed by {', '.join(older['commits'])})" if older["commits"] else "")
+            + f". Its held window is that design's own, from the vwin sweeps of its runs (below), not "
+            "the detector's table above. Runs (each folder's pvt_run.json):",
+            ""]
+        lines += run_lines(older["recs"], grid)
+        lines.append("")
+    held_vw = vw if older is None else older["vw"]
+    lines += [
         "A static reading: the pump bench's DC sweeps (COMP = 1; VCTRL held by a source, UP or DN held on), "
         "no switching and no loop. For each trim code the range of VCTRL around 0.85 V in which the "
         f"compensated sink matches the source within {100 * MATCH_TOL:g} % and Iup / I_ref stays within "
@@ -647,7 +735,7 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
     out_pts = []
     for k in grid:
         cs = pu[k]["codes"]
-        f = vw[k]["figures"]
+        f = held_vw[k]["figures"]
         held = (f["vlo_fall_v"], f["vhi_fall_v"])
         allw = all_codes_window(cs)
         words = leave_words(held, cs)
@@ -686,41 +774,68 @@ def page(vw: dict, pu: dict, recs: dict, head: str, diff: dict | None = None) ->
     return "\n".join(lines)
 
 
+def read_sweeps(run: Path, folders: dict, vs_head: bool) -> dict:
+    """The sweeps in run's folders ({folder: bench}; 'pump-rerun' only where run has it): each
+    record, checked against HEAD's simulation when vs_head, and each sweep's points, checked against
+    its exit status."""
+    benches = dict(folders)
+    if "pump-rerun" in benches and not (run / "pump-rerun").exists():   # no rerun: no point failed
+        del benches["pump-rerun"]
+    recs = {f: run_record(run / f, b) for f, b in benches.items()}
+    heads = {same_simulation(recs[f]["commit"], SOURCES[b]) for f, b in benches.items()} if vs_head else set()
+    pp = _pump_post()
+    readers = {"vwin": (vwin_point, True), "pump": (lambda d: pump_point(d, pp), True),
+               "pump_static": (lambda d: static_point(d, pp), True)}
+    pts = {}
+    for f, b in benches.items():
+        reader, complete = readers[b]
+        pts[f] = sweep_points(run / f, b, reader, complete=complete and f != "pump-rerun")
+        check_exit(recs[f], pts[f], f)
+        recs[f]["points"] = len(pts[f])
+    return dict(recs=recs, heads=heads, pts=pts)
+
+
+def pump_part(s: dict) -> dict:
+    """Each point's code windows from one set of sweeps (read_sweeps)."""
+    pb = merge_rerun(s["pts"]["pump"], s["pts"].get("pump-rerun", {}))
+    return {k: dict(codes=pump_windows(pb[k], s["pts"]["pump-static"][k]), from_rerun=pb[k]["from_rerun"])
+            for k in pb}
+
+
 def main(argv: list[str]) -> int:
-    if len(argv) != 1:
-        print("usage: vwin_pvt.py RUN (make vwin-pvt-table)", file=sys.stderr)
+    older_run = None
+    if len(argv) == 3 and argv[1] == "--older":
+        older_run = Path(argv[2])
+    elif len(argv) != 1:
+        print("usage: vwin_pvt.py RUN [--older OLD] (make vwin-pvt-table [VWIN_PVT_OLDER=OLD])", file=sys.stderr)
         return 2
     run = Path(argv[0])
+    every = {"vwin": "vwin", "vwin-wide": "vwin", "pump": "pump", "pump-rerun": "pump",
+             "pump-static": "pump_static"}
     try:
-        benches = {"vwin": "vwin", "vwin-wide": "vwin", "pump": "pump", "pump-rerun": "pump",
-                   "pump-static": "pump_static"}
-        if not (run / "pump-rerun").exists():           # no rerun made: no point may have failed
-            del benches["pump-rerun"]
-        recs = {f: run_record(run / f, b) for f, b in benches.items()}
-        heads = {same_simulation(recs[f]["commit"], SOURCES[b]) for f, b in benches.items()}
-        main_pts = sweep_points(run / "vwin", "vwin", vwin_point)
-        wide_pts = sweep_points(run / "vwin-wide", "vwin", vwin_point)
-        pp = _pump_post()
-        pb0 = sweep_points(run / "pump", "pump", lambda d: pump_point(d, pp))
-        pr = sweep_points(run / "pump-rerun", "pump", lambda d: pump_point(d, pp), complete=False) \
-            if "pump-rerun" in benches else {}
-        pf = sweep_points(run / "pump-static", "pump_static", lambda d: static_point(d, pp))
-        for f, pts in (("vwin", main_pts), ("vwin-wide", wide_pts), ("pump", pb0), ("pump-rerun", pr),
-                       ("pump-static", pf)):
-            if f not in recs:
-                continue
-            check_exit(recs[f], pts, f)
-            recs[f]["points"] = len(pts)
-        pb = merge_rerun(pb0, pr)
-        pu = {k: dict(codes=pump_windows(pb[k], pf[k]), from_rerun=pb[k]["from_rerun"]) for k in pb}
-        vw, diff = merge_vwin(main_pts, wide_pts)
-        text = page(vw, pu, recs, heads.pop(), diff)
+        if older_run is None:
+            s = read_sweeps(run, every, vs_head=True)
+            older = None
+            pu = pump_part(s)
+        else:
+            s = read_sweeps(run, {"vwin": "vwin", "vwin-wide": "vwin"}, vs_head=True)
+            o = read_sweeps(older_run, every, vs_head=False)
+            older = older_design(o["recs"])
+            older["recs"] = o["recs"]
+            older["vw"], _ = merge_vwin(o["pts"]["vwin"], o["pts"]["vwin-wide"])
+            pu = pump_part(o)
+        vw, diff = merge_vwin(s["pts"]["vwin"], s["pts"]["vwin-wide"])
+        if len(s["heads"]) != 1:
+            raise TableError("the runs name more than one HEAD")
+        text = page(vw, pu, s["recs"], s["heads"].pop(), diff, older)
     except (TableError, ms.MeasureError) as exc:
         print(f"vwin_pvt: refused: {exc}", file=sys.stderr)
         return 1
     OUT.write_text(text)
-    print(f"vwin_pvt: {OUT.relative_to(ROOT)} written from the runs at "
-          + ", ".join(sorted({r['commit'][:7] for r in recs.values()})))
+    commits = sorted({r["commit"][:7] for r in s["recs"].values()})
+    print(f"vwin_pvt: {OUT.relative_to(ROOT)} written from the runs at " + ", ".join(commits)
+          + ("" if older is None else f"; the pump's part from the design at {older['commit']} "
+             f"(runs at {', '.join(sorted({r['commit'][:7] for r in older['recs'].values()}))})"))
     return 0
 
 
