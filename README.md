@@ -16,8 +16,14 @@ harmonic or zero-delay lock from the tap samples, holds every lock to the VCTRL 
 window detector (odtap_vwin) reports, trims the pump per band and flags lock and loss of lock. The analog blocks are transistor-level SPICE
 on the kit's devices; a sampled z-domain model (odtap/model.py), fed by block benches at the same
 corner, gives the loop's bandwidth, static phase error and lock time from reset, and the logic
-runs against it in cocotb. Everything is judged by the sign-off command at the typical, slow-hot
-and fast-cold corners.
+runs against it in cocotb. Everything is judged by the sign-off command at the five corners of the
+locked limits: tt, ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C), ss_cold (ss, 1.71 V,
+-40 C) and ff_hot (ff, 1.89 V, 125 C). Some rows name fewer (signoff/odtap.limits.toml gives each
+one's reason): model_agreement and random_jitter run at tt, ss_hot and ff_cold; power and
+lock_typical at tt; tap_spacing and the static phase error over mismatch sample at tt and ss_hot,
+and the pump's mismatch rows take their 20 samples at tt; the logic's and the flow's rows stand at
+one corner, which no transistor corner bears on; and the drawn line's configuration
+(signoff/vcdl.toml) holds its row vcdl_range_high at tt, ss_hot and ff_cold.
 
 ```
  REF 150-200 MHz
@@ -45,7 +51,7 @@ and fast-cold corners.
  | VRST            |                               | detector       |--> B1:B0 to the line,
  +--------+--------+                               +----------------+    PFDEN to the detector
           |
-        VCTRL ---- odtap_cloop (MIM, 1.62 pF) ---- VSS;  VCTRL starves every cell of odtap_vcdl
+        VCTRL ---- odtap_cloop (MIM, 2.03 pF at tt) ---- VSS;  VCTRL starves every cell of odtap_vcdl
 ```
 
 ## Results
@@ -118,27 +124,62 @@ CI run at 2c7fa5b, whose blocks, loop and model benches this run simulated uncha
 after 926e059 change only this file, docs/ (the datasheet and the phase noise plot, drawn in the
 CI clone itself) and notes. No `signoff run --release` was made at this commit.
 
-Both configurations are signed off by `signoff run` at 926e059 (SIGNOFF PASS). The release bars
-(`signoff run --release`) were not run, and signoff/pending still lists three blocks to draw, which
-the project keeps as its own list.
+Both configurations were signed off by `signoff run` at 926e059 (SIGNOFF PASS), on that commit's
+design and under the locked limits of then, which held three corners (tt, ss_hot, ff_cold). After
+it the locked limits gained the corners ss_cold and ff_hot and the rows of the static phase error
+over mismatch (ffb9e12), and the design changed: the line's threshold-referenced floor current in
+place of its resistor minimum current, its switching pair at 4/0.15 and 2/0.15 and its band
+capacitors 1.2 times larger (e62d188; drawn again at 65a83b4, where `signoff run signoff/vcdl.toml`
+at 7a6e650 passed DRC, LVS and the layout fault with odtap_vcdl.area_um2 = 18160), then the loop
+capacitor 1.25 times larger, band 10's trim code 1 and the window detector's HI hysteresis of
+about 30 mV (9e86501). The results table and the CI paragraph above are of 926e059's design; no
+whole `signoff run` of the present design is recorded in this file. The release bars (`signoff run
+--release`) were not run. signoff/pending lists three blocks to draw, which the project keeps as
+its own list, and the three rows of the static phase error over mismatch, whose figure the pump
+bench's samples do not print yet.
 
-The band search's own locks: the rows take every band's lock points that the loop can hold with the
-window check, between the window detector's falling thresholds as the model bench measures them in
-its own run (0.5615-1.1404 V at tt, 0.5636-1.1445 V at ss_hot, 0.5635-1.1453 V at ff_cold), and the
-logic rejects the others, under the band override too: bandwidth_low is 1.869 / 1.529 / 1.914 MHz
-at tt / ss_hot / ff_cold in the table above, met (it missed at 1.20 / 1.25 / 0.97 MHz over the
-pump's window 0.50-1.20 V before the detector, and at 1.47 MHz at ss_hot with LO's threshold 15 mV
-lower: the note "VCTRL window: LO's threshold too low at ss_hot"). The locks that the search takes
-from 150 to 200 MHz lie at 1.60 to 3.82 MHz, every one inside the window (`python3
-scripts/search_order.py` on the measured blocks of tests/cases/). lock_time is the worst of the
-logic's locks from reset at 150, 175 and 200 MHz (the model bench prints each, and the time until
-the phase error stays within 2 ps).
+The band search's own locks: the bandwidth and lock-time rows take every band's lock points that
+the loop can hold with the window check, between the window detector's falling thresholds as the
+model bench measures them in its own run, and the logic rejects the others, under the band
+override too. On the present design, the model bench at 9e86501 (`signoff sim signoff/odtap.toml
+model --corner C --out /work/runs/model2-C`; the blocks' schematics with the drawn line extracted,
+the model; these are those runs' figures, not the table's):
+
+| Figure (model bench at 9e86501) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| held window (V) | 0.5617-1.1212 | 0.5637-1.1253 | 0.5636-1.1246 | 0.5577-1.1148 | 0.5930-1.1833 |
+| bw_min_mhz .. bw_max_mhz | 1.844 .. 3.972 | 1.553 .. 3.114 | 1.773 .. 4.323 | 2.065 .. 3.375 | 2.872 .. 4.764 |
+| lock_time_us | 0.945 | 1.815 | 2.193 | 4.725 | 2.207 |
+| spe_comp_ps, spe_fallback_ps (200 MHz) | 0.016, 1.533 | 0.052, 9.021 | 0.028, 0.730 | 0.012, 2.293 | -0.294, 0.151 |
+| lock_margin_mv, the search's locks to the edge that drops them | 100.6 | 95.4 | 131.2 | 29.3 | 63.7 |
+| references (of 36) the search locks in band 00 / 01 / 10 / 11 | 0 / 0 / 8 / 28 | 0 / 30 / 6 / 0 | 0 / 0 / 0 / 36 | 7 / 29 / 0 / 0 | 0 / 0 / 0 / 36 |
+
+The bandwidth and lock-time rows are met in every one of these runs (bandwidth 1.5 to 5 MHz, lock
+within 10 us). The least bandwidth is band 00's at ss_hot (at the top code) and the greatest band
+10's at ff_hot (odtap_cp's header has each band's range at each corner). lock_margin_mv is the least
+distance of a lock point that the search takes from 150 to 200 MHz to the threshold at which the
+logic would drop it: HI's rising threshold at the window's top (the nearer end at tt, ss_hot and
+ss_cold), LO's falling threshold at its bottom (ff_cold and ff_hot). In the results table (926e059's
+design, three corners) bandwidth_low reads 1.869 / 1.529 / 1.914 MHz at tt / ss_hot / ff_cold over
+the held windows of then (0.5615-1.1404, 0.5636-1.1445 and 0.5635-1.1453 V); on that design it had
+missed at 1.20 / 1.25 / 0.97 MHz over the pump's window 0.50-1.20 V before the detector, and at 1.47
+MHz at ss_hot with LO's threshold 15 mV lower (the note "VCTRL window: LO's threshold too low at
+ss_hot"). The locks that the search takes from 150 to 200 MHz lie at 2.85 to 3.71 MHz at tt, 2.37 to
+2.92 at ss_hot and 2.38 to 4.32 at ff_cold, every one inside the window (`python3
+scripts/search_order.py` at 55ec3b7, on tests/cases/blocks_<corner>.json from `make model-cases` at
+3e78275, the present design's blocks; the script reads those three corners). lock_time is the worst
+of the logic's locks from reset at 150, 175 and 200 MHz (the model bench prints each, and the time
+until the phase error stays within 2 ps).
 
 Loop bandwidth: the pump current is a fixed share of the line's bias current
 (Icp = (4 + code) / 10 x I_ref, I_ref from odtap_vcdl's IREF), so the loop's gain per cycle
 g = Icp |dD/dV| / C holds roughly steady over the corners and the bands, and one trim code per band
-(the logic's reset values, 7 3 2 0 for bands 00..11, from the model bench on the drawn line and its agreement with the transistor loop) places it. The bandwidth
-rows are the model bench's, over every band's lock points from 150 to 200 MHz at each corner.
+(the logic's reset values, 7 3 1 0 for bands 00..11) places it. Band 10's code went from 2 to 1 at
+9e86501, when the line of e62d188 had raised the loop gain and odtap_cloop grew to two 22.35 x
+22.35 um cap_mim_m3_1 units: 2.025 pF at tt, 2.277 at ss_hot and ss_cold, 1.787 at ff_cold and
+ff_hot as the model bench and the line bench measure it (c_cloop, c_cloop_pf), against 1.62 pF
+nominal before (notes/loop-bandwidth-five-corners.md). The bandwidth rows are the model bench's,
+over every band's lock points from 150 to 200 MHz at each corner.
 
 ## Tools the project needs
 
@@ -212,27 +253,32 @@ neither offset nor fuzz.
 | vwin_lo_ref_wrong_tap | odtap.toml | circuit | odtap_vwin's LO reference tied through its 0.1 MOhm to RB1, the string's node one piece below LDN, for LDN | bandwidth_low (the model bench) |
 | vcdl_starve_half_width | vcdl.toml | layout | every drawn cell's second-half NMOS starving device at half its width | lvs |
 
-vwin_lo_ref_wrong_tap, as run on a copy of the tree at 971a21c (`git archive`, with the drawn
-line's GDS that `make layout` built at 971a21c) with the patch applied, schematic blocks and the
-line extracted: the vwin bench (`signoff sim signoff/odtap.toml vwin --corner C --out
-build/run-f2-vwin-C`) gave LO's falling threshold 0.5058 / 0.5072 / 0.5071 V at tt / ss_hot /
-ff_cold (0.5636 V at ss_hot on the unpatched tree at 971a21c, build/run-f2-base-vwin-ss_hot) and
-its rising threshold 0.5648 / 0.5652 / 0.5676 V; the model bench (`MODEL_BENCH_JOBS=2 signoff sim
-signoff/odtap.toml model --corner C --out build/run-f2-model-C`, the model with those blocks) gave
-bw_min_mhz 1.174 / 1.219 / 0.951 MHz, under bandwidth_low's 1.5 MHz at every corner, so the row
-fails under the fault at every corner, which is what the faults check asks (the unpatched figures
-are the Results table's 1.869 / 1.529 / 1.914 MHz). The least held lock point was band 00's at
-0.507 / 0.530 V at tt / ss_hot and band 01's at 0.508 V at ff_cold; the other model rows held
-(bw_max_mhz 3.665 / 2.523 / 4.222 MHz, lock_time 1.155 / 1.949 / 2.193 us). Each model-bench run
-took 3.8 to 4.5 minutes of wall time and 6.9 to 8.2 core-minutes with two decks at a time beside
-other work on the machine. These were single-bench runs, not a `signoff run` of the faults check.
+vwin_lo_ref_wrong_tap, as run on a copy of the tree at 971a21c (`git archive`, with the drawn line's
+GDS that `make layout` built at 971a21c) with the patch applied, schematic blocks and the line
+extracted. These figures are of 971a21c's design and were not run again: after it came the
+fallback's parking (64fdc0a), the line's floor current, wider switching pair and larger band
+capacitors (e62d188, drawn at 65a83b4), and the larger loop capacitor, band 10's trim 1 and HI's
+hysteresis of about 30 mV (9e86501); the patch still plants the same slip in the present netlist
+(tests/test_faults.py applies it). Then: the vwin bench (`signoff sim signoff/odtap.toml vwin
+--corner C --out build/run-f2-vwin-C`) gave LO's falling threshold 0.5058 / 0.5072 / 0.5071 V at tt
+/ ss_hot / ff_cold (0.5636 V at ss_hot on the unpatched tree at 971a21c,
+build/run-f2-base-vwin-ss_hot) and its rising threshold 0.5648 / 0.5652 / 0.5676 V; the model bench
+(`MODEL_BENCH_JOBS=2 signoff sim signoff/odtap.toml model --corner C --out build/run-f2-model-C`,
+the model with those blocks) gave bw_min_mhz 1.174 / 1.219 / 0.951 MHz, under bandwidth_low's 1.5
+MHz at each of the three corners then locked, so the row failed under the fault at every corner of
+then, which is what the faults check asks (the unpatched figures of that design: 1.869 / 1.529 /
+1.914 MHz, the results table's at 926e059). The least held lock point was band 00's at 0.507 / 0.530
+V at tt / ss_hot and band 01's at 0.508 V at ff_cold; the other model rows held (bw_max_mhz 3.665 /
+2.523 / 4.222 MHz, lock_time 1.155 / 1.949 / 2.193 us). Each model-bench run took 3.8 to 4.5 minutes
+of wall time and 6.9 to 8.2 core-minutes with two decks at a time beside other work on the machine.
+These were single-bench runs, not a `signoff run` of the faults check.
 
 ## Register map (odtap_ctrl; rtl/odtap_ctrl.sv's header has the fields in full)
 
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
-| 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 2, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
+| 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 1, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
 | 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
@@ -246,12 +292,13 @@ of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARC
 ## Fallback against compensated
 
 COMP (CTRL[3], reset 1) selects the pump: 1 the mismatch-compensated pump (a replica pump and an
-error amplifier set the sinks' gate NB so that DN's current equals UP's at the present VCTRL), 0
-the fallback, a plain pump whose sinks mirror the reference through an NMOS diode. At COMP = 0 the
-replica and the amplifier are parked (odtap_cp's header, Fallback): the replica's switches open,
-the amplifier's tails are off, VREP is held at VDUM (VCTRL's copy) and X at the fallback diode's
-node, so nothing integrates and a change of COMP either way starts from the other mode's
-operating point. The datasheet shows the two side by side at every corner:
+error amplifier set the sinks' gate NB so that DN's current equals UP's at the present VCTRL), 0 the
+fallback, a plain pump whose sinks mirror the reference through an NMOS diode. At COMP = 0 the
+replica and the amplifier are parked (odtap_cp's header, Fallback): the replica's switches open, the
+amplifier's tails are off, VREP is held at VDUM (VCTRL's copy) and X at the fallback diode's node,
+so nothing integrates and a change of COMP either way starts from the other mode's operating point.
+The datasheet (docs/datasheet.md, from the CI run at 926e059: three corners) shows the two side by
+side at every corner it has:
 
 - the pump bench (benches/pump.sp through benches/pump_bench.py): spe_comp_ps and spe_fallback_ps
   at code 4 and VCTRL 0.71 V, and their 20-sample spreads at tt (rows pump_spe_* in the results
@@ -261,9 +308,10 @@ operating point. The datasheet shows the two side by side at every corner:
   else changed, run longer than the loop bench (`make loop-fallback`, below). It is printed, and
   no row reads it, so `signoff run` does not run it.
 
-How to run: `make loop-fallback` runs the fallback loop at every locked corner side by side, each in
-build/loop-fallback/CORNER (`make loop-fallback-CORNER` one corner), with the fallback's own cycle
-counts (200 / 210 / 130 at tt / ss_hot / ff_cold, the Makefile's LOOP_FALLBACK_NCYC_C) through
+How to run: `make loop-fallback` runs the fallback loop at the five locked corners, three at a time,
+each in build/loop-fallback/CORNER (`make loop-fallback-CORNER` one corner), with the fallback's own
+cycle counts (200 / 210 / 130 at tt / ss_hot / ff_cold, the Makefile's LOOP_FALLBACK_NCYC_C; ss_cold
+and ff_hot have none and take the loop bench's preset count) through
 the configuration build/odtap-patient.toml that the Makefile writes (signoff/odtap.toml with its
 time-outs tripled: runs of 200 cycles outlast the loop bench's 90 minutes beside other work), and
 `make fallback-table` writes docs/fallback_loop.md from those folders (scripts/fallback_table.py:
@@ -280,15 +328,20 @@ The fallback loop used not to settle: with the replica and the amplifier left ru
 VREP integrated the replica's mismatch and the amplifier's VCTRL-side input coupled the drift of
 its common source onto VCTRL, 0.17 fC a cycle by cycle 108 at tt (every terminal on VCTRL metered
 in a loop run, scripts/vctrl_probe.py; notes/loop-fallback-slow-settling.md), and at tt the run of
-200 cycles ended out of lock. Parked, it settles at every corner by the loop bench's own
-definition: from edge 79 / 113 / 54 at tt / ss_hot / ff_cold, 100 / 76 / 55 edges before the judged
-20 (`make loop-fallback`: tt and ss_hot at a6d04e7, ff_cold at 64fdc0a, the same loop sources;
-schematic blocks with the line extracted). Switched while locked at tt (`make loop-comp-switch` at
+200 cycles ended out of lock. Parked, it settles at each of the three corners that
+were then locked, by the loop bench's own definition: from edge 79 / 113 / 54 at tt / ss_hot /
+ff_cold, 100 / 76 / 55 edges before the judged 20 (`make loop-fallback`: tt and ss_hot at a6d04e7,
+ff_cold at 64fdc0a, the same loop sources; schematic blocks with the line extracted). Switched while locked at tt (`make loop-comp-switch` at
 a6d04e7), the loop stays within 0.08 T/16 of one period, the phase error moves by about 22 ps at
 most, and it re-settles 52 cycles after the change to the fallback and 37 after the change back.
 
 Figures (ps unless named; the fallback loop's from the runs named above; the compensated loop's,
-the pump's and the model's are the results table's above):
+the pump's and the model's are the results table's above). Every figure here, the fallback
+runs', the switch run's and the plot's below, is of the design before e62d188 and 9e86501: the
+line with its resistor minimum current and smaller band capacitors, odtap_cloop at 2 x 20 x 20 um
+(1.62 pF nominal) and the trims 7 3 2 0. The present design changed the line, the capacitor and
+band 10's trim after them, and these runs were not made again (a fallback loop run costs 48 to 66
+CPU-minutes a corner); ss_cold and ff_hot have no fallback run.
 
 | Figure | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
@@ -308,8 +361,9 @@ the switch run's.
 ![Static phase error of the pump against VCTRL](docs/pump_mismatch.png)
 
 The pump's static phase error t_rst (I_dn - I_up) / I_up at code 4 over the pump's window, both
-COMP levels, at each corner (`make pump-mismatch-plot`; schematic blocks with the line extracted;
-the commit under the plot); shaded, the held VCTRL window between the window detector's falling
+COMP levels, at tt, ss_hot and ff_cold (`make pump-mismatch-plot` at e50ef53, as named under the
+plot, on the design before e62d188 and 9e86501; schematic blocks with the line extracted;
+`make pump-mismatch-plot` now runs all five corners); shaded, the held VCTRL window between the window detector's falling
 thresholds (the model bench's, tests/cases/blocks_<corner>.json). The compensated pump stays within
 about 0.1 ps over the window; the fallback's error grows towards the window's top, where its sink
 keeps its current while the source units leave saturation (notes/cp-fallback-high-current.md). The
@@ -395,6 +449,11 @@ cancel, and the runs' pairs cancel within the figures below.
 
 Figures: the tt, ss_hot and ff_cold columns come from the CI run at 926e059 (`signoff run
 signoff/odtap.toml` in make check; build/signoff/odtap/spec/jitter/C/jitter.json in that clone).
+Every run here is of the design before e62d188 and 9e86501 (the line with its resistor minimum
+current and smaller band capacitors, odtap_cloop at 1.62 pF nominal, the trims 7 3 2 0, the bands
+and trims in the table's row "band, trim" those of that design); the jitter bench was not run
+again on the present design (22 to 45 CPU-minutes a corner), and its rows run at tt, ss_hot and
+ff_cold alone.
 They are the same to these digits as the runs `MODEL_BENCH_JOBS=J signoff sim signoff/odtap.toml
 jitter --corner C --out build/jit-C-38711b4` at 38711b4, with J = 2 at ff_cold and 1 at tt and
 ss_hot, beside other runs on the machine. The drawn line comes from its extracted layout and the
@@ -475,15 +534,21 @@ runs did; it takes about twice one run's wall time, where the two could run side
 ## Power by block
 
 docs/power_blocks.md (generated by scripts/power_table.py from `make power-blocks`, which names its
-runs and commit) gives each block's supply power in the locked loop at every corner: the power bench
-(benches/power_bench.py, odtap/power.py) makes the loop bench's deck from benches/loop.sp's text
-with every block of odtap_core on a supply source of its own, starts the closed loop at its lock
-point and averages each source's current over the last 8 of 30 reference cycles (200 MHz in, 800
-MHz out, the blocks' schematics with the drawn line extracted). No row reads it, so `signoff run`
-does not run it. At tt the blocks add up to 3.408 mW (the loop bench's power row reads 3.392 mW in
-the CI run above): the line 1.49 mW, the output buffer 0.87, the pump 0.37, the combiner 0.29, the
-detector 0.14, the samplers 0.10, the bias, tap loads and window detector 0.04 to 0.06 each. A run
-costs about 4 minutes of one core.
+runs and commit) gives each block's supply power in the locked loop at each corner it ran: the power
+bench (benches/power_bench.py, odtap/power.py) makes the loop bench's deck from benches/loop.sp's
+text with every block of odtap_core on a supply source of its own, starts the closed loop at its
+lock point and averages each source's current over the last 8 of 30 reference cycles (200 MHz in,
+800 MHz out, the blocks' schematics with the drawn line extracted). No row reads it, so `signoff
+run` does not run it. The page is of its runs at 210c7b4, at tt, ss_hot and ff_cold: the design
+before e62d188 and 9e86501 (the line with its resistor minimum current and smaller band capacitors,
+odtap_cloop at 1.62 pF nominal, the trims 7 3 2 0), not run again since; `make power-blocks` now
+runs the five corners. There, at tt, the blocks add up to 3.408 mW (the loop bench's power row reads
+3.392 mW in the CI run above): the line 1.49 mW, the output buffer 0.87, the pump 0.37, the combiner
+0.29, the detector 0.14, the samplers 0.10, the bias, tap loads and window detector 0.04 to 0.06
+each. On the present design the loop bench at tt reads power_mw 4.277 (`signoff sim
+signoff/odtap.toml loop --corner tt --at band=2 --at trimcode=1 --at vinit=0.94 --at ncyc=120 --out
+/work/runs/settle-tt` at 9e86501, band 10 at trim 1; the power row's limit is 8 mW); how that rise
+splits over the blocks was not run. A run of the power bench costs about 4 minutes of one core.
 
 ## Datasheet
 
@@ -504,9 +569,10 @@ schematic, the extracted layout or an estimate.
   the lock the logic still shows.
 - **PFDEN's release is a timing window.** The detector must see PFDEN rise after P0's edge and
   before P8's in the same reference cycle (about 0.45 to 3.5 ns after REF's edge in the transistor
-  runs at tt and ff_cold; rtl/odtap_ctrl.sv's header). The logic launches pfd_en on REF's rising
+  runs at tt and ff_cold; rtl/odtap_ctrl.sv's header; runs of 83b21c9 or before, on the line
+  before its floor current of e62d188, not made again). The logic launches pfd_en on REF's rising
   edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
-  window, and ss_hot's window is not measured. The routed logic meets it at both libraries
+  window, and the windows at ss_hot, ss_cold and ff_hot are not measured. The routed logic meets it at both libraries
   (The logic's flow, below).
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
@@ -514,8 +580,9 @@ schematic, the extracted layout or an estimate.
   the band override the search ends in search_fail), and in lock a window bit high for LOSS_CYC
   cycles is a loss of lock. VCTRL comes down from VRST's level above the window, so the lock
   points that the loop holds lie between LO's and HI's falling thresholds (about 0.562 and
-  1.140 V at tt, schematic, odtap_vwin's header): the pump's own window is 0.50 to 1.20 V, and a lock
-  point between HI's two thresholds is rejected. This also tells apart what four tap samples
+  1.121 V at tt, schematic, odtap_vwin's header; 0.558 to 0.593 V and 1.115 to 1.183 V over the
+  five corners): the pump's own window is 0.50 to 1.20 V, and a lock point between HI's two
+  thresholds (about 30 mV apart) is rejected. This also tells apart what four tap samples
   cannot: a line pinned at either end with its delay inside the one-period window (0.8 T to
   8 T / 7) shows the one-period code, but has VCTRL under the window (pinned at its longest
   delay: LO) or at VRST's level over it (held at its minimum delay: HI), and is rejected. The
@@ -563,7 +630,9 @@ buffers and dummy loads), beside 143 tap cells and 956 fill cells; die 117.3 x 1
 of that run: 6.05 minutes of wall time and 8.49 CPU minutes on 2 cores (NUM_CORES=2; ORFS itself
 359 s, the two timing runs a few seconds); a run on this branch before (`NUM_CORES=2 flow/run.sh
 build/flow-try`) gave the same figures to the digit in 5.5 minutes. NUM_CORES is taken from
-`nproc` unless it is set.
+`nproc` unless it is set. The CI run at 926e059 printed the same five figures (the results table);
+since 926e059 the RTL has changed in one constant, band 10's trim reset value (9e86501), and the
+flow was not run on it.
 
 ![Layout of odtap_ctrl](docs/layout_ctrl.png)
 
@@ -578,6 +647,15 @@ Made by `make plots` (scripts/plots.py) and `make model-plots` (scripts/model_pl
 name the run and the clean commit under each plot. The lock transient and the tuning curves are
 from the blocks' schematics with the drawn line extracted; the two model plots are from the model
 and, for the step, the transistor loop beside it. The layout plot is drawn from the built GDS.
+
+Which design each plot shows: the layout plot (docs/layout_vcdl.png, committed at 7ad7ac7 from the
+drawing that 65a83b4 merged) is of the present line. The lock transient, the tuning curves, the
+reference step and the model's lock from reset are from the CI run at 2c7fa5b and the phase noise
+plot from the CI run at 926e059: the design before e62d188 and 9e86501, whose line had its
+resistor minimum current, its narrower switching pair and smaller band capacitors, with
+odtap_cloop at 1.62 pF nominal and the trims 7 3 2 0. Those plots were not drawn again on the
+present design (`make plots` and `make model-plots` take fresh loop, line, model and agreement
+runs, `make jitter-plot` a jitter run).
 
 ![Layout of odtap_vcdl](docs/layout_vcdl.png)
 
@@ -594,12 +672,13 @@ The loop bench at tt: VCTRL and the phase error t(P8) - t(P0) from the preset st
 ![Tuning curves at tt](docs/tuning_tt.png)
 
 The line bench at tt: output frequency 4/D against VCTRL for the four bands, taps loaded as in the
-loop.
+loop (2c7fa5b's line; odtap_vcdl's header has the present line's figures at the five corners).
 
 ![Reference phase step at tt](docs/step_tt.png)
 
 The agreement bench at tt: the transistor loop's and the model's phase error after a step of the
-reference's phase, in the band and trim that the logic locks (band 01, code 3 at tt): the model with
+reference's phase, in the band and trim that the logic then locked (band 01, code 3 at tt; on the
+present design the search locks 200 MHz at tt in band 10, code 1): the model with
 the step kernels that three block decks of the same run measure (the line's per-edge kernel with
 cell 0, the reference step's pattern term, the pump's charge split), which the row judges
 (step_error 17.4 %, met), beside the model with the line's bias lag alone (61.1 %) and the
