@@ -4,14 +4,11 @@
 
 Source: schematic (odtap_vwin, odtap_bias and odtap_cloop in the vwin bench; odtap_cp, odtap_bias and odtap_pfd with the drawn line's extracted netlist in the pump bench). Process tt, ss, ff, sf, fs (the kit's corners; passives high with ss, low with ff, typical otherwise, as the locked corners pair them), temperature -40 / 27 / 125 C, supply 1.71 / 1.8 / 1.89 V: 45 points. Those that are locked corners are named in brackets.
 
-Runs (recorded in each folder's pvt_run.json; table written at 925bae6):
+Runs of the window detector's part, on the design at 5f54f5f (recorded in each folder's pvt_run.json; table written at 5f54f5f; the pump's part is of an older design, its own section says which):
 
-- vwin: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/vwin` at 40c1115, started 2026-12-21T17:31:43Z, exit status 1; 821 s of wall time, 1376 s of CPU (31 s a point over 45).
-- vwin-wide: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --at kr=1.02 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/vwin-wide` at d78978f, started 2026-12-21T17:47:30Z, exit status 0; 743 s of wall time, 1313 s of CPU (29 s a point over 45).
-- pump: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump` at d78978f, started 2026-12-21T18:07:29Z, exit status 1; 6338 s of wall time, 12140 s of CPU (270 s a point over 45).
-- pump-rerun: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump --corner pvt_tt --at temp=125 --at vdd=1.71,1.8 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump-rerun` at a254e68, started 2026-12-21T19:58:46Z, exit status 0; 275 s of wall time, 521 s of CPU (261 s a point over 2).
-- pump-static: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump_static --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump-static` at 9fc8e7b, started 2026-12-21T20:03:24Z, exit status 0; 571 s of wall time, 1113 s of CPU (25 s a point over 45).
-- In all 274 CPU-minutes, 146 minutes of wall time, one sweep after the other.
+- vwin: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/docs5/vwin-pvt/vwin` at 55ec3b7, started 2026-12-21T23:29:58Z, exit status 1; 328 s of wall time, 641 s of CPU (14 s a point over 45).
+- vwin-wide: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --at kr=1.02 --samples 0 -j 2 --out /work/runs/docs5/vwin-pvt/vwin-wide` at 55ec3b7, started 2026-12-21T23:35:28Z, exit status 1; 282 s of wall time, 557 s of CPU (12 s a point over 45).
+- In all 20 CPU-minutes, 10 minutes of wall time, one sweep after the other.
 
 ## The window detector's thresholds and bias current
 
@@ -19,71 +16,80 @@ The vwin bench's figures (its header defines them): vlo_fall_v is LO's falling t
 
 | point | vlo_fall_v | vlo_rise_v | vhi_fall_v | vhi_rise_v | lo_hyst_mv | hi_hyst_mv | ibias_ua |
 |---|---|---|---|---|---|---|---|
-| tt -40 C 1.71 V | 0.5579 | 0.5683 | 1.1341 | 1.1445 | 10.40 | 10.31 | 8.196 |
-| tt -40 C 1.8 V | 0.5585 | 0.5690 | 1.1347 | 1.1448 | 10.48 | 10.10 | 8.216 |
-| tt -40 C 1.89 V | 0.5589 | 0.5696 | 1.1349 | 1.1457 | 10.67 | 10.78 | 8.235 |
-| tt 27 C 1.71 V | 0.5610 | 0.5711 | 1.1396 | 1.1496 | 10.04 | 10.03 | 10.011 |
-| tt 27 C 1.8 V (tt) | 0.5615 | 0.5718 | 1.1404 | 1.1507 | 10.24 | 10.24 | 10.030 |
-| tt 27 C 1.89 V | 0.5621 | 0.5719 | 1.1412 | 1.1514 | 9.90 | 10.23 | 10.049 |
-| tt 125 C 1.71 V | 0.5726 | 0.5828 | 1.1624 | 1.1729 | 10.22 | 10.46 | 12.433 |
-| tt 125 C 1.8 V | 0.5734 | 0.5839 | 1.1642 | 1.1748 | 10.52 | 10.58 | 12.451 |
-| tt 125 C 1.89 V | 0.5743 | 0.5846 | 1.1653 | 1.1760 | 10.29 | 10.69 | 12.470 |
-| ss -40 C 1.71 V (ss_cold) | 0.5580 | 0.5679 | 1.1345 | 1.1442 | 9.86 | 9.70 | 6.931 |
-| ss -40 C 1.8 V | 0.5582 | 0.5685 | 1.1346 | 1.1448 | 10.28 | 10.29 | 6.950 |
-| ss -40 C 1.89 V | 0.5591 | 0.5690 | 1.1350 | 1.1454 | 9.86 | 10.39 | 6.968 |
-| ss 27 C 1.71 V | 0.5572 | 0.5670 | 1.1322 | 1.1422 | 9.74 | 9.99 | 8.412 |
-| ss 27 C 1.8 V | 0.5578 | 0.5674 | 1.1330 | 1.1430 | 9.57 | 9.97 | 8.429 |
-| ss 27 C 1.89 V | 0.5581 | 0.5682 | 1.1335 | 1.1434 | 10.03 | 9.83 | 8.446 |
-| ss 125 C 1.71 V (ss_hot) | 0.5636 | 0.5732 | 1.1445 | 1.1542 | 9.57 | 9.70 | 10.394 |
-| ss 125 C 1.8 V | 0.5645 | 0.5740 | 1.1455 | 1.1559 | 9.45 | 10.34 | 10.411 |
-| ss 125 C 1.89 V | 0.5647 | 0.5750 | 1.1460 | 1.1566 | 10.27 | 10.61 | 10.428 |
-| ff -40 C 1.71 V | 0.5626 | 0.5732 | 1.1430 | 1.1533 | 10.58 | 10.35 | 10.178 |
-| ff -40 C 1.8 V | 0.5630 | 0.5737 | 1.1433 | 1.1539 | 10.68 | 10.57 | 10.200 |
-| ff -40 C 1.89 V (ff_cold) | 0.5635 | 0.5739 | 1.1453 | 1.1543 | 10.44 | 8.99 | 10.222 |
-| ff 27 C 1.71 V | 0.5710 | 0.5815 | 1.1601 | 1.1702 | 10.42 | 10.05 | 12.567 |
-| ff 27 C 1.8 V | 0.5720 | 0.5820 | 1.1608 | 1.1715 | 10.07 | 10.65 | 12.590 |
-| ff 27 C 1.89 V | 0.5725 | 0.5827 | 1.1616 | 1.1719 | 10.26 | 10.29 | 12.612 |
-| ff 125 C 1.71 V | 0.5888 | 0.6009 | 1.1956 | 1.2070 | 12.14 | 11.47 | 15.757 |
-| ff 125 C 1.8 V | 0.5920 | 0.6037 | 1.2013 | 1.2125 | 11.63 | 11.17 | 15.775 |
-| ff 125 C 1.89 V (ff_hot) | 0.5932 | 0.6052 | 1.2038 | 1.2150 | 12.00 | 11.17 | 15.796 |
-| sf -40 C 1.71 V | 0.5375 | 0.5476 | 1.0942 | 1.1028 | 10.13 | 8.63 | 8.191 |
-| sf -40 C 1.8 V | 0.5381 | 0.5480 | 1.0936 | 1.1034 | 9.83 | 9.87 | 8.213 |
-| sf -40 C 1.89 V | 0.5383 | 0.5485 | 1.0947 | 1.1039 | 10.13 | 9.27 | 8.234 |
-| sf 27 C 1.71 V | 0.5404 | 0.5501 | 1.0987 | 1.1085 | 9.68 | 9.78 | 10.005 |
-| sf 27 C 1.8 V | 0.5409 | 0.5510 | 1.0994 | 1.1089 | 10.03 | 9.52 | 10.025 |
-| sf 27 C 1.89 V | 0.5414 | 0.5514 | 1.1002 | 1.1099 | 10.01 | 9.72 | 10.046 |
-| sf 125 C 1.71 V | 0.5524 | 0.5623 | 1.1224 | 1.1324 | 9.89 | 10.04 | 12.431 |
-| sf 125 C 1.8 V | 0.5534 | 0.5631 | 1.1237 | 1.1333 | 9.66 | 9.67 | 12.451 |
-| sf 125 C 1.89 V | 0.5537 | 0.5639 | 1.1242 | 1.1346 | 10.18 | 10.34 | 12.471 |
-| fs -40 C 1.71 V | 0.5790 | 0.5891 | 1.1754 | 1.1861 | 10.04 | 10.66 | 8.207 |
-| fs -40 C 1.8 V | 0.5791 | 0.5895 | 1.1762 | 1.1866 | 10.34 | 10.42 | 8.225 |
-| fs -40 C 1.89 V | 0.5795 | 0.5904 | 1.1765 | 1.1871 | 10.84 | 10.55 | 8.243 |
-| fs 27 C 1.71 V | 0.5817 | 0.5918 | 1.1804 | 1.1908 | 10.15 | 10.37 | 10.029 |
-| fs 27 C 1.8 V | 0.5824 | 0.5926 | 1.1817 | 1.1924 | 10.14 | 10.67 | 10.047 |
-| fs 27 C 1.89 V | 0.5829 | 0.5934 | 1.1822 | 1.1928 | 10.46 | 10.60 | 10.065 |
-| fs 125 C 1.71 V | 0.5921 | 0.6045 | 1.2009 | 1.2121 | 12.34 | 11.16 | 12.461 |
-| fs 125 C 1.8 V | 0.5943 | 0.6071 | 1.2049 | 1.2161 | 12.76 | 11.15 | 12.477 |
-| fs 125 C 1.89 V (w) | 0.5953 | 0.6080 | 1.2066 | 1.2177 | 12.72 | 11.10 | 12.495 |
+| tt -40 C 1.71 V | 0.5581 | 0.5684 | 1.1159 | 1.1440 | 10.29 | 28.05 | 8.196 |
+| tt -40 C 1.8 V | 0.5586 | 0.5689 | 1.1157 | 1.1446 | 10.29 | 28.92 | 8.216 |
+| tt -40 C 1.89 V | 0.5590 | 0.5694 | 1.1164 | 1.1455 | 10.44 | 29.12 | 8.235 |
+| tt 27 C 1.71 V | 0.5613 | 0.5712 | 1.1208 | 1.1497 | 9.87 | 28.87 | 10.011 |
+| tt 27 C 1.8 V (tt) | 0.5617 | 0.5716 | 1.1212 | 1.1504 | 9.89 | 29.22 | 10.030 |
+| tt 27 C 1.89 V | 0.5622 | 0.5721 | 1.1217 | 1.1511 | 9.88 | 29.41 | 10.049 |
+| tt 125 C 1.71 V | 0.5724 | 0.5829 | 1.1427 | 1.1726 | 10.47 | 29.90 | 12.433 |
+| tt 125 C 1.8 V | 0.5736 | 0.5841 | 1.1447 | 1.1746 | 10.47 | 29.91 | 12.451 |
+| tt 125 C 1.89 V | 0.5741 | 0.5847 | 1.1457 | 1.1758 | 10.63 | 30.06 | 12.470 |
+| ss -40 C 1.71 V (ss_cold) | 0.5577 | 0.5675 | 1.1148 | 1.1441 | 9.79 | 29.29 | 6.931 |
+| ss -40 C 1.8 V | 0.5582 | 0.5686 | 1.1160 | 1.1446 | 10.34 | 28.54 | 6.950 |
+| ss -40 C 1.89 V | 0.5588 | 0.5693 | 1.1165 | 1.1453 | 10.49 | 28.79 | 6.968 |
+| ss 27 C 1.71 V | 0.5572 | 0.5670 | 1.1133 | 1.1421 | 9.80 | 28.80 | 8.412 |
+| ss 27 C 1.8 V | 0.5577 | 0.5676 | 1.1140 | 1.1429 | 9.91 | 28.91 | 8.429 |
+| ss 27 C 1.89 V | 0.5582 | 0.5683 | 1.1150 | 1.1430 | 10.04 | 28.03 | 8.446 |
+| ss 125 C 1.71 V (ss_hot) | 0.5637 | 0.5733 | 1.1253 | 1.1547 | 9.58 | 29.44 | 10.394 |
+| ss 125 C 1.8 V | 0.5644 | 0.5741 | 1.1263 | 1.1557 | 9.69 | 29.43 | 10.411 |
+| ss 125 C 1.89 V | 0.5649 | 0.5748 | 1.1275 | 1.1565 | 9.90 | 28.93 | 10.428 |
+| ff -40 C 1.71 V | 0.5627 | 0.5729 | 1.1237 | 1.1530 | 10.16 | 29.26 | 10.178 |
+| ff -40 C 1.8 V | 0.5630 | 0.5735 | 1.1242 | 1.1535 | 10.51 | 29.31 | 10.200 |
+| ff -40 C 1.89 V (ff_cold) | 0.5636 | 0.5742 | 1.1246 | 1.1540 | 10.59 | 29.38 | 10.222 |
+| ff 27 C 1.71 V | 0.5710 | 0.5812 | 1.1403 | 1.1697 | 10.24 | 29.40 | 12.567 |
+| ff 27 C 1.8 V | 0.5717 | 0.5824 | 1.1411 | 1.1715 | 10.64 | 30.37 | 12.590 |
+| ff 27 C 1.89 V | 0.5720 | 0.5830 | 1.1421 | 1.1719 | 11.00 | 29.86 | 12.612 |
+| ff 125 C 1.71 V | 0.5887 | 0.6008 | 1.1764 | 1.2069 | 12.09 | 30.57 | 15.757 |
+| ff 125 C 1.8 V | 0.5917 | 0.6040 | 1.1811 | 1.2122 | 12.29 | 31.10 | 15.775 |
+| ff 125 C 1.89 V (ff_hot) | 0.5930 | 0.6050 | 1.1833 | 1.2149 | 11.98 | 31.61 | 15.796 |
+| sf -40 C 1.71 V | 0.5376 | 0.5476 | 1.0753 | 1.1023 | 10.02 | 27.01 | 8.191 |
+| sf -40 C 1.8 V | 0.5383 | 0.5479 | 1.0763 | 1.1033 | 9.58 | 27.03 | 8.213 |
+| sf -40 C 1.89 V | 0.5384 | 0.5481 | 1.0763 | 1.1038 | 9.70 | 27.51 | 8.234 |
+| sf 27 C 1.71 V | 0.5407 | 0.5501 | 1.0809 | 1.1082 | 9.39 | 27.32 | 10.005 |
+| sf 27 C 1.8 V | 0.5412 | 0.5509 | 1.0813 | 1.1090 | 9.66 | 27.69 | 10.025 |
+| sf 27 C 1.89 V | 0.5414 | 0.5514 | 1.0814 | 1.1096 | 10.01 | 28.26 | 10.046 |
+| sf 125 C 1.71 V | 0.5526 | 0.5622 | 1.1037 | 1.1324 | 9.63 | 28.77 | 12.431 |
+| sf 125 C 1.8 V | 0.5532 | 0.5631 | 1.1048 | 1.1338 | 9.95 | 29.02 | 12.451 |
+| sf 125 C 1.89 V | 0.5538 | 0.5639 | 1.1054 | 1.1345 | 10.06 | 29.07 | 12.471 |
+| fs -40 C 1.71 V | 0.5789 | 0.5888 | 1.1554 | 1.1858 | 9.90 | 30.40 | 8.207 |
+| fs -40 C 1.8 V | 0.5793 | 0.5898 | 1.1562 | 1.1865 | 10.45 | 30.27 | 8.225 |
+| fs -40 C 1.89 V | 0.5796 | 0.5904 | 1.1563 | 1.1868 | 10.78 | 30.51 | 8.243 |
+| fs 27 C 1.71 V | 0.5817 | 0.5918 | 1.1610 | 1.1912 | 10.09 | 30.21 | 10.029 |
+| fs 27 C 1.8 V | 0.5822 | 0.5928 | 1.1618 | 1.1921 | 10.51 | 30.34 | 10.047 |
+| fs 27 C 1.89 V | 0.5829 | 0.5933 | 1.1623 | 1.1928 | 10.32 | 30.51 | 10.065 |
+| fs 125 C 1.71 V | 0.5921 | 0.6043 | 1.1807 | 1.2116 | 12.11 | 30.90 | 12.461 |
+| fs 125 C 1.8 V | 0.5941 | 0.6068 | 1.1846 | 1.2158 | 12.64 | 31.20 | 12.477 |
+| fs 125 C 1.89 V (w) | 0.5955 | 0.6083 | 1.1862 | 1.2176 | 12.77 | 31.36 | 12.495 |
 
 (w): the vwin bench as signed off refused its own reading at 1 point, and the row is the vwin-wide sweep's (the ramp's levels, and so its slow windows, times 1.02):
 
-- fs 125 C 1.89 V: `vwin_post: vhi_rise_v: VCTRL moves 1.46 mV/us at the crossing, over 0.60 (outside the slow windows)`
+- fs 125 C 1.89 V: `vwin_post: vhi_rise_v: VCTRL moves 3.19 mV/us at the crossing, over 0.60 (outside the slow windows)`
 
-Where both vwin sweeps measured a point, they differ by at most -0.47 mV in vlo_fall_v (ss -40 C 1.8 V), +0.40 mV in vlo_rise_v (fs 27 C 1.71 V), -0.77 mV in vhi_fall_v (ss -40 C 1.89 V), +0.49 mV in vhi_rise_v (ff 125 C 1.71 V), +0.65 mV in lo_hyst_mv (sf 27 C 1.8 V), -0.77 mV in hi_hyst_mv (ss -40 C 1.71 V (ss_cold)), +0.00 uA in ibias_ua (equal at every point) (first sweep less wide sweep).
+Where both vwin sweeps measured a point, they differ by at most -0.38 mV in vlo_fall_v (tt -40 C 1.89 V), +0.50 mV in vlo_rise_v (ss 27 C 1.89 V), -1.16 mV in vhi_fall_v (ss -40 C 1.71 V (ss_cold)), -0.63 mV in vhi_rise_v (ff -40 C 1.89 V (ff_cold)), +0.57 mV in lo_hyst_mv (ss 27 C 1.89 V), +1.18 mV in hi_hyst_mv (ss -40 C 1.71 V (ss_cold)), +0.00 uA in ibias_ua (equal at every point) (first sweep less wide sweep).
 
 Extremes over the 45 points:
 
 | figure | least | at | greatest | at | spread |
 |---|---|---|---|---|---|
-| vlo_fall_v | 0.5375 | sf -40 C 1.71 V | 0.5953 | fs 125 C 1.89 V | 0.0578 |
-| vlo_rise_v | 0.5476 | sf -40 C 1.71 V | 0.6080 | fs 125 C 1.89 V | 0.0604 |
-| vhi_fall_v | 1.0936 | sf -40 C 1.8 V | 1.2066 | fs 125 C 1.89 V | 0.1130 |
-| vhi_rise_v | 1.1028 | sf -40 C 1.71 V | 1.2177 | fs 125 C 1.89 V | 0.1149 |
-| lo_hyst_mv | 9.4550 | ss 125 C 1.8 V | 12.7609 | fs 125 C 1.8 V | 3.3059 |
-| hi_hyst_mv | 8.6284 | sf -40 C 1.71 V | 11.4651 | ff 125 C 1.71 V | 2.8367 |
+| vlo_fall_v | 0.5376 | sf -40 C 1.71 V | 0.5955 | fs 125 C 1.89 V | 0.0579 |
+| vlo_rise_v | 0.5476 | sf -40 C 1.71 V | 0.6083 | fs 125 C 1.89 V | 0.0607 |
+| vhi_fall_v | 1.0753 | sf -40 C 1.71 V | 1.1862 | fs 125 C 1.89 V | 0.1109 |
+| vhi_rise_v | 1.1023 | sf -40 C 1.71 V | 1.2176 | fs 125 C 1.89 V | 0.1152 |
+| lo_hyst_mv | 9.3934 | sf 27 C 1.71 V | 12.7722 | fs 125 C 1.89 V | 3.3788 |
+| hi_hyst_mv | 27.0142 | sf -40 C 1.71 V | 31.6073 | ff 125 C 1.89 V (ff_hot) | 4.5931 |
 | ibias_ua | 6.9313 | ss -40 C 1.71 V (ss_cold) | 15.7956 | ff 125 C 1.89 V (ff_hot) | 8.8643 |
 
-## The pump's static window beside the held window
+## The pump's static window beside the held window (the design at 9fc8e7b)
+
+This section is of the design at 9fc8e7b, not of the design above: the pump sweep (about 200 CPU-minutes) was not run again. What its runs simulated differs from what the design at 5f54f5f simulates in benches/vwin.sp, benches/vwin_post.py, circuits/odtap_cloop.spice, circuits/odtap_dcell.spice, circuits/odtap_vcdl.spice, circuits/odtap_vwin.spice, layout/odtap_vcdl.tcl, odtap/blocks.py, odtap/line.py, odtap/loopdeck.py, odtap/power.py, odtap/presets.py, odtap/pump.py, odtap/search.py, signoff/odtap.toml (changed by 1323f5c, e62d188, 93bff90, 65a83b4, d01dfbf, 9e86501, 0ece2c8, 55ec3b7). Its held window is that design's own, from the vwin sweeps of its runs (below), not the detector's table above. Runs (each folder's pvt_run.json):
+
+- vwin: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/vwin` at 40c1115, started 2026-12-21T17:31:43Z, exit status 1; 821 s of wall time, 1376 s of CPU (31 s a point over 45).
+- vwin-wide: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml vwin --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --at kr=1.02 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/vwin-wide` at d78978f, started 2026-12-21T17:47:30Z, exit status 0; 743 s of wall time, 1313 s of CPU (29 s a point over 45).
+- pump: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump` at d78978f, started 2026-12-21T18:07:29Z, exit status 1; 6338 s of wall time, 12140 s of CPU (270 s a point over 45).
+- pump-rerun: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump --corner pvt_tt --at temp=125 --at vdd=1.71,1.8 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump-rerun` at a254e68, started 2026-12-21T19:58:46Z, exit status 0; 275 s of wall time, 521 s of CPU (261 s a point over 2).
+- pump-static: `MODEL_BENCH_JOBS=1 signoff sim scripts/vwin_pvt.toml pump_static --corner pvt_tt,pvt_ss,pvt_ff,pvt_sf,pvt_fs --at temp=-40,27,125 --at vdd=1.71,1.8,1.89 --samples 0 -j 2 --out /work/runs/vwinpvt/sweep/pump-static` at 9fc8e7b, started 2026-12-21T20:03:24Z, exit status 0; 571 s of wall time, 1113 s of CPU (25 s a point over 45).
+- In all 274 CPU-minutes, 146 minutes of wall time, one sweep after the other.
 
 A static reading: the pump bench's DC sweeps (COMP = 1; VCTRL held by a source, UP or DN held on), no switching and no loop. For each trim code the range of VCTRL around 0.85 V in which the compensated sink matches the source within 1 % and Iup / I_ref stays within 10 % of its value at 0.85 V, each end interpolated linearly between sweep points 70 mV apart: code 4 from the pump bench's pump_table.csv, codes 0 and 7 (which the pump bench sweeps at 0.50, 0.85 and 1.20 V only) from the pump-static sweep, the pump bench's static deck with those codes in code 4's steps, which repeats the pump bench's own values at every point that both hold. The sweeps span 0.50 .. 1.20 V; an end marked - or + is the sweep's end with the conditions held all the way to it (the window may reach further). 'all' is the range in which the three codes hold together. The held window is vlo_fall_v .. vhi_fall_v; 'leaves' names its ends that lie outside a code's window, and the codes whose window holds to the sweep's end while the held end lies past it (not read there).
 
