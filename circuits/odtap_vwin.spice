@@ -10,17 +10,20 @@
 *   measured blocks (no lock outside about 0.56 .. 1.12 V leaves every lock point at 1.61 .. 4.37
 *   MHz, and every reference from 150 to 200 MHz with a band at every corner). The window lies
 *   inside those bounds, within the mismatch spread, at tt, ss_hot, ff_cold and ss_cold, but not
-*   at ff_hot, where the bias current is 15.8 uA and every threshold is 32 to 64 mV higher than
-*   at tt (vhi_rise 1.215 V), and not over the whole range of process, temperature and supply
-*   (figures below: vlo_fall 0.5375 .. 0.5953 V, vhi_rise 1.1028 .. 1.2177 V). The pump's own
-*   window, VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), holds the held window
-*   (vlo_fall .. vhi_fall) at four of the five corners; at ff_hot vhi_fall is 1.2038 V and
-*   vhi_rise 1.2150 V, over its top. Over the sweep vhi_rise is over 1.20 V at ff and fs with
-*   125 C at every supply, and vhi_fall at each of those points but ff at 1.71 V (1.1956 V).
+*   at ff_hot, where the bias current is 15.8 uA and every threshold is 31 to 65 mV higher than
+*   at tt (vhi_rise 1.2149 V), and not over the whole range of process, temperature and supply
+*   (the page named below, its window detector's part on this netlist: vlo_fall 0.5376 .. 0.5955
+*   V, vhi_fall 1.0753 .. 1.1862 V, vhi_rise 1.1023 .. 1.2176 V). The pump's own window,
+*   VCTRL_LO .. VCTRL_HI = 0.50 .. 1.20 V (odtap_cp's header), holds the held window (vlo_fall ..
+*   vhi_fall) at every one of the 45 points since HI's hysteresis became about 30 mV (9e86501;
+*   before, vhi_fall read 1.2038 V at ff_hot); vhi_rise, at which a held lock is dropped, lies
+*   over 1.20 V at ff and fs with 125 C at every supply (1.2069 to 1.2176 V; 1.2149 V at ff_hot).
 *   Against the pump's static window (the compensated sink within 1 % of the source and Iup /
 *   I_ref within 10 % of its value at 0.85 V, trim codes 0, 4 and 7; DC sweeps with VCTRL held,
 *   no loop: the page "The window detector and the pump's static window over process,
-*   temperature and supply", `make vwin-pvt`): the held window's bottom lies inside every code's window at all 45 points (the
+*   temperature and supply", `make vwin-pvt`; this part of the page is of the design at 9fc8e7b,
+*   before the line's floor current and HI's 30 mV hysteresis, and was not run again): the held
+*   window's bottom lies inside every code's window at all 45 points (the
 *   matching holds down to 0.50 V but for code 0 at ff with 125 C, from 0.511 / 0.528 V at 1.8 /
 *   1.89 V); its top leaves code 7's window at 15 points and code 4's at 9, among them ss_hot
 *   (code 7 holds to 1.109 V, vhi_fall 1.145 V), ff_hot (codes 4 and 7 to 1.149 and 1.098 V,
