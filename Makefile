@@ -306,7 +306,7 @@ pump-mismatch-plot: setup layout
 # inside its slow windows (0.50 .. 0.62 and 1.06 .. 1.22 V) and a few mV from their ends (its post
 # script's slope check spans +-5 us, 2.5 mV of the slow ramp): at fs, 125 C, 1.89 V HI's rising
 # threshold lies 2.3 mV under 1.22 V and the bench refuses the point. kr = 1.02 moves the windows to
-# 0.51 .. 0.632 and 1.081 .. 1.244 V; scripts/vwin_pvt.py takes a point from vwin-wide only where
+# 0.459 .. 0.632 and 1.081 .. 1.244 V; scripts/vwin_pvt.py takes a point from vwin-wide only where
 # vwin failed, says so, and prints how far the two sweeps differ where both passed.
 #   make vwin-pvt        all four sweeps, then the table (about 2.5 hours on a loaded machine)
 #   make vwin-pvt-sim, vwin-pvt-wide-sim   the two vwin sweeps (45 points each, about 30 s of

@@ -215,7 +215,7 @@ VC vc 0 pwl(0 1.30 8n 1.30 80n 0.22 85n 0.22)
 * ---- the detector's circuit and the probe (the line bench's second deck, odtap/line.py)
 .include benches/vwin_harness.sp
 * the capacitor probe: odtap_cloop on VCM, ramped by 0.70 V in the window detector's run
-VCM cmt 0 pwl(0 0.50 10u 0.50 1210u 1.20 1235u 1.20)
+VCM cmt 0 pwl(0 0.50 10u 0.50 1210u 1.20 1435u 1.20)
 XCM cmt 0 odtap_cloop
 
 .control
@@ -264,7 +264,7 @@ destroy all
 * run's)
 alter @vr[pulse] = [ $&vddc 0 0.5e-9 1e-10 1e-10 2e-3 4e-3 ]
 * -- end
-tran 1u 1235u 0 1u
+tran 1u 1435u 0 1u
 wrdata vwin_ramp.txt v(vcw) v(lo) v(hi) v(cmt) i(vcm)
 .endc
 .end

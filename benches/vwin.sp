@@ -19,8 +19,11 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 *   benches/vwin_post.py's definitions; VCTRL's node is vcw there and here.
 * Runs (method=trap; limits by count: fixed ramp times and maximum steps):
 *   1. Ramp (RS = 1 MOhm): VRAMP from 0.30 V up to 1.50 V and back down to 0.30 V. It moves at
-*      20 mV/us between the thresholds and at 0.5 mV/us through two slow windows, 0.50 .. 0.62 V
-*      (LO's thresholds) and 1.06 .. 1.22 V (HI's), both ways; the maximum step is 1 us, so VCTRL
+*      20 mV/us between the thresholds and at 0.5 mV/us through two slow windows, 0.45 .. 0.62 V
+*      (LO's thresholds) and 1.06 .. 1.22 V (HI's), both ways (LO's window began at 0.50 V until
+*      the fault vwin_lo_ref_wrong_tap, which lowers LO's falling threshold by about a tenth, put
+*      it at 0.50 V at ss_cold, inside the slope check's span of the window's end, so the model
+*      bench refused that corner's reading and the fault's row gave no value there); the maximum step is 1 us, so VCTRL
 *      moves 0.5 mV a step where a threshold lies (the crossing is interpolated between steps).
 *      In scratch runs at tt a threshold moved by under 0.4 mV from 2 mV/us to 0.5 mV/us. Written
 *      to ramp.txt: v(vcw) (VCTRL), LO, HI, the gate current i(VMK), the block's supply current
@@ -28,7 +31,7 @@ odtap_vwin bench: thresholds both ways, hysteresis, delay, kick on VCTRL, input 
 *      it to 0). A threshold within about 3 mV of a slow window's end fails the post script's
 *      slope check (its span, +-5 us, reaches the fast ramp): at fs, 125 C, 1.89 V HI's rising
 *      threshold lies 2.3 mV under 1.22 V (1.2177 V, measured with kr = 1.02) and the bench refuses
-*      that point; `--at kr=1.02` moves the windows to 0.51 .. 0.632 and 1.081 .. 1.244 V (`make
+*      that point; `--at kr=1.02` moves the windows to 0.459 .. 0.632 and 1.081 .. 1.244 V (`make
 *      vwin-pvt` runs its sweep both ways).
 *   2. Steps (RS = 10 Ohm), from the thresholds that run 1 measured (the control block below):
 *      VCTRL starts at vlo_fall - 20 mV; at 3 us it steps to vlo_rise + 20 mV (LO falls), at 6 us
@@ -71,7 +74,7 @@ set wr_vecnames
 let cinv = vector(7)
 let k = 0
 * ---- 1. ramp
-tran 1u 1235u 0 1u
+tran 1u 1435u 0 1u
 wrdata ramp.txt v(vcw) v(lo) v(hi) i(vmk) i(vidw) i(vmib)
 let vh = v(vdd)[0]/2
 * the thresholds, for the step levels of run 2 (the post script measures them again, with its

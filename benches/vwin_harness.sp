@@ -21,9 +21,9 @@ CW_IB ib 0 5f  ; bench: 50 um of met1 from the bias to the detector
 VIDW vdd vddw 0
 XW vddw 0 vcp ib lo hi odtap_vwin
 * VCTRL: a loop-like node, driven through RS
-VRAMP n1 0 pwl(0 {kr*0.30} 5u {kr*0.30} 15u {kr*0.50} 255u {kr*0.62} 277u {kr*1.06} 597u {kr*1.22}
-+ 611u {kr*1.50} 621u {kr*1.50} 635u {kr*1.22} 955u {kr*1.06} 977u {kr*0.62} 1217u {kr*0.50}
-+ 1227u {kr*0.30} 1235u {kr*0.30})
+VRAMP n1 0 pwl(0 {kr*0.30} 5u {kr*0.30} 15u {kr*0.45} 355u {kr*0.62} 377u {kr*1.06} 697u {kr*1.22}
++ 711u {kr*1.50} 721u {kr*1.50} 735u {kr*1.22} 1055u {kr*1.06} 1077u {kr*0.62} 1417u {kr*0.45}
++ 1427u {kr*0.30} 1435u {kr*0.30})
 VSTEP nsrc n1 dc 0 ac 1 pwl(0 {ks*a0} 3u {ks*a0} 3.001u {ks*a1} 6u {ks*a1} 6.001u {ks*a0}
 + 9u {ks*a0} 9.001u {ks*b0} 14u {ks*b0} 14.001u {ks*b1} 17u {ks*b1} 17.001u {ks*b0} 20u {ks*b0})
 RS nsrc vcw {rs}

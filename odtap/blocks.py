@@ -950,7 +950,7 @@ def vwin_deck(e: dict) -> tuple[str, list[str]]:
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 1235u 0 1u
+tran 1u 1435u 0 1u
 wrdata ramp.txt v(vcw) v(lo) v(hi)
 .endc
 """

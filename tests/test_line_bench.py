@@ -49,7 +49,7 @@ def test_decks_of_line_sp_split_the_line_from_the_detector():
     assert "tran 1u" not in ln and 'echo "line_runs_done = 4"' in ln
     # the detector and the probe: their run alone, no element of the line
     assert "XW vddw 0 vcp ib lo hi odtap_vwin" in vw and "XCM cmt 0 odtap_cloop" in vw
-    assert re.findall(r"^tran .*$", vw, re.M) == ["tran 1u 1235u 0 1u"]
+    assert re.findall(r"^tran .*$", vw, re.M) == ["tran 1u 1435u 0 1u"]
     assert not [x for x in elements(vw) if re.search(r"odtap_vcdl|tapload|^VC |^VR |^VDDL ", x)]
     assert outs == {"line": line.LINE_FILES, "vwin": line.VWIN_FILES}
     # the line's part is the model bench's line netlist
@@ -193,10 +193,10 @@ def one_deck_folder(f):
     # the detector's ramp (LO falls at 0.572 V up and rises at 0.562 V down, HI rises at 1.151 V
     # and falls at 1.140 V) and the probe: 2 pF from 0.50 to 1.20 V
     t = np.linspace(0, 1235e-6, 12351)
-    kt = [0, 5e-6, 15e-6, 255e-6, 277e-6, 597e-6, 611e-6, 621e-6, 635e-6, 955e-6, 977e-6, 1217e-6, 1227e-6, 1235e-6]
-    kv = [0.30, 0.30, 0.50, 0.62, 1.06, 1.22, 1.50, 1.50, 1.22, 1.06, 0.62, 0.50, 0.30, 0.30]
+    kt = [0, 5e-6, 15e-6, 355e-6, 377e-6, 697e-6, 711e-6, 721e-6, 735e-6, 1055e-6, 1077e-6, 1417e-6, 1427e-6, 1435e-6]
+    kv = [0.30, 0.30, 0.45, 0.62, 1.06, 1.22, 1.50, 1.50, 1.22, 1.06, 0.62, 0.45, 0.30, 0.30]
     vc = np.interp(t, kt, kv)
-    up = t < 616e-6
+    up = t < 716e-6
     lo = np.where(up, vc < 0.572, vc < 0.562) * VDD
     hi = np.where(up, vc > 1.151, vc > 1.140) * VDD
     cm = np.interp(t, [0, 10e-6, 1210e-6, 1235e-6], [0.50, 0.50, 1.20, 1.20])

@@ -286,10 +286,10 @@ def test_vwin_ramp_thresholds_are_the_vwin_benchs(tmp_path):
     # a slow up-and-down ramp: LO falls at 0.572 V on the way up and rises at 0.562 V on the way
     # down, HI rises at 1.151 V and falls at 1.140 V; read through the vwin bench's function
     t = np.linspace(0, 1235e-6, 12351)
-    knots_t = [0, 5e-6, 15e-6, 255e-6, 277e-6, 597e-6, 611e-6, 621e-6, 635e-6, 955e-6, 977e-6, 1217e-6, 1227e-6, 1235e-6]
-    knots_v = [0.30, 0.30, 0.50, 0.62, 1.06, 1.22, 1.50, 1.50, 1.22, 1.06, 0.62, 0.50, 0.30, 0.30]
+    knots_t = [0, 5e-6, 15e-6, 355e-6, 377e-6, 697e-6, 711e-6, 721e-6, 735e-6, 1055e-6, 1077e-6, 1417e-6, 1427e-6, 1435e-6]
+    knots_v = [0.30, 0.30, 0.45, 0.62, 1.06, 1.22, 1.50, 1.50, 1.22, 1.06, 0.62, 0.45, 0.30, 0.30]
     vc = np.interp(t, knots_t, knots_v)
-    up = t < 616e-6
+    up = t < 716e-6
     lo = np.where(up, vc < 0.572, vc < 0.562) * 1.8
     hi = np.where(up, vc > 1.151, vc > 1.140) * 1.8
     th, vdd = lp.vwin_post.ramp_thresholds({"time": t, "v(vcw)": vc, "v(lo)": lo, "v(hi)": hi})

@@ -854,7 +854,7 @@ def test_vwin_deck_is_the_vwin_bench_netlist_with_its_ramp_alone():
     e = dict(SIGNOFF_HEADER="/h.spice", SIGNOFF_NETLIST="/n.spice")
     text, outs = bl.vwin_deck(e)
     assert outs == ["ramp.txt"]
-    assert "XW vddw 0 vcp ib lo hi odtap_vwin" in text and "tran 1u 1235u 0 1u" in text
+    assert "XW vddw 0 vcp ib lo hi odtap_vwin" in text and "tran 1u 1435u 0 1u" in text
     assert "alterparam" not in text and text.count("tran ") == 1
     assert ".include /h.spice" in text and ".include /n.spice" in text
 

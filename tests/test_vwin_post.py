@@ -15,9 +15,9 @@ MeasureError = vp.MeasureError
 
 VDD = 1.8
 # the deck's VRAMP corners (time in us, volts)
-RAMP = [(0, 0.30), (5, 0.30), (15, 0.50), (255, 0.62), (277, 1.06), (597, 1.22), (611, 1.50),
-        (621, 1.50), (635, 1.22), (955, 1.06), (977, 0.62), (1217, 0.50), (1227, 0.30),
-        (1235, 0.30)]
+RAMP = [(0, 0.30), (5, 0.30), (15, 0.45), (355, 0.62), (377, 1.06), (697, 1.22), (711, 1.50),
+        (721, 1.50), (735, 1.22), (1055, 1.06), (1077, 0.62), (1417, 0.45), (1427, 0.30),
+        (1435, 0.30)]
 TH = {"vlo_rise_v": 0.5604, "vlo_fall_v": 0.5501, "vhi_rise_v": 1.1503, "vhi_fall_v": 1.1396}
 
 
@@ -26,7 +26,7 @@ def ramp_wave(th=TH, dt=1e-6):
     vk = np.array([p[1] for p in RAMP])
     t = np.arange(0, tk[-1] + dt / 2, dt)
     vc = np.interp(t, tk, vk)
-    up = t <= 616e-6
+    up = t <= 716e-6
     lo = np.where(up, vc < th["vlo_rise_v"], vc < th["vlo_fall_v"]) * VDD
     hi = np.where(up, vc > th["vhi_rise_v"], vc > th["vhi_fall_v"]) * VDD
     return t, vc, lo.astype(float), hi.astype(float)
@@ -42,7 +42,7 @@ def test_thresholds_known_answer():
 
 def test_chatter_fails():
     t, vc, lo, hi = ramp_wave()
-    i = int(np.argmin(np.abs(t - 200e-6)))       # LO falls at about 137 us; a glitch high at 200 us
+    i = int(np.argmin(np.abs(t - 300e-6)))       # LO falls at about 236 us; a glitch high at 300 us
     lo[i:i + 3] = VDD
     with pytest.raises(MeasureError, match="chatter"):
         vp.thresholds(t, vc, lo, hi, VDD)
@@ -170,4 +170,4 @@ def test_deck_and_script_agree():
         m = re.search(rf"^let {name} = \w+ ([+-]) ([0-9.]+)$", deck, re.M)
         assert m and m.group(1) == sign and float(m.group(2)) == vp.OVERDRIVE, name
     # the slow windows' slope is the script's limit's
-    assert (0.62 - 0.50) / 240e-6 < vp.SLOW_MAX and (1.22 - 1.06) / 320e-6 < vp.SLOW_MAX
+    assert (0.62 - 0.45) / 340e-6 < vp.SLOW_MAX and (1.22 - 1.06) / 320e-6 < vp.SLOW_MAX
