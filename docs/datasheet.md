@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-21 09:10 UTC, at 926e059; verdicts: odtap PASS, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 03:29 UTC, at 851ef11; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -59,7 +59,7 @@ rtl/odtap_ctrl.sv's header, section Register map (reset values from its localpar
 | 0x0 | CTRL | rw | 0x08 | [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump, 0: the fallback); [7:4] read 0. The override is taken at the next start of a search (reset, restart, loss of lock). |
 | 0x1 | TRIM0 | rw | 7 | [2:0] pump trim code for band 00; [7:3] read 0 |
 | 0x2 | TRIM1 | rw | 3 | [2:0] band 01 |
-| 0x3 | TRIM2 | rw | 2 | [2:0] band 10 |
+| 0x3 | TRIM2 | rw | 1 | [2:0] band 10 |
 | 0x4 | TRIM3 | rw | 0 | [2:0] band 11 |
 | 0x5 | CMD | w | 0x00 | [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss of lock in the same cycle sets it again); reads 0 |
 | 0x6 | STATUS | r | 0x00 | [2:0] state; [4:3] current band; [5] locked; [6] lock_lost; [7] search_fail |
@@ -76,60 +76,65 @@ The sign-off corners (signoff/odtap.limits.toml, the specification's locked limi
 | tt | tt | 1.8 | 27 | typical, typical |
 | ss_hot | ss | 1.71 | 125 | high, high |
 | ff_cold | ff | 1.89 | -40 | low, low |
+| ss_cold | ss | 1.71 | -40 | high, high |
+| ff_hot | ff | 1.89 | 125 | low, low |
 
 Reference 150 to 200 MHz (CMOS levels); output four times the reference (600 to 800 MHz) into 200 fF of wire and a sky130_fd_sc_hd__clkbuf_16, the load of every bench.
 
 ## Electrical characteristics
 
-Min and max are over the three corners, typ is tt; a row run at fewer corners says so by its blanks. Other: a mismatch sample set (its mean -+ 3 sigma) or a figure at one corner. Status is signoff's, or signoff/pending's reason for a row that stands there.
+Min and max are over the corners that gave the row a figure, of the 5 of the locked limits file (tt, ss_hot, ff_cold, ss_cold, ff_hot); typ is tt. Other: a mismatch sample set (its mean -+ 3 sigma), a figure at one corner, and the corners of the row that were not run (a row that names fewer corners is not run at the others). Status is signoff's, or signoff/pending's reason for a row that stands there.
 
 | Row | What | Limit | Unit | Min | Typ | Max | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | lock_typical | Closed transistor loop reaches and holds lock from a preset phase error, typical corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
 | lock_all | Closed transistor loop reaches and holds lock from a preset phase error, every corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
-| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | 1.285 | 3.881 | 5.637 |  | schematic | met on the schematic |
-| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.01 | 50.01 | 50.15 |  | schematic | met on the schematic |
-| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 3.392 | 3.392 | 3.392 |  | schematic | met on the schematic |
-| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -48.05 | -45.1 | -44.49 |  | schematic | met on the schematic (stretch) |
-| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | 1.285 | 3.881 | 5.637 |  | schematic | met on the schematic (stretch) |
-| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 5.941 | 17.39 | 17.39 |  | model against the loop (schematic) | met on the schematic |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.9907 | 1.102 | 1.107 |  | estimate: .noise and transient sensitivities (schematic) | met on the schematic |
-| bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.529 | 1.869 | 1.914 |  | model (blocks: schematic) | met on the schematic |
-| bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 2.522 | 3.666 | 4.223 |  | model (blocks: schematic) | met on the schematic |
-| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 1.155 | 1.155 | 2.193 |  | model (blocks: schematic) | met on the schematic |
-| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | 0.03816 | 0.05035 | 0.05035 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | 0.9506 | 1.396 | 1.929 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | 0.03309 | 0.08092 | 0.08092 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | 0.4747 | 0.9702 | 1.466 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -10.61 to 7.269 | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -7.67 to 8.835 | schematic | measured on the schematic (stretch) |
-| tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: 0.6661 to 16.44; ss_hot, 3sigma of 20 samples: -0.04932 to 17.84 | schematic | met on the schematic |
-| range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 275.5 | 327.6 | 426.9 |  | schematic | met on the schematic |
-| range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 934.2 | 1195 | 1516 |  | schematic | met on the schematic |
-| band_overlap | Least overlap of adjacent bands, as a share of the narrower band's span (line bench) | >= 10 | % | 57.1 | 67.6 | 74.6 |  | schematic | met on the schematic |
+| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | -4.572 | 2.281 | 5.112 |  | schematic | met on the schematic |
+| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.02 | 50.03 | 50.73 |  | schematic | met on the schematic |
+| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 4.277 | 4.277 | 4.277 |  | schematic | met on the schematic |
+| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -56.17 | -47.32 | -43.18 |  | schematic | met on the schematic (stretch) |
+| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -4.572 | 2.281 | 5.112 |  | schematic | met on the schematic (stretch) |
+| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 8.628 | 19.12 | 19.12 |  | model against the loop (schematic) | met on the schematic |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8695 | 0.9863 | 1.208 |  | estimate: .noise and transient sensitivities (schematic) | met on the schematic |
+| bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.553 | 1.844 | 2.872 |  | model (blocks: schematic) | met on the schematic |
+| bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 3.114 | 3.972 | 4.764 |  | model (blocks: schematic) | met on the schematic |
+| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 0.945 | 0.945 | 4.725 |  | model (blocks: schematic) | met on the schematic |
+| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | -0.2936 | 0.01589 | 0.05205 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | 0.1506 | 1.533 | 9.021 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | -0.291 | 0.06662 | 0.06662 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | 0.1244 | 0.6978 | 1.678 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -8.498 to 8.326; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -11.19 to 12.09; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | not run at tt, ss_hot | - | pending: the pump bench's mismatch samples run the PFD-driven deck for 22 ns and print spe_comp_ps and spe_fallback_ps only, so spe_comp_dyn_ps has no sample figure yet; the detector and pump are not yet sized for matching (a run outside the project gave -41.7..+40.8 ps at 3 sigma at tt, -49.9..+53.6 ps at ss_hot) |
+| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | not run at tt, ss_hot | - | not measured (stretch) |
+| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | not run at tt, ss_hot | - | not measured (stretch) |
+| tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: -0.8834 to 16.63; ss_hot, 3sigma of 20 samples: -0.9457 to 15.64 | schematic | met on the schematic |
+| range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 231 | 354.9 | 531.1 |  | schematic | met on the schematic |
+| range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 941.5 | 1235 | 1559 |  | schematic | met on the schematic |
+| band_overlap | Least overlap of adjacent bands, as a share of the narrower band's span (line bench) | >= 10 | % | 58.8 | 65.6 | 71.9 |  | schematic | met on the schematic |
 | logic_bench | Failed cases of the self-checking cocotb bench around the model (logic bench) | <= 0 |  | 0 | 0 | 0 |  | RTL against the model | met |
-| logic_cases | Cases run by the logic bench, the out-of-band reference among them (logic bench) | >= 6 |  | 56 | 56 | 56 |  | RTL against the model | met |
+| logic_cases | Cases run by the logic bench, the out-of-band reference among them (logic bench) | >= 6 |  | 88 | 88 | 88 |  | RTL against the model | met |
 | logic_reset | Outputs still unknown after reset, Icarus (logic bench) | <= 0 |  | 0 | 0 | 0 |  | RTL against the model | met |
-| flow_setup_slow | Worst setup slack, slow library, 5% derate, at half the 200 MHz reference (flow) | >= 0 | ns | 0.162 | 0.162 | 0.162 |  | routed logic | met |
-| flow_hold_slow | Worst hold slack, slow library, 5% derate (flow) | >= 0 | ns | 0.2157 | 0.2157 | 0.2157 |  | routed logic | met |
-| flow_setup_fast | Worst setup slack, fast library, 5% derate (flow) | >= 0 | ns | 1.655 | 1.655 | 1.655 |  | routed logic | met |
-| flow_hold_fast | Worst hold slack, fast library, 5% derate (flow) | >= 0 | ns | 0.185 | 0.185 | 0.185 |  | routed logic | met |
+| flow_setup_slow | Worst setup slack, slow library, 5% derate, at half the 200 MHz reference (flow) | >= 0 | ns | 0.4128 | 0.4128 | 0.4128 |  | routed logic | met |
+| flow_hold_slow | Worst hold slack, slow library, 5% derate (flow) | >= 0 | ns | 0.2053 | 0.2053 | 0.2053 |  | routed logic | met |
+| flow_setup_fast | Worst setup slack, fast library, 5% derate (flow) | >= 0 | ns | 2.092 | 2.092 | 2.092 |  | routed logic | met |
+| flow_hold_fast | Worst hold slack, fast library, 5% derate (flow) | >= 0 | ns | 0.1671 | 0.1671 | 0.1671 |  | routed logic | met |
 | flow_route | Violations left after detailed routing (flow) | <= 0 |  | 0 | 0 | 0 |  | routed logic | met |
-| vcdl: vcdl_range_high | Highest output frequency that the drawn and extracted line reaches, 4 / shortest line delay over all bands, loaded as in the loop (line bench) | >= 800 | MHz | 934.2 | 1195 | 1515 |  | layout | met |
+| vcdl: vcdl_range_high | Highest output frequency that the drawn and extracted line reaches, 4 / shortest line delay over all bands, loaded as in the loop (line bench) | >= 800 | MHz | 1003 | 1269 | 1606 |  | layout | met |
 
 ## Fallback against compensated
 
 The static phase error of the compensated pump (COMP = 1) and of the fallback (COMP = 0), side by side (ps; pump and model rows from the run above):
 
-| Figure | Source | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| pump bench, static, compensated | schematic | 0.08092 | 0.03309 | 0.07059 |
-| pump bench, static, fallback | schematic | 0.9702 | 1.466 | 0.4747 |
-| model, compensated | model | 0.05035 | 0.03833 | 0.03816 |
-| model, fallback | model | 1.396 | 1.929 | 0.9506 |
-| closed loop, compensated (spe_ps) | schematic | 3.881 | 5.637 | 1.285 |
-| pump_spe_compensated_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -10.61 to 7.269 | | |
-| pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -7.67 to 8.835 | | |
+| Figure | Source | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| pump bench, static, compensated | schematic | 0.06662 | 0.03047 | 0.05784 | 0.06589 | -0.291 |
+| pump bench, static, fallback | schematic | 0.6978 | 1.181 | 0.279 | 1.678 | 0.1244 |
+| model, compensated | model | 0.01589 | 0.05205 | 0.02783 | 0.0122 | -0.2936 |
+| model, fallback | model | 1.533 | 9.021 | 0.7302 | 2.293 | 0.1506 |
+| closed loop, compensated (spe_ps) | schematic | 2.281 | 4.602 | 2.323 | 5.112 | -4.572 |
+| pump_spe_compensated_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -8.498 to 8.326 | | | | |
+| pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -11.19 to 12.09 | | | | |
 
 The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit c9164d9, beside them. HEAD at writing: 8a6238e, with the same loop sources as each run's commit.):
 
@@ -148,14 +153,14 @@ docs/fallback_loop.md also gives each run's settling (the phase error within 0.2
 
 The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| rj_ps | 1.102 | 1.107 | 0.9907 |
-| rj_line_ps | 0.9393 | 0.9998 | 0.7938 |
-| rj_bias_ps | 0.4983 | 0.3699 | 0.5411 |
-| rj_pump_ps | 0.2743 | 0.2685 | 0.2275 |
-| rj_comb_ps | 0.09033 | 0.1268 | 0.08267 |
-| flicker_share_pct | 26.05 | 14.78 | 37.61 |
+| Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| rj_ps | 0.9863 | 0.8695 | 1.208 | not run | not run |
+| rj_line_ps | 0.6944 | 0.7237 | 0.737 | not run | not run |
+| rj_bias_ps | 0.6742 | 0.4388 | 0.9298 | not run | not run |
+| rj_pump_ps | 0.1677 | 0.1537 | 0.2086 | not run | not run |
+| rj_comb_ps | 0.08929 | 0.1269 | 0.08361 | not run | not run |
+| flicker_share_pct | 51.17 | 29.06 | 63.89 | not run | not run |
 
 ## Power by block
 
@@ -215,3 +220,9 @@ Every row not met and every part not built stands in signoff/pending, in its wor
 - **drawn.odtap_pfd**: the detector is not drawn yet: signoff/pfd.limits.toml (a byte copy of the locked file, row pfd_updn_skew) has no configuration signoff/pfd.toml, no layout and no extracted bench
 - **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
 - **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench
+- **odtap:spec:static_phase_error_mismatch**: the pump bench's mismatch samples run the PFD-driven deck for 22 ns and print spe_comp_ps and spe_fallback_ps only, so spe_comp_dyn_ps has no sample figure yet; the detector and pump are not yet sized for matching (a run outside the project gave -41.7..+40.8 ps at 3 sigma at tt, -49.9..+53.6 ps at ss_hot)
+- **spe_mismatch.stretch_fallback**: the rows static_phase_error_mismatch_stretch and static_phase_error_mismatch_fallback read the same samples, which print no spe_comp_dyn_ps or spe_fallback_dyn_ps yet; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys
+- **cell.odtap_pi**: the output deskew interpolator, the specification's later work, is not built yet: no circuits/odtap_pi.spice, no bench, no DESKEW register
+- **mode.fractional**: fractional multiplication by delta-sigma control of the interpolator, the specification's later work, is not built yet: no modulator in rtl/odtap_ctrl.sv, no FRAC register
+- **mismatch.band_rule**: the mismatch bench (row tap_spacing) and the line bench take the band whose 200 MHz lock lies nearest the VCTRL window's middle: 01 at tt and 00 at ss_hot on the line with its floor current, where the logic's search takes 10 and 01 (scripts/search_order.py on the model bench's cases of 3e78275), so tap_spacing is judged at tt and ss_hot in a band that the loop does not lock at 200 MHz; on those cases the slowest band whose 200 MHz lock lies inside the held window is the search's band at all five corners
+- **ci.budget**: CI's budget is 80 minutes on 8 cores: the CI run at 07da3a8 took 92.9 minutes and 709.4 core-minutes (its spec group 4757 s, its faults 811 s), the run at 3e78275 97.5 minutes and 727.7 core-minutes (its jitter bench at ff_cold stopped early), the last at three corners (926e059) 74.7 minutes and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line, pump and small-bench runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)

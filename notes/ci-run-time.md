@@ -1,4 +1,57 @@
-# CI: the cost of make check against its budget of 30 minutes and 200 core-minutes
+# CI: the cost of make check against its budget (now 80 minutes on 8 cores; before five corners, 30 minutes and 200 core-minutes)
+
+## Five corners (the budget now: 80 minutes on 8 cores)
+
+With ss_cold and ff_hot in the locked limits every row but model_agreement and random_jitter (tt,
+ss_hot, ff_cold) and the rows that name one corner runs at five corners. Three `.ci/run` runs on a
+clean clone (nothing beside it but shared/, an empty HOME, CI=true); the record of the first is
+the one that `issues ci` printed, the others ran on this machine with nothing else running:
+
+| run | make check | CPU | spec group | faults | verdicts |
+|---|---|---|---|---|---|
+| 3e78275 (the first with five corners) | 5850 s (97.5 min) | 727.7 core-minutes | 5039 s | (not printed in the record) | exit 2: a fault patch applied with an offset (pytest), the jitter bench stopped at ff_cold, the logic bench lacked two corners' cases |
+| 07da3a8 | 5573 s (92.9 min) | 709.4 core-minutes | 4757 s | 811 s | exit 2: vwin_lo_ref_wrong_tap not caught (the model bench at ss_cold refused the fault's LO threshold at 0.50 V), two pending rows under which nothing failed |
+| 851ef11 | 6240 s (104.0 min) | 788.6 core-minutes | 5262 s | 974 s | exit 0: SIGNOFF OPEN odtap (static_phase_error_mismatch open, on signoff/pending), SIGNOFF PASS vcdl; 597 tests passed |
+
+Each run's wall time in the run at 07da3a8 (first and last file time of its folder under
+build/signoff/odtap/spec, minutes from the spec group's start; scripts of this kind are not
+committed):
+
+| run | start | end | wall |
+|---|---|---|---|
+| loop tt / ss_hot / ff_cold / ss_cold / ff_hot (86 / 95 / 63 / 108 / 67 cycles) | 0 | 29.0 / 30.9 / 22.5 / 35.9 / 23.1 | the same |
+| agreement tt / ss_hot / ff_cold | 0 | 36.3 / 39.5 / 40.9 | the same |
+| jitter tt / ss_hot / ff_cold | 22.5 / 23.1 / 29.0 | 44.2 / 38.1 / 59.2 | 21.7 / 15.0 / 30.2 |
+| model tt / ss_hot / ff_cold / ss_cold / ff_hot | 30.9 to 39.5 | 42.5 to 49.5 | 9.0 to 12.5 |
+| pump, five corners (two decks each) | 40.9 to 45.6 | 45.6 to 49.5 | 3.9 to 4.7 |
+| pump samples (20 tt, 20 ss_hot) | 46.8 | 54.7 | about 1 each |
+| mismatch samples (20 tt, 20 ss_hot) | 53.9 | 72.8 | 3.3 to 3.4 each |
+| line, five corners (two decks each) | 70.2 to 71.9 | 78.1 to 79.2 | 7.3 to 7.9 |
+| logic; flow | 72.0; 72.5 | 73.1; 77.0 | 1.1; 4.5 |
+| faults: cloop_half_area, vwin_lo_ref_wrong_tap (the model bench at five corners each, two cores each); logic_takes_harmonic | after the spec group | 13.2 / 13.5; 1.2 | |
+| signoff/vcdl.toml (beside the spec group: DRC, LVS, the line at the window's top at its three corners, its fault) | 0 | about 8 | |
+
+What bounds it: the five loops and the three agreement benches take every core for the first 36 to
+41 minutes; the jitter benches and the model benches follow; the rows' order in the locked limits
+dispatches the mismatch samples and then the line benches last, so the spec group's last 25
+minutes run 40 samples of about 3.4 minutes each (1.7 alone) and then five line benches; the faults
+rerun the model bench at five corners twice after it. The two new corners add two loops (35.9
+and 23.1 minutes of wall time here), two model benches in the spec group and four in the faults'
+reruns (9 to 12.5 minutes each), two line benches (7.6 and 7.3) and two pump benches (4.1 and
+3.9); signoff/vcdl.toml's locked limits keep three corners. The CPU of the whole grew from 535.5
+core-minutes (926e059, three corners) to 709.4.
+
+Levers taken at five corners: the line bench as two decks, the line's runs without the window
+detector's circuit and the detector's run without the line (benches/line.sp's header: 413 against
+651 s of CPU at tt, 476 against 772 at ss_cold, the same figures). Tried and refused: the loop
+bench at a 12.5 ps maximum step (benches/loop.sp's header: 37 % less CPU on a 24-cycle run at tt,
+but init_error_ps moved by 4.1 ps and spe_ps by 1.4 ps). Not taken: fewer mismatch or pump samples
+and fewer jitter or agreement corners (the locked limits set them); the faults' reruns at one
+corner (signoff reruns a fault's row at all its corners). CI stays over its budget; signoff/pending
+lists it (ci.budget).
+
+
+## Before five corners
 
 The last run, at e0c42d9 (attempt 3's levers with the window detector, the jitter bench, the
 logic's flow and a third fault added): 71 minutes and 425.8 core-minutes, over both. Its spec group
