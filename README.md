@@ -120,7 +120,8 @@ budget of 80 minutes on 8 cores: signoff/pending lists it (ci.budget) and notes/
 section "Five corners", gives what bounds it. The table above, docs/datasheet.md and the plots
 docs/lock_tt.png, docs/tuning_tt.png, docs/step_tt.png, docs/lock_model_tt.png and
 docs/phase_noise_tt.png are from this run, drawn in the CI clone itself; the commits after 851ef11
-change only this file, docs/ and notes. model_agreement reads 19.12 % at tt against its 20 %
+change only this file, docs/, notes and two of signoff/pending's own rows (keys with no colon, which
+signoff does not read: ci.budget with this run's figures, and mode.fallback_five_corners). model_agreement reads 19.12 % at tt against its 20 %
 (17.39 % on 926e059's design). No `signoff run --release` was made at this commit.
 
 odtap is not signed off: its verdict is SIGNOFF OPEN, since the static phase error over mismatch
