@@ -129,8 +129,9 @@ odtap is not signed off: its verdict is SIGNOFF OPEN, since the static phase err
 whose locked limits hold tt, ss_hot and ff_cold) is signed off at 851ef11 (SIGNOFF PASS). The
 release bars (`signoff run --release`) were not run. signoff/pending lists three blocks to draw,
 the deskew interpolator and the fractional mode, the band rule of the mismatch and line benches,
-the two stretch rows of the static phase error over mismatch and CI's budget, which the project
-keeps as its own list.
+the two stretch rows of the static phase error over mismatch, the fallback pump's closed loop and
+the band override not run on the present design, and CI's budget, which the project keeps as its
+own list.
 
 The band search's own locks: the bandwidth and lock-time rows take every band's lock points that
 the loop can hold with the window check, between the window detector's falling thresholds as the
