@@ -9,7 +9,7 @@ XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 * IREF: the pump's reference diode (odtap_cp's MPB, 10 units of pfet_01v8_lvt 8/4) on the loads'
 * supply, through the meter VIREF (bench only), with the wire of odtap_core (CW_IREF, 2 fF)
 VIREF irefm iref 0
-XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * every tap P0..P8 as in odtap_core: three tap-load inverters (the combiner's, the detector's and
 * the tap sampler's input, or their dummies), each loaded by a like inverter's input capacitance, and 4 fF of wire

@@ -236,7 +236,7 @@ XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
 XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 * IREF: the pump's reference diode (odtap_cp's MPB) on the loads' supply, with odtap_core's wire
 VIREF irefm iref 0
-XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLR irefm irefm vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * every tap P0..P8 as in odtap_core: three tap-load inverters and 4 fF of wire (odtap_core's
 * CW_P*, 40 um); P8 also drives the dummy cell inside odtap_vcdl

@@ -127,7 +127,7 @@ XBUF rin 0 0 vddx vddx ref sky130_fd_sc_hd__buf_2
 XDUT vddl 0 vc b0 b1 ref p0 p1 p2 p3 p4 p5 p6 p7 p8 iref odtap_vcdl
 * IREF, the pump's reference: odtap_cp's reference diode (MPB, 10 units of pfet_01v8_lvt 8/4) and
 * odtap_core's CW_IREF (2 fF)
-XLR iref iref vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XLR iref iref vddx vddx sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CLR iref 0 2f
 * tap loads of the loop (odtap_core): every tap carries the combiner's input (or its dummy on P8),
 * the detector's (P0, P8, or its dummy on P1..P7), the sampler's (below) and 4 fF of wire

@@ -301,7 +301,7 @@ XMICOMPN COMPB COMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XMIVRSTP VRSTB VRST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIVRSTN VRSTB VRST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- pump reference: IBCP (odtap_vcdl's IREF) pulls I_ref from the diode MPB (10 units)
-XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB IBCP IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- trim gate nets: PBk = IBCP's level or VDD, NBk = NB or VSS
 XMTP0N IBCP TRIM0 PB0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTP0P IBCP TRIM0B PB0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -322,14 +322,14 @@ XMTN2N NB TRIM2 NB2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMTN2P NB TRIM2B NB2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMTN2D NB2 TRIM2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * ---- main pump: current sources steered to VCTRL or to VDUM
-XMMUF MA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMUF MA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMMU0 MA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMU1 MA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMU2 MA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMMDF MB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMU1 MA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMU2 MA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMMDF MB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMMD0 MB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMD1 MB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMD2 MB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMD1 MB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMD2 MB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * local switch drivers: every input sees one equal inverter
 XMDUP GUM UP VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMDUN GUM UP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -348,35 +348,35 @@ XMSUD VDUM GUD MA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=
 XMSDM VCTRL GDM MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSDD VDUM GDD MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- replica pump: always on, output VREP
-XMRUF RA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRUF RA IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRU0 RA PB0 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRU1 RA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRU2 RA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRU1 RA PB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=2 mult=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRU2 RA PB2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD0 RB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSU VREP COMPB RA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRSD VREP COMP RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- fallback NMOS diode (COMP = 0): 4 units fed by a 4-unit copy of the IBCP diode
-XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- NB selection: amplifier output X (COMP = 1) or fallback diode NF (COMP = 0)
 XMCXN X COMP NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCXP X COMPB NB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCFN NF COMPB NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCFP NF COMP NB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- amplifier bias from IBAMP
-XMPA IBAMP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPAN NBA IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA NBA NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPA IBAMP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPAN NBA IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA NBA NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- error amplifier: complementary inputs, G1 = VREP (non-inverting), G2 = VCTRL
-XMEPT ECP GEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMEPT ECP GEP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEP1 EPD VREP ECP ECP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEP2 X VCTRL ECP ECP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEPL1 EPD EPD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEPL2 X EPD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMENT ECN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMENT ECN GEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMEN1 END VREP ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMEN2 X VCTRL ECN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMENL1 END END VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -401,16 +401,16 @@ XMPKXP X COMP NF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XRZ X RZC VSS sky130_fd_pr__res_high_po_0p35 l=8
 XCC VREP RZC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- VDUM buffer: complementary-input unity follower, G1 = VCTRL, G2 = VDUM
-XMBPT BCP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBP1 BPD VCTRL BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBP2 VDUM VDUM BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBPL1 BPD BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBPL2 VDUM BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNT BCN NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN1 BND VCTRL BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBN2 VDUM VDUM BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBNL1 BND BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNL2 VDUM BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBPT BCP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBP1 BPD VCTRL BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBP2 VDUM VDUM BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBPL1 BPD BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPL2 VDUM BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBNT BCN NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN1 BND VCTRL BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBN2 VDUM VDUM BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMBNL1 BND BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBNL2 VDUM BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCD VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- VRST: pull VCTRL to VDD
 XMRST VCTRL VRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -56,11 +56,11 @@
 XMN1 N1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMP1 N1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stage 2
-XMN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=3 ad=0.783 as=0.783 pd=5.98 ps=5.98
+XMN2 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 m=2 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMP2 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 m=3 mult=3 ad=0.783 as=0.783 pd=5.98 ps=5.98
 * stage 3: drives OUT
-XMN3 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP3 OUT N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 m=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN3 OUT N2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 m=6 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP3 OUT N2 VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 m=12 mult=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wire loads
 CW_N1 N1 VSS 0.5f  ; 5 um of met1 at 0.1 fF/um, stage 1 drains to stage 2 gates
 CW_N2 N2 VSS 2.5f  ; 25 um of met1 at 0.1 fF/um, stage 2 drains along the 18 gate fingers of stage 3
