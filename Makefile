@@ -35,6 +35,8 @@
 #   make loop-comp-switch  the loop at tt with COMP switched from 1 to 0 and back while locked
 #                       (build/loop-comp-switch/tt), then docs/comp_switch.md (scripts/comp_switch.py):
 #                       the cycles each change takes to settle
+#   make pump-ac        odtap_cp's compensation and follower loops broken, their margins at every
+#                       corner (scripts/pump_ac.toml), then docs/pump_ac.md (scripts/pump_ac_table.py)
 #   make pump-mismatch-plot  the pump bench at every corner (build/pump-mismatch/CORNER), then
 #                       docs/pump_mismatch.png (scripts/pump_mismatch_plot.py)
 #   make vwin-pvt       the window detector's bench and the pump bench over process (tt ss ff sf fs),
@@ -365,3 +367,33 @@ vwin-pvt: vwin-pvt-sim vwin-pvt-wide-sim vwin-pvt-pump-sim vwin-pvt-static-sim
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)
 vwin-pvt-table: setup
 	$(PYTHON) scripts/vwin_pvt.py $(VWIN_PVT_RUN)$(if $(VWIN_PVT_OLDER), --older $(VWIN_PVT_OLDER))
+
+# docs/pump_ac.md: odtap_cp's compensation loop and its VDUM follower's loop, each broken at one
+# node (benches/pump_ac.sp through benches/pump_ac_bench.py), at trim codes 0 and 7 and VCTRL 0.50 /
+# 0.71 / 1.20 V, at every corner. The bench is in PUMP_AC_CONFIG (scripts/pump_ac.toml: signoff/
+# odtap.toml and this bench; its header says why it is not in signoff/, so CI does not run it).
+# Each corner runs in its own folder PUMP_AC_RUN/CORNER (its log PUMP_AC_RUN/CORNER.log), two at
+# once (one ngspice process each: about 10 s of CPU a corner at tt), then scripts/pump_ac_table.py
+# writes the page from the folders, a failed corner as failed with its reason; the target fails
+# when a corner failed.
+#   make pump-ac          every corner, then the page
+#   make pump-ac-CORNER   one corner (no page)
+#   make pump-ac-table    the page from the folders as they are
+PUMP_AC_CONFIG := scripts/pump_ac.toml
+PUMP_AC_RUN ?= build/pump-ac
+define pump_ac_corner
+.PHONY: pump-ac-$(1)
+pump-ac-$(1): setup layout
+	@mkdir -p $(PUMP_AC_RUN)
+	@echo "signoff sim $(PUMP_AC_CONFIG) pump_ac --corner $(1) --out $(PUMP_AC_RUN)/$(1)"
+	@nice -n 5 signoff sim $(PUMP_AC_CONFIG) pump_ac --corner $(1) --out $(PUMP_AC_RUN)/$(1) > $(PUMP_AC_RUN)/$(1).log 2>&1; \
+	  s=$$$$?; echo "pump-ac: signoff sim pump_ac at $(1) exited $$$$s (log $(PUMP_AC_RUN)/$(1).log)"; exit $$$$s
+endef
+$(foreach c,$(CORNERS),$(eval $(call pump_ac_corner,$(c))))
+.PHONY: pump-ac pump-ac-table
+pump-ac: setup layout
+	rm -rf $(PUMP_AC_RUN)
+	@status=0; $(MAKE) --no-print-directory -k -j2 $(addprefix pump-ac-,$(CORNERS)) || status=1; \
+	$(PYTHON) scripts/pump_ac_table.py $(PUMP_AC_RUN) || status=1; exit $$status
+pump-ac-table: setup
+	$(PYTHON) scripts/pump_ac_table.py $(PUMP_AC_RUN)
