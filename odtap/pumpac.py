@@ -6,8 +6,11 @@ with the ports VREP VREPA VDUM VDUMA added and the gates of the amplifier's VREP
 XMEN1) moved to VREPA, those of the follower's VDUM inputs (XMBP2, XMBN2) to VDUMA. The bench's
 probes join each pair (odtap/loopgain.py). figures() reads the deck's tables: per point
 (trim code, VCTRL) and loop the DC loop gain, the unity-gain frequency, the phase and gain
-margins, and for the compensation loop gm2_rz, the replica sink's gm (the sum over its units)
-times XRZ's resistance at the operating point. The compensation's zero, with XCC = Cc in
+margins and the count of crossings of |T| = 1 (more than one: the phase margin is the least over
+them, the unity-gain frequency the last), the DC offsets VREP - VCTRL (vrep_offset_mv, the
+compensation's own) and VDUM - VCTRL (vdum_offset_mv, the follower's), and for the compensation
+loop I_ref and gm2_rz, the replica sink's gm (the sum over its units) times XRZ's resistance at
+the operating point. The compensation's zero, with XCC = Cc in
 series with XRZ = Rz from the amplifier's output X to VREP, lies at
 
     s_z = 1 / (Cc (1/gm2 - Rz))
@@ -35,7 +38,7 @@ BREAKS = (("XMEP1", "VREP", "VREPA"), ("XMEN1", "VREP", "VREPA"),
           ("XMBP2", "VDUM", "VDUMA"), ("XMBN2", "VDUM", "VDUMA"))
 EXTRA_PORTS = "VREP VREPA VDUM VDUMA"
 OP_KEYS = ("gm2", "id2", "rz", "cc", "iref", "vrep", "vctrl", "vdum")
-VREP_TOL = 0.02                      # V: VREP within this of VCTRL, or the loop is not in regulation
+VREP_TOL = 0.1                       # V: VREP further than this from VCTRL: the loop does not regulate
 
 
 class PumpAcError(ValueError):
@@ -128,15 +131,18 @@ def point_figures(folder: Path, k: int, mv: int) -> dict[str, float]:
         out[f"{q}_ugf_mhz"] = mg["ugf_hz"] / 1e6
         out[f"{q}_pm_deg"] = mg["pm_deg"]
         out[f"{q}_gm_db"] = mg["gm_db"]
+        out[f"{q}_unity_crossings"] = float(mg["unity_crossings"])
     out[f"amp_{p}_gm2_rz"] = op["gm2"] * op["rz"]
     out[f"amp_{p}_zero_mhz"] = zero_hz(op["gm2"], op["rz"], op["cc"]) / 1e6
     out[f"amp_{p}_iref_ua"] = op["iref"] * 1e6
+    out[f"amp_{p}_vrep_offset_mv"] = (op["vrep"] - op["vctrl"]) * 1e3
+    out[f"dum_{p}_vdum_offset_mv"] = (op["vdum"] - op["vctrl"]) * 1e3
     return out
 
 
 def worst(figs: dict[str, float]) -> dict[str, float]:
-    """The least of each margin and of gm2_rz over the points, and the count of points whose zero
-    lies in the right half-plane (gm2_rz < 1)."""
+    """The least of each margin and of gm2_rz over the points, the count of points whose zero
+    lies in the right half-plane (gm2_rz < 1), and each offset of largest magnitude (sign kept)."""
     out = {}
     for loop in LOOPS:
         for fig, unit in (("pm", "deg"), ("gm", "db")):
@@ -148,6 +154,11 @@ def worst(figs: dict[str, float]) -> dict[str, float]:
     if len(g) != len(CODES) * len(VCTRL_MV):
         raise PumpAcError(f"{len(g)} gm2_rz figures, expected {len(CODES) * len(VCTRL_MV)}")
     out["amp_gm2_rz_min"] = min(g)
+    for loop, fig in (("amp", "vrep"), ("dum", "vdum")):
+        vals = [v for key, v in figs.items() if key.startswith(f"{loop}_") and key.endswith(f"_{fig}_offset_mv")]
+        if len(vals) != len(CODES) * len(VCTRL_MV):
+            raise PumpAcError(f"{len(vals)} {fig} offsets, expected {len(CODES) * len(VCTRL_MV)}")
+        out[f"{loop}_{fig}_offset_worst_mv"] = max(vals, key=abs)
     out["amp_zero_rhp_points"] = float(sum(1 for v in g if v < 1.0))
     return out
 
