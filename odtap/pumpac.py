@@ -6,7 +6,7 @@ with the ports VREP VREPA VDUM VDUMA added and the gates of the amplifier's VREP
 XMEN1) moved to VREPA, those of the follower's VDUM inputs (XMBP2, XMBN2) to VDUMA. The bench's
 probes join each pair (odtap/loopgain.py). figures() reads the deck's tables: per point
 (trim code, VCTRL) and loop the DC loop gain, the unity-gain frequency, the phase and gain
-margins and the count of crossings of |T| = 1 (more than one: the phase margin is the least over
+margins, the frequency at which the gain margin is read (f180_mhz), the count of crossings of |T| = 1 (more than one: the phase margin is the least over
 them, the unity-gain frequency the last), the DC offsets VREP - VCTRL (vrep_offset_mv, the
 compensation's own) and VDUM - VCTRL (vdum_offset_mv, the follower's), and for the compensation
 loop I_ref and gm2_rz, the replica sink's gm (the sum over its units) times XRZ's resistance at
@@ -132,6 +132,7 @@ def point_figures(folder: Path, k: int, mv: int) -> dict[str, float]:
         out[f"{q}_pm_deg"] = mg["pm_deg"]
         out[f"{q}_gm_db"] = mg["gm_db"]
         out[f"{q}_unity_crossings"] = float(mg["unity_crossings"])
+        out[f"{q}_f180_mhz"] = mg["f180_hz"] / 1e6
     out[f"amp_{p}_gm2_rz"] = op["gm2"] * op["rz"]
     out[f"amp_{p}_zero_mhz"] = zero_hz(op["gm2"], op["rz"], op["cc"]) / 1e6
     out[f"amp_{p}_iref_ua"] = op["iref"] * 1e6

@@ -17,6 +17,7 @@ writing when a corner failed, so that `make pump-ac` fails too.
 from __future__ import annotations
 
 import json
+import textwrap
 import math
 import re
 import sys
@@ -38,7 +39,7 @@ SOURCES = ("benches/pump_ac.sp", "benches/pump_ac_bench.py", "odtap/pumpac.py", 
            "signoff/odtap.limits.toml")
 POINTS = [(k, mv) for k in pa.CODES for mv in pa.VCTRL_MV]
 PER_POINT = ([f"{loop}_{{p}}_{f}" for loop in pa.LOOPS
-              for f in ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db", "unity_crossings")]
+              for f in ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db", "unity_crossings", "f180_mhz")]
              + ["amp_{p}_gm2_rz", "amp_{p}_zero_mhz", "amp_{p}_iref_ua", "amp_{p}_vrep_offset_mv",
                 "dum_{p}_vdum_offset_mv"])
 
@@ -117,19 +118,25 @@ def _cell(r: dict | None, k: int, mv: int, loop: str) -> str:
         return "failed"
     f = r["figures"]
     q = f"{loop}_{pa.point_name(k, mv)}"
-    return f"{f[q + '_pm_deg']:.0f} / {f[q + '_gm_db']:.1f} / {f[q + '_ugf_mhz']:.3g}"
+    return f"{f[q + '_pm_deg']:.0f}/{f[q + '_gm_db']:.1f}/{f[q + '_ugf_mhz']:.3g}"
+
+
+def wrap(text: str) -> list[str]:
+    """Prose in the header's style: lines of at most 100 characters, each opening with '*   '."""
+    return textwrap.wrap(text, width=100, initial_indent="*   ", subsequent_indent="*   ",
+                         break_long_words=False, break_on_hyphens=False)
 
 
 def header_paragraph(recs: dict, commits: str, command: str) -> list[str]:
     ran = {c: r for c, r in recs.items() if r is not None and "failed" not in r}
-    w = 18
-    lines = [
-        f"*   Compensation loop and VDUM follower loop, each broken at one node (`make pump-ac`: {command}",
-        f"*   at {commits}; benches/pump_ac.sp, double injection at the amplifier's VREP gates and at the",
-        "*   follower's VDUM gates; schematic, the pump's reference from its own line's bias chain, the",
-        "*   amplifier's from odtap_bias; COMP = 1, UP and DN off). Phase margin (degrees) / gain margin",
-        "*   (dB) / unity gain (MHz) at trim code k and VCTRL:",
-        "*     " + "code, VCTRL".ljust(14) + "".join(c.ljust(w) for c in CORNERS)]
+    w = 15
+    lines = wrap(
+        f"Compensation loop and VDUM follower loop, each broken at one node (make pump-ac: `{command}` "
+        f"at {commits}; benches/pump_ac.sp, double injection at the amplifier's VREP gates and at the "
+        "follower's VDUM gates; schematic, the pump's reference from its own line's bias chain, the "
+        "amplifier's from odtap_bias; COMP = 1, UP and DN off). Phase margin (degrees) / gain margin "
+        "(dB) / unity gain (MHz) at trim code k and VCTRL:")
+    lines.append("*     " + "code, VCTRL".ljust(14) + "".join(c.ljust(w) for c in CORNERS).rstrip())
     for loop, what in (("amp", "compensation loop"), ("dum", "VDUM follower loop")):
         lines.append(f"*     {what}:")
         for k, mv in POINTS:
@@ -141,33 +148,39 @@ def header_paragraph(recs: dict, commits: str, command: str) -> list[str]:
     rhp = [(c, k, mv, r["figures"][f"amp_{pa.point_name(k, mv)}_gm2_rz"]) for c, r in ran.items()
            for k, mv in POINTS if r["figures"][f"amp_{pa.point_name(k, mv)}_gm2_rz"] < 1]
     dcs = [r["figures"][f"amp_{pa.point_name(k, mv)}_dc_gain_db"] for r in ran.values() for k, mv in POINTS]
-    lines += [
-        f"*   Compensation loop: DC gain {min(dcs):.1f} to {max(dcs):.1f} dB; least phase margin "
+    prose = [
+        f"Compensation loop: DC gain {min(dcs):.1f} to {max(dcs):.1f} dB; least phase margin "
         f"{pm[0]:.1f} degrees ({pm[1]}, code {pm[2]}, {pm[3] / 1000:.2f} V), least gain margin {gm[0]:.1f} dB "
         f"({gm[1]}, code {gm[2]}, {gm[3] / 1000:.2f} V).",
-        f"*   The replica sink's gm2 times XRZ: least {rz[0]:.2f} ({rz[1]}, code {rz[2]}, {rz[3] / 1000:.2f} V); "
+        f"The replica sink's gm2 times XRZ: least {rz[0]:.2f} ({rz[1]}, code {rz[2]}, {rz[3] / 1000:.2f} V); "
         + (f"under 1 (the zero in the right half-plane) at {len(rhp)} points: "
            + ", ".join(f"{c} code {k} {mv / 1000:.2f} V ({g:.2f})" for c, k, mv, g in rhp) + "."
            if rhp else "over 1 at every point (the zero in the left half-plane)."),
     ]
+    for t in prose:
+        lines += wrap(t)
     unstable = [(c, k, mv) for c, r in ran.items() for k, mv in POINTS
                 if r["figures"][f"amp_{pa.point_name(k, mv)}_pm_deg"] < 0
                 or r["figures"][f"amp_{pa.point_name(k, mv)}_gm_db"] < 0]
     if unstable:
-        lines.append("*   UNSTABLE (a negative margin) at " + ", ".join(
+        lines += wrap("UNSTABLE (a negative margin) at " + ", ".join(
             f"{c} code {k} {mv / 1000:.2f} V" for c, k, mv in unstable) + ".")
     dpm = worst_point(recs, "dum", "pm_deg")
     dgm = worst_point(recs, "dum", "gm_db")
     dd = [r["figures"][f"dum_{pa.point_name(k, mv)}_dc_gain_db"] for r in ran.values() for k, mv in POINTS]
-    lines.append(f"*   VDUM follower: DC gain {min(dd):.1f} to {max(dd):.1f} dB; least phase margin {dpm[0]:.1f} "
-                 f"degrees ({dpm[1]}, code {dpm[2]}, {dpm[3] / 1000:.2f} V); least gain margin {dgm[0]:.1f} dB "
-                 f"({dgm[1]}, code {dgm[2]}, {dgm[3] / 1000:.2f} V).")
+    f180 = [r["figures"][f"dum_{pa.point_name(k, mv)}_f180_mhz"] / 1e3 for r in ran.values() for k, mv in POINTS]
+    lines += wrap(f"VDUM follower: DC gain {min(dd):.1f} to {max(dd):.1f} dB; least phase margin {dpm[0]:.1f} "
+                  f"degrees ({dpm[1]}, code {dpm[2]}, {dpm[3] / 1000:.2f} V); least gain margin {dgm[0]:.1f} dB "
+                  f"({dgm[1]}, code {dgm[2]}, {dgm[3] / 1000:.2f} V), read where its phase reaches -180 "
+                  f"degrees, at {min(f180):.1f} to {max(f180):.1f} GHz"
+                  + (": above 10 GHz everywhere, past the range in which the kit's quasi-static models "
+                     "hold, so a formal figure." if min(f180) > 10 else "."))
     failed = {c: r["failed"] for c, r in recs.items() if r is not None and "failed" in r}
     for c, why in failed.items():
-        lines.append(f"*   {c}: the run failed: {why}")
+        lines += wrap(f"{c}: the run failed: {why}")
     notrun = [c for c, r in recs.items() if r is None]
     if notrun:
-        lines.append(f"*   Not run: {', '.join(notrun)}.")
+        lines += wrap(f"Not run: {', '.join(notrun)}.")
     return lines
 
 

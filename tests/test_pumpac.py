@@ -110,6 +110,7 @@ def test_point_figures_of_a_known_loop(tmp_path):
         assert out[f"{loop}_k0_v500_ugf_mhz"] == pytest.approx(ugf / 1e6, rel=0.01)
         assert out[f"{loop}_k0_v500_pm_deg"] == pytest.approx(pm, abs=0.5)
         assert out[f"{loop}_k0_v500_gm_db"] == pytest.approx(gm, abs=0.1)
+        assert out[f"{loop}_k0_v500_f180_mhz"] == pytest.approx(f180 / 1e6, rel=0.01)
     assert out["amp_k0_v500_gm2_rz"] == pytest.approx(8.9 / 11, rel=1e-6)
     assert out["amp_k0_v500_zero_mhz"] > 0
     assert out["amp_k0_v500_iref_ua"] == pytest.approx(14.3)
