@@ -373,7 +373,8 @@ vwin-pvt-table: setup
 # 0.71 / 1.20 V, at every corner. The bench is in PUMP_AC_CONFIG (scripts/pump_ac.toml: signoff/
 # odtap.toml and this bench; its header says why it is not in signoff/, so CI does not run it).
 # Each corner runs in its own folder PUMP_AC_RUN/CORNER (its log PUMP_AC_RUN/CORNER.log), two at
-# once (one ngspice process each: about 10 s of CPU a corner at tt), then scripts/pump_ac_table.py
+# once (one ngspice process each: its one deck 7 to 12 s of CPU a corner, 55 s of wall time for
+# the five at 050c0ce), then scripts/pump_ac_table.py
 # writes the page from the folders, a failed corner as failed with its reason; the target fails
 # when a corner failed.
 #   make pump-ac          every corner, then the page

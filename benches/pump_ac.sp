@@ -38,6 +38,9 @@ odtap pump AC bench: the compensation loop and the VDUM follower's loop, each br
 * from the sign-off header; the bench adds odtap_cp_loops and odtap_vcdl_dccut ahead of this
 * netlist. Every DC point of this pump needs gmin stepping (the note "odtap_cp: DC sweeps need
 * gmin stepping at every point"): noopiter goes to it at once; KLU solves.
+* Cost: the one deck 7.1 to 11.6 s of CPU a corner (ss_hot the least, ss_cold the most; `make
+* pump-ac` at 050c0ce on this machine beside other runs); the whole target, five corners two at a
+* time, 55 s of wall time and 87 s of CPU with signoff's own work.
 * ------------------------------------------------------------------------------------------
 .option noopiter klu
 .csparam vddc = {vdd}
