@@ -25,7 +25,10 @@ odtap pump AC bench: the compensation loop and the VDUM follower's loop, each br
 *   to the bias chain (odtap.blocks.vcdl_dc_cut, the subcircuit odtap_vcdl_dccut: exact in DC
 *   with REF low). The AC runs keep the cut too: VCTRL is held by VCS (an AC ground), so the
 *   line's bias nodes carry no AC signal, and neither loop passes through IBCP, which the diode
-*   MPB holds. UP and DN off (UPB and DNB high: both currents steered to VDUM, the pump's state
+*   MPB holds. Checked once (a scratch copy of this deck at 5d43d78 with the whole extracted line,
+*   ss_cold, code 0, 0.50 and 1.20 V): every margin and unity gain of both loops the same within
+*   0.001 degree, 0.001 dB and 1e-7 relative. With SPARSE in place of KLU (ss_cold, code 0,
+*   1.20 V): the same. UP and DN off (UPB and DNB high: both currents steered to VDUM, the pump's state
 *   between the detector's pulses), from four sky130_fd_sc_hd__inv_1 driven by DC levels; COMP
 *   high; VRST low; VCTRL held by VCS in parallel with odtap_cloop.
 * Points: trim codes 0 and 7 (the least and the largest replica current), each at VCTRL_LO =
