@@ -2,13 +2,13 @@
 
 # odtap_cp: the compensation loop's and the VDUM follower's stability
 
-Runs: `signoff sim scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r4/C` (make pump-ac) at 5d43d78; page written at 5d43d78. Source: schematic (odtap_cp, odtap_bias and odtap_cloop from their schematics; the pump's reference from the drawn line's extracted bias chain, odtap.blocks.vcdl_dc_cut). Each loop is broken at one node (the compensation loop at the error amplifier's VREP gates, XMEP1 and XMEN1; the follower at its VDUM gates, XMBP2 and XMBN2) by a 0 V source and a 0 A current source, and two AC runs give the loop gain with both sides' loading (odtap/loopgain.py: Middlebrook's double injection; tests/test_loopgain.py checks it on a three-pole loop of known margins, in ngspice). The margins are read from 1 Hz to 100 GHz at 20 points a decade; a margin that the sweep does not hold fails the run.
+Runs: `signoff sim scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r5/C` (make pump-ac) at 86ff247; page written at 86ff247. Source: schematic (odtap_cp, odtap_bias and odtap_cloop from their schematics; the pump's reference from the drawn line's extracted bias chain, odtap.blocks.vcdl_dc_cut). Each loop is broken at one node (the compensation loop at the error amplifier's VREP gates, XMEP1 and XMEN1; the follower at its VDUM gates, XMBP2 and XMBN2) by a 0 V source and a 0 A current source, and two AC runs give the loop gain with both sides' loading (odtap/loopgain.py: Middlebrook's double injection; tests/test_loopgain.py checks it on a three-pole loop of known margins, in ngspice). The margins are read from 1 Hz to 100 GHz at 20 points a decade; a margin that the sweep does not hold fails the run.
 
 ## For odtap_cp's header
 
 ```
 *   Compensation loop and VDUM follower loop, each broken at one node (make pump-ac: `signoff sim
-*   scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r4/C` at 5d43d78;
+*   scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r5/C` at 86ff247;
 *   benches/pump_ac.sp, double injection at the amplifier's VREP gates and at the follower's VDUM
 *   gates; schematic, the pump's reference from its own line's bias chain, the amplifier's from
 *   odtap_bias; COMP = 1, UP and DN off). Phase margin (degrees) / gain margin (dB) / unity gain
@@ -44,7 +44,7 @@ Runs: `signoff sim scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pump
 
 PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz), DC: loop gain at 1 Hz (dB), n: crossings of |T| = 1 (more than one: PM is the least over them, UGF the last). gm2 Rz: the replica sink's gm (its units summed, at the operating point) times XRZ's resistance; zero: 1 / (2 pi Cc (1/gm2 - Rz)) in MHz, positive in the right half-plane (a first-order formula on the operating point's values). Offsets: VREP - VCTRL and VDUM - VCTRL in DC (mV).
 
-### tt (VDD 1.8 V, commit 5d43d78)
+### tt (VDD 1.8 V, commit 86ff247)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -55,7 +55,7 @@ PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz
 | 7 | 0.71 | 30.8 | 76.6 | 8.21 | 102.5 | 12.5 | 1 | 3.64 | -13.5 | -5.8 | 34.7 | 41.3 | 67.0 | 21.4 | 1 | +2.8 |
 | 7 | 1.20 | 180.2 | 47.2 | 5.96 | 102.9 | 18.3 | 1 | 7.96 | -11.2 | -0.5 | 5.8 | 29.8 | 105.4 | 22.3 | 1 | -1.8 |
 
-### ss_hot (VDD 1.71 V, commit 5d43d78)
+### ss_hot (VDD 1.71 V, commit 86ff247)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz
 | 7 | 0.71 | 28.3 | 75.5 | 6.43 | 101.6 | 11.4 | 1 | 3.14 | -11.6 | -6.4 | 34.7 | 34.1 | 68.3 | 21.9 | 1 | +2.5 |
 | 7 | 1.20 | 142.8 | 42.4 | 3.86 | 97.9 | 19.4 | 1 | 5.97 | -9.52 | -1.6 | 3.9 | 20.2 | 118.3 | 22.8 | 1 | -2.4 |
 
-### ff_cold (VDD 1.89 V, commit 5d43d78)
+### ff_cold (VDD 1.89 V, commit 86ff247)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz
 | 7 | 0.71 | 36.9 | 76.7 | 10.9 | 103.5 | 13.4 | 1 | 4.21 | -16.5 | -5.9 | 34.2 | 50.7 | 65.6 | 20.7 | 1 | +3.5 |
 | 7 | 1.20 | 232.5 | 52.4 | 9.63 | 110.3 | 18.1 | 1 | 10.19 | -13.9 | -0.5 | 9.5 | 44.3 | 89.4 | 21.3 | 1 | -1.5 |
 
-### ss_cold (VDD 1.71 V, commit 5d43d78)
+### ss_cold (VDD 1.71 V, commit 86ff247)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz
 | 7 | 0.71 | 16.4 | 78.7 | 5.92 | 95.4 | 12.3 | 1 | 3.10 | -11.7 | -3.7 | 35.1 | 34.3 | 69.7 | 22.7 | 1 | +1.5 |
 | 7 | 1.20 | 130.9 | 54.2 | 2.98 | 93.5 | 9.3 | 1 | 9.38 | -8.88 | -0.1 | 6.3 | 20.8 | 105.4 | 25.0 | 1 | -2.8 |
 
-### ff_hot (VDD 1.89 V, commit 5d43d78)
+### ff_hot (VDD 1.89 V, commit 86ff247)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
