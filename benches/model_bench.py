@@ -181,19 +181,23 @@ cycle left in it moves tau_tr by about 7 %, this bound by about 1.4 %), or the b
 errors then go to step.json); printed as pre_pp_ps and pre_slope_ps_per_cycle.
 The step kernels (odtap/blocks.py, section "step kernels"; odtap.model's "The first cycles after a
 reference step"): before the loop run, five short block decks at the step's operating point (the
-logic's band and trim, VCTRL at the model's lock point), in this run: kern_base, kern_vstep,
-kern_refstep (benches/line.sp's netlist, REF running; VCTRL stepped by -4 mV in the window of the
-pump's pulse, P0's edge -64 to +236 ps; or REF stepped by step_ps as loop.sp does; or neither, the
-reference) and pump_base, pump_err (benches/pump.sp's PFD-driven copy, VCTRL free on odtap_cloop,
-the step's trim, COMP = 1; one phase error of step_ps, or none). Their figures, printed:
+logic's band and trim, VCTRL at the model's lock point), in this run: pump_base, pump_err
+(benches/pump.sp's PFD-driven copy, VCTRL free on odtap_cloop, the step's trim, COMP = 1; one
+phase error of step_ps, or none), run first, then kern_base, kern_vstep, kern_refstep
+(benches/line.sp's netlist, REF running; VCTRL stepped by -4 mV in the window of the pump's net
+current, measured on pump_err (odtap.blocks.pump_window): from DN's rise to UP's rise at the
+detector's outputs in the error's cycle, from its REF edge, which stands for P0's edge, printed
+as kern_win_lo_ps and kern_win_hi_ps; or REF stepped by step_ps as loop.sp does; or neither, the
+reference). Their figures, printed:
 kern_H<k>, kern_H0_<k> (the share of the final change that edge k takes, REF -> P8 and cell 0),
 kern_final_ps and kern_final_table_ps (the final change against the line tables'),
 pattern_<k>_ps (k = 0..3; 0..2 are the model's), pattern_line_<j>_ps and pattern_cell0_<j>_ps
 (each edge's own moves), pump_split_share, pump_split_tau_ns, pump_split_end_mv,
 pump_split_final_mv. The record with them is $SIGNOFF_DIR/blocks_step.json (blocks.json stays what
 the logic ran against). Cost at tt (the decks of 9f82ccf on the tt model bench run's header and
-netlist, 2 at once): 42 / 46 / 36 s of CPU for the three line decks (55 ns each) and 74 s for
-each pump deck (31 ns), 272 s in all.
+netlist, 2 at once, all five in one batch then): 42 / 46 / 36 s of CPU for the three line decks
+(55 ns each) and 74 s for each pump deck (31 ns), 272 s in all; the two batches (the pump's, then
+the line's) take the same CPU and, 2 at once, about the length of one line deck more wall time.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
 lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
 The model runs the same step from its own lock point (the transistor loop settles at another
@@ -676,8 +680,7 @@ def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
                                      step_ps=STEP * 1e12, step_cycle=n_pre))
     # the step kernels: five short block decks at this operating point, before the loop run
     # (so that a kernel that can't be measured fails the bench before the long run)
-    kdecks, kouts = bl.step_kernel_decks(e, blocks, band, trim, lp[0], STEP)
-    kfold = run_decks(e, kdecks, kouts, cost=bl.KERN_COST)
+    kfold = bl.step_kernel_folders(e, blocks, band, trim, lp[0], STEP)
     kern, kinfo = bl.step_kernels(e, kfold, blocks, band, trim, lp[0], STEP)
     try:
         blocks = dataclasses.replace(blocks, step_kernels=kern)

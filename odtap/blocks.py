@@ -1227,7 +1227,8 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
 #   kern_base, kern_vstep, kern_refstep   benches/line.sp's netlist (the line loaded as in the
 #            loop, REF through a kit buffer), REF running at 200 MHz, VCTRL held at the lock
 #            point; kern_vstep steps VCTRL by KERN_DV in the window that the pump's pulse takes
-#            (KERN_WIN around P0's edge of REF's rising edge KERN_EDGE0); kern_refstep delays
+#            (around P0's edge of REF's rising edge KERN_EDGE0: pump_window, measured on
+#            pump_err in the same run, which therefore runs first); kern_refstep delays
 #            every REF edge from that rising edge on by the agreement's step, as benches/loop.sp
 #            does; kern_base is neither, and the other two are read against it edge by edge
 #            (the runs start from an operating point whose bias has not yet settled under the
@@ -1244,9 +1245,8 @@ KERN_FINAL = (5, 7)             # edges [first, stop) whose mean change is the f
 KERN_LEN = 4                    # kernel taps kept: edges k = 0..3 (later edges take the final change)
 KERN_SETTLED = 0.02             # edge 4's share of the final change must lie within this of 1
 KERN_DV = -4e-3                 # V: the step cycle's DN pulse lowers VCTRL by 3 to 5 mV
-KERN_WIN = (-64e-12, 236e-12)   # s: the window of the pump's net current around P0's edge in the
-#                                 step's cycle (the transistor loop at tt: DN from 64 ps before
-#                                 P0's edge, UP from 236 ps after it)
+# The window of kern_vstep's VCTRL ramp is not a constant: pump_window measures it at the corner
+# from the detector that drives the pump (pump_err's step cycle), see there.
 PATTERN_LEN = 3                 # the pattern term of comparisons k = 0..2 (k = 0 the step's own)
 REF_T0, REF_T0_FALL = 3.0e-9, 0.5e-9   # s: the line harness's REF source: first rising and
 #                                 falling edges (then every T_REF), 100 ps ramps, starting high
@@ -1328,10 +1328,12 @@ def kernel_tstop(step: float) -> float:
     return REF_T0 + (KERN_EDGE0 + KERN_EDGES - 1) * T_REF + 1.4 * T_REF + step
 
 
-def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float) -> dict[str, tuple[str, list[str]]]:
+def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float,
+                 win: tuple[float, float]) -> dict[str, tuple[str, list[str]]]:
     """The three line decks of the step kernels (see the section's header): band `band`, VCTRL
     held at v0; t_p0 is P0's edge of REF's rising edge KERN_EDGE0 (from the line decks: REF's
-    buffer and cell 0's table), where kern_vstep's VCTRL ramps by KERN_DV over KERN_WIN."""
+    buffer and cell 0's table), and kern_vstep's VCTRL ramps by KERN_DV from t_p0 + win[0] to
+    t_p0 + win[1] (win: pump_window, the pump's DN-alone window around the detector's REF edge)."""
     vdd = e["vdd"]
     net = line_netlist()
     vc_pat = r"^VC vc 0 pwl\(.*\)$"
@@ -1341,7 +1343,9 @@ def kernel_decks(e: dict, band: int, v0: float, t_p0: float, step: float) -> dic
         raise BenchError("benches/line.sp: its VC source, band .param line or REF source is not where expected")
     net = re.sub(par_pat, f".param bit0={band & 1} bit1={band >> 1}", net, flags=re.M)
     tstop = kernel_tstop(step)
-    t1, t2 = t_p0 + KERN_WIN[0], t_p0 + KERN_WIN[1]
+    if not win[1] > win[0]:
+        raise BenchError(f"step kernel: the window {win[0] * 1e12:.1f}..{win[1] * 1e12:.1f} ps is empty")
+    t1, t2 = t_p0 + win[0], t_p0 + win[1]
     vecs = "v(vc) v(ref) v(p0) v(p8)"
     out = {}
     for name in ("kern_base", "kern_vstep", "kern_refstep"):
@@ -1359,7 +1363,9 @@ tran 5p {tstop:.6g} 0 {KERN_MAXSTEP * 1e12:.4g}p
 wrdata kern.txt {vecs}
 .endc
 """
-        what = {"kern_base": "VCTRL held", "kern_vstep": f"VCTRL stepped by {KERN_DV * 1e3:.0f} mV at P0's edge",
+        what = {"kern_base": "VCTRL held",
+                "kern_vstep": (f"VCTRL stepped by {KERN_DV * 1e3:.0f} mV from P0's edge "
+                               f"{win[0] * 1e12:+.1f} to {win[1] * 1e12:+.1f} ps"),
                 "kern_refstep": f"VCTRL held, REF stepped by {step * 1e12:.0f} ps"}[name]
         out[name] = (deck(e, f"odtap model bench: step kernel, line band {band} at {v0:.4f} V, {what}", body),
                      ["kern.txt"])
@@ -1474,7 +1480,7 @@ def pump_split_decks(e: dict, trim: int, v0: float, step: float) -> dict[str, tu
         if dyn.count(old) != 1:
             raise BenchError(f"benches/pump.sp: its dynamic copy has no line {old!r}")
     tstop = PUMP_CLK_T0 + PUMP_EDGE0 * T_REF + PUMP_AFTER
-    vecs = "v(vcd1) v(up1) v(dn1)"
+    vecs = "v(vcd1) v(up1) v(dn1) v(ref1)"
     out = {}
     for name in ("pump_base", "pump_err"):
         s_ref, s_fb = (step, step) if name == "pump_err" else (0.0, 0.0)
@@ -1547,13 +1553,51 @@ def pump_split_post(folders: dict[str, Path], vdd: float, step: float) -> tuple[
     return out, info
 
 
-def step_kernel_decks(e: dict, blocks: md.Blocks, band: int, trim: int, v0: float,
-                      step: float) -> tuple[dict, dict]:
-    """All five decks of the step kernels at (band, trim, v0), with their outputs."""
+def pump_window(path: Path, vdd: float, step: float) -> tuple[float, float]:
+    """The window of the pump's net current in the step's cycle, (lo, hi) in s from the
+    detector's REF edge of that cycle (P0's edge in the loop), from pump_err's table (split.txt:
+    v(ref1), v(up1), v(dn1); odtap_pfd driving odtap_cp, FB `step` before REF in clock cycle
+    PUMP_EDGE0):
+      lo = t(DN rises) - t(REF rises)   the detector's FB-to-DN delay less the step: DN alone on
+      hi = t(UP rises) - t(REF rises)   the detector's REF-to-UP delay: from here UP runs beside
+                                        DN, and the reset ends both together
+    each at VDD/2, the crossings that lie in that cycle (from half a period before its clock
+    edge to half a period plus the step after it). hi - lo is the width that the DN-alone pulse
+    takes. Raises unless each of the three crossings is there once, DN rises before UP, REF
+    before UP, and UP within a quarter period of REF."""
+    if not Path(path).is_file():
+        raise BenchError(f"{path}: no table")
+    w = ms.read_wrdata(path)
+    t = ms.column(w, "time")
+    t_cyc = PUMP_CLK_T0 + PUMP_EDGE0 * T_REF
+    got = {}
+    for nm in ("ref1", "up1", "dn1"):
+        r = ms.crossings(t, ms.column(w, f"v({nm})"), vdd / 2, "rise", 0.05 * vdd)
+        r = r[(r > t_cyc - 0.5 * T_REF) & (r < t_cyc + 0.5 * T_REF + step)]
+        if r.size != 1:
+            raise BenchError(f"pump window: {r.size} rises of {nm} in the error's cycle, 1 expected")
+        got[nm] = float(r[0])
+    lo, hi = got["dn1"] - got["ref1"], got["up1"] - got["ref1"]
+    if not (lo < hi and 0 < hi < T_REF / 4):
+        raise BenchError(f"pump window: DN rises {lo * 1e12:+.1f} ps and UP {hi * 1e12:+.1f} ps from "
+                         "REF's edge: not DN first, then UP within a quarter period after REF")
+    return lo, hi
+
+
+def step_kernel_folders(e: dict, blocks: md.Blocks, band: int, trim: int, v0: float,
+                        step: float) -> dict[str, Path]:
+    """Run the five decks of the step kernels at (band, trim, v0): first the pump's two
+    (pump_window reads kern_vstep's window off pump_err), then the line's three."""
+    pdecks = pump_split_decks(e, trim, v0, step)
+    folders = run_decks(e, {k: v[0] for k, v in pdecks.items()}, {k: v[1] for k, v in pdecks.items()},
+                        cost=KERN_COST)
+    win = pump_window(folders["pump_err"] / "split.txt", e["vdd"], step)
     t_buf = ref_buffer_delay(e["dir"] / f"line_b{band}" / f"line_b{band}.txt", e["vdd"])
     t_p0 = REF_T0 + KERN_EDGE0 * T_REF + REF_RAMP / 2 + t_buf + blocks.cell0_delay(band, v0)
-    decks = {**kernel_decks(e, band, v0, t_p0, step), **pump_split_decks(e, trim, v0, step)}
-    return {k: v[0] for k, v in decks.items()}, {k: v[1] for k, v in decks.items()}
+    kdecks = kernel_decks(e, band, v0, t_p0, step, win)
+    folders.update(run_decks(e, {k: v[0] for k, v in kdecks.items()}, {k: v[1] for k, v in kdecks.items()},
+                             cost=KERN_COST))
+    return folders
 
 
 def step_kernels(e: dict, folders: dict[str, Path], blocks: md.Blocks, band: int, trim: int,
@@ -1562,6 +1606,8 @@ def step_kernels(e: dict, folders: dict[str, Path], blocks: md.Blocks, band: int
     kern, info = kernel_post(folders, e["vdd"], band, v0, blocks)
     split, info2 = pump_split_post(folders, e["vdd"], step)
     info.update(info2)
+    lo, hi = pump_window(folders["pump_err"] / "split.txt", e["vdd"], step)
+    info.update(kern_win_lo_ps=lo * 1e12, kern_win_hi_ps=hi * 1e12)
     out = dict(line=kern["line"], cell0=kern["cell0"], pattern=kern["pattern"], pattern_step=step,
                pump_share=split["share"], pump_tau=split["tau"], band=band, trim=trim, vctrl=v0,
                dv=KERN_DV)
