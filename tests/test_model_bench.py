@@ -7,6 +7,7 @@ import importlib.util
 import json
 import math
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -616,6 +617,84 @@ def test_pump_split_refuses_wrong_inputs(tmp_path):
     (f["pump_err"] / "split.txt").unlink()
     with pytest.raises((bl.BenchError, ms.MeasureError)):
         bl.pump_split_post(f, 1.8, 300e-12)
+
+
+def _window_table(path, vdd=1.8, step=300e-12, d_up=236e-12, d_dn=236e-12, t_buf=0.1e-9,
+                  drop_dn=False, drop_ref=False):
+    """pump_err's table for pump_window: the detector's REF input (ref1) rises t_buf after each
+    clock edge (every edge `step` later from cycle PUMP_EDGE0 on), FB (not written) t_buf after
+    each clock edge with the step from the next cycle on; UP rises d_up after REF, DN d_dn after
+    FB, and both fall together 214 ps after the later rise. drop_dn leaves DN's pulse out of the
+    error's cycle; drop_ref leaves out the ref1 column."""
+    t = np.arange(0, bl.PUMP_CLK_T0 + bl.PUMP_EDGE0 * bl.T_REF + bl.PUMP_AFTER, 2e-12)
+    ks = range(6)
+    ck = np.array([bl.PUMP_CLK_T0 + k * bl.T_REF for k in ks])
+    ref = ck + t_buf + np.array([step if k >= bl.PUMP_EDGE0 else 0.0 for k in ks])
+    fb = ck + t_buf + np.array([step if k >= bl.PUMP_EDGE0 + 1 else 0.0 for k in ks])
+    up_r, dn_r = ref + d_up, fb + d_dn
+    fall = np.maximum(up_r, dn_r) + 214e-12
+    up = sum(_wave(t, [r], vdd, high=f - r) for r, f in zip(up_r, fall))
+    dn = sum(_wave(t, [r], vdd, high=f - r) for j, (r, f) in enumerate(zip(dn_r, fall))
+             if not (drop_dn and j == bl.PUMP_EDGE0))
+    r1 = sum(_wave(t, [r], vdd, high=bl.T_REF / 2) for r in ref)
+    cols = [("time", t), ("v(vcd1)", 0.8 + 0 * t), ("v(up1)", up), ("v(dn1)", dn)]
+    if not drop_ref:
+        cols.append(("v(ref1)", r1))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(" ".join(n for n, _ in cols) + "\n" + "\n".join(
+        " ".join(f"{c[i]:.10e}" for _, c in cols) for i in range(t.size)) + "\n")
+    return path
+
+
+def test_pump_window_known_delays_in_both_orders(tmp_path):
+    # equal delays: the window that the transistor loop showed at tt, DN 64 ps before REF's edge
+    lo, hi = bl.pump_window(_window_table(tmp_path / "a" / "split.txt"), 1.8, 300e-12)
+    assert lo == pytest.approx(-64e-12, abs=0.5e-12) and hi == pytest.approx(236e-12, abs=0.5e-12)
+    # unequal delays, both orders: lo follows DN's delay (less the step), hi UP's
+    lo, hi = bl.pump_window(_window_table(tmp_path / "b" / "split.txt", d_up=250e-12, d_dn=200e-12),
+                            1.8, 300e-12)
+    assert lo == pytest.approx(-100e-12, abs=0.5e-12) and hi == pytest.approx(250e-12, abs=0.5e-12)
+    lo, hi = bl.pump_window(_window_table(tmp_path / "c" / "split.txt", d_up=200e-12, d_dn=250e-12),
+                            1.8, 300e-12)
+    assert lo == pytest.approx(-50e-12, abs=0.5e-12) and hi == pytest.approx(200e-12, abs=0.5e-12)
+    # a smaller step narrows the window from its start only
+    lo, hi = bl.pump_window(_window_table(tmp_path / "d" / "split.txt", step=100e-12), 1.8, 100e-12)
+    assert lo == pytest.approx(136e-12, abs=0.5e-12) and hi == pytest.approx(236e-12, abs=0.5e-12)
+
+
+def test_pump_window_refuses_a_missing_edge_or_a_wrong_order(tmp_path):
+    # DN's pulse missing in the error's cycle
+    with pytest.raises(bl.BenchError):
+        bl.pump_window(_window_table(tmp_path / "a" / "split.txt", drop_dn=True), 1.8, 300e-12)
+    # DN after UP (the error's sign swapped: FB late)
+    with pytest.raises(bl.BenchError):
+        bl.pump_window(_window_table(tmp_path / "b" / "split.txt", d_dn=600e-12), 1.8, 300e-12)
+    # no REF column, no table
+    with pytest.raises(ms.MeasureError):
+        bl.pump_window(_window_table(tmp_path / "c" / "split.txt", drop_ref=True), 1.8, 300e-12)
+    with pytest.raises(bl.BenchError):
+        bl.pump_window(tmp_path / "none" / "split.txt", 1.8, 300e-12)
+    # a truncated table that ends before the error's cycle
+    f = _window_table(tmp_path / "e" / "split.txt")
+    lines = f.read_text().splitlines()
+    cut = int((bl.PUMP_CLK_T0 + (bl.PUMP_EDGE0 - 0.5) * bl.T_REF) / 2e-12)
+    f.write_text("\n".join(lines[:cut]) + "\n")
+    with pytest.raises(bl.BenchError):
+        bl.pump_window(f, 1.8, 300e-12)
+
+
+def test_kernel_vstep_ramps_over_the_window_given(tmp_path):
+    e = dict(vdd=1.8, SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice")
+    t_p0 = 18.3e-9
+    d = bl.kernel_decks(e, 1, 0.8158, t_p0, 300e-12, (-100e-12, 250e-12))
+    m = re.search(r"^VC vc 0 pwl\((.*)\)$", d["kern_vstep"][0], re.M)
+    pts = [float(x) for x in m.group(1).split()]
+    assert pts[2] == pytest.approx(t_p0 - 100e-12, abs=1e-15)
+    assert pts[4] == pytest.approx(t_p0 + 250e-12, abs=1e-15)
+    assert pts[5] == pytest.approx(0.8158 + bl.KERN_DV, abs=1e-6)
+    assert re.search(r"^VC vc 0 0\.815800$", d["kern_base"][0], re.M)
+    with pytest.raises(bl.BenchError):
+        bl.kernel_decks(e, 1, 0.8158, t_p0, 300e-12, (250e-12, -100e-12))
 
 
 def test_line_and_clock_edges_carry_the_step():
