@@ -697,6 +697,58 @@ def test_kernel_vstep_ramps_over_the_window_given(tmp_path):
         bl.kernel_decks(e, 1, 0.8158, t_p0, 300e-12, (250e-12, -100e-12))
 
 
+def test_step_kernel_folders_take_the_window_from_pump_err(tmp_path, monkeypatch):
+    """The pump's decks run first and kern_vstep ramps over the window read off pump_err (here a
+    detector with 250 ps to UP and 200 ps to DN: from P0's edge -100 to +250 ps)."""
+    calls = []
+
+    def fake_run(e, decks, outs, cost=None):
+        calls.append(sorted(decks))
+        got = {}
+        for name, text in decks.items():
+            f = e["dir"] / name
+            f.mkdir(parents=True, exist_ok=True)
+            (f / "run.sp").write_text(text)
+            if name == "pump_err":
+                _window_table(f / "split.txt", d_up=250e-12, d_dn=200e-12)
+            got[name] = f
+        return got
+
+    class FakeBlocks:
+        def cell0_delay(self, band, v):
+            return 0.4e-9
+
+    monkeypatch.setattr(bl, "run_decks", fake_run)
+    monkeypatch.setattr(bl, "ref_buffer_delay", lambda path, vdd: 0.1e-9)
+    e = dict(vdd=1.8, dir=tmp_path, SIGNOFF_HEADER="h.spice", SIGNOFF_NETLIST="n.spice")
+    folders = bl.step_kernel_folders(e, FakeBlocks(), 1, 3, 0.8158, 300e-12)
+    assert calls == [["pump_base", "pump_err"], ["kern_base", "kern_refstep", "kern_vstep"]]
+    assert "v(ref1)" in (folders["pump_err"] / "run.sp").read_text()
+    t_p0 = bl.REF_T0 + bl.KERN_EDGE0 * bl.T_REF + bl.REF_RAMP / 2 + 0.1e-9 + 0.4e-9
+    m = re.search(r"^VC vc 0 pwl\((.*)\)$", (folders["kern_vstep"] / "run.sp").read_text(), re.M)
+    pts = [float(x) for x in m.group(1).split()]
+    assert pts[2] == pytest.approx(t_p0 - 100e-12, abs=1e-12)
+    assert pts[4] == pytest.approx(t_p0 + 250e-12, abs=1e-12)
+    # a pump_err table without DN's edge in the error's cycle stops the bench before the line decks
+    calls.clear()
+
+    def fake_run_no_dn(e, decks, outs, cost=None):
+        calls.append(sorted(decks))
+        got = {}
+        for name in decks:
+            f = e["dir"] / ("b_" + name)
+            f.mkdir(parents=True, exist_ok=True)
+            if name == "pump_err":
+                _window_table(f / "split.txt", drop_dn=True)
+            got[name] = f
+        return got
+
+    monkeypatch.setattr(bl, "run_decks", fake_run_no_dn)
+    with pytest.raises(bl.BenchError):
+        bl.step_kernel_folders(e, FakeBlocks(), 1, 3, 0.8158, 300e-12)
+    assert calls == [["pump_base", "pump_err"]]
+
+
 def test_line_and_clock_edges_carry_the_step():
     ev = bl.line_ref_edges(1.8, 30e-9, 300e-12, bl.KERN_EDGE0)
     rises = [t for t, lv in ev if lv > 0]

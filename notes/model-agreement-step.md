@@ -2,6 +2,35 @@
 
 Row: model_agreement (agreement.step_error_pct, at most 20 %).
 
+## The line kernel's window taken from the detector at the corner (5f381f7)
+
+**Seen.** kern_vstep ramped VCTRL over a fixed window, P0's edge -64 to +236 ps, read off the
+transistor loop at tt and used at every corner: the one parameter of the step kernels that was
+not a block measurement at the corner, and one that would go stale whenever odtap_pfd changes.
+
+**Cause.** The window is where the pump's net current flows in the step's cycle: DN alone from
+DN's rise (FB comes `step` before REF, so the detector's FB-to-DN delay less the step) until UP's
+rise (its REF-to-UP delay); from there both run and the reset ends them together.
+
+**Fix.** odtap.blocks.pump_window reads it off pump_err, the deck that already gives the pump's
+charge split (odtap_pfd driving odtap_cp, VCTRL free, the step's trim, COMP = 1): the rises of
+DN and UP at VDD/2 in the error's cycle from the detector's REF edge there (its input, v(ref1),
+now saved; it stands for P0's edge). The two pump decks now run before the three line decks
+(the same CPU; at tt the kernels' stage took about 76 s and then 106 s of wall time, 292 s of
+CPU). Printed as kern_win_lo_ps and kern_win_hi_ps; tests in tests/test_model_bench.py (known
+delays in both orders, a missing DN edge, DN after UP, a missing column or table).
+
+**The run.** `signoff sim signoff/odtap.toml agreement --corner tt --out /work/runs/kernwin/agr_tt`
+at cf6d04e (band 10, trim 1, VCTRL 0.9755 V; 119 loop cycles; 32.7 minutes of ngspice CPU):
+window -81.6 to +218.9 ps (the detector's delays 218.4 ps to DN and 218.9 ps to UP, 17 ps under
+the constant's 236 ps); step_error_pct 19.07 % (the last CI run, at 851ef11, 19.12 %), set by the
+time constant (transistors 37.31 ns, model 44.42 ns); largest gap 9.19 %; first cycle 3.74 ps in
+the transistors against 4.94 ps in the model. The same run's kern_base and kern_refstep with a
+kern_vstep deck of the old window (that run's deck with its ramp moved, run by hand in ngspice,
+/work/runs/kernwin/oldwin) give 19.12 % (model tau 44.44 ns, first cycle 4.65 ps): the window moves
+the line kernel's first tap from 0.429 to 0.439 and cell 0's from -0.037 to +0.012, and the
+figure by 0.04 points. ss_hot: see below.
+
 ## The step's first cycles from three block decks (9f82ccf to c7a4196)
 
 **Seen.** The model with the line's bias lag missed at 59.7 / 54.7 / 61.8 % (the CI run at
