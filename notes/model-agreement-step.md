@@ -21,7 +21,7 @@ CPU). Printed as kern_win_lo_ps and kern_win_hi_ps; tests in tests/test_model_be
 delays in both orders, a missing DN edge, DN after UP, a missing column or table).
 
 **The run.** `signoff sim signoff/odtap.toml agreement --corner tt --out /work/runs/kernwin/agr_tt`
-at cf6d04e (band 10, trim 1, VCTRL 0.9755 V; 119 loop cycles; 32.7 minutes of ngspice CPU):
+at 5f381f7 (band 10, trim 1, VCTRL 0.9755 V; 119 loop cycles; 32.7 minutes of ngspice CPU):
 window -81.6 to +218.9 ps (the detector's delays 218.4 ps to DN and 218.9 ps to UP, 17 ps under
 the constant's 236 ps); step_error_pct 19.07 % (the last CI run, at 851ef11, 19.12 %), set by the
 time constant (transistors 37.31 ns, model 44.42 ns); largest gap 9.19 %; first cycle 3.74 ps in
