@@ -196,8 +196,10 @@ pattern_<k>_ps (k = 0..3; 0..2 are the model's), pattern_line_<j>_ps and pattern
 pump_split_final_mv. The record with them is $SIGNOFF_DIR/blocks_step.json (blocks.json stays what
 the logic ran against). Cost at tt (the decks of 9f82ccf on the tt model bench run's header and
 netlist, 2 at once, all five in one batch then): 42 / 46 / 36 s of CPU for the three line decks
-(55 ns each) and 74 s for each pump deck (31 ns), 272 s in all; the two batches (the pump's, then
-the line's) take the same CPU and, 2 at once, about the length of one line deck more wall time.
+(55 ns each) and 74 s for each pump deck (31 ns), 272 s in all. Run as two batches, the pump's
+then the line's (`signoff sim signoff/odtap.toml agreement --corner tt` at 5f381f7): 70 s of CPU
+for each pump deck, 52 / 50 / 50 s for the line decks, 292 s in all, in about 76 s and then 106 s
+of wall time.
 The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
 lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
 The model runs the same step from its own lock point (the transistor loop settles at another
