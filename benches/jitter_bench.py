@@ -91,8 +91,8 @@ of rj_ps, and no row reads it.
 6. odtap/jitter.py sums them: g = Icp |Kd| / C with C odtap_cloop's capacitance from the netlist
    and the kit's MIM density, the pump's charge noise over t_rst, CLKOUT's phase in a cycle the
    mean of its four rising edges (after P1, P3, P5, P7). A line cell's timing noise is the sum
-   of three of its six stages (estimate(): the stages that drive XA, XB and the tap, each with
-   its kicks of 2. and its .noise of 5.). Not estimated: the detector's own timing noise (the
+   of three of its six stages (estimate(): the stages whose outputs are XA, XB and the tap, each
+   with its kicks of 2. and its .noise of 5.). Not estimated: the detector's own timing noise (the
    jitter of its UP and DN edges; its kicks are not run); in each line cell the other three
    stages, the plain inverters I1 and I2 of half A (outputs YA and M) and I1 of half B (output
    YB), which are neither kicked nor run in .noise; and the rest of the list in the README's
@@ -107,8 +107,8 @@ that does not reach 5 ps or a lock point outside the pump's window, an edge that
 twin that is not identical before its first kick or step, a kick pair that does not cancel
 (CANCEL_TOL, 5 %), a 2q ratio off 1 by more than 5 % (RATIO_TOL), a bias step's two read
 launches apart by more than 10 % of its change (SPREAD_TOL), bias steps whose VBN and VBP moves
-do not tell a from b apart, a reset pulse or pump current that can't be right, or a noise table
-that is garbled or holds nan. The bias steps' odd part (step_odd_worst_pct) is printed and gates
+do not tell a from b apart, a reset pulse outside 20 ps to 2 ns, a pump current that is not
+positive, or a noise table that is garbled or holds nan. The bias steps' odd part (step_odd_worst_pct) is printed and gates
 nothing.
 """
 from __future__ import annotations
