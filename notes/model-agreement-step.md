@@ -29,7 +29,17 @@ the transistors against 4.94 ps in the model. The same run's kern_base and kern_
 kern_vstep deck of the old window (that run's deck with its ramp moved, run by hand in ngspice,
 /work/runs/kernwin/oldwin) give 19.12 % (model tau 44.44 ns, first cycle 4.65 ps): the window moves
 the line kernel's first tap from 0.429 to 0.439 and cell 0's from -0.037 to +0.012, and the
-figure by 0.04 points. ss_hot: see below.
+figure by 0.04 points.
+The same at ss_hot (`--corner ss_hot --out /work/runs/kernwin/agr_ss_hot` at cf6d04e, the same
+bench code; band 01, trim 3, VCTRL 1.0593 V; 132 loop cycles; 31.5 minutes of ngspice CPU):
+window -9.3 to +291.8 ps (the detector's delays 290.7 ps to DN and 291.8 ps to UP, 56 ps over the
+tt constant); step_error_pct 8.661 % (the last CI run, at 851ef11, 8.628 %), set by the time
+constant (transistors 54.31 ns, model 59.01 ns); largest gap 3.13 %; first cycle 3.12 ps against
+3.80 ps. With the old window's kern_vstep (/work/runs/kernwin/oldwin_ss_hot, as at tt) the same run
+gives 8.628 % (model tau 58.99 ns): the window moves the line kernel by at most 0.002 a tap and
+the figure by +0.03 points. At both corners the old window's figure on the new run equals the CI
+run's, so the window is the whole change; the time constant's error, which sets the figure at
+both, hardly depends on it.
 
 ## The step's first cycles from three block decks (9f82ccf to c7a4196)
 
