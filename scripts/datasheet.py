@@ -364,9 +364,13 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
              if unsettled else "settled at every corner.")]
     L += ["", "## Random jitter by source (estimate)", "",
           "The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an "
-          "estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and "
+          "estimate from .noise at the cycle's bias points, the impulse sensitivities of the line and the "
           "combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin "
-          "transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).", ""]
+          "transient, bias steps against a zero-step twin, and the pump's current noise over the "
+          "detector's reset time (the pump is not kicked; the bench's header and odtap/jitter.py). Not "
+          "estimated: the detector's own timing noise, three of each cell's six stages (I1 and I2 of "
+          "half A, I1 of half B), the combiner's internal nodes before its output, supply and substrate "
+          "noise and the reference's own noise (README, section \"Random jitter (estimate)\").", ""]
     L += corner_head("Figure")
     jit = jitter_figures(od)
     first = next((f for f in jit.values() if isinstance(f, dict)), None)

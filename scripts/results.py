@@ -90,7 +90,8 @@ def show(vals: list[tuple[float, str]]) -> str:
 # transistor loop); the logic bench runs the RTL against the model; the rest are transistor runs.
 SOURCE_OF_BENCH = {"model": "model (blocks: {n})", "agreement": "model against the loop ({n})",
                    "logic": "RTL against the model", "flow": "routed logic",
-                   "jitter": "estimate: .noise and transient sensitivities ({n})"}
+                   "jitter": ("estimate: .noise and transient sensitivities ({n}); the detector's timing noise "
+                              "and three of each cell's six stages not estimated")}
 
 
 def source_text(figure: str, netlists: list[str]) -> str:

@@ -400,7 +400,7 @@ corner, every transient trap with at most 25 ps a step (200 a cycle):
   its own kicks (the note "Jitter bench: at ff_cold the time step control made every cycle
   differ");
 - **the bias lines' sensitivities**: two transients of 24 cycles, VCTRL held, current steps of
-  5 uA into VBN (+, then -) and then into VBP (+, then -), and their zero-step twin; each level's
+  10 uA into VBN (+, then -) and then 5 uA into VBP (+, then -), and their zero-step twin; each level's
   change of D (the sum of its eight hops, launches 3 and 4 after the change) and of VBN's and VBP's
   means over each launch's passage from P0 to P8 against the twin give dD/dVBN and dD/dVBP, from
   the + and - levels' differences; the floor check: each level's two read launches (each less
