@@ -17,12 +17,28 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
 *   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
-*   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
-*   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
-*   The run lasts NCYC = 20 cycles (22 ns in a mismatch sample, below); i(VCD1), UP and DN are
-*   written to dyn.txt, and the kit's MC_MM_SWITCH to dyn_mode.txt. The PFD-driven
-*   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
-*   instance is present and idle during the transient.
+*   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. The copy runs twice, each run
+*   from its own mode's operating point: COMP = 1 from t = 0 for NCYC1 = 5 cycles (i(VCD1), UP,
+*   DN, the main switches' gates XD1.GUM and XD1.GDM and XD1.VDUM to dyn1.txt), then COMP = 0
+*   from t = 0 for NCYC0 = 5 cycles (i(VCD1), UP, DN, VDUM to dyn0.txt); the kit's
+*   MC_MM_SWITCH goes to dyn_mode.txt. COMP is a DC level: VCOMPD's PWL (a switch at TSW, kept
+*   for the model bench's decks, which replace that line) is altered to a constant before each
+*   run. The PFD-driven copy runs from its own supply VSUPD, held at 0 V during the static
+*   sweeps; the static instance is present and idle during the transients.
+* Steady cycles: each run's Q0 and figures come from its cycles 3-4 (STEADY1, STEADY0 in
+*   benches/pump_post.py), and the run is steady when its last two cycles' charges differ by at
+*   most 0.1 ps of Iup (STEADY_TOL_PS; |Q(4) - Q(3)| <= 0.1 ps x Iup); otherwise the post script
+*   fails (odtap.pump.steady_charge). Found by runs of 12 cycles at tt (scratch decks of this
+*   deck with NCYC1 = NCYC0 = 12, the code of this commit's parent, nominal and seed 3), the
+*   charge a cycle in ps of 20 uA (cycle 0, 1, 2, ... 11):
+*     COMP = 1 nominal  -2.128 -3.400 -3.656 -3.640 -3.616 -3.610 -3.610 ... -3.611
+*     COMP = 1 seed 3   13.224 13.802 13.783 13.698 13.672 13.672 13.675 ... 13.676
+*     COMP = 0 nominal  -3.430 -4.855 -5.082 -5.043 -5.019 -5.014 -5.013 ... -5.001
+*   so cycles 3-4 lie within 0.03 ps of cycle 11's charge and their step is 0.02 ps of Iup.
+*   The COMP = 0 run needs its own operating point: the deck's earlier single run (COMP = 1 for 5
+*   cycles, then COMP = 0 for 15, Q0 from cycles 17-19) gave -2.85 -3.12 -3.30 at cycles 17-19,
+*   still drifting towards -5.0 (spe_fallback_dyn_ps 2.49 ps there against 4.05 ps settled; the
+*   note "Pump bench: the fallback's dynamic charge was not settled after the switch").
 * Two decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck in
 *   two parts, each in its own folder, at most two ngspice processes at once (odtap/pump.py):
 *   the static instance alone with the .control section's static sweeps, its line XLS cut to
@@ -38,21 +54,21 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   folder, gives the same figures from one deck. A mismatch sample's two decks draw from two
 *   seeds (the static deck the header's, the dynamic deck its own, odtap/pump.py says why), so a
 *   seed draws other values than the one deck drew for it.
-* A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc and
-*   pump_spe_fallback_mc read, spe_comp_ps and spe_fallback_ps: the four code 4 points at
-*   VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the dynamic part to 22 ns, which
-*   holds the UP and DN pulses of cycles 2-4 that t_rst averages. The netlist is the same in
-*   both modes, so each device draws the same mismatch for a seed, and each point and pulse is
-*   the one the full deck computes: a sample prints the same two figures as the full deck (and
-*   the same holds for each of the two decks).
-*   It prints iup_ua, idn_ua, idn_fallback_ua, t_rst_ps, tup_ps, tdn_ps, mismatch_comp_pct,
-*   mismatch_fallback_pct, spe_comp_ps and spe_fallback_ps only.
+* A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc,
+*   pump_spe_fallback_mc, static_phase_error_mismatch(_stretch, _fallback) read: the four code 4
+*   points at VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the two PFD-driven
+*   runs, the same as a nominal run's. The netlist is the same in both modes, so each device
+*   draws the same mismatch for a seed, and each point and run is the one the full deck
+*   computes. It prints iup_ua, idn_ua, idn_fallback_ua, mismatch_comp_pct,
+*   mismatch_fallback_pct, spe_comp_ps, spe_fallback_ps and every figure of the PFD-driven runs
+*   (below: t_rst_ps to vdum_offset_fallback_mv).
 * Cost: see "Cost" below.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
 *   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.71 V, COMP = 1
 *   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
 *   t_rst_ps               mean width (at VDD/2) of odtap_pfd's UP and DN pulses for coincident
-*                          REF and FB edges, cycles 2-4 (COMP = 1); tup_ps and tdn_ps are the two
+*                          REF and FB edges, cycles 2-4 of the COMP = 1 run; tup_ps and tdn_ps are
+*                          the two
 *   mismatch_comp_pct      100 * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1
 *   mismatch_fallback_pct  the same, COMP = 0
 *   spe_comp_ps            t_rst * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1: the static phase
@@ -75,11 +91,31 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          |(I / I_ref)(V) / (I / I_ref)(VCTRL_LOCK) - 1| over the window, in %:
 *                          how well the pump holds its currents to its reference
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
-*                          cycles 2-4), COMP = 1, PFD-driven, VCTRL held at VCTRL_LOCK
+*                          the COMP = 1 run's cycles 3-4), PFD-driven, VCTRL held at VCTRL_LOCK
 *   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
 *                          (charge injection, charge sharing, UP/DN timing) included
-*   q0_fallback_fc, spe_fallback_dyn_ps  the same, COMP = 0, cycles 17-19 (the
-*                          fallback's NB settles for 12 cycles after the switch)
+*   q0_fallback_fc, spe_fallback_dyn_ps  the same from the COMP = 0 run's cycles 3-4, over the
+*                          COMP = 0 Iup at VCTRL_LOCK
+*   steady_step_comp_ps, steady_step_fallback_ps  (Q(4) - Q(3)) / Iup of each run: the steady
+*                          check's figure (at most 0.1 ps, or the bench fails)
+*   The split of spe_comp_dyn_ps (COMP = 1 run, cycles 3-4, every crossing at VDD/2; each term in
+*   ps, positive when it makes FB lag as spe_comp_dyn_ps does):
+*   spe_term_det_ps        the detector's widths: tdn - tup at UP and DN (the pump's inputs)
+*   spe_term_steer_ps      the steering drivers' timing: the DN pulse's width at the main NMOS
+*                          switch's gate (XD1.GDM high) less the UP pulse's at the main PMOS
+*                          switch's gate (XD1.GUM low), less spe_term_det_ps
+*   spe_term_cur_ps        the currents: spe_comp_ps, t_rst x (Idn - Iup) / Iup
+*   spe_term_rest_ps       spe_comp_dyn_ps less the three: the switches' own charge (injection,
+*                          feed-through), the charge that the follower's offset shares through MA
+*                          and MB at each edge, and the shape of the current's edges. The
+*                          follower's share is not a term of its own: vdum_offset_mv gives the
+*                          offset, and its sensitivity is measured by a planted offset ("Planted
+*                          checks" below), not assumed
+*   vdum_offset_mv         mean over the COMP = 1 run's cycles 3-4 of VDUM - VCTRL (VCTRL held at
+*                          VCTRL_LOCK by VCD1), in mV; vdum_offset_fallback_mv the COMP = 0 run's
+* Planted checks (scratch decks at tt, nominal devices, this deck's COMP = 1 run with a copy of
+*   the cells in which odtap_cp is changed on purpose; deliberate test bugs, never committed):
+*   PLANTS
 * pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
 * code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
@@ -101,22 +137,21 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
-* a mismatch sample (the kit's MC_MM_SWITCH = 1, set by signoff's header) runs only what the
-* sampled rows read (spe_comp_ps, spe_fallback_ps): the four code 4 points at VCTRL_LOCK and the
-* dynamic part up to TSTOP_SAMPLE = 22 ns, past the fall of the last UP and DN pulses that t_rst
-* averages (those that rise in cycles 2-4; in cycle 4 they rise about 0.35 ns after the clock's
-* edge at 21 ns and fall about 0.56 ns after it at tt, samples within 0.01 ns of that);
-* pump_post.py checks that each of those cycles holds one whole pulse. A nominal run sweeps
-* everything and runs NCYC_FULL cycles
-.param ncyc_full = 20
-.param tstop_sample = {4*tref + 2n}
-.param ncyc = ncyc_full
+* The PFD-driven copy runs twice, each run from its own mode's operating point: COMP = 1 from the
+* start for NCYC1 cycles, then COMP = 0 from the start for NCYC0 cycles (VCOMPD's PWL is altered
+* to a constant level before each run; its switch at TSW is kept for the model bench's decks, which
+* replace that line). Each run's per-cycle charge must be steady over its last cycles
+* (benches/pump_post.py's steady check, the header's "Steady cycles"); a mismatch sample runs the
+* same two runs (its static part: the four code 4 points at VCTRL_LOCK)
+.param ncyc1 = 5
+.param ncyc0 = 5
 .csparam mcsample = {MC_MM_SWITCH}
 .param tsw = {5*tref + 3n}
 .param vctrl_lock = 0.71
 .csparam vddc = {vdd}
 .csparam vlock = {vctrl_lock}
-.csparam tstop = {MC_MM_SWITCH > 0.5 ? tstop_sample : ncyc*tref}
+.csparam tstop1 = {ncyc1*tref}
+.csparam tstop0 = {ncyc0*tref}
 
 VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
@@ -235,7 +270,7 @@ foreach comp 1 0
     end
   end
 end
-* ---- dynamic run
+* ---- dynamic run, COMP = 1
 * -- one deck only: the static instance idle (both switches off), the PFD-driven copy powered, and
 * the transient's operating point by plain iteration first (the static sweeps set noopiter)
 alter VAUP dc = $&vddc
@@ -246,11 +281,25 @@ alter VSUPD dc = $&vddc
 alter VCD1 dc = $&vlock
 option noopiter=0
 * -- end
-* only what is written is kept
-save vcd1#branch up1 dn1
-tran 2p $&tstop 0 6.25p
+* COMP = 1 from t = 0 (the operating point is the compensated pump's); only what is written is
+* kept: the held VCTRL's current, UP and DN at the pump's inputs, the main switches' gates
+* (GUM: the PMOS's, low while UP is on; GDM: the NMOS's, high while DN is on) and VDUM
+alter @VCOMPD[pwl] = [ 0 $&vddc 1 $&vddc ]
+save vcd1#branch up1 dn1 xd1.gum xd1.gdm xd1.vdum
+tran 2p $&tstop1 0 6.25p
 let q1 = i(VCD1)
-wrdata dyn.txt q1 v(up1) v(dn1)
+wrdata dyn1.txt q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gdm) v(xd1.vdum)
+echo $&mcsample > dyn_mode.txt
+* ---- dynamic run, COMP = 0
+* -- one deck only: the COMP = 1 run's vectors go
+destroy all
+* -- end
+* COMP = 0 from t = 0 (the fallback's operating point: NB mirrored, the replica parked)
+alter @VCOMPD[pwl] = [ 0 0 1 0 ]
+save vcd1#branch up1 dn1 xd1.vdum
+tran 2p $&tstop0 0 6.25p
+let q1 = i(VCD1)
+wrdata dyn0.txt q1 v(up1) v(dn1) v(xd1.vdum)
 echo $&mcsample > dyn_mode.txt
 .endc
 .end

@@ -7,15 +7,16 @@ signoff runs this once for each corner and mismatch sample from the project's ro
 SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, options, seed, the sample's MC_MM_SWITCH, the
 kit's standard cells), SIGNOFF_NETLIST (the cells), SIGNOFF_VDD, SIGNOFF_CORNER and SIGNOFF_SEED
 set. benches/pump.sp defines the circuit and every figure (its header); odtap/pump.py makes its
-two decks from its sections (the static instance, its line cut to the bias chain; the PFD-driven
-copy) and runs them in $SIGNOFF_DIR/static and $SIGNOFF_DIR/dynamic, at most MODEL_BENCH_JOBS
+three decks from its sections (the static instance, its line cut to the bias chain; the PFD-driven
+copy with COMP = 1 and with COMP = 0) and runs them in $SIGNOFF_DIR/static, $SIGNOFF_DIR/dynamic
+and $SIGNOFF_DIR/dynamic0, at most MODEL_BENCH_JOBS
 (default 2) ngspice processes at once, one thread each, and in a nominal run the cut's two
 check decks beside them (odtap.blocks.pump_cut_check_decks). benches/pump_post.py's figures()
-then reads the two folders' tables and the same "name = number" lines are printed as the one deck
+then reads the three folders' tables and the same "name = number" lines are printed as the one deck
 and its post script print; pump_table.csv goes to $SIGNOFF_DIR. Each deck's wall and CPU seconds
 and the cut check's currents go to $SIGNOFF_DIR/pump_bench.json and to stderr. A failed
-simulation, a cut check outside its tolerance, or a table that is missing, short or garbled
-makes the script exit non-zero.
+simulation, a cut check outside its tolerance, a table that is missing, short or garbled, or a
+PFD-driven run that is not steady makes the script exit non-zero.
 """
 from __future__ import annotations
 
@@ -46,7 +47,8 @@ def main() -> int:
     commit = git_commit()
     folders, check, sample = pump.run(e)
     pp = pump_post()
-    out, post_sample = pp.figures(folders["static"], folders["dynamic"], e["vdd"], table=e["dir"])
+    out, post_sample = pp.figures(folders["static"], folders["dynamic"], e["vdd"], table=e["dir"],
+                                  dynamic0=folders["dynamic0"])
     if post_sample != sample:
         raise BenchError(f"the header says MC_MM_SWITCH = {int(sample)} but the dynamic deck wrote "
                          f"{int(post_sample)} to dyn_mode.txt")

@@ -8,13 +8,18 @@ static sweeps' and the dynamic run's. It reads:
                                   bias supply current (ibias) and the pump reference (iref); in a
                                   mismatch sample only st_c1_k4_* and st_c0_k4_*, one point each
                                   (VCTRL_LOCK)
-  dyn.txt                         the PFD-driven run: i(VCD1), UP and DN (COMP = 1 in cycles
-                                  0-4, COMP = 0 from 3 ns into cycle 5)
-  dyn_mode.txt                    the kit's MC_MM_SWITCH: 1 in a mismatch sample, whose dynamic
-                                  run stops at T_SAMPLE_END, after the last UP and DN pulses that
-                                  t_rst averages
+  dyn1.txt                        the PFD-driven copy's run with COMP = 1 from the start:
+                                  i(VCD1) (q1), UP, DN, the main switches' gates GUM and GDM
+                                  and VDUM (in the dynamic deck's folder)
+  dyn0.txt                        its run with COMP = 0 from the start: q1, UP, DN and VDUM (in
+                                  the COMP = 0 deck's folder; the same folder for the one deck)
+  dyn_mode.txt                    the kit's MC_MM_SWITCH (each dynamic deck writes its own):
+                                  1 in a mismatch sample, whose static part holds only the four
+                                  code 4 points at VCTRL_LOCK
 and prints "name = number" lines. A mismatch sample prints only what the sampled rows need
-(spe_comp_ps, spe_fallback_ps) and the currents and widths they are made of. A missing, short or
+(spe_comp_ps, spe_fallback_ps, spe_comp_dyn_ps, spe_fallback_dyn_ps) and the currents, widths,
+charges and terms they are made of. Each PFD-driven run must be steady (odtap.pump.steady_charge:
+its last two cycles' charges within STEADY_TOL_PS ps of Iup), or the script fails. A missing, short or
 garbled table raises an error (non-zero exit), so the bench fails rather than print a figure it
 could not measure. The pulse widths come from odtap.measure.pulse_widths and the settled COMP = 1
 cycles from odtap.blocks.COMP1_CYCLES, which the model bench's reset-time deck shares.
@@ -35,14 +40,16 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from odtap import measure as ms  # noqa: E402
 from odtap.blocks import COMP1_CYCLES  # noqa: E402  (cycles 2-4: COMP = 1, settled)
 from odtap.measure import pulse_widths  # noqa: E402
+from odtap import pump  # noqa: E402
 
 VCTRL_LO = 0.50
 VCTRL_HI = 1.20
 VCTRL_LOCK = 0.71   # the locked VCTRL at tt, band 01 (the deck's vctrl_lock)
 VCTRL_MID = 0.85    # the window's middle, where codes 0 and 7 are also swept
 T_REF = 5e-9
-COMP0_CYCLES = (17, 20)   # cycles averaged with COMP = 0 (COMP falls 3 ns into cycle 5)
-T_SAMPLE_END = 4 * T_REF + 2e-9   # a mismatch sample's dynamic run ends here (the deck's tstop_sample)
+STEADY1 = (3, 5)          # COMP = 1 run: cycles [first, stop) averaged for Q0 and the terms
+STEADY0 = (3, 5)          # COMP = 0 run: the same (each run is NCYC1 = NCYC0 = 5 cycles long)
+STEADY_TOL_PS = 0.1       # steady: the last two cycles' charges within this many ps of Iup
 CODES = (0, 4, 7)
 
 
@@ -107,18 +114,9 @@ def one_pulse_a_cycle(t: np.ndarray, x: np.ndarray, level: float, cycles: tuple[
 
 
 def charge_per_cycle(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[int, int]) -> float:
-    """Mean charge of the current i over the whole periods cycles[0] .. cycles[1] - 1 (from t = 0)."""
-    first, stop = cycles
-    if stop <= first:
-        raise ms.MeasureError("empty cycle range")
-    if t[0] > first * period or t[-1] < stop * period * (1 - 1e-9):
-        raise ms.MeasureError(f"the run ({t[0]:.3g}..{t[-1]:.3g} s) does not cover cycles {first}..{stop - 1}")
-    q = []
-    for k in range(first, stop):
-        a, b = k * period, (k + 1) * period
-        tt = np.concatenate(([a], t[(t > a) & (t < b)], [b]))
-        q.append(np.trapezoid(np.interp(tt, t, i), tt))
-    return float(np.mean(q))
+    """Mean charge of the current i over the whole periods cycles[0] .. cycles[1] - 1 (from t = 0)
+    (odtap.pump.cycle_charges)."""
+    return float(np.mean(pump.cycle_charges(t, i, period, cycles)))
 
 
 def read_point(path: Path) -> dict[str, float]:
@@ -167,20 +165,81 @@ def dyn_mode(folder: Path) -> bool:
         raise ms.MeasureError(f"dyn_mode.txt does not hold a number: {mode_file.read_text()!r}")
 
 
-def reset_time(folder: Path, vdd: float, end: float) -> tuple[np.ndarray, dict, float, float]:
-    """(time, the dyn.txt table, tup, tdn): the mean UP and DN widths of cycles COMP1_CYCLES, from
-    a dynamic run that must reach `end` and hold one whole pulse of each in every such cycle."""
-    d = ms.read_wrdata(folder / "dyn.txt")
+def read_run(folder: Path, name: str, cycles: int) -> tuple[np.ndarray, dict]:
+    """(time, the table) of one PFD-driven run's table `name` in `folder`, which must reach the
+    end of cycle `cycles` - 1."""
+    d = ms.read_wrdata(folder / name)
     t = ms.column(d, next(iter(d)))
+    end = cycles * T_REF
     if t[-1] < end * (1 - 1e-6):
-        raise ms.MeasureError(f"the dynamic run ends at {t[-1]:.4g} s, before {end:.4g} s")
+        raise ms.MeasureError(f"{name}: the run ends at {t[-1]:.4g} s, before {end:.4g} s")
+    return t, d
+
+
+def reset_time(t: np.ndarray, d: dict, vdd: float) -> tuple[float, float]:
+    """(tup, tdn): the mean UP and DN widths (at VDD/2) of cycles COMP1_CYCLES of the COMP = 1
+    run, which must hold one whole pulse of each in every such cycle."""
     w0, w1 = COMP1_CYCLES[0] * T_REF, COMP1_CYCLES[1] * T_REF
     widths = []
     for name in ("v(up1)", "v(dn1)"):
         x = ms.column(d, name)
         one_pulse_a_cycle(t, x, vdd / 2, COMP1_CYCLES, T_REF, name)
         widths.append(pulse_widths(t, x, vdd / 2, w0, w1))
-    return t, d, widths[0], widths[1]
+    return widths[0], widths[1]
+
+
+def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1: float,
+                    iup0: float) -> dict[str, float]:
+    """The PFD-driven runs' figures (benches/pump.sp's header): t_rst, tup, tdn from cycles
+    COMP1_CYCLES of the COMP = 1 run; Q0 and spe_*_dyn from the steady cycles STEADY1 and STEADY0
+    of each run, which must pass the steady check; the split of spe_comp_dyn_ps into its terms
+    (STEADY1's cycles, crossings at VDD/2) and VDUM's offset from the held VCTRL in each run.
+    iup1, idn1 and iup0 are the code 4 currents at VCTRL_LOCK (COMP = 1 source and sink, COMP = 0
+    source)."""
+    lvl = vdd / 2
+    t, d = read_run(dynamic, "dyn1.txt", STEADY1[1])
+    tup, tdn = reset_time(t, d, vdd)
+    t_rst = 0.5 * (tup + tdn)
+    q1 = pump.cycle_charges(t, ms.column(d, "q1"), T_REF, STEADY1)
+    q0c, step1 = pump.steady_charge(q1, iup1, STEADY_TOL_PS, "the COMP = 1 run")
+    wu = pump.widths_by_cycle(t, ms.column(d, "v(up1)"), lvl, T_REF, STEADY1, "UP")
+    wd = pump.widths_by_cycle(t, ms.column(d, "v(dn1)"), lvl, T_REF, STEADY1, "DN")
+    gu = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gum)"), lvl, T_REF, STEADY1, "GUM", low=True)
+    gd = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gdm)"), lvl, T_REF, STEADY1, "GDM")
+    det = float(np.mean(wd - wu))
+    steer = float(np.mean(gd - gu)) - det
+    cur = t_rst * (idn1 - iup1) / iup1
+    spe1 = -q0c / iup1
+    terms = pump.spe_terms(spe1, det, steer, cur)
+    a, b = STEADY1[0] * T_REF, STEADY1[1] * T_REF
+    m = (t >= a) & (t <= b)
+    vd1 = np.trapezoid(ms.column(d, "v(xd1.vdum)")[m], t[m]) / (t[m][-1] - t[m][0]) - VCTRL_LOCK
+
+    t0, d0 = read_run(dynamic0, "dyn0.txt", STEADY0[1])
+    for name in ("v(up1)", "v(dn1)"):
+        one_pulse_a_cycle(t0, ms.column(d0, name), lvl, STEADY0, T_REF, f"{name} (COMP = 0)")
+    q0 = pump.cycle_charges(t0, ms.column(d0, "q1"), T_REF, STEADY0)
+    q0f, step0 = pump.steady_charge(q0, iup0, STEADY_TOL_PS, "the COMP = 0 run")
+    a, b = STEADY0[0] * T_REF, STEADY0[1] * T_REF
+    m = (t0 >= a) & (t0 <= b)
+    vd0 = np.trapezoid(ms.column(d0, "v(xd1.vdum)")[m], t0[m]) / (t0[m][-1] - t0[m][0]) - VCTRL_LOCK
+    return {
+        "t_rst_ps": t_rst * 1e12,
+        "tup_ps": tup * 1e12,
+        "tdn_ps": tdn * 1e12,
+        "q0_comp_fc": q0c * 1e15,
+        "spe_comp_dyn_ps": spe1 * 1e12,
+        "q0_fallback_fc": q0f * 1e15,
+        "spe_fallback_dyn_ps": -q0f / iup0 * 1e12,
+        "steady_step_comp_ps": step1 * 1e12,
+        "steady_step_fallback_ps": step0 * 1e12,
+        "spe_term_det_ps": terms["det"] * 1e12,
+        "spe_term_steer_ps": terms["steer"] * 1e12,
+        "spe_term_cur_ps": terms["cur"] * 1e12,
+        "spe_term_rest_ps": terms["rest"] * 1e12,
+        "vdum_offset_mv": vd1 * 1e3,
+        "vdum_offset_fallback_mv": vd0 * 1e3,
+    }
 
 
 def print_figures(out: dict[str, float]) -> None:
@@ -190,43 +249,52 @@ def print_figures(out: dict[str, float]) -> None:
         print(f"{k} = {val:.6g}")
 
 
-def sample_figures(static: Path, dynamic: Path, vdd: float) -> dict[str, float]:
+def sample_figures(static: Path, dynamic: Path, dynamic0: Path, vdd: float) -> dict[str, float]:
     """A mismatch sample: the code 4 currents at VCTRL_LOCK (COMP = 1 and 0) from the tables in
-    `static` and t_rst from the dynamic run in `dynamic`."""
+    `static`, and the PFD-driven runs' figures from `dynamic` (COMP = 1) and `dynamic0` (COMP = 0)."""
     iup_l, idn_l = lock_current(static, 1, "up"), lock_current(static, 1, "dn")
     iup0_l, idn0_l = lock_current(static, 0, "up"), lock_current(static, 0, "dn")
-    _, _, tup, tdn = reset_time(dynamic, vdd, T_SAMPLE_END)
-    t_rst = 0.5 * (tup + tdn)
+    dyn = dynamic_figures(dynamic, dynamic0, vdd, iup_l, idn_l, iup0_l)
+    t_rst = dyn["t_rst_ps"] * 1e-12
     out = {
         "iup_ua": iup_l * 1e6,
         "idn_ua": idn_l * 1e6,
         "idn_fallback_ua": idn0_l * 1e6,
-        "t_rst_ps": t_rst * 1e12,
-        "tup_ps": tup * 1e12,
-        "tdn_ps": tdn * 1e12,
+        "t_rst_ps": dyn["t_rst_ps"],
+        "tup_ps": dyn["tup_ps"],
+        "tdn_ps": dyn["tdn_ps"],
         "mismatch_comp_pct": 100 * (idn_l - iup_l) / iup_l,
         "mismatch_fallback_pct": 100 * (idn0_l - iup0_l) / iup0_l,
         "spe_comp_ps": t_rst * (idn_l - iup_l) / iup_l * 1e12,
         "spe_fallback_ps": t_rst * (idn0_l - iup0_l) / iup0_l * 1e12,
     }
+    out.update(dyn)
     return out
 
 
-SAMPLE_NOTE = ("pump_post: a mismatch sample (MC_MM_SWITCH = 1): code 4 at VCTRL_LOCK and t_rst "
-               "only; the window, the other codes and the dynamic charges are not given")
+SAMPLE_NOTE = ("pump_post: a mismatch sample (MC_MM_SWITCH = 1): code 4 at VCTRL_LOCK and the "
+               "PFD-driven runs only; the window and the other codes are not given")
 
 
-def figures(static: Path, dynamic: Path, vdd: float, table: Path | None = None) -> tuple[dict[str, float], bool]:
+def figures(static: Path, dynamic: Path, vdd: float, table: Path | None = None,
+            dynamic0: Path | None = None) -> tuple[dict[str, float], bool]:
     """(the figures, whether this is a mismatch sample) from the static sweeps' tables in
-    `static` and the dynamic run's in `dynamic` (one folder for the one deck; the command bench,
-    benches/pump_bench.py, gives its two decks' folders). A nominal run writes pump_table.csv to
-    `table` (default: `static`). Raises MeasureError when a table is missing, short or garbled."""
-    if dyn_mode(dynamic):
-        return sample_figures(static, dynamic, vdd), True
-    return nominal_figures(static, dynamic, vdd, static if table is None else table), False
+    `static`, the COMP = 1 run's in `dynamic` and the COMP = 0 run's in `dynamic0` (default:
+    `dynamic`; one folder for the one deck; the command bench, benches/pump_bench.py, gives its
+    decks' folders). A nominal run writes pump_table.csv to `table` (default: `static`). Raises
+    MeasureError when a table is missing, short or garbled, when the two dynamic folders'
+    dyn_mode.txt disagree, or when a run is not steady."""
+    dynamic0 = dynamic if dynamic0 is None else dynamic0
+    sample = dyn_mode(dynamic)
+    if dyn_mode(dynamic0) != sample:
+        raise ms.MeasureError("the COMP = 1 and COMP = 0 runs' dyn_mode.txt disagree")
+    if sample:
+        return sample_figures(static, dynamic, dynamic0, vdd), True
+    return nominal_figures(static, dynamic, dynamic0, vdd, static if table is None else table), False
 
 
-def nominal_figures(static: Path, dynamic: Path, vdd: float, table: Path) -> dict[str, float]:
+def nominal_figures(static: Path, dynamic: Path, dynamic0: Path, vdd: float,
+                    table: Path) -> dict[str, float]:
     out: dict[str, float] = {}
 
     # ---- static sweeps
@@ -244,18 +312,15 @@ def nominal_figures(static: Path, dynamic: Path, vdd: float, table: Path) -> dic
     iup_l, idn_l = at(v, iup1, VCTRL_LOCK), at(v, idn1, VCTRL_LOCK)
     iup0_l, idn0_l = at(v, iup0, VCTRL_LOCK), at(v, idn0, VCTRL_LOCK)
 
-    # ---- dynamic run (NCYC_FULL cycles)
-    t, d, tup, tdn = reset_time(dynamic, vdd, COMP0_CYCLES[1] * T_REF)
-    t_rst = 0.5 * (tup + tdn)
-    q0c = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP1_CYCLES)
-    q0f = charge_per_cycle(t, ms.column(d, "q1"), T_REF, COMP0_CYCLES)
+    # ---- the PFD-driven runs (COMP = 1 and COMP = 0, each from its own operating point)
+    dyn = dynamic_figures(dynamic, dynamic0, vdd, iup_l, idn_l, iup0_l)
+    t_rst = dyn["t_rst_ps"] * 1e-12
 
     out["iup_ua"] = iup_l * 1e6
     out["idn_ua"] = idn_l * 1e6
     out["idn_fallback_ua"] = idn0_l * 1e6
-    out["t_rst_ps"] = t_rst * 1e12
-    out["tup_ps"] = tup * 1e12
-    out["tdn_ps"] = tdn * 1e12
+    for k in ("t_rst_ps", "tup_ps", "tdn_ps"):
+        out[k] = dyn[k]
     out["mismatch_comp_pct"] = 100 * (idn_l - iup_l) / iup_l
     out["mismatch_fallback_pct"] = 100 * (idn0_l - iup0_l) / iup0_l
     out["spe_comp_ps"] = t_rst * (idn_l - iup_l) / iup_l * 1e12
@@ -288,10 +353,8 @@ def nominal_figures(static: Path, dynamic: Path, vdd: float, table: Path) -> dic
     out["iup_ref_dev_pct"] = 100 * dev4
     out["idn_ref_dev_pct"] = 100 * ratio_dev(v, idn1, ird1, VCTRL_LOCK)[1]
     out["idn_fallback_ref_dev_pct"] = 100 * ratio_dev(v, idn0, ird0, VCTRL_LOCK)[1]
-    out["q0_comp_fc"] = q0c * 1e15
-    out["spe_comp_dyn_ps"] = -q0c / iup_l * 1e12
-    out["q0_fallback_fc"] = q0f * 1e15
-    out["spe_fallback_dyn_ps"] = -q0f / iup0_l * 1e12
+    for k, val in dyn.items():
+        out.setdefault(k, val)
 
     rows = ["vctrl_v,iup_ua,idn_ua,idn_fallback_ua,iline_ua,iref_ua"]
     for k in range(v.size):

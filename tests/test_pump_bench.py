@@ -35,6 +35,14 @@ def test_controls_of_pump_sp_split_the_copies():
     assert "set wr_vecnames" in ctl["common"]
     assert "dc VCS" in ctl["static"] and "tran " not in ctl["static"]
     assert "tran " in ctl["dynamic"] and "dc VCS" not in ctl["dynamic"]
+    assert "tran " in ctl["dynamic0"] and "dc VCS" not in ctl["dynamic0"]
+    # each run from its own mode's operating point, each writing its own table
+    assert "dyn1.txt" in ctl["dynamic"] and "dyn0.txt" not in ctl["dynamic"]
+    assert "dyn0.txt" in ctl["dynamic0"] and "dyn1.txt" not in ctl["dynamic0"]
+    assert re.search(r"alter @VCOMPD\[pwl\] = \[ 0 \$&vddc 1 \$&vddc \]", ctl["dynamic"])
+    assert re.search(r"alter @VCOMPD\[pwl\] = \[ 0 0 1 0 \]", ctl["dynamic0"])
+    # the one deck's "destroy all" between the two runs serves it alone
+    assert "destroy" not in ctl["dynamic0"]
     # the lines that switch between the two copies serve the one deck alone
     assert "VSUPD" not in ctl["static"] and "VCD1" not in ctl["static"]
     assert "VAUP" not in ctl["dynamic"] and "VSUPD" not in ctl["dynamic"]
@@ -48,7 +56,9 @@ set wr_vecnames
 alter VX dc = 0
 * -- end
 dc VCS 0 1 0.1
-* ---- dynamic run
+* ---- dynamic run, COMP = 1
+tran 1p 1n
+* ---- dynamic run, COMP = 0
 tran 1p 1n
 .endc
 """
@@ -56,7 +66,8 @@ tran 1p 1n
 
 @pytest.mark.parametrize("bad", [
     CTL.replace("* ---- static sweeps\n", ""),                        # a marker missing
-    CTL.replace("* ---- dynamic run\n", "* ---- dynamic run\n* ---- dynamic run\n"),   # doubled
+    CTL.replace("* ---- dynamic run, COMP = 1\n", "* ---- dynamic run, COMP = 1\n" * 2),   # doubled
+    CTL.replace("* ---- dynamic run, COMP = 0\n", ""),                # the COMP = 0 run's missing
     CTL.replace("* -- end\n", ""),                                    # a block not closed
     CTL.replace("* -- end\n", "* -- end\n* -- end\n"),                # an end that closes nothing
     CTL.replace("dc VCS 0 1 0.1\n", "* no sweep\n"),                  # an empty part
@@ -70,8 +81,11 @@ def test_controls_refuses_a_garbled_section(bad):
 
 def test_check_alters():
     pump.check_alters("alter VCS dc = 1\n", "VCS vcs 0 1\n", "static")
+    pump.check_alters("alter @VCOMPD[pwl] = [ 0 0 1 0 ]\n", "VCOMPD compd 0 pwl(0 1 1 1)\n", "dynamic0")
     with pytest.raises(BenchError):
         pump.check_alters("alter VCS dc = 1\nalter VSUPD dc = 0\n", "VCS vcs 0 1\n", "static")
+    with pytest.raises(BenchError):
+        pump.check_alters("alter @VCOMPD[pwl] = [ 0 0 1 0 ]\n", "VCS vcs 0 1\n", "dynamic0")
 
 
 # ---- the header
@@ -137,49 +151,61 @@ def test_ngspice_takes_the_first_seed(tmp_path):
 
 # ---- the figures from two folders
 def split_sample(tmp_path):
-    tpp.write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, pp.T_SAMPLE_END)
-    st, dy = tmp_path / "static", tmp_path / "dynamic"
-    st.mkdir()
-    dy.mkdir()
+    tpp.write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12)
+    st, dy, d0 = tmp_path / "static", tmp_path / "dynamic", tmp_path / "dynamic0"
+    for f in (st, dy, d0):
+        f.mkdir()
     for f in tmp_path.glob("st_*.txt"):
         f.rename(st / f.name)
-    for n in ("dyn.txt", "dyn_mode.txt"):
-        (tmp_path / n).rename(dy / n)
-    return st, dy
+    (tmp_path / "dyn1.txt").rename(dy / "dyn1.txt")
+    (tmp_path / "dyn0.txt").rename(d0 / "dyn0.txt")
+    (d0 / "dyn_mode.txt").write_text((tmp_path / "dyn_mode.txt").read_text())
+    (tmp_path / "dyn_mode.txt").rename(dy / "dyn_mode.txt")
+    return st, dy, d0
 
 
 def test_figures_from_two_folders(tmp_path):
-    st, dy = split_sample(tmp_path)
-    out, sample = pp.figures(st, dy, 1.8)
+    st, dy, d0 = split_sample(tmp_path)
+    out, sample = pp.figures(st, dy, 1.8, dynamic0=d0)
     assert sample
     assert out["spe_comp_ps"] == pytest.approx(200 * 0.02, rel=0.01)
     assert out["spe_fallback_ps"] == pytest.approx(-200 * 0.05, rel=0.01)
     with pytest.raises(MeasureError):
-        pp.figures(dy, st, 1.8)                 # the folders swapped: no dyn_mode.txt there
+        pp.figures(dy, st, 1.8, dynamic0=d0)                 # the folders swapped: no dyn_mode.txt there
 
 
 def test_figures_missing_table_fails(tmp_path):
-    st, dy = split_sample(tmp_path)
+    st, dy, d0 = split_sample(tmp_path)
     (st / "st_c0_k4_dn.txt").unlink()
     with pytest.raises(MeasureError):
-        pp.figures(st, dy, 1.8)
+        pp.figures(st, dy, 1.8, dynamic0=d0)
 
 
 def test_figures_garbled_tables_fail(tmp_path):
-    st, dy = split_sample(tmp_path)
+    st, dy, d0 = split_sample(tmp_path)
     good = (st / "st_c1_k4_up.txt").read_text()
     (st / "st_c1_k4_up.txt").write_text(good.replace("e-05", "e-0x", 1))
     with pytest.raises(MeasureError):
-        pp.figures(st, dy, 1.8)
+        pp.figures(st, dy, 1.8, dynamic0=d0)
     (st / "st_c1_k4_up.txt").write_text(good)
     (dy / "dyn_mode.txt").write_text("one\n")
     with pytest.raises(MeasureError):
-        pp.figures(st, dy, 1.8)
+        pp.figures(st, dy, 1.8, dynamic0=d0)
     (dy / "dyn_mode.txt").write_text("1\n")
-    lines = (dy / "dyn.txt").read_text().splitlines()
-    (dy / "dyn.txt").write_text("\n".join(lines[:len(lines) // 3]) + "\n")   # cut short
+    (d0 / "dyn_mode.txt").write_text("0\n")                    # the two runs' modes disagree
+    with pytest.raises(MeasureError, match="disagree"):
+        pp.figures(st, dy, 1.8, dynamic0=d0)
+    (d0 / "dyn_mode.txt").write_text("1\n")
+    for f, n in ((dy, "dyn1.txt"), (d0, "dyn0.txt")):
+        good = (f / n).read_text()
+        lines = good.splitlines()
+        (f / n).write_text("\n".join(lines[:len(lines) // 3]) + "\n")   # cut short
+        with pytest.raises(MeasureError):
+            pp.figures(st, dy, 1.8, dynamic0=d0)
+        (f / n).write_text(good)
+    (d0 / "dyn0.txt").unlink()                                 # the COMP = 0 run's table missing
     with pytest.raises(MeasureError):
-        pp.figures(st, dy, 1.8)
+        pp.figures(st, dy, 1.8, dynamic0=d0)
 
 
 def bench_env(tmp_path, monkeypatch, mode):
@@ -193,22 +219,42 @@ def bench_env(tmp_path, monkeypatch, mode):
 
 
 def test_bench_prints_the_post_scripts_figures(tmp_path, monkeypatch, capsys):
-    st, dy = split_sample(tmp_path)
+    st, dy, d0 = split_sample(tmp_path)
     bench_env(tmp_path, monkeypatch, 1)
-    monkeypatch.setattr(pb.pump, "run", lambda e: ({"static": st, "dynamic": dy}, {}, True))
+    monkeypatch.setattr(pb.pump, "run", lambda e: ({"static": st, "dynamic": dy, "dynamic0": d0}, {}, True))
     assert pb.main() == 0
     got = capsys.readouterr().out
     print(got)
     out = dict(ln.split(" = ") for ln in got.splitlines() if re.match(r"^\w+ = ", ln))
-    want, _ = pp.figures(st, dy, 1.8)
+    want, _ = pp.figures(st, dy, 1.8, dynamic0=d0)
     assert list(out) == list(want)
     assert float(out["spe_comp_ps"]) == pytest.approx(want["spe_comp_ps"], rel=1e-5)
     assert (tmp_path / "pump_bench.json").is_file()
 
 
 def test_bench_fails_when_the_modes_disagree(tmp_path, monkeypatch):
-    st, dy = split_sample(tmp_path)              # dyn_mode.txt says a sample
+    st, dy, d0 = split_sample(tmp_path)      # dyn_mode.txt says a sample
     bench_env(tmp_path, monkeypatch, 0)
-    monkeypatch.setattr(pb.pump, "run", lambda e: ({"static": st, "dynamic": dy}, {}, False))
+    monkeypatch.setattr(pb.pump, "run", lambda e: ({"static": st, "dynamic": dy, "dynamic0": d0}, {}, False))
     with pytest.raises(BenchError):
         pb.main()
+
+
+def test_same_seed_same_draws_and_no_redraw_between_analyses(tmp_path):
+    """The two dynamic decks (COMP = 1 and COMP = 0) hold one netlist and one seed: ngspice must
+    draw the same values for both, and the one deck's second run (after an alter) must not draw
+    again."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed: the draws can't be checked")
+    a = ngspice_current(tmp_path, "a", ".option seed=7\n", 1)
+    b = ngspice_current(tmp_path, "b", ".option seed=7\n", 1)
+    assert a == b
+    (tmp_path / "c.sp").write_text(SEED_DECK.format(pre=".option seed=7\n").replace(
+        "op\nprint i(V1)\n", "op\nprint i(V1)\nalter V1 dc = 2\nop\nprint i(V1)\n"))
+    r = subprocess.run(["ngspice", "-b", "c.sp"], cwd=tmp_path, capture_output=True, text=True)
+    got = [float(ln.split("=")[1]) for ln in r.stdout.splitlines()
+           if ln.strip().lower().startswith("i(v1)")]
+    assert r.returncode == 0 and len(got) == 2, r.stdout + r.stderr
+    assert got[0] == pytest.approx(a, rel=1e-12)
+    assert got[1] == pytest.approx(2 * a, rel=1e-5)      # the same resistor at twice the voltage
+    # (a redraw at 10 % sigma would move it by percent: printed to six digits)

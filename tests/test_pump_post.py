@@ -1,6 +1,7 @@
 """Tests of the pump bench's own measurements (benches/pump_post.py): known answers, the worst
 picked with its sign in either order, and inputs that must fail."""
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
@@ -148,35 +149,133 @@ def test_one_pulse_a_cycle(tmp_path):
         pp.one_pulse_a_cycle(t2, v2, 0.9, (2, 5), 5e-9, "up")
 
 
-def write_sample(folder, iup, idn, iup0, idn0, width, tstop):
+def pulse_wave(t, starts, width, tr=20e-12):
+    """1 during [a, a + width) for each a of starts, with linear edges of tr (0..1)."""
+    v = np.zeros_like(t)
+    for a in starts:
+        v = np.maximum(v, np.clip((t - a) / tr + 0.5, 0, 1) * np.clip((a + width - t) / tr + 0.5, 0, 1))
+    return v
+
+
+def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, period=5e-9, dt=1e-12):
+    """A PFD-driven run's table (time, q1, UP, DN, GUM, GDM, VDUM) of ncyc cycles: in each cycle
+    k, UP and DN rise 1 ns after the cycle's start (widths tup, tdn), GUM falls and GDM rises
+    1.1 ns after it (low for gum, high for gdm; default tup + 15 ps, tdn + 15 ps), VDUM sits
+    vdum over VCTRL_LOCK, and q1 carries the charge q[k] in a 100 ps square from 2 ns on."""
+    gum = tup + 15e-12 if gum is None else gum
+    gdm = tdn + 15e-12 if gdm is None else gdm
+    t = np.arange(0, ncyc * period + dt / 2, dt)
+    k0 = np.arange(ncyc) * period
+    up = 1.8 * pulse_wave(t, k0 + 1e-9, tup)
+    dn = 1.8 * pulse_wave(t, k0 + 1e-9, tdn)
+    g_um = 1.8 * (1 - pulse_wave(t, k0 + 1.1e-9, gum))
+    g_dm = 1.8 * pulse_wave(t, k0 + 1.1e-9, gdm)
+    i = np.zeros_like(t)
+    for k in range(ncyc):
+        m = (t >= k * period + 2e-9) & (t < k * period + 2.1e-9)
+        i[m] = 1.0
+        # the square's ends at dt resolution: scaled so that the cycle's charge is q[k] exactly
+        w = (t >= k * period) & (t <= (k + 1) * period)
+        i[m] *= q[k] / np.trapezoid(i[w], t[w])
+    return t, i, up, dn, g_um, g_dm, np.full_like(t, pp.VCTRL_LOCK + vdum)
+
+
+def write_dyn(folder, name, run, comp1=True):
+    t, i, up, dn, gum, gdm, vdum = run
+    if comp1:
+        head = " time q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gdm) v(xd1.vdum)"
+        cols = (t, i, up, dn, gum, gdm, vdum)
+    else:
+        head = " time q1 v(up1) v(dn1) v(xd1.vdum)"
+        cols = (t, i, up, dn, vdum)
+    rows = [head] + [" " + " ".join(f"{c[j]:.9e}" for c in cols) for j in range(t.size)]
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def write_sample(folder, iup, idn, iup0, idn0, width, ncyc=None, q1=-0.2e-15, q0=-0.1e-15,
+                 tdn=None, vdum=1e-3, mode="1"):
+    """A sample's tables in one folder: the four code 4 points, the COMP = 1 run (UP and DN
+    `width` wide unless tdn is given; charge q1 a cycle, or q1[k] when q1 is a list) and the
+    COMP = 0 run (q0), each of ncyc cycles (default: the runs' STEADY stops)."""
     for comp, side, ip in ((1, "up", iup), (1, "dn", -idn), (0, "up", iup0), (0, "dn", -idn0)):
         write_point(folder / f"st_c{comp}_k4_{side}.txt", pp.VCTRL_LOCK, ip)
-    t, v = pulses([width], n=6)
-    keep = t <= tstop
-    t, v = t[keep], v[keep]
-    q = np.zeros_like(t)
-    rows = [" time q1 v(up1) v(dn1)"] + [f" {a:.6e} {b:.6e} {c:.6e} {c:.6e}" for a, b, c in zip(t, q, v)]
-    (folder / "dyn.txt").write_text("\n".join(rows) + "\n")
-    (folder / "dyn_mode.txt").write_text("1\n")
+    n1 = pp.STEADY1[1] if ncyc is None else ncyc
+    n0 = pp.STEADY0[1] if ncyc is None else ncyc
+    qa = list(q1) if np.ndim(q1) else [q1] * n1
+    qb = list(q0) if np.ndim(q0) else [q0] * n0
+    write_dyn(folder, "dyn1.txt", dyn_run(n1, qa, tup=width, tdn=width if tdn is None else tdn, vdum=vdum))
+    write_dyn(folder, "dyn0.txt", dyn_run(n0, qb, tup=width, tdn=width, vdum=2 * vdum), comp1=False)
+    (folder / "dyn_mode.txt").write_text(mode + "\n")
+
+
+def figures_of(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {k: float(v) for k, v in (ln.split(" = ") for ln in lines if re.match(r"^\w+ = ", ln))}
 
 
 def test_main_sample_known_answer(tmp_path, monkeypatch, capsys):
-    # Idn 2 % over Iup with COMP = 1, 5 % under with COMP = 0; pulses 200 ps wide
-    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, pp.T_SAMPLE_END)
+    # Idn 2 % over Iup with COMP = 1, 5 % under with COMP = 0; pulses 200 ps wide;
+    # -0.2 fC a cycle with COMP = 1 (+10 ps at 20 uA), -0.1 fC with COMP = 0 (+5 ps)
+    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert pp.main() == 0
-    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines() if " = " in ln)
-    assert float(out["t_rst_ps"]) == pytest.approx(200, abs=0.5)
-    assert float(out["spe_comp_ps"]) == pytest.approx(200 * 0.02, rel=0.01)
-    assert float(out["spe_fallback_ps"]) == pytest.approx(-200 * 0.05, rel=0.01)
-    assert "q0_comp_fc" not in out and "iup_ref_dev_pct" not in out
+    out = figures_of(capsys)
+    assert out["t_rst_ps"] == pytest.approx(200, abs=0.5)
+    assert out["spe_comp_ps"] == pytest.approx(200 * 0.02, rel=0.01)
+    assert out["spe_fallback_ps"] == pytest.approx(-200 * 0.05, rel=0.01)
+    assert out["q0_comp_fc"] == pytest.approx(-0.2, rel=0.01)
+    assert out["spe_comp_dyn_ps"] == pytest.approx(10, rel=0.01)
+    assert out["spe_fallback_dyn_ps"] == pytest.approx(5, rel=0.01)
+    assert out["vdum_offset_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert out["vdum_offset_fallback_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert "iup_ref_dev_pct" not in out
+
+
+def test_main_sample_terms_known_answer(tmp_path, monkeypatch, capsys):
+    # UP 200 ps, DN 210 ps at the pump's inputs; GUM low for 215 ps, GDM high for 225 ps + 5 ps:
+    # det = +10 ps, steer = (230 - 215) - 10 = +5 ps, cur = 205 ps x 2 % = 4.1 ps,
+    # spe_dyn = +10 ps, rest = 10 - 10 - 5 - 4.1 = -9.1 ps
+    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, tdn=210e-12)
+    t, i, up, dn, gum, gdm, vd = dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=200e-12,
+                                         tdn=210e-12, gdm=230e-12)
+    write_dyn(tmp_path, "dyn1.txt", (t, i, up, dn, gum, gdm, vd))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert pp.main() == 0
+    out = figures_of(capsys)
+    assert out["spe_term_det_ps"] == pytest.approx(10, abs=0.1)
+    assert out["spe_term_steer_ps"] == pytest.approx(5, abs=0.1)
+    assert out["spe_term_cur_ps"] == pytest.approx(4.1, abs=0.05)
+    assert out["spe_term_rest_ps"] == pytest.approx(-9.1, abs=0.2)
+    total = sum(out[f"spe_term_{k}_ps"] for k in ("det", "steer", "cur", "rest"))
+    assert total == pytest.approx(out["spe_comp_dyn_ps"], abs=1e-6)
+    # UP and DN swapped: the detector's term changes sign, the steering's with it
+    t, i, up, dn, gum, gdm, vd = dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=210e-12,
+                                         tdn=200e-12, gum=230e-12, gdm=215e-12)
+    write_dyn(tmp_path, "dyn1.txt", (t, i, up, dn, gum, gdm, vd))
+    assert pp.main() == 0
+    out = figures_of(capsys)
+    assert out["spe_term_det_ps"] == pytest.approx(-10, abs=0.1)
+    assert out["spe_term_steer_ps"] == pytest.approx(-5, abs=0.1)
 
 
 def test_main_sample_short_run_fails(tmp_path, monkeypatch):
-    # a dynamic run that stops inside cycle 4's pulse must not give t_rst
-    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, 4 * 5e-9 + 1.1e-9)
+    # a COMP = 1 run one cycle short of its steady cycles must not give a figure
+    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, ncyc=pp.STEADY1[1] - 1)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="before"):
+        pp.main()
+
+
+@pytest.mark.parametrize("which", ["q1", "q0"])
+def test_main_sample_not_steady_fails(tmp_path, monkeypatch, which):
+    # the last cycle's charge 0.02 fC (1 ps of 20 uA) off the one before it: not steady
+    n = pp.STEADY1[1]
+    q = [-0.2e-15] * (n - 1) + [-0.22e-15]
+    write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, **{which: q})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="not steady"):
         pp.main()
