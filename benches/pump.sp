@@ -19,7 +19,7 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
 *   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. The copy runs twice, each run
 *   from its own mode's operating point: COMP = 1 from t = 0 for NCYC1 = 5 cycles (i(VCD1), UP,
-*   DN, the main switches' gates XD1.GUM and XD1.GDM and XD1.VDUM to dyn1.txt), then COMP = 0
+*   DN, the four switches' gates XD1.GUM, GUD, GDM, GDD and XD1.VDUM to dyn1.txt), then COMP = 0
 *   from t = 0 for NCYC0 = 5 cycles (i(VCD1), UP, DN, VDUM to dyn0.txt); the kit's
 *   MC_MM_SWITCH goes to dyn_mode.txt. COMP is a DC level: VCOMPD's PWL (a switch at TSW, kept
 *   for the model bench's decks, which replace that line) is altered to a constant before each
@@ -98,12 +98,15 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          COMP = 0 Iup at VCTRL_LOCK
 *   steady_step_comp_ps, steady_step_fallback_ps  (Q(4) - Q(3)) / Iup of each run: the steady
 *                          check's figure (at most 0.1 ps, or the bench fails)
-*   The split of spe_comp_dyn_ps (COMP = 1 run, cycles 3-4, every crossing at VDD/2; each term in
-*   ps, positive when it makes FB lag as spe_comp_dyn_ps does):
-*   spe_term_det_ps        the detector's widths: tdn - tup at UP and DN (the pump's inputs)
-*   spe_term_steer_ps      the steering drivers' timing: the DN pulse's width at the main NMOS
-*                          switch's gate (XD1.GDM high) less the UP pulse's at the main PMOS
-*                          switch's gate (XD1.GUM low), less spe_term_det_ps
+*   The split of spe_comp_dyn_ps (COMP = 1 run, cycles 3-4; each term in ps, positive when it
+*   makes FB lag as spe_comp_dyn_ps does):
+*   spe_term_det_ps        the detector's widths: tdn - tup at UP and DN (the pump's inputs, at
+*                          VDD/2)
+*   spe_term_steer_ps      the steering drivers' timing: the time the sink current spends in the
+*                          main NMOS switch (GDM over GDD: the crossings of GDM - GDD at 0 V, the
+*                          instants the pair's current changes branch) less the time the source
+*                          current spends in the main PMOS switch (GUM under GUD: GUD - GUM over
+*                          0 V), less spe_term_det_ps
 *   spe_term_cur_ps        the currents: spe_comp_ps, t_rst x (Idn - Iup) / Iup
 *   spe_term_rest_ps       spe_comp_dyn_ps less the three: the switches' own charge (injection,
 *                          feed-through), the charge that the follower's offset shares through MA
@@ -115,7 +118,13 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          VCTRL_LOCK by VCD1), in mV; vdum_offset_fallback_mv the COMP = 0 run's
 * Planted checks (scratch decks at tt, nominal devices, this deck's COMP = 1 run with a copy of
 *   the cells in which odtap_cp is changed on purpose; deliberate test bugs, never committed):
-*   PLANTS
+*   - the follower's input 10 mV over VCTRL (a source in series with the gates of XMBP1 and
+*     XMBN1): vdum_offset_mv 2.90 -> 12.40 (+9.49 mV), spe_comp_dyn_ps +2.92 -> -17.62 and
+*     spe_term_rest_ps +5.01 -> -15.48 (-20.5 ps), det, steer and cur unmoved (within 0.05 ps):
+*     the follower's share lands in the rest, at -2.16 ps a mV of offset (0.51 fC for 9.49 mV,
+*     54 fF of steering-node charge sensitivity at Iup = 24.8 uA), so the nominal 2.90 mV is
+*     worth about -6.3 ps of the nominal rest
+*   - GDMSLOW
 * pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
 * code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
@@ -282,13 +291,14 @@ alter VCD1 dc = $&vlock
 option noopiter=0
 * -- end
 * COMP = 1 from t = 0 (the operating point is the compensated pump's); only what is written is
-* kept: the held VCTRL's current, UP and DN at the pump's inputs, the main switches' gates
-* (GUM: the PMOS's, low while UP is on; GDM: the NMOS's, high while DN is on) and VDUM
+* kept: the held VCTRL's current, UP and DN at the pump's inputs, the four switches' gates
+* (GUM, GUD: the main and dummy PMOS's, GUM low while UP is on; GDM, GDD: the main and dummy
+* NMOS's, GDM high while DN is on) and VDUM
 alter @VCOMPD[pwl] = [ 0 $&vddc 1 $&vddc ]
-save vcd1#branch up1 dn1 xd1.gum xd1.gdm xd1.vdum
+save vcd1#branch up1 dn1 xd1.gum xd1.gud xd1.gdm xd1.gdd xd1.vdum
 tran 2p $&tstop1 0 6.25p
 let q1 = i(VCD1)
-wrdata dyn1.txt q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gdm) v(xd1.vdum)
+wrdata dyn1.txt q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)
 echo $&mcsample > dyn_mode.txt
 * ---- dynamic run, COMP = 0
 * -- one deck only: the COMP = 1 run's vectors go

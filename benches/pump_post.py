@@ -9,8 +9,8 @@ static sweeps' and the dynamic run's. It reads:
                                   mismatch sample only st_c1_k4_* and st_c0_k4_*, one point each
                                   (VCTRL_LOCK)
   dyn1.txt                        the PFD-driven copy's run with COMP = 1 from the start:
-                                  i(VCD1) (q1), UP, DN, the main switches' gates GUM and GDM
-                                  and VDUM (in the dynamic deck's folder)
+                                  i(VCD1) (q1), UP, DN, the four switches' gates GUM, GUD, GDM,
+                                  GDD and VDUM (in the dynamic deck's folder)
   dyn0.txt                        its run with COMP = 0 from the start: q1, UP, DN and VDUM (in
                                   the COMP = 0 deck's folder; the same folder for the one deck)
   dyn_mode.txt                    the kit's MC_MM_SWITCH (each dynamic deck writes its own):
@@ -193,7 +193,8 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
     """The PFD-driven runs' figures (benches/pump.sp's header): t_rst, tup, tdn from cycles
     COMP1_CYCLES of the COMP = 1 run; Q0 and spe_*_dyn from the steady cycles STEADY1 and STEADY0
     of each run, which must pass the steady check; the split of spe_comp_dyn_ps into its terms
-    (STEADY1's cycles, crossings at VDD/2) and VDUM's offset from the held VCTRL in each run.
+    (STEADY1's cycles; UP and DN at VDD/2, each switch pair where its two gates cross) and
+    VDUM's offset from the held VCTRL in each run.
     iup1, idn1 and iup0 are the code 4 currents at VCTRL_LOCK (COMP = 1 source and sink, COMP = 0
     source)."""
     lvl = vdd / 2
@@ -204,8 +205,12 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
     q0c, step1 = pump.steady_charge(q1, iup1, STEADY_TOL_PS, "the COMP = 1 run")
     wu = pump.widths_by_cycle(t, ms.column(d, "v(up1)"), lvl, T_REF, STEADY1, "UP")
     wd = pump.widths_by_cycle(t, ms.column(d, "v(dn1)"), lvl, T_REF, STEADY1, "DN")
-    gu = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gum)"), lvl, T_REF, STEADY1, "GUM", low=True)
-    gd = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gdm)"), lvl, T_REF, STEADY1, "GDM")
+    # the current is in the main switch while its gate is past its dummy's: GUD - GUM > 0 for the
+    # PMOS pair (sources at MA), GDM - GDD > 0 for the NMOS pair (sources at MB)
+    gu = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gud)") - ms.column(d, "v(xd1.gum)"), 0.0,
+                              T_REF, STEADY1, "GUD - GUM")
+    gd = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gdm)") - ms.column(d, "v(xd1.gdd)"), 0.0,
+                              T_REF, STEADY1, "GDM - GDD")
     det = float(np.mean(wd - wu))
     steer = float(np.mean(gd - gu)) - det
     cur = t_rst * (idn1 - iup1) / iup1

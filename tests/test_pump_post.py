@@ -157,19 +157,23 @@ def pulse_wave(t, starts, width, tr=20e-12):
     return v
 
 
-def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, period=5e-9, dt=1e-12):
-    """A PFD-driven run's table (time, q1, UP, DN, GUM, GDM, VDUM) of ncyc cycles: in each cycle
-    k, UP and DN rise 1 ns after the cycle's start (widths tup, tdn), GUM falls and GDM rises
-    1.1 ns after it (low for gum, high for gdm; default tup + 15 ps, tdn + 15 ps), VDUM sits
+def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, period=5e-9, dt=1e-12,
+            gdd=None):
+    """A PFD-driven run's table (time, q1, UP, DN, GUM, GUD, GDM, GDD, VDUM) of ncyc cycles: in
+    each cycle k, UP and DN rise 1 ns after the cycle's start (widths tup, tdn), GUM falls and
+    GDM rises 1.1 ns after it (low for gum, high for gdm; default tup + 15 ps, tdn + 15 ps), GUD
+    is GUM's complement, GDD falls with GDM's rise and stays low for gdd (default gdm), VDUM sits
     vdum over VCTRL_LOCK, and q1 carries the charge q[k] in a 100 ps square from 2 ns on."""
     gum = tup + 15e-12 if gum is None else gum
     gdm = tdn + 15e-12 if gdm is None else gdm
+    gdd = gdm if gdd is None else gdd
     t = np.arange(0, ncyc * period + dt / 2, dt)
     k0 = np.arange(ncyc) * period
     up = 1.8 * pulse_wave(t, k0 + 1e-9, tup)
     dn = 1.8 * pulse_wave(t, k0 + 1e-9, tdn)
     g_um = 1.8 * (1 - pulse_wave(t, k0 + 1.1e-9, gum))
     g_dm = 1.8 * pulse_wave(t, k0 + 1.1e-9, gdm)
+    g_dd = 1.8 * (1 - pulse_wave(t, k0 + 1.1e-9, gdd))
     i = np.zeros_like(t)
     for k in range(ncyc):
         m = (t >= k * period + 2e-9) & (t < k * period + 2.1e-9)
@@ -177,14 +181,14 @@ def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, per
         # the square's ends at dt resolution: scaled so that the cycle's charge is q[k] exactly
         w = (t >= k * period) & (t <= (k + 1) * period)
         i[m] *= q[k] / np.trapezoid(i[w], t[w])
-    return t, i, up, dn, g_um, g_dm, np.full_like(t, pp.VCTRL_LOCK + vdum)
+    return t, i, up, dn, g_um, 1.8 - g_um, g_dm, g_dd, np.full_like(t, pp.VCTRL_LOCK + vdum)
 
 
 def write_dyn(folder, name, run, comp1=True):
-    t, i, up, dn, gum, gdm, vdum = run
+    t, i, up, dn, gum, gud, gdm, gdd, vdum = run
     if comp1:
-        head = " time q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gdm) v(xd1.vdum)"
-        cols = (t, i, up, dn, gum, gdm, vdum)
+        head = " time q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)"
+        cols = (t, i, up, dn, gum, gud, gdm, gdd, vdum)
     else:
         head = " time q1 v(up1) v(dn1) v(xd1.vdum)"
         cols = (t, i, up, dn, vdum)
@@ -237,9 +241,8 @@ def test_main_sample_terms_known_answer(tmp_path, monkeypatch, capsys):
     # det = +10 ps, steer = (230 - 215) - 10 = +5 ps, cur = 205 ps x 2 % = 4.1 ps,
     # spe_dyn = +10 ps, rest = 10 - 10 - 5 - 4.1 = -9.1 ps
     write_sample(tmp_path, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, tdn=210e-12)
-    t, i, up, dn, gum, gdm, vd = dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=200e-12,
-                                         tdn=210e-12, gdm=230e-12)
-    write_dyn(tmp_path, "dyn1.txt", (t, i, up, dn, gum, gdm, vd))
+    write_dyn(tmp_path, "dyn1.txt", dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=200e-12,
+                                            tdn=210e-12, gdm=230e-12))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert pp.main() == 0
@@ -251,13 +254,19 @@ def test_main_sample_terms_known_answer(tmp_path, monkeypatch, capsys):
     total = sum(out[f"spe_term_{k}_ps"] for k in ("det", "steer", "cur", "rest"))
     assert total == pytest.approx(out["spe_comp_dyn_ps"], abs=1e-6)
     # UP and DN swapped: the detector's term changes sign, the steering's with it
-    t, i, up, dn, gum, gdm, vd = dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=210e-12,
-                                         tdn=200e-12, gum=230e-12, gdm=215e-12)
-    write_dyn(tmp_path, "dyn1.txt", (t, i, up, dn, gum, gdm, vd))
+    write_dyn(tmp_path, "dyn1.txt", dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=210e-12,
+                                            tdn=200e-12, gum=230e-12, gdm=215e-12))
     assert pp.main() == 0
     out = figures_of(capsys)
     assert out["spe_term_det_ps"] == pytest.approx(-10, abs=0.1)
     assert out["spe_term_steer_ps"] == pytest.approx(-5, abs=0.1)
+    # the dummy NMOS's gate GDD rising 10 ps after GDM falls: the pair's current leaves the main
+    # switch where the two gates cross, 5 ps later, not where GDM alone crosses VDD/2
+    write_dyn(tmp_path, "dyn1.txt", dyn_run(pp.STEADY1[1], [-0.2e-15] * pp.STEADY1[1], tup=200e-12,
+                                            tdn=210e-12, gdm=230e-12, gdd=240e-12))
+    assert pp.main() == 0
+    out = figures_of(capsys)
+    assert out["spe_term_steer_ps"] == pytest.approx(10, abs=0.1)
 
 
 def test_main_sample_short_run_fails(tmp_path, monkeypatch):
