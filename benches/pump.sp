@@ -28,32 +28,37 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 * Steady cycles: each run's Q0 and figures come from its cycles 3-4 (STEADY1, STEADY0 in
 *   benches/pump_post.py), and the run is steady when its last two cycles' charges differ by at
 *   most 0.1 ps of Iup (STEADY_TOL_PS; |Q(4) - Q(3)| <= 0.1 ps x Iup); otherwise the post script
-*   fails (odtap.pump.steady_charge). Found by runs of 12 cycles at tt (scratch decks of this
-*   deck with NCYC1 = NCYC0 = 12, the code of this commit's parent, nominal and seed 3), the
-*   charge a cycle in ps of 20 uA (cycle 0, 1, 2, ... 11):
+*   fails (odtap.pump.steady_charge). Found by runs of 12 cycles at tt (scratch copies of the
+*   two dynamic decks with NCYC1 = NCYC0 = 12, the circuits of a91f488, nominal and seed 3),
+*   the charge a cycle in ps of 20 uA (cycle 0, 1, 2, ... 11):
 *     COMP = 1 nominal  -2.128 -3.400 -3.656 -3.640 -3.616 -3.610 -3.610 ... -3.611
 *     COMP = 1 seed 3   13.224 13.802 13.783 13.698 13.672 13.672 13.675 ... 13.676
 *     COMP = 0 nominal  -3.430 -4.855 -5.082 -5.043 -5.019 -5.014 -5.013 ... -5.001
-*   so cycles 3-4 lie within 0.03 ps of cycle 11's charge and their step is 0.02 ps of Iup.
+*     COMP = 0 seed 3   13.970 14.438 14.322 14.235 14.217 14.212 14.205 ... 14.165
+*   so cycles 3-4 lie within 0.02 ps (COMP = 1) and 0.06 ps (COMP = 0, whose charge still drifts
+*   by about 0.01 ps a cycle) of cycle 11's charge, and their step is 0.02 ps of Iup.
 *   The COMP = 0 run needs its own operating point: the deck's earlier single run (COMP = 1 for 5
 *   cycles, then COMP = 0 for 15, Q0 from cycles 17-19) gave -2.85 -3.12 -3.30 at cycles 17-19,
 *   still drifting towards -5.0 (spe_fallback_dyn_ps 2.49 ps there against 4.05 ps settled; the
 *   note "Pump bench: the fallback's dynamic charge was not settled after the switch").
-* Two decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck in
-*   two parts, each in its own folder, at most two ngspice processes at once (odtap/pump.py):
-*   the static instance alone with the .control section's static sweeps, its line XLS cut to
-*   the line's bias chain (odtap.blocks.vcdl_dc_cut: exact in DC with REF low, since the idle
-*   cells carry no DC current; the cells' leakage, which VSUPL no longer supplies, is left out
-*   of ibias), and the PFD-driven copy alone (its whole extracted line XLD) with the dynamic
-*   run. The .control section is cut at its "* ---- static sweeps" and "* ---- dynamic run"
+* Three decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck
+*   in three parts, each in its own folder, at most two ngspice processes at once
+*   (odtap/pump.py): the static instance alone with the .control section's static sweeps, its
+*   line XLS cut to the line's bias chain (odtap.blocks.vcdl_dc_cut: exact in DC with REF low,
+*   since the idle cells carry no DC current; the cells' leakage, which VSUPL no longer
+*   supplies, is left out of ibias), and the PFD-driven copy alone (its whole extracted line
+*   XLD) twice, with the COMP = 1 run and with the COMP = 0 run. The .control section is cut at
+*   its "* ---- static sweeps", "* ---- dynamic run, COMP = 1" and "* ---- dynamic run, COMP = 0"
 *   lines; what lies between "* -- one deck only" and "* -- end" switches between the two
-*   copies and serves this deck alone. Each part writes the same tables as this deck, and
-*   benches/pump_post.py's figures() reads them from the two folders. In a nominal run two
-*   one-point decks check the cut against the whole line (i(VCS) within 1e-6). Run by hand,
-*   `ngspice -b` on this deck with the header and the cells, then benches/pump_post.py in its
-*   folder, gives the same figures from one deck. A mismatch sample's two decks draw from two
-*   seeds (the static deck the header's, the dynamic deck its own, odtap/pump.py says why), so a
-*   seed draws other values than the one deck drew for it.
+*   copies (and clears the first run's vectors) and serves this deck alone. Each part writes
+*   the same tables as this deck, and benches/pump_post.py's figures() reads them from the
+*   three folders. In a nominal run two one-point decks check the cut against the whole line
+*   (i(VCS) within 1e-6). Run by hand, `ngspice -b` on this deck with the header and the cells,
+*   then benches/pump_post.py in its folder, gives the same figures from one deck (not run
+*   whole at this commit; its alter of VCOMPD's PWL was run in a small deck). A mismatch
+*   sample's static deck draws from the header's seed and its two dynamic decks from their own
+*   (odtap/pump.py says why), both the same draws, so a seed draws other values than the one
+*   deck drew for it.
 * A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc,
 *   pump_spe_fallback_mc, static_phase_error_mismatch(_stretch, _fallback) read: the four code 4
 *   points at VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the two PFD-driven
@@ -116,33 +121,56 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          checks" below), not assumed
 *   vdum_offset_mv         mean over the COMP = 1 run's cycles 3-4 of VDUM - VCTRL (VCTRL held at
 *                          VCTRL_LOCK by VCD1), in mV; vdum_offset_fallback_mv the COMP = 0 run's
-* Planted checks (scratch decks at tt, nominal devices, this deck's COMP = 1 run with a copy of
-*   the cells in which odtap_cp is changed on purpose; deliberate test bugs, never committed):
+* Planted checks (scratch decks at tt, nominal devices: this deck's COMP = 1 run, the code of
+*   7d1f605, with a copy of the cells in which odtap_cp is changed on purpose; deliberate test
+*   bugs in scratch copies, never committed), against the nominal run of the same code:
 *   - the follower's input 10 mV over VCTRL (a source in series with the gates of XMBP1 and
-*     XMBN1): vdum_offset_mv 2.90 -> 12.40 (+9.49 mV), spe_comp_dyn_ps +2.92 -> -17.62 and
-*     spe_term_rest_ps +5.01 -> -15.48 (-20.5 ps), det, steer and cur unmoved (within 0.05 ps):
-*     the follower's share lands in the rest, at -2.16 ps a mV of offset (0.51 fC for 9.49 mV,
-*     54 fF of steering-node charge sensitivity at Iup = 24.8 uA), so the nominal 2.90 mV is
-*     worth about -6.3 ps of the nominal rest
-*   - GDMSLOW
+*     XMBN1): vdum_offset_mv 2.90 -> 12.40 (+9.49 mV); spe_comp_dyn_ps +2.92 -> -17.62
+*     (-20.54 ps) and spe_term_rest_ps +3.22 -> -17.42 (-20.64 ps); steer moved +0.10 ps, det
+*     and cur not at all. The follower's share lands in the rest, at -2.16 ps a mV of offset
+*     (0.51 fC for 9.49 mV: 54 fF of steering-node charge sensitivity at Iup = 24.8 uA), so
+*     the nominal 2.90 mV is worth about -6.3 ps of the nominal rest (+3.22 ps)
+*   - the GDM driver's pull-up halved (XMDD2P w = 0.84: a late GDM rise, a shorter DN pulse
+*     at the NMOS switch): spe_comp_dyn_ps +2.92 -> -3.07 (-5.99 ps), spe_term_steer_ps
+*     -0.36 -> -6.72 (-6.36 ps), rest +3.22 -> +3.56, det +0.004 -> +0.019. With the crossings
+*     of GDM alone at VDD/2 (the first form of this term) steer moved by -13.1 ps for the same
+*     -6.0 ps: the current changes branch where the pair's gates cross, which this form reads
 * pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
 * code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
 * are timed), the KLU solver; the static sweeps with noopiter (below), and the transient keeps
 * only the vectors it writes.
-* Cost (schematic blocks, the drawn line; this machine beside other runs, a load of 2 to 5 on
-* 8 cores; CPU of each ngspice process): as two decks (benches/pump_bench.py, the code of
-* a730267), `signoff sim signoff/odtap.toml pump --corner C --samples 0`: the nominal run 289 /
-* 256 / 270 s of CPU for the whole command at tt / ss_hot / ff_cold, of which the 100 ns
-* transient 256 / 226 / 233 s, the twelve static sweeps 15 / 13 / 19 s and the cut's two check
-* decks 6 / 5 / 7 s; `--corner tt --samples 20 -j 1`: a mismatch sample 50 to 64 s of CPU, 58 s
-* on average (its 22 ns transient 47 to 61 s, its four static points 2 to 3 s). This deck run as
-* one (31df709): the nominal run at tt 612 s of ngspice CPU (the 68 static points about 120 s,
-* the transient the rest, about 5 s of CPU a nanosecond with the idle static instance in it), a
-* sample 127 s (CI's run.sp of tt_sample_1 at cedcbec). The note "CI: the cost of make
-* check against its budget of 30 minutes and 200 core-minutes", section "The pump
-* bench as two decks (a command bench)", has the runs; its section "The pump and mismatch
-* benches' cost" has the earlier levers.
+* Cost (schematic blocks, the drawn line; this machine beside other runs, 8 cores shared; CPU of
+*   each ngspice process, from pump_bench.json): as three decks (the code of 7d1f605, main's
+*   circuits at a91f488), `signoff sim signoff/odtap.toml pump --corner tt --samples 0`: the
+*   nominal run 108 s of CPU (the COMP = 1 and COMP = 0 runs 47 s each, the twelve static sweeps
+*   11 s, the cut's two check decks 3 s), 51 s of wall time; `--corner tt --samples 20 -j 1`: a
+*   mismatch sample 84 to 104 s of CPU, 94 s on average (its two 25 ns runs 42 to 50 s each, side
+*   by side, its four static points 2 s), about 55 s of wall time. Before, as two decks: the
+*   nominal run at tt 224 s at a91f488 (its 100 ns transient 200 s, the static sweeps 19 s) and
+*   289 s at a730267; a sample 58 s at a730267 (its 22 ns transient, which gave no dynamic
+*   figure); a sample of the old deck's whole 20 cycles would cost about 240 s. This deck run as one (31df709): the nominal run at tt
+*   612 s of ngspice CPU, a sample 127 s. The note "CI: the cost of make check against its
+*   budget of 30 minutes and 200 core-minutes", section "The pump bench as two decks (a command
+*   bench)", has the earlier runs; its section "The pump and mismatch benches' cost" has the
+*   earlier levers.
+* Results (the same runs at tt, as printed):
+*   nominal: spe_comp_dyn_ps 2.923 (q0_comp_fc -0.0726), spe_fallback_dyn_ps 4.054 (q0_fallback_fc
+*   -0.1006), t_rst_ps 213.79, tup_ps 213.79, tdn_ps 213.79, spe_term_det_ps 0.004,
+*   spe_term_steer_ps -0.362, spe_term_cur_ps 0.067, spe_term_rest_ps 3.215, vdum_offset_mv
+*   2.902, steady_step_comp_ps 0.019, steady_step_fallback_ps 0.020
+*   20 samples (seeds 1-20), mean / sigma / mean - 3 sigma .. mean + 3 sigma, in ps:
+*     spe_comp_dyn_ps      2.28 /  9.22 / -25.39 .. +29.95 (the row's +-30: met)
+*     spe_fallback_dyn_ps  3.11 / 10.16 / -27.38 .. +33.60
+*     spe_term_det_ps      0.40 /  8.35 / -24.64 .. +25.44
+*     spe_term_steer_ps   -0.50 /  3.51 / -11.02 .. +10.02
+*     spe_term_cur_ps     -0.02 /  1.41 /  -4.23 ..  +4.20
+*     spe_term_rest_ps     2.39 /  6.47 / -17.02 .. +21.81
+*     vdum_offset_mv       2.93 /  1.46 (mV)
+*   Each term's covariance with spe_comp_dyn_ps as a share of its variance (85.0 ps^2): det 61 %,
+*   steer 8 %, cur -1 %, rest 32 %. The rest against vdum_offset_mv over the samples: slope
+*   -2.98 ps a mV (r = -0.67; the planted offset gave -2.16), so the follower's offset carries
+*   about 3.2 ps sigma of the rest (at -2.16 ps a mV) and the rest less it about 4.9 ps.
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
