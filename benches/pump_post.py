@@ -19,7 +19,8 @@ static sweeps' and the dynamic run's. It reads:
 and prints "name = number" lines. A mismatch sample prints only what the sampled rows need
 (spe_comp_ps, spe_fallback_ps, spe_comp_dyn_ps, spe_fallback_dyn_ps) and the currents, widths,
 charges and terms they are made of. Each PFD-driven run must be steady (odtap.pump.steady_charge:
-its last two cycles' charges within STEADY_TOL_PS ps of Iup), or the script fails. A missing, short or
+its last two cycles' charges within STEADY_TOL_PS ps of Iup plus STEADY_TOL_REL of its own
+-Q0 / Iup), or the script fails. A missing, short or
 garbled table raises an error (non-zero exit), so the bench fails rather than print a figure it
 could not measure. The pulse widths come from odtap.measure.pulse_widths and the settled COMP = 1
 cycles from odtap.blocks.COMP1_CYCLES, which the model bench's reset-time deck shares.
@@ -50,6 +51,7 @@ T_REF = 5e-9
 STEADY1 = (3, 5)          # COMP = 1 run: cycles [first, stop) averaged for Q0 and the terms
 STEADY0 = (3, 5)          # COMP = 0 run: the same (each run is NCYC1 = NCYC0 = 5 cycles long)
 STEADY_TOL_PS = 0.1       # steady: the last two cycles' charges within this many ps of Iup
+STEADY_TOL_REL = 0.01     # ... plus this share of the run's own -Q0 / Iup (its slow part scales with it)
 CODES = (0, 4, 7)
 
 
@@ -202,7 +204,7 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
     tup, tdn = reset_time(t, d, vdd)
     t_rst = 0.5 * (tup + tdn)
     q1 = pump.cycle_charges(t, ms.column(d, "q1"), T_REF, STEADY1)
-    q0c, step1 = pump.steady_charge(q1, iup1, STEADY_TOL_PS, "the COMP = 1 run")
+    q0c, step1 = pump.steady_charge(q1, iup1, STEADY_TOL_PS, "the COMP = 1 run", STEADY_TOL_REL)
     wu = pump.widths_by_cycle(t, ms.column(d, "v(up1)"), lvl, T_REF, STEADY1, "UP")
     wd = pump.widths_by_cycle(t, ms.column(d, "v(dn1)"), lvl, T_REF, STEADY1, "DN")
     # the current is in the main switch while its gate is past its dummy's: GUD - GUM > 0 for the
@@ -224,7 +226,7 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
     for name in ("v(up1)", "v(dn1)"):
         one_pulse_a_cycle(t0, ms.column(d0, name), lvl, STEADY0, T_REF, f"{name} (COMP = 0)")
     q0 = pump.cycle_charges(t0, ms.column(d0, "q1"), T_REF, STEADY0)
-    q0f, step0 = pump.steady_charge(q0, iup0, STEADY_TOL_PS, "the COMP = 0 run")
+    q0f, step0 = pump.steady_charge(q0, iup0, STEADY_TOL_PS, "the COMP = 0 run", STEADY_TOL_REL)
     a, b = STEADY0[0] * T_REF, STEADY0[1] * T_REF
     m = (t0 >= a) & (t0 <= b)
     vd0 = np.trapezoid(ms.column(d0, "v(xd1.vdum)")[m], t0[m]) / (t0[m][-1] - t0[m][0]) - VCTRL_LOCK

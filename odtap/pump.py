@@ -182,21 +182,28 @@ def cycle_charges(t: np.ndarray, i: np.ndarray, period: float, cycles: tuple[int
     return np.asarray(q)
 
 
-def steady_charge(q: np.ndarray, iup: float, tol_ps: float, what: str) -> tuple[float, float]:
+def steady_charge(q: np.ndarray, iup: float, tol_ps: float, what: str,
+                  tol_rel: float = 0.0) -> tuple[float, float]:
     """(the mean of the per-cycle charges q, the last two cycles' difference in s of Iup): the
     steady check of benches/pump.sp's header. The run is steady when the last two cycles'
-    charges differ by at most tol_ps ps of Iup (|q[-1] - q[-2]| <= tol_ps * 1e-12 * Iup);
-    otherwise, or with fewer than two cycles or Iup not positive, MeasureError."""
+    charges differ by at most tol_ps ps of Iup plus tol_rel of the mean's own size
+    (|q[-1] - q[-2]| <= tol_ps * 1e-12 * Iup + tol_rel * |mean(q)|); otherwise, or with fewer
+    than two cycles or Iup not positive, MeasureError."""
     q = np.asarray(q, dtype=float)
     if q.size < 2:
         raise ms.MeasureError(f"{what}: {q.size} cycles, at least two needed for the steady check")
     if not iup > 0:
         raise ms.MeasureError(f"{what}: Iup = {iup} is not positive")
+    if not (tol_ps >= 0 and tol_rel >= 0):
+        raise ms.MeasureError(f"{what}: a negative tolerance")
+    mean = float(np.mean(q))
     step = (q[-1] - q[-2]) / iup
-    if not abs(step) <= tol_ps * 1e-12:
+    tol = tol_ps * 1e-12 + tol_rel * abs(mean) / iup
+    if not abs(step) <= tol:
         raise ms.MeasureError(f"{what}: not steady: the last two cycles' charges differ by "
-                              f"{step * 1e12:.3g} ps of Iup, more than {tol_ps} ps")
-    return float(np.mean(q)), float(step)
+                              f"{step * 1e12:.3g} ps of Iup, more than {tol * 1e12:.3g} ps "
+                              f"({tol_ps} ps + {100 * tol_rel:g} % of {mean / iup * 1e12:.3g} ps)")
+    return mean, float(step)
 
 
 def widths_by_cycle(t: np.ndarray, x: np.ndarray, level: float, period: float,

@@ -90,3 +90,20 @@ def test_spe_terms_close_and_refuse_nan():
     assert sum(got.values()) == pytest.approx(10e-12)
     with pytest.raises(MeasureError):
         pump.spe_terms(10e-12, float("nan"), 0.0, 0.0)
+
+
+def test_steady_charge_relative_part():
+    # 20 uA; a run at -Q0 / Iup = 30 ps (0.6 fC) whose last two cycles differ by 0.2 ps (4e-18 C):
+    # steady with 0.1 ps + 1 % of 30 ps (0.4 ps), not with 0.1 ps alone
+    q = np.array([-0.6e-15 - 2e-18, -0.6e-15 + 2e-18])
+    mean, step = pump.steady_charge(q, 20e-6, 0.1, "run", tol_rel=0.01)
+    assert mean == pytest.approx(-0.6e-15)
+    assert step == pytest.approx(0.2e-12)
+    with pytest.raises(MeasureError):
+        pump.steady_charge(q, 20e-6, 0.1, "run")
+    # the same step on a run near zero (1 ps): 0.1 ps + 0.01 ps, not steady, in either order
+    for small in (np.array([-0.02e-15 - 2e-18, -0.02e-15 + 2e-18]), np.array([-0.02e-15 + 2e-18, -0.02e-15 - 2e-18])):
+        with pytest.raises(MeasureError):
+            pump.steady_charge(small, 20e-6, 0.1, "run", tol_rel=0.01)
+    with pytest.raises(MeasureError):
+        pump.steady_charge(q, 20e-6, -0.1, "run", tol_rel=0.01)
