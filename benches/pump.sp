@@ -177,6 +177,22 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   steer 8 %, cur -1 %, rest 32 %. The rest against vdum_offset_mv over the samples: slope
 *   -2.98 ps a mV (r = -0.67; the planted offset gave -2.16), so the follower's offset carries
 *   about 3.2 ps sigma of the rest (at -2.16 ps a mV) and the rest less it about 4.9 ps.
+* Results at ss_hot (the code of f930e89, `signoff sim signoff/odtap.toml pump --corner ss_hot
+*   --samples 20 -j 1`; the nominal run 118 s of CPU, a sample 85 to 116 s, 95 s on average):
+*   nominal: spe_comp_dyn_ps 4.968 (q0_comp_fc -0.1131), spe_fallback_dyn_ps 6.348, t_rst_ps
+*   284.57, spe_term_det_ps 0.011, steer -0.332, cur 0.030, rest 5.258, vdum_offset_mv 2.573,
+*   steady steps 0.027 and 0.029 ps
+*   20 samples, mean / sigma / mean - 3 sigma .. mean + 3 sigma, in ps:
+*     spe_comp_dyn_ps      4.41 / 12.85 / -34.15 .. +42.96 (the row's +-30: missed; sample 12
+*                          alone gives +32.16)
+*     spe_fallback_dyn_ps  5.43 / 13.73 / -35.76 .. +46.61
+*     spe_term_det_ps      0.75 / 12.45 / -36.59 .. +38.08
+*     spe_term_steer_ps   -0.33 /  5.29 / -16.19 .. +15.53
+*     spe_term_cur_ps     -0.08 /  1.68 /  -5.13 ..  +4.97
+*     spe_term_rest_ps     4.07 /  7.51 / -18.45 .. +26.59
+*     vdum_offset_mv       2.60 /  1.50 (mV)
+*   Shares of the variance (165.2 ps^2) by covariance: det 70 %, steer 13 %, cur -2 %, rest 19 %;
+*   the rest against vdum_offset_mv: slope -3.22 ps a mV (r = -0.64).
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
