@@ -17,42 +17,68 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   Dynamic part: one odtap_pfd (XPFD1) with REF and FB from their own sky130_fd_sc_hd__buf_2,
 *   both buffers driven by one 200 MHz pulse with 100 ps edges (coincident REF and FB edges).
 *   It drives a second odtap_cp (XD1, code 4, its own odtap_bias and odtap_vcdl) whose VCTRL is held at
-*   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. COMP of XD1 is 1 for the first
-*   5 reference cycles and 0 from 3 ns into cycle 5 on (a DC level switched by a PWL source).
-*   The run lasts NCYC = 20 cycles (22 ns in a mismatch sample, below); i(VCD1), UP and DN are
-*   written to dyn.txt, and the kit's MC_MM_SWITCH to dyn_mode.txt. The PFD-driven
-*   copy runs from its own supply VSUPD, held at 0 V during the static sweeps; the static
-*   instance is present and idle during the transient.
-* Two decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck in
-*   two parts, each in its own folder, at most two ngspice processes at once (odtap/pump.py):
-*   the static instance alone with the .control section's static sweeps, its line XLS cut to
-*   the line's bias chain (odtap.blocks.vcdl_dc_cut: exact in DC with REF low, since the idle
-*   cells carry no DC current; the cells' leakage, which VSUPL no longer supplies, is left out
-*   of ibias), and the PFD-driven copy alone (its whole extracted line XLD) with the dynamic
-*   run. The .control section is cut at its "* ---- static sweeps" and "* ---- dynamic run"
+*   VCTRL_LOCK by the source VCD1 in parallel with odtap_cloop. The copy runs twice, each run
+*   from its own mode's operating point: COMP = 1 from t = 0 for NCYC1 = 5 cycles (i(VCD1), UP,
+*   DN, the four switches' gates XD1.GUM, GUD, GDM, GDD and XD1.VDUM to dyn1.txt), then COMP = 0
+*   from t = 0 for NCYC0 = 5 cycles (i(VCD1), UP, DN, VDUM to dyn0.txt); the kit's
+*   MC_MM_SWITCH goes to dyn_mode.txt. COMP is a DC level: VCOMPD's PWL (a switch at TSW, kept
+*   for the model bench's decks, which replace that line) is altered to a constant before each
+*   run. The PFD-driven copy runs from its own supply VSUPD, held at 0 V during the static
+*   sweeps; the static instance is present and idle during the transients.
+* Steady cycles: each run's Q0 and figures come from its cycles 3-4 (STEADY1, STEADY0 in
+*   benches/pump_post.py), and the run is steady when its last two cycles' charges differ by at
+*   most 0.1 ps of Iup plus 1 % of the run's own |Q0| (STEADY_TOL_PS, STEADY_TOL_REL;
+*   |Q(4) - Q(3)| <= 0.1 ps x Iup + 0.01 |Q0|); otherwise the post script fails
+*   (odtap.pump.steady_charge). The relative part: the slow part of the settling scales with the
+*   sample's error; at ss_hot sample 12 (seed 12, -Q0 / Iup = +30.4 ps; the code of 9b91357 with
+*   0.1 ps alone) the COMP = 1 run's charges a cycle were -26.06 -29.56 -30.49 -30.45 -30.34 ps of
+*   Iup, a last step of 0.119 ps, which failed that run. Found by runs of 12 cycles at tt (scratch copies of the
+*   two dynamic decks with NCYC1 = NCYC0 = 12, the circuits of a91f488, nominal and seed 3),
+*   the charge a cycle in ps of 20 uA (cycle 0, 1, 2, ... 11):
+*     COMP = 1 nominal  -2.128 -3.400 -3.656 -3.640 -3.616 -3.610 -3.610 ... -3.611
+*     COMP = 1 seed 3   13.224 13.802 13.783 13.698 13.672 13.672 13.675 ... 13.676
+*     COMP = 0 nominal  -3.430 -4.855 -5.082 -5.043 -5.019 -5.014 -5.013 ... -5.001
+*     COMP = 0 seed 3   13.970 14.438 14.322 14.235 14.217 14.212 14.205 ... 14.165
+*   so cycles 3-4 lie within 0.02 ps (COMP = 1) and 0.06 ps (COMP = 0, whose charge still drifts
+*   by about 0.01 ps a cycle) of cycle 11's charge (in ps of 20 uA), and their step is 0.02 ps
+*   of Iup; a run's bias from its unsettled tail is a few times its last step at most.
+*   The COMP = 0 run needs its own operating point: the deck's earlier single run (COMP = 1 for 5
+*   cycles, then COMP = 0 for 15, Q0 from cycles 17-19) gave -2.85 -3.12 -3.30 at cycles 17-19,
+*   still drifting towards -5.0 (spe_fallback_dyn_ps 2.49 ps there against 4.05 ps settled; the
+*   note "Pump bench: the fallback's dynamic charge was not settled after the switch").
+* Three decks: the sign-off bench pump (benches/pump_bench.py, a command bench) runs this deck
+*   in three parts, each in its own folder, at most two ngspice processes at once
+*   (odtap/pump.py): the static instance alone with the .control section's static sweeps, its
+*   line XLS cut to the line's bias chain (odtap.blocks.vcdl_dc_cut: exact in DC with REF low,
+*   since the idle cells carry no DC current; the cells' leakage, which VSUPL no longer
+*   supplies, is left out of ibias), and the PFD-driven copy alone (its whole extracted line
+*   XLD) twice, with the COMP = 1 run and with the COMP = 0 run. The .control section is cut at
+*   its "* ---- static sweeps", "* ---- dynamic run, COMP = 1" and "* ---- dynamic run, COMP = 0"
 *   lines; what lies between "* -- one deck only" and "* -- end" switches between the two
-*   copies and serves this deck alone. Each part writes the same tables as this deck, and
-*   benches/pump_post.py's figures() reads them from the two folders. In a nominal run two
-*   one-point decks check the cut against the whole line (i(VCS) within 1e-6). Run by hand,
-*   `ngspice -b` on this deck with the header and the cells, then benches/pump_post.py in its
-*   folder, gives the same figures from one deck. A mismatch sample's two decks draw from two
-*   seeds (the static deck the header's, the dynamic deck its own, odtap/pump.py says why), so a
-*   seed draws other values than the one deck drew for it.
-* A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc and
-*   pump_spe_fallback_mc read, spe_comp_ps and spe_fallback_ps: the four code 4 points at
-*   VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the dynamic part to 22 ns, which
-*   holds the UP and DN pulses of cycles 2-4 that t_rst averages. The netlist is the same in
-*   both modes, so each device draws the same mismatch for a seed, and each point and pulse is
-*   the one the full deck computes: a sample prints the same two figures as the full deck (and
-*   the same holds for each of the two decks).
-*   It prints iup_ua, idn_ua, idn_fallback_ua, t_rst_ps, tup_ps, tdn_ps, mismatch_comp_pct,
-*   mismatch_fallback_pct, spe_comp_ps and spe_fallback_ps only.
+*   copies (and clears the first run's vectors) and serves this deck alone. Each part writes
+*   the same tables as this deck, and benches/pump_post.py's figures() reads them from the
+*   three folders. In a nominal run two one-point decks check the cut against the whole line
+*   (i(VCS) within 1e-6). Run by hand, `ngspice -b` on this deck with the header and the cells,
+*   then benches/pump_post.py in its folder, gives the same figures from one deck (not run
+*   whole at this commit; its alter of VCOMPD's PWL was run in a small deck). A mismatch
+*   sample's static deck draws from the header's seed and its two dynamic decks from their own
+*   (odtap/pump.py says why), both the same draws, so a seed draws other values than the one
+*   deck drew for it.
+* A mismatch sample (MC_MM_SWITCH = 1) runs only what the rows pump_spe_compensated_mc,
+*   pump_spe_fallback_mc, static_phase_error_mismatch(_stretch, _fallback) read: the four code 4
+*   points at VCTRL_LOCK (COMP = 1 and 0, up and dn; one-point sweeps) and the two PFD-driven
+*   runs, the same as a nominal run's. The netlist is the same in both modes, so each device
+*   draws the same mismatch for a seed, and each point and run is the one the full deck
+*   computes. It prints iup_ua, idn_ua, idn_fallback_ua, mismatch_comp_pct,
+*   mismatch_fallback_pct, spe_comp_ps, spe_fallback_ps and every figure of the PFD-driven runs
+*   (below: t_rst_ps to vdum_offset_fallback_mv).
 * Cost: see "Cost" below.
 * Figures (benches/pump_post.py, from the tables this deck writes; code 4 unless named):
 *   iup_ua, idn_ua         source and sink current at VCTRL_LOCK = 0.71 V, COMP = 1
 *   idn_fallback_ua        sink current at VCTRL_LOCK, COMP = 0
 *   t_rst_ps               mean width (at VDD/2) of odtap_pfd's UP and DN pulses for coincident
-*                          REF and FB edges, cycles 2-4 (COMP = 1); tup_ps and tdn_ps are the two
+*                          REF and FB edges, cycles 2-4 of the COMP = 1 run; tup_ps and tdn_ps are
+*                          the two
 *   mismatch_comp_pct      100 * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1
 *   mismatch_fallback_pct  the same, COMP = 0
 *   spe_comp_ps            t_rst * (Idn - Iup) / Iup at VCTRL_LOCK, COMP = 1: the static phase
@@ -75,48 +101,116 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          |(I / I_ref)(V) / (I / I_ref)(VCTRL_LOCK) - 1| over the window, in %:
 *                          how well the pump holds its currents to its reference
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
-*                          cycles 2-4), COMP = 1, PFD-driven, VCTRL held at VCTRL_LOCK
+*                          the COMP = 1 run's cycles 3-4), PFD-driven, VCTRL held at VCTRL_LOCK
 *   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
 *                          (charge injection, charge sharing, UP/DN timing) included
-*   q0_fallback_fc, spe_fallback_dyn_ps  the same, COMP = 0, cycles 17-19 (the
-*                          fallback's NB settles for 12 cycles after the switch)
+*   q0_fallback_fc, spe_fallback_dyn_ps  the same from the COMP = 0 run's cycles 3-4, over the
+*                          COMP = 0 Iup at VCTRL_LOCK
+*   steady_step_comp_ps, steady_step_fallback_ps  (Q(4) - Q(3)) / Iup of each run: the steady
+*                          check's figure (at most 0.1 ps + 1 % of the run's |Q0| / Iup, or the
+*                          bench fails)
+*   The split of spe_comp_dyn_ps (COMP = 1 run, cycles 3-4; each term in ps, positive when it
+*   makes FB lag as spe_comp_dyn_ps does):
+*   spe_term_det_ps        the detector's widths: tdn - tup at UP and DN (the pump's inputs, at
+*                          VDD/2)
+*   spe_term_steer_ps      the steering drivers' timing: the time the sink current spends in the
+*                          main NMOS switch (GDM over GDD: the crossings of GDM - GDD at 0 V, the
+*                          instants the pair's current changes branch) less the time the source
+*                          current spends in the main PMOS switch (GUM under GUD: GUD - GUM over
+*                          0 V), less spe_term_det_ps
+*   spe_term_cur_ps        the currents: spe_comp_ps, t_rst x (Idn - Iup) / Iup
+*   spe_term_rest_ps       spe_comp_dyn_ps less the three: the switches' own charge (injection,
+*                          feed-through), the charge that the follower's offset shares through MA
+*                          and MB at each edge, and the shape of the current's edges. The
+*                          follower's share is not a term of its own: vdum_offset_mv gives the
+*                          offset, and its sensitivity is measured by a planted offset ("Planted
+*                          checks" below), not assumed
+*   vdum_offset_mv         mean over the COMP = 1 run's cycles 3-4 of VDUM - VCTRL (VCTRL held at
+*                          VCTRL_LOCK by VCD1), in mV; vdum_offset_fallback_mv the COMP = 0 run's
+* Planted checks (scratch decks at tt, nominal devices: this deck's COMP = 1 run, the code of
+*   7d1f605, with a copy of the cells in which odtap_cp is changed on purpose; deliberate test
+*   bugs in scratch copies, never committed), against the nominal run of the same code:
+*   - the follower's input 10 mV over VCTRL (a source in series with the gates of XMBP1 and
+*     XMBN1): vdum_offset_mv 2.90 -> 12.40 (+9.49 mV); spe_comp_dyn_ps +2.92 -> -17.62
+*     (-20.54 ps) and spe_term_rest_ps +3.22 -> -17.42 (-20.64 ps); steer moved +0.10 ps, det
+*     and cur not at all. The follower's share lands in the rest, at -2.16 ps a mV of offset
+*     (0.51 fC for 9.49 mV: 54 fF of steering-node charge sensitivity at Iup = 24.8 uA), so
+*     the nominal 2.90 mV is worth about -6.3 ps of the nominal rest (+3.22 ps)
+*   - the GDM driver's pull-up halved (XMDD2P w = 0.84: a late GDM rise, a shorter DN pulse
+*     at the NMOS switch): spe_comp_dyn_ps +2.92 -> -3.07 (-5.99 ps), spe_term_steer_ps
+*     -0.36 -> -6.72 (-6.36 ps), rest +3.22 -> +3.56, det +0.004 -> +0.019. With the crossings
+*     of GDM alone at VDD/2 (the first form of this term) steer moved by -13.1 ps for the same
+*     -6.0 ps: the current changes branch where the pair's gates cross, which this form reads
 * pump_table.csv in the run folder lists Iup, Idn, the fallback's Idn, I_line and I_ref over the
 * code 4 sweep. Supply {vdd}; models, .temp and the cells (odtap_cp, odtap_bias, odtap_cloop,
 * odtap_pfd, odtap_vcdl) come from the sign-off header. Method: trap, maximum step 6.25 ps (edges
 * are timed), the KLU solver; the static sweeps with noopiter (below), and the transient keeps
 * only the vectors it writes.
-* Cost (schematic blocks, the drawn line; this machine beside other runs, a load of 2 to 5 on
-* 8 cores; CPU of each ngspice process): as two decks (benches/pump_bench.py, the code of
-* a730267), `signoff sim signoff/odtap.toml pump --corner C --samples 0`: the nominal run 289 /
-* 256 / 270 s of CPU for the whole command at tt / ss_hot / ff_cold, of which the 100 ns
-* transient 256 / 226 / 233 s, the twelve static sweeps 15 / 13 / 19 s and the cut's two check
-* decks 6 / 5 / 7 s; `--corner tt --samples 20 -j 1`: a mismatch sample 50 to 64 s of CPU, 58 s
-* on average (its 22 ns transient 47 to 61 s, its four static points 2 to 3 s). This deck run as
-* one (31df709): the nominal run at tt 612 s of ngspice CPU (the 68 static points about 120 s,
-* the transient the rest, about 5 s of CPU a nanosecond with the idle static instance in it), a
-* sample 127 s (CI's run.sp of tt_sample_1 at cedcbec). The note "CI: the cost of make
-* check against its budget of 30 minutes and 200 core-minutes", section "The pump
-* bench as two decks (a command bench)", has the runs; its section "The pump and mismatch
-* benches' cost" has the earlier levers.
+* Cost (schematic blocks, the drawn line; this machine beside other runs, 8 cores shared; CPU of
+*   each ngspice process, from pump_bench.json): as three decks (the code of 7d1f605, main's
+*   circuits at a91f488), `signoff sim signoff/odtap.toml pump --corner tt --samples 0`: the
+*   nominal run 108 s of CPU (the COMP = 1 and COMP = 0 runs 47 s each, the twelve static sweeps
+*   11 s, the cut's two check decks 3 s), 51 s of wall time; `--corner tt --samples 20 -j 1`: a
+*   mismatch sample 84 to 104 s of CPU, 94 s on average (its two 25 ns runs 42 to 50 s each, side
+*   by side, its four static points 2 s), about 55 s of wall time. Before, as two decks: the
+*   nominal run at tt 224 s at a91f488 (its 100 ns transient 200 s, the static sweeps 19 s) and
+*   289 s at a730267; a sample 58 s at a730267 (its 22 ns transient, which gave no dynamic
+*   figure); a sample of the old deck's whole 20 cycles would cost about 240 s. This deck run as one (31df709): the nominal run at tt
+*   612 s of ngspice CPU, a sample 127 s. The note "CI: the cost of make check against its
+*   budget of 30 minutes and 200 core-minutes", section "The pump bench as two decks (a command
+*   bench)", has the earlier runs; its section "The pump and mismatch benches' cost" has the
+*   earlier levers.
+* Results (the same runs at tt, as printed):
+*   nominal: spe_comp_dyn_ps 2.923 (q0_comp_fc -0.0726), spe_fallback_dyn_ps 4.054 (q0_fallback_fc
+*   -0.1006), t_rst_ps 213.79, tup_ps 213.79, tdn_ps 213.79, spe_term_det_ps 0.004,
+*   spe_term_steer_ps -0.362, spe_term_cur_ps 0.067, spe_term_rest_ps 3.215, vdum_offset_mv
+*   2.902, steady_step_comp_ps 0.019, steady_step_fallback_ps 0.020
+*   20 samples (seeds 1-20), mean / sigma / mean - 3 sigma .. mean + 3 sigma, in ps:
+*     spe_comp_dyn_ps      2.28 /  9.22 / -25.39 .. +29.95 (the row's +-30: met)
+*     spe_fallback_dyn_ps  3.11 / 10.16 / -27.38 .. +33.60
+*     spe_term_det_ps      0.40 /  8.35 / -24.64 .. +25.44
+*     spe_term_steer_ps   -0.50 /  3.51 / -11.02 .. +10.02
+*     spe_term_cur_ps     -0.02 /  1.41 /  -4.23 ..  +4.20
+*     spe_term_rest_ps     2.39 /  6.47 / -17.02 .. +21.81
+*     vdum_offset_mv       2.93 /  1.46 (mV)
+*   Each term's covariance with spe_comp_dyn_ps as a share of its variance (85.0 ps^2): det 61 %,
+*   steer 8 %, cur -1 %, rest 32 %. The rest against vdum_offset_mv over the samples: slope
+*   -2.98 ps a mV (r = -0.67; the planted offset gave -2.16), so the follower's offset carries
+*   about 3.2 ps sigma of the rest (at -2.16 ps a mV) and the rest less it about 4.9 ps.
+* Results at ss_hot (the code of f930e89, `signoff sim signoff/odtap.toml pump --corner ss_hot
+*   --samples 20 -j 1`; the nominal run 118 s of CPU, a sample 85 to 116 s, 95 s on average):
+*   nominal: spe_comp_dyn_ps 4.968 (q0_comp_fc -0.1131), spe_fallback_dyn_ps 6.348, t_rst_ps
+*   284.57, spe_term_det_ps 0.011, steer -0.332, cur 0.030, rest 5.258, vdum_offset_mv 2.573,
+*   steady steps 0.027 and 0.029 ps
+*   20 samples, mean / sigma / mean - 3 sigma .. mean + 3 sigma, in ps:
+*     spe_comp_dyn_ps      4.41 / 12.85 / -34.15 .. +42.96 (the row's +-30: missed; sample 12
+*                          alone gives +32.16)
+*     spe_fallback_dyn_ps  5.43 / 13.73 / -35.76 .. +46.61
+*     spe_term_det_ps      0.75 / 12.45 / -36.59 .. +38.08
+*     spe_term_steer_ps   -0.33 /  5.29 / -16.19 .. +15.53
+*     spe_term_cur_ps     -0.08 /  1.68 /  -5.13 ..  +4.97
+*     spe_term_rest_ps     4.07 /  7.51 / -18.45 .. +26.59
+*     vdum_offset_mv       2.60 /  1.50 (mV)
+*   Shares of the variance (165.2 ps^2) by covariance: det 70 %, steer 13 %, cur -2 %, rest 19 %;
+*   the rest against vdum_offset_mv: slope -3.22 ps a mV (r = -0.64).
 * ------------------------------------------------------------------------------------------
 .option method=trap klu
 .param tref = 5n
-* a mismatch sample (the kit's MC_MM_SWITCH = 1, set by signoff's header) runs only what the
-* sampled rows read (spe_comp_ps, spe_fallback_ps): the four code 4 points at VCTRL_LOCK and the
-* dynamic part up to TSTOP_SAMPLE = 22 ns, past the fall of the last UP and DN pulses that t_rst
-* averages (those that rise in cycles 2-4; in cycle 4 they rise about 0.35 ns after the clock's
-* edge at 21 ns and fall about 0.56 ns after it at tt, samples within 0.01 ns of that);
-* pump_post.py checks that each of those cycles holds one whole pulse. A nominal run sweeps
-* everything and runs NCYC_FULL cycles
-.param ncyc_full = 20
-.param tstop_sample = {4*tref + 2n}
-.param ncyc = ncyc_full
+* The PFD-driven copy runs twice, each run from its own mode's operating point: COMP = 1 from the
+* start for NCYC1 cycles, then COMP = 0 from the start for NCYC0 cycles (VCOMPD's PWL is altered
+* to a constant level before each run; its switch at TSW is kept for the model bench's decks, which
+* replace that line). Each run's per-cycle charge must be steady over its last cycles
+* (benches/pump_post.py's steady check, the header's "Steady cycles"); a mismatch sample runs the
+* same two runs (its static part: the four code 4 points at VCTRL_LOCK)
+.param ncyc1 = 5
+.param ncyc0 = 5
 .csparam mcsample = {MC_MM_SWITCH}
 .param tsw = {5*tref + 3n}
 .param vctrl_lock = 0.71
 .csparam vddc = {vdd}
 .csparam vlock = {vctrl_lock}
-.csparam tstop = {MC_MM_SWITCH > 0.5 ? tstop_sample : ncyc*tref}
+.csparam tstop1 = {ncyc1*tref}
+.csparam tstop0 = {ncyc0*tref}
 
 VSUP vdd 0 {vdd}
 VSUPD vddd 0 {vdd}
@@ -235,7 +329,7 @@ foreach comp 1 0
     end
   end
 end
-* ---- dynamic run
+* ---- dynamic run, COMP = 1
 * -- one deck only: the static instance idle (both switches off), the PFD-driven copy powered, and
 * the transient's operating point by plain iteration first (the static sweeps set noopiter)
 alter VAUP dc = $&vddc
@@ -246,11 +340,26 @@ alter VSUPD dc = $&vddc
 alter VCD1 dc = $&vlock
 option noopiter=0
 * -- end
-* only what is written is kept
-save vcd1#branch up1 dn1
-tran 2p $&tstop 0 6.25p
+* COMP = 1 from t = 0 (the operating point is the compensated pump's); only what is written is
+* kept: the held VCTRL's current, UP and DN at the pump's inputs, the four switches' gates
+* (GUM, GUD: the main and dummy PMOS's, GUM low while UP is on; GDM, GDD: the main and dummy
+* NMOS's, GDM high while DN is on) and VDUM
+alter @VCOMPD[pwl] = [ 0 $&vddc 1 $&vddc ]
+save vcd1#branch up1 dn1 xd1.gum xd1.gud xd1.gdm xd1.gdd xd1.vdum
+tran 2p $&tstop1 0 6.25p
 let q1 = i(VCD1)
-wrdata dyn.txt q1 v(up1) v(dn1)
+wrdata dyn1.txt q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)
+echo $&mcsample > dyn_mode.txt
+* ---- dynamic run, COMP = 0
+* -- one deck only: the COMP = 1 run's vectors go
+destroy all
+* -- end
+* COMP = 0 from t = 0 (the fallback's operating point: NB mirrored, the replica parked)
+alter @VCOMPD[pwl] = [ 0 0 1 0 ]
+save vcd1#branch up1 dn1 xd1.vdum
+tran 2p $&tstop0 0 6.25p
+let q1 = i(VCD1)
+wrdata dyn0.txt q1 v(up1) v(dn1) v(xd1.vdum)
 echo $&mcsample > dyn_mode.txt
 .endc
 .end
