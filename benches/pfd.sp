@@ -49,6 +49,11 @@ odtap_pfd bench: reset time, UP/DN skew, gain linearity, complement skew, enable
 *  en_first_ok     1 when after EN rises the first output to rise is the one whose input edge
 *                  comes first (both cases), with the width that edge calls for (within 10%)
 *  power_uw        mean power from the PFD's VDD at 200 MHz, dfb = 0
+*  tup_ps, tdn_ps  the UP and DN widths (VDD/2 to VDD/2) at dfb = 0, second cycle, 200 MHz
+*  updn_width_ps   tdn_ps - tup_ps: what the pump integrates at zero phase error; over mismatch
+*                  samples it holds the detector's own asymmetry and that of the two kit buffers
+*                  that drive REF and FB (they are not the design's)
+*  ref_up_ps       REF (after its kit buffer) rising to UP rising at VDD/2, dfb = 0
 .param TR=5n TF=5n t0=5n dfb=0 ten=0.2n
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -93,8 +98,8 @@ let dwk = 0
 let fd = vector(2)
 let dpts = vector(15)
 let dws = vector(15)
-* figs: t_rst_ps updn_skew_ps upb_skew_ps dnb_skew_ps power_uw
-let figs = vector(5)
+* figs: t_rst_ps updn_skew_ps upb_skew_ps dnb_skew_ps power_uw tup_ps tdn_ps ref_up_ps
+let figs = vector(8)
 * ---------------------------------------------------------------- 1. phase sweep
 let k = 0
 foreach d 0 2e-12 -2e-12 20e-12 -20e-12 100e-12 -100e-12 1.25e-9 -1.25e-9 2.5e-9 -2.5e-9 3.75e-9 -3.75e-9 4.5e-9 -4.5e-9
@@ -135,6 +140,7 @@ foreach d 0 2e-12 -2e-12 20e-12 -20e-12 100e-12 -100e-12 1.25e-9 -1.25e-9 2.5e-9
     let tubr = -1
     let tdbf = -1
     let tdbr = -1
+    let trr = -1
     let iav = 1
     meas tran tur WHEN v(up)=$&vh RISE=2 > /dev/null
     meas tran tuf WHEN v(up)=$&vh FALL=2 > /dev/null
@@ -144,8 +150,9 @@ foreach d 0 2e-12 -2e-12 20e-12 -20e-12 100e-12 -100e-12 1.25e-9 -1.25e-9 2.5e-9
     meas tran tubr WHEN v(upb)=$&vh RISE=2 > /dev/null
     meas tran tdbf WHEN v(dnb)=$&vh FALL=2 > /dev/null
     meas tran tdbr WHEN v(dnb)=$&vh RISE=2 > /dev/null
+    meas tran trr WHEN v(ref)=$&vh RISE=2 > /dev/null
     meas tran iav AVG i(vdd) FROM=3.5n TO=8.5n > /dev/null
-    if tur < 0 | tuf < 0 | tdr < 0 | tdf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0 | iav > 0
+    if tur < 0 | tuf < 0 | tdr < 0 | tdf < 0 | tubf < 0 | tubr < 0 | tdbf < 0 | tdbr < 0 | trr < 0 | iav > 0
       let fails = fails + 1
     end
     let t_rst_ps = 1e12*((tuf - tur) + (tdf - tdr))/2
@@ -168,6 +175,9 @@ foreach d 0 2e-12 -2e-12 20e-12 -20e-12 100e-12 -100e-12 1.25e-9 -1.25e-9 2.5e-9
     let figs[2] = upb_skew_ps
     let figs[3] = dnb_skew_ps
     let figs[4] = power_uw
+    let figs[5] = 1e12*(tuf - tur)
+    let figs[6] = 1e12*(tdf - tdr)
+    let figs[7] = 1e12*(tur - trr)
   end
   let k = k + 1
 end
@@ -314,6 +324,10 @@ let updn_skew_ps = figs[1]
 let upb_skew_ps = figs[2]
 let dnb_skew_ps = figs[3]
 let power_uw = figs[4]
+let tup_ps = figs[5]
+let tdn_ps = figs[6]
+let updn_width_ps = tdn_ps - tup_ps
+let ref_up_ps = figs[7]
 echo "t_rst_ps = $&t_rst_ps"
 echo "updn_skew_ps = $&updn_skew_ps"
 echo "gain_lin_pct = $&gain_lin_pct"
@@ -326,5 +340,9 @@ echo "fdet_ok = $&fdet_ok"
 echo "en_hold_ok = $&enh"
 echo "en_first_ok = $&enf"
 echo "power_uw = $&power_uw"
+echo "tup_ps = $&tup_ps"
+echo "tdn_ps = $&tdn_ps"
+echo "updn_width_ps = $&updn_width_ps"
+echo "ref_up_ps = $&ref_up_ps"
 .endc
 .end
