@@ -38,57 +38,106 @@
 *   DNB  out    complement of DN
 *
 * Sizes (um; l = 0.15 throughout) and why
-*   TLI 0.65/1.3: the tap load that every tap consumer presents. Clock driver 0.84/1.68: drives the flip-flop's clock
-*     gates (4.3 um) so that the tap sees only the tap-load inverter.
+*   The width UP and DN hold at equal inputs sets the static phase error that the detector itself
+*   leaves (the pump integrates tdn - tup), and the kit draws each device's mismatch by
+*   1 / sqrt(l w mult) (vth0, voff, toxe, and nfactor for the pfet). The devices that time an
+*   edge of one output alone are sized for that: the set edge (REF rising: tap-load nfet, clock
+*   driver pfet, slave pull-down, Q buffer pfet, inverter b nfet, output pfet) and the reset edge
+*   (slave pull-up on rstb, Q buffer nfet, inverter b pfet, output nfet). The reset gate, the
+*   reset-path delay, the master and EN act on both outputs at once or off the edge, so their
+*   mismatch does not reach tdn - tup. Ranking (tt, no mismatch, one device's gate moved by 20 mV
+*   at a time, at the sizes before 174605e, times that device's vth0 sigma; per half, both
+*   halves the same with the sign swapped): Q buffer pfet 0.89 ps, slave rstb pull-up 0.83,
+*   output pfet 0.80, inverter b pfet 0.72, inverter b nfet 0.66, tap-load nfet 0.57, Q buffer
+*   nfet 0.56, clock driver pfet 0.56, output nfet 0.53, slave ck nfet 0.47; every other device
+*   under 0.08. The whole draw gives about twice that root sum (voff, toxe and nfactor add to
+*   vth0): see "Mismatch" below for the shares by group.
+*   TLI 0.65/1.3: the tap load that every tap consumer presents (not changed here; it is the
+*     largest single share, see "Mismatch"). Clock driver n 0.42 / p 2.1: its pfet times ck's
+*     rising edge (the set edge); its nfet acts only on the falling edge, so it is the least
+*     width, which keeps the tap-load inverter's load (and that inverter's share) small.
 *   Master precharge pfets 1.0 (not timing-critical: the clock's low phase). Master clear stack
 *     (rst, ck, ndl) 2.0 each: brings the late master to 0.1 V at ss_hot before ndl ends the
 *     clear. enb clear 0.42 (static).
-*   Slave: rstb pull-up 1.68 (the reset edge of UP/DN), x-gated pull-up 1.0 (holds y once x is
-*     low; small to keep x light), pull-down stack 1.3 with ck at the top (its inner nodes are
-*     discharged before the edge, which keeps the pulse's memory small).
+*   Slave: rstb pull-up 5.04 (times the reset edge of UP/DN; drives the Q buffers' 8.8 um),
+*     x-gated pull-up 1.0 (holds y once x is low; small to keep x light), pull-down stack 2.6
+*     with ck at the top (its inner nodes are discharged before the edge, which keeps the
+*     pulse's memory small).
 *   Q buffer to the reset path 0.42/0.84 (a light load on y) and the two reset-path delay
-*     inverters 0.65/1.3: they set the reset time (212 ps at tt) and put about 165 ps between a
-*     slave's fall and rstb at tt, which holds the gain error near zero to about 2%
-*     (notes/pfd-pulse-memory.md).
-*   Output: Q buffer 0.84/1.68, inverter 0.65/1.3 against the transmission gate n 0.42 / p 1.3
-*     (the pfet width balances the two paths at all three corners), output inverters 0.65/1.3
-*     into 5 fF of pump switch gates and 2 fF of wire (notes/pfd-complement-pair.md).
-*   NAND3: nfets 1.68 (ndl's at the bottom 3.36), pfets 0.42 on ad_u/ad_d (they act only after
-*     the pulse) and 3.0 on ndl (ends the pulse quickly). NAND2 for ndl 0.42 (drives only the
+*     inverters 0.65/1.3: they set the reset time (214 ps at tt) and put about 165 ps between a
+*     slave's fall and rstb at tt, which holds the gain error near zero (notes/pfd-pulse-memory.md).
+*   Output: Q buffer 2.52/5.04, inverter 1.95/3.9 against the transmission gate n 1.26 / p 3.9
+*     (three times the widths that balanced the two paths, notes/pfd-complement-pair.md), output
+*     inverters 1.95/3.9 into 5 fF of pump switch gates and 2 fF of wire. Each is three times its
+*     former width (the chain's share of the tdn - tup sigma: 2.66 ps at twice, 1.91 at three
+*     times; "Mismatch" below).
+*   NAND3: nfets 2.52 (ndl's at the bottom 5.04), pfets 0.42 on ad_u/ad_d (they act only after
+*     the pulse) and 4.5 on ndl (ends the pulse quickly); 1.5 times their former widths for the
+*     heavier rstb (the slave's pull-ups and stacks). NAND2 for ndl 0.42 (drives only the
 *     delay); pulse delay inverters 0.42/0.84 and 0.65/1.3 (ndl also drives both clear stacks).
 *     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
 *   Wire loads CW_* are estimates (length and metal on each line).
 *
-* Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C` at b4b4558 (the
-* netlist and the bench are unchanged since); REF and FB through sky130_fd_sc_hd__buf_2 from
-* 100 ps edges; each output loaded by a copy of odtap_cp's input inverter (pfet 1.68 / nfet 0.84,
-* 5 fF behind it) and 2 fF of wire; 200 MHz unless stated:
+* Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C -j 1` at 174605e
+* (these sizes; the header's text only has changed since); REF and FB through
+* sky130_fd_sc_hd__buf_2 from 100 ps edges; each output loaded by a copy of odtap_cp's input
+* inverter (pfet 1.68 / nfet 0.84, 5 fF behind it) and 2 fF of wire; 200 MHz unless stated:
 *   figure                 tt       ss_hot    ff_cold
-*   t_rst_ps               211.54   284.15    161.68
+*   t_rst_ps               214.23   278.80    168.53
 *   updn_skew_ps           0        0         0
-*   gain_lin_pct           2.32     2.29      2.32
+*   gain_lin_pct           1.20     1.21      0.88
 *   updn_offset_ps         0        0         0
-*   range_err_pct          0.46     0.83      0.38
+*   range_err_pct          0.49     1.88      0.38
 *   range_ok               1        1         1
-*   upb_skew_ps            2.19     5.91      -4.76
-*   dnb_skew_ps            2.19     5.91      -4.76
+*   upb_skew_ps            -3.38    -3.93     -3.15
+*   dnb_skew_ps            -3.38    -3.93     -3.15
 *   fdet_ok                1        1         1
 *   en_hold_ok             1        1         1
 *   en_first_ok            1        1         1
-*   power_uw               140.12   130.16    151.52
+*   power_uw               216.86   202.58    233.70
+*   tup_ps = tdn_ps        214.23   278.80    168.53
+*   updn_width_ps          0        0         0
+*   ref_up_ps              198.47   263.91    151.47
 *   A measure that fails ends the run with an error (the bench prints measure_failures).
 *   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
 *   one of the UP-DN width difference over the phase error at +-2, +-20, +-100 ps (after
 *   subtracting updn_offset_ps, which is 0 here); range_err_pct the worst relative error of that
 *   difference at +-0.25, +-0.5, +-0.75, +-0.9 T (200 MHz) and +-0.9 T (150 MHz). Mismatch is not
 *   in these runs (the schematic is exactly symmetric, so the zero-error skew and offset are 0).
-* Not in the committed bench (separate runs with the same drive, 200 MHz): at ss_hot an early
+*   The sizes before 174605e gave (at b4b4558): t_rst_ps 211.54 / 284.15 / 161.68, gain_lin_pct
+*   2.32 / 2.29 / 2.32, range_err_pct 0.46 / 0.83 / 0.38, upb_skew_ps 2.19 / 5.91 / -4.76,
+*   power_uw 140.12 / 130.16 / 151.52 (tt / ss_hot / ff_cold), the rest as above.
+* Mismatch (tdn - tup at equal inputs, what the pump integrates). Scratch decks, not committed:
+* the pfd bench's loads, REF and FB both from one kit buffer (so the buffers' own mismatch is
+* out), 200 MHz, the widths of the second reference cycle at VDD/2, the kit's mismatch on
+* (MC_MM_SWITCH = 1, .option seed = 1..20); a group's share from samples in which every other
+* device carries mult = 1e6 (the kit divides its draw by sqrt(l w mult)); sigma over 20 seeds, tt:
+*   devices that keep their mismatch       before (b4b4558 sizes)   these sizes (174605e)
+*   all                                    6.37                     3.59
+*   the two tap-load inverters only        3.08                     2.99
+*   output chain only (Q buffer to UP)     -                        1.91
+*   slave and clock driver only            -                        0.99
+* At twice the former widths (clock driver 1.5 times): all 4.41, output chain 2.66, slave and
+* clock driver 1.19. The tap-load inverter's share grows with its load: 2.62, 3.08 and 3.93 ps with
+* 1.26, 2.52 and 5.04 um of clock driver gate (about 2 ps with none), so the 2 ps aimed for cannot
+* be met with the tap-load inverter as it is; at four times its area (2.6/5.2) its share is 1.73
+* ps (scratch, these sizes otherwise), but its size is every tap consumer's input (the combiner,
+* the tap samplers, the dummies), so changing it moves the line's tap loads and range with it.
+* EN: these sizes arm x 17 to 19 ps later after EN rises (172 ps at tt, 217 at ss_hot, 145 at
+* ff_cold, from 155, 198, 128; N9's gate is twice as wide) and bring REF's edge to ck 2 to 4 ps
+* sooner (57, 76, 45 ps): both ends of EN's window after REF move about 20 ps earlier (23 ps at
+* ss_hot; scratch runs, no mismatch), the start with more margin and the end with less, against
+* the 0.45 to 3.5 ns window that the logic's constraints give.
+* Not in the committed bench, at the sizes before 174605e and not re-run (separate runs with the
+* same drive, 200 MHz): at ss_hot an early
 * edge 0.91 T after the other is still taken but fires 90 ps late, at 0.92 T 330 ps late (it is
 * held while rstb is low), and at 0.94 T it is lost (the detector then reads -0.06 T); at tt the
 * UP-DN width difference steps by about -9 ps where the early input's clock falls before the
 * reset (an error of about T/2 less the reset time), because that slave then resets with its
-* stack open at the clock; ff_cold was not run for these. REF to UP delay at tt: 227 ps.
-* In the loop: where the static phase error comes from (loop bench, benches/loop.sp with
+* stack open at the clock; ff_cold was not run for these. REF to UP delay at tt was 227 ps
+* (now printed as ref_up_ps).
+* In the loop, at the sizes before 174605e and not re-run but for the line at the end of this
+* part: where the static phase error comes from (loop bench, benches/loop.sp with
 * benches/loop_post.py, the last 20 reference cycles; reader figures det_in_skew_ps,
 * det_ff_skew_ps, updn_skew_ps). Each judged edge is followed from the detector's inputs through
 * its input paths (tap-load inverter and clock driver, to ck_u and ck_d) and flip-flops to UP
