@@ -111,12 +111,14 @@
 * the pfd bench's loads, REF and FB both from one kit buffer (so the buffers' own mismatch is
 * out), 200 MHz, the widths of the second reference cycle at VDD/2, the kit's mismatch on
 * (MC_MM_SWITCH = 1, .option seed = 1..20); a group's share from samples in which every other
-* device carries mult = 1e6 (the kit divides its draw by sqrt(l w mult)); sigma over 20 seeds, tt:
+* device carries mult = 1e6 (the kit divides its draw by sqrt(l w mult)); sigma over 20 seeds, tt
+* unless stated:
 *   devices that keep their mismatch       before (b4b4558 sizes)   these sizes (174605e)
 *   all                                    6.37                     3.59
 *   the two tap-load inverters only        3.08                     2.99
 *   output chain only (Q buffer to UP)     -                        1.91
 *   slave and clock driver only            -                        0.99
+*   all, at ss_hot                         9.31                     5.26
 * At twice the former widths (clock driver 1.5 times): all 4.41, output chain 2.66, slave and
 * clock driver 1.19. The tap-load inverter's share grows with its load: 2.62, 3.08 and 3.93 ps with
 * 1.26, 2.52 and 5.04 um of clock driver gate (about 2 ps with none), so the 2 ps aimed for cannot

@@ -28,12 +28,12 @@ A single-device gate-offset run (20 mV, no mismatch) ranks the same devices; the
 (nfet), nfactor (pfet) and toxe per device.
 
 ## Fix
-174605e: the output chain three times its widths (Q buffer 2.52/5.04, inverter 1.95/3.9, gate
-n 1.26 / p 3.9, output inverters 1.95/3.9), the slave's rstb pull-up 5.04 and its stack 2.6, the
-clock driver skewed (n 0.42, p 2.1: its nfet acts only on the falling edge) and the reset NAND3 1.5
-times (nfets 2.52, 5.04; ndl's pfet 4.5) for the heavier rstb. tdn - tup: 3.59 ps sigma at tt
-(20 samples, one driver); what is left is the tap-load inverter (2.99 ps) and the output chain
-(1.91 ps).
+174605e: the output chain three times its widths (Q buffer 2.52/5.04, inverter 1.95/3.9, gate n 1.26
+/ p 3.9, output inverters 1.95/3.9), the slave's rstb pull-up 5.04 and its stack 2.6, the clock
+driver skewed (n 0.42, p 2.1: its nfet acts only on the falling edge) and the reset NAND3 1.5 times
+(nfets 2.52, 5.04; ndl's pfet 4.5) for the heavier rstb. tdn - tup: 3.59 ps sigma at tt (20 samples,
+one driver; 5.26 ps at ss_hot, from 9.31); what is left is the tap-load inverter (2.99 ps) and the
+output chain (1.91 ps).
 
 Cost (pfd bench, tt / ss_hot / ff_cold, before at b4b4558 -> after at 174605e):
 - t_rst_ps 211.5 / 284.2 / 161.7 -> 214.2 / 278.8 / 168.5
