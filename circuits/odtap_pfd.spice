@@ -181,6 +181,10 @@
 *   what else differs between the pump bench and the loop (trim code 5 against 4, VCTRL 0.722
 *   against 0.71 V, taps rather than kit buffers at this detector's inputs), not separated
 *   further. In the loop UP is 214.96 ps wide and DN 209.55 ps (both end on one reset).
+* At 174605e (these sizes), `signoff sim signoff/odtap.toml loop --corner tt -j 1`: locked 1,
+* spe_ps 1.699 (2.281 in the CI run at 851ef11, the sizes before), updn_skew_ps 1.70,
+* det_in_skew_ps 0.03, det_ff_skew_ps -0.03, duty_pct 50.032, power_mw 4.3543 (4.277), ref_spur_dbc
+* -48.32 (-47.32), pp_error_ps 0.021. The loop at ss_hot and ff_cold was not re-run.
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB

@@ -43,8 +43,18 @@ Cost (pfd bench, tt / ss_hot / ff_cold, before at b4b4558 -> after at 174605e):
 - power_uw 140.1 / 130.2 / 151.5 -> 216.9 / 202.6 / 233.7
 - REF to UP (ref_up_ps) 231.5 at tt before (scratch deck) -> 198.5 / 263.9 / 151.5
 - fdet_ok, en_hold_ok, en_first_ok 1 at all three, before and after.
+- EN: x arms 17 to 19 ps later after EN rises (N9's gate is twice as wide) and REF reaches ck 2 to
+  4 ps sooner, so both ends of EN's window after REF move about 20 ps earlier (scratch runs, no
+  mismatch), against the 0.45 to 3.5 ns window of the logic's constraints.
+- The closed loop at tt (`signoff sim signoff/odtap.toml loop --corner tt -j 1` at 174605e):
+  locked 1, spe_ps 1.699 (2.281 before), duty_pct 50.032, power_mw 4.3543 (4.277), ref_spur_dbc
+  -48.32 (-47.32). ss_hot and ff_cold not re-run.
 
 ## Not done
 The 2 ps needs the tap-load inverter to change, and its size is every tap consumer's input (the
 combiner, the tap samplers, the dummies): changing it moves the line's tap loads, range and
-spacing, which this change does not touch.
+spacing, which this change does not touch. With the tap-load inverter at four times its area (2.6/5.2,
+the rest as built) its share is 1.73 ps (scratch), so the whole would be near 2.8 ps: the output
+chain would have to grow as well.
+Not run on these sizes: the pump bench (its PFD-driven copy's tup_ps, tdn_ps and spe_comp_dyn_ps
+over samples), the loop at ss_hot and ff_cold, the model's rows.
