@@ -184,7 +184,10 @@
 * At 174605e (these sizes), `signoff sim signoff/odtap.toml loop --corner tt -j 1`: locked 1,
 * spe_ps 1.699 (2.281 in the CI run at 851ef11, the sizes before), updn_skew_ps 1.70,
 * det_in_skew_ps 0.03, det_ff_skew_ps -0.03, duty_pct 50.032, power_mw 4.3543 (4.277), ref_spur_dbc
-* -48.32 (-47.32), pp_error_ps 0.021. The loop at ss_hot and ff_cold was not re-run.
+* -48.32 (-47.32), pp_error_ps 0.021. `signoff sim signoff/odtap.toml agreement --corner tt -j 1`
+* at 174605e: model_agreement 4.78 % (19.12 in the CI run at 851ef11; the commits between, a91f488
+* among them, are not separated from this change). The loop at ss_hot and ff_cold and the
+* agreement there were not re-run.
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB

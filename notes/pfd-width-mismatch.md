@@ -48,7 +48,9 @@ Cost (pfd bench, tt / ss_hot / ff_cold, before at b4b4558 -> after at 174605e):
   mismatch), against the 0.45 to 3.5 ns window of the logic's constraints.
 - The closed loop at tt (`signoff sim signoff/odtap.toml loop --corner tt -j 1` at 174605e):
   locked 1, spe_ps 1.699 (2.281 before), duty_pct 50.032, power_mw 4.3543 (4.277), ref_spur_dbc
-  -48.32 (-47.32). ss_hot and ff_cold not re-run.
+  -48.32 (-47.32). The agreement bench at tt (`... agreement --corner tt -j 1`): model_agreement
+  4.78 % (19.12 in the CI run at 851ef11, before a91f488 and this change). ss_hot and ff_cold not
+  re-run.
 
 ## Not done
 The 2 ps needs the tap-load inverter to change, and its size is every tap consumer's input (the
