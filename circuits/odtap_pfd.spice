@@ -119,6 +119,11 @@
 *   output chain only (Q buffer to UP)     -                        1.91
 *   slave and clock driver only            -                        0.99
 *   all, at ss_hot                         9.31                     5.26
+* The pfd bench itself over mismatch (REF and FB from their own kit buffers, whose mismatch is
+* in): `signoff sim signoff/odtap.toml pfd --corner tt --samples 20 -j 1` at 174605e gives
+* updn_width_ps -7.76..10.07 (sigma 4.63), updn_offset_ps sigma 4.62, tup_ps sigma 2.97, tdn_ps
+* 3.21, t_rst_ps 2.05, ref_up_ps 1.82; range_ok, fdet_ok, en_hold_ok, en_first_ok 1 in every
+* sample. Not run at the sizes before.
 * At twice the former widths (clock driver 1.5 times): all 4.41, output chain 2.66, slave and
 * clock driver 1.19. The tap-load inverter's share grows with its load: 2.62, 3.08 and 3.93 ps with
 * 1.26, 2.52 and 5.04 um of clock driver gate (about 2 ps with none), so the 2 ps aimed for cannot

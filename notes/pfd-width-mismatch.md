@@ -58,5 +58,8 @@ combiner, the tap samplers, the dummies): changing it moves the line's tap loads
 spacing, which this change does not touch. With the tap-load inverter at four times its area (2.6/5.2,
 the rest as built) its share is 1.73 ps (scratch), so the whole would be near 2.8 ps: the output
 chain would have to grow as well.
+The pfd bench over 20 samples at tt (`signoff sim signoff/odtap.toml pfd --corner tt --samples 20
+-j 1` at 174605e; REF and FB from their own kit buffers, whose mismatch is in): updn_width_ps sigma
+4.63 ps; not run at the sizes before.
 Not run on these sizes: the pump bench (its PFD-driven copy's tup_ps, tdn_ps and spe_comp_dyn_ps
 over samples), the loop at ss_hot and ff_cold, the model's rows.
