@@ -124,6 +124,12 @@
 * updn_width_ps -7.76..10.07 (sigma 4.63), updn_offset_ps sigma 4.62, tup_ps sigma 2.97, tdn_ps
 * 3.21, t_rst_ps 2.05, ref_up_ps 1.82; range_ok, fdet_ok, en_hold_ok, en_first_ok 1 in every
 * sample. Not run at the sizes before.
+* The pump bench (`signoff sim signoff/odtap.toml pump --corner tt --samples 20 -j 2` at 174605e,
+* its PFD-driven copy, REF and FB from their own kit buffers): tdn_ps - tup_ps over the 20 samples
+* (from each sample's printed tup_ps and tdn_ps) -11.11..11.46, mean 0.28, sigma 6.55 ps, where a
+* run at an older commit read 8.37; the root-sum-square difference from this detector's 3.59,
+* about 5.5 ps, is the share that the two kit buffers bring (about 5.4 ps in that older run).
+* The nominal deck of that run: spe_comp_dyn_ps -0.236, spe_fallback_dyn_ps -0.728.
 * At twice the former widths (clock driver 1.5 times): all 4.41, output chain 2.66, slave and
 * clock driver 1.19. The tap-load inverter's share grows with its load: 2.62, 3.08 and 3.93 ps with
 * 1.26, 2.52 and 5.04 um of clock driver gate (about 2 ps with none), so the 2 ps aimed for cannot

@@ -61,5 +61,8 @@ chain would have to grow as well.
 The pfd bench over 20 samples at tt (`signoff sim signoff/odtap.toml pfd --corner tt --samples 20
 -j 1` at 174605e; REF and FB from their own kit buffers, whose mismatch is in): updn_width_ps sigma
 4.63 ps; not run at the sizes before.
-Not run on these sizes: the pump bench (its PFD-driven copy's tup_ps, tdn_ps and spe_comp_dyn_ps
-over samples), the loop at ss_hot and ff_cold, the model's rows.
+The pump bench over 20 samples at tt (`signoff sim signoff/odtap.toml pump --corner tt --samples 20
+-j 2` at 174605e): tdn_ps - tup_ps sigma 6.55 ps (8.37 in a run at an older commit); about 5.5 ps
+of it, root-sum-square, is the two kit buffers that drive REF and FB there, which are not the
+design's. Its samples do not print spe_comp_dyn_ps yet.
+Not run on these sizes: the loop at ss_hot and ff_cold, the model's rows, the pump bench at ss_hot.
