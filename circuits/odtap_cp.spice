@@ -343,8 +343,8 @@ XMDDB1P DNBI DNB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.48
 XMDDB1N DNBI DNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMDDB2P GDD DNBI VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMDDB2N GDD DNBI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMSUM VCTRL GUM MA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSUD VDUM GUD MA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSUM VCTRL GUM MA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMSUD VDUM GUD MA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSDM VCTRL GDM MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSDD VDUM GDD MB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- replica pump: always on, output VREP
@@ -356,7 +356,7 @@ XMRDF RB NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 p
 XMRD0 RB NB0 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD1 RB NB1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRD2 RB NB2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRSU VREP COMPB RA VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRSU VREP COMPB RA VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMRSD VREP COMP RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- fallback NMOS diode (COMP = 0): 4 units fed by a 4-unit copy of the IBCP diode
 XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -401,16 +401,16 @@ XMPKXP X COMP NF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XRZ X RZC VSS sky130_fd_pr__res_high_po_0p35 l=8
 XCC VREP RZC sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- VDUM buffer: complementary-input unity follower, G1 = VCTRL, G2 = VDUM
-XMBPT BCP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPT BCP IBAMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBP1 BPD VCTRL BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBP2 VDUM VDUM BCP BCP sky130_fd_pr__pfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBPL1 BPD BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBPL2 VDUM BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBNT BCN NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=8 mult=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPL1 BPD BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBPL2 VDUM BPD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=4 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBNT BCN NBA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=16 mult=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBN1 BND VCTRL BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBN2 VDUM VDUM BCN VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMBNL1 BND BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMBNL2 VDUM BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBNL1 BND BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMBNL2 VDUM BND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCD VDUM VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- VRST: pull VCTRL to VDD
 XMRST VCTRL VRSTB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
