@@ -111,7 +111,7 @@
 *   NMOS pair with a PMOS mirror, outputs joined at X, so it works from VCTRL_LO to VCTRL_HI)
 *   and the replica's sink form a two-stage loop, compensated by the Miller capacitor XCC
 *   (cap_mim_m3_1) from X to VREP with the nulling resistor XRZ (res_high_po_0p35) in series.
-*   VDUM follower: the same complementary OTA, with longer devices and 20 uA per half, as a unity
+*   VDUM follower: the same complementary OTA, with longer devices and 40 uA per half, as a unity
 *   follower of VCTRL; XCD (cap_mim_m3_1) on VDUM.
 *   Fallback (COMP = 0): NB is taken through a transmission gate from the NMOS diode MFN (4
 *   units) that a 4-unit copy of IBCP's PMOS feeds; X is cut from NB. The replica and the
@@ -170,9 +170,20 @@
 *     which keeps the amplifier's PMOS half saturated there); the area (16 um2) for the
 *     main-replica match as above; the gate area (22 units on NB at code 7) is the load the
 *     compensation drives.
-*   Switches pfet_01v8_lvt w=4 l=0.35 and nfet_01v8_lvt w=2 l=0.15: low thresholds so they
-*     conduct across the window; these widths brought the switching error at VCTRL_LOCK to
-*     about 1 ps at tt (a scratch sweep of switch sizes; see notes/cp-switch-timing.md). The replica's always-on
+*   Switches pfet_01v8_lvt w=8 l=0.35 (l at the device's least) and nfet_01v8_lvt w=2 l=0.15:
+*     low thresholds so they conduct across the window. The steering nodes MA and MB sit at the
+*     output they are steered to plus the switch's drop, so a difference between the main and
+*     the dummy branch's levels is recharged from VCTRL at every edge (about 53 fF effective,
+*     2.6 ps per mV at 20.5 uA in the scratch decks of notes/cp-mismatch-steering-charge.md).
+*     At w=4 the PMOS switch ran in triode with a 0.12 V drop at VCTRL_LOCK (Vsg 0.83 V, |Vth|
+*     0.50 V, tt), and its threshold mismatch (10.9 / sqrt(w l): 9.2 mV at w=4) moved that drop
+*     between the main and the dummy switch by a few mV: 3.6 ps sigma of the pump's 6.3 in those
+*     decks. w=8 halves the drop and cuts its spread to about a third; w=12 gained little more
+*     (5.34 against 5.53 ps sigma with the earlier follower) and added to MA's capacitance and
+*     the drivers' load. The NMOS switch drops 17 mV and hardly counts. The wider PMOS switch
+*     also leaves the source units more headroom at the top of the window (iup_ref_dev_pct 9.4
+*     -> 4.4 % at tt, below). The switch widths before (4 and 2) came from a scratch sweep of the
+*     switching error without mismatch (notes/cp-switch-timing.md). The replica's always-on
 *     switches are the same devices, so its units see the main pump's drain voltages.
 *   Drivers: nfet w=0.84, pfet w=1.68, l=0.15, each the only load of its input.
 *   Error amplifier: 5 uA per half (IBAMP mirrored in 2.5 uA units: MPA 4 units, each tail 2);
@@ -182,9 +193,18 @@
 *     1/gm of the replica's sink: it moves the right-half-plane zero into the left half).
 *   COMP gate between X and NB: nfet and pfet w=4 (its resistance against NB's gate load stays
 *     well above the loop's unity gain).
-*   VDUM follower: tails 20 uA per half; pairs lvt w=8 l=2 m=4, mirrors l=2 (offset against VCTRL
-*     5.5 / 1.2 / -2.4 mV at 0.50 / 0.85 / 1.20 V, tt, both switches off); XCD 16 x 16 um
-*     (about 0.5 pF).
+*   VDUM follower: its offset (VDUM - VCTRL) times the steering nodes' capacitance is a charge
+*     each edge (above), so it is sized for matching and a low output resistance: tails 40 uA per
+*     half (MBPT and MBNT 16 units of IBAMP's 2.5 uA), which doubles the pairs' transconductance
+*     (they run near weak inversion), halves the output resistance against the main pump's own
+*     Iup - Idn (which flows into VDUM while both switches are off) and lowers the loads' share
+*     of the offset; loads l=4 (nfet w=2 m=4, pfet_01v8_lvt w=4 m=4: twice the area of l=2 and a
+*     higher overdrive). The pairs stay lvt w=8 l=2 m=4: their gates load VCTRL, and
+*     bandwidth_low leaves no room for more capacitance there; a regular-threshold NMOS pair
+*     gives way to the PMOS half at the lock points and raised the offset (scratch, 20 seeds:
+*     1.42 against 1.26 mV sigma). Offset over mismatch (DC, both switches off, tt, 0.71 V,
+*     every device's mismatch, 20 seeds of the scratch decks): 1.53 mV sigma with 20 uA tails
+*     and l=2 loads, 1.05 mV now. XCD 16 x 16 um (about 0.5 pF).
 *   Trim and COMP gates, pull-ups and pull-downs: minimum size (no DC current).
 *   Parking switches (MGEP*, MGEN*, MPKE, MPKF, MPKR*): minimum size (static holds, no DC
 *     current); MPKX* (X to NF) w = 1, as the NF to NB gate MCF*, since it sets X's level against
@@ -197,10 +217,93 @@
 * Loads assumed: VCTRL is held by a source with odtap_cloop on it in the benches (the loop
 *   capacitor plus the line's gates, pure capacitance); UP/UPB/DN/DNB from odtap_pfd.
 *   The pump itself adds about 0.10 pF to VCTRL at 1 MHz and 0.07 pF at 10 MHz (the inputs of
-*   the follower and the amplifier; scratch AC run at tt, code 4, both switches off).
+*   the follower and the amplifier; scratch AC run at tt, code 4, both switches off; before
+*   12d74d7, not re-run: the main PMOS switch's drain on VCTRL grew from w=4 to w=8, about 1 fF
+*   more, and the follower's input pairs are unchanged, at twice their current).
 *
 * Figures simulated
-*   The pump's netlist is that of 64fdc0a (the fallback's parking, which leaves COMP = 1's
+*   Runs on the present netlist (12d74d7; the text of this header changed after it, the netlist
+*   did not), against the same runs on the netlist before it (a91f488). Both pump bench runs had
+*   a local change to the bench (not kept) that runs a mismatch sample's PFD-driven deck for the
+*   whole 20 cycles and prints its q0 and spe_*_dyn figures; the nominal run is the bench's own.
+*   `MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml pump --corner tt --samples 10 -j 1`, run
+*   folders /work/runs/cpmatch/before_tt (a91f488; stopped after sample 10 of 20) and
+*   /work/runs/cpmatch/after_tt (12d74d7). Nominal, tt:
+*                                     a91f488   12d74d7
+*     iup_ua                             24.82     24.85
+*     idn_ua                             24.83     24.86
+*     t_rst_ps                           213.8     213.7
+*     spe_comp_ps                      0.06662   0.06912
+*     spe_fallback_ps                   0.6978     0.395
+*     mismatch_comp_worst_pct          0.06078   0.06051
+*     mismatch_comp_worst_code0_pct    0.05989   0.05994
+*     mismatch_comp_worst_code7_pct    0.06098   0.06062
+*     mismatch_fallback_worst_pct         9.03     3.235
+*     iup_ref_dev_pct                    9.398     4.447
+*     idn_ref_dev_pct                    9.417     4.482
+*     icp_per_ref_code4                 0.8048    0.8059
+*     icp_per_ref_code7_dev_pct          13.89     5.134
+*     icp_per_line_hi                    0.371    0.3918
+*     q0_comp_fc                      -0.07274   -0.1607
+*     spe_comp_dyn_ps                    2.931     6.465
+*     q0_fallback_fc                  -0.06174   -0.1355
+*     spe_fallback_dyn_ps                2.488     5.452
+*   The wider PMOS switch leaves the source units more headroom at the top of the window
+*   (iup_ref_dev_pct, the code 7 droop, the fallback's worst mismatch, icp_per_line_hi); the
+*   follower's smaller systematic offset no longer cancels part of the steering's own systematic
+*   error, so the nominal spe_comp_dyn_ps rose by 3.5 ps (notes/cp-mismatch-steering-charge.md).
+*   Mismatch samples, tt, seeds 1-10 (the same seeds in both runs), mean +- sigma (mean - 3 sigma
+*   .. mean + 3 sigma):
+*     spe_comp_dyn_ps      a91f488 +1.57 +- 7.25 (-20.2 .. +23.3)   12d74d7 +5.31 +- 7.29 (-16.6 .. +27.2)
+*     spe_fallback_dyn_ps  a91f488 -0.44 +- 8.32 (-25.4 .. +24.5)   12d74d7 +2.97 +- 8.20 (-21.6 .. +27.6)
+*     spe_comp_ps          a91f488 -0.40 +- 1.52                    12d74d7 -0.40 +- 1.51
+*     tdn_ps - tup_ps      -2.2 +- 8.4 and -2.1 +- 8.4 (the detector's own)
+*   Sample by sample, spe_comp_dyn_ps moved by +3.74 +- 2.61 ps: at the bench the pump's smaller
+*   random share is lost in the detector's width spread, and the systematic shift remains.
+*   Pump bench, nominal, ss_hot (`MODEL_BENCH_JOBS=1 signoff sim signoff/odtap.toml pump --corner
+*   ss_hot --samples 0`; /work/runs/cpmatch/before_ss_hot with a91f488's odtap_cp,
+*   /work/runs/cpmatch/after_ss_hot at 12d74d7); mismatch samples at ss_hot not run:
+*                                     a91f488   12d74d7
+*     iup_ua                             22.77      22.8
+*     t_rst_ps                           284.6     284.5
+*     spe_comp_ps                      0.03047   0.03366
+*     mismatch_comp_worst_pct          0.09654   0.02613
+*     mismatch_comp_worst_code7_pct     0.1731   0.04254
+*     mismatch_fallback_worst_pct        21.33     9.263
+*     iup_ref_dev_pct                    18.85        10
+*     icp_per_ref_code7_dev_pct          24.76      12.2
+*     icp_per_line_hi                   0.3221    0.3577
+*     spe_comp_dyn_ps                    4.961      7.01
+*     spe_fallback_dyn_ps                -2.85    -1.823
+*   At the top of the window Icp / I_line rises 11 % at ss_hot and 6 % at tt (icp_per_line_hi):
+*   the loop's bandwidth there rises with it (bandwidth_high's largest, band 10 at ff_hot, is
+*   the row to re-run with the model bench).
+*   Loop bench (`signoff sim signoff/odtap.toml loop --corner tt`, /work/runs/cpmatch/loop_tt,
+*   12d74d7): locked 1, spe_ps 0.166 (2.281 in the CI run at 851ef11), duty_pct 50.047 (50.03),
+*   power_mw 4.3429 (4.277), ref_spur_dbc -51.59 (-47.32), vctrl_lock_v 0.9765. Not re-run at
+*   the other corners; the model bench (bandwidth_low, bandwidth_high, model_agreement) was not
+*   re-run on this netlist.
+*   Scratch decks (kept outside the project; odtap_cp alone, ideal 25.48 uA into IBCP and 10 uA
+*   into IBAMP, VCTRL held at 0.71 V, code 4, ideal equal UP and DN pulses, so the detector's
+*   share is absent; -Q0 / 20.5 uA over cycles 2-4; ten seeds): the pump's own share at tt
+*   6.30 -> 4.47 ps sigma (COMP = 1), 7.99 -> 6.22 (COMP = 0); at ss_hot (the same VCTRL and
+*   reference) 6.69 -> 5.59 and 7.96 -> 6.85; its mean at tt -2.2 -> +4.0 ps, at ss_hot +3.3 ->
+*   +8.8 ps. By group at 12d74d7, COMP = 1 (the others' mismatch scaled to nothing): follower
+*   3.03 ps (3.53 before), steering switches 1.76 (3.60), main units 2.12 (2.41), replica 1.51
+*   (1.61). Nominal (no mismatch), COMP = 1: +0.7 -> +6.3 ps at tt (0.71 V), +4.6 -> +1.9 at
+*   ss_hot (0.91 V, 45 uA), -9.8 -> -2.8 at ff_cold (0.59 V, 20 uA). UP alone and DN alone at
+*   tt, nominal: effective widths (charge / DC current) 210.35 and 210.93 ps before, 207.81 and
+*   215.00 ps now, for 214 ps pulses: VDUM - VCTRL moves charge on MA and MB in opposite senses
+*   for the two sides, and the follower's systematic +2.86 mV had balanced them.
+*   VDUM follower loop gain (broken at the feedback gates, both switches off; 0.50 / 0.71 /
+*   0.91 / 1.20 V, five corners): unity gain 38-89 MHz (28-72 before), phase at unity gain -85 to
+*   -120 degrees (-71 to -121 before), DC loop gain 35-39 dB inside 0.50..0.91 V and 10-32 dB at
+*   1.20 V (5-25 before). XRZ is unchanged: the sink units and NB's load are unchanged, and the
+*   replica's PMOS switch (always on) only lowers its drop; the compensation loop's AC was not
+*   re-run.
+*   The figures below are older: they come before 12d74d7 and the pump bench's tables there were
+*   not rerun for this header except as above.
+*   The pump's netlist of those runs is that of 64fdc0a (the fallback's parking, which leaves COMP = 1's
 *   operating point as it was). The runs below all come before 64fdc0a, so their COMP = 0
 *   figures are of the unparked fallback, and their I_ref came from the line before its floor
 *   current and larger band capacitors (e62d188, drawn at 65a83b4), with odtap_cloop at
