@@ -191,8 +191,16 @@
 *     top of the window); mirrors l=1.
 *   Compensation: XCC 30 x 30 um (about 1.8 pF); XRZ 0p35 x 8 um (about 8 kOhm, a little above
 *     1/gm of the replica's sink: it moves the right-half-plane zero into the left half).
-*   COMP gate between X and NB: nfet and pfet w=4 (its resistance against NB's gate load stays
-*     well above the loop's unity gain).
+*   COMP gate between X and NB: nfet and pfet w=16. It sits inside the Miller stage (X drives
+*     NB's gate load through it), so its resistance puts a pole in the compensation loop. At w=4
+*     it was about 30 kOhm at NB near 0.88 V at ss_cold (2.5 kOhm at tt), and the loop had a
+*     phase margin of -44 degrees and a gain margin of -2.4 dB at code 0, VCTRL_HI, ss_cold (make
+*     pump-ac at 86ff247, docs/pump_ac.md; a kicked transient oscillated at 48.5 MHz; a scratch
+*     sweep found the loop unstable from 1.15 V there, with 1.0 dB of gain margin at 1.10 V, and
+*     every start from VRST passes that range with COMP = 1;
+*     notes/cp-compensation-comp-gate-pole.md). w=16 gave 12.1 / 9.5 dB of gain margin at 1.10 /
+*     1.20 V in a scratch copy; the margins of the present netlist are below (Compensation loop
+*     and VDUM follower loop).
 *   VDUM follower: its offset (VDUM - VCTRL) times the steering nodes' capacitance is a charge
 *     each edge (above), so it is sized for matching and a low output resistance: tails 40 uA per
 *     half (MBPT and MBNT 16 units of IBAMP's 2.5 uA), which doubles the pairs' transconductance
@@ -465,8 +473,8 @@ XMRSD VREP COMP RB VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd
 XMFP NF IBCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFN NF NF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- NB selection: amplifier output X (COMP = 1) or fallback diode NF (COMP = 0)
-XMCXN X COMP NB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCXP X COMPB NB VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCXN X COMP NB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMCXP X COMPB NB VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMCFN NF COMPB NB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCFP NF COMP NB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * ---- amplifier bias from IBAMP
