@@ -385,8 +385,39 @@
 *     is in it); t_rst_ps 214.4 +- 3.1. The compensation removes the systematic mismatch, not
 *     the random mismatch between the main pump's and the replica's units
 *     (notes/cp-replica-matching.md).
+*   Compensation loop and VDUM follower loop, each broken at one node (make pump-ac: `signoff sim
+*   scripts/pump_ac.toml pump_ac --corner C --out /work/runs/s32/pumpac2/C` at 978f052;
+*   benches/pump_ac.sp, double injection at the amplifier's VREP gates and at the follower's VDUM
+*   gates; schematic, the pump's reference from its own line's bias chain, the amplifier's from
+*   odtap_bias; COMP = 1, UP and DN off). Phase margin (degrees) / gain margin (dB) / unity gain
+*   (MHz) at trim code k and VCTRL:
+*     code, VCTRL   tt             ss_hot         ff_cold        ss_cold        ff_hot
+*     compensation loop:
+*     0, 0.50 V     70/14.8/4.15   62/10.7/3.37   76/19.0/5.1    76/18.2/2.43   73/16.6/4.12
+*     0, 0.71 V     83/16.8/6.96   81/16.4/5.31   86/16.9/9.38   79/16.9/4.91   85/15.9/9.47
+*     0, 1.20 V     107/14.9/7.41  102/16.5/4.82  112/15.0/10.9  103/8.8/3.8    102/16.2/10.1
+*     7, 0.50 V     89/18.0/4.3    86/15.9/3.46   91/19.9/5.3    90/19.1/2.52   88/19.5/4.42
+*     7, 0.71 V     102/13.9/8.13  101/13.3/6.34  103/14.5/10.9  95/15.0/5.83   103/13.2/11.6
+*     7, 1.20 V     108/18.9/7.05  101/22.1/4.17  116/16.8/11.5  101/12.2/3.46  104/20.1/8.71
+*     VDUM follower loop:
+*     0, 0.50 V     71/20.3/40.4   72/20.8/34.7   70/19.6/46.1   73/21.6/29.2   75/19.0/51.4
+*     0, 0.71 V     65/20.4/49.8   66/21.0/40.9   64/19.6/61.6   66/21.6/43     65/19.3/58.4
+*     0, 1.20 V     68/21.5/42.7   74/22.0/33.4   66/20.5/56.5   66/24.7/31.1   69/19.6/57.6
+*     7, 0.50 V     71/20.3/40.3   72/20.8/34.7   70/19.6/45.9   73/21.6/29.1   75/19.0/51.5
+*     7, 0.71 V     65/20.3/50     66/21.0/41.1   64/19.6/61.7   67/21.6/43     66/19.3/58.4
+*     7, 1.20 V     80/21.5/40.9   97/22.0/29.1   71/20.5/55.9   73/24.7/30.7   87/19.6/52.5
+*   Compensation loop: DC gain 44.7 to 78.7 dB; least phase margin 61.8 degrees (ss_hot, code 0,
+*   0.50 V), least gain margin 8.8 dB (ss_cold, code 0, 1.20 V).
+*   The replica sink's gm2 times XRZ: least 0.64 (ss_hot, code 0, 0.50 V); under 1 (the zero in the
+*   right half-plane) at 4 points: tt code 0 0.50 V (0.81), ss_hot code 0 0.50 V (0.64), ss_cold
+*   code 0 0.50 V (0.83), ff_hot code 0 0.50 V (0.81).
+*   VDUM follower: DC gain 8.7 to 39.2 dB; least phase margin 63.9 degrees (ff_cold, code 0, 0.71
+*   V); least gain margin 19.0 dB (ff_hot, code 7, 0.50 V), read where its phase reaches -180
+*   degrees, at 13.4 to 45.4 GHz: above 10 GHz everywhere, past the range in which the kit's
+*   quasi-static models hold, so a formal figure.
 *   Scratch runs (hand decks kept outside the project; ideal 10 uA references in place of
-*   odtap_bias):
+*   odtap_bias; of an earlier netlist, before the COMP gate's w=16; the
+*   committed bench above supersedes their loop figures):
 *     static sweeps 0.40..1.30 V (st1.py), worst |Idn - Iup| / Iup over the window, COMP = 1,
 *       codes 0/4/7: tt 0.040/0.041/0.041%, ss_hot 0.086/0.109/0.123%, ff_cold 0.054/0.051/0.050%;
 *     compensation loop gain (ac1.py, loop broken at the amplifier's VREP inputs), codes 0/4/7,

@@ -2,99 +2,98 @@
 
 # odtap_cp: the compensation loop's and the VDUM follower's stability
 
-Runs: `signoff sim scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r5/C` (make pump-ac) at 86ff247; page written at 86ff247. Source: schematic (odtap_cp, odtap_bias and odtap_cloop from their schematics; the pump's reference from the drawn line's extracted bias chain, odtap.blocks.vcdl_dc_cut). Each loop is broken at one node (the compensation loop at the error amplifier's VREP gates, XMEP1 and XMEN1; the follower at its VDUM gates, XMBP2 and XMBN2) by a 0 V source and a 0 A current source, and two AC runs give the loop gain with both sides' loading (odtap/loopgain.py: Middlebrook's double injection; tests/test_loopgain.py checks it on a three-pole loop of known margins, in ngspice). The margins are read from 1 Hz to 100 GHz at 20 points a decade; a margin that the sweep does not hold fails the run.
+Runs: `signoff sim scripts/pump_ac.toml pump_ac --corner C --out /work/runs/s32/pumpac2/C` (make pump-ac) at 978f052; page written at 978f052. Source: schematic (odtap_cp, odtap_bias and odtap_cloop from their schematics; the pump's reference from the drawn line's extracted bias chain, odtap.blocks.vcdl_dc_cut). Each loop is broken at one node (the compensation loop at the error amplifier's VREP gates, XMEP1 and XMEN1; the follower at its VDUM gates, XMBP2 and XMBN2) by a 0 V source and a 0 A current source, and two AC runs give the loop gain with both sides' loading (odtap/loopgain.py: Middlebrook's double injection; tests/test_loopgain.py checks it on a three-pole loop of known margins, in ngspice). The margins are read from 1 Hz to 100 GHz at 20 points a decade; a margin that the sweep does not hold fails the run.
 
 ## For odtap_cp's header
 
 ```
 *   Compensation loop and VDUM follower loop, each broken at one node (make pump-ac: `signoff sim
-*   scripts/pump_ac.toml pump_ac --corner C --out /work/runs/pumpac/r5/C` at 86ff247;
+*   scripts/pump_ac.toml pump_ac --corner C --out /work/runs/s32/pumpac2/C` at 978f052;
 *   benches/pump_ac.sp, double injection at the amplifier's VREP gates and at the follower's VDUM
 *   gates; schematic, the pump's reference from its own line's bias chain, the amplifier's from
 *   odtap_bias; COMP = 1, UP and DN off). Phase margin (degrees) / gain margin (dB) / unity gain
 *   (MHz) at trim code k and VCTRL:
 *     code, VCTRL   tt             ss_hot         ff_cold        ss_cold        ff_hot
 *     compensation loop:
-*     0, 0.50 V     70/14.5/4.17   63/10.6/3.4    76/18.3/5.12   77/17.5/2.44   74/16.3/4.14
-*     0, 0.71 V     84/14.6/7.04   82/13.7/5.38   87/15.4/9.46   80/13.7/4.97   86/14.0/9.58
-*     0, 1.20 V     107/10.6/7.25  101/12.1/4.63  112/12.3/10.9  -44/-2.4/77    102/14.4/9.52
-*     7, 0.50 V     89/16.7/4.32   86/14.6/3.49   91/18.9/5.31   90/17.5/2.52   89/18.5/4.43
-*     7, 0.71 V     103/12.5/8.21  102/11.4/6.43  103/13.4/10.9  95/12.3/5.92   104/12.0/11.7
-*     7, 1.20 V     103/18.3/5.96  98/19.4/3.86   110/18.1/9.63  93/9.3/2.98    101/20.1/7.81
+*     0, 0.50 V     70/14.8/4.15   62/10.7/3.37   76/19.0/5.1    76/18.2/2.43   73/16.6/4.12
+*     0, 0.71 V     83/16.8/6.96   81/16.4/5.31   86/16.9/9.38   79/16.9/4.91   85/15.9/9.47
+*     0, 1.20 V     107/14.9/7.41  102/16.5/4.82  112/15.0/10.9  103/8.8/3.8    102/16.2/10.1
+*     7, 0.50 V     89/18.0/4.3    86/15.9/3.46   91/19.9/5.3    90/19.1/2.52   88/19.5/4.42
+*     7, 0.71 V     102/13.9/8.13  101/13.3/6.34  103/14.5/10.9  95/15.0/5.83   103/13.2/11.6
+*     7, 1.20 V     108/18.9/7.05  101/22.1/4.17  116/16.8/11.5  101/12.2/3.46  104/20.1/8.71
 *     VDUM follower loop:
-*     0, 0.50 V     73/21.3/32.2   73/21.8/28.1   73/20.6/36.8   78/22.6/21.9   71/20.0/41.9
-*     0, 0.71 V     67/21.4/41.1   68/21.9/34     65/20.7/50.6   69/22.7/34.4   65/20.1/50.3
-*     0, 1.20 V     72/22.3/36.7   80/22.8/28.9   68/21.3/48.5   76/25.1/24.4   73/20.3/50.6
-*     7, 0.50 V     74/21.3/32.1   74/21.8/28.1   74/20.6/36.5   78/22.6/21.7   71/20.0/41.9
-*     7, 0.71 V     67/21.4/41.3   68/21.9/34.1   66/20.7/50.7   70/22.7/34.3   65/20.1/50.3
-*     7, 1.20 V     105/22.3/29.8  118/22.8/20.2  89/21.3/44.3   105/25.0/20.8  102/20.2/39.8
-*   Compensation loop: DC gain 42.4 to 78.7 dB; least phase margin -44.2 degrees (ss_cold, code 0,
-*   1.20 V), least gain margin -2.4 dB (ss_cold, code 0, 1.20 V).
+*     0, 0.50 V     71/20.3/40.4   72/20.8/34.7   70/19.6/46.1   73/21.6/29.2   75/19.0/51.4
+*     0, 0.71 V     65/20.4/49.8   66/21.0/40.9   64/19.6/61.6   66/21.6/43     65/19.3/58.4
+*     0, 1.20 V     68/21.5/42.7   74/22.0/33.4   66/20.5/56.5   66/24.7/31.1   69/19.6/57.6
+*     7, 0.50 V     71/20.3/40.3   72/20.8/34.7   70/19.6/45.9   73/21.6/29.1   75/19.0/51.5
+*     7, 0.71 V     65/20.3/50     66/21.0/41.1   64/19.6/61.7   67/21.6/43     66/19.3/58.4
+*     7, 1.20 V     80/21.5/40.9   97/22.0/29.1   71/20.5/55.9   73/24.7/30.7   87/19.6/52.5
+*   Compensation loop: DC gain 44.7 to 78.7 dB; least phase margin 61.8 degrees (ss_hot, code 0,
+*   0.50 V), least gain margin 8.8 dB (ss_cold, code 0, 1.20 V).
 *   The replica sink's gm2 times XRZ: least 0.64 (ss_hot, code 0, 0.50 V); under 1 (the zero in the
 *   right half-plane) at 4 points: tt code 0 0.50 V (0.81), ss_hot code 0 0.50 V (0.64), ss_cold
 *   code 0 0.50 V (0.83), ff_hot code 0 0.50 V (0.81).
-*   UNSTABLE (a negative margin) at ss_cold code 0 1.20 V.
-*   VDUM follower: DC gain 3.9 to 36.7 dB; least phase margin 64.8 degrees (ff_hot, code 0, 0.71 V);
-*   least gain margin 20.0 dB (ff_hot, code 7, 0.50 V), read where its phase reaches -180 degrees,
-*   at 12.5 to 21.2 GHz: above 10 GHz everywhere, past the range in which the kit's quasi-static
-*   models hold, so a formal figure.
+*   VDUM follower: DC gain 8.7 to 39.2 dB; least phase margin 63.9 degrees (ff_cold, code 0, 0.71
+*   V); least gain margin 19.0 dB (ff_hot, code 7, 0.50 V), read where its phase reaches -180
+*   degrees, at 13.4 to 45.4 GHz: above 10 GHz everywhere, past the range in which the kit's
+*   quasi-static models hold, so a formal figure.
 ```
 
 ## Every figure
 
 PM: phase margin (degrees), GM: gain margin (dB), UGF: unity-gain frequency (MHz), DC: loop gain at 1 Hz (dB), n: crossings of |T| = 1 (more than one: PM is the least over them, UGF the last). gm2 Rz: the replica sink's gm (its units summed, at the operating point) times XRZ's resistance; zero: 1 / (2 pi Cc (1/gm2 - Rz)) in MHz, positive in the right half-plane (a first-order formula on the operating point's values). Offsets: VREP - VCTRL and VDUM - VCTRL in DC (mV).
 
-### tt (VDD 1.8 V, commit 86ff247)
+### tt (VDD 1.8 V, commit 978f052)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.50 | 14.3 | 72.7 | 4.17 | 70.5 | 14.5 | 1 | 0.81 | +42.9 | -9.3 | 36.2 | 32.2 | 73.4 | 21.3 | 1 | +5.6 |
-| 0 | 0.71 | 30.8 | 75.9 | 7.04 | 84.1 | 14.6 | 1 | 1.32 | -40 | -5.8 | 36.6 | 41.1 | 66.7 | 21.4 | 1 | +2.9 |
-| 0 | 1.20 | 180.2 | 55.2 | 7.25 | 106.8 | 10.6 | 1 | 3.04 | -14.6 | +0.1 | 21.0 | 36.7 | 72.5 | 22.3 | 1 | -2.2 |
-| 7 | 0.50 | 14.3 | 72.9 | 4.32 | 89.3 | 16.7 | 1 | 2.24 | -17.7 | -9.3 | 34.6 | 32.1 | 73.9 | 21.3 | 1 | +5.5 |
-| 7 | 0.71 | 30.8 | 76.6 | 8.21 | 102.5 | 12.5 | 1 | 3.64 | -13.5 | -5.8 | 34.7 | 41.3 | 67.0 | 21.4 | 1 | +2.8 |
-| 7 | 1.20 | 180.2 | 47.2 | 5.96 | 102.9 | 18.3 | 1 | 7.96 | -11.2 | -0.5 | 5.8 | 29.8 | 105.4 | 22.3 | 1 | -1.8 |
+| 0 | 0.50 | 14.3 | 72.7 | 4.15 | 69.9 | 14.8 | 1 | 0.81 | +43.1 | -9.3 | 37.6 | 40.4 | 70.7 | 20.3 | 1 | +5.2 |
+| 0 | 0.71 | 30.8 | 75.6 | 6.96 | 83.2 | 16.8 | 1 | 1.33 | -39.9 | -5.8 | 38.8 | 49.8 | 64.6 | 20.4 | 1 | +1.6 |
+| 0 | 1.20 | 180.2 | 59.4 | 7.41 | 107.4 | 14.9 | 1 | 3.06 | -14.5 | +0.2 | 27.7 | 42.7 | 67.6 | 21.5 | 1 | -3.7 |
+| 7 | 0.50 | 14.3 | 72.9 | 4.3 | 89.2 | 18.0 | 1 | 2.24 | -17.7 | -9.3 | 36.3 | 40.3 | 71.1 | 20.3 | 1 | +5.2 |
+| 7 | 0.71 | 30.8 | 76.3 | 8.13 | 102.3 | 13.9 | 1 | 3.64 | -13.5 | -5.8 | 37.1 | 50 | 64.9 | 20.3 | 1 | +1.6 |
+| 7 | 1.20 | 180.2 | 52.8 | 7.05 | 107.9 | 18.9 | 1 | 8.31 | -11.1 | +0.1 | 14.8 | 40.9 | 80.2 | 21.5 | 1 | -3.3 |
 
-### ss_hot (VDD 1.71 V, commit 86ff247)
-
-| code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.50 | 11.9 | 70.3 | 3.4 | 62.6 | 10.6 | 1 | 0.64 | +14 | -13.9 | 36.0 | 28.1 | 73.4 | 21.8 | 1 | +5.5 |
-| 0 | 0.71 | 28.3 | 74.7 | 5.38 | 81.8 | 13.7 | 1 | 1.14 | -62.8 | -6.4 | 36.5 | 34 | 68.0 | 21.9 | 1 | +2.5 |
-| 0 | 1.20 | 142.8 | 45.9 | 4.63 | 101.3 | 12.1 | 1 | 2.34 | -13.9 | -0.4 | 14.7 | 28.9 | 80.3 | 22.8 | 1 | -2.6 |
-| 7 | 0.50 | 11.9 | 70.6 | 3.49 | 86.4 | 14.6 | 1 | 1.75 | -18.5 | -13.9 | 34.7 | 28.1 | 73.8 | 21.8 | 1 | +5.4 |
-| 7 | 0.71 | 28.3 | 75.5 | 6.43 | 101.6 | 11.4 | 1 | 3.14 | -11.6 | -6.4 | 34.7 | 34.1 | 68.3 | 21.9 | 1 | +2.5 |
-| 7 | 1.20 | 142.8 | 42.4 | 3.86 | 97.9 | 19.4 | 1 | 5.97 | -9.52 | -1.6 | 3.9 | 20.2 | 118.3 | 22.8 | 1 | -2.4 |
-
-### ff_cold (VDD 1.89 V, commit 86ff247)
+### ss_hot (VDD 1.71 V, commit 978f052)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.50 | 18.4 | 72.8 | 5.12 | 76.4 | 18.3 | 1 | 1.00 | -1.52e+04 | -7.5 | 35.7 | 36.8 | 73.5 | 20.6 | 1 | +6.1 |
-| 0 | 0.71 | 36.9 | 76.1 | 9.46 | 86.8 | 15.4 | 1 | 1.53 | -36.1 | -5.9 | 36.4 | 50.6 | 65.3 | 20.7 | 1 | +3.5 |
-| 0 | 1.20 | 232.5 | 63.9 | 10.9 | 111.8 | 12.3 | 1 | 3.81 | -17 | -0.2 | 27.1 | 48.5 | 67.6 | 21.3 | 1 | -1.8 |
-| 7 | 0.50 | 18.4 | 72.9 | 5.31 | 91.2 | 18.9 | 1 | 2.75 | -19.7 | -7.6 | 33.7 | 36.5 | 74.1 | 20.6 | 1 | +6.1 |
-| 7 | 0.71 | 36.9 | 76.7 | 10.9 | 103.5 | 13.4 | 1 | 4.21 | -16.5 | -5.9 | 34.2 | 50.7 | 65.6 | 20.7 | 1 | +3.5 |
-| 7 | 1.20 | 232.5 | 52.4 | 9.63 | 110.3 | 18.1 | 1 | 10.19 | -13.9 | -0.5 | 9.5 | 44.3 | 89.4 | 21.3 | 1 | -1.5 |
+| 0 | 0.50 | 11.9 | 70.1 | 3.37 | 61.8 | 10.7 | 1 | 0.64 | +14.1 | -13.9 | 36.2 | 34.7 | 72.1 | 20.8 | 1 | +7.8 |
+| 0 | 0.71 | 28.3 | 74.4 | 5.31 | 80.9 | 16.4 | 1 | 1.15 | -62.6 | -6.3 | 38.3 | 40.9 | 65.5 | 21.0 | 1 | +1.4 |
+| 0 | 1.20 | 142.8 | 48.7 | 4.82 | 102.3 | 16.5 | 1 | 2.37 | -13.7 | -0.1 | 19.7 | 33.4 | 74.5 | 22.0 | 1 | -5.9 |
+| 7 | 0.50 | 11.9 | 70.5 | 3.46 | 86.2 | 15.9 | 1 | 1.76 | -18.4 | -13.9 | 35.2 | 34.7 | 72.4 | 20.8 | 1 | +7.8 |
+| 7 | 0.71 | 28.3 | 75.2 | 6.34 | 101.3 | 13.3 | 1 | 3.15 | -11.6 | -6.4 | 36.8 | 41.1 | 65.9 | 21.0 | 1 | +1.4 |
+| 7 | 1.20 | 142.8 | 44.7 | 4.17 | 100.7 | 22.1 | 1 | 6.34 | -9.42 | -0.5 | 8.7 | 29.1 | 97.5 | 22.0 | 1 | -4.9 |
 
-### ss_cold (VDD 1.71 V, commit 86ff247)
-
-| code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.50 | 10.5 | 73.8 | 2.44 | 76.8 | 17.5 | 1 | 0.83 | +38.9 | -5.4 | 35.7 | 21.9 | 77.9 | 22.6 | 1 | +4.4 |
-| 0 | 0.71 | 16.4 | 78.1 | 4.97 | 79.6 | 13.7 | 1 | 1.13 | -68.7 | -3.7 | 36.7 | 34.4 | 69.4 | 22.7 | 1 | +1.5 |
-| 0 | 1.20 | 130.9 | 64.9 | 77 | -44.2 | -2.4 | 3 | 3.52 | -11.1 | +0.1 | 23.8 | 24.4 | 75.7 | 25.1 | 1 | -3.8 |
-| 7 | 0.50 | 10.5 | 73.9 | 2.52 | 90.0 | 17.5 | 1 | 2.28 | -14.1 | -5.4 | 33.8 | 21.7 | 78.4 | 22.6 | 1 | +4.3 |
-| 7 | 0.71 | 16.4 | 78.7 | 5.92 | 95.4 | 12.3 | 1 | 3.10 | -11.7 | -3.7 | 35.1 | 34.3 | 69.7 | 22.7 | 1 | +1.5 |
-| 7 | 1.20 | 130.9 | 54.2 | 2.98 | 93.5 | 9.3 | 1 | 9.38 | -8.88 | -0.1 | 6.3 | 20.8 | 105.4 | 25.0 | 1 | -2.8 |
-
-### ff_hot (VDD 1.89 V, commit 86ff247)
+### ff_cold (VDD 1.89 V, commit 978f052)
 
 | code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 0.50 | 22.3 | 57.5 | 4.14 | 74.2 | 16.3 | 1 | 0.81 | +53.7 | -37.4 | 33.9 | 41.9 | 70.8 | 20.0 | 1 | +10.3 |
-| 0 | 0.71 | 61.5 | 67.3 | 9.58 | 86.4 | 14.0 | 1 | 1.41 | -42.9 | -7.7 | 34.5 | 50.3 | 64.8 | 20.1 | 1 | +4.4 |
-| 0 | 1.20 | 233.0 | 46.1 | 9.52 | 101.9 | 14.4 | 1 | 2.35 | -21.8 | -0.9 | 17.5 | 50.6 | 72.7 | 20.3 | 1 | -1.1 |
-| 7 | 0.50 | 22.3 | 57.9 | 4.43 | 88.7 | 18.5 | 1 | 2.22 | -22.8 | -37.6 | 32.6 | 41.9 | 71.3 | 20.0 | 1 | +10.1 |
-| 7 | 0.71 | 61.5 | 67.6 | 11.7 | 103.8 | 12.0 | 1 | 3.88 | -16.9 | -7.8 | 32.3 | 50.3 | 65.3 | 20.1 | 1 | +4.4 |
-| 7 | 1.20 | 233.0 | 42.4 | 7.81 | 101.5 | 20.1 | 1 | 6.03 | -15 | -2.5 | 6.4 | 39.8 | 102.4 | 20.2 | 1 | -1.5 |
+| 0 | 0.50 | 18.4 | 72.9 | 5.1 | 75.9 | 19.0 | 1 | 1.00 | -8.56e+03 | -7.5 | 37.5 | 46.1 | 69.9 | 19.6 | 1 | +5.3 |
+| 0 | 0.71 | 36.9 | 75.8 | 9.38 | 86.0 | 16.9 | 1 | 1.53 | -36.1 | -5.9 | 38.7 | 61.6 | 63.9 | 19.6 | 1 | +2.1 |
+| 0 | 1.20 | 232.5 | 67.6 | 10.9 | 111.7 | 15.0 | 1 | 3.82 | -17 | -0.2 | 32.7 | 56.5 | 65.8 | 20.5 | 1 | -2.8 |
+| 7 | 0.50 | 18.4 | 72.9 | 5.3 | 91.0 | 19.9 | 1 | 2.75 | -19.7 | -7.6 | 35.8 | 45.9 | 70.4 | 19.6 | 1 | +5.3 |
+| 7 | 0.71 | 36.9 | 76.4 | 10.9 | 103.2 | 14.5 | 1 | 4.21 | -16.4 | -5.9 | 36.9 | 61.7 | 64.3 | 19.6 | 1 | +2.1 |
+| 7 | 1.20 | 232.5 | 61.4 | 11.5 | 115.8 | 16.8 | 1 | 10.44 | -13.9 | -0.3 | 21.7 | 55.9 | 71.2 | 20.5 | 1 | -2.6 |
+
+### ss_cold (VDD 1.71 V, commit 978f052)
+
+| code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.50 | 10.5 | 73.8 | 2.43 | 76.4 | 18.2 | 1 | 0.83 | +39 | -5.4 | 38.0 | 29.2 | 72.6 | 21.6 | 1 | +3.7 |
+| 0 | 0.71 | 16.4 | 78.1 | 4.91 | 79.1 | 16.9 | 1 | 1.13 | -68.3 | -3.7 | 39.2 | 43 | 66.2 | 21.6 | 1 | +0.5 |
+| 0 | 1.20 | 130.9 | 68.5 | 3.8 | 103.1 | 8.8 | 1 | 3.54 | -11.1 | +0.1 | 30.2 | 31.1 | 66.4 | 24.7 | 1 | -5.3 |
+| 7 | 0.50 | 10.5 | 73.9 | 2.52 | 89.9 | 19.1 | 1 | 2.28 | -14.1 | -5.4 | 36.3 | 29.1 | 73.0 | 21.6 | 1 | +3.7 |
+| 7 | 0.71 | 16.4 | 78.7 | 5.83 | 95.4 | 15.0 | 1 | 3.11 | -11.7 | -3.7 | 37.9 | 43 | 66.5 | 21.6 | 1 | +0.5 |
+| 7 | 1.20 | 130.9 | 62.6 | 3.46 | 100.5 | 12.2 | 1 | 9.65 | -8.85 | +0.1 | 18.9 | 30.7 | 73.4 | 24.7 | 1 | -4.9 |
+
+### ff_hot (VDD 1.89 V, commit 978f052)
+
+| code | VCTRL (V) | I_ref (uA) | amp DC | amp UGF | amp PM | amp GM | n | gm2 Rz | zero (MHz) | VREP off. | dum DC | dum UGF | dum PM | dum GM | n | VDUM off. |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 0.50 | 22.3 | 57.3 | 4.12 | 73.4 | 16.6 | 1 | 0.81 | +53.9 | -37.4 | 33.7 | 51.4 | 74.6 | 19.0 | 1 | +31.1 |
+| 0 | 0.71 | 61.5 | 67.1 | 9.47 | 85.2 | 15.9 | 1 | 1.41 | -42.9 | -7.7 | 35.7 | 58.4 | 65.1 | 19.3 | 1 | +5.0 |
+| 0 | 1.20 | 233.0 | 49.1 | 10.1 | 102.4 | 16.2 | 1 | 2.38 | -21.6 | -0.5 | 22.7 | 57.6 | 69.4 | 19.6 | 1 | -3.4 |
+| 7 | 0.50 | 22.3 | 57.6 | 4.42 | 88.4 | 19.5 | 1 | 2.22 | -22.8 | -37.5 | 32.7 | 51.5 | 75.0 | 19.0 | 1 | +31.0 |
+| 7 | 0.71 | 61.5 | 67.4 | 11.6 | 103.3 | 13.2 | 1 | 3.88 | -16.9 | -7.7 | 34.0 | 58.4 | 65.6 | 19.3 | 1 | +5.0 |
+| 7 | 1.20 | 233.0 | 44.7 | 8.71 | 104.3 | 20.1 | 1 | 6.37 | -14.9 | -1.1 | 11.6 | 52.5 | 87.3 | 19.6 | 1 | -3.1 |

@@ -33,7 +33,7 @@ code 7, against 0.39 mS (2.5 kOhm) at tt, code 0 (NB at 0.93 V). With NB's gate 
 that resistance puts a pole inside the compensated stage, and with XCC, XRZ and the stage it
 makes the complex pair whose peak crosses 0 dB near 50 MHz.
 
-## Fix (not applied here: odtap_cp's netlist is not this bench's; the block's designer decides)
+## Fix
 Two changes tried in scratch copies of the bench's deck at ss_cold, code 0:
 - the COMP gate four times wider (XMCXN and XMCXP w = 16): one crossing, phase margin 103.8 /
   103.0 degrees and gain margin 12.1 / 9.5 dB at 1.10 / 1.20 V;
@@ -41,6 +41,13 @@ Two changes tried in scratch copies of the bench's deck at ss_cold, code 0:
   103.4 / 102.0 degrees, gain margin 18.0 / 18.8 dB.
 Either needs the fallback's parking looked at again (X is held at NF there; with XRZ on NB, XCC
 would hang on NB in the fallback) and `make pump-ac` run again at every corner.
+
+Taken: the COMP gate at w = 16 (978f052), which leaves the parking as it was (X and NB are cut
+apart at COMP = 0 as before; only the gate's resistance and its own capacitance changed). `make
+pump-ac PUMP_AC_RUN=/work/runs/s32/pumpac2` at 978f052 (docs/pump_ac.md): one crossing at every
+point, least phase margin 61.8 degrees (ss_hot, code 0, 0.50 V), least gain margin 8.8 dB (ss_cold,
+code 0, 1.20 V; 12.2 dB at code 7 there). The bench still reads only 0.50 / 0.71 / 1.20 V; the
+points between 1.10 and 1.20 V at ss_cold were not swept again on this netlist.
 
 ## Also seen (not failures)
 - The compensation's zero lies in the right half-plane at code 0, VCTRL_LO at tt, ss_hot, ss_cold
