@@ -102,22 +102,35 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *                          how well the pump holds its currents to its reference
 *   q0_comp_fc             net charge into VCTRL per reference cycle in steady state (mean of
 *                          the COMP = 1 run's cycles 3-4), PFD-driven, VCTRL held at VCTRL_LOCK
-*   spe_comp_dyn_ps        -Q0 / Iup: the static phase error the pump gives with its switching
-*                          (charge injection, charge sharing, UP/DN timing) included
+*   spe_comp_dyn_ps        input_skew_ps - Q0 / Iup: the phase error at the detector's inputs
+*                          at which the detector driving the pump delivers no net charge, with
+*                          the switching (charge injection, charge sharing, UP/DN timing)
+*                          included. The net charge follows the inputs' skew e as
+*                          Q = Iup (e - spe), so spe = e - Q0 / Iup at the skew e the run applied
+*                          (first order in e, which is 0 at the nominal devices and a few ps in
+*                          a mismatch sample)
+*   input_skew_ps          t(FB) - t(REF) at the detector's pins (rising, VDD/2), mean of the
+*                          COMP = 1 run's cycles 3-4: the skew that the stimulus's two kit buffers
+*                          apply (0 at the nominal devices, their mismatch in a sample). The
+*                          buffers stand for the taps P0 and P8 and are not part of the design;
+*                          their skew is a phase error the bench applies, not one the detector
+*                          and pump make, so it is measured and taken out rather than counted;
+*                          input_skew_fallback_ps the COMP = 0 run's (the same devices)
 *   q0_fallback_fc, spe_fallback_dyn_ps  the same from the COMP = 0 run's cycles 3-4, over the
-*                          COMP = 0 Iup at VCTRL_LOCK
+*                          COMP = 0 Iup at VCTRL_LOCK, with that run's input_skew_fallback_ps
 *   steady_step_comp_ps, steady_step_fallback_ps  (Q(4) - Q(3)) / Iup of each run: the steady
 *                          check's figure (at most 0.1 ps + 1 % of the run's |Q0| / Iup, or the
 *                          bench fails)
 *   The split of spe_comp_dyn_ps (COMP = 1 run, cycles 3-4; each term in ps, positive when it
 *   makes FB lag as spe_comp_dyn_ps does):
 *   spe_term_det_ps        the detector's widths: tdn - tup at UP and DN (the pump's inputs, at
-*                          VDD/2)
+*                          VDD/2) plus input_skew_ps (the widths at coincident inputs, to first
+*                          order: a skew e at the inputs shortens DN against UP by e)
 *   spe_term_steer_ps      the steering drivers' timing: the time the sink current spends in the
 *                          main NMOS switch (GDM over GDD: the crossings of GDM - GDD at 0 V, the
 *                          instants the pair's current changes branch) less the time the source
 *                          current spends in the main PMOS switch (GUM under GUD: GUD - GUM over
-*                          0 V), less spe_term_det_ps
+*                          0 V), less tdn - tup
 *   spe_term_cur_ps        the currents: spe_comp_ps, t_rst x (Idn - Iup) / Iup
 *   spe_term_rest_ps       spe_comp_dyn_ps less the three: the switches' own charge (injection,
 *                          feed-through), the charge that the follower's offset shares through MA
@@ -341,14 +354,15 @@ alter VCD1 dc = $&vlock
 option noopiter=0
 * -- end
 * COMP = 1 from t = 0 (the operating point is the compensated pump's); only what is written is
-* kept: the held VCTRL's current, UP and DN at the pump's inputs, the four switches' gates
+* kept: the held VCTRL's current, REF and FB at the detector's inputs, UP and DN at the pump's
+* inputs, the four switches' gates
 * (GUM, GUD: the main and dummy PMOS's, GUM low while UP is on; GDM, GDD: the main and dummy
 * NMOS's, GDM high while DN is on) and VDUM
 alter @VCOMPD[pwl] = [ 0 $&vddc 1 $&vddc ]
-save vcd1#branch up1 dn1 xd1.gum xd1.gud xd1.gdm xd1.gdd xd1.vdum
+save vcd1#branch ref1 fb1 up1 dn1 xd1.gum xd1.gud xd1.gdm xd1.gdd xd1.vdum
 tran 2p $&tstop1 0 6.25p
 let q1 = i(VCD1)
-wrdata dyn1.txt q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)
+wrdata dyn1.txt q1 v(ref1) v(fb1) v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)
 echo $&mcsample > dyn_mode.txt
 * ---- dynamic run, COMP = 0
 * -- one deck only: the COMP = 1 run's vectors go
@@ -356,10 +370,10 @@ destroy all
 * -- end
 * COMP = 0 from t = 0 (the fallback's operating point: NB mirrored, the replica parked)
 alter @VCOMPD[pwl] = [ 0 0 1 0 ]
-save vcd1#branch up1 dn1 xd1.vdum
+save vcd1#branch ref1 fb1 up1 dn1 xd1.vdum
 tran 2p $&tstop0 0 6.25p
 let q1 = i(VCD1)
-wrdata dyn0.txt q1 v(up1) v(dn1) v(xd1.vdum)
+wrdata dyn0.txt q1 v(ref1) v(fb1) v(up1) v(dn1) v(xd1.vdum)
 echo $&mcsample > dyn_mode.txt
 .endc
 .end

@@ -9,9 +9,11 @@ static sweeps' and the dynamic run's. It reads:
                                   mismatch sample only st_c1_k4_* and st_c0_k4_*, one point each
                                   (VCTRL_LOCK)
   dyn1.txt                        the PFD-driven copy's run with COMP = 1 from the start:
-                                  i(VCD1) (q1), UP, DN, the four switches' gates GUM, GUD, GDM,
+                                  i(VCD1) (q1), REF and FB at the detector's pins, UP, DN, the
+                                  four switches' gates GUM, GUD, GDM,
                                   GDD and VDUM (in the dynamic deck's folder)
-  dyn0.txt                        its run with COMP = 0 from the start: q1, UP, DN and VDUM (in
+  dyn0.txt                        its run with COMP = 0 from the start: q1, REF, FB, UP, DN and
+                                  VDUM (in
                                   the COMP = 0 deck's folder; the same folder for the one deck)
   dyn_mode.txt                    the kit's MC_MM_SWITCH (each dynamic deck writes its own):
                                   1 in a mismatch sample, whose static part holds only the four
@@ -27,7 +29,8 @@ cycles from odtap.blocks.COMP1_CYCLES, which the model bench's reset-time deck s
 
 Sign conventions: i(VCS) is the current from the pump into the held VCTRL node (positive while
 the pump sources). Iup = i(VCS) with UP on, Idn = -i(VCS) with DN on. Positive static phase
-error means the feedback edge lags: t_rst * (Idn - Iup) / Iup, and -Q0 / Iup for the dynamic one.
+error means the feedback edge lags: t_rst * (Idn - Iup) / Iup, and e - Q0 / Iup for the dynamic one,
+e the skew t(FB) - t(REF) that the run applied at the detector's pins (0 at the nominal devices).
 """
 from __future__ import annotations
 
@@ -213,10 +216,15 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
                               T_REF, STEADY1, "GUD - GUM")
     gd = pump.widths_by_cycle(t, ms.column(d, "v(xd1.gdm)") - ms.column(d, "v(xd1.gdd)"), 0.0,
                               T_REF, STEADY1, "GDM - GDD")
-    det = float(np.mean(wd - wu))
-    steer = float(np.mean(gd - gu)) - det
+    # the stimulus's own skew at the detector's pins (its two kit buffers' mismatch in a sample):
+    # Q = Iup (e - spe), so the zero-charge error is the applied skew less Q0 / Iup
+    skew1 = pump.input_skew(t, ms.column(d, "v(ref1)"), ms.column(d, "v(fb1)"), lvl, T_REF, STEADY1,
+                            "the COMP = 1 run")
+    widths = float(np.mean(wd - wu))
+    det = widths + skew1
+    steer = float(np.mean(gd - gu)) - widths
     cur = t_rst * (idn1 - iup1) / iup1
-    spe1 = -q0c / iup1
+    spe1 = skew1 - q0c / iup1
     terms = pump.spe_terms(spe1, det, steer, cur)
     a, b = STEADY1[0] * T_REF, STEADY1[1] * T_REF
     m = (t >= a) & (t <= b)
@@ -227,6 +235,8 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
         one_pulse_a_cycle(t0, ms.column(d0, name), lvl, STEADY0, T_REF, f"{name} (COMP = 0)")
     q0 = pump.cycle_charges(t0, ms.column(d0, "q1"), T_REF, STEADY0)
     q0f, step0 = pump.steady_charge(q0, iup0, STEADY_TOL_PS, "the COMP = 0 run", STEADY_TOL_REL)
+    skew0 = pump.input_skew(t0, ms.column(d0, "v(ref1)"), ms.column(d0, "v(fb1)"), lvl, T_REF, STEADY0,
+                            "the COMP = 0 run")
     a, b = STEADY0[0] * T_REF, STEADY0[1] * T_REF
     m = (t0 >= a) & (t0 <= b)
     vd0 = np.trapezoid(ms.column(d0, "v(xd1.vdum)")[m], t0[m]) / (t0[m][-1] - t0[m][0]) - VCTRL_LOCK
@@ -237,7 +247,9 @@ def dynamic_figures(dynamic: Path, dynamic0: Path, vdd: float, iup1: float, idn1
         "q0_comp_fc": q0c * 1e15,
         "spe_comp_dyn_ps": spe1 * 1e12,
         "q0_fallback_fc": q0f * 1e15,
-        "spe_fallback_dyn_ps": -q0f / iup0 * 1e12,
+        "spe_fallback_dyn_ps": (skew0 - q0f / iup0) * 1e12,
+        "input_skew_ps": skew1 * 1e12,
+        "input_skew_fallback_ps": skew0 * 1e12,
         "steady_step_comp_ps": step1 * 1e12,
         "steady_step_fallback_ps": step0 * 1e12,
         "spe_term_det_ps": terms["det"] * 1e12,

@@ -228,6 +228,26 @@ def widths_by_cycle(t: np.ndarray, x: np.ndarray, level: float, period: float,
     return np.asarray(out)
 
 
+def input_skew(t: np.ndarray, ref: np.ndarray, fb: np.ndarray, level: float, period: float,
+               cycles: tuple[int, int], what: str) -> float:
+    """The mean over cycles[0] .. cycles[1] - 1 of t(FB's rise) - t(REF's rise) at `level`, each
+    cycle holding exactly one rise of each (else MeasureError): the phase error that the stimulus
+    itself applies at the detector's inputs (positive when FB lags)."""
+    r = ms.crossings(t, ref, level, "rise")
+    f = ms.crossings(t, fb, level, "rise")
+    out = []
+    for k in range(*cycles):
+        a, b = k * period, (k + 1) * period
+        rk, fk = r[(r >= a) & (r < b)], f[(f >= a) & (f < b)]
+        if rk.size != 1 or fk.size != 1:
+            raise ms.MeasureError(f"{what}: {rk.size} REF and {fk.size} FB rises in cycle {k}, "
+                                  "one of each expected")
+        out.append(fk[0] - rk[0])
+    if not out:
+        raise ms.MeasureError(f"{what}: no cycles")
+    return float(np.mean(out))
+
+
 def spe_terms(spe_dyn: float, det: float, steer: float, cur: float) -> dict[str, float]:
     """The dynamic error's split (s): the detector's widths (det), the steering's timing at the
     switches' gates less det (steer), the currents (cur) and the rest, spe_dyn less the three, so

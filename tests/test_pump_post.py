@@ -13,6 +13,8 @@ pp = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pp)
 MeasureError = pp.ms.MeasureError
 from odtap.measure import pulse_widths  # noqa: E402  (the pump bench's, shared with the model bench)
+from odtap import measure as ms  # noqa: E402
+from odtap import pump  # noqa: E402
 
 
 @pytest.mark.parametrize("vals,worst", [([0.1, -0.3, 0.2], -0.3), ([0.2, -0.3, 0.1], -0.3),
@@ -158,9 +160,10 @@ def pulse_wave(t, starts, width, tr=20e-12):
 
 
 def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, period=5e-9, dt=1e-12,
-            gdd=None):
-    """A PFD-driven run's table (time, q1, UP, DN, GUM, GUD, GDM, GDD, VDUM) of ncyc cycles: in
-    each cycle k, UP and DN rise 1 ns after the cycle's start (widths tup, tdn), GUM falls and
+            gdd=None, skew=0.0):
+    """A PFD-driven run's table (time, q1, UP, DN, GUM, GUD, GDM, GDD, VDUM, REF, FB) of ncyc
+    cycles: in each cycle k, REF rises 0.8 ns and FB 0.8 ns + skew after the cycle's start (both
+    high for 2.5 ns), UP and DN rise 1 ns after the cycle's start (widths tup, tdn), GUM falls and
     GDM rises 1.1 ns after it (low for gum, high for gdm; default tup + 15 ps, tdn + 15 ps), GUD
     is GUM's complement, GDD falls with GDM's rise and stays low for gdd (default gdm), VDUM sits
     vdum over VCTRL_LOCK, and q1 carries the charge q[k] in a 100 ps square from 2 ns on."""
@@ -181,23 +184,25 @@ def dyn_run(ncyc, q, tup=200e-12, tdn=200e-12, gum=None, gdm=None, vdum=0.0, per
         # the square's ends at dt resolution: scaled so that the cycle's charge is q[k] exactly
         w = (t >= k * period) & (t <= (k + 1) * period)
         i[m] *= q[k] / np.trapezoid(i[w], t[w])
-    return t, i, up, dn, g_um, 1.8 - g_um, g_dm, g_dd, np.full_like(t, pp.VCTRL_LOCK + vdum)
+    ref = 1.8 * pulse_wave(t, k0 + 0.8e-9, 2.5e-9)
+    fb = 1.8 * pulse_wave(t, k0 + 0.8e-9 + skew, 2.5e-9)
+    return t, i, up, dn, g_um, 1.8 - g_um, g_dm, g_dd, np.full_like(t, pp.VCTRL_LOCK + vdum), ref, fb
 
 
 def write_dyn(folder, name, run, comp1=True):
-    t, i, up, dn, gum, gud, gdm, gdd, vdum = run
+    t, i, up, dn, gum, gud, gdm, gdd, vdum, ref, fb = run
     if comp1:
-        head = " time q1 v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)"
-        cols = (t, i, up, dn, gum, gud, gdm, gdd, vdum)
+        head = " time q1 v(ref1) v(fb1) v(up1) v(dn1) v(xd1.gum) v(xd1.gud) v(xd1.gdm) v(xd1.gdd) v(xd1.vdum)"
+        cols = (t, i, ref, fb, up, dn, gum, gud, gdm, gdd, vdum)
     else:
-        head = " time q1 v(up1) v(dn1) v(xd1.vdum)"
-        cols = (t, i, up, dn, vdum)
+        head = " time q1 v(ref1) v(fb1) v(up1) v(dn1) v(xd1.vdum)"
+        cols = (t, i, ref, fb, up, dn, vdum)
     rows = [head] + [" " + " ".join(f"{c[j]:.9e}" for c in cols) for j in range(t.size)]
     (folder / name).write_text("\n".join(rows) + "\n")
 
 
 def write_sample(folder, iup, idn, iup0, idn0, width, ncyc=None, q1=-0.2e-15, q0=-0.1e-15,
-                 tdn=None, vdum=1e-3, mode="1"):
+                 tdn=None, vdum=1e-3, mode="1", skew=0.0):
     """A sample's tables in one folder: the four code 4 points, the COMP = 1 run (UP and DN
     `width` wide unless tdn is given; charge q1 a cycle, or q1[k] when q1 is a list) and the
     COMP = 0 run (q0), each of ncyc cycles (default: the runs' STEADY stops)."""
@@ -207,8 +212,9 @@ def write_sample(folder, iup, idn, iup0, idn0, width, ncyc=None, q1=-0.2e-15, q0
     n0 = pp.STEADY0[1] if ncyc is None else ncyc
     qa = list(q1) if np.ndim(q1) else [q1] * n1
     qb = list(q0) if np.ndim(q0) else [q0] * n0
-    write_dyn(folder, "dyn1.txt", dyn_run(n1, qa, tup=width, tdn=width if tdn is None else tdn, vdum=vdum))
-    write_dyn(folder, "dyn0.txt", dyn_run(n0, qb, tup=width, tdn=width, vdum=2 * vdum), comp1=False)
+    write_dyn(folder, "dyn1.txt", dyn_run(n1, qa, tup=width, tdn=width if tdn is None else tdn, vdum=vdum,
+                                          skew=skew))
+    write_dyn(folder, "dyn0.txt", dyn_run(n0, qb, tup=width, tdn=width, vdum=2 * vdum, skew=skew), comp1=False)
     (folder / "dyn_mode.txt").write_text(mode + "\n")
 
 
@@ -288,3 +294,36 @@ def test_main_sample_not_steady_fails(tmp_path, monkeypatch, which):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(MeasureError, match="not steady"):
         pp.main()
+
+
+def test_main_sample_input_skew_taken_out(tmp_path, monkeypatch, capsys):
+    # the same charges as the known-answer sample, with FB 7 ps late at the detector's pins (the
+    # stimulus's own skew): the zero-charge error is the skew less Q0 / Iup, 10 + 7 and 5 + 7 ps;
+    # the detector's term carries the skew and the rest does not move
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    base, late = tmp_path / "base", tmp_path / "late"
+    outs = []
+    for folder, skew in ((base, 0.0), (late, 7e-12)):
+        folder.mkdir()
+        write_sample(folder, 20e-6, 20.4e-6, 20e-6, 19e-6, 200e-12, skew=skew)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        assert pp.main() == 0
+        outs.append(figures_of(capsys))
+    a, b = outs
+    assert a["input_skew_ps"] == pytest.approx(0, abs=0.01)
+    assert b["input_skew_ps"] == pytest.approx(7, abs=0.01)
+    assert b["input_skew_fallback_ps"] == pytest.approx(7, abs=0.01)
+    assert b["spe_comp_dyn_ps"] == pytest.approx(17, rel=0.01)
+    assert b["spe_fallback_dyn_ps"] == pytest.approx(12, rel=0.01)
+    assert b["spe_term_det_ps"] - a["spe_term_det_ps"] == pytest.approx(7, abs=0.01)
+    assert b["spe_term_rest_ps"] == pytest.approx(a["spe_term_rest_ps"], abs=0.01)
+    assert b["spe_term_steer_ps"] == pytest.approx(a["spe_term_steer_ps"], abs=0.01)
+
+
+def test_input_skew_needs_one_rise_of_each_a_cycle():
+    t, i, up, dn, gum, gud, gdm, gdd, vdum, ref, fb = dyn_run(5, [0.0] * 5, skew=-4e-12)
+    assert pump.input_skew(t, ref, fb, 0.9, 5e-9, (3, 5), "x") == pytest.approx(-4e-12, abs=1e-14)
+    fb_missing = fb.copy()
+    fb_missing[(t > 15e-9) & (t < 20e-9)] = 0.0                 # no FB rise in cycle 3
+    with pytest.raises(ms.MeasureError):
+        pump.input_skew(t, ref, fb_missing, 0.9, 5e-9, (3, 5), "x")
