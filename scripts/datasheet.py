@@ -348,10 +348,14 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
         L.append(f"| {label}, fallback | {src} | " + " | ".join(corner_figures(od, fb)) + " |")
     L.append("| closed loop, compensated (spe_ps) | schematic | "
              + " | ".join(corner_figures(od, "static_phase_error")) + " |")
-    for name in ("pump_spe_compensated_mc", "pump_spe_fallback_mc"):
+    for name, what in (("pump_spe_compensated_mc", "static, compensated"),
+                       ("pump_spe_fallback_mc", "static, fallback"),
+                       ("static_phase_error_mismatch", "detector driving the pump, compensated"),
+                       ("static_phase_error_mismatch_fallback", "detector driving the pump, fallback")):
         got = od["values"].get(name, {})
         txt = "; ".join(f"{w}: {results.show(v)}" for w, v in got.items()) or "not run"
-        L.append(f"| {name} (20 samples, mean -+ 3 sigma) | schematic | {txt} |" + " |" * (len(CORNERS) - 1))
+        L.append(f"| {name} ({what}; 20 samples, mean -+ 3 sigma) | schematic | {txt} |"
+                 + " |" * (len(CORNERS) - 1))
     named, table = generated_record("fallback_loop.md")
     L += ["", "The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of "
           "`signoff run`: no row reads them" + (f"; {named}" if named else "") + "):", ""] + table

@@ -213,7 +213,8 @@ logic bench reads), `make results` (the table above, from the last `make check`)
 build/layout/odtap_vcdl.gds, never committed), `make layout-plot` (docs/layout_vcdl.png from it),
 `make flow` (the logic through the stock OpenROAD flow into build/flow; The logic's flow, below),
 `make flow-plot` (docs/layout_ctrl.png from build/flow's GDS); `make loop-fallback`, `make
-fallback-table` and `make pump-mismatch-plot` (section "Fallback against compensated"); `make
+fallback-table` and `make pump-mismatch-plot` (section "Fallback against compensated"); `make pump-ac` (docs/pump_ac.md: odtap_cp's compensation and follower loops' margins at every
+corner; section "Static phase error over mismatch"), `make
 power-blocks` (docs/power_blocks.md, section "Power by block"), `make jitter-plot`
 (docs/phase_noise_tt.png from a run of the jitter bench at tt) and `make datasheet`
 (docs/datasheet.md from the last `make check`).
@@ -363,6 +364,62 @@ thresholds (the model bench's, tests/cases/blocks_<corner>.json). The compensate
 about 0.1 ps over the window; the fallback's error grows towards the window's top, where its sink
 keeps its current while the source units leave saturation (notes/cp-fallback-high-current.md). The
 model writes no figure per VCTRL (only its lock-point figures above) and is not drawn.
+
+## Static phase error over mismatch
+
+The specification's static phase error is untrimmed: it holds over the blocks' mismatch. The row
+static_phase_error_mismatch reads pump.spe_comp_dyn_ps over 20 mismatch samples at tt and ss_hot
+(mean +- 3 sigma within +-30 ps): the phase error at the detector's inputs at which odtap_pfd
+driving odtap_cp (benches/pump.sp's PFD-driven copy, code 4, VCTRL held at 0.71 V with
+odtap_cloop on it) delivers no net charge a reference cycle, with every device of both blocks
+drawn once. Each sample runs the PFD-driven copy twice, 5 cycles with COMP = 1 and 5 with
+COMP = 0, each from its own mode's operating point, and the post script fails a run whose last two
+cycles' charges differ by more than 0.1 ps of Iup plus 1 % of its own figure. The two kit buffers
+that drive REF and FB stand for the taps P0 and P8 and are not part of the design: their own skew
+at the detector's pins (input_skew_ps, 5.0 ps sigma at tt) is measured in each run and taken out
+(the net charge follows the inputs' skew e as Q = Iup (e - spe)). Each sample also prints the
+error's split: the detector's widths (spe_term_det_ps), the steering drivers' timing at the
+switches' gates (spe_term_steer_ps), the currents (spe_term_cur_ps, the static t_rst (Idn - Iup) /
+Iup) and the rest, the switching's charge (spe_term_rest_ps), beside the follower's offset
+(vdum_offset_mv); benches/pump.sp's header defines each and records the planted checks that move
+them.
+
+`signoff sim signoff/odtap.toml pump --corner C --samples 20 -j 4 --out /work/runs/s32/pumpsk_C` at
+70a6b99 (schematic blocks, the drawn line extracted; seeds 1 to 20), ps, mean / sigma / mean -+ 3
+sigma:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| spe_comp_dyn_ps (the row, +-30) | +3.01 / 5.50 / -13.49 .. +19.51 | +5.79 / 7.14 / -15.63 .. +27.20 |
+| spe_fallback_dyn_ps (COMP = 0, printed) | +3.24 / 6.27 / -15.58 .. +22.06 | +5.96 / 7.73 / -17.21 .. +29.14 |
+| spe_term_det_ps | +0.65 / 3.21 | +0.99 / 4.75 |
+| spe_term_steer_ps | -0.23 / 1.76 | -0.60 / 2.50 |
+| spe_term_cur_ps | -0.01 / 1.41 | -0.07 / 1.65 |
+| spe_term_rest_ps | +2.60 / 4.93 | +5.46 / 5.95 |
+| vdum_offset_mv | +1.54 / 1.09 | +1.38 / 1.11 |
+| input_skew_ps (taken out) | +0.31 / 4.99 | +0.42 / 7.49 |
+
+The row is met at both corners; its stretch (+-15 ps) is not, and the compensated pump does not
+beat the fallback by much under mismatch (5.50 against 6.27 ps sigma at tt): the compensation
+removes the current mismatch, and the switching's charge, which it cannot see, is the larger part
+of both modes (signoff/pending: spe_mismatch.stretch_fallback, cp.compensation_under_mismatch).
+The nominal figure, the mean's largest part, is +3.47 / +5.66 ps at tt / ss_hot (spe_term_rest_ps
++3.19 / +5.66). What the design took to get here:
+- every instance with m > 1 carries mult = m, since the kit draws mismatch by 1 / sqrt(l w mult)
+  (notes/mult-for-multi-unit-devices.md);
+- odtap_pfd's output chain three times wider, its slave and reset gate widened: its UP/DN width
+  difference at equal inputs from 6.37 to 3.59 ps sigma at tt (20 samples from one kit buffer),
+  the two tap-load inverters 2.99 ps of it (notes/pfd-width-mismatch.md; signoff/pending:
+  pfd.width_match);
+- odtap_cp's PMOS steering switches at w = 8, its follower at 40 uA a half with l = 4 loads: the
+  pump's own share from 6.30 to 4.47 ps sigma at tt in scratch decks with ideal references
+  (notes/cp-mismatch-steering-charge.md);
+- odtap_cp's COMP gate at w = 16, which `make pump-ac` (benches/pump_ac.sp, docs/pump_ac.md: the
+  compensation loop and the follower broken at one node, codes 0 and 7, VCTRL 0.50 / 0.71 / 1.20 V,
+  five corners) found unstable at w = 4 at ss_cold, code 0, 1.20 V; now the least phase margin is
+  61.8 degrees and the least gain margin 8.8 dB (notes/cp-compensation-comp-gate-pole.md).
+A sample costs 97 to 124 s of CPU (the two runs and the four static points), the nominal run 122
+to 127 s, against about 58 and 224 s before.
 
 ## Random jitter (estimate)
 
