@@ -628,7 +628,9 @@ schematic, the extracted layout or an estimate.
   before its floor current of e62d188, not made again). The logic launches pfd_en on REF's rising
   edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
   window, and the windows at ss_hot, ss_cold and ff_hot are not measured. The routed logic meets it at both libraries
-  (The logic's flow, below).
+  (The logic's flow, below). The detector sized for matching arms its flip-flops 17 to 19 ps later
+  after EN rises and takes REF 2 to 4 ps sooner, which moves both ends of the window about 20 ps
+  earlier (23 ps at ss_hot; scratch decks, odtap_pfd's header); the SDC's window was not changed.
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
   VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
