@@ -173,6 +173,25 @@ odtap pump bench: odtap_cp with odtap_bias into odtap_cloop, compensated against
 *   budget of 30 minutes and 200 core-minutes", section "The pump bench as two decks (a command
 *   bench)", has the earlier runs; its section "The pump and mismatch benches' cost" has the
 *   earlier levers.
+* Results on the present design (odtap_pfd sized for matching, odtap_cp's switches and follower
+*   of 12d74d7 and its COMP gate of 978f052, the input skew taken out: the code of 70a6b99),
+*   `signoff sim signoff/odtap.toml pump --corner C --samples 20 -j 4 --out
+*   /work/runs/s32/pumpsk_C`, seeds 1-20, mean / sigma / mean - 3 sigma .. mean + 3 sigma, ps:
+*                          tt                                ss_hot
+*     spe_comp_dyn_ps      +3.01 / 5.50 / -13.49 .. +19.51   +5.79 / 7.14 / -15.63 .. +27.20
+*     spe_fallback_dyn_ps  +3.24 / 6.27 / -15.58 .. +22.06   +5.96 / 7.73 / -17.21 .. +29.14
+*     spe_term_det_ps      +0.65 / 3.21                      +0.99 / 4.75
+*     spe_term_steer_ps    -0.23 / 1.76                      -0.60 / 2.50
+*     spe_term_cur_ps      -0.01 / 1.41                      -0.07 / 1.65
+*     spe_term_rest_ps     +2.60 / 4.93                      +5.46 / 5.95
+*     vdum_offset_mv       +1.54 / 1.09                      +1.38 / 1.11
+*     input_skew_ps        +0.31 / 4.99                      +0.42 / 7.49 (the buffers' own)
+*   nominal: spe_comp_dyn_ps 3.473 / 5.659, spe_fallback_dyn_ps 3.963 / 6.150, t_rst_ps 214.69 /
+*   279.03, spe_term_rest_ps 3.188 / 5.659, vdum_offset_mv 1.598 / 1.441, input_skew_ps 0 / 0.
+*   CPU: a sample 97 to 124 s (112 on average) at tt, 99 to 117 s at ss_hot; the nominal run
+*   127 / 122 s (three decks and the cut's check decks), 8 cores shared with one other run.
+*   The runs below are of main's circuits before the resizing (a91f488), the input skew not yet
+*   taken out, so the stimulus buffers' skew is in their spe_comp_dyn_ps and det.
 * Results (the same runs at tt, as printed):
 *   nominal: spe_comp_dyn_ps 2.923 (q0_comp_fc -0.0726), spe_fallback_dyn_ps 4.054 (q0_fallback_fc
 *   -0.1006), t_rst_ps 213.79, tup_ps 213.79, tdn_ps 213.79, spe_term_det_ps 0.004,
