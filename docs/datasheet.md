@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 03:29 UTC, at 851ef11; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 09:23 UTC, at bb06a42; verdicts: odtap PASS, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -89,25 +89,25 @@ Min and max are over the corners that gave the row a figure, of the 5 of the loc
 |---|---|---|---|---|---|---|---|---|---|
 | lock_typical | Closed transistor loop reaches and holds lock from a preset phase error, typical corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
 | lock_all | Closed transistor loop reaches and holds lock from a preset phase error, every corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
-| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | -4.572 | 2.281 | 5.112 |  | schematic | met on the schematic |
-| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.02 | 50.03 | 50.73 |  | schematic | met on the schematic |
-| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 4.277 | 4.277 | 4.277 |  | schematic | met on the schematic |
-| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -56.17 | -47.32 | -43.18 |  | schematic | met on the schematic (stretch) |
-| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -4.572 | 2.281 | 5.112 |  | schematic | met on the schematic (stretch) |
-| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 8.628 | 19.12 | 19.12 |  | model against the loop (schematic) | met on the schematic |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8695 | 0.9863 | 1.208 |  | estimate: .noise and transient sensitivities (schematic) | met on the schematic |
-| bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.553 | 1.844 | 2.872 |  | model (blocks: schematic) | met on the schematic |
-| bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 3.114 | 3.972 | 4.764 |  | model (blocks: schematic) | met on the schematic |
-| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 0.945 | 0.945 | 4.725 |  | model (blocks: schematic) | met on the schematic |
-| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | -0.2936 | 0.01589 | 0.05205 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | 0.1506 | 1.533 | 9.021 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | -0.291 | 0.06662 | 0.06662 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | 0.1244 | 0.6978 | 1.678 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -8.498 to 8.326; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -11.19 to 12.09; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
-| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | not run at tt, ss_hot | - | pending: the pump bench's mismatch samples run the PFD-driven deck for 22 ns and print spe_comp_ps and spe_fallback_ps only, so spe_comp_dyn_ps has no sample figure yet; the detector and pump are not yet sized for matching (a run outside the project gave -41.7..+40.8 ps at 3 sigma at tt, -49.9..+53.6 ps at ss_hot) |
-| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | not run at tt, ss_hot | - | not measured (stretch) |
-| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | not run at tt, ss_hot | - | not measured (stretch) |
+| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | -9.703 | 0.469 | 4.979 |  | schematic | met on the schematic |
+| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.02 | 50.04 | 50.78 |  | schematic | met on the schematic |
+| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 4.42 | 4.42 | 4.42 |  | schematic | met on the schematic |
+| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -56.4 | -50.89 | -43.35 |  | schematic | met on the schematic (stretch) |
+| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -9.703 | 0.469 | 4.979 |  | schematic | met on the schematic (stretch) |
+| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 3.018 | 4.081 | 6.361 |  | model against the loop (schematic) | met on the schematic |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8725 | 0.9883 | 1.214 |  | estimate: .noise and transient sensitivities (schematic); the detector's timing noise and three of each cell's six stages not estimated | met on the schematic |
+| bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.509 | 1.789 | 2.695 |  | model (blocks: schematic) | met on the schematic |
+| bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 3.082 | 3.933 | 4.669 |  | model (blocks: schematic) | met on the schematic |
+| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 0.935 | 0.935 | 4.715 |  | model (blocks: schematic) | met on the schematic |
+| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | -0.3014 | 0.01497 | 0.02933 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | -0.1147 | 1.18 | 3.89 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | -0.2969 | 0.06943 | 0.06943 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | -0.3287 | 0.3967 | 1.262 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -4.239 to 4.218; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -5.563 to 6.093; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | schematic | met on the schematic |
+| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | schematic | missed on the schematic (stretch) |
+| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -15.58 to 22.06; ss_hot, 3sigma of 20 samples: -17.21 to 29.14 | schematic | measured on the schematic (stretch) |
 | tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: -0.8834 to 16.63; ss_hot, 3sigma of 20 samples: -0.9457 to 15.64 | schematic | met on the schematic |
 | range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 231 | 354.9 | 531.1 |  | schematic | met on the schematic |
 | range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 941.5 | 1235 | 1559 |  | schematic | met on the schematic |
@@ -128,13 +128,15 @@ The static phase error of the compensated pump (COMP = 1) and of the fallback (C
 
 | Figure | Source | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| pump bench, static, compensated | schematic | 0.06662 | 0.03047 | 0.05784 | 0.06589 | -0.291 |
-| pump bench, static, fallback | schematic | 0.6978 | 1.181 | 0.279 | 1.678 | 0.1244 |
-| model, compensated | model | 0.01589 | 0.05205 | 0.02783 | 0.0122 | -0.2936 |
-| model, fallback | model | 1.533 | 9.021 | 0.7302 | 2.293 | 0.1506 |
-| closed loop, compensated (spe_ps) | schematic | 2.281 | 4.602 | 2.323 | 5.112 | -4.572 |
-| pump_spe_compensated_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -8.498 to 8.326 | | | | |
-| pump_spe_fallback_mc (20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -11.19 to 12.09 | | | | |
+| pump bench, static, compensated | schematic | 0.06943 | 0.033 | 0.06114 | 0.06577 | -0.2969 |
+| pump bench, static, fallback | schematic | 0.3967 | 0.7447 | 0.05107 | 1.262 | -0.3287 |
+| model, compensated | model | 0.01497 | 0.02006 | 0.02933 | 0.01266 | -0.3014 |
+| model, fallback | model | 1.18 | 3.89 | 0.5929 | 1.68 | -0.1147 |
+| closed loop, compensated (spe_ps) | schematic | 0.469 | 2.23 | -2.395 | 4.979 | -9.703 |
+| pump_spe_compensated_mc (static, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -4.239 to 4.218 | | | | |
+| pump_spe_fallback_mc (static, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -5.563 to 6.093 | | | | |
+| static_phase_error_mismatch (detector driving the pump, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | | | | |
+| static_phase_error_mismatch_fallback (detector driving the pump, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -15.58 to 22.06; ss_hot, 3sigma of 20 samples: -17.21 to 29.14 | | | | |
 
 The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit c9164d9, beside them. HEAD at writing: 8a6238e, with the same loop sources as each run's commit.):
 
@@ -151,16 +153,16 @@ docs/fallback_loop.md also gives each run's settling (the phase error within 0.2
 
 ## Random jitter by source (estimate)
 
-The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an estimate from .noise at the cycle's bias points and the impulse sensitivities of line, pump and combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin transient, and bias steps against a zero-step twin (the bench's header and odtap/jitter.py).
+The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal reference): an estimate from .noise at the cycle's bias points, the impulse sensitivities of the line and the combiner from +q and -q charge kicks in every launch read against a zero-amplitude twin transient, bias steps against a zero-step twin, and the pump's current noise over the detector's reset time (the pump is not kicked; the bench's header and odtap/jitter.py). Not estimated: the detector's own timing noise, three of each cell's six stages (I1 and I2 of half A, I1 of half B), the combiner's internal nodes before its output, supply and substrate noise and the reference's own noise (README, section "Random jitter (estimate)").
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rj_ps | 0.9863 | 0.8695 | 1.208 | not run | not run |
-| rj_line_ps | 0.6944 | 0.7237 | 0.737 | not run | not run |
-| rj_bias_ps | 0.6742 | 0.4388 | 0.9298 | not run | not run |
-| rj_pump_ps | 0.1677 | 0.1537 | 0.2086 | not run | not run |
-| rj_comb_ps | 0.08929 | 0.1269 | 0.08361 | not run | not run |
-| flicker_share_pct | 51.17 | 29.06 | 63.89 | not run | not run |
+| rj_ps | 0.9883 | 0.8725 | 1.214 | not run | not run |
+| rj_line_ps | 0.6948 | 0.724 | 0.7346 | not run | not run |
+| rj_bias_ps | 0.6704 | 0.4386 | 0.9318 | not run | not run |
+| rj_pump_ps | 0.1915 | 0.169 | 0.2409 | not run | not run |
+| rj_comb_ps | 0.08935 | 0.1269 | 0.08298 | not run | not run |
+| flicker_share_pct | 50.41 | 28.8 | 63.5 | not run | not run |
 
 ## Power by block
 
@@ -220,9 +222,11 @@ Every row not met and every part not built stands in signoff/pending, in its wor
 - **drawn.odtap_pfd**: the detector is not drawn yet: signoff/pfd.limits.toml (a byte copy of the locked file, row pfd_updn_skew) has no configuration signoff/pfd.toml, no layout and no extracted bench
 - **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
 - **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench
-- **odtap:spec:static_phase_error_mismatch**: the pump bench's mismatch samples run the PFD-driven deck for 22 ns and print spe_comp_ps and spe_fallback_ps only, so spe_comp_dyn_ps has no sample figure yet; the detector and pump are not yet sized for matching (a run outside the project gave -41.7..+40.8 ps at 3 sigma at tt, -49.9..+53.6 ps at ss_hot)
-- **spe_mismatch.stretch_fallback**: the rows static_phase_error_mismatch_stretch and static_phase_error_mismatch_fallback read the same samples, which print no spe_comp_dyn_ps or spe_fallback_dyn_ps yet; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys
+- **spe_mismatch.stretch_fallback**: the stretch row static_phase_error_mismatch_stretch (+-15 ps, mean +- 3 sigma of 20 samples) is missed: -13.49..+19.51 ps at tt, -15.63..+27.20 ps at ss_hot (`signoff sim signoff/odtap.toml pump --corner C --samples 20` at 70a6b99; means +3.01 / +5.79 ps, sigmas 5.50 / 7.14), the largest term being the pump's switching charge (spe_term_rest_ps mean +2.60 / +5.46, sigma 4.93 / 5.95) and then the detector's widths (sigma 3.21 / 4.75); the fallback's figure (static_phase_error_mismatch_fallback, printed) reads -15.58..+22.06 / -17.21..+29.14; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys
+- **cp.compensation_under_mismatch**: the compensated pump does not beat the fallback under mismatch by the factor of two in sigma that its purpose asks: spe_comp_dyn_ps sigma 5.50 / 7.14 ps against spe_fallback_dyn_ps 6.27 / 7.73 at tt / ss_hot (the same 20 samples at 70a6b99); the compensation removes the current mismatch (spe_term_cur_ps sigma 1.41 / 1.65), and the switching's charge (MA and MB recharged at each edge through the follower's offset and the switches' drops), which it cannot see, is the larger part of both modes (notes/cp-mismatch-steering-charge.md)
+- **pfd.width_match**: the detector's UP/DN width difference at equal inputs is 3.59 ps sigma at tt (20 samples, REF and FB from one kit buffer; odtap_pfd's header), against the 2 ps that its share of the static phase error was sized for; its two tap-load inverters alone give 2.99 ps, and their size is the load every tap consumer presents to the line, so they are unchanged (notes/pfd-width-mismatch.md)
 - **cell.odtap_pi**: the output deskew interpolator, the specification's later work, is not built yet: no circuits/odtap_pi.spice, no bench, no DESKEW register
 - **mode.fractional**: fractional multiplication by delta-sigma control of the interpolator, the specification's later work, is not built yet: no modulator in rtl/odtap_ctrl.sv, no FRAC register
 - **mismatch.band_rule**: the mismatch bench (row tap_spacing) and the line bench take the band whose 200 MHz lock lies nearest the VCTRL window's middle: 01 at tt and 00 at ss_hot on the line with its floor current, where the logic's search takes 10 and 01 (scripts/search_order.py on the model bench's cases of 3e78275), so tap_spacing is judged at tt and ss_hot in a band that the loop does not lock at 200 MHz; on those cases the slowest band whose 200 MHz lock lies inside the held window is the search's band at all five corners
-- **ci.budget**: CI's budget is 80 minutes on 8 cores: the CI run at 07da3a8 took 92.9 minutes and 709.4 core-minutes (its spec group 4757 s, its faults 811 s), the run at 3e78275 97.5 minutes and 727.7 core-minutes (its jitter bench at ff_cold stopped early), the last at three corners (926e059) 74.7 minutes and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line, pump and small-bench runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
+- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of 851ef11, took 104.0 minutes and 788.6 core-minutes (its spec group 5262 s, its faults 974 s; make check exit 0); 07da3a8 92.9 minutes and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
+- **mode.fallback_five_corners**: the fallback pump (COMP = 0) has no closed-loop run on the present design (the line's floor current of e62d188, the loop capacitor and trims of 9e86501) at any corner, and none ever at ss_cold or ff_hot (make loop-fallback, 48 to 66 CPU-minutes a corner; the README's section "Fallback against compensated" gives the runs of the older design); the band override (CTRL[0]) is run by the logic bench against the model only, not in the transistor loop; the pump bench and the model bench print the fallback's static figures at five corners (pump_spe_fallback, model_spe_fallback in the results table)

@@ -12,6 +12,7 @@ the one that `issues ci` printed, the others ran on this machine with nothing el
 | 3e78275 (the first with five corners) | 5850 s (97.5 min) | 727.7 core-minutes | 5039 s | (not printed in the record) | exit 2: a fault patch applied with an offset (pytest), the jitter bench stopped at ff_cold, the logic bench lacked two corners' cases |
 | 07da3a8 | 5573 s (92.9 min) | 709.4 core-minutes | 4757 s | 811 s | exit 2: vwin_lo_ref_wrong_tap not caught (the model bench at ss_cold refused the fault's LO threshold at 0.50 V), two pending rows under which nothing failed |
 | 851ef11 | 6240 s (104.0 min) | 788.6 core-minutes | 5262 s | 974 s | exit 0: SIGNOFF OPEN odtap (static_phase_error_mismatch open, on signoff/pending), SIGNOFF PASS vcdl; 597 tests passed |
+| bb06a42 | 6760 s (112.7 min) | 856.5 core-minutes | 5699 s | 1037 s | exit 0: SIGNOFF PASS odtap, SIGNOFF PASS vcdl; 638 tests passed. The pump bench's 40 mismatch samples run the detector-driven decks (about 112 s of CPU a sample against 58), its five nominal runs three decks (122 to 127 s against 224 to 289) |
 
 Each run's wall time in the run at 07da3a8 (first and last file time of its folder under
 build/signoff/odtap/spec, minutes from the spec group's start; scripts of this kind are not
