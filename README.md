@@ -122,8 +122,9 @@ docs/datasheet.md and the plots docs/lock_tt.png, docs/tuning_tt.png, docs/step_
 docs/lock_model_tt.png and docs/phase_noise_tt.png are from this run, drawn in the CI clone itself
 with the generators and docs of the commits after it; the commits after bb06a42 change only this
 file, docs/, notes, the generators' text (scripts/datasheet.py's fallback table, which adds the two
-detector-driven mismatch rows) and signoff/pending's own rows (keys with no colon, which signoff
-does not read: ci.budget with this run's figures, and spe_mismatch.other_corners). model_agreement
+detector-driven mismatch rows), comment lines of benches/pump.sp's header (its results on the
+present design; no line that ngspice reads) and signoff/pending's own rows (keys with no colon,
+which signoff does not read: ci.budget with this run's figures, and spe_mismatch.other_corners). model_agreement
 reads 4.081 / 3.018 / 6.361 % at tt / ss_hot / ff_cold (19.12 / 8.628 / 16.5 % at 851ef11): the
 detector's resizing took it there (a run of the agreement bench at tt with the resized detector
 alone, at 174605e, gave 4.78 %); the cause was not taken apart further. bandwidth_low reads
