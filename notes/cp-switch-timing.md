@@ -43,3 +43,9 @@ A cascode after each switch (switch sources held at a fixed voltage, so the thre
 longer follow VCTRL): the node between switch and cascode collapses while the switch is off and
 needs several fC to recharge, so the pulse charge moved into a tail of more than 1 ns and the
 steering became history-dependent (+1 fC per cycle on the UP side). Not kept.
+
+Later correction: the "about 20 fF" of MA and MB above is the wire estimate and the switches'
+sources only. Planted-offset runs on the pump bench (benches/pump.sp's header, "Planted checks":
+-2.16 ps a mV of follower offset at Iup = 24.8 uA) and scratch decks with ideal references
+(notes/cp-mismatch-steering-charge.md: about 2.6 ps a mV at 20.5 uA) give an effective 53 to
+105 fF, the unit drains included; the sizes of 12d74d7 and after were chosen with that figure.
