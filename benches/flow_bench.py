@@ -1,25 +1,32 @@
-"""The flow bench: odtap_ctrl through the stock OpenROAD flow, and its timing at both libraries.
+"""The flow bench: odtap_ctrl through the stock OpenROAD flow, and its timing at the four libraries
+of the range's ends.
 
 Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "flow"), or by hand
 (`python3 benches/flow_bench.py`). It works in $SIGNOFF_DIR, or in build/flow-bench when run by
 hand: flow/run.sh builds into its subfolder flow/ (ORFS for sky130hd, from rtl/odtap_ctrl.sv to a
-routed, filled layout, then flow/sta.tcl with the slow library alone and the fast library alone on
-the routed database and its extracted parasitics), and the bench reads the flow's own reports:
+routed layout with metal fill, then flow/sta.tcl with each of the kit's libraries ss_100C_1v60,
+ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 alone on the routed database and its extracted
+parasitics), and the bench reads the flow's own reports:
 
-    setup_slack_slow_ns = X    worst setup slack (every path group, recovery included), slow library
-    hold_slack_slow_ns = X     worst hold slack (removal included), slow library
-    setup_slack_fast_ns = X    the same, fast library
+    setup_slack_slow_ns = X    worst setup slack (every path group, recovery included) over the two
+                               slow libraries (ss_100C_1v60, ss_n40C_1v60)
+    hold_slack_slow_ns = X     worst hold slack (removal included) over the two slow libraries
+    setup_slack_fast_ns = X    the same over the two fast libraries (ff_n40C_1v95, ff_100C_1v95)
     hold_slack_fast_ns = X
     route_violations = N       violations left by the detailed router (its last count)
+    antenna_violations = N     nets that break the antenna rules in the router's last check
+                               (check_antennas after detailed routing, in its log)
 
-then a few figures for the reader: pfd_en's setup and hold slack against REF at each library
-(pfden_*), the cells (every instance but fill and tap cells) and the tap cells, the die area (the
-final DEF) and the core utilisation (ORFS's final report), and the flow's wall and CPU minutes and
-its core count.
+then each library's own setup and hold slack (setup_slack_<lib>_ns, hold_slack_<lib>_ns), and for
+the reader the antenna check's pin count, the metal fill's shapes (metal_fill_shapes, the last
+count in the fill step's log 6_1_fill.log, which must show density_fill at work), the cells (every instance but fill and tap cells) and the tap cells,
+the die area (the final DEF) and the core utilisation (ORFS's final report), and the flow's wall
+and CPU minutes and its core count.
 
 A flow that fails, a report that is missing, a figure line that does not parse, a figure given
-twice or missing, or a report that stops before its end marker makes the bench exit non-zero: no
-figure is printed then (never a 0 in place of a missing figure).
+twice or missing, an antenna check or a fill log that cannot be read, or a report that stops before
+its end marker makes the bench exit non-zero: no figure is printed then (never a 0 in place of a
+missing figure).
 """
 from __future__ import annotations
 
@@ -37,8 +44,11 @@ RUN_SH = ROOT / "flow" / "run.sh"
 ORFS_SUBDIR = Path("sky130hd") / "odtap_ctrl" / "base"
 
 STA_END = "end of figures"
-STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "pfden_setup_slack_ns", "pfden_hold_slack_ns",
-               "check_setup_findings", "max_slew_violations", "max_cap_violations")
+STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "check_setup_findings", "max_slew_violations",
+               "max_cap_violations")
+SLOW_LIBS = ("ss_100C_1v60", "ss_n40C_1v60")
+FAST_LIBS = ("ff_n40C_1v95", "ff_100C_1v95")
+LIBS = SLOW_LIBS + FAST_LIBS
 STA_TEXT = ("corner", "library", "parasitics")
 
 _FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
@@ -112,6 +122,70 @@ def parse_route_violations(text: str) -> int:
     if not done:
         raise BenchError("route log: the router did not complete after its last count")
     return last
+
+
+_ANT_NET = re.compile(r"^\[INFO ANT-0002\] Found (\S+) net violations\.\s*$")
+_ANT_PIN = re.compile(r"^\[INFO ANT-0001\] Found (\S+) pin violations\.\s*$")
+
+
+def parse_antenna(text: str) -> dict[str, int]:
+    """The antenna check after detailed routing (check_antennas in ORFS's 5_2_route.log, after the
+    router's "Complete detail routing." line): the last check's "[INFO ANT-0002] Found N net
+    violations." and "[INFO ANT-0001] Found N pin violations." lines. Raises BenchError when a
+    count does not parse, when no check follows the end of routing, or when the last check gives
+    one count without the other."""
+    done = False
+    checks: list[dict[str, int]] = []
+    for line in text.splitlines():
+        line = line.strip()
+        if _DRT_DONE.match(line):
+            done, checks = True, []
+            continue
+        for key, pat in (("net", _ANT_NET), ("pin", _ANT_PIN)):
+            m = pat.match(line)
+            if m:
+                if not m.group(1).isdigit():
+                    raise BenchError(f"route log: cannot parse {line!r}")
+                if not checks or key in checks[-1]:
+                    checks.append({})
+                checks[-1][key] = int(m.group(1))
+                break
+        else:
+            if "ANT-0001" in line or "ANT-0002" in line:
+                raise BenchError(f"route log: cannot parse {line!r}")
+    if not done or not checks:
+        raise BenchError("route log: no antenna check after detailed routing (ANT-0001 and ANT-0002 lines)")
+    last = checks[-1]
+    if set(last) != {"net", "pin"}:
+        raise BenchError(f"route log: the last antenna check gives only its {', '.join(last)} count")
+    return {"antenna_violations": last["net"], "antenna_pin_violations": last["pin"]}
+
+
+_FILL_TOTAL = re.compile(r"^\[INFO FIN-0004\] Total fills: (\S+)\.\s*$")
+
+
+def parse_fill_log(text: str) -> int:
+    """The metal fill's log (ORFS's 6_1_fill.log): density_fill must have run (not the copy of the
+    routed database that USE_FILL = 0 makes) and written its database; returns its last count,
+    "[INFO FIN-0004] Total fills: N." (density_fill counts on from layer to layer). Raises
+    BenchError for a log with no fill at work, a count that does not parse, or no write_db."""
+    if re.search(r"exec cp \S*5_route\.odb", text):
+        raise BenchError("fill log: 6_1_fill copied the routed database (USE_FILL is 0)")
+    total = None
+    for line in text.splitlines():
+        line = line.strip()
+        m = _FILL_TOTAL.match(line)
+        if m:
+            if not m.group(1).isdigit():
+                raise BenchError(f"fill log: cannot parse {line!r}")
+            total = int(m.group(1))
+        elif "FIN-0004" in line:
+            raise BenchError(f"fill log: cannot parse {line!r}")
+    if total is None:
+        raise BenchError("fill log: no density_fill count (FIN-0004)")
+    if not re.search(r"^write_db \S*6_1_fill\.odb", text, re.M):
+        raise BenchError("fill log: no write_db of 6_1_fill.odb after the fill")
+    return total
 
 
 _AREA = re.compile(r"^Design area ([\d.]+) um\^2 ([\d.]+)% utilization\.$")
@@ -194,26 +268,43 @@ def _read(path: Path) -> str:
 def read_build(build: Path) -> dict[str, float]:
     """Every figure from a finished flow/run.sh build folder."""
     figures: dict[str, float] = {}
-    for corner in ("slow", "fast"):
-        sta = parse_sta_report(_read(build / "sta" / f"{corner}.rpt"), corner)
+    for lib in LIBS:
+        sta = parse_sta_report(_read(build / "sta" / f"{lib}.rpt"), lib)
         for key in ("check_setup_findings", "max_slew_violations", "max_cap_violations"):
             if sta[key] != 0:
-                raise BenchError(f"{corner} report: {key} = {sta[key]:g} (the timing is incomplete)")
-        figures[f"setup_slack_{corner}_ns"] = sta["setup_slack_ns"]
-        figures[f"hold_slack_{corner}_ns"] = sta["hold_slack_ns"]
-        figures[f"pfden_setup_slack_{corner}_ns"] = sta["pfden_setup_slack_ns"]
-        figures[f"pfden_hold_slack_{corner}_ns"] = sta["pfden_hold_slack_ns"]
+                raise BenchError(f"{lib} report: {key} = {sta[key]:g} (the timing is incomplete)")
+        figures[f"setup_slack_{lib}_ns"] = sta["setup_slack_ns"]
+        figures[f"hold_slack_{lib}_ns"] = sta["hold_slack_ns"]
+    figures.update(worst_of(figures))
     logs = build / "logs" / ORFS_SUBDIR
-    figures["route_violations"] = parse_route_violations(_read(logs / "5_2_route.log"))
+    route = _read(logs / "5_2_route.log")
+    figures["route_violations"] = parse_route_violations(route)
+    figures.update(parse_antenna(route))
+    figures["metal_fill_shapes"] = parse_fill_log(_read(logs / "6_1_fill.log"))
     figures.update(parse_final_report(_read(logs / "6_report.log")))
     figures["die_area_um2"] = parse_def_die(_read(build / "results" / ORFS_SUBDIR / "6_final.def"))
     return figures
 
 
+def worst_of(figures: dict[str, float]) -> dict[str, float]:
+    """setup_slack_slow_ns and hold_slack_slow_ns, the worst (smallest) over the two slow
+    libraries' figures, and the fast ones over the two fast libraries'."""
+    out = {}
+    for group, libs in (("slow", SLOW_LIBS), ("fast", FAST_LIBS)):
+        for kind in ("setup", "hold"):
+            keys = [f"{kind}_slack_{lib}_ns" for lib in libs]
+            missing = [k for k in keys if k not in figures]
+            if missing:
+                raise BenchError(f"no figure {missing[0]}")
+            out[f"{kind}_slack_{group}_ns"] = min(figures[k] for k in keys)
+    return out
+
+
 ORDER = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns",
-         "route_violations", "pfden_setup_slack_slow_ns", "pfden_hold_slack_slow_ns",
-         "pfden_setup_slack_fast_ns", "pfden_hold_slack_fast_ns", "cells", "tap_cells",
-         "die_area_um2", "core_utilisation_pct")
+         "route_violations", "antenna_violations") + tuple(
+        f"{kind}_slack_{lib}_ns" for lib in LIBS for kind in ("setup", "hold")) + (
+         "antenna_pin_violations", "metal_fill_shapes", "cells", "tap_cells", "die_area_um2",
+         "core_utilisation_pct")
 
 
 def format_figures(figures: dict[str, float]) -> list[str]:

@@ -18,9 +18,11 @@ Run by signoff as a command bench with no_corners (signoff/odtap.toml, bench "lo
    the detector grows towards two periods while the logic tracks, the line held at its minimum
    delay (zero-delay lock), a doubled reference, the tracking time-out on a code that keeps
    moving, loss of lock) run at every corner; the second-pass case (on a gapped variant of the
-   line), the divide-by-two of REF and the register cases at the typical corner (the one whose
-   process is tt). The harness drives the RTL's port ref at the reference rate and steps the model
-   once a REF cycle. A case is named CORNER:NAME.
+   line), the divide-by-two of REF, the register cases, the host's clock cases (writes, restarts
+   and reads from a pclk of about 50 and 133 MHz unrelated to REF), the loss of reference at both
+   host rates and the divider's reset released across a REF period at the typical corner (the one
+   whose process is tt). The harness drives the RTL's port ref at the reference rate and steps the
+   model once a REF cycle. A case is named CORNER:NAME.
    The Blocks are tests/cases/blocks_<corner>.json, measured by the model bench (make
    model-cases), one for every locked corner: a corner without its file fails the bench with a
    message that names the files to make. (The synthetic tests/cases/logic_blocks_<corner>.json of
@@ -54,11 +56,13 @@ CORNER_CASES = ("lock_150", "lock_175", "lock_200", "out_of_band_above", "out_of
                 "track_timeout", "loss_of_lock", "window_reject", "window_override", "window_drift",
                 "window_pinned_bottom", "window_pinned_top")
 TT_CASES = ("second_pass", "ref_divider", "registers_reset_values", "registers_trim_per_band", "registers_band_override",
-            "registers_comp_fallback", "registers_restart", "registers_flag_clear")
+            "registers_comp_fallback", "registers_restart", "registers_flag_clear",
+            "host_writes_50", "host_writes_133", "host_reads_50", "host_reads_133", "ref_loss_50",
+            "ref_loss_133", "divider_reset_sweep")
 
 # The outputs in the order reset_tb.sv prints them, with their widths.
 OUTPUTS = (("reg_rdata", 8), ("band", 2), ("cp_trim", 3), ("cp_comp", 1), ("vctrl_rst", 1),
-           ("pfd_en", 1), ("locked", 1), ("lock_lost", 1), ("search_fail", 1))
+           ("pfd_en", 1), ("locked", 1), ("lock_lost", 1), ("search_fail", 1), ("ref_lost", 1))
 OUTPUT_BITS = sum(w for _, w in OUTPUTS)
 RESET_POINTS = ("reset_inputs_x", "reset_inputs_known", "after_release")
 

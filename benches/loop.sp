@@ -146,8 +146,10 @@ Rt1 t1s trim1 {bt1 > 0.5 ? rhi : rlo}
 Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
 Rcomp comps comp {comp > 0.5 ? rhi : rlo}
 Rvrst vrsts vrst {rlo}
-* PFDEN switches once: through a kit buffer
-Ven ens 0 pwl(0 0 {1n+tref/2} 0 {1n+tref/2+100p} {vdd})
+* PFDEN switches once: through a kit buffer, at pfden_t (half a period after the first REF edge;
+* the PFDEN-release case, make loop-pfden, sets it and vinit with --at)
+.param pfden_t = {1n+tref/2}
+Ven ens 0 pwl(0 0 {pfden_t} 0 {pfden_t+100p} {vdd})
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
 Xcore vdd 0 ref b0 b1 trim0 trim1 trim2 comp vrst pfden clkout vctrl p0 p8 q0 q1 q2 q3 wlo whi odtap_core

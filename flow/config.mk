@@ -24,17 +24,25 @@ export SYNTH_ARGS = -noabc
 # Floorplan: a small square die, the core about 5.5 um inside it on each side (twelve sites of
 # 0.46 um in x, two rows of 2.72 um in y; ORFS snaps the core to its rows) for the pins; the
 # figures of the last run (cells, utilisation) are in the README's flow section.
-export DIE_AREA  = 0 0 117.3 117.3
-export CORE_AREA = 5.52 5.44 111.78 111.86
+export DIE_AREA  = 0 0 165.6 165.6
+export CORE_AREA = 5.52 5.44 160.08 160.16
 export PLACE_DENSITY = 0.60
 
-# Timing corners: the stock flow repairs every corner listed here (the kit's slow and fast
-# libraries, the corners that sign-off uses for sky130hd: ss_100C_1v60 and ff_n40C_1v95).
-# Synthesis maps on the platform's typical library (LIB_FILES, platforms/sky130hd/config.mk).
+# Timing corners: the stock flow repairs every corner listed here, each library of the range's
+# ends: the kit's slow library hot and cold (ss_100C_1v60, ss_n40C_1v60: the kit is slower cold
+# than hot at 1.60 V) and its fast library cold and hot (ff_n40C_1v95, ff_100C_1v95). ORFS reads
+# <NAME>_LIB_FILES for each name in CORNERS (scripts/read_liberty.tcl). Synthesis maps on the
+# platform's typical library (LIB_FILES, platforms/sky130hd/config.mk).
 ODTAP_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export CORNERS                = ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
+export SS_100C_1V60_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SS_N40C_1V60_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FF_N40C_1V95_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FF_100C_1V95_LIB_FILES = $(ODTAP_LIB_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+
+# Metal fill after routing (ORFS's density_fill with the platform's rules, FILL_CONFIG): the
+# stock default USE_FILL = 0 copies the routed database unchanged into 6_1_fill.odb.
+export USE_FILL = 1
 
 # Repair: hold fixed with 100 ps to spare, setup with 50 ps, so that flow/sta.tcl's one-corner
 # timing (which does not mix the corners' latencies) still meets with the margin of the stock

@@ -10,7 +10,9 @@
 #   BUILD/flow.log                  ORFS's make output
 #   BUILD/results/sky130hd/odtap_ctrl/base/6_final.{odb,v,sdc,spef,gds}
 #   BUILD/reports/sky130hd/odtap_ctrl/base/5_route_drc.rpt, 6_finish.rpt, synth_stat.txt
-#   BUILD/sta/slow.rpt, BUILD/sta/fast.rpt   flow/sta.tcl's reports (one library each)
+#   BUILD/sta/LIB.rpt               flow/sta.tcl's reports, one for each library LIB of
+#                                   ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95
+#   BUILD/logs/sky130hd/odtap_ctrl/base/6_1_fill.log   the metal fill's log (USE_FILL = 1)
 #   BUILD/sta/sta.log
 # Environment: FLOW_HOME and PDK_ROOT (required); NUM_CORES (default: nproc); PYTHON_EXE
 # (default: python3). Nothing is read from HOME. TMPDIR is set to /tmp (Yosys's abc hangs under a
@@ -25,7 +27,8 @@ case "$build" in /*) ;; *) build="$root/$build" ;; esac
 : "${FLOW_HOME:?flow/run.sh: FLOW_HOME (the flow folder of OpenROAD-flow-scripts) is not set}"
 : "${PDK_ROOT:?flow/run.sh: PDK_ROOT is not set}"
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no Makefile in FLOW_HOME=$FLOW_HOME" >&2; exit 1; }
-for lib in ss_100C_1v60 ff_n40C_1v95; do
+libs="ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95"
+for lib in $libs; do
   f="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$lib.lib"
   [ -f "$f" ] || { echo "flow/run.sh: no Liberty $f" >&2; exit 1; }
 done
@@ -62,7 +65,7 @@ done
 
 # Timing with one library at a time, on the routed database with the extracted parasitics.
 mkdir -p "$build/sta"
-for corner in slow fast; do
+for corner in $libs; do
   rm -f "$build/sta/$corner.rpt"
   if ! ODTAP_CORNER=$corner ODTAP_RESULTS="$results" ODTAP_SDC="$here/constraint.sdc" \
        ODTAP_STA_REPORT="$build/sta/$corner.rpt" \

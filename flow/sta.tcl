@@ -1,25 +1,26 @@
-# Timing of the routed odtap_ctrl with one library loaded (flow/run.sh runs it once for the slow
-# and once for the fast library, in openroad): the final database (6_final.odb), the project's
+# Timing of the routed odtap_ctrl with one library loaded (flow/run.sh runs it once for each of the
+# four libraries of the range's ends, in openroad): the final database (6_final.odb), the project's
 # SDC (flow/constraint.sdc, with the tree built: clocks propagated, 5 % derate early and late on
 # cells and nets), and the parasitics that ORFS extracted from the routed layout (6_final.spef,
 # OpenRCX with the platform's rules; the same extraction serves both libraries).
 #
-# Environment: ODTAP_CORNER (slow or fast), ODTAP_RESULTS (ORFS's results folder), ODTAP_SDC,
+# Environment: ODTAP_CORNER (a library's corner name: ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 or
+# ff_100C_1v95), ODTAP_RESULTS (ORFS's results folder), ODTAP_SDC,
 # ODTAP_STA_REPORT (the report written), PDK_ROOT.
 # The report's first lines are "name = value" figures that benches/flow_bench.py reads:
 #   corner, library, parasitics, setup_slack_ns, hold_slack_ns (worst over every path group:
-#   register to register, ports, recovery and removal), pfden_setup_slack_ns, pfden_hold_slack_ns
-#   (pfd_en's window against REF), check_setup_findings, max_slew_violations, max_cap_violations
+#   register to register, ports, recovery and removal, the synchronisers' datapath limits),
+#   check_setup_findings, max_slew_violations, max_cap_violations
 #   (the Liberty limits; the SDC sets no fanout limit, and OpenSTA's fanout count crashes without
 #   one), then the line "end of figures"; then OpenSTA's own reports (check_setup, worst paths,
-#   pfd_en's paths, slew and capacitance violators).
+#   the synchronisers' paths, slew and capacitance violators).
 foreach var {ODTAP_CORNER ODTAP_RESULTS ODTAP_SDC ODTAP_STA_REPORT PDK_ROOT} {
   if {![info exists ::env($var)] || $::env($var) eq ""} { error "sta.tcl: $var is not set" }
 }
 set corner $::env(ODTAP_CORNER)
-set libs [dict create slow sky130_fd_sc_hd__ss_100C_1v60 fast sky130_fd_sc_hd__ff_n40C_1v95]
-if {![dict exists $libs $corner]} { error "sta.tcl: ODTAP_CORNER must be slow or fast, not $corner" }
-set lib_name [dict get $libs $corner]
+set corners {ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95}
+if {[lsearch -exact $corners $corner] < 0} { error "sta.tcl: ODTAP_CORNER must be one of $corners, not $corner" }
+set lib_name sky130_fd_sc_hd__$corner
 set lib_file $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/$lib_name.lib
 set odb $::env(ODTAP_RESULTS)/6_final.odb
 set spef $::env(ODTAP_RESULTS)/6_final.spef
@@ -39,8 +40,9 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 read_spef $spef
 
-if {[llength [get_clocks -quiet clk]] != 1 || [llength [get_clocks -quiet REF]] != 1} {
-  error "sta.tcl: the SDC did not create the clocks REF and clk"
+if {[llength [get_clocks -quiet clk]] != 1 || [llength [get_clocks -quiet REF]] != 1 ||
+    [llength [get_clocks -quiet PCLK]] != 1} {
+  error "sta.tcl: the SDC did not create the clocks REF, clk and PCLK"
 }
 
 proc worst {side {to ""}} {
@@ -59,8 +61,6 @@ proc worst {side {to ""}} {
 
 set setup [worst max]
 set hold [worst min]
-set pfden_setup [worst max [get_ports pfd_en]]
-set pfden_hold [worst min [get_ports pfd_en]]
 # check_setup's findings (unconstrained endpoints, unclocked registers, loops, generated clocks
 # that reach no master), one line each: none is expected.
 sta::redirect_string_begin
@@ -76,20 +76,19 @@ puts $out "library = $lib_name"
 puts $out "parasitics = 6_final.spef"
 puts $out "setup_slack_ns = $setup"
 puts $out "hold_slack_ns = $hold"
-puts $out "pfden_setup_slack_ns = $pfden_setup"
-puts $out "pfden_hold_slack_ns = $pfden_hold"
 puts $out "check_setup_findings = $setup_lines"
 puts $out "max_slew_violations = $slew_viol"
 puts $out "max_cap_violations = $cap_viol"
 puts $out "end of figures"
 close $out
 
-puts "sta.tcl: $corner ($lib_name): setup $setup ns, hold $hold ns, pfd_en $pfden_setup / $pfden_hold ns"
+puts "sta.tcl: $corner ($lib_name): setup $setup ns, hold $hold ns"
 # OpenSTA's own reports after the figures, for the reader.
 sta::redirect_file_append_begin $::env(ODTAP_STA_REPORT)
 check_setup -verbose
 report_checks -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap input_pins} -digits 3
-report_checks -to [get_ports pfd_en] -path_delay min_max -format full_clock_expanded -digits 3
+report_checks -from [get_clocks PCLK] -to [get_clocks clk] -path_delay max -group_path_count 20 -digits 3
+report_checks -from [get_clocks clk] -to [get_clocks PCLK] -path_delay max -group_path_count 20 -digits 3
 report_check_types -max_slew -max_capacitance -violators
 sta::redirect_file_end

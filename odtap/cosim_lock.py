@@ -5,8 +5,9 @@ Run by odtap/cosim.py (not by pytest). Environment: ODTAP_BLOCKS (a blocks.json)
 of the logic's clock cycles to run at most).
 
 The test drives the RTL's port `ref` at the reference period T (a 50 % clock); the RTL divides it
-by two inside, so the logic's clock (REF / 2) rises at the first REF rising edge after rst_n rises
-and at every second one after. Each REF cycle, at REF's falling edge (the logic's outputs have
+by two inside, so the logic's clock (REF / 2) rises at the third REF rising edge after rst_n rises
+(the divider's reset synchroniser takes two) and at every second one after. The host's clock pclk
+runs at PCLK_PS, unrelated to REF. Each REF cycle, at REF's falling edge (the logic's outputs have
 long settled), the test reads band, cp_trim, cp_comp, vctrl_rst and pfd_en, steps the model one
 reference cycle with them and drives samp[3:0] with that cycle's tap sample (the logic
 synchronises it) and vwin[1:0] with the model's window detector bits of that cycle ({HI, LO},
@@ -29,6 +30,7 @@ from cocotb.triggers import FallingEdge, RisingEdge
 from odtap import model as md
 
 RESET_REF = 16          # REF cycles of reset (rst_n low)
+PCLK_PS = 19997         # the host's clock (about 50 MHz); the register port stays idle
 
 
 def _int(sig) -> int:
@@ -58,6 +60,7 @@ async def lock_from_reset(dut):
     loop = md.Loop(blocks, t_ref)
     dut.vwin.value = loop.win_hi << 1 | loop.win_lo
     cocotb.start_soon(Clock(ref, period_ps, period_high=period_ps // 2, unit="ps").start())
+    cocotb.start_soon(Clock(dut.pclk, PCLK_PS, period_high=PCLK_PS // 2, unit="ps").start())
     for _ in range(RESET_REF):
         await RisingEdge(ref)
     dut.rst_n.value = 1
@@ -80,7 +83,7 @@ async def lock_from_reset(dut):
         dut.samp.value = cyc.samples
         dut.vwin.value = cyc.win
         await RisingEdge(ref)
-        if m % 2 == 1:             # the logic's clock rises at REF edges 1, 3, 5, ... after release
+        if m % 2 == 1 and m >= 3:  # the logic's clock rises at REF edges 3, 5, 7, ... after release
             trace.append([clk_edges, ctl.band, ctl.trim, ctl.vrst, ctl.pfd_en, cyc.samples,
                           cyc.phase_error, cyc.vctrl])
             clk_edges += 1

@@ -2,53 +2,124 @@
 // per-band pump trim, lock detector, register block).
 //
 // Clock and reset
-//   ref   REF, the reference (150 to 200 MHz), the module's only clock input. SystemVerilog
-//         reserves the word `ref`, so the port is the escaped name \ref (its name is "ref": the
-//         netlist's port, the testbenches' handle and the flow's SDC say ref).
+//   ref   REF, the reference (150 to 200 MHz). SystemVerilog reserves the word `ref`, so the port
+//         is the escaped name \ref (its name is "ref": the netlist's port, the testbenches' handle
+//         and the flow's SDC say ref).
 //   clk   the logic's clock, REF divided by two (75 to 100 MHz) inside: a toggle flip-flop on
-//         REF's rising edge whose output clocks every other flip-flop. One clk cycle is two
-//         reference cycles; every count below is in clk cycles. The divider is reset by rst_n
-//         itself (asynchronously): clk is low while rst_n is low, and rises at the first rising
-//         edge of REF after rst_n rises and at every second one after (REF edges 1, 3, 5, ...).
-//         A release of rst_n too near a REF edge for the divider's recovery time shifts clk by
-//         one REF cycle or gives one short clk pulse; every flip-flop but the reset synchroniser
-//         is then still held in reset, and the synchroniser takes two more clk edges.
-//   rst_n asynchronous, active low; asserted asynchronously, released on the second clk edge
-//         after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop
-//         with a reset value, so no output is unknown while or after reset.
-//   The flow describes REF (5 ns) on the port ref and clk as a clock generated from it (divide by
-//   two) in its SDC, on the output of the buffer clkdiv_buf that the flow inserts after the
-//   divider register (flow/post_synth.tcl), since the tree builder crashes on a generated clock
-//   that sits on a divider flip-flop's own output.
+//         REF's rising edge whose output clocks every flip-flop of the REF / 2 domain. One clk
+//         cycle is two reference cycles; every count of the sequencer is in clk cycles.
+//   pclk  the host's register clock (Host clock, below), unrelated to REF.
+//   rst_n asynchronous, active low. It serves every domain, and each releases it synchronously
+//         through a reset synchroniser of its own (two flip-flops, asserted at once):
+//           ref_rst_n   on REF: released on the second REF edge after rst_n rises; it resets the
+//                       divider, so clk is low while it is low and rises at the next REF edge
+//                       after its release (REF edge 3 after rst_n rises) and at every second one
+//                       after. rst_n itself reaches no flip-flop but the reset synchronisers'
+//                       (REF's, pclk's and rst_keep_n's), so a release of rst_n at any time of a REF period
+//                       gives the divider a clean start one REF cycle early or late, never a
+//                       short clk pulse: the logic bench's case divider_reset_sweep (rst_n
+//                       released at 23 times across one REF period, Icarus) shows clk's first
+//                       rise at the second or third REF edge after the release and every clk
+//                       phase one REF period long. The divider's own recovery and removal at
+//                       ref_rst_n's release are timed by the flow (REF to REF).
+//           rst_keep_n  rst_n on clk (released on clk's second edge): the registers kept
+//                       through a loss of reference (the host's registers' copies, the command
+//                       counts, the read snapshot, the heartbeat, lock_lost).
+//           rst_sync_n  rst_keep_n, or the watchdog's ref_dead (Loss of reference), on clk
+//                       (released on the second clk edge after both have gone, clk's fourth
+//                       edge from reset): the sequencer and every output to the core.
+//           prst_n      on pclk (released on the second pclk edge): the host's registers, the
+//                       watchdog and reg_rdata.
+//         Every output comes from a flip-flop with a reset value, so no output is unknown while
+//         or after reset (the reset test, tests/logic/reset_tb.sv).
+//   The flow describes REF (5 ns) on the port ref, clk as a clock generated from it (divide by
+//   two) on the output of the buffer clkdiv_buf that the flow inserts after the divider register
+//   (flow/post_synth.tcl; the tree builder crashes on a generated clock that sits on a divider
+//   flip-flop's own output), and PCLK (5 ns, the fastest host clock) on pclk, unrelated to both.
 //
-// Ports ("odtap: blocks and ports")
-//   samp[3:0]  odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised
-//              here with two flip-flops.
-//   vwin[1:0]  odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] = LO:
-//              under its bottom), resynchronised here with two flip-flops (VCTRL window, below).
-//   band[1:0], cp_trim[2:0], cp_comp, vctrl_rst, pfd_en  to odtap_core's B1:0, TRIM2:0, COMP, VRST,
-//              PFDEN.
-//   locked, lock_lost, search_fail  lock flag, sticky loss-of-lock flag, band-search failure flag.
-//   reg_we, reg_addr[3:0], reg_wdata[7:0]  register write (on a clk edge with reg_we high);
-//   reg_rdata[7:0] the register at reg_addr, registered (it shows the address of the previous cycle).
-//   PFDEN's release is a timing window (the detector is not changed by this logic). pfd_en is a
-//   flip-flop clocked by clk, so it is launched by a rising edge of clk, which is a rising edge
-//   of REF (REF's rising edge -> the divider's clock to output -> clk's tree -> pfd_en's clock to
-//   output -> the wire to odtap_pfd's EN). The detector counts from the first edge after its EN
-//   rises (odtap_pfd's header), so its first edge is P8's (DN first, the start-up's condition)
-//   only when PFDEN reaches EN after P0's edge and before P8's edge of the same REF cycle. That
-//   window, measured from REF's edge at odtap_core's REF input in a transistor run of the core's
-//   start, is about 0.45 to 4.2 ns at tt and 0.43 to 3.5 ns at ff_cold; ss_hot's, ss_cold's and
-//   ff_hot's were not measured. (The figures came with 289605a, so the run was on a design older
-//   than e62d188, the line's floor current; no run on the present design is quoted here. The
-//   run's deck, and whether its line was the schematic or the extracted one, are not in this
-//   repository: the figures cannot be remade from it yet, an open item.) The flow's
-//   SDC must hold both ends on pfd_en against REF as output delays: a minimum output delay (a
-//   hold check) that keeps PFDEN's earliest arrival later than 0.45 ns after REF's launching edge,
-//   and a maximum output delay (a setup check) that keeps its latest arrival earlier than 3.5 ns
-//   after it, the narrower ends of the two measured windows, until ss_hot's is measured. The
-//   model (odtap/model.py) takes the window as met; an arrival before P0's edge or after P8's
-//   makes the detector's first edge a P0 edge (UP first), which the start-up does not allow.
+// Ports ("odtap: blocks and ports"; one entry a port, which the datasheet's port table copies)
+//   ref          REF, the reference, 150 to 200 MHz; REF / 2 inside is the logic's clock
+//   rst_n        asynchronous reset, active low; each clock domain releases it synchronously
+//                through its own synchroniser (Clock and reset)
+//   pclk         the host's register clock, unrelated to REF, 25 to 200 MHz: the register port
+//                and the watchdog run on it (Host clock)
+//   reg_we       register write enable, taken on a rising edge of pclk (the port is registered
+//                first: the register takes the write at the next pclk edge)
+//   reg_addr     register address (Register map), for writes and for reads, on pclk
+//   reg_wdata    data written, taken with reg_we on pclk
+//   reg_rdata    the register at reg_addr, registered on pclk (the address of the pclk cycle
+//                before); STATUS, FLAGS and SEARCH are one cycle's snapshot of the REF / 2 domain
+//   samp         odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge),
+//                resynchronised here with two flip-flops
+//   vwin         odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] =
+//                LO: under its bottom), resynchronised here with two flip-flops (VCTRL window)
+//   band         the band to try or held, to odtap_core's B1:B0 (REF / 2 domain)
+//   cp_trim      the pump's trim code, to TRIM2:0: the trim register of the band on band, one
+//                cycle later (Timing)
+//   cp_comp      to COMP: 1 the compensated pump, 0 the fallback (CTRL[3])
+//   vctrl_rst    to VRST: 1 pulls VCTRL to the minimum-delay end (states HOLD, BAND and FAIL,
+//                and while REF is lost)
+//   pfd_en       to PFDEN: 1 enables the detector (states TRACK and LOCKED); odtap_pfd retimes it
+//                on P0's rising edge
+//   locked       1 while the line holds one period with VCTRL inside the window (state LOCKED);
+//                falls at once when REF is lost (Loss of reference)
+//   lock_lost    sticky: a loss of lock (the code away from one period or a window bit high for
+//                LOSS_CYC cycles while locked); cleared by CMD[1]
+//   search_fail  the band search found no band that locks (state FAIL), until a restart
+//   ref_lost     sticky: no heartbeat of the REF / 2 domain for WD_CYC pclk cycles (Loss of
+//                reference); cleared by CMD[2]; also SEARCH[4]
+//
+// PFDEN's release
+//   PFDEN's release needs no timing window: odtap_pfd retimes EN on P0's rising edge (its header,
+//   Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
+//   the delay from REF through this logic to EN and whatever the band. pfd_en is timed by the
+//   flow as an ordinary output of clk. The model (odtap/model.py) starts the detector with P8's
+//   edge, as the retimed detector does.
+//
+// Host clock (pclk; the register block lives in its domain)
+//   The host's registers CTRL, TRIM0..3 and CMD are flip-flops on pclk, written there one pclk
+//   cycle after the port's edge (the write port is registered first, so that the input pins reach
+//   flip-flops alone). Every
+//   signal between pclk's domain and REF's ends at a synchroniser's first flip-flop (the flow's
+//   SDC cuts those paths alone, each held to one host period):
+//     CTRL, TRIM0..3  quasi-static bits: two flip-flops each on clk, then each register's field
+//                     is taken (cfg_q) only after its synchronised bits held one value for two clk
+//                     cycles running, so a write caught with some bits new and some old is never
+//                     used. A write reaches the REF / 2 domain 3 to 5 clk cycles after pclk's edge;
+//                     it lands when its register is not written again for four clk cycles
+//                     (53 ns at 150 MHz), else the later value may pass it over.
+//     CMD             each restart and each clear-lost written counts up a four-bit gray-coded
+//                     counter on pclk (one bit changes at a time); the count crosses through two
+//                     flip-flops, and the REF / 2 domain serves one command a clk cycle while its
+//                     own count lags, so every command written acts once, bursts on consecutive
+//                     pclk cycles included (up to 15 in flight). clear ref_lost acts on pclk.
+//     STATUS, FLAGS, SEARCH  a handshake snapshot: the REF / 2 domain copies its registered view
+//                     of the three (one clk cycle's, 20 bits) when the host's side has taken the
+//                     copy before, and toggles snap_tog; the host's side takes the copy when the
+//                     toggle has passed its two flip-flops, and toggles its acknowledge back.
+//                     The copy stands still from its toggle until it is acknowledged, so a read is
+//                     always one cycle's state, never a mix of two; it is 2 clk cycles plus one
+//                     round of the handshake old at most (about 3 clk + 3 pclk cycles).
+//   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
+//   in bursts of two and three) and host_reads_50 / _133 (reads through a search to lock) run pclk
+//   at 19.997 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's.
+//
+// Loss of reference (the watchdog, pclk domain)
+//   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles
+//   every 8 clk cycles (16 REF cycles: 107 ns at 150 MHz, the slowest reference). The watchdog
+//   passes it through two flip-flops on pclk and counts pclk cycles since its last edge; at
+//   WD_CYC = 128 it sets ref_dead and the sticky ref_lost. ref_dead asserts rst_sync_n at once:
+//   locked falls, the line is parked (vctrl_rst 1, pfd_en 0), and STATUS reads locked 0 (the
+//   snapshot stands still while REF is lost). When REF returns, the second heartbeat edge clears
+//   ref_dead (REF / 2 has then run 8 cycles at least, so the host's registers have crossed
+//   again), rst_sync_n releases two clk edges later, and its first cycle starts a search as a
+//   restart does (start_q, with the band override as CTRL holds it). lock_lost and ref_lost keep
+//   their state. The count: at the fastest host clock (200 MHz, 5 ns) the heartbeat's 107 ns are
+//   21.3 pclk cycles, 24 with the synchroniser and the edge detector; WD_CYC is 5.3 times that.
+//   At the slowest host clock the heartbeat must be sampled on both levels: pclk at 25 MHz or
+//   faster (80 ns levels at 200 MHz, sampled twice). REF lost is seen after 128 pclk cycles plus
+//   up to one heartbeat interval: 2.6 to 2.7 us at 50 MHz, 1.0 to 1.1 us at 133 MHz (the logic
+//   bench's cases ref_loss_50 and ref_loss_133, which stop REF while locked and start it again).
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -297,23 +368,17 @@
 //   1 for the step's end), a step passed over for its band's recorded code none, a band started and
 //   failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands parked before
 //   the one that locks (on the cases of 3e78275 from 150 to 200 MHz k is 0 to 4, but 6 at ss_cold
-//   from 190 MHz, two of them bands started that fail; Search order): 2 + 25 k + 56 cycles plus the
-//   slew to the one-period code, and 128 more for each band started that fails. The logic bench's
-//   lock cases (150, 175 and 200 MHz at each of the five corners, on
-//   tests/cases/blocks_<corner>.json of 3e78275, the model; `python3 benches/logic_bench.py`, the
-//   bench of `make logic`, at bd1f216, its cases' "locked N clk cycles" lines) lock after reset
-//   release in (at 150, 175 and 200 MHz) 65, 68 and 93 cycles at tt, 93, 116 and 180 at ss_hot,
-//   163, 163 and 64 at ff_cold, 114, 169 and 471 at ss_cold, 164, 65 and 65 at ff_hot: 64 to 180
-//   cycles (0.64 to 2.19 us) but at ss_cold at 200 MHz, 471 cycles (4.71 us) in band 00 after bands
-//   01 and 10 were started and failed. (Earlier runs, on designs older than e62d188: 63 to 163
-//   cycles at tt, ss_hot and ff_cold, one cycle more for each band parked and rejected than at
-//   5b977d0; with the window check, at f074df9, 63 to 169.) Worst (each band parked twice at most
-//   and started once at most), eight parkings, three bands started and failed: 2 + 4 x 25 + 3 x 153
-//   + 56 = 617 cycles plus the slew (8.2 us at 150 MHz). A band whose code keeps moving is cut at
-//   TRACK_CYC instead of SETTLE_CYC and costs up to 24 + 255 + 1 = 280; three such bands in one
-//   search would take the lock past the specification's 10 us (998 cycles, 13.3 us at 150 MHz). On
-//   the cases of 3e78275 the order starts no band that fails from 150 to 200 MHz but at ss_cold
-//   from 190 MHz, two (Search order).
+//   from 190 MHz, two of them bands started that fail; Search order): 5 + 25 k + 56 cycles plus the
+//   slew to the one-period code, and 128 more for each band started that fails (the two reset
+//   synchronisers on clk take 4 cycles, and the first cycle after them starts the search as a
+//   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and one REF
+//   cycle more for the divider's reset synchroniser on REF). LOCKCOUNTS
+//   Worst (each band parked twice at most and started once at most), eight parkings, three bands
+//   started and failed: 5 + 4 x 25 + 3 x 153 + 56 = 620 cycles plus the slew (8.3 us at 150 MHz).
+//   A band whose code keeps moving is cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 +
+//   255 + 1 = 280; three such bands in one search would take the lock past the specification's
+//   10 us (998 cycles, 13.3 us at 150 MHz). On the cases of 3e78275 the order starts no band that
+//   fails from 150 to 200 MHz but at ss_cold from 190 MHz, two (Search order).
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
 //   band   00  01  10  11
@@ -327,15 +392,16 @@
 // Register map (reg_addr, reset value, fields)
 //   0x0 CTRL    rw  0x08  [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump,
 //                         0: the fallback); [7:4] read 0. The override is taken at the next start
-//                         of a search (reset, restart, loss of lock).
+//                         of a search (reset, restart, loss of lock, REF's return).
 //   0x1 TRIM0   rw  TRIM_RESET_B0  [2:0] pump trim code for band 00; [7:3] read 0
 //   0x2 TRIM1   rw  TRIM_RESET_B1  [2:0] band 01
 //   0x3 TRIM2   rw  TRIM_RESET_B2  [2:0] band 10
 //   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
 //   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss
-//                         of lock in the same cycle sets it again); reads 0
-//   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked; [6] lock_lost;
-//                         [7] search_fail
+//                         of lock in the same cycle sets it again); [2] write 1: clear ref_lost
+//                         (the watchdog running out in the same pclk cycle sets it again); reads 0
+//   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked (0 while REF is lost);
+//                         [6] lock_lost; [7] search_fail
 //   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands out of the present search
 //                         (bit 4 + b for band b): started and failed, rejected at the step of
 //                         their own code, parked at a code of no step, or under the override
@@ -350,9 +416,11 @@
 //                         [3] HI, VCTRL over the window; [2] LO, under it. STATUS and FLAGS have
 //                         no bit free, so they are here. After reset it reads 0x08 once the
 //                         synchroniser has HI (VRST holds VCTRL over the window).
-//                         [7:4] read 0.
+//                         [4] ref_lost (the port; Loss of reference). [7:5] read 0.
 //   0x9..0xF    r   0x00  unused
-//   Writes to read-only or unused addresses are ignored.
+//   Writes to read-only or unused addresses are ignored. Every register is written and read on
+//   pclk (Host clock): CTRL and TRIM0..3 read back the host's own registers at once; STATUS, FLAGS
+//   and SEARCH[3:0] read the REF / 2 domain's latest snapshot, SEARCH[4] the port ref_lost.
 //
 // cp_trim is the trim register of the band on the band output, one cycle later (Timing);
 // cp_comp is CTRL[3].
@@ -360,6 +428,7 @@
 module odtap_ctrl (
     input  logic       \ref ,           // REF (SystemVerilog reserves `ref`: an escaped name)
     input  logic       rst_n,
+    input  logic       pclk,            // the host's register clock, unrelated to REF
     input  logic       reg_we,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -373,7 +442,8 @@ module odtap_ctrl (
     output logic       pfd_en,
     output logic       locked,
     output logic       lock_lost,
-    output logic       search_fail
+    output logic       search_fail,
+    output logic       ref_lost
 );
 
   // ---- trim table: the reset value of each band's trim register (one line a band) -------------
@@ -418,24 +488,246 @@ module odtap_ctrl (
     S_FAIL   = 3'd5
   } state_t;
 
-  // ---- REF / 2: the logic's clock (header: Clock and reset) ---------------------------------------
-  // A toggle flip-flop on REF's rising edge, reset by rst_n: clk is low while rst_n is low and
-  // rises at the first rising edge of REF after rst_n rises, then at every second one.
-  logic clk;
+  // ---- counts of the host's domain (header: Loss of reference) -----------------------------------
+  localparam int         HB_BITS = 4;       // the heartbeat toggles every 2^HB_BITS clk cycles
+  localparam logic [7:0] WD_CYC  = 8'd128;  // pclk cycles without a heartbeat edge: REF is lost
+
+  // ---- the REF domain: its reset synchroniser, and REF / 2 (header: Clock and reset) -------------
+  // rst_n asserts ref_rst_n at once and releases it on the second rising edge of REF after it
+  // rises (two flip-flops on REF).
+  logic ref_rst_meta, ref_rst_n;
   always_ff @(posedge \ref or negedge rst_n) begin
-    if (!rst_n) clk <= 1'b0;
-    else        clk <= ~clk;
+    if (!rst_n) begin
+      ref_rst_meta <= 1'b0;
+      ref_rst_n    <= 1'b0;
+    end else begin
+      ref_rst_meta <= 1'b1;
+      ref_rst_n    <= ref_rst_meta;
+    end
   end
 
-  // ---- reset synchroniser: asserted asynchronously, released on the second clk edge -------------
-  logic rst_meta, rst_sync_n;
+  // REF / 2: a toggle flip-flop on REF's rising edge, reset by ref_rst_n: clk is low while
+  // ref_rst_n is low and rises at the first rising edge of REF after ref_rst_n rises, then at
+  // every second one.
+  logic clk;
+  always_ff @(posedge \ref or negedge ref_rst_n) begin
+    if (!ref_rst_n) clk <= 1'b0;
+    else            clk <= ~clk;
+  end
+
+  // ---- the host's domain: its reset synchroniser (two flip-flops on pclk) ------------------------
+  logic prst_meta, prst_n;
+  always_ff @(posedge pclk or negedge rst_n) begin
+    if (!rst_n) begin
+      prst_meta <= 1'b0;
+      prst_n    <= 1'b0;
+    end else begin
+      prst_meta <= 1'b1;
+      prst_n    <= prst_meta;
+    end
+  end
+
+  // ---- the REF / 2 domain's resets (header: Clock and reset) -------------------------------------
+  // rst_keep_n: rst_n through two flip-flops on clk (asserted at once, released on the second clk
+  // edge, which comes after ref_rst_n's release has started the divider), for the registers that
+  // keep their state through a loss of reference (the host's registers' copies, the command
+  // counts, the snapshot, the heartbeat, lock_lost). Its clears take rst_n itself, not ref_rst_n:
+  // a clear launched by REF into a flip-flop on clk would be checked against clk's edge that the
+  // divider and the tree make late (a removal check that hold buffers on the reset would have to
+  // meet).
+  logic keep_meta, rst_keep_n;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      keep_meta  <= 1'b0;
+      rst_keep_n <= 1'b0;
+    end else begin
+      keep_meta  <= 1'b1;
+      rst_keep_n <= keep_meta;
+    end
+  end
+
+  // rst_sync_n: rst_keep_n, or the watchdog's ref_dead (Loss of reference), asserted at once by
+  // either and released on the second clk edge after both have gone; it resets the sequencer and
+  // every output but lock_lost.
+  logic ref_dead;                     // pclk domain (watchdog, below)
+  logic clk_arst_n;
+  assign clk_arst_n = rst_keep_n & ~ref_dead;
+  logic rst_meta, rst_sync_n;
+  always_ff @(posedge clk or negedge clk_arst_n) begin
+    if (!clk_arst_n) begin
       rst_meta   <= 1'b0;
       rst_sync_n <= 1'b0;
     end else begin
       rst_meta   <= 1'b1;
       rst_sync_n <= rst_meta;
+    end
+  end
+
+  // ---- heartbeat: a toggle of the REF / 2 domain that the watchdog watches ------------------------
+  // Reset by rst_keep_n, so it runs whenever REF does (the rest of the domain is held in reset
+  // while ref_dead is high).
+  logic [HB_BITS-1:0] hb_cnt;
+  always_ff @(posedge clk or negedge rst_keep_n) begin
+    if (!rst_keep_n) hb_cnt <= '0;
+    else            hb_cnt <= hb_cnt + 1'b1;
+  end
+  logic hb;
+  assign hb = hb_cnt[HB_BITS-1];
+
+  // ---- gray-code counters (CMD's commands cross as counts) -----------------------------------------
+  function automatic logic [3:0] gray_inc(input logic [3:0] g);
+    logic [3:0] b;
+    b[3] = g[3];
+    b[2] = b[3] ^ g[2];
+    b[1] = b[2] ^ g[1];
+    b[0] = b[1] ^ g[0];
+    b = b + 4'd1;
+    gray_inc = b ^ (b >> 1);
+  endfunction
+
+  // ---- the host's registers (pclk domain; header: Register map, Host clock) -----------------------
+  logic       p_ovr_en, p_comp;
+  logic [1:0] p_ovr_band;
+  logic [2:0] p_trim0, p_trim1, p_trim2, p_trim3;
+  logic [3:0] p_rq, p_cq;             // restart and clear-lost requests (gray counts)
+  // The write port is registered first (p_we, p_addr, p_wdata: the input pins reach flip-flops
+  // alone), and the registers take the write one pclk cycle later.
+  logic       p_we;
+  logic [3:0] p_addr;
+  logic [2:0] p_wdata;
+  logic       p_wcomp;                // reg_wdata[3], CTRL's COMP
+  always_ff @(posedge pclk or negedge prst_n) begin
+    if (!prst_n) begin
+      p_we    <= 1'b0;
+      p_addr  <= 4'd0;
+      p_wdata <= 3'd0;
+      p_wcomp <= 1'b0;
+    end else begin
+      p_we    <= reg_we;
+      p_addr  <= reg_addr;
+      p_wdata <= reg_wdata[2:0];
+      p_wcomp <= reg_wdata[3];
+    end
+  end
+  logic       p_wr_cmd;
+  assign p_wr_cmd = p_we && (p_addr == A_CMD);
+  logic       p_wd_fire;              // the watchdog's count ran out this cycle (below)
+
+  always_ff @(posedge pclk or negedge prst_n) begin
+    if (!prst_n) begin
+      p_ovr_en   <= 1'b0;
+      p_ovr_band <= 2'd0;
+      p_comp     <= 1'b1;
+      p_trim0    <= TRIM_RESET_B0;
+      p_trim1    <= TRIM_RESET_B1;
+      p_trim2    <= TRIM_RESET_B2;
+      p_trim3    <= TRIM_RESET_B3;
+      p_rq       <= 4'd0;
+      p_cq       <= 4'd0;
+      ref_lost   <= 1'b0;
+    end else begin
+      if (p_we && (p_addr == A_CTRL)) begin
+        p_ovr_en   <= p_wdata[0];
+        p_ovr_band <= p_wdata[2:1];
+        p_comp     <= p_wcomp;
+      end
+      if (p_we && (p_addr == A_TRIM0)) p_trim0 <= p_wdata[2:0];
+      if (p_we && (p_addr == A_TRIM1)) p_trim1 <= p_wdata[2:0];
+      if (p_we && (p_addr == A_TRIM2)) p_trim2 <= p_wdata[2:0];
+      if (p_we && (p_addr == A_TRIM3)) p_trim3 <= p_wdata[2:0];
+      if (p_wr_cmd && p_wdata[0]) p_rq <= gray_inc(p_rq);
+      if (p_wr_cmd && p_wdata[1]) p_cq <= gray_inc(p_cq);
+      // sticky; a clear in the same cycle as the watchdog's count running out leaves it set
+      if (p_wd_fire)                   ref_lost <= 1'b1;
+      else if (p_wr_cmd && p_wdata[2]) ref_lost <= 1'b0;
+    end
+  end
+
+  // Bits of reg_wdata that no register holds.
+  logic unused_wdata;
+  assign unused_wdata = ^reg_wdata[7:4];
+
+  // ---- watchdog (pclk domain; header: Loss of reference) -------------------------------------------
+  // The heartbeat through two flip-flops, then an edge detector; WD_CYC pclk cycles without an edge
+  // set ref_dead (and the sticky ref_lost). Once REF is back, the second edge clears ref_dead: by
+  // then REF / 2 has run 2^(HB_BITS-1) cycles at least, so the host's registers have crossed again.
+  logic hb_meta, hb_s, hb_prev, hb_once;
+  logic [7:0] wd_cnt;
+  always_ff @(posedge pclk or negedge prst_n) begin
+    if (!prst_n) begin
+      hb_meta  <= 1'b0;
+      hb_s     <= 1'b0;
+      hb_prev  <= 1'b0;
+      hb_once  <= 1'b0;
+      wd_cnt   <= 8'd0;
+      ref_dead <= 1'b0;
+    end else begin
+      hb_meta <= hb;
+      hb_s    <= hb_meta;
+      hb_prev <= hb_s;
+      if (hb_s != hb_prev) begin
+        wd_cnt  <= 8'd0;
+        hb_once <= ref_dead && !hb_once;
+        if (hb_once) ref_dead <= 1'b0;
+      end else if (wd_cnt != WD_CYC) begin
+        wd_cnt <= wd_cnt + 8'd1;
+      end
+      if (p_wd_fire) begin
+        ref_dead <= 1'b1;
+        hb_once  <= 1'b0;
+      end
+    end
+  end
+  assign p_wd_fire = (hb_s == hb_prev) && (wd_cnt == WD_CYC - 8'd1);
+
+  // ---- the host's registers into the REF / 2 domain ----------------------------------------------
+  // CTRL and TRIM0..3 (quasi-static bits): two flip-flops each (cfg_meta, cfg_s), then each
+  // register's field is taken (cfg_q) only when its synchronised bits have held one value two cycles
+  // running, so that a write caught with some bits new and some old is never used. A write lands
+  // when its register is not written again for four clk cycles (53 ns at 150 MHz); a value
+  // overwritten sooner may be passed over for the one after it. These are reset by rst_keep_n: they
+  // follow the host's registers through a loss of reference.
+  logic [15:0] cfg_p, cfg_meta, cfg_s, cfg_prev, cfg_q;
+  assign cfg_p = {p_comp, p_ovr_band, p_ovr_en, p_trim3, p_trim2, p_trim1, p_trim0};
+  localparam logic [15:0] CFG_RESET = {1'b1, 2'd0, 1'b0, TRIM_RESET_B3, TRIM_RESET_B2,
+                                       TRIM_RESET_B1, TRIM_RESET_B0};
+  always_ff @(posedge clk or negedge rst_keep_n) begin
+    if (!rst_keep_n) begin
+      cfg_meta <= CFG_RESET;
+      cfg_s    <= CFG_RESET;
+      cfg_prev <= CFG_RESET;
+      cfg_q    <= CFG_RESET;
+    end else begin
+      cfg_meta <= cfg_p;
+      cfg_s    <= cfg_meta;
+      cfg_prev <= cfg_s;
+      if (cfg_s[15:12] == cfg_prev[15:12]) cfg_q[15:12] <= cfg_s[15:12];   // CTRL
+      if (cfg_s[11:9] == cfg_prev[11:9])   cfg_q[11:9]  <= cfg_s[11:9];    // TRIM3
+      if (cfg_s[8:6] == cfg_prev[8:6])     cfg_q[8:6]   <= cfg_s[8:6];     // TRIM2
+      if (cfg_s[5:3] == cfg_prev[5:3])     cfg_q[5:3]   <= cfg_s[5:3];     // TRIM1
+      if (cfg_s[2:0] == cfg_prev[2:0])     cfg_q[2:0]   <= cfg_s[2:0];     // TRIM0
+    end
+  end
+
+  // CMD's restart and clear-lost: each write counts up a gray-coded counter in the host's domain;
+  // the counter crosses through two flip-flops (one bit changes at a time), and the REF / 2 domain
+  // serves one command a cycle while its own count lags (c_rq, c_cq), so each write acts once.
+  logic [3:0] rq_meta, rq_s, c_rq, cq_meta, cq_s, c_cq;
+  always_ff @(posedge clk or negedge rst_keep_n) begin
+    if (!rst_keep_n) begin
+      rq_meta <= 4'd0;
+      rq_s    <= 4'd0;
+      c_rq    <= 4'd0;
+      cq_meta <= 4'd0;
+      cq_s    <= 4'd0;
+      c_cq    <= 4'd0;
+    end else begin
+      rq_meta <= p_rq;
+      rq_s    <= rq_meta;
+      cq_meta <= p_cq;
+      cq_s    <= cq_meta;
+      if (rq_s != c_rq) c_rq <= gray_inc(c_rq);
+      if (cq_s != c_cq) c_cq <= gray_inc(c_cq);
     end
   end
 
@@ -530,42 +822,18 @@ module odtap_ctrl (
   end
   assign start_ok = ovr_act_q ? (code_cls != CLS_OTHER) : (code_cls == step_cls(step_q));
 
-  // ---- register writes ----------------------------------------------------------------------------
-  logic       wr_ctrl, wr_cmd, restart, clear_lost;
-  assign wr_ctrl    = reg_we && (reg_addr == A_CTRL);
-  assign wr_cmd     = reg_we && (reg_addr == A_CMD);
-  assign restart    = wr_cmd && reg_wdata[0];
-  assign clear_lost = wr_cmd && reg_wdata[1];
+  // ---- the registers as the REF / 2 domain uses them ----------------------------------------------
+  // restart and clear_lost: one cycle for each command that the host wrote (above). start_q: the
+  // first cycle after the domain's reset is released starts a search as a restart does, with the
+  // band override as CTRL holds it (header: Loss of reference).
+  logic       restart, clear_lost, start_q;
+  assign restart    = (rq_s != c_rq) || start_q;
+  assign clear_lost = (cq_s != c_cq);
 
   logic       ovr_en_q, comp_q;
   logic [1:0] ovr_band_q;
   logic [2:0] trim0_q, trim1_q, trim2_q, trim3_q;
-
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) begin
-      ovr_en_q   <= 1'b0;
-      ovr_band_q <= 2'd0;
-      comp_q     <= 1'b1;
-      trim0_q    <= TRIM_RESET_B0;
-      trim1_q    <= TRIM_RESET_B1;
-      trim2_q    <= TRIM_RESET_B2;
-      trim3_q    <= TRIM_RESET_B3;
-    end else if (reg_we) begin
-      if (wr_ctrl) begin
-        ovr_en_q   <= reg_wdata[0];
-        ovr_band_q <= reg_wdata[2:1];
-        comp_q     <= reg_wdata[3];
-      end
-      if (reg_addr == A_TRIM0) trim0_q <= reg_wdata[2:0];
-      if (reg_addr == A_TRIM1) trim1_q <= reg_wdata[2:0];
-      if (reg_addr == A_TRIM2) trim2_q <= reg_wdata[2:0];
-      if (reg_addr == A_TRIM3) trim3_q <= reg_wdata[2:0];
-    end
-  end
-
-  // Bits of reg_wdata that no register holds.
-  logic unused_wdata;
-  assign unused_wdata = ^reg_wdata[7:4];
+  assign {comp_q, ovr_band_q, ovr_en_q, trim3_q, trim2_q, trim1_q, trim0_q} = cfg_q;
 
   // ---- sequencer, band search, lock detector ------------------------------------------------------
   state_t     state, state_d;
@@ -769,8 +1037,8 @@ module odtap_ctrl (
       pcls_q      <= 8'h00;
       ovr_act_q   <= 1'b0;
       locked      <= 1'b0;
-      lock_lost   <= 1'b0;
       search_fail <= 1'b0;
+      start_q     <= 1'b1;
       band        <= 2'd0;
       cp_trim     <= TRIM_RESET_B0;
       cp_comp     <= 1'b1;
@@ -789,8 +1057,8 @@ module odtap_ctrl (
       pcls_q      <= pcls_d;
       ovr_act_q   <= ovr_act_d;
       locked      <= locked_d;
-      lock_lost   <= lost_d;
       search_fail <= fail_d;
+      start_q     <= 1'b0;
       band        <= band_out_d;
       cp_trim     <= trim_d;
       cp_comp     <= comp_q;
@@ -799,25 +1067,91 @@ module odtap_ctrl (
     end
   end
 
-  // ---- register reads (registered) ------------------------------------------------------------------
+  // lock_lost: sticky through a loss of reference too, so it is reset by rst_keep_n. While the rest
+  // of the domain is held in reset (state HOLD), lost_d is lock_lost itself, or 0 on a clear-lost
+  // command.
+  always_ff @(posedge clk or negedge rst_keep_n) begin
+    if (!rst_keep_n) lock_lost <= 1'b0;
+    else            lock_lost <= lost_d;
+  end
+
+  // ---- register reads ------------------------------------------------------------------------------
+  // The REF / 2 domain's registers, registered each cycle (rd_*), then a handshake snapshot into the
+  // host's domain: the REF / 2 domain copies rd_* into snap when the host's side has acknowledged
+  // the copy before (ack_s equal to snap_tog) and toggles snap_tog; the host's side takes snap
+  // (stable since that toggle) when the toggle reaches it through two flip-flops, and acknowledges
+  // by toggling p_ack back. Every read shows one cycle's STATUS, FLAGS and SEARCH together.
+  logic [7:0] rd_status, rd_flags;
+  logic [3:0] rd_search;
+  always_ff @(posedge clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      rd_status <= 8'h00;
+      rd_flags  <= 8'h00;
+      rd_search <= 4'h0;
+    end else begin
+      rd_status <= {search_fail, lock_lost, locked, band, state};
+      rd_flags  <= {failed_q, code};
+      rd_search <= {win, ovr_act_q, (step_q >= STEP_PASS2)};
+    end
+  end
+
+  logic [19:0] snap;
+  logic        snap_tog, ack_meta, ack_s;
+  logic        p_ack;                  // pclk domain (below)
+  always_ff @(posedge clk or negedge rst_keep_n) begin
+    if (!rst_keep_n) begin
+      snap     <= 20'h0;
+      snap_tog <= 1'b0;
+      ack_meta <= 1'b0;
+      ack_s    <= 1'b0;
+    end else begin
+      ack_meta <= p_ack;
+      ack_s    <= ack_meta;
+      if (ack_s == snap_tog) begin
+        snap     <= {rd_search, rd_flags, rd_status};
+        snap_tog <= ~snap_tog;
+      end
+    end
+  end
+
+  logic        tog_meta, tog_s;
+  logic [19:0] p_snap;
+  always_ff @(posedge pclk or negedge prst_n) begin
+    if (!prst_n) begin
+      tog_meta <= 1'b0;
+      tog_s    <= 1'b0;
+      p_ack    <= 1'b0;
+      p_snap   <= 20'h0;
+    end else begin
+      tog_meta <= snap_tog;
+      tog_s    <= tog_meta;
+      if (tog_s != p_ack) begin
+        p_snap <= snap;
+        p_ack  <= tog_s;
+      end
+    end
+  end
+
+  // The read mux, registered on pclk (reg_rdata shows the address of the pclk cycle before).
+  // STATUS's locked bit reads 0 while REF is lost (the snapshot then stands still).
   logic [7:0] rdata_d;
   always_comb begin
     case (reg_addr)
-      A_CTRL:   rdata_d = {4'b0000, comp_q, ovr_band_q, ovr_en_q};
-      A_TRIM0:  rdata_d = {5'b00000, trim0_q};
-      A_TRIM1:  rdata_d = {5'b00000, trim1_q};
-      A_TRIM2:  rdata_d = {5'b00000, trim2_q};
-      A_TRIM3:  rdata_d = {5'b00000, trim3_q};
-      A_STATUS: rdata_d = {search_fail, lock_lost, locked, band, state};
-      A_FLAGS:  rdata_d = {failed_q, code};
-      A_SEARCH: rdata_d = {4'b0000, win, ovr_act_q, (step_q >= STEP_PASS2)};
+      A_CTRL:   rdata_d = {4'b0000, p_comp, p_ovr_band, p_ovr_en};
+      A_TRIM0:  rdata_d = {5'b00000, p_trim0};
+      A_TRIM1:  rdata_d = {5'b00000, p_trim1};
+      A_TRIM2:  rdata_d = {5'b00000, p_trim2};
+      A_TRIM3:  rdata_d = {5'b00000, p_trim3};
+      A_STATUS: rdata_d = {p_snap[7:6], p_snap[5] & ~ref_dead, p_snap[4:0]};
+      A_FLAGS:  rdata_d = p_snap[15:8];
+      A_SEARCH: rdata_d = {3'b000, ref_lost, p_snap[19:16]};
       default:  rdata_d = 8'h00;
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_sync_n) begin
-    if (!rst_sync_n) reg_rdata <= 8'h00;
-    else             reg_rdata <= rdata_d;
+  always_ff @(posedge pclk or negedge prst_n) begin
+    if (!prst_n) reg_rdata <= 8'h00;
+    else         reg_rdata <= rdata_d;
   end
 
 endmodule

@@ -53,10 +53,15 @@ def read(path: Path) -> str:
 def min_typ_max(got: dict[str, list[tuple[float, str]]]) -> tuple[str, str, str]:
     """Min, typ (the typical corner) and max of a row over every locked corner that has a figure,
     each to four significant digits; a sample set (a key other than a corner) is left to the Other
-    column. Blank where not run (not_run names the corners of the row that lack a figure)."""
+    column. Blank where not run (not_run names the corners of the row that lack a figure). A
+    row measured at one corner alone has no min or max: those say "<corner> only"."""
     at = {c: got[c][0][0] for c in CORNERS if c in got}
     if not at:
         return "", "", ""
+    if len(at) == 1:
+        (c, v), = at.items()
+        only = f"{c} only"
+        return only, (f"{v:.4g}" if c == "tt" else ""), only
     lo, hi = min(at.values()), max(at.values())
     typ = f"{at[TYPICAL]:.4g}" if TYPICAL in at else ""
     return f"{lo:.4g}", typ, f"{hi:.4g}"
@@ -136,26 +141,42 @@ def rtl_ports(text: str) -> list[tuple[str, str, str, str]]:
 PORT_NAME = r"\\?[a-z_]\w*(?:\[\d+:\d+\])?"
 
 
+def header_section(text: str, title: str) -> list[str]:
+    """The lines of the RTL header's section `title` (a line '// <title>' up to the next line
+    '// X' at the same depth, or the header's end), with the comment marks taken off."""
+    lines = text.split("\nmodule ", 1)[0].splitlines()
+    start = next((i for i, ln in enumerate(lines) if re.match(rf"^// {re.escape(title)}\b", ln)), None)
+    if start is None:
+        raise DatasheetError(f"rtl/odtap_ctrl.sv's header has no section '{title}'")
+    out = []
+    for ln in lines[start + 1:]:
+        if not ln.startswith("//") or re.match(r"^// \S", ln):
+            break
+        out.append(ln[2:])
+    return out
+
+
 def port_meanings(text: str) -> dict[str, str]:
-    """Each port's words from the header's 'Clock and reset' and 'Ports' sections: an entry is a
-    line '//   name[, name...]  words', continued by more deeply indented lines."""
+    """Each port's own words from the header's 'Ports' section: an entry is a line
+    '//   name  words' (one port), continued by more deeply indented lines. An entry that names
+    more than one port, or a port named twice, is an error: every port gets its own meaning."""
     entries: dict[str, str] = {}
-    keys: list[str] = []
-    for ln in text.split("\nmodule ", 1)[0].splitlines():
-        if not ln.startswith("//"):
-            keys = []
-            continue
-        m = re.match(rf"^//   ({PORT_NAME}(?:, {PORT_NAME})*)\s+(\S.*)$", ln)
+    key = None
+    for ln in header_section(text, "Ports"):
+        m = re.match(rf"^   ({PORT_NAME}(?:, {PORT_NAME})*)\s+(\S.*)$", ln)
         if m:
-            keys = [re.sub(r"\[.*\]", "", k).lstrip("\\") for k in m.group(1).split(", ")]
-            keys = [k for k in keys if k not in entries]   # a port's first entry is its own
-            for k in keys:
-                entries[k] = m.group(2).strip()
-        elif keys and re.match(r"^//\s{4,}\S", ln):
-            for k in keys:
-                entries[k] += " " + ln[2:].strip()
+            names = [re.sub(r"\[.*\]", "", k).lstrip("\\") for k in m.group(1).split(", ")]
+            if len(names) != 1:
+                raise DatasheetError(f"rtl/odtap_ctrl.sv's Ports section: one entry for {names}: "
+                                     "each port needs its own")
+            key = names[0]
+            if key in entries:
+                raise DatasheetError(f"rtl/odtap_ctrl.sv's Ports section names {key} twice")
+            entries[key] = m.group(2).strip()
+        elif key and re.match(r"^\s{4,}\S", ln):
+            entries[key] += " " + ln.strip()
         else:
-            keys = []
+            key = None
     return entries
 
 
@@ -233,7 +254,29 @@ PLOTS = [
 ]
 
 
-def electrical(cfg: str, run: dict, prefix: str) -> list[str]:
+def power_bench_totals() -> str:
+    """The power bench's whole-core power at each corner, from docs/power_blocks.md's row
+    'all (power_total_mw)' (its columns tt, ss_hot, ff_cold)."""
+    _, table = generated_record("power_blocks.md")
+    head = [c.strip() for c in table[0].strip("|").split("|")]
+    cols = [head.index(f"{c} (mW)") if f"{c} (mW)" in head else None for c in CORNERS]
+    if None in cols:
+        raise DatasheetError(f"docs/power_blocks.md's table has no column for each of {CORNERS}")
+    rows = [[c.strip() for c in ln.strip("|").split("|")] for ln in table[2:]]
+    total = [r for r in rows if "power_total_mw" in r[0]]
+    if len(total) != 1:
+        raise DatasheetError("docs/power_blocks.md has no single row power_total_mw")
+    vals = [total[0][k] for k in cols]
+    for v in vals:
+        try:
+            float(v)
+        except ValueError:
+            raise DatasheetError(f"docs/power_blocks.md: power_total_mw {v!r} is no number") from None
+    return (f"power bench (docs/power_blocks.md, not a signoff row): {' / '.join(vals)} mW at "
+            f"{' / '.join(CORNERS)}")
+
+
+def electrical(cfg: str, run: dict, prefix: str, beside: dict[str, str] | None = None) -> list[str]:
     out = []
     for row in run["limits"]["spec"]:
         got = run["values"].get(row["name"], {})
@@ -242,6 +285,8 @@ def electrical(cfg: str, run: dict, prefix: str) -> list[str]:
         missing = not_run(row, run["limits"], got)
         if missing:
             other.append(f"{results.NOT_RUN} at {', '.join(missing)}")
+        if beside and row["name"] in beside:
+            other.append(beside[row["name"]])
         other = "; ".join(other)
         netlists = sorted({n for vals in got.values() for _, n in vals if n})
         src = results.source_text(row["figure"], netlists)
@@ -306,9 +351,10 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "with mirrored sources (the fallback). The pump's reference is a copy of the line's bias "
           "current, so the loop bandwidth follows the line. A window detector (odtap_vwin) reports "
           "VCTRL leaving its window; tap samplers (odtap_tapsamp) read four taps. The control logic "
-          "(rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2) starts the loop from reset, searches "
-          "the four bands, rejects harmonic and zero-delay locks, trims the pump per band and flags "
-          "lock and loss of lock.", ""]
+          "(rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2, with its register block on the host's "
+          "clock pclk) starts the loop from reset, searches the four bands, rejects harmonic and "
+          "zero-delay locks, trims the pump per band and flags lock, loss of lock and loss of "
+          "reference.", ""]
     L += ["## Pins", "", "The analog top, odtap_core (circuits/odtap_core.spice's header):", "",
           "| Pin | Direction | Meaning |", "|---|---|---|"]
     L += [f"| {n} | {d} | {m} |" for n, d, m in core_pins(read(ROOT / "circuits" / "odtap_core.spice"))]
@@ -316,7 +362,14 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
     L += ["", "The control logic, odtap_ctrl (rtl/odtap_ctrl.sv's port list):", "",
           "| Port | Direction | Width | Meaning |", "|---|---|---|---|"]
     words = port_meanings(rtl)
-    L += [f"| {n} | {d} | {w or '1'} | {words.get(n, c)} |" for n, d, w, c in rtl_ports(rtl)]
+    ports = rtl_ports(rtl)
+    missing = [n for n, _, _, _ in ports if n not in words]
+    if missing:
+        raise DatasheetError(f"rtl/odtap_ctrl.sv's Ports section has no entry for {missing}")
+    L += [f"| {n} | {d} | {w or '1'} | {words[n]} |" for n, d, w, c in ports]
+    L += ["", "## Loss of reference", "",
+          "rtl/odtap_ctrl.sv's header, section Loss of reference:", "",
+          " ".join(ln.strip() for ln in header_section(rtl, "Loss of reference") if ln.strip())]
     L += ["", "## Register map", "", "rtl/odtap_ctrl.sv's header, section Register map (reset values from "
           "its localparams):", "", "| Addr | Name | Access | Reset | Fields |", "|---|---|---|---|---|"]
     L += [f"| {a} | {n} | {acc} | {r} | {f} |" for a, n, acc, r, f in register_map(rtl)]
@@ -336,7 +389,7 @@ def build(rev: str, when: datetime.datetime, runs: dict[str, dict]) -> str:
           "signoff/pending's reason for a row that stands there.", "",
           "| Row | What | Limit | Unit | Min | Typ | Max | Other | Source | Status |",
           "|---|---|---|---|---|---|---|---|---|---|"]
-    L += electrical("odtap", od, "") + electrical("vcdl", vc, "vcdl: ")
+    L += electrical("odtap", od, "", {"power": power_bench_totals()}) + electrical("vcdl", vc, "vcdl: ")
     L += ["", "## Fallback against compensated", "",
           "The static phase error of the compensated pump (COMP = 1) and of the fallback (COMP = 0), side "
           "by side (ps; pump and model rows from the run above):", "",

@@ -26,7 +26,7 @@ def test_min_typ_max_over_all_five_corners():
     assert ds.min_typ_max(rows(tt=2.0, ss_hot=2.5, ff_cold=1.5, ss_cold=4.0, ff_hot=-1.0)) == ("-1", "2", "4")
     assert ds.min_typ_max(rows(tt=2.0, ss_hot=2.5, ff_cold=1.5, ss_cold=-1.0, ff_hot=4.0)) == ("-1", "2", "4")
     # a corner that is not a locked one is not a corner (left to Other)
-    assert ds.min_typ_max(rows(tt=2.0, ff_mid=9.0)) == ("2", "2", "2")
+    assert ds.min_typ_max(rows(tt=2.0, ff_mid=9.0)) == ("tt only", "2", "tt only")
 
 
 LIMITS = {"corner": [{"name": c} for c in ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot")]}
@@ -108,9 +108,13 @@ def test_jitter_figures_by_corner():
 def test_min_typ_max_leaves_sample_sets_and_blanks():
     got = rows(tt=5.0)
     got["tt, 3sigma of 20 samples"] = [(0.1, "schematic"), (9.0, "schematic")]
-    assert ds.min_typ_max(got) == ("5", "5", "5")
+    # one corner alone: no min or max to give, the cells say so
+    assert ds.min_typ_max(got) == ("tt only", "5", "tt only")
     assert ds.min_typ_max({}) == ("", "", "")
-    assert ds.min_typ_max(rows(ss_hot=-2.5)) == ("-2.5", "", "-2.5")
+    assert ds.min_typ_max(rows(ss_hot=-2.5)) == ("ss_hot only", "", "ss_hot only")
+    # two corners: min and max over them, in both orders
+    assert ds.min_typ_max(rows(tt=2.0, ss_hot=-2.5)) == ("-2.5", "2", "2")
+    assert ds.min_typ_max(rows(tt=-2.5, ss_hot=2.0)) == ("-2.5", "-2.5", "2")
 
 
 CORE = """* top
@@ -217,3 +221,65 @@ def test_results_rows_of_a_run(tmp_path):
     # a sample set at tt stands in Other; its row's other corner, ss_hot, was not run
     assert cells["tap_spacing"] == ["see Other", "not run", "-", "-", "-"]
     assert "tt, 3sigma of 20 samples: 0.5" in next(ln for ln in lines if ln.startswith("| tap_spacing "))
+
+
+PORTS = """// Ports ("odtap: blocks and ports")
+//   ref        REF, the reference
+//   band[1:0]  the band, to B1:B0
+//              (continued)
+//   pfd_en     PFDEN, retimed in the detector
+//
+// Next section
+//   other  not a port entry
+"""
+
+
+def test_port_meanings_one_each():
+    words = ds.port_meanings(PORTS)
+    assert words == {"ref": "REF, the reference", "band": "the band, to B1:B0 (continued)",
+                     "pfd_en": "PFDEN, retimed in the detector"}
+
+
+def test_port_meanings_refuses_a_grouped_entry_and_a_repeat():
+    with pytest.raises(ds.DatasheetError, match="its own"):
+        ds.port_meanings(PORTS.replace("//   pfd_en     PFDEN", "//   pfd_en, vctrl_rst  PFDEN"))
+    with pytest.raises(ds.DatasheetError, match="twice"):
+        ds.port_meanings(PORTS.replace("//   pfd_en     PFDEN", "//   ref        PFDEN"))
+    with pytest.raises(ds.DatasheetError, match="no section"):
+        ds.port_meanings(PORTS.replace("// Ports", "// Pins"))
+
+
+def test_header_section_stops_at_the_next_section():
+    lines = ds.header_section(PORTS, "Next section")
+    assert lines == ["   other  not a port entry"]
+
+
+POWER = """<!-- generated -->
+
+# Power
+
+Runs at 210c7b4, schematic.
+
+| Block | tt (mW) | ss_hot (mW) | ff_cold (mW) | share at tt |
+|---|---|---|---|---|
+| odtap_vcdl | 1.491 | 1.179 | 1.985 | 43.8 % |
+| all (power_total_mw) | 3.408 | 2.973 | 4.098 | 100 % |
+"""
+
+
+def test_power_bench_totals_known_answer_and_refusals(tmp_path, monkeypatch):
+    docs = tmp_path / "docs"
+    docs.mkdir()
+    monkeypatch.setattr(ds, "ROOT", tmp_path)
+    (docs / "power_blocks.md").write_text(POWER)
+    text = ds.power_bench_totals()
+    assert "3.408 / 2.973 / 4.098 mW at tt / ss_hot / ff_cold" in text
+    (docs / "power_blocks.md").write_text(POWER.replace("| all (power_total_mw) | 3.408", "| all (power_total_mw) | n/a"))
+    with pytest.raises(ds.DatasheetError, match="no number"):
+        ds.power_bench_totals()
+    (docs / "power_blocks.md").write_text(POWER.replace("all (power_total_mw)", "all"))
+    with pytest.raises(ds.DatasheetError, match="power_total_mw"):
+        ds.power_bench_totals()
+    (docs / "power_blocks.md").write_text(POWER.replace("ss_hot (mW)", "ss (mW)"))
+    with pytest.raises(ds.DatasheetError, match="column"):
+        ds.power_bench_totals()

@@ -1,12 +1,18 @@
-"""Tests of the flow bench's parsing (benches/flow_bench.py): flow/sta.tcl's reports, the detailed
-router's log, ORFS's final report and the final DEF's die. Known answers, a negative slack that
-must stay negative, and missing, truncated or garbled inputs that must raise.
+"""Tests of the flow bench's parsing (benches/flow_bench.py): flow/sta.tcl's reports at the four
+libraries and the worst over each pair, the detailed router's log and its antenna check, the metal
+fill's log, ORFS's final report and the final DEF's die. Known answers, a negative slack that must
+stay negative, worsts picked in both orders, and missing, truncated or garbled inputs that must
+raise.
 
-The inputs in tests/cases/flow_* are excerpts of one run of `NUM_CORES=2 flow/run.sh
+The inputs in tests/cases/flow_* are excerpts, cut to a few lines: flow_route_*.log (the router's
+part), flow_final_report.log and flow_final.def of one run of `NUM_CORES=2 flow/run.sh
 build/flow-try` on this branch before its first commit (the working tree of 971a21c with the
-flow's files added), cut to a few lines; the files named *_negative, *_left, *_garbled, *_no_setup
-and *_truncated were then edited by hand as their names say (the slacks of flow_sta_fast_negative
-set to -0.2310 and -0.0425 ns, the last violation count of flow_route_left set to 3)."""
+flow's files added); flow_sta_<library>.rpt, flow_fill.log and the antenna check's lines at the end
+of each flow_route_*.log of one run of `NUM_CORES=1 flow/run.sh build/flow` on the working tree
+after 0333bde (the register block on pclk, four libraries, USE_FILL = 1). The files named
+*_negative, *_left, *_garbled, *_no_setup and *_truncated were then edited as their names say
+(the slacks of flow_sta_ff_100C_1v95_negative set to -0.2310 and -0.0425 ns, the last violation
+count of flow_route_left set to 3)."""
 import importlib.util
 from pathlib import Path
 
@@ -24,53 +30,122 @@ def case(name: str) -> str:
 
 
 # ---- flow/sta.tcl's reports ---------------------------------------------------------------------------
+SLOW = "ss_100C_1v60"
+
+
 def test_sta_known_answer():
-    figures = fb.parse_sta_report(case("flow_sta_slow.rpt"), "slow")
-    assert figures["setup_slack_ns"] == pytest.approx(0.1620, abs=1e-9)
-    assert figures["hold_slack_ns"] == pytest.approx(0.2157, abs=1e-9)
-    assert figures["pfden_setup_slack_ns"] == pytest.approx(0.4178, abs=1e-9)
-    assert figures["pfden_hold_slack_ns"] == pytest.approx(2.2455, abs=1e-9)
+    figures = fb.parse_sta_report(case("flow_sta_ss_100C_1v60.rpt"), SLOW)
+    assert figures["setup_slack_ns"] == pytest.approx(0.4865, abs=1e-9)
+    assert figures["hold_slack_ns"] == pytest.approx(0.2545, abs=1e-9)
     assert figures["max_slew_violations"] == 0
+    cold = fb.parse_sta_report(case("flow_sta_ss_n40C_1v60.rpt"), "ss_n40C_1v60")
+    assert cold["setup_slack_ns"] == pytest.approx(0.1922, abs=1e-9)
 
 
 def test_sta_negative_slack_stays_negative():
-    figures = fb.parse_sta_report(case("flow_sta_fast_negative.rpt"), "fast")
+    figures = fb.parse_sta_report(case("flow_sta_ff_100C_1v95_negative.rpt"), "ff_100C_1v95")
     assert figures["setup_slack_ns"] == pytest.approx(-0.2310, abs=1e-9)
     assert figures["hold_slack_ns"] == pytest.approx(-0.0425, abs=1e-9)
 
 
 def test_sta_garbled_line_raises():
     with pytest.raises(fb.BenchError, match="cannot parse"):
-        fb.parse_sta_report(case("flow_sta_slow_garbled.rpt"), "slow")
+        fb.parse_sta_report(case("flow_sta_ss_100C_1v60_garbled.rpt"), SLOW)
 
 
 def test_sta_truncated_report_raises():
     with pytest.raises(fb.BenchError, match="end of figures"):
-        fb.parse_sta_report(case("flow_sta_slow_truncated.rpt"), "slow")
+        fb.parse_sta_report(case("flow_sta_ss_100C_1v60_truncated.rpt"), SLOW)
 
 
 def test_sta_report_without_slack_line_raises():
     with pytest.raises(fb.BenchError, match="setup_slack_ns"):
-        fb.parse_sta_report(case("flow_sta_slow_no_setup.rpt"), "slow")
+        fb.parse_sta_report(case("flow_sta_ss_100C_1v60_no_setup.rpt"), SLOW)
 
 
 def test_sta_report_of_the_other_corner_raises():
     with pytest.raises(fb.BenchError, match="corner"):
-        fb.parse_sta_report(case("flow_sta_slow.rpt"), "fast")
+        fb.parse_sta_report(case("flow_sta_ss_100C_1v60.rpt"), "ss_n40C_1v60")
 
 
 @pytest.mark.parametrize("value", ["nan", "inf", "-", "0.16ns", ""])
 def test_sta_value_that_is_no_number_raises(value):
-    text = case("flow_sta_slow.rpt").replace("setup_slack_ns = 0.1620", f"setup_slack_ns = {value}")
+    text = case("flow_sta_ss_100C_1v60.rpt").replace("setup_slack_ns = 0.4865", f"setup_slack_ns = {value}")
     with pytest.raises(fb.BenchError):
-        fb.parse_sta_report(text, "slow")
+        fb.parse_sta_report(text, SLOW)
 
 
 def test_sta_figure_given_twice_raises():
-    text = case("flow_sta_slow.rpt").replace("hold_slack_ns = 0.2157",
-                                             "hold_slack_ns = 0.2157\nhold_slack_ns = 0.3")
+    text = case("flow_sta_ss_100C_1v60.rpt").replace("hold_slack_ns = 0.2545",
+                                                     "hold_slack_ns = 0.2545\nhold_slack_ns = 0.3")
     with pytest.raises(fb.BenchError, match="twice"):
-        fb.parse_sta_report(text, "slow")
+        fb.parse_sta_report(text, SLOW)
+
+
+# ---- the worst over each pair of libraries ---------------------------------------------------------
+def per_lib(**kw):
+    out = {}
+    for lib, (setup, hold) in kw.items():
+        out[f"setup_slack_{lib}_ns"] = setup
+        out[f"hold_slack_{lib}_ns"] = hold
+    return out
+
+
+def test_worst_of_picks_the_smaller_in_both_orders():
+    a = per_lib(ss_100C_1v60=(0.5, 0.1), ss_n40C_1v60=(0.2, 0.3), ff_n40C_1v95=(3.0, 0.11),
+                ff_100C_1v95=(2.9, 0.13))
+    w = fb.worst_of(a)
+    assert w == {"setup_slack_slow_ns": 0.2, "hold_slack_slow_ns": 0.1,
+                 "setup_slack_fast_ns": 2.9, "hold_slack_fast_ns": 0.11}
+    b = per_lib(ss_100C_1v60=(0.2, 0.3), ss_n40C_1v60=(0.5, 0.1), ff_n40C_1v95=(2.9, 0.13),
+                ff_100C_1v95=(3.0, 0.11))
+    assert fb.worst_of(b) == w
+    # a negative slack at one library is the pair's figure
+    c = dict(a, **{"hold_slack_ff_100C_1v95_ns": -0.04})
+    assert fb.worst_of(c)["hold_slack_fast_ns"] == -0.04
+
+
+def test_worst_of_a_missing_library_raises():
+    a = per_lib(ss_100C_1v60=(0.5, 0.1), ff_n40C_1v95=(3.0, 0.11), ff_100C_1v95=(2.9, 0.13))
+    with pytest.raises(fb.BenchError, match="ss_n40C_1v60"):
+        fb.worst_of(a)
+
+
+# ---- the antenna check and the metal fill --------------------------------------------------------
+def test_antenna_known_answer_and_last_check():
+    assert fb.parse_antenna(case("flow_route_clean.log")) == {"antenna_violations": 0,
+                                                             "antenna_pin_violations": 0}
+    text = case("flow_route_clean.log") + ("[INFO ANT-0002] Found 4 net violations.\n"
+                                           "[INFO ANT-0001] Found 7 pin violations.\n")
+    assert fb.parse_antenna(text) == {"antenna_violations": 4, "antenna_pin_violations": 7}
+
+
+def test_antenna_missing_or_garbled_raises():
+    lines = [ln for ln in case("flow_route_clean.log").splitlines() if "ANT-" not in ln]
+    with pytest.raises(fb.BenchError, match="no antenna check"):
+        fb.parse_antenna("\n".join(lines))
+    with pytest.raises(fb.BenchError, match="cannot parse"):
+        fb.parse_antenna(case("flow_route_clean.log").replace("Found 0 net violations.",
+                                                              "Found some net violations."))
+    # a check before the end of routing does not count
+    head = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 0 pin violations.\n"
+    with pytest.raises(fb.BenchError, match="no antenna check"):
+        fb.parse_antenna(head + "\n".join(lines))
+    # the last check with its pin count alone
+    with pytest.raises(fb.BenchError, match="only its"):
+        fb.parse_antenna(case("flow_route_clean.log") + "[INFO ANT-0001] Found 0 pin violations.\n")
+
+
+def test_fill_log_known_answer_and_refusals():
+    assert fb.parse_fill_log(case("flow_fill.log")) == 7008
+    with pytest.raises(fb.BenchError, match="USE_FILL"):
+        fb.parse_fill_log("exec cp /x/results/5_route.odb /x/results/6_1_fill.odb\n")
+    with pytest.raises(fb.BenchError, match="FIN-0004"):
+        fb.parse_fill_log("\n".join(ln for ln in case("flow_fill.log").splitlines() if "FIN-0004" not in ln))
+    with pytest.raises(fb.BenchError, match="cannot parse"):
+        fb.parse_fill_log(case("flow_fill.log").replace("Total fills: 7008.", "Total fills: many."))
+    with pytest.raises(fb.BenchError, match="write_db"):
+        fb.parse_fill_log("\n".join(ln for ln in case("flow_fill.log").splitlines() if "write_db" not in ln))
 
 
 # ---- the detailed router's log ----------------------------------------------------------------------
@@ -120,15 +195,17 @@ def test_def_without_diearea_raises():
 
 
 # ---- a whole build folder -----------------------------------------------------------------------------
-def make_build(tmp_path: Path, fast_report: str | None = "flow_sta_fast_negative.rpt") -> Path:
+def make_build(tmp_path: Path, hot_fast: str | None = "flow_sta_ff_100C_1v95_negative.rpt") -> Path:
     build = tmp_path / "flow"
     (build / "sta").mkdir(parents=True)
-    (build / "sta" / "slow.rpt").write_text(case("flow_sta_slow.rpt"))
-    if fast_report:
-        (build / "sta" / "fast.rpt").write_text(case(fast_report))
+    for lib in ("ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95"):
+        (build / "sta" / f"{lib}.rpt").write_text(case(f"flow_sta_{lib}.rpt"))
+    if hot_fast:
+        (build / "sta" / "ff_100C_1v95.rpt").write_text(case(hot_fast))
     logs = build / "logs" / fb.ORFS_SUBDIR
     logs.mkdir(parents=True)
     (logs / "5_2_route.log").write_text(case("flow_route_clean.log"))
+    (logs / "6_1_fill.log").write_text(case("flow_fill.log"))
     (logs / "6_report.log").write_text(case("flow_final_report.log"))
     results = build / "results" / fb.ORFS_SUBDIR
     results.mkdir(parents=True)
@@ -138,20 +215,24 @@ def make_build(tmp_path: Path, fast_report: str | None = "flow_sta_fast_negative
 
 def test_build_known_answer_prints_every_figure(tmp_path):
     lines = fb.format_figures(fb.read_build(make_build(tmp_path)))
-    assert lines[:5] == ["setup_slack_slow_ns = 0.162", "hold_slack_slow_ns = 0.2157",
+    # slow: the cold library's setup (0.1922) and hold (0.1473); fast: the hot one's, negative
+    assert lines[:6] == ["setup_slack_slow_ns = 0.1922", "hold_slack_slow_ns = 0.1473",
                          "setup_slack_fast_ns = -0.231", "hold_slack_fast_ns = -0.0425",
-                         "route_violations = 0"]
+                         "route_violations = 0", "antenna_violations = 0"]
+    assert "setup_slack_ss_100C_1v60_ns = 0.4865" in lines
+    assert "hold_slack_ff_n40C_1v95_ns = 0.1107" in lines
+    assert "metal_fill_shapes = 7008" in lines
     assert "cells = 568" in lines and "die_area_um2 = 13759.3" in lines
 
 
 def test_build_with_a_missing_report_raises(tmp_path):
     with pytest.raises(fb.BenchError, match="missing report"):
-        fb.read_build(make_build(tmp_path, fast_report=None))
+        fb.read_build(make_build(tmp_path, hot_fast=None))
 
 
 def test_build_with_a_slew_violation_raises(tmp_path):
     build = make_build(tmp_path)
-    rpt = build / "sta" / "slow.rpt"
+    rpt = build / "sta" / "ss_n40C_1v60.rpt"
     rpt.write_text(rpt.read_text().replace("max_slew_violations = 0", "max_slew_violations = 2"))
     with pytest.raises(fb.BenchError, match="max_slew_violations"):
         fb.read_build(build)
@@ -160,3 +241,15 @@ def test_build_with_a_slew_violation_raises(tmp_path):
 def test_missing_figure_is_never_printed_as_zero():
     with pytest.raises(fb.BenchError, match="no figure"):
         fb.format_figures({"setup_slack_slow_ns": 0.1})
+
+
+def test_build_without_the_fill_log_or_antenna_check_raises(tmp_path):
+    build = make_build(tmp_path)
+    (build / "logs" / fb.ORFS_SUBDIR / "6_1_fill.log").unlink()
+    with pytest.raises(fb.BenchError, match="missing report"):
+        fb.read_build(build)
+    build = make_build(tmp_path / "b")
+    route = build / "logs" / fb.ORFS_SUBDIR / "5_2_route.log"
+    route.write_text("\n".join(ln for ln in route.read_text().splitlines() if "ANT-" not in ln))
+    with pytest.raises(fb.BenchError, match="antenna"):
+        fb.read_build(build)

@@ -23,7 +23,7 @@ W = lb.OUTPUT_BITS
 
 # ---- counting unknown output bits ------------------------------------------------------------------
 def test_output_width_is_the_ports():
-    assert W == 19          # reg_rdata 8, band 2, cp_trim 3, six single bits
+    assert W == 20          # reg_rdata 8, band 2, cp_trim 3, seven single bits
 
 
 def test_count_known_vector_is_zero():

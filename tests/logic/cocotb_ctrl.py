@@ -10,6 +10,9 @@ from __future__ import annotations
 from dataclasses import replace
 
 import cocotb
+import cocotb.utils
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import harness as hz
 import scenarios as sc
@@ -828,3 +831,403 @@ async def window_pinned_top(dut):
     alone take as lock: under the band override it sits at 1100 with HI high and fails;
     search_fail, never locked."""
     await case_pinned(dut, "top")
+
+
+# ---- the host's clock (rtl/odtap_ctrl.sv's header: Host clock) -----------------------------------
+# pclk at about 50 and 133 MHz, each a period that no whole number of REF's 5 ns periods makes up,
+# so that its edges drift across REF's (REF / 2's) cycle through a run.
+PCLK_RATES = {"50": 19997, "133": 7519}
+SAME_REG_TICKS = 6      # clk cycles between two writes to one register at least
+
+
+def cfg_fields(v: int) -> dict:
+    """The REF / 2 domain's copy of CTRL and TRIM0..3 (cfg_q) as register values."""
+    return {hz.A_TRIM0 + b: (v >> (3 * b)) & 0x7 for b in range(4)} | {hz.A_CTRL: (v >> 12) & 0xF}
+
+
+async def burst(bench: hz.Bench, ops: list) -> None:
+    """Writes on consecutive pclk cycles (no idle cycle between them)."""
+    d = bench.dut
+    await FallingEdge(d.pclk)
+    for addr, data in ops:
+        d.reg_addr.value = addr
+        d.reg_wdata.value = data
+        d.reg_we.value = 1
+        await FallingEdge(d.pclk)
+    d.reg_we.value = 0
+    d.reg_wdata.value = 0
+
+
+async def case_host_writes(dut, rate: str) -> None:
+    """Writes from the host's clock at a rate and phase unrelated to REF: TRIM0..3 and CTRL (the
+    override off, COMP 1) written alone and in bursts on consecutive pclk cycles, and CMD restarts
+    alone and in bursts of two and three. Every clk cycle the REF / 2 domain's copy of each
+    register must hold a value that was written to it, in the order written (never a mix of two
+    writes), each write must reach it once (a register is written again no sooner than
+    SAME_REG_TICKS clk cycles after: the RTL's header, Host clock), and the REF / 2 domain must
+    serve as many restarts as were written, one a cycle (the state back to HOLD with its timer at
+    0 after each)."""
+    import random
+    rng = random.Random(20 + int(rate))
+    blocks = hz.load_blocks()
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=PCLK_RATES[rate])
+    await bench.reset()
+    history = {a: [v] for a, v in cfg_fields(bench.internal("cfg_q")).items()}
+    seen = {a: list(h) for a, h in history.items()}
+    restarts_written = 0
+    served = 0
+    holds = 0
+
+    def gray_to_bin(g: int) -> int:
+        b = 0
+        while g:
+            b ^= g
+            g >>= 1
+        return b
+
+    c_last = gray_to_bin(bench.internal("c_rq"))
+
+    def watch():
+        nonlocal served, holds, c_last
+        for a, v in cfg_fields(bench.internal("cfg_q")).items():
+            if v != seen[a][-1]:
+                seen[a].append(v)
+        c = gray_to_bin(bench.internal("c_rq"))
+        step = (c - c_last) % 16
+        bench.check(step <= 1, f"{step} restarts served in one clk cycle")
+        served += step
+        c_last = c
+        if bench.internal("state") == hz.S_HOLD and bench.internal("timer") == 0:
+            holds += 1
+
+    last_write = {a: -100 for a in history}
+
+    async def spaced(addrs):
+        while any(bench.n - last_write[a] < SAME_REG_TICKS for a in addrs):
+            await bench.tick()
+            watch()
+        for a in addrs:
+            last_write[a] = bench.n
+
+    async def run_op(coro):
+        task = cocotb.start_soon(coro)
+        while not task.done():
+            await bench.tick()
+            watch()
+
+    for step in range(24):
+        kind = rng.choice(("one", "burst", "restart", "restarts"))
+        if kind == "one":
+            a = rng.choice([hz.A_TRIM0 + b for b in range(4)])
+            v = rng.choice([x for x in range(8) if x != history[a][-1]])
+            history[a].append(v)
+            await spaced([a])
+            await run_op(bench.pclk_cycle(a, v))
+        elif kind == "burst":
+            addrs = rng.sample([hz.A_TRIM0 + b for b in range(4)] + [hz.A_CTRL], 3)
+            ops = []
+            for a in addrs:
+                if a == hz.A_CTRL:
+                    v = 0x08 if history[a][-1] != 0x08 else 0x0A   # COMP 1, override off
+                else:
+                    v = rng.choice([x for x in range(8) if x != history[a][-1]])
+                history[a].append(v)
+                ops.append((a, v))
+            await spaced(addrs)
+            await run_op(burst(bench, ops))
+        else:
+            n = 1 if kind == "restart" else rng.choice((2, 3))
+            restarts_written += n
+            await run_op(burst(bench, [(hz.A_CMD, hz.CMD_RESTART)] * n))
+        for _ in range(rng.randrange(0, 12)):
+            await bench.tick()
+            watch()
+    for _ in range(30):
+        await bench.tick()
+        watch()
+    holds_before = holds
+    for a in history:
+        bench.check(seen[a] == history[a], f"register {a:#x}: the REF / 2 domain held "
+                                           f"{seen[a]}, the host wrote {history[a]}")
+    bench.check(served == restarts_written, f"{served} restarts served, {restarts_written} written")
+    bench.check(holds >= restarts_written, f"the state went back to HOLD {holds} times, "
+                                           f"{restarts_written} restarts written")
+    dut._log.info("host writes at pclk %.3f ns: %d register values written (%s), each reached the "
+                  "REF / 2 domain once and in order; %d restarts written (bursts included), %d "
+                  "served, HOLD restarted %d times", PCLK_RATES[rate] / 1000,
+                  sum(len(h) - 1 for h in history.values()),
+                  ", ".join(f"{a:#x}: {len(h) - 1}" for a, h in history.items()), restarts_written,
+                  served, holds_before)
+    bench.finish()
+
+
+@cocotb.test()
+async def host_writes_50(dut):
+    """Register writes and restarts from a 50 MHz host clock (19.997 ns)."""
+    await case_host_writes(dut, "50")
+
+
+@cocotb.test()
+async def host_writes_133(dut):
+    """Register writes and restarts from a 133 MHz host clock (7.519 ns)."""
+    await case_host_writes(dut, "133")
+
+
+async def case_host_reads(dut, rate: str) -> None:
+    """Reads from the host's clock while the search runs from reset to lock: STATUS, FLAGS and
+    SEARCH read on every other pclk cycle through the whole search. Every snapshot that reaches
+    the host's side must be the REF / 2 domain's registered view of one single cycle (all 20 bits
+    together), and every value read must come from such a snapshot; the reads must see HOLD,
+    TRACK and LOCKED, and some snapshots must be taken in the first cycle of a new state (a read
+    during a change of state)."""
+    blocks = hz.load_blocks()
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=PCLK_RATES[rate])
+    await bench.reset()
+    d = dut
+    views = set()
+    order = []
+    snaps = []
+    reads = []
+
+    def view() -> int:
+        return (bench.internal("rd_search") << 16) | (bench.internal("rd_flags") << 8) | bench.internal("rd_status")
+
+    async def watch_clk():
+        while True:
+            await RisingEdge(d.clk)
+            await ReadOnly()
+            views.add(view())
+            order.append(view())
+
+    async def watch_pclk():
+        last = None
+        while True:
+            await RisingEdge(d.pclk)
+            await ReadOnly()
+            v = bench.internal("p_snap")
+            if v != last:
+                snaps.append(v)
+                last = v
+
+    async def reader():
+        k = 0
+        while True:
+            a = (hz.A_STATUS, hz.A_FLAGS, hz.A_SEARCH)[k % 3]
+            v = await bench.pclk_cycle(a)
+            reads.append((a, v, bench.internal("p_snap") if False else None))
+            k += 1
+
+    views.add(view())
+    tasks = [cocotb.start_soon(watch_clk()), cocotb.start_soon(watch_pclk()), cocotb.start_soon(reader())]
+    limit = int(LOCK_BOUND_US * bench.cycles_per_us())
+    k = await bench.run_until(lambda r: r.locked, limit)
+    await bench.run(60)
+    for t in tasks:
+        t.cancel()
+    bench.check(k is not None, "locked did not rise")
+    mixed = [s for s in snaps if s not in views]
+    bench.check(not mixed, f"{len(mixed)} of {len(snaps)} snapshots are no single cycle's view "
+                           f"(first {mixed[0]:#07x})" if mixed else "")
+    fields = {hz.A_STATUS: {s & 0xFF for s in snaps}, hz.A_FLAGS: {(s >> 8) & 0xFF for s in snaps},
+              hz.A_SEARCH: {(s >> 16) & 0xF for s in snaps}}
+    bad = [(a, v) for a, v, _ in reads if v not in fields[a] and not (a == hz.A_SEARCH and v & 0xF0)]
+    bench.check(not bad, f"{len(bad)} reads are from no snapshot (first {bad[:1]})")
+    states = {v & 0x7 for a, v, _ in reads if a == hz.A_STATUS}
+    bench.check({hz.S_HOLD, hz.S_TRACK, hz.S_LOCKED} <= states,
+                f"the reads saw states {sorted(states)} only")
+    changes = {b for a, b in zip(order, order[1:]) if (a & 0x7) != (b & 0x7)}
+    at_change = sum(1 for x in snaps if x in changes)
+    bench.check(at_change > 0, "no snapshot was taken in the first cycle of a new state")
+    dut._log.info("host reads at pclk %.3f ns: %d reads during the search and lock, %d snapshots "
+                  "reached the host's side, each one cycle's view of the %d the REF / 2 domain "
+                  "registered (%d of them in the first cycle of a new state); states read %s",
+                  PCLK_RATES[rate] / 1000, len(reads), len(snaps), len(views), at_change,
+                  sorted(states))
+    bench.finish()
+
+
+@cocotb.test()
+async def host_reads_50(dut):
+    """Reads from a 50 MHz host clock during the search: one cycle's state each."""
+    await case_host_reads(dut, "50")
+
+
+@cocotb.test()
+async def host_reads_133(dut):
+    """Reads from a 133 MHz host clock during the search: one cycle's state each."""
+    await case_host_reads(dut, "133")
+
+
+# ---- loss of reference (rtl/odtap_ctrl.sv's header: Loss of reference) ---------------------------
+WD_CYC = 128            # the RTL's watchdog count (pclk cycles without a heartbeat edge)
+HB_TOGGLE = 8           # clk cycles between the heartbeat's edges
+
+
+async def case_ref_loss(dut, rate: str) -> None:
+    """Locked at 175 MHz, REF stops (held high) while pclk runs: within WD_CYC pclk cycles plus the
+    heartbeat's own interval and the synchroniser, ref_lost rises and locked falls, the line is
+    parked (VRST 1, PFDEN 0), STATUS reads locked 0 and SEARCH[4] 1; not before WD_CYC pclk cycles
+    from the last heartbeat edge. REF starts again: the search restarts and locks, ref_lost stays
+    until a CMD write clears it, lock_lost stays 0."""
+    blocks = hz.load_blocks()
+    pclk_ps = PCLK_RATES[rate]
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=pclk_ps)
+    await bench.reset()
+    k = await lock_and_hold(bench, "175 MHz")
+    if k is None:
+        bench.finish()
+    bench.check(bench.internal("ref_lost") == 0, "ref_lost high while REF runs")
+    # REF stops: pclk runs on, nothing else moves
+    d = dut
+    stop_ps = 0
+    step = pclk_ps
+    fell_at = None
+    hb_last = bench.internal("hb")
+    limit = (WD_CYC + 2 * HB_TOGGLE * 10 + 20) * pclk_ps   # generous: detection must come first
+    while stop_ps < limit:
+        await Timer(step, unit="ps")
+        stop_ps += step
+        if bench.internal("ref_lost") and fell_at is None:
+            fell_at = stop_ps
+            break
+    bench.check(fell_at is not None, f"ref_lost did not rise within {limit / 1000:.0f} ns of REF stopping")
+    await Timer(20 * pclk_ps, unit="ps")
+    lo = WD_CYC * pclk_ps - HB_TOGGLE * 2 * hz.REF_HALF_PS * 2     # the last edge may have come up to a heartbeat interval before the stop
+    hi = WD_CYC * pclk_ps + HB_TOGGLE * 4 * hz.REF_HALF_PS + 4 * pclk_ps
+    if fell_at is not None:
+        bench.check(lo <= fell_at <= hi, f"ref_lost {fell_at / 1000:.1f} ns after REF stopped; "
+                                         f"{lo / 1000:.1f} to {hi / 1000:.1f} ns expected")
+    bench.check(bench._out("locked") == 0, "locked still high with REF stopped")
+    bench.check(bench._out("vctrl_rst") == 1 and bench._out("pfd_en") == 0,
+                "the line is not parked (VRST 1, PFDEN 0) with REF stopped")
+    bench.check(bench._out("ref_lost") == 1, "the port ref_lost is low")
+    status = await pclk_read(bench, hz.A_STATUS)
+    search = await pclk_read(bench, hz.A_SEARCH)
+    bench.check(not status & 0x20, f"STATUS reads {status:#04x} with REF stopped: locked 0 expected")
+    bench.check(search & 0x10, f"SEARCH reads {search:#04x}: ref_lost (bit 4) expected")
+    dut._log.info("pclk %.3f ns: REF stopped; ref_lost rose %.1f ns later (%.1f pclk cycles; window "
+                  "%.0f to %.0f ns), locked fell, VRST 1, PFDEN 0; STATUS %#04x, SEARCH %#04x",
+                  pclk_ps / 1000, (fell_at or 0) / 1000, (fell_at or 0) / pclk_ps, lo / 1000,
+                  hi / 1000, status, search)
+    # REF starts again
+    start = len(bench.rows)
+    k2 = await lock_and_hold(bench, "after REF returned")
+    rows = bench.rows[start:]
+    bench.check(any(r.vrst for r in rows[:40]), "the search did not restart (no VRST) after REF returned")
+    bench.check(all(r.ref_lost for r in rows), "ref_lost fell without a clear")
+    bench.check(not bench.ever("lock_lost"), "lock_lost rose")
+    await bench.write(hz.A_CMD, hz.CMD_CLEAR_REF_LOST)
+    await bench.run(2)
+    bench.check(bench._out("ref_lost") == 0, "the CMD write did not clear ref_lost")
+    bench.check(bench._out("locked") == 1, "clearing ref_lost dropped locked")
+    dut._log.info("pclk %.3f ns: REF back; locked again %s cycles later in band %d; ref_lost held "
+                  "until the CMD write cleared it", pclk_ps / 1000, k2, bench.rows[-1].band)
+    bench.finish()
+
+
+async def pclk_read(bench: hz.Bench, addr: int) -> int:
+    """A register read on pclk with REF stopped (no tick)."""
+    v = await bench.pclk_cycle(addr)
+    if v < 0:
+        raise AssertionError(f"reg_rdata unknown reading {addr:#x}")
+    return v
+
+
+@cocotb.test()
+async def ref_loss_50(dut):
+    """REF stops while locked and starts again, host clock 50 MHz."""
+    await case_ref_loss(dut, "50")
+
+
+@cocotb.test()
+async def ref_loss_133(dut):
+    """REF stops while locked and starts again, host clock 133 MHz."""
+    await case_ref_loss(dut, "133")
+
+
+# ---- the divider's reset (rtl/odtap_ctrl.sv's header: Clock and reset) ---------------------------
+@cocotb.test()
+async def divider_reset_sweep(dut):
+    """rst_n released at 23 times across one REF period (every 250 ps, at the REF edge itself
+    among them, and 1 ps either side of it): each time the divider starts at the second or
+    third REF edge after the release (its reset synchroniser), REF / 2 has no short pulse (every
+    high and low phase one REF period), the REF / 2 domain's resets release at its second (the
+    registers kept through a loss of reference) and fourth clk edge (the sequencer),
+    every output is known throughout."""
+    d = dut
+    cocotb.start_soon(Clock(d.pclk, 7519, period_high=3759, unit="ps").start())
+    offsets = sorted(set(list(range(0, 5001, 250)) + [2499, 2501]))
+    results = []
+    for off in offsets:
+        d.rst_n.value = 0
+        d.ref.value = 0
+        d.reg_we.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        d.samp.value = 0
+        d.vwin.value = 0b10
+        await Timer(1000, unit="ps")
+        # REF: rising edges at 2500 ps into each 5000 ps period from t_base
+        t_base = None
+        edges = []
+        clk_edges = []
+        bad_outputs = []
+
+        async def drive():
+            nonlocal t_base
+            for n in range(200):
+                d.ref.value = 0
+                await Timer(2500, unit="ps")
+                if t_base is None:
+                    t_base = cocotb.utils.get_sim_time("ps")
+                d.ref.value = 1
+                edges.append(cocotb.utils.get_sim_time("ps"))
+                await Timer(2500, unit="ps")
+
+        async def release():
+            await Timer(4 * 5000 + off, unit="ps")      # REF's 4th rising edge is at 4 x 5000 + 2500 ps
+            d.rst_n.value = 1
+
+        sync_rise = []
+
+        async def watch():
+            while True:
+                await RisingEdge(d.clk)
+                clk_edges.append(cocotb.utils.get_sim_time("ps"))
+
+        async def watch_sync():
+            await RisingEdge(d.rst_sync_n)
+            sync_rise.append(cocotb.utils.get_sim_time("ps"))
+
+        async def check_known():
+            while True:
+                await Timer(1000, unit="ps")
+                for n in hz.OUTPUT_NAMES + ("reg_rdata", "ref_lost"):
+                    if not getattr(d, n).value.is_resolvable:
+                        bad_outputs.append(n)
+
+        t0 = cocotb.utils.get_sim_time("ps")
+        tasks = [cocotb.start_soon(watch()), cocotb.start_soon(check_known()),
+                 cocotb.start_soon(watch_sync())]
+        rel = cocotb.start_soon(release())
+        await drive()
+        for t in tasks:
+            t.cancel()
+        t_rel = t0 + 4 * 5000 + off
+        after = [e for e in edges if e >= t_rel]          # REF edges at or after the release
+        first = next((i for i, e in enumerate(after) if clk_edges and e == clk_edges[0]), None)
+        widths = [b - a for a, b in zip(clk_edges, clk_edges[1:])]
+        # the sequencer: HOLD ends HOLD_CYC + 1 clk cycles after the domain's reset release
+        sync_ok = len(sync_rise) == 1 and len(clk_edges) > 3 and sync_rise[0] == clk_edges[3]
+        ok = first in (1, 2) and all(w == 10000 for w in widths) and not bad_outputs and sync_ok
+        results.append((off, first, len(clk_edges), sorted(set(widths)), sorted(set(bad_outputs)),
+                        sync_ok, ok))
+        rel.cancel()
+    for off, first, n, widths, bad, sync_ok, ok in results:
+        dut._log.info("rst_n released %4d ps after REF's falling edge (%+5d ps from its rising edge): "
+                      "clk's first rise at the REF edge %s after the release (0: the first), %d clk "
+                      "edges, periods %s ps, rst_sync_n released at the fourth clk edge %s, unknown "
+                      "outputs %s: %s", off, off - 2500, first, n, widths, sync_ok, bad or "none",
+                      "ok" if ok else "FAIL")
+    failed = [r for r in results if not r[-1]]
+    assert not failed, f"{len(failed)} of {len(results)} release times failed: {failed[:3]}"

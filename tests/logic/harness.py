@@ -9,9 +9,18 @@ cycle's tap code and vwin[1:0] with its window detector bits ({HI, LO}, the mode
 Blocks must hold the detector's thresholds) at REF's falling edge, and gives REF its next rising edge. One tick() is one
 cycle of the logic's clock: two REF cycles, the first ending in a REF edge on which the logic's
 clock falls, the second in the one on which it rises. The harness keeps its own copy of the
-divider's state (reset with rst_n, toggled on every REF rising edge after) and checks at every
-REF edge on which the logic's clock does not rise that no output changed. Register writes and
-reads take one tick each.
+divider's state (held with rst_n and for the two REF edges of the divider's reset synchroniser
+after it, toggled on every REF rising edge after) and checks at every REF edge on which the
+logic's clock does not rise that no output of the REF / 2 domain changed.
+
+The register port is on the host's clock pclk, which a cocotb clock drives at a period unrelated
+to REF's (PCLK_PS unless a case sets another; the REF edges here are 5 ns apart in simulated time
+whatever the model's period). write() and read() run the port's cycle on pclk while REF keeps
+ticking: write() returns once the REF / 2 domain has taken the write (the host's register and the
+REF / 2 domain's copy agree, or the domain has served every command written), read() once a
+snapshot taken after the call has reached the host's side and been read. Row.rdata is the REF / 2
+domain's own registered view of STATUS, FLAGS or SEARCH (the address on reg_addr), each cycle:
+what the snapshot copies to the host's side.
 
 The model's parameters are one corner's Blocks, from the file named by $ODTAP_BLOCKS.
 """
@@ -23,7 +32,9 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from cocotb.triggers import Timer
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -36,7 +47,11 @@ _spec.loader.exec_module(logic_bench)
 REF_HALF_PS = 2500     # half a REF period in the RTL simulation (its timing is not modelled)
 SETTLE_PS = 100        # after REF's rising edge: the outputs are read this much later
 ONE_PERIOD = 0b1100
-RELEASE_CYCLES = 2     # clk edges from rst_n rising to the RTL's internal reset release
+RELEASE_CYCLES = 4     # clk edges from the divider's start to the REF / 2 domain's reset release
+                       # (rst_keep_n on the second, rst_sync_n on the fourth)
+REF_RELEASE = 2        # REF edges from rst_n rising to the divider's reset release (its synchroniser)
+PCLK_PS = 7519         # the host's clock by default (133 MHz), unrelated to the 5 ns REF here
+LAND_TICKS = 40        # clk cycles a write or a read may take at most
 REL_CYC = 4            # the RTL's REL count (clk cycles from VRST's fall to PFDEN's rise)
 TRACK_CYC = 255        # the RTL's tracking time-out (clk cycles in TRACK at most)
 LOCK_CYC = 32          # the RTL's lock count (one-period code this many clk cycles running)
@@ -49,9 +64,10 @@ JUMP_GRACE = 16        # clk cycles after a reference change in which locked may
 # register map (rtl/odtap_ctrl.sv's header)
 A_CTRL, A_TRIM0, A_CMD, A_STATUS, A_FLAGS, A_SEARCH = 0x0, 0x1, 0x5, 0x6, 0x7, 0x8
 WIN_LO, WIN_HI = 0b01, 0b10   # vwin[1:0] = {HI, LO}; SEARCH[3:2] shows them synchronised
-OUTPUT_NAMES = ("reg_rdata", "band", "cp_trim", "cp_comp", "vctrl_rst", "pfd_en", "locked",
-                "lock_lost", "search_fail")
-CMD_RESTART, CMD_CLEAR_LOST = 0x01, 0x02
+# the REF / 2 domain's outputs (reg_rdata and ref_lost are the host's domain's)
+OUTPUT_NAMES = ("band", "cp_trim", "cp_comp", "vctrl_rst", "pfd_en", "locked", "lock_lost",
+                "search_fail")
+CMD_RESTART, CMD_CLEAR_LOST, CMD_CLEAR_REF_LOST = 0x01, 0x02, 0x04
 S_HOLD, S_BAND, S_REL, S_TRACK, S_LOCKED, S_FAIL = range(6)
 
 
@@ -90,6 +106,7 @@ class Row:
     vctrl: float
     rdata: int = 0
     win: int = 0          # the model's window detector bits {HI, LO} driven on vwin this cycle
+    ref_lost: int = 0     # the port ref_lost (the host's domain) after the cycle's closing edge
 
 
 @dataclass
@@ -104,8 +121,10 @@ class RefRow:
 
 
 class Bench:
-    def __init__(self, dut, blocks: Blocks, t_ref: float):
+    def __init__(self, dut, blocks: Blocks, t_ref: float, pclk_ps: int = PCLK_PS):
         self.dut = dut
+        self.pclk_ps = pclk_ps
+        self.pclk_started = False
         self.blocks = blocks
         self.loop = Loop(blocks, t_ref)
         self.rows: list[Row] = []
@@ -128,6 +147,25 @@ class Bench:
         if not v.is_resolvable:
             raise AssertionError(f"cycle {self.n}: output {name} is {v} (unknown)")
         return int(v)
+
+    def internal(self, name: str) -> int:
+        v = getattr(self.dut, name).value
+        if not v.is_resolvable:
+            raise AssertionError(f"cycle {self.n}: {name} is {v} (unknown)")
+        return int(v)
+
+    def view(self) -> int:
+        """The REF / 2 domain's registered STATUS, FLAGS or SEARCH (by reg_addr), as the snapshot
+        copies it; 0 at any other address."""
+        a = self.dut.reg_addr.value
+        a = int(a) if a.is_resolvable else -1
+        if a == A_STATUS:
+            return self.internal("rd_status")
+        if a == A_FLAGS:
+            return self.internal("rd_flags")
+        if a == A_SEARCH:
+            return self.internal("rd_search")
+        return 0
 
     def outputs(self) -> tuple:
         return tuple(self._out(n) for n in OUTPUT_NAMES)
@@ -170,7 +208,8 @@ class Bench:
         row = Row(n=self.n, band=ctl.band, trim=ctl.trim, comp=ctl.comp, vrst=ctl.vrst,
                   pfd_en=ctl.pfd_en, locked=self._out("locked"), lock_lost=self._out("lock_lost"),
                   search_fail=self._out("search_fail"), samples=cyc.samples, delay=cyc.delay,
-                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self._out("reg_rdata"), win=cyc.win)
+                  t_ref=self.loop.t_ref, vctrl=cyc.vctrl, rdata=self.view(), win=cyc.win,
+                  ref_lost=self._out("ref_lost"))
         self.rows.append(row)
         return row
 
@@ -187,8 +226,14 @@ class Bench:
                                      "of the tick, the second expected")
         return self._row(ctl, cyc)
 
+    def start_pclk(self) -> None:
+        if not self.pclk_started:
+            cocotb.start_soon(Clock(self.dut.pclk, self.pclk_ps, period_high=self.pclk_ps // 2, unit="ps").start())
+            self.pclk_started = True
+
     async def reset(self, cycles: int = 4) -> None:
         d = self.dut
+        self.start_pclk()
         d.ref.value = 1
         d.rst_n.value = 0
         self.rst_n = 0
@@ -204,16 +249,21 @@ class Bench:
         for _ in range(cycles):             # REF runs; the divider (and the logic) held in reset
             await self.tick()
         d.rst_n.value = 1
-        self.rst_n = 1
         self.n_release = self.n
-        self.m_release = len(self.ref_rows)   # the first REF cycle after rst_n's rise
+        # the divider's reset synchroniser: REF_RELEASE REF edges with the divider held
+        for _ in range(REF_RELEASE):
+            await self.ref_cycle()
+        self.rst_n = 1
+        self.m_release = len(self.ref_rows)   # the first REF cycle of the running divider
         # one REF cycle: at its closing edge the logic's clock rises for the first time
         ctl, cyc = await self.ref_cycle()
         if not self.ref_rows[-1].clk_rise:
-            raise AssertionError("the logic's clock did not rise at the first REF edge after reset")
+            raise AssertionError("the logic's clock did not rise at the third REF edge after reset")
         self._row(ctl, cyc)
-        for _ in range(RELEASE_CYCLES - 1):   # the reset synchroniser releases on its 2nd edge
+        for _ in range(RELEASE_CYCLES - 1):   # the reset synchronisers release on the 4th edge
             await self.tick()
+        # the host's side: its own reset synchroniser releases on pclk's second edge
+        await self.tick_until(lambda: self.internal("prst_n") == 1, "the host's domain left reset")
 
     async def run(self, cycles: int) -> None:
         for _ in range(cycles):
@@ -227,19 +277,72 @@ class Bench:
         return None
 
     # ---- registers -----------------------------------------------------------------------------
-    async def write(self, addr: int, data: int) -> None:
+    async def pclk_cycle(self, addr: int, data: int | None = None) -> int:
+        """One cycle of the register port on pclk: the address (and a write) set at pclk's falling
+        edge, taken at its rising edge; returns reg_rdata after that edge (the address's register,
+        registered)."""
         d = self.dut
+        await FallingEdge(d.pclk)
         d.reg_addr.value = addr
-        d.reg_wdata.value = data
-        d.reg_we.value = 1
-        await self.tick()
+        if data is not None:
+            d.reg_wdata.value = data
+            d.reg_we.value = 1
+        await RisingEdge(d.pclk)
+        await ReadOnly()
+        v = d.reg_rdata.value
+        got = int(v) if v.is_resolvable else -1
+        await FallingEdge(d.pclk)
         d.reg_we.value = 0
         d.reg_wdata.value = 0
+        if data is not None:        # the RTL registers the write port first: one pclk cycle more
+            await RisingEdge(d.pclk)
+            await FallingEdge(d.pclk)
+        return got
+
+    async def while_ticking(self, coro):
+        """Run coro (on pclk) while REF keeps ticking; its result."""
+        task = cocotb.start_soon(coro)
+        for _ in range(LAND_TICKS):
+            if task.done():
+                return task.result()
+            await self.tick()
+        raise AssertionError(f"cycle {self.n}: the register port's cycle did not end in {LAND_TICKS} ticks")
+
+    async def tick_until(self, cond, what: str) -> None:
+        for _ in range(LAND_TICKS):
+            if cond():
+                return
+            await self.tick()
+        raise AssertionError(f"cycle {self.n}: {what} within {LAND_TICKS} clk cycles")
+
+    def landed(self) -> bool:
+        """The REF / 2 domain has taken every write: CTRL and TRIM0..3 agree with the host's
+        registers, and every restart and clear written has been served."""
+        return (self.internal("cfg_q") == self.internal("cfg_p")
+                and self.internal("c_rq") == self.internal("p_rq")
+                and self.internal("c_cq") == self.internal("p_cq"))
+
+    async def write(self, addr: int, data: int) -> None:
+        await self.while_ticking(self.pclk_cycle(addr, data))
+        await self.tick_until(self.landed, "the write did not reach the REF / 2 domain")
 
     async def read(self, addr: int) -> int:
-        self.dut.reg_addr.value = addr
-        await self.tick()
-        return self._out("reg_rdata")
+        """A register read on pclk. STATUS, FLAGS and SEARCH: from a snapshot taken after the
+        call (the REF / 2 domain's copy toggles, then the host's side takes it). The copy takes
+        the registered view (rd_*), which shows the cycle before its edge: two clk edges pass
+        first, so the snapshot holds the state at the call or later."""
+        if addr in (A_STATUS, A_FLAGS, A_SEARCH):
+            await self.tick()
+            await self.tick()
+            t0 = self.internal("snap_tog")
+            await self.tick_until(lambda: self.internal("snap_tog") != t0, "no snapshot was taken")
+            t1 = self.internal("snap_tog")
+            await self.tick_until(lambda: self.internal("p_ack") == t1,
+                                  "the snapshot did not reach the host's side")
+        v = await self.while_ticking(self.pclk_cycle(addr))
+        if v < 0:
+            raise AssertionError(f"cycle {self.n}: reg_rdata unknown reading {addr:#x}")
+        return v
 
     async def override_until_fail(self, band: int, max_cycles: int, show: int = A_FLAGS) -> int:
         """Start a search of `band` alone by the band override (COMP 1), with reg_rdata showing

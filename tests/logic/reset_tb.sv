@@ -1,16 +1,18 @@
 // reset_tb: the Icarus reset test of odtap_ctrl (run by benches/logic_bench.py).
 //
-// 1. rst_n low with every other input unknown (X), REF (the port ref) unknown too;
-// 2. the inputs known and REF running (5 ns, 200 MHz), rst_n still low;
-// 3. rst_n released (high), 24 REF cycles on (twelve cycles of the logic's clock, REF / 2).
+// 1. rst_n low with every other input unknown (X), REF (the port ref) and pclk unknown too;
+// 2. the inputs known, REF running (5 ns, 200 MHz) and pclk running (7.519 ns, 133 MHz, unrelated
+//    to REF), rst_n still low;
+// 3. rst_n released (high), 24 REF cycles on (two for the divider's reset synchroniser, then
+//    eleven cycles of the logic's clock, REF / 2).
 // At the end of each step it prints every output bit (%b shows X and Z as x and z) on a line
 //   RESET_CHECK <point> <bits>   (reg_rdata, band, cp_trim, cp_comp, vctrl_rst, pfd_en, locked,
-//                                 lock_lost, search_fail: 19 bits)
+//                                 lock_lost, search_fail, ref_lost: 20 bits)
 // and RESET_DONE at the end; benches/logic_bench.py counts the unknown bits.
 `timescale 1ns / 1ps
 
 module reset_tb;
-  logic       ref_in, rst_n, reg_we;
+  logic       ref_in, rst_n, reg_we, pclk, pclk_run;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [3:0] samp;
@@ -18,16 +20,21 @@ module reset_tb;
   wire  [7:0] reg_rdata;
   wire  [1:0] band;
   wire  [2:0] cp_trim;
-  wire        cp_comp, vctrl_rst, pfd_en, locked, lock_lost, search_fail;
+  wire        cp_comp, vctrl_rst, pfd_en, locked, lock_lost, search_fail, ref_lost;
 
   odtap_ctrl dut (
-      .\ref (ref_in), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
+      .\ref (ref_in), .rst_n(rst_n), .pclk(pclk), .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata),
       .reg_rdata(reg_rdata), .samp(samp), .vwin(vwin), .band(band), .cp_trim(cp_trim), .cp_comp(cp_comp),
       .vctrl_rst(vctrl_rst), .pfd_en(pfd_en), .locked(locked), .lock_lost(lock_lost),
-      .search_fail(search_fail));
+      .search_fail(search_fail), .ref_lost(ref_lost));
 
-  wire [18:0] outs = {reg_rdata, band, cp_trim, cp_comp, vctrl_rst, pfd_en, locked, lock_lost,
-                      search_fail};
+  wire [19:0] outs = {reg_rdata, band, cp_trim, cp_comp, vctrl_rst, pfd_en, locked, lock_lost,
+                      search_fail, ref_lost};
+
+  // the host's clock, once started
+  always begin
+    #3.7595 if (pclk_run) pclk = ~pclk;
+  end
 
   // n REF cycles (5 ns each)
   task automatic ref_cycles(input int n);
@@ -39,6 +46,8 @@ module reset_tb;
 
   initial begin
     ref_in    = 1'bx;
+    pclk      = 1'bx;
+    pclk_run  = 1'b0;
     rst_n     = 1'bx;
     reg_we    = 1'bx;
     reg_addr  = 4'bxxxx;
@@ -48,6 +57,8 @@ module reset_tb;
     #1 rst_n = 1'b0;
     #20 $display("RESET_CHECK reset_inputs_x %b", outs);
     ref_in    = 1'b0;
+    pclk      = 1'b0;
+    pclk_run  = 1'b1;
     reg_we    = 1'b0;
     reg_addr  = 4'h0;
     reg_wdata = 8'h00;

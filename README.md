@@ -282,15 +282,29 @@ These were single-bench runs, not a `signoff run` of the faults check.
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
 | 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 1, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
-| 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost |
-| 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked, [6] lock_lost, [7] search_fail |
+| 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost, [2] clear ref_lost |
+| 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked (0 while REF is lost), [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
-| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone, [3:2] the window detector's bits {HI, LO} as synchronised (0x08 after reset once HI has passed the synchroniser: VRST holds VCTRL over the window) |
+| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone, [3:2] the window detector's bits {HI, LO} as synchronised (0x08 after reset once HI has passed the synchroniser: VRST holds VCTRL over the window), [4] ref_lost |
 
 SEARCH[0] says how far a full search went, and stays 0 under the band override: a search of one
 band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells which search failed,
 since CTRL may have been rewritten after the search began (the override is taken at the next start
-of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARCH[3:2].
+of a search). STATUS and FLAGS have no bit free, so the window bits are in SEARCH[3:2] and
+ref_lost in SEARCH[4].
+
+The register port runs on the host's clock pclk (odtap_ctrl's input, unrelated to REF, 25 to
+200 MHz), not on the logic's REF/2: reg_we, reg_addr and reg_wdata are taken on pclk's rising edge
+and reg_rdata is registered on it. CTRL and TRIM0..3 are the host's own flip-flops; they reach the
+REF/2 domain through two-flip-flop synchronisers, each register's field taken only once its
+synchronised bits have held one value for two cycles (3 to 5 REF/2 cycles after the write; a
+register written again within four REF/2 cycles may have its first value passed over). CMD's
+restart and clear-lost count up gray-coded counters that the REF/2 domain follows one command a
+cycle, so every command written acts once, bursts included. STATUS, FLAGS and SEARCH[3:0] come
+back as a snapshot under a toggle handshake: one REF/2 cycle's values together, at most about
+three REF/2 and three pclk cycles old. rtl/odtap_ctrl.sv's header (Host clock) has the details; the
+logic bench's cases host_writes_50/_133 and host_reads_50/_133 run pclk at 19.997 and 7.519 ns
+against REF's 5 ns.
 
 ## Fallback against compensated
 
@@ -623,22 +637,53 @@ schematic, the extracted layout or an estimate.
 
 ## Limitations
 
-- **Loss of reference.** The logic runs on REF/2, divided from REF inside odtap_ctrl. When REF
-  stops, the logic's clock stops with it and every flag freezes where it was: `locked` stays 1,
-  `lock_lost` does not rise and the registers read their last values. The lock flag is valid only
-  while REF runs. A user must watch REF from the fabric side, for example with a counter of REF
-  (or of CLKOUT) against a fabric clock that does not come from odtap, and treat `locked` as
-  unknown while that counter stalls; when REF comes back, write CMD[0] (restart) rather than trust
-  the lock the logic still shows.
-- **PFDEN's release is a timing window.** The detector must see PFDEN rise after P0's edge and
-  before P8's in the same reference cycle (about 0.45 to 3.5 ns after REF's edge in the transistor
-  runs at tt and ff_cold; rtl/odtap_ctrl.sv's header; runs of 83b21c9 or before, on the line
-  before its floor current of e62d188, not made again). The logic launches pfd_en on REF's rising
-  edge; only the flow's SDC (a minimum and a maximum output delay on pfd_en against REF) holds the
-  window, and the windows at ss_hot, ss_cold and ff_hot are not measured. The routed logic meets it at both libraries
-  (The logic's flow, below). The detector sized for matching arms its flip-flops 17 to 19 ps later
-  after EN rises and takes REF 2 to 4 ps sooner, which moves both ends of the window about 20 ps
-  earlier (23 ps at ss_hot; scratch decks, odtap_pfd's header); the SDC's window was not changed.
+- **Loss of reference.** With REF gone the logic's REF/2 stops, so a watchdog on the host's clock
+  watches it: a heartbeat of the REF/2 domain (a bit that toggles every 8 REF/2 cycles) passes two
+  flip-flops on pclk, and 128 pclk cycles without an edge set the sticky output `ref_lost` (also
+  SEARCH[4]; CMD[2] clears it) and reset the REF/2 domain at once: `locked` falls, the line is
+  parked (VRST 1, PFDEN 0), STATUS reads locked 0. When REF returns, the second heartbeat edge
+  ends that reset and the search starts again from its first step (with the band override as CTRL
+  holds it); `lock_lost` and `ref_lost` keep their state. The count is set from the slowest
+  reference (150 MHz: 107 ns between heartbeat edges) and the fastest host clock (200 MHz: 24
+  pclk cycles with the synchroniser): 128 is 5.3 times that. REF lost is seen after 2.6 to 2.7 us
+  at a 50 MHz host clock and 1.0 to 1.1 us at 133 MHz (the logic bench's cases ref_loss_50 and
+  ref_loss_133, which stop REF while locked and start it again). The host clock must run at
+  25 MHz or faster, so that it samples both levels of the heartbeat at a 200 MHz reference.
+- **PFDEN is retimed in the detector.** odtap_pfd takes EN through a flip-flop of its own on P0's
+  rising edge, so the detector's first edge is P8's whatever the delay of pfd_en from REF through
+  the logic and whatever the band (circuits/odtap_pfd.spice's header, Enable, gives the margin);
+  a P8 edge within a blanking time after that P0 edge (0.47 / 0.63 / 0.88 ns at ff_cold / tt /
+  ss_hot) is not counted, so a line just over one period (the loop bench's own start) is paired
+  with the next P0 edge, as it must be (notes/pfd-enable-blank.md: without the blank the loop
+  bench's start at tt took a 4.6 ns DN pulse first; with it, 16-cycle runs of the loop bench,
+  `signoff sim signoff/odtap.toml loop --corner C --at ncyc=16`, start UP first at tt and ss_hot,
+  their first P8 edge 0.41 and 0.83 ns after the P0 edge that took EN, inside blanks of 0.63 and
+  0.88 ns: ss_hot's margin is 45 ps, an open item. ff_cold's start was run before the blank: its
+  first P8 edge came 0.18 ns after P0, then inside the retiming delay of 0.19 ns, now inside
+  0.47 ns). The whole loop bench on the detector with the blank (`signoff sim signoff/odtap.toml
+  loop --corner C --out build/run-loop-C-blank` at 76beef5, schematic blocks, line extracted):
+  tt locked 1, spe 4.101 ps, duty 50.006 %, power 3.4033 mW, spur -44.82 dBc; ss_hot locked 1,
+  spe 5.687 ps, duty 50.153 %, spur -44.44 dBc (the CI run at e0c42d9: 3.881 / 5.637 ps, 50.01 /
+  50.15 %, 3.392 mW, -45.1 / -44.49 dBc); ff_cold not run again;
+  pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
+  benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
+  VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
+  0.5 and 0.75 of a reference cycle after REF's source edge at 11 ns; 16 cycles; read by
+  benches/pfden_release.py) shows the line starting towards one period each time. Runs of `make
+  loop-pfden` on the tree of 914f5d4's detector, before the blanking inverters (schematic blocks,
+  the line extracted; the blank acts only on a P8 edge within 0.88 ns of P0, and these runs' first
+  P8 edges came 3.5 ns or more after it; they were not run again with it):
+
+  | Corner | release at 0 / 0.25 / 0.5 / 0.75 T | first pulse | P8's first edge after the release (ns) | line delay at the release, at the end (periods) | VCTRL at the release, at the end (V) |
+  |---|---|---|---|---|---|
+  | tt (band 01, trim 3) | all four | DN each time | 4.33 / 3.08 / 1.83 / 0.58 | 0.746, 0.789 / 0.780 / 0.780 / 0.780 | 1.800, 1.118 / 1.171 / 1.171 / 1.171 |
+  | ss_hot (band 00, trim 7) | all four | DN each time | 4.83 / 3.58 / 2.33 / 1.08 | 0.830, 0.843 / 0.840 / 0.840 / 0.840 | 1.710, 1.267 / 1.297 / 1.297 / 1.297 |
+  | ff_cold (band 11, trim 0) | all four | DN each time | 4.07 / 2.82 / 1.57 / 0.32 | 0.703, 0.781 / 0.761 / 0.761 / 0.761 | 1.890, 1.063 / 1.128 / 1.128 / 1.128 |
+
+  A release before P0's edge (0 T: P0 rises 0.6 to 0.7 ns later) is taken at that edge, every
+  later one at the next P0 edge, so the last three runs of a corner are the same run from there
+  on. Without the retiming, a release before P0's edge (0 T) would have made that P0 edge the
+  first counted (UP first); these runs did not simulate the detector without it.
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
   VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
@@ -666,43 +711,57 @@ schematic, the extracted layout or an estimate.
 `make flow` runs flow/run.sh into build/flow; under signoff the bench `flow` (benches/flow_bench.py)
 runs the same script in its run folder and prints the figures below. It takes rtl/odtap_ctrl.sv
 through the stock OpenROAD-flow-scripts for sky130hd at `$FLOW_HOME` (flow/config.mk): Yosys reads
-the SystemVerilog through read_slang, then floorplan (a 117.3 um square die), placement, the clock
-tree, global and detailed routing (OR_SEED fixed), fill cells and density fill, extraction
-(OpenRCX: 6_final.spef) and the GDS. The flow repairs timing at the kit's slow and fast libraries
-(ss_100C_1v60 and ff_n40C_1v95; CORNERS = slow fast) with 100 ps of hold margin; flow/sta.tcl then
-times the routed database with one library loaded at a time, on the extracted SPEF, with 5 %
-derate early and late on cells and nets. The clocks (flow/constraint.sdc): REF, 5 ns on the port
-ref, and clk = REF/2 as a clock generated on the buffer clkdiv_buf, which flow/post_synth.tcl
-inserts after the divider register (the tree builder crashes on a generated clock on a divider's
-own output). The ports against clk have 25 % of its period outside (2.5 ns); pfd_en is held to
-PFDEN's window, 0.45 to 3.5 ns after REF's launching edge, by two output delays against REF.
+the SystemVerilog through read_slang, then floorplan (a 165.6 um square die), placement, the clock
+tree, global and detailed routing (OR_SEED fixed), fill cells, metal fill (USE_FILL = 1: ORFS's
+density_fill with the platform's rules; its log is 6_1_fill.log), extraction (OpenRCX:
+6_final.spef) and the GDS. The flow repairs timing at the four libraries of the range's ends,
+ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95 and ff_100C_1v95 (the kit's slow library is slower cold
+than hot at 1.60 V), with 100 ps of hold margin; flow/sta.tcl then times the routed database with
+one library loaded at a time, on the extracted SPEF, with 5 % derate early and late on cells and
+nets. The bench's setup_slack_slow_ns and hold_slack_slow_ns are the worst over the two slow
+libraries, the fast figures over the two fast ones, and it prints each library's own figure beside
+them; it also reads the router's last antenna check (check_antennas after detailed routing, in
+5_2_route.log) and prints antenna_violations, and the fill's count from 6_1_fill.log (a missing or
+unread check or log fails the bench). The clocks (flow/constraint.sdc): REF, 5 ns on the port
+ref; clk = REF/2 as a clock generated on the buffer clkdiv_buf, which flow/post_synth.tcl inserts
+after the divider register (the tree builder crashes on a generated clock on a divider's own
+output); PCLK, 5 ns (the fastest host clock) on the port pclk, unrelated to both. The only paths
+between PCLK and REF's side end at the synchronisers' first flip-flops (the host's registers
+into cfg_meta, the command counts into rq_meta and cq_meta, the snapshot's acknowledge, toggle and
+data, the heartbeat, ref_dead into the REF/2 domain's reset synchroniser, and rst_n into the three
+reset synchronisers it feeds); each is held to one host period with the clocks' latencies left
+out (OpenSTA's -ignore_clock_latency, other tools' -datapath_only) and has no hold check, and
+nothing else is cut. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns
+at PCLK); pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
 
-Figures of `signoff sim signoff/odtap.toml flow --out build/run-flow-clean` at 64fa3ee, in a clean
-environment (`env -i` with PATH, PDK_ROOT, PDK, FLOW_HOME, PYTHON_EXE, TMPDIR=/tmp, NUM_CORES=2
-and an empty HOME), from the routed layout with its extracted parasitics:
+Figures of `NUM_CORES=1 signoff sim signoff/odtap.toml flow --out build/run-flow-f030945` at
+f030945 (and the same to the digit from `NUM_CORES=1 flow/run.sh build/flow` on that tree), from
+the routed layout with its extracted parasitics; all five flow rows met:
 
-| Figure | slow library (ss_100C_1v60) | fast library (ff_n40C_1v95) |
-|---|---|---|
-| worst setup slack (every group, recovery included) | 0.162 ns (rst_n's recovery at the divider register, against REF) | 1.655 ns (the same path) |
-| worst hold slack (removal included) | 0.216 ns (samp[2] into its first synchroniser stage) | 0.185 ns (the reset synchroniser's removal at win[0]) |
-| worst register-to-register or port setup slack at clk | 3.178 ns | 6.155 ns |
-| pfd_en against REF: latest arrival (at most 3.5 ns) | 3.082 ns (slack 0.418) | 1.069 ns (slack 2.431) |
-| pfd_en against REF: earliest arrival (at least 0.45 ns) | 2.695 ns (slack 2.245) | 0.950 ns (slack 0.500) |
+| Library | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
+|---|---|---|---|---|
+| ss_100C_1v60 | 0.654 | | 0.277 | |
+| ss_n40C_1v60 | 0.185 (setup_slack_slow_ns) | p_rq[3] to p_rq[1] on PCLK (the restart count's gray increment) | 0.158 (hold_slack_slow_ns) | rst_keep_n's removal at hb_cnt[2], clk |
+| ff_n40C_1v95 | 2.996 | | 0.119 (hold_slack_fast_ns) | rst_keep_n's removal at rq_s[0], clk |
+| ff_100C_1v95 | 2.964 (setup_slack_fast_ns) | | 0.143 | |
 
-Routing violations left: 0. Cells: 568, every instance but the tap and fill cells (104 of them
-flip-flops, 47 the repair's buffers, the rest the logic's gates, clkdiv_buf and the clock tree's
-buffers and dummy loads), beside 143 tap cells and 956 fill cells; die 117.3 x 117.3 um (13,759 um2), core utilisation 54 %. All five flow rows are met. Cost
-of that run: 6.05 minutes of wall time and 8.49 CPU minutes on 2 cores (NUM_CORES=2; ORFS itself
-359 s, the two timing runs a few seconds); a run on this branch before (`NUM_CORES=2 flow/run.sh
-build/flow-try`) gave the same figures to the digit in 5.5 minutes. NUM_CORES is taken from
-`nproc` unless it is set. The CI run at 926e059 printed the same five figures (the results table);
-since 926e059 the RTL has changed in one constant, band 10's trim reset value (9e86501), and the
-flow was not run on it.
+Routing violations left: 0; antenna violations after routing: 0 nets, 0 pins; metal fill: 6,583
+shapes on met1 to met5 (FIN-0004's count). Cells: 1,105, every instance but the tap and fill
+cells (300 of them flip-flops; 48 hold buffers, 12 dlygate4sd3_1 and 36 clkdlybuf4s15_1), beside
+319 tap cells and 1,825 fill cells; die 165.6 x 165.6 um (27,423 um2), core utilisation 61 %.
+Cost of the signoff run: 12.97 minutes of wall time and 11.74 CPU minutes on one core
+(NUM_CORES=1; flow/run.sh alone took 16.3 minutes on the same tree while two loop runs shared the
+machine).
+NUM_CORES is taken from `nproc` unless it is set. The earlier layout on a 117.3 um die had 104
+flip-flops; the host's register block, its synchronisers and the watchdog bring the rest
+(notes/flow-die-too-small.md).
 
 ![Layout of odtap_ctrl](docs/layout_ctrl.png)
 
-The routed logic (`python3 scripts/layout_ctrl_plot.py --gds build/run-flow-clean/.../6_final.gds`,
-the GDS of the run above; `make flow-plot` draws it from build/flow): the cell rows with met1's
+The routed logic before the host's register block (`python3 scripts/layout_ctrl_plot.py --gds
+build/run-flow-clean/.../6_final.gds`, the GDS of `signoff sim signoff/odtap.toml flow` at 64fa3ee,
+the 117.3 um die with no metal fill; not drawn again from the layout above yet; `make flow-plot`
+draws it from build/flow): the cell rows with met1's
 power rails, the power grid's straps, the signal routing on met1 and met2 (a few nets on
 met3), the pins on the left, top and bottom edges.
 
