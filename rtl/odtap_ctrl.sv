@@ -67,7 +67,8 @@
 //                LOSS_CYC cycles while locked); cleared by CMD[1]
 //   search_fail  the band search found no band that locks (state FAIL), until a restart
 //   ref_lost     sticky: no heartbeat of the REF / 2 domain for WD_CYC pclk cycles (Loss of
-//                reference); cleared by CMD[2]; also SEARCH[4]
+//                reference); held while REF is lost, cleared by CMD[2] once it is back; also
+//                SEARCH[4]
 //
 // PFDEN's release
 //   PFDEN's release needs no timing window: odtap_pfd retimes EN on P0's rising edge (its header,
@@ -98,8 +99,14 @@
 //                     copy before, and toggles snap_tog; the host's side takes the copy when the
 //                     toggle has passed its two flip-flops, and toggles its acknowledge back.
 //                     The copy stands still from its toggle until it is acknowledged, so a read is
-//                     always one cycle's state, never a mix of two; it is 2 clk cycles plus one
-//                     round of the handshake old at most (about 3 clk + 3 pclk cycles).
+//                     always one cycle's state, never a mix of two. Its age: the toggle takes up to
+//                     3 pclk edges to the host's side, the acknowledge 3 clk edges back and the
+//                     next toggle 3 pclk edges again, so the host's copy is a view that stopped
+//                     being the domain's own 3 clk + 6 pclk cycles ago at most (the view is itself
+//                     the cycle before's state, and reg_rdata one pclk cycle more): 4 clk + 7 pclk
+//                     cycles at most from the state to the read, 106 ns with REF at 150 MHz and
+//                     pclk at 133 MHz, 193 ns with pclk at 50 MHz. The cases host_reads_50 / _133
+//                     check the host's copy against 3 clk + 6 pclk at every pclk edge.
 //   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
 //   in bursts of two and three) and host_reads_50 / _133 (reads through a search to lock) run pclk
 //   at 19.997 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's.
@@ -108,7 +115,8 @@
 //   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles
 //   every 8 clk cycles (16 REF cycles: 107 ns at 150 MHz, the slowest reference). The watchdog
 //   passes it through two flip-flops on pclk and counts pclk cycles since its last edge; at
-//   WD_CYC = 128 it sets ref_dead and the sticky ref_lost. ref_dead asserts rst_sync_n at once:
+//   WD_CYC = 128 it sets ref_dead and the sticky ref_lost (held set while ref_dead is high: a
+//   CMD[2] clear written while REF is still lost is ignored). ref_dead asserts rst_sync_n at once:
 //   locked falls, the line is parked (vctrl_rst 1, pfd_en 0), and STATUS reads locked 0 (the
 //   snapshot stands still while REF is lost). When REF returns, the second heartbeat edge clears
 //   ref_dead (REF / 2 has then run 8 cycles at least, so the host's registers have crossed
@@ -117,9 +125,13 @@
 //   their state. The count: at the fastest host clock (200 MHz, 5 ns) the heartbeat's 107 ns are
 //   21.3 pclk cycles, 24 with the synchroniser and the edge detector; WD_CYC is 5.3 times that.
 //   At the slowest host clock the heartbeat must be sampled on both levels: pclk at 25 MHz or
-//   faster (80 ns levels at 200 MHz, sampled twice). REF lost is seen after 128 pclk cycles plus
-//   up to one heartbeat interval: 2.6 to 2.7 us at 50 MHz, 1.0 to 1.1 us at 133 MHz (the logic
-//   bench's cases ref_loss_50 and ref_loss_133, which stop REF while locked and start it again).
+//   faster (80 ns levels at 200 MHz, sampled twice). ref_lost rises 128 pclk cycles after the
+//   watchdog saw the heartbeat's last edge, 130 to 131 after that edge itself (the synchroniser
+//   and the edge detector take 2 to 3), which came up to one heartbeat interval (16 REF cycles)
+//   before REF stopped: from REF's stop, 2.49 to 2.62 us with pclk at 50 MHz and 0.87 to 0.99 us
+//   at 133 MHz (REF at 150 MHz). The logic bench's cases
+//   ref_loss_50 and ref_loss_133 stop REF while locked and start it again (REF at 5 ns in the
+//   simulation): LOSS_REF_FIGURES
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -399,7 +411,8 @@
 //   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
 //   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss
 //                         of lock in the same cycle sets it again); [2] write 1: clear ref_lost
-//                         (the watchdog running out in the same pclk cycle sets it again); reads 0
+//                         (ignored while REF is still lost; the watchdog running out in the same
+//                         pclk cycle sets it again); reads 0
 //   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked (0 while REF is lost);
 //                         [6] lock_lost; [7] search_fail
 //   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands out of the present search
@@ -637,8 +650,9 @@ module odtap_ctrl (
       if (p_we && (p_addr == A_TRIM3)) p_trim3 <= p_wdata[2:0];
       if (p_wr_cmd && p_wdata[0]) p_rq <= gray_inc(p_rq);
       if (p_wr_cmd && p_wdata[1]) p_cq <= gray_inc(p_cq);
-      // sticky; a clear in the same cycle as the watchdog's count running out leaves it set
-      if (p_wd_fire)                   ref_lost <= 1'b1;
+      // sticky, and held set while REF is lost (ref_dead): a clear acts once REF is back, and a
+      // clear in the same cycle as the watchdog's count running out leaves it set
+      if (p_wd_fire || ref_dead)       ref_lost <= 1'b1;
       else if (p_wr_cmd && p_wdata[2]) ref_lost <= 1'b0;
     end
   end

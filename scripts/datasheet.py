@@ -255,25 +255,35 @@ PLOTS = [
 
 
 def power_bench_totals() -> str:
-    """The power bench's whole-core power at each corner, from docs/power_blocks.md's row
-    'all (power_total_mw)' (its columns tt, ss_hot, ff_cold)."""
+    """The power bench's whole-core power at each corner that its record has, from
+    docs/power_blocks.md's row 'all (power_total_mw)': the columns are read from the table's head
+    ('<corner> (mW)', each a locked corner, in the table's order), not from a fixed list. A head
+    with no such column, or one naming a corner that is not locked, is an error."""
     _, table = generated_record("power_blocks.md")
     head = [c.strip() for c in table[0].strip("|").split("|")]
-    cols = [head.index(f"{c} (mW)") if f"{c} (mW)" in head else None for c in CORNERS]
-    if None in cols:
-        raise DatasheetError(f"docs/power_blocks.md's table has no column for each of {CORNERS}")
+    cols = [(k, m.group(1)) for k, h in enumerate(head) if (m := re.fullmatch(r"(\S+) \(mW\)", h))]
+    if not cols:
+        raise DatasheetError("docs/power_blocks.md's table has no column '<corner> (mW)'")
+    unknown = [c for _, c in cols if c not in CORNERS]
+    if unknown:
+        raise DatasheetError(f"docs/power_blocks.md's table has a column for {unknown}, which are "
+                             f"not locked corners ({CORNERS})")
     rows = [[c.strip() for c in ln.strip("|").split("|")] for ln in table[2:]]
     total = [r for r in rows if "power_total_mw" in r[0]]
     if len(total) != 1:
         raise DatasheetError("docs/power_blocks.md has no single row power_total_mw")
-    vals = [total[0][k] for k in cols]
+    if len(total[0]) != len(head):
+        raise DatasheetError("docs/power_blocks.md: the row power_total_mw has "
+                             f"{len(total[0])} cells, its head {len(head)}")
+    vals = [total[0][k] for k, _ in cols]
     for v in vals:
         try:
             float(v)
         except ValueError:
             raise DatasheetError(f"docs/power_blocks.md: power_total_mw {v!r} is no number") from None
+    names = [c for _, c in cols]
     return (f"power bench (docs/power_blocks.md, not a signoff row): {' / '.join(vals)} mW at "
-            f"{' / '.join(CORNERS)}")
+            f"{' / '.join(names)}")
 
 
 def electrical(cfg: str, run: dict, prefix: str, beside: dict[str, str] | None = None) -> list[str]:

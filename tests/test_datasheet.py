@@ -283,3 +283,65 @@ def test_power_bench_totals_known_answer_and_refusals(tmp_path, monkeypatch):
     (docs / "power_blocks.md").write_text(POWER.replace("ss_hot (mW)", "ss (mW)"))
     with pytest.raises(ds.DatasheetError, match="column"):
         ds.power_bench_totals()
+
+
+POWER_FIVE = """<!-- generated -->
+
+Runs at 210c7b4, schematic.
+
+| Block | tt (mW) | ss_hot (mW) | ff_cold (mW) | ss_cold (mW) | ff_hot (mW) | share at tt |
+|---|---|---|---|---|---|---|
+| odtap_vcdl | 1.491 | 1.179 | 1.985 | 1.2 | 2.1 | 43.8 % |
+| all (power_total_mw) | 3.408 | 2.973 | 4.098 | 2.5 | 4.6 | 100 % |
+"""
+
+
+def test_power_bench_totals_reads_the_tables_own_columns(tmp_path, monkeypatch):
+    docs = tmp_path / "docs"
+    docs.mkdir()
+    monkeypatch.setattr(ds, "ROOT", tmp_path)
+    (docs / "power_blocks.md").write_text(POWER_FIVE)
+    assert ("3.408 / 2.973 / 4.098 / 2.5 / 4.6 mW at tt / ss_hot / ff_cold / ss_cold / ff_hot"
+            in ds.power_bench_totals())
+    # the table's own order, not the limits file's
+    swapped = POWER_FIVE.replace("| ss_cold (mW) | ff_hot (mW) |", "| ff_hot (mW) | ss_cold (mW) |")
+    (docs / "power_blocks.md").write_text(swapped)
+    assert "2.5 / 4.6 mW at tt / ss_hot / ff_cold / ff_hot / ss_cold" in ds.power_bench_totals()
+    # a column for no locked corner, a head without corners, a row short of cells: refused
+    (docs / "power_blocks.md").write_text(POWER_FIVE.replace("ff_hot (mW)", "ff_mid (mW)"))
+    with pytest.raises(ds.DatasheetError, match="ff_mid"):
+        ds.power_bench_totals()
+    (docs / "power_blocks.md").write_text(POWER.replace(" (mW)", ""))
+    with pytest.raises(ds.DatasheetError, match="column"):
+        ds.power_bench_totals()
+    (docs / "power_blocks.md").write_text(POWER_FIVE.replace("| 2.5 | 4.6 | 100 % |", "| 2.5 | 100 % |"))
+    with pytest.raises(ds.DatasheetError, match="cells"):
+        ds.power_bench_totals()
+
+
+def test_power_row_one_corner_with_the_power_bench_beside():
+    """The power row, measured at tt alone: min and max say "tt only" (never tt's figure again),
+    typ is tt's, and the power bench's figures stand in Other."""
+    limits = {"corner": [{"name": c} for c in ds.CORNERS],
+              "spec": [{"name": "power", "figure": "loop.power_mw", "max": 8, "unit": "mW",
+                        "corners": ["tt"], "about": "Supply power"}]}
+    run = {"limits": limits, "values": {"power": {"tt": [(4.42, "schematic")]}}, "pending": {},
+           "status_of": {"Supply power": "met"}}
+    beside = "power bench (docs/power_blocks.md, not a signoff row): 3.4 / 3.0 mW at tt / ss_hot"
+    line, = ds.electrical("odtap", run, "", {"power": beside})
+    cells = [c.strip() for c in line.strip("|").split("|")]
+    assert cells[4:7] == ["tt only", "4.42", "tt only"]
+    assert cells[7] == beside
+
+
+def test_port_meanings_of_the_rtl_one_each_and_loss_of_reference():
+    """The RTL's own header: every port of the module has its own entry in Ports, no two ports
+    share one meaning, and the header has a Loss of reference section that says what happens."""
+    rtl = (ROOT / "rtl" / "odtap_ctrl.sv").read_text()
+    words = ds.port_meanings(rtl)
+    ports = [n for n, _, _, _ in ds.rtl_ports(rtl)]
+    assert sorted(words) == sorted(ports)
+    assert len(set(words.values())) == len(words)
+    loss = " ".join(ds.header_section(rtl, "Loss of reference"))
+    for said in ("ref_lost", "locked falls", "WD_CYC"):
+        assert said in loss

@@ -12,7 +12,7 @@ from dataclasses import replace
 import cocotb
 import cocotb.utils
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, ReadOnly, RisingEdge, Timer
 
 import harness as hz
 import scenarios as sc
@@ -838,6 +838,10 @@ async def window_pinned_top(dut):
 # so that its edges drift across REF's (REF / 2's) cycle through a run.
 PCLK_RATES = {"50": 19997, "133": 7519}
 SAME_REG_TICKS = 6      # clk cycles between two writes to one register at least
+# The host's copy of STATUS, FLAGS and SEARCH at most this old (the RTL's header, Host clock): the
+# copy's toggle takes 3 pclk edges to the host's side, the acknowledge 3 clk edges back, and the
+# next toggle 3 pclk edges again.
+SNAP_AGE_CLK, SNAP_AGE_PCLK = 3, 6
 
 
 def cfg_fields(v: int) -> dict:
@@ -975,19 +979,23 @@ async def host_writes_133(dut):
 
 async def case_host_reads(dut, rate: str) -> None:
     """Reads from the host's clock while the search runs from reset to lock: STATUS, FLAGS and
-    SEARCH read on every other pclk cycle through the whole search. Every snapshot that reaches
-    the host's side must be the REF / 2 domain's registered view of one single cycle (all 20 bits
-    together), and every value read must come from such a snapshot; the reads must see HOLD,
-    TRACK and LOCKED, and some snapshots must be taken in the first cycle of a new state (a read
-    during a change of state)."""
+    SEARCH read on every pclk cycle in turn through the whole search. Judged: every snapshot
+    that reaches the host's side is the REF / 2 domain's registered view of one single cycle (all
+    20 bits together), the snapshots come in the order of those cycles, and at every pclk edge
+    the host's copy is no older than SNAP_AGE_CLK clk cycles plus SNAP_AGE_PCLK pclk cycles (the
+    time since the view it holds stopped being the domain's own; the RTL's header, Host clock);
+    every value read comes from such a snapshot; the reads see HOLD, TRACK and LOCKED, and some
+    snapshots are taken in the first cycle of a new state (a read during a change of state)."""
     blocks = hz.load_blocks()
-    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=PCLK_RATES[rate])
+    pclk_ps = PCLK_RATES[rate]
+    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=pclk_ps)
     await bench.reset()
     d = dut
-    views = set()
-    order = []
-    snaps = []
+    clk_ps = 4 * hz.REF_HALF_PS
+    order = []                    # (time from which it is the view, view), one a clk edge
+    snaps = []                    # (time, index in order) of each new host copy
     reads = []
+    ages = []
 
     def view() -> int:
         return (bench.internal("rd_search") << 16) | (bench.internal("rd_flags") << 8) | bench.internal("rd_status")
@@ -996,28 +1004,38 @@ async def case_host_reads(dut, rate: str) -> None:
         while True:
             await RisingEdge(d.clk)
             await ReadOnly()
-            views.add(view())
-            order.append(view())
+            v = view()
+            if v != order[-1][1]:
+                order.append((cocotb.utils.get_sim_time("ps"), v))
 
     async def watch_pclk():
         last = None
+        idx = 0
         while True:
             await RisingEdge(d.pclk)
             await ReadOnly()
+            t = cocotb.utils.get_sim_time("ps")
             v = bench.internal("p_snap")
             if v != last:
-                snaps.append(v)
+                # the latest cycle at or after the previous snapshot's that holds this view
+                j = next((i for i in range(len(order) - 1, idx - 1, -1) if order[i][1] == v), None)
+                snaps.append((t, v, j))
+                if j is not None:
+                    idx = j
                 last = v
+            if snaps and snaps[-1][2] is not None:
+                j = snaps[-1][2]
+                ages.append(t - order[j + 1][0] if j + 1 < len(order) else 0)
 
     async def reader():
         k = 0
         while True:
             a = (hz.A_STATUS, hz.A_FLAGS, hz.A_SEARCH)[k % 3]
             v = await bench.pclk_cycle(a)
-            reads.append((a, v, bench.internal("p_snap") if False else None))
+            reads.append((a, v))
             k += 1
 
-    views.add(view())
+    order.append((cocotb.utils.get_sim_time("ps"), view()))
     tasks = [cocotb.start_soon(watch_clk()), cocotb.start_soon(watch_pclk()), cocotb.start_soon(reader())]
     limit = int(LOCK_BOUND_US * bench.cycles_per_us())
     k = await bench.run_until(lambda r: r.locked, limit)
@@ -1025,24 +1043,37 @@ async def case_host_reads(dut, rate: str) -> None:
     for t in tasks:
         t.cancel()
     bench.check(k is not None, "locked did not rise")
-    mixed = [s for s in snaps if s not in views]
+    views = {v for _, v in order}
+    mixed = [v for _, v, _ in snaps if v not in views]
     bench.check(not mixed, f"{len(mixed)} of {len(snaps)} snapshots are no single cycle's view "
                            f"(first {mixed[0]:#07x})" if mixed else "")
-    fields = {hz.A_STATUS: {s & 0xFF for s in snaps}, hz.A_FLAGS: {(s >> 8) & 0xFF for s in snaps},
-              hz.A_SEARCH: {(s >> 16) & 0xF for s in snaps}}
-    bad = [(a, v) for a, v, _ in reads if v not in fields[a] and not (a == hz.A_SEARCH and v & 0xF0)]
+    backwards = [v for _, v, j in snaps if v in views and j is None]
+    bench.check(not backwards, f"{len(backwards)} snapshots show a cycle older than the snapshot "
+                               "before them")
+    bound = SNAP_AGE_CLK * clk_ps + SNAP_AGE_PCLK * pclk_ps
+    oldest = max(ages) if ages else None
+    bench.check(oldest is not None and oldest <= bound,
+                f"the host's copy was {oldest} ps old at most; {bound} ps allowed "
+                f"({SNAP_AGE_CLK} clk + {SNAP_AGE_PCLK} pclk cycles)")
+    got = [v for _, v, _ in snaps]
+    fields = {hz.A_STATUS: {s & 0xFF for s in got}, hz.A_FLAGS: {(s >> 8) & 0xFF for s in got},
+              hz.A_SEARCH: {(s >> 16) & 0xF for s in got}}
+    bad = [(a, v) for a, v in reads if (v & 0xF if a == hz.A_SEARCH else v) not in fields[a]
+           or (a == hz.A_SEARCH and v & 0xF0)]
     bench.check(not bad, f"{len(bad)} reads are from no snapshot (first {bad[:1]})")
-    states = {v & 0x7 for a, v, _ in reads if a == hz.A_STATUS}
+    states = {v & 0x7 for a, v in reads if a == hz.A_STATUS}
     bench.check({hz.S_HOLD, hz.S_TRACK, hz.S_LOCKED} <= states,
                 f"the reads saw states {sorted(states)} only")
-    changes = {b for a, b in zip(order, order[1:]) if (a & 0x7) != (b & 0x7)}
-    at_change = sum(1 for x in snaps if x in changes)
+    changes = {b for (_, a), (_, b) in zip(order, order[1:]) if (a & 0x7) != (b & 0x7)}
+    at_change = sum(1 for x in got if x in changes)
     bench.check(at_change > 0, "no snapshot was taken in the first cycle of a new state")
     dut._log.info("host reads at pclk %.3f ns: %d reads during the search and lock, %d snapshots "
-                  "reached the host's side, each one cycle's view of the %d the REF / 2 domain "
-                  "registered (%d of them in the first cycle of a new state); states read %s",
-                  PCLK_RATES[rate] / 1000, len(reads), len(snaps), len(views), at_change,
-                  sorted(states))
+                  "reached the host's side in order, each one cycle's view of the %d the REF / 2 "
+                  "domain registered (%d of them in the first cycle of a new state); the host's "
+                  "copy %.1f ns old at most (%.2f clk + %.2f pclk cycles' worth; %d clk + %d pclk "
+                  "allowed); states read %s", pclk_ps / 1000, len(reads), len(snaps), len(order),
+                  at_change, (oldest or 0) / 1000, (oldest or 0) / clk_ps, (oldest or 0) / pclk_ps,
+                  SNAP_AGE_CLK, SNAP_AGE_PCLK, sorted(states))
     bench.finish()
 
 
@@ -1061,43 +1092,62 @@ async def host_reads_133(dut):
 # ---- loss of reference (rtl/odtap_ctrl.sv's header: Loss of reference) ---------------------------
 WD_CYC = 128            # the RTL's watchdog count (pclk cycles without a heartbeat edge)
 HB_TOGGLE = 8           # clk cycles between the heartbeat's edges
+HOLD_CYC_ALL = 8 + hz.HOLD_CYC + hz.BAND_CYC + hz.REL_CYC + hz.LOCK_CYC   # REF's return to lock, at least
 
 
 async def case_ref_loss(dut, rate: str) -> None:
-    """Locked at 175 MHz, REF stops (held high) while pclk runs: within WD_CYC pclk cycles plus the
-    heartbeat's own interval and the synchroniser, ref_lost rises and locked falls, the line is
-    parked (VRST 1, PFDEN 0), STATUS reads locked 0 and SEARCH[4] 1; not before WD_CYC pclk cycles
-    from the last heartbeat edge. REF starts again: the search restarts and locks, ref_lost stays
-    until a CMD write clears it, lock_lost stays 0."""
+    """Locked at 175 MHz, REF stops (held high) while pclk runs. Judged: locked stays high until
+    the watchdog runs out and falls in the same pclk cycle as ref_lost rises, WD_CYC + 2 to
+    WD_CYC + 3 pclk cycles after the heartbeat's last edge (its synchroniser and edge detector); the line is parked (VRST 1, PFDEN 0), STATUS
+    reads locked 0 and SEARCH[4] 1, and a CMD write clearing ref_lost while REF is still stopped
+    leaves it set. REF starts again: ref_dead holds the REF / 2 domain until the heartbeat's
+    second edge, then the search starts afresh (HOLD with its timer at 0, then BAND, REL, TRACK
+    and LOCKED in that order, PFDEN low until TRACK) and locks; ref_lost stays set (SEARCH[4] 1
+    beside STATUS's locked 1) until a CMD write clears it, and lock_lost stays 0."""
     blocks = hz.load_blocks()
     pclk_ps = PCLK_RATES[rate]
     bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=pclk_ps)
     await bench.reset()
+    d = dut
+    hb_edges = []
+
+    async def watch_hb():
+        while True:
+            await Edge(d.hb)
+            hb_edges.append(cocotb.utils.get_sim_time("ps"))
+
+    cocotb.start_soon(watch_hb())
     k = await lock_and_hold(bench, "175 MHz")
     if k is None:
         bench.finish()
     bench.check(bench.internal("ref_lost") == 0, "ref_lost high while REF runs")
-    # REF stops: pclk runs on, nothing else moves
-    d = dut
-    stop_ps = 0
-    step = pclk_ps
+    # REF stops: pclk runs on, nothing else moves. Watch at every pclk edge.
+    t_stop = cocotb.utils.get_sim_time("ps")
     fell_at = None
-    hb_last = bench.internal("hb")
+    early = []
     limit = (WD_CYC + 2 * HB_TOGGLE * 10 + 20) * pclk_ps   # generous: detection must come first
-    while stop_ps < limit:
-        await Timer(step, unit="ps")
-        stop_ps += step
-        if bench.internal("ref_lost") and fell_at is None:
-            fell_at = stop_ps
+    while cocotb.utils.get_sim_time("ps") - t_stop < limit:
+        await RisingEdge(d.pclk)
+        await ReadOnly()
+        lost, locked = int(d.ref_lost.value), int(d.locked.value)
+        if lost:
+            fell_at = cocotb.utils.get_sim_time("ps") - t_stop
+            bench.check(locked == 0, "locked still high in the pclk cycle in which ref_lost rose")
             break
+        if not locked:
+            early.append(cocotb.utils.get_sim_time("ps") - t_stop)
+    await Timer(1, unit="ps")
+    bench.check(not early, f"locked fell {early[0] / 1000 if early else 0:.1f} ns after REF stopped, "
+                           "before the watchdog ran out")
     bench.check(fell_at is not None, f"ref_lost did not rise within {limit / 1000:.0f} ns of REF stopping")
+    wd_cycles = None
+    if fell_at is not None and hb_edges:
+        wd_cycles = (t_stop + fell_at - hb_edges[-1]) / pclk_ps
+        bench.check(WD_CYC + 2 <= wd_cycles <= WD_CYC + 3, f"ref_lost rose {wd_cycles:.1f} pclk "
+                    f"cycles after the heartbeat's last edge; {WD_CYC + 2} to {WD_CYC + 3} expected")
+    bench.check(bool(hb_edges), "the heartbeat never moved")
     await Timer(20 * pclk_ps, unit="ps")
-    lo = WD_CYC * pclk_ps - HB_TOGGLE * 2 * hz.REF_HALF_PS * 2     # the last edge may have come up to a heartbeat interval before the stop
-    hi = WD_CYC * pclk_ps + HB_TOGGLE * 4 * hz.REF_HALF_PS + 4 * pclk_ps
-    if fell_at is not None:
-        bench.check(lo <= fell_at <= hi, f"ref_lost {fell_at / 1000:.1f} ns after REF stopped; "
-                                         f"{lo / 1000:.1f} to {hi / 1000:.1f} ns expected")
-    bench.check(bench._out("locked") == 0, "locked still high with REF stopped")
+    bench.check(bench._out("locked") == 0, "locked high again with REF stopped")
     bench.check(bench._out("vctrl_rst") == 1 and bench._out("pfd_en") == 0,
                 "the line is not parked (VRST 1, PFDEN 0) with REF stopped")
     bench.check(bench._out("ref_lost") == 1, "the port ref_lost is low")
@@ -1105,23 +1155,65 @@ async def case_ref_loss(dut, rate: str) -> None:
     search = await pclk_read(bench, hz.A_SEARCH)
     bench.check(not status & 0x20, f"STATUS reads {status:#04x} with REF stopped: locked 0 expected")
     bench.check(search & 0x10, f"SEARCH reads {search:#04x}: ref_lost (bit 4) expected")
-    dut._log.info("pclk %.3f ns: REF stopped; ref_lost rose %.1f ns later (%.1f pclk cycles; window "
-                  "%.0f to %.0f ns), locked fell, VRST 1, PFDEN 0; STATUS %#04x, SEARCH %#04x",
-                  pclk_ps / 1000, (fell_at or 0) / 1000, (fell_at or 0) / pclk_ps, lo / 1000,
-                  hi / 1000, status, search)
-    # REF starts again
+    await bench.pclk_cycle(hz.A_CMD, hz.CMD_CLEAR_REF_LOST)        # a clear while REF is stopped
+    await Timer(4 * pclk_ps, unit="ps")
+    search_after = await pclk_read(bench, hz.A_SEARCH)
+    bench.check(bench._out("ref_lost") == 1 and search_after & 0x10,
+                f"a clear written with REF stopped cleared ref_lost (SEARCH {search_after:#04x})")
+    dut._log.info("pclk %.3f ns: REF stopped; ref_lost rose %.1f ns later, %s pclk cycles after "
+                  "the heartbeat's last edge (%d to %d allowed), locked high until then and low in "
+                  "that pclk cycle, VRST 1, PFDEN 0; STATUS %#04x, SEARCH %#04x; a clear written "
+                  "with REF stopped left SEARCH %#04x", pclk_ps / 1000, (fell_at or 0) / 1000,
+                  f"{wd_cycles:.1f}" if wd_cycles is not None else "?", WD_CYC + 2, WD_CYC + 3,
+                  status, search, search_after)
+    # REF starts again: the states of the REF / 2 domain at every clk edge
+    states = []
+
+    async def watch_state():
+        while True:
+            await RisingEdge(d.clk)
+            await ReadOnly()
+            states.append((int(d.ref_dead.value), int(d.rst_sync_n.value), int(d.state.value),
+                           int(d.timer.value), int(d.pfd_en.value)))
+
+    watcher = cocotb.start_soon(watch_state())
+    hb_back = len(hb_edges)
     start = len(bench.rows)
     k2 = await lock_and_hold(bench, "after REF returned")
+    watcher.cancel()
     rows = bench.rows[start:]
-    bench.check(any(r.vrst for r in rows[:40]), "the search did not restart (no VRST) after REF returned")
+    dead = [i for i, s in enumerate(states) if s[0]]
+    live = [s for s in states[(dead[-1] + 1) if dead else 0:] if s[1]]
+    bench.check(bool(dead), "ref_dead was low at REF's first clk edges after its return")
+    bench.check(len(hb_edges) - hb_back >= 2 and bool(dead) and len(dead) >= HB_TOGGLE,
+                f"ref_dead held {len(dead)} clk cycles after REF returned; the heartbeat's second "
+                f"edge ({HB_TOGGLE} cycles at least) expected")
+    bench.check(bool(live) and live[0][2] == hz.S_HOLD and live[0][3] <= 1,
+                f"the REF / 2 domain's first cycle out of reset is {live[:1]}: HOLD at its start expected")
+    seq = [s[2] for s in live]
+    order = [x for i, x in enumerate(seq) if i == 0 or x != seq[i - 1]]
+    bench.check(order[:5] == [hz.S_HOLD, hz.S_BAND, hz.S_REL, hz.S_TRACK, hz.S_LOCKED],
+                f"states after REF returned {order[:8]}: HOLD, BAND, REL, TRACK, LOCKED expected")
+    bench.check(not any(s[4] for s in live if s[2] in (hz.S_HOLD, hz.S_BAND, hz.S_REL)),
+                "PFDEN high before TRACK after REF returned")
+    bench.check(not any(r.locked for r in rows[:HOLD_CYC_ALL]),
+                f"locked high within {HOLD_CYC_ALL} clk cycles of REF's return")
     bench.check(all(r.ref_lost for r in rows), "ref_lost fell without a clear")
     bench.check(not bench.ever("lock_lost"), "lock_lost rose")
+    status2 = await bench.read(hz.A_STATUS)
+    search2 = await bench.read(hz.A_SEARCH)
+    bench.check(status2 & 0x20 and search2 & 0x10, f"locked again: STATUS {status2:#04x} and "
+                f"SEARCH {search2:#04x}; locked 1 and ref_lost 1 expected")
     await bench.write(hz.A_CMD, hz.CMD_CLEAR_REF_LOST)
     await bench.run(2)
-    bench.check(bench._out("ref_lost") == 0, "the CMD write did not clear ref_lost")
+    search3 = await bench.read(hz.A_SEARCH)
+    bench.check(bench._out("ref_lost") == 0 and not search3 & 0x10,
+                f"the CMD write did not clear ref_lost (SEARCH {search3:#04x})")
     bench.check(bench._out("locked") == 1, "clearing ref_lost dropped locked")
-    dut._log.info("pclk %.3f ns: REF back; locked again %s cycles later in band %d; ref_lost held "
-                  "until the CMD write cleared it", pclk_ps / 1000, k2, bench.rows[-1].band)
+    dut._log.info("pclk %.3f ns: REF back; ref_dead held %d clk cycles, then states %s; locked "
+                  "again %s cycles after REF's return in band %d (STATUS %#04x, SEARCH %#04x); "
+                  "ref_lost held until the CMD write cleared it (SEARCH %#04x)", pclk_ps / 1000,
+                  len(dead), order[:5], k2, bench.rows[-1].band, status2, search2, search3)
     bench.finish()
 
 
@@ -1151,9 +1243,10 @@ async def divider_reset_sweep(dut):
     """rst_n released at 23 times across one REF period (every 250 ps, at the REF edge itself
     among them, and 1 ps either side of it): each time the divider starts at the second or
     third REF edge after the release (its reset synchroniser), REF / 2 has no short pulse (every
-    high and low phase one REF period), the REF / 2 domain's resets release at its second (the
-    registers kept through a loss of reference) and fourth clk edge (the sequencer),
-    every output is known throughout."""
+    high and low phase one REF period, from its rising and its falling edges), the REF / 2
+    domain's resets release at its second (rst_keep_n: the registers kept through a loss of
+    reference) and fourth clk edge (rst_sync_n: the sequencer), and every output is known
+    throughout."""
     d = dut
     cocotb.start_soon(Clock(d.pclk, 7519, period_high=3759, unit="ps").start())
     offsets = sorted(set(list(range(0, 5001, 250)) + [2499, 2501]))
@@ -1195,6 +1288,18 @@ async def divider_reset_sweep(dut):
                 await RisingEdge(d.clk)
                 clk_edges.append(cocotb.utils.get_sim_time("ps"))
 
+        clk_falls = []
+        keep_rise = []
+
+        async def watch_fall():
+            while True:
+                await FallingEdge(d.clk)
+                clk_falls.append(cocotb.utils.get_sim_time("ps"))
+
+        async def watch_keep():
+            await RisingEdge(d.rst_keep_n)
+            keep_rise.append(cocotb.utils.get_sim_time("ps"))
+
         async def watch_sync():
             await RisingEdge(d.rst_sync_n)
             sync_rise.append(cocotb.utils.get_sim_time("ps"))
@@ -1208,7 +1313,8 @@ async def divider_reset_sweep(dut):
 
         t0 = cocotb.utils.get_sim_time("ps")
         tasks = [cocotb.start_soon(watch()), cocotb.start_soon(check_known()),
-                 cocotb.start_soon(watch_sync())]
+                 cocotb.start_soon(watch_sync()), cocotb.start_soon(watch_fall()),
+                 cocotb.start_soon(watch_keep())]
         rel = cocotb.start_soon(release())
         await drive()
         for t in tasks:
@@ -1216,18 +1322,23 @@ async def divider_reset_sweep(dut):
         t_rel = t0 + 4 * 5000 + off
         after = [e for e in edges if e >= t_rel]          # REF edges at or after the release
         first = next((i for i, e in enumerate(after) if clk_edges and e == clk_edges[0]), None)
-        widths = [b - a for a, b in zip(clk_edges, clk_edges[1:])]
-        # the sequencer: HOLD ends HOLD_CYC + 1 clk cycles after the domain's reset release
-        sync_ok = len(sync_rise) == 1 and len(clk_edges) > 3 and sync_rise[0] == clk_edges[3]
-        ok = first in (1, 2) and all(w == 10000 for w in widths) and not bad_outputs and sync_ok
+        # every phase: high from each rise to the next fall, low from each fall to the next rise
+        ev = sorted([(t, 1) for t in clk_edges] + [(t, 0) for t in clk_falls])
+        alternate = all(a[1] != b[1] for a, b in zip(ev, ev[1:])) and (not ev or ev[0][1] == 1)
+        widths = [b[0] - a[0] for a, b in zip(ev, ev[1:])]
+        # rst_keep_n at the second clk edge, rst_sync_n (the sequencer) at the fourth
+        sync_ok = (len(sync_rise) == 1 and len(keep_rise) == 1 and len(clk_edges) > 3
+                   and keep_rise[0] == clk_edges[1] and sync_rise[0] == clk_edges[3])
+        ok = (first in (1, 2) and alternate and len(widths) > 100
+              and all(w == 5000 for w in widths) and not bad_outputs and sync_ok)
         results.append((off, first, len(clk_edges), sorted(set(widths)), sorted(set(bad_outputs)),
                         sync_ok, ok))
         rel.cancel()
     for off, first, n, widths, bad, sync_ok, ok in results:
         dut._log.info("rst_n released %4d ps after REF's falling edge (%+5d ps from its rising edge): "
                       "clk's first rise at the REF edge %s after the release (0: the first), %d clk "
-                      "edges, periods %s ps, rst_sync_n released at the fourth clk edge %s, unknown "
-                      "outputs %s: %s", off, off - 2500, first, n, widths, sync_ok, bad or "none",
+                      "rising edges, high and low phases %s ps, rst_keep_n and rst_sync_n released "
+                      "at the second and fourth clk edge %s, unknown outputs %s: %s", off, off - 2500, first, n, widths, sync_ok, bad or "none",
                       "ok" if ok else "FAIL")
     failed = [r for r in results if not r[-1]]
     assert not failed, f"{len(failed)} of {len(results)} release times failed: {failed[:3]}"
