@@ -71,8 +71,8 @@
 //                SEARCH[4]
 //
 // PFDEN's release
-//   PFDEN's release needs no timing window: odtap_pfd retimes EN on P0's rising edge (its header,
-//   Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
+//   PFDEN's release needs no timing window: odtap_pfd retimes EN on an edge from the line itself,
+//   P0's rising edge (odtap_pfd's header, Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
 //   the delay from REF through this logic to EN and whatever the band. pfd_en is timed by the
 //   flow as an ordinary output of clk. The model (odtap/model.py) starts the detector with P8's
 //   edge, as the retimed detector does.
@@ -108,8 +108,10 @@
 //                     pclk at 133 MHz, 193 ns with pclk at 50 MHz. The cases host_reads_50 / _133
 //                     check the host's copy against 3 clk + 6 pclk at every pclk edge.
 //   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
-//   in bursts of two and three) and host_reads_50 / _133 (reads through a search to lock) run pclk
-//   at 19.997 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's.
+//   in bursts of two and three) and host_reads_50 / _133 (reads through 24 searches to lock, each
+//   after a restart and a CTRL write from the same port, at a reference where a band is rejected
+//   first) run pclk at 19.870 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's
+//   (by 0.13 and 2.52 ns a pclk cycle).
 //
 // Loss of reference (the watchdog, pclk domain)
 //   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles
@@ -375,7 +377,8 @@
 //              that ends without lock costs one cycle more, nothing else.
 //     cp_trim  the trim mux reads the band output's flip-flops: cp_trim takes a band's trim one
 //              cycle after band takes the band (during BAND, with VRST on and PFDEN off), and
-//              one cycle after a TRIM register is written.
+//              one cycle after the REF / 2 domain's copy of a TRIM register (cfg_q) takes a
+//              write (Host clock).
 //   Lock from reset: a band parked and rejected by the start check costs 25 cycles (16 + 4 + 4, and
 //   1 for the step's end), a step passed over for its band's recorded code none, a band started and
 //   failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands parked before
@@ -383,13 +386,13 @@
 //   from 190 MHz, two of them bands started that fail; Search order): 5 + 25 k + 56 cycles plus the
 //   slew to the one-period code, and 128 more for each band started that fails (the two reset
 //   synchronisers on clk take 4 cycles, and the first cycle after them starts the search as a
-//   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and one REF
-//   cycle more for the divider's reset synchroniser on REF). LOCKCOUNTS
+//   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and two REF
+//   cycles more for the divider's reset synchroniser on REF). LOCKCOUNTS
 //   Worst (each band parked twice at most and started once at most), eight parkings, three bands
 //   started and failed: 5 + 4 x 25 + 3 x 153 + 56 = 620 cycles plus the slew (8.3 us at 150 MHz).
 //   A band whose code keeps moving is cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 +
 //   255 + 1 = 280; three such bands in one search would take the lock past the specification's
-//   10 us (998 cycles, 13.3 us at 150 MHz). On the cases of 3e78275 the order starts no band that
+//   10 us (5 + 4 x 25 + 3 x 280 + 56 = 1001 cycles, 13.3 us at 150 MHz). On the cases of 3e78275 the order starts no band that
 //   fails from 150 to 200 MHz but at ss_cold from 190 MHz, two (Search order).
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)

@@ -836,12 +836,13 @@ async def window_pinned_top(dut):
 # ---- the host's clock (rtl/odtap_ctrl.sv's header: Host clock) -----------------------------------
 # pclk at about 50 and 133 MHz, each a period that no whole number of REF's 5 ns periods makes up,
 # so that its edges drift across REF's (REF / 2's) cycle through a run.
-PCLK_RATES = {"50": 19997, "133": 7519}
+PCLK_RATES = {"50": 19870, "133": 7519}
 SAME_REG_TICKS = 6      # clk cycles between two writes to one register at least
 # The host's copy of STATUS, FLAGS and SEARCH at most this old (the RTL's header, Host clock): the
 # copy's toggle takes 3 pclk edges to the host's side, the acknowledge 3 clk edges back, and the
 # next toggle 3 pclk edges again.
 SNAP_AGE_CLK, SNAP_AGE_PCLK = 3, 6
+READ_SEARCHES = 24      # searches to lock read through in host_reads (a restart after each lock)
 
 
 def cfg_fields(v: int) -> dict:
@@ -967,7 +968,7 @@ async def case_host_writes(dut, rate: str) -> None:
 
 @cocotb.test()
 async def host_writes_50(dut):
-    """Register writes and restarts from a 50 MHz host clock (19.997 ns)."""
+    """Register writes and restarts from a 50 MHz host clock (19.870 ns)."""
     await case_host_writes(dut, "50")
 
 
@@ -978,20 +979,29 @@ async def host_writes_133(dut):
 
 
 async def case_host_reads(dut, rate: str) -> None:
-    """Reads from the host's clock while the search runs from reset to lock: STATUS, FLAGS and
-    SEARCH read on every pclk cycle in turn through the whole search. Judged: every snapshot
+    """Reads from the host's clock while the search runs from reset to lock and, after each lock,
+    again from a restart (READ_SEARCHES searches), at a reference at which a band fails its start
+    check before the lock (scenarios.start_reject_ref), so that STATUS (the state) and FLAGS (the
+    failed band) change in one cycle: STATUS, FLAGS and SEARCH read on every pclk cycle in turn.
+    Before each restart the same port writes CTRL with the band override turned on or off (the
+    override band the one the search locks in), so that at every restart STATUS (the state,
+    locked) and SEARCH (bit 1, the override search) change in one cycle. Judged: every snapshot
     that reaches the host's side is the REF / 2 domain's registered view of one single cycle (all
     20 bits together), the snapshots come in the order of those cycles, and at every pclk edge
     the host's copy is no older than SNAP_AGE_CLK clk cycles plus SNAP_AGE_PCLK pclk cycles (the
     time since the view it holds stopped being the domain's own; the RTL's header, Host clock);
-    every value read comes from such a snapshot; the reads see HOLD, TRACK and LOCKED, and some
-    snapshots are taken in the first cycle of a new state (a read during a change of state)."""
+    every value read comes from such a snapshot; the reads see HOLD, TRACK and LOCKED, some
+    snapshots are taken in the first cycle of a new state and some in a cycle in which STATUS
+    changed together with FLAGS or SEARCH (a read during a change of state)."""
     blocks = hz.load_blocks()
     pclk_ps = PCLK_RATES[rate]
-    bench = hz.Bench(dut, blocks, 1e-6 / 175.0, pclk_ps=pclk_ps)
+    bench = hz.Bench(dut, blocks, sc.start_reject_ref(blocks), pclk_ps=pclk_ps)
     await bench.reset()
     d = dut
     clk_ps = 4 * hz.REF_HALF_PS
+    restart_now = []
+    import random
+    rng = random.Random(40 + int(rate))
     order = []                    # (time from which it is the view, view), one a clk edge
     snaps = []                    # (time, index in order) of each new host copy
     reads = []
@@ -1030,6 +1040,13 @@ async def case_host_reads(dut, rate: str) -> None:
     async def reader():
         k = 0
         while True:
+            if restart_now:
+                for _ in range(rng.randrange(8)):          # the restart at a varied phase
+                    await FallingEdge(d.pclk)
+                await bench.pclk_cycle(hz.A_CTRL, restart_now[0])
+                await bench.pclk_cycle(hz.A_CMD, hz.CMD_RESTART)
+                restart_now.clear()
+                continue
             a = (hz.A_STATUS, hz.A_FLAGS, hz.A_SEARCH)[k % 3]
             v = await bench.pclk_cycle(a)
             reads.append((a, v))
@@ -1038,11 +1055,21 @@ async def case_host_reads(dut, rate: str) -> None:
     order.append((cocotb.utils.get_sim_time("ps"), view()))
     tasks = [cocotb.start_soon(watch_clk()), cocotb.start_soon(watch_pclk()), cocotb.start_soon(reader())]
     limit = int(LOCK_BOUND_US * bench.cycles_per_us())
-    k = await bench.run_until(lambda r: r.locked, limit)
-    await bench.run(60)
+    locks = 0
+    for n in range(READ_SEARCHES):
+        k = await bench.run_until(lambda r: r.locked, limit)
+        bench.check(k is not None, f"search {n + 1}: locked did not rise")
+        if k is None:
+            break
+        locks += 1
+        await bench.run(20)
+        if n < READ_SEARCHES - 1:
+            ovr = 0x01 | (bench.rows[-1].band << 1) if n % 2 == 0 else 0x00
+            restart_now.append(0x08 | ovr)                  # COMP 1; the override on or off
+            fell = await bench.run_until(lambda r: not r.locked, hz.LAND_TICKS)
+            bench.check(fell is not None, f"search {n + 1}: the restart written did not drop locked")
     for t in tasks:
         t.cancel()
-    bench.check(k is not None, "locked did not rise")
     views = {v for _, v in order}
     mixed = [v for _, v, _ in snaps if v not in views]
     bench.check(not mixed, f"{len(mixed)} of {len(snaps)} snapshots are no single cycle's view "
@@ -1064,16 +1091,26 @@ async def case_host_reads(dut, rate: str) -> None:
     states = {v & 0x7 for a, v in reads if a == hz.A_STATUS}
     bench.check({hz.S_HOLD, hz.S_TRACK, hz.S_LOCKED} <= states,
                 f"the reads saw states {sorted(states)} only")
-    changes = {b for (_, a), (_, b) in zip(order, order[1:]) if (a & 0x7) != (b & 0x7)}
-    at_change = sum(1 for x in got if x in changes)
+    # the cycles (indices in order) of a new state, and those in which STATUS changed together
+    # with FLAGS or SEARCH; the snapshots taken of them (by the cycle each was matched to)
+    changes = {i for i in range(1, len(order)) if (order[i - 1][1] & 0x7) != (order[i][1] & 0x7)}
+    both = {i for i in range(1, len(order)) if (order[i - 1][1] & 0xFF) != (order[i][1] & 0xFF)
+            and (order[i - 1][1] & 0xFFFF00) != (order[i][1] & 0xFFFF00)}
+    at_change = sum(1 for _, _, j in snaps if j in changes)
+    at_both = sum(1 for _, _, j in snaps if j in both)
     bench.check(at_change > 0, "no snapshot was taken in the first cycle of a new state")
-    dut._log.info("host reads at pclk %.3f ns: %d reads during the search and lock, %d snapshots "
-                  "reached the host's side in order, each one cycle's view of the %d the REF / 2 "
-                  "domain registered (%d of them in the first cycle of a new state); the host's "
-                  "copy %.1f ns old at most (%.2f clk + %.2f pclk cycles' worth; %d clk + %d pclk "
-                  "allowed); states read %s", pclk_ps / 1000, len(reads), len(snaps), len(order),
-                  at_change, (oldest or 0) / 1000, (oldest or 0) / clk_ps, (oldest or 0) / pclk_ps,
-                  SNAP_AGE_CLK, SNAP_AGE_PCLK, sorted(states))
+    bench.check(at_both > 0, "no snapshot was taken in a cycle in which STATUS changed together "
+                             "with FLAGS or SEARCH")
+    bench.check(len(both) >= READ_SEARCHES - 1, f"STATUS changed together with FLAGS or SEARCH in "
+                f"{len(both)} cycles only; at each of the {READ_SEARCHES - 1} restarts expected")
+    dut._log.info("host reads at pclk %.3f ns, reference %.1f MHz: %d reads through %d searches "
+                  "to lock, %d snapshots reached the host's side in order, each one cycle's view "
+                  "of the %d the REF / 2 domain registered (%d of them in the first cycle of a new "
+                  "state, %d in a cycle in which STATUS changed with FLAGS or SEARCH, of %d such cycles); the host's copy "
+                  "%.1f ns old at most (%.2f clk cycles; %d clk + %d pclk allowed); states read %s",
+                  pclk_ps / 1000, 1e-6 / bench.loop.t_ref, len(reads), locks, len(snaps),
+                  len(order), at_change, at_both, len(both), (oldest or 0) / 1000,
+                  (oldest or 0) / clk_ps, SNAP_AGE_CLK, SNAP_AGE_PCLK, sorted(states))
     bench.finish()
 
 
