@@ -1213,7 +1213,14 @@ async def case_ref_loss(dut, rate: str) -> None:
             states.append((int(d.ref_dead.value), int(d.rst_sync_n.value), int(d.state.value),
                            int(d.timer.value), int(d.pfd_en.value)))
 
+    dead_fell = []
+
+    async def watch_dead():
+        await FallingEdge(d.ref_dead)
+        dead_fell.append(cocotb.utils.get_sim_time("ps"))
+
     watcher = cocotb.start_soon(watch_state())
+    cocotb.start_soon(watch_dead())
     hb_back = len(hb_edges)
     start = len(bench.rows)
     k2 = await lock_and_hold(bench, "after REF returned")
@@ -1222,9 +1229,10 @@ async def case_ref_loss(dut, rate: str) -> None:
     dead = [i for i, s in enumerate(states) if s[0]]
     live = [s for s in states[(dead[-1] + 1) if dead else 0:] if s[1]]
     bench.check(bool(dead), "ref_dead was low at REF's first clk edges after its return")
-    bench.check(len(hb_edges) - hb_back >= 2 and bool(dead) and len(dead) >= HB_TOGGLE,
-                f"ref_dead held {len(dead)} clk cycles after REF returned; the heartbeat's second "
-                f"edge ({HB_TOGGLE} cycles at least) expected")
+    hb_before = sum(1 for t in hb_edges[hb_back:] if dead_fell and t < dead_fell[0])
+    bench.check(bool(dead_fell) and hb_before >= 2,
+                f"ref_dead fell after {hb_before} heartbeat edges of REF's return; after the "
+                "second expected")
     bench.check(bool(live) and live[0][2] == hz.S_HOLD and live[0][3] <= 1,
                 f"the REF / 2 domain's first cycle out of reset is {live[:1]}: HOLD at its start expected")
     seq = [s[2] for s in live]
@@ -1247,10 +1255,10 @@ async def case_ref_loss(dut, rate: str) -> None:
     bench.check(bench._out("ref_lost") == 0 and not search3 & 0x10,
                 f"the CMD write did not clear ref_lost (SEARCH {search3:#04x})")
     bench.check(bench._out("locked") == 1, "clearing ref_lost dropped locked")
-    dut._log.info("pclk %.3f ns: REF back; ref_dead held %d clk cycles, then states %s; locked "
+    dut._log.info("pclk %.3f ns: REF back; ref_dead held %d clk cycles (%d heartbeat edges), then states %s; locked "
                   "again %s cycles after REF's return in band %d (STATUS %#04x, SEARCH %#04x); "
                   "ref_lost held until the CMD write cleared it (SEARCH %#04x)", pclk_ps / 1000,
-                  len(dead), order[:5], k2, bench.rows[-1].band, status2, search2, search3)
+                  len(dead), hb_before, order[:5], k2, bench.rows[-1].band, status2, search2, search3)
     bench.finish()
 
 
