@@ -133,7 +133,12 @@
 //   before REF stopped: from REF's stop, 2.49 to 2.62 us with pclk at 50 MHz and 0.87 to 0.99 us
 //   at 133 MHz (REF at 150 MHz). The logic bench's cases
 //   ref_loss_50 and ref_loss_133 stop REF while locked and start it again (REF at 5 ns in the
-//   simulation): LOSS_REF_FIGURES
+//   simulation; `make logic` at a72af8c): ref_lost rose 130.0 and 130.1 pclk cycles after the
+//   heartbeat's last edge (2533 and 928 ns after REF stopped, with pclk at 19.870 and 7.519 ns),
+//   locked fell in that pclk cycle, STATUS read 0x1c and SEARCH 0x10, a clear written with REF
+//   stopped left ref_lost set; after REF's return ref_dead held the domain 16 and 13 clk cycles
+//   (two heartbeat edges), the search ran HOLD, BAND, REL, TRACK, LOCKED and locked 87 and 84
+//   clk cycles after REF's return, and ref_lost stayed set until a CMD[2] write.
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -387,7 +392,14 @@
 //   slew to the one-period code, and 128 more for each band started that fails (the two reset
 //   synchronisers on clk take 4 cycles, and the first cycle after them starts the search as a
 //   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and two REF
-//   cycles more for the divider's reset synchroniser on REF). LOCKCOUNTS
+//   cycles more for the divider's reset synchroniser on REF). The logic bench's lock cases (`make
+//   logic` at a72af8c, the RTL closed around the model on each corner's measured Blocks) count clk
+//   cycles from the REF / 2 domain's release (rst_sync_n, the fourth clk edge) to locked's rise, 4
+//   fewer than the count above; lock_150 / lock_175 / lock_200: tt 66 / 69 / 94 (bands 11, 11,
+//   10), ss_hot 94 / 117 / 181 (10, 01, 01), ff_cold 164 / 164 / 65 (11, 11, 11), ss_cold 115 /
+//   170 / 472 (01, 01, 00), ff_hot 165 / 66 / 66 (11, 11, 11): 0.65 to 4.72 us. (tt at 150 MHz:
+//   66 + 4 = 5 + 56 and a slew of 9 cycles; ss_cold at 200 MHz: 472 + 4 = 5 + 6 x 25 + 2 x 128 +
+//   56 and a slew of 9.)
 //   Worst (each band parked twice at most and started once at most), eight parkings, three bands
 //   started and failed: 5 + 4 x 25 + 3 x 153 + 56 = 620 cycles plus the slew (8.3 us at 150 MHz).
 //   A band whose code keeps moving is cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 +

@@ -13,7 +13,8 @@ the corners and the bands. Tap samplers read four taps on P0's edge, and the con
 (SystemVerilog, clocked at REF/2) starts the loop from reset: it parks the line at its minimum
 delay, searches the four bands in an order set by the tap code each band shows parked, rejects a
 harmonic or zero-delay lock from the tap samples, holds every lock to the VCTRL window that a
-window detector (odtap_vwin) reports, trims the pump per band and flags lock and loss of lock. The analog blocks are transistor-level SPICE
+window detector (odtap_vwin) reports, trims the pump per band and flags lock, loss of lock and
+loss of reference; its register block runs on the host's clock pclk. The analog blocks are transistor-level SPICE
 on the kit's devices; a sampled z-domain model (odtap/model.py), fed by block benches at the same
 corner, gives the loop's bandwidth, static phase error and lock time from reset, and the logic
 runs against it in cocotb. Everything is judged by the sign-off command at the five corners of the
@@ -282,10 +283,10 @@ These were single-bench runs, not a `signoff run` of the faults check.
 |---|---|---|---|---|
 | 0x0 | CTRL | rw | 0x08 | [0] band override on, [2:1] override band, [3] COMP (1 compensated, 0 fallback) |
 | 0x1..0x4 | TRIM0..TRIM3 | rw | 7, 3, 1, 0 | [2:0] pump trim code of bands 00, 01, 10, 11 |
-| 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost, [2] clear ref_lost |
+| 0x5 | CMD | w | 0x00 | [0] restart the search, [1] clear lock_lost, [2] clear ref_lost (ignored while REF is still lost) |
 | 0x6 | STATUS | r | 0x00 | [2:0] state, [4:3] band, [5] locked (0 while REF is lost), [6] lock_lost, [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] synchronised tap code, [7:4] bands out of the present search (started and failed, or parked at a code no step starts) |
-| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone, [3:2] the window detector's bits {HI, LO} as synchronised (0x08 after reset once HI has passed the synchroniser: VRST holds VCTRL over the window), [4] ref_lost |
+| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass (its second pass under way, or every step taken or passed over and FAIL); 0 under the band override, [1] the present search is the override band's alone, [3:2] the window detector's bits {HI, LO} as synchronised (0x08 after reset once HI has passed the synchroniser: VRST holds VCTRL over the window), [4] ref_lost (the port, on pclk) |
 
 SEARCH[0] says how far a full search went, and stays 0 under the band override: a search of one
 band has no passes. A FAIL of either kind reads as STATUS[7]; SEARCH[1] tells which search failed,
@@ -301,10 +302,31 @@ synchronised bits have held one value for two cycles (3 to 5 REF/2 cycles after 
 register written again within four REF/2 cycles may have its first value passed over). CMD's
 restart and clear-lost count up gray-coded counters that the REF/2 domain follows one command a
 cycle, so every command written acts once, bursts included. STATUS, FLAGS and SEARCH[3:0] come
-back as a snapshot under a toggle handshake: one REF/2 cycle's values together, at most about
-three REF/2 and three pclk cycles old. rtl/odtap_ctrl.sv's header (Host clock) has the details; the
-logic bench's cases host_writes_50/_133 and host_reads_50/_133 run pclk at 19.997 and 7.519 ns
-against REF's 5 ns.
+back as a snapshot under a toggle handshake: one REF/2 cycle's values together; the host's copy is
+a view that stopped being the REF/2 domain's own 3 REF/2 + 6 pclk cycles ago at most (4 + 7 from
+the state to reg_rdata: 106 ns with REF at 150 MHz and pclk at 133 MHz, 193 ns at 50 MHz).
+SEARCH[4] is the port ref_lost itself, and STATUS's locked bit reads 0 while REF is lost (Limitations,
+"Loss of reference"). rst_n serves both domains: REF, REF/2 and pclk each release it through a
+two-flip-flop synchroniser of their own (rtl/odtap_ctrl.sv's header, Clock and reset; the
+divider's on REF, so a release of rst_n at any point of a REF period starts REF/2 cleanly).
+rtl/odtap_ctrl.sv's header (Host clock) has the details.
+
+The logic bench (`make logic` at a72af8c: Verilator lint and Yosys read with no warning, then 95
+cases, 0 failures, 0 unknown output bits in the reset test; 69 s wall and 75 s CPU on this
+machine) runs the RTL closed around the model at the five corners. Its host-clock cases, at tt,
+run pclk at 19.870 and 7.519 ns against REF's 5 ns, so pclk's edges drift across REF's:
+host_writes_50/_133 write 26 and 25 register values (alone and in bursts on consecutive pclk
+cycles) and 16 and 25 restarts (bursts of two and three), each value reaching the REF/2 domain
+once and in order and every restart served once; host_reads_50/_133 read STATUS, FLAGS and SEARCH
+on every pclk cycle through 24 searches to lock at 200 MHz (a band rejected before the lock, a
+restart and a CTRL write between searches): 167 and 215 snapshots, each one cycle's view and in
+order (4 and 14 of them taken in a cycle in which STATUS changed together with FLAGS or SEARCH),
+the host's copy at most 118.5 and 60.1 ns old. ref_loss_50/_133 stop REF while locked and start
+it again (Limitations, "Loss of reference"); divider_reset_sweep (Icarus) releases rst_n at 23
+times across one REF period: each time REF/2's first rise comes at the third REF edge after the
+release, every high and low phase is one REF period, and rst_keep_n and rst_sync_n release at the
+second and fourth REF/2 edges. The lock cases lock 65 to 472 REF/2 cycles after the REF/2
+domain's release (0.65 to 4.72 us; rtl/odtap_ctrl.sv's header, Timing, lists them).
 
 ## Fallback against compensated
 
@@ -631,23 +653,36 @@ splits over the blocks was not run. A run of the power bench costs about 4 minut
 
 [docs/datasheet.md](docs/datasheet.md) is generated by scripts/datasheet.py (`make datasheet`) from
 the last `signoff run` of both configurations (its tables, and the jitter bench's figures from its
-run folders), docs/fallback_loop.md and docs/power_blocks.md, the core's pins, the logic's ports and
-register map; it names the run and says under each figure whether it is from the model, the
-schematic, the extracted layout or an estimate.
+run folders), docs/fallback_loop.md and docs/power_blocks.md, the core's pins, the logic's ports
+(each with its own meaning, from rtl/odtap_ctrl.sv's header, Ports), what the logic does on a loss
+of reference (the header's section of that name) and its register map; it names the run and says
+under each figure whether it is from the model, the schematic, the extracted layout or an
+estimate. A row measured at one corner gives "tt only" (its corner) for min and max, not the
+figure again; the power row has the power bench's whole-core figures beside it, at the corners
+that docs/power_blocks.md's table has columns for. docs/datasheet.md in the tree was generated
+before these changes; the next `make datasheet` after a whole sign-off run writes it so.
 
 ## Limitations
 
 - **Loss of reference.** With REF gone the logic's REF/2 stops, so a watchdog on the host's clock
   watches it: a heartbeat of the REF/2 domain (a bit that toggles every 8 REF/2 cycles) passes two
   flip-flops on pclk, and 128 pclk cycles without an edge set the sticky output `ref_lost` (also
-  SEARCH[4]; CMD[2] clears it) and reset the REF/2 domain at once: `locked` falls, the line is
-  parked (VRST 1, PFDEN 0), STATUS reads locked 0. When REF returns, the second heartbeat edge
-  ends that reset and the search starts again from its first step (with the band override as CTRL
-  holds it); `lock_lost` and `ref_lost` keep their state. The count is set from the slowest
-  reference (150 MHz: 107 ns between heartbeat edges) and the fastest host clock (200 MHz: 24
-  pclk cycles with the synchroniser): 128 is 5.3 times that. REF lost is seen after 2.6 to 2.7 us
-  at a 50 MHz host clock and 1.0 to 1.1 us at 133 MHz (the logic bench's cases ref_loss_50 and
-  ref_loss_133, which stop REF while locked and start it again). The host clock must run at
+  SEARCH[4]) and reset the REF/2 domain at once: `locked` falls, the line is parked (VRST 1,
+  PFDEN 0), STATUS reads locked 0. `ref_lost` is held set while REF is lost: CMD[2] clears it only
+  once REF is back. When REF returns, the second heartbeat edge ends that reset and the search
+  starts again from its first step (with the band override as CTRL holds it); `lock_lost` and
+  `ref_lost` keep their state. The count is set from the slowest reference (150 MHz: 107 ns
+  between heartbeat edges) and the fastest host clock (200 MHz: 24 pclk cycles with the
+  synchroniser): 128 is 5.3 times that. ref_lost rises 130 to 131 pclk cycles after the
+  heartbeat's last edge, which comes up to 16 REF cycles before REF stops: 2.49 to 2.62 us after
+  the stop with a 50 MHz host clock and 0.87 to 0.99 us at 133 MHz, REF at 150 MHz. The logic
+  bench's cases ref_loss_50 and ref_loss_133 (`make logic` at a72af8c; REF at 5 ns in the
+  simulation, pclk at 19.870 and 7.519 ns) stop REF while locked: ref_lost rose 130.0 and 130.1
+  pclk cycles after the heartbeat's last edge (2533 and 928 ns after the stop), locked fell in
+  that pclk cycle, STATUS read 0x1c and SEARCH 0x10, and a clear written with REF stopped left
+  ref_lost set; with REF back, the REF/2 domain stayed in reset 16 and 13 REF/2 cycles (two
+  heartbeat edges), ran HOLD, BAND, REL, TRACK and LOCKED and locked again 87 and 84 cycles after
+  REF's return, with ref_lost set until a CMD[2] write cleared it. The host clock must run at
   25 MHz or faster, so that it samples both levels of the heartbeat at a 200 MHz reference.
 - **PFDEN is retimed in the detector.** odtap_pfd takes EN through a flip-flop of its own on P0's
   rising edge, so the detector's first edge is P8's whatever the delay of pfd_en from REF through
