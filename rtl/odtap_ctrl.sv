@@ -80,15 +80,26 @@
 // Host clock (pclk; the register block lives in its domain)
 //   The host's registers CTRL, TRIM0..3 and CMD are flip-flops on pclk, written there one pclk
 //   cycle after the port's edge (the write port is registered first, so that the input pins reach
-//   flip-flops alone). Every
-//   signal between pclk's domain and REF's ends at a synchroniser's first flip-flop (the flow's
-//   SDC cuts those paths alone, each held to one host period):
+//   flip-flops alone). The crossings, the only paths that the flow's SDC cuts (those between
+//   pclk and clk each held to one host period):
+//     pclk -> clk   cfg_p (CTRL, TRIM0..3) into cfg_meta; the command counts p_rq and p_cq into
+//                   rq_meta and cq_meta; the acknowledge p_ack into ack_meta; ref_dead into the
+//                   asynchronous clears of rst_meta and rst_sync_n (asserted at once, released
+//                   through those two flip-flops on clk)
+//     clk -> pclk   the heartbeat hb into hb_meta; snap_tog into tog_meta; snap into p_snap, with
+//                   no synchroniser of its own: held still by the handshake from its toggle until
+//                   the acknowledge, and taken only once the toggle has passed two flip-flops
+//     rst_n         into the asynchronous clears of the three reset synchronisers alone (REF's,
+//                   clk's rst_keep_n and pclk's; Clock and reset)
+//     samp, vwin    asynchronous inputs, into samp_meta and vwin_meta (two flip-flops on clk)
+//   What each carries:
 //     CTRL, TRIM0..3  quasi-static bits: two flip-flops each on clk, then each register's field
 //                     is taken (cfg_q) only after its synchronised bits held one value for two clk
 //                     cycles running, so a write caught with some bits new and some old is never
-//                     used. A write reaches the REF / 2 domain 3 to 5 clk cycles after pclk's edge;
-//                     it lands when its register is not written again for four clk cycles
-//                     (53 ns at 150 MHz), else the later value may pass it over.
+//                     used. A write reaches cfg_q at the fourth clk edge after the pclk edge that
+//                     writes the register (one pclk cycle after the port's edge), 3 to 4 clk
+//                     cycles after it; it lands when its register is not written again for four
+//                     clk cycles (53 ns at 150 MHz), else the later value may pass it over.
 //     CMD             each restart and each clear-lost written counts up a four-bit gray-coded
 //                     counter on pclk (one bit changes at a time); the count crosses through two
 //                     flip-flops, and the REF / 2 domain serves one command a clk cycle while its
