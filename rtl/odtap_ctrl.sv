@@ -15,12 +15,14 @@
 //                       divider, so clk is low while it is low and rises at the next REF edge
 //                       after its release (REF edge 3 after rst_n rises) and at every second one
 //                       after. rst_n itself reaches no flip-flop but the reset synchronisers'
-//                       (REF's, pclk's and rst_keep_n's), so a release of rst_n at any time of a REF period
-//                       gives the divider a clean start one REF cycle early or late, never a
-//                       short clk pulse: the logic bench's case divider_reset_sweep (rst_n
-//                       released at 23 times across one REF period, Icarus) shows clk's first
-//                       rise at the second or third REF edge after the release and every clk
-//                       phase one REF period long. The divider's own recovery and removal at
+//                       (REF's, pclk's and rst_keep_n's), so a release of rst_n at any time of
+//                       a REF period gives the divider a clean start, at worst one REF cycle
+//                       late (the first flip-flop missing an edge), never a short clk pulse:
+//                       the logic bench's case divider_reset_sweep (rst_n released at 23 times
+//                       across one REF period, Icarus, which has no metastability) shows clk's
+//                       first rise at the third REF edge after the release at all 23, every
+//                       high and low phase of clk one REF period long, and rst_keep_n and
+//                       rst_sync_n released at clk's second and fourth edges. The divider's own recovery and removal at
 //                       ref_rst_n's release are timed by the flow (REF to REF).
 //           rst_keep_n  rst_n on clk (released on clk's second edge): the registers kept
 //                       through a loss of reference (the host's registers' copies, the command

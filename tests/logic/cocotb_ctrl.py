@@ -1286,8 +1286,9 @@ async def ref_loss_133(dut):
 @cocotb.test()
 async def divider_reset_sweep(dut):
     """rst_n released at 23 times across one REF period (every 250 ps, at the REF edge itself
-    among them, and 1 ps either side of it): each time the divider starts at the second or
-    third REF edge after the release (its reset synchroniser), REF / 2 has no short pulse (every
+    among them, and 1 ps either side of it): each time the divider starts at the third REF edge
+    after the release (its reset synchroniser's two flip-flops, then the divider's own edge;
+    Icarus has no metastability, so never a REF edge later), REF / 2 has no short pulse (every
     high and low phase one REF period, from its rising and its falling edges), the REF / 2
     domain's resets release at its second (rst_keep_n: the registers kept through a loss of
     reference) and fourth clk edge (rst_sync_n: the sequencer), and every output is known
@@ -1374,7 +1375,7 @@ async def divider_reset_sweep(dut):
         # rst_keep_n at the second clk edge, rst_sync_n (the sequencer) at the fourth
         sync_ok = (len(sync_rise) == 1 and len(keep_rise) == 1 and len(clk_edges) > 3
                    and keep_rise[0] == clk_edges[1] and sync_rise[0] == clk_edges[3])
-        ok = (first in (1, 2) and alternate and len(widths) > 100
+        ok = (first == 2 and alternate and len(widths) > 100
               and all(w == 5000 for w in widths) and not bad_outputs and sync_ok)
         results.append((off, first, len(clk_edges), sorted(set(widths)), sorted(set(bad_outputs)),
                         sync_ok, ok))
