@@ -121,10 +121,13 @@
 //                     pclk at 133 MHz, 193 ns with pclk at 50 MHz. The cases host_reads_50 / _133
 //                     check the host's copy against 3 clk + 6 pclk at every pclk edge.
 //   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
-//   in bursts of two and three) and host_reads_50 / _133 (reads through 24 searches to lock, each
-//   after a restart and a CTRL write from the same port, at a reference where a band is rejected
-//   first) run pclk at 19.870 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's
-//   (by 0.13 and 2.52 ns a pclk cycle).
+//   in bursts of two and three, then the five registers round robin on consecutive pclk cycles,
+//   each register held five pclk cycles: 3.76 clk cycles at 133 MHz with REF at 5 ns, under the
+//   four above but over the two that the simulation, which has no metastability, needs; a copy
+//   that waited for the whole bus to stand still fails it) and host_reads_50 / _133 (reads
+//   through 24 searches to lock, each after a restart and a CTRL write from the same port, at a
+//   reference where a band is rejected first) run pclk at 19.870 and 7.519 ns against REF at 5
+//   ns, so pclk's edges drift across REF's (by 0.13 and 2.52 ns a pclk cycle).
 //
 // Loss of reference (the watchdog, pclk domain)
 //   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles

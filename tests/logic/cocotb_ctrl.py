@@ -837,7 +837,8 @@ async def window_pinned_top(dut):
 # pclk at about 50 and 133 MHz, each a period that no whole number of REF's 5 ns periods makes up,
 # so that its edges drift across REF's (REF / 2's) cycle through a run.
 PCLK_RATES = {"50": 19870, "133": 7519}
-SAME_REG_TICKS = 6      # clk cycles between two writes to one register at least
+SAME_REG_TICKS = 6      # clk cycles between two writes to one register at least (but in the stream)
+STREAM_ROUNDS = 4       # host_writes' closing stream: rounds of the five registers, one a pclk cycle
 # The host's copy of STATUS, FLAGS and SEARCH at most this old (the RTL's header, Host clock): the
 # copy's toggle takes 3 pclk edges to the host's side, the acknowledge 3 clk edges back, and the
 # next toggle 3 pclk edges again.
@@ -866,10 +867,13 @@ async def burst(bench: hz.Bench, ops: list) -> None:
 async def case_host_writes(dut, rate: str) -> None:
     """Writes from the host's clock at a rate and phase unrelated to REF: TRIM0..3 and CTRL (the
     override off, COMP 1) written alone and in bursts on consecutive pclk cycles, and CMD restarts
-    alone and in bursts of two and three. Every clk cycle the REF / 2 domain's copy of each
-    register must hold a value that was written to it, in the order written (never a mix of two
-    writes), each write must reach it once (a register is written again no sooner than
-    SAME_REG_TICKS clk cycles after: the RTL's header, Host clock), and the REF / 2 domain must
+    alone and in bursts of two and three, then a stream of the five registers round robin on
+    consecutive pclk cycles (each register every five pclk cycles). Every clk cycle the REF / 2
+    domain's copy of each register must hold a value that was written to it, in the order written
+    (never a mix of two writes), each write must reach it once (a register is written again no
+    sooner than SAME_REG_TICKS clk cycles after, the RTL's header's four with margin, but in the
+    stream: 3.76 clk cycles at 133 MHz, inside its own field's two synchronised cycles and the
+    check's two in the simulation), and the REF / 2 domain must
     serve as many restarts as were written, one a cycle (the state back to HOLD with its timer at
     0 after each)."""
     import random
@@ -947,6 +951,23 @@ async def case_host_writes(dut, rate: str) -> None:
         for _ in range(rng.randrange(0, 12)):
             await bench.tick()
             watch()
+    # A stream: the five registers round robin on consecutive pclk cycles, STREAM_ROUNDS rounds, so
+    # that the synchronised bus changes every clk cycle at 133 MHz while each register holds each
+    # value five pclk cycles (3.76 clk cycles at 133 MHz, 9.94 at 50): a copy that waited for the
+    # whole bus to stand still would pass every value over.
+    for _ in range(SAME_REG_TICKS):
+        await bench.tick()
+        watch()
+    ops = []
+    for _ in range(STREAM_ROUNDS):
+        for a in [hz.A_TRIM0 + b for b in range(4)] + [hz.A_CTRL]:
+            if a == hz.A_CTRL:
+                v = 0x08 if history[a][-1] != 0x08 else 0x0A   # COMP 1, override off
+            else:
+                v = rng.choice([x for x in range(8) if x != history[a][-1]])
+            history[a].append(v)
+            ops.append((a, v))
+    await run_op(burst(bench, ops))
     for _ in range(30):
         await bench.tick()
         watch()
