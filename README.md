@@ -311,13 +311,14 @@ two-flip-flop synchroniser of their own (rtl/odtap_ctrl.sv's header, Clock and r
 divider's on REF, so a release of rst_n at any point of a REF period starts REF/2 cleanly).
 rtl/odtap_ctrl.sv's header (Host clock) has the details.
 
-The logic bench (`make logic` at a72af8c: Verilator lint and Yosys read with no warning, then 95
-cases, 0 failures, 0 unknown output bits in the reset test; 69 s wall and 75 s CPU on this
-machine) runs the RTL closed around the model at the five corners. Its host-clock cases, at tt,
+The logic bench (`make logic` at 6dc84cb: Verilator lint and Yosys read with no warning, then 95
+cases, 0 failures, 0 unknown output bits in the reset test; 73 s wall and 77 s CPU on this
+machine, 10 s of it the seven host-clock, loss-of-reference and divider cases) runs the RTL closed around the model at the five corners. Its host-clock cases, at tt,
 run pclk at 19.870 and 7.519 ns against REF's 5 ns, so pclk's edges drift across REF's:
-host_writes_50/_133 write 26 and 25 register values (alone and in bursts on consecutive pclk
-cycles) and 16 and 25 restarts (bursts of two and three), each value reaching the REF/2 domain
-once and in order and every restart served once; host_reads_50/_133 read STATUS, FLAGS and SEARCH
+host_writes_50/_133 write 46 and 45 register values (alone, in bursts on consecutive pclk
+cycles, and a closing stream of the five registers round robin on every pclk cycle) and 16 and
+25 restarts (bursts of two and three), each value reaching the REF/2 domain once and in order and
+every restart served once; host_reads_50/_133 read STATUS, FLAGS and SEARCH
 on every pclk cycle through 24 searches to lock at 200 MHz (a band rejected before the lock, a
 restart and a CTRL write between searches): 167 and 215 snapshots, each one cycle's view and in
 order (4 and 14 of them taken in a cycle in which STATUS changed together with FLAGS or SEARCH),
@@ -676,7 +677,7 @@ before these changes; the next `make datasheet` after a whole sign-off run write
   synchroniser): 128 is 5.3 times that. ref_lost rises 130 to 131 pclk cycles after the
   heartbeat's last edge, which comes up to 16 REF cycles before REF stops: 2.49 to 2.62 us after
   the stop with a 50 MHz host clock and 0.87 to 0.99 us at 133 MHz, REF at 150 MHz. The logic
-  bench's cases ref_loss_50 and ref_loss_133 (`make logic` at a72af8c; REF at 5 ns in the
+  bench's cases ref_loss_50 and ref_loss_133 (`make logic` at 6dc84cb; REF at 5 ns in the
   simulation, pclk at 19.870 and 7.519 ns) stop REF while locked: ref_lost rose 130.0 and 130.1
   pclk cycles after the heartbeat's last edge (2533 and 928 ns after the stop), locked fell in
   that pclk cycle, STATUS read 0x1c and SEARCH 0x10, and a clear written with REF stopped left
