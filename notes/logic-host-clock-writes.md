@@ -18,3 +18,8 @@ where the host had written 2, 6, 3, 0, ...; the 6 never landed. Two causes, one 
 After both: host_writes_50 and host_writes_133 pass (every value written reaches the REF / 2
 domain once, in order; 16 and 25 restarts written, bursts of two and three included, and as many
 served).
+
+Later (at 6dc84cb): host_writes_50 / _133 close with a stream of the five registers round robin
+on consecutive pclk cycles (each register every five pclk cycles, 3.76 clk cycles at 133 MHz with
+REF at 5 ns). With cause 2's whole-bus check planted back in a scratch copy, host_writes_133 fails
+(every register's copy missed values of the stream); without the stream both cases had passed it.
