@@ -400,22 +400,21 @@ pump-ac-table: setup
 	$(PYTHON) scripts/pump_ac_table.py $(PUMP_AC_RUN)
 
 # The PFDEN-release case: benches/loop.sp at each corner with VCTRL at VRST's level (the line at
-# its minimum delay, vinit = VDD), a short run (PFDEN_NCYC cycles) and PFDEN's source rising at
-# each of PFDEN_FRACS of the reference cycle after REF's source edge at 1 ns + 2 T (200 MHz:
-# 11 ns + f x 5 ns), each run in PFDEN_RUN/CORNER-F; two at a time. benches/pfden_release.py reads
-# each folder (the loop bench's own figures do not apply to so short a start and are not read).
+# its minimum delay: --at vinit_vdd=1, VCTRL starts at the corner's own supply), a short run
+# (PFDEN_NCYC cycles) and PFDEN's source rising at each of PFDEN_FRACS of the reference cycle after
+# REF's source edge at 1 ns + 2 T (200 MHz: 11 ns + f x 5 ns), each run in PFDEN_RUN/CORNER-F;
+# PFDEN_JOBS at a time. benches/pfden_release.py reads each folder (the loop bench's own figures do
+# not apply to so short a start and are not read).
 PFDEN_RUN ?= build/loop-pfden
 PFDEN_NCYC ?= 16
 PFDEN_FRACS ?= 0.0 0.25 0.5 0.75
-PFDEN_VDD_tt := 1.8
-PFDEN_VDD_ss_hot := 1.71
-PFDEN_VDD_ff_cold := 1.89
+PFDEN_JOBS ?= 3
 .PHONY: loop-pfden
 loop-pfden: setup layout
 	@mkdir -p $(PFDEN_RUN)
-	@printf '%s\n' $(foreach c,$(CORNERS),$(foreach f,$(PFDEN_FRACS),$(c):$(f):$(PFDEN_VDD_$(c)))) | xargs -P 2 -I{} bash -c \
-	  'IFS=: read c f v <<< "$$1"; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
-	   signoff sim $(CONFIG) loop --corner $$c --at vinit=$$v --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}n --out $$out > $$out.log 2>&1; \
+	@printf '%s\n' $(foreach c,$(CORNERS),$(foreach f,$(PFDEN_FRACS),$(c):$(f))) | xargs -P $(PFDEN_JOBS) -I{} bash -c \
+	  'IFS=: read c f <<< "$$1"; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
+	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit_vdd=1 --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}n --out $$out > $$out.log 2>&1; \
 	   echo "loop-pfden: $$c, release at $$t ns: signoff sim exited $$? (log $$out.log)"' _ {}
 	@status=0; for c in $(CORNERS); do for f in $(PFDEN_FRACS); do t=$$(awk -v f=$$f 'BEGIN { printf "%.4f", 11 + 5 * f }'); \
 	  echo "== $$c, PFDEN's source rises at $$t ns ($$f T after REF's source edge)"; \

@@ -12,8 +12,9 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   late (init_error_ps, 3.3 to 4.4 % of the period; the bench keeps at least 3 %, a large error
 *   that the loop must settle; the first edge crosses a line that starts at rest and is slower
 *   than the rest). The preset band and trim are the logic's at the corner (below). PFDEN is
-*   released half a period after the first REF edge, so the detector's first comparison is P8's
-*   first edge against the second P0 edge.
+*   released half a period after the first REF edge; the detector retimes it on the second P0
+*   edge and blanks P8's first edge, which comes just after it, so its first comparison is the
+*   third P0 edge against the P8 edge just after it (UP first; see PFDEN below).
 *   The run lasts NCYC reference cycles, a count a corner (odtap/presets.py): tracked edges k =
 *   0 .. NCYC-2, the last 20 judged (from k = NCYC-21), and NCYC-21 is the edge from which the
 *   phase error has settled at that corner from that start, plus 4 as margin. Settling (the
@@ -147,8 +148,15 @@ Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
 Rcomp comps comp {comp > 0.5 ? rhi : rlo}
 Rvrst vrsts vrst {rlo}
 * PFDEN switches once: through a kit buffer, at pfden_t (half a period after the first REF edge;
-* the PFDEN-release case, make loop-pfden, sets it and vinit with --at)
+* the PFDEN-release case, make loop-pfden, sets it and vinit_vdd with --at). The detector retimes
+* it on P0's next rising edge and blanks P8's edges for its blanking time after that edge
+* (odtap_pfd's header, Enable): here the second P0 edge takes it, P8's first edge (a line a
+* little over one period, through a line at rest) comes inside the blank, and the first
+* comparison is the third P0 edge against the P8 edge just after it (UP first).
+* vinit_vdd = 1 starts VCTRL at the corner's supply (VRST's level: the line at its minimum delay,
+* as the logic leaves it when it releases VRST) in place of vinit; 0 (the default) keeps vinit.
 .param pfden_t = {1n+tref/2}
+.param vinit_vdd = 0
 Ven ens 0 pwl(0 0 {pfden_t} 0 {pfden_t+100p} {vdd})
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
@@ -187,9 +195,9 @@ Cfab fabclk 0 50f
 
 * only what the control blocks below and benches/loop_post.py read (every vector is kept otherwise)
 .save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref) v(wlo) v(whi)
-.save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc)
+.save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc) v(xcore.xpfd.enb)
 .save v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
-.ic v(vctrl) = {vinit}
+.ic v(vctrl) = {vinit_vdd > 0.5 ? vdd : vinit}
 .option method=trap klu
 
 .control
@@ -208,10 +216,11 @@ let tapcode = (v(q0)[nq-1] gt vhalf) + 2*(v(q1)[nq-1] gt vhalf) + 4*(v(q2)[nq-1]
 echo "tap_code = $&tapcode"
 .endc
 * ---- waveforms for the reader figures of benches/loop_post.py (the detector's input paths, the
-* pump's switch pulses, the taps and the combiner's output): loopdiag.txt
+* pump's switch pulses, the taps, the combiner's output, and the detector's enable enb, which
+* benches/pfden_release.py reads): loopdiag.txt
 .control
 set wr_singlescale
 set wr_vecnames
-wrdata loopdiag.txt v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7) v(xcore.outc) v(ref)
+wrdata loopdiag.txt v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7) v(xcore.outc) v(ref) v(xcore.xpfd.enb)
 .endc
 .end

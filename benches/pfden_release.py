@@ -2,11 +2,12 @@
 a band, with PFDEN released at a chosen time inside one reference cycle, read back.
 
 `make loop-pfden` runs benches/loop.sp through `signoff sim signoff/odtap.toml loop --corner C`
-with --at vinit=VDD (VCTRL at VRST's level: the line at its minimum delay, as the logic leaves it
-when it releases VRST), --at ncyc=NCYC (a short run: the first edges and the direction only) and
---at pfden_t=T_REL (PFDEN's source rises at T_REL; the detector retimes it on P0's next rising
-edge, circuits/odtap_pfd.spice). The loop bench's own figures are not judged here (the run is too
-short to settle, and its post script fails it); this script reads the run folder's waveforms:
+with --at vinit_vdd=1 (VCTRL starts at the corner's supply, VRST's level: the line at its minimum
+delay, as the logic leaves it when it releases VRST), --at ncyc=NCYC (a short run: the first edges
+and the direction only) and --at pfden_t=T_REL (PFDEN's source rises at T_REL; the detector
+retimes it on P0's next rising edge and blanks P8 edges for a blanking time after it,
+circuits/odtap_pfd.spice). The loop bench's own figures are not judged here (the run is too short
+to settle, and its post script fails it); this script reads the run folder's waveforms:
 
     python3 benches/pfden_release.py RUN_FOLDER T_REL_NS
 
@@ -19,6 +20,11 @@ and prints, one line each,
                                    last edge pair before the release, in reference periods
     delay_end_periods              the same for the last pair of the run
     vctrl_start_v, vctrl_end_v     VCTRL at the release and at the run's end
+    retime_p0_after_release_ns     the P0 edge that took EN (P0's last rising edge before the
+                                   detector's enb falls), from the release
+    enb_after_retime_ns            enb's fall after that P0 edge: the blanking time in the loop
+    p8_after_retime_ns             P8's first rising edge after that P0 edge, from it
+    p8_blanked = 0 | 1             1 when that P8 edge came before enb fell (not counted)
     towards_one_period = 0 | 1     1 when DN rose first, VCTRL fell, and the end delay lies nearer
                                    one period than the start delay
 
@@ -62,12 +68,17 @@ def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def falling(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times at which v crosses level downwards (linear interpolation)."""
+    return rising(t, -v, -level)
+
+
 def judge(wave: dict[str, np.ndarray], diag: dict[str, np.ndarray], t_rel: float, t_ref: float) -> dict:
     t = wave["time"]
     for name in ("v(p0)", "v(p8)", "v(vctrl)"):
         if name not in wave:
             raise ReleaseError(f"loop.txt has no {name}")
-    for name in ("v(xcore.up)", "v(xcore.dn)"):
+    for name in ("v(xcore.up)", "v(xcore.dn)", "v(xcore.xpfd.enb)"):
         if name not in diag:
             raise ReleaseError(f"loopdiag.txt has no {name}")
     vdd = float(np.max(wave["v(p0)"]))
@@ -95,11 +106,27 @@ def judge(wave: dict[str, np.ndarray], diag: dict[str, np.ndarray], t_rel: float
     p8_after = t8[t8 > t_rel]
     p0_after = t0[t0 > t_rel]
     ok = first == "DN" and v1 < v0 and abs(d1 - 1) < abs(d0 - 1)
+    enb_fall = falling(td, diag["v(xcore.xpfd.enb)"], half)
+    enb_fall = enb_fall[enb_fall > t_rel]
+    if not len(enb_fall):
+        raise ReleaseError("the detector's enb never falls after the release")
+    t_en = enb_fall[0]
+    taken = t0[t0 < t_en]
+    if not len(taken):
+        raise ReleaseError("no P0 edge before enb falls")
+    t_rt = taken[-1]
+    p8_rt = t8[t8 > t_rt]
+    if not len(p8_rt):
+        raise ReleaseError("no P8 edge after the P0 edge that took EN")
     return {"first_pulse": first,
             "first_p8_after_release_ns": (p8_after[0] - t_rel) * 1e9 if len(p8_after) else float("nan"),
             "first_p0_after_release_ns": (p0_after[0] - t_rel) * 1e9 if len(p0_after) else float("nan"),
             "delay_start_periods": d0, "delay_end_periods": d1,
-            "vctrl_start_v": v0, "vctrl_end_v": v1, "towards_one_period": int(ok)}
+            "vctrl_start_v": v0, "vctrl_end_v": v1, "towards_one_period": int(ok),
+            "retime_p0_after_release_ns": (t_rt - t_rel) * 1e9,
+            "enb_after_retime_ns": (t_en - t_rt) * 1e9,
+            "p8_after_retime_ns": (p8_rt[0] - t_rt) * 1e9,
+            "p8_blanked": int(p8_rt[0] < t_en)}
 
 
 def find(folder: Path, name: str) -> Path:

@@ -295,8 +295,68 @@ CW_DNB DNB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
 * delayed NAND2(au, ad), ends the pulse, so rstb is a one-shot on the rising edge of UP AND
 * DN; rst = NOT rstb. EN low (enb high) clears and holds both masters directly. The gates on
 * au and ad are built as two stacks with the inputs in swapped order (equal loads).
-XMNEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPEN enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNEN enb enbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPEN enb enbl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+*
+* ---- EN retimed on P0's rising edge (header: Enable). The enable flip-flop's clock: a
+* minimum inverter on ck_u (eckb), then an inverter (eck, P0's phase). Its copy on ck_d (dckb,
+* dck) keeps the two halves' clock nodes loaded alike.
+XMNECK1 eckb ck_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPECK1 eckb ck_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNECK2 eck eckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPECK2 eck eckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNDCK1 dckb ck_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCK1 dckb ck_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDCK2 dck dckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCK2 dck dckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ECKB eckb VSS 0.5f  ; 5 um of met1 beside the clock driver at 0.1 fF/um
+CW_DCKB dckb VSS 0.5f  ; 5 um, as eckb's
+CW_ECK eck VSS 1f  ; 10 um of met1 to the enable flip-flop at 0.1 fF/um
+CW_DCK dck VSS 1f  ; 10 um, as eck's (the copy's output ends there)
+* TSPC flip-flop, D = EN, clocked by eck. ex: ~EN while eck is low; ey: precharged while eck
+* is low, kept high at eck's rise when ex is low (EN was high); eqb falls at eck's rise when ey
+* is high. EN low clears it at once: MPE5 pulls eqb high and MNE6 opens its pull-down stack.
+XMPE1 ne1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE2 ex eck ne1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE1 ex EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE3 ey eck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE2 ey ex ne2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE3 ne2 eck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE4 eqb ey VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE5 eqb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE4 eqb eck ne3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE5 ne3 ey ne4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE6 ne4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* enr: the retimed enable (high from the first P0 rising edge after EN rises), into the blanking delay
+XMNER enr eqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPER enr eqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ENR enr VSS 0.5f  ; 5 um of met1 to the blanking delay at 0.1 fF/um
+* The blanking delay: long-channel inverters from enr to enbl, the EN inverter's input, so that
+* enb falls a blanking time after P0's edge (header: Enable).
+XMNBL1 bl1 enr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBL1 bl1 enr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBL2 enbl bl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBL2 enbl bl1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW_BL enbl VSS 0.5f  ; 5 um of met1 to the EN inverter at 0.1 fF/um
+* The copy of the enable flip-flop on dck, D tied high (the state of the real one while EN is
+* high, so that its nodes stand still as the real one's do), output into a copy of the first
+* blanking inverter's input: dck carries what eck carries.
+XMPE1D ne1d VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE2D exd dck ne1d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE1D exd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE3D eyd dck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE2D eyd exd ne2d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE3D ne2d dck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE4D eqbd eyd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE5D eqbd VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE4D eqbd dck ne3d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE5D ne3d eyd ne4d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE6D ne4d VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNERD enrd eqbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPERD enrd eqbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ENRD enrd VSS 0.5f  ; 5 um, as enr's
+XMNBLD bld enrd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBLD bld enrd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CW_ENB enb VSS 2f  ; 20 um of met1 to both flip-flops at 0.1 fF/um
 XMPR1 rstb ad_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPR2 rstb ad_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

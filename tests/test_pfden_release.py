@@ -24,7 +24,7 @@ def square(t, edges, width):
     return VDD * np.clip(v, 0, 1)
 
 
-def waves(first="DN", d0=0.75, d1=0.80, v_end=1.2, t_rel=11e-9, n=16):
+def waves(first="DN", d0=0.75, d1=0.80, v_end=1.2, t_rel=11e-9, n=16, blank=0.6e-9):
     t = np.arange(0, n * T, 2e-12)
     p0_edges = [1.1e-9 + k * T for k in range(n)]
     delays = [T * (d0 + (d1 - d0) * max(0, k - 2) / (n - 3)) for k in range(n)]
@@ -39,8 +39,10 @@ def waves(first="DN", d0=0.75, d1=0.80, v_end=1.2, t_rel=11e-9, n=16):
         up_edges = [p0_edges[k]] + up_edges
         dn_edges = [e + 0.5e-9 for e in dn_edges]
     wave = {"time": t, "v(p0)": p0, "v(p8)": p8, "v(vctrl)": vc}
+    # enb: high (the detector held clear) until `blank` after the P0 edge that takes EN
+    enb = VDD - square(t, [p0_edges[k] + blank], n * T)
     diag = {"time": t, "v(xcore.up)": square(t, up_edges, 0.2e-9),
-            "v(xcore.dn)": square(t, dn_edges, 0.2e-9)}
+            "v(xcore.dn)": square(t, dn_edges, 0.2e-9), "v(xcore.xpfd.enb)": enb}
     return wave, diag
 
 
@@ -56,6 +58,22 @@ def test_known_answer():
     # P0's edge 0.1 ns after the release (11.1 ns), P8's 0.75 T after that
     assert fig["first_p0_after_release_ns"] == pytest.approx(0.1, abs=0.01)
     assert fig["first_p8_after_release_ns"] == pytest.approx(0.1 + 0.75 * 5, abs=0.02)
+    # EN taken at P0's edge at 11.1 ns, enb falls 0.6 ns later; P8's next edge 0.75 T after P0's
+    assert fig["retime_p0_after_release_ns"] == pytest.approx(0.1, abs=0.01)
+    assert fig["enb_after_retime_ns"] == pytest.approx(0.6, abs=0.01)
+    assert fig["p8_after_retime_ns"] == pytest.approx(0.75 * 5, abs=0.02)
+    assert fig["p8_blanked"] == 0
+
+
+def test_p8_inside_the_blank_reads_blanked():
+    # a line just over one period (P8 0.2 T = 1 ns after each P0 edge) against a 1.5 ns blank,
+    # and the same against a 0.5 ns blank
+    wave, diag = waves(first="UP", d0=1.2, d1=1.15, blank=1.5e-9)
+    fig = pr.judge(wave, diag, 11e-9, T)
+    assert fig["p8_after_retime_ns"] == pytest.approx(1.0, abs=0.02)
+    assert fig["p8_blanked"] == 1
+    wave, diag = waves(first="UP", d0=1.2, d1=1.15, blank=0.5e-9)
+    assert pr.judge(wave, diag, 11e-9, T)["p8_blanked"] == 0
 
 
 def test_up_first_or_wrong_direction_reads_zero():
@@ -76,6 +94,14 @@ def test_no_pulse_or_missing_vector_raises():
     wave, diag = waves()
     del wave["v(vctrl)"]
     with pytest.raises(pr.ReleaseError, match="vctrl"):
+        pr.judge(wave, diag, 11e-9, T)
+    wave, diag = waves()
+    del diag["v(xcore.xpfd.enb)"]
+    with pytest.raises(pr.ReleaseError, match="enb"):
+        pr.judge(wave, diag, 11e-9, T)
+    wave, diag = waves()
+    diag["v(xcore.xpfd.enb)"] = VDD + 0 * diag["v(xcore.xpfd.enb)"]     # enb never falls
+    with pytest.raises(pr.ReleaseError, match="enb never falls"):
         pr.judge(wave, diag, 11e-9, T)
 
 
