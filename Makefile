@@ -414,7 +414,7 @@ loop-pfden: setup layout
 	@mkdir -p $(PFDEN_RUN)
 	@printf '%s\n' $(foreach c,$(CORNERS),$(foreach f,$(PFDEN_FRACS),$(c):$(f))) | xargs -P $(PFDEN_JOBS) -I{} bash -c \
 	  'IFS=: read c f <<< "$$1"; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
-	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit_vdd=1 --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}n --out $$out > $$out.log 2>&1; \
+	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit_vdd=1 --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}e-9 --out $$out > $$out.log 2>&1; \
 	   echo "loop-pfden: $$c, release at $$t ns: signoff sim exited $$? (log $$out.log)"' _ {}
 	@status=0; for c in $(CORNERS); do for f in $(PFDEN_FRACS); do t=$$(awk -v f=$$f 'BEGIN { printf "%.4f", 11 + 5 * f }'); \
 	  echo "== $$c, PFDEN's source rises at $$t ns ($$f T after REF's source edge)"; \

@@ -147,15 +147,16 @@ Rt1 t1s trim1 {bt1 > 0.5 ? rhi : rlo}
 Rt2 t2s trim2 {bt2 > 0.5 ? rhi : rlo}
 Rcomp comps comp {comp > 0.5 ? rhi : rlo}
 Rvrst vrsts vrst {rlo}
-* PFDEN switches once: through a kit buffer, at pfden_t (half a period after the first REF edge;
-* the PFDEN-release case, make loop-pfden, sets it and vinit_vdd with --at). The detector retimes
+* PFDEN switches once: through a kit buffer, at pfden_t (3.5 ns: half a period after the first REF
+* edge at the default tref; a plain number, which --at can set: the PFDEN-release case, make
+* loop-pfden, sets it and vinit_vdd with --at). The detector retimes
 * it on P0's next rising edge and blanks P8's edges for its blanking time after that edge
 * (odtap_pfd's header, Enable): here the second P0 edge takes it, P8's first edge (a line a
 * little over one period, through a line at rest) comes inside the blank, and the first
 * comparison is the third P0 edge against the P8 edge just after it (UP first).
 * vinit_vdd = 1 starts VCTRL at the corner's supply (VRST's level: the line at its minimum delay,
 * as the logic leaves it when it releases VRST) in place of vinit; 0 (the default) keeps vinit.
-.param pfden_t = {1n+tref/2}
+.param pfden_t = 3.5n
 .param vinit_vdd = 0
 Ven ens 0 pwl(0 0 {pfden_t} 0 {pfden_t+100p} {vdd})
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1

@@ -6,7 +6,8 @@
 * zone) and UP - DN follows the phase error. A flip-flop that is set holds its output until the
 * reset, so a missing edge of either input (a frequency error) keeps the other output high: the
 * detector is also a frequency detector. EN low holds both flip-flops clear (UP = DN = 0,
-* UPB = DNB = 1) and the first edge after EN rises is the first one counted. The tristate PFD
+* UPB = DNB = 1); EN's rise is retimed on P0's rising edge and a blanking time after it (Enable,
+* below), so the first edge counted is the first P8 edge after that blank. The tristate PFD
 * with a reset-path delay against the dead zone follows Configurable frequency synthesizer for
 * large scale physics experiments, section 3.4.1; the reset-path race at large errors is the one
 * of DLL-based Fractional-N Frequency Synthesizers, section 5.4 (see notes/pfd-reset-race.md).
@@ -29,7 +30,9 @@
 * Pins
 *   VDD  inout  supply
 *   VSS  inout  ground
-*   EN   in     enable, CMOS level; low holds both flip-flops clear
+*   EN   in     enable, CMOS level; low holds both flip-flops clear (a blanking time after EN
+*               falls); its rise acts from the next rising edge of REF (P0) on, a blanking
+*               time after that edge
 *   REF  in     reference, tap P0; enters through one tap-load inverter
 *   FB   in     feedback, tap P8; enters through an identical tap-load inverter
 *   UP   out    high from a REF rising edge to the reset (the pump sources current)
@@ -77,6 +80,63 @@
 *     delay); pulse delay inverters 0.42/0.84 and 0.65/1.3 (ndl also drives both clear stacks).
 *     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
 *   Wire loads CW_* are estimates (length and metal on each line).
+*
+* Enable (the EN path; the UP and DN paths, their sizes and loads are those of 174605e and after,
+* but for the enable clock's inverter on ck_u and its copy on ck_d)
+*   Which edge: P0's rising edge, through the clock driver's output ck_u, a minimum inverter
+*   (eckb, n 0.42 / p 0.42) and a second inverter (eck, 0.42 / 0.84), clocks a TSPC flip-flop with
+*   D = EN (ex, ey, eqb; 0.42, its output stack 0.84); its output enr passes two long-channel
+*   inverters (the blank: bl1 and enbl, 0.42 / 0.42 at l = 1.2) into the EN inverter (enb) that
+*   clears both masters. EN low clears the flip-flop at once (MPE5 pulls eqb high, MNE6 opens its
+*   pull-down), so the detector stops a blanking time after EN falls; EN's rise reaches enb a
+*   blanking time after the next P0 rising edge. A whole copy of that clock and flip-flop hangs on
+*   ck_d (dckb, dck, D tied high, the state of the real one while EN is high; its output into a
+*   copy of the first blanking inverter), so ck_u and ck_d carry the same load
+*   (notes/pfd-enable-retime-load.md).
+*   Why that edge: the P0 edge that takes EN is not counted (enb is still high at it, and the U
+*   master, cleared, cannot precharge while ck_u is high), and the next edge at either input is
+*   then P8's, D mod T after it (D the line delay), as long as D mod T lies between the blank and
+*   T: DN acts first and the line's delay grows to one period, whatever the delay of PFDEN from
+*   REF through the logic (any time inside a reference cycle, and any cycle) and whatever the
+*   band. A falling edge of P0 or an edge of P8 would make the first edge depend on D against
+*   T / 2, or on the line's own phase, which the band sets.
+*   Why the blank: a P8 edge inside the blanking time after that P0 edge belongs to a line just
+*   over one period (D between T and T + the blank); the next P0 edge is then counted first and
+*   pairs with the P8 edge after it (UP first, the error D - T), the right pairing for such a
+*   line. The loop bench starts such a line (VCTRL under its lock point), and its first P8 edge,
+*   through a line at rest, comes up to 0.95 ns after the P0 edge that takes EN (ss_cold): with
+*   the blank of two inverters at l = 0.6 (0.62 ns at tt) that edge was counted at ss_cold, a DN
+*   pulse first (notes/pfd-enable-blank-ss-cold.md); l = 1.2 gives the margins below.
+*   The blank, from the pfd bench (`signoff sim signoff/odtap.toml pfd --corner C -j 1`, on
+*   778e052's netlist): en_delay_ps, REF's rise at the detector's input to enb's fall (a P8 edge
+*   before it is not counted), and en_arm_ps, to the FB master's rise through VDD/2 (a P8 edge
+*   after it is counted; between the two the master is still precharging), each the worst of
+*   three EN times:
+*     corner      tt       ss_hot   ff_cold  ss_cold  ff_hot
+*     en_delay_ps 1202.1   1790.7   855.8    1473.5   1057.9
+*     en_arm_ps   1333.5   1949.7   966.0    1667.3   1150.2
+*   (at l = 0.6: en_delay_ps 624.5 at tt, 869.1 at ss_hot, 462.4 at ff_cold; at l = 0.9: 884.9 at
+*   tt, 1124.0 at ss_cold.) Long devices hot are the slowest (mobility), hence ss_hot's blank.
+*   Margin (a), the logic's starts (`python3 scripts/pfd_start_margin.py
+*   tt:1202.1:1333.5 ss_hot:1790.7:1949.7 ff_cold:855.84:965.96 ss_cold:1473.5:1667.3
+*   ff_hot:1057.9:1150.2`: every band that the search, as the logic walks it, starts from 150 to
+*   200 MHz, on tests/cases/blocks_<corner>.json, the model bench's blocks of 3e78275, schematic
+*   with the line extracted; the line parked at the band's minimum delay d_min): under one period,
+*   P8 comes d_min after the retiming P0 edge and the margin is d_min - en_arm (counted, DN
+*   first); a band parked over one period (d_min >= T) puts P8 d_min - T after it and the margin
+*   is en_delay - (d_min - T) (blanked: UP first, the line stays at its minimum delay with HI high
+*   and the band fails, as odtap.search takes it):
+*     tt       band 10 from 1000 (d_min 3.847 ns): 2.51 ns; band 11 from 1000 (4.290): 2.96
+*     ss_hot   band 01 from 1000 and 1100 (4.415): 2.47; band 10 from 1000 (5.110): 3.16
+*     ff_cold  band 11 from 0000 and 1000 (3.137): 2.17
+*     ss_cold  band 00 from 1000 (3.865): 2.20; band 01 from 1000 and 1100 (4.638): 2.97;
+*              band 10 from 1100 over one period (5.412 ns at 185-200 MHz, P8 0.15 to 0.41 ns
+*              after P0): blanked with 1.06 ns to spare
+*     ff_hot   band 11 from 0000 and 1000 (3.395): 2.25
+*   Margin (b), the loop bench's own start (16-cycle runs, `signoff sim signoff/odtap.toml loop
+*   --corner C --at ncyc=16`, read by benches/pfden_release.py with T_REL 3.5 ns): LOOPSTART_TABLE
+*   The PFDEN-release case (make loop-pfden, README's Limitations): the line from its minimum
+*   delay, P8's first edge after the retiming edge is the band's minimum delay, counted (DN first).
 *
 * Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C -j 1` at 174605e
 * (these sizes; the header's text only has changed since); REF and FB through
@@ -136,11 +196,10 @@
 * be met with the tap-load inverter as it is; at four times its area (2.6/5.2) its share is 1.73
 * ps (scratch, these sizes otherwise), but its size is every tap consumer's input (the combiner,
 * the tap samplers, the dummies), so changing it moves the line's tap loads and range with it.
-* EN: these sizes arm x 17 to 19 ps later after EN rises (172 ps at tt, 217 at ss_hot, 145 at
-* ff_cold, from 155, 198, 128; N9's gate is twice as wide) and bring REF's edge to ck 2 to 4 ps
-* sooner (57, 76, 45 ps): both ends of EN's window after REF move about 20 ps earlier (23 ps at
-* ss_hot; scratch runs, no mismatch), the start with more margin and the end with less, against
-* the 0.45 to 3.5 ns window that the logic's constraints give.
+* EN, before the retiming (at 174605e, EN straight into the EN inverter; scratch runs, no
+* mismatch): these sizes armed x 17 to 19 ps later after EN rose (172 ps at tt, 217 at ss_hot, 145
+* at ff_cold) than the sizes before; the window against REF that the logic's constraints then
+* gave is gone with the retiming (Enable, above).
 * Not in the committed bench, at the sizes before 174605e and not re-run (separate runs with the
 * same drive, 200 MHz): at ss_hot an early
 * edge 0.91 T after the other is still taken but fires 90 ps late, at 0.92 T 330 ps late (it is

@@ -86,6 +86,13 @@ def test_up_first_or_wrong_direction_reads_zero():
     assert pr.judge(wave, diag, 11e-9, T)["towards_one_period"] == 0
 
 
+def test_release_before_the_first_p8_edge_reads_the_first_pair():
+    wave, diag = waves(t_rel=3.5e-9)
+    fig = pr.judge(wave, diag, 3.5e-9, T)
+    assert fig["delay_start_periods"] == pytest.approx(0.75, abs=0.01)
+    assert fig["retime_p0_after_release_ns"] == pytest.approx(1.1 + 5 - 3.5, abs=0.01)
+
+
 def test_no_pulse_or_missing_vector_raises():
     wave, diag = waves()
     diag = dict(diag, **{"v(xcore.up)": 0 * diag["v(xcore.up)"], "v(xcore.dn)": 0 * diag["v(xcore.dn)"]})
