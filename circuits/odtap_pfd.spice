@@ -134,7 +134,18 @@
 *              after P0): blanked with 1.06 ns to spare
 *     ff_hot   band 11 from 0000 and 1000 (3.395): 2.25
 *   Margin (b), the loop bench's own start (16-cycle runs, `signoff sim signoff/odtap.toml loop
-*   --corner C --at ncyc=16`, read by benches/pfden_release.py with T_REL 3.5 ns): LOOPSTART_TABLE
+*   --corner C --at ncyc=16 --out /work/runs/pfden/loopstart-C`, at 778e052 and f555de7, the
+*   same circuits; read by benches/pfden_release.py with T_REL 3.5 ns): the second P0 edge takes
+*   EN, P8's first edge comes inside the blank, and the first pulse is UP at every corner:
+*     corner      P8 after P0 (ns)  enb's fall after P0 (ns)  margin (ns)  delay start, end (T)
+*     tt          0.257             1.216                     0.96         1.049, 1.008
+*     ss_hot      0.514             1.808                     1.29         1.095, 1.014
+*     ff_cold     0.218             0.864                     0.65         1.044, 1.008
+*     ss_cold     0.952             1.494                     0.54         1.174, 1.013
+*     ff_hot      0.173             1.067                     0.89         1.034, 1.004
+*   (the end after 16 cycles; VCTRL rises from its start at every corner). ss_cold's is the
+*   least: its first P8 edge through a line at rest is the latest, and its blank is shorter than
+*   ss_hot's.
 *   The PFDEN-release case (make loop-pfden, README's Limitations): the line from its minimum
 *   delay, P8's first edge after the retiming edge is the band's minimum delay, counted (DN first).
 *
