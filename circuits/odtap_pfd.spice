@@ -169,6 +169,31 @@
 *   tup_ps = tdn_ps        214.23   278.80    168.53
 *   updn_width_ps          0        0         0
 *   ref_up_ps              198.47   263.91    151.47
+* With EN retimed (these netlists: `signoff sim signoff/odtap.toml pfd --corner C -j 1 --out
+* /work/runs/pfden/pfd-C` at 778e052, the bench as retimed there; the table above was the detector
+* before, at tt `... --out /work/runs/pfden/pfd-before-tt` on e73ea8c gave it again to the digit):
+*   figure                 tt        ss_hot    ff_cold   ss_cold   ff_hot
+*   t_rst_ps               214.22    278.77    168.52    272.94    185.54
+*   updn_skew_ps           0         0         0         0         0
+*   gain_lin_pct           1.21      1.21      0.87      1.24      1.14
+*   updn_offset_ps         -0.0001   -0.0002   0         0.0000    -0.0002
+*   range_err_pct          0.52      1.88      0.42      1.41      0.50
+*   range_ok, fdet_ok, en_hold_ok, en_first_ok, en_blank_ok: 1 at every corner
+*   upb_skew_ps = dnb_skew -3.38     -3.93     -3.15     4.53      -5.99
+*   en_delay_ps            1202.1    1790.7    855.8     1473.5    1057.9
+*   en_arm_ps              1333.5    1949.7    966.0     1667.3    1150.2
+*   power_uw               227.77    212.57    245.64    199.14    272.91
+*   tup_ps = tdn_ps        214.22    278.77    168.52    272.94    185.54
+*   updn_width_ps          0         0         0         0         0
+*   ref_up_ps              202.67    268.76    155.21    254.55    174.41
+*   At tt against the detector before: updn_skew_ps 0 and 0, updn_offset_ps 0 and -0.0001, tup_ps
+*   and tdn_ps 214.23 and 214.22, updn_width_ps 0 and 0, t_rst_ps 214.23 and 214.22, gain_lin_pct
+*   1.20 and 1.21, range_err_pct 0.49 and 0.52; ref_up_ps 198.47 and 202.67 (+4.2 ps, the enable
+*   clock's inverter on ck_u, matched by its copy on ck_d), power_uw 216.86 and 227.77 (+10.9 uW:
+*   the enable clock's inverters and both enable flip-flops' clock gates switch every cycle).
+*   ss_hot and ff_cold against the table above: t_rst_ps and tup/tdn 0.03 and 0.01 ps less,
+*   gain_lin_pct +0.00 and -0.01 points, range_err_pct 0.00 and +0.04 points, skews the same to
+*   0.01 ps; ref_up_ps +4.85 and +3.74 ps, power_uw +10.0 and +11.9 uW.
 *   A measure that fails ends the run with an error (the bench prints measure_failures).
 *   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
 *   one of the UP-DN width difference over the phase error at +-2, +-20, +-100 ps (after
