@@ -400,7 +400,8 @@ pump-ac-table: setup
 	$(PYTHON) scripts/pump_ac_table.py $(PUMP_AC_RUN)
 
 # The PFDEN-release case: benches/loop.sp at each corner with VCTRL at VRST's level (the line at
-# its minimum delay: --at vinit_vdd=1, VCTRL starts at the corner's own supply), a short run
+# its minimum delay: --at vinit=VDD, the corner's own supply as signoff/odtap.limits.toml defines
+# the corner, read from there, not kept here), a short run
 # (PFDEN_NCYC cycles) and PFDEN's source rising at each of PFDEN_FRACS of the reference cycle after
 # REF's source edge at 1 ns + 2 T (200 MHz: 11 ns + f x 5 ns), each run in PFDEN_RUN/CORNER-F;
 # PFDEN_JOBS at a time. benches/pfden_release.py reads each folder (the loop bench's own figures do
@@ -413,8 +414,9 @@ PFDEN_JOBS ?= 3
 loop-pfden: setup layout
 	@mkdir -p $(PFDEN_RUN)
 	@printf '%s\n' $(foreach c,$(CORNERS),$(foreach f,$(PFDEN_FRACS),$(c):$(f))) | xargs -P $(PFDEN_JOBS) -I{} bash -c \
-	  'IFS=: read c f <<< "$$1"; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
-	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit_vdd=1 --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}e-9 --out $$out > $$out.log 2>&1; \
+	  'IFS=: read c f <<< "$$1"; v=$$($(PYTHON) -c "import sys, tomllib; d = tomllib.load(open(\"signoff/odtap.limits.toml\", \"rb\")); print(*[k[\"vdd\"] for k in d[\"corner\"] if k[\"name\"] == sys.argv[1]])" $$c); \
+	   test -n "$$v" || { echo "loop-pfden: no corner $$c in signoff/odtap.limits.toml"; exit 1; }; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
+	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit=$$v --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}e-9 --out $$out > $$out.log 2>&1; \
 	   echo "loop-pfden: $$c, release at $$t ns: signoff sim exited $$? (log $$out.log)"' _ {}
 	@status=0; for c in $(CORNERS); do for f in $(PFDEN_FRACS); do t=$$(awk -v f=$$f 'BEGIN { printf "%.4f", 11 + 5 * f }'); \
 	  echo "== $$c, PFDEN's source rises at $$t ns ($$f T after REF's source edge)"; \

@@ -149,15 +149,12 @@ Rcomp comps comp {comp > 0.5 ? rhi : rlo}
 Rvrst vrsts vrst {rlo}
 * PFDEN switches once: through a kit buffer, at pfden_t (3.5 ns: half a period after the first REF
 * edge at the default tref; a plain number, which --at can set: the PFDEN-release case, make
-* loop-pfden, sets it and vinit_vdd with --at). The detector retimes
+* loop-pfden, sets it and vinit, the corner's supply, with --at). The detector retimes
 * it on P0's next rising edge and blanks P8's edges for its blanking time after that edge
 * (odtap_pfd's header, Enable): here the second P0 edge takes it, P8's first edge (a line a
 * little over one period, through a line at rest) comes inside the blank, and the first
 * comparison is the third P0 edge against the P8 edge just after it (UP first).
-* vinit_vdd = 1 starts VCTRL at the corner's supply (VRST's level: the line at its minimum delay,
-* as the logic leaves it when it releases VRST) in place of vinit; 0 (the default) keeps vinit.
 .param pfden_t = 3.5n
-.param vinit_vdd = 0
 Ven ens 0 pwl(0 0 {pfden_t} 0 {pfden_t+100p} {vdd})
 Xben ens 0 0 vddb vddb pfden sky130_fd_sc_hd__buf_1
 
@@ -198,7 +195,7 @@ Cfab fabclk 0 50f
 .save v(p0) v(p8) v(vctrl) v(clkout) i(vcore) v(vdd) v(q0) v(q1) v(q2) v(q3) v(ref) v(wlo) v(whi)
 .save v(xcore.xpfd.ck_u) v(xcore.xpfd.ck_d) v(xcore.up) v(xcore.dn) v(xcore.outc) v(xcore.xpfd.enb)
 .save v(xcore.p1) v(xcore.p2) v(xcore.p3) v(xcore.p4) v(xcore.p5) v(xcore.p6) v(xcore.p7)
-.ic v(vctrl) = {vinit_vdd > 0.5 ? vdd : vinit}
+.ic v(vctrl) = {vinit}
 .option method=trap klu
 
 .control

@@ -2,8 +2,9 @@
 a band, with PFDEN released at a chosen time inside one reference cycle, read back.
 
 `make loop-pfden` runs benches/loop.sp through `signoff sim signoff/odtap.toml loop --corner C`
-with --at vinit_vdd=1 (VCTRL starts at the corner's supply, VRST's level: the line at its minimum
-delay, as the logic leaves it when it releases VRST), --at ncyc=NCYC (a short run: the first edges
+with --at vinit=VDD (VCTRL starts at the corner's supply, VRST's level: the line at its minimum
+delay, as the logic leaves it when it releases VRST; the Makefile reads the corner's supply from
+signoff/odtap.limits.toml), --at ncyc=NCYC (a short run: the first edges
 and the direction only) and --at pfden_t=T_REL (PFDEN's source rises at T_REL; the detector
 retimes it on P0's next rising edge and blanks P8 edges for a blanking time after it,
 circuits/odtap_pfd.spice). The loop bench's own figures are not judged here (the run is too short
