@@ -125,7 +125,8 @@
 *   P8 comes d_min after the retiming P0 edge and the margin is d_min - en_arm (counted, DN
 *   first); a band parked over one period (d_min >= T) puts P8 d_min - T after it and the margin
 *   is en_delay - (d_min - T) (blanked: UP first, the line stays at its minimum delay with HI high
-*   and the band fails, as odtap.search takes it):
+*   and the band fails; odtap.search counts a start over one period as failed, though its text
+*   has such a start grow towards 2 T, which is what a P8 edge after the blank would do):
 *     tt       band 10 from 1000 (d_min 3.847 ns): 2.51 ns; band 11 from 1000 (4.290): 2.96
 *     ss_hot   band 01 from 1000 and 1100 (4.415): 2.47; band 10 from 1000 (5.110): 3.16
 *     ff_cold  band 11 from 0000 and 1000 (3.137): 2.17
