@@ -18,8 +18,8 @@ and prints, one line each,
     first_p8_after_release_ns      P8's first rising edge after PFDEN's source rose, from it
     first_p0_after_release_ns      P0's first rising edge after PFDEN's source rose, from it
     delay_start_periods            the line delay (k-th P8 edge against the k-th P0 edge) of the
-                                   last edge pair before the release (the first pair when the
-                                   release comes before P8's first edge), in reference periods
+                                   first edge pair whose P8 edge comes after the release (the line
+                                   as the detector finds it, before any pulse), in periods
     delay_end_periods              the same for the last pair of the run
     vctrl_start_v, vctrl_end_v     VCTRL at the release and at the run's end
     retime_p0_after_release_ns     the P0 edge that took EN (P0's last rising edge before the
@@ -98,9 +98,12 @@ def judge(wave: dict[str, np.ndarray], diag: dict[str, np.ndarray], t_rel: float
     if n < 4:
         raise ReleaseError(f"only {n} edge pairs")
     delay = t8[:n] - t0[:n]
-    before = np.nonzero(t8[:n] < t_rel)[0]
-    # a release before P8's first edge (the loop bench's own start) reads the first pair
-    d0, d1 = delay[before[-1] if len(before) else 0] / t_ref, delay[-1] / t_ref
+    # the line as the detector finds it: the first pair whose P8 edge comes after the release (no
+    # pulse has acted on it yet; a pair before it may be the first edge through a line at rest)
+    after = np.nonzero(t8[:n] > t_rel)[0]
+    if not len(after):
+        raise ReleaseError("no edge pair after the release")
+    d0, d1 = delay[after[0]] / t_ref, delay[-1] / t_ref
     vc = wave["v(vctrl)"]
     v0 = float(np.interp(t_rel, t, vc))
     v1 = float(vc[-1])

@@ -86,6 +86,16 @@ def test_up_first_or_wrong_direction_reads_zero():
     assert pr.judge(wave, diag, 11e-9, T)["towards_one_period"] == 0
 
 
+def test_the_start_delay_is_the_first_pair_after_the_release():
+    # the pair before the release slower than the rest (the first edge through a line at rest)
+    wave, diag = waves()
+    t = wave["time"]
+    slow = (t > 9.0e-9) & (t < 11.0e-9)                 # P8's edge of pair 1 at 9.85 ns, 0.2 T late
+    wave["v(p8)"] = np.where(slow, np.interp(t - 1e-9, t, wave["v(p8)"]), wave["v(p8)"])
+    fig = pr.judge(wave, diag, 11e-9, T)
+    assert fig["delay_start_periods"] == pytest.approx(0.75, abs=0.01)
+
+
 def test_release_before_the_first_p8_edge_reads_the_first_pair():
     wave, diag = waves(t_rel=3.5e-9)
     fig = pr.judge(wave, diag, 3.5e-9, T)
