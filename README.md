@@ -651,39 +651,58 @@ schematic, the extracted layout or an estimate.
   25 MHz or faster, so that it samples both levels of the heartbeat at a 200 MHz reference.
 - **PFDEN is retimed in the detector.** odtap_pfd takes EN through a flip-flop of its own on P0's
   rising edge, so the detector's first edge is P8's whatever the delay of pfd_en from REF through
-  the logic and whatever the band (circuits/odtap_pfd.spice's header, Enable, gives the margin);
-  a P8 edge within a blanking time after that P0 edge (0.47 / 0.63 / 0.88 ns at ff_cold / tt /
-  ss_hot) is not counted, so a line just over one period (the loop bench's own start) is paired
-  with the next P0 edge, as it must be (notes/pfd-enable-blank.md: without the blank the loop
-  bench's start at tt took a 4.6 ns DN pulse first; with it, 16-cycle runs of the loop bench,
-  `signoff sim signoff/odtap.toml loop --corner C --at ncyc=16`, start UP first at tt and ss_hot,
-  their first P8 edge 0.41 and 0.83 ns after the P0 edge that took EN, inside blanks of 0.63 and
-  0.88 ns: ss_hot's margin is 45 ps, an open item. ff_cold's start was run before the blank: its
-  first P8 edge came 0.18 ns after P0, then inside the retiming delay of 0.19 ns, now inside
-  0.47 ns). The whole loop bench on the detector with the blank (`signoff sim signoff/odtap.toml
-  loop --corner C --out build/run-loop-C-blank` at 76beef5, schematic blocks, line extracted):
-  tt locked 1, spe 4.101 ps, duty 50.006 %, power 3.4033 mW, spur -44.82 dBc; ss_hot locked 1,
-  spe 5.687 ps, duty 50.153 %, spur -44.44 dBc (the CI run at e0c42d9: 3.881 / 5.637 ps, 50.01 /
-  50.15 %, 3.392 mW, -45.1 / -44.49 dBc); ff_cold not run again;
-  pfd_en is an ordinary output of the logic's clock. The PFDEN-release case (`make loop-pfden`:
-  benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL starting at
-  VDD, VRST's level, so the line sits at its minimum delay; PFDEN's source released at 0, 0.25,
-  0.5 and 0.75 of a reference cycle after REF's source edge at 11 ns; 16 cycles; read by
-  benches/pfden_release.py) shows the line starting towards one period each time. Runs of `make
-  loop-pfden` on the tree of 914f5d4's detector, before the blanking inverters (schematic blocks,
-  the line extracted; the blank acts only on a P8 edge within 0.88 ns of P0, and these runs' first
-  P8 edges came 3.5 ns or more after it; they were not run again with it):
+  the logic and whatever the band; pfd_en is an ordinary output of the logic's clock, with no
+  window against REF. A P8 edge within a blanking time after that P0 edge is not counted, so a line
+  just over one period (the loop bench's own start) is paired with the next P0 edge, as it must
+  be. The blank is two long-channel inverters (l = 1.2) before the EN inverter: en_delay_ps 1202 /
+  1791 / 856 / 1474 / 1058 at tt / ss_hot / ff_cold / ss_cold / ff_hot, and P8 is counted from
+  en_arm_ps 1334 / 1950 / 966 / 1667 / 1150 on (the pfd bench, `signoff sim signoff/odtap.toml pfd
+  --corner C -j 1` at 778e052; circuits/odtap_pfd.spice's header, Enable, has the margins). The
+  history's blank (l = 0.6, 0.62 ns at tt) let ss_cold's loop start count its first P8 edge,
+  0.95 ns after P0, and start with a 4.2 ns DN pulse (notes/pfd-enable-blank-ss-cold.md).
+  Margins at 778e052 / f555de7 (the same circuits):
+  - the logic's starts (`python3 scripts/pfd_start_margin.py ...`, every band that the search
+    starts from 150 to 200 MHz, parked at its minimum delay, on tests/cases/blocks_<corner>.json):
+    P8 comes 2.17 ns (ff_cold) or more after the master is armed again, and ss_cold's band 10,
+    started from 1100 over one period at 185 to 200 MHz, puts P8 0.15 to 0.41 ns after P0, blanked
+    with 1.06 ns to spare;
+  - the loop bench's own start (16-cycle runs, `signoff sim signoff/odtap.toml loop --corner C
+    --at ncyc=16 --out /work/runs/pfden/loopstart-C`, read by benches/pfden_release.py): UP first
+    at every corner, P8's first edge 0.257 / 0.514 / 0.218 / 0.952 / 0.173 ns after the P0 edge
+    that took EN, and enb's fall 1.216 / 1.808 / 0.864 / 1.494 / 1.067 ns after it (margins 0.96 /
+    1.29 / 0.65 / 0.54 / 0.89 ns), the line from 1.049 / 1.095 / 1.044 / 1.174 / 1.034 periods to
+    1.008 / 1.014 / 1.008 / 1.013 / 1.004 after 16 cycles.
+  The whole loop bench on the retimed detector (`signoff sim signoff/odtap.toml loop --corner C
+  --out /work/runs/pfden/loop-C` at 778e052's circuits, schematic blocks, the line extracted): tt
+  locked 1, spe_ps 0.398, duty_pct 50.045, power_mw 4.4311, ref_spur_dbc -51.06, updn_skew_ps
+  0.34, det_in_skew_ps 0.03 (at 174605e, the detector before: 1.699 ps, 50.032 %, 4.3543 mW,
+  -48.32 dBc, 1.70, 0.03); ss_hot was running at this commit. The pump bench at tt, nominal (`signoff sim
+  signoff/odtap.toml pump --corner tt --samples 0 -j 1 --out /work/runs/pfden/pump-tt`):
+  spe_comp_dyn_ps 3.465 (3.47 in the CI run at bb06a42), spe_fallback_dyn_ps 3.957. Not run on
+  this detector: the agreement bench, whose transistor loop moved with this same enable clock in
+  the history (model_agreement 26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md),
+  the loop bench at ff_cold, ss_cold and ff_hot, and the fallback and COMP-switch loop runs.
+  The PFDEN-release case (`make loop-pfden PFDEN_JOBS=2 PFDEN_RUN=/work/runs/pfden/loop-pfden`,
+  started on the working tree just before f555de7 with its files: benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL
+  starting at the corner's supply, VRST's level, so the line sits at its
+  minimum delay; PFDEN's source released at 0, 0.25, 0.5 and 0.75 of a reference cycle after REF's
+  source edge at 11 ns; 16 cycles; read by benches/pfden_release.py at fe290b3; schematic blocks,
+  the line extracted). Those runs set VCTRL's start with f555de7's `--at vinit_vdd=1` (the deck's
+  .ic taking the supply); the target now passes the corner's supply as `--at vinit` (e32aff6), the
+  same start (VCTRL at 1.800 / 1.710 / 1.890 / 1.710 / 1.883 to 1.885 V at the release in the table). A
+  release before P0's edge (0 T: P0 rises 0.5 to 0.7 ns later) is taken at that edge, every later
+  one at the next P0 edge, so the last three runs of a corner are the same run from there on; P8's
+  first edge after the retiming edge is the band's minimum delay, 2.26 ns or more after the blank's
+  end, and counted, DN first, every time:
 
-  | Corner | release at 0 / 0.25 / 0.5 / 0.75 T | first pulse | P8's first edge after the release (ns) | line delay at the release, at the end (periods) | VCTRL at the release, at the end (V) |
-  |---|---|---|---|---|---|
-  | tt (band 01, trim 3) | all four | DN each time | 4.33 / 3.08 / 1.83 / 0.58 | 0.746, 0.789 / 0.780 / 0.780 / 0.780 | 1.800, 1.118 / 1.171 / 1.171 / 1.171 |
-  | ss_hot (band 00, trim 7) | all four | DN each time | 4.83 / 3.58 / 2.33 / 1.08 | 0.830, 0.843 / 0.840 / 0.840 / 0.840 | 1.710, 1.267 / 1.297 / 1.297 / 1.297 |
-  | ff_cold (band 11, trim 0) | all four | DN each time | 4.07 / 2.82 / 1.57 / 0.32 | 0.703, 0.781 / 0.761 / 0.761 / 0.761 | 1.890, 1.063 / 1.128 / 1.128 / 1.128 |
+  | Corner (band, trim) | first pulse | P0 edge that took EN, after the release (ns) | P8's first edge after it (ns) | enb's fall after it (ns) | line delay at the release, at the end (periods) | VCTRL at the release, at the end (V) | towards one period |
+  |---|---|---|---|---|---|---|---|
+  | tt (band 10, trim 1) | DN each time | 0.63 / 4.38 / 3.13 / 1.88 | 3.838 / 3.838 / 3.838 / 3.838 | 1.216 / 1.215 / 1.215 / 1.216 | 0.768 / 0.768 / 0.768 / 0.768; 0.794 / 0.790 / 0.790 / 0.790 | 1.800 / 1.800 / 1.800 / 1.800; 1.365 / 1.396 / 1.396 / 1.396 | 1 each time |
+  | ss_hot (band 01, trim 3) | DN each time | 0.73 / 4.48 / 3.23 / 1.98 | 4.404 / 4.404 / 4.404 / 4.404 | 1.809 / 1.807 / 1.807 / 1.808 | 0.881 / 0.881 / 0.881 / 0.881; 0.892 / 0.891 / 0.891 / 0.891 | 1.710 / 1.710 / 1.710 / 1.710; 1.435 / 1.448 / 1.448 / 1.448 | 1 each time |
+  | ff_cold (band 11, trim 0) | DN each time | 0.53 / 4.28 / 3.03 / 1.78 | 3.128 / 3.128 / 3.128 / 3.128 | 0.864 / 0.863 / 0.863 / 0.864 | 0.626 / 0.626 / 0.626 / 0.626; 0.784 / 0.747 / 0.747 / 0.747 | 1.890 / 1.890 / 1.890 / 1.890; 1.012 / 1.064 / 1.064 / 1.064 | 1 each time |
+  | ss_cold (band 00, trim 7) | DN each time | 0.67 / 4.42 / 3.17 / 1.92 | 3.851 / 3.851 / 3.851 / 3.851 | 1.496 / 1.494 / 1.494 / 1.495 | 0.770 / 0.770 / 0.770 / 0.770; 0.787 / 0.784 / 0.784 / 0.784 | 1.710 / 1.710 / 1.710 / 1.710; 1.312 / 1.336 / 1.336 / 1.336 | 1 each time |
+  | ff_hot (band 11, trim 0) | DN each time | 0.56 / 4.31 / 3.06 / 1.81 | 3.387 / 3.387 / 3.387 / 3.387 | 1.067 / 1.066 / 1.066 / 1.067 | 0.677 / 0.677 / 0.677 / 0.677; 0.739 / 0.725 / 0.725 / 0.725 | 1.885 / 1.884 / 1.884 / 1.883; 1.169 / 1.229 / 1.229 / 1.229 | 1 each time |
 
-  A release before P0's edge (0 T: P0 rises 0.6 to 0.7 ns later) is taken at that edge, every
-  later one at the next P0 edge, so the last three runs of a corner are the same run from there
-  on. Without the retiming, a release before P0's edge (0 T) would have made that P0 edge the
-  first counted (UP first); these runs did not simulate the detector without it.
 - **The VCTRL window.** The logic takes a lock only with both of odtap_vwin's window bits low
   (vwin[1:0] = {HI, LO}, synchronised): the one-period code must hold for LOCK_CYC cycles with
   VCTRL inside the window, a band whose line settles outside it fails as a wrong code does (under
