@@ -22,3 +22,8 @@ delay of 3.5 ns at least (far over the blanking time). The pfd bench's range poi
 leading by 0.9 T (FB 0.5 ns after a REF edge) can no longer be started from EN's rise, so those
 runs leave REF's second pulse out (skip = 1) and start FB's train two periods late; the figures
 are the same as before to 0.01 %.
+
+Later (the retiming re-applied on the detector of 174605e): this blank, l = 0.6, was too short for
+ss_cold's start, whose first P8 edge came 0.95 ns after P0 and was counted; the blanking inverters
+are now at l = 1.2 (notes/pfd-enable-blank-ss-cold.md), and the pfd bench's first-edge runs put FB
+T/2 behind REF rather than 1.5 ns.
