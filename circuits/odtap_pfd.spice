@@ -221,6 +221,13 @@
 * updn_width_ps -7.76..10.07 (sigma 4.63), updn_offset_ps sigma 4.62, tup_ps sigma 2.97, tdn_ps
 * 3.21, t_rst_ps 2.05, ref_up_ps 1.82; range_ok, fdet_ok, en_hold_ok, en_first_ok 1 in every
 * sample. Not run at the sizes before.
+* With EN retimed (`signoff sim signoff/odtap.toml pfd --corner tt --samples 20 -j 2 --out
+* /work/runs/pfden/pfd-mc-tt` at 778e052's netlist and bench): updn_width_ps -7.81..10.15 (sigma
+* 4.62, from 4.63), updn_offset_ps sigma 4.61, updn_skew_ps 4.95, tup_ps 3.01, tdn_ps 3.25, t_rst_ps
+* 2.12, ref_up_ps 1.87; en_delay_ps 1158..1255 (sigma 22.5), en_arm_ps 1287..1389 (24.2); range_ok,
+* fdet_ok, en_hold_ok, en_first_ok, en_blank_ok 1 in every sample. The scratch decks' 3.59 ps
+* (one kit buffer for both inputs) were not run again: the enable path acts on both halves alike
+* off the edges, and the bench's own sigma moved by 0.01 ps.
 * The pump bench (`signoff sim signoff/odtap.toml pump --corner tt --samples 20 -j 2` at 174605e,
 * its PFD-driven copy, REF and FB from their own kit buffers): tdn_ps - tup_ps over the 20 samples
 * (from each sample's printed tup_ps and tdn_ps) -11.11..11.46, mean 0.28, sigma 6.55 ps, where a

@@ -432,7 +432,10 @@ The nominal figure, the mean's largest part, is +3.47 / +5.66 ps at tt / ss_hot 
 - odtap_pfd's output chain three times wider, its slave and reset gate widened: its UP/DN width
   difference at equal inputs from 6.37 to 3.59 ps sigma at tt (20 samples from one kit buffer),
   the two tap-load inverters 2.99 ps of it (notes/pfd-width-mismatch.md; signoff/pending:
-  pfd.width_match);
+  pfd.width_match); with EN retimed in the detector (Limitations), the pfd bench over 20 mismatch
+  samples at tt (REF and FB from their own kit buffers, `signoff sim signoff/odtap.toml pfd
+  --corner tt --samples 20 -j 2` at 778e052's netlist) reads updn_width_ps sigma 4.62 ps (4.63 at
+  174605e), and the pump bench's nominal spe_comp_dyn_ps 3.465 ps (3.47 in the CI run above);
 - odtap_cp's PMOS steering switches at w = 8, its follower at 40 uA a half with l = 4 loads: the
   pump's own share from 6.30 to 4.47 ps sigma at tt in scratch decks with ideal references
   (notes/cp-mismatch-steering-charge.md);
