@@ -676,7 +676,8 @@ schematic, the extracted layout or an estimate.
     1.29 / 0.65 / 0.54 / 0.89 ns), the line from 1.049 / 1.095 / 1.044 / 1.174 / 1.034 periods to
     1.008 / 1.014 / 1.008 / 1.013 / 1.004 after 16 cycles.
   The whole loop bench on the retimed detector (`signoff sim signoff/odtap.toml loop --corner C
-  --out /work/runs/pfden/loop-C` at 778e052's circuits, schematic blocks, the line extracted): tt
+  --out /work/runs/pfden/loop-C` at 778e052's circuits, tt with loop.sp as at f555de7 and ss_hot
+  as at e32aff6, schematic blocks, the line extracted): tt
   locked 1, spe_ps 0.398, duty_pct 50.045, power_mw 4.4311, ref_spur_dbc -51.06, updn_skew_ps
   0.34, det_in_skew_ps 0.03 (at 174605e, the detector before: 1.699 ps, 50.032 %, 4.3543 mW,
   -48.32 dBc, 1.70, 0.03); ss_hot was running at this commit. The pump bench at tt, nominal (`signoff sim
