@@ -302,14 +302,19 @@
 * at 174605e: model_agreement 4.78 % (19.12 in the CI run at 851ef11; the commits between, a91f488
 * among them, are not separated from this change). The loop at ss_hot and ff_cold and the
 * agreement there were not re-run.
-* With EN retimed (`signoff sim signoff/odtap.toml loop --corner tt --out /work/runs/pfden/loop-tt`,
-* 778e052's circuits, loop.sp as at f555de7): locked 1, spe_ps 0.398, updn_skew_ps 0.34,
-* det_in_skew_ps 0.03, det_ff_skew_ps -0.09, duty_pct 50.045, power_mw 4.4311, ref_spur_dbc
-* -51.06, pp_error_ps 0.027, vctrl_lock_v 0.9764. The 1.3 ps that spe_ps moved (updn_skew_ps with
-* it) was not taken apart: the enable clock's inverter on ck_u and its copy on ck_d delay both
-* halves' clocks alike (REF to UP 4.2 ps later in the pfd bench), and the history saw the lock
-* point move with this same pair (notes/agreement-ff-cold-retimed-detector.md). The agreement
-* bench was not run on this detector.
+* With EN retimed (`signoff sim signoff/odtap.toml loop --corner C --out /work/runs/pfden/loop-C`,
+* 778e052's circuits; tt with loop.sp as at f555de7, ss_hot as at e32aff6), against the CI run at
+* bb06a42 (the detector before, the same loop otherwise):
+*   figure          tt                  ss_hot
+*   locked          1 (1)               1 (1)
+*   spe_ps          0.398 (0.469)       2.275 (2.23)
+*   duty_pct        50.045 (50.04)      50.190 (50.19)
+*   power_mw        4.4311 (4.42)       4.0677
+*   ref_spur_dbc    -51.06 (-50.89)     -49.25 (-49.33)
+*   updn_skew_ps    0.34                2.19
+*   pp_error_ps     0.027               0.195
+* The agreement bench was not run on this detector; in the history it moved with this same enable
+* clock on ck_u and ck_d (notes/agreement-ff-cold-retimed-detector.md).
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB

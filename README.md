@@ -677,12 +677,16 @@ schematic, the extracted layout or an estimate.
     1.008 / 1.014 / 1.008 / 1.013 / 1.004 after 16 cycles.
   The whole loop bench on the retimed detector (`signoff sim signoff/odtap.toml loop --corner C
   --out /work/runs/pfden/loop-C` at 778e052's circuits, tt with loop.sp as at f555de7 and ss_hot
-  as at e32aff6, schematic blocks, the line extracted): tt
-  locked 1, spe_ps 0.398, duty_pct 50.045, power_mw 4.4311, ref_spur_dbc -51.06, updn_skew_ps
-  0.34, det_in_skew_ps 0.03 (at 174605e, the detector before: 1.699 ps, 50.032 %, 4.3543 mW,
-  -48.32 dBc, 1.70, 0.03); ss_hot was running at this commit. The pump bench at tt, nominal (`signoff sim
-  signoff/odtap.toml pump --corner tt --samples 0 -j 1 --out /work/runs/pfden/pump-tt`):
-  spe_comp_dyn_ps 3.465 (3.47 in the CI run at bb06a42), spe_fallback_dyn_ps 3.957. Not run on
+  as at e32aff6, schematic blocks, the line extracted), against the CI run at bb06a42
+  (the detector before): tt locked 1, spe_ps 0.398 (0.469), duty_pct 50.045 (50.04), power_mw
+  4.4311 (4.42), ref_spur_dbc -51.06 (-50.89), updn_skew_ps 0.34; ss_hot locked 1, spe_ps 2.275
+  (2.23), duty_pct 50.190 (50.19), power_mw 4.0677, ref_spur_dbc -49.25 (-49.33), updn_skew_ps
+  2.19. The pump bench at tt, nominal (`signoff sim
+  signoff/odtap.toml pump --corner tt --samples 0 -j 1 --out /work/runs/pfden/pump-tt`, the
+  circuits of 778e052):
+  spe_comp_dyn_ps 3.465 (3.47 in the CI run at bb06a42), spe_fallback_dyn_ps 3.957; at
+  ss_hot (the same, `--out /work/runs/pfden/pump-ss_hot`) 5.720 and 6.208 (+5.66 for the
+  compensated figure above, at bb06a42). Not run on
   this detector: the agreement bench, whose transistor loop moved with this same enable clock in
   the history (model_agreement 26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md),
   the loop bench at ff_cold, ss_cold and ff_hot, and the fallback and COMP-switch loop runs.
