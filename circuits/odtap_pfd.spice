@@ -6,7 +6,8 @@
 * zone) and UP - DN follows the phase error. A flip-flop that is set holds its output until the
 * reset, so a missing edge of either input (a frequency error) keeps the other output high: the
 * detector is also a frequency detector. EN low holds both flip-flops clear (UP = DN = 0,
-* UPB = DNB = 1) and the first edge after EN rises is the first one counted. The tristate PFD
+* UPB = DNB = 1); EN's rise is retimed on P0's rising edge and a blanking time after it (Enable,
+* below), so the first edge counted is the first P8 edge after that blank. The tristate PFD
 * with a reset-path delay against the dead zone follows Configurable frequency synthesizer for
 * large scale physics experiments, section 3.4.1; the reset-path race at large errors is the one
 * of DLL-based Fractional-N Frequency Synthesizers, section 5.4 (see notes/pfd-reset-race.md).
@@ -29,7 +30,9 @@
 * Pins
 *   VDD  inout  supply
 *   VSS  inout  ground
-*   EN   in     enable, CMOS level; low holds both flip-flops clear
+*   EN   in     enable, CMOS level; low holds both flip-flops clear (a blanking time after EN
+*               falls); its rise acts from the next rising edge of REF (P0) on, a blanking
+*               time after that edge
 *   REF  in     reference, tap P0; enters through one tap-load inverter
 *   FB   in     feedback, tap P8; enters through an identical tap-load inverter
 *   UP   out    high from a REF rising edge to the reset (the pump sources current)
@@ -78,6 +81,75 @@
 *     Reset inverter 1.3/2.6 (drives both clear stacks and wire). EN inverter 0.42/0.84.
 *   Wire loads CW_* are estimates (length and metal on each line).
 *
+* Enable (the EN path; the UP and DN paths, their sizes and loads are those of 174605e and after,
+* but for the enable clock's inverter on ck_u and its copy on ck_d)
+*   Which edge: P0's rising edge, through the clock driver's output ck_u, a minimum inverter
+*   (eckb, n 0.42 / p 0.42) and a second inverter (eck, 0.42 / 0.84), clocks a TSPC flip-flop with
+*   D = EN (ex, ey, eqb; 0.42, its output stack 0.84); its output enr passes two long-channel
+*   inverters (the blank: bl1 and enbl, 0.42 / 0.42 at l = 1.2) into the EN inverter (enb) that
+*   clears both masters. EN low clears the flip-flop at once (MPE5 pulls eqb high, MNE6 opens its
+*   pull-down), so the detector stops a blanking time after EN falls; EN's rise reaches enb a
+*   blanking time after the next P0 rising edge. A whole copy of that clock and flip-flop hangs on
+*   ck_d (dckb, dck, D tied high, the state of the real one while EN is high; its output into a
+*   copy of the first blanking inverter), so ck_u and ck_d carry the same load
+*   (notes/pfd-enable-retime-load.md).
+*   Why that edge: the P0 edge that takes EN is not counted (enb is still high at it, and the U
+*   master, cleared, cannot precharge while ck_u is high), and the next edge at either input is
+*   then P8's, D mod T after it (D the line delay), as long as D mod T lies between the blank and
+*   T: DN acts first and the line's delay grows to one period, whatever the delay of PFDEN from
+*   REF through the logic (any time inside a reference cycle, and any cycle) and whatever the
+*   band. A falling edge of P0 or an edge of P8 would make the first edge depend on D against
+*   T / 2, or on the line's own phase, which the band sets.
+*   Why the blank: a P8 edge inside the blanking time after that P0 edge belongs to a line just
+*   over one period (D between T and T + the blank); the next P0 edge is then counted first and
+*   pairs with the P8 edge after it (UP first, the error D - T), the right pairing for such a
+*   line. The loop bench starts such a line (VCTRL under its lock point), and its first P8 edge,
+*   through a line at rest, comes up to 0.95 ns after the P0 edge that takes EN (ss_cold): with
+*   the blank of two inverters at l = 0.6 (0.62 ns at tt) that edge was counted at ss_cold, a DN
+*   pulse first (notes/pfd-enable-blank-ss-cold.md); l = 1.2 gives the margins below.
+*   The blank, from the pfd bench (`signoff sim signoff/odtap.toml pfd --corner C -j 1`, on
+*   778e052's netlist): en_delay_ps, REF's rise at the detector's input to enb's fall (a P8 edge
+*   before it is not counted), and en_arm_ps, to the FB master's rise through VDD/2 (a P8 edge
+*   after it is counted; between the two the master is still precharging), each the worst of
+*   three EN times:
+*     corner      tt       ss_hot   ff_cold  ss_cold  ff_hot
+*     en_delay_ps 1202.1   1790.7   855.8    1473.5   1057.9
+*     en_arm_ps   1333.5   1949.7   966.0    1667.3   1150.2
+*   (at l = 0.6: en_delay_ps 624.5 at tt, 869.1 at ss_hot, 462.4 at ff_cold; at l = 0.9: 884.9 at
+*   tt, 1124.0 at ss_cold.) Long devices hot are the slowest (mobility), hence ss_hot's blank.
+*   Margin (a), the logic's starts (`python3 scripts/pfd_start_margin.py
+*   tt:1202.1:1333.5 ss_hot:1790.7:1949.7 ff_cold:855.84:965.96 ss_cold:1473.5:1667.3
+*   ff_hot:1057.9:1150.2`: every band that the search, as the logic walks it, starts from 150 to
+*   200 MHz, on tests/cases/blocks_<corner>.json, the model bench's blocks of 3e78275, schematic
+*   with the line extracted; the line parked at the band's minimum delay d_min): under one period,
+*   P8 comes d_min after the retiming P0 edge and the margin is d_min - en_arm (counted, DN
+*   first); a band parked over one period (d_min >= T) puts P8 d_min - T after it and the margin
+*   is en_delay - (d_min - T) (blanked: UP first, the line stays at its minimum delay with HI high
+*   and the band fails; odtap.search counts a start over one period as failed, though its text
+*   has such a start grow towards 2 T, which is what a P8 edge after the blank would do):
+*     tt       band 10 from 1000 (d_min 3.847 ns): 2.51 ns; band 11 from 1000 (4.290): 2.96
+*     ss_hot   band 01 from 1000 and 1100 (4.415): 2.47; band 10 from 1000 (5.110): 3.16
+*     ff_cold  band 11 from 0000 and 1000 (3.137): 2.17
+*     ss_cold  band 00 from 1000 (3.865): 2.20; band 01 from 1000 and 1100 (4.638): 2.97;
+*              band 10 from 1100 over one period (5.412 ns at 185-200 MHz, P8 0.15 to 0.41 ns
+*              after P0): blanked with 1.06 ns to spare
+*     ff_hot   band 11 from 0000 and 1000 (3.395): 2.25
+*   Margin (b), the loop bench's own start (16-cycle runs, `signoff sim signoff/odtap.toml loop
+*   --corner C --at ncyc=16 --out /work/runs/pfden/loopstart-C`, at 778e052 and f555de7, the
+*   same circuits; read by benches/pfden_release.py with T_REL 3.5 ns): the second P0 edge takes
+*   EN, P8's first edge comes inside the blank, and the first pulse is UP at every corner:
+*     corner      P8 after P0 (ns)  enb's fall after P0 (ns)  margin (ns)  delay start, end (T)
+*     tt          0.257             1.216                     0.96         1.049, 1.008
+*     ss_hot      0.514             1.808                     1.29         1.095, 1.014
+*     ff_cold     0.218             0.864                     0.65         1.044, 1.008
+*     ss_cold     0.952             1.494                     0.54         1.174, 1.013
+*     ff_hot      0.173             1.067                     0.89         1.034, 1.004
+*   (the end after 16 cycles; VCTRL rises from its start at every corner). ss_cold's is the
+*   least: its first P8 edge through a line at rest is the latest, and its blank is shorter than
+*   ss_hot's.
+*   The PFDEN-release case (make loop-pfden, README's Limitations): the line from its minimum
+*   delay, P8's first edge after the retiming edge is the band's minimum delay, counted (DN first).
+*
 * Simulated: the pfd bench, `signoff sim signoff/odtap.toml pfd --corner C -j 1` at 174605e
 * (these sizes; the header's text only has changed since); REF and FB through
 * sky130_fd_sc_hd__buf_2 from 100 ps edges; each output loaded by a copy of odtap_cp's input
@@ -98,6 +170,31 @@
 *   tup_ps = tdn_ps        214.23   278.80    168.53
 *   updn_width_ps          0        0         0
 *   ref_up_ps              198.47   263.91    151.47
+* With EN retimed (these netlists: `signoff sim signoff/odtap.toml pfd --corner C -j 1 --out
+* /work/runs/pfden/pfd-C` at 778e052, the bench as retimed there; the table above was the detector
+* before, at tt `... --out /work/runs/pfden/pfd-before-tt` on e73ea8c gave it again to the digit):
+*   figure                 tt        ss_hot    ff_cold   ss_cold   ff_hot
+*   t_rst_ps               214.22    278.77    168.52    272.94    185.54
+*   updn_skew_ps           0         0         0         0         0
+*   gain_lin_pct           1.21      1.21      0.87      1.24      1.14
+*   updn_offset_ps         -0.0001   -0.0002   0         0.0000    -0.0002
+*   range_err_pct          0.52      1.88      0.42      1.41      0.50
+*   range_ok, fdet_ok, en_hold_ok, en_first_ok, en_blank_ok: 1 at every corner
+*   upb_skew_ps = dnb_skew -3.38     -3.93     -3.15     4.53      -5.99
+*   en_delay_ps            1202.1    1790.7    855.8     1473.5    1057.9
+*   en_arm_ps              1333.5    1949.7    966.0     1667.3    1150.2
+*   power_uw               227.77    212.57    245.64    199.14    272.91
+*   tup_ps = tdn_ps        214.22    278.77    168.52    272.94    185.54
+*   updn_width_ps          0         0         0         0         0
+*   ref_up_ps              202.67    268.76    155.21    254.55    174.41
+*   At tt against the detector before: updn_skew_ps 0 and 0, updn_offset_ps 0 and -0.0001, tup_ps
+*   and tdn_ps 214.23 and 214.22, updn_width_ps 0 and 0, t_rst_ps 214.23 and 214.22, gain_lin_pct
+*   1.20 and 1.21, range_err_pct 0.49 and 0.52; ref_up_ps 198.47 and 202.67 (+4.2 ps, the enable
+*   clock's inverter on ck_u, matched by its copy on ck_d), power_uw 216.86 and 227.77 (+10.9 uW:
+*   the enable clock's inverters and both enable flip-flops' clock gates switch every cycle).
+*   ss_hot and ff_cold against the table above: t_rst_ps and tup/tdn 0.03 and 0.01 ps less,
+*   gain_lin_pct +0.00 and -0.01 points, range_err_pct 0.00 and +0.04 points, skews the same to
+*   0.01 ps; ref_up_ps +4.85 and +3.74 ps, power_uw +10.0 and +11.9 uW.
 *   A measure that fails ends the run with an error (the bench prints measure_failures).
 *   t_rst_ps is the UP (and DN) width at zero phase error; gain_lin_pct the worst deviation from
 *   one of the UP-DN width difference over the phase error at +-2, +-20, +-100 ps (after
@@ -124,6 +221,13 @@
 * updn_width_ps -7.76..10.07 (sigma 4.63), updn_offset_ps sigma 4.62, tup_ps sigma 2.97, tdn_ps
 * 3.21, t_rst_ps 2.05, ref_up_ps 1.82; range_ok, fdet_ok, en_hold_ok, en_first_ok 1 in every
 * sample. Not run at the sizes before.
+* With EN retimed (`signoff sim signoff/odtap.toml pfd --corner tt --samples 20 -j 2 --out
+* /work/runs/pfden/pfd-mc-tt` at 778e052's netlist and bench): updn_width_ps -7.81..10.15 (sigma
+* 4.62, from 4.63), updn_offset_ps sigma 4.61, updn_skew_ps 4.95, tup_ps 3.01, tdn_ps 3.25, t_rst_ps
+* 2.12, ref_up_ps 1.87; en_delay_ps 1158..1255 (sigma 22.5), en_arm_ps 1287..1389 (24.2); range_ok,
+* fdet_ok, en_hold_ok, en_first_ok, en_blank_ok 1 in every sample. The scratch decks' 3.59 ps
+* (one kit buffer for both inputs) were not run again: the enable path acts on both halves alike
+* off the edges, and the bench's own sigma moved by 0.01 ps.
 * The pump bench (`signoff sim signoff/odtap.toml pump --corner tt --samples 20 -j 2` at 174605e,
 * its PFD-driven copy, REF and FB from their own kit buffers): tdn_ps - tup_ps over the 20 samples
 * (from each sample's printed tup_ps and tdn_ps) -11.11..11.46, mean 0.28, sigma 6.55 ps, where a
@@ -136,11 +240,10 @@
 * be met with the tap-load inverter as it is; at four times its area (2.6/5.2) its share is 1.73
 * ps (scratch, these sizes otherwise), but its size is every tap consumer's input (the combiner,
 * the tap samplers, the dummies), so changing it moves the line's tap loads and range with it.
-* EN: these sizes arm x 17 to 19 ps later after EN rises (172 ps at tt, 217 at ss_hot, 145 at
-* ff_cold, from 155, 198, 128; N9's gate is twice as wide) and bring REF's edge to ck 2 to 4 ps
-* sooner (57, 76, 45 ps): both ends of EN's window after REF move about 20 ps earlier (23 ps at
-* ss_hot; scratch runs, no mismatch), the start with more margin and the end with less, against
-* the 0.45 to 3.5 ns window that the logic's constraints give.
+* EN, before the retiming (at 174605e, EN straight into the EN inverter; scratch runs, no
+* mismatch): these sizes armed x 17 to 19 ps later after EN rose (172 ps at tt, 217 at ss_hot, 145
+* at ff_cold) than the sizes before; the window against REF that the logic's constraints then
+* gave is gone with the retiming (Enable, above).
 * Not in the committed bench, at the sizes before 174605e and not re-run (separate runs with the
 * same drive, 200 MHz): at ss_hot an early
 * edge 0.91 T after the other is still taken but fires 90 ps late, at 0.92 T 330 ps late (it is
@@ -199,6 +302,19 @@
 * at 174605e: model_agreement 4.78 % (19.12 in the CI run at 851ef11; the commits between, a91f488
 * among them, are not separated from this change). The loop at ss_hot and ff_cold and the
 * agreement there were not re-run.
+* With EN retimed (`signoff sim signoff/odtap.toml loop --corner C --out /work/runs/pfden/loop-C`,
+* 778e052's circuits; tt with loop.sp as at f555de7, ss_hot as at e32aff6), against the CI run at
+* bb06a42 (the detector before, the same loop otherwise):
+*   figure          tt                  ss_hot
+*   locked          1 (1)               1 (1)
+*   spe_ps          0.398 (0.469)       2.275 (2.23)
+*   duty_pct        50.045 (50.04)      50.190 (50.19)
+*   power_mw        4.4311 (4.42)       4.0677
+*   ref_spur_dbc    -51.06 (-50.89)     -49.25 (-49.33)
+*   updn_skew_ps    0.34                2.19
+*   pp_error_ps     0.027               0.195
+* The agreement bench was not run on this detector; in the history it moved with this same enable
+* clock on ck_u and ck_d (notes/agreement-ff-cold-retimed-detector.md).
 .subckt odtap_pfd VDD VSS EN REF FB UP UPB DN DNB
 *
 * ---- U half: input REF, outputs UP UPB
@@ -295,8 +411,68 @@ CW_DNB DNB VSS 2f  ; 20 um of met2 to the pump's switch at 0.1 fF/um
 * delayed NAND2(au, ad), ends the pulse, so rstb is a one-shot on the rising edge of UP AND
 * DN; rst = NOT rstb. EN low (enb high) clears and holds both masters directly. The gates on
 * au and ad are built as two stacks with the inputs in swapped order (equal loads).
-XMNEN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPEN enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNEN enb enbl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPEN enb enbl VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+*
+* ---- EN retimed on P0's rising edge (header: Enable). The enable flip-flop's clock: a
+* minimum inverter on ck_u (eckb), then an inverter (eck, P0's phase). Its copy on ck_d (dckb,
+* dck) keeps the two halves' clock nodes loaded alike.
+XMNECK1 eckb ck_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPECK1 eckb ck_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNECK2 eck eckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPECK2 eck eckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNDCK1 dckb ck_d VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCK1 dckb ck_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNDCK2 dck dckb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDCK2 dck dckb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ECKB eckb VSS 0.5f  ; 5 um of met1 beside the clock driver at 0.1 fF/um
+CW_DCKB dckb VSS 0.5f  ; 5 um, as eckb's
+CW_ECK eck VSS 1f  ; 10 um of met1 to the enable flip-flop at 0.1 fF/um
+CW_DCK dck VSS 1f  ; 10 um, as eck's (the copy's output ends there)
+* TSPC flip-flop, D = EN, clocked by eck. ex: ~EN while eck is low; ey: precharged while eck
+* is low, kept high at eck's rise when ex is low (EN was high); eqb falls at eck's rise when ey
+* is high. EN low clears it at once: MPE5 pulls eqb high and MNE6 opens its pull-down stack.
+XMPE1 ne1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE2 ex eck ne1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE1 ex EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE3 ey eck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE2 ey ex ne2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE3 ne2 eck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE4 eqb ey VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE5 eqb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE4 eqb eck ne3 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE5 ne3 ey ne4 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE6 ne4 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* enr: the retimed enable (high from the first P0 rising edge after EN rises), into the blanking delay
+XMNER enr eqb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPER enr eqb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ENR enr VSS 0.5f  ; 5 um of met1 to the blanking delay at 0.1 fF/um
+* The blanking delay: long-channel inverters from enr to enbl, the EN inverter's input, so that
+* enb falls a blanking time after P0's edge (header: Enable).
+XMNBL1 bl1 enr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBL1 bl1 enr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNBL2 enbl bl1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBL2 enbl bl1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+CW_BL enbl VSS 0.5f  ; 5 um of met1 to the EN inverter at 0.1 fF/um
+* The copy of the enable flip-flop on dck, D tied high (the state of the real one while EN is
+* high, so that its nodes stand still as the real one's do), output into a copy of the first
+* blanking inverter's input: dck carries what eck carries.
+XMPE1D ne1d VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE2D exd dck ne1d VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE1D exd VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE3D eyd dck VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE2D eyd exd ne2d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE3D ne2d dck VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE4D eqbd eyd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPE5D eqbd VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNE4D eqbd dck ne3d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE5D ne3d eyd ne4d VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE6D ne4d VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNERD enrd eqbd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPERD enrd eqbd VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+CW_ENRD enrd VSS 0.5f  ; 5 um, as enr's
+XMNBLD bld enrd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPBLD bld enrd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 CW_ENB enb VSS 2f  ; 20 um of met1 to both flip-flops at 0.1 fF/um
 XMPR1 rstb ad_u VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPR2 rstb ad_d VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
