@@ -92,7 +92,10 @@ set_input_delay -clock PCLK 0.0 [get_ports rst_n]
 # one host period, so that the bits of one bus reach their first stage within one PCLK cycle of each
 # other, and its hold check is dropped (the clocks have no phase relation to check it against).
 # The registers are found by the nets their outputs drive (the RTL's register names); a name
-# that matches nothing is an error, so that no cut goes missing without a word.
+# that matches nothing is an error, so that no cut goes missing without a word. Nothing else is
+# cut. flow/sta.tcl checks the routed database against this: every path between the two clock
+# groups (REF and clk; PCLK) must end at one of the first flip-flops named here (its figure
+# crossing_paths_other), and rst_n must reach the reset synchronisers alone.
 proc odtap_regs {patterns} {
   set cells {}
   foreach pat $patterns {
