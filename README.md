@@ -720,9 +720,11 @@ than hot at 1.60 V), with 100 ps of hold margin; flow/sta.tcl then times the rou
 one library loaded at a time, on the extracted SPEF, with 5 % derate early and late on cells and
 nets. The bench's setup_slack_slow_ns and hold_slack_slow_ns are the worst over the two slow
 libraries, the fast figures over the two fast ones, and it prints each library's own figure beside
-them; it also reads the router's last antenna check (check_antennas after detailed routing, in
-5_2_route.log) and prints antenna_violations, and the fill's count from 6_1_fill.log (a missing or
-unread check or log fails the bench). The clocks (flow/constraint.sdc): REF, 5 ns on the port
+them, and names each library's worst setup and hold paths. It reads the antenna checker's report
+after detailed routing (drt_antennas.log, check_antennas -report_file: a block for each violating
+net, empty when there is none) and prints antenna_violations, which must agree with the counts that
+the same check printed in 5_2_route.log, and the fill's count from 6_1_fill.log (a missing or
+unread report or log fails the bench). The clocks (flow/constraint.sdc): REF, 5 ns on the port
 ref; clk = REF/2 as a clock generated on the buffer clkdiv_buf, which flow/post_synth.tcl inserts
 after the divider register (the tree builder crashes on a generated clock on a divider's own
 output); PCLK, 5 ns (the fastest host clock) on the port pclk, unrelated to both. The only paths
@@ -731,27 +733,50 @@ into cfg_meta, the command counts into rq_meta and cq_meta, the snapshot's ackno
 data, the heartbeat, ref_dead into the REF/2 domain's reset synchroniser, and rst_n into the three
 reset synchronisers it feeds); each is held to one host period with the clocks' latencies left
 out (OpenSTA's -ignore_clock_latency, other tools' -datapath_only) and has no hold check, and
-nothing else is cut. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns
-at PCLK); pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
+nothing else is cut. flow/sta.tcl checks this on the routed database at each library: it lists
+every path launched in one clock group (REF and clk; PCLK) and captured in the other, one for each
+startpoint and endpoint (crossing_paths), and counts those that end elsewhere than at a
+synchroniser's first flip-flop (crossing_paths_other, which must be 0); it walks rst_n's net
+through every cell that is not a flip-flop and counts the flip-flops it reaches other than the
+reset synchronisers' (which must be 0). The synchronised resets' releases are not cut: their
+recovery and removal checks (OpenSTA's asynchronous path group) are timed and printed for each
+library. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns at PCLK);
+pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
 
-Figures of `NUM_CORES=1 signoff sim signoff/odtap.toml flow --out build/run-flow-f030945` at
-f030945 (and the same to the digit from `NUM_CORES=1 flow/run.sh build/flow` on that tree), from
-the routed layout with its extracted parasitics; all five flow rows met:
+Figures of `NUM_CORES=2 signoff sim signoff/odtap.toml flow --out /work/runs/flow/r2-bed3a54` at
+bed3a54 (the RTL of e73ea8c), from the routed layout with its extracted parasitics; all five flow
+rows met, no negative slack at any library:
 
-| Library | worst setup slack (ns) | its path | worst hold slack (ns) | its path |
-|---|---|---|---|---|
-| ss_100C_1v60 | 0.654 | | 0.277 | |
-| ss_n40C_1v60 | 0.185 (setup_slack_slow_ns) | p_rq[3] to p_rq[1] on PCLK (the restart count's gray increment) | 0.158 (hold_slack_slow_ns) | rst_keep_n's removal at hb_cnt[2], clk |
-| ff_n40C_1v95 | 2.996 | | 0.119 (hold_slack_fast_ns) | rst_keep_n's removal at rq_s[0], clk |
-| ff_100C_1v95 | 2.964 (setup_slack_fast_ns) | | 0.143 | |
+| Library | setup slack (ns) | its path | hold slack (ns) | its path | recovery / removal (ns) |
+|---|---|---|---|---|---|
+| ss_100C_1v60 | 0.7104 | p_cq[2] to p_cq[1] on PCLK | 0.2114 | port reg_wdata[3] to p_wcomp, PCLK | 3.663 / 0.366 |
+| ss_n40C_1v60 | 0.3032 (setup_slack_slow_ns) | p_cq[2] to p_cq[1] on PCLK (the clear-lost count's gray increment) | 0.1699 (hold_slack_slow_ns) | port reg_wdata[3] to p_wcomp, PCLK | 3.406 / 0.220 |
+| ff_n40C_1v95 | 3.0013 | reg_rdata[3] to its port, PCLK | 0.1764 (hold_slack_fast_ns) | rst_keep_n's removal at snap[14], clk | 4.516 / 0.176 |
+| ff_100C_1v95 | 2.9693 (setup_slack_fast_ns) | ref_lost to its port, PCLK | 0.1988 | samp_meta[0] to code[0], clk | 4.511 / 0.203 |
 
-Routing violations left: 0; antenna violations after routing: 0 nets, 0 pins; metal fill: 6,583
-shapes on met1 to met5 (FIN-0004's count). Cells: 1,105, every instance but the tap and fill
-cells (300 of them flip-flops; 48 hold buffers, 12 dlygate4sd3_1 and 36 clkdlybuf4s15_1), beside
-319 tap cells and 1,825 fill cells; die 165.6 x 165.6 um (27,423 um2), core utilisation 61 %.
-Cost of the signoff run: 12.97 minutes of wall time and 11.74 CPU minutes on one core
-(NUM_CORES=1; flow/run.sh alone took 16.3 minutes on the same tree while two loop runs shared the
-machine).
+Paths between the clock groups: 53 (crossing_paths), all ending at a synchroniser's first
+flip-flop (crossing_paths_other 0): snap into p_snap (20), the host's registers into cfg_meta (16),
+the two command counts into rq_meta and cq_meta (8), p_ack into ack_meta, snap_tog into tog_meta,
+hb_cnt[3] into hb_meta, ref_dead into rst_meta's and rst_sync_n's clears, and rst_n into the clears
+of ref_rst_meta, ref_rst_n, keep_meta and rst_keep_n (rst_n into prst_meta and prst_n is PCLK to
+PCLK; it is cut the same way); each is timed against its 5 ns limit with the latencies left out,
+the least slack 3.07 ns (snap[9] into p_snap[9], ss_n40C_1v60). rst_n reaches the six reset
+synchronisers' flip-flops alone, through one cell: its port buffer input21, a clkdlybuf4s15_1 that
+ORFS's buffer_ports puts on every input port (16 of them, and 20 on the outputs) at placement
+(3_3_place_gp.log). Hold repair puts no delay cell on rst_n any more: rst_n's paths have no hold
+(removal) check under their cut, and keep_meta's and rst_keep_n's clears take rst_n itself rather
+than ref_rst_n (notes/flow-reset-removal-ref-to-clk.md), so no removal check against clk's edge,
+late by the divider and the tree, is left to meet. The 11 hold buffers (dlygate4sd3_1) sit on the
+inputs samp[3:0] and vwin[1:0] (clk), reg_we and reg_wdata[2:0] (PCLK), and on ref_rst_n before
+the divider's clear (its removal, REF to REF).
+
+Routing violations left: 0; antenna violations after routing: 0 nets, 0 pins (drt_antennas.log
+empty, the log's last check 0 and 0); metal fill: 6,665 shapes on met1 to met5 (FIN-0004's
+count). Cells: 1,109, every instance but the tap and fill cells (300 of them flip-flops; 78 timing
+repair buffers among them: 36 clkdlybuf4s15_1 port buffers, 11 dlygate4sd3_1 hold buffers and 31
+buf_2, buf_4 and buf_12 of the resizer), beside 319 tap cells and 1,849 fill cells; die 165.6 x 165.6 um (27,423 um2),
+core utilisation 62 %. Cost of the signoff run: 5.47 minutes of wall time and 8.29 CPU minutes on
+two cores (NUM_CORES=2; flow/run.sh's ORFS part 5.4 minutes of it), with other work on the machine.
 NUM_CORES is taken from `nproc` unless it is set. The earlier layout on a 117.3 um die had 104
 flip-flops; the host's register block, its synchronisers and the watchdog bring the rest
 (notes/flow-die-too-small.md).
