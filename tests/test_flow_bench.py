@@ -320,6 +320,27 @@ def test_build_known_answer_prints_every_figure(tmp_path):
                                "p_cq[1]$_DFFE_PN0P_/D (0.3032 ns)")
 
 
+def test_build_picks_the_worse_library_in_both_orders(tmp_path):
+    # the hot slow library made the worse one for setup, the cold one stays the worse for hold
+    build = make_build(tmp_path)
+    rpt = build / "sta" / "ss_100C_1v60.rpt"
+    rpt.write_text(rpt.read_text().replace("setup_slack_ns = 0.7104", "setup_slack_ns = 0.2500"))
+    figures = fb.read_build(build)
+    assert figures["setup_slack_slow_ns"] == pytest.approx(0.25)
+    assert figures["hold_slack_slow_ns"] == pytest.approx(0.1699)
+    # the fast pair, unedited: setup from the hot library (2.9693 < 3.0013), hold from the cold one
+    # (0.1764 < 0.1988); then each flipped
+    (build / "sta" / "ff_100C_1v95.rpt").write_text(case("flow_sta_ff_100C_1v95.rpt"))
+    figures = fb.read_build(build)
+    assert (figures["setup_slack_fast_ns"], figures["hold_slack_fast_ns"]) == (2.9693, 0.1764)
+    rpt = build / "sta" / "ff_n40C_1v95.rpt"
+    rpt.write_text(rpt.read_text().replace("setup_slack_ns = 3.0013", "setup_slack_ns = 2.5000"))
+    rpt = build / "sta" / "ff_100C_1v95.rpt"
+    rpt.write_text(rpt.read_text().replace("hold_slack_ns = 0.1988", "hold_slack_ns = 0.1000"))
+    figures = fb.read_build(build)
+    assert (figures["setup_slack_fast_ns"], figures["hold_slack_fast_ns"]) == (2.5, 0.1)
+
+
 def test_build_with_a_missing_report_raises(tmp_path):
     with pytest.raises(fb.BenchError, match="missing report"):
         fb.read_build(make_build(tmp_path, hot_fast=None))
