@@ -15,12 +15,14 @@
 //                       divider, so clk is low while it is low and rises at the next REF edge
 //                       after its release (REF edge 3 after rst_n rises) and at every second one
 //                       after. rst_n itself reaches no flip-flop but the reset synchronisers'
-//                       (REF's, pclk's and rst_keep_n's), so a release of rst_n at any time of a REF period
-//                       gives the divider a clean start one REF cycle early or late, never a
-//                       short clk pulse: the logic bench's case divider_reset_sweep (rst_n
-//                       released at 23 times across one REF period, Icarus) shows clk's first
-//                       rise at the second or third REF edge after the release and every clk
-//                       phase one REF period long. The divider's own recovery and removal at
+//                       (REF's, pclk's and rst_keep_n's), so a release of rst_n at any time of
+//                       a REF period gives the divider a clean start, at worst one REF cycle
+//                       late (the first flip-flop missing an edge), never a short clk pulse:
+//                       the logic bench's case divider_reset_sweep (rst_n released at 23 times
+//                       across one REF period, Icarus, which has no metastability) shows clk's
+//                       first rise at the third REF edge after the release at all 23, every
+//                       high and low phase of clk one REF period long, and rst_keep_n and
+//                       rst_sync_n released at clk's second and fourth edges. The divider's own recovery and removal at
 //                       ref_rst_n's release are timed by the flow (REF to REF).
 //           rst_keep_n  rst_n on clk (released on clk's second edge): the registers kept
 //                       through a loss of reference (the host's registers' copies, the command
@@ -67,11 +69,12 @@
 //                LOSS_CYC cycles while locked); cleared by CMD[1]
 //   search_fail  the band search found no band that locks (state FAIL), until a restart
 //   ref_lost     sticky: no heartbeat of the REF / 2 domain for WD_CYC pclk cycles (Loss of
-//                reference); cleared by CMD[2]; also SEARCH[4]
+//                reference); held while REF is lost, cleared by CMD[2] once it is back; also
+//                SEARCH[4]
 //
 // PFDEN's release
-//   PFDEN's release needs no timing window: odtap_pfd retimes EN on P0's rising edge (its header,
-//   Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
+//   PFDEN's release needs no timing window: odtap_pfd retimes EN on an edge from the line itself,
+//   P0's rising edge (odtap_pfd's header, Enable), so the detector's first edge is P8's (DN first, the start-up's condition) whatever
 //   the delay from REF through this logic to EN and whatever the band. pfd_en is timed by the
 //   flow as an ordinary output of clk. The model (odtap/model.py) starts the detector with P8's
 //   edge, as the retimed detector does.
@@ -79,15 +82,26 @@
 // Host clock (pclk; the register block lives in its domain)
 //   The host's registers CTRL, TRIM0..3 and CMD are flip-flops on pclk, written there one pclk
 //   cycle after the port's edge (the write port is registered first, so that the input pins reach
-//   flip-flops alone). Every
-//   signal between pclk's domain and REF's ends at a synchroniser's first flip-flop (the flow's
-//   SDC cuts those paths alone, each held to one host period):
+//   flip-flops alone). The crossings, the only paths that the flow's SDC cuts (those between
+//   pclk and clk each held to one host period):
+//     pclk -> clk   cfg_p (CTRL, TRIM0..3) into cfg_meta; the command counts p_rq and p_cq into
+//                   rq_meta and cq_meta; the acknowledge p_ack into ack_meta; ref_dead into the
+//                   asynchronous clears of rst_meta and rst_sync_n (asserted at once, released
+//                   through those two flip-flops on clk)
+//     clk -> pclk   the heartbeat hb into hb_meta; snap_tog into tog_meta; snap into p_snap, with
+//                   no synchroniser of its own: held still by the handshake from its toggle until
+//                   the acknowledge, and taken only once the toggle has passed two flip-flops
+//     rst_n         into the asynchronous clears of the three reset synchronisers alone (REF's,
+//                   clk's rst_keep_n and pclk's; Clock and reset)
+//     samp, vwin    asynchronous inputs, into samp_meta and vwin_meta (two flip-flops on clk)
+//   What each carries:
 //     CTRL, TRIM0..3  quasi-static bits: two flip-flops each on clk, then each register's field
 //                     is taken (cfg_q) only after its synchronised bits held one value for two clk
 //                     cycles running, so a write caught with some bits new and some old is never
-//                     used. A write reaches the REF / 2 domain 3 to 5 clk cycles after pclk's edge;
-//                     it lands when its register is not written again for four clk cycles
-//                     (53 ns at 150 MHz), else the later value may pass it over.
+//                     used. A write reaches cfg_q at the fourth clk edge after the pclk edge that
+//                     writes the register (one pclk cycle after the port's edge), 3 to 4 clk
+//                     cycles after it; it lands when its register is not written again for four
+//                     clk cycles (53 ns at 150 MHz), else the later value may pass it over.
 //     CMD             each restart and each clear-lost written counts up a four-bit gray-coded
 //                     counter on pclk (one bit changes at a time); the count crosses through two
 //                     flip-flops, and the REF / 2 domain serves one command a clk cycle while its
@@ -98,17 +112,26 @@
 //                     copy before, and toggles snap_tog; the host's side takes the copy when the
 //                     toggle has passed its two flip-flops, and toggles its acknowledge back.
 //                     The copy stands still from its toggle until it is acknowledged, so a read is
-//                     always one cycle's state, never a mix of two; it is 2 clk cycles plus one
-//                     round of the handshake old at most (about 3 clk + 3 pclk cycles).
+//                     always one cycle's state, never a mix of two. Its age: the toggle takes up to
+//                     3 pclk edges to the host's side, the acknowledge 3 clk edges back and the
+//                     next toggle 3 pclk edges again, so the host's copy is a view that stopped
+//                     being the domain's own 3 clk + 6 pclk cycles ago at most (the view is itself
+//                     the cycle before's state, and reg_rdata one pclk cycle more): 4 clk + 7 pclk
+//                     cycles at most from the state to the read, 106 ns with REF at 150 MHz and
+//                     pclk at 133 MHz, 193 ns with pclk at 50 MHz. The cases host_reads_50 / _133
+//                     check the host's copy against 3 clk + 6 pclk at every pclk edge.
 //   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
-//   in bursts of two and three) and host_reads_50 / _133 (reads through a search to lock) run pclk
-//   at 19.997 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's.
+//   in bursts of two and three) and host_reads_50 / _133 (reads through 24 searches to lock, each
+//   after a restart and a CTRL write from the same port, at a reference where a band is rejected
+//   first) run pclk at 19.870 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's
+//   (by 0.13 and 2.52 ns a pclk cycle).
 //
 // Loss of reference (the watchdog, pclk domain)
 //   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles
 //   every 8 clk cycles (16 REF cycles: 107 ns at 150 MHz, the slowest reference). The watchdog
 //   passes it through two flip-flops on pclk and counts pclk cycles since its last edge; at
-//   WD_CYC = 128 it sets ref_dead and the sticky ref_lost. ref_dead asserts rst_sync_n at once:
+//   WD_CYC = 128 it sets ref_dead and the sticky ref_lost (held set while ref_dead is high: a
+//   CMD[2] clear written while REF is still lost is ignored). ref_dead asserts rst_sync_n at once:
 //   locked falls, the line is parked (vctrl_rst 1, pfd_en 0), and STATUS reads locked 0 (the
 //   snapshot stands still while REF is lost). When REF returns, the second heartbeat edge clears
 //   ref_dead (REF / 2 has then run 8 cycles at least, so the host's registers have crossed
@@ -117,9 +140,18 @@
 //   their state. The count: at the fastest host clock (200 MHz, 5 ns) the heartbeat's 107 ns are
 //   21.3 pclk cycles, 24 with the synchroniser and the edge detector; WD_CYC is 5.3 times that.
 //   At the slowest host clock the heartbeat must be sampled on both levels: pclk at 25 MHz or
-//   faster (80 ns levels at 200 MHz, sampled twice). REF lost is seen after 128 pclk cycles plus
-//   up to one heartbeat interval: 2.6 to 2.7 us at 50 MHz, 1.0 to 1.1 us at 133 MHz (the logic
-//   bench's cases ref_loss_50 and ref_loss_133, which stop REF while locked and start it again).
+//   faster (80 ns levels at 200 MHz, sampled twice). ref_lost rises 128 pclk cycles after the
+//   watchdog saw the heartbeat's last edge, 130 to 131 after that edge itself (the synchroniser
+//   and the edge detector take 2 to 3), which came up to one heartbeat interval (16 REF cycles)
+//   before REF stopped: from REF's stop, 2.49 to 2.62 us with pclk at 50 MHz and 0.87 to 0.99 us
+//   at 133 MHz (REF at 150 MHz). The logic bench's cases
+//   ref_loss_50 and ref_loss_133 stop REF while locked and start it again (REF at 5 ns in the
+//   simulation; `make logic` at a72af8c): ref_lost rose 130.0 and 130.1 pclk cycles after the
+//   heartbeat's last edge (2533 and 928 ns after REF stopped, with pclk at 19.870 and 7.519 ns),
+//   locked fell in that pclk cycle, STATUS read 0x1c and SEARCH 0x10, a clear written with REF
+//   stopped left ref_lost set; after REF's return ref_dead held the domain 16 and 13 clk cycles
+//   (two heartbeat edges), the search ran HOLD, BAND, REL, TRACK, LOCKED and locked 87 and 84
+//   clk cycles after REF's return, and ref_lost stayed set until a CMD[2] write.
 //
 // Tap-sample codes (Q3..Q0), with line delay D and reference period T
 //   1100  one-period lock (0.8 T < D < 8 T / 7): the only code accepted as lock
@@ -363,7 +395,8 @@
 //              that ends without lock costs one cycle more, nothing else.
 //     cp_trim  the trim mux reads the band output's flip-flops: cp_trim takes a band's trim one
 //              cycle after band takes the band (during BAND, with VRST on and PFDEN off), and
-//              one cycle after a TRIM register is written.
+//              one cycle after the REF / 2 domain's copy of a TRIM register (cfg_q) takes a
+//              write (Host clock).
 //   Lock from reset: a band parked and rejected by the start check costs 25 cycles (16 + 4 + 4, and
 //   1 for the step's end), a step passed over for its band's recorded code none, a band started and
 //   failed 153 (24 + 128 + 1), the band that locks 24 + slew + 32. Typical, k bands parked before
@@ -371,13 +404,20 @@
 //   from 190 MHz, two of them bands started that fail; Search order): 5 + 25 k + 56 cycles plus the
 //   slew to the one-period code, and 128 more for each band started that fails (the two reset
 //   synchronisers on clk take 4 cycles, and the first cycle after them starts the search as a
-//   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and one REF
-//   cycle more for the divider's reset synchroniser on REF). LOCKCOUNTS
+//   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and two REF
+//   cycles more for the divider's reset synchroniser on REF). The logic bench's lock cases (`make
+//   logic` at a72af8c, the RTL closed around the model on each corner's measured Blocks) count clk
+//   cycles from the REF / 2 domain's release (rst_sync_n, the fourth clk edge) to locked's rise, 4
+//   fewer than the count above; lock_150 / lock_175 / lock_200: tt 66 / 69 / 94 (bands 11, 11,
+//   10), ss_hot 94 / 117 / 181 (10, 01, 01), ff_cold 164 / 164 / 65 (11, 11, 11), ss_cold 115 /
+//   170 / 472 (01, 01, 00), ff_hot 165 / 66 / 66 (11, 11, 11): 0.65 to 4.72 us. (tt at 150 MHz:
+//   66 + 4 = 5 + 56 and a slew of 9 cycles; ss_cold at 200 MHz: 472 + 4 = 5 + 6 x 25 + 2 x 128 +
+//   56 and a slew of 9.)
 //   Worst (each band parked twice at most and started once at most), eight parkings, three bands
 //   started and failed: 5 + 4 x 25 + 3 x 153 + 56 = 620 cycles plus the slew (8.3 us at 150 MHz).
 //   A band whose code keeps moving is cut at TRACK_CYC instead of SETTLE_CYC and costs up to 24 +
 //   255 + 1 = 280; three such bands in one search would take the lock past the specification's
-//   10 us (998 cycles, 13.3 us at 150 MHz). On the cases of 3e78275 the order starts no band that
+//   10 us (5 + 4 x 25 + 3 x 280 + 56 = 1001 cycles, 13.3 us at 150 MHz). On the cases of 3e78275 the order starts no band that
 //   fails from 150 to 200 MHz but at ss_cold from 190 MHz, two (Search order).
 //
 // Trim table (the reset values of TRIM0..TRIM3, localparams TRIM_RESET_B0..B3)
@@ -399,7 +439,8 @@
 //   0x4 TRIM3   rw  TRIM_RESET_B3  [2:0] band 11
 //   0x5 CMD     w   0x00  [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss
 //                         of lock in the same cycle sets it again); [2] write 1: clear ref_lost
-//                         (the watchdog running out in the same pclk cycle sets it again); reads 0
+//                         (ignored while REF is still lost; the watchdog running out in the same
+//                         pclk cycle sets it again); reads 0
 //   0x6 STATUS  r   0x00  [2:0] state; [4:3] current band; [5] locked (0 while REF is lost);
 //                         [6] lock_lost; [7] search_fail
 //   0x7 FLAGS   r   0x00  [3:0] the synchronised tap code; [7:4] bands out of the present search
@@ -637,8 +678,9 @@ module odtap_ctrl (
       if (p_we && (p_addr == A_TRIM3)) p_trim3 <= p_wdata[2:0];
       if (p_wr_cmd && p_wdata[0]) p_rq <= gray_inc(p_rq);
       if (p_wr_cmd && p_wdata[1]) p_cq <= gray_inc(p_cq);
-      // sticky; a clear in the same cycle as the watchdog's count running out leaves it set
-      if (p_wd_fire)                   ref_lost <= 1'b1;
+      // sticky, and held set while REF is lost (ref_dead): a clear acts once REF is back, and a
+      // clear in the same cycle as the watchdog's count running out leaves it set
+      if (p_wd_fire || ref_dead)       ref_lost <= 1'b1;
       else if (p_wr_cmd && p_wdata[2]) ref_lost <= 1'b0;
     end
   end
