@@ -743,40 +743,47 @@ recovery and removal checks (OpenSTA's asynchronous path group) are timed and pr
 library. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns at PCLK);
 pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
 
-Figures of `NUM_CORES=2 signoff sim signoff/odtap.toml flow --out /work/runs/flow/r2-bed3a54` at
-bed3a54 (the RTL of e73ea8c), from the routed layout with its extracted parasitics; all five flow
-rows met, no negative slack at any library:
+Figures of `NUM_CORES=2 signoff sim signoff/odtap.toml flow --out /work/runs/flow/r3-hostif-aa12401`
+at d1b644a (its RTL rtl/odtap_ctrl.sv as at aa12401: ref_lost held set while REF is lost), from the
+routed layout with its extracted parasitics; all five flow rows met, no negative slack at any
+library:
 
 | Library | setup slack (ns) | its path | hold slack (ns) | its path | recovery / removal (ns) |
 |---|---|---|---|---|---|
-| ss_100C_1v60 | 0.7104 | p_cq[2] to p_cq[1] on PCLK | 0.2114 | port reg_wdata[3] to p_wcomp, PCLK | 3.663 / 0.366 |
-| ss_n40C_1v60 | 0.3032 (setup_slack_slow_ns) | p_cq[2] to p_cq[1] on PCLK (the clear-lost count's gray increment) | 0.1699 (hold_slack_slow_ns) | port reg_wdata[3] to p_wcomp, PCLK | 3.406 / 0.220 |
-| ff_n40C_1v95 | 3.0013 | reg_rdata[3] to its port, PCLK | 0.1764 (hold_slack_fast_ns) | rst_keep_n's removal at snap[14], clk | 4.516 / 0.176 |
-| ff_100C_1v95 | 2.9693 (setup_slack_fast_ns) | ref_lost to its port, PCLK | 0.1988 | samp_meta[0] to code[0], clk | 4.511 / 0.203 |
+| ss_100C_1v60 | 0.6211 | p_cq[2] to p_cq[1] on PCLK | 0.3893 | rst_keep_n's removal at snap[15], clk | 3.085 / 0.389 |
+| ss_n40C_1v60 | 0.1260 (setup_slack_slow_ns) | p_cq[2] to p_cq[2] on PCLK (the clear-lost count's gray increment) | 0.2427 (hold_slack_slow_ns) | rst_keep_n's removal at snap[15], clk | 2.647 / 0.243 |
+| ff_n40C_1v95 | 2.9656 | ref_lost to its port, PCLK | 0.1882 (hold_slack_fast_ns) | rst_keep_n's removal at snap[11], clk | 4.320 / 0.188 |
+| ff_100C_1v95 | 2.9398 (setup_slack_fast_ns) | ref_lost to its port, PCLK | 0.2059 | rst_sync_n's removal at cp_trim[1], clk | 4.316 / 0.206 |
 
 Paths between the clock groups: 53 (crossing_paths), all ending at a synchroniser's first
-flip-flop (crossing_paths_other 0): snap into p_snap (20), the host's registers into cfg_meta (16),
-the two command counts into rq_meta and cq_meta (8), p_ack into ack_meta, snap_tog into tog_meta,
-hb_cnt[3] into hb_meta, ref_dead into rst_meta's and rst_sync_n's clears, and rst_n into the clears
-of ref_rst_meta, ref_rst_n, keep_meta and rst_keep_n (rst_n into prst_meta and prst_n is PCLK to
-PCLK; it is cut the same way); each is timed against its 5 ns limit with the latencies left out,
-the least slack 3.07 ns (snap[9] into p_snap[9], ss_n40C_1v60). rst_n reaches the six reset
-synchronisers' flip-flops alone, through one cell: its port buffer input21, a clkdlybuf4s15_1 that
-ORFS's buffer_ports puts on every input port (16 of them, and 20 on the outputs) at placement
+flip-flop (crossing_paths_other 0): snap into p_snap (20; the handshake's data, held still from its
+toggle until the acknowledge), the host's registers into cfg_meta (16), the two command counts into
+rq_meta and cq_meta (8), p_ack into ack_meta, snap_tog into tog_meta, hb_cnt[3] into hb_meta,
+ref_dead into rst_meta's and rst_sync_n's clears, and rst_n into the clears of ref_rst_meta,
+ref_rst_n, keep_meta and rst_keep_n (rst_n into prst_meta and prst_n is PCLK to PCLK; it is cut the
+same way); each is timed against its 5 ns limit with the latencies left out, the least slack
+3.049 ns (snap[5] into p_snap[5], ss_n40C_1v60). rst_n reaches the six reset synchronisers'
+flip-flops alone, through one cell: its port buffer input21, a clkdlybuf4s15_1 that ORFS's
+buffer_ports puts on every input port (16 of them, and 20 on the outputs) at placement
 (3_3_place_gp.log). Hold repair puts no delay cell on rst_n any more: rst_n's paths have no hold
 (removal) check under their cut, and keep_meta's and rst_keep_n's clears take rst_n itself rather
 than ref_rst_n (notes/flow-reset-removal-ref-to-clk.md), so no removal check against clk's edge,
-late by the divider and the tree, is left to meet. The 11 hold buffers (dlygate4sd3_1) sit on the
-inputs samp[3:0] and vwin[1:0] (clk), reg_we and reg_wdata[2:0] (PCLK), and on ref_rst_n before
-the divider's clear (its removal, REF to REF).
+late by the divider and the tree, is left to meet. The 13 hold buffers (dlygate4sd3_1) sit on the
+inputs samp[3:0] and vwin[1:0] (clk) and reg_we and reg_wdata[3:0] (PCLK), on ref_rst_n before the
+divider's clear (its removal, REF to REF), and on rst_sync_n before the clears of rd_status[6] and
+rd_search[3] (removal, clk).
 
 Routing violations left: 0; antenna violations after routing: 0 nets, 0 pins (drt_antennas.log
-empty, the log's last check 0 and 0); metal fill: 6,665 shapes on met1 to met5 (FIN-0004's
-count). Cells: 1,109, every instance but the tap and fill cells (300 of them flip-flops; 78 timing
-repair buffers among them: 36 clkdlybuf4s15_1 port buffers, 11 dlygate4sd3_1 hold buffers and 31
-buf_2, buf_4 and buf_12 of the resizer), beside 319 tap cells and 1,849 fill cells; die 165.6 x 165.6 um (27,423 um2),
-core utilisation 62 %. Cost of the signoff run: 5.47 minutes of wall time and 8.29 CPU minutes on
-two cores (NUM_CORES=2; flow/run.sh's ORFS part 5.4 minutes of it), with other work on the machine.
+empty, the log's last check 0 and 0; the router's repair left one antenna diode); metal fill:
+7,102 shapes on met1 to met5 (FIN-0004's count). Cells: 1,112, every instance but the tap and fill
+cells (300 of them flip-flops; 76 timing repair buffers among them: 36 clkdlybuf4s15_1 port
+buffers, 13 dlygate4sd3_1 hold buffers and 27 buf_2, buf_4 and buf_12 of the resizer), beside 319
+tap cells and 1,851 fill cells; die 165.6 x 165.6 um (27,423 um2), core utilisation 62 %. Cost of
+the signoff run: 6.93 minutes of wall time and 11.14 CPU minutes on two cores (NUM_CORES=2;
+flow/run.sh's ORFS part 6.9 minutes of it), with other work on the machine. The run before it at
+bed3a54 on the RTL of e73ea8c (`--out /work/runs/flow/r2-bed3a54`, 5.47 wall and 8.29 CPU minutes)
+met every row as well: setup 0.3032 / 2.9693 ns and hold 0.1699 / 0.1764 ns (slow / fast), 53
+crossings, none elsewhere.
 NUM_CORES is taken from `nproc` unless it is set. The earlier layout on a 117.3 um die had 104
 flip-flops; the host's register block, its synchronisers and the watchdog bring the rest
 (notes/flow-die-too-small.md).
