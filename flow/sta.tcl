@@ -142,8 +142,10 @@ if {[llength $crossings] == 0} { error "sta.tcl: no path between the clock group
 
 # rst_n: the cells it reaches (through buffers) must be the reset synchronisers' flip-flops alone;
 # the cells between the port and them are listed (a delay cell there is hold repair's).
-# The walk goes from net to net through every cell that is not a flip-flop (buffers, delay cells,
-# any gate) and stops at flip-flops and output ports.
+# The walk goes from net to net through every cell that is not a flip-flop or a latch (buffers,
+# delay cells, any gate) and stops at flip-flops, latches and output ports. The kit's flip-flops
+# are named df*, edf*, sdf*, its latches dl[rx]* and (s)dlclkp; its delay cells dlygate* and
+# dlymetal* are no latches.
 set rst_n_other {}
 set rst_n_path_cells {}
 set rst_n_ends {}
@@ -165,7 +167,7 @@ while {[llength $odtap_nets] > 0} {
     set name [get_full_name $cell]
     if {[lsearch -exact $odtap_seen $name] >= 0} { continue }
     lappend odtap_seen $name
-    if {[regexp {__(df|sdf|dl)} [get_property $cell ref_name]]} {
+    if {[regexp {__(df|edf|sdf|dl[rx]|s?dlclkp)} [get_property $cell ref_name]]} {
       lappend rst_n_ends "[get_full_name $pin] ([get_property $cell ref_name])"
       if {[lsearch -exact $rst_sync $name] < 0} { lappend rst_n_other [get_full_name $pin] }
       continue
