@@ -139,6 +139,22 @@ foreach {from to} {{REF clk} PCLK PCLK {REF clk}} {
   }
 }
 if {[llength $crossings] == 0} { error "sta.tcl: no path between the clock groups (REF and clk; PCLK)" }
+# Nothing else is cut: every path under the SDC's set_max_delay (OpenSTA's path group "path
+# delay") must end at one of the same flip-flops (the crossings, and rst_n into pclk's reset
+# synchroniser); one that ends elsewhere stops the timing with an error.
+set cut_paths {}
+foreach path [find_timing_paths -path_group [list {path delay}] -path_delay max -group_path_count 100000 \
+                -endpoint_path_count 1000 -unique_paths_to_endpoint] {
+  set line "[get_full_name [get_property $path startpoint]] -> [get_full_name [get_property $path endpoint]],\
+    slack [format %.3f [get_property $path slack]] ns"
+  if {[lsearch -exact $crossing_first [odtap_pin_cell [get_property $path endpoint]]] < 0} {
+    error "sta.tcl: a path under the SDC's max delay ends elsewhere than at a synchroniser: $line"
+  }
+  lappend cut_paths $line
+}
+if {[llength $cut_paths] < [llength $crossings]} {
+  error "sta.tcl: [llength $cut_paths] paths under the SDC's max delay, fewer than the [llength $crossings] crossings"
+}
 
 # rst_n: the cells it reaches (through buffers) must be the reset synchronisers' flip-flops alone;
 # the cells between the port and them are listed (a delay cell there is hold repair's).
@@ -231,6 +247,8 @@ puts "Paths between the clock groups (REF and clk; PCLK), one for each startpoin
 foreach line $crossings { puts "  $line" }
 puts "Of those, ending elsewhere than at a synchroniser's first flip-flop: [llength $crossings_other]"
 foreach line $crossings_other { puts "  $line" }
+puts "Paths under the SDC's max delay (the cut ones), one for each startpoint and endpoint: [llength $cut_paths]"
+foreach line $cut_paths { puts "  $line" }
 puts "rst_n's endpoints other than the reset synchronisers': [llength $rst_n_other]"
 foreach name $rst_n_other { puts "  $name" }
 puts "rst_n's flip-flop pins: [llength $rst_n_ends]"

@@ -736,7 +736,8 @@ out (OpenSTA's -ignore_clock_latency, other tools' -datapath_only) and has no ho
 nothing else is cut. flow/sta.tcl checks this on the routed database at each library: it lists
 every path launched in one clock group (REF and clk; PCLK) and captured in the other, one for each
 startpoint and endpoint (crossing_paths), and counts those that end elsewhere than at a
-synchroniser's first flip-flop (crossing_paths_other, which must be 0); it walks rst_n's net
+synchroniser's first flip-flop (crossing_paths_other, which must be 0), and stops with an error
+if a path under the SDC's max delay (a cut one) ends elsewhere; it walks rst_n's net
 through every cell that is not a flip-flop and counts the flip-flops it reaches other than the
 reset synchronisers' (which must be 0). The synchronised resets' releases are not cut: their
 recovery and removal checks (OpenSTA's asynchronous path group) are timed and printed for each
@@ -761,7 +762,8 @@ toggle until the acknowledge), the host's registers into cfg_meta (16), the two 
 rq_meta and cq_meta (8), p_ack into ack_meta, snap_tog into tog_meta, hb_cnt[3] into hb_meta,
 ref_dead into rst_meta's and rst_sync_n's clears, and rst_n into the clears of ref_rst_meta,
 ref_rst_n, keep_meta and rst_keep_n (rst_n into prst_meta and prst_n is PCLK to PCLK; it is cut the
-same way); each is timed against its 5 ns limit with the latencies left out, the least slack
+same way: 55 paths under the max delay in all, every one ending at a synchroniser's first
+flip-flop); each is timed against its 5 ns limit with the latencies left out, the least slack
 3.049 ns (snap[5] into p_snap[5], ss_n40C_1v60). rst_n reaches the six reset synchronisers'
 flip-flops alone, through one cell: its port buffer input21, a clkdlybuf4s15_1 that ORFS's
 buffer_ports puts on every input port (16 of them, and 20 on the outputs) at placement
