@@ -121,10 +121,13 @@
 //                     pclk at 133 MHz, 193 ns with pclk at 50 MHz. The cases host_reads_50 / _133
 //                     check the host's copy against 3 clk + 6 pclk at every pclk edge.
 //   The logic bench's cases host_writes_50 / _133 (writes alone and in bursts, restarts alone and
-//   in bursts of two and three) and host_reads_50 / _133 (reads through 24 searches to lock, each
-//   after a restart and a CTRL write from the same port, at a reference where a band is rejected
-//   first) run pclk at 19.870 and 7.519 ns against REF at 5 ns, so pclk's edges drift across REF's
-//   (by 0.13 and 2.52 ns a pclk cycle).
+//   in bursts of two and three, then the five registers round robin on consecutive pclk cycles,
+//   each register held five pclk cycles: 3.76 clk cycles at 133 MHz with REF at 5 ns, under the
+//   four above but over the two that the simulation, which has no metastability, needs; a copy
+//   that waited for the whole bus to stand still fails it) and host_reads_50 / _133 (reads
+//   through 24 searches to lock, each after a restart and a CTRL write from the same port, at a
+//   reference where a band is rejected first) run pclk at 19.870 and 7.519 ns against REF at 5
+//   ns, so pclk's edges drift across REF's (by 0.13 and 2.52 ns a pclk cycle).
 //
 // Loss of reference (the watchdog, pclk domain)
 //   The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles
@@ -146,7 +149,7 @@
 //   before REF stopped: from REF's stop, 2.49 to 2.62 us with pclk at 50 MHz and 0.87 to 0.99 us
 //   at 133 MHz (REF at 150 MHz). The logic bench's cases
 //   ref_loss_50 and ref_loss_133 stop REF while locked and start it again (REF at 5 ns in the
-//   simulation; `make logic` at a72af8c): ref_lost rose 130.0 and 130.1 pclk cycles after the
+//   simulation; `make logic` at 6dc84cb): ref_lost rose 130.0 and 130.1 pclk cycles after the
 //   heartbeat's last edge (2533 and 928 ns after REF stopped, with pclk at 19.870 and 7.519 ns),
 //   locked fell in that pclk cycle, STATUS read 0x1c and SEARCH 0x10, a clear written with REF
 //   stopped left ref_lost set; after REF's return ref_dead held the domain 16 and 13 clk cycles
@@ -406,7 +409,7 @@
 //   synchronisers on clk take 4 cycles, and the first cycle after them starts the search as a
 //   restart does: 3 cycles more than the 2 + 25 k + 56 before the host's clock came in, and two REF
 //   cycles more for the divider's reset synchroniser on REF). The logic bench's lock cases (`make
-//   logic` at a72af8c, the RTL closed around the model on each corner's measured Blocks) count clk
+//   logic` at 6dc84cb, the RTL closed around the model on each corner's measured Blocks) count clk
 //   cycles from the REF / 2 domain's release (rst_sync_n, the fourth clk edge) to locked's rise, 4
 //   fewer than the count above; lock_150 / lock_175 / lock_200: tt 66 / 69 / 94 (bands 11, 11,
 //   10), ss_hot 94 / 117 / 181 (10, 01, 01), ff_cold 164 / 164 / 65 (11, 11, 11), ss_cold 115 /
