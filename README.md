@@ -744,11 +744,12 @@ recovery and removal checks (OpenSTA's asynchronous path group) are timed and pr
 library. The ports have 25 % of their clock's period outside (2.5 ns at clk, 1.25 ns at PCLK);
 pfd_en is one of clk's outputs (odtap_pfd retimes EN, so it has no window against REF).
 
-Figures of `NUM_CORES=2 signoff sim signoff/odtap.toml flow --out /work/runs/flow/r4-0b96084` at
-0b96084 (its RTL rtl/odtap_ctrl.sv as on branch hostif at aa12401: ref_lost held set while REF is
-lost; the run at d1b644a with the same RTL, `--out /work/runs/flow/r3-hostif-aa12401`, gave the same
-figures to the digit), from the routed layout with its extracted parasitics; all five flow rows
-met, no negative slack at any library:
+Figures of `NUM_CORES=2 signoff sim signoff/odtap.toml flow --out /work/runs/flow/r5-cfa5799` at
+cfa5799 (its RTL rtl/odtap_ctrl.sv as on branch hostif at 7e57598: ref_lost held set while REF is
+lost; the runs at d1b644a and 0b96084 on the RTL of aa12401, whose code is the same but for
+comments, `--out /work/runs/flow/r3-hostif-aa12401` and `r4-0b96084`, gave the same figures to the
+digit), from the routed layout with its extracted parasitics; all five flow rows met, no negative
+slack at any library:
 
 | Library | setup slack (ns) | its path | hold slack (ns) | its path | recovery / removal (ns) |
 |---|---|---|---|---|---|
@@ -782,8 +783,8 @@ empty, the log's last check 0 and 0; the router's repair left one antenna diode)
 cells (300 of them flip-flops; 76 timing repair buffers among them: 36 clkdlybuf4s15_1 port
 buffers, 13 dlygate4sd3_1 hold buffers and 27 buf_2, buf_4 and buf_12 of the resizer), beside 319
 tap cells and 1,851 fill cells; die 165.6 x 165.6 um (27,423 um2), core utilisation 62 %. Cost of
-the signoff run: 7.54 minutes of wall time and 12.13 CPU minutes on two cores (NUM_CORES=2;
-flow/run.sh's ORFS part 7.4 minutes of it), with other work on the machine. The earlier run at
+the signoff run: 7.65 minutes of wall time and 12.11 CPU minutes on two cores (NUM_CORES=2;
+flow/run.sh's ORFS part 7.6 minutes of it), with other work on the machine. The earlier run at
 bed3a54 on the RTL of e73ea8c (`--out /work/runs/flow/r2-bed3a54`, 5.47 wall and 8.29 CPU minutes)
 met every row as well: setup 0.3032 / 2.9693 ns and hold 0.1699 / 0.1764 ns (slow / fast), 53
 crossings, none elsewhere.
