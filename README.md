@@ -329,6 +329,19 @@ release, every high and low phase is one REF period, and rst_keep_n and rst_sync
 second and fourth REF/2 edges. The lock cases lock 65 to 472 REF/2 cycles after the REF/2
 domain's release (0.65 to 4.72 us; rtl/odtap_ctrl.sv's header, Timing, lists them).
 
+What the host-clock cases catch, tried once each on a bug planted in a scratch copy of the RTL
+(none committed; the project's planted faults are those of signoff/odtap.toml): a restart count
+that jumps (a burst served once) fails host_writes_133 and passes host_writes_50, whose bursts
+arrive one command at a time; a CTRL/TRIM copy that waits for the whole bus to stand still fails
+host_writes_133 (since its closing stream) and passes host_writes_50; a TRIM field compared
+against the wrong slice fails both; STATUS copied one cycle ahead of FLAGS and SEARCH fails
+host_reads_133 (snapshots out of order) and is **not caught** by host_reads_50; a loss of REF
+that does not reset the REF/2 domain, a ref_lost clear that acts while REF is lost, and a reset
+that ends on the heartbeat's first edge each fail ref_loss at both rates; the divider's reset
+taken straight from rst_n fails divider_reset_sweep at all 23 release times. Icarus has no
+metastability, so a capture torn between two cycles is shown only where a snapshot lands on a
+cycle in which several fields change (above), never by a synchroniser going metastable.
+
 ## Fallback against compensated
 
 COMP (CTRL[3], reset 1) selects the pump: 1 the mismatch-compensated pump (a replica pump and an
