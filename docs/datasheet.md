@@ -2,11 +2,11 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 09:23 UTC, at bb06a42; verdicts: odtap PASS, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 15:50 UTC, at d229147; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
-odtap turns a 150-200 MHz reference into a 600-800 MHz fabric clock at 50 % duty, on SKY130 (sky130A) at 1.8 V +-5 % from -40 to 125 C. The reference drives an eight-tap current-starved delay line (odtap_vcdl, drawn) that a charge-pump loop locks to one reference period; an edge combiner (odtap_comb) sets its output on the even taps and resets it on the odd ones, giving four times the reference with no jitter accumulation. The pump (odtap_cp) is mismatch-compensated: a replica pump and an error amplifier force the DN current onto the UP current at the present control voltage; COMP = 0 selects a plain pump with mirrored sources (the fallback). The pump's reference is a copy of the line's bias current, so the loop bandwidth follows the line. A window detector (odtap_vwin) reports VCTRL leaving its window; tap samplers (odtap_tapsamp) read four taps. The control logic (rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2) starts the loop from reset, searches the four bands, rejects harmonic and zero-delay locks, trims the pump per band and flags lock and loss of lock.
+odtap turns a 150-200 MHz reference into a 600-800 MHz fabric clock at 50 % duty, on SKY130 (sky130A) at 1.8 V +-5 % from -40 to 125 C. The reference drives an eight-tap current-starved delay line (odtap_vcdl, drawn) that a charge-pump loop locks to one reference period; an edge combiner (odtap_comb) sets its output on the even taps and resets it on the odd ones, giving four times the reference with no jitter accumulation. The pump (odtap_cp) is mismatch-compensated: a replica pump and an error amplifier force the DN current onto the UP current at the present control voltage; COMP = 0 selects a plain pump with mirrored sources (the fallback). The pump's reference is a copy of the line's bias current, so the loop bandwidth follows the line. A window detector (odtap_vwin) reports VCTRL leaving its window; tap samplers (odtap_tapsamp) read four taps. The control logic (rtl/odtap_ctrl.sv, SystemVerilog, clocked at REF/2, with its register block on the host's clock pclk) starts the loop from reset, searches the four bands, rejects harmonic and zero-delay locks, trims the pump per band and flags lock, loss of lock and loss of reference.
 
 ## Pins
 
@@ -33,22 +33,30 @@ The control logic, odtap_ctrl (rtl/odtap_ctrl.sv's port list):
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
-| ref | input | 1 | REF, the reference (150 to 200 MHz), the module's only clock input. SystemVerilog reserves the word `ref`, so the port is the escaped name \ref (its name is "ref": the netlist's port, the testbenches' handle and the flow's SDC say ref). |
-| rst_n | input | 1 | asynchronous, active low; asserted asynchronously, released on the second clk edge after it rises (two-flip-flop reset synchroniser). Every output comes from a flip-flop with a reset value, so no output is unknown while or after reset. |
-| reg_we | input | 1 | register write (on a clk edge with reg_we high); |
-| reg_addr | input | [3:0] | register write (on a clk edge with reg_we high); |
-| reg_wdata | input | [7:0] | register write (on a clk edge with reg_we high); |
-| reg_rdata | output | [7:0] | the register at reg_addr, registered (it shows the address of the previous cycle). |
-| samp | input | [3:0] | odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised here with two flip-flops. |
-| vwin | input | [1:0] | odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] = LO: under its bottom), resynchronised here with two flip-flops (VCTRL window, below). |
-| band | output | [1:0] | to odtap_core's B1:0, TRIM2:0, COMP, VRST, PFDEN. |
-| cp_trim | output | [2:0] | to odtap_core's B1:0, TRIM2:0, COMP, VRST, PFDEN. |
-| cp_comp | output | 1 | to odtap_core's B1:0, TRIM2:0, COMP, VRST, PFDEN. |
-| vctrl_rst | output | 1 | to odtap_core's B1:0, TRIM2:0, COMP, VRST, PFDEN. |
-| pfd_en | output | 1 | to odtap_core's B1:0, TRIM2:0, COMP, VRST, PFDEN. |
-| locked | output | 1 | lock flag, sticky loss-of-lock flag, band-search failure flag. |
-| lock_lost | output | 1 | lock flag, sticky loss-of-lock flag, band-search failure flag. |
-| search_fail | output | 1 | lock flag, sticky loss-of-lock flag, band-search failure flag. |
+| ref | input | 1 | REF, the reference, 150 to 200 MHz; REF / 2 inside is the logic's clock |
+| rst_n | input | 1 | asynchronous reset, active low; each clock domain releases it synchronously through its own synchroniser (Clock and reset) |
+| pclk | input | 1 | the host's register clock, unrelated to REF, 25 to 200 MHz: the register port and the watchdog run on it (Host clock) |
+| reg_we | input | 1 | register write enable, taken on a rising edge of pclk (the port is registered first: the register takes the write at the next pclk edge) |
+| reg_addr | input | [3:0] | register address (Register map), for writes and for reads, on pclk |
+| reg_wdata | input | [7:0] | data written, taken with reg_we on pclk |
+| reg_rdata | output | [7:0] | the register at reg_addr, registered on pclk (the address of the pclk cycle before); STATUS, FLAGS and SEARCH are one cycle's snapshot of the REF / 2 domain |
+| samp | input | [3:0] | odtap_tapsamp's Q3:0 (taps P7 P5 P3 P1 sampled on P0's rising edge), resynchronised here with two flip-flops |
+| vwin | input | [1:0] | odtap_vwin's {HI, LO} (vwin[1] = HI: VCTRL over the window's top; vwin[0] = LO: under its bottom), resynchronised here with two flip-flops (VCTRL window) |
+| band | output | [1:0] | the band to try or held, to odtap_core's B1:B0 (REF / 2 domain) |
+| cp_trim | output | [2:0] | the pump's trim code, to TRIM2:0: the trim register of the band on band, one cycle later (Timing) |
+| cp_comp | output | 1 | to COMP: 1 the compensated pump, 0 the fallback (CTRL[3]) |
+| vctrl_rst | output | 1 | to VRST: 1 pulls VCTRL to the minimum-delay end (states HOLD, BAND and FAIL, and while REF is lost) |
+| pfd_en | output | 1 | to PFDEN: 1 enables the detector (states TRACK and LOCKED); odtap_pfd retimes it on P0's rising edge |
+| locked | output | 1 | 1 while the line holds one period with VCTRL inside the window (state LOCKED); falls at once when REF is lost (Loss of reference) |
+| lock_lost | output | 1 | sticky: a loss of lock (the code away from one period or a window bit high for LOSS_CYC cycles while locked); cleared by CMD[1] |
+| search_fail | output | 1 | the band search found no band that locks (state FAIL), until a restart |
+| ref_lost | output | 1 | sticky: no heartbeat of the REF / 2 domain for WD_CYC pclk cycles (Loss of reference); held while REF is lost, cleared by CMD[2] once it is back; also SEARCH[4] |
+
+## Loss of reference
+
+rtl/odtap_ctrl.sv's header, section Loss of reference:
+
+The heartbeat hb, the top bit of a four-bit counter on clk (reset by rst_keep_n only), toggles every 8 clk cycles (16 REF cycles: 107 ns at 150 MHz, the slowest reference). The watchdog passes it through two flip-flops on pclk and counts pclk cycles since its last edge; at WD_CYC = 128 it sets ref_dead and the sticky ref_lost (held set while ref_dead is high: a CMD[2] clear written while REF is still lost is ignored). ref_dead asserts rst_sync_n at once: locked falls, the line is parked (vctrl_rst 1, pfd_en 0), and STATUS reads locked 0 (the snapshot stands still while REF is lost). When REF returns, the second heartbeat edge clears ref_dead (REF / 2 has then run 8 cycles at least, so the host's registers have crossed again), rst_sync_n releases two clk edges later, and its first cycle starts a search as a restart does (start_q, with the band override as CTRL holds it). lock_lost and ref_lost keep their state. The count: at the fastest host clock (200 MHz, 5 ns) the heartbeat's 107 ns are 21.3 pclk cycles, 24 with the synchroniser and the edge detector; WD_CYC is 5.3 times that. At the slowest host clock the heartbeat must be sampled on both levels: pclk at 25 MHz or faster (80 ns levels at 200 MHz, sampled twice). ref_lost rises 128 pclk cycles after the watchdog saw the heartbeat's last edge, 130 to 131 after that edge itself (the synchroniser and the edge detector take 2 to 3), which came up to one heartbeat interval (16 REF cycles) before REF stopped: from REF's stop, 2.49 to 2.62 us with pclk at 50 MHz and 0.87 to 0.99 us at 133 MHz (REF at 150 MHz). The logic bench's cases ref_loss_50 and ref_loss_133 stop REF while locked and start it again (REF at 5 ns in the simulation; `make logic` at 6dc84cb): ref_lost rose 130.0 and 130.1 pclk cycles after the heartbeat's last edge (2533 and 928 ns after REF stopped, with pclk at 19.870 and 7.519 ns), locked fell in that pclk cycle, STATUS read 0x1c and SEARCH 0x10, a clear written with REF stopped left ref_lost set; after REF's return ref_dead held the domain 16 and 13 clk cycles (two heartbeat edges), the search ran HOLD, BAND, REL, TRACK, LOCKED and locked 87 and 84 clk cycles after REF's return, and ref_lost stayed set until a CMD[2] write.
 
 ## Register map
 
@@ -56,15 +64,15 @@ rtl/odtap_ctrl.sv's header, section Register map (reset values from its localpar
 
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
-| 0x0 | CTRL | rw | 0x08 | [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump, 0: the fallback); [7:4] read 0. The override is taken at the next start of a search (reset, restart, loss of lock). |
+| 0x0 | CTRL | rw | 0x08 | [0] OVR_EN band override; [2:1] OVR_BAND; [3] COMP (1: compensated pump, 0: the fallback); [7:4] read 0. The override is taken at the next start of a search (reset, restart, loss of lock, REF's return). |
 | 0x1 | TRIM0 | rw | 7 | [2:0] pump trim code for band 00; [7:3] read 0 |
 | 0x2 | TRIM1 | rw | 3 | [2:0] band 01 |
 | 0x3 | TRIM2 | rw | 1 | [2:0] band 10 |
 | 0x4 | TRIM3 | rw | 0 | [2:0] band 11 |
-| 0x5 | CMD | w | 0x00 | [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss of lock in the same cycle sets it again); reads 0 |
-| 0x6 | STATUS | r | 0x00 | [2:0] state; [4:3] current band; [5] locked; [6] lock_lost; [7] search_fail |
+| 0x5 | CMD | w | 0x00 | [0] write 1: restart the search; [1] write 1: clear lock_lost (a loss of lock in the same cycle sets it again); [2] write 1: clear ref_lost (ignored while REF is still lost; the watchdog running out in the same pclk cycle sets it again); reads 0 |
+| 0x6 | STATUS | r | 0x00 | [2:0] state; [4:3] current band; [5] locked (0 while REF is lost); [6] lock_lost; [7] search_fail |
 | 0x7 | FLAGS | r | 0x00 | [3:0] the synchronised tap code; [7:4] bands out of the present search (bit 4 + b for band b): started and failed, rejected at the step of their own code, parked at a code of no step, or under the override the override band failed |
-| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass: its second pass is under way, or it took or passed over every step and ended in FAIL; 0 under the band override, a search of one band, which has no passes. [1] the present search is the override band's alone (CTRL[0] as the search's start took it: CTRL may have been rewritten since). A FAIL reads as STATUS[7]; SEARCH tells which search it was. [3:2] the window bits {HI, LO} as synchronised (vwin; VCTRL window): [3] HI, VCTRL over the window; [2] LO, under it. STATUS and FLAGS have no bit free, so they are here. After reset it reads 0x08 once the synchroniser has HI (VRST holds VCTRL over the window). [7:4] read 0. |
+| 0x8 | SEARCH | r | 0x00 | [0] the search went past its first pass: its second pass is under way, or it took or passed over every step and ended in FAIL; 0 under the band override, a search of one band, which has no passes. [1] the present search is the override band's alone (CTRL[0] as the search's start took it: CTRL may have been rewritten since). A FAIL reads as STATUS[7]; SEARCH tells which search it was. [3:2] the window bits {HI, LO} as synchronised (vwin; VCTRL window): [3] HI, VCTRL over the window; [2] LO, under it. STATUS and FLAGS have no bit free, so they are here. After reset it reads 0x08 once the synchroniser has HI (VRST holds VCTRL over the window). [4] ref_lost (the port; Loss of reference). [7:5] read 0. |
 | 0x9..0xF | (unused) | r | 0x00 | unused |
 
 ## Operating conditions
@@ -87,39 +95,39 @@ Min and max are over the corners that gave the row a figure, of the 5 of the loc
 
 | Row | What | Limit | Unit | Min | Typ | Max | Other | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| lock_typical | Closed transistor loop reaches and holds lock from a preset phase error, typical corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
+| lock_typical | Closed transistor loop reaches and holds lock from a preset phase error, typical corner (loop bench) | >= 1 |  | tt only | 1 | tt only |  | schematic | met on the schematic |
 | lock_all | Closed transistor loop reaches and holds lock from a preset phase error, every corner (loop bench) | >= 1 |  | 1 | 1 | 1 |  | schematic | met on the schematic |
-| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | -9.703 | 0.469 | 4.979 |  | schematic | met on the schematic |
-| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.02 | 50.04 | 50.78 |  | schematic | met on the schematic |
-| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | 4.42 | 4.42 | 4.42 |  | schematic | met on the schematic |
-| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -56.4 | -50.89 | -43.35 |  | schematic | met on the schematic (stretch) |
-| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -9.703 | 0.469 | 4.979 |  | schematic | met on the schematic (stretch) |
-| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 3.018 | 4.081 | 6.361 |  | model against the loop (schematic) | met on the schematic |
-| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8725 | 0.9883 | 1.214 |  | estimate: .noise and transient sensitivities (schematic); the detector's timing noise and three of each cell's six stages not estimated | met on the schematic |
+| static_phase_error | Static phase error at the detector, compensated pump, untrimmed (loop bench) | -30 to 30 | ps | -9.516 | 0.398 | 5.216 |  | schematic | met on the schematic |
+| duty_cycle | Output duty cycle at the buffer's load (loop bench) | 46 to 54 | % | 50.02 | 50.05 | 50.78 |  | schematic | met on the schematic |
+| power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | tt only | 4.431 | tt only | power bench (docs/power_blocks.md, not a signoff row): 3.408 / 2.973 / 4.098 mW at tt / ss_hot / ff_cold | schematic | met on the schematic |
+| ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -54.14 | -51.06 | -43.08 |  | schematic | met on the schematic (stretch) |
+| static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -9.516 | 0.398 | 5.216 |  | schematic | met on the schematic (stretch) |
+| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 9.493 | 16.36 | 36.22 |  | model against the loop (schematic) | pending: missed at ff_cold since the detector retimes EN on P0's rising edge: step_error_pct 36.22 % at ff_cold (at most 20), 16.36 / 9.49 % at tt / ss_hot (the CI run of 5ed5db3, stopped after its agreement benches, build/signoff/odtap/spec/agreement/C/command.log in that clone), against 4.08 / 3.02 / 6.36 % on the detector without the retiming (the CI run at bb06a42); at ff_cold the transistor loop's step time constant reads 27.14 ns (tau_tr_ns; its decay's fit 16.79 ns) against the model's 36.98 ns, where the loop bench's lock there moved little (spe_ps -1.780 against -2.395); the same row moved the same way when this retiming was first built (26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md: the enable clock's inverters on ck_u and ck_d); the cause in the transistor loop is not found and no fix is made yet |
+| random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8726 | 0.9877 | 1.211 |  | estimate: .noise and transient sensitivities (schematic); the detector's timing noise and three of each cell's six stages not estimated | met on the schematic |
 | bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.509 | 1.789 | 2.695 |  | model (blocks: schematic) | met on the schematic |
 | bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 3.082 | 3.933 | 4.669 |  | model (blocks: schematic) | met on the schematic |
-| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 0.935 | 0.935 | 4.715 |  | model (blocks: schematic) | met on the schematic |
-| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | -0.3014 | 0.01497 | 0.02933 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | -0.1147 | 1.18 | 3.89 |  | model (blocks: schematic) | measured on the schematic (stretch) |
-| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | -0.2969 | 0.06943 | 0.06943 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | -0.3287 | 0.3967 | 1.262 |  | schematic | measured on the schematic (stretch) |
-| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -4.239 to 4.218; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
-| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -5.563 to 6.093; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
-| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | schematic | met on the schematic |
-| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | schematic | missed on the schematic (stretch) |
-| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -15.58 to 22.06; ss_hot, 3sigma of 20 samples: -17.21 to 29.14 | schematic | measured on the schematic (stretch) |
+| lock_time | Lock from reset, band search included, until the logic's lock flag rises (model) | <= 10 | us | 0.975 | 0.975 | 4.755 |  | model (blocks: schematic) | met on the schematic |
+| model_spe_compensated (stretch) | Printed: static phase error with the compensated pump (model) | printed | ps | -0.3037 | 0.01515 | 0.02971 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| model_spe_fallback (stretch) | Printed: static phase error with the fallback pump (model) | printed | ps | -0.1156 | 1.194 | 3.926 |  | model (blocks: schematic) | measured on the schematic (stretch) |
+| pump_spe_compensated (stretch) | Printed: static phase error that the compensated pump's current mismatch gives (pump bench) | printed | ps | -0.2967 | 0.06946 | 0.06946 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | -0.3285 | 0.3969 | 1.262 |  | schematic | measured on the schematic (stretch) |
+| pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -4.243 to 4.222; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -5.568 to 6.098; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
+| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | schematic | met on the schematic |
+| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | schematic | missed on the schematic (stretch) |
+| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4 | schematic | measured on the schematic (stretch) |
 | tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: -0.8834 to 16.63; ss_hot, 3sigma of 20 samples: -0.9457 to 15.64 | schematic | met on the schematic |
 | range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 231 | 354.9 | 531.1 |  | schematic | met on the schematic |
 | range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 941.5 | 1235 | 1559 |  | schematic | met on the schematic |
 | band_overlap | Least overlap of adjacent bands, as a share of the narrower band's span (line bench) | >= 10 | % | 58.8 | 65.6 | 71.9 |  | schematic | met on the schematic |
-| logic_bench | Failed cases of the self-checking cocotb bench around the model (logic bench) | <= 0 |  | 0 | 0 | 0 |  | RTL against the model | met |
-| logic_cases | Cases run by the logic bench, the out-of-band reference among them (logic bench) | >= 6 |  | 88 | 88 | 88 |  | RTL against the model | met |
-| logic_reset | Outputs still unknown after reset, Icarus (logic bench) | <= 0 |  | 0 | 0 | 0 |  | RTL against the model | met |
-| flow_setup_slow | Worst setup slack, slow library, 5% derate, at half the 200 MHz reference (flow) | >= 0 | ns | 0.4128 | 0.4128 | 0.4128 |  | routed logic | met |
-| flow_hold_slow | Worst hold slack, slow library, 5% derate (flow) | >= 0 | ns | 0.2053 | 0.2053 | 0.2053 |  | routed logic | met |
-| flow_setup_fast | Worst setup slack, fast library, 5% derate (flow) | >= 0 | ns | 2.092 | 2.092 | 2.092 |  | routed logic | met |
-| flow_hold_fast | Worst hold slack, fast library, 5% derate (flow) | >= 0 | ns | 0.1671 | 0.1671 | 0.1671 |  | routed logic | met |
-| flow_route | Violations left after detailed routing (flow) | <= 0 |  | 0 | 0 | 0 |  | routed logic | met |
+| logic_bench | Failed cases of the self-checking cocotb bench around the model (logic bench) | <= 0 |  | tt only | 0 | tt only |  | RTL against the model | met |
+| logic_cases | Cases run by the logic bench, the out-of-band reference among them (logic bench) | >= 6 |  | tt only | 95 | tt only |  | RTL against the model | met |
+| logic_reset | Outputs still unknown after reset, Icarus (logic bench) | <= 0 |  | tt only | 0 | tt only |  | RTL against the model | met |
+| flow_setup_slow | Worst setup slack, slow library, 5% derate, at half the 200 MHz reference (flow) | >= 0 | ns | tt only | 0.126 | tt only |  | routed logic | met |
+| flow_hold_slow | Worst hold slack, slow library, 5% derate (flow) | >= 0 | ns | tt only | 0.2427 | tt only |  | routed logic | met |
+| flow_setup_fast | Worst setup slack, fast library, 5% derate (flow) | >= 0 | ns | tt only | 2.94 | tt only |  | routed logic | met |
+| flow_hold_fast | Worst hold slack, fast library, 5% derate (flow) | >= 0 | ns | tt only | 0.1882 | tt only |  | routed logic | met |
+| flow_route | Violations left after detailed routing (flow) | <= 0 |  | tt only | 0 | tt only |  | routed logic | met |
 | vcdl: vcdl_range_high | Highest output frequency that the drawn and extracted line reaches, 4 / shortest line delay over all bands, loaded as in the loop (line bench) | >= 800 | MHz | 1003 | 1269 | 1606 |  | layout | met |
 
 ## Fallback against compensated
@@ -128,15 +136,15 @@ The static phase error of the compensated pump (COMP = 1) and of the fallback (C
 
 | Figure | Source | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| pump bench, static, compensated | schematic | 0.06943 | 0.033 | 0.06114 | 0.06577 | -0.2969 |
-| pump bench, static, fallback | schematic | 0.3967 | 0.7447 | 0.05107 | 1.262 | -0.3287 |
-| model, compensated | model | 0.01497 | 0.02006 | 0.02933 | 0.01266 | -0.3014 |
-| model, fallback | model | 1.18 | 3.89 | 0.5929 | 1.68 | -0.1147 |
-| closed loop, compensated (spe_ps) | schematic | 0.469 | 2.23 | -2.395 | 4.979 | -9.703 |
-| pump_spe_compensated_mc (static, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -4.239 to 4.218 | | | | |
-| pump_spe_fallback_mc (static, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -5.563 to 6.093 | | | | |
-| static_phase_error_mismatch (detector driving the pump, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -13.49 to 19.51; ss_hot, 3sigma of 20 samples: -15.63 to 27.2 | | | | |
-| static_phase_error_mismatch_fallback (detector driving the pump, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -15.58 to 22.06; ss_hot, 3sigma of 20 samples: -17.21 to 29.14 | | | | |
+| pump bench, static, compensated | schematic | 0.06946 | 0.03299 | 0.06124 | 0.06575 | -0.2967 |
+| pump bench, static, fallback | schematic | 0.3969 | 0.7446 | 0.05116 | 1.262 | -0.3285 |
+| model, compensated | model | 0.01515 | 0.02025 | 0.02971 | 0.01282 | -0.3037 |
+| model, fallback | model | 1.194 | 3.926 | 0.6006 | 1.701 | -0.1156 |
+| closed loop, compensated (spe_ps) | schematic | 0.398 | 2.275 | -1.78 | 5.216 | -9.516 |
+| pump_spe_compensated_mc (static, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -4.243 to 4.222 | | | | |
+| pump_spe_fallback_mc (static, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -5.568 to 6.098 | | | | |
+| static_phase_error_mismatch (detector driving the pump, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | | | | |
+| static_phase_error_mismatch_fallback (detector driving the pump, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4 | | | | |
 
 The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit c9164d9, beside them. HEAD at writing: 8a6238e, with the same loop sources as each run's commit.):
 
@@ -157,12 +165,12 @@ The jitter bench's figures at each corner (ps rms, 10 kHz to 100 MHz, ideal refe
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| rj_ps | 0.9883 | 0.8725 | 1.214 | not run | not run |
-| rj_line_ps | 0.6948 | 0.724 | 0.7346 | not run | not run |
-| rj_bias_ps | 0.6704 | 0.4386 | 0.9318 | not run | not run |
-| rj_pump_ps | 0.1915 | 0.169 | 0.2409 | not run | not run |
-| rj_comb_ps | 0.08935 | 0.1269 | 0.08298 | not run | not run |
-| flicker_share_pct | 50.41 | 28.8 | 63.5 | not run | not run |
+| rj_ps | 0.9877 | 0.8726 | 1.211 | not run | not run |
+| rj_line_ps | 0.6947 | 0.724 | 0.7337 | not run | not run |
+| rj_bias_ps | 0.6692 | 0.4386 | 0.9291 | not run | not run |
+| rj_pump_ps | 0.1927 | 0.1698 | 0.2393 | not run | not run |
+| rj_comb_ps | 0.08924 | 0.1269 | 0.08272 | not run | not run |
+| flicker_share_pct | 50.32 | 28.79 | 63.48 | not run | not run |
 
 ## Power by block
 
@@ -223,10 +231,12 @@ Every row not met and every part not built stands in signoff/pending, in its wor
 - **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
 - **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench
 - **spe_mismatch.stretch_fallback**: the stretch row static_phase_error_mismatch_stretch (+-15 ps, mean +- 3 sigma of 20 samples) is missed: -13.49..+19.51 ps at tt, -15.63..+27.20 ps at ss_hot (`signoff sim signoff/odtap.toml pump --corner C --samples 20` at 70a6b99; means +3.01 / +5.79 ps, sigmas 5.50 / 7.14), the largest term being the pump's switching charge (spe_term_rest_ps mean +2.60 / +5.46, sigma 4.93 / 5.95) and then the detector's widths (sigma 3.21 / 4.75); the fallback's figure (static_phase_error_mismatch_fallback, printed) reads -15.58..+22.06 / -17.21..+29.14; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys
+- **spe_mismatch.other_corners**: the static phase error over mismatch is sampled at tt and ss_hot only (the locked rows' corners); the pump bench's nominal spe_comp_dyn_ps is -11.63 ps at ff_hot and +9.64 at ss_cold (CI at bb06a42), its switching charge changing sign with the corner, so with ss_hot's spread (7.1 ps sigma) ff_hot's mean - 3 sigma would be about -33 ps; no mismatch samples are run at ff_hot, ss_cold or ff_cold (notes/spe-switching-charge-corners.md)
 - **cp.compensation_under_mismatch**: the compensated pump does not beat the fallback under mismatch by the factor of two in sigma that its purpose asks: spe_comp_dyn_ps sigma 5.50 / 7.14 ps against spe_fallback_dyn_ps 6.27 / 7.73 at tt / ss_hot (the same 20 samples at 70a6b99); the compensation removes the current mismatch (spe_term_cur_ps sigma 1.41 / 1.65), and the switching's charge (MA and MB recharged at each edge through the follower's offset and the switches' drops), which it cannot see, is the larger part of both modes (notes/cp-mismatch-steering-charge.md)
 - **pfd.width_match**: the detector's UP/DN width difference at equal inputs is 3.59 ps sigma at tt (20 samples, REF and FB from one kit buffer; odtap_pfd's header), against the 2 ps that its share of the static phase error was sized for; its two tap-load inverters alone give 2.99 ps, and their size is the load every tap consumer presents to the line, so they are unchanged (notes/pfd-width-mismatch.md)
 - **cell.odtap_pi**: the output deskew interpolator, the specification's later work, is not built yet: no circuits/odtap_pi.spice, no bench, no DESKEW register
 - **mode.fractional**: fractional multiplication by delta-sigma control of the interpolator, the specification's later work, is not built yet: no modulator in rtl/odtap_ctrl.sv, no FRAC register
 - **mismatch.band_rule**: the mismatch bench (row tap_spacing) and the line bench take the band whose 200 MHz lock lies nearest the VCTRL window's middle: 01 at tt and 00 at ss_hot on the line with its floor current, where the logic's search takes 10 and 01 (scripts/search_order.py on the model bench's cases of 3e78275), so tap_spacing is judged at tt and ss_hot in a band that the loop does not lock at 200 MHz; on those cases the slowest band whose 200 MHz lock lies inside the held window is the search's band at all five corners
-- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of 851ef11, took 104.0 minutes and 788.6 core-minutes (its spec group 5262 s, its faults 974 s; make check exit 0); 07da3a8 92.9 minutes and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
+- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of bb06a42, took 112.7 minutes and 856.5 core-minutes (its spec group 5699 s, its faults 1037 s; make check exit 0, SIGNOFF PASS on both configurations; the pump bench's 40 mismatch samples now run the detector-driven decks, about 112 s of CPU each against 58); 851ef11 104.0 minutes and 788.6, 07da3a8 92.9 minutes and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
 - **mode.fallback_five_corners**: the fallback pump (COMP = 0) has no closed-loop run on the present design (the line's floor current of e62d188, the loop capacitor and trims of 9e86501) at any corner, and none ever at ss_cold or ff_hot (make loop-fallback, 48 to 66 CPU-minutes a corner; the README's section "Fallback against compensated" gives the runs of the older design); the band override (CTRL[0]) is run by the logic bench against the model only, not in the transistor loop; the pump bench and the model bench print the fallback's static figures at five corners (pump_spe_fallback, model_spe_fallback in the results table)
+- **odtap:spec:model_agreement**: missed at ff_cold since the detector retimes EN on P0's rising edge: step_error_pct 36.22 % at ff_cold (at most 20), 16.36 / 9.49 % at tt / ss_hot (the CI run of 5ed5db3, stopped after its agreement benches, build/signoff/odtap/spec/agreement/C/command.log in that clone), against 4.08 / 3.02 / 6.36 % on the detector without the retiming (the CI run at bb06a42); at ff_cold the transistor loop's step time constant reads 27.14 ns (tau_tr_ns; its decay's fit 16.79 ns) against the model's 36.98 ns, where the loop bench's lock there moved little (spe_ps -1.780 against -2.395); the same row moved the same way when this retiming was first built (26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md: the enable clock's inverters on ck_u and ck_d); the cause in the transistor loop is not found and no fix is made yet
