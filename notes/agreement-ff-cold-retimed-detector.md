@@ -199,3 +199,123 @@ line's delay at the end was 0.790 / 0.781 / 0.781 / 0.781, 0.843 / 0.841 / 0.841
 0.781 / 0.761 / 0.761 / 0.761 periods. These match the runs at bc4f7f7 (the clock on ck_u) to the
 README's digits, within 0.001 of a period and 0.01 ns. At the end of this stop, `make loop-fallback` and `make
 loop-comp-switch` were still running on that branch.
+
+## Second time: the retiming on the resized detector
+
+**Seen.** With the detector resized for UP/DN width matching (174605e) and EN retimed again on
+P0's edge (778e052, the enable clock's two inverters on ck_u and ck_d), the CI run of 5ed5db3
+read model_agreement 16.36 / 9.49 / 36.22 % at tt / ss_hot / ff_cold (at most 20), against
+4.08 / 3.02 / 6.36 % in the CI run at bb06a42 (the resized detector without the retiming). At
+ff_cold tau_tr_ns 27.14 (the decay's fit, tau_fit_tr_ns, 16.79) against tau_model_ns 36.98. Main
+keeps the retiming; signoff/pending names the row.
+
+**Read from that run's folders (no simulation).** The agreement's closed deck at ff_cold
+(loop_step: band 3, trim 0, 115 cycles, the step at cycle 88) saves P0, P8, VCTRL, ck_u, ck_d, UP,
+DN, P1 to P7, REF and enb; crossings at VDD/2 were read with short scripts outside the project.
+- *The start and the blank.* PFDEN rises at 3.5 ns. The P0 edge that takes EN is the one at
+  6.760 ns; P8's first edge, through the line at rest, came 7.6 ps before it and was not counted;
+  enb fell 0.868 ns after that P0 edge. The first counted pair is the next one (P0 11.763 ns, P8
+  2.8 ps after it, UP first), and the error was 11.8 ps at most after that. So the start does not
+  touch the blank.
+- *Before the step.* Settled: over the last 10 cycles 3.4e-5 ps peak to peak, and -3.8e-6 ps a
+  cycle. The loop holds P8 2.644 ps after P0, UP 2.88 ps wider than DN, and VCTRL 867.70 mV (the
+  model starts from its own lock point, 866.25 mV). REF to UP and FB to DN are 169.81 and
+  170.01 ps, P0 to ck_u and P8 to ck_d 60.69 and 60.56 ps.
+- *The response* (ps after the 300 ps step, cycle 0 the step's own):
+
+  | cycle | 1 | 2 | 3 | 4 | 6 | 8 | 10 | 12 | 13 | 14 | 15 | 16 | 20 | 24 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | transistors | 4.18 | 28.81 | 33.55 | 30.21 | 20.94 | 13.75 | 8.68 | 4.72 | 3.59 | 1.55 | 0.53 | 0.21 | 0.11 | 0.08 |
+  | model | 6.03 | 28.66 | 33.99 | 32.11 | 24.70 | 18.17 | 13.27 | 9.68 | 8.27 | 7.06 | 6.03 | 5.14 | 2.73 | 1.45 |
+
+  The two agree to 1.9 ps up to the peak (cycle 3). From cycle 4 the transistor loop falls by
+  about 0.80 to 0.83 a cycle, against the model's 0.86. From cycle 13 it drops by 0.34 to 0.43 a
+  cycle to 0.2 ps, then by about 0.01 ps a cycle. The first time (the table above) showed the same
+  shape, less sharp.
+- *Where it departs.* The detector follows the error: UP - DN moves by 0.97 to 1.03 ps for each
+  ps of error above 5 ps, and by 1.14 to 1.16 within 4 ps of the lock. The line follows VCTRL:
+  its nine hops (REF to P0, then P0 to P8) all shorten together, with no hop apart. What departs
+  is the charge: VCTRL's change from one P0 edge to the next, for each ps of UP - DN above its
+  value before the step, is 0.020 to 0.026 mV/ps while that excess is over 10 ps (cycles 2 to 9).
+  It then rises to 0.031, 0.040 and 0.047 mV/ps at 8.4, 6.9 and 5.0 ps (cycles 10 to 12), and
+  falls to 0.022 and 0.010 at 1.8 and 0.6 ps. The same run at tt, and the resized detector's
+  agreement run at tt without the retiming (/work/runs/pfdmatch/agree_tt, whose step.json names
+  cb20ab9 with uncommitted changes: 4.78 %, the lock at +0.30 ps), keep 0.018 to 0.030 mV/ps from
+  cycle 3 down to an excess of about 1 ps. So at ff_cold the pump puts in about twice its charge per ps for 4 to 8 ps of
+  excess width, just above the lock. The run saved none of the pump's nodes, so this does not
+  show why.
+
+**Changed (268dc25).** The enable clock's first inverter (eckb) takes REF itself and its copy
+(dckb) takes FB, so ck_u and ck_d carry none of the enable path. The blanking inverters went from
+l = 1.2 to 1.26, for the clock driver's delay that the enable clock no longer has. Run with
+`nice -n 10 signoff sim signoff/odtap.toml BENCH --corner C -j 1 --out /work/runs/agree/...` at
+268dc25, one process at a time, beside CI on the same machine:
+- pfd at ff_cold and tt (against 778e052's figures in odtap_pfd's header): en_first_ok,
+  en_blank_ok, en_hold_ok, fdet_ok and range_ok 1; updn_skew_ps 0 and 0; updn_offset_ps 0 and
+  -0.0001; t_rst_ps 168.53 and 214.23; en_delay_ps 855.17 and 1214.6 (855.8 and 1202.1);
+  en_arm_ps 965.81 and 1346.7 (966.0 and 1333.5); ref_up_ps 153.23 and 200.66 (155.21 and
+  202.67; 151.47 and 198.47 before the retiming); power_uw 244.01 and 226.34. At ss_cold (the
+  least margin of the loop bench's own start, 0.54 ns): en_delay_ps 1476.7 and en_arm_ps 1671.7
+  (1473.5 and 1667.3), en_first_ok and en_blank_ok 1, updn_skew_ps 0.
+- agreement at ff_cold: **step_error_pct 13.96** (at most 20): tau_tr_ns 37.55, tau_model_ns
+  36.95 (tau_err_pct 1.58), so the figure is the gap part (gap_pct 13.96); tau_fit_tr_ns 60.90
+  against tau_fit_model_ns 32.18. The model's block figures moved only in their last digits
+  (t_rst_ps 171.10 against 171.20, kern_H0 0.4815 against 0.4833).
+
+  | cycle | 1 | 2 | 3 | 4 | 6 | 8 | 10 | 12 | 13 | 14 | 15 | 16 | 20 | 24 |
+  |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+  | transistors | 3.99 | 28.87 | 35.62 | 32.68 | 24.25 | 17.89 | 14.32 | 10.35 | 8.54 | 7.74 | 7.44 | 7.28 | 6.73 | 6.29 |
+  | model | 5.94 | 28.63 | 34.03 | 32.14 | 24.72 | 18.18 | 13.27 | 9.68 | 8.27 | 7.06 | 6.02 | 5.14 | 2.73 | 1.45 |
+
+  The response now agrees to 2 ps up to cycle 13, and then stalls: from cycle 14 it falls by
+  only 0.13 to 0.15 ps a cycle. The row is met, but on a tail that the model does not have.
+- *The lock moved to the other side.* Before the step the loop holds P8 4.218 ps before P0 (DN
+  3.55 ps wider than UP), VCTRL 869.11 mV (settled: 2e-4 ps peak to peak). The detector's REF to UP
+  and FB to DN read 166.65 and 166.8 ps, and P0 to ck_u and P8 to ck_d 58.74 and 58.8 ps. So this
+  circuit's lock lies 6.9 ps from the CI run's, on the other side of zero.
+- *How it gets there.* The fast part of both responses ends at the same place. From the deck's
+  start, the error falls to 3.63 ps by cycle 10. It then moves on by 0.09 to 0.32 ps a cycle,
+  faster as it goes: 2.06, 0.79, -0.51, -2.23 and -3.51 ps at cycles 20, 32, 40, 48 and 52. It
+  comes back to -3.34 at 56 and settles at -4.218 by cycle 68. After the step it falls to 3.52 ps
+  by cycle 14 of the response. From there it follows the start's path to within 0.1 ps (3.223,
+  3.063, 2.918 ps at cycles 15 to 17, against 3.121, 2.942, 2.795 at cycles 12 to 14 of the
+  start). In that part VCTRL rises by 0.02 mV a cycle, 0.003 mV per ps of excess width. In
+  the CI run the fast part ended at +2.9 ps, and its lock (+2.64 ps) lay just under it. So in both
+  circuits the loop first settles fast to an error near +3 ps. A slow state then takes it to the
+  lock, 0.3 ps away in the CI run and 7.7 ps away here. The step restarts that state, since the
+  path after it repeats the start's. The model has one time constant; it reads a fast decay where
+  the lock lies near +3 ps (the CI run, 36.22 %) and a stalled tail where it lies far from it
+  (this run, 13.96 %).
+- *The tap loads.* At the lock, the line's last hop (P7 to P8) is about 1.8 ps longer than the
+  hops before it in this run, and REF to P0 about 1.6 ps longer, against the CI run at nearly the
+  same VCTRL. That is the extra minimum inverter's gate on P0 and P8, which P1 to P7 do not carry.
+  The mismatch bench's tap_spacing_err_ps has not been run on it. A dummy of the same inverter on
+  P1 to P7 in odtap_core would put the taps back alike.
+
+- *tt, a scratch run (not the bench).* The CI run's closed step deck at tt (band 2, trim 1, 119
+  cycles, its includes pointed at 268dc25's cells.spice; `nice -n 10 ngspice -b run.sp` in
+  /work/runs/agree/scratch/tt_step) was read with odtap.model's step_error_pct and tau_1e and
+  model_bench's cycle pairing, against the model response in the CI run's step.json. That model
+  was built on 778e052's detector, but at ff_cold the model's figures moved only in their last
+  digits with this change. The same reader gives 16.356 % on the CI run's own tt deck and 13.958 %
+  on the ff_cold run above, as the bench printed. At tt on 268dc25: the loop locks with P8
+  1.265 ps before P0 (1.359 ps after it in the CI run, 0.304 ps after it on the resized
+  detector without the retiming), settled to 0.006 ps peak to peak. The estimate is 5.13 % (tau_tr 44.41 ns against
+  the model's 44.58). The response is 3.73, 24.60, 30.51, 29.81, 23.35, 18.36, 14.00, 11.07,
+  9.10, 6.13 and 3.67 ps at cycles 1, 2, 3, 4, 6, 8, 10, 12, 14, 18 and 24, against the model's
+  4.93, 23.94, 29.07, 28.34, 23.11, 17.91, 13.77, 10.57, 8.11, 4.78 and 2.16. So tt's tail is
+  also slower than the model's, by 1.5 ps at cycle 24. Before the step the error crept from +2.9
+  to -1.26 ps over cycles 16 to 80.
+
+**What this does not show.** Which state moves the lock after the fast part. It is not the line
+(its hops follow VCTRL) and not the detector's widths (they follow the error). It lies in the
+charge that the pump puts in for a given UP - DN, and it depends on the detector's timing around
+the pulses. The same change of timing moved both the lock and where the slow state ends. The
+candidates are the pump's slow nodes (NB, IREF, VDUM, the steering nodes) and the enable
+flip-flops' dynamic nodes (eqb and its copy's), none of which the agreement deck saves. The next
+probe is the agreement's closed deck at ff_cold with those nodes saved, for 268dc25 and for
+5ed5db3.
+
+**Not run.** The agreement bench at tt (only the scratch estimate above) and ss_hot on 268dc25, the loop bench, the pump bench, the
+mismatch bench, `make loop-pfden` and the pfd bench at ss_hot and ff_hot. `python3 -m pytest -q
+tests` on 334a937 with this note: 676 passed.
