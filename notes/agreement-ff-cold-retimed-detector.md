@@ -307,6 +307,8 @@ l = 1.2 to 1.26, for the clock driver's delay that the enable clock no longer ha
   also slower than the model's, by 1.5 ps at cycle 24. Before the step the error crept from +2.9
   to -1.26 ps over cycles 16 to 80.
 
+(268dc25 and the header commits after it stand on the branch agree; main's circuit keeps the enable clock on ck_u and ck_d, and signoff/pending holds the row.)
+
 **What this does not show.** Which state moves the lock after the fast part. It is not the line
 (its hops follow VCTRL) and not the detector's widths (they follow the error). It lies in the
 charge that the pump puts in for a given UP - DN, and it depends on the detector's timing around
