@@ -108,38 +108,34 @@ run the RTL against the model. The Source column says so. Every transistor row o
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
 
-CI (`.ci/run` on a clean clone of bb06a42, nothing beside it but shared/, an empty HOME, CI=true,
-on this machine with nothing else running): make check exited 0 after 6760 s; `.ci/run` printed a
-wall time of 6760 s (112.7 minutes) and a CPU time of everything it ran of 856.5 core-minutes (user
-51,026 s, system 366 s). make check runs pytest (638 passed, 175.2 s) and both configurations'
-`signoff run` side by side. signoff/odtap.toml ended in `SIGNOFF PASS odtap: 3 passed; not
-applicable: logic, liberty, arcs, reference, rebuilt, goals` (its spec group 5699 s, 23 of 23 items
-met; its faults 1037 s, 3 of 3 caught) and signoff/vcdl.toml in `SIGNOFF PASS vcdl: 6 passed; not
-applicable: lef, rebuilt, goals` (its spec group 513 s). That is over CI's budget of 80 minutes on
-8 cores: signoff/pending lists it (ci.budget) and notes/ci-run-time.md, section "Five corners",
-gives what bounds it; the pump bench's mismatch samples now run the detector-driven decks (about
-112 s of CPU a sample, 40 samples) where they ran 22 ns before (about 58 s). The table above,
-docs/datasheet.md and the plots docs/lock_tt.png, docs/tuning_tt.png, docs/step_tt.png,
-docs/lock_model_tt.png and docs/phase_noise_tt.png are from this run, drawn in the CI clone itself
-with the generators and docs of the commits after it; the commits after bb06a42 change only this
-file, docs/, notes, the generators' text (scripts/datasheet.py's fallback table, which adds the two
-detector-driven mismatch rows), comment lines of benches/pump.sp's header (its results on the
-present design; no line that ngspice reads) and signoff/pending's own rows (keys with no colon,
-which signoff does not read: ci.budget with this run's figures, and spe_mismatch.other_corners). model_agreement
-reads 4.081 / 3.018 / 6.361 % at tt / ss_hot / ff_cold (19.12 / 8.628 / 16.5 % at 851ef11): the
-detector's resizing took it there (a run of the agreement bench at tt with the resized detector
-alone, at 174605e, gave 4.78 %); the cause was not taken apart further. bandwidth_low reads
-1.509 MHz at ss_hot against its 1.5 (1.553 before: notes/bandwidth-low-ss-hot-pump-resize.md), and
-static_phase_error -9.703 ps at ff_hot (-4.572 before: notes/spe-switching-charge-corners.md). No
-`signoff run --release` was made at this commit.
+CI (`.ci/run` on a clean clone of d229147, nothing beside it but shared/, an empty HOME, CI=true,
+on this machine with one more ngspice process at nice 10 beside it for part of the time): make
+check exited 0 after 7222 s; `.ci/run` printed a wall time of 7222 s (120.4 minutes) and a CPU time
+of everything it ran of 852.7 core-minutes (user 50,793 s, system 366 s). make check runs pytest
+(676 passed, 204.5 s) and both configurations' `signoff run` side by side. signoff/odtap.toml ended
+in `SIGNOFF OPEN odtap (not signed off): 2 passed; open: spec` (its spec group 6288 s, 22 of 23
+items met; its faults 929 s, 3 of 3 caught): model_agreement reads 16.36 / 9.49 / 36.22 % at tt /
+ss_hot / ff_cold, over its 20 % at ff_cold, since odtap_pfd retimes EN (4.08 / 3.02 / 6.36 % before,
+CI at bb06a42; signoff/pending's row odtap:spec:model_agreement and notes/agreement-ff-cold-retimed-detector.md,
+section "Second time"). signoff/vcdl.toml ended in `SIGNOFF PASS vcdl: 6 passed; not applicable:
+lef, rebuilt, goals` (its spec group 608 s). That is over CI's budget of 80 minutes on 8 cores:
+signoff/pending lists it (ci.budget) and notes/ci-run-time.md, section "Five corners", gives what
+bounds it. The table above, docs/datasheet.md and the plots docs/lock_tt.png, docs/tuning_tt.png,
+docs/step_tt.png, docs/lock_model_tt.png, docs/phase_noise_tt.png and docs/layout_ctrl.png are
+from this run, drawn in the CI clone itself (the commits 98204f3 to 9ff2818, one a generator); the
+commits after them change only notes and signoff/pending's reasons (the rows' keys unchanged:
+spe_mismatch.stretch_fallback, cp.compensation_under_mismatch and ci.budget with this run's
+figures). static_phase_error reads 0.398 / 2.275 / -1.780 / 5.216 / -9.516 ps at tt / ss_hot /
+ff_cold / ss_cold / ff_hot and static_phase_error_mismatch -13.46..+18.74 / -16.84..+26.90 ps at tt
+/ ss_hot on the retimed detector. No `signoff run --release` was made at this commit.
 
-odtap is signed off at bb06a42 (SIGNOFF PASS), as is the drawn line (signoff/vcdl.toml, whose
+odtap is not signed off at d229147 (SIGNOFF OPEN: model_agreement at ff_cold, above; it was signed off at bb06a42, before the detector retimed EN); the drawn line is (SIGNOFF PASS) (signoff/vcdl.toml, whose
 locked limits hold tt, ss_hot and ff_cold). The release bars (`signoff run --release`) were not run.
 signoff/pending, the project's own list, holds three blocks to draw, the deskew interpolator and the
 fractional mode, the band rule of the mismatch and line benches, the stretch row of the static phase
 error over mismatch and the corners at which mismatch is not sampled, the compensated pump against
 the fallback under mismatch, the detector's width match against its 2 ps, the fallback pump's closed
-loop and the band override not run on the present design, and CI's budget.
+loop and the band override not run on the present design, CI's budget, and (under signoff's key) model_agreement at ff_cold on the retimed detector.
 
 The band search's own locks: the bandwidth and lock-time rows take every band's lock points that
 the loop can hold with the window check, between the window detector's falling thresholds as the

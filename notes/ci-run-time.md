@@ -13,6 +13,7 @@ the one that `issues ci` printed, the others ran on this machine with nothing el
 | 07da3a8 | 5573 s (92.9 min) | 709.4 core-minutes | 4757 s | 811 s | exit 2: vwin_lo_ref_wrong_tap not caught (the model bench at ss_cold refused the fault's LO threshold at 0.50 V), two pending rows under which nothing failed |
 | 851ef11 | 6240 s (104.0 min) | 788.6 core-minutes | 5262 s | 974 s | exit 0: SIGNOFF OPEN odtap (static_phase_error_mismatch open, on signoff/pending), SIGNOFF PASS vcdl; 597 tests passed |
 | bb06a42 | 6760 s (112.7 min) | 856.5 core-minutes | 5699 s | 1037 s | exit 0: SIGNOFF PASS odtap, SIGNOFF PASS vcdl; 638 tests passed. The pump bench's 40 mismatch samples run the detector-driven decks (about 112 s of CPU a sample against 58), its five nominal runs three decks (122 to 127 s against 224 to 289) |
+| d229147 | 7222 s (120.4 min) | 852.7 core-minutes | 6288 s | 929 s | exit 0: SIGNOFF OPEN odtap (model_agreement at ff_cold, on signoff/pending), SIGNOFF PASS vcdl; 676 tests passed. The host-clock logic (95 logic cases), the flow at four libraries (7.7 wall minutes in the flow helper's run), the retimed detector; one ngspice process at nice 10 beside it for part of the time |
 
 Each run's wall time in the run at 07da3a8 (first and last file time of its folder under
 build/signoff/odtap/spec, minutes from the spec group's start; scripts of this kind are not
