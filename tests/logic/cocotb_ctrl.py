@@ -909,6 +909,16 @@ async def case_host_writes(dut, rate: str) -> None:
         if bench.internal("state") == hz.S_HOLD and bench.internal("timer") == 0:
             holds += 1
 
+    def new_value(a):
+        """A value for register a that differs from its last one (CTRL: COMP 1, override off),
+        recorded in history."""
+        if a == hz.A_CTRL:
+            v = 0x08 if history[a][-1] != 0x08 else 0x0A
+        else:
+            v = rng.choice([x for x in range(8) if x != history[a][-1]])
+        history[a].append(v)
+        return v
+
     last_write = {a: -100 for a in history}
 
     async def spaced(addrs):
@@ -928,20 +938,14 @@ async def case_host_writes(dut, rate: str) -> None:
         kind = rng.choice(("one", "burst", "restart", "restarts"))
         if kind == "one":
             a = rng.choice([hz.A_TRIM0 + b for b in range(4)])
-            v = rng.choice([x for x in range(8) if x != history[a][-1]])
-            history[a].append(v)
+            v = new_value(a)
             await spaced([a])
             await run_op(bench.pclk_cycle(a, v))
         elif kind == "burst":
             addrs = rng.sample([hz.A_TRIM0 + b for b in range(4)] + [hz.A_CTRL], 3)
             ops = []
             for a in addrs:
-                if a == hz.A_CTRL:
-                    v = 0x08 if history[a][-1] != 0x08 else 0x0A   # COMP 1, override off
-                else:
-                    v = rng.choice([x for x in range(8) if x != history[a][-1]])
-                history[a].append(v)
-                ops.append((a, v))
+                ops.append((a, new_value(a)))
             await spaced(addrs)
             await run_op(burst(bench, ops))
         else:
@@ -961,12 +965,7 @@ async def case_host_writes(dut, rate: str) -> None:
     ops = []
     for _ in range(STREAM_ROUNDS):
         for a in [hz.A_TRIM0 + b for b in range(4)] + [hz.A_CTRL]:
-            if a == hz.A_CTRL:
-                v = 0x08 if history[a][-1] != 0x08 else 0x0A   # COMP 1, override off
-            else:
-                v = rng.choice([x for x in range(8) if x != history[a][-1]])
-            history[a].append(v)
-            ops.append((a, v))
+            ops.append((a, new_value(a)))
     await run_op(burst(bench, ops))
     for _ in range(30):
         await bench.tick()
