@@ -123,9 +123,10 @@ signoff/pending lists it (ci.budget) and notes/ci-run-time.md, section "Five cor
 bounds it. The table above, docs/datasheet.md and the plots docs/lock_tt.png, docs/tuning_tt.png,
 docs/step_tt.png, docs/lock_model_tt.png, docs/phase_noise_tt.png and docs/layout_ctrl.png are
 from this run, drawn in the CI clone itself (the commits 98204f3 to 9ff2818, one a generator); the
-commits after them change only notes and signoff/pending's reasons (the rows' keys unchanged:
-spe_mismatch.stretch_fallback, cp.compensation_under_mismatch and ci.budget with this run's
-figures). static_phase_error reads 0.398 / 2.275 / -1.780 / 5.216 / -9.516 ps at tt / ss_hot /
+commits after them change only notes, signoff/pending's reasons (the rows' keys unchanged:
+spe_mismatch.stretch_fallback, spe_mismatch.other_corners, cp.compensation_under_mismatch and
+ci.budget with this run's figures) and the logic bench's host_writes case (one function for a
+register's next value, the same values; `make logic` after it: 95 cases, 0 failures). static_phase_error reads 0.398 / 2.275 / -1.780 / 5.216 / -9.516 ps at tt / ss_hot /
 ff_cold / ss_cold / ff_hot and static_phase_error_mismatch -13.46..+18.74 / -16.84..+26.90 ps at tt
 / ss_hot on the retimed detector. No `signoff run --release` was made at this commit.
 
