@@ -1,6 +1,8 @@
 # odtap: the make targets. Every simulation runs through the sign-off command `signoff`
 # (installed on the machine; only its last line SIGNOFF PASS is a sign-off).
-#   make loop           the main job: the closed loop at the typical corner
+#   make loop           the main job: the closed loop at the typical corner, its lock and, on a
+#                       reference phase step after the judged cycles, the model's agreement
+#                       (the blocks measured in the same run)
 #   make check          the test command: pytest and `signoff run` on each configuration, side by side
 #   make BENCH-CORNER   one bench at one corner, e.g. make line-ss_hot, make pump-tt, make loop-ff_cold
 #   make plots          the datasheet's plots from fresh runs (lock transient, tuning curves)
@@ -10,7 +12,7 @@
 #                       allowed), then the logic bench (cocotb on the model, Icarus reset test)
 #   make logic-cases    remakes the logic bench's synthetic Blocks (tests/cases/make_logic_cases.py)
 #   make model          the model bench at the typical corner (block benches, then the sampled model);
-#                       make model-CORNER and make agreement-CORNER run one corner
+#                       make model-CORNER runs one corner (the agreement: make loop-CORNER)
 #   make model-plots    the model's plots (docs/step_tt.png, docs/lock_model_tt.png) from fresh runs at tt
 #   make model-cases    tests/cases/blocks_<corner>.json from fresh runs of the model bench at each corner
 #   make layout         the drawn delay line: Magic runs layout/odtap_vcdl.tcl in batch and writes
@@ -52,7 +54,7 @@ space := $(empty) $(empty)
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/odtap.toml
-BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model agreement power jitter
+BENCHES := loop line pump tapsamp bias pfd comb obuf vwin model power jitter
 CORNERS := tt ss_hot ff_cold ss_cold ff_hot
 
 .PHONY: loop check test signoff pending plots cases clean setup model model-plots model-cases layout layout-plot flow flow-plot jitter-plot
@@ -154,12 +156,12 @@ cases:
 	$(PYTHON) tests/cases/make_step_cases.py
 
 # The model bench prints no lock_time_us while rtl/odtap_ctrl.sv is missing (its row then fails);
-# the plots need the records that the model and agreement runs at tt write.
+# the plots need the records that the model and loop runs at tt write (the loop bench's step.json).
 model: model-tt
 
 model-plots: setup layout
 	signoff sim $(CONFIG) model --corner tt
-	signoff sim $(CONFIG) agreement --corner tt
+	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) scripts/model_plots.py
 
 # tests/cases/blocks_<corner>.json: the model bench at each corner, each in its own folder under
@@ -258,7 +260,7 @@ LOOP_FALLBACK_NCYC_tt := 200
 LOOP_FALLBACK_NCYC_ss_hot := 210
 LOOP_FALLBACK_NCYC_ff_cold := 130
 .PHONY: loop-fallback fallback-table
-$(foreach c,$(CORNERS),$(eval $(call recorded_loop,loop-fallback-$(c),$(c),--at comp=0$(if $(LOOP_FALLBACK_NCYC_$(c)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(c))),$(LOOP_FALLBACK_RUN)/$(c),fallback_run.json)))
+$(foreach c,$(CORNERS),$(eval $(call recorded_loop,loop-fallback-$(c),$(c),--at comp=0 --at step_ps=0$(if $(LOOP_FALLBACK_NCYC_$(c)), --at ncyc=$(LOOP_FALLBACK_NCYC_$(c))),$(LOOP_FALLBACK_RUN)/$(c),fallback_run.json)))
 
 # COMP changed while locked, at tt: the compensated loop from the loop bench's start, COMP to 0
 # (the fallback) a quarter period after cycle COMP_SWITCH_OFF's REF edge, back to 1 after cycle
@@ -270,7 +272,7 @@ COMP_SWITCH_OFF := 60
 COMP_SWITCH_ON := 130
 COMP_SWITCH_NCYC := 200
 .PHONY: loop-comp-switch comp-switch-table
-$(eval $(call recorded_loop,loop-comp-switch-run,tt,--at compsw1=$(COMP_SWITCH_OFF) --at compsw2=$(COMP_SWITCH_ON) --at ncyc=$(COMP_SWITCH_NCYC),$(COMP_SWITCH_RUN),comp_switch_run.json))
+$(eval $(call recorded_loop,loop-comp-switch-run,tt,--at step_ps=0 --at compsw1=$(COMP_SWITCH_OFF) --at compsw2=$(COMP_SWITCH_ON) --at ncyc=$(COMP_SWITCH_NCYC),$(COMP_SWITCH_RUN),comp_switch_run.json))
 loop-comp-switch: loop-comp-switch-run
 	$(PYTHON) scripts/comp_switch.py $(COMP_SWITCH_RUN)
 comp-switch-table: setup
@@ -416,7 +418,7 @@ loop-pfden: setup layout
 	@printf '%s\n' $(foreach c,$(CORNERS),$(foreach f,$(PFDEN_FRACS),$(c):$(f))) | xargs -P $(PFDEN_JOBS) -I{} bash -c \
 	  'IFS=: read c f <<< "$$1"; v=$$($(PYTHON) -c "import sys, tomllib; d = tomllib.load(open(\"signoff/odtap.limits.toml\", \"rb\")); print(*[k[\"vdd\"] for k in d[\"corner\"] if k[\"name\"] == sys.argv[1]])" $$c); \
 	   test -n "$$v" || { echo "loop-pfden: no corner $$c in signoff/odtap.limits.toml"; exit 1; }; t=$$(awk -v f=$$f "BEGIN { printf \"%.4f\", 11 + 5 * f }"); out=$(PFDEN_RUN)/$$c-$$f; \
-	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit=$$v --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}e-9 --out $$out > $$out.log 2>&1; \
+	   nice -n 5 signoff sim $(CONFIG) loop --corner $$c --at vinit=$$v --at step_ps=0 --at ncyc=$(PFDEN_NCYC) --at pfden_t=$${t}e-9 --out $$out > $$out.log 2>&1; \
 	   echo "loop-pfden: $$c, release at $$t ns: signoff sim exited $$? (log $$out.log)"' _ {}
 	@status=0; for c in $(CORNERS); do for f in $(PFDEN_FRACS); do t=$$(awk -v f=$$f 'BEGIN { printf "%.4f", 11 + 5 * f }'); \
 	  echo "== $$c, PFDEN's source rises at $$t ns ($$f T after REF's source edge)"; \

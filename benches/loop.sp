@@ -48,9 +48,11 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 *   CLKOUT drives 200 fF of wire into a sky130_fd_sc_hd__clkbuf_16 loaded by 50 fF.
 *   The core has its own supply source (Vcore): power is the core's alone, output wire included;
 *   the bench's buffers and the fabric buffer run from Vbench.
-*   Reference phase step (for the agreement bench, which sets step_ps and step_cycle; this bench
-*   leaves step_ps = 0): from REF's rising edge of reference cycle step_cycle on (cycle k's rising
-*   edge is at 1 ns + k * tref), every REF edge comes step_ps later. Two pulse sources in series
+*   Reference phase step (benches/loop_bench.py sets step_ps = 300 and step_cycle = the preset's
+*   cycle count, so the step comes after the 20 judged cycles, and runs the preset's post cycles
+*   more; the model's agreement is judged on its response, odtap/agreement.py; the deck's own
+*   defaults, step_ps = 0, leave it out): from REF's rising edge of reference cycle step_cycle on
+*   (cycle k's rising edge is at 1 ns + k * tref), every REF edge comes step_ps later. Two pulse sources in series
 *   with Vref (Vstr at the rising edges, Vstf at the falling ones) add the difference between the
 *   delayed and the undelayed pulse train, which is piecewise linear and exact for any step. At
 *   step_ps = 0 both are 0 V throughout and start after the run (step_cycle = 1000), so the bench
@@ -108,6 +110,8 @@ odtap loop bench: odtap_core closed, preset codes and VCTRL, a phase error at th
 .csparam ncyc = {ncyc}
 .csparam tstop = {tstop}
 .csparam vsupply = {vdd}
+.csparam step_cycle = {step_cycle}
+.csparam step_ps = {step_ps}
 
 Vcore vdd 0 {vdd}
 Vbench vddb 0 {vdd}
@@ -207,6 +211,8 @@ wrdata loop.txt v(p0) v(p8) v(vctrl) v(clkout) i_core v(wlo) v(whi)
 echo "tref = $&tref" > loop.param
 echo "cycles = $&ncyc" >> loop.param
 echo "vdd = $&vsupply" >> loop.param
+echo "step_cycle = $&step_cycle" >> loop.param
+echo "step_ps = $&step_ps" >> loop.param
 * the samplers' code at the run's end, Q3 the most significant bit (12 = 1100, a one-period line)
 let nq = length(v(q0))
 let vhalf = v(vdd)[nq-1]/2

@@ -23,6 +23,10 @@ wlo_high_cycles and whi_high_cycles (of the judged cycles, those in which the wi
 WLO or WHI reads high half a period after P0: 0 when the lock lies inside the window), and the
 breakdown figures of breakdown() below (the detector's input paths, the pump's switch pulses,
 the line's hops, CLKOUT's channels).
+A run with a reference phase step (loop.param's step_ps not 0, from reference cycle step_cycle on:
+the loop bench's) is judged on its waveforms up to step_cycle reference periods, before the step's
+first REF edge (at 1 ns + step_cycle T): the same cycles, and the same figures, as a run that
+ended there; the step's response is odtap/agreement.py's.
 Any missing file, short waveform, unparsed line or edge that can't be followed raises, so the
 bench fails rather than passes.
 """
@@ -38,6 +42,33 @@ from odtap import measure as m  # noqa: E402
 LAST = 20  # reference cycles judged at the end of the run
 
 
+def judged_end(param) -> float | None:
+    """The time up to which a run is judged: step_cycle * tref when loop.param records a reference
+    step (step_ps not 0, step_cycle under cycles), else None (the whole run). A record with one of
+    step_cycle and step_ps and not the other raises."""
+    text = Path(param).read_text()
+    has = [("step_cycle =" in text), ("step_ps =" in text)]
+    if not any(has):
+        return None
+    if not all(has):
+        raise m.MeasureError(f"{param}: step_cycle and step_ps go together")
+    par = m.read_keyvals(param, ("tref", "cycles", "step_cycle", "step_ps"))
+    if par["step_ps"] == 0:
+        return None
+    if not 22 <= par["step_cycle"] < par["cycles"]:
+        raise m.MeasureError(f"{param}: the step at cycle {par['step_cycle']:g} of {par['cycles']:g}")
+    return par["step_cycle"] * par["tref"]
+
+
+def cut_at(w: dict, t_end: float | None) -> dict:
+    """The wrdata columns up to t_end (every column cut at the same time points)."""
+    if t_end is None:
+        return w
+    t = m.column(w, "time")
+    keep = t <= t_end
+    return {k: np.asarray(v)[keep] for k, v in w.items()}
+
+
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     par = m.read_keyvals(run / "loop.param", ("tref", "cycles"))
@@ -45,9 +76,10 @@ def main() -> int:
     if "SIGNOFF_VDD" not in os.environ:
         raise m.MeasureError("SIGNOFF_VDD is not set: the corner's supply is unknown")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    w = m.read_wrdata(run / "loop.txt")
+    cut = judged_end(run / "loop.param")
+    w = cut_at(m.read_wrdata(run / "loop.txt"), cut)
     t = m.column(w, "time")
-    expected_end = par["cycles"] * tref
+    expected_end = par["cycles"] * tref if cut is None else cut
     if t[-1] < 0.99 * expected_end:
         raise m.MeasureError(f"the run stopped at {t[-1]:.4e} s, before its {expected_end:.4e} s")
     half = vdd / 2
@@ -117,7 +149,7 @@ def breakdown(run: Path, t, half: float, vdd: float, p0, p8, n_err: int, tref: f
       chan1_dev_ps     channel P1's delay minus the mean of the four
     A missing file or column, or an edge that can't be followed, raises.
     """
-    d = m.read_wrdata(run / "loopdiag.txt")
+    d = cut_at(m.read_wrdata(run / "loopdiag.txt"), t[-1])
     td = m.column(d, "time")
     if td.shape != t.shape or np.any(td != t):
         raise m.MeasureError("loopdiag.txt and loop.txt do not share their time points")

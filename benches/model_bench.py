@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""The model and agreement benches: block measurements at one corner, then the sampled model.
+"""The model bench: block measurements at one corner, then the sampled model.
 
     python3 benches/model_bench.py model       (signoff bench "model")
-    python3 benches/model_bench.py agreement   (signoff bench "agreement")
+
+(The model's agreement with the transistor loop on a reference phase step is judged in the loop
+bench's own run: benches/loop_bench.py and odtap/agreement.py, which measure the blocks there with
+the same functions of odtap/blocks.py, in their "agreement" plan.)
 
 signoff runs this once per corner from the project's root with SIGNOFF_CORNER, SIGNOFF_VDD,
 SIGNOFF_TEMP, SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, options, the kit's standard
@@ -36,10 +39,9 @@ only calls it; each deck's wall and CPU seconds go to the log and to model.json)
          point of this pump needs gmin stepping); below 0.3 V the tables hold the 0.3 V value.
          The trim codes are those of the logic's reset table (odtap.model.band_trims(), each
          once): the rows and the logic read no other. Deck pump_c1 sweeps them with COMP = 1;
-         deck pump_c0 (COMP = 0, the same codes) runs in mode model only, whose spe_fallback_ps
-         is its only reader; the agreement measures no COMP = 0 table
-         (odtap.blocks.pump_plan). MODEL_BENCH_ALL_CODES=1 measures all eight codes at both
-         COMPs in either mode (a design run; make model-cases, whose records the logic bench
+         deck pump_c0 (COMP = 0, the same codes) is spe_fallback_ps's (the loop bench's step,
+         odtap.blocks.pump_plan's "agreement" plan, measures no COMP = 0 table).
+         MODEL_BENCH_ALL_CODES=1 measures all eight codes at both COMPs (a design run; make model-cases, whose records the logic bench
          drives at any trim and COMP). odtap.model.Blocks holds the measured pairs only and
          raises on any other. The static decks take the pump's reference (IREF) from the
          drawn line's bias chain alone (odtap.blocks.vcdl_dc_cut: $SIGNOFF_NETLIST's
@@ -115,8 +117,7 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
   spe_comp_ps, spe_fallback_ps   the model's static phase error at the operating band's
                           200 MHz lock point (operating_band: the band that the logic locks there,
                           run against the model; the loop bench's preset), COMP = 1
-                          and 0, the band's trim (spe_fallback_ps in mode model only: the
-                          agreement measures no COMP = 0 tables): the mean phase
+                          and 0, the band's trim: the mean phase
                           error of the model run closed for 600 cycles from that point (last 20);
                           spe_comp_formula_ps, spe_fallback_formula_ps the closed-form value
   lock_time_us            the worst of lock_time_150_us, lock_time_175_us and lock_time_200_us:
@@ -163,102 +164,11 @@ Model figures (both modes; odtap/model.py; trims per band from odtap.model.band_
   clamped_cycles          cycles of the model runs above that left the measured VCTRL range
   t_rst_ps, c_loop_pf, c_loop_min_pf, c_loop_max_pf, v_reset_v   the blocks, for the reader
                           (c_loop_min_pf, c_loop_max_pf: c_vctrl's range over the window)
-
-Agreement (mode agreement, after the above): benches/loop.sp, the corner's whole transistor loop
-(odtap_core), with its parameters set by this script: the band and trim that the logic locks at
-loop.sp's reference period (rtl/odtap_ctrl.sv run in cocotb against the model with this run's
-blocks, as for lock_time_us; the loop's operating point at this corner, printed as band and trim),
-VCTRL preset (vinit) to the model's lock point for that band and trim, a delay step of step_ps = 300 ps on REF's edges from
-reference cycle step_cycle on (n_pre cycles, enough by the model's decay a = 1 - g for the drift
-of a 40 ps start error, 40 ps g a^n, to fall under the settling check's 0.02 ps a cycle below,
-and at least N_PRE_MIN = 88 for the transistor loop's slower state, which the model lacks: 88 at
-every corner with the blocks of the runs at 9f82ccf, at most 100), and n_post cycles after it
-(3.5 model time constants, 24..80).
-The transistor loop must be settled before the step: its phase error over the 10 cycles before
-it varies by under 2 ps peak to peak and its least-squares slope there is under 0.02 ps a cycle
-either way (PRE_SLOPE_MAX; the response's baseline is those cycles' mean, and a drift of 0.1 ps a
-cycle left in it moves tau_tr by about 7 %, this bound by about 1.4 %), or the bench fails (its
-errors then go to step.json); printed as pre_pp_ps and pre_slope_ps_per_cycle.
-The step kernels (odtap/blocks.py, section "step kernels"; odtap.model's "The first cycles after a
-reference step"): before the loop run, five short block decks at the step's operating point (the
-logic's band and trim, VCTRL at the model's lock point), in this run: pump_base, pump_err
-(benches/pump.sp's PFD-driven copy, VCTRL free on odtap_cloop, the step's trim, COMP = 1; one
-phase error of step_ps, or none), run first, then kern_base, kern_vstep, kern_refstep
-(benches/line.sp's netlist, REF running; VCTRL stepped by -4 mV in the window of the pump's net
-current, measured on pump_err (odtap.blocks.pump_window): from DN's rise to UP's rise at the
-detector's outputs in the error's cycle, from its REF edge, which stands for P0's edge, printed
-as kern_win_lo_ps and kern_win_hi_ps; or REF stepped by step_ps as loop.sp does; or neither, the
-reference). Their figures, printed:
-kern_H<k>, kern_H0_<k> (the share of the final change that edge k takes, REF -> P8 and cell 0),
-kern_final_ps and kern_final_table_ps (the final change against the line tables'),
-pattern_<k>_ps (k = 0..3; 0..2 are the model's), pattern_line_<j>_ps and pattern_cell0_<j>_ps
-(each edge's own moves), pump_split_share, pump_split_tau_ns, pump_split_end_mv,
-pump_split_final_mv. The record with them is $SIGNOFF_DIR/blocks_step.json (blocks.json stays what
-the logic ran against). Cost at tt (the decks of 9f82ccf on the tt model bench run's header and
-netlist, 2 at once, all five in one batch then): 42 / 46 / 36 s of CPU for the three line decks
-(55 ns each) and 74 s for each pump deck (31 ns), 272 s in all. Run as two batches, the pump's
-then the line's (`signoff sim signoff/odtap.toml agreement --corner tt` at 5f381f7): 70 s of CPU
-for each pump deck, 52 / 50 / 50 s for the line decks, 292 s in all, in about 76 s and then 106 s
-of wall time.
-The loop run's maximum time step is 12.5 ps (loop.sp's is 6.25 ps; the line's delay at 12.5 ps
-lies within 0.16 % of its delay at 6.25 ps, see the line decks above), which halves its time.
-The model runs the same step from its own lock point (the transistor loop settles at another
-VCTRL, by the offset of the line bench's table against the running loop: vctrl_step_v and
-vctrl_model_v); each response is the phase error minus its own run without the step
-(transistor: the mean of the 10 cycles before the step; model: the same model run without the
-step).
-  step_error_pct   odtap.model.step_error_pct: the larger of |tau_model / tau_tr - 1| and the
-                   largest gap between the two responses from the first cycle after the step on
-                   (the step's own cycle, where both detectors see the step, left out) as a
-                   share of the transistor response's peak over those cycles, in %. The model is
-                   odtap.model's with the step kernels measured in this run (every part: the
-                   line kernel with cell 0, the pattern term, the pump's split)
-  step_error<v>_pct, tau_model<v>_ns, tau_err<v>_pct, gap<v>_pct, first_gap<v>_pct,
-  model<v>_first_ps, model<v>_peak_ps   the same figures of each model variant (MODEL_VARIANTS;
-                   <v> empty: the row's model): _pattern without the pump's split, _line the line
-                   kernel alone, _lag the earlier model with the bias lag (Blocks.bias_tau, the
-                   line decks' VBP and VBN behind the ramp: odtap.blocks.line_bias_lag, printed
-                   as bias_tau_ps with each band's b<b>_bias_lag_p_ps, b<b>_bias_lag_n_ps) and
-                   no kernels, _nolag the first-order loop (Loop(bias_tau=0)); first_gap: the
-                   gap in the first cycle after the step alone
-  kernel_h<k>, kernel_h0_<k>, kernel_p<k>_ps, kernel_pump_share, kernel_pump_tau_ns   the
-                   kernels the model took
-  spe_comp_kernels_ps   for the reader: spe_comp_ps's closed run with the step kernels, at the
-                   step's band and trim (the kernels leave the static error as it is)
-  tr_first_ps, model_first_ps   the responses in the first cycle after the step
-  bias_tau_ns, lag_abar, lag_beta   the lag and its linearised weights at the step's operating
-                   point (odtap.model.lag_weights)
-  bw_loop_lag_mhz, bw_loop_nolag_mhz, bw_formula_mhz   for the reader: the linearised loop's
-                   -3 dB point at the step's operating point with and without the lag
-                   (odtap.model.closed_loop_bw) and the bandwidth rows' formula there
-                   (odtap.model.bandwidth, which neither the lag nor the kernels move)
-  step_error_old_pct, step_error_nolag_old_pct   for the reader: the figure's earlier
-                   definition on the same responses (odtap.model.step_error_step_share_pct: the
-                   gap over every cycle from the step's own on, as a share of the step), which
-                   wrong models passed
-  tau_tr_ns, tau_model_ns   time constants of the decay after the step (odtap.model.tau_1e:
-                   from each response's peak after the step cycle to where it has fallen to 1/e
-                   of the peak; the transistor loop's delay answers a cycle or two late, so its
-                   response peaks at the third or fourth cycle, the model's at the first)
-  tau_fit_tr_ns, tau_fit_model_ns, decay_tr, decay_model   for the reader: a fit of
-                   ln|response| (odtap.model.decay_per_cycle) from the transistor response's peak
-                   on while it keeps its sign above the noise floor, the same cycles for both;
-                   the transistor's tail falls faster than an exponential, so this figure moves
-                   with the floor (50.8 % and 67.2 % at tt on two runs whose responses differ by
-                   under 0.2 ps, with floors of 1 ps and 0.3 ps), which is why it is not the
-                   row's
-  gap_pct          for the reader: the gap part of step_error_pct (odtap.model.response_gap_pct)
-  gap_step_pct, tau_err_pct, vctrl_step_v, vctrl_model_v, fit_from_cycle   for the reader
-                   (gap_step_pct: the largest gap over every cycle as a share of the step)
-The step responses (r_tr, and r_model<v> for each model variant) and the kernels go to
-$SIGNOFF_DIR/step.json (for scripts/model_plots.py).
 """
 from __future__ import annotations
 
-import dataclasses
 import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -269,48 +179,16 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from odtap import measure as ms  # noqa: E402
 from odtap import model as md  # noqa: E402
-from odtap import blocks as bl  # noqa: E402
-from odtap import loopdeck as ld  # noqa: E402
 from odtap import search as srch  # noqa: E402
-from odtap.blocks import (BenchError, env, git_commit, measure_blocks,  # noqa: E402
-                          run_decks)
+from odtap.blocks import BenchError, env, git_commit, measure_blocks  # noqa: E402
 
 T_DEFAULT = 5e-9                  # s, the 200 MHz reference of spe_* and lock_time_us
 PERIODS = np.linspace(5.0e-9, 4 / 600e6, 36)
 BW_LO, BW_HI = 1.5e6, 5e6         # the specification's bandwidth window (for b<b>_trim_fit only)
-STEP = 300e-12                    # s, the agreement's reference delay step
-PRE_ERR = 40e-12                  # s: the start error assumed (the model's lock point against the
-#                                   transistor loop's): at ss_hot the run at 9f82ccf still drifted
-#                                   by 0.045 ps a cycle at cycle 49 (50 cycles before the step), the
-#                                   settling of a start error of about 36 ps at the model's decay
-POST_TAUS = 3.5                   # time constants followed after the step
-N_PRE_MIN = 88                    # cycles before the step at least: the transistor loop has a slower
-                                  # state than the model's (at ff_cold its error still rose 2.3 ps over
-                                  # cycles 19 to 28 of a 29-cycle start; with odtap_vcdl's bias
-                                  # decoupling, in band 11, it fell 2.4 ps over cycles 29 to 38 of a
-                                  # 39-cycle start, and settled within 0.1 ps from cycle 34 on). At tt
-                                  # (the run at 9f82ccf, 50 cycles) it still rose by 0.062 to 0.047 ps
-                                  # a cycle over cycles 40 to 49, falling by 0.966 a cycle (a time
-                                  # constant of 29 cycles, against the loop's 9.6): under the settling
-                                  # check's 0.02 ps a cycle from about cycle 75 on, 0.014 at cycle 84
-N_PRE_MAX = 100
 LOCK_MHZ = (150, 175, 200)        # reference frequencies of the lock time (the specification's range)
 SETTLE_TOL = 2e-12                # s, settle_<MHz>_us: the phase error stays within this
 SETTLE_AFTER = 2000               # reference cycles the model runs on after the logic's lock
 SETTLE_HOLD = 200                 # ... of which the last must all lie within SETTLE_TOL
-LOOP_MAXSTEP = 12.5e-12           # s, the agreement's loop run (loop.sp: 6.25 ps; see odtap.blocks.LINE_MAXSTEP)
-PRE_PP_MAX = 2e-12                # s: the transistor loop's error over the 10 cycles before the step
-PRE_SLOPE_MAX = 0.02e-12          # s a cycle: ... and its least-squares slope there (a drift of
-#                                   0.1 ps a cycle left in the response moves tau_tr by about 7 %,
-#                                   this bound by about 1.4 %)
-LOOP_COST = 1500                  # s of CPU, the loop run at tt (run_decks' order only)
-MODEL_VARIANTS = (                # the model's step responses scored (name, Loop keywords)
-    ("", {}),                                          # the step kernels, every part: the row's
-    ("_pattern", dict(parts=("line", "pattern"))),     # for the reader: without the pump's split
-    ("_line", dict(parts=("line",))),                  # ... the line kernel (and cell 0) alone
-    ("_lag", dict(parts=())),                          # ... the bias lag (Blocks.bias_tau) instead
-    ("_nolag", dict(parts=(), bias_tau=0.0)),          # ... the first-order loop
-)
 
 
 def rtl_provenance() -> str:
@@ -481,9 +359,7 @@ def search_cross_check(blocks: md.Blocks, T: float, rec: dict) -> int:
 
 
 def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict, dict]:
-    """The model's figures. In mode "agreement" the blocks hold no COMP = 0 tables (unless
-    MODEL_BENCH_ALL_CODES=1), so spe_fallback_ps and spe_fallback_formula_ps, the model mode's
-    rows, are not given there; in mode "model" a missing table is an error."""
+    """The model's figures (mode "model", the bench's one mode); a missing table is an error."""
     out, trace = {}, {}
     trims = md.band_trims()
     bw = bandwidths(blocks, trims)
@@ -536,10 +412,6 @@ def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict
     tb = trims[ob]
     out["operating_band"] = ob
     for comp, nm in ((1, "comp"), (0, "fallback")):
-        if comp == 0 and mode == "agreement" and tb not in blocks.codes(0):
-            print("model_bench: spe_fallback_ps: the agreement measures no COMP = 0 tables (the "
-                  "model bench's row reads them)", file=sys.stderr)
-            continue
         spe, formula, cl = closed_spe(blocks, ob, T_DEFAULT, comp, tb)
         out[f"spe_{nm}_ps"] = spe * 1e12
         out[f"spe_{nm}_formula_ps"] = formula * 1e12
@@ -617,206 +489,10 @@ def lock_times(e: dict) -> dict:
     return out
 
 
-# ------------------------------------------------------------------------------- agreement
-T_REF0 = 1e-9     # s, loop.sp's first REF rise (reference cycle k rises at T_REF0 + k T)
-
-
-def cycle_errors(p0: np.ndarray, p8: np.ndarray, T: float) -> tuple[dict[int, float], np.ndarray]:
-    """The loop's phase error t(P8) - t(P0) by reference cycle: {k: error} for the P0 edge of
-    cycle k (the first P0 rise after REF's k-th rise; P0 lags REF by under half a period, a
-    reference step included), each P8 edge paired with the P0 edge nearest it; and each P0
-    edge's cycle number."""
-    when, errs = ms.phase_errors(p0, p8, T)
-    ref_k = np.round((np.asarray(p0) - T_REF0) / T - 0.45).astype(int)
-    if np.any(np.diff(ref_k) != 1):
-        raise BenchError("P0's edges do not come one a reference cycle")
-    k_of = {}
-    for tf, er in zip(when, errs):
-        j = int(np.argmin(np.abs(p0 - tf)))
-        k_of[int(ref_k[j])] = float(er)
-    return k_of, ref_k
-
-
-def loop_deck(e: dict, values: dict) -> tuple[str, dict]:
-    """benches/loop.sp with its .param lines set, its odtap_core include replaced by the header,
-    the netlist and odtap_core's own subcircuit, at the agreement's maximum step
-    (odtap.loopdeck.loop_deck, which the loop bench shares); and loop.sp's own settings."""
-    try:
-        return ld.loop_deck(e, values, maxstep=LOOP_MAXSTEP)
-    except ld.LoopDeckError as exc:
-        raise BenchError(str(exc)) from None
-
-
-def logic_band(e: dict, T: float) -> tuple[int, int]:
-    """The band and trim that the logic locks at period T (logic_lock): the loop's operating point
-    at this corner, where the step is taken (loop.sp's preset band 01 is not the logic's choice at
-    every corner)."""
-    rec = logic_lock(e, T, "agreement")
-    if rec.get("band") is None or rec.get("trim") is None:
-        raise BenchError("agreement: the logic's lock record names no band or trim")
-    return int(rec["band"]), int(rec["trim"])
-
-
-def agreement(e: dict, blocks: md.Blocks) -> tuple[dict, dict]:
-    text = (ROOT / "benches" / "loop.sp").read_text()
-    base = {}
-    for name in ("tref",):
-        m = re.search(rf"^\.param {name} = (\S+)$", text, re.M)
-        if not m:
-            raise BenchError(f"benches/loop.sp: no '.param {name} = ...' line")
-        base[name] = m.group(1)
-    T = float(base["tref"].rstrip("n")) * 1e-9 if base["tref"].endswith("n") else float(base["tref"])
-    band, trim = logic_band(e, T)
-    lp = md.lock_point(blocks, band, T, 1, trim)
-    if lp is None:
-        raise BenchError(f"the logic's band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
-    g = md.loop_gain(blocks, band, lp[0], 1, trim)
-    a = 1 - g
-    # counts from the model's decay a = 1 - g a cycle: the start error (PRE_ERR) drifts by
-    # PRE_ERR g a^n in cycle n, which must fall under PRE_SLOPE_MAX before the step (the settling
-    # check), and the response is followed for POST_TAUS time constants
-    n_pre = pre_cycles(g)
-    n_post = int(np.clip(math.ceil(POST_TAUS / -math.log(a)), 24, 80))
-    ncyc = n_pre + n_post
-    text_deck, _ = loop_deck(e, dict(ncyc=ncyc, band=band, trimcode=trim, vinit=lp[0],
-                                     step_ps=STEP * 1e12, step_cycle=n_pre))
-    # the step kernels: five short block decks at this operating point, before the loop run
-    # (so that a kernel that can't be measured fails the bench before the long run)
-    kfold = bl.step_kernel_folders(e, blocks, band, trim, lp[0], STEP)
-    kern, kinfo = bl.step_kernels(e, kfold, blocks, band, trim, lp[0], STEP)
-    try:
-        blocks = dataclasses.replace(blocks, step_kernels=kern)
-    except md.ModelError as exc:
-        raise BenchError(f"step kernels: {exc}") from None
-    blocks.to_json(e["dir"] / "blocks_step.json")
-    for k, v in kinfo.items():
-        print(f"{k} = {v:.6g}")
-    folders = run_decks(e, {"loop_step": text_deck}, {"loop_step": ["loop.txt", "loop.param"]},
-                        cost={"loop_step": LOOP_COST})
-    f = folders["loop_step"]
-    w = ms.read_wrdata(f / "loop.txt")
-    t = ms.column(w, "time")
-    if t[-1] < 0.99 * ncyc * T:
-        raise BenchError(f"the loop run stopped at {t[-1]:.4e} s")
-    vdd = e["vdd"]
-    p0 = ms.crossings(t, ms.column(w, "v(p0)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
-    p8 = ms.crossings(t, ms.column(w, "v(p8)"), vdd / 2, "rise", hysteresis=0.1 * vdd)
-    k_of, ref_k = cycle_errors(p0, p8, T)
-    ks = np.arange(n_pre - 10, ncyc - 1)
-    if any(k not in k_of for k in ks):
-        raise BenchError("the loop run lacks a paired P8 edge in the cycles around the step")
-    e_tr = np.array([k_of[k] for k in ks])
-    pre = e_tr[:10]
-    slope = pre_slope(pre)
-    if np.ptp(pre) > PRE_PP_MAX or abs(slope) > PRE_SLOPE_MAX:
-        (e["dir"] / "step.json").write_text(json.dumps(dict(e_tr=e_tr.tolist(), n_pre=n_pre, failed=True)) + "\n")
-        raise BenchError(f"the transistor loop is not settled before the step: over the 10 cycles "
-                         f"before it {np.ptp(pre) * 1e12:.3f} ps peak to peak (at most "
-                         f"{PRE_PP_MAX * 1e12:g}) and a slope of {slope * 1e12:+.4f} ps a cycle (at most "
-                         f"{PRE_SLOPE_MAX * 1e12:g} either way)")
-    r_tr = e_tr[10:] - pre.mean()
-    # the transistor loop's VCTRL half a period after P0 of cycle n_pre-1 (for the reader: the
-    # model's own lock point, where the model starts, lies apart from it by the line table's
-    # offset against the running loop)
-    j_prev = int(np.flatnonzero(ref_k == n_pre - 1)[0])
-    v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
-    out, data = step_figures(blocks, band, trim, T, r_tr, pre, lp[0])
-    # for the reader: the static error of the model with the step kernels (the same closed run as
-    # spe_comp_ps): at a steady VCTRL the kernels reduce to the first-order model
-    spe_k, _, _ = closed_spe(blocks, band, T, 1, trim)
-    out.update(vctrl_step_v=v_tr, step_cycle=n_pre, loop_cycles=ncyc, pre_pp_ps=float(np.ptp(pre)) * 1e12,
-               pre_slope_ps_per_cycle=slope * 1e12, spe_comp_kernels_ps=spe_k * 1e12)
-    data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=n_pre,
-                vctrl_tr=v_tr, figures=out)
-    return out, data
-
-
-def pre_cycles(g: float) -> int:
-    """Cycles before the step: the first n at which the drift of a start error PRE_ERR at the
-    model's decay a = 1 - g, PRE_ERR g a^n a cycle, lies under PRE_SLOPE_MAX, and at least
-    N_PRE_MIN (the transistor loop's slower state), at most N_PRE_MAX."""
-    if not 0 < g < 1:
-        raise BenchError(f"loop gain g = {g:.4g} a cycle: not a first-order loop's")
-    n = math.ceil(math.log(PRE_SLOPE_MAX / (PRE_ERR * g)) / math.log(1 - g))
-    return int(np.clip(n, N_PRE_MIN, N_PRE_MAX))
-
-
-def pre_slope(pre: np.ndarray) -> float:
-    """The least-squares slope (s a cycle) of the transistor loop's errors before the step."""
-    pre = np.asarray(pre, dtype=float)
-    if pre.size < 3 or not np.all(np.isfinite(pre)):
-        raise BenchError("the errors before the step are fewer than 3 or not finite")
-    return float(np.polyfit(np.arange(pre.size), pre, 1)[0])
-
-
-def step_figures(blocks: md.Blocks, band: int, trim: int, T: float, r_tr: np.ndarray,
-                 pre: np.ndarray, v0: float) -> tuple[dict, dict]:
-    """The agreement's figures: the model's step responses (MODEL_VARIANTS: with the step
-    kernels, the row's, and for the reader without some of their parts, with the earlier bias
-    lag and as the first-order loop) against the transistor response r_tr (index 0 the step's
-    cycle; pre: the transistor loop's errors over the 10 cycles before the step)."""
-    if blocks.step_kernels is None:
-        raise BenchError("the blocks record has no step kernels (step_kernels): the model can't be run")
-    if blocks.bias_tau is None:
-        raise BenchError("the blocks record has no bias lag (bias_tau): the reader's lag model can't be run")
-    resp = {name: md.step_response(blocks, band, trim, T, STEP, r_tr.size, vctrl=v0, **kw)
-            for name, kw in MODEL_VARIANTS}
-    r_md = resp[""]
-    floor = max(3 * float(np.ptp(pre)), 0.3e-12)
-    # the decay is fitted from the transistor response's peak after the step cycle on, while it
-    # keeps its sign above the floor; the model over the same cycles
-    i0, i1 = md.decay_window(r_tr[1:], floor)
-    post_tr, post_md = r_tr[1 + i0:1 + i1], r_md[1 + i0:1 + i1]
-    n_fit = i1 - i0
-    a_tr = md.decay_per_cycle(post_tr, floor)
-    a_md = md.decay_per_cycle(post_md, 0.0)
-    # the time constants: from each response's peak after the step cycle to 1/e of it
-    tau_tr = md.tau_1e(r_tr[1:], T)
-    g = md.loop_gain(blocks, band, v0, 1, trim)
-    abar, beta = md.lag_weights(blocks, band, v0, T, blocks.bias_tau)
-    out = {}
-    for name, _ in MODEL_VARIANTS:
-        r = resp[name]
-        tau = md.tau_1e(r[1:], T)
-        out[f"step_error{name}_pct"] = md.step_error_pct(tau_tr, tau, r_tr, r)
-        out[f"tau_model{name}_ns"] = tau * 1e9
-        out[f"tau_err{name}_pct"] = 100 * abs(tau / tau_tr - 1)
-        out[f"gap{name}_pct"] = md.response_gap_pct(r_tr, r)
-        out[f"first_gap{name}_pct"] = 100 * abs(r[1] - r_tr[1]) / float(np.max(np.abs(r_tr[1:])))
-        out[f"model{name}_first_ps"] = r[1] * 1e12
-        out[f"model{name}_peak_ps"] = float(r[1:].max()) * 1e12
-    k = blocks.step_kernels
-    out.update(step_error_old_pct=md.step_error_step_share_pct(tau_tr, out["tau_model_ns"] * 1e-9, r_tr, r_md, STEP),
-               step_error_nolag_old_pct=md.step_error_step_share_pct(
-                   tau_tr, out["tau_model_nolag_ns"] * 1e-9, r_tr, resp["_nolag"], STEP),
-               tau_tr_ns=tau_tr * 1e9,
-               tau_fit_tr_ns=md.tau_from_decay(a_tr, T) * 1e9,
-               tau_fit_model_ns=md.tau_from_decay(a_md, T) * 1e9, decay_tr=a_tr,
-               decay_model=a_md,
-               gap_step_pct=100 * float(np.max(np.abs(r_md - r_tr))) / STEP,
-               vctrl_model_v=v0, fit_cycles=n_fit, fit_from_cycle=1 + i0, step_ps_used=STEP * 1e12,
-               tr_first_ps=r_tr[1] * 1e12, tr_peak_ps=float(r_tr[1:].max()) * 1e12,
-               bias_tau_ns=blocks.bias_tau * 1e9, lag_abar=abar, lag_beta=beta,
-               bw_loop_lag_mhz=md.closed_loop_bw(g, T, abar, beta) / 1e6,
-               bw_loop_nolag_mhz=md.closed_loop_bw(g, T) / 1e6,
-               bw_formula_mhz=md.bandwidth(g, T) / 1e6, band=band, trim=trim,
-               kernel_pump_share=k["pump_share"], kernel_pump_tau_ns=k["pump_tau"] * 1e9)
-    for j, x in enumerate(k["line"]):
-        out[f"kernel_h{j}"] = x
-    for j, x in enumerate(k["cell0"]):
-        out[f"kernel_h0_{j}"] = x
-    for j, x in enumerate(k["pattern"]):
-        out[f"kernel_p{j}_ps"] = x * 1e12
-    data = dict(t_ref=T, band=band, trim=trim, step=STEP, vctrl0=v0, bias_tau=blocks.bias_tau,
-                step_kernels=k, r_tr=r_tr.tolist(), e_pre=pre.tolist(),
-                **{f"r_model{name}": resp[name].tolist() for name, _ in MODEL_VARIANTS})
-    return out, data
-
-
 # ------------------------------------------------------------------------------- main
 def main() -> int:
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "agreement"):
-        print("usage: model_bench.py model|agreement", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] != "model":
+        print("usage: model_bench.py model", file=sys.stderr)
         return 2
     mode = sys.argv[1]
     git_commit()
@@ -834,25 +510,19 @@ def main() -> int:
     cpu = sum(c for _, c in trace["deck_seconds"].values())
     print(f"model_bench: block decks: {cpu:.0f} s of CPU in all", file=sys.stderr)
     (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
-    if mode == "model":
-        if not (ROOT / "rtl" / "odtap_ctrl.sv").is_file():
-            # the lock time's check can't run: its figures are not printed, so its rows fail,
-            # and the figures above are still judged
-            print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
-                  "run against the model: lock_time_us and lock_time_<MHz>_us are not given", file=sys.stderr)
-        else:
-            trace["rtl"] = rtl_provenance()
-            print(f"model_bench: lock_time: the logic is {trace['rtl']}", file=sys.stderr)
-            lt = lock_times(e)
-            for k, v in lt.items():
-                print(f"{k} = {v:.6g}")
-            figs.update(lt)
-            (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
+    if not (ROOT / "rtl" / "odtap_ctrl.sv").is_file():
+        # the lock time's check can't run: its figures are not printed, so its rows fail,
+        # and the figures above are still judged
+        print("model_bench: lock_time: rtl/odtap_ctrl.sv does not exist, so the logic can't be "
+              "run against the model: lock_time_us and lock_time_<MHz>_us are not given", file=sys.stderr)
     else:
-        out, data = agreement(e, blocks)
-        (e["dir"] / "step.json").write_text(json.dumps(data) + "\n")
-        for k, v in out.items():
-            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        trace["rtl"] = rtl_provenance()
+        print(f"model_bench: lock_time: the logic is {trace['rtl']}", file=sys.stderr)
+        lt = lock_times(e)
+        for k, v in lt.items():
+            print(f"{k} = {v:.6g}")
+        figs.update(lt)
+        (e["dir"] / "model.json").write_text(json.dumps(dict(figures=figs, **trace)) + "\n")
     return 0
 
 

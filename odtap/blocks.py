@@ -1,8 +1,8 @@
 """The blocks' measurement for the sampled model (odtap/model.py's Blocks) at one corner.
 
-benches/model_bench.py (the `model` and `agreement` benches) measures the blocks with
-measure_blocks(e, mode): it builds the decks below from the project's own bench decks, runs them
-through the sign-off header and netlist (run_decks: one folder each under $SIGNOFF_DIR, the
+benches/model_bench.py (the `model` bench) and the loop bench's reference step (odtap/agreement.py,
+the plan "agreement") measure the blocks with measure_blocks(e, mode): it builds the decks below
+from the project's own bench decks, runs them through the sign-off header and netlist (run_decks: one folder each under $SIGNOFF_DIR, the
 longest first, at most e["jobs"] ngspice processes at once and a further one only while the
 machine has fewer ngspice processes than cores, one thread each, each deck's wall and CPU seconds
 logged; any failed run raises BenchError) and turns their output into a Blocks record: line_tables (the line decks'
@@ -19,7 +19,7 @@ What is measured, and how, is in benches/model_bench.py's docstring ("Block meas
 besides: the line's bias lag (line_bias_lag, Blocks.bias_tau), the delay of VBP and VBN behind
 the line decks' slow VCTRL ramp by the line bench's method (bias_lag), the mean of the two nodes
 and of the four bands, which odtap/model.py takes as its bias node's time constant; cell 0's
-table (the input stage, REF -> P0, per band: Blocks.delay0); and, in the agreement bench only,
+table (the input stage, REF -> P0, per band: Blocks.delay0); and, in the loop bench's step only,
 the step kernels (section "step kernels" below: the line's per-edge kernel with cell 0, the
 reference step's pattern term and the pump's charge split, five short decks at the step's
 operating point, Blocks.step_kernels).
@@ -1223,7 +1223,7 @@ def measure_blocks(e: dict, mode: str) -> tuple[md.Blocks, dict]:
 # ------------------------------------------------------------------------------- step kernels
 # Three short block measurements of what the loop does in the first cycles after a reference
 # step, taken at the step's own operating point (the band and trim that the logic locks at the
-# agreement's period, VCTRL at the model's lock point there), in the agreement bench's run:
+# agreement's period, VCTRL at the model's lock point there), in the loop bench's run:
 #   kern_base, kern_vstep, kern_refstep   benches/line.sp's netlist (the line loaded as in the
 #            loop, REF through a kit buffer), REF running at 200 MHz, VCTRL held at the lock
 #            point; kern_vstep steps VCTRL by KERN_DV in the window that the pump's pulse takes

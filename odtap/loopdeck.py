@@ -1,8 +1,8 @@
 """benches/loop.sp as a deck to run through the sign-off header and netlist, with its .param lines set.
 
-The loop bench (benches/loop_bench.py: the corner's presets from odtap/presets.py and the run's
---at settings), the agreement bench (benches/model_bench.py loop_deck: its step's band, trim,
-start and cycles), the jitter bench (band and trim) and the power bench (band and trim) all take
+The loop bench (benches/loop_bench.py: the corner's presets from odtap/presets.py, its reference
+step and the run's --at settings), the jitter bench (band and trim) and the power bench (band and
+trim) all take
 benches/loop.sp's text and set some of its .param lines; this module does it once for all.
 
   defaults(text)         loop.sp's settings: every `.param NAME = VALUE` line whose value is a

@@ -76,7 +76,7 @@ before the lag was measured (bias_tau None), or Loop(..., bias_tau=0), gives the
 model above.
 
 The first cycles after a reference step (Blocks.step_kernels and Blocks.delay0; Loop(parts=...)).
-Three block measurements at the step's operating point (the agreement bench's, odtap.blocks
+Three block measurements at the step's operating point (the loop bench's step, odtap.blocks
 "step kernels": the band and trim that the logic locks there, VCTRL at the model's lock point)
 give the model three states, each of which reduces to the first-order loop above at a steady
 VCTRL (so the lock point, the static error, g and the bandwidth rows stay):

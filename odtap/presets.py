@@ -9,9 +9,15 @@ from_env() reads them and preset() returns the preset for them:
                bench's band and trim)
   vinit        V, the loop bench's VCTRL start (.ic), a few tens of mV below its lock point, so the
                loop starts with a large phase error that it must settle (benches/loop.sp's header)
-  ncyc         the loop bench's reference cycles: the edge from which the phase error settled in a
-               longer run from the same start (settled), plus 4 as margin, plus the 20 judged
-               cycles and the one after the last tracked edge: ncyc = settled + 4 + 20 + 1
+  ncyc         the loop bench's reference cycles before its reference step: the edge from which
+               the phase error settled in a longer run from the same start (settled), plus 4 as
+               margin, plus the 20 judged cycles and the one after the last tracked edge: ncyc =
+               settled + 4 + 20 + 1; the step comes at reference cycle ncyc
+  post         the loop bench's cycles from the step's on (the run is ncyc + post cycles, and the
+               response is followed over post - 1 cycles after the step's own): 3.5 time
+               constants of the model's response there and a tenth more, from the model's loop
+               gain at the corner's 200 MHz lock point on the blocks named above the presets
+               (odtap.agreement checks at least 3 on the run's own blocks)
   vlock        V, the loop's lock point at 200 MHz (vctrl_lock_v of the longer run): the jitter
                bench's search start, and the power bench's VCTRL start
   slope        s/V, dD/dVCTRL of the line at the lock point: the jitter bench's first secant slope
@@ -53,6 +59,7 @@ class Preset:
     ncyc: int
     vlock: float
     slope: float
+    post: int
     chosen: str
     provisional: bool = False
     settled: int | None = None
@@ -72,39 +79,43 @@ class Preset:
 # trimcode=K --at vinit=V --at ncyc=N` at 9e86501, ss_hot's at 3e78275 with the same circuits,
 # N = 100 to 150; the phase error stays within
 # 0.2 ps of the mean of its last 20 from the settling edge on); slope: the line's dD/dVCTRL at vlock
-# on the model bench's line table of the same commit.
+# on the model bench's line table of the same commit. post: 3.5 of the model's time constants
+# -1 / ln(1 - g) at the preset's band, trim and 200 MHz lock point on the model bench's blocks of
+# 3e78275 (tests/cases/blocks_<corner>.json: 8.58 / 12.29 / 7.36 / 9.43 / 7.13 cycles at tt /
+# ss_hot / ff_cold / ss_cold / ff_hot, so 31 / 44 / 26 / 34 / 25 cycles), plus a tenth for the
+# blocks' drift since, rounded up.
 PRESETS = (
     # tt: band 10, trim 1; from 0.94 V (init_error_ps 165.6) the 120-cycle run settled from edge 61
     # and locked at 0.9760 V; the 150 MHz start: band 10's lock point on the model bench's line
     # table at tt (0.749 V, dD/dV -11.4 ns/V)
-    Preset("tt", 27, 1.8, band=2, trim=1, vinit=0.94, ncyc=86, vlock=0.9760, slope=-4.72e-9,
+    Preset("tt", 27, 1.8, band=2, trim=1, vinit=0.94, ncyc=86, vlock=0.9760, slope=-4.72e-9, post=34,
            settled=61, starts=((150, 0.749, -11.4e-9),),
            chosen="`signoff sim signoff/odtap.toml loop --corner tt --at band=2 --at trimcode=1 --at "
                   "vinit=0.94 --at ncyc=120` at 9e86501; band and trim: the model bench at tt at 9e86501"),
     # ss_hot: band 01, trim 3; from 0.99 V (init_error_ps 192.4) the 115-cycle run settled from
     # edge 70 and locked at 1.0550 V
-    Preset("ss", 125, 1.71, band=1, trim=3, vinit=0.99, ncyc=95, vlock=1.0550, slope=-2.77e-9,
+    Preset("ss", 125, 1.71, band=1, trim=3, vinit=0.99, ncyc=95, vlock=1.0550, slope=-2.77e-9, post=48,
            settled=70,
            chosen="`signoff sim signoff/odtap.toml loop --corner ss_hot --at band=1 --at trimcode=3 "
                   "--at vinit=0.99 --at ncyc=115` at 3e78275 (the circuits of 9e86501); band and trim: "
                   "the model bench at ss_hot at 9e86501"),
     # ff_cold: band 11, trim 0; from 0.835 V (init_error_ps 222.4) the 100-cycle run settled from
     # edge 38 and locked at 0.8673 V
-    Preset("ff", -40, 1.89, band=3, trim=0, vinit=0.835, ncyc=63, vlock=0.8673, slope=-7.12e-9,
+    Preset("ff", -40, 1.89, band=3, trim=0, vinit=0.835, ncyc=63, vlock=0.8673, slope=-7.12e-9, post=29,
            settled=38,
            chosen="`signoff sim signoff/odtap.toml loop --corner ff_cold --at band=3 --at trimcode=0 "
                   "--at vinit=0.835 --at ncyc=100` at 9e86501; band and trim: the model bench at "
                   "ff_cold at 9e86501"),
     # ss_cold: band 00, trim 7; from 0.86 V (init_error_ps 197.6) the 150-cycle run settled from
     # edge 83 and locked at 0.8973 V
-    Preset("ss", -40, 1.71, band=0, trim=7, vinit=0.86, ncyc=108, vlock=0.8973, slope=-5.33e-9,
+    Preset("ss", -40, 1.71, band=0, trim=7, vinit=0.86, ncyc=108, vlock=0.8973, slope=-5.33e-9, post=38,
            settled=83,
            chosen="`signoff sim signoff/odtap.toml loop --corner ss_cold --at band=0 --at trimcode=7 "
                   "--at vinit=0.86 --at ncyc=150` at 9e86501; band and trim: the model bench at "
                   "ss_cold at 9e86501"),
     # ff_hot: band 11, trim 0; from 0.815 V (init_error_ps 176.9) the 100-cycle run settled from
     # edge 42 and locked at 0.8473 V
-    Preset("ff", 125, 1.89, band=3, trim=0, vinit=0.815, ncyc=67, vlock=0.8473, slope=-6.05e-9,
+    Preset("ff", 125, 1.89, band=3, trim=0, vinit=0.815, ncyc=67, vlock=0.8473, slope=-6.05e-9, post=28,
            settled=42,
            chosen="`signoff sim signoff/odtap.toml loop --corner ff_hot --at band=3 --at trimcode=0 "
                   "--at vinit=0.815 --at ncyc=100` at 9e86501; band and trim: the model bench at "
@@ -119,6 +130,8 @@ def _check(p: Preset) -> None:
         raise PresetError(f"the preset at {p.conditions()}: vinit, vlock or slope out of range")
     if p.ncyc < JUDGED + 2:
         raise PresetError(f"the preset at {p.conditions()}: {p.ncyc} cycles, fewer than {JUDGED + 2}")
+    if not 12 <= p.post <= 100:
+        raise PresetError(f"the preset at {p.conditions()}: {p.post} cycles after the step, not 12..100")
 
 
 def preset(process: str, temp: float, vdd: float, presets: tuple[Preset, ...] = PRESETS) -> Preset:

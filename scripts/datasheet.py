@@ -245,7 +245,7 @@ SOURCE_WORDS = (
 PLOTS = [
     ("docs/lock_tt.png", "Lock transient at tt (loop bench, schematic blocks, line extracted)"),
     ("docs/tuning_tt.png", "Tuning curves at tt (line bench, extracted line)"),
-    ("docs/step_tt.png", "Reference phase step at tt: transistor loop and model (agreement bench)"),
+    ("docs/step_tt.png", "Reference phase step at tt: transistor loop and model (loop bench)"),
     ("docs/lock_model_tt.png", "Lock from reset at tt: the model with the logic in cocotb"),
     ("docs/pump_mismatch.png", "Static phase error over the VCTRL window: compensated and fallback pump"),
     ("docs/phase_noise_tt.png", "Phase noise at CLKOUT by source at tt (estimate)"),

@@ -1,6 +1,6 @@
-"""Plots of the sampled model (make model-plots), from the newest model and agreement runs at tt.
+"""Plots of the sampled model (make model-plots), from the newest model and loop runs at tt.
 
-docs/step_tt.png       the agreement bench at tt: the phase-error response of the transistor loop
+docs/step_tt.png       the loop bench at tt: the phase-error response of the transistor loop
                        (odtap_core, benches/loop.sp) and of the model (with the step kernels, with
                        the earlier bias lag instead, and the first-order loop; a record from before
                        the kernels: with and without the lag) to the same reference phase step,
@@ -38,10 +38,10 @@ def load(path: Path) -> dict:
 
 def step_plot(out: Path, run: Path | None = None) -> None:
     if run is None:
-        d, label = run_dir("agreement", "tt", "step.json")
+        d, label = run_dir("loop", "tt", "step.json")
     else:
-        d = run / "spec" / "agreement" / "tt"
-        label = f"signoff sim signoff/odtap.toml agreement --corner tt --out {run}"
+        d = run / "spec" / "loop" / "tt"
+        label = f"signoff sim signoff/odtap.toml loop --corner tt --out {run}"
     s = load(d / "step.json")
     f = s["figures"]
     n = np.arange(len(s["r_tr"]))[1:]        # from the first cycle after the step on
@@ -152,7 +152,7 @@ def lock_plot(out: Path) -> None:
 
 def main(argv: list[str]) -> None:
     """No argument: both plots from the newest runs. --step-run OUT: docs/step_tt.png alone, from
-    the agreement run at tt made with `--out OUT`."""
+    the loop run at tt made with `--out OUT`."""
     (ROOT / "docs").mkdir(exist_ok=True)
     if argv[1:2] == ["--step-run"] and len(argv) == 3:
         step_plot(ROOT / "docs" / "step_tt.png", Path(argv[2]))

@@ -62,11 +62,19 @@ def lock_plot(out: Path, run: tuple[Path, str]) -> None:
     d, label = run
     w = m.read_wrdata(d / "loop.txt")
     t = m.column(w, "time")
-    tref = m.read_keyvals(d / "loop.param", ("tref",))["tref"]
+    par = m.read_keyvals(d / "loop.param", ("tref",))
+    tref = par["tref"]
     p0 = m.crossings(t, m.column(w, "v(p0)"), 0.9, "rise", hysteresis=0.18)
     p8 = m.crossings(t, m.column(w, "v(p8)"), 0.9, "rise", hysteresis=0.18)
     when, errs = m.phase_errors(p0, p8, tref)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    if par.get("step_ps", 0) and par.get("step_cycle", 1e9) < par.get("cycles", 0):
+        # the loop bench's reference step after the judged cycles (REF's edge of cycle step_cycle)
+        t_step = 1e-9 + par["step_cycle"] * tref
+        for a in (a1, a2):
+            a.axvline(t_step * 1e9, color="0.5", ls=":", lw=0.8)
+        a2.annotate(f"reference step {par['step_ps']:.0f} ps", (t_step * 1e9, 0), fontsize=7,
+                    xytext=(-4, 4), textcoords="offset points", ha="right", color="0.4")
     a1.plot(t * 1e9, m.column(w, "v(vctrl)"), lw=0.8)
     a1.set_ylabel("VCTRL (V)")
     a1.grid(alpha=0.3)

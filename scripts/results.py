@@ -85,10 +85,12 @@ def show(vals: list[tuple[float, str]]) -> str:
     return f"{nums[0]:.4g} to {nums[-1]:.4g}"
 
 
-# What a row's figure is, by its bench: the model's benches simulate the schematic blocks and
-# then the sampled model, so their figures are the model's (agreement: the model against the
-# transistor loop); the logic bench runs the RTL against the model; the rest are transistor runs.
-SOURCE_OF_BENCH = {"model": "model (blocks: {n})", "agreement": "model against the loop ({n})",
+# What a row's figure is, by its bench: the model bench simulates the schematic blocks and then
+# the sampled model, so its figures are the model's; the loop bench's step_error_pct is the model
+# against the transistor loop (SOURCE_OF_FIGURE); the logic bench runs the RTL against the model;
+# the rest are transistor runs.
+SOURCE_OF_FIGURE = {"loop.step_error_pct": "model against the loop ({n})"}
+SOURCE_OF_BENCH = {"model": "model (blocks: {n})",
                    "logic": "RTL against the model", "flow": "routed logic",
                    "jitter": ("estimate: .noise and transient sensitivities ({n}); the detector's timing noise "
                               "and three of each cell's six stages not estimated")}
@@ -100,6 +102,8 @@ def source_text(figure: str, netlists: list[str]) -> str:
         return "-"
     bench = figure.split(".", 1)[0]
     n = ", ".join(netlists)
+    if figure in SOURCE_OF_FIGURE:
+        return SOURCE_OF_FIGURE[figure].format(n=n)
     return SOURCE_OF_BENCH[bench].format(n=n) if bench in SOURCE_OF_BENCH else n
 
 

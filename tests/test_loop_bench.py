@@ -1,7 +1,8 @@
 """benches/loop_bench.py: the --at settings mapped onto loop.sp's .param lines, the preset by the
-corner's conditions, the printed lines, and a failed simulation or post script that fails the
-bench (ngspice and the post script stood in by small scripts). Also loop.sp's .save lines against
-what its control blocks read."""
+corner's conditions, the reference step after the judged cycles (or none with --at step_ps=0), the
+printed lines, and a failed simulation, block measurement or post script that fails the bench
+(ngspice, the post script and the step's block measurement and comparison stood in by small
+scripts and functions). Also loop.sp's .save lines against what its control blocks read."""
 import importlib.util
 import json
 import os
@@ -42,14 +43,24 @@ def test_an_unknown_setting_fails(name):
 
 def test_settings_take_the_preset_then_the_at_settings():
     pre = ps.from_env(OWN)                       # ff, 125 C, 1.89 V
-    assert lb.settings(pre, {}) == dict(band=pre.band, trimcode=pre.trim, vinit=pre.vinit, ncyc=pre.ncyc)
-    got = lb.settings(pre, dict(comp="0.0", ncyc="16.0"))
+    # the preset's cycles, the step at the cycle after them, the post cycles after it
+    assert lb.settings(pre, {}) == dict(band=pre.band, trimcode=pre.trim, vinit=pre.vinit,
+                                        ncyc=pre.ncyc + pre.post, step_ps=300.0, step_cycle=pre.ncyc)
+    got = lb.settings(pre, dict(comp="0.0", ncyc="16.0", step_ps="0.0"))
     assert got["comp"] == "0.0" and got["ncyc"] == "16.0" and got["band"] == pre.band
-    # the fallback target's command line (--at comp=0 --at ncyc=200) gives the deck's lines
+    assert "step_cycle" not in got                # no step: the run is the judged cycles alone
+    got = lb.settings(pre, dict(ncyc="40.0"))     # --at ncyc: the cycles before the step
+    assert got["ncyc"] == 40 + pre.post and got["step_cycle"] == 40
+    with pytest.raises(lb.BenchError, match="step_cycle"):
+        lb.settings(pre, dict(step_cycle="30"))
+    # the fallback target's command line (--at comp=0 --at step_ps=0 --at ncyc=200) gives the
+    # deck's lines
     deck = ld.set_params(ld.LOOP_SP.read_text(), lb.settings(pre, lb.at_settings(
-        dict(OWN, SIGNOFF_COMP="0.0", SIGNOFF_NCYC="200.0"), SETTABLE)))
+        dict(OWN, SIGNOFF_COMP="0.0", SIGNOFF_NCYC="200.0", SIGNOFF_STEP_PS="0.0"), SETTABLE)))
     assert re.search(r"^\.param comp=0$", deck, re.M) and re.search(r"^\.param ncyc=200$", deck, re.M)
     assert re.search(rf"^\.param band={pre.band}$", deck, re.M)
+    assert re.search(r"^\.param step_ps=0$", deck, re.M)
+    assert re.search(r"^\.param step_cycle = 1000$", deck, re.M)
 
 
 def test_figures_are_the_name_number_lines():
@@ -65,8 +76,15 @@ def fake_ngspice(folder: Path, body: str) -> None:
     exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
 
 
+POST_TT = ps.preset("tt", 27, 1.8).post       # the typical preset's cycles after the step
 GOOD = ('echo "tap_code = 12"\necho "x" > loop.txt\necho "x" > loopdiag.txt\n'
-        'printf "tref = 5e-09\\ncycles = 16\\nvdd = 1.8\\n" > loop.param\nexit 0\n')
+        f'printf "tref = 5e-09\\ncycles = {16 + POST_TT}\\nvdd = 1.8\\nstep_cycle = 16\\nstep_ps = 300\\n" '
+        '> loop.param\nexit 0\n')
+NOSTEP = GOOD.replace(f"cycles = {16 + POST_TT}", "cycles = 16").replace("step_cycle = 16", "step_cycle = 1000") \
+    .replace("step_ps = 300", "step_ps = 0")
+
+
+CALLS = []      # the stand-ins' calls in the present test (the run fixture empties it)
 
 
 @pytest.fixture
@@ -87,6 +105,18 @@ def run(tmp_path, monkeypatch):
         monkeypatch.setenv(k, v)
     monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     monkeypatch.setattr(lb, "run_post", lambda folder: "spe_ps = 1.5\nlocked = 1\n")
+    calls = CALLS
+    calls.clear()
+
+    def measured(e, band, trim, T):
+        calls.append(("blocks", band, trim, T))
+        return "BLOCKS", {"kern_final_ps": 24.5, "search_band_200": 2}
+
+    def compared(e, blocks, band, trim, T, step_cycle, ncyc, loop_txt):
+        calls.append(("compare", blocks, step_cycle, ncyc, Path(loop_txt).name))
+        return {"step_error_pct": 7.25, "tau_tr_ns": 40.0}, {"r_tr": [0.0]}
+    monkeypatch.setattr(lb.ag, "measure_step_blocks", measured)
+    monkeypatch.setattr(lb.ag, "compare", compared)
     return bin_dir, d
 
 
@@ -95,14 +125,57 @@ def test_main_writes_the_deck_and_prints_the_figures(run, capsys):
     fake_ngspice(bin_dir, GOOD)
     assert lb.main() == 0
     out = capsys.readouterr().out.splitlines()
-    assert out == ["tap_code = 12", "spe_ps = 1.5", "locked = 1"]
+    # the loop's figures, then the step's: the blocks' and the comparison's
+    assert out == ["tap_code = 12", "spe_ps = 1.5", "locked = 1", "kern_final_ps = 24.5",
+                   "search_band_200 = 2", "step_error_pct = 7.25", "tau_tr_ns = 40"]
+    assert CALLS == [("blocks", 2, 1, 5e-9), ("compare", "BLOCKS", 16, 16 + POST_TT, "loop.txt")]
     deck = (d / "run.sp").read_text()
     assert deck.splitlines()[1:3] == [f".include {d / 'header.spice'}", f".include {d / 'cells.spice'}"]
-    for line in (".param band=2", ".param trimcode=1", ".param vinit=0.94", ".param ncyc=16"):
+    for line in (".param band=2", ".param trimcode=1", ".param vinit=0.94", f".param ncyc={16 + POST_TT}",
+                 ".param step_cycle=16", ".param step_ps=300"):
         assert f"\n{line}\n" in deck
     rec = json.loads((d / "loop_bench.json").read_text())
-    assert rec["process"] == "tt" and rec["at"] == {"ncyc": "16.0"} and rec["params"]["ncyc"] == "16"
+    assert rec["process"] == "tt" and rec["at"] == {"ncyc": "16.0"}
+    assert rec["params"]["ncyc"] == str(16 + POST_TT) and rec["params"]["step_cycle"] == "16"
+    assert json.loads((d / "step.json").read_text()) == {"r_tr": [0.0]}
     assert (d / "run.log").read_text().startswith("tap_code = 12")
+
+
+def test_without_the_step_nothing_is_measured_or_compared(run, capsys, monkeypatch):
+    bin_dir, d = run
+    fake_ngspice(bin_dir, NOSTEP)
+    monkeypatch.setenv("SIGNOFF_STEP_PS", "0.0")
+    assert lb.main() == 0
+    assert capsys.readouterr().out.splitlines() == ["tap_code = 12", "spe_ps = 1.5", "locked = 1"]
+    assert CALLS == [] and not (d / "step.json").exists()
+    assert "\n.param ncyc=16\n" in (d / "run.sp").read_text()
+    # a run that records a step the bench did not set fails
+    fake_ngspice(bin_dir, NOSTEP.replace("step_cycle = 1000", "step_cycle = 12").replace("step_ps = 0", "step_ps = 300"))
+    with pytest.raises(lb.BenchError, match="step at cycle 12 in a run without one"):
+        lb.main()
+
+
+def test_the_fallback_with_the_step_fails_before_it_runs(run, monkeypatch):
+    bin_dir, d = run
+    fake_ngspice(bin_dir, GOOD)
+    monkeypatch.setenv("SIGNOFF_COMP", "0")
+    with pytest.raises(lb.BenchError, match="step_ps=0"):
+        lb.main()
+    assert not (d / "run.log").exists()
+
+
+def test_a_failed_block_measurement_stops_the_loop_deck(run, monkeypatch):
+    bin_dir, d = run
+    fake_ngspice(bin_dir, "sleep 30\n" + GOOD)
+
+    def failed(e, band, trim, T):
+        raise lb.BenchError("simulation failed: line_b0 (exit 1)")
+    monkeypatch.setattr(lb.ag, "measure_step_blocks", failed)
+    import time
+    t0 = time.time()
+    with pytest.raises(lb.BenchError, match="line_b0"):
+        lb.main()
+    assert time.time() - t0 < 20                 # the loop deck was stopped, not waited for
 
 
 @pytest.mark.parametrize("body", [
@@ -117,8 +190,10 @@ def test_a_failed_simulation_fails_the_bench(run, body):
         lb.main()
 
 
-@pytest.mark.parametrize("old,new", [("vdd = 1.8", "vdd = 1.89"), ("cycles = 16", "cycles = 79"),
-                                     ("\\nvdd = 1.8", ""), ("cycles = 16", "cycles = x")])
+@pytest.mark.parametrize("old,new", [("vdd = 1.8", "vdd = 1.89"), (f"cycles = {16 + POST_TT}", "cycles = 79"),
+                                     ("\\nvdd = 1.8", ""), (f"cycles = {16 + POST_TT}", "cycles = x"),
+                                     ("step_cycle = 16", "step_cycle = 17"), ("step_ps = 300", "step_ps = 250"),
+                                     ("\\nstep_ps = 300", "")])
 def test_a_run_of_other_conditions_fails_the_bench(run, old, new):
     bin_dir, d = run
     body = GOOD.replace(old, new)

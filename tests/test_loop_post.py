@@ -138,3 +138,49 @@ def test_window_bits_missing_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     with pytest.raises(Exception):
         lp.main()
+
+
+def test_a_run_with_a_step_is_judged_before_it(tmp_path, monkeypatch, capsys):
+    """A run that records a reference step at cycle 40 (loop.param's step_cycle and step_ps) is
+    judged on the cycles before it: the figures of the same waveforms cut at 40 periods, recorded
+    as a 40-cycle run; WHI, high from 42.5 periods on, is not in the judged cycles (6 of them read
+    high when the whole run is judged)."""
+    cut, full = tmp_path / "cut", tmp_path / "full"
+    for d in (cut, full):
+        d.mkdir()
+        write_run(d, T + 6e-12, whi_from=(CYCLES - 5.5) * T)
+    (full / "loop.param").write_text(f"tref = {T}\ncycles = {CYCLES}\nstep_cycle = 40\nstep_ps = 300\n")
+    for name in ("loop.txt", "loopdiag.txt"):
+        lines = (cut / name).read_text().splitlines()
+        keep = [lines[0]] + [ln for ln in lines[1:] if float(ln.split()[0]) <= 40 * T]
+        (cut / name).write_text("\n".join(keep) + "\n")
+    (cut / "loop.param").write_text(f"tref = {T}\ncycles = 40\n")
+    f_full = figures(full, monkeypatch, capsys)
+    f_cut = figures(cut, monkeypatch, capsys)
+    assert f_full == f_cut
+    assert f_full["whi_high_cycles"] == 0 and f_full["locked"] == 1
+
+
+@pytest.mark.parametrize("text,end", [
+    ("cycles = 48\nstep_cycle = 40\nstep_ps = 300\n", 40 * T),
+    ("cycles = 48\nstep_cycle = 1000\nstep_ps = 0\n", None),      # the deck's own defaults: no step
+    ("cycles = 48\n", None),                                      # a record from before the step
+])
+def test_judged_end_from_the_record(tmp_path, text, end):
+    p = tmp_path / "loop.param"
+    p.write_text(f"tref = {T}\n{text}")
+    assert lp.judged_end(p) == (pytest.approx(end) if end else None)
+
+
+@pytest.mark.parametrize("text", [
+    "cycles = 48\nstep_cycle = 40\n",                 # one without the other
+    "cycles = 48\nstep_ps = 300\n",
+    "cycles = 48\nstep_cycle = 48\nstep_ps = 300\n",  # no cycle after the step
+    "cycles = 48\nstep_cycle = 10\nstep_ps = 300\n",  # fewer cycles before it than the judged ones
+    "cycles = 48\nstep_cycle = x\nstep_ps = 300\n",
+])
+def test_a_garbled_step_record_fails(tmp_path, text):
+    p = tmp_path / "loop.param"
+    p.write_text(f"tref = {T}\n{text}")
+    with pytest.raises(lp.m.MeasureError):
+        lp.judged_end(p)

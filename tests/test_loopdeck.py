@@ -1,5 +1,5 @@
-"""odtap/loopdeck.py: loop.sp's settings read and set, the deck that the loop bench and the agreement
-bench run, and the refusal of names that are not settings and of values that are not fit."""
+"""odtap/loopdeck.py: loop.sp's settings read and set, the deck that the loop, jitter and power
+benches run, and the refusal of names that are not settings and of values that are not fit."""
 import sys
 from pathlib import Path
 

@@ -193,35 +193,6 @@ def test_cap_size_from_a_netlist(tmp_path):
         bl.netlist_cap_size(p)
 
 
-def test_loop_deck_sets_its_parameters_and_step_zero_is_the_bench(tmp_path):
-    e = {"SIGNOFF_HEADER": str(tmp_path / "h.spice"), "SIGNOFF_NETLIST": str(tmp_path / "n.spice")}
-    text, params = mb.loop_deck(e, dict(ncyc=90, vinit=0.7123, step_ps=300, step_cycle=45))
-    # loop.sp's own settings: plain numbers; its step starts after the longest count that the loop
-    # bench runs at any corner (the presets)
-    counts = [params["ncyc"]] + [p.ncyc for p in presets.PRESETS]
-    print("cycle counts:", counts)
-    assert params["step_ps"] == 0 and all(params["step_cycle"] > n for n in counts)
-    assert ".param ncyc=90\n" in text and ".param vinit=0.7123\n" in text
-    assert ".param step_ps=300\n" in text and ".param step_cycle=45\n" in text
-    assert ".param band = 2\n" in text            # a setting not given keeps loop.sp's own line
-    assert ".subckt odtap_core" in text and ".include circuits/odtap_core.spice" not in text
-    assert text.count("\n.end\n") == 1
-    assert "\ntran 6.25p $&tstop 0 12.5p\n" in text
-
-
-def test_cycle_errors_pair_by_reference_cycle():
-    k = np.arange(0, 40)
-    p0 = mb.T_REF0 + k * T + 0.3e-9
-    p0[20:] += 0.3e-9                          # a 300 ps reference step from cycle 20 on
-    e_true = np.where(k == 20, -0.3e-9, 2e-12)
-    p8 = (p0 + e_true)[1:]                     # no P8 edge before the first comparison
-    k_of, ref_k = mb.cycle_errors(p0, p8, T)
-    assert np.array_equal(ref_k, k)
-    assert k_of[20] == pytest.approx(-0.3e-9)
-    assert k_of[19] == pytest.approx(2e-12) and k_of[21] == pytest.approx(2e-12)
-    assert 0 not in k_of
-    with pytest.raises((mb.BenchError, ms.MeasureError)):
-        mb.cycle_errors(np.delete(p0, 10), p8, T)    # a lost P0 edge
 
 
 def test_bandwidths_over_lock_points():
@@ -414,67 +385,7 @@ def test_line_bias_lag_from_the_line_decks(tmp_path):
         bl.line_bias_lag(folders, vdd)
 
 
-def step_kernel_record(b):
-    """The measured tt blocks with cell 0's table (a tenth of the line) and realistic step
-    kernels (the scale of the tt figures in the note "Model agreement")."""
-    import dataclasses
-    k = dict(line=[0.49, 0.42, 0.07, 0.02], cell0=[0.05, 0.6, 0.3, 0.05],
-             pattern=[2.8e-12, -4.2e-12, -1.2e-12], pattern_step=mb.STEP, pump_share=0.63,
-             pump_tau=3.5e-9, band=1, trim=3, vctrl=0.8158, dv=bl.KERN_DV)
-    return dataclasses.replace(b, delay0={x: 0.1 * b.delay[x] for x in md.BANDS}, step_kernels=k)
 
-
-def test_step_figures_score_the_model_and_its_variants():
-    import dataclasses
-    b = step_kernel_record(dataclasses.replace(md.Blocks.from_json(CASES / "blocks_tt.json"),
-                                               bias_tau=2.2e-9))
-    trim = md.band_trims()[1]
-    v0 = md.lock_point(b, 1, T, 1, trim)[0]
-    # the transistor response stood in for by the model with the kernels itself: zero for it,
-    # and each variant without a part scores higher
-    r = md.step_response(b, 1, trim, T, mb.STEP, 31, vctrl=v0)
-    out, data = mb.step_figures(b, 1, trim, T, r, np.zeros(10), v0)
-    print({k: round(out[k], 3) for k in ("step_error_pct", "step_error_pattern_pct", "step_error_line_pct",
-                                         "step_error_lag_pct", "step_error_nolag_pct", "first_gap_nolag_pct")})
-    assert out["step_error_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert out["first_gap_pct"] == pytest.approx(0.0, abs=1e-9)
-    assert out["step_error_nolag_pct"] > 20 and out["step_error_lag_pct"] > 20
-    assert out["step_error_line_pct"] > out["step_error_pattern_pct"] > 1
-    assert out["model_first_ps"] == pytest.approx(r[1] * 1e12)
-    assert out["bias_tau_ns"] == pytest.approx(2.2)
-    assert out["kernel_h0"] == pytest.approx(0.49) and out["kernel_p1_ps"] == pytest.approx(-4.2)
-    assert out["bw_loop_nolag_mhz"] == pytest.approx(out["bw_formula_mhz"], rel=0.01)
-    assert len(data["r_model_nolag"]) == len(data["r_tr"]) == len(data["r_model"]) == 31
-    with pytest.raises(mb.BenchError):
-        mb.step_figures(dataclasses.replace(b, step_kernels=None), 1, trim, T, r, np.zeros(10), v0)
-    with pytest.raises(mb.BenchError):
-        mb.step_figures(dataclasses.replace(b, bias_tau=None), 1, trim, T, r, np.zeros(10), v0)
-
-
-def test_pre_step_slope_known_answer():
-    n = np.arange(10)
-    assert mb.pre_slope(1e-12 + 0.05e-12 * n) == pytest.approx(0.05e-12)
-    assert mb.pre_slope(3e-12 - 0.01e-12 * n) == pytest.approx(-0.01e-12)
-    # a drift of 0.05 ps a cycle is over the bound, 0.01 ps under it, either sign
-    assert abs(mb.pre_slope(0.05e-12 * n)) > mb.PRE_SLOPE_MAX > abs(mb.pre_slope(-0.01e-12 * n))
-    with pytest.raises(mb.BenchError):
-        mb.pre_slope(np.array([1e-12, np.nan, 0, 0]))
-    with pytest.raises(mb.BenchError):
-        mb.pre_slope(np.array([1e-12, 0]))
-
-
-def test_pre_step_cycles_from_the_model_decay():
-    # the runs' loop gains at 9f82ccf (g_default): the model's decay asks for 49 / 64 / 45 cycles
-    # at tt / ss_hot / ff_cold; the transistor loop's slower state for N_PRE_MIN = 88 at least
-    for g in (0.103854, 0.113201, 0.0761796):
-        assert mb.pre_cycles(g) == mb.N_PRE_MIN == 88
-    g = 0.05
-    n = mb.pre_cycles(g)
-    assert mb.N_PRE_MIN < n < mb.N_PRE_MAX
-    assert mb.PRE_ERR * g * (1 - g) ** n <= mb.PRE_SLOPE_MAX < mb.PRE_ERR * g * (1 - g) ** (n - 1)
-    assert mb.pre_cycles(0.01) == mb.N_PRE_MAX
-    with pytest.raises(mb.BenchError):
-        mb.pre_cycles(1.2)
 
 
 # ---- the step kernels' decks (odtap.blocks: kernel_post, pump_split_post)

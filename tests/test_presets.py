@@ -142,10 +142,12 @@ def test_the_benches_take_the_same_preset():
         p = at(name)
         # the loop bench: its settings and the deck it writes
         values = lb.settings(ps.from_env(env_of(name)), {})
-        assert values == dict(band=p.band, trimcode=p.trim, vinit=p.vinit, ncyc=p.ncyc)
+        # the run: the preset's cycles, then its reference step and the post cycles after it
+        assert values == dict(band=p.band, trimcode=p.trim, vinit=p.vinit, ncyc=p.ncyc + p.post,
+                              step_ps=300.0, step_cycle=p.ncyc)
         deck, _ = ld.loop_deck(E, values)
         for line in (f".param band={p.band}", f".param trimcode={p.trim}", f".param vinit={p.vinit:g}",
-                     f".param ncyc={p.ncyc}"):
+                     f".param ncyc={p.ncyc + p.post}", f".param step_cycle={p.ncyc}", ".param step_ps=300"):
             assert f"\n{line}\n" in deck, (name, line)
         # the jitter bench: its circuit's band and trim, its search start
         net, got = jb.loop_circuit(p)
@@ -164,11 +166,12 @@ def test_the_check_sees_a_preset_that_differs():
 
 
 def test_loop_sp_defaults_are_the_typical_preset():
-    """loop.sp holds plain numbers (the agreement bench parses them); run by hand, it is the loop
-    bench at tt."""
+    """loop.sp holds plain numbers (odtap.loopdeck parses them); run by hand, it is the loop bench
+    at tt without its reference step."""
     d = ld.defaults(ld.LOOP_SP.read_text())
     p = at("tt")
     assert (d["band"], d["trimcode"], d["vinit"], d["ncyc"]) == (p.band, p.trim, p.vinit, p.ncyc)
+    assert d["step_ps"] == 0
     assert "vdd <" not in ld.LOOP_SP.read_text() and "vdd >" not in ld.LOOP_SP.read_text()
 
 

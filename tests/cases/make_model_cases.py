@@ -7,7 +7,7 @@ in its order), from a named model-bench run.
 
 RUN holds one folder per corner, RUN/<corner>, each the --out folder of one run of the model bench
 (`signoff sim signoff/odtap.toml model --corner <corner> --out RUN/<corner>`), in which the bench
-wrote spec/model/<corner>/blocks.json, or of the agreement bench (spec/agreement/<corner>/), which
+wrote spec/model/<corner>/blocks.json, or of the loop bench (spec/loop/<corner>/, its step's blocks), which
 measures the same blocks. Each output is that
 record unchanged in its figures, with a first field `generated_by` naming this script, the run
 folder and the commit the bench ran at. The logic's cocotb bench reads these files as each
@@ -44,9 +44,9 @@ def main(argv: list[str]) -> int:
     run = run if run.is_absolute() else (Path.cwd() / run)
     docs = {}
     for c in CORNERS:
-        # the model bench's run, or the agreement bench's (the same script measures the same
+        # the model bench's run, or the loop bench's step (the same functions measure the same
         # blocks in both modes)
-        found = [(bench, run / c / "spec" / bench / c / "blocks.json") for bench in ("model", "agreement")]
+        found = [(bench, run / c / "spec" / bench / c / "blocks.json") for bench in ("model", "loop")]
         found = [(bench, f) for bench, f in found if f.is_file()]
         bench, src = found[0] if found else ("model", run / c / "spec" / "model" / c / "blocks.json")
         try:
