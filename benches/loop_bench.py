@@ -121,7 +121,10 @@ def run_ngspice(folder: Path, proc: subprocess.Popen | None = None) -> str:
     """ngspice on run.sp in `folder` (its output in run.log), or the run `proc` already started
     there, waited for; raises BenchError on a failed run."""
     proc = start_ngspice(folder) if proc is None else proc
-    rc = proc.wait()
+    _, status, use = os.wait4(proc.pid, 0)         # the child's own CPU time, which load does not inflate
+    proc.returncode = rc = os.waitstatus_to_exitcode(status)
+    print(f"loop_bench: the loop deck: exit {rc}, {use.ru_utime + use.ru_stime:.0f} s of CPU",
+          file=sys.stderr)
     text = (folder / "run.log").read_text(errors="replace")
     bad = ld.log_errors(text)
     missing = [o for o in OUTPUTS if not (folder / o).is_file()]

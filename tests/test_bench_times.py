@@ -1,0 +1,49 @@
+"""scripts/bench_times.py: each bench's run-minutes and its start and end from the run folders'
+file times, on a folder of known times (made in both orders), and a missing or empty folder,
+which must fail."""
+import importlib.util
+import os
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("bench_times", ROOT / "scripts" / "bench_times.py")
+bt = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bt)
+
+T0 = 1_800_000_000.0
+# (group, run, [(file, minutes after T0)]): loop two runs of 40 and 30 minutes, model one of 10
+RUNS = [("odtap/spec/loop", "tt", [("command.log", 0), ("loop.txt", 40)]),
+        ("odtap/spec/loop", "ff_cold", [("command.log", 5), ("sub/line.txt", 20), ("loop.txt", 35)]),
+        ("odtap/spec/model", "tt", [("command.log", 50), ("blocks.json", 60)])]
+
+
+def make(root: Path, order) -> None:
+    for group, run, files in order:
+        for name, minute in files:
+            p = root / group / run / name
+            p.parent.mkdir(parents=True, exist_ok=True)
+            p.write_text("x\n")
+            os.utime(p, (T0 + 60 * minute, T0 + 60 * minute))
+
+
+@pytest.mark.parametrize("order", [RUNS, RUNS[::-1]])
+def test_known_times_in_either_order(tmp_path, order, capsys):
+    make(tmp_path, order)
+    g = bt.runs(tmp_path)
+    assert sorted(g) == ["odtap/spec/loop", "odtap/spec/model"]
+    rows = bt.table(g)
+    assert rows[1].split() == ["odtap/spec/loop", "2", "70.0", "0.0", "40.0"]
+    assert rows[2].split() == ["odtap/spec/model", "1", "10.0", "50.0", "60.0"]
+    assert rows[3].split() == ["all", "3", "80.0", "0.0", "60.0"]
+    assert bt.main(["bench_times.py", str(tmp_path)]) == 0
+    assert "odtap/spec/loop" in capsys.readouterr().out
+
+
+def test_a_missing_or_empty_folder_fails(tmp_path, capsys):
+    assert bt.main(["bench_times.py", str(tmp_path / "nothing")]) == 1
+    (tmp_path / "empty" / "odtap" / "spec").mkdir(parents=True)
+    assert bt.main(["bench_times.py", str(tmp_path / "empty")]) == 1
+    err = capsys.readouterr().err
+    assert "no such folder" in err and "no run folder" in err

@@ -20,9 +20,10 @@ corner, gives the loop's bandwidth, static phase error and lock time from reset,
 runs against it in cocotb. Everything is judged by the sign-off command at the five corners of the
 locked limits: tt, ss_hot (ss, 1.71 V, 125 C), ff_cold (ff, 1.89 V, -40 C), ss_cold (ss, 1.71 V,
 -40 C) and ff_hot (ff, 1.89 V, 125 C). Some rows name fewer (signoff/odtap.limits.toml gives each
-one's reason): model_agreement and random_jitter run at tt, ss_hot and ff_cold; power and
-lock_typical at tt; tap_spacing and the static phase error over mismatch sample at tt and ss_hot,
-and the pump's mismatch rows take their 20 samples at tt; the logic's and the flow's rows stand at
+one's reason): random_jitter runs at tt, ss_hot and ff_cold; power and lock_typical at tt;
+tap_spacing samples at tt and ss_hot, the static phase error over mismatch at tt, ss_hot and
+ss_cold, and the pump's mismatch rows take their 20 samples at tt; model_agreement holds at every
+corner, judged in the loop bench's own run (a reference phase step after its judged cycles); the logic's and the flow's rows stand at
 one corner, which no transistor corner bears on; and the drawn line's configuration
 (signoff/vcdl.toml) holds its row vcdl_range_high at tt, ss_hot and ff_cold.
 
@@ -103,7 +104,8 @@ Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 15:50
 Source of the model rows: bandwidth_low, bandwidth_high, lock_time, model_spe_compensated and
 model_spe_fallback are figures of the sampled model (odtap/model.py), fed by block benches run at
 the same corner in the same run (the blocks' schematics, the line from its extracted layout);
-model_agreement compares that model with the transistor loop, the drawn line in it; the logic rows
+model_agreement compares that model, its blocks measured in the loop bench's own run, with that
+run's transistor loop, the drawn line in it, on a reference phase step; the logic rows
 run the RTL against the model. The Source column says so. Every transistor row of signoff/odtap.toml
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
@@ -209,8 +211,8 @@ over every band's lock points from 150 to 200 MHz at each corner.
                    # fails on SIGNOFF FAIL or ERROR, and prints signoff/pending
 
 Other targets: `make BENCH-CORNER` for every bench at every corner (for example `make line-ss_hot`,
-`make pump-tt`, `make loop-ff_cold`, `make tapsamp-tt`, `make pfd-tt`, `make model-ss_hot`,
-`make agreement-tt`), `make model` (the model bench at tt), `make logic` (the logic's Verilator
+`make pump-tt`, `make loop-ff_cold` (the loop and the model's agreement at ff_cold), `make
+tapsamp-tt`, `make pfd-tt`, `make model-ss_hot`), `make model` (the model bench at tt), `make logic` (the logic's Verilator
 lint and Yosys read, then the logic bench), `make plots` and `make model-plots` (the plots below,
 from fresh runs), `make model-cases` (the measured block parameters in tests/cases/ that the
 logic bench reads), `make results` (the table above, from the last `make check`), `make cases`
@@ -230,8 +232,8 @@ power-blocks` (docs/power_blocks.md, section "Power by block"), `make jitter-plo
 |---|---|
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
-| benches/ | the ngspice decks and their post scripts: loop (run by loop_bench.py, which sets its presets by the corner's conditions), line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model and agreement benches); pump_bench.py (the pump bench: pump.sp as two decks); line_bench.py (the line bench: line.sp as two decks, the line and the window detector's run); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
-| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb), blocks.py (the blocks' measurement for the model; the decks' runner), pump.py and line.py (the pump and line benches' decks, cut from pump.sp and line.sp) |
+| benches/ | the ngspice decks and their post scripts: loop (run by loop_bench.py, which sets its presets by the corner's conditions), line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model bench); pump_bench.py (the pump bench: pump.sp as two decks); line_bench.py (the line bench: line.sp as two decks, the line and the window detector's run); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
+| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), agreement.py (the loop bench's reference step: the step's blocks measured in its run, the model's response against the loop's), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb), blocks.py (the blocks' measurement for the model; the decks' runner), pump.py and line.py (the pump and line benches' decks, cut from pump.sp and line.sp) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
 | flow/ | the logic's OpenROAD flow: run.sh (ORFS, then sta.tcl), config.mk (ORFS's design settings), constraint.sdc, post_synth.tcl and post_cts.tcl (ORFS hooks), sta.tcl (timing with one library at a time) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line at the window's top on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
@@ -733,9 +735,9 @@ before these changes; the next `make datasheet` after a whole sign-off run write
   spe_comp_dyn_ps 3.465 (3.47 in the CI run at bb06a42), spe_fallback_dyn_ps 3.957; at
   ss_hot (the same, `--out /work/runs/pfden/pump-ss_hot`) 5.720 and 6.208 (+5.66 for the
   compensated figure above, at bb06a42). Not run on
-  this detector: the agreement bench, whose transistor loop moved with this same enable clock in
-  the history (model_agreement 26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md),
-  the loop bench at ff_cold, ss_cold and ff_hot, and the fallback and COMP-switch loop runs.
+  this detector then: the agreement bench (model_agreement 26.63 % at ff_cold on this same
+  enable clock, notes/agreement-ff-cold-retimed-detector.md; the cause, its loop's 12.5 ps time
+  step, is in notes/agreement-ff-cold-time-step.md), the loop bench at ff_cold, ss_cold and ff_hot, and the fallback and COMP-switch loop runs.
   The PFDEN-release case (`make loop-pfden PFDEN_JOBS=2 PFDEN_RUN=/work/runs/pfden/loop-pfden`,
   started on the working tree just before f555de7 with its files: benches/loop.sp at 200 MHz in the loop bench's band and trim of each corner, VCTRL
   starting at the corner's supply, VRST's level, so the line sits at its
@@ -771,7 +773,7 @@ before these changes; the next `make datasheet` after a whole sign-off run write
   delay: LO) or at VRST's level over it (held at its minimum delay: HI), and is rejected. The
   window detector answers in 100 to 150 ns, and the model does not model that delay (its bits
   follow VCTRL within the cycle); the logic's LOCK_CYC (320 to 427 ns) covers it. odtap_core
-  brings out WLO and WHI; the transistor loop benches (loop, agreement) load them as the logic's
+  brings out WLO and WHI; the transistor loop benches (loop, jitter, power) load them as the logic's
   synchronisers but run with static controls, so the logic's use of them is run only against the
   model (the logic bench). With odtap_bias off (ENB high) LO and HI are undefined (odtap_vwin's
   header), so the window check needs the bias on.

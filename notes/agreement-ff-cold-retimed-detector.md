@@ -1,5 +1,11 @@
 # Model agreement missed at ff_cold once the detector retimed EN (held out of main)
 
+**Found later** (notes/agreement-ff-cold-time-step.md): the agreement bench ran its closed loop at
+a 12.5 ps maximum step, which does not resolve the few ps of UP-DN width near lock at ff_cold; the
+same deck at loop.sp's 6.25 ps meets the row (12.81 %), and its second push is gone. The scratch
+runs below took their decks from the agreement bench's folders, whose loop and step-kernel
+decks ran at 12.5 ps.
+
 **Seen.** The CI run of the host-clock logic with the detector's EN retiming (the reverts of
 2c7fa5b, 310f8b9, 3857784 and 83b21c9, on branch land20) together with the jitter bench's in-run
 twin (branch jitff), merged at 25be9c4 (branch ci-25be9c4): `.ci/run` on a clean clone, shared/
