@@ -205,7 +205,9 @@ over every band's lock points from 150 to 200 MHz at each corner.
 
 ## Two commands
 
-    make loop      # the main job: the closed loop at the typical corner (signoff sim ... loop --corner tt)
+    make loop      # the main job: the closed loop at the typical corner, its lock and then, on a
+                   # reference phase step in the same run, the model's agreement (signoff sim ...
+                   # loop --corner tt; LOOP_COST)
     make check     # the tests: pytest and `signoff run` on each configuration in signoff/, side
                    # by side (each into its own log under build/, printed once all have ended);
                    # fails on SIGNOFF FAIL or ERROR, and prints signoff/pending
@@ -233,7 +235,7 @@ power-blocks` (docs/power_blocks.md, section "Power by block"), `make jitter-plo
 | circuits/ | one block per file, hand-written SPICE subcircuits with their headers (topology, pins, sizes and why); odtap_core.spice is the top that the benches include |
 | rtl/odtap_ctrl.sv | the control logic: start-up sequencer, band search, false-lock guard, per-band trim, lock detector, registers |
 | benches/ | the ngspice decks and their post scripts: loop (run by loop_bench.py, which sets its presets by the corner's conditions), line (and line_top, the line at the window's top, which signoff/vcdl.toml runs; both include line_harness_supplies.sp and line_harness_loads.sp), mismatch, pump, tapsamp, bias, pfd, comb, obuf, vwin; model_bench.py (the model bench); pump_bench.py (the pump bench: pump.sp as two decks); line_bench.py (the line bench: line.sp as two decks, the line and the window detector's run); jitter_bench.py (the random jitter estimate: kicks, bias steps and .noise); logic_bench.py (cocotb on the model, Icarus reset test) |
-| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), agreement.py (the loop bench's reference step: the step's blocks measured in its run, the model's response against the loop's), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb), blocks.py (the blocks' measurement for the model; the decks' runner), pump.py and line.py (the pump and line benches' decks, cut from pump.sp and line.sp) |
+| odtap/ | measure.py (waveform measurements), presets.py (the loop's preset band, trim, VCTRL start, cycles before and after the reference step and lock point by the corner's process, temperature and supply, never its name), loopdeck.py (loop.sp's .param lines set, the deck through the sign-off header and netlist), agreement.py (the loop bench's reference step: the step's blocks measured in its run, the model's response against the loop's), model.py (the sampled z-domain model), jitter.py (the random jitter sums: impulse sensitivities, noise tables, the loop's transfer), cosim.py and cosim_lock.py (the RTL against the model in cocotb), blocks.py (the blocks' measurement for the model; the decks' runner), pump.py and line.py (the pump and line benches' decks, cut from pump.sp and line.sp) |
 | layout/ | odtap_vcdl.tcl: the delay line drawn by Magic from the kit's device generators (its header gives the floorplan) |
 | flow/ | the logic's OpenROAD flow: run.sh (ORFS, then sta.tcl), config.mk (ORFS's design settings), constraint.sdc, post_synth.tcl and post_cts.tcl (ORFS hooks), sta.tcl (timing with one library at a time) |
 | signoff/ | odtap.toml (the loop and the blocks, kind models: cells, benches, faults, simulator set-up; the line simulated as extracted from its layout), vcdl.toml (the drawn line, kind analog: DRC, LVS, the line at the window's top on the extracted netlist, the layout fault), odtap.limits.toml and vcdl.limits.toml (the locked limits, byte copies), pending |
@@ -480,6 +482,42 @@ The nominal figure, the mean's largest part, is +3.47 / +5.66 ps at tt / ss_hot 
   61.8 degrees and the least gain margin 8.8 dB (notes/cp-compensation-comp-gate-pole.md).
 A sample costs 97 to 124 s of CPU (the two runs and the four static points), the nominal run 122
 to 127 s, against about 58 and 224 s before.
+
+## The model against the transistor loop
+
+The row model_agreement (loop.step_error_pct, at most 20 % at every corner) is judged in the loop
+bench's own run (benches/loop_bench.py, odtap/agreement.py). One run a corner:
+- the preset start and the settling, then the 20 judged cycles (every other loop row, judged on the
+  waveforms before the step by benches/loop_post.py);
+- from the next reference cycle on, every REF edge 300 ps later (loop.sp's step sources), and the
+  preset's post cycles of the response: 3.5 of the model's time constants and a tenth more (34 / 48
+  / 29 / 38 / 28 cycles at tt / ss_hot / ff_cold / ss_cold / ff_hot; the bench fails a run that
+  follows the step for fewer than 3 on its own blocks);
+- while the loop deck runs, the blocks that the model's step needs, measured in the same run at
+  the same corner: the model bench's block decks in the step's plan (the line's four bands, the
+  pump's COMP = 1 tables at the logic's reset codes, t_rst, C(VCTRL), the reset level, the window
+  detector) and the five step-kernel decks at the step's operating point (the preset's band and
+  trim, VCTRL at the model's lock point there);
+- the model's response to the same step from its own lock point (odtap.model.step_response, with
+  the step kernels), against the transistor loop's (its phase error from 10 cycles before the step
+  on, minus their mean; the loop must be settled there, under 2 ps peak to peak and 0.02 ps a
+  cycle of slope, or the bench fails).
+
+step_error_pct is the larger of the time constants' error |tau_model / tau_tr - 1| and the largest
+gap between the two responses after the step's own cycle, as a share of the transistor response's
+peak. The bench prints it with the time constants, the gap, the model variants' figures (without
+the pump's split, the line kernel alone, the bias lag alone, the first-order loop) and the kernels;
+step.json holds the responses (docs/step_tt.png).
+
+AGREEMENT_TABLE
+
+Before, the agreement bench ran a second closed loop of its own, at a 12.5 ps maximum step, at
+three corners: it read 36.22 % at ff_cold once the detector retimed EN. That was the time step: the
+same ff_cold deck reads 41.2 % at 12.5 ps and 12.8 % at loop.sp's 6.25 ps, from either start
+(notes/agreement-ff-cold-time-step.md, with the deck that refuted the enable clock as the cause).
+What is left: the transistor loop's tail decays faster than the model's at every corner, its time
+constant 3 to 18 % shorter (tau_model / tau_tr - 1, the largest at ff_hot, where it is the figure); the detector and pump's charge near lock
+rises about 1.36 times as steeply as Icp in a held-VCTRL deck at ff_cold, and the model takes Icp.
 
 ## Random jitter (estimate)
 
