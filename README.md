@@ -207,7 +207,9 @@ over every band's lock points from 150 to 200 MHz at each corner.
 
     make loop      # the main job: the closed loop at the typical corner, its lock and then, on a
                    # reference phase step in the same run, the model's agreement (signoff sim ...
-                   # loop --corner tt; LOOP_COST)
+                   # loop --corner tt; in the CI run at 93dadcb 21.5 CPU-minutes of the loop
+                   # deck and 6.4 of the step's block decks beside it, 28.4 minutes of wall time
+                   # beside the other corners' runs)
     make check     # the tests: pytest and `signoff run` on each configuration in signoff/, side
                    # by side (each into its own log under build/, printed once all have ended);
                    # fails on SIGNOFF FAIL or ERROR, and prints signoff/pending
@@ -509,7 +511,22 @@ peak. The bench prints it with the time constants, the gap, the model variants' 
 the pump's split, the line kernel alone, the bias lag alone, the first-order loop) and the kernels;
 step.json holds the responses (docs/step_tt.png).
 
-AGREEMENT_TABLE
+The CI run at 93dadcb (`.ci/run` on a clean clone; the loop bench's run at each corner,
+build/signoff/odtap/spec/loop/C in that clone; the blocks' schematics with the line extracted):
+
+| Figure (loop bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| step_error_pct (at most 20) | 8.60 | 7.43 | 12.81 | 4.57 | 18.05 |
+| tau_tr_ns / tau_model_ns | 41.05 / 44.58 | 54.87 / 58.94 | 32.78 / 36.98 | 48.07 / 49.68 | 32.15 / 37.95 |
+| gap_pct (the largest gap, share of the peak) | 4.47 | 2.67 | 4.91 | 4.57 | 8.28 |
+| band, trim (the preset's) | 10, 1 | 01, 3 | 11, 0 | 00, 7 | 11, 0 |
+| cycles before the step, after it | 86, 34 | 95, 48 | 63, 29 | 108, 38 | 67, 28 |
+| the first-order model instead (step_error_nolag_pct) | 99.45 | 95.90 | 97.51 | 105.87 | 104.05 |
+| the agreement bench before (CI at d229147, 12.5 ps) | 16.36 | 9.49 | 36.22 | - | - |
+
+Every other loop row of that run reads as in the CI run at d229147 to its printed digits (the
+judged cycles are the same cycles of the same deck). The loop deck's CPU: 21.5 / 23.9 / 17.4 /
+25.4 / 16.5 minutes; the step's block decks 6.4 / 6.2 / 8.1 / 6.7 / 6.5 CPU-minutes beside it.
 
 Before, the agreement bench ran a second closed loop of its own, at a 12.5 ps maximum step, at
 three corners: it read 36.22 % at ff_cold once the detector retimed EN. That was the time step: the
