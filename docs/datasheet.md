@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 15:50 UTC, at d229147; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 23:32 UTC, at 93dadcb; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -102,7 +102,7 @@ Min and max are over the corners that gave the row a figure, of the 5 of the loc
 | power | Supply power of the locked loop's transistor blocks, output load included (loop bench) | <= 8 | mW | tt only | 4.431 | tt only | power bench (docs/power_blocks.md, not a signoff row): 3.408 / 2.973 / 4.098 mW at tt / ss_hot / ff_cold | schematic | met on the schematic |
 | ref_spur (stretch) | Stretch: reference spur at the output, no mismatch (loop bench) | <= -35 | dBc | -54.14 | -51.06 | -43.08 |  | schematic | met on the schematic (stretch) |
 | static_phase_error_stretch (stretch) | Stretch: static phase error at the detector (loop bench) | -15 to 15 | ps | -9.516 | 0.398 | 5.216 |  | schematic | met on the schematic (stretch) |
-| model_agreement | Model against the transistor loop on a reference phase step (agreement bench) | <= 20 | % | 9.493 | 16.36 | 36.22 |  | model against the loop (schematic) | pending: missed at ff_cold since the detector retimes EN on P0's rising edge: step_error_pct 36.22 % at ff_cold (at most 20), 16.36 / 9.49 % at tt / ss_hot (the CI run of 5ed5db3, stopped after its agreement benches, build/signoff/odtap/spec/agreement/C/command.log in that clone), against 4.08 / 3.02 / 6.36 % on the detector without the retiming (the CI run at bb06a42); at ff_cold the transistor loop's step time constant reads 27.14 ns (tau_tr_ns; its decay's fit 16.79 ns) against the model's 36.98 ns, where the loop bench's lock there moved little (spe_ps -1.780 against -2.395); the same row moved the same way when this retiming was first built (26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md: the enable clock's inverters on ck_u and ck_d); the cause in the transistor loop is not found and no fix is made yet |
+| model_agreement | Model against the transistor loop on a reference phase step, every corner (loop bench) | <= 20 | % | 4.575 | 8.603 | 18.05 |  | model against the loop (schematic) | met on the schematic |
 | random_jitter | Random jitter, 10 kHz to 100 MHz, ideal reference; an estimate from .noise and the slopes of line, pump and combiner (jitter bench) | <= 10 | ps rms | 0.8726 | 0.9877 | 1.211 |  | estimate: .noise and transient sensitivities (schematic); the detector's timing noise and three of each cell's six stages not estimated | met on the schematic |
 | bandwidth_low | Least loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | >= 1.5 | MHz | 1.509 | 1.789 | 2.695 |  | model (blocks: schematic) | met on the schematic |
 | bandwidth_high | Greatest loop bandwidth over every band's lock points from 600 to 800 MHz, with its pump trim (model) | <= 5 | MHz | 3.082 | 3.933 | 4.669 |  | model (blocks: schematic) | met on the schematic |
@@ -113,9 +113,9 @@ Min and max are over the corners that gave the row a figure, of the 5 of the loc
 | pump_spe_fallback (stretch) | Printed: static phase error that the fallback pump's current mismatch gives (pump bench) | printed | ps | -0.3285 | 0.3969 | 1.262 |  | schematic | measured on the schematic (stretch) |
 | pump_spe_compensated_mc (stretch) | Printed: the same, compensated pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -4.243 to 4.222; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
 | pump_spe_fallback_mc (stretch) | Printed: the same, fallback pump, mean +- 3 sigma over mismatch samples (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -5.568 to 6.098; not run at ss_hot, ff_cold, ss_cold, ff_hot | schematic | measured on the schematic (stretch) |
-| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | schematic | met on the schematic |
-| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | schematic | missed on the schematic (stretch) |
-| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4 | schematic | measured on the schematic (stretch) |
+| static_phase_error_mismatch | Static phase error, untrimmed, compensated pump, over mismatch: the detector driving the pump, mean +- 3 sigma over samples (pump bench) | -30 to 30 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9; ss_cold, 3sigma of 20 samples: -41.07 to 54.11 | schematic | pending: missed at ss_cold, a corner that the locked rows added: -41.07..+54.11 ps (mean +6.52, sigma 15.9 over 20 samples; at most +-30) in `signoff sim signoff/odtap.toml pump --corner ss_cold --samples 20` at df99d8a (the detector and pump of d229147); its largest term is the pump's switching charge (spe_term_rest_ps sigma 15.0, then the detector's widths, spe_term_det_ps sigma 4.98, the currents' spe_term_cur_ps sigma 2.85); the fallback reads -38.78..+54.48 (sigma 15.5), so the compensation does not narrow it; tt and ss_hot are met (-13.46..+18.74, -16.84..+26.90 at d229147); the pump's switching charge is the work that remains (notes/cp-mismatch-steering-charge.md) |
+| static_phase_error_mismatch_stretch (stretch) | Stretch: the same within 15 ps (pump bench) | -15 to 15 | ps |  |  |  | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9; ss_cold, 3sigma of 20 samples: -41.07 to 54.11 | schematic | missed on the schematic (stretch) |
+| static_phase_error_mismatch_fallback (stretch) | Printed: the same with the fallback pump (pump bench) | printed | ps |  |  |  | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4; ss_cold, 3sigma of 20 samples: -38.78 to 54.48 | schematic | measured on the schematic (stretch) |
 | tap_spacing | Largest adjacent-tap spacing error of the locked line, mean + 3 sigma over samples, untrimmed (mismatch bench) | <= 25 | ps |  |  |  | tt, 3sigma of 20 samples: -0.8834 to 16.63; ss_hot, 3sigma of 20 samples: -0.9457 to 15.64 | schematic | met on the schematic |
 | range_low | Lowest output frequency reached, 4 / longest line delay over all bands (line bench) | <= 600 | MHz | 231 | 354.9 | 531.1 |  | schematic | met on the schematic |
 | range_high | Highest output frequency reached, 4 / shortest line delay over all bands (line bench) | >= 800 | MHz | 941.5 | 1235 | 1559 |  | schematic | met on the schematic |
@@ -143,8 +143,8 @@ The static phase error of the compensated pump (COMP = 1) and of the fallback (C
 | closed loop, compensated (spe_ps) | schematic | 0.398 | 2.275 | -1.78 | 5.216 | -9.516 |
 | pump_spe_compensated_mc (static, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -4.243 to 4.222 | | | | |
 | pump_spe_fallback_mc (static, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -5.568 to 6.098 | | | | |
-| static_phase_error_mismatch (detector driving the pump, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9 | | | | |
-| static_phase_error_mismatch_fallback (detector driving the pump, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4 | | | | |
+| static_phase_error_mismatch (detector driving the pump, compensated; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -13.46 to 18.74; ss_hot, 3sigma of 20 samples: -16.84 to 26.9; ss_cold, 3sigma of 20 samples: -41.07 to 54.11 | | | | |
+| static_phase_error_mismatch_fallback (detector driving the pump, fallback; 20 samples, mean -+ 3 sigma) | schematic | tt, 3sigma of 20 samples: -12.39 to 18.37; ss_hot, 3sigma of 20 samples: -15.72 to 26.4; ss_cold, 3sigma of 20 samples: -38.78 to 54.48 | | | | |
 
 The closed transistor loop with COMP = 0 (docs/fallback_loop.md, its own runs, not part of `signoff run`: no row reads them; benches/loop.sp with COMP = 0 (`--at comp=0`: Vcomp at 0 V through the buffer's nfet resistance) and nothing else changed: odtap_core closed in transistors, the blocks' schematics with the drawn delay line's extracted netlist (netlists: extracted and schematic), the preset band, trim and start (VINIT) of the compensated loop bench, and its cycle count or, where the command sets --at ncyc=N, the fallback's own (the Makefile's LOOP_FALLBACK_NCYC_C). Figures as benches/loop_post.py prints them, over the last 20 reference cycles. The compensated loop's (COMP = 1) are the loop bench's in `signoff run signoff/odtap.toml (build/signoff/odtap)` at the design commit c9164d9, beside them. HEAD at writing: 8a6238e, with the same loop sources as each run's commit.):
 
@@ -199,9 +199,9 @@ Lock transient at tt (loop bench, schematic blocks, line extracted). The plot's 
 
 Tuning curves at tt (line bench, extracted line). The plot's own title names the run that made it.
 
-![Reference phase step at tt: transistor loop and model (agreement bench)](../docs/step_tt.png)
+![Reference phase step at tt: transistor loop and model (loop bench)](../docs/step_tt.png)
 
-Reference phase step at tt: transistor loop and model (agreement bench). The plot's own title names the run that made it.
+Reference phase step at tt: transistor loop and model (loop bench). The plot's own title names the run that made it.
 
 ![Lock from reset at tt: the model with the logic in cocotb](../docs/lock_model_tt.png)
 
@@ -230,13 +230,13 @@ Every row not met and every part not built stands in signoff/pending, in its wor
 - **drawn.odtap_pfd**: the detector is not drawn yet: signoff/pfd.limits.toml (a byte copy of the locked file, row pfd_updn_skew) has no configuration signoff/pfd.toml, no layout and no extracted bench
 - **drawn.odtap_comb**: the edge combiner is not drawn yet: signoff/comb.limits.toml (a byte copy of the locked file, row comb_duty) has no configuration signoff/comb.toml, no layout and no extracted bench
 - **drawn.odtap_obuf**: the output buffer is not drawn yet: signoff/obuf.limits.toml (a byte copy of the locked file, row obuf_duty) has no configuration signoff/obuf.toml, no layout and no extracted bench
-- **spe_mismatch.stretch_fallback**: the stretch row static_phase_error_mismatch_stretch (+-15 ps, mean +- 3 sigma of 20 samples) is missed: -13.49..+19.51 ps at tt, -15.63..+27.20 ps at ss_hot (`signoff sim signoff/odtap.toml pump --corner C --samples 20` at 70a6b99; means +3.01 / +5.79 ps, sigmas 5.50 / 7.14), the largest term being the pump's switching charge (spe_term_rest_ps mean +2.60 / +5.46, sigma 4.93 / 5.95) and then the detector's widths (sigma 3.21 / 4.75); the fallback's figure (static_phase_error_mismatch_fallback, printed) reads -15.58..+22.06 / -17.21..+29.14; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys
-- **spe_mismatch.other_corners**: the static phase error over mismatch is sampled at tt and ss_hot only (the locked rows' corners); the pump bench's nominal spe_comp_dyn_ps is -11.63 ps at ff_hot and +9.64 at ss_cold (CI at bb06a42), its switching charge changing sign with the corner, so with ss_hot's spread (7.1 ps sigma) ff_hot's mean - 3 sigma would be about -33 ps; no mismatch samples are run at ff_hot, ss_cold or ff_cold (notes/spe-switching-charge-corners.md)
-- **cp.compensation_under_mismatch**: the compensated pump does not beat the fallback under mismatch by the factor of two in sigma that its purpose asks: spe_comp_dyn_ps sigma 5.50 / 7.14 ps against spe_fallback_dyn_ps 6.27 / 7.73 at tt / ss_hot (the same 20 samples at 70a6b99); the compensation removes the current mismatch (spe_term_cur_ps sigma 1.41 / 1.65), and the switching's charge (MA and MB recharged at each edge through the follower's offset and the switches' drops), which it cannot see, is the larger part of both modes (notes/cp-mismatch-steering-charge.md)
+- **spe_mismatch.stretch_fallback**: the stretch row static_phase_error_mismatch_stretch (+-15 ps, mean +- 3 sigma of 20 samples) is missed: -13.46..+18.74 ps at tt, -16.84..+26.90 ps at ss_hot (the CI run at d229147, on the detector that retimes EN; means +2.64 / +5.03 ps, sigmas 5.37 / 7.29; -13.49..+19.51 / -15.63..+27.20 before the retiming, CI at bb06a42), the largest term being the pump's switching charge (spe_term_rest_ps mean +1.63 / +3.78, sigma 3.92 / 4.67) and then the detector's widths (spe_term_det_ps sigma 3.23 / 4.77); the fallback's figure (static_phase_error_mismatch_fallback, printed) reads -12.39..+18.37 / -15.72..+26.40; signoff fails neither (both are stretch rows), so they stand here and not under signoff's keys; at ss_cold, which the locked rows added, the row itself is missed (its keyed row below)
+- **spe_mismatch.other_corners**: the static phase error over mismatch is sampled at tt, ss_hot and ss_cold (the locked rows' corners); the pump bench's nominal spe_comp_dyn_ps is -11.61 ps at ff_hot (CI at d229147; -11.63 at bb06a42), its switching charge changing sign with the corner, so with ss_hot's spread (7.3 ps sigma) ff_hot's mean - 3 sigma would be about -33 ps; no mismatch samples are run at ff_hot or ff_cold (notes/spe-switching-charge-corners.md)
+- **cp.compensation_under_mismatch**: the compensated pump does not beat the fallback under mismatch by the factor of two in sigma that its purpose asks, and on the detector that retimes EN it does not beat it at all: spe_comp_dyn_ps sigma 5.37 / 7.29 ps against spe_fallback_dyn_ps 5.13 / 7.02 at tt / ss_hot (the CI run at d229147; 5.50 / 7.14 against 6.27 / 7.73 before the retiming, CI at bb06a42, the same seeds); the compensation removes the current mismatch, and the switching's charge (MA and MB recharged at each edge through the follower's offset and the switches' drops), which it cannot see, is the larger part of both modes (notes/cp-mismatch-steering-charge.md); at ss_cold 15.9 against 15.5 ps (20 samples, `signoff sim signoff/odtap.toml pump --corner ss_cold --samples 20` at df99d8a)
 - **pfd.width_match**: the detector's UP/DN width difference at equal inputs is 3.59 ps sigma at tt (20 samples, REF and FB from one kit buffer; odtap_pfd's header), against the 2 ps that its share of the static phase error was sized for; its two tap-load inverters alone give 2.99 ps, and their size is the load every tap consumer presents to the line, so they are unchanged (notes/pfd-width-mismatch.md)
 - **cell.odtap_pi**: the output deskew interpolator, the specification's later work, is not built yet: no circuits/odtap_pi.spice, no bench, no DESKEW register
 - **mode.fractional**: fractional multiplication by delta-sigma control of the interpolator, the specification's later work, is not built yet: no modulator in rtl/odtap_ctrl.sv, no FRAC register
 - **mismatch.band_rule**: the mismatch bench (row tap_spacing) and the line bench take the band whose 200 MHz lock lies nearest the VCTRL window's middle: 01 at tt and 00 at ss_hot on the line with its floor current, where the logic's search takes 10 and 01 (scripts/search_order.py on the model bench's cases of 3e78275), so tap_spacing is judged at tt and ss_hot in a band that the loop does not lock at 200 MHz; on those cases the slowest band whose 200 MHz lock lies inside the held window is the search's band at all five corners
-- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of bb06a42, took 112.7 minutes and 856.5 core-minutes (its spec group 5699 s, its faults 1037 s; make check exit 0, SIGNOFF PASS on both configurations; the pump bench's 40 mismatch samples now run the detector-driven decks, about 112 s of CPU each against 58); 851ef11 104.0 minutes and 788.6, 07da3a8 92.9 minutes and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
+- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of d229147, took 120.4 minutes and 852.7 core-minutes (make check exit 0, SIGNOFF OPEN odtap on model_agreement, SIGNOFF PASS vcdl); bb06a42 112.7 minutes and 856.5, 851ef11 104.0 and 788.6, 07da3a8 92.9 and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
 - **mode.fallback_five_corners**: the fallback pump (COMP = 0) has no closed-loop run on the present design (the line's floor current of e62d188, the loop capacitor and trims of 9e86501) at any corner, and none ever at ss_cold or ff_hot (make loop-fallback, 48 to 66 CPU-minutes a corner; the README's section "Fallback against compensated" gives the runs of the older design); the band override (CTRL[0]) is run by the logic bench against the model only, not in the transistor loop; the pump bench and the model bench print the fallback's static figures at five corners (pump_spe_fallback, model_spe_fallback in the results table)
-- **odtap:spec:model_agreement**: missed at ff_cold since the detector retimes EN on P0's rising edge: step_error_pct 36.22 % at ff_cold (at most 20), 16.36 / 9.49 % at tt / ss_hot (the CI run of 5ed5db3, stopped after its agreement benches, build/signoff/odtap/spec/agreement/C/command.log in that clone), against 4.08 / 3.02 / 6.36 % on the detector without the retiming (the CI run at bb06a42); at ff_cold the transistor loop's step time constant reads 27.14 ns (tau_tr_ns; its decay's fit 16.79 ns) against the model's 36.98 ns, where the loop bench's lock there moved little (spe_ps -1.780 against -2.395); the same row moved the same way when this retiming was first built (26.63 % at ff_cold, notes/agreement-ff-cold-retimed-detector.md: the enable clock's inverters on ck_u and ck_d); the cause in the transistor loop is not found and no fix is made yet
+- **odtap:spec:static_phase_error_mismatch**: missed at ss_cold, a corner that the locked rows added: -41.07..+54.11 ps (mean +6.52, sigma 15.9 over 20 samples; at most +-30) in `signoff sim signoff/odtap.toml pump --corner ss_cold --samples 20` at df99d8a (the detector and pump of d229147); its largest term is the pump's switching charge (spe_term_rest_ps sigma 15.0, then the detector's widths, spe_term_det_ps sigma 4.98, the currents' spe_term_cur_ps sigma 2.85); the fallback reads -38.78..+54.48 (sigma 15.5), so the compensation does not narrow it; tt and ss_hot are met (-13.46..+18.74, -16.84..+26.90 at d229147); the pump's switching charge is the work that remains (notes/cp-mismatch-steering-charge.md)
