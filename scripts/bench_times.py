@@ -3,11 +3,16 @@
 
     python3 scripts/bench_times.py [ROOT]          (ROOT: build/signoff, the default)
 
-A run folder is a folder under ROOT that holds signoff's command.log for one run of a bench (a
-corner, a sample or a fault's rerun). Its time is from the earliest to the latest modification time
-of the files in it and below it. The runs are grouped by the folder that holds them (for example
-odtap/spec/loop, one run a corner; odtap/faults/NAME/... for a fault's reruns), and each group
-prints one line: its runs, its run-minutes (the sum of its runs' times) and when its first run
+A run folder is a folder under ROOT in which signoff ran a tool: it holds signoff's record of that
+tool's command line, a file NAME.log.cmd (command.log.cmd for a command bench, run.log.cmd for a
+deck; a bench's own decks in folders below it write no such file and count with it): one run of a
+bench at a corner, a sample or a fault's rerun, or a check of a drawn block. Its time is from the
+earliest to the latest modification time of the files in it and below it, less the run folders
+below it (a fault's folder holds its reruns' run folders, which count for themselves; what the
+fault's own folder holds besides, its copy's reports, is written as its reruns end, so its line
+spans them, and the whole's sum counts that time twice). The runs are grouped by the folder that
+holds them (for example odtap/spec/loop, one run a corner; odtap/faults/NAME/... for a fault's
+reruns), and each group prints one line: its runs, its run-minutes (the sum of its runs' times) and when its first run
 started and its last ended, in minutes from the earliest start of any run under ROOT; the groups
 longest first, then the whole. A missing ROOT, or one that holds no run folder, is an error (exit
 1): no table is a zero.
@@ -18,27 +23,41 @@ import os
 import sys
 from pathlib import Path
 
-MARK = "command.log"
+MARK = ".log.cmd"          # signoff's record of a tool's command line, NAME.log.cmd
 
 
-def span(folder: Path) -> tuple[float, float]:
-    """The earliest and latest modification times (s) of the files in `folder` and below it."""
-    times = [p.stat().st_mtime for p in folder.rglob("*") if p.is_file() and not p.is_symlink()]
-    return min(times), max(times)
+def is_run(files) -> bool:
+    return any(f.endswith(MARK) for f in files)
 
 
 def runs(root: Path) -> dict[str, list[tuple[float, float]]]:
     """{group: [(start, end) of each run folder]}, the group the run folder's parent relative to
-    root. Raises FileNotFoundError for a missing root, ValueError when it holds no run folder."""
+    root; a run folder's time from its files and its subfolders' that are not run folders
+    themselves (nor below one). Raises FileNotFoundError for a missing root, ValueError when it
+    holds no run folder."""
     if not root.is_dir():
         raise FileNotFoundError(f"{root}: no such folder (no sign-off run here)")
+    owner: dict[Path, Path] = {}          # folder -> the run folder whose time its files count in
+    times: dict[Path, list[float]] = {}
+    for dirpath, _, files in os.walk(root):       # top-down: a folder's parent comes first
+        d = Path(dirpath)
+        if is_run(files):
+            owner[d] = d
+            times[d] = []
+        elif d.parent in owner:
+            owner[d] = owner[d.parent]
+        run = owner.get(d)
+        if run is None:
+            continue
+        for f in files:
+            p = d / f
+            if p.is_file() and not p.is_symlink():
+                times[run].append(p.stat().st_mtime)
     out: dict[str, list[tuple[float, float]]] = {}
-    for dirpath, _, files in os.walk(root):
-        if MARK in files:
-            d = Path(dirpath)
-            out.setdefault(str(d.parent.relative_to(root)), []).append(span(d))
+    for run, ts in sorted(times.items()):
+        out.setdefault(str(run.parent.relative_to(root)), []).append((min(ts), max(ts)))
     if not out:
-        raise ValueError(f"{root}: no run folder (no {MARK} below it)")
+        raise ValueError(f"{root}: no run folder (no *{MARK} file below it)")
     return out
 
 

@@ -89,14 +89,16 @@ def same_sources(root: Path, commit: str, paths: tuple[str, ...]) -> str:
 
 
 # What a results table or the datasheet may be rewritten for after the run that it reads: the
-# generators themselves, their tests, and the documents they write into (a change to any of them
-# changes no figure of a run). Every other tracked file is the design or what runs it.
+# generators themselves, their tests, the documents they write into, and CI's report of each
+# bench's run-minutes (scripts/bench_times.py, which reads file times after the run); a change to
+# any of them changes no figure of a run. Every other tracked file is the design or what runs it.
 NOT_DESIGN = ("README.md", "docs", "notes", "scripts/results.py", "scripts/datasheet.py",
               "scripts/plots.py", "scripts/model_plots.py", "scripts/phase_noise_plot.py",
               "scripts/layout_plot.py", "scripts/layout_ctrl_plot.py", "scripts/pump_mismatch_plot.py",
               "scripts/runinfo.py", "scripts/fallback_table.py", "scripts/comp_switch.py",
               "tests/test_datasheet.py", "tests/test_runinfo.py", "tests/test_layout_plot.py",
-              "tests/test_layout_ctrl_plot.py", "tests/test_fallback_table.py", "tests/test_comp_switch.py")
+              "tests/test_layout_ctrl_plot.py", "tests/test_fallback_table.py", "tests/test_comp_switch.py",
+              "scripts/bench_times.py", "tests/test_bench_times.py")
 
 
 def design_head(root: Path, runs: list[Path]) -> str:
