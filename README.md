@@ -110,35 +110,37 @@ run the RTL against the model. The Source column says so. Every transistor row o
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
 
-CI (`.ci/run` on a clean clone of d229147, nothing beside it but shared/, an empty HOME, CI=true,
-on this machine with one more ngspice process at nice 10 beside it for part of the time): make
-check exited 0 after 7222 s; `.ci/run` printed a wall time of 7222 s (120.4 minutes) and a CPU time
-of everything it ran of 852.7 core-minutes (user 50,793 s, system 366 s). make check runs pytest
-(676 passed, 204.5 s) and both configurations' `signoff run` side by side. signoff/odtap.toml ended
-in `SIGNOFF OPEN odtap (not signed off): 2 passed; open: spec` (its spec group 6288 s, 22 of 23
-items met; its faults 929 s, 3 of 3 caught): model_agreement reads 16.36 / 9.49 / 36.22 % at tt /
-ss_hot / ff_cold, over its 20 % at ff_cold, since odtap_pfd retimes EN (4.08 / 3.02 / 6.36 % before,
-CI at bb06a42; signoff/pending's row odtap:spec:model_agreement and notes/agreement-ff-cold-retimed-detector.md,
-section "Second time"). signoff/vcdl.toml ended in `SIGNOFF PASS vcdl: 6 passed; not applicable:
-lef, rebuilt, goals` (its spec group 608 s). That is over CI's budget of 80 minutes on 8 cores:
-signoff/pending lists it (ci.budget) and notes/ci-run-time.md, section "Five corners", gives what
-bounds it. The table above, docs/datasheet.md and the plots docs/lock_tt.png, docs/tuning_tt.png,
-docs/step_tt.png, docs/lock_model_tt.png, docs/phase_noise_tt.png and docs/layout_ctrl.png are
-from this run, drawn in the CI clone itself (the commits 98204f3 to 9ff2818, one a generator); the
-commits after them change only notes, signoff/pending's reasons (the rows' keys unchanged:
-spe_mismatch.stretch_fallback, spe_mismatch.other_corners, cp.compensation_under_mismatch and
-ci.budget with this run's figures) and the logic bench's host_writes case (one function for a
-register's next value, the same values; `make logic` after it: 95 cases, 0 failures). static_phase_error reads 0.398 / 2.275 / -1.780 / 5.216 / -9.516 ps at tt / ss_hot /
-ff_cold / ss_cold / ff_hot and static_phase_error_mismatch -13.46..+18.74 / -16.84..+26.90 ps at tt
-/ ss_hot on the retimed detector. No `signoff run --release` was made at this commit.
+CI (`.ci/run` on a clean clone of 93dadcb, nothing beside it but shared/, an empty HOME, CI=true,
+on this machine with nothing else simulating): make check exited 0 after 3254 s; `.ci/run` printed
+a wall time of 3254 s (54.2 minutes) and a CPU time of everything it ran of 409.3 core-minutes
+(user 24,258 s, system 297 s). make check runs pytest (694 passed, 158.0 s) and both
+configurations' `signoff run` side by side. signoff/odtap.toml ended in `SIGNOFF OPEN odtap (not
+signed off): 2 passed; open: spec` (its spec group 2793 s, 22 of 23 items met; its faults 456 s,
+3 of 3 caught): static_phase_error_mismatch is missed at ss_cold, a corner that the locked limits
+added (-41.07..+54.11 ps over 20 samples, at most +-30; signoff/pending's keyed row), and met at tt
+and ss_hot. model_agreement reads 8.60 / 7.43 / 12.81 / 4.57 / 18.05 % at tt / ss_hot / ff_cold /
+ss_cold / ff_hot, judged in the loop bench's own run (section "The model against the transistor
+loop"). signoff/vcdl.toml ended in `SIGNOFF PASS vcdl: 6 passed; not applicable: lef, rebuilt,
+goals` (its spec group 346 s). Every other figure of the table reads as in the CI run at d229147
+(the design of 44e5efa but for the loop bench's step) to its printed digits. The run-minutes of
+each bench (scripts/bench_times.py on that clone's build/signoff, after the run; the version that
+CI printed then counted command benches only, and was mended after it, notes/ci-run-time.md):
+loop 140.5 (5 runs, 0 to 33.1 minutes), jitter 60.8, pump 53.9 (65 runs), mismatch 53.5 (40
+samples, 34.5 to 42.0), model 21.7, line 20.7, the faults' model reruns 13.1 and 12.7 (46.6 to
+54.1), flow 4.7, logic 1.2. The table above, docs/datasheet.md and the plots docs/lock_tt.png,
+docs/tuning_tt.png, docs/step_tt.png, docs/lock_model_tt.png and docs/phase_noise_tt.png are from
+this run, drawn in the CI clone itself (the commits da63011 to edb5974); docs/layout_ctrl.png is
+from the CI run at d229147 (the same RTL). No `signoff run --release` was made at this commit.
 
-odtap is not signed off at d229147 (SIGNOFF OPEN: model_agreement at ff_cold, above; it was signed off at bb06a42, before the detector retimed EN); the drawn line is (SIGNOFF PASS) (signoff/vcdl.toml, whose
-locked limits hold tt, ss_hot and ff_cold). The release bars (`signoff run --release`) were not run.
-signoff/pending, the project's own list, holds three blocks to draw, the deskew interpolator and the
-fractional mode, the band rule of the mismatch and line benches, the stretch row of the static phase
-error over mismatch and the corners at which mismatch is not sampled, the compensated pump against
-the fallback under mismatch, the detector's width match against its 2 ps, the fallback pump's closed
-loop and the band override not run on the present design, CI's budget, and (under signoff's key) model_agreement at ff_cold on the retimed detector.
+odtap is not signed off at 93dadcb (SIGNOFF OPEN: static_phase_error_mismatch at ss_cold, above);
+the drawn line is (SIGNOFF PASS) (signoff/vcdl.toml, whose locked limits hold tt, ss_hot and
+ff_cold). The release bars (`signoff run --release`) were not run. signoff/pending, the project's
+own list, holds three blocks to draw, the deskew interpolator and the fractional mode, the band
+rule of the mismatch and line benches, the stretch row of the static phase error over mismatch and
+the corners at which mismatch is not sampled, the compensated pump against the fallback under
+mismatch, the detector's width match against its 2 ps, the fallback pump's closed loop and the band
+override not run on the present design, and (under signoff's key) static_phase_error_mismatch at
+ss_cold.
 
 The band search's own locks: the bandwidth and lock-time rows take every band's lock points that
 the loop can hold with the window check, between the window detector's falling thresholds as the
@@ -941,7 +943,7 @@ and, for the step, the transistor loop beside it. The layout plot is drawn from 
 Which design each plot shows: the layout plot (docs/layout_vcdl.png, committed at 7ad7ac7 from the
 drawing that 65a83b4 merged) is of the present line. The lock transient, the tuning curves, the
 reference step, the model's lock from reset and the phase noise plot are from the CI run at
-851ef11 (the CI paragraph above), drawn in that CI clone by scripts/plots.py, scripts/model_plots.py
+93dadcb (the CI paragraph above), drawn in that CI clone by scripts/plots.py, scripts/model_plots.py
 and scripts/phase_noise_plot.py on its build/signoff/odtap (`make plots`, `make model-plots` and
 `make jitter-plot` take fresh runs of their own).
 
@@ -955,7 +957,8 @@ pitch.
 
 ![Lock transient at tt](docs/lock_tt.png)
 
-The loop bench at tt: VCTRL and the phase error t(P8) - t(P0) from the preset start to lock.
+The loop bench at tt: VCTRL and the phase error t(P8) - t(P0) from the preset start to lock, the
+20 judged cycles, then the 300 ps reference step (dotted) and the loop's answer to it.
 
 ![Tuning curves at tt](docs/tuning_tt.png)
 
@@ -964,18 +967,16 @@ loop (2c7fa5b's line; odtap_vcdl's header has the present line's figures at the 
 
 ![Reference phase step at tt](docs/step_tt.png)
 
-The agreement bench at tt: the transistor loop's and the model's phase error after a step of the
-reference's phase, in the band and trim that the logic then locked (band 01, code 3 at tt; on the
-present design the search locks 200 MHz at tt in band 10, code 1): the model with
-the step kernels that three block decks of the same run measure (the line's per-edge kernel with
-cell 0, the reference step's pattern term, the pump's charge split), which the row judges
-(step_error 17.4 %, met), beside the model with the line's bias lag alone (61.1 %) and the
-first-order model (103.2 %); the time constant's error sets the figure (37.3 ns against 43.8 ns),
-the first cycle answers 2.7 ps in the transistors and 3.8 ps in the model (notes/model-agreement-step.md).
-This plot and the next are from the model and agreement benches of the CI run at 2c7fa5b
-(`signoff run signoff/odtap.toml`, schematic blocks with the line extracted; scripts/model_plots.py
-reads their run folders), as the lock transient and the tuning curves (scripts/plots.py) are; the
-phase noise plot is from the CI run at 926e059 (below).
+The loop bench at tt, its own run: the transistor loop's and the model's phase error after the
+300 ps step of the reference's phase (band 10, code 1, the preset's), each minus its run without the
+step: the model with the step kernels that five block decks of the same run measure (the line's
+per-edge kernel with cell 0, the reference step's pattern term, the pump's charge split), which the
+row judges (step_error 8.6 %, met), beside the model with the line's bias lag alone (57.0 %) and the
+first-order model (99.5 %); the time constant's error sets the figure (41.1 ns in the transistors
+against 44.6 ns), the first cycle answers 3.6 ps in the transistors and 4.9 ps in the model. From
+the CI run at 93dadcb (`signoff run signoff/odtap.toml`, schematic blocks with the line extracted;
+scripts/model_plots.py reads the loop bench's step.json there); the model's lock from reset below
+is that run's model bench's.
 
 ![Model lock from reset at tt](docs/lock_model_tt.png)
 
@@ -985,7 +986,7 @@ search, at tt.
 ![Phase noise at tt](docs/phase_noise_tt.png)
 
 The jitter bench at tt (`make jitter-plot JITTER_RUN=build/signoff/odtap` in the clone of the CI
-run at 926e059, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
+run at 93dadcb, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
 drawn line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
 source, the estimate of the section "Random jitter (estimate)" (L(f) from the CLKOUT timing PSD,
 odtap/jitter.py's equation (5)). As drawn: the line cells' share is the largest at low offsets and
