@@ -40,9 +40,12 @@ odtap.agreement.compare on that run's blocks_step.json):
 | B | 6.25 ps | the model's lock point (0.8663 V), 88 | 9.51 | 33.77 | 36.98 |
 | A | 12.5 ps | the preset's, 63 | 41.17 | 26.19 | 36.98 |
 | C (the agreement bench's run) | 12.5 ps | the model's lock point, 88 | 41.16 | 26.20 | 36.98 |
-| D | 3.125 ps | the preset's, 63 | D_PENDING | D_PENDING | 36.98 |
 
 - A and C agree to 0.02 %: the start does not matter at 12.5 ps; the time step does.
+- Not run to its end: the same deck at a 3.125 ps step (stopped after 9 of its about 40 minutes,
+  to leave the machine to a CI run). So whether 6.25 ps has converged is not shown here; the
+  simulator note gives 0.17 to 0.36 ps between 6.25 and 3.125 ps on the loop's edges at tt, and
+  the loop bench and B, alike but for their start, differ by 3.3 points.
 - VCTRL's change a cycle after the step (mV, half a period after each P0 edge, from the step's own
   cycle on):
   - at 12.5 ps (A): -4.08, -0.91, +0.56, +0.73, +0.67, +0.54, +0.48, +0.44, +0.38, +0.23, +0.23,

@@ -1,4 +1,56 @@
-# CI: the cost of make check against its budget (now 80 minutes on 8 cores; before five corners, 30 minutes and 200 core-minutes)
+# CI: the cost of make check against its budget (now 65 minutes on 8 cores; before, 80, and before five corners 30 minutes and 200 core-minutes)
+
+## One closed loop a corner (the budget now: 65 minutes on 8 cores)
+
+**Seen.** A clean clone of 44e5efa, run as CI runs it, took 6328 s (105.5 minutes) and 806.9
+core-minutes; the CI run of d229147 7222 s. The agreement bench's own closed loop at three corners
+was the largest single item (137.4 of 745 run-minutes), and it and the model bench's block decks
+put 11 to 13 ngspice processes on the 8 cores for the first 40 minutes.
+
+**Lever taken: the model's agreement judged in the loop bench's own run** (odtap/agreement.py;
+notes/agreement-ff-cold-time-step.md). The agreement bench and its closed loop (at least 88 cycles
+before its step and 27 to 44 after, three corners) are gone; the loop bench runs the preset's post
+cycles after its judged ones (34 / 48 / 29 / 38 / 28 at tt / ss_hot / ff_cold / ss_cold / ff_hot,
+177 cycles in all) and the step's block decks beside its loop deck (6.2 to 8.1 CPU-minutes a
+corner). The locked limits' new corners for the static phase error over mismatch add 20 pump
+samples at ss_cold.
+
+**The run.** `.ci/run` on a clean clone of 93dadcb (shared/ beside it, an empty HOME, CI=true,
+nothing else simulating): make check exit 0 after 3254 s (54.2 minutes), 409.3 core-minutes; spec
+group 2793 s, faults 456 s; SIGNOFF OPEN odtap (static_phase_error_mismatch at ss_cold, on
+signoff/pending), SIGNOFF PASS vcdl; 694 tests passed. Run-minutes (scripts/bench_times.py on the
+clone's build/signoff; the first and last file time of each run folder, minutes from the first
+run's start), beside 44e5efa's (from that run's folders by the same rule: the first to the last
+file time of each run folder, summed by bench):
+
+| bench | runs | run-minutes | start - end | 44e5efa: runs, run-minutes, start - end |
+|---|---|---|---|---|
+| loop (with the step) | 5 | 140.5 | 0 - 33.1 | 5, 173.0, 0 - 42.9 |
+| agreement | - | - | - | 3, 137.4, 0 - 48.5 |
+| jitter | 3 | 60.8 | 0 - 22.7 | 3, 74.2, 28.4 - 62.9 |
+| pump | 65 | 53.9 | 24.1 - 35.0 | 45, 89.7, 48.5 - 66.8 |
+| mismatch | 40 | 53.5 | 34.5 - 42.0 | 40, 143.0, 64.8 - 85.0 |
+| model | 5 | 21.7 | 18.1 - 27.9 | 5, 51.6, 38.0 - 57.0 |
+| line | 5 | 20.7 | 40.9 - 45.7 | 5, 40.2, 82.0 - 91.7 |
+| faults' model reruns (cloop_half_area, vwin_lo_ref_wrong_tap) | 5 + 5 | 12.7 + 13.1 (7.3 and 7.5 wall) | 46.6 - 54.1 | 13.3 wall each, 91.7 - 105.0 |
+| flow, logic, the logic fault | 3 | 7.1 | 41.5 - 47.8 | 3, 9.3, 84 - 93 |
+| signoff/vcdl.toml (line at three corners, DRC, LVS, its fault) | 8 | 16.7 | 0 - 5.9 | 4, 26.6, 0 - 9.4 |
+
+**What the machine gives.** The 4-cycle loop deck of the issue's measurement (this run's loop deck
+at tt with ncyc = 4 and no step, ngspice alone, one thread): 48.6 s alone and 46.6 to 61.0 s each
+(mean 55.6) with eight at once, against 63.9 s and 84.9 s when 44e5efa's figures were taken. So
+this machine now runs a deck 1.3 times faster alone and 1.5 times faster eight at once, and a
+part of the cut above is the machine's, not the lever's. 44e5efa's own clean clone run again on
+this machine, as CI runs it, nothing else simulating: CI44_PENDING.
+
+**What the later work adds.** Estimates from this run's costs, not runs: the deskew
+interpolator's bench at five corners, a line-bench-like deck of the line with the interpolator
+and the combiner over its phase codes, about 4 run-minutes a corner (the line bench's 4.1), 20 in
+all, at the end of the spec group beside the line; the fractional mode's closed loop at one
+corner, the loop deck with the modulator over some 200 reference cycles, about 35 CPU-minutes,
+started with the loops (the longest chains first): it would end near 40 minutes, inside the
+loops' 33 to 45. With both, about 60 minutes on this machine, under the budget with little room:
+the loop runs stay the critical chain.
 
 ## Five corners (the budget now: 80 minutes on 8 cores)
 
