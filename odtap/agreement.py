@@ -46,6 +46,11 @@ The figures (step_figures; the row reads step_error_pct):
                    of 600 cycles at the step's band and trim): the kernels leave it as it is
   search_band_200  for the reader: the band of the static search (odtap.search, the logic's order
                    and window check) on this run's blocks at 200 MHz, beside the preset's band
+  and, for the reader, the block decks' own figures (benches/model_bench.py's docstring, "Block
+  measurements") and the step-kernel decks' (kern_H<k>, kern_H0_<k>, kern_final_ps,
+  kern_final_table_ps, pattern_<k>_ps, pattern_line_<j>_ps, pattern_cell0_<j>_ps,
+  pump_split_share, pump_split_tau_ns, pump_split_end_mv, pump_split_final_mv, kern_win_lo_ps,
+  kern_win_hi_ps: odtap/blocks.py, section "step kernels").
 The responses and the kernels go to $SIGNOFF_DIR/step.json (scripts/model_plots.py's step plot).
 """
 from __future__ import annotations
