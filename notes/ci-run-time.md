@@ -7,7 +7,7 @@ core-minutes; the CI run of d229147 7222 s. The agreement bench's own closed loo
 was the largest single item (137.4 of 745 run-minutes), and it and the model bench's block decks
 put 11 to 13 ngspice processes on the 8 cores for the first 40 minutes.
 
-**Lever taken: the model's agreement judged in the loop bench's own run** (odtap/agreement.py;
+**The change: the model's agreement judged in the loop bench's own run** (odtap/agreement.py;
 notes/agreement-ff-cold-time-step.md). The agreement bench and its closed loop (at least 88 cycles
 before its step and 27 to 44 after, three corners) are gone; the loop bench runs the preset's post
 cycles after its judged ones (34 / 48 / 29 / 38 / 28 at tt / ss_hot / ff_cold / ss_cold / ff_hot,
@@ -41,7 +41,19 @@ at tt with ncyc = 4 and no step, ngspice alone, one thread): 48.6 s alone and 46
 (mean 55.6) with eight at once, against 63.9 s and 84.9 s when 44e5efa's figures were taken. So
 this machine now runs a deck 1.3 times faster alone and 1.5 times faster eight at once, and a
 part of the cut above is the machine's, not the lever's. 44e5efa's own clean clone run again on
-this machine, as CI runs it, nothing else simulating: CI44_PENDING.
+this machine, as CI runs it, nothing else simulating (a timing run: its signoff lock fails against
+the locked limits of now, so make check exited 2): 2668 s (44.5 minutes), 336.0 core-minutes;
+loop 70.6 run-minutes (0 - 18.5), agreement 53.3 (0 - 19.3), pump 43.7 (45 runs), jitter 36.7
+(11.4 - 31.7), mismatch 46.1, model 23.3, line 17.2, the faults' model reruns 10.0 and 9.9
+(38.7 - 44.4), flow 3.9. So on this machine the lever costs CI 9.7 minutes and 73 core-minutes,
+it does not save them: the loop bench's five runs take 70 run-minutes more (177 cycles after the
+step at 6.25 ps, and the step's block decks), against the agreement's 53 that go (its loops ran at
+12.5 ps, which is what made its figure wrong), and the pump's 20 samples at ss_cold add about 10.
+Eight ngspice processes at once is where this machine's throughput lies (the loop deck above: 8 at
+once take 1.14 times as long as one alone), and the run's 409 core-minutes over 8 cores are 51
+minutes: the wall time of 54.2 is near that bound, so what cuts it further is less CPU, not
+another order. The levers not taken yet (a cheaper model bench, shorter mismatch searches) are the
+ones that remove CPU.
 
 **What the later work adds.** Estimates from this run's costs, not runs: the deskew
 interpolator's bench at five corners, a line-bench-like deck of the line with the interpolator
