@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-22 23:32 UTC, at 93dadcb; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-23 01:17 UTC, at a2d7b88; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
@@ -237,6 +237,5 @@ Every row not met and every part not built stands in signoff/pending, in its wor
 - **cell.odtap_pi**: the output deskew interpolator, the specification's later work, is not built yet: no circuits/odtap_pi.spice, no bench, no DESKEW register
 - **mode.fractional**: fractional multiplication by delta-sigma control of the interpolator, the specification's later work, is not built yet: no modulator in rtl/odtap_ctrl.sv, no FRAC register
 - **mismatch.band_rule**: the mismatch bench (row tap_spacing) and the line bench take the band whose 200 MHz lock lies nearest the VCTRL window's middle: 01 at tt and 00 at ss_hot on the line with its floor current, where the logic's search takes 10 and 01 (scripts/search_order.py on the model bench's cases of 3e78275), so tap_spacing is judged at tt and ss_hot in a band that the loop does not lock at 200 MHz; on those cases the slowest band whose 200 MHz lock lies inside the held window is the search's band at all five corners
-- **ci.budget**: CI's budget is 80 minutes on 8 cores: the last run, `.ci/run` on a clean clone of d229147, took 120.4 minutes and 852.7 core-minutes (make check exit 0, SIGNOFF OPEN odtap on model_agreement, SIGNOFF PASS vcdl); bb06a42 112.7 minutes and 856.5, 851ef11 104.0 and 788.6, 07da3a8 92.9 and 709.4, 3e78275 97.5 and 727.7, the last at three corners (926e059) 74.7 and 535.5; the two corners add two loop runs, two model runs in the run and four in the faults' reruns, two line and two pump runs (notes/ci-run-time.md, section "Five corners"); levers taken: the line bench as two decks (a third less CPU a run); tried and refused: the loop bench at a 12.5 ps step (37 % less CPU, init_error_ps moved 4.1 ps)
 - **mode.fallback_five_corners**: the fallback pump (COMP = 0) has no closed-loop run on the present design (the line's floor current of e62d188, the loop capacitor and trims of 9e86501) at any corner, and none ever at ss_cold or ff_hot (make loop-fallback, 48 to 66 CPU-minutes a corner; the README's section "Fallback against compensated" gives the runs of the older design); the band override (CTRL[0]) is run by the logic bench against the model only, not in the transistor loop; the pump bench and the model bench print the fallback's static figures at five corners (pump_spe_fallback, model_spe_fallback in the results table)
 - **odtap:spec:static_phase_error_mismatch**: missed at ss_cold, a corner that the locked rows added: -41.07..+54.11 ps (mean +6.52, sigma 15.9 over 20 samples; at most +-30) in `signoff sim signoff/odtap.toml pump --corner ss_cold --samples 20` at df99d8a (the detector and pump of d229147); its largest term is the pump's switching charge (spe_term_rest_ps sigma 15.0, then the detector's widths, spe_term_det_ps sigma 4.98, the currents' spe_term_cur_ps sigma 2.85); the fallback reads -38.78..+54.48 (sigma 15.5), so the compensation does not narrow it; tt and ss_hot are met (-13.46..+18.74, -16.84..+26.90 at d229147); the pump's switching charge is the work that remains (notes/cp-mismatch-steering-charge.md)
