@@ -110,29 +110,31 @@ run the RTL against the model. The Source column says so. Every transistor row o
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
 
-CI (`.ci/run` on a clean clone of 93dadcb, nothing beside it but shared/, an empty HOME, CI=true,
-on this machine with nothing else simulating): make check exited 0 after 3254 s; `.ci/run` printed
-a wall time of 3254 s (54.2 minutes) and a CPU time of everything it ran of 409.3 core-minutes
-(user 24,258 s, system 297 s). make check runs pytest (694 passed, 158.0 s) and both
-configurations' `signoff run` side by side. signoff/odtap.toml ended in `SIGNOFF OPEN odtap (not
-signed off): 2 passed; open: spec` (its spec group 2793 s, 22 of 23 items met; its faults 456 s,
-3 of 3 caught): static_phase_error_mismatch is missed at ss_cold, a corner that the locked limits
+CI (`.ci/run` on a clean clone of f7b9f2d, nothing beside it but shared/, an empty HOME, CI=true,
+on this machine with nothing else simulating): make check exited 0 after 2847 s; `.ci/run` printed
+a wall time of 2847 s (47.5 minutes) and a CPU time of everything it ran of 361.7 core-minutes
+(user 21,427 s, system 274 s). The same run on a clean clone of 93dadcb (the same design and
+benches; f7b9f2d adds notes, docs, a docstring and the mended scripts/bench_times.py) took 3254 s (54.2
+minutes) and 409.3 core-minutes, with every figure the same: this machine's run time moves by a
+tenth from run to run. make check runs pytest (694 passed, 134.2 s) and both configurations'
+`signoff run` side by side. signoff/odtap.toml ended in `SIGNOFF OPEN odtap (not signed off): 2
+passed; open: spec` (its spec group 2500 s, 22 of 23 items met; its faults 344 s, 3 of 3 caught): static_phase_error_mismatch is missed at ss_cold, a corner that the locked limits
 added (-41.07..+54.11 ps over 20 samples, at most +-30; signoff/pending's keyed row), and met at tt
 and ss_hot. model_agreement reads 8.60 / 7.43 / 12.81 / 4.57 / 18.05 % at tt / ss_hot / ff_cold /
 ss_cold / ff_hot, judged in the loop bench's own run (section "The model against the transistor
 loop"). signoff/vcdl.toml ended in `SIGNOFF PASS vcdl: 6 passed; not applicable: lef, rebuilt,
-goals` (its spec group 346 s). Every other figure of the table reads as in the CI run at d229147
+goals` (its spec group 306 s). Every other figure of the table reads as in the CI run at d229147
 (the design of 44e5efa but for the loop bench's step) to its printed digits. The run-minutes of
-each bench (scripts/bench_times.py on that clone's build/signoff, after the run; the version that
-CI printed then counted command benches only, and was mended after it, notes/ci-run-time.md):
-loop 140.5 (5 runs, 0 to 33.1 minutes), jitter 60.8, pump 53.9 (65 runs), mismatch 53.5 (40
-samples, 34.5 to 42.0), model 21.7, line 20.7, the faults' model reruns 13.1 and 12.7 (46.6 to
-54.1), flow 4.7, logic 1.2. The table above, docs/datasheet.md and the plots docs/lock_tt.png,
-docs/tuning_tt.png, docs/step_tt.png, docs/lock_model_tt.png and docs/phase_noise_tt.png are from
-this run, drawn in the CI clone itself (the commits da63011 to edb5974); docs/layout_ctrl.png is
-from the CI run at d229147 (the same RTL). No `signoff run --release` was made at this commit.
+each bench, as `.ci/run` printed them after the verdicts (scripts/bench_times.py): loop 125.8 (5
+runs, 0 to 29.4 minutes), jitter 58.3, pump 52.7 (65 runs), mismatch 44.7 (40 samples, 31.6 to
+37.8), model 17.7, line 17.4, the faults' model reruns 10.0 and 9.9 (41.7 to 47.4), flow 3.9,
+logic 1.0 (notes/ci-run-time.md). The table above, docs/datasheet.md and the plots
+docs/lock_tt.png, docs/tuning_tt.png, docs/step_tt.png, docs/lock_model_tt.png and
+docs/phase_noise_tt.png are from this run, drawn in the CI clone itself (the commits df03a77 to
+62f8b87; the generators name the design's last commit, a2d7b88); docs/layout_ctrl.png is from the
+CI run at d229147 (the same RTL). No `signoff run --release` was made at this commit.
 
-odtap is not signed off at 93dadcb (SIGNOFF OPEN: static_phase_error_mismatch at ss_cold, above);
+odtap is not signed off at f7b9f2d (SIGNOFF OPEN: static_phase_error_mismatch at ss_cold, above);
 the drawn line is (SIGNOFF PASS) (signoff/vcdl.toml, whose locked limits hold tt, ss_hot and
 ff_cold). The release bars (`signoff run --release`) were not run. signoff/pending, the project's
 own list, holds three blocks to draw, the deskew interpolator and the fractional mode, the band
@@ -209,9 +211,9 @@ over every band's lock points from 150 to 200 MHz at each corner.
 
     make loop      # the main job: the closed loop at the typical corner, its lock and then, on a
                    # reference phase step in the same run, the model's agreement (signoff sim ...
-                   # loop --corner tt; in the CI run at 93dadcb 21.5 CPU-minutes of the loop
-                   # deck and 6.4 of the step's block decks beside it, 28.4 minutes of wall time
-                   # beside the other corners' runs)
+                   # loop --corner tt; in the CI runs at f7b9f2d and 93dadcb 18.3 and 21.5
+                   # CPU-minutes of the loop deck and 6.1 and 6.4 of the step's block decks
+                   # beside it, 24.7 and 28.4 minutes of wall time beside the other corners' runs)
     make check     # the tests: pytest and `signoff run` on each configuration in signoff/, side
                    # by side (each into its own log under build/, printed once all have ended);
                    # fails on SIGNOFF FAIL or ERROR, and prints signoff/pending
@@ -513,8 +515,9 @@ peak. The bench prints it with the time constants, the gap, the model variants' 
 the pump's split, the line kernel alone, the bias lag alone, the first-order loop) and the kernels;
 step.json holds the responses (docs/step_tt.png).
 
-The CI run at 93dadcb (`.ci/run` on a clean clone; the loop bench's run at each corner,
-build/signoff/odtap/spec/loop/C in that clone; the blocks' schematics with the line extracted):
+The CI run at f7b9f2d (`.ci/run` on a clean clone; the loop bench's run at each corner,
+build/signoff/odtap/spec/loop/C in that clone; the blocks' schematics with the line extracted; the
+CI run at 93dadcb gave every figure below to the same digits):
 
 | Figure (loop bench) | tt | ss_hot | ff_cold | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -527,8 +530,8 @@ build/signoff/odtap/spec/loop/C in that clone; the blocks' schematics with the l
 | the agreement bench before (CI at d229147, 12.5 ps) | 16.36 | 9.49 | 36.22 | - | - |
 
 Every other loop row of that run reads as in the CI run at d229147 to its printed digits (the
-judged cycles are the same cycles of the same deck). The loop deck's CPU: 21.5 / 23.9 / 17.4 /
-25.4 / 16.5 minutes; the step's block decks 6.4 / 6.2 / 8.1 / 6.7 / 6.5 CPU-minutes beside it.
+judged cycles are the same cycles of the same deck). The loop deck's CPU: 18.3 / 21.4 / 15.8 /
+22.8 / 15.9 minutes; the step's block decks 6.1 / 5.7 / 7.3 / 6.3 / 6.0 CPU-minutes beside it.
 
 Before, the agreement bench ran a second closed loop of its own, at a 12.5 ps maximum step, at
 three corners: it read 36.22 % at ff_cold once the detector retimed EN. That was the time step: the
@@ -943,7 +946,7 @@ and, for the step, the transistor loop beside it. The layout plot is drawn from 
 Which design each plot shows: the layout plot (docs/layout_vcdl.png, committed at 7ad7ac7 from the
 drawing that 65a83b4 merged) is of the present line. The lock transient, the tuning curves, the
 reference step, the model's lock from reset and the phase noise plot are from the CI run at
-93dadcb (the CI paragraph above), drawn in that CI clone by scripts/plots.py, scripts/model_plots.py
+f7b9f2d (the CI paragraph above), drawn in that CI clone by scripts/plots.py, scripts/model_plots.py
 and scripts/phase_noise_plot.py on its build/signoff/odtap (`make plots`, `make model-plots` and
 `make jitter-plot` take fresh runs of their own).
 
@@ -974,7 +977,7 @@ per-edge kernel with cell 0, the reference step's pattern term, the pump's charg
 row judges (step_error 8.6 %, met), beside the model with the line's bias lag alone (57.0 %) and the
 first-order model (99.5 %); the time constant's error sets the figure (41.1 ns in the transistors
 against 44.6 ns), the first cycle answers 3.6 ps in the transistors and 4.9 ps in the model. From
-the CI run at 93dadcb (`signoff run signoff/odtap.toml`, schematic blocks with the line extracted;
+the CI run at f7b9f2d (`signoff run signoff/odtap.toml`, schematic blocks with the line extracted;
 scripts/model_plots.py reads the loop bench's step.json there); the model's lock from reset below
 is that run's model bench's.
 
@@ -986,7 +989,7 @@ search, at tt.
 ![Phase noise at tt](docs/phase_noise_tt.png)
 
 The jitter bench at tt (`make jitter-plot JITTER_RUN=build/signoff/odtap` in the clone of the CI
-run at 93dadcb, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
+run at f7b9f2d, its jitter bench's folder at tt; `make jitter-plot` draws it from a `signoff sim` run; the
 drawn line extracted, the other blocks from their schematics): CLKOUT's phase noise at 800 MHz by
 source, the estimate of the section "Random jitter (estimate)" (L(f) from the CLKOUT timing PSD,
 odtap/jitter.py's equation (5)). As drawn: the line cells' share is the largest at low offsets and

@@ -15,12 +15,18 @@ cycles after its judged ones (34 / 48 / 29 / 38 / 28 at tt / ss_hot / ff_cold / 
 corner). The locked limits' new corners for the static phase error over mismatch add 20 pump
 samples at ss_cold.
 
-**The run.** `.ci/run` on a clean clone of 93dadcb (shared/ beside it, an empty HOME, CI=true,
-nothing else simulating): make check exit 0 after 3254 s (54.2 minutes), 409.3 core-minutes; spec
-group 2793 s, faults 456 s; SIGNOFF OPEN odtap (static_phase_error_mismatch at ss_cold, on
-signoff/pending), SIGNOFF PASS vcdl; 694 tests passed. Run-minutes (scripts/bench_times.py on the
-clone's build/signoff; the first and last file time of each run folder, minutes from the first
-run's start), beside 44e5efa's (from that run's folders by the same rule: the first to the last
+**The runs.** `.ci/run` on a clean clone (shared/ beside it, an empty HOME, CI=true, nothing else
+simulating), twice on the same design: at 93dadcb, make check exit 0 after 3254 s (54.2 minutes),
+409.3 core-minutes, spec group 2793 s, faults 456 s; at f7b9f2d (notes, docs, a docstring and
+scripts/bench_times.py mended), 2847 s (47.5 minutes), 361.7 core-minutes, spec group 2500 s,
+faults 344 s. Both: SIGNOFF OPEN odtap (static_phase_error_mismatch at ss_cold, on
+signoff/pending), SIGNOFF PASS vcdl, 694 tests passed, every figure the same. So this machine's
+time moves by a tenth from one run to the next. The version of scripts/bench_times.py that the run
+at 93dadcb printed took only command benches' folders (command.log); the mended one takes every
+folder where signoff ran a tool (NAME.log.cmd), less the run folders below it, and is what the run
+at f7b9f2d printed. Run-minutes of the run at 93dadcb (scripts/bench_times.py on its clone's
+build/signoff after the run; the first and last file time of each run folder, minutes from the
+first run's start), beside 44e5efa's (from that run's folders by the same rule: the first to the last
 file time of each run folder, summed by bench):
 
 | bench | runs | run-minutes | start - end | 44e5efa: runs, run-minutes, start - end |
@@ -36,22 +42,24 @@ file time of each run folder, summed by bench):
 | flow, logic, the logic fault | 3 | 7.1 | 41.5 - 47.8 | 3, 9.3, 84 - 93 |
 | signoff/vcdl.toml (line at three corners, DRC, LVS, its fault) | 8 | 16.7 | 0 - 5.9 | 4, 26.6, 0 - 9.4 |
 
-**What the machine gives.** The 4-cycle loop deck of the issue's measurement (this run's loop deck
-at tt with ncyc = 4 and no step, ngspice alone, one thread): 48.6 s alone and 46.6 to 61.0 s each
-(mean 55.6) with eight at once, against 63.9 s and 84.9 s when 44e5efa's figures were taken. So
-this machine now runs a deck 1.3 times faster alone and 1.5 times faster eight at once, and a
-part of the cut above is the machine's, not the lever's. 44e5efa's own clean clone run again on
+**What the machine gives.** A 4-cycle loop deck, as in "signoff, ngspice and the flow: what is
+known to work and to fail here", section "Machine and flow" (here the run at 93dadcb's loop deck at
+tt with ncyc = 4 and no step, ngspice, one thread): 48.6 s alone and 46.6 to 61.0 s each (mean
+55.6) with eight at once, against 63.9 s and 84.9 s there. So this machine now runs a deck 1.3
+times faster alone and 1.5 times faster eight at once: the machine, not the change, brings CI
+under its budget. 44e5efa's own clean clone run again on
 this machine, as CI runs it, nothing else simulating (a timing run: its signoff lock fails against
 the locked limits of now, so make check exited 2): 2668 s (44.5 minutes), 336.0 core-minutes;
 loop 70.6 run-minutes (0 - 18.5), agreement 53.3 (0 - 19.3), pump 43.7 (45 runs), jitter 36.7
 (11.4 - 31.7), mismatch 46.1, model 23.3, line 17.2, the faults' model reruns 10.0 and 9.9
-(38.7 - 44.4), flow 3.9. So on this machine the lever costs CI 9.7 minutes and 73 core-minutes,
-it does not save them: the loop bench's five runs take 70 run-minutes more (177 cycles after the
-step at 6.25 ps, and the step's block decks), against the agreement's 53 that go (its loops ran at
+(38.7 - 44.4), flow 3.9. So on this machine the change costs CI 3.0 to 9.7 minutes and 26 to 73
+core-minutes (against the runs at f7b9f2d and 93dadcb), it does not save them: the loop bench's
+five runs take 55 to 70 run-minutes more (177 cycles after the step at 6.25 ps, and the step's
+block decks), against the agreement's 53 that go (its loops ran at
 12.5 ps, which is what made its figure wrong), and the pump's 20 samples at ss_cold add about 10.
 Eight ngspice processes at once is where this machine's throughput lies (the loop deck above: 8 at
-once take 1.14 times as long as one alone), and the run's 409 core-minutes over 8 cores are 51
-minutes: the wall time of 54.2 is near that bound, so what cuts it further is less CPU, not
+once take 1.14 times as long as one alone), and a run's core-minutes over 8 cores (409 and 362:
+51 and 45 minutes) lie near its wall time (54.2 and 47.5): so what cuts it further is less CPU, not
 another order. The levers not taken yet (a cheaper model bench, shorter mismatch searches) are the
 ones that remove CPU.
 
