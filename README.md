@@ -535,7 +535,8 @@ judged cycles are the same cycles of the same deck). The loop deck's CPU: 18.3 /
 
 Before, the agreement bench ran a second closed loop of its own, at a 12.5 ps maximum step, at
 three corners: it read 36.22 % at ff_cold once the detector retimed EN. That was the time step: the
-same ff_cold deck reads 41.2 % at 12.5 ps and 12.8 % at loop.sp's 6.25 ps, from either start
+same ff_cold deck reads 41.2 % at 12.5 ps from either start, 12.8 % at loop.sp's 6.25 ps (9.5 %
+from the model's lock point) and 9.6 % at 3.125 ps
 (notes/agreement-ff-cold-time-step.md, with the deck that refuted the enable clock as the cause).
 What is left: the transistor loop's tail decays faster than the model's at every corner, its time
 constant 3 to 18 % shorter (tau_model / tau_tr - 1, the largest at ff_hot, where it is the figure); the detector and pump's charge near lock

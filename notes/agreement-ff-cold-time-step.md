@@ -40,12 +40,16 @@ odtap.agreement.compare on that run's blocks_step.json):
 | B | 6.25 ps | the model's lock point (0.8663 V), 88 | 9.51 | 33.77 | 36.98 |
 | A | 12.5 ps | the preset's, 63 | 41.17 | 26.19 | 36.98 |
 | C (the agreement bench's run) | 12.5 ps | the model's lock point, 88 | 41.16 | 26.20 | 36.98 |
+| D | 3.125 ps | the preset's, 63 | 9.61 | 33.73 | 36.98 |
 
 - A and C agree to 0.02 %: the start does not matter at 12.5 ps; the time step does.
-- Not run to its end: the same deck at a 3.125 ps step (stopped after 9 of its about 40 minutes,
-  to leave the machine to a CI run). So whether 6.25 ps has converged is not shown here; the
-  simulator note gives 0.17 to 0.36 ps between 6.25 and 3.125 ps on the loop's edges at tt, and
-  the loop bench and B, alike but for their start, differ by 3.3 points.
+- At 3.125 ps (D, 148,660 time points against the loop bench's 75,060; 17.3 CPU-minutes alone)
+  the figure is 9.61 %, tau_tr 33.73 ns, and the lock before the step -1.94 ps against the loop
+  bench's -1.78: 6.25 ps lies within 3.2 points of it, where the loop bench and B, alike but for
+  their start, differ by 3.3. So the loop bench's figure carries about 3 points of the solver's
+  spread at 6.25 ps; 12.5 ps is 31 points off. VCTRL's change a cycle at 3.125 ps falls every
+  cycle as at 6.25 ps (-4.12, -1.03, +0.43, +0.70, +0.60, +0.50, +0.43, +0.37, +0.32, +0.27, +0.23,
+  +0.20, +0.17, +0.15, +0.12, +0.10 ...).
 - VCTRL's change a cycle after the step (mV, half a period after each P0 edge, from the step's own
   cycle on):
   - at 12.5 ps (A): -4.08, -0.91, +0.56, +0.73, +0.67, +0.54, +0.48, +0.44, +0.38, +0.23, +0.23,
