@@ -281,18 +281,6 @@ def trim_fits(blocks: md.Blocks) -> dict[int, int]:
     return out
 
 
-def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> tuple[float, float, int]:
-    lp = md.lock_point(blocks, band, T, comp, trim)
-    if lp is None:
-        raise BenchError(f"band {band} does not reach {T * 1e9:.2f} ns in the window")
-    loop = md.Loop(blocks, T, vctrl=lp[0] + 0.01)      # 10 mV off its lock point
-    errs = [loop.step(md.Controls(band=band, trim=trim, comp=comp)).phase_error for _ in range(600)]
-    last = np.array(errs[-20:])
-    if np.ptp(last) > 0.1e-12:
-        raise BenchError(f"the model does not settle at band {band}, comp {comp} (pp {np.ptp(last):.3g} s)")
-    return float(last.mean()), lp[1], loop.clamped
-
-
 def operating_band(e: dict, blocks: md.Blocks, trims: dict[int, int], T: float) -> int:
     """The band the loop runs in at period T: the band that the logic locks, run from reset
     against the model with this run's blocks (logic_lock; the loop bench presets the same band at
@@ -412,7 +400,7 @@ def model_figures(blocks: md.Blocks, e: dict, mode: str = "model") -> tuple[dict
     tb = trims[ob]
     out["operating_band"] = ob
     for comp, nm in ((1, "comp"), (0, "fallback")):
-        spe, formula, cl = closed_spe(blocks, ob, T_DEFAULT, comp, tb)
+        spe, formula, cl = md.closed_spe(blocks, ob, T_DEFAULT, comp, tb)
         out[f"spe_{nm}_ps"] = spe * 1e12
         out[f"spe_{nm}_formula_ps"] = formula * 1e12
         clamped += cl

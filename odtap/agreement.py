@@ -111,29 +111,12 @@ def measure_step_blocks(e: dict, band: int, trim: int, T: float) -> tuple[md.Blo
     return blocks, info
 
 
-def model_tau_cycles(blocks: md.Blocks, band: int, trim: int, T: float) -> float:
-    """The model's time constant at the band's lock point, in cycles: -1 / ln(1 - g)."""
-    lp = md.lock_point(blocks, band, T, 1, trim)
-    if lp is None:
-        raise BenchError(f"band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
-    g = md.loop_gain(blocks, band, lp[0], 1, trim)
+def model_tau_cycles(blocks: md.Blocks, band: int, trim: int, v0: float) -> float:
+    """The model's time constant at its lock point v0, in cycles: -1 / ln(1 - g)."""
+    g = md.loop_gain(blocks, band, v0, 1, trim)
     if not 0 < g < 1:
         raise BenchError(f"loop gain g = {g:.4g} a cycle: not a first-order loop's")
     return -1 / math.log(1 - g)
-
-
-def closed_spe(blocks: md.Blocks, band: int, T: float, comp: int, trim: int) -> float:
-    """The model's static phase error: the mean of the last 20 of 600 cycles closed from 10 mV off
-    its lock point (the model bench's spe_comp_ps run)."""
-    lp = md.lock_point(blocks, band, T, comp, trim)
-    if lp is None:
-        raise BenchError(f"band {band} does not reach {T * 1e9:.2f} ns in the window")
-    loop = md.Loop(blocks, T, vctrl=lp[0] + 0.01)
-    errs = [loop.step(md.Controls(band=band, trim=trim, comp=comp)).phase_error for _ in range(600)]
-    last = np.array(errs[-20:])
-    if np.ptp(last) > 0.1e-12:
-        raise BenchError(f"the model does not settle at band {band}, comp {comp} (pp {np.ptp(last):.3g} s)")
-    return float(last.mean())
 
 
 def compare(e: dict, blocks: md.Blocks, band: int, trim: int, T: float, step_cycle: int,
@@ -163,19 +146,22 @@ def compare(e: dict, blocks: md.Blocks, band: int, trim: int, T: float, step_cyc
                          f"{PRE_PP_MAX * 1e12:g}) and a slope of {slope * 1e12:+.4f} ps a cycle (at most "
                          f"{PRE_SLOPE_MAX * 1e12:g} either way)")
     r_tr = e_tr[PRE_CYCLES:] - pre.mean()
-    tau_c = model_tau_cycles(blocks, band, trim, T)
+    lp = md.lock_point(blocks, band, T, 1, trim)
+    if lp is None:
+        raise BenchError(f"band {band} does not lock {T * 1e9:.2f} ns in the window (model)")
+    v0 = lp[0]
+    tau_c = model_tau_cycles(blocks, band, trim, v0)
     post = ncyc - 1 - step_cycle
     if post < POST_TAUS * tau_c:
         raise BenchError(f"the run follows the step for {post} cycles, under {POST_TAUS:g} of the "
                          f"model's time constants ({tau_c:.2f} cycles): raise the preset's post cycles")
-    v0 = md.lock_point(blocks, band, T, 1, trim)[0]
     j_prev = int(np.flatnonzero(ref_k == step_cycle - 1)[0])
     v_tr = float(ms.sample_once_a_cycle(t, ms.column(w, "v(vctrl)"), np.array([p0[j_prev] + T / 2]))[0])
     out, data = step_figures(blocks, band, trim, T, r_tr, pre, v0)
     out.update(vctrl_step_v=v_tr, step_cycle=step_cycle, loop_cycles=ncyc, post_cycles=post,
                post_taus=post / tau_c, pre_pp_ps=float(np.ptp(pre)) * 1e12,
                pre_slope_ps_per_cycle=slope * 1e12,
-               spe_comp_kernels_ps=closed_spe(blocks, band, T, 1, trim) * 1e12)
+               spe_comp_kernels_ps=md.closed_spe(blocks, band, T, 1, trim)[0] * 1e12)
     data.update(run=str(e["dir"]), commit=git_commit(), corner=e["SIGNOFF_CORNER"], step_cycle=step_cycle,
                 vctrl_tr=v_tr, figures=out)
     return out, data

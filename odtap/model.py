@@ -784,6 +784,23 @@ def lock_point(blocks: Blocks, band: int, t_ref: float, comp: int, trim: int,
     return v, static_error(iu, idn, blocks.t_rst)
 
 
+def closed_spe(blocks: Blocks, band: int, t_ref: float, comp: int, trim: int,
+               cycles: int = 600, last: int = 20) -> tuple[float, float, int]:
+    """The model's static phase error at the band's lock point: the mean of the last `last` of
+    `cycles` cycles closed from 10 mV off the lock point, with the closed-form value beside it and
+    the run's clamped cycles: (spe, formula, clamped). ModelError when the band does not lock t_ref
+    in the window or the run does not settle (its last cycles over 0.1 ps peak to peak)."""
+    lp = lock_point(blocks, band, t_ref, comp, trim)
+    if lp is None:
+        raise ModelError(f"band {band} does not reach {t_ref * 1e9:.2f} ns in the window")
+    loop = Loop(blocks, t_ref, vctrl=lp[0] + 0.01)
+    ctl = Controls(band=band, trim=trim, comp=comp)
+    errs = np.array([loop.step(ctl).phase_error for _ in range(int(cycles))][-int(last):])
+    if np.ptp(errs) > 0.1e-12:
+        raise ModelError(f"the model does not settle at band {band}, comp {comp} (pp {np.ptp(errs):.3g} s)")
+    return float(errs.mean()), lp[1], loop.clamped
+
+
 def loop_gain(blocks: Blocks, band: int, v: float, comp: int, trim: int) -> float:
     """g = dq/de * |dD/dV| / C(v) at VCTRL v (dq/de = Iup at lock): the error falls to 1 - g a cycle."""
     iu, _ = blocks.currents(comp, trim, v)

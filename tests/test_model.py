@@ -827,3 +827,16 @@ def test_a_model_without_the_kernels_fails_against_one_with_them():
     print(scores)
     assert scores["all"] == pytest.approx(0.0, abs=1e-9)
     assert scores["first-order"] > 20 and scores["line"] > 20
+
+
+def test_closed_spe_is_the_lock_point_static_error_and_fails_off_the_table():
+    """odtap.model.closed_spe (the model bench's spe_* rows, the loop bench's spe_comp_kernels_ps):
+    the closed run settles on the closed-form static error at the measured tt blocks, and a period
+    that the band does not lock raises."""
+    b = md.Blocks.from_json(Path(__file__).resolve().parent / "cases" / "blocks_tt.json")
+    trim = md.band_trims()[2]
+    spe, formula, clamped = md.closed_spe(b, 2, 5e-9, 1, trim)
+    print(f"spe {spe * 1e12:.4f} ps, formula {formula * 1e12:.4f} ps, clamped {clamped}")
+    assert spe == pytest.approx(formula, abs=0.05e-12) and clamped == 0
+    with pytest.raises(md.ModelError, match="does not reach"):
+        md.closed_spe(b, 2, 50e-9, 1, trim)
