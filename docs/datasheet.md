@@ -2,7 +2,7 @@
 
 # odtap datasheet: a multiphase delay-locked clock multiplier on SKY130
 
-Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-23 01:17 UTC, at a2d7b88; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
+Run: `signoff run` on signoff/odtap.toml and signoff/vcdl.toml, 2026-12-23 02:32 UTC, at de61c27; verdicts: odtap OPEN, vcdl PASS. Every figure below is from that run unless its section names another. Source: *schematic* is the blocks' schematics, simulated with junction areas and estimated wire loads, with the drawn delay line odtap_vcdl simulated from its extracted layout; *layout* or *extracted* is the drawn line alone, its extracted netlist (capacitance only); *model* is the sampled z-domain model (odtap/model.py) with its blocks measured in the same run; *estimate* is random jitter from .noise and the transient's sensitivities (ngspice's devices are silent in a transient, so no transient run gives random jitter).
 
 ## What it is
 
