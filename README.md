@@ -110,6 +110,11 @@ run the RTL against the model. The Source column says so. Every transistor row o
 simulates the drawn delay line's extracted netlist (its layout key); the rows marked *vcdl:* are
 signoff/vcdl.toml's, the drawn line alone.
 
+The last CI run, `.ci/run` on a clean clone of de61c27 (the model's closed run moved into
+odtap/model.py; the results table and docs/datasheet.md are from it): exit 0 after 2793 s (46.5
+minutes), 353.8 core-minutes, 695 tests passed, SIGNOFF OPEN odtap and SIGNOFF PASS vcdl, every
+figure the same as below. The plots are from the run at f7b9f2d.
+
 CI (`.ci/run` on a clean clone of f7b9f2d, nothing beside it but shared/, an empty HOME, CI=true,
 on this machine with nothing else simulating): make check exited 0 after 2847 s; `.ci/run` printed
 a wall time of 2847 s (47.5 minutes) and a CPU time of everything it ran of 361.7 core-minutes
